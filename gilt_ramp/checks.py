@@ -1,0 +1,215 @@
+"""Sign-off checks with the kit's own decks, and the library's own checks.
+
+* drc(gds)            : the kit's run_drc.py --no_density; result = rule -> count
+* lvs_klayout(gds,cdl): the kit's run_lvs.py (deep); pass only on "PASS (netlists match)"
+* lvs_netgen(gds,cdl) : Magic ngspice(lvs) extraction + netgen with the kit's setup;
+                        pass only on "match uniquely" without "Property errors"
+* devicefree(gds)     : tap/fill cells: the kit's deck extracts no device, and every label is
+                        on a net of its own (no two pins shorted)
+* xor_kit(gds)        : no cell equal to a sg13g2_stdcell cell on Activ, GatPoly, Metal1
+"""
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+import klayout.rdb as rdb
+
+from . import template as T
+from .env import kit_python, magicrc, pdk_root, tool
+
+
+@dataclass
+class Result:
+    ok: bool
+    detail: str = ""
+    counts: dict = field(default_factory=dict)
+    items: list = field(default_factory=list)    # DRC: (rule, db.DBox) of each marker
+    seconds: float = 0.0
+
+
+def _run(cmd, cwd=None, timeout=3600):
+    return subprocess.run(cmd, capture_output=True, text=True, cwd=cwd, timeout=timeout)
+
+
+# ------------------------------------------------------------------------------------ DRC
+def drc(gds: Path, run_dir: Path, topcell: str = None, mp: int = 1) -> Result:
+    run_dir.mkdir(parents=True, exist_ok=True)
+    script = pdk_root() / "libs.tech/klayout/tech/drc/run_drc.py"
+    cmd = [kit_python(), str(script), f"--path={gds}", "--no_density", f"--run_dir={run_dir}", f"--mp={mp}"]
+    if topcell:
+        cmd.append(f"--topcell={topcell}")
+    r = _run(cmd)
+    (run_dir / "run_drc.log").write_text(r.stdout + r.stderr)
+    dbs = sorted(run_dir.glob("*_full.lyrdb"))
+    if not dbs:
+        return Result(False, f"run_drc.py wrote no report (exit {r.returncode}); see {run_dir}/run_drc.log")
+    counts, items = {}, []
+    for f in dbs:
+        rep = rdb.ReportDatabase("")
+        rep.load(str(f))
+        for it in rep.each_item():
+            name = rep.category_by_id(it.category_id()).name()
+            counts[name] = counts.get(name, 0) + 1
+            box = db.DBox()
+            for v in it.each_value():
+                g = v.geometry() if hasattr(v, "geometry") else None
+                if v.is_polygon():
+                    box += v.polygon().bbox()
+                elif v.is_edge_pair():
+                    box += v.edge_pair().bbox()
+                elif v.is_box():
+                    box += v.box()
+                elif v.is_edge():
+                    box += v.edge().bbox()
+            items.append((name, box))
+    ok = not counts and r.returncode == 0
+    detail = "clean" if ok else ", ".join(f"{k}: {v}" for k, v in sorted(counts.items())) or f"exit {r.returncode}"
+    return Result(ok, detail, counts, items)
+
+
+# ------------------------------------------------------------------------------------ LVS
+def lvs_klayout(gds: Path, cdl: Path, topcell: str, run_dir: Path) -> Result:
+    run_dir.mkdir(parents=True, exist_ok=True)
+    script = pdk_root() / "libs.tech/klayout/tech/lvs/run_lvs.py"
+    r = _run([kit_python(), str(script), f"--layout={gds}", f"--netlist={cdl}", f"--topcell={topcell}",
+              "--run_mode=deep", f"--run_dir={run_dir}"])
+    text = r.stdout + r.stderr
+    for f in run_dir.glob("*.log"):
+        text += f.read_text(errors="replace")
+    (run_dir / "run_lvs.out").write_text(r.stdout + r.stderr)
+    if "PASS (netlists match)" in text:
+        return Result(True, "netlists match")
+    if "netlists do not match" in text or "Netlists don't match" in text:
+        return Result(False, f"netlists do not match (see {run_dir})")
+    return Result(False, f"run_lvs.py did not finish (exit {r.returncode}); see {run_dir}")
+
+
+def magic_extract(gds: Path, topcell: str, out_dir: Path, style="lvs") -> Path:
+    """Magic extraction of one cell. style 'lvs': ngspice(lvs) netlist for netgen;
+    style 'pex': C and coupling C (no threshold) for simulation."""
+    out_dir.mkdir(parents=True, exist_ok=True)
+    out = out_dir / f"{topcell}_{style}.spice"
+    lines = [f"gds read {gds}", f"load {topcell}", "select top cell"]
+    if style == "lvs":
+        lines += ["extract style ngspice(lvs)", "extract do local", "extract all", "ext2spice lvs"]
+    else:
+        lines += ["extract do local", "extract all", "ext2spice lvs", "ext2spice cthresh 0",
+                  "ext2spice rthresh 0"]
+    lines += [f"ext2spice -o {out}", "quit -noprompt"]
+    script = out_dir / f"{topcell}_{style}.tcl"
+    script.write_text("\n".join(lines) + "\n")
+    if out.exists():
+        out.unlink()
+    r = _run([tool("magic"), "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)], cwd=out_dir)
+    (out_dir / f"{topcell}_{style}.log").write_text(r.stdout + r.stderr)
+    if not out.exists():
+        raise RuntimeError(f"magic extraction of {topcell} wrote no netlist; see {out_dir}")
+    return out
+
+
+def lvs_netgen(gds: Path, cdl: Path, topcell: str, run_dir: Path) -> Result:
+    run_dir.mkdir(parents=True, exist_ok=True)
+    spice = magic_extract(gds, topcell, run_dir, "lvs")
+    setup = pdk_root() / "libs.tech/netgen/ihp-sg13g2_setup.tcl"
+    out = run_dir / "netgen.out"
+    r = _run([tool("netgen"), "-batch", "lvs", f"{spice} {topcell}", f"{cdl} {topcell}", str(setup), str(out)],
+             cwd=run_dir)
+    text = out.read_text(errors="replace") if out.exists() else ""
+    (run_dir / "netgen.log").write_text(r.stdout + r.stderr)
+    if "Property errors" in text:
+        return Result(False, f"netgen: property errors (see {out})")
+    if "match uniquely" in text and "do not match" not in text.split("Final result")[-1]:
+        return Result(True, "match uniquely")
+    return Result(False, f"netgen: circuits do not match (see {out})")
+
+
+def devicefree(gds: Path, topcell: str, run_dir: Path) -> Result:
+    """For tap and fill cells, which hold no device: the kit's deck must extract none, and each
+    pin label must sit on a net of its own."""
+    run_dir.mkdir(parents=True, exist_ok=True)
+    script = pdk_root() / "libs.tech/klayout/tech/lvs/run_lvs.py"
+    r = _run([kit_python(), str(script), f"--layout={gds}", f"--topcell={topcell}", "--run_mode=deep",
+              "--net_only", f"--run_dir={run_dir}"])
+    cirs = list(run_dir.glob("*_extracted.cir"))
+    if not cirs:
+        return Result(False, f"run_lvs.py --net_only wrote no netlist (exit {r.returncode})")
+    devs = [l for l in cirs[0].read_text().splitlines() if l[:1] in ("M", "R", "C", "D", "Q")]
+    if devs:
+        return Result(False, f"{len(devs)} devices extracted from a device-free cell")
+    shorts = label_shorts(gds, topcell)
+    if shorts:
+        return Result(False, "pins shorted: " + "; ".join(shorts))
+    return Result(True, "no devices, pins on separate nets")
+
+
+def label_shorts(gds: Path, topcell: str):
+    """Nets of the metal stack (Metal1..Metal3 with Cont/Via1/Via2) carrying two pin names."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(topcell)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
+    regs = {}
+    for name in ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Activ", "Cont"):
+        regs[name] = l2n.make_layer(ly.layer(*T.LAYERS[name]), name)
+    for name in ("Metal1", "Metal2", "Metal3"):
+        lbl = l2n.make_text_layer(ly.layer(*T.LAYERS[name + ".text"]), name + "_lbl")
+        l2n.connect(regs[name], lbl)
+    for a, v, b in (("Activ", "Cont", "Metal1"), ("Metal1", "Via1", "Metal2"), ("Metal2", "Via2", "Metal3")):
+        l2n.connect(regs[a]); l2n.connect(regs[v]); l2n.connect(regs[b])
+        l2n.connect(regs[a], regs[v]); l2n.connect(regs[v], regs[b])
+    l2n.extract_netlist()
+    shorts = []
+    for c in l2n.netlist().each_circuit():
+        for net in c.each_net():
+            names = set(re.split(r",", net.name)) if net.name and "," in net.name else set()
+            if len(names) > 1:
+                shorts.append(",".join(sorted(names)))
+    return shorts
+
+
+# ------------------------------------------------------------------------------------ XOR
+_KIT_REGIONS = None
+XOR_LAYERS = ("Activ", "GatPoly", "Metal1")
+
+
+def _regions(ly, cell):
+    out = {}
+    for name in XOR_LAYERS:
+        reg = db.Region(cell.begin_shapes_rec(ly.layer(*T.LAYERS[name])))
+        reg.merge()
+        out[name] = reg
+    return out
+
+
+def kit_cells():
+    global _KIT_REGIONS
+    if _KIT_REGIONS is None:
+        ly = db.Layout()
+        ly.read(str(pdk_root() / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"))
+        _KIT_REGIONS = {c.name: _normalised(_regions(ly, c)) for c in ly.each_cell()
+                        if c.name.startswith("sg13g2_")}
+    return _KIT_REGIONS
+
+
+def _normalised(regs):
+    """Shift so the lower-left corner of the Activ/GatPoly/Metal1 extent is at the origin."""
+    bb = db.Box()
+    for r in regs.values():
+        bb += r.bbox()
+    t = db.Trans(-bb.left, -bb.bottom)
+    return {k: r.transformed(t) for k, r in regs.items()}
+
+
+def xor_kit(gds: Path, topcell: str) -> Result:
+    """Equal to a kit cell means: Activ, GatPoly and Metal1 XOR to nothing, with the cells'
+    lower-left corners (of their Activ/GatPoly/Metal1 extent) aligned."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    mine = _normalised(_regions(ly, ly.cell(topcell)))
+    equal = [name for name, regs in kit_cells().items()
+             if all((mine[l] ^ regs[l]).is_empty() for l in XOR_LAYERS)]
+    if equal:
+        return Result(False, "equal to kit cell(s): " + ", ".join(equal))
+    return Result(True, f"differs from all {len(kit_cells())} kit cells")

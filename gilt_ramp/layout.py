@@ -1,0 +1,325 @@
+"""Shared layout helpers: place Magic's devices with klayout.db, wire them on the template.
+
+A CRL cell is described as a list of *columns* (a pass gate = NMOS under PMOS sharing source
+and drain straps; or a clamp device). `RowCell` places the columns left to right, draws the
+rails, well/substrate ties, NWell/pSD bands and the four phase tracks, then routes every net:
+
+* bottom channel (one Metal2 track): n-side gate inputs;
+* top channel (one Metal2 track): p-side gate inputs;
+* middle channel (Metal2 tracks on template.MIDDLE_TRACKS_Y, Via1 onto the Metal1 straps):
+  outputs, inner series nodes, and the cell's top/bottom power-clock rails, which jog up/down
+  in Metal2 at the cell's left (top rail) and right (bottom rail) edge to a Via2 on their
+  Metal3 phase track.
+
+Tracks are given to nets by the left-edge algorithm; a net that does not fit raises
+ChannelOverflow (the template is fixed: a cell that needs more tracks must be redrawn).
+All coordinates are integers in database units (1 nm).
+"""
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from . import template as T
+from .devices import load
+
+
+def u(x_um: float) -> int:
+    """um -> dbu, on the 5 nm grid."""
+    return int(round(x_um * 200)) * 5
+
+
+class ChannelOverflow(RuntimeError):
+    pass
+
+
+VIA = u(T.RULES["V1.a"])            # 190
+HV = VIA // 2                         # 95
+ENDCAP = u(T.RULES["V1.c1"])          # 50: Metal1/Metal2 end-cap enclosure of Via1/Via2
+LAND = HV + ENDCAP                    # 145: half-length of a via landing
+M2W = u(T.RULES["M2.a"])
+M2S = u(T.RULES["M2.b"])
+M1S = u(T.RULES["M1.b"])
+COLUMN_GAP = u(0.24)                  # Activ/Metal1 clearance between neighbouring columns
+STUB_W = u(0.26)                      # gate stub width (= Magic's gate pad width)
+DSTUB_W = u(0.21)                     # clamp drain stub width (Via1 + 2 x 0.01)
+JOG_X = u(0.21)                       # centre of the phase jog column from the cell edge
+
+
+M1_MIN_AREA = 0.09e6                  # M1.d, dbu^2
+
+
+def _stub_span(y_from, ty, width, attached=0):
+    """Vertical extent of a Metal1 stub from a pad/strip edge to a Via1 landing on track ty,
+    lengthened beyond the landing (away from the pad) to meet the Metal1 minimum area;
+    `attached` is the height of same-width metal (the gate pad) the stub continues."""
+    need = -(-int(M1_MIN_AREA) // width) - attached
+    need = -(-need // 5) * 5
+    if ty > y_from:
+        return y_from, max(ty + LAND, y_from + need)
+    return min(ty - LAND, y_from - need), y_from
+
+
+@dataclass
+class PassGate:
+    """Transmission gate between nets a and b, controlled by signal (n wire, p wire).
+    fingers=2 doubles the width (series networks): strips a, b, a."""
+    gate_n: str
+    gate_p: str
+    a: str
+    b: str
+    fingers: int = 1
+
+
+@dataclass
+class Clamp:
+    """Cross-coupled keeper: NMOS (n=True) from drain to VSS or PMOS to VDD, gated by gate."""
+    n: bool
+    gate: str
+    drain: str
+
+
+@dataclass
+class Terminal:
+    net: str
+    x: int                    # centre x of the via column
+    lo: int = None            # Metal1 already present from lo..hi (straps); None: stub needed
+    hi: int = None
+    stub_from: int = None     # y where a stub starts (edge of a pad/strip)
+    stub_x: tuple = None      # (x1, x2) of the stub
+    jog: bool = False         # Metal2-only phase jog terminal
+    tracks: object = None     # predicate on a track's y (None: every track)
+    attached: int = 0         # height of the pad the stub continues (for the M1 area rule)
+
+
+@dataclass
+class Pin:
+    net: str
+    box: db.Box
+    layer: str = "Metal1"
+
+
+class RowCell:
+    def __init__(self, name: str, width_sites: int = None):
+        self.name = name
+        self.ly = db.Layout()
+        self.ly.dbu = 0.001
+        self.cell = self.ly.create_cell(name)
+        self.width_sites = width_sites
+        self.terms = {"bottom": [], "middle": [], "top": []}
+        self.pins = []
+        self.x = u(T.EDGE_MARGIN)
+        self.W = None
+        self.H = u(T.ROW_HEIGHT)
+        self.n_devices = 0
+
+    # ---------------------------------------------------------------- drawing primitives
+    def layer(self, lname):
+        return self.ly.layer(*T.LAYERS[lname])
+
+    def box(self, lname, x1, y1, x2, y2):
+        b = db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.cell.shapes(self.layer(lname)).insert(b)
+        return b
+
+    def via1(self, x, y):
+        self.box("Via1", x - HV, y - HV, x + HV, y + HV)
+
+    def via2(self, x, y):
+        self.box("Via2", x - HV, y - HV, x + HV, y + HV)
+
+    def label(self, lname, net, b: db.Box):
+        self.box(lname + ".pin", b.left, b.bottom, b.right, b.top)
+        c = b.center()
+        self.cell.shapes(self.layer(lname + ".text")).insert(db.Text(net, db.Trans(c.x, c.y)))
+        self.pins.append(Pin(net, b, lname))
+
+    def place(self, devname, xc, y_bottom=None, y_top=None):
+        """Copy a Magic device into the cell, active centred on xc, active bottom (or top) at y.
+        Its NWell and pSD are left out: the row's bands replace them."""
+        dev = load(devname)
+        a = dev.active
+        dy = (y_bottom - a.bottom) if y_bottom is not None else (y_top - a.top)
+        t = db.Trans(xc - a.center().x, dy)
+        for (lay, dt), reg in dev.shapes.items():
+            if (lay, dt) in (T.LAYERS["NWell"], T.LAYERS["pSD"]):
+                continue
+            self.cell.shapes(self.ly.layer(lay, dt)).insert(reg.transformed(t))
+        self.n_devices += 1
+        return ([s.transformed(t) for s in dev.strips], dev.gate_pad.transformed(t),
+                a.transformed(t))
+
+    # ---------------------------------------------------------------- columns
+    def _advance(self, half_width):
+        xc = self.x + half_width
+        self.x = xc + half_width + COLUMN_GAP
+        return xc
+
+    def add(self, col):
+        if isinstance(col, PassGate):
+            self._pass_gate(col)
+        else:
+            self._clamp(col)
+
+    def _pass_gate(self, g: PassGate):
+        f = g.fingers
+        ndev, pdev = load(f"npass{f}"), load(f"ppass{f}")
+        half = max(ndev.active.width(), pdev.active.width()) // 2
+        xc = self._advance(half)
+        nstrips, npad, _ = self.place(f"npass{f}", xc, y_bottom=u(T.NMOS_ACTIVE_BOTTOM))
+        pstrips, ppad, _ = self.place(f"ppass{f}", xc, y_top=u(T.PMOS_ACTIVE_TOP))
+        nets = [g.a, g.b] if f == 1 else [g.a, g.b, g.a]
+        for ns, ps, net in zip(nstrips, pstrips, nets):
+            strap = self.box("Metal1", ns.left, ns.bottom, ns.right, ps.top)
+            self.terms["middle"].append(Terminal(net, strap.center().x, lo=strap.bottom, hi=strap.top))
+        # gate pads (joined across fingers) and stubs to the gate channels
+        self.box("Metal1", npad.left, npad.bottom, npad.right, npad.top)
+        self.box("Metal1", ppad.left, ppad.bottom, ppad.right, ppad.top)
+        self.terms["bottom"].append(Terminal(g.gate_n, xc, stub_from=npad.bottom, attached=npad.height(),
+                                             stub_x=(xc - STUB_W // 2, xc + STUB_W // 2)))
+        self.terms["top"].append(Terminal(g.gate_p, xc, stub_from=ppad.top, attached=ppad.height(),
+                                          stub_x=(xc - STUB_W // 2, xc + STUB_W // 2)))
+
+    def _clamp(self, c: Clamp):
+        name = "nclamp" if c.n else "pclamp"
+        dev = load(name)
+        half = dev.active.width() // 2
+        # the drain stub sits one M1 space right of the gate pad
+        pad_half = dev.gate_pad.width() // 2
+        dx1 = pad_half + M1S
+        dx2 = dx1 + DSTUB_W
+        xc = self._advance(max(half, dx2))
+        if c.n:
+            strips, pad, act = self.place(name, xc, y_bottom=u(T.NMOS_ACTIVE_BOTTOM))
+        else:
+            strips, pad, act = self.place(name, xc, y_top=u(T.PMOS_ACTIVE_TOP))
+        src, drn = strips[0], strips[-1]
+        # source to its rail: VSS at y=0 for NMOS, VDD at y=H for PMOS
+        rail_y = 0 if c.n else self.H
+        self.box("Metal1", src.left, src.bottom if c.n else src.top, src.right, rail_y)
+        if c.n:   # stubs go up into the middle channel; tracks must clear the pad
+            gate_ok = lambda ty: ty - LAND >= pad.bottom
+            self.terms["middle"].append(Terminal(c.gate, xc, stub_from=pad.bottom,
+                                                 stub_x=(pad.left, pad.right), tracks=gate_ok))
+            self.terms["middle"].append(Terminal(c.drain, xc + dx1 + DSTUB_W // 2, stub_from=drn.bottom,
+                                                 stub_x=(xc + dx1, xc + dx2),
+                                                 tracks=lambda ty: ty - LAND >= drn.bottom))
+        else:
+            gate_ok = lambda ty: ty + LAND <= pad.top
+            self.terms["middle"].append(Terminal(c.gate, xc, stub_from=pad.top,
+                                                 stub_x=(pad.left, pad.right), tracks=gate_ok))
+            self.terms["middle"].append(Terminal(c.drain, xc + dx1 + DSTUB_W // 2, stub_from=drn.top,
+                                                 stub_x=(xc + dx1, xc + dx2),
+                                                 tracks=lambda ty: ty + LAND <= drn.top))
+
+    # ---------------------------------------------------------------- row furniture
+    def finish(self, top_rail=None, bot_rail=None, ties=True, pin_nets=()):
+        """Size the cell, draw rails/ties/bands/tracks, route, label. Returns self."""
+        site = u(T.SITE_WIDTH)
+        need = self.x - COLUMN_GAP + u(T.EDGE_MARGIN) if self.n_devices else 0
+        sites = self.width_sites or max(1, -(-need // site))
+        if need > sites * site:
+            raise ValueError(f"{self.name}: needs {need / 1000} um, {sites} sites given")
+        self.W = W = sites * site
+        H = self.H
+        rw = u(T.RAIL_WIDTH) // 2
+        vss = self.box("Metal1", 0, -rw, W, rw)
+        vdd = self.box("Metal1", 0, H - rw, W, H + rw)
+        self.label("Metal1", "VSS", vss)
+        self.label("Metal1", "VDD", vdd)
+        self.box("NWell", -u(0.24), u(T.NWELL_BOTTOM), W + u(0.24), u(T.NWELL_TOP))
+        if self.n_devices:
+            self.box("pSD", -u(0.07), u(T.PSD_BOTTOM), W + u(0.07), u(T.PSD_TOP))
+        if ties:
+            self._ties()
+        for ph, y in T.PHASE_TRACK_Y.items():
+            hw = u(T.PHASE_TRACK_WIDTH) // 2
+            b = self.box("Metal3", 0, u(y) - hw, W, u(y) + hw)
+            self.label("Metal3", ph, b)
+        if top_rail:
+            self.terms["middle"].append(Terminal(top_rail, JOG_X, jog=True))
+        if bot_rail:
+            self.terms["middle"].append(Terminal(bot_rail, W - JOG_X, jog=True))
+        self._route("bottom", [u(T.BOTTOM_CHANNEL_Y)], pin_nets)
+        self._route("top", [u(T.TOP_CHANNEL_Y)], pin_nets)
+        self._route("middle", [u(y) for y in T.MIDDLE_TRACKS_Y], pin_nets,
+                    phase_of={top_rail: T.PHASE_TRACK_Y.get(top_rail), bot_rail: T.PHASE_TRACK_Y.get(bot_rail)})
+        self.box("prBoundary", 0, 0, W, H)
+        return self
+
+    def _ties(self):
+        """Substrate tie under VSS and n-well tie under VDD, full width, one Cont a site."""
+        W, H = self.W, self.H
+        h = u(0.15)
+        self.box("Activ", 0, -h, W, h)
+        self.box("pSD", -u(0.07), -u(0.30), W + u(0.07), u(0.30))
+        self.box("Activ", 0, H - h, W, H + h)
+        c = u(T.RULES["Cnt.a"]) // 2
+        site = u(T.SITE_WIDTH)
+        for k in range(W // site):
+            x = k * site + site // 2
+            self.box("Cont", x - c, -c, x + c, c)
+            self.box("Cont", x - c, H - c, x + c, H + c)
+
+    # ---------------------------------------------------------------- routing
+    def _route(self, channel, tracks, pin_nets, phase_of=None):
+        by_net = {}
+        for t in self.terms[channel]:
+            by_net.setdefault(t.net, []).append(t)
+        def extent(ts):
+            lo = min(t.x - (M2W // 2 if t.jog else LAND) for t in ts)
+            hi = max(t.x + (M2W // 2 if t.jog else LAND) for t in ts)
+            return lo, hi
+        order = sorted(by_net, key=lambda n: extent(by_net[n])[0])
+        used = {i: [] for i in range(len(tracks))}      # track -> [(lo, hi)]
+        assign = {}
+        for net in order:
+            lo, hi = extent(by_net[net])
+            for i, ty in enumerate(tracks):
+                if any(t.tracks and not t.tracks(ty) for t in by_net[net]):
+                    continue
+                if all(hi + M2S <= a or lo >= b + M2S for a, b in used[i]):
+                    used[i].append((lo, hi))
+                    assign[net] = i
+                    break
+            else:
+                raise ChannelOverflow(f"{self.name}: no free {channel} track for net {net}")
+        for net, i in assign.items():
+            ty = tracks[i]
+            ts = by_net[net]
+            lo, hi = extent(ts)
+            self.box("Metal2", lo, ty - M2W // 2, hi, ty + M2W // 2)
+            for t in ts:
+                if t.jog:
+                    py = u(phase_of[net])
+                    self.box("Metal2", t.x - M2W // 2, min(ty, py) - LAND, t.x + M2W // 2, max(ty, py) + LAND)
+                    self.via2(t.x, py)
+                    continue
+                self.via1(t.x, ty)
+                if t.lo is not None:
+                    continue
+                x1, x2 = t.stub_x
+                y1, y2 = _stub_span(t.stub_from, ty, x2 - x1, t.attached)
+                self.box("Metal1", x1, y1, x2, y2)
+            if net in pin_nets:
+                self._pin_for(net, ts, ty)
+
+    def _pin_for(self, net, ts, ty):
+        """Label a net on Metal1 at one of its terminals (a strap, or a gate stub)."""
+        t = ts[0]
+        if t.lo is not None:
+            b = db.Box(t.x - u(0.13), t.lo, t.x + u(0.13), t.hi)
+        else:
+            x1, x2 = t.stub_x
+            y1, y2 = _stub_span(t.stub_from, ty, x2 - x1, t.attached)
+            b = db.Box(x1, y1, x2, y2)
+        self.label("Metal1", net, b)
+
+    # ---------------------------------------------------------------- output
+    def flat_layout(self):
+        return self.ly
+
+    def write(self, path):
+        opts = db.SaveLayoutOptions()
+        opts.write_context_info = False
+        self.ly.write(str(path), opts)
+        return path

@@ -1,0 +1,154 @@
+"""Run the library's checks, independent jobs side by side, and keep the results.
+
+`check_library()` builds every cell and runs, in parallel:
+  * the kit's DRC on every cell placed between two tap cells (one layout, markers mapped back
+    to the cell whose band they fall in) and on the abutment array;
+  * LVS of every cell with the kit's KLayout deck and with Magic + netgen against its
+    hand-written schematic (tap and fill cells: the device-free check);
+  * the XOR against every sg13g2_stdcell cell, and the template checker.
+Results go to build/check/results.json; `report()` turns them into reports/cells.md.
+"""
+import json
+import os
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from pathlib import Path
+
+import klayout.db as db
+
+from . import cells, checks, library, template_check
+from . import template as T
+from .env import REPO, build_dir, log
+
+RESULTS = "results.json"
+
+
+def schematic(name: str) -> Path:
+    fam = cells.family(name)
+    return REPO / "cells" / fam / f"{fam}.cdl"
+
+
+def device_free(name: str) -> bool:
+    return cells.family(name) in ("tap", "fill")
+
+
+def lvs_cell(name: str, gds: Path = None, out: Path = None) -> dict:
+    """Both LVS tools on one cell; returns {'klayout': Result, 'netgen': Result}."""
+    gds = gds or library.cell_gds(name)
+    out = out or build_dir("lvs", name)
+    if device_free(name):
+        r = checks.devicefree(gds, name, out / "klayout")
+        return {"klayout": r, "netgen": r}
+    return {"klayout": checks.lvs_klayout(gds, schematic(name), name, out / "klayout"),
+            "netgen": checks.lvs_netgen(gds, schematic(name), name, out / "netgen")}
+
+
+def drc_in_context(names, tag="tapctx", mp=1):
+    """DRC of every named cell between two taps; returns {cell: Result}."""
+    gds, bands = library.tap_context(names, top=f"gr_{tag}")
+    r = checks.drc(gds, build_dir("drc", tag), topcell=f"gr_{tag}", mp=mp)
+    per = {n: [] for n in names}
+    for rule, box in r.items:
+        y = box.center().y
+        for n, (lo, hi) in bands.items():
+            if lo <= y < hi:
+                per[n].append(rule)
+    out = {}
+    for n in names:
+        rules = per[n]
+        counts = {k: rules.count(k) for k in set(rules)}
+        ok = r.detail != "" and not rules and (r.ok or bool(r.items))
+        if not r.items and not r.ok:     # the run itself failed
+            ok = False
+        out[n] = checks.Result(ok, "clean" if ok else (", ".join(f"{k}: {v}" for k, v in sorted(counts.items()))
+                                                      or r.detail), counts)
+    return out
+
+
+def check_library(names=None, jobs=None):
+    names = names or sorted(cells.CELLS)
+    jobs = jobs or max(2, os.cpu_count() or 2)
+    t0 = time.time()
+    log(f"building {len(names)} cells")
+    library.build_all(names)
+    abut = library.abutment_array(names)
+    results = {n: {} for n in names}
+    timing = {}
+
+    def timed(label, fn, *a, **k):
+        t = time.time()
+        r = fn(*a, **k)
+        timing[label] = round(time.time() - t, 1)
+        return r
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futs = {pool.submit(timed, "drc tap context", drc_in_context, names): ("drc", None),
+                pool.submit(timed, "drc abutment array", checks.drc, abut, build_dir("drc", "abut"),
+                            "gr_abut", min(4, jobs)): ("abut", None)}
+        for n in names:
+            futs[pool.submit(timed, f"lvs {n}", lvs_cell, n)] = ("lvs", n)
+        for f in as_completed(futs):
+            kind, n = futs[f]
+            r = f.result()
+            if kind == "drc":
+                for cn, res in r.items():
+                    results[cn]["drc"] = res
+                log(f"drc (between taps): {sum(x.ok for x in r.values())}/{len(r)} cells clean")
+            elif kind == "abut":
+                abut_result = r
+                log(f"drc (abutment array): {r.detail}")
+            else:
+                results[n]["lvs_klayout"] = r["klayout"]
+                results[n]["lvs_netgen"] = r["netgen"]
+                log(f"lvs {n}: klayout {r['klayout'].detail}; netgen {r['netgen'].detail}")
+    for n in names:
+        results[n]["xor"] = checks.xor_kit(library.cell_gds(n), n)
+        errs = template_check.check(library.cell_gds(n), n)
+        results[n]["template"] = checks.Result(not errs, "; ".join(errs) or "ok")
+    summary = {"cells": {}, "abutment": {"ok": abut_result.ok, "detail": abut_result.detail},
+               "timing_s": timing, "total_s": round(time.time() - t0, 1)}
+    for n in names:
+        info = cell_info(n)
+        info.update({k: {"ok": v.ok, "detail": v.detail} for k, v in results[n].items()})
+        summary["cells"][n] = info
+    (build_dir("check") / RESULTS).write_text(json.dumps(summary, indent=1, sort_keys=True))
+    return summary
+
+
+def cell_info(name):
+    ly = db.Layout()
+    ly.read(str(library.cell_gds(name)))
+    c = ly.cell(name)
+    pr = db.Region(c.begin_shapes_rec(ly.layer(*T.LAYERS["prBoundary"]))).bbox()
+    gate = db.Region(c.begin_shapes_rec(ly.layer(*T.LAYERS["GatPoly"])))
+    act = db.Region(c.begin_shapes_rec(ly.layer(*T.LAYERS["Activ"])))
+    channels = (gate & act).merged()
+    return {"width_um": pr.width() / 1000, "height_um": pr.height() / 1000,
+            "area_um2": round(pr.width() * pr.height() / 1e6, 3),
+            "gates": channels.count(), "devices": cells.build(name).n_devices}
+
+
+CHECKS = ("drc", "lvs_klayout", "lvs_netgen", "xor", "template")
+
+
+def report(summary=None) -> Path:
+    if summary is None:
+        summary = json.loads((build_dir("check") / RESULTS).read_text())
+    lines = ["# gilt-ramp cells", "",
+             f"Generated by `make report` from one run of every check (row height {T.ROW_HEIGHT} um, "
+             f"site {T.SITE_WIDTH} um). DRC: the kit's run_drc.py --no_density on the cell between two "
+             "tap cells. LVS: the kit's KLayout deck and Magic + netgen against the hand-written schematic "
+             "(tap/fill: no device extracted, pins on separate nets). XOR: Activ, GatPoly, Metal1 against "
+             "every sg13g2_stdcell cell. Template: gilt_ramp/template_check.py.", "",
+             "| cell | width um | area um2 | devices | DRC | LVS KLayout | LVS netgen | XOR | template |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for n, c in sorted(summary["cells"].items()):
+        st = lambda k: "pass" if c.get(k, {}).get("ok") else "FAIL"
+        lines.append(f"| {n} | {c['width_um']:.2f} | {c['area_um2']:.2f} | {c['devices']} | "
+                     + " | ".join(st(k) for k in CHECKS) + " |")
+    ab = summary["abutment"]
+    lines += ["", f"Abutment array (every ordered pair of cells side by side, rows flipped and mirrored): "
+              f"DRC {'clean' if ab['ok'] else 'FAIL: ' + ab['detail']}.", ""]
+    path = REPO / "reports" / "cells.md"
+    path.write_text("\n".join(lines))
+    return path
