@@ -17,7 +17,7 @@ import klayout.db as db
 import klayout.rdb as rdb
 
 from . import template as T
-from .env import kit_python, magicrc, pdk_root, tool
+from .env import kit_python, log, magicrc, pdk_root, tool
 
 
 @dataclass
@@ -40,8 +40,18 @@ def drc(gds: Path, run_dir: Path, topcell: str = None, mp: int = 1) -> Result:
     cmd = [kit_python(), str(script), f"--path={gds}", "--no_density", f"--run_dir={run_dir}", f"--mp={mp}"]
     if topcell:
         cmd.append(f"--topcell={topcell}")
-    r = _run(cmd)
-    (run_dir / "run_drc.log").write_text(r.stdout + r.stderr)
+    for attempt in (1, 2):
+        for old in run_dir.glob("*.lyrdb"):
+            old.unlink()
+        r = _run(cmd)
+        (run_dir / "run_drc.log").write_text(r.stdout + r.stderr)
+        # a KLayout crash (segfault) leaves a partial report: that is no result, run it again once
+        crashed = "Signal number" in r.stdout + r.stderr or "returned non-zero exit status" in r.stdout + r.stderr
+        if not crashed:
+            break
+        log(f"drc {gds.name}: KLayout crashed (attempt {attempt}); see {run_dir}/run_drc.log")
+    if crashed:
+        return Result(False, f"KLayout crashed twice running the DRC deck; see {run_dir}/run_drc.log")
     dbs = sorted(run_dir.glob("*_full.lyrdb"))
     if not dbs:
         return Result(False, f"run_drc.py wrote no report (exit {r.returncode}); see {run_dir}/run_drc.log")

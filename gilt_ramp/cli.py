@@ -44,6 +44,7 @@ def main(argv=None):
     p = sub.add_parser("check")
     p.add_argument("--jobs", type=int, default=None)
     p.add_argument("--cells", nargs="*")
+    p.add_argument("--only", choices=("drc", "lvs"), help="run only the DRC or only the LVS jobs")
     sub.add_parser("report")
     p = sub.add_parser("template-doc")
     p.add_argument("--check", action="store_true")
@@ -95,8 +96,8 @@ def _dispatch(args):
         print(f"{args.cell}: template {'ok' if not errs else 'FAILED'}")
         return 0 if not errs else 1
     if args.cmd == "check":
-        s = run.check_library(args.cells, args.jobs)
-        bad = [(n, k) for n, c in s["cells"].items() for k in run.CHECKS if not c[k]["ok"]]
+        s = run.check_library(args.cells, args.jobs, args.only)
+        bad = [(n, k) for n, c in s["cells"].items() for k in run.CHECKS if c[k]["ok"] is False]
         for n, k in bad:
             print(f"FAIL {n} {k}: {s['cells'][n][k]['detail']}")
         if not s["abutment"]["ok"]:

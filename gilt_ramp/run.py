@@ -65,11 +65,12 @@ def drc_in_context(names, tag="tapctx", mp=1):
     return out
 
 
-def check_library(names=None, jobs=None):
+def check_library(names=None, jobs=None, only=None):
+    """only: None (everything) or one of 'drc', 'lvs'."""
     names = names or sorted(cells.CELLS)
     jobs = jobs or max(2, os.cpu_count() or 2)
     t0 = time.time()
-    log(f"building {len(names)} cells")
+    log(f"building {len(names)} cells; {jobs} parallel jobs")
     library.build_all(names)
     abut = library.abutment_array(names)
     results = {n: {} for n in names}
@@ -82,11 +83,15 @@ def check_library(names=None, jobs=None):
         return r
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futs = {pool.submit(timed, "drc tap context", drc_in_context, names): ("drc", None),
-                pool.submit(timed, "drc abutment array", checks.drc, abut, build_dir("drc", "abut"),
-                            "gr_abut", min(4, jobs)): ("abut", None)}
-        for n in names:
-            futs[pool.submit(timed, f"lvs {n}", lvs_cell, n)] = ("lvs", n)
+        futs = {}
+        if only in (None, "drc"):
+            futs[pool.submit(timed, "drc tap context", drc_in_context, names)] = ("drc", None)
+            futs[pool.submit(timed, "drc abutment array", checks.drc, abut, build_dir("drc", "abut"),
+                             "gr_abut", min(4, jobs))] = ("abut", None)
+        if only in (None, "lvs"):
+            for n in names:
+                futs[pool.submit(timed, f"lvs {n}", lvs_cell, n)] = ("lvs", n)
+        abut_result = checks.Result(True, "not run")
         for f in as_completed(futs):
             kind, n = futs[f]
             r = f.result()
@@ -110,6 +115,8 @@ def check_library(names=None, jobs=None):
     for n in names:
         info = cell_info(n)
         info.update({k: {"ok": v.ok, "detail": v.detail} for k, v in results[n].items()})
+        for k in CHECKS:
+            info.setdefault(k, {"ok": None, "detail": "not run"})
         summary["cells"][n] = info
     (build_dir("check") / RESULTS).write_text(json.dumps(summary, indent=1, sort_keys=True))
     return summary
@@ -143,7 +150,7 @@ def report(summary=None) -> Path:
              "| cell | width um | area um2 | devices | DRC | LVS KLayout | LVS netgen | XOR | template |",
              "|---|---|---|---|---|---|---|---|---|"]
     for n, c in sorted(summary["cells"].items()):
-        st = lambda k: "pass" if c.get(k, {}).get("ok") else "FAIL"
+        st = lambda k: {True: "pass", False: "FAIL", None: "not run"}[c.get(k, {}).get("ok")]
         lines.append(f"| {n} | {c['width_um']:.2f} | {c['area_um2']:.2f} | {c['devices']} | "
                      + " | ".join(st(k) for k in CHECKS) + " |")
     ab = summary["abutment"]

@@ -1,0 +1,52 @@
+# gilt-ramp: `make` builds every cell into build/; `make test` runs every check.
+# Each target installs what it needs (a venv under build/venv from pyproject.toml).
+PYTHON ?= python3
+VENV   := build/venv
+VPY    := $(VENV)/bin/python
+GR     := $(VENV)/bin/gilt-ramp
+JOBS   ?= $(shell nproc)
+
+.PHONY: all venv cells drc lvs check report docs test pex sim views block die clean
+
+all: cells
+	@echo "== make: cells built in build/gds (views, block and die: see the open issues)"
+
+$(VENV)/.installed: pyproject.toml
+	@echo "== setting up $(VENV)"
+	$(PYTHON) -m venv $(VENV)
+	$(VPY) -m pip install -q --upgrade pip
+	$(VPY) -m pip install -q -e '.[test]'
+	@touch $@
+
+venv: $(VENV)/.installed
+
+cells: venv
+	@echo "== cells: Magic device generators + klayout.db placement/wiring"
+	$(GR) build all
+
+drc: venv
+	@echo "== drc: kit run_drc.py --no_density, every cell between taps + abutment array"
+	$(GR) check --only drc --jobs $(JOBS)
+
+lvs: venv
+	@echo "== lvs: kit KLayout deck and Magic + netgen against the hand-written schematics"
+	$(GR) check --only lvs --jobs $(JOBS)
+
+check: venv
+	$(GR) check --jobs $(JOBS)
+
+report: check
+	$(GR) report
+
+docs: venv
+	$(GR) template-doc
+
+test: venv
+	@echo "== test: pytest (template, CLI, DRC, LVS, XOR, template checker, damaged copies)"
+	GILT_RAMP_JOBS=$(JOBS) $(VPY) -m pytest -v -rA tests
+
+pex sim views block die:
+	@echo "make $@: not built yet (see the open issues: extraction #3, views/block #6, die #8)"; exit 1
+
+clean:
+	rm -rf build/gds build/drc build/lvs build/check build/mutants build/devices build/tests

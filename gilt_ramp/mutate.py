@@ -1,0 +1,96 @@
+"""Damaged copies: small, stated transformations of a freshly generated cell's GDS, written
+under build/mutants/. Each must be caught by the check named in its docstring."""
+from pathlib import Path
+
+import klayout.db as db
+
+from . import template as T
+from .env import build_dir
+
+
+def _open(gds: Path, topcell: str):
+    ly = db.Layout()
+    ly.read(str(gds))
+    return ly, ly.cell(topcell)
+
+
+def _save(ly, name: str) -> Path:
+    out = build_dir("mutants") / f"{name}.gds"
+    ly.write(str(out))
+    return out
+
+
+def _layer(ly, name):
+    return ly.layer(*T.LAYERS[name])
+
+
+def metal1_spacing_cut(gds: Path, topcell: str, gap_um: float = 0.12) -> Path:
+    """Caught by the kit's DRC (M1.b = 0.18 um): widen the first gate-input stub of the bottom
+    channel sideways until it stands gap_um from the Metal1 strap beside it."""
+    ly, c = _open(gds, topcell)
+    li = _layer(ly, "Metal1")
+    m1 = db.Region(c.shapes(li))
+    m1.merge()
+    y = int(round(T.BOTTOM_CHANNEL_Y * 1000))
+    stubs = [p.bbox() for p in m1.each() if p.bbox().bottom <= y <= p.bbox().top and p.bbox().width() < 400
+             and p.bbox().bottom > 200]
+    stub = min(stubs, key=lambda b: b.left)
+    # the NMOS strap right of the stub starts at x = stub.right + ...; grow the stub's pad upwards
+    # and rightwards towards it
+    straps = [p.bbox() for p in m1.each() if p.bbox().bottom > stub.top and p.bbox().left > stub.left
+              and p.bbox().height() > 2000]
+    strap = min(straps, key=lambda b: b.left)
+    gap = int(round(gap_um * 1000))
+    c.shapes(li).insert(db.Box(stub.left, stub.bottom, strap.left - gap, stub.top))
+    c.shapes(li).insert(db.Box(strap.left - gap - 160, stub.top, strap.left - gap, strap.bottom + 200))
+    return _save(ly, f"{topcell}__m1_spacing")
+
+
+def remove_only_contact(gds: Path, topcell: str) -> Path:
+    """Caught by LVS (KLayout deck and netgen): delete the single Cont that joins the first
+    pass gate's NMOS gate (GatPoly) to its Metal1 gate pad, so that gate floats."""
+    ly, c = _open(gds, topcell)
+    cont, poly = _layer(ly, "Cont"), _layer(ly, "GatPoly")
+    polys = db.Region(c.shapes(poly))
+    on_poly = [s for s in c.shapes(cont).each() if not (polys & db.Region(s.bbox())).is_empty()]
+    victim = min(on_poly, key=lambda s: (s.bbox().bottom, s.bbox().left))
+    c.shapes(cont).erase(victim)
+    return _save(ly, f"{topcell}__no_gate_contact")
+
+
+def copy_kit_cell(kit_gds: Path, kit_cell: str, as_name: str) -> Path:
+    """Caught by the XOR check: a kit cell copied and renamed into the library."""
+    ly = db.Layout()
+    ly.read(str(kit_gds))
+    c = ly.cell(kit_cell)
+    c.flatten(True)
+    keep = c.cell_index()
+    for other in [x.cell_index() for x in ly.each_cell() if x.cell_index() != keep]:
+        if ly.is_valid_cell_index(other):
+            ly.delete_cell(other)
+    c.name = as_name
+    return _save(ly, f"{as_name}__kit_copy")
+
+
+def move_phase_track(gds: Path, topcell: str, phase: str = "PHI2", dy_um: float = 0.42) -> Path:
+    """Caught by the template checker: shift one phase track (and its label) off its stated y."""
+    ly, c = _open(gds, topcell)
+    y = int(round(T.PHASE_TRACK_Y[phase] * 1000))
+    dy = int(round(dy_um * 1000))
+    for name in ("Metal3", "Metal3.pin", "Metal3.text"):
+        li = _layer(ly, name)
+        for s in list(c.shapes(li).each()):
+            b = s.bbox()
+            if b.bottom <= y <= b.top:
+                s.transform(db.Trans(0, dy))
+    return _save(ly, f"{topcell}__moved_{phase}")
+
+
+def short_phase_tracks(gds: Path, topcell: str) -> Path:
+    """Caught by the device-free check (pins on separate nets): a Metal3 bar joining the PHI1
+    and PHI2 tracks."""
+    ly, c = _open(gds, topcell)
+    y1 = int(round(T.PHASE_TRACK_Y["PHI1"] * 1000))
+    y2 = int(round(T.PHASE_TRACK_Y["PHI2"] * 1000))
+    c.shapes(_layer(ly, "Metal3")).insert(db.Box(200, y1, 500, y2))
+    return _save(ly, f"{topcell}__phi_short")

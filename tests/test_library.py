@@ -1,0 +1,25 @@
+"""Every cell: kit DRC between taps, abutment array, LVS (KLayout and netgen), XOR, template."""
+import pytest
+
+from gilt_ramp import cells
+
+NAMES = sorted(cells.CELLS)
+
+
+@pytest.mark.parametrize("check", ["drc", "lvs_klayout", "lvs_netgen", "xor", "template"])
+@pytest.mark.parametrize("cell", NAMES)
+def test_cell(library_results, cell, check):
+    r = library_results["cells"][cell][check]
+    assert r["ok"], f"{cell} {check}: {r['detail']}"
+
+
+def test_abutment_array_drc_clean(library_results):
+    r = library_results["abutment"]
+    assert r["ok"], r["detail"]
+
+
+def test_crl_cells_have_the_papers_device_counts(library_results):
+    for n, c in library_results["cells"].items():
+        fam = cells.family(n)
+        want = {"crl_buf": 20, "crl_inv": 20, "crl_nand2": 36}.get(fam, 0)
+        assert c["devices"] == want, n

@@ -1,0 +1,62 @@
+# gilt-ramp
+
+A charge-recovery (adiabatic) cell library for IHP SG13G2, after Younis and Knight's
+Charge Recovery Logic (CRL): dual-rail pass-gate gates on ramped power clocks, on a row template
+whose four phases run on fixed Metal3 tracks. 1.2 V `sg13_lv_nmos` / `sg13_lv_pmos` devices from
+Magic's device generators, placed and wired with `klayout.db`.
+
+## Set-up and use (a fresh machine)
+
+    make          # sets up build/venv, builds every cell into build/gds/
+    make test     # every check: kit DRC, LVS (KLayout deck and netgen), XOR, template, damaged copies
+
+Both install what they need themselves (a Python venv from `pyproject.toml`; `klayout` and
+`pytest` from PyPI). The EDA tools (magic, netgen, klayout, ngspice) and the kit
+(`$PDK_ROOT/ihp-sg13g2`, default `/opt/pdk`) are used where they lie; the kit's DRC/LVS scripts run
+under `$PYTHON_EXE` (default `/opt/eda/bin/python`).
+
+Other targets: `make drc`, `make lvs` (the checks alone, in parallel, `JOBS=n`), `make report`
+(rewrites `reports/cells.md`), `make docs` (rewrites `docs/template.md` from the template module),
+`make clean`. `make pex sim views block die` are not built yet and say so.
+
+## Command line (`build/venv/bin/gilt-ramp`)
+
+    gilt-ramp cells                  # list the cells
+    gilt-ramp build CELL             # write build/gds/CELL.gds; the path is the last line
+    gilt-ramp schematic CELL         # path of the hand-written schematic
+    gilt-ramp drc CELL               # kit DRC (--no_density) of CELL between two tap cells
+    gilt-ramp lvs CELL               # kit KLayout LVS and Magic+netgen; exit 1 on a mismatch
+    gilt-ramp xor CELL | template CELL
+    gilt-ramp check [--jobs N] [--only drc|lvs]
+
+`drc`, `lvs`, `xor` and `template` take `--gds FILE` to check another file (e.g. a damaged copy).
+An unknown cell name is one clear error (exit 2).
+
+## Cells
+
+| cell | what |
+|---|---|
+| `gr_crlbuf_p1..p4` | CRL dual-rail buffer: 8 pass gates (4 SET, 4 RESET) + 4 clamps, 20 devices |
+| `gr_crlinv_p1..p4` | CRL dual-rail inverter (Y = /A), 20 devices |
+| `gr_crlnand2_p1..p4` | CRL AND/NAND2 (paper fig. 1): S1-S8, R1-R8 + 4 clamps, 36 devices |
+| `gr_tap` | substrate and n-well ties |
+| `gr_fill1`, `gr_fill2` | fill |
+
+A signal `X` is four wires: `X_N`, `X_P` (true, driving n and p gates) and `XB_N`, `XB_P`
+(complement); `RX_*` are the RESET copies. The suffix `pK` names the phase pair the cell's top/bottom
+rails are tied to (see `docs/template.md`). Every CRL cell carries its own ties under the rails.
+
+## Layout of the repository
+
+    gilt_ramp/template.py        every number of the row and the kit layer names (one place)
+    gilt_ramp/devices.py         Magic device generation (sg13_lv_nmos / sg13_lv_pmos)
+    gilt_ramp/layout.py          shared placing / wiring / channel routing / pins
+    gilt_ramp/cells/<cell>.py    one generator a cell family
+    cells/<cell>/<cell>.cdl      hand-written schematics (never derived from layout)
+    gilt_ramp/checks.py          kit DRC, kit LVS, netgen, XOR, device-free check
+    gilt_ramp/template_check.py  every cell against the template
+    gilt_ramp/mutate.py          damaged copies for the tests
+    docs/template.md             generated from template.py, checked in CI
+    reports/cells.md             one row a cell (make report)
+
+Nothing generated is committed: GDS, extraction and check runs live under `build/`.
