@@ -23,6 +23,8 @@ venv: $(VENV)/.installed
 cells: venv
 	@echo "== cells: Magic device generators + klayout.db placement/wiring"
 	$(GR) build all
+	@echo "== pictures: build/pictures/<cell>.png"
+	$(GR) picture all
 
 drc: venv
 	@echo "== drc: kit run_drc.py --no_density, every cell between taps + abutment array"

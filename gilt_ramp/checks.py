@@ -99,6 +99,7 @@ def lvs_klayout(gds: Path, cdl: Path, topcell: str, run_dir: Path) -> Result:
 def magic_extract(gds: Path, topcell: str, out_dir: Path, style="lvs") -> Path:
     """Magic extraction of one cell. style 'lvs': ngspice(lvs) netlist for netgen;
     style 'pex': C and coupling C (no threshold) for simulation."""
+    out_dir, gds = Path(out_dir).resolve(), Path(gds).resolve()
     out_dir.mkdir(parents=True, exist_ok=True)
     out = out_dir / f"{topcell}_{style}.spice"
     lines = [f"gds read {gds}", f"load {topcell}", "select top cell"]
@@ -119,7 +120,10 @@ def magic_extract(gds: Path, topcell: str, out_dir: Path, style="lvs") -> Path:
     return out
 
 
-def lvs_netgen(gds: Path, cdl: Path, topcell: str, run_dir: Path) -> Result:
+def lvs_netgen(gds: Path, cdl: Path, topcell: str, run_dir: Path, device_free=False) -> Result:
+    """device_free: for tap/fill cells netgen compares pins only (it reports a circuit without
+    elements as "Not checked"); pass needs equal pin lists and no device in Magic's netlist."""
+    run_dir, cdl = Path(run_dir).resolve(), Path(cdl).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     spice = magic_extract(gds, topcell, run_dir, "lvs")
     setup = pdk_root() / "libs.tech/netgen/ihp-sg13g2_setup.tcl"
@@ -128,6 +132,13 @@ def lvs_netgen(gds: Path, cdl: Path, topcell: str, run_dir: Path) -> Result:
              cwd=run_dir)
     text = out.read_text(errors="replace") if out.exists() else ""
     (run_dir / "netgen.log").write_text(r.stdout + r.stderr)
+    if device_free:
+        devs = [l for l in spice.read_text().splitlines() if l[:1] in ("M", "X", "R", "C", "D")]
+        if devs:
+            return Result(False, f"netgen: {len(devs)} devices extracted from a device-free cell")
+        if "Cell pin lists are equivalent" in text:
+            return Result(True, "no devices, pin lists equivalent")
+        return Result(False, f"netgen: pin lists differ (see {out})")
     if "Property errors" in text:
         return Result(False, f"netgen: property errors (see {out})")
     if "match uniquely" in text and "do not match" not in text.split("Final result")[-1]:
@@ -155,18 +166,19 @@ def devicefree(gds: Path, topcell: str, run_dir: Path) -> Result:
 
 
 def label_shorts(gds: Path, topcell: str):
-    """Nets of the metal stack (Metal1..Metal3 with Cont/Via1/Via2) carrying two pin names."""
+    """Nets of the metal stack (Activ, Metal1..Metal5 and their vias) carrying two pin names."""
     ly = db.Layout()
     ly.read(str(gds))
     top = ly.cell(topcell)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
     regs = {}
-    for name in ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Activ", "Cont"):
+    for name in ("Activ", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5"):
         regs[name] = l2n.make_layer(ly.layer(*T.LAYERS[name]), name)
-    for name in ("Metal1", "Metal2", "Metal3"):
+    for name in ("Metal1", "Metal2", "Metal3", "Metal5"):
         lbl = l2n.make_text_layer(ly.layer(*T.LAYERS[name + ".text"]), name + "_lbl")
         l2n.connect(regs[name], lbl)
-    for a, v, b in (("Activ", "Cont", "Metal1"), ("Metal1", "Via1", "Metal2"), ("Metal2", "Via2", "Metal3")):
+    for a, v, b in (("Activ", "Cont", "Metal1"), ("Metal1", "Via1", "Metal2"), ("Metal2", "Via2", "Metal3"),
+                    ("Metal3", "Via3", "Metal4"), ("Metal4", "Via4", "Metal5")):
         l2n.connect(regs[a]); l2n.connect(regs[v]); l2n.connect(regs[b])
         l2n.connect(regs[a], regs[v]); l2n.connect(regs[v], regs[b])
     l2n.extract_netlist()

@@ -2,6 +2,7 @@
 
   gilt-ramp cells                 list the cells
   gilt-ramp build CELL|all        write build/gds/CELL.gds (path printed last)
+  gilt-ramp picture CELL|all      PNG of the layout in build/pictures
   gilt-ramp schematic CELL        print the path of the hand-written schematic
   gilt-ramp drc CELL [--gds F]    the kit's DRC (--no_density) on CELL between two tap cells
   gilt-ramp lvs CELL [--gds F]    LVS: kit KLayout deck and Magic + netgen
@@ -34,6 +35,8 @@ def main(argv=None):
     ap = argparse.ArgumentParser(prog="gilt-ramp", description="gilt-ramp charge-recovery cell library")
     sub = ap.add_subparsers(dest="cmd", required=True)
     sub.add_parser("cells", help="list the cells")
+    p = sub.add_parser("picture", help="PNG of a cell's layout in build/pictures")
+    p.add_argument("cell")
     for name in ("build", "schematic"):
         p = sub.add_parser(name)
         p.add_argument("cell")
@@ -65,6 +68,12 @@ def _dispatch(args):
     if args.cmd in ("build", "schematic", "drc", "lvs", "xor", "template"):
         if not (args.cmd == "build" and args.cell == "all"):
             cells.family(args.cell)          # UnknownCell -> one clear error
+    if args.cmd == "picture":
+        names = sorted(cells.CELLS) if args.cell == "all" else [args.cell]
+        for n in names:
+            cells.family(n)
+            print(library.picture(n))
+        return 0
     if args.cmd == "build":
         print(library.build_all() if args.cell == "all" else library.build_cell(args.cell))
         return 0

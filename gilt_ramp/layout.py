@@ -7,9 +7,10 @@ rails, well/substrate ties, NWell/pSD bands and the four phase tracks, then rout
 * bottom channel (one Metal2 track): n-side gate inputs;
 * top channel (one Metal2 track): p-side gate inputs;
 * middle channel (Metal2 tracks on template.MIDDLE_TRACKS_Y, Via1 onto the Metal1 straps):
-  outputs, inner series nodes, and the cell's top/bottom power-clock rails, which jog up/down
-  in Metal2 at the cell's left (top rail) and right (bottom rail) edge to a Via2 on their
-  Metal3 phase track.
+  outputs and inner series nodes. A strap on the cell's top or bottom power-clock rail
+  reaches its Metal3 phase track directly: the phase tracks lie over middle tracks, so the strap
+  gets a stacked Via1..Via4 (with Metal2..Metal4 pads) there. No Metal2 bus carries a phase along the cell,
+  which keeps the phases' coupling into the (floating, idle) outputs small.
 
 Tracks are given to nets by the left-edge algorithm; a net that does not fit raises
 ChannelOverflow (the template is fixed: a cell that needs more tracks must be redrawn).
@@ -42,7 +43,7 @@ M1S = u(T.RULES["M1.b"])
 COLUMN_GAP = u(0.24)                  # Activ/Metal1 clearance between neighbouring columns
 STUB_W = u(0.26)                      # gate stub width (= Magic's gate pad width)
 DSTUB_W = u(0.21)                     # clamp drain stub width (Via1 + 2 x 0.01)
-JOG_X = u(0.21)                       # centre of the phase jog column from the cell edge
+RAIL_PAD = u(0.36)                    # half-length of the Metal2..Metal4 pads of a rail's via stack (area)
 
 
 M1_MIN_AREA = 0.09e6                  # M1.d, dbu^2
@@ -79,6 +80,14 @@ class Clamp:
 
 
 @dataclass
+class RailStrap:
+    """A bare Metal1 strap on a power-clock rail, spanning the middle channel like a pass gate's
+    strap: it balances the coupling of the neighbouring output strap (its own rail on one side,
+    this opposite rail on the other), so an idle, floating output is not pushed at RESET."""
+    net: str
+
+
+@dataclass
 class Terminal:
     net: str
     x: int                    # centre x of the via column
@@ -86,7 +95,8 @@ class Terminal:
     hi: int = None
     stub_from: int = None     # y where a stub starts (edge of a pad/strip)
     stub_x: tuple = None      # (x1, x2) of the stub
-    jog: bool = False         # Metal2-only phase jog terminal
+    rail: bool = False        # strap on a phase: stacked Via1/Via2 to its track
+    col: int = 0              # column index
     tracks: object = None     # predicate on a track's y (None: every track)
     attached: int = 0         # height of the pad the stub continues (for the M1 area rule)
 
@@ -111,6 +121,7 @@ class RowCell:
         self.W = None
         self.H = u(T.ROW_HEIGHT)
         self.n_devices = 0
+        self.n_cols = 0
 
     # ---------------------------------------------------------------- drawing primitives
     def layer(self, lname):
@@ -124,8 +135,12 @@ class RowCell:
     def via1(self, x, y):
         self.box("Via1", x - HV, y - HV, x + HV, y + HV)
 
-    def via2(self, x, y):
-        self.box("Via2", x - HV, y - HV, x + HV, y + HV)
+    def rail_stack(self, x, y):
+        """Via2..Via4 with Metal3/Metal4 pads above a rail's Metal2 pad, up to its phase track."""
+        for via, metal in (("Via2", "Metal3"), ("Via3", "Metal4"), ("Via4", None)):
+            self.box(via, x - HV, y - HV, x + HV, y + HV)
+            if metal:
+                self.box(metal, x - RAIL_PAD, y - M2W // 2, x + RAIL_PAD, y + M2W // 2)
 
     def label(self, lname, net, b: db.Box):
         self.box(lname + ".pin", b.left, b.bottom, b.right, b.top)
@@ -150,6 +165,7 @@ class RowCell:
 
     # ---------------------------------------------------------------- columns
     def _advance(self, half_width):
+        self.n_cols += 1
         xc = self.x + half_width
         self.x = xc + half_width + COLUMN_GAP
         return xc
@@ -157,8 +173,19 @@ class RowCell:
     def add(self, col):
         if isinstance(col, PassGate):
             self._pass_gate(col)
+        elif isinstance(col, RailStrap):
+            self._rail_strap(col)
         else:
             self._clamp(col)
+
+    def _rail_strap(self, r: RailStrap):
+        ndev, pdev = load("npass1"), load("ppass1")
+        w = ndev.strips[0].width()
+        xc = self._advance(w // 2)
+        dn = u(T.NMOS_ACTIVE_BOTTOM) - ndev.active.bottom
+        dp = u(T.PMOS_ACTIVE_TOP) - pdev.active.top
+        strap = self.box("Metal1", xc - w // 2, ndev.strips[0].bottom + dn, xc + w // 2, pdev.strips[0].top + dp)
+        self.terms["middle"].append(Terminal(r.net, xc, lo=strap.bottom, hi=strap.top, col=self.n_cols))
 
     def _pass_gate(self, g: PassGate):
         f = g.fingers
@@ -170,7 +197,8 @@ class RowCell:
         nets = [g.a, g.b] if f == 1 else [g.a, g.b, g.a]
         for ns, ps, net in zip(nstrips, pstrips, nets):
             strap = self.box("Metal1", ns.left, ns.bottom, ns.right, ps.top)
-            self.terms["middle"].append(Terminal(net, strap.center().x, lo=strap.bottom, hi=strap.top))
+            self.terms["middle"].append(Terminal(net, strap.center().x, lo=strap.bottom, hi=strap.top,
+                                                 col=self.n_cols))
         # gate pads (joined across fingers) and stubs to the gate channels
         self.box("Metal1", npad.left, npad.bottom, npad.right, npad.top)
         self.box("Metal1", ppad.left, ppad.bottom, ppad.right, ppad.top)
@@ -233,16 +261,15 @@ class RowCell:
             self._ties()
         for ph, y in T.PHASE_TRACK_Y.items():
             hw = u(T.PHASE_TRACK_WIDTH) // 2
-            b = self.box("Metal3", 0, u(y) - hw, W, u(y) + hw)
-            self.label("Metal3", ph, b)
-        if top_rail:
-            self.terms["middle"].append(Terminal(top_rail, JOG_X, jog=True))
-        if bot_rail:
-            self.terms["middle"].append(Terminal(bot_rail, W - JOG_X, jog=True))
+            b = self.box(T.PHASE_TRACK_LAYER, 0, u(y) - hw, W, u(y) + hw)
+            self.label(T.PHASE_TRACK_LAYER, ph, b)
+        for t in self.terms["middle"]:
+            if t.net in (top_rail, bot_rail):      # one short pad a column, on the phase's own track
+                py = u(T.PHASE_TRACK_Y[t.net])
+                t.net, t.rail, t.tracks = f"{t.net}#{t.col}", True, (lambda ty, py=py: ty == py)
         self._route("bottom", [u(T.BOTTOM_CHANNEL_Y)], pin_nets)
         self._route("top", [u(T.TOP_CHANNEL_Y)], pin_nets)
-        self._route("middle", [u(y) for y in T.MIDDLE_TRACKS_Y], pin_nets,
-                    phase_of={top_rail: T.PHASE_TRACK_Y.get(top_rail), bot_rail: T.PHASE_TRACK_Y.get(bot_rail)})
+        self._route("middle", [u(y) for y in T.MIDDLE_TRACKS_Y], pin_nets)
         self.box("prBoundary", 0, 0, W, H)
         return self
 
@@ -261,15 +288,16 @@ class RowCell:
             self.box("Cont", x - c, H - c, x + c, H + c)
 
     # ---------------------------------------------------------------- routing
-    def _route(self, channel, tracks, pin_nets, phase_of=None):
+    def _route(self, channel, tracks, pin_nets):
         by_net = {}
         for t in self.terms[channel]:
             by_net.setdefault(t.net, []).append(t)
         def extent(ts):
-            lo = min(t.x - (M2W // 2 if t.jog else LAND) for t in ts)
-            hi = max(t.x + (M2W // 2 if t.jog else LAND) for t in ts)
+            lo = min(t.x - (RAIL_PAD if t.rail else LAND) for t in ts)
+            hi = max(t.x + (RAIL_PAD if t.rail else LAND) for t in ts)
             return lo, hi
-        order = sorted(by_net, key=lambda n: extent(by_net[n])[0])
+        # rail pads have one possible track: place them first, then left-edge for the rest
+        order = sorted(by_net, key=lambda n: (not any(t.rail for t in by_net[n]), extent(by_net[n])[0]))
         used = {i: [] for i in range(len(tracks))}      # track -> [(lo, hi)]
         assign = {}
         for net in order:
@@ -289,12 +317,9 @@ class RowCell:
             lo, hi = extent(ts)
             self.box("Metal2", lo, ty - M2W // 2, hi, ty + M2W // 2)
             for t in ts:
-                if t.jog:
-                    py = u(phase_of[net])
-                    self.box("Metal2", t.x - M2W // 2, min(ty, py) - LAND, t.x + M2W // 2, max(ty, py) + LAND)
-                    self.via2(t.x, py)
-                    continue
                 self.via1(t.x, ty)
+                if t.rail:
+                    self.rail_stack(t.x, ty)
                 if t.lo is not None:
                     continue
                 x1, x2 = t.stub_x

@@ -121,3 +121,19 @@ def abutment_array(names, row_width_um=300.0, top="gr_abut") -> Path:
             t.insert(db.CellInstArray(c.cell_index(), tr))
             x += wn
     return _save(ly, build_dir("gds") / f"{top}.gds")
+
+
+def picture(name: str, width_px: int = 1600) -> Path:
+    """PNG of a cell's layout (klayout.lay, all layers) in build/pictures/."""
+    import klayout.lay as lay
+    gds = cell_gds(name)
+    if not gds.exists():
+        build_cell(name)
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    view.max_hier()
+    view.zoom_fit()
+    bb = view.active_cellview().layout().top_cell().dbbox()
+    out = build_dir("pictures") / f"{name}.png"
+    view.save_image(str(out), width_px, max(200, int(width_px * bb.height() / max(bb.width(), 1e-3))))
+    return out

@@ -77,7 +77,8 @@ def move_phase_track(gds: Path, topcell: str, phase: str = "PHI2", dy_um: float 
     ly, c = _open(gds, topcell)
     y = int(round(T.PHASE_TRACK_Y[phase] * 1000))
     dy = int(round(dy_um * 1000))
-    for name in ("Metal3", "Metal3.pin", "Metal3.text"):
+    PL = T.PHASE_TRACK_LAYER
+    for name in (PL, PL + ".pin", PL + ".text"):
         li = _layer(ly, name)
         for s in list(c.shapes(li).each()):
             b = s.bbox()
@@ -87,10 +88,10 @@ def move_phase_track(gds: Path, topcell: str, phase: str = "PHI2", dy_um: float 
 
 
 def short_phase_tracks(gds: Path, topcell: str) -> Path:
-    """Caught by the device-free check (pins on separate nets): a Metal3 bar joining the PHI1
-    and PHI2 tracks."""
+    """Caught by the device-free check (pins on separate nets): a bar on the phase layer joining
+    the PHI1 and PHI2 tracks."""
     ly, c = _open(gds, topcell)
     y1 = int(round(T.PHASE_TRACK_Y["PHI1"] * 1000))
     y2 = int(round(T.PHASE_TRACK_Y["PHI2"] * 1000))
-    c.shapes(_layer(ly, "Metal3")).insert(db.Box(200, y1, 500, y2))
+    c.shapes(_layer(ly, T.PHASE_TRACK_LAYER)).insert(db.Box(200, y1, 500, y2))
     return _save(ly, f"{topcell}__phi_short")

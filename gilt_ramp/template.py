@@ -15,7 +15,10 @@ Row picture (unflipped row; y grows upwards, cell origin at lower-left):
               bottom channel: Metal2 buses of the n-side gate inputs (BOTTOM_CHANNEL_Y)
     y = 0     ===== VSS rail (Metal1, centred on the edge) ===== substrate ties (tap cells)
 
-    Power-clock (phase) tracks: Metal3, horizontal, full cell width, on PHASE_TRACK_Y.
+    Power-clock (phase) tracks: Metal5, horizontal, full cell width, on PHASE_TRACK_Y, reached
+    from a rail strap by a Via1..Via4 stack. Metal5 rather than Metal3 keeps the swinging phases
+    far from the cells' Metal2 output buses (the idle outputs float and must hold within 5 %),
+    and leaves Metal3/Metal4 free for routing between cells.
 """
 
 # --- kit layers: name -> (GDS layer, datatype), names as in the kit's sg13g2.map / DRC deck
@@ -35,6 +38,12 @@ LAYERS = {
     "Metal3": (30, 0),
     "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "Metal5.pin": (67, 2),
+    "Metal5.text": (67, 25),
     "NWell": (31, 0),
     "prBoundary": (189, 4),
 }
@@ -42,6 +51,7 @@ LAYERS = {
 # --- the kit's rules this template is built on (sg13g2 DRC deck, values in um)
 RULES = {
     "M1.a": 0.16, "M1.b": 0.18, "M2.a": 0.20, "M2.b": 0.21, "M3.a": 0.20, "M3.b": 0.21,
+    "M5.b": 0.21,
     "V1.a": 0.19, "V1.b": 0.22, "V2.a": 0.19, "V2.b": 0.22,
     "V1.c1": 0.05, "M2.c1": 0.05, "M3.c1": 0.05, "V1.c": 0.01, "M2.c": 0.005,
     "Act.b": 0.21, "NW.c": 0.31, "NW.d": 0.31, "NW.e": 0.24, "pSD.c": 0.18,
@@ -75,13 +85,14 @@ NWELL_BOTTOM = PMOS_ACTIVE_BOTTOM - RULES["NW.c"] - 0.10                  # NWel
 NWELL_TOP = ROW_HEIGHT + 0.39                                             # encloses the edge n-tie (NW.e)
 PSD_BOTTOM = PMOS_ACTIVE_BOTTOM - 0.30                                    # pSD band over the PMOS row
 PSD_TOP = PMOS_ACTIVE_TOP + 0.44                                          # covers gate-contact end caps
-EDGE_MARGIN = 0.62        # device-free margin each side: phase jog column (Metal2) + Activ half-space
+EDGE_MARGIN = 0.32        # device-free margin each side: a rail's Metal2 pad stays 0.105 um inside the edge
 
 # --- power-clock tracks
 PHASES = ("PHI1", "PHI2", "PHI1B", "PHI2B")   # four 50%-duty phases, each a quarter period later
-PHASE_TRACK_LAYER = "Metal3"
+PHASE_TRACK_LAYER = "Metal5"
 PHASE_TRACK_WIDTH = 0.44
-PHASE_TRACK_Y = {"PHI1": 1.26, "PHI2": 2.10, "PHI1B": 2.94, "PHI2B": 3.78}
+# on middle tracks 0, 2, 4, 6: a rail strap reaches its phase with a stacked Via1/Via2, no Metal2 bus
+PHASE_TRACK_Y = {"PHI1": 1.215, "PHI2": 2.055, "PHI1B": 2.895, "PHI2B": 3.735}
 PHASE_PAIRS = {           # CRL cell variant -> (top rail, bottom rail)
     1: ("PHI1", "PHI1B"),
     2: ("PHI2", "PHI2B"),
@@ -115,11 +126,11 @@ def check_consistency():
     errs = []
     if round(ROW_HEIGHT / 0.005) * 0.005 != ROW_HEIGHT:
         errs.append("row height off grid")
-    if neighbour_track_spacing() < RULES["M3.b"]:
+    if neighbour_track_spacing() < RULES["M5.b"]:
         errs.append("phase tracks of neighbouring rows closer than M3.b")
     ys = sorted(PHASE_TRACK_Y.values())
     for a, b in zip(ys, ys[1:]):
-        if b - a - PHASE_TRACK_WIDTH < RULES["M3.b"]:
+        if b - a - PHASE_TRACK_WIDTH < RULES["M5.b"]:
             errs.append("phase tracks closer than M3.b")
     if NWELL_BOTTOM - NMOS_ACTIVE_TOP < RULES["NW.d"]:
         errs.append("NWell too close to NMOS active")

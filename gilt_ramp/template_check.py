@@ -4,12 +4,12 @@ Rules checked (each violation is one line of text):
   T1 boundary   prBoundary is (0, 0, W, ROW_HEIGHT) with W a multiple of SITE_WIDTH
   T2 rails      Metal1 covers the VSS rail [0,W] x [-RAIL/2, RAIL/2] and the VDD rail at H,
                 labelled VSS and VDD
-  T3 phases     Metal3 is exactly the four phase tracks: full width, stated y and width,
-                each labelled with its phase name; nothing else on Metal3
-  T4 edges      Metal1/Metal2/Metal3 stay within x in [0, W]; all metal within the row
+  T3 phases     the phase layer (Metal5) is exactly the four phase tracks: full width, stated
+                y and width, each labelled with its phase name; nothing else on it
+  T4 edges      Metal1..Metal5 stay within x in [0, W]; all metal within the row
                 (y in [-RAIL/2, H + RAIL/2]), so a neighbouring row never shares a phase
   T5 wells      NWell covers [0, W] x [NWELL_BOTTOM, H]
-  T6 vias       Via2 only on phase tracks; a CRL cell ties exactly two phases (one pair of
+  T6 vias       Via4 only on phase tracks; a CRL cell ties exactly two phases (one pair of
                 template.PHASE_PAIRS)
 """
 from pathlib import Path
@@ -59,10 +59,11 @@ def check(gds: Path, topcell: str):
             errs.append(f"T2 {net} rail not fully drawn on Metal1 at y={y / 1000}")
         if not any(t == net and rail.bbox().contains(p) for t, p in labels1):
             errs.append(f"T2 {net} rail not labelled")
-    m3 = _reg(ly, c, "Metal3")
+    PL = T.PHASE_TRACK_LAYER
+    m3 = _reg(ly, c, PL)
     tracks = db.Region()
     hw = u(T.PHASE_TRACK_WIDTH) // 2
-    labels3 = _texts(ly, c, "Metal3.text")
+    labels3 = _texts(ly, c, PL + ".text")
     for ph, y in T.PHASE_TRACK_Y.items():
         b = db.Box(0, u(y) - hw, W, u(y) + hw)
         tracks.insert(b)
@@ -72,8 +73,8 @@ def check(gds: Path, topcell: str):
             errs.append(f"T3 phase track {ph} not labelled {ph}")
     extra = m3 - tracks
     if not extra.is_empty():
-        errs.append(f"T3 Metal3 outside the phase tracks: {extra.bbox()}")
-    for name in ("Metal1", "Metal2", "Metal3"):
+        errs.append(f"T3 {PL} outside the phase tracks: {extra.bbox()}")
+    for name in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5"):
         bb = _reg(ly, c, name).bbox()
         if bb.empty():
             continue
@@ -85,9 +86,9 @@ def check(gds: Path, topcell: str):
     band = db.Region(db.Box(0, u(T.NWELL_BOTTOM), W, H))
     if not (band - nw).is_empty():
         errs.append("T5 NWell band not covering [0,W] x [NWELL_BOTTOM, H]")
-    v2 = _reg(ly, c, "Via2")
+    v2 = _reg(ly, c, "Via4")
     if not (v2 - tracks).is_empty():
-        errs.append("T6 Via2 off the phase tracks")
+        errs.append("T6 Via4 off the phase tracks")
     tied = sorted(ph for ph, y in T.PHASE_TRACK_Y.items()
                   if not (v2 & db.Region(db.Box(0, u(y) - hw, W, u(y) + hw))).is_empty())
     has_devices = not _reg(ly, c, "GatPoly").is_empty()

@@ -59,7 +59,7 @@ pair; the variant suffix names it:
 {T.phase_edge_clearance():.2f} um from both row edges, so the nearest track of the neighbouring
 row is {T.neighbour_track_spacing():.2f} um away (flipped neighbour: mirror image about the shared
 edge, 2 x {T.phase_edge_clearance():.2f}; unflipped neighbour: shifted by H), against
-{T.PHASE_TRACK_LAYER} spacing {T.RULES['M3.b']} um: two rows' phase tracks can never touch or merge.
+{T.PHASE_TRACK_LAYER} spacing {T.RULES['M5.b']} um: two rows' phase tracks can never touch or merge.
 Each row is fed its phases at its own ends.
 
 ## Checked

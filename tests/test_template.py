@@ -8,8 +8,8 @@ def test_template_consistent_with_kit_rules():
 
 def test_phase_tracks_never_shared_with_neighbour_row():
     # flipped and unflipped neighbours: the nearest foreign track is beyond Metal3 spacing
-    assert T.neighbour_track_spacing() >= T.RULES["M3.b"]
-    assert T.phase_edge_clearance() * 2 >= T.RULES["M3.b"]
+    assert T.neighbour_track_spacing() >= T.RULES["M5.b"]
+    assert T.phase_edge_clearance() * 2 >= T.RULES["M5.b"]
 
 
 def test_every_phase_pair_is_complementary():

@@ -12,22 +12,27 @@ pair: NMOS Y_N->VSS gated by YB_N and YB_N->VSS gated by Y_N; PMOS Y_P->VDD gate
 YB_P->VDD gated by Y_P. Variants p1..p4 tie TOP/BOT to template.PHASE_PAIRS[k].
 """
 from .. import template as T
-from ..layout import Clamp, PassGate, RowCell
+from ..layout import Clamp, PassGate, RailStrap, RowCell
 
 INPUTS = ["A_N", "A_P", "AB_N", "AB_P", "RA_N", "RA_P", "RAB_N", "RAB_P"]
 OUTPUTS = ["Y_N", "Y_P", "YB_N", "YB_P"]
 
 
+# PMOS clamps first, NMOS clamps next: Y_P and YB_P buses meet only over the PMOS clamps,
+# Y_N and YB_N only over the NMOS clamps, and Y_P never meets YB_N.
+CLAMPS = [Clamp(False, "YB_P", "Y_P"), Clamp(False, "Y_P", "YB_P"),
+          Clamp(True, "YB_N", "Y_N"), Clamp(True, "Y_N", "YB_N")]
+
+
 def columns(invert=False):
+    """Y networks, then the four clamps, then the YB networks: the Y and YB Metal2 buses meet
+    only over the clamps, so a driven output couples little into its idle twin."""
     yn, yp, ybn, ybp = ("YB_N", "YB_P", "Y_N", "Y_P") if invert else ("Y_N", "Y_P", "YB_N", "YB_P")
-    cols = []
-    for (cn, cp), (outn, outp) in ((("A_N", "A_P"), (yn, yp)), (("RA_N", "RA_P"), (yn, yp)),
-                                   (("AB_N", "AB_P"), (ybn, ybp)), (("RAB_N", "RAB_P"), (ybn, ybp))):
-        cols.append(PassGate(cn, cp, "TOP", outn))
-        cols.append(PassGate(cn, cp, "BOT", outp))
-    cols += [Clamp(True, "YB_N", "Y_N"), Clamp(True, "Y_N", "YB_N"),
-             Clamp(False, "YB_P", "Y_P"), Clamp(False, "Y_P", "YB_P")]
-    return cols
+    def pair(cn, cp, outn, outp):
+        return [PassGate(cn, cp, "TOP", outn), PassGate(cn, cp, "BOT", outp)]
+    return (pair("A_N", "A_P", yn, yp) + pair("RA_N", "RA_P", yn, yp) + [RailStrap("TOP")]
+            + CLAMPS
+            + pair("AB_N", "AB_P", ybn, ybp) + pair("RAB_N", "RAB_P", ybn, ybp) + [RailStrap("TOP")])
 
 
 def build_row(name, cols, variant):
@@ -35,9 +40,11 @@ def build_row(name, cols, variant):
     cell = RowCell(name)
     for c in cols:
         # the row's own rail names: the phases this variant is tied to
+        rail = {"TOP": top, "BOT": bot}
         if isinstance(c, PassGate):
-            c = PassGate(c.gate_n, c.gate_p, {"TOP": top, "BOT": bot}.get(c.a, c.a),
-                         {"TOP": top, "BOT": bot}.get(c.b, c.b), c.fingers)
+            c = PassGate(c.gate_n, c.gate_p, rail.get(c.a, c.a), rail.get(c.b, c.b), c.fingers)
+        elif isinstance(c, RailStrap):
+            c = RailStrap(rail[c.net])
         cell.add(c)
     return cell.finish(top_rail=top, bot_rail=bot, pin_nets=PIN_NETS)
 

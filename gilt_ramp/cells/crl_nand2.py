@@ -12,21 +12,22 @@ Sizing rule (equal RC on both networks): a parallel-network pass gate is one fin
 (NMOS 0.50/0.13, PMOS 1.00/0.13); a series-network pass gate is two fingers (NMOS 2 x 0.50,
 PMOS 2 x 1.00), so the series path TOP->YB_N has the resistance of one parallel branch.
 """
-from ..layout import Clamp, PassGate
-from .crl_buf import build_row
+from ..layout import PassGate, RailStrap
+from .crl_buf import CLAMPS, build_row
 
 
 def columns():
+    """Parallel (Y) networks, the clamps, then the series (YB) networks: Y and YB buses meet
+    only over the clamps."""
     cols = []
     for sig in ("A", "RA", "B", "RB"):                # parallel networks, one finger
         cols.append(PassGate(f"{sig}B_N", f"{sig}B_P", "TOP", "Y_N"))
         cols.append(PassGate(f"{sig}B_N", f"{sig}B_P", "BOT", "Y_P"))
+    cols += [RailStrap("TOP")] + CLAMPS
     for sig, (na, nb), (pa, pb) in (("A", ("TOP", "M1"), ("BOT", "M2")), ("RA", ("TOP", "M1"), ("BOT", "M2")),
                                     ("B", ("YB_N", "M1"), ("YB_P", "M2")), ("RB", ("YB_N", "M1"), ("YB_P", "M2"))):
         cols.append(PassGate(f"{sig}_N", f"{sig}_P", na, nb, fingers=2))
         cols.append(PassGate(f"{sig}_N", f"{sig}_P", pa, pb, fingers=2))
-    cols += [Clamp(True, "YB_N", "Y_N"), Clamp(True, "Y_N", "YB_N"),
-             Clamp(False, "YB_P", "Y_P"), Clamp(False, "Y_P", "YB_P")]
     return cols
 
 

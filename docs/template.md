@@ -26,15 +26,15 @@ Rows alternate (every other row flipped about x, MX) so that VDD meets VDD and V
 as in the kit's own rows.
 
 ## Power-clock tracks
-The four phases run on horizontal Metal3 tracks over the full width of every
+The four phases run on horizontal Metal5 tracks over the full width of every
 cell, so they are continuous across abutting cells; each cell labels all four.
 
 | phase | layer | centre y | width |
 |---|---|---|---|
-| PHI1 | Metal3 | 1.260 | 0.44 |
-| PHI2 | Metal3 | 2.100 | 0.44 |
-| PHI1B | Metal3 | 2.940 | 0.44 |
-| PHI2B | Metal3 | 3.780 | 0.44 |
+| PHI1 | Metal5 | 1.215 | 0.44 |
+| PHI2 | Metal5 | 2.055 | 0.44 |
+| PHI1B | Metal5 | 2.895 | 0.44 |
+| PHI2B | Metal5 | 3.735 | 0.44 |
 
 A CRL cell connects its top rail (swings up to SET) and its bottom rail (swings down) to one
 pair; the variant suffix names it:
@@ -47,10 +47,10 @@ pair; the variant suffix names it:
 | p4 | PHI2B | PHI2 |
 
 **Never shared with the neighbouring row.** Every track lies at least
-1.04 um from both row edges, so the nearest track of the neighbouring
-row is 2.08 um away (flipped neighbour: mirror image about the shared
-edge, 2 x 1.04; unflipped neighbour: shifted by H), against
-Metal3 spacing 0.21 um: two rows' phase tracks can never touch or merge.
+0.99 um from both row edges, so the nearest track of the neighbouring
+row is 1.99 um away (flipped neighbour: mirror image about the shared
+edge, 2 x 0.99; unflipped neighbour: shifted by H), against
+Metal5 spacing 0.21 um: two rows' phase tracks can never touch or merge.
 Each row is fed its phases at its own ends.
 
 ## Checked
