@@ -6,7 +6,7 @@ VPY    := $(VENV)/bin/python
 GR     := $(VENV)/bin/gilt-ramp
 JOBS   ?= $(shell nproc)
 
-.PHONY: all venv cells drc lvs check report docs test pex sim views block die clean
+.PHONY: all venv cells drc lvs check report docs test pex sim sim-150 views block die clean
 
 all: cells
 	@echo "== make: cells built in build/gds (views, block and die: see the open issues)"
@@ -47,8 +47,20 @@ test: venv
 	@echo "== test: pytest (template, CLI, DRC, LVS, XOR, template checker, damaged copies)"
 	GILT_RAMP_JOBS=$(JOBS) $(VPY) -m pytest -v -rA tests
 
-pex sim views block die:
-	@echo "make $@: not built yet (see the open issues: extraction #3, views/block #6, die #8)"; exit 1
+pex: venv
+	@echo "== pex: Magic C extraction of every cell into build/pex (pre_layout=0 on extracted devices)"
+	$(GR) pex all
+
+sim: venv
+	@echo "== sim: extracted cells in ngspice vs Verilog, tt and ss at -40, 27, 125 C (reports/sim.md)"
+	$(GR) sim --all --corners tt ss --temps -40 27 125 --report --jobs $(JOBS)
+
+sim-150: venv
+	@echo "== sim-150: extracted cells at 150 C, tt and ss"
+	$(GR) sim --all --corners tt ss --temps 150 --jobs $(JOBS)
+
+views block die:
+	@echo "make $@: not built yet (see the open issues: views/block #6, die #8)"; exit 1
 
 clean:
 	rm -rf build/gds build/drc build/lvs build/check build/mutants build/devices build/tests

@@ -9,6 +9,9 @@
   gilt-ramp xor CELL [--gds F]    compare with every sg13g2_stdcell cell
   gilt-ramp template CELL [--gds F]  check CELL against the row template
   gilt-ramp check [--jobs N]      every check on every cell, in parallel (results in build/check)
+  gilt-ramp pex CELL|all          Magic-extracted netlist for simulation (path printed)
+  gilt-ramp sim CELL --corner C --temp T   extracted cell in ngspice vs its Verilog model
+  gilt-ramp sim --all --corners tt ss --temps -40 27 125 [--report]   the sweep
   gilt-ramp report                write reports/cells.md from the last check
   gilt-ramp template-doc [--check] write (or compare) docs/template.md
 Exit status 0 only when the check passes.
@@ -19,6 +22,7 @@ from pathlib import Path
 
 from . import cells
 from .env import SetupError, build_dir, log
+from .sim import SimError
 
 
 def _gds(args):
@@ -48,13 +52,25 @@ def main(argv=None):
     p.add_argument("--jobs", type=int, default=None)
     p.add_argument("--cells", nargs="*")
     p.add_argument("--only", choices=("drc", "lvs"), help="run only the DRC or only the LVS jobs")
+    p = sub.add_parser("pex", help="Magic C extraction (pre_layout=0 added): netlist path per cell")
+    p.add_argument("cell")
+    p = sub.add_parser("sim", help="ngspice on the extracted cell vs its Verilog model")
+    p.add_argument("cell", nargs="?")
+    p.add_argument("--corner", default="tt")
+    p.add_argument("--temp", default="27")
+    p.add_argument("--ramp", type=float, default=1.0, help="phase ramp time, ns")
+    p.add_argument("--all", action="store_true", help="every cell")
+    p.add_argument("--corners", nargs="*", help="sweep: corners (with --all)")
+    p.add_argument("--temps", nargs="*", help="sweep: temperatures (with --all)")
+    p.add_argument("--report", action="store_true", help="write reports/sim.md from the sweep")
+    p.add_argument("--jobs", type=int)
     sub.add_parser("report")
     p = sub.add_parser("template-doc")
     p.add_argument("--check", action="store_true")
     args = ap.parse_args(argv)
     try:
         return _dispatch(args)
-    except (cells.UnknownCell, SetupError) as e:
+    except (cells.UnknownCell, SetupError, SimError) as e:
         print(f"gilt-ramp: {e.args[0] if e.args else e}", file=sys.stderr)
         return 2
 
@@ -114,6 +130,45 @@ def _dispatch(args):
         print(f"checked {len(s['cells'])} cells in {s['total_s']} s: "
               f"{'all pass' if not bad and s['abutment']['ok'] else 'FAILURES'}")
         return 0 if not bad and s["abutment"]["ok"] else 1
+    if args.cmd == "pex":
+        from . import sim
+        names = sorted(cells.CELLS) if args.cell == "all" else [args.cell]
+        for n in names:
+            cells.family(n)
+            print(sim.pex_netlist(n))
+        return 0
+    if args.cmd == "sim":
+        from . import sim
+        tm = sim.Timing(t_ramp=args.ramp * 1e-9, t_hold=args.ramp * 0.5e-9)
+        if args.all or args.corners or args.temps:
+            corners = args.corners or [args.corner]
+            temps = args.temps or [args.temp]
+            for c in corners:
+                for t in temps:
+                    sim.check_corner_temp(c, t)
+            names = [args.cell] if args.cell else sorted(cells.CELLS)
+            for n in names:
+                cells.family(n)
+            res = sim.sweep(names, corners, [float(t) for t in temps], args.jobs, tm)
+            for n, c, t, ok, detail, r in res:
+                if not ok:
+                    print(detail if r is None else r.table())
+            if args.report:
+                print(sim.report(res))
+            bad = sum(not x[3] for x in res)
+            print(f"sim: {len(res) - bad} passed, {bad} failed")
+            return 0 if not bad else 1
+        if not args.cell:
+            raise SystemExit("gilt-ramp sim: name a cell, or --all")
+        cells.family(args.cell)
+        sim.check_corner_temp(args.corner, args.temp)
+        if cells.family(args.cell) in ("tap", "fill"):
+            ok, detail = sim.dc_test(args.cell, args.corner, args.temp)
+            print(f"{args.cell}: DC test {'PASS' if ok else 'FAIL'}: {detail}")
+            return 0 if ok else 1
+        r = sim.simulate_cell(args.cell, args.corner, args.temp, tm=tm)
+        print(r.table())
+        return 0 if r.ok else 1
     if args.cmd == "report":
         print(run.report())
         return 0

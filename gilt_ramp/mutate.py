@@ -1,5 +1,6 @@
 """Damaged copies: small, stated transformations of a freshly generated cell's GDS, written
 under build/mutants/. Each must be caught by the check named in its docstring."""
+import re
 from pathlib import Path
 
 import klayout.db as db
@@ -95,3 +96,48 @@ def short_phase_tracks(gds: Path, topcell: str) -> Path:
     y2 = int(round(T.PHASE_TRACK_Y["PHI2"] * 1000))
     c.shapes(_layer(ly, T.PHASE_TRACK_LAYER)).insert(db.Box(200, y1, 500, y2))
     return _save(ly, f"{topcell}__phi_short")
+
+
+# ------------------------------------------------------------------ extracted-netlist mutations
+def _device_lines(text):
+    return [i for i, l in enumerate(text.splitlines()) if l.startswith("X") and " sg13_lv_" in l]
+
+
+def swap_nets(netlist: Path, a: str, b: str, tag: str) -> Path:
+    """Caught by the ngspice-vs-Verilog check: inputs a and b exchanged on every device inside the
+    extracted subckt (its port list is kept, so the bench drives the same pins)."""
+    lines = netlist.read_text().splitlines()
+    for i in _device_lines(netlist.read_text()):
+        toks = lines[i].split()
+        lines[i] = " ".join({a: b, b: a}.get(t, t) for t in toks)
+    out = netlist.with_name(netlist.stem + f"__{tag}.spice")
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
+def cut_inner_node(netlist: Path, tag: str = "cut") -> Path:
+    """Caught by the ngspice-vs-Verilog check: the first inner node (a source/drain node that is
+    no port, e.g. the series node of the NAND2) is cut in two: the devices gated by one input
+    signal (SET and RESET, every finger) keep it, the others get a node of their own."""
+    text = netlist.read_text()
+    m = re.search(r"^\.subckt \S+ (.*?)$((?:\n\+.*$)*)", text, flags=re.M)
+    ports = set((m.group(1) + m.group(2).replace("\n+", " ")).split())
+    lines = text.splitlines()
+    devs = _device_lines(text)
+    signal = lambda g: re.sub(r"^R", "", re.sub(r"_[NP]$", "", g))
+    for i in devs:
+        toks = lines[i].split()
+        for pos in (1, 3):                      # drain, source
+            node = toks[pos]
+            if node in ports:
+                continue
+            keep = signal(toks[2])
+            for j in devs:
+                tj = lines[j].split()
+                if node in (tj[1], tj[3]) and signal(tj[2]) != keep:
+                    tj = [node.rstrip("#") + "_cut" if (k in (1, 3) and t == node) else t for k, t in enumerate(tj)]
+                    lines[j] = " ".join(tj)
+            out = netlist.with_name(netlist.stem + f"__{tag}.spice")
+            out.write_text("\n".join(lines) + "\n")
+            return out
+    raise ValueError(f"{netlist}: no inner node to cut")

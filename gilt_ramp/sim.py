@@ -341,3 +341,76 @@ def simulate_cell(name, corner="tt", temp=27, tm: Timing = None, netlist: Path =
         energies.append(float(np.trapz(p[m], t[m]) if hasattr(np, "trapz") else np.trapezoid(p[m], t[m])))
     return CellSim(name, corner, temp, rows, max(delays) if delays else float("nan"),
                    sum(energies) / len(energies), secs)
+
+
+# ------------------------------------------------------------------------------ tap / fill
+def dc_test(name, corner="tt", temp=27):
+    """Tap and fill cells have no logic. Their DC test on the Magic-extracted netlist: no device
+    extracted, and with every pin held at a different voltage (0, 0.2, .. V) no pin sources more
+    than 1 pA (no short and no leakage path between rails or phases)."""
+    import numpy as np
+    temp = check_corner_temp(corner, temp)
+    netlist = pex_netlist(name)
+    pins = subckt_pins(netlist, name)
+    devs = [l for l in netlist.read_text().splitlines() if l[:1] in ("X", "M", "R", "D")]
+    folder = build_dir("sim", f"{name}_dc_{corner}_{temp:g}")
+    lines = [f"* gilt-ramp DC test {name}", f".lib {pdk_root() / 'libs.tech/ngspice/models/cornerMOSlv.lib'} {CORNERS[corner]}",
+             f".include {netlist}", f".temp {temp}"]
+    for k, p in enumerate(pins):
+        lines.append(f"V{p} {p} 0 {0.2 * k:.2f}")
+    lines.append(f"Xdut {' '.join(pins)} {name}")
+    out = folder / "op.txt"
+    lines += [".op", ".control", "run", f"wrdata {out} " + " ".join(f"i(v{p.lower()})" for p in pins), "quit", ".endc", ".end"]
+    deck = folder / "dc.cir"
+    deck.write_text("\n".join(lines) + "\n")
+    run_ngspice(deck)
+    vals = np.atleast_2d(np.loadtxt(out))[0][1::2]
+    worst = float(np.max(np.abs(vals))) if len(vals) else 0.0
+    ok = not devs and worst < 1e-12
+    return ok, f"{len(devs)} devices, largest pin current {worst:.2e} A with pins at 0..{0.2 * (len(pins) - 1):.1f} V"
+
+
+# ------------------------------------------------------------------------------ sweeps
+def sweep(names, corners, temps, jobs=None, tm: Timing = None):
+    """Every (cell, corner, temperature), side by side; returns a list of CellSim / DC results."""
+    import os
+    from concurrent.futures import ThreadPoolExecutor
+    jobs = jobs or os.cpu_count() or 2
+    for n in names:                      # extraction once a cell, before the parallel runs
+        pex_netlist(n)
+    todo = [(n, c, t) for n in names for c in corners for t in temps]
+    log(f"sim: {len(todo)} runs ({len(names)} cells x {len(corners)} corners x {len(temps)} temperatures), {jobs} jobs")
+    def one(job):
+        n, c, t = job
+        if cells.family(n) in ("tap", "fill"):
+            ok, detail = dc_test(n, c, t)
+            log(f"sim {n} {c} {t} C: DC test {'pass' if ok else 'FAIL'} ({detail})")
+            return (n, c, t, ok, detail, None)
+        r = simulate_cell(n, c, t, tm=tm, netlist=build_dir("pex", n) / f"{n}_sim.spice")
+        log(f"sim {n} {c} {t} C: {'pass' if r.ok else 'FAIL'}, {r.delay_s * 1e12:.0f} ps, "
+            f"{r.energy_j * 1e15:.2f} fJ/cycle ({r.seconds:.1f} s)")
+        return (n, c, t, r.ok, r.table(), r)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(one, todo))
+
+
+def report(results, path: Path = None):
+    path = path or REPO / "reports" / "sim.md"
+    tm = Timing()
+    lines = ["# gilt-ramp cells after extraction (ngspice vs Verilog)", "",
+             f"Magic C extraction (coupling C, no R), extracted devices with pre_layout=0; phase ramp "
+             f"{tm.t_ramp * 1e9:g} ns, hold {tm.t_hold * 1e9:g} ns; every input combination through SET and RESET; "
+             "each output loaded by the inputs of a second extracted cell. Delay: phase 50 % to output 50 % "
+             "(worst over vectors). Energy: from both phase rails and the DC supply over one whole SET/RESET "
+             "cycle, averaged over the vectors. Idle excursion: how far an output idle through the whole cycle "
+             "floats beyond its rest level (away from its gates' threshold) at the end of RESET.", "",
+             "| cell | corner | T C | result | delay ps | energy fJ/cycle | idle excursion mV |",
+             "|---|---|---|---|---|---|---|"]
+    for n, c, t, ok, detail, r in sorted(results, key=lambda x: (x[0], x[1], x[2])):
+        if r is None:
+            lines.append(f"| {n} | {c} | {t:g} | {'pass' if ok else 'FAIL'} | DC test: {detail} | | |")
+        else:
+            lines.append(f"| {n} | {c} | {t:g} | {'pass' if ok else 'FAIL'} | {r.delay_s * 1e12:.0f} | "
+                         f"{r.energy_j * 1e15:.2f} | {r.idle_excursion() * 1000:.0f} |")
+    path.write_text("\n".join(lines) + "\n")
+    return path

@@ -11,10 +11,13 @@ export VERILOG_FILES   = $(REF_DIR)$(REF_DESIGN).v
 export SDC_FILE        = $(REF_DIR)$(REF_DESIGN).sdc
 export ABC_CLOCK_PERIOD_IN_PS = 1000
 
-# tiny die: the platform's core ring needs 17.5 um around the core, and its TopMetal1/2
-# straps (offset 13.6 um) a core at least ~54 um wide (PDN-0185 below that)
-export DIE_AREA  = 0 0 95 95
-export CORE_AREA = 17.5 17.5 77.5 77.5
+# tiny die: the core ring needs 17.5 um (CORE_MARGIN) around the core. pdn.tcl drops the
+# platform's TopMetal straps, which need a core >= ~54 um wide (PDN-0185).
+export DIE_AREA  = 0 0 65 65
+export CORE_AREA = 17.5 17.5 47.5 47.5
+export PDN_TCL   = $(REF_DIR)pdn.tcl
+# fill without decaps: the extracted netlists then hold only the design's transistors
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export PLACE_DENSITY    = 0.60
 export USE_FILL         = 0
 

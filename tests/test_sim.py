@@ -1,0 +1,47 @@
+"""Every cell after Magic extraction: ngspice against its Verilog model at tt/27 C and ss/125 C
+(tap/fill: the DC test), and damaged extracted netlists that must fail."""
+import subprocess
+import sys
+
+import pytest
+
+from gilt_ramp import cells, mutate, sim
+
+NAMES = sorted(cells.CELLS)
+POINTS = [("tt", 27.0), ("ss", 125.0)]
+
+
+@pytest.fixture(scope="module")
+def sims():
+    res = sim.sweep(NAMES, ["tt", "ss"], [27.0, 125.0])
+    return {(n, c, t): (ok, detail) for n, c, t, ok, detail, r in res}
+
+
+@pytest.mark.parametrize("corner,temp", POINTS)
+@pytest.mark.parametrize("cell", NAMES)
+def test_extracted_cell_matches_verilog(sims, cell, corner, temp):
+    ok, detail = sims[(cell, corner, temp)]
+    assert ok, detail
+
+
+@pytest.mark.parametrize("cell,mutation", [
+    ("gr_crlbuf_p1", "swap"), ("gr_crlinv_p2", "swap"), ("gr_crlnand2_p3", "swap"), ("gr_crlnand2_p1", "cut")])
+def test_damaged_netlist_fails(cell, mutation):
+    net = sim.pex_netlist(cell)
+    bad = mutate.swap_nets(net, "A_N", "AB_N", "swap") if mutation == "swap" else mutate.cut_inner_node(net)
+    r = sim.simulate_cell(cell, "tt", 27, netlist=bad, tag="_" + mutation)
+    assert not r.ok, r.table()
+
+
+def gr(*args):
+    return subprocess.run([sys.executable, "-m", "gilt_ramp.cli", *args], capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("args,msg", [
+    (["sim", "gr_nope", "--corner", "tt"], "unknown cell"),
+    (["sim", "gr_crlbuf_p1", "--corner", "xx"], "unknown corner"),
+    (["sim", "gr_crlbuf_p1", "--temp", "200"], "outside the supported"),
+    (["sim", "gr_crlbuf_p1", "--temp", "hot"], "not a number")])
+def test_sim_bad_input_is_one_clear_error(args, msg):
+    r = gr(*args)
+    assert r.returncode == 2 and msg in r.stderr and "Traceback" not in r.stderr
