@@ -25,7 +25,8 @@ class Result:
     ok: bool
     detail: str = ""
     counts: dict = field(default_factory=dict)
-    items: list = field(default_factory=list)    # DRC: (rule, db.DBox) of each marker
+    items: list = field(default_factory=list)    # DRC: (rule, db.DBox, cell) of each marker; the
+                                                 # box is in the coordinates of that cell
     seconds: float = 0.0
 
 
@@ -37,7 +38,10 @@ def _run(cmd, cwd=None, timeout=3600):
 def drc(gds: Path, run_dir: Path, topcell: str = None, mp: int = 1) -> Result:
     run_dir.mkdir(parents=True, exist_ok=True)
     script = pdk_root() / "libs.tech/klayout/tech/drc/run_drc.py"
-    cmd = [kit_python(), str(script), f"--path={gds}", "--no_density", f"--run_dir={run_dir}", f"--mp={mp}"]
+    # --density_thr sets the KLayout thread count of every deck run (run_drc.py: switches["threads"]);
+    # one thread: the multi-threaded deep-mode run of the maximal deck crashed (SIGSEGV) at random here
+    cmd = [kit_python(), str(script), f"--path={gds}", "--no_density", f"--run_dir={run_dir}", f"--mp={mp}",
+           "--density_thr=1"]
     if topcell:
         cmd.append(f"--topcell={topcell}")
     for attempt in (1, 2):
@@ -73,7 +77,7 @@ def drc(gds: Path, run_dir: Path, topcell: str = None, mp: int = 1) -> Result:
                     box += v.box()
                 elif v.is_edge():
                     box += v.edge().bbox()
-            items.append((name, box))
+            items.append((name, box, rep.cell_by_id(it.cell_id()).name()))
     ok = not counts and r.returncode == 0
     detail = "clean" if ok else ", ".join(f"{k}: {v}" for k, v in sorted(counts.items())) or f"exit {r.returncode}"
     return Result(ok, detail, counts, items)

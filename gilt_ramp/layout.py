@@ -122,6 +122,7 @@ class RowCell:
         self.H = u(T.ROW_HEIGHT)
         self.n_devices = 0
         self.n_cols = 0
+        self.buses = []          # (pin net, x_lo, x_hi, track y) of every pin's Metal2 bus
 
     # ---------------------------------------------------------------- drawing primitives
     def layer(self, lname):
@@ -270,6 +271,7 @@ class RowCell:
         self._route("bottom", [u(T.BOTTOM_CHANNEL_Y)], pin_nets)
         self._route("top", [u(T.TOP_CHANNEL_Y)], pin_nets)
         self._route("middle", [u(y) for y in T.MIDDLE_TRACKS_Y], pin_nets)
+        self._access_pads()
         self.box("prBoundary", 0, 0, W, H)
         return self
 
@@ -327,6 +329,49 @@ class RowCell:
                 self.box("Metal1", x1, y1, x2, y2)
             if net in pin_nets:
                 self._pin_for(net, ts, ty)
+                self.buses.append((net, lo, hi, ty))
+
+    def _access_pads(self):
+        """Each signal pin is brought out as a Metal4 riser: Via2 on its Metal2 bus, a Metal3 pad,
+        Via3, and Metal4 running to 0.105 um inside the cell edge: down for n wires (bottom
+        channel inputs, _N outputs), up for p wires. A router joins the risers in channels above
+        and below the row and never reaches into the cell below Metal4."""
+        m3 = db.Region(self.cell.shapes(self.layer("Metal3")))
+        m4 = db.Region(self.cell.shapes(self.layer("Metal4")))
+        step, edge = u(0.05), u(0.105)
+        s3, s4 = u(T.RULES["M3.b"]) - 1, u(T.RULES["M3.b"]) - 1
+        self.risers = []
+        for net, lo, hi, ty in sorted(self.buses, key=lambda b: (b[3], b[1])):
+            down = net.endswith("_N")
+            mid = (lo + hi) // 2 // 5 * 5
+            for k in range(0, (hi - lo) // 2 // step + 1):
+                done = False
+                for x in (mid - k * step, mid + k * step):
+                    if x - HV - ENDCAP < lo or x + HV + ENDCAP > hi:
+                        continue
+                    pad = db.Box(x - RAIL_PAD, ty - M2W // 2, x + RAIL_PAD, ty + M2W // 2)
+                    min_len = u(0.72)      # M4.d: 0.144 um2 at 0.2 um width
+                    riser = (db.Box(x - M2W // 2, edge, x + M2W // 2, max(ty + LAND, edge + min_len)) if down
+                             else db.Box(x - M2W // 2, min(ty - LAND, self.H - edge - min_len), x + M2W // 2,
+                                         self.H - edge))
+                    if pad.left < edge or pad.right > self.W - edge:
+                        continue
+                    if not (m3 & db.Region(pad.enlarged(s3, s3))).is_empty():
+                        continue
+                    if not (m4 & db.Region(riser.enlarged(s4, s4))).is_empty():
+                        continue
+                    self.box("Via2", x - HV, ty - HV, x + HV, ty + HV)
+                    self.box("Via3", x - HV, ty - HV, x + HV, ty + HV)
+                    m3.insert(self.box("Metal3", pad.left, pad.bottom, pad.right, pad.top))
+                    m4.insert(self.box("Metal4", riser.left, riser.bottom, riser.right, riser.top))
+                    self.label("Metal3", net, pad)
+                    self.risers.append((net, riser))
+                    done = True
+                    break
+                if done:
+                    break
+            else:
+                raise ChannelOverflow(f"{self.name}: no room for the Metal4 riser of {net}")
 
     def _pin_for(self, net, ts, ty):
         """Label a net on Metal1 at one of its terminals (a strap, or a gate stub)."""

@@ -48,8 +48,11 @@ def drc_in_context(names, tag="tapctx", mp=1):
     gds, bands = library.tap_context(names, top=f"gr_{tag}")
     r = checks.drc(gds, build_dir("drc", tag), topcell=f"gr_{tag}", mp=mp)
     per = {n: [] for n in names}
-    for rule, box in r.items:
-        y = box.center().y
+    for rule, box, cell in r.items:
+        if cell in per:                  # a marker inside a library cell (deep mode: local coordinates)
+            per[cell].append(rule)
+            continue
+        y = box.center().y               # a marker in the context's top cell: the band it falls in
         for n, (lo, hi) in bands.items():
             if lo <= y < hi:
                 per[n].append(rule)

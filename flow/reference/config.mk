@@ -13,8 +13,8 @@ export ABC_CLOCK_PERIOD_IN_PS = 1000
 
 # tiny die: the core ring needs 17.5 um (CORE_MARGIN) around the core. pdn.tcl drops the
 # platform's TopMetal straps, which need a core >= ~54 um wide (PDN-0185).
-export DIE_AREA  = 0 0 65 65
-export CORE_AREA = 17.5 17.5 47.5 47.5
+export DIE_AREA  = 0 0 75 75
+export CORE_AREA = 17.5 17.5 57.5 57.5
 export PDN_TCL   = $(REF_DIR)pdn.tcl
 # fill without decaps: the extracted netlists then hold only the design's transistors
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
