@@ -6,7 +6,7 @@ VPY    := $(VENV)/bin/python
 GR     := $(VENV)/bin/gilt-ramp
 JOBS   ?= $(shell nproc)
 
-.PHONY: all venv cells drc lvs check report docs test pex sim sim-150 views block die clean
+.PHONY: all venv cells drc lvs check report docs test pex sim sim-150 chain chain-150 views block die clean
 
 all: cells
 	@echo "== make: cells built in build/gds (views, block and die: see the open issues)"
@@ -58,6 +58,14 @@ sim: venv
 sim-150: venv
 	@echo "== sim-150: extracted cells at 150 C, tt and ss"
 	$(GR) sim --all --corners tt ss --temps 150 --jobs $(JOBS)
+
+chain: venv
+	@echo "== chain: gr_chain8 layout (DRC, LVS), every stream at -40/27/125 C, reports/chain.md, PNGs"
+	$(VPY) -m gilt_ramp.chainrun --temps -40 27 125 --report --jobs $(JOBS)
+
+chain-150: venv
+	@echo "== chain-150: gr_chain8, every stream at 150 C (tt)"
+	$(VPY) -m gilt_ramp.chainrun --temps 150 --jobs $(JOBS)
 
 views block die:
 	@echo "make $@: not built yet (see the open issues: views/block #6, die #8)"; exit 1

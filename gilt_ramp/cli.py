@@ -12,6 +12,7 @@
   gilt-ramp pex CELL|all          Magic-extracted netlist for simulation (path printed)
   gilt-ramp sim CELL --corner C --temp T   extracted cell in ngspice vs its Verilog model
   gilt-ramp sim --all --corners tt ss --temps -40 27 125 [--report]   the sweep
+  gilt-ramp chain --bits F [--corner C --temp T --stages N --ramp NS --plot]   the shift register
   gilt-ramp report                write reports/cells.md from the last check
   gilt-ramp template-doc [--check] write (or compare) docs/template.md
 Exit status 0 only when the check passes.
@@ -22,6 +23,7 @@ from pathlib import Path
 
 from . import cells
 from .env import SetupError, build_dir, log
+from .bits import BitStreamError
 from .sim import SimError
 
 
@@ -64,13 +66,20 @@ def main(argv=None):
     p.add_argument("--temps", nargs="*", help="sweep: temperatures (with --all)")
     p.add_argument("--report", action="store_true", help="write reports/sim.md from the sweep")
     p.add_argument("--jobs", type=int)
+    p = sub.add_parser("chain", help="simulate the extracted CRL shift register on a bit stream")
+    p.add_argument("--bits", required=True, help="bit-stream file: 0/1, '#' comments, whitespace ignored")
+    p.add_argument("--corner", default="tt")
+    p.add_argument("--temp", default="27")
+    p.add_argument("--stages", type=int, default=8)
+    p.add_argument("--ramp", type=float, default=10.0, help="phase ramp time, ns (default 10)")
+    p.add_argument("--plot", action="store_true", help="PNG of phases, input and output in build/sim")
     sub.add_parser("report")
     p = sub.add_parser("template-doc")
     p.add_argument("--check", action="store_true")
     args = ap.parse_args(argv)
     try:
         return _dispatch(args)
-    except (cells.UnknownCell, SetupError, SimError) as e:
+    except (cells.UnknownCell, SetupError, SimError, BitStreamError) as e:
         print(f"gilt-ramp: {e.args[0] if e.args else e}", file=sys.stderr)
         return 2
 
@@ -168,6 +177,20 @@ def _dispatch(args):
             return 0 if ok else 1
         r = sim.simulate_cell(args.cell, args.corner, args.temp, tm=tm)
         print(r.table())
+        return 0 if r.ok else 1
+    if args.cmd == "chain":
+        from . import bits as B, chain, sim
+        stream = B.read(args.bits)                  # a malformed file stops here, before any simulation
+        sim.check_corner_temp(args.corner, args.temp)
+        if args.stages < 1:
+            raise SimError("--stages must be at least 1")
+        if args.ramp <= 0:
+            raise SimError("--ramp must be positive (ns)")
+        log(f"chain: {args.stages} stages, {len(stream)} bits, {args.corner} {args.temp} C, ramp {args.ramp} ns")
+        r = chain.simulate(stream, args.corner, args.temp, args.stages, args.ramp * 1e-9, plot=args.plot)
+        print(r.table())
+        if args.plot:
+            print(r.png)
         return 0 if r.ok else 1
     if args.cmd == "report":
         print(run.report())

@@ -141,3 +141,76 @@ def cut_inner_node(netlist: Path, tag: str = "cut") -> Path:
             out.write_text("\n".join(lines) + "\n")
             return out
     raise ValueError(f"{netlist}: no inner node to cut")
+
+
+# ------------------------------------------------------------------ chain netlist mutations
+def _instances(text, top):
+    """(line index, instance name, nets, cell) of every X line of subckt `top` (continuations joined)."""
+    lines = text.splitlines()
+    out, inside, i = [], False, 0
+    while i < len(lines):
+        l = lines[i]
+        if l.lower().startswith(f".subckt {top.lower()} "):
+            inside = True
+        elif inside and l.lower().startswith(".ends"):
+            break
+        elif inside and l.startswith("X"):
+            j, toks = i, l.split()
+            while j + 1 < len(lines) and lines[j + 1].startswith("+"):
+                j += 1
+                toks += lines[j][1:].split()
+            out.append((i, j, toks[0], toks[1:-1], toks[-1]))
+            i = j
+        i += 1
+    return out
+
+
+def _subckt_ports(text, cell):
+    m = re.search(rf"^\.subckt {re.escape(cell)} (.*?)$((?:\n\+.*$)*)", text, flags=re.M)
+    return (m.group(1) + m.group(2).replace("\n+", " ")).split()
+
+
+def chain_swap_rails(netlist: Path, top: str, net: str = "x3") -> Path:
+    """Damaged chain (a): at the box whose SET input is <net>, the true and complement n wires
+    of that input are exchanged (A_N <- <net>_bn, AB_N <- <net>_n): a small, stated change of the
+    extracted netlist. Caught by the chain's bit-stream check."""
+    text = netlist.read_text()
+    lines = text.splitlines()
+    for i, j, name, nets, cell in _instances(text, top):
+        ports = _subckt_ports(text, cell)
+        pos = {p: k for k, p in enumerate(ports)}
+        if nets[pos["A_N"]] == f"{net}_n" and nets[pos["AB_N"]] == f"{net}_bn":
+            nets[pos["A_N"]], nets[pos["AB_N"]] = nets[pos["AB_N"]], nets[pos["A_N"]]
+            lines[i:j + 1] = [" ".join([name] + nets + [cell])] + [""] * (j - i)
+            out = netlist.with_name(netlist.stem + "__swap_rails.spice")
+            out.write_text("\n".join(lines) + "\n")
+            return out
+    raise ValueError(f"no box with SET input {net} in {netlist}")
+
+
+def chain_cut_clamp(netlist: Path, top: str, net: str = "x3") -> Path:
+    """Damaged chain (b): in the box driving <net>, the gate node of the NMOS clamp that holds
+    YB_N (gate Y_N) is cut from Y_N and left floating; only that one instance is changed (its
+    cell's subckt is copied under a new name). Caught as wrong bits or a hold violation."""
+    text = netlist.read_text()
+    for i, j, name, nets, cell in _instances(text, top):
+        ports = _subckt_ports(text, cell)
+        if nets[ports.index("Y_N")] != f"{net}_n":
+            continue
+        m = re.search(rf"^\.subckt {re.escape(cell)} .*?^\.ends$", text, flags=re.M | re.S)
+        body = m.group(0).replace(f".subckt {cell} ", f".subckt {cell}_cut ", 1)
+        blines = body.splitlines()
+        for k, l in enumerate(blines):
+            t = l.split()
+            if l.startswith("X") and "sg13_lv_nmos" in l and "w=0.15u" in l and t[1] == "YB_N" and t[2] == "Y_N":
+                t[2] = "clamp_gate_cut"
+                blines[k] = " ".join(t)
+                break
+        else:
+            raise ValueError(f"no YB_N clamp in {cell}")
+        lines = text.splitlines()
+        lines[i:j + 1] = [" ".join([name] + nets + [cell + "_cut"])] + [""] * (j - i)
+        out = netlist.with_name(netlist.stem + "__cut_clamp.spice")
+        out.write_text("\n".join(blines) + "\n" + "\n".join(lines) + "\n")
+        return out
+    raise ValueError(f"no box driving {net} in {netlist}")

@@ -93,7 +93,8 @@ def _save(name, data):
 
 def record_runtime(step: str, seconds: float, detail: str = ""):
     rt = _load("runtimes.json", {})
-    rt[step] = {"seconds": round(seconds, 1), "detail": detail, "cores": ncores()}
+    rt[f"{step} [{ncores()} cores]"] = {"step": step, "seconds": round(seconds, 1), "detail": detail,
+                                         "cores": ncores(), "when": time.strftime("%Y-%m-%d %H:%M")}
     _save("runtimes.json", rt)
 
 
@@ -645,9 +646,12 @@ def report() -> Path:
                  f"{_fmt(r['e_bit_stage_j'], 1e15, 2)} | {r['seconds']:.0f} |")
     L += ["", f"The figure to compare with CRL stages is the `{ENERGY_CASE}` row (random data, toggle rate ~0.5).",
           "", "## Runtime of each step (this machine)", "",
-          "| step | seconds | detail | cores on machine |", "|---|---|---|---|"]
-    for k in sorted(rt):
-        L.append(f"| {k} | {rt[k]['seconds']:.1f} | {rt[k]['detail']} | {rt[k]['cores']} |")
+          "Wall-clock seconds, with the number of cores the run was allowed (`taskset -c 0,1` for the "
+          "2-core rows, as on a small CI runner).", "",
+          "| step | cores | seconds | detail |", "|---|---|---|---|"]
+    for k in sorted(rt, key=lambda k: (rt[k]["cores"], k)):
+        r = rt[k]
+        L.append(f"| {r.get('step', k)} | {r['cores']} | {r['seconds']:.1f} | {r['detail']} |")
     L.append("")
     REPORT.parent.mkdir(parents=True, exist_ok=True)
     REPORT.write_text("\n".join(L))

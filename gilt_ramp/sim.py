@@ -198,6 +198,8 @@ def run_ngspice(deck: Path):
 
 def read_wave(path: Path):
     import numpy as np
+    if not Path(path).exists():
+        raise SimError(f"ngspice wrote no {path.name}; see {path.parent}/ngspice.log")
     with open(path) as f:
         head = f.readline().split()
     data = np.loadtxt(path, skiprows=1)

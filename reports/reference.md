@@ -39,30 +39,32 @@ LVS netlist: `write_cdl -include_fillers` from 6_final.odb with the kit's sg13g2
 
 | corner | T (C) | f ring (GHz) | f out (MHz) | E per oscillation (fJ) | P avg (uW) | P static, en=0 (nW) | sim (s) |
 |---|---|---|---|---|---|---|---|
-| tt | 27 | 1.374 | 85.9 | 254.0 | 349.0 | 3.49 | 86 |
+| tt | 27 | 1.374 | 85.9 | 254.0 | 349.0 | 3.49 | 76 |
 
 ## Register chain
 
 | case | bits | corner | T (C) | bit rate (MHz) | stream | toggle rate | E per bit per stage (fJ) | sim (s) |
 |---|---|---|---|---|---|---|---|---|
-| alternating | 16 | tt | 27 | 100 | correct | 1.00 | 63.95 | 46 |
-| ones | 16 | tt | 27 | 100 | correct | 0.00 | 31.51 | 40 |
-| prbs64 | 64 | tt | 27 | 100 | correct | 0.44 | 46.60 | 115 |
-| walking_one | 32 | tt | 27 | 100 | correct | 0.10 | 34.07 | 57 |
-| zeros | 16 | tt | 27 | 100 | correct | 0.00 | 30.84 | 38 |
+| alternating | 16 | tt | 27 | 100 | correct | 1.00 | 63.95 | 34 |
+| ones | 16 | tt | 27 | 100 | correct | 0.00 | 31.51 | 31 |
+| prbs64 | 64 | tt | 27 | 100 | correct | 0.44 | 46.60 | 111 |
+| walking_one | 32 | tt | 27 | 100 | correct | 0.10 | 34.07 | 56 |
+| zeros | 16 | tt | 27 | 100 | correct | 0.00 | 30.84 | 27 |
 
 The figure to compare with CRL stages is the `prbs64` row (random data, toggle rate ~0.5).
 
 ## Runtime of each step (this machine)
 
-| step | seconds | detail | cores on machine |
+Wall-clock seconds, with the number of cores the run was allowed (`taskset -c 0,1` for the 2-core rows, as on a small CI runner).
+
+| step | cores | seconds | detail |
 |---|---|---|---|
-| build reg_chain | 39.0 | ORFS, NUM_CORES=4, 2 parallel | 8 |
-| build ring_osc | 37.2 | ORFS, NUM_CORES=4, 2 parallel | 8 |
-| drc reg_chain | 19.6 | kit run_drc.py --no_density | 8 |
-| drc ring_osc | 21.3 | kit run_drc.py --no_density | 8 |
-| lvs reg_chain | 4.4 | write_cdl -include_fillers + kit run_lvs.py deep | 8 |
-| lvs ring_osc | 4.6 | write_cdl -include_fillers + kit run_lvs.py deep | 8 |
-| pex reg_chain | 4.6 | Magic C extraction, pre_layout=0 | 8 |
-| pex ring_osc | 4.8 | Magic C extraction, pre_layout=0 | 8 |
-| sim tt/27 | 115.0 | 6 ngspice runs, 8 in parallel | 8 |
+| build reg_chain | 2 | 50.4 | ORFS, NUM_CORES=1, 2 parallel |
+| build ring_osc | 2 | 43.5 | ORFS, NUM_CORES=1, 2 parallel |
+| drc reg_chain | 2 | 19.3 | kit run_drc.py --no_density |
+| drc ring_osc | 2 | 21.1 | kit run_drc.py --no_density |
+| lvs reg_chain | 2 | 4.5 | write_cdl -include_fillers + kit run_lvs.py deep |
+| lvs ring_osc | 2 | 4.6 | write_cdl -include_fillers + kit run_lvs.py deep |
+| pex reg_chain | 2 | 4.4 | Magic C extraction, pre_layout=0 |
+| pex ring_osc | 2 | 4.9 | Magic C extraction, pre_layout=0 |
+| sim tt/27 | 2 | 175.5 | 6 ngspice runs, 2 in parallel |
