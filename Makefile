@@ -8,8 +8,8 @@ JOBS   ?= $(shell nproc)
 
 .PHONY: all venv cells drc lvs check report docs test pex sim sim-150 chain chain-150 views block die clean
 
-all: cells
-	@echo "== make: cells built in build/gds (views, block and die: see the open issues)"
+all: cells views
+	@echo "== make: cells in build/gds, pictures in build/pictures, LEF in views/lef (Liberty, block, die: open issues)"
 
 $(VENV)/.installed: pyproject.toml
 	@echo "== setting up $(VENV)"
@@ -67,7 +67,11 @@ chain-150: venv
 	@echo "== chain-150: gr_chain8, every stream at 150 C (tt)"
 	$(VPY) -m gilt_ramp.chainrun --temps 150 --jobs $(JOBS)
 
-views block die:
+views: cells
+	@echo "== views: views/lef/gilt_ramp.lef from the cells' GDS (Liberty: not built yet, issue #6)"
+	$(VPY) -c "from gilt_ramp import lef; print(lef.write())"
+
+block die:
 	@echo "make $@: not built yet (see the open issues: views/block #6, die #8)"; exit 1
 
 clean:

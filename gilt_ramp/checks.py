@@ -169,27 +169,41 @@ def devicefree(gds: Path, topcell: str, run_dir: Path) -> Result:
     return Result(True, "no devices, pins on separate nets")
 
 
-def label_shorts(gds: Path, topcell: str):
-    """Nets of the metal stack (Activ, Metal1..Metal5 and their vias) carrying two pin names."""
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+VIAS = {"Cont": ("sd", "Metal1"), "Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"),
+        "Via3": ("Metal3", "Metal4"), "Via4": ("Metal4", "Metal5")}
+
+
+def connectivity(gds: Path, topcell: str):
+    """Nets of the wiring stack (source/drain diffusion = Activ not under GatPoly, Cont, Metal1..5
+    and their vias), named from the metal labels. Returns (LayoutToNetlist, {layer: region})."""
     ly = db.Layout()
     ly.read(str(gds))
     top = ly.cell(topcell)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
-    regs = {}
-    for name in ("Activ", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5"):
-        regs[name] = l2n.make_layer(ly.layer(*T.LAYERS[name]), name)
-    for name in ("Metal1", "Metal2", "Metal3", "Metal5"):
-        lbl = l2n.make_text_layer(ly.layer(*T.LAYERS[name + ".text"]), name + "_lbl")
-        l2n.connect(regs[name], lbl)
-    for a, v, b in (("Activ", "Cont", "Metal1"), ("Metal1", "Via1", "Metal2"), ("Metal2", "Via2", "Metal3"),
-                    ("Metal3", "Via3", "Metal4"), ("Metal4", "Via4", "Metal5")):
-        l2n.connect(regs[a]); l2n.connect(regs[v]); l2n.connect(regs[b])
-        l2n.connect(regs[a], regs[v]); l2n.connect(regs[v], regs[b])
+    regs = {n: l2n.make_layer(ly.layer(*T.LAYERS[n]), n) for n in ["Activ", "GatPoly", *METALS, *VIAS]}
+    regs["sd"] = regs["Activ"] - regs["GatPoly"]
+    l2n.register(regs["sd"], "sd")
+    for m in METALS:
+        if m + ".text" in T.LAYERS:
+            l2n.connect(regs[m], l2n.make_text_layer(ly.layer(*T.LAYERS[m + ".text"]), m + "_t"))
+    for v, (a, b) in VIAS.items():
+        for x in (a, v, b):
+            l2n.connect(regs[x])
+        l2n.connect(regs[a], regs[v])
+        l2n.connect(regs[v], regs[b])
     l2n.extract_netlist()
+    l2n._layout = ly                 # keep the layout the regions read from alive
+    return l2n, regs
+
+
+def label_shorts(gds: Path, topcell: str):
+    """Nets of the wiring stack carrying two pin names."""
+    l2n, _ = connectivity(gds, topcell)
     shorts = []
     for c in l2n.netlist().each_circuit():
         for net in c.each_net():
-            names = set(re.split(r",", net.name)) if net.name and "," in net.name else set()
+            names = set(net.name.split(",")) if net.name and "," in net.name else set()
             if len(names) > 1:
                 shorts.append(",".join(sorted(names)))
     return shorts

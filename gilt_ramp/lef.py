@@ -12,32 +12,19 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import cells, library
+from . import cells, checks, library
 from . import template as T
 from .env import REPO
 
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-VIAS = {"Cont": ("Activ", "Metal1"), "Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"),
-        "Via3": ("Metal3", "Metal4"), "Via4": ("Metal4", "Metal5")}
+METALS = checks.METALS
 LEF_PATH = REPO / "views" / "lef" / "gilt_ramp.lef"
 
 
 def nets_of(gds: Path, topcell: str):
     """{net name: {metal: db.Region}} for every labelled net, plus '' for unlabelled metal."""
-    ly = db.Layout()
-    ly.read(str(gds))
+    l2n, regs = checks.connectivity(gds, topcell)
+    ly = l2n._layout
     top = ly.cell(topcell)
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
-    regs = {n: l2n.make_layer(ly.layer(*T.LAYERS[n]), n) for n in ["Activ", *METALS, *VIAS]}
-    for m in METALS:
-        if m + ".text" in T.LAYERS:
-            l2n.connect(regs[m], l2n.make_text_layer(ly.layer(*T.LAYERS[m + ".text"]), m + "_t"))
-    for v, (a, b) in VIAS.items():
-        for x in (a, v, b):
-            l2n.connect(regs[x])
-        l2n.connect(regs[a], regs[v])
-        l2n.connect(regs[v], regs[b])
-    l2n.extract_netlist()
     out = {}
     circ = l2n.netlist().circuit_by_name(topcell)
     named = {m: db.Region() for m in METALS}
@@ -175,6 +162,9 @@ def check_pins(lef_text: str, names=None):
             continue
         nets = nets_of(library.cell_gds(name), name)
         for pin, layers in pins[name].items():
+            if "," in pin:
+                probs.append(f"{name}: labels {pin} are one net in the layout (short)")
+                continue
             if pin not in nets:
                 probs.append(f"{name}.{pin}: no such net in the layout")
                 continue

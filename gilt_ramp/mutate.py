@@ -214,3 +214,22 @@ def chain_cut_clamp(netlist: Path, top: str, net: str = "x3") -> Path:
         out.write_text("\n".join(blines) + "\n" + "\n".join(lines) + "\n")
         return out
     raise ValueError(f"no box driving {net} in {netlist}")
+
+
+def move_lef_pin(lef_text: str, macro: str = "gr_crlbuf_p1", pin: str = "Y_N", dx_um: float = 0.5) -> str:
+    """Caught by the LEF-vs-layout check: the first RECT of one pin shifted by dx_um in x."""
+    out, in_macro, in_pin, done = [], False, False, False
+    for line in lef_text.splitlines():
+        t = line.split()
+        if t[:2] == ["MACRO", macro]:
+            in_macro = True
+        elif in_macro and t[:2] == ["PIN", pin]:
+            in_pin = True
+        elif in_pin and t and t[0] == "RECT" and not done:
+            x1, y1, x2, y2 = (float(v) for v in t[1:5])
+            line = line[:line.index("RECT")] + f"RECT {x1 + dx_um:.3f} {y1:.3f} {x2 + dx_um:.3f} {y2:.3f} ;"
+            done = True
+        out.append(line)
+    if not done:
+        raise ValueError(f"no pin {macro}.{pin} in the LEF")
+    return "\n".join(out) + "\n"
