@@ -6,7 +6,7 @@ VPY    := $(VENV)/bin/python
 GR     := $(VENV)/bin/gilt-ramp
 JOBS   ?= $(shell nproc)
 
-.PHONY: all venv cells drc lvs check report docs test pex sim sim-150 chain chain-150 views block die clean
+.PHONY: all venv cells drc lvs check report docs test pex sim sim-150 chain chain-150 energy views block die clean
 
 all: cells views
 	@echo "== make: cells in build/gds, pictures in build/pictures, LEF in views/lef (Liberty, block, die: open issues)"
@@ -66,6 +66,10 @@ chain: venv
 chain-150: venv
 	@echo "== chain-150: gr_chain8, every stream at 150 C (tt)"
 	$(VPY) -m gilt_ramp.chainrun --temps 150 --jobs $(JOBS)
+
+energy: venv
+	@echo "== energy: chain, buffer and NAND2 energy per cycle at 6 ramp times (0.2 ns .. 10 us), reports/energy.md"
+	$(GR) energy --report --jobs $(JOBS)
 
 views: cells
 	@echo "== views: views/lef/gilt_ramp.lef from the cells' GDS (Liberty: not built yet, issue #6)"

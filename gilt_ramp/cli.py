@@ -13,6 +13,7 @@
   gilt-ramp sim CELL --corner C --temp T   extracted cell in ngspice vs its Verilog model
   gilt-ramp sim --all --corners tt ss --temps -40 27 125 [--report]   the sweep
   gilt-ramp chain --bits F [--corner C --temp T --stages N --ramp NS --plot]   the shift register
+  gilt-ramp energy [--coarse | --ramps NS ...] [--report]   energy per cycle vs ramp time
   gilt-ramp report                write reports/cells.md from the last check
   gilt-ramp template-doc [--check] write (or compare) docs/template.md
 Exit status 0 only when the check passes.
@@ -38,6 +39,14 @@ def _gds(args):
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["energy"]:                 # its own options: see gilt_ramp/energy.py
+        from . import energy
+        try:
+            return energy.main(argv[1:])
+        except (SetupError, SimError) as e:
+            print(f"gilt-ramp: {e}", file=sys.stderr)
+            return 2
     ap = argparse.ArgumentParser(prog="gilt-ramp", description="gilt-ramp charge-recovery cell library")
     sub = ap.add_subparsers(dest="cmd", required=True)
     sub.add_parser("cells", help="list the cells")

@@ -39,17 +39,47 @@ LVS netlist: `write_cdl -include_fillers` from 6_final.odb with the kit's sg13g2
 
 | corner | T (C) | f ring (GHz) | f out (MHz) | E per oscillation (fJ) | P avg (uW) | P static, en=0 (nW) | sim (s) |
 |---|---|---|---|---|---|---|---|
-| tt | 27 | 1.374 | 85.9 | 254.0 | 349.0 | 3.49 | 76 |
+| ss | -40 | 1.137 | 71.1 | 252.9 | 287.5 | 0.59 | 203 |
+| ss | 27 | 1.105 | 69.1 | 252.0 | 278.4 | 0.82 | 208 |
+| ss | 125 | 1.071 | 66.9 | 252.1 | 270.0 | 18.78 | 185 |
+| tt | -40 | 1.399 | 87.5 | 254.7 | 356.4 | 1.23 | 103 |
+| tt | 27 | 1.374 | 85.9 | 254.0 | 349.0 | 3.49 | 103 |
+| tt | 125 | 1.333 | 83.3 | 255.3 | 340.4 | 114.34 | 107 |
 
 ## Register chain
 
 | case | bits | corner | T (C) | bit rate (MHz) | stream | toggle rate | E per bit per stage (fJ) | sim (s) |
 |---|---|---|---|---|---|---|---|---|
-| alternating | 16 | tt | 27 | 100 | correct | 1.00 | 63.95 | 34 |
-| ones | 16 | tt | 27 | 100 | correct | 0.00 | 31.51 | 31 |
-| prbs64 | 64 | tt | 27 | 100 | correct | 0.44 | 46.60 | 111 |
+| alternating | 16 | ss | -40 | 100 | correct | 1.00 | 63.24 | 72 |
+| ones | 16 | ss | -40 | 100 | correct | 0.00 | 31.32 | 59 |
+| prbs64 | 64 | ss | -40 | 100 | correct | 0.44 | 46.06 | 172 |
+| walking_one | 32 | ss | -40 | 100 | correct | 0.10 | 33.73 | 74 |
+| zeros | 16 | ss | -40 | 100 | correct | 0.00 | 30.59 | 35 |
+| alternating | 16 | ss | 27 | 100 | correct | 1.00 | 63.38 | 52 |
+| ones | 16 | ss | 27 | 100 | correct | 0.00 | 31.18 | 41 |
+| prbs64 | 64 | ss | 27 | 100 | correct | 0.44 | 46.17 | 172 |
+| walking_one | 32 | ss | 27 | 100 | correct | 0.10 | 33.74 | 96 |
+| zeros | 16 | ss | 27 | 100 | correct | 0.00 | 30.58 | 47 |
+| alternating | 16 | ss | 125 | 100 | correct | 1.00 | 63.91 | 63 |
+| ones | 16 | ss | 125 | 100 | correct | 0.00 | 31.27 | 59 |
+| prbs64 | 64 | ss | 125 | 100 | correct | 0.44 | 46.48 | 135 |
+| walking_one | 32 | ss | 125 | 100 | correct | 0.10 | 33.87 | 71 |
+| zeros | 16 | ss | 125 | 100 | correct | 0.00 | 30.63 | 42 |
+| alternating | 16 | tt | -40 | 100 | WRONG (16 bits) | 1.00 | - | 0 |
+| ones | 16 | tt | -40 | 100 | correct | 0.00 | 31.50 | 49 |
+| prbs64 | 64 | tt | -40 | 100 | correct | 0.44 | 46.52 | 156 |
+| walking_one | 32 | tt | -40 | 100 | correct | 0.10 | 34.08 | 72 |
+| zeros | 16 | tt | -40 | 100 | correct | 0.00 | 30.90 | 45 |
+| alternating | 16 | tt | 27 | 100 | correct | 1.00 | 63.95 | 56 |
+| ones | 16 | tt | 27 | 100 | correct | 0.00 | 31.51 | 49 |
+| prbs64 | 64 | tt | 27 | 100 | correct | 0.44 | 46.60 | 155 |
 | walking_one | 32 | tt | 27 | 100 | correct | 0.10 | 34.07 | 56 |
-| zeros | 16 | tt | 27 | 100 | correct | 0.00 | 30.84 | 27 |
+| zeros | 16 | tt | 27 | 100 | correct | 0.00 | 30.84 | 32 |
+| alternating | 16 | tt | 125 | 100 | correct | 1.00 | 65.50 | 36 |
+| ones | 16 | tt | 125 | 100 | correct | 0.00 | 32.35 | 38 |
+| prbs64 | 64 | tt | 125 | 100 | correct | 0.44 | 47.81 | 163 |
+| walking_one | 32 | tt | 125 | 100 | correct | 0.10 | 34.98 | 80 |
+| zeros | 16 | tt | 125 | 100 | correct | 0.00 | 31.68 | 40 |
 
 The figure to compare with CRL stages is the `prbs64` row (random data, toggle rate ~0.5).
 
@@ -68,3 +98,12 @@ Wall-clock seconds, with the number of cores the run was allowed (`taskset -c 0,
 | pex reg_chain | 2 | 4.4 | Magic C extraction, pre_layout=0 |
 | pex ring_osc | 2 | 4.9 | Magic C extraction, pre_layout=0 |
 | sim tt/27 | 2 | 175.5 | 6 ngspice runs, 2 in parallel |
+| build reg_chain | 8 | 43.6 | ORFS, NUM_CORES=4, 2 parallel |
+| build ring_osc | 8 | 40.7 | ORFS, NUM_CORES=4, 2 parallel |
+| drc reg_chain | 8 | 22.6 | kit run_drc.py --no_density |
+| drc ring_osc | 8 | 23.8 | kit run_drc.py --no_density |
+| lvs reg_chain | 8 | 5.1 | write_cdl -include_fillers + kit run_lvs.py deep |
+| lvs ring_osc | 8 | 5.3 | write_cdl -include_fillers + kit run_lvs.py deep |
+| pex reg_chain | 8 | 4.9 | Magic C extraction, pre_layout=0 |
+| pex ring_osc | 8 | 5.7 | Magic C extraction, pre_layout=0 |
+| sim sweep | 8 | 445.7 | 36 ngspice runs, 8 in parallel |
