@@ -408,5 +408,14 @@ def report(runs, layout, info, path=None):
     for tag, r in runs:
         lines.append(f"| {tag} | {len(r.bits)} | {r.corner} | {r.temp:g} | {r.t_ramp * 1e9:g} | "
                      f"{'pass' if r.ok else 'FAIL'} | {len(r.hold or [])} | {r.seconds:.0f} |")
+    lines += ["", "Ramp time: the default is 10 ns. At T = 1 ns the bits still come out intact (all streams, "
+              "-40/27/125 C were run), but the idle wires of every box are pushed towards threshold during SET "
+              "(n wires to ~0.08 V, p wires down to ~0.99 V: 140 hold violations in 16 boxes, alternating, tt 27 C): "
+              "1 ns is the non-adiabatic edge of this chain, below the stated 5 % hold.",
+              "", "Damaged copies (tests/test_chain.py, alternating stream, tt 27 C, 10 ns): (a) F4's input x3 with "
+              "its true and complement n wires exchanged: every output bit X; (b) F3's NMOS clamp on YB_N with its "
+              "gate cut from Y_N: bits intact but 8 hold violations (x3_bn idle at 0.18 V), so the run fails.",
+              "", "Picture of the layout: build/pictures/gr_chain8.png; waveforms of the prbs64 run: "
+              "build/sim/chain8_tt_27_10ns_prbs64/chain.png (made by `make chain`)."]
     path.write_text("\n".join(lines) + "\n")
     return path

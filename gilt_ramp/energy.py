@@ -2,19 +2,21 @@
 
 Measured (ngspice, Magic-extracted netlists, tt 27 C unless asked otherwise):
 * chain: gr_chain<N> fed an alternating stream; energy = integral of v*i of the four phase
-  sources and the DC supply (clamps, leakage) over whole settled periods. Counted: every box,
-  the self-resetting end box I_N included (its 1/2 C V_T^2 loss is part of a real chain); not
-  counted: the ideal sources driving the input x0 (the virtual stage 0). Per stage per bit =
-  energy per period / N (one bit enters and one leaves each period). Two windows of whole periods
-  after the pipeline has filled give the number twice; they must agree within 5 %.
+  sources and the DC supply (clamps, leakage) over whole settled periods; the ideal sources that
+  drive the input x0 (the virtual stage 0) are not counted. One bit enters and one leaves each
+  period. The ends of a chain are not adiabatic (its first box is driven by ideal sources, its
+  last inverse box resets itself, fig. 4), so the chain is simulated at three lengths
+  (LENGTHS) and E(N) = ends + N * per_stage is fitted: per stage per bit is the slope, the ends'
+  cost the intercept. Two windows of whole periods after the pipeline has filled give each
+  number twice; they must agree within 5 %.
 * cells: gr_crlbuf and gr_crlnand2 through the cell bench (energy of one SET/RESET cycle,
   averaged over the input vectors).
-Estimate (Younis-Knight section 5, Rao et al. eq. 1): per phase and per transition
-E = (R*C_box/T) * C_phase * V^2, two transitions a period, summed over the four phases, with
+Estimate (Younis-Knight section 5, Rao et al. eq. 1): E = (R C / T) C V^2 a transition, with
 * R: the pass gate's (NMOS 0.5 || PMOS 1.0) on-resistance averaged over the rail (DC ngspice,
   10 mV across, gates full on, source swept 0..VDD);
-* C_phase: the charge a phase delivers on its rising ramp in the chain at T = 10 ns, over VDD;
-  C_box = C_phase / (boxes on that phase).
+* C of a chain wire: every capacitance Magic extracted on a middle wire (x4_n, x4_p) plus the
+  four pass-gate gates it drives (gate charge of one sg13_lv device ramped 0..VDD in ngspice);
+per stage per bit: 2 boxes x 2 transitions x (R C_n / T) C_n V^2 + the same for C_p.
 """
 import json
 import os
@@ -28,6 +30,7 @@ from .env import REPO, build_dir, log
 
 RAMPS_FULL = [0.2e-9, 1e-9, 10e-9, 100e-9, 1e-6, 10e-6]
 RAMPS_CI = [1e-9, 10e-9, 100e-9]
+LENGTHS = (4, 8, 12)
 N_BITS = 16
 
 
@@ -44,15 +47,37 @@ def chain_energy(t_ramp, stages=8, corner="tt", temp=27, netlist=None):
         return float(integ(p[sel], t[sel])) / m
     fill = stages // 4 + 2
     e1, e2 = window(fill, 4), window(fill + 4, 4)
-    # charge of each phase on its rising ramp (one settled period)
-    q = {}
-    for k, ph in enumerate(("phi1", "phi2", "phi1b", "phi2b")):
-        t0 = P + (fill + 1) * P + k * P / 4
-        sel = (t >= t0) & (t <= t0 + t_ramp)
-        integ = np.trapezoid if hasattr(np, "trapezoid") else np.trapz
-        q[ph] = float(integ(-w[f"i(v{ph})"][sel], t[sel]))
     return {"t_ramp": t_ramp, "period": P, "e_cycle": (e1 + e2) / 2, "e_windows": (e1, e2),
-            "e_stage_bit": (e1 + e2) / 2 / stages, "ok": r.ok, "hold": len(r.hold or []), "q": q}
+            "ok": r.ok, "hold": len(r.hold or [])}
+
+
+def wire_capacitance(netlist, net):
+    """Sum of every capacitor Magic extracted on a net (coupling counted as to ground)."""
+    c = 0.0
+    units = {"f": 1e-15, "a": 1e-18, "p": 1e-12}
+    for line in Path(netlist).read_text().splitlines():
+        t = line.split()
+        if line.startswith("C") and len(t) >= 4 and net in (t[1], t[2]):
+            v = t[3]
+            c += float(v[:-1]) * units[v[-1]] if v[-1] in units else float(v)
+    return c
+
+
+def gate_capacitance(kind, w_um, corner="tt", temp=27):
+    """Gate charge of one sg13_lv device (source, drain, bulk at their rest rail) ramped 0..VDD."""
+    import numpy as np
+    folder = build_dir("sim", f"cgate_{kind}_{w_um}_{corner}_{temp:g}")
+    rest = "0" if kind == "nmos" else "w"
+    lines = ["* gate capacitance", f".lib {sim.pdk_root() / 'libs.tech/ngspice/models/cornerMOSlv.lib'} {sim.CORNERS[corner]}",
+             f".temp {temp}", f"VW w 0 {T.VDD}", f"VG g 0 PWL(0 0 1n {T.VDD} 2n {T.VDD})",
+             f"X1 {rest} g {rest} {rest} sg13_lv_{kind} w={w_um}u l={T.L}u",
+             ".tran 1p 1n", ".control", "run", f"wrdata {folder / 'q.txt'} i(vg)", "quit", ".endc", ".end"]
+    deck = folder / "c.cir"
+    deck.write_text("\n".join(lines) + "\n")
+    sim.run_ngspice(deck)
+    d = np.loadtxt(folder / "q.txt")
+    integ = np.trapezoid if hasattr(np, "trapezoid") else np.trapz
+    return abs(float(integ(d[:, 1], d[:, 0]))) / T.VDD
 
 
 def pass_gate_resistance(corner="tt", temp=27):
@@ -72,52 +97,62 @@ def pass_gate_resistance(corner="tt", temp=27):
     return float(np.mean(r)), float(np.interp(0.6, v, r))
 
 
-def estimate(t_ramp, r_ohm, q, stages=8):
-    """(R C_box / T) C_phase V^2 per transition, two transitions a period, four phases."""
-    boxes_per_phase = 2 * stages / 4
-    e = 0.0
-    for ph, charge in q.items():
-        c_phase = abs(charge) / T.VDD
-        c_box = c_phase / boxes_per_phase
-        e += 2 * (r_ohm * c_box / t_ramp) * c_phase * T.VDD ** 2
-    return e
+def estimate(t_ramp, r_ohm, c_n, c_p):
+    """Per stage per bit: two boxes, each driving one n and one p wire up and back once a period."""
+    return 2 * 2 * (r_ohm / t_ramp) * (c_n ** 2 + c_p ** 2) * T.VDD ** 2
 
 
 def sweep(ramps, stages=8, corner="tt", temp=27, jobs=None, cells_too=True):
     jobs = jobs or os.cpu_count() or 2
-    net = chain.extract(stages)
-    log(f"energy: chain {stages} stages at {len(ramps)} ramp times, {corner} {temp} C, {jobs} jobs")
-    todo = [("chain", t) for t in ramps]
+    nets = {n: chain.extract(n) for n in sorted(set(LENGTHS) | {stages})}
+    cell_nets = {c: sim.pex_netlist(c) for c in ("gr_crlbuf_p1", "gr_crlnand2_p1")} if cells_too else {}
+    log(f"energy: chains of {', '.join(map(str, sorted(nets)))} stages at {len(ramps)} ramp times, "
+        f"{corner} {temp} C, {jobs} jobs")
+    todo = [(("chain", n), t) for n in sorted(nets) for t in ramps]
     if cells_too:
-        todo += [(c, t) for c in ("gr_crlbuf_p1", "gr_crlnand2_p1") for t in ramps]
-    if 10e-9 not in ramps:
-        todo.append(("chain", 10e-9))
+        todo += [(c, t) for c in cell_nets for t in ramps]
 
     def one(job):
         what, t = job
-        if what == "chain":
-            res = chain_energy(t, stages, corner, temp, net)
+        if isinstance(what, tuple):
+            res = chain_energy(t, what[1], corner, temp, nets[what[1]])
         else:
-            r = sim.simulate_cell(what, corner, temp, tm=sim.Timing(t, t / 2), tag=f"_e{t:g}")
+            r = sim.simulate_cell(what, corner, temp, tm=sim.Timing(t, t / 2), netlist=cell_nets[what],
+                                  tag=f"_e{t:g}")
             res = {"t_ramp": t, "e_cycle": r.energy_j, "ok": r.ok}
         log(f"energy {what} ramp {t * 1e9:g} ns: {res['e_cycle'] * 1e15:.3f} fJ/cycle")
         return what, t, res
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         out = list(pool.map(one, todo))
-    chain_pts = {t: r for w, t, r in out if w == "chain"}
+    import numpy as np
+    by_len = {}
     cells = {}
     for w, t, r in out:
-        if w != "chain":
+        if isinstance(w, tuple):
+            by_len.setdefault(t, {})[w[1]] = r
+        else:
             cells.setdefault(w, {})[t] = r
     r_avg, r_mid = pass_gate_resistance(corner, temp)
-    q = chain_pts[10e-9]["q"]
-    for t, r in chain_pts.items():
-        r["estimate_cycle"] = estimate(t, r_avg, q, stages)
-        r["estimate_stage_bit"] = r["estimate_cycle"] / stages
+    c_n = wire_capacitance(nets[stages], "x4_n") + 4 * gate_capacitance("nmos", T.NMOS_FINGER_W, corner, temp)
+    c_p = wire_capacitance(nets[stages], "x4_p") + 4 * gate_capacitance("pmos", T.PMOS_FINGER_W, corner, temp)
+    chain_pts = {}
+    for t, d in by_len.items():
+        ns = sorted(d)
+        slope, icpt = np.polyfit(ns, [d[n]["e_cycle"] for n in ns], 1)
+        s1, _ = np.polyfit(ns, [d[n]["e_windows"][0] for n in ns], 1)
+        s2, _ = np.polyfit(ns, [d[n]["e_windows"][1] for n in ns], 1)
+        fit = np.polyval([slope, icpt], ns)
+        resid = max(abs(f - d[n]["e_cycle"]) for f, n in zip(fit, ns))
+        r = dict(d[stages])
+        r.update({"e_stage_bit": float(slope), "e_windows_stage": (float(s1), float(s2)), "e_ends": float(icpt),
+                  "fit_residual": float(resid), "by_length": {n: d[n]["e_cycle"] for n in ns},
+                  "ok": all(d[n]["ok"] for n in ns), "hold": sum(d[n]["hold"] for n in ns),
+                  "estimate_stage_bit": estimate(t, r_avg, c_n, c_p)})
+        chain_pts[t] = r
     return {"stages": stages, "corner": corner, "temp": temp, "r_avg": r_avg, "r_mid": r_mid,
-            "c_phase_fF": {k: abs(v) / T.VDD * 1e15 for k, v in q.items()},
-            "chain": {t: chain_pts[t] for t in sorted(chain_pts) if t in ramps},
+            "c_n_fF": c_n * 1e15, "c_p_fF": c_p * 1e15,
+            "chain": {t: chain_pts[t] for t in sorted(chain_pts)},
             "cells": {c: {t: v for t, v in sorted(d.items())} for c, d in cells.items()}}
 
 
@@ -165,14 +200,17 @@ def report(res, path=None):
              "method in gilt_ramp/energy.py (four phase sources + DC supply over whole settled periods, input "
              "sources not counted, the self-resetting end box counted).",
              f"Pass gate R averaged over the rail {res['r_avg'] / 1e3:.2f} kOhm (mid-rail {res['r_mid'] / 1e3:.2f} kOhm); "
-             "C per phase from its rising-ramp charge at T = 10 ns: "
-             + ", ".join(f"{k.upper()} {v:.1f} fF" for k, v in res["c_phase_fF"].items()) + ".", "",
-             "| T ns | period ns | E/cycle fJ | E/stage/bit fJ | estimate fJ | measured/estimate | windows agree | hold |",
-             "|---|---|---|---|---|---|---|---|"]
+             f"C of a chain wire: n {res['c_n_fF']:.2f} fF, p {res['c_p_fF']:.2f} fF (extracted wiring and coupling "
+             "on x4 plus the four gates it drives).", "",
+             "E(N) = ends + N x per-stage, fitted over chains of " + ", ".join(map(str, LENGTHS)) + " stages.", "",
+             f"| T ns | period ns | E/cycle {res['stages']} stages fJ | ends fJ | E/stage/bit fJ | fit residual fJ | "
+             "estimate fJ | measured/estimate | windows agree | hold |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for t, r in sorted(res["chain"].items()):
-        e1, e2 = r["e_windows"]
+        e1, e2 = r["e_windows_stage"]
         agree = abs(e1 - e2) / max(abs(e1), abs(e2), 1e-30)
-        lines.append(f"| {t * 1e9:g} | {r['period'] * 1e9:g} | {r['e_cycle'] * 1e15:.3f} | {r['e_stage_bit'] * 1e15:.4f} | "
+        lines.append(f"| {t * 1e9:g} | {r['period'] * 1e9:g} | {r['e_cycle'] * 1e15:.2f} | {r['e_ends'] * 1e15:.2f} | "
+                     f"{r['e_stage_bit'] * 1e15:.4f} | {r['fit_residual'] * 1e15:.2f} | "
                      f"{r['estimate_stage_bit'] * 1e15:.4f} | {r['e_stage_bit'] / r['estimate_stage_bit']:.2f} | "
                      f"{agree * 100:.1f} % | {'ok' if r['hold'] == 0 else str(r['hold']) + ' violations'} |")
     lines += ["", "| cell | " + " | ".join(f"T {t * 1e9:g} ns" for t in sorted(next(iter(res['cells'].values())))) + " |",

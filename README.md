@@ -15,9 +15,20 @@ Both install what they need themselves (a Python venv from `pyproject.toml`; `kl
 (`$PDK_ROOT/ihp-sg13g2`, default `/opt/pdk`) are used where they lie; the kit's DRC/LVS scripts run
 under `$PYTHON_EXE` (default `/opt/eda/bin/python`).
 
-Other targets: `make drc`, `make lvs` (the checks alone, in parallel, `JOBS=n`), `make report`
-(rewrites `reports/cells.md`), `make docs` (rewrites `docs/template.md` from the template module),
-`make clean`. `make pex sim views block die` are not built yet and say so.
+Other targets (all run independent jobs in parallel, `JOBS=n`, and print each step):
+
+| target | what |
+|---|---|
+| `make drc`, `make lvs` | the kit's DRC / both LVS tools on every cell, alone |
+| `make report`, `make docs` | rewrite `reports/cells.md`; rewrite `docs/template.md` from the template module |
+| `make views` | rewrite `views/lef/gilt_ramp.lef` from the cells' GDS (Liberty: not built yet) |
+| `make pex` | Magic C extraction of every cell (build/pex) |
+| `make sim` | extracted cells vs Verilog, tt and ss at -40/27/125 C, `reports/sim.md`; `make sim-150` at 150 C |
+| `make chain` | the 8-stage CRL shift register: DRC, LVS, every stream at -40/27/125 C, `reports/chain.md`; `make chain-150` |
+| `make energy` | energy per cycle vs ramp time (0.2 ns .. 10 us), plot in build/pictures/energy.png, `reports/energy.md` |
+| `make clean` | remove what was built |
+
+`make block` and `make die` are not built yet and say so.
 
 ## Command line (`build/venv/bin/gilt-ramp`)
 
@@ -29,8 +40,14 @@ Other targets: `make drc`, `make lvs` (the checks alone, in parallel, `JOBS=n`),
     gilt-ramp xor CELL | template CELL
     gilt-ramp check [--jobs N] [--only drc|lvs]
 
+    gilt-ramp pex CELL|all           # Magic-extracted netlist for simulation
+    gilt-ramp sim CELL --corner tt|ss|ff|sf|fs --temp T [--ramp NS]   # extracted cell vs its Verilog model
+    gilt-ramp chain --bits FILE [--corner C --temp T --stages N --ramp NS --plot]
+    gilt-ramp energy [--coarse | --ramps NS ...] [--report]
+
 `drc`, `lvs`, `xor` and `template` take `--gds FILE` to check another file (e.g. a damaged copy).
-An unknown cell name is one clear error (exit 2).
+An unknown cell, corner or temperature, or a malformed bit-stream file, is one clear error (exit 2)
+and nothing is simulated. Bit streams: `tests/cases/README.md`.
 
 ## Cells
 
@@ -41,6 +58,11 @@ An unknown cell name is one clear error (exit 2).
 | `gr_crlnand2_p1..p4` | CRL AND/NAND2 (paper fig. 1): S1-S8, R1-R8 + 4 clamps, 36 devices |
 | `gr_tap` | substrate and n-well ties |
 | `gr_fill1`, `gr_fill2` | fill |
+
+Conventions stated once: extracted devices are simulated with `pre_layout=0` (Magic's netlist
+carries the parasitics); the phases run on Metal5 (template); each signal pin is a Metal4 riser
+from a Metal3 pad, down for n wires and up for p wires, so blocks route in channels above and
+below a row.
 
 A signal `X` is four wires: `X_N`, `X_P` (true, driving n and p gates) and `XB_N`, `XB_P`
 (complement); `RX_*` are the RESET copies. The suffix `pK` names the phase pair the cell's top/bottom
@@ -55,7 +77,13 @@ rails are tied to (see `docs/template.md`). Every CRL cell carries its own ties 
     cells/<cell>/<cell>.cdl      hand-written schematics (never derived from layout)
     gilt_ramp/checks.py          kit DRC, kit LVS, netgen, XOR, device-free check
     gilt_ramp/template_check.py  every cell against the template
-    gilt_ramp/mutate.py          damaged copies for the tests
+    gilt_ramp/mutate.py          damaged copies (layout, LEF, extracted netlists) for the tests
+    gilt_ramp/sim.py             ngspice benches on Magic-extracted cells, Verilog (Icarus) comparison
+    gilt_ramp/chain.py           the CRL shift register: topology, layout, schematic, simulation
+    gilt_ramp/energy.py          energy per cycle vs ramp time and the (RC/T)CV^2 estimate
+    gilt_ramp/lef.py             LEF from each cell's GDS, and the LEF-vs-layout check
+    verilog/                     one hand-written behavioural model a cell
+    views/lef/gilt_ramp.lef      committed; `make clean && make` reproduces it byte for byte
     docs/template.md             generated from template.py, checked in CI
     reports/cells.md             one row a cell (make report)
 
