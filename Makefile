@@ -6,7 +6,7 @@ VPY    := $(VENV)/bin/python
 GR     := $(VENV)/bin/gilt-ramp
 JOBS   ?= $(shell nproc)
 
-.PHONY: all venv cells drc lvs check report docs test pex sim sim-150 chain chain-150 energy views block die clean
+.PHONY: all venv cells drc lvs check report docs test pex sim sim-150 chain chain-150 energy reference reference-sweep views block die clean
 
 all: cells views
 	@echo "== make: cells in build/gds, pictures in build/pictures, LEF in views/lef (Liberty, block, die: open issues)"
@@ -70,6 +70,14 @@ chain-150: venv
 energy: venv
 	@echo "== energy: chain, buffer and NAND2 energy per cycle at 6 ramp times (0.2 ns .. 10 us), reports/energy.md"
 	$(GR) energy --report --jobs $(JOBS)
+
+reference: venv
+	@echo "== reference: ring oscillator + register chain from sg13g2_stdcell (ORFS, kit DRC/LVS, Magic C, ngspice tt/27 C)"
+	$(VPY) -m gilt_ramp.reference all
+
+reference-sweep: venv
+	@echo "== reference-sweep: same, ngspice at tt/ss x -40/27/125 C (every bit stream)"
+	$(VPY) -m gilt_ramp.reference all --sweep
 
 views: cells
 	@echo "== views: views/lef/gilt_ramp.lef from the cells' GDS (Liberty: not built yet, issue #6)"

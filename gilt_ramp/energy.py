@@ -18,7 +18,6 @@ Estimate (Younis-Knight section 5, Rao et al. eq. 1): E = (R C / T) C V^2 a tran
   four pass-gate gates it drives (gate charge of one sg13_lv device ramped 0..VDD in ngspice);
 per stage per bit: 2 boxes x 2 transitions x (R C_n / T) C_n V^2 + the same for C_p.
 """
-import json
 import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -102,7 +101,10 @@ def estimate(t_ramp, r_ohm, c_n, c_p):
     return 2 * 2 * (r_ohm / t_ramp) * (c_n ** 2 + c_p ** 2) * T.VDD ** 2
 
 
-def sweep(ramps, stages=8, corner="tt", temp=27, jobs=None, cells_too=True):
+REF_MAX_RAMP = 10e-9    # the static chain's transient runs at a fixed step: 20 MHz and up only
+
+
+def sweep(ramps, stages=8, corner="tt", temp=27, jobs=None, cells_too=True, with_reference=True):
     jobs = jobs or os.cpu_count() or 2
     nets = {n: chain.extract(n) for n in sorted(set(LENGTHS) | {stages})}
     cell_nets = {c: sim.pex_netlist(c) for c in ("gr_crlbuf_p1", "gr_crlnand2_p1")} if cells_too else {}
@@ -111,9 +113,22 @@ def sweep(ramps, stages=8, corner="tt", temp=27, jobs=None, cells_too=True):
     todo = [(("chain", n), t) for n in sorted(nets) for t in ramps]
     if cells_too:
         todo += [(c, t) for c in cell_nets for t in ramps]
+    ref_ramps = [t for t in ramps if t <= REF_MAX_RAMP] if with_reference else []
+    if ref_ramps:
+        from . import reference
+        reference.build(("reg_chain",))
+        reference.pex(("reg_chain",))
+        todo += [("ref", t) for t in ref_ramps]
 
     def one(job):
         what, t = job
+        if what == "ref":
+            from . import reference
+            rate = 1 / (4 * (t + t / 4))            # one bit a CRL period
+            r = reference.sim_chain(REPO / "tests" / "cases" / "alternating.bits", corner, int(temp), rate)
+            res = {"t_ramp": t, "rate_hz": rate, "e_stage_bit": r["e_bit_stage_j"], "ok": r["ok"]}
+            log(f"energy static register chain at {rate / 1e6:g} MHz: {res['e_stage_bit'] * 1e15:.2f} fJ/bit/stage")
+            return what, t, res
         if isinstance(what, tuple):
             res = chain_energy(t, what[1], corner, temp, nets[what[1]])
         else:
@@ -128,7 +143,10 @@ def sweep(ramps, stages=8, corner="tt", temp=27, jobs=None, cells_too=True):
     import numpy as np
     by_len = {}
     cells = {}
+    static = {t: r for w, t, r in out if w == "ref"}
     for w, t, r in out:
+        if w == "ref":
+            continue
         if isinstance(w, tuple):
             by_len.setdefault(t, {})[w[1]] = r
         else:
@@ -153,16 +171,8 @@ def sweep(ramps, stages=8, corner="tt", temp=27, jobs=None, cells_too=True):
     return {"stages": stages, "corner": corner, "temp": temp, "r_avg": r_avg, "r_mid": r_mid,
             "c_n_fF": c_n * 1e15, "c_p_fF": c_p * 1e15,
             "chain": {t: chain_pts[t] for t in sorted(chain_pts)},
+            "static": {t: static[t] for t in sorted(static)},
             "cells": {c: {t: v for t, v in sorted(d.items())} for c, d in cells.items()}}
-
-
-def reference_energy():
-    """The static register chain's energy per bit per stage, if the reference structures have
-    been simulated (build/reference/energy.json, written by gilt_ramp.reference)."""
-    p = build_dir("reference") / "energy.json"
-    if p.exists():
-        return json.loads(p.read_text())
-    return None
 
 
 def plot(res, path):
@@ -177,10 +187,10 @@ def plot(res, path):
     for c, d in res["cells"].items():
         tt = sorted(d)
         ax.loglog([t * 1e9 for t in tt], [d[t]["e_cycle"] * 1e15 for t in tt], ".:", label=f"{c} cell, per SET/RESET cycle")
-    ref = reference_energy()           # {"by_ramp": {"<T seconds>": joules per bit per stage}}
-    if ref and ref.get("by_ramp"):
-        pts = sorted((float(k), v) for k, v in ref["by_ramp"].items())
-        ax.loglog([t * 1e9 for t, _ in pts], [v * 1e15 for _, v in pts], "^-",
+    st = res.get("static", {})
+    if st:
+        tt = sorted(st)
+        ax.loglog([t * 1e9 for t in tt], [st[t]["e_stage_bit"] * 1e15 for t in tt], "^-",
                   label="static sg13g2 register chain, same bit rate (per flop per bit)")
     ax.set_xlabel("phase ramp time T (ns)")
     ax.set_ylabel("energy (fJ)")
@@ -217,9 +227,23 @@ def report(res, path=None):
               "|---|" + "---|" * len(next(iter(res["cells"].values())))]
     for c, d in res["cells"].items():
         lines.append(f"| {c} fJ/cycle | " + " | ".join(f"{d[t]['e_cycle'] * 1e15:.3f}" for t in sorted(d)) + " |")
-    ref = reference_energy()
-    lines += ["", "Static reference (sg13g2 register chain at the same bit rate): "
-              + (json.dumps(ref) if ref else "not simulated in this run (see reports/reference.md)."), ""]
+    st = res.get("static", {})
+    lines += ["", "Static reference: the sg13g2 register chain (8 x sg13g2_dfrbpq_1, buffered clock, ORFS-routed, "
+              "Magic-extracted; gilt_ramp/reference.py) on the same alternating stream at the CRL chain's bit rate "
+              "(one bit a period). Per flip-flop per bit; a flip-flop holds a bit one period, as do four CRL stages "
+              "(two boxes hold it a quarter period each in turn), so the fair comparison is 1 flop vs 4 stages.", "",
+              "| T ns | bit rate MHz | static fJ/flop/bit | CRL fJ/stage/bit | CRL x 4 fJ | static / (4 x CRL) |",
+              "|---|---|---|---|---|---|"]
+    for t, r in st.items():
+        crl = res["chain"][t]["e_stage_bit"] if t in res["chain"] else float("nan")
+        lines.append(f"| {t * 1e9:g} | {r['rate_hz'] / 1e6:g} | {r['e_stage_bit'] * 1e15:.2f} | {crl * 1e15:.3f} | "
+                     f"{4 * crl * 1e15:.2f} | {r['e_stage_bit'] / (4 * crl):.1f} |")
+    if not st:
+        lines.append("(not simulated in this run)")
+    lines += ["", f"Longer ramps than {REF_MAX_RAMP * 1e9:g} ns: the static chain was not simulated (its fixed "
+              "100 ps step makes a 2 MHz run take tens of minutes); its energy per cycle is set by the clock and "
+              "data edges and barely moves with rate (30.8 .. 64 fJ per flop per bit at 100 MHz by stream, "
+              "reports/reference.md).", ""]
     path.write_text("\n".join(lines) + "\n")
     return path
 

@@ -38,7 +38,7 @@ from pathlib import Path
 
 from . import bits as bitstreams
 from . import checks
-from .env import REPO, SetupError, build_dir, kit_python, log, pdk_root, tool
+from .env import REPO, SetupError, build_dir, log, pdk_root, tool
 
 FLOW = REPO / "flow" / "reference"
 CASES = REPO / "tests" / "cases"
@@ -374,7 +374,12 @@ def spiceinit(run_dir: Path):
     kit = pdk_root()
     src = (kit / "libs.tech/ngspice/.spiceinit").read_text()
     src = src.replace("$PDK_ROOT/$PDK", str(kit)).replace("$PDK_ROOT", str(kit.parent))
-    (run_dir / ".spiceinit").write_text(src + "\nset num_threads=1\n")
+    text = src + "\nset num_threads=1\n"
+    target = run_dir / ".spiceinit"
+    if not target.exists() or target.read_text() != text:
+        tmp = run_dir / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+        tmp.write_text(text)
+        os.replace(tmp, target)           # atomic: a parallel ngspice never reads half a file
 
 
 def _instance(design, netlist, conns: dict) -> str:
@@ -491,7 +496,7 @@ def chain_deck(stream, corner, temp, rate):
 def sim_chain(case: Path, corner, temp, rate=DEFAULT_RATE) -> dict:
     stream = bitstreams.read(case)
     name = case.name.rsplit(".bits", 1)[0]
-    run = build_dir("reference", "sim", "reg_chain", f"{corner}_{temp}_{rate/1e6:g}MHz")
+    run = build_dir("reference", "sim", "reg_chain", f"{corner}_{temp}_{rate/1e6:g}MHz", name)
     deck, cycles = chain_deck(stream, corner, temp, rate)
     v = run_ngspice(deck, run, name)
     got = []
@@ -612,7 +617,7 @@ def report() -> Path:
           "hierarchical netlist, no resistance). **pre_layout=0** is set on every extracted MOS device "
           "(the kit's default pre_layout=1 would add estimated parasitics on top of the extracted ones).",
           "- ngspice 45 with the kit's PSP models, `cornerMOSlv.lib mos_tt` / `mos_ss`, VDD = 1.2 V, "
-          "`method=gear`, `rshunt=1e12` (the fill cells' floating metal nodes otherwise leave the matrix "
+          "`rshunt=1e12` (the fill cells' floating metal nodes otherwise leave the matrix "
           "singular).",
           "- Energy is what the VDD source delivers (inputs are ideal sources).",
           "- Integration: ring `method=trap`, max step 2 ps (a step study at tt/27 C: frequency within 0.1 % "
@@ -632,7 +637,9 @@ def report() -> Path:
         r = simres["ring_osc"][key]
         L.append(f"| {r['corner']} | {r['temp']} | {r['f_ring_hz']/1e9:.3f} | {r['f_out_hz']/1e6:.1f} | "
                  f"{r['e_osc_j']*1e15:.1f} | {r['p_avg_w']*1e6:.1f} | {_fmt(r['p_leak_en0_w'], 1e9, 2)} | {r['seconds']:.0f} |")
-    L += ["", "## Register chain", "",
+    L += ["", "The energy per oscillation is the whole block's (13-stage ring, tap buffer, the divider's four "
+          "flip-flops, the output buffer); it hardly moves with corner or temperature (switched C x V^2), "
+          "while the frequency does.", "", "## Register chain", "",
           "| case | bits | corner | T (C) | bit rate (MHz) | stream | toggle rate | E per bit per stage (fJ) | sim (s) |",
           "|---|---|---|---|---|---|---|---|---|"]
 
@@ -644,7 +651,9 @@ def report() -> Path:
         L.append(f"| {r['case']} | {r['bits']} | {r['corner']} | {r['temp']} | {r['rate_hz']/1e6:g} | "
                  f"{'correct' if r['ok'] else 'WRONG (' + str(r['n_errors']) + ' bits)'} | {r['activity']:.2f} | "
                  f"{_fmt(r['e_bit_stage_j'], 1e15, 2)} | {r['seconds']:.0f} |")
-    L += ["", f"The figure to compare with CRL stages is the `{ENERGY_CASE}` row (random data, toggle rate ~0.5).",
+    L += ["", f"The figure to compare with CRL stages is the `{ENERGY_CASE}` row (random data, toggle rate 0.44). "
+          "Even a constant stream costs ~31 fJ per stage per cycle: the clock (buffer and each flip-flop's "
+          "clock nodes) toggles every cycle whatever the data.",
           "", "## Runtime of each step (this machine)", "",
           "Wall-clock seconds, with the number of cores the run was allowed (`taskset -c 0,1` for the "
           "2-core rows, as on a small CI runner).", "",

@@ -10,3 +10,44 @@ def library_results():
     """One run of every check on every freshly generated cell (parallel jobs)."""
     jobs = int(os.environ.get("GILT_RAMP_JOBS", os.cpu_count() or 2))
     return run.check_library(jobs=jobs)
+
+
+# ---------------------------------------------------------------- summary at the end of `make test`
+CLASSES = [  # (check class, predicate on the test's node id)
+    ("kit DRC (cells between taps, abutment array)", lambda n: "test_library" in n and ("-drc]" in n or "abutment" in n)),
+    ("LVS KLayout deck", lambda n: "test_library" in n and "lvs_klayout" in n),
+    ("LVS Magic + netgen", lambda n: "test_library" in n and "lvs_netgen" in n),
+    ("XOR against sg13g2_stdcell", lambda n: "test_library" in n and "-xor]" in n),
+    ("template checker", lambda n: ("test_library" in n and "-template]" in n) or "test_template" in n),
+    ("extracted cells vs Verilog", lambda n: "test_sim" in n and "damaged" not in n),
+    ("chain layout and bit streams", lambda n: "test_chain" in n and "damaged" not in n),
+    ("energy sweep (coarse)", lambda n: "test_energy" in n),
+    ("views (LEF)", lambda n: "test_views" in n and "moved" not in n),
+    ("reference structures", lambda n: "test_reference" in n),
+    ("command line", lambda n: "test_cli" in n),
+]
+MUTATION = lambda n: any(k in n for k in ("test_damaged", "damaged", "moved_lef_pin"))
+
+
+def pytest_terminal_summary(terminalreporter):
+    stats = terminalreporter.stats
+    outcome = {}
+    for key in ("passed", "failed", "error"):
+        for rep in stats.get(key, []):
+            if getattr(rep, "when", "call") in ("call", "setup"):
+                outcome[rep.nodeid] = key if key == "passed" else "failed"
+    if not outcome:
+        return
+    tr = terminalreporter
+    tr.write_sep("=", "gilt-ramp checks")
+    for name, pred in CLASSES:
+        ids = [n for n in outcome if pred(n) and not MUTATION(n)]
+        if ids:
+            bad = sum(outcome[n] != "passed" for n in ids)
+            tr.write_line(f"{name:48s} {len(ids) - bad:4d} passed {bad:4d} failed")
+    muts = [n for n in outcome if MUTATION(n)]
+    if muts:
+        caught = sum(outcome[n] == "passed" for n in muts)
+        tr.write_line(f"{'damaged copies caught by their check':48s} {caught:4d} caught {len(muts) - caught:4d} missed")
+    p = sum(v == "passed" for v in outcome.values())
+    tr.write_line(f"{p} passed, {len(outcome) - p} failed")

@@ -34,3 +34,10 @@ def test_chain_energy_reproducible_within_5_percent(res, t):
 def test_estimate_and_plot(res, tmp_path):
     assert res["r_avg"] > 0 and all(v > 0 for v in res["c_phase_fF"].values())
     assert energy.plot(res, tmp_path / "e.png").exists()
+
+
+def test_static_reference_beside_crl(res):
+    st = res["static"]
+    assert set(st) == {t for t in res["chain"] if t <= 10e-9}
+    for t, r in st.items():
+        assert r["ok"] and r["e_stage_bit"] > 0, (t, r)

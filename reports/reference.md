@@ -29,7 +29,7 @@ LVS netlist: `write_cdl -include_fillers` from 6_final.odb with the kit's sg13g2
 ## Simulation conventions
 
 - Magic extraction of the final GDS: C only (local extraction, coupling caps, no threshold, hierarchical netlist, no resistance). **pre_layout=0** is set on every extracted MOS device (the kit's default pre_layout=1 would add estimated parasitics on top of the extracted ones).
-- ngspice 45 with the kit's PSP models, `cornerMOSlv.lib mos_tt` / `mos_ss`, VDD = 1.2 V, `method=gear`, `rshunt=1e12` (the fill cells' floating metal nodes otherwise leave the matrix singular).
+- ngspice 45 with the kit's PSP models, `cornerMOSlv.lib mos_tt` / `mos_ss`, VDD = 1.2 V, `rshunt=1e12` (the fill cells' floating metal nodes otherwise leave the matrix singular).
 - Energy is what the VDD source delivers (inputs are ideal sources).
 - Integration: ring `method=trap`, max step 2 ps (a step study at tt/27 C: frequency within 0.1 % of gear at 0.5 ps; gear at 10 ps reads 2.5 % low); chain `method=gear reltol=1e-4`, max step 100 ps (energy within 0.01 % of a 5 ps max step).
 - Ring: frequency = 16 / (period of `out`), from the 1st to the 2nd rising edge of `out` after `en` rises; energy per oscillation = VDD energy over that period / 16, so it includes the tap buffer, the divider and the output buffer driving 5 fF.
@@ -39,49 +39,51 @@ LVS netlist: `write_cdl -include_fillers` from 6_final.odb with the kit's sg13g2
 
 | corner | T (C) | f ring (GHz) | f out (MHz) | E per oscillation (fJ) | P avg (uW) | P static, en=0 (nW) | sim (s) |
 |---|---|---|---|---|---|---|---|
-| ss | -40 | 1.137 | 71.1 | 252.9 | 287.5 | 0.59 | 203 |
-| ss | 27 | 1.105 | 69.1 | 252.0 | 278.4 | 0.82 | 208 |
-| ss | 125 | 1.071 | 66.9 | 252.1 | 270.0 | 18.78 | 185 |
-| tt | -40 | 1.399 | 87.5 | 254.7 | 356.4 | 1.23 | 103 |
-| tt | 27 | 1.374 | 85.9 | 254.0 | 349.0 | 3.49 | 103 |
-| tt | 125 | 1.333 | 83.3 | 255.3 | 340.4 | 114.34 | 107 |
+| ss | -40 | 1.137 | 71.1 | 252.9 | 287.5 | 0.59 | 140 |
+| ss | 27 | 1.105 | 69.1 | 252.0 | 278.4 | 0.82 | 152 |
+| ss | 125 | 1.071 | 66.9 | 252.1 | 270.0 | 18.78 | 132 |
+| tt | -40 | 1.399 | 87.5 | 254.7 | 356.4 | 1.23 | 101 |
+| tt | 27 | 1.374 | 85.9 | 254.0 | 349.0 | 3.49 | 105 |
+| tt | 125 | 1.333 | 83.3 | 255.3 | 340.4 | 114.34 | 100 |
+
+The energy per oscillation is the whole block's (13-stage ring, tap buffer, the divider's four flip-flops, the output buffer); it hardly moves with corner or temperature (switched C x V^2), while the frequency does.
 
 ## Register chain
 
 | case | bits | corner | T (C) | bit rate (MHz) | stream | toggle rate | E per bit per stage (fJ) | sim (s) |
 |---|---|---|---|---|---|---|---|---|
-| alternating | 16 | ss | -40 | 100 | correct | 1.00 | 63.24 | 72 |
-| ones | 16 | ss | -40 | 100 | correct | 0.00 | 31.32 | 59 |
-| prbs64 | 64 | ss | -40 | 100 | correct | 0.44 | 46.06 | 172 |
-| walking_one | 32 | ss | -40 | 100 | correct | 0.10 | 33.73 | 74 |
-| zeros | 16 | ss | -40 | 100 | correct | 0.00 | 30.59 | 35 |
-| alternating | 16 | ss | 27 | 100 | correct | 1.00 | 63.38 | 52 |
-| ones | 16 | ss | 27 | 100 | correct | 0.00 | 31.18 | 41 |
-| prbs64 | 64 | ss | 27 | 100 | correct | 0.44 | 46.17 | 172 |
-| walking_one | 32 | ss | 27 | 100 | correct | 0.10 | 33.74 | 96 |
-| zeros | 16 | ss | 27 | 100 | correct | 0.00 | 30.58 | 47 |
-| alternating | 16 | ss | 125 | 100 | correct | 1.00 | 63.91 | 63 |
-| ones | 16 | ss | 125 | 100 | correct | 0.00 | 31.27 | 59 |
-| prbs64 | 64 | ss | 125 | 100 | correct | 0.44 | 46.48 | 135 |
-| walking_one | 32 | ss | 125 | 100 | correct | 0.10 | 33.87 | 71 |
-| zeros | 16 | ss | 125 | 100 | correct | 0.00 | 30.63 | 42 |
-| alternating | 16 | tt | -40 | 100 | WRONG (16 bits) | 1.00 | - | 0 |
-| ones | 16 | tt | -40 | 100 | correct | 0.00 | 31.50 | 49 |
-| prbs64 | 64 | tt | -40 | 100 | correct | 0.44 | 46.52 | 156 |
-| walking_one | 32 | tt | -40 | 100 | correct | 0.10 | 34.08 | 72 |
-| zeros | 16 | tt | -40 | 100 | correct | 0.00 | 30.90 | 45 |
-| alternating | 16 | tt | 27 | 100 | correct | 1.00 | 63.95 | 56 |
-| ones | 16 | tt | 27 | 100 | correct | 0.00 | 31.51 | 49 |
-| prbs64 | 64 | tt | 27 | 100 | correct | 0.44 | 46.60 | 155 |
-| walking_one | 32 | tt | 27 | 100 | correct | 0.10 | 34.07 | 56 |
-| zeros | 16 | tt | 27 | 100 | correct | 0.00 | 30.84 | 32 |
-| alternating | 16 | tt | 125 | 100 | correct | 1.00 | 65.50 | 36 |
-| ones | 16 | tt | 125 | 100 | correct | 0.00 | 32.35 | 38 |
-| prbs64 | 64 | tt | 125 | 100 | correct | 0.44 | 47.81 | 163 |
-| walking_one | 32 | tt | 125 | 100 | correct | 0.10 | 34.98 | 80 |
-| zeros | 16 | tt | 125 | 100 | correct | 0.00 | 31.68 | 40 |
+| alternating | 16 | ss | -40 | 100 | correct | 1.00 | 63.24 | 35 |
+| ones | 16 | ss | -40 | 100 | correct | 0.00 | 31.32 | 33 |
+| prbs64 | 64 | ss | -40 | 100 | correct | 0.44 | 46.06 | 126 |
+| walking_one | 32 | ss | -40 | 100 | correct | 0.10 | 33.73 | 46 |
+| zeros | 16 | ss | -40 | 100 | correct | 0.00 | 30.59 | 25 |
+| alternating | 16 | ss | 27 | 100 | correct | 1.00 | 63.38 | 33 |
+| ones | 16 | ss | 27 | 100 | correct | 0.00 | 31.18 | 27 |
+| prbs64 | 64 | ss | 27 | 100 | correct | 0.44 | 46.17 | 125 |
+| walking_one | 32 | ss | 27 | 100 | correct | 0.10 | 33.74 | 73 |
+| zeros | 16 | ss | 27 | 100 | correct | 0.00 | 30.58 | 34 |
+| alternating | 16 | ss | 125 | 100 | correct | 1.00 | 63.91 | 52 |
+| ones | 16 | ss | 125 | 100 | correct | 0.00 | 31.27 | 52 |
+| prbs64 | 64 | ss | 125 | 100 | correct | 0.44 | 46.48 | 94 |
+| walking_one | 32 | ss | 125 | 100 | correct | 0.10 | 33.87 | 47 |
+| zeros | 16 | ss | 125 | 100 | correct | 0.00 | 30.63 | 26 |
+| alternating | 16 | tt | -40 | 100 | correct | 1.00 | 63.81 | 43 |
+| ones | 16 | tt | -40 | 100 | correct | 0.00 | 31.50 | 38 |
+| prbs64 | 64 | tt | -40 | 100 | correct | 0.44 | 46.52 | 136 |
+| walking_one | 32 | tt | -40 | 100 | correct | 0.10 | 34.08 | 56 |
+| zeros | 16 | tt | -40 | 100 | correct | 0.00 | 30.90 | 33 |
+| alternating | 16 | tt | 27 | 100 | correct | 1.00 | 63.95 | 44 |
+| ones | 16 | tt | 27 | 100 | correct | 0.00 | 31.51 | 36 |
+| prbs64 | 64 | tt | 27 | 100 | correct | 0.44 | 46.60 | 128 |
+| walking_one | 32 | tt | 27 | 100 | correct | 0.10 | 34.07 | 77 |
+| zeros | 16 | tt | 27 | 100 | correct | 0.00 | 30.84 | 33 |
+| alternating | 16 | tt | 125 | 100 | correct | 1.00 | 65.50 | 56 |
+| ones | 16 | tt | 125 | 100 | correct | 0.00 | 32.35 | 49 |
+| prbs64 | 64 | tt | 125 | 100 | correct | 0.44 | 47.81 | 96 |
+| walking_one | 32 | tt | 125 | 100 | correct | 0.10 | 34.98 | 52 |
+| zeros | 16 | tt | 125 | 100 | correct | 0.00 | 31.68 | 26 |
 
-The figure to compare with CRL stages is the `prbs64` row (random data, toggle rate ~0.5).
+The figure to compare with CRL stages is the `prbs64` row (random data, toggle rate 0.44). Even a constant stream costs ~31 fJ per stage per cycle: the clock (buffer and each flip-flop's clock nodes) toggles every cycle whatever the data.
 
 ## Runtime of each step (this machine)
 
@@ -106,4 +108,4 @@ Wall-clock seconds, with the number of cores the run was allowed (`taskset -c 0,
 | lvs ring_osc | 8 | 5.3 | write_cdl -include_fillers + kit run_lvs.py deep |
 | pex reg_chain | 8 | 4.9 | Magic C extraction, pre_layout=0 |
 | pex ring_osc | 8 | 5.7 | Magic C extraction, pre_layout=0 |
-| sim sweep | 8 | 445.7 | 36 ngspice runs, 8 in parallel |
+| sim sweep | 8 | 347.9 | 36 ngspice runs, 8 in parallel |
