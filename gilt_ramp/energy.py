@@ -240,7 +240,20 @@ def report(res, path=None):
                      f"{4 * crl * 1e15:.2f} | {r['e_stage_bit'] / (4 * crl):.1f} |")
     if not st:
         lines.append("(not simulated in this run)")
-    lines += ["", f"Longer ramps than {REF_MAX_RAMP * 1e9:g} ns: the static chain was not simulated (its fixed "
+    lines += ["", "Where measurement and estimate part:",
+              "- T near RC (R C = 4.45 kOhm x ~14 fF = 0.06 ns): at 0.2 and 1 ns the pass gates cannot follow the "
+              "ramp; the chain then also breaks the 5 % hold (idle wires pushed toward threshold), so these points "
+              "are the non-adiabatic edge.",
+              "- 10 ns: about 3x the estimate. The estimate counts only the I^2 R loss of charging the driven wires; "
+              "the measurement adds the threshold losses (clamps and pass gates switching as a wire crosses V_T, "
+              "~1/2 C V_T^2 terms that do not fall with T) and the coupling of floating idle wires.",
+              "- 100 ns and up: a floor, then a rise (leakage through off pass gates and clamps into the DC supply and "
+              "between phases grows with T); the estimate keeps falling as 1/T.",
+              "- Ends: a whole chain costs an extra ~50-85 fJ a period whatever its length (intercept of the fit): the "
+              "first stage is driven by ideal sources and the last inverse box resets itself (fig. 4). This is far "
+              "more than the paper's 1/2 C V_T^2 a bit and the fit is not exactly linear (residual column): the "
+              "end-of-chain loss is not yet understood and is left open (see the issue note).",
+              f"", f"Longer ramps than {REF_MAX_RAMP * 1e9:g} ns: the static chain was not simulated (its fixed "
               "100 ps step makes a 2 MHz run take tens of minutes); its energy per cycle is set by the clock and "
               "data edges and barely moves with rate (30.8 .. 64 fJ per flop per bit at 100 MHz by stream, "
               "reports/reference.md).", ""]

@@ -233,3 +233,15 @@ def move_lef_pin(lef_text: str, macro: str = "gr_crlbuf_p1", pin: str = "Y_N", d
     if not done:
         raise ValueError(f"no pin {macro}.{pin} in the LEF")
     return "\n".join(out) + "\n"
+
+
+def swap_pin_labels(gds: Path, topcell: str, a: str = "A_N", b: str = "AB_N") -> Path:
+    """Caught by LVS (KLayout deck and netgen): the labels of two inputs exchanged on every layer,
+    so the layout's A_N is the schematic's AB_N and the other way round."""
+    ly, c = _open(gds, topcell)
+    for name in ("Metal1.text", "Metal3.text"):
+        li = _layer(ly, name)
+        for s in list(c.shapes(li).each()):
+            if s.is_text() and s.text_string in (a, b):
+                s.text_string = b if s.text_string == a else a
+    return _save(ly, f"{topcell}__swap_{a}_{b}")

@@ -38,3 +38,10 @@ def test_shorted_tap_pins_caught_by_devicefree_check():
     assert run.lvs_cell("gr_tap", g, build_dir("tests", "tap_ok"))["klayout"].ok
     r = run.lvs_cell("gr_tap", mutate.short_phase_tracks(g, "gr_tap"), build_dir("tests", "tap_short"))
     assert not r["klayout"].ok and "PHI1" in r["klayout"].detail
+
+
+def test_swapped_inputs_caught_by_both_lvs():
+    g = library.build_cell("gr_crlbuf_p2")
+    res = run.lvs_cell("gr_crlbuf_p2", mutate.swap_pin_labels(g, "gr_crlbuf_p2"), build_dir("tests", "lvs_swap"))
+    assert not res["klayout"].ok, res["klayout"].detail
+    assert not res["netgen"].ok, res["netgen"].detail
