@@ -44,8 +44,8 @@ docs: venv
 	$(GR) template-doc
 
 test: venv
-	@echo "== test: pytest (template, CLI, DRC, LVS, XOR, template checker, damaged copies)"
-	GILT_RAMP_JOBS=$(JOBS) $(VPY) -m pytest -v -rA tests
+	@echo "== test: pytest (cells: DRC, LVS, XOR, template; LEF; extracted cells; chain streams; energy; reference; damaged copies)"
+	GILT_RAMP_JOBS=$(JOBS) $(VPY) -m pytest -v -rA --durations=25 tests
 
 pex: venv
 	@echo "== pex: Magic C extraction of every cell into build/pex (pre_layout=0 on extracted devices)"
