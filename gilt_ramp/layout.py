@@ -8,10 +8,11 @@ rails, well/substrate ties, NWell/pSD bands and the four phase tracks, then rout
 * top channel (one Metal2 track): p-side gate inputs;
 * middle channel (Metal2 tracks on template.MIDDLE_TRACKS_Y, Via1 onto the Metal1 straps):
   outputs and inner series nodes. A strap on the cell's top or bottom power-clock rail
-  reaches its Metal3 phase track directly: the phase tracks lie over middle tracks, so the strap
+  reaches its phase track (template.PHASE_TRACK_LAYER) directly: the phase tracks lie over middle tracks, so the strap
   gets a stacked Via1..Via4 (with Metal2..Metal4 pads) there. No Metal2 bus carries a phase along the cell,
   which keeps the phases' coupling into the (floating, idle) outputs small.
 
+Each signal pin is then brought out as a Metal4 riser (see `_access_pads`).
 Tracks are given to nets by the left-edge algorithm; a net that does not fit raises
 ChannelOverflow (the template is fixed: a cell that needs more tracks must be redrawn).
 All coordinates are integers in database units (1 nm).
@@ -385,9 +386,6 @@ class RowCell:
         self.label("Metal1", net, b)
 
     # ---------------------------------------------------------------- output
-    def flat_layout(self):
-        return self.ly
-
     def write(self, path):
         opts = db.SaveLayoutOptions()
         opts.write_context_info = False

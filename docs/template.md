@@ -53,6 +53,14 @@ edge, 2 x 0.99; unflipped neighbour: shifted by H), against
 Metal5 spacing 0.21 um: two rows' phase tracks can never touch or merge.
 Each row is fed its phases at its own ends.
 
+## Pins
+Every signal pin is brought out as a Metal4 riser (0.20 um wide) from a Metal3 access pad over the
+pin's Metal2 bus, ending 0.105 um inside the cell edge: n wires (`*_N`) towards the VSS edge, p
+wires (`*_P`) towards the VDD edge. A block routes them in channels below and above the row
+(Metal3 horizontal, Metal4 vertical); inside a cell Metal3/Metal4 also carry the phases' via-stack
+pads (0.72 x 0.20 um over the rail straps). VDD/VSS are the Metal1 rails, the phases the
+Metal5 tracks. views/lef/gilt_ramp.lef states exactly these shapes.
+
 ## Checked
 `gilt_ramp/template_check.py` checks every cell's GDS against these numbers (boundary, rails,
 tracks and their labels, metal within the row, NWell band, Via2 only on a template phase pair).
