@@ -32,7 +32,7 @@ def test_chain_energy_reproducible_within_5_percent(res, t):
 
 
 def test_estimate_and_plot(res, tmp_path):
-    assert res["r_avg"] > 0 and all(v > 0 for v in res["c_phase_fF"].values())
+    assert res["r_avg"] > 0 and res["c_n_fF"] > 0 and res["c_p_fF"] > 0
     assert energy.plot(res, tmp_path / "e.png").exists()
 
 
