@@ -17,7 +17,9 @@ at rest). Verilog is run on the same step levels; an analog sample counts as 1 a
 and as 0 at <= 5 %; see judge() for the rest-level rule of outputs idle through a cycle.
 """
 import itertools
+import os
 import re
+import threading
 import subprocess
 import time
 from dataclasses import dataclass
@@ -68,7 +70,9 @@ def pex_netlist(name: str, gds: Path = None) -> Path:
     text = raw.read_text()
     text = re.sub(r"^(X\S+ .* sg13_lv_[np]mos .*)$", r"\1 pre_layout=0", text, flags=re.M)
     p = out / f"{name}_sim.spice"
-    p.write_text(text)
+    tmp = out / f".{name}_sim.spice.{os.getpid()}.{threading.get_ident()}"
+    tmp.write_text(text)
+    os.replace(tmp, p)          # atomic: a simulation reading it in parallel never sees half a file
     return p
 
 
@@ -346,13 +350,13 @@ def simulate_cell(name, corner="tt", temp=27, tm: Timing = None, netlist: Path =
 
 
 # ------------------------------------------------------------------------------ tap / fill
-def dc_test(name, corner="tt", temp=27):
+def dc_test(name, corner="tt", temp=27, netlist: Path = None):
     """Tap and fill cells have no logic. Their DC test on the Magic-extracted netlist: no device
     extracted, and with every pin held at a different voltage (0, 0.2, .. V) no pin sources more
     than 1 pA (no short and no leakage path between rails or phases)."""
     import numpy as np
     temp = check_corner_temp(corner, temp)
-    netlist = pex_netlist(name)
+    netlist = netlist or pex_netlist(name)
     pins = subckt_pins(netlist, name)
     devs = [l for l in netlist.read_text().splitlines() if l[:1] in ("X", "M", "R", "D")]
     folder = build_dir("sim", f"{name}_dc_{corner}_{temp:g}")
@@ -375,7 +379,6 @@ def dc_test(name, corner="tt", temp=27):
 # ------------------------------------------------------------------------------ sweeps
 def sweep(names, corners, temps, jobs=None, tm: Timing = None):
     """Every (cell, corner, temperature), side by side; returns a list of CellSim / DC results."""
-    import os
     from concurrent.futures import ThreadPoolExecutor
     jobs = jobs or os.cpu_count() or 2
     for n in names:                      # extraction once a cell, before the parallel runs
@@ -385,7 +388,7 @@ def sweep(names, corners, temps, jobs=None, tm: Timing = None):
     def one(job):
         n, c, t = job
         if cells.family(n) in ("tap", "fill"):
-            ok, detail = dc_test(n, c, t)
+            ok, detail = dc_test(n, c, t, netlist=build_dir("pex", n) / f"{n}_sim.spice")
             log(f"sim {n} {c} {t} C: DC test {'pass' if ok else 'FAIL'} ({detail})")
             return (n, c, t, ok, detail, None)
         r = simulate_cell(n, c, t, tm=tm, netlist=build_dir("pex", n) / f"{n}_sim.spice")
