@@ -2,8 +2,12 @@
 
 Measured: a clean clone of main, `taskset -c 2,3 env CI=true bash .ci/run` (= `make test`, which also
 creates build/venv from PyPI) on this machine, 2026-12-16. `nproc` inside the run is 2, so every
-parallel step runs 2 jobs. Total wall time 17 min 22 s (an earlier run on cores 0,1: 17 min 55 s);
-peak memory 0.6 GB. The budget is 60 minutes.
+parallel step runs 2 jobs. Latest run (commit "sim: tap/fill DC test ..."), alone on its 2 cores:
+13 min 09 s wall, 168 passed, 0 failed. Earlier runs sharing the machine with a second CI run:
+17 min 22 s and 17 min 55 s. Peak memory 0.6 GB. The budget is 60 minutes.
+
+Per stage, latest run: chain 172 + 50 s, energy 195 s, reference 31 + 114 s, library 88 s,
+cells vs Verilog 49 s, damaged copies ~40 s. The table below is from the 17 min 22 s run.
 
 | stage (pytest fixture or test) | what runs | wall s |
 |---|---|---|
