@@ -28,6 +28,14 @@ from .bits import BitStreamError
 from .sim import SimError
 
 
+def _cells_arg(name):
+    """'all' or one cell name -> the list of cells; an unknown name raises UnknownCell."""
+    names = sorted(cells.CELLS) if name == "all" else [name]
+    for n in names:
+        cells.family(n)
+    return names
+
+
 def _gds(args):
     from . import library
     if args.gds:
@@ -103,9 +111,7 @@ def _dispatch(args):
         if not (args.cmd == "build" and args.cell == "all"):
             cells.family(args.cell)          # UnknownCell -> one clear error
     if args.cmd == "picture":
-        names = sorted(cells.CELLS) if args.cell == "all" else [args.cell]
-        for n in names:
-            cells.family(n)
+        for n in _cells_arg(args.cell):
             print(library.picture(n))
         return 0
     if args.cmd == "build":
@@ -150,9 +156,7 @@ def _dispatch(args):
         return 0 if not bad and s["abutment"]["ok"] else 1
     if args.cmd == "pex":
         from . import sim
-        names = sorted(cells.CELLS) if args.cell == "all" else [args.cell]
-        for n in names:
-            cells.family(n)
+        for n in _cells_arg(args.cell):
             print(sim.pex_netlist(n))
         return 0
     if args.cmd == "sim":

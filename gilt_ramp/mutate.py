@@ -166,8 +166,8 @@ def _instances(text, top):
 
 
 def _subckt_ports(text, cell):
-    m = re.search(rf"^\.subckt {re.escape(cell)} (.*?)$((?:\n\+.*$)*)", text, flags=re.M)
-    return (m.group(1) + m.group(2).replace("\n+", " ")).split()
+    from .sim import ports_in
+    return ports_in(text, cell)
 
 
 def chain_swap_rails(netlist: Path, top: str, net: str = "x3") -> Path:

@@ -361,11 +361,11 @@ def sim_netlist(design) -> Path:
 
 def subckt_ports(netlist: Path, name: str) -> list:
     """Port names of .subckt NAME, read from the netlist (Magic's port order is its own)."""
-    text = netlist.read_text()
-    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*(?:\n\+[^\n]*)*)", text, re.M | re.I)
-    if not m:
+    from .sim import ports_in
+    ports = ports_in(netlist.read_text(), name)
+    if ports is None:
         raise ReferenceError(f"no .subckt {name} in {netlist}")
-    return m.group(1).replace("\n+", " ").split()
+    return ports
 
 
 # ------------------------------------------------------------------------------ ngspice

@@ -76,12 +76,17 @@ def pex_netlist(name: str, gds: Path = None) -> Path:
     return p
 
 
+def ports_in(text: str, name: str):
+    """Port names of .subckt NAME in a SPICE text (continuation lines joined), or None."""
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*(?:\n\+[^\n]*)*)", text, flags=re.M | re.I)
+    return m.group(1).replace("\n+", " ").split() if m else None
+
+
 def subckt_pins(netlist: Path, name: str):
-    text = netlist.read_text().replace("\n+", " ")
-    m = re.search(rf"^\.subckt {re.escape(name)} (.*)$", text, flags=re.M | re.I)
-    if not m:
+    pins = ports_in(Path(netlist).read_text(), name)
+    if pins is None:
         raise SimError(f"no subckt {name} in {netlist}")
-    return m.group(1).split()
+    return pins
 
 
 # ------------------------------------------------------------------------------ stimuli
