@@ -6,7 +6,7 @@ VPY    := $(VENV)/bin/python
 GR     := $(VENV)/bin/gilt-ramp
 JOBS   ?= $(shell nproc)
 
-.PHONY: all venv cells drc lvs check report docs test pex sim sim-150 chain chain-150 energy reference reference-sweep views block die clean
+.PHONY: all venv cells drc lvs check report docs test pex sim sim-150 chain chain-150 energy reference reference-sweep views block die die-drc clean
 
 all: cells views
 	@echo "== make: cells in build/gds, pictures in build/pictures, LEF in views/lef (Liberty, block, die: open issues)"
@@ -83,8 +83,19 @@ views: cells
 	@echo "== views: views/lef/gilt_ramp.lef from the cells' GDS (Liberty: not built yet, issue #6)"
 	$(VPY) -c "from gilt_ramp import lef; print(lef.write())"
 
-block die:
+block:
 	@echo "make $@: not built yet (see the open issues: views/block #6, die #8)"; exit 1
+
+die: venv
+	@echo "== die: pad ring (sg13g2_io), bond pads, seal ring, gr_core (chains, block, reference designs, routing); core LVS, block LVS, pad connectivity; reports/die.md"
+	$(VPY) -m gilt_ramp.die build
+	$(VPY) -m gilt_ramp.die lvs
+	$(VPY) -m gilt_ramp.die report
+
+die-drc: venv
+	@echo "== die-drc: kit run_drc.py --no_density on the whole die (DIE_MP processes, default min(3, cores))"
+	$(VPY) -m gilt_ramp.die drc $(if $(DIE_MP),--mp $(DIE_MP),)
+	$(VPY) -m gilt_ramp.die report
 
 clean:
 	rm -rf build/gds build/drc build/lvs build/check build/mutants build/devices build/tests

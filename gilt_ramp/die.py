@@ -1,0 +1,1001 @@
+"""The shuttle test die (issue 8): the CRL shift register, an energy test chain with phase pads of
+its own, the routed CRL block (slot), and the static ring oscillator and register chain, inside a
+ring of the kit's sg13g2_io pads, bond pads and the kit's seal ring.
+
+  python -m gilt_ramp.die build     assemble build/die/gr_die.gds (+ core CDL, picture)
+  python -m gilt_ramp.die drc       kit run_drc.py --no_density on the whole die (zero markers needed)
+  python -m gilt_ramp.die lvs       kit LVS of every block and of the core; pad connectivity check
+  python -m gilt_ramp.die report    reports/die.md from build/die/results.json
+  python -m gilt_ramp.die all       every step above, in order
+
+Exit status 0 only when every check that ran passed. Everything generated goes under build/die/.
+
+How the die is made (numbers in um; the reasons are the kit's rules, see reports/die.md):
+  * Kit IO cells (libs.ref/sg13g2_io/gds) are instantiated as they are: 8 pads a side, abutted,
+    sg13g2_Corner in the corners; the pad ring's vdd/vss/iovdd/iovss rings join by abutment.
+  * A 70 x 70 bond pad (ORFS platform's bondpad_70x70.gds, read where it lies) sits BOND_GAP
+    outside each pad cell, joined by a Metal2..TopMetal2 bridge: the gap keeps the pad opening
+    11.2 um from the pad cells' Activ (Pad.d1R); the pad ring's offset keeps it 25 um from the
+    seal ring (Pad.dR). Die side = 2 x (offset + 180) + 8 x 80.
+  * The seal ring is the kit's sealring.py (KLayout PCell SG13_dev/sealring) over the whole die.
+  * Inside, gr_core holds the blocks, each pin's escape wiring (drawn here) and the top-level
+    wiring, routed on Metal3 (horizontal) / Metal4 (vertical) by gilt_ramp.dieroute; phases and
+    supplies as wide wires (WIDE_W), data as narrow ones. Core pins are labelled on the stubs that
+    touch the pad cells' core-side pins.
+"""
+import argparse
+import importlib
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import klayout.db as db
+
+from . import chain, checks, dieroute, reference
+from . import template as T
+from .env import REPO, SetupError, build_dir, log, pdk_root, tool
+
+# ----------------------------------------------------------------------------- the pad ring
+PAD_W, PAD_H, CORNER = 80.0, 180.0, 180.0
+PADS_PER_SIDE = 8
+BOND = 70.0                       # bondpad_70x70
+BOND_PASSIV_INSET = 2.135         # its Passiv opening lies this far inside its edge
+SEAL_INNER = 36.4                 # the kit's seal ring: inner edge of its metal from the die edge
+PAD_ACTIV = 6.0                   # sg13g2_io pads: Activ starts this far in from the outer edge
+PAD_D1R, PAD_DR = 11.2, 25.0      # kit rules (recommended, checked by run_drc.py by default)
+BOND_GAP = round(math.ceil((PAD_D1R - PAD_ACTIV - BOND_PASSIV_INSET) / 0.5) * 0.5 + 0.5, 3)  # 3.5
+RING_OFFSET = float(math.ceil(SEAL_INNER + PAD_DR - BOND_PASSIV_INSET + BOND + BOND_GAP))     # 133
+EDGE = RING_OFFSET + PAD_H        # inner edge of the pad ring = edge of the core area
+CORE = PADS_PER_SIDE * PAD_W
+DIE = 2 * EDGE + CORE
+
+IO = {"in": "sg13g2_IOPadIn", "out": "sg13g2_IOPadOut4mA", "analog": "sg13g2_IOPadAnalog",
+      "vdd": "sg13g2_IOPadVdd", "vss": "sg13g2_IOPadVss", "iovdd": "sg13g2_IOPadIOVdd", "iovss": "sg13g2_IOPadIOVss"}
+
+# pad map: each side in order along the side, counter-clockwise (south left->right, east
+# bottom->top, north right->left, west top->bottom). (name, kind)
+SIDES = {
+    "S": [("IOVSS", "iovss"), ("X0_N", "in"), ("X0_BN", "in"), ("X0_P", "in"), ("X0_BP", "in"),
+          ("X8_N", "out"), ("X8_BN", "out"), ("IOVDD", "iovdd")],
+    "E": [("VSS", "vss"), ("EX8_N", "out"), ("RC_Q", "out"), ("RC_D", "in"), ("RC_CLK", "in"),
+          ("RC_RSTN", "in"), ("VDD_REF", "analog"), ("VDD", "vdd")],
+    "N": [("RO_OUT", "out"), ("RO_EN", "in"), ("N4_BN", "out"), ("N4_N", "out"),
+          ("B0_BP", "in"), ("B0_P", "in"), ("B0_BN", "in"), ("B0_N", "in")],
+    "W": [("E_PHI2B", "analog"), ("E_PHI1B", "analog"), ("E_PHI2", "analog"), ("E_PHI1", "analog"),
+          ("PHI2B", "analog"), ("PHI1B", "analog"), ("PHI2", "analog"), ("PHI1", "analog")],
+}
+PHASES = list(T.PHASES)
+WIDE_NETS = set(PHASES) | {"E_" + p for p in PHASES} | {"VDD", "VSS", "VDD_REF"}
+
+# core-side pin of each kind, in the pad's own coordinates (outer edge y = 0, core side y = 180)
+PIN_X = {"in": (39.83, 40.12), "out": (39.5, 40.5), "analog": (28.0, 49.0)}
+TERM_LOCAL = (40.0, 184.0)        # stub terminal: 4 um into the core, on the routing grid
+TAP_VDD_X, TAP_VSS_X = 8.0, 72.0  # supply-ring taps (Metal3 vdd band 160-178, Metal4 vss band 162.2-178)
+
+# ----------------------------------------------------------------------------- floorplan
+G0 = EDGE + 4.0                   # first routing grid line (x and y)
+PLACE = {                          # lower-left corners, um from the core's lower-left corner
+    "chain": (60.0, 60.0),
+    "echain": (60.0, 130.0),
+    "block_slot": (40.0, 200.0, 400.0, 600.0),   # x1, y1, x2, y2 reserved for gr_block
+    "ring_osc": (430.0, 480.0),
+    "reg_chain": (530.0, 480.0),
+}
+KEEPOUT = 1.2                     # routing keep-out around each block's bounding box
+
+# ----------------------------------------------------------------------------- layers
+L = dict(T.LAYERS)
+L.update({"Metal4.pin": (50, 2), "Metal4.text": (50, 25), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+          "TopMetal1.pin": (126, 2), "TopMetal1.text": (126, 25), "TopVia2": (133, 0), "TopMetal2": (134, 0),
+          "TopMetal2.text": (134, 25), "Passiv": (9, 0)})
+VIA = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"), "Via3": ("Metal3", "Metal4"),
+       "Via4": ("Metal4", "Metal5"), "TopVia1": ("Metal5", "TopMetal1")}
+VIA_SIZE = {"Via1": 0.19, "Via2": 0.19, "Via3": 0.19, "Via4": 0.19, "TopVia1": 0.42}
+VIA_SPACE = {"Via1": 0.29, "Via2": 0.29, "Via3": 0.29, "Via4": 0.29, "TopVia1": 0.42}   # array spacing (V*.b1)
+VIA_ENC = {"Via1": 0.06, "Via2": 0.06, "Via3": 0.06, "Via4": 0.06, "TopVia1": 0.42}
+
+# ----------------------------------------------------------------------------- phase currents
+WIRE_C_CHAIN_F = {"n": 13.35e-15, "p": 15.45e-15}   # reports/energy.md: extracted C of a chain wire
+WIRE_C_PER_UM_F = 0.2e-15          # upper bound for a top-level wire over substrate (area + fringe)
+J_MAX_MA_PER_UM = 2.0              # kit tech LEF (libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef):
+                                   # Metal2..Metal5 DCCURRENTDENSITY AVERAGE 2 mA/um (Metal1: 1)
+J_VIA_MA = 0.4                     # same file: Via1..Via4 0.4 (per cut taken, see the report)
+C_PER_CRL_CELL_F = (WIRE_C_CHAIN_F["n"] + WIRE_C_CHAIN_F["p"]) / 2   # a CRL box loads each of its two rails with one wire
+RAMPS_NS = (10.0, 1.0, 0.2)        # default ramp, chain's non-adiabatic edge, energy sweep's fastest
+
+RESULTS = "results.json"
+
+
+class DieError(RuntimeError):
+    pass
+
+
+def root() -> Path:
+    return build_dir("die")
+
+
+def progress(msg):
+    log(f"die: {msg}")
+
+
+def _load():
+    p = root() / RESULTS
+    return json.loads(p.read_text()) if p.exists() else {}
+
+
+def _save(res):
+    old = _load()
+    old.update(res)
+    (root() / RESULTS).write_text(json.dumps(old, indent=1, sort_keys=True))
+
+
+def u(x):
+    return int(round(x * 1000))
+
+
+def ncores():
+    return reference.ncores()
+
+
+# ----------------------------------------------------------------------------- inputs
+def flow_platform() -> Path:
+    return reference.flow_home() / "platforms" / "ihp-sg13g2"
+
+
+def io_gds() -> Path:
+    return pdk_root() / "libs.ref/sg13g2_io/gds/sg13g2_io.gds"
+
+
+def bondpad_gds() -> Path:
+    p = flow_platform() / "gds" / "bondpad_70x70.gds"
+    if not p.exists():
+        raise SetupError(f"bond pad not found: {p}")
+    return p
+
+
+def sealring(path: Path) -> Path:
+    """The kit's sealring.py over the whole die (PCell SG13_dev/sealring)."""
+    kl = pdk_root() / "libs.tech/klayout"
+    script = kl / "tech/scripts/sealring.py"
+    env = dict(os.environ, KLAYOUT_PATH=str(kl))
+    r = subprocess.run([tool("klayout"), "-n", "sg13g2", "-zz", "-r", str(script), "-rd", f"width={DIE}",
+                        "-rd", f"height={DIE}", "-rd", f"output={path}"], capture_output=True, text=True, env=env,
+                       cwd=root(), timeout=300)
+    if not path.exists():
+        raise DieError(f"sealring.py wrote nothing (exit {r.returncode}): {r.stderr[-500:]}")
+    return path
+
+
+def block_module():
+    """gilt_ramp.block when it exists and offers final_gds(); else None (the slot stays empty)."""
+    try:
+        mod = importlib.import_module("gilt_ramp.block")
+    except ImportError:
+        return None
+    return mod if hasattr(mod, "final_gds") else None
+
+
+def block_gds():
+    """(merged GDS of gr_block or None, state). block.final_gds() gives (path, top cell) or a path;
+    when the GDS is not there yet, block.build() makes it (cached by the block's own inputs hash),
+    unless GILT_RAMP_DIE_BUILD_BLOCK=0."""
+    mod = block_module()
+    if mod is None:
+        return None, "gilt_ramp.block.final_gds() does not exist yet"
+    try:
+        got = mod.final_gds()
+        p = Path(got[0] if isinstance(got, (tuple, list)) else got)
+        if not p.exists() and hasattr(mod, "build") and os.environ.get("GILT_RAMP_DIE_BUILD_BLOCK", "1") != "0":
+            progress("[build] gr_block: not built yet, running gilt_ramp.block.build()")
+            mod.build()
+            got = mod.final_gds()
+            p = Path(got[0] if isinstance(got, (tuple, list)) else got)
+    except Exception as e:            # the block's own flow failed: the die is still built, without it
+        return None, f"block.final_gds() failed: {e}"
+    if not p.exists():
+        return None, f"block.final_gds() returned {p}, which does not exist (build the block: make block)"
+    return p, "placed"
+
+
+# gr_block's ports (flow/block/gr_block.v) on the die: lane a shares the shift register's input pads
+# (same phase discipline: F1 on p1, the input a virtual stage 0), lane b has pads of its own, and the
+# last NAND2 stage n4 = NAND(a3, b3), which needs both lanes, is observed on two pads.
+BLOCK_NETS = {"a0_n": "X0_N", "a0_bn": "X0_BN", "a0_p": "X0_P", "a0_bp": "X0_BP",
+              "b0_n": "B0_N", "b0_bn": "B0_BN", "b0_p": "B0_P", "b0_bp": "B0_BP",
+              "n4_n": "N4_N", "n4_bn": "N4_BN", **{p: p for p in T.PHASES}, "VDD": "VDD", "VSS": "VSS"}
+
+
+# ----------------------------------------------------------------------------- geometry helpers
+class Drawer:
+    """Shapes of gr_core, and their marks on the router's grid."""
+
+    def __init__(self, ly, cell, grid):
+        self.ly, self.cell, self.grid = ly, cell, grid
+
+    def box(self, layer, x1, y1, x2, y2, net=None):
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        self.cell.shapes(self.ly.layer(*L[layer])).insert(db.Box(u(x1), u(y1), u(x2), u(y2)))
+        if net is not None and layer in ("Metal3", "Metal4"):
+            self.grid.mark_shape(dieroute.M3 if layer == "Metal3" else dieroute.M4, (x1, y1, x2, y2), net)
+
+    def text(self, layer, name, x, y):
+        self.cell.shapes(self.ly.layer(*L[layer])).insert(db.Text(name, db.Trans(u(x), u(y))))
+
+    def vias(self, via, cx, cy, w, h):
+        """An array of `via` centred on (cx, cy) inside a w x h box of both its metals."""
+        s, sp, enc = VIA_SIZE[via], VIA_SPACE[via], VIA_ENC[via]
+        nx = max(1, int((w - 2 * enc + sp) // (s + sp)))
+        ny = max(1, int((h - 2 * enc + sp) // (s + sp)))
+        if nx * ny > 9:                    # arrays above 3 x 3 keep V*.b1 in both directions (sp above)
+            pass
+        spx = (nx - 1) * (s + sp) + s
+        spy = (ny - 1) * (s + sp) + s
+        lay = self.ly.layer(*L[via])
+        for i in range(nx):
+            for j in range(ny):
+                x = cx - spx / 2 + i * (s + sp)
+                y = cy - spy / 2 + j * (s + sp)
+                self.cell.shapes(lay).insert(db.Box(u(x), u(y), u(x + s), u(y + s)))
+        return nx * ny
+
+    def stack(self, lo, hi, cx, cy, w, h, net=None):
+        """Metal pads w x h from metal `lo` up to `hi` with via arrays between, at (cx, cy)."""
+        order = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+        a, b = order.index(lo), order.index(hi)
+        for m in order[a:b + 1]:
+            self.box(m, cx - w / 2, cy - h / 2, cx + w / 2, cy + h / 2, net)
+        for v, (m1, m2) in VIA.items():
+            if order.index(m1) >= a and order.index(m2) <= b:
+                self.vias(v, cx, cy, w, h)
+
+
+def pad_slots():
+    """[(name, kind, side, index, DTrans)] for every pad; DTrans maps pad-local um to die um."""
+    out = []
+    for side, pads in SIDES.items():
+        for i, (name, kind) in enumerate(pads):
+            if side == "S":
+                t = db.DTrans(db.DTrans.R0, db.DVector(EDGE + i * PAD_W, RING_OFFSET))
+            elif side == "E":
+                t = db.DTrans(db.DTrans.R90, db.DVector(DIE - RING_OFFSET, EDGE + i * PAD_W))
+            elif side == "N":
+                t = db.DTrans(db.DTrans.R180, db.DVector(EDGE + CORE - i * PAD_W, DIE - RING_OFFSET))
+            else:
+                t = db.DTrans(db.DTrans.R270, db.DVector(RING_OFFSET, EDGE + CORE - i * PAD_W))
+            out.append((name, kind, side, i, t))
+    return out
+
+
+def corner_trans():
+    return [db.DTrans(db.DTrans.R0, db.DVector(RING_OFFSET, RING_OFFSET)),
+            db.DTrans(db.DTrans.R90, db.DVector(DIE - RING_OFFSET, RING_OFFSET)),
+            db.DTrans(db.DTrans.R180, db.DVector(DIE - RING_OFFSET, DIE - RING_OFFSET)),
+            db.DTrans(db.DTrans.R270, db.DVector(RING_OFFSET, DIE - RING_OFFSET))]
+
+
+def tbox(t, x1, y1, x2, y2):
+    b = t * db.DBox(x1, y1, x2, y2)
+    return b.left, b.bottom, b.right, b.top
+
+
+# ----------------------------------------------------------------------------- escapes
+def snap_out(v, direction):
+    """The next grid line from v outwards (direction +1 or -1), relative to G0."""
+    k = (v - G0) / dieroute.PITCH
+    k = math.floor(k + 1e-9) if direction < 0 else math.ceil(k - 1e-9)
+    return G0 + k * dieroute.PITCH
+
+
+def nearest_row(y, avoid, dist=1.0):
+    """Grid row nearest to y at least `dist` from every y in avoid."""
+    k0 = round((y - G0) / dieroute.PITCH)
+    for d in range(0, 40):
+        for k in (k0 - d, k0 + d):
+            r = G0 + k * dieroute.PITCH
+            if all(abs(r - a) >= dist for a in avoid):
+                return r
+    raise DieError(f"no free grid row near {y}")
+
+
+def escape_m3_lines(dr, pins, side, x_edge, first_col, wide):
+    """Horizontal Metal3 pins ending at x_edge (left side: extend to -x). pins: [(net, y, w)].
+    Each line runs out to a column of its own, drops into a Via3 at its end and a Metal4 jog
+    to a grid row; returns terminals [(net, M4, x, y)] and the next free column."""
+    s = -1 if side == "left" else 1
+    col = first_col
+    terms = []
+    ys = [y for _, y, _ in pins]
+    for net, y, w in sorted(pins, key=lambda p: -abs(p[1] - sum(ys) / len(ys))):
+        if net is None:
+            continue
+        hw = max(0.1, w / 2)
+        jw = 0.44 if net in WIDE_NETS else 0.2
+        if net in WIDE_NETS and col != first_col and abs(col - first_col) % 4 != 0:
+            col += s * dieroute.PITCH
+        end = col + s * 0.145
+        dr.box("Metal3", x_edge, y - hw, end, y + hw, net)
+        dr.vias("Via3", col, y, 0.19, 0.19)
+        row = nearest_row(y, [p[1] for p in pins if p[0] != net])
+        dr.box("Metal4", col - jw / 2, min(y, row) - 0.145, col + jw / 2, max(y, row) + 0.145, net)
+        terms.append((net, dieroute.M4, col, row))
+        col += s * dieroute.PITCH * (2 if net in WIDE_NETS else 1)
+    return terms, col
+
+
+def place_chain(dr, inst_cell, ox, oy, nets):
+    """One gr_chain8 at (ox, oy) on the grid; nets: {chain port: die net or None}.
+    Left: x0 wires (Metal3 trunks), phases (Metal5 tracks); right: x8 wires, VDD/VSS (Metal1 rails)."""
+    dr.cell.insert(db.CellInstArray(inst_cell.cell_index(), db.Trans(u(ox), u(oy))))
+    bb = inst_cell.dbbox().moved(ox, oy)
+    terms = []
+    ly = dr.ly
+    trunks = {}
+    for s in inst_cell.shapes(ly.layer(*L["Metal3.text"])).each():
+        trunks[s.text.string] = s.text.trans.disp.y / 1000 + oy
+    # left: data in (Metal3 trunks end at bb.left)
+    left = [(nets.get(p), trunks[p], 0.2) for p in ("x0_n", "x0_bn", "x0_p", "x0_bp")]
+    t, col = escape_m3_lines(dr, left, "left", bb.left + 0.1, snap_out(bb.left - 2.5, -1), False)
+    terms += t
+    # phases: Metal5 tracks end at x = ox; run each out to its own column, Via4, Metal4 jog
+    col -= 2 * dieroute.PITCH
+    hw = T.PHASE_TRACK_WIDTH / 2
+    avoid = list(trunks.values()) + [oy + y for y in T.PHASE_TRACK_Y.values()]
+    for ph in PHASES:
+        net = nets.get(ph)
+        if net is None:
+            continue
+        y = oy + T.PHASE_TRACK_Y[ph]
+        dr.box("Metal5", ox + 0.2, y - hw, col - 0.27, y + hw)
+        dr.box("Metal4", col - hw, y - hw, col + hw, y + hw, net)
+        dr.vias("Via4", col, y, 0.44, 0.44)
+        row = nearest_row(oy - 4.0 if ph in ("PHI1", "PHI2") else oy + T.ROW_HEIGHT + 4.0, [])
+        row = row if ph in ("PHI1", "PHI2") else row
+        dr.box("Metal4", col - hw, min(y, row) - hw, col + hw, max(y, row) + hw, net)
+        terms.append((net, dieroute.M4, col, row))
+        col -= 2 * dieroute.PITCH
+    # right: data out
+    right = [(nets.get(p), trunks[p], 0.2) for p in ("x8_n", "x8_bn", "x8_p", "x8_bp")]
+    t, col = escape_m3_lines(dr, right, "right", bb.right - 0.1, snap_out(bb.right + 2.5, 1), False)
+    terms += t
+    # supplies: Metal1 rails at y = 0 (VSS) and ROW_HEIGHT (VDD) run out beyond the x8 columns
+    col += dieroute.PITCH
+    rw = T.RAIL_WIDTH / 2
+    x_end = ox + chain_width(inst_cell)
+    for net, y in (("VSS", oy), ("VDD", oy + T.ROW_HEIGHT)):
+        if nets.get(net) is None:
+            continue
+        dr.box("Metal1", x_end - 0.5, y - rw, col + 0.35, y + rw)
+        dr.stack("Metal1", "Metal4", col, y, 0.7, 0.7, nets[net])
+        row = nearest_row(oy - 4.0 if net == "VSS" else oy + T.ROW_HEIGHT + 5.0, [])
+        dr.box("Metal4", col - 0.35, min(y, row) - 0.35, col + 0.35, max(y, row) + 0.35, nets[net])
+        terms.append((nets[net], dieroute.M4, col, row))
+        col += 2 * dieroute.PITCH
+    return terms, bb
+
+
+def chain_width(cell):
+    b = cell.dbbox()
+    return round(b.right - 1.145, 3)
+
+
+def place_macro(dr, inst_cell, ox, oy, nets, label):
+    """An ORFS-made block at (ox, oy): Metal3 signal pins on its left/right edges, Metal2/Metal4 pins
+    on its top/bottom edges, supplies from its TopMetal1 ring strips (extended below the block).
+    nets: {port: die net or None}. Returns (terminals, bbox, unconnected ports)."""
+    ly = dr.ly
+    dr.cell.insert(db.CellInstArray(inst_cell.cell_index(), db.Trans(u(ox), u(oy))))
+    bb = inst_cell.dbbox().moved(ox, oy)
+    pins = {}                       # name -> (layer, DBox in die coords)
+    for lname in ("Metal2", "Metal3", "Metal4", "TopMetal1"):
+        texts = [(s.text.string, db.DPoint(s.text.trans.disp.x / 1000 + ox, s.text.trans.disp.y / 1000 + oy))
+                 for s in inst_cell.shapes(ly.layer(*L[lname + ".text"])).each() if s.is_text()] \
+            if lname + ".text" in L else []
+        boxes = [s.dbbox().moved(ox, oy) for s in inst_cell.shapes(ly.layer(*L[lname + ".pin"])).each()] \
+            if lname + ".pin" in L else []
+        for name, pt in texts:
+            for b in boxes:
+                if b.contains(pt):
+                    pins.setdefault(name, []).append((lname, b))
+    terms, unconnected = [], []
+    sides = {"left": [], "right": [], "bottom": [], "top": [], "tm1": []}
+    for name, shapes in pins.items():
+        net = nets.get(name)
+        if net is None:
+            if name not in ("VDD", "VSS"):
+                unconnected.append(name)
+            continue
+        if name in ("VDD", "VSS"):
+            continue
+        lname, b = shapes[0]
+        if lname == "Metal3" and abs(b.left - bb.left) < 0.01:
+            sides["left"].append((net, b.center().y, b.height()))
+        elif lname == "Metal3" and abs(b.right - bb.right) < 0.01:
+            sides["right"].append((net, b.center().y, b.height()))
+        elif lname in ("Metal2", "Metal4") and abs(b.bottom - bb.bottom) < 0.01:
+            sides["bottom"].append((net, b.center().x, b.width(), lname))
+        elif lname in ("Metal2", "Metal4") and abs(b.top - bb.top) < 0.01:
+            sides["top"].append((net, b.center().x, b.width(), lname))
+        elif lname == "TopMetal1" and (abs(b.top - bb.top) < 0.01 or abs(b.bottom - bb.bottom) < 0.01):
+            sides["tm1"].append((net, b.center().x, b.width(), 1 if abs(b.top - bb.top) < 0.01 else -1))
+        else:
+            raise DieError(f"{label}: pin {name} on {lname} at {b} is not on an edge this die can reach")
+    for side in ("left", "right"):
+        if sides[side]:
+            s = -1 if side == "left" else 1
+            x_edge = bb.left + 0.1 if side == "left" else bb.right - 0.1
+            t, _ = escape_m3_lines(dr, sides[side], side, x_edge, snap_out((bb.left if s < 0 else bb.right)
+                                                                            + s * 2.5, s), False)
+            terms += t
+    for side in ("bottom", "top"):
+        s = -1 if side == "bottom" else 1
+        row = snap_out((bb.bottom if s < 0 else bb.top) + s * 2.5, s)
+        for net, x, w, lname in sorted(sides[side], key=lambda p: p[1]):
+            y_edge = bb.bottom + 0.1 if s < 0 else bb.top - 0.1
+            hw = max(0.1, w / 2)
+            via = "Via2" if lname == "Metal2" else "Via3"
+            dr.box(lname, x - hw, y_edge, x + hw, row + s * 0.145, net)
+            dr.vias(via, x, row, 0.19, 0.19)
+            col = G0 + round((x - G0) / dieroute.PITCH) * dieroute.PITCH
+            dr.box("Metal3", min(x, col) - 0.145, row - 0.1, max(x, col) + 0.145, row + 0.1, net)
+            terms.append((net, dieroute.M3, col, row))
+            row += s * dieroute.PITCH
+    # TopMetal1 pins on the top/bottom edge (the block's phase straps): TopMetal1 out to a TopVia1 /
+    # Via4 stack, Metal4 out to a row of its own (rows 2 pitches apart: wide nets), Via3 and a short
+    # Metal3 jog onto the nearest grid column
+    rows = {1: snap_out(bb.top + 6.0, 1), -1: snap_out(bb.bottom - 6.0, -1)}
+    for net, x, w, s in sorted(sides["tm1"], key=lambda p: p[1]):
+        edge = bb.top if s > 0 else bb.bottom
+        ys = edge + s * 2.0
+        dr.box("TopMetal1", x - w / 2, edge - s * 0.1, x + w / 2, ys + s * w / 2)
+        dr.vias("TopVia1", x, ys, w, w)
+        dr.box("Metal5", x - 0.4, ys - 0.4, x + 0.4, ys + 0.4)
+        dr.vias("Via4", x, ys, 0.8, 0.8)
+        row = rows[s]
+        rows[s] += s * 2 * dieroute.PITCH
+        dr.box("Metal4", x - 0.4, min(ys, row) - 0.4, x + 0.4, max(ys, row) + 0.4, net)
+        col = G0 + round((x - G0) / dieroute.PITCH) * dieroute.PITCH
+        dr.vias("Via3", x, row, 0.8, 0.8)
+        dr.box("Metal3", min(x, col) - 0.4, row - 0.4, max(x, col) + 0.4, row + 0.4, net)
+        terms.append((net, dieroute.M3, col, row))
+    # supplies: the TopMetal1 strip holding each supply's label, nearest the left edge
+    for name in ("VDD", "VSS"):
+        net = nets.get(name)
+        if net is None:
+            continue
+        strips = [b for lname, b in pins.get(name, []) if lname == "TopMetal1" and b.height() > b.width()]
+        if not strips:
+            allb = [s.dbbox().moved(ox, oy) for s in inst_cell.shapes(ly.layer(*L["TopMetal1.pin"])).each()]
+            texts = [db.DPoint(s.text.trans.disp.x / 1000 + ox, s.text.trans.disp.y / 1000 + oy)
+                     for s in inst_cell.shapes(ly.layer(*L["TopMetal1.text"])).each() if s.text.string == name]
+            strips = [b for b in allb if any(b.contains(p) for p in texts) and b.height() > b.width()]
+        if not strips:
+            raise DieError(f"{label}: no vertical TopMetal1 strip labelled {name}")
+        b = min(strips, key=lambda b: b.left)
+        col = G0 + round((b.center().x - G0) / dieroute.PITCH) * dieroute.PITCH
+        row = snap_out(bb.bottom - 7.0, -1)
+        dr.box("TopMetal1", b.left, b.bottom + 0.5, b.right, row - 1.5)
+        dr.stack("Metal4", "TopMetal1", col, row, 2.8, 2.8, net)
+        dr.box("TopMetal1", min(b.left, col - 1.4), row - 1.5, max(b.right, col + 1.4), row + 1.5)
+        terms.append((net, dieroute.M4, col, row))
+    return terms, bb, unconnected
+
+
+# ----------------------------------------------------------------------------- build
+def read_into(ly, path):
+    opt = db.LoadLayoutOptions()
+    opt.cell_conflict_resolution = db.LoadLayoutOptions.SkipNewCell
+    ly.read(str(path), opt)
+
+
+def build(with_picture=True):
+    t0 = time.monotonic()
+    progress(f"[build] die {DIE:g} x {DIE:g} um, {4 * PADS_PER_SIDE} pads, core {CORE:g} x {CORE:g} um")
+    out = root()
+    # inputs
+    progress("[build] gr_chain8 (gilt_ramp.chain), reference designs (ORFS, cached)")
+    chain_gds, chain_name, chain_info = chain.build(8)
+    reference.build()
+    bgds, bstate = block_gds()
+    progress(f"[build] gr_block: {bstate}")
+    seal = sealring(out / "sealring.gds")
+
+    ly = db.Layout()
+    ly.dbu = 0.001
+    read_into(ly, io_gds())
+    read_into(ly, bondpad_gds())
+    read_into(ly, chain_gds)
+    for d in reference.DESIGNS:
+        read_into(ly, reference.final_gds(d))
+    if bgds:
+        read_into(ly, bgds)
+    read_into(ly, seal)
+    die = ly.create_cell("gr_die")
+    core = ly.create_cell("gr_core")
+    die.insert(db.CellInstArray(core.cell_index(), db.Trans()))
+    die.insert(db.CellInstArray(ly.cell("sealring").cell_index(), db.Trans()))
+    for c in [c for c in ly.top_cells() if c.name in ("sealring_top",)]:
+        ly.delete_cell(c.cell_index())
+
+    # ---- pad ring
+    bond = ly.cell("bondpad_70x70")
+    for name, kind, side, i, t in pad_slots():
+        cell = ly.cell(IO[kind])
+        die.insert(db.DCellInstArray(cell.cell_index(), t))
+        bt = t * db.DTrans(db.DVector(5.0, -BOND_GAP - BOND))
+        die.insert(db.DCellInstArray(bond.cell_index(), bt))
+        for m in ("Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"):
+            x1, y1, x2, y2 = tbox(t, 5.0, -BOND_GAP - 1.0, 75.0, 1.0)
+            die.shapes(ly.layer(*L[m])).insert(db.DBox(x1, y1, x2, y2))
+        x, y = (t * db.DPoint(40.0, -BOND_GAP - BOND / 2)).x, (t * db.DPoint(40.0, -BOND_GAP - BOND / 2)).y
+        die.shapes(ly.layer(*L["TopMetal2.text"])).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
+    for t in corner_trans():
+        die.insert(db.DCellInstArray(ly.cell("sg13g2_Corner").cell_index(), t))
+
+    # ---- core: routing grid, blocks, escapes
+    n = int(round((CORE - 8.0) / dieroute.PITCH)) + 1
+    grid = dieroute.Grid(G0, G0, n, n)
+    dr = Drawer(ly, core, grid)
+    terms = {}                      # net -> [(layer, x, y)]
+    pad_terms, stubs = {}, []
+
+    def add(t_list):
+        for net, layer, x, y in t_list:
+            terms.setdefault(net, []).append((layer, x, y))
+
+    # pad stubs (drawn first so that everything else keeps clear of them)
+    for name, kind, side, i, t in pad_slots():
+        if kind not in PIN_X:
+            continue
+        xa, xb = PIN_X[kind]
+        tx, ty = TERM_LOCAL
+        if kind == "analog":
+            dr.box("Metal2", *tbox(t, xa, PAD_H - 0.5, xb, PAD_H + 3.0))
+            dr.box("Metal3", *tbox(t, xa, PAD_H - 0.2, xb, ty + 1.4), name)
+            c = t * db.DPoint((xa + xb) / 2, PAD_H + 1.3)
+            w, h = (xb - xa - 1.0, 2.6) if side in "SN" else (2.6, xb - xa - 1.0)
+            dr.vias("Via2", c.x, c.y, w, h)
+        else:
+            dr.box("Metal2", *tbox(t, xa, PAD_H - 0.5, xb, ty))
+            dr.box("Metal2", *tbox(t, tx - 0.2, ty - 0.3, tx + 0.2, ty + 0.3))
+            dr.box("Metal3", *tbox(t, tx - 0.25, ty - 0.25, tx + 0.25, ty + 0.25), name)
+            p = t * db.DPoint(tx, ty)
+            dr.vias("Via2", p.x, p.y, 0.19, 0.19)
+        p = t * db.DPoint(tx, ty)
+        dr.text("Metal3.text", name, p.x, p.y)
+        pad_terms[name] = (dieroute.M3, round(p.x, 3), round(p.y, 3))
+        stubs.append((name, kind, side, i))
+    for name, (layer, x, y) in pad_terms.items():
+        terms.setdefault(name, []).append((layer, x, y))
+
+    ox, oy = EDGE + PLACE["chain"][0], EDGE + PLACE["chain"][1]
+    chain_cell = ly.cell(chain_name)
+    main = {"x0_n": "X0_N", "x0_bn": "X0_BN", "x0_p": "X0_P", "x0_bp": "X0_BP", "x8_n": "X8_N", "x8_bn": "X8_BN",
+            "VDD": "VDD", "VSS": "VSS", **{p: p for p in PHASES}}
+    t_, bb = place_chain(dr, chain_cell, ox, oy, main)
+    add(t_)
+    keep = [bb]
+    ox, oy = EDGE + PLACE["echain"][0], EDGE + PLACE["echain"][1]
+    energy = {"x0_n": "X0_N", "x0_bn": "X0_BN", "x0_p": "X0_P", "x0_bp": "X0_BP", "x8_n": "EX8_N",
+              "VDD": "VDD", "VSS": "VSS", **{p: "E_" + p for p in PHASES}}
+    t_, bb = place_chain(dr, chain_cell, ox, oy, energy)
+    add(t_)
+    keep.append(bb)
+    ref_nets = {"ring_osc": {"en": "RO_EN", "out": "RO_OUT", "VDD": "VDD_REF", "VSS": "VSS"},
+                "reg_chain": {"clk": "RC_CLK", "rst_n": "RC_RSTN", "d": "RC_D", "q": "RC_Q", "VDD": "VDD_REF",
+                              "VSS": "VSS"}}
+    instances = {"chain": ("gr_chain8", main), "echain": ("gr_chain8", energy)}
+    unconnected = {}
+    for d in reference.DESIGNS:
+        ox, oy = EDGE + PLACE[d][0], EDGE + PLACE[d][1]
+        t_, bb, unc = place_macro(dr, ly.cell(d), ox, oy, ref_nets[d], d)
+        add(t_)
+        keep.append(bb)
+        instances[d] = (d, ref_nets[d])
+        if unc:
+            unconnected[d] = unc
+    # block slot
+    sx1, sy1, sx2, sy2 = PLACE["block_slot"]
+    slot = db.DBox(EDGE + sx1, EDGE + sy1, EDGE + sx2, EDGE + sy2)
+    block_info = {"state": bstate, "slot_um": [slot.width(), slot.height()]}
+    if bgds:
+        bcell = ly.cell("gr_block")
+        if bcell is None:
+            raise DieError(f"{bgds} holds no cell gr_block")
+        bw, bh = bcell.dbbox().width(), bcell.dbbox().height()
+        if bw > slot.width() - 40 or bh > slot.height() - 40:
+            raise DieError(f"gr_block is {bw:.1f} x {bh:.1f} um; the slot takes {slot.width() - 40:g} x "
+                           f"{slot.height() - 40:g} (PLACE['block_slot'] in gilt_ramp/die.py)")
+        bnets = dict(BLOCK_NETS)
+        bo = bcell.dbbox()
+        ox = G0 + round((slot.center().x - bw / 2 - bo.left - G0) / dieroute.PITCH) * dieroute.PITCH
+        oy = G0 + round((slot.center().y - bh / 2 - bo.bottom - G0) / dieroute.PITCH) * dieroute.PITCH
+        t_, bb, unc = place_macro(dr, bcell, ox, oy, bnets, "gr_block")
+        add(t_)
+        keep.append(bb)
+        instances["block"] = ("gr_block", bnets)
+        it = bcell.begin_instances_rec()
+        n_crl = 0
+        while not it.at_end():
+            n_crl += it.inst_cell().name.startswith("gr_crl")
+            it.next()
+        block_info["crl_cells"] = n_crl
+        block_info.update({"size_um": [round(bw, 2), round(bh, 2)], "origin_um": [ox, oy],
+                           "nets": bnets, "unconnected": sorted(set(unc))})
+    else:
+        dr.text("TopMetal2.text", "SLOT gr_block (issue 6): placed by die.py once gilt_ramp.block.final_gds() exists",
+                slot.left + 5, slot.center().y)
+    for bb in keep:
+        grid.block((bb.left, bb.bottom, bb.right, bb.top), KEEPOUT)
+
+    # ---- route: wide nets first, then the others; supplies reach the pad ring through one tap
+    taps = {"VDD": [], "VSS": []}
+    for name, kind, side, i, t in pad_slots():
+        for net, x, layer in (("VDD", TAP_VDD_X, dieroute.M3), ("VSS", TAP_VSS_X, dieroute.M4)):
+            p = t * db.DPoint(x, TERM_LOCAL[1])
+            taps[net].append((layer, round(p.x, 3), round(p.y, 3), t, x))
+    routed, wires = {}, {}
+    order = sorted(terms, key=lambda k: (k not in WIDE_NETS, k))
+    t1 = time.monotonic()
+    for net in order:
+        pts = terms[net]
+        if len(pts) < 2 and net not in taps:
+            progress(f"[build] {net}: one terminal only, not routed")
+            continue
+        wide = net in WIDE_NETS
+        try:
+            paths, used = dieroute.route_net(grid, net, pts, wide,
+                                             any_of=[(l, x, y) for l, x, y, *_ in taps[net]] if net in taps else None)
+        except dieroute.RouteError as e:
+            raise DieError(f"routing failed: {e}")
+        routed[net] = paths
+        wl = 0.0
+        for p in paths:
+            shapes, vias = dieroute.path_shapes(grid, p, wide)
+            for layer, x1, y1, x2, y2 in shapes:
+                dr.box("Metal3" if layer == dieroute.M3 else "Metal4", x1, y1, x2, y2)
+                wl += max(x2 - x1, y2 - y1) - (dieroute.WIDTH_WIDE if wide else dieroute.WIDTH_NARROW)
+            w = dieroute.WIDTH_WIDE if wide else dieroute.WIDTH_NARROW
+            for x, y in vias:
+                dr.vias("Via3", x, y, w, w)
+        wires[net] = round(wl, 1)
+        for node in used:
+            for layer, x, y, t, lx in taps[net]:
+                if grid.node(x, y) == node[1:] and layer == node[0]:
+                    m = "Metal3" if net == "VDD" else "Metal4"
+                    band = 160.5 if net == "VDD" else 162.7
+                    dr.box(m, *tbox(t, lx - 1.4, band, lx + 1.4, TERM_LOCAL[1] + 1.4))
+                    dr.text(m + ".text", net, x, y)
+                    pad_terms.setdefault(net + "_tap", (layer, x, y))
+    progress(f"[build] routed {len(routed)} nets in {time.monotonic() - t1:.1f} s, "
+             f"{sum(wires.values()) / 1000:.2f} mm of wire")
+
+    path = out / "gr_die.gds"
+    opts = db.SaveLayoutOptions()
+    opts.write_context_info = False
+    ly.write(str(path), opts)
+    core_path = out / "gr_core.gds"
+    copts = db.SaveLayoutOptions()
+    copts.write_context_info = False
+    copts.select_cell(core.cell_index())
+    ly.write(str(core_path), copts)
+    cdl = core_cdl(instances)
+    info = {"die_um": DIE, "core_um": CORE, "ring_offset_um": RING_OFFSET, "bond_gap_um": BOND_GAP,
+            "pads": [{"name": n, "cell": IO[k], "side": s, "index": i} for n, k, s, i, _ in pad_slots()],
+            "block": block_info, "wire_um": wires, "unconnected": unconnected,
+            "chain": {"width_um": chain_info["width_um"], "height_um": chain_info["height_um"]},
+            "currents": currents(wires, block_info.get("crl_cells", 0)), "gds": str(path), "core_gds": str(core_path), "core_cdl": str(cdl),
+            "instances": {k: v[0] for k, v in instances.items()}, "pad_terms": pad_terms,
+            "build_s": round(time.monotonic() - t0, 1), "cores": ncores()}
+    _save({"build": info})
+    if with_picture:
+        info["picture"] = str(picture(path))
+    progress(f"[build] done in {time.monotonic() - t0:.1f} s: {path}")
+    return info
+
+
+# ----------------------------------------------------------------------------- netlists
+def _subckt_pins(text, name):
+    from .sim import ports_in
+    return ports_in(text, name)
+
+
+def core_cdl(instances) -> Path:
+    """gr_core's netlist from the instance list (never from the layout): the chain's topology
+    netlist, the reference designs' write_cdl netlists, the kit's stdcell CDL."""
+    run = build_dir("die", "lvs")
+    parts = [f"* gr_core: gilt_ramp/die.py", reference.kit_cdl().read_text()]
+    chain_cdl = chain.schematic(8, run / "gr_chain8.cdl")
+    parts.append(chain_cdl.read_text())
+    subs = {}
+    for d in reference.DESIGNS:
+        cdl = reference.write_cdl(d)
+        top = cdl.parent / f"{d}_top.cdl"
+        parts.append(top.read_text())
+        subs[d] = _subckt_pins(top.read_text(), d)
+    subs["gr_chain8"] = _subckt_pins(chain_cdl.read_text(), "gr_chain8")
+    if "block" in instances:
+        bc = block_cdl()
+        if bc is not None:
+            parts.append(bc.read_text())
+            subs["gr_block"] = _subckt_pins(bc.read_text(), "gr_block")
+    out_lines = merge_subckts("\n".join(parts)).splitlines()
+    nets = sorted({n for _, m in instances.values() for n in m.values() if n})
+    ports = sorted(set(nets) - set())
+    out_lines.append(f".SUBCKT gr_core {' '.join(ports)}")
+    for inst, (cell, m) in instances.items():
+        if cell not in subs or subs[cell] is None:
+            continue
+        conn = [m.get(p) or f"{inst}_{p}" for p in subs[cell]]
+        out_lines.append(f"X{inst} {' '.join(conn)} {cell}")
+    out_lines.append(".ENDS")
+    path = run / "gr_core.cdl"
+    path.write_text("\n".join(out_lines) + "\n")
+    return path
+
+
+def block_cdl():
+    """gr_block's netlist from the block's own flow (block.write_cdl(): write_cdl -include_fillers,
+    masters = the kit's CDL and the cells' hand-written schematics)."""
+    mod = block_module()
+    if mod is not None and hasattr(mod, "write_cdl"):
+        p = Path(mod.write_cdl())
+        if p.exists():
+            return p
+    return None
+
+
+def merge_subckts(text):
+    """One definition a subckt name (the first), .INCLUDE files read in place; comments dropped."""
+    lines = []
+    for line in text.splitlines():
+        m = re.match(r"\.INCLUDE\s+(\S+)", line, re.I)
+        lines += Path(m.group(1)).read_text().splitlines() if m else [line]
+    out, seen, cur, keep = [], set(), None, True
+    for line in lines:
+        m = re.match(r"\.SUBCKT\s+(\S+)", line, re.I)
+        if m:
+            cur = m.group(1)
+            keep = cur not in seen
+            seen.add(cur)
+        if keep and not line.startswith("*"):
+            out.append(line)
+        if re.match(r"\.ENDS", line, re.I):
+            keep = True
+    return "\n".join(out)
+
+
+# ----------------------------------------------------------------------------- phase currents
+def currents(wires, block_crl_cells=0):
+    """Peak phase current per phase net from its loads, and the wire width it needs."""
+    boxes_per_phase = 4                         # gr_chain8: each phase is the top rail of 4 boxes and the bottom of 4
+    c_chain = boxes_per_phase * (WIRE_C_CHAIN_F["n"] + WIRE_C_CHAIN_F["p"])
+    out = {}
+    for net in sorted(n for n in wires if "PHI" in n):
+        c_wire = wires.get(net, 0.0) * WIRE_C_PER_UM_F
+        c_blk = 0.0 if net.startswith("E_") else block_crl_cells * C_PER_CRL_CELL_F
+        c_load = c_chain + c_blk
+        res = {"c_chain_f": c_chain, "c_block_f": c_blk, "c_wire_f": c_wire, "wire_um": wires.get(net, 0.0)}
+        for tr in RAMPS_NS:
+            i = (c_load + c_wire) * T.VDD / (tr * 1e-9)
+            res[f"i_peak_ma_{tr:g}ns"] = i * 1e3
+            res[f"w_min_um_{tr:g}ns"] = i * 1e3 / J_MAX_MA_PER_UM
+        out[net] = res
+    return out
+
+
+# ----------------------------------------------------------------------------- picture
+def picture(gds: Path) -> Path:
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    view.max_hier()
+    view.zoom_fit()
+    outp = build_dir("pictures") / "die.png"
+    view.save_image(str(outp), 2000, 2000)
+    return outp
+
+
+# ----------------------------------------------------------------------------- checks
+def drc(mp=None):
+    gds = root() / "gr_die.gds"
+    if not gds.exists():
+        build(with_picture=False)
+    mp = mp or min(3, ncores())
+    progress(f"[drc] kit run_drc.py --no_density --mp={mp} on {gds.name} (recommended rules on)")
+    t0 = time.monotonic()
+    r = checks.drc(gds, root() / "drc", topcell="gr_die", mp=mp)
+    dt = time.monotonic() - t0
+    res = {"ok": r.ok, "detail": r.detail, "counts": r.counts, "seconds": round(dt, 1), "mp": mp, "cores": ncores(),
+           "when": time.strftime("%Y-%m-%d %H:%M")}
+    _save({"drc": res})
+    progress(f"[drc] {'CLEAN' if r.ok else 'VIOLATIONS: ' + r.detail} in {dt:.0f} s")
+    return res
+
+
+def connectivity(gds: Path):
+    """Pad connections, checked on the die's metal (Metal1..TopMetal2 and their vias; no
+    diffusion, no poly, so nothing inside the pad cells' devices joins two nets): the net under each
+    pad's core-side pin must reach the block ports it should, hold no other die net's terminal,
+    and (analog pads) be the very net of the bond pad. Supplies: every block's VDD/VSS point on the
+    pad ring's vdd/vss net. Returns (ok, [lines])."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell("gr_die")
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
+    metals = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+    vias = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"), "Via3": ("Metal3", "Metal4"),
+            "Via4": ("Metal4", "Metal5"), "TopVia1": ("Metal5", "TopMetal1"), "TopVia2": ("TopMetal1", "TopMetal2")}
+    regs = {n: l2n.make_layer(ly.layer(*L[n]), n) for n in metals + list(vias)}
+    for v, (a, b) in vias.items():
+        for x in (a, v, b):
+            l2n.connect(regs[x])
+        l2n.connect(regs[a], regs[v])
+        l2n.connect(regs[v], regs[b])
+    l2n.extract_netlist()
+
+    def probe(layer, x, y):
+        n = l2n.probe_net(regs[layer], db.DPoint(x, y))
+        return n.circuit().name + ":" + str(n.cluster_id) if n else None
+
+    info = _load().get("build", {})
+    lines, ok = [], True
+    # expected: every die net -> its probe points (pad core pin, pad bond pad, block terminals)
+    expect = {}
+    for name, kind, side, i, t in pad_slots():
+        if kind in PIN_X:
+            xa, xb = PIN_X[kind]
+            p = t * db.DPoint((xa + xb) / 2, PAD_H - 0.1)          # inside the pad cell's own pin
+            expect.setdefault(name, []).append((f"{IO[kind]} core-side pin", "Metal2", p))
+        bond = ("bond pad (TopMetal2)", "TopMetal2", t * db.DPoint(40.0, -BOND_GAP - BOND / 2))
+        outer = (f"{IO[kind]} outer pin (Metal2)", "Metal2", t * db.DPoint(40.0, 1.5))
+        if kind == "analog":                                    # the low-impedance pad: one metal net
+            expect.setdefault(name, []).extend([bond, outer])
+        elif kind in ("vdd", "vss", "iovdd", "iovss"):          # supply pads: on their ring
+            expect.setdefault(kind.upper(), []).extend([bond, outer])
+        else:                                                   # digital pads: bond pad to the pad's own pin
+            expect.setdefault(f"{name} (pad side)", []).extend([bond, outer])
+    term = _terminals_from_layout(ly)
+    for net, pts in term.items():
+        for what, layer, p in pts:
+            expect.setdefault(net, []).append((what, layer, p))
+    # supply rings: probes in the ring bands of the first south pad
+    t0 = pad_slots()[0][4]
+    ring = {"VDD": ("Metal3", t0 * db.DPoint(40, 169)), "VSS": ("Metal4", t0 * db.DPoint(40, 170)),
+            "IOVDD": ("Metal3", t0 * db.DPoint(40, 106)), "IOVSS": ("Metal3", t0 * db.DPoint(40, 130))}
+    for net, (layer, p) in ring.items():
+        expect.setdefault(net, []).append(("pad ring band", layer, p))
+    ids = {}
+    for net, pts in sorted(expect.items()):
+        got = {}
+        for what, layer, p in pts:
+            got[(what, layer, p.x, p.y)] = probe(layer, p.x, p.y)
+        nets = set(got.values())
+        if None in nets or len(nets) != 1:
+            ok = False
+            bad = [f"{w} ({x:.1f},{y:.1f}) {'no metal' if v is None else v}" for (w, l, x, y), v in got.items()]
+            lines.append(f"FAIL {net}: not one net: " + "; ".join(bad))
+            continue
+        ids[net] = nets.pop()
+        lines.append(f"ok   {net}: {len(pts)} points on one net ({', '.join(sorted({w for w, _, _ in pts}))})")
+    seen = {}
+    for net, nid in ids.items():
+        if nid in seen:
+            ok = False
+            lines.append(f"FAIL short: {net} and {seen[nid]} are one net")
+        seen[nid] = net
+    return ok, lines
+
+
+def _terminals_from_layout(ly):
+    """Block ports in die coordinates from the instances' own labels: {die net: [(what, layer, DPoint)]}."""
+    build_info = _load().get("build", {})
+    out = {}
+    core = ly.cell("gr_core")
+    nets_of = {"chain": {"x0_n": "X0_N", "x0_bn": "X0_BN", "x0_p": "X0_P", "x0_bp": "X0_BP", "x8_n": "X8_N",
+                         "x8_bn": "X8_BN", **{p: p for p in PHASES}},
+               "echain": {"x0_n": "X0_N", "x0_bn": "X0_BN", "x0_p": "X0_P", "x0_bp": "X0_BP", "x8_n": "EX8_N",
+                          **{p: "E_" + p for p in PHASES}},
+               "ring_osc": {"en": "RO_EN", "out": "RO_OUT", "VDD": "VDD_REF", "VSS": "VSS"},
+               "reg_chain": {"clk": "RC_CLK", "rst_n": "RC_RSTN", "d": "RC_D", "q": "RC_Q", "VDD": "VDD_REF",
+                             "VSS": "VSS"}}
+    blk = build_info.get("block", {})
+    if blk.get("nets"):
+        nets_of["block"] = blk["nets"]
+    chain_pos = {"chain": PLACE["chain"], "echain": PLACE["echain"]}
+    for inst in core.each_inst():
+        name = inst.cell.name
+        disp = inst.dcplx_trans.disp
+        if name == "gr_chain8":
+            key = min(chain_pos, key=lambda k: abs(EDGE + chain_pos[k][1] - disp.y))
+            m = dict(nets_of[key])
+            m["VDD"], m["VSS"] = "VDD", "VSS"
+            what = "gr_chain8 (" + ("shift register" if key == "chain" else "energy chain") + ")"
+        elif name in nets_of:
+            m, what = nets_of[name], name
+        elif name == "gr_block":
+            m, what = nets_of.get("block", {}), name
+        else:
+            continue
+        for lname in ("Metal1", "Metal3", "Metal5", "TopMetal1", "Metal2", "Metal4"):
+            tl = L.get(lname + ".text")
+            if not tl:
+                continue
+            for s in inst.cell.shapes(ly.layer(*tl)).each():
+                if s.is_text() and s.text.string in m:
+                    p = inst.dcplx_trans * db.DPoint(s.text.trans.disp.x / 1000, s.text.trans.disp.y / 1000)
+                    out.setdefault(m[s.text.string], []).append((f"{what} {s.text.string}", lname, p))
+    return out
+
+
+def lvs():
+    """Kit KLayout LVS (deep) of gr_chain8, both reference designs, gr_block (when there) and
+    gr_core against their netlists, and the pad connectivity check on the whole die."""
+    info = _load().get("build")
+    gds = root() / "gr_die.gds"
+    if not info or not gds.exists():
+        info = build(with_picture=False)
+    res = {}
+    t0 = time.monotonic()
+    cgds, cname, _ = chain.build(8)
+    r = checks.lvs_klayout(cgds, chain.schematic(8), cname, build_dir("die", "lvs", "chain"))
+    res["gr_chain8"] = {"ok": r.ok, "detail": r.detail}
+    progress(f"[lvs] gr_chain8: {r.detail}")
+    for d, r in reference.lvs().items():
+        res[d] = {"ok": r["ok"], "detail": r["detail"]}
+    if info["block"]["state"] == "placed":
+        r = block_module().lvs()          # the block's own LVS (kit deck, its write_cdl netlist)
+        res["gr_block"] = {"ok": bool(r.get("ok")), "detail": r.get("detail", "")}
+        progress(f"[lvs] gr_block: {res['gr_block']['detail']}")
+    r = checks.lvs_klayout(Path(info["core_gds"]), Path(info["core_cdl"]), "gr_core", build_dir("die", "lvs", "core"))
+    res["gr_core"] = {"ok": r.ok, "detail": r.detail}
+    progress(f"[lvs] gr_core: {r.detail}")
+    ok_c, lines = connectivity(gds)
+    res["pads"] = {"ok": ok_c, "detail": f"{sum(l.startswith('ok') for l in lines)} nets checked, "
+                                         f"{sum(l.startswith('FAIL') for l in lines)} failures", "lines": lines}
+    for l in lines:
+        if l.startswith("FAIL"):
+            progress(f"[pads] {l}")
+    progress(f"[pads] {res['pads']['detail']}")
+    dt = time.monotonic() - t0
+    _save({"lvs": {"results": res, "seconds": round(dt, 1), "cores": ncores()}})
+    return res
+
+
+# ----------------------------------------------------------------------------- report
+def report() -> Path:
+    from .diereport import write
+    return write(_load())
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m gilt_ramp.die", description=__doc__.split("\n\n")[0])
+    ap.add_argument("cmd", choices=("build", "drc", "lvs", "report", "all"))
+    ap.add_argument("--mp", type=int, default=None, help="run_drc.py --mp (default: min(3, cores))")
+    ap.add_argument("--no-picture", action="store_true")
+    args = ap.parse_args(argv)
+    ok = True
+    try:
+        if args.cmd in ("build", "all"):
+            build(with_picture=not args.no_picture)
+        if args.cmd in ("drc", "all"):
+            ok &= drc(args.mp)["ok"]
+        if args.cmd in ("lvs", "all"):
+            res = lvs()
+            ok &= all(r["ok"] for r in res.values())
+        if args.cmd in ("report", "all"):
+            progress(f"[report] wrote {report()}")
+    except (SetupError, DieError, reference.ReferenceError) as e:
+        print(f"die: {e}", file=sys.stderr)
+        return 2
+    progress("all checks passed" if ok else "SOME CHECKS FAILED")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
