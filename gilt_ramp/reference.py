@@ -24,11 +24,10 @@ Simulation conventions (stated in the report):
   * Energy is the energy delivered by the 1.2 V VDD source only (inputs are ideal sources).
 """
 import argparse
-import hashlib
+import fnmatch
 import json
 import os
 import re
-import shutil
 import subprocess
 import sys
 import threading
@@ -37,8 +36,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import bits as bitstreams
-from . import checks
-from .env import REPO, SetupError, build_dir, log, pdk_root, tool
+from . import checks, orfs
+from .env import REPO, SetupError, build_dir, pdk_root, tool
 
 FLOW = REPO / "flow" / "reference"
 CASES = REPO / "tests" / "cases"
@@ -65,7 +64,7 @@ CHAIN_OPTIONS = "method=gear reltol=1e-4"
 CHAIN_TMAX = 100e-12
 
 
-class ReferenceError(RuntimeError):
+class ReferenceError(orfs.OrfsError):
     pass
 
 
@@ -74,12 +73,7 @@ def root() -> Path:
     return build_dir("reference")
 
 
-def ncores() -> int:
-    """Cores this process may use (what `nproc` prints: honours affinity, e.g. taskset or CI)."""
-    try:
-        return max(1, len(os.sched_getaffinity(0)))
-    except AttributeError:
-        return max(1, os.cpu_count() or 1)
+ncores = orfs.ncores
 
 
 def _load(name, default):
@@ -98,40 +92,19 @@ def record_runtime(step: str, seconds: float, detail: str = ""):
     _save("runtimes.json", rt)
 
 
-_LOG_LOCK = threading.Lock()
-
-
 def progress(msg):
-    with _LOG_LOCK:          # one whole line at a time from the worker threads
-        log(f"reference: {msg}")
+    orfs.progress("reference", msg)
 
 
-class Step:
+class Step(orfs.Step):
     """Times one step, prints a progress line at its start and end, records the runtime."""
 
     def __init__(self, name, detail=""):
-        self.name, self.detail = name, detail
-
-    def __enter__(self):
-        self.t0 = time.monotonic()
-        progress(f"[{self.name}] start {self.detail}".rstrip())
-        return self
-
-    def __exit__(self, exc_type, exc, tb):
-        dt = time.monotonic() - self.t0
-        self.seconds = dt
-        progress(f"[{self.name}] {'done' if exc is None else 'FAILED'} in {dt:.1f} s")
-        if exc is None:
-            record_runtime(self.name, dt, self.detail)
-        return False
+        super().__init__(name, detail, prefix="reference", record=record_runtime)
 
 
 # ------------------------------------------------------------------------------ ORFS
-def flow_home() -> Path:
-    p = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
-    if not (p / "Makefile").exists():
-        raise SetupError(f"ORFS not found at {p} (set FLOW_HOME to ORFS's flow directory)")
-    return p
+flow_home = orfs.flow_home
 
 
 def work_home(design) -> Path:
@@ -139,7 +112,7 @@ def work_home(design) -> Path:
 
 
 def results(design) -> Path:
-    return work_home(design) / "results" / "ihp-sg13g2" / f"reference_{design}" / "base"
+    return orfs.results_dir(work_home(design), f"reference_{design}")
 
 
 def final_gds(design) -> Path:
@@ -152,14 +125,8 @@ def final_odb(design) -> Path:
 
 def _inputs_hash(design) -> str:
     """Hash of everything the ORFS run depends on that ORFS's make does not track."""
-    h = hashlib.sha256()
-    for f in sorted(FLOW.glob("*")):
-        if f.suffix in (".v", ".sdc", ".tcl", ".mk"):
-            h.update(f.name.encode())
-            h.update(f.read_bytes())
-    h.update(str(flow_home()).encode())
-    h.update(design.encode())
-    return h.hexdigest()
+    files = [f for f in FLOW.glob("*") if f.suffix in (".v", ".sdc", ".tcl", ".mk")]
+    return orfs.inputs_hash(files, design)
 
 
 def is_built(design) -> bool:
@@ -170,76 +137,29 @@ def is_built(design) -> bool:
 
 def orfs_run(design, cores: int) -> dict:
     wh = work_home(design)
-    if wh.exists():
-        shutil.rmtree(wh)        # ORFS's make does not see config changes: start clean
-    wh.mkdir(parents=True)
-    cmd = [tool("make"), "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={FLOW / 'config.mk'}",
-           f"REF_DESIGN={design}", f"WORK_HOME={wh}", f"NUM_CORES={cores}"]
-    t0 = time.monotonic()
-    with open(wh / "make.log", "w") as logf:
-        r = subprocess.run(cmd, stdout=logf, stderr=subprocess.STDOUT, cwd=wh)
-    dt = time.monotonic() - t0
-    if r.returncode != 0 or not final_gds(design).exists():
-        tail = "\n".join((wh / "make.log").read_text(errors="replace").splitlines()[-15:])
-        raise ReferenceError(f"ORFS run of {design} failed (exit {r.returncode}); see {wh}/make.log:\n{tail}")
+    try:
+        dt = orfs.run(FLOW / "config.mk", wh, cores, {"REF_DESIGN": design}, final=final_gds(design),
+                      what=f"ORFS run of {design}")
+    except orfs.OrfsError as e:
+        raise ReferenceError(str(e)) from None
     area = design_area(design)
     (wh / "inputs.sha256").write_text(_inputs_hash(design))
     return {"seconds": dt, "cores": cores, "area": area}
 
 
-AREA_TCL = """
-read_db {odb}
-set block [ord::get_db_block]
-set dbu [$block getDbUnitsPerMicron]
-set die [$block getDieArea]
-set core [$block getCoreArea]
-set cells 0.0
-set fill 0.0
-set n 0
-set masters {{}}
-foreach inst [$block getInsts] {{
-  set m [$inst getMaster]
-  set a [expr {{double([$m getWidth]) * [$m getHeight] / $dbu / $dbu}}]
-  if {{[string match sg13g2_fill_* [$m getName]] || [string match sg13g2_decap_* [$m getName]]}} {{
-    set fill [expr {{$fill + $a}}]
-  }} else {{
-    set cells [expr {{$cells + $a}}]
-    incr n
-    lappend masters [$m getName]
-  }}
-}}
-puts "AREA die [expr {{double([$die dx]) * [$die dy] / $dbu / $dbu}}] dx [expr {{double([$die dx]) / $dbu}}] dy [expr {{double([$die dy]) / $dbu}}]"
-puts "AREA core [expr {{double([$core dx]) * [$core dy] / $dbu / $dbu}}]"
-puts "AREA cells $cells n $n fill $fill"
-puts "MASTERS [lsort $masters]"
-"""
+FILL = ("sg13g2_fill_*", "sg13g2_decap_*")
 
 
 def _openroad(script_text, run_dir: Path, name: str) -> str:
-    script = run_dir / f"{name}.tcl"
-    script.write_text(script_text)
-    r = subprocess.run([tool("openroad"), "-no_init", "-no_splash", "-exit", str(script)],
-                       capture_output=True, text=True, cwd=run_dir, timeout=600)
-    (run_dir / f"{name}.log").write_text(r.stdout + r.stderr)
-    if r.returncode != 0:
-        raise ReferenceError(f"openroad {name} failed (exit {r.returncode}); see {run_dir}/{name}.log")
-    return r.stdout
+    return orfs.openroad(script_text, run_dir, name)
 
 
 def design_area(design) -> dict:
-    out = _openroad(AREA_TCL.format(odb=final_odb(design)), work_home(design), "area")
-    vals = {}
-    for line in out.splitlines():
-        if line.startswith("AREA "):
-            tok = line.split()
-            for k, v in zip(tok[1::2], tok[2::2]):
-                vals.setdefault(tok[1], {})[k] = float(v)
-        if line.startswith("MASTERS "):
-            ms = line.split()[1:]
-            vals["masters"] = {m: ms.count(m) for m in sorted(set(ms))}
-    area = {"die_um2": vals["die"]["die"], "die_w_um": vals["die"]["dx"], "die_h_um": vals["die"]["dy"],
-            "core_um2": vals["core"]["core"], "cell_um2": vals["cells"]["cells"],
-            "cells": int(vals["cells"]["n"]), "fill_um2": vals["cells"]["fill"], "masters": vals["masters"]}
+    area = orfs.area(final_odb(design), work_home(design), FILL)
+    area["masters"] = {m: n for m, n in area["masters"].items()
+                       if not any(fnmatch.fnmatch(m, p) for p in FILL)}
+    for k in ("core_w_um", "core_h_um"):
+        area.pop(k)
     _save(f"area_{design}.json", area)
     return area
 
@@ -290,13 +210,7 @@ def kit_cdl() -> Path:
 
 
 def write_cdl(design) -> Path:
-    run = build_dir("reference", "lvs", design)
-    top = run / f"{design}_top.cdl"
-    _openroad(f"read_db {final_odb(design)}\nwrite_cdl -include_fillers -masters {{{kit_cdl()}}} {top}\n",
-              run, "write_cdl")
-    full = run / f"{design}.cdl"
-    full.write_text(kit_cdl().read_text() + "\n" + top.read_text())
-    return full
+    return orfs.write_cdl(final_odb(design), [kit_cdl()], build_dir("reference", "lvs", design), design)
 
 
 def lvs(designs=DESIGNS) -> dict:
@@ -708,7 +622,7 @@ def main(argv=None) -> int:
             ok &= all(r["ok"] for r in res["reg_chain"])
         if args.cmd in ("report", "all"):
             report()
-    except (SetupError, ReferenceError, bitstreams.BitStreamError) as e:
+    except (SetupError, orfs.OrfsError, bitstreams.BitStreamError) as e:
         print(f"reference: {e}", file=sys.stderr)
         return 2
     progress("all checks passed" if ok else "SOME CHECKS FAILED")
