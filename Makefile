@@ -83,8 +83,9 @@ views: cells
 	@echo "== views: views/lef/gilt_ramp.lef from the cells' GDS (Liberty: not built yet, issue #6)"
 	$(VPY) -c "from gilt_ramp import lef; print(lef.write())"
 
-block:
-	@echo "make $@: not built yet (see the open issues: views/block #6, die #8)"; exit 1
+block: venv
+	@echo "== block: gr_block (flow/block) placed and routed by ORFS, kit DRC and LVS, reports/block.md, build/pictures/gr_block.png"
+	$(VPY) -m gilt_ramp.block all
 
 die: venv
 	@echo "== die: pad ring (sg13g2_io), bond pads, seal ring, gr_core (chains, block, reference designs, routing); core LVS, block LVS, pad connectivity; reports/die.md"

@@ -24,6 +24,7 @@ CLASSES = [  # (check class, predicate on the test's node id)
     ("energy sweep (coarse)", lambda n: "test_energy" in n),
     ("views (LEF)", lambda n: "test_views" in n and "moved" not in n),
     ("reference structures", lambda n: "test_reference" in n),
+    ("OpenROAD block (structure, kit DRC, LVS)", lambda n: "test_block" in n and "damaged" not in n),
     ("command line", lambda n: "test_cli" in n),
 ]
 MUTATION = lambda n: any(k in n for k in ("test_damaged", "damaged", "moved_lef_pin"))

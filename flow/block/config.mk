@@ -1,0 +1,72 @@
+# ORFS configuration of gr_block, the CRL datapath of gilt-ramp cells, on ihp-sg13g2.
+# Called by gilt_ramp/block.py as
+#   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=<this file> WORK_HOME=build/block/orfs GR_LIB_DIR=... \
+#        GR_CELL_GDS="..." GR_PHASE_TRACKS="..." GR_ROW_HEIGHT=... GR_TAP_DISTANCE=...
+# The GR_* variables come from gilt_ramp/template.py through block.py (one place for every number).
+# Nothing of the platform is copied: its LEF, GDS, Liberty and scripts are used where they lie.
+BLOCK_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+GR_REPO   := $(abspath $(BLOCK_DIR)/../..)
+
+export PLATFORM        = ihp-sg13g2
+export DESIGN_NAME     = gr_block
+export DESIGN_NICKNAME = gr_block
+export VERILOG_FILES   = $(BLOCK_DIR)/gr_block.v
+export SDC_FILE        = $(BLOCK_DIR)/gr_block.sdc
+export ABC_CLOCK_PERIOD_IN_PS = 50000
+
+# --- the gilt-ramp library: LEF (committed view), GDS (built by `make`), Liberty (views/lib, or
+# a pins-only stub under build/block/ while views/lib is not written: GR_LIB_DIR)
+GR_LIB_DIR ?= $(GR_REPO)/views/lib
+GR_CELL_GDS ?= $(wildcard $(GR_REPO)/build/gds/gr_crl*_p[1-4].gds) \
+               $(GR_REPO)/build/gds/gr_tap.gds $(GR_REPO)/build/gds/gr_fill1.gds $(GR_REPO)/build/gds/gr_fill2.gds
+export ADDITIONAL_LEFS       = $(GR_REPO)/views/lef/gilt_ramp.lef
+export ADDITIONAL_GDS        = $(GR_CELL_GDS)
+export ADDITIONAL_TYP_LIBS   = $(GR_LIB_DIR)/gilt_ramp_tt_1p20V_27C.lib
+export ADDITIONAL_SLOW_LIBS  = $(GR_LIB_DIR)/gilt_ramp_ss_1p20V_125C.lib
+export ADDITIONAL_FAST_LIBS  = $(GR_LIB_DIR)/gilt_ramp_ff_1p20V_m40C.lib
+# Rows of the library's own site, GiltRampSite (0.48 x 5.04 um, views/lef/gilt_ramp.lef).
+# Not through ADDITIONAL_SITES: initialize_floorplan accepts an additional site only when its
+# height is a multiple of PLACE_SITE's, and 5.04 um is not one of CoreSite's 3.78 um (IFP-0054).
+# The block holds no kit cell, so GiltRampSite is the placement site itself (`override`: the
+# platform's config.mk, read after this file, sets PLACE_SITE = CoreSite).
+override export PLACE_SITE   = GiltRampSite
+GR_CELLS := gr_crlbuf_p1 gr_crlbuf_p2 gr_crlbuf_p3 gr_crlbuf_p4 gr_crlinv_p1 gr_crlinv_p2 gr_crlinv_p3 \
+            gr_crlinv_p4 gr_crlnand2_p1 gr_crlnand2_p2 gr_crlnand2_p3 gr_crlnand2_p4 gr_tap gr_fill1 gr_fill2
+# synthesis, the resizer and CTS never pick a library cell by themselves: every CRL cell is
+# instantiated by hand, taps by tapcell.tcl, fill by pre_detail_route.tcl
+export DONT_USE_CELLS        += $(GR_CELLS)
+export FILL_CELLS             = gr_fill1 gr_fill2
+export TAP_CELL_NAME          = gr_tap
+
+# --- numbers from gilt_ramp/template.py and the kit's rules, passed by block.py (one place each)
+export GR_PHASE_TRACKS ?=
+export GR_ROW_HEIGHT ?=
+export GR_TAP_DISTANCE ?=
+export GR_STRAP_GROUPS ?=
+export GR_STRAP_WIDTH ?=
+export GR_STRAP_SPACING ?=
+export GR_TOPVIA1_SIZE ?=
+export GR_TOPVIA1_ENC_BELOW ?=
+export GR_TOPVIA1_ENC_ABOVE ?=
+
+# --- floorplan: a core of 9 rows x 5.04 um by 186 sites x 0.48 um (89.28 um), on the site grid;
+# the platform's VDD/VSS core ring (TopMetal1/2) needs 17.5 um around the core (CORE_MARGIN)
+export DIE_AREA  = 0 0 124.80 85.68
+export CORE_AREA = 17.76 20.16 107.04 65.52
+export PLACE_DENSITY = 0.70
+export GPL_TIMING_DRIVEN = 0
+export GPL_ROUTABILITY_DRIVEN = 0
+export DONT_BUFFER_PORTS = 1
+export SKIP_REPAIR_TIE_FANOUT = 1
+export SKIP_LAST_GASP = 1
+export SKIP_ANTENNA_REPAIR = 1
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+export SKIP_REPORT_METRICS = 1
+export USE_FILL = 0
+
+export POST_FLOORPLAN_TCL   = $(BLOCK_DIR)/post_floorplan.tcl
+export TAPCELL_TCL          = $(BLOCK_DIR)/tapcell.tcl
+export PDN_TCL              = $(BLOCK_DIR)/pdn.tcl
+export PRE_CTS_TCL          = $(BLOCK_DIR)/pre_cts.tcl
+export POST_CTS_TCL         = $(BLOCK_DIR)/post_cts.tcl
+export PRE_DETAIL_ROUTE_TCL = $(BLOCK_DIR)/pre_detail_route.tcl

@@ -1,0 +1,69 @@
+"""The OpenROAD block of the CRL library (issue 6, items 5 and 6): gr_block placed and routed by
+ORFS on rows of the library's own site, every cell used, taps within reach of every CRL device,
+each row's phase tracks its own, and the merged GDS clean in the kit's DRC and LVS. A strap via
+on the wrong track must fail LVS.
+
+One ORFS run per session at most (reused from build/block when its inputs are unchanged)."""
+import pytest
+
+from gilt_ramp import block as B
+from gilt_ramp import checks
+from gilt_ramp import template as T
+
+
+@pytest.fixture(scope="module")
+def built():
+    return B.build()
+
+
+@pytest.fixture(scope="module")
+def struct(built):
+    return B.structure()
+
+
+def test_views_match_the_merged_gds():
+    B.check_views()          # raises when the LEF the router sees differs from the GDS merged
+
+
+def test_final_gds_api(built):
+    gds, top = B.final_gds()
+    assert gds.exists() and top == "gr_block"
+
+
+def test_every_library_cell_used(struct):
+    assert struct["unused_cells"] == [], struct["masters"]
+    assert set(struct["masters"]) == set(B.CELLS), struct["masters"]
+
+
+def test_rows_of_the_library_site_alternately_flipped(struct):
+    orients = struct["row_orients"]
+    assert len(orients) >= 2 and all(o == ("R0" if i % 2 == 0 else "MX") for i, o in enumerate(orients)), orients
+
+
+def test_taps_within_reach(struct):
+    assert struct["taps"] > 0 and struct["tap_distance_um"] <= T.MAX_TAP_DISTANCE, struct
+
+
+def test_phase_tracks_one_row_each(struct):
+    assert struct["tracks_shared"] == [] and struct["rows_without_4_tracks"] == [], struct
+    assert struct["phase_tracks"] == len(T.PHASES) * struct["rows"]
+    assert struct["phase_vias"] == struct["phase_tracks"] * B.STRAP_GROUPS
+
+
+def test_drc_clean(built):
+    r = B.drc()
+    assert r["ok"] and not r["counts"], r["detail"]
+
+
+def test_lvs_match(built):
+    r = B.lvs()
+    assert r["ok"], r["detail"]
+
+
+def test_damaged_strap_via_fails_lvs(built):
+    bad = B.damaged_phase_via(B.root() / "damaged_phase_via.gds")
+    cdl = B.write_cdl()
+    r = checks.lvs_klayout(bad, cdl, "gr_block", B.root() / "lvs_damaged")
+    assert not r.ok, "a TopVia1 shorting PHI1 onto the PHI2 track passed LVS"
+    extracted = next((B.root() / "lvs_damaged").glob("*_extracted.cir")).read_text()
+    assert "PHI1|PHI2" in extracted or "PHI2|PHI1" in extracted, "LVS failed, but not on the phase short"
