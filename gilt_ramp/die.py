@@ -13,8 +13,8 @@ Exit status 0 only when every check that ran passed. Everything generated goes u
 How the die is made (numbers in um; the reasons are the kit's rules, see reports/die.md):
   * Kit IO cells (libs.ref/sg13g2_io/gds) are instantiated as they are: 8 pads a side, abutted,
     sg13g2_Corner in the corners; the pad ring's vdd/vss/iovdd/iovss rings join by abutment.
-  * A 70 x 70 bond pad (ORFS platform's bondpad_70x70.gds, read where it lies) sits BOND_GAP
-    outside each pad cell, joined by a Metal2..TopMetal2 bridge: the gap keeps the pad opening
+  * A 70 x 70 bond pad (gr_bondpad: TopMetal2 and its Passiv opening) sits BOND_GAP outside
+    each pad cell, joined by a TopMetal2 bridge onto the pad's pin: the gap keeps the pad opening
     11.2 um from the pad cells' Activ (Pad.d1R); the pad ring's offset keeps it 25 um from the
     seal ring (Pad.dR). Die side = 2 x (offset + 180) + 8 x 80.
   * The seal ring is the kit's sealring.py (KLayout PCell SG13_dev/sealring) over the whole die.
@@ -43,8 +43,8 @@ from .env import REPO, SetupError, build_dir, log, pdk_root, tool
 # ----------------------------------------------------------------------------- the pad ring
 PAD_W, PAD_H, CORNER = 80.0, 180.0, 180.0
 PADS_PER_SIDE = 8
-BOND = 70.0                       # bondpad_70x70
-BOND_PASSIV_INSET = 2.135         # its Passiv opening lies this far inside its edge
+BOND = 70.0                       # bond pad gr_bondpad: TopMetal2 70 x 70 um, Passiv opening inside
+BOND_PASSIV_INSET = 2.1           # TopMetal2 enclosure of the opening (the kit's bondpad PCell default passEncl)
 SEAL_INNER = 36.4                 # the kit's seal ring: inner edge of its metal from the die edge
 PAD_ACTIV = 6.0                   # sg13g2_io pads: Activ starts this far in from the outer edge
 PAD_D1R, PAD_DR = 11.2, 25.0      # kit rules (recommended, checked by run_drc.py by default)
@@ -143,19 +143,18 @@ def ncores():
 
 
 # ----------------------------------------------------------------------------- inputs
-def flow_platform() -> Path:
-    return reference.flow_home() / "platforms" / "ihp-sg13g2"
-
-
 def io_gds() -> Path:
     return pdk_root() / "libs.ref/sg13g2_io/gds/sg13g2_io.gds"
 
 
-def bondpad_gds() -> Path:
-    p = flow_platform() / "gds" / "bondpad_70x70.gds"
-    if not p.exists():
-        raise SetupError(f"bond pad not found: {p}")
-    return p
+def bondpad(ly):
+    """The bond pad, drawn here: TopMetal2 BOND x BOND with the Passiv opening BOND_PASSIV_INSET inside,
+    nothing else: no TopVia2 under the opening (Pad.kR; ORFS's bondpad_70x70 has an array of them)."""
+    c = ly.create_cell("gr_bondpad")
+    c.shapes(ly.layer(*L["TopMetal2"])).insert(db.Box(0, 0, u(BOND), u(BOND)))
+    i = u(BOND_PASSIV_INSET)
+    c.shapes(ly.layer(*L["Passiv"])).insert(db.Box(i, i, u(BOND) - i, u(BOND) - i))
+    return c
 
 
 def sealring(path: Path) -> Path:
@@ -182,16 +181,17 @@ def block_module():
 
 def block_gds():
     """(merged GDS of gr_block or None, state). block.final_gds() gives (path, top cell) or a path;
-    when the GDS is not there yet, block.build() makes it (cached by the block's own inputs hash),
-    unless GILT_RAMP_DIE_BUILD_BLOCK=0."""
+    when the GDS is not there or out of date (block.is_built()), block.build() makes it (the block's
+    own flow, cached by its inputs hash), unless GILT_RAMP_DIE_BUILD_BLOCK=0."""
     mod = block_module()
     if mod is None:
         return None, "gilt_ramp.block.final_gds() does not exist yet"
     try:
         got = mod.final_gds()
         p = Path(got[0] if isinstance(got, (tuple, list)) else got)
-        if not p.exists() and hasattr(mod, "build") and os.environ.get("GILT_RAMP_DIE_BUILD_BLOCK", "1") != "0":
-            progress("[build] gr_block: not built yet, running gilt_ramp.block.build()")
+        stale = not p.exists() or (hasattr(mod, "is_built") and not mod.is_built())
+        if stale and hasattr(mod, "build") and os.environ.get("GILT_RAMP_DIE_BUILD_BLOCK", "1") != "0":
+            progress("[build] gr_block: not built (or out of date), running gilt_ramp.block.build()")
             mod.build()
             got = mod.final_gds()
             p = Path(got[0] if isinstance(got, (tuple, list)) else got)
@@ -216,6 +216,7 @@ class Drawer:
 
     def __init__(self, ly, cell, grid):
         self.ly, self.cell, self.grid = ly, cell, grid
+        self.placed = {}             # via layer -> {coarse cell: [(x, y) lower-left of each cut]}
 
     def box(self, layer, x1, y1, x2, y2, net=None):
         x1, x2 = sorted((x1, x2))
@@ -237,12 +238,22 @@ class Drawer:
         spx = (nx - 1) * (s + sp) + s
         spy = (ny - 1) * (s + sp) + s
         lay = self.ly.layer(*L[via])
+        placed = self.placed.setdefault(via, {})
+        n = 0
         for i in range(nx):
             for j in range(ny):
                 x = cx - spx / 2 + i * (s + sp)
                 y = cy - spy / 2 + j * (s + sp)
+                # two arrays of one net meeting (a route's bend on an escape's via): a cut closer than
+                # the spacing rule to one already there is left out; that one connects the same metals
+                key = (int(x // 2), int(y // 2))
+                near = [b for kx in (-1, 0, 1) for ky in (-1, 0, 1) for b in placed.get((key[0] + kx, key[1] + ky), [])]
+                if any(x < bx + s + sp and bx < x + s + sp and y < by + s + sp and by < y + s + sp for bx, by in near):
+                    continue
+                placed.setdefault(key, []).append((x, y))
                 self.cell.shapes(lay).insert(db.Box(u(x), u(y), u(x + s), u(y + s)))
-        return nx * ny
+                n += 1
+        return n
 
     def stack(self, lo, hi, cx, cy, w, h, net=None):
         """Metal pads w x h from metal `lo` up to `hi` with via arrays between, at (cx, cy)."""
@@ -508,7 +519,6 @@ def build(with_picture=True):
     ly = db.Layout()
     ly.dbu = 0.001
     read_into(ly, io_gds())
-    read_into(ly, bondpad_gds())
     read_into(ly, chain_gds)
     for d in reference.DESIGNS:
         read_into(ly, reference.final_gds(d))
@@ -523,15 +533,14 @@ def build(with_picture=True):
         ly.delete_cell(c.cell_index())
 
     # ---- pad ring
-    bond = ly.cell("bondpad_70x70")
+    bond = bondpad(ly)
     for name, kind, side, i, t in pad_slots():
         cell = ly.cell(IO[kind])
         die.insert(db.DCellInstArray(cell.cell_index(), t))
         bt = t * db.DTrans(db.DVector(5.0, -BOND_GAP - BOND))
         die.insert(db.DCellInstArray(bond.cell_index(), bt))
-        for m in ("Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"):
-            x1, y1, x2, y2 = tbox(t, 5.0, -BOND_GAP - 1.0, 75.0, 1.0)
-            die.shapes(ly.layer(*L[m])).insert(db.DBox(x1, y1, x2, y2))
+        x1, y1, x2, y2 = tbox(t, 5.0, -BOND_GAP - 1.0, 75.0, 1.0)      # TopMetal2 bridge onto the pad pin
+        die.shapes(ly.layer(*L["TopMetal2"])).insert(db.DBox(x1, y1, x2, y2))
         x, y = (t * db.DPoint(40.0, -BOND_GAP - BOND / 2)).x, (t * db.DPoint(40.0, -BOND_GAP - BOND / 2)).y
         die.shapes(ly.layer(*L["TopMetal2.text"])).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
     for t in corner_trans():
@@ -744,7 +753,11 @@ def block_cdl():
     masters = the kit's CDL and the cells' hand-written schematics)."""
     mod = block_module()
     if mod is not None and hasattr(mod, "write_cdl"):
-        p = Path(mod.write_cdl())
+        try:
+            p = Path(mod.write_cdl())
+        except Exception as e:       # then gr_core's netlist lacks the block and its LVS fails, visibly
+            progress(f"[lvs] gr_block netlist: block.write_cdl() failed: {e}")
+            return None
         if p.exists():
             return p
     return None

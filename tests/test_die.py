@@ -1,0 +1,122 @@
+"""The shuttle test die (issue 8): build, kit cells as delivered, core LVS, pad connections, and a
+damaged copy for each way the pad check can fail (a cut via, a short). The whole-die DRC runs in
+`make die-drc` (see reports/die.md for its runtime against the CI budget)."""
+import shutil
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from gilt_ramp import checks, die
+from gilt_ramp.env import build_dir, pdk_root
+
+
+@pytest.fixture(scope="module")
+def built():
+    return die.build(with_picture=False)
+
+
+@pytest.fixture(scope="module")
+def layout(built):
+    ly = db.Layout()
+    ly.read(built["gds"])
+    return ly
+
+
+def test_size_and_pads(built, layout):
+    top = layout.cell("gr_die")
+    assert built["die_um"] == die.DIE
+    assert abs(top.dbbox().width() - die.DIE) < 1e-3 and abs(top.dbbox().height() - die.DIE) < 1e-3
+    assert len(built["pads"]) == 32
+    names = [p["name"] for p in built["pads"]]
+    assert len(set(names)) == 32
+    kinds = {p["cell"] for p in built["pads"]}
+    assert "sg13g2_IOPadAnalog" in kinds
+    for ph in die.PHASES:
+        for n in (ph, "E_" + ph):
+            assert next(p for p in built["pads"] if p["name"] == n)["cell"] == "sg13g2_IOPadAnalog"
+    counts = {}
+    for inst in top.each_inst():
+        counts[inst.cell.name] = counts.get(inst.cell.name, 0) + 1
+    assert counts["sg13g2_Corner"] == 4
+    assert counts["gr_bondpad"] == 32
+    assert counts["sealring"] == 1
+
+
+def test_kit_io_cells_as_delivered(layout):
+    """Every sg13g2_io cell in the die equals the kit's (same name, same shapes on every layer)."""
+    kit = db.Layout()
+    kit.read(str(pdk_root() / "libs.ref/sg13g2_io/gds/sg13g2_io.gds"))
+    used = {i.cell.name for i in layout.cell("gr_die").each_inst() if i.cell.name.startswith("sg13g2_")}
+    assert used
+    for name in used:
+        a, b = layout.cell(name), kit.cell(name)
+        assert b is not None, name
+        for li in kit.layer_indexes():
+            info = kit.get_info(li)
+            la = layout.find_layer(info)
+            ra = db.Region(a.begin_shapes_rec(la)) if la is not None else db.Region()
+            rb = db.Region(b.begin_shapes_rec(li))
+            assert (ra ^ rb).is_empty(), f"{name} differs from the kit on {info}"
+
+
+def test_core_lvs(built):
+    r = checks.lvs_klayout(Path(built["core_gds"]), Path(built["core_cdl"]), "gr_core",
+                           build_dir("tests", "die_core_lvs"))
+    assert r.ok, r.detail
+
+
+def test_pad_connections(built):
+    ok, lines = die.connectivity(Path(built["gds"]))
+    assert ok, "\n".join(l for l in lines if l.startswith("FAIL"))
+    assert sum(l.startswith("ok") for l in lines) >= 40
+
+
+def _damaged(built, tag, edit):
+    src = Path(built["gds"])
+    ly = db.Layout()
+    ly.read(str(src))
+    edit(ly, ly.cell("gr_core"))
+    out = build_dir("tests", "die_damaged") / f"gr_die_{tag}.gds"
+    ly.write(str(out))
+    return out
+
+
+def test_damaged_cut_via_caught(built):
+    """Remove the Via2 of the X8_N pad stub: the output pad no longer reaches the chain."""
+    layer, x, y = built["pad_terms"]["X8_N"]
+
+    def edit(ly, core):
+        v2 = ly.layer(*die.L["Via2"])
+        p = db.Point(die.u(x), die.u(y))
+        gone = [s for s in core.shapes(v2).each() if s.bbox().contains(p)]
+        assert gone
+        for s in gone:
+            core.shapes(v2).erase(s)
+    ok, lines = die.connectivity(_damaged(built, "cutvia", edit))
+    assert not ok
+    assert any(l.startswith("FAIL X8_N") for l in lines)
+
+
+def test_damaged_short_caught(built):
+    """A Metal2 bridge between the X0_N and X0_BN pad stubs: reported as a short."""
+    _, xa, ya = built["pad_terms"]["X0_N"]
+    _, xb, yb = built["pad_terms"]["X0_BN"]
+
+    def edit(ly, core):
+        core.shapes(ly.layer(*die.L["Metal2"])).insert(
+            db.Box(die.u(min(xa, xb)), die.u(ya - 0.3), die.u(max(xa, xb)), die.u(ya + 0.3)))
+    ok, lines = die.connectivity(_damaged(built, "short", edit))
+    assert not ok
+    assert any("short" in l and "X0_N" in l and "X0_BN" in l for l in lines), "\n".join(lines)
+
+
+def test_bringup_pad_map_matches_die():
+    """docs/bringup.md's pad table lists every pad at the side, index and kit cell die.py places it."""
+    import re
+    from gilt_ramp.env import REPO
+    rows = re.findall(r"^\| ([SENW]) \| (\d) \| (\w+) \| (sg13g2_\w+)", (REPO / "docs" / "bringup.md").read_text(), re.M)
+    got = {(s, int(i), n, c) for s, i, n, c in rows}
+    want = {(side, i, name, die.IO[kind]) for side, pads in die.SIDES.items() for i, (name, kind) in enumerate(pads)}
+    assert got == want
+    assert f"{die.DIE:g} x {die.DIE:g} um" in (REPO / "docs" / "bringup.md").read_text()

@@ -1,0 +1,155 @@
+# Bring-up of the gilt-ramp shuttle test die
+
+What a tester needs to power the die, drive it and know what to expect. The layout is made by
+`make die` (gilt_ramp/die.py); sizes, checks and the phase-wire currents are in reports/die.md.
+Numbers quoted as expected come from simulation of the extracted layouts (reports/chain.md,
+reports/energy.md, reports/reference.md; tt, 27 C, VDD = 1.2 V) unless said otherwise.
+
+## The die
+
+1268 x 1268 um with the seal ring, 32 pads (8 a side, 80 um pitch, 70 x 70 um bond pads), the
+kit's sg13g2_io cells. Inside:
+
+| structure | what it is | its pads |
+|---|---|---|
+| shift register | gr_chain8: 8-stage CRL pipeline (16 dual-rail buffer boxes, 320 transistors) | PHI1, PHI2, PHI1B, PHI2B; X0_N, X0_BN, X0_P, X0_BP in; X8_N, X8_BN out |
+| energy chain | a second gr_chain8 whose four phases have pads of their own, for its phase current alone | E_PHI1, E_PHI2, E_PHI1B, E_PHI2B; X0_* in (shared); EX8_N out |
+| CRL block | gr_block (issue 6): lane a = 4 buffer stages, lane b = 4 inverter stages, NAND2 stages n1..n4 | PHI1..PHI2B (shared with the shift register); lane a input a0 = X0_* (shared); lane b input b0 = B0_N, B0_BN, B0_P, B0_BP; out N4_N, N4_BN |
+| ring oscillator | 13 stages of sg13g2 cells, divided by 16 | RO_EN in, RO_OUT out, VDD_REF |
+| register chain | 8 x sg13g2_dfrbpq_1 | RC_CLK, RC_RSTN, RC_D in, RC_Q out, VDD_REF |
+
+## Pad map
+
+Seen from above, die origin lower left. Sides counter-clockwise: south (bottom) from left to
+right, east (right) from bottom to top, north (top) from right to left, west (left) from top to
+bottom. Pad k of a side has its centre 313 + 40 + 80 k um from the corner where the side starts
+(so south pad k is at x = 353 + 80 k, y = 92 um; east pad k at x = 1176, y = 353 + 80 k; north
+pad k at x = 915 - 80 k, y = 1176; west pad k at x = 92, y = 915 - 80 k; bond pad centres).
+
+| side | # | pad | cell | level | use |
+|---|---|---|---|---|---|
+| S | 0 | IOVSS | sg13g2_IOPadIOVss | 0 V | pad ring ground |
+| S | 1 | X0_N | sg13g2_IOPadIn | 3.3 V logic in | data in, true, n wire |
+| S | 2 | X0_BN | sg13g2_IOPadIn | 3.3 V logic in | data in, complement, n wire |
+| S | 3 | X0_P | sg13g2_IOPadIn | 3.3 V logic in | data in, true, p wire (active low) |
+| S | 4 | X0_BP | sg13g2_IOPadIn | 3.3 V logic in | data in, complement, p wire (active low) |
+| S | 5 | X8_N | sg13g2_IOPadOut4mA | 3.3 V logic out | shift register out, true |
+| S | 6 | X8_BN | sg13g2_IOPadOut4mA | 3.3 V logic out | shift register out, complement |
+| S | 7 | IOVDD | sg13g2_IOPadIOVdd | 3.3 V | pad ring supply |
+| E | 0 | VSS | sg13g2_IOPadVss | 0 V | core ground |
+| E | 1 | EX8_N | sg13g2_IOPadOut4mA | 3.3 V logic out | energy chain out, true |
+| E | 2 | RC_Q | sg13g2_IOPadOut4mA | 3.3 V logic out | register chain q |
+| E | 3 | RC_D | sg13g2_IOPadIn | 3.3 V logic in | register chain d |
+| E | 4 | RC_CLK | sg13g2_IOPadIn | 3.3 V logic in | register chain clock |
+| E | 5 | RC_RSTN | sg13g2_IOPadIn | 3.3 V logic in | register chain reset, active low |
+| E | 6 | VDD_REF | sg13g2_IOPadAnalog (pad) | 1.2 V | supply of ring oscillator and register chain only |
+| E | 7 | VDD | sg13g2_IOPadVdd | 1.2 V | core supply (pad ring vdd) |
+| N | 0 | RO_OUT | sg13g2_IOPadOut4mA | 3.3 V logic out | ring oscillator / 16 |
+| N | 1 | RO_EN | sg13g2_IOPadIn | 3.3 V logic in | ring oscillator enable |
+| N | 2 | N4_BN | sg13g2_IOPadOut4mA | 3.3 V logic out | block n4 complement |
+| N | 3 | N4_N | sg13g2_IOPadOut4mA | 3.3 V logic out | block n4 true |
+| N | 4 | B0_BP | sg13g2_IOPadIn | 3.3 V logic in | block b0 complement, p wire (active low) |
+| N | 5 | B0_P | sg13g2_IOPadIn | 3.3 V logic in | block b0 true, p wire (active low) |
+| N | 6 | B0_BN | sg13g2_IOPadIn | 3.3 V logic in | block b0 complement, n wire |
+| N | 7 | B0_N | sg13g2_IOPadIn | 3.3 V logic in | block b0 true, n wire |
+| W | 0 | E_PHI2B | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | energy chain phase /PHI2 |
+| W | 1 | E_PHI1B | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | energy chain phase /PHI1 |
+| W | 2 | E_PHI2 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | energy chain phase PHI2 |
+| W | 3 | E_PHI1 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | energy chain phase PHI1 |
+| W | 4 | PHI2B | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | phase /PHI2: shift register and block |
+| W | 5 | PHI1B | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | phase /PHI1 |
+| W | 6 | PHI2 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | phase PHI2 |
+| W | 7 | PHI1 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | phase PHI1 |
+
+The phase and VDD_REF pads use the analog pad's low-impedance `pad` terminal: the bond pad is
+one metal net with the on-die wire (clamped by the pad's diodes to IOVSS/IOVDD, so keep them
+between 0 and IOVDD). The digital pads are the kit's: inputs take 3.3 V logic (IOVDD) and give
+1.2 V inside; outputs give 3.3 V logic from 1.2 V inside.
+
+## Power
+
+| supply | level | what it feeds | expected current |
+|---|---|---|---|
+| IOVDD / IOVSS | 3.3 V | the pad ring (input buffers, output drivers, clamps) | set by the pads' loads; the 4 mA outputs toggle only when data moves |
+| VDD / VSS | 1.2 V | the pads' core-side logic; the CRL chains' and block's wells and clamp bodies (no DC path) | CRL part: leakage only (nA); the rest is the pads' |
+| VDD_REF | 1.2 V (keep within 0.1 V of VDD) | ring oscillator and register chain | ring on: ~0.29 mA (349 uW at tt/27 C; 340..356 uW over -40..125 C); ring off (RO_EN = 0): 3.5 nW (114 nW at 125 C); register chain at 100 MHz: 25 uW (constant data) .. 51 uW (alternating) |
+
+Power-up: IOVSS/VSS at 0, then IOVDD, then VDD and VDD_REF, then the phases. Hold RO_EN and
+RC_RSTN low until the supplies are up.
+
+## The four phases
+
+Every CRL structure runs on four trapezoidal phases, 0 to 1.2 V (levels as VDD):
+
+- ramp time T = 10 ns (the default of the design; the chain keeps every idle wire within 5 % from
+  10 ns up; at 1 ns the bits still come out but the idle wires are pushed towards threshold),
+- period P = 5 T = 50 ns (20 MHz): each phase rises over T, stays high P/2 - T = 15 ns, falls over
+  T, stays low 15 ns,
+- PHI2 lags PHI1 by P/4 = 12.5 ns; PHI1B = 1.2 V - PHI1 and PHI2B = 1.2 V - PHI2 (the complements,
+  ramping at the same times).
+
+With PHI1 starting its rise at t = 0 (one period, as the simulation benches do it):
+
+| phase | rises (over T) from | falls (over T) from |
+|---|---|---|
+| PHI1 | 0 + nP | 25 ns + nP |
+| PHI2 | 12.5 ns + nP | 37.5 ns + nP |
+| PHI1B | 25 ns + nP | 0 + nP |
+| PHI2B | 37.5 ns + nP | 12.5 ns + nP |
+
+Another ramp time T scales everything: P = 5 T, offsets P/4. Drive PHI1..PHI2B and E_PHI1..E_PHI2B
+with the same waveforms (they may come from one 4-channel generator through separate current
+meters; the E_ phases serve the energy chain alone).
+
+## Data in: the dual-rail input x0
+
+A bit is four wires: X0_N and X0_P carry the true value (X0_N high and X0_P low = 1), X0_BN and
+X0_BP the complement. Between bits all four rest: X0_N, X0_BN low; X0_P, X0_BP high. The input acts
+as a virtual stage 0 on the phase pair PHI2B/PHI2: for bit k (k = 0, 1, ...), with PHI1 rising at
+t = kP:
+
+- bit 1: drive X0_N high and X0_P low, bit 0: X0_BN high and X0_BP low,
+- from t = kP - 7.5 ns until t = kP + 17.5 ns (the middles of the simulated input ramps, which run
+  from kP - 12.5 ns over T and from kP + 12.5 ns over T), then back to rest.
+
+The pads give sharp edges inside (the kit's input buffer) where the simulation used ramps: this
+costs energy in the pads (VDD), not in the phases; the timing above keeps every edge away from
+the ramps of PHI1, on which the first stage samples the input.
+
+The same four pads drive the energy chain and the block's lane a (a0), so all three take the same
+bit stream. The block's lane b (B0_N, B0_BN, B0_P, B0_BP) is driven the same way with its own bits.
+
+## Expected outputs
+
+Outputs are the n wires of the last stages, ramping with their phase; the 4 mA output pad gives
+a 3.3 V pulse while the wire is above its threshold (~0.6 V), i.e. from about T/2 after the rail
+starts rising until about T/2 after it starts falling (add the pad's delay, a few ns).
+
+| output | is high for | window for bit k (PHI1 rising at kP) |
+|---|---|---|
+| X8_N / X8_BN | bit k of X0 = 1 / = 0 | the last box F8 (rail PHI2B) holds bit k 1.75 P after the first stage took it: pulse from ~kP + 92.5 ns to ~kP + 117.5 ns (period 50 ns) |
+| EX8_N | bit k of X0 = 1 | same as X8_N |
+| N4_N / N4_BN | NAND(a, NOT b) = 1 / = 0, with a = bit k of X0 and b = bit k of B0 (a3 = a0, b3 = NOT b0 after three inverters) | n4 sits on the rail of the block's F4 (PHI2B): from ~kP + 42.5 ns to ~kP + 67.5 ns (0.75 P after the first stage; from flow/block/gr_block.v, not simulated here) |
+| RO_OUT | RO_EN high | a square wave of the ring frequency / 16: 85.9 MHz at tt/27 C (ring 1.374 GHz), 83.3..87.5 MHz over -40..125 C, 66.9..71.1 MHz at ss |
+| RC_Q | RC_RSTN high | RC_D delayed by 8 clock edges (rising RC_CLK); simulated up to 100 MHz |
+
+At every bit one of X8_N / X8_BN pulses; neither pulsing means the chain lost the bit. All
+outputs sit low between bits. The pipeline needs 2 periods before the first bit arrives.
+
+## Currents of the phases, and the energy measurement
+
+Per phase, per ramp, the chain charges (or recovers) about 4 n wires + 4 p wires of the chain,
+~115 fF, plus its top-level wire (reports/die.md lists each phase's wire and block load): the
+peak current at T = 10 ns is ~14 uA per phase for a chain (the table in reports/die.md gives each
+phase net), the pads themselves add their ESD capacitance (the kit gives 0.22 pF for the digital
+input pad; none for the analog one), i.e. ~26 uA more during a 10 ns ramp.
+
+Energy: integrate V x I of each E_PHI source over whole periods with the chain streaming data; the
+reactive part (charge put in on the rise and taken back on the fall) cancels, what remains is the
+loss. Expected for the energy chain at T = 10 ns, alternating data: 81 fJ per period for all four
+phases and the DC supply together (reports/energy.md: 3.3 fJ per stage per bit plus ~63 fJ of
+chain ends), i.e. ~1.6 uW at 20 MHz; 64 fJ at T = 100 ns, 71 fJ at 1 us, rising again beyond
+(leakage). The pads' diodes and the board add their own loss: measure once with the phases applied
+and the chain idle-rested (no bits: X0_* at rest), and once streaming; also sweep T (1 ns .. 10 us,
+as in reports/energy.md). The static register chain as reference costs 31..64 fJ per flip-flop per
+bit on VDD_REF (reports/reference.md; 4 CRL stages hold a bit as long as one flip-flop).
