@@ -21,7 +21,7 @@ def struct(built):
     return B.structure()
 
 
-def test_views_match_the_merged_gds():
+def test_lef_matches_the_merged_gds():
     B.check_views()          # raises when the LEF the router sees differs from the GDS merged
 
 
@@ -67,3 +67,10 @@ def test_damaged_strap_via_fails_lvs(built):
     assert not r.ok, "a TopVia1 shorting PHI1 onto the PHI2 track passed LVS"
     extracted = next((B.root() / "lvs_damaged").glob("*_extracted.cir")).read_text()
     assert "PHI1|PHI2" in extracted or "PHI2|PHI1" in extracted, "LVS failed, but not on the phase short"
+
+
+@pytest.mark.parametrize("same_net", [False, True], ids=["other-net", "same-net"])
+def test_router_checks_kit_m3b_at_pads(built, same_net):
+    r = B.m3_probe(1, same_net)
+    assert r["wires"] > 100 and r["kit_violations"] > 0
+    assert r["disagree"] == [], r["disagree"][:5]
