@@ -6,10 +6,10 @@ VPY    := $(VENV)/bin/python
 GR     := $(VENV)/bin/gilt-ramp
 JOBS   ?= $(shell nproc)
 
-.PHONY: all venv cells drc lvs check report docs test pex sim sim-150 chain chain-150 energy reference reference-sweep views block die die-drc clean
+.PHONY: all venv cells drc lvs check report docs test pex sim sim-150 chain chain-150 energy reference reference-sweep views sta block die die-drc clean
 
 all: cells views
-	@echo "== make: cells in build/gds, pictures in build/pictures, LEF in views/lef (Liberty, block, die: open issues)"
+	@echo "== make: cells in build/gds, pictures in build/pictures, LEF in views/lef, Liberty in views/lib"
 
 $(VENV)/.installed: pyproject.toml
 	@echo "== setting up $(VENV)"
@@ -80,8 +80,13 @@ reference-sweep: venv
 	$(VPY) -m gilt_ramp.reference all --sweep
 
 views: cells
-	@echo "== views: views/lef/gilt_ramp.lef from the cells' GDS (Liberty: not built yet, issue #6)"
+	@echo "== views: views/lef/gilt_ramp.lef from the cells' GDS; views/lib/*.lib (tt, ss, ff) from ngspice on the extracted cells"
 	$(VPY) -c "from gilt_ramp import lef; print(lef.write())"
+	$(VPY) -m gilt_ramp.liberty write --jobs $(JOBS)
+
+sta: venv
+	@echo "== sta: OpenSTA on the 8-stage CRL chain, phases as clocks, every Liberty corner + phases too close (reports/sta.md)"
+	$(VPY) -m gilt_ramp.sta --report
 
 block: venv
 	@echo "== block: gr_block (flow/block) placed and routed by ORFS, kit DRC and LVS, reports/block.md, build/pictures/gr_block.png"

@@ -94,6 +94,26 @@ def schematic(n: int, path=None):
     return path
 
 
+def verilog(n: int, path=None):
+    """The chain as a structural Verilog netlist for STA, written from the same topology (no VDD/VSS:
+    the Liberty cells have no power pins)."""
+    name = f"gr_chain{n}"
+    path = path or build_dir("chain") / f"{name}.v"
+    io = ports(n) + list(T.PHASES)
+    nets = sorted({w for b in topology(n) for w in pin_map(b).values()} - set(io))
+    lines = [f"// {name}: CRL shift register, {n} stages (gilt_ramp/chain.py topology)",
+             f"module {name} ({', '.join(io)});",
+             f"  input {', '.join(io[:4] + list(T.PHASES))};", f"  output {', '.join(io[4:8])};"]
+    lines += [f"  wire {w};" for w in nets]
+    for b in topology(n):
+        m = pin_map(b)
+        conns = [f".{p}({m[p]})" for p in sorted(m)] + [f".{ph}({ph})" for ph in T.PHASES]
+        lines.append(f"  {b.cell} {b.name} ({', '.join(conns)});")
+    lines.append("endmodule")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 # ----------------------------------------------------------------------------- layout
 def build(n: int = 8):
     """Place and route the chain; returns (gds path, top cell name, info)."""

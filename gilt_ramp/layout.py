@@ -124,6 +124,7 @@ class RowCell:
         self.n_devices = 0
         self.n_cols = 0
         self.buses = []          # (pin net, x_lo, x_hi, track y) of every pin's Metal2 bus
+        self.routes = []         # (net, [terminal x], track y) of every Metal2 bus, inner nodes too
 
     # ---------------------------------------------------------------- drawing primitives
     def layer(self, lname):
@@ -319,6 +320,7 @@ class RowCell:
             ts = by_net[net]
             lo, hi = extent(ts)
             self.box("Metal2", lo, ty - M2W // 2, hi, ty + M2W // 2)
+            self.routes.append((net, sorted(t.x for t in ts), ty))
             for t in ts:
                 self.via1(t.x, ty)
                 if t.rail:

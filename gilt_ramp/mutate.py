@@ -98,51 +98,6 @@ def short_phase_tracks(gds: Path, topcell: str) -> Path:
     return _save(ly, f"{topcell}__phi_short")
 
 
-# ------------------------------------------------------------------ extracted-netlist mutations
-def _device_lines(text):
-    return [i for i, l in enumerate(text.splitlines()) if l.startswith("X") and " sg13_lv_" in l]
-
-
-def swap_nets(netlist: Path, a: str, b: str, tag: str) -> Path:
-    """Caught by the ngspice-vs-Verilog check: inputs a and b exchanged on every device inside the
-    extracted subckt (its port list is kept, so the bench drives the same pins)."""
-    lines = netlist.read_text().splitlines()
-    for i in _device_lines(netlist.read_text()):
-        toks = lines[i].split()
-        lines[i] = " ".join({a: b, b: a}.get(t, t) for t in toks)
-    out = netlist.with_name(netlist.stem + f"__{tag}.spice")
-    out.write_text("\n".join(lines) + "\n")
-    return out
-
-
-def cut_inner_node(netlist: Path, tag: str = "cut") -> Path:
-    """Caught by the ngspice-vs-Verilog check: the first inner node (a source/drain node that is
-    no port, e.g. the series node of the NAND2) is cut in two: the devices gated by one input
-    signal (SET and RESET, every finger) keep it, the others get a node of their own."""
-    text = netlist.read_text()
-    m = re.search(r"^\.subckt \S+ (.*?)$((?:\n\+.*$)*)", text, flags=re.M)
-    ports = set((m.group(1) + m.group(2).replace("\n+", " ")).split())
-    lines = text.splitlines()
-    devs = _device_lines(text)
-    signal = lambda g: re.sub(r"^R", "", re.sub(r"_[NP]$", "", g))
-    for i in devs:
-        toks = lines[i].split()
-        for pos in (1, 3):                      # drain, source
-            node = toks[pos]
-            if node in ports:
-                continue
-            keep = signal(toks[2])
-            for j in devs:
-                tj = lines[j].split()
-                if node in (tj[1], tj[3]) and signal(tj[2]) != keep:
-                    tj = [node.rstrip("#") + "_cut" if (k in (1, 3) and t == node) else t for k, t in enumerate(tj)]
-                    lines[j] = " ".join(tj)
-            out = netlist.with_name(netlist.stem + f"__{tag}.spice")
-            out.write_text("\n".join(lines) + "\n")
-            return out
-    raise ValueError(f"{netlist}: no inner node to cut")
-
-
 # ------------------------------------------------------------------ chain netlist mutations
 def _instances(text, top):
     """(line index, instance name, nets, cell) of every X line of subckt `top` (continuations joined)."""
@@ -245,3 +200,46 @@ def swap_pin_labels(gds: Path, topcell: str, a: str = "A_N", b: str = "AB_N") ->
             if s.is_text() and s.text_string in (a, b):
                 s.text_string = b if s.text_string == a else a
     return _save(ly, f"{topcell}__swap_{a}_{b}")
+
+
+def halve_liberty_delay(lib_text: str, cell: str = "gr_crlbuf_p1", pin: str = "Y_N") -> str:
+    """Caught by the arc re-simulation (liberty.recheck): every value of the cell_rise table of one
+    output's SET arc (TOP rising -> pin) halved."""
+    out, in_cell, in_pin, in_table, done = [], False, False, False, False
+    for line in lib_text.splitlines():
+        s = line.strip()
+        if s.startswith("cell ("):
+            in_cell = s == f"cell ({cell}) {{"
+        elif in_cell and s.startswith("pin ("):
+            in_pin = s == f"pin ({pin}) {{"
+        elif in_pin and s.startswith("cell_rise (") and not done:
+            in_table = True
+        elif in_table and s.startswith("}"):
+            in_table, done = False, True
+        elif in_table and '"' in line:
+            head, body, tail = line.split('"')
+            line = head + '"' + ", ".join(f"{float(v) / 2:.4f}" for v in body.split(",")) + '"' + tail
+        out.append(line)
+    if not done:
+        raise ValueError(f"no cell_rise table for {cell}.{pin}")
+    return "\n".join(out) + "\n"
+
+
+def cut_inner_node_layout(gds: Path, topcell: str, net: str = "M1", gap_um: float = 0.30) -> Path:
+    """Caught by both LVS and by the extracted ngspice-vs-Verilog check: the Metal2 bus of an inner
+    node (default the NAND2's series node M1, which has no label) cut between its first two
+    terminals, so the SET pass gate of A no longer reaches the one of B."""
+    from . import cells
+    routes = [r for r in cells.build(topcell).routes if r[0] == net]
+    if not routes:
+        raise ValueError(f"{topcell} has no Metal2 bus for {net}")
+    _, xs, ty = routes[0]
+    xc = (xs[0] + xs[1]) // 2
+    g = int(round(gap_um * 1000)) // 2
+    ly, c = _open(gds, topcell)
+    li = _layer(ly, "Metal2")
+    cut = db.Region(db.Box(xc - g, ty - 1000, xc + g, ty + 1000))
+    r = db.Region(c.shapes(li)) - cut
+    c.shapes(li).clear()
+    c.shapes(li).insert(r)
+    return _save(ly, f"{topcell}__cut_{net}")

@@ -62,10 +62,12 @@ def spiceinit(folder: Path) -> Path:
     return p
 
 
-def pex_netlist(name: str, gds: Path = None) -> Path:
-    """Magic C extraction of a cell, with pre_layout=0 added to every sg13_lv device."""
+def pex_netlist(name: str, gds: Path = None, out: Path = None) -> Path:
+    """Magic C extraction of a cell, with pre_layout=0 added to every sg13_lv device, into out
+    (default build/pex/<name>; give another folder for a damaged copy)."""
     gds = gds or library.build_cell(name)      # always from the current generator
-    out = build_dir("pex", name)
+    out = out or build_dir("pex", name)
+    out.mkdir(parents=True, exist_ok=True)
     raw = checks.magic_extract(gds, name, out, "pex")
     text = raw.read_text()
     text = re.sub(r"^(X\S+ .* sg13_lv_[np]mos .*)$", r"\1 pre_layout=0", text, flags=re.M)
@@ -202,6 +204,8 @@ def run_ngspice(deck: Path):
     (deck.parent / "ngspice.log").write_text(r.stdout + r.stderr)
     if r.returncode != 0:
         raise SimError(f"ngspice failed on {deck} (exit {r.returncode}); see {deck.parent}/ngspice.log")
+    if "simulation(s) aborted" in r.stdout + r.stderr:      # ngspice exits 0 after an aborted run
+        raise SimError(f"ngspice aborted the run of {deck} (e.g. timestep too small); see {deck.parent}/ngspice.log")
     return time.time() - t
 
 

@@ -23,11 +23,13 @@ CLASSES = [  # (check class, predicate on the test's node id)
     ("chain layout and bit streams", lambda n: "test_chain" in n and "damaged" not in n),
     ("energy sweep (coarse)", lambda n: "test_energy" in n),
     ("views (LEF)", lambda n: "test_views" in n and "moved" not in n),
+    ("views (Liberty: byte-equal, arcs re-simulated)", lambda n: "test_liberty" in n and "sta" not in n),
+    ("OpenSTA, phases as clocks", lambda n: "test_liberty" in n and "test_sta" in n),
     ("reference structures", lambda n: "test_reference" in n),
     ("OpenROAD block (structure, kit DRC, LVS)", lambda n: "test_block" in n and "damaged" not in n),
     ("command line", lambda n: "test_cli" in n),
 ]
-MUTATION = lambda n: any(k in n for k in ("test_damaged", "damaged", "moved_lef_pin"))
+MUTATION = lambda n: any(k in n for k in ("test_damaged", "damaged", "moved_lef_pin", "halved_liberty"))
 
 
 def pytest_terminal_summary(terminalreporter):

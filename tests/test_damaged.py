@@ -45,3 +45,10 @@ def test_swapped_inputs_caught_by_both_lvs():
     res = run.lvs_cell("gr_crlbuf_p2", mutate.swap_pin_labels(g, "gr_crlbuf_p2"), build_dir("tests", "lvs_swap"))
     assert not res["klayout"].ok, res["klayout"].detail
     assert not res["netgen"].ok, res["netgen"].detail
+
+
+def test_inner_node_cut_caught_by_both_lvs():
+    g = library.build_cell(CELL)
+    res = run.lvs_cell(CELL, mutate.cut_inner_node_layout(g, CELL), build_dir("tests", "lvs_cut"))
+    assert not res["klayout"].ok, res["klayout"].detail
+    assert not res["netgen"].ok, res["netgen"].detail

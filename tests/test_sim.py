@@ -1,11 +1,12 @@
 """Every cell after Magic extraction: ngspice against its Verilog model at tt/27 C and ss/125 C
-(tap/fill: the DC test), and damaged extracted netlists that must fail."""
+(tap/fill: the DC test), and damaged layouts that must fail after extraction."""
 import subprocess
 import sys
 
 import pytest
 
-from gilt_ramp import cells, mutate, sim
+from gilt_ramp import cells, library, mutate, sim
+from gilt_ramp.env import build_dir
 
 NAMES = sorted(cells.CELLS)
 POINTS = [("tt", 27.0), ("ss", 125.0)]
@@ -26,10 +27,13 @@ def test_extracted_cell_matches_verilog(sims, cell, corner, temp):
 
 @pytest.mark.parametrize("cell,mutation", [
     ("gr_crlbuf_p1", "swap"), ("gr_crlinv_p2", "swap"), ("gr_crlnand2_p3", "swap"), ("gr_crlnand2_p1", "cut")])
-def test_damaged_netlist_fails(cell, mutation):
-    net = sim.pex_netlist(cell)
-    bad = mutate.swap_nets(net, "A_N", "AB_N", "swap") if mutation == "swap" else mutate.cut_inner_node(net)
-    r = sim.simulate_cell(cell, "tt", 27, netlist=bad, tag="_" + mutation)
+def test_damaged_layout_fails_after_extraction(cell, mutation):
+    """A damaged copy of the freshly generated layout (input labels A_N/AB_N exchanged, or the NAND2's
+    inner series node cut), extracted by Magic like the intact cell, fails against the Verilog model."""
+    g = library.build_cell(cell)
+    bad = mutate.swap_pin_labels(g, cell) if mutation == "swap" else mutate.cut_inner_node_layout(g, cell)
+    net = sim.pex_netlist(cell, bad, build_dir("mutants", "pex", f"{cell}_{mutation}"))
+    r = sim.simulate_cell(cell, "tt", 27, netlist=net, tag="_" + mutation)
     assert not r.ok, r.table()
 
 

@@ -1,0 +1,619 @@
+"""Liberty views of the library, from the project's own ngspice characterisation.
+
+    python -m gilt_ramp.liberty write [--corners tt ss ff] [--jobs N]   views/lib/*.lib
+    python -m gilt_ramp.liberty recheck [--corners ..] [--lib-dir D]    one arc a cell re-simulated
+                                                                         off the table points, within 10 %
+
+The model (docs/liberty.md says it at length):
+  * each phase PHI1, PHI2, PHI1B, PHI2B is a clock pin; a cell's top rail TOP clocks its n wires,
+    its bottom rail BOT (the complement phase) its p wires;
+  * outputs: an edge-triggered arc from the phase, tabled against the phase's ramp (as its
+    20-80 % slew) and the output load: n outputs rise at TOP's rising edge (SET) and fall at its
+    falling edge (RESET); p outputs fall at BOT's falling edge (SET) and rise at its rising edge;
+  * SET inputs: setup and hold against the SET edge (n wires: rising TOP, p wires: falling BOT);
+    RESET inputs: setup and hold against the RESET edge (the opposite edges);
+  * energy per SET and per RESET half cycle (phases + DC supply) as the rise/fall internal power
+    of the n outputs (exactly one of Y_N, YB_N rises each cycle, so each cycle is counted once);
+  * leakage at rest; tap and fill cells: area, leakage (no device) and their phase pins.
+
+Everything is measured on the Magic-extracted netlist (pre_layout=0) by gilt_ramp.charbench.
+"""
+import argparse
+import json
+import os
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import cells
+from . import charbench as cb
+from . import template as T
+from .env import REPO, SetupError, build_dir, log
+from .sim import OUTPUTS, SimError, pex_netlist, run_ngspice, signal_names, subckt_pins
+
+LIB_DIR = REPO / "views" / "lib"
+
+
+@dataclass(frozen=True)
+class Corner:
+    key: str           # process corner (kit section mos_<key>)
+    temp: float
+    vdd: float
+    tag: str           # file name part
+
+    @property
+    def lib_name(self):
+        return f"gilt_ramp_{self.tag}"
+
+    @property
+    def path(self):
+        return LIB_DIR / f"{self.lib_name}.lib"
+
+
+CORNERS = {
+    "tt": Corner("tt", 27.0, 1.2, "tt_1p20V_27C"),
+    "ss": Corner("ss", 125.0, 1.2, "ss_1p20V_125C"),   # phases stay at 1.2 V: their swing is set off chip
+    "ff": Corner("ff", -40.0, 1.2, "ff_1p20V_m40C"),
+}
+
+# --- the characterisation grid (stated once; docs/liberty.md is written from these)
+RAMPS = (1e-9, 3e-9, 10e-9)          # phase ramp time, 0 -> 100 %
+LOADS = (2e-15, 10e-15, 30e-15)      # load on each output, on top of its extracted wiring
+CONSTRAINT_LOAD = 1                  # setup/hold are measured at LOADS[1]
+SETUP_GRID = tuple(-1.0 + 0.125 * k for k in range(7))   # valid 50 % - edge 50 %, in ramps: -1 .. -0.25
+HOLD_GRID = tuple(0.375 + 0.125 * k for k in range(7))   # idle 50 % - edge 50 %, in ramps: 0.375 .. 1.125
+MARGIN = 0.10                        # a late/early input may cost 10 % energy or delay, no more
+SLEW_LO, SLEW_HI = 0.2, 0.8          # slew thresholds (as the kit's sg13g2_stdcell)
+MAX_STEP = 1 / 10                    # ngspice max step, in ramps (step study: docs/liberty.md)
+RECHECK_TOLERANCE = 0.10
+
+
+def slew_of_ramp(t_ramp):
+    """20-80 % slew of a linear 0-100 % ramp."""
+    return (SLEW_HI - SLEW_LO) * t_ramp
+
+
+def crl_cells():
+    return [n for n in sorted(cells.CELLS) if cells.family(n) not in ("tap", "fill")]
+
+
+def static_cells():
+    return [n for n in sorted(cells.CELLS) if cells.family(n) in ("tap", "fill")]
+
+
+def check_corner(key):
+    if key not in CORNERS:
+        raise SimError(f"unknown Liberty corner '{key}'; known: {', '.join(CORNERS)}")
+    return CORNERS[key]
+
+
+# ------------------------------------------------------------------------------ measurement
+def _cycles_default(name):
+    v = cb.vectors(name)
+    return [cb.Cycle(v[0])] + [cb.Cycle(x) for x in v]       # a warm-up cycle, then every vector
+
+
+# The constraint sweeps, each a sequence of cycles walking from the safe end of its grid (early
+# valid, late idle) to the unsafe one; a failing cycle may leave a wire off its level for the next
+# cycle, so a sweep is read only up to its first failure. The two "valid late" sweeps share their
+# cycles (a late input leaves every wire at its level): the SET half of a cycle (up to sample S)
+# answers for the SET inputs, the RESET half for the RESET inputs.
+SWEEPS = (("late", (("set_setup", "setup", "set"), ("reset_setup", "reset_setup", "reset"))),
+          ("set_hold", (("set_hold", "hold", "set"),)),
+          ("reset_hold", (("reset_hold", "reset_hold", "reset"),)))
+
+
+def _sweep_grid(seq):
+    return SETUP_GRID if seq == "late" else tuple(reversed(HOLD_GRID))
+
+
+def _cycles_sweep(name):
+    """Default cycles, then each sweep (every grid point, every vector), each after one default
+    cycle that restores every wire."""
+    v = cb.vectors(name)
+    cyc = _cycles_default(name)
+    for seq, members in SWEEPS:
+        cyc.append(cb.Cycle(v[-1]))     # each grid point's vectors then follow the same vectors
+        for d in _sweep_grid(seq):
+            cyc += [cb.Cycle(x, **{f: d for _, f, _ in members}) for x in v]
+    return cyc
+
+
+def _worst(vals):
+    vals = [x for x in vals if x is not None]
+    return max(vals) if vals else None
+
+
+def _measure_defaults(run: cb.Run):
+    """Delays, slews, energies and pin charges from the default cycles of a run."""
+    name = run.name
+    nv = len(cb.vectors(name))
+    ks = range(1, 1 + nv)
+    m = {"set_delay": {}, "set_slew": {}, "reset_delay": {}, "reset_slew": {}}
+    for o in OUTPUTS:
+        dk = [k for k in ks if o in run.driven(k)]
+        m["set_delay"][o] = _worst(run.set_delay(k, o) for k in dk)
+        m["set_slew"][o] = _worst(run.slew(k, o, cb.PHASE_UP - 1, cb.SAMPLE_S) for k in dk)
+        m["reset_delay"][o] = _worst(run.reset_delay(k, o) for k in dk)
+        m["reset_slew"][o] = _worst(run.slew(k, o, cb.PHASE_DOWN - 1, cb.CYCLE) for k in dk)
+    for k in ks:
+        if not (run.set_ok(k) and run.reset_ok(k)):
+            raise SimError(f"{name} {run.corner} ramp {run.t_ramp * 1e9:g} ns load {run.load * 1e15:g} fF: "
+                           f"cycle {k} (inputs {run.cycles[k].vector}) does not reach its SET/RESET levels")
+    m["energy_set"] = float(np.mean([run.energy(k, 0, cb.SAMPLE_S) for k in ks]))
+    m["energy_reset"] = float(np.mean([run.energy(k, cb.SAMPLE_S, cb.CYCLE) for k in ks]))
+    top, bot, _ = cb.rails(name)
+    m["phase_charge"] = {top: float(np.mean([abs(run.charge(k, cb.PHASE_UP, cb.SAMPLE_S, top)) for k in ks])),
+                         bot: float(np.mean([abs(run.charge(k, cb.PHASE_UP, cb.SAMPLE_S, bot)) for k in ks]))}
+    pins = {}
+    for k in ks:
+        for p in run.signal_pins():
+            a = cb.SET_VALID if not p.startswith("R") else cb.RESET_VALID
+            q = abs(run.charge(k, a, a + 1, p))
+            if q > 0:
+                pins.setdefault(p, []).append(q)
+    m["pin_charge"] = {p: float(max(q)) for p, q in pins.items()}
+    return m
+
+
+def _measure_constraints(run: cb.Run):
+    """Setup and hold of SET and RESET inputs, in units of the ramp (see SWEEPS). A grid point fails
+    when, for any input vector, the half cycle it can break (a) leaves an output more than 5 % off
+    its level, (b) delays an output's 50 % crossing by more than MARGIN, or (c) draws more than
+    MARGIN x the cell's mean dissipation per cycle on top of the reference half cycle. The
+    reference is the same vector at the sweep's safe end, with the same history: floating nodes
+    (the NAND2's inner series node, idle outputs) carry charge from cycle to cycle, so one cycle's
+    energy depends on the vectors before it and can even be negative; only the mean over the
+    vectors is a dissipation."""
+    name = run.name
+    nv = len(cb.vectors(name))
+
+    def measures(k, half):
+        a, b = (0, cb.SAMPLE_S) if half == "set" else (cb.SAMPLE_S, cb.CYCLE)
+        delay = run.set_delay if half == "set" else run.reset_delay
+        return {"e": run.energy(k), "half": run.energy(k, a, b),
+                "level": run.level_error(k, "S" if half == "set" else "R"),
+                "d": {o: delay(k, o) for o in run.driven(k)}}
+
+    def margin(m, r, e_mean):
+        worst = [(m["half"] - r["half"]) / (MARGIN * e_mean), m["level"] / cb.SWING]
+        for o, d in r["d"].items():
+            dd = m["d"][o]
+            worst.append(np.inf if dd is None or d is None else dd / d / (1 + MARGIN))
+        return max(worst) - 1
+
+    out, margins = {}, {}
+    k = 1 + nv
+    for seq, members in SWEEPS:
+        k += 1                                  # the restoring default cycle
+        g = _sweep_grid(seq)
+        for key, _, half in members:
+            ref = [measures(k + j, half) for j in range(nv)]
+            e_mean = float(np.mean([r["e"] for r in ref]))
+            if e_mean <= 0:
+                raise SimError(f"{name} {run.corner} ramp {run.t_ramp * 1e9:g} ns: no energy dissipated per cycle")
+            margins[key] = [max(margin(measures(k + i * nv + j, half), ref[j], e_mean) for j in range(nv))
+                            for i in range(len(g))]
+        k += len(g) * nv
+        for key, _, half in members:
+            m = margins[key]
+            if m[0] > 0:
+                raise SimError(f"{name} {run.corner} ramp {run.t_ramp * 1e9:g} ns: {key} fails at the safe end "
+                               f"of its grid ({g[0]} ramps): widen the grid")
+            d = None
+            for i in range(1, len(g)):          # the first failing point, interpolated to margin 0
+                if m[i] > 0:
+                    d = g[i - 1] + (g[i] - g[i - 1]) * (0 - m[i - 1]) / (m[i] - m[i - 1])
+                    break
+            if d is None:
+                raise SimError(f"{name} {run.corner} ramp {run.t_ramp * 1e9:g} ns: {key} never fails on its "
+                               "grid: widen the grid")
+            out[key] = -d if seq == "late" else d
+    out["margins"] = margins
+    return out
+
+
+def _job_folder(name, corner, i, j):
+    return build_dir("lib", corner.key, name, f"r{i}_l{j}")
+
+
+def _one_point(name, netlist, corner: Corner, i, j):
+    t_ramp, load = RAMPS[i], LOADS[j]
+    sweep = j == CONSTRAINT_LOAD
+    cyc = _cycles_sweep(name) if sweep else _cycles_default(name)
+    run = cb.simulate(name, netlist, corner.key, corner.temp, t_ramp, load, cyc, _job_folder(name, corner, i, j),
+                      max_step=t_ramp * MAX_STEP)
+    out = _measure_defaults(run)
+    if sweep:
+        out["constraints"] = _measure_constraints(run)
+    out["seconds"] = run.seconds
+    return out
+
+
+def leakage(name, netlist, corner: Corner):
+    """Power (W) drawn at rest: rails at rest, every input idle; DC operating point."""
+    top, bot, others = cb.rails(name)
+    pins = subckt_pins(netlist, name)
+    folder = build_dir("lib", corner.key, name, "leak")
+    lv = {}
+    for s in signal_names(name):
+        for pre in ("", "R"):
+            lv.update({pre + k: v * T.VDD for k, v in cb.wires(s, 0, idle=True).items()})
+    lv.update({top: 0.0, bot: T.VDD, others[0]: 0.0, others[1]: T.VDD, "VDD": T.VDD, "VSS": 0.0})
+    from .env import pdk_root
+    from .sim import CORNERS as SIMC
+    lines = [f"* gilt-ramp leakage at rest: {name} {corner.key} {corner.temp:g} C",
+             f".lib {pdk_root() / 'libs.tech/ngspice/models/cornerMOSlv.lib'} {SIMC[corner.key]}",
+             f".include {netlist}", f".temp {corner.temp:g}"]
+    for p in pins:
+        if p in lv:                      # outputs float, as they do at rest
+            lines.append(f"V{p} {p} 0 {lv[p]:.4g}")
+    lines.append(f"Xdut {' '.join(pins)} {name}")
+    out = folder.resolve() / "op.txt"
+    supplies = [p for p in pins if lv.get(p, 0) > 0]
+    lines += [".op", ".control", "run", f"wrdata {out} " + " ".join(f"i(v{p.lower()})" for p in supplies),
+              "quit", ".endc", ".end"]
+    deck = folder / "leak.cir"
+    deck.write_text("\n".join(lines) + "\n")
+    run_ngspice(deck)
+    vals = np.atleast_2d(np.loadtxt(out))[0][1::2]
+    return float(sum(-lv[p] * i for p, i in zip(supplies, vals)))
+
+
+def _extracted_pin_caps(netlist: Path, name):
+    """Total extracted capacitance (F) on each pin net of a device-free cell."""
+    caps = {p: 0.0 for p in subckt_pins(netlist, name)}
+    unit = {"f": 1e-15, "a": 1e-18, "p": 1e-12}
+    for line in netlist.read_text().splitlines():
+        t = line.split()
+        if not t or not t[0].upper().startswith("C") or len(t) < 4:
+            continue
+        m = re.match(r"([0-9.eE+-]+)([fap]?)", t[3])
+        val = float(m.group(1)) * unit.get(m.group(2), 1.0)
+        for n in t[1:3]:
+            if n in caps:
+                caps[n] += val
+    return caps
+
+
+def characterise(name, corner: Corner, jobs=None, pool=None, netlist: Path = None):
+    """Every table of one cell at one corner."""
+    netlist = netlist or pex_netlist(name)
+    if cells.family(name) in ("tap", "fill"):
+        return {"name": name, "static": True, "leakage_w": 0.0,
+                "pin_caps": _extracted_pin_caps(netlist, name),
+                "devices": sum(1 for l in netlist.read_text().splitlines() if l[:1] in "XM")}
+    pts = [(i, j) for i in range(len(RAMPS)) for j in range(len(LOADS))]
+    own = pool is None
+    pool = pool or ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 2)
+    futs = {pool.submit(_one_point, name, netlist, corner, i, j): (i, j) for i, j in pts}
+    fl = pool.submit(leakage, name, netlist, corner)
+    res = {futs[f]: f.result() for f in futs}
+    if own:
+        pool.shutdown()
+    return {"name": name, "static": False, "points": {f"{i},{j}": r for (i, j), r in res.items()},
+            "leakage_w": fl.result(), "pin_caps": _extracted_pin_caps(netlist, name)}
+
+
+def characterise_corner(corner: Corner, jobs=None, names=None):
+    names = names or sorted(cells.CELLS)
+    jobs = jobs or os.cpu_count() or 2
+    t0 = time.time()
+    nets = {n: pex_netlist(n) for n in names}      # extraction once a cell, before the parallel runs
+    log(f"liberty {corner.tag}: {len(names)} cells x {len(RAMPS)} ramps x {len(LOADS)} loads, {jobs} jobs")
+    data = {}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        outer = ThreadPoolExecutor(max_workers=len(names))
+        futs = {outer.submit(characterise, n, corner, pool=pool, netlist=nets[n]): n for n in names}
+        for f in futs:
+            n = futs[f]
+            data[n] = f.result()
+            secs = sum(p["seconds"] for p in data[n].get("points", {}).values())
+            log(f"liberty {corner.tag}: {n} characterised ({secs:.0f} s of ngspice)")
+        outer.shutdown()
+    (build_dir("lib") / f"{corner.tag}.json").write_text(json.dumps(data, indent=1, sort_keys=True))
+    log(f"liberty {corner.tag}: done in {time.time() - t0:.0f} s")
+    return data
+
+
+# ------------------------------------------------------------------------------ writer
+def _ns(x):
+    return f"{x * 1e9:.4f}"
+
+
+def _pf(x):
+    return f"{x * 1e12:.5f}"
+
+
+def _pj(x):
+    return f"{x * 1e12:.6f}"
+
+
+def _vals_2d(rows, fmt):
+    body = ", \\\n".join(f'            "{", ".join(fmt(v) for v in r)}"' for r in rows)
+    return f"          values ( \\\n{body} \\\n          );"
+
+
+def _table(kind, template, rows, fmt, indent="        "):
+    return [f"{indent}{kind} ({template}) {{", _vals_2d(rows, fmt), f"{indent}}}"]
+
+
+def _grid_rows(points, key, out):
+    rows = []
+    for i in range(len(RAMPS)):
+        row = []
+        for j in range(len(LOADS)):
+            v = points[f"{i},{j}"][key]
+            v = v[out] if isinstance(v, dict) else v
+            if v is None:
+                raise SimError(f"no {key} for {out} at ramp {RAMPS[i]}, load {LOADS[j]}")
+            row.append(v)
+        rows.append(row)
+    return rows
+
+
+def _constraint_rows(points, key):
+    c = [points[f"{i},{CONSTRAINT_LOAD}"]["constraints"][key] * RAMPS[i] for i in range(len(RAMPS))]
+    return c
+
+
+def _pin_dir(pin):
+    return "output" if pin.startswith("Y") else "input"
+
+
+def _cell_pins(name):
+    """Pin names in the order of the cell's schematic subckt."""
+    text = (REPO / "cells" / cells.family(name) / f"{cells.family(name)}.cdl").read_text()
+    from .sim import ports_in
+    return [p for p in ports_in(text, name) if p not in ("VDD", "VSS")]
+
+
+def _area(name):
+    return round(cells.build(name).W / 1000 * T.ROW_HEIGHT, 4)
+
+
+def cell_group(name, d):
+    L = [f"  cell ({name}) {{", f"    area : {_area(name):.4f};", f'    cell_footprint : "{name}";',
+         "    dont_touch : true;", "    dont_use : true;",
+         f"    cell_leakage_power : {d['leakage_w'] * 1e9:.6f};"]
+    if d["static"]:
+        if cells.family(name) == "fill":
+            L.append("    is_filler_cell : true;")
+        for p in _cell_pins(name):
+            L += [f"    pin ({p}) {{", "      direction : input;",
+                  f"      capacitance : {_pf(d['pin_caps'][p])};", "    }"]
+        L.append("  }")
+        return L
+    pts = d["points"]
+    top, bot, others = cb.rails(name)
+    mid = pts[f"{len(RAMPS) // 2},{CONSTRAINT_LOAD}"]
+    light = pts[f"{len(RAMPS) // 2},0"]
+    for p in _cell_pins(name):
+        if p in T.PHASES:
+            # the rails: charge a SET draws at the lightest load / VDD; the phases passing through:
+            # their extracted track capacitance
+            q = light["phase_charge"].get(p)
+            cap = q / T.VDD if q is not None else d["pin_caps"][p]
+            L += [f"    pin ({p}) {{", "      direction : input;", "      clock : true;",
+                  f"      capacitance : {_pf(cap)};", "    }"]
+            continue
+        if _pin_dir(p) == "input":
+            cap = mid["pin_charge"].get(p, 0.0) / T.VDD
+            n_wire = p.endswith("_N")
+            reset = p.startswith("R")
+            clk = top if n_wire else bot
+            # SET edge: TOP rises / BOT falls; RESET edge: the other one. The wire becomes valid
+            # (n: rises, p: falls) before its edge (setup) and goes idle after it (hold).
+            set_edge = "rising" if n_wire else "falling"
+            edge = set_edge if not reset else {"rising": "falling", "falling": "rising"}[set_edge]
+            valid, leave = ("rise", "fall") if n_wire else ("fall", "rise")
+            kind = "reset" if reset else "set"
+            L += [f"    pin ({p}) {{", "      direction : input;", f"      capacitance : {_pf(cap)};",
+                  "      timing () {", f'        related_pin : "{clk}";', f"        timing_type : setup_{edge};",
+                  f"        {valid}_constraint (gr_constraint_{len(RAMPS)}) {{",
+                  f'          values ("{", ".join(_ns(v) for v in _constraint_rows(pts, kind + "_setup"))}");',
+                  "        }", "      }",
+                  "      timing () {", f'        related_pin : "{clk}";', f"        timing_type : hold_{edge};",
+                  f"        {leave}_constraint (gr_constraint_{len(RAMPS)}) {{",
+                  f'          values ("{", ".join(_ns(v) for v in _constraint_rows(pts, kind + "_hold"))}");',
+                  "        }", "      }", "    }"]
+            continue
+        n_wire = p.endswith("_N")
+        clk = top if n_wire else bot
+        tpl = f"gr_delay_{len(RAMPS)}x{len(LOADS)}"
+        L += [f"    pin ({p}) {{", "      direction : output;", f"      max_capacitance : {_pf(LOADS[-1])};"]
+        # SET arc: n wire rises with TOP, p wire falls with BOT; RESET arc: the reverse
+        for edge, phase in (("set", "set"), ("reset", "reset")):
+            if n_wire:
+                ttype, sense = ("rising_edge", "rise") if phase == "set" else ("falling_edge", "fall")
+            else:
+                ttype, sense = ("falling_edge", "fall") if phase == "set" else ("rising_edge", "rise")
+            L += ["      timing () {", f'        related_pin : "{clk}";', f"        timing_type : {ttype};",
+                  "        timing_sense : non_unate;"]
+            L += _table(f"cell_{sense}", tpl, _grid_rows(pts, f"{phase}_delay", p), _ns)
+            L += _table(f"{sense}_transition", tpl, _grid_rows(pts, f"{phase}_slew", p), _ns)
+            L.append("      }")
+        if n_wire:
+            ptpl = f"gr_energy_{len(RAMPS)}x{len(LOADS)}"
+            L += ["      internal_power () {", f'        related_pin : "{clk}";']
+            L += _table("rise_power", ptpl, _grid_rows(pts, "energy_set", p), _pj)
+            L += _table("fall_power", ptpl, _grid_rows(pts, "energy_reset", p), _pj)
+            L.append("      }")
+        L.append("    }")
+    L.append("  }")
+    return L
+
+
+def library_text(corner: Corner, data) -> str:
+    idx1 = ", ".join(_ns(slew_of_ramp(r)) for r in RAMPS)
+    idx2 = ", ".join(_pf(c) for c in LOADS)
+    n1, n2 = len(RAMPS), len(LOADS)
+    L = [f"/* gilt-ramp charge-recovery cells, {corner.key} {corner.vdd:.2f} V {corner.temp:g} C.",
+         "   Generated by `make views` (gilt_ramp/liberty.py) from ngspice on the Magic-extracted cells;",
+         "   the model is stated in docs/liberty.md. Phase ramp T (0-100 %) appears as its 20-80 % slew 0.6 T. */",
+         f"library ({corner.lib_name}) {{",
+         "  delay_model : table_lookup;", "  time_unit : \"1ns\";", "  voltage_unit : \"1V\";",
+         "  current_unit : \"1mA\";", "  capacitive_load_unit (1, pf);", "  leakage_power_unit : \"1nW\";",
+         "  pulling_resistance_unit : \"1kohm\";",
+         f"  nom_process : 1;", f"  nom_temperature : {corner.temp:g};", f"  nom_voltage : {corner.vdd:.2f};",
+         f"  operating_conditions ({corner.tag}) {{", "    process : 1;",
+         f"    temperature : {corner.temp:g};", f"    voltage : {corner.vdd:.2f};", "  }",
+         f"  default_operating_conditions : {corner.tag};",
+         "  input_threshold_pct_rise : 50;", "  input_threshold_pct_fall : 50;",
+         "  output_threshold_pct_rise : 50;", "  output_threshold_pct_fall : 50;",
+         f"  slew_lower_threshold_pct_rise : {SLEW_LO * 100:g};", f"  slew_lower_threshold_pct_fall : {SLEW_LO * 100:g};",
+         f"  slew_upper_threshold_pct_rise : {SLEW_HI * 100:g};", f"  slew_upper_threshold_pct_fall : {SLEW_HI * 100:g};",
+         "  slew_derate_from_library : 1;",
+         "  default_cell_leakage_power : 0;", "  default_input_pin_cap : 0;", "  default_output_pin_cap : 0;",
+         "  default_inout_pin_cap : 0;", "  default_fanout_load : 1;",
+         f"  default_max_transition : {_ns(slew_of_ramp(RAMPS[-1]))};",
+         f"  lu_table_template (gr_delay_{n1}x{n2}) {{", "    variable_1 : input_net_transition;",
+         "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{idx1}");', f'    index_2 ("{idx2}");', "  }",
+         f"  power_lut_template (gr_energy_{n1}x{n2}) {{", "    variable_1 : input_transition_time;",
+         "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{idx1}");', f'    index_2 ("{idx2}");', "  }",
+         f"  lu_table_template (gr_constraint_{n1}) {{", "    variable_1 : related_pin_transition;",
+         f'    index_1 ("{idx1}");', "  }"]
+    for name in sorted(data):
+        L += cell_group(name, data[name])
+    L.append("}")
+    return "\n".join(L) + "\n"
+
+
+def write(corners=tuple(CORNERS), jobs=None, names=None, out_dir: Path = None):
+    """Characterise and write one Liberty file a corner into out_dir (default views/lib)."""
+    out = []
+    for key in corners:
+        c = check_corner(key)
+        data = characterise_corner(c, jobs=jobs, names=names)
+        path = Path(out_dir) / c.path.name if out_dir else c.path
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(library_text(c, data))
+        log(f"liberty: wrote {path}")
+        out.append(path)
+    return out
+
+
+# ------------------------------------------------------------------------------ reading tables back
+def read_tables(text: str):
+    """{(cell, pin, related_pin, timing_type, table kind): (index_1, index_2, values)} of a Liberty
+    file written by this module (no general Liberty parser)."""
+    out = {}
+    cell = pin = rel = ttype = None
+    lines = text.splitlines()
+    tpl = {}
+    i = 0
+    cur_tpl = None
+    while i < len(lines):
+        s = lines[i].strip()
+        m = re.match(r"(lu_table_template|power_lut_template) \((\S+)\)", s)
+        if m:
+            cur_tpl = tpl.setdefault(m.group(2), {})
+        m = re.match(r'index_(\d) \("([^"]*)"\);', s)
+        if m and cur_tpl is not None and cell is None:
+            cur_tpl[int(m.group(1))] = [float(x) for x in m.group(2).split(",")]
+        m = re.match(r"cell \((\S+)\)", s)
+        if m:
+            cell, cur_tpl = m.group(1), None
+        m = re.match(r"pin \((\S+)\)", s)
+        if m:
+            pin = m.group(1)
+        m = re.match(r'related_pin : "(\S+)";', s)
+        if m:
+            rel = m.group(1)
+        m = re.match(r"timing_type : (\S+);", s)
+        if m:
+            ttype = m.group(1)
+        m = re.match(r"(cell_rise|cell_fall|rise_transition|fall_transition|rise_power|fall_power|"
+                     r"rise_constraint|fall_constraint) \((\S+)\) \{", s)
+        if m and cell:
+            kind, t = m.group(1), m.group(2)
+            rows = []
+            j = i + 1
+            while not lines[j].strip().startswith("}"):
+                rows += re.findall(r'"([^"]*)"', lines[j])
+                j += 1
+            vals = [[float(x) for x in r.split(",")] for r in rows]
+            key_t = ttype if kind not in ("rise_power", "fall_power") else "power"
+            out[(cell, pin, rel, key_t, kind)] = (tpl[t].get(1), tpl[t].get(2), vals)
+            i = j
+        i += 1
+    return out
+
+
+def interpolate(idx1, idx2, vals, x1, x2):
+    """Bilinear interpolation of a 2-D table (as STA does inside the table)."""
+    v = np.array(vals)
+    col = [np.interp(x1, idx1, v[:, j]) for j in range(v.shape[1])]
+    return float(np.interp(x2, idx2, col))
+
+
+RECHECK_RAMP = 5e-9          # between the table's ramps 3 and 10 ns
+RECHECK_LOAD = 6e-15         # between its loads 2 and 10 fF
+
+
+def recheck(name, corner: Corner, lib_path: Path = None):
+    """Re-simulate the SET arc of Y_N (TOP rising -> Y_N rising) at a ramp and load between the table
+    points and compare with the Liberty table, interpolated. Returns (ok, measured s, table s, text)."""
+    lib_path = Path(lib_path or corner.path)
+    if not lib_path.exists():
+        raise SetupError(f"no Liberty file {lib_path} (run `make views`)")
+    tables = read_tables(lib_path.read_text())
+    top, _, _ = cb.rails(name)
+    key = (name, "Y_N", top, "rising_edge", "cell_rise")
+    if key not in tables:
+        raise SimError(f"{lib_path.name}: no {key[-1]} table for {name}.Y_N from {top}")
+    idx1, idx2, vals = tables[key]
+    want = interpolate(idx1, idx2, vals, slew_of_ramp(RECHECK_RAMP) * 1e9, RECHECK_LOAD * 1e12) * 1e-9
+    netlist = pex_netlist(name)
+    run = cb.simulate(name, netlist, corner.key, corner.temp, RECHECK_RAMP, RECHECK_LOAD, _cycles_default(name),
+                      build_dir("lib", "recheck", corner.key, name), max_step=RECHECK_RAMP * MAX_STEP)
+    nv = len(cb.vectors(name))
+    got = _worst(run.set_delay(k, "Y_N") for k in range(1, 1 + nv) if "Y_N" in run.driven(k))
+    err = abs(got - want) / want
+    ok = err <= RECHECK_TOLERANCE
+    return ok, got, want, (f"{name} {corner.tag}: Y_N SET delay at ramp {RECHECK_RAMP * 1e9:g} ns, load "
+                           f"{RECHECK_LOAD * 1e15:g} fF: simulated {got * 1e12:.1f} ps, table {want * 1e12:.1f} ps "
+                           f"({err * 100:.1f} %, limit {RECHECK_TOLERANCE * 100:g} %): {'ok' if ok else 'FAIL'}")
+
+
+# ------------------------------------------------------------------------------ command line
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python -m gilt_ramp.liberty")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    w = sub.add_parser("write", help="characterise and write views/lib/*.lib")
+    w.add_argument("--corners", nargs="+", default=list(CORNERS))
+    w.add_argument("--jobs", type=int, default=None)
+    w.add_argument("--out-dir", default=None, help="write there instead of views/lib")
+    r = sub.add_parser("recheck", help="re-simulate one arc a cell off the table points")
+    r.add_argument("--corners", nargs="+", default=["tt"])
+    r.add_argument("--cells", nargs="+", default=None)
+    r.add_argument("--lib-dir", default=None)
+    r.add_argument("--jobs", type=int, default=None)
+    a = ap.parse_args(argv)
+    try:
+        if a.cmd == "write":
+            for p in write(a.corners, jobs=a.jobs, out_dir=a.out_dir):
+                print(p)
+            return 0
+        names = a.cells or crl_cells()
+        for n in names:
+            cells.family(n)
+        todo = [(n, check_corner(c)) for c in a.corners for n in names]
+        with ThreadPoolExecutor(max_workers=a.jobs or os.cpu_count() or 2) as pool:
+            res = list(pool.map(lambda x: recheck(x[0], x[1], Path(a.lib_dir) / x[1].path.name if a.lib_dir
+                                                   else None), todo))
+        for ok, _, _, text in res:
+            print(text)
+        return 0 if all(r[0] for r in res) else 1
+    except (SimError, SetupError, cells.UnknownCell) as e:
+        print(f"gilt-ramp liberty: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,93 @@
+# The Liberty views: what the tables mean on a ramped supply
+
+`views/lib/gilt_ramp_tt_1p20V_27C.lib`, `gilt_ramp_ss_1p20V_125C.lib` and `gilt_ramp_ff_1p20V_m40C.lib`
+are written by `make views` (`gilt_ramp/liberty.py`) from ngspice runs of every cell's
+Magic-extracted netlist (coupling C, extracted devices with `pre_layout=0`), with the bench in
+`gilt_ramp/charbench.py`. The slow file keeps the phases at 1.2 V: a CRL cell has no DC supply in
+its signal path (only its clamps sit on VDD), and the phase swing is set by the off-chip or
+on-chip phase driver, not by the core supply; the slow corner is the slow devices at 125 C.
+
+## The model
+
+A CRL box is not combinational: its outputs exist only while its rails are up. Liberty has a
+word for such a cell, the edge-triggered element, and that is how the files describe it.
+
+| Liberty | on the chip |
+|---|---|
+| clock pins `PHI1 PHI2 PHI1B PHI2B` | the four power-clock phases. A cell `..._pK` ties its top rail TOP and bottom rail BOT to the pair `template.PHASE_PAIRS[K]`; the two other phases pass through on their Metal5 tracks |
+| clock edge | the 50 % point of a phase ramp. TOP rising = BOT falling = SET; TOP falling = BOT rising = RESET |
+| clock slew (table index `input_net_transition`, `related_pin_transition`) | the phase ramp time T (0-100 %) given as its 20-80 % slew, 0.6 T (the kit's thresholds) |
+| `rising_edge` arc TOP -> `Y_N`, `YB_N` (`cell_rise`, `rise_transition`) | SET: the n output that the inputs select follows TOP up. Delay: TOP 50 % -> output 50 % |
+| `falling_edge` arc TOP -> `Y_N`, `YB_N` (`cell_fall`, `fall_transition`) | RESET: the output follows TOP back down |
+| `falling_edge` arc BOT -> `Y_P`, `YB_P` (`cell_fall`) and `rising_edge` (`cell_rise`) | the p outputs, following BOT down at SET and up at RESET |
+| table index `total_output_net_capacitance` | load on each output on top of its own extracted wiring (all four outputs loaded alike) |
+| `setup_rising` / `hold_rising` on a SET n input (`A_N`, `AB_N`, `B_N`, `BB_N`) against TOP | the input must be valid (its 50 % point) `setup` before the SET edge, and may go idle only `hold` after it |
+| `setup_falling` / `hold_falling` on a SET p input against BOT | the same for the p wires, whose valid transition is a fall |
+| `setup_falling` / `hold_falling` on a RESET n input (`RA_N`, ...) against TOP; `setup_rising` / `hold_rising` on a RESET p input against BOT | the same against the RESET edge |
+| `internal_power` of `Y_N`, `YB_N` related to TOP: `rise_power`, `fall_power` | energy of a SET half cycle (`rise_power`) and of a RESET half cycle (`fall_power`), drawn from both phases and the clamps' VDD, averaged over the input vectors. Exactly one of `Y_N`, `YB_N` rises in every cycle, so a tool summing internal energy by transitions counts each cycle once. The RESET half is often negative: the phase takes back charge that the SET half delivered; only the sum is dissipated |
+| `capacitance` of a signal input | charge its source delivers while it becomes valid, / VDD (gates and wiring) |
+| `capacitance` of TOP/BOT | charge a SET draws from the rail at the lightest load, / VDD; of the phases passing through: their extracted track capacitance |
+| `cell_leakage_power` | DC power at rest (rails at rest, inputs idle), from VDD and the phases |
+| `gr_tap`, `gr_fill1`, `gr_fill2` | area, leakage 0 (no device: the DC test of `make sim` shows < 1 pA between any two pins), phase pins with their extracted capacitance |
+
+Every cell has its own `cell_footprint`, `dont_use` and `dont_touch`: synthesis never maps to a
+CRL cell and a resizer never swaps one; CRL datapaths are instantiated by hand.
+
+## How each number is measured
+
+One transient per (cell, corner, ramp, load) drives the cell through every input vector with the
+cycle of `charbench.py`: SET inputs valid, phase up, SET inputs idle, RESET inputs valid, phase
+down, RESET inputs idle, each 1.5 to 2.5 ramps apart (13 ramps a cycle; the inputs ramp like the
+phases, since in a pipeline they are driven by the previous box's phase). Grid: ramps
+T = 1, 3, 10 ns; loads 2, 10, 30 fF. ngspice `method=gear reltol=1e-4 chgtol=1e-16`, max step T/10.
+Step study (buffer and NAND2, 1 and 10 ns): delays within 0.5 % and setup/hold within 0.1 T of the
+same runs at T/50; energy within 4 %. (With the default `chgtol` ngspice stopped on "timestep too
+small" at T/50 on a RESET input turning on against a floating output; every run is now checked for
+an aborted analysis.)
+
+Setup and hold come from sweeps at the middle load. For SET setup, the SET inputs' 50 % point is
+moved from 1 ramp before the edge toward the edge in steps of T/8; for hold, the SET inputs' idle
+50 % point from 1.125 ramps after the edge back toward it; the same for the RESET inputs around the
+RESET edge. A step fails when, for any input vector, the half cycle it affects
+
+- leaves an output more than 5 % of VDD off its level (at the end of SET or of RESET), or
+- delays an output's 50 % crossing by more than 10 %, or
+- dissipates more than 10 % of the cycle's energy on top of the same half cycle at the safe end.
+
+The constraint is the failing step interpolated to the boundary. The energy criterion is the one
+an adiabatic cell needs: an input that arrives while the rail is already moving is still logically
+right, but its output then charges abruptly (up to C V^2 / 2 lost), which is what charge recovery
+is there to avoid. Measured (tt, 27 C): setup about 0.6 T, hold about 0.6 to 0.9 T at every ramp;
+that is, a SET input must be fully valid about when the phase starts to move, and stay until the
+phase has (nearly) arrived. The cycles of a sweep walk from the safe end, and every grid point's
+vectors follow the same vectors: the NAND2's inner series node floats, so a cycle's energy depends
+on the cycles before it (up to 20 % here); a failing cycle may leave a wire off its level, so a
+sweep is read only up to its first failure.
+
+## What STA then says, and what it cannot
+
+`make sta` (`gilt_ramp/sta.py`, `reports/sta.md`) times the 8-stage shift register with the phases
+as four clocks a quarter period apart. Each box launches at its phase's edge and the next box
+captures at the next phase's edge, so each setup slack reads: phase spacing - (delay + setup),
+and a spacing shorter than the ramp's setup (phases overlapping too much) is a violation.
+
+What Liberty cannot say about a ramped supply:
+
+- **Energy is not per transition.** A CRL cell dissipates roughly (RC/T) C V^2 a cycle whether or
+  not its output changes, and recovers most of what it delivered; the tables book the cycle's
+  energy on the one n output that rises. A static power tool would read the negative RESET half
+  as a fault; only the sum over a cycle means anything, and only at the tabled ramp times.
+- **The supply is the clock.** Liberty's power pins are DC (`pg_pin`); a phase declared as a
+  power pin disappears from STA, so the phases are plain clock pins and the cells carry no power
+  pins at all (VDD/VSS, for the clamps and ties, are in the LEF only).
+- **Outputs float when idle.** Between RESET and the next SET an idle output holds its level
+  only through its clamp; coupling can move it (reports/sim.md: up to 137 mV beyond rest). Liberty
+  has no notion of a floating output, and STA assumes it holds.
+- **Rail and ramp shape.** Tables are for linear ramps of 0 to 1.2 V between 1 and 10 ns. The
+  real phase driver (stepwise, resonant) has another shape, and delay depends on it; outside the
+  table STA extrapolates.
+- **Setup and hold here are energy limits**, not only correctness limits: a late input still
+  gives the right bit (the SET output then reaches its rail late), only at up to 4x the energy.
+  A violation means "no longer adiabatic", and STA cannot weigh that.
+- **Dual rail is not visible.** STA sees four wires a signal and cannot check that exactly one of
+  each true/complement pair switches.
