@@ -8,7 +8,8 @@ on rows of the library's own site, with the phases brought to the rows as the te
   python -m gilt_ramp.block drc               kit DRC (run_drc.py --no_density) of 6_final.gds
   python -m gilt_ramp.block lvs               kit KLayout LVS, "PASS (netlists match)"
   python -m gilt_ramp.block report            reports/block.md, build/pictures/gr_block.png
-  python -m gilt_ramp.block all               every step above, in order
+  python -m gilt_ramp.block all               every step above, in order (with one m3-probe seed)
+  python -m gilt_ramp.block m3-probe [--seeds]  the router's checker vs the kit's M3.b at the pads
 
 Exit status 0 only when every check passed. Everything generated goes under build/block/.
 """

@@ -26,9 +26,8 @@
 # from the neighbouring tracks; the pad's run is below 1 um, so M5.b 0.21 applies), and the
 # phase nets are special nets: global and detailed routing leave them alone.
 
-add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
-add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
-global_connect
+source [file join [file dirname [info script]] connect.tcl]
+gr_connect
 set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
 define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {TopMetal1 TopMetal2}
 add_pdn_ring -grid {grid} -layers {TopMetal1 TopMetal2} -widths {5.0} -spacings {2.0} \
