@@ -92,7 +92,7 @@ KEEPOUT = 1.2                     # routing keep-out around each block's boundin
 L = dict(T.LAYERS)
 L.update({"Metal4.pin": (50, 2), "Metal4.text": (50, 25), "TopVia1": (125, 0), "TopMetal1": (126, 0),
           "TopMetal1.pin": (126, 2), "TopMetal1.text": (126, 25), "TopVia2": (133, 0), "TopMetal2": (134, 0),
-          "TopMetal2.text": (134, 25), "Passiv": (9, 0)})
+          "TopMetal2.text": (134, 25), "Passiv": (9, 0), "dfpad": (41, 0)})
 VIA = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"), "Via3": ("Metal3", "Metal4"),
        "Via4": ("Metal4", "Metal5"), "TopVia1": ("Metal5", "TopMetal1")}
 VIA_SIZE = {"Via1": 0.19, "Via2": 0.19, "Via3": 0.19, "Via4": 0.19, "TopVia1": 0.42}
@@ -105,7 +105,22 @@ WIRE_C_PER_UM_F = 0.2e-15          # upper bound for a top-level wire over subst
 J_MAX_MA_PER_UM = 2.0              # kit tech LEF (libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef):
                                    # Metal2..Metal5 DCCURRENTDENSITY AVERAGE 2 mA/um (Metal1: 1)
 J_VIA_MA = 0.4                     # same file: Via1..Via4 0.4 (per cut taken, see the report)
-C_PER_CRL_CELL_F = (WIRE_C_CHAIN_F["n"] + WIRE_C_CHAIN_F["p"]) / 2   # a CRL box loads each of its two rails with one wire
+C_PER_CRL_CELL_F = (WIRE_C_CHAIN_F["n"] + WIRE_C_CHAIN_F["p"]) / 2   # a CRL cell: one wire on each ramp of each of its two rails
+CHAIN_VIA_ROW = 1.4                # the chain's phase escape: 3 Via4 along its Metal5 track
+BLOCK_JOG_W = 1.2                  # the block's phase escape: Metal4/Metal3 jog width
+# the narrowest pieces of each phase path: (what, capacity mA, which load flows through it)
+PIECES = [
+    ("chain's own Metal5 phase track, 0.44 um", 0.44 * J_MAX_MA_PER_UM, "chain"),
+    ("chain escape: 3 x Via4", 3 * J_VIA_MA, "chain"),
+    ("chain escape: Metal4 jog, 0.44 um", 0.44 * J_MAX_MA_PER_UM, "chain"),
+    ("block escape: 2 x TopVia1", 2 * 1.4, "block"),
+    ("block escape: 2 x 4 Via4", 8 * J_VIA_MA, "block"),
+    ("block escape: Metal4 and Metal3 jogs, 1.2 um", BLOCK_JOG_W * J_MAX_MA_PER_UM, "block"),
+    ("block escape: 3 x 2 Via3", 6 * J_VIA_MA, "block"),
+    ("top-level wire, Metal3/Metal4 2.8 um", 2.8 * J_MAX_MA_PER_UM, "all"),
+    ("top-level bend: 4 x 4 Via3", 16 * J_VIA_MA, "all"),
+    ("pad stub: Metal2/Metal3 21 um wide, Via2 array", 21 * J_MAX_MA_PER_UM, "all"),
+]
 RAMPS_NS = (10.0, 1.0, 0.2)        # default ramp, chain's non-adiabatic edge, energy sweep's fastest
 
 RESULTS = "results.json"
@@ -134,6 +149,13 @@ def _save(res):
     (root() / RESULTS).write_text(json.dumps(old, indent=1, sort_keys=True))
 
 
+def record_runtime(step, seconds, detail=""):
+    rt = _load().get("runtimes", {})
+    rt[f"{step} [{ncores()} cores]"] = {"step": step, "seconds": round(seconds, 1), "cores": ncores(),
+                                         "detail": detail, "when": time.strftime("%Y-%m-%d %H:%M")}
+    _save({"runtimes": rt})
+
+
 def u(x):
     return int(round(x * 1000))
 
@@ -148,12 +170,13 @@ def io_gds() -> Path:
 
 
 def bondpad(ly):
-    """The bond pad, drawn here: TopMetal2 BOND x BOND with the Passiv opening BOND_PASSIV_INSET inside,
-    nothing else: no TopVia2 under the opening (Pad.kR; ORFS's bondpad_70x70 has an array of them)."""
+    """The bond pad, drawn here: TopMetal2 BOND x BOND with the Passiv opening BOND_PASSIV_INSET inside and
+    the kit's pad recognition layer dfpad (41/0) over it, nothing else: no TopVia2 under the opening (Pad.kR; ORFS's bondpad_70x70 has an array of them)."""
     c = ly.create_cell("gr_bondpad")
     c.shapes(ly.layer(*L["TopMetal2"])).insert(db.Box(0, 0, u(BOND), u(BOND)))
     i = u(BOND_PASSIV_INSET)
     c.shapes(ly.layer(*L["Passiv"])).insert(db.Box(i, i, u(BOND) - i, u(BOND) - i))
+    c.shapes(ly.layer(*L["dfpad"])).insert(db.Box(0, 0, u(BOND), u(BOND)))   # pad recognition (no slits on pads)
     return c
 
 
@@ -362,9 +385,10 @@ def place_chain(dr, inst_cell, ox, oy, nets):
         if net is None:
             continue
         y = oy + T.PHASE_TRACK_Y[ph]
-        dr.box("Metal5", ox + 0.2, y - hw, col - 0.27, y + hw)
-        dr.box("Metal4", col - hw, y - hw, col + hw, y + hw, net)
-        dr.vias("Via4", col, y, 0.44, 0.44)
+        r = CHAIN_VIA_ROW / 2 + 0.06                       # three Via4 in a row along the track
+        dr.box("Metal5", ox + 0.2, y - hw, col - r, y + hw)
+        dr.box("Metal4", col - r, y - hw, col + r, y + hw, net)
+        dr.vias("Via4", col, y, 2 * r, 2 * hw)
         row = nearest_row(oy - 4.0 if ph in ("PHI1", "PHI2") else oy + T.ROW_HEIGHT + 4.0, [])
         row = row if ph in ("PHI1", "PHI2") else row
         dr.box("Metal4", col - hw, min(y, row) - hw, col + hw, max(y, row) + hw, net)
@@ -460,19 +484,21 @@ def place_macro(dr, inst_cell, ox, oy, nets, label):
     # Via4 stack, Metal4 out to a row of its own (rows 2 pitches apart: wide nets), Via3 and a short
     # Metal3 jog onto the nearest grid column
     rows = {1: snap_out(bb.top + 6.0, 1), -1: snap_out(bb.bottom - 6.0, -1)}
+    jw, jl = BLOCK_JOG_W, BLOCK_JOG_W + 0.4
     for net, x, w, s in sorted(sides["tm1"], key=lambda p: p[1]):
         edge = bb.top if s > 0 else bb.bottom
         ys = edge + s * 2.0
-        dr.box("TopMetal1", x - w / 2, edge - s * 0.1, x + w / 2, ys + s * w / 2)
-        dr.vias("TopVia1", x, ys, w, w)
-        dr.box("Metal5", x - 0.4, ys - 0.4, x + 0.4, ys + 0.4)
-        dr.vias("Via4", x, ys, 0.8, 0.8)
+        dr.box("TopMetal1", x - w / 2, edge - s * 0.1, x + w / 2, ys + s * 1.1)
+        dr.vias("TopVia1", x, ys, w, 2.2)                   # two TopVia1 along the strap
+        dr.box("Metal5", x - jw / 2, ys - 1.1, x + jw / 2, ys + 1.1)
+        dr.vias("Via4", x, ys, jw, 2.2)                     # 2 x 4 Via4
         row = rows[s]
         rows[s] += s * 2 * dieroute.PITCH
-        dr.box("Metal4", x - 0.4, min(ys, row) - 0.4, x + 0.4, max(ys, row) + 0.4, net)
+        dr.box("Metal4", x - jw / 2, min(ys, row) - 1.1, x + jw / 2, max(ys, row) + jw / 2, net)
+        dr.box("Metal4", x - jl / 2, row - jw / 2, x + jl / 2, row + jw / 2, net)
         col = G0 + round((x - G0) / dieroute.PITCH) * dieroute.PITCH
-        dr.vias("Via3", x, row, 0.8, 0.8)
-        dr.box("Metal3", min(x, col) - 0.4, row - 0.4, max(x, col) + 0.4, row + 0.4, net)
+        dr.vias("Via3", x, row, jl, jw)                     # 3 x 2 Via3
+        dr.box("Metal3", min(x, col) - jl / 2, row - jw / 2, max(x, col) + jl / 2, row + jw / 2, net)
         terms.append((net, dieroute.M3, col, row))
     # supplies: the TopMetal1 strip holding each supply's label, nearest the left edge
     for name in ("VDD", "VSS"):
@@ -629,11 +655,14 @@ def build(with_picture=True):
         keep.append(bb)
         instances["block"] = ("gr_block", bnets)
         it = bcell.begin_instances_rec()
-        n_crl = 0
-        while not it.at_end():
-            n_crl += it.inst_cell().name.startswith("gr_crl")
+        per_phase = {p: 0 for p in PHASES}
+        while not it.at_end():                       # a CRL cell gr_crl*_pK loads the two phases of pair K
+            m = re.match(r"gr_crl\w+_p(\d)$", it.inst_cell().name)
+            if m:
+                for p in T.PHASE_PAIRS[int(m.group(1))]:
+                    per_phase[p] += 1
             it.next()
-        block_info["crl_cells"] = n_crl
+        block_info["phase_cells"] = per_phase
         block_info.update({"size_um": [round(bw, 2), round(bh, 2)], "origin_um": [ox, oy],
                            "nets": bnets, "unconnected": sorted(set(unc))})
     else:
@@ -698,10 +727,11 @@ def build(with_picture=True):
             "pads": [{"name": n, "cell": IO[k], "side": s, "index": i} for n, k, s, i, _ in pad_slots()],
             "block": block_info, "wire_um": wires, "unconnected": unconnected,
             "chain": {"width_um": chain_info["width_um"], "height_um": chain_info["height_um"]},
-            "currents": currents(wires, block_info.get("crl_cells", 0)), "gds": str(path), "core_gds": str(core_path), "core_cdl": str(cdl),
+            "currents": currents(wires, block_info.get("phase_cells")), "gds": str(path), "core_gds": str(core_path), "core_cdl": str(cdl),
             "instances": {k: v[0] for k, v in instances.items()}, "pad_terms": pad_terms,
             "build_s": round(time.monotonic() - t0, 1), "cores": ncores()}
     _save({"build": info})
+    record_runtime("die build", info["build_s"], "gr_chain8 + cached ORFS blocks, pad ring, routing, GDS")
     if with_picture:
         info["picture"] = str(picture(path))
     progress(f"[build] done in {time.monotonic() - t0:.1f} s: {path}")
@@ -784,20 +814,27 @@ def merge_subckts(text):
 
 
 # ----------------------------------------------------------------------------- phase currents
-def currents(wires, block_crl_cells=0):
-    """Peak phase current per phase net from its loads, and the wire width it needs."""
+def currents(wires, block_phase_cells=None):
+    """Peak phase current per phase net from its loads, the width it needs, and the current through
+    each narrow piece of its path (PIECES) at the fastest ramp, against that piece's capacity."""
     boxes_per_phase = 4                         # gr_chain8: each phase is the top rail of 4 boxes and the bottom of 4
     c_chain = boxes_per_phase * (WIRE_C_CHAIN_F["n"] + WIRE_C_CHAIN_F["p"])
+    block_phase_cells = block_phase_cells or {}
     out = {}
     for net in sorted(n for n in wires if "PHI" in n):
         c_wire = wires.get(net, 0.0) * WIRE_C_PER_UM_F
-        c_blk = 0.0 if net.startswith("E_") else block_crl_cells * C_PER_CRL_CELL_F
+        c_blk = 0.0 if net.startswith("E_") else block_phase_cells.get(net, 0) * C_PER_CRL_CELL_F
         c_load = c_chain + c_blk
         res = {"c_chain_f": c_chain, "c_block_f": c_blk, "c_wire_f": c_wire, "wire_um": wires.get(net, 0.0)}
         for tr in RAMPS_NS:
             i = (c_load + c_wire) * T.VDD / (tr * 1e-9)
             res[f"i_peak_ma_{tr:g}ns"] = i * 1e3
             res[f"w_min_um_{tr:g}ns"] = i * 1e3 / J_MAX_MA_PER_UM
+        tr = min(RAMPS_NS) * 1e-9
+        load = {"chain": c_chain, "block": c_blk, "all": c_load + c_wire}
+        res["pieces"] = [(what, cap, load[kind] * T.VDD / tr * 1e3) for what, cap, kind in PIECES
+                         if load[kind] > 0]
+        res["pieces_ok"] = all(cap >= i for _, cap, i in res["pieces"])
         out[net] = res
     return out
 
@@ -827,6 +864,7 @@ def drc(mp=None):
     res = {"ok": r.ok, "detail": r.detail, "counts": r.counts, "seconds": round(dt, 1), "mp": mp, "cores": ncores(),
            "when": time.strftime("%Y-%m-%d %H:%M")}
     _save({"drc": res})
+    record_runtime("die DRC", dt, f"kit run_drc.py --no_density --mp={mp}")
     progress(f"[drc] {'CLEAN' if r.ok else 'VIOLATIONS: ' + r.detail} in {dt:.0f} s")
     return res
 
@@ -977,6 +1015,7 @@ def lvs():
     progress(f"[pads] {res['pads']['detail']}")
     dt = time.monotonic() - t0
     _save({"lvs": {"results": res, "seconds": round(dt, 1), "cores": ncores()}})
+    record_runtime("die LVS", dt, "chain, reference designs, block, core (kit deck) + pad connectivity")
     return res
 
 

@@ -40,8 +40,8 @@ def write(res):
           f"180 um is the sg13g2_io cell height (and the sg13g2_Corner), 80 um a pad's width (pads abut, no filler "
           f"is needed). The pad ring's offset {b['ring_offset_um']:g} um from the die edge is set by the kit's rules: "
           f"the seal ring's inner edge (36.4 um in) + Pad.dR 25 um (pad opening to EdgeSeal) + the 70 um bond pad + "
-          f"a {b['bond_gap_um']:g} um gap between bond pad and pad cell that keeps the pad opening (2.135 um inside "
-          f"the bond pad's edge) 11.2 um from the pad cells' Activ (Pad.d1R; the Activ starts 6 um inside them). "
+          f"a {b['bond_gap_um']:g} um gap between bond pad and pad cell that keeps the pad opening ({D.BOND_PASSIV_INSET:g} um "
+          f"inside the bond pad's edge) 11.2 um from the pad cells' Activ (Pad.d1R; the Activ starts 6 um inside them). "
           f"Both are recommended rules; run_drc.py checks them by default and they are kept, not waived.",
           "- 32 pads are needed: 8 phase pads (4 shared by the shift register and the block, 4 for the energy chain "
           "alone), 4 data inputs shared by both chains and the block's lane a, 3 chain outputs, 4 block inputs "
@@ -76,8 +76,8 @@ def write(res):
           "Peak current of a phase = (C it charges) x 1.2 V / ramp time. C = the chain's wires on that phase "
           f"(gr_chain8: each phase is the top rail of 4 boxes and the bottom rail of 4, one n wire "
           f"{D.WIRE_C_CHAIN_F['n'] * 1e15:g} fF and one p wire {D.WIRE_C_CHAIN_F['p'] * 1e15:g} fF each, "
-          "reports/energy.md), for PHI1..PHI2B also the block (its CRL cells x "
-          f"{D.C_PER_CRL_CELL_F * 1e15:.1f} fF), plus the top-level wire at <= {D.WIRE_C_PER_UM_F * 1e15:g} fF/um. "
+          "reports/energy.md), for PHI1..PHI2B also the block (each of its CRL cells on that phase x "
+          f"{D.C_PER_CRL_CELL_F * 1e15:.1f} fF, the chain's mean wire), plus the top-level wire at <= {D.WIRE_C_PER_UM_F * 1e15:g} fF/um. "
           "The pad's own capacitance is charged at the pad, not through the die's wire.", "",
           f"Rule: the kit's tech LEF (libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef) DCCURRENTDENSITY AVERAGE: "
           f"Metal2..Metal5 {D.J_MAX_MA_PER_UM:g} mA/um, Metal1 1 mA/um, TopMetal1 15 mA/um, Via1..Via4 "
@@ -91,14 +91,21 @@ def write(res):
         L.append(f"| {net} | {c['wire_um']:.0f} | {c['c_chain_f'] * 1e15:.1f} | {c['c_block_f'] * 1e15:.1f} | "
                  f"{c['c_wire_f'] * 1e15:.1f} | {c['i_peak_ma_10ns'] * 1e3:.1f} | {c['i_peak_ma_1ns'] * 1e3:.0f} | "
                  f"{c['i_peak_ma_0.2ns'] * 1e3:.0f} | {c['w_min_um_0.2ns']:.3f} |")
-    L += ["", f"Drawn: every phase (and supply) wire of the die is {2.8:g} um wide on Metal3/Metal4 "
-          f"({2.8 * D.J_MAX_MA_PER_UM:.1f} mA), with 4 x 4 Via3 arrays at each bend (16 cuts, "
-          f"{16 * D.J_VIA_MA:.1f} mA); the narrowest pieces are the escapes into the blocks: the chain's own "
-          f"Metal5 phase tracks and their Metal4 jogs, 0.44 um ({0.44 * D.J_MAX_MA_PER_UM:.2f} mA, one Via4: "
-          f"{D.J_VIA_MA:g} mA), the block's TopMetal1 straps (1.64 um) with one TopVia1 (1.4 mA) and 0.8 um Metal4/"
-          f"Metal3 jogs with 2 x 2 Via4/Via3 (1.6 mA). The worst case, a 0.2 ns ramp (the fastest in "
-          f"reports/energy.md), needs {worst * 1e3:.0f} uA: every piece carries it; at the default 10 ns ramp "
-          "the margin is above 100x.", ""]
+    L += ["", f"Drawn: every top-level phase (and supply) wire is 2.8 um wide on Metal3/Metal4, with 4 x 4 Via3 at "
+          f"each bend. The narrow pieces are the escapes into the blocks. Current through each at the fastest ramp "
+          f"({min(D.RAMPS_NS):g} ns, the fastest in reports/energy.md; at the default 10 ns everything is "
+          f"{min(D.RAMPS_NS) and 10 / min(D.RAMPS_NS):.0f}x lower), worst phase net:", "",
+          "| piece | capacity mA | carries mA at 0.2 ns | ok |", "|---|---|---|---|"]
+    worst_p = {}
+    for net, c in b["currents"].items():
+        for what, cap, i in c.get("pieces", []):
+            if what not in worst_p or i > worst_p[what][1]:
+                worst_p[what] = (cap, i)
+    for what, cap, kind in D.PIECES:
+        if what in worst_p:
+            cap, i = worst_p[what]
+            L.append(f"| {what} | {cap:.2f} | {i:.2f} | {'yes' if cap >= i else 'NO'} |")
+    L.append("")
     L += ["## DRC", ""]
     if drc:
         L += [f"Kit run_drc.py --no_density (recommended rules included, nothing waived) on the whole die "
@@ -150,12 +157,14 @@ def write(res):
           f"Wire: {sum(b['wire_um'].values()) / 1000:.2f} mm over {len(b['wire_um'])} nets; build "
           f"{b['build_s']:.0f} s on {b['cores']} cores.", "",
           "Picture of the die: build/pictures/die.png (KLayout, made by `make die`).", ""]
-    ci = res.get("ci")
-    L += ["## Runtime and CI", ""]
-    if ci:
-        L += ["| step | cores | seconds |", "|---|---|---|"]
-        for k, v in ci.items():
-            L.append(f"| {k} | {v['cores']} | {v['seconds']:.0f} |")
+    rt = res.get("runtimes", {})
+    L += ["## Runtime and CI", "", "Wall-clock seconds on this machine; the 2-core rows ran under `taskset -c` on two "
+          "cores, as on a small CI runner.", ""]
+    if rt:
+        L += ["| step | cores | seconds | detail | when |", "|---|---|---|---|---|"]
+        for k in sorted(rt, key=lambda k: (rt[k]["step"], rt[k]["cores"])):
+            v = rt[k]
+            L.append(f"| {v['step']} | {v['cores']} | {v['seconds']:.0f} | {v['detail']} | {v['when']} |")
         L.append("")
     L += ["_CI (tests/test_die.py) runs the die build, the core LVS and the pad connectivity check, and a damaged "
           "copy each for the connectivity check (a cut via and a short between two pad stubs). The whole-die DRC "

@@ -120,3 +120,12 @@ def test_bringup_pad_map_matches_die():
     want = {(side, i, name, die.IO[kind]) for side, pads in die.SIDES.items() for i, (name, kind) in enumerate(pads)}
     assert got == want
     assert f"{die.DIE:g} x {die.DIE:g} um" in (REPO / "docs" / "bringup.md").read_text()
+
+
+def test_phase_wires_carry_the_peak_current(built):
+    """At the fastest ramp (0.2 ns) every narrow piece of every phase path carries its load's peak
+    current within the kit's current-density rule (die.PIECES)."""
+    cur = built["currents"]
+    assert set(cur) == set(die.PHASES) | {"E_" + p for p in die.PHASES}
+    for net, c in cur.items():
+        assert c["pieces_ok"], (net, [(w, cap, i) for w, cap, i in c["pieces"] if i > cap])
