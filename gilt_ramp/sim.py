@@ -71,11 +71,35 @@ def pex_netlist(name: str, gds: Path = None, out: Path = None) -> Path:
     raw = checks.magic_extract(gds, name, out, "pex")
     text = raw.read_text()
     text = re.sub(r"^(X\S+ .* sg13_lv_[np]mos .*)$", r"\1 pre_layout=0", text, flags=re.M)
+    text = canonical_caps(text)
     p = out / f"{name}_sim.spice"
     tmp = out / f".{name}_sim.spice.{os.getpid()}.{threading.get_ident()}"
     tmp.write_text(text)
     os.replace(tmp, p)          # atomic: a simulation reading it in parallel never sees half a file
     return p
+
+
+def canonical_caps(text: str) -> str:
+    """Magic writes the capacitors of a netlist in an order that changes from run to run (same
+    values); the circuit matrix, and so the last digits of every result, would follow. Each run of
+    capacitor lines is put in one order (by node pair, terminals sorted) under the same names."""
+    lines = text.splitlines()
+    out, run = [], []
+
+    def flush():
+        if run:
+            names = sorted((l.split()[0] for l in run), key=lambda n: (len(n), n))
+            body = sorted((sorted(l.split()[1:3]), l.split()[3:]) for l in run)
+            out.extend(" ".join([nm, *nodes, *rest]) for nm, (nodes, rest) in zip(names, body))
+            run.clear()
+    for line in lines:
+        if re.match(r"^C\S+ \S+ \S+ \S+", line):
+            run.append(line)
+        else:
+            flush()
+            out.append(line)
+    flush()
+    return "\n".join(out) + ("\n" if text.endswith("\n") else "")
 
 
 def ports_in(text: str, name: str):
