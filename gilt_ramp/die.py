@@ -38,7 +38,7 @@ import klayout.db as db
 
 from . import chain, checks, dieroute, reference
 from . import template as T
-from .env import REPO, SetupError, build_dir, log, pdk_root, tool
+from .env import SetupError, build_dir, log, pdk_root, tool
 
 # ----------------------------------------------------------------------------- the pad ring
 PAD_W, PAD_H, CORNER = 80.0, 180.0, 180.0
@@ -171,7 +171,7 @@ def io_gds() -> Path:
 
 def bondpad(ly):
     """The bond pad, drawn here: TopMetal2 BOND x BOND with the Passiv opening BOND_PASSIV_INSET inside and
-    the kit's pad recognition layer dfpad (41/0) over it, nothing else: no TopVia2 under the opening (Pad.kR; ORFS's bondpad_70x70 has an array of them)."""
+    the kit's pad recognition layer dfpad (41/0) over it, nothing else: no TopVia2 under the opening (Pad.kR)."""
     c = ly.create_cell("gr_bondpad")
     c.shapes(ly.layer(*L["TopMetal2"])).insert(db.Box(0, 0, u(BOND), u(BOND)))
     i = u(BOND_PASSIV_INSET)

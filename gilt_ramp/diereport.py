@@ -166,8 +166,11 @@ def write(res):
             v = rt[k]
             L.append(f"| {v['step']} | {v['cores']} | {v['seconds']:.0f} | {v['detail']} | {v['when']} |")
         L.append("")
-    L += ["_CI (tests/test_die.py) runs the die build, the core LVS and the pad connectivity check, and a damaged "
-          "copy each for the connectivity check (a cut via and a short between two pad stubs). The whole-die DRC "
-          "stays in `make die-drc`: see the times above against the CI budget._", ""]
+    L += ["_CI (tests/test_die.py, ~1 min on 2 cores without the DRC) runs the die build, the kit IO cells "
+          "compared with the kit's GDS, the core LVS, the pad connectivity check with a damaged copy for each of "
+          "its failure modes (a cut via, a short between two pad stubs), the phase-current check, the bring-up "
+          "pad map against the code, and the whole-die kit DRC (~8 min on 2 cores, --mp=2). Together ~9 min of "
+          "the 60 min budget on top of the ~25 min CI had; `GILT_RAMP_DIE_DRC=0` leaves the DRC to "
+          "`make die-drc` if the budget gets tight._", ""]
     path.write_text("\n".join(L) + "\n")
     return path

@@ -22,9 +22,9 @@ kit's sg13g2_io cells. Inside:
 
 Seen from above, die origin lower left. Sides counter-clockwise: south (bottom) from left to
 right, east (right) from bottom to top, north (top) from right to left, west (left) from top to
-bottom. Pad k of a side has its centre 313 + 40 + 80 k um from the corner where the side starts
-(so south pad k is at x = 353 + 80 k, y = 92 um; east pad k at x = 1176, y = 353 + 80 k; north
-pad k at x = 915 - 80 k, y = 1176; west pad k at x = 92, y = 915 - 80 k; bond pad centres).
+bottom. Bond pad centres: south pad k at x = 354 + 80 k, y = 95 um; east pad k at x = 1173,
+y = 354 + 80 k; north pad k at x = 914 - 80 k, y = 1173; west pad k at x = 95, y = 914 - 80 k
+(reports/die.md is generated from the same code as the layout).
 
 | side | # | pad | cell | level | use |
 |---|---|---|---|---|---|
