@@ -1045,7 +1045,10 @@ def main(argv=None) -> int:
     except (SetupError, DieError, reference.ReferenceError) as e:
         print(f"die: {e}", file=sys.stderr)
         return 2
-    progress("all checks passed" if ok else "SOME CHECKS FAILED")
+    if args.cmd in ("build", "report"):
+        progress(f"{args.cmd} done")
+    else:
+        progress("all checks passed" if ok else "SOME CHECKS FAILED")
     return 0 if ok else 1
 
 
