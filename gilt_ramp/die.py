@@ -1,5 +1,5 @@
 """The shuttle test die (issue 8): the CRL shift register, an energy test chain with phase pads of
-its own, the routed CRL block (slot), and the static ring oscillator and register chain, inside a
+its own, the routed CRL block (gr_block), and the static ring oscillator and register chain, inside a
 ring of the kit's sg13g2_io pads, bond pads and the kit's seal ring.
 
   python -m gilt_ramp.die build     assemble build/die/gr_die.gds (+ core CDL, picture)
@@ -24,7 +24,6 @@ How the die is made (numbers in um; the reasons are the kit's rules, see reports
     touch the pad cells' core-side pins.
 """
 import argparse
-import importlib
 import json
 import math
 import os
@@ -36,7 +35,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import chain, checks, dieroute, reference
+from . import block, chain, checks, dieroute, reference
 from . import template as T
 from .env import SetupError, build_dir, log, pdk_root, tool
 
@@ -193,36 +192,13 @@ def sealring(path: Path) -> Path:
     return path
 
 
-def block_module():
-    """gilt_ramp.block when it exists and offers final_gds(); else None (the slot stays empty)."""
-    try:
-        mod = importlib.import_module("gilt_ramp.block")
-    except ImportError:
-        return None
-    return mod if hasattr(mod, "final_gds") else None
-
-
-def block_gds():
-    """(merged GDS of gr_block or None, state). block.final_gds() gives (path, top cell) or a path;
-    when the GDS is not there or out of date (block.is_built()), block.build() makes it (the block's
-    own flow, cached by its inputs hash), unless GILT_RAMP_DIE_BUILD_BLOCK=0."""
-    mod = block_module()
-    if mod is None:
-        return None, "gilt_ramp.block.final_gds() does not exist yet"
-    try:
-        got = mod.final_gds()
-        p = Path(got[0] if isinstance(got, (tuple, list)) else got)
-        stale = not p.exists() or (hasattr(mod, "is_built") and not mod.is_built())
-        if stale and hasattr(mod, "build") and os.environ.get("GILT_RAMP_DIE_BUILD_BLOCK", "1") != "0":
-            progress("[build] gr_block: not built (or out of date), running gilt_ramp.block.build()")
-            mod.build()
-            got = mod.final_gds()
-            p = Path(got[0] if isinstance(got, (tuple, list)) else got)
-    except Exception as e:            # the block's own flow failed: the die is still built, without it
-        return None, f"block.final_gds() failed: {e}"
-    if not p.exists():
-        return None, f"block.final_gds() returned {p}, which does not exist (build the block: make block)"
-    return p, "placed"
+def block_gds() -> Path:
+    """The merged GDS of gr_block, built by the block's own flow when missing or out of date (cached
+    by its inputs hash); a failing block flow stops the die."""
+    if not block.is_built():
+        progress("[build] gr_block: not built (or out of date), running gilt_ramp.block.build()")
+        block.build()
+    return block.final_gds()[0]
 
 
 # gr_block's ports (flow/block/gr_block.v) on the die: lane a shares the shift register's input pads
@@ -538,8 +514,8 @@ def build(with_picture=True):
     progress("[build] gr_chain8 (gilt_ramp.chain), reference designs (ORFS, cached)")
     chain_gds, chain_name, chain_info = chain.build(8)
     reference.build()
-    bgds, bstate = block_gds()
-    progress(f"[build] gr_block: {bstate}")
+    bgds = block_gds()
+    progress(f"[build] gr_block: {bgds}")
     seal = sealring(out / "sealring.gds")
 
     ly = db.Layout()
@@ -548,8 +524,7 @@ def build(with_picture=True):
     read_into(ly, chain_gds)
     for d in reference.DESIGNS:
         read_into(ly, reference.final_gds(d))
-    if bgds:
-        read_into(ly, bgds)
+    read_into(ly, bgds)
     read_into(ly, seal)
     die = ly.create_cell("gr_die")
     core = ly.create_cell("gr_core")
@@ -637,37 +612,33 @@ def build(with_picture=True):
     # block slot
     sx1, sy1, sx2, sy2 = PLACE["block_slot"]
     slot = db.DBox(EDGE + sx1, EDGE + sy1, EDGE + sx2, EDGE + sy2)
-    block_info = {"state": bstate, "slot_um": [slot.width(), slot.height()]}
-    if bgds:
-        bcell = ly.cell("gr_block")
-        if bcell is None:
-            raise DieError(f"{bgds} holds no cell gr_block")
-        bw, bh = bcell.dbbox().width(), bcell.dbbox().height()
-        if bw > slot.width() - 40 or bh > slot.height() - 40:
-            raise DieError(f"gr_block is {bw:.1f} x {bh:.1f} um; the slot takes {slot.width() - 40:g} x "
-                           f"{slot.height() - 40:g} (PLACE['block_slot'] in gilt_ramp/die.py)")
-        bnets = dict(BLOCK_NETS)
-        bo = bcell.dbbox()
-        ox = G0 + round((slot.center().x - bw / 2 - bo.left - G0) / dieroute.PITCH) * dieroute.PITCH
-        oy = G0 + round((slot.center().y - bh / 2 - bo.bottom - G0) / dieroute.PITCH) * dieroute.PITCH
-        t_, bb, unc = place_macro(dr, bcell, ox, oy, bnets, "gr_block")
-        add(t_)
-        keep.append(bb)
-        instances["block"] = ("gr_block", bnets)
-        it = bcell.begin_instances_rec()
-        per_phase = {p: 0 for p in PHASES}
-        while not it.at_end():                       # a CRL cell gr_crl*_pK loads the two phases of pair K
-            m = re.match(r"gr_crl\w+_p(\d)$", it.inst_cell().name)
-            if m:
-                for p in T.PHASE_PAIRS[int(m.group(1))]:
-                    per_phase[p] += 1
-            it.next()
-        block_info["phase_cells"] = per_phase
-        block_info.update({"size_um": [round(bw, 2), round(bh, 2)], "origin_um": [ox, oy],
-                           "nets": bnets, "unconnected": sorted(set(unc))})
-    else:
-        dr.text("TopMetal2.text", "SLOT gr_block (issue 6): placed by die.py once gilt_ramp.block.final_gds() exists",
-                slot.left + 5, slot.center().y)
+    block_info = {"state": "placed", "slot_um": [slot.width(), slot.height()]}
+    bcell = ly.cell("gr_block")
+    if bcell is None:
+        raise DieError(f"{bgds} holds no cell gr_block")
+    bw, bh = bcell.dbbox().width(), bcell.dbbox().height()
+    if bw > slot.width() - 40 or bh > slot.height() - 40:
+        raise DieError(f"gr_block is {bw:.1f} x {bh:.1f} um; the slot takes {slot.width() - 40:g} x "
+                       f"{slot.height() - 40:g} (PLACE['block_slot'] in gilt_ramp/die.py)")
+    bnets = dict(BLOCK_NETS)
+    bo = bcell.dbbox()
+    ox = G0 + round((slot.center().x - bw / 2 - bo.left - G0) / dieroute.PITCH) * dieroute.PITCH
+    oy = G0 + round((slot.center().y - bh / 2 - bo.bottom - G0) / dieroute.PITCH) * dieroute.PITCH
+    t_, bb, unc = place_macro(dr, bcell, ox, oy, bnets, "gr_block")
+    add(t_)
+    keep.append(bb)
+    instances["block"] = ("gr_block", bnets)
+    it = bcell.begin_instances_rec()
+    per_phase = {p: 0 for p in PHASES}
+    while not it.at_end():                       # a CRL cell gr_crl*_pK loads the two phases of pair K
+        m = re.match(r"gr_crl\w+_p(\d)$", it.inst_cell().name)
+        if m:
+            for p in T.PHASE_PAIRS[int(m.group(1))]:
+                per_phase[p] += 1
+        it.next()
+    block_info["phase_cells"] = per_phase
+    block_info.update({"size_um": [round(bw, 2), round(bh, 2)], "origin_um": [ox, oy],
+                       "nets": bnets, "unconnected": sorted(set(unc))})
     for bb in keep:
         grid.block((bb.left, bb.bottom, bb.right, bb.top), KEEPOUT)
 
@@ -758,11 +729,9 @@ def core_cdl(instances) -> Path:
         parts.append(top.read_text())
         subs[d] = _subckt_pins(top.read_text(), d)
     subs["gr_chain8"] = _subckt_pins(chain_cdl.read_text(), "gr_chain8")
-    if "block" in instances:
-        bc = block_cdl()
-        if bc is not None:
-            parts.append(bc.read_text())
-            subs["gr_block"] = _subckt_pins(bc.read_text(), "gr_block")
+    bc = block_cdl()
+    parts.append(bc.read_text())
+    subs["gr_block"] = _subckt_pins(bc.read_text(), "gr_block")
     out_lines = merge_subckts("\n".join(parts)).splitlines()
     nets = sorted({n for _, m in instances.values() for n in m.values() if n})
     ports = sorted(set(nets) - set())
@@ -778,19 +747,10 @@ def core_cdl(instances) -> Path:
     return path
 
 
-def block_cdl():
-    """gr_block's netlist from the block's own flow (block.write_cdl(): write_cdl -include_fillers,
-    masters = the kit's CDL and the cells' hand-written schematics)."""
-    mod = block_module()
-    if mod is not None and hasattr(mod, "write_cdl"):
-        try:
-            p = Path(mod.write_cdl())
-        except Exception as e:       # then gr_core's netlist lacks the block and its LVS fails, visibly
-            progress(f"[lvs] gr_block netlist: block.write_cdl() failed: {e}")
-            return None
-        if p.exists():
-            return p
-    return None
+def block_cdl() -> Path:
+    """gr_block's netlist from the block's own flow (write_cdl -include_fillers, masters = the kit's
+    CDL and the cells' hand-written schematics)."""
+    return Path(block.write_cdl())
 
 
 def merge_subckts(text):
@@ -999,10 +959,9 @@ def lvs():
     progress(f"[lvs] gr_chain8: {r.detail}")
     for d, r in reference.lvs().items():
         res[d] = {"ok": r["ok"], "detail": r["detail"]}
-    if info["block"]["state"] == "placed":
-        r = block_module().lvs()          # the block's own LVS (kit deck, its write_cdl netlist)
-        res["gr_block"] = {"ok": bool(r.get("ok")), "detail": r.get("detail", "")}
-        progress(f"[lvs] gr_block: {res['gr_block']['detail']}")
+    r = block.lvs()                       # the block's own LVS (kit deck, its write_cdl netlist)
+    res["gr_block"] = {"ok": bool(r.get("ok")), "detail": r.get("detail", "")}
+    progress(f"[lvs] gr_block: {res['gr_block']['detail']}")
     r = checks.lvs_klayout(Path(info["core_gds"]), Path(info["core_cdl"]), "gr_core", build_dir("die", "lvs", "core"))
     res["gr_core"] = {"ok": r.ok, "detail": r.detail}
     progress(f"[lvs] gr_core: {r.detail}")
