@@ -166,11 +166,11 @@ def write(res):
             v = rt[k]
             L.append(f"| {v['step']} | {v['cores']} | {v['seconds']:.0f} | {v['detail']} | {v['when']} |")
         L.append("")
-    L += ["_CI (tests/test_die.py, ~1 min on 2 cores without the DRC) runs the die build, the kit IO cells "
-          "compared with the kit's GDS, the core LVS, the pad connectivity check with a damaged copy for each of "
-          "its failure modes (a cut via, a short between two pad stubs), the phase-current check, the bring-up "
-          "pad map against the code, and the whole-die kit DRC (~8 min on 2 cores, --mp=2). Together ~9 min of "
-          "the 60 min budget on top of the ~25 min CI had; `GILT_RAMP_DIE_DRC=0` leaves the DRC to "
-          "`make die-drc` if the budget gets tight._", ""]
+    L += ["_CI (tests/test_die.py, ~1 min on 2 cores after the die is built) runs the die build, the kit IO "
+          "cells compared with the kit's GDS, the core LVS, the pad connectivity check with a damaged copy for "
+          "each of its failure modes (a cut via, a short between two pad stubs), the phase-current check and the "
+          "bring-up pad map against the code. The whole-die kit DRC is not in CI: it takes 8 to 11 min on 2 "
+          "cores, and beside the Liberty regeneration (~16 min) it would bring CI too close to its 60 min; it "
+          "runs as `make die-drc` (result above)._", ""]
     path.write_text("\n".join(L) + "\n")
     return path

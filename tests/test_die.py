@@ -1,7 +1,6 @@
 """The shuttle test die (issue 8): build, kit cells as delivered, core LVS, pad connections, and a
-damaged copy for each way the pad check can fail (a cut via, a short), and the kit's DRC on the
-whole die (~8 min on 2 cores; GILT_RAMP_DIE_DRC=0 leaves it to `make die-drc`)."""
-import os
+damaged copy for each way the pad check can fail (a cut via, a short). The kit's DRC of the whole
+die (~8-11 min on 2 cores) does not fit CI's budget beside the Liberty regeneration: `make die-drc`."""
 from pathlib import Path
 
 import klayout.db as db
@@ -129,10 +128,3 @@ def test_phase_wires_carry_the_peak_current(built):
     assert set(cur) == set(die.PHASES) | {"E_" + p for p in die.PHASES}
     for net, c in cur.items():
         assert c["pieces_ok"], (net, [(w, cap, i) for w, cap, i in c["pieces"] if i > cap])
-
-
-@pytest.mark.skipif(os.environ.get("GILT_RAMP_DIE_DRC") == "0",
-                    reason="GILT_RAMP_DIE_DRC=0: the whole-die DRC (~8 min on 2 cores) is left to `make die-drc`")
-def test_die_drc(built):
-    r = die.drc()
-    assert r["ok"], r["detail"]

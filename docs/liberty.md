@@ -41,35 +41,49 @@ down, RESET inputs idle, each 1.5 to 2.5 ramps apart (13 ramps a cycle; the inpu
 phases, since in a pipeline they are driven by the previous box's phase). Grid: ramps
 T = 1, 3, 10 ns; loads 2, 10, 30 fF. ngspice `method=gear reltol=1e-4 chgtol=1e-16`, max step T/10.
 Step study (buffer and NAND2, 1 and 10 ns): delays within 0.5 % and setup/hold within 0.1 T of the
-same runs at T/50; energy within 4 %. (With the default `chgtol` ngspice stopped on "timestep too
+same runs at T/50; energy within 5 %. (With the default `chgtol` ngspice stopped on "timestep too
 small" at T/50 on a RESET input turning on against a floating output; every run is now checked for
 an aborted analysis.)
 
 Setup and hold come from sweeps at the middle load. For SET setup, the SET inputs' 50 % point is
-moved from 1 ramp before the edge toward the edge in steps of T/8; for hold, the SET inputs' idle
-50 % point from 1.125 ramps after the edge back toward it; the same for the RESET inputs around the
-RESET edge. A step fails when, for any input vector, the half cycle it affects
+moved from 0.875 ramp before the edge toward it in steps of T/8 (to 0.375); for hold, the SET
+inputs' idle 50 % point from 1 ramp after the edge back toward it (to 0.5); the same for the RESET
+inputs around the RESET edge. Every boundary measured (tt, ss, ff; 1, 3, 10 ns) lies inside these
+grids; one outside stops the characterisation with an error rather than clip. A step fails when,
+for any input vector, the half cycle it affects
 
 - leaves an output more than 5 % of VDD off its level (at the end of SET or of RESET), or
 - delays an output's 50 % crossing by more than 10 %, or
-- dissipates more than 10 % of the cycle's energy on top of the same half cycle at the safe end.
+- draws more than 10 % of the cell's mean dissipation per cycle on top of the same half cycle
+  at the sweep's safe end.
 
-The constraint is the failing step interpolated to the boundary. The energy criterion is the one
-an adiabatic cell needs: an input that arrives while the rail is already moving is still logically
-right, but its output then charges abruptly (up to C V^2 / 2 lost), which is what charge recovery
-is there to avoid. Measured (tt, 27 C): setup about 0.6 T, hold about 0.6 to 0.9 T at every ramp;
-that is, a SET input must be fully valid about when the phase starts to move, and stay until the
-phase has (nearly) arrived. The cycles of a sweep walk from the safe end, and every grid point's
-vectors follow the same vectors: the NAND2's inner series node floats, so a cycle's energy depends
-on the cycles before it (up to 20 % here); a failing cycle may leave a wire off its level, so a
-sweep is read only up to its first failure.
+The constraint is the failing step interpolated linearly to the boundary; the resolution is the
+grid's T/8, and because the excess energy rises steeply past the boundary the interpolation leans
+to the safe side. The energy criterion is the one an adiabatic cell needs: an input that arrives
+while the rail is already moving is still logically right, but its output then charges abruptly
+(up to C V^2 / 2 lost), which is what charge recovery is there to avoid. Measured: setup 0.61 to
+0.62 T and hold 0.62 to 0.87 T at every corner and ramp (reports/liberty.md); a SET input must be
+fully valid about when the phase starts to move, and stay until the phase has nearly arrived.
+
+Two things about floating nodes shaped the bench. The NAND2's inner series node and the idle
+outputs carry charge from one cycle to the next, so one cycle's energy depends on the cycles
+before it (up to 20 % here, and negative for some vectors at 10 ns: energy stored earlier comes
+back); only the mean over the vectors is a dissipation, hence the normalisation above, and every
+grid point's vectors follow the same vectors as the reference's. And a failing cycle may leave a
+wire off its level for the next one, so each sweep walks from its safe end and is read only up to
+its first failure.
 
 ## What STA then says, and what it cannot
 
 `make sta` (`gilt_ramp/sta.py`, `reports/sta.md`) times the 8-stage shift register with the phases
 as four clocks a quarter period apart. Each box launches at its phase's edge and the next box
 captures at the next phase's edge, so each setup slack reads: phase spacing - (delay + setup),
-and a spacing shorter than the ramp's setup (phases overlapping too much) is a violation.
+and a spacing shorter than the ramp's setup (phases overlapping too much) is a violation. At the
+chain's default timing (10 ns ramps, 12.5 ns spacing) every phase-to-phase path has 5.1 to 6.2 ns
+of slack at tt, ss and ff; at 6 ns spacing setup and hold fail by up to 1.3 ns. One loop is not a
+phase-to-phase path: the last inverse box resets itself from its own output (the paper's fig. 4),
+so its RESET inputs fall with the phase that resets them and break the hold rule (-7.2 ns); STA
+reports it on its own and leaves it out of the verdict.
 
 What Liberty cannot say about a ramped supply:
 
@@ -87,7 +101,8 @@ What Liberty cannot say about a ramped supply:
   real phase driver (stepwise, resonant) has another shape, and delay depends on it; outside the
   table STA extrapolates.
 - **Setup and hold here are energy limits**, not only correctness limits: a late input still
-  gives the right bit (the SET output then reaches its rail late), only at up to 4x the energy.
+  gives the right bit (the SET output then reaches its rail late), only at several times the energy
+  (4x for a buffer at 1 ns with the input at the edge, over 10x at 10 ns).
   A violation means "no longer adiabatic", and STA cannot weigh that.
 - **Dual rail is not visible.** STA sees four wires a signal and cannot check that exactly one of
   each true/complement pair switches.
