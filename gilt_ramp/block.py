@@ -524,20 +524,10 @@ def m3_probe(seed: int = 1, same_net: bool = False) -> dict:
 
 # ------------------------------------------------------------------------------ picture, report
 def picture(width_px: int = 2000) -> Path:
-    """PNG of the routed block (klayout.lay, the platform's layer colours) in build/pictures/."""
-    import klayout.lay as lay
+    """PNG of the routed block (the platform's layer colours) in build/pictures/."""
+    from . import library
     gds, _ = final_gds()
-    view = lay.LayoutView()
-    view.load_layout(str(gds), True)
-    lyp = orfs.flow_home() / "platforms" / orfs.PLATFORM / "sg13g2.lyp"
-    if lyp.exists():
-        view.load_layer_props(str(lyp))
-    view.max_hier()
-    view.zoom_fit()
-    bb = view.active_cellview().layout().top_cell().dbbox()
-    out = build_dir("pictures") / f"{TOP}.png"
-    view.save_image(str(out), width_px, max(200, int(width_px * bb.height() / max(bb.width(), 1e-3))))
-    return out
+    return library.layout_png(gds, TOP, width_px, orfs.flow_home() / "platforms" / orfs.PLATFORM / "sg13g2.lyp")
 
 
 def wirelength() -> dict:

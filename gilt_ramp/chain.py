@@ -398,15 +398,8 @@ def check_layout(n: int = 8):
 
 
 def picture(n: int = 8):
-    import klayout.lay as lay
     gds, name, info = build(n)
-    view = lay.LayoutView()
-    view.load_layout(str(gds), True)
-    view.max_hier()
-    view.zoom_fit()
-    out = build_dir("pictures") / f"{name}.png"
-    view.save_image(str(out), 2400, 240)
-    return out
+    return library.layout_png(gds, name, 2400)
 
 
 def report(runs, layout, info, path=None):

@@ -530,8 +530,6 @@ def build(with_picture=True):
     core = ly.create_cell("gr_core")
     die.insert(db.CellInstArray(core.cell_index(), db.Trans()))
     die.insert(db.CellInstArray(ly.cell("sealring").cell_index(), db.Trans()))
-    for c in [c for c in ly.top_cells() if c.name in ("sealring_top",)]:
-        ly.delete_cell(c.cell_index())
 
     # ---- pad ring
     bond = bondpad(ly)
@@ -687,6 +685,7 @@ def build(with_picture=True):
     path = out / "gr_die.gds"
     opts = db.SaveLayoutOptions()
     opts.write_context_info = False
+    opts.select_cell(die.cell_index())     # gr_die and what it holds: no stray top cell of a source GDS
     ly.write(str(path), opts)
     core_path = out / "gr_core.gds"
     copts = db.SaveLayoutOptions()
@@ -801,14 +800,8 @@ def currents(wires, block_phase_cells=None):
 
 # ----------------------------------------------------------------------------- picture
 def picture(gds: Path) -> Path:
-    import klayout.lay as lay
-    view = lay.LayoutView()
-    view.load_layout(str(gds), True)
-    view.max_hier()
-    view.zoom_fit()
-    outp = build_dir("pictures") / "die.png"
-    view.save_image(str(outp), 2000, 2000)
-    return outp
+    from . import library
+    return library.layout_png(gds, "die", 2000)
 
 
 # ----------------------------------------------------------------------------- checks

@@ -123,17 +123,27 @@ def abutment_array(names, row_width_um=300.0, top="gr_abut") -> Path:
     return _save(ly, build_dir("gds") / f"{top}.gds")
 
 
-def picture(name: str, width_px: int = 1600) -> Path:
-    """PNG of a cell's layout (klayout.lay, all layers) in build/pictures/."""
+def layout_png(gds: Path, out_name: str, width_px: int = 1600, lyp: Path = None) -> Path:
+    """PNG of a layout (klayout.lay, all hierarchy levels, optional layer properties) in
+    build/pictures/<out_name>.png, its height from the layout's aspect ratio."""
     import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    if lyp is not None and Path(lyp).exists():
+        view.load_layer_props(str(lyp))
+    view.max_hier()
+    view.zoom_fit()
+    bb = db.DBox()
+    for top in view.active_cellview().layout().top_cells():
+        bb += top.dbbox()
+    out = build_dir("pictures") / f"{out_name}.png"
+    view.save_image(str(out), width_px, max(200, int(width_px * bb.height() / max(bb.width(), 1e-3))))
+    return out
+
+
+def picture(name: str, width_px: int = 1600) -> Path:
+    """PNG of a cell's layout in build/pictures/."""
     gds = cell_gds(name)
     if not gds.exists():
         build_cell(name)
-    view = lay.LayoutView()
-    view.load_layout(str(gds), True)
-    view.max_hier()
-    view.zoom_fit()
-    bb = view.active_cellview().layout().top_cell().dbbox()
-    out = build_dir("pictures") / f"{name}.png"
-    view.save_image(str(out), width_px, max(200, int(width_px * bb.height() / max(bb.width(), 1e-3))))
-    return out
+    return layout_png(gds, name, width_px)
