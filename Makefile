@@ -8,8 +8,8 @@ JOBS   ?= $(shell nproc)
 
 .PHONY: all venv cells drc lvs check report docs test pex sim sim-150 chain chain-150 energy reference reference-sweep views sta block die die-drc clean
 
-all: cells views
-	@echo "== make: cells in build/gds, pictures in build/pictures, LEF in views/lef, Liberty in views/lib"
+all: cells views block die
+	@echo "== make: cells in build/gds, LEF in views/lef, Liberty in views/lib, block and die in build/block, build/die, pictures in build/pictures"
 
 $(VENV)/.installed: pyproject.toml
 	@echo "== setting up $(VENV)"
@@ -104,4 +104,5 @@ die-drc: venv
 	$(VPY) -m gilt_ramp.die report
 
 clean:
-	rm -rf build/gds build/drc build/lvs build/check build/mutants build/devices build/tests
+	@echo "== clean: everything under build/ but the venv"
+	find build -mindepth 1 -maxdepth 1 ! -name venv -exec rm -rf {} +

@@ -7,7 +7,7 @@ Magic's device generators, placed and wired with `klayout.db`.
 
 ## Set-up and use (a fresh machine)
 
-    make          # sets up build/venv, builds every cell into build/gds/, regenerates LEF and Liberty
+    make          # sets up build/venv; builds every cell, LEF and Liberty, the routed block and the test die
     make test     # every check (CI): kit DRC, both LVS, XOR, template, LEF and Liberty (regenerated equal,
                   # arcs re-simulated), OpenSTA on the chain, extracted cells vs Verilog, the shift
                   # register's streams at -40/27/125 C, coarse energy, reference structures, the routed
@@ -34,7 +34,7 @@ Other targets (all run independent jobs in parallel, `JOBS=n`, and print each st
 | `make block` | `gr_block` (flow/block): a CRL datapath using every cell, placed and routed by ORFS on `GiltRampSite` rows, phases on TopMetal1 straps with one TopVia1 onto each row's Metal5 track; kit DRC and LVS, `reports/block.md`, `build/pictures/gr_block.png` |
 | `make die` | the shuttle test die (1268 x 1268 um): 32 sg13g2_io pads (phases on `sg13g2_IOPadAnalog` `pad`), bond pads, the kit's seal ring, `gr_core` (shift register, energy chain, `gr_block`, ring oscillator, register chain, routed by `gilt_ramp.dieroute`); kit LVS of every block and of the core, pad connectivity check; `reports/die.md`, `docs/bringup.md`, `build/pictures/die.png` |
 | `make die-drc` | the kit's `run_drc.py --no_density` on the whole die, 8 to 11 min on 2 cores (`DIE_MP=n`); not in CI (time budget) |
-| `make clean` | remove what was built |
+| `make clean` | remove everything under build/ but the venv |
 
 
 
