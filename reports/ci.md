@@ -1,24 +1,29 @@
 # CI wall time on 2 cores
 
-Measured: a clean clone of main, `taskset -c 2,3 env CI=true bash .ci/run` (= `make test`, which also
-creates build/venv from PyPI) on this machine, 2026-12-16. `nproc` inside the run is 2, so every
-parallel step runs 2 jobs. Latest run (commit "sim: tap/fill DC test ..."), alone on its 2 cores:
-13 min 09 s wall, 168 passed, 0 failed. Earlier runs sharing the machine with a second CI run:
-17 min 22 s and 17 min 55 s. Peak memory 0.6 GB. The budget is 60 minutes.
+Measured: a clean clone of main, `taskset -c 0,1 env CI=true bash .ci/run` (= `make test`, which also
+creates build/venv from PyPI) on this machine, 2026-12-16, commit "One layout picture helper ...".
+`nproc` inside the run is 2, so every parallel step runs 2 jobs; the other cores of the machine
+were idle but for light editing. **39 min 21 s wall, 208 passed, 0 failed** (user 68 min 39 s).
+The budget is 60 minutes.
 
-Per stage, latest run: chain 172 + 50 s, energy 195 s, reference 31 + 114 s, library 88 s,
-cells vs Verilog 49 s, damaged copies ~40 s. The table below is from the 17 min 22 s run.
+An earlier run of the same suite with the whole-die kit DRC still in it and the Liberty sweeps on
+7 grid points took 62 min 53 s (die DRC 649 s, Liberty regeneration 1255 s): over budget. The die
+DRC then moved to `make die-drc` (issue 8 allows it; clean, 486-567 s), and the sweeps went to the
+5 grid points that hold every measured boundary. No check, corner or cell was dropped.
 
 | stage (pytest fixture or test) | what runs | wall s |
 |---|---|---|
-| venv | python -m venv, pip install klayout numpy matplotlib pytest | ~25 |
-| test_chain (fixtures) | gr_chain8 layout, kit DRC, both LVS (57 s); Magic extraction; 9 ngspice runs: 5 streams at 27 C, prbs64 at -40 and 125 C, 2 damaged copies (208 s) | 265 |
-| test_damaged | spacing cut (kit DRC x2), contact removed, swapped labels (both LVS), kit-cell XOR, moved track, shorted tap | 45 |
-| test_energy (fixture) | chains of 4/8/12 stages at 1/10/100 ns, buffer and NAND2, static register chain at 200 and 20 MHz | 294 |
-| test_library (fixture) | build 15 cells, kit DRC between taps and abutment array, KLayout LVS and netgen on 15 cells, XOR, template | 135 |
-| test_reference | ORFS ring oscillator + register chain (50 s), kit DRC (28 s), LVS (6 s), streams at tt/27 C (137 s) | 221 |
-| test_sim (fixture + damaged) | 15 cells x (tt/27, ss/125) extracted vs Verilog, 4 damaged netlists | 57 |
-| the rest | CLI, template, views | < 5 |
+| test_block | ORFS on gr_block (116 s), kit DRC (77 s), LVS, damaged strap via, M3.b probe | ~215 |
+| test_chain | gr_chain8 layout, kit DRC and both LVS (108 s); 9 ngspice runs: 5 streams at 27 C, prbs64 at -40 and 125 C, 2 damaged copies (269 s) | ~380 |
+| test_cli | bad input is one clear error | < 5 |
+| test_damaged | spacing cut (kit DRC x2), contact removed, swapped labels, inner node cut (both LVS), kit-cell XOR, moved track, shorted tap | ~70 |
+| test_die | die build incl. reference ORFS runs and routing (118 s), IO cells vs kit, core LVS, pad connectivity + 2 damaged copies, phase currents, pad map | ~135 |
+| test_energy | chains of 4/8/12 stages at 1/10/100 ns, buffer and NAND2, static register chain at 200 and 20 MHz | ~255 |
+| test_liberty | Liberty regenerated at tt, ss, ff (783 s) and compared byte for byte; 12 arcs re-simulated; halved delay; OpenSTA at 3 corners + phases too close | ~810 |
+| test_library | 15 cells, kit DRC between taps and abutment array, KLayout LVS and netgen, XOR, template | ~145 |
+| test_reference | ORFS ring oscillator + register chain (cached by the die's build), kit DRC, LVS, streams at tt/27 C | ~265 |
+| test_sim | 15 cells x (tt/27, ss/125) extracted vs Verilog, 4 damaged layouts extracted | ~95 |
+| test_template, test_views | template doc, LEF byte-equal, LEF pins, moved pin | < 10 |
 
 Independent jobs inside each stage run side by side (ThreadPoolExecutor over subprocesses:
-DRC/LVS per cell, ngspice per corner/stream/ramp). No check or corner was dropped to fit.
+DRC/LVS per cell, ngspice per corner/stream/ramp/table point; ORFS with NUM_CORES = nproc).
