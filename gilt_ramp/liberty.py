@@ -84,10 +84,6 @@ def crl_cells():
     return [n for n in sorted(cells.CELLS) if cells.family(n) not in ("tap", "fill")]
 
 
-def static_cells():
-    return [n for n in sorted(cells.CELLS) if cells.family(n) in ("tap", "fill")]
-
-
 def check_corner(key):
     if key not in CORNERS:
         raise SimError(f"unknown Liberty corner '{key}'; known: {', '.join(CORNERS)}")

@@ -23,7 +23,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import chain, liberty
-from . import template as T
 from .env import REPO, SetupError, build_dir, log, tool
 from .sim import SimError
 
