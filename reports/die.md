@@ -95,7 +95,7 @@ Drawn: every top-level phase (and supply) wire is 2.8 um wide on Metal3/Metal4, 
 
 ## DRC
 
-Kit run_drc.py --no_density (recommended rules included, nothing waived) on the whole die (gr_die: pad ring, bond pads, seal ring, core): **clean, 0 markers**; 567 s wall with --mp=3 on 6 cores (2026-12-16 07:39).
+Kit run_drc.py --no_density (recommended rules included, nothing waived) on the whole die (gr_die: pad ring, bond pads, seal ring, core): **clean, 0 markers**; 469 s wall with --mp=3 on 6 cores (2026-12-16 08:50).
 
 Density (fill) is not checked (--no_density) and no metal fill is drawn: fill is left to the tape-out step.
 
@@ -110,7 +110,7 @@ Density (fill) is not checked (--no_density) and no metal fill is drawn: fill is
 | reg_chain | kit KLayout LVS vs write_cdl -include_fillers + kit CDL | pass: netlists match |
 | ring_osc | kit KLayout LVS vs write_cdl -include_fillers + kit CDL | pass: netlists match |
 
-LVS steps together: 46 s on 6 cores.
+LVS steps together: 29 s on 6 cores.
 
 What is checked, exactly:
 - Every transistor of the die outside the pad ring is in gr_core, and gr_core passes the kit's LVS against its netlist: each block's devices and the die's wiring between the blocks and the pad stubs (core pins are the labels on the stubs that touch the pad cells' core-side pins).
@@ -121,7 +121,7 @@ What is checked, exactly:
 
 gilt_ramp/dieroute.py: Metal3 horizontal / Metal4 vertical on a 2 um grid, wide nets (phases, supplies, 2.8 um) first, then the data nets (0.5 um); each block pin is first escaped by die.py to a grid point of its own (Metal3 trunks run out to staggered columns; the chain's Metal5 phase tracks and Metal1 rails, the block's TopMetal1 phase straps and the TopMetal1 supply rings of the ORFS blocks come up/down through via stacks). Core VDD and VSS reach the pad ring through one tap each (Metal3 into the ring's vdd band, Metal4 into its vss band).
 
-Wire: 13.45 mm over 30 nets; build 174 s on 6 cores.
+Wire: 13.45 mm over 30 nets; build 42 s on 6 cores.
 
 Picture of the die: build/pictures/die.png (KLayout, made by `make die`).
 
@@ -133,13 +133,13 @@ Wall-clock seconds on this machine; the 2-core rows ran under `taskset -c` on tw
 |---|---|---|---|---|
 | die DRC | 2 | 486 | kit run_drc.py --no_density --mp=2 | 2026-12-16 06:33 |
 | die DRC | 3 | 541 | kit run_drc.py --no_density --mp=3 | 2026-12-16 06:12 |
-| die DRC | 6 | 567 | kit run_drc.py --no_density --mp=3 | 2026-12-16 07:39 |
+| die DRC | 6 | 469 | kit run_drc.py --no_density --mp=3 | 2026-12-16 08:50 |
 | die LVS | 2 | 31 | chain, reference designs, block, core (kit deck) + pad connectivity | 2026-12-16 06:14 |
 | die LVS | 3 | 31 | chain, reference designs, block, core (kit deck) + pad connectivity | 2026-12-16 06:03 |
-| die LVS | 6 | 46 | chain, reference designs, block, core (kit deck) + pad connectivity | 2026-12-16 07:30 |
+| die LVS | 6 | 29 | chain, reference designs, block, core (kit deck) + pad connectivity | 2026-12-16 08:42 |
 | die build | 2 | 47 | gr_chain8 + cached ORFS blocks, pad ring, routing, GDS | 2026-12-16 06:24 |
 | die build | 3 | 40 | gr_chain8 + cached ORFS blocks, pad ring, routing, GDS | 2026-12-16 06:02 |
-| die build | 6 | 174 | gr_chain8 + cached ORFS blocks, pad ring, routing, GDS | 2026-12-16 07:29 |
+| die build | 6 | 42 | gr_chain8 + cached ORFS blocks, pad ring, routing, GDS | 2026-12-16 08:41 |
 
 _CI (tests/test_die.py, ~1 min on 2 cores after the die is built) runs the die build, the kit IO cells compared with the kit's GDS, the core LVS, the pad connectivity check with a damaged copy for each of its failure modes (a cut via, a short between two pad stubs), the phase-current check and the bring-up pad map against the code. The whole-die kit DRC is not in CI: it takes 8 to 11 min on 2 cores, and beside the Liberty regeneration (~16 min) it would bring CI too close to its 60 min; it runs as `make die-drc` (result above)._
 
