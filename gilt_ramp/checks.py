@@ -174,6 +174,15 @@ VIAS = {"Cont": ("sd", "Metal1"), "Via1": ("Metal1", "Metal2"), "Via2": ("Metal2
         "Via3": ("Metal3", "Metal4"), "Via4": ("Metal4", "Metal5")}
 
 
+def connect_vias(l2n, regs, vias):
+    """Each metal and via layer conducts; each via {name: (below, above)} joins its two metals."""
+    for v, (a, b) in vias.items():
+        for x in (a, v, b):
+            l2n.connect(regs[x])
+        l2n.connect(regs[a], regs[v])
+        l2n.connect(regs[v], regs[b])
+
+
 def connectivity(gds: Path, topcell: str):
     """Nets of the wiring stack (source/drain diffusion = Activ not under GatPoly, Cont, Metal1..5
     and their vias), named from the metal labels. Returns (LayoutToNetlist, {layer: region})."""
@@ -187,11 +196,7 @@ def connectivity(gds: Path, topcell: str):
     for m in METALS:
         if m + ".text" in T.LAYERS:
             l2n.connect(regs[m], l2n.make_text_layer(ly.layer(*T.LAYERS[m + ".text"]), m + "_t"))
-    for v, (a, b) in VIAS.items():
-        for x in (a, v, b):
-            l2n.connect(regs[x])
-        l2n.connect(regs[a], regs[v])
-        l2n.connect(regs[v], regs[b])
+    connect_vias(l2n, regs, VIAS)
     l2n.extract_netlist()
     l2n._layout = ly                 # keep the layout the regions read from alive
     return l2n, regs

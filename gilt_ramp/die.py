@@ -836,11 +836,7 @@ def connectivity(gds: Path):
     vias = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"), "Via3": ("Metal3", "Metal4"),
             "Via4": ("Metal4", "Metal5"), "TopVia1": ("Metal5", "TopMetal1"), "TopVia2": ("TopMetal1", "TopMetal2")}
     regs = {n: l2n.make_layer(ly.layer(*L[n]), n) for n in metals + list(vias)}
-    for v, (a, b) in vias.items():
-        for x in (a, v, b):
-            l2n.connect(regs[x])
-        l2n.connect(regs[a], regs[v])
-        l2n.connect(regs[v], regs[b])
+    checks.connect_vias(l2n, regs, vias)
     l2n.extract_netlist()
 
     def probe(layer, x, y):
