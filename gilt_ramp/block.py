@@ -285,8 +285,7 @@ def kit_cdl() -> Path:
 
 def cell_cdls() -> list:
     from . import cells
-    fams = sorted({cells.family(c) for c in CELLS})
-    return [REPO / "cells" / f / f"{f}.cdl" for f in fams]
+    return sorted({cells.schematic(c) for c in CELLS})
 
 
 def write_cdl() -> Path:

@@ -366,7 +366,7 @@ def _pin_dir(pin):
 
 def _cell_pins(name):
     """Pin names in the order of the cell's schematic subckt."""
-    text = (REPO / "cells" / cells.family(name) / f"{cells.family(name)}.cdl").read_text()
+    text = cells.schematic(name).read_text()
     from .sim import ports_in
     return [p for p in ports_in(text, name) if p not in ("VDD", "VSS")]
 

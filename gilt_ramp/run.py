@@ -24,8 +24,7 @@ RESULTS = "results.json"
 
 
 def schematic(name: str) -> Path:
-    fam = cells.family(name)
-    return REPO / "cells" / fam / f"{fam}.cdl"
+    return cells.schematic(name)
 
 
 def device_free(name: str) -> bool:

@@ -245,9 +245,7 @@ def read_wave(path: Path):
 
 # ------------------------------------------------------------------------------ Verilog
 def verilog_file(name):
-    fam = cells.family(name)
-    return REPO / "verilog" / {"crl_buf": "gr_crlbuf.v", "crl_inv": "gr_crlinv.v",
-                               "crl_nand2": "gr_crlnand2.v"}[fam]
+    return cells.model(name)
 
 
 def verilog_expect(name, steps, samples, folder: Path):
@@ -267,7 +265,7 @@ def verilog_expect(name, steps, samples, folder: Path):
     src = folder / "tb.v"
     src.write_text("\n".join(tb) + "\n")
     vvp = folder / "tb.vvp"
-    r = subprocess.run([tool("iverilog"), "-g2012", "-I", str(REPO / "verilog"), "-o", str(vvp), str(src)],
+    r = subprocess.run([tool("iverilog"), "-g2012", "-I", str(cells.MODEL_INCLUDE), "-o", str(vvp), str(src)],
                        capture_output=True, text=True)
     if r.returncode:
         raise SimError(f"iverilog failed: {r.stderr}")

@@ -1,5 +1,16 @@
-"""The library's cells: name -> generator. One module a cell generator."""
-from . import crl_buf, crl_inv, crl_nand2, fill, tap
+"""The library's cells: name -> generator.
+
+One folder a cell family under cells/<family>/ at the repository root: its generator
+(<family>.py), its hand-written schematic (<family>.cdl), its Verilog model (gr_*.v) and its notes
+side by side. This package's search path is extended to those folders, so `from . import crl_buf`
+loads cells/crl_buf/crl_buf.py; shared Verilog lives in cells/common/.
+"""
+from pathlib import Path
+
+CELLS_DIR = Path(__file__).resolve().parent.parent.parent / "cells"
+__path__ = list(__path__) + sorted(str(d) for d in CELLS_DIR.iterdir() if (d / f"{d.name}.py").exists())
+
+from . import crl_buf, crl_inv, crl_nand2, fill, tap  # noqa: E402  (after the path is set)
 
 CELLS = {}
 for _k in (1, 2, 3, 4):
@@ -24,7 +35,28 @@ def build(name):
 
 
 def family(name):
-    """The folder under cells/ that holds this cell's hand-written schematic and model."""
+    """The folder under cells/ that holds this cell's generator, hand-written schematic and model."""
     if name not in CELLS:
         raise UnknownCell(f"unknown cell '{name}'; known cells: {', '.join(sorted(CELLS))}")
     return CELLS[name][2]
+
+
+def folder(name) -> Path:
+    return CELLS_DIR / family(name)
+
+
+def schematic(name) -> Path:
+    """The cell's hand-written schematic (never derived from the layout)."""
+    f = family(name)
+    return CELLS_DIR / f / f"{f}.cdl"
+
+
+def model(name) -> Path:
+    """The cell's hand-written Verilog model (one file a family)."""
+    vs = sorted(folder(name).glob("gr_*.v"))
+    if len(vs) != 1:
+        raise FileNotFoundError(f"{folder(name)}: expected one gr_*.v model, found {len(vs)}")
+    return vs[0]
+
+
+MODEL_INCLUDE = CELLS_DIR / "common"     # shared Verilog (gr_crl_common.v)

@@ -85,8 +85,9 @@ rails are tied to (see `docs/template.md`). Every CRL cell carries its own ties 
     gilt_ramp/template.py        every number of the row and the kit layer names (one place)
     gilt_ramp/devices.py         Magic device generation (sg13_lv_nmos / sg13_lv_pmos)
     gilt_ramp/layout.py          shared placing / wiring / channel routing / pins
-    gilt_ramp/cells/<cell>.py    one generator a cell family
-    cells/<cell>/<cell>.cdl      hand-written schematics (never derived from layout)
+    cells/<family>/              one folder a cell family: <family>.py (generator), <family>.cdl
+                                 (hand-written schematic, never derived from layout), gr_*.v (Verilog
+                                 model); cells/common/ shared Verilog; gilt_ramp/cells/ the registry
     gilt_ramp/checks.py          kit DRC, kit LVS, netgen, XOR, device-free check
     gilt_ramp/template_check.py  every cell against the template
     gilt_ramp/mutate.py          damaged copies (layout, LEF, extracted netlists) for the tests
@@ -103,7 +104,6 @@ rails are tied to (see `docs/template.md`). Every CRL cell carries its own ties 
     gilt_ramp/charbench.py       the characterisation bench (SET/RESET cycles, setup/hold sweeps)
     gilt_ramp/liberty.py         Liberty from the bench's measurements; the arc re-simulation check
     gilt_ramp/sta.py             OpenSTA on the chain (netlist from chain.py's topology), phases as clocks
-    verilog/                     one hand-written behavioural model a cell
     views/lef/gilt_ramp.lef      committed; `make clean && make` reproduces it byte for byte
     views/lib/*.lib              committed, likewise (tt 27 C, ss 125 C, ff -40 C, all at 1.2 V)
     docs/liberty.md              what each Liberty table means on a ramped supply, and what it cannot say
