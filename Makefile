@@ -42,6 +42,7 @@ report: check
 
 docs: venv
 	$(GR) template-doc
+	$(GR) driver-doc
 
 test: venv
 	@echo "== test: pytest (cells: DRC, LVS, XOR, template; LEF; extracted cells; chain streams; energy; reference; damaged copies)"

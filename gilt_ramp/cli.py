@@ -16,6 +16,7 @@
   gilt-ramp energy [--coarse | --ramps NS ...] [--report]   energy per cycle vs ramp time
   gilt-ramp report                write reports/cells.md from the last check
   gilt-ramp template-doc [--check] write (or compare) docs/template.md
+  gilt-ramp driver-doc [--check]   write (or compare) docs/driver.md (the driver's numbers)
 Exit status 0 only when the check passes.
 """
 import argparse
@@ -92,6 +93,8 @@ def main(argv=None):
     p.add_argument("--plot", action="store_true", help="PNG of phases, input and output in build/sim")
     sub.add_parser("report")
     p = sub.add_parser("template-doc")
+    p.add_argument("--check", action="store_true")
+    p = sub.add_parser("driver-doc")
     p.add_argument("--check", action="store_true")
     args = ap.parse_args(argv)
     try:
@@ -211,6 +214,9 @@ def _dispatch(args):
     if args.cmd == "template-doc":
         from . import template_doc
         return template_doc.main(check=args.check)
+    if args.cmd == "driver-doc":
+        from . import driver_doc
+        return driver_doc.main(check=args.check)
     return 2
 
 

@@ -1,0 +1,91 @@
+"""docs/driver.md, generated from driver_spec.py (`gilt-ramp driver-doc`; `make test` checks it is current)."""
+import sys
+
+from . import driver_spec as S
+from . import template as T
+from .env import REPO
+
+PATH = REPO / "docs" / "driver.md"
+
+
+def render() -> str:
+    S.check_consistency()
+    n = S.N_STEPS
+    seq = S.sequence()
+    head = "| slot | " + " | ".join(str(s) for s in range(S.SLOTS_PER_PERIOD)) + " |"
+    rule = "|---|" + "---|" * S.SLOTS_PER_PERIOD
+    rows = "\n".join(f"| {ph} | " + " | ".join(str(x) for x in seq[ph]) + " |" for ph in T.PHASES)
+    levels = "\n".join(f"| T{k} | {S.tank_level(k):.3f} |" for k in range(1, n))
+    cells = "\n".join(f"| {c} | TG, NMOS {f} x {T.NMOS_FINGER_W} um, PMOS {f} x {T.PMOS_FINGER_W} um, L {T.L} um |"
+                      for c, f in S.SWITCH_CELLS.items())
+    return f"""# gilt-ramp stepwise power-clock driver
+
+Generated from `gilt_ramp/driver_spec.py` by `gilt-ramp driver-doc`; `make test` fails if this
+file and the module disagree.
+
+## What it is
+Each of the four phase lines of a chain has N + 1 transmission-gate switches: to VSS (level 0), to
+tanks T1 .. T{n - 1} (level k, nominally k VDD / N) and to the driver's own supply VDD_DRV (level N).
+A ramp up walks a line through the levels one *slot* each, a ramp down walks it back. A phase and
+its complement ramp at the same time in opposite directions, so in every slot their levels sum to
+N: one ladder of N - 1 tanks serves all four lines, the complement walking it in the opposite order.
+
+## Numbers
+| quantity | value |
+|---|---|
+| steps N | {n} (optimum sqrt(C V^2 / 2 E_sw) = {S.optimum_n():.1f}; N a multiple of 4 so the hold is whole slots) |
+| load a line (design basis, gr_chain8, measured) | {S.C_LINE * 1e12:.2f} pF |
+| lines a driver / on the ladder at once | {S.LINES} / {S.LINES_ON_LADDER} |
+| design ramp time | {S.T_RAMP * 1e9:g} ns; hold {S.HOLD_FRACTION:g} x ramp ({S.HOLD_SLOTS} slots) |
+| slot (one step) | {S.slot_time() * 1e9:.2f} ns |
+| sequencer (step) clock | {S.clock_hz() / 1e6:g} MHz, high {S.CLK_HIGH_FRACTION * 100:g} % of a slot |
+| non-overlap: a changing switch is off for | {S.non_overlap() * 1e9:.3f} ns (CLK low) |
+| slots a period (counter modulus) | {S.SLOTS_PER_PERIOD} ({S.SLOTS_PER_QUARTER} a quarter), period {S.period() * 1e9:g} ns |
+| line switch | {S.SWITCH_CELL} (R mid-rail {S.R_SWITCH_MID / 1e3:g} kOhm, gate energy {S.E_SWITCH * 1e15:g} fJ an on/off) |
+| switches a driver | {S.LINES} x {n + 1} line switches + {S.START_SWITCHES} start-up string = {S.LINES * (n + 1) + S.START_SWITCHES} |
+| start-up string on for | the first {S.START_CYCLES} periods |
+| tanks | {S.N_TANKS} x cmim {S.TANK_SIDE:g} x {S.TANK_SIDE:g} um = {S.tank_c() * 1e12:.2f} pF (>= {S.TANK_RATIO} x {S.tank_load() * 1e12:.2f} pF served) |
+| MIM area of the ladder | {S.mim_area():.0f} um2 = {100 * S.mim_area() / S.DIE_CORE_UM2:.1f} % of the die core ({S.DIE_CORE_UM2:.0f} um2; figure <= {S.MIM_MAX_CORE_FRACTION * 100:g} %), {100 * S.mim_area() / S.CMIM_RECOMMENDED_TOTAL:.1f} % of the kit's recommended chip total |
+| estimate per line and cycle | steps C V^2 / N = {S.step_loss_estimate() * 1e15:.1f} fJ, gate drive 2 N E_sw = {S.gate_energy_estimate() * 1e15:.1f} fJ (of C V^2 = {S.C_LINE * T.VDD ** 2 * 1e15:.0f} fJ) |
+
+## Switch cells (cells/drv_switch, on the template row)
+| cell | devices |
+|---|---|
+{cells}
+
+## Tank levels
+| tank | nominal V |
+|---|---|
+{levels}
+
+## Sequence: level of each line in each slot of a period
+{head}
+{rule}
+{rows}
+
+Non-overlap: the counter advances on the falling edge of the step clock; a line's switch for level
+j is on while (level == j) and (CLK high, or the level was j in the slot before). A switch that
+changes turns off at the falling edge and the next turns on at the rising edge, {S.non_overlap() * 1e9:.3f} ns
+later at the design ramp: no two switches of a line are ever on together.
+
+## Figures (issue 16)
+| figure | must reach |
+|---|---|
+| driver loss incl. gate drive and sequencer, per cycle | <= {S.LOSS_FIGURE:.2f} x C_load VDD^2 |
+| energy per flip-flop equivalent with the driver vs static chain | >= {S.FF_RATIO_FIGURE:g} x lower |
+| tanks settle from empty | within {S.SETTLE_CYCLES} periods, to {S.SETTLE_TOL:g} x VDD / N |
+| MIM area | <= {S.MIM_MAX_CORE_FRACTION * 100:g} % of the die core |
+"""
+
+
+def main(check=False):
+    text = render()
+    if check:
+        if not PATH.exists() or PATH.read_text() != text:
+            print(f"{PATH} is out of date with gilt_ramp/driver_spec.py: run `make docs`", file=sys.stderr)
+            return 1
+        print(f"{PATH} matches gilt_ramp/driver_spec.py")
+        return 0
+    PATH.write_text(text)
+    print(PATH)
+    return 0

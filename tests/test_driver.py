@@ -1,0 +1,45 @@
+"""The stepwise power-clock driver (issue 16): its numbers, docs, switch cells and benches."""
+from gilt_ramp import die, driver_doc
+from gilt_ramp import driver_spec as S
+
+
+def test_driver_spec_consistent():
+    assert S.check_consistency()
+
+
+def test_docs_driver_md_is_generated_from_module():
+    assert driver_doc.PATH.read_text() == driver_doc.render(), "run `make docs`"
+
+
+def test_die_core_as_stated():
+    assert S.DIE_CORE_UM2 == die.CORE * die.CORE
+
+
+def test_tanks_at_least_ten_times_the_load_they_serve():
+    assert S.tank_c() >= S.TANK_RATIO * S.tank_load()
+
+
+def test_complement_walks_the_ladder_in_the_opposite_order():
+    seq = S.sequence()
+    for a, b in (("PHI1", "PHI1B"), ("PHI2", "PHI2B")):
+        assert all(x + y == S.N_STEPS for x, y in zip(seq[a], seq[b]))
+    # every line: levels change by at most one a slot (stepwise), each ramp visits every level once
+    for ph, lv in seq.items():
+        for x, y in zip(lv, lv[1:] + lv[:1]):
+            assert abs(x - y) <= 1, ph
+
+
+def test_damaged_spec_is_caught():
+    import pytest
+    with pytest.raises(ValueError):
+        S.sequence(6)
+
+
+def test_damaged_driver_numbers_are_caught(monkeypatch):
+    import pytest
+    text = driver_doc.render()
+    monkeypatch.setattr(S, "TANK_SIDE", 30.0)        # tanks below 10 x the load
+    with pytest.raises(ValueError):
+        S.check_consistency()
+    monkeypatch.setattr(S, "TANK_SIDE", 68.5)        # a changed number: the committed doc is stale
+    assert driver_doc.render() != text

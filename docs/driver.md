@@ -1,0 +1,67 @@
+# gilt-ramp stepwise power-clock driver
+
+Generated from `gilt_ramp/driver_spec.py` by `gilt-ramp driver-doc`; `make test` fails if this
+file and the module disagree.
+
+## What it is
+Each of the four phase lines of a chain has N + 1 transmission-gate switches: to VSS (level 0), to
+tanks T1 .. T7 (level k, nominally k VDD / N) and to the driver's own supply VDD_DRV (level N).
+A ramp up walks a line through the levels one *slot* each, a ramp down walks it back. A phase and
+its complement ramp at the same time in opposite directions, so in every slot their levels sum to
+N: one ladder of N - 1 tanks serves all four lines, the complement walking it in the opposite order.
+
+## Numbers
+| quantity | value |
+|---|---|
+| steps N | 8 (optimum sqrt(C V^2 / 2 E_sw) = 8.6; N a multiple of 4 so the hold is whole slots) |
+| load a line (design basis, gr_chain8, measured) | 0.34 pF |
+| lines a driver / on the ladder at once | 4 / 2 |
+| design ramp time | 100 ns; hold 0.25 x ramp (2 slots) |
+| slot (one step) | 12.50 ns |
+| sequencer (step) clock | 80 MHz, high 75 % of a slot |
+| non-overlap: a changing switch is off for | 3.125 ns (CLK low) |
+| slots a period (counter modulus) | 40 (10 a quarter), period 500 ns |
+| line switch | gr_drvsw1 (R mid-rail 11 kOhm, gate energy 3.3 fJ an on/off) |
+| switches a driver | 4 x 9 line switches + 8 start-up string = 44 |
+| start-up string on for | the first 4 periods |
+| tanks | 7 x cmim 68 x 68 um = 6.95 pF (>= 10 x 0.68 pF served) |
+| MIM area of the ladder | 32368 um2 = 7.9 % of the die core (409600 um2; figure <= 25 %), 18.5 % of the kit's recommended chip total |
+| estimate per line and cycle | steps C V^2 / N = 61.2 fJ, gate drive 2 N E_sw = 52.8 fJ (of C V^2 = 490 fJ) |
+
+## Switch cells (cells/drv_switch, on the template row)
+| cell | devices |
+|---|---|
+| gr_drvsw1 | TG, NMOS 1 x 0.5 um, PMOS 1 x 1.0 um, L 0.13 um |
+| gr_drvsw2 | TG, NMOS 2 x 0.5 um, PMOS 2 x 1.0 um, L 0.13 um |
+
+## Tank levels
+| tank | nominal V |
+|---|---|
+| T1 | 0.150 |
+| T2 | 0.300 |
+| T3 | 0.450 |
+| T4 | 0.600 |
+| T5 | 0.750 |
+| T6 | 0.900 |
+| T7 | 1.050 |
+
+## Sequence: level of each line in each slot of a period
+| slot | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 | 21 | 22 | 23 | 24 | 25 | 26 | 27 | 28 | 29 | 30 | 31 | 32 | 33 | 34 | 35 | 36 | 37 | 38 | 39 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| PHI1 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 7 | 6 | 5 | 4 | 3 | 2 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| PHI2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 7 | 6 | 5 | 4 | 3 | 2 | 1 | 0 | 0 | 0 |
+| PHI1B | 7 | 6 | 5 | 4 | 3 | 2 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 8 |
+| PHI2B | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 7 | 6 | 5 | 4 | 3 | 2 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 8 | 8 |
+
+Non-overlap: the counter advances on the falling edge of the step clock; a line's switch for level
+j is on while (level == j) and (CLK high, or the level was j in the slot before). A switch that
+changes turns off at the falling edge and the next turns on at the rising edge, 3.125 ns
+later at the design ramp: no two switches of a line are ever on together.
+
+## Figures (issue 16)
+| figure | must reach |
+|---|---|
+| driver loss incl. gate drive and sequencer, per cycle | <= 0.20 x C_load VDD^2 |
+| energy per flip-flop equivalent with the driver vs static chain | >= 10 x lower |
+| tanks settle from empty | within 20 periods, to 0.25 x VDD / N |
+| MIM area | <= 25 % of the die core |
