@@ -92,15 +92,18 @@ TANK_SIDE = 68.0             # um, one square cmim a tank
 N_TANKS = N_STEPS - 1
 
 
-def tank_c(side=TANK_SIDE):
+def tank_c(side=None):
+    side = TANK_SIDE if side is None else side
     return CMIM_F_PER_UM2 * side * side + CMIM_F_PER_UM * 4 * side
 
 
-def tank_load(c_line=C_LINE):
+def tank_load(c_line=None):
+    c_line = C_LINE if c_line is None else c_line
     return LINES_ON_LADDER * c_line
 
 
-def mim_area(n=N_STEPS, side=TANK_SIDE):
+def mim_area(n=N_STEPS, side=None):
+    side = TANK_SIDE if side is None else side
     return (n - 1) * side * side
 
 
