@@ -191,6 +191,11 @@ def _dispatch(args):
             ok, detail = sim.dc_test(args.cell, args.corner, args.temp)
             print(f"{args.cell}: DC test {'PASS' if ok else 'FAIL'}: {detail}")
             return 0 if ok else 1
+        if cells.family(args.cell) == "drv_switch":
+            from . import switchsim
+            r = switchsim.simulate(args.cell, args.corner, args.temp)
+            print(r.table())
+            return 0 if r.ok else 1
         r = sim.simulate_cell(args.cell, args.corner, args.temp, tm=tm)
         print(r.table())
         return 0 if r.ok else 1

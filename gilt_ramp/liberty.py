@@ -80,8 +80,17 @@ def slew_of_ramp(t_ramp):
     return (SLEW_HI - SLEW_LO) * t_ramp
 
 
+# The Liberty library holds the block's cells (CRL logic, tap, fill). The stepwise driver's switches
+# (cells/drv_switch) are placed by the driver's own layout, not by a flow: they have no Liberty view.
+LIBERTY_FAMILIES = ("crl_buf", "crl_inv", "crl_nand2", "tap", "fill")
+
+
+def library_cells():
+    return [n for n in sorted(cells.CELLS) if cells.family(n) in LIBERTY_FAMILIES]
+
+
 def crl_cells():
-    return [n for n in sorted(cells.CELLS) if cells.family(n) not in ("tap", "fill")]
+    return [n for n in library_cells() if cells.family(n) not in ("tap", "fill")]
 
 
 def check_corner(key):
@@ -299,7 +308,7 @@ def characterise(name, corner: Corner, jobs=None, pool=None, netlist: Path = Non
 
 
 def characterise_corner(corner: Corner, jobs=None, names=None):
-    names = names or sorted(cells.CELLS)
+    names = names or library_cells()
     jobs = jobs or os.cpu_count() or 2
     t0 = time.time()
     nets = {n: pex_netlist(n) for n in names}      # extraction once a cell, before the parallel runs

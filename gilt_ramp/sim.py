@@ -422,6 +422,11 @@ def sweep(names, corners, temps, jobs=None, tm: Timing = None):
             ok, detail = dc_test(n, c, t, netlist=build_dir("pex", n) / f"{n}_sim.spice")
             log(f"sim {n} {c} {t} C: DC test {'pass' if ok else 'FAIL'} ({detail})")
             return (n, c, t, ok, detail, None)
+        if cells.family(n) == "drv_switch":        # the driver's switches: gilt_ramp/switchsim.py
+            from . import switchsim
+            r = switchsim.simulate(n, c, t, netlist=build_dir("pex", n) / f"{n}_sim.spice")
+            log(f"sim {n} {c} {t} C: switch {'pass' if r.ok else 'FAIL'}, R mid {r.r_mid / 1e3:.2f} kOhm")
+            return (n, c, t, r.ok, r.table(), None)
         r = simulate_cell(n, c, t, tm=tm, netlist=build_dir("pex", n) / f"{n}_sim.spice")
         log(f"sim {n} {c} {t} C: {'pass' if r.ok else 'FAIL'}, {r.delay_s * 1e12:.0f} ps, "
             f"{r.energy_j * 1e15:.2f} fJ/cycle ({r.seconds:.1f} s)")

@@ -10,7 +10,8 @@ Rules checked (each violation is one line of text):
                 (y in [-RAIL/2, H + RAIL/2]), so a neighbouring row never shares a phase
   T5 wells      NWell covers [0, W] x [NWELL_BOTTOM, H]
   T6 vias       Via4 only on phase tracks; a CRL cell ties exactly two phases (one pair of
-                template.PHASE_PAIRS)
+                template.PHASE_PAIRS); a driver switch (cells/drv_switch) ties none: the four
+                tracks pass through and its terminals are pins
 """
 from pathlib import Path
 
@@ -18,6 +19,14 @@ import klayout.db as db
 
 from . import template as T
 from .layout import u
+
+
+def _family(topcell):
+    from . import cells
+    try:
+        return cells.family(topcell)
+    except cells.UnknownCell:
+        return None
 
 
 def _reg(ly, cell, name):
@@ -92,7 +101,10 @@ def check(gds: Path, topcell: str):
     tied = sorted(ph for ph, y in T.PHASE_TRACK_Y.items()
                   if not (v2 & db.Region(db.Box(0, u(y) - hw, W, u(y) + hw))).is_empty())
     has_devices = not _reg(ly, c, "GatPoly").is_empty()
-    if has_devices:
+    if _family(topcell) == "drv_switch":
+        if tied:
+            errs.append(f"T6 driver switch tied to phases {tied}; its phase tracks must pass through")
+    elif has_devices:
         pairs = [sorted(p) for p in T.PHASE_PAIRS.values()]
         if tied not in pairs:
             errs.append(f"T6 CRL cell tied to phases {tied}, not one of the template's pairs")

@@ -43,3 +43,15 @@ def test_damaged_driver_numbers_are_caught(monkeypatch):
         S.check_consistency()
     monkeypatch.setattr(S, "TANK_SIDE", 68.5)        # a changed number: the committed doc is stale
     assert driver_doc.render() != text
+
+
+def test_damaged_switch_fails_after_extraction():
+    """A switch whose enable labels are exchanged (EN_N <-> EN_P), extracted by Magic like the intact
+    cell, is off when the model says on: the switch bench fails."""
+    from gilt_ramp import library, mutate, sim, switchsim
+    from gilt_ramp.env import build_dir
+    cell = S.SWITCH_CELL
+    bad = mutate.swap_pin_labels(library.build_cell(cell), cell, "EN_N", "EN_P")
+    net = sim.pex_netlist(cell, bad, build_dir("mutants", "pex", f"{cell}_swap_en"))
+    r = switchsim.simulate(cell, "tt", 27, netlist=net, tag="_swap_en")
+    assert not r.ok, r.table()

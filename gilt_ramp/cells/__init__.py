@@ -10,7 +10,7 @@ from pathlib import Path
 CELLS_DIR = Path(__file__).resolve().parent.parent.parent / "cells"
 __path__ = list(__path__) + sorted(str(d) for d in CELLS_DIR.iterdir() if (d / f"{d.name}.py").exists())
 
-from . import crl_buf, crl_inv, crl_nand2, fill, tap  # noqa: E402  (after the path is set)
+from . import crl_buf, crl_inv, crl_nand2, drv_switch, fill, tap  # noqa: E402  (after the path is set)
 
 CELLS = {}
 for _k in (1, 2, 3, 4):
@@ -20,6 +20,8 @@ for _k in (1, 2, 3, 4):
 CELLS["gr_tap"] = (tap.build, None, "tap")
 CELLS["gr_fill1"] = (fill.build, 1, "fill")
 CELLS["gr_fill2"] = (fill.build, 2, "fill")
+for _f in (1, 2):     # the stepwise driver's switches (gilt_ramp/driver_spec.SWITCH_CELLS)
+    CELLS[f"gr_drvsw{_f}"] = (drv_switch.build, _f, "drv_switch")
 
 
 class UnknownCell(KeyError):
