@@ -217,6 +217,7 @@ class ChainRun:
     wave: object = None
 
     hold: list = None         # (box, bit index, wire, volts) of every swing/hold violation
+    offset: float = 0.0       # time of the first bit window minus one period (lead periods before the data)
 
     @property
     def ok(self):
@@ -245,7 +246,7 @@ def extract(n: int, gds=None):
     return sim.pex_netlist(name, gds)
 
 
-def _x0_pwl(bits, tr, P, vdd, active_high):
+def _x0_pwl(bits, tr, P, vdd, active_high, offset=0.0):
     """One input wire: follows the phase pair of a virtual stage 0 (top rail R[3] = PHI2B) in each
     bit window where it is active, and rests otherwise (n wires at 0, p wires at VDD)."""
     rest, act = (0.0, vdd) if active_high else (vdd, 0.0)
@@ -253,7 +254,7 @@ def _x0_pwl(bits, tr, P, vdd, active_high):
     for k, on in enumerate(bits):
         if not on:
             continue
-        t0 = P + k * P - P / 4
+        t0 = offset + P + k * P - P / 4
         pts += [(t0, rest), (t0 + tr, act), (t0 + P / 2, act), (t0 + P / 2 + tr, rest)]
     return "PWL(" + " ".join(f"{t:.5e} {v:.4g}" for t, v in pts) + ")"
 
@@ -261,7 +262,12 @@ def _x0_pwl(bits, tr, P, vdd, active_high):
 DEFAULT_RAMP = 10e-9   # the chain holds every idle wire within 5 % from here up (see reports/chain.md)
 
 
-def simulate(bits, corner="tt", temp=27, stages=8, t_ramp=DEFAULT_RAMP, netlist=None, tag="", plot=False):
+def simulate(bits, corner="tt", temp=27, stages=8, t_ramp=DEFAULT_RAMP, netlist=None, tag="", plot=False,
+             phases=None, lead=0, tail=1, options=""):
+    """The chain on a bit stream. phases: None for ideal ramp sources, or a callable (P, t_ramp, t_stop)
+    -> (deck lines that drive PHI1..PHI2B, extra vectors to save) such as the stepwise driver's
+    (gilt_ramp/driver.py); lead: whole periods before the first bit (the driver's tanks settle);
+    tail: periods after the last bit leaves; options: added to the .option line."""
     import numpy as np
     from . import sim
     temp = sim.check_corner_temp(corner, temp)
@@ -274,16 +280,23 @@ def simulate(bits, corner="tt", temp=27, stages=8, t_ramp=DEFAULT_RAMP, netlist=
     folder = build_dir("sim", f"chain{stages}_{corner}_{temp:g}_{t_ramp * 1e9:g}ns{tag}")
     lines = [f"* gilt-ramp chain bench: {stages} stages, {corner}, {temp} C, ramp {t_ramp}",
              f".lib {sim.pdk_root() / 'libs.tech/ngspice/models/cornerMOSlv.lib'} {sim.CORNERS[corner]}",
-             f".include {netlist}", f".temp {temp}", ".option method=gear reltol=1e-4",
+             f".include {netlist}", f".temp {temp}", f".option method=gear reltol=1e-4 {options}".strip(),
              f"VVDD VDD 0 {vdd}", "VVSS VSS 0 0"]
     pw = P / 2 - t_ramp
-    for k, ph in enumerate(("PHI1", "PHI2")):
-        d = P + k * P / 4
-        lines.append(f"V{ph} {ph} 0 PULSE(0 {vdd} {d:.5e} {t_ramp:.5e} {t_ramp:.5e} {pw:.5e} {P:.5e})")
-        lines.append(f"V{ph}B {ph}B 0 PULSE({vdd} 0 {d:.5e} {t_ramp:.5e} {t_ramp:.5e} {pw:.5e} {P:.5e})")
+    off = lead * P
+    t_stop = off + P + len(bits) * P + (stages - 1) * P / 4 + tail * P
+    extra_save = []
+    if phases is None:
+        for k, ph in enumerate(("PHI1", "PHI2")):
+            d = P + k * P / 4
+            lines.append(f"V{ph} {ph} 0 PULSE(0 {vdd} {d:.5e} {t_ramp:.5e} {t_ramp:.5e} {pw:.5e} {P:.5e})")
+            lines.append(f"V{ph}B {ph}B 0 PULSE({vdd} 0 {d:.5e} {t_ramp:.5e} {t_ramp:.5e} {pw:.5e} {P:.5e})")
+    else:
+        plines, extra_save = phases(P, t_ramp, t_stop)
+        lines += plines
     for w, hi, src in (("n", True, bits), ("p", False, bits), ("bn", True, [1 - b for b in bits]),
                        ("bp", False, [1 - b for b in bits])):
-        lines.append(f"Vx0_{w} x0_{w} 0 {_x0_pwl(src, t_ramp, P, vdd, hi)}")
+        lines.append(f"Vx0_{w} x0_{w} 0 {_x0_pwl(src, t_ramp, P, vdd, hi, off)}")
     lines.append(f"Xchain {' '.join(pins)} {name}")
     # start-up: every box output at its idle level
     ic = []
@@ -292,13 +305,13 @@ def simulate(bits, corner="tt", temp=27, stages=8, t_ramp=DEFAULT_RAMP, netlist=
             pre = "" if net == f"x{stages}" else "xchain."      # inner nets live inside the subckt
             ic += [f"v({pre}{net}_n)=0", f"v({pre}{net}_bn)=0", f"v({pre}{net}_p)={vdd}", f"v({pre}{net}_bp)={vdd}"]
     lines.append(".ic " + " ".join(ic))
-    t_stop = P + len(bits) * P + (stages - 1) * P / 4 + P
     out = folder / "wave.txt"
     xo = f"x{stages}"
     inner = [f"v(xchain.{net}_{w})" for j in range(1, stages + 1) for net in (f"x{j}", f"y{j}") for w in WIRES
              if net != xo]
+    srcs = ("phi1", "phi2", "phi1b", "phi2b", "vdd") if phases is None else ("vdd",)
     save = [f"v({xo}_{w})" for w in WIRES] + ["v(phi1)", "v(phi2)", "v(phi1b)", "v(phi2b)", "v(x0_n)", "v(x0_bn)"] + \
-           [f"i(v{p})" for p in ("phi1", "phi2", "phi1b", "phi2b", "vdd")] + inner
+           [f"i(v{p})" for p in srcs] + inner + list(extra_save)
     lines += [f".tran {t_ramp / 25:.4e} {t_stop:.5e}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {out} {' '.join(save)}",
               "quit", ".endc", ".end"]
@@ -311,7 +324,7 @@ def simulate(bits, corner="tt", temp=27, stages=8, t_ramp=DEFAULT_RAMP, netlist=
     th = t_ramp / 4
     band = sim.SWING * vdd
     for k in range(len(bits)):
-        ts = P + k * P + (stages - 1) * P / 4 + P / 2 - th * 0.1
+        ts = off + P + k * P + (stages - 1) * P / 4 + P / 2 - th * 0.1
         i = min(int(np.searchsorted(t, ts)), len(t) - 1)
         v = tuple(float(w[f"v({xo}_{x})"][i]) for x in ("n", "p", "bn", "bp"))
         n, p, bn, bp = v
@@ -319,7 +332,7 @@ def simulate(bits, corner="tt", temp=27, stages=8, t_ramp=DEFAULT_RAMP, netlist=
         zero = bn >= vdd - band and bp <= band and n <= band and p >= vdd - band
         outs.append("1" if one else "0" if zero else "X")
         volts.append(v)
-    run = ChainRun(list(bits), outs, volts, corner, temp, stages, t_ramp, P, secs, w)
+    run = ChainRun(list(bits), outs, volts, corner, temp, stages, t_ramp, P, secs, w, offset=off)
     run.hold = hold_violations(run, w, t, th)
     if plot:
         run.png = plot_run(run, folder / "chain.png")
@@ -338,7 +351,7 @@ def hold_violations(run, w, t, th):
         for box, net, lag in ((f"F{j}", f"x{j}", j - 1), (f"I{j}", f"y{j}", j)):
             key = (lambda x: f"v({net}_{x})") if net == f"x{run.stages}" else (lambda x: f"v(xchain.{net}_{x})")
             for k, b in enumerate(run.bits):
-                t0 = P + k * P + lag * P / 4
+                t0 = run.offset + P + k * P + lag * P / 4
                 if t0 + P / 2 > t[-1]:
                     break
                 m = (t >= t0 + tr) & (t <= t0 + P / 2 - th * 0.1)

@@ -16,6 +16,7 @@
   gilt-ramp energy [--coarse | --ramps NS ...] [--report]   energy per cycle vs ramp time
   gilt-ramp report                write reports/cells.md from the last check
   gilt-ramp template-doc [--check] write (or compare) docs/template.md
+  gilt-ramp driver [--steps N --ramp NS --corner C --temp T]   the chain on the stepwise driver: energy table
   gilt-ramp driver-doc [--check]   write (or compare) docs/driver.md (the driver's numbers)
 Exit status 0 only when the check passes.
 """
@@ -27,6 +28,11 @@ from . import cells
 from .env import SetupError, build_dir, log
 from .bits import BitStreamError
 from .sim import SimError
+
+
+def sim_check(corner, temp):
+    from . import sim
+    return sim.check_corner_temp(corner, temp)
 
 
 def _cells_arg(name):
@@ -94,6 +100,12 @@ def main(argv=None):
     sub.add_parser("report")
     p = sub.add_parser("template-doc")
     p.add_argument("--check", action="store_true")
+    p = sub.add_parser("driver", help="the chain driven by the stepwise driver: energy table")
+    p.add_argument("--steps", default=None, help="N (1: one-step driver; else a multiple of 4)")
+    p.add_argument("--ramp", default=None, help="ramp time, ns")
+    p.add_argument("--corner", default="tt")
+    p.add_argument("--temp", default="27")
+    p.add_argument("--jobs", default="2")
     p = sub.add_parser("driver-doc")
     p.add_argument("--check", action="store_true")
     args = ap.parse_args(argv)
@@ -219,6 +231,18 @@ def _dispatch(args):
     if args.cmd == "template-doc":
         from . import template_doc
         return template_doc.main(check=args.check)
+    if args.cmd == "driver":
+        from . import driver, driver_spec
+        steps, t_ramp = driver.parse_args(args.steps or driver_spec.N_STEPS,
+                                          args.ramp or driver_spec.T_RAMP * 1e9)
+        temp = sim_check(args.corner, args.temp)
+        try:
+            jobs = int(args.jobs)
+        except ValueError:
+            raise SimError(f"--jobs '{args.jobs}' is not a whole number")
+        d = driver.table(steps, t_ramp, args.corner, temp, jobs=jobs)
+        print(driver.format_table(d))
+        return 0 if d["step"]["ok"] else 1
     if args.cmd == "driver-doc":
         from . import driver_doc
         return driver_doc.main(check=args.check)

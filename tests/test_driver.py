@@ -55,3 +55,33 @@ def test_damaged_switch_fails_after_extraction():
     net = sim.pex_netlist(cell, bad, build_dir("mutants", "pex", f"{cell}_swap_en"))
     r = switchsim.simulate(cell, "tt", 27, netlist=net, tag="_swap_en")
     assert not r.ok, r.table()
+
+
+# ------------------------------------------------------------------------------ sequencer (RTL)
+def test_sequencer_verilog_generated_from_spec():
+    from gilt_ramp import drvseq
+    assert drvseq.VERILOG.read_text() == drvseq.verilog(), "run `python -m gilt_ramp.drvseq verilog`"
+
+
+def test_sequencer_rtl_follows_the_sequence_with_non_overlap():
+    """Icarus on the generated Verilog over START_CYCLES + 2 periods: with clk high exactly the switch
+    of the spec's level is on for each line; with clk low at most that one (never two: non-overlap);
+    en_p is en_n inverted; start is high for the first START_CYCLES periods only."""
+    from gilt_ramp import drvseq
+    assert drvseq.trace_errors(drvseq.rtl_trace(S.START_CYCLES + 2)) == []
+
+
+def test_damaged_sequencer_is_caught():
+    """The same check on a copy whose decode has two enables of PHI1 crossed (levels 3 and 4)."""
+    from gilt_ramp import drvseq
+    from gilt_ramp.env import build_dir
+    text = drvseq.VERILOG.read_text()
+    n1 = 4 * (S.N_STEPS + 1) - 1
+    old = "    assign en_n = sel & "
+    assert old in text
+    text = text.replace(old, f"    wire [{n1}:0] selx = {{sel[{n1}:5], sel[3], sel[4], sel[2:0]}};\n"
+                             "    assign en_n = selx & ")
+    bad = build_dir("mutants", "drvseq") / "gr_drvseq_crossed.v"
+    bad.write_text(text)
+    errs = drvseq.trace_errors(drvseq.rtl_trace(2, bad, tag="_crossed"))
+    assert any("PHI1" in e for e in errs), errs

@@ -1,0 +1,20 @@
+# ORFS configuration of the stepwise driver's sequencer (gilt_ramp/drvseq.py) on ihp-sg13g2.
+# Called as  make -f $FLOW_HOME/Makefile DESIGN_CONFIG=<this file> WORK_HOME=build/drvseq/orfs
+DRV_DIR := $(dir $(lastword $(MAKEFILE_LIST)))
+
+export PLATFORM        = ihp-sg13g2
+export DESIGN_NAME     = gr_drvseq
+export DESIGN_NICKNAME = driver_gr_drvseq
+export VERILOG_FILES   = $(DRV_DIR)gr_drvseq.v
+export SDC_FILE        = $(DRV_DIR)gr_drvseq.sdc
+
+# 76 outputs round the edge; the platform's power grid (TopMetal1/2 straps) needs a core >= ~54 um
+export DIE_AREA  = 0 0 110 110
+export CORE_AREA = 17.5 17.5 92.5 92.5
+export PLACE_DENSITY = 0.50
+# fill without decaps (the extracted netlist then holds only the design's transistors), placed
+# before detailed routing as the reference designs do
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+export USE_FILL   = 0
+export PRE_DETAIL_ROUTE_TCL = $(DRV_DIR)../reference/pre_detail_route.tcl
+export SKIP_REPORT_METRICS  = 1

@@ -1,0 +1,403 @@
+"""The stepwise power-clock driver in ngspice: Magic-extracted switch cells, the kit's cmim tanks,
+the Magic-extracted chain (gilt_ramp/chain.py) as the load. Numbers: gilt_ramp/driver_spec.py.
+
+The bench: each line (PHI1, PHI2, PHI1B, PHI2B) has n + 1 extracted switches (driver_spec.SWITCH_CELL)
+to VSS, the tanks T1 .. T{n-1} (cap_cmim, driver_spec.TANK_SIDE square, the kit's model) and VDD_DRV;
+the start-up string (n switches in series VSS - T1 - .. - VDD_DRV) is on for the first
+driver_spec.START_CYCLES periods. The switch enables are the sequencer's outputs as ideal
+sources with EDGE rise/fall (the sequencer's own energy is counted apart): the rule of
+driver_spec (a changing switch off for the non-overlap time, a kept one uninterrupted).
+
+Energy per cycle, one steady-state window of whole periods:
+  supply   from VDD_DRV (the only source that pays for the lines);
+  gate     of the enables, counted as CMOS drivers would pay it: VDD x the charge each enable
+           source sends out (a source taking charge back is not credited);
+  chain    the chain's DC supply (wells, clamps);
+  leakage  the driver's static draw from VDD_DRV with every line parked (tanks at their levels);
+  step     what is left of the driver's loss: supply + chain - (the chain with ideal sources) - leakage.
+"""
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import chain, sim
+from . import driver_spec as S
+from . import template as T
+from .env import REPO, build_dir, log, pdk_root
+
+EDGE = 0.1e-9                 # rise/fall of an enable (a sequencer output)
+# 1 TOhm from every node to ground: without it ngspice stalls ("timestep too small") on a line
+# switched at once to a rail (the one-step driver); a charge tolerance 100x tighter than ngspice's
+# default (chgtol 1e-14 C): without it the run from empty tanks stalls on a tank node. Every driver run
+# and its ideal-source twin use both (rshunt: a few pA a node, < 1 fJ a cycle in all).
+OPTIONS = "rshunt=1e12 chgtol=1e-16"
+WINDOW = 2                    # periods in the energy window
+
+
+class DriverError(sim.SimError):
+    pass
+
+
+def parse_args(steps, ramp_ns):
+    """Command-line strings -> (steps, t_ramp in s); a bad value is one DriverError."""
+    try:
+        n = int(steps)
+    except (TypeError, ValueError):
+        raise DriverError(f"--steps '{steps}' is not a whole number")
+    try:
+        t = float(ramp_ns) * 1e-9
+    except (TypeError, ValueError):
+        raise DriverError(f"--ramp '{ramp_ns}' is not a number (ns)")
+    check_args(n, t)
+    return n, t
+
+
+def check_args(steps, t_ramp):
+    if not isinstance(steps, int) or steps < 1:
+        raise DriverError(f"--steps {steps}: a whole number >= 1")
+    if steps > 1 and steps % 4:
+        raise DriverError(f"--steps {steps}: 1 (one-step driver) or a multiple of 4 (whole hold slots)")
+    if steps > 64:
+        raise DriverError(f"--steps {steps}: at most 64")
+    if not (isinstance(t_ramp, (int, float)) and math.isfinite(t_ramp) and 1e-9 <= t_ramp <= 10e-6):
+        raise DriverError(f"--ramp {t_ramp * 1e9:g} ns: between 1 ns and 10000 ns")
+
+
+# ------------------------------------------------------------------------------ schedule
+def schedule(n, t_ramp, t_stop):
+    """{line: [(t_start, t_end, level)]} up to t_stop: each quarter period one pair ramps in n
+    steps of t_ramp / n and then holds for HOLD_FRACTION x t_ramp (PHI1 up from t = 0)."""
+    q = t_ramp * (1 + S.HOLD_FRACTION)
+    ts = t_ramp / n
+    out = {ph: [] for ph in T.PHASES}
+    k = 0
+    while k * q < t_stop:
+        quarter = k % 4
+        t0 = k * q
+        for ph, q_up in (("PHI1", 0), ("PHI2", 1)):
+            rel = (quarter - q_up) % 4
+            if rel == 0:                    # ramps up
+                segs = [(t0 + i * ts, t0 + (i + 1) * ts, i + 1) for i in range(n)] + [(t0 + t_ramp, t0 + q, n)]
+            elif rel == 2:                  # ramps down
+                segs = [(t0 + i * ts, t0 + (i + 1) * ts, n - 1 - i) for i in range(n)] + [(t0 + t_ramp, t0 + q, 0)]
+            else:
+                segs = [(t0, t0 + q, n if rel == 1 else 0)]
+            out[ph] += segs
+            out[ph + "B"] += [(a, b, n - lv) for a, b, lv in segs]
+        k += 1
+    return out
+
+
+def enables(n, t_ramp, t_stop, t_no=None):
+    """{(line, level): [(t_on, t_off)]}: a switch turns on t_no after its level begins unless the
+    level before was the same (then it stays on), and off when its level ends."""
+    t_no = S.non_overlap() if t_no is None else t_no
+    sch = schedule(n, t_ramp, t_stop)
+    en = {(ph, j): [] for ph in T.PHASES for j in range(n + 1)}
+    for ph, segs in sch.items():
+        cur = None
+        for a, b, lv in segs:
+            if cur and cur[2] == lv and abs(cur[1] - a) < 1e-15:
+                cur = (cur[0], b, lv)
+                continue
+            if cur:
+                en[(ph, cur[2])].append((cur[0], cur[1]))
+            cur = (a + t_no, b, lv)
+        en[(ph, cur[2])].append((cur[0], cur[1]))
+    return en
+
+
+def pwl(intervals, t_stop, on_v, off_v):
+    """A source at on_v over each interval (rising/falling in EDGE after the interval's ends), off_v elsewhere."""
+    pts = [(0.0, off_v)]
+    for a, b in sorted(intervals):
+        if a <= 0:
+            pts = [(0.0, on_v)]
+        elif a < t_stop:
+            pts += [(a, off_v), (a + EDGE, on_v)]
+        else:
+            break
+        if b < t_stop:
+            pts += [(b, on_v), (b + EDGE, off_v)]
+    return "PWL(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in pts) + ")"
+
+
+# ------------------------------------------------------------------------------ deck
+@dataclass
+class Damage:
+    """A damaged copy: a tank left out (its node only the switches' diffusion), or two enable
+    pairs exchanged (crossed control wires)."""
+    no_tank: int = None
+    swap: tuple = None            # ((line, level), (line, level))
+
+
+def node(level, n):
+    return "0" if level == 0 else ("VDRV" if level == n else f"TK{level}")
+
+
+def driver_lines(netlist: Path, n, t_ramp, t_stop, start=True, tanks_preset=False, damage: Damage = None,
+                 park=None):
+    """Deck lines of the driver: supply, tanks, switches, enable sources. park: {line: level} to
+    hold every line on one level (the leakage run)."""
+    cell = S.SWITCH_CELL
+    pins = sim.subckt_pins(netlist, cell)
+    vdd = T.VDD
+    lines = [f".include {netlist}",
+             f".lib {pdk_root() / 'libs.tech/ngspice/models/cornerCAP.lib'} cap_typ",
+             f"VVDRV VDRV 0 {vdd}"]
+    ic = []
+    for k in range(1, n):
+        if damage and damage.no_tank == k:
+            continue
+        # the kit's cmim model (cmim_core: area and perimeter terms, corner parameter cap_carea) without
+        # the subcircuit's 55 mOhm series resistor, whose 0.4 fs time constant with a 7 pF tank
+        # stalls ngspice's step control
+        lines.append(f"CT{k} TK{k} 0 cmim_core l={S.TANK_SIDE:g} w={S.TANK_SIDE:g} scale=1")
+        ic.append(f"v(TK{k})={S.tank_level(k, n) if tanks_preset else 0.0:.4g}")
+    if damage and damage.no_tank:
+        # the node stays (switch diffusions), a small cap to ground keeps it defined
+        lines.append(f"CTK{damage.no_tank} TK{damage.no_tank} 0 1f")
+    en = enables(n, t_ramp, t_stop)
+    if park is not None:
+        en = {key: ([(0.0, t_stop + 1)] if park.get(key[0]) == key[1] else []) for key in en}
+    if damage and damage.swap:
+        a, b = damage.swap
+        en[a], en[b] = en[b], en[a]
+
+    def inst(name, a, b, en_n, en_p):
+        conn = {"A": a, "B": b, "EN_N": en_n, "EN_P": en_p, "VDD": "VDD", "VSS": "VSS"}
+        return f"X{name} {' '.join(conn.get(p, 'VSS') for p in pins)} {cell}"
+    gate_srcs = []
+    for (ph, j), iv in sorted(en.items()):
+        tag = f"{ph}_{j}"
+        lines.append(f"VEN{tag} EN{tag} 0 {pwl(iv, t_stop, vdd, 0.0)}")
+        lines.append(f"VENB{tag} ENB{tag} 0 {pwl(iv, t_stop, 0.0, vdd)}")
+        lines.append(inst(f"S{tag}", ph, node(j, n), f"EN{tag}", f"ENB{tag}"))
+        gate_srcs += [f"ven{tag}".lower(), f"venb{tag}".lower()]
+    if start:
+        t_start = S.START_CYCLES * S.period(t_ramp)
+        iv = [(0.0, t_start)]
+        lines.append(f"VSTART START 0 {pwl(iv, t_stop, vdd, 0.0)}")
+        lines.append(f"VSTARTB STARTB 0 {pwl(iv, t_stop, 0.0, vdd)}")
+        for k in range(1, n + 1):
+            lines.append(inst(f"STR{k}", node(k - 1, n), node(k, n), "START", "STARTB"))
+        gate_srcs += ["vstart", "vstartb"]
+    if ic:
+        lines.append(".ic " + " ".join(ic))
+    save = ["i(vvdrv)"] + [f"i({s})" for s in gate_srcs] + [f"v(tk{k})" for k in range(1, n)]
+    return lines, save, gate_srcs
+
+
+# ------------------------------------------------------------------------------ runs
+@dataclass
+class DriverRun:
+    steps: int
+    t_ramp: float
+    corner: str
+    temp: float
+    chain: object                 # chain.ChainRun
+    energy: dict = field(default_factory=dict)
+    tanks: dict = field(default_factory=dict)     # level -> volts at the end of each period
+    damage: Damage = None
+
+    @property
+    def ok(self):
+        return self.chain.ok
+
+
+def switch_netlist():
+    return sim.pex_netlist(S.SWITCH_CELL)
+
+
+def run(bits, steps=S.N_STEPS, t_ramp=S.T_RAMP, corner="tt", temp=27, stages=8, lead=1, tanks_preset=True,
+        start=None, damage: Damage = None, tag="", chain_net=None, sw_net=None, plot=False):
+    """The chain driven by the stepwise driver on a bit stream."""
+    check_args(steps, t_ramp)
+    temp = sim.check_corner_temp(corner, temp)
+    sw_net = sw_net or switch_netlist()
+    chain_net = chain_net or chain.extract(stages)
+    start = (not tanks_preset) if start is None else start
+    saved = {}
+
+    def phases(P, tr, t_stop):
+        lines, save, gates = driver_lines(sw_net, steps, tr, t_stop, start=start and steps > 1,
+                                          tanks_preset=tanks_preset, damage=damage)
+        saved["gates"] = gates
+        return lines, save
+    dtag = f"_drv{steps}{tag}"
+    r = chain.simulate(bits, corner, temp, stages, t_ramp, netlist=chain_net, tag=dtag, phases=phases, lead=lead,
+                       plot=plot, options=OPTIONS)
+    out = DriverRun(steps, t_ramp, corner, temp, r, damage=damage)
+    out.energy = _energy(r, saved["gates"])
+    w, t, P = r.wave, r.wave["time"], r.period
+    for k in range(1, steps):
+        key = f"v(tk{k})"
+        out.tanks[k] = [float(w[key][min(int(_np().searchsorted(t, m * P)), len(t) - 1)])
+                        for m in range(1, int(t[-1] / P) + 1)]
+    return out
+
+
+def _np():
+    import numpy as np
+    return np
+
+
+def _integ(y, x):
+    np = _np()
+    return float(np.trapezoid(y, x) if hasattr(np, "trapezoid") else np.trapz(y, x))
+
+
+def _energy(r, gates):
+    """Energy of one window of WINDOW whole periods ending one period before the run ends."""
+    np = _np()
+    w, t, P = r.wave, r.wave["time"], r.period
+    m_end = int(t[-1] / P) - 1
+    a, b = (m_end - WINDOW) * P, m_end * P
+    sel = (t >= a) & (t <= b)
+    vdd = T.VDD
+    supply = _integ(-vdd * w["i(vvdrv)"][sel], t[sel]) / WINDOW
+    gate = sum(_integ(vdd * np.maximum(-w[f"i({g})"][sel], 0.0), t[sel]) for g in gates) / WINDOW
+    chain_dc = _integ(-vdd * w["i(vvdd)"][sel], t[sel]) / WINDOW
+    return {"supply": supply, "gate": gate, "chain_dc": chain_dc, "window": (a, b)}
+
+
+def ideal_energy(t_ramp, corner="tt", temp=27, stages=8, chain_net=None, bits=None):
+    """The chain with ideal ramp sources, same window rule: sources' net energy + DC supply."""
+    bits = bits or [k % 2 for k in range(8)]
+    r = chain.simulate(bits, corner, temp, stages, t_ramp, netlist=chain_net, tag="_ideal", options=OPTIONS)
+    w, t, P = r.wave, r.wave["time"], r.period
+    m_end = int(t[-1] / P) - 1
+    a, b = (m_end - WINDOW) * P, m_end * P
+    sel = (t >= a) & (t <= b)
+    p = sum(-w[f"v({ph})"] * w[f"i(v{ph})"] for ph in ("phi1", "phi2", "phi1b", "phi2b")) - T.VDD * w["i(vvdd)"]
+    return _integ(p[sel], t[sel]) / WINDOW, r
+
+
+def leakage(steps, t_ramp, corner="tt", temp=27, sw_net=None):
+    """The driver alone, every line parked on VSS or VDD_DRV as at the start of a period, tanks at
+    their levels: its static draw from VDD_DRV over one period (after 1 us to settle)."""
+    temp = sim.check_corner_temp(corner, temp)
+    sw_net = sw_net or switch_netlist()
+    folder = build_dir("sim", f"driver_leak_{steps}_{corner}_{temp:g}")
+    park = {"PHI1": 0, "PHI2": 0, "PHI1B": steps, "PHI2B": steps}
+    t_stop = 2e-6
+    lines, save, gates = driver_lines(sw_net, steps, t_ramp, t_stop, start=False, tanks_preset=True, park=park)
+    deck = [f"* driver leakage {steps} {corner} {temp}",
+            f".lib {pdk_root() / 'libs.tech/ngspice/models/cornerMOSlv.lib'} {sim.CORNERS[corner]}",
+            f".temp {temp}", f".option {OPTIONS}", "VVDD VDD 0 " + str(T.VDD), "VVSS VSS 0 0"] + lines
+    for ph in T.PHASES:
+        deck.append(f"CL{ph} {ph} 0 {S.C_LINE}")
+    out = folder / "leak.txt"
+    deck += [f".tran 1n {t_stop:.3e}", ".control", "set wr_singlescale", "run", f"wrdata {out} i(vvdrv) i(vvdd)",
+             "quit", ".endc", ".end"]
+    p = folder / "leak.cir"
+    p.write_text("\n".join(deck) + "\n")
+    sim.run_ngspice(p)
+    np = _np()
+    d = np.loadtxt(out)
+    i_drv = -float(d[-1, 1])
+    i_dd = -float(d[-1, 2])
+    return (i_drv + i_dd) * T.VDD * S.period(t_ramp)
+
+
+def settle_cycles(tanks, n, tol=S.SETTLE_TOL):
+    """First period after which every tank stays within tol x VDD / N of k VDD / N (None if never)."""
+    band = tol * T.VDD / n
+    per = len(next(iter(tanks.values())))
+    for m in range(per):
+        if all(abs(v[i] - S.tank_level(k, n)) <= band for k, v in tanks.items() for i in range(m, per)):
+            return m + 1
+    return None
+
+
+# ------------------------------------------------------------------------------ the energy table
+STREAM = [k % 2 for k in range(8)]     # alternating: every box switches every period
+
+
+def ff_per_cycle(stages):
+    """Flip-flop equivalents of a chain: a flop holds a bit one period, four CRL stages do (energy.py)."""
+    return stages / 4
+
+
+def table(steps=S.N_STEPS, t_ramp=S.T_RAMP, corner="tt", temp=27, stages=8, jobs=2, seq_energy=None,
+          static=None):
+    """One run, side by side: ideal ramp sources, this driver, the one-step driver; the driver's
+    loss split. Returns a dict (see format_table)."""
+    from concurrent.futures import ThreadPoolExecutor
+    check_args(steps, t_ramp)
+    temp = sim.check_corner_temp(corner, temp)
+    sw = switch_netlist()
+    cn = chain.extract(stages)
+    log(f"driver: N = {steps}, ramp {t_ramp * 1e9:g} ns, {corner} {temp:g} C: ideal, stepwise, one-step, leakage")
+    jobs_ = {
+        "ideal": lambda: ideal_energy(t_ramp, corner, temp, stages, cn, STREAM),
+        "step": lambda: run(STREAM, steps, t_ramp, corner, temp, stages, chain_net=cn, sw_net=sw),
+        "one": lambda: run(STREAM, 1, t_ramp, corner, temp, stages, chain_net=cn, sw_net=sw),
+        "leak": lambda: leakage(steps, t_ramp, corner, temp, sw),
+    }
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futs = {k: pool.submit(f) for k, f in jobs_.items()}
+        res = {k: f.result() for k, f in futs.items()}
+    e_ideal, ideal_run = res["ideal"]
+    out = {"steps": steps, "t_ramp": t_ramp, "corner": corner, "temp": temp, "stages": stages,
+           "period": S.period(t_ramp), "ideal": e_ideal, "ideal_ok": ideal_run.ok,
+           "c_line": line_load(ideal_run)}
+    for k in ("step", "one"):
+        r = res[k]
+        e = r.energy
+        total = e["supply"] + e["gate"] + e["chain_dc"]
+        out[k] = {"ok": r.ok, "supply": e["supply"], "gate": e["gate"], "chain_dc": e["chain_dc"], "total": total,
+                  "n": r.steps, "hold": len(r.chain.hold or []), "out": "".join(r.chain.out)}
+    st = out["step"]
+    st["leak"] = res["leak"]
+    st["seq"] = seq_energy
+    st["loss"] = st["total"] - e_ideal + (seq_energy or 0.0)
+    st["step_loss"] = st["total"] - st["gate"] - e_ideal - st["leak"]
+    one = out["one"]
+    one["loss"] = one["total"] - e_ideal
+    out["cv2"] = sum(out["c_line"].values()) * T.VDD ** 2
+    out["static"] = static
+    return out
+
+
+def line_load(ideal_run):
+    """Charge each ideal phase source sends out per cycle / VDD (the measured C_load of each line)."""
+    np = _np()
+    w, t, P = ideal_run.wave, ideal_run.wave["time"], ideal_run.period
+    m_end = int(t[-1] / P) - 1
+    sel = (t >= (m_end - WINDOW) * P) & (t <= m_end * P)
+    out = {}
+    for ph in T.PHASES:
+        i = -w[f"i(v{ph.lower()})"][sel]
+        out[ph] = _integ(np.maximum(i, 0.0), t[sel]) / WINDOW / T.VDD
+    return out
+
+
+def format_table(d):
+    f = lambda x: "n/a" if x is None else f"{x * 1e15:.1f}"
+    ff = ff_per_cycle(d["stages"])
+    st, one = d["step"], d["one"]
+    rows = [
+        ("ideal ramp sources", d["ideal"], None, "pass" if d["ideal_ok"] else "FAIL"),
+        (f"stepwise driver N = {d['steps']}, with sequencer" if st["seq"] is not None
+         else f"stepwise driver N = {d['steps']} (sequencer not counted)", st["total"] + (st["seq"] or 0.0), st["loss"],
+         "pass" if st["ok"] else f"FAIL ({st['hold']} hold violations, out {st['out']})"),
+        ("one-step driver (same switches, VSS/VDD only)", one["total"], one["loss"],
+         "pass" if one["ok"] else f"FAIL ({one['hold']} hold violations, out {one['out']})"),
+    ]
+    if d.get("static") is not None:
+        rows.append(("static register chain (sg13g2 dfrbpq_1), same bit rate", d["static"] * d["stages"] / 4 * 1.0, None, ""))
+    lines = [f"gr_chain{d['stages']} at {1e-6 / d['period']:.3g} MHz (ramp {d['t_ramp'] * 1e9:g} ns, period "
+             f"{d['period'] * 1e9:g} ns), {d['corner']} {d['temp']:g} C; C_load of the 4 lines "
+             f"{sum(d['c_line'].values()) * 1e12:.3f} pF, C_load VDD^2 = {d['cv2'] * 1e15:.0f} fJ",
+             f"{'source':58s} {'fJ/cycle':>9s} {'fJ/ff/bit':>9s} {'loss fJ':>8s}  streams"]
+    for name, e, loss, ok in rows:
+        lines.append(f"{name:58s} {f(e):>9s} {f(e / ff):>9s} {f(loss):>8s}  {ok}")
+    lines += [f"driver loss split (N = {d['steps']}): steps {f(st['step_loss'])} fJ, switch gate drive {f(st['gate'])} fJ, "
+              f"sequencer {f(st['seq'])} fJ, leakage {f(st['leak'])} fJ; total {f(st['loss'])} fJ = "
+              f"{st['loss'] / d['cv2']:.3f} x C_load VDD^2 (figure <= {S.LOSS_FIGURE:.2f})"]
+    if d.get("static") is not None:
+        lines.append(f"energy per flip-flop equivalent per bit: static {f(d['static'])} fJ, CRL with the driver "
+                     f"{f((st['total'] + (st['seq'] or 0)) / ff)} fJ: ratio "
+                     f"{d['static'] / ((st['total'] + (st['seq'] or 0)) / ff):.2f} (figure >= {S.FF_RATIO_FIGURE:g})")
+    return "\n".join(lines)

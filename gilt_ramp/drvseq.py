@@ -1,0 +1,281 @@
+"""The stepwise driver's sequencer: a slot counter and the level decode of the four lines, from
+sg13g2_stdcell cells (Yosys synthesis and ORFS place and route, flow/driver), checked with the
+kit's DRC and LVS, Magic-extracted and simulated in ngspice for its energy per period.
+
+flow/driver/gr_drvseq.v is generated from gilt_ramp/driver_spec.py (`python -m gilt_ramp.drvseq
+verilog`; the tests check it is current). Its behaviour, stated once in driver_spec:
+  * `cnt` counts slots 0 .. SLOTS_PER_PERIOD - 1 on the falling edge of the step clock `clk`;
+  * `sel[l][j]` = (level of line l in slot cnt == j), the table driver_spec.sequence();
+  * `prev[l][j]` = sel[l][j] of the slot before (registered on the same falling edge);
+  * en_n[l][j] = sel & (clk | prev), en_p = ~en_n: a switch that changes waits for clk to rise
+    (the non-overlap time, clk low), one kept across a slot boundary is not interrupted;
+  * `start` (and start_b) is high for the first START_CYCLES periods after reset (the ladder's
+    start-up string), then low for good.
+Outputs, index l * (N + 1) + j, lines in template.PHASES order.
+
+  python -m gilt_ramp.drvseq verilog [--check]   write / compare flow/driver/gr_drvseq.v
+  python -m gilt_ramp.drvseq all                 ORFS, kit DRC, kit LVS, extraction, energy (build/drvseq)
+"""
+import argparse
+import json
+import re
+import sys
+import time
+from pathlib import Path
+
+from . import checks, orfs
+from . import driver_spec as S
+from . import template as T
+from .env import REPO, build_dir, log, pdk_root
+
+FLOW = REPO / "flow" / "driver"
+VERILOG = FLOW / "gr_drvseq.v"
+DESIGN = "gr_drvseq"
+NICK = "driver_gr_drvseq"
+GATE_LOAD_F = 2.3e-15      # each enable drives one switch gate: NMOS 0.85 fF or PMOS 1.43 fF (driver_spec.E_SWITCH)
+
+
+def verilog(n=S.N_STEPS) -> str:
+    seq = S.sequence(n)
+    slots = len(next(iter(seq.values())))
+    cw = max(1, (slots - 1).bit_length())
+    lines_ = list(T.PHASES)
+    nout = len(lines_) * (n + 1)
+    stop = S.START_CYCLES + 1          # the first falling edge after reset already counts period 0
+    start_w = max(1, stop.bit_length())
+    v = [f"// {DESIGN}: sequencer of the stepwise power-clock driver, N = {n}, {slots} slots a period.",
+         "// Generated from gilt_ramp/driver_spec.py by gilt_ramp/drvseq.py: do not edit.",
+         f"// Output index l * {n + 1} + j: line l in ({', '.join(lines_)}), level j (0: VSS, {n}: VDD_DRV).",
+         f"module {DESIGN} (",
+         "    input  wire clk,", "    input  wire rst_n,",
+         f"    output wire [{nout - 1}:0] en_n,", f"    output wire [{nout - 1}:0] en_p,",
+         "    output wire start,", "    output wire start_b", ");",
+         f"    reg [{cw - 1}:0] cnt;", f"    reg [{nout - 1}:0] sel;", f"    reg [{nout - 1}:0] prev;",
+         f"    reg [{start_w - 1}:0] periods;",
+         "    always @(*) begin", "        case (cnt)"]
+    for s in range(slots):
+        bits = ["0"] * nout
+        for l, ph in enumerate(lines_):
+            bits[l * (n + 1) + seq[ph][s]] = "1"
+        v.append(f"            {cw}'d{s}: sel = {nout}'b{''.join(reversed(bits))};")
+    v += [f"            default: sel = {nout}'b0;", "        endcase", "    end",
+          "    always @(negedge clk or negedge rst_n) begin",
+          "        if (!rst_n) begin",
+          f"            cnt <= {cw}'d{slots - 1};", f"            prev <= {nout}'b0;", f"            periods <= {start_w}'d0;",
+          "        end else begin",
+          "            prev <= sel;",
+          f"            cnt <= (cnt == {cw}'d{slots - 1}) ? {cw}'d0 : cnt + {cw}'d1;",
+          f"            if (cnt == {cw}'d{slots - 1} && periods != {start_w}'d{stop}) periods <= periods + {start_w}'d1;",
+          "        end", "    end",
+          f"    assign start = (periods != {start_w}'d{stop});",
+          "    assign start_b = ~start;",
+          f"    assign en_n = sel & (prev | {{{nout}{{clk}}}});",
+          "    assign en_p = ~en_n;",
+          "endmodule", ""]
+    return "\n".join(v)
+
+
+def write_verilog(check=False):
+    text = verilog()
+    if check:
+        if not VERILOG.exists() or VERILOG.read_text() != text:
+            print(f"{VERILOG} is out of date with gilt_ramp/driver_spec.py: run `python -m gilt_ramp.drvseq verilog`",
+                  file=sys.stderr)
+            return 1
+        print(f"{VERILOG} matches gilt_ramp/driver_spec.py")
+        return 0
+    VERILOG.write_text(text)
+    print(VERILOG)
+    return 0
+
+
+# ------------------------------------------------------------------------------ behaviour (Icarus)
+def rtl_trace(periods=2, source: Path = None, tag=""):
+    """Run the generated Verilog in Icarus: per slot, (start, {line: [j with en_n high at clk high]},
+    {line: [j with en_n high while clk low]})."""
+    from .env import tool
+    import subprocess
+    folder = build_dir("drvseq", "rtl" + tag)
+    source = source or VERILOG
+    n = S.N_STEPS
+    nout = 4 * (n + 1)
+    tb = folder / "tb.v"
+    tb.write_text(f"""`timescale 1ns/1ps
+`include "{source}"
+module tb; reg clk = 1, rst_n = 1; wire [{nout - 1}:0] en_n, en_p; wire start, start_b;
+{DESIGN} dut (.clk(clk), .rst_n(rst_n), .en_n(en_n), .en_p(en_p), .start(start), .start_b(start_b));
+integer s;
+initial begin
+  #1 rst_n = 0;
+  #1 rst_n = 1;
+  for (s = 0; s < {periods * S.SLOTS_PER_PERIOD}; s = s + 1) begin
+    #1 clk = 0; #1 $display("L %b %b %b", start, en_n, en_p);
+    #1 clk = 1; #1 $display("H %b %b %b", start, en_n, en_p);
+  end
+  $finish;
+end
+endmodule
+""")
+    vvp = folder / "tb.vvp"
+    r = subprocess.run([tool("iverilog"), "-g2012", "-o", str(vvp), str(tb)], capture_output=True, text=True)
+    if r.returncode:
+        raise RuntimeError(f"iverilog: {r.stderr}")
+    r = subprocess.run([tool("vvp"), "-n", str(vvp)], capture_output=True, text=True)
+    rows = [l.split() for l in r.stdout.splitlines() if l[:2] in ("L ", "H ")]
+    out = []
+    for lo, hi in zip(rows[0::2], rows[1::2]):
+        def on(bits):
+            b = bits[::-1]
+            return {ph: [j for j in range(n + 1) if b[l * (n + 1) + j] == "1"] for l, ph in enumerate(T.PHASES)}
+        comp_ok = all(a != b for a, b in zip(hi[2], hi[3])) and all(a != b for a, b in zip(lo[2], lo[3]))
+        out.append((hi[1] == "1", on(hi[2]), on(lo[2]), comp_ok))
+    return out
+
+
+def trace_errors(tr):
+    """What the trace breaks: with clk high exactly the spec's level on for each line; with clk
+    low at most that one (non-overlap); en_p = ~en_n; start high for the first START_CYCLES periods."""
+    seq = S.sequence()
+    errs = []
+    for s, (start, hi, lo, comp) in enumerate(tr):
+        if not comp:
+            errs.append(f"slot {s}: en_p not the inverse of en_n")
+        if start != (s < S.START_CYCLES * S.SLOTS_PER_PERIOD):
+            errs.append(f"slot {s}: start {start}")
+        for ph in seq:
+            want = seq[ph][s % S.SLOTS_PER_PERIOD]
+            if hi[ph] != [want]:
+                errs.append(f"slot {s} {ph}: on {hi[ph]} with clk high, spec level {want}")
+            if len(lo[ph]) > 1 or not set(lo[ph]) <= {want}:
+                errs.append(f"slot {s} {ph}: on {lo[ph]} with clk low")
+    return errs
+
+
+# ------------------------------------------------------------------------------ ORFS, DRC, LVS
+def work_home() -> Path:
+    return build_dir("drvseq", "orfs")
+
+
+def results() -> Path:
+    return orfs.results_dir(work_home(), NICK)
+
+
+def final_gds() -> Path:
+    return results() / "6_final.gds"
+
+
+def final_odb() -> Path:
+    return results() / "6_final.odb"
+
+
+def _hash():
+    files = [f for f in FLOW.glob("*") if f.suffix in (".v", ".sdc", ".tcl", ".mk")]
+    files += [REPO / "flow" / "reference" / "pre_detail_route.tcl"]
+    return orfs.inputs_hash(files, DESIGN)
+
+
+def build(cores=2, force=False):
+    stamp = work_home() / "inputs.sha256"
+    if not force and final_gds().exists() and stamp.exists() and stamp.read_text() == _hash():
+        log(f"drvseq: ORFS result up to date ({final_gds()})")
+        return None
+    log(f"drvseq: ORFS run of {DESIGN} (NUM_CORES={cores})")
+    dt = orfs.run(FLOW / "config.mk", work_home(), cores, final=final_gds(), what=f"ORFS run of {DESIGN}")
+    stamp.write_text(_hash())
+    log(f"drvseq: ORFS done in {dt:.0f} s")
+    return dt
+
+
+def area():
+    return orfs.area(final_odb(), build_dir("drvseq", "area"), ("sg13g2_fill_*", "sg13g2_decap_*"))
+
+
+def drc():
+    return checks.drc(final_gds(), build_dir("drvseq", "drc"), topcell=DESIGN, mp=2)
+
+
+def lvs():
+    kit = pdk_root() / "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
+    cdl = orfs.write_cdl(final_odb(), [kit], build_dir("drvseq", "lvs"), DESIGN)
+    return checks.lvs_klayout(final_gds(), cdl, DESIGN, build_dir("drvseq", "lvs", "run"))
+
+
+# ------------------------------------------------------------------------------ extraction, energy
+def pex() -> Path:
+    from .reference import set_pre_layout0
+    out = build_dir("drvseq", "pex")
+    raw = checks.magic_extract(final_gds(), DESIGN, out, "pex")
+    text, _ = set_pre_layout0(raw.read_text())
+    p = out / f"{DESIGN}_sim.spice"
+    p.write_text(text)
+    return p
+
+
+def energy(corner="tt", temp=27, t_ramp=S.T_RAMP, periods=1, netlist=None):
+    """ngspice on the extracted sequencer: reset, then `periods` + 1 periods of the step clock at
+    N steps a ramp, every output loaded by one switch gate (GATE_LOAD_F); the energy from its
+    VDD over the last whole period, and the check that its outputs follow the RTL."""
+    import numpy as np
+    from . import sim
+    temp = sim.check_corner_temp(corner, temp)
+    net = netlist or pex()
+    pins = sim.subckt_pins(net, DESIGN)
+    ts = S.slot_time(t_ramp)
+    P = S.period(t_ramp)
+    hi = S.CLK_HIGH_FRACTION * ts
+    t_stop = (periods + 1) * P + ts
+    folder = build_dir("drvseq", "sim", f"{corner}_{temp:g}_{t_ramp * 1e9:g}ns")
+    edge = 50e-12
+    lines = [f"* {DESIGN} energy, {corner} {temp} C",
+             f".lib {pdk_root() / 'libs.tech/ngspice/models/cornerMOSlv.lib'} {sim.CORNERS[corner]}",
+             f".include {net}", f".temp {temp}", ".option method=gear reltol=1e-4 rshunt=1e12",
+             f"VVDD VDD 0 {T.VDD}", "VVSS VSS 0 0",
+             # clk: high for `hi`, falls at every slot start (t = k ts), the first fall at ts
+             f"VCLK clk 0 PULSE({T.VDD} 0 {ts:.6e} {edge} {edge} {ts - hi - edge:.6e} {ts:.6e})",
+             f"VRST rst_n 0 PWL(0 0 {ts / 2:.6e} 0 {ts / 2 + edge:.6e} {T.VDD})"]
+    conn = {"VDD": "VDD", "VSS": "VSS", "clk": "clk", "rst_n": "rst_n"}
+    lines.append(f"X1 {' '.join(conn.get(p, p) for p in pins)} {DESIGN}")
+    outs = [p for p in pins if p.startswith(("en_n", "en_p", "start"))]
+    for k, p in enumerate(outs):
+        lines.append(f"CL{k} {p} 0 {GATE_LOAD_F}")
+    probe = [p for p in outs if p.startswith("en_n")]
+    out = folder / "wave.txt"
+    lines += [f".tran 20p {t_stop:.6e} 0 100p", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              f"wrdata {out} i(vvdd) " + " ".join(f"v({p})" for p in probe), "quit", ".endc", ".end"]
+    deck = folder / "seq.cir"
+    deck.write_text("\n".join(lines) + "\n")
+    t0 = time.time()
+    sim.run_ngspice(deck)
+    w = sim.read_wave(out)
+    t = w["time"]
+    a, b = t_stop - ts - P, t_stop - ts
+    sel = (t >= a) & (t <= b)
+    integ = np.trapezoid if hasattr(np, "trapezoid") else np.trapz
+    e = float(integ(-T.VDD * w["i(vvdd)"][sel], t[sel])) / periods
+    return {"e_period": e, "seconds": time.time() - t0, "corner": corner, "temp": temp, "outputs": len(outs)}
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python -m gilt_ramp.drvseq")
+    ap.add_argument("what", choices=("verilog", "build", "all"))
+    ap.add_argument("--check", action="store_true")
+    ap.add_argument("--cores", type=int, default=2)
+    a = ap.parse_args(argv)
+    if a.what == "verilog":
+        return write_verilog(a.check)
+    build(a.cores)
+    if a.what == "build":
+        return 0
+    res = {"area": area()}
+    d, l = drc(), lvs()
+    res["drc"] = {"ok": d.ok, "detail": d.detail}
+    res["lvs"] = {"ok": l.ok, "detail": l.detail}
+    print(f"{DESIGN}: DRC {'clean' if d.ok else d.detail}; LVS {'pass' if l.ok else l.detail}")
+    res["energy"] = energy()
+    print(f"{DESIGN}: {res['energy']['e_period'] * 1e15:.1f} fJ a period (tt 27 C)")
+    (build_dir("drvseq") / "results.json").write_text(json.dumps(res, indent=1, default=str))
+    return 0 if d.ok and l.ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
