@@ -6,7 +6,7 @@ VPY    := $(VENV)/bin/python
 GR     := $(VENV)/bin/gilt-ramp
 JOBS   ?= $(shell nproc)
 
-.PHONY: all venv cells drc lvs check report docs test pex sim sim-150 chain chain-150 energy reference reference-sweep views sta block die die-drc clean
+.PHONY: all venv cells drc lvs check report docs test pex sim sim-150 chain chain-150 energy reference reference-sweep driver driver-150 views sta block die die-drc clean
 
 all: cells views block die
 	@echo "== make: cells in build/gds, LEF in views/lef, Liberty in views/lib, block and die in build/block, build/die, pictures in build/pictures"
@@ -75,6 +75,14 @@ energy: venv
 reference: venv
 	@echo "== reference: ring oscillator + register chain from sg13g2_stdcell (ORFS, kit DRC/LVS, Magic C, ngspice tt/27 C)"
 	$(VPY) -m gilt_ramp.reference all
+
+driver: venv
+	@echo "== driver: stepwise power-clock driver on gr_chain8 (ngspice, extracted): energy tables at -40/27/125 C, vs N and ramp, settling, every stream; sequencer (ORFS) and static reference; reports/driver.md"
+	$(VPY) -m gilt_ramp.driver --jobs $(JOBS)
+
+driver-150: venv
+	@echo "== driver-150: the driven chain at 150 C (tt): energy table and every stream"
+	$(VPY) -m gilt_ramp.driver --jobs $(JOBS) --temps 150 --no-static
 
 reference-sweep: venv
 	@echo "== reference-sweep: same, ngspice at tt/ss x -40/27/125 C (every bit stream)"

@@ -401,3 +401,196 @@ def format_table(d):
                      f"{f((st['total'] + (st['seq'] or 0)) / ff)} fJ: ratio "
                      f"{d['static'] / ((st['total'] + (st['seq'] or 0)) / ff):.2f} (figure >= {S.FF_RATIO_FIGURE:g})")
     return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------ make driver: sweep, plot, report
+REPORT = REPO / "reports" / "driver.md"
+SWEEP_N = (1, 4, 8, 16)
+SWEEP_RAMP = (50e-9, 100e-9, 200e-9, 400e-9)
+TEMPS = (-40.0, 27.0, 125.0)
+STREAMS = ("zeros", "ones", "alternating", "walking_one", "prbs64")
+
+
+def sweep(jobs=2, temps=TEMPS, streams=STREAMS, with_static=True, with_seq=True, extras=True):
+    """Everything `make driver` reports: the energy table at tt and each temperature, energy vs N
+    and vs ramp time (tt 27 C), the settling run from empty tanks, every stream at each temperature."""
+    from concurrent.futures import ThreadPoolExecutor
+    from . import bits as B
+    cn, sw = chain.extract(8), switch_netlist()
+    res = {"seq": None, "static": None}
+    if with_seq:
+        from . import drvseq
+        drvseq.build(cores=jobs)
+        res["seq"] = drvseq.energy("tt", 27)["e_period"]
+        log(f"driver: sequencer {res['seq'] * 1e15:.1f} fJ a period (extracted, tt 27 C)")
+    if with_static:
+        from . import reference
+        reference.build(("reg_chain",))
+        reference.pex(("reg_chain",))
+        r = reference.sim_chain(REPO / "tests" / "cases" / "alternating.bits", "tt", 27, 1 / S.period())
+        res["static"] = r["e_bit_stage_j"]
+        log(f"driver: static register chain {res['static'] * 1e15:.2f} fJ a flop a bit at {1e-6 / S.period():g} MHz")
+    todo = [("table", t) for t in temps]
+    if extras:        # vs N, vs ramp, settling: at tt 27 C only
+        todo += [("n", n) for n in SWEEP_N if n != S.N_STEPS]
+        todo += [("ramp", t) for t in SWEEP_RAMP if t != S.T_RAMP]
+        todo += [("settle", None)]
+    todo += [("stream", (s, t)) for s in streams for t in temps]
+
+    def one(job):
+        kind, arg = job
+        if kind == "table":
+            return job, table(S.N_STEPS, S.T_RAMP, "tt", arg, seq_energy=res["seq"], static=res["static"], jobs=1)
+        if kind == "n":
+            r = run(STREAM, arg, S.T_RAMP, chain_net=cn, sw_net=sw)
+            return job, dict(r.energy, ok=r.ok)
+        if kind == "ramp":
+            d = table(S.N_STEPS, arg, "tt", 27, jobs=1)
+            return job, d
+        if kind == "settle":
+            r = run([1, 0, 1, 1, 0, 0, 1, 0], tanks_preset=False, lead=S.START_CYCLES + 6, chain_net=cn, sw_net=sw,
+                    tag="_settle")
+            return job, {"tanks": r.tanks, "ok": r.ok, "cycles": settle_cycles(r.tanks, S.N_STEPS), "period": r.chain.period}
+        s, t = arg
+        r = run(B.read(REPO / "tests" / "cases" / f"{s}.bits"), temp=t, chain_net=cn, sw_net=sw, tag=f"_{s}")
+        log(f"driver: stream {s} tt {t:g} C: {'pass' if r.ok else 'FAIL'}")
+        return job, {"ok": r.ok, "hold": len(r.chain.hold or []), "bits": len(r.chain.bits), "secs": r.chain.seconds}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        for job, val in pool.map(one, todo):
+            res[job] = val
+    return res
+
+
+def plot(res, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(1, 3, figsize=(15, 4.2))
+    st = res[("settle", None)]
+    P = st["period"]
+    for k, v in st["tanks"].items():
+        ax[0].plot(range(1, len(v) + 1), v, "o-", ms=3, label=f"T{k}")
+        ax[0].axhline(S.tank_level(k), color="grey", lw=0.5, ls=":")
+    ax[0].axvline(S.START_CYCLES, color="k", lw=0.8, ls="--", label="start-up string off")
+    ax[0].set_xlabel("period (end of)")
+    ax[0].set_ylabel("tank voltage (V)")
+    ax[0].set_title(f"tanks from empty (settled after {st['cycles']} periods, P = {P * 1e9:g} ns)", fontsize=9)
+    ax[0].legend(fontsize=6, ncol=2)
+    base = res[("table", 27.0)]
+    pts = {S.N_STEPS: base["step"]["total"]}
+    for n in SWEEP_N:
+        if ("n", n) in res:
+            e = res[("n", n)]
+            pts[n] = e["supply"] + e["gate"] + e["chain_dc"]
+    ns = sorted(pts)
+    ax[1].plot(ns, [pts[n] * 1e15 for n in ns], "o-", label="driver + chain (sequencer not incl.)")
+    ax[1].axhline(base["ideal"] * 1e15, color="g", ls="--", label="ideal ramp sources")
+    ax[1].set_xlabel("steps N")
+    ax[1].set_ylabel("fJ per cycle")
+    ax[1].set_title(f"energy vs N, ramp {S.T_RAMP * 1e9:g} ns, tt 27 C", fontsize=9)
+    ax[1].legend(fontsize=7)
+    rt = {S.T_RAMP: base}
+    for t in SWEEP_RAMP:
+        if ("ramp", t) in res:
+            rt[t] = res[("ramp", t)]
+    ts = sorted(rt)
+    ax[2].plot([t * 1e9 for t in ts], [rt[t]["step"]["total"] * 1e15 for t in ts], "o-", label=f"stepwise N = {S.N_STEPS}")
+    ax[2].plot([t * 1e9 for t in ts], [rt[t]["one"]["total"] * 1e15 for t in ts], "s-", label="one-step")
+    ax[2].plot([t * 1e9 for t in ts], [rt[t]["ideal"] * 1e15 for t in ts], "^--", label="ideal sources")
+    ax[2].set_xscale("log")
+    ax[2].set_yscale("log")
+    ax[2].set_xlabel("ramp time (ns)")
+    ax[2].set_title("energy per cycle vs ramp time, tt 27 C", fontsize=9)
+    ax[2].legend(fontsize=7)
+    for a in ax:
+        a.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(path, dpi=90)
+    plt.close(fig)
+    return path
+
+
+def report(res, path=None):
+    path = path or REPORT
+    png = plot(res, build_dir("pictures") / "driver.png")
+    base = res[("table", 27.0)]
+    st = res[("settle", None)]
+    lines = ["# gilt-ramp stepwise power-clock driver (issue 16)", "",
+             "Numbers: docs/driver.md (generated from gilt_ramp/driver_spec.py). Benches: gilt_ramp/driver.py: "
+             f"the Magic-extracted gr_chain8 on the Magic-extracted switch cell {S.SWITCH_CELL} (4 x {S.N_STEPS + 1} "
+             f"line switches, start-up string of {S.START_SWITCHES}), tanks the kit's cmim model "
+             f"({S.N_TANKS} x {S.tank_c() * 1e12:.2f} pF), enables as ideal sources following the sequencer's rule "
+             f"(rise/fall {EDGE * 1e12:g} ps); the sequencer's own energy from its extracted netlist "
+             "(gilt_ramp/drvseq.py) is added where stated. Energies per cycle over a steady-state window of "
+             f"{WINDOW} periods (alternating data). ngspice options for every driver run and its ideal twin: {OPTIONS}.",
+             "", f"Plot: build/pictures/driver.png (tanks from empty; energy vs N; energy vs ramp time).", ""]
+    for t in sorted(k[1] for k in res if isinstance(k, tuple) and k[0] == "table"):
+        lines += ["```", format_table(res[("table", t)]), "```", ""]
+    lines += [f"Tanks from empty (start-up string on for {S.START_CYCLES} periods): every tank within "
+              f"{S.SETTLE_TOL:g} x VDD/N of k VDD/N from period {st['cycles']} on (figure: {S.SETTLE_CYCLES}); "
+              f"stream after settling {'pass' if st['ok'] else 'FAIL'}.", "",
+              "| tank | " + " | ".join(f"P{m + 1}" for m in range(len(next(iter(st['tanks'].values()))))) + " |",
+              "|---|" + "---|" * len(next(iter(st["tanks"].values())))]
+    for k, v in st["tanks"].items():
+        lines.append(f"| T{k} ({S.tank_level(k):.2f} V) | " + " | ".join(f"{x:.3f}" for x in v) + " |")
+    lines += ["", f"Energy vs N (ramp {S.T_RAMP * 1e9:g} ns, tt 27 C; sequencer not included):", "",
+              "| N | supply fJ | gate fJ | chain DC fJ | total fJ | stream |", "|---|---|---|---|---|---|"]
+    rows = {S.N_STEPS: dict(base["step"], ok=base["step"]["ok"])}
+    for n in SWEEP_N:
+        if ("n", n) in res:
+            e = res[("n", n)]
+            rows[n] = dict(e, total=e["supply"] + e["gate"] + e["chain_dc"])
+    for n in sorted(rows):
+        e = rows[n]
+        lines.append(f"| {n} | {e['supply'] * 1e15:.1f} | {e['gate'] * 1e15:.1f} | {e['chain_dc'] * 1e15:.1f} | "
+                     f"{e['total'] * 1e15:.1f} | {'pass' if e['ok'] else 'FAIL'} |")
+    lines += ["", "Energy vs ramp time (N = 8, tt 27 C):", "",
+              "| ramp ns | ideal fJ | stepwise fJ | loss / C V^2 | one-step fJ | streams (step / one) |",
+              "|---|---|---|---|---|---|"]
+    rt = {S.T_RAMP: base}
+    for t in SWEEP_RAMP:
+        if ("ramp", t) in res:
+            rt[t] = res[("ramp", t)]
+    for t in sorted(rt):
+        d = rt[t]
+        lines.append(f"| {t * 1e9:g} | {d['ideal'] * 1e15:.1f} | {d['step']['total'] * 1e15:.1f} | "
+                     f"{(d['step']['total'] - d['ideal']) / d['cv2']:.3f} | {d['one']['total'] * 1e15:.1f} | "
+                     f"{'pass' if d['step']['ok'] else 'FAIL'} / {'pass' if d['one']['ok'] else 'FAIL'} |")
+    sts = sorted((k[1], v) for k, v in res.items() if isinstance(k, tuple) and k[0] == "stream")
+    if sts:
+        lines += ["", f"Every stream of tests/cases through the driven chain (N = {S.N_STEPS}, ramp {S.T_RAMP * 1e9:g} ns, tt):",
+                  "", "| stream | T C | bits | result | hold violations | ngspice s |", "|---|---|---|---|---|---|"]
+        for (s, t), v in sts:
+            lines.append(f"| {s} | {t:g} | {v['bits']} | {'pass' if v['ok'] else 'FAIL'} | {v['hold']} | {v['secs']:.0f} |")
+    path.write_text("\n".join(lines) + "\n")
+    return path, png
+
+
+def main(argv=None):
+    import argparse
+    ap = argparse.ArgumentParser(prog="python -m gilt_ramp.driver")
+    ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--temps", nargs="*", type=float, default=list(TEMPS))
+    ap.add_argument("--streams", nargs="*", default=list(STREAMS))
+    ap.add_argument("--no-static", action="store_true", help="leave out the static register chain (slow at 2 MHz)")
+    ap.add_argument("--no-seq", action="store_true", help="leave out the sequencer (ORFS run)")
+    a = ap.parse_args(argv)
+    for t in a.temps:
+        sim.check_corner_temp("tt", t)
+    full = 27.0 in a.temps
+    res = sweep(a.jobs, a.temps, a.streams, not a.no_static, not a.no_seq, extras=full)
+    bad = [k for k, v in res.items() if isinstance(k, tuple) and k[0] == "stream" and not v["ok"]]
+    if full:          # reports/driver.md is written from a run that includes 27 C
+        for p in report(res):
+            print(p)
+    else:
+        for t in a.temps:
+            print(format_table(res[("table", t)]))
+        for k, v in sorted((k, v) for k, v in res.items() if isinstance(k, tuple) and k[0] == "stream"):
+            print(f"stream {k[1][0]} {k[1][1]:g} C: {'pass' if v['ok'] else 'FAIL'} ({v['hold']} hold violations)")
+    return 0 if not bad else 1
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main())

@@ -1,4 +1,6 @@
 """The stepwise power-clock driver (issue 16): its numbers, docs, switch cells and benches."""
+import pytest
+
 from gilt_ramp import die, driver_doc
 from gilt_ramp import driver_spec as S
 
@@ -85,3 +87,99 @@ def test_damaged_sequencer_is_caught():
     bad.write_text(text)
     errs = drvseq.trace_errors(drvseq.rtl_trace(2, bad, tag="_crossed"))
     assert any("PHI1" in e for e in errs), errs
+
+
+# ------------------------------------------------------------------------------ the driven chain (ngspice)
+# CI cost: five runs of the extracted chain on the extracted driver at the design ramp (100 ns),
+# about 8 s of ngspice a period each; on 2 cores ~6 min wall.
+def _stream(name):
+    from pathlib import Path
+    from gilt_ramp import bits
+    return bits.read(Path(__file__).parent / "cases" / f"{name}.bits")
+
+
+@pytest.fixture(scope="module")
+def driven():
+    import os
+    from concurrent.futures import ThreadPoolExecutor
+    from gilt_ramp import chain, driver
+    cn, sw = chain.extract(8), driver.switch_netlist()
+    alt = _stream("alternating")
+    short = alt[:8]
+    jobs = {
+        # from power-up with empty tanks (start-up string on), then the stream
+        "settle_tt27": dict(bits=alt, corner="tt", temp=27, tanks_preset=False, lead=S.START_CYCLES + 4),
+        "ss125": dict(bits=alt, corner="ss", temp=125),
+        "intact": dict(bits=short, corner="tt", temp=27),
+        "no_tank": dict(bits=short, corner="tt", temp=27, damage=driver.Damage(no_tank=S.N_STEPS // 2)),
+        "swap": dict(bits=short, corner="tt", temp=27, damage=driver.Damage(swap=(("PHI1", 0), ("PHI1", S.N_STEPS)))),
+    }
+
+    def one(item):
+        k, kw = item
+        return k, driver.run(chain_net=cn, sw_net=sw, tag="_" + k, **kw)
+    with ThreadPoolExecutor(max_workers=int(os.environ.get("GILT_RAMP_JOBS", 2))) as pool:
+        return dict(pool.map(one, jobs.items()))
+
+
+@pytest.mark.parametrize("key", ["settle_tt27", "ss125", "intact"])
+def test_driven_chain_passes_the_stream(driven, key):
+    r = driven[key]
+    assert r.ok, r.chain.table()
+
+
+def test_tanks_settle_from_empty(driven):
+    from gilt_ramp import driver
+    r = driven["settle_tt27"]
+    m = driver.settle_cycles(r.tanks, S.N_STEPS)
+    assert m is not None and m <= S.SETTLE_CYCLES, {k: [round(x, 3) for x in v] for k, v in r.tanks.items()}
+
+
+def test_missing_tank_shows_in_the_energy(driven):
+    """Tank N/2 left out: the lines step two levels at once there. Predicted extra: C_line (VDD/N)^2
+    a line transition (2 a cycle, 4 lines); at least half of it must show."""
+    e_ok = driven["intact"].energy
+    e_bad = driven["no_tank"].energy
+    extra = 8 * S.C_LINE * (1.2 / S.N_STEPS) ** 2
+    d = e_bad["supply"] - e_ok["supply"]
+    assert d >= 0.5 * extra, (d, extra)
+
+
+def test_swapped_switch_controls_fail_the_stream(driven):
+    """PHI1's VSS and VDD_DRV enables exchanged (crossed control wires): the stream must fail."""
+    assert not driven["swap"].ok
+
+
+# ------------------------------------------------------------------------------ tank ladder layout
+@pytest.fixture(scope="module")
+def tanks():
+    from gilt_ramp import drvlayout
+    return drvlayout.check_tanks()
+
+
+@pytest.mark.parametrize("check", ["drc", "lvs_klayout"])
+def test_tank_ladder_clean(tanks, check):
+    assert tanks[check].ok, tanks[check].detail
+
+
+def test_tank_ladder_mim_area_as_stated(tanks):
+    assert abs(tanks["mim_um2"] - S.mim_area()) < 1.0
+    assert tanks["mim_um2"] <= S.MIM_MAX_CORE_FRACTION * S.DIE_CORE_UM2
+
+
+def test_damaged_tank_ladder_fails_lvs():
+    """One tank's top-plate label moved onto its neighbour (TK3 joined to TK4): kit LVS fails."""
+    import klayout.db as db
+    from gilt_ramp import drvlayout
+    from gilt_ramp.env import build_dir
+    gds = drvlayout.tanks_gds()
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.top_cell()
+    li = ly.layer(126, 25)
+    texts = {s.text_string: s for s in top.shapes(li).each() if s.is_text()}
+    texts["TK3"].text = db.Text("TK3", texts["TK4"].text_trans)
+    bad = build_dir("mutants", "drvtanks") / "gr_drvtanks_tk3_on_tk4.gds"
+    ly.write(str(bad))
+    r = drvlayout.check_tanks(bad, tag="_damaged")
+    assert not r["lvs_klayout"].ok
