@@ -12,19 +12,21 @@ import klayout.db as db
 from . import template as T
 from .env import build_dir, magicrc, tool, log
 
-# name: (kit device, finger width um, fingers, gate contact on top?)
+# name: (kit device, finger width um, fingers, gate contact: "top", "bottom" or None)
 DEVICES = {
-    "npass1": ("sg13_lv_nmos", T.NMOS_FINGER_W, 1, False),   # pass-gate NMOS, gate contact below
-    "ppass1": ("sg13_lv_pmos", T.PMOS_FINGER_W, 1, True),    # pass-gate PMOS, gate contact above
-    "npass2": ("sg13_lv_nmos", T.NMOS_FINGER_W, 2, False),   # series pass-gate NMOS, 2 fingers
-    "ppass2": ("sg13_lv_pmos", T.PMOS_FINGER_W, 2, True),
-    "nclamp": ("sg13_lv_nmos", T.CLAMP_W, 1, True),          # clamp NMOS, gate contact above
-    "pclamp": ("sg13_lv_pmos", T.CLAMP_W, 1, False),         # clamp PMOS, gate contact below
+    "n_out": ("sg13_lv_nmos", T.NMOS_FINGER_W, 1, "bottom"),   # n outer strip: gate contact in the n gate row
+    "n_in": ("sg13_lv_nmos", T.NMOS_FINGER_W, 1, None),        # n inner strip: poly joined to the outer column
+    "p_in": ("sg13_lv_pmos", T.PMOS_FINGER_W, 1, None),        # p inner strip
+    "p_out": ("sg13_lv_pmos", T.PMOS_FINGER_W, 1, "top"),      # p outer strip: gate contact in the p gate row
+    "nclamp": ("sg13_lv_nmos", T.CLAMP_W, 1, "top"),           # clamp NMOS, gate contact above
+    "pclamp": ("sg13_lv_pmos", T.CLAMP_W, 1, "bottom"),        # clamp PMOS, gate contact below
 }
 
 
 def _gds_path(name):
-    return build_dir("devices") / f"gr_dev_{name}.gds"
+    """One file a device and parameter set, so a changed width or contact never reads a stale device."""
+    kind, w, nf, contact = DEVICES[name]
+    return build_dir("devices") / f"gr_dev_{name}_w{w}_nf{nf}_{contact or 'none'}.gds"
 
 
 def generate(force=False):
@@ -34,10 +36,10 @@ def generate(force=False):
         return
     lines = []
     for n in todo:
-        kind, w, nf, top = DEVICES[n]
+        kind, w, nf, contact = DEVICES[n]
         lines += [
             f"set c [magic::gencell_makecell sg13g2::{kind} w {w} l {T.L} nf {nf} "
-            f"topc {1 if top else 0} botc {0 if top else 1} viasrc 0 viadrn 0 viagate 0 guard 0 doports 0]",
+            f"topc {int(contact == 'top')} botc {int(contact == 'bottom')} viasrc 0 viadrn 0 viagate 0 guard 0 doports 0]",
             f"cellname rename $c gr_dev_{n}",
             f"load gr_dev_{n}",
             f"gds write {_gds_path(n)}",
@@ -95,7 +97,7 @@ def load(name) -> Device:
         else:
             dev.strips.append(b)
     dev.strips.sort(key=lambda b: b.left)
-    if dev.gate_pad is None or not dev.strips:
+    if (dev.gate_pad is None and DEVICES[name][3]) or not dev.strips:
         raise RuntimeError(f"device {name}: could not find gate pad and strips")
     _cache[name] = dev
     return dev

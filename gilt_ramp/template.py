@@ -1,24 +1,29 @@
-"""The gilt-ramp row template: every number of the row, stated once.
+"""The gilt-ramp row template (second generation: compact cells): every number of the row, stated once.
 
 All lengths are in micrometres; the layout grid is 0.005 um (GDS dbu 0.001 um).
-Nothing else in the project may hard-code a row dimension: cell generators,
+Nothing else in the project may hard-code a row dimension: the cell engine (gilt_ramp/compact.py),
 the template checker and docs/template.md all read this module.
 
-Row picture (unflipped row; y grows upwards, cell origin at lower-left):
+A CRL gate is two transmission-gate networks with the same gates: the TOP network (top rail,
+n outputs *_N) and the BOT network (bottom rail, p outputs *_P). Their NMOS sit in two strips
+stacked in the n half of the row and their PMOS in two strips stacked in the p half; one poly
+column crosses both strips of a half, so each gate column serves two devices, and pass gates that
+share a rail share diffusion (positions at the contacted poly pitch):
 
-    y = H     ===== VDD rail (Metal1, centred on the edge) ===== n-well ties (tap cells)
-              top channel: Metal2 buses of the p-side gate inputs (TOP_CHANNEL_Y)
-              PMOS row (sg13_lv_pmos, active PMOS_ACTIVE_BOTTOM..PMOS_ACTIVE_TOP, in NWell)
-              middle channel: Metal1 straps joining NMOS and PMOS source/drain,
-                              Metal2 buses on MIDDLE_TRACKS_Y
-              NMOS row (sg13_lv_nmos, active NMOS_ACTIVE_BOTTOM..NMOS_ACTIVE_TOP)
-              bottom channel: Metal2 buses of the n-side gate inputs (BOTTOM_CHANNEL_Y)
-    y = 0     ===== VSS rail (Metal1, centred on the edge) ===== substrate ties (tap cells)
+    y = H     ===== VDD rail (Metal1) ===== n-well tie
+              p gate row: gate contacts of the p columns, Metal2 gate pins
+              p OUTER strip: BOT network PMOS        (Via1-Via3 stacks; Metal4 bus = BOT rail)
+              p INNER strip: TOP network PMOS
+              ---- NWell edge ----                     Metal2 bars: outputs, inner nodes, clamps
+              n INNER strip: TOP network NMOS          (Metal1 straps join the two inner strips)
+              TOP bar (Metal1) joins the TOP diffusions
+              n OUTER strip: BOT network NMOS         (Metal3 straps join the two outer strips)
+              n gate row: gate contacts of the n columns, Metal2 gate pins
+    y = 0     ===== VSS rail (Metal1) ===== substrate tie
 
-    Power-clock (phase) tracks: Metal5, horizontal, full cell width, on PHASE_TRACK_Y, reached
-    from a rail strap by a Via1..Via4 stack. Metal5 rather than Metal3 keeps the swinging phases
-    far from the cells' Metal2 output buses (the idle outputs float and must hold within 5 %),
-    and leaves Metal3/Metal4 free for routing between cells.
+    Power-clock (phase) tracks: Metal5, horizontal, full cell width, on PHASE_TRACK_Y. The TOP
+    rail reaches its track from the TOP bar through one Via1..Via4 stack at a block's end; the BOT
+    rail's Metal4 buses (one over each outer strip) meet its track through one Metal4 column.
 """
 
 # --- kit layers: name -> (GDS layer, datatype), names as in the kit's sg13g2.map / DRC deck
@@ -50,8 +55,8 @@ LAYERS = {
 
 # --- the kit's rules this template is built on (sg13g2 DRC deck, values in um)
 RULES = {
-    "M1.a": 0.16, "M1.b": 0.18, "M2.a": 0.20, "M2.b": 0.21, "M3.a": 0.20, "M3.b": 0.21,
-    "M5.b": 0.21,
+    "M1.a": 0.16, "M1.b": 0.18, "M1.d": 0.09, "M2.a": 0.20, "M2.b": 0.21, "M3.a": 0.20, "M3.b": 0.21,
+    "M5.b": 0.21, "Mn.d": 0.144,
     "V1.a": 0.19, "V1.b": 0.22, "V2.a": 0.19, "V2.b": 0.22,
     "V1.c1": 0.05, "M2.c1": 0.05, "M3.c1": 0.05, "V1.c": 0.01, "M2.c": 0.005,
     "Act.b": 0.21, "NW.c": 0.31, "NW.d": 0.31, "NW.e": 0.24, "pSD.c": 0.18,
@@ -61,38 +66,40 @@ RULES = {
 # --- devices: sg13_lv at 1.2 V, L = 0.13 um everywhere
 VDD = 1.2
 L = 0.13
-NMOS_FINGER_W = 0.50      # pass-gate NMOS finger width
-PMOS_FINGER_W = 1.00      # pass-gate PMOS finger width (2x NMOS: equal on-resistance near the rails)
+NMOS_FINGER_W = 0.50      # pass-gate NMOS width (x1 drive; x2 cells use two columns a device)
+PMOS_FINGER_W = 1.00      # pass-gate PMOS width (2x NMOS: equal on-resistance near the rails)
 CLAMP_W = 0.15            # cross-coupled clamp devices (minimum width: weak keepers)
+POSITION_PITCH = 0.51     # diffusion positions in a strip: Magic's contacted poly pitch at L = 0.13
 
 # --- row
-ROW_HEIGHT = 5.04         # H: cell height, VSS edge to VDD edge
+ROW_HEIGHT = 5.88         # H: cell height, VSS edge to VDD edge (14 Metal2 pitches of 0.42)
 SITE_WIDTH = 0.48         # horizontal pitch: every cell width is a multiple of this
 SITE_NAME = "GiltRampSite"
 RAIL_WIDTH = 0.44         # Metal1 VDD/VSS rails, centred on the bottom (VSS) and top (VDD) edges
 ROWS_ALTERNATE = True     # rows are flipped (MX) in turn so that VDD meets VDD and VSS meets VSS
+TRACK_PITCH = 0.42        # Metal2 pitch of the bars inside cells (0.20 wide + 0.22 space)
 
-# --- channels and rows inside the cell (y positions of centres / edges)
-TRACK_PITCH = 0.42        # Metal2 track pitch inside cells (M2 0.20 wide + 0.22 space)
-BOTTOM_CHANNEL_Y = 0.545  # single Metal2 track for n-side gate inputs
-TOP_CHANNEL_Y = ROW_HEIGHT - BOTTOM_CHANNEL_Y
-NMOS_ACTIVE_BOTTOM = 1.00
-NMOS_ACTIVE_TOP = NMOS_ACTIVE_BOTTOM + NMOS_FINGER_W
-PMOS_ACTIVE_TOP = ROW_HEIGHT - 1.00
-PMOS_ACTIVE_BOTTOM = PMOS_ACTIVE_TOP - PMOS_FINGER_W
-MIDDLE_TRACKS_Y = [round(1.215 + i * TRACK_PITCH, 3) for i in range(7)]   # 1.215 .. 3.735
-NWELL_BOTTOM = PMOS_ACTIVE_BOTTOM - RULES["NW.c"] - 0.10                  # NWell band, full width
-NWELL_TOP = ROW_HEIGHT + 0.39                                             # encloses the edge n-tie (NW.e)
-PSD_BOTTOM = PMOS_ACTIVE_BOTTOM - 0.30                                    # pSD band over the PMOS row
-PSD_TOP = PMOS_ACTIVE_TOP + 0.44                                          # covers gate-contact end caps
-EDGE_MARGIN = 0.32        # device-free margin each side: a rail's Metal2 pad stays 0.105 um inside the edge
+# --- strips (active y ranges, bottom..top)
+N_OUTER = (0.83, 1.33)    # BOT network NMOS; gate contacts below it
+N_INNER = (1.71, 2.21)    # TOP network NMOS
+P_INNER = (2.84, 3.84)    # TOP network PMOS
+P_OUTER = (4.05, 5.05)    # BOT network PMOS; gate contacts above it
+TOP_BAR = (1.44, 1.60)    # Metal1 bar joining the TOP diffusions of the n inner strip
+OUTER_VIA_Y = (1.115, 4.265)   # Via1..Via3 stacks on the outer strips' contacts (and the BOT Metal4 buses)
+TOP_STACK_Y = 1.90        # Via1..Via3 of a block's TOP stack on its end strap (Metal4 then runs to the track)
+GATE_VIA_Y = (0.545, ROW_HEIGHT - 0.545)   # Via1 on the n / p gate contacts (Metal2 gate pins)
+BAR_TRACKS_Y = [1.76, 2.18, 2.60, 3.02, 3.44]   # Metal2 bars (lowest: outer nets only, below the straps)
+NWELL_BOTTOM = 2.52                             # n active + NW.c .. p active - NW.d
+NWELL_TOP = ROW_HEIGHT + 0.39                   # encloses the edge n-tie (NW.e)
+PSD_BOTTOM = P_INNER[0] - 0.30                  # pSD band over the PMOS strips
+PSD_TOP = P_OUTER[1] + 0.44                     # covers the p gate contacts
+EDGE_MARGIN = 0.255       # first diffusion position from the cell's left edge (active 0.105 inside)
 
 # --- power-clock tracks
 PHASES = ("PHI1", "PHI2", "PHI1B", "PHI2B")   # four 50%-duty phases, each a quarter period later
 PHASE_TRACK_LAYER = "Metal5"
 PHASE_TRACK_WIDTH = 0.44
-# on middle tracks 0, 2, 4, 6: a rail strap reaches its phase with a stacked Via1/Via2, no Metal2 bus
-PHASE_TRACK_Y = {"PHI1": 1.215, "PHI2": 2.055, "PHI1B": 2.895, "PHI2B": 3.735}
+PHASE_TRACK_Y = {"PHI1": 1.72, "PHI2": 2.37, "PHI1B": 3.02, "PHI2B": 3.67}
 PHASE_PAIRS = {           # CRL cell variant -> (top rail, bottom rail)
     1: ("PHI1", "PHI1B"),
     2: ("PHI2", "PHI2B"),
@@ -100,7 +107,7 @@ PHASE_PAIRS = {           # CRL cell variant -> (top rail, bottom rail)
     4: ("PHI2B", "PHI2"),
 }
 
-# --- tap rule: every CRL device lies within this distance of a tap cell (kit LU.a/LU.b = 20 um)
+# --- tap rule: every CRL device lies within this distance of a tap (kit LU.a/LU.b = 20 um)
 MAX_TAP_DISTANCE = 20.0
 
 
@@ -112,7 +119,7 @@ def phase_edge_clearance():
 
 
 def neighbour_track_spacing():
-    """Smallest Metal3 spacing between a phase track and one of the neighbouring row's, for a
+    """Smallest Metal5 spacing between a phase track and one of the neighbouring row's, for a
     flipped neighbour (mirror about the shared edge) and an unflipped one (shifted by H)."""
     ys = sorted(PHASE_TRACK_Y.values())
     w = PHASE_TRACK_WIDTH
@@ -127,13 +134,20 @@ def check_consistency():
     if round(ROW_HEIGHT / 0.005) * 0.005 != ROW_HEIGHT:
         errs.append("row height off grid")
     if neighbour_track_spacing() < RULES["M5.b"]:
-        errs.append("phase tracks of neighbouring rows closer than M3.b")
+        errs.append("phase tracks of neighbouring rows closer than M5.b")
     ys = sorted(PHASE_TRACK_Y.values())
     for a, b in zip(ys, ys[1:]):
         if b - a - PHASE_TRACK_WIDTH < RULES["M5.b"]:
-            errs.append("phase tracks closer than M3.b")
-    if NWELL_BOTTOM - NMOS_ACTIVE_TOP < RULES["NW.d"]:
-        errs.append("NWell too close to NMOS active")
+            errs.append("phase tracks closer than M5.b")
+    if N_INNER[0] - N_OUTER[1] < RULES["Act.b"] or P_OUTER[0] - P_INNER[1] < RULES["Act.b"]:
+        errs.append("strips closer than Act.b")
+    if NWELL_BOTTOM - N_INNER[1] < RULES["NW.c"] or P_INNER[0] - NWELL_BOTTOM < RULES["NW.d"]:
+        errs.append("NWell edge too close to an active strip")
+    if round(N_OUTER[1] - N_OUTER[0], 3) != NMOS_FINGER_W or round(P_INNER[1] - P_INNER[0], 3) != PMOS_FINGER_W:
+        errs.append("strip heights differ from the device widths")
+    bars = sorted(BAR_TRACKS_Y)
+    if any(b - a < TRACK_PITCH - 1e-9 for a, b in zip(bars, bars[1:])):
+        errs.append("bar tracks closer than the track pitch")
     if errs:
         raise ValueError("; ".join(errs))
     return True

@@ -1,56 +1,45 @@
-"""CRL dual-rail buffer (Younis-Knight section 2: the identity gate, I(a) = a).
+"""CRL dual-rail buffer (Younis-Knight section 2: the identity gate, I(a) = a), compact drawing.
 
 Signal A is four wires: A_N/A_P (true, driving n/p gates) and AB_N/AB_P (complement).
-SET pass gates (controlled by A) are paralleled in the same order by RESET pass gates
-(controlled by RA, the copy of A returned by the inverse box):
+SET pass gates (controlled by A) are paralleled by RESET pass gates (controlled by RA, the copy
+of A returned by the inverse box), sharing diffusion in one strip a network:
 
-    TOP --[A  | RA ]-- Y_N       BOT --[A  | RA ]-- Y_P
-    TOP --[/A | /RA]-- YB_N      BOT --[/A | /RA]-- YB_P
+    TOP network (n and p inner strips)  TOP |A| Y_N |RA| TOP    ...    TOP |AB| YB_N |RAB| TOP
+    BOT network (n and p outer strips)  BOT |A| Y_P |RA| BOT    ...    BOT |AB| YB_P |RAB| BOT
 
-TOP swings VSS->VDD and BOT VDD->VSS when the cell is SET. Clamps hold the idle output
-pair: NMOS Y_N->VSS gated by YB_N and YB_N->VSS gated by Y_N; PMOS Y_P->VDD gated by YB_P,
-YB_P->VDD gated by Y_P. Variants p1..p4 tie TOP/BOT to template.PHASE_PAIRS[k].
+TOP swings VSS->VDD and BOT VDD->VSS when the cell is SET. The clamps sit between the Y and the
+YB halves (so a driven output and its idle twin never run side by side): NMOS Y_N->VSS gated by
+YB_N and YB_N->VSS gated by Y_N, sharing their VSS diffusion; PMOS likewise to VDD.
+Drive x2 (gr_crlbuf2_pK): every pass gate is two columns (twice the width).
+Variants p1..p4 tie TOP/BOT to template.PHASE_PAIRS[k].
 """
-from .. import template as T
-from ..layout import Clamp, PassGate, RailStrap, RowCell
+from gilt_ramp.compact import Block, Clamps, build as build_cell
 
 INPUTS = ["A_N", "A_P", "AB_N", "AB_P", "RA_N", "RA_P", "RAB_N", "RAB_P"]
 OUTPUTS = ["Y_N", "Y_P", "YB_N", "YB_P"]
 
 
-# PMOS clamps first, NMOS clamps next: Y_P and YB_P buses meet only over the PMOS clamps,
-# Y_N and YB_N only over the NMOS clamps, and Y_P never meets YB_N.
-CLAMPS = [Clamp(False, "YB_P", "Y_P"), Clamp(False, "Y_P", "YB_P"),
-          Clamp(True, "YB_N", "Y_N"), Clamp(True, "Y_N", "YB_N")]
+def half(set_sig, reset_sig, out, drive=1, stack="left"):
+    """One output's networks: SET and RESET pass gates in parallel between the rails and `out`."""
+    gates = [set_sig] * drive + [reset_sig] * drive
+    k = len(gates)
+    inner = ["TOP" if i % 2 == 0 else f"{out}_N" for i in range(k + 1)]
+    outer = ["BOT" if i % 2 == 0 else f"{out}_P" for i in range(k + 1)]
+    return Block(gates, inner, outer, stack)
 
 
-def columns(invert=False):
-    """Y networks, then the four clamps, then the YB networks: the Y and YB Metal2 buses meet
-    only over the clamps, so a driven output couples little into its idle twin."""
-    yn, yp, ybn, ybp = ("YB_N", "YB_P", "Y_N", "Y_P") if invert else ("Y_N", "Y_P", "YB_N", "YB_P")
-    def pair(cn, cp, outn, outp):
-        return [PassGate(cn, cp, "TOP", outn), PassGate(cn, cp, "BOT", outp)]
-    return (pair("A_N", "A_P", yn, yp) + pair("RA_N", "RA_P", yn, yp) + [RailStrap("TOP")]
-            + CLAMPS
-            + pair("AB_N", "AB_P", ybn, ybp) + pair("RAB_N", "RAB_P", ybn, ybp) + [RailStrap("TOP")])
+def clamps(first):
+    """Keepers with `first` (Y or YB: the output of the block on the clamps' left) drained first."""
+    other = "YB" if first == "Y" else "Y"
+    return Clamps(n=((f"{other}_N", f"{first}_N"), (f"{first}_N", f"{other}_N")),
+                  p=((f"{other}_P", f"{first}_P"), (f"{first}_P", f"{other}_P")))
 
 
-def build_row(name, cols, variant):
-    top, bot = T.PHASE_PAIRS[variant]
-    cell = RowCell(name)
-    for c in cols:
-        # the row's own rail names: the phases this variant is tied to
-        rail = {"TOP": top, "BOT": bot}
-        if isinstance(c, PassGate):
-            c = PassGate(c.gate_n, c.gate_p, rail.get(c.a, c.a), rail.get(c.b, c.b), c.fingers)
-        elif isinstance(c, RailStrap):
-            c = RailStrap(rail[c.net])
-        cell.add(c)
-    return cell.finish(top_rail=top, bot_rail=bot, pin_nets=PIN_NETS)
+def elements(invert=False, drive=1):
+    y, yb = ("YB", "Y") if invert else ("Y", "YB")
+    return [half("A", "RA", y, drive, "left"), clamps(y), half("AB", "RAB", yb, drive, "right")]
 
 
-PIN_NETS = set(INPUTS + OUTPUTS) | {s.replace("A", "B", 1) for s in INPUTS}   # B inputs: NAND2
-
-
-def build(variant):
-    return build_row(f"gr_crlbuf_p{variant}", columns(invert=False), variant)
+def build(variant, drive=1):
+    name = f"gr_crlbuf{'' if drive == 1 else drive}_p{variant}"
+    return build_cell(name, elements(False, drive), variant, INPUTS + OUTPUTS)

@@ -1,8 +1,8 @@
 * gr_crlnand2: CRL AND/NAND2, Younis-Knight fig. 1. Hand-written schematic.
 * Y = NAND(A,B), YB = AND(A,B). S1-S8 SET pass gates, R1-R8 RESET pass gates in parallel,
 * series chains share their inner nodes M1 (n side) and M2 (p side).
-* Sizing: parallel-network pass gates NMOS 0.5 / PMOS 1.0; series-network pass gates twice
-* as wide (NMOS 1.0 / PMOS 2.0, drawn as two fingers) for equal RC on both networks.
+* Sizing (second generation, compact): every pass gate NMOS 0.5 / PMOS 1.0, the series ones too
+* (the series path has twice the resistance of a parallel branch; first generation: 2x wide).
 *
 .SUBCKT gr_crlnand2_core A_N A_P AB_N AB_P B_N B_P BB_N BB_P RA_N RA_P RAB_N RAB_P RB_N RB_P RBB_N RBB_P Y_N Y_P YB_N YB_P TOP BOT VDD VSS
 * S1, S2 / R1, R2: TOP -> Y_N through /A || /B
@@ -15,14 +15,14 @@ MR1P TOP RAB_P Y_N VDD sg13_lv_pmos w=1.0u l=0.13u
 MR2N TOP RBB_N Y_N VSS sg13_lv_nmos w=0.5u l=0.13u
 MR2P TOP RBB_P Y_N VDD sg13_lv_pmos w=1.0u l=0.13u
 * S3, S4 / R3, R4: TOP -> M1 -> YB_N through A then B
-MS3N TOP A_N M1 VSS sg13_lv_nmos w=1.0u l=0.13u
-MS3P TOP A_P M1 VDD sg13_lv_pmos w=2.0u l=0.13u
-MS4N M1 B_N YB_N VSS sg13_lv_nmos w=1.0u l=0.13u
-MS4P M1 B_P YB_N VDD sg13_lv_pmos w=2.0u l=0.13u
-MR3N TOP RA_N M1 VSS sg13_lv_nmos w=1.0u l=0.13u
-MR3P TOP RA_P M1 VDD sg13_lv_pmos w=2.0u l=0.13u
-MR4N M1 RB_N YB_N VSS sg13_lv_nmos w=1.0u l=0.13u
-MR4P M1 RB_P YB_N VDD sg13_lv_pmos w=2.0u l=0.13u
+MS3N TOP A_N M1 VSS sg13_lv_nmos w=0.5u l=0.13u
+MS3P TOP A_P M1 VDD sg13_lv_pmos w=1.0u l=0.13u
+MS4N M1 B_N YB_N VSS sg13_lv_nmos w=0.5u l=0.13u
+MS4P M1 B_P YB_N VDD sg13_lv_pmos w=1.0u l=0.13u
+MR3N TOP RA_N M1 VSS sg13_lv_nmos w=0.5u l=0.13u
+MR3P TOP RA_P M1 VDD sg13_lv_pmos w=1.0u l=0.13u
+MR4N M1 RB_N YB_N VSS sg13_lv_nmos w=0.5u l=0.13u
+MR4P M1 RB_P YB_N VDD sg13_lv_pmos w=1.0u l=0.13u
 * S5, S6 / R5, R6: BOT -> Y_P through /A || /B
 MS5N BOT AB_N Y_P VSS sg13_lv_nmos w=0.5u l=0.13u
 MS5P BOT AB_P Y_P VDD sg13_lv_pmos w=1.0u l=0.13u
@@ -33,14 +33,14 @@ MR5P BOT RAB_P Y_P VDD sg13_lv_pmos w=1.0u l=0.13u
 MR6N BOT RBB_N Y_P VSS sg13_lv_nmos w=0.5u l=0.13u
 MR6P BOT RBB_P Y_P VDD sg13_lv_pmos w=1.0u l=0.13u
 * S7, S8 / R7, R8: BOT -> M2 -> YB_P through A then B
-MS7N BOT A_N M2 VSS sg13_lv_nmos w=1.0u l=0.13u
-MS7P BOT A_P M2 VDD sg13_lv_pmos w=2.0u l=0.13u
-MS8N M2 B_N YB_P VSS sg13_lv_nmos w=1.0u l=0.13u
-MS8P M2 B_P YB_P VDD sg13_lv_pmos w=2.0u l=0.13u
-MR7N BOT RA_N M2 VSS sg13_lv_nmos w=1.0u l=0.13u
-MR7P BOT RA_P M2 VDD sg13_lv_pmos w=2.0u l=0.13u
-MR8N M2 RB_N YB_P VSS sg13_lv_nmos w=1.0u l=0.13u
-MR8P M2 RB_P YB_P VDD sg13_lv_pmos w=2.0u l=0.13u
+MS7N BOT A_N M2 VSS sg13_lv_nmos w=0.5u l=0.13u
+MS7P BOT A_P M2 VDD sg13_lv_pmos w=1.0u l=0.13u
+MS8N M2 B_N YB_P VSS sg13_lv_nmos w=0.5u l=0.13u
+MS8P M2 B_P YB_P VDD sg13_lv_pmos w=1.0u l=0.13u
+MR7N BOT RA_N M2 VSS sg13_lv_nmos w=0.5u l=0.13u
+MR7P BOT RA_P M2 VDD sg13_lv_pmos w=1.0u l=0.13u
+MR8N M2 RB_N YB_P VSS sg13_lv_nmos w=0.5u l=0.13u
+MR8P M2 RB_P YB_P VDD sg13_lv_pmos w=1.0u l=0.13u
 * clamps
 MC1N Y_N YB_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 MC2N YB_N Y_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u

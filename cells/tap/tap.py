@@ -1,6 +1,6 @@
 """Tap cell: substrate tie under VSS, n-well tie under VDD, the four phase tracks."""
-from ..layout import RowCell
+from gilt_ramp.compact import CompactCell
 
 
 def build(variant=None):
-    return RowCell("gr_tap", width_sites=2).finish(ties=True)
+    return CompactCell("gr_tap", width_sites=2).finish(ties=True)

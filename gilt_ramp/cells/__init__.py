@@ -17,6 +17,9 @@ for _k in (1, 2, 3, 4):
     CELLS[f"gr_crlbuf_p{_k}"] = (crl_buf.build, _k, "crl_buf")
     CELLS[f"gr_crlinv_p{_k}"] = (crl_inv.build, _k, "crl_inv")
     CELLS[f"gr_crlnand2_p{_k}"] = (crl_nand2.build, _k, "crl_nand2")
+for _k in (1, 2, 3, 4):     # drive x2: pass gates twice as wide
+    CELLS[f"gr_crlbuf2_p{_k}"] = (lambda k: crl_buf.build(k, drive=2), _k, "crl_buf")
+    CELLS[f"gr_crlinv2_p{_k}"] = (lambda k: crl_inv.build(k, drive=2), _k, "crl_inv")
 CELLS["gr_tap"] = (tap.build, None, "tap")
 CELLS["gr_fill1"] = (fill.build, 1, "fill")
 CELLS["gr_fill2"] = (fill.build, 2, "fill")

@@ -1,0 +1,463 @@
+"""The compact cell engine: CRL cells drawn on the row template of gilt_ramp/template.py.
+
+A cell is a left-to-right list of elements:
+
+* `Block`: a run of gate columns. Each column is four of Magic's devices (n outer, n inner,
+  p inner, p outer) on one poly column per half, so one gate signal X drives the BOT-network NMOS
+  (X_N, outer strip) and the TOP-network NMOS (X_N, inner strip), and likewise X_P both PMOS.
+  Neighbouring columns share diffusion: a block is the diffusion sequence of its TOP network
+  (`inner`, e.g. TOP Y_N TOP YB_N TOP) and of its BOT network (`outer`, e.g. BOT Y_P BOT YB_P BOT),
+  one net a position. Rails are TOP (inner) and BOT (outer) and must sit on the same positions.
+* `Clamps`: the four cross-coupled keepers as two two-device strips sharing their source:
+  `drain1 | gate1 | VSS | gate2 | drain2` (NMOS, at the n outer level) and the same with VDD
+  (PMOS, at the p outer level); drains and gates reach the Metal2 bars by Metal1 stubs.
+
+Wiring (all from template numbers):
+  inner strips  Metal1 strap a position from the n inner strip to the p inner strip; the TOP
+                positions also reach the Metal1 TOP bar under the n inner strip; one Via1..Via3
+                stack at the block end marked `stack` and a Metal4 column to the TOP phase track.
+  outer strips  Via1..Via2 on every outer contact; a rail position (BOT) adds Via3 onto a Metal4
+                bus over the strip; an output or inner node position gets a Metal3 strap from the
+                n outer to the p outer contact. One Metal4 column joins both buses and the BOT track.
+  bars          every other net (outputs, series nodes) runs on a Metal2 bar in the middle band,
+                tracks from template.BAR_TRACKS_Y given by a left-edge pass that respects the
+                Via1 reach of the inner straps, the TOP stacks, and the clamp stubs' order.
+  pins          gate pins are Metal2 pads in the gate rows (one a gate signal), output pins the
+                Metal2 bars; each is also labelled on Metal1 (the kit's LVS reads Metal1 text).
+All coordinates are integers in database units (1 nm).
+"""
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from . import template as T
+from .devices import load
+
+
+def u(x_um: float) -> int:
+    """um -> dbu, on the 5 nm grid."""
+    return int(round(x_um * 200)) * 5
+
+
+class LayoutError(RuntimeError):
+    """A cell description that the template cannot hold (no free bar track, bad block)."""
+
+
+HV = u(T.RULES["V1.a"]) // 2          # 95: half a via
+LAND = HV + u(T.RULES["V1.c1"])       # 145: half-length of a via landing with its end caps
+PITCH = u(T.POSITION_PITCH)
+PAD_HW = u(0.15)                      # Metal2/Metal3 via pads: 0.30 x 0.48 um (Mn.d area)
+PAD_H = u(0.48)
+GPAD_HW = u(0.16)                     # gate contact Metal1 pad, 0.32 x 0.29 um (M1.d area)
+GPAD_H = u(0.29)
+STRAP_HW = u(0.13)                    # Metal1 straps: the contact strips' width
+M3_HW = u(0.10)                       # Metal3 straps / Metal4 columns and buses, 0.20 wide
+BAR_HW = u(0.10)                      # Metal2 bars, 0.20 wide
+M1S, M2S = u(T.RULES["M1.b"]), u(T.RULES["M2.b"])
+ACTS = u(T.RULES["Act.b"])
+DSTUB = (u(0.31), u(0.52))            # clamp drain stub x span, from the device centre outwards
+MIN_METAL_LEN = u(0.72)               # Mn.d at 0.20 um width
+
+
+@dataclass
+class Block:
+    gates: list           # gate signal a column ("A" -> A_N on the n column, A_P on the p column)
+    inner: list           # TOP-network net a position (len(gates) + 1)
+    outer: list           # BOT-network net a position
+    stack: str = "left"   # the end whose TOP position carries the TOP via stack
+
+
+@dataclass
+class Clamps:
+    """Cross-coupled keepers: (gate, drain) of the two NMOS and of the two PMOS."""
+    n: tuple = (("YB_N", "Y_N"), ("Y_N", "YB_N"))
+    p: tuple = (("YB_P", "Y_P"), ("Y_P", "YB_P"))
+
+
+@dataclass
+class Term:
+    net: str
+    x: int
+    kind: str             # "inner" (Via1 on a strap), "outer" (Via2 on a Metal3 strap), "nstub"/"pstub"
+    span: tuple = None    # stubs: (x1, x2) of the Metal1 stub
+    y0: int = None        # stubs: where the stub starts (pad / strip edge)
+
+
+@dataclass
+class Pin:
+    net: str
+    box: db.Box
+    layer: str = "Metal1"
+
+
+class CompactCell:
+    def __init__(self, name: str, width_sites: int = None):
+        self.name = name
+        self.ly = db.Layout()
+        self.ly.dbu = 0.001
+        self.cell = self.ly.create_cell(name)
+        self.width_sites = width_sites
+        self.H = u(T.ROW_HEIGHT)
+        self.pins = []
+        self.terms = []
+        self.obstacles = []       # Metal2 boxes the bars must clear
+        self.gate_pads = {}       # (side, net) -> [x]
+        self.rail_x = []          # outer rail positions (BOT buses)
+        self.join_x = None        # BOT Metal4 column
+        self.stacks = []          # (x) of TOP stacks
+        self.n_devices = 0
+        self.cursor = {"act": u(T.RULES["Act.b"]) // 2, "m1": u(T.RULES["M1.b"]) // 2,
+                       "m2": u(T.RULES["M2.b"]) // 2}
+        self.extent = {"act": 0, "m1": 0, "m2": 0}
+        self.routes = []          # (net, [x], track y) of every bar
+
+    # ---------------------------------------------------------------- primitives
+    def layer(self, lname):
+        return self.ly.layer(*T.LAYERS[lname])
+
+    def box(self, lname, x1, y1, x2, y2):
+        b = db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.cell.shapes(self.layer(lname)).insert(b)
+        return b
+
+    def via(self, lname, x, y):
+        self.box(lname, x - HV, y - HV, x + HV, y + HV)
+
+    def label(self, lname, net, b: db.Box):
+        self.box(lname + ".pin", b.left, b.bottom, b.right, b.top)
+        c = b.center()
+        self.cell.shapes(self.layer(lname + ".text")).insert(db.Text(net, db.Trans(c.x, c.y)))
+        self.pins.append(Pin(net, b, lname))
+
+    def place(self, devname, xc, y_bottom=None, y_top=None):
+        """Copy a Magic device into the cell, gate centred on xc, active bottom (or top) at y.
+        Its NWell and pSD are left out: the row's bands replace them."""
+        dev = load(devname)
+        a = dev.active
+        dy = (y_bottom - a.bottom) if y_bottom is not None else (y_top - a.top)
+        t = db.Trans(xc - a.center().x, dy)
+        for (lay, dt), reg in dev.shapes.items():
+            if (lay, dt) in (T.LAYERS["NWell"], T.LAYERS["pSD"]):
+                continue
+            self.cell.shapes(self.ly.layer(lay, dt)).insert(reg.transformed(t))
+        self.n_devices += 1
+        strips = sorted((s.transformed(t) for s in dev.strips), key=lambda b: b.left)
+        pad = dev.gate_pad.transformed(t) if dev.gate_pad is not None else None
+        return strips, pad, a.transformed(t)
+
+    def _grow(self, act=None, m1=None, m2=None):
+        for k, v in (("act", act), ("m1", m1), ("m2", m2)):
+            if v is not None:
+                self.extent[k] = max(self.extent[k], v)
+
+    # ---------------------------------------------------------------- elements
+    def add(self, el):
+        if isinstance(el, Block):
+            self._block(el)
+        elif isinstance(el, Clamps):
+            self._clamps(el)
+        else:
+            raise LayoutError(f"{self.name}: unknown element {el!r}")
+
+    def _block(self, b: Block):
+        k = len(b.gates)
+        if len(b.inner) != k + 1 or len(b.outer) != k + 1:
+            raise LayoutError(f"{self.name}: a block of {k} gates needs {k + 1} diffusion nets a strip")
+        for i, (ni, no) in enumerate(zip(b.inner, b.outer)):
+            if (ni == "TOP") != (no == "BOT"):
+                raise LayoutError(f"{self.name}: position {i}: TOP and BOT rails must share positions")
+        c = self.cursor
+        x0 = max(c["act"] + u(0.15), c["m1"] + STRAP_HW, c["m2"] + PAD_HW)
+        x0 = -(-x0 // 5) * 5
+        xs = [x0 + i * PITCH for i in range(k + 1)]
+        nI, pI, nO, pO = (tuple(u(v) for v in r) for r in (T.N_INNER, T.P_INNER, T.N_OUTER, T.P_OUTER))
+        for i, g in enumerate(b.gates):
+            gx = xs[i] + PITCH // 2
+            _, npad, _ = self.place("n_out", gx, y_bottom=nO[0])
+            self.place("n_in", gx, y_bottom=nI[0])
+            self.place("p_in", gx, y_top=pI[1])
+            _, ppad, _ = self.place("p_out", gx, y_top=pO[1])
+            pw = u(T.L) // 2
+            self.box("GatPoly", gx - pw, nO[1], gx + pw, nI[0])
+            self.box("GatPoly", gx - pw, pI[1], gx + pw, pO[0])
+            self._gate_pin("n", f"{g}_N", gx, npad)
+            self._gate_pin("p", f"{g}_P", gx, ppad)
+        inset = u(0.07)
+        tops = [x for x, n in zip(xs, b.inner) if n == "TOP"]
+        if not tops:
+            raise LayoutError(f"{self.name}: a block needs a TOP position")
+        bar = tuple(u(v) for v in T.TOP_BAR)
+        for x, ni, no in zip(xs, b.inner, b.outer):
+            # inner strap: n inner contact to p inner contact (TOP positions on down to the bar)
+            self.box("Metal1", x - STRAP_HW, bar[0] if ni == "TOP" else nI[0] + inset, x + STRAP_HW, pI[1] - inset)
+            if ni != "TOP":
+                self.terms.append(Term(ni, x, "inner"))
+            # outer contacts: Via1 + Via2 with 0.30 x 0.48 pads, pads reaching away from the gate rows
+            yn, yp = (u(v) for v in T.OUTER_VIA_Y)
+            for y, away in ((yn, +1), (yp, -1)):
+                self.via("Via1", x, y)
+                self.via("Via2", x, y)
+                p = self.box("Metal2", x - PAD_HW, y - away * LAND, x + PAD_HW, y - away * LAND + away * PAD_H)
+                self.obstacles.append(p)
+                if no == "BOT":
+                    self.box("Metal3", x - PAD_HW, p.bottom, x + PAD_HW, p.top)
+                    self.via("Via3", x, y)
+            if no == "BOT":
+                self.rail_x.append(x)
+            else:
+                self.box("Metal3", x - M3_HW, yn - LAND, x + M3_HW, yp + LAND)
+                self.terms.append(Term(no, x, "outer"))
+                if self.join_x is None:
+                    self.join_x = x
+        self.box("Metal1", tops[0] - STRAP_HW, bar[0], tops[-1] + STRAP_HW, bar[1])
+        end = xs[0] if b.stack == "left" else xs[-1]
+        if b.inner[0 if b.stack == "left" else -1] != "TOP":
+            raise LayoutError(f"{self.name}: the TOP stack end of a block must be a TOP position")
+        ys = u(T.TOP_STACK_Y)
+        self.via("Via1", end, ys)
+        self.via("Via2", end, ys)
+        self.via("Via3", end, ys)
+        for lname in ("Metal2", "Metal3"):
+            p = self.box(lname, end - PAD_HW, ys - LAND, end + PAD_HW, ys - LAND + PAD_H)
+            if lname == "Metal2":
+                self.obstacles.append(p)
+        self.stacks.append(end)
+        c["act"] = xs[-1] + u(0.15) + ACTS
+        c["m1"] = xs[-1] + STRAP_HW + M1S
+        c["m2"] = xs[-1] + PAD_HW + M2S
+        self._grow(act=xs[-1] + u(0.15), m1=xs[-1] + STRAP_HW, m2=xs[-1] + PAD_HW)
+
+    def _gate_pin(self, side, net, gx, pad):
+        """Enlarge the gate contact's Metal1 pad (area), Via1, a Metal2 pin pad in the gate row."""
+        vy = u(T.GATE_VIA_Y[0 if side == "n" else 1])
+        if side == "n":
+            m1 = self.box("Metal1", gx - GPAD_HW, pad.top - GPAD_H, gx + GPAD_HW, pad.top)
+            m2 = db.Box(gx - PAD_HW, vy + LAND - PAD_H, gx + PAD_HW, vy + LAND)
+        else:
+            m1 = self.box("Metal1", gx - GPAD_HW, pad.bottom, gx + GPAD_HW, pad.bottom + GPAD_H)
+            m2 = db.Box(gx - PAD_HW, vy - LAND, gx + PAD_HW, vy - LAND + PAD_H)
+        self.via("Via1", gx, vy)
+        prev = self.gate_pads.setdefault((side, net), [])
+        if prev:
+            if gx - prev[-1][0] != PITCH:
+                raise LayoutError(f"{self.name}: gate {net} on columns that are not neighbours")
+            px, pm1, pm2 = prev[-1]
+            self.box("Metal1", pm1.left, m1.bottom, m1.right, m1.top)       # one pad for both columns
+            m2 = db.Box(pm2.left, m2.bottom, m2.right, m2.top)
+        self.box("Metal2", m2.left, m2.bottom, m2.right, m2.top)
+        prev.append((gx, m1, m2))
+
+    def _clamps(self, c: Clamps):
+        """drain1 | gate1 | VDD/VSS | gate2 | drain2, NMOS at the n outer level, PMOS at the p outer level."""
+        cur = self.cursor
+        half = u(0.285)
+        xc1 = max(cur["act"] + u(0.435), cur["m1"] + DSTUB[1])
+        xc1 = -(-xc1 // 5) * 5
+        xc2 = xc1 + 2 * half
+        nO, pO = (tuple(u(v) for v in r) for r in (T.N_OUTER, T.P_OUTER))
+        for side, pairs, dev in (("n", c.n, "nclamp"), ("p", c.p, "pclamp")):
+            kw = {"y_bottom": nO[0]} if side == "n" else {"y_top": pO[1]}
+            s1, pad1, _ = self.place(dev, xc1, **kw)
+            s2, pad2, _ = self.place(dev, xc2, **kw)
+            src = s1[1]                       # shared source strip between the two devices
+            rail = 0 if side == "n" else self.H
+            self.box("Metal1", src.left, src.bottom if side == "n" else src.top, src.right, rail)
+            kind = f"{side}stub"
+            for (gate, drain), xc, pad, drn, sgn in ((pairs[0], xc1, pad1, s1[0], -1), (pairs[1], xc2, pad2, s2[1], +1)):
+                y0 = pad.top if side == "n" else pad.bottom
+                self.terms.append(Term(gate, xc, kind, (pad.left, pad.right), y0))
+                x1, x2 = sorted((xc + sgn * DSTUB[0], xc + sgn * DSTUB[1]))
+                self.box("Metal1", min(x1, drn.left), drn.bottom, max(x2, drn.right), drn.top)   # strip to stub
+                self.terms.append(Term(drain, (x1 + x2) // 2, kind, (x1, x2), drn.bottom if side == "n" else drn.top))
+        right = xc2 + DSTUB[1]
+        cur["act"] = xc2 + u(0.435) + ACTS
+        cur["m1"] = right + M1S
+        cur["m2"] = 0
+        self._grow(act=xc2 + u(0.435), m1=right)
+
+    # ---------------------------------------------------------------- bars
+    def _route_bars(self, pin_nets):
+        tracks = [u(y) for y in T.BAR_TRACKS_Y]
+        inset = u(0.07)
+        strap_lo = u(T.N_INNER[0]) + inset + LAND
+        strap_hi = u(T.P_INNER[1]) - inset - LAND
+        by_net = {}
+        for t in self.terms:
+            by_net.setdefault(t.net, []).append(t)
+        def extent(ts):
+            return min(t.x for t in ts) - LAND, max(t.x for t in ts) + LAND
+        def ok_track(ts, y):
+            for t in ts:
+                if t.kind == "inner" and not (strap_lo <= y <= strap_hi):
+                    return False
+            return True
+        # clamp nets: n-side ones low, p-side ones high; then by left edge
+        def rank(net):
+            kinds = {t.kind for t in by_net[net]}
+            return 0 if "nstub" in kinds else 2 if "pstub" in kinds else 1
+        order = sorted(by_net, key=lambda n: (extent(by_net[n])[0], rank(n)))
+
+        def fits(net, i, assign):
+            lo, hi = extent(by_net[net])
+            y = tracks[i]
+            if not ok_track(by_net[net], y):
+                return False
+            bar = db.Box(lo, y - BAR_HW, hi, y + BAR_HW)
+            for other, j in assign.items():
+                olo, ohi = extent(by_net[other])
+                if j == i and not (hi + M2S <= olo or lo >= ohi + M2S):
+                    return False
+            if any(bar.enlarged(M2S - 1, M2S - 1).overlaps(o) for o in self.obstacles):
+                return False
+            return self._stubs_ok(net, y, assign, tracks)
+
+        def search(k, assign):
+            """Depth-first over the nets in left-edge order (a cell has a handful of bars)."""
+            if k == len(order):
+                return assign
+            net = order[k]
+            cand = list(range(len(tracks)))
+            if rank(net) == 2:
+                cand.reverse()
+            for i in cand:
+                if fits(net, i, assign):
+                    found = search(k + 1, {**assign, net: i})
+                    if found is not None:
+                        return found
+            return None
+
+        assign = search(0, {})
+        if assign is None:
+            raise LayoutError(f"{self.name}: no assignment of bar tracks for nets {', '.join(order)}")
+        for net, i in assign.items():
+            y = tracks[i]
+            ts = by_net[net]
+            lo, hi = extent(ts)
+            bar = self.box("Metal2", lo, y - BAR_HW, hi, y + BAR_HW)
+            self.routes.append((net, sorted(t.x for t in ts), y))
+            for t in ts:
+                if t.kind == "outer":
+                    self.via("Via2", t.x, y)
+                    continue
+                self.via("Via1", t.x, y)
+                if t.kind in ("nstub", "pstub"):
+                    x1, x2 = t.span
+                    y1, y2 = (t.y0, y + LAND) if t.kind == "nstub" else (y - LAND, t.y0)
+                    self.box("Metal1", x1, y1, x2, y2)
+            if net in pin_nets:
+                self.label("Metal2", net, bar)
+                self._m1_label(net, ts, y)
+
+    def _stubs_ok(self, net, y, assign, tracks):
+        """An n stub (rising to its bar) and a p stub (falling to its bar) on the same x must not
+        overlap: the n bar lies below the p bar with a Metal1 space between the stub ends."""
+        mine = [t for t in self.terms if t.net == net and t.kind in ("nstub", "pstub")]
+        for other, i in assign.items():
+            yo = tracks[i]
+            for t in mine:
+                for o in self.terms:
+                    if o.net != other or o.kind not in ("nstub", "pstub") or o.kind == t.kind:
+                        continue
+                    if o.span[1] + M1S <= t.span[0] or t.span[1] + M1S <= o.span[0]:
+                        continue
+                    yn, yp = (y, yo) if t.kind == "nstub" else (yo, y)
+                    if yp - yn < 2 * LAND + M1S:
+                        return False
+        return True
+
+    def _m1_label(self, net, ts, y):
+        """The kit's LVS reads pin names on Metal1: label the net on a Metal1 shape of its own."""
+        t = ts[0]
+        if t.kind == "inner":
+            b = db.Box(t.x - STRAP_HW, y - LAND, t.x + STRAP_HW, y + LAND)
+        elif t.kind == "outer":
+            yc = u(T.OUTER_VIA_Y[0])
+            b = db.Box(t.x - STRAP_HW, yc - LAND, t.x + STRAP_HW, yc + u(0.05))
+        else:
+            b = db.Box(t.span[0], y - LAND, t.span[1], y + LAND)
+        self.label("Metal1", net, b)
+
+    # ---------------------------------------------------------------- row furniture
+    def finish(self, top_rail=None, bot_rail=None, ties=True, pin_nets=()):
+        """Size the cell, route the bars, draw rails/ties/bands/tracks/phase connections, label."""
+        site = u(T.SITE_WIDTH)
+        e = self.extent
+        need = max(e["act"] + ACTS // 2, e["m1"] + M1S // 2, e["m2"] + M2S // 2) if self.n_devices else 0
+        self._route_bars(set(pin_nets))
+        for b in self.cell.shapes(self.layer("Metal2")).each():
+            need = max(need, b.bbox().right + M2S // 2) if self.n_devices else need
+        sites = self.width_sites or max(1, -(-need // site))
+        if need > sites * site:
+            raise LayoutError(f"{self.name}: needs {need / 1000} um, {sites} sites given")
+        self.W = W = sites * site
+        H = self.H
+        rw = u(T.RAIL_WIDTH) // 2
+        self.label("Metal1", "VSS", self.box("Metal1", 0, -rw, W, rw))
+        self.label("Metal1", "VDD", self.box("Metal1", 0, H - rw, W, H + rw))
+        self.box("NWell", -u(0.24), u(T.NWELL_BOTTOM), W + u(0.24), u(T.NWELL_TOP))
+        # every cell carries the band (also taps and fills), so neighbours' bands merge (pSD.b), and
+        # it reaches 0.10 um beyond the edges (pSD.c of an edge position's active)
+        self.box("pSD", -u(0.10), u(T.PSD_BOTTOM), W + u(0.10), u(T.PSD_TOP))
+        if ties:
+            self._ties()
+        for ph, y in T.PHASE_TRACK_Y.items():
+            hw = u(T.PHASE_TRACK_WIDTH) // 2
+            self.label(T.PHASE_TRACK_LAYER, ph, self.box(T.PHASE_TRACK_LAYER, 0, u(y) - hw, W, u(y) + hw))
+        for (side, net), pads in self.gate_pads.items():
+            if net in pin_nets:
+                gx, m1, m2 = pads[0]
+                self.label("Metal2", net, db.Box(pads[0][2].left, m2.bottom, pads[-1][2].right, m2.top))
+                self.label("Metal1", net, m1)
+        if top_rail:
+            self._phases(top_rail, bot_rail)
+        self.box("prBoundary", 0, 0, W, H)
+        return self
+
+    def _phases(self, top_rail, bot_rail):
+        """TOP: a Metal4 column from each block's stack to the TOP track; BOT: Metal4 buses over the
+        outer strips' rail positions and one Metal4 column joining them to the BOT track."""
+        yt, yb = u(T.PHASE_TRACK_Y[top_rail]), u(T.PHASE_TRACK_Y[bot_rail])
+        ys = u(T.TOP_STACK_Y)
+        for x in self.stacks:
+            lo, hi = min(ys, yt) - LAND, max(ys, yt) + LAND
+            if hi - lo < MIN_METAL_LEN:
+                hi = lo + MIN_METAL_LEN
+            self.box("Metal4", x - M3_HW, lo, x + M3_HW, hi)
+            self.via("Via4", x, yt)
+        yn, yp = (u(v) for v in T.OUTER_VIA_Y)
+        lo, hi = min(self.rail_x) - PAD_HW, max(self.rail_x) + PAD_HW
+        for y in (yn, yp):
+            self.box("Metal4", lo, y - M3_HW, hi, y + M3_HW)
+        x = self.join_x
+        self.box("Metal4", x - M3_HW, yn - M3_HW, x + M3_HW, yp + M3_HW)
+        self.via("Via4", x, yb)
+
+    def _ties(self):
+        """Substrate tie under VSS and n-well tie under VDD, full width, one Cont a site."""
+        W, H = self.W, self.H
+        h = u(0.15)
+        self.box("Activ", 0, -h, W, h)
+        self.box("pSD", -u(0.07), -u(0.30), W + u(0.07), u(0.30))
+        self.box("Activ", 0, H - h, W, H + h)
+        c = u(T.RULES["Cnt.a"]) // 2
+        site = u(T.SITE_WIDTH)
+        for k in range(W // site):
+            x = k * site + site // 2
+            self.box("Cont", x - c, -c, x + c, c)
+            self.box("Cont", x - c, H - c, x + c, H + c)
+
+    # ---------------------------------------------------------------- output
+    def write(self, path):
+        opts = db.SaveLayoutOptions()
+        opts.write_context_info = False
+        self.ly.write(str(path), opts)
+        return path
+
+
+def build(name, elements, variant=None, pin_nets=()):
+    """One cell from its elements; `variant` k ties TOP/BOT to template.PHASE_PAIRS[k]."""
+    cell = CompactCell(name)
+    for el in elements:
+        cell.add(el)
+    top, bot = T.PHASE_PAIRS[variant] if variant else (None, None)
+    return cell.finish(top_rail=top, bot_rail=bot, pin_nets=pin_nets)
