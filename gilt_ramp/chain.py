@@ -10,8 +10,8 @@ Topology (one description, used by both the layout router and the schematic writ
 A signal is four wires: <net>_n, <net>_p (true) and <net>_bn, <net>_bp (complement).
 
 Layout: one row of library cells F_1 I_1 F_2 I_2 ... placed by abutment; every n wire is routed
-in a channel below the row and every p wire in a channel above it (Metal3 trunks on tracks
-given by the left-edge algorithm, Metal4 drops from the cells' pin risers, Via3 where they meet).
+in a channel below the row and every p wire in a channel above it (Metal4 trunks on tracks given
+by the left-edge algorithm, Metal3 columns from the cells' pin access points, Via3 where they meet).
 """
 from dataclasses import dataclass
 
@@ -116,7 +116,12 @@ def verilog(n: int, path=None):
 
 # ----------------------------------------------------------------------------- layout
 def build(n: int = 8):
-    """Place and route the chain; returns (gds path, top cell name, info)."""
+    """Place and route the chain; returns (gds path, top cell name, info).
+
+    Every pin is reached where the cell says (`access`: a Via2 on the pin's Metal2, then a Metal3
+    column to the row edge, down for n wires and up for p wires); the columns meet Metal4 trunks in
+    a channel below (n wires) and above (p wires) the row, tracks by the left-edge algorithm with
+    the complement of a signal kept off the neighbouring track where their spans overlap."""
     name = f"gr_chain{n}"
     boxes = topology(n)
     ly = db.Layout()
@@ -124,21 +129,18 @@ def build(n: int = 8):
     for c in sorted({b.cell for b in boxes}):
         ly.read(str(library.build_cell(c)))
     top = ly.create_cell(name)
-    risers = {}                       # cell -> [(pin, riser box)]
-    for c in {b.cell for b in boxes}:
-        risers[c] = cells.build(c).risers
+    built = {c: cells.build(c) for c in {b.cell for b in boxes}}
     H = u(T.ROW_HEIGHT)
     x = 0
-    drops = {"n": {}, "p": {}}        # channel -> net -> [(x, y_end of riser)]
+    drops = {"n": {}, "p": {}}        # channel -> net -> [(x, y of the pin's Via2)]
     for b in boxes:
         cell = ly.cell(b.cell)
         top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, 0)))
         m = pin_map(b)
-        for pin, rb in risers[b.cell]:
-            net = m[pin]
+        for pin, px, py in built[b.cell].access:
             side = "n" if pin.endswith("_N") else "p"
-            drops[side].setdefault(net, []).append((x + rb.center().x, rb.bottom if side == "n" else rb.top))
-        x += cells.build(b.cell).W
+            drops[side].setdefault(m[pin], []).append((x + px, py))
+        x += built[b.cell].W
     width = x
     L = lambda name: ly.layer(*T.LAYERS[name])
     pins_at = {}
@@ -157,31 +159,37 @@ def build(n: int = 8):
         for net, pts in nets.items():
             xs = [p[0] for p in pts] + ([ext[net]] if net in ext else [])
             spans[net] = (min(xs) - LAND, max(xs) + LAND)
+        twin = lambda net: net.replace("_b", "_") if "_b" in net else net.replace("_", "_b", 1)
         tracks = []
         assign = {}
+        def overlaps(s, used):
+            lo, hi = s
+            return any(not (hi + u(0.21) <= a or lo >= b_ + u(0.21)) for a, b_ in used)
         for net in sorted(spans, key=lambda k: spans[k][0]):
-            lo, hi = spans[net]
-            for k, used in enumerate(tracks):
-                if all(hi + u(0.21) <= a or lo >= b_ + u(0.21) for a, b_ in used):
-                    used.append((lo, hi))
+            k = 0
+            while True:
+                if k == len(tracks):
+                    tracks.append([])
+                neighbours = [o for o, j in assign.items() if abs(j - k) == 1 and o == twin(net)]
+                if not overlaps(spans[net], tracks[k]) and not any(overlaps(spans[net], [spans[o]]) for o in neighbours):
+                    tracks[k].append(spans[net])
                     assign[net] = k
                     break
-            else:
-                tracks.append([(lo, hi)])
-                assign[net] = len(tracks) - 1
+                k += 1
         info["tracks"][side] = len(tracks)
         for net, k in assign.items():
             ty = edge + sign * (FIRST_TRACK + k * TRACK)
             lo, hi = spans[net]
             trunk = db.Box(lo, ty - TRUNK_W // 2, hi, ty + TRUNK_W // 2)
-            top.shapes(L("Metal3")).insert(trunk)
-            top.shapes(L("Metal3.text")).insert(db.Text(net, db.Trans(lo + LAND, ty)))
+            top.shapes(L("Metal4")).insert(trunk)
+            top.shapes(L("Metal4.text")).insert(db.Text(net, db.Trans(lo + LAND, ty)))
             for px, py in nets[net]:
-                y1, y2 = sorted((py, ty + sign * LAND))
-                top.shapes(L("Metal4")).insert(db.Box(px - TRUNK_W // 2, y1, px + TRUNK_W // 2, y2))
+                y1, y2 = sorted((py - sign * LAND, ty + sign * LAND))
+                top.shapes(L("Metal3")).insert(db.Box(px - TRUNK_W // 2, y1, px + TRUNK_W // 2, y2))
+                top.shapes(L("Via2")).insert(db.Box(px - HV, py - HV, px + HV, py + HV))
                 top.shapes(L("Via3")).insert(db.Box(px - HV, ty - HV, px + HV, ty + HV))
             if net in ext:
-                top.shapes(L("Metal3.pin")).insert(trunk)
+                top.shapes(L("Metal4.pin")).insert(trunk)
                 pins_at[net] = trunk
     # top-level labels for the rails and the phases (at the row's left end)
     hw = u(T.PHASE_TRACK_WIDTH) // 2

@@ -411,7 +411,44 @@ class CompactCell:
         if top_rail:
             self._phases(top_rail, bot_rail)
         self.box("prBoundary", 0, 0, W, H)
+        self._access(pin_nets)
         return self
+
+    def _access(self, pin_nets):
+        """Where a router that works in channels above and below the row (the chain) reaches each
+        pin: a Via2 on the pin's Metal2 and a Metal3 column (0.20 wide) from there to the row edge,
+        down for n wires (*_N), up for p wires, clear of every Metal3 shape of the cell and of the
+        other pins' columns. `self.access` = [(net, x, y of the Via2)]."""
+        m3 = db.Region(self.cell.shapes(self.layer("Metal3")))
+        m2 = db.Region(self.cell.shapes(self.layer("Metal2")))
+        used = db.Region()
+        self.access = []
+        edge, step = u(0.105), u(0.005) * 10
+        for p in sorted((p for p in self.pins if p.layer == "Metal2" and p.net in pin_nets),
+                        key=lambda p: (p.box.width(), p.box.left)):
+            down = p.net.endswith("_N")
+            y = p.box.center().y
+            lo, hi = p.box.left + LAND, p.box.right - LAND
+            mid = (lo + hi) // 2 // 5 * 5
+            best = None
+            for k in range(0, (hi - lo) // step + 2):
+                for x in (mid - k * step, mid + k * step):
+                    if not (lo <= x <= hi) or x - M3_HW < edge or x + M3_HW > self.W - edge:
+                        continue
+                    col = db.Box(x - M3_HW, -u(T.RAIL_WIDTH) if down else y - LAND, x + M3_HW,
+                                 y + LAND if down else self.H + u(T.RAIL_WIDTH))
+                    if not (m3 & db.Region(col.enlarged(M2S - 1, M2S - 1))).is_empty():   # M3.b = M2.b
+                        continue
+                    if not (used & db.Region(col.enlarged(M2S - 1, M2S - 1))).is_empty():
+                        continue
+                    best = (x, col)
+                    break
+                if best:
+                    break
+            if best is None:
+                raise LayoutError(f"{self.name}: no Metal3 access column for pin {p.net}")
+            used.insert(best[1])
+            self.access.append((p.net, best[0], y))
 
     def _phases(self, top_rail, bot_rail):
         """TOP: a Metal4 column from each block's stack to the TOP track; BOT: Metal4 buses over the
