@@ -20,7 +20,7 @@ import klayout.db as db
 from . import cells, library
 from . import template as T
 from .env import REPO, build_dir
-from .layout import u
+from .compact import u
 
 WIRES = {"n": ("Y_N", "A_N", "RA_N"), "p": ("Y_P", "A_P", "RA_P"),
          "bn": ("YB_N", "AB_N", "RAB_N"), "bp": ("YB_P", "AB_P", "RAB_P")}

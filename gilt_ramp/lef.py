@@ -1,11 +1,11 @@
 """LEF abstract of every cell, read back from the cell's own GDS (not from the generator).
 
 * SIZE on the template's site; SYMMETRY X (rows flip); CLASS CORE.
-* PIN shapes: a signal's Metal3 access pad (the labelled net of the layout, found by connectivity
-  from the label); the phases are the Metal5 tracks (USE CLOCK); VDD/VSS the Metal1 rails
-  (USE POWER/GROUND).
-* OBS: every other shape on Metal1..Metal4 (the signals' own Metal1/Metal2, inner nodes, the
-  phase via stacks' pads), so a router never reaches into the cell below Metal3.
+* PIN shapes: a signal's Metal2 (gate pads in the gate rows, output bars; the labelled net of the
+  layout, found by connectivity from the label); the phases are the Metal5 tracks (USE CLOCK);
+  VDD/VSS the Metal1 rails (USE POWER/GROUND).
+* OBS: every other shape on Metal1..Metal4 (the signals' own Metal1/Metal3, inner nodes, the
+  phase via stacks' pads and Metal4 buses), so a router reaches a pin by a Via2 from Metal3.
 `check_pins()` compares each LEF pin with the layout shapes it came from.
 """
 from pathlib import Path
@@ -59,7 +59,7 @@ def pin_layers(net):
         return ("Metal1",)
     if net in T.PHASES:
         return (T.PHASE_TRACK_LAYER,)
-    return ("Metal3", "Metal4")
+    return ("Metal2",)
 
 
 def _f(v):
@@ -81,7 +81,7 @@ def macro(name: str) -> str:
         elif net in T.PHASES:
             use, direction, layers = "CLOCK", "INPUT", [T.PHASE_TRACK_LAYER]
         else:
-            use, layers = "SIGNAL", ["Metal3", "Metal4"]
+            use, layers = "SIGNAL", list(pin_layers(net))
             direction = "OUTPUT" if net.startswith("Y") else "INPUT"
         lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         if use in ("POWER", "GROUND"):

@@ -7,7 +7,7 @@ import klayout.db as db
 from . import cells
 from . import template as T
 from .env import build_dir, log
-from .layout import u
+from .compact import u
 
 
 def cell_gds(name: str) -> Path:

@@ -26,24 +26,18 @@ def _layer(ly, name):
 
 
 def metal1_spacing_cut(gds: Path, topcell: str, gap_um: float = 0.12) -> Path:
-    """Caught by the kit's DRC (M1.b = 0.18 um): widen the first gate-input stub of the bottom
-    channel sideways until it stands gap_um from the Metal1 strap beside it."""
+    """Caught by the kit's DRC (M1.b = 0.18 um): widen the first n gate contact pad (gate row by
+    the VSS edge) sideways until it stands gap_um from the next column's pad."""
     ly, c = _open(gds, topcell)
     li = _layer(ly, "Metal1")
     m1 = db.Region(c.shapes(li))
     m1.merge()
-    y = int(round(T.BOTTOM_CHANNEL_Y * 1000))
-    stubs = [p.bbox() for p in m1.each() if p.bbox().bottom <= y <= p.bbox().top and p.bbox().width() < 400
-             and p.bbox().bottom > 200]
-    stub = min(stubs, key=lambda b: b.left)
-    # the NMOS strap right of the stub starts at x = stub.right + ...; grow the stub's pad upwards
-    # and rightwards towards it
-    straps = [p.bbox() for p in m1.each() if p.bbox().bottom > stub.top and p.bbox().left > stub.left
-              and p.bbox().height() > 2000]
-    strap = min(straps, key=lambda b: b.left)
+    y = int(round(T.GATE_VIA_Y[0] * 1000))
+    pads = sorted((p.bbox() for p in m1.each() if p.bbox().bottom <= y <= p.bbox().top
+                   and p.bbox().top < int(T.N_OUTER[0] * 1000) and p.bbox().bottom > 300), key=lambda b: b.left)
+    first, nxt = pads[0], pads[1]
     gap = int(round(gap_um * 1000))
-    c.shapes(li).insert(db.Box(stub.left, stub.bottom, strap.left - gap, stub.top))
-    c.shapes(li).insert(db.Box(strap.left - gap - 160, stub.top, strap.left - gap, strap.bottom + 200))
+    c.shapes(li).insert(db.Box(first.left, first.bottom, nxt.left - gap, first.top))
     return _save(ly, f"{topcell}__m1_spacing")
 
 

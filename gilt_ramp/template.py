@@ -139,11 +139,11 @@ def check_consistency():
         errs.append("phase tracks of neighbouring rows closer than M5.b")
     ys = sorted(PHASE_TRACK_Y.values())
     for a, b in zip(ys, ys[1:]):
-        if b - a - PHASE_TRACK_WIDTH < RULES["M5.b"]:
+        if round(b - a - PHASE_TRACK_WIDTH, 3) < RULES["M5.b"]:
             errs.append("phase tracks closer than M5.b")
-    if N_INNER[0] - N_OUTER[1] < RULES["Act.b"] or P_OUTER[0] - P_INNER[1] < RULES["Act.b"]:
+    if round(min(N_INNER[0] - N_OUTER[1], P_OUTER[0] - P_INNER[1]), 3) < RULES["Act.b"]:
         errs.append("strips closer than Act.b")
-    if NWELL_BOTTOM - N_INNER[1] < RULES["NW.c"] or P_INNER[0] - NWELL_BOTTOM < RULES["NW.d"]:
+    if round(NWELL_BOTTOM - N_INNER[1], 3) < RULES["NW.c"] or round(P_INNER[0] - NWELL_BOTTOM, 3) < RULES["NW.d"]:
         errs.append("NWell edge too close to an active strip")
     if round(N_OUTER[1] - N_OUTER[0], 3) != NMOS_FINGER_W or round(P_INNER[1] - P_INNER[0], 3) != PMOS_FINGER_W:
         errs.append("strip heights differ from the device widths")

@@ -17,7 +17,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import template as T
-from .layout import u
+from .compact import u
 
 
 def _reg(ly, cell, name):

@@ -12,7 +12,7 @@ def render() -> str:
     y = T.PHASE_TRACK_Y
     rows = "\n".join(f"| {ph} | {T.PHASE_TRACK_LAYER} | {y[ph]:.3f} | {T.PHASE_TRACK_WIDTH:.2f} |" for ph in T.PHASES)
     pairs = "\n".join(f"| p{k} | {a} | {b} |" for k, (a, b) in T.PHASE_PAIRS.items())
-    mid = ", ".join(f"{v:.3f}" for v in T.MIDDLE_TRACKS_Y)
+    bars = ", ".join(f"{v:.2f}" for v in T.BAR_TRACKS_Y)
     return f"""# gilt-ramp row template
 
 Generated from `gilt_ramp/template.py` by `gilt-ramp template-doc`; `make test` fails if this
@@ -23,19 +23,28 @@ file and the module disagree. Lengths in um; origin at the cell's lower-left cor
 |---|---|
 | row height H | {T.ROW_HEIGHT:.2f} |
 | site (horizontal pitch; every width is a multiple) | {T.SITE_WIDTH:.2f} ({T.SITE_NAME}) |
-| Metal2 track pitch inside cells | {T.TRACK_PITCH:.2f} |
+| diffusion position pitch in a strip (contacted poly pitch) | {T.POSITION_PITCH:.2f} |
 | VSS rail | Metal1, {T.RAIL_WIDTH:.2f} wide, centred on y = 0 |
 | VDD rail | Metal1, {T.RAIL_WIDTH:.2f} wide, centred on y = H |
 | substrate tie / n-well tie | Activ under each rail, full width (every cell with devices, and gr_tap) |
+| n outer strip (BOT network NMOS, active) | y = {T.N_OUTER[0]:.2f} .. {T.N_OUTER[1]:.2f} |
+| TOP bar (Metal1) | y = {T.TOP_BAR[0]:.2f} .. {T.TOP_BAR[1]:.2f} |
+| n inner strip (TOP network NMOS) | y = {T.N_INNER[0]:.2f} .. {T.N_INNER[1]:.2f} |
 | NWell band | y = {T.NWELL_BOTTOM:.2f} .. {T.NWELL_TOP:.2f}, x = -0.24 .. W + 0.24 |
-| pSD band (PMOS row) | y = {T.PSD_BOTTOM:.2f} .. {T.PSD_TOP:.2f} |
-| NMOS row (active) | y = {T.NMOS_ACTIVE_BOTTOM:.2f} .. {T.NMOS_ACTIVE_TOP:.2f} |
-| PMOS row (active) | y = {T.PMOS_ACTIVE_BOTTOM:.2f} .. {T.PMOS_ACTIVE_TOP:.2f} |
-| bottom channel (n-side gate inputs) | Metal2 track at y = {T.BOTTOM_CHANNEL_Y:.3f} |
-| top channel (p-side gate inputs) | Metal2 track at y = {T.TOP_CHANNEL_Y:.3f} |
-| middle channel tracks (Metal2) | y = {mid} |
-| devices | sg13_lv_nmos / sg13_lv_pmos, L = {T.L} ; pass NMOS {T.NMOS_FINGER_W}, pass PMOS {T.PMOS_FINGER_W}, clamps {T.CLAMP_W} |
+| p inner strip (TOP network PMOS) | y = {T.P_INNER[0]:.2f} .. {T.P_INNER[1]:.2f} |
+| p outer strip (BOT network PMOS) | y = {T.P_OUTER[0]:.2f} .. {T.P_OUTER[1]:.2f} |
+| pSD band (every cell) | y = {T.PSD_BOTTOM:.2f} .. {T.PSD_TOP:.2f}, x = -0.10 .. W + 0.10 |
+| outer-strip via stacks and BOT Metal4 buses | y = {T.OUTER_VIA_Y[0]:.3f}, {T.OUTER_VIA_Y[1]:.3f} |
+| TOP via stack (Via1..Via3, a block's end) | y = {T.TOP_STACK_Y:.2f} |
+| gate pins (Via1 on the gate contacts, Metal2 pads) | y = {T.GATE_VIA_Y[0]:.3f} (n), {T.GATE_VIA_Y[1]:.3f} (p) |
+| Metal2 bar tracks (outputs, inner nodes) | y = {bars} |
+| devices | sg13_lv_nmos / sg13_lv_pmos, L = {T.L} ; pass NMOS {T.NMOS_FINGER_W}, pass PMOS {T.PMOS_FINGER_W} (x2 cells: two columns), clamps {T.CLAMP_W} |
 | DC supply | VDD = {T.VDD} V, for wells, ties and clamps only |
+
+A gate's TOP network (top rail, n outputs) has its NMOS in the n inner strip and its PMOS in the p
+inner strip; its BOT network (bottom rail, p outputs) has them in the outer strips. One poly column
+crosses both strips of a half, so each gate column serves two devices, and pass gates sharing a
+rail share diffusion.
 
 Rows alternate (every other row flipped about x, MX) so that VDD meets VDD and VSS meets VSS,
 as in the kit's own rows.
@@ -63,16 +72,17 @@ edge, 2 x {T.phase_edge_clearance():.2f}; unflipped neighbour: shifted by H), ag
 Each row is fed its phases at its own ends.
 
 ## Pins
-Every signal pin is brought out as a Metal4 riser (0.20 um wide) from a Metal3 access pad over the
-pin's Metal2 bus, ending 0.105 um inside the cell edge: n wires (`*_N`) towards the VSS edge, p
-wires (`*_P`) towards the VDD edge. A block routes them in channels below and above the row
-(Metal3 horizontal, Metal4 vertical); inside a cell Metal3/Metal4 also carry the phases' via-stack
-pads (0.72 x 0.20 um over the rail straps). VDD/VSS are the Metal1 rails, the phases the
-{T.PHASE_TRACK_LAYER} tracks. views/lef/gilt_ramp.lef states exactly these shapes.
+Gate pins are Metal2 pads (0.30 x 0.48 um) in the gate rows, n gates by the VSS edge and p gates by
+the VDD edge; output pins are the Metal2 bars of the middle band. Each pin is also labelled on
+Metal1 (the kit's LVS reads Metal1 text). A router reaches a pin with a Via2 from Metal3; every cell
+states one Metal3 column a pin that is free to the row edge (down for n wires, up for p wires),
+which the chain's channel router uses. VDD/VSS are the Metal1 rails, the phases the
+{T.PHASE_TRACK_LAYER} tracks. views/lef/gilt_ramp.lef states these shapes and every other
+metal and cut as obstruction.
 
 ## Checked
 `gilt_ramp/template_check.py` checks every cell's GDS against these numbers (boundary, rails,
-tracks and their labels, metal within the row, NWell band, Via2 only on a template phase pair).
+tracks and their labels, metal within the row, NWell band, Via4 only on a template phase pair).
 """
 
 

@@ -6,21 +6,30 @@ file and the module disagree. Lengths in um; origin at the cell's lower-left cor
 ## Row
 | quantity | value |
 |---|---|
-| row height H | 5.04 |
+| row height H | 5.88 |
 | site (horizontal pitch; every width is a multiple) | 0.48 (GiltRampSite) |
-| Metal2 track pitch inside cells | 0.42 |
+| diffusion position pitch in a strip (contacted poly pitch) | 0.51 |
 | VSS rail | Metal1, 0.44 wide, centred on y = 0 |
 | VDD rail | Metal1, 0.44 wide, centred on y = H |
 | substrate tie / n-well tie | Activ under each rail, full width (every cell with devices, and gr_tap) |
-| NWell band | y = 2.63 .. 5.43, x = -0.24 .. W + 0.24 |
-| pSD band (PMOS row) | y = 2.74 .. 4.48 |
-| NMOS row (active) | y = 1.00 .. 1.50 |
-| PMOS row (active) | y = 3.04 .. 4.04 |
-| bottom channel (n-side gate inputs) | Metal2 track at y = 0.545 |
-| top channel (p-side gate inputs) | Metal2 track at y = 4.495 |
-| middle channel tracks (Metal2) | y = 1.215, 1.635, 2.055, 2.475, 2.895, 3.315, 3.735 |
-| devices | sg13_lv_nmos / sg13_lv_pmos, L = 0.13 ; pass NMOS 0.5, pass PMOS 1.0, clamps 0.15 |
+| n outer strip (BOT network NMOS, active) | y = 0.83 .. 1.33 |
+| TOP bar (Metal1) | y = 1.44 .. 1.60 |
+| n inner strip (TOP network NMOS) | y = 1.71 .. 2.21 |
+| NWell band | y = 2.52 .. 6.27, x = -0.24 .. W + 0.24 |
+| p inner strip (TOP network PMOS) | y = 2.84 .. 3.84 |
+| p outer strip (BOT network PMOS) | y = 4.05 .. 5.05 |
+| pSD band (every cell) | y = 2.54 .. 5.49, x = -0.10 .. W + 0.10 |
+| outer-strip via stacks and BOT Metal4 buses | y = 1.115, 4.265 |
+| TOP via stack (Via1..Via3, a block's end) | y = 1.90 |
+| gate pins (Via1 on the gate contacts, Metal2 pads) | y = 0.545 (n), 5.335 (p) |
+| Metal2 bar tracks (outputs, inner nodes) | y = 1.76, 2.18, 2.60, 3.02, 3.44 |
+| devices | sg13_lv_nmos / sg13_lv_pmos, L = 0.13 ; pass NMOS 0.5, pass PMOS 1.0 (x2 cells: two columns), clamps 0.15 |
 | DC supply | VDD = 1.2 V, for wells, ties and clamps only |
+
+A gate's TOP network (top rail, n outputs) has its NMOS in the n inner strip and its PMOS in the p
+inner strip; its BOT network (bottom rail, p outputs) has them in the outer strips. One poly column
+crosses both strips of a half, so each gate column serves two devices, and pass gates sharing a
+rail share diffusion.
 
 Rows alternate (every other row flipped about x, MX) so that VDD meets VDD and VSS meets VSS,
 as in the kit's own rows.
@@ -31,10 +40,10 @@ cell, so they are continuous across abutting cells; each cell labels all four.
 
 | phase | layer | centre y | width |
 |---|---|---|---|
-| PHI1 | Metal5 | 1.215 | 0.44 |
-| PHI2 | Metal5 | 2.055 | 0.44 |
-| PHI1B | Metal5 | 2.895 | 0.44 |
-| PHI2B | Metal5 | 3.735 | 0.44 |
+| PHI1 | Metal5 | 1.720 | 0.44 |
+| PHI2 | Metal5 | 2.370 | 0.44 |
+| PHI1B | Metal5 | 3.020 | 0.44 |
+| PHI2B | Metal5 | 3.670 | 0.44 |
 
 A CRL cell connects its top rail (swings up to SET) and its bottom rail (swings down) to one
 pair; the variant suffix names it:
@@ -47,20 +56,21 @@ pair; the variant suffix names it:
 | p4 | PHI2B | PHI2 |
 
 **Never shared with the neighbouring row.** Every track lies at least
-0.99 um from both row edges, so the nearest track of the neighbouring
-row is 1.99 um away (flipped neighbour: mirror image about the shared
-edge, 2 x 0.99; unflipped neighbour: shifted by H), against
+1.50 um from both row edges, so the nearest track of the neighbouring
+row is 3.00 um away (flipped neighbour: mirror image about the shared
+edge, 2 x 1.50; unflipped neighbour: shifted by H), against
 Metal5 spacing 0.21 um: two rows' phase tracks can never touch or merge.
 Each row is fed its phases at its own ends.
 
 ## Pins
-Every signal pin is brought out as a Metal4 riser (0.20 um wide) from a Metal3 access pad over the
-pin's Metal2 bus, ending 0.105 um inside the cell edge: n wires (`*_N`) towards the VSS edge, p
-wires (`*_P`) towards the VDD edge. A block routes them in channels below and above the row
-(Metal3 horizontal, Metal4 vertical); inside a cell Metal3/Metal4 also carry the phases' via-stack
-pads (0.72 x 0.20 um over the rail straps). VDD/VSS are the Metal1 rails, the phases the
-Metal5 tracks. views/lef/gilt_ramp.lef states exactly these shapes.
+Gate pins are Metal2 pads (0.30 x 0.48 um) in the gate rows, n gates by the VSS edge and p gates by
+the VDD edge; output pins are the Metal2 bars of the middle band. Each pin is also labelled on
+Metal1 (the kit's LVS reads Metal1 text). A router reaches a pin with a Via2 from Metal3; every cell
+states one Metal3 column a pin that is free to the row edge (down for n wires, up for p wires),
+which the chain's channel router uses. VDD/VSS are the Metal1 rails, the phases the
+Metal5 tracks. views/lef/gilt_ramp.lef states these shapes and every other
+metal and cut as obstruction.
 
 ## Checked
 `gilt_ramp/template_check.py` checks every cell's GDS against these numbers (boundary, rails,
-tracks and their labels, metal within the row, NWell band, Via2 only on a template phase pair).
+tracks and their labels, metal within the row, NWell band, Via4 only on a template phase pair).
