@@ -145,7 +145,12 @@ def lvs_netgen(gds: Path, cdl: Path, topcell: str, run_dir: Path, device_free=Fa
         return Result(False, f"netgen: pin lists differ (see {out})")
     if "Property errors" in text:
         return Result(False, f"netgen: property errors (see {out})")
-    if "match uniquely" in text and "do not match" not in text.split("Final result")[-1]:
+    final = text.split("Final result")[-1] if "Final result" in text else ""
+    if "port errors" in text or "failed pin matching" in final:
+        # a pin on a different node than in the schematic (e.g. a gate cut off its pin's pad):
+        # netgen still says "match uniquely", with port errors
+        return Result(False, f"netgen: pins do not match (port errors, see {out})")
+    if "match uniquely" in text and "do not match" not in final:
         return Result(True, "match uniquely")
     return Result(False, f"netgen: circuits do not match (see {out})")
 

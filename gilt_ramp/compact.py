@@ -75,6 +75,19 @@ class Clamps:
 
 
 @dataclass
+class Clear:
+    """A clear of one wire: two keeper-size devices in series from `wire` to the rail (NMOS to VSS
+    for side "n", PMOS to VDD for "p"), gated by two phases. `phases` are offsets in
+    template.PHASES order from the cell's top rail (0 = top rail itself, 2 = its bottom rail), so
+    the clear conducts only while both are on: between the cell's RESET and its next SET.
+    `drain` is the end ("left"/"right") where the wire's stub rises (towards the cell's blocks)."""
+    side: str
+    wire: str
+    phases: tuple
+    drain: str = "right"
+
+
+@dataclass
 class Term:
     net: str
     x: int
@@ -105,6 +118,7 @@ class CompactCell:
         self.rail_x = []          # outer rail positions (BOT buses)
         self.join_x = None        # BOT Metal4 column
         self.stacks = []          # (x) of TOP stacks
+        self.phase_gates = []     # (x, y of the Via2, phase offset from the top rail) of clear gates
         self.n_devices = 0
         self.cursor = {"act": u(T.RULES["Act.b"]) // 2, "m1": u(T.RULES["M1.b"]) // 2,
                        "m2": u(T.RULES["M2.b"]) // 2}
@@ -156,6 +170,8 @@ class CompactCell:
             self._block(el)
         elif isinstance(el, Clamps):
             self._clamps(el)
+        elif isinstance(el, Clear):
+            self._clear(el)
         else:
             raise LayoutError(f"{self.name}: unknown element {el!r}")
 
@@ -274,6 +290,48 @@ class CompactCell:
         cur["m1"] = right + M1S
         cur["m2"] = 0
         self._grow(act=xc2 + u(0.435), m1=right)
+
+    def _clear(self, c: Clear):
+        """wire | phase a | m | phase b | rail, keeper devices at 0.57 um, their active in the gate-row
+        band (under the bars' band), gate contacts towards the middle; each gate reaches its phase
+        track by Via1/Via2 pads and a Metal3 column (the bars cross it on Metal2), then Via3/Via4."""
+        cur = self.cursor
+        half = u(0.285)
+        n = c.side == "n"
+        x0 = max(cur["act"] + u(0.435), cur["m1"] + (DSTUB[1] if c.drain == "left" else u(0.415)))
+        x0 = -(-x0 // 5) * 5
+        xs = (x0, x0 + 2 * half)          # the two device centres
+        dev = "nclamp" if n else "pclamp"
+        act_edge = u(0.50 if n else 0.60)  # active near the row edge (inside pSD by 0.21 on the p side)
+        kw = {"y_bottom": act_edge} if n else {"y_top": self.H - act_edge}
+        (sa, pad_a, _), (sb, pad_b, _) = (self.place(dev, x, **kw) for x in xs)
+        strips = [sa[0], sa[1], sb[1]]    # left, middle (series node), right
+        wire_s, rail_s = (strips[2], strips[0]) if c.drain == "right" else (strips[0], strips[2])
+        rail = 0 if n else self.H
+        self.box("Metal1", rail_s.left, rail_s.bottom if n else rail_s.top, rail_s.right, rail)
+        m = strips[1]                     # the series node: Metal1 grown away from the gate pads (M1.d)
+        self.box("Metal1", m.left, u(0.40) if n else m.bottom - u(0.03), m.right, m.top + u(0.03) if n else self.H - u(0.40))
+        sgn = +1 if c.drain == "right" else -1
+        xc = xs[1] if c.drain == "right" else xs[0]
+        x1, x2 = sorted((xc + sgn * DSTUB[0], xc + sgn * DSTUB[1]))
+        self.box("Metal1", min(x1, wire_s.left), wire_s.bottom, max(x2, wire_s.right), wire_s.top)
+        self.terms.append(Term(c.wire, (x1 + x2) // 2, f"{c.side}stub", (x1, x2), wire_s.bottom if n else wire_s.top))
+        for x, pad, off in zip(xs, (pad_a, pad_b), c.phases):
+            vy = pad.bottom + LAND if n else pad.top - LAND
+            self.box("Metal1", x - GPAD_HW, vy - LAND, x + GPAD_HW, vy - LAND + u(0.30)) if n else \
+                self.box("Metal1", x - GPAD_HW, vy + LAND - u(0.30), x + GPAD_HW, vy + LAND)
+            self.via("Via1", x, vy)
+            self.via("Via2", x, vy)
+            p = self.box("Metal2", x - PAD_HW, vy - LAND, x + PAD_HW, vy - LAND + PAD_H) if n else \
+                self.box("Metal2", x - PAD_HW, vy + LAND - PAD_H, x + PAD_HW, vy + LAND)
+            self.obstacles.append(p)
+            self.phase_gates.append((x, vy, off))
+        right = max(xs[1] + u(0.435), x2 if c.drain == "right" else 0)
+        cur["act"] = xs[1] + u(0.435) + ACTS
+        cur["m1"] = max(xs[1] + u(0.415), x2 if c.drain == "right" else 0) + M1S
+        cur["m2"] = xs[1] + PAD_HW + M2S
+        self._grow(act=xs[1] + u(0.435), m1=max(xs[1] + u(0.415), x2 if c.drain == "right" else 0),
+                   m2=xs[1] + PAD_HW)
 
     # ---------------------------------------------------------------- bars
     def _route_bars(self, pin_nets):
@@ -468,6 +526,16 @@ class CompactCell:
         x = self.join_x
         self.box("Metal4", x - M3_HW, yn - M3_HW, x + M3_HW, yp + M3_HW)
         self.via("Via4", x, yb)
+        i = T.PHASES.index(top_rail)
+        for x, vy, off in self.phase_gates:
+            y = u(T.PHASE_TRACK_Y[T.PHASES[(i + off) % 4]])
+            lo, hi = min(vy, y) - LAND, max(vy, y) + LAND
+            if hi - lo < MIN_METAL_LEN:
+                lo, hi = (lo, lo + MIN_METAL_LEN) if y > vy else (hi - MIN_METAL_LEN, hi)
+            self.box("Metal3", x - M3_HW, lo, x + M3_HW, hi)
+            self.via("Via3", x, y)
+            self.box("Metal4", x - PAD_HW, y - PAD_H // 2, x + PAD_HW, y + PAD_H // 2)
+            self.via("Via4", x, y)
 
     def _ties(self):
         """Substrate tie under VSS and n-well tie under VDD, full width, one Cont a site."""

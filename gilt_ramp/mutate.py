@@ -219,20 +219,22 @@ def halve_liberty_delay(lib_text: str, cell: str = "gr_crlbuf_p1", pin: str = "Y
     return "\n".join(out) + "\n"
 
 
-def cut_inner_node_layout(gds: Path, topcell: str, net: str = "M1", gap_um: float = 0.30) -> Path:
-    """Caught by both LVS and by the extracted ngspice-vs-Verilog check: the Metal2 bus of an inner
-    node (default the NAND2's series node M1, which has no label) cut between its first two
-    terminals, so the SET pass gate of A no longer reaches the one of B."""
-    from . import cells
-    routes = [r for r in cells.build(topcell).routes if r[0] == net]
-    if not routes:
-        raise ValueError(f"{topcell} has no Metal2 bus for {net}")
-    _, xs, ty = routes[0]
-    xc = (xs[0] + xs[1]) // 2
+def cut_inner_node_layout(gds: Path, topcell: str, net: str = "YB_N", gap_um: float = 0.20) -> Path:
+    """Caught by both LVS and by the extracted ngspice-vs-Verilog check: the Metal1 strap that joins
+    an output's n inner diffusion to its Metal2 bar (default the NAND2's AND output YB_N, at the
+    series network's output position) cut just above the n inner strip, so the NMOS half of the
+    TOP network no longer reaches the output (it cannot return to 0 V through the PMOS alone)."""
+    from . import cells, template as T
+    built = cells.build(topcell)
+    terms = [t for t in built.terms if t.net == net and t.kind == "inner"]
+    if not terms:
+        raise ValueError(f"{topcell} has no inner strap for {net}")
+    x = terms[0].x
+    y = int(round((T.N_INNER[1] + 0.12) * 1000))
     g = int(round(gap_um * 1000)) // 2
     ly, c = _open(gds, topcell)
-    li = _layer(ly, "Metal2")
-    cut = db.Region(db.Box(xc - g, ty - 1000, xc + g, ty + 1000))
+    li = _layer(ly, "Metal1")
+    cut = db.Region(db.Box(x - 200, y - g, x + 200, y + g))
     r = db.Region(c.shapes(li)) - cut
     c.shapes(li).clear()
     c.shapes(li).insert(r)

@@ -25,3 +25,24 @@ module gr_crlbuf_p4 (input A_N, A_P, AB_N, AB_P, RA_N, RA_P, RAB_N, RAB_P, PHI1,
   gr_crlbuf_core c (.A_N(A_N), .A_P(A_P), .AB_N(AB_N), .AB_P(AB_P), .RA_N(RA_N), .RA_P(RA_P),
     .RAB_N(RAB_N), .RAB_P(RAB_P), .TOP(PHI2B), .BOT(PHI2), .Y_N(Y_N), .Y_P(Y_P), .YB_N(YB_N), .YB_P(YB_P));
 endmodule
+// Drive x2 (pass gates twice as wide): the same function.
+module gr_crlbuf2_p1 (input A_N, A_P, AB_N, AB_P, RA_N, RA_P, RAB_N, RAB_P, PHI1, PHI2, PHI1B, PHI2B,
+                      output Y_N, Y_P, YB_N, YB_P, inout VDD, VSS);
+  gr_crlbuf_p1 x1 (.A_N(A_N), .A_P(A_P), .AB_N(AB_N), .AB_P(AB_P), .RA_N(RA_N), .RA_P(RA_P), .RAB_N(RAB_N), .RAB_P(RAB_P),
+    .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B), .Y_N(Y_N), .Y_P(Y_P), .YB_N(YB_N), .YB_P(YB_P), .VDD(VDD), .VSS(VSS));
+endmodule
+module gr_crlbuf2_p2 (input A_N, A_P, AB_N, AB_P, RA_N, RA_P, RAB_N, RAB_P, PHI1, PHI2, PHI1B, PHI2B,
+                      output Y_N, Y_P, YB_N, YB_P, inout VDD, VSS);
+  gr_crlbuf_p2 x1 (.A_N(A_N), .A_P(A_P), .AB_N(AB_N), .AB_P(AB_P), .RA_N(RA_N), .RA_P(RA_P), .RAB_N(RAB_N), .RAB_P(RAB_P),
+    .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B), .Y_N(Y_N), .Y_P(Y_P), .YB_N(YB_N), .YB_P(YB_P), .VDD(VDD), .VSS(VSS));
+endmodule
+module gr_crlbuf2_p3 (input A_N, A_P, AB_N, AB_P, RA_N, RA_P, RAB_N, RAB_P, PHI1, PHI2, PHI1B, PHI2B,
+                      output Y_N, Y_P, YB_N, YB_P, inout VDD, VSS);
+  gr_crlbuf_p3 x1 (.A_N(A_N), .A_P(A_P), .AB_N(AB_N), .AB_P(AB_P), .RA_N(RA_N), .RA_P(RA_P), .RAB_N(RAB_N), .RAB_P(RAB_P),
+    .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B), .Y_N(Y_N), .Y_P(Y_P), .YB_N(YB_N), .YB_P(YB_P), .VDD(VDD), .VSS(VSS));
+endmodule
+module gr_crlbuf2_p4 (input A_N, A_P, AB_N, AB_P, RA_N, RA_P, RAB_N, RAB_P, PHI1, PHI2, PHI1B, PHI2B,
+                      output Y_N, Y_P, YB_N, YB_P, inout VDD, VSS);
+  gr_crlbuf_p4 x1 (.A_N(A_N), .A_P(A_P), .AB_N(AB_N), .AB_P(AB_P), .RA_N(RA_N), .RA_P(RA_P), .RAB_N(RAB_N), .RAB_P(RAB_P),
+    .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B), .Y_N(Y_N), .Y_P(Y_P), .YB_N(YB_N), .YB_P(YB_P), .VDD(VDD), .VSS(VSS));
+endmodule
