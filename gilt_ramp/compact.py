@@ -302,7 +302,7 @@ class CompactCell:
         x0 = -(-x0 // 5) * 5
         xs = (x0, x0 + 2 * half)          # the two device centres
         dev = "nclamp" if n else "pclamp"
-        act_edge = u(0.50 if n else 0.60)  # active near the row edge (inside pSD by 0.21 on the p side)
+        act_edge = u(0.60 if n else 0.70)  # gates 0.30 um from the tie's pSD (pSD.j) / inside the band's (pSD.i)
         kw = {"y_bottom": act_edge} if n else {"y_top": self.H - act_edge}
         (sa, pad_a, _), (sb, pad_b, _) = (self.place(dev, x, **kw) for x in xs)
         strips = [sa[0], sa[1], sb[1]]    # left, middle (series node), right
@@ -318,12 +318,14 @@ class CompactCell:
         self.terms.append(Term(c.wire, (x1 + x2) // 2, f"{c.side}stub", (x1, x2), wire_s.bottom if n else wire_s.top))
         for x, pad, off in zip(xs, (pad_a, pad_b), c.phases):
             vy = pad.bottom + LAND if n else pad.top - LAND
-            self.box("Metal1", x - GPAD_HW, vy - LAND, x + GPAD_HW, vy - LAND + u(0.30)) if n else \
-                self.box("Metal1", x - GPAD_HW, vy + LAND - u(0.30), x + GPAD_HW, vy + LAND)
+            # the pad keeps the contact's 0.26 width (drain stub 0.18 away) and grows along y (M1.d)
+            self.box("Metal1", x - STRAP_HW, vy - LAND, x + STRAP_HW, vy - LAND + u(0.35)) if n else \
+                self.box("Metal1", x - STRAP_HW, vy + LAND - u(0.35), x + STRAP_HW, vy + LAND)
             self.via("Via1", x, vy)
             self.via("Via2", x, vy)
-            p = self.box("Metal2", x - PAD_HW, vy - LAND, x + PAD_HW, vy - LAND + PAD_H) if n else \
-                self.box("Metal2", x - PAD_HW, vy + LAND - PAD_H, x + PAD_HW, vy + LAND)
+            # Metal2 pad reaching towards the row edge, clear of the lowest/highest bar track
+            p = self.box("Metal2", x - PAD_HW, vy + LAND - PAD_H, x + PAD_HW, vy + LAND) if n else \
+                self.box("Metal2", x - PAD_HW, vy - LAND, x + PAD_HW, vy - LAND + PAD_H)
             self.obstacles.append(p)
             self.phase_gates.append((x, vy, off))
         right = max(xs[1] + u(0.435), x2 if c.drain == "right" else 0)

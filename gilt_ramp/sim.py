@@ -128,7 +128,7 @@ class Timing:
 
 def signal_names(name):
     fam = cells.family(name)
-    ins = ["A"] if fam in ("crl_buf", "crl_inv") else ["A", "B"]
+    ins = ["A"] if fam in ("crl_buf", "crl_inv", "crl_sink") else ["A", "B"]
     return ins
 
 
@@ -140,19 +140,38 @@ def wires(sig, value, idle=False):
 
 
 def steps_for(name, vectors):
-    """Digital level of every driven pin at the end of each step, and the sample points."""
+    """Digital level of every driven pin at the end of each step, and the sample points.
+
+    A pipeline end (gr_crlsink) has no RESET inputs: its SET input leaves while its rails are up
+    (the box before it resets), its rails fall with the outputs still asserted, and a clear step
+    (the phase after TOP high, the phase before TOP low) returns them to rest; "R" samples it."""
     top, bot = T.PHASE_PAIRS[int(name[-1])]
-    others = [p for p in T.PHASES if p not in (top, bot)]
+    i = T.PHASES.index(top)
+    nxt, prv = T.PHASES[(i + 1) % 4], T.PHASES[(i + 3) % 4]
     sigs = signal_names(name)
+    sink = cells.family(name) == "crl_sink"
     steps, samples = [], []
-    def state(vec, set_valid, reset_valid, up):
+    def state(vec, set_valid, reset_valid, up, clear=False):
         d = {}
         for s, v in zip(sigs, vec):
             d.update(wires(s, v, idle=not set_valid))
-            d.update(wires("R" + s, v, idle=not reset_valid))
+            if not sink:
+                d.update(wires("R" + s, v, idle=not reset_valid))
         d[top], d[bot] = (1, 0) if up else (0, 1)
-        d[others[0]], d[others[1]] = 0, 1
+        d[nxt], d[prv] = (1, 0) if clear else (0, 1)
         return d
+    if sink:
+        for vec in vectors:
+            seq = [state(vec, False, False, False), state(vec, True, False, False), state(vec, True, False, True),
+                   state(vec, False, False, True), state(vec, False, False, False),
+                   state(vec, False, False, False, clear=True), state(vec, False, False, False)]
+            for k, st in enumerate(seq):
+                steps.append(st)
+                if k == 2:
+                    samples.append(("S", vec, len(steps) - 1))
+                if k == 5:
+                    samples.append(("R", vec, len(steps) - 1))
+        return steps, samples
     for vec in vectors:
         seq = [state(vec, False, False, False), state(vec, True, False, False), state(vec, True, False, True),
                state(vec, False, True, True), state(vec, False, True, False), state(vec, False, False, False)]
@@ -331,7 +350,7 @@ def simulate_cell(name, corner="tt", temp=27, tm: Timing = None, netlist: Path =
     import numpy as np
     temp = check_corner_temp(corner, temp)
     fam = cells.family(name)
-    if fam not in ("crl_buf", "crl_inv", "crl_nand2"):
+    if fam not in ("crl_buf", "crl_inv", "crl_nand2", "crl_sink"):
         raise SimError(f"{name} has no logic to simulate (tap/fill: see the DC test)")
     tm = tm or Timing()
     netlist = netlist or pex_netlist(name)

@@ -109,6 +109,10 @@ PHASE_PAIRS = {           # CRL cell variant -> (top rail, bottom rail)
     4: ("PHI2B", "PHI2"),
 }
 
+# --- a pipeline-end cell (sink box) ties its own pair as rails and gates its clears with the other
+#     two phases, so it reaches all four tracks (template checker T6)
+PIPELINE_END_CELLS = ("gr_crlsink",)
+
 # --- tap rule: every CRL device lies within this distance of a tap (kit LU.a/LU.b = 20 um)
 MAX_TAP_DISTANCE = 20.0
 

@@ -10,7 +10,7 @@ Rules checked (each violation is one line of text):
                 (y in [-RAIL/2, H + RAIL/2]), so a neighbouring row never shares a phase
   T5 wells      NWell covers [0, W] x [NWELL_BOTTOM, H]
   T6 vias       Via4 only on phase tracks; a CRL cell ties exactly two phases (one pair of
-                template.PHASE_PAIRS)
+                template.PHASE_PAIRS), a pipeline end (template.PIPELINE_END_CELLS) all four
 """
 from pathlib import Path
 
@@ -94,6 +94,8 @@ def check(gds: Path, topcell: str):
     has_devices = not _reg(ly, c, "GatPoly").is_empty()
     if has_devices:
         pairs = [sorted(p) for p in T.PHASE_PAIRS.values()]
+        if topcell.startswith(T.PIPELINE_END_CELLS):
+            pairs = [sorted(T.PHASES)]
         if tied not in pairs:
             errs.append(f"T6 CRL cell tied to phases {tied}, not one of the template's pairs")
     elif tied:

@@ -10,7 +10,7 @@ from pathlib import Path
 CELLS_DIR = Path(__file__).resolve().parent.parent.parent / "cells"
 __path__ = list(__path__) + sorted(str(d) for d in CELLS_DIR.iterdir() if (d / f"{d.name}.py").exists())
 
-from . import crl_buf, crl_inv, crl_nand2, fill, tap  # noqa: E402  (after the path is set)
+from . import crl_buf, crl_inv, crl_nand2, crl_sink, fill, tap  # noqa: E402  (after the path is set)
 
 CELLS = {}
 for _k in (1, 2, 3, 4):
@@ -20,6 +20,8 @@ for _k in (1, 2, 3, 4):
 for _k in (1, 2, 3, 4):     # drive x2: pass gates twice as wide
     CELLS[f"gr_crlbuf2_p{_k}"] = (lambda k: crl_buf.build(k, drive=2), _k, "crl_buf")
     CELLS[f"gr_crlinv2_p{_k}"] = (lambda k: crl_inv.build(k, drive=2), _k, "crl_inv")
+for _k in (1, 2, 3, 4):     # the end of a pipeline (sink box with clears)
+    CELLS[f"gr_crlsink_p{_k}"] = (crl_sink.build, _k, "crl_sink")
 CELLS["gr_tap"] = (tap.build, None, "tap")
 CELLS["gr_fill1"] = (fill.build, 1, "fill")
 CELLS["gr_fill2"] = (fill.build, 2, "fill")
