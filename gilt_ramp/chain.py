@@ -48,13 +48,30 @@ class Box:
     out: str
 
 
-def topology(n: int):
+END = "sink"     # the end of the pipeline: "sink" (gr_crlsink, issue 13) or "self" (paper fig. 4)
+
+
+def variant_s(n):
+    """The sink after stage n: one phase pair later than I_n."""
+    return (n + 1) % 4 + 1
+
+
+def topology(n: int, end: str = None):
+    """The chain's boxes in row order. end="sink": I_N resets from a sink box S (gr_crlsink, SET
+    network and clears, no RESET inputs) whose SET input is y_N and whose output is z; end="self":
+    I_N resets itself from y_N (fig. 4)."""
+    end = end or END
     if n < 1:
         raise ValueError("a chain needs at least one stage")
+    if end not in ("sink", "self"):
+        raise ValueError(f"unknown chain end '{end}' (sink or self)")
     boxes = []
     for j in range(1, n + 1):
         boxes.append(Box(f"F{j}", f"gr_crlbuf_p{variant_f(j)}", f"x{j - 1}", f"y{j}", f"x{j}"))
-        boxes.append(Box(f"I{j}", f"gr_crlbuf_p{variant_i(j)}", f"x{j}", f"y{j + 1}" if j < n else f"y{n}", f"y{j}"))
+        last = f"z" if end == "sink" else f"y{n}"
+        boxes.append(Box(f"I{j}", f"gr_crlbuf_p{variant_i(j)}", f"x{j}", f"y{j + 1}" if j < n else last, f"y{j}"))
+    if end == "sink":
+        boxes.append(Box("S", f"gr_crlsink_p{variant_s(n)}", f"y{n}", None, "z"))
     return boxes
 
 
@@ -64,7 +81,8 @@ def pin_map(box: Box):
     for w, (yo, a, ra) in WIRES.items():
         m[yo] = f"{box.out}_{w}"
         m[a] = f"{box.set_in}_{w}"
-        m[ra] = f"{box.reset_in}_{w}"
+        if box.reset_in is not None:
+            m[ra] = f"{box.reset_in}_{w}"
     return m
 
 
@@ -84,10 +102,10 @@ def schematic(n: int, path=None):
         lines.append(f".INCLUDE {cells.schematic(f)}")
     pins = ports(n) + list(T.PHASES) + ["VDD", "VSS"]
     lines.append(f".SUBCKT {name} {' '.join(pins)}")
-    cell_pins = ["A_N", "A_P", "AB_N", "AB_P", "RA_N", "RA_P", "RAB_N", "RAB_P", "Y_N", "Y_P", "YB_N", "YB_P",
-                 "PHI1", "PHI2", "PHI1B", "PHI2B", "VDD", "VSS"]
+    from .sim import ports_in
     for b in topology(n):
         m = pin_map(b)
+        cell_pins = ports_in(cells.schematic(b.cell).read_text(), b.cell)
         lines.append(f"X{b.name} {' '.join(m.get(p, p) for p in cell_pins)} {b.cell}")
     lines.append(".ENDS")
     path.write_text("\n".join(lines) + "\n")
@@ -296,7 +314,7 @@ def simulate(bits, corner="tt", temp=27, stages=8, t_ramp=DEFAULT_RAMP, netlist=
     # start-up: every box output at its idle level
     ic = []
     for j in range(1, stages + 1):
-        for net in (f"x{j}", f"y{j}"):
+        for net in (f"x{j}", f"y{j}") + (("z",) if j == stages and _has_sink(stages) else ()):
             pre = "" if net == f"x{stages}" else "xchain."      # inner nets live inside the subckt
             ic += [f"v({pre}{net}_n)=0", f"v({pre}{net}_bn)=0", f"v({pre}{net}_p)={vdd}", f"v({pre}{net}_bp)={vdd}"]
     lines.append(".ic " + " ".join(ic))
@@ -304,7 +322,7 @@ def simulate(bits, corner="tt", temp=27, stages=8, t_ramp=DEFAULT_RAMP, netlist=
     out = folder / "wave.txt"
     xo = f"x{stages}"
     inner = [f"v(xchain.{net}_{w})" for j in range(1, stages + 1) for net in (f"x{j}", f"y{j}") for w in WIRES
-             if net != xo]
+             if net != xo] + ([f"v(xchain.z_{w})" for w in WIRES] if _has_sink(stages) else [])
     save = [f"v({xo}_{w})" for w in WIRES] + ["v(phi1)", "v(phi2)", "v(phi1b)", "v(phi2b)", "v(x0_n)", "v(x0_bn)"] + \
            [f"i(v{p})" for p in ("phi1", "phi2", "phi1b", "phi2b", "vdd")] + inner
     lines += [f".tran {t_ramp / 25:.4e} {t_stop:.5e}",
@@ -334,6 +352,10 @@ def simulate(bits, corner="tt", temp=27, stages=8, t_ramp=DEFAULT_RAMP, netlist=
     return run
 
 
+def _has_sink(stages):
+    return any(b.name == "S" for b in topology(stages))
+
+
 def hold_violations(run, w, t, th):
     """Every box, every bit: over its SET window (top rail up, until it starts down) the two wires
     it does not drive must stay within 5 % of VDD of rest on the side of their gates' threshold
@@ -342,8 +364,11 @@ def hold_violations(run, w, t, th):
     import numpy as np
     vdd, band, P, tr = T.VDD, 0.05 * T.VDD, run.period, run.t_ramp
     bad = []
-    for j in range(1, run.stages + 1):
-        for box, net, lag in ((f"F{j}", f"x{j}", j - 1), (f"I{j}", f"y{j}", j)):
+    boxes = [((f"F{j}", f"x{j}", j - 1), (f"I{j}", f"y{j}", j)) for j in range(1, run.stages + 1)]
+    if _has_sink(run.stages):
+        boxes.append((("S", "z", run.stages + 1),))
+    for group in boxes:
+        for box, net, lag in group:
             key = (lambda x: f"v({net}_{x})") if net == f"x{run.stages}" else (lambda x: f"v(xchain.{net}_{x})")
             for k, b in enumerate(run.bits):
                 t0 = P + k * P + lag * P / 4
