@@ -16,7 +16,7 @@ def render() -> str:
     rule = "|---|" + "---|" * S.SLOTS_PER_PERIOD
     rows = "\n".join(f"| {ph} | " + " | ".join(str(x) for x in seq[ph]) + " |" for ph in T.PHASES)
     levels = "\n".join(f"| T{k} | {S.tank_level(k):.3f} |" for k in range(1, n))
-    cells = "\n".join(f"| {c} | TG, NMOS {f} x {T.NMOS_FINGER_W} um, PMOS {f} x {T.PMOS_FINGER_W} um, L {T.L} um |"
+    cells = "\n".join(f"| {c} | TG, NMOS {2 * f} x {T.NMOS_FINGER_W} um, PMOS {2 * f} x {T.PMOS_FINGER_W} um, L {T.L} um |"
                       for c, f in S.SWITCH_CELLS.items())
     return f"""# gilt-ramp stepwise power-clock driver
 

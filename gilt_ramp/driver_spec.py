@@ -66,10 +66,9 @@ def period(t_ramp=T_RAMP):
 
 
 # --- switches: transmission gates on the template row (cells/drv_switch)
-SWITCH_CELL = "gr_drvsw1"    # the line switches: one TG, NMOS 0.5 um || PMOS 1.0 um (template fingers)
-SWITCH_CELLS = {             # cell -> fingers of each device (NMOS W = fingers x template.NMOS_FINGER_W)
-    "gr_drvsw1": 1,
-    "gr_drvsw2": 2,
+SWITCH_CELL = "gr_drvsw1"    # the line switches: one column of the compact engine, a TG of NMOS 2 x 0.5 um || PMOS 2 x 1.0 um
+SWITCH_CELLS = {             # cell -> columns (each: NMOS 2 x template.NMOS_FINGER_W, PMOS 2 x template.PMOS_FINGER_W)
+    "gr_drvsw1": 1,          # (a 3-column cell fails M1.e: the engine's joined gate pad runs > 1 um beside VSS)
 }
 R_SWITCH_MID = 11.0e3        # ohm, measured on-resistance at mid-rail of the 1-finger TG (energy.pass_gate_resistance)
 E_SWITCH = 3.3e-15           # J, gate energy per on/off of the 1-finger TG from CMOS (0.85 + 1.43 fF) x VDD^2

@@ -82,11 +82,11 @@ def slew_of_ramp(t_ramp):
 
 # The Liberty library holds the block's cells (CRL logic, tap, fill). The stepwise driver's switches
 # (cells/drv_switch) are placed by the driver's own layout, not by a flow: they have no Liberty view.
-LIBERTY_FAMILIES = ("crl_buf", "crl_inv", "crl_nand2", "tap", "fill")
+NO_LIBERTY_FAMILIES = ("drv_switch",)
 
 
 def library_cells():
-    return [n for n in sorted(cells.CELLS) if cells.family(n) in LIBERTY_FAMILIES]
+    return [n for n in sorted(cells.CELLS) if cells.family(n) not in NO_LIBERTY_FAMILIES]
 
 
 def crl_cells():

@@ -1,35 +1,39 @@
-"""Switch cells of the stepwise power-clock driver (gilt_ramp/driver_spec.py), on the template row.
+"""Switch cells of the stepwise power-clock driver (gilt_ramp/driver_spec.py), on the template row
+(compact engine, gilt_ramp/compact.py).
 
-gr_drvsw<F>: one transmission gate between A and B, NMOS F x template.NMOS_FINGER_W and PMOS
-F x template.PMOS_FINGER_W (L = template.L), on while EN_N is high and EN_P low. The driver uses
-one a level of each phase line (A: the line, B: VSS, a tank or VDD_DRV) and a string of them for
-start-up (driver_spec.START_SWITCHES). The four phase tracks pass through unused; A and B are
-brought out as Metal4 risers towards the VDD edge, EN_N towards the VSS edge and EN_P towards VDD.
+gr_drvsw<F>: a transmission gate between A and B, on while EN_N is high and EN_P low. One column
+of the compact engine holds four devices: its inner NMOS and PMOS strips are one TG (A | EN | B),
+its outer strips a second one in parallel, so a column is NMOS 2 x template.NMOS_FINGER_W and
+PMOS 2 x template.PMOS_FINGER_W (L = template.L); gr_drvsw<F> has F columns (A | B | A ...),
+F odd, so that A's first and B's last outer strap are clear of the gate pins' access columns.
+The block sits on no rail (stack=None): the four phase tracks pass through unused.
+
+Pins: EN_N / EN_P are gate pads (the engine's access columns); A and B are Metal2 bars whose
+outer Metal3 straps are the access: a router drops a Via2 on the bar at the strap's x and runs
+Metal3 up (A) or down (B) to the row edge over its own net's strap.
 """
-from ..layout import PassGate, RailStrap, RowCell
+from gilt_ramp.compact import PAD_H, PAD_HW, Block, CompactCell
 
-PIN_NETS = {"A", "B", "EN_N", "EN_P"}
+MIN_M2_AREA = 0.144e6      # dbu^2, kit M2.d
+
+PINS = ["A", "B", "EN_N", "EN_P"]
 
 
-def build(fingers):
-    cell = RowCell(f"gr_drvsw{fingers}")
-    # two bare Metal1 straps on A left of the gate and two on B right of it: room along each bus
-    # for its riser clear of the gate's own (EN_P) riser
-    for col in (RailStrap("A"), RailStrap("A"), PassGate("EN_N", "EN_P", "A", "B", fingers),
-                RailStrap("B"), RailStrap("B")):
-        cell.add(col)
-    cell.finish(pin_nets=PIN_NETS)
-    _min_area_buses(cell)
+def build(cols):
+    nets = ["A" if i % 2 == 0 else "B" for i in range(cols + 1)]
+    cell = CompactCell(f"gr_drvsw{cols}")
+    cell.add(Block(["EN"] * cols, list(nets), list(nets), stack=None))
+    cell.finish(pin_nets=["EN_N", "EN_P"])
+    for net in ("A", "B"):
+        route = next(r for r in cell.routes if r[0] == net)
+        xs, y = route[1], route[2]
+        bar = next(s.bbox() for s in cell.cell.shapes(cell.layer("Metal2")).each()
+                   if s.bbox().contains(xs[0], y) and s.bbox().height() < 300)
+        if bar.width() * bar.height() < MIN_M2_AREA:     # a one-column bar: grow it to a via pad (M2.d)
+            x = bar.center().x
+            cell.box("Metal2", x - PAD_HW, y - PAD_H // 2, x + PAD_HW, y + PAD_H // 2)
+        cell.label("Metal2", net, bar)
+        cell._m1_label(net, [t for t in cell.terms if t.net == net], y)
+        outer = sorted(t.x for t in cell.terms if t.net == net and t.kind == "outer")
+        cell.access.append((net, outer[0] if net == "A" else outer[-1], y))
     return cell
-
-
-def _min_area_buses(cell):
-    """A gate bus with one terminal is shorter than the kit's Metal2 minimum area (M2.d, 0.144 um2
-    at 0.20 um width): lengthen it symmetrically to 0.72 um."""
-    from ..layout import M2W, u
-    need = u(0.72)
-    for net, xs, ty in cell.routes:
-        if net not in ("EN_N", "EN_P") or len(xs) != 1:
-            continue
-        x = xs[0]
-        cell.box("Metal2", x - need // 2, ty - M2W // 2, x + need // 2, ty + M2W // 2)

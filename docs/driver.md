@@ -31,8 +31,7 @@ N: one ladder of N - 1 tanks serves all four lines, the complement walking it in
 ## Switch cells (cells/drv_switch, on the template row)
 | cell | devices |
 |---|---|
-| gr_drvsw1 | TG, NMOS 1 x 0.5 um, PMOS 1 x 1.0 um, L 0.13 um |
-| gr_drvsw2 | TG, NMOS 2 x 0.5 um, PMOS 2 x 1.0 um, L 0.13 um |
+| gr_drvsw1 | TG, NMOS 2 x 0.5 um, PMOS 2 x 1.0 um, L 0.13 um |
 
 ## Tank levels
 | tank | nominal V |
