@@ -3,8 +3,8 @@ the Magic-extracted chain (gilt_ramp/chain.py) as the load. Numbers: gilt_ramp/d
 
 The bench: each line (PHI1, PHI2, PHI1B, PHI2B) has n + 1 extracted switches (driver_spec.SWITCH_CELL)
 to VSS, the tanks T1 .. T{n-1} (cap_cmim, driver_spec.TANK_SIDE square, the kit's model) and VDD_DRV;
-the start-up string (n switches in series VSS - T1 - .. - VDD_DRV) is on for the first
-driver_spec.START_CYCLES periods. The switch enables are the sequencer's outputs as ideal
+from empty tanks the first driver_spec.START_CYCLES periods run the start-up sequence (the lines pump
+their tanks, driver_spec.start_sequence). The switch enables are the sequencer's outputs as ideal
 sources with EDGE rise/fall (the sequencer's own energy is counted apart): the rule of
 driver_spec (a changing switch off for the non-overlap time, a kept one uninterrupted).
 
@@ -64,16 +64,23 @@ def check_args(steps, t_ramp):
 
 
 # ------------------------------------------------------------------------------ schedule
-def schedule(n, t_ramp, t_stop):
-    """{line: [(t_start, t_end, level)]} up to t_stop: each quarter period one pair ramps in n
-    steps of t_ramp / n and then holds for HOLD_FRACTION x t_ramp (PHI1 up from t = 0)."""
+def schedule(n, t_ramp, t_stop, start_periods=0):
+    """{line: [(t_start, t_end, level)]} up to t_stop: the first start_periods periods in start-up mode
+    (driver_spec.start_sequence, one level a slot), then each quarter period one pair ramps in n
+    steps of t_ramp / n and holds for HOLD_FRACTION x t_ramp (PHI1 up at the start of a period)."""
     q = t_ramp * (1 + S.HOLD_FRACTION)
     ts = t_ramp / n
     out = {ph: [] for ph in T.PHASES}
+    t_start = start_periods * 4 * q
+    if start_periods:
+        sseq = S.start_sequence(n)
+        for m in range(start_periods):
+            for ph, lv in sseq.items():
+                out[ph] += [(m * 4 * q + i * ts, m * 4 * q + (i + 1) * ts, x) for i, x in enumerate(lv)]
     k = 0
-    while k * q < t_stop:
+    while t_start + k * q < t_stop:
         quarter = k % 4
-        t0 = k * q
+        t0 = t_start + k * q
         for ph, q_up in (("PHI1", 0), ("PHI2", 1)):
             rel = (quarter - q_up) % 4
             if rel == 0:                    # ramps up
@@ -88,11 +95,11 @@ def schedule(n, t_ramp, t_stop):
     return out
 
 
-def enables(n, t_ramp, t_stop, t_no=None):
+def enables(n, t_ramp, t_stop, t_no=None, start_periods=0):
     """{(line, level): [(t_on, t_off)]}: a switch turns on t_no after its level begins unless the
     level before was the same (then it stays on), and off when its level ends."""
     t_no = S.non_overlap() if t_no is None else t_no
-    sch = schedule(n, t_ramp, t_stop)
+    sch = schedule(n, t_ramp, t_stop, start_periods)
     en = {(ph, j): [] for ph in T.PHASES for j in range(n + 1)}
     for ph, segs in sch.items():
         cur = None
@@ -135,10 +142,10 @@ def node(level, n):
     return "0" if level == 0 else ("VDRV" if level == n else f"TK{level}")
 
 
-def driver_lines(netlist: Path, n, t_ramp, t_stop, start=True, tanks_preset=False, damage: Damage = None,
+def driver_lines(netlist: Path, n, t_ramp, t_stop, start_periods=0, tanks_preset=False, damage: Damage = None,
                  park=None):
-    """Deck lines of the driver: supply, tanks, switches, enable sources. park: {line: level} to
-    hold every line on one level (the leakage run)."""
+    """Deck lines of the driver: supply, tanks, switches, enable sources. start_periods: periods of
+    start-up mode first; park: {line: level} to hold every line on one level (the leakage run)."""
     cell = S.SWITCH_CELL
     pins = sim.subckt_pins(netlist, cell)
     vdd = T.VDD
@@ -157,7 +164,7 @@ def driver_lines(netlist: Path, n, t_ramp, t_stop, start=True, tanks_preset=Fals
     if damage and damage.no_tank:
         # the node stays (switch diffusions), a small cap to ground keeps it defined
         lines.append(f"CTK{damage.no_tank} TK{damage.no_tank} 0 1f")
-    en = enables(n, t_ramp, t_stop)
+    en = enables(n, t_ramp, t_stop, start_periods=start_periods)
     if park is not None:
         en = {key: ([(0.0, t_stop + 1)] if park.get(key[0]) == key[1] else []) for key in en}
     if damage and damage.swap:
@@ -174,14 +181,6 @@ def driver_lines(netlist: Path, n, t_ramp, t_stop, start=True, tanks_preset=Fals
         lines.append(f"VENB{tag} ENB{tag} 0 {pwl(iv, t_stop, 0.0, vdd)}")
         lines.append(inst(f"S{tag}", ph, node(j, n), f"EN{tag}", f"ENB{tag}"))
         gate_srcs += [f"ven{tag}".lower(), f"venb{tag}".lower()]
-    if start:
-        t_start = S.START_CYCLES * S.period(t_ramp)
-        iv = [(0.0, t_start)]
-        lines.append(f"VSTART START 0 {pwl(iv, t_stop, vdd, 0.0)}")
-        lines.append(f"VSTARTB STARTB 0 {pwl(iv, t_stop, 0.0, vdd)}")
-        for k in range(1, n + 1):
-            lines.append(inst(f"STR{k}", node(k - 1, n), node(k, n), "START", "STARTB"))
-        gate_srcs += ["vstart", "vstartb"]
     if ic:
         lines.append(".ic " + " ".join(ic))
     save = ["i(vvdrv)"] + [f"i({s})" for s in gate_srcs] + [f"v(tk{k})" for k in range(1, n)]
@@ -217,11 +216,13 @@ def run(bits, steps=S.N_STEPS, t_ramp=S.T_RAMP, corner="tt", temp=27, stages=8, 
     sw_net = sw_net or switch_netlist()
     chain_net = chain_net or chain.extract(stages)
     start = (not tanks_preset) if start is None else start
+    if start and steps > 1 and lead < S.START_CYCLES:
+        raise DriverError(f"a run from empty tanks needs lead >= START_CYCLES ({S.START_CYCLES}) periods before the data")
     saved = {}
 
     def phases(P, tr, t_stop):
-        lines, save, gates = driver_lines(sw_net, steps, tr, t_stop, start=start and steps > 1,
-                                          tanks_preset=tanks_preset, damage=damage)
+        lines, save, gates = driver_lines(sw_net, steps, tr, t_stop, start_periods=S.START_CYCLES if start and steps > 1
+                                          else 0, tanks_preset=tanks_preset, damage=damage)
         saved["gates"] = gates
         return lines, save
     dtag = f"_drv{steps}{tag}"
@@ -281,7 +282,7 @@ def leakage(steps, t_ramp, corner="tt", temp=27, sw_net=None):
     folder = build_dir("sim", f"driver_leak_{steps}_{corner}_{temp:g}")
     park = {"PHI1": 0, "PHI2": 0, "PHI1B": steps, "PHI2B": steps}
     t_stop = 2e-6
-    lines, save, gates = driver_lines(sw_net, steps, t_ramp, t_stop, start=False, tanks_preset=True, park=park)
+    lines, save, gates = driver_lines(sw_net, steps, t_ramp, t_stop, tanks_preset=True, park=park)
     deck = [f"* driver leakage {steps} {corner} {temp}",
             f".lib {pdk_root() / 'libs.tech/ngspice/models/cornerMOSlv.lib'} {sim.CORNERS[corner]}",
             f".temp {temp}", f".option {OPTIONS}", "VVDD VDD 0 " + str(T.VDD), "VVSS VSS 0 0"] + lines
@@ -471,7 +472,7 @@ def plot(res, path):
     for k, v in st["tanks"].items():
         ax[0].plot(range(1, len(v) + 1), v, "o-", ms=3, label=f"T{k}")
         ax[0].axhline(S.tank_level(k), color="grey", lw=0.5, ls=":")
-    ax[0].axvline(S.START_CYCLES, color="k", lw=0.8, ls="--", label="start-up string off")
+    ax[0].axvline(S.START_CYCLES, color="k", lw=0.8, ls="--", label="start-up mode ends")
     ax[0].set_xlabel("period (end of)")
     ax[0].set_ylabel("tank voltage (V)")
     ax[0].set_title(f"tanks from empty (settled after {st['cycles']} periods, P = {P * 1e9:g} ns)", fontsize=9)
@@ -518,7 +519,7 @@ def report(res, path=None):
     lines = ["# gilt-ramp stepwise power-clock driver (issue 16)", "",
              "Numbers: docs/driver.md (generated from gilt_ramp/driver_spec.py). Benches: gilt_ramp/driver.py: "
              f"the Magic-extracted gr_chain8 on the Magic-extracted switch cell {S.SWITCH_CELL} (4 x {S.N_STEPS + 1} "
-             f"line switches, start-up string of {S.START_SWITCHES}), tanks the kit's cmim model "
+             f"line switches), tanks the kit's cmim model "
              f"({S.N_TANKS} x {S.tank_c() * 1e12:.2f} pF), enables as ideal sources following the sequencer's rule "
              f"(rise/fall {EDGE * 1e12:g} ps); the sequencer's own energy from its extracted netlist "
              "(gilt_ramp/drvseq.py) is added where stated. Energies per cycle over a steady-state window of "
@@ -526,7 +527,7 @@ def report(res, path=None):
              "", f"Plot: build/pictures/driver.png (tanks from empty; energy vs N; energy vs ramp time).", ""]
     for t in sorted(k[1] for k in res if isinstance(k, tuple) and k[0] == "table"):
         lines += ["```", format_table(res[("table", t)]), "```", ""]
-    lines += [f"Tanks from empty (start-up string on for {S.START_CYCLES} periods): every tank within "
+    lines += [f"Tanks from empty ({S.START_CYCLES} periods of start-up mode, the lines pumping their tanks): every tank within "
               f"{S.SETTLE_TOL:g} x VDD/N of k VDD/N from period {st['cycles']} on (figure: {S.SETTLE_CYCLES}); "
               f"stream after settling {'pass' if st['ok'] else 'FAIL'}.", "",
               "| tank | " + " | ".join(f"P{m + 1}" for m in range(len(next(iter(st['tanks'].values()))))) + " |",
@@ -594,3 +595,37 @@ def main(argv=None):
 if __name__ == "__main__":
     import sys
     sys.exit(main())
+
+
+def settle(periods=S.SETTLE_CYCLES + 4, corner="tt", temp=27, steps=S.N_STEPS, t_ramp=S.T_RAMP, c_line=None,
+           sw_net=None, tag="", damage: Damage = None):
+    """From power-up with empty tanks: the driver on four lumped line loads (c_line each, the chain's
+    measured C_load, driver_spec.C_LINE by default), START_CYCLES periods of start-up mode first.
+    Returns {tank: [volts at the end of each period]}."""
+    np = _np()
+    temp = sim.check_corner_temp(corner, temp)
+    sw_net = sw_net or switch_netlist()
+    c_line = c_line or S.C_LINE
+    P = S.period(t_ramp)
+    t_stop = periods * P
+    folder = build_dir("sim", f"driver_settle_{steps}_{corner}_{temp:g}{tag}")
+    lines, save, gates = driver_lines(sw_net, steps, t_ramp, t_stop, start_periods=S.START_CYCLES, tanks_preset=False,
+                                      damage=damage)
+    deck = [f"* driver settling from empty tanks, N = {steps}, {corner} {temp} C",
+            f".lib {pdk_root() / 'libs.tech/ngspice/models/cornerMOSlv.lib'} {sim.CORNERS[corner]}",
+            f".temp {temp}", f".option method=gear reltol=1e-4 {OPTIONS}", f"VVDD VDD 0 {T.VDD}", "VVSS VSS 0 0"]
+    deck += lines
+    for ph in T.PHASES:
+        deck.append(f"CL{ph} {ph} 0 {c_line:.4g}")
+    out = folder / "tanks.txt"
+    deck += [f".tran {t_ramp / 25:.4e} {t_stop:.5e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+             f"wrdata {out} " + " ".join(f"v(tk{k})" for k in range(1, steps)) + " v(phi1) v(phi1b)",
+             "quit", ".endc", ".end"]
+    p = folder / "settle.cir"
+    p.write_text("\n".join(deck) + "\n")
+    sim.run_ngspice(p)
+    w = sim.read_wave(out)
+    t = w["time"]
+    tanks = {k: [float(w[f"v(tk{k})"][min(int(np.searchsorted(t, m * P)), len(t) - 1)]) for m in range(1, periods + 1)]
+             for k in range(1, steps)}
+    return tanks

@@ -15,6 +15,9 @@ def render() -> str:
     head = "| slot | " + " | ".join(str(s) for s in range(S.SLOTS_PER_PERIOD)) + " |"
     rule = "|---|" + "---|" * S.SLOTS_PER_PERIOD
     rows = "\n".join(f"| {ph} | " + " | ".join(str(x) for x in seq[ph]) + " |" for ph in T.PHASES)
+    sseq = S.start_sequence()
+    srows = "\n".join(f"| {ph} | " + " | ".join(str(x) for x in sseq[ph]) + " |" for ph in T.PHASES)
+    stanks = ", ".join(f"{ph}: " + " ".join(f"T{k}" for k in ks) for ph, ks in S.start_tanks().items())
     levels = "\n".join(f"| T{k} | {S.tank_level(k):.3f} |" for k in range(1, n))
     cells = "\n".join(f"| {c} | TG, NMOS {2 * f} x {T.NMOS_FINGER_W} um, PMOS {2 * f} x {T.PMOS_FINGER_W} um, L {T.L} um |"
                       for c, f in S.SWITCH_CELLS.items())
@@ -42,8 +45,8 @@ N: one ladder of N - 1 tanks serves all four lines, the complement walking it in
 | non-overlap: a changing switch is off for | {S.non_overlap() * 1e9:.3f} ns (CLK low) |
 | slots a period (counter modulus) | {S.SLOTS_PER_PERIOD} ({S.SLOTS_PER_QUARTER} a quarter), period {S.period() * 1e9:g} ns |
 | line switch | {S.SWITCH_CELL} (R mid-rail {S.R_SWITCH_MID / 1e3:g} kOhm, gate energy {S.E_SWITCH * 1e15:g} fJ an on/off) |
-| switches a driver | {S.LINES} x {n + 1} line switches + {S.START_SWITCHES} start-up string = {S.LINES * (n + 1) + S.START_SWITCHES} |
-| start-up string on for | the first {S.START_CYCLES} periods |
+| switches a driver | {S.LINES} x {n + 1} = {S.LINES * (n + 1)} |
+| start-up mode (lines pump their tanks) | the first {S.START_CYCLES} periods after reset |
 | tanks | {S.N_TANKS} x cmim {S.TANK_SIDE:g} x {S.TANK_SIDE:g} um = {S.tank_c() * 1e12:.2f} pF (>= {S.TANK_RATIO} x {S.tank_load() * 1e12:.2f} pF served) |
 | MIM area of the ladder | {S.mim_area():.0f} um2 = {100 * S.mim_area() / S.DIE_CORE_UM2:.1f} % of the die core ({S.DIE_CORE_UM2:.0f} um2; figure <= {S.MIM_MAX_CORE_FRACTION * 100:g} %), {100 * S.mim_area() / S.CMIM_RECOMMENDED_TOTAL:.1f} % of the kit's recommended chip total |
 | estimate per line and cycle | steps C V^2 / N = {S.step_loss_estimate() * 1e15:.1f} fJ, gate drive 2 N E_sw = {S.gate_energy_estimate() * 1e15:.1f} fJ (of C V^2 = {S.C_LINE * T.VDD ** 2 * 1e15:.0f} fJ) |
@@ -62,6 +65,14 @@ N: one ladder of N - 1 tanks serves all four lines, the complement walking it in
 {head}
 {rule}
 {rows}
+
+## Start-up: level of each line in each slot of a start-up period
+Tanks pumped ({stanks}): each visit is the source (VDD_DRV = {n} or VSS = 0), then the tank; a
+round of tank k is {n} visits, k from VDD_DRV, so the tank's fixed point is k VDD / N exactly.
+
+{head}
+{rule}
+{srows}
 
 Non-overlap: the counter advances on the falling edge of the step clock; a line's switch for level
 j is on while (level == j) and (CLK high, or the level was j in the slot before). A switch that

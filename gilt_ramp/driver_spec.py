@@ -18,11 +18,11 @@ import math
 
 from . import template as T
 
-# --- the load: one phase line of the 8-stage chain (gilt_ramp/chain.py), Magic-extracted
-# Measured: charge the ideal source of each phase sends out per cycle / VDD, tt 27 C, 10 ns ramp,
-# stream 10110010 (PHI1 0.350, PHI2 0.335, PHI1B 0.322, PHI2B 0.336 pF). This is the design basis;
-# the driver bench re-measures it (driver.line_load) and the tank check uses the measured value.
-C_LINE = 0.34e-12            # F, one phase line of gr_chain8 (the cells' rails and the wires they charge)
+# --- the load: one phase line of the 8-stage chain (gilt_ramp/chain.py, compact cells, sink box),
+# Magic-extracted. Measured (driver.line_load): charge the ideal source of each phase sends out per
+# cycle / VDD, tt 27 C, 100 ns ramp, alternating stream: PHI1 0.236, PHI2 0.239, PHI1B 0.225,
+# PHI2B 0.219 pF. This is the design basis; the tests re-measure it and check the tanks against it.
+C_LINE = 0.24e-12            # F, one phase line of gr_chain8 (the cells' rails and the wires they charge)
 LINES = len(T.PHASES)        # 4 lines a driver
 LINES_ON_LADDER = 2          # at most two lines (a phase and its complement) are on the ladder at once
 
@@ -30,9 +30,10 @@ LINES_ON_LADDER = 2          # at most two lines (a phase and its complement) ar
 N_STEPS = 8
 # Why 8: the loss per line and cycle is about C V^2 / N (steps) + 2 N E_sw (each of a line's
 # switches but VSS/VDD goes on and off twice a cycle, VSS and VDD once: 2N gate charges). With
-# C = 0.34 pF (C V^2 = 490 fJ) and E_sw = 3.3 fJ (gate charge of the 0.5/1.0 um transmission gate,
-# 0.85 + 1.43 fF, times VDD^2) the optimum sqrt(C V^2 / (2 E_sw)) is 8.6; N must be a multiple of 4
-# (the hold is a quarter of the ramp, in whole slots, see HOLD_SLOTS): 8.
+# C = 0.24 pF (C V^2 = 346 fJ) and E_sw = 6.6 fJ (gr_drvsw1) the optimum sqrt(C V^2 / (2 E_sw)) is
+# 5.1; N must be a multiple of 4 (the hold is a quarter of the ramp, in whole slots): the estimate
+# gives 4 and 8 within 10 % (140 and 150 fJ a line); 8 halves each step the chain's pass gates
+# see (0.15 V). The measured energy against N is in reports/driver.md.
 HOLD_FRACTION = 0.25         # hold time / ramp time, as the chain's own bench (chain.simulate: t_hold = t_ramp / 4)
 
 # --- timing (the sequencer): one slot per step clock cycle
@@ -70,24 +71,27 @@ SWITCH_CELL = "gr_drvsw1"    # the line switches: one column of the compact engi
 SWITCH_CELLS = {             # cell -> columns (each: NMOS 2 x template.NMOS_FINGER_W, PMOS 2 x template.PMOS_FINGER_W)
     "gr_drvsw1": 1,          # (a 3-column cell fails M1.e: the engine's joined gate pad runs > 1 um beside VSS)
 }
-R_SWITCH_MID = 11.0e3        # ohm, measured on-resistance at mid-rail of the 1-finger TG (energy.pass_gate_resistance)
-E_SWITCH = 3.3e-15           # J, gate energy per on/off of the 1-finger TG from CMOS (0.85 + 1.43 fF) x VDD^2
-# A line's time constant at mid-rail R C = 3.7 ns against a switch on-time of 0.75 x 12.5 ns: the
-# line settles to within 8 % of the step at mid-rail, and better near the rails.
-START_SWITCHES = N_STEPS     # start-up string: N switches in series VSS - T1 - .. - T{N-1} - VDD_DRV
-START_CYCLES = 4             # the string is on for the first START_CYCLES periods after power-up, then off
-# Why a string: without it the ladder fills only by the small per-step differences and takes
-# hundreds of periods from empty (an ideal-switch model: 300 mV off after 29 periods with 7 pF
-# tanks); the string of equal switches is a divider that brings every tank near k VDD / N in a
-# few R C_tank, and normal stepping corrects the rest.
+R_SWITCH_MID = 5.47e3        # ohm, on-resistance of gr_drvsw1 at mid-rail, extracted, tt 27 C (switchsim)
+E_SWITCH = 6.6e-15           # J, gate energy per on/off of gr_drvsw1 from CMOS: (1.69 + 2.87 fF) x VDD^2 (energy.gate_capacitance)
+# A line's time constant at mid-rail R C = 1.9 ns against a switch on-time of 0.75 x 12.5 ns.
 
+# --- start-up: the tanks are pumped by the lines themselves (no extra switch)
+START_CYCLES = 8             # periods of start-up mode after reset, then the normal sequence
+# Why: with the normal sequence alone the ladder fills only by the small per-step differences, a
+# diffusion along the ladder (an ideal-switch model: still 300 mV off after 29 periods with 7 pF
+# tanks); a string of switches as a divider was tried and is no good: a transmission gate's
+# resistance peaks at mid-rail, so equal switches leave T4 170 mV off, and weighted ones are
+# right at one corner only (35 mV at tt 27 C, 100 mV at ff -40 C). In start-up mode each line
+# pumps its own tanks (start_sequence): VDD_DRV or VSS, then the tank, k times from VDD_DRV and
+# N - k times from VSS a round, whose fixed point is exactly k VDD / N whatever the switches'
+# resistance (each visit moves C_line (V_source - V_tank) into the tank).
 # --- tanks: the kit's MIM capacitor cmim (Metal5 bottom plate, TopMetal1 top plate)
 CMIM_F_PER_UM2 = 1.5e-15     # kit cornerCAP.lib cap_carea (typical)
 CMIM_F_PER_UM = 40e-18       # perimeter term (capacitors_mod.lib CJSW)
 CMIM_MAX_AREA = 5625.0       # um2 a device (kit rule MIM.f)
 CMIM_RECOMMENDED_TOTAL = 174800.0   # um2 on a chip (kit, recommended)
 TANK_RATIO = 10              # each tank >= this x the load it serves (LINES_ON_LADDER lines)
-TANK_SIDE = 68.0             # um, one square cmim a tank
+TANK_SIDE = 57.0             # um, one square cmim a tank
 N_TANKS = N_STEPS - 1
 
 
@@ -142,6 +146,39 @@ def sequence(n=N_STEPS):
                 lv.append(n if (quarter - q_up) % 4 == 1 else 0)
         seq[ph] = lv
         seq[ph + "B"] = [n - x for x in lv]
+    return seq
+
+
+def start_tanks(n=N_STEPS):
+    """Tanks each line pumps in start-up mode: T_k by line (k - 1) mod 4."""
+    return {ph: [k for k in range(1, n) if (k - 1) % LINES == i] for i, ph in enumerate(T.PHASES)}
+
+
+def pump_round(k, n=N_STEPS):
+    """One round for tank k: n visits, k of them from VDD_DRV (level n) and n - k from VSS (level 0),
+    spread evenly; a visit is two slots, source then tank."""
+    out, acc = [], 0
+    for _ in range(n):
+        acc += k
+        src = n if acc >= n else 0
+        if acc >= n:
+            acc -= n
+        out += [src, k]
+    return out
+
+
+def start_sequence(n=N_STEPS):
+    """Level of every line in every slot of a start-up period: {phase: [level per slot]}. Each line
+    runs whole rounds of its tanks in turn, as many as fit in a period; the rest of the period at VSS."""
+    slots = 5 * n
+    seq = {}
+    for ph, tanks in start_tanks(n).items():
+        rounds = [pump_round(k, n) for k in tanks]
+        lv = []
+        while rounds and len(lv) + sum(len(r) for r in rounds) <= slots:
+            for r in rounds:
+                lv += r
+        seq[ph] = lv + [0] * (slots - len(lv))
     return seq
 
 

@@ -5,12 +5,12 @@ kit's DRC and LVS, Magic-extracted and simulated in ngspice for its energy per p
 flow/driver/gr_drvseq.v is generated from gilt_ramp/driver_spec.py (`python -m gilt_ramp.drvseq
 verilog`; the tests check it is current). Its behaviour, stated once in driver_spec:
   * `cnt` counts slots 0 .. SLOTS_PER_PERIOD - 1 on the falling edge of the step clock `clk`;
-  * `sel[l][j]` = (level of line l in slot cnt == j), the table driver_spec.sequence();
+  * `sel[l][j]` = (level of line l in slot cnt == j), the table driver_spec.sequence(), or in
+    start-up mode (`start`, the first START_CYCLES periods after reset) driver_spec.start_sequence();
   * `prev[l][j]` = sel[l][j] of the slot before (registered on the same falling edge);
   * en_n[l][j] = sel & (clk | prev), en_p = ~en_n: a switch that changes waits for clk to rise
     (the non-overlap time, clk low), one kept across a slot boundary is not interrupted;
-  * `start` (and start_b) is high for the first START_CYCLES periods after reset (the ladder's
-    start-up string), then low for good.
+  * `start` (and start_b, outputs for the record) is high for the first START_CYCLES periods.
 Outputs, index l * (N + 1) + j, lines in template.PHASES order.
 
   python -m gilt_ramp.drvseq verilog [--check]   write / compare flow/driver/gr_drvseq.v
@@ -52,13 +52,20 @@ def verilog(n=S.N_STEPS) -> str:
          "    output wire start,", "    output wire start_b", ");",
          f"    reg [{cw - 1}:0] cnt;", f"    reg [{nout - 1}:0] sel;", f"    reg [{nout - 1}:0] prev;",
          f"    reg [{start_w - 1}:0] periods;",
+         f"    reg [{nout - 1}:0] sel_run, sel_start;",
          "    always @(*) begin", "        case (cnt)"]
-    for s in range(slots):
+    sseq = S.start_sequence(n)
+
+    def onehot(table, s):
         bits = ["0"] * nout
         for l, ph in enumerate(lines_):
-            bits[l * (n + 1) + seq[ph][s]] = "1"
-        v.append(f"            {cw}'d{s}: sel = {nout}'b{''.join(reversed(bits))};")
-    v += [f"            default: sel = {nout}'b0;", "        endcase", "    end",
+            bits[l * (n + 1) + table[ph][s]] = "1"
+        return "".join(reversed(bits))
+    for s in range(slots):
+        v.append(f"            {cw}'d{s}: begin sel_run = {nout}'b{onehot(seq, s)}; "
+                 f"sel_start = {nout}'b{onehot(sseq, s)}; end")
+    v += [f"            default: begin sel_run = {nout}'b0; sel_start = {nout}'b0; end", "        endcase",
+          "        sel = start ? sel_start : sel_run;", "    end",
           "    always @(negedge clk or negedge rst_n) begin",
           "        if (!rst_n) begin",
           f"            cnt <= {cw}'d{slots - 1};", f"            prev <= {nout}'b0;", f"            periods <= {start_w}'d0;",
@@ -135,15 +142,16 @@ endmodule
 def trace_errors(tr):
     """What the trace breaks: with clk high exactly the spec's level on for each line; with clk
     low at most that one (non-overlap); en_p = ~en_n; start high for the first START_CYCLES periods."""
-    seq = S.sequence()
+    seq, sseq = S.sequence(), S.start_sequence()
     errs = []
     for s, (start, hi, lo, comp) in enumerate(tr):
+        table = sseq if s < S.START_CYCLES * S.SLOTS_PER_PERIOD else seq
         if not comp:
             errs.append(f"slot {s}: en_p not the inverse of en_n")
         if start != (s < S.START_CYCLES * S.SLOTS_PER_PERIOD):
             errs.append(f"slot {s}: start {start}")
         for ph in seq:
-            want = seq[ph][s % S.SLOTS_PER_PERIOD]
+            want = table[ph][s % S.SLOTS_PER_PERIOD]
             if hi[ph] != [want]:
                 errs.append(f"slot {s} {ph}: on {hi[ph]} with clk high, spec level {want}")
             if len(lo[ph]) > 1 or not set(lo[ph]) <= {want}:

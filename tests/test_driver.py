@@ -85,7 +85,7 @@ def test_damaged_sequencer_is_caught():
                              "    assign en_n = selx & ")
     bad = build_dir("mutants", "drvseq") / "gr_drvseq_crossed.v"
     bad.write_text(text)
-    errs = drvseq.trace_errors(drvseq.rtl_trace(2, bad, tag="_crossed"))
+    errs = drvseq.trace_errors(drvseq.rtl_trace(S.START_CYCLES + 1, bad, tag="_crossed"))
     assert any("PHI1" in e for e in errs), errs
 
 

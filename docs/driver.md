@@ -13,20 +13,20 @@ N: one ladder of N - 1 tanks serves all four lines, the complement walking it in
 ## Numbers
 | quantity | value |
 |---|---|
-| steps N | 8 (optimum sqrt(C V^2 / 2 E_sw) = 8.6; N a multiple of 4 so the hold is whole slots) |
-| load a line (design basis, gr_chain8, measured) | 0.34 pF |
+| steps N | 8 (optimum sqrt(C V^2 / 2 E_sw) = 5.1; N a multiple of 4 so the hold is whole slots) |
+| load a line (design basis, gr_chain8, measured) | 0.24 pF |
 | lines a driver / on the ladder at once | 4 / 2 |
 | design ramp time | 100 ns; hold 0.25 x ramp (2 slots) |
 | slot (one step) | 12.50 ns |
 | sequencer (step) clock | 80 MHz, high 75 % of a slot |
 | non-overlap: a changing switch is off for | 3.125 ns (CLK low) |
 | slots a period (counter modulus) | 40 (10 a quarter), period 500 ns |
-| line switch | gr_drvsw1 (R mid-rail 11 kOhm, gate energy 3.3 fJ an on/off) |
-| switches a driver | 4 x 9 line switches + 8 start-up string = 44 |
-| start-up string on for | the first 4 periods |
-| tanks | 7 x cmim 68 x 68 um = 6.95 pF (>= 10 x 0.68 pF served) |
-| MIM area of the ladder | 32368 um2 = 7.9 % of the die core (409600 um2; figure <= 25 %), 18.5 % of the kit's recommended chip total |
-| estimate per line and cycle | steps C V^2 / N = 61.2 fJ, gate drive 2 N E_sw = 52.8 fJ (of C V^2 = 490 fJ) |
+| line switch | gr_drvsw1 (R mid-rail 5.47 kOhm, gate energy 6.6 fJ an on/off) |
+| switches a driver | 4 x 9 = 36 |
+| start-up mode (lines pump their tanks) | the first 8 periods after reset |
+| tanks | 7 x cmim 57 x 57 um = 4.88 pF (>= 10 x 0.48 pF served) |
+| MIM area of the ladder | 22743 um2 = 5.6 % of the die core (409600 um2; figure <= 25 %), 13.0 % of the kit's recommended chip total |
+| estimate per line and cycle | steps C V^2 / N = 43.2 fJ, gate drive 2 N E_sw = 105.6 fJ (of C V^2 = 346 fJ) |
 
 ## Switch cells (cells/drv_switch, on the template row)
 | cell | devices |
@@ -51,6 +51,17 @@ N: one ladder of N - 1 tanks serves all four lines, the complement walking it in
 | PHI2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 7 | 6 | 5 | 4 | 3 | 2 | 1 | 0 | 0 | 0 |
 | PHI1B | 7 | 6 | 5 | 4 | 3 | 2 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 8 |
 | PHI2B | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 7 | 6 | 5 | 4 | 3 | 2 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 8 | 8 |
+
+## Start-up: level of each line in each slot of a start-up period
+Tanks pumped (PHI1: T1 T5, PHI2: T2 T6, PHI1B: T3 T7, PHI2B: T4): each visit is the source (VDD_DRV = 8 or VSS = 0), then the tank; a
+round of tank k is 8 visits, k from VDD_DRV, so the tank's fixed point is k VDD / N exactly.
+
+| slot | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 | 21 | 22 | 23 | 24 | 25 | 26 | 27 | 28 | 29 | 30 | 31 | 32 | 33 | 34 | 35 | 36 | 37 | 38 | 39 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| PHI1 | 0 | 1 | 0 | 1 | 0 | 1 | 0 | 1 | 0 | 1 | 0 | 1 | 0 | 1 | 8 | 1 | 0 | 5 | 8 | 5 | 0 | 5 | 8 | 5 | 8 | 5 | 0 | 5 | 8 | 5 | 8 | 5 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| PHI2 | 0 | 2 | 0 | 2 | 0 | 2 | 8 | 2 | 0 | 2 | 0 | 2 | 0 | 2 | 8 | 2 | 0 | 6 | 8 | 6 | 8 | 6 | 8 | 6 | 0 | 6 | 8 | 6 | 8 | 6 | 8 | 6 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| PHI1B | 0 | 3 | 0 | 3 | 8 | 3 | 0 | 3 | 0 | 3 | 8 | 3 | 0 | 3 | 8 | 3 | 0 | 7 | 8 | 7 | 8 | 7 | 8 | 7 | 8 | 7 | 8 | 7 | 8 | 7 | 8 | 7 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| PHI2B | 0 | 4 | 8 | 4 | 0 | 4 | 8 | 4 | 0 | 4 | 8 | 4 | 0 | 4 | 8 | 4 | 0 | 4 | 8 | 4 | 0 | 4 | 8 | 4 | 0 | 4 | 8 | 4 | 0 | 4 | 8 | 4 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
 Non-overlap: the counter advances on the falling edge of the step clock; a line's switch for level
 j is on while (level == j) and (CLK high, or the level was j in the slot before). A switch that
