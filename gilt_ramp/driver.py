@@ -408,11 +408,13 @@ def format_table(d):
 REPORT = REPO / "reports" / "driver.md"
 SWEEP_N = (1, 4, 8, 16)
 SWEEP_RAMP = (50e-9, 100e-9, 200e-9, 400e-9)
+SWEEP_N_QUICK = (4, 8, 16)
+SWEEP_RAMP_QUICK = (50e-9, 100e-9, 200e-9)
 TEMPS = (-40.0, 27.0, 125.0)
 STREAMS = ("zeros", "ones", "alternating", "walking_one", "prbs64")
 
 
-def sweep(jobs=2, temps=TEMPS, streams=STREAMS, with_static=True, with_seq=True, extras=True):
+def sweep(jobs=2, temps=TEMPS, streams=STREAMS, with_static=True, with_seq=True, extras=True, quick=False):
     """Everything `make driver` reports: the energy table at tt and each temperature, energy vs N
     and vs ramp time (tt 27 C), the settling run from empty tanks, every stream at each temperature."""
     from concurrent.futures import ThreadPoolExecutor
@@ -433,8 +435,8 @@ def sweep(jobs=2, temps=TEMPS, streams=STREAMS, with_static=True, with_seq=True,
         log(f"driver: static register chain {res['static'] * 1e15:.2f} fJ a flop a bit at {1e-6 / S.period():g} MHz")
     todo = [("table", t) for t in temps]
     if extras:        # vs N, vs ramp, settling: at tt 27 C only
-        todo += [("n", n) for n in SWEEP_N if n != S.N_STEPS]
-        todo += [("ramp", t) for t in SWEEP_RAMP if t != S.T_RAMP]
+        todo += [("n", n) for n in (SWEEP_N_QUICK if quick else SWEEP_N) if n not in (1, S.N_STEPS)]
+        todo += [("ramp", t) for t in (SWEEP_RAMP_QUICK if quick else SWEEP_RAMP) if t != S.T_RAMP]
         todo += [("settle", None)]
     todo += [("stream", (s, t)) for s in streams for t in temps]
 
@@ -449,7 +451,7 @@ def sweep(jobs=2, temps=TEMPS, streams=STREAMS, with_static=True, with_seq=True,
             d = table(S.N_STEPS, arg, "tt", 27, jobs=1)
             return job, d
         if kind == "settle":
-            r = run([1, 0, 1, 1, 0, 0, 1, 0], tanks_preset=False, lead=S.START_CYCLES + 6, chain_net=cn, sw_net=sw,
+            r = run([1, 0, 1, 1, 0, 0, 1, 0], tanks_preset=False, lead=S.START_CYCLES + 4, chain_net=cn, sw_net=sw,
                     tag="_settle")
             return job, {"tanks": r.tanks, "ok": r.ok, "cycles": settle_cycles(r.tanks, S.N_STEPS), "period": r.chain.period}
         s, t = arg
@@ -478,7 +480,7 @@ def plot(res, path):
     ax[0].set_title(f"tanks from empty (settled after {st['cycles']} periods, P = {P * 1e9:g} ns)", fontsize=9)
     ax[0].legend(fontsize=6, ncol=2)
     base = res[("table", 27.0)]
-    pts = {S.N_STEPS: base["step"]["total"]}
+    pts = {S.N_STEPS: base["step"]["total"], 1: base["one"]["total"]}
     for n in SWEEP_N:
         if ("n", n) in res:
             e = res[("n", n)]
@@ -536,7 +538,7 @@ def report(res, path=None):
         lines.append(f"| T{k} ({S.tank_level(k):.2f} V) | " + " | ".join(f"{x:.3f}" for x in v) + " |")
     lines += ["", f"Energy vs N (ramp {S.T_RAMP * 1e9:g} ns, tt 27 C; sequencer not included):", "",
               "| N | supply fJ | gate fJ | chain DC fJ | total fJ | stream |", "|---|---|---|---|---|---|"]
-    rows = {S.N_STEPS: dict(base["step"], ok=base["step"]["ok"])}
+    rows = {S.N_STEPS: dict(base["step"], ok=base["step"]["ok"]), 1: dict(base["one"])}
     for n in SWEEP_N:
         if ("n", n) in res:
             e = res[("n", n)]
@@ -575,11 +577,12 @@ def main(argv=None):
     ap.add_argument("--streams", nargs="*", default=list(STREAMS))
     ap.add_argument("--no-static", action="store_true", help="leave out the static register chain (slow at 2 MHz)")
     ap.add_argument("--no-seq", action="store_true", help="leave out the sequencer (ORFS run)")
+    ap.add_argument("--quick", action="store_true", help="fewer points vs N and ramp (N 4, 8, 16; 50, 100, 200 ns)")
     a = ap.parse_args(argv)
     for t in a.temps:
         sim.check_corner_temp("tt", t)
     full = 27.0 in a.temps
-    res = sweep(a.jobs, a.temps, a.streams, not a.no_static, not a.no_seq, extras=full)
+    res = sweep(a.jobs, a.temps, a.streams, not a.no_static, not a.no_seq, extras=full, quick=a.quick)
     bad = [k for k, v in res.items() if isinstance(k, tuple) and k[0] == "stream" and not v["ok"]]
     if full:          # reports/driver.md is written from a run that includes 27 C
         for p in report(res):

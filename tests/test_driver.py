@@ -90,8 +90,9 @@ def test_damaged_sequencer_is_caught():
 
 
 # ------------------------------------------------------------------------------ the driven chain (ngspice)
-# CI cost: five runs of the extracted chain on the extracted driver at the design ramp (100 ns),
-# about 8 s of ngspice a period each; on 2 cores ~6 min wall.
+# CI cost: four runs of the Magic-extracted chain on the extracted driver at the design ramp (100 ns,
+# 8-16 bits, ~70 periods in all, ~8 s of ngspice a period on an idle core), one of the chain on ideal
+# sources, and the settling bench (driver on lumped line loads, 24 periods): ~12 min CPU, ~6 min on 2 cores.
 def _stream(name):
     from pathlib import Path
     from gilt_ramp import bits
@@ -107,38 +108,45 @@ def driven():
     alt = _stream("alternating")
     short = alt[:8]
     jobs = {
-        # from power-up with empty tanks (start-up string on), then the stream
-        "settle_tt27": dict(bits=alt, corner="tt", temp=27, tanks_preset=False, lead=S.START_CYCLES + 4),
-        "ss125": dict(bits=alt, corner="ss", temp=125),
-        "intact": dict(bits=short, corner="tt", temp=27),
-        "no_tank": dict(bits=short, corner="tt", temp=27, damage=driver.Damage(no_tank=S.N_STEPS // 2)),
-        "swap": dict(bits=short, corner="tt", temp=27, damage=driver.Damage(swap=(("PHI1", 0), ("PHI1", S.N_STEPS)))),
+        "tt27": lambda: driver.run(alt, corner="tt", temp=27, chain_net=cn, sw_net=sw, tag="_ci_tt27"),
+        "ss125": lambda: driver.run(alt, corner="ss", temp=125, chain_net=cn, sw_net=sw, tag="_ci_ss125"),
+        "no_tank": lambda: driver.run(short, chain_net=cn, sw_net=sw, tag="_ci_no_tank",
+                                      damage=driver.Damage(no_tank=S.N_STEPS // 2)),
+        "swap": lambda: driver.run(short, chain_net=cn, sw_net=sw, tag="_ci_swap",
+                                   damage=driver.Damage(swap=(("PHI1", 0), ("PHI1", S.N_STEPS)))),
+        "ideal": lambda: driver.ideal_energy(S.T_RAMP, "tt", 27, 8, cn, short),
+        "settle": lambda: driver.settle(S.SETTLE_CYCLES + 4, sw_net=sw, tag="_ci"),
     }
-
-    def one(item):
-        k, kw = item
-        return k, driver.run(chain_net=cn, sw_net=sw, tag="_" + k, **kw)
     with ThreadPoolExecutor(max_workers=int(os.environ.get("GILT_RAMP_JOBS", 2))) as pool:
-        return dict(pool.map(one, jobs.items()))
+        futs = {k: pool.submit(f) for k, f in jobs.items()}
+        return {k: f.result() for k, f in futs.items()}
 
 
-@pytest.mark.parametrize("key", ["settle_tt27", "ss125", "intact"])
+@pytest.mark.parametrize("key", ["tt27", "ss125"])
 def test_driven_chain_passes_the_stream(driven, key):
     r = driven[key]
     assert r.ok, r.chain.table()
 
 
-def test_tanks_settle_from_empty(driven):
+def test_tanks_at_least_ten_times_the_measured_load(driven):
     from gilt_ramp import driver
-    r = driven["settle_tt27"]
-    m = driver.settle_cycles(r.tanks, S.N_STEPS)
-    assert m is not None and m <= S.SETTLE_CYCLES, {k: [round(x, 3) for x in v] for k, v in r.tanks.items()}
+    c = driver.line_load(driven["ideal"][1])
+    assert max(c.values()) <= S.C_LINE * 1.02, c
+    assert S.tank_c() >= S.TANK_RATIO * S.LINES_ON_LADDER * max(c.values())
+
+
+def test_tanks_settle_from_empty(driven):
+    """From power-up with empty tanks (start-up mode, then the normal sequence), on lumped line loads."""
+    from gilt_ramp import driver
+    tk = driven["settle"]
+    m = driver.settle_cycles(tk, S.N_STEPS)
+    assert m is not None and m <= S.SETTLE_CYCLES, {k: [round(x, 3) for x in v] for k, v in tk.items()}
 
 
 def test_missing_tank_shows_in_the_energy(driven):
-    """Tank N/2 left out: the lines step two levels at once there. Predicted extra: C_line (VDD/N)^2
-    a line transition (2 a cycle, 4 lines); at least half of it must show."""
-    e_ok = driven["intact"].energy
+    """Tank N/2 left out: the lines step two levels at once there. Predicted extra from VDD_DRV:
+    C_line (VDD/N)^2 a line transition (2 a cycle, 4 lines); at least half of it must show."""
+    e_ok = driven["tt27"].energy
     e_bad = driven["no_tank"].energy
     extra = 8 * S.C_LINE * (1.2 / S.N_STEPS) ** 2
     d = e_bad["supply"] - e_ok["supply"]

@@ -9,8 +9,8 @@ export VERILOG_FILES   = $(DRV_DIR)gr_drvseq.v
 export SDC_FILE        = $(DRV_DIR)gr_drvseq.sdc
 
 # 76 outputs round the edge; the platform's power grid (TopMetal1/2 straps) needs a core >= ~54 um
-export DIE_AREA  = 0 0 110 110
-export CORE_AREA = 17.5 17.5 92.5 92.5
+export DIE_AREA  = 0 0 150 150
+export CORE_AREA = 17.5 17.5 132.5 132.5
 export PLACE_DENSITY = 0.50
 # fill without decaps (the extracted netlist then holds only the design's transistors), placed
 # before detailed routing as the reference designs do

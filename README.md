@@ -32,6 +32,7 @@ Other targets (all run independent jobs in parallel, `JOBS=n`, and print each st
 | `make energy` | energy per cycle vs ramp time (0.2 ns .. 10 us) of the chain, buffer and NAND2, the (RC/T)CV^2 estimate and the static register chain, plot in build/pictures/energy.png, `reports/energy.md` |
 | `make reference` | static ring oscillator and register chain from sg13g2_stdcell (ORFS from `$FLOW_HOME`, kit DRC/LVS, Magic C, ngspice), `reports/reference.md`; `make reference-sweep` for tt/ss x -40/27/125 C |
 | `make block` | `gr_block` (flow/block): a CRL datapath using every cell, placed and routed by ORFS on `GiltRampSite` rows, phases on TopMetal1 straps with one TopVia1 onto each row's Metal5 track; kit DRC and LVS, `reports/block.md`, `build/pictures/gr_block.png` |
+| `make driver` | the stepwise power-clock driver (issue 16, numbers in `docs/driver.md` from `gilt_ramp/driver_spec.py`): the Magic-extracted chain on the extracted switch cells and cmim tanks, energy tables (ideal sources, this driver, a one-step driver, the static register chain at the same bit rate; the driver's loss split) at -40/27/125 C, energy vs N and ramp time, settling from empty tanks, every stream; the sequencer through ORFS, kit DRC/LVS and ngspice; `reports/driver.md`, `build/pictures/driver.png` (`--quick` for fewer points); `make driver-150` at 150 C |
 | `make die` | the shuttle test die (1268 x 1268 um): 32 sg13g2_io pads (phases on `sg13g2_IOPadAnalog` `pad`), bond pads, the kit's seal ring, `gr_core` (shift register, energy chain, `gr_block`, ring oscillator, register chain, routed by `gilt_ramp.dieroute`); kit LVS of every block and of the core, pad connectivity check; `reports/die.md`, `docs/bringup.md`, `build/pictures/die.png` |
 | `make die-drc` | the kit's `run_drc.py --no_density` on the whole die, 8 to 11 min on 2 cores (`DIE_MP=n`); not in CI (time budget) |
 | `make clean` | remove everything under build/ but the venv |
@@ -52,6 +53,8 @@ Other targets (all run independent jobs in parallel, `JOBS=n`, and print each st
     gilt-ramp sim CELL --corner tt|ss|ff|sf|fs --temp T [--ramp NS]   # extracted cell vs its Verilog model
     gilt-ramp chain --bits FILE [--corner C --temp T --stages N --ramp NS --plot]
     gilt-ramp energy [--coarse | --ramps NS ...] [--report]
+    gilt-ramp driver [--steps N --ramp NS --corner C --temp T]   # the chain on the stepwise driver: energy table
+    gilt-ramp driver-doc [--check]   # docs/driver.md from gilt_ramp/driver_spec.py
 
     python -m gilt_ramp.liberty write [--corners tt ss ff] [--jobs N] [--out-dir D]   # characterise, write Liberty
     python -m gilt_ramp.liberty recheck [--corners ..] [--cells ..] [--lib-dir D]      # one arc a cell re-simulated
@@ -69,6 +72,7 @@ and nothing is simulated. Bit streams: `tests/cases/README.md`.
 | `gr_crlinv_p1..p4` | CRL dual-rail inverter (Y = /A), 20 devices |
 | `gr_crlnand2_p1..p4` | CRL AND/NAND2 (paper fig. 1): S1-S8, R1-R8 + 4 clamps, 36 devices |
 | `gr_tap` | substrate and n-well ties |
+| `gr_drvsw1` | the stepwise driver's switch: a transmission gate (NMOS 2 x 0.5 um, PMOS 2 x 1.0 um) between A and B, on the template row, no phase tied |
 | `gr_fill1`, `gr_fill2` | fill |
 
 Conventions stated once: extracted devices are simulated with `pre_layout=0` (Magic's netlist
@@ -99,6 +103,11 @@ rails are tied to (see `docs/template.md`). Every CRL cell carries its own ties 
     gilt_ramp/block.py           the routed CRL block (flow/block: Verilog, ORFS config, phase straps)
     gilt_ramp/die.py             the test die: pad ring, seal ring, floorplan, pin escapes, checks
     gilt_ramp/dieroute.py        the die's Metal3/Metal4 grid router; gilt_ramp/diereport.py: reports/die.md
+    gilt_ramp/driver_spec.py     every number of the stepwise power-clock driver (docs/driver.md, gilt_ramp/driver_doc.py)
+    gilt_ramp/driver.py          the driver in ngspice (extracted switches, cmim tanks, extracted chain), energy, settling, make driver
+    gilt_ramp/switchsim.py       the switch cell after extraction vs its Verilog model
+    gilt_ramp/drvseq.py          the driver's sequencer: Verilog generated from the spec (flow/driver), ORFS, DRC, LVS, energy
+    gilt_ramp/drvlayout.py       the tank ladder's checks (cells/drv_tanks: 7 cmim from Magic's generator, kit DRC/LVS)
     docs/bringup.md              pad map, phase waveforms, expected outputs and currents for a tester
     gilt_ramp/lef.py             LEF from each cell's GDS, and the LEF-vs-layout check
     gilt_ramp/charbench.py       the characterisation bench (SET/RESET cycles, setup/hold sweeps)
