@@ -191,3 +191,15 @@ def test_damaged_tank_ladder_fails_lvs():
     ly.write(str(bad))
     r = drvlayout.check_tanks(bad, tag="_damaged")
     assert not r["lvs_klayout"].ok
+
+
+@pytest.mark.parametrize("args,msg", [
+    (["--steps", "6"], "multiple of 4"), (["--steps", "x"], "not a whole number"), (["--steps", "0"], ">= 1"),
+    (["--ramp", "abc"], "not a number"), (["--ramp", "-3"], "between 1 ns"), (["--ramp", "nan"], "between 1 ns"),
+    (["--corner", "zz"], "unknown corner"), (["--temp", "900"], "outside the supported")])
+def test_driver_cli_bad_arguments_are_one_clear_error(args, msg):
+    import subprocess
+    import sys
+    r = subprocess.run([sys.executable, "-m", "gilt_ramp.cli", "driver", *args], capture_output=True, text=True)
+    assert r.returncode == 2 and msg in r.stderr and "Traceback" not in r.stderr, r.stderr
+    assert len(r.stderr.strip().splitlines()) == 1, r.stderr
