@@ -27,10 +27,11 @@ from .env import REPO, build_dir, log, pdk_root
 
 EDGE = 0.1e-9                 # rise/fall of an enable (a sequencer output)
 # 1 TOhm from every node to ground: without it ngspice stalls ("timestep too small") on a line
-# switched at once to a rail (the one-step driver); a charge tolerance 100x tighter than ngspice's
-# default (chgtol 1e-14 C): without it the run from empty tanks stalls on a tank node. Every driver run
-# and its ideal-source twin use both (rshunt: a few pA a node, < 1 fJ a cycle in all).
-OPTIONS = "rshunt=1e12 chgtol=1e-16"
+# switched at once to a rail (the one-step driver); every driver run and its ideal-source twin use it
+# (a few pA a node, < 1 fJ a cycle in all). A run from empty tanks also takes a charge tolerance 100x
+# tighter than ngspice's default (chgtol 1e-14 C): without it it stalls on a tank node.
+OPTIONS = "rshunt=1e12"
+START_OPTIONS = OPTIONS + " chgtol=1e-16"     # runs from empty tanks (slower: used only there)
 WINDOW = 2                    # periods in the energy window
 
 
@@ -227,7 +228,7 @@ def run(bits, steps=S.N_STEPS, t_ramp=S.T_RAMP, corner="tt", temp=27, stages=8, 
         return lines, save
     dtag = f"_drv{steps}{tag}"
     r = chain.simulate(bits, corner, temp, stages, t_ramp, netlist=chain_net, tag=dtag, phases=phases, lead=lead,
-                       plot=plot, options=OPTIONS)
+                       plot=plot, options=START_OPTIONS if start else OPTIONS)
     out = DriverRun(steps, t_ramp, corner, temp, r, damage=damage)
     out.energy = _energy(r, saved["gates"])
     w, t, P = r.wave, r.wave["time"], r.period
@@ -616,7 +617,7 @@ def settle(periods=S.SETTLE_CYCLES + 4, corner="tt", temp=27, steps=S.N_STEPS, t
                                       damage=damage)
     deck = [f"* driver settling from empty tanks, N = {steps}, {corner} {temp} C",
             f".lib {pdk_root() / 'libs.tech/ngspice/models/cornerMOSlv.lib'} {sim.CORNERS[corner]}",
-            f".temp {temp}", f".option method=gear reltol=1e-4 {OPTIONS}", f"VVDD VDD 0 {T.VDD}", "VVSS VSS 0 0"]
+            f".temp {temp}", f".option method=gear reltol=1e-4 {START_OPTIONS}", f"VVDD VDD 0 {T.VDD}", "VVSS VSS 0 0"]
     deck += lines
     for ph in T.PHASES:
         deck.append(f"CL{ph} {ph} 0 {c_line:.4g}")

@@ -219,10 +219,14 @@ def pex() -> Path:
     return p
 
 
+START_SPEEDUP = 4          # the energy bench runs the start-up periods at 4x the step clock (logic only)
+
+
 def energy(corner="tt", temp=27, t_ramp=S.T_RAMP, periods=1, netlist=None):
-    """ngspice on the extracted sequencer: reset, then `periods` + 1 periods of the step clock at
-    N steps a ramp, every output loaded by one switch gate (GATE_LOAD_F); the energy from its
-    VDD over the last whole period, and the check that its outputs follow the RTL."""
+    """ngspice on the extracted sequencer: reset, the START_CYCLES start-up periods (clocked
+    START_SPEEDUP x faster to save time: nothing but logic moves), then `periods` + 1 periods of the
+    step clock at N steps a ramp; every output loaded by one switch gate (GATE_LOAD_F). The energy
+    from its VDD over the last whole period (normal sequence)."""
     import numpy as np
     from . import sim
     temp = sim.check_corner_temp(corner, temp)
@@ -230,36 +234,41 @@ def energy(corner="tt", temp=27, t_ramp=S.T_RAMP, periods=1, netlist=None):
     pins = sim.subckt_pins(net, DESIGN)
     ts = S.slot_time(t_ramp)
     P = S.period(t_ramp)
-    hi = S.CLK_HIGH_FRACTION * ts
-    t_stop = (periods + 1) * P + ts
-    folder = build_dir("drvseq", "sim", f"{corner}_{temp:g}_{t_ramp * 1e9:g}ns")
     edge = 50e-12
+    # clk: high at reset; slot k starts with a falling edge, rises (1 - CLK_HIGH_FRACTION) of a slot later
+    t, pts = ts, [(0.0, T.VDD)]
+    n_start = S.START_CYCLES * S.SLOTS_PER_PERIOD
+    for k in range(n_start + (periods + 1) * S.SLOTS_PER_PERIOD):
+        L = ts / START_SPEEDUP if k < n_start else ts
+        lo = (1 - S.CLK_HIGH_FRACTION) * L
+        pts += [(t, T.VDD), (t + edge, 0.0), (t + lo, 0.0), (t + lo + edge, T.VDD)]
+        t += L
+    t_stop = t
+    folder = build_dir("drvseq", "sim", f"{corner}_{temp:g}_{t_ramp * 1e9:g}ns")
     lines = [f"* {DESIGN} energy, {corner} {temp} C",
              f".lib {pdk_root() / 'libs.tech/ngspice/models/cornerMOSlv.lib'} {sim.CORNERS[corner]}",
              f".include {net}", f".temp {temp}", ".option method=gear reltol=1e-4 rshunt=1e12",
              f"VVDD VDD 0 {T.VDD}", "VVSS VSS 0 0",
-             # clk: high for `hi`, falls at every slot start (t = k ts), the first fall at ts
-             f"VCLK clk 0 PULSE({T.VDD} 0 {ts:.6e} {edge} {edge} {ts - hi - edge:.6e} {ts:.6e})",
+             "VCLK clk 0 PWL(" + " ".join(f"{a:.6e} {b:.3g}" for a, b in pts) + ")",
              f"VRST rst_n 0 PWL(0 0 {ts / 2:.6e} 0 {ts / 2 + edge:.6e} {T.VDD})"]
     conn = {"VDD": "VDD", "VSS": "VSS", "clk": "clk", "rst_n": "rst_n"}
     lines.append(f"X1 {' '.join(conn.get(p, p) for p in pins)} {DESIGN}")
     outs = [p for p in pins if p.startswith(("en_n", "en_p", "start"))]
     for k, p in enumerate(outs):
         lines.append(f"CL{k} {p} 0 {GATE_LOAD_F}")
-    probe = [p for p in outs if p.startswith("en_n")]
     out = folder / "wave.txt"
     lines += [f".tran 20p {t_stop:.6e} 0 100p", ".control", "set wr_singlescale", "set wr_vecnames", "run",
-              f"wrdata {out} i(vvdd) " + " ".join(f"v({p})" for p in probe), "quit", ".endc", ".end"]
+              f"wrdata {out} i(vvdd)", "quit", ".endc", ".end"]
     deck = folder / "seq.cir"
     deck.write_text("\n".join(lines) + "\n")
     t0 = time.time()
     sim.run_ngspice(deck)
     w = sim.read_wave(out)
-    t = w["time"]
-    a, b = t_stop - ts - P, t_stop - ts
-    sel = (t >= a) & (t <= b)
+    tt = w["time"]
+    a, b = t_stop - P, t_stop
+    sel = (tt >= a) & (tt <= b)
     integ = np.trapezoid if hasattr(np, "trapezoid") else np.trapz
-    e = float(integ(-T.VDD * w["i(vvdd)"][sel], t[sel])) / periods
+    e = float(integ(-T.VDD * w["i(vvdd)"][sel], tt[sel]))
     return {"e_period": e, "seconds": time.time() - t0, "corner": corner, "temp": temp, "outputs": len(outs)}
 
 

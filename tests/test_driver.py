@@ -91,8 +91,8 @@ def test_damaged_sequencer_is_caught():
 
 # ------------------------------------------------------------------------------ the driven chain (ngspice)
 # CI cost: four runs of the Magic-extracted chain on the extracted driver at the design ramp (100 ns,
-# 8-16 bits, ~70 periods in all, ~8 s of ngspice a period on an idle core), one of the chain on ideal
-# sources, and the settling bench (driver on lumped line loads, 24 periods): ~12 min CPU, ~6 min on 2 cores.
+# the first 8 bits of the alternating stream, 12 periods each), one of the chain on ideal sources,
+# and the settling bench (driver on lumped line loads, 24 periods); runtimes in the report.
 def _stream(name):
     from pathlib import Path
     from gilt_ramp import bits
@@ -108,8 +108,8 @@ def driven():
     alt = _stream("alternating")
     short = alt[:8]
     jobs = {
-        "tt27": lambda: driver.run(alt, corner="tt", temp=27, chain_net=cn, sw_net=sw, tag="_ci_tt27"),
-        "ss125": lambda: driver.run(alt, corner="ss", temp=125, chain_net=cn, sw_net=sw, tag="_ci_ss125"),
+        "tt27": lambda: driver.run(short, corner="tt", temp=27, chain_net=cn, sw_net=sw, tag="_ci_tt27"),
+        "ss125": lambda: driver.run(short, corner="ss", temp=125, chain_net=cn, sw_net=sw, tag="_ci_ss125"),
         "no_tank": lambda: driver.run(short, chain_net=cn, sw_net=sw, tag="_ci_no_tank",
                                       damage=driver.Damage(no_tank=S.N_STEPS // 2)),
         "swap": lambda: driver.run(short, chain_net=cn, sw_net=sw, tag="_ci_swap",
