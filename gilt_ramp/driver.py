@@ -157,11 +157,14 @@ def driver_lines(netlist: Path, n, t_ramp, t_stop, start_periods=0, tanks_preset
     for k in range(1, n):
         if damage and damage.no_tank == k:
             continue
-        # the kit's cmim model (cmim_core: area and perimeter terms, corner parameter cap_carea) without
-        # the subcircuit's 55 mOhm series resistor, whose 0.4 fs time constant with a 7 pF tank
-        # stalls ngspice's step control
-        lines.append(f"CT{k} TK{k} 0 cmim_core l={S.TANK_SIDE:g} w={S.TANK_SIDE:g} scale=1")
-        ic.append(f"v(TK{k})={S.tank_level(k, n) if tanks_preset else 0.0:.4g}")
+        # the kit's cmim model (cmim_core: area and perimeter terms, corner parameter cap_carea) with
+        # 1 Ohm in series instead of the subcircuit's 55 mOhm: the 55 mOhm's 0.3 fs time constant
+        # with a 5 pF tank stalls ngspice's step control ("timestep too small ... tk1"); 1 Ohm (5 ps)
+        # does not, and dissipates < 1e-3 fJ a cycle at the switches' currents
+        lines.append(f"RT{k} TK{k} TKC{k} 1")
+        lines.append(f"CT{k} TKC{k} 0 cmim_core l={S.TANK_SIDE:g} w={S.TANK_SIDE:g} scale=1")
+        ic += [f"v(TK{k})={S.tank_level(k, n) if tanks_preset else 0.0:.4g}",
+               f"v(TKC{k})={S.tank_level(k, n) if tanks_preset else 0.0:.4g}"]
     if damage and damage.no_tank:
         # the node stays (switch diffusions), a small cap to ground keeps it defined
         lines.append(f"CTK{damage.no_tank} TK{damage.no_tank} 0 1f")
