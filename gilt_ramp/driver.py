@@ -26,12 +26,15 @@ from . import template as T
 from .env import REPO, build_dir, log, pdk_root
 
 EDGE = 0.1e-9                 # rise/fall of an enable (a sequencer output)
-# 1 TOhm from every node to ground: without it ngspice stalls ("timestep too small") on a line
-# switched at once to a rail (the one-step driver); every driver run and its ideal-source twin use it
-# (a few pA a node, < 1 fJ a cycle in all). A run from empty tanks also takes a charge tolerance 100x
-# tighter than ngspice's default (chgtol 1e-14 C): without it it stalls on a tank node.
-OPTIONS = "rshunt=1e12"
-START_OPTIONS = OPTIONS + " chgtol=1e-16"     # runs from empty tanks (slower: used only there)
+# ngspice options, by run (each found on this machine to be the one that runs through):
+#  * stepwise runs from preset tanks and their ideal-source twin: none beyond the chain's own;
+#  * the one-step driver: rshunt=1e12 (1 TOhm from every node to ground, a few pA a node): without
+#    it ngspice stalls ("timestep too small") on a line switched at once to a rail;
+#  * runs from empty tanks: chgtol=1e-16 (100x tighter than ngspice's default), else it stalls on a
+#    tank node; slow (about 2x).
+OPTIONS = ""
+ONE_STEP_OPTIONS = "rshunt=1e12"
+START_OPTIONS = "chgtol=1e-16"
 WINDOW = 2                    # periods in the energy window
 
 
@@ -231,7 +234,8 @@ def run(bits, steps=S.N_STEPS, t_ramp=S.T_RAMP, corner="tt", temp=27, stages=8, 
         return lines, save
     dtag = f"_drv{steps}{tag}"
     r = chain.simulate(bits, corner, temp, stages, t_ramp, netlist=chain_net, tag=dtag, phases=phases, lead=lead,
-                       plot=plot, options=START_OPTIONS if start else OPTIONS)
+                       plot=plot, options=START_OPTIONS if start and steps > 1 else
+                       ONE_STEP_OPTIONS if steps == 1 else OPTIONS)
     out = DriverRun(steps, t_ramp, corner, temp, r, damage=damage)
     out.energy = _energy(r, saved["gates"])
     w, t, P = r.wave, r.wave["time"], r.period
@@ -289,7 +293,7 @@ def leakage(steps, t_ramp, corner="tt", temp=27, sw_net=None):
     lines, save, gates = driver_lines(sw_net, steps, t_ramp, t_stop, tanks_preset=True, park=park)
     deck = [f"* driver leakage {steps} {corner} {temp}",
             f".lib {pdk_root() / 'libs.tech/ngspice/models/cornerMOSlv.lib'} {sim.CORNERS[corner]}",
-            f".temp {temp}", f".option {OPTIONS}", "VVDD VDD 0 " + str(T.VDD), "VVSS VSS 0 0"] + lines
+            f".temp {temp}", "VVDD VDD 0 " + str(T.VDD), "VVSS VSS 0 0"] + lines
     for ph in T.PHASES:
         deck.append(f"CL{ph} {ph} 0 {S.C_LINE}")
     out = folder / "leak.txt"
@@ -529,7 +533,7 @@ def report(res, path=None):
              f"({S.N_TANKS} x {S.tank_c() * 1e12:.2f} pF), enables as ideal sources following the sequencer's rule "
              f"(rise/fall {EDGE * 1e12:g} ps); the sequencer's own energy from its extracted netlist "
              "(gilt_ramp/drvseq.py) is added where stated. Energies per cycle over a steady-state window of "
-             f"{WINDOW} periods (alternating data). ngspice options for every driver run and its ideal twin: {OPTIONS}.",
+             f"{WINDOW} periods (alternating data). ngspice options: see driver.py (rshunt for the one-step driver, chgtol for runs from empty tanks).",
              "", f"Plot: build/pictures/driver.png (tanks from empty; energy vs N; energy vs ramp time).", ""]
     for t in sorted(k[1] for k in res if isinstance(k, tuple) and k[0] == "table"):
         lines += ["```", format_table(res[("table", t)]), "```", ""]
