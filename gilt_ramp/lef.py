@@ -1,12 +1,19 @@
-"""LEF abstract of every cell, read back from the cell's own GDS (not from the generator).
+"""LEF abstract of every cell, read back from the cell's own GDS (not from the generator), with no
+assumption about how a cell brings its pins up: everything comes from the shapes and their labels.
 
-* SIZE on the template's site; SYMMETRY X (rows flip); CLASS CORE.
-* PIN shapes: a signal's Metal3 access pad (the labelled net of the layout, found by connectivity
-  from the label); the phases are the Metal5 tracks (USE CLOCK); VDD/VSS the Metal1 rails
-  (USE POWER/GROUND).
-* OBS: every other shape on Metal1..Metal4 (the signals' own Metal1/Metal2, inner nodes, the
-  phase via stacks' pads), so a router never reaches into the cell below Metal3.
-`check_pins()` compares each LEF pin with the layout shapes it came from.
+* SIZE on the template's site; SYMMETRY X (rows flip). CLASS CORE for logic cells, CORE WELLTAP for
+  the tap cell, CORE SPACER for the fills (cells.family).
+* PIN ports: a labelled net's shapes on the highest metal that carries its label and on every metal
+  above it, with the cuts (Via1..Via4) between two of those metals; a power/ground net (VDD, VSS):
+  its shapes on its labelled metal only (the rails, SHAPE ABUTMENT); the phases are USE CLOCK.
+* OBS: every other metal shape (Metal1..Metal5) and every other cut (Via1..Via4), whatever its
+  net, so a router sees every shape it must keep its own wires and vias away from.
+* ANTENNAGATEAREA: the gate area on the pin's net, i.e. GatPoly over Activ of every poly shape
+  connected to the net (through Cont, Metal and vias); ANTENNADIFFAREA: the source/drain diffusion
+  (Activ not under GatPoly) connected to it. Both from the layout, in um2, on signal and phase pins.
+`check()` compares the LEF with the layout both ways: each pin shape on its own net, each label's
+net in the LEF, and every metal and cut shape of the layout covered by the LEF (pin or OBS) and
+nothing in the LEF that is not in the layout.
 """
 from pathlib import Path
 
@@ -17,29 +24,71 @@ from . import template as T
 from .env import REPO
 
 METALS = checks.METALS
+CUTS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"), "Via3": ("Metal3", "Metal4"),
+        "Via4": ("Metal4", "Metal5")}
+LAYERS = METALS + list(CUTS)                  # every layer the LEF describes
+POWER = {"VDD": "POWER", "VSS": "GROUND"}
 LEF_PATH = REPO / "views" / "lef" / "gilt_ramp.lef"
+CLASSES = {"tap": "CORE WELLTAP", "fill": "CORE SPACER"}
+
+
+def _connectivity(gds: Path, topcell: str):
+    """Nets of the whole stack: source/drain diffusion and gate poly through Cont to Metal1, the
+    metals and their vias, named from the metals' labels."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(topcell)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
+    regs = {n: l2n.make_layer(ly.layer(*T.LAYERS[n]), n) for n in ["Activ", "GatPoly", "Cont", *LAYERS]}
+    regs["sd"] = regs["Activ"] - regs["GatPoly"]
+    l2n.register(regs["sd"], "sd")
+    for x in ("sd", "GatPoly", "Cont"):
+        l2n.connect(regs[x])
+    l2n.connect(regs["sd"], regs["Cont"])
+    l2n.connect(regs["GatPoly"], regs["Cont"])
+    l2n.connect(regs["Cont"], regs["Metal1"])
+    labels = {}
+    for m in METALS:
+        if m + ".text" in T.LAYERS:
+            labels[m] = l2n.make_text_layer(ly.layer(*T.LAYERS[m + ".text"]), m + "_t")
+            l2n.connect(regs[m], labels[m])
+    checks.connect_vias(l2n, regs, CUTS)
+    l2n.extract_netlist()
+    return l2n, regs, labels, ly, top
 
 
 def nets_of(gds: Path, topcell: str):
-    """{net name: {metal: db.Region}} for every labelled net, plus '' for unlabelled metal."""
-    l2n, regs = checks.connectivity(gds, topcell)
-    ly = l2n._layout
-    top = ly.cell(topcell)
+    """{net name: {layer: db.Region, 'label_layers': [metals], 'gate_area': um2, 'diff_area': um2}}
+    for every labelled net, plus '' holding every unlabelled metal and cut shape."""
+    l2n, regs, labels, ly, top = _connectivity(gds, topcell)
     out = {}
     circ = l2n.netlist().circuit_by_name(topcell)
-    named = {m: db.Region() for m in METALS}
+    named = {m: db.Region() for m in LAYERS}
     for net in circ.each_net():
         if not net.name:
             continue
-        shapes = {}
-        for m in METALS:
+        d = {}
+        for m in LAYERS:
             r = l2n.shapes_of_net(net, regs[m], True)
             r.merge()
-            shapes[m] = r
+            d[m] = r
             named[m] += r
-        out[net.name] = shapes
-    out[""] = {m: (db.Region(top.begin_shapes_rec(ly.layer(*T.LAYERS[m]))) - named[m]).merged() for m in METALS}
+        d["label_layers"] = [m for m in METALS if m in labels and
+                             not l2n.shapes_of_net(net, labels[m], True).is_empty()]
+        gate = l2n.shapes_of_net(net, regs["GatPoly"], True) & regs["Activ"]
+        d["gate_area"] = gate.merged().area() / 1e6
+        d["diff_area"] = l2n.shapes_of_net(net, regs["sd"], True).merged().area() / 1e6
+        out[net.name] = d
+    out[""] = {m: (db.Region(top.begin_shapes_rec(ly.layer(*T.LAYERS[m]))) - named[m]).merged() for m in LAYERS}
     return out
+
+
+def layout_layers(gds: Path, topcell: str):
+    """{layer: merged db.Region} of every metal and cut of the cell."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(topcell)
+    return {m: db.Region(top.begin_shapes_rec(ly.layer(*T.LAYERS[m]))).merged() for m in LAYERS}
 
 
 def _rects(region):
@@ -54,16 +103,28 @@ def _rects(region):
     return sorted(out, key=lambda b: (b.left, b.bottom, b.right, b.top))
 
 
-def pin_layers(net):
-    if net in ("VDD", "VSS"):
-        return ("Metal1",)
-    if net in T.PHASES:
-        return (T.PHASE_TRACK_LAYER,)
-    return ("Metal3", "Metal4")
+def port_layers(net, d):
+    """The layers of a net given as its pin port (see the module text)."""
+    if not d["label_layers"]:
+        return ()
+    if net in POWER:
+        metals = list(d["label_layers"])
+    else:
+        metals = METALS[METALS.index(d["label_layers"][-1]):]
+    metals = [m for m in metals if not d[m].is_empty()]
+    cuts = [v for v, (a, b) in CUTS.items() if a in metals and b in metals and not d[v].is_empty()]
+    return tuple(sorted(metals + cuts, key=LAYERS_ORDER.index))
+
+
+LAYERS_ORDER = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5"]
 
 
 def _f(v):
     return f"{v / 1000:.3f}"
+
+
+def _a(v):
+    return f"{v:.4f}"
 
 
 def macro(name: str) -> str:
@@ -73,35 +134,41 @@ def macro(name: str) -> str:
     nets = nets_of(gds, name)
     W = int(round(cells.build(name).W))
     H = int(round(T.ROW_HEIGHT * 1000))
-    lines = [f"MACRO {name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
+    cls = CLASSES.get(cells.family(name), "CORE")
+    lines = [f"MACRO {name}", f"  CLASS {cls} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
              f"  SIZE {_f(W)} BY {_f(H)} ;", "  SYMMETRY X ;", f"  SITE {T.SITE_NAME} ;"]
+    ports = {}
     for net in sorted(n for n in nets if n):
-        if net in ("VDD", "VSS"):
-            use, direction, layers = ("POWER" if net == "VDD" else "GROUND"), "INOUT", ["Metal1"]
+        d = nets[net]
+        if net in POWER:
+            use, direction = POWER[net], "INOUT"
         elif net in T.PHASES:
-            use, direction, layers = "CLOCK", "INPUT", [T.PHASE_TRACK_LAYER]
+            use, direction = "CLOCK", "INPUT"
         else:
-            use, layers = "SIGNAL", ["Metal3", "Metal4"]
+            use = "SIGNAL"
             direction = "OUTPUT" if net.startswith("Y") else "INPUT"
+        ports[net] = port_layers(net, d)
         lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         if use in ("POWER", "GROUND"):
             lines.append("    SHAPE ABUTMENT ;")
+        else:
+            if d["gate_area"] > 0:
+                lines.append(f"    ANTENNAGATEAREA {_a(d['gate_area'])} ;")
+            if d["diff_area"] > 0:
+                lines.append(f"    ANTENNADIFFAREA {_a(d['diff_area'])} ;")
         lines.append("    PORT")
-        for m in layers:
-            rs = _rects(nets[net][m])
-            if rs:
-                lines.append(f"      LAYER {m} ;")
-                lines += [f"        RECT {_f(b.left)} {_f(b.bottom)} {_f(b.right)} {_f(b.top)} ;" for b in rs]
+        for m in ports[net]:
+            rs = _rects(d[m])
+            lines.append(f"      LAYER {m} ;")
+            lines += [f"        RECT {_f(b.left)} {_f(b.bottom)} {_f(b.right)} {_f(b.top)} ;" for b in rs]
         lines += ["    END", f"  END {net}"]
-    # obstructions: every metal shape not given as a pin above
+    # obstructions: every metal and cut shape not given as a pin port above
     obs = []
-    for m in METALS[:4]:
+    for m in LAYERS_ORDER:
         r = nets[""][m].dup()
-        for net, sh in nets.items():
-            if not net:
-                continue
-            if m not in pin_layers(net):
-                r += sh[m]
+        for net, d in nets.items():
+            if net and m not in ports[net]:
+                r += d[m]
         rs = _rects(r.merged())
         if rs:
             obs.append(f"    LAYER {m} ;")
@@ -124,44 +191,80 @@ def library_lef(names=None) -> str:
 def write(path: Path = None) -> Path:
     path = path or LEF_PATH
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(library_lef())
+    tmp = path.with_suffix(".lef.tmp")
+    tmp.write_text(library_lef())
+    tmp.replace(path)
     return path
 
 
-def parse_pins(text: str):
-    """{macro: {pin: {layer: [db.Box]}}} from LEF text (only what this module writes)."""
-    out, macro_, pin, layer = {}, None, None, None
+def parse(text: str):
+    """{macro: {"pins": {pin: {layer: [db.Box]}}, "obs": {layer: [db.Box]}, "class": str,
+    "antenna": {pin: {"gate": um2, "diff": um2}}} from LEF text (only what this module writes)."""
+    out, mac, pin, layer, target = {}, None, None, None, None
     for raw in text.splitlines():
         t = raw.split()
         if not t:
             continue
         if t[0] == "MACRO":
-            macro_ = out.setdefault(t[1], {})
-        elif t[0] == "PIN" and macro_ is not None:
-            pin = macro_.setdefault(t[1], {})
-        elif t[0] == "END" and pin is not None and len(t) > 1 and t[1] in macro_:
-            pin = None
+            mac = out.setdefault(t[1], {"pins": {}, "obs": {}, "class": None, "antenna": {}})
+            pin, target = None, None
+        elif mac is None:
+            continue
+        elif t[0] == "CLASS" and pin is None:
+            mac["class"] = " ".join(t[1:]).rstrip(" ;")
+        elif t[0] == "PIN":
+            pin = t[1]
+            target = mac["pins"].setdefault(pin, {})
+        elif t[0] in ("ANTENNAGATEAREA", "ANTENNADIFFAREA") and pin is not None:
+            mac["antenna"].setdefault(pin, {})["gate" if t[0] == "ANTENNAGATEAREA" else "diff"] = float(t[1])
+        elif t[0] == "END" and len(t) > 1 and pin is not None and t[1] == pin:
+            pin, target = None, None
         elif t[0] == "OBS":
-            pin = None
-        elif t[0] == "LAYER" and pin is not None:
-            layer = pin.setdefault(t[1], [])
-        elif t[0] == "RECT" and pin is not None:
+            pin, target = None, mac["obs"]
+        elif t[0] == "END" and len(t) == 1 and pin is None:
+            target = None
+        elif t[0] == "LAYER" and target is not None:
+            layer = target.setdefault(t[1], [])
+        elif t[0] == "RECT" and target is not None:
             x1, y1, x2, y2 = (int(round(float(v) * 1000)) for v in t[1:5])
             layer.append(db.Box(x1, y1, x2, y2))
     return out
 
 
-def check_pins(lef_text: str, names=None):
-    """Each LEF pin shape must lie on its own net in the layout, and each pin's label must lie
-    on its LEF shapes. Returns a list of problems."""
-    pins = parse_pins(lef_text)
+def parse_pins(text: str):
+    """{macro: {pin: {layer: [db.Box]}}} from LEF text."""
+    return {m: d["pins"] for m, d in parse(text).items()}
+
+
+def _region(boxes):
+    r = db.Region()
+    for b in boxes:
+        r.insert(b)
+    return r.merged()
+
+
+def check(lef_text: str, names=None):
+    """The LEF against each cell's layout, both ways. Returns a list of problems (empty: agree).
+
+    * each pin shape lies on its own net in the layout, on metal and cut layers alike;
+    * each labelled net of the layout is a pin of the LEF;
+    * on every metal and cut layer, the LEF's pins and OBS together cover the layout's shapes
+      exactly: a cut or metal shape missing from the LEF, or one the layout does not have, is caught;
+    * the antenna areas equal the layout's (gate area, diffusion area of the pin's net);
+    * tap and fill cells carry CLASS CORE WELLTAP / CORE SPACER."""
+    lef = parse(lef_text)
     probs = []
     for name in names or sorted(cells.CELLS):
-        if name not in pins:
+        if name not in lef:
             probs.append(f"{name}: not in the LEF")
             continue
-        nets = nets_of(library.cell_gds(name), name)
-        for pin, layers in pins[name].items():
+        gds = library.cell_gds(name)
+        nets = nets_of(gds, name)
+        mac = lef[name]
+        want_cls = CLASSES.get(cells.family(name), "CORE")
+        if mac["class"] != want_cls:
+            probs.append(f"{name}: CLASS {mac['class']}, expected {want_cls}")
+        for pin, layers in mac["pins"].items():
             if "," in pin:
                 probs.append(f"{name}: labels {pin} are one net in the layout (short)")
                 continue
@@ -169,13 +272,39 @@ def check_pins(lef_text: str, names=None):
                 probs.append(f"{name}.{pin}: no such net in the layout")
                 continue
             for m, boxes in layers.items():
-                lef_r = db.Region()
-                for b in boxes:
-                    lef_r.insert(b)
-                off = lef_r - nets[pin][m]
+                if m not in LAYERS:
+                    probs.append(f"{name}.{pin}: unknown layer {m}")
+                    continue
+                off = _region(boxes) - nets[pin][m]
                 if not off.is_empty():
                     probs.append(f"{name}.{pin}: LEF shape on {m} off the layout's {pin} at {off.bbox()}")
+            if pin not in POWER:
+                d = nets[pin]
+                got = mac["antenna"].get(pin, {})
+                for k, area in (("gate", d["gate_area"]), ("diff", d["diff_area"])):
+                    if abs(got.get(k, 0.0) - area) > 1e-4:
+                        probs.append(f"{name}.{pin}: ANTENNA{k.upper()}AREA {got.get(k, 0.0):.4f} in the LEF, "
+                                     f"{area:.4f} um2 in the layout")
         for pin in nets:
-            if pin and pin not in pins[name]:
+            if pin and pin not in mac["pins"]:
                 probs.append(f"{name}.{pin}: labelled in the layout, missing from the LEF")
+        lay = layout_layers(gds, name)
+        for m in LAYERS:
+            boxes = list(mac["obs"].get(m, []))
+            for layers in mac["pins"].values():
+                boxes += layers.get(m, [])
+            lef_r = _region(boxes)
+            missing = lay[m] - lef_r
+            extra = lef_r - lay[m]
+            if not missing.is_empty():
+                probs.append(f"{name}: {m} shapes of the layout missing from the LEF "
+                             f"({missing.count()}, first at {_rects(missing)[0]})")
+            if not extra.is_empty():
+                probs.append(f"{name}: {m} shapes in the LEF that the layout does not have "
+                             f"({extra.count()}, first at {_rects(extra)[0]})")
     return probs
+
+
+def check_pins(lef_text: str, names=None):
+    """Kept for callers of the earlier check: the full check."""
+    return check(lef_text, names)

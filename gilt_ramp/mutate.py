@@ -190,6 +190,47 @@ def move_lef_pin(lef_text: str, macro: str = "gr_crlbuf_p1", pin: str = "Y_N", d
     return "\n".join(out) + "\n"
 
 
+def remove_lef_cut(lef_text: str, macro: str = "gr_crlbuf_p3", layer: str = "Via3", k: int = 0) -> str:
+    """Caught by the LEF-vs-layout check: the k-th RECT on one cut layer of one macro (pin port or
+    OBS) deleted, as when a router is not told about a cell's via (issue 15)."""
+    out, in_macro, on_layer, seen, done = [], False, False, 0, False
+    for line in lef_text.splitlines():
+        t = line.split()
+        if t[:1] == ["MACRO"]:
+            in_macro = t[1] == macro
+        elif in_macro and t[:1] == ["LAYER"]:
+            on_layer = t[1] == layer
+        elif in_macro and t[:1] in (["END"], ["PIN"], ["OBS"]):
+            on_layer = False
+        elif in_macro and on_layer and t[:1] == ["RECT"] and not done:
+            if seen == k:
+                done = True
+                continue
+            seen += 1
+        out.append(line)
+    if not done:
+        raise ValueError(f"no {layer} shape {k} in {macro} in the LEF")
+    return "\n".join(out) + "\n"
+
+
+def liberty_drop_function(lib_text: str, cell: str = "gr_crlbuf_p1", pin: str = "Y_N") -> str:
+    """Caught by yosys read_liberty (no -lib): one output's function line deleted."""
+    out, in_cell, in_pin, done = [], False, False, False
+    for line in lib_text.splitlines():
+        s = line.strip()
+        if s.startswith("cell ("):
+            in_cell = s == f"cell ({cell}) {{"
+        elif in_cell and s.startswith("pin ("):
+            in_pin = s == f"pin ({pin}) {{"
+        elif in_cell and in_pin and s.startswith("function :") and not done:
+            done = True
+            continue
+        out.append(line)
+    if not done:
+        raise ValueError(f"no function on {cell}.{pin}")
+    return "\n".join(out) + "\n"
+
+
 def swap_pin_labels(gds: Path, topcell: str, a: str = "A_N", b: str = "AB_N") -> Path:
     """Caught by LVS (KLayout deck and netgen): the labels of two inputs exchanged on every layer,
     so the layout's A_N is the schematic's AB_N and the other way round."""
