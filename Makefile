@@ -80,7 +80,7 @@ reference-sweep: venv
 	$(VPY) -m gilt_ramp.reference all --sweep
 
 views: cells
-	@echo "== views: views/lef/gilt_ramp.lef from the cells' GDS; views/lib/*.lib (tt, ss, ff) from ngspice on the extracted cells"
+	@echo "== views: views/lef/gilt_ramp.lef from the cells' GDS; views/lib/*.lib (typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C) from ngspice on the extracted cells"
 	$(VPY) -c "from gilt_ramp import lef; print(lef.write())"
 	$(VPY) -m gilt_ramp.liberty write --jobs $(JOBS)
 

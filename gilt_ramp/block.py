@@ -19,7 +19,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import checks, orfs
+from . import checks, liberty, orfs
 from . import template as T
 from .env import REPO, SetupError, build_dir, pdk_root
 
@@ -28,9 +28,8 @@ FLOW = REPO / "flow" / "block"
 REPORT = REPO / "reports" / "block.md"
 LEF = REPO / "views" / "lef" / "gilt_ramp.lef"
 LIB_DIR = REPO / "views" / "lib"
-LIB_FILES = {"tt": "gilt_ramp_tt_1p20V_27C.lib", "ss": "gilt_ramp_ss_1p20V_125C.lib",
-             "ff": "gilt_ramp_ff_1p20V_m40C.lib"}
-CORNERS = {"tt": (1.2, 27), "ss": (1.2, 125), "ff": (1.2, -40)}
+LIB_FILES = {k: c.path.name for k, c in liberty.CORNERS.items()}
+CORNERS = {k: (c.vdd, c.temp) for k, c in liberty.CORNERS.items()}
 CRL_CELLS = [f"gr_crl{f}_p{k}" for f in ("buf", "inv", "nand2") for k in (1, 2, 3, 4)]
 CELLS = CRL_CELLS + ["gr_tap", "gr_fill1", "gr_fill2"]
 FILL = ("gr_fill1", "gr_fill2")

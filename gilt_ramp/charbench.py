@@ -84,6 +84,7 @@ class Run:
     t: np.ndarray = field(repr=False)
     w: dict = field(repr=False)
     seconds: float = 0.0
+    vdd: float = T.VDD       # the corner's supply: DC VDD, the phases' swing and the inputs' levels
 
     def window(self, k, a, b):
         t0 = k * CYCLE * self.t_ramp
@@ -109,7 +110,7 @@ class Run:
     def energy(self, k, a=0.0, b=CYCLE):
         top, bot, _ = rails(self.name)
         p = -(self.v(top) * self.w[f"i(v{top.lower()})"] + self.v(bot) * self.w[f"i(v{bot.lower()})"]
-              + T.VDD * self.w["i(vvdd)"])
+              + self.vdd * self.w["i(vvdd)"])
         m = self.window(k, a, b)
         return float(np.trapezoid(p[m], self.t[m]))
 
@@ -131,7 +132,7 @@ class Run:
         when = SAMPLE_S if sample == "S" else CYCLE - 0.02
         worst = 0.0
         for o in OUTPUTS:
-            v = self.at(k, when, o) / T.VDD
+            v = self.at(k, when, o) / self.vdd
             rest = 0 if o.endswith("_N") else 1
             if sample == "S":
                 e = abs(v - lv[o])
@@ -156,30 +157,31 @@ class Run:
 
     def set_delay(self, k, wire):
         """Phase-up mid point (50 %) to the wire's 50 % crossing (s)."""
-        c = self.crossing(k, PHASE_UP - 2.5, SAMPLE_S, wire, T.VDD / 2)
+        c = self.crossing(k, PHASE_UP - 2.5, SAMPLE_S, wire, self.vdd / 2)
         return None if c is None else c - (k * CYCLE + EDGE_UP) * self.t_ramp
 
     def reset_delay(self, k, wire):
-        c = self.crossing(k, PHASE_DOWN, CYCLE, wire, T.VDD / 2)
+        c = self.crossing(k, PHASE_DOWN, CYCLE, wire, self.vdd / 2)
         return None if c is None else c - (k * CYCLE + EDGE_DOWN) * self.t_ramp
 
-    def slew(self, k, wire, a, b):
-        """10 % - 90 % transition time of the wire in [a, b] (s)."""
-        t10 = self.crossing(k, a, b, wire, 0.1 * T.VDD)
-        t90 = self.crossing(k, a, b, wire, 0.9 * T.VDD)
-        return None if t10 is None or t90 is None else abs(t90 - t10)
+    def slew(self, k, wire, a, b, lo, hi):
+        """Transition time of the wire in [a, b] (s) between the fractions lo and hi of the swing
+        (the Liberty file's declared slew thresholds, e.g. 0.2 and 0.8)."""
+        t_lo = self.crossing(k, a, b, wire, lo * self.vdd)
+        t_hi = self.crossing(k, a, b, wire, hi * self.vdd)
+        return None if t_lo is None or t_hi is None else abs(t_hi - t_lo)
 
 
 def _pwl(points):
     return "PWL(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")"
 
 
-def stimuli(name, cycles, t_ramp):
+def stimuli(name, cycles, t_ramp, vdd=T.VDD):
     """PWL points of every driven pin: {pin: [(t, v), ...]}."""
     top, bot, others = rails(name)
     sigs = signal_names(name)
     T_ = t_ramp
-    V = T.VDD
+    V = vdd
     pts = {}
 
     def ramp(pin, t_start, to):
@@ -224,18 +226,18 @@ def stimuli(name, cycles, t_ramp):
     return pts
 
 
-def deck(name, netlist: Path, corner, temp, t_ramp, load, cycles, folder: Path, max_step=None):
+def deck(name, netlist: Path, corner, temp, t_ramp, load, cycles, folder: Path, max_step=None, vdd=T.VDD):
     folder = Path(folder).resolve()
     pins = subckt_pins(netlist, name)
     top, bot, _ = rails(name)
-    pts = stimuli(name, cycles, t_ramp)
+    pts = stimuli(name, cycles, t_ramp, vdd)
     t_end = len(cycles) * CYCLE * t_ramp
     lines = [f"* gilt-ramp characterisation: {name}, {corner}, {temp:g} C, ramp {t_ramp * 1e9:g} ns, "
-             f"load {load * 1e15:g} fF, {len(cycles)} cycles",
+             f"load {load * 1e15:g} fF, {vdd:.2f} V, {len(cycles)} cycles",
              f".lib {pdk_root() / 'libs.tech/ngspice/models/cornerMOSlv.lib'} {CORNERS[corner]}",
              f".include {netlist}", f".temp {temp:g}",
              ".option method=gear reltol=1e-4 chgtol=1e-16",
-             f"VVDD VDD 0 {T.VDD}", "VVSS VSS 0 0"]
+             f"VVDD VDD 0 {vdd:g}", "VVSS VSS 0 0"]
     for pin in sorted(pts):
         lines.append(f"V{pin} {pin} 0 {_pwl(pts[pin])}")
     lines.append(f"Xdut {' '.join(pins)} {name}")
@@ -254,8 +256,9 @@ def deck(name, netlist: Path, corner, temp, t_ramp, load, cycles, folder: Path, 
     return d, out
 
 
-def simulate(name, netlist: Path, corner, temp, t_ramp, load, cycles, folder: Path, max_step=None) -> Run:
-    d, out = deck(name, netlist, corner, temp, t_ramp, load, cycles, folder, max_step)
-    secs = run_ngspice(d)
+def simulate(name, netlist: Path, corner, temp, t_ramp, load, cycles, folder: Path, max_step=None,
+             vdd=T.VDD) -> Run:
+    d, out = deck(name, netlist, corner, temp, t_ramp, load, cycles, folder, max_step, vdd)
+    secs = run_ngspice(d, cpu=True)          # CPU seconds of the ngspice process (the cost measure)
     w = read_wave(out)
-    return Run(name, corner, temp, t_ramp, load, cycles, w["time"], w, secs)
+    return Run(name, corner, temp, t_ramp, load, cycles, w["time"], w, secs, vdd)

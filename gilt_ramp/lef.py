@@ -308,3 +308,57 @@ def check(lef_text: str, names=None):
 def check_pins(lef_text: str, names=None):
     """Kept for callers of the earlier check: the full check."""
     return check(lef_text, names)
+
+
+# ------------------------------------------------------------------------------ routing grid
+def tech_tracks(tech_lef: Path = None):
+    """{metal: (direction, pitch um, offset um)} from the routing tech LEF of the ORFS platform."""
+    from . import orfs
+    tech_lef = tech_lef or orfs.flow_home() / "platforms" / orfs.PLATFORM / "lef" / "sg13g2_tech.lef"
+    out, layer = {}, None
+    for raw in Path(tech_lef).read_text().splitlines():
+        t = raw.replace(";", " ").split()
+        if not t:
+            continue
+        if t[0] == "LAYER" and len(t) == 2 and ";" not in raw:      # a layer definition, not a use
+            layer = t[1] if t[1] in METALS and t[1] not in out else None
+            if layer:
+                out[layer] = ["", 0.0, 0.0]
+        elif layer and t[0] in ("DIRECTION", "PITCH", "OFFSET"):
+            i = ("DIRECTION", "PITCH", "OFFSET").index(t[0])
+            out[layer][i] = t[1] if i == 0 else float(t[1])
+        elif t[0] == "END" and len(t) == 2 and t[1] == layer:
+            layer = None
+    return {m: tuple(v) for m, v in out.items()}
+
+
+def grid_report(lef_text: str, tracks=None):
+    """Which signal pins offer an on-track access: a port shape on a metal whose track pitch the
+    template repeats (vertical pitch dividing the site width, horizontal pitch dividing the row
+    height, so that every placement and flip keeps the cell on the grid) that a track's centre
+    line crosses. Returns ({layer: allowed?}, {macro: [pins off grid]})."""
+    tracks = tracks or tech_tracks()
+    site, row = int(round(T.SITE_WIDTH * 1000)), int(round(T.ROW_HEIGHT * 1000))
+    allowed = {}
+    for m, (d, pitch, off) in tracks.items():
+        p = int(round(pitch * 1000))
+        allowed[m] = p > 0 and ((site % p == 0) if d == "VERTICAL" else (row % p == 0))
+    off_grid = {}
+    for name, mac in parse(lef_text).items():
+        for pin, layers in mac["pins"].items():
+            if pin in POWER or pin in T.PHASES:
+                continue
+            ok = False
+            for m, boxes in layers.items():
+                if m not in tracks or not allowed[m]:
+                    continue
+                d, pitch, off = tracks[m]
+                p, o = int(round(pitch * 1000)), int(round(off * 1000))
+                for b in boxes:
+                    lo, hi = (b.left, b.right) if d == "VERTICAL" else (b.bottom, b.top)
+                    k = -(-(lo - o) // p)
+                    if o + k * p <= hi:
+                        ok = True
+            if not ok:
+                off_grid.setdefault(name, []).append(pin)
+    return allowed, off_grid

@@ -1,27 +1,37 @@
 """Liberty views of the library, from the project's own ngspice characterisation.
 
-    python -m gilt_ramp.liberty write [--corners tt ss ff] [--jobs N]   views/lib/*.lib
+    python -m gilt_ramp.liberty write [--corners typ slow fast] [--jobs N]   views/lib/*.lib
     python -m gilt_ramp.liberty recheck [--corners ..] [--lib-dir D]    one arc a cell re-simulated
                                                                          off the table points, within 10 %
 
 The model (docs/liberty.md says it at length):
+  * corners: the kit's own (typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C), phases at the corner's
+    voltage;
   * each phase PHI1, PHI2, PHI1B, PHI2B is a clock pin; a cell's top rail TOP clocks its n wires,
     its bottom rail BOT (the complement phase) its p wires;
+  * each output is the state of an ff group (a return-to-zero register): captured at its rail's SET
+    edge with the cell's logic in dual-rail wires as next_state, cleared (n) / preset (p) to rest
+    while the rail is at rest, so yosys reads the file without -lib and OpenSTA sees registers;
   * outputs: an edge-triggered arc from the phase, tabled against the phase's ramp (as its
     20-80 % slew) and the output load: n outputs rise at TOP's rising edge (SET) and fall at its
     falling edge (RESET); p outputs fall at BOT's falling edge (SET) and rise at its rising edge;
+    output transitions measured at the same 20-80 % thresholds;
   * SET inputs: setup and hold against the SET edge (n wires: rising TOP, p wires: falling BOT);
     RESET inputs: setup and hold against the RESET edge (the opposite edges);
   * energy per SET and per RESET half cycle (phases + DC supply) as the rise/fall internal power
     of the n outputs (exactly one of Y_N, YB_N rises each cycle, so each cycle is counted once);
-  * leakage at rest; tap and fill cells: area, leakage (no device) and their phase pins.
+  * leakage at rest; tap and fill cells: area, leakage (no device) and their phase pins;
+  * cells with identical cores (phase variants; the inverter = the buffer with its input's wires
+    exchanged) share one reference's timing tables, each checked within 10 % of its own runs.
 
 Everything is measured on the Magic-extracted netlist (pre_layout=0) by gilt_ramp.charbench.
 """
 import argparse
+import itertools
 import json
 import os
 import re
+import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -33,7 +43,7 @@ import numpy as np
 from . import cells
 from . import charbench as cb
 from . import template as T
-from .env import REPO, SetupError, build_dir, log
+from .env import REPO, SetupError, build_dir, log, tool
 from .sim import OUTPUTS, SimError, pex_netlist, run_ngspice, signal_names, subckt_pins
 
 LIB_DIR = REPO / "views" / "lib"
@@ -41,10 +51,11 @@ LIB_DIR = REPO / "views" / "lib"
 
 @dataclass(frozen=True)
 class Corner:
+    name: str          # typ | slow | fast (the kit's sg13g2_stdcell naming)
     key: str           # process corner (kit section mos_<key>)
     temp: float
-    vdd: float
-    tag: str           # file name part
+    vdd: float         # DC supply (clamps, ties) and the phases' swing
+    tag: str           # file name part, as the kit's sg13g2_stdcell_<tag>.lib
 
     @property
     def lib_name(self):
@@ -55,10 +66,13 @@ class Corner:
         return LIB_DIR / f"{self.lib_name}.lib"
 
 
+# The kit's own corners (sg13g2_stdcell_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib), so that
+# a design mixing static and CRL cells is signed off at one set of corners; the phases swing to the
+# corner's voltage, like the static cells' supply.
 CORNERS = {
-    "tt": Corner("tt", 27.0, 1.2, "tt_1p20V_27C"),
-    "ss": Corner("ss", 125.0, 1.2, "ss_1p20V_125C"),   # phases stay at 1.2 V: their swing is set off chip
-    "ff": Corner("ff", -40.0, 1.2, "ff_1p20V_m40C"),
+    "typ": Corner("typ", "tt", 25.0, 1.20, "typ_1p20V_25C"),
+    "slow": Corner("slow", "ss", 125.0, 1.08, "slow_1p08V_125C"),
+    "fast": Corner("fast", "ff", -40.0, 1.32, "fast_1p32V_m40C"),
 }
 
 # --- the characterisation grid (stated once; docs/liberty.md is written from these)
@@ -73,6 +87,7 @@ MARGIN = 0.10                        # a late/early input may cost 10 % energy o
 SLEW_LO, SLEW_HI = 0.2, 0.8          # slew thresholds (as the kit's sg13g2_stdcell)
 MAX_STEP = 1 / 10                    # ngspice max step, in ramps (step study: docs/liberty.md)
 RECHECK_TOLERANCE = 0.10
+VARIANT_TOLERANCE = 0.10             # a phase variant's own delays/transitions vs the shared table
 
 
 def slew_of_ramp(t_ramp):
@@ -85,9 +100,12 @@ def crl_cells():
 
 
 def check_corner(key):
-    if key not in CORNERS:
-        raise SimError(f"unknown Liberty corner '{key}'; known: {', '.join(CORNERS)}")
-    return CORNERS[key]
+    """A corner by name (typ, slow, fast) or by tag (typ_1p20V_25C, ...)."""
+    for c in CORNERS.values():
+        if key in (c.name, c.tag):
+            return c
+    raise SimError(f"unknown Liberty corner '{key}'; known: {', '.join(CORNERS)} "
+                   f"({', '.join(c.tag for c in CORNERS.values())})")
 
 
 # ------------------------------------------------------------------------------ measurement
@@ -136,9 +154,9 @@ def _measure_defaults(run: cb.Run):
     for o in OUTPUTS:
         dk = [k for k in ks if o in run.driven(k)]
         m["set_delay"][o] = _worst(run.set_delay(k, o) for k in dk)
-        m["set_slew"][o] = _worst(run.slew(k, o, cb.PHASE_UP - 1, cb.SAMPLE_S) for k in dk)
+        m["set_slew"][o] = _worst(run.slew(k, o, cb.PHASE_UP - 1, cb.SAMPLE_S, SLEW_LO, SLEW_HI) for k in dk)
         m["reset_delay"][o] = _worst(run.reset_delay(k, o) for k in dk)
-        m["reset_slew"][o] = _worst(run.slew(k, o, cb.PHASE_DOWN - 1, cb.CYCLE) for k in dk)
+        m["reset_slew"][o] = _worst(run.slew(k, o, cb.PHASE_DOWN - 1, cb.CYCLE, SLEW_LO, SLEW_HI) for k in dk)
     for k in ks:
         if not (run.set_ok(k) and run.reset_ok(k)):
             raise SimError(f"{name} {run.corner} ramp {run.t_ramp * 1e9:g} ns load {run.load * 1e15:g} fF: "
@@ -217,15 +235,20 @@ def _measure_constraints(run: cb.Run):
 
 
 def _job_folder(name, corner, i, j):
-    return build_dir("lib", corner.key, name, f"r{i}_l{j}")
+    return build_dir("lib", corner.name, name, f"r{i}_l{j}")
 
 
-def _one_point(name, netlist, corner: Corner, i, j):
+def _one_point(name, netlist, corner: Corner, i, j, sweep=None):
+    """One grid point; the constraint sweeps run at the middle load (sweep=None) unless told not to."""
     t_ramp, load = RAMPS[i], LOADS[j]
-    sweep = j == CONSTRAINT_LOAD
+    sweep = (j == CONSTRAINT_LOAD) if sweep is None else sweep
     cyc = _cycles_sweep(name) if sweep else _cycles_default(name)
-    run = cb.simulate(name, netlist, corner.key, corner.temp, t_ramp, load, cyc, _job_folder(name, corner, i, j),
-                      max_step=t_ramp * MAX_STEP)
+    folder = _job_folder(name, corner, i, j)
+    for old in folder.glob("*"):             # this run reads only its own output
+        if old.is_file():
+            old.unlink()
+    run = cb.simulate(name, netlist, corner.key, corner.temp, t_ramp, load, cyc, folder,
+                      max_step=t_ramp * MAX_STEP, vdd=corner.vdd)
     out = _measure_defaults(run)
     if sweep:
         out["constraints"] = _measure_constraints(run)
@@ -237,12 +260,13 @@ def leakage(name, netlist, corner: Corner):
     """Power (W) drawn at rest: rails at rest, every input idle; DC operating point."""
     top, bot, others = cb.rails(name)
     pins = subckt_pins(netlist, name)
-    folder = build_dir("lib", corner.key, name, "leak")
+    folder = build_dir("lib", corner.name, name, "leak")
     lv = {}
     for s in signal_names(name):
         for pre in ("", "R"):
-            lv.update({pre + k: v * T.VDD for k, v in cb.wires(s, 0, idle=True).items()})
-    lv.update({top: 0.0, bot: T.VDD, others[0]: 0.0, others[1]: T.VDD, "VDD": T.VDD, "VSS": 0.0})
+            lv.update({pre + k: v * corner.vdd for k, v in cb.wires(s, 0, idle=True).items()})
+    V = corner.vdd
+    lv.update({top: 0.0, bot: V, others[0]: 0.0, others[1]: V, "VDD": V, "VSS": 0.0})
     from .env import pdk_root
     from .sim import CORNERS as SIMC
     lines = [f"* gilt-ramp leakage at rest: {name} {corner.key} {corner.temp:g} C",
@@ -258,9 +282,11 @@ def leakage(name, netlist, corner: Corner):
               "quit", ".endc", ".end"]
     deck = folder / "leak.cir"
     deck.write_text("\n".join(lines) + "\n")
-    run_ngspice(deck)
+    if out.exists():
+        out.unlink()
+    secs = run_ngspice(deck, cpu=True)
     vals = np.atleast_2d(np.loadtxt(out))[0][1::2]
-    return float(sum(-lv[p] * i for p, i in zip(supplies, vals)))
+    return float(sum(-lv[p] * i for p, i in zip(supplies, vals))), secs
 
 
 def _extracted_pin_caps(netlist: Path, name):
@@ -279,43 +305,161 @@ def _extracted_pin_caps(netlist: Path, name):
     return caps
 
 
-def characterise(name, corner: Corner, jobs=None, pool=None, netlist: Path = None):
-    """Every table of one cell at one corner."""
-    netlist = netlist or pex_netlist(name)
-    if cells.family(name) in ("tap", "fill"):
-        return {"name": name, "static": True, "leakage_w": 0.0,
-                "pin_caps": _extracted_pin_caps(netlist, name),
-                "devices": sum(1 for l in netlist.read_text().splitlines() if l[:1] in "XM")}
-    pts = [(i, j) for i in range(len(RAMPS)) for j in range(len(LOADS))]
-    own = pool is None
-    pool = pool or ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 2)
-    futs = {pool.submit(_one_point, name, netlist, corner, i, j): (i, j) for i, j in pts}
-    fl = pool.submit(leakage, name, netlist, corner)
-    res = {futs[f]: f.result() for f in futs}
-    if own:
-        pool.shutdown()
-    return {"name": name, "static": False, "points": {f"{i},{j}": r for (i, j), r in res.items()},
-            "leakage_w": fl.result(), "pin_caps": _extracted_pin_caps(netlist, name)}
+# ------------------------------------------------------------------------------ phase variants
+def core_signature(netlist: Path, name, swap=()):
+    """The cell's devices (model, W, L, areas, perimeters and the nets of each terminal) with its
+    rails named by role (TOP, BOT) and the passing phases by order; the signals in swap have their
+    true and complement wires exchanged (S_N <-> SB_N, S_P <-> SB_P, and their RESET copies). Two
+    cells with the same signature have identical cores: a phase variant differs only in which phase
+    tracks its rails are strapped to, the inverter is the buffer with its input's wires exchanged
+    (and both differ in the wiring parasitics that follow, which the variant check bounds)."""
+    top, bot, others = cb.rails(name)
+    ren = {top: "TOP", bot: "BOT", others[0]: "PASS0", others[1]: "PASS1"}
+    for sig in swap:
+        for pre in ("", "R"):
+            for w in ("N", "P"):
+                a, b = f"{pre}{sig}_{w}", f"{pre}{sig}B_{w}"
+                ren[a], ren[b] = b, a
+    text = re.sub(r"\n\+", " ", netlist.read_text())
+    devs = []
+    for line in text.splitlines():
+        t = line.split()
+        if t and t[0][:1].upper() in "XM":
+            devs.append(" ".join(ren.get(x, x) for x in t[1:]))
+    return sorted(devs)
 
 
-def characterise_corner(corner: Corner, jobs=None, names=None):
+def core_groups(names, nets):
+    """The CRL cells grouped by identical core, up to exchanging an input's true and complement
+    wires (the tables hold the worst over every input vector and are the same for every input pin,
+    so such an exchange leaves them unchanged). Each group in name order; groups by first member."""
+    groups = []
+    for n in sorted((n for n in names if cells.family(n) not in ("tap", "fill")), key=lambda n: (cells.family(n), n)):
+        sigs = signal_names(n)
+        for g in groups:
+            if len(signal_names(g[0][0])) != len(sigs):
+                continue
+            if any(core_signature(nets[n], n, sw) == g[0][1]
+                   for k in range(len(sigs) + 1) for sw in itertools.combinations(sigs, k)):
+                g.append((n, None))
+                break
+        else:
+            groups.append([(n, core_signature(nets[n], n))])
+    return [[n for n, _ in g] for g in groups]
+
+
+SHARED_KINDS = ("set_delay", "reset_delay", "set_slew", "reset_slew")
+
+
+def deviation(mine, theirs):
+    """Largest relative difference of the delays and transitions of every output, over the middle-load
+    points of each ramp, between two cells' measurements ({"i,j": point}). inf when one is missing."""
+    worst = 0.0
+    for i in range(len(RAMPS)):
+        a, b = mine[f"{i},{CONSTRAINT_LOAD}"], theirs[f"{i},{CONSTRAINT_LOAD}"]
+        for kind in SHARED_KINDS:
+            for o in OUTPUTS:
+                x, y = a[kind][o], b[kind][o]
+                if x is None or y is None:
+                    return float("inf")
+                worst = max(worst, abs(x - y) / abs(y))
+    return worst
+
+
+def _variant_points(ref, own):
+    """The full grid of a cell sharing ref's timing tables (delays, transitions, setup/hold); energy of
+    each half cycle the reference's table shifted, ramp by ramp, by the cell's own offset at the middle
+    load; pin and phase charges the cell's own (middle load)."""
+    pts = {}
+    for i in range(len(RAMPS)):
+        mine, theirs = own[f"{i},{CONSTRAINT_LOAD}"], ref["points"][f"{i},{CONSTRAINT_LOAD}"]
+        for j in range(len(LOADS)):
+            q = dict(ref["points"][f"{i},{j}"])
+            for e in ("energy_set", "energy_reset"):
+                q[e] = q[e] + mine[e] - theirs[e]
+            q["pin_charge"], q["phase_charge"] = mine["pin_charge"], mine["phase_charge"]
+            q["seconds"] = 0.0
+            pts[f"{i},{j}"] = q
+    return pts
+
+
+def characterise_corner(corner: Corner, jobs=None, names=None, nets=None):
+    """Every table of every cell at one corner (docs/liberty.md, "Cells that share tables"):
+
+    1. every cell of a group with identical cores: its own run at the middle load of each ramp;
+    2. a group's reference: the member whose delays and transitions lie closest to all the others'
+       (smallest largest deviation); a member further than VARIANT_TOLERANCE from it is a reference
+       of its own;
+    3. each reference: every grid point, the constraint sweeps at the middle load;
+    4. each other member shares its reference's timing tables, checked again against the finished
+       tables (a member off by more than VARIANT_TOLERANCE is characterised on its own after all)."""
     names = names or sorted(cells.CELLS)
     jobs = jobs or os.cpu_count() or 2
     t0 = time.time()
-    nets = {n: pex_netlist(n) for n in names}      # extraction once a cell, before the parallel runs
-    log(f"liberty {corner.tag}: {len(names)} cells x {len(RAMPS)} ramps x {len(LOADS)} loads, {jobs} jobs")
-    data = {}
+    nets = nets or {n: pex_netlist(n) for n in names}      # extraction once a cell, before the runs
+    crl = [n for n in names if cells.family(n) not in ("tap", "fill")]
+    groups = core_groups(crl, nets)
+    log(f"liberty {corner.tag}: {len(names)} cells, {len(groups)} distinct cores "
+        f"({', '.join('/'.join(g) for g in groups)}), {len(RAMPS)} ramps x {len(LOADS)} loads, {jobs} jobs")
+    own, full, secs = {}, {}, {n: 0.0 for n in names}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        outer = ThreadPoolExecutor(max_workers=len(names))
-        futs = {outer.submit(characterise, n, corner, pool=pool, netlist=nets[n]): n for n in names}
-        for f in futs:
-            n = futs[f]
-            data[n] = f.result()
-            secs = sum(p["seconds"] for p in data[n].get("points", {}).values())
-            log(f"liberty {corner.tag}: {n} characterised ({secs:.0f} s of ngspice)")
-        outer.shutdown()
+        leak = {n: pool.submit(leakage, n, nets[n], corner) for n in crl}
+
+        def mid_runs(ns):
+            fs = {pool.submit(_one_point, n, nets[n], corner, i, CONSTRAINT_LOAD, False): (n, i)
+                  for n in ns for i in range(len(RAMPS))}
+            for f, (n, i) in fs.items():
+                r = f.result()
+                own.setdefault(n, {})[f"{i},{CONSTRAINT_LOAD}"] = r
+                secs[n] += r["seconds"]
+
+        def full_runs(ns):
+            fs = {pool.submit(_one_point, n, nets[n], corner, i, j): (n, i, j)
+                  for n in ns for i in range(len(RAMPS)) for j in range(len(LOADS))}
+            for f, (n, i, j) in fs.items():
+                r = f.result()
+                full.setdefault(n, {})[f"{i},{j}"] = r
+                secs[n] += r["seconds"]
+
+        mid_runs([n for g in groups if len(g) > 1 for n in g])
+        ref_of = {}
+        for g in groups:
+            if len(g) == 1:
+                ref_of[g[0]] = g[0]
+                continue
+            ref = min(g, key=lambda r: (max(deviation(own[m], own[r]) for m in g), r))
+            for m in g:
+                ref_of[m] = ref if deviation(own[m], own[ref]) <= VARIANT_TOLERANCE else m
+        full_runs(sorted({r for r in ref_of.values()}))
+        late = [n for n, r in ref_of.items() if r != n and deviation(own[n], full[r]) > VARIANT_TOLERANCE]
+        for n in late:                               # off the finished tables: tables of its own
+            ref_of[n] = n
+        full_runs(late)
+        data = {}
+        for n in names:
+            if n not in crl:
+                data[n] = {"name": n, "static": True, "leakage_w": 0.0,
+                           "pin_caps": _extracted_pin_caps(nets[n], n), "seconds": 0.0}
+                continue
+            lw, lsecs = leak[n].result()
+            r = ref_of[n]
+            d = {"name": n, "static": False, "leakage_w": lw, "pin_caps": _extracted_pin_caps(nets[n], n),
+                 "reference": r, "seconds": secs[n] + lsecs}
+            if r == n:
+                d["points"] = full[n]
+            else:
+                d["points"] = _variant_points({"points": full[r]}, own[n])
+                d["own_points"] = own[n]
+                d["variant_deviation"] = deviation(own[n], full[r])
+            data[n] = d
+    for n in crl:
+        d = data[n]
+        log(f"liberty {corner.tag}: {n} " + ("characterised" if d["reference"] == n else
+            f"shares {d['reference']}'s timing: within {d['variant_deviation'] * 100:.1f} % of its tables")
+            + f" ({d['seconds']:.1f} CPU s of ngspice)")
     (build_dir("lib") / f"{corner.tag}.json").write_text(json.dumps(data, indent=1, sort_keys=True))
-    log(f"liberty {corner.tag}: done in {time.time() - t0:.0f} s")
+    log(f"liberty {corner.tag}: done in {time.time() - t0:.0f} s, "
+        f"{sum(d['seconds'] for d in data.values()):.0f} CPU s of ngspice")
     return data
 
 
@@ -375,10 +519,70 @@ def _area(name):
     return round(cells.build(name).W / 1000 * T.ROW_HEIGHT, 4)
 
 
-def cell_group(name, d):
+def _cover(onset, n):
+    """Prime implicants covering a Boolean function of n variables given by its onset (set of
+    tuples): a short sum of products, each cube a tuple of 0, 1 or None (don't care)."""
+    cubes = [c for c in itertools.product((0, 1, None), repeat=n)
+             if all(v in onset for v in itertools.product(*[(x,) if x is not None else (0, 1) for x in c]))]
+    primes = [c for c in cubes if not any(d != c and all(x is None or x == y for x, y in zip(d, c)) for d in cubes)]
+    cover, left = [], set(onset)
+    for c in sorted(primes, key=lambda c: (sum(x is not None for x in c), [2 if x is None else x for x in c])):
+        m = {v for v in left if all(x is None or x == y for x, y in zip(c, v))}
+        if m:
+            cover.append(c)
+            left -= m
+    return cover
+
+
+def output_function(name, out):
+    """The Boolean function an output takes at SET, over the SET input wires. A dual-rail signal S of
+    value s has S_N = s, SB_N = /s (n wires) and S_P = /s, SB_P = s (p wires); the n outputs are
+    written in n wires and the p outputs in p wires, each literal a wire (no inversion), as the
+    cell's pass-gate networks are."""
+    sigs = signal_names(name)
+    vecs = cb.vectors(name)
+    onset = {v for v in vecs if cb.out_levels(name, v)[out] == 1}
+    if not onset:
+        return "0"
+    if len(onset) == len(vecs):
+        return "1"
+    n_side = out.endswith("_N")
+
+    def lit(s, val):
+        if n_side:
+            return f"{s}_N" if val else f"{s}B_N"
+        return f"{s}B_P" if val else f"{s}_P"
+    terms = []
+    for c in _cover(onset, len(sigs)):
+        ls = [lit(s, v) for s, v in zip(sigs, c) if v is not None]
+        terms.append(ls[0] if len(ls) == 1 else "(" + " & ".join(ls) + ")")
+    return " | ".join(terms)
+
+
+def sequential_groups(name):
+    """One ff group an output: the box as a register whose clock is its rail. An n output is captured
+    at TOP's rising edge (SET) and cleared, back to rest 0, while TOP is low (RESET brought it down);
+    a p output is captured at BOT's falling edge and preset to rest 1 while BOT is high."""
+    top, bot, _ = cb.rails(name)
+    L = []
+    for o in OUTPUTS:
+        if o.endswith("_N"):
+            clk, rest = f'clocked_on : "{top}";', f'clear : "!{top}";'
+        else:
+            clk, rest = f'clocked_on : "!{bot}";', f'preset : "{bot}";'
+        L += [f"    ff (IQ_{o}, IQN_{o}) {{", f"      {clk}", f'      next_state : "{output_function(name, o)}";',
+              f"      {rest}", "    }"]
+    return L
+
+
+def cell_group(name, d, vdd):
     L = [f"  cell ({name}) {{", f"    area : {_area(name):.4f};", f'    cell_footprint : "{name}";',
          "    dont_touch : true;", "    dont_use : true;",
          f"    cell_leakage_power : {d['leakage_w'] * 1e9:.6f};"]
+    if not d["static"] and d.get("reference", name) != name:
+        L.insert(1, f"    /* core identical to {d['reference']}'s: its timing tables, checked within "
+                    f"{d['variant_deviation'] * 100:.1f} % of this cell's own runs; energy, capacitance, "
+                    "leakage its own */")
     if d["static"]:
         if cells.family(name) == "fill":
             L.append("    is_filler_cell : true;")
@@ -390,18 +594,18 @@ def cell_group(name, d):
     pts = d["points"]
     top, bot, others = cb.rails(name)
     mid = pts[f"{len(RAMPS) // 2},{CONSTRAINT_LOAD}"]
-    light = pts[f"{len(RAMPS) // 2},0"]
+    L += sequential_groups(name)
     for p in _cell_pins(name):
         if p in T.PHASES:
-            # the rails: charge a SET draws at the lightest load / VDD; the phases passing through:
+            # the rails: charge a SET draws at the middle load / VDD; the phases passing through:
             # their extracted track capacitance
-            q = light["phase_charge"].get(p)
-            cap = q / T.VDD if q is not None else d["pin_caps"][p]
+            q = mid["phase_charge"].get(p)
+            cap = q / vdd if q is not None else d["pin_caps"][p]
             L += [f"    pin ({p}) {{", "      direction : input;", "      clock : true;",
                   f"      capacitance : {_pf(cap)};", "    }"]
             continue
         if _pin_dir(p) == "input":
-            cap = mid["pin_charge"].get(p, 0.0) / T.VDD
+            cap = mid["pin_charge"].get(p, 0.0) / vdd
             n_wire = p.endswith("_N")
             reset = p.startswith("R")
             clk = top if n_wire else bot
@@ -424,15 +628,16 @@ def cell_group(name, d):
         n_wire = p.endswith("_N")
         clk = top if n_wire else bot
         tpl = f"gr_delay_{len(RAMPS)}x{len(LOADS)}"
-        L += [f"    pin ({p}) {{", "      direction : output;", f"      max_capacitance : {_pf(LOADS[-1])};"]
+        L += [f"    pin ({p}) {{", "      direction : output;", f'      function : "IQ_{p}";',
+              f"      max_capacitance : {_pf(LOADS[-1])};"]
         # SET arc: n wire rises with TOP, p wire falls with BOT; RESET arc: the reverse
         for edge, phase in (("set", "set"), ("reset", "reset")):
             if n_wire:
                 ttype, sense = ("rising_edge", "rise") if phase == "set" else ("falling_edge", "fall")
             else:
                 ttype, sense = ("falling_edge", "fall") if phase == "set" else ("rising_edge", "rise")
-            L += ["      timing () {", f'        related_pin : "{clk}";', f"        timing_type : {ttype};",
-                  "        timing_sense : non_unate;"]
+            # an edge arc has no unateness (Liberty: timing_sense only for combinational arcs)
+            L += ["      timing () {", f'        related_pin : "{clk}";', f"        timing_type : {ttype};"]
             L += _table(f"cell_{sense}", tpl, _grid_rows(pts, f"{phase}_delay", p), _ns)
             L += _table(f"{sense}_transition", tpl, _grid_rows(pts, f"{phase}_slew", p), _ns)
             L.append("      }")
@@ -447,11 +652,23 @@ def cell_group(name, d):
     return L
 
 
+def max_transition(data):
+    """The largest slew the tables describe: the largest phase slew of the index, or the largest
+    output transition tabled (an output following a ramp of the grid's longest T), rounded up to ps."""
+    worst = slew_of_ramp(RAMPS[-1])
+    for d in data.values():
+        for p in d.get("points", {}).values():
+            for k in ("set_slew", "reset_slew"):
+                worst = max([worst] + [v for v in p[k].values() if v is not None])
+    return float(np.ceil(worst * 1e12 - 1e-6) * 1e-12)
+
+
 def library_text(corner: Corner, data) -> str:
     idx1 = ", ".join(_ns(slew_of_ramp(r)) for r in RAMPS)
     idx2 = ", ".join(_pf(c) for c in LOADS)
     n1, n2 = len(RAMPS), len(LOADS)
-    L = [f"/* gilt-ramp charge-recovery cells, {corner.key} {corner.vdd:.2f} V {corner.temp:g} C.",
+    L = [f"/* gilt-ramp charge-recovery cells, {corner.name} ({corner.key} devices) {corner.vdd:.2f} V "
+         f"{corner.temp:g} C; phases swing 0 to {corner.vdd:.2f} V.",
          "   Generated by `make views` (gilt_ramp/liberty.py) from ngspice on the Magic-extracted cells;",
          "   the model is stated in docs/liberty.md. Phase ramp T (0-100 %) appears as its 20-80 % slew 0.6 T. */",
          f"library ({corner.lib_name}) {{",
@@ -469,7 +686,7 @@ def library_text(corner: Corner, data) -> str:
          "  slew_derate_from_library : 1;",
          "  default_cell_leakage_power : 0;", "  default_input_pin_cap : 0;", "  default_output_pin_cap : 0;",
          "  default_inout_pin_cap : 0;", "  default_fanout_load : 1;",
-         f"  default_max_transition : {_ns(slew_of_ramp(RAMPS[-1]))};",
+         f"  default_max_transition : {_ns(max_transition(data))};",
          f"  lu_table_template (gr_delay_{n1}x{n2}) {{", "    variable_1 : input_net_transition;",
          "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{idx1}");', f'    index_2 ("{idx2}");', "  }",
          f"  power_lut_template (gr_energy_{n1}x{n2}) {{", "    variable_1 : input_transition_time;",
@@ -477,61 +694,107 @@ def library_text(corner: Corner, data) -> str:
          f"  lu_table_template (gr_constraint_{n1}) {{", "    variable_1 : related_pin_transition;",
          f'    index_1 ("{idx1}");', "  }"]
     for name in sorted(data):
-        L += cell_group(name, data[name])
+        L += cell_group(name, data[name], corner.vdd)
     L.append("}")
     return "\n".join(L) + "\n"
 
 
 def write(corners=tuple(CORNERS), jobs=None, names=None, out_dir: Path = None):
-    """Characterise and write one Liberty file a corner into out_dir (default views/lib)."""
+    """Characterise and write one Liberty file a corner into out_dir (default views/lib). Every cell
+    is extracted once for all corners; the files are written only when every corner is done."""
+    cs = [check_corner(k) for k in corners]
+    names = names or sorted(cells.CELLS)
+    nets = {n: pex_netlist(n) for n in names}
+    texts = []
+    for c in cs:
+        data = characterise_corner(c, jobs=jobs, names=names, nets=dict(nets))
+        texts.append((c, library_text(c, data)))
     out = []
-    for key in corners:
-        c = check_corner(key)
-        data = characterise_corner(c, jobs=jobs, names=names)
+    for c, text in texts:
         path = Path(out_dir) / c.path.name if out_dir else c.path
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(library_text(c, data))
+        path.write_text(text)
         log(f"liberty: wrote {path}")
         out.append(path)
     return out
 
 
+COST_HEADING = "## Characterisation cost"
+
+
 def report(corners=tuple(CORNERS), path: Path = None):
-    """reports/liberty.md from the characterisation data of the last `write` (build/lib/*.json)."""
+    """reports/liberty.md from the characterisation data of the last `write` (build/lib/*.json). A
+    section headed COST_HEADING (measured by hand, before/after) is kept as it is."""
     path = path or REPO / "reports" / "liberty.md"
+    kept = ""
+    if path.exists() and COST_HEADING in path.read_text():
+        kept = path.read_text()[path.read_text().index(COST_HEADING):]
     i, j = len(RAMPS) // 2, CONSTRAINT_LOAD
     L = ["# gilt-ramp Liberty characterisation", "",
          f"Generated by `make views` (gilt_ramp/liberty.py; model and method in docs/liberty.md). Each row: "
          f"the middle of the grid, phase ramp {RAMPS[i] * 1e9:g} ns and {LOADS[j] * 1e15:g} fF on each output. "
          "Delay: SET arc TOP 50 % -> n output 50 % (worst of Y_N, YB_N). Setup/hold of the SET inputs, "
          "in ns and in ramps. Energy: dissipated per SET/RESET cycle (phases + clamp VDD), mean over the "
-         "input vectors. Leakage: at rest. ngspice: seconds of simulation for the cell's 9 grid points.", ""]
+         "input vectors. Leakage: at rest. Tables: `own` for a cell characterised on every grid point, else "
+         "the reference whose timing tables a phase variant shares, and the variant's largest deviation "
+         f"from them (limit {VARIANT_TOLERANCE * 100:g} %). ngspice: CPU seconds of the cell's own runs.", ""]
     for key in corners:
         c = check_corner(key)
         f = build_dir("lib") / f"{c.tag}.json"
         if not f.exists():
             continue
         data = json.loads(f.read_text())
-        L += [f"## {c.tag} ({c.key}, {c.vdd:.2f} V, {c.temp:g} C)", "",
-              "| cell | area um2 | SET delay ps | setup ns (ramps) | hold ns (ramps) | energy fJ/cycle | leakage pW | ngspice s |",
-              "|---|---|---|---|---|---|---|---|"]
+        L += [f"## {c.tag} ({c.key} devices, {c.vdd:.2f} V, {c.temp:g} C)", "",
+              "| cell | area um2 | tables | SET delay ps | setup ns (ramps) | hold ns (ramps) | energy fJ/cycle | "
+              "leakage pW | ngspice CPU s |",
+              "|---|---|---|---|---|---|---|---|---|"]
         total = 0.0
         for name in sorted(data):
             d = data[name]
             if d["static"]:
-                L.append(f"| {name} | {_area(name):.2f} | | | | | 0 (no device) | |")
+                L.append(f"| {name} | {_area(name):.2f} | | | | | | 0 (no device) | |")
                 continue
+            own = d.get("own_points", d["points"]).get(f"{i},{j}")
             p = d["points"][f"{i},{j}"]
             cons = p["constraints"]
-            secs = sum(q["seconds"] for q in d["points"].values())
+            secs = d["seconds"]
             total += secs
-            delay = max(p["set_delay"]["Y_N"], p["set_delay"]["YB_N"])
-            L.append(f"| {name} | {_area(name):.2f} | {delay * 1e12:.0f} | {cons['set_setup'] * RAMPS[i] * 1e9:.2f} "
-                     f"({cons['set_setup']:.2f}) | {cons['set_hold'] * RAMPS[i] * 1e9:.2f} ({cons['set_hold']:.2f}) | "
-                     f"{(p['energy_set'] + p['energy_reset']) * 1e15:.2f} | {d['leakage_w'] * 1e12:.1f} | {secs:.0f} |")
-        L += ["", f"ngspice time for the corner: {total:.0f} s (CPU, summed over parallel runs).", ""]
-    path.write_text("\n".join(L))
+            delay = max(own["set_delay"]["Y_N"], own["set_delay"]["YB_N"])
+            tables = "own" if d["reference"] == name else f"{d['reference']} ({d['variant_deviation'] * 100:.1f} %)"
+            L.append(f"| {name} | {_area(name):.2f} | {tables} | {delay * 1e12:.0f} | "
+                     f"{cons['set_setup'] * RAMPS[i] * 1e9:.2f} ({cons['set_setup']:.2f}) | "
+                     f"{cons['set_hold'] * RAMPS[i] * 1e9:.2f} ({cons['set_hold']:.2f}) | "
+                     f"{(own['energy_set'] + own['energy_reset']) * 1e15:.2f} | {d['leakage_w'] * 1e12:.1f} | {secs:.1f} |")
+        L += ["", f"ngspice CPU for the corner: {total:.0f} s, {total / len(data):.1f} s per cell "
+                  f"({len(data)} cells).", ""]
+    path.write_text("\n".join(L) + ("\n" + kept if kept else ""))
     return path
+
+
+# ------------------------------------------------------------------------------ other tools reading it
+def readers(lib_path: Path):
+    """Read a Liberty file with yosys (`read_liberty` without -lib: every output needs its function
+    or its sequential group) and with OpenSTA. Returns the warning and error lines of both."""
+    lib_path = Path(lib_path).resolve()
+    folder = build_dir("lib", "readers", lib_path.stem)
+    for old in folder.glob("*"):
+        old.unlink()
+    out = []
+    y = subprocess.run([tool("yosys"), "-p", f"read_liberty {lib_path}"], capture_output=True, text=True,
+                       cwd=folder, timeout=300)
+    (folder / "yosys.log").write_text(y.stdout + y.stderr)
+    out += [f"yosys: {l.strip()}" for l in (y.stdout + y.stderr).splitlines() if re.search(r"warning|error", l, re.I)]
+    if y.returncode != 0 and not out:
+        out.append(f"yosys: exit {y.returncode}")
+    script = folder / "read.tcl"
+    script.write_text(f"read_liberty {lib_path}\nputs \"read ok\"\n")
+    s = subprocess.run([tool("sta"), "-no_splash", "-exit", str(script)], capture_output=True, text=True,
+                       cwd=folder, timeout=300)
+    (folder / "sta.log").write_text(s.stdout + s.stderr)
+    out += [f"sta: {l.strip()}" for l in (s.stdout + s.stderr).splitlines() if re.search(r"warning|error", l, re.I)]
+    if s.returncode != 0 or "read ok" not in s.stdout:
+        out.append(f"sta: did not read {lib_path.name} (exit {s.returncode})")
+    return out
 
 
 # ------------------------------------------------------------------------------ reading tables back
@@ -607,7 +870,8 @@ def recheck(name, corner: Corner, lib_path: Path = None):
     want = interpolate(idx1, idx2, vals, slew_of_ramp(RECHECK_RAMP) * 1e9, RECHECK_LOAD * 1e12) * 1e-9
     netlist = pex_netlist(name)
     run = cb.simulate(name, netlist, corner.key, corner.temp, RECHECK_RAMP, RECHECK_LOAD, _cycles_default(name),
-                      build_dir("lib", "recheck", corner.key, name), max_step=RECHECK_RAMP * MAX_STEP)
+                      build_dir("lib", "recheck", corner.name, name), max_step=RECHECK_RAMP * MAX_STEP,
+                      vdd=corner.vdd)
     nv = len(cb.vectors(name))
     got = _worst(run.set_delay(k, "Y_N") for k in range(1, 1 + nv) if "Y_N" in run.driven(k))
     err = abs(got - want) / want
@@ -625,15 +889,22 @@ def main(argv=None):
     w.add_argument("--corners", nargs="+", default=list(CORNERS))
     w.add_argument("--jobs", type=int, default=None)
     w.add_argument("--out-dir", default=None, help="write there instead of views/lib")
+    w.add_argument("--cells", nargs="+", default=None, help="only these cells (with --out-dir)")
     r = sub.add_parser("recheck", help="re-simulate one arc a cell off the table points")
-    r.add_argument("--corners", nargs="+", default=["tt"])
+    r.add_argument("--corners", nargs="+", default=["typ"])
     r.add_argument("--cells", nargs="+", default=None)
     r.add_argument("--lib-dir", default=None)
     r.add_argument("--jobs", type=int, default=None)
     a = ap.parse_args(argv)
     try:
         if a.cmd == "write":
-            for p in write(a.corners, jobs=a.jobs, out_dir=a.out_dir):
+            for c in a.corners:
+                check_corner(c)
+            for n in a.cells or []:
+                cells.family(n)
+            if a.cells and not a.out_dir:
+                raise SetupError("--cells writes a partial library: give --out-dir")
+            for p in write(a.corners, jobs=a.jobs, names=a.cells, out_dir=a.out_dir):
                 print(p)
             if not a.out_dir:
                 print(report(a.corners))

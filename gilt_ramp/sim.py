@@ -220,17 +220,28 @@ def bench(name, netlist: Path, corner, temp, tm: Timing, vectors, folder: Path):
     return deck, out, steps, samples
 
 
-def run_ngspice(deck: Path):
+def run_ngspice(deck: Path, cpu=False):
+    """Run ngspice on a deck in its folder; returns the wall seconds, or with cpu=True the CPU
+    seconds (user + system) of the ngspice process itself."""
     spiceinit(deck.parent)
     t = time.time()
-    r = subprocess.run([tool("ngspice"), "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
-                       timeout=3600)
-    (deck.parent / "ngspice.log").write_text(r.stdout + r.stderr)
-    if r.returncode != 0:
-        raise SimError(f"ngspice failed on {deck} (exit {r.returncode}); see {deck.parent}/ngspice.log")
-    if "simulation(s) aborted" in r.stdout + r.stderr:      # ngspice exits 0 after an aborted run
+    log_path = deck.parent / "ngspice.log"
+    with open(log_path, "w") as lf:
+        p = subprocess.Popen([tool("ngspice"), "-b", deck.name], cwd=deck.parent, stdout=lf,
+                             stderr=subprocess.STDOUT, text=True)
+        try:
+            _, status, ru = os.wait4(p.pid, 0)
+        except BaseException:
+            p.kill()
+            p.wait()
+            raise
+        p.returncode = os.waitstatus_to_exitcode(status)
+    out = log_path.read_text()
+    if p.returncode != 0:
+        raise SimError(f"ngspice failed on {deck} (exit {p.returncode}); see {deck.parent}/ngspice.log")
+    if "simulation(s) aborted" in out:      # ngspice exits 0 after an aborted run
         raise SimError(f"ngspice aborted the run of {deck} (e.g. timestep too small); see {deck.parent}/ngspice.log")
-    return time.time() - t
+    return ru.ru_utime + ru.ru_stime if cpu else time.time() - t
 
 
 def read_wave(path: Path):

@@ -1,6 +1,6 @@
 """OpenSTA on the CRL shift register with the four phases as clocks.
 
-    python -m gilt_ramp.sta [--stages N] [--ramp NS] [--spacing NS] [--corner tt|ss|ff] [--report]
+    python -m gilt_ramp.sta [--stages N] [--ramp NS] [--spacing NS] [--corner typ|slow|fast] [--report]
 
 The chain's netlist comes from gilt_ramp.chain.verilog (the same topology as its layout and
 schematic), the cells' timing from views/lib (gilt_ramp/liberty.py). The phases are clocks of
@@ -104,7 +104,7 @@ def parse(text):
     return pairs, selfreset, warnings
 
 
-def run(stages=8, t_ramp=chain.DEFAULT_RAMP, spacing=None, corner="tt", lib: Path = None, tag=""):
+def run(stages=8, t_ramp=chain.DEFAULT_RAMP, spacing=None, corner="typ", lib: Path = None, tag=""):
     """Time the chain; returns (phase-to-phase pairs, the last box's self-reset checks, warnings, folder)."""
     spacing = 1.25 * t_ramp if spacing is None else spacing
     if t_ramp <= 0 or spacing <= 0:
@@ -169,10 +169,8 @@ def report(results, path=REPORT):
 # simulation) at every Liberty corner, and phases spaced too closely: each ramp starts before the
 # one before it has ended (spacing 0.6 ramp < setup + delay)
 TR = chain.DEFAULT_RAMP
-CASES = [("default timing, typical", 8, TR, 1.25 * TR, "tt"),
-         ("default timing, slow", 8, TR, 1.25 * TR, "ss"),
-         ("default timing, fast", 8, TR, 1.25 * TR, "ff"),
-         ("phases too close (spacing 0.6 ramp), typical", 8, TR, 0.6 * TR, "tt")]
+CASES = [(f"default timing, {c.tag}", 8, TR, 1.25 * TR, c.name) for c in liberty.CORNERS.values()] + \
+        [(f"phases too close (spacing 0.6 ramp), {liberty.CORNERS['typ'].tag}", 8, TR, 0.6 * TR, "typ")]
 
 
 def main(argv=None):
@@ -180,7 +178,7 @@ def main(argv=None):
     ap.add_argument("--stages", type=int, default=8)
     ap.add_argument("--ramp", type=float, default=None, help="phase ramp time, ns")
     ap.add_argument("--spacing", type=float, default=None, help="phase-to-phase offset (a quarter period), ns; default 1.25 ramp")
-    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--corner", default="typ", help="typ | slow | fast (liberty.CORNERS)")
     ap.add_argument("--report", action="store_true", help="run the standard cases, write reports/sta.md")
     a = ap.parse_args(argv)
     try:

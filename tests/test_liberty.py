@@ -1,6 +1,9 @@
-"""Liberty views (issue 6): regenerated equal committed byte for byte, one arc a cell re-simulated off
-the table points within 10 %, a halved delay caught; OpenSTA reads them without warnings and times
-the CRL shift register with the four phases as clocks."""
+"""Liberty views (issues 6, 14, 15): regenerated equal committed byte for byte (the regeneration itself
+checks every cell sharing another's timing tables within 10 % of its own runs), one arc a cell
+re-simulated off the table points within 10 % of the (shared) table, a halved delay caught; yosys
+(read_liberty without -lib) and OpenSTA read every corner without a warning, a missing output
+function caught; the kit's corner names; OpenSTA times the CRL shift register with the four phases
+as clocks."""
 import os
 
 import pytest
@@ -9,7 +12,7 @@ from gilt_ramp import liberty, mutate, sta
 from gilt_ramp.env import build_dir
 
 JOBS = int(os.environ.get("GILT_RAMP_JOBS", os.cpu_count() or 2))
-TT = liberty.CORNERS["tt"]
+TT = liberty.CORNERS["typ"]
 
 
 @pytest.fixture(scope="session")
@@ -44,6 +47,75 @@ def test_halved_liberty_delay_caught_by_arc_recheck():
 
 
 @pytest.mark.parametrize("corner", list(liberty.CORNERS))
+def test_yosys_and_opensta_read_without_warnings(corner):
+    assert liberty.readers(liberty.CORNERS[corner].path) == []
+
+
+def test_missing_output_function_caught_by_yosys():
+    bad = build_dir("mutants", "lib_fn") / TT.path.name
+    bad.write_text(mutate.liberty_drop_function(TT.path.read_text(), "gr_crlbuf_p1", "Y_N"))
+    probs = liberty.readers(bad)
+    assert any("Missing function on output Y_N" in p for p in probs), probs
+
+
+def test_corners_are_the_kits():
+    """Same names, voltages and temperatures as the kit's sg13g2_stdcell Liberty files."""
+    import re
+    from gilt_ramp.env import pdk_root
+    kit = pdk_root() / "libs.ref/sg13g2_stdcell/lib"
+    for c in liberty.CORNERS.values():
+        k = kit / f"sg13g2_stdcell_{c.tag}.lib"
+        assert k.exists(), k
+        head = k.read_text()[:20000]
+        assert float(re.search(r"nom_voltage\s*:\s*([0-9.]+)", head).group(1)) == pytest.approx(c.vdd)
+        assert float(re.search(r"nom_temperature\s*:\s*(-?[0-9.]+)", head).group(1)) == pytest.approx(c.temp)
+        ours = c.path.read_text()[:4000]
+        assert f"nom_voltage : {c.vdd:.2f};" in ours and f"nom_temperature : {c.temp:g};" in ours
+
+
+def test_output_function_is_the_cells_logic():
+    """The ff groups' next_state, evaluated on every input vector's wires, gives each output's SET level."""
+    from gilt_ramp import charbench as cb
+    from gilt_ramp.sim import signal_names, wires
+    for name in liberty.crl_cells():
+        for vec in cb.vectors(name):
+            env = {}
+            for s, v in zip(signal_names(name), vec):
+                env.update(wires(s, v))
+            for o, level in cb.out_levels(name, vec).items():
+                expr = liberty.output_function(name, o).replace("&", " and ").replace("|", " or ")
+                assert int(eval(expr, {}, env)) == level, (name, vec, o, expr)
+
+
+def test_variant_sharing_rejects_a_damaged_variant():
+    """A cell whose own delays are 15 % off its group's reference is not given the shared tables."""
+    import copy
+    ref = {f"{i},{liberty.CONSTRAINT_LOAD}": {k: {o: 1e-10 * (1 + i) for o in liberty.OUTPUTS}
+                                              for k in liberty.SHARED_KINDS} for i in range(len(liberty.RAMPS))}
+    ok = copy.deepcopy(ref)
+    bad = copy.deepcopy(ref)
+    bad[f"1,{liberty.CONSTRAINT_LOAD}"]["reset_delay"]["YB_P"] *= 1.15
+    assert liberty.deviation(ok, ref) == 0.0
+    assert liberty.deviation(bad, ref) > liberty.VARIANT_TOLERANCE
+
+
+def test_core_signature_tells_a_changed_device():
+    """Cores are shared only when identical: one device's width changed makes another core."""
+    from gilt_ramp.sim import pex_netlist
+    n = "gr_crlbuf_p2"
+    net = pex_netlist(n)
+    bad = build_dir("mutants", "core") / net.name
+    text = net.read_text()
+    bad.write_text(text.replace(" w=1u ", " w=1.2u ", 1))
+    assert liberty.core_signature(net, n) == liberty.core_signature(net, n)
+    assert liberty.core_signature(bad, n) != liberty.core_signature(net, n)
+    groups = liberty.core_groups(["gr_crlbuf_p1", "gr_crlbuf_p2", "gr_crlinv_p1"],
+                                 {"gr_crlbuf_p1": pex_netlist("gr_crlbuf_p1"), "gr_crlbuf_p2": bad,
+                                  "gr_crlinv_p1": pex_netlist("gr_crlinv_p1")})
+    assert ["gr_crlbuf_p2"] in groups, groups
+
+
+@pytest.mark.parametrize("corner", list(liberty.CORNERS))
 def test_sta_times_chain_without_warnings(corner):
     pairs, selfreset, warnings, folder = sta.run(8, sta.TR, 1.25 * sta.TR, corner)
     print(sta.table(pairs))
@@ -57,7 +129,7 @@ def test_sta_times_chain_without_warnings(corner):
 
 
 def test_sta_phases_too_close_violate():
-    pairs, _, warnings, folder = sta.run(8, sta.TR, 0.6 * sta.TR, "tt")
+    pairs, _, warnings, folder = sta.run(8, sta.TR, 0.6 * sta.TR, "typ")
     print(sta.table(pairs))
     assert not warnings
     assert any(p.kind == "setup" and p.slack_ns < 0 for p in pairs), sta.table(pairs)

@@ -24,7 +24,7 @@ Other targets (all run independent jobs in parallel, `JOBS=n`, and print each st
 |---|---|
 | `make drc`, `make lvs` | the kit's DRC / both LVS tools on every cell, alone |
 | `make report`, `make docs` | rewrite `reports/cells.md`; rewrite `docs/template.md` from the template module |
-| `make views` | rewrite `views/lef/gilt_ramp.lef` from the cells' GDS and `views/lib/gilt_ramp_{tt_1p20V_27C,ss_1p20V_125C,ff_1p20V_m40C}.lib` from ngspice on the extracted cells (model: `docs/liberty.md`) |
+| `make views` | rewrite `views/lef/gilt_ramp.lef` from the cells' GDS (every metal and Via1..Via4 shape as pin port or OBS, antenna areas, CORE WELLTAP/SPACER) and `views/lib/gilt_ramp_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib` from ngspice on the extracted cells, at the kit's own corners (tt 1.20 V 25 C, ss 1.08 V 125 C, ff 1.32 V -40 C, phases at the corner's voltage; model: `docs/liberty.md`) |
 | `make sta` | OpenSTA on the 8-stage chain with the four phases as clocks, at every Liberty corner, and with phases spaced too closely (`reports/sta.md`) |
 | `make pex` | Magic C extraction of every cell (build/pex) |
 | `make sim` | extracted cells vs Verilog, tt and ss at -40/27/125 C, `reports/sim.md`; `make sim-150` at 150 C |
@@ -53,9 +53,9 @@ Other targets (all run independent jobs in parallel, `JOBS=n`, and print each st
     gilt-ramp chain --bits FILE [--corner C --temp T --stages N --ramp NS --plot]
     gilt-ramp energy [--coarse | --ramps NS ...] [--report]
 
-    python -m gilt_ramp.liberty write [--corners tt ss ff] [--jobs N] [--out-dir D]   # characterise, write Liberty
+    python -m gilt_ramp.liberty write [--corners typ slow fast] [--jobs N] [--out-dir D [--cells ..]]   # characterise, write Liberty
     python -m gilt_ramp.liberty recheck [--corners ..] [--cells ..] [--lib-dir D]      # one arc a cell re-simulated
-    python -m gilt_ramp.sta [--stages N --ramp NS --spacing NS --corner C] [--report]  # OpenSTA on the chain
+    python -m gilt_ramp.sta [--stages N --ramp NS --spacing NS --corner typ|slow|fast] [--report]  # OpenSTA on the chain
 
 `drc`, `lvs`, `xor` and `template` take `--gds FILE` to check another file (e.g. a damaged copy).
 An unknown cell, corner or temperature, or a malformed bit-stream file, is one clear error (exit 2)
@@ -105,7 +105,8 @@ rails are tied to (see `docs/template.md`). Every CRL cell carries its own ties 
     gilt_ramp/liberty.py         Liberty from the bench's measurements; the arc re-simulation check
     gilt_ramp/sta.py             OpenSTA on the chain (netlist from chain.py's topology), phases as clocks
     views/lef/gilt_ramp.lef      committed; `make clean && make` reproduces it byte for byte
-    views/lib/*.lib              committed, likewise (tt 27 C, ss 125 C, ff -40 C, all at 1.2 V)
+    views/lib/*.lib              committed, likewise; the kit's corners typ_1p20V_25C, slow_1p08V_125C,
+                                 fast_1p32V_m40C (as sg13g2_stdcell), phases at the corner's voltage
     docs/liberty.md              what each Liberty table means on a ramped supply, and what it cannot say
     docs/template.md             generated from template.py, checked in CI
     reports/cells.md             one row a cell (make report)

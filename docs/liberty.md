@@ -1,22 +1,49 @@
 # The Liberty views: what the tables mean on a ramped supply
 
-`views/lib/gilt_ramp_tt_1p20V_27C.lib`, `gilt_ramp_ss_1p20V_125C.lib` and `gilt_ramp_ff_1p20V_m40C.lib`
-are written by `make views` (`gilt_ramp/liberty.py`) from ngspice runs of every cell's
-Magic-extracted netlist (coupling C, extracted devices with `pre_layout=0`), with the bench in
-`gilt_ramp/charbench.py`. The slow file keeps the phases at 1.2 V: a CRL cell has no DC supply in
-its signal path (only its clamps sit on VDD), and the phase swing is set by the off-chip or
-on-chip phase driver, not by the core supply; the slow corner is the slow devices at 125 C.
+`views/lib/gilt_ramp_typ_1p20V_25C.lib`, `gilt_ramp_slow_1p08V_125C.lib` and
+`gilt_ramp_fast_1p32V_m40C.lib` are written by `make views` (`gilt_ramp/liberty.py`) from ngspice
+runs of every cell's Magic-extracted netlist (coupling C, extracted devices with `pre_layout=0`),
+with the bench in `gilt_ramp/charbench.py`. The corners are the kit's own (the names, voltages and
+temperatures of `sg13g2_stdcell_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib`: tt devices
+1.20 V 25 C, ss 1.08 V 125 C, ff 1.32 V -40 C), so a design mixing static and CRL cells is signed
+off at one set of corners. At each corner the phases swing from 0 to the corner's voltage, as the
+static cells' supply does, and the clamps' DC VDD and the inputs' levels are that voltage too
+(the phase driver is assumed to run from the core supply; a driver with a supply of its own needs
+corners of its own). `python -m gilt_ramp.liberty write --corners typ slow fast` (default: all).
 
 ## The model
 
-A CRL box is not combinational: its outputs exist only while its rails are up. Liberty has a
-word for such a cell, the edge-triggered element, and that is how the files describe it.
+A CRL box is not combinational, and it is not a latch either. Its rail is its clock and its
+supply at once: when the rail rises (SET) the inputs, already valid, decide which output wire is
+pulled up with it; then the inputs go idle while the rail stays up, and the selected output stays
+at the rail (the pass gates that brought it up are off, the clamps and the RESET pass gates hold
+it); when the rail falls (RESET) the output follows it back down to rest. So the output is the
+value sampled at the rail's rising edge while the rail is high, and rest (0 for an n wire, 1 for a
+p wire) while it is low: a return-to-zero register whose asynchronous clear is its own clock's low
+level. A transparent latch would be wrong (its output would follow the inputs going idle), and a
+plain flip-flop would be wrong (its output would hold through the low phase). Each Liberty cell
+says exactly this with one `ff` group an output:
+
+    ff (IQ_Y_N, IQN_Y_N) { clocked_on : "TOP";  next_state : "<Y in n wires>";  clear : "!TOP"; }
+    ff (IQ_Y_P, IQN_Y_P) { clocked_on : "!BOT"; next_state : "<not Y in p wires>"; preset : "BOT"; }
+    pin (Y_N) { function : "IQ_Y_N"; ... }
+
+`next_state` is the cell's logic written in the wires the pass-gate networks see, each literal a
+wire and no inversion (a signal S of value s: `S_N` = s, `SB_N` = /s, `S_P` = /s, `SB_P` = s): the
+NAND2's `Y_N` is `AB_N | BB_N`, its `YB_N` is `(A_N & B_N)`. The RESET inputs (`RA_N`, ...) are not in
+any function: they only return the outputs to rest, and their timing is in their setup/hold
+tables. yosys `read_liberty` (without `-lib`) turns each cell into four flip-flops with an
+asynchronous clear or preset, and OpenSTA sees four registers clocked by the phases; both read
+every file without a warning (tests/test_liberty.py). The timing arcs below are the edge-triggered
+arcs of those registers.
 
 | Liberty | on the chip |
 |---|---|
 | clock pins `PHI1 PHI2 PHI1B PHI2B` | the four power-clock phases. A cell `..._pK` ties its top rail TOP and bottom rail BOT to the pair `template.PHASE_PAIRS[K]`; the two other phases pass through on their Metal5 tracks |
 | clock edge | the 50 % point of a phase ramp. TOP rising = BOT falling = SET; TOP falling = BOT rising = RESET |
 | clock slew (table index `input_net_transition`, `related_pin_transition`) | the phase ramp time T (0-100 %) given as its 20-80 % slew, 0.6 T (the kit's thresholds) |
+| `rise_transition`, `fall_transition` | the output's 20-80 % transition, measured at those same thresholds (an output following a ramp of T reads about 0.6 T); `default_max_transition` is the largest slew the tables hold (phase index or tabled output transition) |
+| `timing_sense` | none on the edge arcs (Liberty defines unateness for combinational arcs only) |
 | `rising_edge` arc TOP -> `Y_N`, `YB_N` (`cell_rise`, `rise_transition`) | SET: the n output that the inputs select follows TOP up. Delay: TOP 50 % -> output 50 % |
 | `falling_edge` arc TOP -> `Y_N`, `YB_N` (`cell_fall`, `fall_transition`) | RESET: the output follows TOP back down |
 | `falling_edge` arc BOT -> `Y_P`, `YB_P` (`cell_fall`) and `rising_edge` (`cell_rise`) | the p outputs, following BOT down at SET and up at RESET |
@@ -26,7 +53,7 @@ word for such a cell, the edge-triggered element, and that is how the files desc
 | `setup_falling` / `hold_falling` on a RESET n input (`RA_N`, ...) against TOP; `setup_rising` / `hold_rising` on a RESET p input against BOT | the same against the RESET edge |
 | `internal_power` of `Y_N`, `YB_N` related to TOP: `rise_power`, `fall_power` | energy of a SET half cycle (`rise_power`) and of a RESET half cycle (`fall_power`), drawn from both phases and the clamps' VDD, averaged over the input vectors. Exactly one of `Y_N`, `YB_N` rises in every cycle, so a tool summing internal energy by transitions counts each cycle once. The RESET half is often negative: the phase takes back charge that the SET half delivered; only the sum is dissipated |
 | `capacitance` of a signal input | charge its source delivers while it becomes valid, / VDD (gates and wiring) |
-| `capacitance` of TOP/BOT | charge a SET draws from the rail at the lightest load, / VDD; of the phases passing through: their extracted track capacitance |
+| `capacitance` of TOP/BOT | charge a SET draws from the rail at the middle load, / VDD; of the phases passing through: their extracted track capacitance |
 | `cell_leakage_power` | DC power at rest (rails at rest, inputs idle), from VDD and the phases |
 | `gr_tap`, `gr_fill1`, `gr_fill2` | area, leakage 0 (no device: the DC test of `make sim` shows < 1 pA between any two pins), phase pins with their extracted capacitance |
 
@@ -35,7 +62,38 @@ CRL cell and a resizer never swaps one; CRL datapaths are instantiated by hand.
 
 ## How each number is measured
 
-One transient per (cell, corner, ramp, load) drives the cell through every input vector with the
+### Cells that share tables
+
+Characterisation costs CPU time mostly in the setup/hold sweeps (one run a ramp, 36 cycles for a
+buffer, 68 for a NAND2). The phase variants `_p1.._p4` of a cell have the same devices with the
+same terminals; they differ only in which phase tracks their rails are strapped to, and so in some
+wiring parasitics. The inverter is the buffer with its input's true and complement wires exchanged;
+since every table holds the worst over all input vectors and is the same for every input pin, the
+exchange changes no table. So (`liberty.characterise_corner`):
+
+1. the cells are grouped by core: identical device lists (model, sizes, terminal nets) of the
+   extracted netlists, with the rails named by role (TOP, BOT) and, for the inverter, its input's
+   wires exchanged (`liberty.core_signature`); a changed device makes a core of its own;
+2. every cell of a group is simulated on its own at the middle load of each ramp (default cycles:
+   delays, transitions, energy, pin charges);
+3. the group's reference is the member whose delays and transitions (SET and RESET, all four
+   outputs, all three ramps) lie closest to all the others'; it alone runs every grid point and
+   the setup/hold sweeps;
+4. every other member takes the reference's delay, transition and setup/hold tables, and is
+   checked against the finished tables: each of its own delays and transitions within 10 %
+   (`VARIANT_TOLERANCE`) of the shared table at the same point, else it is characterised on its
+   own (a variant further than 10 % from the reference already in step 3 is a reference itself).
+   Its energy table is the reference's, shifted ramp by ramp by its own offset at the middle load
+   (the variants' energies differ by up to ~40 % in the split between SET and RESET halves, much
+   less per cycle); its pin and phase capacitances and its leakage are its own.
+
+Each shared cell says so in a comment in its Liberty group, with its deviation; reports/liberty.md
+lists the reference and deviation of every cell. In CI the regeneration repeats this check at every
+corner, and `test_arc_resimulated_within_10_percent` re-simulates the SET arc of every CRL cell at a
+ramp and load between the table points (5 ns, 6 fF) and compares it with its (shared) table, within
+10 %.
+
+One transient per (reference cell, corner, ramp, load) drives the cell through every input vector with the
 cycle of `charbench.py`: SET inputs valid, phase up, SET inputs idle, RESET inputs valid, phase
 down, RESET inputs idle, each 1.5 to 2.5 ramps apart (13 ramps a cycle; the inputs ramp like the
 phases, since in a pipeline they are driven by the previous box's phase). Grid: ramps
