@@ -22,7 +22,7 @@ CLASSES = [  # (check class, predicate on the test's node id)
     ("extracted cells vs Verilog", lambda n: "test_sim" in n and "damaged" not in n),
     ("chain layout and bit streams", lambda n: "test_chain" in n and "damaged" not in n),
     ("energy sweep (coarse)", lambda n: "test_energy" in n),
-    ("views (LEF)", lambda n: "test_views" in n and "moved" not in n),
+    ("views (LEF: pins, metal and cut layers, antenna, classes)", lambda n: "test_views" in n),
     ("views (Liberty: byte-equal, arcs re-simulated)", lambda n: "test_liberty" in n and "sta" not in n),
     ("OpenSTA, phases as clocks", lambda n: "test_liberty" in n and "test_sta" in n),
     ("reference structures", lambda n: "test_reference" in n),
@@ -30,7 +30,9 @@ CLASSES = [  # (check class, predicate on the test's node id)
     ("test die (pads, core LVS, pad connections)", lambda n: "test_die" in n and "damaged" not in n),
     ("command line", lambda n: "test_cli" in n),
 ]
-MUTATION = lambda n: any(k in n for k in ("test_damaged", "damaged", "moved_lef_pin", "halved_liberty"))
+MUTATION = lambda n: any(k in n for k in ("test_damaged", "damaged", "moved_lef_pin", "halved_liberty", "removed_lef_cut",
+                                         "wrong_antenna", "missing_output_function", "rejects_a_damaged",
+                                         "tells_a_changed"))
 
 
 def pytest_terminal_summary(terminalreporter):
