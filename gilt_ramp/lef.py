@@ -336,7 +336,8 @@ def grid_report(lef_text: str, tracks=None):
     """Which signal pins offer an on-track access: a port shape on a metal whose track pitch the
     template repeats (vertical pitch dividing the site width, horizontal pitch dividing the row
     height, so that every placement and flip keeps the cell on the grid) that a track's centre
-    line crosses. Returns ({layer: allowed?}, {macro: [pins off grid]})."""
+    line crosses. A pin with no port on an allowed layer is not counted (the template does not allow
+    it). Returns ({layer: allowed?}, {macro: [pins off grid]})."""
     tracks = tracks or tech_tracks()
     site, row = int(round(T.SITE_WIDTH * 1000)), int(round(T.ROW_HEIGHT * 1000))
     allowed = {}
@@ -359,6 +360,6 @@ def grid_report(lef_text: str, tracks=None):
                     k = -(-(lo - o) // p)
                     if o + k * p <= hi:
                         ok = True
-            if not ok:
+            if not ok and any(allowed.get(m) for m in layers if m in METALS):
                 off_grid.setdefault(name, []).append(pin)
     return allowed, off_grid

@@ -26,24 +26,18 @@ def _layer(ly, name):
 
 
 def metal1_spacing_cut(gds: Path, topcell: str, gap_um: float = 0.12) -> Path:
-    """Caught by the kit's DRC (M1.b = 0.18 um): widen the first gate-input stub of the bottom
-    channel sideways until it stands gap_um from the Metal1 strap beside it."""
+    """Caught by the kit's DRC (M1.b = 0.18 um): widen the first n gate contact pad (gate row by
+    the VSS edge) sideways until it stands gap_um from the next column's pad."""
     ly, c = _open(gds, topcell)
     li = _layer(ly, "Metal1")
     m1 = db.Region(c.shapes(li))
     m1.merge()
-    y = int(round(T.BOTTOM_CHANNEL_Y * 1000))
-    stubs = [p.bbox() for p in m1.each() if p.bbox().bottom <= y <= p.bbox().top and p.bbox().width() < 400
-             and p.bbox().bottom > 200]
-    stub = min(stubs, key=lambda b: b.left)
-    # the NMOS strap right of the stub starts at x = stub.right + ...; grow the stub's pad upwards
-    # and rightwards towards it
-    straps = [p.bbox() for p in m1.each() if p.bbox().bottom > stub.top and p.bbox().left > stub.left
-              and p.bbox().height() > 2000]
-    strap = min(straps, key=lambda b: b.left)
+    y = int(round(T.GATE_VIA_Y[0] * 1000))
+    pads = sorted((p.bbox() for p in m1.each() if p.bbox().bottom <= y <= p.bbox().top
+                   and p.bbox().top < int(T.N_OUTER[0] * 1000) and p.bbox().bottom > 300), key=lambda b: b.left)
+    first, nxt = pads[0], pads[1]
     gap = int(round(gap_um * 1000))
-    c.shapes(li).insert(db.Box(stub.left, stub.bottom, strap.left - gap, stub.top))
-    c.shapes(li).insert(db.Box(strap.left - gap - 160, stub.top, strap.left - gap, strap.bottom + 200))
+    c.shapes(li).insert(db.Box(first.left, first.bottom, nxt.left - gap, first.top))
     return _save(ly, f"{topcell}__m1_spacing")
 
 
@@ -171,16 +165,20 @@ def chain_cut_clamp(netlist: Path, top: str, net: str = "x3") -> Path:
     raise ValueError(f"no box driving {net} in {netlist}")
 
 
-def move_lef_pin(lef_text: str, macro: str = "gr_crlbuf_p1", pin: str = "Y_N", dx_um: float = 0.5) -> str:
-    """Caught by the LEF-vs-layout check: the first RECT of one pin shifted by dx_um in x."""
+def move_lef_pin(lef_text: str, macro: str = "gr_crlbuf_p1", pin: str = "Y_N", dx_um: float = 0.5,
+                 every: bool = False) -> str:
+    """Caught by the LEF-vs-layout check: the first RECT of one pin (every RECT: every=True, caught
+    by the routing-grid check too when shifted by half a track pitch) shifted by dx_um in x."""
     out, in_macro, in_pin, done = [], False, False, False
     for line in lef_text.splitlines():
         t = line.split()
-        if t[:2] == ["MACRO", macro]:
-            in_macro = True
+        if t[:1] == ["MACRO"]:
+            in_macro = t[1] == macro
         elif in_macro and t[:2] == ["PIN", pin]:
             in_pin = True
-        elif in_pin and t and t[0] == "RECT" and not done:
+        elif in_pin and t[:1] == ["END"] and len(t) > 1:
+            in_pin = False
+        elif in_pin and t and t[0] == "RECT" and (every or not done):
             x1, y1, x2, y2 = (float(v) for v in t[1:5])
             line = line[:line.index("RECT")] + f"RECT {x1 + dx_um:.3f} {y1:.3f} {x2 + dx_um:.3f} {y2:.3f} ;"
             done = True

@@ -58,3 +58,16 @@ def test_antenna_data_on_every_signal_pin():
                 assert a.get("diff", 0) > 0, f"{name}.{pin}: output without ANTENNADIFFAREA"
             elif pin.startswith(("A", "B", "RA", "RB")):
                 assert a.get("gate", 0) > 0, f"{name}.{pin}: input without ANTENNAGATEAREA"
+
+
+def test_signal_pins_on_the_routing_grid():
+    """Every signal pin offers a point on a routing track of the ORFS platform's tech LEF, on every
+    layer whose pitch the template repeats (vertical pitch | site width, horizontal pitch | row height)."""
+    allowed, off = lef.grid_report(lef.LEF_PATH.read_text())
+    print("layers on a grid the template repeats:", allowed)
+    assert off == {}, off
+
+
+def test_pin_off_the_routing_grid_is_caught():
+    bad = mutate.move_lef_pin(lef.LEF_PATH.read_text(), "gr_crlbuf_p1", "A_N", 0.24, every=True)
+    assert lef.grid_report(bad)[1] == {"gr_crlbuf_p1": ["A_N"]}
