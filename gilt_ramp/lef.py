@@ -13,7 +13,9 @@ assumption about how a cell brings its pins up: everything comes from the shapes
   (Activ not under GatPoly) connected to it. Both from the layout, in um2, on signal and phase pins.
 `check()` compares the LEF with the layout both ways: each pin shape on its own net, each label's
 net in the LEF, and every metal and cut shape of the layout covered by the LEF (pin or OBS) and
-nothing in the LEF that is not in the layout.
+nothing in the LEF that is not in the layout. `grid_report()` lists the signal pins that offer no
+point on a routing track of the ORFS platform's tech LEF (on the layers whose pitch the template
+repeats).
 """
 from pathlib import Path
 

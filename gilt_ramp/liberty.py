@@ -307,7 +307,8 @@ def _extracted_pin_caps(netlist: Path, name):
 
 # ------------------------------------------------------------------------------ phase variants
 def core_signature(netlist: Path, name, swap=()):
-    """The cell's devices (model, W, L, areas, perimeters and the nets of each terminal) with its
+    """The cell's devices (model, W, L, areas, perimeters and the nets of each terminal; drain and
+    source in a canonical order, a MOS device being symmetric) with its
     rails named by role (TOP, BOT) and the passing phases by order; the signals in swap have their
     true and complement wires exchanged (S_N <-> SB_N, S_P <-> SB_P, and their RESET copies). Two
     cells with the same signature have identical cores: a phase variant differs only in which phase
@@ -324,8 +325,14 @@ def core_signature(netlist: Path, name, swap=()):
     devs = []
     for line in text.splitlines():
         t = line.split()
-        if t and t[0][:1].upper() in "XM":
-            devs.append(" ".join(ren.get(x, x) for x in t[1:]))
+        if not t or t[0][:1].upper() not in "XM":
+            continue
+        nets = [ren.get(x, x) for x in t[1:5]]
+        params = dict(x.split("=", 1) for x in t[6:] if "=" in x)
+        # a MOS device is symmetric: drain and source (with their areas and perimeters) in one order
+        ends = sorted([(nets[0], params.pop("ad", ""), params.pop("pd", "")),
+                       (nets[2], params.pop("as", ""), params.pop("ps", ""))])
+        devs.append((t[5], nets[1], nets[3], tuple(ends), tuple(sorted(params.items()))))
     return sorted(devs)
 
 
