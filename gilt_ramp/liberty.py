@@ -79,8 +79,8 @@ CORNERS = {
 RAMPS = (1e-9, 3e-9, 10e-9)          # phase ramp time, 0 -> 100 %
 LOADS = (2e-15, 10e-15, 30e-15)      # load on each output, on top of its extracted wiring
 CONSTRAINT_LOAD = 1                  # setup/hold are measured at LOADS[1]
-# Sweep grids, in ramps, step T/8. Every boundary measured at tt/ss/ff, 1-10 ns lies inside them
-# (setup 0.61-0.62 T, hold 0.62-0.87 T); one outside makes the characterisation stop, never clip.
+# Sweep grids, in ramps, step T/8. Every boundary measured at typ/slow/fast, 1-10 ns lies inside them
+# (compact cells: setup 0.50-0.62 T, hold 0.62-0.99 T); one outside makes the characterisation stop, never clip.
 SETUP_GRID = tuple(-0.875 + 0.125 * k for k in range(5))  # valid 50 % - edge 50 %: -0.875 .. -0.375
 HOLD_GRID = tuple(0.5 + 0.125 * k for k in range(5))      # idle 50 % - edge 50 %: 0.5 .. 1.0
 MARGIN = 0.10                        # a late/early input may cost 10 % energy or delay, no more

@@ -106,7 +106,7 @@ an aborted analysis.)
 Setup and hold come from sweeps at the middle load. For SET setup, the SET inputs' 50 % point is
 moved from 0.875 ramp before the edge toward it in steps of T/8 (to 0.375); for hold, the SET
 inputs' idle 50 % point from 1 ramp after the edge back toward it (to 0.5); the same for the RESET
-inputs around the RESET edge. Every boundary measured (tt, ss, ff; 1, 3, 10 ns) lies inside these
+inputs around the RESET edge. Every boundary measured (typ, slow, fast; 1, 3, 10 ns) lies inside these
 grids; one outside stops the characterisation with an error rather than clip. A step fails when,
 for any input vector, the half cycle it affects
 
@@ -119,8 +119,9 @@ The constraint is the failing step interpolated linearly to the boundary; the re
 grid's T/8, and because the excess energy rises steeply past the boundary the interpolation leans
 to the safe side. The energy criterion is the one an adiabatic cell needs: an input that arrives
 while the rail is already moving is still logically right, but its output then charges abruptly
-(up to C V^2 / 2 lost), which is what charge recovery is there to avoid. Measured: setup 0.61 to
-0.62 T and hold 0.62 to 0.87 T at every corner and ramp (reports/liberty.md); a SET input must be
+(up to C V^2 / 2 lost), which is what charge recovery is there to avoid. Measured (compact cells):
+setup 0.50 to 0.62 T and hold 0.62 to 0.99 T at every corner and ramp (reports/liberty.md; the
+hold of the NAND2 at slow, 1 ns, 0.99 T, lies just inside the grid's safe end of 1 T); a SET input must be
 fully valid about when the phase starts to move, and stay until the phase has nearly arrived.
 
 Two things about floating nodes shaped the bench. The NAND2's inner series node and the idle
@@ -137,10 +138,10 @@ its first failure.
 as four clocks a quarter period apart. Each box launches at its phase's edge and the next box
 captures at the next phase's edge, so each setup slack reads: phase spacing - (delay + setup),
 and a spacing shorter than the ramp's setup (phases overlapping too much) is a violation. At the
-chain's default timing (10 ns ramps, 12.5 ns spacing) every phase-to-phase path has 5.1 to 6.2 ns
-of slack at tt, ss and ff; at 6 ns spacing setup and hold fail by up to 1.3 ns. One loop is not a
+chain's default timing (10 ns ramps, 12.5 ns spacing) every phase-to-phase path has 5.1 to 7.5 ns
+of slack at typ, slow and fast; at 6 ns spacing setup and hold fail by up to 1.4 ns. One loop is not a
 phase-to-phase path: the last inverse box resets itself from its own output (the paper's fig. 4),
-so its RESET inputs fall with the phase that resets them and break the hold rule (-7.2 ns); STA
+so its RESET inputs fall with the phase that resets them and break the hold rule (-6.9 to -7.4 ns); STA
 reports it on its own and leaves it out of the verdict.
 
 What Liberty cannot say about a ramped supply:
@@ -155,7 +156,8 @@ What Liberty cannot say about a ramped supply:
 - **Outputs float when idle.** Between RESET and the next SET an idle output holds its level
   only through its clamp; coupling can move it (reports/sim.md: up to 137 mV beyond rest). Liberty
   has no notion of a floating output, and STA assumes it holds.
-- **Rail and ramp shape.** Tables are for linear ramps of 0 to 1.2 V between 1 and 10 ns. The
+- **Rail and ramp shape.** Tables are for linear ramps of 0 to the corner's voltage (1.08 to 1.32 V)
+  between 1 and 10 ns. The
   real phase driver (stepwise, resonant) has another shape, and delay depends on it; outside the
   table STA extrapolates.
 - **Setup and hold here are energy limits**, not only correctness limits: a late input still
