@@ -45,6 +45,8 @@ def logic(name, vec):
         return 1 - vec[0]
     if fam == "crl_nand2":
         return 1 - (vec[0] & vec[1])
+    if fam == "crl_sink":
+        return vec[0]
     raise ValueError(f"{name} has no logic")
 
 
@@ -59,9 +61,11 @@ def vectors(name):
 
 
 def rails(name):
+    """(TOP, BOT, [NXT, PRV]): the cell's rails and the two other phases by their role, NXT the phase
+    a quarter period after TOP, PRV the one before it (at rest NXT is low and PRV high)."""
     top, bot = T.PHASE_PAIRS[int(name[-1])]
-    others = [p for p in T.PHASES if p not in (top, bot)]
-    return top, bot, others
+    i = T.PHASES.index(top)
+    return top, bot, [T.PHASES[(i + 1) % 4], T.PHASES[(i + 3) % 4]]
 
 
 @dataclass
@@ -108,9 +112,12 @@ class Run:
         return float(tt[i] - vv[i] * (tt[i + 1] - tt[i]) / (vv[i + 1] - vv[i]))
 
     def energy(self, k, a=0.0, b=CYCLE):
-        top, bot, _ = rails(self.name)
-        p = -(self.v(top) * self.w[f"i(v{top.lower()})"] + self.v(bot) * self.w[f"i(v{bot.lower()})"]
-              + self.vdd * self.w["i(vvdd)"])
+        """Energy delivered over [a, b] of cycle k by the DC supply and every phase that moves (the
+        rails; NXT and PRV too for a cell whose devices they gate)."""
+        p = -self.vdd * self.w["i(vvdd)"]
+        for ph in T.PHASES:
+            if f"i(v{ph.lower()})" in self.w:
+                p = p - self.v(ph) * self.w[f"i(v{ph.lower()})"]
         m = self.window(k, a, b)
         return float(np.trapezoid(p[m], self.t[m]))
 
@@ -176,8 +183,15 @@ def _pwl(points):
     return "PWL(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")"
 
 
-def stimuli(name, cycles, t_ramp, vdd=T.VDD):
-    """PWL points of every driven pin: {pin: [(t, v), ...]}."""
+# A cell whose devices are gated by the two other phases (the pipeline end, gr_crlsink) sees them
+# move as in a pipeline, a quarter period from its rails: PRV falls and NXT rises between the SET
+# and RESET edges, NXT falls and PRV rises after RESET (every other cell: both held at rest).
+PASSING_MOVE, PASSING_BACK = 6.5, 11.5
+
+
+def stimuli(name, cycles, t_ramp, vdd=T.VDD, reset_inputs=True, passing=False):
+    """PWL points of every driven pin: {pin: [(t, v), ...]}. reset_inputs: the cell has RESET copies
+    of its inputs; passing: the two other phases move (see PASSING_MOVE)."""
     top, bot, others = rails(name)
     sigs = signal_names(name)
     T_ = t_ramp
@@ -196,10 +210,13 @@ def stimuli(name, cycles, t_ramp, vdd=T.VDD):
     idle = {}
     for s in sigs:
         idle.update(wires(s, 0, idle=True))
-        idle.update({("R" + k): v for k, v in wires(s, 0, idle=True).items()})
+        if reset_inputs:
+            idle.update({("R" + k): v for k, v in wires(s, 0, idle=True).items()})
     for pin, lv in idle.items():
         pts[pin] = [(0.0, lv * V)]
     pts[top], pts[bot] = [(0.0, 0.0)], [(0.0, V)]
+    if passing:
+        pts[others[0]], pts[others[1]] = [(0.0, 0.0)], [(0.0, V)]
     for k, c in enumerate(cycles):
         t0 = k * CYCLE * T_
         valid = {}
@@ -212,25 +229,43 @@ def stimuli(name, cycles, t_ramp, vdd=T.VDD):
         for pin, lv in valid.items():
             ramp(pin, t_valid, lv * V)
             ramp(pin, t_idle, idle[pin] * V)
-            ramp("R" + pin, t_rvalid, lv * V)
-            ramp("R" + pin, t_ridle, idle["R" + pin] * V)
+            if reset_inputs:
+                ramp("R" + pin, t_rvalid, lv * V)
+                ramp("R" + pin, t_ridle, idle["R" + pin] * V)
         ramp(top, t0 + PHASE_UP * T_, V)
         ramp(bot, t0 + PHASE_UP * T_, 0.0)
         ramp(top, t0 + PHASE_DOWN * T_, 0.0)
         ramp(bot, t0 + PHASE_DOWN * T_, V)
+        if passing:
+            ramp(others[1], t0 + PASSING_MOVE * T_, 0.0)
+            ramp(others[0], t0 + PASSING_MOVE * T_, V)
+            ramp(others[0], t0 + PASSING_BACK * T_, 0.0)
+            ramp(others[1], t0 + PASSING_BACK * T_, V)
     t_end = len(cycles) * CYCLE * T_
     for p in pts.values():
         p.append((t_end, p[-1][1]))
-    for o, lv in zip(others, (0.0, V)):
-        pts[o] = [(0.0, lv), (t_end, lv)]
+    if not passing:
+        for o, lv in zip(others, (0.0, V)):
+            pts[o] = [(0.0, lv), (t_end, lv)]
     return pts
+
+
+def passing_gates(netlist: Path, name):
+    """True when a device of the cell is connected to one of the two other phases (NXT, PRV)."""
+    _, _, others = rails(name)
+    for line in netlist.read_text().splitlines():
+        t = line.split()
+        if t and t[0][:1].upper() in "XM" and set(t[1:5]) & set(others):
+            return True
+    return False
 
 
 def deck(name, netlist: Path, corner, temp, t_ramp, load, cycles, folder: Path, max_step=None, vdd=T.VDD):
     folder = Path(folder).resolve()
     pins = subckt_pins(netlist, name)
-    top, bot, _ = rails(name)
-    pts = stimuli(name, cycles, t_ramp, vdd)
+    top, bot, others = rails(name)
+    passing = passing_gates(netlist, name)
+    pts = stimuli(name, cycles, t_ramp, vdd, reset_inputs=any(p.startswith("R") for p in pins), passing=passing)
     t_end = len(cycles) * CYCLE * t_ramp
     lines = [f"* gilt-ramp characterisation: {name}, {corner}, {temp:g} C, ramp {t_ramp * 1e9:g} ns, "
              f"load {load * 1e15:g} fF, {vdd:.2f} V, {len(cycles)} cycles",
@@ -246,6 +281,8 @@ def deck(name, netlist: Path, corner, temp, t_ramp, load, cycles, folder: Path, 
     sig_pins = sorted(p for p in pts if p not in T.PHASES)
     save = ([f"v({o.lower()})" for o in OUTPUTS] + [f"v({top.lower()})", f"v({bot.lower()})",
             f"i(v{top.lower()})", f"i(v{bot.lower()})", "i(vvdd)"] + [f"i(v{p.lower()})" for p in sig_pins])
+    if passing:
+        save += [f"v({o.lower()})" for o in others] + [f"i(v{o.lower()})" for o in others]
     out = folder / "wave.txt"
     lines += [f".tran {(max_step or t_ramp / 20):.4e} {t_end:.6e} 0 {(max_step or t_ramp / 20):.4e}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",

@@ -79,10 +79,23 @@ CORNERS = {
 RAMPS = (1e-9, 3e-9, 10e-9)          # phase ramp time, 0 -> 100 %
 LOADS = (2e-15, 10e-15, 30e-15)      # load on each output, on top of its extracted wiring
 CONSTRAINT_LOAD = 1                  # setup/hold are measured at LOADS[1]
+# The pipeline end (gr_crlsink) drives only one box's RESET inputs (a short wire and four gates, ~3 fF)
+# and returns its outputs to rest through keeper-size clears within a quarter period: at 30 fF and
+# 1 ns ramps it stays 7 % short of rest (typ), so its tables span the loads it can drive.
+LOAD_GRIDS = {"": LOADS, "short": (2e-15, 5e-15, 10e-15)}
+FAMILY_LOADS = {"crl_sink": "short"}
+
+
+def load_grid(name):
+    """(suffix of the table templates, the loads) of a cell."""
+    key = FAMILY_LOADS.get(cells.family(name), "")
+    return key, LOAD_GRIDS[key]
 # Sweep grids, in ramps, step T/8. Every boundary measured at typ/slow/fast, 1-10 ns lies inside them
 # (compact cells: setup 0.50-0.62 T, hold 0.62-0.99 T); one outside makes the characterisation stop, never clip.
 SETUP_GRID = tuple(-0.875 + 0.125 * k for k in range(5))  # valid 50 % - edge 50 %: -0.875 .. -0.375
-HOLD_GRID = tuple(0.5 + 0.125 * k for k in range(5))      # idle 50 % - edge 50 %: 0.5 .. 1.0
+HOLD_GRID = tuple(0.375 + 0.125 * k for k in range(6))    # idle 50 % - edge 50 %: 0.375 .. 1.0
+# (the pipeline end's hold reaches 0.5 T at 10 ns ramps: its outputs float once set, no RESET
+# network pulls them; the grid's unsafe end is 0.375 T so that its boundary lies inside)
 MARGIN = 0.10                        # a late/early input may cost 10 % energy or delay, no more
 SLEW_LO, SLEW_HI = 0.2, 0.8          # slew thresholds (as the kit's sg13g2_stdcell)
 MAX_STEP = 1 / 10                    # ngspice max step, in ramps (step study: docs/liberty.md)
@@ -124,6 +137,22 @@ SWEEPS = (("late", (("set_setup", "setup", "set"), ("reset_setup", "reset_setup"
           ("reset_hold", (("reset_hold", "reset_hold", "reset"),)))
 
 
+def sweeps(name):
+    """SWEEPS of a cell: without RESET inputs (the pipeline end) only the SET inputs' members."""
+    if has_reset_inputs(name):
+        return SWEEPS
+    out = []
+    for seq, members in SWEEPS:
+        ms = tuple(m for m in members if m[2] == "set")
+        if ms:
+            out.append((seq, ms))
+    return tuple(out)
+
+
+def has_reset_inputs(name):
+    return any(p.startswith("R") for p in _cell_pins(name))
+
+
 def _sweep_grid(seq):
     return SETUP_GRID if seq == "late" else tuple(reversed(HOLD_GRID))
 
@@ -133,7 +162,7 @@ def _cycles_sweep(name):
     cycle that restores every wire."""
     v = cb.vectors(name)
     cyc = _cycles_default(name)
-    for seq, members in SWEEPS:
+    for seq, members in sweeps(name):
         cyc.append(cb.Cycle(v[-1]))     # each grid point's vectors then follow the same vectors
         for d in _sweep_grid(seq):
             cyc += [cb.Cycle(x, **{f: d for _, f, _ in members}) for x in v]
@@ -205,7 +234,7 @@ def _measure_constraints(run: cb.Run):
 
     out, margins = {}, {}
     k = 1 + nv
-    for seq, members in SWEEPS:
+    for seq, members in sweeps(name):
         k += 1                                  # the restoring default cycle
         g = _sweep_grid(seq)
         for key, _, half in members:
@@ -240,7 +269,7 @@ def _job_folder(name, corner, i, j):
 
 def _one_point(name, netlist, corner: Corner, i, j, sweep=None):
     """One grid point; the constraint sweeps run at the middle load (sweep=None) unless told not to."""
-    t_ramp, load = RAMPS[i], LOADS[j]
+    t_ramp, load = RAMPS[i], load_grid(name)[1][j]
     sweep = (j == CONSTRAINT_LOAD) if sweep is None else sweep
     cyc = _cycles_sweep(name) if sweep else _cycles_default(name)
     folder = _job_folder(name, corner, i, j)
@@ -309,13 +338,13 @@ def _extracted_pin_caps(netlist: Path, name):
 def core_signature(netlist: Path, name, swap=()):
     """The cell's devices (model, W, L, areas, perimeters and the nets of each terminal; drain and
     source in a canonical order, a MOS device being symmetric) with its
-    rails named by role (TOP, BOT) and the passing phases by order; the signals in swap have their
+    rails named by role (TOP, BOT) and the other phases too (NXT, PRV); the signals in swap have their
     true and complement wires exchanged (S_N <-> SB_N, S_P <-> SB_P, and their RESET copies). Two
     cells with the same signature have identical cores: a phase variant differs only in which phase
     tracks its rails are strapped to, the inverter is the buffer with its input's wires exchanged
     (and both differ in the wiring parasitics that follow, which the variant check bounds)."""
     top, bot, others = cb.rails(name)
-    ren = {top: "TOP", bot: "BOT", others[0]: "PASS0", others[1]: "PASS1"}
+    ren = {top: "TOP", bot: "BOT", others[0]: "NXT", others[1]: "PRV"}
     for sig in swap:
         for pre in ("", "R"):
             for w in ("N", "P"):
@@ -451,7 +480,7 @@ def characterise_corner(corner: Corner, jobs=None, names=None, nets=None):
             lw, lsecs = leak[n].result()
             r = ref_of[n]
             d = {"name": n, "static": False, "leakage_w": lw, "pin_caps": _extracted_pin_caps(nets[n], n),
-                 "reference": r, "seconds": secs[n] + lsecs}
+                 "reference": r, "seconds": secs[n] + lsecs, "passing": cb.passing_gates(nets[n], n)}
             if r == n:
                 d["points"] = full[n]
             else:
@@ -566,17 +595,21 @@ def output_function(name, out):
     return " | ".join(terms)
 
 
-def sequential_groups(name):
+def sequential_groups(name, passing=False):
     """One ff group an output: the box as a register whose clock is its rail. An n output is captured
     at TOP's rising edge (SET) and cleared, back to rest 0, while TOP is low (RESET brought it down);
-    a p output is captured at BOT's falling edge and preset to rest 1 while BOT is high."""
-    top, bot, _ = cb.rails(name)
+    a p output is captured at BOT's falling edge and preset to rest 1 while BOT is high. A cell whose
+    outputs are returned to rest by clears gated by the other phases (passing=True: the pipeline end)
+    says so: n outputs cleared while BOT and NXT are high, p outputs preset while TOP and PRV are low."""
+    top, bot, (nxt, prv) = cb.rails(name)
     L = []
     for o in OUTPUTS:
         if o.endswith("_N"):
-            clk, rest = f'clocked_on : "{top}";', f'clear : "!{top}";'
+            clk = f'clocked_on : "{top}";'
+            rest = f'clear : "{bot} & {nxt}";' if passing else f'clear : "!{top}";'
         else:
-            clk, rest = f'clocked_on : "!{bot}";', f'preset : "{bot}";'
+            clk = f'clocked_on : "!{bot}";'
+            rest = f'preset : "!{top} & !{prv}";' if passing else f'preset : "{bot}";'
         L += [f"    ff (IQ_{o}, IQN_{o}) {{", f"      {clk}", f'      next_state : "{output_function(name, o)}";',
               f"      {rest}", "    }"]
     return L
@@ -601,7 +634,7 @@ def cell_group(name, d, vdd):
     pts = d["points"]
     top, bot, others = cb.rails(name)
     mid = pts[f"{len(RAMPS) // 2},{CONSTRAINT_LOAD}"]
-    L += sequential_groups(name)
+    L += sequential_groups(name, d.get("passing", False))
     for p in _cell_pins(name):
         if p in T.PHASES:
             # the rails: charge a SET draws at the middle load / VDD; the phases passing through:
@@ -634,9 +667,10 @@ def cell_group(name, d, vdd):
             continue
         n_wire = p.endswith("_N")
         clk = top if n_wire else bot
-        tpl = f"gr_delay_{len(RAMPS)}x{len(LOADS)}"
+        suffix, loads = load_grid(name)
+        tpl = f"gr_delay_{len(RAMPS)}x{len(loads)}" + (f"_{suffix}" if suffix else "")
         L += [f"    pin ({p}) {{", "      direction : output;", f'      function : "IQ_{p}";',
-              f"      max_capacitance : {_pf(LOADS[-1])};"]
+              f"      max_capacitance : {_pf(loads[-1])};"]
         # SET arc: n wire rises with TOP, p wire falls with BOT; RESET arc: the reverse
         for edge, phase in (("set", "set"), ("reset", "reset")):
             if n_wire:
@@ -649,7 +683,7 @@ def cell_group(name, d, vdd):
             L += _table(f"{sense}_transition", tpl, _grid_rows(pts, f"{phase}_slew", p), _ns)
             L.append("      }")
         if n_wire:
-            ptpl = f"gr_energy_{len(RAMPS)}x{len(LOADS)}"
+            ptpl = f"gr_energy_{len(RAMPS)}x{len(loads)}" + (f"_{suffix}" if suffix else "")
             L += ["      internal_power () {", f'        related_pin : "{clk}";']
             L += _table("rise_power", ptpl, _grid_rows(pts, "energy_set", p), _pj)
             L += _table("fall_power", ptpl, _grid_rows(pts, "energy_reset", p), _pj)
@@ -672,8 +706,7 @@ def max_transition(data):
 
 def library_text(corner: Corner, data) -> str:
     idx1 = ", ".join(_ns(slew_of_ramp(r)) for r in RAMPS)
-    idx2 = ", ".join(_pf(c) for c in LOADS)
-    n1, n2 = len(RAMPS), len(LOADS)
+    n1 = len(RAMPS)
     L = [f"/* gilt-ramp charge-recovery cells, {corner.name} ({corner.key} devices) {corner.vdd:.2f} V "
          f"{corner.temp:g} C; phases swing 0 to {corner.vdd:.2f} V.",
          "   Generated by `make views` (gilt_ramp/liberty.py) from ngspice on the Magic-extracted cells;",
@@ -693,13 +726,20 @@ def library_text(corner: Corner, data) -> str:
          "  slew_derate_from_library : 1;",
          "  default_cell_leakage_power : 0;", "  default_input_pin_cap : 0;", "  default_output_pin_cap : 0;",
          "  default_inout_pin_cap : 0;", "  default_fanout_load : 1;",
-         f"  default_max_transition : {_ns(max_transition(data))};",
-         f"  lu_table_template (gr_delay_{n1}x{n2}) {{", "    variable_1 : input_net_transition;",
-         "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{idx1}");', f'    index_2 ("{idx2}");', "  }",
-         f"  power_lut_template (gr_energy_{n1}x{n2}) {{", "    variable_1 : input_transition_time;",
-         "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{idx1}");', f'    index_2 ("{idx2}");', "  }",
-         f"  lu_table_template (gr_constraint_{n1}) {{", "    variable_1 : related_pin_transition;",
-         f'    index_1 ("{idx1}");', "  }"]
+         f"  default_max_transition : {_ns(max_transition(data))};"]
+    used = sorted({load_grid(n)[0] for n, d in data.items() if not d["static"]}) or [""]
+    for suffix in used:
+        loads = LOAD_GRIDS[suffix]
+        idx2 = ", ".join(_pf(c) for c in loads)
+        tail = f"{n1}x{len(loads)}" + (f"_{suffix}" if suffix else "")
+        L += [f"  lu_table_template (gr_delay_{tail}) {{", "    variable_1 : input_net_transition;",
+              "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{idx1}");', f'    index_2 ("{idx2}");',
+              "  }",
+              f"  power_lut_template (gr_energy_{tail}) {{", "    variable_1 : input_transition_time;",
+              "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{idx1}");', f'    index_2 ("{idx2}");',
+              "  }"]
+    L += [f"  lu_table_template (gr_constraint_{n1}) {{", "    variable_1 : related_pin_transition;",
+          f'    index_1 ("{idx1}");', "  }"]
     for name in sorted(data):
         L += cell_group(name, data[name], corner.vdd)
     L.append("}")
@@ -739,7 +779,7 @@ def report(corners=tuple(CORNERS), path: Path = None):
     i, j = len(RAMPS) // 2, CONSTRAINT_LOAD
     L = ["# gilt-ramp Liberty characterisation", "",
          f"Generated by `make views` (gilt_ramp/liberty.py; model and method in docs/liberty.md). Each row: "
-         f"the middle of the grid, phase ramp {RAMPS[i] * 1e9:g} ns and {LOADS[j] * 1e15:g} fF on each output. "
+         f"the middle of the grid, phase ramp {RAMPS[i] * 1e9:g} ns and {LOADS[j] * 1e15:g} fF on each output ({LOAD_GRIDS['short'][j] * 1e15:g} fF for the pipeline end). "
          "Delay: SET arc TOP 50 % -> n output 50 % (worst of Y_N, YB_N). Setup/hold of the SET inputs, "
          "in ns and in ramps. Energy: dissipated per SET/RESET cycle (phases + clamp VDD), mean over the "
          "input vectors. Leakage: at rest. Tables: `own` for a cell characterised on every grid point, else "

@@ -55,6 +55,7 @@ arcs of those registers.
 | `capacitance` of a signal input | charge its source delivers while it becomes valid, / VDD (gates and wiring) |
 | `capacitance` of TOP/BOT | charge a SET draws from the rail at the middle load, / VDD; of the phases passing through: their extracted track capacitance |
 | `cell_leakage_power` | DC power at rest (rails at rest, inputs idle), from VDD and the phases |
+| the pipeline end `gr_crlsink_pK` | no RESET inputs: its outputs are returned to rest by keeper-size clears gated by the two other phases (n wires while BOT and NXT are high, p wires while TOP and PRV are low), so its `ff` groups clear on `BOT & NXT` / preset on `!TOP & !PRV`, and its RESET arcs (TOP falling -> n output, BOT rising -> p output) time that clear. Its bench moves NXT and PRV as in a pipeline (a quarter period from its rails). Its load grid is 2, 5, 10 fF (`LOAD_GRIDS["short"]`): it drives one box's RESET inputs (~3 fF), and at 30 fF and 1 ns ramps its clears leave the output 7 % short of rest (typ) |
 | `gr_tap`, `gr_fill1`, `gr_fill2` | area, leakage 0 (no device: the DC test of `make sim` shows < 1 pA between any two pins), phase pins with their extracted capacitance |
 
 Every cell has its own `cell_footprint`, `dont_use` and `dont_touch`: synthesis never maps to a
@@ -105,7 +106,7 @@ an aborted analysis.)
 
 Setup and hold come from sweeps at the middle load. For SET setup, the SET inputs' 50 % point is
 moved from 0.875 ramp before the edge toward it in steps of T/8 (to 0.375); for hold, the SET
-inputs' idle 50 % point from 1 ramp after the edge back toward it (to 0.5); the same for the RESET
+inputs' idle 50 % point from 1 ramp after the edge back toward it (to 0.375); the same for the RESET
 inputs around the RESET edge. Every boundary measured (typ, slow, fast; 1, 3, 10 ns) lies inside these
 grids; one outside stops the characterisation with an error rather than clip. A step fails when,
 for any input vector, the half cycle it affects
