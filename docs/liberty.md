@@ -65,8 +65,8 @@ CRL cell and a resizer never swaps one; CRL datapaths are instantiated by hand.
 
 ### Cells that share tables
 
-Characterisation costs CPU time mostly in the setup/hold sweeps (one run a ramp, 36 cycles for a
-buffer, 68 for a NAND2). The phase variants `_p1.._p4` of a cell have the same devices with the
+Characterisation costs CPU time mostly in the setup/hold sweeps (one run a ramp, 40 cycles for a
+buffer, 76 for a NAND2). The phase variants `_p1.._p4` of a cell have the same devices with the
 same terminals; they differ only in which phase tracks their rails are strapped to, and so in some
 wiring parasitics. The inverter is the buffer with its input's true and complement wires exchanged;
 since every table holds the worst over all input vectors and is the same for every input pin, the
