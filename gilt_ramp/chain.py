@@ -203,12 +203,19 @@ def build(n: int = 8):
             top.shapes(L("Metal4.text")).insert(db.Text(net, db.Trans(lo + LAND, ty)))
             for px, py in nets[net]:
                 y1, y2 = sorted((py - sign * LAND, ty + sign * LAND))
-                top.shapes(L("Metal3")).insert(db.Box(px - TRUNK_W // 2, y1, px + TRUNK_W // 2, y2))
-                top.shapes(L("Via2")).insert(db.Box(px - HV, py - HV, px + HV, py + HV))
+                top.shapes(L("Metal3")).insert(db.Box(px - TRUNK_W // 2, y1, px + TRUNK_W // 2, y2))   # on the cell's pin pad
                 top.shapes(L("Via3")).insert(db.Box(px - HV, ty - HV, px + HV, ty + HV))
             if net in ext:
-                top.shapes(L("Metal4.pin")).insert(trunk)
-                pins_at[net] = trunk
+                # the port: a Via3 at the trunk's outer end onto a Metal3 pin (0.72 um, inwards),
+                # where a block-level router (the die's) continues on Metal3
+                xe = ext[net]
+                x1, x2 = (xe - LAND, xe - LAND + u(0.72)) if xe < 0 else (xe + LAND - u(0.72), xe + LAND)
+                pin = db.Box(x1, ty - TRUNK_W // 2, x2, ty + TRUNK_W // 2)
+                top.shapes(L("Via3")).insert(db.Box(xe - HV, ty - HV, xe + HV, ty + HV))
+                top.shapes(L("Metal3")).insert(pin)
+                top.shapes(L("Metal3.pin")).insert(pin)
+                top.shapes(L("Metal3.text")).insert(db.Text(net, db.Trans(xe, ty)))
+                pins_at[net] = pin
     # top-level labels for the rails and the phases (at the row's left end)
     hw = u(T.PHASE_TRACK_WIDTH) // 2
     for ph, y in T.PHASE_TRACK_Y.items():

@@ -405,7 +405,7 @@ class CompactCell:
                     y1, y2 = (t.y0, y + LAND) if t.kind == "nstub" else (y - LAND, t.y0)
                     self.box("Metal1", x1, y1, x2, y2)
             if net in pin_nets:
-                self.label("Metal2", net, bar)
+                self.pins.append(Pin(net, bar, "Metal2"))     # reached through its access pad
                 self._m1_label(net, ts, y)
 
     def _stubs_ok(self, net, y, assign, tracks):
@@ -466,7 +466,7 @@ class CompactCell:
         for (side, net), pads in self.gate_pads.items():
             if net in pin_nets:
                 gx, m1, m2 = pads[0]
-                self.label("Metal2", net, db.Box(pads[0][2].left, m2.bottom, pads[-1][2].right, m2.top))
+                self.pins.append(Pin(net, db.Box(pads[0][2].left, m2.bottom, pads[-1][2].right, m2.top), "Metal2"))
                 self.label("Metal1", net, m1)
         if top_rail:
             self._phases(top_rail, bot_rail)
@@ -475,10 +475,11 @@ class CompactCell:
         return self
 
     def _access(self, pin_nets):
-        """Where a router that works in channels above and below the row (the chain) reaches each
-        pin: a Via2 on the pin's Metal2 and a Metal3 column (0.20 wide) from there to the row edge,
-        down for n wires (*_N), up for p wires, clear of every Metal3 shape of the cell and of the
-        other pins' columns. `self.access` = [(net, x, y of the Via2)]."""
+        """Each signal pin's access: a Via2 on the pin's Metal2 and a Metal3 pad (the pin in the LEF)
+        on a Metal3 column (0.20 wide) that is free from there to the row edge, down for n wires
+        (*_N), up for p wires, clear of every Metal3 shape of the cell and of the other pins'
+        columns: a router reaches the pad from Metal4 or along the column from outside the row.
+        `self.access` = [(net, x, y of the Via2)]."""
         m3 = db.Region(self.cell.shapes(self.layer("Metal3")))
         m2 = db.Region(self.cell.shapes(self.layer("Metal2")))
         used = db.Region()
@@ -509,6 +510,22 @@ class CompactCell:
                 raise LayoutError(f"{self.name}: no Metal3 access column for pin {p.net}")
             used.insert(best[1])
             self.access.append((p.net, best[0], y))
+            # the pin a router sees: a Via2 and a Metal3 pad on the access column, 0.20 x 0.72 um
+            # reaching towards the row edge, or 0.30 x 0.48 um where the edge is nearer (gate pins)
+            x = best[0]
+            self.via("Via2", x, y)
+            if down:
+                y2 = y + LAND
+                y1 = y2 - MIN_METAL_LEN
+            else:
+                y1 = y - LAND
+                y2 = y1 + MIN_METAL_LEN
+            hw = M3_HW
+            if y1 < edge or y2 > self.H - edge:
+                hw = PAD_HW
+                y1, y2 = (y + LAND + u(0.005) - PAD_H, y + LAND + u(0.005)) if down else \
+                         (y - LAND - u(0.005), y - LAND - u(0.005) + PAD_H)
+            self.label("Metal3", p.net, self.box("Metal3", x - hw, y1, x + hw, y2))
 
     def _phases(self, top_rail, bot_rail):
         """TOP: a Metal4 column from each block's stack to the TOP track; BOT: Metal4 buses over the

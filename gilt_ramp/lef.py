@@ -1,11 +1,11 @@
 """LEF abstract of every cell, read back from the cell's own GDS (not from the generator).
 
 * SIZE on the template's site; SYMMETRY X (rows flip); CLASS CORE.
-* PIN shapes: a signal's Metal2 (gate pads in the gate rows, output bars; the labelled net of the
-  layout, found by connectivity from the label); the phases are the Metal5 tracks (USE CLOCK);
-  VDD/VSS the Metal1 rails (USE POWER/GROUND).
-* OBS: every other shape on Metal1..Metal4 (the signals' own Metal1/Metal3, inner nodes, the
-  phase via stacks' pads and Metal4 buses), so a router reaches a pin by a Via2 from Metal3.
+* PIN shapes: a signal's Metal3 access pad (the labelled net of the layout, found by connectivity
+  from the label); the phases are the Metal5 tracks (USE CLOCK); VDD/VSS the Metal1 rails
+  (USE POWER/GROUND).
+* OBS: every other shape on Metal1..Metal4 (the signals' own Metal1/Metal2, inner nodes, the
+  phase via stacks' pads and Metal4 buses), so a router reaches a pin from Metal3 or Metal4.
 `check_pins()` compares each LEF pin with the layout shapes it came from.
 """
 from pathlib import Path
@@ -59,7 +59,7 @@ def pin_layers(net):
         return ("Metal1",)
     if net in T.PHASES:
         return (T.PHASE_TRACK_LAYER,)
-    return ("Metal2",)
+    return ("Metal3",)
 
 
 def _f(v):

@@ -155,6 +155,15 @@ def report(summary=None) -> Path:
         st = lambda k: {True: "pass", False: "FAIL", None: "not run"}[c.get(k, {}).get("ok")]
         lines.append(f"| {n} | {c['width_um']:.2f} | {c['area_um2']:.2f} | {c['devices']} | "
                      + " | ".join(st(k) for k in CHECKS) + " |")
+    # first generation (one diffusion island a device, row 5.04 um; reports/cells.md of 2026-12-16
+    # before the compact cells), measured on its own GDS: the comparison issue 13 asks for
+    first = {"gr_crlbuf": (15.36, 77.41), "gr_crlinv": (15.36, 77.41), "gr_crlnand2": (27.36, 137.89)}
+    lines += ["", "Second generation (compact) against the first:", "",
+              "| cell | area um2 now | area um2 first generation | ratio |", "|---|---|---|---|"]
+    for base, (_, a0) in first.items():
+        now = summary["cells"].get(f"{base}_p1")
+        if now:
+            lines.append(f"| {base}_pK | {now['area_um2']:.2f} | {a0:.2f} | {now['area_um2'] / a0:.2f} |")
     ab = summary["abutment"]
     lines += ["", f"Abutment array (every ordered pair of cells side by side, rows flipped and mirrored): "
               f"DRC {'clean' if ab['ok'] else 'FAIL: ' + ab['detail']}.", ""]

@@ -65,16 +65,22 @@ and nothing is simulated. Bit streams: `tests/cases/README.md`.
 
 | cell | what |
 |---|---|
-| `gr_crlbuf_p1..p4` | CRL dual-rail buffer: 8 pass gates (4 SET, 4 RESET) + 4 clamps, 20 devices |
-| `gr_crlinv_p1..p4` | CRL dual-rail inverter (Y = /A), 20 devices |
-| `gr_crlnand2_p1..p4` | CRL AND/NAND2 (paper fig. 1): S1-S8, R1-R8 + 4 clamps, 36 devices |
+| `gr_crlbuf_p1..p4` | CRL dual-rail buffer: 8 pass gates (4 SET, 4 RESET) + 4 clamps, 20 devices, 4.80 x 5.88 um |
+| `gr_crlinv_p1..p4` | CRL dual-rail inverter (Y = /A), 20 devices, 4.80 x 5.88 um |
+| `gr_crlbuf2_p1..p4`, `gr_crlinv2_p1..p4` | drive x2: every pass gate twice as wide (two columns), 36 devices |
+| `gr_crlnand2_p1..p4` | CRL AND/NAND2 (paper fig. 1): S1-S8, R1-R8 + 4 clamps, 36 devices, 7.20 x 5.88 um |
+| `gr_crlsink_p1..p4` | pipeline end (sink box): SET network, clamps, phase-gated clears; ends every chain |
 | `gr_tap` | substrate and n-well ties |
 | `gr_fill1`, `gr_fill2` | fill |
 
+Second generation (compact, `gilt_ramp/compact.py`): each gate column serves two devices (the
+TOP network's in the inner strips, the BOT network's in the outer strips, one poly column a half),
+pass gates sharing a rail share diffusion; the layout is stated in `docs/template.md`.
+
 Conventions stated once: extracted devices are simulated with `pre_layout=0` (Magic's netlist
-carries the parasitics); the phases run on Metal5 (template); each signal pin is a Metal4 riser
-from a Metal3 pad, down for n wires and up for p wires, so blocks route in channels above and
-below a row.
+carries the parasitics); the phases run on Metal5 (template); signal pins are Metal2 (gate pads
+by the row edges, output bars in the middle band), each with a stated Metal3 access column to the
+row edge, down for n wires and up for p wires.
 
 A signal `X` is four wires: `X_N`, `X_P` (true, driving n and p gates) and `XB_N`, `XB_P`
 (complement); `RX_*` are the RESET copies. The suffix `pK` names the phase pair the cell's top/bottom
