@@ -231,7 +231,8 @@ def build(n: int = 8):
     ly.write(str(path), opts)
     bb = top.bbox()
     info.update({"height_um": bb.height() / 1000, "area_um2": round(bb.width() * bb.height() / 1e6, 1),
-                 "boxes": len(boxes), "devices": sum(cells.build(b.cell).n_devices for b in boxes)})
+                 "boxes": len(boxes), "devices": sum(built[b.cell].n_devices for b in boxes), "stages": n,
+                 "ffe": 2 * n / 8})
     return path, name, info
 
 
@@ -445,12 +446,14 @@ def picture(n: int = 8):
 def report(runs, layout, info, path=None):
     path = path or REPO / "reports" / "chain.md"
     lines = ["# gilt-ramp CRL shift register (gr_chain)", "",
-             f"Younis-Knight pipeline, {info['boxes'] // 2} stages (F_j and F_j^-1 a stage, the last inverse box "
-             f"resetting itself, fig. 4), {info['boxes']} gr_crlbuf boxes, {info['devices']} devices, one row of "
-             f"abutted cells with Metal3/Metal4 channels above (p wires) and below (n wires).", "",
+             f"Younis-Knight pipeline, {info['stages']} stages (F_j and F_j^-1 a stage), ended by the sink box "
+             f"gr_crlsink (I_N resets from the sink's output; the sink clears itself between its RESET and next "
+             f"SET), {info['boxes']} boxes, {info['devices']} devices, one row of abutted compact cells with "
+             f"Metal4 channels above (p wires) and below (n wires), reached through the cells' Metal3 pin pads.", "",
              f"- area: {info['width_um']:.2f} x {info['height_um']:.2f} um = {info['area_um2']} um2 "
-             f"({info['tracks']['n']} + {info['tracks']['p']} channel tracks)",
-             f"- latency: bit k leaves F_N (N-1)/4 periods after F1 captured it ({(info['boxes'] // 2 - 1) / 4:g} "
+             f"({info['tracks']['n']} + {info['tracks']['p']} channel tracks); {info['area_um2'] / info['ffe']:.1f} um2 "
+             f"per flip-flop equivalent (8 boxes; {info['ffe']:g} in this chain, the sink included in the area)",
+             f"- latency: bit k leaves F_N (N-1)/4 periods after F1 captured it ({(info['stages'] - 1) / 4:g} "
              "periods for N = 8); the input is a virtual stage 0 on PHI2B/PHI2",
              "- layout: " + ", ".join(f"{k} {'pass' if r.ok else 'FAIL'} ({r.detail})" for k, r in layout.items()),
              "", "Simulated on the Magic-extracted chain (coupling C, pre_layout=0) in ngspice. A run passes when "
@@ -461,13 +464,11 @@ def report(runs, layout, info, path=None):
     for tag, r in runs:
         lines.append(f"| {tag} | {len(r.bits)} | {r.corner} | {r.temp:g} | {r.t_ramp * 1e9:g} | "
                      f"{'pass' if r.ok else 'FAIL'} | {len(r.hold or [])} | {r.seconds:.0f} |")
-    lines += ["", "Ramp time: the default is 10 ns. At T = 1 ns the bits still come out intact (all streams, "
-              "-40/27/125 C were run), but the idle wires of every box are pushed towards threshold during SET "
-              "(n wires to ~0.08 V, p wires down to ~0.99 V: 140 hold violations in 16 boxes, alternating, tt 27 C): "
-              "1 ns is the non-adiabatic edge of this chain, below the stated 5 % hold.",
+    lines += ["", "Ramp time: the default is 10 ns (at 1 ns the first generation kept its bits but broke the "
+              "5 % hold on every box; the table above is the measurement for these cells).",
               "", "Damaged copies (tests/test_chain.py, alternating stream, tt 27 C, 10 ns): (a) F4's input x3 with "
-              "its true and complement n wires exchanged: every output bit X; (b) F3's NMOS clamp on YB_N with its "
-              "gate cut from Y_N: bits intact but 8 hold violations (x3_bn idle at 0.18 V), so the run fails.",
+              "its true and complement n wires exchanged: the output bits must differ; (b) F3's NMOS clamp on YB_N "
+              "with its gate cut from Y_N: the run must fail (bits or hold rule).",
               "", "Picture of the layout: build/pictures/gr_chain8.png; waveforms of the prbs64 run: "
               "build/sim/chain8_tt_27_10ns_prbs64/chain.png (made by `make chain`)."]
     path.write_text("\n".join(lines) + "\n")

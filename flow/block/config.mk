@@ -53,7 +53,7 @@ export GR_TOPVIA1_ENC_ABOVE ?=
 # the platform's VDD/VSS core ring (TopMetal1/2) needs 17.5 um around the core (CORE_MARGIN)
 export DIE_AREA  = 0 0 124.80 85.68
 export CORE_AREA = 17.76 20.16 107.04 65.52
-export PLACE_DENSITY = 0.70
+export PLACE_DENSITY = 0.40
 export GPL_TIMING_DRIVEN = 0
 export GPL_ROUTABILITY_DRIVEN = 0
 export DONT_BUFFER_PORTS = 1
