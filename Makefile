@@ -6,7 +6,7 @@ VPY    := $(VENV)/bin/python
 GR     := $(VENV)/bin/gilt-ramp
 JOBS   ?= $(shell nproc)
 
-.PHONY: all venv cells drc lvs check report docs test pex sim sim-150 chain chain-150 energy reference reference-sweep views sta block die die-drc clean
+.PHONY: all venv cells drc lvs check report docs unmet release xor-report test pex sim sim-150 chain chain-150 energy reference reference-sweep views sta block die die-drc clean
 
 all: cells views block die
 	@echo "== make: cells in build/gds, LEF in views/lef, Liberty in views/lib, block and die in build/block, build/die, pictures in build/pictures"
@@ -42,6 +42,17 @@ report: check
 
 docs: venv
 	$(GR) template-doc
+
+unmet: venv
+	@echo "== unmet: reports/unmet.md from gilt_ramp/figures.py (the one list of unmet figures)"
+	$(VPY) -m gilt_ramp.figures write
+
+release: venv
+	@$(VPY) -m gilt_ramp.figures release
+
+xor-report: venv
+	@echo "== xor-report: every cell and the near copies of kit cells scored against sg13g2_stdcell (reports/xor.md)"
+	$(VPY) -m gilt_ramp.xor report
 
 test: venv
 	@echo "== test: pytest (cells: DRC, LVS, XOR, template; LEF; extracted cells; chain streams; energy; reference; damaged copies)"

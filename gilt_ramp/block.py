@@ -21,7 +21,7 @@ from pathlib import Path
 
 from . import checks, orfs
 from . import template as T
-from .env import REPO, SetupError, build_dir, pdk_root
+from .env import REPO, SetupError, build_dir, fresh_run_dir, pdk_root
 
 TOP = "gr_block"
 FLOW = REPO / "flow" / "block"
@@ -465,7 +465,7 @@ def m3_probe(seed: int = 1, same_net: bool = False) -> dict:
     import re
     import klayout.db as db
     rnd = random.Random(seed)
-    run = build_dir("block", "m3_probe")
+    run = fresh_run_dir(root() / f"m3_probe_{seed}{'_same' if same_net else ''}")   # reports of this run only
     dump, wires, rpt = run / "cells.txt", run / f"wires_{seed}.txt", run / f"drt_{seed}.rpt"
     wires.write_text("")
     odb = results() / "5_1_grt.odb"

@@ -19,7 +19,7 @@ import klayout.db as db
 
 from . import cells, library
 from . import template as T
-from .env import REPO, build_dir
+from .env import BUILD, REPO, build_dir, fresh_run_dir
 from .layout import u
 
 WIRES = {"n": ("Y_N", "A_N", "RA_N"), "p": ("Y_P", "A_P", "RA_P"),
@@ -271,7 +271,7 @@ def simulate(bits, corner="tt", temp=27, stages=8, t_ramp=DEFAULT_RAMP, netlist=
     th = t_ramp / 4
     P = 4 * (t_ramp + th)
     vdd = T.VDD
-    folder = build_dir("sim", f"chain{stages}_{corner}_{temp:g}_{t_ramp * 1e9:g}ns{tag}")
+    folder = fresh_run_dir(BUILD / "sim" / f"chain{stages}_{corner}_{temp:g}_{t_ramp * 1e9:g}ns{tag}")
     lines = [f"* gilt-ramp chain bench: {stages} stages, {corner}, {temp} C, ramp {t_ramp}",
              f".lib {sim.pdk_root() / 'libs.tech/ngspice/models/cornerMOSlv.lib'} {sim.CORNERS[corner]}",
              f".include {netlist}", f".temp {temp}", ".option method=gear reltol=1e-4",

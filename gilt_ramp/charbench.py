@@ -26,7 +26,7 @@ import numpy as np
 
 from . import cells
 from . import template as T
-from .env import pdk_root
+from .env import fresh_run_dir, pdk_root
 from .sim import CORNERS, OUTPUTS, read_wave, run_ngspice, signal_names, subckt_pins, wires
 
 CYCLE = 13.0          # cycle length in ramp times
@@ -248,7 +248,7 @@ def deck(name, netlist: Path, corner, temp, t_ramp, load, cycles, folder: Path, 
     lines += [f".tran {(max_step or t_ramp / 20):.4e} {t_end:.6e} 0 {(max_step or t_ramp / 20):.4e}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata {out} {' '.join(save)}", "quit", ".endc", ".end"]
-    folder.mkdir(parents=True, exist_ok=True)
+    fresh_run_dir(folder)                # the wave read back is this run's own
     d = folder / "char.cir"
     d.write_text("\n".join(lines) + "\n")
     return d, out

@@ -6,9 +6,11 @@
                         pass only on "match uniquely" without "Property errors"
 * devicefree(gds)     : tap/fill cells: the kit's deck extracts no device, and every label is
                         on a net of its own (no two pins shorted)
-* xor_kit(gds)        : no cell equal to a sg13g2_stdcell cell on Activ, GatPoly, Metal1
+* xor_kit(gds)        : no near copy of a sg13g2_stdcell cell (gilt_ramp/xor.py)
 """
+import os
 import re
+import shutil
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -17,7 +19,7 @@ import klayout.db as db
 import klayout.rdb as rdb
 
 from . import template as T
-from .env import kit_python, log, magicrc, pdk_root, tool
+from .env import fresh_run_dir, kit_python, run_dir_in, log, magicrc, pdk_root, tool
 
 
 @dataclass
@@ -36,7 +38,7 @@ def _run(cmd, cwd=None, timeout=3600):
 
 # ------------------------------------------------------------------------------------ DRC
 def drc(gds: Path, run_dir: Path, topcell: str = None, mp: int = 1) -> Result:
-    run_dir.mkdir(parents=True, exist_ok=True)
+    """run_dir is emptied first (env.fresh_run_dir): the reports read are this run's own."""
     script = pdk_root() / "libs.tech/klayout/tech/drc/run_drc.py"
     # --density_thr sets the KLayout thread count of every deck run (run_drc.py: switches["threads"]);
     # one thread: the multi-threaded deep-mode run of the maximal deck crashed (SIGSEGV) at random here
@@ -45,8 +47,7 @@ def drc(gds: Path, run_dir: Path, topcell: str = None, mp: int = 1) -> Result:
     if topcell:
         cmd.append(f"--topcell={topcell}")
     for attempt in (1, 2):
-        for old in run_dir.glob("*.lyrdb"):
-            old.unlink()
+        run_dir = fresh_run_dir(run_dir)
         r = _run(cmd)
         (run_dir / "run_drc.log").write_text(r.stdout + r.stderr)
         # a KLayout crash (segfault) leaves a partial report: that is no result, run it again once
@@ -84,8 +85,21 @@ def drc(gds: Path, run_dir: Path, topcell: str = None, mp: int = 1) -> Result:
 
 
 # ------------------------------------------------------------------------------------ LVS
+LVS_MISMATCH = ("netlists do not match", "Netlists don't match")
+LVS_PASS = "PASS (netlists match)"
+
+
+def lvs_verdict(text: str):
+    """True (match), False (mismatch) or None (no verdict) from run_lvs.py's output of ONE run;
+    a mismatch anywhere wins over a pass."""
+    if any(m in text for m in LVS_MISMATCH):
+        return False
+    return True if LVS_PASS in text else None
+
+
 def lvs_klayout(gds: Path, cdl: Path, topcell: str, run_dir: Path) -> Result:
-    run_dir.mkdir(parents=True, exist_ok=True)
+    """run_dir is emptied first (env.fresh_run_dir), so the logs read are this run's own."""
+    run_dir = fresh_run_dir(run_dir)
     script = pdk_root() / "libs.tech/klayout/tech/lvs/run_lvs.py"
     r = _run([kit_python(), str(script), f"--layout={gds}", f"--netlist={cdl}", f"--topcell={topcell}",
               "--run_mode=deep", f"--run_dir={run_dir}"])
@@ -93,42 +107,48 @@ def lvs_klayout(gds: Path, cdl: Path, topcell: str, run_dir: Path) -> Result:
     for f in run_dir.glob("*.log"):
         text += f.read_text(errors="replace")
     (run_dir / "run_lvs.out").write_text(r.stdout + r.stderr)
-    if "PASS (netlists match)" in text:
+    verdict = lvs_verdict(text)
+    if verdict is True:
         return Result(True, "netlists match")
-    if "netlists do not match" in text or "Netlists don't match" in text:
+    if verdict is False:
         return Result(False, f"netlists do not match (see {run_dir})")
     return Result(False, f"run_lvs.py did not finish (exit {r.returncode}); see {run_dir}")
 
 
 def magic_extract(gds: Path, topcell: str, out_dir: Path, style="lvs") -> Path:
     """Magic extraction of one cell. style 'lvs': ngspice(lvs) netlist for netgen;
-    style 'pex': C and coupling C (no threshold) for simulation."""
-    out_dir, gds = Path(out_dir).resolve(), Path(gds).resolve()
-    out_dir.mkdir(parents=True, exist_ok=True)
-    out = out_dir / f"{topcell}_{style}.spice"
+    style 'pex': C and coupling C (no threshold) for simulation. Magic runs in a run folder of its
+    own (env.run_dir_in: empty, unique, so no .ext file of another run is read back and runs side
+    by side do not meet); the netlist is then moved into out_dir (atomically: a simulation reading
+    out_dir's netlist meanwhile never sees half a file)."""
+    gds = Path(gds).resolve()
+    out_dir = Path(out_dir).resolve()
+    run = run_dir_in(out_dir, f"magic_{topcell}_{style}")
+    spice = run / f"{topcell}_{style}.spice"
     lines = [f"gds read {gds}", f"load {topcell}", "select top cell"]
     if style == "lvs":
         lines += ["extract style ngspice(lvs)", "extract do local", "extract all", "ext2spice lvs"]
     else:
         lines += ["extract do local", "extract all", "ext2spice lvs", "ext2spice cthresh 0",
                   "ext2spice rthresh 0"]
-    lines += [f"ext2spice -o {out}", "quit -noprompt"]
-    script = out_dir / f"{topcell}_{style}.tcl"
+    lines += [f"ext2spice -o {spice}", "quit -noprompt"]
+    script = run / f"{topcell}_{style}.tcl"
     script.write_text("\n".join(lines) + "\n")
-    if out.exists():
-        out.unlink()
-    r = _run([tool("magic"), "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)], cwd=out_dir)
-    (out_dir / f"{topcell}_{style}.log").write_text(r.stdout + r.stderr)
-    if not out.exists():
-        raise RuntimeError(f"magic extraction of {topcell} wrote no netlist; see {out_dir}")
+    r = _run([tool("magic"), "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)], cwd=run)
+    (run / f"{topcell}_{style}.log").write_text(r.stdout + r.stderr)
+    if not spice.exists():
+        raise RuntimeError(f"magic extraction of {topcell} wrote no netlist; see {run}")
+    out = out_dir / spice.name
+    os.replace(spice, out)
+    shutil.rmtree(run)
     return out
 
 
 def lvs_netgen(gds: Path, cdl: Path, topcell: str, run_dir: Path, device_free=False) -> Result:
     """device_free: for tap/fill cells netgen compares pins only (it reports a circuit without
     elements as "Not checked"); pass needs equal pin lists and no device in Magic's netlist."""
-    run_dir, cdl = Path(run_dir).resolve(), Path(cdl).resolve()
-    run_dir.mkdir(parents=True, exist_ok=True)
+    cdl = Path(cdl).resolve()
+    run_dir = fresh_run_dir(run_dir)            # Magic's and netgen's files of this run only
     spice = magic_extract(gds, topcell, run_dir, "lvs")
     setup = pdk_root() / "libs.tech/netgen/ihp-sg13g2_setup.tcl"
     out = run_dir / "netgen.out"
@@ -153,7 +173,7 @@ def lvs_netgen(gds: Path, cdl: Path, topcell: str, run_dir: Path, device_free=Fa
 def devicefree(gds: Path, topcell: str, run_dir: Path) -> Result:
     """For tap and fill cells, which hold no device: the kit's deck must extract none, and each
     pin label must sit on a net of its own."""
-    run_dir.mkdir(parents=True, exist_ok=True)
+    run_dir = fresh_run_dir(run_dir)
     script = pdk_root() / "libs.tech/klayout/tech/lvs/run_lvs.py"
     r = _run([kit_python(), str(script), f"--layout={gds}", f"--topcell={topcell}", "--run_mode=deep",
               "--net_only", f"--run_dir={run_dir}"])
@@ -215,46 +235,10 @@ def label_shorts(gds: Path, topcell: str):
 
 
 # ------------------------------------------------------------------------------------ XOR
-_KIT_REGIONS = None
-XOR_LAYERS = ("Activ", "GatPoly", "Metal1")
-
-
-def _regions(ly, cell):
-    out = {}
-    for name in XOR_LAYERS:
-        reg = db.Region(cell.begin_shapes_rec(ly.layer(*T.LAYERS[name])))
-        reg.merge()
-        out[name] = reg
-    return out
-
-
-def kit_cells():
-    global _KIT_REGIONS
-    if _KIT_REGIONS is None:
-        ly = db.Layout()
-        ly.read(str(pdk_root() / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"))
-        _KIT_REGIONS = {c.name: _normalised(_regions(ly, c)) for c in ly.each_cell()
-                        if c.name.startswith("sg13g2_")}
-    return _KIT_REGIONS
-
-
-def _normalised(regs):
-    """Shift so the lower-left corner of the Activ/GatPoly/Metal1 extent is at the origin."""
-    bb = db.Box()
-    for r in regs.values():
-        bb += r.bbox()
-    t = db.Trans(-bb.left, -bb.bottom)
-    return {k: r.transformed(t) for k, r in regs.items()}
-
-
 def xor_kit(gds: Path, topcell: str) -> Result:
-    """Equal to a kit cell means: Activ, GatPoly and Metal1 XOR to nothing, with the cells'
-    lower-left corners (of their Activ/GatPoly/Metal1 extent) aligned."""
-    ly = db.Layout()
-    ly.read(str(gds))
-    mine = _normalised(_regions(ly, ly.cell(topcell)))
-    equal = [name for name, regs in kit_cells().items()
-             if all((mine[l] ^ regs[l]).is_empty() for l in XOR_LAYERS)]
-    if equal:
-        return Result(False, "equal to kit cell(s): " + ", ".join(equal))
-    return Result(True, f"differs from all {len(kit_cells())} kit cells")
+    """Not a near copy of any sg13g2_stdcell cell (gilt_ramp/xor.py: matching area of Activ, GatPoly,
+    Metal1 and Cont over their union, best of 8 orientations and the aligning displacements, at
+    most xor.THRESHOLD)."""
+    from . import xor
+    ok, detail = xor.check(gds, topcell)
+    return Result(ok, detail)

@@ -25,7 +25,7 @@ from pathlib import Path
 from . import bits as B
 from . import chain, sim
 from . import template as T
-from .env import REPO, build_dir, log
+from .env import BUILD, REPO, build_dir, fresh_run_dir, log
 
 RAMPS_FULL = [0.2e-9, 1e-9, 10e-9, 100e-9, 1e-6, 10e-6]
 RAMPS_CI = [1e-9, 10e-9, 100e-9]
@@ -65,7 +65,7 @@ def wire_capacitance(netlist, net):
 def gate_capacitance(kind, w_um, corner="tt", temp=27):
     """Gate charge of one sg13_lv device (source, drain, bulk at their rest rail) ramped 0..VDD."""
     import numpy as np
-    folder = build_dir("sim", f"cgate_{kind}_{w_um}_{corner}_{temp:g}")
+    folder = fresh_run_dir(BUILD / "sim" / f"cgate_{kind}_{w_um}_{corner}_{temp:g}")
     rest = "0" if kind == "nmos" else "w"
     lines = ["* gate capacitance", f".lib {sim.pdk_root() / 'libs.tech/ngspice/models/cornerMOSlv.lib'} {sim.CORNERS[corner]}",
              f".temp {temp}", f"VW w 0 {T.VDD}", f"VG g 0 PWL(0 0 1n {T.VDD} 2n {T.VDD})",
@@ -82,7 +82,7 @@ def gate_capacitance(kind, w_um, corner="tt", temp=27):
 def pass_gate_resistance(corner="tt", temp=27):
     """Average and mid-rail on-resistance of the pass gate (NMOS 0.5/0.13 || PMOS 1.0/0.13)."""
     import numpy as np
-    folder = build_dir("sim", f"passgate_{corner}_{temp:g}")
+    folder = fresh_run_dir(BUILD / "sim" / f"passgate_{corner}_{temp:g}")
     lines = ["* pass gate on-resistance", f".lib {sim.pdk_root() / 'libs.tech/ngspice/models/cornerMOSlv.lib'} {sim.CORNERS[corner]}",
              f".temp {temp}", f"VG g 0 {T.VDD}", "VGB gb 0 0", "VDDW w 0 1.2", "VS s 0 0", "ES d 0 s 0 1", "VM d dd 0.01",
              "XN dd g s 0 sg13_lv_nmos w=0.5u l=0.13u", "XP dd gb s w sg13_lv_pmos w=1u l=0.13u",

@@ -45,5 +45,30 @@ def build_dir(*parts) -> Path:
     return p
 
 
+def fresh_run_dir(path) -> Path:
+    """The folder of one tool run (DRC, LVS, netgen, Magic, ngspice, OpenSTA, OpenROAD), emptied:
+    whatever an earlier run left there (logs, reports, waves) is gone, so a verdict read from the
+    folder is this run's own. Only folders under BUILD or the system temp folder are emptied; a
+    path that holds BUILD or the repository is refused."""
+    import tempfile
+    p = Path(path).resolve()
+    roots = [BUILD.resolve(), Path(tempfile.gettempdir()).resolve()]
+    if not any(r in p.parents for r in roots) or p in (REPO.resolve(), *roots) or p in REPO.resolve().parents:
+        raise SetupError(f"refusing to empty {p}: a tool's run folder lies under {roots[0]} or {roots[1]}")
+    if p.exists():
+        shutil.rmtree(p)
+    p.mkdir(parents=True)
+    return p
+
+
+def run_dir_in(parent, prefix: str) -> Path:
+    """A new, empty run folder of a unique name inside parent (for runs that may go side by side
+    with the same parent); the caller removes it when done."""
+    import tempfile
+    parent = Path(parent)
+    parent.mkdir(parents=True, exist_ok=True)
+    return Path(tempfile.mkdtemp(prefix=prefix + ".", dir=parent)).resolve()
+
+
 def log(msg: str):
     print(f"[gilt-ramp] {msg}", file=sys.stderr, flush=True)

@@ -33,7 +33,7 @@ import numpy as np
 from . import cells
 from . import charbench as cb
 from . import template as T
-from .env import REPO, SetupError, build_dir, log
+from .env import BUILD, REPO, SetupError, build_dir, fresh_run_dir, log
 from .sim import OUTPUTS, SimError, pex_netlist, run_ngspice, signal_names, subckt_pins
 
 LIB_DIR = REPO / "views" / "lib"
@@ -237,7 +237,7 @@ def leakage(name, netlist, corner: Corner):
     """Power (W) drawn at rest: rails at rest, every input idle; DC operating point."""
     top, bot, others = cb.rails(name)
     pins = subckt_pins(netlist, name)
-    folder = build_dir("lib", corner.key, name, "leak")
+    folder = fresh_run_dir(BUILD / "lib" / corner.key / name / "leak")
     lv = {}
     for s in signal_names(name):
         for pre in ("", "R"):

@@ -61,6 +61,11 @@ def remove_only_contact(gds: Path, topcell: str) -> Path:
 
 def copy_kit_cell(kit_gds: Path, kit_cell: str, as_name: str) -> Path:
     """Caught by the XOR check: a kit cell copied and renamed into the library."""
+    ly, _ = _kit_copy(kit_gds, kit_cell, as_name)
+    return _save(ly, f"{as_name}__kit_copy")
+
+
+def _kit_copy(kit_gds: Path, kit_cell: str, as_name: str):
     ly = db.Layout()
     ly.read(str(kit_gds))
     c = ly.cell(kit_cell)
@@ -70,7 +75,65 @@ def copy_kit_cell(kit_gds: Path, kit_cell: str, as_name: str) -> Path:
         if ly.is_valid_cell_index(other):
             ly.delete_cell(other)
     c.name = as_name
-    return _save(ly, f"{as_name}__kit_copy")
+    return ly, c
+
+
+def mirrored_kit_copy(kit_gds: Path, kit_cell: str, as_name: str) -> Path:
+    """Caught by the XOR check: a kit cell copied, mirrored about the y axis and renamed."""
+    ly, c = _kit_copy(kit_gds, kit_cell, as_name)
+    c.transform(db.Trans(db.Trans.M90))
+    return _save(ly, f"{as_name}__kit_mirrored")
+
+
+def kit_copy_plus_metal1_square(kit_gds: Path, kit_cell: str, as_name: str, side_um: float = 0.3) -> Path:
+    """Caught by the XOR check: a kit cell copied with one Metal1 square added, in the middle of
+    the cell's box where no Metal1 lies (else at its centre)."""
+    ly, c = _kit_copy(kit_gds, kit_cell, as_name)
+    li = _layer(ly, "Metal1")
+    m1 = db.Region(c.shapes(li))
+    bb = db.Region(c.shapes(_layer(ly, "prBoundary"))).bbox()
+    bb = bb if not bb.empty() else c.bbox()
+    a = int(round(side_um / ly.dbu))
+    spots = [db.Box(x, y, x + a, y + a) for y in range(bb.bottom, bb.top - a, 50) for x in range(bb.left, bb.right - a, 50)]
+    free = [s for s in spots if (m1 & db.Region(s.enlarged(200, 200))).is_empty()]
+    ctr = bb.center()
+    sq = min(free, key=lambda s: s.center().distance(ctr)) if free else db.Box(ctr.x - a // 2, ctr.y - a // 2,
+                                                                                 ctr.x + a // 2, ctr.y + a // 2)
+    c.shapes(li).insert(sq)
+    return _save(ly, f"{as_name}__kit_plus_m1")
+
+
+def kit_copy_shape_moved(kit_gds: Path, kit_cell: str, as_name: str, layer: str = "GatPoly", dx_nm: int = 5) -> Path:
+    """Caught by the XOR check: a kit cell copied with one shape (the largest on `layer`) moved by
+    dx_nm in x."""
+    ly, c = _kit_copy(kit_gds, kit_cell, as_name)
+    li = _layer(ly, layer)
+    shapes = list(c.shapes(li).each())
+    victim = max(shapes, key=lambda s: s.bbox().area())
+    victim.transform(db.Trans(int(round(dx_nm * 0.001 / ly.dbu)), 0))
+    return _save(ly, f"{as_name}__kit_moved_{layer}")
+
+
+def kit_copy_plus_tie_strip(kit_gds: Path, kit_cell: str, as_name: str) -> Path:
+    """Caught by the XOR check: a kit cell copied with a substrate-tie strip added below it over
+    its width (Activ 0.36 um high with a row of Cont under a Metal1 strip, pSD), the prBoundary
+    grown over the strip."""
+    ly, c = _kit_copy(kit_gds, kit_cell, as_name)
+    prl = _layer(ly, "prBoundary")
+    pr = db.Region(c.shapes(prl)).bbox()
+    u = lambda um: int(round(um / ly.dbu))
+    x0, x1, y1 = pr.left, pr.right, pr.bottom
+    c.shapes(_layer(ly, "Activ")).insert(db.Box(x0 + u(0.1), y1 - u(0.62), x1 - u(0.1), y1 - u(0.26)))
+    c.shapes(_layer(ly, "pSD")).insert(db.Box(x0, y1 - u(0.75), x1, y1 - u(0.13)))
+    c.shapes(_layer(ly, "Metal1")).insert(db.Box(x0 + u(0.05), y1 - u(0.66), x1 - u(0.05), y1 - u(0.22)))
+    cont = _layer(ly, "Cont")
+    x = x0 + u(0.2)
+    while x + u(0.16) <= x1 - u(0.2):
+        c.shapes(cont).insert(db.Box(x, y1 - u(0.52), x + u(0.16), y1 - u(0.36)))
+        x += u(0.36)
+    c.shapes(prl).clear()
+    c.shapes(prl).insert(db.Box(x0, y1 - u(0.88), x1, pr.top))
+    return _save(ly, f"{as_name}__kit_tie_strip")
 
 
 def move_phase_track(gds: Path, topcell: str, phase: str = "PHI2", dy_um: float = 0.42) -> Path:

@@ -101,7 +101,7 @@ def openroad(script_text: str, run_dir: Path, name: str, timeout: int = 600) -> 
     """Run one Tcl script in OpenROAD (batch); stdout returned, log in run_dir/name.log."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    script = run_dir / f"{name}.tcl"
+    script = run_dir / f"{name}.tcl"      # the result is this run's stdout, never a file left here
     script.write_text(script_text)
     r = subprocess.run([tool("openroad"), "-no_init", "-no_splash", "-exit", str(script)],
                        capture_output=True, text=True, cwd=run_dir, timeout=timeout)
@@ -217,6 +217,7 @@ def write_cdl(odb: Path, masters, run_dir: Path, top: str) -> Path:
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     top_cdl = run_dir / f"{top}_top.cdl"
+    top_cdl.unlink(missing_ok=True)          # read back only what this run writes
     ms = " ".join(str(m) for m in masters)
     openroad(f"read_db {odb}\nwrite_cdl -include_fillers -masters {{{ms}}} {top_cdl}\n", run_dir, "write_cdl")
     full = run_dir / f"{top}.cdl"

@@ -37,7 +37,7 @@ from pathlib import Path
 
 from . import bits as bitstreams
 from . import checks, orfs
-from .env import REPO, SetupError, build_dir, pdk_root, tool
+from .env import REPO, SetupError, build_dir, fresh_run_dir, pdk_root, tool
 
 FLOW = REPO / "flow" / "reference"
 CASES = REPO / "tests" / "cases"
@@ -314,7 +314,9 @@ _MEAS = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+]?[\d.]+(?:e[-+]?\d+)?)", re
 
 
 def run_ngspice(deck: str, run_dir: Path, name: str, timeout=3600) -> dict:
-    run_dir.mkdir(parents=True, exist_ok=True)
+    """One ngspice run in run_dir, emptied first (env.fresh_run_dir): the .meas values read are
+    this run's own."""
+    run_dir = fresh_run_dir(run_dir)
     spiceinit(run_dir)
     cir = run_dir / f"{name}.cir"
     cir.write_text(deck)

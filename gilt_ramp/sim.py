@@ -27,7 +27,7 @@ from pathlib import Path
 
 from . import cells, checks, library
 from . import template as T
-from .env import REPO, build_dir, log, pdk_root, tool
+from .env import BUILD, REPO, build_dir, fresh_run_dir, log, pdk_root, tool
 
 CORNERS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
 TEMP_RANGE = (-40.0, 150.0)
@@ -335,7 +335,7 @@ def simulate_cell(name, corner="tt", temp=27, tm: Timing = None, netlist: Path =
         raise SimError(f"{name} has no logic to simulate (tap/fill: see the DC test)")
     tm = tm or Timing()
     netlist = netlist or pex_netlist(name)
-    folder = build_dir("sim", f"{name}_{corner}_{temp:g}{tag}")
+    folder = fresh_run_dir(BUILD / "sim" / f"{name}_{corner}_{temp:g}{tag}")
     vectors = list(itertools.product((0, 1), repeat=len(signal_names(name))))
     deck, wave, steps, samples = bench(name, netlist, corner, temp, tm, vectors, folder)
     secs = run_ngspice(deck)
@@ -390,7 +390,7 @@ def dc_test(name, corner="tt", temp=27, netlist: Path = None):
     netlist = netlist or pex_netlist(name)
     pins = subckt_pins(netlist, name)
     devs = [l for l in netlist.read_text().splitlines() if l[:1] in ("X", "M", "R", "D")]
-    folder = build_dir("sim", f"{name}_dc_{corner}_{temp:g}")
+    folder = fresh_run_dir(BUILD / "sim" / f"{name}_dc_{corner}_{temp:g}")
     lines = [f"* gilt-ramp DC test {name}", f".lib {pdk_root() / 'libs.tech/ngspice/models/cornerMOSlv.lib'} {CORNERS[corner]}",
              f".include {netlist}", f".temp {temp}"]
     for k, p in enumerate(pins):

@@ -23,7 +23,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import chain, liberty
-from .env import REPO, SetupError, build_dir, log, tool
+from .env import BUILD, REPO, SetupError, build_dir, fresh_run_dir, log, tool
 from .sim import SimError
 
 CLOCKS = {"phi1": ("PHI1", 0.0), "phi2": ("PHI2", 0.25), "phi1b": ("PHI1B", 0.5), "phi2b": ("PHI2B", 0.75)}
@@ -113,7 +113,7 @@ def run(stages=8, t_ramp=chain.DEFAULT_RAMP, spacing=None, corner="tt", lib: Pat
     lib = Path(lib or c.path)
     if not lib.exists():
         raise SetupError(f"no Liberty file {lib} (run `make views`)")
-    folder = build_dir("sta", f"chain{stages}_{corner}_{t_ramp * 1e9:g}_{spacing * 1e9:g}{tag}")
+    folder = fresh_run_dir(BUILD / "sta" / f"chain{stages}_{corner}_{t_ramp * 1e9:g}_{spacing * 1e9:g}{tag}")
     top = f"gr_chain{stages}"
     netlist = chain.verilog(stages, folder / f"{top}.v")
     s = folder / "chain.sdc"

@@ -17,7 +17,7 @@ CLASSES = [  # (check class, predicate on the test's node id)
     ("kit DRC (cells between taps, abutment array)", lambda n: "test_library" in n and ("-drc]" in n or "abutment" in n)),
     ("LVS KLayout deck", lambda n: "test_library" in n and "lvs_klayout" in n),
     ("LVS Magic + netgen", lambda n: "test_library" in n and "lvs_netgen" in n),
-    ("XOR against sg13g2_stdcell", lambda n: "test_library" in n and "-xor]" in n),
+    ("XOR against sg13g2_stdcell (near copies)", lambda n: "test_library" in n and "-xor]" in n),
     ("template checker", lambda n: ("test_library" in n and "-template]" in n) or "test_template" in n),
     ("extracted cells vs Verilog", lambda n: "test_sim" in n and "damaged" not in n),
     ("chain layout and bit streams", lambda n: "test_chain" in n and "damaged" not in n),
@@ -29,11 +29,21 @@ CLASSES = [  # (check class, predicate on the test's node id)
     ("OpenROAD block (structure, kit DRC, LVS)", lambda n: "test_block" in n and "damaged" not in n),
     ("test die (pads, core LVS, pad connections)", lambda n: "test_die" in n and "damaged" not in n),
     ("command line", lambda n: "test_cli" in n),
+    ("fresh run folders", lambda n: "test_fresh" in n),
+    ("unmet-figures list (generated, agrees with reports)", lambda n: "test_figures" in n and "damaged" not in n),
 ]
 MUTATION = lambda n: any(k in n for k in ("test_damaged", "damaged", "moved_lef_pin", "halved_liberty"))
 
 
 def pytest_terminal_summary(terminalreporter):
+    _checks_summary(terminalreporter)
+    from gilt_ramp import figures
+    terminalreporter.write_sep("=", "unmet figures (gilt_ramp/figures.py)")
+    for line in figures.summary_lines():
+        terminalreporter.write_line(line)
+
+
+def _checks_summary(terminalreporter):
     stats = terminalreporter.stats
     outcome = {}
     for key in ("passed", "failed", "error"):

@@ -1,29 +1,50 @@
 """Damaged copies of freshly generated cells are caught by the check meant for them, and the
 intact originals pass the same check."""
-from gilt_ramp import checks, library, mutate, run, template_check
-from gilt_ramp.env import build_dir, pdk_root
+import pytest
+
+from gilt_ramp import checks, library, mutate, run, template_check, xor
+from gilt_ramp.env import build_dir
 
 CELL = "gr_crlnand2_p1"
 
 
 def test_metal1_spacing_cut_caught_by_kit_drc():
+    """The damaged copy runs in the very folder where the intact cell's clean report lies
+    (issue 14: a verdict is read from its own run only); then a malformed GDS in the same folder,
+    which writes no report, is no result rather than the clean one left there."""
     g = library.build_cell(CELL)
-    assert checks.drc(g, build_dir("tests", "drc_intact"), CELL).ok
-    bad = checks.drc(mutate.metal1_spacing_cut(g, CELL), build_dir("tests", "drc_cut"), CELL)
+    folder = build_dir("tests", "drc_same_folder")
+    assert checks.drc(g, folder, CELL).ok
+    clean = {f.name: f.read_bytes() for f in folder.glob("*.lyrdb")}
+    assert any(n.endswith("_full.lyrdb") for n in clean)
+    bad = checks.drc(mutate.metal1_spacing_cut(g, CELL), folder, CELL)
     assert not bad.ok and bad.counts.get("M1.b", 0) >= 1, bad.detail
+    for name, data in clean.items():            # the intact cell's clean reports back in place
+        (folder / name).write_bytes(data)
+    broken = build_dir("tests") / "drc_malformed.gds"
+    broken.write_bytes(g.read_bytes()[:200])
+    r = checks.drc(broken, folder, CELL)
+    assert not r.ok, r.detail
 
 
 def test_only_contact_removed_caught_by_both_lvs():
+    """Both LVS tools on the damaged copy in the folder where the intact cell just passed (its
+    'PASS (netlists match)' log and netgen's 'match uniquely' lie there until the next run)."""
     g = library.build_cell(CELL)
-    res = run.lvs_cell(CELL, mutate.remove_only_contact(g, CELL), build_dir("tests", "lvs_nocont"))
+    folder = build_dir("tests", "lvs_same_folder")
+    ok = run.lvs_cell(CELL, g, folder)
+    assert ok["klayout"].ok and ok["netgen"].ok, (ok["klayout"].detail, ok["netgen"].detail)
+    res = run.lvs_cell(CELL, mutate.remove_only_contact(g, CELL), folder)
     assert not res["klayout"].ok, res["klayout"].detail
     assert not res["netgen"].ok, res["netgen"].detail
 
 
-def test_kit_cell_copy_caught_by_xor():
-    kit = pdk_root() / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
-    r = checks.xor_kit(mutate.copy_kit_cell(kit, "sg13g2_nand2_1", "gr_crlnand2_p1"), "gr_crlnand2_p1")
-    assert not r.ok and "sg13g2_nand2_1" in r.detail
+@pytest.mark.parametrize("kind", xor.NEAR_COPIES)
+def test_kit_cell_near_copy_caught_by_xor(kind):
+    """Exact, mirrored, + one Metal1 square, one shape moved 5 nm, + tie strip: each a near copy
+    of sg13g2_nand2_1 (gilt_ramp/mutate.py), caught by the XOR check the library runs."""
+    r = checks.xor_kit(xor.near_copy(kind, "sg13g2_nand2_1", "gr_crlnand2_p1"), "gr_crlnand2_p1")
+    assert not r.ok and "sg13g2_nand2_1" in r.detail, r.detail
 
 
 def test_moved_phase_track_caught_by_template_checker():

@@ -1,0 +1,209 @@
+"""The one list of figures the library states and has not reached (issue 14, item 5).
+
+FIGURES holds one row a figure from the open issues' Figures tables: id, issue, what, goal
+(comparator, value, unit), the report it comes from, the measured value (None: not measured) and
+a note. The unmet list is every row whose measured value does not meet its goal (a row not
+measured is unmet). reports/unmet.md is generated from it (`make unmet`, checked in CI by
+tests/test_figures.py), CI prints it at the end of every run (tests/conftest.py), and
+`make release` refuses while it holds a row (`python -m gilt_ramp.figures release`).
+
+How to ...
+  * add a figure: one Figure(...) line in FIGURES (measured=None until a report measures it),
+    then `make unmet`.
+  * report a measured figure: the report's writer puts `figures.table({"13.buf_area": 77.41, ...})`
+    into the report (a "## Figures" section, one machine-readable row a figure) and the row's
+    `measured` here gets the same value (CI fails while they differ, so the list can never claim a
+    figure unmet that its report shows met, nor miss one that a report shows).
+  * reach a figure: the new measured value goes in its row (it then leaves the unmet list by
+    itself); the row stays, so the report that shows it still finds it.
+
+Comparators: "<=", ">=", and "stated" (met once a value is measured and reported).
+"""
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from .env import REPO
+
+REPORTS = REPO / "reports"
+UNMET = REPORTS / "unmet.md"
+
+
+@dataclass(frozen=True)
+class Figure:
+    id: str
+    issue: int
+    what: str
+    cmp: str            # "<=", ">=" or "stated"
+    goal: float         # None for "stated"
+    unit: str
+    report: str         # path under the repository of the report that measures it
+    measured: float = None
+    note: str = ""
+
+    def meets(self, value) -> bool:
+        if value is None:
+            return False
+        if self.cmp == "stated":
+            return True
+        return value <= self.goal if self.cmp == "<=" else value >= self.goal
+
+    @property
+    def met(self) -> bool:
+        return self.meets(self.measured)
+
+    def goal_text(self) -> str:
+        return "stated" if self.cmp == "stated" else f"{self.cmp} {self.goal:g} {self.unit}".strip()
+
+
+F = Figure
+FIGURES = [
+    # issue 13: compact cells
+    F("13.buf_area", 13, "buffer box area", "<=", 30, "um2", "reports/cells.md", 77.41),
+    F("13.nand2_area", 13, "NAND2 box area", "<=", 55, "um2", "reports/cells.md", 137.89),
+    F("13.chain_area_ffe", 13, "chain area per flip-flop equivalent (cells + routing)", "<=", 250, "um2",
+      "reports/chain.md", 1111.25, "gr_chain8 2222.5 um2 / 2 flip-flop equivalents (4 stages each)"),
+    F("13.chain_wire_c", 13, "chain wire C (extracted, total incl. coupling)", "<=", 8, "fF", "reports/energy.md",
+      None, "issue 13 quotes ~21 fF; reports/energy.md states a wire's C with the 4 gates it drives (n 13.35, p 15.45 fF)"),
+    F("13.end_cost", 13, "end cost per chain per period", "<=", 5, "fJ", "reports/energy.md", 52.54,
+      "smallest 'ends' of the energy table (T = 10 us); 62.77 fJ at T = 100 ns"),
+    F("13.e_stage_bit", 13, "energy per stage per bit, best ramp, tt 27 C", "<=", 0.30, "fJ", "reports/energy.md",
+      1.1286, "T = 100 ns; issue 13 quotes 0.84 fJ mid-chain corrected"),
+    F("13.ffe_vs_static", 13, "energy per flip-flop equivalent vs static chain, same bit rate", ">=", 50, "x lower",
+      "reports/energy.md", 4.9, "T = 10 ns, the slowest ramp with the static chain simulated; issue 13 quotes ~17x"),
+    F("13.circulating", 13, "phase-source circulating energy per flip-flop equivalent per bit", "<=", 200, "fJ",
+      "reports/energy.md", None, "issue 13 quotes ~490 fJ; no report yet"),
+    # issue 14: sign-off hardening
+    F("14.ci_wall", 14, "CI wall time, clean clone, 2 cores, with everything of the open issues", "<=", 60, "min",
+      "reports/ci.md", None, "the open issues have not landed"),
+    F("14.ci_wall_aim", 14, "CI wall time, clean clone, 2 cores (aim)", "<=", 30, "min", "reports/ci.md", 39.35),
+    F("14.lib_cost", 14, "Liberty characterisation cost per cell and corner", "<=", 10, "core-s", "reports/ci.md",
+      34.8, "783 s wall x 2 cores / (15 cells x 3 corners)"),
+    F("14.mc_pass", 14, "Monte Carlo stream pass rate, chain, 200 samples, ss/125", ">=", 100, "%",
+      "reports/montecarlo.md", None),
+    # issue 16: stepwise driver
+    F("16.driver_loss", 16, "driver loss incl. gate drive and sequencer, per cycle", "<=", 0.2, "x C_load VDD^2",
+      "reports/driver.md", None),
+    F("16.ffe_vs_static_driver", 16, "energy per flip-flop equivalent with the driver counted vs static chain",
+      ">=", 10, "x lower", "reports/driver.md", None),
+    F("16.tank_settle", 16, "tanks settle from power-up", "<=", 20, "cycles", "reports/driver.md", None),
+    F("16.mim_area", 16, "MIM area of the ladder", "<=", 25, "% of die core", "reports/driver.md", None),
+    # issue 17: arithmetic cells and adder
+    F("17.adder_combos", 17, "adder input combinations correct after extraction at -40/27/125 C", ">=", 512,
+      "of 512", "reports/adder.md", None),
+    F("17.adder_energy", 17, "energy per add vs static sg13g2 ripple adder, tt 27 C, ideal clocks", ">=", 10,
+      "x lower", "reports/adder.md", None),
+    F("17.adder_per_bit", 17, "energy per bit per add, 8 bits vs 4 bits", "<=", 1.3, "x", "reports/adder.md", None),
+    F("17.adder_area", 17, "adder area vs the static adder", "stated", None, "x", "reports/adder.md", None),
+]
+BY_ID = {f.id: f for f in FIGURES}
+assert len(BY_ID) == len(FIGURES), "figure ids must be unique"
+
+
+def unmet() -> list:
+    return [f for f in FIGURES if not f.met]
+
+
+def _fmt(v) -> str:
+    return "not measured" if v is None else f"{v:g}"
+
+
+# ---------------------------------------------------------------- the machine-readable report rows
+HEADER = ["## Figures", "", "| figure | what | measured | goal | met |", "|---|---|---|---|---|"]
+ROW = re.compile(r"^\| (\d+\.[a-z0-9_]+) \| [^|]* \| ([^|]+?) \| [^|]* \| (yes|no) \|$")
+
+
+def table(values: dict) -> str:
+    """The "## Figures" section a report writer puts in its report: {figure id: measured value}
+    (None: not measured). Unknown ids are an error (add the figure to FIGURES first)."""
+    lines = list(HEADER)
+    for fid, v in values.items():
+        if fid not in BY_ID:
+            raise KeyError(f"figure {fid} is not in gilt_ramp/figures.py FIGURES: add its row first")
+        f = BY_ID[fid]
+        unit = f" {f.unit}" if v is not None and f.unit else ""
+        lines.append(f"| {fid} | {f.what} | {_fmt(v)}{unit} | {f.goal_text()} | {'yes' if f.meets(v) else 'no'} |")
+    return "\n".join(lines) + "\n"
+
+
+def parse(text: str) -> dict:
+    """{figure id: measured value or None} of the Figures rows of one report."""
+    out = {}
+    for line in text.splitlines():
+        m = ROW.match(line)
+        if m:
+            v = m.group(2).split()[0]
+            out[m.group(1)] = None if m.group(2) == "not measured" else float(v)
+    return out
+
+
+def problems(reports: dict = None) -> list:
+    """Disagreements between the list and the reports ({path: text}, default every reports/*.md
+    but unmet.md): a report row whose id is not listed, or whose value differs from the row's
+    measured value (e.g. the report shows the figure met while the list holds it unmet), or a row
+    measured in a report other than the one the list names."""
+    if reports is None:
+        reports = {f"reports/{p.name}": p.read_text() for p in sorted(REPORTS.glob("*.md")) if p != UNMET}
+    out = []
+    for path, text in reports.items():
+        for fid, v in parse(text).items():
+            f = BY_ID.get(fid)
+            if f is None:
+                out.append(f"{path}: figure {fid} is missing from gilt_ramp/figures.py")
+                continue
+            if f.report != path:
+                out.append(f"{path}: figure {fid} belongs to {f.report}")
+            if (v is None) != (f.measured is None) or (v is not None and abs(v - f.measured) > 1e-9 * max(1, abs(v))):
+                state = "met" if f.meets(v) else "not met"
+                out.append(f"{path}: figure {fid} measured {_fmt(v)} ({state}); gilt_ramp/figures.py says "
+                           f"{_fmt(f.measured)}")
+    return out
+
+
+# ---------------------------------------------------------------- reports/unmet.md and the CLI
+def render() -> str:
+    rows = unmet()
+    lines = ["# Unmet figures", "",
+             "Generated from gilt_ramp/figures.py by `make unmet` (checked in CI). Every goal an open issue states "
+             "and the library has not reached; `make release` refuses while this holds a row.", "",
+             f"{len(rows)} unmet.", "",
+             "| figure | issue | what | goal | measured | report | note |", "|---|---|---|---|---|---|---|"]
+    for f in rows:
+        meas = _fmt(f.measured) + (f" {f.unit}" if f.measured is not None and f.unit else "")
+        lines.append(f"| {f.id} | {f.issue} | {f.what} | {f.goal_text()} | {meas} | {f.report} | {f.note} |")
+    return "\n".join(lines) + "\n"
+
+
+def summary_lines() -> list:
+    """Short lines for the end of a CI run."""
+    rows = unmet()
+    out = [f"{len(rows)} unmet figures (reports/unmet.md):"]
+    for f in rows:
+        meas = _fmt(f.measured) + (f" {f.unit}" if f.measured is not None and f.unit else "")
+        out.append(f"  {f.id:26s} {f.what[:58]:58s} {meas:>16s}  goal {f.goal_text()}")
+    return out
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv == ["write"]:
+        UNMET.write_text(render())
+        print(UNMET)
+        return 0
+    if argv == ["release"]:
+        n = len(unmet())
+        if n:
+            print(f"release refused: {n} unmet figures (reports/unmet.md)", file=sys.stderr)
+            return 1
+        print("release: no unmet figure")
+        return 0
+    if argv == ["list"]:
+        print("\n".join(summary_lines()))
+        return 0
+    print("usage: python -m gilt_ramp.figures write|list|release", file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

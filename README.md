@@ -34,6 +34,9 @@ Other targets (all run independent jobs in parallel, `JOBS=n`, and print each st
 | `make block` | `gr_block` (flow/block): a CRL datapath using every cell, placed and routed by ORFS on `GiltRampSite` rows, phases on TopMetal1 straps with one TopVia1 onto each row's Metal5 track; kit DRC and LVS, `reports/block.md`, `build/pictures/gr_block.png` |
 | `make die` | the shuttle test die (1268 x 1268 um): 32 sg13g2_io pads (phases on `sg13g2_IOPadAnalog` `pad`), bond pads, the kit's seal ring, `gr_core` (shift register, energy chain, `gr_block`, ring oscillator, register chain, routed by `gilt_ramp.dieroute`); kit LVS of every block and of the core, pad connectivity check; `reports/die.md`, `docs/bringup.md`, `build/pictures/die.png` |
 | `make die-drc` | the kit's `run_drc.py --no_density` on the whole die, 8 to 11 min on 2 cores (`DIE_MP=n`); not in CI (time budget) |
+| `make unmet` | rewrite `reports/unmet.md` from `gilt_ramp/figures.py`, the one list of figures not yet reached (checked in CI, printed at the end of `make test`) |
+| `make release` | refuses (one line, non-zero exit) while `gilt_ramp/figures.py` lists an unmet figure |
+| `make xor-report` | every cell and near copies of kit cells scored against sg13g2_stdcell, `reports/xor.md` |
 | `make clean` | remove everything under build/ but the venv |
 
 
@@ -88,7 +91,10 @@ rails are tied to (see `docs/template.md`). Every CRL cell carries its own ties 
     cells/<family>/              one folder a cell family: <family>.py (generator), <family>.cdl
                                  (hand-written schematic, never derived from layout), gr_*.v (Verilog
                                  model); cells/common/ shared Verilog; gilt_ramp/cells/ the registry
-    gilt_ramp/checks.py          kit DRC, kit LVS, netgen, XOR, device-free check
+    gilt_ramp/checks.py          kit DRC, kit LVS, netgen, device-free check; each tool run in a fresh
+                                 folder (env.fresh_run_dir), its verdict read from that run only
+    gilt_ramp/xor.py             XOR against sg13g2_stdcell that sees near copies (8 orientations, aligned)
+    gilt_ramp/figures.py         the one list of unmet figures; reports/unmet.md generated from it
     gilt_ramp/template_check.py  every cell against the template
     gilt_ramp/mutate.py          damaged copies (layout, LEF, extracted netlists) for the tests
     gilt_ramp/sim.py             ngspice benches on Magic-extracted cells, Verilog (Icarus) comparison
