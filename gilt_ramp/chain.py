@@ -10,8 +10,8 @@ Topology (one description, used by both the layout router and the schematic writ
 A signal is four wires: <net>_n, <net>_p (true) and <net>_bn, <net>_bp (complement).
 
 Layout: one row of library cells F_1 I_1 F_2 I_2 ... placed by abutment; every n wire is routed
-in a channel below the row and every p wire in a channel above it (Metal3 trunks on tracks
-given by the left-edge algorithm, Metal4 drops from the cells' pin risers, Via3 where they meet).
+in a channel below the row and every p wire in a channel above it (Metal4 trunks on tracks given
+by the left-edge algorithm, Metal3 columns from the cells' pin access points, Via3 where they meet).
 """
 from dataclasses import dataclass
 
@@ -19,8 +19,13 @@ import klayout.db as db
 
 from . import cells, library
 from . import template as T
+<<<<<<< HEAD
 from .env import BUILD, REPO, build_dir, fresh_run_dir
 from .layout import u
+=======
+from .env import REPO, build_dir
+from .compact import u
+>>>>>>> main
 
 WIRES = {"n": ("Y_N", "A_N", "RA_N"), "p": ("Y_P", "A_P", "RA_P"),
          "bn": ("YB_N", "AB_N", "RAB_N"), "bp": ("YB_P", "AB_P", "RAB_P")}
@@ -48,13 +53,30 @@ class Box:
     out: str
 
 
-def topology(n: int):
+END = "sink"     # the end of the pipeline: "sink" (gr_crlsink, issue 13) or "self" (paper fig. 4)
+
+
+def variant_s(n):
+    """The sink after stage n: one phase pair later than I_n."""
+    return (n + 1) % 4 + 1
+
+
+def topology(n: int, end: str = None):
+    """The chain's boxes in row order. end="sink": I_N resets from a sink box S (gr_crlsink, SET
+    network and clears, no RESET inputs) whose SET input is y_N and whose output is z; end="self":
+    I_N resets itself from y_N (fig. 4)."""
+    end = end or END
     if n < 1:
         raise ValueError("a chain needs at least one stage")
+    if end not in ("sink", "self"):
+        raise ValueError(f"unknown chain end '{end}' (sink or self)")
     boxes = []
     for j in range(1, n + 1):
         boxes.append(Box(f"F{j}", f"gr_crlbuf_p{variant_f(j)}", f"x{j - 1}", f"y{j}", f"x{j}"))
-        boxes.append(Box(f"I{j}", f"gr_crlbuf_p{variant_i(j)}", f"x{j}", f"y{j + 1}" if j < n else f"y{n}", f"y{j}"))
+        last = f"z" if end == "sink" else f"y{n}"
+        boxes.append(Box(f"I{j}", f"gr_crlbuf_p{variant_i(j)}", f"x{j}", f"y{j + 1}" if j < n else last, f"y{j}"))
+    if end == "sink":
+        boxes.append(Box("S", f"gr_crlsink_p{variant_s(n)}", f"y{n}", None, "z"))
     return boxes
 
 
@@ -64,7 +86,8 @@ def pin_map(box: Box):
     for w, (yo, a, ra) in WIRES.items():
         m[yo] = f"{box.out}_{w}"
         m[a] = f"{box.set_in}_{w}"
-        m[ra] = f"{box.reset_in}_{w}"
+        if box.reset_in is not None:
+            m[ra] = f"{box.reset_in}_{w}"
     return m
 
 
@@ -84,10 +107,10 @@ def schematic(n: int, path=None):
         lines.append(f".INCLUDE {cells.schematic(f)}")
     pins = ports(n) + list(T.PHASES) + ["VDD", "VSS"]
     lines.append(f".SUBCKT {name} {' '.join(pins)}")
-    cell_pins = ["A_N", "A_P", "AB_N", "AB_P", "RA_N", "RA_P", "RAB_N", "RAB_P", "Y_N", "Y_P", "YB_N", "YB_P",
-                 "PHI1", "PHI2", "PHI1B", "PHI2B", "VDD", "VSS"]
+    from .sim import ports_in
     for b in topology(n):
         m = pin_map(b)
+        cell_pins = ports_in(cells.schematic(b.cell).read_text(), b.cell)
         lines.append(f"X{b.name} {' '.join(m.get(p, p) for p in cell_pins)} {b.cell}")
     lines.append(".ENDS")
     path.write_text("\n".join(lines) + "\n")
@@ -116,7 +139,12 @@ def verilog(n: int, path=None):
 
 # ----------------------------------------------------------------------------- layout
 def build(n: int = 8):
-    """Place and route the chain; returns (gds path, top cell name, info)."""
+    """Place and route the chain; returns (gds path, top cell name, info).
+
+    Every pin is reached where the cell says (`access`: a Via2 on the pin's Metal2, then a Metal3
+    column to the row edge, down for n wires and up for p wires); the columns meet Metal4 trunks in
+    a channel below (n wires) and above (p wires) the row, tracks by the left-edge algorithm with
+    the complement of a signal kept off the neighbouring track where their spans overlap."""
     name = f"gr_chain{n}"
     boxes = topology(n)
     ly = db.Layout()
@@ -124,21 +152,18 @@ def build(n: int = 8):
     for c in sorted({b.cell for b in boxes}):
         ly.read(str(library.build_cell(c)))
     top = ly.create_cell(name)
-    risers = {}                       # cell -> [(pin, riser box)]
-    for c in {b.cell for b in boxes}:
-        risers[c] = cells.build(c).risers
+    built = {c: cells.build(c) for c in {b.cell for b in boxes}}
     H = u(T.ROW_HEIGHT)
     x = 0
-    drops = {"n": {}, "p": {}}        # channel -> net -> [(x, y_end of riser)]
+    drops = {"n": {}, "p": {}}        # channel -> net -> [(x, y of the pin's Via2)]
     for b in boxes:
         cell = ly.cell(b.cell)
         top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, 0)))
         m = pin_map(b)
-        for pin, rb in risers[b.cell]:
-            net = m[pin]
+        for pin, px, py in built[b.cell].access:
             side = "n" if pin.endswith("_N") else "p"
-            drops[side].setdefault(net, []).append((x + rb.center().x, rb.bottom if side == "n" else rb.top))
-        x += cells.build(b.cell).W
+            drops[side].setdefault(m[pin], []).append((x + px, py))
+        x += built[b.cell].W
     width = x
     L = lambda name: ly.layer(*T.LAYERS[name])
     pins_at = {}
@@ -157,32 +182,45 @@ def build(n: int = 8):
         for net, pts in nets.items():
             xs = [p[0] for p in pts] + ([ext[net]] if net in ext else [])
             spans[net] = (min(xs) - LAND, max(xs) + LAND)
+        twin = lambda net: net.replace("_b", "_") if "_b" in net else net.replace("_", "_b", 1)
         tracks = []
         assign = {}
+        def overlaps(s, used):
+            lo, hi = s
+            return any(not (hi + u(0.21) <= a or lo >= b_ + u(0.21)) for a, b_ in used)
         for net in sorted(spans, key=lambda k: spans[k][0]):
-            lo, hi = spans[net]
-            for k, used in enumerate(tracks):
-                if all(hi + u(0.21) <= a or lo >= b_ + u(0.21) for a, b_ in used):
-                    used.append((lo, hi))
+            k = 0
+            while True:
+                if k == len(tracks):
+                    tracks.append([])
+                neighbours = [o for o, j in assign.items() if abs(j - k) == 1 and o == twin(net)]
+                if not overlaps(spans[net], tracks[k]) and not any(overlaps(spans[net], [spans[o]]) for o in neighbours):
+                    tracks[k].append(spans[net])
                     assign[net] = k
                     break
-            else:
-                tracks.append([(lo, hi)])
-                assign[net] = len(tracks) - 1
+                k += 1
         info["tracks"][side] = len(tracks)
         for net, k in assign.items():
             ty = edge + sign * (FIRST_TRACK + k * TRACK)
             lo, hi = spans[net]
             trunk = db.Box(lo, ty - TRUNK_W // 2, hi, ty + TRUNK_W // 2)
-            top.shapes(L("Metal3")).insert(trunk)
-            top.shapes(L("Metal3.text")).insert(db.Text(net, db.Trans(lo + LAND, ty)))
+            top.shapes(L("Metal4")).insert(trunk)
+            top.shapes(L("Metal4.text")).insert(db.Text(net, db.Trans(lo + LAND, ty)))
             for px, py in nets[net]:
-                y1, y2 = sorted((py, ty + sign * LAND))
-                top.shapes(L("Metal4")).insert(db.Box(px - TRUNK_W // 2, y1, px + TRUNK_W // 2, y2))
+                y1, y2 = sorted((py - sign * LAND, ty + sign * LAND))
+                top.shapes(L("Metal3")).insert(db.Box(px - TRUNK_W // 2, y1, px + TRUNK_W // 2, y2))   # on the cell's pin pad
                 top.shapes(L("Via3")).insert(db.Box(px - HV, ty - HV, px + HV, ty + HV))
             if net in ext:
-                top.shapes(L("Metal3.pin")).insert(trunk)
-                pins_at[net] = trunk
+                # the port: a Via3 at the trunk's outer end onto a Metal3 pin (0.72 um, inwards),
+                # where a block-level router (the die's) continues on Metal3
+                xe = ext[net]
+                x1, x2 = (xe - LAND, xe - LAND + u(0.72)) if xe < 0 else (xe + LAND - u(0.72), xe + LAND)
+                pin = db.Box(x1, ty - TRUNK_W // 2, x2, ty + TRUNK_W // 2)
+                top.shapes(L("Via3")).insert(db.Box(xe - HV, ty - HV, xe + HV, ty + HV))
+                top.shapes(L("Metal3")).insert(pin)
+                top.shapes(L("Metal3.pin")).insert(pin)
+                top.shapes(L("Metal3.text")).insert(db.Text(net, db.Trans(xe, ty)))
+                pins_at[net] = pin
     # top-level labels for the rails and the phases (at the row's left end)
     hw = u(T.PHASE_TRACK_WIDTH) // 2
     for ph, y in T.PHASE_TRACK_Y.items():
@@ -288,7 +326,7 @@ def simulate(bits, corner="tt", temp=27, stages=8, t_ramp=DEFAULT_RAMP, netlist=
     # start-up: every box output at its idle level
     ic = []
     for j in range(1, stages + 1):
-        for net in (f"x{j}", f"y{j}"):
+        for net in (f"x{j}", f"y{j}") + (("z",) if j == stages and _has_sink(stages) else ()):
             pre = "" if net == f"x{stages}" else "xchain."      # inner nets live inside the subckt
             ic += [f"v({pre}{net}_n)=0", f"v({pre}{net}_bn)=0", f"v({pre}{net}_p)={vdd}", f"v({pre}{net}_bp)={vdd}"]
     lines.append(".ic " + " ".join(ic))
@@ -296,7 +334,7 @@ def simulate(bits, corner="tt", temp=27, stages=8, t_ramp=DEFAULT_RAMP, netlist=
     out = folder / "wave.txt"
     xo = f"x{stages}"
     inner = [f"v(xchain.{net}_{w})" for j in range(1, stages + 1) for net in (f"x{j}", f"y{j}") for w in WIRES
-             if net != xo]
+             if net != xo] + ([f"v(xchain.z_{w})" for w in WIRES] if _has_sink(stages) else [])
     save = [f"v({xo}_{w})" for w in WIRES] + ["v(phi1)", "v(phi2)", "v(phi1b)", "v(phi2b)", "v(x0_n)", "v(x0_bn)"] + \
            [f"i(v{p})" for p in ("phi1", "phi2", "phi1b", "phi2b", "vdd")] + inner
     lines += [f".tran {t_ramp / 25:.4e} {t_stop:.5e}",
@@ -326,6 +364,10 @@ def simulate(bits, corner="tt", temp=27, stages=8, t_ramp=DEFAULT_RAMP, netlist=
     return run
 
 
+def _has_sink(stages):
+    return any(b.name == "S" for b in topology(stages))
+
+
 def hold_violations(run, w, t, th):
     """Every box, every bit: over its SET window (top rail up, until it starts down) the two wires
     it does not drive must stay within 5 % of VDD of rest on the side of their gates' threshold
@@ -334,8 +376,11 @@ def hold_violations(run, w, t, th):
     import numpy as np
     vdd, band, P, tr = T.VDD, 0.05 * T.VDD, run.period, run.t_ramp
     bad = []
-    for j in range(1, run.stages + 1):
-        for box, net, lag in ((f"F{j}", f"x{j}", j - 1), (f"I{j}", f"y{j}", j)):
+    boxes = [((f"F{j}", f"x{j}", j - 1), (f"I{j}", f"y{j}", j)) for j in range(1, run.stages + 1)]
+    if _has_sink(run.stages):
+        boxes.append((("S", "z", run.stages + 1),))
+    for group in boxes:
+        for box, net, lag in group:
             key = (lambda x: f"v({net}_{x})") if net == f"x{run.stages}" else (lambda x: f"v(xchain.{net}_{x})")
             for k, b in enumerate(run.bits):
                 t0 = P + k * P + lag * P / 4

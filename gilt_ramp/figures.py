@@ -60,8 +60,8 @@ class Figure:
 F = Figure
 FIGURES = [
     # issue 13: compact cells
-    F("13.buf_area", 13, "buffer box area", "<=", 30, "um2", "reports/cells.md", 77.41),
-    F("13.nand2_area", 13, "NAND2 box area", "<=", 55, "um2", "reports/cells.md", 137.89),
+    F("13.buf_area", 13, "buffer box area", "<=", 30, "um2", "reports/cells.md", 28.22),
+    F("13.nand2_area", 13, "NAND2 box area", "<=", 55, "um2", "reports/cells.md", 42.34),
     F("13.chain_area_ffe", 13, "chain area per flip-flop equivalent (cells + routing)", "<=", 250, "um2",
       "reports/chain.md", 1111.25, "gr_chain8 2222.5 um2 / 2 flip-flop equivalents (4 stages each)"),
     F("13.chain_wire_c", 13, "chain wire C (extracted, total incl. coupling)", "<=", 8, "fF", "reports/energy.md",

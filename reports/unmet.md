@@ -2,12 +2,10 @@
 
 Generated from gilt_ramp/figures.py by `make unmet` (checked in CI). Every goal an open issue states and the library has not reached; `make release` refuses while this holds a row.
 
-20 unmet.
+18 unmet.
 
 | figure | issue | what | goal | measured | report | note |
 |---|---|---|---|---|---|---|
-| 13.buf_area | 13 | buffer box area | <= 30 um2 | 77.41 um2 | reports/cells.md |  |
-| 13.nand2_area | 13 | NAND2 box area | <= 55 um2 | 137.89 um2 | reports/cells.md |  |
 | 13.chain_area_ffe | 13 | chain area per flip-flop equivalent (cells + routing) | <= 250 um2 | 1111.25 um2 | reports/chain.md | gr_chain8 2222.5 um2 / 2 flip-flop equivalents (4 stages each) |
 | 13.chain_wire_c | 13 | chain wire C (extracted, total incl. coupling) | <= 8 fF | not measured | reports/energy.md | issue 13 quotes ~21 fF; reports/energy.md states a wire's C with the 4 gates it drives (n 13.35, p 15.45 fF) |
 | 13.end_cost | 13 | end cost per chain per period | <= 5 fJ | 52.54 fJ | reports/energy.md | smallest 'ends' of the energy table (T = 10 us); 62.77 fJ at T = 100 ns |
