@@ -43,7 +43,7 @@ import numpy as np
 from . import cells
 from . import charbench as cb
 from . import template as T
-from .env import REPO, SetupError, build_dir, log, tool
+from .env import BUILD, REPO, SetupError, build_dir, fresh_run_dir, log, tool
 from .sim import OUTPUTS, SimError, pex_netlist, run_ngspice, signal_names, subckt_pins
 
 LIB_DIR = REPO / "views" / "lib"
@@ -272,10 +272,7 @@ def _one_point(name, netlist, corner: Corner, i, j, sweep=None):
     t_ramp, load = RAMPS[i], load_grid(name)[1][j]
     sweep = (j == CONSTRAINT_LOAD) if sweep is None else sweep
     cyc = _cycles_sweep(name) if sweep else _cycles_default(name)
-    folder = _job_folder(name, corner, i, j)
-    for old in folder.glob("*"):             # this run reads only its own output
-        if old.is_file():
-            old.unlink()
+    folder = _job_folder(name, corner, i, j)          # emptied by the bench (fresh_run_dir)
     run = cb.simulate(name, netlist, corner.key, corner.temp, t_ramp, load, cyc, folder,
                       max_step=t_ramp * MAX_STEP, vdd=corner.vdd)
     out = _measure_defaults(run)
@@ -289,7 +286,7 @@ def leakage(name, netlist, corner: Corner):
     """Power (W) drawn at rest: rails at rest, every input idle; DC operating point."""
     top, bot, others = cb.rails(name)
     pins = subckt_pins(netlist, name)
-    folder = build_dir("lib", corner.name, name, "leak")
+    folder = fresh_run_dir(BUILD / "lib" / corner.name / name / "leak")
     lv = {}
     for s in signal_names(name):
         for pre in ("", "R"):
@@ -823,9 +820,7 @@ def readers(lib_path: Path):
     """Read a Liberty file with yosys (`read_liberty` without -lib: every output needs its function
     or its sequential group) and with OpenSTA. Returns the warning and error lines of both."""
     lib_path = Path(lib_path).resolve()
-    folder = build_dir("lib", "readers", lib_path.stem)
-    for old in folder.glob("*"):
-        old.unlink()
+    folder = fresh_run_dir(BUILD / "lib" / "readers" / lib_path.stem)
     out = []
     y = subprocess.run([tool("yosys"), "-p", f"read_liberty {lib_path}"], capture_output=True, text=True,
                        cwd=folder, timeout=300)

@@ -8,7 +8,7 @@ import os
 
 import pytest
 
-from gilt_ramp import liberty, mutate, sta
+from gilt_ramp import chain, liberty, mutate, sta
 from gilt_ramp.env import build_dir
 
 JOBS = int(os.environ.get("GILT_RAMP_JOBS", os.cpu_count() or 2))
@@ -125,7 +125,10 @@ def test_sta_times_chain_without_warnings(corner):
     launched = {(p.launch, p.capture) for p in pairs}
     assert len(launched) >= 8, launched
     assert all(p.slack_ns >= 0 for p in pairs), sta.table(pairs)
-    assert {p.kind for p in selfreset} == {"setup", "hold"}
+    if chain.END == "self":       # fig. 4: the last inverse box resets itself, reported on its own
+        assert {p.kind for p in selfreset} == {"setup", "hold"}
+    else:                         # the sink end: every RESET input is a phase-to-phase path
+        assert selfreset == []
 
 
 def test_sta_phases_too_close_violate():

@@ -139,11 +139,12 @@ its first failure.
 as four clocks a quarter period apart. Each box launches at its phase's edge and the next box
 captures at the next phase's edge, so each setup slack reads: phase spacing - (delay + setup),
 and a spacing shorter than the ramp's setup (phases overlapping too much) is a violation. At the
-chain's default timing (10 ns ramps, 12.5 ns spacing) every phase-to-phase path has 5.1 to 7.5 ns
-of slack at typ, slow and fast; at 6 ns spacing setup and hold fail by up to 1.4 ns. One loop is not a
-phase-to-phase path: the last inverse box resets itself from its own output (the paper's fig. 4),
-so its RESET inputs fall with the phase that resets them and break the hold rule (-6.9 to -7.4 ns); STA
-reports it on its own and leaves it out of the verdict.
+chain's default timing (10 ns ramps, 12.5 ns spacing) every phase-to-phase path has 4.5 to 7.5 ns
+of slack at typ, slow and fast; at 6 ns spacing setup and hold fail by up to 1.4 ns. The chain ends
+in the sink box (gr_crlsink), so the last inverse box's RESET inputs come from the next phase like
+every other box's and are timed with them; a chain ending as in the paper's fig. 4 (the last box
+resetting itself from its own output, `chain.END = "self"`) has one loop that is no phase-to-phase
+path, and STA reports it on its own and leaves it out of the verdict.
 
 What Liberty cannot say about a ramped supply:
 
