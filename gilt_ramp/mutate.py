@@ -229,9 +229,9 @@ def chain_cut_clamp(netlist: Path, top: str, net: str = "x3") -> Path:
 
 
 def move_lef_pin(lef_text: str, macro: str = "gr_crlbuf_p1", pin: str = "Y_N", dx_um: float = 0.5,
-                 every: bool = False) -> str:
+                 every: bool = False, dy_um: float = 0.0) -> str:
     """Caught by the LEF-vs-layout check: the first RECT of one pin (every RECT: every=True, caught
-    by the routing-grid check too when shifted by half a track pitch) shifted by dx_um in x."""
+    by the routing-grid check too when shifted by half a track pitch) shifted by dx_um in x (and dy_um in y)."""
     out, in_macro, in_pin, done = [], False, False, False
     for line in lef_text.splitlines():
         t = line.split()
@@ -243,7 +243,35 @@ def move_lef_pin(lef_text: str, macro: str = "gr_crlbuf_p1", pin: str = "Y_N", d
             in_pin = False
         elif in_pin and t and t[0] == "RECT" and (every or not done):
             x1, y1, x2, y2 = (float(v) for v in t[1:5])
-            line = line[:line.index("RECT")] + f"RECT {x1 + dx_um:.3f} {y1:.3f} {x2 + dx_um:.3f} {y2:.3f} ;"
+            line = line[:line.index("RECT")] + f"RECT {x1 + dx_um:.3f} {y1 + dy_um:.3f} {x2 + dx_um:.3f} {y2 + dy_um:.3f} ;"
+            done = True
+        out.append(line)
+    if not done:
+        raise ValueError(f"no pin {macro}.{pin} in the LEF")
+    return "\n".join(out) + "\n"
+
+
+def lef_pin_between_tracks(lef_text: str, macro: str = "gr_crlbuf_p1", pin: str = "A_N", tracks=None) -> str:
+    """Caught by the routing-grid check (lef.grid_report): every RECT of one pin replaced by a
+    0.1 um square that lies between two tracks in both directions (a quarter pitch past a track)."""
+    from . import lef
+    tracks = tracks or lef.tech_tracks()
+    px = min(p for d, p, _ in tracks.values() if d == "VERTICAL")
+    py = min(p for d, p, _ in tracks.values() if d == "HORIZONTAL")
+    out, in_macro, in_pin, done = [], False, False, False
+    for line in lef_text.splitlines():
+        t = line.split()
+        if t[:1] == ["MACRO"]:
+            in_macro = t[1] == macro
+        elif in_macro and t[:2] == ["PIN", pin]:
+            in_pin = True
+        elif in_pin and t[:1] == ["END"] and len(t) > 1:
+            in_pin = False
+        elif in_pin and t[:1] == ["RECT"]:
+            x1, y1 = (float(v) for v in t[1:3])
+            x = (x1 // px) * px + px / 4
+            y = (y1 // py) * py + py / 4
+            line = line[:line.index("RECT")] + f"RECT {x:.3f} {y:.3f} {x + 0.1:.3f} {y + 0.1:.3f} ;"
             done = True
         out.append(line)
     if not done:

@@ -34,7 +34,7 @@ CLASSES = [  # (check class, predicate on the test's node id)
 ]
 MUTATION = lambda n: any(k in n for k in ("test_damaged", "damaged", "moved_lef_pin", "halved_liberty", "removed_lef_cut",
                                          "wrong_antenna", "missing_output_function", "rejects_a_damaged",
-                                         "tells_a_changed"))
+                                         "tells_a_changed", "off_the_routing_grid"))
 
 
 def pytest_terminal_summary(terminalreporter):

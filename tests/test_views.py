@@ -69,5 +69,5 @@ def test_signal_pins_on_the_routing_grid():
 
 
 def test_pin_off_the_routing_grid_is_caught():
-    bad = mutate.move_lef_pin(lef.LEF_PATH.read_text(), "gr_crlbuf_p1", "A_N", 0.24, every=True)
+    bad = mutate.lef_pin_between_tracks(lef.LEF_PATH.read_text(), "gr_crlbuf_p1", "A_N")
     assert lef.grid_report(bad)[1] == {"gr_crlbuf_p1": ["A_N"]}
