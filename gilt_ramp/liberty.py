@@ -91,7 +91,7 @@ def load_grid(name):
     key = FAMILY_LOADS.get(cells.family(name), "")
     return key, LOAD_GRIDS[key]
 # Sweep grids, in ramps, step T/8. Every boundary measured at typ/slow/fast, 1-10 ns lies inside them
-# (compact cells: setup 0.50-0.62 T, hold 0.62-0.99 T); one outside makes the characterisation stop, never clip.
+# (compact cells: setup 0.50-0.63 T, hold 0.50-0.99 T); one outside makes the characterisation stop, never clip.
 SETUP_GRID = tuple(-0.875 + 0.125 * k for k in range(5))  # valid 50 % - edge 50 %: -0.875 .. -0.375
 HOLD_GRID = tuple(0.375 + 0.125 * k for k in range(6))    # idle 50 % - edge 50 %: 0.375 .. 1.0
 # (the pipeline end's hold reaches 0.5 T at 10 ns ramps: its outputs float once set, no RESET

@@ -121,8 +121,9 @@ grid's T/8, and because the excess energy rises steeply past the boundary the in
 to the safe side. The energy criterion is the one an adiabatic cell needs: an input that arrives
 while the rail is already moving is still logically right, but its output then charges abruptly
 (up to C V^2 / 2 lost), which is what charge recovery is there to avoid. Measured (compact cells):
-setup 0.50 to 0.62 T and hold 0.62 to 0.99 T at every corner and ramp (reports/liberty.md; the
-hold of the NAND2 at slow, 1 ns, 0.99 T, lies just inside the grid's safe end of 1 T); a SET input must be
+setup 0.50 to 0.63 T and hold 0.62 to 0.99 T at every corner and ramp (reports/liberty.md; the
+pipeline end's SET hold down to 0.50 T; the NAND2's hold at slow, 1 ns, 0.99 T, lies just inside
+the grid's safe end of 1 T); a SET input must be
 fully valid about when the phase starts to move, and stay until the phase has nearly arrived.
 
 Two things about floating nodes shaped the bench. The NAND2's inner series node and the idle

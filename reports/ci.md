@@ -28,7 +28,7 @@ DRC then moved to `make die-drc` (issue 8 allows it; clean, 486-567 s), and the 
 Independent jobs inside each stage run side by side (ThreadPoolExecutor over subprocesses:
 DRC/LVS per cell, ngspice per corner/stream/ramp/table point; ORFS with NUM_CORES = nproc).
 
-Figures (issue 14; Liberty cost = the 783 s regeneration x 2 cores / (15 cells x 3 corners)), written with gilt_ramp.figures.table:
+Figures (issue 14; the Liberty characterisation cost, once 783 s x 2 cores / (15 cells x 3 corners) = 34.8 core-s, is measured in reports/liberty.md), written with gilt_ramp.figures.table:
 
 ## Figures
 
@@ -36,4 +36,3 @@ Figures (issue 14; Liberty cost = the 783 s regeneration x 2 cores / (15 cells x
 |---|---|---|---|---|
 | 14.ci_wall | CI wall time, clean clone, 2 cores, with everything of the open issues | not measured | <= 60 min | no |
 | 14.ci_wall_aim | CI wall time, clean clone, 2 cores (aim) | 39.35 min | <= 30 min | no |
-| 14.lib_cost | Liberty characterisation cost per cell and corner | 34.8 core-s | <= 10 core-s | no |
