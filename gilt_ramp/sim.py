@@ -239,7 +239,7 @@ def bench(name, netlist: Path, corner, temp, tm: Timing, vectors, folder: Path):
     return deck, out, steps, samples
 
 
-def run_ngspice(deck: Path, cpu=False):
+def run_ngspice(deck: Path, cpu=False, timeout=3600):
     """Run ngspice on a deck in its folder; returns the wall seconds, or with cpu=True the CPU
     seconds (user + system) of the ngspice process itself."""
     spiceinit(deck.parent)
@@ -248,14 +248,20 @@ def run_ngspice(deck: Path, cpu=False):
     with open(log_path, "w") as lf:
         p = subprocess.Popen([tool("ngspice"), "-b", deck.name], cwd=deck.parent, stdout=lf,
                              stderr=subprocess.STDOUT, text=True)
+        timer = threading.Timer(timeout, p.kill)           # as subprocess.run(timeout=...) did
+        timer.start()
         try:
             _, status, ru = os.wait4(p.pid, 0)
         except BaseException:
             p.kill()
             p.wait()
             raise
+        finally:
+            timer.cancel()
         p.returncode = os.waitstatus_to_exitcode(status)
     out = log_path.read_text()
+    if time.time() - t >= timeout:
+        raise SimError(f"ngspice ran over {timeout} s on {deck}; killed")
     if p.returncode != 0:
         raise SimError(f"ngspice failed on {deck} (exit {p.returncode}); see {deck.parent}/ngspice.log")
     if "simulation(s) aborted" in out:      # ngspice exits 0 after an aborted run
