@@ -233,6 +233,7 @@ def build(n: int = 8):
     path = build_dir("chain") / f"{name}.gds"
     opts = db.SaveLayoutOptions()
     opts.write_context_info = False
+    opts.gds2_write_timestamps = False   # byte-reproducible GDS
     ly.write(str(path), opts)
     bb = top.bbox()
     info.update({"height_um": bb.height() / 1000, "area_um2": round(bb.width() * bb.height() / 1e6, 1),

@@ -574,6 +574,7 @@ class CompactCell:
     def write(self, path):
         opts = db.SaveLayoutOptions()
         opts.write_context_info = False
+        opts.gds2_write_timestamps = False   # byte-reproducible GDS
         self.ly.write(str(path), opts)
         return path
 

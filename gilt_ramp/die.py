@@ -685,6 +685,7 @@ def build(with_picture=True):
     path = out / "gr_die.gds"
     opts = db.SaveLayoutOptions()
     opts.write_context_info = False
+    opts.gds2_write_timestamps = False   # byte-reproducible GDS
     opts.select_cell(die.cell_index())     # gr_die and what it holds: no stray top cell of a source GDS
     ly.write(str(path), opts)
     core_path = out / "gr_core.gds"

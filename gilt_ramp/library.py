@@ -17,6 +17,7 @@ def cell_gds(name: str) -> Path:
 def _save(ly, path):
     opts = db.SaveLayoutOptions()
     opts.write_context_info = False
+    opts.gds2_write_timestamps = False   # byte-reproducible GDS
     ly.write(str(path), opts)
     return path
 
