@@ -691,6 +691,7 @@ def build(with_picture=True):
     core_path = out / "gr_core.gds"
     copts = db.SaveLayoutOptions()
     copts.write_context_info = False
+    copts.gds2_write_timestamps = False
     copts.select_cell(core.cell_index())
     ly.write(str(core_path), copts)
     cdl = core_cdl(instances)
