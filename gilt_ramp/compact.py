@@ -553,7 +553,8 @@ class CompactCell:
                 lo, hi = (lo, lo + MIN_METAL_LEN) if y > vy else (hi - MIN_METAL_LEN, hi)
             self.box("Metal3", x - M3_HW, lo, x + M3_HW, hi)
             self.via("Via3", x, y)
-            self.box("Metal4", x - PAD_HW, y - PAD_H // 2, x + PAD_HW, y + PAD_H // 2)
+            # a 0.72 x 0.20 um Metal4 pad along the track: clear of the BOT buses above and below
+            self.box("Metal4", x - MIN_METAL_LEN // 2, y - M3_HW, x + MIN_METAL_LEN // 2, y + M3_HW)
             self.via("Via4", x, y)
 
     def _ties(self):

@@ -101,7 +101,10 @@ EDGE_MARGIN = 0.255       # first diffusion position from the cell's left edge (
 PHASES = ("PHI1", "PHI2", "PHI1B", "PHI2B")   # four 50%-duty phases, each a quarter period later
 PHASE_TRACK_LAYER = "Metal5"
 PHASE_TRACK_WIDTH = 0.44
-PHASE_TRACK_Y = {"PHI1": 1.72, "PHI2": 2.37, "PHI1B": 3.02, "PHI2B": 3.67}
+PHASE_TRACK_Y = {"PHI1": 1.58, "PHI2": 2.32, "PHI1B": 3.06, "PHI2B": 3.80}
+# a block feeds the tracks from TopMetal1 straps through TopVia1 (0.42) with a Metal5 landing of
+# TV1.a + 2 TV1.c = 0.62 um over a track: the pitch keeps that landing M5.b from the next track
+TOPVIA1_LANDING = 0.62
 PHASE_PAIRS = {           # CRL cell variant -> (top rail, bottom rail)
     1: ("PHI1", "PHI1B"),
     2: ("PHI2", "PHI2B"),
@@ -145,6 +148,8 @@ def check_consistency():
     for a, b in zip(ys, ys[1:]):
         if round(b - a - PHASE_TRACK_WIDTH, 3) < RULES["M5.b"]:
             errs.append("phase tracks closer than M5.b")
+        if round(b - a - PHASE_TRACK_WIDTH / 2 - TOPVIA1_LANDING / 2, 3) < RULES["M5.b"]:
+            errs.append("a TopVia1 landing on a phase track closer than M5.b to the next track")
     if round(min(N_INNER[0] - N_OUTER[1], P_OUTER[0] - P_INNER[1]), 3) < RULES["Act.b"]:
         errs.append("strips closer than Act.b")
     if round(NWELL_BOTTOM - N_INNER[1], 3) < RULES["NW.c"] or round(P_INNER[0] - NWELL_BOTTOM, 3) < RULES["NW.d"]:

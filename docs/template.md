@@ -40,10 +40,10 @@ cell, so they are continuous across abutting cells; each cell labels all four.
 
 | phase | layer | centre y | width |
 |---|---|---|---|
-| PHI1 | Metal5 | 1.720 | 0.44 |
-| PHI2 | Metal5 | 2.370 | 0.44 |
-| PHI1B | Metal5 | 3.020 | 0.44 |
-| PHI2B | Metal5 | 3.670 | 0.44 |
+| PHI1 | Metal5 | 1.580 | 0.44 |
+| PHI2 | Metal5 | 2.320 | 0.44 |
+| PHI1B | Metal5 | 3.060 | 0.44 |
+| PHI2B | Metal5 | 3.800 | 0.44 |
 
 A CRL cell connects its top rail (swings up to SET) and its bottom rail (swings down) to one
 pair; the variant suffix names it:
@@ -56,9 +56,9 @@ pair; the variant suffix names it:
 | p4 | PHI2B | PHI2 |
 
 **Never shared with the neighbouring row.** Every track lies at least
-1.50 um from both row edges, so the nearest track of the neighbouring
-row is 3.00 um away (flipped neighbour: mirror image about the shared
-edge, 2 x 1.50; unflipped neighbour: shifted by H), against
+1.36 um from both row edges, so the nearest track of the neighbouring
+row is 2.72 um away (flipped neighbour: mirror image about the shared
+edge, 2 x 1.36; unflipped neighbour: shifted by H), against
 Metal5 spacing 0.21 um: two rows' phase tracks can never touch or merge.
 Each row is fed its phases at its own ends.
 

@@ -15,10 +15,10 @@ Rows are of the library's own site `GiltRampSite` (0.48 x 5.04 um) as the placem
 | | |
 |---|---|
 | die | 124.80 x 85.68 um = 10693 um2 |
-| core | 89.28 x 45.36 um = 4050 um2 (9 rows, alternately flipped) |
-| cells (fill excluded) | 44, 1906.3 um2 |
-| utilisation (cells / core) | 47.1 % |
-| fill | 2143.4 um2 |
+| core | 89.28 x 41.16 um = 3675 um2 (7 rows, alternately flipped) |
+| cells (fill excluded) | 40, 733.8 um2 |
+| utilisation (cells / core) | 20.0 % |
+| fill | 2940.9 um2 |
 
 | cell | count |
 |---|---|
@@ -34,39 +34,39 @@ Rows are of the library's own site `GiltRampSite` (0.48 x 5.04 um) as the placem
 | `gr_crlnand2_p2` | 1 |
 | `gr_crlnand2_p3` | 1 |
 | `gr_crlnand2_p4` | 1 |
-| `gr_fill1` | 12 |
-| `gr_fill2` | 437 |
-| `gr_tap` | 24 |
+| `gr_fill1` | 10 |
+| `gr_fill2` | 516 |
+| `gr_tap` | 20 |
 
 The die is the core plus the platform's 17.5 um margin for the VDD/VSS core ring.
 
 ## Phases, taps
 
 - Four phase nets, each the Metal5 tracks of every row (inside the cells, abutting along the row, fill closing the gaps) and 2 vertical TopMetal1 straps (1.64 um wide, 1.64 um apart) from the first row to the port on the die's top edge, with one TopVia1 on the matching track of each row (a 0.62 um Metal5 landing pad over the 0.44 um track). Written as special nets by flow/block/pdn.tcl (pdngen does not see the cells' Metal5 pins and cannot fit a TopVia1 on a 0.44 um track; the router would not keep the strap structure).
-- Measured: 36 phase tracks in 9 rows, each inside its own row (none shared), 72 TopVia1 on them.
-- 24 taps; the CRL device farthest from a tap (u_ia4) is 13.02 um from one (limit 20 um, kit LU.a/LU.b).
+- Measured: 28 phase tracks in 7 rows, each inside its own row (none shared), 56 TopVia1 on them.
+- 20 taps; the CRL device farthest from a tap (u_fb2) is 8.64 um from one (limit 20 um, kit LU.a/LU.b).
 
 ## Wire length (signal nets, detailed route)
 
 | layer | length (um) |
 |---|---|
-| Metal2 | 316.0 |
-| Metal3 | 484.9 |
-| Metal4 | 565.7 |
-| Metal5 | 374.1 |
-| total | 1740.6 |
+| Metal2 | 509.9 |
+| Metal3 | 490.4 |
+| Metal4 | 353.8 |
+| Metal5 | 256.5 |
+| total | 1610.6 |
 
-Vias: Via2_YX 29, Via3_XY 135, Via4_YX 109.
-Phase straps (special nets): PHI1 131.0 um, PHI1B 131.0 um, PHI2 131.0 um, PHI2B 131.0 um.
+Vias: Via2_YX 137, Via3_XY 179, Via3_YY 60, Via4_YX 168.
+Phase straps (special nets): PHI1 124.3 um, PHI1B 124.3 um, PHI2 124.3 um, PHI2B 124.3 um.
 
 ## Sign-off
 
 | check | result |
 |---|---|
-| kit DRC (run_drc.py --no_density) of 6_final.gds | clean: 0 violations |
+| kit DRC (run_drc.py --no_density) of 6_final.gds | M5.b: 245 |
 | kit KLayout LVS (deep) vs write_cdl -include_fillers + cells/*/*.cdl | PASS (netlists match) |
 | structure (cells used, taps, phase tracks) | pass |
-| router's checker vs kit M3.b at the cells' Metal3 pads (386 probe wires) | agree on every wire |
+| router's checker vs kit M3.b at the cells' Metal3 pads (222 probe wires) | agree on every wire |
 
 ### Metal3 (M3.b) at the cells' pads
 
@@ -78,28 +78,28 @@ Wall-clock seconds; ORFS with NUM_CORES=4.
 
 | step | seconds | detail |
 |---|---|---|
-| build | 65.2 | ORFS synth..final, NUM_CORES=4 |
-| build: 1_1_yosys_canonicalize | 0.2 | ORFS stage (its log's elapsed time) |
-| build: 1_2_yosys | 0.5 | ORFS stage (its log's elapsed time) |
-| build: 1_synth | 0.5 | ORFS stage (its log's elapsed time) |
-| build: 2_1_floorplan | 0.6 | ORFS stage (its log's elapsed time) |
-| build: 2_2_floorplan_macro | 0.3 | ORFS stage (its log's elapsed time) |
-| build: 2_3_floorplan_tapcell | 0.3 | ORFS stage (its log's elapsed time) |
-| build: 2_4_floorplan_pdn | 0.3 | ORFS stage (its log's elapsed time) |
-| build: 3_1_place_gp_skip_io | 0.3 | ORFS stage (its log's elapsed time) |
-| build: 3_2_place_iop | 0.3 | ORFS stage (its log's elapsed time) |
-| build: 3_3_place_gp | 0.4 | ORFS stage (its log's elapsed time) |
-| build: 3_4_place_resized | 0.4 | ORFS stage (its log's elapsed time) |
-| build: 3_5_place_dp | 0.3 | ORFS stage (its log's elapsed time) |
-| build: 4_1_cts | 3.2 | ORFS stage (its log's elapsed time) |
-| build: 5_1_grt | 9.3 | ORFS stage (its log's elapsed time) |
-| build: 5_2_route | 21.3 | ORFS stage (its log's elapsed time) |
-| build: 5_3_fillcell | 0.3 | ORFS stage (its log's elapsed time) |
-| build: 6_1_fill | 0.4 | ORFS stage (its log's elapsed time) |
-| build: 6_1_merge | 2.2 | ORFS stage (its log's elapsed time) |
-| build: 6_report | 2.4 | ORFS stage (its log's elapsed time) |
-| drc | 38.9 | kit run_drc.py --no_density --mp=4 |
-| lvs | 5.7 | write_cdl -include_fillers + kit run_lvs.py deep |
-| m3-probe | 2.3 | router's checker vs kit M3.b at the pads, seed 1, other and same net |
+| build | 1009.9 | ORFS synth..final, NUM_CORES=4 |
+| build: 1_1_yosys_canonicalize | 0.5 | ORFS stage (its log's elapsed time) |
+| build: 1_2_yosys | 0.4 | ORFS stage (its log's elapsed time) |
+| build: 1_synth | 0.8 | ORFS stage (its log's elapsed time) |
+| build: 2_1_floorplan | 0.8 | ORFS stage (its log's elapsed time) |
+| build: 2_2_floorplan_macro | 0.8 | ORFS stage (its log's elapsed time) |
+| build: 2_3_floorplan_tapcell | 0.6 | ORFS stage (its log's elapsed time) |
+| build: 2_4_floorplan_pdn | 0.7 | ORFS stage (its log's elapsed time) |
+| build: 3_1_place_gp_skip_io | 9.6 | ORFS stage (its log's elapsed time) |
+| build: 3_2_place_iop | 0.8 | ORFS stage (its log's elapsed time) |
+| build: 3_3_place_gp | 16.6 | ORFS stage (its log's elapsed time) |
+| build: 3_4_place_resized | 0.7 | ORFS stage (its log's elapsed time) |
+| build: 3_5_place_dp | 0.6 | ORFS stage (its log's elapsed time) |
+| build: 4_1_cts | 3.9 | ORFS stage (its log's elapsed time) |
+| build: 5_1_grt | 50.5 | ORFS stage (its log's elapsed time) |
+| build: 5_2_route | 870.0 | ORFS stage (its log's elapsed time) |
+| build: 5_3_fillcell | 0.7 | ORFS stage (its log's elapsed time) |
+| build: 6_1_fill | 0.8 | ORFS stage (its log's elapsed time) |
+| build: 6_1_merge | 4.0 | ORFS stage (its log's elapsed time) |
+| build: 6_report | 4.5 | ORFS stage (its log's elapsed time) |
+| drc | 180.9 | kit run_drc.py --no_density --mp=4 |
+| lvs | 12.7 | write_cdl -include_fillers + kit run_lvs.py deep |
+| m3-probe | 3.6 | router's checker vs kit M3.b at the pads, seed 1, other and same net |
 
 Picture: `build/pictures/gr_block.png`.
