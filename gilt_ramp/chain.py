@@ -17,15 +17,10 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from . import cells, library
+from . import cells, figures, library
 from . import template as T
-<<<<<<< HEAD
 from .env import BUILD, REPO, build_dir, fresh_run_dir
-from .layout import u
-=======
-from .env import REPO, build_dir
 from .compact import u
->>>>>>> main
 
 WIRES = {"n": ("Y_N", "A_N", "RA_N"), "p": ("Y_P", "A_P", "RA_P"),
          "bn": ("YB_N", "AB_N", "RAB_N"), "bp": ("YB_P", "AB_P", "RAB_P")}
@@ -475,6 +470,7 @@ def report(runs, layout, info, path=None):
               "", "Damaged copies (tests/test_chain.py, alternating stream, tt 27 C, 10 ns): (a) F4's input x3 with "
               "its true and complement n wires exchanged: the output bits must differ; (b) F3's NMOS clamp on YB_N "
               "with its gate cut from Y_N: the run must fail (bits or hold rule).",
+              "", figures.table({"13.chain_area_ffe": round(info["area_um2"] / info["ffe"], 1)}),
               "", "Picture of the layout: build/pictures/gr_chain8.png; waveforms of the prbs64 run: "
               "build/sim/chain8_tt_27_10ns_prbs64/chain.png (made by `make chain`)."]
     path.write_text("\n".join(lines) + "\n")
