@@ -79,8 +79,8 @@ FIGURES = [
       "reports/ci.md", None, "the open issues have not landed"),
     F("14.ci_wall_aim", 14, "CI wall time, clean clone, 2 cores (aim)", "<=", 30, "min", "reports/ci.md", 39.35),
     F("14.lib_cost", 14, "Liberty characterisation cost per cell and corner", "<=", 10, "core-s",
-      "reports/liberty.md", 9.1, "734.5 CPU s / (27 cells x 3 corners); fast corner alone 10.5 (the sink variants "
-      "do not share tables there); was 34.1 (commit 15630ae)"),
+      "reports/liberty.md", 7.5, "609.2 CPU s / (27 cells x 3 corners), 2 jobs; worst corner fast 8.3; "
+      "was 34.1 (commit 15630ae)"),
     F("14.mc_pass", 14, "Monte Carlo stream pass rate, chain, 200 samples, ss/125", ">=", 100, "%",
       "reports/montecarlo.md", None),
     # issue 16: stepwise driver
