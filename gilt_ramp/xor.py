@@ -359,9 +359,9 @@ def report(m=None) -> Path:
              f"- Smallest score of a real near copy: **{100 * least[1]['overlap']:.1f} %** "
              f"({least[0][1]} of {least[0][0]}).",
              f"- Threshold: a cell fails above **{100 * THRESHOLD:.0f} %** (xor.THRESHOLD): about the midpoint of the "
-             f"two ({50 * (worst[1]['overlap'] + least[1]['overlap']):.1f} %): a copy must lose about three times what "
-             "a tie strip costs it before it passes, and our cells must double their likeness to a kit cell before "
-             "they fail.",
+             f"two ({50 * (worst[1]['overlap'] + least[1]['overlap']):.1f} %): a copy must lose "
+             f"{(1 - THRESHOLD) / (1 - least[1]['overlap']):.1f}x what a tie strip costs it before it passes, and our "
+             f"largest score must grow {THRESHOLD / worst[1]['overlap']:.1f}x before a cell fails.",
              "- Pruning: a pair is scored exactly only while its raster bound (an upper bound of the score at any "
              "displacement, see the module docstring) exceeds the best score so far; the scores are exact "
              "(klayout Region areas) at the displacements tried.",
