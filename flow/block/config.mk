@@ -54,12 +54,6 @@ export GR_TOPVIA1_ENC_ABOVE ?=
 export DIE_AREA  = 0 0 124.80 85.68
 export CORE_AREA = 17.76 20.16 107.04 65.52
 export PLACE_DENSITY = 0.40
-# The compact cells hold many pins a micrometre and much of Metal2..Metal4 as obstruction, so the
-# global router's default 50 % capacity reduction leaves a few gcells over pins with none: keep
-# 25 %, and let a gcell or two of overflow (Metal3 under the cells is mostly obstruction) go on to
-# the detailed router: the kit's DRC and LVS of the routed block decide.
-export ROUTING_LAYER_ADJUSTMENT = 0.25
-export GLOBAL_ROUTE_ARGS = -congestion_iterations 30 -congestion_report_iter_step 5 -verbose -allow_congestion
 export GPL_TIMING_DRIVEN = 0
 export GPL_ROUTABILITY_DRIVEN = 0
 export DONT_BUFFER_PORTS = 1
