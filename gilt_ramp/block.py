@@ -19,18 +19,17 @@ import sys
 import time
 from pathlib import Path
 
-from . import checks, orfs
+from . import checks, liberty, orfs
 from . import template as T
-from .env import REPO, SetupError, build_dir, pdk_root
+from .env import REPO, SetupError, build_dir, fresh_run_dir, pdk_root
 
 TOP = "gr_block"
 FLOW = REPO / "flow" / "block"
 REPORT = REPO / "reports" / "block.md"
 LEF = REPO / "views" / "lef" / "gilt_ramp.lef"
 LIB_DIR = REPO / "views" / "lib"
-LIB_FILES = {"tt": "gilt_ramp_tt_1p20V_27C.lib", "ss": "gilt_ramp_ss_1p20V_125C.lib",
-             "ff": "gilt_ramp_ff_1p20V_m40C.lib"}
-CORNERS = {"tt": (1.2, 27), "ss": (1.2, 125), "ff": (1.2, -40)}
+LIB_FILES = {k: c.path.name for k, c in liberty.CORNERS.items()}
+CORNERS = {k: (c.vdd, c.temp) for k, c in liberty.CORNERS.items()}
 CRL_CELLS = [f"gr_crl{f}_p{k}" for f in ("buf", "inv", "nand2") for k in (1, 2, 3, 4)]
 CELLS = CRL_CELLS + ["gr_tap", "gr_fill1", "gr_fill2"]
 FILL = ("gr_fill1", "gr_fill2")
@@ -465,7 +464,7 @@ def m3_probe(seed: int = 1, same_net: bool = False) -> dict:
     import re
     import klayout.db as db
     rnd = random.Random(seed)
-    run = build_dir("block", "m3_probe")
+    run = fresh_run_dir(root() / f"m3_probe_{seed}{'_same' if same_net else ''}")   # reports of this run only
     dump, wires, rpt = run / "cells.txt", run / f"wires_{seed}.txt", run / f"drt_{seed}.rpt"
     wires.write_text("")
     odb = results() / "5_1_grt.odb"

@@ -55,6 +55,11 @@ def remove_only_contact(gds: Path, topcell: str) -> Path:
 
 def copy_kit_cell(kit_gds: Path, kit_cell: str, as_name: str) -> Path:
     """Caught by the XOR check: a kit cell copied and renamed into the library."""
+    ly, _ = _kit_copy(kit_gds, kit_cell, as_name)
+    return _save(ly, f"{as_name}__kit_copy")
+
+
+def _kit_copy(kit_gds: Path, kit_cell: str, as_name: str):
     ly = db.Layout()
     ly.read(str(kit_gds))
     c = ly.cell(kit_cell)
@@ -64,7 +69,65 @@ def copy_kit_cell(kit_gds: Path, kit_cell: str, as_name: str) -> Path:
         if ly.is_valid_cell_index(other):
             ly.delete_cell(other)
     c.name = as_name
-    return _save(ly, f"{as_name}__kit_copy")
+    return ly, c
+
+
+def mirrored_kit_copy(kit_gds: Path, kit_cell: str, as_name: str) -> Path:
+    """Caught by the XOR check: a kit cell copied, mirrored about the y axis and renamed."""
+    ly, c = _kit_copy(kit_gds, kit_cell, as_name)
+    c.transform(db.Trans(db.Trans.M90))
+    return _save(ly, f"{as_name}__kit_mirrored")
+
+
+def kit_copy_plus_metal1_square(kit_gds: Path, kit_cell: str, as_name: str, side_um: float = 0.3) -> Path:
+    """Caught by the XOR check: a kit cell copied with one Metal1 square added, in the middle of
+    the cell's box where no Metal1 lies (else at its centre)."""
+    ly, c = _kit_copy(kit_gds, kit_cell, as_name)
+    li = _layer(ly, "Metal1")
+    m1 = db.Region(c.shapes(li))
+    bb = db.Region(c.shapes(_layer(ly, "prBoundary"))).bbox()
+    bb = bb if not bb.empty() else c.bbox()
+    a = int(round(side_um / ly.dbu))
+    spots = [db.Box(x, y, x + a, y + a) for y in range(bb.bottom, bb.top - a, 50) for x in range(bb.left, bb.right - a, 50)]
+    free = [s for s in spots if (m1 & db.Region(s.enlarged(200, 200))).is_empty()]
+    ctr = bb.center()
+    sq = min(free, key=lambda s: s.center().distance(ctr)) if free else db.Box(ctr.x - a // 2, ctr.y - a // 2,
+                                                                                 ctr.x + a // 2, ctr.y + a // 2)
+    c.shapes(li).insert(sq)
+    return _save(ly, f"{as_name}__kit_plus_m1")
+
+
+def kit_copy_shape_moved(kit_gds: Path, kit_cell: str, as_name: str, layer: str = "GatPoly", dx_nm: int = 5) -> Path:
+    """Caught by the XOR check: a kit cell copied with one shape (the largest on `layer`) moved by
+    dx_nm in x."""
+    ly, c = _kit_copy(kit_gds, kit_cell, as_name)
+    li = _layer(ly, layer)
+    shapes = list(c.shapes(li).each())
+    victim = max(shapes, key=lambda s: s.bbox().area())
+    victim.transform(db.Trans(int(round(dx_nm * 0.001 / ly.dbu)), 0))
+    return _save(ly, f"{as_name}__kit_moved_{layer}")
+
+
+def kit_copy_plus_tie_strip(kit_gds: Path, kit_cell: str, as_name: str) -> Path:
+    """Caught by the XOR check: a kit cell copied with a substrate-tie strip added below it over
+    its width (Activ 0.36 um high with a row of Cont under a Metal1 strip, pSD), the prBoundary
+    grown over the strip."""
+    ly, c = _kit_copy(kit_gds, kit_cell, as_name)
+    prl = _layer(ly, "prBoundary")
+    pr = db.Region(c.shapes(prl)).bbox()
+    u = lambda um: int(round(um / ly.dbu))
+    x0, x1, y1 = pr.left, pr.right, pr.bottom
+    c.shapes(_layer(ly, "Activ")).insert(db.Box(x0 + u(0.1), y1 - u(0.62), x1 - u(0.1), y1 - u(0.26)))
+    c.shapes(_layer(ly, "pSD")).insert(db.Box(x0, y1 - u(0.75), x1, y1 - u(0.13)))
+    c.shapes(_layer(ly, "Metal1")).insert(db.Box(x0 + u(0.05), y1 - u(0.66), x1 - u(0.05), y1 - u(0.22)))
+    cont = _layer(ly, "Cont")
+    x = x0 + u(0.2)
+    while x + u(0.16) <= x1 - u(0.2):
+        c.shapes(cont).insert(db.Box(x, y1 - u(0.52), x + u(0.16), y1 - u(0.36)))
+        x += u(0.36)
+    c.shapes(prl).clear()
+    c.shapes(prl).insert(db.Box(x0, y1 - u(0.88), x1, pr.top))
+    return _save(ly, f"{as_name}__kit_tie_strip")
 
 
 def move_phase_track(gds: Path, topcell: str, phase: str = "PHI2", dy_um: float = 0.42) -> Path:
@@ -165,22 +228,95 @@ def chain_cut_clamp(netlist: Path, top: str, net: str = "x3") -> Path:
     raise ValueError(f"no box driving {net} in {netlist}")
 
 
-def move_lef_pin(lef_text: str, macro: str = "gr_crlbuf_p1", pin: str = "Y_N", dx_um: float = 0.5) -> str:
-    """Caught by the LEF-vs-layout check: the first RECT of one pin shifted by dx_um in x."""
+def move_lef_pin(lef_text: str, macro: str = "gr_crlbuf_p1", pin: str = "Y_N", dx_um: float = 0.5,
+                 every: bool = False, dy_um: float = 0.0) -> str:
+    """Caught by the LEF-vs-layout check: the first RECT of one pin (every RECT: every=True, caught
+    by the routing-grid check too when shifted by half a track pitch) shifted by dx_um in x (and dy_um in y)."""
     out, in_macro, in_pin, done = [], False, False, False
     for line in lef_text.splitlines():
         t = line.split()
-        if t[:2] == ["MACRO", macro]:
-            in_macro = True
+        if t[:1] == ["MACRO"]:
+            in_macro = t[1] == macro
         elif in_macro and t[:2] == ["PIN", pin]:
             in_pin = True
-        elif in_pin and t and t[0] == "RECT" and not done:
+        elif in_pin and t[:1] == ["END"] and len(t) > 1:
+            in_pin = False
+        elif in_pin and t and t[0] == "RECT" and (every or not done):
             x1, y1, x2, y2 = (float(v) for v in t[1:5])
-            line = line[:line.index("RECT")] + f"RECT {x1 + dx_um:.3f} {y1:.3f} {x2 + dx_um:.3f} {y2:.3f} ;"
+            line = line[:line.index("RECT")] + f"RECT {x1 + dx_um:.3f} {y1 + dy_um:.3f} {x2 + dx_um:.3f} {y2 + dy_um:.3f} ;"
             done = True
         out.append(line)
     if not done:
         raise ValueError(f"no pin {macro}.{pin} in the LEF")
+    return "\n".join(out) + "\n"
+
+
+def lef_pin_between_tracks(lef_text: str, macro: str = "gr_crlbuf_p1", pin: str = "A_N", tracks=None) -> str:
+    """Caught by the routing-grid check (lef.grid_report): every RECT of one pin replaced by a
+    0.1 um square that lies between two tracks in both directions (a quarter pitch past a track)."""
+    from . import lef
+    tracks = tracks or lef.tech_tracks()
+    px = min(p for d, p, _ in tracks.values() if d == "VERTICAL")
+    py = min(p for d, p, _ in tracks.values() if d == "HORIZONTAL")
+    out, in_macro, in_pin, done = [], False, False, False
+    for line in lef_text.splitlines():
+        t = line.split()
+        if t[:1] == ["MACRO"]:
+            in_macro = t[1] == macro
+        elif in_macro and t[:2] == ["PIN", pin]:
+            in_pin = True
+        elif in_pin and t[:1] == ["END"] and len(t) > 1:
+            in_pin = False
+        elif in_pin and t[:1] == ["RECT"]:
+            x1, y1 = (float(v) for v in t[1:3])
+            x = (x1 // px) * px + px / 4
+            y = (y1 // py) * py + py / 4
+            line = line[:line.index("RECT")] + f"RECT {x:.3f} {y:.3f} {x + 0.1:.3f} {y + 0.1:.3f} ;"
+            done = True
+        out.append(line)
+    if not done:
+        raise ValueError(f"no pin {macro}.{pin} in the LEF")
+    return "\n".join(out) + "\n"
+
+
+def remove_lef_cut(lef_text: str, macro: str = "gr_crlbuf_p3", layer: str = "Via3", k: int = 0) -> str:
+    """Caught by the LEF-vs-layout check: the k-th RECT on one cut layer of one macro (pin port or
+    OBS) deleted, as when a router is not told about a cell's via (issue 15)."""
+    out, in_macro, on_layer, seen, done = [], False, False, 0, False
+    for line in lef_text.splitlines():
+        t = line.split()
+        if t[:1] == ["MACRO"]:
+            in_macro = t[1] == macro
+        elif in_macro and t[:1] == ["LAYER"]:
+            on_layer = t[1] == layer
+        elif in_macro and t[:1] in (["END"], ["PIN"], ["OBS"]):
+            on_layer = False
+        elif in_macro and on_layer and t[:1] == ["RECT"] and not done:
+            if seen == k:
+                done = True
+                continue
+            seen += 1
+        out.append(line)
+    if not done:
+        raise ValueError(f"no {layer} shape {k} in {macro} in the LEF")
+    return "\n".join(out) + "\n"
+
+
+def liberty_drop_function(lib_text: str, cell: str = "gr_crlbuf_p1", pin: str = "Y_N") -> str:
+    """Caught by yosys read_liberty (no -lib): one output's function line deleted."""
+    out, in_cell, in_pin, done = [], False, False, False
+    for line in lib_text.splitlines():
+        s = line.strip()
+        if s.startswith("cell ("):
+            in_cell = s == f"cell ({cell}) {{"
+        elif in_cell and s.startswith("pin ("):
+            in_pin = s == f"pin ({pin}) {{"
+        elif in_cell and in_pin and s.startswith("function :") and not done:
+            done = True
+            continue
+        out.append(line)
+    if not done:
+        raise ValueError(f"no function on {cell}.{pin}")
     return "\n".join(out) + "\n"
 
 

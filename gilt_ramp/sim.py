@@ -27,7 +27,7 @@ from pathlib import Path
 
 from . import cells, checks, library
 from . import template as T
-from .env import REPO, build_dir, log, pdk_root, tool
+from .env import BUILD, REPO, build_dir, fresh_run_dir, log, pdk_root, tool
 
 CORNERS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
 TEMP_RANGE = (-40.0, 150.0)
@@ -239,17 +239,34 @@ def bench(name, netlist: Path, corner, temp, tm: Timing, vectors, folder: Path):
     return deck, out, steps, samples
 
 
-def run_ngspice(deck: Path):
+def run_ngspice(deck: Path, cpu=False, timeout=3600):
+    """Run ngspice on a deck in its folder; returns the wall seconds, or with cpu=True the CPU
+    seconds (user + system) of the ngspice process itself."""
     spiceinit(deck.parent)
     t = time.time()
-    r = subprocess.run([tool("ngspice"), "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
-                       timeout=3600)
-    (deck.parent / "ngspice.log").write_text(r.stdout + r.stderr)
-    if r.returncode != 0:
-        raise SimError(f"ngspice failed on {deck} (exit {r.returncode}); see {deck.parent}/ngspice.log")
-    if "simulation(s) aborted" in r.stdout + r.stderr:      # ngspice exits 0 after an aborted run
+    log_path = deck.parent / "ngspice.log"
+    with open(log_path, "w") as lf:
+        p = subprocess.Popen([tool("ngspice"), "-b", deck.name], cwd=deck.parent, stdout=lf,
+                             stderr=subprocess.STDOUT, text=True)
+        timer = threading.Timer(timeout, p.kill)           # as subprocess.run(timeout=...) did
+        timer.start()
+        try:
+            _, status, ru = os.wait4(p.pid, 0)
+        except BaseException:
+            p.kill()
+            p.wait()
+            raise
+        finally:
+            timer.cancel()
+        p.returncode = os.waitstatus_to_exitcode(status)
+    out = log_path.read_text()
+    if time.time() - t >= timeout:
+        raise SimError(f"ngspice ran over {timeout} s on {deck}; killed")
+    if p.returncode != 0:
+        raise SimError(f"ngspice failed on {deck} (exit {p.returncode}); see {deck.parent}/ngspice.log")
+    if "simulation(s) aborted" in out:      # ngspice exits 0 after an aborted run
         raise SimError(f"ngspice aborted the run of {deck} (e.g. timestep too small); see {deck.parent}/ngspice.log")
-    return time.time() - t
+    return ru.ru_utime + ru.ru_stime if cpu else time.time() - t
 
 
 def read_wave(path: Path):
@@ -354,7 +371,7 @@ def simulate_cell(name, corner="tt", temp=27, tm: Timing = None, netlist: Path =
         raise SimError(f"{name} has no logic to simulate (tap/fill: see the DC test)")
     tm = tm or Timing()
     netlist = netlist or pex_netlist(name)
-    folder = build_dir("sim", f"{name}_{corner}_{temp:g}{tag}")
+    folder = fresh_run_dir(BUILD / "sim" / f"{name}_{corner}_{temp:g}{tag}")
     vectors = list(itertools.product((0, 1), repeat=len(signal_names(name))))
     deck, wave, steps, samples = bench(name, netlist, corner, temp, tm, vectors, folder)
     secs = run_ngspice(deck)
@@ -409,7 +426,7 @@ def dc_test(name, corner="tt", temp=27, netlist: Path = None):
     netlist = netlist or pex_netlist(name)
     pins = subckt_pins(netlist, name)
     devs = [l for l in netlist.read_text().splitlines() if l[:1] in ("X", "M", "R", "D")]
-    folder = build_dir("sim", f"{name}_dc_{corner}_{temp:g}")
+    folder = fresh_run_dir(BUILD / "sim" / f"{name}_dc_{corner}_{temp:g}")
     lines = [f"* gilt-ramp DC test {name}", f".lib {pdk_root() / 'libs.tech/ngspice/models/cornerMOSlv.lib'} {CORNERS[corner]}",
              f".include {netlist}", f".temp {temp}"]
     for k, p in enumerate(pins):

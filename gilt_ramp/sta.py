@@ -1,6 +1,6 @@
 """OpenSTA on the CRL shift register with the four phases as clocks.
 
-    python -m gilt_ramp.sta [--stages N] [--ramp NS] [--spacing NS] [--corner tt|ss|ff] [--report]
+    python -m gilt_ramp.sta [--stages N] [--ramp NS] [--spacing NS] [--corner typ|slow|fast] [--report]
 
 The chain's netlist comes from gilt_ramp.chain.verilog (the same topology as its layout and
 schematic), the cells' timing from views/lib (gilt_ramp/liberty.py). The phases are clocks of
@@ -23,7 +23,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import chain, liberty
-from .env import REPO, SetupError, build_dir, log, tool
+from .env import BUILD, REPO, SetupError, build_dir, fresh_run_dir, log, tool
 from .sim import SimError
 
 CLOCKS = {"phi1": ("PHI1", 0.0), "phi2": ("PHI2", 0.25), "phi1b": ("PHI1B", 0.5), "phi2b": ("PHI2B", 0.75)}
@@ -55,16 +55,19 @@ def sdc(stages, t_ramp, spacing):
     return "\n".join(L) + "\n"
 
 
-def tcl(lib: Path, netlist: Path, top: str, sdc_path: Path, last: str):
+def tcl(lib: Path, netlist: Path, top: str, sdc_path: Path, last: str = None):
+    """last: the box that resets itself from its own output (a chain ending as in Younis-Knight
+    fig. 4), or None (a chain ending in the sink box: every RESET input is a phase-to-phase path)."""
     L = [f"read_liberty {lib}", f"read_verilog {netlist}", f"link_design {top}", f"read_sdc {sdc_path}",
-         "puts \"== checks\"", "check_setup -verbose",
-         # the end of the pipeline (Younis-Knight fig. 4): the last inverse box resets itself from its
-         # own output. That loop is no phase-to-phase path; it is reported on its own, then excluded.
-         'puts "== selfreset setup"',
-         f"report_checks -from [get_cells {last}] -to [get_pins {last}/R*] -path_delay max -format end",
-         'puts "== selfreset hold"',
-         f"report_checks -from [get_cells {last}] -to [get_pins {last}/R*] -path_delay min -format end",
-         f"set_false_path -from [get_cells {last}] -to [get_pins {last}/R*]"]
+         "puts \"== checks\"", "check_setup -verbose"]
+    if last:
+        # the last inverse box resets itself from its own output. That loop is no phase-to-phase
+        # path; it is reported on its own, then excluded.
+        L += ['puts "== selfreset setup"',
+              f"report_checks -from [get_cells {last}] -to [get_pins {last}/R*] -path_delay max -format end",
+              'puts "== selfreset hold"',
+              f"report_checks -from [get_cells {last}] -to [get_pins {last}/R*] -path_delay min -format end",
+              f"set_false_path -from [get_cells {last}] -to [get_pins {last}/R*]"]
     for a in CLOCKS:
         for b in CLOCKS:
             for kind in ("max", "min"):
@@ -104,7 +107,7 @@ def parse(text):
     return pairs, selfreset, warnings
 
 
-def run(stages=8, t_ramp=chain.DEFAULT_RAMP, spacing=None, corner="tt", lib: Path = None, tag=""):
+def run(stages=8, t_ramp=chain.DEFAULT_RAMP, spacing=None, corner="typ", lib: Path = None, tag=""):
     """Time the chain; returns (phase-to-phase pairs, the last box's self-reset checks, warnings, folder)."""
     spacing = 1.25 * t_ramp if spacing is None else spacing
     if t_ramp <= 0 or spacing <= 0:
@@ -113,13 +116,15 @@ def run(stages=8, t_ramp=chain.DEFAULT_RAMP, spacing=None, corner="tt", lib: Pat
     lib = Path(lib or c.path)
     if not lib.exists():
         raise SetupError(f"no Liberty file {lib} (run `make views`)")
-    folder = build_dir("sta", f"chain{stages}_{corner}_{t_ramp * 1e9:g}_{spacing * 1e9:g}{tag}")
+    folder = fresh_run_dir(BUILD / "sta" / f"chain{stages}_{corner}_{t_ramp * 1e9:g}_{spacing * 1e9:g}{tag}")
     top = f"gr_chain{stages}"
     netlist = chain.verilog(stages, folder / f"{top}.v")
     s = folder / "chain.sdc"
     s.write_text(sdc(stages, t_ramp, spacing))
     script = folder / "sta.tcl"
-    script.write_text(tcl(lib, netlist, top, s, chain.topology(stages)[-1].name))
+    boxes = chain.topology(stages)
+    selfreset_box = next((b.name for b in boxes if b.reset_in is not None and b.reset_in == b.out), None)
+    script.write_text(tcl(lib, netlist, top, s, selfreset_box))
     r = subprocess.run([tool("sta"), "-no_splash", "-exit", str(script)], capture_output=True, text=True,
                        cwd=folder, timeout=600)
     out = r.stdout + r.stderr
@@ -156,11 +161,15 @@ def report(results, path=REPORT):
                   f"{stages} stages, {corner}, ramp {t_ramp * 1e9:g} ns, phase spacing {spacing * 1e9:g} ns, "
                   f"period {P * 1e9:g} ns. Worst slack {worst:.3f} ns: "
                   f"{'every check met' if worst >= 0 else 'VIOLATED'}. OpenSTA warnings: {len(warnings)}.", "",
-                  table(pairs), "",
-                  f"The end of the pipeline: I{stages} resets itself from its own output (Younis-Knight fig. 4), "
-                  "so its RESET inputs fall with the phase that resets them; reported here and excluded from the "
-                  "phase-to-phase verdict: " + ", ".join(f"{p.kind} slack {p.slack_ns:.3f} ns" for p in selfreset)
-                  + ".", ""]
+                  table(pairs), ""]
+        if selfreset:
+            lines += [f"The end of the pipeline: I{stages} resets itself from its own output (Younis-Knight fig. 4), "
+                      "so its RESET inputs fall with the phase that resets them; reported here and excluded from the "
+                      "phase-to-phase verdict: " + ", ".join(f"{p.kind} slack {p.slack_ns:.3f} ns" for p in selfreset)
+                      + ".", ""]
+        else:
+            lines += [f"The end of the pipeline: I{stages} resets from the sink box S (gr_crlsink), so every "
+                      "RESET input is a phase-to-phase path and is in the table above.", ""]
     path.write_text("\n".join(lines))
     return path
 
@@ -169,10 +178,8 @@ def report(results, path=REPORT):
 # simulation) at every Liberty corner, and phases spaced too closely: each ramp starts before the
 # one before it has ended (spacing 0.6 ramp < setup + delay)
 TR = chain.DEFAULT_RAMP
-CASES = [("default timing, typical", 8, TR, 1.25 * TR, "tt"),
-         ("default timing, slow", 8, TR, 1.25 * TR, "ss"),
-         ("default timing, fast", 8, TR, 1.25 * TR, "ff"),
-         ("phases too close (spacing 0.6 ramp), typical", 8, TR, 0.6 * TR, "tt")]
+CASES = [(f"default timing, {c.tag}", 8, TR, 1.25 * TR, c.name) for c in liberty.CORNERS.values()] + \
+        [(f"phases too close (spacing 0.6 ramp), {liberty.CORNERS['typ'].tag}", 8, TR, 0.6 * TR, "typ")]
 
 
 def main(argv=None):
@@ -180,7 +187,7 @@ def main(argv=None):
     ap.add_argument("--stages", type=int, default=8)
     ap.add_argument("--ramp", type=float, default=None, help="phase ramp time, ns")
     ap.add_argument("--spacing", type=float, default=None, help="phase-to-phase offset (a quarter period), ns; default 1.25 ramp")
-    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--corner", default="typ", help="typ | slow | fast (liberty.CORNERS)")
     ap.add_argument("--report", action="store_true", help="run the standard cases, write reports/sta.md")
     a = ap.parse_args(argv)
     try:

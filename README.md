@@ -24,7 +24,7 @@ Other targets (all run independent jobs in parallel, `JOBS=n`, and print each st
 |---|---|
 | `make drc`, `make lvs` | the kit's DRC / both LVS tools on every cell, alone |
 | `make report`, `make docs` | rewrite `reports/cells.md`; rewrite `docs/template.md` from the template module |
-| `make views` | rewrite `views/lef/gilt_ramp.lef` from the cells' GDS and `views/lib/gilt_ramp_{tt_1p20V_27C,ss_1p20V_125C,ff_1p20V_m40C}.lib` from ngspice on the extracted cells (model: `docs/liberty.md`) |
+| `make views` | rewrite `views/lef/gilt_ramp.lef` from the cells' GDS (every metal and Via1..Via4 shape as pin port or OBS, antenna areas, CORE WELLTAP/SPACER) and `views/lib/gilt_ramp_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib` from ngspice on the extracted cells, at the kit's own corners (tt 1.20 V 25 C, ss 1.08 V 125 C, ff 1.32 V -40 C, phases at the corner's voltage; model: `docs/liberty.md`) |
 | `make sta` | OpenSTA on the 8-stage chain with the four phases as clocks, at every Liberty corner, and with phases spaced too closely (`reports/sta.md`) |
 | `make pex` | Magic C extraction of every cell (build/pex) |
 | `make sim` | extracted cells vs Verilog, tt and ss at -40/27/125 C, `reports/sim.md`; `make sim-150` at 150 C |
@@ -35,6 +35,9 @@ Other targets (all run independent jobs in parallel, `JOBS=n`, and print each st
 | `make driver` | the stepwise power-clock driver (issue 16, numbers in `docs/driver.md` from `gilt_ramp/driver_spec.py`): the Magic-extracted chain on the extracted switch cells and cmim tanks, energy tables (ideal sources, this driver, a one-step driver, the static register chain at the same bit rate; the driver's loss split) at -40/27/125 C, energy vs N and ramp time, settling from empty tanks, every stream; the sequencer through ORFS, kit DRC/LVS and ngspice; `reports/driver.md`, `build/pictures/driver.png` (`--quick` for fewer points); `make driver-150` at 150 C |
 | `make die` | the shuttle test die (1268 x 1268 um): 32 sg13g2_io pads (phases on `sg13g2_IOPadAnalog` `pad`), bond pads, the kit's seal ring, `gr_core` (shift register, energy chain, `gr_block`, ring oscillator, register chain, routed by `gilt_ramp.dieroute`); kit LVS of every block and of the core, pad connectivity check; `reports/die.md`, `docs/bringup.md`, `build/pictures/die.png` |
 | `make die-drc` | the kit's `run_drc.py --no_density` on the whole die, 8 to 11 min on 2 cores (`DIE_MP=n`); not in CI (time budget) |
+| `make unmet` | rewrite `reports/unmet.md` from `gilt_ramp/figures.py`, the one list of figures not yet reached (checked in CI, printed at the end of `make test`) |
+| `make release` | refuses (one line, non-zero exit) while `gilt_ramp/figures.py` lists an unmet figure |
+| `make xor-report` | every cell and near copies of kit cells scored against sg13g2_stdcell, `reports/xor.md` |
 | `make clean` | remove everything under build/ but the venv |
 
 
@@ -56,9 +59,9 @@ Other targets (all run independent jobs in parallel, `JOBS=n`, and print each st
     gilt-ramp driver [--steps N --ramp NS --corner C --temp T]   # the chain on the stepwise driver: energy table
     gilt-ramp driver-doc [--check]   # docs/driver.md from gilt_ramp/driver_spec.py
 
-    python -m gilt_ramp.liberty write [--corners tt ss ff] [--jobs N] [--out-dir D]   # characterise, write Liberty
+    python -m gilt_ramp.liberty write [--corners typ slow fast] [--jobs N] [--out-dir D [--cells ..]]   # characterise, write Liberty
     python -m gilt_ramp.liberty recheck [--corners ..] [--cells ..] [--lib-dir D]      # one arc a cell re-simulated
-    python -m gilt_ramp.sta [--stages N --ramp NS --spacing NS --corner C] [--report]  # OpenSTA on the chain
+    python -m gilt_ramp.sta [--stages N --ramp NS --spacing NS --corner typ|slow|fast] [--report]  # OpenSTA on the chain
 
 `drc`, `lvs`, `xor` and `template` take `--gds FILE` to check another file (e.g. a damaged copy).
 An unknown cell, corner or temperature, or a malformed bit-stream file, is one clear error (exit 2)
@@ -68,17 +71,23 @@ and nothing is simulated. Bit streams: `tests/cases/README.md`.
 
 | cell | what |
 |---|---|
-| `gr_crlbuf_p1..p4` | CRL dual-rail buffer: 8 pass gates (4 SET, 4 RESET) + 4 clamps, 20 devices |
-| `gr_crlinv_p1..p4` | CRL dual-rail inverter (Y = /A), 20 devices |
-| `gr_crlnand2_p1..p4` | CRL AND/NAND2 (paper fig. 1): S1-S8, R1-R8 + 4 clamps, 36 devices |
+| `gr_crlbuf_p1..p4` | CRL dual-rail buffer: 8 pass gates (4 SET, 4 RESET) + 4 clamps, 20 devices, 4.80 x 5.88 um |
+| `gr_crlinv_p1..p4` | CRL dual-rail inverter (Y = /A), 20 devices, 4.80 x 5.88 um |
+| `gr_crlbuf2_p1..p4`, `gr_crlinv2_p1..p4` | drive x2: every pass gate twice as wide (two columns), 36 devices |
+| `gr_crlnand2_p1..p4` | CRL AND/NAND2 (paper fig. 1): S1-S8, R1-R8 + 4 clamps, 36 devices, 7.20 x 5.88 um |
+| `gr_crlsink_p1..p4` | pipeline end (sink box): SET network, clamps, phase-gated clears; ends every chain |
 | `gr_tap` | substrate and n-well ties |
 | `gr_drvsw1` | the stepwise driver's switch: a transmission gate (NMOS 2 x 0.5 um, PMOS 2 x 1.0 um) between A and B, on the template row, no phase tied |
 | `gr_fill1`, `gr_fill2` | fill |
 
+Second generation (compact, `gilt_ramp/compact.py`): each gate column serves two devices (the
+TOP network's in the inner strips, the BOT network's in the outer strips, one poly column a half),
+pass gates sharing a rail share diffusion; the layout is stated in `docs/template.md`.
+
 Conventions stated once: extracted devices are simulated with `pre_layout=0` (Magic's netlist
-carries the parasitics); the phases run on Metal5 (template); each signal pin is a Metal4 riser
-from a Metal3 pad, down for n wires and up for p wires, so blocks route in channels above and
-below a row.
+carries the parasitics); the phases run on Metal5 (template); signal pins are Metal2 (gate pads
+by the row edges, output bars in the middle band), each with a stated Metal3 access column to the
+row edge, down for n wires and up for p wires.
 
 A signal `X` is four wires: `X_N`, `X_P` (true, driving n and p gates) and `XB_N`, `XB_P`
 (complement); `RX_*` are the RESET copies. The suffix `pK` names the phase pair the cell's top/bottom
@@ -92,7 +101,10 @@ rails are tied to (see `docs/template.md`). Every CRL cell carries its own ties 
     cells/<family>/              one folder a cell family: <family>.py (generator), <family>.cdl
                                  (hand-written schematic, never derived from layout), gr_*.v (Verilog
                                  model); cells/common/ shared Verilog; gilt_ramp/cells/ the registry
-    gilt_ramp/checks.py          kit DRC, kit LVS, netgen, XOR, device-free check
+    gilt_ramp/checks.py          kit DRC, kit LVS, netgen, device-free check; each tool run in a fresh
+                                 folder (env.fresh_run_dir), its verdict read from that run only
+    gilt_ramp/xor.py             XOR against sg13g2_stdcell that sees near copies (8 orientations, aligned)
+    gilt_ramp/figures.py         the one list of unmet figures; reports/unmet.md generated from it
     gilt_ramp/template_check.py  every cell against the template
     gilt_ramp/mutate.py          damaged copies (layout, LEF, extracted netlists) for the tests
     gilt_ramp/sim.py             ngspice benches on Magic-extracted cells, Verilog (Icarus) comparison
@@ -114,7 +126,8 @@ rails are tied to (see `docs/template.md`). Every CRL cell carries its own ties 
     gilt_ramp/liberty.py         Liberty from the bench's measurements; the arc re-simulation check
     gilt_ramp/sta.py             OpenSTA on the chain (netlist from chain.py's topology), phases as clocks
     views/lef/gilt_ramp.lef      committed; `make clean && make` reproduces it byte for byte
-    views/lib/*.lib              committed, likewise (tt 27 C, ss 125 C, ff -40 C, all at 1.2 V)
+    views/lib/*.lib              committed, likewise; the kit's corners typ_1p20V_25C, slow_1p08V_125C,
+                                 fast_1p32V_m40C (as sg13g2_stdcell), phases at the corner's voltage
     docs/liberty.md              what each Liberty table means on a ramped supply, and what it cannot say
     docs/template.md             generated from template.py, checked in CI
     reports/cells.md             one row a cell (make report)
