@@ -54,6 +54,10 @@ def test_antenna_data_on_every_signal_pin():
             if pin in lef.POWER:
                 continue
             a = mac["antenna"].get(pin, {})
+            if name.startswith("gr_drvsw") and pin in ("A", "B", "EN_N", "EN_P"):   # driver switch: A, B on
+                kind = "gate" if pin.startswith("EN_") else "diff"                      # diffusion, EN_* gates
+                assert a.get(kind, 0) > 0, f"{name}.{pin}: no ANTENNA{kind.upper()}AREA"
+                continue
             if pin.startswith("Y"):
                 assert a.get("diff", 0) > 0, f"{name}.{pin}: output without ANTENNADIFFAREA"
             elif pin.startswith(("A", "B", "RA", "RB")):
