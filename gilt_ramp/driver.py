@@ -26,15 +26,14 @@ from . import template as T
 from .env import REPO, build_dir, log, pdk_root
 
 EDGE = 0.1e-9                 # rise/fall of an enable (a sequencer output)
-# ngspice options, by run (each found on this machine to be the one that runs through):
-#  * stepwise runs from preset tanks and their ideal-source twin: none beyond the chain's own;
-#  * the one-step driver: rshunt=1e12 (1 TOhm from every node to ground, a few pA a node): without
-#    it ngspice stalls ("timestep too small") on a line switched at once to a rail;
-#  * runs from empty tanks: chgtol=1e-16 (100x tighter than ngspice's default), else it stalls on a
-#    tank node; slow (about 2x).
-OPTIONS = ""
-ONE_STEP_OPTIONS = "rshunt=1e12"
-START_OPTIONS = "chgtol=1e-16"
+# ngspice options (found on this machine to be what runs through): chgtol=1e-16, a charge tolerance
+# 100x tighter than ngspice's default, for every driver run and its ideal-source twin: without it
+# ngspice stalls ("timestep too small ... tk1") on a tank node, from preset tanks too; it costs about
+# 2x the run time. The one-step driver adds rshunt=1e12 (1 TOhm a node to ground, a few pA): without
+# it ngspice stalls on a line switched at once to a rail.
+OPTIONS = "chgtol=1e-16"
+ONE_STEP_OPTIONS = "chgtol=1e-16 rshunt=1e12"
+START_OPTIONS = OPTIONS
 WINDOW = 2                    # periods in the energy window
 
 
