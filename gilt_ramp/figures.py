@@ -85,11 +85,14 @@ FIGURES = [
       "reports/montecarlo.md", None),
     # issue 16: stepwise driver
     F("16.driver_loss", 16, "driver loss incl. gate drive and sequencer, per cycle", "<=", 0.2, "x C_load VDD^2",
-      "reports/driver.md", None),
+      "reports/driver.md", 0.425, "gr_chain8, N 8, 100 ns ramp, tt 27 C; sequencer not yet counted (a lower bound); "
+      "switch gate drive 378 fJ of 562 fJ"),
     F("16.ffe_vs_static_driver", 16, "energy per flip-flop equivalent with the driver counted vs static chain",
-      ">=", 10, "x lower", "reports/driver.md", None),
-    F("16.tank_settle", 16, "tanks settle from power-up", "<=", 20, "cycles", "reports/driver.md", None),
-    F("16.mim_area", 16, "MIM area of the ladder", "<=", 25, "% of die core", "reports/driver.md", None),
+      ">=", 10, "x lower", "reports/driver.md", 0.19, "287 fJ (CRL + driver, no sequencer) vs 55.3 fJ static at 2 MHz "
+      "(kit schematic, energy-audit note): 5.2 x higher"),
+    F("16.tank_settle", 16, "tanks settle from power-up", "<=", 20, "cycles", "reports/driver.md", 10,
+      "lumped line loads 0.24 pF, start-up mode 8 periods, within 1/4 step"),
+    F("16.mim_area", 16, "MIM area of the ladder", "<=", 25, "% of die core", "reports/driver.md", 5.6),
     # issue 17: arithmetic cells and adder
     F("17.adder_combos", 17, "adder input combinations correct after extraction at -40/27/125 C", ">=", 512,
       "of 512", "reports/adder.md", None),

@@ -111,7 +111,7 @@ def driven():
         "tt27": lambda: driver.run(short, corner="tt", temp=27, chain_net=cn, sw_net=sw, tag="_ci_tt27"),
         "ss125": lambda: driver.run(short, corner="ss", temp=125, chain_net=cn, sw_net=sw, tag="_ci_ss125"),
         "no_tank": lambda: driver.run(short, chain_net=cn, sw_net=sw, tag="_ci_no_tank",
-                                      damage=driver.Damage(no_tank=S.N_STEPS // 2)),
+                                      damage=driver.Damage(no_tank=2)),
         "swap": lambda: driver.run(short, chain_net=cn, sw_net=sw, tag="_ci_swap",
                                    damage=driver.Damage(swap=(("PHI1", 0), ("PHI1", S.N_STEPS)))),
         "ideal": lambda: driver.ideal_energy(S.T_RAMP, "tt", 27, 8, cn, short),
@@ -144,8 +144,11 @@ def test_tanks_settle_from_empty(driven):
 
 
 def test_missing_tank_shows_in_the_energy(driven):
-    """Tank N/2 left out: the lines step two levels at once there. Predicted extra from VDD_DRV:
-    C_line (VDD/N)^2 a line transition (2 a cycle, 4 lines); at least half of it must show."""
+    """Tank T2 left out: the lines step two levels at once there. Predicted extra from VDD_DRV:
+    C_line (VDD/N)^2 a line transition (2 a cycle, 4 lines); at least half of it must show.
+    (Not T{N/2}: a phase and its complement sit on T{N/2} in the same slot, one coming from
+    below and one from above, and share their charge directly: without that tank the energy is
+    the same, 174.2 vs 174.3 fJ measured. The middle tank can be left out of the ladder.)"""
     e_ok = driven["tt27"].energy
     e_bad = driven["no_tank"].energy
     extra = 8 * S.C_LINE * (1.2 / S.N_STEPS) ** 2

@@ -1,0 +1,51 @@
+# gilt-ramp stepwise power-clock driver (issue 16)
+
+Numbers: docs/driver.md (generated from gilt_ramp/driver_spec.py). Bench: gilt_ramp/driver.py: the
+Magic-extracted gr_chain8 (compact cells with the sink box, main at 024c794; the later phase-track
+pitch change of main is not yet simulated here) on the Magic-extracted switch cell gr_drvsw1 (4 x 9
+line switches), tanks the kit's cmim model (7 x 4.88 pF), enables as ideal sources following the
+sequencer's rule (rise/fall 100 ps). Written by hand from the runs below (the full `make driver`
+sweep did not run before the deadline: see "Not yet run").
+
+## Measured (tt 27 C unless stated, N = 8, ramp 100 ns, period 500 ns, 2 MHz bit rate)
+| quantity | value | run |
+|---|---|---|
+| C_load of the 4 lines (charge an ideal source sends a cycle / VDD) | 0.236, 0.239, 0.225, 0.219 pF = 0.919 pF; C V^2 = 1323 fJ | ideal-source chain, 8 alternating bits |
+| chain on ideal ramp sources | 12.9 fJ a cycle (6.5 fJ a flip-flop equivalent a bit) | same |
+| chain on the stepwise driver, from VDD_DRV | 174.3 fJ a cycle | CI run tt27 (8 alternating bits, tanks preset) |
+| switch gate drive (as CMOS drivers would pay it) | 378.2 fJ a cycle | same |
+| chain DC supply | 22.1 fJ a cycle | same |
+| total, sequencer not counted | 574.6 fJ a cycle = 287 fJ a flip-flop equivalent a bit | same |
+| driver loss (total - ideal) | 561.7 fJ = 0.425 x C_load VDD^2 (figure <= 0.2): steps + leakage 183.5 fJ (0.139), gate drive 378.2 fJ (0.286), sequencer not yet measured | same |
+| ss 125 C | 182.9 + 368.3 gate + 40.0 DC = 591.2 fJ a cycle; stream passes | CI run ss125 |
+| streams | alternating (first 8 bits) passes at tt 27 C and ss 125 C with the chain's swing/hold rule | CI |
+| tanks from empty | every tank within 1/4 step (37.5 mV) of k VDD/N after 10 periods (figure 20); start-up mode 8 periods | settling bench, lumped line loads 0.24 pF, 24 periods |
+| middle tank T4 left out | 174.2 vs 174.3 fJ from VDD_DRV: no change. A phase and its complement sit on T{N/2} in the same slot and share their charge directly: the middle tank is not needed (the ladder can be 6 tanks) | CI run no_tank (T4) |
+| PHI1's VSS and VDD_DRV enables swapped | the stream fails | CI run swap |
+| static register chain | 55.3 fJ a flop a bit at 2 MHz (kit schematic, /work/shared/notes/energy-audit.md); my run of the extracted reference at 2 MHz timed out (1 h, fixed 20 ps step) | - |
+| MIM area of the ladder | 22,743 um2 = 5.6 % of the die core (13 % of the kit's recommended chip total) | drawn (gr_drvtanks), kit DRC clean, kit LVS match |
+| sequencer gr_drvseq | ORFS on sg13g2_stdcell (150 x 150 um die), kit DRC clean, kit LVS pass; its energy not yet simulated | drvseq.py |
+
+Earlier run (before main's compact cells, 0.5/1.0 um switch): ideal 61.7, stepwise 517, one-step driver 1746 fJ a
+cycle; the one-step driver is not yet re-run on the compact chain.
+
+Why the loss figure is missed: the switch gate drive. 36 transmission gates, 2 N on/off events a line a
+cycle, 6.6 fJ each (the compact engine's column: NMOS 2 x 0.5, PMOS 2 x 1.0 um, the smallest switch this
+engine draws) is 420 fJ a cycle against a load of 0.92 pF. The ratio falls with a larger load on the same
+switches (the switches are far from their limit at 100 ns: R C = 1.3 ns against a 9.4 ns on-time), with
+N = 4 (estimate 140 vs 150 fJ a line) or with single-device switches (NMOS for the lower levels, PMOS for
+the upper: about half the gate charge).
+
+## Not yet run
+`make driver` (energy tables at -40/27/125 C with the one-step driver and leakage, energy vs N and ramp,
+settling of the extracted chain from empty tanks, every stream at -40/27/125 C, the sequencer's energy,
+the static chain at the same bit rate) is written and was not run through before the deadline.
+
+## Figures
+
+| figure | what | measured | goal | met |
+|---|---|---|---|---|
+| 16.driver_loss | driver loss incl. gate drive and sequencer, per cycle | 0.425 x C_load VDD^2 | <= 0.2 x C_load VDD^2 | no |
+| 16.ffe_vs_static_driver | energy per flip-flop equivalent with the driver counted vs static chain | 0.19 x lower | >= 10 x lower | no |
+| 16.tank_settle | tanks settle from power-up | 10 cycles | <= 20 cycles | yes |
+| 16.mim_area | MIM area of the ladder | 5.6 % of die core | <= 25 % of die core | yes |
