@@ -17,7 +17,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from . import cells, library
+from . import cells, library, sim
 from . import template as T
 from .env import REPO, build_dir
 from .layout import u
@@ -261,19 +261,15 @@ def _x0_pwl(bits, tr, P, vdd, active_high):
 DEFAULT_RAMP = 10e-9   # the chain holds every idle wire within 5 % from here up (see reports/chain.md)
 
 
-def simulate(bits, corner="tt", temp=27, stages=8, t_ramp=DEFAULT_RAMP, netlist=None, tag="", plot=False):
-    import numpy as np
-    from . import sim
-    temp = sim.check_corner_temp(corner, temp)
-    netlist = netlist or extract(stages)
+def bench(bits, stages, t_ramp, netlist, model_lines, temp):
+    """The chain bench without analysis: (deck lines, vectors to save, t_stop, step, period).
+    model_lines: the .lib/.include lines of the device models (a corner, or a Monte Carlo section)."""
     name = f"gr_chain{stages}"
     pins = sim.subckt_pins(netlist, name)
     th = t_ramp / 4
     P = 4 * (t_ramp + th)
     vdd = T.VDD
-    folder = build_dir("sim", f"chain{stages}_{corner}_{temp:g}_{t_ramp * 1e9:g}ns{tag}")
-    lines = [f"* gilt-ramp chain bench: {stages} stages, {corner}, {temp} C, ramp {t_ramp}",
-             f".lib {sim.pdk_root() / 'libs.tech/ngspice/models/cornerMOSlv.lib'} {sim.CORNERS[corner]}",
+    lines = [f"* gilt-ramp chain bench: {stages} stages, {temp} C, ramp {t_ramp}", *model_lines,
              f".include {netlist}", f".temp {temp}", ".option method=gear reltol=1e-4",
              f"VVDD VDD 0 {vdd}", "VVSS VSS 0 0"]
     pw = P / 2 - t_ramp
@@ -293,22 +289,44 @@ def simulate(bits, corner="tt", temp=27, stages=8, t_ramp=DEFAULT_RAMP, netlist=
             ic += [f"v({pre}{net}_n)=0", f"v({pre}{net}_bn)=0", f"v({pre}{net}_p)={vdd}", f"v({pre}{net}_bp)={vdd}"]
     lines.append(".ic " + " ".join(ic))
     t_stop = P + len(bits) * P + (stages - 1) * P / 4 + P
-    out = folder / "wave.txt"
     xo = f"x{stages}"
     inner = [f"v(xchain.{net}_{w})" for j in range(1, stages + 1) for net in (f"x{j}", f"y{j}") for w in WIRES
              if net != xo]
     save = [f"v({xo}_{w})" for w in WIRES] + ["v(phi1)", "v(phi2)", "v(phi1b)", "v(phi2b)", "v(x0_n)", "v(x0_bn)"] + \
            [f"i(v{p})" for p in ("phi1", "phi2", "phi1b", "phi2b", "vdd")] + inner
-    lines += [f".tran {t_ramp / 25:.4e} {t_stop:.5e}",
+    return lines, save, t_stop, t_ramp / 25, P
+
+
+def simulate(bits, corner="tt", temp=27, stages=8, t_ramp=DEFAULT_RAMP, netlist=None, tag="", plot=False):
+    temp = sim.check_corner_temp(corner, temp)
+    netlist = netlist or extract(stages)
+    folder = build_dir("sim", f"chain{stages}_{corner}_{temp:g}_{t_ramp * 1e9:g}ns{tag}")
+    models = [f".lib {sim.pdk_root() / 'libs.tech/ngspice/models/cornerMOSlv.lib'} {sim.CORNERS[corner]}"]
+    lines, save, t_stop, step, P = bench(bits, stages, t_ramp, netlist, models, temp)
+    out = folder / "wave.txt"
+    if out.exists():
+        out.unlink()                  # read only this run's waveform
+    lines += [f".tran {step:.4e} {t_stop:.5e}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {out} {' '.join(save)}",
               "quit", ".endc", ".end"]
     deck = folder / "chain.cir"
     deck.write_text("\n".join(lines) + "\n")
     secs = sim.run_ngspice(deck)
-    w = sim.read_wave(out)
+    run = evaluate(bits, sim.read_wave(out), corner, temp, stages, t_ramp, secs)
+    if plot:
+        run.png = plot_run(run, folder / "chain.png")
+    return run
+
+
+def evaluate(bits, w, corner, temp, stages, t_ramp, secs=0.0):
+    """Judge one waveform of the bench: the output stream and the swing/hold rule."""
+    import numpy as np
     t = w["time"]
-    outs, volts = [], []
     th = t_ramp / 4
+    P = 4 * (t_ramp + th)
+    vdd = T.VDD
+    xo = f"x{stages}"
+    outs, volts = [], []
     band = sim.SWING * vdd
     for k in range(len(bits)):
         ts = P + k * P + (stages - 1) * P / 4 + P / 2 - th * 0.1
@@ -321,8 +339,6 @@ def simulate(bits, corner="tt", temp=27, stages=8, t_ramp=DEFAULT_RAMP, netlist=
         volts.append(v)
     run = ChainRun(list(bits), outs, volts, corner, temp, stages, t_ramp, P, secs, w)
     run.hold = hold_violations(run, w, t, th)
-    if plot:
-        run.png = plot_run(run, folder / "chain.png")
     return run
 
 
@@ -331,9 +347,14 @@ def hold_violations(run, w, t, th):
     it does not drive must stay within 5 % of VDD of rest on the side of their gates' threshold
     (n wire <= 5 %, p wire >= 95 %: an idle gate stays off), and the two it drives must end within
     5 % of their rail. The chain output x_N is judged the same way by the sampler."""
-    import numpy as np
-    vdd, band, P, tr = T.VDD, 0.05 * T.VDD, run.period, run.t_ramp
-    bad = []
+    return [(box, k, wire, v) for box, k, wire, v, margin in hold_margins(run, w, t, th) if margin < 0]
+
+
+def hold_margins(run, w, t, th):
+    """The rule of hold_violations() as margins: (box, bit index, wire, volts, margin in V) for every
+    wire judged; margin = distance from the 5 % limit (negative: broken)."""
+    vdd, band, P, tr = T.VDD, sim.SWING * T.VDD, run.period, run.t_ramp
+    out = []
     for j in range(1, run.stages + 1):
         for box, net, lag in ((f"F{j}", f"x{j}", j - 1), (f"I{j}", f"y{j}", j)):
             key = (lambda x: f"v({net}_{x})") if net == f"x{run.stages}" else (lambda x: f"v(xchain.{net}_{x})")
@@ -345,17 +366,13 @@ def hold_violations(run, w, t, th):
                 if not m.any():
                     continue
                 idle_n, idle_p, drv_n, drv_p = (("bn", "bp", "n", "p") if b else ("n", "p", "bn", "bp"))
-                vn, vp = w[key(idle_n)][m], w[key(idle_p)][m]
-                if vn.max() > band:
-                    bad.append((box, k, f"{net}_{idle_n} (idle)", float(vn.max())))
-                if vp.min() < vdd - band:
-                    bad.append((box, k, f"{net}_{idle_p} (idle)", float(vp.min())))
-                en, ep = w[key(drv_n)][m][-1], w[key(drv_p)][m][-1]
-                if en < vdd - band:
-                    bad.append((box, k, f"{net}_{drv_n} (driven)", float(en)))
-                if ep > band:
-                    bad.append((box, k, f"{net}_{drv_p} (driven)", float(ep)))
-    return bad
+                vn, vp = float(w[key(idle_n)][m].max()), float(w[key(idle_p)][m].min())
+                out.append((box, k, f"{net}_{idle_n} (idle)", vn, band - vn))
+                out.append((box, k, f"{net}_{idle_p} (idle)", vp, vp - (vdd - band)))
+                en, ep = float(w[key(drv_n)][m][-1]), float(w[key(drv_p)][m][-1])
+                out.append((box, k, f"{net}_{drv_n} (driven)", en, en - (vdd - band)))
+                out.append((box, k, f"{net}_{drv_p} (driven)", ep, band - ep))
+    return out
 
 
 def plot_run(run: ChainRun, path):
