@@ -6,7 +6,7 @@ VPY    := $(VENV)/bin/python
 GR     := $(VENV)/bin/gilt-ramp
 JOBS   ?= $(shell nproc)
 
-.PHONY: all venv cells drc lvs check report docs test pex sim sim-150 chain chain-150 energy reference reference-sweep views sta block die die-drc clean
+.PHONY: all venv cells drc lvs check report docs test pex sim sim-150 chain chain-150 energy reference reference-sweep views sta block die die-drc montecarlo antenna clean
 
 all: cells views block die
 	@echo "== make: cells in build/gds, LEF in views/lef, Liberty in views/lib, block and die in build/block, build/die, pictures in build/pictures"
@@ -102,6 +102,10 @@ die-drc: venv
 	@echo "== die-drc: kit run_drc.py --no_density on the whole die (DIE_MP processes, default min(3, cores))"
 	$(VPY) -m gilt_ramp.die drc $(if $(DIE_MP),--mp $(DIE_MP),)
 	$(VPY) -m gilt_ramp.die report
+
+montecarlo: venv
+	@echo "== montecarlo: extracted chain, kit statistical + mismatch models, 200 samples at tt/27 C and ss/125 C (reports/montecarlo.md, build/pictures/montecarlo.png)"
+	$(VPY) -m gilt_ramp.montecarlo --samples 200 --plan tt:27 ss:125 --report --jobs $(JOBS)
 
 clean:
 	@echo "== clean: everything under build/ but the venv"

@@ -6,6 +6,8 @@ on rows of the library's own site, with the phases brought to the rows as the te
 
   python -m gilt_ramp.block build [--force]   ORFS run (cached in build/block/orfs)
   python -m gilt_ramp.block drc               kit DRC (run_drc.py --no_density) of 6_final.gds
+  python -m gilt_ramp.block antenna           kit antenna deck (run_drc.py --antenna_only) of 6_final.gds
+                                              (also run by drc and all)
   python -m gilt_ramp.block lvs               kit KLayout LVS, "PASS (netlists match)"
   python -m gilt_ramp.block report            reports/block.md, build/pictures/gr_block.png
   python -m gilt_ramp.block all               every step above, in order (with one m3-probe seed)
@@ -277,6 +279,44 @@ def drc(mp: int = None) -> dict:
     progress(f"[drc] {'CLEAN (0 violations)' if res.ok else 'VIOLATIONS: ' + res.detail}")
     _save("drc.json", out)
     return out
+
+
+def antenna() -> dict:
+    """The kit's antenna deck (run_drc.py --antenna_only) on the routed block."""
+    gds, top = final_gds()
+    with Step("antenna", "kit run_drc.py --antenna_only") as st:
+        res = checks.antenna(gds, root() / "antenna", topcell=top)
+    out = {"ok": res.ok, "detail": res.detail, "counts": res.counts, "seconds": round(st.seconds, 1),
+           "markers": [(r, [round(v, 3) for v in (b.left, b.bottom, b.right, b.top)], c) for r, b, c in res.items[:50]],
+           "orfs": orfs_antenna()}
+    progress(f"[antenna] {'CLEAN (0 violations)' if res.ok else 'VIOLATIONS: ' + res.detail}; ORFS: {out['orfs']}")
+    _save("antenna.json", out)
+    return out
+
+
+def input_ports() -> list:
+    """The block's signal inputs (the phases aside), read from its Verilog."""
+    import re
+    text = (FLOW / f"{TOP}.v").read_text()
+    ports = []
+    for decl in re.findall(r"^\s*input\s+wire\s+([^;]*?)\s*,?\s*$", text, re.M):
+        ports += [p.strip() for p in decl.split(",") if p.strip()]
+    return [p for p in ports if p not in T.PHASES]
+
+
+def orfs_antenna() -> dict:
+    """What ORFS's antenna repair did: check_antennas' verdict after global routing
+    (reports/.../grt_antennas.log) and the diodes in the final netlist."""
+    import re
+    rep = work_home() / "reports" / orfs.PLATFORM / TOP / "base" / "grt_antennas.log"
+    text = rep.read_text(errors="replace") if rep.exists() else ""
+    m = re.search(r"Found (\d+) net violations", text)
+    diodes = 0
+    f = results() / "6_final.v"
+    if f.exists():
+        diodes = len(re.findall(r"^\s*sg13g2_antenna\w*\s", f.read_text(), re.M))
+    return {"grt_report": str(rep) if rep.exists() else None,
+            "grt_net_violations": int(m.group(1)) if m else None, "diodes": diodes}
 
 
 def kit_cdl() -> Path:
@@ -645,7 +685,7 @@ def report() -> Path:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m gilt_ramp.block", description=__doc__.split("\n\n")[0])
     sub = ap.add_subparsers(dest="cmd", required=True)
-    for name in ("build", "drc", "lvs", "report", "all"):
+    for name in ("build", "drc", "antenna", "lvs", "report", "all"):
         p = sub.add_parser(name)
         if name in ("build", "all"):
             p.add_argument("--force", action="store_true", help="rerun ORFS even if up to date")
@@ -667,6 +707,9 @@ def main(argv=None) -> int:
             build()
         if args.cmd in ("drc", "all"):
             ok &= drc()["ok"]
+            ok &= antenna()["ok"]
+        if args.cmd == "antenna":
+            ok &= antenna()["ok"]
         if args.cmd in ("lvs", "all"):
             ok &= lvs()["ok"]
         if args.cmd == "all":

@@ -4,6 +4,7 @@
 * lvs_klayout(gds,cdl): the kit's run_lvs.py (deep); pass only on "PASS (netlists match)"
 * lvs_netgen(gds,cdl) : Magic ngspice(lvs) extraction + netgen with the kit's setup;
                         pass only on "match uniquely" without "Property errors"
+* antenna(gds)        : the kit's antenna deck (run_drc.py --antenna_only); result = rule -> count
 * devicefree(gds)     : tap/fill cells: the kit's deck extracts no device, and every label is
                         on a net of its own (no two pins shorted)
 * xor_kit(gds)        : no cell equal to a sg13g2_stdcell cell on Activ, GatPoly, Metal1
@@ -81,6 +82,54 @@ def drc(gds: Path, run_dir: Path, topcell: str = None, mp: int = 1) -> Result:
     ok = not counts and r.returncode == 0
     detail = "clean" if ok else ", ".join(f"{k}: {v}" for k, v in sorted(counts.items())) or f"exit {r.returncode}"
     return Result(ok, detail, counts, items)
+
+
+def antenna(gds: Path, run_dir: Path, topcell: str = None) -> Result:
+    """The kit's antenna deck (run_drc.py --antenna_only: rule_decks/antenna.drc, rules Ant.a .. Ant.i)
+    in a fresh run folder; result = rule -> count, items as drc()."""
+    import shutil
+    import time
+    if run_dir.exists():
+        shutil.rmtree(run_dir)           # read only this run's report
+    run_dir.mkdir(parents=True)
+    script = pdk_root() / "libs.tech/klayout/tech/drc/run_drc.py"
+    cmd = [kit_python(), str(script), f"--path={gds}", "--antenna_only", f"--run_dir={run_dir}", "--density_thr=1"]
+    if topcell:
+        cmd.append(f"--topcell={topcell}")
+    t = time.time()
+    r = _run(cmd)
+    secs = time.time() - t
+    (run_dir / "run_drc.log").write_text(r.stdout + r.stderr)
+    dbs = sorted(run_dir.glob("*_antenna.lyrdb"))
+    if not dbs:
+        return Result(False, f"run_drc.py --antenna_only wrote no report (exit {r.returncode}); see {run_dir}/run_drc.log",
+                      seconds=secs)
+    counts, items = _read_rdb(dbs)
+    ok = not counts and r.returncode == 0
+    detail = "clean" if ok else ", ".join(f"{k}: {v}" for k, v in sorted(counts.items())) or f"exit {r.returncode}"
+    return Result(ok, detail, counts, items, secs)
+
+
+def _read_rdb(dbs):
+    counts, items = {}, []
+    for f in dbs:
+        rep = rdb.ReportDatabase("")
+        rep.load(str(f))
+        for it in rep.each_item():
+            name = rep.category_by_id(it.category_id()).name()
+            counts[name] = counts.get(name, 0) + 1
+            box = db.DBox()
+            for v in it.each_value():
+                if v.is_polygon():
+                    box += v.polygon().bbox()
+                elif v.is_edge_pair():
+                    box += v.edge_pair().bbox()
+                elif v.is_box():
+                    box += v.box()
+                elif v.is_edge():
+                    box += v.edge().bbox()
+            items.append((name, box, rep.cell_by_id(it.cell_id()).name()))
+    return counts, items
 
 
 # ------------------------------------------------------------------------------------ LVS

@@ -243,3 +243,69 @@ def cut_inner_node_layout(gds: Path, topcell: str, net: str = "M1", gap_um: floa
     c.shapes(li).clear()
     c.shapes(li).insert(r)
     return _save(ly, f"{topcell}__cut_{net}")
+
+
+MISMATCH_SCALE = 10.0
+
+
+def scale_mismatch(section_text: str, factor: float = MISMATCH_SCALE) -> str:
+    """Caught by the Monte Carlo check (tests/test_montecarlo.py), test-only: a copy of a Monte Carlo
+    model section (montecarlo.section) whose local-mismatch sigmas (every *_mm parameter of the kit's
+    sg13g2_moslv_mismatch.lib, read where it lies) are multiplied by factor."""
+    pat = re.compile(r"^(\s*\.include\s+)(\S*sg13g2_moslv_mismatch\.lib)\s*$", re.M | re.I)
+    m = pat.search(section_text)
+    if not m:
+        raise ValueError("the section includes no sg13g2_moslv_mismatch.lib")
+    params = []
+    for line in Path(m.group(2)).read_text().splitlines():
+        p = re.match(r"\s*\.param\s+(\w+_mm)\s*=\s*([0-9.eE+-]+)\s*$", line)
+        if p:
+            params.append(f".param {p.group(1)} = {float(p.group(2)) * factor:.6g}")
+    if not params:
+        raise ValueError(f"no *_mm parameter in {m.group(2)}")
+    return section_text[:m.start()] + "\n".join(params) + section_text[m.end():]
+
+
+def antenna_plate(gds: Path, topcell: str, pins=None, plate_um=(4.0, 100.0)) -> Path:
+    """Caught by the kit's antenna deck (checks.antenna, Ant.b): a long metal plate (plate_um =
+    width, length) hung on a gate input. The net of an input pin is found from its label (no
+    internal geometry assumed): the first pin whose net reaches no source/drain diffusion, and a
+    shape of that net from which a straight strip on the same metal leaves the layout's extent
+    without coming within 0.3 um of another net; the plate lies beyond the extent."""
+    from . import checks
+    l2n, regs = checks.connectivity(gds, topcell)
+    ly = l2n._layout
+    top = ly.cell(topcell)
+    ext = top.bbox()
+    circ = next(c for c in l2n.netlist().each_circuit() if c.name == topcell)
+    nets = {}
+    for net in circ.each_net():
+        for name in (net.name or "").split(","):
+            if name:
+                nets[name] = net
+    pins = pins or [p for p in ("A_N", "A_P", "AB_N", "AB_P", "RA_N", "RA_P", "RAB_N", "RAB_P", "A", "B")
+                    if p in nets]
+    sep, w, length = 300, int(round(plate_um[0] * 1000)), int(round(plate_um[1] * 1000))
+    for pin in pins:
+        net = nets.get(pin)
+        if net is None or not l2n.shapes_of_net(net, regs["sd"], True).is_empty():
+            continue
+        for layer in reversed(checks.METALS):
+            mine = l2n.shapes_of_net(net, regs[layer], True)
+            others = regs[layer] - mine
+            for poly in mine.each():
+                b = poly.bbox()
+                sw = min(b.width(), 200)
+                cx = b.center().x
+                for down in (True, False):
+                    y1, y2 = (ext.bottom - 1000, b.center().y) if down else (b.center().y, ext.top + 1000)
+                    strip = db.Box(cx - sw // 2, y1, cx + sw // 2, y2)
+                    if not (others & db.Region(strip.enlarged(sep, sep))).is_empty():
+                        continue
+                    py = y1 - w if down else y2
+                    plate = db.Box(cx - length // 2, py, cx + length // 2, py + w)
+                    li = ly.layer(*T.LAYERS[layer])
+                    top.shapes(li).insert(strip)
+                    top.shapes(li).insert(plate)
+                    return _save(ly, f"{topcell}__antenna_plate")
+    raise ValueError(f"{topcell}: no gate-input pin of {pins} can take an antenna plate")

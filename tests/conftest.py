@@ -14,7 +14,8 @@ def library_results():
 
 # ---------------------------------------------------------------- summary at the end of `make test`
 CLASSES = [  # (check class, predicate on the test's node id)
-    ("kit DRC (cells between taps, abutment array)", lambda n: "test_library" in n and ("-drc]" in n or "abutment" in n)),
+    ("kit DRC (cells between taps, abutment array)", lambda n: "test_library" in n and ("-drc]" in n or "abutment_array_drc" in n)),
+    ("kit antenna deck (cells between taps, abutment array)", lambda n: "test_library" in n and ("-antenna]" in n or "abutment_array_antenna" in n)),
     ("LVS KLayout deck", lambda n: "test_library" in n and "lvs_klayout" in n),
     ("LVS Magic + netgen", lambda n: "test_library" in n and "lvs_netgen" in n),
     ("XOR against sg13g2_stdcell", lambda n: "test_library" in n and "-xor]" in n),

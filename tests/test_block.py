@@ -7,7 +7,7 @@ One ORFS run per session at most (reused from build/block when its inputs are un
 import pytest
 
 from gilt_ramp import block as B
-from gilt_ramp import checks
+from gilt_ramp import checks, mutate
 from gilt_ramp import template as T
 
 
@@ -53,6 +53,18 @@ def test_phase_tracks_one_row_each(struct):
 def test_drc_clean(built):
     r = B.drc()
     assert r["ok"] and not r["counts"], r["detail"]
+
+
+def test_antenna_clean(built):
+    r = B.antenna()
+    assert r["ok"] and not r["counts"], r["detail"]
+
+
+def test_antenna_plate_on_block_gate_input_caught(built):
+    gds, top = B.final_gds()
+    bad = mutate.antenna_plate(gds, top, pins=B.input_ports())
+    r = checks.antenna(bad, B.root() / "antenna_damaged", top)
+    assert not r.ok and any(k.startswith("Ant.b") for k in r.counts), r.detail
 
 
 def test_lvs_match(built):

@@ -52,3 +52,14 @@ def test_inner_node_cut_caught_by_both_lvs():
     res = run.lvs_cell(CELL, mutate.cut_inner_node_layout(g, CELL), build_dir("tests", "lvs_cut"))
     assert not res["klayout"].ok, res["klayout"].detail
     assert not res["netgen"].ok, res["netgen"].detail
+
+
+import pytest  # noqa: E402
+
+
+@pytest.mark.parametrize("cell", ["gr_crlbuf_p1", "gr_crlinv_p3", "gr_crlnand2_p2"])
+def test_antenna_plate_on_gate_input_caught_by_kit_antenna_deck(cell):
+    g = library.build_cell(cell)
+    assert checks.antenna(g, build_dir("tests", f"ant_intact_{cell}"), cell).ok
+    bad = checks.antenna(mutate.antenna_plate(g, cell), build_dir("tests", f"ant_plate_{cell}"), cell)
+    assert not bad.ok and any(k.startswith("Ant.b") for k in bad.counts), bad.detail

@@ -1,4 +1,4 @@
-"""Every cell: kit DRC between taps, abutment array, LVS (KLayout and netgen), XOR, template."""
+"""Every cell: kit DRC and antenna deck between taps, abutment array, LVS (KLayout and netgen), XOR, template."""
 import pytest
 
 from gilt_ramp import cells
@@ -6,7 +6,7 @@ from gilt_ramp import cells
 NAMES = sorted(cells.CELLS)
 
 
-@pytest.mark.parametrize("check", ["drc", "lvs_klayout", "lvs_netgen", "xor", "template"])
+@pytest.mark.parametrize("check", ["drc", "antenna", "lvs_klayout", "lvs_netgen", "xor", "template"])
 @pytest.mark.parametrize("cell", NAMES)
 def test_cell(library_results, cell, check):
     r = library_results["cells"][cell][check]
@@ -15,6 +15,11 @@ def test_cell(library_results, cell, check):
 
 def test_abutment_array_drc_clean(library_results):
     r = library_results["abutment"]
+    assert r["ok"], r["detail"]
+
+
+def test_abutment_array_antenna_clean(library_results):
+    r = library_results["abutment_antenna"]
     assert r["ok"], r["detail"]
 
 

@@ -1,0 +1,304 @@
+"""Monte Carlo of the Magic-extracted chain with the kit's statistical and mismatch models.
+
+Model sections (read from the kit's cornerMOSlv.lib at run time, written under build/; nothing of
+the kit is copied into the repo):
+  tt : the kit's `mos_tt_stat` section (global process variation, sg13g2_moslv_stat.lib) with the
+       device models of `mos_tt_mismatch` (per-device local mismatch: sg13g2_moslv_mismatch.lib
+       and sg13g2_moslv_mod_mismatch.lib) in place of the nominal sg13g2_moslv_mod.lib:
+       global + local variation;
+  ss (and ff, sf, fs): the kit's `mos_<corner>_mismatch` section: the corner is the global
+       worst case already, so local mismatch only.
+Each sample redraws every gauss()/agauss() of these sections (ngspice `mc_source` reloads the
+circuit); several samples run in one ngspice process, chunks of samples in parallel processes,
+each chunk with its own seed (stated in the report, so any sample can be re-run).
+
+A sample passes when the chain's output stream equals its input and no box breaks the swing/hold
+rule of gilt_ramp/chain.py (idle wires within 5 % of VDD of rest, driven wires within 5 % of the
+rail). The hold margin of a sample is the smallest distance from that 5 % limit over every idle
+wire of every box and bit (chain.hold_margins); nothing here changes the rule.
+
+The stream (tests/cases/transitions.bits) holds every bit transition (0->0, 0->1, 1->1, 1->0).
+Node names come from chain.topology() through chain.bench()/hold_margins(), never from a layout.
+"""
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import bits as bitsmod
+from . import chain, sim
+from . import template as T
+from .env import REPO, SetupError, build_dir, log, pdk_root, tool
+
+STREAM = REPO / "tests" / "cases" / "transitions.bits"
+CORNER_SECTIONS = {"tt": ("mos_tt_stat", "mos_tt_mismatch"), "ss": (None, "mos_ss_mismatch"),
+                   "ff": (None, "mos_ff_mismatch"), "sf": (None, "mos_sf_mismatch"),
+                   "fs": (None, "mos_fs_mismatch")}
+SEED = 20261216          # base seed; chunk k uses SEED + 1000 * k + a corner offset
+CHUNK = 5                # samples a ngspice process
+PLAN = (("tt", 27.0), ("ss", 125.0))
+
+
+class MCError(ValueError):
+    pass
+
+
+def models_dir() -> Path:
+    return pdk_root() / "libs.tech/ngspice/models"
+
+
+def kit_section(name: str) -> str:
+    """The body of one .LIB section of the kit's cornerMOSlv.lib."""
+    text = (models_dir() / "cornerMOSlv.lib").read_text()
+    m = re.search(rf"^\.LIB\s+{name}\s*$(.*?)^\.ENDL\s+{name}\s*$", text, re.M | re.S | re.I)
+    if not m:
+        raise SetupError(f"section {name} not found in the kit's cornerMOSlv.lib")
+    return m.group(1)
+
+
+def _absolute_includes(body: str) -> str:
+    return re.sub(r"^(\s*\.include\s+)(\S+)", lambda m: f"{m.group(1)}{models_dir() / m.group(2)}", body,
+                  flags=re.M | re.I)
+
+
+def section(corner: str) -> str:
+    """The text of the model section of one corner (see the module doc)."""
+    if corner not in CORNER_SECTIONS:
+        raise MCError(f"unknown corner '{corner}'; known corners: {', '.join(CORNER_SECTIONS)}")
+    stat, mism = CORNER_SECTIONS[corner]
+    if stat is None:
+        body = kit_section(mism)
+    else:
+        body = kit_section(stat)
+        mm_incl = [l for l in kit_section(mism).splitlines() if re.match(r"\s*\.include", l, re.I)]
+        body, n = re.subn(r"^\s*\.include\s+sg13g2_moslv_mod\.lib\s*$", "\n".join(mm_incl), body,
+                          flags=re.M | re.I)
+        if n != 1:
+            raise SetupError(f"the kit's {stat} section does not include sg13g2_moslv_mod.lib once")
+    return f"* gilt-ramp Monte Carlo models, corner {corner}: {stat or ''} {mism} of the kit's cornerMOSlv.lib\n" \
+           + _absolute_includes(body) + "\n"
+
+
+@dataclass
+class Sample:
+    index: int
+    seed: int
+    ok: bool
+    out: str
+    hold_violations: int
+    idle_margin: float            # V: smallest distance of an idle wire from the 5 % limit
+    idle_where: str
+    driven_margin: float          # V: the same for the driven wires
+    driven_where: str
+
+
+@dataclass
+class CornerResult:
+    corner: str
+    temp: float
+    samples: list = field(default_factory=list)
+    seconds: float = 0.0          # wall time
+    cpu_seconds: float = 0.0      # summed ngspice time
+
+    @property
+    def passed(self):
+        return sum(s.ok for s in self.samples)
+
+    @property
+    def pass_rate(self):
+        return self.passed / len(self.samples) if self.samples else 0.0
+
+    def worst(self, attr="idle_margin"):
+        return min(self.samples, key=lambda s: getattr(s, attr))
+
+
+def _chunk(netlist, corner, temp, stream, first, count, seed, folder, t_ramp, stages, model_text):
+    """One ngspice process: `count` samples, each a fresh draw (mc_source), wave files per sample."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.glob("sample_*"):
+        old.unlink()                     # read only this run's waveforms
+    lib = folder / "models.lib"
+    lib.write_text(model_text)
+    lines, save, t_stop, step, _ = chain.bench(stream, stages, t_ramp, netlist, [f".include {lib}"], temp)
+    save = [s for s in save if s.startswith("v(")]
+    lines += [f".tran {step:.4e} {t_stop:.5e}", ".control", "set wr_singlescale", "set wr_vecnames",
+              f"setseed {seed}", "mc_source", "set k = 0", f"dowhile $k < {count}", "  echo gr-mc-sample $k", "  run",
+              f"  wrdata sample_$k {' '.join(save)}", "  destroy all", "  let kk = $k + 1",
+              "  set k = \"$&kk\"", f"  if $k < {count}", "    mc_source", "  end", "end", "quit", ".endc", ".end"]
+    deck = folder / "mc.cir"
+    deck.write_text("\n".join(lines) + "\n")
+    sim.spiceinit(folder)
+    t = time.time()
+    r = subprocess.run([tool("ngspice"), "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=7200)
+    secs = time.time() - t
+    text = r.stdout + r.stderr
+    (folder / "ngspice.log").write_text(text)
+    if r.returncode != 0 or "gr-mc-sample" not in text:
+        raise sim.SimError(f"ngspice failed on {deck} (exit {r.returncode}); see {folder}/ngspice.log")
+    # a sample whose transient aborted (timestep too small) is a failed sample, not a failed run
+    segs = {int(m.group(1)): m.end() for m in re.finditer(r"gr-mc-sample (\d+)", text)}
+    bounds = sorted(segs.items(), key=lambda kv: kv[1])
+    aborted = set()
+    for i, (k, start) in enumerate(bounds):
+        end = bounds[i + 1][1] if i + 1 < len(bounds) else len(text)
+        if "simulation(s) aborted" in text[start:end]:
+            aborted.add(k)
+    out = []
+    for k in range(count):
+        if k not in segs:
+            raise sim.SimError(f"ngspice stopped before sample {k} of {deck}; see {folder}/ngspice.log")
+        w = sim.read_wave(folder / f"sample_{k}")
+        run = chain.evaluate(stream, w, corner, temp, stages, t_ramp, secs / count)
+        th = t_ramp / 4
+        marg = chain.hold_margins(run, w, w["time"], th)
+        idle = min((m for m in marg if "(idle)" in m[2]), key=lambda m: m[4], default=("-", -1, "-", float("nan"), -1.0))
+        drv = min((m for m in marg if "(driven)" in m[2]), key=lambda m: m[4], default=("-", -1, "-", float("nan"), -1.0))
+        note = f" (transient aborted at {w['time'][-1] * 1e9:.1f} ns)" if k in aborted else ""
+        out.append(Sample(first + k, seed, run.ok and k not in aborted, "".join(run.out), len(run.hold),
+                          idle[4], f"{idle[0]} bit {idle[1]} {idle[2]} at {idle[3]:.4f} V{note}",
+                          drv[4], f"{drv[0]} bit {drv[1]} {drv[2]} at {drv[3]:.4f} V"))
+    return out, secs
+
+
+def run(corner="tt", temp=27.0, samples=200, jobs=2, stages=8, netlist=None, stream=None, tag="",
+        model_text=None, t_ramp=None, progress=True) -> CornerResult:
+    """samples Monte Carlo samples of the extracted chain at one corner and temperature.
+    model_text: the model section (default section(corner)); a damaged copy may pass another."""
+    temp = sim.check_corner_temp(corner, temp)
+    if corner not in CORNER_SECTIONS:
+        raise MCError(f"unknown corner '{corner}'")
+    if samples < 1:
+        raise MCError("samples must be >= 1")
+    t_ramp = t_ramp or chain.DEFAULT_RAMP
+    stream = stream or bitsmod.read(STREAM)
+    netlist = netlist or chain.extract(stages)
+    model_text = model_text or section(corner)
+    base = build_dir("montecarlo", f"chain{stages}_{corner}_{temp:g}{tag}")
+    offset = {"tt": 0, "ss": 1, "ff": 2, "sf": 3, "fs": 4}[corner] * 100 + int(temp + 100)
+    chunks = [(i, min(CHUNK, samples - i)) for i in range(0, samples, CHUNK)]
+    res = CornerResult(corner, temp)
+    t0 = time.time()
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futs = [pool.submit(_chunk, netlist, corner, temp, stream, first, n, SEED + 1000 * (first // CHUNK) + offset,
+                            base / f"chunk{first // CHUNK:03d}", t_ramp, stages, model_text)
+                for first, n in chunks]
+        for f in as_completed(futs):
+            out, secs = f.result()
+            res.samples += out
+            res.cpu_seconds += secs
+            if progress:
+                log(f"montecarlo {corner} {temp:g} C{tag}: {len(res.samples)}/{samples} samples, "
+                    f"{sum(not s.ok for s in res.samples)} failed, {time.time() - t0:.0f} s")
+    res.samples.sort(key=lambda s: s.index)
+    res.seconds = time.time() - t0
+    (base / "samples.json").write_text(json.dumps([s.__dict__ for s in res.samples], indent=1))
+    return res
+
+
+def histogram(results, path=None) -> Path:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    path = path or build_dir("pictures") / "montecarlo.png"
+    band = sim.SWING * T.VDD
+    fig, ax = plt.subplots(1, len(results), figsize=(6 * len(results), 4), squeeze=False)
+    for a, r in zip(ax[0], results):
+        a.hist([s.idle_margin * 1e3 for s in r.samples], bins=30, label="idle wires", alpha=0.8)
+        a.hist([s.driven_margin * 1e3 for s in r.samples], bins=30, label="driven wires", alpha=0.6)
+        a.axvline(0, color="r", lw=1)
+        a.set_xlabel(f"worst margin to the 5 % limit ({band * 1e3:.0f} mV), mV")
+        a.set_ylabel("samples")
+        a.set_title(f"{r.corner} {r.temp:g} C: {r.passed}/{len(r.samples)} pass", fontsize=9)
+        a.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(path, dpi=90)
+    plt.close(fig)
+    return path
+
+
+def _pct(v):
+    return 100 * v / T.VDD
+
+
+def report(results, stages, png, path=None) -> Path:
+    path = path or REPO / "reports" / "montecarlo.md"
+    band = sim.SWING * T.VDD
+    stream = "".join(map(str, bitsmod.read(STREAM)))
+    lines = ["# gilt-ramp Monte Carlo of the extracted chain", "",
+             f"Generated by `make montecarlo` (gilt_ramp/montecarlo.py): gr_chain{stages}, Magic C extraction "
+             f"(pre_layout=0), ramp {chain.DEFAULT_RAMP * 1e9:g} ns, stream `{stream}` "
+             "(tests/cases/transitions.bits: every bit transition). Models: tt = the kit's mos_tt_stat "
+             "(global process variation) with the mos_tt_mismatch device models (local mismatch of every "
+             "device); ss = the kit's mos_ss_mismatch (the ss corner plus local mismatch). A sample passes when "
+             "the output equals the input and no wire breaks the 5 % swing/hold rule. Hold margin: the smallest "
+             f"distance of any idle wire, any box, any bit from the 5 % limit ({band * 1e3:.0f} mV); the driven "
+             "margin is the same for the driven wires.", "",
+             "| corner | T C | samples | stream pass rate | worst idle margin mV | worst idle wire "
+             "| worst driven margin mV | wall s | ngspice core-s a sample |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for r in results:
+        wi, wd = r.worst("idle_margin"), r.worst("driven_margin")
+        lines.append(f"| {r.corner} | {r.temp:g} | {len(r.samples)} | {r.passed}/{len(r.samples)} "
+                     f"({100 * r.pass_rate:.1f} %) | {wi.idle_margin * 1e3:.1f} "
+                     f"(idle excursion {_pct(band - wi.idle_margin):.2f} % of VDD) | sample {wi.index} "
+                     f"(seed {wi.seed}): {wi.idle_where} | {wd.driven_margin * 1e3:.1f} | {r.seconds:.0f} | "
+                     f"{r.cpu_seconds / max(1, len(r.samples)):.1f} |")
+    fails = [(r, s) for r in results for s in r.samples if not s.ok]
+    lines += ["", f"Failing samples: {len(fails)}" + "".join(
+        f"\n- {r.corner} {r.temp:g} C sample {s.index} (seed {s.seed}): out {s.out}, {s.hold_violations} hold "
+        f"violations, worst idle {s.idle_where}" for r, s in fails[:20]), "",
+             f"Histogram of the worst margins: {png.relative_to(REPO) if png.is_relative_to(REPO) else png}.", "",
+             "Damaged copy (tests/test_montecarlo.py): the kit's local-mismatch sigmas (the *_mm parameters of "
+             "sg13g2_moslv_mismatch.lib) scaled by mutate.MISMATCH_SCALE in a test-only copy of the model "
+             "section (gilt_ramp/mutate.py scale_mismatch): the same check fails."]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python -m gilt_ramp.montecarlo")
+    ap.add_argument("--samples", type=int, default=200)
+    ap.add_argument("--plan", nargs="+", default=[f"{c}:{t:g}" for c, t in PLAN],
+                    help="corner:temperature pairs (default tt:27 ss:125)")
+    ap.add_argument("--stages", type=int, default=8)
+    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("--report", action="store_true")
+    a = ap.parse_args(argv)
+    try:
+        plan = []
+        for p in a.plan:
+            c, _, t = p.partition(":")
+            if c not in CORNER_SECTIONS:
+                raise MCError(f"unknown corner '{c}'; known corners: {', '.join(CORNER_SECTIONS)}")
+            plan.append((c, sim.check_corner_temp(c, t or 27)))
+        if a.samples < 1:
+            raise MCError("--samples must be >= 1")
+        if a.stages < 1:
+            raise MCError("--stages must be >= 1")
+    except (MCError, sim.SimError) as e:
+        print(f"montecarlo: {e}", file=sys.stderr)
+        return 2
+    net = chain.extract(a.stages)
+    results = []
+    for c, t in plan:
+        log(f"montecarlo: {a.samples} samples at {c} {t:g} C, {CHUNK} a ngspice process, {a.jobs} jobs")
+        results.append(run(c, t, a.samples, a.jobs, a.stages, net))
+    png = histogram(results)
+    for r in results:
+        wi = r.worst("idle_margin")
+        print(f"montecarlo {r.corner} {r.temp:g} C: {r.passed}/{len(r.samples)} pass, worst idle margin "
+              f"{wi.idle_margin * 1e3:.1f} mV ({wi.idle_where}), {r.seconds:.0f} s")
+    if a.report:
+        print(report(results, a.stages, png))
+    print(f"histogram: {png}")
+    return 0 if all(r.passed == len(r.samples) for r in results) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
