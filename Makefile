@@ -99,9 +99,13 @@ die: venv
 	$(VPY) -m gilt_ramp.die report
 
 die-drc: venv
-	@echo "== die-drc: kit run_drc.py --no_density on the whole die (DIE_MP processes, default min(3, cores))"
+	@echo "== die-drc: kit run_drc.py --no_density and its antenna deck on the whole die (DIE_MP processes, default min(3, cores))"
 	$(VPY) -m gilt_ramp.die drc $(if $(DIE_MP),--mp $(DIE_MP),)
 	$(VPY) -m gilt_ramp.die report
+
+antenna: venv
+	@echo "== antenna: the kit's antenna deck on every cell between taps, the abutment array, gr_chain8 and gr_block (reports/antenna.md; the die: make die-drc)"
+	$(VPY) -m gilt_ramp.antenna
 
 montecarlo: venv
 	@echo "== montecarlo: extracted chain, kit statistical + mismatch models, 200 samples at tt/27 C and ss/125 C (reports/montecarlo.md, build/pictures/montecarlo.png)"

@@ -305,18 +305,18 @@ def input_ports() -> list:
 
 
 def orfs_antenna() -> dict:
-    """What ORFS's antenna repair did: check_antennas' verdict after global routing
-    (reports/.../grt_antennas.log) and the diodes in the final netlist."""
+    """What ORFS's antenna repair saw and did: OpenROAD's check_antennas verdicts (GRT-0012) in the
+    global- and detailed-route logs, and the antenna diodes in the final netlist."""
     import re
-    rep = work_home() / "reports" / orfs.PLATFORM / TOP / "base" / "grt_antennas.log"
-    text = rep.read_text(errors="replace") if rep.exists() else ""
-    m = re.search(r"Found (\d+) net violations", text)
-    diodes = 0
+    logs = work_home() / "logs" / orfs.PLATFORM / TOP / "base"
+    out = {}
+    for step, f in (("grt", "5_1_grt.log"), ("drt", "5_2_route.log")):
+        text = (logs / f).read_text(errors="replace") if (logs / f).exists() else ""
+        out[f"{step}_violations"] = [int(n) for n in re.findall(r"Found (\d+) antenna violations", text)]
+        out[f"{step}_repair_ran"] = "Repair antennas" in text or "repair_antennas" in text
     f = results() / "6_final.v"
-    if f.exists():
-        diodes = len(re.findall(r"^\s*sg13g2_antenna\w*\s", f.read_text(), re.M))
-    return {"grt_report": str(rep) if rep.exists() else None,
-            "grt_net_violations": int(m.group(1)) if m else None, "diodes": diodes}
+    out["diodes"] = len(re.findall(r"^\s*sg13g2_antenna\w*\s", f.read_text(), re.M)) if f.exists() else None
+    return out
 
 
 def kit_cdl() -> Path:

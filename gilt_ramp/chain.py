@@ -404,11 +404,12 @@ def plot_run(run: ChainRun, path):
 
 
 def check_layout(n: int = 8):
-    """Kit DRC and both LVS of the chain against its topology netlist; returns (gds, {check: Result})."""
+    """Kit DRC, the kit's antenna deck and both LVS of the chain against its topology netlist; returns (gds, {check: Result})."""
     from . import checks
     gds, name, info = build(n)
     cdl = schematic(n)
     res = {"drc": checks.drc(gds, build_dir("chain", f"drc{n}"), name, mp=2),
+           "antenna": checks.antenna(gds, build_dir("chain") / f"antenna{n}", name),
            "lvs_klayout": checks.lvs_klayout(gds, cdl, name, build_dir("chain", f"lvs_kl{n}")),
            "lvs_netgen": checks.lvs_netgen(gds, cdl, name, build_dir("chain", f"lvs_ng{n}"))}
     return gds, res, info

@@ -232,9 +232,10 @@ def connect_vias(l2n, regs, vias):
         l2n.connect(regs[v], regs[b])
 
 
-def connectivity(gds: Path, topcell: str):
+def connectivity(gds: Path, topcell: str, with_poly: bool = False):
     """Nets of the wiring stack (source/drain diffusion = Activ not under GatPoly, Cont, Metal1..5
-    and their vias), named from the metal labels. Returns (LayoutToNetlist, {layer: region})."""
+    and their vias), named from the metal labels. with_poly: GatPoly joins its Cont too (the gates
+    of a net, for antenna areas). Returns (LayoutToNetlist, {layer: region})."""
     ly = db.Layout()
     ly.read(str(gds))
     top = ly.cell(topcell)
@@ -246,6 +247,9 @@ def connectivity(gds: Path, topcell: str):
         if m + ".text" in T.LAYERS:
             l2n.connect(regs[m], l2n.make_text_layer(ly.layer(*T.LAYERS[m + ".text"]), m + "_t"))
     connect_vias(l2n, regs, VIAS)
+    if with_poly:
+        l2n.connect(regs["GatPoly"])
+        l2n.connect(regs["GatPoly"], regs["Cont"])
     l2n.extract_netlist()
     l2n._layout = ly                 # keep the layout the regions read from alive
     return l2n, regs

@@ -819,6 +819,21 @@ def drc(mp=None):
     _save({"drc": res})
     record_runtime("die DRC", dt, f"kit run_drc.py --no_density --mp={mp}")
     progress(f"[drc] {'CLEAN' if r.ok else 'VIOLATIONS: ' + r.detail} in {dt:.0f} s")
+    res["antenna"] = antenna(gds)
+    res["ok"] = r.ok and res["antenna"]["ok"]
+    return res
+
+
+def antenna(gds: Path = None):
+    """The kit's antenna deck (run_drc.py --antenna_only) on the whole die (part of `make die-drc`)."""
+    gds = gds or root() / "gr_die.gds"
+    progress(f"[antenna] kit run_drc.py --antenna_only on {gds.name}")
+    r = checks.antenna(gds, root() / "antenna", topcell="gr_die")
+    res = {"ok": r.ok, "detail": r.detail, "counts": r.counts, "seconds": round(r.seconds, 1),
+           "when": time.strftime("%Y-%m-%d %H:%M")}
+    _save({"antenna": res})
+    record_runtime("die antenna", r.seconds, "kit run_drc.py --antenna_only")
+    progress(f"[antenna] {'CLEAN' if r.ok else 'VIOLATIONS: ' + r.detail} in {r.seconds:.0f} s")
     return res
 
 

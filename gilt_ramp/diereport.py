@@ -115,6 +115,10 @@ def write(res):
               "tape-out step.", ""]
     else:
         L += ["Not run yet: `make die-drc`.", ""]
+    ant = res.get("antenna")
+    if ant:
+        L += [f"Kit antenna deck (run_drc.py --antenna_only, rules Ant.a .. Ant.i) on the whole die: "
+              f"**{'clean, 0 markers' if ant['ok'] else ant['detail']}**; {ant['seconds']:.0f} s ({ant['when']}).", ""]
     L += ["## LVS and pad connections", ""]
     if lvs:
         L += ["| what | how | result |", "|---|---|---|"]

@@ -4,6 +4,8 @@
 * PIN shapes: a signal's Metal3 access pad (the labelled net of the layout, found by connectivity
   from the label); the phases are the Metal5 tracks (USE CLOCK); VDD/VSS the Metal1 rails
   (USE POWER/GROUND).
+* ANTENNAGATEAREA / ANTENNADIFFAREA of each signal and phase pin: the gate and source/drain
+  diffusion area its net reaches inside the cell (antenna_areas), for the router's antenna checks.
 * OBS: every other shape on Metal1..Metal4 (the signals' own Metal1/Metal2, inner nodes, the
   phase via stacks' pads), so a router never reaches into the cell below Metal3.
 `check_pins()` compares each LEF pin with the layout shapes it came from.
@@ -42,6 +44,22 @@ def nets_of(gds: Path, topcell: str):
     return out
 
 
+def antenna_areas(gds: Path, topcell: str):
+    """{net: (gate area, diffusion area) in um2}: the gate area (GatPoly over Activ) and the
+    source/drain diffusion each labelled net reaches inside the cell, for the LEF's
+    ANTENNAGATEAREA / ANTENNADIFFAREA (what a router's antenna checker and repair read)."""
+    l2n, regs = checks.connectivity(gds, topcell, with_poly=True)
+    circ = l2n.netlist().circuit_by_name(topcell)
+    out = {}
+    for net in circ.each_net():
+        if not net.name:
+            continue
+        gate = (l2n.shapes_of_net(net, regs["GatPoly"], True) & regs["Activ"]).merged().area() / 1e6
+        diff = l2n.shapes_of_net(net, regs["sd"], True).merged().area() / 1e6
+        out[net.name] = (gate, diff)
+    return out
+
+
 def _rects(region):
     """Region -> list of boxes (merged polygons cut into rectangles)."""
     out = []
@@ -71,6 +89,7 @@ def macro(name: str) -> str:
     if not gds.exists():
         library.build_cell(name)
     nets = nets_of(gds, name)
+    ant = antenna_areas(gds, name)
     W = int(round(cells.build(name).W))
     H = int(round(T.ROW_HEIGHT * 1000))
     lines = [f"MACRO {name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
@@ -84,6 +103,11 @@ def macro(name: str) -> str:
             use, layers = "SIGNAL", ["Metal3", "Metal4"]
             direction = "OUTPUT" if net.startswith("Y") else "INPUT"
         lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        gate, diff = ant.get(net, (0.0, 0.0))
+        if use in ("SIGNAL", "CLOCK") and gate > 0:
+            lines.append(f"    ANTENNAGATEAREA {gate:.4f} ;")
+        if use in ("SIGNAL", "CLOCK") and diff > 0:
+            lines.append(f"    ANTENNADIFFAREA {diff:.4f} ;")
         if use in ("POWER", "GROUND"):
             lines.append("    SHAPE ABUTMENT ;")
         lines.append("    PORT")

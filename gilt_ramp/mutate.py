@@ -245,7 +245,7 @@ def cut_inner_node_layout(gds: Path, topcell: str, net: str = "M1", gap_um: floa
     return _save(ly, f"{topcell}__cut_{net}")
 
 
-MISMATCH_SCALE = 10.0
+MISMATCH_SCALE = 6.0
 
 
 def scale_mismatch(section_text: str, factor: float = MISMATCH_SCALE) -> str:

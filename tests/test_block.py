@@ -58,6 +58,9 @@ def test_drc_clean(built):
 def test_antenna_clean(built):
     r = B.antenna()
     assert r["ok"] and not r["counts"], r["detail"]
+    # ORFS's own antenna check and repair ran after global routing (config.mk) and left nothing
+    assert r["orfs"]["grt_repair_ran"] and r["orfs"]["grt_violations"], r["orfs"]
+    assert r["orfs"]["grt_violations"][-1] == 0 and r["orfs"]["drt_violations"][-1:] in ([], [0]), r["orfs"]
 
 
 def test_antenna_plate_on_block_gate_input_caught(built):

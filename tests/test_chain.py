@@ -40,7 +40,7 @@ def runs(layout):
         return dict(pool.map(one, jobs))
 
 
-@pytest.mark.parametrize("check", ["drc", "lvs_klayout", "lvs_netgen"])
+@pytest.mark.parametrize("check", ["drc", "antenna", "lvs_klayout", "lvs_netgen"])
 def test_chain_layout_clean(layout, check):
     r = layout[1][check]
     assert r.ok, r.detail

@@ -59,8 +59,16 @@ export GPL_ROUTABILITY_DRIVEN = 0
 export DONT_BUFFER_PORTS = 1
 export SKIP_REPAIR_TIE_FANOUT = 1
 export SKIP_LAST_GASP = 1
-export SKIP_ANTENNA_REPAIR = 1
-export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+# antenna repair on (ORFS defaults: after global routing, MAX_REPAIR_ANTENNAS_ITER_GRT = 5, and after
+# detailed routing, MAX_REPAIR_ANTENNAS_ITER_DRT = 5). It reads the ANTENNAGATEAREA/ANTENNADIFFAREA
+# of views/lef/gilt_ramp.lef (gilt_ramp/lef.py) against the platform's tech LEF rules; the diode it
+# would insert is the platform's CLASS CORE ANTENNACELL, sg13g2_antennanp, merged from the kit's
+# GDS (DRC) and matched by the kit's CDL that block.write_cdl prepends (LVS). The kit's antenna deck
+# then checks the routed block (gilt_ramp/block.py antenna()).
+export SKIP_ANTENNA_REPAIR = 0
+export SKIP_ANTENNA_REPAIR_POST_DRT = 0
+export MAX_REPAIR_ANTENNAS_ITER_GRT = 5
+export MAX_REPAIR_ANTENNAS_ITER_DRT = 5
 export SKIP_REPORT_METRICS = 1
 export USE_FILL = 0
 
