@@ -36,9 +36,12 @@ def main(argv=None) -> int:
         block.build()
         b = block.antenna()
         o = b["orfs"]
-        rows.append(("gr_block (routed)", 1, b["ok"], b["detail"] + f"; ORFS check_antennas after global route "
-                     f"{o['grt_violations']}, after detailed route {o['drt_violations']}, diodes inserted "
-                     f"{o['diodes']}", b["seconds"]))
+        w = o.get("worst_cumulative") or {}
+        rows.append(("gr_block (routed)", 1, b["ok"], b["detail"] + f"; OpenROAD check_antennas: violations after "
+                     f"global route {o['grt_violations']}, after detailed route {o['drt_violations']}, on the final "
+                     f"database {o['final_net_violations']} (highest cumulative ratio {w.get('ratio')} of "
+                     f"{w.get('allowed')} allowed: {w.get('net')} at {w.get('pin')}, {w.get('layer')}); "
+                     f"diodes inserted {o['diodes']}", b["seconds"]))
     except SetupError as e:
         print(f"antenna: {e}", file=sys.stderr)
         return 2

@@ -314,6 +314,33 @@ def orfs_antenna() -> dict:
         text = (logs / f).read_text(errors="replace") if (logs / f).exists() else ""
         out[f"{step}_violations"] = [int(n) for n in re.findall(r"Found (\d+) antenna violations", text)]
         out[f"{step}_repair_ran"] = "Repair antennas" in text or "repair_antennas" in text
+    # OpenROAD's own checker on the final database, with the LEF's gate/diffusion areas: the largest
+    # cumulative metal ratio of any gate pin and the ratio it was held to
+    d = root() / "antenna_orfs"
+    d.mkdir(parents=True, exist_ok=True)
+    rpt = d / "check_antennas.rpt"
+    if rpt.exists():
+        rpt.unlink()
+    log_ = orfs.openroad(f"read_db {final_odb()}\ncheck_antennas -verbose -report_file {rpt}\n", d, "check_antennas")
+    m = re.search(r"Found (\d+) net violations", log_)
+    out["final_net_violations"] = int(m.group(1)) if m else None
+    worst = None
+    net = pin = layer = None
+    for line in (rpt.read_text(errors="replace") if rpt.exists() else "").splitlines():
+        t = line.split()
+        if line.startswith("Net:"):
+            net = t[1]
+        elif t[:1] == ["Pin:"]:
+            pin = t[1]
+        elif t[:1] == ["Layer:"]:
+            layer = t[1]
+        elif line.strip().startswith("Cumulative area ratio:"):
+            ratio = float(t[3])
+        elif "(Cumulative area)" in line and float(t[2]) > 0:
+            if worst is None or ratio / float(t[2]) > worst[0]:
+                worst = (ratio / float(t[2]), net, pin, layer, ratio, float(t[2]))
+    out["worst_cumulative"] = None if worst is None else {"net": worst[1], "pin": worst[2], "layer": worst[3],
+                                                           "ratio": worst[4], "allowed": worst[5]}
     f = results() / "6_final.v"
     out["diodes"] = len(re.findall(r"^\s*sg13g2_antenna\w*\s", f.read_text(), re.M)) if f.exists() else None
     return out

@@ -22,6 +22,7 @@ CLASSES = [  # (check class, predicate on the test's node id)
     ("template checker", lambda n: ("test_library" in n and "-template]" in n) or "test_template" in n),
     ("extracted cells vs Verilog", lambda n: "test_sim" in n and "damaged" not in n),
     ("chain layout and bit streams", lambda n: "test_chain" in n and "damaged" not in n),
+    ("Monte Carlo, extracted chain (tt/27, ss/125)", lambda n: "test_montecarlo" in n),
     ("energy sweep (coarse)", lambda n: "test_energy" in n),
     ("views (LEF)", lambda n: "test_views" in n and "moved" not in n),
     ("views (Liberty: byte-equal, arcs re-simulated)", lambda n: "test_liberty" in n and "sta" not in n),

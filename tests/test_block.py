@@ -61,9 +61,11 @@ def test_antenna_clean(built):
     # ORFS's own antenna check and repair ran after global routing (config.mk) and left nothing
     assert r["orfs"]["grt_repair_ran"] and r["orfs"]["grt_violations"], r["orfs"]
     assert r["orfs"]["grt_violations"][-1] == 0 and r["orfs"]["drt_violations"][-1:] in ([], [0]), r["orfs"]
+    # OpenROAD's checker sees the LEF's gate areas (ratios computed) and finds nothing on the final database
+    assert r["orfs"]["final_net_violations"] == 0 and r["orfs"]["worst_cumulative"], r["orfs"]
 
 
-def test_antenna_plate_on_block_gate_input_caught(built):
+def test_damaged_antenna_plate_on_block_gate_input_caught(built):
     gds, top = B.final_gds()
     bad = mutate.antenna_plate(gds, top, pins=B.input_ports())
     r = checks.antenna(bad, B.root() / "antenna_damaged", top)

@@ -39,7 +39,7 @@ def test_samples_differ(results, corner, temp):
     assert len(margins) > 1, "every sample gave the same margin: the models did not vary"
 
 
-def test_scaled_mismatch_fails_the_check(netlist):
+def test_damaged_scaled_mismatch_fails_the_check(netlist):
     text = mutate.scale_mismatch(montecarlo.section("tt"))
     r = montecarlo.run("tt", 27, montecarlo.CHUNK, JOBS, N, netlist, tag="_mutant", model_text=text)
     assert any(not s.ok for s in r.samples), [s.idle_where for s in r.samples]
