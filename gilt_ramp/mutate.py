@@ -26,24 +26,18 @@ def _layer(ly, name):
 
 
 def metal1_spacing_cut(gds: Path, topcell: str, gap_um: float = 0.12) -> Path:
-    """Caught by the kit's DRC (M1.b = 0.18 um): widen the first gate-input stub of the bottom
-    channel sideways until it stands gap_um from the Metal1 strap beside it."""
+    """Caught by the kit's DRC (M1.b = 0.18 um): widen the first n gate contact pad (gate row by
+    the VSS edge) sideways until it stands gap_um from the next column's pad."""
     ly, c = _open(gds, topcell)
     li = _layer(ly, "Metal1")
     m1 = db.Region(c.shapes(li))
     m1.merge()
-    y = int(round(T.BOTTOM_CHANNEL_Y * 1000))
-    stubs = [p.bbox() for p in m1.each() if p.bbox().bottom <= y <= p.bbox().top and p.bbox().width() < 400
-             and p.bbox().bottom > 200]
-    stub = min(stubs, key=lambda b: b.left)
-    # the NMOS strap right of the stub starts at x = stub.right + ...; grow the stub's pad upwards
-    # and rightwards towards it
-    straps = [p.bbox() for p in m1.each() if p.bbox().bottom > stub.top and p.bbox().left > stub.left
-              and p.bbox().height() > 2000]
-    strap = min(straps, key=lambda b: b.left)
+    y = int(round(T.GATE_VIA_Y[0] * 1000))
+    pads = sorted((p.bbox() for p in m1.each() if p.bbox().bottom <= y <= p.bbox().top
+                   and p.bbox().top < int(T.N_OUTER[0] * 1000) and p.bbox().bottom > 300), key=lambda b: b.left)
+    first, nxt = pads[0], pads[1]
     gap = int(round(gap_um * 1000))
-    c.shapes(li).insert(db.Box(stub.left, stub.bottom, strap.left - gap, stub.top))
-    c.shapes(li).insert(db.Box(strap.left - gap - 160, stub.top, strap.left - gap, strap.bottom + 200))
+    c.shapes(li).insert(db.Box(first.left, first.bottom, nxt.left - gap, first.top))
     return _save(ly, f"{topcell}__m1_spacing")
 
 
@@ -225,20 +219,22 @@ def halve_liberty_delay(lib_text: str, cell: str = "gr_crlbuf_p1", pin: str = "Y
     return "\n".join(out) + "\n"
 
 
-def cut_inner_node_layout(gds: Path, topcell: str, net: str = "M1", gap_um: float = 0.30) -> Path:
-    """Caught by both LVS and by the extracted ngspice-vs-Verilog check: the Metal2 bus of an inner
-    node (default the NAND2's series node M1, which has no label) cut between its first two
-    terminals, so the SET pass gate of A no longer reaches the one of B."""
-    from . import cells
-    routes = [r for r in cells.build(topcell).routes if r[0] == net]
-    if not routes:
-        raise ValueError(f"{topcell} has no Metal2 bus for {net}")
-    _, xs, ty = routes[0]
-    xc = (xs[0] + xs[1]) // 2
+def cut_inner_node_layout(gds: Path, topcell: str, net: str = "YB_N", gap_um: float = 0.20) -> Path:
+    """Caught by both LVS and by the extracted ngspice-vs-Verilog check: the Metal1 strap that joins
+    an output's n inner diffusion to its Metal2 bar (default the NAND2's AND output YB_N, at the
+    series network's output position) cut just above the n inner strip, so the NMOS half of the
+    TOP network no longer reaches the output (it cannot return to 0 V through the PMOS alone)."""
+    from . import cells, template as T
+    built = cells.build(topcell)
+    terms = [t for t in built.terms if t.net == net and t.kind == "inner"]
+    if not terms:
+        raise ValueError(f"{topcell} has no inner strap for {net}")
+    x = terms[0].x
+    y = int(round((T.N_INNER[1] + 0.12) * 1000))
     g = int(round(gap_um * 1000)) // 2
     ly, c = _open(gds, topcell)
-    li = _layer(ly, "Metal2")
-    cut = db.Region(db.Box(xc - g, ty - 1000, xc + g, ty + 1000))
+    li = _layer(ly, "Metal1")
+    cut = db.Region(db.Box(x - 200, y - g, x + 200, y + g))
     r = db.Region(c.shapes(li)) - cut
     c.shapes(li).clear()
     c.shapes(li).insert(r)
@@ -270,8 +266,9 @@ def antenna_plate(gds: Path, topcell: str, pins=None, plate_um=(4.0, 100.0)) -> 
     """Caught by the kit's antenna deck (checks.antenna, Ant.b): a long metal plate (plate_um =
     width, length) hung on a gate input. The net of an input pin is found from its label (no
     internal geometry assumed): the first pin whose net reaches no source/drain diffusion, and a
-    shape of that net from which a straight strip on the same metal leaves the layout's extent
-    without coming within 0.3 um of another net; the plate lies beyond the extent."""
+    shape of that net from which a straight strip, on the same metal or (through one via) on the
+    metal above, leaves the layout's extent without coming within 0.3 um of any other shape of that
+    metal; the plate lies beyond the extent."""
     from . import checks
     l2n, regs = checks.connectivity(gds, topcell)
     ly = l2n._layout
@@ -286,6 +283,8 @@ def antenna_plate(gds: Path, topcell: str, pins=None, plate_um=(4.0, 100.0)) -> 
     pins = pins or [p for p in ("A_N", "A_P", "AB_N", "AB_P", "RA_N", "RA_P", "RAB_N", "RAB_P", "A", "B")
                     if p in nets]
     sep, w, length = 300, int(round(plate_um[0] * 1000)), int(round(plate_um[1] * 1000))
+    via_up = {below: (via, above) for via, (below, above) in checks.VIAS.items() if below in checks.METALS}
+    hv = 95
     for pin in pins:
         net = nets.get(pin)
         if net is None or not l2n.shapes_of_net(net, regs["sd"], True).is_empty():
@@ -295,17 +294,23 @@ def antenna_plate(gds: Path, topcell: str, pins=None, plate_um=(4.0, 100.0)) -> 
             others = regs[layer] - mine
             for poly in mine.each():
                 b = poly.bbox()
-                sw = min(b.width(), 200)
-                cx = b.center().x
-                for down in (True, False):
-                    y1, y2 = (ext.bottom - 1000, b.center().y) if down else (b.center().y, ext.top + 1000)
-                    strip = db.Box(cx - sw // 2, y1, cx + sw // 2, y2)
-                    if not (others & db.Region(strip.enlarged(sep, sep))).is_empty():
-                        continue
-                    py = y1 - w if down else y2
-                    plate = db.Box(cx - length // 2, py, cx + length // 2, py + w)
-                    li = ly.layer(*T.LAYERS[layer])
-                    top.shapes(li).insert(strip)
-                    top.shapes(li).insert(plate)
-                    return _save(ly, f"{topcell}__antenna_plate")
+                c = b.center()
+                options = [(layer, others, None)]
+                if layer in via_up and poly.inside(c):
+                    via, above = via_up[layer]
+                    options.append((above, regs[above], via))       # every shape of the metal above
+                for lay, obstacles, via in options:
+                    sw = min(b.width(), 200) if via is None else 200
+                    for down in (True, False):
+                        y1, y2 = (ext.bottom - 1000, c.y) if down else (c.y, ext.top + 1000)
+                        strip = db.Box(c.x - sw // 2, y1, c.x + sw // 2, y2)
+                        if not (obstacles & db.Region(strip.enlarged(sep, sep))).is_empty():
+                            continue
+                        py = y1 - w if down else y2
+                        li = ly.layer(*T.LAYERS[lay])
+                        top.shapes(li).insert(strip)
+                        top.shapes(li).insert(db.Box(c.x - length // 2, py, c.x + length // 2, py + w))
+                        if via is not None:
+                            top.shapes(ly.layer(*T.LAYERS[via])).insert(db.Box(c.x - hv, c.y - hv, c.x + hv, c.y + hv))
+                        return _save(ly, f"{topcell}__antenna_plate")
     raise ValueError(f"{topcell}: no gate-input pin of {pins} can take an antenna plate")
