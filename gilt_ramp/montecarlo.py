@@ -10,7 +10,8 @@ the kit is copied into the repo):
        worst case already, so local mismatch only.
 Each sample redraws every gauss()/agauss() of these sections (ngspice `mc_source` reloads the
 circuit); several samples run in one ngspice process, chunks of samples in parallel processes,
-each chunk with its own seed (stated in the report, so any sample can be re-run).
+each chunk with its own seed (stated in the report, so any sample can be re-run). A sample whose
+transient aborts is re-run once, the same draw, at a finer time step (_retry).
 
 A sample passes when the chain's output stream equals its input and no box breaks the swing/hold
 rule of gilt_ramp/chain.py (idle wires within 5 % of VDD of rest, driven wires within 5 % of the
@@ -24,6 +25,7 @@ import argparse
 import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -120,9 +122,9 @@ class CornerResult:
 
 def _chunk(netlist, corner, temp, stream, first, count, seed, folder, t_ramp, stages, model_text):
     """One ngspice process: `count` samples, each a fresh draw (mc_source), wave files per sample."""
-    folder.mkdir(parents=True, exist_ok=True)
-    for old in folder.glob("sample_*"):
-        old.unlink()                     # read only this run's waveforms
+    if folder.exists():
+        shutil.rmtree(folder)            # a fresh folder: read only this run's waveforms and log
+    folder.mkdir(parents=True)
     lib = folder / "models.lib"
     lib.write_text(model_text)
     lines, save, t_stop, step, _ = chain.bench(stream, stages, t_ramp, netlist, [f".include {lib}"], temp)
@@ -141,6 +143,11 @@ def _chunk(netlist, corner, temp, stream, first, count, seed, folder, t_ramp, st
     (folder / "ngspice.log").write_text(text)
     if r.returncode != 0 or "gr-mc-sample" not in text:
         raise sim.SimError(f"ngspice failed on {deck} (exit {r.returncode}); see {folder}/ngspice.log")
+    return _judge(folder, text, count, first, seed, stream, corner, temp, stages, t_ramp, secs), secs
+
+
+def _judge(folder, text, count, first, seed, stream, corner, temp, stages, t_ramp, secs):
+    """The samples of one finished chunk from its log (text) and wave files."""
     # a sample whose transient aborted (timestep too small) is a failed sample, not a failed run
     segs = {int(m.group(1)): m.end() for m in re.finditer(r"gr-mc-sample (\d+)", text)}
     bounds = sorted(segs.items(), key=lambda kv: kv[1])
@@ -152,18 +159,81 @@ def _chunk(netlist, corner, temp, stream, first, count, seed, folder, t_ramp, st
     out = []
     for k in range(count):
         if k not in segs:
-            raise sim.SimError(f"ngspice stopped before sample {k} of {deck}; see {folder}/ngspice.log")
+            raise sim.SimError(f"ngspice stopped before sample {k}; see {folder}/ngspice.log")
         w = sim.read_wave(folder / f"sample_{k}")
         run = chain.evaluate(stream, w, corner, temp, stages, t_ramp, secs / count)
         th = t_ramp / 4
         marg = chain.hold_margins(run, w, w["time"], th)
         idle = min((m for m in marg if "(idle)" in m[2]), key=lambda m: m[4], default=("-", -1, "-", float("nan"), -1.0))
         drv = min((m for m in marg if "(driven)" in m[2]), key=lambda m: m[4], default=("-", -1, "-", float("nan"), -1.0))
-        note = f" (transient aborted at {w['time'][-1] * 1e9:.1f} ns)" if k in aborted else ""
+        note = ""
+        if k in aborted:
+            # the same draw (same seed, same number of redraws) again at a 4x finer time step: an abort
+            # of the integrator is not a verdict on the circuit; a second abort is a failed sample
+            t_abort = w["time"][-1]
+            w2 = _retry(folder, k, seed)
+            if w2 is None:
+                note = f" (transient aborted at {t_abort * 1e9:.1f} ns, and again at a 4x finer step)"
+            else:
+                aborted.discard(k)
+                w = w2
+                run = chain.evaluate(stream, w, corner, temp, stages, t_ramp, secs / count)
+                marg = chain.hold_margins(run, w, w["time"], th)
+                idle = min((m for m in marg if "(idle)" in m[2]), key=lambda m: m[4])
+                drv = min((m for m in marg if "(driven)" in m[2]), key=lambda m: m[4])
+                note = f" (re-run at a 4x finer step after an abort at {t_abort * 1e9:.1f} ns)"
         out.append(Sample(first + k, seed, run.ok and k not in aborted, "".join(run.out), len(run.hold),
                           idle[4], f"{idle[0]} bit {idle[1]} {idle[2]} at {idle[3]:.4f} V{note}",
                           drv[4], f"{drv[0]} bit {drv[1]} {drv[2]} at {drv[3]:.4f} V"))
-    return out, secs
+    return out
+
+
+RETRY_STEP = 4          # an aborted sample is re-run once at this many times finer a time step
+
+
+def _retry(folder, k, seed):
+    """Sample k of a chunk again, alone, at a finer time step; its waveform, or None on a second abort."""
+    deck = (folder / "mc.cir").read_text().splitlines()
+    i = next(n for n, l in enumerate(deck) if l.startswith(".tran "))
+    _, step, stop = deck[i].split()
+    wr = next(l for l in deck if l.strip().startswith("wrdata ")).strip().replace("sample_$k", f"retry_{k}")
+    lines = deck[:i] + [f".tran {float(step) / RETRY_STEP:.4e} {stop}", ".control", "set wr_singlescale",
+                        "set wr_vecnames", f"setseed {seed}"] + ["mc_source"] * (k + 1) + \
+        ["run", wr, "quit", ".endc", ".end"]
+    d = folder / f"retry_{k}.cir"
+    out, logf = folder / f"retry_{k}", folder / f"retry_{k}.log"
+    if d.exists() and d.read_text() == "\n".join(lines) + "\n" and out.exists() and logf.exists() \
+            and logf.stat().st_mtime >= d.stat().st_mtime and "simulation(s) aborted" not in logf.read_text():
+        return sim.read_wave(out)        # this chunk's retry, already run (collect() after the run)
+    d.write_text("\n".join(lines) + "\n")
+    if out.exists():
+        out.unlink()
+    r = subprocess.run([tool("ngspice"), "-b", d.name], cwd=folder, capture_output=True, text=True, timeout=7200)
+    (folder / f"retry_{k}.log").write_text(r.stdout + r.stderr)
+    if r.returncode != 0 or "simulation(s) aborted" in r.stdout + r.stderr or not out.exists():
+        return None
+    return sim.read_wave(out)
+
+
+def collect(corner, temp, since: float, stages=8, tag="", t_ramp=None) -> CornerResult:
+    """The finished chunks of a run still going (or stopped): every chunk folder whose deck was
+    written after `since` (epoch s) and whose ngspice log is complete, judged from its files."""
+    t_ramp = t_ramp or chain.DEFAULT_RAMP
+    stream = bitsmod.read(STREAM)
+    base = build_dir("montecarlo", f"chain{stages}_{corner}_{temp:g}{tag}")
+    res = CornerResult(corner, temp)
+    for d in sorted(base.glob("chunk*")):
+        deck, logf = d / "mc.cir", d / "ngspice.log"
+        if not (deck.exists() and logf.exists()) or deck.stat().st_mtime < since \
+                or logf.stat().st_mtime < deck.stat().st_mtime:
+            continue
+        text = logf.read_text(errors="replace")
+        seed = int(re.search(r"^setseed (\d+)", deck.read_text(), re.M).group(1))
+        count = int(re.search(r"^dowhile \$k < (\d+)", deck.read_text(), re.M).group(1))
+        res.samples += _judge(d, text, count, int(d.name[5:]) * CHUNK, seed, stream, corner, temp, stages,
+                              t_ramp, 0.0)
+    res.samples.sort(key=lambda s: s.index)
+    return res
 
 
 def run(corner="tt", temp=27.0, samples=200, jobs=2, stages=8, netlist=None, stream=None, tag="",
@@ -197,7 +267,23 @@ def run(corner="tt", temp=27.0, samples=200, jobs=2, stages=8, netlist=None, str
                     f"{sum(not s.ok for s in res.samples)} failed, {time.time() - t0:.0f} s")
     res.samples.sort(key=lambda s: s.index)
     res.seconds = time.time() - t0
-    (base / "samples.json").write_text(json.dumps([s.__dict__ for s in res.samples], indent=1))
+    (base / "samples.json").write_text(json.dumps({"corner": corner, "temp": temp, "seconds": res.seconds,
+                                                    "cpu_seconds": res.cpu_seconds, "jobs": jobs,
+                                                    "samples": [s.__dict__ for s in res.samples]}, indent=1))
+    return res
+
+
+def load(corner, temp, stages=8, tag="", wall_s=None) -> CornerResult:
+    """A finished run back from its samples.json (to report corners run by separate processes).
+    wall_s: the wall time, for a file that does not hold it."""
+    p = build_dir("montecarlo", f"chain{stages}_{corner}_{temp:g}{tag}") / "samples.json"
+    if not p.exists():
+        raise MCError(f"no finished Monte Carlo run at {p}")
+    d = json.loads(p.read_text())
+    rows = d["samples"] if isinstance(d, dict) else d
+    res = CornerResult(corner, temp, [Sample(**r) for r in rows])
+    res.seconds = d.get("seconds", 0.0) if isinstance(d, dict) else (wall_s or 0.0)
+    res.cpu_seconds = d.get("cpu_seconds", 0.0) if isinstance(d, dict) else 0.0
     return res
 
 
@@ -226,7 +312,7 @@ def _pct(v):
     return 100 * v / T.VDD
 
 
-def report(results, stages, png, path=None) -> Path:
+def report(results, stages, png, path=None, asked=None) -> Path:
     path = path or REPO / "reports" / "montecarlo.md"
     band = sim.SWING * T.VDD
     stream = "".join(map(str, bitsmod.read(STREAM)))
@@ -238,7 +324,10 @@ def report(results, stages, png, path=None) -> Path:
              "device); ss = the kit's mos_ss_mismatch (the ss corner plus local mismatch). A sample passes when "
              "the output equals the input and no wire breaks the 5 % swing/hold rule. Hold margin: the smallest "
              f"distance of any idle wire, any box, any bit from the 5 % limit ({band * 1e3:.0f} mV); the driven "
-             "margin is the same for the driven wires.", "",
+             "margin is the same for the driven wires. Sample i is draw i mod "
+             f"{CHUNK} of the ngspice process seeded with its seed (setseed, then mc_source per draw). A sample whose "
+             f"transient aborts (timestep too small) is re-run once, the same draw, at a {RETRY_STEP}x finer time "
+             "step; a second abort counts as a failure.", "",
              "| corner | T C | samples | stream pass rate | worst idle margin mV | worst idle wire "
              "| worst driven margin mV | wall s | ngspice core-s a sample |",
              "|---|---|---|---|---|---|---|---|---|"]
@@ -248,7 +337,12 @@ def report(results, stages, png, path=None) -> Path:
                      f"({100 * r.pass_rate:.1f} %) | {wi.idle_margin * 1e3:.1f} "
                      f"(idle excursion {_pct(band - wi.idle_margin):.2f} % of VDD) | sample {wi.index} "
                      f"(seed {wi.seed}): {wi.idle_where} | {wd.driven_margin * 1e3:.1f} | {r.seconds:.0f} | "
-                     f"{r.cpu_seconds / max(1, len(r.samples)):.1f} |")
+                     + (f"{r.cpu_seconds / max(1, len(r.samples)):.1f} |" if r.cpu_seconds else "n/a |"))
+    short = [r for r in results if asked and len(r.samples) < asked]
+    if short:
+        lines += ["", "**Incomplete:** " + "; ".join(f"{r.corner} {r.temp:g} C has {len(r.samples)} of the {asked} "
+                                                     "samples asked" for r in short)
+                  + " (run stopped before the end; `make montecarlo` runs them all)."]
     fails = [(r, s) for r in results for s in r.samples if not s.ok]
     lines += ["", f"Failing samples: {len(fails)}" + "".join(
         f"\n- {r.corner} {r.temp:g} C sample {s.index} (seed {s.seed}): out {s.out}, {s.hold_violations} hold "
@@ -269,6 +363,12 @@ def main(argv=None):
     ap.add_argument("--stages", type=int, default=8)
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
     ap.add_argument("--report", action="store_true")
+    ap.add_argument("--from-runs", action="store_true",
+                    help="no simulation: report the plan's finished runs (their samples.json)")
+    ap.add_argument("--wall", nargs="*", default=[], help="corner:temp=seconds, wall time of a run whose file lacks it")
+    ap.add_argument("--collect-since", type=float, default=None,
+                    help="with --from-runs: judge the finished chunks of runs started after this epoch time "
+                         "(runs still going or stopped)")
     a = ap.parse_args(argv)
     try:
         plan = []
@@ -284,8 +384,22 @@ def main(argv=None):
     except (MCError, sim.SimError) as e:
         print(f"montecarlo: {e}", file=sys.stderr)
         return 2
-    net = chain.extract(a.stages)
     results = []
+    if a.from_runs:
+        walls = {w.split("=")[0]: float(w.split("=")[1]) for w in a.wall}
+        try:
+            if a.collect_since is not None:
+                results = [collect(c, t, a.collect_since, a.stages) for c, t in plan]
+                for r in results:
+                    r.seconds = walls.get(f"{r.corner}:{r.temp:g}", 0.0)
+            else:
+                results = [load(c, t, a.stages, wall_s=walls.get(f"{c}:{t:g}")) for c, t in plan]
+        except MCError as e:
+            print(f"montecarlo: {e}", file=sys.stderr)
+            return 2
+        plan = []
+    else:
+        net = chain.extract(a.stages)
     for c, t in plan:
         log(f"montecarlo: {a.samples} samples at {c} {t:g} C, {CHUNK} a ngspice process, {a.jobs} jobs")
         results.append(run(c, t, a.samples, a.jobs, a.stages, net))
@@ -295,7 +409,7 @@ def main(argv=None):
         print(f"montecarlo {r.corner} {r.temp:g} C: {r.passed}/{len(r.samples)} pass, worst idle margin "
               f"{wi.idle_margin * 1e3:.1f} mV ({wi.idle_where}), {r.seconds:.0f} s")
     if a.report:
-        print(report(results, a.stages, png))
+        print(report(results, a.stages, png, asked=a.samples))
     print(f"histogram: {png}")
     return 0 if all(r.passed == len(r.samples) for r in results) else 1
 
