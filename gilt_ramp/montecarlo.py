@@ -25,7 +25,6 @@ import argparse
 import json
 import os
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -36,7 +35,7 @@ from pathlib import Path
 from . import bits as bitsmod
 from . import chain, sim
 from . import template as T
-from .env import REPO, SetupError, build_dir, log, pdk_root, tool
+from .env import REPO, SetupError, build_dir, fresh_run_dir, log, pdk_root, tool
 
 STREAM = REPO / "tests" / "cases" / "transitions.bits"
 CORNER_SECTIONS = {"tt": ("mos_tt_stat", "mos_tt_mismatch"), "ss": (None, "mos_ss_mismatch"),
@@ -122,9 +121,7 @@ class CornerResult:
 
 def _chunk(netlist, corner, temp, stream, first, count, seed, folder, t_ramp, stages, model_text):
     """One ngspice process: `count` samples, each a fresh draw (mc_source), wave files per sample."""
-    if folder.exists():
-        shutil.rmtree(folder)            # a fresh folder: read only this run's waveforms and log
-    folder.mkdir(parents=True)
+    folder = fresh_run_dir(folder)       # read only this run's waveforms and log
     lib = folder / "models.lib"
     lib.write_text(model_text)
     lines, save, t_stop, step, _ = chain.bench(stream, stages, t_ramp, netlist, [f".include {lib}"], temp)
