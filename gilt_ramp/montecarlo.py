@@ -33,7 +33,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import bits as bitsmod
-from . import chain, sim
+from . import chain, figures, mutate, sim
 from . import template as T
 from .env import REPO, SetupError, build_dir, fresh_run_dir, log, pdk_root, tool
 
@@ -326,7 +326,7 @@ def report(results, stages, png, path=None, asked=None) -> Path:
              f"transient aborts (timestep too small) is re-run once, the same draw, at a {RETRY_STEP}x finer time "
              "step; a second abort counts as a failure.", "",
              "| corner | T C | samples | stream pass rate | worst idle margin mV | worst idle wire "
-             "| worst driven margin mV | wall s | ngspice core-s a sample |",
+             "| worst driven margin mV | wall s | ngspice wall s a sample |",
              "|---|---|---|---|---|---|---|---|---|"]
     for r in results:
         wi, wd = r.worst("idle_margin"), r.worst("driven_margin")
@@ -346,8 +346,11 @@ def report(results, stages, png, path=None, asked=None) -> Path:
         f"violations, worst idle {s.idle_where}" for r, s in fails[:20]), "",
              f"Histogram of the worst margins: {png.relative_to(REPO) if png.is_relative_to(REPO) else png}.", "",
              "Damaged copy (tests/test_montecarlo.py): the kit's local-mismatch sigmas (the *_mm parameters of "
-             "sg13g2_moslv_mismatch.lib) scaled by mutate.MISMATCH_SCALE in a test-only copy of the model "
+             f"sg13g2_moslv_mismatch.lib) scaled by {mutate.MISMATCH_SCALE:g} in a test-only copy of the model "
              "section (gilt_ramp/mutate.py scale_mismatch): the same check fails."]
+    ss = next((r for r in results if r.corner == "ss" and r.temp == 125.0), None)
+    full = ss is not None and len(ss.samples) >= 200
+    lines += ["", figures.table({"14.mc_pass": round(100 * ss.pass_rate, 1) if full else None})]
     path.write_text("\n".join(lines) + "\n")
     return path
 
