@@ -12,6 +12,7 @@ import sys
 import time
 
 from . import block, cells, chain, checks, library, run
+from . import template as T
 from .env import REPO, SetupError, build_dir, log
 
 REPORT = REPO / "reports" / "antenna.md"
@@ -33,15 +34,33 @@ def main(argv=None) -> int:
         gds, name, _ = chain.build(8)
         r = checks.antenna(gds, build_dir("chain") / "antenna8", name)
         rows.append((name, 1, r.ok, r.detail, r.seconds))
-        block.build()
-        b = block.antenna()
-        o = b["orfs"]
-        w = o.get("worst_cumulative") or {}
-        rows.append(("gr_block (routed)", 1, b["ok"], b["detail"] + f"; OpenROAD check_antennas: violations after "
-                     f"global route {o['grt_violations']}, after detailed route {o['drt_violations']}, on the final "
-                     f"database {o['final_net_violations']} (highest cumulative ratio {w.get('ratio')} of "
-                     f"{w.get('allowed')} allowed: {w.get('net')} at {w.get('pin')}, {w.get('layer')}); "
-                     f"diodes inserted {o['diodes']}", b["seconds"]))
+        b = None
+        try:
+            block.build()
+        except block.orfs.OrfsError as e:
+            import re
+            err = re.search(r"\[ERROR [^\]]+\][^\n]*", str(e))
+            first = str(e).strip().splitlines()[0] + (f" {err.group(0)}" if err else "")
+            last = block.root() / "antenna.json"
+            prev = ""
+            if last.exists():
+                d = json.loads(last.read_text())
+                o = d.get("orfs", {})
+                prev = (f"; the last routed gr_block ({time.strftime('%Y-%m-%d %H:%M', time.gmtime(last.stat().st_mtime))}"
+                        f" UTC, cells of that day) was {d['detail']}, OpenROAD final-database violations "
+                        f"{o.get('final_net_violations')}, highest cumulative ratio "
+                        f"{(o.get('worst_cumulative') or {}).get('ratio')} of {(o.get('worst_cumulative') or {}).get('allowed')}")
+            rows.append(("gr_block (routed)", 1, False, f"not routed today: {first}{prev}", 0.0))
+            b = False
+        if b is None:
+            b = block.antenna()
+            o = b["orfs"]
+            w = o.get("worst_cumulative") or {}
+            rows.append(("gr_block (routed)", 1, b["ok"], b["detail"] + f"; OpenROAD check_antennas: violations after "
+                         f"global route {o['grt_violations']}, after detailed route {o['drt_violations']}, on the final "
+                         f"database {o['final_net_violations']} (highest cumulative ratio {w.get('ratio')} of "
+                         f"{w.get('allowed')} allowed: {w.get('net')} at {w.get('pin')}, {w.get('layer')}); "
+                         f"diodes inserted {o['diodes']}", b["seconds"]))
     except SetupError as e:
         print(f"antenna: {e}", file=sys.stderr)
         return 2
@@ -57,7 +76,7 @@ def main(argv=None) -> int:
              "| layout | layouts | result | seconds |", "|---|---|---|---|"]
     lines += [f"| {n} | {k} | {'clean' if ok else 'FAIL: ' + d} | {s:.0f} |" for n, k, ok, d, s in rows]
     if die:
-        lines.append(f"| gr_die (whole die, `make die-drc`, {die['when']}) | 1 | "
+        lines.append(f"| gr_die (whole die, `make die-drc`, {die['when']}, the die built from the layouts of that time) | 1 | "
                      f"{'clean' if die['ok'] else 'FAIL: ' + die['detail']} | {die['seconds']:.0f} |")
     else:
         lines.append("| gr_die | - | not run here: `make die-drc` | - |")
@@ -65,8 +84,8 @@ def main(argv=None) -> int:
               "routing); the router reads ANTENNAGATEAREA/ANTENNADIFFAREA from views/lef/gilt_ramp.lef "
               "(gilt_ramp/lef.py antenna_areas). The reference designs (flow/reference) keep ORFS's default, "
               "repair on, with the kit's own cells. Not exercised yet: the diode ORFS would insert in gr_block is the "
-              "kit's sg13g2_antennanp (CoreSite, 3.78 um high), which does not fit the library's 5.04 um "
-              "GiltRampSite rows; while the router finds 0 violations no diode is needed, and a first violation "
+              f"kit's sg13g2_antennanp (CoreSite, 3.78 um high), which does not fit the library's {T.ROW_HEIGHT:g} um "
+              f"{T.SITE_NAME} rows; while the router finds 0 violations no diode is needed, and a first violation "
               "calls for a library diode cell (the kit's CDL and GDS already cover sg13g2_antennanp for LVS/DRC).", "",
               "Damaged copies (CI): a 4 x 100 um plate on the metal of a gate input (gilt_ramp/mutate.py "
               "antenna_plate) fails Ant.b on gr_crlbuf_p1, gr_crlinv_p3, gr_crlnand2_p2 "

@@ -393,7 +393,7 @@ def hold_margins(run, w, t, th):
     vdd, band, P, tr = T.VDD, sim.SWING * T.VDD, run.period, run.t_ramp
     out = []
     boxes = [((f"F{j}", f"x{j}", j - 1), (f"I{j}", f"y{j}", j)) for j in range(1, run.stages + 1)]
-    if _has_sink(run.stages):
+    if _has_sink(run.stages) and "v(xchain.z_n)" in w:      # a wave of a chain built without the sink: none
         boxes.append((("S", "z", run.stages + 1),))
     for group in boxes:
         for box, net, lag in group:

@@ -309,7 +309,7 @@ def _pct(v):
     return 100 * v / T.VDD
 
 
-def report(results, stages, png, path=None, asked=None) -> Path:
+def report(results, stages, png, path=None, asked=None, note="") -> Path:
     path = path or REPO / "reports" / "montecarlo.md"
     band = sim.SWING * T.VDD
     stream = "".join(map(str, bitsmod.read(STREAM)))
@@ -321,7 +321,7 @@ def report(results, stages, png, path=None, asked=None) -> Path:
              "device); ss = the kit's mos_ss_mismatch (the ss corner plus local mismatch). A sample passes when "
              "the output equals the input and no wire breaks the 5 % swing/hold rule. Hold margin: the smallest "
              f"distance of any idle wire, any box, any bit from the 5 % limit ({band * 1e3:.0f} mV); the driven "
-             "margin is the same for the driven wires. Sample i is draw i mod "
+             "margin is the same for the driven wires. " + (note + " " if note else "") + "Sample i is draw i mod "
              f"{CHUNK} of the ngspice process seeded with its seed (setseed, then mc_source per draw). A sample whose "
              f"transient aborts (timestep too small) is re-run once, the same draw, at a {RETRY_STEP}x finer time "
              "step; a second abort counts as a failure.", "",
@@ -340,6 +340,10 @@ def report(results, stages, png, path=None, asked=None) -> Path:
         lines += ["", "**Incomplete:** " + "; ".join(f"{r.corner} {r.temp:g} C has {len(r.samples)} of the {asked} "
                                                      "samples asked" for r in short)
                   + " (run stopped before the end; `make montecarlo` runs them all)."]
+    rerun = [(r, s) for r in results for s in r.samples if "re-run" in s.idle_where or "again" in s.idle_where]
+    lines += ["", f"Samples re-run after an integrator abort: {len(rerun)}" + "".join(
+        f"\n- {r.corner} {r.temp:g} C sample {s.index} (seed {s.seed}): {'pass' if s.ok else 'FAIL'}, "
+        f"{s.idle_where}" for r, s in rerun)]
     fails = [(r, s) for r in results for s in r.samples if not s.ok]
     lines += ["", f"Failing samples: {len(fails)}" + "".join(
         f"\n- {r.corner} {r.temp:g} C sample {s.index} (seed {s.seed}): out {s.out}, {s.hold_violations} hold "
@@ -363,6 +367,7 @@ def main(argv=None):
     ap.add_argument("--stages", type=int, default=8)
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
     ap.add_argument("--report", action="store_true")
+    ap.add_argument("--note", default="", help="a sentence for the report (e.g. which chain the runs saw)")
     ap.add_argument("--from-runs", action="store_true",
                     help="no simulation: report the plan's finished runs (their samples.json)")
     ap.add_argument("--wall", nargs="*", default=[], help="corner:temp=seconds, wall time of a run whose file lacks it")
@@ -409,7 +414,7 @@ def main(argv=None):
         print(f"montecarlo {r.corner} {r.temp:g} C: {r.passed}/{len(r.samples)} pass, worst idle margin "
               f"{wi.idle_margin * 1e3:.1f} mV ({wi.idle_where}), {r.seconds:.0f} s")
     if a.report:
-        print(report(results, a.stages, png, asked=a.samples))
+        print(report(results, a.stages, png, asked=a.samples, note=a.note))
     print(f"histogram: {png}")
     return 0 if all(r.passed == len(r.samples) for r in results) else 1
 
