@@ -82,7 +82,7 @@ def main(argv=None) -> int:
         lines.append("| gr_die | - | not run here: `make die-drc` | - |")
     lines += ["", "ORFS antenna repair is on for gr_block (flow/block/config.mk: repair after global and detailed "
               "routing); the router reads ANTENNAGATEAREA/ANTENNADIFFAREA from views/lef/gilt_ramp.lef "
-              "(gilt_ramp/lef.py antenna_areas). The reference designs (flow/reference) keep ORFS's default, "
+              "(gilt_ramp/lef.py). The reference designs (flow/reference) keep ORFS's default, "
               "repair on, with the kit's own cells. Not exercised yet: the diode ORFS would insert in gr_block is the "
               f"kit's sg13g2_antennanp (CoreSite, 3.78 um high), which does not fit the library's {T.ROW_HEIGHT:g} um "
               f"{T.SITE_NAME} rows; while the router finds 0 violations no diode is needed, and a first violation "

@@ -24,7 +24,7 @@ CLASSES = [  # (check class, predicate on the test's node id)
     ("chain layout and bit streams", lambda n: "test_chain" in n and "damaged" not in n),
     ("Monte Carlo, extracted chain (tt/27, ss/125)", lambda n: "test_montecarlo" in n),
     ("energy sweep (coarse)", lambda n: "test_energy" in n),
-    ("views (LEF)", lambda n: "test_views" in n and "moved" not in n),
+    ("views (LEF: pins, metal and cut layers, antenna, classes)", lambda n: "test_views" in n),
     ("views (Liberty: byte-equal, arcs re-simulated)", lambda n: "test_liberty" in n and "sta" not in n),
     ("OpenSTA, phases as clocks", lambda n: "test_liberty" in n and "test_sta" in n),
     ("reference structures", lambda n: "test_reference" in n),
@@ -34,7 +34,9 @@ CLASSES = [  # (check class, predicate on the test's node id)
     ("fresh run folders", lambda n: "test_fresh" in n),
     ("unmet-figures list (generated, agrees with reports)", lambda n: "test_figures" in n and "damaged" not in n),
 ]
-MUTATION = lambda n: any(k in n for k in ("test_damaged", "damaged", "moved_lef_pin", "halved_liberty"))
+MUTATION = lambda n: any(k in n for k in ("test_damaged", "damaged", "moved_lef_pin", "halved_liberty", "removed_lef_cut",
+                                         "wrong_antenna", "missing_output_function", "rejects_a_damaged",
+                                         "tells_a_changed", "off_the_routing_grid"))
 
 
 def pytest_terminal_summary(terminalreporter):
