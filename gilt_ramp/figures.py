@@ -82,7 +82,8 @@ FIGURES = [
       "reports/liberty.md", 7.5, "609.2 CPU s / (27 cells x 3 corners), 2 jobs; worst corner fast 8.3; "
       "was 34.1 (commit 15630ae)"),
     F("14.mc_pass", 14, "Monte Carlo stream pass rate, chain, 200 samples, ss/125", ">=", 100, "%",
-      "reports/montecarlo.md", None),
+      "reports/montecarlo.md", 100, "200/200 at ss/125 and at tt/27 (one tt sample re-run after an integrator "
+      "abort); worst idle margin 36.6 mV of 60 mV; on the chain of 27b9203 (before the sink and 0.74 um pitch)"),
     # issue 16: stepwise driver
     F("16.driver_loss", 16, "driver loss incl. gate drive and sequencer, per cycle", "<=", 0.2, "x C_load VDD^2",
       "reports/driver.md", None),

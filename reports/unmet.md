@@ -2,7 +2,7 @@
 
 Generated from gilt_ramp/figures.py by `make unmet` (checked in CI). Every goal an open issue states and the library has not reached; `make release` refuses while this holds a row.
 
-17 unmet.
+16 unmet.
 
 | figure | issue | what | goal | measured | report | note |
 |---|---|---|---|---|---|---|
@@ -14,7 +14,6 @@ Generated from gilt_ramp/figures.py by `make unmet` (checked in CI). Every goal 
 | 13.circulating | 13 | phase-source circulating energy per flip-flop equivalent per bit | <= 200 fJ | not measured | reports/energy.md | issue 13 quotes ~490 fJ; no report yet |
 | 14.ci_wall | 14 | CI wall time, clean clone, 2 cores, with everything of the open issues | <= 60 min | not measured | reports/ci.md | the open issues have not landed |
 | 14.ci_wall_aim | 14 | CI wall time, clean clone, 2 cores (aim) | <= 30 min | 39.35 min | reports/ci.md |  |
-| 14.mc_pass | 14 | Monte Carlo stream pass rate, chain, 200 samples, ss/125 | >= 100 % | not measured | reports/montecarlo.md |  |
 | 16.driver_loss | 16 | driver loss incl. gate drive and sequencer, per cycle | <= 0.2 x C_load VDD^2 | not measured | reports/driver.md |  |
 | 16.ffe_vs_static_driver | 16 | energy per flip-flop equivalent with the driver counted vs static chain | >= 10 x lower | not measured | reports/driver.md |  |
 | 16.tank_settle | 16 | tanks settle from power-up | <= 20 cycles | not measured | reports/driver.md |  |
