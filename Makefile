@@ -68,7 +68,7 @@ chain-150: venv
 	$(VPY) -m gilt_ramp.chainrun --temps 150 --jobs $(JOBS)
 
 energy: venv
-	@echo "== energy: chain, buffer and NAND2 energy per cycle at 6 ramp times (0.2 ns .. 10 us), reports/energy.md"
+	@echo "== energy: chains of 4/8/12 stages (power integrated per device inside ngspice), buffer and NAND2 at 6 ramp times (1 ns .. 1 us), wire C, static chain at the same bit rates; reports/energy.md, build/pictures/energy.png"
 	$(GR) energy --report --jobs $(JOBS)
 
 reference: venv

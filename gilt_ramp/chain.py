@@ -269,7 +269,10 @@ def _x0_pwl(bits, tr, P, vdd, active_high):
 DEFAULT_RAMP = 10e-9   # the chain holds every idle wire within 5 % from here up (see reports/chain.md)
 
 
-def simulate(bits, corner="tt", temp=27, stages=8, t_ramp=DEFAULT_RAMP, netlist=None, tag="", plot=False):
+def simulate(bits, corner="tt", temp=27, stages=8, t_ramp=DEFAULT_RAMP, netlist=None, tag="", plot=False,
+             extra_lines=(), extra_save=()):
+    """extra_lines go into the deck before .tran, extra_save are written with the waveform
+    (gilt_ramp/energy.py: power sensors and their integrators)."""
     import numpy as np
     from . import sim
     temp = sim.check_corner_temp(corner, temp)
@@ -306,7 +309,8 @@ def simulate(bits, corner="tt", temp=27, stages=8, t_ramp=DEFAULT_RAMP, netlist=
     inner = [f"v(xchain.{net}_{w})" for j in range(1, stages + 1) for net in (f"x{j}", f"y{j}") for w in WIRES
              if net != xo]
     save = [f"v({xo}_{w})" for w in WIRES] + ["v(phi1)", "v(phi2)", "v(phi1b)", "v(phi2b)", "v(x0_n)", "v(x0_bn)"] + \
-           [f"i(v{p})" for p in ("phi1", "phi2", "phi1b", "phi2b", "vdd")] + inner
+           [f"i(v{p})" for p in ("phi1", "phi2", "phi1b", "phi2b", "vdd")] + inner + list(extra_save)
+    lines += list(extra_lines)
     lines += [f".tran {t_ramp / 25:.4e} {t_stop:.5e}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {out} {' '.join(save)}",
               "quit", ".endc", ".end"]

@@ -237,3 +237,28 @@ def cut_inner_node_layout(gds: Path, topcell: str, net: str = "M1", gap_um: floa
     c.shapes(li).clear()
     c.shapes(li).insert(r)
     return _save(ly, f"{topcell}__cut_{net}")
+
+
+def energy_unsensed_class(instrumented: str, cls: str = "set_p") -> str:
+    """Damaged energy bench: the power sensors of one device class (e.g. every SET PMOS) left out
+    of their integrators (the integrator reads 0), so those devices' energy is not counted. Caught
+    by the energy balance (device total vs source total, energy.BALANCE_TOL_J)."""
+    pat = re.compile(rf"^(Bacc_{re.escape(cls)} 0 acc_{re.escape(cls)} I=)\{{.*\}}$", re.M)
+    out, n = pat.subn(r"\g<1>{0}", instrumented)
+    if not n:
+        raise ValueError(f"no integrator of class {cls} in the instrumented netlist")
+    return out
+
+
+def chain_extra_wire_cap(netlist: Path, top: str, net: str = "x4_n", farad: float = 5e-15) -> Path:
+    """Damaged chain: one more capacitor of <farad> from <net> to VSS at the chain's top level
+    (as a longer route would add). Caught by the wire-C bound (energy.CI_BOUNDS)."""
+    text = netlist.read_text()
+    m = re.search(rf"^\.subckt {re.escape(top)} .*?^\.ends$", text, flags=re.M | re.S)
+    if not m:
+        raise ValueError(f"no subckt {top} in {netlist}")
+    body = m.group(0)
+    body = body[:-len(".ends")] + f"Cdamage {net} VSS {farad * 1e15:g}f\n.ends"
+    out = netlist.with_name(netlist.stem + "__extra_cap.spice")
+    out.write_text(text[:m.start()] + body + text[m.end():])
+    return out

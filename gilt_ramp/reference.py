@@ -62,6 +62,16 @@ RO_OPTIONS = "method=trap"
 RO_TMAX = 2e-12
 CHAIN_OPTIONS = "method=gear reltol=1e-4"
 CHAIN_TMAX = 100e-12
+#  chain at low bit rates (energy.py runs it at the CRL's rates, down to ~0.2 MHz): the max step is
+#        tied to the clock period, period / CHAIN_STEPS_PER_PERIOD, never below CHAIN_TMAX; the edges
+#        are breakpoints and gear's error control takes small steps there. Alternating stream, tt/27:
+#        20 MHz 64.04 fJ (500 ps) vs 64.07 (100 ps); 2 MHz 64.37 (5 ns) vs 64.39 (1.25 ns); a run's time
+#        hardly depends on the rate.
+CHAIN_STEPS_PER_PERIOD = 100
+
+
+def chain_tmax(rate):
+    return max(CHAIN_TMAX, 1 / rate / CHAIN_STEPS_PER_PERIOD)
 
 
 class ReferenceError(orfs.OrfsError):
@@ -371,7 +381,7 @@ def sim_ro(corner, temp) -> dict:
     return res
 
 
-def chain_deck(stream, corner, temp, rate):
+def chain_deck(stream, corner, temp, rate, tmax=None):
     """Clock edge k (k = 0, 1, ...) at (k + 2) T; bit k is on d from edge k - T/2 to edge k + T/2.
     Bit k reaches q at edge k + 7 (8th flip-flop); q is sampled at edge k + 7 + T/2."""
     net = sim_netlist("reg_chain")
@@ -396,7 +406,7 @@ def chain_deck(stream, corner, temp, rate):
         f"VD d 0 PWL({pwl})",
         _instance("reg_chain", net, {"clk": "clk", "rst_n": "rst_n", "d": "d", "q": "q", "VDD": "vdd", "VSS": "vss"}),
         f"Cq q 0 {CHAIN_LOAD_F}",
-        f".tran 20p {tstop:.6e} 0 {CHAIN_TMAX:.3e}",
+        f".tran 20p {tstop:.6e} 0 {tmax or chain_tmax(rate):.3e}",
     ]
     for k in range(n):
         lines.append(f".meas tran qs{k} FIND v(q) AT={edge(k + CHAIN_STAGES - 1) + T/2:.6e}")
@@ -407,11 +417,11 @@ def chain_deck(stream, corner, temp, rate):
     return "\n".join(lines) + "\n", (e1 - e0) / T
 
 
-def sim_chain(case: Path, corner, temp, rate=DEFAULT_RATE) -> dict:
+def sim_chain(case: Path, corner, temp, rate=DEFAULT_RATE, tmax=None, tag="") -> dict:
     stream = bitstreams.read(case)
     name = case.name.rsplit(".bits", 1)[0]
-    run = build_dir("reference", "sim", "reg_chain", f"{corner}_{temp}_{rate/1e6:g}MHz", name)
-    deck, cycles = chain_deck(stream, corner, temp, rate)
+    run = build_dir("reference", "sim", "reg_chain", f"{corner}_{temp}_{rate/1e6:g}MHz{tag}", name)
+    deck, cycles = chain_deck(stream, corner, temp, rate, tmax)
     v = run_ngspice(deck, run, name)
     got = []
     for k in range(len(stream)):

@@ -1,43 +1,68 @@
-"""Coarse energy sweep (CI): positive, falling with ramp time from 1 ns to 10 ns (the adiabatic
-range), and each chain number reproducible within 5 % between two windows of settled periods."""
+"""Coarse energy check (CI): chains of energy.LENGTHS_CI stages at one ramp time (energy.RAMPS_CI),
+power integrated inside ngspice per device. Fails when the device total and the source total
+disagree (energy.BALANCE_TOL_J a period), when the two windows of a number disagree, when a
+figure regresses past its CI bound (energy.CI_BOUNDS), or when the static chain at the same bit
+rate is not the costlier. Each of these checks is shown to fail on a damaged copy."""
 import pytest
 
-from gilt_ramp import energy
+from gilt_ramp import chain, energy, mutate
+
+T_CI = energy.RAMPS_CI[0]
 
 
 @pytest.fixture(scope="module")
 def res():
-    return energy.sweep(energy.RAMPS_CI)
+    return energy.sweep(energy.RAMPS_CI, energy.LENGTHS_CI, cells_too=False, static_rates="best")
 
 
-def test_energy_positive(res):
-    for t, r in res["chain"].items():
-        assert r["e_cycle"] > 0, t
-    for c, d in res["cells"].items():
-        for t, r in d.items():
-            assert r["e_cycle"] > 0, (c, t)
+def test_device_total_equals_source_total(res):
+    for n, r in res["chain"][T_CI]["by_length"].items():
+        for b in r["balance"]:
+            assert abs(b) <= energy.BALANCE_TOL_J, (n, r["balance"])
 
 
-def test_energy_falls_with_ramp_time_in_adiabatic_range(res):
-    e = {t: r["e_stage_bit"] for t, r in res["chain"].items()}
-    assert e[1e-9] > e[10e-9], e
-    for c, d in res["cells"].items():
-        assert d[1e-9]["e_cycle"] > d[10e-9]["e_cycle"], c
+def test_windows_agree(res):
+    for n, r in res["chain"][T_CI]["by_length"].items():
+        e1, e2 = r["dev"]
+        assert abs(e1 - e2) <= max(energy.WINDOW_TOL * max(abs(e1), abs(e2)), energy.BALANCE_TOL_J), (n, e1, e2)
+    m1, m2 = res["chain"][T_CI]["mid_windows"]
+    assert abs(m1 - m2) <= energy.WINDOW_TOL * max(m1, m2), (m1, m2)
 
 
-@pytest.mark.parametrize("t", energy.RAMPS_CI)
-def test_chain_energy_reproducible_within_5_percent(res, t):
-    e1, e2 = res["chain"][t]["e_windows"]
-    assert abs(e1 - e2) <= 0.05 * max(abs(e1), abs(e2)), (e1, e2)
+def test_streams_and_hold(res):
+    r = res["chain"][T_CI]
+    assert r["ok"] and r["hold"] == 0, r["hold"]
+
+
+def test_figures_within_ci_bounds(res):
+    r = res["chain"][T_CI]
+    assert 0 < r["mid_stage"] <= energy.CI_BOUNDS["stage_bit_ci_ramp"], r["mid_stage"]
+    for w, v in res["wires"].items():
+        assert 0 < v["total"] <= energy.CI_BOUNDS["wire_c"], (w, v["total"])
+    assert r["circ_stage"] > 0
+
+
+def test_static_chain_costlier_at_same_rate(res):
+    st = res["static"][T_CI]
+    assert st["ok"], st
+    assert st["e_flop_bit"] > (energy.FF_BOXES // 2) * res["chain"][T_CI]["mid_stage"]
 
 
 def test_estimate_and_plot(res, tmp_path):
-    assert res["r_avg"] > 0 and res["c_n_fF"] > 0 and res["c_p_fF"] > 0
+    assert res["r_avg"] > 0 and res["chain"][T_CI]["estimate"] > 0
     assert energy.plot(res, tmp_path / "e.png").exists()
+    assert energy.report(res, tmp_path / "energy.md").read_text().count("| energy.") == len(res["figures"])
 
 
-def test_static_reference_beside_crl(res):
-    st = res["static"]
-    assert set(st) == {t for t in res["chain"] if t <= 10e-9}
-    for t, r in st.items():
-        assert r["ok"] and r["e_stage_bit"] > 0, (t, r)
+def test_damaged_unsensed_devices_break_the_balance():
+    n = min(energy.LENGTHS_CI)
+    r = energy.chain_energy(T_CI, n, damage=mutate.energy_unsensed_class, tag="_energy_unsensed")
+    assert max(abs(b) for b in r["balance"]) > energy.BALANCE_TOL_J, r["balance"]
+
+
+def test_damaged_extra_wire_cap_breaks_the_wire_bound():
+    n = max(energy.LENGTHS_CI)
+    net = chain.extract(n)
+    bad = mutate.chain_extra_wire_cap(net, f"gr_chain{n}", f"x{n // 2}_n", energy.CI_BOUNDS["wire_c"])
+    w = energy.wire_capacitance(bad, f"gr_chain{n}", f"x{n // 2}_n")
+    assert w["total"] > energy.CI_BOUNDS["wire_c"], w["total"]

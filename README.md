@@ -29,7 +29,7 @@ Other targets (all run independent jobs in parallel, `JOBS=n`, and print each st
 | `make pex` | Magic C extraction of every cell (build/pex) |
 | `make sim` | extracted cells vs Verilog, tt and ss at -40/27/125 C, `reports/sim.md`; `make sim-150` at 150 C |
 | `make chain` | the 8-stage CRL shift register: DRC, LVS, every stream at -40/27/125 C, `reports/chain.md`; `make chain-150` |
-| `make energy` | energy per cycle vs ramp time (0.2 ns .. 10 us) of the chain, buffer and NAND2, the (RC/T)CV^2 estimate and the static register chain, plot in build/pictures/energy.png, `reports/energy.md` |
+| `make energy` | energy of the chain (4, 8, 12 stages; power integrated per device inside ngspice, mid-chain stage, fit over lengths, end cost, circulating phase energy), buffer and NAND2 vs ramp time (1 ns .. 1 us), the (RC/T)CV^2 estimate with each wire's extracted C, and the static register chain at the same bit rates; issue-13 figures in `reports/energy.md`, plot in build/pictures/energy.png |
 | `make reference` | static ring oscillator and register chain from sg13g2_stdcell (ORFS from `$FLOW_HOME`, kit DRC/LVS, Magic C, ngspice), `reports/reference.md`; `make reference-sweep` for tt/ss x -40/27/125 C |
 | `make block` | `gr_block` (flow/block): a CRL datapath using every cell, placed and routed by ORFS on `GiltRampSite` rows, phases on TopMetal1 straps with one TopVia1 onto each row's Metal5 track; kit DRC and LVS, `reports/block.md`, `build/pictures/gr_block.png` |
 | `make die` | the shuttle test die (1268 x 1268 um): 32 sg13g2_io pads (phases on `sg13g2_IOPadAnalog` `pad`), bond pads, the kit's seal ring, `gr_core` (shift register, energy chain, `gr_block`, ring oscillator, register chain, routed by `gilt_ramp.dieroute`); kit LVS of every block and of the core, pad connectivity check; `reports/die.md`, `docs/bringup.md`, `build/pictures/die.png` |
@@ -51,7 +51,7 @@ Other targets (all run independent jobs in parallel, `JOBS=n`, and print each st
     gilt-ramp pex CELL|all           # Magic-extracted netlist for simulation
     gilt-ramp sim CELL --corner tt|ss|ff|sf|fs --temp T [--ramp NS]   # extracted cell vs its Verilog model
     gilt-ramp chain --bits FILE [--corner C --temp T --stages N --ramp NS --plot]
-    gilt-ramp energy [--coarse | --ramps NS ...] [--report]
+    gilt-ramp energy [--coarse | --ramps NS ...] [--lengths N N N] [--static all|best|none] [--report]
 
     python -m gilt_ramp.liberty write [--corners tt ss ff] [--jobs N] [--out-dir D]   # characterise, write Liberty
     python -m gilt_ramp.liberty recheck [--corners ..] [--cells ..] [--lib-dir D]      # one arc a cell re-simulated
