@@ -34,6 +34,7 @@ C the measured wire C (mean of true and complement).
 """
 import os
 import re
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -58,6 +59,7 @@ PHASE_SRC = ("phi1", "phi2", "phi1b", "phi2b")
 # (gr_chain12, T = 300 ns: device total - sources = -0.21 fJ a period with gear at reltol 1e-4,
 # -0.14 at 1e-5; -0.02 with trap at 1e-4, which also runs faster).
 ENERGY_OPTIONS = ".option method=trap"
+FALLBACK_OPTIONS = ""         # if trap aborts (timestep too small; seen at T = 1 us), the chain bench's gear
 
 # the first generation (issue 13 text, gr_chain8 of 77.4 um2 boxes), for the side-by-side table
 GEN1 = {"wire_c": 21e-15, "end": 51e-15, "stage_bit": 0.84e-15, "vs_static": 17.0, "circulating": 490e-15}
@@ -202,6 +204,34 @@ def mid_stages(n):
 
 # ----------------------------------------------------------------------------- chain runs
 def chain_energy(t_ramp, stages=8, corner="tt", temp=27, netlist=None, bits=N_BITS, damage=None, tag="_energy"):
+    """chain_energy_once with the trapezoidal rule, or with gear if trap aborts (res['method']).
+    A result is kept under build/energy/runs, keyed by the netlist, this module's and chain.py's
+    source and the arguments, so `make energy` after an interrupted run redoes only what is missing."""
+    import hashlib
+    import pickle
+    netlist = Path(netlist or chain.extract(stages))
+    key = hashlib.sha256("\0".join([netlist.read_text(), Path(__file__).read_text(), Path(chain.__file__).read_text(),
+                                     repr((t_ramp, stages, corner, temp, bits, tag)),
+                                     damage.__name__ if damage else ""]).encode()).hexdigest()[:24]
+    cached = build_dir("energy", "runs") / f"{key}.pkl"
+    if cached.exists():
+        return pickle.loads(cached.read_bytes())
+    res = _chain_energy(t_ramp, stages, corner, temp, netlist, bits, damage, tag)
+    tmp = cached.with_suffix(f".{os.getpid()}.{threading.get_ident()}")
+    tmp.write_bytes(pickle.dumps(res))
+    os.replace(tmp, cached)
+    return res
+
+
+def _chain_energy(t_ramp, stages, corner, temp, netlist, bits, damage, tag):
+    try:
+        return chain_energy_once(t_ramp, stages, corner, temp, netlist, bits, damage, tag, ENERGY_OPTIONS)
+    except sim.SimError as e:
+        log(f"energy gr_chain{stages} ramp {t_ramp * 1e9:g} ns: trap aborted ({e}); again with gear")
+        return chain_energy_once(t_ramp, stages, corner, temp, netlist, bits, damage, tag + "_gear", FALLBACK_OPTIONS)
+
+
+def chain_energy_once(t_ramp, stages, corner, temp, netlist, bits, damage, tag, options):
     """One instrumented run; every number per period (J), from two windows of WINDOW periods.
     damage: a function applied to the instrumented netlist text (tests: gilt_ramp/mutate.py)."""
     import numpy as np
@@ -209,9 +239,12 @@ def chain_energy(t_ramp, stages=8, corner="tt", temp=27, netlist=None, bits=N_BI
     text = netlist.read_text()
     subs = parse(text)
     boxes = box_instances(subs, stages)
-    inst_path = build_dir("sim", "energy_nets") / f"gr_chain{stages}{tag}_instrumented.spice"
+    # one file a run (parallel runs never share one), written whole before ngspice reads it
+    inst_path = build_dir("sim", "energy_nets") / f"gr_chain{stages}_{corner}_{temp:g}_{t_ramp * 1e9:g}ns{tag}.spice"
     itext = instrument(text, f"gr_chain{stages}")
-    inst_path.write_text(damage(itext) if damage else itext)
+    tmp = inst_path.with_suffix(f".{os.getpid()}.tmp")
+    tmp.write_text(damage(itext) if damage else itext)
+    os.replace(tmp, inst_path)
     lines, save = top_integrators()
     box_keys = {}
     for b, (inst, cell) in boxes.items():
@@ -219,7 +252,8 @@ def chain_energy(t_ramp, stages=8, corner="tt", temp=27, netlist=None, bits=N_BI
         box_keys[b] = {c: f"v(xchain.{inst.lower()}.acc_{c})" for c in cls}
         save += list(box_keys[b].values())
     lines.append(".ic " + " ".join(f"{k}=0" for k in save))
-    lines.append(ENERGY_OPTIONS)
+    if options:
+        lines.append(options)
     stream = [k % 2 for k in range(bits)]
     r = chain.simulate(stream, corner, temp, stages, t_ramp, netlist=inst_path, tag=tag,
                        extra_lines=lines, extra_save=save)
@@ -232,8 +266,8 @@ def chain_energy(t_ramp, stages=8, corner="tt", temp=27, netlist=None, bits=N_BI
     def e(key):
         return [float(np.interp(b, t, w[key]) - np.interp(a, t, w[key])) * 1e-15 / WINDOW for a, b in wins]
 
-    res = {"t_ramp": t_ramp, "period": P, "stages": stages, "ok": r.ok, "hold": len(r.hold or []),
-           "seconds": r.seconds, "src": e("v(acc_src)"), "in": e("v(acc_in)"),
+    res = {"t_ramp": t_ramp, "period": P, "stages": stages, "ok": r.ok, "method": "trap" if options else "gear",
+           "hold": len(r.hold or []), "seconds": r.seconds, "src": e("v(acc_src)"), "in": e("v(acc_in)"),
            "out": [sum(x) for x in zip(*(e(f"v(acc_out_{p})") for p in PHASE_SRC))],
            "back": [sum(x) for x in zip(*(e(f"v(acc_back_{p})") for p in PHASE_SRC))],
            "boxes": {b: {c: e(k) for c, k in keys.items()} for b, keys in box_keys.items()}}
@@ -420,9 +454,11 @@ def sweep(ramps, lengths=LENGTHS, corner="tt", temp=27, jobs=None, cells_too=Tru
         def st(t):
             rate = 1 / res["chain"][t]["period"]          # one bit a CRL period
             r = reference.sim_chain(REPO / "tests" / "cases" / "alternating.bits", corner, int(temp), rate)
-            log(f"energy static register chain at {rate / 1e6:g} MHz: {r['e_bit_stage_j'] * 1e15:.2f} fJ/flop/bit "
-                f"({r['seconds']:.0f} s)")
-            return t, {"rate_hz": rate, "e_flop_bit": r["e_bit_stage_j"], "ok": r["ok"], "seconds": r["seconds"]}
+            e = r["e_bit_stage_j"]
+            log(f"energy static register chain at {rate / 1e6:g} MHz: "
+                + (f"{e * 1e15:.2f} fJ/flop/bit" if e is not None else f"FAILED (no energy; see {r['dir']})")
+                + f" ({r['seconds']:.0f} s)")
+            return t, {"rate_hz": rate, "e_flop_bit": e, "ok": r["ok"] and e is not None, "seconds": r["seconds"]}
         with ThreadPoolExecutor(max_workers=jobs) as pool:
             res["static"] = dict(pool.map(st, rates))
     res["figures"] = figures(res)
@@ -442,7 +478,7 @@ def figures(res):
          "circulating": ("phase-source circulating energy per flip-flop equivalent per bit",
                          stages_ff * c["circ_stage"], 1e15, "fJ")}
     st = res["static"].get(b)
-    if st:
+    if st and st["ok"]:
         f["vs_static"] = (f"static chain / CRL per flip-flop equivalent at {st['rate_hz'] / 1e6:.3g} MHz",
                           st["e_flop_bit"] / (stages_ff * c["mid_stage"]), 1, "x lower")
     return f
@@ -466,7 +502,7 @@ def plot(res, path):
         a.loglog([t * 1e9 for t in tt], [d[t]["e_cycle"] * 1e15 for t in tt], ".:", label=f"{c} cell, per cycle")
     st = res.get("static", {})
     if st:
-        tt = sorted(st)
+        tt = sorted(t for t in st if st[t]["ok"])
         a.loglog([t * 1e9 for t in tt], [st[t]["e_flop_bit"] * 1e15 / (FF_BOXES // 2) for t in tt], "^",
                  markersize=9, label="static sg13g2 flop / 4, same bit rate")
     a.set_xlabel("phase ramp time T (ns)")
@@ -546,6 +582,7 @@ def report(res, path=None, runtime=None):
                  f" | {fj(r['fit_stage'], 3)} | {fj(r['fit_ends'])} | {' / '.join(fj(x) for x in r['fit_residual'])} | "
                  f"{fj(r['mid_stage'], 3)} ({fj(mw[0], 3)} / {fj(mw[1], 3)}) | {fj(r['end'])} | {fj(r['estimate'], 3)} | "
                  f"{r['mid_stage'] / r['estimate']:.2f} | {fj(r['circ_stage'])} | {fj(r['balance'], 3)} | "
+                 f"{', '.join(sorted({x['method'] for x in r['by_length'].values()}))} | "
                  f"{'ok' if r['hold'] == 0 else str(r['hold']) + ' violations'} |")
     c = res["chain"][b]
     L += ["", f"Per box at the best ramp (T = {b * 1e9:g} ns), gr_chain{nmax}, fJ per period (ends: the boxes outside "
@@ -581,6 +618,9 @@ def report(res, path=None, runtime=None):
           "|---|---|---|---|---|---|"]
     for t, s in sorted(res["static"].items()):
         crl = (FF_BOXES // 2) * res["chain"][t]["mid_stage"]
+        if not s["ok"]:
+            L.append(f"| {t * 1e9:g} | {s['rate_hz'] / 1e6:.3g} | FAILED | {fj(crl, 3)} | - | {s['seconds']:.0f} |")
+            continue
         L.append(f"| {t * 1e9:g} | {s['rate_hz'] / 1e6:.3g} | {fj(s['e_flop_bit'])} | {fj(crl, 3)} | "
                  f"{s['e_flop_bit'] / crl:.1f} | {s['seconds']:.0f} |")
     L.append("")

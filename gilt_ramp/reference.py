@@ -66,12 +66,14 @@ CHAIN_TMAX = 100e-12
 #        tied to the clock period, period / CHAIN_STEPS_PER_PERIOD, never below CHAIN_TMAX; the edges
 #        are breakpoints and gear's error control takes small steps there. Alternating stream, tt/27:
 #        20 MHz 64.04 fJ (500 ps) vs 64.07 (100 ps); 2 MHz 64.37 (5 ns) vs 64.39 (1.25 ns); a run's time
-#        hardly depends on the rate.
+#        hardly depends on the rate. Never above CHAIN_TMAX_SLOW: at 0.4 MHz (25 ns) gear stopped on
+#        "timestep too small" at a clock edge.
 CHAIN_STEPS_PER_PERIOD = 100
+CHAIN_TMAX_SLOW = 5e-9
 
 
 def chain_tmax(rate):
-    return max(CHAIN_TMAX, 1 / rate / CHAIN_STEPS_PER_PERIOD)
+    return min(CHAIN_TMAX_SLOW, max(CHAIN_TMAX, 1 / rate / CHAIN_STEPS_PER_PERIOD))
 
 
 class ReferenceError(orfs.OrfsError):
