@@ -75,6 +75,19 @@ class Clamps:
 
 
 @dataclass
+class Clear:
+    """A clear of one wire: two keeper-size devices in series from `wire` to the rail (NMOS to VSS
+    for side "n", PMOS to VDD for "p"), gated by two phases. `phases` are offsets in
+    template.PHASES order from the cell's top rail (0 = top rail itself, 2 = its bottom rail), so
+    the clear conducts only while both are on: between the cell's RESET and its next SET.
+    `drain` is the end ("left"/"right") where the wire's stub rises (towards the cell's blocks)."""
+    side: str
+    wire: str
+    phases: tuple
+    drain: str = "right"
+
+
+@dataclass
 class Term:
     net: str
     x: int
@@ -105,6 +118,7 @@ class CompactCell:
         self.rail_x = []          # outer rail positions (BOT buses)
         self.join_x = None        # BOT Metal4 column
         self.stacks = []          # (x) of TOP stacks
+        self.phase_gates = []     # (x, y of the Via2, phase offset from the top rail) of clear gates
         self.n_devices = 0
         self.cursor = {"act": u(T.RULES["Act.b"]) // 2, "m1": u(T.RULES["M1.b"]) // 2,
                        "m2": u(T.RULES["M2.b"]) // 2}
@@ -156,6 +170,8 @@ class CompactCell:
             self._block(el)
         elif isinstance(el, Clamps):
             self._clamps(el)
+        elif isinstance(el, Clear):
+            self._clear(el)
         else:
             raise LayoutError(f"{self.name}: unknown element {el!r}")
 
@@ -275,6 +291,50 @@ class CompactCell:
         cur["m2"] = 0
         self._grow(act=xc2 + u(0.435), m1=right)
 
+    def _clear(self, c: Clear):
+        """wire | phase a | m | phase b | rail, keeper devices at 0.57 um, their active in the gate-row
+        band (under the bars' band), gate contacts towards the middle; each gate reaches its phase
+        track by Via1/Via2 pads and a Metal3 column (the bars cross it on Metal2), then Via3/Via4."""
+        cur = self.cursor
+        half = u(0.285)
+        n = c.side == "n"
+        x0 = max(cur["act"] + u(0.435), cur["m1"] + (DSTUB[1] if c.drain == "left" else u(0.415)))
+        x0 = -(-x0 // 5) * 5
+        xs = (x0, x0 + 2 * half)          # the two device centres
+        dev = "nclamp" if n else "pclamp"
+        act_edge = u(0.60 if n else 0.70)  # gates 0.30 um from the tie's pSD (pSD.j) / inside the band's (pSD.i)
+        kw = {"y_bottom": act_edge} if n else {"y_top": self.H - act_edge}
+        (sa, pad_a, _), (sb, pad_b, _) = (self.place(dev, x, **kw) for x in xs)
+        strips = [sa[0], sa[1], sb[1]]    # left, middle (series node), right
+        wire_s, rail_s = (strips[2], strips[0]) if c.drain == "right" else (strips[0], strips[2])
+        rail = 0 if n else self.H
+        self.box("Metal1", rail_s.left, rail_s.bottom if n else rail_s.top, rail_s.right, rail)
+        m = strips[1]                     # the series node: Metal1 grown away from the gate pads (M1.d)
+        self.box("Metal1", m.left, u(0.40) if n else m.bottom - u(0.03), m.right, m.top + u(0.03) if n else self.H - u(0.40))
+        sgn = +1 if c.drain == "right" else -1
+        xc = xs[1] if c.drain == "right" else xs[0]
+        x1, x2 = sorted((xc + sgn * DSTUB[0], xc + sgn * DSTUB[1]))
+        self.box("Metal1", min(x1, wire_s.left), wire_s.bottom, max(x2, wire_s.right), wire_s.top)
+        self.terms.append(Term(c.wire, (x1 + x2) // 2, f"{c.side}stub", (x1, x2), wire_s.bottom if n else wire_s.top))
+        for x, pad, off in zip(xs, (pad_a, pad_b), c.phases):
+            vy = pad.bottom + LAND if n else pad.top - LAND
+            # the pad keeps the contact's 0.26 width (drain stub 0.18 away) and grows along y (M1.d)
+            self.box("Metal1", x - STRAP_HW, vy - LAND, x + STRAP_HW, vy - LAND + u(0.35)) if n else \
+                self.box("Metal1", x - STRAP_HW, vy + LAND - u(0.35), x + STRAP_HW, vy + LAND)
+            self.via("Via1", x, vy)
+            self.via("Via2", x, vy)
+            # Metal2 pad reaching towards the row edge, clear of the lowest/highest bar track
+            p = self.box("Metal2", x - PAD_HW, vy + LAND - PAD_H, x + PAD_HW, vy + LAND) if n else \
+                self.box("Metal2", x - PAD_HW, vy - LAND, x + PAD_HW, vy - LAND + PAD_H)
+            self.obstacles.append(p)
+            self.phase_gates.append((x, vy, off))
+        right = max(xs[1] + u(0.435), x2 if c.drain == "right" else 0)
+        cur["act"] = xs[1] + u(0.435) + ACTS
+        cur["m1"] = max(xs[1] + u(0.415), x2 if c.drain == "right" else 0) + M1S
+        cur["m2"] = xs[1] + PAD_HW + M2S
+        self._grow(act=xs[1] + u(0.435), m1=max(xs[1] + u(0.415), x2 if c.drain == "right" else 0),
+                   m2=xs[1] + PAD_HW)
+
     # ---------------------------------------------------------------- bars
     def _route_bars(self, pin_nets):
         tracks = [u(y) for y in T.BAR_TRACKS_Y]
@@ -345,7 +405,7 @@ class CompactCell:
                     y1, y2 = (t.y0, y + LAND) if t.kind == "nstub" else (y - LAND, t.y0)
                     self.box("Metal1", x1, y1, x2, y2)
             if net in pin_nets:
-                self.label("Metal2", net, bar)
+                self.pins.append(Pin(net, bar, "Metal2"))     # reached through its access pad
                 self._m1_label(net, ts, y)
 
     def _stubs_ok(self, net, y, assign, tracks):
@@ -406,7 +466,7 @@ class CompactCell:
         for (side, net), pads in self.gate_pads.items():
             if net in pin_nets:
                 gx, m1, m2 = pads[0]
-                self.label("Metal2", net, db.Box(pads[0][2].left, m2.bottom, pads[-1][2].right, m2.top))
+                self.pins.append(Pin(net, db.Box(pads[0][2].left, m2.bottom, pads[-1][2].right, m2.top), "Metal2"))
                 self.label("Metal1", net, m1)
         if top_rail:
             self._phases(top_rail, bot_rail)
@@ -415,10 +475,11 @@ class CompactCell:
         return self
 
     def _access(self, pin_nets):
-        """Where a router that works in channels above and below the row (the chain) reaches each
-        pin: a Via2 on the pin's Metal2 and a Metal3 column (0.20 wide) from there to the row edge,
-        down for n wires (*_N), up for p wires, clear of every Metal3 shape of the cell and of the
-        other pins' columns. `self.access` = [(net, x, y of the Via2)]."""
+        """Each signal pin's access: a Via2 on the pin's Metal2 and a Metal3 pad (the pin in the LEF)
+        on a Metal3 column (0.20 wide) that is free from there to the row edge, down for n wires
+        (*_N), up for p wires, clear of every Metal3 shape of the cell and of the other pins'
+        columns: a router reaches the pad from Metal4 or along the column from outside the row.
+        `self.access` = [(net, x, y of the Via2)]."""
         m3 = db.Region(self.cell.shapes(self.layer("Metal3")))
         m2 = db.Region(self.cell.shapes(self.layer("Metal2")))
         used = db.Region()
@@ -449,6 +510,22 @@ class CompactCell:
                 raise LayoutError(f"{self.name}: no Metal3 access column for pin {p.net}")
             used.insert(best[1])
             self.access.append((p.net, best[0], y))
+            # the pin a router sees: a Via2 and a Metal3 pad on the access column, 0.20 x 0.72 um
+            # reaching towards the row edge, or 0.30 x 0.48 um where the edge is nearer (gate pins)
+            x = best[0]
+            self.via("Via2", x, y)
+            if down:
+                y2 = y + LAND
+                y1 = y2 - MIN_METAL_LEN
+            else:
+                y1 = y - LAND
+                y2 = y1 + MIN_METAL_LEN
+            hw = M3_HW
+            if y1 < edge or y2 > self.H - edge:
+                hw = PAD_HW
+                y1, y2 = (y + LAND + u(0.005) - PAD_H, y + LAND + u(0.005)) if down else \
+                         (y - LAND - u(0.005), y - LAND - u(0.005) + PAD_H)
+            self.label("Metal3", p.net, self.box("Metal3", x - hw, y1, x + hw, y2))
 
     def _phases(self, top_rail, bot_rail):
         """TOP: a Metal4 column from each block's stack to the TOP track; BOT: Metal4 buses over the
@@ -468,6 +545,17 @@ class CompactCell:
         x = self.join_x
         self.box("Metal4", x - M3_HW, yn - M3_HW, x + M3_HW, yp + M3_HW)
         self.via("Via4", x, yb)
+        i = T.PHASES.index(top_rail)
+        for x, vy, off in self.phase_gates:
+            y = u(T.PHASE_TRACK_Y[T.PHASES[(i + off) % 4]])
+            lo, hi = min(vy, y) - LAND, max(vy, y) + LAND
+            if hi - lo < MIN_METAL_LEN:
+                lo, hi = (lo, lo + MIN_METAL_LEN) if y > vy else (hi - MIN_METAL_LEN, hi)
+            self.box("Metal3", x - M3_HW, lo, x + M3_HW, hi)
+            self.via("Via3", x, y)
+            # a 0.72 x 0.20 um Metal4 pad along the track: clear of the BOT buses above and below
+            self.box("Metal4", x - MIN_METAL_LEN // 2, y - M3_HW, x + MIN_METAL_LEN // 2, y + M3_HW)
+            self.via("Via4", x, y)
 
     def _ties(self):
         """Substrate tie under VSS and n-well tie under VDD, full width, one Cont a site."""
@@ -487,6 +575,7 @@ class CompactCell:
     def write(self, path):
         opts = db.SaveLayoutOptions()
         opts.write_context_info = False
+        opts.gds2_write_timestamps = False   # byte-reproducible GDS
         self.ly.write(str(path), opts)
         return path
 

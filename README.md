@@ -34,6 +34,9 @@ Other targets (all run independent jobs in parallel, `JOBS=n`, and print each st
 | `make block` | `gr_block` (flow/block): a CRL datapath using every cell, placed and routed by ORFS on `GiltRampSite` rows, phases on TopMetal1 straps with one TopVia1 onto each row's Metal5 track; kit DRC and LVS, `reports/block.md`, `build/pictures/gr_block.png` |
 | `make die` | the shuttle test die (1268 x 1268 um): 32 sg13g2_io pads (phases on `sg13g2_IOPadAnalog` `pad`), bond pads, the kit's seal ring, `gr_core` (shift register, energy chain, `gr_block`, ring oscillator, register chain, routed by `gilt_ramp.dieroute`); kit LVS of every block and of the core, pad connectivity check; `reports/die.md`, `docs/bringup.md`, `build/pictures/die.png` |
 | `make die-drc` | the kit's `run_drc.py --no_density` on the whole die, 8 to 11 min on 2 cores (`DIE_MP=n`); not in CI (time budget) |
+| `make unmet` | rewrite `reports/unmet.md` from `gilt_ramp/figures.py`, the one list of figures not yet reached (checked in CI, printed at the end of `make test`) |
+| `make release` | refuses (one line, non-zero exit) while `gilt_ramp/figures.py` lists an unmet figure |
+| `make xor-report` | every cell and near copies of kit cells scored against sg13g2_stdcell, `reports/xor.md` |
 | `make clean` | remove everything under build/ but the venv |
 
 
@@ -65,16 +68,22 @@ and nothing is simulated. Bit streams: `tests/cases/README.md`.
 
 | cell | what |
 |---|---|
-| `gr_crlbuf_p1..p4` | CRL dual-rail buffer: 8 pass gates (4 SET, 4 RESET) + 4 clamps, 20 devices |
-| `gr_crlinv_p1..p4` | CRL dual-rail inverter (Y = /A), 20 devices |
-| `gr_crlnand2_p1..p4` | CRL AND/NAND2 (paper fig. 1): S1-S8, R1-R8 + 4 clamps, 36 devices |
+| `gr_crlbuf_p1..p4` | CRL dual-rail buffer: 8 pass gates (4 SET, 4 RESET) + 4 clamps, 20 devices, 4.80 x 5.88 um |
+| `gr_crlinv_p1..p4` | CRL dual-rail inverter (Y = /A), 20 devices, 4.80 x 5.88 um |
+| `gr_crlbuf2_p1..p4`, `gr_crlinv2_p1..p4` | drive x2: every pass gate twice as wide (two columns), 36 devices |
+| `gr_crlnand2_p1..p4` | CRL AND/NAND2 (paper fig. 1): S1-S8, R1-R8 + 4 clamps, 36 devices, 7.20 x 5.88 um |
+| `gr_crlsink_p1..p4` | pipeline end (sink box): SET network, clamps, phase-gated clears; ends every chain |
 | `gr_tap` | substrate and n-well ties |
 | `gr_fill1`, `gr_fill2` | fill |
 
+Second generation (compact, `gilt_ramp/compact.py`): each gate column serves two devices (the
+TOP network's in the inner strips, the BOT network's in the outer strips, one poly column a half),
+pass gates sharing a rail share diffusion; the layout is stated in `docs/template.md`.
+
 Conventions stated once: extracted devices are simulated with `pre_layout=0` (Magic's netlist
-carries the parasitics); the phases run on Metal5 (template); each signal pin is a Metal4 riser
-from a Metal3 pad, down for n wires and up for p wires, so blocks route in channels above and
-below a row.
+carries the parasitics); the phases run on Metal5 (template); signal pins are Metal2 (gate pads
+by the row edges, output bars in the middle band), each with a stated Metal3 access column to the
+row edge, down for n wires and up for p wires.
 
 A signal `X` is four wires: `X_N`, `X_P` (true, driving n and p gates) and `XB_N`, `XB_P`
 (complement); `RX_*` are the RESET copies. The suffix `pK` names the phase pair the cell's top/bottom
@@ -88,7 +97,10 @@ rails are tied to (see `docs/template.md`). Every CRL cell carries its own ties 
     cells/<family>/              one folder a cell family: <family>.py (generator), <family>.cdl
                                  (hand-written schematic, never derived from layout), gr_*.v (Verilog
                                  model); cells/common/ shared Verilog; gilt_ramp/cells/ the registry
-    gilt_ramp/checks.py          kit DRC, kit LVS, netgen, XOR, device-free check
+    gilt_ramp/checks.py          kit DRC, kit LVS, netgen, device-free check; each tool run in a fresh
+                                 folder (env.fresh_run_dir), its verdict read from that run only
+    gilt_ramp/xor.py             XOR against sg13g2_stdcell that sees near copies (8 orientations, aligned)
+    gilt_ramp/figures.py         the one list of unmet figures; reports/unmet.md generated from it
     gilt_ramp/template_check.py  every cell against the template
     gilt_ramp/mutate.py          damaged copies (layout, LEF, extracted netlists) for the tests
     gilt_ramp/sim.py             ngspice benches on Magic-extracted cells, Verilog (Icarus) comparison
