@@ -38,11 +38,11 @@ import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import chain, sim
+from . import chain, figures as FIG, sim
 from . import template as T
-from .env import REPO, build_dir, log
+from .env import BUILD, REPO, build_dir, fresh_run_dir, log
 
-RAMPS_FULL = [1e-9, 3e-9, 10e-9, 30e-9, 100e-9, 200e-9, 500e-9, 1e-6]
+RAMPS_FULL = [1e-9, 10e-9, 30e-9, 100e-9, 200e-9, 1e-6]
 RAMPS_CI = [30e-9]
 LENGTHS = (4, 8, 12)
 LENGTHS_CI = (4, 8, 12)
@@ -63,9 +63,9 @@ FALLBACK_OPTIONS = ""         # if trap aborts (timestep too small; seen at T = 
 
 # the first generation (issue 13 text, gr_chain8 of 77.4 um2 boxes), for the side-by-side table
 GEN1 = {"wire_c": 21e-15, "end": 51e-15, "stage_bit": 0.84e-15, "vs_static": 17.0, "circulating": 490e-15}
-# goals of issue 13: (figure key, goal, sense)
-GOALS = {"wire_c": (8e-15, "<="), "end": (5e-15, "<="), "stage_bit": (0.30e-15, "<="),
-         "vs_static": (50.0, ">="), "circulating": (200e-15, "<=")}
+# this module's figures in gilt_ramp/figures.py (ids), values as the report states them (4 significant digits)
+FIGURE_IDS = {"wire_c": "13.chain_wire_c", "end": "13.end_cost", "stage_bit": "13.e_stage_bit",
+              "vs_static": "13.ffe_vs_static", "circulating": "13.circulating"}
 # CI bounds (tests/test_energy.py): a figure regressing past these fails; measured values in the report
 CI_BOUNDS = {"stage_bit_ci_ramp": 1.0e-15, "wire_c": 16e-15}
 
@@ -303,7 +303,7 @@ def terminal_capacitance(kind, params, term, corner="tt", temp=27):
     if key in _TERM_C:
         return _TERM_C[key]
     tag = re.sub(r"[^\w.]", "_", f"{kind}_{term}_{params}")[:120]
-    folder = build_dir("sim", "energy_cterm", f"{tag}_{corner}_{temp:g}")
+    folder = fresh_run_dir(BUILD / "sim" / "energy_cterm" / f"{tag}_{corner}_{temp:g}")
     rest = "0" if kind == "sg13_lv_nmos" else "w"
     nodes = {"d": rest, "g": rest, "s": rest}
     nodes[term] = "x"
@@ -361,7 +361,7 @@ def wire_capacitance(netlist, top, net, corner="tt", temp=27):
 def pass_gate_resistance(corner="tt", temp=27):
     """Average and mid-rail on-resistance of the x1 pass gate (NMOS || PMOS of template widths)."""
     import numpy as np
-    folder = build_dir("sim", f"passgate_{corner}_{temp:g}")
+    folder = fresh_run_dir(BUILD / "sim" / f"passgate_{corner}_{temp:g}")
     lines = ["* pass gate on-resistance", f".lib {sim.pdk_root() / 'libs.tech/ngspice/models/cornerMOSlv.lib'} "
              f"{sim.CORNERS[corner]}", f".temp {temp}", f"VG g 0 {T.VDD}", "VGB gb 0 0", f"VDDW w 0 {T.VDD}",
              "VS s 0 0", "ES d 0 s 0 1", "VM d dd 0.01",
@@ -484,6 +484,15 @@ def figures(res):
     return f
 
 
+def figure_values(res):
+    """{figures.py id: value in the figure's unit, 4 significant digits} (None: not measured)."""
+    out = {}
+    for k, fid in FIGURE_IDS.items():
+        f = res["figures"].get(k)
+        out[fid] = None if f is None else float(f"{f[1] * f[2]:.4g}")
+    return out
+
+
 # ----------------------------------------------------------------------------- plot, report
 def plot(res, path):
     import matplotlib
@@ -561,21 +570,17 @@ def report(res, path=None, runtime=None):
          "per flop per bit; 1 flop = 1 flip-flop equivalent.", "",
          "## Figures (issue 13): second generation (this run) beside the first", "",
          "| figure | first generation | measured | goal | met |", "|---|---|---|---|---|"]
+    vals = figure_values(res)
     for k, (label, val, scale, unit) in res["figures"].items():
-        g, sense = GOALS[k]
-        met = val <= g if sense == "<=" else val >= g
-        g1 = GEN1[k]
-        L.append(f"| {label} | {g1 * scale:.3g} {unit} | {val * scale:.3g} {unit} | {sense} {g * scale:g} {unit} | "
-                 f"{'yes' if met else 'NO'} |")
-    L += ["", "Machine-readable (figure | measured | goal):", "", "| figure | measured | goal |", "|---|---|---|"]
-    for k, (label, val, scale, unit) in res["figures"].items():
-        g, sense = GOALS[k]
-        L.append(f"| energy.{k} | {val * scale:.4g} {unit} | {sense} {g * scale:g} {unit} |")
+        f = FIG.BY_ID[FIGURE_IDS[k]]
+        L.append(f"| {label} | {GEN1[k] * scale:.3g} {unit} | {vals[FIGURE_IDS[k]]:g} {unit} | {f.goal_text()} | "
+                 f"{'yes' if f.meets(vals[FIGURE_IDS[k]]) else 'NO'} |")
+    L += ["", "Rows for gilt_ramp/figures.py (the unmet list):", "", FIG.table(vals)]
     L += ["", "## Chain energy per period against ramp time", "",
           "| T ns | period ns | " + " | ".join(f"E gr_chain{n} fJ" for n in res["lengths"]) +
           " | fit per stage fJ | fit ends fJ | fit residuals fJ | mid-chain stage/bit fJ (two windows) | end cost fJ | "
-          "estimate fJ | mid / estimate | circulating per stage fJ | balance max fJ | hold |",
-          "|" + "---|" * (13 + len(res["lengths"]) - 1)]
+          "estimate fJ | mid / estimate | circulating per stage fJ | balance max fJ | integration | hold |",
+          "|" + "---|" * (14 + len(res["lengths"]) - 1)]
     for t, r in sorted(res["chain"].items()):
         mw = r["mid_windows"]
         L.append(f"| {t * 1e9:g} | {r['period'] * 1e9:g} | " + " | ".join(fj(r["dev"][n]) for n in res["lengths"]) +
