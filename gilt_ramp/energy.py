@@ -54,11 +54,13 @@ BALANCE_TOL_J = 0.2e-15       # device total vs sources, per period
 WINDOW_TOL = 0.05             # the two windows of one number agree within 5 % (or BALANCE_TOL_J)
 CLASSES = ("set_n", "set_p", "reset_n", "reset_p", "clamp_n", "clamp_p")
 PHASE_SRC = ("phi1", "phi2", "phi1b", "phi2b")
-# The energy bench integrates with the trapezoidal rule (added after the chain bench's gear options):
-# gear's numerical damping takes energy out of the wire capacitors, which shows in the balance
-# (gr_chain12, T = 300 ns: device total - sources = -0.21 fJ a period with gear at reltol 1e-4,
-# -0.14 at 1e-5; -0.02 with trap at 1e-4, which also runs faster).
-ENERGY_OPTIONS = ".option method=trap"
+# The energy bench integrates with the trapezoidal rule at reltol 2e-6 (after the chain bench's gear
+# options): gear's numerical damping takes energy out of the wire capacitors, which shows in the
+# balance (first-generation gr_chain12, T = 300 ns: device total - sources = -0.21 fJ a period with
+# gear at reltol 1e-4, -0.14 at 1e-5, -0.02 with trap); the sink's clears need the tighter reltol
+# (gr_chain4 with sink, T = 200 ns: balance -0.33/-0.38 fJ and devices 19.16 fJ at 1e-4, -0.09/-0.12 and
+# 19.41 at 1e-5, -0.03/-0.04 and 19.47 at 2e-6; 1.8x the run time of 1e-4).
+ENERGY_OPTIONS = ".option method=trap reltol=2e-6"
 FALLBACK_OPTIONS = ""         # if trap aborts (timestep too small; seen at T = 1 us), the chain bench's gear
 
 # the first generation (issue 13 text, gr_chain8 of 77.4 um2 boxes), for the side-by-side table
@@ -551,9 +553,9 @@ def report(res, path=None, runtime=None):
          "cell subcircuits, a B-source integrating each device's v·i into a 1 fF accumulator per box and device "
          "class (volts = fJ); the same at the top for the phase sources + DC supply (source total), the ideal "
          "sources driving x0 (input), and each phase's positive and negative power separately.",
-         f"- Integration: trapezoidal in the energy bench (`{ENERGY_OPTIONS}`); gear's numerical damping takes energy "
-         "out of the wire capacitors and shows in the balance (gr_chain12, 300 ns: -0.21 fJ a period with gear, -0.02 "
-         "with trap).",
+         f"- Integration: `{ENERGY_OPTIONS}` in the energy bench; gear's numerical damping takes energy "
+         "out of the wire capacitors and shows in the balance, and the sink's clears need the tight reltol (gr_chain4, "
+         "200 ns: balance -0.38 fJ at reltol 1e-4, -0.04 at 2e-6; the device total moves 1.6 %; gilt_ramp/energy.py).",
          f"- Windows: accumulators read at whole period boundaries after the pipeline filled, two windows of "
          f"{WINDOW} periods; each number is their mean (both are kept).",
          f"- Balance check: device total = source total + input within {BALANCE_TOL_J * 1e15:g} fJ per period "

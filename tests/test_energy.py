@@ -5,7 +5,7 @@ figure regresses past its CI bound (energy.CI_BOUNDS), or when the static chain 
 rate is not the costlier. Each of these checks is shown to fail on a damaged copy."""
 import pytest
 
-from gilt_ramp import chain, energy, mutate
+from gilt_ramp import chain, energy, figures, mutate
 
 T_CI = energy.RAMPS_CI[0]
 
@@ -51,7 +51,8 @@ def test_static_chain_costlier_at_same_rate(res):
 def test_estimate_and_plot(res, tmp_path):
     assert res["r_avg"] > 0 and res["chain"][T_CI]["estimate"] > 0
     assert energy.plot(res, tmp_path / "e.png").exists()
-    assert energy.report(res, tmp_path / "energy.md").read_text().count("| energy.") == len(res["figures"])
+    rows = figures.parse(energy.report(res, tmp_path / "energy.md").read_text())
+    assert set(rows) == set(energy.FIGURE_IDS.values()) and all(v is not None for v in rows.values()), rows
 
 
 def test_damaged_unsensed_devices_break_the_balance():

@@ -7,11 +7,11 @@ Generated from gilt_ramp/figures.py by `make unmet` (checked in CI). Every goal 
 | figure | issue | what | goal | measured | report | note |
 |---|---|---|---|---|---|---|
 | 13.chain_area_ffe | 13 | chain area per flip-flop equivalent (cells + routing) | <= 250 um2 | 1111.25 um2 | reports/chain.md | gr_chain8 2222.5 um2 / 2 flip-flop equivalents (4 stages each) |
-| 13.chain_wire_c | 13 | chain wire C (extracted, total incl. coupling) | <= 8 fF | not measured | reports/energy.md | issue 13 quotes ~21 fF; reports/energy.md states a wire's C with the 4 gates it drives (n 13.35, p 15.45 fF) |
-| 13.end_cost | 13 | end cost per chain per period | <= 5 fJ | 52.54 fJ | reports/energy.md | smallest 'ends' of the energy table (T = 10 us); 62.77 fJ at T = 100 ns |
-| 13.e_stage_bit | 13 | energy per stage per bit, best ramp, tt 27 C | <= 0.3 fJ | 1.1286 fJ | reports/energy.md | T = 100 ns; issue 13 quotes 0.84 fJ mid-chain corrected |
-| 13.ffe_vs_static | 13 | energy per flip-flop equivalent vs static chain, same bit rate | >= 50 x lower | 4.9 x lower | reports/energy.md | T = 10 ns, the slowest ramp with the static chain simulated; issue 13 quotes ~17x |
-| 13.circulating | 13 | phase-source circulating energy per flip-flop equivalent per bit | <= 200 fJ | not measured | reports/energy.md | issue 13 quotes ~490 fJ; no report yet |
+| 13.chain_wire_c | 13 | chain wire C (extracted, total incl. coupling) | <= 8 fF | 15.13 fF | reports/energy.md | largest wire of gr_chain12's middle stage incl. gates and diffusion (reports/energy.md lists all 8); issue 13 quoted ~21 fF |
+| 13.end_cost | 13 | end cost per chain per period | <= 5 fJ | 16.25 fJ | reports/energy.md | T = 100 ns, gr_chain12 device total - N x mid-chain stage; sink end (gr_crlsink) from chain.topology; fit intercept 16.25 fJ |
+| 13.e_stage_bit | 13 | energy per stage per bit, best ramp, tt 27 C | <= 0.3 fJ | 0.4553 fJ | reports/energy.md | best ramp T = 100 ns, mean of the mid-chain stages, power integrated per device inside ngspice; fit slope 0.455 fJ |
+| 13.ffe_vs_static | 13 | energy per flip-flop equivalent vs static chain, same bit rate | >= 50 x lower | 35.35 x lower | reports/energy.md | T = 100 ns (2 MHz), static sg13g2 chain at the same bit rate / 4 x mid-chain stage |
+| 13.circulating | 13 | phase-source circulating energy per flip-flop equivalent per bit | <= 200 fJ | 317.1 fJ | reports/energy.md | T = 100 ns: energy the phase sources send out per period (positive part), slope over chain lengths x 4 stages |
 | 14.ci_wall | 14 | CI wall time, clean clone, 2 cores, with everything of the open issues | <= 60 min | not measured | reports/ci.md | the open issues have not landed |
 | 14.ci_wall_aim | 14 | CI wall time, clean clone, 2 cores (aim) | <= 30 min | 39.35 min | reports/ci.md |  |
 | 14.lib_cost | 14 | Liberty characterisation cost per cell and corner | <= 10 core-s | 34.8 core-s | reports/ci.md | 783 s wall x 2 cores / (15 cells x 3 corners) |
