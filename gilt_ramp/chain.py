@@ -332,13 +332,18 @@ def bench(bits, stages, t_ramp, netlist, model_lines, temp):
     return lines, save, t_stop, t_ramp / 25, P
 
 
-def simulate(bits, corner="tt", temp=27, stages=8, t_ramp=DEFAULT_RAMP, netlist=None, tag="", plot=False):
+def simulate(bits, corner="tt", temp=27, stages=8, t_ramp=DEFAULT_RAMP, netlist=None, tag="", plot=False,
+             extra_lines=(), extra_save=()):
+    """extra_lines go into the deck before .tran, extra_save are written with the waveform
+    (gilt_ramp/energy.py: power sensors and their integrators)."""
     temp = sim.check_corner_temp(corner, temp)
     netlist = netlist or extract(stages)
     folder = fresh_run_dir(BUILD / "sim" / f"chain{stages}_{corner}_{temp:g}_{t_ramp * 1e9:g}ns{tag}")
     models = [f".lib {sim.pdk_root() / 'libs.tech/ngspice/models/cornerMOSlv.lib'} {sim.CORNERS[corner]}"]
     lines, save, t_stop, step, P = bench(bits, stages, t_ramp, netlist, models, temp)
+    save = save + list(extra_save)
     out = folder / "wave.txt"
+    lines += list(extra_lines)
     lines += [f".tran {step:.4e} {t_stop:.5e}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {out} {' '.join(save)}",
               "quit", ".endc", ".end"]
