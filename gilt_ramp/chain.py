@@ -46,26 +46,34 @@ class Box:
     set_in: str
     reset_in: str
     out: str
+    pins: dict = None        # {cell pin: chain net wire}
+
+
+def pipeline(n: int):
+    """The chain as a signal-level description (gilt_ramp/netlist.py): x_j = buf(x_{j-1}) on
+    F_j; the helper adds each inverse I_j (output y_j) and the end of the pipeline."""
+    from . import netlist
+    if n < 1:
+        raise ValueError("a chain needs at least one stage")
+    p = netlist.Pipeline(f"gr_chain{n}", shadow_name=lambda out: "y" + out[1:],
+                         inverse_name=lambda inst: "I" + inst[1:])
+    x = p.input("x0")
+    for j in range(1, n + 1):
+        x = p.buf(x, f"x{j}", inst=f"F{j}")
+    p.output(x)
+    return p
 
 
 def topology(n: int):
-    if n < 1:
-        raise ValueError("a chain needs at least one stage")
     boxes = []
-    for j in range(1, n + 1):
-        boxes.append(Box(f"F{j}", f"gr_crlbuf_p{variant_f(j)}", f"x{j - 1}", f"y{j}", f"x{j}"))
-        boxes.append(Box(f"I{j}", f"gr_crlbuf_p{variant_i(j)}", f"x{j}", f"y{j + 1}" if j < n else f"y{n}", f"y{j}"))
+    for b in pipeline(n).expand().boxes:
+        boxes.append(Box(b.inst, b.cell, b.set_in[0].sig, b.reset_in[0].sig, b.out, b.pin_map()))
     return boxes
 
 
 def pin_map(box: Box):
     """{cell pin: chain net wire} for one box."""
-    m = {}
-    for w, (yo, a, ra) in WIRES.items():
-        m[yo] = f"{box.out}_{w}"
-        m[a] = f"{box.set_in}_{w}"
-        m[ra] = f"{box.reset_in}_{w}"
-    return m
+    return dict(box.pins)
 
 
 def ports(n):
@@ -94,11 +102,15 @@ def schematic(n: int, path=None):
     return path
 
 
-def verilog(n: int, path=None):
+def verilog(n: int, path=None, gate_level=False):
     """The chain as a structural Verilog netlist for STA, written from the same topology (no VDD/VSS:
-    the Liberty cells have no power pins)."""
+    the Liberty cells have no power pins). gate_level: the helper's netlist (phases first), for the
+    gate-level simulation with the cells' models."""
     name = f"gr_chain{n}"
     path = path or build_dir("chain") / f"{name}.v"
+    if gate_level:
+        pipeline(n).expand().verilog(path)
+        return path
     io = ports(n) + list(T.PHASES)
     nets = sorted({w for b in topology(n) for w in pin_map(b).values()} - set(io))
     lines = [f"// {name}: CRL shift register, {n} stages (gilt_ramp/chain.py topology)",

@@ -1,19 +1,6 @@
-// gr_block: a small CRL datapath of gilt-ramp cells for the OpenROAD block (issue 6).
-// Hand-written; every CRL cell variant of the library appears at least once (gr_tap, gr_fill1 and
-// gr_fill2 are placed by the flow: tapcell and filler_placement, see config.mk).
-//
-// A signal X is four wires X_n, X_p (true) and X_bn, X_bp (complement), as in gilt_ramp/chain.py.
-// Phase discipline (chain.py): stage j's forward box F_j sits on the variant p((j-1)%4+1) (top rail
-// R[(j-1)%4] of R = PHI1, PHI2, PHI1B, PHI2B), its inverse I_j on p(j%4+1) (top rail R[j%4]);
-//   F_j: SET <- x(j-1), RESET <- y(j);   I_j: SET <- x(j), RESET <- y(j+1);  I_4 resets itself.
-//
-//   lane a: four buffer stages   a0 -> a1 -> a2 -> a3 -> a4   (inverses ya1..ya4 = a0..a3)
-//   lane b: four inverter stages b0 -> b1 -> b2 -> b3 -> b4   (inverses yb1..yb4 = b0..b3)
-//   n_j = NAND2(a(j-1), b(j-1)) on the same phase as F_j; it is RESET by the lanes' inverses
-//         ya_j, yb_j, which hold a(j-1), b(j-1) on the reset phase, exactly as F_j's reset.
-// Variants used: gr_crlbuf_p1..p4, gr_crlinv_p1..p4 (as F and as I), gr_crlnand2_p1..p4.
+// gr_block: CRL netlist, four wires a signal (<s>_n, <s>_p, <s>_bn, <s>_bp)
+// written by gilt_ramp/netlist.py (signal-level description expanded)
 `default_nettype none
-`define GR_PHASES .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B)
 module gr_block (
   input  wire PHI1, PHI2, PHI1B, PHI2B,
   input  wire a0_n, a0_p, a0_bn, a0_bp,
@@ -39,126 +26,133 @@ module gr_block (
   wire yb2_n, yb2_p, yb2_bn, yb2_bp;
   wire yb3_n, yb3_p, yb3_bn, yb3_bp;
   wire yb4_n, yb4_p, yb4_bn, yb4_bp;
-
-  // stage 1, lane a: F on p1 (top rail PHI1), inverse on p2
+  // stage 1 forward: a1 = buf(a0), reset by ya1
   gr_crlbuf_p1 u_fa1 (
     .A_N(a0_n), .A_P(a0_p), .AB_N(a0_bn), .AB_P(a0_bp),
     .RA_N(ya1_n), .RA_P(ya1_p), .RAB_N(ya1_bn), .RAB_P(ya1_bp),
     .Y_N(a1_n), .Y_P(a1_p), .YB_N(a1_bn), .YB_P(a1_bp),
-    `GR_PHASES);
+    .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
+  // stage 2 inverse: ya1 = buf(a1), reset by ya2
   gr_crlbuf_p2 u_ia1 (
     .A_N(a1_n), .A_P(a1_p), .AB_N(a1_bn), .AB_P(a1_bp),
     .RA_N(ya2_n), .RA_P(ya2_p), .RAB_N(ya2_bn), .RAB_P(ya2_bp),
     .Y_N(ya1_n), .Y_P(ya1_p), .YB_N(ya1_bn), .YB_P(ya1_bp),
-    `GR_PHASES);
-  // stage 2, lane a: F on p2 (top rail PHI2), inverse on p3
-  gr_crlbuf_p2 u_fa2 (
-    .A_N(a1_n), .A_P(a1_p), .AB_N(a1_bn), .AB_P(a1_bp),
-    .RA_N(ya2_n), .RA_P(ya2_p), .RAB_N(ya2_bn), .RAB_P(ya2_bp),
-    .Y_N(a2_n), .Y_P(a2_p), .YB_N(a2_bn), .YB_P(a2_bp),
-    `GR_PHASES);
-  gr_crlbuf_p3 u_ia2 (
-    .A_N(a2_n), .A_P(a2_p), .AB_N(a2_bn), .AB_P(a2_bp),
-    .RA_N(ya3_n), .RA_P(ya3_p), .RAB_N(ya3_bn), .RAB_P(ya3_bp),
-    .Y_N(ya2_n), .Y_P(ya2_p), .YB_N(ya2_bn), .YB_P(ya2_bp),
-    `GR_PHASES);
-  // stage 3, lane a: F on p3 (top rail PHI1B), inverse on p4
-  gr_crlbuf_p3 u_fa3 (
-    .A_N(a2_n), .A_P(a2_p), .AB_N(a2_bn), .AB_P(a2_bp),
-    .RA_N(ya3_n), .RA_P(ya3_p), .RAB_N(ya3_bn), .RAB_P(ya3_bp),
-    .Y_N(a3_n), .Y_P(a3_p), .YB_N(a3_bn), .YB_P(a3_bp),
-    `GR_PHASES);
-  gr_crlbuf_p4 u_ia3 (
-    .A_N(a3_n), .A_P(a3_p), .AB_N(a3_bn), .AB_P(a3_bp),
-    .RA_N(ya4_n), .RA_P(ya4_p), .RAB_N(ya4_bn), .RAB_P(ya4_bp),
-    .Y_N(ya3_n), .Y_P(ya3_p), .YB_N(ya3_bn), .YB_P(ya3_bp),
-    `GR_PHASES);
-  // stage 4, lane a: F on p4 (top rail PHI2B), inverse on p1
-  gr_crlbuf_p4 u_fa4 (
-    .A_N(a3_n), .A_P(a3_p), .AB_N(a3_bn), .AB_P(a3_bp),
-    .RA_N(ya4_n), .RA_P(ya4_p), .RAB_N(ya4_bn), .RAB_P(ya4_bp),
-    .Y_N(a4_n), .Y_P(a4_p), .YB_N(a4_bn), .YB_P(a4_bp),
-    `GR_PHASES);
-  gr_crlbuf_p1 u_ia4 (
-    .A_N(a4_n), .A_P(a4_p), .AB_N(a4_bn), .AB_P(a4_bp),
-    .RA_N(ya4_n), .RA_P(ya4_p), .RAB_N(ya4_bn), .RAB_P(ya4_bp),
-    .Y_N(ya4_n), .Y_P(ya4_p), .YB_N(ya4_bn), .YB_P(ya4_bp),
-    `GR_PHASES);
-  // stage 1, lane b: F on p1 (top rail PHI1), inverse on p2
+    .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
+  // stage 1 forward: b1 = inv(b0), reset by yb1
   gr_crlinv_p1 u_fb1 (
     .A_N(b0_n), .A_P(b0_p), .AB_N(b0_bn), .AB_P(b0_bp),
     .RA_N(yb1_n), .RA_P(yb1_p), .RAB_N(yb1_bn), .RAB_P(yb1_bp),
     .Y_N(b1_n), .Y_P(b1_p), .YB_N(b1_bn), .YB_P(b1_bp),
-    `GR_PHASES);
+    .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
+  // stage 2 inverse: yb1 = inv(b1), reset by yb2
   gr_crlinv_p2 u_ib1 (
     .A_N(b1_n), .A_P(b1_p), .AB_N(b1_bn), .AB_P(b1_bp),
     .RA_N(yb2_n), .RA_P(yb2_p), .RAB_N(yb2_bn), .RAB_P(yb2_bp),
     .Y_N(yb1_n), .Y_P(yb1_p), .YB_N(yb1_bn), .YB_P(yb1_bp),
-    `GR_PHASES);
-  // stage 2, lane b: F on p2 (top rail PHI2), inverse on p3
-  gr_crlinv_p2 u_fb2 (
-    .A_N(b1_n), .A_P(b1_p), .AB_N(b1_bn), .AB_P(b1_bp),
-    .RA_N(yb2_n), .RA_P(yb2_p), .RAB_N(yb2_bn), .RAB_P(yb2_bp),
-    .Y_N(b2_n), .Y_P(b2_p), .YB_N(b2_bn), .YB_P(b2_bp),
-    `GR_PHASES);
-  gr_crlinv_p3 u_ib2 (
-    .A_N(b2_n), .A_P(b2_p), .AB_N(b2_bn), .AB_P(b2_bp),
-    .RA_N(yb3_n), .RA_P(yb3_p), .RAB_N(yb3_bn), .RAB_P(yb3_bp),
-    .Y_N(yb2_n), .Y_P(yb2_p), .YB_N(yb2_bn), .YB_P(yb2_bp),
-    `GR_PHASES);
-  // stage 3, lane b: F on p3 (top rail PHI1B), inverse on p4
-  gr_crlinv_p3 u_fb3 (
-    .A_N(b2_n), .A_P(b2_p), .AB_N(b2_bn), .AB_P(b2_bp),
-    .RA_N(yb3_n), .RA_P(yb3_p), .RAB_N(yb3_bn), .RAB_P(yb3_bp),
-    .Y_N(b3_n), .Y_P(b3_p), .YB_N(b3_bn), .YB_P(b3_bp),
-    `GR_PHASES);
-  gr_crlinv_p4 u_ib3 (
-    .A_N(b3_n), .A_P(b3_p), .AB_N(b3_bn), .AB_P(b3_bp),
-    .RA_N(yb4_n), .RA_P(yb4_p), .RAB_N(yb4_bn), .RAB_P(yb4_bp),
-    .Y_N(yb3_n), .Y_P(yb3_p), .YB_N(yb3_bn), .YB_P(yb3_bp),
-    `GR_PHASES);
-  // stage 4, lane b: F on p4 (top rail PHI2B), inverse on p1
-  gr_crlinv_p4 u_fb4 (
-    .A_N(b3_n), .A_P(b3_p), .AB_N(b3_bn), .AB_P(b3_bp),
-    .RA_N(yb4_n), .RA_P(yb4_p), .RAB_N(yb4_bn), .RAB_P(yb4_bp),
-    .Y_N(b4_n), .Y_P(b4_p), .YB_N(b4_bn), .YB_P(b4_bp),
-    `GR_PHASES);
-  gr_crlinv_p1 u_ib4 (
-    .A_N(b4_n), .A_P(b4_p), .AB_N(b4_bn), .AB_P(b4_bp),
-    .RA_N(yb4_n), .RA_P(yb4_p), .RAB_N(yb4_bn), .RAB_P(yb4_bp),
-    .Y_N(yb4_n), .Y_P(yb4_p), .YB_N(yb4_bn), .YB_P(yb4_bp),
-    `GR_PHASES);
-  // stage 1: NAND2 of a0, b0 on p1, reset by the lanes' inverses ya1, yb1
+    .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
+  // stage 1 forward: n1 = nand2(a0, b0), reset by ya1, yb1
   gr_crlnand2_p1 u_nand1 (
     .A_N(a0_n), .A_P(a0_p), .AB_N(a0_bn), .AB_P(a0_bp),
     .B_N(b0_n), .B_P(b0_p), .BB_N(b0_bn), .BB_P(b0_bp),
     .RA_N(ya1_n), .RA_P(ya1_p), .RAB_N(ya1_bn), .RAB_P(ya1_bp),
     .RB_N(yb1_n), .RB_P(yb1_p), .RBB_N(yb1_bn), .RBB_P(yb1_bp),
     .Y_N(n1_n), .Y_P(n1_p), .YB_N(n1_bn), .YB_P(n1_bp),
-    `GR_PHASES);
-  // stage 2: NAND2 of a1, b1 on p2, reset by the lanes' inverses ya2, yb2
+    .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
+  // stage 2 forward: a2 = buf(a1), reset by ya2
+  gr_crlbuf_p2 u_fa2 (
+    .A_N(a1_n), .A_P(a1_p), .AB_N(a1_bn), .AB_P(a1_bp),
+    .RA_N(ya2_n), .RA_P(ya2_p), .RAB_N(ya2_bn), .RAB_P(ya2_bp),
+    .Y_N(a2_n), .Y_P(a2_p), .YB_N(a2_bn), .YB_P(a2_bp),
+    .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
+  // stage 3 inverse: ya2 = buf(a2), reset by ya3
+  gr_crlbuf_p3 u_ia2 (
+    .A_N(a2_n), .A_P(a2_p), .AB_N(a2_bn), .AB_P(a2_bp),
+    .RA_N(ya3_n), .RA_P(ya3_p), .RAB_N(ya3_bn), .RAB_P(ya3_bp),
+    .Y_N(ya2_n), .Y_P(ya2_p), .YB_N(ya2_bn), .YB_P(ya2_bp),
+    .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
+  // stage 2 forward: b2 = inv(b1), reset by yb2
+  gr_crlinv_p2 u_fb2 (
+    .A_N(b1_n), .A_P(b1_p), .AB_N(b1_bn), .AB_P(b1_bp),
+    .RA_N(yb2_n), .RA_P(yb2_p), .RAB_N(yb2_bn), .RAB_P(yb2_bp),
+    .Y_N(b2_n), .Y_P(b2_p), .YB_N(b2_bn), .YB_P(b2_bp),
+    .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
+  // stage 3 inverse: yb2 = inv(b2), reset by yb3
+  gr_crlinv_p3 u_ib2 (
+    .A_N(b2_n), .A_P(b2_p), .AB_N(b2_bn), .AB_P(b2_bp),
+    .RA_N(yb3_n), .RA_P(yb3_p), .RAB_N(yb3_bn), .RAB_P(yb3_bp),
+    .Y_N(yb2_n), .Y_P(yb2_p), .YB_N(yb2_bn), .YB_P(yb2_bp),
+    .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
+  // stage 2 forward: n2 = nand2(a1, b1), reset by ya2, yb2
   gr_crlnand2_p2 u_nand2 (
     .A_N(a1_n), .A_P(a1_p), .AB_N(a1_bn), .AB_P(a1_bp),
     .B_N(b1_n), .B_P(b1_p), .BB_N(b1_bn), .BB_P(b1_bp),
     .RA_N(ya2_n), .RA_P(ya2_p), .RAB_N(ya2_bn), .RAB_P(ya2_bp),
     .RB_N(yb2_n), .RB_P(yb2_p), .RBB_N(yb2_bn), .RBB_P(yb2_bp),
     .Y_N(n2_n), .Y_P(n2_p), .YB_N(n2_bn), .YB_P(n2_bp),
-    `GR_PHASES);
-  // stage 3: NAND2 of a2, b2 on p3, reset by the lanes' inverses ya3, yb3
+    .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
+  // stage 3 forward: a3 = buf(a2), reset by ya3
+  gr_crlbuf_p3 u_fa3 (
+    .A_N(a2_n), .A_P(a2_p), .AB_N(a2_bn), .AB_P(a2_bp),
+    .RA_N(ya3_n), .RA_P(ya3_p), .RAB_N(ya3_bn), .RAB_P(ya3_bp),
+    .Y_N(a3_n), .Y_P(a3_p), .YB_N(a3_bn), .YB_P(a3_bp),
+    .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
+  // stage 4 inverse: ya3 = buf(a3), reset by ya4
+  gr_crlbuf_p4 u_ia3 (
+    .A_N(a3_n), .A_P(a3_p), .AB_N(a3_bn), .AB_P(a3_bp),
+    .RA_N(ya4_n), .RA_P(ya4_p), .RAB_N(ya4_bn), .RAB_P(ya4_bp),
+    .Y_N(ya3_n), .Y_P(ya3_p), .YB_N(ya3_bn), .YB_P(ya3_bp),
+    .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
+  // stage 3 forward: b3 = inv(b2), reset by yb3
+  gr_crlinv_p3 u_fb3 (
+    .A_N(b2_n), .A_P(b2_p), .AB_N(b2_bn), .AB_P(b2_bp),
+    .RA_N(yb3_n), .RA_P(yb3_p), .RAB_N(yb3_bn), .RAB_P(yb3_bp),
+    .Y_N(b3_n), .Y_P(b3_p), .YB_N(b3_bn), .YB_P(b3_bp),
+    .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
+  // stage 4 inverse: yb3 = inv(b3), reset by yb4
+  gr_crlinv_p4 u_ib3 (
+    .A_N(b3_n), .A_P(b3_p), .AB_N(b3_bn), .AB_P(b3_bp),
+    .RA_N(yb4_n), .RA_P(yb4_p), .RAB_N(yb4_bn), .RAB_P(yb4_bp),
+    .Y_N(yb3_n), .Y_P(yb3_p), .YB_N(yb3_bn), .YB_P(yb3_bp),
+    .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
+  // stage 3 forward: n3 = nand2(a2, b2), reset by ya3, yb3
   gr_crlnand2_p3 u_nand3 (
     .A_N(a2_n), .A_P(a2_p), .AB_N(a2_bn), .AB_P(a2_bp),
     .B_N(b2_n), .B_P(b2_p), .BB_N(b2_bn), .BB_P(b2_bp),
     .RA_N(ya3_n), .RA_P(ya3_p), .RAB_N(ya3_bn), .RAB_P(ya3_bp),
     .RB_N(yb3_n), .RB_P(yb3_p), .RBB_N(yb3_bn), .RBB_P(yb3_bp),
     .Y_N(n3_n), .Y_P(n3_p), .YB_N(n3_bn), .YB_P(n3_bp),
-    `GR_PHASES);
-  // stage 4: NAND2 of a3, b3 on p4, reset by the lanes' inverses ya4, yb4
+    .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
+  // stage 4 forward: a4 = buf(a3), reset by ya4
+  gr_crlbuf_p4 u_fa4 (
+    .A_N(a3_n), .A_P(a3_p), .AB_N(a3_bn), .AB_P(a3_bp),
+    .RA_N(ya4_n), .RA_P(ya4_p), .RAB_N(ya4_bn), .RAB_P(ya4_bp),
+    .Y_N(a4_n), .Y_P(a4_p), .YB_N(a4_bn), .YB_P(a4_bp),
+    .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
+  // stage 5 inverse: ya4 = buf(a4), reset by ya4
+  gr_crlbuf_p1 u_ia4 (
+    .A_N(a4_n), .A_P(a4_p), .AB_N(a4_bn), .AB_P(a4_bp),
+    .RA_N(ya4_n), .RA_P(ya4_p), .RAB_N(ya4_bn), .RAB_P(ya4_bp),
+    .Y_N(ya4_n), .Y_P(ya4_p), .YB_N(ya4_bn), .YB_P(ya4_bp),
+    .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
+  // stage 4 forward: b4 = inv(b3), reset by yb4
+  gr_crlinv_p4 u_fb4 (
+    .A_N(b3_n), .A_P(b3_p), .AB_N(b3_bn), .AB_P(b3_bp),
+    .RA_N(yb4_n), .RA_P(yb4_p), .RAB_N(yb4_bn), .RAB_P(yb4_bp),
+    .Y_N(b4_n), .Y_P(b4_p), .YB_N(b4_bn), .YB_P(b4_bp),
+    .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
+  // stage 5 inverse: yb4 = inv(b4), reset by ~yb4
+  gr_crlinv_p1 u_ib4 (
+    .A_N(b4_n), .A_P(b4_p), .AB_N(b4_bn), .AB_P(b4_bp),
+    .RA_N(yb4_bn), .RA_P(yb4_bp), .RAB_N(yb4_n), .RAB_P(yb4_p),
+    .Y_N(yb4_n), .Y_P(yb4_p), .YB_N(yb4_bn), .YB_P(yb4_bp),
+    .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
+  // stage 4 forward: n4 = nand2(a3, b3), reset by ya4, yb4
   gr_crlnand2_p4 u_nand4 (
     .A_N(a3_n), .A_P(a3_p), .AB_N(a3_bn), .AB_P(a3_bp),
     .B_N(b3_n), .B_P(b3_p), .BB_N(b3_bn), .BB_P(b3_bp),
     .RA_N(ya4_n), .RA_P(ya4_p), .RAB_N(ya4_bn), .RAB_P(ya4_bp),
     .RB_N(yb4_n), .RB_P(yb4_p), .RBB_N(yb4_bn), .RBB_P(yb4_bp),
     .Y_N(n4_n), .Y_P(n4_p), .YB_N(n4_bn), .YB_P(n4_bp),
-    `GR_PHASES);
+    .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
 endmodule
 `default_nettype wire

@@ -1,0 +1,491 @@
+"""CRL netlists: a signal-level description expanded into four-wire Verilog, and the reverse
+(a four-wire Verilog netlist read, checked and put in pipeline order).
+
+A dual-rail signal `s` is four wires `s_n`, `s_p` (true: n and p gate wires) and `s_bn`, `s_bp`
+(complement). A box at pipeline stage t sits on phase variant p((t-1)%4+1) (top rail R[(t-1)%4] of
+R = PHI1, PHI2, PHI1B, PHI2B, gilt_ramp/template.py PHASE_PAIRS); the block's inputs are stage 0
+(a virtual stage on PHI2B). Younis-Knight's rule (section 3): a box's SET inputs come from stage
+t-1; its RESET inputs carry the same values one stage later, from stage t+1 -- the "shadow" of
+each input. The shadow of a signal u is made by an inverse box: a forward buffer or inverter F
+reads u at stage t, its inverse I = F^-1 (a box of the same kind at stage t+1) gives u back. I
+itself is reset by the shadow of F's output, or, when nothing else reads F's output, by the end of
+the pipeline (`End`: today the self-resetting inverse box of the paper's fig. 4).
+
+    p = Pipeline("demo")
+    a, b = p.input("a"), p.input("b")
+    n = p.nand2(a, b, "n")             # stage 1, gr_crlnand2_p1
+    m = p.inv(n, "m")                  # stage 2, gr_crlinv_p2
+    p.output(m)
+    p.expand().verilog(path)           # forward boxes, inverse boxes, the end
+
+`read_verilog(path)` reads a four-wire netlist (any of the above, or hand-written) and checks it:
+unknown or non-CRL cells, a signal missing one of its four wires, a pin group not on one signal,
+a phase variant out of pipeline order, a RESET input not one stage later. Each is one line
+(NetlistError) before anything runs.
+"""
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import template as T
+
+WIRES = ("n", "p", "bn", "bp")
+KINDS = {"buf": ("gr_crlbuf", ("A",)), "inv": ("gr_crlinv", ("A",)), "nand2": ("gr_crlnand2", ("A", "B"))}
+INVERTIBLE = ("buf", "inv")
+FLOW_CELLS = ("gr_tap", "gr_fill1", "gr_fill2")      # placed by the block flow, never in a netlist
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def variant(stage: int) -> int:
+    return (stage - 1) % 4 + 1
+
+
+def cell_name(kind: str, stage: int) -> str:
+    return f"{KINDS[kind][0]}_p{variant(stage)}"
+
+
+def kind_of(cell: str):
+    """(kind, variant) of a CRL cell name, or None."""
+    m = re.fullmatch(r"(gr_crl(?:buf|inv|nand2))_p([1-4])", cell)
+    if not m:
+        return None
+    kind = next(k for k, (c, _) in KINDS.items() if c == m.group(1))
+    return kind, int(m.group(2))
+
+
+@dataclass
+class Conn:
+    """A signal on a pin group; `inverted` swaps true and complement (free inversion)."""
+    sig: str
+    inverted: bool = False
+
+
+def group_map(pin: str, conn: Conn) -> dict:
+    """{cell pin: net} of the four pins of group `pin` (A -> A_N, A_P, AB_N, AB_P)."""
+    t, c = (("bn", "bp"), ("n", "p")) if conn.inverted else (("n", "p"), ("bn", "bp"))
+    return {f"{pin}_N": f"{conn.sig}_{t[0]}", f"{pin}_P": f"{conn.sig}_{t[1]}",
+            f"{pin}B_N": f"{conn.sig}_{c[0]}", f"{pin}B_P": f"{conn.sig}_{c[1]}"}
+
+
+@dataclass
+class Box:
+    inst: str
+    kind: str
+    stage: int
+    set_in: list            # [Conn] in pin order (A, B)
+    out: str
+    reset_in: list = None   # [Conn]
+    role: str = "forward"   # forward | inverse | end (cells added by an End)
+    cell_override: str = None
+
+    @property
+    def cell(self):
+        return self.cell_override or cell_name(self.kind, self.stage)
+
+    def pin_map(self) -> dict:
+        pins = KINDS[self.kind][1]
+        m = {}
+        for p, c in zip(pins, self.set_in):
+            m.update(group_map(p, c))
+        for p, c in zip(pins, self.reset_in or []):
+            m.update(group_map("R" + p, c))
+        m.update(group_map("Y", Conn(self.out)))
+        return m
+
+
+# ----------------------------------------------------------------------------- chain end
+class SelfResetEnd:
+    """The paper's fig. 4: the last inverse box resets itself from its own output. Its output has
+    the value of its SET input's input u; its RESET inputs need the value of its SET input F(u):
+    the own output as it is for a buffer, true and complement swapped for an inverter."""
+    name = "self-resetting inverse box (Younis-Knight fig. 4)"
+
+    def close(self, inv_box: Box, add_box) -> list:
+        return [Conn(inv_box.out, inverted=(inv_box.kind == "inv"))]
+
+
+DEFAULT_END = SelfResetEnd()      # the one place to switch the end of every pipeline
+
+
+@dataclass
+class Sig:
+    name: str
+    stage: int
+
+
+@dataclass
+class Gate:
+    kind: str
+    ins: list
+    out: str
+    inst: str
+    stage: int
+
+
+class Pipeline:
+    """A signal-level CRL design. Gates take Sig objects (or names) and return their output Sig;
+    a gate's stage is one more than its inputs' (which must agree)."""
+
+    def __init__(self, name: str, end=None, shadow_name=None, inverse_name=None):
+        self.name = name
+        self.end = end or DEFAULT_END
+        self.shadow_name = shadow_name or (lambda out: f"{out}_r")
+        self.inverse_name = inverse_name or (lambda inst: f"{inst}_r")
+        self.sigs, self.inputs, self.outputs, self.gates = {}, [], [], []
+
+    def _sig(self, s):
+        name = s.name if isinstance(s, Sig) else s
+        if name not in self.sigs:
+            raise NetlistError(f"{self.name}: unknown signal '{name}'")
+        return self.sigs[name]
+
+    def _new(self, name, stage):
+        if not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", name) or name in T.PHASES or name in ("VDD", "VSS"):
+            raise NetlistError(f"{self.name}: bad signal name '{name}'")
+        if name in self.sigs:
+            raise NetlistError(f"{self.name}: signal '{name}' defined twice")
+        s = self.sigs[name] = Sig(name, stage)
+        return s
+
+    def input(self, name) -> Sig:
+        s = self._new(name, 0)
+        self.inputs.append(name)
+        return s
+
+    def gate(self, kind, ins, out, inst=None, stage=None) -> Sig:
+        ins = [self._sig(i) for i in ins]
+        st = {i.stage for i in ins}
+        if len(st) != 1:
+            raise NetlistError(f"{self.name}: {kind} {out}: inputs at different stages "
+                               + ", ".join(f"{i.name} ({i.stage})" for i in ins) + "; balance them with buffers")
+        t = st.pop() + 1
+        if stage is not None and stage != t:
+            raise NetlistError(f"{self.name}: {kind} {out}: stage {stage} given, its inputs make it stage {t}")
+        s = self._new(out, t)
+        self.gates.append(Gate(kind, [i.name for i in ins], out, inst or f"u_{out}", t))
+        return s
+
+    def buf(self, a, out, inst=None, stage=None):
+        return self.gate("buf", [a], out, inst, stage)
+
+    def inv(self, a, out, inst=None, stage=None):
+        return self.gate("inv", [a], out, inst, stage)
+
+    def nand2(self, a, b, out, inst=None, stage=None):
+        return self.gate("nand2", [a, b], out, inst, stage)
+
+    def output(self, s):
+        self.outputs.append(self._sig(s).name)
+
+    # ------------------------------------------------------------------ expansion
+    def expand(self):
+        gates = list(self.gates)
+        consumed = {}
+        for g in gates:
+            for i in g.ins:
+                consumed.setdefault(i, []).append(g)
+        provider = {}
+        for u, gs in consumed.items():
+            inv = [g for g in gs if g.kind in INVERTIBLE]
+            if inv:
+                provider[u] = inv[0]
+            else:                                   # read by NAND2s only: a buffer to make its shadow
+                g = Gate("buf", [u], f"{u}_f", f"u_{u}_f", self.sigs[u].stage + 1)
+                if g.out in self.sigs:
+                    raise NetlistError(f"{self.name}: signal '{g.out}' is taken (needed for the shadow of {u})")
+                gates.append(g)
+                provider[u] = g
+        shadow = {u: self.shadow_name(g.out) for u, g in provider.items()}
+        taken = set(self.sigs) | {g.out for g in gates}
+        for u, s in shadow.items():
+            if s in taken:
+                raise NetlistError(f"{self.name}: shadow signal '{s}' of {u} collides with a signal")
+        boxes = []
+        extra = []
+        for g in gates:
+            f = Box(g.inst, g.kind, g.stage, [Conn(i) for i in g.ins], g.out,
+                    [Conn(shadow[i]) for i in g.ins])
+            boxes.append(f)
+            if provider.get(g.ins[0]) is g:
+                u = g.ins[0]
+                i_box = Box(self.inverse_name(g.inst), g.kind, g.stage + 1, [Conn(g.out)], shadow[u],
+                            role="inverse")
+                if g.out in shadow:
+                    i_box.reset_in = [Conn(shadow[g.out])]
+                else:
+                    i_box.reset_in = self.end.close(i_box, lambda b: extra.append(b))
+                boxes.append(i_box)
+        boxes += extra
+        for b in boxes:
+            b.cell_override = b.cell_override if b.role == "end" else None
+        return Netlist(self.name, [f"{s}" for s in self.inputs], list(self.outputs), boxes)
+
+
+# ----------------------------------------------------------------------------- four-wire netlist
+@dataclass
+class Netlist:
+    name: str
+    inputs: list            # signal names (stage 0)
+    outputs: list           # signal names
+    boxes: list             # [Box] (stage, kind set)
+    stages: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        if not self.stages:
+            self.stages = {s: 0 for s in self.inputs}
+            for b in self.boxes:
+                self.stages[b.out] = b.stage
+
+    def ports(self):
+        return [f"{s}_{w}" for s in self.inputs for w in WIRES], [f"{s}_{w}" for s in self.outputs for w in WIRES]
+
+    def cells(self):
+        return sorted({b.cell for b in self.boxes})
+
+    def verilog(self, path=None, header=None) -> str:
+        ins, outs = self.ports()
+        io = set(ins) | set(outs)
+        nets = sorted({w for b in self.boxes for w in b.pin_map().values()} - io,
+                      key=lambda w: [int(t) if t.isdigit() else t for t in re.split(r"(\d+)", w)])
+        L = [f"// {self.name}: CRL netlist, four wires a signal (<s>_n, <s>_p, <s>_bn, <s>_bp)",
+             f"// {header}" if header else "// written by gilt_ramp/netlist.py (signal-level description expanded)",
+             "`default_nettype none", f"module {self.name} (", "  input  wire " + ", ".join(T.PHASES) + ","]
+        for s in self.inputs:
+            L.append("  input  wire " + ", ".join(f"{s}_{w}" for w in WIRES) + ",")
+        for k, s in enumerate(self.outputs):
+            L.append("  output wire " + ", ".join(f"{s}_{w}" for w in WIRES) + ("," if k < len(self.outputs) - 1 else ""))
+        L.append(");")
+        groups = {}
+        for w in nets:
+            groups.setdefault(w.rsplit("_", 1)[0], []).append(w)
+        for base in sorted(groups, key=lambda w: [int(t) if t.isdigit() else t for t in re.split(r"(\d+)", w)]):
+            L.append(f"  wire {', '.join(sorted(groups[base], key=lambda w: WIRES.index(w.rsplit('_', 1)[1])))};")
+        for b in self.boxes:
+            m = b.pin_map()
+            L.append(f"  // stage {b.stage} {b.role}: {b.out} = {b.kind}("
+                     + ", ".join(("~" if c.inverted else "") + c.sig for c in b.set_in) + "), reset by "
+                     + ", ".join(("~" if c.inverted else "") + c.sig for c in b.reset_in) )
+            L.append(f"  {b.cell} {b.inst} (")
+            pins = [f".{p}({m[p]})" for p in _pin_order(b.kind) if p in m]
+            for k in range(0, len(pins), 4):
+                L.append("    " + ", ".join(pins[k:k + 4]) + ",")
+            L.append("    " + ", ".join(f".{p}({p})" for p in T.PHASES) + ");")
+        L += ["endmodule", "`default_nettype wire", ""]
+        text = "\n".join(L)
+        if path:
+            Path(path).write_text(text)
+        return text
+
+    def cdl(self, path, schematics) -> Path:
+        """The netlist for LVS: one X a box over the cells' hand-written schematics (`schematics`:
+        {cell: path}); never derived from a layout."""
+        order = {}
+        L = [f"* {self.name}: written by gilt_ramp/netlist.py from the block's Verilog"]
+        for f in sorted(set(schematics.values())):
+            L.append(f".INCLUDE {f}")
+            order.update(cdl_pins(Path(f)))
+        ins, outs = self.ports()
+        L.append(f".SUBCKT {self.name} {' '.join(ins + outs + list(T.PHASES) + ['VDD', 'VSS'])}")
+        for b in self.boxes:
+            m = b.pin_map()
+            m.update({p: p for p in T.PHASES + ("VDD", "VSS")})
+            L.append(f"X{b.inst} {' '.join(m[p] for p in order[b.cell])} {b.cell}")
+        L.append(".ENDS")
+        Path(path).write_text("\n".join(L) + "\n")
+        return Path(path)
+
+    def summary(self) -> dict:
+        out = {}
+        for b in self.boxes:
+            out[b.cell] = out.get(b.cell, 0) + 1
+        return dict(sorted(out.items()))
+
+
+def _pin_order(kind):
+    pins = KINDS[kind][1]
+    g = lambda p: [f"{p}_N", f"{p}_P", f"{p}B_N", f"{p}B_P"]
+    return sum((g(p) for p in pins), []) + sum((g("R" + p) for p in pins), []) + g("Y")
+
+
+def cdl_pins(path: Path) -> dict:
+    text = re.sub(r"\n\+", " ", path.read_text())
+    return {m.group(1): m.group(2).split() for m in re.finditer(r"^\.SUBCKT\s+(\S+)\s+([^\n]*)", text, re.M | re.I)}
+
+
+# ----------------------------------------------------------------------------- reading Verilog
+KEYWORDS = {"module", "endmodule", "input", "output", "inout", "wire", "assign", "reg", "supply0", "supply1"}
+
+
+def _strip(text):
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
+    text = re.sub(r"//[^\n]*", "", text)
+    defines = dict(re.findall(r"^\s*`define\s+(\w+)[ \t]+([^\n]*)", text, re.M))
+    text = re.sub(r"^\s*`(define|default_nettype|timescale|include|ifndef|ifdef|endif|else)\b[^\n]*", "", text, flags=re.M)
+    for _ in range(3):
+        text = re.sub(r"`(\w+)", lambda m: defines.get(m.group(1), m.group(0)), text)
+    return text
+
+
+def read_verilog(path, top: str = None, known_cells=None) -> Netlist:
+    """Read and check a four-wire CRL netlist. Returns a Netlist with each box's stage and its
+    connections; raises NetlistError (one line) on the first problem."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"no such Verilog file: {path}")
+    text = _strip(path.read_text(errors="replace"))
+    mods = list(re.finditer(r"\bmodule\s+(\w+)\s*(?:#\s*\(.*?\))?\s*\((.*?)\)\s*;(.*?)\bendmodule\b", text, re.S))
+    if not mods:
+        raise NetlistError(f"{path.name}: no module found")
+    if top:
+        mods = [m for m in mods if m.group(1) == top]
+        if not mods:
+            raise NetlistError(f"{path.name}: no module {top}")
+    elif len(mods) > 1:
+        raise NetlistError(f"{path.name}: {len(mods)} modules; a block netlist has one (or give the top)")
+    m = mods[0]
+    name, header, body = m.group(1), m.group(2), m.group(3)
+    where = f"{path.name}: module {name}"
+    if "[" in header + body:
+        raise NetlistError(f"{where}: vectors ([..]) are not supported; one wire a name")
+    dirs = {}
+    for decl in re.finditer(r"\b(input|output|inout)\b((?:\s+(?:wire|reg))?)\s+([\w\s,]+?)(?=\binput\b|\boutput\b|\binout\b|;|\)|$)",
+                            header + " ;" + body):
+        for n in re.split(r"[\s,]+", decl.group(3).strip()):
+            if n and n not in ("wire", "reg"):
+                dirs[n] = decl.group(1)
+    for ph in T.PHASES:
+        if dirs.get(ph) != "input":
+            raise NetlistError(f"{where}: phase {ph} is not an input port")
+    insts = []
+    for im in re.finditer(r"\b(\w+)\s+(\w+)\s*\(\s*(\..*?)\)\s*;", body, re.S):
+        cell, inst, conns = im.groups()
+        if cell in KEYWORDS:
+            continue
+        pins = dict(re.findall(r"\.(\w+)\s*\(\s*(\w*)\s*\)", conns))
+        insts.append((cell, inst, pins))
+    if re.search(r"\bassign\b", body):
+        raise NetlistError(f"{where}: assign statements are not CRL cells; every wire is driven by a box")
+    if not insts:
+        raise NetlistError(f"{where}: no cell instances")
+    # cells
+    for cell, inst, pins in insts:
+        if kind_of(cell):
+            continue
+        if cell in FLOW_CELLS:
+            raise NetlistError(f"{where}: {inst} is a {cell}; taps and fill are placed by the flow, not instantiated")
+        if cell.startswith("sg13g2_") or (known_cells and cell in known_cells):
+            raise NetlistError(f"{where}: {inst} is {cell}, not a CRL cell (gr_crlbuf/gr_crlinv/gr_crlnand2_p1..p4)")
+        raise NetlistError(f"{where}: {inst}: unknown cell {cell}")
+    # four-wire ports
+    sig_of = {}
+    for n, d in dirs.items():
+        if n in T.PHASES or n in ("VDD", "VSS"):
+            continue
+        mm = re.fullmatch(r"(\w+)_(n|p|bn|bp)", n)
+        if not mm:
+            raise NetlistError(f"{where}: port {n} is not a wire of a four-wire signal (<s>_n, _p, _bn, _bp)")
+        sig_of.setdefault(mm.group(1), {})[mm.group(2)] = d
+    ins, outs = [], []
+    for s, ws in sig_of.items():
+        miss = [w for w in WIRES if w not in ws]
+        if miss:
+            raise NetlistError(f"{where}: four-wire signal {s} is missing wire {s}_{miss[0]}")
+        if len(set(ws.values())) != 1:
+            raise NetlistError(f"{where}: the wires of {s} are not all of one direction")
+        (ins if ws["n"] == "input" else outs).append(s)
+    # boxes
+    boxes = []
+    for cell, inst, pins in insts:
+        kind, var = kind_of(cell)
+        need = set(_pin_order(kind)) | set(T.PHASES)
+        extra = set(pins) - need - {"VDD", "VSS"}
+        if extra:
+            raise NetlistError(f"{where}: {inst} ({cell}) has no pin {sorted(extra)[0]}")
+        for ph in T.PHASES:
+            if pins.get(ph) != ph:
+                raise NetlistError(f"{where}: {inst} pin {ph} must be on the phase {ph}, is on '{pins.get(ph, '')}'")
+
+        def group(p):
+            got = [pins.get(x, "") for x in (f"{p}_N", f"{p}_P", f"{p}B_N", f"{p}B_P")]
+            for x, net in zip((f"{p}_N", f"{p}_P", f"{p}B_N", f"{p}B_P"), got):
+                if not net:
+                    raise NetlistError(f"{where}: {inst} ({cell}) pin {x} is not connected (a four-wire signal missing a wire)")
+            parts = [re.fullmatch(r"(\w+)_(n|p|bn|bp)", g) for g in got]
+            if not all(parts) or len({q.group(1) for q in parts}) != 1:
+                raise NetlistError(f"{where}: {inst} pins {p}_N/{p}_P/{p}B_N/{p}B_P are not the four wires of one "
+                                   f"signal: {', '.join(got)}")
+            w = tuple(q.group(2) for q in parts)
+            if w == ("n", "p", "bn", "bp"):
+                return Conn(parts[0].group(1))
+            if w == ("bn", "bp", "n", "p"):
+                return Conn(parts[0].group(1), inverted=True)
+            raise NetlistError(f"{where}: {inst} pins {p}_N/{p}_P/{p}B_N/{p}B_P take {', '.join(got)}: "
+                               "n on _N, p on _P, true and complement paired")
+        ps = KINDS[kind][1]
+        y = group("Y")
+        if y.inverted:
+            raise NetlistError(f"{where}: {inst}: output Y must drive <s>_n/_p, YB <s>_bn/_bp")
+        b = Box(inst, kind, 0, [group(p) for p in ps], y.sig, [group("R" + p) for p in ps])
+        b.cell_override = cell
+        b.variant = var
+        boxes.append(b)
+    # one driver a signal, inputs not driven
+    drv = {}
+    for b in boxes:
+        if b.out in drv:
+            raise NetlistError(f"{where}: signal {b.out} driven by {drv[b.out].inst} and {b.inst}")
+        if b.out in ins:
+            raise NetlistError(f"{where}: input {b.out} driven by {b.inst}")
+        drv[b.out] = b
+    for s in outs:
+        if s not in drv:
+            raise NetlistError(f"{where}: output {s} is driven by no box")
+    # stages from the SET inputs
+    stage = {s: 0 for s in ins}
+    todo = list(boxes)
+    while todo:
+        rest = []
+        for b in todo:
+            ss = [stage.get(c.sig) for c in b.set_in]
+            if None in ss:
+                rest.append(b)
+                continue
+            if len(set(ss)) != 1:
+                raise NetlistError(f"{where}: {b.inst} ({b.cell}) SET inputs at different pipeline stages: "
+                                   + ", ".join(f"{c.sig} ({s})" for c, s in zip(b.set_in, ss)))
+            b.stage = ss[0] + 1
+            stage[b.out] = b.stage
+        if len(rest) == len(todo):
+            b = rest[0]
+            s = next(c.sig for c in b.set_in if c.sig not in stage)
+            raise NetlistError(f"{where}: {b.inst} SET input {s} is " + ("driven by no box and no input" if s not in drv
+                               else "in a loop (no pipeline stage)"))
+        todo = rest
+    for b in boxes:
+        if b.variant != variant(b.stage):
+            top, bot = T.PHASE_PAIRS[variant(b.stage)]
+            raise NetlistError(f"{where}: {b.inst} is {b.cell} at pipeline stage {b.stage} (SET from "
+                               f"{', '.join(c.sig for c in b.set_in)}); stage {b.stage} needs variant "
+                               f"_p{variant(b.stage)} ({top}/{bot}): the phase order is broken")
+        for c in b.reset_in:
+            if c.sig == b.out:                       # the end of a pipeline: own output
+                if b.kind not in INVERTIBLE or c.inverted != (b.kind == "inv"):
+                    need = {"buf": f"a buffer resets itself from its own output as it is ({c.sig})",
+                            "inv": f"an inverter resets itself from its own output complemented "
+                                   f"(RA_N <- {c.sig}_bn, RA_P <- {c.sig}_bp, RAB_N <- {c.sig}_n, RAB_P <- {c.sig}_p)"
+                            }.get(b.kind, f"a {b.kind} cannot reset itself")
+                    raise NetlistError(f"{where}: {b.inst} ({b.cell}) resets itself with "
+                                       f"{'~' if c.inverted else ''}{c.sig}: {need}")
+                continue
+            if c.sig not in stage:
+                raise NetlistError(f"{where}: {b.inst} RESET input {c.sig} is driven by no box")
+            if stage[c.sig] != b.stage + 1:
+                raise NetlistError(f"{where}: {b.inst} (stage {b.stage}) RESET input {c.sig} is at stage "
+                                   f"{stage[c.sig]}; RESET inputs come from stage {b.stage + 1}")
+    for b in boxes:
+        b.role = "box"
+    nl = Netlist(name, ins, outs, boxes, dict(stage))
+    return nl
