@@ -42,36 +42,12 @@ class BlockError(orfs.OrfsError):
 
 
 # ------------------------------------------------------------------------------ bookkeeping
-def root() -> Path:
-    return build_dir("block")
-
-
-def _load(name, default):
-    p = root() / name
-    return json.loads(p.read_text()) if p.exists() else default
-
-
-def _save(name, data):
-    (root() / name).write_text(json.dumps(data, indent=1, sort_keys=True))
-
-
 def cores() -> int:
     return max(1, min(MAX_CORES, orfs.ncores()))
 
 
-def record_runtime(step: str, seconds: float, detail: str = ""):
-    rt = _load("runtimes.json", {})
-    rt[step] = {"step": step, "seconds": round(seconds, 1), "detail": detail, "cores": cores(),
-                "when": time.strftime("%Y-%m-%d %H:%M")}
-    _save("runtimes.json", rt)
-
-
 def progress(msg):
     orfs.progress("block", msg)
-
-
-def Step(name, detail=""):
-    return orfs.Step(name, detail, prefix="block", record=record_runtime)
 
 
 # ------------------------------------------------------------------------------ Liberty
@@ -160,46 +136,9 @@ STRAP_GROUPS = 2
 TAP_DISTANCE = 0.9 * T.MAX_TAP_DISTANCE
 
 
-def work_home() -> Path:
-    return root() / "orfs"
-
-
-def results() -> Path:
-    return orfs.results_dir(work_home(), TOP)
-
-
-def final_odb() -> Path:
-    return results() / "6_final.odb"
-
-
-def final_gds() -> tuple:
-    """(path of the merged, routed GDS, top cell name) of the block, for the die: build first."""
-    return results() / "6_final.gds", TOP
-
-
 def cell_gds() -> list:
     from . import library
     return [library.cell_gds(c) for c in CELLS]
-
-
-def variables(lib_dir: Path) -> dict:
-    return {"GR_LIB_DIR": lib_dir,
-            "GR_CELL_GDS": " ".join(str(p) for p in cell_gds()),
-            "GR_PHASE_TRACKS": " ".join(f"{p} {T.PHASE_TRACK_Y[p]}" for p in T.PHASES),
-            "GR_ROW_HEIGHT": T.ROW_HEIGHT,
-            "GR_TAP_DISTANCE": TAP_DISTANCE,
-            "GR_STRAP_GROUPS": STRAP_GROUPS,
-            "GR_STRAP_WIDTH": STRAP_RULES["TM1.a"],
-            "GR_STRAP_SPACING": STRAP_RULES["TM1.b"],
-            "GR_TOPVIA1_SIZE": STRAP_RULES["TV1.a"],
-            "GR_TOPVIA1_ENC_BELOW": STRAP_RULES["TV1.c"],
-            "GR_TOPVIA1_ENC_ABOVE": STRAP_RULES["TV1.d"]}
-
-
-def _inputs_hash(lib_dir: Path) -> str:
-    files = [f for f in FLOW.glob("*") if f.suffix in (".v", ".sdc", ".tcl", ".mk")]
-    files += [LEF] + [lib_dir / f for f in LIB_FILES.values()] + cell_gds()
-    return orfs.inputs_hash(files, *sorted(f"{k}={v}" for k, v in variables(lib_dir).items()))
 
 
 def check_views():
@@ -212,73 +151,7 @@ def check_views():
                          "run `make views` (and commit the LEF) before routing the block")
 
 
-def is_built() -> bool:
-    stamp = work_home() / "inputs.sha256"
-    return (final_odb().exists() and final_gds()[0].exists() and stamp.exists()
-            and stamp.read_text().strip() == _inputs_hash(liberty_dir()))
-
-
-def build(force=False) -> dict:
-    lib_dir = liberty_dir()
-    if not force and is_built():
-        progress(f"[build] up to date ({final_gds()[0]})")
-        return _load("area.json", None) or design_area()
-    from . import library
-    missing = [c for c in CELLS if not library.cell_gds(c).exists()]
-    if missing:
-        library.build_all(missing)
-    check_views()
-    progress(f"[build] Liberty from {lib_dir}" + ("  (pins-only STUB: views/lib not written yet)"
-                                                   if lib_dir != LIB_DIR else ""))
-    n = cores()
-    with Step("build", f"ORFS synth..final, NUM_CORES={n}"):
-        dt = orfs.run(FLOW / "config.mk", work_home(), n, variables(lib_dir), final=final_gds()[0],
-                      what="ORFS run of gr_block")
-    stages = stage_times()
-    for s, sec in stages.items():
-        record_runtime(f"build: {s}", sec, "ORFS stage (its log's elapsed time)")
-    area = design_area()
-    (work_home() / "inputs.sha256").write_text(_inputs_hash(lib_dir))
-    _save("built.json", {"lib_dir": str(lib_dir), "cores": n, "seconds": round(dt, 1),
-                         "when": time.strftime("%Y-%m-%d %H:%M")})
-    progress(f"[build] ORFS done in {dt:.1f} s: die {area['die_w_um']:.2f} x {area['die_h_um']:.2f} um, "
-             f"{area['cells']} cells, utilisation {100 * area['utilisation']:.1f} %")
-    return area
-
-
-def stage_times() -> dict:
-    """Elapsed seconds of each ORFS step, from the logs (logs/ihp-sg13g2/gr_block/base/*.log)."""
-    import re
-    out = {}
-    logs = work_home() / "logs" / orfs.PLATFORM / TOP / "base"
-    for f in sorted(logs.glob("*.log")):
-        m = re.search(r"Elapsed time: (?:(\d+):)?(\d+):(\d+(?:\.\d+)?)", f.read_text(errors="replace"))
-        if m:
-            h, mi, s = m.groups()
-            out[f.stem] = int(h or 0) * 3600 + int(mi) * 60 + float(s)
-    return out
-
-
-def design_area() -> dict:
-    a = orfs.area(final_odb(), work_home(), FILL)
-    a["utilisation"] = a["cell_um2"] / a["core_um2"]
-    _save("area.json", a)
-    return a
-
-
 # ------------------------------------------------------------------------------ DRC / LVS
-def drc(mp: int = None) -> dict:
-    gds, top = final_gds()
-    mp = mp or cores()
-    with Step("drc", f"kit run_drc.py --no_density --mp={mp}") as st:
-        res = checks.drc(gds, root() / "drc", topcell=top, mp=mp)
-    out = {"ok": res.ok, "detail": res.detail, "counts": res.counts, "seconds": round(st.seconds, 1),
-           "markers": [(r, [round(v, 3) for v in (b.left, b.bottom, b.right, b.top)], c) for r, b, c in res.items[:50]]}
-    progress(f"[drc] {'CLEAN (0 violations)' if res.ok else 'VIOLATIONS: ' + res.detail}")
-    _save("drc.json", out)
-    return out
-
-
 def kit_cdl() -> Path:
     return pdk_root() / "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
 
@@ -288,123 +161,8 @@ def cell_cdls() -> list:
     return sorted({cells.schematic(c) for c in CELLS})
 
 
-def write_cdl() -> Path:
-    """write_cdl -include_fillers with the kit's CDL and the cells' hand-written schematics as
-    masters (never derived from the layout), the masters prepended."""
-    return orfs.write_cdl(final_odb(), [kit_cdl()] + cell_cdls(), root() / "lvs", TOP)
-
-
-def lvs() -> dict:
-    gds, top = final_gds()
-    with Step("lvs", "write_cdl -include_fillers + kit run_lvs.py deep") as st:
-        cdl = write_cdl()
-        res = checks.lvs_klayout(gds, cdl, top, root() / "lvs" / "run")
-    out = {"ok": res.ok, "detail": res.detail, "seconds": round(st.seconds, 1), "cdl": str(cdl)}
-    progress(f"[lvs] {'PASS (netlists match)' if res.ok else 'FAIL: ' + res.detail}")
-    _save("lvs.json", out)
-    return out
-
-
 # ------------------------------------------------------------------------------ structure
 TOP_LAYERS = {"TopVia1": (125, 0), "TopMetal1": (126, 0)}     # kit layer names (sg13g2.map)
-
-
-def structure() -> dict:
-    """What the block must be beyond DRC and LVS, measured on the routed result:
-    * every library cell used at least once;
-    * every CRL device within T.MAX_TAP_DISTANCE of a tap (instance box to tap box, Euclidean);
-    * every row's phase tracks its own: each Metal5 shape that a strap's TopVia1 lands on lies
-      inside one row, and each row holds four such tracks (one a phase).
-    """
-    import klayout.db as db
-    insts, rows = orfs.instances(final_odb(), work_home())
-    masters = {}
-    for _, m, _, _ in insts:
-        masters[m] = masters.get(m, 0) + 1
-    unused = [c for c in CELLS if c not in masters]
-    # tap distance: worst point of each CRL instance to the nearest tap box
-    taps = [b for _, m, _, b in insts if m == "gr_tap"]
-
-    def dist(px, py, b):
-        dx = max(b[0] - px, 0.0, px - b[2])
-        dy = max(b[1] - py, 0.0, py - b[3])
-        return (dx * dx + dy * dy) ** 0.5
-    worst = (0.0, None)
-    step = T.SITE_WIDTH / 2
-    for name, m, _, b in insts:
-        if m not in CRL_CELLS:
-            continue
-        nx, ny = int((b[2] - b[0]) / step) + 1, int((b[3] - b[1]) / step) + 1
-        for i in range(nx + 1):
-            for j in range(ny + 1):
-                px, py = min(b[0] + i * step, b[2]), min(b[1] + j * step, b[3])
-                d = min(dist(px, py, t) for t in taps) if taps else float("inf")
-                if d > worst[0]:
-                    worst = (d, name)
-    # phase tracks: Metal5 shapes under a TopVia1, one row each, four a row
-    gds, top = final_gds()
-    ly = db.Layout()
-    ly.read(str(gds))
-    tc = ly.cell(top)
-    m5 = db.Region(tc.begin_shapes_rec(ly.layer(*T.LAYERS["Metal5"]))).merged()
-    tv1 = db.Region(tc.begin_shapes_rec(ly.layer(*TOP_LAYERS["TopVia1"])))
-    dbu = ly.dbu
-    # inside the rows (the VDD/VSS ring's via stacks outside the core also pass Metal5)
-    core = db.Region(db.Box(*(int(round(v / dbu)) for v in (min(r[2][0] for r in rows), min(r[2][1] for r in rows),
-                                                            max(r[2][2] for r in rows), max(r[2][3] for r in rows)))))
-    tracks = m5.interacting(tv1).inside(core)
-    row_spans = sorted((r[2][1], r[2][3]) for r in rows)
-    per_row = {k: 0 for k in range(len(row_spans))}
-    shared = []
-    for poly in tracks.each():
-        b = poly.bbox()
-        y1, y2 = b.bottom * dbu, b.top * dbu
-        inside = [k for k, (a, c) in enumerate(row_spans) if a - 1e-6 <= y1 and y2 <= c + 1e-6]
-        if len(inside) != 1:
-            shared.append((round(y1, 3), round(y2, 3)))
-        else:
-            per_row[inside[0]] += 1
-    bad_rows = [k for k, n in per_row.items() if n != len(T.PHASES)]
-    out = {"masters": dict(sorted(masters.items())), "unused_cells": unused,
-           "taps": len(taps), "tap_distance_um": round(worst[0], 2), "tap_worst_instance": worst[1],
-           "tap_ok": worst[0] <= T.MAX_TAP_DISTANCE,
-           "rows": len(rows), "row_orients": [r[1] for r in sorted(rows, key=lambda r: r[2][1])],
-           "phase_tracks": tracks.count(), "phase_vias": tv1.inside(core).count(), "tracks_shared": shared,
-           "rows_without_4_tracks": bad_rows}
-    out["ok"] = not unused and out["tap_ok"] and not shared and not bad_rows and tracks.count() > 0
-    progress(f"[structure] cells used {len(masters)}/{len(CELLS)}"
-             + (f" (UNUSED: {', '.join(unused)})" if unused else "")
-             + f"; worst CRL-to-tap distance {worst[0]:.2f} um (max {T.MAX_TAP_DISTANCE:g})"
-             + f"; {tracks.count()} phase tracks in {len(rows)} rows under {tv1.inside(core).count()} TopVia1"
-             + ("" if not shared and not bad_rows else f"; SHARED {shared} ROWS {bad_rows}"))
-    _save("structure.json", out)
-    return out
-
-
-def damaged_phase_via(out: Path) -> Path:
-    """A damaged copy of the routed block for the tests: one more TopVia1 (with its Metal5 pad)
-    from a PHI1 strap onto the PHI2 track of the same row, i.e. a strap via on the wrong track.
-    LVS must fail on it (PHI1 and PHI2 become one net)."""
-    import re
-    import klayout.db as db
-    text = (results() / "6_final.def").read_text()
-    units = float(re.search(r"UNITS DISTANCE MICRONS (\d+)", text).group(1))
-    special = re.search(r"^SPECIALNETS.*?^END SPECIALNETS", text, re.S | re.M).group(0)
-    entry = re.search(r"^\s*- PHI1 .*?;", special, re.S | re.M).group(0)
-    x, y = (float(v) / units for v in re.search(r"\(\s*(-?\d+)\s+(-?\d+)\s*\)\s*gr_phase_tv1", entry).groups())
-    _, rows = orfs.instances(final_odb(), work_home())
-    name, orient, (x1, y1, x2, y2) = next(r for r in rows if r[2][1] - 1e-6 <= y <= r[2][3] + 1e-6)
-    dy = T.PHASE_TRACK_Y["PHI2"] if orient == "R0" else T.ROW_HEIGHT - T.PHASE_TRACK_Y["PHI2"]
-    y2_ = y1 + dy
-    gds, top = final_gds()
-    ly = db.Layout()
-    ly.read(str(gds))
-    tc = ly.cell(top)
-    h, e = STRAP_RULES["TV1.a"] / 2, STRAP_RULES["TV1.c"]
-    tc.shapes(ly.layer(*TOP_LAYERS["TopVia1"])).insert(db.DBox(x - h, y2_ - h, x + h, y2_ + h))
-    tc.shapes(ly.layer(*T.LAYERS["Metal5"])).insert(db.DBox(x - h - e, y2_ - h - e, x + h + e, y2_ + h + e))
-    ly.write(str(out))
-    return out
 
 
 # ------------------------------------------------------------------------------ M3.b study
@@ -454,85 +212,82 @@ drt::check_drc -output_file {rpt}
 """
 
 
-def m3_probe(seed: int = 1, same_net: bool = False) -> dict:
-    """Does the detailed router enforce the kit's M3.b (0.21 um, Euclidean, corners included) at
-    the cells' Metal3 pads? On the globally routed block (no detailed wires), one Metal3 wire
-    (0.20 um, ROUTED) is put diagonally off a random corner of every signal pad, 0..0.26 um away
-    in x and y, on a net of its own (or on the pad's own net); the router's checker
-    (drt::check_drc, on the LEF abstract) and the kit rule (Euclidean 0.21 um to every Metal3
-    shape of the cells' GDS as merged into 6_final.gds) judge each wire. Returns the counts and the disagreements."""
-    import random
-    import re
-    import klayout.db as db
-    rnd = random.Random(seed)
-    run = build_dir("block", "m3_probe")
-    dump, wires, rpt = run / "cells.txt", run / f"wires_{seed}.txt", run / f"drt_{seed}.rpt"
-    wires.write_text("")
-    odb = results() / "5_1_grt.odb"
-    orfs.openroad(PROBE_TCL.format(odb=odb, dump=dump, wires=wires, rpt=run / "none.rpt"), run, "probe_dump")
-    cells = []
-    for line in dump.read_text().splitlines():
-        t = line.split()
-        cells.append((t[0], t[1], db.Box(*map(int, t[2:6]))))
-    # the kit's side sees the cells' own GDS as merged into the block (not the abstract)
-    ly = db.Layout()
-    ly.read(str(final_gds()[0]))
-    top = ly.cell(TOP)
-    creg = db.Region()
-    for inst in top.each_inst():
-        if inst.cell.name in CELLS:
-            creg.insert(db.Region(inst.cell.begin_shapes_rec(ly.layer(*T.LAYERS["Metal3"]))).transformed(inst.cplx_trans))
-    creg.merge()
-    pads = [(i, p, b) for i, p, b in cells if p != "OBS" and p not in T.PHASES]
-    placed, used = [], db.Region()
-    for k, (inst, pin, p) in enumerate(rnd.sample(pads, len(pads))):
-        cx, cy = rnd.choice([(p.left, p.bottom), (p.left, p.top), (p.right, p.bottom), (p.right, p.top)])
-        dx, dy, length = rnd.randrange(0, 260, 5), rnd.randrange(0, 260, 5), rnd.randrange(800, 1600, 5)
-        x1 = cx + dx if cx == p.right else cx - dx - length
-        y1 = cy + dy if cy == p.top else cy - dy - 200
-        r = db.Box(x1, y1, x1 + length, y1 + 200)
-        if not (used & db.Region(r.enlarged(600, 600))).is_empty() or not (creg & db.Region(r)).is_empty():
-            continue
-        used.insert(r)
-        placed.append((f"probe{k}", r, inst, pin))
-    wires.write_text("".join(f"{n} {r.left + 100} {(r.bottom + r.top) // 2} {r.right - 100} "
-                             f"{inst if same_net else '-'} {pin if same_net else '-'}\n" for n, r, inst, pin in placed))
-    orfs.openroad(PROBE_TCL.format(odb=odb, dump=run / "cells2.txt", wires=wires, rpt=rpt), run, f"probe_{seed}")
-    marks = []
-    for blk in rpt.read_text().split("violation type: ")[1:]:
-        if blk.startswith(("Metal Spacing", "Short", "NS Metal")):
-            m = re.search(r"bbox = \(([-\d.]+), ([-\d.]+)\) - \(([-\d.]+), ([-\d.]+)\) on Layer Metal3", blk)
-            if m:
-                marks.append(db.Box(*(int(round(float(v) * 1000)) for v in m.groups())))
-    agree, disagree, kit_viol = 0, [], 0
-    for n, r, inst, pin in placed:
-        kit = db.Region(r).separation_check(creg, int(round(T.RULES["M3.b"] * 1000)), False,
-                                            db.Region.Euclidian).count() > 0
-        drt = any(r.enlarged(1, 1).touches(mb) for mb in marks)
-        kit_viol += kit
-        if kit == drt:
-            agree += 1
-        else:
-            disagree.append({"wire": n, "box_nm": [r.left, r.bottom, r.right, r.top], "kit": kit, "drt": drt})
-    out = {"seed": seed, "same_net": same_net, "wires": len(placed), "kit_violations": kit_viol,
-           "agree": agree, "disagree": disagree}
-    progress(f"[m3-probe] seed {seed}{' same-net' if same_net else ''}: {len(placed)} wires, kit M3.b fires on "
-             f"{kit_viol}, router's checker agrees on {agree}, disagrees on {len(disagree)}")
-    return out
-
-
 # ------------------------------------------------------------------------------ picture, report
-def picture(width_px: int = 2000) -> Path:
-    """PNG of the routed block (the platform's layer colours) in build/pictures/."""
-    from . import library
-    gds, _ = final_gds()
-    return library.layout_png(gds, TOP, width_px, orfs.flow_home() / "platforms" / orfs.PLATFORM / "sg13g2.lyp")
+# ------------------------------------------------------------------------------ floorplan, SDC
+DEFAULT_UTILISATION = 0.45     # cells (taps included) / core area
+ASPECT = 2.0                   # core width / height: rows long enough for the strap groups and taps
+# The platform's VDD/VSS core ring (TopMetal1/2) needs this much around the core (ihp-sg13g2
+# pdn.tcl's ring); the margin is rounded up to whole sites and rows.
+CORE_RING_MARGIN = 17.5
+OUTPUT_LOAD_PF = 0.005         # SDC set_load on every output (one box's SET inputs and a wire)
 
 
-def wirelength() -> dict:
-    w = orfs.def_wirelength(results() / "6_final.def")
-    _save("wirelength.json", w)
-    return w
+def kit_cell_names() -> set:
+    """Names of the kit's standard cells (from its LEF), to call them non-CRL rather than unknown."""
+    lef = pdk_root() / "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+    import re
+    return set(re.findall(r"^MACRO\s+(\S+)", lef.read_text(), re.M)) if lef.exists() else set()
+
+
+def floorplan(nl, utilisation=DEFAULT_UTILISATION, aspect=ASPECT) -> dict:
+    """Die and core (x1 y1 x2 y2, um) on the site grid: core area = (cells + taps) / utilisation
+    with width/height about `aspect`, whole rows of T.ROW_HEIGHT and whole sites of T.SITE_WIDTH,
+    at least two rows, wide enough for the widest cell between taps and the phase strap groups;
+    the die adds CORE_RING_MARGIN rounded up to sites and rows."""
+    import math
+    macros = _lef_macros(LEF.read_text())
+    missing = [c for c in nl.cells() if c not in macros]
+    if missing:
+        raise BlockError(f"{LEF.name} has no macro {missing[0]}: run `make views`")
+    sw, H = T.SITE_WIDTH, T.ROW_HEIGHT
+    tap_w = macros["gr_tap"][0]
+    widths = [macros[b.cell][0] for b in nl.boxes]
+    cell_area = sum(widths) * H
+    area = cell_area * (1 + tap_w / (2 * TAP_DISTANCE)) / utilisation
+    rows = max(2, round(math.sqrt(area / aspect) / H))
+    group_w = 4 * STRAP_RULES["TM1.a"] + 3 * STRAP_RULES["TM1.b"]
+    min_w = max(max(widths) + 2 * tap_w, STRAP_GROUPS * (group_w + STRAP_RULES["TM1.b"]))
+    w = max(math.ceil(area / (rows * H) / sw - 1e-9), math.ceil(min_w / sw - 1e-9)) * sw
+    mx = math.ceil(CORE_RING_MARGIN / sw - 1e-9) * sw
+    my = math.ceil(CORE_RING_MARGIN / H - 1e-9) * H
+    core = (mx, my, mx + w, my + rows * H)
+    die = (0.0, 0.0, core[2] + mx, core[3] + my)
+    r = lambda t: tuple(round(v, 3) for v in t)
+    return {"die": r(die), "core": r(core), "rows": rows, "sites": round(w / sw), "cell_um2": round(cell_area, 2),
+            "utilisation": utilisation}
+
+
+def write_sdc(nl, t_ramp=None) -> str:
+    """SDC of a CRL block: the four phases as clocks (period and edges of gilt_ramp.gatesim, the
+    chain's timing), each with the transition the Liberty tables index a phase ramp by
+    (liberty.slew_of_ramp); inputs from a stage 0 on PHI2B; each output at stage t taken by a
+    box at stage t+1, i.e. against the clock of that stage's top rail."""
+    from . import chain, gatesim, liberty
+    t_ramp = t_ramp or chain.DEFAULT_RAMP
+    P = gatesim.period(t_ramp) * 1e9
+    slew = liberty.slew_of_ramp(t_ramp) * 1e9
+    clk = {ph: ph.lower() for ph in T.PHASES}
+    top_of = lambda stage: T.PHASE_PAIRS[(stage - 1) % 4 + 1][0]
+    L = [f"# {nl.name}: written by gilt_ramp/block.py (write_sdc) from the block's netlist.",
+         f"# Phases: ramp {t_ramp * 1e9:g} ns, period {P:g} ns (a quarter period apart); clock transition",
+         f"# = the Liberty's slew of that ramp ({slew:g} ns, gilt_ramp.liberty.slew_of_ramp).",
+         f"current_design {nl.name}"]
+    for k, ph in enumerate(T.PHASES):
+        e0 = (P / 4) * k
+        L.append(f"create_clock -name {clk[ph]} -period {P:g} -waveform {{{e0:g} {e0 + P / 2:g}}} [get_ports {ph}]")
+    L.append(f"set_clock_transition {slew:g} [get_clocks {{{' '.join(clk.values())}}}]")
+    if nl.inputs:
+        L.append(f"set_input_delay 0.0 -clock {clk[top_of(0 + 4)]} [get_ports {{{' '.join(s + '_*' for s in nl.inputs)}}}]")
+        L.append(f"set_input_transition {slew:g} [get_ports {{{' '.join(s + '_*' for s in nl.inputs)}}}]")
+    by_clock = {}
+    for s in nl.outputs:
+        by_clock.setdefault(clk[top_of(nl.stages[s] + 1)], []).append(s)
+    for c in clk.values():
+        if c in by_clock:
+            L.append(f"set_output_delay 0.0 -clock {c} [get_ports {{{' '.join(s + '_*' for s in by_clock[c])}}}]")
+    if nl.outputs:
+        L.append(f"set_load {OUTPUT_LOAD_PF:g} [get_ports {{{' '.join(s + '_*' for s in nl.outputs)}}}]")
+    return "\n".join(L) + "\n"
 
 
 def _lib_note(lib_dir: str) -> str:
@@ -540,145 +295,610 @@ def _lib_note(lib_dir: str) -> str:
             "a pins-only stub generated from the LEF (build/block/lib_stub: views/lib was not written yet)")
 
 
-def report() -> Path:
-    area = _load("area.json", None) or design_area()
-    st = _load("structure.json", None) or structure()
-    w = _load("wirelength.json", None) or wirelength()
-    drc_r, lvs_r = _load("drc.json", None), _load("lvs.json", None)
-    rt = _load("runtimes.json", {})
-    built = _load("built.json", {})
-    pic = picture()
-    L = ["# gr_block: the CRL library placed and routed by OpenROAD", "",
-         "Generated by `python -m gilt_ramp.block report` (`make block`) from the results in build/block/; "
-         "measured on this machine.", "",
-         "## Design", "",
-         "flow/block/gr_block.v, hand-written: a buffer lane (`a0 -> a4`, four `gr_crlbuf` stages), an inverter "
-         "lane (`b0 -> b4`, four `gr_crlinv` stages), each stage a forward box on phase pair p((j-1)%4+1) and its "
-         "inverse on p(j%4+1) as in the CRL shift register (gilt_ramp/chain.py), and four `gr_crlnand2` stages "
-         "`n_j = NAND2(a(j-1), b(j-1))` on the forward boxes' phases, reset by the lanes' inverses. Taps "
-         "(`gr_tap`) by `tapcell`, fill (`gr_fill1`, `gr_fill2`) before detailed routing.", "",
-         f"ORFS `$FLOW_HOME` = {orfs.flow_home()}, platform {orfs.PLATFORM}; Liberty: "
-         f"{_lib_note(built.get('lib_dir', str(LIB_DIR)))}.", "",
-         "Rows are of the library's own site `GiltRampSite` (0.48 x 5.04 um) as the placement site itself: "
-         "`ADDITIONAL_SITES` next to the platform's `CoreSite` is refused by initialize_floorplan (IFP-0054: "
-         "5.04 um is not a multiple of 3.78 um), and the block holds no kit cell.", "",
-         "## Area and cells", "",
-         "| | |", "|---|---|",
-         f"| die | {area['die_w_um']:.2f} x {area['die_h_um']:.2f} um = {area['die_um2']:.0f} um2 |",
-         f"| core | {area['core_w_um']:.2f} x {area['core_h_um']:.2f} um = {area['core_um2']:.0f} um2 "
-         f"({st['rows']} rows, alternately flipped) |",
-         f"| cells (fill excluded) | {area['cells']}, {area['cell_um2']:.1f} um2 |",
-         f"| utilisation (cells / core) | {100 * area['utilisation']:.1f} % |",
-         f"| fill | {area['fill_um2']:.1f} um2 |", "",
-         "| cell | count |", "|---|---|"]
-    L += [f"| `{m}` | {n} |" for m, n in st["masters"].items()]
-    L += ["", "The die is the core plus the platform's 17.5 um margin for the VDD/VSS core ring.", "",
-          "## Phases, taps", "",
-          f"- Four phase nets, each the Metal5 tracks of every row (inside the cells, abutting along the row, "
-          f"fill closing the gaps) and {STRAP_GROUPS} vertical TopMetal1 straps ({STRAP_RULES['TM1.a']} um wide, "
-          f"{STRAP_RULES['TM1.b']} um apart) from the first row to the port on the die's top edge, with one "
-          f"TopVia1 on the matching track of each row (a 0.62 um Metal5 landing pad over the 0.44 um track). "
-          f"Written as special nets by flow/block/pdn.tcl (pdngen does not see the cells' Metal5 pins and "
-          f"cannot fit a TopVia1 on a 0.44 um track; the router would not keep the strap structure).",
-          f"- Measured: {st['phase_tracks']} phase tracks in {st['rows']} rows, each inside its own row "
-          f"({'none shared' if not st['tracks_shared'] else 'SHARED: ' + str(st['tracks_shared'])}), "
-          f"{st['phase_vias']} TopVia1 on them.",
-          f"- {st['taps']} taps; the CRL device farthest from a tap ({st['tap_worst_instance']}) is "
-          f"{st['tap_distance_um']:.2f} um from one (limit {T.MAX_TAP_DISTANCE:g} um, kit LU.a/LU.b).", "",
-          "## Wire length (signal nets, detailed route)", "",
-          "| layer | length (um) |", "|---|---|"]
-    tot = 0.0
-    for layer in sorted(w["nets"], key=lambda k: (len(k), k)):
-        L.append(f"| {layer} | {w['nets'][layer]:.1f} |")
-        tot += w["nets"][layer]
-    L += [f"| total | {tot:.1f} |", "",
-          "Vias: " + ", ".join(f"{v} {n}" for v, n in sorted(w["vias"].items())) + ".",
-          "Phase straps (special nets): " + ", ".join(
-              f"{n} {sum(d.values()):.1f} um" for n, d in sorted(w["special"].items()) if n in T.PHASES) + ".", "",
-          "## Sign-off", "", "| check | result |", "|---|---|"]
-    if drc_r:
-        L.append(f"| kit DRC (run_drc.py --no_density) of 6_final.gds | "
-                 f"{'clean: 0 violations' if drc_r['ok'] else drc_r['detail']} |")
-    else:
-        L.append("| kit DRC | not run |")
-    if lvs_r:
-        L.append(f"| kit KLayout LVS (deep) vs write_cdl -include_fillers + cells/*/*.cdl | "
-                 f"{'PASS (netlists match)' if lvs_r['ok'] else lvs_r['detail']} |")
-    else:
-        L.append("| kit LVS | not run |")
-    L.append(f"| structure (cells used, taps, phase tracks) | {'pass' if st['ok'] else 'FAIL'} |")
-    probe = _load("m3_probe.json", None)
+
+
+class Block:
+    """One CRL block through the flow: its four-wire Verilog (checked by gilt_ramp.netlist before
+    ORFS starts), an SDC (given, or written with the phase clocks and their transition), die and
+    core derived on the site grid from the cells' LEF area and the utilisation; everything under
+    build/blocks/<name>/ (each check in a fresh folder)."""
+
+    def __init__(self, verilog, name=None, sdc=None, utilisation=None, report_path=None,
+                 require_all_cells=False, description=None, aspect=ASPECT):
+        from . import netlist
+        self.verilog = Path(verilog).resolve()
+        self.netlist = netlist.read_verilog(self.verilog, top=name, known_cells=kit_cell_names())
+        self.top = self.netlist.name
+        if name and name != self.top:
+            raise BlockError(f"--name {name}: the Verilog's module is {self.top}")
+        self.sdc_given = Path(sdc).resolve() if sdc else None
+        if self.sdc_given and not self.sdc_given.is_file():
+            raise BlockError(f"no such SDC file: {sdc}")
+        self.utilisation = DEFAULT_UTILISATION if utilisation is None else float(utilisation)
+        if not 0.05 <= self.utilisation <= 0.85:
+            raise BlockError(f"utilisation {self.utilisation:g} outside 0.05 .. 0.85")
+        self.aspect = aspect
+        self.report_path = Path(report_path) if report_path else self.root() / "report.md"
+        self.require_all_cells = require_all_cells
+        self.description = description
+        self.floorplan = floorplan(self.netlist, self.utilisation, aspect)
+
+    def root(self) -> Path:
+        return build_dir("blocks", self.top)
+
+    def sdc(self) -> Path:
+        """The given SDC, or one written from the netlist: the four phases as clocks of period P
+        (gilt_ramp.gatesim: ramp T, P = 5 T) with the Liberty's slew of a T ramp as their
+        transition; inputs from a stage 0 on PHI2B, each output to the stage after its own."""
+        if self.sdc_given:
+            return self.sdc_given
+        p = self.root() / f"{self.top}.sdc"
+        text = write_sdc(self.netlist)
+        if not p.exists() or p.read_text() != text:
+            p.write_text(text)
+        return p
+
+    def fresh(self, *parts) -> Path:
+        """An empty run folder (a tool run reads only its own output)."""
+        import shutil
+        d = self.root().joinpath(*parts)
+        if d.exists():
+            shutil.rmtree(d)
+        d.mkdir(parents=True)
+        return d
+
+    def _inputs_hash(self, lib_dir: Path) -> str:
+        files = [f for f in FLOW.glob("*") if f.suffix in (".tcl", ".mk")]
+        files += [self.verilog, self.sdc(), LEF] + [lib_dir / f for f in LIB_FILES.values()] + cell_gds()
+        return orfs.inputs_hash(files, *sorted(f"{k}={v}" for k, v in self.variables(lib_dir).items()))
+
+    def _load(self, name, default):
+        p = self.root() / name
+        return json.loads(p.read_text()) if p.exists() else default
+
+    def _save(self, name, data):
+        (self.root() / name).write_text(json.dumps(data, indent=1, sort_keys=True))
+
+    def record_runtime(self, step: str, seconds: float, detail: str = ""):
+        rt = self._load("runtimes.json", {})
+        rt[step] = {"step": step, "seconds": round(seconds, 1), "detail": detail, "cores": cores(),
+                    "when": time.strftime("%Y-%m-%d %H:%M")}
+        self._save("runtimes.json", rt)
+
+    def Step(self, name, detail=""):
+        return orfs.Step(name, detail, prefix="block", record=self.record_runtime)
+
+    def work_home(self) -> Path:
+        return self.root() / "orfs"
+
+    def results(self) -> Path:
+        return orfs.results_dir(self.work_home(), self.top)
+
+    def final_odb(self) -> Path:
+        return self.results() / "6_final.odb"
+
+    def final_gds(self) -> tuple:
+        """(path of the merged, routed GDS, top cell name) of the block, for the die: build first."""
+        return self.results() / "6_final.gds", self.top
+
+    def variables(self, lib_dir: Path) -> dict:
+        return {"GR_LIB_DIR": lib_dir,
+                "GR_CELL_GDS": " ".join(str(p) for p in cell_gds()),
+                "GR_PHASE_TRACKS": " ".join(f"{p} {T.PHASE_TRACK_Y[p]}" for p in T.PHASES),
+                "GR_ROW_HEIGHT": T.ROW_HEIGHT,
+                "GR_TAP_DISTANCE": TAP_DISTANCE,
+                "GR_STRAP_GROUPS": STRAP_GROUPS,
+                "GR_STRAP_WIDTH": STRAP_RULES["TM1.a"],
+                "GR_STRAP_SPACING": STRAP_RULES["TM1.b"],
+                "GR_TOPVIA1_SIZE": STRAP_RULES["TV1.a"],
+                "GR_TOPVIA1_ENC_BELOW": STRAP_RULES["TV1.c"],
+                "GR_TOPVIA1_ENC_ABOVE": STRAP_RULES["TV1.d"],
+                "GR_DESIGN": self.top,
+                "GR_VERILOG": self.verilog,
+                "GR_SDC": self.sdc(),
+                "GR_DIE_AREA": " ".join(f"{v:.2f}" for v in self.floorplan["die"]),
+                "GR_CORE_AREA": " ".join(f"{v:.2f}" for v in self.floorplan["core"])}
+
+    def is_built(self) -> bool:
+        stamp = self.work_home() / "inputs.sha256"
+        return (self.final_odb().exists() and self.final_gds()[0].exists() and stamp.exists()
+                and stamp.read_text().strip() == self._inputs_hash(liberty_dir()))
+
+    def build(self, force=False) -> dict:
+        lib_dir = liberty_dir()
+        if not force and self.is_built():
+            progress(f"[build] up to date ({self.final_gds()[0]})")
+            return self._load("area.json", None) or self.design_area()
+        from . import library
+        missing = [c for c in CELLS if not library.cell_gds(c).exists()]
+        if missing:
+            library.build_all(missing)
+        check_views()
+        progress(f"[build] Liberty from {lib_dir}" + ("  (pins-only STUB: views/lib not written yet)"
+                                                       if lib_dir != LIB_DIR else ""))
+        n = cores()
+        with self.Step("build", f"ORFS synth..final, NUM_CORES={n}"):
+            dt = orfs.run(FLOW / "config.mk", self.work_home(), n, self.variables(lib_dir), final=self.final_gds()[0],
+                          what=f"ORFS run of {self.top}")
+        stages = self.stage_times()
+        for s, sec in stages.items():
+            self.record_runtime(f"build: {s}", sec, "ORFS stage (its log's elapsed time)")
+        area = self.design_area()
+        (self.work_home() / "inputs.sha256").write_text(self._inputs_hash(lib_dir))
+        self._save("built.json", {"lib_dir": str(lib_dir), "cores": n, "seconds": round(dt, 1),
+                             "when": time.strftime("%Y-%m-%d %H:%M")})
+        progress(f"[build] ORFS done in {dt:.1f} s: die {area['die_w_um']:.2f} x {area['die_h_um']:.2f} um, "
+                 f"{area['cells']} cells, utilisation {100 * area['utilisation']:.1f} %")
+        return area
+
+    def stage_times(self) -> dict:
+        """Elapsed seconds of each ORFS step, from the logs (logs/ihp-sg13g2/gr_block/base/*.log)."""
+        import re
+        out = {}
+        logs = self.work_home() / "logs" / orfs.PLATFORM / self.top / "base"
+        for f in sorted(logs.glob("*.log")):
+            m = re.search(r"Elapsed time: (?:(\d+):)?(\d+):(\d+(?:\.\d+)?)", f.read_text(errors="replace"))
+            if m:
+                h, mi, s = m.groups()
+                out[f.stem] = int(h or 0) * 3600 + int(mi) * 60 + float(s)
+        return out
+
+    def design_area(self) -> dict:
+        a = orfs.area(self.final_odb(), self.work_home(), FILL)
+        a["utilisation"] = a["cell_um2"] / a["core_um2"]
+        self._save("area.json", a)
+        return a
+
+    def drc(self, mp: int = None) -> dict:
+        gds, top = self.final_gds()
+        mp = mp or cores()
+        with self.Step("drc", f"kit run_drc.py --no_density --mp={mp}") as st:
+            res = checks.drc(gds, self.fresh("drc"), topcell=top, mp=mp)
+        out = {"ok": res.ok, "detail": res.detail, "counts": res.counts, "seconds": round(st.seconds, 1),
+               "markers": [(r, [round(v, 3) for v in (b.left, b.bottom, b.right, b.top)], c) for r, b, c in res.items[:50]]}
+        progress(f"[drc] {'CLEAN (0 violations)' if res.ok else 'VIOLATIONS: ' + res.detail}")
+        self._save("drc.json", out)
+        return out
+
+    def write_cdl(self) -> Path:
+        """The LVS netlist written from the block's Verilog (gilt_ramp.netlist: one X a box) over the
+        cells' hand-written schematics; never from the layout or the routed database."""
+        from . import cells
+        d = self.root() / "lvs"
+        d.mkdir(parents=True, exist_ok=True)
+        return self.netlist.cdl(d / f"{self.top}.cdl", {c: cells.schematic(c) for c in self.netlist.cells()})
+
+    def lvs(self) -> dict:
+        gds, top = self.final_gds()
+        with self.Step("lvs", "netlist from the Verilog + cells' schematics, kit run_lvs.py deep") as st:
+            cdl = self.write_cdl()
+            res = checks.lvs_klayout(gds, cdl, top, self.fresh("lvs_run"))
+        out = {"ok": res.ok, "detail": res.detail, "seconds": round(st.seconds, 1), "cdl": str(cdl)}
+        progress(f"[lvs] {'PASS (netlists match)' if res.ok else 'FAIL: ' + res.detail}")
+        self._save("lvs.json", out)
+        return out
+
+    def structure(self) -> dict:
+        """What the block must be beyond DRC and LVS, measured on the routed result:
+        * every library cell used at least once (require_all_cells: gr_block);
+        * every CRL device within T.MAX_TAP_DISTANCE of a tap (instance box to tap box, Euclidean);
+        * every row's phase tracks its own: each Metal5 shape that a strap's TopVia1 lands on lies
+          inside one row, and each row holds four such tracks (one a phase).
+        """
+        import klayout.db as db
+        insts, rows = orfs.instances(self.final_odb(), self.work_home())
+        masters = {}
+        for _, m, _, _ in insts:
+            masters[m] = masters.get(m, 0) + 1
+        unused = [c for c in CELLS if c not in masters] if self.require_all_cells else []
+        # tap distance: worst point of each CRL instance to the nearest tap box
+        taps = [b for _, m, _, b in insts if m == "gr_tap"]
+
+        def dist(px, py, b):
+            dx = max(b[0] - px, 0.0, px - b[2])
+            dy = max(b[1] - py, 0.0, py - b[3])
+            return (dx * dx + dy * dy) ** 0.5
+        worst = (0.0, None)
+        step = T.SITE_WIDTH / 2
+        for name, m, _, b in insts:
+            if m not in CRL_CELLS:
+                continue
+            nx, ny = int((b[2] - b[0]) / step) + 1, int((b[3] - b[1]) / step) + 1
+            for i in range(nx + 1):
+                for j in range(ny + 1):
+                    px, py = min(b[0] + i * step, b[2]), min(b[1] + j * step, b[3])
+                    d = min(dist(px, py, t) for t in taps) if taps else float("inf")
+                    if d > worst[0]:
+                        worst = (d, name)
+        # phase tracks: Metal5 shapes under a TopVia1, one row each, four a row
+        gds, top = self.final_gds()
+        ly = db.Layout()
+        ly.read(str(gds))
+        tc = ly.cell(top)
+        m5 = db.Region(tc.begin_shapes_rec(ly.layer(*T.LAYERS["Metal5"]))).merged()
+        tv1 = db.Region(tc.begin_shapes_rec(ly.layer(*TOP_LAYERS["TopVia1"])))
+        dbu = ly.dbu
+        # inside the rows (the VDD/VSS ring's via stacks outside the core also pass Metal5)
+        core = db.Region(db.Box(*(int(round(v / dbu)) for v in (min(r[2][0] for r in rows), min(r[2][1] for r in rows),
+                                                                max(r[2][2] for r in rows), max(r[2][3] for r in rows)))))
+        tracks = m5.interacting(tv1).inside(core)
+        row_spans = sorted((r[2][1], r[2][3]) for r in rows)
+        per_row = {k: 0 for k in range(len(row_spans))}
+        shared = []
+        for poly in tracks.each():
+            b = poly.bbox()
+            y1, y2 = b.bottom * dbu, b.top * dbu
+            inside = [k for k, (a, c) in enumerate(row_spans) if a - 1e-6 <= y1 and y2 <= c + 1e-6]
+            if len(inside) != 1:
+                shared.append((round(y1, 3), round(y2, 3)))
+            else:
+                per_row[inside[0]] += 1
+        bad_rows = [k for k, n in per_row.items() if n != len(T.PHASES)]
+        out = {"masters": dict(sorted(masters.items())), "unused_cells": unused,
+               "taps": len(taps), "tap_distance_um": round(worst[0], 2), "tap_worst_instance": worst[1],
+               "tap_ok": worst[0] <= T.MAX_TAP_DISTANCE,
+               "rows": len(rows), "row_orients": [r[1] for r in sorted(rows, key=lambda r: r[2][1])],
+               "phase_tracks": tracks.count(), "phase_vias": tv1.inside(core).count(), "tracks_shared": shared,
+               "rows_without_4_tracks": bad_rows}
+        out["ok"] = not unused and out["tap_ok"] and not shared and not bad_rows and tracks.count() > 0
+        progress(f"[structure] cells used {len(masters)}/{len(CELLS)}"
+                 + (f" (UNUSED: {', '.join(unused)})" if unused else "")
+                 + f"; worst CRL-to-tap distance {worst[0]:.2f} um (max {T.MAX_TAP_DISTANCE:g})"
+                 + f"; {tracks.count()} phase tracks in {len(rows)} rows under {tv1.inside(core).count()} TopVia1"
+                 + ("" if not shared and not bad_rows else f"; SHARED {shared} ROWS {bad_rows}"))
+        self._save("structure.json", out)
+        return out
+
+    def damaged_phase_via(self, out: Path) -> Path:
+        """A damaged copy of the routed block for the tests: one more TopVia1 (with its Metal5 pad)
+        from a PHI1 strap onto the PHI2 track of the same row, i.e. a strap via on the wrong track.
+        LVS must fail on it (PHI1 and PHI2 become one net)."""
+        import re
+        import klayout.db as db
+        text = (self.results() / "6_final.def").read_text()
+        units = float(re.search(r"UNITS DISTANCE MICRONS (\d+)", text).group(1))
+        special = re.search(r"^SPECIALNETS.*?^END SPECIALNETS", text, re.S | re.M).group(0)
+        entry = re.search(r"^\s*- PHI1 .*?;", special, re.S | re.M).group(0)
+        x, y = (float(v) / units for v in re.search(r"\(\s*(-?\d+)\s+(-?\d+)\s*\)\s*gr_phase_tv1", entry).groups())
+        _, rows = orfs.instances(self.final_odb(), self.work_home())
+        name, orient, (x1, y1, x2, y2) = next(r for r in rows if r[2][1] - 1e-6 <= y <= r[2][3] + 1e-6)
+        dy = T.PHASE_TRACK_Y["PHI2"] if orient == "R0" else T.ROW_HEIGHT - T.PHASE_TRACK_Y["PHI2"]
+        y2_ = y1 + dy
+        gds, top = self.final_gds()
+        ly = db.Layout()
+        ly.read(str(gds))
+        tc = ly.cell(top)
+        h, e = STRAP_RULES["TV1.a"] / 2, STRAP_RULES["TV1.c"]
+        tc.shapes(ly.layer(*TOP_LAYERS["TopVia1"])).insert(db.DBox(x - h, y2_ - h, x + h, y2_ + h))
+        tc.shapes(ly.layer(*T.LAYERS["Metal5"])).insert(db.DBox(x - h - e, y2_ - h - e, x + h + e, y2_ + h + e))
+        ly.write(str(out))
+        return out
+
+    def m3_probe(self, seed: int = 1, same_net: bool = False) -> dict:
+        """Does the detailed router enforce the kit's M3.b (0.21 um, Euclidean, corners included) at
+        the cells' Metal3 pads? On the globally routed block (no detailed wires), one Metal3 wire
+        (0.20 um, ROUTED) is put diagonally off a random corner of every signal pad, 0..0.26 um away
+        in x and y, on a net of its own (or on the pad's own net); the router's checker
+        (drt::check_drc, on the LEF abstract) and the kit rule (Euclidean 0.21 um to every Metal3
+        shape of the cells' GDS as merged into 6_final.gds) judge each wire. Returns the counts and the disagreements."""
+        import random
+        import re
+        import klayout.db as db
+        rnd = random.Random(seed)
+        run = build_dir("block", "m3_probe")
+        dump, wires, rpt = run / "cells.txt", run / f"wires_{seed}.txt", run / f"drt_{seed}.rpt"
+        wires.write_text("")
+        odb = self.results() / "5_1_grt.odb"
+        orfs.openroad(PROBE_TCL.format(odb=odb, dump=dump, wires=wires, rpt=run / "none.rpt"), run, "probe_dump")
+        cells = []
+        for line in dump.read_text().splitlines():
+            t = line.split()
+            cells.append((t[0], t[1], db.Box(*map(int, t[2:6]))))
+        # the kit's side sees the cells' own GDS as merged into the block (not the abstract)
+        ly = db.Layout()
+        ly.read(str(self.final_gds()[0]))
+        top = ly.cell(self.top)
+        creg = db.Region()
+        for inst in top.each_inst():
+            if inst.cell.name in CELLS:
+                creg.insert(db.Region(inst.cell.begin_shapes_rec(ly.layer(*T.LAYERS["Metal3"]))).transformed(inst.cplx_trans))
+        creg.merge()
+        pads = [(i, p, b) for i, p, b in cells if p != "OBS" and p not in T.PHASES]
+        placed, used = [], db.Region()
+        for k, (inst, pin, p) in enumerate(rnd.sample(pads, len(pads))):
+            cx, cy = rnd.choice([(p.left, p.bottom), (p.left, p.top), (p.right, p.bottom), (p.right, p.top)])
+            dx, dy, length = rnd.randrange(0, 260, 5), rnd.randrange(0, 260, 5), rnd.randrange(800, 1600, 5)
+            x1 = cx + dx if cx == p.right else cx - dx - length
+            y1 = cy + dy if cy == p.top else cy - dy - 200
+            r = db.Box(x1, y1, x1 + length, y1 + 200)
+            if not (used & db.Region(r.enlarged(600, 600))).is_empty() or not (creg & db.Region(r)).is_empty():
+                continue
+            used.insert(r)
+            placed.append((f"probe{k}", r, inst, pin))
+        wires.write_text("".join(f"{n} {r.left + 100} {(r.bottom + r.top) // 2} {r.right - 100} "
+                                 f"{inst if same_net else '-'} {pin if same_net else '-'}\n" for n, r, inst, pin in placed))
+        orfs.openroad(PROBE_TCL.format(odb=odb, dump=run / "cells2.txt", wires=wires, rpt=rpt), run, f"probe_{seed}")
+        marks = []
+        for blk in rpt.read_text().split("violation type: ")[1:]:
+            if blk.startswith(("Metal Spacing", "Short", "NS Metal")):
+                m = re.search(r"bbox = \(([-\d.]+), ([-\d.]+)\) - \(([-\d.]+), ([-\d.]+)\) on Layer Metal3", blk)
+                if m:
+                    marks.append(db.Box(*(int(round(float(v) * 1000)) for v in m.groups())))
+        agree, disagree, kit_viol = 0, [], 0
+        for n, r, inst, pin in placed:
+            kit = db.Region(r).separation_check(creg, int(round(T.RULES["M3.b"] * 1000)), False,
+                                                db.Region.Euclidian).count() > 0
+            drt = any(r.enlarged(1, 1).touches(mb) for mb in marks)
+            kit_viol += kit
+            if kit == drt:
+                agree += 1
+            else:
+                disagree.append({"wire": n, "box_nm": [r.left, r.bottom, r.right, r.top], "kit": kit, "drt": drt})
+        out = {"seed": seed, "same_net": same_net, "wires": len(placed), "kit_violations": kit_viol,
+               "agree": agree, "disagree": disagree}
+        progress(f"[m3-probe] seed {seed}{' same-net' if same_net else ''}: {len(placed)} wires, kit M3.b fires on "
+                 f"{kit_viol}, router's checker agrees on {agree}, disagrees on {len(disagree)}")
+        return out
+
+    def simulate(self, inputs: dict, corner="tt", temp=27.0, t_ramp=None) -> dict:
+        """The same input streams through the routed block's Magic-extracted netlist (ngspice) and
+        through its Verilog with the cells' models (Icarus, phases as digital clocks); with the
+        netlist's logic as a third opinion. Returns the three {output: stream} and the seconds."""
+        from . import chain, gatesim, sim
+        t_ramp = t_ramp or chain.DEFAULT_RAMP
+        gds, top = self.final_gds()
+        with self.Step("pex", "Magic C extraction of 6_final.gds (pre_layout=0)") as st_pex:
+            net = sim.pex_netlist(top, gds, self.fresh("pex"))
+        with self.Step("gate-level", "Icarus, the cells' models, phases as clocks") as st_v:
+            vl = gatesim.verilog_streams(self.verilog, self.netlist, inputs, t_ramp, self.fresh("gatesim"))
+        with self.Step(f"ngspice {corner} {temp:g} C", f"extracted block, {len(next(iter(inputs.values())))} bits, "
+                       f"ramp {t_ramp * 1e9:g} ns") as st_s:
+            sp, secs = gatesim.spice_streams(net, self.netlist, inputs, corner, temp, t_ramp,
+                                             self.fresh(f"spice_{corner}_{temp:g}"))
+        out = {"inputs": inputs, "spice": sp, "verilog": vl, "expected": gatesim.expected(self.netlist, inputs),
+               "corner": corner, "temp": temp, "t_ramp": t_ramp, "ngspice_s": round(secs, 1),
+               "pex_s": round(st_pex.seconds, 1), "verilog_s": round(st_v.seconds, 1)}
+        out["ok"] = out["spice"] == out["verilog"] == out["expected"]
+        progress(f"[sim] {top} {corner} {temp:g} C: extracted vs gate-level "
+                 f"{'EQUAL' if out['ok'] else 'DIFFER'} on {len(sp)} outputs ({secs:.0f} s of ngspice)")
+        self._save(f"sim_{corner}_{temp:g}.json", out)
+        return out
+
+    def picture(self, width_px: int = 2000) -> Path:
+        """PNG of the routed block (the platform's layer colours) in build/pictures/."""
+        from . import library
+        gds, _ = self.final_gds()
+        return library.layout_png(gds, self.top, width_px, orfs.flow_home() / "platforms" / orfs.PLATFORM / "sg13g2.lyp")
+
+    def wirelength(self) -> dict:
+        w = orfs.def_wirelength(self.results() / "6_final.def")
+        self._save("wirelength.json", w)
+        return w
+
+    def report(self) -> Path:
+        area = self._load("area.json", None) or self.design_area()
+        st = self._load("structure.json", None) or self.structure()
+        w = self._load("wirelength.json", None) or self.wirelength()
+        drc_r, lvs_r = self._load("drc.json", None), self._load("lvs.json", None)
+        rt = self._load("runtimes.json", {})
+        built = self._load("built.json", {})
+        pic = self.picture()
+        nl = self.netlist
+        rel = lambda p: p.relative_to(REPO) if Path(p).is_relative_to(REPO) else p
+        L = [f"# {self.top}: a CRL block placed and routed by OpenROAD", "",
+             f"Generated by `gilt-ramp block --verilog {rel(self.verilog)}` (`python -m gilt_ramp.block all`) "
+             f"from the results in {rel(self.root())}/; measured on this machine.", "",
+             "## Design", "",
+             f"`{rel(self.verilog)}`"
+             + (f", written from the signal-level description `{rel(self.description)}` (gilt_ramp/netlist.py)"
+                if self.description else "")
+             + f": {len(nl.boxes)} CRL boxes over {max(nl.stages.values())} pipeline stages, inputs "
+             + ", ".join(f"`{s}`" for s in nl.inputs) + ", outputs " + ", ".join(f"`{s}`" for s in nl.outputs)
+             + ". Each box at stage t sits on phase pair p((t-1)%4+1), its RESET inputs from stage t+1 (inverse "
+               "boxes) or, at the end of a lane, from its own output (Younis-Knight fig. 4); checked by "
+               "gilt_ramp.netlist.read_verilog before ORFS starts. Taps (`gr_tap`) by `tapcell`, fill "
+               "(`gr_fill1`, `gr_fill2`) before detailed routing. Die and core derived on the site grid at "
+               f"utilisation {self.utilisation:g} (block.floorplan()); SDC "
+             + (f"`{rel(self.sdc_given)}` (given)" if self.sdc_given else
+                "written with the phase clocks and their transition (block.write_sdc())") + ".", "",
+             f"ORFS `$FLOW_HOME` = {orfs.flow_home()}, platform {orfs.PLATFORM}; Liberty: "
+             f"{_lib_note(built.get('lib_dir', str(LIB_DIR)))}.", "",
+             "Rows are of the library's own site `GiltRampSite` (0.48 x 5.04 um) as the placement site itself: "
+             "`ADDITIONAL_SITES` next to the platform's `CoreSite` is refused by initialize_floorplan (IFP-0054: "
+             "5.04 um is not a multiple of 3.78 um), and the block holds no kit cell.", "",
+             "## Area and cells", "",
+             "| | |", "|---|---|",
+             f"| die | {area['die_w_um']:.2f} x {area['die_h_um']:.2f} um = {area['die_um2']:.0f} um2 |",
+             f"| core | {area['core_w_um']:.2f} x {area['core_h_um']:.2f} um = {area['core_um2']:.0f} um2 "
+             f"({st['rows']} rows, alternately flipped) |",
+             f"| cells (fill excluded) | {area['cells']}, {area['cell_um2']:.1f} um2 |",
+             f"| utilisation (cells / core) | {100 * area['utilisation']:.1f} % |",
+             f"| fill | {area['fill_um2']:.1f} um2 |", "",
+             "| cell | count |", "|---|---|"]
+        L += [f"| `{m}` | {n} |" for m, n in st["masters"].items()]
+        L += ["", "The die is the core plus the platform's 17.5 um margin for the VDD/VSS core ring.", "",
+              "## Phases, taps", "",
+              f"- Four phase nets, each the Metal5 tracks of every row (inside the cells, abutting along the row, "
+              f"fill closing the gaps) and {STRAP_GROUPS} vertical TopMetal1 straps ({STRAP_RULES['TM1.a']} um wide, "
+              f"{STRAP_RULES['TM1.b']} um apart) from the first row to the port on the die's top edge, with one "
+              f"TopVia1 on the matching track of each row (a 0.62 um Metal5 landing pad over the 0.44 um track). "
+              f"Written as special nets by flow/block/pdn.tcl (pdngen does not see the cells' Metal5 pins and "
+              f"cannot fit a TopVia1 on a 0.44 um track; the router would not keep the strap structure).",
+              f"- Measured: {st['phase_tracks']} phase tracks in {st['rows']} rows, each inside its own row "
+              f"({'none shared' if not st['tracks_shared'] else 'SHARED: ' + str(st['tracks_shared'])}), "
+              f"{st['phase_vias']} TopVia1 on them.",
+              f"- {st['taps']} taps; the CRL device farthest from a tap ({st['tap_worst_instance']}) is "
+              f"{st['tap_distance_um']:.2f} um from one (limit {T.MAX_TAP_DISTANCE:g} um, kit LU.a/LU.b).", "",
+              "## Wire length (signal nets, detailed route)", "",
+              "| layer | length (um) |", "|---|---|"]
+        tot = 0.0
+        for layer in sorted(w["nets"], key=lambda k: (len(k), k)):
+            L.append(f"| {layer} | {w['nets'][layer]:.1f} |")
+            tot += w["nets"][layer]
+        L += [f"| total | {tot:.1f} |", "",
+              "Vias: " + ", ".join(f"{v} {n}" for v, n in sorted(w["vias"].items())) + ".",
+              "Phase straps (special nets): " + ", ".join(
+                  f"{n} {sum(d.values()):.1f} um" for n, d in sorted(w["special"].items()) if n in T.PHASES) + ".", "",
+              "## Sign-off", "", "| check | result |", "|---|---|"]
+        if drc_r:
+            L.append(f"| kit DRC (run_drc.py --no_density) of 6_final.gds | "
+                     f"{'clean: 0 violations' if drc_r['ok'] else drc_r['detail']} |")
+        else:
+            L.append("| kit DRC | not run |")
+        if lvs_r:
+            L.append(f"| kit KLayout LVS (deep) vs a netlist from the Verilog + cells/*/*.cdl | "
+                     f"{'PASS (netlists match)' if lvs_r['ok'] else lvs_r['detail']} |")
+        else:
+            L.append("| kit LVS | not run |")
+        L.append(f"| structure (cells used, taps, phase tracks) | {'pass' if st['ok'] else 'FAIL'} |")
+        probe = self._load("m3_probe.json", None)
+        if probe:
+            n = sum(r["wires"] for r in probe)
+            bad = sum(len(r["disagree"]) for r in probe)
+            L.append(f"| router's checker vs kit M3.b at the cells' Metal3 pads ({n} probe wires) | "
+                     f"{'agree on every wire' if not bad else f'{bad} DISAGREEMENTS'} |")
+        if probe:
+          L += ["", "### Metal3 (M3.b) at the cells' pads", "",
+              "A previous 4-box block routed with 0 DRT violations showed 4 M3.b corner spacings in the kit DRC. "
+              "The rules agree: the tech LEF's Metal3 SPACINGTABLE (0.21 um at any parallel run for widths below "
+              "0.39 um, 0.24 um above 1 um of run for wider lines, 0.60 um for >= 10 um) is the kit's M3.b / M3.e / "
+              "M3.f, and the router checks corner-to-corner spacing Euclidean, as the kit's `space(0.21, "
+              "euclidian)` does. `python -m gilt_ramp.block m3-probe` measures it: Metal3 wires put diagonally "
+              "0..0.26 um off random corners of every signal pad (other net and same net), judged by "
+              "drt::check_drc on the LEF abstract and by the kit rule on the cells' GDS as merged into the block: "
+              "they agree on every wire (with M3.b raised to 0.25 um for a control, 34 of 193 disagree). The LEF "
+              "abstract equals the cells' GDS on Metal1..Metal5 (pins + OBS, every cell). So a routed block can "
+              "only show M3.b at the pads when the router saw other metal than the GDS that is merged, i.e. a "
+              "LEF out of step with build/gds: `block.build()` now refuses to route unless "
+              "views/lef/gilt_ramp.lef equals the abstract regenerated from the GDS it merges "
+              "(`check_views()`), and the kit DRC of every block built here is clean."]
+        L += ["", "## Runtime of each step (this machine)", "",
+              f"Wall-clock seconds; ORFS with NUM_CORES={built.get('cores', cores())}.", "",
+              "| step | seconds | detail |", "|---|---|---|"]
+        order = ["build"] + sorted(k for k in rt if k.startswith("build: ")) + ["drc", "lvs"]
+        for k in order + sorted(k for k in rt if k not in order):
+            if k in rt:
+                L.append(f"| {k} | {rt[k]['seconds']:.1f} | {rt[k]['detail']} |")
+        L += ["", f"Picture: `{pic.relative_to(REPO) if pic.is_relative_to(REPO) else pic}`.", ""]
+        self.report_path.parent.mkdir(parents=True, exist_ok=True)
+        self.report_path.write_text("\n".join(L))
+        progress(f"[report] wrote {self.report_path} and {pic}")
+        return self.report_path
+
+
+
+# ------------------------------------------------------------------------------ gr_block
+GR_BLOCK_VERILOG = FLOW / "gr_block.v"          # written from flow/block/gr_block.py (checked in CI)
+GR_BLOCK_DESCRIPTION = FLOW / "gr_block.py"
+_gr = None
+
+
+def gr_block() -> Block:
+    """gr_block (flow/block): one user of the block flow, with every library cell required."""
+    global _gr
+    if _gr is None:
+        _gr = Block(GR_BLOCK_VERILOG, name=TOP, report_path=REPORT, require_all_cells=True,
+                    description=GR_BLOCK_DESCRIPTION)
+    return _gr
+
+
+# the module-level API of gr_block (used by the die and the tests): each a method of gr_block()
+def root(): return gr_block().root()
+def build(force=False): return gr_block().build(force)
+def is_built(): return gr_block().is_built()
+def final_gds(): return gr_block().final_gds()
+def final_odb(): return gr_block().final_odb()
+def results(): return gr_block().results()
+def structure(): return gr_block().structure()
+def drc(mp=None): return gr_block().drc(mp)
+def lvs(): return gr_block().lvs()
+def write_cdl(): return gr_block().write_cdl()
+def damaged_phase_via(out): return gr_block().damaged_phase_via(out)
+def m3_probe(seed=1, same_net=False): return gr_block().m3_probe(seed, same_net)
+def report(): return gr_block().report()
+
+
+def run_all(blk: Block, force=False, probe=False) -> bool:
+    """ORFS, the structure check, kit DRC, LVS (and the M3.b probe), the report."""
+    ok = True
+    blk.build(force=force)
+    ok &= blk.structure()["ok"]
+    ok &= blk.drc()["ok"]
+    ok &= blk.lvs()["ok"]
     if probe:
-        n = sum(r["wires"] for r in probe)
-        bad = sum(len(r["disagree"]) for r in probe)
-        L.append(f"| router's checker vs kit M3.b at the cells' Metal3 pads ({n} probe wires) | "
-                 f"{'agree on every wire' if not bad else f'{bad} DISAGREEMENTS'} |")
-    L += ["", "### Metal3 (M3.b) at the cells' pads", "",
-          "A previous 4-box block routed with 0 DRT violations showed 4 M3.b corner spacings in the kit DRC. "
-          "The rules agree: the tech LEF's Metal3 SPACINGTABLE (0.21 um at any parallel run for widths below "
-          "0.39 um, 0.24 um above 1 um of run for wider lines, 0.60 um for >= 10 um) is the kit's M3.b / M3.e / "
-          "M3.f, and the router checks corner-to-corner spacing Euclidean, as the kit's `space(0.21, "
-          "euclidian)` does. `python -m gilt_ramp.block m3-probe` measures it: Metal3 wires put diagonally "
-          "0..0.26 um off random corners of every signal pad (other net and same net), judged by "
-          "drt::check_drc on the LEF abstract and by the kit rule on the cells' GDS as merged into the block: "
-          "they agree on every wire (with M3.b raised to 0.25 um for a control, 34 of 193 disagree). The LEF "
-          "abstract equals the cells' GDS on Metal1..Metal5 (pins + OBS, every cell). So a routed block can "
-          "only show M3.b at the pads when the router saw other metal than the GDS that is merged, i.e. a "
-          "LEF out of step with build/gds: `block.build()` now refuses to route unless "
-          "views/lef/gilt_ramp.lef equals the abstract regenerated from the GDS it merges "
-          "(`check_views()`), and the kit DRC of every block built here is clean."]
-    L += ["", "## Runtime of each step (this machine)", "",
-          f"Wall-clock seconds; ORFS with NUM_CORES={built.get('cores', cores())}.", "",
-          "| step | seconds | detail |", "|---|---|---|"]
-    order = ["build"] + sorted(k for k in rt if k.startswith("build: ")) + ["drc", "lvs"]
-    for k in order + sorted(k for k in rt if k not in order):
-        if k in rt:
-            L.append(f"| {k} | {rt[k]['seconds']:.1f} | {rt[k]['detail']} |")
-    L += ["", f"Picture: `{pic.relative_to(REPO) if pic.is_relative_to(REPO) else pic}`.", ""]
-    REPORT.parent.mkdir(parents=True, exist_ok=True)
-    REPORT.write_text("\n".join(L))
-    progress(f"[report] wrote {REPORT} and {pic}")
-    return REPORT
+        with blk.Step("m3-probe", "router's checker vs kit M3.b at the pads, seed 1, other and same net"):
+            res = [blk.m3_probe(1, same) for same in (False, True)]
+        blk._save("m3_probe.json", res)
+        ok &= all(not r["disagree"] for r in res)
+    blk.wirelength()
+    blk.report()
+    return ok
 
 
 # ------------------------------------------------------------------------------ CLI
+def add_design_args(p):
+    p.add_argument("--verilog", help="the block's four-wire CRL Verilog (default: gr_block, flow/block)")
+    p.add_argument("--sdc", help="its SDC (default: written with the phase clocks and their transition)")
+    p.add_argument("--utilisation", type=float, help=f"cells / core area (default {DEFAULT_UTILISATION})")
+    p.add_argument("--name", help="the top module (default: the file's only module); build/blocks/<name>")
+
+
+def design_from(args) -> Block:
+    if not args.verilog:
+        if args.sdc or args.utilisation or args.name:
+            raise BlockError("--sdc, --utilisation and --name go with --verilog")
+        return gr_block()
+    return Block(args.verilog, name=args.name, sdc=args.sdc, utilisation=args.utilisation)
+
+
 def main(argv=None) -> int:
+    from .netlist import NetlistError
     ap = argparse.ArgumentParser(prog="python -m gilt_ramp.block", description=__doc__.split("\n\n")[0])
     sub = ap.add_subparsers(dest="cmd", required=True)
-    for name in ("build", "drc", "lvs", "report", "all"):
+    for name in ("build", "drc", "lvs", "report", "all", "check"):
         p = sub.add_parser(name)
+        add_design_args(p)
         if name in ("build", "all"):
             p.add_argument("--force", action="store_true", help="rerun ORFS even if up to date")
     p = sub.add_parser("m3-probe", help="router's checker vs the kit's M3.b at the cells' Metal3 pads")
     p.add_argument("--seeds", type=int, nargs="+", default=[1, 2, 3])
     args = ap.parse_args(argv)
-    if args.cmd == "m3-probe":
-        build()
-        res = [m3_probe(s, same) for s in args.seeds for same in (False, True)]
-        _save("m3_probe.json", res)
-        return 0 if all(not r["disagree"] for r in res) else 1
-    ok = True
     t0 = time.monotonic()
     try:
-        if args.cmd in ("build", "all"):
-            build(force=args.force)
-            ok &= structure()["ok"]
-        else:
-            build()
-        if args.cmd in ("drc", "all"):
-            ok &= drc()["ok"]
-        if args.cmd in ("lvs", "all"):
-            ok &= lvs()["ok"]
+        if args.cmd == "m3-probe":
+            blk = gr_block()
+            blk.build()
+            res = [blk.m3_probe(s, same) for s in args.seeds for same in (False, True)]
+            blk._save("m3_probe.json", res)
+            return 0 if all(not r["disagree"] for r in res) else 1
+        blk = design_from(args)
+        fp = blk.floorplan
+        progress(f"[check] {blk.top}: {len(blk.netlist.boxes)} CRL boxes, {max(blk.netlist.stages.values())} "
+                 f"stages; core {fp['core'][2] - fp['core'][0]:.2f} x {fp['core'][3] - fp['core'][1]:.2f} um "
+                 f"({fp['rows']} rows x {fp['sites']} sites), die {fp['die'][2]:.2f} x {fp['die'][3]:.2f} um; "
+                 f"SDC {blk.sdc()}")
+        if args.cmd == "check":
+            return 0
         if args.cmd == "all":
-            with Step("m3-probe", "router's checker vs kit M3.b at the pads, seed 1, other and same net"):
-                res = [m3_probe(1, same) for same in (False, True)]
-            _save("m3_probe.json", res)
-            ok &= all(not r["disagree"] for r in res)
-        if args.cmd in ("report", "all"):
+            ok = run_all(blk, force=args.force, probe=blk is _gr)
+        else:
+            ok = True
+            if args.cmd == "build":
+                blk.build(force=args.force)
+                ok &= blk.structure()["ok"]
+            else:
+                blk.build()
+            if args.cmd == "drc":
+                ok &= blk.drc()["ok"]
+            if args.cmd == "lvs":
+                ok &= blk.lvs()["ok"]
             if args.cmd == "report":
-                ok &= structure()["ok"]
-            wirelength()
-            report()
+                ok &= blk.structure()["ok"]
+                blk.wirelength()
+                blk.report()
+    except (NetlistError, BlockError) as e:
+        print(f"block: {e}", file=sys.stderr)
+        return 2
     except (SetupError, orfs.OrfsError) as e:
         print(f"block: {e}", file=sys.stderr)
         return 2

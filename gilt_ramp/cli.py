@@ -14,6 +14,9 @@
   gilt-ramp sim --all --corners tt ss --temps -40 27 125 [--report]   the sweep
   gilt-ramp chain --bits F [--corner C --temp T --stages N --ramp NS --plot]   the shift register
   gilt-ramp energy [--coarse | --ramps NS ...] [--report]   energy per cycle vs ramp time
+  gilt-ramp block --verilog F [--sdc F] [--utilisation U] [--name N] [--force] [--check-only]
+                                  a user's CRL block: checked, ORFS, kit DRC, LVS, structure, report
+                                  under build/blocks/<name>/ (no --verilog: gr_block)
   gilt-ramp report                write reports/cells.md from the last check
   gilt-ramp template-doc [--check] write (or compare) docs/template.md
 Exit status 0 only when the check passes.
@@ -48,6 +51,11 @@ def _gds(args):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["block"]:                  # a user's block: gilt_ramp/block.py
+        from . import block
+        rest = argv[1:]
+        cmd = "check" if "--check-only" in rest else "all"
+        return block.main([cmd] + [a for a in rest if a != "--check-only"])
     if argv[:1] == ["energy"]:                 # its own options: see gilt_ramp/energy.py
         from . import energy
         try:

@@ -285,7 +285,7 @@ class Netlist:
         order = {}
         L = [f"* {self.name}: written by gilt_ramp/netlist.py from the block's Verilog"]
         for f in sorted(set(schematics.values())):
-            L.append(f".INCLUDE {f}")
+            L += [f"* ---- {Path(f).name} (hand-written)", Path(f).read_text().rstrip()]
             order.update(cdl_pins(Path(f)))
         ins, outs = self.ports()
         L.append(f".SUBCKT {self.name} {' '.join(ins + outs + list(T.PHASES) + ['VDD', 'VSS'])}")
@@ -489,3 +489,55 @@ def read_verilog(path, top: str = None, known_cells=None) -> Netlist:
         b.role = "box"
     nl = Netlist(name, ins, outs, boxes, dict(stage))
     return nl
+
+
+# ----------------------------------------------------------------------------- descriptions
+def load_description(path) -> Pipeline:
+    """A signal-level description: a Python file with pipeline() returning a Pipeline."""
+    import importlib.util
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"no such description: {path}")
+    spec = importlib.util.spec_from_file_location(f"_gr_desc_{path.stem}", path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    if not hasattr(mod, "pipeline"):
+        raise NetlistError(f"{path}: no pipeline() function")
+    return mod.pipeline()
+
+
+def verilog_of(desc_path) -> str:
+    """The four-wire Verilog of a description, as committed beside it (<stem>.v)."""
+    p = Path(desc_path)
+    return load_description(p).expand().verilog(header=f"written from {p.name} by gilt_ramp/netlist.py; do not edit")
+
+
+def main(argv=None) -> int:
+    import argparse
+    import sys
+    ap = argparse.ArgumentParser(prog="python -m gilt_ramp.netlist",
+                                 description="write (or --check) the four-wire Verilog of signal-level descriptions")
+    ap.add_argument("cmd", choices=["write", "check"])
+    ap.add_argument("descriptions", nargs="+", help="Python files with pipeline(); the Verilog goes beside each")
+    args = ap.parse_args(argv)
+    bad = 0
+    try:
+        for d in args.descriptions:
+            v = Path(d).with_suffix(".v")
+            text = verilog_of(d)
+            if args.cmd == "write":
+                v.write_text(text)
+                print(v)
+            elif not v.exists() or v.read_text() != text:
+                print(f"{v} differs from {d}: run python -m gilt_ramp.netlist write {d}", file=sys.stderr)
+                bad += 1
+            read_verilog(v)
+    except NetlistError as e:
+        print(f"netlist: {e}", file=sys.stderr)
+        return 2
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main(sys.argv[1:]))

@@ -10,8 +10,9 @@
 //     otherwise it stays at rest (n wire 0, p wire 1);
 //   * falling edge (RESET): the output returns to rest. Its charge returns through the network
 //     only if the network still conducts (RESET inputs valid, or the SET inputs still held): an
-//     output captured high whose network is off at the falling edge is stranded and goes X, so a
-//     missing or late reset shows up in simulation.
+//     output captured high whose network is off at the falling edge is stranded and goes X, and
+//     stays X until a SET drives it again (its network on): a stranded n wire is still high when the
+//     next SET leaves it off, so a missing or late reset shows up in the next box's input.
 // Outputs change with non-blocking assignments, so every box that sees an edge reads the values
 // from before it: at a handover (a box's SET input going idle on the same edge as its RESET input
 // or its own rail) the result does not depend on the order of events. An edge at time 0 (from X)
@@ -25,7 +26,7 @@ module gr_crl_out (input on, input top, input bot, output reg out_n, output out_
   assign out_p = ~out_n;
   always @(posedge top)
     if ($realtime > 0)
-      out_n <= (top !== 1'b1 || on === 1'bx || on === 1'bz) ? 1'bx : on;
+      out_n <= (top !== 1'b1) ? 1'bx : (on === 1'b1) ? 1'b1 : (on === 1'b0 && out_n === 1'b0) ? 1'b0 : 1'bx;
   always @(negedge top)
     if ($realtime > 0)
       out_n <= (top === 1'b0 && (out_n === 1'b0 || on === 1'b1)) ? 1'b0 : 1'bx;

@@ -1,17 +1,21 @@
-# ORFS configuration of gr_block, the CRL datapath of gilt-ramp cells, on ihp-sg13g2.
+# ORFS configuration of a CRL block of gilt-ramp cells (gr_block or a user's design) on ihp-sg13g2.
 # Called by gilt_ramp/block.py as
-#   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=<this file> WORK_HOME=build/block/orfs GR_LIB_DIR=... \
-#        GR_CELL_GDS="..." GR_PHASE_TRACKS="..." GR_ROW_HEIGHT=... GR_TAP_DISTANCE=...
+#   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=<this file> WORK_HOME=build/blocks/<name>/orfs GR_DESIGN=<name> \
+#        GR_VERILOG=... GR_SDC=... GR_DIE_AREA="..." GR_CORE_AREA="..." GR_LIB_DIR=... GR_CELL_GDS="..." \
+#        GR_PHASE_TRACKS="..." GR_ROW_HEIGHT=... GR_TAP_DISTANCE=...
 # The GR_* variables come from gilt_ramp/template.py through block.py (one place for every number).
 # Nothing of the platform is copied: its LEF, GDS, Liberty and scripts are used where they lie.
 BLOCK_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 GR_REPO   := $(abspath $(BLOCK_DIR)/../..)
 
 export PLATFORM        = ihp-sg13g2
-export DESIGN_NAME     = gr_block
-export DESIGN_NICKNAME = gr_block
-export VERILOG_FILES   = $(BLOCK_DIR)/gr_block.v
-export SDC_FILE        = $(BLOCK_DIR)/gr_block.sdc
+# --- the design: every value from gilt_ramp/block.py (Block.variables)
+GR_DESIGN ?= gr_block
+GR_VERILOG ?= $(BLOCK_DIR)/gr_block.v
+export DESIGN_NAME     = $(GR_DESIGN)
+export DESIGN_NICKNAME = $(GR_DESIGN)
+export VERILOG_FILES   = $(GR_VERILOG)
+export SDC_FILE        = $(GR_SDC)
 export ABC_CLOCK_PERIOD_IN_PS = 50000
 
 # --- the gilt-ramp library: LEF (committed view), GDS (built by `make`), Liberty (views/lib, or
@@ -49,10 +53,10 @@ export GR_TOPVIA1_SIZE ?=
 export GR_TOPVIA1_ENC_BELOW ?=
 export GR_TOPVIA1_ENC_ABOVE ?=
 
-# --- floorplan: a core of 9 rows x 5.04 um by 186 sites x 0.48 um (89.28 um), on the site grid;
-# the platform's VDD/VSS core ring (TopMetal1/2) needs 17.5 um around the core (CORE_MARGIN)
-export DIE_AREA  = 0 0 124.80 85.68
-export CORE_AREA = 17.76 20.16 107.04 65.52
+# --- floorplan: die and core derived on the site grid by gilt_ramp/block.py (floorplan()): the core
+# holds the cells and taps at the utilisation asked for, the die adds the platform's core-ring margin
+export DIE_AREA  = $(GR_DIE_AREA)
+export CORE_AREA = $(GR_CORE_AREA)
 export PLACE_DENSITY = 0.70
 export GPL_TIMING_DRIVEN = 0
 export GPL_ROUTABILITY_DRIVEN = 0

@@ -1,5 +1,5 @@
 // gr_block: CRL netlist, four wires a signal (<s>_n, <s>_p, <s>_bn, <s>_bp)
-// written by gilt_ramp/netlist.py (signal-level description expanded)
+// written from gr_block.py by gilt_ramp/netlist.py; do not edit
 `default_nettype none
 module gr_block (
   input  wire PHI1, PHI2, PHI1B, PHI2B,

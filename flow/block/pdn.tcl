@@ -1,4 +1,4 @@
-# gr_block power grid and phase distribution.
+# CRL block power grid and phase distribution.
 #
 # VDD/VSS: the cells' Metal1 rails (well and substrate ties only, no current) as pdngen
 # follow-pins, joined by the platform's core ring (TopMetal1/TopMetal2, 5 um, 4.5 um from the
@@ -119,4 +119,4 @@ for { set g 0 } { $g < $ngroups } { incr g } {
     incr i
   }
 }
-puts "gr_block: phase straps: $ngroups group(s) of 4 TopMetal1 straps, $nvias TopVia1 onto the rows' Metal5 tracks"
+puts "$::env(DESIGN_NAME): phase straps: $ngroups group(s) of 4 TopMetal1 straps, $nvias TopVia1 onto the rows' Metal5 tracks"

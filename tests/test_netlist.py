@@ -1,0 +1,184 @@
+"""The netlist helper (gilt_ramp/netlist.py), the Verilog models in a pipeline (Icarus, phases as
+digital clocks), and the user block command's checks of bad input (one line, exit 2, before ORFS).
+Fast: no ngspice, no ORFS."""
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from gilt_ramp import block, chain, gatesim, netlist
+from gilt_ramp import template as T
+from gilt_ramp.env import REPO
+
+CASES = Path(__file__).parent / "cases"
+GR_BLOCK_V = REPO / "flow" / "block" / "gr_block.v"
+PARITY_V = CASES / "gr_parity8.v"
+PRBS = "1000000100000110000101000111100100010110011101010011111010000111"
+
+
+def streams(nl, nbits=24, seed=5):
+    import random
+    r = random.Random(seed)
+    return {s: "".join(r.choice("01") for _ in range(nbits)) for s in nl.inputs}
+
+
+# ----------------------------------------------------------------------------- the helper
+@pytest.mark.parametrize("desc", ["flow/block/gr_block.py", "tests/cases/gr_parity8.py"])
+def test_committed_verilog_is_written_from_its_description(desc):
+    d = REPO / desc
+    assert d.with_suffix(".v").read_text() == netlist.verilog_of(d), f"run python -m gilt_ramp.netlist write {desc}"
+
+
+def test_chain_topology_is_the_papers_pipeline():
+    boxes = chain.topology(8)
+    assert [b.name for b in boxes] == [f"{k}{j}" for j in range(1, 9) for k in "FI"]
+    for j in range(1, 9):
+        f, i = boxes[2 * j - 2], boxes[2 * j - 1]
+        assert (f.cell, f.set_in, f.reset_in, f.out) == (f"gr_crlbuf_p{(j - 1) % 4 + 1}", f"x{j - 1}", f"y{j}", f"x{j}")
+        assert (i.cell, i.set_in, i.out) == (f"gr_crlbuf_p{j % 4 + 1}", f"x{j}", f"y{j}")
+        assert i.reset_in == (f"y{j + 1}" if j < 8 else "y8")          # fig. 4: the last resets itself
+
+
+def test_second_block_size_and_mix():
+    nl = netlist.read_verilog(PARITY_V)
+    cells = nl.summary()
+    assert len(nl.boxes) >= 100
+    assert all(f"gr_crl{k}_p{v}" in cells for k in ("buf", "inv", "nand2") for v in (1, 2, 3, 4)), cells
+    nand_depth = {}
+    for b in sorted(nl.boxes, key=lambda b: b.stage):
+        d = max([nand_depth.get(c.sig, 0) for c in b.set_in])
+        nand_depth[b.out] = d + (b.kind == "nand2")
+    assert max(nand_depth.values()) >= 3
+    assert nl.summary() != netlist.read_verilog(GR_BLOCK_V).summary()
+
+
+def test_end_is_pluggable():
+    """One place switches the end of every pipeline: an End's close() gives the last inverse box's
+    RESET inputs and may add boxes of its own."""
+    seen = []
+
+    class SinkEnd:
+        def close(self, inv_box, add_box):
+            seen.append(inv_box.inst)
+            add_box(netlist.Box(f"{inv_box.inst}_sink", "buf", inv_box.stage + 1, [netlist.Conn(inv_box.out)],
+                                f"{inv_box.out}_s", [netlist.Conn(f"{inv_box.out}_s")], role="end"))
+            return [netlist.Conn(f"{inv_box.out}_s")]
+    p = chain.pipeline(3)
+    p.end = SinkEnd()
+    nl = p.expand()
+    assert seen == ["I3"] and nl.boxes[-1].inst == "I3_sink"
+    assert nl.boxes[-2].reset_in[0].sig == "y3_s"
+    assert netlist.DEFAULT_END.close.__self__.__class__ is netlist.SelfResetEnd
+
+
+def test_inverter_end_resets_from_its_complement():
+    nl = netlist.read_verilog(GR_BLOCK_V)
+    end = next(b for b in nl.boxes if b.inst == "u_ib4")
+    assert end.reset_in[0].sig == end.out and end.reset_in[0].inverted
+
+
+# ----------------------------------------------------------------------------- models in a pipeline
+def test_chain_gate_level_streams():
+    nl = chain.pipeline(8).expand()
+    v = chain.verilog(8, gate_level=True)
+    got = gatesim.verilog_streams(v, nl, {"x0": PRBS}, chain.DEFAULT_RAMP)
+    assert got["x8"] == PRBS
+
+
+@pytest.mark.parametrize("path", [GR_BLOCK_V, PARITY_V], ids=["gr_block", "gr_parity8"])
+def test_block_gate_level_streams_equal_logic(path):
+    nl = netlist.read_verilog(path)
+    ins = streams(nl)
+    got = gatesim.verilog_streams(path, nl, ins, chain.DEFAULT_RAMP)
+    assert got == gatesim.expected(nl, ins)
+    assert all(set(s) <= {"0", "1"} for s in got.values())
+
+
+def test_models_catch_a_wrong_reset(tmp_path):
+    """Damaged copy: gr_block's inverter-lane end resetting itself from its output uncomplemented
+    (as gr_block.v had it before issue 15): the end box is left charged (X), and so is the lane."""
+    text = GR_BLOCK_V.read_text()
+    bad = re.sub(r"\.RA_N\(yb4_bn\), \.RA_P\(yb4_bp\), \.RAB_N\(yb4_n\), \.RAB_P\(yb4_p\)",
+                 ".RA_N(yb4_n), .RA_P(yb4_p), .RAB_N(yb4_bn), .RAB_P(yb4_bp)", text)
+    assert bad != text
+    p = tmp_path / "gr_block.v"
+    p.write_text(bad)
+    nl = netlist.read_verilog(GR_BLOCK_V)
+    got = gatesim.verilog_streams(p, nl, streams(nl), chain.DEFAULT_RAMP, tmp_path)
+    assert "X" in got["b4"]
+    with pytest.raises(netlist.NetlistError, match="resets itself"):
+        netlist.read_verilog(p)
+
+
+def test_models_catch_a_missing_reset(tmp_path):
+    """Damaged copy: F3's RESET inputs tied to F2's SET source (stage 1, too early): the box's SET
+    input is idle at its falling edge and no RESET path conducts, so the model strands it."""
+    v = chain.verilog(8, tmp_path / "c.v", gate_level=True).read_text()
+    bad = v.replace("gr_crlbuf_p3 F3 (\n    .A_N(x2_n), .A_P(x2_p), .AB_N(x2_bn), .AB_P(x2_bp),\n"
+                    "    .RA_N(y3_n), .RA_P(y3_p), .RAB_N(y3_bn), .RAB_P(y3_bp),",
+                    "gr_crlbuf_p3 F3 (\n    .A_N(x2_n), .A_P(x2_p), .AB_N(x2_bn), .AB_P(x2_bp),\n"
+                    "    .RA_N(x1_n), .RA_P(x1_p), .RAB_N(x1_bn), .RAB_P(x1_bp),")
+    assert bad != v
+    p = tmp_path / "bad.v"
+    p.write_text(bad)
+    got = gatesim.verilog_streams(p, chain.pipeline(8).expand(), {"x0": PRBS}, chain.DEFAULT_RAMP, tmp_path)
+    assert "X" in got["x8"]
+    with pytest.raises(netlist.NetlistError, match="RESET input x1 is at stage 1"):
+        netlist.read_verilog(p)
+
+
+# ----------------------------------------------------------------------------- the user command
+def _damage(tmp_path, old, new, count=1):
+    text = GR_BLOCK_V.read_text()
+    assert old in text
+    p = tmp_path / "gr_block.v"
+    p.write_text(text.replace(old, new, count))
+    return p
+
+
+BAD = [
+    ("unknown cell", "gr_crlbuf_p2 u_fa2 (", "gr_crlxor_p2 u_fa2 (", "unknown cell gr_crlxor_p2"),
+    ("non-CRL cell", "gr_crlbuf_p2 u_fa2 (", "sg13g2_buf_1 u_fa2 (", "not a CRL cell"),
+    ("flow cell", "gr_crlbuf_p2 u_fa2 (", "gr_tap u_fa2 (", "placed by the flow"),
+    ("missing wire (pin)", ".AB_P(a0_bp),", "", "AB_P is not connected"),
+    ("missing wire (port)", "a0_n, a0_p, a0_bn, a0_bp,", "a0_n, a0_p, a0_bn,", "missing wire a0_bp"),
+    ("phase order", "gr_crlbuf_p2 u_fa2 (", "gr_crlbuf_p3 u_fa2 (", "needs variant _p2"),
+    ("wires of two signals", ".AB_N(a0_bn)", ".AB_N(b0_bn)", "not the four wires of one signal"),
+]
+
+
+@pytest.mark.parametrize("what,old,new,msg", BAD, ids=[b[0] for b in BAD])
+def test_block_bad_input_is_one_line_exit_2_before_orfs(tmp_path, what, old, new, msg):
+    p = _damage(tmp_path, old, new)
+    env_build = tmp_path / "build"
+    r = subprocess.run([sys.executable, "-m", "gilt_ramp.cli", "block", "--verilog", str(p)], capture_output=True,
+                       text=True, env={**__import__("os").environ, "GILT_RAMP_BUILD": str(env_build)})
+    assert r.returncode == 2, r.stderr
+    lines = [l for l in r.stderr.splitlines() if l.strip()]
+    assert len(lines) == 1 and msg in lines[0], r.stderr
+    assert not (env_build / "blocks").exists()                  # nothing half-written, ORFS never started
+
+
+def test_block_floorplan_on_the_site_grid():
+    for path in (GR_BLOCK_V, PARITY_V):
+        fp = block.floorplan(netlist.read_verilog(path))
+        x1, y1, x2, y2 = fp["core"]
+        for v in (x1, x2, fp["die"][2]):
+            assert abs(v / T.SITE_WIDTH - round(v / T.SITE_WIDTH)) < 1e-6
+        for v in (y1, y2, fp["die"][3]):
+            assert abs(v / T.ROW_HEIGHT - round(v / T.ROW_HEIGHT)) < 1e-6
+        assert fp["rows"] >= 2 and (x2 - x1) * (y2 - y1) * fp["utilisation"] >= fp["cell_um2"]
+
+
+def test_sdc_has_phase_clocks_and_their_transition():
+    from gilt_ramp import liberty
+    nl = netlist.read_verilog(PARITY_V)
+    sdc = block.write_sdc(nl)
+    for ph in T.PHASES:
+        assert f"[get_ports {ph}]" in sdc
+    slew = liberty.slew_of_ramp(chain.DEFAULT_RAMP) * 1e9
+    assert f"set_clock_transition {slew:g} [get_clocks {{phi1 phi2 phi1b phi2b}}]" in sdc
+    # par (stage 9) is taken by a stage-10 box on p2: PHI2
+    assert re.search(r"set_output_delay 0.0 -clock phi2 \[get_ports \{[^}]*par_\*", sdc)
