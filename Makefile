@@ -6,7 +6,7 @@ VPY    := $(VENV)/bin/python
 GR     := $(VENV)/bin/gilt-ramp
 JOBS   ?= $(shell nproc)
 
-.PHONY: all venv cells drc lvs check report docs test pex sim sim-150 chain chain-150 energy reference reference-sweep views sta block die die-drc clean
+.PHONY: block-sim parity8 all venv cells drc lvs check report docs test pex sim sim-150 chain chain-150 energy reference reference-sweep views sta block die die-drc clean
 
 all: cells views block die
 	@echo "== make: cells in build/gds, LEF in views/lef, Liberty in views/lib, block and die in build/block, build/die, pictures in build/pictures"
@@ -88,9 +88,20 @@ sta: venv
 	@echo "== sta: OpenSTA on the 8-stage CRL chain, phases as clocks, every Liberty corner + phases too close (reports/sta.md)"
 	$(VPY) -m gilt_ramp.sta --report
 
+# BLOCK=file.v [SDC=file.sdc] [UTIL=0.45] [NAME=top]: a user's CRL block instead of gr_block
+BLOCK_ARGS = $(if $(BLOCK),--verilog $(BLOCK),) $(if $(SDC),--sdc $(SDC),) $(if $(UTIL),--utilisation $(UTIL),) $(if $(NAME),--name $(NAME),)
 block: venv
-	@echo "== block: gr_block (flow/block) placed and routed by ORFS, kit DRC and LVS, reports/block.md, build/pictures/gr_block.png"
-	$(VPY) -m gilt_ramp.block all
+	@echo "== block: $(if $(BLOCK),$(BLOCK),gr_block (flow/block)) placed and routed by ORFS, kit DRC, LVS, structure, report (build/blocks/<name>)"
+	$(VPY) -m gilt_ramp.block all $(BLOCK_ARGS)
+
+block-sim: venv
+	@echo "== block-sim: $(if $(BLOCK),$(BLOCK),gr_block): gate-level (Icarus, the cells' models) vs ngspice on the extracted routed block, tt 27 C"
+	$(VPY) -m gilt_ramp.block sim $(BLOCK_ARGS)
+
+parity8: venv
+	@echo "== parity8: the second test block tests/cases/gr_parity8.v through the user command, then its gate-level vs extracted streams"
+	$(VPY) -m gilt_ramp.block all --verilog tests/cases/gr_parity8.v --report reports/parity8.md
+	$(VPY) -m gilt_ramp.block sim --verilog tests/cases/gr_parity8.v --report reports/parity8.md
 
 die: venv
 	@echo "== die: pad ring (sg13g2_io), bond pads, seal ring, gr_core (chains, block, reference designs, routing); core LVS, block LVS, pad connectivity; reports/die.md"

@@ -751,6 +751,15 @@ class Block:
         else:
             L.append("| kit LVS | not run |")
         L.append(f"| structure (cells used, taps, phase tracks) | {'pass' if st['ok'] else 'FAIL'} |")
+        for f in sorted(self.root().glob("sim_*.json")):
+            r = json.loads(f.read_text())
+            n = len(next(iter(r["inputs"].values())))
+            L.append(f"| gate-level (Icarus, cells' models) vs ngspice on the extracted block, {r['corner']} "
+                     f"{r['temp']:g} C, {r['t_ramp'] * 1e9:g} ns ramps, {n} bits on {len(r['inputs'])} inputs | "
+                     + ("equal streams on every output, equal to the logic" if r["ok"] else
+                        "DIFFER: " + "; ".join(f"{o}: spice {r['spice'][o]} verilog {r['verilog'][o]} logic "
+                                               f"{r['expected'][o]}" for o in r["spice"]
+                                               if len({r['spice'][o], r['verilog'][o], r['expected'][o]}) > 1)) + " |")
         probe = self._load("m3_probe.json", None)
         if probe:
             n = sum(r["wires"] for r in probe)
@@ -818,6 +827,12 @@ def m3_probe(seed=1, same_net=False): return gr_block().m3_probe(seed, same_net)
 def report(): return gr_block().report()
 
 
+def random_streams(nl, nbits: int, seed: int = 1) -> dict:
+    import random
+    r = random.Random(seed)
+    return {s: "".join(r.choice("01") for _ in range(nbits)) for s in nl.inputs}
+
+
 def run_all(blk: Block, force=False, probe=False) -> bool:
     """ORFS, the structure check, kit DRC, LVS (and the M3.b probe), the report."""
     ok = True
@@ -841,23 +856,28 @@ def add_design_args(p):
     p.add_argument("--sdc", help="its SDC (default: written with the phase clocks and their transition)")
     p.add_argument("--utilisation", type=float, help=f"cells / core area (default {DEFAULT_UTILISATION})")
     p.add_argument("--name", help="the top module (default: the file's only module); build/blocks/<name>")
+    p.add_argument("--report", help="write the report here (default build/blocks/<name>/report.md)")
 
 
 def design_from(args) -> Block:
     if not args.verilog:
-        if args.sdc or args.utilisation or args.name:
-            raise BlockError("--sdc, --utilisation and --name go with --verilog")
+        if args.sdc or args.utilisation or args.name or args.report:
+            raise BlockError("--sdc, --utilisation, --name and --report go with --verilog")
         return gr_block()
-    return Block(args.verilog, name=args.name, sdc=args.sdc, utilisation=args.utilisation)
+    return Block(args.verilog, name=args.name, sdc=args.sdc, utilisation=args.utilisation, report_path=args.report)
 
 
 def main(argv=None) -> int:
     from .netlist import NetlistError
     ap = argparse.ArgumentParser(prog="python -m gilt_ramp.block", description=__doc__.split("\n\n")[0])
     sub = ap.add_subparsers(dest="cmd", required=True)
-    for name in ("build", "drc", "lvs", "report", "all", "check"):
+    for name in ("build", "drc", "lvs", "report", "all", "check", "sim"):
         p = sub.add_parser(name)
         add_design_args(p)
+        if name == "sim":
+            p.add_argument("--bits", type=int, default=16, help="bits a stream (random, seed 1)")
+            p.add_argument("--corner", default="tt")
+            p.add_argument("--temp", type=float, default=27.0)
         if name in ("build", "all"):
             p.add_argument("--force", action="store_true", help="rerun ORFS even if up to date")
     p = sub.add_parser("m3-probe", help="router's checker vs the kit's M3.b at the cells' Metal3 pads")
@@ -879,6 +899,13 @@ def main(argv=None) -> int:
                  f"SDC {blk.sdc()}")
         if args.cmd == "check":
             return 0
+        if args.cmd == "sim":
+            blk.build()
+            r = blk.simulate(random_streams(blk.netlist, args.bits), args.corner, args.temp)
+            for o in blk.netlist.outputs:
+                progress(f"[sim] {o}: extracted {r['spice'][o]}  gate-level {r['verilog'][o]}  logic {r['expected'][o]}")
+            blk.report()
+            return 0 if r["ok"] else 1
         if args.cmd == "all":
             ok = run_all(blk, force=args.force, probe=blk is _gr)
         else:
@@ -902,6 +929,13 @@ def main(argv=None) -> int:
     except (SetupError, orfs.OrfsError) as e:
         print(f"block: {e}", file=sys.stderr)
         return 2
+    except Exception as e:                     # noqa: BLE001 (a simulation error: one line)
+        from .sim import SimError
+        from .gatesim import GateSimError
+        if isinstance(e, (SimError, GateSimError)):
+            print(f"block: {e}", file=sys.stderr)
+            return 2
+        raise
     progress(f"{args.cmd}: {'all checks passed' if ok else 'SOME CHECKS FAILED'} ({time.monotonic() - t0:.0f} s)")
     return 0 if ok else 1
 

@@ -74,3 +74,38 @@ def test_router_checks_kit_m3b_at_pads(built, same_net):
     r = B.m3_probe(1, same_net)
     assert r["wires"] > 100 and r["kit_violations"] > 0
     assert r["disagree"] == [], r["disagree"][:5]
+
+
+def test_block_is_one_user_of_the_block_flow(built):
+    blk = B.gr_block()
+    assert blk.root().name == "gr_block" and blk.root().parent.name == "blocks"
+    sdc = blk.sdc().read_text()
+    assert "set_clock_transition" in sdc and all(f"[get_ports {p}]" in sdc for p in T.PHASES)
+
+
+def test_lvs_netlist_written_from_the_verilog(built):
+    """The LVS netlist is the Verilog's boxes over the hand-written schematics, nothing from the
+    routed database."""
+    cdl = B.write_cdl().read_text()
+    top = cdl[cdl.index(".SUBCKT gr_block "):]
+    top = top[:top.index(".ENDS")]
+    xs = [l.split() for l in top.splitlines() if l.startswith("X")]
+    boxes = B.gr_block().netlist.boxes
+    assert sorted((x[0][1:], x[-1]) for x in xs) == sorted((b.inst, b.cell) for b in boxes)
+    assert "write_cdl" not in cdl and "gr_fill" not in cdl
+
+
+@pytest.fixture(scope="module")
+def gate_level(built):
+    nl = B.gr_block().netlist
+    ins = {"a0": "0110100110010110011", "b0": "1011001110001011010"}
+    assert set(ins) == set(nl.inputs)
+    return B.gr_block().simulate(ins, "tt", 27)
+
+
+def test_gate_level_streams_equal_the_extracted_block(gate_level):
+    """gr_block's Verilog with the cells' models (Icarus) and ngspice on the Magic-extracted routed
+    block (tt, 27 C, 10 ns ramps) give the same output streams, which are the block's logic."""
+    r = gate_level
+    assert r["spice"] == r["verilog"], r
+    assert r["verilog"] == r["expected"], r

@@ -78,3 +78,15 @@ def test_bit_format_parser():
     assert bits.parse("01 # c 1\n 1\t0") == [0, 1, 1, 0]
     with pytest.raises(bits.BitStreamError):
         bits.parse("0 1 x")
+
+
+@pytest.mark.parametrize("stream", STREAMS)
+def test_gate_level_models_give_the_extracted_streams(runs, stream):
+    """The chain's Verilog (chain.verilog, gate level) with the cells' models in Icarus, phases as
+    digital clocks, gives the same output stream as ngspice on the extracted layout (tt 27 C)."""
+    from gilt_ramp import gatesim
+    r = runs[("intact", stream, 27)]
+    nl = chain.pipeline(N).expand()
+    v = chain.verilog(N, gate_level=True)
+    got = gatesim.verilog_streams(v, nl, {"x0": "".join(map(str, r.bits))}, r.t_ramp)
+    assert got[f"x{N}"] == "".join(r.out), r.table()
