@@ -219,7 +219,6 @@ ASPECT = 2.0                   # core width / height: rows long enough for the s
 # The platform's VDD/VSS core ring (TopMetal1/2) needs this much around the core (ihp-sg13g2
 # pdn.tcl's ring); the margin is rounded up to whole sites and rows.
 CORE_RING_MARGIN = 17.5
-OUTPUT_LOAD_PF = 0.005         # SDC set_load on every output (one box's SET inputs and a wire)
 
 
 def kit_cell_names() -> set:
@@ -258,16 +257,18 @@ def floorplan(nl, utilisation=DEFAULT_UTILISATION, aspect=ASPECT) -> dict:
 
 
 def write_sdc(nl, t_ramp=None) -> str:
-    """SDC of a CRL block: the four phases as clocks (period and edges of gilt_ramp.gatesim, the
-    chain's timing), each with the transition the Liberty tables index a phase ramp by
-    (liberty.slew_of_ramp); inputs from a stage 0 on PHI2B; each output at stage t taken by a
-    box at stage t+1, i.e. against the clock of that stage's top rail."""
+    """SDC of a CRL block, as gilt_ramp/sta.py times the chain: the four phases as clocks (period
+    and edges of the chain's timing, gilt_ramp.gatesim), each with the transition the Liberty
+    tables index a phase ramp by (liberty.slew_of_ramp); inputs from a virtual stage 0 (TOP =
+    PHI2B, BOT = PHI2: n wires valid at phi2b rising, p wires at phi2 falling); an output at stage
+    t is captured by a virtual box at stage t+1 (n wires on its TOP, p wires on its BOT falling)."""
     from . import chain, gatesim, liberty
     t_ramp = t_ramp or chain.DEFAULT_RAMP
     P = gatesim.period(t_ramp) * 1e9
     slew = liberty.slew_of_ramp(t_ramp) * 1e9
     clk = {ph: ph.lower() for ph in T.PHASES}
-    top_of = lambda stage: T.PHASE_PAIRS[(stage - 1) % 4 + 1][0]
+    pair = lambda stage: T.PHASE_PAIRS[(stage - 1) % 4 + 1]
+    ports = lambda sigs, ws: "[get_ports {" + " ".join(f"{s}_{w}" for s in sigs for w in ws) + "}]"
     L = [f"# {nl.name}: written by gilt_ramp/block.py (write_sdc) from the block's netlist.",
          f"# Phases: ramp {t_ramp * 1e9:g} ns, period {P:g} ns (a quarter period apart); clock transition",
          f"# = the Liberty's slew of that ramp ({slew:g} ns, gilt_ramp.liberty.slew_of_ramp).",
@@ -275,18 +276,23 @@ def write_sdc(nl, t_ramp=None) -> str:
     for k, ph in enumerate(T.PHASES):
         e0 = (P / 4) * k
         L.append(f"create_clock -name {clk[ph]} -period {P:g} -waveform {{{e0:g} {e0 + P / 2:g}}} [get_ports {ph}]")
-    L.append(f"set_clock_transition {slew:g} [get_clocks {{{' '.join(clk.values())}}}]")
+    L.append(f"set_clock_transition {slew:g} [all_clocks]")
     if nl.inputs:
-        L.append(f"set_input_delay 0.0 -clock {clk[top_of(0 + 4)]} [get_ports {{{' '.join(s + '_*' for s in nl.inputs)}}}]")
-        L.append(f"set_input_transition {slew:g} [get_ports {{{' '.join(s + '_*' for s in nl.inputs)}}}]")
-    by_clock = {}
+        top, bot = (clk[x] for x in pair(0 + 4))
+        n_in, p_in = ports(nl.inputs, ("n", "bn")), ports(nl.inputs, ("p", "bp"))
+        L += [f"set_input_delay 0 -clock {top} -rise {n_in}",
+              f"set_input_delay 0 -clock {top} -clock_fall -fall -add_delay {n_in}",
+              f"set_input_delay 0 -clock {bot} -clock_fall -fall {p_in}",
+              f"set_input_delay 0 -clock {bot} -rise -add_delay {p_in}",
+              f"set_input_transition {slew:g} {ports(nl.inputs, ('n', 'p', 'bn', 'bp'))}"]
+    by = {}
     for s in nl.outputs:
-        by_clock.setdefault(clk[top_of(nl.stages[s] + 1)], []).append(s)
-    for c in clk.values():
-        if c in by_clock:
-            L.append(f"set_output_delay 0.0 -clock {c} [get_ports {{{' '.join(s + '_*' for s in by_clock[c])}}}]")
+        by.setdefault(pair(nl.stages[s] + 1), []).append(s)
+    for (top, bot), sigs in by.items():
+        L += [f"set_output_delay 0 -clock {clk[top]} {ports(sigs, ('n', 'bn'))}",
+              f"set_output_delay 0 -clock {clk[bot]} -clock_fall {ports(sigs, ('p', 'bp'))}"]
     if nl.outputs:
-        L.append(f"set_load {OUTPUT_LOAD_PF:g} [get_ports {{{' '.join(s + '_*' for s in nl.outputs)}}}]")
+        L.append(f"set_load {liberty.LOADS[liberty.CONSTRAINT_LOAD] * 1e12:g} [all_outputs]")
     return "\n".join(L) + "\n"
 
 
@@ -417,6 +423,7 @@ class Block:
         progress(f"[build] Liberty from {lib_dir}" + ("  (pins-only STUB: views/lib not written yet)"
                                                        if lib_dir != LIB_DIR else ""))
         n = cores()
+        stamp = self._inputs_hash(lib_dir)          # of the inputs this run reads (SDC written here)
         with self.Step("build", f"ORFS synth..final, NUM_CORES={n}"):
             dt = orfs.run(FLOW / "config.mk", self.work_home(), n, self.variables(lib_dir), final=self.final_gds()[0],
                           what=f"ORFS run of {self.top}")
@@ -424,7 +431,7 @@ class Block:
         for s, sec in stages.items():
             self.record_runtime(f"build: {s}", sec, "ORFS stage (its log's elapsed time)")
         area = self.design_area()
-        (self.work_home() / "inputs.sha256").write_text(self._inputs_hash(lib_dir))
+        (self.work_home() / "inputs.sha256").write_text(stamp)
         self._save("built.json", {"lib_dir": str(lib_dir), "cores": n, "seconds": round(dt, 1),
                              "when": time.strftime("%Y-%m-%d %H:%M")})
         progress(f"[build] ORFS done in {dt:.1f} s: die {area['die_w_um']:.2f} x {area['die_h_um']:.2f} um, "
@@ -664,6 +671,46 @@ class Block:
         self._save(f"sim_{corner}_{temp:g}.json", out)
         return out
 
+    def sta(self, corner: str) -> dict:
+        """OpenSTA on the block's Verilog with the SDC at one Liberty corner: worst setup and hold
+        slack over every phase-to-phase path and the max-transition check. The end boxes' self-reset
+        loops (own output to own RESET pins) are no phase-to-phase path: set false (as sta.py)."""
+        import re
+        import subprocess
+        from . import liberty
+        from .env import tool
+        c = liberty.check_corner(corner)
+        d = self.fresh("sta", corner)
+        ends = [b.inst for b in self.netlist.boxes if any(r.sig == b.out for r in b.reset_in)]
+        L = [f"read_liberty {c.path}", f"read_verilog {self.verilog}", f"link_design {self.top}",
+             f"read_sdc {self.sdc()}"]
+        L += [f"set_false_path -from [get_cells {e}] -to [get_pins {e}/R*]" for e in ends]
+        L += ['puts "== setup"', "report_checks -path_delay max -format end -group_path_count 1",
+              'puts "== hold"', "report_checks -path_delay min -format end -group_path_count 1",
+              'puts "== wns"', "report_wns", 'puts "== tns"', "report_tns",
+              'puts "== worst_slack_max"', "puts [sta::worst_slack -max]",
+              'puts "== worst_slack_min"', "puts [sta::worst_slack -min]",
+              'puts "== max_slew"', "report_check_types -max_slew -violators", 'puts "== end"']
+        script = d / "sta.tcl"
+        script.write_text("\n".join(L) + "\n")
+        with self.Step(f"sta {corner}", f"OpenSTA, {c.path.name}") as st:
+            r = subprocess.run([tool("sta"), "-no_splash", "-exit", str(script)], capture_output=True, text=True,
+                               cwd=d, timeout=600)
+        (d / "sta.log").write_text(r.stdout + r.stderr)
+        sec = dict(re.findall(r"^== (\w+)\n(.*?)(?=^== )", r.stdout, re.S | re.M))
+        num = lambda k: float(sec[k].split()[0]) if k in sec and sec[k].split() else float("nan")
+        out = {"corner": corner, "lib": c.path.name, "setup_slack_ns": num("worst_slack_max"),
+               "hold_slack_ns": num("worst_slack_min"),
+               "max_slew_violations": len(re.findall(r"VIOLATED", sec.get("max_slew", ""))),
+               "warnings": [l for l in (r.stdout + r.stderr).splitlines() if l.startswith(("Warning", "Error"))][:10],
+               "seconds": round(st.seconds, 1)}
+        out["ok"] = (r.returncode == 0 and out["setup_slack_ns"] >= 0 and out["hold_slack_ns"] >= 0
+                     and not out["max_slew_violations"])
+        progress(f"[sta {corner}] setup slack {out['setup_slack_ns']:.3f} ns, hold slack "
+                 f"{out['hold_slack_ns']:.3f} ns, {out['max_slew_violations']} max-transition violations")
+        self._save(f"sta_{corner}.json", out)
+        return out
+
     def picture(self, width_px: int = 2000) -> Path:
         """PNG of the routed block (the platform's layer colours) in build/pictures/."""
         from . import library
@@ -751,6 +798,11 @@ class Block:
         else:
             L.append("| kit LVS | not run |")
         L.append(f"| structure (cells used, taps, phase tracks) | {'pass' if st['ok'] else 'FAIL'} |")
+        for f in sorted(self.root().glob("sta_*.json")):
+            r = json.loads(f.read_text())
+            L.append(f"| OpenSTA, {r['lib']}, phases as clocks with their transition | setup slack "
+                     f"{r['setup_slack_ns']:.3f} ns, hold slack {r['hold_slack_ns']:.3f} ns, "
+                     f"{r['max_slew_violations']} max-transition violations |")
         for f in sorted(self.root().glob("sim_*.json")):
             r = json.loads(f.read_text())
             n = len(next(iter(r["inputs"].values())))
@@ -871,7 +923,7 @@ def main(argv=None) -> int:
     from .netlist import NetlistError
     ap = argparse.ArgumentParser(prog="python -m gilt_ramp.block", description=__doc__.split("\n\n")[0])
     sub = ap.add_subparsers(dest="cmd", required=True)
-    for name in ("build", "drc", "lvs", "report", "all", "check", "sim"):
+    for name in ("build", "drc", "lvs", "report", "all", "check", "sim", "sta"):
         p = sub.add_parser(name)
         add_design_args(p)
         if name == "sim":
@@ -899,6 +951,11 @@ def main(argv=None) -> int:
                  f"SDC {blk.sdc()}")
         if args.cmd == "check":
             return 0
+        if args.cmd == "sta":
+            from . import liberty
+            res = [blk.sta(c) for c in liberty.CORNERS]
+            blk.report() if blk.final_odb().exists() else None
+            return 0 if all(r["ok"] for r in res) else 1
         if args.cmd == "sim":
             blk.build()
             r = blk.simulate(random_streams(blk.netlist, args.bits), args.corner, args.temp)

@@ -32,6 +32,9 @@ Other targets (all run independent jobs in parallel, `JOBS=n`, and print each st
 | `make energy` | energy per cycle vs ramp time (0.2 ns .. 10 us) of the chain, buffer and NAND2, the (RC/T)CV^2 estimate and the static register chain, plot in build/pictures/energy.png, `reports/energy.md` |
 | `make reference` | static ring oscillator and register chain from sg13g2_stdcell (ORFS from `$FLOW_HOME`, kit DRC/LVS, Magic C, ngspice), `reports/reference.md`; `make reference-sweep` for tt/ss x -40/27/125 C |
 | `make block` | `gr_block` (flow/block): a CRL datapath using every cell, placed and routed by ORFS on `GiltRampSite` rows, phases on TopMetal1 straps with one TopVia1 onto each row's Metal5 track; kit DRC and LVS, `reports/block.md`, `build/pictures/gr_block.png` |
+| `make block BLOCK=FILE.v [SDC=F] [UTIL=U] [NAME=N]` | a user's CRL block (four-wire Verilog) through the same flow: `gilt-ramp block --verilog FILE [--sdc F] [--utilisation U] [--name N]`. The netlist is checked first (unknown or non-CRL cell, a signal missing one of its four wires, a phase variant out of pipeline order, a RESET not one stage later: one line, exit 2, before ORFS); die and core derived on the site grid (`block.floorplan`), SDC written with the phase clocks and their transition (`block.write_sdc`), ORFS with taps, fill and phase straps, kit DRC, LVS against a netlist written from the Verilog and the cells' schematics, the structure check and a report, all under `build/blocks/<name>/` |
+| `make block-sim [BLOCK=..]` | the routed block's Magic-extracted netlist in ngspice (tt 27 C, 10 ns ramps, random streams) against its Verilog with the cells' models in Icarus (`gilt_ramp/gatesim.py`); `python -m gilt_ramp.block sta [--verilog F]`: OpenSTA at every Liberty corner |
+| `make parity8` | the second test block `tests/cases/gr_parity8.v` (8-input parity, 147 boxes) through the user command and the gate-level comparison, `reports/parity8.md` |
 | `make die` | the shuttle test die (1268 x 1268 um): 32 sg13g2_io pads (phases on `sg13g2_IOPadAnalog` `pad`), bond pads, the kit's seal ring, `gr_core` (shift register, energy chain, `gr_block`, ring oscillator, register chain, routed by `gilt_ramp.dieroute`); kit LVS of every block and of the core, pad connectivity check; `reports/die.md`, `docs/bringup.md`, `build/pictures/die.png` |
 | `make die-drc` | the kit's `run_drc.py --no_density` on the whole die, 8 to 11 min on 2 cores (`DIE_MP=n`); not in CI (time budget) |
 | `make clean` | remove everything under build/ but the venv |
@@ -52,6 +55,9 @@ Other targets (all run independent jobs in parallel, `JOBS=n`, and print each st
     gilt-ramp sim CELL --corner tt|ss|ff|sf|fs --temp T [--ramp NS]   # extracted cell vs its Verilog model
     gilt-ramp chain --bits FILE [--corner C --temp T --stages N --ramp NS --plot]
     gilt-ramp energy [--coarse | --ramps NS ...] [--report]
+    gilt-ramp block --verilog FILE [--sdc FILE] [--utilisation U] [--name N] [--check-only]   # a user's block
+
+    python -m gilt_ramp.netlist write|check DESC.py ...   # four-wire Verilog (DESC.v) from a signal-level description
 
     python -m gilt_ramp.liberty write [--corners tt ss ff] [--jobs N] [--out-dir D]   # characterise, write Liberty
     python -m gilt_ramp.liberty recheck [--corners ..] [--cells ..] [--lib-dir D]      # one arc a cell re-simulated
@@ -70,6 +76,20 @@ and nothing is simulated. Bit streams: `tests/cases/README.md`.
 | `gr_crlnand2_p1..p4` | CRL AND/NAND2 (paper fig. 1): S1-S8, R1-R8 + 4 clamps, 36 devices |
 | `gr_tap` | substrate and n-well ties |
 | `gr_fill1`, `gr_fill2` | fill |
+
+Verilog models (`cells/common/gr_crl_common.v`): each box output is a latch on its top rail, so any
+legal CRL netlist simulates in Icarus with the phases as digital clocks: at the rail's rising edge
+(SET) the output captures its network, at the falling edge (RESET) it returns to rest, and an output
+whose network does not conduct at RESET is stranded (X until a SET drives it again). Outputs change
+with non-blocking assignments, so a handover (a SET input going idle on its RESET input's edge) has
+no race. The per-cell check (extracted cell vs model) and the gate-level checks (the chain, gr_block
+and gr_parity8 against ngspice on their extracted layouts) use the same models.
+
+A pipeline's signal-level description (`gilt_ramp/netlist.py`): one name a dual-rail signal, gates
+(`buf`, `inv`, `nand2`) whose stage is one more than their inputs'; `expand()` adds, for every signal
+that is read, the inverse box that gives it back one stage later (its RESET "shadow"), a buffer where
+only NAND2s read it, and the end of each lane (`netlist.DEFAULT_END`: today the self-resetting inverse
+box of the paper's fig. 4; an End's `close()` may add cells of its own).
 
 Conventions stated once: extracted devices are simulated with `pre_layout=0` (Magic's netlist
 carries the parasitics); the phases run on Metal5 (template); each signal pin is a Metal4 riser
@@ -96,7 +116,12 @@ rails are tied to (see `docs/template.md`). Every CRL cell carries its own ties 
     gilt_ramp/energy.py          energy per cycle vs ramp time and the (RC/T)CV^2 estimate
     gilt_ramp/reference.py       the static reference structures (flow/reference: Verilog, ORFS config)
     gilt_ramp/orfs.py            ORFS runs and OpenROAD scripts shared by reference and block
-    gilt_ramp/block.py           the routed CRL block (flow/block: Verilog, ORFS config, phase straps)
+    gilt_ramp/block.py           the block flow for any CRL design (flow/block: ORFS config, phase straps; gr_block
+                                 is one user, its description flow/block/gr_block.py); build/blocks/<name>/
+    gilt_ramp/netlist.py         signal-level descriptions -> four-wire Verilog (forward and inverse boxes, the
+                                 pipeline's end: netlist.DEFAULT_END), and the checks on a four-wire netlist
+    gilt_ramp/gatesim.py         gate-level simulation (Icarus, the cells' models, phases as clocks) and the same
+                                 streams through an extracted netlist in ngspice
     gilt_ramp/die.py             the test die: pad ring, seal ring, floorplan, pin escapes, checks
     gilt_ramp/dieroute.py        the die's Metal3/Metal4 grid router; gilt_ramp/diereport.py: reports/die.md
     docs/bringup.md              pad map, phase waveforms, expected outputs and currents for a tester
