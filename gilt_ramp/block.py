@@ -647,7 +647,7 @@ class Block:
                  f"{kit_viol}, router's checker agrees on {agree}, disagrees on {len(disagree)}")
         return out
 
-    def simulate(self, inputs: dict, corner="tt", temp=27.0, t_ramp=None) -> dict:
+    def simulate(self, inputs: dict, corner="tt", temp=27.0, t_ramp=None, netlist: Path = None, tag="") -> dict:
         """The same input streams through the routed block's Magic-extracted netlist (ngspice) and
         through its Verilog with the cells' models (Icarus, phases as digital clocks); with the
         netlist's logic as a third opinion. Returns the three {output: stream} and the seconds."""
@@ -655,20 +655,21 @@ class Block:
         t_ramp = t_ramp or chain.DEFAULT_RAMP
         gds, top = self.final_gds()
         with self.Step("pex", "Magic C extraction of 6_final.gds (pre_layout=0)") as st_pex:
-            net = sim.pex_netlist(top, gds, self.fresh("pex"))
+            net = netlist or sim.pex_netlist(top, gds, self.fresh("pex"))
         with self.Step("gate-level", "Icarus, the cells' models, phases as clocks") as st_v:
-            vl = gatesim.verilog_streams(self.verilog, self.netlist, inputs, t_ramp, self.fresh("gatesim"))
+            vl = gatesim.verilog_streams(self.verilog, self.netlist, inputs, t_ramp, self.fresh(f"gatesim{tag}"))
         with self.Step(f"ngspice {corner} {temp:g} C", f"extracted block, {len(next(iter(inputs.values())))} bits, "
                        f"ramp {t_ramp * 1e9:g} ns") as st_s:
             sp, secs = gatesim.spice_streams(net, self.netlist, inputs, corner, temp, t_ramp,
-                                             self.fresh(f"spice_{corner}_{temp:g}"))
+                                             self.fresh(f"spice_{corner}_{temp:g}{tag}"))
         out = {"inputs": inputs, "spice": sp, "verilog": vl, "expected": gatesim.expected(self.netlist, inputs),
                "corner": corner, "temp": temp, "t_ramp": t_ramp, "ngspice_s": round(secs, 1),
                "pex_s": round(st_pex.seconds, 1), "verilog_s": round(st_v.seconds, 1)}
         out["ok"] = out["spice"] == out["verilog"] == out["expected"]
         progress(f"[sim] {top} {corner} {temp:g} C: extracted vs gate-level "
                  f"{'EQUAL' if out['ok'] else 'DIFFER'} on {len(sp)} outputs ({secs:.0f} s of ngspice)")
-        self._save(f"sim_{corner}_{temp:g}.json", out)
+        if not tag:
+            self._save(f"sim_{corner}_{temp:g}.json", out)
         return out
 
     def sta(self, corner: str) -> dict:

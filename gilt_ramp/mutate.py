@@ -243,3 +243,22 @@ def cut_inner_node_layout(gds: Path, topcell: str, net: str = "M1", gap_um: floa
     c.shapes(li).clear()
     c.shapes(li).insert(r)
     return _save(ly, f"{topcell}__cut_{net}")
+
+
+def block_swap_port_wires(netlist: Path, top: str, a: str, b: str) -> Path:
+    """Damaged routed block: two of the top subckt's port wires exchanged in its header (e.g. an
+    input's n wire and its complement's), i.e. the block wired to the wrong pins. Caught by the
+    block's gate-level vs extracted stream check."""
+    import re
+    text = netlist.read_text()
+    m = re.search(rf"^\.subckt\s+{re.escape(top)}\s+([^\n]*(?:\n\+[^\n]*)*)", text, re.M | re.I)
+    if not m:
+        raise ValueError(f"no subckt {top} in {netlist}")
+    ports = m.group(1).replace("\n+", " ").split()
+    if a not in ports or b not in ports:
+        raise ValueError(f"{top} has no ports {a}, {b}")
+    i, j = ports.index(a), ports.index(b)
+    ports[i], ports[j] = ports[j], ports[i]
+    out = netlist.with_name(netlist.stem + f"__swap_{a}_{b}.spice")
+    out.write_text(text[:m.start()] + f".subckt {top} " + " ".join(ports) + text[m.end():])
+    return out

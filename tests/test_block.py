@@ -109,3 +109,14 @@ def test_gate_level_streams_equal_the_extracted_block(gate_level):
     r = gate_level
     assert r["spice"] == r["verilog"], r
     assert r["verilog"] == r["expected"], r
+
+
+def test_damaged_extracted_block_differs_from_gate_level(gate_level):
+    """Damaged copy: the extracted block with a0's n wire and its complement's exchanged at its
+    pins; the same check must see streams that differ."""
+    from gilt_ramp import mutate
+    blk = B.gr_block()
+    net = mutate.block_swap_port_wires(next((blk.root() / "pex").glob("*_sim.spice")), "gr_block", "a0_n", "a0_bn")
+    ins = {k: v[:8] for k, v in gate_level["inputs"].items()}
+    r = blk.simulate(ins, "tt", 27, netlist=net, tag="_damaged")
+    assert r["spice"] != r["verilog"], r

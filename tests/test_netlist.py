@@ -179,6 +179,7 @@ def test_sdc_has_phase_clocks_and_their_transition():
     for ph in T.PHASES:
         assert f"[get_ports {ph}]" in sdc
     slew = liberty.slew_of_ramp(chain.DEFAULT_RAMP) * 1e9
-    assert f"set_clock_transition {slew:g} [get_clocks {{phi1 phi2 phi1b phi2b}}]" in sdc
-    # par (stage 9) is taken by a stage-10 box on p2: PHI2
-    assert re.search(r"set_output_delay 0.0 -clock phi2 \[get_ports \{[^}]*par_\*", sdc)
+    assert f"set_clock_transition {slew:g} [all_clocks]" in sdc
+    # par (stage 9) is taken by a stage-10 box on p2: n wires at PHI2 rising, p wires at PHI2B falling
+    assert re.search(r"set_output_delay 0 -clock phi2 \[get_ports \{[^}]*par_n par_bn", sdc)
+    assert re.search(r"set_output_delay 0 -clock phi2b -clock_fall \[get_ports \{[^}]*par_p par_bp", sdc)

@@ -34,8 +34,8 @@ Rows are of the library's own site `GiltRampSite` (0.48 x 5.04 um) as the placem
 | `gr_crlnand2_p2` | 1 |
 | `gr_crlnand2_p3` | 1 |
 | `gr_crlnand2_p4` | 1 |
-| `gr_fill1` | 10 |
-| `gr_fill2` | 444 |
+| `gr_fill1` | 16 |
+| `gr_fill2` | 441 |
 | `gr_tap` | 27 |
 
 The die is the core plus the platform's 17.5 um margin for the VDD/VSS core ring.
@@ -44,29 +44,33 @@ The die is the core plus the platform's 17.5 um margin for the VDD/VSS core ring
 
 - Four phase nets, each the Metal5 tracks of every row (inside the cells, abutting along the row, fill closing the gaps) and 2 vertical TopMetal1 straps (1.64 um wide, 1.64 um apart) from the first row to the port on the die's top edge, with one TopVia1 on the matching track of each row (a 0.62 um Metal5 landing pad over the 0.44 um track). Written as special nets by flow/block/pdn.tcl (pdngen does not see the cells' Metal5 pins and cannot fit a TopVia1 on a 0.44 um track; the router would not keep the strap structure).
 - Measured: 36 phase tracks in 9 rows, each inside its own row (none shared), 72 TopVia1 on them.
-- 27 taps; the CRL device farthest from a tap (u_ia3) is 8.51 um from one (limit 20 um, kit LU.a/LU.b).
+- 27 taps; the CRL device farthest from a tap (u_ia4) is 15.36 um from one (limit 20 um, kit LU.a/LU.b).
 
 ## Wire length (signal nets, detailed route)
 
 | layer | length (um) |
 |---|---|
-| Metal2 | 240.7 |
-| Metal3 | 476.0 |
-| Metal4 | 585.8 |
-| Metal5 | 396.6 |
-| total | 1699.1 |
+| Metal2 | 226.3 |
+| Metal3 | 538.0 |
+| Metal4 | 484.7 |
+| Metal5 | 416.3 |
+| total | 1665.3 |
 
-Vias: Via2_YX 33, Via3_XY 132, Via4_YX 117.
+Vias: Via2_YX 37, Via3_XY 155, Via4_YX 91.
 Phase straps (special nets): PHI1 131.0 um, PHI1B 131.0 um, PHI2 131.0 um, PHI2B 131.0 um.
 
 ## Sign-off
 
 | check | result |
 |---|---|
-| kit DRC (run_drc.py --no_density) of 6_final.gds | M4.c1: 2, V3.a: 4 |
+| kit DRC (run_drc.py --no_density) of 6_final.gds | clean: 0 violations |
 | kit KLayout LVS (deep) vs a netlist from the Verilog + cells/*/*.cdl | PASS (netlists match) |
 | structure (cells used, taps, phase tracks) | pass |
-| router's checker vs kit M3.b at the cells' Metal3 pads (380 probe wires) | agree on every wire |
+| OpenSTA, gilt_ramp_ff_1p20V_m40C.lib, phases as clocks with their transition | setup slack 6.138 ns, hold slack 3.958 ns, 80 max-transition violations |
+| OpenSTA, gilt_ramp_ss_1p20V_125C.lib, phases as clocks with their transition | setup slack 6.035 ns, hold slack 5.108 ns, 80 max-transition violations |
+| OpenSTA, gilt_ramp_tt_1p20V_27C.lib, phases as clocks with their transition | setup slack 6.063 ns, hold slack 4.144 ns, 80 max-transition violations |
+| gate-level (Icarus, cells' models) vs ngspice on the extracted block, tt 27 C, 10 ns ramps, 19 bits on 2 inputs | equal streams on every output, equal to the logic |
+| router's checker vs kit M3.b at the cells' Metal3 pads (388 probe wires) | agree on every wire |
 
 ### Metal3 (M3.b) at the cells' pads
 
@@ -78,28 +82,34 @@ Wall-clock seconds; ORFS with NUM_CORES=2.
 
 | step | seconds | detail |
 |---|---|---|
-| build | 109.7 | ORFS synth..final, NUM_CORES=2 |
+| build | 126.4 | ORFS synth..final, NUM_CORES=2 |
 | build: 1_1_yosys_canonicalize | 0.2 | ORFS stage (its log's elapsed time) |
 | build: 1_2_yosys | 0.4 | ORFS stage (its log's elapsed time) |
 | build: 1_synth | 0.5 | ORFS stage (its log's elapsed time) |
 | build: 2_1_floorplan | 0.5 | ORFS stage (its log's elapsed time) |
-| build: 2_2_floorplan_macro | 0.4 | ORFS stage (its log's elapsed time) |
+| build: 2_2_floorplan_macro | 0.3 | ORFS stage (its log's elapsed time) |
 | build: 2_3_floorplan_tapcell | 0.4 | ORFS stage (its log's elapsed time) |
-| build: 2_4_floorplan_pdn | 0.4 | ORFS stage (its log's elapsed time) |
-| build: 3_1_place_gp_skip_io | 0.5 | ORFS stage (its log's elapsed time) |
+| build: 2_4_floorplan_pdn | 0.3 | ORFS stage (its log's elapsed time) |
+| build: 3_1_place_gp_skip_io | 0.6 | ORFS stage (its log's elapsed time) |
 | build: 3_2_place_iop | 0.4 | ORFS stage (its log's elapsed time) |
-| build: 3_3_place_gp | 0.4 | ORFS stage (its log's elapsed time) |
+| build: 3_3_place_gp | 0.5 | ORFS stage (its log's elapsed time) |
 | build: 3_4_place_resized | 0.5 | ORFS stage (its log's elapsed time) |
 | build: 3_5_place_dp | 0.4 | ORFS stage (its log's elapsed time) |
-| build: 4_1_cts | 3.4 | ORFS stage (its log's elapsed time) |
-| build: 5_1_grt | 26.9 | ORFS stage (its log's elapsed time) |
-| build: 5_2_route | 38.8 | ORFS stage (its log's elapsed time) |
+| build: 4_1_cts | 4.2 | ORFS stage (its log's elapsed time) |
+| build: 5_1_grt | 29.2 | ORFS stage (its log's elapsed time) |
+| build: 5_2_route | 45.8 | ORFS stage (its log's elapsed time) |
 | build: 5_3_fillcell | 0.5 | ORFS stage (its log's elapsed time) |
-| build: 6_1_fill | 0.4 | ORFS stage (its log's elapsed time) |
-| build: 6_1_merge | 2.6 | ORFS stage (its log's elapsed time) |
-| build: 6_report | 2.9 | ORFS stage (its log's elapsed time) |
-| drc | 141.6 | kit run_drc.py --no_density --mp=2 |
-| lvs | 7.4 | netlist from the Verilog + cells' schematics, kit run_lvs.py deep |
-| m3-probe | 2.9 | router's checker vs kit M3.b at the pads, seed 1, other and same net |
+| build: 6_1_fill | 0.5 | ORFS stage (its log's elapsed time) |
+| build: 6_1_merge | 2.7 | ORFS stage (its log's elapsed time) |
+| build: 6_report | 3.0 | ORFS stage (its log's elapsed time) |
+| drc | 94.1 | kit run_drc.py --no_density --mp=2 |
+| lvs | 6.3 | netlist from the Verilog + cells' schematics, kit run_lvs.py deep |
+| gate-level | 0.1 | Icarus, the cells' models, phases as clocks |
+| m3-probe | 2.0 | router's checker vs kit M3.b at the pads, seed 1, other and same net |
+| ngspice tt 27 C | 54.8 | extracted block, 19 bits, ramp 10 ns |
+| pex | 20.4 | Magic C extraction of 6_final.gds (pre_layout=0) |
+| sta ff | 0.2 | OpenSTA, gilt_ramp_ff_1p20V_m40C.lib |
+| sta ss | 0.1 | OpenSTA, gilt_ramp_ss_1p20V_125C.lib |
+| sta tt | 0.1 | OpenSTA, gilt_ramp_tt_1p20V_27C.lib |
 
 Picture: `build/pictures/gr_block.png`.
