@@ -39,7 +39,14 @@ def t_stop(nl: Netlist, nbits, t_ramp):
 
 
 def model_files():
-    return sorted({cells.model(c) for c in cells.CELLS if cells.family(c).startswith("crl_")})
+    """Every cell family's Verilog model (cells/<family>/gr_*.v)."""
+    out = set()
+    for c in cells.CELLS:
+        try:
+            out.add(cells.model(c))
+        except FileNotFoundError:
+            pass
+    return sorted(out)
 
 
 def verilog_streams(verilog: Path, nl: Netlist, inputs: dict, t_ramp: float, folder: Path = None) -> dict:

@@ -30,7 +30,10 @@ from pathlib import Path
 from . import template as T
 
 WIRES = ("n", "p", "bn", "bp")
+# kind -> (cell name before _pK, SET pin groups); each SET group X has its RESET twin RX unless the
+# kind is listed in NO_RESET (a chain-end cell without RESET pins registers itself in both).
 KINDS = {"buf": ("gr_crlbuf", ("A",)), "inv": ("gr_crlinv", ("A",)), "nand2": ("gr_crlnand2", ("A", "B"))}
+NO_RESET = set()
 INVERTIBLE = ("buf", "inv")
 FLOW_CELLS = ("gr_tap", "gr_fill1", "gr_fill2")      # placed by the block flow, never in a netlist
 
@@ -49,8 +52,8 @@ def cell_name(kind: str, stage: int) -> str:
 
 def kind_of(cell: str):
     """(kind, variant) of a CRL cell name, or None."""
-    m = re.fullmatch(r"(gr_crl(?:buf|inv|nand2))_p([1-4])", cell)
-    if not m:
+    m = re.fullmatch(r"(\w+)_p([1-4])", cell)
+    if not m or m.group(1) not in {c for c, _ in KINDS.values()}:
         return None
     kind = next(k for k, (c, _) in KINDS.items() if c == m.group(1))
     return kind, int(m.group(2))
@@ -90,7 +93,7 @@ class Box:
         m = {}
         for p, c in zip(pins, self.set_in):
             m.update(group_map(p, c))
-        for p, c in zip(pins, self.reset_in or []):
+        for p, c in zip(pins if self.kind not in NO_RESET else (), self.reset_in or []):
             m.update(group_map("R" + p, c))
         m.update(group_map("Y", Conn(self.out)))
         return m
@@ -307,7 +310,8 @@ class Netlist:
 def _pin_order(kind):
     pins = KINDS[kind][1]
     g = lambda p: [f"{p}_N", f"{p}_P", f"{p}B_N", f"{p}B_P"]
-    return sum((g(p) for p in pins), []) + sum((g("R" + p) for p in pins), []) + g("Y")
+    resets = () if kind in NO_RESET else pins
+    return sum((g(p) for p in pins), []) + sum((g("R" + p) for p in resets), []) + g("Y")
 
 
 def cdl_pins(path: Path) -> dict:
@@ -428,7 +432,8 @@ def read_verilog(path, top: str = None, known_cells=None) -> Netlist:
         y = group("Y")
         if y.inverted:
             raise NetlistError(f"{where}: {inst}: output Y must drive <s>_n/_p, YB <s>_bn/_bp")
-        b = Box(inst, kind, 0, [group(p) for p in ps], y.sig, [group("R" + p) for p in ps])
+        b = Box(inst, kind, 0, [group(p) for p in ps], y.sig,
+                [group("R" + p) for p in (() if kind in NO_RESET else ps)])
         b.cell_override = cell
         b.variant = var
         boxes.append(b)
