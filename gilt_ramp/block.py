@@ -424,6 +424,10 @@ class Block:
                                                        if lib_dir != LIB_DIR else ""))
         n = cores()
         stamp = self._inputs_hash(lib_dir)          # of the inputs this run reads (SDC written here)
+        for f in ("drc.json", "lvs.json", "structure.json", "m3_probe.json", "wirelength.json", "area.json"):
+            (self.root() / f).unlink(missing_ok=True)     # results of an earlier layout
+        for f in self.root().glob("sim_*.json"):
+            f.unlink()
         with self.Step("build", f"ORFS synth..final, NUM_CORES={n}"):
             dt = orfs.run(FLOW / "config.mk", self.work_home(), n, self.variables(lib_dir), final=self.final_gds()[0],
                           what=f"ORFS run of {self.top}")
@@ -820,20 +824,20 @@ class Block:
             L.append(f"| router's checker vs kit M3.b at the cells' Metal3 pads ({n} probe wires) | "
                      f"{'agree on every wire' if not bad else f'{bad} DISAGREEMENTS'} |")
         if probe:
-          L += ["", "### Metal3 (M3.b) at the cells' pads", "",
-              "A previous 4-box block routed with 0 DRT violations showed 4 M3.b corner spacings in the kit DRC. "
-              "The rules agree: the tech LEF's Metal3 SPACINGTABLE (0.21 um at any parallel run for widths below "
-              "0.39 um, 0.24 um above 1 um of run for wider lines, 0.60 um for >= 10 um) is the kit's M3.b / M3.e / "
-              "M3.f, and the router checks corner-to-corner spacing Euclidean, as the kit's `space(0.21, "
-              "euclidian)` does. `python -m gilt_ramp.block m3-probe` measures it: Metal3 wires put diagonally "
-              "0..0.26 um off random corners of every signal pad (other net and same net), judged by "
-              "drt::check_drc on the LEF abstract and by the kit rule on the cells' GDS as merged into the block: "
-              "they agree on every wire (with M3.b raised to 0.25 um for a control, 34 of 193 disagree). The LEF "
-              "abstract equals the cells' GDS on Metal1..Metal5 (pins + OBS, every cell). So a routed block can "
-              "only show M3.b at the pads when the router saw other metal than the GDS that is merged, i.e. a "
-              "LEF out of step with build/gds: `block.build()` now refuses to route unless "
-              "views/lef/gilt_ramp.lef equals the abstract regenerated from the GDS it merges "
-              "(`check_views()`), and the kit DRC of every block built here is clean."]
+            L += ["", "### Metal3 (M3.b) at the cells' pads", "",
+                  "A previous 4-box block routed with 0 DRT violations showed 4 M3.b corner spacings in the kit DRC. "
+                  "The rules agree: the tech LEF's Metal3 SPACINGTABLE (0.21 um at any parallel run for widths below "
+                  "0.39 um, 0.24 um above 1 um of run for wider lines, 0.60 um for >= 10 um) is the kit's M3.b / M3.e / "
+                  "M3.f, and the router checks corner-to-corner spacing Euclidean, as the kit's `space(0.21, "
+                  "euclidian)` does. `python -m gilt_ramp.block m3-probe` measures it: Metal3 wires put diagonally "
+                  "0..0.26 um off random corners of every signal pad (other net and same net), judged by "
+                  "drt::check_drc on the LEF abstract and by the kit rule on the cells' GDS as merged into the block: "
+                  "they agree on every wire (with M3.b raised to 0.25 um for a control, 34 of 193 disagree). The LEF "
+                  "abstract equals the cells' GDS on Metal1..Metal5 (pins + OBS, every cell). So a routed block can "
+                  "only show M3.b at the pads when the router saw other metal than the GDS that is merged, i.e. a "
+                  "LEF out of step with build/gds: `block.build()` now refuses to route unless "
+                  "views/lef/gilt_ramp.lef equals the abstract regenerated from the GDS it merges "
+                  "(`check_views()`), and the kit DRC of every block built here is clean."]
         L += ["", "## Runtime of each step (this machine)", "",
               f"Wall-clock seconds; ORFS with NUM_CORES={built.get('cores', cores())}.", "",
               "| step | seconds | detail |", "|---|---|---|"]
