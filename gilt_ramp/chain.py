@@ -88,8 +88,8 @@ def schematic(n: int, path=None):
     path = path or build_dir("chain") / f"{name}.cdl"
     fams = sorted({cells.family(b.cell): b.cell for b in topology(n)}.values())
     lines = [f"* {name}: CRL shift register, {n} stages (gilt_ramp/chain.py topology)"]
-    for f in fams:
-        lines.append(f".INCLUDE {cells.schematic(f)}")
+    for f in fams:      # inlined: KLayout's reader splits an .INCLUDE path at a '-' (e.g. /work/wt-h15b)
+        lines += [f"* ---- {cells.schematic(f).name} (hand-written)", cells.schematic(f).read_text().rstrip()]
     pins = ports(n) + list(T.PHASES) + ["VDD", "VSS"]
     lines.append(f".SUBCKT {name} {' '.join(pins)}")
     cell_pins = ["A_N", "A_P", "AB_N", "AB_P", "RA_N", "RA_P", "RAB_N", "RAB_P", "Y_N", "Y_P", "YB_N", "YB_P",
