@@ -21,7 +21,7 @@ from pathlib import Path
 
 from . import checks, orfs
 from . import template as T
-from .env import REPO, SetupError, build_dir, pdk_root
+from .env import REPO, SetupError, build_dir, fresh_run_dir, pdk_root
 
 TOP = "gr_block"
 FLOW = REPO / "flow" / "block"
@@ -32,7 +32,15 @@ LIB_FILES = {"tt": "gilt_ramp_tt_1p20V_27C.lib", "ss": "gilt_ramp_ss_1p20V_125C.
              "ff": "gilt_ramp_ff_1p20V_m40C.lib"}
 CORNERS = {"tt": (1.2, 27), "ss": (1.2, 125), "ff": (1.2, -40)}
 CRL_CELLS = [f"gr_crl{f}_p{k}" for f in ("buf", "inv", "nand2") for k in (1, 2, 3, 4)]
-CELLS = CRL_CELLS + ["gr_tap", "gr_fill1", "gr_fill2"]
+REQUIRED = CRL_CELLS + ["gr_tap", "gr_fill1", "gr_fill2"]    # gr_block uses each at least once
+
+
+def _library():
+    from . import cells
+    return sorted(cells.CELLS)
+
+
+CELLS = _library()          # every library cell: merged GDS, LVS masters, never picked by synthesis
 FILL = ("gr_fill1", "gr_fill2")
 MAX_CORES = 4            # the machine is shared: ORFS gets at most this many
 
@@ -214,7 +222,8 @@ drt::check_drc -output_file {rpt}
 
 # ------------------------------------------------------------------------------ picture, report
 # ------------------------------------------------------------------------------ floorplan, SDC
-DEFAULT_UTILISATION = 0.45     # cells (taps included) / core area
+DEFAULT_UTILISATION = 0.30     # cells (taps included) / core area
+PLACE_DENSITY = 0.40           # global placement's target density (the compact cells' pin density)
 ASPECT = 2.0                   # core width / height: rows long enough for the strap groups and taps
 # The platform's VDD/VSS core ring (TopMetal1/2) needs this much around the core (ihp-sg13g2
 # pdn.tcl's ring); the margin is rounded up to whole sites and rows.
@@ -321,8 +330,9 @@ class Block:
         if self.sdc_given and not self.sdc_given.is_file():
             raise BlockError(f"no such SDC file: {sdc}")
         self.utilisation = DEFAULT_UTILISATION if utilisation is None else float(utilisation)
-        if not 0.05 <= self.utilisation <= 0.85:
-            raise BlockError(f"utilisation {self.utilisation:g} outside 0.05 .. 0.85")
+        if not 0.05 <= self.utilisation <= PLACE_DENSITY - 0.05:
+            raise BlockError(f"utilisation {self.utilisation:g} outside 0.05 .. {PLACE_DENSITY - 0.05:g} "
+                             f"(placement density {PLACE_DENSITY:g})")
         self.aspect = aspect
         self.report_path = Path(report_path) if report_path else self.root() / "report.md"
         self.require_all_cells = require_all_cells
@@ -400,6 +410,8 @@ class Block:
                 "GR_TOPVIA1_ENC_BELOW": STRAP_RULES["TV1.c"],
                 "GR_TOPVIA1_ENC_ABOVE": STRAP_RULES["TV1.d"],
                 "GR_DESIGN": self.top,
+                "GR_CELLS": " ".join(CELLS),
+                "GR_PLACE_DENSITY": PLACE_DENSITY,
                 "GR_VERILOG": self.verilog,
                 "GR_SDC": self.sdc(),
                 "GR_DIE_AREA": " ".join(f"{v:.2f}" for v in self.floorplan["die"]),
@@ -501,7 +513,7 @@ class Block:
         masters = {}
         for _, m, _, _ in insts:
             masters[m] = masters.get(m, 0) + 1
-        unused = [c for c in CELLS if c not in masters] if self.require_all_cells else []
+        unused = [c for c in REQUIRED if c not in masters] if self.require_all_cells else []
         # tap distance: worst point of each CRL instance to the nearest tap box
         taps = [b for _, m, _, b in insts if m == "gr_tap"]
 
@@ -512,7 +524,7 @@ class Block:
         worst = (0.0, None)
         step = T.SITE_WIDTH / 2
         for name, m, _, b in insts:
-            if m not in CRL_CELLS:
+            if m in ("gr_tap", "gr_fill1", "gr_fill2"):
                 continue
             nx, ny = int((b[2] - b[0]) / step) + 1, int((b[3] - b[1]) / step) + 1
             for i in range(nx + 1):
@@ -596,7 +608,7 @@ class Block:
         import re
         import klayout.db as db
         rnd = random.Random(seed)
-        run = build_dir("block", "m3_probe")
+        run = fresh_run_dir(self.root() / f"m3_probe_{seed}{'_same' if same_net else ''}")   # this run only
         dump, wires, rpt = run / "cells.txt", run / f"wires_{seed}.txt", run / f"drt_{seed}.rpt"
         wires.write_text("")
         odb = self.results() / "5_1_grt.odb"

@@ -10,8 +10,8 @@ Topology (one description, used by both the layout router and the schematic writ
 A signal is four wires: <net>_n, <net>_p (true) and <net>_bn, <net>_bp (complement).
 
 Layout: one row of library cells F_1 I_1 F_2 I_2 ... placed by abutment; every n wire is routed
-in a channel below the row and every p wire in a channel above it (Metal3 trunks on tracks
-given by the left-edge algorithm, Metal4 drops from the cells' pin risers, Via3 where they meet).
+in a channel below the row and every p wire in a channel above it (Metal4 trunks on tracks given
+by the left-edge algorithm, Metal3 columns from the cells' pin access points, Via3 where they meet).
 """
 from dataclasses import dataclass
 
@@ -19,8 +19,8 @@ import klayout.db as db
 
 from . import cells, library
 from . import template as T
-from .env import REPO, build_dir
-from .layout import u
+from .env import BUILD, REPO, build_dir, fresh_run_dir
+from .compact import u
 
 WIRES = {"n": ("Y_N", "A_N", "RA_N"), "p": ("Y_P", "A_P", "RA_P"),
          "bn": ("YB_N", "AB_N", "RAB_N"), "bp": ("YB_P", "AB_P", "RAB_P")}
@@ -49,13 +49,27 @@ class Box:
     pins: dict = None        # {cell pin: chain net wire}
 
 
-def pipeline(n: int):
+END = "sink"     # the end of the pipeline: "sink" (gr_crlsink, issue 13) or "self" (paper fig. 4)
+
+
+def variant_s(n):
+    """The sink after stage n: one phase pair later than I_n."""
+    return (n + 1) % 4 + 1
+
+
+def pipeline(n: int, end: str = None):
     """The chain as a signal-level description (gilt_ramp/netlist.py): x_j = buf(x_{j-1}) on
-    F_j; the helper adds each inverse I_j (output y_j) and the end of the pipeline."""
+    F_j; the helper adds each inverse I_j (output y_j) and the end of the pipeline: end="sink":
+    I_N resets from a sink box S (gr_crlsink, SET network and clears, no RESET inputs) whose SET
+    input is y_N and whose output is z; end="self": I_N resets itself from y_N (fig. 4)."""
     from . import netlist
+    end = end or END
     if n < 1:
         raise ValueError("a chain needs at least one stage")
-    p = netlist.Pipeline(f"gr_chain{n}", shadow_name=lambda out: "y" + out[1:],
+    ends = {"sink": netlist.SinkEnd(inst=lambda b: "S", out=lambda b: "z"), "self": netlist.SelfResetEnd()}
+    if end not in ends:
+        raise ValueError(f"unknown chain end '{end}' (sink or self)")
+    p = netlist.Pipeline(f"gr_chain{n}", end=ends[end], shadow_name=lambda out: "y" + out[1:],
                          inverse_name=lambda inst: "I" + inst[1:])
     x = p.input("x0")
     for j in range(1, n + 1):
@@ -64,10 +78,12 @@ def pipeline(n: int):
     return p
 
 
-def topology(n: int):
+def topology(n: int, end: str = None):
+    """The chain's boxes in row order (F1 I1 F2 I2 .. FN IN, then the sink S if any)."""
     boxes = []
-    for b in pipeline(n).expand().boxes:
-        boxes.append(Box(b.inst, b.cell, b.set_in[0].sig, b.reset_in[0].sig, b.out, b.pin_map()))
+    for b in pipeline(n, end).expand().boxes:
+        boxes.append(Box(b.inst, b.cell, b.set_in[0].sig, b.reset_in[0].sig if b.reset_in else None, b.out,
+                         b.pin_map()))
     return boxes
 
 
@@ -92,10 +108,10 @@ def schematic(n: int, path=None):
         lines += [f"* ---- {cells.schematic(f).name} (hand-written)", cells.schematic(f).read_text().rstrip()]
     pins = ports(n) + list(T.PHASES) + ["VDD", "VSS"]
     lines.append(f".SUBCKT {name} {' '.join(pins)}")
-    cell_pins = ["A_N", "A_P", "AB_N", "AB_P", "RA_N", "RA_P", "RAB_N", "RAB_P", "Y_N", "Y_P", "YB_N", "YB_P",
-                 "PHI1", "PHI2", "PHI1B", "PHI2B", "VDD", "VSS"]
+    from .sim import ports_in
     for b in topology(n):
         m = pin_map(b)
+        cell_pins = ports_in(cells.schematic(b.cell).read_text(), b.cell)
         lines.append(f"X{b.name} {' '.join(m.get(p, p) for p in cell_pins)} {b.cell}")
     lines.append(".ENDS")
     path.write_text("\n".join(lines) + "\n")
@@ -128,7 +144,12 @@ def verilog(n: int, path=None, gate_level=False):
 
 # ----------------------------------------------------------------------------- layout
 def build(n: int = 8):
-    """Place and route the chain; returns (gds path, top cell name, info)."""
+    """Place and route the chain; returns (gds path, top cell name, info).
+
+    Every pin is reached where the cell says (`access`: a Via2 on the pin's Metal2, then a Metal3
+    column to the row edge, down for n wires and up for p wires); the columns meet Metal4 trunks in
+    a channel below (n wires) and above (p wires) the row, tracks by the left-edge algorithm with
+    the complement of a signal kept off the neighbouring track where their spans overlap."""
     name = f"gr_chain{n}"
     boxes = topology(n)
     ly = db.Layout()
@@ -136,21 +157,18 @@ def build(n: int = 8):
     for c in sorted({b.cell for b in boxes}):
         ly.read(str(library.build_cell(c)))
     top = ly.create_cell(name)
-    risers = {}                       # cell -> [(pin, riser box)]
-    for c in {b.cell for b in boxes}:
-        risers[c] = cells.build(c).risers
+    built = {c: cells.build(c) for c in {b.cell for b in boxes}}
     H = u(T.ROW_HEIGHT)
     x = 0
-    drops = {"n": {}, "p": {}}        # channel -> net -> [(x, y_end of riser)]
+    drops = {"n": {}, "p": {}}        # channel -> net -> [(x, y of the pin's Via2)]
     for b in boxes:
         cell = ly.cell(b.cell)
         top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, 0)))
         m = pin_map(b)
-        for pin, rb in risers[b.cell]:
-            net = m[pin]
+        for pin, px, py in built[b.cell].access:
             side = "n" if pin.endswith("_N") else "p"
-            drops[side].setdefault(net, []).append((x + rb.center().x, rb.bottom if side == "n" else rb.top))
-        x += cells.build(b.cell).W
+            drops[side].setdefault(m[pin], []).append((x + px, py))
+        x += built[b.cell].W
     width = x
     L = lambda name: ly.layer(*T.LAYERS[name])
     pins_at = {}
@@ -169,32 +187,45 @@ def build(n: int = 8):
         for net, pts in nets.items():
             xs = [p[0] for p in pts] + ([ext[net]] if net in ext else [])
             spans[net] = (min(xs) - LAND, max(xs) + LAND)
+        twin = lambda net: net.replace("_b", "_") if "_b" in net else net.replace("_", "_b", 1)
         tracks = []
         assign = {}
+        def overlaps(s, used):
+            lo, hi = s
+            return any(not (hi + u(0.21) <= a or lo >= b_ + u(0.21)) for a, b_ in used)
         for net in sorted(spans, key=lambda k: spans[k][0]):
-            lo, hi = spans[net]
-            for k, used in enumerate(tracks):
-                if all(hi + u(0.21) <= a or lo >= b_ + u(0.21) for a, b_ in used):
-                    used.append((lo, hi))
+            k = 0
+            while True:
+                if k == len(tracks):
+                    tracks.append([])
+                neighbours = [o for o, j in assign.items() if abs(j - k) == 1 and o == twin(net)]
+                if not overlaps(spans[net], tracks[k]) and not any(overlaps(spans[net], [spans[o]]) for o in neighbours):
+                    tracks[k].append(spans[net])
                     assign[net] = k
                     break
-            else:
-                tracks.append([(lo, hi)])
-                assign[net] = len(tracks) - 1
+                k += 1
         info["tracks"][side] = len(tracks)
         for net, k in assign.items():
             ty = edge + sign * (FIRST_TRACK + k * TRACK)
             lo, hi = spans[net]
             trunk = db.Box(lo, ty - TRUNK_W // 2, hi, ty + TRUNK_W // 2)
-            top.shapes(L("Metal3")).insert(trunk)
-            top.shapes(L("Metal3.text")).insert(db.Text(net, db.Trans(lo + LAND, ty)))
+            top.shapes(L("Metal4")).insert(trunk)
+            top.shapes(L("Metal4.text")).insert(db.Text(net, db.Trans(lo + LAND, ty)))
             for px, py in nets[net]:
-                y1, y2 = sorted((py, ty + sign * LAND))
-                top.shapes(L("Metal4")).insert(db.Box(px - TRUNK_W // 2, y1, px + TRUNK_W // 2, y2))
+                y1, y2 = sorted((py - sign * LAND, ty + sign * LAND))
+                top.shapes(L("Metal3")).insert(db.Box(px - TRUNK_W // 2, y1, px + TRUNK_W // 2, y2))   # on the cell's pin pad
                 top.shapes(L("Via3")).insert(db.Box(px - HV, ty - HV, px + HV, ty + HV))
             if net in ext:
-                top.shapes(L("Metal3.pin")).insert(trunk)
-                pins_at[net] = trunk
+                # the port: a Via3 at the trunk's outer end onto a Metal3 pin (0.72 um, inwards),
+                # where a block-level router (the die's) continues on Metal3
+                xe = ext[net]
+                x1, x2 = (xe - LAND, xe - LAND + u(0.72)) if xe < 0 else (xe + LAND - u(0.72), xe + LAND)
+                pin = db.Box(x1, ty - TRUNK_W // 2, x2, ty + TRUNK_W // 2)
+                top.shapes(L("Via3")).insert(db.Box(xe - HV, ty - HV, xe + HV, ty + HV))
+                top.shapes(L("Metal3")).insert(pin)
+                top.shapes(L("Metal3.pin")).insert(pin)
+                top.shapes(L("Metal3.text")).insert(db.Text(net, db.Trans(xe, ty)))
+                pins_at[net] = pin
     # top-level labels for the rails and the phases (at the row's left end)
     hw = u(T.PHASE_TRACK_WIDTH) // 2
     for ph, y in T.PHASE_TRACK_Y.items():
@@ -210,7 +241,8 @@ def build(n: int = 8):
     ly.write(str(path), opts)
     bb = top.bbox()
     info.update({"height_um": bb.height() / 1000, "area_um2": round(bb.width() * bb.height() / 1e6, 1),
-                 "boxes": len(boxes), "devices": sum(cells.build(b.cell).n_devices for b in boxes)})
+                 "boxes": len(boxes), "devices": sum(built[b.cell].n_devices for b in boxes), "stages": n,
+                 "ffe": 2 * n / 8})
     return path, name, info
 
 
@@ -283,7 +315,7 @@ def simulate(bits, corner="tt", temp=27, stages=8, t_ramp=DEFAULT_RAMP, netlist=
     th = t_ramp / 4
     P = 4 * (t_ramp + th)
     vdd = T.VDD
-    folder = build_dir("sim", f"chain{stages}_{corner}_{temp:g}_{t_ramp * 1e9:g}ns{tag}")
+    folder = fresh_run_dir(BUILD / "sim" / f"chain{stages}_{corner}_{temp:g}_{t_ramp * 1e9:g}ns{tag}")
     lines = [f"* gilt-ramp chain bench: {stages} stages, {corner}, {temp} C, ramp {t_ramp}",
              f".lib {sim.pdk_root() / 'libs.tech/ngspice/models/cornerMOSlv.lib'} {sim.CORNERS[corner]}",
              f".include {netlist}", f".temp {temp}", ".option method=gear reltol=1e-4",
@@ -300,7 +332,7 @@ def simulate(bits, corner="tt", temp=27, stages=8, t_ramp=DEFAULT_RAMP, netlist=
     # start-up: every box output at its idle level
     ic = []
     for j in range(1, stages + 1):
-        for net in (f"x{j}", f"y{j}"):
+        for net in (f"x{j}", f"y{j}") + (("z",) if j == stages and _has_sink(stages) else ()):
             pre = "" if net == f"x{stages}" else "xchain."      # inner nets live inside the subckt
             ic += [f"v({pre}{net}_n)=0", f"v({pre}{net}_bn)=0", f"v({pre}{net}_p)={vdd}", f"v({pre}{net}_bp)={vdd}"]
     lines.append(".ic " + " ".join(ic))
@@ -308,7 +340,7 @@ def simulate(bits, corner="tt", temp=27, stages=8, t_ramp=DEFAULT_RAMP, netlist=
     out = folder / "wave.txt"
     xo = f"x{stages}"
     inner = [f"v(xchain.{net}_{w})" for j in range(1, stages + 1) for net in (f"x{j}", f"y{j}") for w in WIRES
-             if net != xo]
+             if net != xo] + ([f"v(xchain.z_{w})" for w in WIRES] if _has_sink(stages) else [])
     save = [f"v({xo}_{w})" for w in WIRES] + ["v(phi1)", "v(phi2)", "v(phi1b)", "v(phi2b)", "v(x0_n)", "v(x0_bn)"] + \
            [f"i(v{p})" for p in ("phi1", "phi2", "phi1b", "phi2b", "vdd")] + inner
     lines += [f".tran {t_ramp / 25:.4e} {t_stop:.5e}",
@@ -338,6 +370,10 @@ def simulate(bits, corner="tt", temp=27, stages=8, t_ramp=DEFAULT_RAMP, netlist=
     return run
 
 
+def _has_sink(stages):
+    return any(b.name == "S" for b in topology(stages))
+
+
 def hold_violations(run, w, t, th):
     """Every box, every bit: over its SET window (top rail up, until it starts down) the two wires
     it does not drive must stay within 5 % of VDD of rest on the side of their gates' threshold
@@ -346,8 +382,11 @@ def hold_violations(run, w, t, th):
     import numpy as np
     vdd, band, P, tr = T.VDD, 0.05 * T.VDD, run.period, run.t_ramp
     bad = []
-    for j in range(1, run.stages + 1):
-        for box, net, lag in ((f"F{j}", f"x{j}", j - 1), (f"I{j}", f"y{j}", j)):
+    boxes = [((f"F{j}", f"x{j}", j - 1), (f"I{j}", f"y{j}", j)) for j in range(1, run.stages + 1)]
+    if _has_sink(run.stages):
+        boxes.append((("S", "z", run.stages + 1),))
+    for group in boxes:
+        for box, net, lag in group:
             key = (lambda x: f"v({net}_{x})") if net == f"x{run.stages}" else (lambda x: f"v(xchain.{net}_{x})")
             for k, b in enumerate(run.bits):
                 t0 = P + k * P + lag * P / 4
@@ -417,12 +456,14 @@ def picture(n: int = 8):
 def report(runs, layout, info, path=None):
     path = path or REPO / "reports" / "chain.md"
     lines = ["# gilt-ramp CRL shift register (gr_chain)", "",
-             f"Younis-Knight pipeline, {info['boxes'] // 2} stages (F_j and F_j^-1 a stage, the last inverse box "
-             f"resetting itself, fig. 4), {info['boxes']} gr_crlbuf boxes, {info['devices']} devices, one row of "
-             f"abutted cells with Metal3/Metal4 channels above (p wires) and below (n wires).", "",
+             f"Younis-Knight pipeline, {info['stages']} stages (F_j and F_j^-1 a stage), ended by the sink box "
+             f"gr_crlsink (I_N resets from the sink's output; the sink clears itself between its RESET and next "
+             f"SET), {info['boxes']} boxes, {info['devices']} devices, one row of abutted compact cells with "
+             f"Metal4 channels above (p wires) and below (n wires), reached through the cells' Metal3 pin pads.", "",
              f"- area: {info['width_um']:.2f} x {info['height_um']:.2f} um = {info['area_um2']} um2 "
-             f"({info['tracks']['n']} + {info['tracks']['p']} channel tracks)",
-             f"- latency: bit k leaves F_N (N-1)/4 periods after F1 captured it ({(info['boxes'] // 2 - 1) / 4:g} "
+             f"({info['tracks']['n']} + {info['tracks']['p']} channel tracks); {info['area_um2'] / info['ffe']:.1f} um2 "
+             f"per flip-flop equivalent (8 boxes; {info['ffe']:g} in this chain, the sink included in the area)",
+             f"- latency: bit k leaves F_N (N-1)/4 periods after F1 captured it ({(info['stages'] - 1) / 4:g} "
              "periods for N = 8); the input is a virtual stage 0 on PHI2B/PHI2",
              "- layout: " + ", ".join(f"{k} {'pass' if r.ok else 'FAIL'} ({r.detail})" for k, r in layout.items()),
              "", "Simulated on the Magic-extracted chain (coupling C, pre_layout=0) in ngspice. A run passes when "
@@ -433,13 +474,11 @@ def report(runs, layout, info, path=None):
     for tag, r in runs:
         lines.append(f"| {tag} | {len(r.bits)} | {r.corner} | {r.temp:g} | {r.t_ramp * 1e9:g} | "
                      f"{'pass' if r.ok else 'FAIL'} | {len(r.hold or [])} | {r.seconds:.0f} |")
-    lines += ["", "Ramp time: the default is 10 ns. At T = 1 ns the bits still come out intact (all streams, "
-              "-40/27/125 C were run), but the idle wires of every box are pushed towards threshold during SET "
-              "(n wires to ~0.08 V, p wires down to ~0.99 V: 140 hold violations in 16 boxes, alternating, tt 27 C): "
-              "1 ns is the non-adiabatic edge of this chain, below the stated 5 % hold.",
+    lines += ["", "Ramp time: the default is 10 ns (at 1 ns the first generation kept its bits but broke the "
+              "5 % hold on every box; the table above is the measurement for these cells).",
               "", "Damaged copies (tests/test_chain.py, alternating stream, tt 27 C, 10 ns): (a) F4's input x3 with "
-              "its true and complement n wires exchanged: every output bit X; (b) F3's NMOS clamp on YB_N with its "
-              "gate cut from Y_N: bits intact but 8 hold violations (x3_bn idle at 0.18 V), so the run fails.",
+              "its true and complement n wires exchanged: the output bits must differ; (b) F3's NMOS clamp on YB_N "
+              "with its gate cut from Y_N: the run must fail (bits or hold rule).",
               "", "Picture of the layout: build/pictures/gr_chain8.png; waveforms of the prbs64 run: "
               "build/sim/chain8_tt_27_10ns_prbs64/chain.png (made by `make chain`)."]
     path.write_text("\n".join(lines) + "\n")

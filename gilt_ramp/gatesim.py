@@ -114,7 +114,7 @@ def verilog_streams(verilog: Path, nl: Netlist, inputs: dict, t_ramp: float, fol
 
 def expected(nl: Netlist, inputs: dict) -> dict:
     """The streams the netlist's logic gives (Python, from the boxes' functions): a third opinion."""
-    fn = {"buf": lambda a: a, "inv": lambda a: 1 - a, "nand2": lambda a, b: 1 - (a & b)}
+    from .netlist import FUNCTIONS as fn
     nbits = len(next(iter(inputs.values())))
     out = {}
     for k in range(nbits):

@@ -32,9 +32,14 @@ from . import template as T
 WIRES = ("n", "p", "bn", "bp")
 # kind -> (cell name before _pK, SET pin groups); each SET group X has its RESET twin RX unless the
 # kind is listed in NO_RESET (a chain-end cell without RESET pins registers itself in both).
-KINDS = {"buf": ("gr_crlbuf", ("A",)), "inv": ("gr_crlinv", ("A",)), "nand2": ("gr_crlnand2", ("A", "B"))}
-NO_RESET = set()
-INVERTIBLE = ("buf", "inv")
+KINDS = {"buf": ("gr_crlbuf", ("A",)), "inv": ("gr_crlinv", ("A",)), "nand2": ("gr_crlnand2", ("A", "B")),
+         "buf2": ("gr_crlbuf2", ("A",)), "inv2": ("gr_crlinv2", ("A",)),       # drive x2, same functions
+         "sink": ("gr_crlsink", ("A",))}                                     # the end of a pipeline
+NO_RESET = {"sink"}
+FUNCTIONS = {"buf": lambda a: a, "inv": lambda a: 1 - a, "nand2": lambda a, b: 1 - (a & b),
+             "buf2": lambda a: a, "inv2": lambda a: 1 - a, "sink": lambda a: a}
+INVERTIBLE = ("buf", "inv", "buf2", "inv2")
+INVERTING = ("inv", "inv2")
 FLOW_CELLS = ("gr_tap", "gr_fill1", "gr_fill2")      # placed by the block flow, never in a netlist
 
 
@@ -107,10 +112,26 @@ class SelfResetEnd:
     name = "self-resetting inverse box (Younis-Knight fig. 4)"
 
     def close(self, inv_box: Box, add_box) -> list:
-        return [Conn(inv_box.out, inverted=(inv_box.kind == "inv"))]
+        return [Conn(inv_box.out, inverted=(inv_box.kind in INVERTING))]
 
 
-DEFAULT_END = SelfResetEnd()      # the one place to switch the end of every pipeline
+class SinkEnd:
+    """The sink box (gr_crlsink, issue 13): a SET network with clears and no RESET inputs, one
+    stage after the last inverse box, reading its output; the inverse box resets from the sink's
+    output (the same value as its own output: complemented for an inverter)."""
+    name = "sink box gr_crlsink (issue 13)"
+
+    def __init__(self, inst=None, out=None):
+        self.inst = inst or (lambda b: f"{b.inst}_sink")
+        self.out = out or (lambda b: f"{b.out}_z")
+
+    def close(self, inv_box: Box, add_box) -> list:
+        z = self.out(inv_box)
+        add_box(Box(self.inst(inv_box), "sink", inv_box.stage + 1, [Conn(inv_box.out)], z, [], role="end"))
+        return [Conn(z, inverted=(inv_box.kind in INVERTING))]
+
+
+DEFAULT_END = SinkEnd()           # the one place to switch the end of every pipeline (SelfResetEnd(): fig. 4)
 
 
 @dataclass
@@ -270,7 +291,7 @@ class Netlist:
             m = b.pin_map()
             L.append(f"  // stage {b.stage} {b.role}: {b.out} = {b.kind}("
                      + ", ".join(("~" if c.inverted else "") + c.sig for c in b.set_in) + "), reset by "
-                     + ", ".join(("~" if c.inverted else "") + c.sig for c in b.reset_in) )
+                     + (", ".join(("~" if c.inverted else "") + c.sig for c in b.reset_in) or "its clears"))
             L.append(f"  {b.cell} {b.inst} (")
             pins = [f".{p}({m[p]})" for p in _pin_order(b.kind) if p in m]
             for k in range(0, len(pins), 4):
@@ -477,8 +498,10 @@ def read_verilog(path, top: str = None, known_cells=None) -> Netlist:
                                f"_p{variant(b.stage)} ({top}/{bot}): the phase order is broken")
         for c in b.reset_in:
             if c.sig == b.out:                       # the end of a pipeline: own output
-                if b.kind not in INVERTIBLE or c.inverted != (b.kind == "inv"):
+                if b.kind not in INVERTIBLE or c.inverted != (b.kind in INVERTING):
                     need = {"buf": f"a buffer resets itself from its own output as it is ({c.sig})",
+                            "buf2": f"a buffer resets itself from its own output as it is ({c.sig})",
+                            "inv2": f"an inverter resets itself from its own output complemented",
                             "inv": f"an inverter resets itself from its own output complemented "
                                    f"(RA_N <- {c.sig}_bn, RA_P <- {c.sig}_bp, RAB_N <- {c.sig}_n, RAB_P <- {c.sig}_p)"
                             }.get(b.kind, f"a {b.kind} cannot reset itself")

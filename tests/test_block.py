@@ -32,7 +32,7 @@ def test_final_gds_api(built):
 
 def test_every_library_cell_used(struct):
     assert struct["unused_cells"] == [], struct["masters"]
-    assert set(struct["masters"]) == set(B.CELLS), struct["masters"]
+    assert set(B.REQUIRED) <= set(struct["masters"]), struct["masters"]
 
 
 def test_rows_of_the_library_site_alternately_flipped(struct):

@@ -31,14 +31,18 @@ def test_committed_verilog_is_written_from_its_description(desc):
     assert d.with_suffix(".v").read_text() == netlist.verilog_of(d), f"run python -m gilt_ramp.netlist write {desc}"
 
 
-def test_chain_topology_is_the_papers_pipeline():
-    boxes = chain.topology(8)
-    assert [b.name for b in boxes] == [f"{k}{j}" for j in range(1, 9) for k in "FI"]
+@pytest.mark.parametrize("end", ["sink", "self"])
+def test_chain_topology_is_the_papers_pipeline(end):
+    boxes = chain.topology(8, end)
+    assert [b.name for b in boxes] == [f"{k}{j}" for j in range(1, 9) for k in "FI"] + (["S"] if end == "sink" else [])
     for j in range(1, 9):
         f, i = boxes[2 * j - 2], boxes[2 * j - 1]
         assert (f.cell, f.set_in, f.reset_in, f.out) == (f"gr_crlbuf_p{(j - 1) % 4 + 1}", f"x{j - 1}", f"y{j}", f"x{j}")
         assert (i.cell, i.set_in, i.out) == (f"gr_crlbuf_p{j % 4 + 1}", f"x{j}", f"y{j}")
-        assert i.reset_in == (f"y{j + 1}" if j < 8 else "y8")          # fig. 4: the last resets itself
+        assert i.reset_in == (f"y{j + 1}" if j < 8 else "z" if end == "sink" else "y8")   # fig. 4: resets itself
+    if end == "sink":
+        s = boxes[-1]
+        assert (s.cell, s.set_in, s.reset_in, s.out) == (f"gr_crlsink_p{chain.variant_s(8)}", "y8", None, "z")
 
 
 def test_second_block_size_and_mix():
@@ -70,12 +74,22 @@ def test_end_is_pluggable():
     nl = p.expand()
     assert seen == ["I3"] and nl.boxes[-1].inst == "I3_sink"
     assert nl.boxes[-2].reset_in[0].sig == "y3_s"
-    assert netlist.DEFAULT_END.close.__self__.__class__ is netlist.SelfResetEnd
+    assert isinstance(netlist.DEFAULT_END, netlist.SinkEnd)
 
 
 def test_inverter_end_resets_from_its_complement():
+    """An inverter lane's last inverse box resets from the same value as its own output: the
+    sink's output (a copy of it) complemented, or, self-resetting, its own output complemented."""
     nl = netlist.read_verilog(GR_BLOCK_V)
     end = next(b for b in nl.boxes if b.inst == "u_ib4")
+    sink = next(b for b in nl.boxes if b.kind == "sink" and b.set_in[0].sig == end.out)
+    assert end.reset_in[0].sig == sink.out and end.reset_in[0].inverted
+    p = __import__("importlib").util.spec_from_file_location("g", REPO / "flow/block/gr_block.py")
+    m = __import__("importlib").util.module_from_spec(p)
+    p.loader.exec_module(m)
+    pl = m.pipeline()
+    pl.end = netlist.SelfResetEnd()
+    end = next(b for b in pl.expand().boxes if b.inst == "u_ib4")
     assert end.reset_in[0].sig == end.out and end.reset_in[0].inverted
 
 

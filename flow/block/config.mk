@@ -57,7 +57,7 @@ export GR_TOPVIA1_ENC_ABOVE ?=
 # holds the cells and taps at the utilisation asked for, the die adds the platform's core-ring margin
 export DIE_AREA  = $(GR_DIE_AREA)
 export CORE_AREA = $(GR_CORE_AREA)
-export PLACE_DENSITY = 0.70
+export PLACE_DENSITY = $(GR_PLACE_DENSITY)
 export GPL_TIMING_DRIVEN = 0
 export GPL_ROUTABILITY_DRIVEN = 0
 export DONT_BUFFER_PORTS = 1

@@ -22,10 +22,12 @@ module gr_block (
   wire ya2_n, ya2_p, ya2_bn, ya2_bp;
   wire ya3_n, ya3_p, ya3_bn, ya3_bp;
   wire ya4_n, ya4_p, ya4_bn, ya4_bp;
+  wire ya4_z_n, ya4_z_p, ya4_z_bn, ya4_z_bp;
   wire yb1_n, yb1_p, yb1_bn, yb1_bp;
   wire yb2_n, yb2_p, yb2_bn, yb2_bp;
   wire yb3_n, yb3_p, yb3_bn, yb3_bp;
   wire yb4_n, yb4_p, yb4_bn, yb4_bp;
+  wire yb4_z_n, yb4_z_p, yb4_z_bn, yb4_z_bp;
   // stage 1 forward: a1 = buf(a0), reset by ya1
   gr_crlbuf_p1 u_fa1 (
     .A_N(a0_n), .A_P(a0_p), .AB_N(a0_bn), .AB_P(a0_bp),
@@ -128,10 +130,10 @@ module gr_block (
     .RA_N(ya4_n), .RA_P(ya4_p), .RAB_N(ya4_bn), .RAB_P(ya4_bp),
     .Y_N(a4_n), .Y_P(a4_p), .YB_N(a4_bn), .YB_P(a4_bp),
     .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
-  // stage 5 inverse: ya4 = buf(a4), reset by ya4
+  // stage 5 inverse: ya4 = buf(a4), reset by ya4_z
   gr_crlbuf_p1 u_ia4 (
     .A_N(a4_n), .A_P(a4_p), .AB_N(a4_bn), .AB_P(a4_bp),
-    .RA_N(ya4_n), .RA_P(ya4_p), .RAB_N(ya4_bn), .RAB_P(ya4_bp),
+    .RA_N(ya4_z_n), .RA_P(ya4_z_p), .RAB_N(ya4_z_bn), .RAB_P(ya4_z_bp),
     .Y_N(ya4_n), .Y_P(ya4_p), .YB_N(ya4_bn), .YB_P(ya4_bp),
     .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
   // stage 4 forward: b4 = inv(b3), reset by yb4
@@ -140,10 +142,10 @@ module gr_block (
     .RA_N(yb4_n), .RA_P(yb4_p), .RAB_N(yb4_bn), .RAB_P(yb4_bp),
     .Y_N(b4_n), .Y_P(b4_p), .YB_N(b4_bn), .YB_P(b4_bp),
     .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
-  // stage 5 inverse: yb4 = inv(b4), reset by ~yb4
+  // stage 5 inverse: yb4 = inv(b4), reset by ~yb4_z
   gr_crlinv_p1 u_ib4 (
     .A_N(b4_n), .A_P(b4_p), .AB_N(b4_bn), .AB_P(b4_bp),
-    .RA_N(yb4_bn), .RA_P(yb4_bp), .RAB_N(yb4_n), .RAB_P(yb4_p),
+    .RA_N(yb4_z_bn), .RA_P(yb4_z_bp), .RAB_N(yb4_z_n), .RAB_P(yb4_z_p),
     .Y_N(yb4_n), .Y_P(yb4_p), .YB_N(yb4_bn), .YB_P(yb4_bp),
     .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
   // stage 4 forward: n4 = nand2(a3, b3), reset by ya4, yb4
@@ -153,6 +155,16 @@ module gr_block (
     .RA_N(ya4_n), .RA_P(ya4_p), .RAB_N(ya4_bn), .RAB_P(ya4_bp),
     .RB_N(yb4_n), .RB_P(yb4_p), .RBB_N(yb4_bn), .RBB_P(yb4_bp),
     .Y_N(n4_n), .Y_P(n4_p), .YB_N(n4_bn), .YB_P(n4_bp),
+    .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
+  // stage 6 end: ya4_z = sink(ya4), reset by its clears
+  gr_crlsink_p2 u_ia4_sink (
+    .A_N(ya4_n), .A_P(ya4_p), .AB_N(ya4_bn), .AB_P(ya4_bp),
+    .Y_N(ya4_z_n), .Y_P(ya4_z_p), .YB_N(ya4_z_bn), .YB_P(ya4_z_bp),
+    .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
+  // stage 6 end: yb4_z = sink(yb4), reset by its clears
+  gr_crlsink_p2 u_ib4_sink (
+    .A_N(yb4_n), .A_P(yb4_p), .AB_N(yb4_bn), .AB_P(yb4_bp),
+    .Y_N(yb4_z_n), .Y_P(yb4_z_p), .YB_N(yb4_z_bn), .YB_P(yb4_z_bp),
     .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
 endmodule
 `default_nettype wire
