@@ -6,7 +6,7 @@ VPY    := $(VENV)/bin/python
 GR     := $(VENV)/bin/gilt-ramp
 JOBS   ?= $(shell nproc)
 
-.PHONY: block-sim parity8 all venv cells drc lvs check report docs unmet release xor-report test pex sim sim-150 chain chain-150 energy reference reference-sweep views sta block die die-drc clean
+.PHONY: block-sim mesh all venv cells drc lvs check report docs unmet release xor-report test pex sim sim-150 chain chain-150 energy reference reference-sweep views sta block die die-drc clean
 
 all: cells views block die
 	@echo "== make: cells in build/gds, LEF in views/lef, Liberty in views/lib, block and die in build/block, build/die, pictures in build/pictures"
@@ -109,10 +109,10 @@ block-sim: venv
 	@echo "== block-sim: $(if $(BLOCK),$(BLOCK),gr_block): gate-level (Icarus, the cells' models) vs ngspice on the extracted routed block, tt 27 C"
 	$(VPY) -m gilt_ramp.block sim $(BLOCK_ARGS)
 
-parity8: venv
-	@echo "== parity8: the second test block tests/cases/gr_parity8.v through the user command, then its gate-level vs extracted streams"
-	$(VPY) -m gilt_ramp.block all --verilog tests/cases/gr_parity8.v --report reports/parity8.md
-	$(VPY) -m gilt_ramp.block sim --verilog tests/cases/gr_parity8.v --report reports/parity8.md
+mesh: venv
+	@echo "== mesh: the second test block tests/cases/gr_mesh.v through the user command, then its gate-level vs extracted streams"
+	$(VPY) -m gilt_ramp.block all --verilog tests/cases/gr_mesh.v --report reports/mesh.md
+	$(VPY) -m gilt_ramp.block sim --verilog tests/cases/gr_mesh.v --report reports/mesh.md
 
 die: venv
 	@echo "== die: pad ring (sg13g2_io), bond pads, seal ring, gr_core (chains, block, reference designs, routing); core LVS, block LVS, pad connectivity; reports/die.md"

@@ -14,7 +14,7 @@ from gilt_ramp.env import REPO
 
 CASES = Path(__file__).parent / "cases"
 GR_BLOCK_V = REPO / "flow" / "block" / "gr_block.v"
-PARITY_V = CASES / "gr_parity8.v"
+MESH_V = CASES / "gr_mesh.v"
 PRBS = "1000000100000110000101000111100100010110011101010011111010000111"
 
 
@@ -25,7 +25,7 @@ def streams(nl, nbits=24, seed=5):
 
 
 # ----------------------------------------------------------------------------- the helper
-@pytest.mark.parametrize("desc", ["flow/block/gr_block.py", "tests/cases/gr_parity8.py"])
+@pytest.mark.parametrize("desc", ["flow/block/gr_block.py", "tests/cases/gr_mesh.py"])
 def test_committed_verilog_is_written_from_its_description(desc):
     d = REPO / desc
     assert d.with_suffix(".v").read_text() == netlist.verilog_of(d), f"run python -m gilt_ramp.netlist write {desc}"
@@ -46,9 +46,9 @@ def test_chain_topology_is_the_papers_pipeline(end):
 
 
 def test_second_block_size_and_mix():
-    nl = netlist.read_verilog(PARITY_V)
+    nl = netlist.read_verilog(MESH_V)
     cells = nl.summary()
-    assert len(nl.boxes) >= 100
+    assert len([b for b in nl.boxes if b.kind != "sink"]) >= 100
     assert all(f"gr_crl{k}_p{v}" in cells for k in ("buf", "inv", "nand2") for v in (1, 2, 3, 4)), cells
     nand_depth = {}
     for b in sorted(nl.boxes, key=lambda b: b.stage):
@@ -101,7 +101,7 @@ def test_chain_gate_level_streams():
     assert got["x8"] == PRBS
 
 
-@pytest.mark.parametrize("path", [GR_BLOCK_V, PARITY_V], ids=["gr_block", "gr_parity8"])
+@pytest.mark.parametrize("path", [GR_BLOCK_V, MESH_V], ids=["gr_block", "gr_mesh"])
 def test_block_gate_level_streams_equal_logic(path):
     nl = netlist.read_verilog(path)
     ins = streams(nl)
@@ -111,17 +111,21 @@ def test_block_gate_level_streams_equal_logic(path):
 
 
 def test_models_catch_a_wrong_reset(tmp_path):
-    """Damaged copy: gr_block's inverter-lane end resetting itself from its output uncomplemented
-    (as gr_block.v had it before issue 15): the end box is left charged (X), and so is the lane."""
+    """Damaged copy: gr_block's inverter-lane end reset from its sink's output uncomplemented (the
+    mistake gr_block.v had before issue 15, then with a self-reset): the end box is left charged (X),
+    and so is the lane. The reader cannot see it (stages are right), the models do."""
     text = GR_BLOCK_V.read_text()
-    bad = re.sub(r"\.RA_N\(yb4_bn\), \.RA_P\(yb4_bp\), \.RAB_N\(yb4_n\), \.RAB_P\(yb4_p\)",
-                 ".RA_N(yb4_n), .RA_P(yb4_p), .RAB_N(yb4_bn), .RAB_P(yb4_bp)", text)
+    bad = text.replace(".RA_N(yb4_z_bn), .RA_P(yb4_z_bp), .RAB_N(yb4_z_n), .RAB_P(yb4_z_p)",
+                       ".RA_N(yb4_z_n), .RA_P(yb4_z_p), .RAB_N(yb4_z_bn), .RAB_P(yb4_z_bp)")
     assert bad != text
     p = tmp_path / "gr_block.v"
     p.write_text(bad)
     nl = netlist.read_verilog(GR_BLOCK_V)
     got = gatesim.verilog_streams(p, nl, streams(nl), chain.DEFAULT_RAMP, tmp_path)
     assert "X" in got["b4"]
+    self_reset = text.replace(".RA_N(yb4_z_bn), .RA_P(yb4_z_bp), .RAB_N(yb4_z_n), .RAB_P(yb4_z_p)",
+                              ".RA_N(yb4_n), .RA_P(yb4_p), .RAB_N(yb4_bn), .RAB_P(yb4_bp)")
+    p.write_text(self_reset)
     with pytest.raises(netlist.NetlistError, match="resets itself"):
         netlist.read_verilog(p)
 
@@ -176,7 +180,7 @@ def test_block_bad_input_is_one_line_exit_2_before_orfs(tmp_path, what, old, new
 
 
 def test_block_floorplan_on_the_site_grid():
-    for path in (GR_BLOCK_V, PARITY_V):
+    for path in (GR_BLOCK_V, MESH_V):
         fp = block.floorplan(netlist.read_verilog(path))
         x1, y1, x2, y2 = fp["core"]
         for v in (x1, x2, fp["die"][2]):
@@ -188,12 +192,13 @@ def test_block_floorplan_on_the_site_grid():
 
 def test_sdc_has_phase_clocks_and_their_transition():
     from gilt_ramp import liberty
-    nl = netlist.read_verilog(PARITY_V)
+    nl = netlist.read_verilog(MESH_V)
     sdc = block.write_sdc(nl)
     for ph in T.PHASES:
         assert f"[get_ports {ph}]" in sdc
     slew = liberty.slew_of_ramp(chain.DEFAULT_RAMP) * 1e9
     assert f"set_clock_transition {slew:g} [all_clocks]" in sdc
-    # par (stage 9) is taken by a stage-10 box on p2: n wires at PHI2 rising, p wires at PHI2B falling
-    assert re.search(r"set_output_delay 0 -clock phi2 \[get_ports \{[^}]*par_n par_bn", sdc)
-    assert re.search(r"set_output_delay 0 -clock phi2b -clock_fall \[get_ports \{[^}]*par_p par_bp", sdc)
+    # t (stage 4) is taken by a stage-5 box on p1: n wires at PHI1 rising, p wires at PHI1B falling
+    assert nl.stages["t"] == 4
+    assert re.search(r"set_output_delay 0 -clock phi1 \[get_ports \{[^}]*t_n t_bn", sdc)
+    assert re.search(r"set_output_delay 0 -clock phi1b -clock_fall \[get_ports \{[^}]*t_p t_bp", sdc)

@@ -1,10 +1,11 @@
-"""The second test block (issue 15 item 6): tests/cases/gr_parity8.v, written with the netlist
-helper from tests/cases/gr_parity8.py (147 CRL boxes, six NAND2 levels, every variant of every CRL
+"""The second test block (issue 15 item 6): tests/cases/gr_mesh.v, written with the netlist
+helper from tests/cases/gr_mesh.py (115 CRL boxes, 105 of them buffers, inverters and NAND2s, four NAND2
+levels, every variant of every CRL
 cell), routed with the user command's flow (gilt_ramp.block.Block, as `gilt-ramp block --verilog`):
 kit DRC clean, LVS against the Verilog's netlist, the structure check, and its gate-level streams
 (Icarus, the cells' models) equal to ngspice on the Magic-extracted routed block at tt 27 C.
 
-One ORFS run per session at most (reused from build/blocks/gr_parity8 when its inputs are unchanged)."""
+One ORFS run per session at most (reused from build/blocks/gr_mesh when its inputs are unchanged)."""
 from pathlib import Path
 
 import pytest
@@ -13,7 +14,7 @@ from gilt_ramp import block as B
 from gilt_ramp import liberty
 from gilt_ramp import template as T
 
-V = Path(__file__).parent / "cases" / "gr_parity8.v"
+V = Path(__file__).parent / "cases" / "gr_mesh.v"
 BITS = 12
 
 
@@ -32,7 +33,7 @@ def struct(blk):
 def test_size_and_mix(blk):
     cells = blk.netlist.summary()
     assert len(blk.netlist.boxes) >= 100 and sum(n for c, n in cells.items() if "nand2" in c) >= 3
-    assert len(cells) == 12, cells                      # buf, inv, nand2 on p1..p4
+    assert all(f"gr_crl{k}_p{v}" in cells for k in ("buf", "inv", "nand2") for v in (1, 2, 3, 4)), cells
 
 
 def test_structure(struct):

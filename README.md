@@ -34,7 +34,7 @@ Other targets (all run independent jobs in parallel, `JOBS=n`, and print each st
 | `make block` | `gr_block` (flow/block): a CRL datapath using every cell, placed and routed by ORFS on `GiltRampSite` rows, phases on TopMetal1 straps with one TopVia1 onto each row's Metal5 track; kit DRC and LVS, `reports/block.md`, `build/pictures/gr_block.png` |
 | `make block BLOCK=FILE.v [SDC=F] [UTIL=U] [NAME=N]` | a user's CRL block (four-wire Verilog) through the same flow: `gilt-ramp block --verilog FILE [--sdc F] [--utilisation U] [--name N]`. The netlist is checked first (unknown or non-CRL cell, a signal missing one of its four wires, a phase variant out of pipeline order, a RESET not one stage later: one line, exit 2, before ORFS); die and core derived on the site grid (`block.floorplan`), SDC written with the phase clocks and their transition (`block.write_sdc`), ORFS with taps, fill and phase straps, kit DRC, LVS against a netlist written from the Verilog and the cells' schematics, the structure check and a report, all under `build/blocks/<name>/` |
 | `make block-sim [BLOCK=..]` | the routed block's Magic-extracted netlist in ngspice (tt 27 C, 10 ns ramps, random streams) against its Verilog with the cells' models in Icarus (`gilt_ramp/gatesim.py`); `python -m gilt_ramp.block sta [--verilog F]`: OpenSTA at every Liberty corner |
-| `make parity8` | the second test block `tests/cases/gr_parity8.v` (8-input parity, 147 boxes) through the user command and the gate-level comparison, `reports/parity8.md` |
+| `make mesh` | the second test block `tests/cases/gr_mesh.v` (four lanes of nine stages, NAND2 taps and a four-level NAND tree, 115 boxes) through the user command and the gate-level comparison, `reports/mesh.md` |
 | `make die` | the shuttle test die (1268 x 1268 um): 32 sg13g2_io pads (phases on `sg13g2_IOPadAnalog` `pad`), bond pads, the kit's seal ring, `gr_core` (shift register, energy chain, `gr_block`, ring oscillator, register chain, routed by `gilt_ramp.dieroute`); kit LVS of every block and of the core, pad connectivity check; `reports/die.md`, `docs/bringup.md`, `build/pictures/die.png` |
 | `make die-drc` | the kit's `run_drc.py --no_density` on the whole die, 8 to 11 min on 2 cores (`DIE_MP=n`); not in CI (time budget) |
 | `make unmet` | rewrite `reports/unmet.md` from `gilt_ramp/figures.py`, the one list of figures not yet reached (checked in CI, printed at the end of `make test`) |
@@ -88,7 +88,7 @@ legal CRL netlist simulates in Icarus with the phases as digital clocks: at the 
 whose network does not conduct at RESET is stranded (X until a SET drives it again). Outputs change
 with non-blocking assignments, so a handover (a SET input going idle on its RESET input's edge) has
 no race. The per-cell check (extracted cell vs model) and the gate-level checks (the chain, gr_block
-and gr_parity8 against ngspice on their extracted layouts) use the same models.
+and gr_mesh against ngspice on their extracted layouts) use the same models.
 
 A pipeline's signal-level description (`gilt_ramp/netlist.py`): one name a dual-rail signal, gates
 (`buf`, `inv`, `nand2`) whose stage is one more than their inputs'; `expand()` adds, for every signal
