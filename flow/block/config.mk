@@ -25,9 +25,10 @@ GR_CELL_GDS ?= $(wildcard $(GR_REPO)/build/gds/gr_crl*_p[1-4].gds) \
                $(GR_REPO)/build/gds/gr_tap.gds $(GR_REPO)/build/gds/gr_fill1.gds $(GR_REPO)/build/gds/gr_fill2.gds
 export ADDITIONAL_LEFS       = $(GR_REPO)/views/lef/gilt_ramp.lef
 export ADDITIONAL_GDS        = $(GR_CELL_GDS)
-export ADDITIONAL_TYP_LIBS   = $(GR_LIB_DIR)/gilt_ramp_tt_1p20V_27C.lib
-export ADDITIONAL_SLOW_LIBS  = $(GR_LIB_DIR)/gilt_ramp_ss_1p20V_125C.lib
-export ADDITIONAL_FAST_LIBS  = $(GR_LIB_DIR)/gilt_ramp_ff_1p20V_m40C.lib
+# GR_EXTRA_*_LIB: a pins-only stub of the cells views/lib does not describe yet (block.py)
+export ADDITIONAL_TYP_LIBS   = $(GR_LIB_DIR)/gilt_ramp_tt_1p20V_27C.lib $(GR_EXTRA_TYP_LIB)
+export ADDITIONAL_SLOW_LIBS  = $(GR_LIB_DIR)/gilt_ramp_ss_1p20V_125C.lib $(GR_EXTRA_SLOW_LIB)
+export ADDITIONAL_FAST_LIBS  = $(GR_LIB_DIR)/gilt_ramp_ff_1p20V_m40C.lib $(GR_EXTRA_FAST_LIB)
 # Rows of the library's own site, GiltRampSite (0.48 x 5.04 um, views/lef/gilt_ramp.lef).
 # Not through ADDITIONAL_SITES: initialize_floorplan accepts an additional site only when its
 # height is a multiple of PLACE_SITE's, and 5.04 um is not one of CoreSite's 3.78 um (IFP-0054).
