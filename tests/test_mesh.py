@@ -16,11 +16,12 @@ from gilt_ramp import template as T
 
 V = Path(__file__).parent / "cases" / "gr_mesh.v"
 BITS = 12
+UTILISATION = 0.2       # as `make mesh`: global routing congests at 0.3 (Metal4, at the pin columns)
 
 
 @pytest.fixture(scope="module")
 def blk():
-    b = B.Block(V)
+    b = B.Block(V, utilisation=UTILISATION)
     b.build()
     return b
 
