@@ -254,7 +254,7 @@ drt::check_drc -output_file {rpt}
 
 # ------------------------------------------------------------------------------ picture, report
 # ------------------------------------------------------------------------------ floorplan, SDC
-DEFAULT_UTILISATION = 0.30     # cells (taps included) / core area
+DEFAULT_UTILISATION = 0.20     # cells (taps included) / core area: the compact cells route at 0.2 (0.3 congests)
 PLACE_DENSITY = 0.40           # global placement's target density (the compact cells' pin density)
 ASPECT = 2.0                   # core width / height: rows long enough for the strap groups and taps
 # The platform's VDD/VSS core ring (TopMetal1/2) needs this much around the core (ihp-sg13g2

@@ -16,7 +16,7 @@ from gilt_ramp import template as T
 
 V = Path(__file__).parent / "cases" / "gr_mesh.v"
 BITS = 12
-UTILISATION = 0.2       # as `make mesh`: global routing congests at 0.3 (Metal4, at the pin columns)
+UTILISATION = 0.2       # as `make mesh`, the default (global routing congests at 0.3 on Metal4)
 
 
 @pytest.fixture(scope="module")
