@@ -111,8 +111,8 @@ block-sim: venv
 
 mesh: venv
 	@echo "== mesh: the second test block tests/cases/gr_mesh.v through the user command, then its gate-level vs extracted streams"
-	$(VPY) -m gilt_ramp.block all --verilog tests/cases/gr_mesh.v --utilisation 0.2 --report reports/mesh.md
-	$(VPY) -m gilt_ramp.block sim --verilog tests/cases/gr_mesh.v --utilisation 0.2 --report reports/mesh.md
+	$(VPY) -m gilt_ramp.block all --verilog tests/cases/gr_mesh.v --utilisation 0.2 --density 0.28 --report reports/mesh.md
+	$(VPY) -m gilt_ramp.block sim --verilog tests/cases/gr_mesh.v --utilisation 0.2 --density 0.28 --report reports/mesh.md
 
 die: venv
 	@echo "== die: pad ring (sg13g2_io), bond pads, seal ring, gr_core (chains, block, reference designs, routing); core LVS, block LVS, pad connectivity; reports/die.md"

@@ -351,7 +351,7 @@ class Block:
     build/blocks/<name>/ (each check in a fresh folder)."""
 
     def __init__(self, verilog, name=None, sdc=None, utilisation=None, report_path=None,
-                 require_all_cells=False, description=None, aspect=ASPECT):
+                 require_all_cells=False, description=None, aspect=ASPECT, density=None):
         from . import netlist
         self.verilog = Path(verilog).resolve()
         self.netlist = netlist.read_verilog(self.verilog, top=name, known_cells=kit_cell_names())
@@ -362,9 +362,10 @@ class Block:
         if self.sdc_given and not self.sdc_given.is_file():
             raise BlockError(f"no such SDC file: {sdc}")
         self.utilisation = DEFAULT_UTILISATION if utilisation is None else float(utilisation)
-        if not 0.05 <= self.utilisation <= PLACE_DENSITY - 0.05:
-            raise BlockError(f"utilisation {self.utilisation:g} outside 0.05 .. {PLACE_DENSITY - 0.05:g} "
-                             f"(placement density {PLACE_DENSITY:g})")
+        self.density = PLACE_DENSITY if density is None else float(density)
+        if not 0.05 <= self.utilisation <= self.density - 0.05 or self.density > 0.9:
+            raise BlockError(f"utilisation {self.utilisation:g} outside 0.05 .. {self.density - 0.05:g} "
+                             f"(placement density {self.density:g})")
         self.aspect = aspect
         self.report_path = Path(report_path) if report_path else self.root() / "report.md"
         self.require_all_cells = require_all_cells
@@ -449,7 +450,7 @@ class Block:
                 "GR_EXTRA_FAST_LIB": self.extra_libs.get("ff", ""),
                 "GR_DESIGN": self.top,
                 "GR_CELLS": " ".join(CELLS),
-                "GR_PLACE_DENSITY": PLACE_DENSITY,
+                "GR_PLACE_DENSITY": self.density,
                 "GR_VERILOG": self.verilog,
                 "GR_SDC": self.sdc(),
                 "GR_DIE_AREA": " ".join(f"{v:.2f}" for v in self.floorplan["die"]),
@@ -969,14 +970,16 @@ def add_design_args(p):
     p.add_argument("--utilisation", type=float, help=f"cells / core area (default {DEFAULT_UTILISATION})")
     p.add_argument("--name", help="the top module (default: the file's only module); build/blocks/<name>")
     p.add_argument("--report", help="write the report here (default build/blocks/<name>/report.md)")
+    p.add_argument("--density", type=float, help=f"global placement's target density (default {PLACE_DENSITY})")
 
 
 def design_from(args) -> Block:
     if not args.verilog:
-        if args.sdc or args.utilisation or args.name or args.report:
-            raise BlockError("--sdc, --utilisation, --name and --report go with --verilog")
+        if args.sdc or args.utilisation or args.name or args.report or args.density:
+            raise BlockError("--sdc, --utilisation, --name, --report and --density go with --verilog")
         return gr_block()
-    return Block(args.verilog, name=args.name, sdc=args.sdc, utilisation=args.utilisation, report_path=args.report)
+    return Block(args.verilog, name=args.name, sdc=args.sdc, utilisation=args.utilisation, report_path=args.report,
+                 density=args.density)
 
 
 def main(argv=None) -> int:

@@ -16,12 +16,13 @@ from gilt_ramp import template as T
 
 V = Path(__file__).parent / "cases" / "gr_mesh.v"
 BITS = 12
-UTILISATION = 0.2       # as `make mesh`, the default (global routing congests at 0.3 on Metal4)
+UTILISATION = 0.2       # as `make mesh`, the default
+DENSITY = 0.28          # as `make mesh`: at 0.3 / 0.4 global routing congests on Metal4
 
 
 @pytest.fixture(scope="module")
 def blk():
-    b = B.Block(V, utilisation=UTILISATION)
+    b = B.Block(V, utilisation=UTILISATION, density=DENSITY)
     b.build()
     return b
 
