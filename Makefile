@@ -79,7 +79,7 @@ chain-150: venv
 	$(VPY) -m gilt_ramp.chainrun --temps 150 --jobs $(JOBS)
 
 energy: venv
-	@echo "== energy: chain, buffer and NAND2 energy per cycle at 6 ramp times (0.2 ns .. 10 us), reports/energy.md"
+	@echo "== energy: chains of 4/8/12 stages (power integrated per device inside ngspice), buffer and NAND2 at 6 ramp times (1 ns .. 1 us), wire C, static chain at the same bit rates; reports/energy.md, build/pictures/energy.png"
 	$(GR) energy --report --jobs $(JOBS)
 
 reference: venv
@@ -91,7 +91,7 @@ reference-sweep: venv
 	$(VPY) -m gilt_ramp.reference all --sweep
 
 views: cells
-	@echo "== views: views/lef/gilt_ramp.lef from the cells' GDS; views/lib/*.lib (tt, ss, ff) from ngspice on the extracted cells"
+	@echo "== views: views/lef/gilt_ramp.lef from the cells' GDS; views/lib/*.lib (typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C) from ngspice on the extracted cells"
 	$(VPY) -c "from gilt_ramp import lef; print(lef.write())"
 	$(VPY) -m gilt_ramp.liberty write --jobs $(JOBS)
 

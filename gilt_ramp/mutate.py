@@ -228,22 +228,95 @@ def chain_cut_clamp(netlist: Path, top: str, net: str = "x3") -> Path:
     raise ValueError(f"no box driving {net} in {netlist}")
 
 
-def move_lef_pin(lef_text: str, macro: str = "gr_crlbuf_p1", pin: str = "Y_N", dx_um: float = 0.5) -> str:
-    """Caught by the LEF-vs-layout check: the first RECT of one pin shifted by dx_um in x."""
+def move_lef_pin(lef_text: str, macro: str = "gr_crlbuf_p1", pin: str = "Y_N", dx_um: float = 0.5,
+                 every: bool = False, dy_um: float = 0.0) -> str:
+    """Caught by the LEF-vs-layout check: the first RECT of one pin (every RECT: every=True, caught
+    by the routing-grid check too when shifted by half a track pitch) shifted by dx_um in x (and dy_um in y)."""
     out, in_macro, in_pin, done = [], False, False, False
     for line in lef_text.splitlines():
         t = line.split()
-        if t[:2] == ["MACRO", macro]:
-            in_macro = True
+        if t[:1] == ["MACRO"]:
+            in_macro = t[1] == macro
         elif in_macro and t[:2] == ["PIN", pin]:
             in_pin = True
-        elif in_pin and t and t[0] == "RECT" and not done:
+        elif in_pin and t[:1] == ["END"] and len(t) > 1:
+            in_pin = False
+        elif in_pin and t and t[0] == "RECT" and (every or not done):
             x1, y1, x2, y2 = (float(v) for v in t[1:5])
-            line = line[:line.index("RECT")] + f"RECT {x1 + dx_um:.3f} {y1:.3f} {x2 + dx_um:.3f} {y2:.3f} ;"
+            line = line[:line.index("RECT")] + f"RECT {x1 + dx_um:.3f} {y1 + dy_um:.3f} {x2 + dx_um:.3f} {y2 + dy_um:.3f} ;"
             done = True
         out.append(line)
     if not done:
         raise ValueError(f"no pin {macro}.{pin} in the LEF")
+    return "\n".join(out) + "\n"
+
+
+def lef_pin_between_tracks(lef_text: str, macro: str = "gr_crlbuf_p1", pin: str = "A_N", tracks=None) -> str:
+    """Caught by the routing-grid check (lef.grid_report): every RECT of one pin replaced by a
+    0.1 um square that lies between two tracks in both directions (a quarter pitch past a track)."""
+    from . import lef
+    tracks = tracks or lef.tech_tracks()
+    px = min(p for d, p, _ in tracks.values() if d == "VERTICAL")
+    py = min(p for d, p, _ in tracks.values() if d == "HORIZONTAL")
+    out, in_macro, in_pin, done = [], False, False, False
+    for line in lef_text.splitlines():
+        t = line.split()
+        if t[:1] == ["MACRO"]:
+            in_macro = t[1] == macro
+        elif in_macro and t[:2] == ["PIN", pin]:
+            in_pin = True
+        elif in_pin and t[:1] == ["END"] and len(t) > 1:
+            in_pin = False
+        elif in_pin and t[:1] == ["RECT"]:
+            x1, y1 = (float(v) for v in t[1:3])
+            x = (x1 // px) * px + px / 4
+            y = (y1 // py) * py + py / 4
+            line = line[:line.index("RECT")] + f"RECT {x:.3f} {y:.3f} {x + 0.1:.3f} {y + 0.1:.3f} ;"
+            done = True
+        out.append(line)
+    if not done:
+        raise ValueError(f"no pin {macro}.{pin} in the LEF")
+    return "\n".join(out) + "\n"
+
+
+def remove_lef_cut(lef_text: str, macro: str = "gr_crlbuf_p3", layer: str = "Via3", k: int = 0) -> str:
+    """Caught by the LEF-vs-layout check: the k-th RECT on one cut layer of one macro (pin port or
+    OBS) deleted, as when a router is not told about a cell's via (issue 15)."""
+    out, in_macro, on_layer, seen, done = [], False, False, 0, False
+    for line in lef_text.splitlines():
+        t = line.split()
+        if t[:1] == ["MACRO"]:
+            in_macro = t[1] == macro
+        elif in_macro and t[:1] == ["LAYER"]:
+            on_layer = t[1] == layer
+        elif in_macro and t[:1] in (["END"], ["PIN"], ["OBS"]):
+            on_layer = False
+        elif in_macro and on_layer and t[:1] == ["RECT"] and not done:
+            if seen == k:
+                done = True
+                continue
+            seen += 1
+        out.append(line)
+    if not done:
+        raise ValueError(f"no {layer} shape {k} in {macro} in the LEF")
+    return "\n".join(out) + "\n"
+
+
+def liberty_drop_function(lib_text: str, cell: str = "gr_crlbuf_p1", pin: str = "Y_N") -> str:
+    """Caught by yosys read_liberty (no -lib): one output's function line deleted."""
+    out, in_cell, in_pin, done = [], False, False, False
+    for line in lib_text.splitlines():
+        s = line.strip()
+        if s.startswith("cell ("):
+            in_cell = s == f"cell ({cell}) {{"
+        elif in_cell and s.startswith("pin ("):
+            in_pin = s == f"pin ({pin}) {{"
+        elif in_cell and in_pin and s.startswith("function :") and not done:
+            done = True
+            continue
+        out.append(line)
+    if not done:
+        raise ValueError(f"no function on {cell}.{pin}")
     return "\n".join(out) + "\n"
 
 
@@ -320,4 +393,29 @@ def block_swap_port_wires(netlist: Path, top: str, a: str, b: str) -> Path:
     ports[i], ports[j] = ports[j], ports[i]
     out = netlist.with_name(netlist.stem + f"__swap_{a}_{b}.spice")
     out.write_text(text[:m.start()] + f".subckt {top} " + " ".join(ports) + text[m.end():])
+    return out
+
+
+def energy_unsensed_class(instrumented: str, cls: str = "set_p") -> str:
+    """Damaged energy bench: the power sensors of one device class (e.g. every SET PMOS) left out
+    of their integrators (the integrator reads 0), so those devices' energy is not counted. Caught
+    by the energy balance (device total vs source total, energy.BALANCE_TOL_J)."""
+    pat = re.compile(rf"^(Bacc_{re.escape(cls)} 0 acc_{re.escape(cls)} I=)\{{.*\}}$", re.M)
+    out, n = pat.subn(r"\g<1>{0}", instrumented)
+    if not n:
+        raise ValueError(f"no integrator of class {cls} in the instrumented netlist")
+    return out
+
+
+def chain_extra_wire_cap(netlist: Path, top: str, net: str = "x4_n", farad: float = 5e-15) -> Path:
+    """Damaged chain: one more capacitor of <farad> from <net> to VSS at the chain's top level
+    (as a longer route would add). Caught by the wire-C bound (energy.CI_BOUNDS)."""
+    text = netlist.read_text()
+    m = re.search(rf"^\.subckt {re.escape(top)} .*?^\.ends$", text, flags=re.M | re.S)
+    if not m:
+        raise ValueError(f"no subckt {top} in {netlist}")
+    body = m.group(0)
+    body = body[:-len(".ends")] + f"Cdamage {net} VSS {farad * 1e15:g}f\n.ends"
+    out = netlist.with_name(netlist.stem + "__extra_cap.spice")
+    out.write_text(text[:m.start()] + body + text[m.end():])
     return out

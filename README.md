@@ -24,12 +24,12 @@ Other targets (all run independent jobs in parallel, `JOBS=n`, and print each st
 |---|---|
 | `make drc`, `make lvs` | the kit's DRC / both LVS tools on every cell, alone |
 | `make report`, `make docs` | rewrite `reports/cells.md`; rewrite `docs/template.md` from the template module |
-| `make views` | rewrite `views/lef/gilt_ramp.lef` from the cells' GDS and `views/lib/gilt_ramp_{tt_1p20V_27C,ss_1p20V_125C,ff_1p20V_m40C}.lib` from ngspice on the extracted cells (model: `docs/liberty.md`) |
+| `make views` | rewrite `views/lef/gilt_ramp.lef` from the cells' GDS (every metal and Via1..Via4 shape as pin port or OBS, antenna areas, CORE WELLTAP/SPACER) and `views/lib/gilt_ramp_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib` from ngspice on the extracted cells, at the kit's own corners (tt 1.20 V 25 C, ss 1.08 V 125 C, ff 1.32 V -40 C, phases at the corner's voltage; model: `docs/liberty.md`) |
 | `make sta` | OpenSTA on the 8-stage chain with the four phases as clocks, at every Liberty corner, and with phases spaced too closely (`reports/sta.md`) |
 | `make pex` | Magic C extraction of every cell (build/pex) |
 | `make sim` | extracted cells vs Verilog, tt and ss at -40/27/125 C, `reports/sim.md`; `make sim-150` at 150 C |
 | `make chain` | the 8-stage CRL shift register: DRC, LVS, every stream at -40/27/125 C, `reports/chain.md`; `make chain-150` |
-| `make energy` | energy per cycle vs ramp time (0.2 ns .. 10 us) of the chain, buffer and NAND2, the (RC/T)CV^2 estimate and the static register chain, plot in build/pictures/energy.png, `reports/energy.md` |
+| `make energy` | energy of the chain (4, 8, 12 stages; power integrated per device inside ngspice, mid-chain stage, fit over lengths, end cost, circulating phase energy), buffer and NAND2 vs ramp time (1 ns .. 1 us), the (RC/T)CV^2 estimate with each wire's extracted C, and the static register chain at the same bit rates; issue-13 figures in `reports/energy.md`, plot in build/pictures/energy.png |
 | `make reference` | static ring oscillator and register chain from sg13g2_stdcell (ORFS from `$FLOW_HOME`, kit DRC/LVS, Magic C, ngspice), `reports/reference.md`; `make reference-sweep` for tt/ss x -40/27/125 C |
 | `make block` | `gr_block` (flow/block): a CRL datapath using every cell, placed and routed by ORFS on `GiltRampSite` rows, phases on TopMetal1 straps with one TopVia1 onto each row's Metal5 track; kit DRC and LVS, `reports/block.md`, `build/pictures/gr_block.png` |
 | `make block BLOCK=FILE.v [SDC=F] [UTIL=U] [NAME=N]` | a user's CRL block (four-wire Verilog) through the same flow: `gilt-ramp block --verilog FILE [--sdc F] [--utilisation U] [--name N]`. The netlist is checked first (unknown or non-CRL cell, a signal missing one of its four wires, a phase variant out of pipeline order, a RESET not one stage later: one line, exit 2, before ORFS); die and core derived on the site grid (`block.floorplan`), SDC written with the phase clocks and their transition (`block.write_sdc`), ORFS with taps, fill and phase straps, kit DRC, LVS against a netlist written from the Verilog and the cells' schematics, the structure check and a report, all under `build/blocks/<name>/` |
@@ -57,14 +57,14 @@ Other targets (all run independent jobs in parallel, `JOBS=n`, and print each st
     gilt-ramp pex CELL|all           # Magic-extracted netlist for simulation
     gilt-ramp sim CELL --corner tt|ss|ff|sf|fs --temp T [--ramp NS]   # extracted cell vs its Verilog model
     gilt-ramp chain --bits FILE [--corner C --temp T --stages N --ramp NS --plot]
-    gilt-ramp energy [--coarse | --ramps NS ...] [--report]
-    gilt-ramp block --verilog FILE [--sdc FILE] [--utilisation U] [--name N] [--check-only]   # a user's block
+    gilt-ramp energy [--coarse | --ramps NS ...] [--lengths N N N] [--static all|best|none] [--report]
+    gilt-ramp block --verilog FILE [--sdc FILE] [--utilisation U] [--density D] [--name N] [--check-only]   # a user's block
 
     python -m gilt_ramp.netlist write|check DESC.py ...   # four-wire Verilog (DESC.v) from a signal-level description
 
-    python -m gilt_ramp.liberty write [--corners tt ss ff] [--jobs N] [--out-dir D]   # characterise, write Liberty
+    python -m gilt_ramp.liberty write [--corners typ slow fast] [--jobs N] [--out-dir D [--cells ..]]   # characterise, write Liberty
     python -m gilt_ramp.liberty recheck [--corners ..] [--cells ..] [--lib-dir D]      # one arc a cell re-simulated
-    python -m gilt_ramp.sta [--stages N --ramp NS --spacing NS --corner C] [--report]  # OpenSTA on the chain
+    python -m gilt_ramp.sta [--stages N --ramp NS --spacing NS --corner typ|slow|fast] [--report]  # OpenSTA on the chain
 
 `drc`, `lvs`, `xor` and `template` take `--gds FILE` to check another file (e.g. a damaged copy).
 An unknown cell, corner or temperature, or a malformed bit-stream file, is one clear error (exit 2)
@@ -143,7 +143,8 @@ rails are tied to (see `docs/template.md`). Every CRL cell carries its own ties 
     gilt_ramp/liberty.py         Liberty from the bench's measurements; the arc re-simulation check
     gilt_ramp/sta.py             OpenSTA on the chain (netlist from chain.py's topology), phases as clocks
     views/lef/gilt_ramp.lef      committed; `make clean && make` reproduces it byte for byte
-    views/lib/*.lib              committed, likewise (tt 27 C, ss 125 C, ff -40 C, all at 1.2 V)
+    views/lib/*.lib              committed, likewise; the kit's corners typ_1p20V_25C, slow_1p08V_125C,
+                                 fast_1p32V_m40C (as sg13g2_stdcell), phases at the corner's voltage
     docs/liberty.md              what each Liberty table means on a ramped supply, and what it cannot say
     docs/template.md             generated from template.py, checked in CI
     reports/cells.md             one row a cell (make report)
