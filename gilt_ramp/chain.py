@@ -46,6 +46,7 @@ class Box:
     set_in: str
     reset_in: str
     out: str
+    pins: dict = None        # {cell pin: chain net wire}
 
 
 END = "sink"     # the end of the pipeline: "sink" (gr_crlsink, issue 13) or "self" (paper fig. 4)
@@ -56,34 +57,39 @@ def variant_s(n):
     return (n + 1) % 4 + 1
 
 
-def topology(n: int, end: str = None):
-    """The chain's boxes in row order. end="sink": I_N resets from a sink box S (gr_crlsink, SET
-    network and clears, no RESET inputs) whose SET input is y_N and whose output is z; end="self":
-    I_N resets itself from y_N (fig. 4)."""
+def pipeline(n: int, end: str = None):
+    """The chain as a signal-level description (gilt_ramp/netlist.py): x_j = buf(x_{j-1}) on
+    F_j; the helper adds each inverse I_j (output y_j) and the end of the pipeline: end="sink":
+    I_N resets from a sink box S (gr_crlsink, SET network and clears, no RESET inputs) whose SET
+    input is y_N and whose output is z; end="self": I_N resets itself from y_N (fig. 4)."""
+    from . import netlist
     end = end or END
     if n < 1:
         raise ValueError("a chain needs at least one stage")
-    if end not in ("sink", "self"):
+    ends = {"sink": netlist.SinkEnd(inst=lambda b: "S", out=lambda b: "z"), "self": netlist.SelfResetEnd()}
+    if end not in ends:
         raise ValueError(f"unknown chain end '{end}' (sink or self)")
-    boxes = []
+    p = netlist.Pipeline(f"gr_chain{n}", end=ends[end], shadow_name=lambda out: "y" + out[1:],
+                         inverse_name=lambda inst: "I" + inst[1:])
+    x = p.input("x0")
     for j in range(1, n + 1):
-        boxes.append(Box(f"F{j}", f"gr_crlbuf_p{variant_f(j)}", f"x{j - 1}", f"y{j}", f"x{j}"))
-        last = f"z" if end == "sink" else f"y{n}"
-        boxes.append(Box(f"I{j}", f"gr_crlbuf_p{variant_i(j)}", f"x{j}", f"y{j + 1}" if j < n else last, f"y{j}"))
-    if end == "sink":
-        boxes.append(Box("S", f"gr_crlsink_p{variant_s(n)}", f"y{n}", None, "z"))
+        x = p.buf(x, f"x{j}", inst=f"F{j}")
+    p.output(x)
+    return p
+
+
+def topology(n: int, end: str = None):
+    """The chain's boxes in row order (F1 I1 F2 I2 .. FN IN, then the sink S if any)."""
+    boxes = []
+    for b in pipeline(n, end).expand().boxes:
+        boxes.append(Box(b.inst, b.cell, b.set_in[0].sig, b.reset_in[0].sig if b.reset_in else None, b.out,
+                         b.pin_map()))
     return boxes
 
 
 def pin_map(box: Box):
     """{cell pin: chain net wire} for one box."""
-    m = {}
-    for w, (yo, a, ra) in WIRES.items():
-        m[yo] = f"{box.out}_{w}"
-        m[a] = f"{box.set_in}_{w}"
-        if box.reset_in is not None:
-            m[ra] = f"{box.reset_in}_{w}"
-    return m
+    return dict(box.pins)
 
 
 def ports(n):
@@ -98,8 +104,8 @@ def schematic(n: int, path=None):
     path = path or build_dir("chain") / f"{name}.cdl"
     fams = sorted({cells.family(b.cell): b.cell for b in topology(n)}.values())
     lines = [f"* {name}: CRL shift register, {n} stages (gilt_ramp/chain.py topology)"]
-    for f in fams:
-        lines.append(f".INCLUDE {cells.schematic(f)}")
+    for f in fams:      # inlined: KLayout's reader splits an .INCLUDE path at a '-' (e.g. /work/wt-h15b)
+        lines += [f"* ---- {cells.schematic(f).name} (hand-written)", cells.schematic(f).read_text().rstrip()]
     pins = ports(n) + list(T.PHASES) + ["VDD", "VSS"]
     lines.append(f".SUBCKT {name} {' '.join(pins)}")
     from .sim import ports_in
@@ -112,11 +118,15 @@ def schematic(n: int, path=None):
     return path
 
 
-def verilog(n: int, path=None):
+def verilog(n: int, path=None, gate_level=False):
     """The chain as a structural Verilog netlist for STA, written from the same topology (no VDD/VSS:
-    the Liberty cells have no power pins)."""
+    the Liberty cells have no power pins). gate_level: the helper's netlist (phases first), for the
+    gate-level simulation with the cells' models."""
     name = f"gr_chain{n}"
     path = path or build_dir("chain") / f"{name}.v"
+    if gate_level:
+        pipeline(n).expand().verilog(path)
+        return path
     io = ports(n) + list(T.PHASES)
     nets = sorted({w for b in topology(n) for w in pin_map(b).values()} - set(io))
     lines = [f"// {name}: CRL shift register, {n} stages (gilt_ramp/chain.py topology)",

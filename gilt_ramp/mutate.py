@@ -452,6 +452,25 @@ def antenna_plate(gds: Path, topcell: str, pins=None, plate_um=(4.0, 100.0)) -> 
     raise ValueError(f"{topcell}: no gate-input pin of {pins} can take an antenna plate")
 
 
+def block_swap_port_wires(netlist: Path, top: str, a: str, b: str) -> Path:
+    """Damaged routed block: two of the top subckt's port wires exchanged in its header (e.g. an
+    input's n wire and its complement's), i.e. the block wired to the wrong pins. Caught by the
+    block's gate-level vs extracted stream check."""
+    import re
+    text = netlist.read_text()
+    m = re.search(rf"^\.subckt\s+{re.escape(top)}\s+([^\n]*(?:\n\+[^\n]*)*)", text, re.M | re.I)
+    if not m:
+        raise ValueError(f"no subckt {top} in {netlist}")
+    ports = m.group(1).replace("\n+", " ").split()
+    if a not in ports or b not in ports:
+        raise ValueError(f"{top} has no ports {a}, {b}")
+    i, j = ports.index(a), ports.index(b)
+    ports[i], ports[j] = ports[j], ports[i]
+    out = netlist.with_name(netlist.stem + f"__swap_{a}_{b}.spice")
+    out.write_text(text[:m.start()] + f".subckt {top} " + " ".join(ports) + text[m.end():])
+    return out
+
+
 def energy_unsensed_class(instrumented: str, cls: str = "set_p") -> str:
     """Damaged energy bench: the power sensors of one device class (e.g. every SET PMOS) left out
     of their integrators (the integrator reads 0), so those devices' energy is not counted. Caught
