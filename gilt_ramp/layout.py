@@ -48,6 +48,7 @@ RAIL_PAD = u(0.36)                    # half-length of the Metal2..Metal4 pads o
 
 
 M1_MIN_AREA = 0.09e6                  # M1.d, dbu^2
+DEBUG = False
 
 
 def _stub_span(y_from, ty, width, attached=0):
@@ -89,6 +90,15 @@ class RailStrap:
 
 
 @dataclass
+class Jumper:
+    """A bare Metal1 strap from the bottom channel's track to the top channel's, joining one net's
+    buses in the channels named in `channels` (any of "bottom", "middle", "top"): a signal whose
+    n wire and p wire are the same static net (the input cell) reaches both gate channels."""
+    net: str
+    channels: tuple = ("bottom", "middle", "top")
+
+
+@dataclass
 class Terminal:
     net: str
     x: int                    # centre x of the via column
@@ -125,6 +135,7 @@ class RowCell:
         self.n_cols = 0
         self.buses = []          # (pin net, x_lo, x_hi, track y) of every pin's Metal2 bus
         self.routes = []         # (net, [terminal x], track y) of every Metal2 bus, inner nodes too
+        self.buses3 = []         # (pin net, x_lo, x_hi, track y) of a pin's Metal3 bus (overflow routing)
 
     # ---------------------------------------------------------------- drawing primitives
     def layer(self, lname):
@@ -178,6 +189,8 @@ class RowCell:
             self._pass_gate(col)
         elif isinstance(col, RailStrap):
             self._rail_strap(col)
+        elif isinstance(col, Jumper):
+            self._jumper(col)
         else:
             self._clamp(col)
 
@@ -189,6 +202,13 @@ class RowCell:
         dp = u(T.PMOS_ACTIVE_TOP) - pdev.active.top
         strap = self.box("Metal1", xc - w // 2, ndev.strips[0].bottom + dn, xc + w // 2, pdev.strips[0].top + dp)
         self.terms["middle"].append(Terminal(r.net, xc, lo=strap.bottom, hi=strap.top, col=self.n_cols))
+
+    def _jumper(self, j: Jumper):
+        xc = self._advance(STUB_W // 2)
+        strap = self.box("Metal1", xc - STUB_W // 2, u(T.BOTTOM_CHANNEL_Y) - LAND,
+                         xc + STUB_W // 2, u(T.TOP_CHANNEL_Y) + LAND)
+        for ch in j.channels:
+            self.terms[ch].append(Terminal(j.net, xc, lo=strap.bottom, hi=strap.top, col=self.n_cols))
 
     def _pass_gate(self, g: PassGate):
         f = g.fingers
@@ -299,22 +319,117 @@ class RowCell:
         def extent(ts):
             lo = min(t.x - (RAIL_PAD if t.rail else LAND) for t in ts)
             hi = max(t.x + (RAIL_PAD if t.rail else LAND) for t in ts)
+            if hi - lo < 2 * RAIL_PAD:        # a one-terminal bus: Metal2 minimum area (M2.d)
+                lo, hi = (lo + hi) // 2 - RAIL_PAD, (lo + hi) // 2 + RAIL_PAD
             return lo, hi
         # rail pads have one possible track: place them first, then left-edge for the rest
         order = sorted(by_net, key=lambda n: (not any(t.rail for t in by_net[n]), extent(by_net[n])[0]))
-        used = {i: [] for i in range(len(tracks))}      # track -> [(lo, hi)]
-        assign = {}
-        for net in order:
-            lo, hi = extent(by_net[net])
-            for i, ty in enumerate(tracks):
-                if any(t.tracks and not t.tracks(ty) for t in by_net[net]):
-                    continue
-                if all(hi + M2S <= a or lo >= b + M2S for a, b in used[i]):
-                    used[i].append((lo, hi))
-                    assign[net] = i
+        free = lambda occ, lo, hi: all(hi + M2S <= a or lo >= b + M2S for a, b in occ)
+
+        def m3_free(boxes, b):
+            return all(b.left >= o.right + M2S or b.right + M2S <= o.left or b.bottom >= o.top + M2S
+                       or b.top + M2S <= o.bottom for o in boxes)
+
+        def attempt(on_m3):
+            """Left-edge on Metal2 (rail nets first, then every other net not in on_m3). The nets in
+            on_m3 (middle channel only) then run on Metal3 over a track: at each terminal a Via1 +
+            Metal2 landing (RAIL_PAD long: the Metal2 minimum area) + Via2 on the nearest track
+            whose Metal2 is free there, joined to the Metal3 bus by a vertical Metal3 jog.
+            Returns ((Metal2 assignment, Metal3 routes), None) or (None, failing net)."""
+            used = {i: [] for i in range(len(tracks))}      # track -> [(lo, hi)] of Metal2
+            m3 = []                                          # Metal3 boxes (rail stacks, buses, jogs)
+            assign, assign3 = {}, {}
+            m2 = [n for n in order if n not in on_m3]
+            for net in m2:
+                ts = by_net[net]
+                if True:
+                    lo, hi = extent(ts)
+                    for i, ty in enumerate(tracks):
+                        if any(t.tracks and not t.tracks(ty) for t in ts):
+                            continue
+                        if free(used[i], lo, hi):
+                            used[i].append((lo, hi))
+                            m3 += [db.Box(t.x - RAIL_PAD, ty - M2W // 2, t.x + RAIL_PAD, ty + M2W // 2)
+                                   for t in ts if t.rail]
+                            assign[net] = i
+                            break
+                    else:
+                        return None, net
+            # Metal3 nets: depth-first over their bus tracks (each net's landings greedy, nearest track)
+            nets3 = [n for n in order if n in on_m3]
+
+            def options(net, used, m3):
+                ts = by_net[net]
+                lo, hi = min(t.x for t in ts) - RAIL_PAD, max(t.x for t in ts) + RAIL_PAD
+                for i, ty in enumerate(tracks):
+                    bus = db.Box(lo, ty - M2W // 2, hi, ty + M2W // 2)
+                    if not m3_free(m3, bus):
+                        continue
+                    # leave room on this track for the Metal3 access pad of every pin bus under it
+                    room = 2 * RAIL_PAD + 2 * M2S
+                    if any(n in pin_nets and ai == i and not (extent(by_net[n])[0] + room <= lo
+                                                              or extent(by_net[n])[1] - room >= hi)
+                           for n, ai in assign.items()):
+                        continue
+                    lands, shapes = [], [bus]
+                    for t in ts:
+                        for j in sorted(range(len(tracks)), key=lambda j: abs(j - i)):
+                            tj = tracks[j]
+                            if t.tracks and not t.tracks(tj):
+                                continue
+                            if not free(used[j], t.x - RAIL_PAD, t.x + RAIL_PAD):
+                                continue
+                            if any(j == j2 and abs(t.x - x2) < 2 * RAIL_PAD + M2S for x2, j2 in lands):
+                                continue
+                            jog = db.Box(t.x - M2W // 2, min(ty, tj) - LAND, t.x + M2W // 2, max(ty, tj) + LAND)
+                            if j != i and not m3_free(m3, jog):
+                                continue
+                            lands.append((t.x, j))
+                            if j != i:
+                                shapes.append(jog)
+                            break
+                        else:
+                            break
+                    else:
+                        yield i, lands, shapes
+
+            def place(k, used, m3):
+                if k == len(nets3):
+                    return {}
+                for i, lands, shapes in options(nets3[k], used, m3):
+                    u2 = {j: list(v) for j, v in used.items()}
+                    for x, j in lands:
+                        u2[j].append((x - RAIL_PAD, x + RAIL_PAD))
+                    rest = place(k + 1, u2, m3 + shapes)
+                    if rest is not None:
+                        rest[nets3[k]] = (i, lands, shapes)
+                        return rest
+                return None
+
+            placed = place(0, used, m3)
+            if placed is None:
+                return None, nets3[0] if nets3 else None
+            assign3.update(placed)
+            return (assign, assign3), None
+
+        res, failed = attempt(set())
+        if res is None and channel == "middle":
+            # some nets (not the rails) go to Metal3: the smallest sets first, wider nets first
+            import itertools
+            cand = sorted((n for n in by_net if not any(t.rail for t in by_net[n])),
+                          key=lambda n: -(extent(by_net[n])[1] - extent(by_net[n])[0]))
+            for k in range(1, min(len(cand), 5) + 1):
+                for sub in itertools.combinations(cand, k):
+                    res, _f = attempt(set(sub))
+                    if res is not None:
+                        break
+                if DEBUG:
+                    print('k', k, 'ok' if res else 'fail')
+                if res is not None:
                     break
-            else:
-                raise ChannelOverflow(f"{self.name}: no free {channel} track for net {net}")
+        if res is None:
+            raise ChannelOverflow(f"{self.name}: no free {channel} track for net {failed}")
+        assign, assign3 = res
         for net, i in assign.items():
             ty = tracks[i]
             ts = by_net[net]
@@ -325,14 +440,32 @@ class RowCell:
                 self.via1(t.x, ty)
                 if t.rail:
                     self.rail_stack(t.x, ty)
-                if t.lo is not None:
-                    continue
-                x1, x2 = t.stub_x
-                y1, y2 = _stub_span(t.stub_from, ty, x2 - x1, t.attached)
-                self.box("Metal1", x1, y1, x2, y2)
+                self._stub(t, ty)
             if net in pin_nets:
                 self._pin_for(net, ts, ty)
                 self.buses.append((net, lo, hi, ty))
+        for net, (i, lands, shapes) in assign3.items():
+            ty = tracks[i]
+            ts = by_net[net]
+            for sh in shapes:
+                self.box("Metal3", sh.left, sh.bottom, sh.right, sh.top)
+            self.routes.append((net, sorted(t.x for t in ts), ty))
+            for t, (x, j) in zip(ts, lands):
+                tj = tracks[j]
+                self.via1(t.x, tj)
+                self.box("Metal2", t.x - RAIL_PAD, tj - M2W // 2, t.x + RAIL_PAD, tj + M2W // 2)
+                self.box("Via2", t.x - HV, tj - HV, t.x + HV, tj + HV)
+                self._stub(t, tj)
+            if net in pin_nets:
+                self._pin_for(net, ts, tracks[lands[0][1]])
+                self.buses3.append((net, shapes[0].left, shapes[0].right, ty))
+
+    def _stub(self, t, ty):
+        if t.lo is not None:
+            return
+        x1, x2 = t.stub_x
+        y1, y2 = _stub_span(t.stub_from, ty, x2 - x1, t.attached)
+        self.box("Metal1", x1, y1, x2, y2)
 
     def _access_pads(self):
         """Each signal pin is brought out as a Metal4 riser: Via2 on its Metal2 bus, a Metal3 pad,
@@ -344,8 +477,12 @@ class RowCell:
         step, edge = u(0.05), u(0.105)
         s3, s4 = u(T.RULES["M3.b"]) - 1, u(T.RULES["M3.b"]) - 1
         self.risers = []
-        for net, lo, hi, ty in sorted(self.buses, key=lambda b: (b[3], b[1])):
-            down = net.endswith("_N")
+        for net, lo, hi, ty in sorted(self.buses, key=lambda b: (b[3], b[1])) + sorted(self.buses3, key=lambda b: (b[3], b[1])):
+            if any(n == net for n, _ in self.risers):     # a net joined inside the cell (Jumper): one riser
+                continue
+            on_m3 = (net, lo, hi, ty) in self.buses3
+            # n wires down, p wires up; a static net (interface cells) towards the nearer edge
+            down = net.endswith("_N") or (not net.endswith("_P") and ty < self.H // 2)
             mid = (lo + hi) // 2 // 5 * 5
             for k in range(0, (hi - lo) // 2 // step + 1):
                 done = False
@@ -359,6 +496,15 @@ class RowCell:
                                          self.H - edge))
                     if pad.left < edge or pad.right > self.W - edge:
                         continue
+                    if on_m3:          # the Metal3 bus is the pad: Via3 on it, the riser up or down
+                        if not (m4 & db.Region(riser.enlarged(s4, s4))).is_empty():
+                            continue
+                        self.box("Via3", x - HV, ty - HV, x + HV, ty + HV)
+                        m4.insert(self.box("Metal4", riser.left, riser.bottom, riser.right, riser.top))
+                        self.label("Metal3", net, db.Box(max(pad.left, lo), pad.bottom, min(pad.right, hi), pad.top))
+                        self.risers.append((net, riser))
+                        done = True
+                        break
                     if not (m3 & db.Region(pad.enlarged(s3, s3))).is_empty():
                         continue
                     if not (m4 & db.Region(riser.enlarged(s4, s4))).is_empty():

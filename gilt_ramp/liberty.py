@@ -81,7 +81,13 @@ def slew_of_ramp(t_ramp):
 
 
 def crl_cells():
-    return [n for n in sorted(cells.CELLS) if cells.family(n) not in ("tap", "fill")]
+    return [n for n in liberty_cells() if cells.family(n) not in ("tap", "fill")]
+
+
+def liberty_cells():
+    """The cells with Liberty views: the pipelined CRL cells and tap/fill. The retractile-cascade
+    cells (issue 17) have none yet: a cascade is timed by its clock pairs, not by arcs."""
+    return [n for n in sorted(cells.CELLS) if cells.family(n) not in cells.RETRACTILE]
 
 
 def check_corner(key):
@@ -299,7 +305,7 @@ def characterise(name, corner: Corner, jobs=None, pool=None, netlist: Path = Non
 
 
 def characterise_corner(corner: Corner, jobs=None, names=None):
-    names = names or sorted(cells.CELLS)
+    names = names or liberty_cells()
     jobs = jobs or os.cpu_count() or 2
     t0 = time.time()
     nets = {n: pex_netlist(n) for n in names}      # extraction once a cell, before the parallel runs

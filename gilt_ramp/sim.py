@@ -126,10 +126,38 @@ class Timing:
         return self.t_ramp + self.t_hold
 
 
+SIGNALS = {"crl_buf": ["A"], "crl_inv": ["A"], "crl_nand2": ["A", "B"],
+           "rbuf": ["A"], "rxor2": ["A", "B"], "rmaj3": ["A", "B", "C"], "rin": ["IN"], "rout": ["A"]}
+LOGIC = set(SIGNALS)
+
+
 def signal_names(name):
+    return SIGNALS[cells.family(name)]
+
+
+def retractile(name):
+    return cells.family(name) in cells.RETRACTILE
+
+
+def rails_of(name):
+    """(top rail, bottom rail) of a cell's clock pair, or (None, None) for a static cell."""
+    v = cells.CELLS[name][1]
+    return T.PHASE_PAIRS[v] if name not in cells.STATIC else (None, None)
+
+
+def outputs_of(name):
+    return ["Q", "QB"] if cells.family(name) == "rout" else OUTPUTS
+
+
+def input_wires(name, sig, value, idle=False):
+    """Driven levels of one input signal: four wires; the input cell's static IN (held, never idle);
+    the output cell's two n wires."""
     fam = cells.family(name)
-    ins = ["A"] if fam in ("crl_buf", "crl_inv") else ["A", "B"]
-    return ins
+    if fam == "rin":
+        return {"IN": value}
+    if fam == "rout":
+        return {f"{sig}_N": 0, f"{sig}B_N": 0} if idle else {f"{sig}_N": value, f"{sig}B_N": 1 - value}
+    return wires(sig, value, idle)
 
 
 def wires(sig, value, idle=False):
@@ -139,8 +167,43 @@ def wires(sig, value, idle=False):
     return {f"{sig}_N": value, f"{sig}_P": 1 - value, f"{sig}B_N": 1 - value, f"{sig}B_P": value}
 
 
+def steps_for_retractile(name, vectors):
+    """Retractile cells (SET network only; interface cells): five steps a vector:
+      0 rest      inputs idle (static IN already at its value), rails at rest
+      1 in        inputs valid
+      2 up        the cell's top rail ramps up, bottom down        -> sample "S"
+      3 down      rails return to rest, inputs still valid          -> sample "R" (outputs retracted;
+                  the output cell holds its latched value)
+      4 in-idle   inputs idle
+    """
+    top, bot = rails_of(name)
+    sigs = signal_names(name)
+    steps, samples = [], []
+    def state(vec, valid, up):
+        d = {}
+        for s_, v in zip(sigs, vec):
+            d.update(input_wires(name, s_, v, idle=not valid))
+        for ph in T.PHASES:
+            d[ph] = 1 if ph.endswith("B") else 0
+        if top:
+            d[top], d[bot] = (1, 0) if up else (0, 1)
+        return d
+    for vec in vectors:
+        seq = [state(vec, False, False), state(vec, True, False), state(vec, True, True),
+               state(vec, True, False), state(vec, False, False)]
+        for k, st in enumerate(seq):
+            steps.append(st)
+            if k == 2:
+                samples.append(("S", vec, len(steps) - 1))
+            if k == 3:
+                samples.append(("R", vec, len(steps) - 1))
+    return steps, samples
+
+
 def steps_for(name, vectors):
     """Digital level of every driven pin at the end of each step, and the sample points."""
+    if retractile(name):
+        return steps_for_retractile(name, vectors)
     top, bot = T.PHASE_PAIRS[int(name[-1])]
     others = [p for p in T.PHASES if p not in (top, bot)]
     sigs = signal_names(name)
@@ -184,6 +247,7 @@ def bench(name, netlist: Path, corner, temp, tm: Timing, vectors, folder: Path):
     pins = subckt_pins(netlist, name)
     steps, samples = steps_for(name, vectors)
     driven = sorted(steps[0])
+    outs = outputs_of(name)
     lines = [f"* gilt-ramp cell bench: {name}, {corner}, {temp} C",
              f".lib {pdk_root() / 'libs.tech/ngspice/models/cornerMOSlv.lib'} {CORNERS[corner]}",
              f".include {netlist}", f".temp {temp}",
@@ -192,26 +256,39 @@ def bench(name, netlist: Path, corner, temp, tm: Timing, vectors, folder: Path):
     for pin in driven:
         lines.append(f"V{pin} {pin} 0 {pwl([s[pin] for s in steps], tm)}")
     lines.append(f"Xdut {' '.join(pins)} {name}")
-    # load: a second cell whose SET inputs are the DUT's outputs, its rails and RESET inputs at rest
-    top, bot = T.PHASE_PAIRS[int(name[-1])]
-    ld = {}
-    sigs = signal_names(name)
-    for k, s in enumerate(sigs):
-        src = "Y" if k == 0 else "YB"   # A <- Y (true), B <- YB: every output loads one gate pair
-        for suffix in ("_N", "_P"):
-            ld[f"{s}{suffix}"] = f"{src}{suffix}"
-            ld[f"{s}B{suffix}"] = f"{'YB' if src == 'Y' else 'Y'}{suffix}"
-        ld.update({f"R{s}_N": "VSS", f"R{s}_P": "VDD", f"R{s}B_N": "VSS", f"R{s}B_P": "VDD"})
-    others = [p for p in T.PHASES if p not in (top, bot)]
-    ld[top], ld[bot], ld[others[0]], ld[others[1]] = "VSS", "VDD", "VSS", "VDD"
-    ld.update({"VDD": "VDD", "VSS": "VSS"})
-    for o in OUTPUTS:
-        ld[o] = f"load_{o}"
-    lines.append(f"Xload {' '.join(ld.get(p, 'load_' + p) for p in pins)} {name}")
+    top, bot = rails_of(name)
+    if retractile(name):
+        # load: one extracted retractile buffer on the four output wires, its rails at rest
+        # (the output cell's Q/QB: no load)
+        if outs == OUTPUTS:
+            lnet = pex_netlist("gr_rbuf_p1")
+            if lnet != netlist:
+                lines.insert(3, f".include {lnet}")
+            ld = {"A_N": "Y_N", "A_P": "Y_P", "AB_N": "YB_N", "AB_P": "YB_P", "VDD": "VDD", "VSS": "VSS",
+                  "PHI1": "VSS", "PHI2": "VSS", "PHI1B": "VDD", "PHI2B": "VDD"}
+            lpins = subckt_pins(lnet, "gr_rbuf_p1")
+            lines.append(f"Xload {' '.join(ld.get(p, 'load_' + p) for p in lpins)} gr_rbuf_p1")
+    else:
+        # load: a second cell whose SET inputs are the DUT's outputs, its rails and RESET inputs at rest
+        ld = {}
+        sigs = signal_names(name)
+        for k, s in enumerate(sigs):
+            src = "Y" if k == 0 else "YB"   # A <- Y (true), B <- YB: every output loads one gate pair
+            for suffix in ("_N", "_P"):
+                ld[f"{s}{suffix}"] = f"{src}{suffix}"
+                ld[f"{s}B{suffix}"] = f"{'YB' if src == 'Y' else 'Y'}{suffix}"
+            ld.update({f"R{s}_N": "VSS", f"R{s}_P": "VDD", f"R{s}B_N": "VSS", f"R{s}B_P": "VDD"})
+        others = [p for p in T.PHASES if p not in (top, bot)]
+        ld[top], ld[bot], ld[others[0]], ld[others[1]] = "VSS", "VDD", "VSS", "VDD"
+        ld.update({"VDD": "VDD", "VSS": "VSS"})
+        for o in OUTPUTS:
+            ld[o] = f"load_{o}"
+        lines.append(f"Xload {' '.join(ld.get(p, 'load_' + p) for p in pins)} {name}")
     tstop = (len(steps) + 1) * tm.step
     out = folder / "wave.txt"
-    save = " ".join([f"v({o.lower()})" for o in OUTPUTS] + [f"v({top.lower()})", f"v({bot.lower()})",
-                     f"i(v{top.lower()})", f"i(v{bot.lower()})", "i(vvdd)"])
+    rails = [r for r in (top, bot) if r]
+    save = " ".join([f"v({o.lower()})" for o in outs] + [f"v({r.lower()})" for r in rails]
+                    + [f"i(v{r.lower()})" for r in rails] + ["i(vvdd)"])
     lines += [f".tran {tm.t_ramp / 50:.3e} {tstop:.4e}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata {out} {save}", "quit", ".endc", ".end"]
@@ -253,14 +330,15 @@ def verilog_expect(name, steps, samples, folder: Path):
     driven = sorted(steps[0])
     tb = [f'`include "{verilog_file(name)}"', "module tb;"]
     tb += [f"  reg {p};" for p in driven]
-    tb += [f"  wire {o};" for o in OUTPUTS]
-    tb.append(f"  {name} dut ({', '.join(f'.{p}({p})' for p in driven + OUTPUTS)});")
+    outs = outputs_of(name)
+    tb += [f"  wire {o};" for o in outs]
+    tb.append(f"  {name} dut ({', '.join(f'.{p}({p})' for p in driven + outs)});")
     tb.append("  initial begin")
     want = {k for _, _, k in samples}
     for k, st in enumerate(steps):
         tb.append("    " + " ".join(f"{p} = 1'b{st[p]};" for p in driven) + " #1;")
         if k in want:
-            tb.append(f'    $display("step {k} %b %b %b %b", Y_N, Y_P, YB_N, YB_P);')
+            tb.append(f'    $display("step {k}{" %b" * len(outs)}", {", ".join(outs)});')
     tb += ["    $finish;", "  end", "endmodule"]
     src = folder / "tb.v"
     src.write_text("\n".join(tb) + "\n")
@@ -274,7 +352,7 @@ def verilog_expect(name, steps, samples, folder: Path):
     for line in r.stdout.splitlines():
         if line.startswith("step "):
             _, k, *vals = line.split()
-            out[int(k)] = {o: (int(v) if v in "01" else None) for o, v in zip(OUTPUTS, vals)}
+            out[int(k)] = {o: (int(v) if v in "01" else None) for o, v in zip(outs, vals)}
     return out
 
 
@@ -331,7 +409,7 @@ def simulate_cell(name, corner="tt", temp=27, tm: Timing = None, netlist: Path =
     import numpy as np
     temp = check_corner_temp(corner, temp)
     fam = cells.family(name)
-    if fam not in ("crl_buf", "crl_inv", "crl_nand2"):
+    if fam not in LOGIC:
         raise SimError(f"{name} has no logic to simulate (tap/fill: see the DC test)")
     tm = tm or Timing()
     netlist = netlist or pex_netlist(name)
@@ -344,20 +422,22 @@ def simulate_cell(name, corner="tt", temp=27, tm: Timing = None, netlist: Path =
     expect = verilog_expect(name, steps, samples, folder)
     rows = []
     driven = set()        # (vector, output) driven away from rest in the SET sample
+    outs = outputs_of(name)
     for s, vec, k in samples:
         t_end = (k + 1) * tm.step - tm.t_hold * 0.05
         idx = min(int(np.searchsorted(t, t_end)), len(t) - 1)
-        for o in OUTPUTS:
+        for o in outs:
             v = float(w[f"v({o.lower()})"][idx])
             exp = expect[k][o]
             rest = 0 if o.endswith("_N") else 1
-            if s == "S" and exp != rest:
+            if (s == "S" and exp != rest) or o not in OUTPUTS:     # static outputs: always a level
                 driven.add((vec, o))
             rows.append((s, vec, o, exp, v, judge(s, o, exp, v, (vec, o) in driven)))
-    top, bot = T.PHASE_PAIRS[int(name[-1])]
-    vt = w[f"v({top.lower()})"]
+    top, bot = rails_of(name)
     delays = []
-    for s, vec, k in samples:
+    if top:
+        vt = w[f"v({top.lower()})"]
+    for s, vec, k in (samples if top else []):
         if s != "S":
             continue
         t0, t1 = k * tm.step, (k + 1) * tm.step
@@ -368,10 +448,13 @@ def simulate_cell(name, corner="tt", temp=27, tm: Timing = None, netlist: Path =
             vo = w[f"v({o.lower()})"][m]
             if vo[-1] > T.VDD / 2:
                 delays.append(float(np.interp(T.VDD / 2, vo, tt_)) - tc)
-    # energy of one whole vector (six steps), from both rails and the DC supply
-    p = -(w[f"v({top.lower()})"] * w[f"i(v{top.lower()})"] + w[f"v({bot.lower()})"] * w[f"i(v{bot.lower()})"]
-          + T.VDD * w["i(vvdd)"])
-    per_vec = 6 * tm.step
+    # energy of one whole vector, from both rails and the DC supply
+    if top:
+        p = -(w[f"v({top.lower()})"] * w[f"i(v{top.lower()})"] + w[f"v({bot.lower()})"] * w[f"i(v{bot.lower()})"]
+              + T.VDD * w["i(vvdd)"])
+    else:
+        p = -(T.VDD * w["i(vvdd)"])
+    per_vec = len(steps) // len(vectors) * tm.step
     energies = []
     for j in range(len(vectors)):
         m = (t >= j * per_vec) & (t <= (j + 1) * per_vec)

@@ -10,7 +10,8 @@ Rules checked (each violation is one line of text):
                 (y in [-RAIL/2, H + RAIL/2]), so a neighbouring row never shares a phase
   T5 wells      NWell covers [0, W] x [NWELL_BOTTOM, H]
   T6 vias       Via4 only on phase tracks; a CRL cell ties exactly two phases (one pair of
-                template.PHASE_PAIRS)
+                template.PHASE_PAIRS); a static cell (cells.STATIC: devices on VDD/VSS only) and a
+                device-free cell tie none
 """
 from pathlib import Path
 
@@ -92,7 +93,11 @@ def check(gds: Path, topcell: str):
     tied = sorted(ph for ph, y in T.PHASE_TRACK_Y.items()
                   if not (v2 & db.Region(db.Box(0, u(y) - hw, W, u(y) + hw))).is_empty())
     has_devices = not _reg(ly, c, "GatPoly").is_empty()
-    if has_devices:
+    from .cells import STATIC
+    if has_devices and topcell in STATIC:
+        if tied:
+            errs.append(f"T6 static cell tied to phases {tied}")
+    elif has_devices:
         pairs = [sorted(p) for p in T.PHASE_PAIRS.values()]
         if tied not in pairs:
             errs.append(f"T6 CRL cell tied to phases {tied}, not one of the template's pairs")

@@ -21,5 +21,6 @@ def test_abutment_array_drc_clean(library_results):
 def test_crl_cells_have_the_papers_device_counts(library_results):
     for n, c in library_results["cells"].items():
         fam = cells.family(n)
-        want = {"crl_buf": 20, "crl_inv": 20, "crl_nand2": 36}.get(fam, 0)
+        want = {"crl_buf": 20, "crl_inv": 20, "crl_nand2": 36,
+                "rbuf": 12, "rxor2": 28, "rmaj3": 44, "rin": 14, "rout": 6}.get(fam, 0)
         assert c["devices"] == want, n

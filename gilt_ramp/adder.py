@@ -1,0 +1,462 @@
+"""The N-bit ripple-carry adder as a retractile cascade (issue 17): description, netlists, benches.
+
+One description (`topology`) feeds the LVS netlist (`schematic`) and the simulation deck: it is
+never read back from a layout. Numbers (levels, clock timing, bands) come from adder_spec.py.
+
+  level 0        gr_rin_p1 on A_i, B_i, CIN            -> a_i, b_i, c_0 (four wires each)
+  level 1        gr_rxor2_p1  p_i = a_i xor b_i ;  gr_rmaj3_p1 c_1 = MAJ(a_0, b_0, c_0)
+  level k        gr_rmaj3_p1  c_k = MAJ(a_{k-1}, b_{k-1}, c_{k-1}) ; gr_rxor2_p1 s_{k-1} = p_{k-1} xor c_{k-1}
+  static         gr_rout on s_i and c_N                -> S_i, COUT (latched, held after retraction)
+Level k's cells hang on clock pair k: their PHI1 pin on CK<k> (rises), PHI1B on CK<k>B (falls).
+The tracks PHI2/PHI2B a level does not use are held at rest (VSS / VDD).
+
+Vector files (tests/cases/*.vec): one add a line, `A B CIN` as decimal integers
+(0 <= A, B < 2^N, CIN 0 or 1), separated by spaces or tabs; `#` starts a comment; blank lines are
+ignored. Anything else, or a file without a vector, is one error naming file and line (exit 2).
+"""
+import argparse
+import itertools
+import os
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import adder_spec as S
+from . import cells, sim
+from . import template as T
+from .env import REPO, SetupError, build_dir, log
+
+WIRES = ("n", "p", "bn", "bp")
+CELL_PINS = {"X_N": "n", "X_P": "p", "XB_N": "bn", "XB_P": "bp"}
+
+
+class VectorError(ValueError):
+    pass
+
+
+@dataclass
+class Gate:
+    name: str
+    cell: str
+    level: object               # int, or None for the static output cells
+    ins: dict                   # cell signal (A, B, C, IN) -> adder net
+    out: str                    # adder net of the output (Y, or Q for gr_rout)
+    extra: dict = field(default_factory=dict)
+
+
+def topology(n=S.N_BITS):
+    if n < 2:
+        raise ValueError("the adder needs at least 2 bits")
+    g = []
+    for i in range(n):
+        g.append(Gate(f"IA{i}", "gr_rin_p1", S.INPUT_LEVEL, {"IN": f"A{i}"}, f"a{i}"))
+        g.append(Gate(f"IB{i}", "gr_rin_p1", S.INPUT_LEVEL, {"IN": f"B{i}"}, f"b{i}"))
+    g.append(Gate("IC", "gr_rin_p1", S.INPUT_LEVEL, {"IN": "CIN"}, "c0"))
+    for i in range(n):
+        g.append(Gate(f"P{i}", "gr_rxor2_p1", S.propagate_level(i), {"A": f"a{i}", "B": f"b{i}"}, f"p{i}"))
+        g.append(Gate(f"C{i + 1}", "gr_rmaj3_p1", S.carry_level(i + 1), {"A": f"a{i}", "B": f"b{i}", "C": f"c{i}"},
+                      f"c{i + 1}"))
+        g.append(Gate(f"S{i}", "gr_rxor2_p1", S.sum_level(i), {"A": f"p{i}", "B": f"c{i}"}, f"s{i}"))
+    for i in range(n):
+        g.append(Gate(f"O{i}", "gr_rout", None, {"A": f"s{i}"}, f"S{i}", {"QB": f"S{i}_B"}))
+    g.append(Gate("OC", "gr_rout", None, {"A": f"c{n}"}, "COUT", {"QB": "COUT_B"}))
+    for x in g:       # every input of a gate comes from a lower level (the cascade's rule)
+        if x.level is None:
+            continue
+        for net in x.ins.values():
+            src = next((y for y in g if y.out == net), None)
+            if src is not None and src.level >= x.level:
+                raise ValueError(f"{x.name}: input {net} from level {src.level}, not below {x.level}")
+    return g
+
+
+def static_inputs(n):
+    return [f"A{i}" for i in range(n)] + [f"B{i}" for i in range(n)] + ["CIN"]
+
+
+def static_outputs(n):
+    return [f"S{i}" for i in range(n)] + ["COUT"]
+
+
+def clocks(n):
+    return [f"CK{k}" for k in range(S.levels(n) + 1)] + [f"CK{k}B" for k in range(S.levels(n) + 1)]
+
+
+def dual_nets(n):
+    """Every dual-rail net of the adder (outputs of the level-0..N cells)."""
+    return [x.out for x in topology(n) if x.level is not None]
+
+
+def pin_map(x: Gate, swap=None):
+    """{cell pin: adder net} for one gate. swap: ('level', k1, k2) exchanges clock pairs k1 and k2
+    (damaged copy), ('rails', net) exchanges a signal's true and complement wires where it is an
+    input (damaged copy)."""
+    m = {}
+    for sig, net in x.ins.items():
+        if sig == "IN":
+            m["IN"] = net
+            continue
+        w = dict(CELL_PINS)
+        if swap and swap[0] == "rails" and swap[1] == net:
+            w = {"X_N": "bn", "X_P": "bp", "XB_N": "n", "XB_P": "p"}
+        for pin, suf in w.items():
+            cp = pin.replace("X", sig, 1)
+            if x.cell == "gr_rout" and cp.endswith("_P"):
+                continue
+            m[cp] = f"{net}_{suf}"
+    if x.cell == "gr_rout":
+        m["Q"] = x.out
+        m.update(x.extra)
+        m.update({"PHI1": "VSS", "PHI2": "VSS", "PHI1B": "VDD", "PHI2B": "VDD"})
+    else:
+        for pin, suf in CELL_PINS.items():
+            m[pin.replace("X", "Y", 1)] = f"{x.out}_{suf}"
+        k = x.level
+        if swap and swap[0] == "level" and k in swap[1:]:
+            k = swap[2] if k == swap[1] else swap[1]
+        m.update({"PHI1": f"CK{k}", "PHI1B": f"CK{k}B", "PHI2": "VSS", "PHI2B": "VDD"})
+    m.update({"VDD": "VDD", "VSS": "VSS"})
+    return m
+
+
+def ports(n):
+    return static_inputs(n) + static_outputs(n) + clocks(n) + ["VDD", "VSS"]
+
+
+# ----------------------------------------------------------------------------- netlists
+def cell_pins_cdl(cell):
+    pins = sim.ports_in(cells.schematic(cell).read_text(), cell)
+    if pins is None:
+        raise ValueError(f"no subckt {cell} in {cells.schematic(cell)}")
+    return pins
+
+
+def schematic(n=S.N_BITS, path=None, swap=None):
+    """The adder's netlist for LVS, written from the topology (never from the layout): the cells'
+    hand-written schematics and one X instance a gate."""
+    name = f"gr_adder{n}"
+    path = path or build_dir("adder") / f"{name}.cdl"
+    top = topology(n)
+    lines = [f"* {name}: {n}-bit retractile-cascade ripple-carry adder (gilt_ramp/adder.py topology)"]
+    for c in sorted({x.cell for x in top}):
+        lines.append(f".INCLUDE {cells.schematic(c)}")
+    lines.append(f".SUBCKT {name} {' '.join(ports(n))}")
+    for x in top:
+        m = pin_map(x, swap)
+        lines.append(f"X{x.name} {' '.join(m[p] for p in cell_pins_cdl(x.cell))} {x.cell}")
+    lines.append(".ENDS")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# ----------------------------------------------------------------------------- vectors
+def parse_vectors(text, n=S.N_BITS, origin="<string>"):
+    vecs = []
+    for ln, line in enumerate(text.splitlines(), 1):
+        body = line.split("#", 1)[0].strip()
+        if not body:
+            continue
+        f = body.split()
+        if len(f) != 3 or not all(x.isdigit() for x in f):
+            raise VectorError(f"{origin}:{ln}: expected three decimal integers 'A B CIN', got '{body}'")
+        a, b, c = map(int, f)
+        if a >= 2 ** n or b >= 2 ** n or c > 1:
+            raise VectorError(f"{origin}:{ln}: '{body}' out of range (A, B < {2 ** n}, CIN 0 or 1)")
+        vecs.append((a, b, c))
+    if not vecs:
+        raise VectorError(f"{origin}: no vector in the file")
+    return vecs
+
+
+def read_vectors(path, n=S.N_BITS):
+    p = Path(path)
+    if not p.is_file():
+        raise VectorError(f"{p}: no such vector file")
+    try:
+        text = p.read_text()
+    except UnicodeDecodeError:
+        raise VectorError(f"{p}: not a text file")
+    return parse_vectors(text, n, str(p))
+
+
+def all_vectors(n=S.N_BITS):
+    return [(a, b, c) for a in range(2 ** n) for b in range(2 ** n) for c in (0, 1)]
+
+
+def propagate_length(a, b, c, n=S.N_BITS):
+    """Longest run of bit positions a carry ripples through: a carry generated at bit i (or CIN)
+    and propagated through the following positions with a_j xor b_j = 1 (0: no carry moves)."""
+    best, run, carry = 0, 0, c
+    for i in range(n):
+        ai, bi = (a >> i) & 1, (b >> i) & 1
+        if (ai ^ bi) and carry:
+            run += 1                    # the incoming carry ripples through bit i
+        else:
+            run = 0                     # generated here (a new carry), killed, or none
+        carry = (ai & bi) | ((ai ^ bi) & carry)
+        best = max(best, run)
+    return best
+
+
+def expected(a, b, c, n=S.N_BITS):
+    """Value of every dual-rail net and static output for one add."""
+    v = {}
+    carry = c
+    v["c0"] = c
+    for i in range(n):
+        ai, bi = (a >> i) & 1, (b >> i) & 1
+        v[f"a{i}"], v[f"b{i}"], v[f"p{i}"] = ai, bi, ai ^ bi
+        v[f"s{i}"] = ai ^ bi ^ carry
+        carry = (ai & bi) | (ai & carry) | (bi & carry)
+        v[f"c{i + 1}"] = carry
+    for i in range(n):
+        v[f"S{i}"] = v[f"s{i}"]
+    v["COUT"] = carry
+    return v
+
+
+# ----------------------------------------------------------------------------- simulation
+def at_rest(wire, v):
+    """An idle wire is at rest when within REST_BAND of its rest level on the side of the gates'
+    threshold (n wires <= 5 % of VDD, p wires >= 95 %): the project's rule for idle outputs
+    (gilt_ramp/sim.py judge). Coupling that pushes a floating wire beyond rest (n below 0 V, p above
+    VDD) turns its gates further off; it is reported (AdderRun.excursion), not failed."""
+    band = S.REST_BAND * T.VDD
+    return v <= band if wire in ("n", "bn") else v >= T.VDD - band
+
+
+def excursion(rows):
+    """Largest push of an idle or resting wire beyond its rest level, V."""
+    ex = [(-v if net.endswith(("_n", "_bn")) else v - T.VDD) for _, kind, net, _, v, _ in rows
+          if kind in ("idle", "rest")]
+    return max([0.0] + ex)
+
+
+@dataclass
+class AdderRun:
+    n: int
+    corner: str
+    temp: float
+    ramp_ns: float
+    vectors: list
+    rows: list                  # (vector index, check, net, want, volts, ok)
+    energy_j: list              # per add: (from the clocks, from the DC supply)
+    seconds: float
+    wave: object = None
+    png: Path = None
+
+    @property
+    def failures(self):
+        return [r for r in self.rows if not r[-1]]
+
+    def wrong_adds(self):
+        return sorted({r[0] for r in self.failures})
+
+    @property
+    def ok(self):
+        return not self.failures
+
+    def summary(self):
+        e = [c + d for c, d in self.energy_j]
+        return (f"gr_adder{self.n} {self.corner} {self.temp:g} C ramp {self.ramp_ns:g} ns: "
+                f"{len(self.vectors) - len(self.wrong_adds())}/{len(self.vectors)} adds right, "
+                f"{len(self.failures)} failed checks; energy per add {sum(e) / len(e) * 1e15:.2f} fJ "
+                f"(clocks {sum(c for c, _ in self.energy_j) / len(e) * 1e15:.2f}, DC {sum(d for _, d in self.energy_j) / len(e) * 1e15:.2f}); "
+                f"largest excursion beyond rest {excursion(self.rows) * 1000:.0f} mV; "
+                f"{self.seconds:.0f} s")
+
+
+def _pwl(points):
+    return "PWL(" + " ".join(f"{t * 1e-9:.6e} {v:.4g}" for t, v in points) + ")"
+
+
+def deck_lines(vectors, n, corner, temp, ramp_ns, netlists, swap=None, save=None):
+    sched, sample, period = S.schedule(n, ramp_ns)
+    vdd = T.VDD
+    lines = [f"* gilt-ramp adder bench: {n} bits, {corner}, {temp} C, ramp {ramp_ns} ns",
+             f".lib {sim.pdk_root() / 'libs.tech/ngspice/models/cornerMOSlv.lib'} {sim.CORNERS[corner]}"]
+    lines += [f".include {p}" for p in netlists.values()]
+    lines += [f".temp {temp}", ".option method=gear reltol=1e-4", f"VVDD VDD 0 {vdd}", "VVSS VSS 0 0"]
+    edge = S.INPUT_EDGE_NS
+    for pin in static_inputs(n):
+        pts, prev = [(0.0, None)], None
+        pts = []
+        for j, (a, b, c) in enumerate(vectors):
+            val = {f"A{i}": (a >> i) & 1 for i in range(n)} | {f"B{i}": (b >> i) & 1 for i in range(n)} | {"CIN": c}
+            v = val[pin] * vdd
+            t0 = j * period
+            if prev is None:
+                pts.append((0.0, v))
+            elif v != prev:
+                pts += [(t0, prev), (t0 + edge, v)]
+            prev = v
+        pts.append((len(vectors) * period, prev))
+        lines.append(f"V{pin} {pin} 0 {_pwl(pts)}")
+    for k, (rise, fall) in sched.items():
+        up, dn = [(0.0, 0.0)], [(0.0, vdd)]
+        for j in range(len(vectors)):
+            t0 = j * period
+            up += [(t0 + rise, 0.0), (t0 + rise + ramp_ns, vdd), (t0 + fall, vdd), (t0 + fall + ramp_ns, 0.0)]
+            dn += [(t0 + rise, vdd), (t0 + rise + ramp_ns, 0.0), (t0 + fall, 0.0), (t0 + fall + ramp_ns, vdd)]
+        lines.append(f"VCK{k} CK{k} 0 {_pwl(up)}")
+        lines.append(f"VCK{k}B CK{k}B 0 {_pwl(dn)}")
+    for x in topology(n):
+        m = pin_map(x, swap)
+        pins = sim.subckt_pins(netlists[x.cell], x.cell)
+        lines.append(f"X{x.name} {' '.join(m.get(p, f'{x.name}_nc_{p}') for p in pins)} {x.cell}")
+    # start-up: every dual-rail wire at rest, every latch at 0
+    ic = []
+    for net in dual_nets(n):
+        ic += [f"v({net}_n)=0", f"v({net}_bn)=0", f"v({net}_p)={vdd}", f"v({net}_bp)={vdd}"]
+    ic += [f"v({o})=0" for o in static_outputs(n)] + [f"v({o}_b)={vdd}" for o in static_outputs(n)]
+    lines.append(".ic " + " ".join(ic))
+    t_stop = len(vectors) * period
+    return lines, t_stop, sched, sample, period
+
+
+def simulate(vectors, n=S.N_BITS, corner="tt", temp=27, ramp_ns=S.RAMP_NS, swap=None, tag="", plot=False,
+             keep_wave=False):
+    import numpy as np
+    temp = sim.check_corner_temp(corner, temp)
+    netlists = {c: sim.pex_netlist(c) if not os.environ.get("GILT_RAMP_NO_REPEX") else
+                build_dir("pex", c) / f"{c}_sim.spice" for c in sorted({x.cell for x in topology(n)})}
+    folder = build_dir("sim", f"adder{n}_{corner}_{temp:g}_{ramp_ns:g}ns{tag}")
+    lines, t_stop, sched, sample, period = deck_lines(vectors, n, corner, temp, ramp_ns, netlists, swap)
+    nets = dual_nets(n)
+    out = folder / "wave.txt"
+    save = ([f"v({net}_{w})" for net in nets for w in WIRES] + [f"v({o})" for o in static_outputs(n)]
+            + [f"v({c.lower()})" for c in clocks(n)] + [f"i(v{c.lower()})" for c in clocks(n)] + ["i(vvdd)"])
+    lines += [f".tran {ramp_ns / S.STEPS_PER_RAMP * 1e-9:.4e} {t_stop * 1e-9:.6e}",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {out} {' '.join(save)}",
+              "quit", ".endc", ".end"]
+    deck = folder / "adder.cir"
+    deck.write_text("\n".join(lines) + "\n")
+    secs = sim.run_ngspice(deck)
+    w = sim.read_wave(out)
+    t = w["time"] * 1e9
+    vdd, valid, rest = T.VDD, S.VALID_BAND * T.VDD, S.REST_BAND * T.VDD
+    rows = []
+    at = lambda sig, tt: float(w[sig][min(int(np.searchsorted(t, tt)), len(t) - 1)])
+    for j, (a, b, c) in enumerate(vectors):
+        e = expected(a, b, c, n)
+        ts = j * period + sample - 0.01 * ramp_ns          # end of the valid window
+        tr = (j + 1) * period - 0.01 * ramp_ns              # after pair 0 has fallen
+        for net in nets:
+            base = net.rstrip("0123456789")
+            val = e[net]
+            for wn in WIRES:
+                driven = (val == 1) == (wn in ("n", "p"))
+                rest_v = 0.0 if wn in ("n", "bn") else vdd
+                want = (vdd - rest_v) if driven else rest_v
+                v = at(f"v({net}_{wn})", ts)
+                rows.append((j, "valid" if driven else "idle", f"{net}_{wn}", want, v,
+                             abs(v - want) <= valid if driven else at_rest(wn, v)))
+                v = at(f"v({net}_{wn})", tr)
+                rows.append((j, "rest", f"{net}_{wn}", rest_v, v, at_rest(wn, v)))
+        for o in static_outputs(n):
+            v = at(f"v({o.lower()})", tr)
+            rows.append((j, "static", o, e[o] * vdd, v, abs(v - e[o] * vdd) <= valid))
+    # energy per add: clocks (v * i into each source, delivered = -v*i) and the DC supply
+    pc = np.zeros_like(t)
+    for c in clocks(n):
+        pc = pc - w[f"v({c.lower()})"] * w[f"i(v{c.lower()})"]
+    pd = -vdd * w["i(vvdd)"]
+    trap = np.trapezoid if hasattr(np, "trapezoid") else np.trapz
+    energy = []
+    for j in range(len(vectors)):
+        m = (t >= j * period) & (t <= (j + 1) * period)
+        energy.append((float(trap(pc[m], t[m] * 1e-9)), float(trap(pd[m], t[m] * 1e-9))))
+    run = AdderRun(n, corner, temp, ramp_ns, list(vectors), rows, energy, secs, w if keep_wave else None)
+    if plot:
+        run.png = plot_run(run, w, period, sample, build_dir("pictures") / f"adder{n}_{corner}_{temp:g}.png")
+    return run
+
+
+def plot_run(run, w, period, sample, path, adds=4):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    t = w["time"] * 1e9
+    m = t <= adds * period
+    n = run.n
+    fig, ax = plt.subplots(3, 1, figsize=(11, 8), sharex=True)
+    for k in range(S.levels(n) + 1):
+        ax[0].plot(t[m], w[f"v(ck{k})"][m], label=f"CK{k}")
+    ax[0].set_ylabel("clock pairs (top rails) V")
+    ax[0].legend(ncol=6, fontsize=7)
+    for net in [f"c{i}" for i in range(1, n + 1)]:
+        ax[1].plot(t[m], w[f"v({net}_n)"][m], label=f"{net}_n")
+        ax[1].plot(t[m], w[f"v({net}_bn)"][m], "--", label=f"{net}_bn")
+    ax[1].set_ylabel("carry wires V")
+    ax[1].legend(ncol=4, fontsize=7)
+    for o in static_outputs(n):
+        ax[2].plot(t[m], w[f"v({o.lower()})"][m], label=o)
+    ax[2].set_ylabel("static outputs V")
+    ax[2].set_xlabel("time ns")
+    ax[2].legend(ncol=5, fontsize=7)
+    vs = ", ".join(f"{a}+{b}+{c}" for a, b, c in run.vectors[:adds])
+    fig.suptitle(f"gr_adder{n} {run.corner} {run.temp:g} C, ramp {run.ramp_ns:g} ns: adds {vs}")
+    fig.tight_layout()
+    fig.savefig(path, dpi=110)
+    plt.close(fig)
+    return path
+
+
+def simulate_parallel(vectors, jobs, **kw):
+    """Split the vectors into `jobs` benches run side by side (each starts from rest)."""
+    from concurrent.futures import ThreadPoolExecutor
+    jobs = max(1, min(jobs, len(vectors)))
+    chunks = [vectors[i::jobs] for i in range(jobs)]
+    tag = kw.pop("tag", "")
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        runs = list(pool.map(lambda ic: simulate(ic[1], tag=f"{tag}_part{ic[0]}", **kw), enumerate(chunks)))
+    r0 = runs[0]
+    rows, energy, vecs = [], [], []
+    for r in runs:
+        off = len(vecs)
+        rows += [(j + off, *rest) for j, *rest in r.rows]
+        energy += r.energy_j
+        vecs += r.vectors
+    return AdderRun(r0.n, r0.corner, r0.temp, r0.ramp_ns, vecs, rows, energy, max(r.seconds for r in runs))
+
+
+# ----------------------------------------------------------------------------- command line
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python -m gilt_ramp.adder")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    p = sub.add_parser("sim", help="ngspice on the adder over a vector file")
+    p.add_argument("--vectors", required=True)
+    p.add_argument("--bits", type=int, default=S.N_BITS)
+    p.add_argument("--corner", default="tt")
+    p.add_argument("--temp", default="27")
+    p.add_argument("--ramp", type=float, default=S.RAMP_NS)
+    p.add_argument("--jobs", type=int, default=1)
+    p.add_argument("--plot", action="store_true")
+    p = sub.add_parser("schematic", help="write the adder's LVS netlist from its description")
+    p.add_argument("--bits", type=int, default=S.N_BITS)
+    a = ap.parse_args(argv)
+    try:
+        if a.cmd == "schematic":
+            print(schematic(a.bits))
+            return 0
+        if a.bits < 2:
+            raise VectorError(f"--bits {a.bits}: the adder needs at least 2 bits")
+        vecs = read_vectors(a.vectors, a.bits)
+        sim.check_corner_temp(a.corner, a.temp)
+        log(f"adder: {len(vecs)} adds, {a.bits} bits, {a.corner} {a.temp} C, ramp {a.ramp} ns, {a.jobs} jobs")
+        if a.jobs > 1:
+            r = simulate_parallel(vecs, a.jobs, n=a.bits, corner=a.corner, temp=a.temp, ramp_ns=a.ramp)
+        else:
+            r = simulate(vecs, a.bits, a.corner, a.temp, a.ramp, plot=a.plot)
+        print(r.summary())
+        for row in r.failures[:20]:
+            print("  FAIL add", row[0], vecs[row[0]], row[1:])
+        return 0 if r.ok else 1
+    except (VectorError, sim.SimError, SetupError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
