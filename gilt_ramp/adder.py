@@ -8,7 +8,8 @@ never read back from a layout. Numbers (levels, clock timing, bands) come from a
   level k        gr_rmaj3_p1  c_k = MAJ(a_{k-1}, b_{k-1}, c_{k-1}) ; gr_rxor2_p1 s_{k-1} = p_{k-1} xor c_{k-1}
   static         gr_rout on s_i and c_N                -> S_i, COUT (latched, held after retraction)
 Level k's cells hang on clock pair k: their PHI1 pin on CK<k> (rises), PHI1B on CK<k>B (falls).
-The tracks PHI2/PHI2B a level does not use are held at rest (VSS / VDD).
+The tracks PHI2/PHI2B no level uses are one net each (ports PHI2, PHI2B), held at rest (VSS / VDD);
+the static output cells' PHI1/PHI1B tracks are joined to them.
 
 Vector files (tests/cases/*.vec): one add a line, `A B CIN` as decimal integers
 (0 <= A, B < 2^N, CIN 0 or 1), separated by spaces or tabs; `#` starts a comment; blank lines are
@@ -108,20 +109,20 @@ def pin_map(x: Gate, swap=None):
     if x.cell == "gr_rout":
         m["Q"] = x.out
         m.update(x.extra)
-        m.update({"PHI1": "VSS", "PHI2": "VSS", "PHI1B": "VDD", "PHI2B": "VDD"})
+        m.update({"PHI1": "PHI2", "PHI2": "PHI2", "PHI1B": "PHI2B", "PHI2B": "PHI2B"})
     else:
         for pin, suf in CELL_PINS.items():
             m[pin.replace("X", "Y", 1)] = f"{x.out}_{suf}"
         k = x.level
         if swap and swap[0] == "level" and k in swap[1:]:
             k = swap[2] if k == swap[1] else swap[1]
-        m.update({"PHI1": f"CK{k}", "PHI1B": f"CK{k}B", "PHI2": "VSS", "PHI2B": "VDD"})
+        m.update({"PHI1": f"CK{k}", "PHI1B": f"CK{k}B", "PHI2": "PHI2", "PHI2B": "PHI2B"})
     m.update({"VDD": "VDD", "VSS": "VSS"})
     return m
 
 
 def ports(n):
-    return static_inputs(n) + static_outputs(n) + clocks(n) + ["VDD", "VSS"]
+    return static_inputs(n) + static_outputs(n) + clocks(n) + ["PHI2", "PHI2B", "VDD", "VSS"]
 
 
 # ----------------------------------------------------------------------------- netlists
@@ -139,8 +140,9 @@ def schematic(n=S.N_BITS, path=None, swap=None):
     path = path or build_dir("adder") / f"{name}.cdl"
     top = topology(n)
     lines = [f"* {name}: {n}-bit retractile-cascade ripple-carry adder (gilt_ramp/adder.py topology)"]
-    for c in sorted({x.cell for x in top}):
-        lines.append(f".INCLUDE {cells.schematic(c)}")
+    for c in sorted({x.cell for x in top}):       # the hand-written schematics, inlined (the kit's
+        lines.append(f"* from {cells.schematic(c).relative_to(REPO)}")   # CDL reader splits paths at '-')
+        lines += [l for l in cells.schematic(c).read_text().splitlines() if not l.startswith(".INCLUDE")]
     lines.append(f".SUBCKT {name} {' '.join(ports(n))}")
     for x in top:
         m = pin_map(x, swap)
@@ -277,7 +279,8 @@ def deck_lines(vectors, n, corner, temp, ramp_ns, netlists, swap=None, save=None
     lines = [f"* gilt-ramp adder bench: {n} bits, {corner}, {temp} C, ramp {ramp_ns} ns",
              f".lib {sim.pdk_root() / 'libs.tech/ngspice/models/cornerMOSlv.lib'} {sim.CORNERS[corner]}"]
     lines += [f".include {p}" for p in netlists.values()]
-    lines += [f".temp {temp}", ".option method=gear reltol=1e-4", f"VVDD VDD 0 {vdd}", "VVSS VSS 0 0"]
+    lines += [f".temp {temp}", ".option method=gear reltol=1e-4", f"VVDD VDD 0 {vdd}", "VVSS VSS 0 0",
+              "VPHI2 PHI2 0 0", f"VPHI2B PHI2B 0 {vdd}"]
     edge = S.INPUT_EDGE_NS
     for pin in static_inputs(n):
         pts, prev = [(0.0, None)], None
@@ -301,33 +304,62 @@ def deck_lines(vectors, n, corner, temp, ramp_ns, netlists, swap=None, save=None
             dn += [(t0 + rise, vdd), (t0 + rise + ramp_ns, 0.0), (t0 + fall, 0.0), (t0 + fall + ramp_ns, vdd)]
         lines.append(f"VCK{k} CK{k} 0 {_pwl(up)}")
         lines.append(f"VCK{k}B CK{k}B 0 {_pwl(dn)}")
-    for x in topology(n):
-        m = pin_map(x, swap)
-        pins = sim.subckt_pins(netlists[x.cell], x.cell)
-        lines.append(f"X{x.name} {' '.join(m.get(p, f'{x.name}_nc_{p}') for p in pins)} {x.cell}")
+    pre = ""
+    if "adder" in netlists:              # the Magic-extracted adder layout, one instance
+        name = f"gr_adder{n}"
+        pins = sim.subckt_pins(netlists["adder"], name)
+        missing = [p for p in ports(n) if p not in pins]
+        if missing:
+            raise sim.SimError(f"extracted {name} lacks ports {missing}")
+        lines.append(f"Xadd {' '.join(pins)} {name}")
+        pre = "xadd."
+    else:                                # the Magic-extracted cells, wired ideally
+        for x in topology(n):
+            m = pin_map(x, swap)
+            pins = sim.subckt_pins(netlists[x.cell], x.cell)
+            lines.append(f"X{x.name} {' '.join(m.get(p, f'{x.name}_nc_{p}') for p in pins)} {x.cell}")
     # start-up: every dual-rail wire at rest, every latch at 0
     ic = []
     for net in dual_nets(n):
-        ic += [f"v({net}_n)=0", f"v({net}_bn)=0", f"v({net}_p)={vdd}", f"v({net}_bp)={vdd}"]
-    ic += [f"v({o})=0" for o in static_outputs(n)] + [f"v({o}_b)={vdd}" for o in static_outputs(n)]
+        ic += [f"v({pre}{net}_n)=0", f"v({pre}{net}_bn)=0", f"v({pre}{net}_p)={vdd}", f"v({pre}{net}_bp)={vdd}"]
+    ic += [f"v({o})=0" for o in static_outputs(n)]
     lines.append(".ic " + " ".join(ic))
     t_stop = len(vectors) * period
-    return lines, t_stop, sched, sample, period
+    return lines, t_stop, sched, sample, period, pre
+
+
+def extract(n=S.N_BITS, swap=None):
+    """Magic C extraction of the adder's layout (gilt_ramp/adder_layout.py), pre_layout=0."""
+    from . import adder_layout
+    gds, name, _ = adder_layout.build(n, swap)
+    return sim.pex_netlist(name, gds, build_dir("pex", name + (f"_{swap[0]}" if swap else "")))
+
+
+def cell_netlists(n):
+    return {c: sim.pex_netlist(c) for c in sorted({x.cell for x in topology(n)})}
 
 
 def simulate(vectors, n=S.N_BITS, corner="tt", temp=27, ramp_ns=S.RAMP_NS, swap=None, tag="", plot=False,
-             keep_wave=False):
+             keep_wave=False, netlist=None, steps_per_ramp=None):
+    """ngspice on the adder over `vectors`. netlist: the Magic-extracted adder layout (default:
+    extracted now from the generated layout); netlist="cells": the extracted cells wired ideally
+    from the description (swap then damages the description)."""
     import numpy as np
     temp = sim.check_corner_temp(corner, temp)
-    netlists = {c: sim.pex_netlist(c) if not os.environ.get("GILT_RAMP_NO_REPEX") else
-                build_dir("pex", c) / f"{c}_sim.spice" for c in sorted({x.cell for x in topology(n)})}
+    if netlist == "cells":
+        netlists = cell_netlists(n)
+    else:
+        netlists = {"adder": netlist or extract(n, swap)}
     folder = build_dir("sim", f"adder{n}_{corner}_{temp:g}_{ramp_ns:g}ns{tag}")
-    lines, t_stop, sched, sample, period = deck_lines(vectors, n, corner, temp, ramp_ns, netlists, swap)
+    for old in folder.iterdir():         # this run reads only its own output
+        if old.is_file():
+            old.unlink()
+    lines, t_stop, sched, sample, period, pre = deck_lines(vectors, n, corner, temp, ramp_ns, netlists, swap)
     nets = dual_nets(n)
     out = folder / "wave.txt"
-    save = ([f"v({net}_{w})" for net in nets for w in WIRES] + [f"v({o})" for o in static_outputs(n)]
+    save = ([f"v({pre}{net}_{w})" for net in nets for w in WIRES] + [f"v({o})" for o in static_outputs(n)]
             + [f"v({c.lower()})" for c in clocks(n)] + [f"i(v{c.lower()})" for c in clocks(n)] + ["i(vvdd)"])
-    lines += [f".tran {ramp_ns / S.STEPS_PER_RAMP * 1e-9:.4e} {t_stop * 1e-9:.6e}",
+    lines += [f".tran {ramp_ns / (steps_per_ramp or S.STEPS_PER_RAMP) * 1e-9:.4e} {t_stop * 1e-9:.6e}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {out} {' '.join(save)}",
               "quit", ".endc", ".end"]
     deck = folder / "adder.cir"
@@ -349,10 +381,10 @@ def simulate(vectors, n=S.N_BITS, corner="tt", temp=27, ramp_ns=S.RAMP_NS, swap=
                 driven = (val == 1) == (wn in ("n", "p"))
                 rest_v = 0.0 if wn in ("n", "bn") else vdd
                 want = (vdd - rest_v) if driven else rest_v
-                v = at(f"v({net}_{wn})", ts)
+                v = at(f"v({pre}{net}_{wn})", ts)
                 rows.append((j, "valid" if driven else "idle", f"{net}_{wn}", want, v,
                              abs(v - want) <= valid if driven else at_rest(wn, v)))
-                v = at(f"v({net}_{wn})", tr)
+                v = at(f"v({pre}{net}_{wn})", tr)
                 rows.append((j, "rest", f"{net}_{wn}", rest_v, v, at_rest(wn, v)))
         for o in static_outputs(n):
             v = at(f"v({o.lower()})", tr)
@@ -369,11 +401,11 @@ def simulate(vectors, n=S.N_BITS, corner="tt", temp=27, ramp_ns=S.RAMP_NS, swap=
         energy.append((float(trap(pc[m], t[m] * 1e-9)), float(trap(pd[m], t[m] * 1e-9))))
     run = AdderRun(n, corner, temp, ramp_ns, list(vectors), rows, energy, secs, w if keep_wave else None)
     if plot:
-        run.png = plot_run(run, w, period, sample, build_dir("pictures") / f"adder{n}_{corner}_{temp:g}.png")
+        run.png = plot_run(run, w, period, sample, build_dir("pictures") / f"adder{n}_{corner}_{temp:g}.png", pre)
     return run
 
 
-def plot_run(run, w, period, sample, path, adds=4):
+def plot_run(run, w, period, sample, path, pre="", adds=4):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -386,8 +418,8 @@ def plot_run(run, w, period, sample, path, adds=4):
     ax[0].set_ylabel("clock pairs (top rails) V")
     ax[0].legend(ncol=6, fontsize=7)
     for net in [f"c{i}" for i in range(1, n + 1)]:
-        ax[1].plot(t[m], w[f"v({net}_n)"][m], label=f"{net}_n")
-        ax[1].plot(t[m], w[f"v({net}_bn)"][m], "--", label=f"{net}_bn")
+        ax[1].plot(t[m], w[f"v({pre}{net}_n)"][m], label=f"{net}_n")
+        ax[1].plot(t[m], w[f"v({pre}{net}_bn)"][m], "--", label=f"{net}_bn")
     ax[1].set_ylabel("carry wires V")
     ax[1].legend(ncol=4, fontsize=7)
     for o in static_outputs(n):
@@ -407,6 +439,8 @@ def simulate_parallel(vectors, jobs, **kw):
     """Split the vectors into `jobs` benches run side by side (each starts from rest)."""
     from concurrent.futures import ThreadPoolExecutor
     jobs = max(1, min(jobs, len(vectors)))
+    if kw.get("netlist") is None:
+        kw["netlist"] = extract(kw.get("n", S.N_BITS), kw.get("swap"))     # once, before the parallel runs
     chunks = [vectors[i::jobs] for i in range(jobs)]
     tag = kw.pop("tag", "")
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -421,6 +455,25 @@ def simulate_parallel(vectors, jobs, **kw):
     return AdderRun(r0.n, r0.corner, r0.temp, r0.ramp_ns, vecs, rows, energy, max(r.seconds for r in runs))
 
 
+def sweep(n, corner, temp, jobs):
+    """Every input combination at one corner/temperature; the summary goes to build/adder/."""
+    import json
+    vecs = all_vectors(n)
+    log(f"adder sweep: {len(vecs)} adds, {n} bits, {corner} {temp} C, {jobs} jobs")
+    r = simulate_parallel(vecs, jobs, n=n, corner=corner, temp=temp, tag="_sweep")
+    log(r.summary())
+    e = [c + d for c, d in r.energy_j]
+    data = {"bits": n, "corner": corner, "temp": float(temp), "ramp_ns": r.ramp_ns, "adds": len(vecs),
+            "right": len(vecs) - len(r.wrong_adds()), "failed_checks": len(r.failures),
+            "failures": [list(map(str, f)) for f in r.failures[:50]],
+            "excursion_v": excursion(r.rows), "energy_fj": sum(e) / len(e) * 1e15,
+            "energy_clocks_fj": sum(c for c, _ in r.energy_j) / len(e) * 1e15,
+            "energy_dc_fj": sum(d for _, d in r.energy_j) / len(e) * 1e15, "seconds": r.seconds}
+    p = build_dir("adder") / f"sweep{n}_{corner}_{float(temp):g}.json"
+    p.write_text(json.dumps(data, indent=1))
+    return r
+
+
 # ----------------------------------------------------------------------------- command line
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m gilt_ramp.adder")
@@ -433,6 +486,11 @@ def main(argv=None):
     p.add_argument("--ramp", type=float, default=S.RAMP_NS)
     p.add_argument("--jobs", type=int, default=1)
     p.add_argument("--plot", action="store_true")
+    p = sub.add_parser("sweep", help="all 2^(2N+1) input combinations at each temperature (build/adder/*.json)")
+    p.add_argument("--bits", type=int, default=S.N_BITS)
+    p.add_argument("--corner", default="tt")
+    p.add_argument("--temps", nargs="+", default=["-40", "27", "125"])
+    p.add_argument("--jobs", type=int, default=2)
     p = sub.add_parser("schematic", help="write the adder's LVS netlist from its description")
     p.add_argument("--bits", type=int, default=S.N_BITS)
     a = ap.parse_args(argv)
@@ -440,6 +498,14 @@ def main(argv=None):
         if a.cmd == "schematic":
             print(schematic(a.bits))
             return 0
+        if a.cmd == "sweep":
+            ok = True
+            for t in a.temps:
+                sim.check_corner_temp(a.corner, t)
+            for t in a.temps:
+                r = sweep(a.bits, a.corner, t, a.jobs)
+                ok &= r.ok
+            return 0 if ok else 1
         if a.bits < 2:
             raise VectorError(f"--bits {a.bits}: the adder needs at least 2 bits")
         vecs = read_vectors(a.vectors, a.bits)

@@ -40,6 +40,8 @@ from . import checks, orfs
 from .env import REPO, SetupError, build_dir, pdk_root, tool
 
 FLOW = REPO / "flow" / "reference"
+ADDER_FLOW = REPO / "flow" / "adder_ref"       # static ripple adders for the retractile comparison (issue 17)
+ADDER_DESIGNS = ("adder4", "adder8")
 CASES = REPO / "tests" / "cases"
 REPORT = REPO / "reports" / "reference.md"
 DESIGNS = ("ring_osc", "reg_chain")
@@ -123,9 +125,15 @@ def final_odb(design) -> Path:
     return results(design) / "6_final.odb"
 
 
+def flow_dir(design) -> Path:
+    return ADDER_FLOW if design in ADDER_DESIGNS else FLOW
+
+
 def _inputs_hash(design) -> str:
     """Hash of everything the ORFS run depends on that ORFS's make does not track."""
-    files = [f for f in FLOW.glob("*") if f.suffix in (".v", ".sdc", ".tcl", ".mk")]
+    files = [f for f in flow_dir(design).glob("*") if f.suffix in (".v", ".sdc", ".tcl", ".mk")]
+    if design in ADDER_DESIGNS:
+        files += [f for f in FLOW.glob("*") if f.suffix == ".tcl"]
     return orfs.inputs_hash(files, design)
 
 
@@ -138,7 +146,7 @@ def is_built(design) -> bool:
 def orfs_run(design, cores: int) -> dict:
     wh = work_home(design)
     try:
-        dt = orfs.run(FLOW / "config.mk", wh, cores, {"REF_DESIGN": design}, final=final_gds(design),
+        dt = orfs.run(flow_dir(design) / "config.mk", wh, cores, {"REF_DESIGN": design}, final=final_gds(design),
                       what=f"ORFS run of {design}")
     except orfs.OrfsError as e:
         raise ReferenceError(str(e)) from None
@@ -430,6 +438,68 @@ def sim_chain(case: Path, corner, temp, rate=DEFAULT_RATE) -> dict:
     return res
 
 
+def adder_deck(design, vectors, corner, temp, period_s):
+    """The static adder over a sequence of adds (a, b, cin), one every period_s; inputs are ideal
+    sources with EDGE edges at the start of each add; the outputs are sampled at the end of each
+    add; energy from VDD over every add but the first."""
+    n = int(design[len("adder"):])
+    net = sim_netlist(design)
+    ports = subckt_ports(net, design)
+    lines = _header(f"{design} {corner} {temp}C, {len(vectors)} adds every {period_s * 1e9:g} ns", net, corner,
+                    temp, CHAIN_OPTIONS)
+    conns = {"VDD": "vdd", "VSS": "vss"}
+    srcs = {}
+    for i in range(n):
+        srcs[f"a[{i}]"] = [(a >> i) & 1 for a, b, c in vectors]
+        srcs[f"b[{i}]"] = [(b >> i) & 1 for a, b, c in vectors]
+    srcs["cin"] = [c for a, b, c in vectors]
+    for k, (pin, vals) in enumerate(srcs.items()):
+        node = f"in{k}"
+        conns[pin] = node
+        pts, level = [(0.0, vals[0] * VDD)], vals[0] * VDD
+        for j, v in enumerate(vals[1:], 1):
+            if v * VDD != level:
+                pts += [(j * period_s, level), (j * period_s + EDGE, v * VDD)]
+                level = v * VDD
+        lines.append(f"V{node} {node} 0 PWL({' '.join(f'{t:.6e} {x}' for t, x in pts)})")
+    outs = [f"s[{i}]" for i in range(n)] + ["cout"]
+    for k, o in enumerate(outs):
+        conns[o] = f"out{k}"
+    for p in ports:
+        conns.setdefault(p, p)         # Magic's internal port names (none expected)
+    lines.append(_instance(design, net, conns))
+    tstop = len(vectors) * period_s
+    lines.append(f".tran 20p {tstop:.6e} 0 {CHAIN_TMAX:.3e}")
+    for j in range(len(vectors)):
+        for k in range(len(outs)):
+            lines.append(f".meas tran o{j}_{k} FIND v(out{k}) AT={(j + 1) * period_s - EDGE:.6e}")
+    lines.append(f".meas tran eadds INTEG par('-v(vdd)*i(VVDD)') FROM={period_s:.6e} TO={tstop:.6e}")
+    lines.append(".end")
+    return "\n".join(lines) + "\n", outs
+
+
+def sim_adder(design, vectors, corner="tt", temp=27, period_s=100e-9) -> dict:
+    """The static reference adder over `vectors`: correctness of every add and energy per add
+    (VDD only, the first add left out: it starts from the operating point)."""
+    n = int(design[len("adder"):])
+    run = build_dir("reference", "sim", design, f"{corner}_{temp}_{period_s * 1e9:g}ns")
+    deck, outs = adder_deck(design, vectors, corner, temp, period_s)
+    v = run_ngspice(deck, run, design)
+    wrong = []
+    for j, (a, b, c) in enumerate(vectors):
+        tot = a + b + c
+        for k in range(len(outs)):
+            q = v.get(f"o{j}_{k}")
+            bit = (tot >> k) & 1
+            if q is None or not (q > 0.8 * VDD if bit else q < 0.2 * VDD):
+                wrong.append(j)
+                break
+    e = v.get("eadds")
+    return {"design": design, "bits": n, "corner": corner, "temp": temp, "period_s": period_s,
+            "adds": len(vectors), "wrong": wrong, "ok": not wrong and v["_rc"] == 0,
+            "e_add_j": None if e is None else e / (len(vectors) - 1), "seconds": round(v["_seconds"], 1)}
+
+
 def cases():
     return sorted(CASES.glob("*.bits"))
 
@@ -588,7 +658,7 @@ def main(argv=None) -> int:
     sub = ap.add_subparsers(dest="cmd", required=True)
     for name in ("build", "drc", "lvs", "pex", "sim", "all"):
         p = sub.add_parser(name)
-        p.add_argument("--design", choices=DESIGNS, action="append", help="default: both")
+        p.add_argument("--design", choices=DESIGNS + ADDER_DESIGNS, action="append", help="default: ring_osc, reg_chain")
         if name in ("build", "all"):
             p.add_argument("--force", action="store_true", help="rerun ORFS even if up to date")
         if name in ("sim", "all"):
