@@ -6,7 +6,7 @@ VPY    := $(VENV)/bin/python
 GR     := $(VENV)/bin/gilt-ramp
 JOBS   ?= $(shell nproc)
 
-.PHONY: all venv cells drc lvs check report docs test pex sim sim-150 chain chain-150 energy reference reference-sweep views sta block die die-drc clean
+.PHONY: all venv cells drc lvs check report docs test pex sim sim-150 chain chain-150 energy reference reference-sweep views sta block die die-drc adder adder-150 clean
 
 all: cells views block die
 	@echo "== make: cells in build/gds, LEF in views/lef, Liberty in views/lib, block and die in build/block, build/die, pictures in build/pictures"
@@ -42,6 +42,7 @@ report: check
 
 docs: venv
 	$(GR) template-doc
+	$(VPY) -m gilt_ramp.adder_doc
 
 test: venv
 	@echo "== test: pytest (cells: DRC, LVS, XOR, template; LEF; extracted cells; chain streams; energy; reference; damaged copies)"
@@ -102,6 +103,20 @@ die-drc: venv
 	@echo "== die-drc: kit run_drc.py --no_density on the whole die (DIE_MP processes, default min(3, cores))"
 	$(VPY) -m gilt_ramp.die drc $(if $(DIE_MP),--mp $(DIE_MP),)
 	$(VPY) -m gilt_ramp.die report
+
+adder: venv
+	@echo "== adder: gr_adder4 layout (kit DRC, both LVS), all 512 adds on the extracted layout at -40/27/125 C (tt), energy vs ramp time (4 and 8 bits, estimate, static sg13g2 adders), reports/adder.md"
+	$(VPY) -m gilt_ramp.adder layout
+	$(VPY) -m gilt_ramp.reference build --design adder4 --design adder8
+	$(VPY) -m gilt_ramp.reference pex --design adder4 --design adder8
+	$(VPY) -m gilt_ramp.adder sweep --temps -40 27 125 --jobs $(JOBS)
+	$(VPY) -m gilt_ramp.adder energy --jobs $(JOBS)
+	$(VPY) -m gilt_ramp.adder_report
+
+adder-150: venv
+	@echo "== adder-150: all 512 adds on the extracted gr_adder4 at 150 C (tt)"
+	$(VPY) -m gilt_ramp.adder sweep --temps 150 --jobs $(JOBS)
+	$(VPY) -m gilt_ramp.adder_report
 
 clean:
 	@echo "== clean: everything under build/ but the venv"

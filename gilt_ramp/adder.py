@@ -455,23 +455,127 @@ def simulate_parallel(vectors, jobs, **kw):
     return AdderRun(r0.n, r0.corner, r0.temp, r0.ramp_ns, vecs, rows, energy, max(r.seconds for r in runs))
 
 
-def sweep(n, corner, temp, jobs):
-    """Every input combination at one corner/temperature; the summary goes to build/adder/."""
+def sweep(n, corner, temp, jobs, mode="layout"):
+    """Every input combination at one corner/temperature; the summary goes to build/adder/.
+    mode "layout": the Magic-extracted adder layout; "cells": the extracted cells wired ideally."""
     import json
     vecs = all_vectors(n)
-    log(f"adder sweep: {len(vecs)} adds, {n} bits, {corner} {temp} C, {jobs} jobs")
-    r = simulate_parallel(vecs, jobs, n=n, corner=corner, temp=temp, tag="_sweep")
+    log(f"adder sweep: {len(vecs)} adds, {n} bits, {corner} {temp} C, {jobs} jobs, {mode}")
+    r = simulate_parallel(vecs, jobs, n=n, corner=corner, temp=temp, tag=f"_sweep_{mode}",
+                          netlist="cells" if mode == "cells" else None)
     log(r.summary())
     e = [c + d for c, d in r.energy_j]
-    data = {"bits": n, "corner": corner, "temp": float(temp), "ramp_ns": r.ramp_ns, "adds": len(vecs),
+    data = {"bits": n, "corner": corner, "temp": float(temp), "ramp_ns": r.ramp_ns, "adds": len(vecs), "mode": mode,
             "right": len(vecs) - len(r.wrong_adds()), "failed_checks": len(r.failures),
             "failures": [list(map(str, f)) for f in r.failures[:50]],
             "excursion_v": excursion(r.rows), "energy_fj": sum(e) / len(e) * 1e15,
             "energy_clocks_fj": sum(c for c, _ in r.energy_j) / len(e) * 1e15,
             "energy_dc_fj": sum(d for _, d in r.energy_j) / len(e) * 1e15, "seconds": r.seconds}
-    p = build_dir("adder") / f"sweep{n}_{corner}_{float(temp):g}.json"
+    p = build_dir("adder") / f"sweep{n}_{corner}_{float(temp):g}{'' if mode == 'layout' else '_' + mode}.json"
     p.write_text(json.dumps(data, indent=1))
     return r
+
+
+# ----------------------------------------------------------------------------- energy
+def energy_vectors(n):
+    """ENERGY_ADDS pseudo-random adds (a linear congruential generator, ENERGY_SEED)."""
+    x, out = S.ENERGY_SEED, []
+    for _ in range(S.ENERGY_ADDS):
+        vals = []
+        for m in (2 ** n, 2 ** n, 2):
+            x = (1103515245 * x + 12345) % 2 ** 31
+            vals.append((x >> 8) % m)
+        out.append(tuple(vals))
+    return out
+
+
+def r_pass_gate(corner="tt", temp=27):
+    """On-resistance of one pass gate (template widths), VDS = R_TG_VDS at VDD / 2 (ngspice op)."""
+    import re as _re
+    folder = build_dir("sim", f"adder_rtg_{corner}_{temp:g}")
+    for old in folder.iterdir():
+        if old.is_file():
+            old.unlink()
+    vm, dv = T.VDD / 2, S.R_TG_VDS
+    deck = folder / "rtg.cir"
+    deck.write_text("\n".join([
+        "* one pass gate's on-resistance", f".lib {sim.pdk_root() / 'libs.tech/ngspice/models/cornerMOSlv.lib'} {sim.CORNERS[corner]}",
+        f".temp {temp}", f"VG g 0 {T.VDD}", "VGB gb 0 0", f"VA a 0 {vm + dv}", f"VB b 0 {vm}", f"VDD vdd 0 {T.VDD}",
+        f"XN a g b 0 sg13_lv_nmos w={T.NMOS_FINGER_W}u l={T.L}u",
+        f"XP a gb b vdd sg13_lv_pmos w={T.PMOS_FINGER_W}u l={T.L}u",
+        ".op", ".control", "run", "print i(VA)", "quit", ".endc", ".end"]) + "\n")
+    sim.run_ngspice(deck)
+    text = (folder / "ngspice.log").read_text()
+    m = _re.search(r"i\(va\)\s*=\s*([-+0-9.eE]+)", text)
+    if not m:
+        raise sim.SimError(f"no pass-gate current in {folder}/ngspice.log")
+    return dv / abs(float(m.group(1)))
+
+
+DEPTH = {"gr_rin_p1": 1, "gr_rbuf_p1": 1, "gr_rxor2_p1": 2, "gr_rmaj3_p1": 2}
+
+
+def estimate(run_wave, n, ramp_ns, r_tg):
+    """(RC/T)CV^2 estimate per add: each level k's rails charge C_k (measured as the charge a rail
+    delivers during its rise, one add) over m_k driven wires (one n and one p wire a gate) through
+    R = r_tg x the gate's series depth; a wire costs (RC/T)CV^2 on the way up and again on the way
+    down: E = sum_k 2 (R C_k / m_k / T) (C_k / m_k) V^2 m_k."""
+    import numpy as np
+    w = run_wave
+    t = w["time"]
+    sched, sample, period = S.schedule(n, ramp_ns)
+    top = topology(n)
+    e = 0.0
+    trap = np.trapezoid if hasattr(np, "trapezoid") else np.trapz
+    for k, (rise, fall) in sched.items():
+        gates = [g for g in top if g.level == k]
+        depth = max(DEPTH[g.cell] for g in gates)
+        for rail in (f"ck{k}", f"ck{k}b"):
+            t0, t1 = (period + rise) * 1e-9, (period + rise + ramp_ns) * 1e-9   # second add
+            m = (t >= t0) & (t <= t1)
+            q = abs(float(trap(w[f"i(v{rail})"][m], t[m])))
+            c = q / T.VDD
+            wires = len(gates)                    # one driven wire a gate on each rail
+            e += 2 * (r_tg * depth * (c / wires) / (ramp_ns * 1e-9)) * (c / wires) * T.VDD ** 2 * wires
+    return e
+
+
+def energy_sweep(widths=(S.N_BITS, S.N_BITS_WIDE), ramps=S.ENERGY_RAMPS_NS, jobs=2, corner="tt", temp=27):
+    """Energy per add of the extracted adder layout at each ramp and width, the estimate, and the
+    static reference adder (reference.py, extracted) at the same add rate. build/adder/energy.json."""
+    import json
+    from concurrent.futures import ThreadPoolExecutor
+    from . import reference
+    r_tg = r_pass_gate(corner, temp)
+    nets = {n: extract(n) for n in widths}
+    todo = [(n, T_) for n in widths for T_ in ramps]
+    log(f"adder energy: {len(todo)} points ({', '.join(map(str, widths))} bits x {len(ramps)} ramps), {jobs} jobs; "
+        f"pass gate {r_tg:.0f} ohm")
+
+    def one(job):
+        n, T_ = job
+        vecs = energy_vectors(n)
+        r = simulate(vecs, n, corner, temp, T_, netlist=nets[n], tag="_energy", keep_wave=True)
+        _, _, period = S.schedule(n, T_)
+        e = [c + d for c, d in r.energy_j[1:]]
+        est = estimate(r.wave, n, T_, r_tg)
+        ref = reference.sim_adder(f"adder{n}", vecs, corner, temp, period * 1e-9)
+        row = {"bits": n, "ramp_ns": T_, "period_ns": period, "ok": r.ok, "adds": len(e),
+               "e_add_fj": sum(e) / len(e) * 1e15,
+               "e_clocks_fj": sum(c for c, _ in r.energy_j[1:]) / len(e) * 1e15,
+               "e_dc_fj": sum(d for _, d in r.energy_j[1:]) / len(e) * 1e15,
+               "estimate_fj": est * 1e15, "static_fj": (ref["e_add_j"] or float("nan")) * 1e15,
+               "static_ok": ref["ok"], "seconds": r.seconds}
+        log(f"adder energy {n} bits T {T_:g} ns: {row['e_add_fj']:.1f} fJ/add (clocks {row['e_clocks_fj']:.1f}, "
+            f"DC {row['e_dc_fj']:.1f}), estimate {row['estimate_fj']:.1f}, static {row['static_fj']:.1f} fJ")
+        return row
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        rows = list(pool.map(one, todo))
+    data = {"corner": corner, "temp": temp, "r_tg_ohm": r_tg, "rows": rows}
+    p = build_dir("adder") / "energy.json"
+    p.write_text(json.dumps(data, indent=1))
+    return data
 
 
 # ----------------------------------------------------------------------------- command line
@@ -491,6 +595,13 @@ def main(argv=None):
     p.add_argument("--corner", default="tt")
     p.add_argument("--temps", nargs="+", default=["-40", "27", "125"])
     p.add_argument("--jobs", type=int, default=2)
+    p.add_argument("--mode", choices=["layout", "cells"], default="layout",
+                   help="the extracted adder layout (default) or the extracted cells wired ideally")
+    p = sub.add_parser("energy", help="energy per add vs ramp time, 4 and 8 bits, estimate, static adder")
+    p.add_argument("--ramps", nargs="+", type=float, default=list(S.ENERGY_RAMPS_NS))
+    p.add_argument("--jobs", type=int, default=2)
+    p = sub.add_parser("layout", help="build the adder's layout, kit DRC, both LVS, picture (build/adder/layout.json)")
+    p.add_argument("--bits", type=int, default=S.N_BITS)
     p = sub.add_parser("schematic", help="write the adder's LVS netlist from its description")
     p.add_argument("--bits", type=int, default=S.N_BITS)
     a = ap.parse_args(argv)
@@ -498,12 +609,25 @@ def main(argv=None):
         if a.cmd == "schematic":
             print(schematic(a.bits))
             return 0
+        if a.cmd == "layout":
+            import json
+            from . import adder_layout
+            gds, res, info = adder_layout.check_layout(a.bits)
+            info.update({k: ("clean" if k == "drc" else "match") if v.ok else f"FAIL: {v.detail}" for k, v in res.items()})
+            info["bits"] = a.bits
+            (build_dir("adder") / "layout.json").write_text(json.dumps(info, indent=1))
+            log(f"adder layout: {info}")
+            print(adder_layout.picture(a.bits))
+            return 0 if all(v.ok for v in res.values()) else 1
+        if a.cmd == "energy":
+            d = energy_sweep(ramps=a.ramps, jobs=a.jobs)
+            return 0 if all(r["ok"] and r["static_ok"] for r in d["rows"]) else 1
         if a.cmd == "sweep":
             ok = True
             for t in a.temps:
                 sim.check_corner_temp(a.corner, t)
             for t in a.temps:
-                r = sweep(a.bits, a.corner, t, a.jobs)
+                r = sweep(a.bits, a.corner, t, a.jobs, a.mode)
                 ok &= r.ok
             return 0 if ok else 1
         if a.bits < 2:

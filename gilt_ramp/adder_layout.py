@@ -22,6 +22,7 @@ from .env import build_dir
 from .layout import u
 
 GAP_SITES = 3
+MIN_TRUNK = u(0.72)          # Metal3 trunk at least this long (M3.d: 0.144 um2 at 0.20 um)
 
 
 def groups(n):
@@ -106,7 +107,10 @@ def build(n=A.S.N_BITS, swap=None):
                 continue                 # the latches' QB connects nowhere; an unused dual-rail wire
                                          # (s_i_p: the output cells read n wires) still gets its labelled stub
             xs = [p[0] for p in pts] + ([ends[net]] if net in ends else [])
-            spans[net] = (min(xs) - LAND, max(xs) + LAND)
+            lo, hi = min(xs) - LAND, max(xs) + LAND
+            if hi - lo < MIN_TRUNK:            # a one-drop stub: Metal3 minimum area (M3.d)
+                lo, hi = (lo + hi) // 2 - MIN_TRUNK // 2, (lo + hi) // 2 + MIN_TRUNK // 2
+            spans[net] = (lo, hi)
         tracks, assign = [], {}
         for net in sorted(spans, key=lambda k: spans[k][0]):
             lo, hi = spans[net]

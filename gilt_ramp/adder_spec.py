@@ -101,3 +101,6 @@ MIN_CI_VECTORS = 32
 
 # --- simulation
 STEPS_PER_RAMP = 5       # ngspice's largest time step is T / STEPS_PER_RAMP (gear, reltol 1e-4)
+ENERGY_ADDS = 6           # adds a point of the energy sweep (the first, from the operating point, left out)
+ENERGY_SEED = 12345       # the energy sweep's pseudo-random adds (same for every width and the static adder)
+R_TG_VDS = 0.01           # the (RC/T)CV^2 estimate's R: one pass gate's on-resistance, VDS 10 mV at VDD / 2

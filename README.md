@@ -34,6 +34,7 @@ Other targets (all run independent jobs in parallel, `JOBS=n`, and print each st
 | `make block` | `gr_block` (flow/block): a CRL datapath using every cell, placed and routed by ORFS on `GiltRampSite` rows, phases on TopMetal1 straps with one TopVia1 onto each row's Metal5 track; kit DRC and LVS, `reports/block.md`, `build/pictures/gr_block.png` |
 | `make die` | the shuttle test die (1268 x 1268 um): 32 sg13g2_io pads (phases on `sg13g2_IOPadAnalog` `pad`), bond pads, the kit's seal ring, `gr_core` (shift register, energy chain, `gr_block`, ring oscillator, register chain, routed by `gilt_ramp.dieroute`); kit LVS of every block and of the core, pad connectivity check; `reports/die.md`, `docs/bringup.md`, `build/pictures/die.png` |
 | `make die-drc` | the kit's `run_drc.py --no_density` on the whole die, 8 to 11 min on 2 cores (`DIE_MP=n`); not in CI (time budget) |
+| `make adder` | the retractile-cascade 4-bit adder (issue 17): layout (kit DRC, both LVS against the netlist written from its description), all 512 (A, B, CIN) on the Magic-extracted layout at -40/27/125 C (tt), energy per add vs ramp time at 4 and 8 bits beside the (RC/T)CV^2 estimate and the static sg13g2 ripple adders (yosys + ORFS, `flow/adder_ref`), `reports/adder.md`, `build/pictures/adder_energy.png`; `make adder-150` at 150 C. Spec and timing: `docs/adder.md` (from `gilt_ramp/adder_spec.py`) |
 | `make clean` | remove everything under build/ but the venv |
 
 
@@ -68,6 +69,11 @@ and nothing is simulated. Bit streams: `tests/cases/README.md`.
 | `gr_crlbuf_p1..p4` | CRL dual-rail buffer: 8 pass gates (4 SET, 4 RESET) + 4 clamps, 20 devices |
 | `gr_crlinv_p1..p4` | CRL dual-rail inverter (Y = /A), 20 devices |
 | `gr_crlnand2_p1..p4` | CRL AND/NAND2 (paper fig. 1): S1-S8, R1-R8 + 4 clamps, 36 devices |
+| `gr_rbuf_p1` | retractile dual-rail buffer: SET network only (4 pass gates) + 4 clamps, 12 devices |
+| `gr_rxor2_p1` | retractile XOR2/XNOR2: 12 pass gates (shared inner nodes) + 4 clamps, 28 devices |
+| `gr_rmaj3_p1` | retractile majority (carry), MAJ(A,B,C) and MAJ(/A,/B,/C): 20 pass gates + 4 clamps, 44 devices |
+| `gr_rin_p1` | static-to-dual-rail input cell: static inverter + 4 pass gates + 4 clamps, 14 devices |
+| `gr_rout` | dual-rail-to-static output cell: set/reset latch on the n wires, 6 devices, static (no phase) |
 | `gr_tap` | substrate and n-well ties |
 | `gr_fill1`, `gr_fill2` | fill |
 
@@ -84,7 +90,12 @@ rails are tied to (see `docs/template.md`). Every CRL cell carries its own ties 
 
     gilt_ramp/template.py        every number of the row and the kit layer names (one place)
     gilt_ramp/devices.py         Magic device generation (sg13_lv_nmos / sg13_lv_pmos)
-    gilt_ramp/layout.py          shared placing / wiring / channel routing / pins
+    gilt_ramp/layout.py          shared placing / wiring / channel routing / pins (Metal3 overflow routing,
+                                 Jumper columns: used only by cells that need them)
+    gilt_ramp/netdesc.py         cell descriptions (switches, keepers) apart from their drawing (retractile cells)
+    gilt_ramp/adder_spec.py      every number of the retractile adder (levels, clock pairs, bands); docs/adder.md
+    gilt_ramp/adder.py           the adder's description, LVS netlist, vector files, ngspice benches, energy
+    gilt_ramp/adder_layout.py    the adder's layout (one row, level groups on their own clock tracks, channels)
     cells/<family>/              one folder a cell family: <family>.py (generator), <family>.cdl
                                  (hand-written schematic, never derived from layout), gr_*.v (Verilog
                                  model); cells/common/ shared Verilog; gilt_ramp/cells/ the registry

@@ -16,3 +16,18 @@ Format, as read by `gilt_ramp/bits.py` and `gilt-ramp chain --bits FILE`:
 | prbs64.bits | 64 | PRBS7 (x^7 + x^6 + 1), seed 1111111 |
 | bad_char.bits.invalid | - | malformed on purpose (a `2`) |
 | empty.bits.invalid | - | malformed on purpose (no bits) |
+
+# Adder vectors (written by the project)
+
+Format, as read by `gilt_ramp/adder.py` (`python -m gilt_ramp.adder sim --vectors FILE [--bits N]`):
+one add a line, `A B CIN` as three decimal integers separated by spaces or tabs (0 <= A, B < 2^N,
+CIN 0 or 1); `#` starts a comment; blank lines are ignored. A line with another number of fields,
+a non-decimal field, a value out of range, or a file without a vector is one error naming file and
+line (exit 2), and no simulation starts.
+
+| file | adds | what |
+|---|---|---|
+| adder_ci.vec | 38 | every carry-propagate length 0..4 seven times (picked evenly from the 512 in order) + corner cases |
+| adder_range.vec.invalid | - | malformed on purpose (A = 16 for 4 bits) |
+| adder_fields.vec.invalid | - | malformed on purpose (two fields) |
+| adder_empty.vec.invalid | - | malformed on purpose (no vector) |
