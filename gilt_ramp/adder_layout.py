@@ -33,10 +33,11 @@ def groups(n):
     return out
 
 
-def build(n=A.S.N_BITS, swap=None):
+def build(n=A.S.N_BITS, swap=None, pitch=None):
     """Place and route; returns (gds path, top cell name, info). swap: a damaged copy of the
     description (see adder.pin_map), for the damaged-layout tests."""
     name = f"gr_adder{n}"
+    pitch = pitch or A.S.CHANNEL_PITCH_TRACKS
     grp = groups(n)
     used = sorted({g.cell for gr in grp for g in gr})
     ly = db.Layout()
@@ -124,7 +125,7 @@ def build(n=A.S.N_BITS, swap=None):
                 assign[net] = len(tracks) - 1
         info["tracks"][side] = len(tracks)
         for net, k in assign.items():
-            ty = edge + sign * (FIRST_TRACK + k * TRACK)
+            ty = edge + sign * (FIRST_TRACK + k * TRACK * pitch)
             lo, hi = spans[net]
             trunk = db.Box(lo, ty - TRUNK_W // 2, hi, ty + TRUNK_W // 2)
             top.shapes(L("Metal3")).insert(trunk)
@@ -138,7 +139,7 @@ def build(n=A.S.N_BITS, swap=None):
     for lay, net, b in labels:
         top.shapes(L(lay + ".pin")).insert(b)
         top.shapes(L(lay + ".text")).insert(db.Text(net, db.Trans(b.center().x, b.center().y)))
-    path = build_dir("adder") / f"{name}{'_' + swap[0] if swap else ''}.gds"
+    path = build_dir("adder") / f"{name}{'_' + swap[0] if swap else ''}{f'_pitch{pitch}' if pitch != A.S.CHANNEL_PITCH_TRACKS else ''}.gds"
     opts = db.SaveLayoutOptions()
     opts.write_context_info = False
     ly.write(str(path), opts)

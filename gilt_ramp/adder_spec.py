@@ -104,3 +104,7 @@ STEPS_PER_RAMP = 5       # ngspice's largest time step is T / STEPS_PER_RAMP (ge
 ENERGY_ADDS = 6           # adds a point of the energy sweep (the first, from the operating point, left out)
 ENERGY_SEED = 12345       # the energy sweep's pseudo-random adds (same for every width and the static adder)
 R_TG_VDS = 0.01           # the (RC/T)CV^2 estimate's R: one pass gate's on-resistance, VDS 10 mV at VDD / 2
+
+# --- layout
+CHANNEL_PITCH_TRACKS = 3  # adder channels: one Metal3 trunk every 3 tracks (1.26 um): at 1 (0.42 um) coupling between long
+                          # trunks pushed idle wires 0.64 V beyond rest and cost 2.07 pJ an add (tt, T 2 ns, 4 adds); 2: 0.65 pJ; 3: 0.50 pJ

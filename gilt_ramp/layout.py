@@ -49,6 +49,7 @@ RAIL_PAD = u(0.36)                    # half-length of the Metal2..Metal4 pads o
 
 M1_MIN_AREA = 0.09e6                  # M1.d, dbu^2
 DEBUG = False
+MAX_M3_NETS = 8                       # largest set of middle-channel nets tried on Metal3
 
 
 def _stub_span(y_from, ty, width, attached=0):
@@ -418,7 +419,7 @@ class RowCell:
             import itertools
             cand = sorted((n for n in by_net if not any(t.rail for t in by_net[n])),
                           key=lambda n: -(extent(by_net[n])[1] - extent(by_net[n])[0]))
-            for k in range(1, min(len(cand), 5) + 1):
+            for k in range(1, min(len(cand), MAX_M3_NETS) + 1):
                 for sub in itertools.combinations(cand, k):
                     res, _f = attempt(set(sub))
                     if res is not None:

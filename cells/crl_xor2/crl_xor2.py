@@ -1,0 +1,37 @@
+"""NOT REGISTERED (issue 17, left for the compact cell engine of issue 13): on today's RowCell the
+middle channel's seven tracks (with Metal3 overflow) do not route this description for every
+phase variant; no schematic or model is written yet.
+
+Pipelined CRL dual-rail XOR2/XNOR2 (SET and RESET networks, as gr_crlnand2): Y = A xor B, YB = A xnor B.
+
+    n side (TOP):  TOP --[A | RA]-- M1 --[/B | /RB]-- Y_N     M1 --[B | RB]-- YB_N
+                   TOP --[/A | /RA]-- M3 --[B | RB]-- Y_N     M3 --[/B | /RB]-- YB_N
+    p side (BOT):  the same with BOT, M2, M4, Y_P, YB_P
+Each RESET pass gate is in parallel with its SET twin and shares the inner nodes (24 switches,
+48 devices) + 4 clamps. Variants p1..p4 tie TOP/BOT to template.PHASE_PAIRS[k].
+"""
+from ..netdesc import CLAMPS, Switch, draw
+
+INPUTS = [f"{r}{s}{w}" for r in ("", "R") for s in ("A", "AB", "B", "BB") for w in ("_N", "_P")]
+OUTPUTS = ["Y_N", "Y_P", "YB_N", "YB_P"]
+
+
+def desc():
+    """SET networks left of the clamps, their RESET twins mirrored on the right (the inner nodes
+    run the cell's length; the router puts some on Metal3)."""
+    def grp(r, s):
+        return {"A": [Switch(r + "A", "TOP", "M1"), Switch(r + "A", "BOT", "M2")],
+                "AB": [Switch(r + "AB", "TOP", "M3"), Switch(r + "AB", "BOT", "M4")],
+                "B": [Switch(r + "B", "M1", "YB_N"), Switch(r + "B", "M3", "Y_N"), Switch(r + "B", "M2", "YB_P"),
+                      Switch(r + "B", "M4", "Y_P")],
+                "BB": [Switch(r + "BB", "M1", "Y_N"), Switch(r + "BB", "M3", "YB_N"), Switch(r + "BB", "M2", "Y_P"),
+                       Switch(r + "BB", "M4", "YB_P")]}[s]
+    d = grp("", "A") + grp("", "AB") + grp("", "B") + grp("", "BB") + list(CLAMPS)
+    return d + grp("R", "BB") + grp("R", "B") + grp("R", "AB") + grp("R", "A")
+
+
+DESC = desc()
+
+
+def build(variant):
+    return draw(f"gr_crlxor2_p{variant}", DESC, variant, INPUTS + OUTPUTS)
