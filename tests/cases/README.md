@@ -27,7 +27,7 @@ line (exit 2), and no simulation starts.
 
 | file | adds | what |
 |---|---|---|
-| adder_ci.vec | 33 | every carry-propagate length 0..4 six times (picked evenly from the 512 in order) + corner cases |
+| adder_ci.vec | 32 | every carry-propagate length 0..4 six times (picked evenly from the 512 in order) + corner cases |
 | adder_range.vec.invalid | - | malformed on purpose (A = 16 for 4 bits) |
 | adder_fields.vec.invalid | - | malformed on purpose (two fields) |
 | adder_empty.vec.invalid | - | malformed on purpose (no vector) |
