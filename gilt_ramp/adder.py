@@ -25,7 +25,7 @@ from pathlib import Path
 
 from . import adder_spec as S
 from . import cells, sim
-from . import template as T
+from .gen1 import template as T          # the retractile cells' row (first generation)
 from .env import REPO, SetupError, build_dir, log
 
 WIRES = ("n", "p", "bn", "bp")
@@ -436,15 +436,21 @@ def plot_run(run, w, period, sample, path, pre="", adds=4):
 
 
 def simulate_parallel(vectors, jobs, **kw):
-    """Split the vectors into `jobs` benches run side by side (each starts from rest)."""
+    """Split the vectors into benches of CHUNK_ADDS adds, `jobs` run side by side (each starts from
+    rest); progress a bench."""
     from concurrent.futures import ThreadPoolExecutor
     jobs = max(1, min(jobs, len(vectors)))
     if kw.get("netlist") is None:
         kw["netlist"] = extract(kw.get("n", S.N_BITS), kw.get("swap"))     # once, before the parallel runs
-    chunks = [vectors[i::jobs] for i in range(jobs)]
+    size = S.CHUNK_ADDS
+    chunks = [vectors[i:i + size] for i in range(0, len(vectors), size)]
     tag = kw.pop("tag", "")
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        runs = list(pool.map(lambda ic: simulate(ic[1], tag=f"{tag}_part{ic[0]}", **kw), enumerate(chunks)))
+        def one(ic):
+            r = simulate(ic[1], tag=f"{tag}_part{ic[0]}", **kw)
+            log(f"adder: bench {ic[0] + 1}/{len(chunks)}: {r.summary()}")
+            return r
+        runs = list(pool.map(one, enumerate(chunks)))
     r0 = runs[0]
     rows, energy, vecs = [], [], []
     for r in runs:

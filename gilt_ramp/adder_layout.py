@@ -16,10 +16,10 @@ import klayout.db as db
 
 from . import adder as A
 from . import cells, library
-from . import template as T
+from .gen1 import template as T          # the retractile cells' row (first generation)
 from .chain import FIRST_TRACK, HV, LAND, TRACK, TRUNK_W
 from .env import build_dir
-from .layout import u
+from .gen1.layout import u
 
 GAP_SITES = 3
 MIN_TRUNK = u(0.72)          # Metal3 trunk at least this long (M3.d: 0.144 um2 at 0.20 um)

@@ -14,7 +14,7 @@ input of a gate is steady whenever the gate's rails move (no current flows throu
 a voltage across it, apart from the threshold losses). The gates need SET networks only: the
 output retracts through the same switches when its rail falls.
 """
-from . import template as T
+from .gen1 import template as T          # the retractile cells' row (first generation)
 
 # --- widths (bits) the adder is built and simulated at
 N_BITS = 4                # the adder of the issue
@@ -108,3 +108,4 @@ R_TG_VDS = 0.01           # the (RC/T)CV^2 estimate's R: one pass gate's on-resi
 # --- layout
 CHANNEL_PITCH_TRACKS = 3  # adder channels: one Metal3 trunk every 3 tracks (1.26 um): at 1 (0.42 um) coupling between long
                           # trunks pushed idle wires 0.64 V beyond rest and cost 2.07 pJ an add (tt, T 2 ns, 4 adds); 2: 0.65 pJ; 3: 0.50 pJ
+CHUNK_ADDS = 32           # adds a bench in the sweeps (one ngspice run each; runs side by side)

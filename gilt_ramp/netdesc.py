@@ -11,8 +11,8 @@ that knows that engine, so another engine can redraw the same list. Rails are na
 """
 from dataclasses import dataclass
 
-from . import template as T
-from .layout import Clamp, Jumper, PassGate, RailStrap, RowCell
+from .gen1 import template as T
+from .gen1.layout import Clamp, Jumper, PassGate, RailStrap, RowCell
 
 
 @dataclass(frozen=True)

@@ -66,10 +66,12 @@ and nothing is simulated. Bit streams: `tests/cases/README.md`.
 
 | cell | what |
 |---|---|
-| `gr_crlbuf_p1..p4` | CRL dual-rail buffer: 8 pass gates (4 SET, 4 RESET) + 4 clamps, 20 devices |
-| `gr_crlinv_p1..p4` | CRL dual-rail inverter (Y = /A), 20 devices |
-| `gr_crlnand2_p1..p4` | CRL AND/NAND2 (paper fig. 1): S1-S8, R1-R8 + 4 clamps, 36 devices |
-| `gr_rbuf_p1` | retractile dual-rail buffer: SET network only (4 pass gates) + 4 clamps, 12 devices |
+| `gr_crlbuf_p1..p4` | CRL dual-rail buffer: 8 pass gates (4 SET, 4 RESET) + 4 clamps, 20 devices, 4.80 x 5.88 um |
+| `gr_crlinv_p1..p4` | CRL dual-rail inverter (Y = /A), 20 devices, 4.80 x 5.88 um |
+| `gr_crlbuf2_p1..p4`, `gr_crlinv2_p1..p4` | drive x2: every pass gate twice as wide (two columns), 36 devices |
+| `gr_crlnand2_p1..p4` | CRL AND/NAND2 (paper fig. 1): S1-S8, R1-R8 + 4 clamps, 36 devices, 7.20 x 5.88 um |
+| `gr_crlsink_p1..p4` | pipeline end (sink box): SET network, clamps, phase-gated clears; ends every chain |
+| `gr_rbuf_p1` | (first-generation row, gilt_ramp/gen1; used by the adder) retractile dual-rail buffer: SET network only (4 pass gates) + 4 clamps, 12 devices |
 | `gr_rxor2_p1` | retractile XOR2/XNOR2: 12 pass gates (shared inner nodes) + 4 clamps, 28 devices |
 | `gr_rmaj3_p1` | retractile majority (carry), MAJ(A,B,C) and MAJ(/A,/B,/C): 20 pass gates + 4 clamps, 44 devices |
 | `gr_rin_p1` | static-to-dual-rail input cell: static inverter + 4 pass gates + 4 clamps, 14 devices |
@@ -77,10 +79,14 @@ and nothing is simulated. Bit streams: `tests/cases/README.md`.
 | `gr_tap` | substrate and n-well ties |
 | `gr_fill1`, `gr_fill2` | fill |
 
+Second generation (compact, `gilt_ramp/compact.py`): each gate column serves two devices (the
+TOP network's in the inner strips, the BOT network's in the outer strips, one poly column a half),
+pass gates sharing a rail share diffusion; the layout is stated in `docs/template.md`.
+
 Conventions stated once: extracted devices are simulated with `pre_layout=0` (Magic's netlist
-carries the parasitics); the phases run on Metal5 (template); each signal pin is a Metal4 riser
-from a Metal3 pad, down for n wires and up for p wires, so blocks route in channels above and
-below a row.
+carries the parasitics); the phases run on Metal5 (template); signal pins are Metal2 (gate pads
+by the row edges, output bars in the middle band), each with a stated Metal3 access column to the
+row edge, down for n wires and up for p wires.
 
 A signal `X` is four wires: `X_N`, `X_P` (true, driving n and p gates) and `XB_N`, `XB_P`
 (complement); `RX_*` are the RESET copies. The suffix `pK` names the phase pair the cell's top/bottom
@@ -90,8 +96,8 @@ rails are tied to (see `docs/template.md`). Every CRL cell carries its own ties 
 
     gilt_ramp/template.py        every number of the row and the kit layer names (one place)
     gilt_ramp/devices.py         Magic device generation (sg13_lv_nmos / sg13_lv_pmos)
-    gilt_ramp/layout.py          shared placing / wiring / channel routing / pins (Metal3 overflow routing,
-                                 Jumper columns: used only by cells that need them)
+    gilt_ramp/gen1/              the first-generation row template and column engine (Metal3 overflow
+                                 routing, Jumper columns), kept for the retractile cells of issue 17
     gilt_ramp/netdesc.py         cell descriptions (switches, keepers) apart from their drawing (retractile cells)
     gilt_ramp/adder_spec.py      every number of the retractile adder (levels, clock pairs, bands); docs/adder.md
     gilt_ramp/adder.py           the adder's description, LVS netlist, vector files, ngspice benches, energy
