@@ -311,7 +311,12 @@ def deck_lines(vectors, n, corner, temp, ramp_ns, netlists, swap=None, save=None
         missing = [p for p in ports(n) if p not in pins]
         if missing:
             raise sim.SimError(f"extracted {name} lacks ports {missing}")
-        lines.append(f"Xadd {' '.join(pins)} {name}")
+        conn = {p: p for p in pins}
+        if swap and swap[0] == "level":          # damaged bench: clock pairs k1 and k2 exchanged at the ports
+            k1, k2 = swap[1:]
+            for a, b in ((f"CK{k1}", f"CK{k2}"), (f"CK{k1}B", f"CK{k2}B")):
+                conn[a], conn[b] = b, a
+        lines.append(f"Xadd {' '.join(conn[p] for p in pins)} {name}")
         pre = "xadd."
     else:                                # the Magic-extracted cells, wired ideally
         for x in topology(n):
@@ -331,6 +336,8 @@ def deck_lines(vectors, n, corner, temp, ramp_ns, netlists, swap=None, save=None
 def extract(n=S.N_BITS, swap=None):
     """Magic C extraction of the adder's layout (gilt_ramp/adder_layout.py), pre_layout=0."""
     from . import adder_layout
+    if swap and swap[0] == "level":              # the layout is intact; the bench exchanges the clocks
+        swap = None
     gds, name, _ = adder_layout.build(n, swap)
     return sim.pex_netlist(name, gds, build_dir("pex", name + (f"_{swap[0]}" if swap else "")))
 

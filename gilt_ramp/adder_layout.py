@@ -12,6 +12,8 @@ static output group's PHI1/PHI1B tracks are joined to PHI2/PHI2B at the row's ri
 Ports: static inputs leave at the left end, the latched outputs at the right end (Metal3),
 clocks are labelled on their Metal5 track, PHI2/PHI2B/VDD/VSS at the left end.
 """
+from pathlib import Path
+
 import klayout.db as db
 
 from . import adder as A
@@ -152,12 +154,14 @@ def build(n=A.S.N_BITS, swap=None, pitch=None):
 
 def check_layout(n=A.S.N_BITS, mp=2):
     """Kit DRC and both LVS of the adder against the netlist written from its description."""
+    import tempfile
     from . import checks
     gds, name, info = build(n)
-    cdl = A.schematic(n)
-    res = {"drc": checks.drc(gds, build_dir("adder", f"drc{n}"), name, mp=mp),
-           "lvs_klayout": checks.lvs_klayout(gds, cdl, name, build_dir("adder", f"lvs_kl{n}")),
-           "lvs_netgen": checks.lvs_netgen(gds, cdl, name, build_dir("adder", f"lvs_ng{n}"))}
+    run = Path(tempfile.mkdtemp(prefix=f"check{n}_", dir=build_dir("adder")))     # a fresh folder a run
+    cdl = A.schematic(n, run / f"{name}.cdl")
+    res = {"drc": checks.drc(gds, run / "drc", name, mp=mp),
+           "lvs_klayout": checks.lvs_klayout(gds, cdl, name, run / "lvs_kl"),
+           "lvs_netgen": checks.lvs_netgen(gds, cdl, name, run / "lvs_ng")}
     return gds, res, info
 
 

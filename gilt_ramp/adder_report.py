@@ -95,6 +95,25 @@ def render():
             L += ["", "Energy per bit per add, 8 bits / 4 bits: " + ", ".join(f"{x:.2f} at T = {T_:g} ns"
                                                                           for T_, x in sorted(ratios)) + "."]
         L.append("")
+    L += ["## What is not done (issue 17)", "",
+          "- The adder on the die (item 7): the die's 32 pads are all in use (reports/die.md) and its core "
+          "holds the other blocks; the adder needs 9 static inputs, 5 outputs, 10 clock pads (5 pairs; the "
+          "stepwise driver of issue 16 has not landed on main), PHI2/PHI2B (or ties) and its supplies, and a "
+          f"{lay['bbox_width_um']:.0f} x {lay['height_um']:.0f} um slot (gilt_ramp/die.py floorplan). Left: a pad "
+          "map with the adder's pins (or a die of its own), the adder placed as a macro like gr_block, "
+          "docs/bringup.md extended with its clock waveforms (docs/adder.md) and expected outputs." if lay else
+          "- The adder on the die (item 7): not done.",
+          "- Pipelined CRL XOR2/XNOR2 and MAJ3 (SET + RESET): descriptions in cells/crl_xor2, cells/crl_maj3; "
+          "the first-generation column engine does not route them for every phase variant and the compact "
+          "engine (issue 13) does not draw gate signals repeated on columns that are not neighbours; no "
+          "schematic, model or views yet.",
+          "- The retractile cells are on the first-generation row (gilt_ramp/gen1, H 5.04 um): no Liberty "
+          "or LEF view, not in the library's abutment array; redraw them with the compact engine once it "
+          "draws XOR2/MAJ3.",
+          "- Output cell energy: gr_rout is a ratioed set/reset latch read by slow ramps; its crowbar current "
+          "grows with the ramp time and dominates the DC energy at slow ramps (see the table). A strobed "
+          "latch (a sharp static strobe in series with the set devices, raised after the top level is "
+          "valid) would bound it.", ""]
     return "\n".join(L) + "\n"
 
 

@@ -107,22 +107,29 @@ def test_adder_layout_clean(layout, check):
     assert r.ok, r.detail
 
 
-@pytest.fixture(scope="module")
-def runs(layout):
+def _run_all(jobs):
     net = adder.extract(S.N_BITS)
-    vecs = adder.read_vectors(CI_VECTORS)
-    jobs = [("intact", "tt", 27, vecs, None), ("intact", "ss", 125, vecs, None),
-            ("carry_rails_swapped", "tt", 27, DAMAGE_VECTORS, ("rails", "c1")),
-            ("clocks_exchanged", "tt", 27, DAMAGE_VECTORS, ("level", 1, 2))]
 
     def one(j):
         tag, corner, temp, v, swap = j
-        netlist = net if swap is None else adder.extract(S.N_BITS, swap)
+        netlist = net if swap is None or swap[0] == "level" else adder.extract(S.N_BITS, swap)
         return (tag, corner, temp), adder.simulate(v, S.N_BITS, corner, temp, swap=swap, netlist=netlist,
                                                    tag=f"_{tag}")
 
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         return dict(pool.map(one, jobs))
+
+
+@pytest.fixture(scope="module")
+def runs(layout):
+    vecs = adder.read_vectors(CI_VECTORS)
+    return _run_all([("intact", "tt", 27, vecs, None), ("intact", "ss", 125, vecs, None)])
+
+
+@pytest.fixture(scope="module")
+def damaged_runs(layout):
+    return _run_all([("carry_rails_swapped", "tt", 27, DAMAGE_VECTORS, ("rails", "c1")),
+                     ("clocks_exchanged", "tt", 27, DAMAGE_VECTORS, ("level", 1, 2))])
 
 
 @pytest.mark.parametrize("corner,temp", [("tt", 27), ("ss", 125)])
@@ -133,9 +140,10 @@ def test_extracted_adder_adds_ci_vectors(runs, corner, temp):
 
 
 @pytest.mark.parametrize("damage", ["carry_rails_swapped", "clocks_exchanged"])
-def test_damaged_adder_fails(runs, damage):
-    """A damaged copy of the layout (description damaged, layout regenerated, extracted again):
-    c1's true and complement rails exchanged at its inputs, or clock pairs 1 and 2 exchanged."""
-    r = runs[(damage, "tt", 27)]
+def test_damaged_adder_fails(damaged_runs, damage):
+    """Damaged copies: c1's true and complement rails exchanged at its inputs (description damaged,
+    layout regenerated, extracted again); clock pairs 1 and 2 exchanged at the extracted adder's
+    ports (the nested order broken)."""
+    r = damaged_runs[(damage, "tt", 27)]
     print(r.summary())
     assert not r.ok
