@@ -61,6 +61,15 @@ def render():
         L += ["Static reference (yosys + ORFS on sg13g2_stdcell, flow/adder_ref): " + "; ".join(
             f"{n} bits {r['cell_um2']:.0f} um2 of cells ({sum(r['masters'].values())} cells)"
             for n, r in refs.items() if r) + ".", ""]
+    ci = _load("ci_runs.json")
+    if ci:
+        L += ["## CI vectors on the extracted layout (tests/cases/adder_ci.vec)", "",
+              "| corner | adds right | failed checks | worst driven wire off its rail mV | largest push beyond rest mV | energy/add fJ (clocks + DC) |",
+              "|---|---|---|---|---|---|"]
+        for k, r in ci.items():
+            L.append(f"| {k[:2]} {k[2:]} C | {r['adds'] - r['wrong']}/{r['adds']} | {r['failed']} | {r['worst_valid_mv']:.2f} | "
+                     f"{r['excursion_mv']:.0f} | {r['e_fj']:.1f} ({r['e_clk']:.1f} + {r['e_dc']:.1f}) |")
+        L.append("")
     sw = [(t, _load(f"sweep{S.N_BITS}_tt_{t:g}.json"), _load(f"sweep{S.N_BITS}_tt_{t:g}_cells.json"))
           for t in (-40.0, 27.0, 125.0, 150.0)]
     L += ["## Every input combination (A, B, CIN)", "",
@@ -74,6 +83,7 @@ def render():
                          f"{r['energy_dc_fj']:.1f}) | {r['seconds']:.0f} |")
     L.append("")
     en = _load("energy.json")
+    ratios = []
     if en:
         png = plot(en, build_dir("pictures") / "adder_energy.png")
         L += ["## Energy per add", "",
@@ -95,6 +105,33 @@ def render():
             L += ["", "Energy per bit per add, 8 bits / 4 bits: " + ", ".join(f"{x:.2f} at T = {T_:g} ns"
                                                                           for T_, x in sorted(ratios)) + "."]
         L.append("")
+    # the issue's figures, from whatever ran
+    L += ["## Figures (issue 17)", "", "| figure | must reach | measured |", "|---|---|---|"]
+    got = [f"{r['right']}/{r['adds']} at {t:g} C" for t, r, _ in sw if r]
+    cells_got = [f"{r['right']}/{r['adds']} at {t:g} C" for t, _, r in sw if r]
+    L.append("| input combinations correct after extraction (make target) | 512 of 512 at -40/27/125 C | "
+             + ("; ".join(got) if got else "not run on the extracted layout by the deadline (`make adder` runs it)")
+             + ("; extracted cells with ideal wiring: " + "; ".join(cells_got) if cells_got else "")
+             + (f"; CI vectors on the extracted layout: {ci['tt27']['adds'] - ci['tt27']['wrong']}/{ci['tt27']['adds']} tt 27 C, "
+                f"{ci['ss125']['adds'] - ci['ss125']['wrong']}/{ci['ss125']['adds']} ss 125 C" if ci else "") + " |")
+    if en:
+        r4 = [r for r in en["rows"] if r["bits"] == S.N_BITS]
+        best = max(r4, key=lambda r: r["static_fj"] / r["e_add_fj"])
+        L.append(f"| energy per add vs static sg13g2 ripple adder, same rate, tt 27 C | >= 10x lower (ideal clocks) | "
+                 f"best total (clocks + DC) {best['static_fj'] / best['e_add_fj']:.2f}x at T = {best['ramp_ns']:g} ns "
+                 f"({best['e_add_fj']:.0f} vs {best['static_fj']:.0f} fJ): NOT met (the DC part, mostly the output "
+                 "latches' crowbar current, grows with T); the clock pairs alone: "
+                 + ", ".join(f"{r['e_clocks_fj']:.1f} fJ at {r['ramp_ns']:g} ns" for r in sorted(r4, key=lambda r: r["ramp_ns"]))
+                 + " (|E| below ~1 fJ is under the bench's resolution); with the stepwise driver: not measured "
+                 "(issue 16 not on main) |")
+        rat = ", ".join(f"{x:.2f} at {T_:g} ns" for T_, x in sorted(ratios)) if ratios else "8-bit points not finished"
+        L.append(f"| energy per bit per add, 8 bits vs 4 bits | within 1.3x | {rat} |")
+    if lay and any(refs.values()):
+        r4 = refs.get(S.N_BITS)
+        L.append(f"| adder area vs the static adder | stated | retractile {lay['area_um2']:.0f} um2 (row + channels; "
+                 f"{lay['width_um']:.0f} um row of 5.04 um cells) vs static {r4['cell_um2']:.0f} um2 of cells "
+                 f"(ORFS core 45 x 45 um = 2025 um2): {lay['area_um2'] / r4['cell_um2']:.0f}x the static cells |")
+    L.append("")
     L += ["## What is not done (issue 17)", "",
           "- The adder on the die (item 7): the die's 32 pads are all in use (reports/die.md) and its core "
           "holds the other blocks; the adder needs 9 static inputs, 5 outputs, 10 clock pads (5 pairs; the "
