@@ -29,6 +29,7 @@ CLASSES = [  # (check class, predicate on the test's node id)
     ("OpenROAD block (structure, kit DRC, LVS)", lambda n: "test_block" in n and "damaged" not in n),
     ("test die (pads, core LVS, pad connections)", lambda n: "test_die" in n and "damaged" not in n),
     ("command line", lambda n: "test_cli" in n),
+    ("retractile cells and adder (issue 17)", lambda n: "test_adder" in n and "damaged" not in n),
 ]
 MUTATION = lambda n: any(k in n for k in ("test_damaged", "damaged", "moved_lef_pin", "halved_liberty"))
 

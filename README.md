@@ -11,7 +11,9 @@ Magic's device generators, placed and wired with `klayout.db`.
     make test     # every check (CI): kit DRC, both LVS, XOR, template, LEF and Liberty (regenerated equal,
                   # arcs re-simulated), OpenSTA on the chain, extracted cells vs Verilog, the shift
                   # register's streams at -40/27/125 C, coarse energy, reference structures, the routed
-                  # block (kit DRC, LVS), the die's core, and the damaged copies each check must catch
+                  # block (kit DRC, LVS), the die's core, the retractile cells and the 4-bit retractile
+                  # adder (kit DRC, both LVS, 32 adds on the extracted layout at tt/27 and ss/125 C),
+                  # and the damaged copies each check must catch
 
 Both install what they need themselves (a Python venv from `pyproject.toml`; `klayout`, `numpy`, `matplotlib` and
 `pytest` from PyPI). The EDA tools (magic, netgen, klayout, ngspice) and the kit
