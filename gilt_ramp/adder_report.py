@@ -78,7 +78,8 @@ def render():
     for t, lay_r, cell_r in sw:
         for r, what in ((lay_r, "extracted layout"), (cell_r, "extracted cells, ideal wiring")):
             if r:
-                L.append(f"| {t:g} | {what} | {r['right']}/{r['adds']} | {r['failed_checks']} | "
+                part = f" (the first {r['adds']} of {r['partial_of']}: run stopped at the deadline)" if r.get("partial_of") else ""
+                L.append(f"| {t:g} | {what} | {r['right']}/{r['adds']}{part} | {r['failed_checks']} | "
                          f"{r['excursion_v'] * 1000:.0f} | {r['energy_fj']:.1f} ({r['energy_clocks_fj']:.1f} + "
                          f"{r['energy_dc_fj']:.1f}) | {r['seconds']:.0f} |")
     L.append("")
@@ -108,7 +109,8 @@ def render():
     # the issue's figures, from whatever ran
     L += ["## Figures (issue 17)", "", "| figure | must reach | measured |", "|---|---|---|"]
     got = [f"{r['right']}/{r['adds']} at {t:g} C" for t, r, _ in sw if r]
-    cells_got = [f"{r['right']}/{r['adds']} at {t:g} C" for t, _, r in sw if r]
+    cells_got = [f"{r['right']}/{r['adds']} at {t:g} C" + (f" (first {r['adds']} of {r['partial_of']})" if r.get("partial_of") else "")
+                 for t, _, r in sw if r]
     L.append("| input combinations correct after extraction (make target) | 512 of 512 at -40/27/125 C | "
              + ("; ".join(got) if got else "not run on the extracted layout by the deadline (`make adder` runs it)")
              + ("; extracted cells with ideal wiring: " + "; ".join(cells_got) if cells_got else "")
@@ -147,6 +149,13 @@ def render():
           "- The retractile cells are on the first-generation row (gilt_ramp/gen1, H 5.04 um): no Liberty "
           "or LEF view, not in the library's abutment array; redraw them with the compact engine once it "
           "draws XOR2/MAJ3.",
+          "- Order-1 energy per bit: in this layout every level is one group of abutted cells on its own clock "
+          "tracks, so the row, and the wires from level 0 to the carry cells, grow with N: energy per bit grows "
+          "with N (see the 8/4-bit ratio). A bit-sliced placement (each bit's gates side by side, each clock pair "
+          "reaching its groups over TopMetal1 straps, as gr_block's phases) would keep the wires per bit constant.",
+          "- Coupling between the channels' long parallel trunks pushes idle (floating) wires beyond rest and "
+          "costs energy through the clamps and junctions (spec: CHANNEL_PITCH_TRACKS); shorter wires (above) "
+          "are the real fix.",
           "- Output cell energy: gr_rout is a ratioed set/reset latch read by slow ramps; its crowbar current "
           "grows with the ramp time and dominates the DC energy at slow ramps (see the table). A strobed "
           "latch (a sharp static strobe in series with the set devices, raised after the top level is "

@@ -48,5 +48,7 @@ Energy per bit per add, 8 bits / 4 bits: 1.54 at T = 0.5 ns.
 - The adder on the die (item 7): the die's 32 pads are all in use (reports/die.md) and its core holds the other blocks; the adder needs 9 static inputs, 5 outputs, 10 clock pads (5 pairs; the stepwise driver of issue 16 has not landed on main), PHI2/PHI2B (or ties) and its supplies, and a 430 x 64 um slot (gilt_ramp/die.py floorplan). Left: a pad map with the adder's pins (or a die of its own), the adder placed as a macro like gr_block, docs/bringup.md extended with its clock waveforms (docs/adder.md) and expected outputs.
 - Pipelined CRL XOR2/XNOR2 and MAJ3 (SET + RESET): descriptions in cells/crl_xor2, cells/crl_maj3; the first-generation column engine does not route them for every phase variant and the compact engine (issue 13) does not draw gate signals repeated on columns that are not neighbours; no schematic, model or views yet.
 - The retractile cells are on the first-generation row (gilt_ramp/gen1, H 5.04 um): no Liberty or LEF view, not in the library's abutment array; redraw them with the compact engine once it draws XOR2/MAJ3.
+- Order-1 energy per bit: in this layout every level is one group of abutted cells on its own clock tracks, so the row, and the wires from level 0 to the carry cells, grow with N: energy per bit grows with N (see the 8/4-bit ratio). A bit-sliced placement (each bit's gates side by side, each clock pair reaching its groups over TopMetal1 straps, as gr_block's phases) would keep the wires per bit constant.
+- Coupling between the channels' long parallel trunks pushes idle (floating) wires beyond rest and costs energy through the clamps and junctions (spec: CHANNEL_PITCH_TRACKS); shorter wires (above) are the real fix.
 - Output cell energy: gr_rout is a ratioed set/reset latch read by slow ramps; its crowbar current grows with the ramp time and dominates the DC energy at slow ramps (see the table). A strobed latch (a sharp static strobe in series with the set devices, raised after the top level is valid) would bound it.
 
