@@ -108,6 +108,8 @@ adder: venv
 	@echo "== adder: gr_adder4 layout (kit DRC, both LVS), all 512 adds on the extracted layout at -40/27/125 C (tt), energy vs ramp time (4 and 8 bits, estimate, static sg13g2 adders), reports/adder.md"
 	$(VPY) -m gilt_ramp.adder layout
 	$(VPY) -m gilt_ramp.reference build --design adder4 --design adder8
+	$(VPY) -m gilt_ramp.reference drc --design adder4 --design adder8
+	$(VPY) -m gilt_ramp.reference lvs --design adder4 --design adder8
 	$(VPY) -m gilt_ramp.reference pex --design adder4 --design adder8
 	$(VPY) -m gilt_ramp.adder sweep --temps -40 27 125 --jobs $(JOBS)
 	$(VPY) -m gilt_ramp.adder energy --jobs $(JOBS)

@@ -53,6 +53,10 @@ def render():
               f"{lay['area_um2']:.0f} um2. Kit DRC: {lay['drc']}; LVS (KLayout deck): {lay['lvs_klayout']}; "
               f"LVS (Magic + netgen): {lay['lvs_netgen']}; against the netlist written from the description. "
               "Clocks from pads/ideal sources (the stepwise driver of issue 16 has not landed on main).", ""]
+    def ref_json(name):
+        p = build_dir("reference") / name
+        return json.loads(p.read_text()) if p.exists() else None
+
     def ref(n):
         p = build_dir("reference") / f"area_adder{n}.json"
         return json.loads(p.read_text()) if p.exists() else None
@@ -60,7 +64,11 @@ def render():
     if any(refs.values()):
         L += ["Static reference (yosys + ORFS on sg13g2_stdcell, flow/adder_ref): " + "; ".join(
             f"{n} bits {r['cell_um2']:.0f} um2 of cells ({sum(r['masters'].values())} cells)"
-            for n, r in refs.items() if r) + ".", ""]
+            for n, r in refs.items() if r) + "; kit DRC: " + ", ".join(
+            f"adder{n} {('clean' if d['ok'] else 'FAIL')}" for n in refs if (d := (ref_json('drc.json') or {}).get(f'adder{n}')))
+            + "; kit LVS: " + ", ".join(
+            f"adder{n} {('match' if d['ok'] else 'FAIL')}" for n in refs if (d := (ref_json('lvs.json') or {}).get(f'adder{n}')))
+            + ".", ""]
     ci = _load("ci_runs.json")
     if ci:
         L += ["## CI vectors on the extracted layout (tests/cases/adder_ci.vec)", "",
