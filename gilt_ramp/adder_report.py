@@ -100,7 +100,9 @@ def render():
               f"(the first left out). Estimate: each level's rails charge C_k (measured) through one pass gate's "
               f"on-resistance ({en['r_tg_ohm']:.0f} ohm at VDD/2) times the gate's series depth, (RC/T)CV^2 "
               f"up and down. Static: the sg13g2 ripple adder of the same width, extracted, same adds at the same "
-              f"add rate (VDD energy). Plot: build/pictures/{png.name}.", "",
+              f"add rate (VDD energy). Plot: build/pictures/{png.name}."
+              + (" Rows read from the run's progress lines: the sweep had not finished at the deadline (missing "
+                 "points were not measured)." if en.get("from_log") else ""), "",
               "| bits | T ns | add period ns | energy/add fJ | clocks fJ | DC fJ | estimate fJ | static fJ | static / retractile | per bit fJ |",
               "|---|---|---|---|---|---|---|---|---|---|"]
         for r in sorted(en["rows"], key=lambda r: (r["bits"], r["ramp_ns"])):

@@ -19,10 +19,11 @@ Static reference (yosys + ORFS on sg13g2_stdcell, flow/adder_ref): 4 bits 386 um
 
 | T C | netlist | adds right | failed checks | largest push beyond rest mV | energy/add fJ (clocks + DC) | seconds |
 |---|---|---|---|---|---|---|
+| 27 | extracted cells, ideal wiring | 224/224 (the first 224 of 512: run stopped at the deadline) | 0 | 258 | 172.8 (121.1 + 51.7) | 481 |
 
 ## Energy per add
 
-Extracted layout, tt 27 C, 5 pseudo-random adds a point (the first left out). Estimate: each level's rails charge C_k (measured) through one pass gate's on-resistance (10940 ohm at VDD/2) times the gate's series depth, (RC/T)CV^2 up and down. Static: the sg13g2 ripple adder of the same width, extracted, same adds at the same add rate (VDD energy). Plot: build/pictures/adder_energy.png.
+Extracted layout, tt 27 C, 5 pseudo-random adds a point (the first left out). Estimate: each level's rails charge C_k (measured) through one pass gate's on-resistance (10940 ohm at VDD/2) times the gate's series depth, (RC/T)CV^2 up and down. Static: the sg13g2 ripple adder of the same width, extracted, same adds at the same add rate (VDD energy). Plot: build/pictures/adder_energy.png. Rows read from the run's progress lines: the sweep had not finished at the deadline (missing points were not measured).
 
 | bits | T ns | add period ns | energy/add fJ | clocks fJ | DC fJ | estimate fJ | static fJ | static / retractile | per bit fJ |
 |---|---|---|---|---|---|---|---|---|---|
@@ -31,16 +32,18 @@ Extracted layout, tt 27 C, 5 pseudo-random adds a point (the first left out). Es
 | 4 | 10 | 145.0 | 459.9 | 40.4 | 419.5 | 358.2 | 209.0 | 0.45 | 115.0 |
 | 4 | 50 | 725.0 | 1114.1 | -0.9 | 1114.9 | 72.9 | 212.8 | 0.19 | 278.5 |
 | 8 | 0.5 | 12.2 | 2831.6 | 2044.8 | 786.8 | 8753.8 | 479.7 | 0.17 | 353.9 |
+| 8 | 2 | 49.0 | 1568.2 | 896.3 | 671.9 | 4041.1 | 481.9 | 0.31 | 196.0 |
+| 8 | 10 | 245.0 | 1045.1 | 181.1 | 864.0 | 1024.2 | 486.1 | 0.47 | 130.6 |
 
-Energy per bit per add, 8 bits / 4 bits: 1.54 at T = 0.5 ns.
+Energy per bit per add, 8 bits / 4 bits: 1.54 at T = 0.5 ns, 1.59 at T = 2 ns, 1.14 at T = 10 ns.
 
 ## Figures (issue 17)
 
 | figure | must reach | measured |
 |---|---|---|
-| input combinations correct after extraction (make target) | 512 of 512 at -40/27/125 C | not run on the extracted layout by the deadline (`make adder` runs it); CI vectors on the extracted layout: 32/32 tt 27 C, 32/32 ss 125 C |
+| input combinations correct after extraction (make target) | 512 of 512 at -40/27/125 C | not run on the extracted layout by the deadline (`make adder` runs it); extracted cells with ideal wiring: 224/224 at 27 C (first 224 of 512); CI vectors on the extracted layout: 32/32 tt 27 C, 32/32 ss 125 C |
 | energy per add vs static sg13g2 ripple adder, same rate, tt 27 C | >= 10x lower (ideal clocks) | best total (clocks + DC) 0.45x at T = 10 ns (460 vs 209 fJ): NOT met (the DC part, mostly the output latches' crowbar current, grows with T); the clock pairs alone: 678.1 fJ at 0.5 ns, 248.3 fJ at 2 ns, 40.4 fJ at 10 ns, -0.9 fJ at 50 ns (|E| below ~1 fJ is under the bench's resolution); with the stepwise driver: not measured (issue 16 not on main) |
-| energy per bit per add, 8 bits vs 4 bits | within 1.3x | 1.54 at 0.5 ns |
+| energy per bit per add, 8 bits vs 4 bits | within 1.3x | 1.54 at 0.5 ns, 1.59 at 2 ns, 1.14 at 10 ns |
 | adder area vs the static adder | stated | retractile 27319 um2 (row + channels; 427 um row of 5.04 um cells) vs static 386 um2 of cells (ORFS core 45 x 45 um = 2025 um2): 71x the static cells |
 
 ## What is not done (issue 17)
