@@ -6,7 +6,7 @@ VPY    := $(VENV)/bin/python
 GR     := $(VENV)/bin/gilt-ramp
 JOBS   ?= $(shell nproc)
 
-.PHONY: all venv cells drc lvs check report docs unmet release xor-report test pex sim sim-150 chain chain-150 energy reference reference-sweep views sta block block-sim mesh die die-drc montecarlo antenna clean
+.PHONY: all venv cells drc lvs check report docs unmet release xor-report test pex sim sim-150 chain chain-150 energy reference reference-sweep views sta block block-sim mesh die die-drc montecarlo antenna adder adder-150 clean
 
 all: cells views block die
 	@echo "== make: cells in build/gds, LEF in views/lef, Liberty in views/lib, block and die in build/block, build/die, pictures in build/pictures"
@@ -42,6 +42,7 @@ report: check
 
 docs: venv
 	$(GR) template-doc
+	$(VPY) -m gilt_ramp.adder_doc
 
 unmet: venv
 	@echo "== unmet: reports/unmet.md from gilt_ramp/figures.py (the one list of unmet figures)"
@@ -132,6 +133,22 @@ antenna: venv
 montecarlo: venv
 	@echo "== montecarlo: extracted chain, kit statistical + mismatch models, 200 samples at tt/27 C and ss/125 C (reports/montecarlo.md, build/pictures/montecarlo.png)"
 	$(VPY) -m gilt_ramp.montecarlo --samples 200 --plan tt:27 ss:125 --report --jobs $(JOBS)
+
+adder: venv
+	@echo "== adder: gr_adder4 layout (kit DRC, both LVS), all 512 adds on the extracted layout at -40/27/125 C (tt), energy vs ramp time (4 and 8 bits, estimate, static sg13g2 adders), reports/adder.md"
+	$(VPY) -m gilt_ramp.adder layout
+	$(VPY) -m gilt_ramp.reference build --design adder4 --design adder8
+	$(VPY) -m gilt_ramp.reference drc --design adder4 --design adder8
+	$(VPY) -m gilt_ramp.reference lvs --design adder4 --design adder8
+	$(VPY) -m gilt_ramp.reference pex --design adder4 --design adder8
+	$(VPY) -m gilt_ramp.adder sweep --temps -40 27 125 --jobs $(JOBS)
+	$(VPY) -m gilt_ramp.adder energy --jobs $(JOBS)
+	$(VPY) -m gilt_ramp.adder_report
+
+adder-150: venv
+	@echo "== adder-150: all 512 adds on the extracted gr_adder4 at 150 C (tt)"
+	$(VPY) -m gilt_ramp.adder sweep --temps 150 --jobs $(JOBS)
+	$(VPY) -m gilt_ramp.adder_report
 
 clean:
 	@echo "== clean: everything under build/ but the venv"

@@ -11,7 +11,9 @@ Magic's device generators, placed and wired with `klayout.db`.
     make test     # every check (CI): kit DRC, both LVS, XOR, template, LEF and Liberty (regenerated equal,
                   # arcs re-simulated), OpenSTA on the chain, extracted cells vs Verilog, the shift
                   # register's streams at -40/27/125 C, coarse energy, reference structures, the routed
-                  # block (kit DRC, LVS), the die's core, and the damaged copies each check must catch
+                  # block (kit DRC, LVS), the die's core, the retractile cells and the 4-bit retractile
+                  # adder (kit DRC, both LVS, 32 adds on the extracted layout at tt/27 and ss/125 C),
+                  # and the damaged copies each check must catch
 
 Both install what they need themselves (a Python venv from `pyproject.toml`; `klayout`, `numpy`, `matplotlib` and
 `pytest` from PyPI). The EDA tools (magic, netgen, klayout, ngspice) and the kit
@@ -42,6 +44,7 @@ Other targets (all run independent jobs in parallel, `JOBS=n`, and print each st
 | `make unmet` | rewrite `reports/unmet.md` from `gilt_ramp/figures.py`, the one list of figures not yet reached (checked in CI, printed at the end of `make test`) |
 | `make release` | refuses (one line, non-zero exit) while `gilt_ramp/figures.py` lists an unmet figure |
 | `make xor-report` | every cell and near copies of kit cells scored against sg13g2_stdcell, `reports/xor.md` |
+| `make adder` | the retractile-cascade 4-bit adder (issue 17): layout (kit DRC, both LVS against the netlist written from its description), all 512 (A, B, CIN) on the Magic-extracted layout at -40/27/125 C (tt), energy per add vs ramp time at 4 and 8 bits beside the (RC/T)CV^2 estimate and the static sg13g2 ripple adders (yosys + ORFS, `flow/adder_ref`), `reports/adder.md`, `build/pictures/adder_energy.png`; `make adder-150` at 150 C. Spec and timing: `docs/adder.md` (from `gilt_ramp/adder_spec.py`) |
 | `make clean` | remove everything under build/ but the venv |
 
 
@@ -81,6 +84,11 @@ and nothing is simulated. Bit streams: `tests/cases/README.md`.
 | `gr_crlbuf2_p1..p4`, `gr_crlinv2_p1..p4` | drive x2: every pass gate twice as wide (two columns), 36 devices |
 | `gr_crlnand2_p1..p4` | CRL AND/NAND2 (paper fig. 1): S1-S8, R1-R8 + 4 clamps, 36 devices, 7.20 x 5.88 um |
 | `gr_crlsink_p1..p4` | pipeline end (sink box): SET network, clamps, phase-gated clears; ends every chain |
+| `gr_rbuf_p1` | (first-generation row, gilt_ramp/gen1; used by the adder) retractile dual-rail buffer: SET network only (4 pass gates) + 4 clamps, 12 devices |
+| `gr_rxor2_p1` | retractile XOR2/XNOR2: 12 pass gates (shared inner nodes) + 4 clamps, 28 devices |
+| `gr_rmaj3_p1` | retractile majority (carry), MAJ(A,B,C) and MAJ(/A,/B,/C): 20 pass gates + 4 clamps, 44 devices |
+| `gr_rin_p1` | static-to-dual-rail input cell: static inverter + 4 pass gates + 4 clamps, 14 devices |
+| `gr_rout` | dual-rail-to-static output cell: set/reset latch on the n wires, 6 devices, static (no phase) |
 | `gr_tap` | substrate and n-well ties |
 | `gr_fill1`, `gr_fill2` | fill |
 
@@ -116,7 +124,12 @@ rails are tied to (see `docs/template.md`). Every CRL cell carries its own ties 
 
     gilt_ramp/template.py        every number of the row and the kit layer names (one place)
     gilt_ramp/devices.py         Magic device generation (sg13_lv_nmos / sg13_lv_pmos)
-    gilt_ramp/layout.py          shared placing / wiring / channel routing / pins
+    gilt_ramp/gen1/              the first-generation row template and column engine (Metal3 overflow
+                                 routing, Jumper columns), kept for the retractile cells of issue 17
+    gilt_ramp/netdesc.py         cell descriptions (switches, keepers) apart from their drawing (retractile cells)
+    gilt_ramp/adder_spec.py      every number of the retractile adder (levels, clock pairs, bands); docs/adder.md
+    gilt_ramp/adder.py           the adder's description, LVS netlist, vector files, ngspice benches, energy
+    gilt_ramp/adder_layout.py    the adder's layout (one row, level groups on their own clock tracks, channels)
     cells/<family>/              one folder a cell family: <family>.py (generator), <family>.cdl
                                  (hand-written schematic, never derived from layout), gr_*.v (Verilog
                                  model); cells/common/ shared Verilog; gilt_ramp/cells/ the registry
