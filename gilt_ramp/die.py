@@ -99,7 +99,7 @@ VIA_SPACE = {"Via1": 0.29, "Via2": 0.29, "Via3": 0.29, "Via4": 0.29, "TopVia1": 
 VIA_ENC = {"Via1": 0.06, "Via2": 0.06, "Via3": 0.06, "Via4": 0.06, "TopVia1": 0.42}
 
 # ----------------------------------------------------------------------------- phase currents
-WIRE_C_CHAIN_F = {"n": 13.35e-15, "p": 15.45e-15}   # reports/energy.md: extracted C of a chain wire
+WIRE_C_CHAIN_F = {"n": 12.73e-15, "p": 15.13e-15}   # reports/energy.md: the largest extracted n / p chain wire
 WIRE_C_PER_UM_F = 0.2e-15          # upper bound for a top-level wire over substrate (area + fringe)
 J_MAX_MA_PER_UM = 2.0              # kit tech LEF (libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef):
                                    # Metal2..Metal5 DCCURRENTDENSITY AVERAGE 2 mA/um (Metal1: 1)
@@ -120,7 +120,7 @@ PIECES = [
     ("top-level bend: 4 x 4 Via3", 16 * J_VIA_MA, "all"),
     ("pad stub: Metal2/Metal3 21 um wide, Via2 array", 21 * J_MAX_MA_PER_UM, "all"),
 ]
-RAMPS_NS = (10.0, 1.0, 0.2)        # default ramp, chain's non-adiabatic edge, energy sweep's fastest
+RAMPS_NS = (10.0, 1.0, 0.2)        # default ramp, energy sweep's fastest, and a 5x margin below it for sizing
 
 RESULTS = "results.json"
 
