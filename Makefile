@@ -6,7 +6,7 @@ VPY    := $(VENV)/bin/python
 GR     := $(VENV)/bin/gilt-ramp
 JOBS   ?= $(shell nproc)
 
-.PHONY: all venv cells drc lvs check report docs unmet release xor-report test pex sim sim-150 chain chain-150 energy reference reference-sweep driver driver-150 views sta block die die-drc clean
+.PHONY: all venv cells drc lvs check report docs unmet release xor-report test pex sim sim-150 chain chain-150 energy reference reference-sweep driver driver-150 views sta block block-sim mesh die die-drc montecarlo antenna adder adder-150 clean
 
 all: cells views block die
 	@echo "== make: cells in build/gds, LEF in views/lef, Liberty in views/lib, block and die in build/block, build/die, pictures in build/pictures"
@@ -43,6 +43,7 @@ report: check
 docs: venv
 	$(GR) template-doc
 	$(GR) driver-doc
+	$(VPY) -m gilt_ramp.adder_doc
 
 unmet: venv
 	@echo "== unmet: reports/unmet.md from gilt_ramp/figures.py (the one list of unmet figures)"
@@ -80,7 +81,7 @@ chain-150: venv
 	$(VPY) -m gilt_ramp.chainrun --temps 150 --jobs $(JOBS)
 
 energy: venv
-	@echo "== energy: chain, buffer and NAND2 energy per cycle at 6 ramp times (0.2 ns .. 10 us), reports/energy.md"
+	@echo "== energy: chains of 4/8/12 stages (power integrated per device inside ngspice), buffer and NAND2 at 6 ramp times (1 ns .. 1 us), wire C, static chain at the same bit rates; reports/energy.md, build/pictures/energy.png"
 	$(GR) energy --report --jobs $(JOBS)
 
 reference: venv
@@ -108,9 +109,20 @@ sta: venv
 	@echo "== sta: OpenSTA on the 8-stage CRL chain, phases as clocks, every Liberty corner + phases too close (reports/sta.md)"
 	$(VPY) -m gilt_ramp.sta --report
 
+# BLOCK=file.v [SDC=file.sdc] [UTIL=0.45] [NAME=top]: a user's CRL block instead of gr_block
+BLOCK_ARGS = $(if $(BLOCK),--verilog $(BLOCK),) $(if $(SDC),--sdc $(SDC),) $(if $(UTIL),--utilisation $(UTIL),) $(if $(NAME),--name $(NAME),)
 block: venv
-	@echo "== block: gr_block (flow/block) placed and routed by ORFS, kit DRC and LVS, reports/block.md, build/pictures/gr_block.png"
-	$(VPY) -m gilt_ramp.block all
+	@echo "== block: $(if $(BLOCK),$(BLOCK),gr_block (flow/block)) placed and routed by ORFS, kit DRC, LVS, structure, report (build/blocks/<name>)"
+	$(VPY) -m gilt_ramp.block all $(BLOCK_ARGS)
+
+block-sim: venv
+	@echo "== block-sim: $(if $(BLOCK),$(BLOCK),gr_block): gate-level (Icarus, the cells' models) vs ngspice on the extracted routed block, tt 27 C"
+	$(VPY) -m gilt_ramp.block sim $(BLOCK_ARGS)
+
+mesh: venv
+	@echo "== mesh: the second test block tests/cases/gr_mesh.v through the user command, then its gate-level vs extracted streams"
+	$(VPY) -m gilt_ramp.block all --verilog tests/cases/gr_mesh.v --utilisation 0.2 --density 0.28 --report reports/mesh.md
+	$(VPY) -m gilt_ramp.block sim --verilog tests/cases/gr_mesh.v --utilisation 0.2 --density 0.28 --report reports/mesh.md
 
 die: venv
 	@echo "== die: pad ring (sg13g2_io), bond pads, seal ring, gr_core (chains, block, reference designs, routing); core LVS, block LVS, pad connectivity; reports/die.md"
@@ -119,9 +131,33 @@ die: venv
 	$(VPY) -m gilt_ramp.die report
 
 die-drc: venv
-	@echo "== die-drc: kit run_drc.py --no_density on the whole die (DIE_MP processes, default min(3, cores))"
+	@echo "== die-drc: kit run_drc.py --no_density and its antenna deck on the whole die (DIE_MP processes, default min(3, cores))"
 	$(VPY) -m gilt_ramp.die drc $(if $(DIE_MP),--mp $(DIE_MP),)
 	$(VPY) -m gilt_ramp.die report
+
+antenna: venv
+	@echo "== antenna: the kit's antenna deck on every cell between taps, the abutment array, gr_chain8 and gr_block (reports/antenna.md; the die: make die-drc)"
+	$(VPY) -m gilt_ramp.antenna
+
+montecarlo: venv
+	@echo "== montecarlo: extracted chain, kit statistical + mismatch models, 200 samples at tt/27 C and ss/125 C (reports/montecarlo.md, build/pictures/montecarlo.png)"
+	$(VPY) -m gilt_ramp.montecarlo --samples 200 --plan tt:27 ss:125 --report --jobs $(JOBS)
+
+adder: venv
+	@echo "== adder: gr_adder4 layout (kit DRC, both LVS), all 512 adds on the extracted layout at -40/27/125 C (tt), energy vs ramp time (4 and 8 bits, estimate, static sg13g2 adders), reports/adder.md"
+	$(VPY) -m gilt_ramp.adder layout
+	$(VPY) -m gilt_ramp.reference build --design adder4 --design adder8
+	$(VPY) -m gilt_ramp.reference drc --design adder4 --design adder8
+	$(VPY) -m gilt_ramp.reference lvs --design adder4 --design adder8
+	$(VPY) -m gilt_ramp.reference pex --design adder4 --design adder8
+	$(VPY) -m gilt_ramp.adder sweep --temps -40 27 125 --jobs $(JOBS)
+	$(VPY) -m gilt_ramp.adder energy --jobs $(JOBS)
+	$(VPY) -m gilt_ramp.adder_report
+
+adder-150: venv
+	@echo "== adder-150: all 512 adds on the extracted gr_adder4 at 150 C (tt)"
+	$(VPY) -m gilt_ramp.adder sweep --temps 150 --jobs $(JOBS)
+	$(VPY) -m gilt_ramp.adder_report
 
 clean:
 	@echo "== clean: everything under build/ but the venv"

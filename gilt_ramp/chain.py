@@ -17,7 +17,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from . import cells, figures, library
+from . import cells, figures, library, sim
 from . import template as T
 from .env import BUILD, REPO, build_dir, fresh_run_dir
 from .compact import u
@@ -46,6 +46,7 @@ class Box:
     set_in: str
     reset_in: str
     out: str
+    pins: dict = None        # {cell pin: chain net wire}
 
 
 END = "sink"     # the end of the pipeline: "sink" (gr_crlsink, issue 13) or "self" (paper fig. 4)
@@ -56,34 +57,39 @@ def variant_s(n):
     return (n + 1) % 4 + 1
 
 
-def topology(n: int, end: str = None):
-    """The chain's boxes in row order. end="sink": I_N resets from a sink box S (gr_crlsink, SET
-    network and clears, no RESET inputs) whose SET input is y_N and whose output is z; end="self":
-    I_N resets itself from y_N (fig. 4)."""
+def pipeline(n: int, end: str = None):
+    """The chain as a signal-level description (gilt_ramp/netlist.py): x_j = buf(x_{j-1}) on
+    F_j; the helper adds each inverse I_j (output y_j) and the end of the pipeline: end="sink":
+    I_N resets from a sink box S (gr_crlsink, SET network and clears, no RESET inputs) whose SET
+    input is y_N and whose output is z; end="self": I_N resets itself from y_N (fig. 4)."""
+    from . import netlist
     end = end or END
     if n < 1:
         raise ValueError("a chain needs at least one stage")
-    if end not in ("sink", "self"):
+    ends = {"sink": netlist.SinkEnd(inst=lambda b: "S", out=lambda b: "z"), "self": netlist.SelfResetEnd()}
+    if end not in ends:
         raise ValueError(f"unknown chain end '{end}' (sink or self)")
-    boxes = []
+    p = netlist.Pipeline(f"gr_chain{n}", end=ends[end], shadow_name=lambda out: "y" + out[1:],
+                         inverse_name=lambda inst: "I" + inst[1:])
+    x = p.input("x0")
     for j in range(1, n + 1):
-        boxes.append(Box(f"F{j}", f"gr_crlbuf_p{variant_f(j)}", f"x{j - 1}", f"y{j}", f"x{j}"))
-        last = f"z" if end == "sink" else f"y{n}"
-        boxes.append(Box(f"I{j}", f"gr_crlbuf_p{variant_i(j)}", f"x{j}", f"y{j + 1}" if j < n else last, f"y{j}"))
-    if end == "sink":
-        boxes.append(Box("S", f"gr_crlsink_p{variant_s(n)}", f"y{n}", None, "z"))
+        x = p.buf(x, f"x{j}", inst=f"F{j}")
+    p.output(x)
+    return p
+
+
+def topology(n: int, end: str = None):
+    """The chain's boxes in row order (F1 I1 F2 I2 .. FN IN, then the sink S if any)."""
+    boxes = []
+    for b in pipeline(n, end).expand().boxes:
+        boxes.append(Box(b.inst, b.cell, b.set_in[0].sig, b.reset_in[0].sig if b.reset_in else None, b.out,
+                         b.pin_map()))
     return boxes
 
 
 def pin_map(box: Box):
     """{cell pin: chain net wire} for one box."""
-    m = {}
-    for w, (yo, a, ra) in WIRES.items():
-        m[yo] = f"{box.out}_{w}"
-        m[a] = f"{box.set_in}_{w}"
-        if box.reset_in is not None:
-            m[ra] = f"{box.reset_in}_{w}"
-    return m
+    return dict(box.pins)
 
 
 def ports(n):
@@ -98,8 +104,8 @@ def schematic(n: int, path=None):
     path = path or build_dir("chain") / f"{name}.cdl"
     fams = sorted({cells.family(b.cell): b.cell for b in topology(n)}.values())
     lines = [f"* {name}: CRL shift register, {n} stages (gilt_ramp/chain.py topology)"]
-    for f in fams:
-        lines.append(f".INCLUDE {cells.schematic(f)}")
+    for f in fams:      # inlined: KLayout's reader splits an .INCLUDE path at a '-' (e.g. /work/wt-h15b)
+        lines += [f"* ---- {cells.schematic(f).name} (hand-written)", cells.schematic(f).read_text().rstrip()]
     pins = ports(n) + list(T.PHASES) + ["VDD", "VSS"]
     lines.append(f".SUBCKT {name} {' '.join(pins)}")
     from .sim import ports_in
@@ -112,11 +118,15 @@ def schematic(n: int, path=None):
     return path
 
 
-def verilog(n: int, path=None):
+def verilog(n: int, path=None, gate_level=False):
     """The chain as a structural Verilog netlist for STA, written from the same topology (no VDD/VSS:
-    the Liberty cells have no power pins)."""
+    the Liberty cells have no power pins). gate_level: the helper's netlist (phases first), for the
+    gate-level simulation with the cells' models."""
     name = f"gr_chain{n}"
     path = path or build_dir("chain") / f"{name}.v"
+    if gate_level:
+        pipeline(n).expand().verilog(path)
+        return path
     io = ports(n) + list(T.PHASES)
     nets = sorted({w for b in topology(n) for w in pin_map(b).values()} - set(io))
     lines = [f"// {name}: CRL shift register, {n} stages (gilt_ramp/chain.py topology)",
@@ -252,7 +262,7 @@ class ChainRun:
     wave: object = None
 
     hold: list = None         # (box, bit index, wire, volts) of every swing/hold violation
-    offset: float = 0.0       # time of the first bit window minus one period (lead periods before the data)
+    offset: float = 0.0       # lead periods before the data (the stepwise driver's start), s
 
     @property
     def ok(self):
@@ -297,37 +307,32 @@ def _x0_pwl(bits, tr, P, vdd, active_high, offset=0.0):
 DEFAULT_RAMP = 10e-9   # the chain holds every idle wire within 5 % from here up (see reports/chain.md)
 
 
-def simulate(bits, corner="tt", temp=27, stages=8, t_ramp=DEFAULT_RAMP, netlist=None, tag="", plot=False,
-             phases=None, lead=0, tail=1, options=""):
-    """The chain on a bit stream. phases: None for ideal ramp sources, or a callable (P, t_ramp, t_stop)
-    -> (deck lines that drive PHI1..PHI2B, extra vectors to save) such as the stepwise driver's
-    (gilt_ramp/driver.py); lead: whole periods before the first bit (the driver's tanks settle);
-    tail: periods after the last bit leaves; options: added to the .option line."""
-    import numpy as np
-    from . import sim
-    temp = sim.check_corner_temp(corner, temp)
-    netlist = netlist or extract(stages)
+def bench(bits, stages, t_ramp, netlist, model_lines, temp, phases=None, lead=0, tail=1, options=""):
+    """The chain bench without analysis: (deck lines, vectors to save, t_stop, step, period).
+    model_lines: the .lib/.include lines of the device models (a corner, or a Monte Carlo section).
+    phases: None for ideal ramp sources, or a callable (P, t_ramp, t_stop) -> (deck lines that drive
+    PHI1..PHI2B, vectors to save) such as the stepwise driver's (gilt_ramp/driver.py); lead: whole
+    periods before the first bit (the driver's tanks settle); tail: periods after the last bit
+    leaves; options: added to the .option line."""
     name = f"gr_chain{stages}"
     pins = sim.subckt_pins(netlist, name)
     th = t_ramp / 4
     P = 4 * (t_ramp + th)
     vdd = T.VDD
-    folder = fresh_run_dir(BUILD / "sim" / f"chain{stages}_{corner}_{temp:g}_{t_ramp * 1e9:g}ns{tag}")
-    lines = [f"* gilt-ramp chain bench: {stages} stages, {corner}, {temp} C, ramp {t_ramp}",
-             f".lib {sim.pdk_root() / 'libs.tech/ngspice/models/cornerMOSlv.lib'} {sim.CORNERS[corner]}",
+    lines = [f"* gilt-ramp chain bench: {stages} stages, {temp} C, ramp {t_ramp}", *model_lines,
              f".include {netlist}", f".temp {temp}", f".option method=gear reltol=1e-4 {options}".strip(),
              f"VVDD VDD 0 {vdd}", "VVSS VSS 0 0"]
     pw = P / 2 - t_ramp
     off = lead * P
     t_stop = off + P + len(bits) * P + (stages - 1) * P / 4 + tail * P
-    extra_save = []
+    phase_save = []
     if phases is None:
         for k, ph in enumerate(("PHI1", "PHI2")):
             d = P + k * P / 4
             lines.append(f"V{ph} {ph} 0 PULSE(0 {vdd} {d:.5e} {t_ramp:.5e} {t_ramp:.5e} {pw:.5e} {P:.5e})")
             lines.append(f"V{ph}B {ph}B 0 PULSE({vdd} 0 {d:.5e} {t_ramp:.5e} {t_ramp:.5e} {pw:.5e} {P:.5e})")
     else:
-        plines, extra_save = phases(P, t_ramp, t_stop)
+        plines, phase_save = phases(P, t_ramp, t_stop)
         lines += plines
     for w, hi, src in (("n", True, bits), ("p", False, bits), ("bn", True, [1 - b for b in bits]),
                        ("bp", False, [1 - b for b in bits])):
@@ -340,23 +345,50 @@ def simulate(bits, corner="tt", temp=27, stages=8, t_ramp=DEFAULT_RAMP, netlist=
             pre = "" if net == f"x{stages}" else "xchain."      # inner nets live inside the subckt
             ic += [f"v({pre}{net}_n)=0", f"v({pre}{net}_bn)=0", f"v({pre}{net}_p)={vdd}", f"v({pre}{net}_bp)={vdd}"]
     lines.append(".ic " + " ".join(ic))
-    out = folder / "wave.txt"
     xo = f"x{stages}"
     inner = [f"v(xchain.{net}_{w})" for j in range(1, stages + 1) for net in (f"x{j}", f"y{j}") for w in WIRES
              if net != xo] + ([f"v(xchain.z_{w})" for w in WIRES] if _has_sink(stages) else [])
-    srcs = ("phi1", "phi2", "phi1b", "phi2b", "vdd") if phases is None else ("vdd",)
     save = [f"v({xo}_{w})" for w in WIRES] + ["v(phi1)", "v(phi2)", "v(phi1b)", "v(phi2b)", "v(x0_n)", "v(x0_bn)"] + \
-           [f"i(v{p})" for p in srcs] + inner + list(extra_save)
-    lines += [f".tran {t_ramp / 25:.4e} {t_stop:.5e}",
+           [f"i(v{p})" for p in (("phi1", "phi2", "phi1b", "phi2b", "vdd") if phases is None else ("vdd",))] + \
+           inner + list(phase_save)
+    return lines, save, t_stop, t_ramp / 25, P
+
+
+def simulate(bits, corner="tt", temp=27, stages=8, t_ramp=DEFAULT_RAMP, netlist=None, tag="", plot=False,
+             extra_lines=(), extra_save=(), phases=None, lead=0, tail=1, options=""):
+    """extra_lines go into the deck before .tran, extra_save are written with the waveform
+    (gilt_ramp/energy.py: power sensors and their integrators); phases, lead, tail, options: see bench()
+    (the stepwise driver, gilt_ramp/driver.py)."""
+    temp = sim.check_corner_temp(corner, temp)
+    netlist = netlist or extract(stages)
+    folder = fresh_run_dir(BUILD / "sim" / f"chain{stages}_{corner}_{temp:g}_{t_ramp * 1e9:g}ns{tag}")
+    models = [f".lib {sim.pdk_root() / 'libs.tech/ngspice/models/cornerMOSlv.lib'} {sim.CORNERS[corner]}"]
+    lines, save, t_stop, step, P = bench(bits, stages, t_ramp, netlist, models, temp, phases, lead, tail, options)
+    off = lead * P
+    save = save + list(extra_save)
+    out = folder / "wave.txt"
+    lines += list(extra_lines)
+    lines += [f".tran {step:.4e} {t_stop:.5e}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {out} {' '.join(save)}",
               "quit", ".endc", ".end"]
     deck = folder / "chain.cir"
     deck.write_text("\n".join(lines) + "\n")
     secs = sim.run_ngspice(deck)
-    w = sim.read_wave(out)
+    run = evaluate(bits, sim.read_wave(out), corner, temp, stages, t_ramp, secs)
+    if plot:
+        run.png = plot_run(run, folder / "chain.png")
+    return run
+
+
+def evaluate(bits, w, corner, temp, stages, t_ramp, secs=0.0):
+    """Judge one waveform of the bench: the output stream and the swing/hold rule."""
+    import numpy as np
     t = w["time"]
-    outs, volts = [], []
     th = t_ramp / 4
+    P = 4 * (t_ramp + th)
+    vdd = T.VDD
+    xo = f"x{stages}"
+    outs, volts = [], []
     band = sim.SWING * vdd
     for k in range(len(bits)):
         ts = off + P + k * P + (stages - 1) * P / 4 + P / 2 - th * 0.1
@@ -369,8 +401,6 @@ def simulate(bits, corner="tt", temp=27, stages=8, t_ramp=DEFAULT_RAMP, netlist=
         volts.append(v)
     run = ChainRun(list(bits), outs, volts, corner, temp, stages, t_ramp, P, secs, w, offset=off)
     run.hold = hold_violations(run, w, t, th)
-    if plot:
-        run.png = plot_run(run, folder / "chain.png")
     return run
 
 
@@ -383,11 +413,16 @@ def hold_violations(run, w, t, th):
     it does not drive must stay within 5 % of VDD of rest on the side of their gates' threshold
     (n wire <= 5 %, p wire >= 95 %: an idle gate stays off), and the two it drives must end within
     5 % of their rail. The chain output x_N is judged the same way by the sampler."""
-    import numpy as np
-    vdd, band, P, tr = T.VDD, 0.05 * T.VDD, run.period, run.t_ramp
-    bad = []
+    return [(box, k, wire, v) for box, k, wire, v, margin in hold_margins(run, w, t, th) if margin < 0]
+
+
+def hold_margins(run, w, t, th):
+    """The rule of hold_violations() as margins: (box, bit index, wire, volts, margin in V) for every
+    wire judged; margin = distance from the 5 % limit (negative: broken)."""
+    vdd, band, P, tr = T.VDD, sim.SWING * T.VDD, run.period, run.t_ramp
+    out = []
     boxes = [((f"F{j}", f"x{j}", j - 1), (f"I{j}", f"y{j}", j)) for j in range(1, run.stages + 1)]
-    if _has_sink(run.stages):
+    if _has_sink(run.stages) and "v(xchain.z_n)" in w:      # a wave of a chain built without the sink: none
         boxes.append((("S", "z", run.stages + 1),))
     for group in boxes:
         for box, net, lag in group:
@@ -400,17 +435,13 @@ def hold_violations(run, w, t, th):
                 if not m.any():
                     continue
                 idle_n, idle_p, drv_n, drv_p = (("bn", "bp", "n", "p") if b else ("n", "p", "bn", "bp"))
-                vn, vp = w[key(idle_n)][m], w[key(idle_p)][m]
-                if vn.max() > band:
-                    bad.append((box, k, f"{net}_{idle_n} (idle)", float(vn.max())))
-                if vp.min() < vdd - band:
-                    bad.append((box, k, f"{net}_{idle_p} (idle)", float(vp.min())))
-                en, ep = w[key(drv_n)][m][-1], w[key(drv_p)][m][-1]
-                if en < vdd - band:
-                    bad.append((box, k, f"{net}_{drv_n} (driven)", float(en)))
-                if ep > band:
-                    bad.append((box, k, f"{net}_{drv_p} (driven)", float(ep)))
-    return bad
+                vn, vp = float(w[key(idle_n)][m].max()), float(w[key(idle_p)][m].min())
+                out.append((box, k, f"{net}_{idle_n} (idle)", vn, band - vn))
+                out.append((box, k, f"{net}_{idle_p} (idle)", vp, vp - (vdd - band)))
+                en, ep = float(w[key(drv_n)][m][-1]), float(w[key(drv_p)][m][-1])
+                out.append((box, k, f"{net}_{drv_n} (driven)", en, en - (vdd - band)))
+                out.append((box, k, f"{net}_{drv_p} (driven)", ep, band - ep))
+    return out
 
 
 def plot_run(run: ChainRun, path):
@@ -442,11 +473,12 @@ def plot_run(run: ChainRun, path):
 
 
 def check_layout(n: int = 8):
-    """Kit DRC and both LVS of the chain against its topology netlist; returns (gds, {check: Result})."""
+    """Kit DRC, the kit's antenna deck and both LVS of the chain against its topology netlist; returns (gds, {check: Result})."""
     from . import checks
     gds, name, info = build(n)
     cdl = schematic(n)
     res = {"drc": checks.drc(gds, build_dir("chain", f"drc{n}"), name, mp=2),
+           "antenna": checks.antenna(gds, build_dir("chain") / f"antenna{n}", name),
            "lvs_klayout": checks.lvs_klayout(gds, cdl, name, build_dir("chain", f"lvs_kl{n}")),
            "lvs_netgen": checks.lvs_netgen(gds, cdl, name, build_dir("chain", f"lvs_ng{n}"))}
     return gds, res, info

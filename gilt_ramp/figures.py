@@ -64,16 +64,18 @@ FIGURES = [
     F("13.nand2_area", 13, "NAND2 box area", "<=", 55, "um2", "reports/cells.md", 42.34),
     F("13.chain_area_ffe", 13, "chain area per flip-flop equivalent (cells + routing)", "<=", 250, "um2",
       "reports/chain.md", 1111.25, "gr_chain8 2222.5 um2 / 2 flip-flop equivalents (4 stages each)"),
-    F("13.chain_wire_c", 13, "chain wire C (extracted, total incl. coupling)", "<=", 8, "fF", "reports/energy.md",
-      None, "issue 13 quotes ~21 fF; reports/energy.md states a wire's C with the 4 gates it drives (n 13.35, p 15.45 fF)"),
-    F("13.end_cost", 13, "end cost per chain per period", "<=", 5, "fJ", "reports/energy.md", 52.54,
-      "smallest 'ends' of the energy table (T = 10 us); 62.77 fJ at T = 100 ns"),
-    F("13.e_stage_bit", 13, "energy per stage per bit, best ramp, tt 27 C", "<=", 0.30, "fJ", "reports/energy.md",
-      1.1286, "T = 100 ns; issue 13 quotes 0.84 fJ mid-chain corrected"),
+    F("13.chain_wire_c", 13, "chain wire C (extracted, total incl. coupling)", "<=", 8, "fF", "reports/energy.md", 15.13,
+      "largest wire of gr_chain12's middle stage incl. gates and diffusion (reports/energy.md lists all 8); issue 13 quoted ~21 fF"),
+    F("13.end_cost", 13, "end cost per chain per period", "<=", 5, "fJ", "reports/energy.md", 16.25,
+      "T = 100 ns, gr_chain12 device total - N x mid-chain stage; sink end (gr_crlsink) from chain.topology; fit intercept 16.25 fJ"),
+    F("13.e_stage_bit", 13, "energy per stage per bit, best ramp, tt 27 C", "<=", 0.30, "fJ", "reports/energy.md", 0.4553,
+      "best ramp T = 100 ns, mean of the mid-chain stages, power integrated per device inside ngspice; fit slope 0.455 fJ"),
     F("13.ffe_vs_static", 13, "energy per flip-flop equivalent vs static chain, same bit rate", ">=", 50, "x lower",
-      "reports/energy.md", 4.9, "T = 10 ns, the slowest ramp with the static chain simulated; issue 13 quotes ~17x"),
+      "reports/energy.md", 35.35,
+      "T = 100 ns (2 MHz), static sg13g2 chain at the same bit rate / 4 x mid-chain stage"),
     F("13.circulating", 13, "phase-source circulating energy per flip-flop equivalent per bit", "<=", 200, "fJ",
-      "reports/energy.md", None, "issue 13 quotes ~490 fJ; no report yet"),
+      "reports/energy.md", 317.1,
+      "T = 100 ns: energy the phase sources send out per period (positive part), slope over chain lengths x 4 stages"),
     # issue 14: sign-off hardening
     F("14.ci_wall", 14, "CI wall time, clean clone, 2 cores, with everything of the open issues", "<=", 60, "min",
       "reports/ci.md", None, "the open issues have not landed"),
@@ -82,7 +84,8 @@ FIGURES = [
       "reports/liberty.md", 7.5, "609.2 CPU s / (27 cells x 3 corners), 2 jobs; worst corner fast 8.3; "
       "was 34.1 (commit 15630ae)"),
     F("14.mc_pass", 14, "Monte Carlo stream pass rate, chain, 200 samples, ss/125", ">=", 100, "%",
-      "reports/montecarlo.md", None),
+      "reports/montecarlo.md", 100, "200/200 at ss/125 and at tt/27 (one tt sample re-run after an integrator "
+      "abort); worst idle margin 36.6 mV of 60 mV; on the chain of 27b9203 (before the sink and 0.74 um pitch)"),
     # issue 16: stepwise driver
     F("16.driver_loss", 16, "driver loss incl. gate drive and sequencer, per cycle", "<=", 0.2, "x C_load VDD^2",
       "reports/driver.md", 0.425, "gr_chain8, N 8, 100 ns ramp, tt 27 C; sequencer not yet counted (a lower bound); "

@@ -375,3 +375,122 @@ def cut_inner_node_layout(gds: Path, topcell: str, net: str = "YB_N", gap_um: fl
     c.shapes(li).clear()
     c.shapes(li).insert(r)
     return _save(ly, f"{topcell}__cut_{net}")
+
+
+MISMATCH_SCALE = 6.0
+
+
+def scale_mismatch(section_text: str, factor: float = MISMATCH_SCALE) -> str:
+    """Caught by the Monte Carlo check (tests/test_montecarlo.py), test-only: a copy of a Monte Carlo
+    model section (montecarlo.section) whose local-mismatch sigmas (every *_mm parameter of the kit's
+    sg13g2_moslv_mismatch.lib, read where it lies) are multiplied by factor."""
+    pat = re.compile(r"^(\s*\.include\s+)(\S*sg13g2_moslv_mismatch\.lib)\s*$", re.M | re.I)
+    m = pat.search(section_text)
+    if not m:
+        raise ValueError("the section includes no sg13g2_moslv_mismatch.lib")
+    params = []
+    for line in Path(m.group(2)).read_text().splitlines():
+        p = re.match(r"\s*\.param\s+(\w+_mm)\s*=\s*([0-9.eE+-]+)\s*$", line)
+        if p:
+            params.append(f".param {p.group(1)} = {float(p.group(2)) * factor:.6g}")
+    if not params:
+        raise ValueError(f"no *_mm parameter in {m.group(2)}")
+    return section_text[:m.start()] + "\n".join(params) + section_text[m.end():]
+
+
+def antenna_plate(gds: Path, topcell: str, pins=None, plate_um=(4.0, 100.0)) -> Path:
+    """Caught by the kit's antenna deck (checks.antenna, Ant.b): a long metal plate (plate_um =
+    width, length) hung on a gate input. The net of an input pin is found from its label (no
+    internal geometry assumed): the first pin whose net reaches no source/drain diffusion, and a
+    shape of that net from which a straight strip, on the same metal or (through one via) on the
+    metal above, leaves the layout's extent without coming within 0.3 um of any other shape of that
+    metal; the plate lies beyond the extent."""
+    from . import checks
+    l2n, regs = checks.connectivity(gds, topcell)
+    ly = l2n._layout
+    top = ly.cell(topcell)
+    ext = top.bbox()
+    circ = next(c for c in l2n.netlist().each_circuit() if c.name == topcell)
+    nets = {}
+    for net in circ.each_net():
+        for name in (net.name or "").split(","):
+            if name:
+                nets[name] = net
+    pins = pins or [p for p in ("A_N", "A_P", "AB_N", "AB_P", "RA_N", "RA_P", "RAB_N", "RAB_P", "A", "B")
+                    if p in nets]
+    sep, w, length = 300, int(round(plate_um[0] * 1000)), int(round(plate_um[1] * 1000))
+    via_up = {below: (via, above) for via, (below, above) in checks.VIAS.items() if below in checks.METALS}
+    hv = 95
+    for pin in pins:
+        net = nets.get(pin)
+        if net is None or not l2n.shapes_of_net(net, regs["sd"], True).is_empty():
+            continue
+        for layer in reversed(checks.METALS):
+            mine = l2n.shapes_of_net(net, regs[layer], True)
+            others = regs[layer] - mine
+            for poly in mine.each():
+                b = poly.bbox()
+                c = b.center()
+                options = [(layer, others, None)]
+                if layer in via_up and poly.inside(c):
+                    via, above = via_up[layer]
+                    options.append((above, regs[above], via))       # every shape of the metal above
+                for lay, obstacles, via in options:
+                    sw = min(b.width(), 200) if via is None else 200
+                    for down in (True, False):
+                        y1, y2 = (ext.bottom - 1000, c.y) if down else (c.y, ext.top + 1000)
+                        strip = db.Box(c.x - sw // 2, y1, c.x + sw // 2, y2)
+                        if not (obstacles & db.Region(strip.enlarged(sep, sep))).is_empty():
+                            continue
+                        py = y1 - w if down else y2
+                        li = ly.layer(*T.LAYERS[lay])
+                        top.shapes(li).insert(strip)
+                        top.shapes(li).insert(db.Box(c.x - length // 2, py, c.x + length // 2, py + w))
+                        if via is not None:
+                            top.shapes(ly.layer(*T.LAYERS[via])).insert(db.Box(c.x - hv, c.y - hv, c.x + hv, c.y + hv))
+                        return _save(ly, f"{topcell}__antenna_plate")
+    raise ValueError(f"{topcell}: no gate-input pin of {pins} can take an antenna plate")
+
+
+def block_swap_port_wires(netlist: Path, top: str, a: str, b: str) -> Path:
+    """Damaged routed block: two of the top subckt's port wires exchanged in its header (e.g. an
+    input's n wire and its complement's), i.e. the block wired to the wrong pins. Caught by the
+    block's gate-level vs extracted stream check."""
+    import re
+    text = netlist.read_text()
+    m = re.search(rf"^\.subckt\s+{re.escape(top)}\s+([^\n]*(?:\n\+[^\n]*)*)", text, re.M | re.I)
+    if not m:
+        raise ValueError(f"no subckt {top} in {netlist}")
+    ports = m.group(1).replace("\n+", " ").split()
+    if a not in ports or b not in ports:
+        raise ValueError(f"{top} has no ports {a}, {b}")
+    i, j = ports.index(a), ports.index(b)
+    ports[i], ports[j] = ports[j], ports[i]
+    out = netlist.with_name(netlist.stem + f"__swap_{a}_{b}.spice")
+    out.write_text(text[:m.start()] + f".subckt {top} " + " ".join(ports) + text[m.end():])
+    return out
+
+
+def energy_unsensed_class(instrumented: str, cls: str = "set_p") -> str:
+    """Damaged energy bench: the power sensors of one device class (e.g. every SET PMOS) left out
+    of their integrators (the integrator reads 0), so those devices' energy is not counted. Caught
+    by the energy balance (device total vs source total, energy.BALANCE_TOL_J)."""
+    pat = re.compile(rf"^(Bacc_{re.escape(cls)} 0 acc_{re.escape(cls)} I=)\{{.*\}}$", re.M)
+    out, n = pat.subn(r"\g<1>{0}", instrumented)
+    if not n:
+        raise ValueError(f"no integrator of class {cls} in the instrumented netlist")
+    return out
+
+
+def chain_extra_wire_cap(netlist: Path, top: str, net: str = "x4_n", farad: float = 5e-15) -> Path:
+    """Damaged chain: one more capacitor of <farad> from <net> to VSS at the chain's top level
+    (as a longer route would add). Caught by the wire-C bound (energy.CI_BOUNDS)."""
+    text = netlist.read_text()
+    m = re.search(rf"^\.subckt {re.escape(top)} .*?^\.ends$", text, flags=re.M | re.S)
+    if not m:
+        raise ValueError(f"no subckt {top} in {netlist}")
+    body = m.group(0)
+    body = body[:-len(".ends")] + f"Cdamage {net} VSS {farad * 1e15:g}f\n.ends"
+    out = netlist.with_name(netlist.stem + "__extra_cap.spice")
+    out.write_text(text[:m.start()] + body + text[m.end():])
+    return out

@@ -40,6 +40,8 @@ from . import checks, orfs
 from .env import REPO, SetupError, build_dir, fresh_run_dir, pdk_root, tool
 
 FLOW = REPO / "flow" / "reference"
+ADDER_FLOW = REPO / "flow" / "adder_ref"       # static ripple adders for the retractile comparison (issue 17)
+ADDER_DESIGNS = ("adder4", "adder8")
 CASES = REPO / "tests" / "cases"
 REPORT = REPO / "reports" / "reference.md"
 DESIGNS = ("ring_osc", "reg_chain")
@@ -62,6 +64,18 @@ RO_OPTIONS = "method=trap"
 RO_TMAX = 2e-12
 CHAIN_OPTIONS = "method=gear reltol=1e-4"
 CHAIN_TMAX = 100e-12
+#  chain at low bit rates (energy.py runs it at the CRL's rates, down to ~0.2 MHz): the max step is
+#        tied to the clock period, period / CHAIN_STEPS_PER_PERIOD, never below CHAIN_TMAX; the edges
+#        are breakpoints and gear's error control takes small steps there. Alternating stream, tt/27:
+#        20 MHz 64.04 fJ (500 ps) vs 64.07 (100 ps); 2 MHz 64.37 (5 ns) vs 64.39 (1.25 ns); a run's time
+#        hardly depends on the rate. Never above CHAIN_TMAX_SLOW: at 0.4 MHz (25 ns) gear stopped on
+#        "timestep too small" at a clock edge.
+CHAIN_STEPS_PER_PERIOD = 100
+CHAIN_TMAX_SLOW = 5e-9
+
+
+def chain_tmax(rate):
+    return min(CHAIN_TMAX_SLOW, max(CHAIN_TMAX, 1 / rate / CHAIN_STEPS_PER_PERIOD))
 
 
 class ReferenceError(orfs.OrfsError):
@@ -123,9 +137,15 @@ def final_odb(design) -> Path:
     return results(design) / "6_final.odb"
 
 
+def flow_dir(design) -> Path:
+    return ADDER_FLOW if design in ADDER_DESIGNS else FLOW
+
+
 def _inputs_hash(design) -> str:
     """Hash of everything the ORFS run depends on that ORFS's make does not track."""
-    files = [f for f in FLOW.glob("*") if f.suffix in (".v", ".sdc", ".tcl", ".mk")]
+    files = [f for f in flow_dir(design).glob("*") if f.suffix in (".v", ".sdc", ".tcl", ".mk")]
+    if design in ADDER_DESIGNS:
+        files += [f for f in FLOW.glob("*") if f.suffix == ".tcl"]
     return orfs.inputs_hash(files, design)
 
 
@@ -138,7 +158,7 @@ def is_built(design) -> bool:
 def orfs_run(design, cores: int) -> dict:
     wh = work_home(design)
     try:
-        dt = orfs.run(FLOW / "config.mk", wh, cores, {"REF_DESIGN": design}, final=final_gds(design),
+        dt = orfs.run(flow_dir(design) / "config.mk", wh, cores, {"REF_DESIGN": design}, final=final_gds(design),
                       what=f"ORFS run of {design}")
     except orfs.OrfsError as e:
         raise ReferenceError(str(e)) from None
@@ -373,7 +393,7 @@ def sim_ro(corner, temp) -> dict:
     return res
 
 
-def chain_deck(stream, corner, temp, rate):
+def chain_deck(stream, corner, temp, rate, tmax=None):
     """Clock edge k (k = 0, 1, ...) at (k + 2) T; bit k is on d from edge k - T/2 to edge k + T/2.
     Bit k reaches q at edge k + 7 (8th flip-flop); q is sampled at edge k + 7 + T/2."""
     net = sim_netlist("reg_chain")
@@ -398,7 +418,7 @@ def chain_deck(stream, corner, temp, rate):
         f"VD d 0 PWL({pwl})",
         _instance("reg_chain", net, {"clk": "clk", "rst_n": "rst_n", "d": "d", "q": "q", "VDD": "vdd", "VSS": "vss"}),
         f"Cq q 0 {CHAIN_LOAD_F}",
-        f".tran 20p {tstop:.6e} 0 {CHAIN_TMAX:.3e}",
+        f".tran 20p {tstop:.6e} 0 {tmax or chain_tmax(rate):.3e}",
     ]
     for k in range(n):
         lines.append(f".meas tran qs{k} FIND v(q) AT={edge(k + CHAIN_STAGES - 1) + T/2:.6e}")
@@ -409,11 +429,11 @@ def chain_deck(stream, corner, temp, rate):
     return "\n".join(lines) + "\n", (e1 - e0) / T
 
 
-def sim_chain(case: Path, corner, temp, rate=DEFAULT_RATE) -> dict:
+def sim_chain(case: Path, corner, temp, rate=DEFAULT_RATE, tmax=None, tag="") -> dict:
     stream = bitstreams.read(case)
     name = case.name.rsplit(".bits", 1)[0]
-    run = build_dir("reference", "sim", "reg_chain", f"{corner}_{temp}_{rate/1e6:g}MHz", name)
-    deck, cycles = chain_deck(stream, corner, temp, rate)
+    run = build_dir("reference", "sim", "reg_chain", f"{corner}_{temp}_{rate/1e6:g}MHz{tag}", name)
+    deck, cycles = chain_deck(stream, corner, temp, rate, tmax)
     v = run_ngspice(deck, run, name)
     got = []
     for k in range(len(stream)):
@@ -430,6 +450,68 @@ def sim_chain(case: Path, corner, temp, rate=DEFAULT_RATE) -> dict:
            "activity": sum(a != b for a, b in zip(stream, stream[1:])) / max(1, len(stream) - 1),
            "seconds": round(v["_seconds"], 1), "dir": str(run)}
     return res
+
+
+def adder_deck(design, vectors, corner, temp, period_s):
+    """The static adder over a sequence of adds (a, b, cin), one every period_s; inputs are ideal
+    sources with EDGE edges at the start of each add; the outputs are sampled at the end of each
+    add; energy from VDD over every add but the first."""
+    n = int(design[len("adder"):])
+    net = sim_netlist(design)
+    ports = subckt_ports(net, design)
+    lines = _header(f"{design} {corner} {temp}C, {len(vectors)} adds every {period_s * 1e9:g} ns", net, corner,
+                    temp, CHAIN_OPTIONS)
+    conns = {"VDD": "vdd", "VSS": "vss"}
+    srcs = {}
+    for i in range(n):
+        srcs[f"a[{i}]"] = [(a >> i) & 1 for a, b, c in vectors]
+        srcs[f"b[{i}]"] = [(b >> i) & 1 for a, b, c in vectors]
+    srcs["cin"] = [c for a, b, c in vectors]
+    for k, (pin, vals) in enumerate(srcs.items()):
+        node = f"in{k}"
+        conns[pin] = node
+        pts, level = [(0.0, vals[0] * VDD)], vals[0] * VDD
+        for j, v in enumerate(vals[1:], 1):
+            if v * VDD != level:
+                pts += [(j * period_s, level), (j * period_s + EDGE, v * VDD)]
+                level = v * VDD
+        lines.append(f"V{node} {node} 0 PWL({' '.join(f'{t:.6e} {x}' for t, x in pts)})")
+    outs = [f"s[{i}]" for i in range(n)] + ["cout"]
+    for k, o in enumerate(outs):
+        conns[o] = f"out{k}"
+    for p in ports:
+        conns.setdefault(p, p)         # Magic's internal port names (none expected)
+    lines.append(_instance(design, net, conns))
+    tstop = len(vectors) * period_s
+    lines.append(f".tran 20p {tstop:.6e} 0 {CHAIN_TMAX:.3e}")
+    for j in range(len(vectors)):
+        for k in range(len(outs)):
+            lines.append(f".meas tran o{j}_{k} FIND v(out{k}) AT={(j + 1) * period_s - EDGE:.6e}")
+    lines.append(f".meas tran eadds INTEG par('-v(vdd)*i(VVDD)') FROM={period_s:.6e} TO={tstop:.6e}")
+    lines.append(".end")
+    return "\n".join(lines) + "\n", outs
+
+
+def sim_adder(design, vectors, corner="tt", temp=27, period_s=100e-9) -> dict:
+    """The static reference adder over `vectors`: correctness of every add and energy per add
+    (VDD only, the first add left out: it starts from the operating point)."""
+    n = int(design[len("adder"):])
+    run = build_dir("reference", "sim", design, f"{corner}_{temp}_{period_s * 1e9:g}ns")
+    deck, outs = adder_deck(design, vectors, corner, temp, period_s)
+    v = run_ngspice(deck, run, design)
+    wrong = []
+    for j, (a, b, c) in enumerate(vectors):
+        tot = a + b + c
+        for k in range(len(outs)):
+            q = v.get(f"o{j}_{k}")
+            bit = (tot >> k) & 1
+            if q is None or not (q > 0.8 * VDD if bit else q < 0.2 * VDD):
+                wrong.append(j)
+                break
+    e = v.get("eadds")
+    return {"design": design, "bits": n, "corner": corner, "temp": temp, "period_s": period_s,
+            "adds": len(vectors), "wrong": wrong, "ok": not wrong and v["_rc"] == 0,
+            "e_add_j": None if e is None else e / (len(vectors) - 1), "seconds": round(v["_seconds"], 1)}
 
 
 def cases():
@@ -590,7 +672,7 @@ def main(argv=None) -> int:
     sub = ap.add_subparsers(dest="cmd", required=True)
     for name in ("build", "drc", "lvs", "pex", "sim", "all"):
         p = sub.add_parser(name)
-        p.add_argument("--design", choices=DESIGNS, action="append", help="default: both")
+        p.add_argument("--design", choices=DESIGNS + ADDER_DESIGNS, action="append", help="default: ring_osc, reg_chain")
         if name in ("build", "all"):
             p.add_argument("--force", action="store_true", help="rerun ORFS even if up to date")
         if name in ("sim", "all"):

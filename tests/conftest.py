@@ -14,13 +14,15 @@ def library_results():
 
 # ---------------------------------------------------------------- summary at the end of `make test`
 CLASSES = [  # (check class, predicate on the test's node id)
-    ("kit DRC (cells between taps, abutment array)", lambda n: "test_library" in n and ("-drc]" in n or "abutment" in n)),
+    ("kit DRC (cells between taps, abutment array)", lambda n: "test_library" in n and ("-drc]" in n or "abutment_array_drc" in n)),
+    ("kit antenna deck (cells between taps, abutment array)", lambda n: "test_library" in n and ("-antenna]" in n or "abutment_array_antenna" in n)),
     ("LVS KLayout deck", lambda n: "test_library" in n and "lvs_klayout" in n),
     ("LVS Magic + netgen", lambda n: "test_library" in n and "lvs_netgen" in n),
     ("XOR against sg13g2_stdcell (near copies)", lambda n: "test_library" in n and "-xor]" in n),
     ("template checker", lambda n: ("test_library" in n and "-template]" in n) or "test_template" in n),
     ("extracted cells vs Verilog", lambda n: "test_sim" in n and "damaged" not in n),
     ("chain layout and bit streams", lambda n: "test_chain" in n and "damaged" not in n),
+    ("Monte Carlo, extracted chain (tt/27, ss/125)", lambda n: "test_montecarlo" in n),
     ("energy sweep (coarse)", lambda n: "test_energy" in n),
     ("views (LEF: pins, metal and cut layers, antenna, classes)", lambda n: "test_views" in n),
     ("views (Liberty: byte-equal, arcs re-simulated)", lambda n: "test_liberty" in n and "sta" not in n),
@@ -31,6 +33,7 @@ CLASSES = [  # (check class, predicate on the test's node id)
     ("command line", lambda n: "test_cli" in n),
     ("fresh run folders", lambda n: "test_fresh" in n),
     ("unmet-figures list (generated, agrees with reports)", lambda n: "test_figures" in n and "damaged" not in n),
+    ("retractile cells and adder (issue 17)", lambda n: "test_adder" in n and "damaged" not in n),
 ]
 MUTATION = lambda n: any(k in n for k in ("test_damaged", "damaged", "moved_lef_pin", "halved_liberty", "removed_lef_cut",
                                          "wrong_antenna", "missing_output_function", "rejects_a_damaged",

@@ -10,7 +10,7 @@ from pathlib import Path
 CELLS_DIR = Path(__file__).resolve().parent.parent.parent / "cells"
 __path__ = list(__path__) + sorted(str(d) for d in CELLS_DIR.iterdir() if (d / f"{d.name}.py").exists())
 
-from . import crl_buf, crl_inv, crl_nand2, crl_sink, drv_switch, fill, tap  # noqa: E402  (after the path is set)
+from . import crl_buf, crl_inv, crl_nand2, crl_sink, drv_switch, fill, rbuf, rin, rmaj3, rout, rxor2, tap  # noqa: E402  (after the path is set)
 
 CELLS = {}
 for _k in (1, 2, 3, 4):
@@ -28,24 +28,48 @@ CELLS["gr_fill2"] = (fill.build, 2, "fill")
 # the stepwise driver's switch (gilt_ramp/driver_spec.SWITCH_CELLS); a larger load takes several in parallel
 CELLS["gr_drvsw1"] = (drv_switch.build, 1, "drv_switch")
 
+# Retractile-cascade cells (issue 17), on the FIRST-generation row (gilt_ramp/gen1: H 5.04, the
+# column engine) until the compact engine can draw networks whose gate signals repeat on columns
+# that are not neighbours (XOR2, MAJ3). Not in CELLS: the library's checks (template, abutment,
+# LEF, Liberty) are the compact row's; tests/test_adder.py checks these cells (kit DRC, both LVS,
+# extracted vs Verilog at tt/27 and ss/125) and the adder built from them. One rail pair (p1); in
+# the adder each level's group of cells gets its own clock pair on these tracks.
+GEN1 = {
+    "gr_rbuf_p1": (rbuf.build, 1, "rbuf"),
+    "gr_rxor2_p1": (rxor2.build, 1, "rxor2"),
+    "gr_rmaj3_p1": (rmaj3.build, 1, "rmaj3"),
+    "gr_rin_p1": (rin.build, 1, "rin"),
+    "gr_rout": (rout.build, None, "rout"),
+}
+STATIC = {"gr_rout"}        # devices on the DC supply only: tied to no phase pair
+RETRACTILE = {"rbuf", "rxor2", "rmaj3", "rin", "rout"}
+
 
 class UnknownCell(KeyError):
     pass
 
 
+def _entry(name):
+    if name in CELLS:
+        return CELLS[name]
+    if name in GEN1:
+        return GEN1[name]
+    raise UnknownCell(f"unknown cell '{name}'; known cells: {', '.join(sorted(CELLS) + sorted(GEN1))}")
+
+
 def build(name):
-    """Generate one cell; returns the RowCell (layout in .ly, top cell in .cell)."""
-    if name not in CELLS:
-        raise UnknownCell(f"unknown cell '{name}'; known cells: {', '.join(sorted(CELLS))}")
-    fn, arg, _ = CELLS[name]
+    """Generate one cell; returns the cell object (layout in .ly, top cell in .cell)."""
+    fn, arg, _ = _entry(name)
     return fn(arg)
 
 
 def family(name):
     """The folder under cells/ that holds this cell's generator, hand-written schematic and model."""
-    if name not in CELLS:
-        raise UnknownCell(f"unknown cell '{name}'; known cells: {', '.join(sorted(CELLS))}")
-    return CELLS[name][2]
+    return _entry(name)[2]
+
+
+def variant(name):
+    return _entry(name)[1]
 
 
 def folder(name) -> Path:

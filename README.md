@@ -11,7 +11,9 @@ Magic's device generators, placed and wired with `klayout.db`.
     make test     # every check (CI): kit DRC, both LVS, XOR, template, LEF and Liberty (regenerated equal,
                   # arcs re-simulated), OpenSTA on the chain, extracted cells vs Verilog, the shift
                   # register's streams at -40/27/125 C, coarse energy, reference structures, the routed
-                  # block (kit DRC, LVS), the die's core, and the damaged copies each check must catch
+                  # block (kit DRC, LVS), the die's core, the retractile cells and the 4-bit retractile
+                  # adder (kit DRC, both LVS, 32 adds on the extracted layout at tt/27 and ss/125 C),
+                  # and the damaged copies each check must catch
 
 Both install what they need themselves (a Python venv from `pyproject.toml`; `klayout`, `numpy`, `matplotlib` and
 `pytest` from PyPI). The EDA tools (magic, netgen, klayout, ngspice) and the kit
@@ -29,15 +31,21 @@ Other targets (all run independent jobs in parallel, `JOBS=n`, and print each st
 | `make pex` | Magic C extraction of every cell (build/pex) |
 | `make sim` | extracted cells vs Verilog, tt and ss at -40/27/125 C, `reports/sim.md`; `make sim-150` at 150 C |
 | `make chain` | the 8-stage CRL shift register: DRC, LVS, every stream at -40/27/125 C, `reports/chain.md`; `make chain-150` |
-| `make energy` | energy per cycle vs ramp time (0.2 ns .. 10 us) of the chain, buffer and NAND2, the (RC/T)CV^2 estimate and the static register chain, plot in build/pictures/energy.png, `reports/energy.md` |
+| `make energy` | energy of the chain (4, 8, 12 stages; power integrated per device inside ngspice, mid-chain stage, fit over lengths, end cost, circulating phase energy), buffer and NAND2 vs ramp time (1 ns .. 1 us), the (RC/T)CV^2 estimate with each wire's extracted C, and the static register chain at the same bit rates; issue-13 figures in `reports/energy.md`, plot in build/pictures/energy.png |
 | `make reference` | static ring oscillator and register chain from sg13g2_stdcell (ORFS from `$FLOW_HOME`, kit DRC/LVS, Magic C, ngspice), `reports/reference.md`; `make reference-sweep` for tt/ss x -40/27/125 C |
 | `make block` | `gr_block` (flow/block): a CRL datapath using every cell, placed and routed by ORFS on `GiltRampSite` rows, phases on TopMetal1 straps with one TopVia1 onto each row's Metal5 track; kit DRC and LVS, `reports/block.md`, `build/pictures/gr_block.png` |
+| `make block BLOCK=FILE.v [SDC=F] [UTIL=U] [NAME=N]` | a user's CRL block (four-wire Verilog) through the same flow: `gilt-ramp block --verilog FILE [--sdc F] [--utilisation U] [--name N]`. The netlist is checked first (unknown or non-CRL cell, a signal missing one of its four wires, a phase variant out of pipeline order, a RESET not one stage later: one line, exit 2, before ORFS); die and core derived on the site grid (`block.floorplan`), SDC written with the phase clocks and their transition (`block.write_sdc`), ORFS with taps, fill and phase straps, kit DRC, LVS against a netlist written from the Verilog and the cells' schematics, the structure check and a report, all under `build/blocks/<name>/` |
+| `make block-sim [BLOCK=..]` | the routed block's Magic-extracted netlist in ngspice (tt 27 C, 10 ns ramps, random streams) against its Verilog with the cells' models in Icarus (`gilt_ramp/gatesim.py`); `python -m gilt_ramp.block sta [--verilog F]`: OpenSTA at every Liberty corner |
+| `make mesh` | the second test block `tests/cases/gr_mesh.v` (four lanes of nine stages, NAND2 taps and a four-level NAND tree, 115 boxes) through the user command and the gate-level comparison, `reports/mesh.md` |
 | `make driver` | the stepwise power-clock driver (issue 16, numbers in `docs/driver.md` from `gilt_ramp/driver_spec.py`): the Magic-extracted chain on the extracted switch cells and cmim tanks, energy tables (ideal sources, this driver, a one-step driver, the static register chain at the same bit rate; the driver's loss split) at -40/27/125 C, energy vs N and ramp time, settling from empty tanks, every stream; the sequencer through ORFS, kit DRC/LVS and ngspice; `reports/driver.md`, `build/pictures/driver.png` (`--quick` for fewer points); `make driver-150` at 150 C |
 | `make die` | the shuttle test die (1268 x 1268 um): 32 sg13g2_io pads (phases on `sg13g2_IOPadAnalog` `pad`), bond pads, the kit's seal ring, `gr_core` (shift register, energy chain, `gr_block`, ring oscillator, register chain, routed by `gilt_ramp.dieroute`); kit LVS of every block and of the core, pad connectivity check; `reports/die.md`, `docs/bringup.md`, `build/pictures/die.png` |
-| `make die-drc` | the kit's `run_drc.py --no_density` on the whole die, 8 to 11 min on 2 cores (`DIE_MP=n`); not in CI (time budget) |
+| `make die-drc` | the kit's `run_drc.py --no_density` and its antenna deck (`--antenna_only`) on the whole die, 8 to 11 min + ~6 min on 2 cores (`DIE_MP=n`); not in CI (time budget) |
+| `make antenna` | the kit's antenna deck on every cell between taps, the abutment array, gr_chain8 and gr_block (with OpenROAD's own antenna check), `reports/antenna.md` (~1 min) |
+| `make montecarlo` | 200 Monte Carlo samples of the extracted chain (kit statistical + mismatch models) at tt/27 C and ss/125 C: stream pass rate, worst hold margin, `reports/montecarlo.md`, histogram in build/pictures/montecarlo.png |
 | `make unmet` | rewrite `reports/unmet.md` from `gilt_ramp/figures.py`, the one list of figures not yet reached (checked in CI, printed at the end of `make test`) |
 | `make release` | refuses (one line, non-zero exit) while `gilt_ramp/figures.py` lists an unmet figure |
 | `make xor-report` | every cell and near copies of kit cells scored against sg13g2_stdcell, `reports/xor.md` |
+| `make adder` | the retractile-cascade 4-bit adder (issue 17): layout (kit DRC, both LVS against the netlist written from its description), all 512 (A, B, CIN) on the Magic-extracted layout at -40/27/125 C (tt), energy per add vs ramp time at 4 and 8 bits beside the (RC/T)CV^2 estimate and the static sg13g2 ripple adders (yosys + ORFS, `flow/adder_ref`), `reports/adder.md`, `build/pictures/adder_energy.png`; `make adder-150` at 150 C. Spec and timing: `docs/adder.md` (from `gilt_ramp/adder_spec.py`) |
 | `make clean` | remove everything under build/ but the venv |
 
 
@@ -55,6 +63,10 @@ Other targets (all run independent jobs in parallel, `JOBS=n`, and print each st
     gilt-ramp pex CELL|all           # Magic-extracted netlist for simulation
     gilt-ramp sim CELL --corner tt|ss|ff|sf|fs --temp T [--ramp NS]   # extracted cell vs its Verilog model
     gilt-ramp chain --bits FILE [--corner C --temp T --stages N --ramp NS --plot]
+    gilt-ramp energy [--coarse | --ramps NS ...] [--lengths N N N] [--static all|best|none] [--report]
+    gilt-ramp block --verilog FILE [--sdc FILE] [--utilisation U] [--density D] [--name N] [--check-only]   # a user's block
+
+    python -m gilt_ramp.netlist write|check DESC.py ...   # four-wire Verilog (DESC.v) from a signal-level description
     gilt-ramp energy [--coarse | --ramps NS ...] [--report]
     gilt-ramp driver [--steps N --ramp NS --corner C --temp T]   # the chain on the stepwise driver: energy table
     gilt-ramp driver-doc [--check]   # docs/driver.md from gilt_ramp/driver_spec.py
@@ -76,9 +88,29 @@ and nothing is simulated. Bit streams: `tests/cases/README.md`.
 | `gr_crlbuf2_p1..p4`, `gr_crlinv2_p1..p4` | drive x2: every pass gate twice as wide (two columns), 36 devices |
 | `gr_crlnand2_p1..p4` | CRL AND/NAND2 (paper fig. 1): S1-S8, R1-R8 + 4 clamps, 36 devices, 7.20 x 5.88 um |
 | `gr_crlsink_p1..p4` | pipeline end (sink box): SET network, clamps, phase-gated clears; ends every chain |
+| `gr_rbuf_p1` | (first-generation row, gilt_ramp/gen1; used by the adder) retractile dual-rail buffer: SET network only (4 pass gates) + 4 clamps, 12 devices |
+| `gr_rxor2_p1` | retractile XOR2/XNOR2: 12 pass gates (shared inner nodes) + 4 clamps, 28 devices |
+| `gr_rmaj3_p1` | retractile majority (carry), MAJ(A,B,C) and MAJ(/A,/B,/C): 20 pass gates + 4 clamps, 44 devices |
+| `gr_rin_p1` | static-to-dual-rail input cell: static inverter + 4 pass gates + 4 clamps, 14 devices |
+| `gr_rout` | dual-rail-to-static output cell: set/reset latch on the n wires, 6 devices, static (no phase) |
 | `gr_tap` | substrate and n-well ties |
 | `gr_drvsw1` | the stepwise driver's switch: a transmission gate (NMOS 2 x 0.5 um, PMOS 2 x 1.0 um) between A and B, on the template row, no phase tied |
 | `gr_fill1`, `gr_fill2` | fill |
+
+Verilog models (`cells/common/gr_crl_common.v`): each box output is a latch on its top rail, so any
+legal CRL netlist simulates in Icarus with the phases as digital clocks: at the rail's rising edge
+(SET) the output captures its network, at the falling edge (RESET) it returns to rest, and an output
+whose network does not conduct at RESET is stranded (X until a SET drives it again). Outputs change
+with non-blocking assignments, so a handover (a SET input going idle on its RESET input's edge) has
+no race. The per-cell check (extracted cell vs model) and the gate-level checks (the chain, gr_block
+and gr_mesh against ngspice on their extracted layouts) use the same models.
+
+A pipeline's signal-level description (`gilt_ramp/netlist.py`): one name a dual-rail signal, gates
+(`buf`, `inv`, `nand2`) whose stage is one more than their inputs'; `expand()` adds, for every signal
+that is read, the inverse box that gives it back one stage later (its RESET "shadow"), a buffer where
+only NAND2s read it, and the end of each lane (`netlist.DEFAULT_END`: the sink box `gr_crlsink`,
+`netlist.SinkEnd`; `netlist.SelfResetEnd` is the self-resetting inverse box of the paper's fig. 4; an
+End's `close()` may add cells of its own).
 
 Second generation (compact, `gilt_ramp/compact.py`): each gate column serves two devices (the
 TOP network's in the inner strips, the BOT network's in the outer strips, one poly column a half),
@@ -97,7 +129,12 @@ rails are tied to (see `docs/template.md`). Every CRL cell carries its own ties 
 
     gilt_ramp/template.py        every number of the row and the kit layer names (one place)
     gilt_ramp/devices.py         Magic device generation (sg13_lv_nmos / sg13_lv_pmos)
-    gilt_ramp/layout.py          shared placing / wiring / channel routing / pins
+    gilt_ramp/gen1/              the first-generation row template and column engine (Metal3 overflow
+                                 routing, Jumper columns), kept for the retractile cells of issue 17
+    gilt_ramp/netdesc.py         cell descriptions (switches, keepers) apart from their drawing (retractile cells)
+    gilt_ramp/adder_spec.py      every number of the retractile adder (levels, clock pairs, bands); docs/adder.md
+    gilt_ramp/adder.py           the adder's description, LVS netlist, vector files, ngspice benches, energy
+    gilt_ramp/adder_layout.py    the adder's layout (one row, level groups on their own clock tracks, channels)
     cells/<family>/              one folder a cell family: <family>.py (generator), <family>.cdl
                                  (hand-written schematic, never derived from layout), gr_*.v (Verilog
                                  model); cells/common/ shared Verilog; gilt_ramp/cells/ the registry
@@ -112,7 +149,12 @@ rails are tied to (see `docs/template.md`). Every CRL cell carries its own ties 
     gilt_ramp/energy.py          energy per cycle vs ramp time and the (RC/T)CV^2 estimate
     gilt_ramp/reference.py       the static reference structures (flow/reference: Verilog, ORFS config)
     gilt_ramp/orfs.py            ORFS runs and OpenROAD scripts shared by reference and block
-    gilt_ramp/block.py           the routed CRL block (flow/block: Verilog, ORFS config, phase straps)
+    gilt_ramp/block.py           the block flow for any CRL design (flow/block: ORFS config, phase straps; gr_block
+                                 is one user, its description flow/block/gr_block.py); build/blocks/<name>/
+    gilt_ramp/netlist.py         signal-level descriptions -> four-wire Verilog (forward and inverse boxes, the
+                                 pipeline's end: netlist.DEFAULT_END), and the checks on a four-wire netlist
+    gilt_ramp/gatesim.py         gate-level simulation (Icarus, the cells' models, phases as clocks) and the same
+                                 streams through an extracted netlist in ngspice
     gilt_ramp/die.py             the test die: pad ring, seal ring, floorplan, pin escapes, checks
     gilt_ramp/dieroute.py        the die's Metal3/Metal4 grid router; gilt_ramp/diereport.py: reports/die.md
     gilt_ramp/driver_spec.py     every number of the stepwise power-clock driver (docs/driver.md, gilt_ramp/driver_doc.py)
