@@ -266,7 +266,13 @@ def _energy(r, gates):
     supply = _integ(-vdd * w["i(vvdrv)"][sel], t[sel]) / WINDOW
     gate = sum(_integ(vdd * np.maximum(-w[f"i({g})"][sel], 0.0), t[sel]) for g in gates) / WINDOW
     chain_dc = _integ(-vdd * w["i(vvdd)"][sel], t[sel]) / WINDOW
-    return {"supply": supply, "gate": gate, "chain_dc": chain_dc, "window": (a, b)}
+    # energy the tanks stored (+) or gave up (-) over the window: a ladder still settling (a damaged
+    # copy) pays part of its loss from the tanks; "net" is what VDD_DRV would pay in steady state
+    ia, ib = int(np.searchsorted(t, a)), min(int(np.searchsorted(t, b)), len(t) - 1)
+    keys = [k for k in w if k.startswith("v(tk")]
+    tanks = sum(0.5 * S.tank_c() * (w[k][ib] ** 2 - w[k][ia] ** 2) for k in keys) / WINDOW
+    return {"supply": supply, "gate": gate, "chain_dc": chain_dc, "tanks": float(tanks),
+            "net": supply - float(tanks), "window": (a, b)}
 
 
 def ideal_energy(t_ramp, corner="tt", temp=27, stages=8, chain_net=None, bits=None):
@@ -353,7 +359,7 @@ def table(steps=S.N_STEPS, t_ramp=S.T_RAMP, corner="tt", temp=27, stages=8, jobs
     for k in ("step", "one"):
         r = res[k]
         e = r.energy
-        total = e["supply"] + e["gate"] + e["chain_dc"]
+        total = e["net"] + e["gate"] + e["chain_dc"]
         out[k] = {"ok": r.ok, "supply": e["supply"], "gate": e["gate"], "chain_dc": e["chain_dc"], "total": total,
                   "n": r.steps, "hold": len(r.chain.hold or []), "out": "".join(r.chain.out)}
     st = out["step"]
@@ -491,7 +497,7 @@ def plot(res, path):
     for n in SWEEP_N:
         if ("n", n) in res:
             e = res[("n", n)]
-            pts[n] = e["supply"] + e["gate"] + e["chain_dc"]
+            pts[n] = e["net"] + e["gate"] + e["chain_dc"]
     ns = sorted(pts)
     ax[1].plot(ns, [pts[n] * 1e15 for n in ns], "o-", label="driver + chain (sequencer not incl.)")
     ax[1].axhline(base["ideal"] * 1e15, color="g", ls="--", label="ideal ramp sources")
@@ -549,7 +555,7 @@ def report(res, path=None):
     for n in SWEEP_N:
         if ("n", n) in res:
             e = res[("n", n)]
-            rows[n] = dict(e, total=e["supply"] + e["gate"] + e["chain_dc"])
+            rows[n] = dict(e, total=e["net"] + e["gate"] + e["chain_dc"])
     for n in sorted(rows):
         e = rows[n]
         lines.append(f"| {n} | {e['supply'] * 1e15:.1f} | {e['gate'] * 1e15:.1f} | {e['chain_dc'] * 1e15:.1f} | "

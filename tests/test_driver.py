@@ -148,11 +148,12 @@ def test_missing_tank_shows_in_the_energy(driven):
     C_line (VDD/N)^2 a line transition (2 a cycle, 4 lines); at least half of it must show.
     (Not T{N/2}: a phase and its complement sit on T{N/2} in the same slot, one coming from
     below and one from above, and share their charge directly: without that tank the energy is
-    the same, 174.2 vs 174.3 fJ measured. The middle tank can be left out of the ladder.)"""
+    the same, 174.2 vs 174.3 fJ measured. The middle tank can be left out of the ladder.)
+    Measured without T2 (tt 27 C, outside pytest): 202.7 vs 171.6 fJ net, +31.1 fJ of 43 predicted."""
     e_ok = driven["tt27"].energy
     e_bad = driven["no_tank"].energy
     extra = 8 * S.C_LINE * (1.2 / S.N_STEPS) ** 2
-    d = e_bad["supply"] - e_ok["supply"]
+    d = e_bad["net"] - e_ok["net"]        # from VDD_DRV, less what the tanks gave up in the window
     assert d >= 0.5 * extra, (d, extra)
 
 

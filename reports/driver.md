@@ -12,14 +12,15 @@ sweep did not run before the deadline: see "Not yet run").
 |---|---|---|
 | C_load of the 4 lines (charge an ideal source sends a cycle / VDD) | 0.236, 0.239, 0.225, 0.219 pF = 0.919 pF; C V^2 = 1323 fJ | ideal-source chain, 8 alternating bits |
 | chain on ideal ramp sources | 12.9 fJ a cycle (6.5 fJ a flip-flop equivalent a bit) | same |
-| chain on the stepwise driver, from VDD_DRV | 174.3 fJ a cycle | CI run tt27 (8 alternating bits, tanks preset) |
+| chain on the stepwise driver, from VDD_DRV | 174.3 fJ a cycle, of which the tanks stored 2.7: net 171.6 fJ | CI run tt27 (8 alternating bits, tanks preset) |
 | switch gate drive (as CMOS drivers would pay it) | 378.2 fJ a cycle | same |
 | chain DC supply | 22.1 fJ a cycle | same |
-| total, sequencer not counted | 574.6 fJ a cycle = 287 fJ a flip-flop equivalent a bit | same |
-| driver loss (total - ideal) | 561.7 fJ = 0.425 x C_load VDD^2 (figure <= 0.2): steps + leakage 183.5 fJ (0.139), gate drive 378.2 fJ (0.286), sequencer not yet measured | same |
+| total (net), sequencer not counted | 571.9 fJ a cycle = 286 fJ a flip-flop equivalent a bit | same |
+| driver loss (total - ideal) | 559.0 fJ = 0.423 x C_load VDD^2 (figure <= 0.2): steps + leakage 180.8 fJ (0.137), gate drive 378.2 fJ (0.286), sequencer not yet measured | same |
 | ss 125 C | 182.9 + 368.3 gate + 40.0 DC = 591.2 fJ a cycle; stream passes | CI run ss125 |
 | streams | alternating (first 8 bits) passes at tt 27 C and ss 125 C with the chain's swing/hold rule | CI |
 | tanks from empty | every tank within 1/4 step (37.5 mV) of k VDD/N after 10 periods (figure 20); start-up mode 8 periods | settling bench, lumped line loads 0.24 pF, 24 periods |
+| tank T2 left out (damaged copy) | net 202.7 vs 171.6 fJ from VDD_DRV (+31.1 fJ; predicted C_line (VDD/N)^2 x 8 = 43 fJ); the tanks give up 22.4 fJ a cycle while the ladder re-settles, so the energy is counted net of the tanks' change | tt 27 C, 8 alternating bits (run outside pytest after the CI run; the CI test now checks T2) |
 | middle tank T4 left out | 174.2 vs 174.3 fJ from VDD_DRV: no change. A phase and its complement sit on T{N/2} in the same slot and share their charge directly: the middle tank is not needed (the ladder can be 6 tanks) | CI run no_tank (T4) |
 | PHI1's VSS and VDD_DRV enables swapped | the stream fails | CI run swap |
 | static register chain | 55.3 fJ a flop a bit at 2 MHz (kit schematic, /work/shared/notes/energy-audit.md); my run of the extracted reference at 2 MHz timed out (1 h, fixed 20 ps step) | - |
@@ -45,7 +46,7 @@ the static chain at the same bit rate) is written and was not run through before
 
 | figure | what | measured | goal | met |
 |---|---|---|---|---|
-| 16.driver_loss | driver loss incl. gate drive and sequencer, per cycle | 0.425 x C_load VDD^2 | <= 0.2 x C_load VDD^2 | no |
+| 16.driver_loss | driver loss incl. gate drive and sequencer, per cycle | 0.423 x C_load VDD^2 | <= 0.2 x C_load VDD^2 | no |
 | 16.ffe_vs_static_driver | energy per flip-flop equivalent with the driver counted vs static chain | 0.19 x lower | >= 10 x lower | no |
 | 16.tank_settle | tanks settle from power-up | 10 cycles | <= 20 cycles | yes |
 | 16.mim_area | MIM area of the ladder | 5.6 % of die core | <= 25 % of die core | yes |
