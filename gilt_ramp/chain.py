@@ -374,14 +374,15 @@ def simulate(bits, corner="tt", temp=27, stages=8, t_ramp=DEFAULT_RAMP, netlist=
     deck = folder / "chain.cir"
     deck.write_text("\n".join(lines) + "\n")
     secs = sim.run_ngspice(deck)
-    run = evaluate(bits, sim.read_wave(out), corner, temp, stages, t_ramp, secs)
+    run = evaluate(bits, sim.read_wave(out), corner, temp, stages, t_ramp, secs, offset=off)
     if plot:
         run.png = plot_run(run, folder / "chain.png")
     return run
 
 
-def evaluate(bits, w, corner, temp, stages, t_ramp, secs=0.0):
-    """Judge one waveform of the bench: the output stream and the swing/hold rule."""
+def evaluate(bits, w, corner, temp, stages, t_ramp, secs=0.0, offset=0.0):
+    """Judge one waveform of the bench: the output stream and the swing/hold rule (offset: the time
+    the data starts late, lead periods of the stepwise driver)."""
     import numpy as np
     t = w["time"]
     th = t_ramp / 4
@@ -391,7 +392,7 @@ def evaluate(bits, w, corner, temp, stages, t_ramp, secs=0.0):
     outs, volts = [], []
     band = sim.SWING * vdd
     for k in range(len(bits)):
-        ts = off + P + k * P + (stages - 1) * P / 4 + P / 2 - th * 0.1
+        ts = offset + P + k * P + (stages - 1) * P / 4 + P / 2 - th * 0.1
         i = min(int(np.searchsorted(t, ts)), len(t) - 1)
         v = tuple(float(w[f"v({xo}_{x})"][i]) for x in ("n", "p", "bn", "bp"))
         n, p, bn, bp = v
@@ -399,7 +400,7 @@ def evaluate(bits, w, corner, temp, stages, t_ramp, secs=0.0):
         zero = bn >= vdd - band and bp <= band and n <= band and p >= vdd - band
         outs.append("1" if one else "0" if zero else "X")
         volts.append(v)
-    run = ChainRun(list(bits), outs, volts, corner, temp, stages, t_ramp, P, secs, w, offset=off)
+    run = ChainRun(list(bits), outs, volts, corner, temp, stages, t_ramp, P, secs, w, offset=offset)
     run.hold = hold_violations(run, w, t, th)
     return run
 
