@@ -37,6 +37,11 @@ switches (the switches are far from their limit at 100 ns: R C = 1.3 ns against 
 N = 4 (estimate 140 vs 150 fJ a line) or with single-device switches (NMOS for the lower levels, PMOS for
 the upper: about half the gate charge).
 
+## CI cost (tests/test_driver.py)
+The driven-chain fixture (tt 27, ss 125, T2 missing, swapped enables, ideal twin, settling bench) took
+756 s wall on 3 workers with the machine at load ~35 (chgtol=1e-16 on every driver run, needed to get
+through, doubles the run time); the layout checks of the tank ladder ~60 s, the rest < 10 s.
+
 ## Not yet run
 `make driver` (energy tables at -40/27/125 C with the one-step driver and leakage, energy vs N and ramp,
 settling of the extracted chain from empty tanks, every stream at -40/27/125 C, the sequencer's energy,
