@@ -8,7 +8,7 @@ JOBS   ?= $(shell nproc)
 
 .PHONY: all venv cells drc lvs check report docs unmet release xor-report test pex sim sim-150 chain chain-150 energy reference reference-sweep driver driver-150 views sta block block-sim mesh die die-drc montecarlo antenna adder adder-150 clean
 
-all: cells views block die
+all: cells views block die die-drc
 	@echo "== make: cells in build/gds, LEF in views/lef, Liberty in views/lib, block and die in build/block, build/die, pictures in build/pictures"
 
 $(VENV)/.installed: pyproject.toml

@@ -143,7 +143,18 @@ def render():
         L.append(f"| adder area vs the static adder | stated | retractile {lay['area_um2']:.0f} um2 (row + channels; "
                  f"{lay['width_um']:.0f} um row of 5.04 um cells) vs static {r4['cell_um2']:.0f} um2 of cells "
                  f"(ORFS core 45 x 45 um = 2025 um2): {lay['area_um2'] / r4['cell_um2']:.0f}x the static cells |")
-    L.append("")
+    from . import figures
+    fig = {"17.adder_combos": None, "17.adder_energy": None, "17.adder_per_bit": None, "17.adder_area": None}
+    full = [r for t, r, _ in sw if r and r["adds"] == 512 and not r.get("partial_of")]
+    if len(full) == 3:
+        fig["17.adder_combos"] = min(r["right"] for r in full)
+    if en:
+        fig["17.adder_energy"] = round(best["static_fj"] / best["e_add_fj"], 2)
+        if ratios:
+            fig["17.adder_per_bit"] = round(max(x for _, x in ratios), 2)
+    if lay and any(refs.values()):
+        fig["17.adder_area"] = round(lay["area_um2"] / refs.get(S.N_BITS)["cell_um2"])
+    L += ["", figures.table(fig)]
     L += ["## What is not done (issue 17)", "",
           "- The adder on the die (item 7): the die's 32 pads are all in use (reports/die.md) and its core "
           "holds the other blocks; the adder needs 9 static inputs, 5 outputs, 10 clock pads (5 pairs; the "

@@ -949,14 +949,17 @@ class Block:
                   "LEF out of step with build/gds: `block.build()` now refuses to route unless "
                   "views/lef/gilt_ramp.lef equals the abstract regenerated from the GDS it merges "
                   "(`check_views()`), and the kit DRC of every block built here is clean."]
-        L += ["", "## Runtime of each step (this machine)", "",
-              f"Wall-clock seconds; ORFS with NUM_CORES={built.get('cores', cores())}.", "",
-              "| step | seconds | detail |", "|---|---|---|"]
+        # runtimes change from run to run: they go to build/, never into a committed report
+        R = ["# Runtime of each step (this machine)", "",
+             f"Wall-clock seconds; ORFS with NUM_CORES={built.get('cores', cores())}.", "",
+             "| step | seconds | detail |", "|---|---|---|"]
         order = ["build"] + sorted(k for k in rt if k.startswith("build: ")) + ["drc", "lvs"]
         for k in order + sorted(k for k in rt if k not in order):
             if k in rt:
-                L.append(f"| {k} | {rt[k]['seconds']:.1f} | {rt[k]['detail']} |")
-        L += ["", f"Picture: `{pic.relative_to(REPO) if pic.is_relative_to(REPO) else pic}`.", ""]
+                R.append(f"| {k} | {rt[k]['seconds']:.1f} | {rt[k]['detail']} |")
+        (self.root() / "runtimes.md").write_text("\n".join(R) + "\n")
+        L += ["", f"Runtimes of each step: `build/blocks/{self.top}/runtimes.md` (they change from run to run).",
+              "", f"Picture: `{pic.relative_to(REPO) if pic.is_relative_to(REPO) else pic}`.", ""]
         self.report_path.parent.mkdir(parents=True, exist_ok=True)
         self.report_path.write_text("\n".join(L))
         progress(f"[report] wrote {self.report_path} and {pic}")

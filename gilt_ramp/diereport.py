@@ -109,8 +109,7 @@ def write(res):
     L += ["## DRC", ""]
     if drc:
         L += [f"Kit run_drc.py --no_density (recommended rules included, nothing waived) on the whole die "
-              f"(gr_die: pad ring, bond pads, seal ring, core): **{'clean, 0 markers' if drc['ok'] else drc['detail']}**; "
-              f"{drc['seconds']:.0f} s wall with --mp={drc['mp']} on {drc['cores']} cores ({drc['when']}).", "",
+              f"(gr_die: pad ring, bond pads, seal ring, core): **{'clean, 0 markers' if drc['ok'] else drc['detail']}**.", "",
               "Density (fill) is not checked (--no_density) and no metal fill is drawn: fill is left to the "
               "tape-out step.", ""]
     else:
@@ -118,7 +117,7 @@ def write(res):
     ant = res.get("antenna")
     if ant:
         L += [f"Kit antenna deck (run_drc.py --antenna_only, rules Ant.a .. Ant.i) on the whole die: "
-              f"**{'clean, 0 markers' if ant['ok'] else ant['detail']}**; {ant['seconds']:.0f} s ({ant['when']}).", ""]
+              f"**{'clean, 0 markers' if ant['ok'] else ant['detail']}**.", ""]
     L += ["## LVS and pad connections", ""]
     if lvs:
         L += ["| what | how | result |", "|---|---|---|"]
@@ -132,7 +131,7 @@ def write(res):
                        "each pad's pins and bond pad to the block ports (die.connectivity)"}
         for k, r in lvs["results"].items():
             L.append(f"| {k} | {how.get(k, '')} | {'pass' if r['ok'] else 'FAIL'}: {r['detail']} |")
-        L += ["", f"LVS steps together: {lvs['seconds']:.0f} s on {lvs['cores']} cores.", ""]
+        L.append("")
     else:
         L += ["Not run yet: `make die`.", ""]
     L += ["What is checked, exactly:",
@@ -158,18 +157,17 @@ def write(res):
           "Metal1 rails, the block's TopMetal1 phase straps and the TopMetal1 supply rings of the ORFS blocks "
           "come up/down through via stacks). Core VDD and VSS reach the pad ring through one tap each (Metal3 "
           "into the ring's vdd band, Metal4 into its vss band).", "",
-          f"Wire: {sum(b['wire_um'].values()) / 1000:.2f} mm over {len(b['wire_um'])} nets; build "
-          f"{b['build_s']:.0f} s on {b['cores']} cores.", "",
+          f"Wire: {sum(b['wire_um'].values()) / 1000:.2f} mm over {len(b['wire_um'])} nets.", "",
           "Picture of the die: build/pictures/die.png (KLayout, made by `make die`).", ""]
     rt = res.get("runtimes", {})
-    L += ["## Runtime and CI", "", "Wall-clock seconds on this machine; the 2-core rows ran under `taskset -c` on two "
-          "cores, as on a small CI runner.", ""]
-    if rt:
-        L += ["| step | cores | seconds | detail | when |", "|---|---|---|---|---|"]
-        for k in sorted(rt, key=lambda k: (rt[k]["step"], rt[k]["cores"])):
-            v = rt[k]
-            L.append(f"| {v['step']} | {v['cores']} | {v['seconds']:.0f} | {v['detail']} | {v['when']} |")
-        L.append("")
+    # runtimes change from run to run: build/die/runtimes.md, never the committed report
+    R = ["# Runtime of each die step (this machine)", "", "| step | cores | seconds | detail | when |", "|---|---|---|---|---|"]
+    for k in sorted(rt, key=lambda k: (rt[k]["step"], rt[k]["cores"])):
+        v = rt[k]
+        R.append(f"| {v['step']} | {v['cores']} | {v['seconds']:.0f} | {v['detail']} | {v['when']} |")
+    from .env import build_dir
+    (build_dir("die") / "runtimes.md").write_text("\n".join(R) + "\n")
+    L += ["## Runtime and CI", "", "Runtimes of each step: build/die/runtimes.md (they change from run to run).", ""]
     L += ["_CI (tests/test_die.py, ~1 min on 2 cores after the die is built) runs the die build, the kit IO "
           "cells compared with the kit's GDS, the core LVS, the pad connectivity check with a damaged copy for "
           "each of its failure modes (a cut via, a short between two pad stubs), the phase-current check and the "

@@ -790,7 +790,9 @@ def report(corners=tuple(CORNERS), path: Path = None):
          "in ns and in ramps. Energy: dissipated per SET/RESET cycle (phases + clamp VDD), mean over the "
          "input vectors. Leakage: at rest. Tables: `own` for a cell characterised on every grid point, else "
          "the reference whose timing tables a phase variant shares, and the variant's largest deviation "
-         f"from them (limit {VARIANT_TOLERANCE * 100:g} %). ngspice: CPU seconds of the cell's own runs.", ""]
+         f"from them (limit {VARIANT_TOLERANCE * 100:g} %). The ngspice CPU seconds of each run (they change from "
+         "run to run) go to build/lib/cost.md, not here.", ""]
+    cost = ["# ngspice CPU seconds of the last `liberty write` (gilt_ramp/liberty.py)", ""]
     for key in corners:
         c = check_corner(key)
         f = build_dir("lib") / f"{c.tag}.json"
@@ -799,13 +801,13 @@ def report(corners=tuple(CORNERS), path: Path = None):
         data = json.loads(f.read_text())
         L += [f"## {c.tag} ({c.key} devices, {c.vdd:.2f} V, {c.temp:g} C)", "",
               "| cell | area um2 | tables | SET delay ps | setup ns (ramps) | hold ns (ramps) | energy fJ/cycle | "
-              "leakage pW | ngspice CPU s |",
-              "|---|---|---|---|---|---|---|---|---|"]
+              "leakage pW |",
+              "|---|---|---|---|---|---|---|---|"]
         total = 0.0
         for name in sorted(data):
             d = data[name]
             if d["static"]:
-                L.append(f"| {name} | {_area(name):.2f} | | | | | | 0 (no device) | |")
+                L.append(f"| {name} | {_area(name):.2f} | | | | | | 0 (no device) |")
                 continue
             own = d.get("own_points", d["points"]).get(f"{i},{j}")
             p = d["points"][f"{i},{j}"]
@@ -817,10 +819,12 @@ def report(corners=tuple(CORNERS), path: Path = None):
             L.append(f"| {name} | {_area(name):.2f} | {tables} | {delay * 1e12:.0f} | "
                      f"{cons['set_setup'] * RAMPS[i] * 1e9:.2f} ({cons['set_setup']:.2f}) | "
                      f"{cons['set_hold'] * RAMPS[i] * 1e9:.2f} ({cons['set_hold']:.2f}) | "
-                     f"{(own['energy_set'] + own['energy_reset']) * 1e15:.2f} | {d['leakage_w'] * 1e12:.1f} | {secs:.1f} |")
-        L += ["", f"ngspice CPU for the corner: {total:.0f} s, {total / len(data):.1f} s per cell "
-                  f"({len(data)} cells).", ""]
+                     f"{(own['energy_set'] + own['energy_reset']) * 1e15:.2f} | {d['leakage_w'] * 1e12:.1f} |")
+            cost.append(f"- {c.tag} {name}: {secs:.1f} s")
+        L.append("")
+        cost.append(f"- {c.tag}: {total:.0f} s, {total / len(data):.1f} s per cell ({len(data)} cells)")
     path.write_text("\n".join(L) + ("\n" + kept if kept else ""))
+    (build_dir("lib") / "cost.md").write_text("\n".join(cost) + "\n")
     return path
 
 

@@ -46,6 +46,15 @@ Energy per bit per add, 8 bits / 4 bits: 1.54 at T = 0.5 ns, 1.59 at T = 2 ns, 1
 | energy per bit per add, 8 bits vs 4 bits | within 1.3x | 1.54 at 0.5 ns, 1.59 at 2 ns, 1.14 at 10 ns |
 | adder area vs the static adder | stated | retractile 27319 um2 (row + channels; 427 um row of 5.04 um cells) vs static 386 um2 of cells (ORFS core 45 x 45 um = 2025 um2): 71x the static cells |
 
+## Figures
+
+| figure | what | measured | goal | met |
+|---|---|---|---|---|
+| 17.adder_combos | adder input combinations correct after extraction at -40/27/125 C | not measured | >= 512 of 512 | no |
+| 17.adder_energy | energy per add vs static sg13g2 ripple adder, tt 27 C, ideal clocks | 0.45 x lower | >= 10 x lower | no |
+| 17.adder_per_bit | energy per bit per add, 8 bits vs 4 bits | 1.59 x | <= 1.3 x | no |
+| 17.adder_area | adder area vs the static adder | 71 x | stated | yes |
+
 ## What is not done (issue 17)
 
 - The adder on the die (item 7): the die's 32 pads are all in use (reports/die.md) and its core holds the other blocks; the adder needs 9 static inputs, 5 outputs, 10 clock pads (5 pairs; the stepwise driver of issue 16 has not landed on main), PHI2/PHI2B (or ties) and its supplies, and a 430 x 64 um slot (gilt_ramp/die.py floorplan). Left: a pad map with the adder's pins (or a die of its own), the adder placed as a macro like gr_block, docs/bringup.md extended with its clock waveforms (docs/adder.md) and expected outputs.

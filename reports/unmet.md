@@ -2,7 +2,7 @@
 
 Generated from gilt_ramp/figures.py by `make unmet` (checked in CI). Every goal an open issue states and the library has not reached; `make release` refuses while this holds a row.
 
-14 unmet.
+13 unmet.
 
 | figure | issue | what | goal | measured | report | note |
 |---|---|---|---|---|---|---|
@@ -17,6 +17,5 @@ Generated from gilt_ramp/figures.py by `make unmet` (checked in CI). Every goal 
 | 16.driver_loss | 16 | driver loss incl. gate drive and sequencer, per cycle | <= 0.2 x C_load VDD^2 | 0.423 x C_load VDD^2 | reports/driver.md | gr_chain8, N 8, 100 ns ramp, tt 27 C; sequencer not yet counted (a lower bound); switch gate drive 378 fJ of 559 fJ |
 | 16.ffe_vs_static_driver | 16 | energy per flip-flop equivalent with the driver counted vs static chain | >= 10 x lower | 0.19 x lower | reports/driver.md | 286 fJ (CRL + driver, no sequencer) vs 55.3 fJ static at 2 MHz (kit schematic, energy-audit note): 5.2 x higher |
 | 17.adder_combos | 17 | adder input combinations correct after extraction at -40/27/125 C | >= 512 of 512 | not measured | reports/adder.md |  |
-| 17.adder_energy | 17 | energy per add vs static sg13g2 ripple adder, tt 27 C, ideal clocks | >= 10 x lower | not measured | reports/adder.md |  |
-| 17.adder_per_bit | 17 | energy per bit per add, 8 bits vs 4 bits | <= 1.3 x | not measured | reports/adder.md |  |
-| 17.adder_area | 17 | adder area vs the static adder | stated | not measured | reports/adder.md |  |
+| 17.adder_energy | 17 | energy per add vs static sg13g2 ripple adder, tt 27 C, ideal clocks | >= 10 x lower | 0.45 x lower | reports/adder.md | best total (clocks + DC) at T = 10 ns: 460 vs 209 fJ; the output latches' crowbar current dominates at slow ramps |
+| 17.adder_per_bit | 17 | energy per bit per add, 8 bits vs 4 bits | <= 1.3 x | 1.59 x | reports/adder.md | largest ratio over the ramps (1.54 at 0.5 ns, 1.59 at 2 ns, 1.14 at 10 ns) |
