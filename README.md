@@ -7,7 +7,7 @@ Magic's device generators, placed and wired with `klayout.db`.
 
 ## Set-up and use (a fresh machine)
 
-    make          # sets up build/venv; builds every cell, LEF and Liberty, the routed block and the test die
+    make          # sets up build/venv; builds every cell, LEF and Liberty, the routed block and the test die (with its kit DRC)
     make test     # every check (CI): kit DRC, both LVS, XOR, template, LEF and Liberty (regenerated equal,
                   # arcs re-simulated), OpenSTA on the chain, extracted cells vs Verilog, the shift
                   # register's streams at -40/27/125 C, coarse energy, reference structures, the routed
