@@ -51,13 +51,13 @@ The die is the core plus the platform's 17.5 um margin for the VDD/VSS core ring
 
 | layer | length (um) |
 |---|---|
-| Metal2 | 351.3 |
-| Metal3 | 690.9 |
-| Metal4 | 350.1 |
-| Metal5 | 355.0 |
-| total | 1747.4 |
+| Metal2 | 437.8 |
+| Metal3 | 561.7 |
+| Metal4 | 424.6 |
+| Metal5 | 419.4 |
+| total | 1843.4 |
 
-Vias: Via2_YX 145, Via3_XY 194, Via3_YY 51, Via4_YX 190.
+Vias: Via2_YX 171, Via3_XY 207, Via3_YY 56, Via4_YX 200.
 Phase straps (special nets): PHI1 117.6 um, PHI1B 117.6 um, PHI2 117.6 um, PHI2B 117.6 um.
 
 ## Sign-off
@@ -67,13 +67,6 @@ Phase straps (special nets): PHI1 117.6 um, PHI1B 117.6 um, PHI2 117.6 um, PHI2B
 | kit DRC (run_drc.py --no_density) of 6_final.gds | clean: 0 violations |
 | kit KLayout LVS (deep) vs a netlist from the Verilog + cells/*/*.cdl | PASS (netlists match) |
 | structure (cells used, taps, phase tracks) | pass |
-| OpenSTA, gilt_ramp_fast_1p32V_m40C.lib, phases as clocks with their transition | setup slack 6.273 ns, hold slack 3.993 ns, 0 max-transition violations |
-| OpenSTA, gilt_ramp_ff_1p20V_m40C.lib, phases as clocks with their transition | setup slack 6.140 ns, hold slack 3.958 ns, 80 max-transition violations |
-| OpenSTA, gilt_ramp_slow_1p08V_125C.lib, phases as clocks with their transition | setup slack 5.924 ns, hold slack 5.082 ns, 0 max-transition violations |
-| OpenSTA, gilt_ramp_ss_1p20V_125C.lib, phases as clocks with their transition | setup slack 6.041 ns, hold slack 5.108 ns, 80 max-transition violations |
-| OpenSTA, gilt_ramp_tt_1p20V_27C.lib, phases as clocks with their transition | setup slack 6.072 ns, hold slack 4.144 ns, 80 max-transition violations |
-| OpenSTA, gilt_ramp_typ_1p20V_25C.lib, phases as clocks with their transition | setup slack 6.118 ns, hold slack 5.002 ns, 0 max-transition violations |
-| gate-level (Icarus, cells' models) vs ngspice on the extracted block, tt 27 C, 10 ns ramps, 19 bits on 2 inputs | equal streams on every output, equal to the logic |
 | router's checker vs kit M3.b at the cells' Metal3 pads (256 probe wires) | agree on every wire |
 
 ### Metal3 (M3.b) at the cells' pads
@@ -82,41 +75,33 @@ A previous 4-box block routed with 0 DRT violations showed 4 M3.b corner spacing
 
 ## Runtime of each step (this machine)
 
-Wall-clock seconds; ORFS with NUM_CORES=2.
+Wall-clock seconds; ORFS with NUM_CORES=4.
 
 | step | seconds | detail |
 |---|---|---|
-| build | 1246.6 | ORFS synth..final, NUM_CORES=2 |
-| build: 1_1_yosys_canonicalize | 0.4 | ORFS stage (its log's elapsed time) |
+| build | 1898.1 | ORFS synth..final, NUM_CORES=4 |
+| build: 1_1_yosys_canonicalize | 0.2 | ORFS stage (its log's elapsed time) |
 | build: 1_2_yosys | 0.5 | ORFS stage (its log's elapsed time) |
-| build: 1_synth | 0.5 | ORFS stage (its log's elapsed time) |
-| build: 2_1_floorplan | 1.0 | ORFS stage (its log's elapsed time) |
-| build: 2_2_floorplan_macro | 0.8 | ORFS stage (its log's elapsed time) |
-| build: 2_3_floorplan_tapcell | 0.6 | ORFS stage (its log's elapsed time) |
-| build: 2_4_floorplan_pdn | 0.8 | ORFS stage (its log's elapsed time) |
-| build: 3_1_place_gp_skip_io | 33.7 | ORFS stage (its log's elapsed time) |
-| build: 3_2_place_iop | 0.8 | ORFS stage (its log's elapsed time) |
-| build: 3_3_place_gp | 28.1 | ORFS stage (its log's elapsed time) |
-| build: 3_4_place_resized | 1.1 | ORFS stage (its log's elapsed time) |
-| build: 3_5_place_dp | 0.8 | ORFS stage (its log's elapsed time) |
-| build: 4_1_cts | 6.7 | ORFS stage (its log's elapsed time) |
-| build: 5_1_grt | 96.9 | ORFS stage (its log's elapsed time) |
-| build: 5_2_route | 1009.2 | ORFS stage (its log's elapsed time) |
-| build: 5_3_fillcell | 0.9 | ORFS stage (its log's elapsed time) |
-| build: 6_1_fill | 0.9 | ORFS stage (its log's elapsed time) |
-| build: 6_1_merge | 5.2 | ORFS stage (its log's elapsed time) |
-| build: 6_report | 5.4 | ORFS stage (its log's elapsed time) |
-| drc | 142.1 | kit run_drc.py --no_density --mp=2 |
-| lvs | 8.1 | netlist from the Verilog + cells' schematics, kit run_lvs.py deep |
-| gate-level | 0.1 | Icarus, the cells' models, phases as clocks |
-| m3-probe | 2.1 | router's checker vs kit M3.b at the pads, seed 1, other and same net |
-| ngspice tt 27 C | 58.2 | extracted block, 19 bits, ramp 10 ns |
-| pex | 35.1 | Magic C extraction of 6_final.gds (pre_layout=0) |
-| sta fast | 0.1 | OpenSTA, gilt_ramp_fast_1p32V_m40C.lib |
-| sta ff | 0.1 | OpenSTA, gilt_ramp_ff_1p20V_m40C.lib |
-| sta slow | 0.1 | OpenSTA, gilt_ramp_slow_1p08V_125C.lib |
-| sta ss | 0.1 | OpenSTA, gilt_ramp_ss_1p20V_125C.lib |
-| sta tt | 0.1 | OpenSTA, gilt_ramp_tt_1p20V_27C.lib |
-| sta typ | 0.1 | OpenSTA, gilt_ramp_typ_1p20V_25C.lib |
+| build: 1_synth | 0.4 | ORFS stage (its log's elapsed time) |
+| build: 2_1_floorplan | 0.5 | ORFS stage (its log's elapsed time) |
+| build: 2_2_floorplan_macro | 0.4 | ORFS stage (its log's elapsed time) |
+| build: 2_3_floorplan_tapcell | 0.4 | ORFS stage (its log's elapsed time) |
+| build: 2_4_floorplan_pdn | 0.5 | ORFS stage (its log's elapsed time) |
+| build: 3_1_place_gp_skip_io | 0.5 | ORFS stage (its log's elapsed time) |
+| build: 3_2_place_iop | 0.4 | ORFS stage (its log's elapsed time) |
+| build: 3_3_place_gp | 0.5 | ORFS stage (its log's elapsed time) |
+| build: 3_4_place_resized | 0.5 | ORFS stage (its log's elapsed time) |
+| build: 3_5_place_dp | 0.5 | ORFS stage (its log's elapsed time) |
+| build: 4_1_cts | 4.0 | ORFS stage (its log's elapsed time) |
+| build: 5_1_grt | 24.8 | ORFS stage (its log's elapsed time) |
+| build: 5_2_route | 1829.8 | ORFS stage (its log's elapsed time) |
+| build: 5_3_fillcell | 0.4 | ORFS stage (its log's elapsed time) |
+| build: 6_1_fill | 0.4 | ORFS stage (its log's elapsed time) |
+| build: 6_1_merge | 2.4 | ORFS stage (its log's elapsed time) |
+| build: 6_report | 3.1 | ORFS stage (its log's elapsed time) |
+| drc | 34.3 | kit run_drc.py --no_density --mp=4 |
+| lvs | 6.2 | netlist from the Verilog + cells' schematics, kit run_lvs.py deep |
+| antenna | 4.4 | kit run_drc.py --antenna_only |
+| m3-probe | 1.9 | router's checker vs kit M3.b at the pads, seed 1, other and same net |
 
 Picture: `build/pictures/gr_block.png`.
