@@ -453,21 +453,26 @@ def antenna_plate(gds: Path, topcell: str, pins=None, plate_um=(4.0, 100.0)) -> 
 
 
 def block_swap_port_wires(netlist: Path, top: str, a: str, b: str) -> Path:
-    """Damaged routed block: two of the top subckt's port wires exchanged in its header (e.g. an
-    input's n wire and its complement's), i.e. the block wired to the wrong pins. Caught by the
-    block's gate-level vs extracted stream check."""
+    """Damaged routed block: two of the top subckt's port wires exchanged inside the block (e.g. an
+    input's n wire and its complement's: every device and parasitic on a's wire now hangs on b's
+    pin and the other way round), i.e. the block wired to the wrong pins. The header is kept, so a
+    bench that connects by the header's names still sees the damage. Caught by the block's
+    gate-level vs extracted stream check."""
     import re
     text = netlist.read_text()
-    m = re.search(rf"^\.subckt\s+{re.escape(top)}\s+([^\n]*(?:\n\+[^\n]*)*)", text, re.M | re.I)
+    m = re.search(rf"^\.subckt\s+{re.escape(top)}\s+([^\n]*(?:\n\+[^\n]*)*)\n", text, re.M | re.I)
     if not m:
         raise ValueError(f"no subckt {top} in {netlist}")
     ports = m.group(1).replace("\n+", " ").split()
     if a not in ports or b not in ports:
         raise ValueError(f"{top} has no ports {a}, {b}")
-    i, j = ports.index(a), ports.index(b)
-    ports[i], ports[j] = ports[j], ports[i]
+    end = re.compile(r"^\.ends\b", re.M | re.I).search(text, m.end())
+    body = text[m.end():end.start() if end else len(text)]
+    swap = {a: b, b: a}
+    body = re.sub(rf"(?<![\w.#$]){re.escape(a)}(?![\w#$])|(?<![\w.#$]){re.escape(b)}(?![\w#$])",
+                  lambda k: swap[k.group(0)], body)
     out = netlist.with_name(netlist.stem + f"__swap_{a}_{b}.spice")
-    out.write_text(text[:m.start()] + f".subckt {top} " + " ".join(ports) + text[m.end():])
+    out.write_text(text[:m.end()] + body + (text[end.start():] if end else ""))
     return out
 
 
