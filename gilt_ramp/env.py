@@ -48,13 +48,17 @@ def build_dir(*parts) -> Path:
 def fresh_run_dir(path) -> Path:
     """The folder of one tool run (DRC, LVS, netgen, Magic, ngspice, OpenSTA, OpenROAD), emptied:
     whatever an earlier run left there (logs, reports, waves) is gone, so a verdict read from the
-    folder is this run's own. Only folders under BUILD or the system temp folder are emptied; a
-    path that holds BUILD or the repository is refused."""
+    folder is this run's own. Only folders under BUILD, or under the system temp folder and outside
+    the repository, are emptied (a clone may itself lie in the temp folder: its sources are never a
+    run folder); a path that holds BUILD or the repository is refused."""
     import tempfile
     p = Path(path).resolve()
-    roots = [BUILD.resolve(), Path(tempfile.gettempdir()).resolve()]
-    if not any(r in p.parents for r in roots) or p in (REPO.resolve(), *roots) or p in REPO.resolve().parents:
-        raise SetupError(f"refusing to empty {p}: a tool's run folder lies under {roots[0]} or {roots[1]}")
+    repo, build, tmp = REPO.resolve(), BUILD.resolve(), Path(tempfile.gettempdir()).resolve()
+    in_build = build in p.parents
+    in_tmp = tmp in p.parents and not (p == repo or repo in p.parents)
+    if not (in_build or in_tmp) or p in (repo, build, tmp) or p in repo.parents or p in build.parents:
+        raise SetupError(f"refusing to empty {p}: a tool's run folder lies under {build} (or the temp folder "
+                         f"outside the repository)")
     if p.exists():
         shutil.rmtree(p)
     p.mkdir(parents=True)
