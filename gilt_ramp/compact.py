@@ -303,12 +303,14 @@ class CompactCell:
         band (under the bars' band), gate contacts towards the middle; each gate reaches its phase
         track by Via1/Via2 pads and a Metal3 column (the bars cross it on Metal2), then Via3/Via4."""
         cur = self.cursor
-        half = u(0.285)
         n = c.side == "n"
-        x0 = max(cur["act"] + u(0.435), cur["m1"] + (DSTUB[1] if c.drain == "left" else u(0.415)))
+        dev = "nclear" if n else "pclear"
+        d = load(dev)
+        half = d.strips[1].center().x - d.active.center().x      # gate to contact strip: the devices share one
+        act_hw = d.active.width() // 2
+        x0 = max(cur["act"] + act_hw, cur["m1"] + (DSTUB[1] if c.drain == "left" else half + STRAP_HW))
         x0 = -(-x0 // 5) * 5
         xs = (x0, x0 + 2 * half)          # the two device centres
-        dev = "nclamp" if n else "pclamp"
         act_edge = u(0.60 if n else 0.70)  # gates 0.30 um from the tie's pSD (pSD.j) / inside the band's (pSD.i)
         kw = {"y_bottom": act_edge} if n else {"y_top": self.H - act_edge}
         (sa, pad_a, _), (sb, pad_b, _) = (self.place(dev, x, **kw) for x in xs)
@@ -335,11 +337,10 @@ class CompactCell:
                 self.box("Metal2", x - PAD_HW, vy - LAND, x + PAD_HW, vy - LAND + PAD_H)
             self.obstacles.append(p)
             self.phase_gates.append((x, vy, off))
-        right = max(xs[1] + u(0.435), x2 if c.drain == "right" else 0)
-        cur["act"] = xs[1] + u(0.435) + ACTS
-        cur["m1"] = max(xs[1] + u(0.415), x2 if c.drain == "right" else 0) + M1S
+        cur["act"] = xs[1] + act_hw + ACTS
+        cur["m1"] = max(xs[1] + half + STRAP_HW, x2 if c.drain == "right" else 0) + M1S
         cur["m2"] = xs[1] + PAD_HW + M2S
-        self._grow(act=xs[1] + u(0.435), m1=max(xs[1] + u(0.415), x2 if c.drain == "right" else 0),
+        self._grow(act=xs[1] + act_hw, m1=max(xs[1] + half + STRAP_HW, x2 if c.drain == "right" else 0),
                    m2=xs[1] + PAD_HW)
 
     # ---------------------------------------------------------------- bars

@@ -20,6 +20,8 @@ DEVICES = {
     "p_out": ("sg13_lv_pmos", T.PMOS_FINGER_W, 1, "top"),      # p outer strip: gate contact in the p gate row
     "nclamp": ("sg13_lv_nmos", T.CLAMP_W, 1, "top"),           # clamp NMOS, gate contact above
     "pclamp": ("sg13_lv_pmos", T.CLAMP_W, 1, "bottom"),        # clamp PMOS, gate contact below
+    "nclear": ("sg13_lv_nmos", T.CLEAR_W, 1, "top"),           # pipeline end's clear NMOS
+    "pclear": ("sg13_lv_pmos", T.CLEAR_W, 1, "bottom"),        # pipeline end's clear PMOS
 }
 
 

@@ -67,7 +67,7 @@ FIGURES = [
     F("13.chain_wire_c", 13, "chain wire C (extracted, total incl. coupling)", "<=", 8, "fF", "reports/energy.md", 15.13,
       "largest wire of gr_chain12's middle stage incl. gates and diffusion (reports/energy.md lists all 8); issue 13 quoted ~21 fF"),
     F("13.end_cost", 13, "end cost per chain per period", "<=", 5, "fJ", "reports/energy.md", 16.25,
-      "T = 100 ns, gr_chain12 device total - N x mid-chain stage; sink end (gr_crlsink) from chain.topology; fit intercept 16.25 fJ"),
+      "T = 100 ns, gr_chain12 device total - N x mid-chain stage; sink end (gr_crlsink) from chain.topology; fit intercept 16.25 fJ; measured with 0.15 um clears, now 0.30 um (ss 125 C) and not re-measured"),
     F("13.e_stage_bit", 13, "energy per stage per bit, best ramp, tt 27 C", "<=", 0.30, "fJ", "reports/energy.md", 0.4553,
       "best ramp T = 100 ns, mean of the mid-chain stages, power integrated per device inside ngspice; fit slope 0.455 fJ"),
     F("13.ffe_vs_static", 13, "energy per flip-flop equivalent vs static chain, same bit rate", ">=", 50, "x lower",

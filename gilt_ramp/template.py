@@ -71,6 +71,8 @@ L = 0.13
 NMOS_FINGER_W = 0.50      # pass-gate NMOS width (x1 drive; x2 cells use two columns a device)
 PMOS_FINGER_W = 1.00      # pass-gate PMOS width (2x NMOS: equal on-resistance near the rails)
 CLAMP_W = 0.15            # cross-coupled clamp devices (minimum width: weak keepers)
+CLEAR_W = 0.30            # a pipeline end's series clear devices (two in series must empty a wire within
+                          # one step at ss 125 C: 0.15 left a p wire 5 % short of rest)
 POSITION_PITCH = 0.51     # diffusion positions in a strip: Magic's contacted poly pitch at L = 0.13
 
 # --- row

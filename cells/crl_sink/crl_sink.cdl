@@ -20,14 +20,14 @@ MC2N YB_N Y_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 MC1P Y_P YB_P VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 MC2P YB_P Y_P VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 * clears: two devices in series a wire
-MK1N Y_N NXT K1 VSS sg13_lv_nmos w=0.15u l=0.13u
-MK2N K1 BOT VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-MK3N YB_N BOT K2 VSS sg13_lv_nmos w=0.15u l=0.13u
-MK4N K2 NXT VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-MK1P Y_P TOP K3 VDD sg13_lv_pmos w=0.15u l=0.13u
-MK2P K3 PRV VDD VDD sg13_lv_pmos w=0.15u l=0.13u
-MK3P YB_P PRV K4 VDD sg13_lv_pmos w=0.15u l=0.13u
-MK4P K4 TOP VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+MK1N Y_N NXT K1 VSS sg13_lv_nmos w=0.3u l=0.13u
+MK2N K1 BOT VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+MK3N YB_N BOT K2 VSS sg13_lv_nmos w=0.3u l=0.13u
+MK4N K2 NXT VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+MK1P Y_P TOP K3 VDD sg13_lv_pmos w=0.3u l=0.13u
+MK2P K3 PRV VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+MK3P YB_P PRV K4 VDD sg13_lv_pmos w=0.3u l=0.13u
+MK4P K4 TOP VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 .ENDS
 *
 * Phase variants: (TOP, BOT, NXT, PRV); every variant uses all four phase tracks.
