@@ -1,5 +1,25 @@
 # CI wall time on 2 cores
 
+## 2026-12-16, third landing (compact cells and everything of issues 14-17 merged)
+
+Measured: a clean clone of main (commit "die: chain wire C from the compact chain's energy report", all
+helpers' work but the driver merged), `taskset -c 0,1 env CI=true bash .ci/run`, on this machine with the
+other six cores busy. **Far over the 60-minute budget**: after **78 min** the run had finished only the
+first nine test files of eighteen (test_adder ~10 min, test_block ~45 min with ORFS on the compact
+cells' gr_block, test_chain, test_cli, test_damaged, test_die, test_driver, test_energy, test_figures),
+about 27 % of the tests. Beyond that point the run stopped being a measurement: test_fresh emptied the
+clone's own sources (a clone under the temp folder; fixed, `env.fresh_run_dir`), so later tests
+failed fast. The same suite on 6 cores (clean clone, cores 2-7, loaded) passed 367 tests with two
+failures, both fixed since (the damaged block netlist, and that refusal test).
+
+Where the time goes on 2 cores: ORFS on gr_block (detailed routing of the compact cells' pins
+dominates: ~1000 s of DRT on a loaded machine), the adder's two 32-add extracted benches, the driven
+chain, the energy bench (trap integration at reltol 2e-6) and the Liberty regeneration (cheaper now:
+7.5 core-s per cell and corner). Making them cheaper (cells with on-grid pin columns for the router,
+fewer adder vectors per process, one extraction reused) is the open part of issue 14 item 6.
+
+## Earlier (second landing, 15 cells)
+
 Measured: a clean clone of main, `taskset -c 0,1 env CI=true bash .ci/run` (= `make test`, which also
 creates build/venv from PyPI) on this machine, 2026-12-16, commit "One layout picture helper ...".
 `nproc` inside the run is 2, so every parallel step runs 2 jobs; the other cores of the machine
@@ -34,5 +54,5 @@ Figures (issue 14; the Liberty characterisation cost, once 783 s x 2 cores / (15
 
 | figure | what | measured | goal | met |
 |---|---|---|---|---|
-| 14.ci_wall | CI wall time, clean clone, 2 cores, with everything of the open issues | not measured | <= 60 min | no |
-| 14.ci_wall_aim | CI wall time, clean clone, 2 cores (aim) | 39.35 min | <= 30 min | no |
+| 14.ci_wall | CI wall time, clean clone, 2 cores, with everything of the open issues | 78 min | <= 60 min | no |
+| 14.ci_wall_aim | CI wall time, clean clone, 2 cores (aim) | 78 min | <= 30 min | no |
