@@ -422,8 +422,10 @@ def chain_deck(stream, corner, temp, rate, tmax=None):
     ]
     for k in range(n):
         lines.append(f".meas tran qs{k} FIND v(q) AT={edge(k + CHAIN_STAGES - 1) + T/2:.6e}")
-    # energy over the cycles in which every stage carries a stream bit: edges 7 .. n-1
-    e0, e1 = edge(CHAIN_STAGES - 1) - T / 2, edge(n - 1) + T / 2
+    # energy over the cycles in which every stage carries a stream bit (edges 7 .. n-1); a stream
+    # shorter than the chain: the cycles in which every stream bit is inside it (edges n-1 .. 7)
+    first, last = sorted((CHAIN_STAGES - 1, n - 1))
+    e0, e1 = edge(first) - T / 2, edge(last) + T / 2
     lines.append(f".meas tran efull INTEG par('-v(vdd)*i(VVDD)') FROM={e0:.6e} TO={e1:.6e}")
     lines += [".end"]
     return "\n".join(lines) + "\n", (e1 - e0) / T
