@@ -2,7 +2,8 @@
 
 Each device the library uses is listed once in DEVICES; `generate()` runs Magic in batch once
 and writes one GDS per device under build/devices/. `load(name)` returns the device's shapes
-and its terminals (gate pads, source/drain strips) read back from that GDS.
+and its terminals (gate pads, source/drain strips) read back from that GDS. `DeviceSet` does the
+same for another table (gilt_ramp/gen1/devices.py, the first-generation row's devices).
 """
 import subprocess
 from dataclasses import dataclass, field
@@ -25,38 +26,6 @@ DEVICES = {
 }
 
 
-def _gds_path(name):
-    """One file a device and parameter set, so a changed width or contact never reads a stale device."""
-    kind, w, nf, contact = DEVICES[name]
-    return build_dir("devices") / f"gr_dev_{name}_w{w}_nf{nf}_{contact or 'none'}.gds"
-
-
-def generate(force=False):
-    """Run Magic once for every device whose GDS is missing."""
-    todo = [n for n in DEVICES if force or not _gds_path(n).exists()]
-    if not todo:
-        return
-    lines = []
-    for n in todo:
-        kind, w, nf, contact = DEVICES[n]
-        lines += [
-            f"set c [magic::gencell_makecell sg13g2::{kind} w {w} l {T.L} nf {nf} "
-            f"topc {int(contact == 'top')} botc {int(contact == 'bottom')} viasrc 0 viadrn 0 viagate 0 guard 0 doports 0]",
-            f"cellname rename $c gr_dev_{n}",
-            f"load gr_dev_{n}",
-            f"gds write {_gds_path(n)}",
-        ]
-    lines.append("quit -noprompt")
-    script = build_dir("devices") / "gen_devices.tcl"
-    script.write_text("\n".join(lines) + "\n")
-    log(f"magic: generating {len(todo)} devices")
-    r = subprocess.run([tool("magic"), "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)],
-                       capture_output=True, text=True, cwd=script.parent, timeout=300)
-    missing = [n for n in todo if not _gds_path(n).exists()]
-    if missing:
-        raise RuntimeError(f"magic did not write devices {missing}:\n{r.stdout[-2000:]}\n{r.stderr[-2000:]}")
-
-
 @dataclass
 class Device:
     name: str
@@ -72,34 +41,74 @@ class Device:
         return self.kind.endswith("pmos")
 
 
-_cache = {}
+class DeviceSet:
+    """A table of devices {name: (kit device, finger width um, fingers, gate contact)} generated
+    by Magic into build/<subdir>/, one GDS a device and parameter set (a changed width or contact
+    never reads a stale device); `load(name)` reads one back, once a session."""
+
+    def __init__(self, table, subdir, length):
+        self.table, self.subdir, self.length = table, subdir, length
+        self._cache = {}
+
+    def gds_path(self, name):
+        kind, w, nf, contact = self.table[name]
+        return build_dir(self.subdir) / f"gr_dev_{name}_w{w}_nf{nf}_{contact or 'none'}.gds"
+
+    def generate(self, force=False):
+        """Run Magic once for every device whose GDS is missing."""
+        todo = [n for n in self.table if force or not self.gds_path(n).exists()]
+        if not todo:
+            return
+        lines = []
+        for n in todo:
+            kind, w, nf, contact = self.table[n]
+            lines += [
+                f"set c [magic::gencell_makecell sg13g2::{kind} w {w} l {self.length} nf {nf} "
+                f"topc {int(contact == 'top')} botc {int(contact == 'bottom')} viasrc 0 viadrn 0 viagate 0 guard 0 doports 0]",
+                f"cellname rename $c gr_dev_{n}",
+                f"load gr_dev_{n}",
+                f"gds write {self.gds_path(n)}",
+            ]
+        lines.append("quit -noprompt")
+        script = build_dir(self.subdir) / "gen_devices.tcl"
+        script.write_text("\n".join(lines) + "\n")
+        log(f"magic: generating {len(todo)} devices")
+        r = subprocess.run([tool("magic"), "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)],
+                           capture_output=True, text=True, cwd=script.parent, timeout=300)
+        missing = [n for n in todo if not self.gds_path(n).exists()]
+        if missing:
+            raise RuntimeError(f"magic did not write devices {missing}:\n{r.stdout[-2000:]}\n{r.stderr[-2000:]}")
+
+    def load(self, name) -> Device:
+        if name in self._cache:
+            return self._cache[name]
+        self.generate()
+        ly = db.Layout()
+        ly.read(str(self.gds_path(name)))
+        top = ly.top_cell()
+        dev = Device(name, self.table[name][0])
+        dev.layout = ly          # the regions below read from this layout: keep it alive
+        for li in ly.layer_indexes():
+            info = ly.get_info(li)
+            reg = db.Region(top.begin_shapes_rec(li))
+            if not reg.is_empty():
+                dev.shapes[(info.layer, info.datatype)] = reg
+        act = dev.shapes[T.LAYERS["Activ"]]
+        dev.active = act.bbox()
+        m1 = dev.shapes[T.LAYERS["Metal1"]]
+        for poly in m1.each_merged():
+            b = poly.bbox()
+            if b.top <= dev.active.bottom or b.bottom >= dev.active.top:
+                dev.gate_pad = b if dev.gate_pad is None else dev.gate_pad + b   # fingers: union
+            else:
+                dev.strips.append(b)
+        dev.strips.sort(key=lambda b: b.left)
+        if (dev.gate_pad is None and self.table[name][3]) or not dev.strips:
+            raise RuntimeError(f"device {name}: could not find gate pad and strips")
+        self._cache[name] = dev
+        return dev
 
 
-def load(name) -> Device:
-    if name in _cache:
-        return _cache[name]
-    generate()
-    ly = db.Layout()
-    ly.read(str(_gds_path(name)))
-    top = ly.top_cell()
-    dev = Device(name, DEVICES[name][0])
-    dev.layout = ly          # the regions below read from this layout: keep it alive
-    for li in ly.layer_indexes():
-        info = ly.get_info(li)
-        reg = db.Region(top.begin_shapes_rec(li))
-        if not reg.is_empty():
-            dev.shapes[(info.layer, info.datatype)] = reg
-    act = dev.shapes[T.LAYERS["Activ"]]
-    dev.active = act.bbox()
-    m1 = dev.shapes[T.LAYERS["Metal1"]]
-    for poly in m1.each_merged():
-        b = poly.bbox()
-        if b.top <= dev.active.bottom or b.bottom >= dev.active.top:
-            dev.gate_pad = b if dev.gate_pad is None else dev.gate_pad + b   # fingers: union
-        else:
-            dev.strips.append(b)
-    dev.strips.sort(key=lambda b: b.left)
-    if (dev.gate_pad is None and DEVICES[name][3]) or not dev.strips:
-        raise RuntimeError(f"device {name}: could not find gate pad and strips")
-    _cache[name] = dev
-    return dev
+DEVICE_SET = DeviceSet(DEVICES, "devices", T.L)
+generate = DEVICE_SET.generate
+load = DEVICE_SET.load

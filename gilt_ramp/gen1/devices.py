@@ -1,101 +1,18 @@
-"""Transistors from Magic's sg13g2 device generators (magic::gencell_makecell).
-
-Each device the library uses is listed once in DEVICES; `generate()` runs Magic in batch once
-and writes one GDS per device under build/devices/. `load(name)` returns the device's shapes
-and its terminals (gate pads, source/drain strips) read back from that GDS.
-"""
-import subprocess
-from dataclasses import dataclass, field
-
-import klayout.db as db
-
+"""The first-generation row's transistors (gilt_ramp/gen1): their own table, generated and read
+back by gilt_ramp/devices.DeviceSet under build/devices_gen1/."""
 from . import template as T
-from ..env import build_dir, magicrc, tool, log
+from ..devices import Device, DeviceSet  # noqa: F401  (Device: the type load() returns)
 
-# name: (kit device, finger width um, fingers, gate contact on top?)
+# name: (kit device, finger width um, fingers, gate contact: "top" or "bottom")
 DEVICES = {
-    "npass1": ("sg13_lv_nmos", T.NMOS_FINGER_W, 1, False),   # pass-gate NMOS, gate contact below
-    "ppass1": ("sg13_lv_pmos", T.PMOS_FINGER_W, 1, True),    # pass-gate PMOS, gate contact above
-    "npass2": ("sg13_lv_nmos", T.NMOS_FINGER_W, 2, False),   # series pass-gate NMOS, 2 fingers
-    "ppass2": ("sg13_lv_pmos", T.PMOS_FINGER_W, 2, True),
-    "nclamp": ("sg13_lv_nmos", T.CLAMP_W, 1, True),          # clamp NMOS, gate contact above
-    "pclamp": ("sg13_lv_pmos", T.CLAMP_W, 1, False),         # clamp PMOS, gate contact below
+    "npass1": ("sg13_lv_nmos", T.NMOS_FINGER_W, 1, "bottom"),  # pass-gate NMOS, gate contact below
+    "ppass1": ("sg13_lv_pmos", T.PMOS_FINGER_W, 1, "top"),     # pass-gate PMOS, gate contact above
+    "npass2": ("sg13_lv_nmos", T.NMOS_FINGER_W, 2, "bottom"),  # series pass-gate NMOS, 2 fingers
+    "ppass2": ("sg13_lv_pmos", T.PMOS_FINGER_W, 2, "top"),
+    "nclamp": ("sg13_lv_nmos", T.CLAMP_W, 1, "top"),           # clamp NMOS, gate contact above
+    "pclamp": ("sg13_lv_pmos", T.CLAMP_W, 1, "bottom"),        # clamp PMOS, gate contact below
 }
 
-
-def _gds_path(name):
-    return build_dir("devices_gen1") / f"gr_dev_{name}.gds"
-
-
-def generate(force=False):
-    """Run Magic once for every device whose GDS is missing."""
-    todo = [n for n in DEVICES if force or not _gds_path(n).exists()]
-    if not todo:
-        return
-    lines = []
-    for n in todo:
-        kind, w, nf, top = DEVICES[n]
-        lines += [
-            f"set c [magic::gencell_makecell sg13g2::{kind} w {w} l {T.L} nf {nf} "
-            f"topc {1 if top else 0} botc {0 if top else 1} viasrc 0 viadrn 0 viagate 0 guard 0 doports 0]",
-            f"cellname rename $c gr_dev_{n}",
-            f"load gr_dev_{n}",
-            f"gds write {_gds_path(n)}",
-        ]
-    lines.append("quit -noprompt")
-    script = build_dir("devices_gen1") / "gen_devices.tcl"
-    script.write_text("\n".join(lines) + "\n")
-    log(f"magic: generating {len(todo)} devices")
-    r = subprocess.run([tool("magic"), "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)],
-                       capture_output=True, text=True, cwd=script.parent, timeout=300)
-    missing = [n for n in todo if not _gds_path(n).exists()]
-    if missing:
-        raise RuntimeError(f"magic did not write devices {missing}:\n{r.stdout[-2000:]}\n{r.stderr[-2000:]}")
-
-
-@dataclass
-class Device:
-    name: str
-    kind: str
-    shapes: dict = field(default_factory=dict)   # (layer, datatype) -> db.Region (dbu)
-    active: db.Box = None
-    strips: list = field(default_factory=list)   # source/drain Metal1 boxes, left to right
-    gate_pad: db.Box = None                      # Metal1 box spanning the gate contact pad(s)
-    layout: db.Layout = None
-
-    @property
-    def is_pmos(self):
-        return self.kind.endswith("pmos")
-
-
-_cache = {}
-
-
-def load(name) -> Device:
-    if name in _cache:
-        return _cache[name]
-    generate()
-    ly = db.Layout()
-    ly.read(str(_gds_path(name)))
-    top = ly.top_cell()
-    dev = Device(name, DEVICES[name][0])
-    dev.layout = ly          # the regions below read from this layout: keep it alive
-    for li in ly.layer_indexes():
-        info = ly.get_info(li)
-        reg = db.Region(top.begin_shapes_rec(li))
-        if not reg.is_empty():
-            dev.shapes[(info.layer, info.datatype)] = reg
-    act = dev.shapes[T.LAYERS["Activ"]]
-    dev.active = act.bbox()
-    m1 = dev.shapes[T.LAYERS["Metal1"]]
-    for poly in m1.each_merged():
-        b = poly.bbox()
-        if b.top <= dev.active.bottom or b.bottom >= dev.active.top:
-            dev.gate_pad = b if dev.gate_pad is None else dev.gate_pad + b   # fingers: union
-        else:
-            dev.strips.append(b)
-    dev.strips.sort(key=lambda b: b.left)
-    if dev.gate_pad is None or not dev.strips:
-        raise RuntimeError(f"device {name}: could not find gate pad and strips")
-    _cache[name] = dev
-    return dev
+DEVICE_SET = DeviceSet(DEVICES, "devices_gen1", T.L)
+generate = DEVICE_SET.generate
+load = DEVICE_SET.load

@@ -538,5 +538,6 @@ class RowCell:
     def write(self, path):
         opts = db.SaveLayoutOptions()
         opts.write_context_info = False
+        opts.gds2_write_timestamps = False   # byte-reproducible GDS, as the compact cells
         self.ly.write(str(path), opts)
         return path
