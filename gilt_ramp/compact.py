@@ -115,8 +115,8 @@ class CompactCell:
         self.terms = []
         self.obstacles = []       # Metal2 boxes the bars must clear
         self.gate_pads = {}       # (side, net) -> [x]
-        self.rail_x = []          # outer rail positions (BOT buses)
-        self.join_x = None        # BOT Metal4 column
+        self.bot_cols = []        # (x, via3) of the BOT Metal4 columns (via3: on a BOT position's stacks)
+        self.bot_jogs = []        # (x1, x2) of a stack position's Metal4 jogs to its neighbour's column
         self.stacks = []          # (x) of TOP stacks
         self.phase_gates = []     # (x, y of the Via2, phase offset from the top rail) of clear gates
         self.n_devices = 0
@@ -218,16 +218,27 @@ class CompactCell:
                 if no == "BOT":
                     self.box("Metal3", x - PAD_HW, p.bottom, x + PAD_HW, p.top)
                     self.via("Via3", x, y)
-            if no == "BOT":
-                self.rail_x.append(x)
-            else:
+            if no != "BOT":
                 self.box("Metal3", x - M3_HW, yn - LAND, x + M3_HW, yp + LAND)
                 self.terms.append(Term(no, x, "outer"))
-                if self.join_x is None:
-                    self.join_x = x
         if b.stack is None:        # a block on no rail (the driver's switches): no TOP bar, no stack
+            if "BOT" in b.outer:
+                raise LayoutError(f"{self.name}: a block on no rail cannot hold a BOT position")
             self._advance_block(xs)
             return
+        # BOT rail: a vertical Metal4 column on every BOT position (both outer stacks, one Via4 on the
+        # BOT track); the stack position's column is taken by the TOP stack, so its two outer stacks
+        # jog on Metal4 to a column on the next position inwards (an output or inner node's Metal3
+        # strap, crossed without a via). No Metal4 runs along the row: vertical tracks cross the cell.
+        s = 0 if b.stack == "left" else k
+        n = 1 if b.stack == "left" else k - 1
+        if b.outer[n] == "BOT":
+            raise LayoutError(f"{self.name}: the position next to a block's stack end must not be a rail")
+        for i, (x, no) in enumerate(zip(xs, b.outer)):
+            if no == "BOT" and i != s:
+                self.bot_cols.append((x, True))
+        self.bot_cols.append((xs[n], False))
+        self.bot_jogs.append((xs[s], xs[n]))
         self.box("Metal1", tops[0] - STRAP_HW, bar[0], tops[-1] + STRAP_HW, bar[1])
         end = xs[0] if b.stack == "left" else xs[-1]
         if b.inner[0 if b.stack == "left" else -1] != "TOP":
@@ -536,8 +547,9 @@ class CompactCell:
             self.label("Metal3", p.net, self.box("Metal3", x - hw, y1, x + hw, y2))
 
     def _phases(self, top_rail, bot_rail):
-        """TOP: a Metal4 column from each block's stack to the TOP track; BOT: Metal4 buses over the
-        outer strips' rail positions and one Metal4 column joining them to the BOT track."""
+        """TOP: a Metal4 column from each block's stack to the TOP track; BOT: a Metal4 column on each
+        BOT position (and one next to each stack position, reached by two short jogs), each with a
+        Via4 on the BOT track. Every Metal4 shape runs across the row, none along it (but the jogs)."""
         yt, yb = u(T.PHASE_TRACK_Y[top_rail]), u(T.PHASE_TRACK_Y[bot_rail])
         ys = u(T.TOP_STACK_Y)
         for x in self.stacks:
@@ -547,12 +559,13 @@ class CompactCell:
             self.box("Metal4", x - M3_HW, lo, x + M3_HW, hi)
             self.via("Via4", x, yt)
         yn, yp = (u(v) for v in T.OUTER_VIA_Y)
-        lo, hi = min(self.rail_x) - PAD_HW, max(self.rail_x) + PAD_HW
-        for y in (yn, yp):
-            self.box("Metal4", lo, y - M3_HW, hi, y + M3_HW)
-        x = self.join_x
-        self.box("Metal4", x - M3_HW, yn - M3_HW, x + M3_HW, yp + M3_HW)
-        self.via("Via4", x, yb)
+        for x, on_stacks in self.bot_cols:
+            e = LAND if on_stacks else M3_HW      # Via3 end enclosure on a BOT position's stacks
+            self.box("Metal4", x - M3_HW, yn - e, x + M3_HW, yp + e)
+            self.via("Via4", x, yb)
+        for xs_, xn in self.bot_jogs:
+            for y in (yn, yp):
+                self.box("Metal4", min(xs_ - PAD_HW, xn - M3_HW), y - M3_HW, max(xs_ + PAD_HW, xn + M3_HW), y + M3_HW)
         i = T.PHASES.index(top_rail)
         for x, vy, off in self.phase_gates:
             y = u(T.PHASE_TRACK_Y[T.PHASES[(i + off) % 4]])
@@ -561,8 +574,8 @@ class CompactCell:
                 lo, hi = (lo, lo + MIN_METAL_LEN) if y > vy else (hi - MIN_METAL_LEN, hi)
             self.box("Metal3", x - M3_HW, lo, x + M3_HW, hi)
             self.via("Via3", x, y)
-            # a 0.72 x 0.20 um Metal4 pad along the track: clear of the BOT buses above and below
-            self.box("Metal4", x - MIN_METAL_LEN // 2, y - M3_HW, x + MIN_METAL_LEN // 2, y + M3_HW)
+            # a 0.20 x 0.72 um Metal4 pad across the track (vertical: it blocks one Metal4 routing track)
+            self.box("Metal4", x - M3_HW, y - MIN_METAL_LEN // 2, x + M3_HW, y + MIN_METAL_LEN // 2)
             self.via("Via4", x, y)
 
     def _ties(self):
