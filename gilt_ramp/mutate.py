@@ -145,6 +145,16 @@ def move_phase_track(gds: Path, topcell: str, phase: str = "PHI2", dy_um: float 
     return _save(ly, f"{topcell}__moved_{phase}")
 
 
+def metal4_bus(gds: Path, topcell: str) -> Path:
+    """Caught by the template checker (T7): a Metal4 bus along the row over the n outer via stacks,
+    the drawing that left no vertical Metal4 routing track across a cell."""
+    ly, c = _open(gds, topcell)
+    W = db.Region(c.begin_shapes_rec(_layer(ly, "prBoundary"))).bbox().width()
+    y = int(round(T.OUTER_VIA_Y[0] * 1000))
+    c.shapes(_layer(ly, "Metal4")).insert(db.Box(105, y - 100, W - 105, y + 100))
+    return _save(ly, f"{topcell}__m4_bus")
+
+
 def short_phase_tracks(gds: Path, topcell: str) -> Path:
     """Caught by the device-free check (pins on separate nets): a bar on the phase layer joining
     the PHI1 and PHI2 tracks."""

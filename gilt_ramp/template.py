@@ -23,7 +23,11 @@ share a rail share diffusion (positions at the contacted poly pitch):
 
     Power-clock (phase) tracks: Metal5, horizontal, full cell width, on PHASE_TRACK_Y. The TOP
     rail reaches its track from the TOP bar through one Via1..Via4 stack at a block's end; the BOT
-    rail's Metal4 buses (one over each outer strip) meet its track through one Metal4 column.
+    rail through a vertical Metal4 column on every BOT position (Via1..Via3 on both outer strips,
+    one Via4 on the BOT track). The stack position's column is the TOP stack's, so its outer
+    stacks jog on Metal4 to a column on the next position inwards. Metal4 runs across the row
+    (vertical, the router's Metal4 direction), never along it: vertical Metal4 tracks cross
+    every cell between the rail columns (M4_MAX_ALONG).
 """
 
 # --- kit layers: name -> (GDS layer, datatype), names as in the kit's sg13g2.map / DRC deck
@@ -89,7 +93,7 @@ N_INNER = (1.71, 2.21)    # TOP network NMOS
 P_INNER = (2.84, 3.84)    # TOP network PMOS
 P_OUTER = (4.05, 5.05)    # BOT network PMOS; gate contacts above it
 TOP_BAR = (1.44, 1.60)    # Metal1 bar joining the TOP diffusions of the n inner strip
-OUTER_VIA_Y = (1.115, 4.265)   # Via1..Via3 stacks on the outer strips' contacts (and the BOT Metal4 buses)
+OUTER_VIA_Y = (1.115, 4.265)   # Via1..Via3 stacks on the outer strips' contacts (ends of the BOT Metal4 columns)
 TOP_STACK_Y = 1.90        # Via1..Via3 of a block's TOP stack on its end strap (Metal4 then runs to the track)
 GATE_VIA_Y = (0.545, ROW_HEIGHT - 0.545)   # Via1 on the n / p gate contacts (Metal2 gate pins)
 BAR_TRACKS_Y = [1.76, 2.18, 2.60, 3.02, 3.44]   # Metal2 bars (lowest: outer nets only, below the straps)
@@ -98,6 +102,11 @@ NWELL_TOP = ROW_HEIGHT + 0.39                   # encloses the edge n-tie (NW.e)
 PSD_BOTTOM = P_INNER[0] - 0.30                  # pSD band over the PMOS strips
 PSD_TOP = P_OUTER[1] + 0.44                     # covers the p gate contacts
 EDGE_MARGIN = 0.255       # first diffusion position from the cell's left edge (active 0.105 inside)
+
+# --- Metal4 (the router's vertical layer on ihp-sg13g2): rail columns and stubs only, across the row;
+#     the widest Metal4 shape along the row is a stack position's jog to its neighbour's column
+#     (0.15 + POSITION_PITCH + 0.10), far below a cell's width: vertical Metal4 tracks cross the cell
+M4_MAX_ALONG = 0.80       # longest extent along the row (x) of any merged Metal4 shape in a cell (template check T7)
 
 # --- power-clock tracks
 PHASES = ("PHI1", "PHI2", "PHI1B", "PHI2B")   # four 50%-duty phases, each a quarter period later

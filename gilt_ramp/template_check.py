@@ -13,6 +13,8 @@ Rules checked (each violation is one line of text):
                 template.PHASE_PAIRS), a pipeline end (template.PIPELINE_END_CELLS) all four;
                 a driver switch (cells/drv_switch) ties none: the four tracks pass through and
                 its terminals are pins
+  T7 Metal4     every merged Metal4 shape spans at most M4_MAX_ALONG along the row (rails reach
+                their tracks across the row: vertical Metal4 routing tracks cross the cell)
 """
 from pathlib import Path
 
@@ -113,4 +115,8 @@ def check(gds: Path, topcell: str):
             errs.append(f"T6 CRL cell tied to phases {tied}, not one of the template's pairs")
     elif tied:
         errs.append(f"T6 device-free cell tied to phases {tied}")
+    for poly in _reg(ly, c, "Metal4").each():
+        bb = poly.bbox()
+        if bb.width() > u(T.M4_MAX_ALONG):
+            errs.append(f"T7 Metal4 runs {bb.width() / 1000} um along the row (> {T.M4_MAX_ALONG}): {bb}")
     return errs

@@ -34,7 +34,7 @@ file and the module disagree. Lengths in um; origin at the cell's lower-left cor
 | p inner strip (TOP network PMOS) | y = {T.P_INNER[0]:.2f} .. {T.P_INNER[1]:.2f} |
 | p outer strip (BOT network PMOS) | y = {T.P_OUTER[0]:.2f} .. {T.P_OUTER[1]:.2f} |
 | pSD band (every cell) | y = {T.PSD_BOTTOM:.2f} .. {T.PSD_TOP:.2f}, x = -0.10 .. W + 0.10 |
-| outer-strip via stacks and BOT Metal4 buses | y = {T.OUTER_VIA_Y[0]:.3f}, {T.OUTER_VIA_Y[1]:.3f} |
+| outer-strip via stacks (ends of the BOT Metal4 columns) | y = {T.OUTER_VIA_Y[0]:.3f}, {T.OUTER_VIA_Y[1]:.3f} |
 | TOP via stack (Via1..Via3, a block's end) | y = {T.TOP_STACK_Y:.2f} |
 | gate pins (Via1 on the gate contacts, Metal2 pads) | y = {T.GATE_VIA_Y[0]:.3f} (n), {T.GATE_VIA_Y[1]:.3f} (p) |
 | Metal2 bar tracks (outputs, inner nodes) | y = {bars} |
@@ -71,6 +71,16 @@ edge, 2 x {T.phase_edge_clearance():.2f}; unflipped neighbour: shifted by H), ag
 {T.PHASE_TRACK_LAYER} spacing {T.RULES['M5.b']} um: two rows' phase tracks can never touch or merge.
 Each row is fed its phases at its own ends.
 
+**Rails reach the tracks across the row, never along it.** The TOP rail rises from the TOP bar
+through one Via1..Via3 stack a block (y = {T.TOP_STACK_Y:.2f}, at the block's end position) and a
+Metal4 column to its track. The BOT rail has a vertical Metal4 column on every BOT position, from
+the n outer to the p outer via stack (y = {T.OUTER_VIA_Y[0]:.3f} .. {T.OUTER_VIA_Y[1]:.3f}), each
+with its own Via4 on the BOT track; at a block's stack position (whose column is the TOP stack's)
+the two outer stacks jog on Metal4 to a column on the next position inwards. Metal4 is the
+router's vertical layer on ihp-sg13g2: no Metal4 shape of a cell reaches further than
+{T.M4_MAX_ALONG:.2f} um along the row, so vertical Metal4 tracks cross every cell between the
+rail columns (a pipeline end's phase-gated clears have 0.20 x 0.72 um Metal4 pads across the tracks).
+
 ## Pins
 Gate pins are Metal2 pads (0.30 x 0.48 um) in the gate rows, n gates by the VSS edge and p gates by
 the VDD edge; output pins are the Metal2 bars of the middle band. Each pin is also labelled on
@@ -82,7 +92,8 @@ metal and cut as obstruction.
 
 ## Checked
 `gilt_ramp/template_check.py` checks every cell's GDS against these numbers (boundary, rails,
-tracks and their labels, metal within the row, NWell band, Via4 only on a template phase pair).
+tracks and their labels, metal within the row, NWell band, Via4 only on a template phase pair,
+no Metal4 shape longer than {T.M4_MAX_ALONG:.2f} um along the row).
 """
 
 

@@ -54,6 +54,13 @@ def test_moved_phase_track_caught_by_template_checker():
     assert any(e.startswith("T3") for e in errs), errs
 
 
+def test_metal4_bus_along_the_row_caught_by_template_checker():
+    g = library.build_cell(CELL)
+    assert template_check.check(g, CELL) == []
+    errs = template_check.check(mutate.metal4_bus(g, CELL), CELL)
+    assert any(e.startswith("T7") for e in errs), errs
+
+
 def test_shorted_tap_pins_caught_by_devicefree_check():
     g = library.build_cell("gr_tap")
     assert run.lvs_cell("gr_tap", g, build_dir("tests", "tap_ok"))["klayout"].ok

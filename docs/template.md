@@ -19,7 +19,7 @@ file and the module disagree. Lengths in um; origin at the cell's lower-left cor
 | p inner strip (TOP network PMOS) | y = 2.84 .. 3.84 |
 | p outer strip (BOT network PMOS) | y = 4.05 .. 5.05 |
 | pSD band (every cell) | y = 2.54 .. 5.49, x = -0.10 .. W + 0.10 |
-| outer-strip via stacks and BOT Metal4 buses | y = 1.115, 4.265 |
+| outer-strip via stacks (ends of the BOT Metal4 columns) | y = 1.115, 4.265 |
 | TOP via stack (Via1..Via3, a block's end) | y = 1.90 |
 | gate pins (Via1 on the gate contacts, Metal2 pads) | y = 0.545 (n), 5.335 (p) |
 | Metal2 bar tracks (outputs, inner nodes) | y = 1.76, 2.18, 2.60, 3.02, 3.44 |
@@ -62,6 +62,16 @@ edge, 2 x 1.36; unflipped neighbour: shifted by H), against
 Metal5 spacing 0.21 um: two rows' phase tracks can never touch or merge.
 Each row is fed its phases at its own ends.
 
+**Rails reach the tracks across the row, never along it.** The TOP rail rises from the TOP bar
+through one Via1..Via3 stack a block (y = 1.90, at the block's end position) and a
+Metal4 column to its track. The BOT rail has a vertical Metal4 column on every BOT position, from
+the n outer to the p outer via stack (y = 1.115 .. 4.265), each
+with its own Via4 on the BOT track; at a block's stack position (whose column is the TOP stack's)
+the two outer stacks jog on Metal4 to a column on the next position inwards. Metal4 is the
+router's vertical layer on ihp-sg13g2: no Metal4 shape of a cell reaches further than
+0.80 um along the row, so vertical Metal4 tracks cross every cell between the
+rail columns (a pipeline end's phase-gated clears have 0.20 x 0.72 um Metal4 pads across the tracks).
+
 ## Pins
 Gate pins are Metal2 pads (0.30 x 0.48 um) in the gate rows, n gates by the VSS edge and p gates by
 the VDD edge; output pins are the Metal2 bars of the middle band. Each pin is also labelled on
@@ -73,4 +83,5 @@ metal and cut as obstruction.
 
 ## Checked
 `gilt_ramp/template_check.py` checks every cell's GDS against these numbers (boundary, rails,
-tracks and their labels, metal within the row, NWell band, Via4 only on a template phase pair).
+tracks and their labels, metal within the row, NWell band, Via4 only on a template phase pair,
+no Metal4 shape longer than 0.80 um along the row).
