@@ -597,6 +597,23 @@ class Block:
         self._save("lvs.json", out)
         return out
 
+    def _orfs_elapsed(self) -> dict:
+        """Wall and CPU seconds of ORFS's placement and routing steps, from the 'Elapsed time: ...
+        CPU time: user U sys S' line of each step's log."""
+        import re
+        logs = self.work_home() / "logs" / orfs.PLATFORM / self.top / "base"
+        out = {}
+        for step in ("3_3_place_gp", "3_4_place_resized", "3_5_place_dp", "4_1_cts", "5_1_grt", "5_2_route", "5_3_fillcell"):
+            f = logs / f"{step}.log"
+            if not f.exists():
+                continue
+            m = re.search(r"Elapsed time: (?:(\d+):)?(\d+):([\d.]+)\S*\s+CPU time: user ([\d.]+) sys ([\d.]+)",
+                          f.read_text())
+            if m:
+                h, mi, sec, us, sy = m.groups()
+                out[step] = {"wall_s": int(h or 0) * 3600 + int(mi) * 60 + float(sec), "cpu_s": float(us) + float(sy)}
+        return out
+
     def structure(self) -> dict:
         """What the block must be beyond DRC and LVS, measured on the routed result:
         * every library cell used at least once (require_all_cells: gr_block);
@@ -958,6 +975,15 @@ class Block:
             if k in rt:
                 R.append(f"| {k} | {rt[k]['seconds']:.1f} | {rt[k]['detail']} |")
         (self.root() / "runtimes.md").write_text("\n".join(R) + "\n")
+        orfs_steps = self._orfs_elapsed()
+        L += ["", "## Runtime of each step (the run that wrote this report)", "",
+              f"Wall-clock seconds on this machine (shared: other jobs ran beside it), ORFS with "
+              f"NUM_CORES={built.get('cores', cores())}; they change from run to run "
+              f"(`build/blocks/{self.top}/runtimes.md`).", ""] + R[4:]
+        if orfs_steps:
+            L += ["", "ORFS steps (its logs' Elapsed / CPU lines): "
+                  + ", ".join(f"{k} {v['wall_s']:.0f} s wall / {v['cpu_s']:.0f} s CPU" for k, v in orfs_steps.items())
+                  + "."]
         L += ["", f"Runtimes of each step: `build/blocks/{self.top}/runtimes.md` (they change from run to run).",
               "", f"Picture: `{pic.relative_to(REPO) if pic.is_relative_to(REPO) else pic}`.", ""]
         self.report_path.parent.mkdir(parents=True, exist_ok=True)
