@@ -77,8 +77,6 @@ export MAX_REPAIR_ANTENNAS_ITER_DRT = 5
 export SKIP_REPORT_METRICS = 1
 export USE_FILL = 0
 
-# routing tracks on the tech LEF's pitches, which the template repeats (make_tracks.tcl)
-export MAKE_TRACKS          = $(BLOCK_DIR)/make_tracks.tcl
 export POST_FLOORPLAN_TCL   = $(BLOCK_DIR)/post_floorplan.tcl
 export TAPCELL_TCL          = $(BLOCK_DIR)/tapcell.tcl
 export PDN_TCL              = $(BLOCK_DIR)/pdn.tcl
