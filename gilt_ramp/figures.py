@@ -87,6 +87,11 @@ FIGURES = [
     F("14.mc_pass", 14, "Monte Carlo stream pass rate, chain, 200 samples, ss/125", ">=", 100, "%",
       "reports/montecarlo.md", 100, "200/200 at ss/125 and at tt/27 (one tt sample re-run after an integrator "
       "abort); worst idle margin 36.6 mV of 60 mV; on the chain of 27b9203 (before the sink and 0.74 um pitch)"),
+    # issue 15: views and the block flow
+    F("15.mesh_drt", 15, "gr_mesh detailed-routing violations left by the user command (ORFS DRT)", "<=", 0, "",
+      "reports/mesh.md", 608, "utilisation 0.2, density 0.28, compact cells with vertical rail columns: global "
+      "routing overflow 0 (was 36-97), DRT 1694 -> 608 over 10 iterations (52 min on 4 loaded cores), stopped; "
+      "so gr_mesh is not in CI"),
     # issue 16: stepwise driver
     F("16.driver_loss", 16, "driver loss incl. gate drive and sequencer, per cycle", "<=", 0.2, "x C_load VDD^2",
       "reports/driver.md", 0.423, "gr_chain8, N 8, 100 ns ramp, tt 27 C; sequencer not yet counted (a lower bound); "

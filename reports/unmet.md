@@ -2,7 +2,7 @@
 
 Generated from gilt_ramp/figures.py by `make unmet` (checked in CI). Every goal an open issue states and the library has not reached; `make release` refuses while this holds a row.
 
-13 unmet.
+14 unmet.
 
 | figure | issue | what | goal | measured | report | note |
 |---|---|---|---|---|---|---|
@@ -14,6 +14,7 @@ Generated from gilt_ramp/figures.py by `make unmet` (checked in CI). Every goal 
 | 13.circulating | 13 | phase-source circulating energy per flip-flop equivalent per bit | <= 200 fJ | 317.1 fJ | reports/energy.md | T = 100 ns: energy the phase sources send out per period (positive part), slope over chain lengths x 4 stages |
 | 14.ci_wall | 14 | CI wall time, clean clone, 2 cores, with everything of the open issues | <= 60 min | 78 min | reports/ci.md | lower bound: 78 min on 2 cores covered 9 of 18 test files (27 % of the tests) |
 | 14.ci_wall_aim | 14 | CI wall time, clean clone, 2 cores (aim) | <= 30 min | 78 min | reports/ci.md | lower bound, as 14.ci_wall |
+| 15.mesh_drt | 15 | gr_mesh detailed-routing violations left by the user command (ORFS DRT) | <= 0 | 608 | reports/mesh.md | utilisation 0.2, density 0.28, compact cells with vertical rail columns: global routing overflow 0 (was 36-97), DRT 1694 -> 608 over 10 iterations (52 min on 4 loaded cores), stopped; so gr_mesh is not in CI |
 | 16.driver_loss | 16 | driver loss incl. gate drive and sequencer, per cycle | <= 0.2 x C_load VDD^2 | 0.423 x C_load VDD^2 | reports/driver.md | gr_chain8, N 8, 100 ns ramp, tt 27 C; sequencer not yet counted (a lower bound); switch gate drive 378 fJ of 559 fJ |
 | 16.ffe_vs_static_driver | 16 | energy per flip-flop equivalent with the driver counted vs static chain | >= 10 x lower | 0.19 x lower | reports/driver.md | 286 fJ (CRL + driver, no sequencer) vs 55.3 fJ static at 2 MHz (kit schematic, energy-audit note): 5.2 x higher |
 | 17.adder_combos | 17 | adder input combinations correct after extraction at -40/27/125 C | >= 512 of 512 | not measured | reports/adder.md |  |
