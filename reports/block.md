@@ -35,8 +35,8 @@ Rows are of the library's own site `GiltRampSite` (0.48 x 5.04 um) as the placem
 | `gr_crlnand2_p3` | 1 |
 | `gr_crlnand2_p4` | 1 |
 | `gr_crlsink_p2` | 2 |
-| `gr_fill1` | 16 |
-| `gr_fill2` | 517 |
+| `gr_fill1` | 14 |
+| `gr_fill2` | 518 |
 | `gr_tap` | 22 |
 
 The die is the core plus the platform's 17.5 um margin for the VDD/VSS core ring.
@@ -51,13 +51,13 @@ The die is the core plus the platform's 17.5 um margin for the VDD/VSS core ring
 
 | layer | length (um) |
 |---|---|
-| Metal2 | 437.8 |
-| Metal3 | 561.7 |
-| Metal4 | 424.6 |
-| Metal5 | 419.4 |
-| total | 1843.4 |
+| Metal2 | 215.4 |
+| Metal3 | 561.4 |
+| Metal4 | 446.5 |
+| Metal5 | 257.5 |
+| total | 1480.8 |
 
-Vias: Via2_YX 171, Via3_XY 207, Via3_YY 56, Via4_YX 200.
+Vias: Via2_YX 94, Via3_XY 181, Via3_YY 68, Via4_YX 164.
 Phase straps (special nets): PHI1 117.6 um, PHI1B 117.6 um, PHI2 117.6 um, PHI2B 117.6 um.
 
 ## Sign-off
@@ -67,41 +67,45 @@ Phase straps (special nets): PHI1 117.6 um, PHI1B 117.6 um, PHI2 117.6 um, PHI2B
 | kit DRC (run_drc.py --no_density) of 6_final.gds | clean: 0 violations |
 | kit KLayout LVS (deep) vs a netlist from the Verilog + cells/*/*.cdl | PASS (netlists match) |
 | structure (cells used, taps, phase tracks) | pass |
-| router's checker vs kit M3.b at the cells' Metal3 pads (256 probe wires) | agree on every wire |
+| router's checker vs kit M3.b at the cells' Metal3 pads (246 probe wires) | agree on every wire |
 
 ### Metal3 (M3.b) at the cells' pads
 
 A previous 4-box block routed with 0 DRT violations showed 4 M3.b corner spacings in the kit DRC. The rules agree: the tech LEF's Metal3 SPACINGTABLE (0.21 um at any parallel run for widths below 0.39 um, 0.24 um above 1 um of run for wider lines, 0.60 um for >= 10 um) is the kit's M3.b / M3.e / M3.f, and the router checks corner-to-corner spacing Euclidean, as the kit's `space(0.21, euclidian)` does. `python -m gilt_ramp.block m3-probe` measures it: Metal3 wires put diagonally 0..0.26 um off random corners of every signal pad (other net and same net), judged by drt::check_drc on the LEF abstract and by the kit rule on the cells' GDS as merged into the block: they agree on every wire (with M3.b raised to 0.25 um for a control, 34 of 193 disagree). The LEF abstract equals the cells' GDS on Metal1..Metal5 (pins + OBS, every cell). So a routed block can only show M3.b at the pads when the router saw other metal than the GDS that is merged, i.e. a LEF out of step with build/gds: `block.build()` now refuses to route unless views/lef/gilt_ramp.lef equals the abstract regenerated from the GDS it merges (`check_views()`), and the kit DRC of every block built here is clean.
 
-## Runtime of each step (this machine)
+## Runtime of each step (the run that wrote this report)
 
-Wall-clock seconds; ORFS with NUM_CORES=4.
+Wall-clock seconds on this machine (shared: other jobs ran beside it), ORFS with NUM_CORES=4; they change from run to run (`build/blocks/gr_block/runtimes.md`).
 
 | step | seconds | detail |
 |---|---|---|
-| build | 1898.1 | ORFS synth..final, NUM_CORES=4 |
-| build: 1_1_yosys_canonicalize | 0.2 | ORFS stage (its log's elapsed time) |
-| build: 1_2_yosys | 0.5 | ORFS stage (its log's elapsed time) |
-| build: 1_synth | 0.4 | ORFS stage (its log's elapsed time) |
-| build: 2_1_floorplan | 0.5 | ORFS stage (its log's elapsed time) |
-| build: 2_2_floorplan_macro | 0.4 | ORFS stage (its log's elapsed time) |
-| build: 2_3_floorplan_tapcell | 0.4 | ORFS stage (its log's elapsed time) |
-| build: 2_4_floorplan_pdn | 0.5 | ORFS stage (its log's elapsed time) |
-| build: 3_1_place_gp_skip_io | 0.5 | ORFS stage (its log's elapsed time) |
-| build: 3_2_place_iop | 0.4 | ORFS stage (its log's elapsed time) |
-| build: 3_3_place_gp | 0.5 | ORFS stage (its log's elapsed time) |
-| build: 3_4_place_resized | 0.5 | ORFS stage (its log's elapsed time) |
-| build: 3_5_place_dp | 0.5 | ORFS stage (its log's elapsed time) |
-| build: 4_1_cts | 4.0 | ORFS stage (its log's elapsed time) |
-| build: 5_1_grt | 24.8 | ORFS stage (its log's elapsed time) |
-| build: 5_2_route | 1829.8 | ORFS stage (its log's elapsed time) |
-| build: 5_3_fillcell | 0.4 | ORFS stage (its log's elapsed time) |
-| build: 6_1_fill | 0.4 | ORFS stage (its log's elapsed time) |
-| build: 6_1_merge | 2.4 | ORFS stage (its log's elapsed time) |
-| build: 6_report | 3.1 | ORFS stage (its log's elapsed time) |
-| drc | 34.3 | kit run_drc.py --no_density --mp=4 |
-| lvs | 6.2 | netlist from the Verilog + cells' schematics, kit run_lvs.py deep |
-| antenna | 4.4 | kit run_drc.py --antenna_only |
-| m3-probe | 1.9 | router's checker vs kit M3.b at the pads, seed 1, other and same net |
+| build | 290.3 | ORFS synth..final, NUM_CORES=4 |
+| build: 1_1_yosys_canonicalize | 0.4 | ORFS stage (its log's elapsed time) |
+| build: 1_2_yosys | 0.6 | ORFS stage (its log's elapsed time) |
+| build: 1_synth | 0.7 | ORFS stage (its log's elapsed time) |
+| build: 2_1_floorplan | 0.8 | ORFS stage (its log's elapsed time) |
+| build: 2_2_floorplan_macro | 0.9 | ORFS stage (its log's elapsed time) |
+| build: 2_3_floorplan_tapcell | 0.7 | ORFS stage (its log's elapsed time) |
+| build: 2_4_floorplan_pdn | 0.8 | ORFS stage (its log's elapsed time) |
+| build: 3_1_place_gp_skip_io | 46.4 | ORFS stage (its log's elapsed time) |
+| build: 3_2_place_iop | 1.0 | ORFS stage (its log's elapsed time) |
+| build: 3_3_place_gp | 38.5 | ORFS stage (its log's elapsed time) |
+| build: 3_4_place_resized | 0.8 | ORFS stage (its log's elapsed time) |
+| build: 3_5_place_dp | 0.7 | ORFS stage (its log's elapsed time) |
+| build: 4_1_cts | 3.5 | ORFS stage (its log's elapsed time) |
+| build: 5_1_grt | 54.9 | ORFS stage (its log's elapsed time) |
+| build: 5_2_route | 79.0 | ORFS stage (its log's elapsed time) |
+| build: 5_3_fillcell | 0.9 | ORFS stage (its log's elapsed time) |
+| build: 6_1_fill | 0.7 | ORFS stage (its log's elapsed time) |
+| build: 6_1_merge | 3.6 | ORFS stage (its log's elapsed time) |
+| build: 6_report | 4.0 | ORFS stage (its log's elapsed time) |
+| drc | 122.1 | kit run_drc.py --no_density --mp=4 |
+| lvs | 11.0 | netlist from the Verilog + cells' schematics, kit run_lvs.py deep |
+| antenna | 6.8 | kit run_drc.py --antenna_only |
+| m3-probe | 3.0 | router's checker vs kit M3.b at the pads, seed 1, other and same net |
+
+ORFS steps (its logs' Elapsed / CPU lines): 3_3_place_gp 39 s wall / 44 s CPU, 3_4_place_resized 1 s wall / 0 s CPU, 3_5_place_dp 1 s wall / 0 s CPU, 4_1_cts 3 s wall / 3 s CPU, 5_1_grt 55 s wall / 62 s CPU, 5_2_route 79 s wall / 89 s CPU, 5_3_fillcell 1 s wall / 0 s CPU.
+
+Runtimes of each step: `build/blocks/gr_block/runtimes.md` (they change from run to run).
 
 Picture: `build/pictures/gr_block.png`.
