@@ -974,16 +974,12 @@ class Block:
         for k in order + sorted(k for k in rt if k not in order):
             if k in rt:
                 R.append(f"| {k} | {rt[k]['seconds']:.1f} | {rt[k]['detail']} |")
-        (self.root() / "runtimes.md").write_text("\n".join(R) + "\n")
         orfs_steps = self._orfs_elapsed()
-        L += ["", "## Runtime of each step (the run that wrote this report)", "",
-              f"Wall-clock seconds on this machine (shared: other jobs ran beside it), ORFS with "
-              f"NUM_CORES={built.get('cores', cores())}; they change from run to run "
-              f"(`build/blocks/{self.top}/runtimes.md`).", ""] + R[4:]
         if orfs_steps:
-            L += ["", "ORFS steps (its logs' Elapsed / CPU lines): "
+            R += ["", "ORFS steps (its logs' Elapsed / CPU lines): "
                   + ", ".join(f"{k} {v['wall_s']:.0f} s wall / {v['cpu_s']:.0f} s CPU" for k, v in orfs_steps.items())
                   + "."]
+        (self.root() / "runtimes.md").write_text("\n".join(R) + "\n")
         L += ["", f"Runtimes of each step: `build/blocks/{self.top}/runtimes.md` (they change from run to run).",
               "", f"Picture: `{pic.relative_to(REPO) if pic.is_relative_to(REPO) else pic}`.", ""]
         self.report_path.parent.mkdir(parents=True, exist_ok=True)

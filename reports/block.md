@@ -73,39 +73,6 @@ Phase straps (special nets): PHI1 117.6 um, PHI1B 117.6 um, PHI2 117.6 um, PHI2B
 
 A previous 4-box block routed with 0 DRT violations showed 4 M3.b corner spacings in the kit DRC. The rules agree: the tech LEF's Metal3 SPACINGTABLE (0.21 um at any parallel run for widths below 0.39 um, 0.24 um above 1 um of run for wider lines, 0.60 um for >= 10 um) is the kit's M3.b / M3.e / M3.f, and the router checks corner-to-corner spacing Euclidean, as the kit's `space(0.21, euclidian)` does. `python -m gilt_ramp.block m3-probe` measures it: Metal3 wires put diagonally 0..0.26 um off random corners of every signal pad (other net and same net), judged by drt::check_drc on the LEF abstract and by the kit rule on the cells' GDS as merged into the block: they agree on every wire (with M3.b raised to 0.25 um for a control, 34 of 193 disagree). The LEF abstract equals the cells' GDS on Metal1..Metal5 (pins + OBS, every cell). So a routed block can only show M3.b at the pads when the router saw other metal than the GDS that is merged, i.e. a LEF out of step with build/gds: `block.build()` now refuses to route unless views/lef/gilt_ramp.lef equals the abstract regenerated from the GDS it merges (`check_views()`), and the kit DRC of every block built here is clean.
 
-## Runtime of each step (the run that wrote this report)
-
-Wall-clock seconds on this machine (shared: other jobs ran beside it), ORFS with NUM_CORES=4; they change from run to run (`build/blocks/gr_block/runtimes.md`).
-
-| step | seconds | detail |
-|---|---|---|
-| build | 290.3 | ORFS synth..final, NUM_CORES=4 |
-| build: 1_1_yosys_canonicalize | 0.4 | ORFS stage (its log's elapsed time) |
-| build: 1_2_yosys | 0.6 | ORFS stage (its log's elapsed time) |
-| build: 1_synth | 0.7 | ORFS stage (its log's elapsed time) |
-| build: 2_1_floorplan | 0.8 | ORFS stage (its log's elapsed time) |
-| build: 2_2_floorplan_macro | 0.9 | ORFS stage (its log's elapsed time) |
-| build: 2_3_floorplan_tapcell | 0.7 | ORFS stage (its log's elapsed time) |
-| build: 2_4_floorplan_pdn | 0.8 | ORFS stage (its log's elapsed time) |
-| build: 3_1_place_gp_skip_io | 46.4 | ORFS stage (its log's elapsed time) |
-| build: 3_2_place_iop | 1.0 | ORFS stage (its log's elapsed time) |
-| build: 3_3_place_gp | 38.5 | ORFS stage (its log's elapsed time) |
-| build: 3_4_place_resized | 0.8 | ORFS stage (its log's elapsed time) |
-| build: 3_5_place_dp | 0.7 | ORFS stage (its log's elapsed time) |
-| build: 4_1_cts | 3.5 | ORFS stage (its log's elapsed time) |
-| build: 5_1_grt | 54.9 | ORFS stage (its log's elapsed time) |
-| build: 5_2_route | 79.0 | ORFS stage (its log's elapsed time) |
-| build: 5_3_fillcell | 0.9 | ORFS stage (its log's elapsed time) |
-| build: 6_1_fill | 0.7 | ORFS stage (its log's elapsed time) |
-| build: 6_1_merge | 3.6 | ORFS stage (its log's elapsed time) |
-| build: 6_report | 4.0 | ORFS stage (its log's elapsed time) |
-| drc | 122.1 | kit run_drc.py --no_density --mp=4 |
-| lvs | 11.0 | netlist from the Verilog + cells' schematics, kit run_lvs.py deep |
-| antenna | 6.8 | kit run_drc.py --antenna_only |
-| m3-probe | 3.0 | router's checker vs kit M3.b at the pads, seed 1, other and same net |
-
-ORFS steps (its logs' Elapsed / CPU lines): 3_3_place_gp 39 s wall / 44 s CPU, 3_4_place_resized 1 s wall / 0 s CPU, 3_5_place_dp 1 s wall / 0 s CPU, 4_1_cts 3 s wall / 3 s CPU, 5_1_grt 55 s wall / 62 s CPU, 5_2_route 79 s wall / 89 s CPU, 5_3_fillcell 1 s wall / 0 s CPU.
-
 Runtimes of each step: `build/blocks/gr_block/runtimes.md` (they change from run to run).
 
 Picture: `build/pictures/gr_block.png`.
