@@ -1,33 +1,35 @@
-* gr_crlsink: CRL pipeline end (sink box): SET network only, clamps, phase-gated clears.
+* gr_crlsink: CRL pipeline end (latching sink box): captures, cross-coupled keepers on the
+* captured copy, one transmission gate a output from its rail. No RESET inputs, no clears.
 * Hand-written schematic (never derived from the layout). Devices: sg13_lv at L = 0.13 um.
 * TOP/BOT: the sink's rails; NXT: the phase after TOP, PRV: the phase before TOP.
-* The n wires are cleared to VSS while NXT and BOT are high, the p wires to VDD while TOP and PRV
-* are low: between the sink's RESET and its next SET.
+* G_N, G_P (GB_N, GB_P) take the level of A_N, A_P (AB_N, AB_P) while TOP is low and PRV high
+* (the quarter before the sink's SET, A valid) and hold it until the next such quarter, so the
+* outputs follow TOP/BOT up and back down with the rails (no wire is dumped but G).
 *
 .SUBCKT gr_crlsink_core A_N A_P AB_N AB_P Y_N Y_P YB_N YB_P TOP BOT NXT PRV VDD VSS
-* SET pass gates
-MS1N TOP A_N Y_N VSS sg13_lv_nmos w=0.5u l=0.13u
-MS1P TOP A_P Y_N VDD sg13_lv_pmos w=1.0u l=0.13u
-MS2N BOT A_N Y_P VSS sg13_lv_nmos w=0.5u l=0.13u
-MS2P BOT A_P Y_P VDD sg13_lv_pmos w=1.0u l=0.13u
-MS3N TOP AB_N YB_N VSS sg13_lv_nmos w=0.5u l=0.13u
-MS3P TOP AB_P YB_N VDD sg13_lv_pmos w=1.0u l=0.13u
-MS4N BOT AB_N YB_P VSS sg13_lv_nmos w=0.5u l=0.13u
-MS4P BOT AB_P YB_P VDD sg13_lv_pmos w=1.0u l=0.13u
-* cross-coupled clamps
-MC1N Y_N YB_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-MC2N YB_N Y_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-MC1P Y_P YB_P VDD VDD sg13_lv_pmos w=0.15u l=0.13u
-MC2P YB_P Y_P VDD VDD sg13_lv_pmos w=0.15u l=0.13u
-* clears: two devices in series a wire
-MK1N Y_N NXT K1 VSS sg13_lv_nmos w=0.3u l=0.13u
-MK2N K1 BOT VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-MK3N YB_N BOT K2 VSS sg13_lv_nmos w=0.3u l=0.13u
-MK4N K2 NXT VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-MK1P Y_P TOP K3 VDD sg13_lv_pmos w=0.3u l=0.13u
-MK2P K3 PRV VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-MK3P YB_P PRV K4 VDD sg13_lv_pmos w=0.3u l=0.13u
-MK4P K4 TOP VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+* captures: A_N -[TOP]- K1 -[NXT]- G_N (PMOS), A_P -[BOT]- K2 -[PRV]- G_P (NMOS); AB likewise
+MK1 A_N TOP K1 VDD sg13_lv_pmos w=0.15u l=0.13u
+MK2 K1 NXT G_N VDD sg13_lv_pmos w=0.15u l=0.13u
+MK3 A_P BOT K2 VSS sg13_lv_nmos w=0.15u l=0.13u
+MK4 K2 PRV G_P VSS sg13_lv_nmos w=0.15u l=0.13u
+MK5 AB_N TOP K3 VDD sg13_lv_pmos w=0.15u l=0.13u
+MK6 K3 NXT GB_N VDD sg13_lv_pmos w=0.15u l=0.13u
+MK7 AB_P BOT K4 VSS sg13_lv_nmos w=0.15u l=0.13u
+MK8 K4 PRV GB_P VSS sg13_lv_nmos w=0.15u l=0.13u
+* cross-coupled keepers on the captured copy
+MC1N G_N GB_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+MC2N GB_N G_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+MC1P G_P GB_P VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+MC2P GB_P G_P VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+* outputs: a transmission gate a wire from its rail, gated by the captured copy
+MT1N TOP G_N Y_N VSS sg13_lv_nmos w=0.15u l=0.13u
+MT1P TOP G_P Y_N VDD sg13_lv_pmos w=0.15u l=0.13u
+MT2N BOT G_N Y_P VSS sg13_lv_nmos w=0.15u l=0.13u
+MT2P BOT G_P Y_P VDD sg13_lv_pmos w=0.15u l=0.13u
+MT3N TOP GB_N YB_N VSS sg13_lv_nmos w=0.15u l=0.13u
+MT3P TOP GB_P YB_N VDD sg13_lv_pmos w=0.15u l=0.13u
+MT4N BOT GB_N YB_P VSS sg13_lv_nmos w=0.15u l=0.13u
+MT4P BOT GB_P YB_P VDD sg13_lv_pmos w=0.15u l=0.13u
 .ENDS
 *
 * Phase variants: (TOP, BOT, NXT, PRV); every variant uses all four phase tracks.
