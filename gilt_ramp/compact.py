@@ -122,6 +122,7 @@ class Pin:
 
 class CompactCell:
     pad_short_bars = False        # grow a bar shorter than MIN_METAL_LEN to it (cells whose pins are bars of one column)
+    bar_tracks = None             # Metal2 bar tracks (um) if not template.BAR_TRACKS_Y (the pipeline end)
 
     def __init__(self, name: str, width_sites: int = None):
         self.name = name
@@ -300,6 +301,8 @@ class CompactCell:
         xc2 = xc1 + 2 * half
         nO, pO = (tuple(u(v) for v in r) for r in (T.N_OUTER, T.P_OUTER))
         for side, pairs, dev in (("n", c.n, "nclamp"), ("p", c.p, "pclamp")):
+            if not pairs:                     # one side only (the pipeline end's data clears)
+                continue
             kw = {"y_bottom": nO[0]} if side == "n" else {"y_top": pO[1]}
             s1, pad1, _ = self.place(dev, xc1, **kw)
             s2, pad2, _ = self.place(dev, xc2, **kw)
@@ -415,7 +418,7 @@ class CompactCell:
 
     # ---------------------------------------------------------------- bars
     def _route_bars(self, pin_nets):
-        tracks = [u(y) for y in T.BAR_TRACKS_Y]
+        tracks = [u(y) for y in (self.bar_tracks or T.BAR_TRACKS_Y)]
         inset = u(0.07)
         strap_lo = u(T.N_INNER[0]) + inset + LAND
         strap_hi = u(T.P_INNER[1]) - inset - LAND
@@ -478,11 +481,20 @@ class CompactCell:
             lo, hi = extent(ts)
             bar = self.box("Metal2", lo, y - BAR_HW, hi, y + BAR_HW)
             self.routes.append((net, sorted(t.x for t in ts), y))
+            vias = []
             for t in ts:
                 if t.kind == "outer":
                     self.via("Via2", t.x, y)
                     continue
-                self.via("Via1", t.x, y)
+                near = [v for v in vias if 0 < abs(t.x - v) < 2 * HV + u(T.RULES["V1.b"])]
+                if near and t.kind in ("nstub", "pstub"):
+                    # a stub of the same net closer than the Via1 pitch (the pipeline end's
+                    # neighbouring elements): joined on Metal1 at the bar to the other stub's via
+                    v = near[0]
+                    self.box("Metal1", min(v - HV, t.span[0]), y - LAND, max(v + HV, t.span[1]), y + LAND)
+                else:
+                    self.via("Via1", t.x, y)
+                    vias.append(t.x)
                 if t.kind in ("nstub", "pstub"):
                     x1, x2 = t.span
                     y1, y2 = (t.y0, y + LAND) if t.kind == "nstub" else (y - LAND, t.y0)

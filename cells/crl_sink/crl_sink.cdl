@@ -1,5 +1,6 @@
-* gr_crlsink: CRL pipeline end (latching sink box): captures, cross-coupled keepers on the
-* captured copy, one transmission gate a output from its rail. No RESET inputs, no clears.
+* gr_crlsink: CRL pipeline end (latching sink box): captures of the input on small internal
+* nodes, data clears of the copy, one transmission gate a output from its rail, output clamps.
+* No RESET inputs; no output wire is cleared.
 * Hand-written schematic (never derived from the layout). Devices: sg13_lv at L = 0.13 um.
 * TOP/BOT: the sink's rails; NXT: the phase after TOP, PRV: the phase before TOP.
 * G_N, G_P (GB_N, GB_P) take the level of A_N, A_P (AB_N, AB_P) while TOP is low and PRV high
@@ -16,11 +17,17 @@ MK5 AB_N TOP K3 VDD sg13_lv_pmos w=0.15u l=0.13u
 MK6 K3 NXT GB_N VDD sg13_lv_pmos w=0.15u l=0.13u
 MK7 AB_P BOT K4 VSS sg13_lv_nmos w=0.15u l=0.13u
 MK8 K4 PRV GB_P VSS sg13_lv_nmos w=0.15u l=0.13u
-* cross-coupled keepers on the captured copy
-MC1N G_N GB_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-MC2N GB_N G_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-MC1P G_P GB_P VDD VDD sg13_lv_pmos w=0.15u l=0.13u
-MC2P GB_P G_P VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+* data clears: the n copy of one value is emptied while the other value arrives (gate AB_N for
+* G_N, A_N for GB_N); the p copies likewise to VDD
+MD1 G_N AB_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+MD2 GB_N A_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+MD3 G_P AB_P VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+MD4 GB_P A_P VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+* cross-coupled clamps on the outputs (as every CRL box: the idle pair stays at rest)
+MC3N Y_N YB_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+MC4N YB_N Y_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+MC3P Y_P YB_P VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+MC4P YB_P Y_P VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 * outputs: a transmission gate a wire from its rail, gated by the captured copy
 MT1N TOP G_N Y_N VSS sg13_lv_nmos w=0.15u l=0.13u
 MT1P TOP G_P Y_N VDD sg13_lv_pmos w=0.15u l=0.13u

@@ -27,21 +27,26 @@ Variants p1..p4 tie TOP/BOT to template.PHASE_PAIRS[k]; the captures use all fou
 from gilt_ramp.compact import Clamps, Clear, CompactCell, LAND, M3_HW, MIN_METAL_LEN, TGate, u
 from gilt_ramp import template as T
 
+from .crl_buf import clamps
+
 INPUTS = ["A_N", "A_P", "AB_N", "AB_P"]
 OUTPUTS = ["Y_N", "Y_P", "YB_N", "YB_P"]
 TOP, NXT, BOT, PRV = 0, 1, 2, 3       # phase offsets from TOP (template.PHASES order)
 
 
 def elements():
+    """n side (A_N, AB_N -> G_N, GB_N) on the left, p side on the right, the output gates between."""
     return [Clear("p", "G_N", (TOP, NXT), "right", source="A_N", dev="pclamp"),
-            Clear("n", "G_P", (BOT, PRV), "right", source="A_P", dev="nclamp"),
+            Clamps(n=(("AB_N", "G_N"), ("A_N", "GB_N")), p=()),
+            Clear("p", "GB_N", (NXT, TOP), "left", source="AB_N", dev="pclamp"),
             TGate("Y_N", TOP, "G_N", "G_P"),
             TGate("Y_P", BOT, "G_N", "G_P"),
-            Clamps(n=(("GB_N", "G_N"), ("G_N", "GB_N")), p=(("GB_P", "G_P"), ("G_P", "GB_P"))),
-            TGate("YB_P", BOT, "GB_N", "GB_P"),
             TGate("YB_N", TOP, "GB_N", "GB_P"),
-            Clear("n", "GB_P", (PRV, BOT), "left", source="AB_P", dev="nclamp"),
-            Clear("p", "GB_N", (NXT, TOP), "left", source="AB_N", dev="pclamp")]
+            TGate("YB_P", BOT, "GB_N", "GB_P"),
+            clamps("Y"),
+            Clear("n", "G_P", (BOT, PRV), "right", source="A_P", dev="nclamp"),
+            Clamps(n=(), p=(("AB_P", "G_P"), ("A_P", "GB_P"))),
+            Clear("n", "GB_P", (PRV, BOT), "left", source="AB_P", dev="nclamp")]
 
 
 class SinkCell(CompactCell):
@@ -51,6 +56,7 @@ class SinkCell(CompactCell):
     cell edge."""
 
     pad_short_bars = True
+    bar_tracks = T.END_BAR_TRACKS_Y
 
     def __init__(self, name):
         super().__init__(name)
@@ -58,6 +64,7 @@ class SinkCell(CompactCell):
 
     def _phases(self, top_rail, bot_rail):
         i = T.PHASES.index(top_rail)
+        pads = {}
         for x, vy, off in self.phase_gates:
             y = u(T.PHASE_TRACK_Y[T.PHASES[(i + off) % 4]])
             lo, hi = min(vy, y) - LAND, max(vy, y) + LAND
@@ -67,6 +74,14 @@ class SinkCell(CompactCell):
             self.via("Via3", x, y)
             self.box("Metal4", x - MIN_METAL_LEN // 2, y - M3_HW, x + MIN_METAL_LEN // 2, y + M3_HW)
             self.via("Via4", x, y)
+            pads.setdefault(y, []).append(x)
+        # pads of one track closer than M4.b (a capture's gate beside an output gate's source on
+        # the same phase) are joined into one (M4.b = M3.b = 0.21 um)
+        for y, xs in pads.items():
+            xs = sorted(set(xs))
+            for a, b in zip(xs, xs[1:]):
+                if 0 < b - a - MIN_METAL_LEN < u(T.RULES["M3.b"]):
+                    self.box("Metal4", a, y - M3_HW, b, y + M3_HW)
 
 
 def build(variant):
