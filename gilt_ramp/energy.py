@@ -617,8 +617,9 @@ def report(res, path=None, runtime=None):
           f"{CLEAR_SINK['end'] * 1e15:.2f} fJ a period in all). The latching sink keeps a copy G of A on internal "
           "nodes (captured through two phase-gated keeper-size devices while TOP is low and PRV high, cleared by "
           "the arriving other value) and gates its outputs with G, so they follow its rails back down like any "
-          "box; per period one n copy and one p copy are overwritten (their C, about 3.4-4.7 fF each in the "
-          "extracted cell, mostly bars and stubs beside other nets, is what the end still dissipates).", "",
+          "box; per period one n copy and one p copy are overwritten (their C, 3.4-4.7 fF each in the extracted "
+          "gr_chain4, mostly Metal2 bars and Metal1 stubs beside other nets, is what the end still dissipates; the "
+          "sink's clamp_n/clamp_p columns above hold every device off the phases: captures, data clears, clamps).", "",
           f"At T = {b * 1e9:g} ns, gr_chain{nmax}, fJ a period beyond a mid-chain box ({fj(half, 3)} fJ; the sink "
           "counted whole): " + ", ".join(f"{bx} {fj(v, 3)}" for bx, v in ends.items()) +
           f"; sum {fj(sum(ends.values()))} fJ (end cost {fj(c['end'])} fJ)."]
