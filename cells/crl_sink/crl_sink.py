@@ -35,18 +35,16 @@ TOP, NXT, BOT, PRV = 0, 1, 2, 3       # phase offsets from TOP (template.PHASES 
 
 
 def elements():
-    """n side (A_N, AB_N -> G_N, GB_N) on the left, p side on the right, the output gates between."""
-    return [Clear("p", "G_N", (TOP, NXT), "right", source="A_N", dev="pclamp"),
-            Clamps(n=(("AB_N", "G_N"), ("A_N", "GB_N")), p=()),
-            Clear("p", "GB_N", (NXT, TOP), "left", source="AB_N", dev="pclamp"),
-            TGate("Y_N", TOP, "G_N", "G_P"),
-            TGate("Y_P", BOT, "G_N", "G_P"),
-            TGate("YB_N", TOP, "GB_N", "GB_P"),
-            TGate("YB_P", BOT, "GB_N", "GB_P"),
-            clamps("Y"),
-            Clear("n", "G_P", (BOT, PRV), "right", source="A_P", dev="nclamp"),
-            Clamps(n=(), p=(("AB_P", "G_P"), ("A_P", "GB_P"))),
-            Clear("n", "GB_P", (PRV, BOT), "left", source="AB_P", dev="nclamp")]
+    """Two halves (Y, then YB), each: the two captures of the n copy, the output gates from TOP and
+    from BOT, the two captures of the p copy; the output clamps between the halves."""
+    def captures(wire, src, first):
+        p = Clear("p", wire, (TOP, NXT), "right", source=src, dev="pclamp")
+        n = Clear("n", wire, (PRV, BOT), "left", source=src, dev="nclamp")
+        return [p, n] if first == "p" else [Clear("n", wire, (BOT, PRV), "right", source=src, dev="nclamp"),
+                                            Clear("p", wire, (NXT, TOP), "left", source=src, dev="pclamp")]
+    return (captures("G_N", "A_N", "p") + [TGate("Y_N", TOP, "G_N", "G_P"), TGate("Y_P", BOT, "G_N", "G_P")]
+            + captures("G_P", "A_P", "n") + [clamps("Y")] + captures("GB_P", "AB_P", "p")
+            + [TGate("YB_P", BOT, "GB_N", "GB_P"), TGate("YB_N", TOP, "GB_N", "GB_P")] + captures("GB_N", "AB_N", "n"))
 
 
 class SinkCell(CompactCell):
