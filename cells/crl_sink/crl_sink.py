@@ -7,20 +7,23 @@ output at a threshold voltage (~0.35 V) and holds the RESET gates of the boxes i
 
 The first sink (SET network gated by its input A, phase-gated clears on its outputs) could not
 return its outputs with its rails: A has left by then (I_N resets from the sink), so the clears
-dumped the full swing of the z wires (~10 fF each, 1/2 C V^2 a wire: 15 fJ a period). This sink
-keeps a copy G of A on small internal nodes and gates its outputs with G, so the outputs follow its
-own rails up and back down like any CRL box; only G (the gates of two keeper-size devices and a
-short bar, ~1-2 fF) is overwritten each period:
+dumped the full swing of the z wires (~10 fF each, 1/2 C V^2 a wire: 16.4 fJ a period). This sink
+keeps a copy G of A on internal nodes and gates its outputs with G, so the outputs follow its own
+rails up and back down like any CRL box; only the copies are overwritten each period:
 
-* captures (two keeper-size devices in series a node, gated by two phases): G_N <- A_N through
-  PMOS gated by TOP and NXT, G_P <- A_P through NMOS gated by BOT and PRV (GB from AB likewise);
-  they conduct only in the quarter before the sink's SET (TOP low, PRV high: A valid) and hold G
-  from the sink's SET through its RESET (TOP rising .. TOP back at rest) while A leaves;
+* captures: G_N <- A_N (and G_P <- A_P, GB_N <- AB_N, GB_P <- AB_P) through a transmission gate of
+  two series pairs, PMOS gated by TOP and NXT, NMOS gated by BOT and PRV (keeper size); both conduct
+  only in the quarter before the sink's SET (TOP low, PRV high: A valid), so a copy takes its
+  input's level fully (an idle input gives an idle copy) and holds it from the sink's SET through
+  its RESET (TOP rising .. TOP back at rest) while A leaves;
 * the outputs: a transmission gate a wire from its rail (Y_N, YB_N from TOP; Y_P, YB_P from BOT),
   NMOS gated by G_N (GB_N), PMOS by G_P (GB_P), keeper size;
-* cross-coupled keepers on G (G_N/GB_N to VSS, G_P/GB_P to VDD): the capture devices pass one
-  level fully (PMOS the high n level, NMOS the low p level); the keeper completes the other when
-  the twin node is captured, and holds the idle node at rest.
+* cross-coupled clamps on the outputs, as in every CRL box.
+
+Tried and left: PMOS-only (NMOS-only) captures with the other level completed by cross-coupled
+keepers on the copies (the keeper fought the capture for most of a slow ramp: ~100 fJ a period) or
+by data clears gated by the other input (copies at |Vtp| before the first bit: the chain's tail
+broke the hold rule at -40 C).
 
 Variants p1..p4 tie TOP/BOT to template.PHASE_PAIRS[k]; the captures use all four phases.
 """
