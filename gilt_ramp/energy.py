@@ -68,6 +68,9 @@ GEN1 = {"wire_c": 21e-15, "end": 51e-15, "stage_bit": 0.84e-15, "vs_static": 17.
 # the compact cells ended by the first sink (SET network gated by A, phase-gated 0.30 um clears on its
 # outputs; commit 0916726), measured by this module at T = 30/100/200 ns (best 100 ns), gr_chain4/8/12:
 # end cost 16.40 fJ (fit intercept 16.40; the sink's own devices 15.20 fJ, all but 0.05 fJ in its clears)
+# the copy nodes of the latching sink, Magic C in the extracted gr_chain4 (every capacitor on the node)
+COPY_C_NOTE = ("their Magic C is 2.31, 2.67 (n copies) and 2.99, 3.97 fF (p copies) in the extracted gr_chain8, "
+               "mostly Metal2 bars and Metal1 stubs beside the output wires, plus the gates and diffusion on them")
 CLEAR_SINK = {"wire_c": 15.13e-15, "end": 16.40e-15, "stage_bit": 0.4553e-15, "vs_static": 35.35,
               "circulating": 317.1e-15}
 # this module's figures in gilt_ramp/figures.py (ids), values as the report states them (4 significant digits)
@@ -615,11 +618,11 @@ def report(res, path=None, runtime=None):
           "The first sink gated its outputs with its input A, which has left before the sink's rails fall, so its "
           "outputs stayed up and phase-gated clears dumped them (the z wires, ~10 fF each: 1/2 C V^2 a wire, "
           f"{CLEAR_SINK['end'] * 1e15:.2f} fJ a period in all). The latching sink keeps a copy G of A on internal "
-          "nodes (captured through two phase-gated keeper-size devices while TOP is low and PRV high, cleared by "
-          "the arriving other value) and gates its outputs with G, so they follow its rails back down like any "
-          "box; per period one n copy and one p copy are overwritten (their C, 3.4-4.7 fF each in the extracted "
-          "gr_chain4, mostly Metal2 bars and Metal1 stubs beside other nets, is what the end still dissipates; the "
-          "sink's clamp_n/clamp_p columns above hold every device off the phases: captures, data clears, clamps).", "",
+          "nodes (captured through a transmission gate of two phase-gated keeper-size series pairs while TOP is "
+          "low and PRV high) and gates its outputs with G, so they follow its rails back down like any box; per "
+          f"period one n copy and one p copy are overwritten ({COPY_C_NOTE}: that is what the end still "
+          "dissipates; the sink's clamp_n/clamp_p columns above hold every device off the phases: its captures "
+          "and clamps).", "",
           f"At T = {b * 1e9:g} ns, gr_chain{nmax}, fJ a period beyond a mid-chain box ({fj(half, 3)} fJ; the sink "
           "counted whole): " + ", ".join(f"{bx} {fj(v, 3)}" for bx, v in ends.items()) +
           f"; sum {fj(sum(ends.values()))} fJ (end cost {fj(c['end'])} fJ)."]
