@@ -63,7 +63,7 @@ FIGURES = [
     F("13.buf_area", 13, "buffer box area", "<=", 30, "um2", "reports/cells.md", 28.22),
     F("13.nand2_area", 13, "NAND2 box area", "<=", 55, "um2", "reports/cells.md", 42.34),
     F("13.chain_area_ffe", 13, "chain area per flip-flop equivalent (cells + routing)", "<=", 250, "um2",
-      "reports/chain.md", 514.6, "gr_chain8 (compact cells, sink end) 1029.2 um2 / 2 flip-flop equivalents; first generation 1111.25; cells alone 226 um2: the Metal4 channels hold the rest"),
+      "reports/chain.md", 575.2, "gr_chain8 (compact cells, latching sink end, 21.12 um wide) 1150.4 um2 / 2 flip-flop equivalents; 514.6 with the clearing sink (10.56 um); first generation 1111.25; the Metal4 channels hold most of it"),
     F("13.chain_wire_c", 13, "chain wire C (extracted, total incl. coupling)", "<=", 8, "fF", "reports/energy.md", 15.13,
       "largest wire of gr_chain12's middle stage incl. gates and diffusion (reports/energy.md lists all 8); issue 13 quoted ~21 fF"),
     F("13.end_cost", 13, "end cost per chain per period", "<=", 5, "fJ", "reports/energy.md", 11.62,
