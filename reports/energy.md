@@ -1,6 +1,6 @@
 # gilt-ramp energy
 
-Chains gr_chain{4,8,12} and cells, Magic-extracted, tt 27 C, alternating stream; written by `make energy` (gilt_ramp/energy.py) in 14 min.
+Chains gr_chain{4,8,12} and cells, Magic-extracted, tt 27 C, alternating stream; written by `make energy` (gilt_ramp/energy.py) in 21 min.
 
 ## Method
 
@@ -20,10 +20,10 @@ Columns: the first generation (issue 13's figures), the compact cells ended by t
 | figure | first generation | compact cells, clearing sink | measured | goal | met |
 |---|---|---|---|---|---|
 | chain wire C (extracted, total incl. coupling; largest wire of the middle stage) | 21 fF | 15.13 fF | 15.13 fF | <= 8 fF | NO |
-| end cost per chain per period (longest chain's devices - N x mid-chain stage) | 51 fJ | 16.4 fJ | 11.62 fJ | <= 5 fJ | NO |
-| energy per stage per bit, best ramp (T = 100 ns), mid-chain | 0.84 fJ | 0.4553 fJ | 0.4554 fJ | <= 0.3 fJ | NO |
+| end cost per chain per period (longest chain's devices - N x mid-chain stage) | 51 fJ | 16.4 fJ | 7.971 fJ | <= 5 fJ | NO |
+| energy per stage per bit, best ramp (T = 100 ns), mid-chain | 0.84 fJ | 0.4553 fJ | 0.4557 fJ | <= 0.3 fJ | NO |
 | phase-source circulating energy per flip-flop equivalent per bit | 490 fJ | 317.1 fJ | 315.7 fJ | <= 200 fJ | NO |
-| static chain / CRL per flip-flop equivalent at 2 MHz | 17 x lower | 35.35 x lower | 35.34 x lower | >= 50 x lower | NO |
+| static chain / CRL per flip-flop equivalent at 2 MHz | 17 x lower | 35.35 x lower | 35.32 x lower | >= 50 x lower | NO |
 
 Rows for gilt_ramp/figures.py (the unmet list):
 
@@ -32,9 +32,9 @@ Rows for gilt_ramp/figures.py (the unmet list):
 | figure | what | measured | goal | met |
 |---|---|---|---|---|
 | 13.chain_wire_c | chain wire C (extracted, total incl. coupling) | 15.13 fF | <= 8 fF | no |
-| 13.end_cost | end cost per chain per period | 11.62 fJ | <= 5 fJ | no |
-| 13.e_stage_bit | energy per stage per bit, best ramp, tt 27 C | 0.4554 fJ | <= 0.3 fJ | no |
-| 13.ffe_vs_static | energy per flip-flop equivalent vs static chain, same bit rate | 35.34 x lower | >= 50 x lower | no |
+| 13.end_cost | end cost per chain per period | 7.971 fJ | <= 5 fJ | no |
+| 13.e_stage_bit | energy per stage per bit, best ramp, tt 27 C | 0.4557 fJ | <= 0.3 fJ | no |
+| 13.ffe_vs_static | energy per flip-flop equivalent vs static chain, same bit rate | 35.32 x lower | >= 50 x lower | no |
 | 13.circulating | phase-source circulating energy per flip-flop equivalent per bit | 315.7 fJ | <= 200 fJ | no |
 
 
@@ -42,9 +42,9 @@ Rows for gilt_ramp/figures.py (the unmet list):
 
 | T ns | period ns | E gr_chain4 fJ | E gr_chain8 fJ | E gr_chain12 fJ | fit per stage fJ | fit ends fJ | fit residuals fJ | mid-chain stage/bit fJ (two windows) | end cost fJ | estimate fJ | mid / estimate | circulating per stage fJ | balance max fJ | integration | hold |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 30 | 150 | 15.26 | 17.80 | 20.34 | 0.634 | 12.73 | 0.00 / -0.00 / 0.00 | 0.637 (0.637 / 0.636) | 12.70 | 0.297 | 2.14 | 78.97 | 0.060 | trap | ok |
-| 100 | 500 | 13.46 | 15.27 | 17.09 | 0.454 | 11.64 | 0.00 / -0.00 / 0.00 | 0.455 (0.455 / 0.455) | 11.62 | 0.089 | 5.11 | 78.93 | 0.070 | trap | ok |
-| 200 | 1000 | 13.38 | 15.47 | 17.56 | 0.522 | 11.29 | 0.00 / -0.00 / 0.00 | 0.524 (0.524 / 0.524) | 11.27 | 0.045 | 11.75 | 79.19 | 0.073 | trap | ok |
+| 30 | 150 | 11.59 | 14.14 | 16.68 | 0.637 | 9.04 | 0.00 / -0.00 / 0.00 | 0.637 (0.637 / 0.637) | 9.04 | 0.297 | 2.14 | 78.94 | 0.026 | trap | ok |
+| 100 | 500 | 9.79 | 11.62 | 13.44 | 0.456 | 7.97 | -0.00 / 0.00 / -0.00 | 0.456 (0.456 / 0.456) | 7.97 | 0.089 | 5.11 | 78.91 | 0.038 | trap | ok |
+| 200 | 1000 | 9.75 | 11.85 | 13.94 | 0.524 | 7.65 | -0.00 / 0.00 / -0.00 | 0.524 (0.524 / 0.524) | 7.65 | 0.045 | 11.76 | 79.00 | 0.041 | trap | ok |
 
 Per box at the best ramp (T = 100 ns), gr_chain12, fJ per period (ends: the boxes outside the mid-chain stages), in chain order:
 
@@ -55,34 +55,34 @@ Per box at the best ramp (T = 100 ns), gr_chain12, fJ per period (ends: the boxe
 | F2 (outside mid) | 0.054 | 0.076 | 0.022 | 0.056 | 0.004 | 0.010 | 0.221 |
 | I2 (outside mid) | 0.020 | 0.038 | 0.023 | 0.059 | 0.023 | 0.051 | 0.213 |
 | F3 | 0.048 | 0.066 | 0.023 | 0.059 | 0.005 | 0.012 | 0.213 |
-| I3 | 0.030 | 0.045 | 0.021 | 0.054 | 0.039 | 0.067 | 0.256 |
+| I3 | 0.030 | 0.045 | 0.021 | 0.054 | 0.039 | 0.068 | 0.257 |
 | F4 | 0.055 | 0.075 | 0.021 | 0.055 | 0.003 | 0.008 | 0.218 |
 | I4 | 0.020 | 0.039 | 0.023 | 0.060 | 0.023 | 0.051 | 0.216 |
-| F5 | 0.050 | 0.068 | 0.023 | 0.061 | 0.005 | 0.012 | 0.220 |
+| F5 | 0.050 | 0.068 | 0.023 | 0.061 | 0.005 | 0.012 | 0.219 |
 | I5 | 0.030 | 0.045 | 0.021 | 0.055 | 0.042 | 0.073 | 0.266 |
 | F6 | 0.053 | 0.076 | 0.022 | 0.056 | 0.004 | 0.010 | 0.220 |
 | I6 | 0.020 | 0.037 | 0.023 | 0.059 | 0.023 | 0.051 | 0.212 |
 | F7 | 0.048 | 0.066 | 0.023 | 0.059 | 0.005 | 0.012 | 0.213 |
-| I7 | 0.030 | 0.045 | 0.021 | 0.054 | 0.039 | 0.067 | 0.256 |
+| I7 | 0.030 | 0.045 | 0.021 | 0.054 | 0.039 | 0.068 | 0.257 |
 | F8 | 0.055 | 0.075 | 0.021 | 0.055 | 0.003 | 0.008 | 0.218 |
 | I8 | 0.020 | 0.039 | 0.023 | 0.060 | 0.023 | 0.051 | 0.217 |
 | F9 | 0.050 | 0.068 | 0.023 | 0.061 | 0.005 | 0.012 | 0.219 |
 | I9 | 0.030 | 0.045 | 0.021 | 0.055 | 0.042 | 0.073 | 0.266 |
-| F10 | 0.054 | 0.076 | 0.022 | 0.056 | 0.004 | 0.010 | 0.220 |
-| I10 | 0.020 | 0.037 | 0.023 | 0.058 | 0.023 | 0.051 | 0.212 |
+| F10 | 0.053 | 0.076 | 0.022 | 0.056 | 0.004 | 0.010 | 0.220 |
+| I10 | 0.020 | 0.037 | 0.023 | 0.059 | 0.023 | 0.051 | 0.212 |
 | F11 (outside mid) | 0.048 | 0.066 | 0.023 | 0.059 | 0.005 | 0.012 | 0.213 |
-| I11 (outside mid) | 0.030 | 0.045 | 0.024 | 0.123 | 0.039 | 0.067 | 0.328 |
-| F12 (outside mid) | 0.111 | 0.209 | 0.035 | 0.135 | 0.013 | 0.013 | 0.515 |
-| I12 (outside mid) | 0.072 | 0.080 | 0.032 | 0.050 | 0.037 | 0.159 | 0.429 |
-| S (outside mid) | 0.161 | 0.289 | - | - | 5.913 | 4.741 | 11.105 |
+| I11 (outside mid) | 0.030 | 0.045 | 0.046 | 0.087 | 0.039 | 0.068 | 0.315 |
+| F12 (outside mid) | 0.188 | 0.192 | 0.059 | 0.101 | 0.015 | 0.011 | 0.566 |
+| I12 (outside mid) | 0.059 | 0.066 | 0.050 | 0.050 | 0.237 | 0.321 | 0.783 |
+| S (outside mid) | 0.140 | 0.651 | - | - | 2.949 | 3.321 | 7.061 |
 
 ## The chain end
 
-The sink box S (cells/crl_sink) ends every pipeline: the last inverse box I_N resets from its outputs. The first sink gated its outputs with its input A, which has left before the sink's rails fall, so its outputs stayed up and phase-gated clears dumped them (the z wires, ~10 fF each: 1/2 C V^2 a wire, 16.40 fJ a period in all). The latching sink keeps a copy G of A on internal nodes (captured through two phase-gated keeper-size devices while TOP is low and PRV high, cleared by the arriving other value) and gates its outputs with G, so they follow its rails back down like any box; per period one n copy and one p copy are overwritten (their C, 3.4-4.7 fF each in the extracted gr_chain4, mostly Metal2 bars and Metal1 stubs beside other nets, is what the end still dissipates; the sink's clamp_n/clamp_p columns above hold every device off the phases: captures, data clears, clamps).
+The sink box S (cells/crl_sink) ends every pipeline: the last inverse box I_N resets from its outputs. The first sink gated its outputs with its input A, which has left before the sink's rails fall, so its outputs stayed up and phase-gated clears dumped them (the z wires, ~10 fF each: 1/2 C V^2 a wire, 16.40 fJ a period in all). The latching sink keeps a copy G of A on internal nodes (captured through a transmission gate of two phase-gated keeper-size series pairs while TOP is low and PRV high) and gates its outputs with G, so they follow its rails back down like any box; per period one n copy and one p copy are overwritten (their Magic C is 2.31, 2.67 (n copies) and 2.99, 3.97 fF (p copies) in the extracted gr_chain8, mostly Metal2 bars and Metal1 stubs beside the output wires, plus the gates and diffusion on them: that is what the end still dissipates; the sink's clamp_n/clamp_p columns above hold every device off the phases: its captures and clamps).
 
-At T = 100 ns, gr_chain12, fJ a period beyond a mid-chain box (0.228 fJ; the sink counted whole): F1 -0.037, I1 0.002, F2 -0.006, I2 -0.015, F11 -0.015, I11 0.100, F12 0.287, I12 0.202, S 11.105; sum 11.62 fJ (end cost 11.62 fJ).
+At T = 100 ns, gr_chain12, fJ a period beyond a mid-chain box (0.228 fJ; the sink counted whole): F1 -0.037, I1 0.002, F2 -0.007, I2 -0.015, F11 -0.015, I11 0.087, F12 0.338, I12 0.555, S 7.061; sum 7.97 fJ (end cost 7.97 fJ).
 
-Sources of gr_chain12 at T = 100 ns per period: phases + DC 18.38 fJ, input -1.23 fJ, devices 17.09 fJ; phases send out 1012.13 fJ and take back 1022.71 fJ.
+Sources of gr_chain12 at T = 100 ns per period: phases + DC 14.70 fJ, input -1.23 fJ, devices 13.44 fJ; phases send out 1026.34 fJ and take back 1036.25 fJ.
 
 ## Wire capacitance (extracted)
 
@@ -110,5 +110,5 @@ Pass gate R averaged over the rail 4.45 kOhm (mid-rail 11.03 kOhm); the estimate
 
 | T ns | bit rate MHz | static fJ/flop/bit | CRL fJ per flip-flop equivalent per bit | static / CRL | ngspice s |
 |---|---|---|---|---|---|
-| 100 | 2 | 64.37 | 1.821 | 35.3 | 64 |
+| 100 | 2 | 64.37 | 1.823 | 35.3 | 97 |
 
