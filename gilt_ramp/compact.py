@@ -301,8 +301,6 @@ class CompactCell:
         xc2 = xc1 + 2 * half
         nO, pO = (tuple(u(v) for v in r) for r in (T.N_OUTER, T.P_OUTER))
         for side, pairs, dev in (("n", c.n, "nclamp"), ("p", c.p, "pclamp")):
-            if not pairs:                     # one side only (the pipeline end's data clears)
-                continue
             kw = {"y_bottom": nO[0]} if side == "n" else {"y_top": pO[1]}
             s1, pad1, _ = self.place(dev, xc1, **kw)
             s2, pad2, _ = self.place(dev, xc2, **kw)
