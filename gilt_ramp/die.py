@@ -35,7 +35,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import block, chain, checks, dieroute, reference
+from . import block, chain, checks, dieroute, drvlayout, reference
 from . import template as T
 from .env import SetupError, build_dir, log, pdk_root, tool
 
@@ -60,16 +60,22 @@ IO = {"in": "sg13g2_IOPadIn", "out": "sg13g2_IOPadOut4mA", "analog": "sg13g2_IOP
 # bottom->top, north right->left, west top->bottom). (name, kind)
 SIDES = {
     "S": [("IOVSS", "iovss"), ("X0_N", "in"), ("X0_BN", "in"), ("X0_P", "in"), ("X0_BP", "in"),
-          ("X8_N", "out"), ("X8_BN", "out"), ("IOVDD", "iovdd")],
+          ("X8_N", "out"), ("VDD_DRV", "analog"), ("IOVDD", "iovdd")],
     "E": [("VSS", "vss"), ("EX8_N", "out"), ("RC_Q", "out"), ("RC_D", "in"), ("RC_CLK", "in"),
           ("RC_RSTN", "in"), ("VDD_REF", "analog"), ("VDD", "vdd")],
-    "N": [("RO_OUT", "out"), ("RO_EN", "in"), ("N4_BN", "out"), ("N4_N", "out"),
+    "N": [("RO_OUT", "out"), ("RO_EN", "in"), ("DRV_CLK", "in"), ("N4_N", "out"),
           ("B0_BP", "in"), ("B0_P", "in"), ("B0_BN", "in"), ("B0_N", "in")],
     "W": [("E_PHI2B", "analog"), ("E_PHI1B", "analog"), ("E_PHI2", "analog"), ("E_PHI1", "analog"),
           ("PHI2B", "analog"), ("PHI1B", "analog"), ("PHI2", "analog"), ("PHI1", "analog")],
 }
 PHASES = list(T.PHASES)
-WIDE_NETS = set(PHASES) | {"E_" + p for p in PHASES} | {"VDD", "VSS", "VDD_REF"}
+WIDE_NETS = set(PHASES) | {"E_" + p for p in PHASES} | {"VDD", "VSS", "VDD_REF", "VDD_DRV"}
+# the stepwise driver (gilt_ramp/drvlayout.py, gr_driver) drives the shift register's phases on chip:
+# its ports -> die nets (its reset shares the register chain's reset pad), and the nets between the
+# driver's phase-track stub and the chain abutting it, which reach no pad
+DRIVER_NETS = {"CLK": "DRV_CLK", "RST_N": "RC_RSTN", "VDD_DRV": "VDD_DRV", "VSS": "VSS"}
+DRIVEN = {p: "DRV_" + p for p in PHASES}
+INTERNAL_NETS = set(DRIVEN.values())
 
 # core-side pin of each kind, in the pad's own coordinates (outer edge y = 0, core side y = 180)
 PIN_X = {"in": (39.83, 40.12), "out": (39.5, 40.5), "analog": (28.0, 49.0)}
@@ -79,9 +85,9 @@ TAP_VDD_X, TAP_VSS_X = 8.0, 72.0  # supply-ring taps (Metal3 vdd band 160-178, M
 # ----------------------------------------------------------------------------- floorplan
 G0 = EDGE + 4.0                   # first routing grid line (x and y)
 PLACE = {                          # lower-left corners, um from the core's lower-left corner
-    "chain": (60.0, 60.0),
-    "echain": (60.0, 130.0),
-    "block_slot": (40.0, 200.0, 400.0, 600.0),   # x1, y1, x2, y2 reserved for gr_block
+    "chain": (240.0, 90.0),        # the shift register, on the driver: gr_driver's stub ends here
+    "echain": (60.0, 240.0),
+    "block_slot": (40.0, 280.0, 400.0, 600.0),   # x1, y1, x2, y2 reserved for gr_block
     "ring_osc": (430.0, 480.0),
     "reg_chain": (530.0, 480.0),
 }
@@ -201,12 +207,16 @@ def block_gds() -> Path:
     return block.final_gds()[0]
 
 
+# the shift register: inputs shared, output x8 on a pad, phases from the driver (DRIVEN, no pad)
+CHAIN_NETS = {"x0_n": "X0_N", "x0_bn": "X0_BN", "x0_p": "X0_P", "x0_bp": "X0_BP", "x8_n": "X8_N",
+              "VDD": "VDD", "VSS": "VSS", **DRIVEN}
+
 # gr_block's ports (flow/block/gr_block.v) on the die: lane a shares the shift register's input pads
 # (same phase discipline: F1 on p1, the input a virtual stage 0), lane b has pads of its own, and the
 # last NAND2 stage n4 = NAND(a3, b3), which needs both lanes, is observed on two pads.
 BLOCK_NETS = {"a0_n": "X0_N", "a0_bn": "X0_BN", "a0_p": "X0_P", "a0_bp": "X0_BP",
               "b0_n": "B0_N", "b0_bn": "B0_BN", "b0_p": "B0_P", "b0_bp": "B0_BP",
-              "n4_n": "N4_N", "n4_bn": "N4_BN", **{p: p for p in T.PHASES}, "VDD": "VDD", "VSS": "VSS"}
+              "n4_n": "N4_N", **{p: p for p in T.PHASES}, "VDD": "VDD", "VSS": "VSS"}
 
 
 # ----------------------------------------------------------------------------- geometry helpers
@@ -499,6 +509,43 @@ def place_macro(dr, inst_cell, ox, oy, nets, label):
     return terms, bb, unconnected
 
 
+def place_driver(dr, inst_cell, ox, oy, info, nets):
+    """gr_driver (gilt_ramp.drvlayout) with its origin at (ox, oy). CLK / RST_N: Metal3 pins on its
+    left edge (the sequencer's), escaped like a macro's; VDD_DRV / VSS: Metal4 port pads, each over a
+    grid node (the terminal). Returns (terminals, keep-out boxes): only the part with Metal3 / Metal4
+    (sequencer, enable columns, switch row, level rises) is kept out; the router may pass under the
+    buses, the tank ladder and the stub (Metal5 and above)."""
+    dr.cell.insert(db.CellInstArray(inst_cell.cell_index(), db.Trans(u(ox), u(oy))))
+    ly = dr.ly
+    texts = {}
+    for lname in ("Metal3", "Metal4"):
+        for s in inst_cell.shapes(ly.layer(*L[lname + ".text"])).each():
+            if s.is_text():
+                texts[s.text.string] = (lname, s.text.trans.disp.x / 1000 + ox, s.text.trans.disp.y / 1000 + oy)
+    terms = []
+    x1, y1, x2, y2 = info["m34_box"]
+    box = db.DBox(ox + x1, oy + y1, ox + x2, oy + y2)
+    left = []
+    for port in ("CLK", "RST_N"):
+        if port not in texts or texts[port][0] != "Metal3":
+            raise DieError(f"gr_driver: no Metal3 label {port}")
+        if nets.get(port):
+            left.append((nets[port], texts[port][2], 0.2))
+    t, _ = escape_m3_lines(dr, left, "left", box.left + 0.1, snap_out(box.left - 2.5, -1), False)
+    terms += t
+    for port in ("VDD_DRV", "VSS"):
+        if port not in texts or texts[port][0] != "Metal4":
+            raise DieError(f"gr_driver: no Metal4 label {port}")
+        _, x, y = texts[port]
+        gx = G0 + round((x - G0) / dieroute.PITCH) * dieroute.PITCH
+        gy = G0 + round((y - G0) / dieroute.PITCH) * dieroute.PITCH
+        net = nets[port]
+        w = dieroute.WIDTH_WIDE / 2
+        dr.box("Metal4", min(x, gx) - w, min(y, gy) - w, max(x, gx) + w, max(y, gy) + w, net)
+        terms.append((net, dieroute.M4, gx, gy))
+    return terms, [box]
+
+
 # ----------------------------------------------------------------------------- build
 def read_into(ly, path):
     opt = db.LoadLayoutOptions()
@@ -513,6 +560,8 @@ def build(with_picture=True):
     # inputs
     progress("[build] gr_chain8 (gilt_ramp.chain), reference designs (ORFS, cached)")
     chain_gds, chain_name, chain_info = chain.build(8)
+    progress("[build] gr_driver (gilt_ramp.drvlayout; its sequencer through ORFS, cached)")
+    drv_gds, driver_info = drvlayout.build(cores=ncores())
     reference.build()
     bgds = block_gds()
     progress(f"[build] gr_block: {bgds}")
@@ -522,6 +571,7 @@ def build(with_picture=True):
     ly.dbu = 0.001
     read_into(ly, io_gds())
     read_into(ly, chain_gds)
+    read_into(ly, drv_gds)
     for d in reference.DESIGNS:
         read_into(ly, reference.final_gds(d))
     read_into(ly, bgds)
@@ -583,11 +633,20 @@ def build(with_picture=True):
 
     ox, oy = EDGE + PLACE["chain"][0], EDGE + PLACE["chain"][1]
     chain_cell = ly.cell(chain_name)
-    main = {"x0_n": "X0_N", "x0_bn": "X0_BN", "x0_p": "X0_P", "x0_bp": "X0_BP", "x8_n": "X8_N", "x8_bn": "X8_BN",
-            "VDD": "VDD", "VSS": "VSS", **{p: p for p in PHASES}}
-    t_, bb = place_chain(dr, chain_cell, ox, oy, main)
+    main = dict(CHAIN_NETS)
+    t_, bb = place_chain(dr, chain_cell, ox, oy, {k: v for k, v in main.items() if v not in INTERNAL_NETS})
     add(t_)
     keep = [bb]
+    # the driver: its phase-track stub ends where the chain's tracks begin (the chain's origin)
+    dcell = ly.cell(drvlayout.NAME)
+    dox, doy = ox - driver_info["stub_end"][0], oy - driver_info["stub_end"][1]
+    t_, dkeep = place_driver(dr, dcell, dox, doy, driver_info, DRIVER_NETS)
+    add(t_)
+    keep += dkeep
+    hw = T.PHASE_TRACK_WIDTH / 2
+    for ph in PHASES:                   # the stub meets the chain's track: an overlap across the seam
+        y = oy + T.PHASE_TRACK_Y[ph]
+        dr.box("Metal5", ox - 0.3, y - hw, ox + 0.3, y + hw)
     ox, oy = EDGE + PLACE["echain"][0], EDGE + PLACE["echain"][1]
     energy = {"x0_n": "X0_N", "x0_bn": "X0_BN", "x0_p": "X0_P", "x0_bp": "X0_BP", "x8_n": "EX8_N",
               "VDD": "VDD", "VSS": "VSS", **{p: "E_" + p for p in PHASES}}
@@ -597,7 +656,8 @@ def build(with_picture=True):
     ref_nets = {"ring_osc": {"en": "RO_EN", "out": "RO_OUT", "VDD": "VDD_REF", "VSS": "VSS"},
                 "reg_chain": {"clk": "RC_CLK", "rst_n": "RC_RSTN", "d": "RC_D", "q": "RC_Q", "VDD": "VDD_REF",
                               "VSS": "VSS"}}
-    instances = {"chain": ("gr_chain8", main), "echain": ("gr_chain8", energy)}
+    instances = {"chain": ("gr_chain8", main), "echain": ("gr_chain8", energy),
+                 "driver": (drvlayout.NAME, {**DRIVER_NETS, **{p: DRIVEN[p] for p in PHASES}})}
     unconnected = {}
     for d in reference.DESIGNS:
         ox, oy = EDGE + PLACE[d][0], EDGE + PLACE[d][1]
@@ -701,6 +761,8 @@ def build(with_picture=True):
             "chain": {"width_um": chain_info["width_um"], "height_um": chain_info["height_um"]},
             "currents": currents(wires, block_info.get("phase_cells")), "gds": str(path), "core_gds": str(core_path), "core_cdl": str(cdl),
             "instances": {k: v[0] for k, v in instances.items()}, "pad_terms": pad_terms,
+            "driver": {"origin_um": [round(dox - EDGE, 3), round(doy - EDGE, 3)], "size_um": driver_info["size_um"],
+                       "nets": DRIVER_NETS, "driven": DRIVEN}, "driver_gds": str(drv_gds),
             "build_s": round(time.monotonic() - t0, 1), "cores": ncores()}
     _save({"build": info})
     record_runtime("die build", info["build_s"], "gr_chain8 + cached ORFS blocks, pad ring, routing, GDS")
@@ -733,9 +795,12 @@ def core_cdl(instances) -> Path:
     bc = block_cdl()
     parts.append(bc.read_text())
     subs["gr_block"] = _subckt_pins(bc.read_text(), "gr_block")
+    dc = drvlayout.lvs_netlist().read_text()
+    parts.append(dc)
+    subs[drvlayout.NAME] = _subckt_pins(dc, drvlayout.NAME)
     out_lines = merge_subckts("\n".join(parts)).splitlines()
     nets = sorted({n for _, m in instances.values() for n in m.values() if n})
-    ports = sorted(set(nets) - set())
+    ports = sorted(set(nets) - INTERNAL_NETS)
     out_lines.append(f".SUBCKT gr_core {' '.join(ports)}")
     for inst, (cell, m) in instances.items():
         if cell not in subs or subs[cell] is None:
@@ -781,18 +846,22 @@ def currents(wires, block_phase_cells=None):
     boxes_per_phase = 4                         # gr_chain8: each phase is the top rail of 4 boxes and the bottom of 4
     c_chain = boxes_per_phase * (WIRE_C_CHAIN_F["n"] + WIRE_C_CHAIN_F["p"])
     block_phase_cells = block_phase_cells or {}
+    # a chain on a pad's phase: the energy chain's E_*; the shift register's phases come from the
+    # driver on chip (DRIVEN), so PHI1..PHI2B carry the block alone
+    chains_on = {v for k, v in CHAIN_NETS.items() if k in PHASES} | {"E_" + p for p in PHASES}
     out = {}
     for net in sorted(n for n in wires if "PHI" in n):
         c_wire = wires.get(net, 0.0) * WIRE_C_PER_UM_F
         c_blk = 0.0 if net.startswith("E_") else block_phase_cells.get(net, 0) * C_PER_CRL_CELL_F
-        c_load = c_chain + c_blk
-        res = {"c_chain_f": c_chain, "c_block_f": c_blk, "c_wire_f": c_wire, "wire_um": wires.get(net, 0.0)}
+        c_ch = c_chain if net in chains_on else 0.0
+        c_load = c_ch + c_blk
+        res = {"c_chain_f": c_ch, "c_block_f": c_blk, "c_wire_f": c_wire, "wire_um": wires.get(net, 0.0)}
         for tr in RAMPS_NS:
             i = (c_load + c_wire) * T.VDD / (tr * 1e-9)
             res[f"i_peak_ma_{tr:g}ns"] = i * 1e3
             res[f"w_min_um_{tr:g}ns"] = i * 1e3 / J_MAX_MA_PER_UM
         tr = min(RAMPS_NS) * 1e-9
-        load = {"chain": c_chain, "block": c_blk, "all": c_load + c_wire}
+        load = {"chain": c_ch, "block": c_blk, "all": c_load + c_wire}
         res["pieces"] = [(what, cap, load[kind] * T.VDD / tr * 1e3) for what, cap, kind in PIECES
                          if load[kind] > 0]
         res["pieces_ok"] = all(cap >= i for _, cap, i in res["pieces"])
@@ -914,8 +983,8 @@ def _terminals_from_layout(ly):
     build_info = _load().get("build", {})
     out = {}
     core = ly.cell("gr_core")
-    nets_of = {"chain": {"x0_n": "X0_N", "x0_bn": "X0_BN", "x0_p": "X0_P", "x0_bp": "X0_BP", "x8_n": "X8_N",
-                         "x8_bn": "X8_BN", **{p: p for p in PHASES}},
+    nets_of = {"chain": {k: v for k, v in CHAIN_NETS.items() if v not in INTERNAL_NETS and k not in ("VDD", "VSS")},
+               drvlayout.NAME: dict(DRIVER_NETS),
                "echain": {"x0_n": "X0_N", "x0_bn": "X0_BN", "x0_p": "X0_P", "x0_bp": "X0_BP", "x8_n": "EX8_N",
                           **{p: "E_" + p for p in PHASES}},
                "ring_osc": {"en": "RO_EN", "out": "RO_OUT", "VDD": "VDD_REF", "VSS": "VSS"},
@@ -935,6 +1004,8 @@ def _terminals_from_layout(ly):
             what = "gr_chain8 (" + ("shift register" if key == "chain" else "energy chain") + ")"
         elif name in nets_of:
             m, what = nets_of[name], name
+            if name == drvlayout.NAME:
+                what = "gr_driver (stepwise driver)"
         elif name == "gr_block":
             m, what = nets_of.get("block", {}), name
         else:
@@ -965,6 +1036,9 @@ def lvs():
     progress(f"[lvs] gr_chain8: {r.detail}")
     for d, r in reference.lvs().items():
         res[d] = {"ok": r["ok"], "detail": r["detail"]}
+    r = drvlayout.check_driver(Path(info.get("driver_gds") or drvlayout.build()[0]), what=("lvs",))["lvs"]
+    res[drvlayout.NAME] = {"ok": r.ok, "detail": r.detail}
+    progress(f"[lvs] {drvlayout.NAME}: {r.detail}")
     r = block.lvs()                       # the block's own LVS (kit deck, its write_cdl netlist)
     res["gr_block"] = {"ok": bool(r.get("ok")), "detail": r.get("detail", "")}
     progress(f"[lvs] gr_block: {res['gr_block']['detail']}")

@@ -6,19 +6,21 @@ WHAT = {
     "X0_N": "shift register, energy chain and block lane a: input x0 (true, n gates)",
     "X0_BN": "same: input x0 complement, n gates", "X0_P": "same: input x0 true, p gates",
     "X0_BP": "same: input x0 complement, p gates",
-    "X8_N": "shift register output x8 (true, n wire)", "X8_BN": "shift register output x8 complement (n wire)",
+    "X8_N": "shift register output x8 (true, n wire); the shift register runs on the on-chip driver",
+    "VDD_DRV": "1.2 V supply of the stepwise driver alone: its switches (level 8, n-well) and sequencer",
+    "DRV_CLK": "the driver's step clock (N = 8 steps a ramp: 80 MHz for 100 ns ramps)",
     "EX8_N": "energy chain output x8 (true, n wire)",
     "B0_N": "block lane b input b0 (true, n)", "B0_BN": "block b0 complement, n", "B0_P": "block b0 true, p",
     "B0_BP": "block b0 complement, p", "N4_N": "block output n4 = NAND(a3, b3), true n wire",
-    "N4_BN": "block output n4 complement, n wire",
     "RO_EN": "ring oscillator enable (en)", "RO_OUT": "ring oscillator / 16 (out)",
-    "RC_CLK": "register chain clock", "RC_RSTN": "register chain reset (active low)", "RC_D": "register chain d",
+    "RC_CLK": "register chain clock", "RC_RSTN": "register chain reset and the driver's sequencer reset (active low)",
+    "RC_D": "register chain d",
     "RC_Q": "register chain q", "VDD_REF": "1.2 V supply of the ring oscillator and register chain only",
     "VDD": "core 1.2 V (pad ring vdd: CRL chains' and block's wells, pad logic)", "VSS": "core ground",
     "IOVDD": "3.3 V pad ring supply", "IOVSS": "pad ring ground",
 }
 for p in D.PHASES:
-    WHAT[p] = f"phase {p}: shift register and block"
+    WHAT[p] = f"phase {p} of the block"
     WHAT["E_" + p] = f"phase {p} of the energy chain alone"
 
 
@@ -43,17 +45,28 @@ def write(res):
           f"a {b['bond_gap_um']:g} um gap between bond pad and pad cell that keeps the pad opening ({D.BOND_PASSIV_INSET:g} um "
           f"inside the bond pad's edge) 11.2 um from the pad cells' Activ (Pad.d1R; the Activ starts 6 um inside them). "
           f"Both are recommended rules; run_drc.py checks them by default and they are kept, not waived.",
-          "- 32 pads are needed: 8 phase pads (4 shared by the shift register and the block, 4 for the energy chain "
-          "alone), 4 data inputs shared by both chains and the block's lane a, 3 chain outputs, 4 block inputs "
-          "(lane b), 2 block outputs, 6 reference-structure pads, VDD_REF, and VDD, VSS, IOVDD, IOVSS. "
-          "31 would already need 8 a side.", "",
+          "- 32 pads: 8 phase pads (4 for the block, 4 for the energy chain alone), 4 data inputs shared by both "
+          "chains and the block's lane a, 2 chain outputs, 4 block inputs (lane b), 1 block output, 6 "
+          "reference-structure pads, VDD_REF, the driver's VDD_DRV and DRV_CLK, and VDD, VSS, IOVDD, IOVSS.",
+          "- *The stepwise driver (issue 16) needs its own supply (VDD_DRV, so that its current can be measured "
+          "alone) and its step clock (DRV_CLK); its reset shares RC_RSTN with the register chain. The die "
+          "already used all 32 pads, so two pads whose purpose was duplicated were given to the driver rather than "
+          "enlarging the die to 9 pads a side (1348 um, +13 % area): X8_BN and N4_BN, the complements of X8_N and "
+          "N4_N: each carries the same bit as its true wire, inverted. What is given up: on those two outputs a lost 0 "
+          "(neither wire pulsing) now reads as a 0; a lost 1 still shows, and the test streams carry both values. "
+          "The shift register (PHI1..PHI2B "
+          "before) now runs on the driver's phases; the energy chain, on its own E_PHI pads, is the ideal-source "
+          "chain beside it, and the block keeps PHI1..PHI2B.*", "",
           "## Contents", "",
           f"| structure | cell | where (um from the core's lower-left) | pads |", "|---|---|---|---|",
-          f"| CRL shift register, 8 stages | gr_chain8 (gilt_ramp.chain) | {D.PLACE['chain']} | PHI1..PHI2B, X0_*, X8_N, X8_BN, VDD, VSS |",
+          f"| CRL shift register, 8 stages, on the stepwise driver | gr_chain8 (gilt_ramp.chain) | {D.PLACE['chain']} | phases from gr_driver (abutting its stub), X0_*, X8_N, VDD, VSS |",
+          f"| stepwise power-clock driver, N = 8 (issue 16) | gr_driver (gilt_ramp.drvlayout): sequencer (ORFS), 36 x gr_drvsw1, 7 cmim tanks | "
+          f"{tuple(b['driver']['origin_um']) if b.get('driver') else '-'}, {b['driver']['size_um'] if b.get('driver') else '-'} um | "
+          f"VDD_DRV, DRV_CLK, RC_RSTN (shared), VSS |",
           f"| energy test chain, 8 stages | gr_chain8 | {D.PLACE['echain']} | E_PHI1..E_PHI2B (its own), X0_* (shared), EX8_N |",
           f"| routed CRL block | gr_block (gilt_ramp.block.final_gds()) | slot {D.PLACE['block_slot']}: "
           f"{blk['state']}{' at ' + str(blk.get('origin_um')) + ', ' + str(blk.get('size_um')) + ' um' if blk.get('origin_um') else ''} "
-          f"| PHI1..PHI2B (shared), a0 = X0_*, b0 = B0_*, N4_N, N4_BN |",
+          f"| PHI1..PHI2B, a0 = X0_*, b0 = B0_*, N4_N |",
           f"| static ring oscillator | ring_osc (gilt_ramp.reference, ORFS) | {D.PLACE['ring_osc']} | RO_EN, RO_OUT, VDD_REF, VSS |",
           f"| static register chain | reg_chain (gilt_ramp.reference, ORFS) | {D.PLACE['reg_chain']} | RC_CLK, RC_RSTN, RC_D, RC_Q, VDD_REF, VSS |",
           ""]

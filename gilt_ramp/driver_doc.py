@@ -79,6 +79,17 @@ j is on while (level == j) and (CLK high, or the level was j in the slot before)
 changes turns off at the falling edge and the next turns on at the rising edge, {S.non_overlap() * 1e9:.3f} ns
 later at the design ramp: no two switches of a line are ever on together.
 
+## Layout (gilt_ramp/drvlayout.py: gr_driver, checked by the kit's DRC and LVS in CI)
+| part | where (um, the sequencer's lower-left corner at 0, 0) |
+|---|---|
+| sequencer gr_drvseq (ORFS, flow/driver) | {S.SEQ_SIDE:g} x {S.SEQ_SIDE:g}, core {S.SEQ_CORE_MARGIN:g} inside; enable pins on its right edge (flow/driver/pins.tcl, generated), clk / rst_n on its left edge at y {S.CLK_PIN_Y:g} / {S.RST_PIN_Y:g} |
+| switch row | {S.LINES * (n + 1)} x {S.SWITCH_CELL} abutted from x {S.SEQ_SIDE + S.ROW_GAP:g}, VSS edge at y {S.ROW_Y:g}; switch s = l x {n + 1} + j: line l ({", ".join(T.PHASES)}), level j |
+| enables | en_n[s] at y {S.seq_pin_y("n", 0):g} - {S.SEQ_PIN_PITCH:g} s, en_p[s] at y {S.seq_pin_y("p", 0):g} + {S.SEQ_PIN_PITCH:g} s; each one Metal3 wire with one bend to its switch's EN_N (from below) / EN_P (from above): a staircase, no two cross |
+| lines | the row's own Metal5 phase tracks (each switch's A joins its line's track by Via3 / Metal4 / Via4), run on {S.STUB:g} um beyond the last switch: a chain abuts there |
+| levels | each switch's B rises on Metal4 to its level's Metal5 bus ({S.BUS_W:g} um, pitch {S.BUS_PITCH:g} um, the first {S.BUS_FIRST:g} um above the row's VSS edge; bottom to top {", ".join(S.BUS_ORDER)}) |
+| tanks | gr_drvtanks {S.TANK_GAP_X:g} um right of the sequencer, its Metal5 VSS bar on the VSS bus; bus TKk reaches tank k's top plate by a {S.TANK_DROP_W:g} um TopMetal1 drop |
+| supplies | VDD_DRV: its bus, the row's VDD rail (the switches' n-well) and the sequencer's VDD ring; VSS: its bus, the row's VSS rail, the sequencer's VSS ring, the tanks' bottom plates; a Metal4 port pad each |
+
 ## Figures (issue 16)
 | figure | must reach |
 |---|---|

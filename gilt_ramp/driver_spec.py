@@ -110,6 +110,45 @@ def mim_area(n=N_STEPS, side=None):
     return (n - 1) * side * side
 
 
+# --- layout of the whole driver (gilt_ramp/drvlayout.py: cell gr_driver; docs/driver.md "Layout")
+# The sequencer macro (ORFS, flow/driver) sits at the cell's origin; its 2 (N + 1) x 4 enable pins
+# are placed on its right edge (flow/driver/pins.tcl, generated from these numbers), en_n in a
+# column below the switch row's VSS edge and en_p above its VDD edge, so that each enable reaches
+# its switch by one Metal3 wire with one bend (a staircase: no two of them cross). The switch row
+# (4 x (N + 1) gr_drvsw1 abutted, switch s = l (N + 1) + j: line l in template.PHASES order, level j)
+# lies beside the macro; its Metal5 phase tracks are the four lines and run on as a stub where a
+# chain abuts. The level terminals rise on Metal4 to N + 1 Metal5 buses above the enable columns;
+# the tank buses reach the ladder (gr_drvtanks, one row above the buses) by TopMetal1.
+SEQ_SIDE = 150.0             # um, the sequencer macro (ORFS DIE_AREA, a square)
+SEQ_CORE_MARGIN = 17.5       # um, macro edge to its core (the power ring lies between)
+SEQ_TRACK = 0.48             # um, the platform's Metal3 track pitch: every pin y a multiple of it
+SEQ_PIN_PITCH = 0.96         # um, enable pins on the macro's right edge (two Metal3 tracks)
+ROW_Y = 72.0                 # um, the switch row's VSS edge above the macro's bottom (a track)
+ROW_GAP = 4.8                # um, macro edge to the first switch (the row supplies' Metal4 rise there)
+EN_N_FIRST = 0.96            # um, first en_n pin below the row's VSS edge
+EN_P_FIRST = 6.72            # um, first en_p pin above the row's VSS edge (0.84 above the VDD edge)
+CLK_PIN_Y = 74.4             # um, clk and rst_n on the macro's left edge
+RST_PIN_Y = 69.6
+STUB = 16.0                  # um, the phase tracks beyond the last switch; a chain abuts the stub's end
+BUS_FIRST = 42.0             # um, first level bus above the row's VSS edge (above the en_p column)
+BUS_PITCH = 2.0              # um, Metal5 level buses
+BUS_W = 1.0
+BUS_ORDER = ["VDD_DRV"] + [f"TK{k}" for k in range(N_STEPS - 1, 0, -1)] + ["VSS"]   # bottom to top
+TANK_GAP_X = 2.0             # um, macro edge to the tank ladder
+TANK_DROP_W = 2.0            # um, TopMetal1 from a bus to its tank's top plate (kit TM1 min width 1.64)
+
+
+def seq_pin_y(kind, s):
+    """y of enable pin en_<kind>[s] in the macro's (and the driver cell's) coordinates."""
+    if kind == "n":
+        return round(ROW_Y - EN_N_FIRST - s * SEQ_PIN_PITCH, 3)
+    return round(ROW_Y + EN_P_FIRST + s * SEQ_PIN_PITCH, 3)
+
+
+def level_net(j, n=N_STEPS):
+    return "VSS" if j == 0 else ("VDD_DRV" if j == n else f"TK{j}")
+
+
 DIE_CORE_UM2 = 640.0 * 640.0   # gilt_ramp/die.py core (8 pads x 80 um a side); the test says equal
 MIM_MAX_CORE_FRACTION = 0.25   # issue 16 figure
 
@@ -200,6 +239,16 @@ def check_consistency():
         if seq["PHI1"][s] + seq["PHI1B"][s] != N_STEPS or seq["PHI2"][s] + seq["PHI2B"][s] != N_STEPS:
             errs.append("complement not opposite")
             break
+    lines = LINES * (N_STEPS + 1)
+    ys = [seq_pin_y("n", s) for s in range(lines)] + [seq_pin_y("p", s) for s in range(lines)] + [CLK_PIN_Y, RST_PIN_Y]
+    if any(abs(y / SEQ_TRACK - round(y / SEQ_TRACK)) > 1e-6 for y in ys):
+        errs.append("a sequencer pin off the Metal3 track grid")
+    if min(ys) < SEQ_CORE_MARGIN or max(ys) > SEQ_SIDE - SEQ_CORE_MARGIN:
+        errs.append("sequencer pins beyond the macro's core span")
+    if seq_pin_y("p", lines - 1) + 1.0 > ROW_Y + BUS_FIRST:
+        errs.append("level buses overlap the en_p column")
+    if sorted(BUS_ORDER) != sorted(level_net(j) for j in range(N_STEPS + 1)):
+        errs.append("BUS_ORDER is not the levels")
     if errs:
         raise ValueError("; ".join(errs))
     return True

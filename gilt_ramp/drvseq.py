@@ -13,7 +13,8 @@ verilog`; the tests check it is current). Its behaviour, stated once in driver_s
   * `start` (and start_b, outputs for the record) is high for the first START_CYCLES periods.
 Outputs, index l * (N + 1) + j, lines in template.PHASES order.
 
-  python -m gilt_ramp.drvseq verilog [--check]   write / compare flow/driver/gr_drvseq.v
+  python -m gilt_ramp.drvseq verilog [--check]   write / compare flow/driver/gr_drvseq.v and
+                                                 flow/driver/pins.tcl (pin placement, driver_spec)
   python -m gilt_ramp.drvseq all                 ORFS, kit DRC, kit LVS, extraction, energy (build/drvseq)
 """
 import argparse
@@ -30,6 +31,8 @@ from .env import REPO, build_dir, log, pdk_root
 
 FLOW = REPO / "flow" / "driver"
 VERILOG = FLOW / "gr_drvseq.v"
+PINS = FLOW / "pins.tcl"
+CONFIG = FLOW / "config.mk"
 DESIGN = "gr_drvseq"
 NICK = "driver_gr_drvseq"
 GATE_LOAD_F = 2.3e-15      # each enable drives one switch gate: NMOS 0.85 fF or PMOS 1.43 fF (driver_spec.E_SWITCH)
@@ -82,17 +85,54 @@ def verilog(n=S.N_STEPS) -> str:
     return "\n".join(v)
 
 
+def pins_tcl(n=S.N_STEPS) -> str:
+    """ORFS IO_CONSTRAINTS: every enable pin on the macro's right edge at driver_spec.seq_pin_y (the
+    switch row's staircase wiring needs them there), clk and rst_n on the left edge; start and
+    start_b (outputs for the record, not wired in the driver) anywhere on the left edge."""
+    nout = len(T.PHASES) * (n + 1)
+    x = S.SEQ_SIDE
+    lines = ["# Pin placement of the driver's sequencer (ORFS IO_CONSTRAINTS).",
+             "# Generated from gilt_ramp/driver_spec.py by gilt_ramp/drvseq.py: do not edit."]
+    for kind in ("n", "p"):
+        for s in range(nout):
+            lines.append(f"place_pin -pin_name {{en_{kind}[{s}]}} -layer Metal3 "
+                         f"-location {{{x:g} {S.seq_pin_y(kind, s):g}}} -force_to_die_boundary")
+    lines.append(f"place_pin -pin_name clk -layer Metal3 -location {{0 {S.CLK_PIN_Y:g}}} -force_to_die_boundary")
+    lines.append(f"place_pin -pin_name rst_n -layer Metal3 -location {{0 {S.RST_PIN_Y:g}}} -force_to_die_boundary")
+    lines.append("set_io_pin_constraint -pin_names {start start_b} -region left:*")
+    return "\n".join(lines) + "\n"
+
+
+def config_errors():
+    """flow/driver/config.mk's die and core against driver_spec.SEQ_SIDE / SEQ_CORE_MARGIN."""
+    text = CONFIG.read_text()
+    a, m = S.SEQ_SIDE, S.SEQ_CORE_MARGIN
+    want = {"DIE_AREA": f"0 0 {a:g} {a:g}", "CORE_AREA": f"{m:g} {m:g} {a - m:g} {a - m:g}"}
+    errs = []
+    for k, v in want.items():
+        mm = re.search(rf"^export {k}\s*=\s*(.+)$", text, re.M)
+        if not mm or mm.group(1).split() != v.split():
+            errs.append(f"{CONFIG.name}: {k} is {mm.group(1).strip() if mm else 'missing'}, driver_spec says {v}")
+    return errs
+
+
 def write_verilog(check=False):
-    text = verilog()
+    files = {VERILOG: verilog(), PINS: pins_tcl()}
     if check:
-        if not VERILOG.exists() or VERILOG.read_text() != text:
-            print(f"{VERILOG} is out of date with gilt_ramp/driver_spec.py: run `python -m gilt_ramp.drvseq verilog`",
+        bad = [p for p, text in files.items() if not p.exists() or p.read_text() != text]
+        errs = config_errors()
+        for p in bad:
+            print(f"{p} is out of date with gilt_ramp/driver_spec.py: run `python -m gilt_ramp.drvseq verilog`",
                   file=sys.stderr)
+        for e in errs:
+            print(e, file=sys.stderr)
+        if bad or errs:
             return 1
-        print(f"{VERILOG} matches gilt_ramp/driver_spec.py")
+        print(f"{VERILOG} and {PINS} match gilt_ramp/driver_spec.py")
         return 0
-    VERILOG.write_text(text)
-    print(VERILOG)
+    for p, text in files.items():
+        p.write_text(text)
+        print(p)
     return 0
 
 

@@ -207,3 +207,94 @@ def test_driver_cli_bad_arguments_are_one_clear_error(args, msg):
     r = subprocess.run([sys.executable, "-m", "gilt_ramp.cli", "driver", *args], capture_output=True, text=True)
     assert r.returncode == 2 and msg in r.stderr and "Traceback" not in r.stderr, r.stderr
     assert len(r.stderr.strip().splitlines()) == 1, r.stderr
+
+
+# ------------------------------------------------------------------------------ the whole driver's layout
+# gr_driver (gilt_ramp/drvlayout.py): the sequencer macro (ORFS, cached by its inputs; the die's build
+# reuses it), 36 switches, the level buses, the tank ladder and the phase-track stub, checked by the
+# kit's DRC (--no_density) and LVS against cells/drv_driver/drv_driver.cdl (hand-written). The damaged
+# copies: one enable wire moved 0.6 um towards its neighbour (DRC, on a window around the damage
+# and, for comparison, the same window of the intact layout), one switch's Via4 onto its line removed
+# (LVS, the whole driver). Runtimes: reports/driver.md.
+@pytest.fixture(scope="module")
+def driver_layout():
+    import os
+    import time
+    from concurrent.futures import ThreadPoolExecutor
+    from gilt_ramp import drvlayout
+    t0 = time.monotonic()
+    path, info = drvlayout.build(cores=int(os.environ.get("GILT_RAMP_JOBS", 2)))
+    t_build = time.monotonic() - t0
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futs = {k: pool.submit(lambda k=k: drvlayout.check_driver(path, what=(k,))[k]) for k in ("drc", "lvs")}
+        res = {k: f.result() for k, f in futs.items()}
+    res.update({"path": path, "info": info, "build_s": t_build, "check_s": time.monotonic() - t0 - t_build})
+    return res
+
+
+@pytest.mark.parametrize("check", ["drc", "lvs"])
+def test_driver_layout_clean(driver_layout, check):
+    assert driver_layout[check].ok, driver_layout[check].detail
+
+
+def test_driver_layout_as_stated(driver_layout):
+    """The switch row holds 4 (N + 1) switches (driver_spec), the stub ends STUB beyond it, and the
+    sequencer's pins are where flow/driver/pins.tcl put them (build() raises otherwise)."""
+    info = driver_layout["info"]
+    assert info["row"]["switches"] == S.LINES * (S.N_STEPS + 1)
+    assert abs(info["stub_end"][0] - info["row"]["x_end"] - S.STUB) < 1e-6
+    from gilt_ramp import drvseq
+    assert drvseq.write_verilog(check=True) == 0
+
+
+def test_damaged_driver_spacing_fails_drc(driver_layout, tmp_path):
+    """en_n[4]'s horizontal Metal3 wire moved 0.60 um up, towards en_n[3]'s (0.96 um pitch: 0.16 um
+    apart after the move, the kit's M3.b asks 0.21): M3.b fires in a window around it; the same window
+    of the intact layout has no M3.b."""
+    import klayout.db as db
+    from gilt_ramp import checks, drvlayout
+    from gilt_ramp.env import build_dir
+    path = driver_layout["path"]
+    y = S.seq_pin_y("n", 4)
+    x0 = S.SEQ_SIDE + 0.5
+    ly = db.Layout()
+    ly.read(str(path))
+    top = ly.cell(drvlayout.NAME)
+    m3 = ly.layer(30, 0)
+    hit = [s for s in top.shapes(m3).each() if s.box.bottom < drvlayout.u(y) < s.box.top and s.box.left <= drvlayout.u(x0)
+           and s.box.width() > s.box.height()]
+    assert len(hit) == 1
+    top.shapes(m3).transform(hit[0], db.Trans(0, drvlayout.u(0.60)))
+    bad = build_dir("mutants", "drvlayout") / "gr_driver_m3_close.gds"
+    ly.write(str(bad))
+    win = (S.SEQ_SIDE - 2.0, y - 4.0, S.SEQ_SIDE + 12.0, y + 4.0)
+    out = {}
+    for tag, src in (("bad", bad), ("ok", path)):
+        clip, name = drvlayout.clip(src, win, build_dir("mutants", "drvlayout") / f"clip_{tag}.gds")
+        out[tag] = checks.drc(clip, build_dir("mutants", "drvlayout", f"drc_{tag}"), name, mp=1)
+    assert "M3.b" in out["bad"].counts, out["bad"].detail
+    assert "M3.b" not in out["ok"].counts, out["ok"].detail
+
+
+def test_damaged_driver_missing_via_fails_lvs(driver_layout):
+    """Switch 5 (PHI1 to TK5) loses the Via4 that joins its A terminal to the PHI1 track: kit LVS fails."""
+    import klayout.db as db
+    from gilt_ramp import drvlayout
+    from gilt_ramp.env import build_dir
+    info = driver_layout["info"]
+    path = driver_layout["path"]
+    ly = db.Layout()
+    ly.read(str(path))
+    top = ly.cell(drvlayout.NAME)
+    s = 5
+    x1 = info["row"]["x0"] + s * info["row"]["switch_width"]
+    y = info["tracks"]["PHI1"]
+    win = db.Box(drvlayout.u(x1), drvlayout.u(y - 0.3), drvlayout.u(x1 + info["row"]["switch_width"]), drvlayout.u(y + 0.3))
+    v4 = ly.layer(66, 0)
+    gone = [sh for sh in top.shapes(v4).each() if win.contains(sh.box.center())]
+    assert len(gone) == 1
+    top.shapes(v4).erase(gone[0])
+    bad = build_dir("mutants", "drvlayout") / "gr_driver_no_via4.gds"
+    ly.write(str(bad))
+    r = drvlayout.check_driver(bad, tag="_damaged", what=("lvs",))["lvs"]
+    assert not r.ok, r.detail

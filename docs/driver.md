@@ -68,6 +68,17 @@ j is on while (level == j) and (CLK high, or the level was j in the slot before)
 changes turns off at the falling edge and the next turns on at the rising edge, 3.125 ns
 later at the design ramp: no two switches of a line are ever on together.
 
+## Layout (gilt_ramp/drvlayout.py: gr_driver, checked by the kit's DRC and LVS in CI)
+| part | where (um, the sequencer's lower-left corner at 0, 0) |
+|---|---|
+| sequencer gr_drvseq (ORFS, flow/driver) | 150 x 150, core 17.5 inside; enable pins on its right edge (flow/driver/pins.tcl, generated), clk / rst_n on its left edge at y 74.4 / 69.6 |
+| switch row | 36 x gr_drvsw1 abutted from x 154.8, VSS edge at y 72; switch s = l x 9 + j: line l (PHI1, PHI2, PHI1B, PHI2B), level j |
+| enables | en_n[s] at y 71.04 - 0.96 s, en_p[s] at y 78.72 + 0.96 s; each one Metal3 wire with one bend to its switch's EN_N (from below) / EN_P (from above): a staircase, no two cross |
+| lines | the row's own Metal5 phase tracks (each switch's A joins its line's track by Via3 / Metal4 / Via4), run on 16 um beyond the last switch: a chain abuts there |
+| levels | each switch's B rises on Metal4 to its level's Metal5 bus (1 um, pitch 2 um, the first 42 um above the row's VSS edge; bottom to top VDD_DRV, TK7, TK6, TK5, TK4, TK3, TK2, TK1, VSS) |
+| tanks | gr_drvtanks 2 um right of the sequencer, its Metal5 VSS bar on the VSS bus; bus TKk reaches tank k's top plate by a 2 um TopMetal1 drop |
+| supplies | VDD_DRV: its bus, the row's VDD rail (the switches' n-well) and the sequencer's VDD ring; VSS: its bus, the row's VSS rail, the sequencer's VSS ring, the tanks' bottom plates; a Metal4 port pad each |
+
 ## Figures (issue 16)
 | figure | must reach |
 |---|---|
