@@ -21,8 +21,8 @@ gr_driver, in its own coordinates (um; y of the row: driver_spec.ROW_Y):
     en_p column; the buses TK1..TK7 reach the tank ladder gr_drvtanks (above the buses, beside the
     macro) by a TopMetal1 drop onto each tank's top plate; the ladder's Metal5 VSS bar lies on the
     VSS bus;
-  * the supplies: VDD_DRV (bus, row VDD rail, the macro's VDD ring) and VSS (bus, row VSS rail,
-    the macro's VSS ring, the ladder's bottom plates), each with a Metal4 port pad (label VDD_DRV /
+  * the supplies: VDD_DRV (bus, row VDD rail, the macro's VDD straps) and VSS (bus, row VSS rail,
+    the macro's VSS straps, the ladder's bottom plates), each with a Metal4 port pad (label VDD_DRV /
     VSS) under its bus beyond the row.
 Only the sequencer, the enable columns, the row and the Metal4 rises use Metal3 / Metal4: the buses,
 the ladder and the stub are Metal5 and above, so a die's Metal3 / Metal4 router may pass under them
@@ -49,14 +49,13 @@ SCHEMATIC = REPO / "cells" / "drv_driver" / "drv_driver.cdl"
 LAY = dict(T.LAYERS)
 LAY.update({"TopVia1": (125, 0), "TopMetal1": (126, 0), "TopMetal1.pin": (126, 2), "TopMetal1.text": (126, 25),
             "TopVia2": (133, 0), "TopMetal2": (134, 0), "TopMetal2.pin": (134, 2), "TopMetal2.text": (134, 25)})
-VIA = {"Via2": 0.19, "Via3": 0.19, "Via4": 0.19, "TopVia1": 0.42, "TopVia2": 0.9}
-VIA_SPACE = {"Via2": 0.29, "Via3": 0.29, "Via4": 0.29, "TopVia1": 0.42, "TopVia2": 1.06}
-VIA_ENC = {"Via2": 0.06, "Via3": 0.06, "Via4": 0.06, "TopVia1": 0.42, "TopVia2": 0.5}
+VIA = {"Via1": 0.19, "Via2": 0.19, "Via3": 0.19, "Via4": 0.19, "TopVia1": 0.42, "TopVia2": 0.9}
+VIA_SPACE = {"Via1": 0.29, "Via2": 0.29, "Via3": 0.29, "Via4": 0.29, "TopVia1": 0.42, "TopVia2": 1.06}
+VIA_ENC = {"Via1": 0.06, "Via2": 0.06, "Via3": 0.06, "Via4": 0.06, "TopVia1": 0.42, "TopVia2": 0.5}
 WIRE = 0.20                   # Metal3 enable wires, Metal4 level rises (kit minimum width)
 PAD_M4 = 0.72                 # Metal4 landing of an A terminal's Via3 / Via4 (0.20 x 0.72 = kit min area)
 SUPPLY_W = 0.6                # Metal4 rises of the row's rails
 PORT = 3.0                    # Metal4 port pads of the supplies
-RING_W = 5.0                  # the macro's power ring strips (flow/driver: platform pdn.tcl)
 
 
 class LayoutError(RuntimeError):
@@ -161,7 +160,7 @@ def switch_geometry(ly, cell):
 
 def macro_pins(ly, cell):
     """{pin name: (layer, DBox)} of an ORFS macro's edge pins (Metal2 / Metal3 / Metal4 texts on
-    pin boxes), and its TopMetal1 supply strips {VDD|VSS: [DBox]}."""
+    pin boxes), and its TopMetal1 / TopMetal2 supply pins {VDD|VSS: [DBox]}."""
     pins = {}
     for lname in ("Metal2", "Metal3", "Metal4"):
         boxes = [p.bbox() for p in _region(cell, ly, lname + ".pin").each()]
@@ -170,11 +169,12 @@ def macro_pins(ly, cell):
                 if b.contains(db.Point(u(pts[0].x), u(pts[0].y))):
                     pins[name] = (lname, db.DBox(b.left * ly.dbu, b.bottom * ly.dbu, b.right * ly.dbu, b.top * ly.dbu))
     supplies = {}
-    li = ly.find_layer(*LAY["TopMetal1.pin"])
-    boxes = [] if li is None else [s.dbbox() for s in cell.shapes(li).each()]
-    for name, pts in _labels(cell, ly, "TopMetal1").items():
-        if name in ("VDD", "VSS"):
-            supplies[name] = [b for b in boxes if any(b.contains(p) for p in pts)]
+    for lname in ("TopMetal1", "TopMetal2"):
+        li = ly.find_layer(*LAY[lname + ".pin"])
+        boxes = [] if li is None else [s.dbbox() for s in cell.shapes(li).each()]
+        for name, pts in _labels(cell, ly, lname).items():
+            if name in ("VDD", "VSS"):
+                supplies.setdefault(name, []).extend(b for b in boxes if any(b.contains(p) for p in pts))
     return pins, supplies
 
 
@@ -292,7 +292,7 @@ def build(path: Path = None, seq_gds: Path = None, cores=2):
             B(m, xr - 0.35, yr - 0.35, xr + 0.35, yr + 0.35)
         for v in ("Via1", "Via2", "Via3"):
             _vias(top, ly, v, xr, yr, 0.7, 0.7)
-        B("Metal4", xr - SUPPLY_W / 2, yr - 0.35, xr + SUPPLY_W / 2, bus_y[net] + SUPPLY_W / 2)
+        B("Metal4", xr - SUPPLY_W / 2, yr - 0.35, xr + SUPPLY_W / 2, bus_y[net] + S.BUS_W / 2)
         _vias(top, ly, "Via4", xr, bus_y[net], SUPPLY_W, S.BUS_W)
 
     # ---- phase tracks: the row's own, run on as the stub; the driver's ports PHI* at its end
@@ -327,36 +327,24 @@ def build(path: Path = None, seq_gds: Path = None, cores=2):
         B("TopMetal1", xd - dw, yb - 0.63, xd + dw, plate_bottom[name] + 2.0)
         _vias(top, ly, "TopVia1", xd, yb, S.TANK_DROP_W, S.BUS_W)
 
-    # ---- supplies of the macro: the right-hand strip of each of its rings (TopMetal1, labelled VDD /
-    # VSS; one ring lies inside the other) reaches a TopMetal1 riser beside the macro by a TopMetal2
-    # hop (over the outer strip, at a height free of the macro's own TopMetal2), the riser reaches its
-    # bus by TopVia1
+    # ---- supplies of the macro: its TopMetal2 straps labelled VDD / VSS run to its right edge
+    # (flow/driver/pdn.tcl); each goes on to a TopMetal1 riser beside the macro (TopVia2), the
+    # riser reaches its bus (TopVia1)
     x_port = X_END + 4.0
     ports = {}
-    tm2 = _region(seq, ly, "TopMetal2")
-    risers = {"VSS": S.SEQ_SIDE + 1.6, "VDD_DRV": S.SEQ_SIDE + 5.4}
-    used_y = []
+    tm1_right = _region(seq, ly, "TopMetal1").bbox().right * ly.dbu
+    x_r = max(S.SEQ_SIDE, tm1_right) + 1.64 + 1.0 + 0.01
+    risers = {"VSS": x_r, "VDD_DRV": x_r + 2.0 + 1.64 + 0.01}    # 2 um wide, TM1.b apart
     for net, ring in (("VSS", "VSS"), ("VDD_DRV", "VDD")):
-        strips = [b for b in rings.get(ring, []) if b.height() > b.width()]
-        if not strips:
-            raise LayoutError(f"{drvseq.DESIGN}: no vertical TopMetal1 strip labelled {ring}")
-        b = max(strips, key=lambda b: b.right)            # the right-hand strip of that ring
+        straps = [b for b in rings.get(ring, []) if b.width() > b.height() and abs(b.right - S.SEQ_SIDE) < 1e-3]
+        if not straps:
+            raise LayoutError(f"{drvseq.DESIGN}: no TopMetal2 strap labelled {ring} at its right edge")
         yb = bus_y[net]
-        xr = risers[net]
-        hop = None
-        for k in range(200):                              # from the row upwards: a free 2 um band
-            yh = Y + 10.0 + 0.5 * k
-            band = db.Region(db.Box(u(b.left), u(yh - 1.0 - 1.7), u(S.SEQ_SIDE), u(yh + 1.0 + 1.7)))
-            if (band & tm2).is_empty() and all(abs(yh - o) >= 2.0 + 1.7 for o in used_y) and yh + 1.0 < b.top:
-                hop = yh
-                break
-        if hop is None:
-            raise LayoutError(f"{drvseq.DESIGN}: no height free of TopMetal2 for the {ring} hop")
-        used_y.append(hop)
-        B("TopMetal2", b.left + 0.3, hop - 1.0, xr + 1.0, hop + 1.0)
-        _vias(top, ly, "TopVia2", (b.left + b.right) / 2, hop, b.width() - 0.6, 2.0)
-        B("TopMetal1", xr - 1.0, min(hop, yb) - 1.0, xr + 1.0, max(hop, yb) + 1.0)
-        _vias(top, ly, "TopVia2", xr, hop, 2.0, 2.0)
+        b = min(straps, key=lambda b: abs(b.center().y - yb))     # the strap nearest its bus
+        xr, yh = risers[net], b.center().y
+        B("TopMetal2", b.right - 1.0, b.bottom, xr + 1.0, b.top)
+        B("TopMetal1", xr - 1.0, min(yh, yb) - 1.1, xr + 1.0, max(yh, yb) + 1.1)
+        _vias(top, ly, "TopVia2", xr, yh, 2.0, b.height())
         _vias(top, ly, "TopVia1", xr, yb, 2.0, S.BUS_W)
         ports[net] = (x_port, yb)
     # ---- buses (Metal5), each from left of the rail rises to its last tap

@@ -10,11 +10,13 @@ export SDC_FILE        = $(DRV_DIR)gr_drvseq.sdc
 
 # die and core: driver_spec.SEQ_SIDE and SEQ_CORE_MARGIN (the tests compare them). The enable pins
 # sit where the driver's switch row needs them (pins.tcl, generated from driver_spec); the
-# platform's power grid (TopMetal1/2 straps) needs a core >= ~54 um
+# TopMetal1/2 straps (pdn.tcl) need a core >= ~54 um
 export DIE_AREA  = 0 0 150 150
 export CORE_AREA = 17.5 17.5 132.5 132.5
 export PLACE_DENSITY = 0.50
 export IO_CONSTRAINTS = $(DRV_DIR)pins.tcl
+# no core ring (pdn.tcl): supplies on TopMetal2 straps that reach the macro's edges
+export PDN_TCL = $(DRV_DIR)pdn.tcl
 # the design meets its 12.5 ns clock with room to spare: no repair_design / repair_timing after
 # global routing (it spent ~150 s walking the 283 nets that carry clk, changing nothing)
 export SKIP_INCREMENTAL_REPAIR = 1

@@ -12,9 +12,10 @@ kit's sg13g2_io cells. Inside:
 
 | structure | what it is | its pads |
 |---|---|---|
-| shift register | gr_chain8: 8-stage CRL pipeline (16 dual-rail buffer boxes, 320 transistors) | PHI1, PHI2, PHI1B, PHI2B; X0_N, X0_BN, X0_P, X0_BP in; X8_N, X8_BN out |
-| energy chain | a second gr_chain8 whose four phases have pads of their own, for its phase current alone | E_PHI1, E_PHI2, E_PHI1B, E_PHI2B; X0_* in (shared); EX8_N out |
-| CRL block | gr_block (issue 6): lane a = 4 buffer stages, lane b = 4 inverter stages, NAND2 stages n1..n4 | PHI1..PHI2B (shared with the shift register); lane a input a0 = X0_* (shared); lane b input b0 = B0_N, B0_BN, B0_P, B0_BP; out N4_N, N4_BN |
+| stepwise driver | gr_driver (issue 16, docs/driver.md): a sequencer (counter + decode, sg13g2 cells) switching each of four phase lines in 8 steps through 36 transmission gates onto a ladder of 7 MIM tanks (4.9 pF each) | VDD_DRV (its own supply), DRV_CLK in, RC_RSTN (reset, shared with the register chain) |
+| shift register | gr_chain8: 8-stage CRL pipeline (16 dual-rail buffer boxes, 320 transistors), its four phases from the stepwise driver on chip | X0_N, X0_BN, X0_P, X0_BP in; X8_N out |
+| energy chain | a second gr_chain8 whose four phases have pads of their own: the chain on ideal sources beside the driven one, and its phase current alone | E_PHI1, E_PHI2, E_PHI1B, E_PHI2B; X0_* in (shared); EX8_N out |
+| CRL block | gr_block (issue 6): lane a = 4 buffer stages, lane b = 4 inverter stages, NAND2 stages n1..n4 | PHI1..PHI2B; lane a input a0 = X0_* (shared); lane b input b0 = B0_N, B0_BN, B0_P, B0_BP; out N4_N |
 | ring oscillator | 13 stages of sg13g2 cells, divided by 16 | RO_EN in, RO_OUT out, VDD_REF |
 | register chain | 8 x sg13g2_dfrbpq_1 | RC_CLK, RC_RSTN, RC_D in, RC_Q out, VDD_REF |
 
@@ -34,19 +35,19 @@ y = 354 + 80 k; north pad k at x = 914 - 80 k, y = 1173; west pad k at x = 95, y
 | S | 3 | X0_P | sg13g2_IOPadIn | 3.3 V logic in | data in, true, p wire (active low) |
 | S | 4 | X0_BP | sg13g2_IOPadIn | 3.3 V logic in | data in, complement, p wire (active low) |
 | S | 5 | X8_N | sg13g2_IOPadOut4mA | 3.3 V logic out | shift register out, true |
-| S | 6 | X8_BN | sg13g2_IOPadOut4mA | 3.3 V logic out | shift register out, complement |
+| S | 6 | VDD_DRV | sg13g2_IOPadAnalog (pad) | 1.2 V | supply of the stepwise driver alone (switches, n-well, sequencer) |
 | S | 7 | IOVDD | sg13g2_IOPadIOVdd | 3.3 V | pad ring supply |
 | E | 0 | VSS | sg13g2_IOPadVss | 0 V | core ground |
 | E | 1 | EX8_N | sg13g2_IOPadOut4mA | 3.3 V logic out | energy chain out, true |
 | E | 2 | RC_Q | sg13g2_IOPadOut4mA | 3.3 V logic out | register chain q |
 | E | 3 | RC_D | sg13g2_IOPadIn | 3.3 V logic in | register chain d |
 | E | 4 | RC_CLK | sg13g2_IOPadIn | 3.3 V logic in | register chain clock |
-| E | 5 | RC_RSTN | sg13g2_IOPadIn | 3.3 V logic in | register chain reset, active low |
+| E | 5 | RC_RSTN | sg13g2_IOPadIn | 3.3 V logic in | reset, active low: register chain and the driver's sequencer |
 | E | 6 | VDD_REF | sg13g2_IOPadAnalog (pad) | 1.2 V | supply of ring oscillator and register chain only |
 | E | 7 | VDD | sg13g2_IOPadVdd | 1.2 V | core supply (pad ring vdd) |
 | N | 0 | RO_OUT | sg13g2_IOPadOut4mA | 3.3 V logic out | ring oscillator / 16 |
 | N | 1 | RO_EN | sg13g2_IOPadIn | 3.3 V logic in | ring oscillator enable |
-| N | 2 | N4_BN | sg13g2_IOPadOut4mA | 3.3 V logic out | block n4 complement |
+| N | 2 | DRV_CLK | sg13g2_IOPadIn | 3.3 V logic in | the driver's step clock (8 steps a ramp) |
 | N | 3 | N4_N | sg13g2_IOPadOut4mA | 3.3 V logic out | block n4 true |
 | N | 4 | B0_BP | sg13g2_IOPadIn | 3.3 V logic in | block b0 complement, p wire (active low) |
 | N | 5 | B0_P | sg13g2_IOPadIn | 3.3 V logic in | block b0 true, p wire (active low) |
@@ -56,12 +57,18 @@ y = 354 + 80 k; north pad k at x = 914 - 80 k, y = 1173; west pad k at x = 95, y
 | W | 1 | E_PHI1B | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | energy chain phase /PHI1 |
 | W | 2 | E_PHI2 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | energy chain phase PHI2 |
 | W | 3 | E_PHI1 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | energy chain phase PHI1 |
-| W | 4 | PHI2B | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | phase /PHI2: shift register and block |
+| W | 4 | PHI2B | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | phase /PHI2 of the block |
 | W | 5 | PHI1B | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | phase /PHI1 |
 | W | 6 | PHI2 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | phase PHI2 |
 | W | 7 | PHI1 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | phase PHI1 |
 
-The phase and VDD_REF pads use the analog pad's low-impedance `pad` terminal: the bond pad is
+Two pads changed use when the driver came (issue 16): S6 was X8_BN and N2 was N4_BN, the
+complements of X8_N and N4_N. Each carried its true wire's bit inverted; without them a lost 0
+(neither wire pulsing) reads as a 0 on those two outputs, while a lost 1 still shows. Enlarging the
+die to 9 pads a side instead would cost 13 % more area (1348 um a side). The driver's reset shares
+RC_RSTN: pulsing it also restarts the driver's start-up, which changes nothing on VDD_REF.
+
+The phase, VDD_REF and VDD_DRV pads use the analog pad's low-impedance `pad` terminal: the bond pad is
 one metal net with the on-die wire (clamped by the pad's diodes to IOVSS/IOVDD, so keep them
 between 0 and IOVDD). The digital pads are the kit's: inputs take 3.3 V logic (IOVDD) and give
 1.2 V inside; outputs give 3.3 V logic from 1.2 V inside.
@@ -72,10 +79,11 @@ between 0 and IOVDD). The digital pads are the kit's: inputs take 3.3 V logic (I
 |---|---|---|---|
 | IOVDD / IOVSS | 3.3 V | the pad ring (input buffers, output drivers, clamps) | set by the pads' loads; the 4 mA outputs toggle only when data moves |
 | VDD / VSS | 1.2 V | the pads' core-side logic; the CRL chains' and block's wells and clamp bodies (no DC path) | CRL part: leakage only (nA); the rest is the pads' |
+| VDD_DRV | 1.2 V (keep within 0.1 V of VDD: the driven chain's wells are on VDD) | the stepwise driver: the switches to level 8, their n-well, and the sequencer | see "The stepwise driver" below |
 | VDD_REF | 1.2 V (keep within 0.1 V of VDD) | ring oscillator and register chain | ring on: ~0.29 mA (349 uW at tt/27 C; 340..356 uW over -40..125 C); ring off (RO_EN = 0): 3.5 nW (114 nW at 125 C); register chain at 100 MHz: 25 uW (constant data) .. 51 uW (alternating) |
 
-Power-up: IOVSS/VSS at 0, then IOVDD, then VDD and VDD_REF, then the phases. Hold RO_EN and
-RC_RSTN low until the supplies are up.
+Power-up: IOVSS/VSS at 0, then IOVDD, then VDD, VDD_REF and VDD_DRV, then the phases and DRV_CLK.
+Hold RO_EN and RC_RSTN low until the supplies are up.
 
 ## The four phases
 
@@ -99,7 +107,8 @@ With PHI1 starting its rise at t = 0 (one period, as the simulation benches do i
 
 Another ramp time T scales everything: P = 5 T, offsets P/4. Drive PHI1..PHI2B and E_PHI1..E_PHI2B
 with the same waveforms (they may come from one 4-channel generator through separate current
-meters; the E_ phases serve the energy chain alone).
+meters; the E_ phases serve the energy chain alone, PHI1..PHI2B the block). The shift register's
+phases come from the driver on chip (next section), with the same shape in 8 steps.
 
 ## Data in: the dual-rail input x0
 
@@ -116,8 +125,9 @@ The pads give sharp edges inside (the kit's input buffer) where the simulation u
 costs energy in the pads (VDD), not in the phases; the timing above keeps every edge away from
 the ramps of PHI1, on which the first stage samples the input.
 
-The same four pads drive the energy chain and the block's lane a (a0), so all three take the same
-bit stream. The block's lane b (B0_N, B0_BN, B0_P, B0_BP) is driven the same way with its own bits.
+The same four pads drive the shift register, the energy chain and the block's lane a (a0), so all
+three take the same bit stream; run the driven shift register and the pad-driven structures one at a
+time when their periods differ, or at the driver's period (below) for all. The block's lane b (B0_N, B0_BN, B0_P, B0_BP) is driven the same way with its own bits.
 
 ## Expected outputs
 
@@ -127,13 +137,13 @@ starts rising until about T/2 after it starts falling (add the pad's delay, a fe
 
 | output | is high for | window for bit k (PHI1 rising at kP) |
 |---|---|---|
-| X8_N / X8_BN | bit k of X0 = 1 / = 0 | the last box F8 (rail PHI2B) holds bit k 1.75 P after the first stage took it: pulse from ~kP + 92.5 ns to ~kP + 117.5 ns (period 50 ns) |
-| EX8_N | bit k of X0 = 1 | same as X8_N |
-| N4_N / N4_BN | NAND(a, NOT b) = 1 / = 0, with a = bit k of X0 and b = bit k of B0 (a3 = a0, b3 = NOT b0 after three inverters) | n4 sits on the rail of the block's F4 (PHI2B): from ~kP + 42.5 ns to ~kP + 67.5 ns (0.75 P after the first stage; from flow/block/gr_block.v, not simulated here) |
+| EX8_N | bit k of X0 = 1 | the last box F8 (rail PHI2B) holds bit k 1.75 P after the first stage took it: pulse from ~kP + 92.5 ns to ~kP + 117.5 ns (period 50 ns) |
+| X8_N | bit k of X0 = 1 | the same on the driver's phases: from ~kP + 1.85 P to ~kP + 2.35 P (P = 500 ns at DRV_CLK = 80 MHz: ~kP + 925 ns .. kP + 1175 ns), PHI1 rising at kP as in the next section |
+| N4_N | NAND(a, NOT b) = 1, with a = bit k of X0 and b = bit k of B0 (a3 = a0, b3 = NOT b0 after three inverters) | n4 sits on the rail of the block's F4 (PHI2B): from ~kP + 42.5 ns to ~kP + 67.5 ns (0.75 P after the first stage; from flow/block/gr_block.v, not simulated here) |
 | RO_OUT | RO_EN high | a square wave of the ring frequency / 16: 85.9 MHz at tt/27 C (ring 1.374 GHz), 83.3..87.5 MHz over -40..125 C, 66.9..71.1 MHz at ss |
 | RC_Q | RC_RSTN high | RC_D delayed by 8 clock edges (rising RC_CLK); simulated up to 100 MHz |
 
-At every bit one of X8_N / X8_BN pulses; neither pulsing means the chain lost the bit. All
+A 1 that does not come out (X8_N, EX8_N or N4_N quiet where a pulse is due) means a lost bit. All
 outputs sit low between bits. The pipeline needs 2 periods before the first bit arrives.
 
 ## Currents of the phases, and the energy measurement
@@ -153,3 +163,41 @@ chain ends), i.e. ~1.6 uW at 20 MHz; 64 fJ at T = 100 ns, 71 fJ at 1 us, rising 
 and the chain idle-rested (no bits: X0_* at rest), and once streaming; also sweep T (1 ns .. 10 us,
 as in reports/energy.md). The static register chain as reference costs 31..64 fJ per flip-flop per
 bit on VDD_REF (reports/reference.md; 4 CRL stages hold a bit as long as one flip-flop).
+
+## The stepwise driver and the shift register on it
+
+The driver (docs/driver.md; layout gr_driver, kit DRC and LVS in CI) makes the shift register's
+four phases on chip: each line steps through 8 levels, VSS, the tanks T1..T7 (nominally k x 0.15 V)
+and VDD_DRV, one level per step-clock cycle (a *slot*); a ramp is 8 slots, a period 40 slots.
+
+What to apply:
+
+- VDD_DRV = 1.2 V through its own current meter (it feeds nothing else), with VDD up;
+- DRV_CLK: a square wave at 8 steps a ramp, high 75 % of each cycle (the switches may be on only
+  while it is high: the low 25 % is the non-overlap time). The design point is 80 MHz: ramp
+  T = 100 ns, period P = 40 cycles = 500 ns (2 MHz bit rate). Any slower clock scales T and P;
+- RC_RSTN low for at least one DRV_CLK cycle, then high. The counter starts at the first falling
+  edge of DRV_CLK after the release: that edge begins slot 0 of period 0, where PHI1 starts its ramp
+  up (PHI1 rises in slots 0..7, PHI2 in 10..17, PHI1 falls in 20..27, PHI2 in 30..37; PHI1B and PHI2B
+  mirror them, the table in docs/driver.md);
+- the first 8 periods after the release are the start-up mode: each line pumps its own tanks from
+  VDD_DRV and VSS (not the normal sequence; the shift register's data is meaningless then). The
+  tanks settle to within a quarter step of k x 0.15 V within 10 periods (simulated,
+  reports/driver.md): start streaming data from period 20 on (10 us at 80 MHz);
+- data on X0_* as in "Data in", with P = 500 ns and T = 100 ns and kP the start of PHI1's ramp in
+  period k: for bit k hold the active wires from kP - 75 ns to kP + 175 ns.
+
+What to expect:
+
+- X8_N pulses for every 1, 1.75 periods after the first stage took the bit (the table above);
+- the current from VDD_DRV, averaged over whole periods with data streaming, is the driver's whole
+  draw: the charge the lines take from level 8 less what the tanks give back, plus the switch
+  gates and the sequencer. Simulated (tt, 27 C, the extracted chain on the extracted switches,
+  alternating bits; reports/driver.md): 174 fJ a period into the lines and 378 fJ a period into
+  the switch gates, i.e. 0.92 uA at 2 MHz (1.1 uW) before the sequencer's own draw (see reports/driver.md for
+  the sequencer's energy, and for the same at ss/125 C). Measure once with data streaming and once
+  with X0_* at rest (the lines' part hardly changes: it is the phases' charge, not the data's), and
+  once with DRV_CLK stopped high after reset (the leakage);
+- compare with the energy chain beside it: the same chain on ideal sources (E_PHI pads) at the same
+  P and T, whose phase sources' net energy is the chain's own loss (12.9 fJ a period at T = 100 ns,
+  reports/driver.md).
