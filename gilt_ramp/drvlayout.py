@@ -425,7 +425,7 @@ def lvs_netlist(schematic: Path = None) -> Path:
     seq = sequencer_cdl().read_text()
     parts = [seq, pin_wrapper(seq), Path(drv_switch.__file__).with_suffix(".cdl").read_text(),
              TANKS_CDL.read_text(), Path(schematic or SCHEMATIC).read_text()]
-    out = build_dir("drvlayout", "lvs") / f"{NAME}.cdl"
+    out = build_dir("drvlayout", "netlist") / f"{NAME}.cdl"
     out.write_text("\n".join(parts) + "\n")
     return out
 
