@@ -37,10 +37,39 @@ switches (the switches are far from their limit at 100 ns: R C = 1.3 ns against 
 N = 4 (estimate 140 vs 150 fJ a line) or with single-device switches (NMOS for the lower levels, PMOS for
 the upper: about half the gate charge).
 
+## Layout of the whole driver: gr_driver (gilt_ramp/drvlayout.py)
+Generated with klayout.db from driver_spec's layout numbers (docs/driver.md "Layout"); build/pictures/gr_driver.png.
+
+| part | what | measured |
+|---|---|---|
+| gr_driver | the whole driver, one cell | 577.4 x 191.7 um (bounding box); kit DRC (run_drc.py --no_density) **clean**; kit LVS against cells/drv_driver/drv_driver.cdl (hand-written: 36 switches, ladder, sequencer) + the sequencer's ORFS netlist: **match** |
+| sequencer gr_drvseq | ORFS (flow/driver), 150 x 150 um, 4329 um2 of cells; its 72 enable pins placed on its right edge for the row (flow/driver/pins.tcl, generated from driver_spec); no core ring (flow/driver/pdn.tcl): with the ring, detailed routing spent over 30 min on the pins between the ring's via stacks and had not finished; VDD / VSS on TopMetal2 straps that reach its edge | ORFS 814 s wall on 3 cores of a loaded machine (detailed routing 637 s, 4 iterations to 0 violations) |
+| switch row | 36 x gr_drvsw1 abutted (51.84 x 5.88 um), switch s = line x 9 + level; the cell's A / B straps, EN pins and tracks read from its GDS (never hard-coded), its own Metal4 checked against the driver's (none today) | in DRC / LVS above |
+| enables | each one Metal3 wire with one bend from its pin to its switch (a staircase: no crossing, no via) | |
+| lines | each switch's A onto its line's Metal5 track (Via3 / Metal4 / Via4); the row's tracks run 16 um on as a stub, where a chain abuts (on the die: the shift register) | |
+| levels | each switch's B rises on Metal4 to one of 9 Metal5 buses; TopMetal1 drops to the 7 tanks; VDD_DRV / VSS: the buses, the row's rails, the sequencer's straps (TopMetal2 -> TopMetal1 risers) | |
+
+Damaged copies (tests/test_driver.py): an enable wire moved 0.6 um towards its neighbour: the kit's
+M3.b fires in a 14 x 8 um window around it (the same window of the intact layout has no M3.b); the
+Via4 joining switch 5's A to the PHI1 track removed: the kit's LVS does not match.
+
+## The driver on the die (gilt_ramp/die.py)
+The shift register (gr_chain8) abuts the driver's stub and runs on its phases; the energy chain on
+its own E_PHI pads is the ideal-source chain beside it; the block keeps PHI1..PHI2B. The driver's own
+supply VDD_DRV (S6, sg13g2_IOPadAnalog) and step clock DRV_CLK (N2) took the pads of X8_BN and N4_BN
+(complements of X8_N and N4_N); its reset shares RC_RSTN (reports/die.md, docs/bringup.md give the
+reasons and the procedure). Measured: die build 38 s (routing 29 s) with the ORFS results cached;
+kit LVS of gr_driver and of gr_core (all blocks and the die's wiring): match; pad connectivity: 50
+nets, 0 failures (tests/test_die.py: 8 passed in 76 s on 2 cores).
+
 ## CI cost (tests/test_driver.py)
 The driven-chain fixture (tt 27, ss 125, T2 missing, swapped enables, ideal twin, settling bench) took
 756 s wall on 3 workers with the machine at load ~35 (chgtol=1e-16 on every driver run, needed to get
-through, doubles the run time); the layout checks of the tank ladder ~60 s, the rest < 10 s.
+through, doubles the run time); the layout checks of the tank ladder 45 s (2 cores), the rest < 10 s.
+The whole driver's layout (this landing, 2 cores of a loaded machine, ORFS result cached): build
+and kit DRC + LVS side by side 158 s (DRC 147 s, LVS 22 s), the damaged copies 35 s (two window
+DRCs) + 19 s (LVS). The sequencer's ORFS run (814 s on 3 cores here) is paid once per clean clone,
+by whichever of tests/test_die.py and tests/test_driver.py runs first (cached by its inputs).
 
 ## Not yet run
 `make driver` (energy tables at -40/27/125 C with the one-step driver and leakage, energy vs N and ramp,
