@@ -34,7 +34,7 @@ CLASSES = [  # (check class, predicate on the test's node id)
     ("fresh run folders", lambda n: "test_fresh" in n),
     ("unmet-figures list (generated, agrees with reports)", lambda n: "test_figures" in n and "damaged" not in n),
     ("retractile cells and adder (issue 17)", lambda n: "test_adder" in n and "damaged" not in n),
-    ("stepwise driver (issue 16: layout DRC/LVS, sequencer, driven chain)", lambda n: "test_driver" in n and "damaged" not in n),
+    ("stepwise driver (issue 16: layout DRC/LVS, sequencer, driven chain)", lambda n: "test_driver.py" in n and "damaged" not in n),
 ]
 MUTATION = lambda n: any(k in n for k in ("test_damaged", "damaged", "moved_lef_pin", "halved_liberty", "removed_lef_cut",
                                          "wrong_antenna", "missing_output_function", "rejects_a_damaged",

@@ -128,3 +128,17 @@ def test_phase_wires_carry_the_peak_current(built):
     assert set(cur) == set(die.PHASES) | {"E_" + p for p in die.PHASES}
     for net, c in cur.items():
         assert c["pieces_ok"], (net, [(w, cap, i) for w, cap, i in c["pieces"] if i > cap])
+
+
+def test_driver_on_the_die(built, layout):
+    """The stepwise driver (issue 16) is on the die with its own supply pad (analog, so its current is
+    measured alone) and its clock pad; the shift register's phases are the driver's (no pad), the energy
+    chain keeps its own phase pads. That the chain is joined to the driver's stub, and the driver to
+    its pads, is checked by the core LVS and the pad check above."""
+    pads = {p["name"]: p["cell"] for p in built["pads"]}
+    assert pads["VDD_DRV"] == "sg13g2_IOPadAnalog" and pads["DRV_CLK"] == "sg13g2_IOPadIn"
+    names = [i.cell.name for i in layout.cell("gr_core").each_inst()]
+    assert names.count("gr_driver") == 1 and names.count("gr_chain8") == 2
+    assert built["instances"]["driver"] == "gr_driver"
+    assert not set(die.DRIVEN.values()) & set(pads)
+    assert die.DRIVER_NETS["VDD_DRV"] in pads and die.DRIVER_NETS["CLK"] in pads and die.DRIVER_NETS["RST_N"] in pads
