@@ -88,7 +88,7 @@ later at the design ramp: no two switches of a line are ever on together.
 | lines | the row's own Metal5 phase tracks (each switch's A joins its line's track by Via3 / Metal4 / Via4), run on {S.STUB:g} um beyond the last switch: a chain abuts there |
 | levels | each switch's B rises on Metal4 to its level's Metal5 bus ({S.BUS_W:g} um, pitch {S.BUS_PITCH:g} um, the first {S.BUS_FIRST:g} um above the row's VSS edge; bottom to top {", ".join(S.BUS_ORDER)}) |
 | tanks | gr_drvtanks {S.TANK_GAP_X:g} um right of the sequencer, its Metal5 VSS bar on the VSS bus; bus TKk reaches tank k's top plate by a {S.TANK_DROP_W:g} um TopMetal1 drop |
-| supplies | VDD_DRV: its bus, the row's VDD rail (the switches' n-well) and the sequencer's VDD ring; VSS: its bus, the row's VSS rail, the sequencer's VSS ring, the tanks' bottom plates; a Metal4 port pad each |
+| supplies | VDD_DRV: its bus, the row's VDD rail (the switches' n-well) and the sequencer's VDD straps (TopMetal2, no core ring); VSS: its bus, the row's VSS rail, the sequencer's VSS straps, the tanks' bottom plates; a Metal4 port pad each |
 
 ## Figures (issue 16)
 | figure | must reach |
