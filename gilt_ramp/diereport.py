@@ -131,6 +131,13 @@ def write(res):
     if ant:
         L += [f"Kit antenna deck (run_drc.py --antenna_only, rules Ant.a .. Ant.i) on the whole die: "
               f"**{'clean, 0 markers' if ant['ok'] else ant['detail']}**.", ""]
+        if not ant["ok"] and set(ant.get("counts", {})) == {"Ant.e_TopMetal2"}:
+            L += ["*Where (2026-12-16 landing of the driver): every marker is a gate of a sink box's clear devices "
+                  "(0.30 um, gated by a phase) at the end of the energy chain and in gr_block: their phase nets reach "
+                  "the phase pads' TopMetal2 (bond pad and bridge) with no diode the deck counts. The shift register's "
+                  "own sink, whose phases now come from the driver on chip, has none. Not a change of this landing's "
+                  "structures (the sink box and its phase-gated clears came after the last clean whole-die antenna run, "
+                  "11:52, reports/antenna.md); open: a diode on each phase net, or the pad's own diodes recognised.*", ""]
     L += ["## LVS and pad connections", ""]
     if lvs:
         L += ["| what | how | result |", "|---|---|---|"]
@@ -138,6 +145,8 @@ def write(res):
                "ring_osc": "kit KLayout LVS vs write_cdl -include_fillers + kit CDL",
                "reg_chain": "kit KLayout LVS vs write_cdl -include_fillers + kit CDL",
                "gr_block": "gilt_ramp.block.lvs(): kit KLayout LVS vs write_cdl + cells' schematics",
+               "gr_driver": "kit KLayout LVS vs cells/drv_driver/drv_driver.cdl (hand-written) + the sequencer's "
+                            "write_cdl netlist and the switch's and ladder's schematics (gilt_ramp.drvlayout)",
                "gr_core": "kit KLayout LVS of gr_core (all blocks + the die's wiring up to the pad stubs) vs a "
                           "netlist written from the die's instance list (die.core_cdl), never from the layout",
                "pads": "connectivity of the die's metal (Metal1..TopMetal2 + vias, no diffusion/poly) from "
