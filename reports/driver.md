@@ -60,7 +60,10 @@ supply VDD_DRV (S6, sg13g2_IOPadAnalog) and step clock DRV_CLK (N2) took the pad
 (complements of X8_N and N4_N); its reset shares RC_RSTN (reports/die.md, docs/bringup.md give the
 reasons and the procedure). Measured: die build 38 s (routing 29 s) with the ORFS results cached;
 kit LVS of gr_driver and of gr_core (all blocks and the die's wiring): match; pad connectivity: 50
-nets, 0 failures (tests/test_die.py: 8 passed in 76 s on 2 cores).
+nets, 0 failures (tests/test_die.py: 8 passed in 76 s on 2 cores); the whole die's kit DRC
+(`make die-drc`, run_drc.py --no_density): clean, 1182 s with 2 processes on a loaded machine. The
+die's antenna deck marks 24 gates, all sink-box clears on the phase-pad nets of the energy chain and
+gr_block (reports/die.md), none in the driver or on its phases.
 
 ## CI cost (tests/test_driver.py)
 The driven-chain fixture (tt 27, ss 125, T2 missing, swapped enables, ideal twin, settling bench) took
