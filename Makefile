@@ -6,7 +6,7 @@ VPY    := $(VENV)/bin/python
 GR     := $(VENV)/bin/gilt-ramp
 JOBS   ?= $(shell nproc)
 
-.PHONY: all venv cells drc lvs check report docs unmet release xor-report test pex sim sim-150 chain chain-150 energy reference reference-sweep driver driver-150 views sta block block-sim mesh die die-drc montecarlo antenna adder adder-150 clean
+.PHONY: all venv cells drc lvs check report docs unmet release xor-report test pex sim sim-150 chain chain-150 energy reference reference-sweep driver driver-layout driver-150 views sta block block-sim mesh die die-drc montecarlo antenna adder adder-150 clean
 
 all: cells views block die die-drc
 	@echo "== make: cells in build/gds, LEF in views/lef, Liberty in views/lib, block and die in build/block, build/die, pictures in build/pictures"
@@ -91,6 +91,10 @@ reference: venv
 driver: venv
 	@echo "== driver: stepwise power-clock driver on gr_chain8 (ngspice, extracted): energy tables at -40/27/125 C, vs N and ramp, settling, every stream; sequencer (ORFS) and static reference; reports/driver.md"
 	$(VPY) -m gilt_ramp.driver --jobs $(JOBS)
+
+driver-layout: venv
+	@echo "== driver-layout: the whole driver gr_driver (sequencer via ORFS, switches, buses, tanks, phase stub): kit DRC and LVS"
+	$(VPY) -m gilt_ramp.drvlayout check --cores $(JOBS)
 
 driver-150: venv
 	@echo "== driver-150: the driven chain at 150 C (tt): energy table and every stream"
