@@ -89,8 +89,8 @@ FIGURES = [
       "abort); worst idle margin 36.6 mV of 60 mV; on the chain of 27b9203 (before the sink and 0.74 um pitch)"),
     # issue 16: stepwise driver
     F("16.driver_loss", 16, "driver loss incl. gate drive and sequencer, per cycle", "<=", 0.2, "x C_load VDD^2",
-      "reports/driver.md", 0.423, "gr_chain8, N 8, 100 ns ramp, tt 27 C; sequencer not yet counted (a lower bound); "
-      "switch gate drive 378 fJ of 559 fJ"),
+      "reports/driver.md", 0.44, "gr_chain8 of today's main (C_load 0.883 pF), N 8, 100 ns ramp, tt 27 C (0.441 at "
+      "-40 C, 0.431 at 125 C); sequencer not yet counted (a lower bound); switch gate drive 378 fJ of 559 fJ"),
     F("16.ffe_vs_static_driver", 16, "energy per flip-flop equivalent with the driver counted vs static chain",
       ">=", 10, "x lower", "reports/driver.md", 0.19, "286 fJ (CRL + driver, no sequencer) vs 55.3 fJ static at 2 MHz "
       "(kit schematic, energy-audit note): 5.2 x higher"),

@@ -14,7 +14,7 @@ Generated from gilt_ramp/figures.py by `make unmet` (checked in CI). Every goal 
 | 13.circulating | 13 | phase-source circulating energy per flip-flop equivalent per bit | <= 200 fJ | 317.1 fJ | reports/energy.md | T = 100 ns: energy the phase sources send out per period (positive part), slope over chain lengths x 4 stages |
 | 14.ci_wall | 14 | CI wall time, clean clone, 2 cores, with everything of the open issues | <= 60 min | 78 min | reports/ci.md | lower bound: 78 min on 2 cores covered 9 of 18 test files (27 % of the tests) |
 | 14.ci_wall_aim | 14 | CI wall time, clean clone, 2 cores (aim) | <= 30 min | 78 min | reports/ci.md | lower bound, as 14.ci_wall |
-| 16.driver_loss | 16 | driver loss incl. gate drive and sequencer, per cycle | <= 0.2 x C_load VDD^2 | 0.423 x C_load VDD^2 | reports/driver.md | gr_chain8, N 8, 100 ns ramp, tt 27 C; sequencer not yet counted (a lower bound); switch gate drive 378 fJ of 559 fJ |
+| 16.driver_loss | 16 | driver loss incl. gate drive and sequencer, per cycle | <= 0.2 x C_load VDD^2 | 0.44 x C_load VDD^2 | reports/driver.md | gr_chain8 of today's main (C_load 0.883 pF), N 8, 100 ns ramp, tt 27 C (0.441 at -40 C, 0.431 at 125 C); sequencer not yet counted (a lower bound); switch gate drive 378 fJ of 559 fJ |
 | 16.ffe_vs_static_driver | 16 | energy per flip-flop equivalent with the driver counted vs static chain | >= 10 x lower | 0.19 x lower | reports/driver.md | 286 fJ (CRL + driver, no sequencer) vs 55.3 fJ static at 2 MHz (kit schematic, energy-audit note): 5.2 x higher |
 | 17.adder_combos | 17 | adder input combinations correct after extraction at -40/27/125 C | >= 512 of 512 | not measured | reports/adder.md |  |
 | 17.adder_energy | 17 | energy per add vs static sg13g2 ripple adder, tt 27 C, ideal clocks | >= 10 x lower | 0.45 x lower | reports/adder.md | best total (clocks + DC) at T = 10 ns: 460 vs 209 fJ; the output latches' crowbar current dominates at slow ramps |
