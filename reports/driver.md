@@ -25,7 +25,7 @@ sweep did not run before the deadline: see "Not yet run").
 | PHI1's VSS and VDD_DRV enables swapped | the stream fails | CI run swap |
 | static register chain | 55.3 fJ a flop a bit at 2 MHz (kit schematic, /work/shared/notes/energy-audit.md); my run of the extracted reference at 2 MHz timed out (1 h, fixed 20 ps step) | - |
 | MIM area of the ladder | 22,743 um2 = 5.6 % of the die core (13 % of the kit's recommended chip total) | drawn (gr_drvtanks), kit DRC clean, kit LVS match |
-| sequencer gr_drvseq | ORFS on sg13g2_stdcell (150 x 150 um die), kit DRC clean, kit LVS pass; its energy not yet simulated | drvseq.py |
+| sequencer gr_drvseq | ORFS on sg13g2_stdcell (150 x 150 um die, enable pins placed for the switch row, no core ring), DRC and LVS inside gr_driver's (clean, match); its energy not yet simulated | drvseq.py, drvlayout.py |
 
 Earlier run (before main's compact cells, 0.5/1.0 um switch): ideal 61.7, stepwise 517, one-step driver 1746 fJ a
 cycle; the one-step driver is not yet re-run on the compact chain.
@@ -93,9 +93,13 @@ DRCs) + 19 s (LVS). The sequencer's ORFS run (814 s on 3 cores here) is paid onc
 by whichever of tests/test_die.py and tests/test_driver.py runs first (cached by its inputs).
 
 ## Not yet run
-`make driver` (energy tables at -40/27/125 C with the one-step driver and leakage, energy vs N and ramp,
-settling of the extracted chain from empty tanks, every stream at -40/27/125 C, the sequencer's energy,
-the static chain at the same bit rate) is written and was not run through before the deadline.
+The energy tables at -40/27/125 C with the one-step driver and leakage ran (above). Still not run
+through: the rest of `make driver` (energy vs N and ramp, settling of the extracted chain from empty
+tanks, every stream at -40/27/125 C, the static chain at the same bit rate), and the sequencer's energy
+on its extracted layout (`drvseq.energy`, tt 27 C: started on the routed sequencer of this landing, still
+running after 45 min of ngspice on one core at the deadline), so figure 16.driver_loss still lacks the
+sequencer (a lower bound). This report is written by hand from the runs named; `make driver` would
+rewrite it whole.
 
 ## Figures
 
