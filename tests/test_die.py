@@ -1,6 +1,8 @@
 """The shuttle test die (issue 8): build, kit cells as delivered, core LVS, pad connections, and a
 damaged copy for each way the pad check can fail (a cut via, a short). The kit's DRC of the whole
-die (~8-11 min on 2 cores) does not fit CI's budget beside the Liberty regeneration: `make die-drc`."""
+die (~8-11 min on 2 cores) does not fit CI's budget beside the Liberty regeneration: `make die-drc`.
+The build includes the stepwise driver: on a clean clone its sequencer goes through ORFS here (814 s
+on 3 cores of a loaded machine, cached by its inputs; tests/test_driver.py then reuses it)."""
 from pathlib import Path
 
 import klayout.db as db
