@@ -194,9 +194,9 @@ What to expect:
   draw: the charge the lines take from level 8 less what the tanks give back, plus the switch
   gates and the sequencer. Simulated (tt, 27 C, the extracted chain on the extracted switches,
   alternating bits; reports/driver.md): 174 fJ a period into the lines and 378 fJ a period into
-  the switch gates, i.e. 0.92 uA at 2 MHz (1.1 uW) before the sequencer's own draw (see reports/driver.md for
-  the sequencer's energy, and for the same at ss/125 C). Measure once with data streaming and once
-  with X0_* at rest (the lines' part hardly changes: it is the phases' charge, not the data's), and
+  the switch gates, i.e. 0.92 uA at 2 MHz (1.1 uW), plus the sequencer's own draw (80 MHz clock;
+  not yet simulated on its extracted layout, reports/driver.md, which also gives -40 and 125 C).
+  Measure once with data streaming and once with X0_* at rest (the lines' part hardly changes: it is the phases' charge, not the data's), and
   once with DRV_CLK stopped high after reset (the leakage);
 - compare with the energy chain beside it: the same chain on ideal sources (E_PHI pads) at the same
   P and T, whose phase sources' net energy is the chain's own loss (12.9 fJ a period at T = 100 ns,

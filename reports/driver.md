@@ -96,9 +96,11 @@ by whichever of tests/test_die.py and tests/test_driver.py runs first (cached by
 The energy tables at -40/27/125 C with the one-step driver and leakage ran (above). Still not run
 through: the rest of `make driver` (energy vs N and ramp, settling of the extracted chain from empty
 tanks, every stream at -40/27/125 C, the static chain at the same bit rate), and the sequencer's energy
-on its extracted layout (`drvseq.energy`, tt 27 C: started on the routed sequencer of this landing, still
-running after 45 min of ngspice on one core at the deadline), so figure 16.driver_loss still lacks the
-sequencer (a lower bound). This report is written by hand from the runs named; `make driver` would
+on its extracted layout (`drvseq.energy`, tt 27 C, on the routed sequencer of this landing: 62,740
+elements after Magic extraction; ngspice ran into the bench's own 3600 s limit on one core of a
+loaded machine and was stopped before the 2.01 us of simulated time were done), so figure 16.driver_loss still
+lacks the sequencer (a lower bound). A cheaper bench (fewer start-up periods, or the sequencer's
+netlist without parasitics for its energy) is the next step. This report is written by hand from the runs named; `make driver` would
 rewrite it whole.
 
 ## Figures
