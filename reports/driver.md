@@ -25,7 +25,7 @@ sweep did not run before the deadline: see "Not yet run").
 | PHI1's VSS and VDD_DRV enables swapped | the stream fails | CI run swap |
 | static register chain | 55.3 fJ a flop a bit at 2 MHz (kit schematic, /work/shared/notes/energy-audit.md); my run of the extracted reference at 2 MHz timed out (1 h, fixed 20 ps step) | - |
 | MIM area of the ladder | 22,743 um2 = 5.6 % of the die core (13 % of the kit's recommended chip total) | drawn (gr_drvtanks), kit DRC clean, kit LVS match |
-| sequencer gr_drvseq | ORFS on sg13g2_stdcell (150 x 150 um die), kit DRC clean, kit LVS pass; its energy not yet simulated | drvseq.py |
+| sequencer gr_drvseq | ORFS on sg13g2_stdcell (150 x 150 um die, enable pins placed for the switch row, no core ring), DRC and LVS inside gr_driver's (clean, match); its energy not yet simulated | drvseq.py, drvlayout.py |
 
 Earlier run (before main's compact cells, 0.5/1.0 um switch): ideal 61.7, stepwise 517, one-step driver 1746 fJ a
 cycle; the one-step driver is not yet re-run on the compact chain.
@@ -37,21 +37,77 @@ switches (the switches are far from their limit at 100 ns: R C = 1.3 ns against 
 N = 4 (estimate 140 vs 150 fJ a line) or with single-device switches (NMOS for the lower levels, PMOS for
 the upper: about half the gate charge).
 
+## Energy tables at -40 / 27 / 125 C (this landing: `driver.table`, tt, N = 8, ramp 100 ns, 2 MHz)
+The Magic-extracted gr_chain8 of today's main (compact cells, sink box, the later phase-track pitch:
+C_load 0.883 pF at 27 C where the earlier chain had 0.919 pF) on the extracted gr_drvsw1 and the cmim
+tanks (preset), 8 alternating bits; one ngspice run a row; the static chain and the sequencer are not
+in these runs (the sequencer's extracted run had not finished at the deadline).
+
+| tt | C_load 4 lines | ideal sources | stepwise, from VDD_DRV + gates + chain DC | one-step driver (same switches, VSS / VDD only) | loss split: steps / gate drive / leakage | loss / C_load VDD^2 |
+|---|---|---|---|---|---|---|
+| -40 C | 0.882 pF (1270 fJ) | 11.3 fJ, pass | 571.2 fJ (285.6 fJ a ffe a bit), pass | 1321.4 fJ, bits right but 5 hold violations | 180.9 / 378.9 / 0.0 fJ | 0.441 |
+| 27 C | 0.883 pF (1271 fJ) | 12.9 fJ, pass | 571.9 fJ (285.9), pass | 1325.5 fJ, 5 hold violations | 180.7 / 377.5 / 0.8 fJ | 0.440 |
+| 125 C | 0.964 pF (1388 fJ) | 149.1 fJ, pass | 747.3 fJ (373.7), pass | 1557.0 fJ, 4 hold violations | 172.7 / 377.5 / 48.0 fJ | 0.431 |
+
+The stepwise driver takes 2.3 x less than the one-step driver on the same switches (27 C), and the
+chain on it keeps the swing/hold rule at all three temperatures, which the one-step driver's
+exponential edges do not. Without the sequencer the loss is 0.44 x C_load VDD^2 (figure <= 0.2);
+the gate drive of the 36 transmission gates is two thirds of it. 4 runs a temperature, 3
+temperatures side by side: 1686 s wall on a loaded machine (nice 5, 6 cores shared).
+
+## Layout of the whole driver: gr_driver (gilt_ramp/drvlayout.py)
+Generated with klayout.db from driver_spec's layout numbers (docs/driver.md "Layout"); build/pictures/gr_driver.png.
+
+| part | what | measured |
+|---|---|---|
+| gr_driver | the whole driver, one cell | 577.4 x 191.7 um (bounding box); kit DRC (run_drc.py --no_density) **clean**; kit LVS against cells/drv_driver/drv_driver.cdl (hand-written: 36 switches, ladder, sequencer) + the sequencer's ORFS netlist: **match** |
+| sequencer gr_drvseq | ORFS (flow/driver), 150 x 150 um, 4329 um2 of cells; its 72 enable pins placed on its right edge for the row (flow/driver/pins.tcl, generated from driver_spec); no core ring (flow/driver/pdn.tcl): with the ring, detailed routing spent over 30 min on the pins between the ring's via stacks and had not finished; VDD / VSS on TopMetal2 straps that reach its edge | ORFS 814 s wall on 3 cores of a loaded machine (detailed routing 637 s, 4 iterations to 0 violations) |
+| switch row | 36 x gr_drvsw1 abutted (51.84 x 5.88 um), switch s = line x 9 + level; the cell's A / B straps, EN pins and tracks read from its GDS (never hard-coded), its own Metal4 checked against the driver's (none today) | in DRC / LVS above |
+| enables | each one Metal3 wire with one bend from its pin to its switch (a staircase: no crossing, no via) | |
+| lines | each switch's A onto its line's Metal5 track (Via3 / Metal4 / Via4); the row's tracks run 16 um on as a stub, where a chain abuts (on the die: the shift register) | |
+| levels | each switch's B rises on Metal4 to one of 9 Metal5 buses; TopMetal1 drops to the 7 tanks; VDD_DRV / VSS: the buses, the row's rails, the sequencer's straps (TopMetal2 -> TopMetal1 risers) | |
+
+Damaged copies (tests/test_driver.py): an enable wire moved 0.6 um towards its neighbour: the kit's
+M3.b fires in a 14 x 8 um window around it (the same window of the intact layout has no M3.b); the
+Via4 joining switch 5's A to the PHI1 track removed: the kit's LVS does not match.
+
+## The driver on the die (gilt_ramp/die.py)
+The shift register (gr_chain8) abuts the driver's stub and runs on its phases; the energy chain on
+its own E_PHI pads is the ideal-source chain beside it; the block keeps PHI1..PHI2B. The driver's own
+supply VDD_DRV (S6, sg13g2_IOPadAnalog) and step clock DRV_CLK (N2) took the pads of X8_BN and N4_BN
+(complements of X8_N and N4_N); its reset shares RC_RSTN (reports/die.md, docs/bringup.md give the
+reasons and the procedure). Measured: die build 38 s (routing 29 s) with the ORFS results cached;
+kit LVS of gr_driver and of gr_core (all blocks and the die's wiring): match; pad connectivity: 50
+nets, 0 failures (tests/test_die.py: 8 passed in 76 s on 2 cores); the whole die's kit DRC
+(`make die-drc`, run_drc.py --no_density): clean, 1182 s with 2 processes on a loaded machine. The
+die's antenna deck marks 24 gates, all sink-box clears on the phase-pad nets of the energy chain and
+gr_block (reports/die.md), none in the driver or on its phases.
+
 ## CI cost (tests/test_driver.py)
 The driven-chain fixture (tt 27, ss 125, T2 missing, swapped enables, ideal twin, settling bench) took
 756 s wall on 3 workers with the machine at load ~35 (chgtol=1e-16 on every driver run, needed to get
-through, doubles the run time); the layout checks of the tank ladder ~60 s, the rest < 10 s.
+through, doubles the run time); the layout checks of the tank ladder 45 s (2 cores), the rest < 10 s.
+The whole driver's layout (this landing, 2 cores of a loaded machine, ORFS result cached): build
+and kit DRC + LVS side by side 158 s (DRC 147 s, LVS 22 s), the damaged copies 35 s (two window
+DRCs) + 19 s (LVS). The sequencer's ORFS run (814 s on 3 cores here) is paid once per clean clone,
+by whichever of tests/test_die.py and tests/test_driver.py runs first (cached by its inputs).
 
 ## Not yet run
-`make driver` (energy tables at -40/27/125 C with the one-step driver and leakage, energy vs N and ramp,
-settling of the extracted chain from empty tanks, every stream at -40/27/125 C, the sequencer's energy,
-the static chain at the same bit rate) is written and was not run through before the deadline.
+The energy tables at -40/27/125 C with the one-step driver and leakage ran (above). Still not run
+through: the rest of `make driver` (energy vs N and ramp, settling of the extracted chain from empty
+tanks, every stream at -40/27/125 C, the static chain at the same bit rate), and the sequencer's energy
+on its extracted layout (`drvseq.energy`, tt 27 C, on the routed sequencer of this landing: 62,740
+elements after Magic extraction; ngspice ran into the bench's own 3600 s limit on one core of a
+loaded machine and was stopped before the 2.01 us of simulated time were done), so figure 16.driver_loss still
+lacks the sequencer (a lower bound). A cheaper bench (fewer start-up periods, or the sequencer's
+netlist without parasitics for its energy) is the next step. This report is written by hand from the runs named; `make driver` would
+rewrite it whole.
 
 ## Figures
 
 | figure | what | measured | goal | met |
 |---|---|---|---|---|
-| 16.driver_loss | driver loss incl. gate drive and sequencer, per cycle | 0.423 x C_load VDD^2 | <= 0.2 x C_load VDD^2 | no |
+| 16.driver_loss | driver loss incl. gate drive and sequencer, per cycle | 0.44 x C_load VDD^2 | <= 0.2 x C_load VDD^2 | no |
 | 16.ffe_vs_static_driver | energy per flip-flop equivalent with the driver counted vs static chain | 0.19 x lower | >= 10 x lower | no |
 | 16.tank_settle | tanks settle from power-up | 10 cycles | <= 20 cycles | yes |
 | 16.mim_area | MIM area of the ladder | 5.6 % of die core | <= 25 % of die core | yes |
