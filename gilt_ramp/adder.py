@@ -279,7 +279,7 @@ def deck_lines(vectors, n, corner, temp, ramp_ns, netlists, swap=None, save=None
     lines = [f"* gilt-ramp adder bench: {n} bits, {corner}, {temp} C, ramp {ramp_ns} ns",
              f".lib {sim.pdk_root() / 'libs.tech/ngspice/models/cornerMOSlv.lib'} {sim.CORNERS[corner]}"]
     lines += [f".include {p}" for p in netlists.values()]
-    lines += [f".temp {temp}", ".option method=gear reltol=1e-4", f"VVDD VDD 0 {vdd}", "VVSS VSS 0 0",
+    lines += [f".temp {temp}", f".option {S.SPICE_OPTIONS}", f"VVDD VDD 0 {vdd}", "VVSS VSS 0 0",
               "VPHI2 PHI2 0 0", f"VPHI2B PHI2B 0 {vdd}"]
     edge = S.INPUT_EDGE_NS
     for pin in static_inputs(n):

@@ -101,6 +101,8 @@ MIN_CI_VECTORS = 32
 
 # --- simulation
 STEPS_PER_RAMP = 5       # ngspice's largest time step is T / STEPS_PER_RAMP (gear, reltol 1e-4)
+SPICE_OPTIONS = "method=gear reltol=1e-4 klu"   # KLU: the same answer as ngspice's default sparse solver
+                          # (3 adds, tt 27 C: 455.03 fJ/add both) in 29.7 s instead of 38.6 s
 ENERGY_ADDS = 6           # adds a point of the energy sweep (the first, from the operating point, left out)
 ENERGY_SEED = 12345       # the energy sweep's pseudo-random adds (same for every width and the static adder)
 R_TG_VDS = 0.01           # the (RC/T)CV^2 estimate's R: one pass gate's on-resistance, VDS 10 mV at VDD / 2
