@@ -6,10 +6,12 @@ never read back from a layout. Numbers (levels, clock timing, bands) come from a
   level 0        gr_rin_p1 on A_i, B_i, CIN            -> a_i, b_i, c_0 (four wires each)
   level 1        gr_rxor2_p1  p_i = a_i xor b_i ;  gr_rmaj3_p1 c_1 = MAJ(a_0, b_0, c_0)
   level k        gr_rmaj3_p1  c_k = MAJ(a_{k-1}, b_{k-1}, c_{k-1}) ; gr_rxor2_p1 s_{k-1} = p_{k-1} xor c_{k-1}
-  static         gr_rout on s_i and c_N                -> S_i, COUT (latched, held after retraction)
+  outputs        gr_rout_p1 on s_i and c_N             -> S_i, COUT (latched, held after retraction)
 Level k's cells hang on clock pair k: their PHI1 pin on CK<k> (rises), PHI1B on CK<k>B (falls).
-The tracks PHI2/PHI2B no level uses are one net each (ports PHI2, PHI2B), held at rest (VSS / VDD);
-the static output cells' PHI1/PHI1B tracks are joined to them.
+The output cells' window pair (their PHI1/PHI1B, which cut their latches' supply while the writers
+move) is the row's PHI2/PHI2B tracks: ports PHI2/PHI2B, driven like CK0/CK0B (the outermost pair,
+adder_spec.WINDOW_PAIR), so every level that writes an output rises and falls inside the window.
+The logic cells do not use their PHI2/PHI2B tracks (one net each along the row).
 
 Vector files (tests/cases/*.vec): one add a line, `A B CIN` as decimal integers
 (0 <= A, B < 2^N, CIN 0 or 1), separated by spaces or tabs; `#` starts a comment; blank lines are
@@ -29,6 +31,7 @@ from .gen1 import template as T          # the retractile cells' row (first gene
 from .env import REPO, SetupError, build_dir, log
 
 WIRES = ("n", "p", "bn", "bp")
+OUT_CELL = "gr_rout_p1"
 CELL_PINS = {"X_N": "n", "X_P": "p", "XB_N": "bn", "XB_P": "bp"}
 
 
@@ -42,7 +45,7 @@ class Gate:
     cell: str
     level: object               # int, or None for the static output cells
     ins: dict                   # cell signal (A, B, C, IN) -> adder net
-    out: str                    # adder net of the output (Y, or Q for gr_rout)
+    out: str                    # adder net of the output (Y, or Q for gr_rout_p1)
     extra: dict = field(default_factory=dict)
 
 
@@ -60,8 +63,8 @@ def topology(n=S.N_BITS):
                       f"c{i + 1}"))
         g.append(Gate(f"S{i}", "gr_rxor2_p1", S.sum_level(i), {"A": f"p{i}", "B": f"c{i}"}, f"s{i}"))
     for i in range(n):
-        g.append(Gate(f"O{i}", "gr_rout", None, {"A": f"s{i}"}, f"S{i}", {"QB": f"S{i}_B"}))
-    g.append(Gate("OC", "gr_rout", None, {"A": f"c{n}"}, "COUT", {"QB": "COUT_B"}))
+        g.append(Gate(f"O{i}", OUT_CELL, None, {"A": f"s{i}"}, f"S{i}", {"QB": f"S{i}_B"}))
+    g.append(Gate("OC", OUT_CELL, None, {"A": f"c{n}"}, "COUT", {"QB": "COUT_B"}))
     for x in g:       # every input of a gate comes from a lower level (the cascade's rule)
         if x.level is None:
             continue
@@ -84,6 +87,11 @@ def clocks(n):
     return [f"CK{k}" for k in range(S.levels(n) + 1)] + [f"CK{k}B" for k in range(S.levels(n) + 1)]
 
 
+def sources(n):
+    """Every clock-like source of the bench: the N+1 pairs and the output cells' window pair."""
+    return clocks(n) + ["PHI2", "PHI2B"]
+
+
 def dual_nets(n):
     """Every dual-rail net of the adder (outputs of the level-0..N cells)."""
     return [x.out for x in topology(n) if x.level is not None]
@@ -103,10 +111,8 @@ def pin_map(x: Gate, swap=None):
             w = {"X_N": "bn", "X_P": "bp", "XB_N": "n", "XB_P": "p"}
         for pin, suf in w.items():
             cp = pin.replace("X", sig, 1)
-            if x.cell == "gr_rout" and cp.endswith("_P"):
-                continue
             m[cp] = f"{net}_{suf}"
-    if x.cell == "gr_rout":
+    if x.cell == OUT_CELL:
         m["Q"] = x.out
         m.update(x.extra)
         m.update({"PHI1": "PHI2", "PHI2": "PHI2", "PHI1B": "PHI2B", "PHI2B": "PHI2B"})
@@ -280,7 +286,7 @@ def deck_lines(vectors, n, corner, temp, ramp_ns, netlists, swap=None, save=None
              f".lib {sim.pdk_root() / 'libs.tech/ngspice/models/cornerMOSlv.lib'} {sim.CORNERS[corner]}"]
     lines += [f".include {p}" for p in netlists.values()]
     lines += [f".temp {temp}", f".option {S.SPICE_OPTIONS}", f"VVDD VDD 0 {vdd}", "VVSS VSS 0 0",
-              "VPHI2 PHI2 0 0", f"VPHI2B PHI2B 0 {vdd}"]
+              ]
     edge = S.INPUT_EDGE_NS
     for pin in static_inputs(n):
         pts, prev = [(0.0, None)], None
@@ -304,6 +310,9 @@ def deck_lines(vectors, n, corner, temp, ramp_ns, netlists, swap=None, save=None
             dn += [(t0 + rise, vdd), (t0 + rise + ramp_ns, 0.0), (t0 + fall, 0.0), (t0 + fall + ramp_ns, vdd)]
         lines.append(f"VCK{k} CK{k} 0 {_pwl(up)}")
         lines.append(f"VCK{k}B CK{k}B 0 {_pwl(dn)}")
+        if k == S.WINDOW_PAIR:          # the output cells' window: PHI2/PHI2B move like this pair
+            lines.append(f"VPHI2 PHI2 0 {_pwl(up)}")
+            lines.append(f"VPHI2B PHI2B 0 {_pwl(dn)}")
     pre = ""
     if "adder" in netlists:              # the Magic-extracted adder layout, one instance
         name = f"gr_adder{n}"
@@ -365,7 +374,7 @@ def simulate(vectors, n=S.N_BITS, corner="tt", temp=27, ramp_ns=S.RAMP_NS, swap=
     nets = dual_nets(n)
     out = folder / "wave.txt"
     save = ([f"v({pre}{net}_{w})" for net in nets for w in WIRES] + [f"v({o})" for o in static_outputs(n)]
-            + [f"v({c.lower()})" for c in clocks(n)] + [f"i(v{c.lower()})" for c in clocks(n)] + ["i(vvdd)"])
+            + [f"v({c.lower()})" for c in sources(n)] + [f"i(v{c.lower()})" for c in sources(n)] + ["i(vvdd)"])
     lines += [f".tran {ramp_ns / (steps_per_ramp or S.STEPS_PER_RAMP) * 1e-9:.4e} {t_stop * 1e-9:.6e}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {out} {' '.join(save)}",
               "quit", ".endc", ".end"]
@@ -398,7 +407,7 @@ def simulate(vectors, n=S.N_BITS, corner="tt", temp=27, ramp_ns=S.RAMP_NS, swap=
             rows.append((j, "static", o, e[o] * vdd, v, abs(v - e[o] * vdd) <= valid))
     # energy per add: clocks (v * i into each source, delivered = -v*i) and the DC supply
     pc = np.zeros_like(t)
-    for c in clocks(n):
+    for c in sources(n):
         pc = pc - w[f"v({c.lower()})"] * w[f"i(v{c.lower()})"]
     pd = -vdd * w["i(vvdd)"]
     trap = np.trapezoid if hasattr(np, "trapezoid") else np.trapz

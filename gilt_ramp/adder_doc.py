@@ -31,8 +31,12 @@ A {n}-bit ripple-carry adder with {S.levels(n) + 1} nested clock pairs (levels 0
 level 0 holds the static-to-dual-rail input cells; P_i = A_i xor B_i sits at level 1; carry C_k at
 level k (C_0 = CIN at level 0); S_i = P_i xor C_i one level above the later of P_i and C_i
 (S_0 at level 2). Level k's cells hang on clock pair k: the top rail CK<k> rises VSS -> VDD, the
-bottom rail CK<k>B falls. The sums and the carry-out are latched by static output cells
-(gr_rout), which hold the result after the cascade has retracted.
+bottom rail CK<k>B falls. The sums and the carry-out are latched by the output cells
+(gr_rout_p1), which hold the result after the cascade has retracted. An output cell is written
+straight from the four wires of its signal while its window pair cuts its latch's supply (no
+contention, no crowbar current); the window is the row's PHI2/PHI2B tracks (ports PHI2/PHI2B),
+driven like pair {S.WINDOW_PAIR}, the outermost: it rises before and falls after every level that
+writes an output. Outside the window the latch holds its output on its own supply.
 
 | level | gates |
 |---|---|
@@ -48,6 +52,7 @@ pair 0 rises, with {S.INPUT_EDGE_NS:g} ns edges, while every rail is at rest. Pe
 | pair | rails | rise starts | fall starts |
 |---|---|---|---|
 {rows}
+| window | PHI2 / PHI2B | as pair {S.WINDOW_PAIR} | as pair {S.WINDOW_PAIR} |
 
 ## Checks
 - While valid (end of the top pair's hold): every driven wire within {S.VALID_BAND * 100:g} % of

@@ -53,6 +53,7 @@ HOLD_FRACTION = 0.25      # a rail waits T * HOLD_FRACTION after its ramp before
 VALID_HOLD_RAMPS = 1.0    # the top level is held this many T with every output valid (the sample window)
 INPUT_SETUP_RAMPS = 1.0   # static inputs change this many T before pair 0 rises (all rails at rest)
 INPUT_EDGE_NS = 0.1       # edge time of the static inputs (CMOS levels, not ramped)
+WINDOW_PAIR = 0           # the output cells' window (PHI2/PHI2B) moves like this pair: the outermost
 ENERGY_RAMPS_NS = (0.5, 2.0, 10.0, 50.0)   # retraction times of the energy sweep (make adder)
 ENERGY_RAMPS_CI_NS = (2.0,)                # the one point CI measures
 
@@ -86,7 +87,7 @@ CELL_SIZING = {
     "pass gate (every switch, parallel or series)": f"NMOS {T.NMOS_FINGER_W} / PMOS {T.PMOS_FINGER_W}, L {T.L}, one finger",
     "clamps (idle-output keepers)": f"NMOS / PMOS {T.CLAMP_W}, L {T.L}",
     "static inverter of the input cell": f"NMOS / PMOS {T.CLAMP_W}, L {T.L} (drives only the cell's own pass-gate gates)",
-    "output latch (cross-coupled) and its set/reset pull-downs": f"{T.CLAMP_W} (latch), set NMOS {T.CLAMP_W}",
+    "output cell: writers (one a wire), latch inverters, supply cuts": f"NMOS / PMOS {T.CLAMP_W}, L {T.L}",
 }
 SERIES_NOTE = ("Series switches are drawn one finger wide (not doubled as in gr_crlnand2): the retractile "
                "gates are evaluated once an add at a slow ramp, where the series resistance costs energy "

@@ -27,6 +27,7 @@ class Keeper:
     n: bool
     gate: str
     drain: str
+    source: str = None        # None: the rail (VSS for NMOS, VDD for PMOS); else a stacked device
 
 
 @dataclass(frozen=True)
@@ -61,7 +62,7 @@ def draw(name, desc, variant=None, pin_nets=(), gates=None):
             gn, gp = gates.get(d.sig, (f"{d.sig}_N", f"{d.sig}_P"))
             cell.add(PassGate(gn, gp, rail.get(d.a, d.a), rail.get(d.b, d.b)))
         elif isinstance(d, Keeper):
-            cell.add(Clamp(d.n, d.gate, d.drain))
+            cell.add(Clamp(d.n, rail.get(d.gate, d.gate), d.drain, d.source))
         elif isinstance(d, Tie):
             cell.add(Jumper(d.net, d.channels))
         elif isinstance(d, Strap):

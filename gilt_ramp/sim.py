@@ -150,13 +150,10 @@ def outputs_of(name):
 
 
 def input_wires(name, sig, value, idle=False):
-    """Driven levels of one input signal: four wires; the input cell's static IN (held, never idle);
-    the output cell's two n wires."""
+    """Driven levels of one input signal: four wires; the input cell's static IN (held, never idle)."""
     fam = cells.family(name)
     if fam == "rin":
         return {"IN": value}
-    if fam == "rout":
-        return {f"{sig}_N": 0, f"{sig}B_N": 0} if idle else {f"{sig}_N": value, f"{sig}B_N": 1 - value}
     return wires(sig, value, idle)
 
 
@@ -175,6 +172,9 @@ def steps_for_retractile(name, vectors):
       3 down      rails return to rest, inputs still valid          -> sample "R" (outputs retracted;
                   the output cell holds its latched value)
       4 in-idle   inputs idle
+    The output cell (gr_rout_p1) is written inside its window pair (the pair cuts its latch's
+    supply): 0 rest, 1 window up, 2 inputs valid -> "S", 3 inputs idle, 4 window down -> "R"
+    (the latch holds the value on its own supply).
     """
     top, bot = rails_of(name)
     sigs = signal_names(name)
@@ -188,7 +188,18 @@ def steps_for_retractile(name, vectors):
         if top:
             d[top], d[bot] = (1, 0) if up else (0, 1)
         return d
+    out_cell = cells.family(name) == "rout"
     for vec in vectors:
+        if out_cell:
+            seq = [state(vec, False, False), state(vec, False, True), state(vec, True, True),
+                   state(vec, False, True), state(vec, False, False)]
+            for k, st in enumerate(seq):
+                steps.append(st)
+                if k == 2:
+                    samples.append(("S", vec, len(steps) - 1))
+                if k == 4:
+                    samples.append(("R", vec, len(steps) - 1))
+            continue
         seq = [state(vec, False, False), state(vec, True, False), state(vec, True, True),
                state(vec, True, False), state(vec, False, False)]
         for k, st in enumerate(seq):
@@ -474,7 +485,7 @@ def simulate_cell(name, corner="tt", temp=27, tm: Timing = None, netlist: Path =
     delays = []
     if top:
         vt = w[f"v({top.lower()})"]
-    for s, vec, k in (samples if top else []):
+    for s, vec, k in (samples if top and outs == OUTPUTS else []):
         if s != "S":
             continue
         t0, t1 = k * tm.step, (k + 1) * tm.step

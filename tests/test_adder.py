@@ -22,7 +22,7 @@ DAMAGE_VECTORS = [(3, 5, 0), (7, 1, 1), (15, 15, 1)]
 
 
 GEN1 = sorted(cells.GEN1)
-DEVICES = {"gr_rbuf_p1": 12, "gr_rxor2_p1": 28, "gr_rmaj3_p1": 44, "gr_rin_p1": 14, "gr_rout": 6}
+DEVICES = {"gr_rbuf_p1": 12, "gr_rxor2_p1": 28, "gr_rmaj3_p1": 44, "gr_rin_p1": 14, "gr_rout_p1": 10}
 
 
 @pytest.fixture(scope="module")

@@ -39,9 +39,9 @@ GEN1 = {
     "gr_rxor2_p1": (rxor2.build, 1, "rxor2"),
     "gr_rmaj3_p1": (rmaj3.build, 1, "rmaj3"),
     "gr_rin_p1": (rin.build, 1, "rin"),
-    "gr_rout": (rout.build, None, "rout"),
+    "gr_rout_p1": (rout.build, 1, "rout"),
 }
-STATIC = {"gr_rout"}        # devices on the DC supply only: tied to no phase pair
+STATIC = set()              # devices on the DC supply only, tied to no phase pair (gr_rout_p1 has its window pair)
 RETRACTILE = {"rbuf", "rxor2", "rmaj3", "rin", "rout"}
 
 

@@ -76,10 +76,13 @@ class PassGate:
 
 @dataclass
 class Clamp:
-    """Cross-coupled keeper: NMOS (n=True) from drain to VSS or PMOS to VDD, gated by gate."""
+    """Cross-coupled keeper: NMOS (n=True) from drain to VSS or PMOS to VDD, gated by gate.
+    source: another net than the rail (a stacked device: the source strip gets a stub to the middle
+    channel, mirrored left of the gate pad, like the drain's)."""
     n: bool
     gate: str
     drain: str
+    source: str = None
 
 
 @dataclass
@@ -245,9 +248,18 @@ class RowCell:
         else:
             strips, pad, act = self.place(name, xc, y_top=u(T.PMOS_ACTIVE_TOP))
         src, drn = strips[0], strips[-1]
-        # source to its rail: VSS at y=0 for NMOS, VDD at y=H for PMOS
-        rail_y = 0 if c.n else self.H
-        self.box("Metal1", src.left, src.bottom if c.n else src.top, src.right, rail_y)
+        if c.source is None:
+            # source to its rail: VSS at y=0 for NMOS, VDD at y=H for PMOS
+            rail_y = 0 if c.n else self.H
+            self.box("Metal1", src.left, src.bottom if c.n else src.top, src.right, rail_y)
+        elif c.n:
+            self.terms["middle"].append(Terminal(c.source, xc - dx1 - DSTUB_W // 2, stub_from=src.bottom,
+                                                 stub_x=(xc - dx2, xc - dx1),
+                                                 tracks=lambda ty: ty - LAND >= src.bottom))
+        else:
+            self.terms["middle"].append(Terminal(c.source, xc - dx1 - DSTUB_W // 2, stub_from=src.top,
+                                                 stub_x=(xc - dx2, xc - dx1),
+                                                 tracks=lambda ty: ty + LAND <= src.top))
         if c.n:   # stubs go up into the middle channel; tracks must clear the pad
             gate_ok = lambda ty: ty - LAND >= pad.bottom
             self.terms["middle"].append(Terminal(c.gate, xc, stub_from=pad.bottom,
