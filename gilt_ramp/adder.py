@@ -63,8 +63,8 @@ def topology(n=S.N_BITS):
                       f"c{i + 1}"))
         g.append(Gate(f"S{i}", "gr_rxor2_p1", S.sum_level(i), {"A": f"p{i}", "B": f"c{i}"}, f"s{i}"))
     for i in range(n):
-        g.append(Gate(f"O{i}", OUT_CELL, None, {"A": f"s{i}"}, f"S{i}", {"QB": f"S{i}_B"}))
-    g.append(Gate("OC", OUT_CELL, None, {"A": f"c{n}"}, "COUT", {"QB": "COUT_B"}))
+        g.append(Gate(f"O{i}", OUT_CELL, None, {"A": f"s{i}"}, f"S{i}"))
+    g.append(Gate("OC", OUT_CELL, None, {"A": f"c{n}"}, "COUT"))
     for x in g:       # every input of a gate comes from a lower level (the cascade's rule)
         if x.level is None:
             continue
@@ -477,25 +477,65 @@ def simulate_parallel(vectors, jobs, **kw):
     return AdderRun(r0.n, r0.corner, r0.temp, r0.ramp_ns, vecs, rows, energy, max(r.seconds for r in runs))
 
 
-def sweep(n, corner, temp, jobs, mode="layout"):
-    """Every input combination at one corner/temperature; the summary goes to build/adder/.
-    mode "layout": the Magic-extracted adder layout; "cells": the extracted cells wired ideally."""
+def _merge(runs):
+    r0 = runs[0]
+    rows, energy, vecs = [], [], []
+    for r in runs:
+        off = len(vecs)
+        rows += [(j + off, *rest) for j, *rest in r.rows]
+        energy += r.energy_j
+        vecs += r.vectors
+    return AdderRun(r0.n, r0.corner, r0.temp, r0.ramp_ns, vecs, rows, energy, sum(r.seconds for r in runs))
+
+
+def sweep(n, corner, temps, jobs, mode="layout"):
+    """Every input combination at each temperature of `temps` (one corner): one extraction for all,
+    benches of CHUNK_ADDS adds (one ngspice process each, starting from rest), every (temperature,
+    bench) in one pool of `jobs` processes; a progress line a bench; the summaries go to
+    build/adder/sweep<n>_<corner>_<T>.json. mode "layout": the Magic-extracted adder layout;
+    "cells": the extracted cells wired ideally. Returns {temperature: AdderRun}."""
     import json
+    from concurrent.futures import ThreadPoolExecutor
     vecs = all_vectors(n)
-    log(f"adder sweep: {len(vecs)} adds, {n} bits, {corner} {temp} C, {jobs} jobs, {mode}")
-    r = simulate_parallel(vecs, jobs, n=n, corner=corner, temp=temp, tag=f"_sweep_{mode}",
-                          netlist="cells" if mode == "cells" else None)
-    log(r.summary())
-    e = [c + d for c, d in r.energy_j]
-    data = {"bits": n, "corner": corner, "temp": float(temp), "ramp_ns": r.ramp_ns, "adds": len(vecs), "mode": mode,
-            "right": len(vecs) - len(r.wrong_adds()), "failed_checks": len(r.failures),
-            "failures": [list(map(str, f)) for f in r.failures[:50]],
-            "excursion_v": excursion(r.rows), "energy_fj": sum(e) / len(e) * 1e15,
-            "energy_clocks_fj": sum(c for c, _ in r.energy_j) / len(e) * 1e15,
-            "energy_dc_fj": sum(d for _, d in r.energy_j) / len(e) * 1e15, "seconds": r.seconds}
-    p = build_dir("adder") / f"sweep{n}_{corner}_{float(temp):g}{'' if mode == 'layout' else '_' + mode}.json"
-    p.write_text(json.dumps(data, indent=1))
-    return r
+    temps = [sim.check_corner_temp(corner, t) for t in temps]
+    netlist = "cells" if mode == "cells" else extract(n)          # once, before the parallel runs
+    size = S.CHUNK_ADDS
+    chunks = [vecs[i:i + size] for i in range(0, len(vecs), size)]
+    todo = [(t, k) for t in temps for k in range(len(chunks))]
+    log(f"adder sweep: {len(vecs)} adds x {len(temps)} temperatures ({', '.join(f'{t:g}' for t in temps)} C), "
+        f"{n} bits, {corner}, {mode}: {len(todo)} benches of {size} adds, {jobs} jobs")
+    t_start = time.time()
+    done = []
+
+    def one(job):
+        t, k = job
+        r = simulate(chunks[k], n, corner, t, netlist=netlist, tag=f"_sweep_{mode}_part{k}")
+        done.append(job)
+        log(f"adder sweep: bench {len(done)}/{len(todo)} ({t:g} C, adds {k * size}..{k * size + len(chunks[k]) - 1}): "
+            f"{r.summary()}")
+        return job, r
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        res = dict(pool.map(one, todo))
+    wall = time.time() - t_start
+    out = {}
+    for t in temps:
+        r = _merge([res[(t, k)] for k in range(len(chunks))])
+        log(r.summary().replace(f"{r.seconds:.0f} s", f"{r.seconds:.0f} s of ngspice"))
+        e = [c + d for c, d in r.energy_j]
+        data = {"bits": n, "corner": corner, "temp": float(t), "ramp_ns": r.ramp_ns, "adds": len(vecs), "mode": mode,
+                "right": len(vecs) - len(r.wrong_adds()), "failed_checks": len(r.failures),
+                "failures": [list(map(str, f)) for f in r.failures[:50]],
+                "wrong_adds": [list(r.vectors[j]) for j in r.wrong_adds()[:50]],
+                "excursion_v": excursion(r.rows), "energy_fj": sum(e) / len(e) * 1e15,
+                "energy_clocks_fj": sum(c for c, _ in r.energy_j) / len(e) * 1e15,
+                "energy_dc_fj": sum(d for _, d in r.energy_j) / len(e) * 1e15,
+                "seconds": r.seconds, "cpu_s": r.seconds, "wall_s": wall, "jobs": jobs, "chunk_adds": size,
+                "sweep_temps": len(temps)}
+        p = build_dir("adder") / f"sweep{n}_{corner}_{float(t):g}{'' if mode == 'layout' else '_' + mode}.json"
+        p.write_text(json.dumps(data, indent=1))
+        out[t] = r
+    return out
 
 
 # ----------------------------------------------------------------------------- energy
@@ -645,13 +685,10 @@ def main(argv=None):
             d = energy_sweep(ramps=a.ramps, jobs=a.jobs)
             return 0 if all(r["ok"] and r["static_ok"] for r in d["rows"]) else 1
         if a.cmd == "sweep":
-            ok = True
             for t in a.temps:
                 sim.check_corner_temp(a.corner, t)
-            for t in a.temps:
-                r = sweep(a.bits, a.corner, t, a.jobs, a.mode)
-                ok &= r.ok
-            return 0 if ok else 1
+            runs = sweep(a.bits, a.corner, a.temps, a.jobs, a.mode)
+            return 0 if all(r.ok for r in runs.values()) else 1
         if a.bits < 2:
             raise VectorError(f"--bits {a.bits}: the adder needs at least 2 bits")
         vecs = read_vectors(a.vectors, a.bits)

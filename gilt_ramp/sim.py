@@ -146,7 +146,7 @@ def rails_of(name):
 
 
 def outputs_of(name):
-    return ["Q", "QB"] if cells.family(name) == "rout" else OUTPUTS
+    return ["Q"] if cells.family(name) == "rout" else OUTPUTS
 
 
 def input_wires(name, sig, value, idle=False):

@@ -1,7 +1,8 @@
 * gr_rout_p1: dual-rail-to-static output cell. Hand-written schematic.
 * Writers from the four wires of the signal A to the DC rails; a latch whose supply (VV, VG) is cut
 * while the window pair PHI1 (TOP, up = VDD) / PHI1B (BOT, up = VSS) is up.
-.SUBCKT gr_rout_p1 A_N A_P AB_N AB_P Q QB PHI1 PHI2 PHI1B PHI2B VDD VSS
+* QB is internal (no pin).
+.SUBCKT gr_rout_p1 A_N A_P AB_N AB_P Q PHI1 PHI2 PHI1B PHI2B VDD VSS
 * writers: A true -> Q = 1, QB = 0; A false (AB) -> Q = 0, QB = 1
 MWQP Q A_P VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 MWBN QB A_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u

@@ -19,11 +19,12 @@ tt 27 C, 1 fF on Q and QB); this one 2.8 fJ at each T (the charge of Q, QB and t
 from ..netdesc import Keeper, draw
 
 INPUTS = ["A_N", "A_P", "AB_N", "AB_P"]
-OUTPUTS = ["Q", "QB"]
-DESC = [Keeper(True, "A_N", "QB"), Keeper(False, "A_P", "Q"),
-        Keeper(False, "QB", "Q", "VV"), Keeper(False, "TOP", "VV"), Keeper(False, "Q", "QB", "VV"),
-        Keeper(True, "QB", "Q", "VG"), Keeper(True, "BOT", "VG"), Keeper(True, "Q", "QB", "VG"),
-        Keeper(True, "AB_N", "Q"), Keeper(False, "AB_P", "QB")]
+OUTPUTS = ["Q"]             # QB stays inside (no pin: less charge on the node that flips with Q)
+# QB's devices on the left, Q's on the right: C(Q, QB) 2.47 fF extracted (3.45 with the writers
+# at both ends), and each flip charges it through 2 x VDD.
+DESC = [Keeper(True, "A_N", "QB"), Keeper(False, "AB_P", "QB"), Keeper(False, "Q", "QB", "VV"), Keeper(True, "Q", "QB", "VG"),
+        Keeper(False, "TOP", "VV"), Keeper(True, "BOT", "VG"),
+        Keeper(False, "QB", "Q", "VV"), Keeper(True, "QB", "Q", "VG"), Keeper(True, "AB_N", "Q"), Keeper(False, "A_P", "Q")]
 
 
 def build(variant=1):
