@@ -355,8 +355,22 @@ def cell_netlists(n):
     return {c: sim.pex_netlist(c) for c in sorted({x.cell for x in topology(n)})}
 
 
+def _finished(folder, text, netlists):
+    """ngspice seconds of a finished run of this very deck in folder (a resumed sweep), or None: the
+    deck is the same text, its netlists are older than it, ngspice closed its log and wrote the wave."""
+    deck, log_, wave = folder / "adder.cir", folder / "ngspice.log", folder / "wave.txt"
+    if not (deck.exists() and log_.exists() and wave.exists()) or deck.read_text() != text:
+        return None
+    if any(Path(p).stat().st_mtime > deck.stat().st_mtime for p in netlists):
+        return None
+    if "done" not in log_.read_text()[-200:] or "aborted" in log_.read_text():
+        return None
+    sec = folder / "seconds.txt"
+    return float(sec.read_text()) if sec.exists() else log_.stat().st_mtime - deck.stat().st_mtime
+
+
 def simulate(vectors, n=S.N_BITS, corner="tt", temp=27, ramp_ns=S.RAMP_NS, swap=None, tag="", plot=False,
-             keep_wave=False, netlist=None, steps_per_ramp=None):
+             keep_wave=False, netlist=None, steps_per_ramp=None, reuse=False):
     """ngspice on the adder over `vectors`. netlist: the Magic-extracted adder layout (default:
     extracted now from the generated layout); netlist="cells": the extracted cells wired ideally
     from the description (swap then damages the description)."""
@@ -367,9 +381,6 @@ def simulate(vectors, n=S.N_BITS, corner="tt", temp=27, ramp_ns=S.RAMP_NS, swap=
     else:
         netlists = {"adder": netlist or extract(n, swap)}
     folder = build_dir("sim", f"adder{n}_{corner}_{temp:g}_{ramp_ns:g}ns{tag}")
-    for old in folder.iterdir():         # this run reads only its own output
-        if old.is_file():
-            old.unlink()
     lines, t_stop, sched, sample, period, pre = deck_lines(vectors, n, corner, temp, ramp_ns, netlists, swap)
     nets = dual_nets(n)
     out = folder / "wave.txt"
@@ -379,8 +390,15 @@ def simulate(vectors, n=S.N_BITS, corner="tt", temp=27, ramp_ns=S.RAMP_NS, swap=
               ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {out} {' '.join(save)}",
               "quit", ".endc", ".end"]
     deck = folder / "adder.cir"
-    deck.write_text("\n".join(lines) + "\n")
-    secs = sim.run_ngspice(deck)
+    text = "\n".join(lines) + "\n"
+    secs = _finished(folder, text, netlists.values()) if reuse else None
+    if secs is None:
+        for old in folder.iterdir():         # this run reads only its own output
+            if old.is_file():
+                old.unlink()
+        deck.write_text(text)
+        secs = sim.run_ngspice(deck)
+        (folder / "seconds.txt").write_text(f"{secs:.3f}\n")
     w = sim.read_wave(out)
     t = w["time"] * 1e9
     vdd, valid, rest = T.VDD, S.VALID_BAND * T.VDD, S.REST_BAND * T.VDD
@@ -491,7 +509,8 @@ def _merge(runs):
 def sweep(n, corner, temps, jobs, mode="layout"):
     """Every input combination at each temperature of `temps` (one corner): one extraction for all,
     benches of CHUNK_ADDS adds (one ngspice process each, starting from rest), every (temperature,
-    bench) in one pool of `jobs` processes; a progress line a bench; the summaries go to
+    bench) in one pool of `jobs` processes; a progress line a bench; a bench whose run of the same deck
+    finished before (an interrupted sweep started again) is read, not run again; the summaries go to
     build/adder/sweep<n>_<corner>_<T>.json. mode "layout": the Magic-extracted adder layout;
     "cells": the extracted cells wired ideally. Returns {temperature: AdderRun}."""
     import json
@@ -509,7 +528,7 @@ def sweep(n, corner, temps, jobs, mode="layout"):
 
     def one(job):
         t, k = job
-        r = simulate(chunks[k], n, corner, t, netlist=netlist, tag=f"_sweep_{mode}_part{k}")
+        r = simulate(chunks[k], n, corner, t, netlist=netlist, tag=f"_sweep_{mode}_part{k}", reuse=True)
         done.append(job)
         log(f"adder sweep: bench {len(done)}/{len(todo)} ({t:g} C, adds {k * size}..{k * size + len(chunks[k]) - 1}): "
             f"{r.summary()}")
@@ -640,6 +659,58 @@ def energy_sweep(widths=(S.N_BITS, S.N_BITS_WIDE), ramps=S.ENERGY_RAMPS_NS, jobs
     return data
 
 
+def energy_split(n=S.N_BITS, ramp_ns=S.RAMP_NS, corner="tt", temp=27):
+    """Where the energy of an add goes, on the extracted cells wired ideally (the layout has one VDD
+    net): each cell class on a DC supply of its own, each clock pair and the output window apart.
+    Same adds as the energy sweep (the first left out). Returns {"dc": {cell: fJ}, "clocks": {pair: fJ}}."""
+    import numpy as np
+    temp = sim.check_corner_temp(corner, temp)
+    vecs = energy_vectors(n)
+    lines, t_stop, sched, sample, period, pre = deck_lines(vecs, n, corner, temp, ramp_ns, cell_netlists(n))
+    classes = sorted({x.cell for x in topology(n)})
+    out = []
+    for l in lines:
+        if l.startswith("X"):                   # a cell instance: its VDD pin on its class's supply
+            toks = l.split()
+            l = " ".join(f"VDD_{toks[-1]}" if t == "VDD" else t for t in toks)
+        out.append(l)
+    out += [f"VVDD_{c} VDD_{c} 0 {T.VDD}" for c in classes]
+    folder = build_dir("sim", f"adder{n}_split_{corner}_{temp:g}_{ramp_ns:g}ns")
+    for old in folder.iterdir():
+        if old.is_file():
+            old.unlink()
+    wave = folder / "wave.txt"
+    save = ([f"i(vvdd_{c})" for c in classes] + [f"v({c.lower()})" for c in sources(n)]
+            + [f"i(v{c.lower()})" for c in sources(n)])
+    out += [f".tran {ramp_ns / S.STEPS_PER_RAMP * 1e-9:.4e} {t_stop * 1e-9:.6e}", ".control", "set wr_singlescale",
+            "set wr_vecnames", "run", f"wrdata {wave} {' '.join(save)}", "quit", ".endc", ".end"]
+    deck = folder / "split.cir"
+    deck.write_text("\n".join(out) + "\n")
+    sim.run_ngspice(deck)
+    w = sim.read_wave(wave)
+    t = w["time"]
+    m = t >= period * 1e-9
+    trap = np.trapezoid if hasattr(np, "trapezoid") else np.trapz
+    adds = len(vecs) - 1
+    dc = {c: float(trap(-T.VDD * w[f"i(vvdd_{c})"][m], t[m])) / adds * 1e15 for c in classes}
+    clk = {}
+    pairs = [(f"CK{k}/CK{k}B", (f"ck{k}", f"ck{k}b")) for k in sched] + [("window PHI2/PHI2B", ("phi2", "phi2b"))]
+    for name, rails in pairs:
+        clk[name] = sum(float(trap(-(w[f"v({r})"] * w[f"i(v{r})"])[m], t[m])) for r in rails) / adds * 1e15
+    log(f"adder energy split {n} bits T {ramp_ns:g} ns: DC " + ", ".join(f"{c} {e:.1f}" for c, e in dc.items())
+        + " fJ; clocks " + ", ".join(f"{c} {e:.1f}" for c, e in clk.items()) + " fJ")
+    return {"bits": n, "ramp_ns": ramp_ns, "corner": corner, "temp": temp, "dc": dc, "clocks": clk}
+
+
+def energy_splits(ramps=S.ENERGY_RAMPS_NS, jobs=2):
+    import json
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        rows = list(pool.map(lambda T_: energy_split(S.N_BITS, T_), ramps))
+    (build_dir("adder") / "split.json").write_text(json.dumps(rows, indent=1))
+    return rows
+
+
 # ----------------------------------------------------------------------------- command line
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m gilt_ramp.adder")
@@ -662,6 +733,9 @@ def main(argv=None):
     p = sub.add_parser("energy", help="energy per add vs ramp time, 4 and 8 bits, estimate, static adder")
     p.add_argument("--ramps", nargs="+", type=float, default=list(S.ENERGY_RAMPS_NS))
     p.add_argument("--jobs", type=int, default=2)
+    p = sub.add_parser("split", help="where the energy goes: DC per cell class, each clock pair (extracted cells, ideal wiring)")
+    p.add_argument("--ramps", nargs="+", type=float, default=list(S.ENERGY_RAMPS_NS))
+    p.add_argument("--jobs", type=int, default=2)
     p = sub.add_parser("layout", help="build the adder's layout, kit DRC, both LVS, picture (build/adder/layout.json)")
     p.add_argument("--bits", type=int, default=S.N_BITS)
     p = sub.add_parser("schematic", help="write the adder's LVS netlist from its description")
@@ -681,6 +755,9 @@ def main(argv=None):
             log(f"adder layout: {info}")
             print(adder_layout.picture(a.bits))
             return 0 if all(v.ok for v in res.values()) else 1
+        if a.cmd == "split":
+            energy_splits(a.ramps, a.jobs)
+            return 0
         if a.cmd == "energy":
             d = energy_sweep(ramps=a.ramps, jobs=a.jobs)
             return 0 if all(r["ok"] and r["static_ok"] for r in d["rows"]) else 1

@@ -81,7 +81,7 @@ def render():
     sw = [(t, _load(f"sweep{S.N_BITS}_tt_{t:g}.json"), _load(f"sweep{S.N_BITS}_tt_{t:g}_cells.json"))
           for t in (-40.0, 27.0, 125.0, 150.0)]
     L += ["## Every input combination (A, B, CIN)", "",
-          "| T C | netlist | adds right | failed checks | largest push beyond rest mV | energy/add fJ (clocks + DC) | seconds |",
+          "| T C | netlist | adds right | failed checks | largest push beyond rest mV | energy/add fJ (clocks + DC) | ngspice CPU s |",
           "|---|---|---|---|---|---|---|"]
     for t, lay_r, cell_r in sw:
         for r, what in ((lay_r, "extracted layout"), (cell_r, "extracted cells, ideal wiring")):
@@ -90,6 +90,13 @@ def render():
                 L.append(f"| {t:g} | {what} | {r['right']}/{r['adds']}{part} | {r['failed_checks']} | "
                          f"{r['excursion_v'] * 1000:.0f} | {r['energy_fj']:.1f} ({r['energy_clocks_fj']:.1f} + "
                          f"{r['energy_dc_fj']:.1f}) | {r['seconds']:.0f} |")
+    run_info = next((r for _, r, _ in sw if r and r.get("wall_s")), None)
+    if run_info:
+        L += ["", f"Cost: one extraction for every temperature; benches of {run_info['chunk_adds']} adds (one ngspice "
+              f"process each, KLU solver, starting from rest), every (temperature, bench) in one pool of "
+              f"{run_info['jobs']} processes: {run_info['sweep_temps']} x 512 adds in {run_info['wall_s'] / 60:.0f} min "
+              f"wall ({run_info['wall_s'] / (512 * run_info['sweep_temps']) * run_info['jobs']:.1f} s of ngspice an add).",
+              "Failing adds (if any) are listed in build/adder/sweep4_tt_<T>.json."]
     L.append("")
     en = _load("energy.json")
     ratios = []
@@ -116,6 +123,34 @@ def render():
             L += ["", "Energy per bit per add, 8 bits / 4 bits: " + ", ".join(f"{x:.2f} at T = {T_:g} ns"
                                                                           for T_, x in sorted(ratios)) + "."]
         L.append("")
+    sp = _load("split.json")
+    if sp:
+        sp = sorted(sp, key=lambda r: r["ramp_ns"])
+        classes = list(sp[0]["dc"])
+        pairs = list(sp[0]["clocks"])
+        L += ["## Where the energy goes", "",
+              f"Extracted cells wired ideally (no channel wiring), {S.N_BITS} bits, tt 27 C, the energy sweep's adds: "
+              "each cell class on a DC supply of its own, each clock pair and the output cells' window apart "
+              "(`python -m gilt_ramp.adder split`). fJ per add.", "",
+              "| source | " + " | ".join(f"T = {r['ramp_ns']:g} ns" for r in sp) + " |",
+              "|---|" + "---|" * len(sp)]
+        for c in classes:
+            L.append(f"| DC supply, {c} | " + " | ".join(f"{r['dc'][c]:.1f}" for r in sp) + " |")
+        for c in pairs:
+            L.append(f"| clocks {c} | " + " | ".join(f"{r['clocks'][c]:.1f}" for r in sp) + " |")
+        L.append("| total | " + " | ".join(f"{sum(r['dc'].values()) + sum(r['clocks'].values()):.1f}" for r in sp) + " |")
+        L += ["", "What is adiabatic and what is not:",
+              "- Adiabatic: the clock pairs' part (the logic levels' wires charged through pass gates by the "
+              "ramped rails) falls as 1/T, as (RC/T)CV^2 says; at the slow ramps it is a few fJ.",
+              "- Not adiabatic, independent of T (charge drawn from the DC supply): the input cells' static "
+              "inverters (IN -> INB drives the gates of the cell's four pass gates: CV^2 a change of input), "
+              "the output cells' Q and QB (a flip charges Q or QB and the Q-QB coupling through VDD: the "
+              "static output's CV^2), and the clamps of the XOR2/MAJ3 cells restoring idle wires that "
+              "coupling pushed toward their threshold.",
+              "- Growing with T: leakage only (a few fJ at T = 50 ns). The old output latch's crowbar current "
+              "(its set/reset devices fighting a powered latch during the slow ramp: 298 fJ an add at T = 10 "
+              "ns for the 5 latches, 60 % of the adder's energy, growing as T) is gone: gr_rout_p1 is written "
+              "while its window pair cuts its latch's supply.", ""]
     # the issue's figures, from whatever ran
     L += ["## Figures (issue 17)", "", "| figure | must reach | measured |", "|---|---|---|"]
     got = [f"{r['right']}/{r['adds']} at {t:g} C" for t, r, _ in sw if r]
@@ -131,8 +166,9 @@ def render():
         best = max(r4, key=lambda r: r["static_fj"] / r["e_add_fj"])
         L.append(f"| energy per add vs static sg13g2 ripple adder, same rate, tt 27 C | >= 10x lower (ideal clocks) | "
                  f"best total (clocks + DC) {best['static_fj'] / best['e_add_fj']:.2f}x at T = {best['ramp_ns']:g} ns "
-                 f"({best['e_add_fj']:.0f} vs {best['static_fj']:.0f} fJ): NOT met (the DC part, mostly the output "
-                 "latches' crowbar current, grows with T); the clock pairs alone: "
+                 f"({best['e_add_fj']:.0f} vs {best['static_fj']:.0f} fJ): NOT met (the non-adiabatic part from the DC "
+                 "supply, T-independent: input cells' inverters, output cells' Q/QB, clamps restoring coupled wires; "
+                 "see Where the energy goes); the clock pairs alone: "
                  + ", ".join(f"{r['e_clocks_fj']:.1f} fJ at {r['ramp_ns']:g} ns" for r in sorted(r4, key=lambda r: r["ramp_ns"]))
                  + " (|E| below ~1 fJ is under the bench's resolution); with the stepwise driver: not measured "
                  "(issue 16 not on main) |")
@@ -158,7 +194,8 @@ def render():
     L += ["## What is not done (issue 17)", "",
           "- The adder on the die (item 7): the die's 32 pads are all in use (reports/die.md) and its core "
           "holds the other blocks; the adder needs 9 static inputs, 5 outputs, 10 clock pads (5 pairs; the "
-          "stepwise driver of issue 16 has not landed on main), PHI2/PHI2B (or ties) and its supplies, and a "
+          "stepwise driver of issue 16 has not landed on main), PHI2/PHI2B (the output cells' window: a sixth "
+          "pair or tied to CK0/CK0B at the pads) and its supplies, and a "
           f"{lay['bbox_width_um']:.0f} x {lay['height_um']:.0f} um slot (gilt_ramp/die.py floorplan). Left: a pad "
           "map with the adder's pins (or a die of its own), the adder placed as a macro like gr_block, "
           "docs/bringup.md extended with its clock waveforms (docs/adder.md) and expected outputs." if lay else
@@ -177,10 +214,12 @@ def render():
           "- Coupling between the channels' long parallel trunks pushes idle (floating) wires beyond rest and "
           "costs energy through the clamps and junctions (spec: CHANNEL_PITCH_TRACKS); shorter wires (above) "
           "are the real fix.",
-          "- Output cell energy: gr_rout is a ratioed set/reset latch read by slow ramps; its crowbar current "
-          "grows with the ramp time and dominates the DC energy at slow ramps (see the table). A strobed "
-          "latch (a sharp static strobe in series with the set devices, raised after the top level is "
-          "valid) would bound it.", ""]
+          "- The DC part left (see Where the energy goes) is the static interface's CV^2 and the coupling of "
+          "the first-generation cells' wiring: the input cells' inverters drive four pass gates each (smaller "
+          "level-0 pass gates, or a differential static input, would cut it), the output cells' Q-QB coupling "
+          "(2.4 fF extracted) is charged through 2 VDD at each flip, and the XOR2/MAJ3 clamps restore idle "
+          "wires pushed by coupling. None of these grows with T, so the ratio to the static adder cannot pass "
+          "the DC part at any T.", ""]
     return "\n".join(L) + "\n"
 
 

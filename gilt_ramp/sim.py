@@ -73,6 +73,8 @@ def pex_netlist(name: str, gds: Path = None, out: Path = None) -> Path:
     text = re.sub(r"^(X\S+ .* sg13_lv_[np]mos .*)$", r"\1 pre_layout=0", text, flags=re.M)
     text = canonical_caps(text)
     p = out / f"{name}_sim.spice"
+    if p.exists() and p.read_text() == text:
+        return p                # unchanged: keep the file (and its time: a resumed sweep checks it)
     tmp = out / f".{name}_sim.spice.{os.getpid()}.{threading.get_ident()}"
     tmp.write_text(text)
     os.replace(tmp, p)          # atomic: a simulation reading it in parallel never sees half a file
