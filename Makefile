@@ -150,7 +150,7 @@ adder: venv
 	$(VPY) -m gilt_ramp.reference drc --design adder4 --design adder8
 	$(VPY) -m gilt_ramp.reference lvs --design adder4 --design adder8
 	$(VPY) -m gilt_ramp.reference pex --design adder4 --design adder8
-	$(VPY) -m gilt_ramp.adder sweep --temps -40 27 125 --jobs $(JOBS)
+	$(VPY) -m gilt_ramp.adder sweep --temps 27 125 -40 --jobs $(JOBS)
 	$(VPY) -m gilt_ramp.adder energy --jobs $(JOBS)
 	$(VPY) -m gilt_ramp.adder split --jobs $(JOBS)
 	$(VPY) -m gilt_ramp.adder_report

@@ -392,6 +392,8 @@ def simulate(vectors, n=S.N_BITS, corner="tt", temp=27, ramp_ns=S.RAMP_NS, swap=
     deck = folder / "adder.cir"
     text = "\n".join(lines) + "\n"
     secs = _finished(folder, text, netlists.values()) if reuse else None
+    if secs is None and reuse == "only":
+        return None                          # not run yet (sweep --finished-only)
     if secs is None:
         for old in folder.iterdir():         # this run reads only its own output
             if old.is_file():
@@ -506,18 +508,25 @@ def _merge(runs):
     return AdderRun(r0.n, r0.corner, r0.temp, r0.ramp_ns, vecs, rows, energy, sum(r.seconds for r in runs))
 
 
-def sweep(n, corner, temps, jobs, mode="layout"):
+def sweep(n, corner, temps, jobs, mode="layout", finished_only=False):
     """Every input combination at each temperature of `temps` (one corner): one extraction for all,
     benches of CHUNK_ADDS adds (one ngspice process each, starting from rest), every (temperature,
     bench) in one pool of `jobs` processes; a progress line a bench; a bench whose run of the same deck
     finished before (an interrupted sweep started again) is read, not run again; the summaries go to
     build/adder/sweep<n>_<corner>_<T>.json. mode "layout": the Magic-extracted adder layout;
-    "cells": the extracted cells wired ideally. Returns {temperature: AdderRun}."""
+    "cells": the extracted cells wired ideally. finished_only: read the benches that have finished
+    (another sweep still running or stopped), run none; a temperature with benches missing is written
+    as partial (its adds, "partial_of" 2^(2n+1)). Returns {temperature: AdderRun}."""
     import json
     from concurrent.futures import ThreadPoolExecutor
     vecs = all_vectors(n)
     temps = [sim.check_corner_temp(corner, t) for t in temps]
-    netlist = "cells" if mode == "cells" else extract(n)          # once, before the parallel runs
+    if mode == "cells":
+        netlist = "cells"
+    elif finished_only:                  # the netlist the running sweep reads; never extracted again here
+        netlist = build_dir("pex", f"gr_adder{n}") / f"gr_adder{n}_sim.spice"
+    else:
+        netlist = extract(n)             # once, before the parallel runs
     size = S.CHUNK_ADDS
     chunks = [vecs[i:i + size] for i in range(0, len(vecs), size)]
     todo = [(t, k) for t in temps for k in range(len(chunks))]
@@ -528,7 +537,10 @@ def sweep(n, corner, temps, jobs, mode="layout"):
 
     def one(job):
         t, k = job
-        r = simulate(chunks[k], n, corner, t, netlist=netlist, tag=f"_sweep_{mode}_part{k}", reuse=True)
+        r = simulate(chunks[k], n, corner, t, netlist=netlist, tag=f"_sweep_{mode}_part{k}",
+                     reuse="only" if finished_only else True)
+        if r is None:
+            return job, None
         done.append(job)
         log(f"adder sweep: bench {len(done)}/{len(todo)} ({t:g} C, adds {k * size}..{k * size + len(chunks[k]) - 1}): "
             f"{r.summary()}")
@@ -539,7 +551,10 @@ def sweep(n, corner, temps, jobs, mode="layout"):
     wall = time.time() - t_start
     out = {}
     for t in temps:
-        r = _merge([res[(t, k)] for k in range(len(chunks))])
+        got = [k for k in range(len(chunks)) if res[(t, k)] is not None]
+        if not got:
+            continue
+        r = _merge([res[(t, k)] for k in got])
         log(r.summary().replace(f"{r.seconds:.0f} s", f"{r.seconds:.0f} s of ngspice"))
         e = [c + d for c, d in r.energy_j]
         data = {"bits": n, "corner": corner, "temp": float(t), "ramp_ns": r.ramp_ns, "adds": len(vecs), "mode": mode,
@@ -551,6 +566,8 @@ def sweep(n, corner, temps, jobs, mode="layout"):
                 "energy_dc_fj": sum(d for _, d in r.energy_j) / len(e) * 1e15,
                 "seconds": r.seconds, "cpu_s": r.seconds, "wall_s": wall, "jobs": jobs, "chunk_adds": size,
                 "sweep_temps": len(temps)}
+        if len(got) < len(chunks):
+            data.update({"partial_of": len(vecs), "benches": [k for k in got]})
         p = build_dir("adder") / f"sweep{n}_{corner}_{float(t):g}{'' if mode == 'layout' else '_' + mode}.json"
         p.write_text(json.dumps(data, indent=1))
         out[t] = r
@@ -730,6 +747,8 @@ def main(argv=None):
     p.add_argument("--jobs", type=int, default=2)
     p.add_argument("--mode", choices=["layout", "cells"], default="layout",
                    help="the extracted adder layout (default) or the extracted cells wired ideally")
+    p.add_argument("--finished-only", action="store_true",
+                   help="summarise the benches that have finished (a sweep still running or stopped); run none")
     p = sub.add_parser("energy", help="energy per add vs ramp time, 4 and 8 bits, estimate, static adder")
     p.add_argument("--ramps", nargs="+", type=float, default=list(S.ENERGY_RAMPS_NS))
     p.add_argument("--jobs", type=int, default=2)
@@ -764,7 +783,7 @@ def main(argv=None):
         if a.cmd == "sweep":
             for t in a.temps:
                 sim.check_corner_temp(a.corner, t)
-            runs = sweep(a.bits, a.corner, a.temps, a.jobs, a.mode)
+            runs = sweep(a.bits, a.corner, a.temps, a.jobs, a.mode, a.finished_only)
             return 0 if all(r.ok for r in runs.values()) else 1
         if a.bits < 2:
             raise VectorError(f"--bits {a.bits}: the adder needs at least 2 bits")

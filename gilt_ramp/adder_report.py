@@ -86,7 +86,8 @@ def render():
     for t, lay_r, cell_r in sw:
         for r, what in ((lay_r, "extracted layout"), (cell_r, "extracted cells, ideal wiring")):
             if r:
-                part = f" (the first {r['adds']} of {r['partial_of']}: run stopped at the deadline)" if r.get("partial_of") else ""
+                part = (f" ({r['adds']} of {r['partial_of']}: the sweep had not finished at the deadline; "
+                        f"`make adder` resumes it)") if r.get("partial_of") else ""
                 L.append(f"| {t:g} | {what} | {r['right']}/{r['adds']}{part} | {r['failed_checks']} | "
                          f"{r['excursion_v'] * 1000:.0f} | {r['energy_fj']:.1f} ({r['energy_clocks_fj']:.1f} + "
                          f"{r['energy_dc_fj']:.1f}) | {r['seconds']:.0f} |")
