@@ -640,7 +640,8 @@ def estimate(run_wave, n, ramp_ns, r_tg):
 
 def energy_sweep(widths=(S.N_BITS, S.N_BITS_WIDE), ramps=S.ENERGY_RAMPS_NS, jobs=2, corner="tt", temp=27):
     """Energy per add of the extracted adder layout at each ramp and width, the estimate, and the
-    static reference adder (reference.py, extracted) at the same add rate. build/adder/energy.json."""
+    static reference adder (reference.py, extracted) at the same add rate. build/adder/energy.json,
+    written as each point finishes; points of other widths/ramps already there are kept."""
     import json
     from concurrent.futures import ThreadPoolExecutor
     from . import reference
@@ -668,12 +669,22 @@ def energy_sweep(widths=(S.N_BITS, S.N_BITS_WIDE), ramps=S.ENERGY_RAMPS_NS, jobs
             f"DC {row['e_dc_fj']:.1f}), estimate {row['estimate_fj']:.1f}, static {row['static_fj']:.1f} fJ")
         return row
 
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        rows = list(pool.map(one, todo))
-    data = {"corner": corner, "temp": temp, "r_tg_ohm": r_tg, "rows": rows}
     p = build_dir("adder") / "energy.json"
-    p.write_text(json.dumps(data, indent=1))
-    return data
+    old = json.loads(p.read_text()) if p.exists() else {}
+    kept = [r for r in old.get("rows", []) if (r["bits"], r["ramp_ns"]) not in set(todo)]
+    lock = __import__("threading").Lock()
+    rows = []
+
+    def save(row):                    # every point as it finishes; points of other runs are kept
+        with lock:
+            rows.append(row)
+            data = {"corner": corner, "temp": temp, "r_tg_ohm": r_tg, "rows": kept + rows}
+            p.write_text(json.dumps(data, indent=1))
+        return row
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        list(pool.map(lambda job: save(one(job)), todo))
+    return {"corner": corner, "temp": temp, "r_tg_ohm": r_tg, "rows": kept + rows}
 
 
 def energy_split(n=S.N_BITS, ramp_ns=S.RAMP_NS, corner="tt", temp=27):
@@ -751,6 +762,7 @@ def main(argv=None):
                    help="summarise the benches that have finished (a sweep still running or stopped); run none")
     p = sub.add_parser("energy", help="energy per add vs ramp time, 4 and 8 bits, estimate, static adder")
     p.add_argument("--ramps", nargs="+", type=float, default=list(S.ENERGY_RAMPS_NS))
+    p.add_argument("--widths", nargs="+", type=int, default=[S.N_BITS, S.N_BITS_WIDE])
     p.add_argument("--jobs", type=int, default=2)
     p = sub.add_parser("split", help="where the energy goes: DC per cell class, each clock pair (extracted cells, ideal wiring)")
     p.add_argument("--ramps", nargs="+", type=float, default=list(S.ENERGY_RAMPS_NS))
@@ -778,7 +790,7 @@ def main(argv=None):
             energy_splits(a.ramps, a.jobs)
             return 0
         if a.cmd == "energy":
-            d = energy_sweep(ramps=a.ramps, jobs=a.jobs)
+            d = energy_sweep(widths=a.widths, ramps=a.ramps, jobs=a.jobs)
             return 0 if all(r["ok"] and r["static_ok"] for r in d["rows"]) else 1
         if a.cmd == "sweep":
             for t in a.temps:
