@@ -730,12 +730,39 @@ def energy_split(n=S.N_BITS, ramp_ns=S.RAMP_NS, corner="tt", temp=27):
     return {"bits": n, "ramp_ns": ramp_ns, "corner": corner, "temp": temp, "dc": dc, "clocks": clk}
 
 
+def wire_caps(n):
+    """Extracted capacitance (every capacitor on the net: to ground, rails and neighbours) of each
+    dual-rail signal's four wires in the adder layout, mean by kind (a, b, p, c, s), in fF; and the
+    total per bit. Read from the Magic extraction (build/pex/gr_adder<n>), extracted if missing."""
+    import re as _re
+    from collections import Counter, defaultdict
+    p = build_dir("pex", f"gr_adder{n}") / f"gr_adder{n}_sim.spice"
+    if not p.exists():
+        p = extract(n)
+    mul = {"f": 1e-15, "a": 1e-18, "p": 1e-12}
+    caps = Counter()
+    for line in p.read_text().splitlines():
+        if line.startswith("C"):
+            f = line.split()
+            v = f[3]
+            val = float(v[:-1]) * mul[v[-1]] if v[-1] in mul else float(v)
+            caps[f[1]] += val
+            caps[f[2]] += val
+    kinds = defaultdict(list)
+    for net in dual_nets(n):
+        kinds[_re.sub(r"\d+$", "", net)].append(sum(caps.get(f"{net}_{w}", 0.0) for w in WIRES) * 1e15)
+    total = sum(sum(v) for v in kinds.values())
+    return {"bits": n, "mean_fF": {k: sum(v) / len(v) for k, v in sorted(kinds.items())},
+            "total_fF": total, "per_bit_fF": total / n}
+
+
 def energy_splits(ramps=S.ENERGY_RAMPS_NS, jobs=2):
     import json
     from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         rows = list(pool.map(lambda T_: energy_split(S.N_BITS, T_), ramps))
     (build_dir("adder") / "split.json").write_text(json.dumps(rows, indent=1))
+    (build_dir("adder") / "wires.json").write_text(json.dumps([wire_caps(S.N_BITS), wire_caps(S.N_BITS_WIDE)], indent=1))
     return rows
 
 

@@ -123,6 +123,19 @@ def render():
         if ratios:
             L += ["", "Energy per bit per add, 8 bits / 4 bits: " + ", ".join(f"{x:.2f} at T = {T_:g} ns"
                                                                           for T_, x in sorted(ratios)) + "."]
+        wires = _load("wires.json")
+        if wires:
+            w4, w8 = sorted(wires, key=lambda w: w["bits"])
+            L += ["", "Why it grows with N: the layout groups the cells by level (each level one group of abutted "
+                  "cells on its own clock tracks), so the row, and every wire from a level to a later one, grows "
+                  f"with N. Extracted C of a signal's four wires, {w4['bits']} -> {w8['bits']} bits: "
+                  + ", ".join(f"{k} {w4['mean_fF'][k]:.0f} -> {w8['mean_fF'][k]:.0f} fF" for k in w4["mean_fF"])
+                  + f"; all dual-rail wires per bit {w4['per_bit_fF']:.0f} -> {w8['per_bit_fF']:.0f} fF. The "
+                  "adiabatic loss of a wire goes as C^2 (R C / T) C V^2, so the clock part per bit grows about "
+                  "as N^2 at fast ramps; the DC part (input and output cells, clamps) is per bit and the ratio "
+                  "falls toward 1 at slow ramps. Not a fixed cost counted per bit, nor leakage or crowbar: a "
+                  "placement cost. Fix: a bit-sliced placement (each bit's gates side by side, each clock pair "
+                  "reaching its cells over TopMetal1 straps, as gr_block's phases)."]
         L.append("")
     sp = _load("split.json")
     if sp:
