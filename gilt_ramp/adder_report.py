@@ -101,7 +101,7 @@ def render():
     sw = [(t, _load(f"sweep{S.N_BITS}_tt_{t:g}.json"), _load(f"sweep{S.N_BITS}_tt_{t:g}_cells.json"))
           for t in (-40.0, 27.0, 125.0, 150.0)]
     L += ["## Every input combination (A, B, CIN)", "",
-          "| T C | netlist | adds right | failed checks | largest push beyond rest mV | energy/add fJ (clocks + DC) | ngspice CPU s |",
+          "| T C | netlist | adds right | failed checks | largest push beyond rest mV | energy/add fJ (clocks + DC) | ngspice s (sum over its processes) |",
           "|---|---|---|---|---|---|---|"]
     for t, lay_r, cell_r in sw:
         for r, what in ((lay_r, "extracted layout"), (cell_r, "extracted cells, ideal wiring")):
@@ -113,10 +113,12 @@ def render():
                          f"{r['energy_dc_fj']:.1f}) | {r['seconds']:.0f} |")
     run_info = next((r for _, r, _ in sw if r and r.get("wall_s")), None)
     if run_info:
-        L += ["", f"Cost: one extraction for every temperature; benches of {run_info['chunk_adds']} adds (one ngspice "
-              f"process each, KLU solver, starting from rest), every (temperature, bench) in one pool of "
-              f"{run_info['jobs']} processes: {run_info['sweep_temps']} x 512 adds in {run_info['wall_s'] / 60:.0f} min "
-              f"wall ({run_info['wall_s'] / (512 * run_info['sweep_temps']) * run_info['jobs']:.1f} s of ngspice an add).",
+        size = run_info["chunk_adds"]
+        L += ["", f"Cost: one extraction for every temperature; benches of {size} adds (one ngspice process each, "
+              "KLU solver, starting from rest), every (temperature, bench) in one pool of processes; a sweep "
+              "started again reads the benches that finished (`--finished-only` summarises a running one). "
+              f"Mean {run_info['seconds'] / (run_info['adds'] / size):.0f} s of ngspice (wall) a bench of {size} "
+              f"adds at {run_info['temp']:g} C on the shared 8-core machine (2 benches side by side, load ~17).",
               "Failing adds (if any) are listed in build/adder/sweep4_tt_<T>.json."]
     L.append("")
     en = _load("energy.json")

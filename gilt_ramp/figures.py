@@ -101,8 +101,11 @@ FIGURES = [
     F("17.adder_combos", 17, "adder input combinations correct after extraction at -40/27/125 C", ">=", 512,
       "of 512", "reports/adder.md", None),
     F("17.adder_energy", 17, "energy per add vs static sg13g2 ripple adder, tt 27 C, ideal clocks", ">=", 10,
-      "x lower", "reports/adder.md", 0.45, "best total (clocks + DC) at T = 10 ns: 460 vs 209 fJ; the output "
-      "latches' crowbar current dominates at slow ramps"),
+      "x lower", "reports/adder.md", 1.3, "best total (clocks + DC) at T = 50 ns: 164 vs 213 fJ (0.45 x before "
+      "gr_rout_p1 removed the output latches' crowbar current); what is left is the DC supply's part, 171 fJ "
+      "and independent of T: the input cells' inverters, the output cells' Q/QB (and their coupling), the "
+      "clamps restoring wires pushed by the channels' coupling; the clock pairs' part is 39 fJ at 10 ns, "
+      "-7 fJ at 50 ns"),
     F("17.adder_per_bit", 17, "energy per bit per add, 8 bits vs 4 bits", "<=", 1.3, "x", "reports/adder.md", 1.59,
       "largest ratio over the ramps (1.54 at 0.5 ns, 1.59 at 2 ns, 1.14 at 10 ns)"),
     F("17.adder_area", 17, "adder area vs the static adder", "stated", None, "x", "reports/adder.md", 71,
