@@ -508,7 +508,7 @@ def _merge(runs):
     return AdderRun(r0.n, r0.corner, r0.temp, r0.ramp_ns, vecs, rows, energy, sum(r.seconds for r in runs))
 
 
-def sweep(n, corner, temps, jobs, mode="layout", finished_only=False):
+def sweep(n, corner, temps, jobs, mode="layout", finished_only=False, parts=None):
     """Every input combination at each temperature of `temps` (one corner): one extraction for all,
     benches of CHUNK_ADDS adds (one ngspice process each, starting from rest), every (temperature,
     bench) in one pool of `jobs` processes; a progress line a bench; a bench whose run of the same deck
@@ -529,7 +529,7 @@ def sweep(n, corner, temps, jobs, mode="layout", finished_only=False):
         netlist = extract(n)             # once, before the parallel runs
     size = S.CHUNK_ADDS
     chunks = [vecs[i:i + size] for i in range(0, len(vecs), size)]
-    todo = [(t, k) for t in temps for k in range(len(chunks))]
+    todo = [(t, k) for t in temps for k in (parts if parts is not None else range(len(chunks)))]
     log(f"adder sweep: {len(vecs)} adds x {len(temps)} temperatures ({', '.join(f'{t:g}' for t in temps)} C), "
         f"{n} bits, {corner}, {mode}: {len(todo)} benches of {size} adds, {jobs} jobs")
     t_start = time.time()
@@ -551,7 +551,7 @@ def sweep(n, corner, temps, jobs, mode="layout", finished_only=False):
     wall = time.time() - t_start
     out = {}
     for t in temps:
-        got = [k for k in range(len(chunks)) if res[(t, k)] is not None]
+        got = [k for k in range(len(chunks)) if res.get((t, k)) is not None]
         if not got:
             continue
         r = _merge([res[(t, k)] for k in got])
@@ -785,6 +785,9 @@ def main(argv=None):
     p.add_argument("--jobs", type=int, default=2)
     p.add_argument("--mode", choices=["layout", "cells"], default="layout",
                    help="the extracted adder layout (default) or the extracted cells wired ideally")
+    p.add_argument("--parts", nargs="+", type=int, default=None,
+                   help="only these benches (0-based, of CHUNK_ADDS adds each), e.g. a second process working "
+                        "from the end of a running sweep")
     p.add_argument("--finished-only", action="store_true",
                    help="summarise the benches that have finished (a sweep still running or stopped); run none")
     p = sub.add_parser("energy", help="energy per add vs ramp time, 4 and 8 bits, estimate, static adder")
@@ -822,7 +825,7 @@ def main(argv=None):
         if a.cmd == "sweep":
             for t in a.temps:
                 sim.check_corner_temp(a.corner, t)
-            runs = sweep(a.bits, a.corner, a.temps, a.jobs, a.mode, a.finished_only)
+            runs = sweep(a.bits, a.corner, a.temps, a.jobs, a.mode, a.finished_only, a.parts)
             return 0 if all(r.ok for r in runs.values()) else 1
         if a.bits < 2:
             raise VectorError(f"--bits {a.bits}: the adder needs at least 2 bits")
