@@ -160,15 +160,18 @@ def render():
                   "reaching its cells over TopMetal1 straps, as gr_block's phases)."]
         L.append("")
     sp = _load("split.json")
+    note = ""
+    if isinstance(sp, dict):             # rows with a note on how they were measured
+        note, sp = sp.get("note", ""), sp["rows"]
     if sp:
-        sp = sorted(sp, key=lambda r: r["ramp_ns"])
+        sp = sorted(sp, key=lambda r: r["ramp_ns"]) if not any("label" in r for r in sp) else sp
         classes = list(sp[0]["dc"])
         pairs = list(sp[0]["clocks"])
         L += ["## Where the energy goes", "",
               f"Extracted cells wired ideally (no channel wiring), {S.N_BITS} bits, tt 27 C, the energy sweep's adds: "
               "each cell class on a DC supply of its own, each clock pair and the output cells' window apart "
-              "(`python -m gilt_ramp.adder split`). fJ per add.", "",
-              "| source | " + " | ".join(f"T = {r['ramp_ns']:g} ns" for r in sp) + " |",
+              "(`python -m gilt_ramp.adder split`). fJ per add." + (f" Note: {note}." if note else ""), "",
+              "| source | " + " | ".join(r.get("label", f"T = {r['ramp_ns']:g} ns") for r in sp) + " |",
               "|---|" + "---|" * len(sp)]
         for c in classes:
             L.append(f"| DC supply, {c} | " + " | ".join(f"{r['dc'][c]:.1f}" for r in sp) + " |")
@@ -183,10 +186,14 @@ def render():
               "the output cells' Q and QB (a flip charges Q or QB and the Q-QB coupling through VDD: the "
               "static output's CV^2), and the clamps of the XOR2/MAJ3 cells restoring idle wires that "
               "coupling pushed toward their threshold.",
-              "- Growing with T: leakage only (a few fJ at T = 50 ns). The old output latch's crowbar current "
-              "(its set/reset devices fighting a powered latch during the slow ramp: 298 fJ an add at T = 10 "
-              "ns for the 5 latches, 60 % of the adder's energy, growing as T) is gone: gr_rout_p1 is written "
-              "while its window pair cuts its latch's supply.", ""]
+              "- Growing with T: leakage only, not measurable here (the cells' DC part is 110.2 fJ at 10 ns and "
+              "108.9 fJ at 50 ns). The old output latch's crowbar current (its set/reset devices fighting a "
+              "powered latch during the slow ramp: 298 fJ an add at T = 10 ns for the 5 latches, about 65 % of "
+              "the adder's 460 fJ, growing as T) is gone: gr_rout_p1 is written while its window pair cuts its "
+              "latch's supply.",
+              "- On the extracted layout the DC part is larger than on the cells wired ideally (183 fJ at 10 ns, "
+              "171 fJ at 50 ns, against ~110): the channels' long parallel trunks couple the wires, and the "
+              "clamps restore from VDD the idle wires pushed toward their threshold.", ""]
     # the issue's figures, from whatever ran
     L += ["## Figures (issue 17)", "", "| figure | must reach | measured |", "|---|---|---|"]
     got = [f"{r['right']}/{r['adds']} at {t:g} C" + (f" ({r['adds']} of {r['partial_of']} run)" if r.get("partial_of") else "")

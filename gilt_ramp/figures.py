@@ -106,8 +106,11 @@ FIGURES = [
       "and independent of T: the input cells' inverters, the output cells' Q/QB (and their coupling), the "
       "clamps restoring wires pushed by the channels' coupling; the clock pairs' part is 39 fJ at 10 ns, "
       "-7 fJ at 50 ns"),
-    F("17.adder_per_bit", 17, "energy per bit per add, 8 bits vs 4 bits", "<=", 1.3, "x", "reports/adder.md", 1.59,
-      "largest ratio over the ramps (1.54 at 0.5 ns, 1.59 at 2 ns, 1.14 at 10 ns)"),
+    F("17.adder_per_bit", 17, "energy per bit per add, 8 bits vs 4 bits", "<=", 1.3, "x", "reports/adder.md", 1.74,
+      "largest ratio over the ramps measured at 8 bits (1.74 at 2 ns, 1.62 at 10 ns): the level-grouped placement "
+      "makes every wire longer with N (dual-rail wire C per bit 308 fF at 4 bits, 608 fF at 8), so the clocks' "
+      "(RC/T)CV^2 part and the clamps' restoring of coupled wires grow faster than N; not a fixed or leakage cost. "
+      "Fix: a bit-sliced placement with the clock pairs on TopMetal1 straps"),
     F("17.adder_area", 17, "adder area vs the static adder", "stated", None, "x", "reports/adder.md", 71,
       "27319 um2 (row and channels, first-generation row) vs 386 um2 of static cells"),
 ]
