@@ -132,7 +132,12 @@ def render():
               f"up and down. Static: the sg13g2 ripple adder of the same width, extracted, same adds at the same "
               f"add rate (VDD energy). Plot: build/pictures/{png.name}."
               + (" Rows read from the run's progress lines: the sweep had not finished at the deadline (missing "
-                 "points were not measured)." if en.get("from_log") else ""), "",
+                 "points were not measured)." if en.get("from_log") else "")
+              + (" The rows " + ", ".join(f"{b} bits T = {t:g} ns" for b, t in en["from_log_points"])
+                 + " were read from the run's progress lines (the run was stopped before it wrote its file, to "
+                 "leave the cores to the sweep of every combination)." if en.get("from_log_points") else "")
+              + "".join(f" {r['bits']} bits T = {r['ramp_ns']:g} ns: static value from the {r['static_note']}."
+                        for r in en["rows"] if r.get("static_note")), "",
               "| bits | T ns | add period ns | energy/add fJ | clocks fJ | DC fJ | estimate fJ | static fJ | static / retractile | per bit fJ |",
               "|---|---|---|---|---|---|---|---|---|---|"]
         for r in sorted(en["rows"], key=lambda r: (r["bits"], r["ramp_ns"])):
@@ -153,11 +158,15 @@ def render():
                   f"with N. Extracted C of a signal's four wires, {w4['bits']} -> {w8['bits']} bits: "
                   + ", ".join(f"{k} {w4['mean_fF'][k]:.0f} -> {w8['mean_fF'][k]:.0f} fF" for k in w4["mean_fF"])
                   + f"; all dual-rail wires per bit {w4['per_bit_fF']:.0f} -> {w8['per_bit_fF']:.0f} fF. The "
-                  "adiabatic loss of a wire goes as C^2 (R C / T) C V^2, so the clock part per bit grows about "
-                  "as N^2 at fast ramps; the DC part (input and output cells, clamps) is per bit and the ratio "
-                  "falls toward 1 at slow ramps. Not a fixed cost counted per bit, nor leakage or crowbar: a "
-                  "placement cost. Fix: a bit-sliced placement (each bit's gates side by side, each clock pair "
-                  "reaching its cells over TopMetal1 straps, as gr_block's phases)."]
+                  "adiabatic loss of a wire goes as (R C / T) C V^2, so the clocks' part per bit grows about as N "
+                  "(twice the C, four times the loss a wire); the DC part grows too, since the clamps restore "
+                  "wires pushed by the coupling of longer parallel trunks"
+                  + "".join(f" (DC per bit at {T_:g} ns: {by[(S.N_BITS, T_)]['e_dc_fj'] / S.N_BITS:.0f} fJ at "
+                            f"{S.N_BITS} bits, {by[(S.N_BITS_WIDE, T_)]['e_dc_fj'] / S.N_BITS_WIDE:.0f} fJ at {S.N_BITS_WIDE})"
+                            for T_ in sorted(t for n_, t in by if n_ == S.N_BITS_WIDE and (S.N_BITS, t) in by)[-1:])
+                  + ". Not a fixed cost counted per bit, nor leakage or crowbar: a placement cost. Fix: a "
+                  "bit-sliced placement (each bit's gates side by side, each clock pair reaching its cells over "
+                  "TopMetal1 straps, as gr_block's phases)."]
         L.append("")
     sp = _load("split.json")
     note = ""

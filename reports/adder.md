@@ -15,7 +15,7 @@ Static reference (yosys + ORFS on sg13g2_stdcell, flow/adder_ref): 4 bits 386 um
 
 ## Energy per add
 
-Extracted layout, tt 27 C, 5 pseudo-random adds a point (the first left out). Estimate: each level's rails charge C_k (measured) through one pass gate's on-resistance (10940 ohm at VDD/2) times the gate's series depth, (RC/T)CV^2 up and down. Static: the sg13g2 ripple adder of the same width, extracted, same adds at the same add rate (VDD energy). Plot: build/pictures/adder_energy.png.
+Extracted layout, tt 27 C, 5 pseudo-random adds a point (the first left out). Estimate: each level's rails charge C_k (measured) through one pass gate's on-resistance (10940 ohm at VDD/2) times the gate's series depth, (RC/T)CV^2 up and down. Static: the sg13g2 ripple adder of the same width, extracted, same adds at the same add rate (VDD energy). Plot: build/pictures/adder_energy.png. The rows 4 bits T = 0.5 ns, 4 bits T = 2 ns, 4 bits T = 10 ns, 4 bits T = 50 ns, 8 bits T = 2 ns were read from the run's progress lines (the run was stopped before it wrote its file, to leave the cores to the sweep of every combination). 8 bits T = 10 ns: static value from the previous run of the same static adder, vectors and period (reports/adder.md before this change); its rerun was stopped at the deadline.
 
 | bits | T ns | add period ns | energy/add fJ | clocks fJ | DC fJ | estimate fJ | static fJ | static / retractile | per bit fJ |
 |---|---|---|---|---|---|---|---|---|---|
@@ -28,7 +28,7 @@ Extracted layout, tt 27 C, 5 pseudo-random adds a point (the first left out). Es
 
 Energy per bit per add, 8 bits / 4 bits: 1.74 at T = 2 ns, 1.62 at T = 10 ns.
 
-Why it grows with N: the layout groups the cells by level (each level one group of abutted cells on its own clock tracks), so the row, and every wire from a level to a later one, grows with N. Extracted C of a signal's four wires, 4 -> 8 bits: a 81 -> 169 fF, b 81 -> 171 fF, c 39 -> 51 fF, p 59 -> 128 fF, s 39 -> 82 fF; all dual-rail wires per bit 308 -> 608 fF. The adiabatic loss of a wire goes as C^2 (R C / T) C V^2, so the clock part per bit grows about as N^2 at fast ramps; the DC part (input and output cells, clamps) is per bit and the ratio falls toward 1 at slow ramps. Not a fixed cost counted per bit, nor leakage or crowbar: a placement cost. Fix: a bit-sliced placement (each bit's gates side by side, each clock pair reaching its cells over TopMetal1 straps, as gr_block's phases).
+Why it grows with N: the layout groups the cells by level (each level one group of abutted cells on its own clock tracks), so the row, and every wire from a level to a later one, grows with N. Extracted C of a signal's four wires, 4 -> 8 bits: a 81 -> 169 fF, b 81 -> 171 fF, c 39 -> 51 fF, p 59 -> 128 fF, s 39 -> 82 fF; all dual-rail wires per bit 308 -> 608 fF. The adiabatic loss of a wire goes as (R C / T) C V^2, so the clocks' part per bit grows about as N (twice the C, four times the loss a wire); the DC part grows too, since the clamps restore wires pushed by the coupling of longer parallel trunks (DC per bit at 10 ns: 46 fJ at 4 bits, 68 fJ at 8). Not a fixed cost counted per bit, nor leakage or crowbar: a placement cost. Fix: a bit-sliced placement (each bit's gates side by side, each clock pair reaching its cells over TopMetal1 straps, as gr_block's phases).
 
 ## Where the energy goes
 
@@ -51,7 +51,8 @@ Extracted cells wired ideally (no channel wiring), 4 bits, tt 27 C, the energy s
 What is adiabatic and what is not:
 - Adiabatic: the clock pairs' part (the logic levels' wires charged through pass gates by the ramped rails) falls as 1/T, as (RC/T)CV^2 says; at the slow ramps it is a few fJ.
 - Not adiabatic, independent of T (charge drawn from the DC supply): the input cells' static inverters (IN -> INB drives the gates of the cell's four pass gates: CV^2 a change of input), the output cells' Q and QB (a flip charges Q or QB and the Q-QB coupling through VDD: the static output's CV^2), and the clamps of the XOR2/MAJ3 cells restoring idle wires that coupling pushed toward their threshold.
-- Growing with T: leakage only (a few fJ at T = 50 ns). The old output latch's crowbar current (its set/reset devices fighting a powered latch during the slow ramp: 298 fJ an add at T = 10 ns for the 5 latches, 60 % of the adder's energy, growing as T) is gone: gr_rout_p1 is written while its window pair cuts its latch's supply.
+- Growing with T: leakage only, not measurable here (the cells' DC part is 110.2 fJ at 10 ns and 108.9 fJ at 50 ns). The old output latch's crowbar current (its set/reset devices fighting a powered latch during the slow ramp: 298 fJ an add at T = 10 ns for the 5 latches, about 65 % of the adder's 460 fJ, growing as T) is gone: gr_rout_p1 is written while its window pair cuts its latch's supply.
+- On the extracted layout the DC part is larger than on the cells wired ideally (183 fJ at 10 ns, 171 fJ at 50 ns, against ~110): the channels' long parallel trunks couple the wires, and the clamps restore from VDD the idle wires pushed toward their threshold.
 
 ## Figures (issue 17)
 
