@@ -557,8 +557,8 @@ def sweep(n, corner, temps, jobs, mode="layout", finished_only=False, parts=None
         r = _merge([res[(t, k)] for k in got])
         log(r.summary().replace(f"{r.seconds:.0f} s", f"{r.seconds:.0f} s of ngspice"))
         e = [c + d for c, d in r.energy_j]
-        data = {"bits": n, "corner": corner, "temp": float(t), "ramp_ns": r.ramp_ns, "adds": len(vecs), "mode": mode,
-                "right": len(vecs) - len(r.wrong_adds()), "failed_checks": len(r.failures),
+        data = {"bits": n, "corner": corner, "temp": float(t), "ramp_ns": r.ramp_ns, "adds": len(r.vectors), "mode": mode,
+                "right": len(r.vectors) - len(r.wrong_adds()), "failed_checks": len(r.failures),
                 "failures": [list(map(str, f)) for f in r.failures[:50]],
                 "wrong_adds": [list(r.vectors[j]) for j in r.wrong_adds()[:50]],
                 "excursion_v": excursion(r.rows), "energy_fj": sum(e) / len(e) * 1e15,

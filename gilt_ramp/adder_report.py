@@ -98,6 +98,20 @@ def render():
             L.append(f"| {k[:2]} {k[2:]} C | {r['adds'] - r['wrong']}/{r['adds']} | {r['failed']} | {r['worst_valid_mv']:.2f} | "
                      f"{r['excursion_mv']:.0f} | {r['e_fj']:.1f} ({r['e_clk']:.1f} + {r['e_dc']:.1f}) |")
         L.append("")
+    tm = build_dir("adder") / "test_adder.time"          # /usr/bin/time -v of a pytest run of tests/test_adder.py
+    tl = build_dir("adder") / "test_adder.log"
+    if tm.exists() and tl.exists():
+        import re as _re
+        t_ = tm.read_text()
+        get = lambda k: _re.search(rf"{k}: ([0-9.:]+)", t_).group(1)
+        res = next((l for l in tl.read_text().splitlines() if _re.match(r"^\d+ passed in", l)), "")
+        L += ["## CI cost (tests/test_adder.py)", "",
+              f"`GILT_RAMP_JOBS=1 /usr/bin/time -v pytest -x tests/test_adder.py`: {res}; CPU "
+              f"{float(get('User time .seconds.')) + float(get('System time .seconds.')):.0f} s (ngspice, Magic, "
+              f"KLayout, netgen included), wall {get('Elapsed .wall clock. time .h:mm:ss or m:ss.')} on the shared "
+              "8-core machine (load ~17: each process got a third to a half of a core). The cells' checks, "
+              "the adder's kit DRC and both LVS, the 32 CI vectors at tt 27 C and ss 125 C (KLU solver: the "
+              "same answer 1.3x faster than the default) and the two damaged copies.", ""]
     sw = [(t, _load(f"sweep{S.N_BITS}_tt_{t:g}.json"), _load(f"sweep{S.N_BITS}_tt_{t:g}_cells.json"))
           for t in (-40.0, 27.0, 125.0, 150.0)]
     L += ["## Every input combination (A, B, CIN)", "",

@@ -8,10 +8,18 @@ gr_adder4: 26 cells, 576 devices, one row 453.1 um long with channels of 24 (n s
 
 Static reference (yosys + ORFS on sg13g2_stdcell, flow/adder_ref): 4 bits 386 um2 of cells (40 cells); 8 bits 869 um2 of cells (90 cells); kit DRC: adder4 clean, adder8 clean; kit LVS: adder4 match, adder8 match.
 
+## CI cost (tests/test_adder.py)
+
+`GILT_RAMP_JOBS=1 /usr/bin/time -v pytest -x tests/test_adder.py`: 41 passed in 1765.01s (0:29:25); CPU 680 s (ngspice, Magic, KLayout, netgen included), wall 29:28.57 on the shared 8-core machine (load ~17: each process got a third to a half of a core). The cells' checks, the adder's kit DRC and both LVS, the 32 CI vectors at tt 27 C and ss 125 C (KLU solver: the same answer 1.3x faster than the default) and the two damaged copies.
+
 ## Every input combination (A, B, CIN)
 
 | T C | netlist | adds right | failed checks | largest push beyond rest mV | energy/add fJ (clocks + DC) | ngspice s (sum over its processes) |
 |---|---|---|---|---|---|---|
+| 27 | extracted layout | 64/64 (64 of 512: the sweep had not finished at the deadline; `make adder` resumes it) | 0 | 448 | 350.4 (268.2 + 82.1) | 808 |
+
+Cost: one extraction for every temperature; benches of 32 adds (one ngspice process each, KLU solver, starting from rest), every (temperature, bench) in one pool of processes; a sweep started again reads the benches that finished (`--finished-only` summarises a running one). Mean 404 s of ngspice (wall) a bench of 32 adds at 27 C on the shared 8-core machine (2 benches side by side, load ~17).
+Failing adds (if any) are listed in build/adder/sweep4_tt_<T>.json.
 
 ## Energy per add
 
@@ -58,7 +66,7 @@ What is adiabatic and what is not:
 
 | figure | must reach | measured |
 |---|---|---|
-| input combinations correct after extraction (make target) | 512 of 512 at -40/27/125 C | not run at -40 C; not run at 27 C; not run at 125 C |
+| input combinations correct after extraction (make target) | 512 of 512 at -40/27/125 C | 64/64 at 27 C (64 of 512 run); not run at -40 C; not run at 125 C |
 | energy per add vs static sg13g2 ripple adder, same rate, tt 27 C | >= 10x lower (ideal clocks) | best total (clocks + DC) 1.30x at T = 50 ns (164 vs 213 fJ): NOT met (the non-adiabatic part from the DC supply, T-independent: input cells' inverters, output cells' Q/QB, clamps restoring coupled wires; see Where the energy goes); the clock pairs alone: 715.0 fJ at 0.5 ns, 259.4 fJ at 2 ns, 38.7 fJ at 10 ns, -6.6 fJ at 50 ns (|E| below ~1 fJ is under the bench's resolution); with the stepwise driver: not measured (issue 16 not on main) |
 | energy per bit per add, 8 bits vs 4 bits | within 1.3x | 1.74 at 2 ns, 1.62 at 10 ns |
 | adder area vs the static adder | stated | retractile 28997 um2 (row + channels; 453 um row of 5.04 um cells) vs static 386 um2 of cells (ORFS core 45 x 45 um = 2025 um2): 75x the static cells |
