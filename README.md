@@ -45,7 +45,7 @@ Other targets (all run independent jobs in parallel, `JOBS=n`, and print each st
 | `make unmet` | rewrite `reports/unmet.md` from `gilt_ramp/figures.py`, the one list of figures not yet reached (checked in CI, printed at the end of `make test`) |
 | `make release` | refuses (one line, non-zero exit) while `gilt_ramp/figures.py` lists an unmet figure |
 | `make xor-report` | every cell and near copies of kit cells scored against sg13g2_stdcell, `reports/xor.md` |
-| `make adder` | the retractile-cascade 4-bit adder (issue 17): layout (kit DRC, both LVS against the netlist written from its description), all 512 (A, B, CIN) on the Magic-extracted layout at -40/27/125 C (tt), energy per add vs ramp time at 4 and 8 bits beside the (RC/T)CV^2 estimate and the static sg13g2 ripple adders (yosys + ORFS, `flow/adder_ref`), `reports/adder.md`, `build/pictures/adder_energy.png`; `make adder-150` at 150 C. Spec and timing: `docs/adder.md` (from `gilt_ramp/adder_spec.py`) |
+| `make adder` | the retractile-cascade 4-bit adder (issue 17): layout (kit DRC, both LVS against the netlist written from its description), all 512 (A, B, CIN) on the Magic-extracted layout at 27/125/-40 C (tt; benches of 32 adds side by side, resumable: a sweep started again reads the benches that finished; `python -m gilt_ramp.adder sweep --finished-only` summarises a running one), energy per add vs ramp time at 4 and 8 bits beside the (RC/T)CV^2 estimate and the static sg13g2 ripple adders (yosys + ORFS, `flow/adder_ref`), where the energy goes (DC per cell class, each clock pair: `python -m gilt_ramp.adder split`), `reports/adder.md`, `build/pictures/adder_energy.png`; `make adder-150` at 150 C. Spec and timing: `docs/adder.md` (from `gilt_ramp/adder_spec.py`) |
 | `make clean` | remove everything under build/ but the venv |
 
 
@@ -92,7 +92,7 @@ and nothing is simulated. Bit streams: `tests/cases/README.md`.
 | `gr_rxor2_p1` | retractile XOR2/XNOR2: 12 pass gates (shared inner nodes) + 4 clamps, 28 devices |
 | `gr_rmaj3_p1` | retractile majority (carry), MAJ(A,B,C) and MAJ(/A,/B,/C): 20 pass gates + 4 clamps, 44 devices |
 | `gr_rin_p1` | static-to-dual-rail input cell: static inverter + 4 pass gates + 4 clamps, 14 devices |
-| `gr_rout` | dual-rail-to-static output cell: set/reset latch on the n wires, 6 devices, static (no phase) |
+| `gr_rout_p1` | dual-rail-to-static output cell: a latch written from the signal's four wires (4 writers to the DC rails) while its window pair (PHI1/PHI1B; in the adder the PHI2/PHI2B tracks, driven like CK0) cuts the latch's own supply: no contention, no crowbar current; 10 devices, output Q (QB internal) |
 | `gr_tap` | substrate and n-well ties |
 | `gr_drvsw1` | the stepwise driver's switch: a transmission gate (NMOS 2 x 0.5 um, PMOS 2 x 1.0 um) between A and B, on the template row, no phase tied |
 | `gr_fill1`, `gr_fill2` | fill |
