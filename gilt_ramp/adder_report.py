@@ -256,7 +256,19 @@ def render():
     if lay and any(refs.values()):
         fig["17.adder_area"] = round(lay["area_um2"] / refs.get(S.N_BITS)["cell_um2"])
     L += ["", figures.table(fig)]
-    L += ["## What is not done (issue 17)", "",
+    missing = [f"{t:g} C" + (f" ({r['adds']} of {r['partial_of']} run)" if r and r.get("partial_of") else " (not run)")
+               for t, r, _ in sw if t != 150.0 and (not r or r.get("partial_of"))]
+    L += ["## What is not done (issue 17)", ""]
+    if missing:
+        L.append("- Every input combination at " + ", ".join(missing) + ": the sweep had not finished at the "
+                 "deadline (the machine was shared: a bench of 32 adds took about 7 min wall, two side by side). "
+                 "`make adder` runs it; a sweep started again reads the benches that finished.")
+    if en:
+        gone = [f"{b} bits T = {t:g} ns" for b in (S.N_BITS, S.N_BITS_WIDE) for t in S.ENERGY_RAMPS_NS
+                if not any(r["bits"] == b and r["ramp_ns"] == t for r in en["rows"])]
+        if gone:
+            L.append("- Energy points not measured by the deadline: " + ", ".join(gone) + " (`make adder` runs them).")
+    L += [
           "- The adder on the die (item 7): the die's 32 pads are all in use (reports/die.md) and its core "
           "holds the other blocks; the adder needs 9 static inputs, 5 outputs, 10 clock pads (5 pairs; the "
           "stepwise driver of issue 16 has not landed on main), PHI2/PHI2B (the output cells' window: a sixth "
