@@ -132,7 +132,7 @@ def render():
               "KLU solver, starting from rest), every (temperature, bench) in one pool of processes; a sweep "
               "started again reads the benches that finished (`--finished-only` summarises a running one). "
               f"Mean {run_info['seconds'] / (run_info['adds'] / size):.0f} s of ngspice (wall) a bench of {size} "
-              f"adds at {run_info['temp']:g} C on the shared 8-core machine (2 benches side by side, load ~17).",
+              f"adds at {run_info['temp']:g} C (wall; the 8-core machine was shared, load 4 to 17, 2 or 3 benches side by side).",
               "Failing adds (if any) are listed in build/adder/sweep4_tt_<T>.json."]
     L.append("")
     en = _load("energy.json")

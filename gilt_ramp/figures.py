@@ -99,7 +99,8 @@ FIGURES = [
     F("16.mim_area", 16, "MIM area of the ladder", "<=", 25, "% of die core", "reports/driver.md", 5.6),
     # issue 17: arithmetic cells and adder
     F("17.adder_combos", 17, "adder input combinations correct after extraction at -40/27/125 C", ">=", 512,
-      "of 512", "reports/adder.md", None),
+      "of 512", "reports/adder.md", 512, "512/512 at each of -40, 27, 125 C on the Magic-extracted gr_adder4 "
+      "(tt, T = 2 ns), `make adder`"),
     F("17.adder_energy", 17, "energy per add vs static sg13g2 ripple adder, tt 27 C, ideal clocks", ">=", 10,
       "x lower", "reports/adder.md", 1.3, "best total (clocks + DC) at T = 50 ns: 164 vs 213 fJ (0.45 x before "
       "gr_rout_p1 removed the output latches' crowbar current); what is left is the DC supply's part, 171 fJ "
@@ -111,8 +112,8 @@ FIGURES = [
       "makes every wire longer with N (dual-rail wire C per bit 308 fF at 4 bits, 608 fF at 8), so the clocks' "
       "(RC/T)CV^2 part and the clamps' restoring of coupled wires grow faster than N; not a fixed or leakage cost. "
       "Fix: a bit-sliced placement with the clock pairs on TopMetal1 straps"),
-    F("17.adder_area", 17, "adder area vs the static adder", "stated", None, "x", "reports/adder.md", 71,
-      "27319 um2 (row and channels, first-generation row) vs 386 um2 of static cells"),
+    F("17.adder_area", 17, "adder area vs the static adder", "stated", None, "x", "reports/adder.md", 75,
+      "28997 um2 (row and channels, first-generation row) vs 386 um2 of static cells"),
 ]
 BY_ID = {f.id: f for f in FIGURES}
 assert len(BY_ID) == len(FIGURES), "figure ids must be unique"

@@ -16,9 +16,11 @@ Static reference (yosys + ORFS on sg13g2_stdcell, flow/adder_ref): 4 bits 386 um
 
 | T C | netlist | adds right | failed checks | largest push beyond rest mV | energy/add fJ (clocks + DC) | ngspice s (sum over its processes) |
 |---|---|---|---|---|---|---|
-| 27 | extracted layout | 64/64 (64 of 512: the sweep had not finished at the deadline; `make adder` resumes it) | 0 | 448 | 350.4 (268.2 + 82.1) | 808 |
+| -40 | extracted layout | 512/512 | 0 | 452 | 374.0 (296.9 + 77.2) | 3272 |
+| 27 | extracted layout | 512/512 | 0 | 448 | 360.6 (277.2 + 83.4) | 7522 |
+| 125 | extracted layout | 512/512 | 0 | 406 | 368.7 (258.8 + 109.9) | 4313 |
 
-Cost: one extraction for every temperature; benches of 32 adds (one ngspice process each, KLU solver, starting from rest), every (temperature, bench) in one pool of processes; a sweep started again reads the benches that finished (`--finished-only` summarises a running one). Mean 404 s of ngspice (wall) a bench of 32 adds at 27 C on the shared 8-core machine (2 benches side by side, load ~17).
+Cost: one extraction for every temperature; benches of 32 adds (one ngspice process each, KLU solver, starting from rest), every (temperature, bench) in one pool of processes; a sweep started again reads the benches that finished (`--finished-only` summarises a running one). Mean 204 s of ngspice (wall) a bench of 32 adds at -40 C (wall; the 8-core machine was shared, load 4 to 17, 2 or 3 benches side by side).
 Failing adds (if any) are listed in build/adder/sweep4_tt_<T>.json.
 
 ## Energy per add
@@ -66,7 +68,7 @@ What is adiabatic and what is not:
 
 | figure | must reach | measured |
 |---|---|---|
-| input combinations correct after extraction (make target) | 512 of 512 at -40/27/125 C | 64/64 at 27 C (64 of 512 run); not run at -40 C; not run at 125 C |
+| input combinations correct after extraction (make target) | 512 of 512 at -40/27/125 C | 512/512 at -40 C; 512/512 at 27 C; 512/512 at 125 C |
 | energy per add vs static sg13g2 ripple adder, same rate, tt 27 C | >= 10x lower (ideal clocks) | best total (clocks + DC) 1.30x at T = 50 ns (164 vs 213 fJ): NOT met (the non-adiabatic part from the DC supply, T-independent: input cells' inverters, output cells' Q/QB, clamps restoring coupled wires; see Where the energy goes); the clock pairs alone: 715.0 fJ at 0.5 ns, 259.4 fJ at 2 ns, 38.7 fJ at 10 ns, -6.6 fJ at 50 ns (|E| below ~1 fJ is under the bench's resolution); with the stepwise driver: not measured (issue 16 not on main) |
 | energy per bit per add, 8 bits vs 4 bits | within 1.3x | 1.74 at 2 ns, 1.62 at 10 ns |
 | adder area vs the static adder | stated | retractile 28997 um2 (row + channels; 453 um row of 5.04 um cells) vs static 386 um2 of cells (ORFS core 45 x 45 um = 2025 um2): 75x the static cells |
@@ -75,14 +77,13 @@ What is adiabatic and what is not:
 
 | figure | what | measured | goal | met |
 |---|---|---|---|---|
-| 17.adder_combos | adder input combinations correct after extraction at -40/27/125 C | 0 of 512 | >= 512 of 512 | no |
+| 17.adder_combos | adder input combinations correct after extraction at -40/27/125 C | 512 of 512 | >= 512 of 512 | yes |
 | 17.adder_energy | energy per add vs static sg13g2 ripple adder, tt 27 C, ideal clocks | 1.3 x lower | >= 10 x lower | no |
 | 17.adder_per_bit | energy per bit per add, 8 bits vs 4 bits | 1.74 x | <= 1.3 x | no |
 | 17.adder_area | adder area vs the static adder | 75 x | stated | yes |
 
 ## What is not done (issue 17)
 
-- Every input combination at -40 C (not run), 27 C (64 of 512 run), 125 C (not run): the sweep had not finished at the deadline (the machine was shared: a bench of 32 adds took about 7 min wall, two side by side). `make adder` runs it; a sweep started again reads the benches that finished.
 - Energy points not measured by the deadline: 8 bits T = 0.5 ns, 8 bits T = 50 ns (`make adder` runs them).
 - The adder on the die (item 7): the die's 32 pads are all in use (reports/die.md) and its core holds the other blocks; the adder needs 9 static inputs, 5 outputs, 10 clock pads (5 pairs; the stepwise driver of issue 16 has not landed on main), PHI2/PHI2B (the output cells' window: a sixth pair or tied to CK0/CK0B at the pads) and its supplies, and a 456 x 64 um slot (gilt_ramp/die.py floorplan). Left: a pad map with the adder's pins (or a die of its own), the adder placed as a macro like gr_block, docs/bringup.md extended with its clock waveforms (docs/adder.md) and expected outputs.
 - Pipelined CRL XOR2/XNOR2 and MAJ3 (SET + RESET): descriptions in cells/crl_xor2, cells/crl_maj3; the first-generation column engine does not route them for every phase variant and the compact engine (issue 13) does not draw gate signals repeated on columns that are not neighbours; no schematic, model or views yet.

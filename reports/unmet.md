@@ -2,7 +2,7 @@
 
 Generated from gilt_ramp/figures.py by `make unmet` (checked in CI). Every goal an open issue states and the library has not reached; `make release` refuses while this holds a row.
 
-13 unmet.
+12 unmet.
 
 | figure | issue | what | goal | measured | report | note |
 |---|---|---|---|---|---|---|
@@ -16,6 +16,5 @@ Generated from gilt_ramp/figures.py by `make unmet` (checked in CI). Every goal 
 | 14.ci_wall_aim | 14 | CI wall time, clean clone, 2 cores (aim) | <= 30 min | 78 min | reports/ci.md | lower bound, as 14.ci_wall |
 | 16.driver_loss | 16 | driver loss incl. gate drive and sequencer, per cycle | <= 0.2 x C_load VDD^2 | 0.423 x C_load VDD^2 | reports/driver.md | gr_chain8, N 8, 100 ns ramp, tt 27 C; sequencer not yet counted (a lower bound); switch gate drive 378 fJ of 559 fJ |
 | 16.ffe_vs_static_driver | 16 | energy per flip-flop equivalent with the driver counted vs static chain | >= 10 x lower | 0.19 x lower | reports/driver.md | 286 fJ (CRL + driver, no sequencer) vs 55.3 fJ static at 2 MHz (kit schematic, energy-audit note): 5.2 x higher |
-| 17.adder_combos | 17 | adder input combinations correct after extraction at -40/27/125 C | >= 512 of 512 | not measured | reports/adder.md |  |
-| 17.adder_energy | 17 | energy per add vs static sg13g2 ripple adder, tt 27 C, ideal clocks | >= 10 x lower | 0.45 x lower | reports/adder.md | best total (clocks + DC) at T = 10 ns: 460 vs 209 fJ; the output latches' crowbar current dominates at slow ramps |
-| 17.adder_per_bit | 17 | energy per bit per add, 8 bits vs 4 bits | <= 1.3 x | 1.59 x | reports/adder.md | largest ratio over the ramps (1.54 at 0.5 ns, 1.59 at 2 ns, 1.14 at 10 ns) |
+| 17.adder_energy | 17 | energy per add vs static sg13g2 ripple adder, tt 27 C, ideal clocks | >= 10 x lower | 1.3 x lower | reports/adder.md | best total (clocks + DC) at T = 50 ns: 164 vs 213 fJ (0.45 x before gr_rout_p1 removed the output latches' crowbar current); what is left is the DC supply's part, 171 fJ and independent of T: the input cells' inverters, the output cells' Q/QB (and their coupling), the clamps restoring wires pushed by the channels' coupling; the clock pairs' part is 39 fJ at 10 ns, -7 fJ at 50 ns |
+| 17.adder_per_bit | 17 | energy per bit per add, 8 bits vs 4 bits | <= 1.3 x | 1.74 x | reports/adder.md | largest ratio over the ramps measured at 8 bits (1.74 at 2 ns, 1.62 at 10 ns): the level-grouped placement makes every wire longer with N (dual-rail wire C per bit 308 fF at 4 bits, 608 fF at 8), so the clocks' (RC/T)CV^2 part and the clamps' restoring of coupled wires grow faster than N; not a fixed or leakage cost. Fix: a bit-sliced placement with the clock pairs on TopMetal1 straps |
