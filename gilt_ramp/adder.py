@@ -6,10 +6,12 @@ never read back from a layout. Numbers (levels, clock timing, bands) come from a
   level 0        gr_rin_p1 on A_i, B_i, CIN            -> a_i, b_i, c_0 (four wires each)
   level 1        gr_rxor2_p1  p_i = a_i xor b_i ;  gr_rmaj3_p1 c_1 = MAJ(a_0, b_0, c_0)
   level k        gr_rmaj3_p1  c_k = MAJ(a_{k-1}, b_{k-1}, c_{k-1}) ; gr_rxor2_p1 s_{k-1} = p_{k-1} xor c_{k-1}
-  static         gr_rout on s_i and c_N                -> S_i, COUT (latched, held after retraction)
+  outputs        gr_rout_p1 on s_i and c_N             -> S_i, COUT (latched, held after retraction)
 Level k's cells hang on clock pair k: their PHI1 pin on CK<k> (rises), PHI1B on CK<k>B (falls).
-The tracks PHI2/PHI2B no level uses are one net each (ports PHI2, PHI2B), held at rest (VSS / VDD);
-the static output cells' PHI1/PHI1B tracks are joined to them.
+The output cells' window pair (their PHI1/PHI1B, which cut their latches' supply while the writers
+move) is the row's PHI2/PHI2B tracks: ports PHI2/PHI2B, driven like CK0/CK0B (the outermost pair,
+adder_spec.WINDOW_PAIR), so every level that writes an output rises and falls inside the window.
+The logic cells do not use their PHI2/PHI2B tracks (one net each along the row).
 
 Vector files (tests/cases/*.vec): one add a line, `A B CIN` as decimal integers
 (0 <= A, B < 2^N, CIN 0 or 1), separated by spaces or tabs; `#` starts a comment; blank lines are
@@ -29,6 +31,7 @@ from .gen1 import template as T          # the retractile cells' row (first gene
 from .env import REPO, SetupError, build_dir, log
 
 WIRES = ("n", "p", "bn", "bp")
+OUT_CELL = "gr_rout_p1"
 CELL_PINS = {"X_N": "n", "X_P": "p", "XB_N": "bn", "XB_P": "bp"}
 
 
@@ -42,7 +45,7 @@ class Gate:
     cell: str
     level: object               # int, or None for the static output cells
     ins: dict                   # cell signal (A, B, C, IN) -> adder net
-    out: str                    # adder net of the output (Y, or Q for gr_rout)
+    out: str                    # adder net of the output (Y, or Q for gr_rout_p1)
     extra: dict = field(default_factory=dict)
 
 
@@ -60,8 +63,8 @@ def topology(n=S.N_BITS):
                       f"c{i + 1}"))
         g.append(Gate(f"S{i}", "gr_rxor2_p1", S.sum_level(i), {"A": f"p{i}", "B": f"c{i}"}, f"s{i}"))
     for i in range(n):
-        g.append(Gate(f"O{i}", "gr_rout", None, {"A": f"s{i}"}, f"S{i}", {"QB": f"S{i}_B"}))
-    g.append(Gate("OC", "gr_rout", None, {"A": f"c{n}"}, "COUT", {"QB": "COUT_B"}))
+        g.append(Gate(f"O{i}", OUT_CELL, None, {"A": f"s{i}"}, f"S{i}"))
+    g.append(Gate("OC", OUT_CELL, None, {"A": f"c{n}"}, "COUT"))
     for x in g:       # every input of a gate comes from a lower level (the cascade's rule)
         if x.level is None:
             continue
@@ -84,6 +87,11 @@ def clocks(n):
     return [f"CK{k}" for k in range(S.levels(n) + 1)] + [f"CK{k}B" for k in range(S.levels(n) + 1)]
 
 
+def sources(n):
+    """Every clock-like source of the bench: the N+1 pairs and the output cells' window pair."""
+    return clocks(n) + ["PHI2", "PHI2B"]
+
+
 def dual_nets(n):
     """Every dual-rail net of the adder (outputs of the level-0..N cells)."""
     return [x.out for x in topology(n) if x.level is not None]
@@ -103,10 +111,8 @@ def pin_map(x: Gate, swap=None):
             w = {"X_N": "bn", "X_P": "bp", "XB_N": "n", "XB_P": "p"}
         for pin, suf in w.items():
             cp = pin.replace("X", sig, 1)
-            if x.cell == "gr_rout" and cp.endswith("_P"):
-                continue
             m[cp] = f"{net}_{suf}"
-    if x.cell == "gr_rout":
+    if x.cell == OUT_CELL:
         m["Q"] = x.out
         m.update(x.extra)
         m.update({"PHI1": "PHI2", "PHI2": "PHI2", "PHI1B": "PHI2B", "PHI2B": "PHI2B"})
@@ -279,8 +285,8 @@ def deck_lines(vectors, n, corner, temp, ramp_ns, netlists, swap=None, save=None
     lines = [f"* gilt-ramp adder bench: {n} bits, {corner}, {temp} C, ramp {ramp_ns} ns",
              f".lib {sim.pdk_root() / 'libs.tech/ngspice/models/cornerMOSlv.lib'} {sim.CORNERS[corner]}"]
     lines += [f".include {p}" for p in netlists.values()]
-    lines += [f".temp {temp}", ".option method=gear reltol=1e-4", f"VVDD VDD 0 {vdd}", "VVSS VSS 0 0",
-              "VPHI2 PHI2 0 0", f"VPHI2B PHI2B 0 {vdd}"]
+    lines += [f".temp {temp}", f".option {S.SPICE_OPTIONS}", f"VVDD VDD 0 {vdd}", "VVSS VSS 0 0",
+              ]
     edge = S.INPUT_EDGE_NS
     for pin in static_inputs(n):
         pts, prev = [(0.0, None)], None
@@ -304,6 +310,9 @@ def deck_lines(vectors, n, corner, temp, ramp_ns, netlists, swap=None, save=None
             dn += [(t0 + rise, vdd), (t0 + rise + ramp_ns, 0.0), (t0 + fall, 0.0), (t0 + fall + ramp_ns, vdd)]
         lines.append(f"VCK{k} CK{k} 0 {_pwl(up)}")
         lines.append(f"VCK{k}B CK{k}B 0 {_pwl(dn)}")
+        if k == S.WINDOW_PAIR:          # the output cells' window: PHI2/PHI2B move like this pair
+            lines.append(f"VPHI2 PHI2 0 {_pwl(up)}")
+            lines.append(f"VPHI2B PHI2B 0 {_pwl(dn)}")
     pre = ""
     if "adder" in netlists:              # the Magic-extracted adder layout, one instance
         name = f"gr_adder{n}"
@@ -346,8 +355,22 @@ def cell_netlists(n):
     return {c: sim.pex_netlist(c) for c in sorted({x.cell for x in topology(n)})}
 
 
+def _finished(folder, text, netlists):
+    """ngspice seconds of a finished run of this very deck in folder (a resumed sweep), or None: the
+    deck is the same text, its netlists are older than it, ngspice closed its log and wrote the wave."""
+    deck, log_, wave = folder / "adder.cir", folder / "ngspice.log", folder / "wave.txt"
+    if not (deck.exists() and log_.exists() and wave.exists()) or deck.read_text() != text:
+        return None
+    if any(Path(p).stat().st_mtime > deck.stat().st_mtime for p in netlists):
+        return None
+    if "done" not in log_.read_text()[-200:] or "aborted" in log_.read_text():
+        return None
+    sec = folder / "seconds.txt"
+    return float(sec.read_text()) if sec.exists() else log_.stat().st_mtime - deck.stat().st_mtime
+
+
 def simulate(vectors, n=S.N_BITS, corner="tt", temp=27, ramp_ns=S.RAMP_NS, swap=None, tag="", plot=False,
-             keep_wave=False, netlist=None, steps_per_ramp=None):
+             keep_wave=False, netlist=None, steps_per_ramp=None, reuse=False):
     """ngspice on the adder over `vectors`. netlist: the Magic-extracted adder layout (default:
     extracted now from the generated layout); netlist="cells": the extracted cells wired ideally
     from the description (swap then damages the description)."""
@@ -358,20 +381,26 @@ def simulate(vectors, n=S.N_BITS, corner="tt", temp=27, ramp_ns=S.RAMP_NS, swap=
     else:
         netlists = {"adder": netlist or extract(n, swap)}
     folder = build_dir("sim", f"adder{n}_{corner}_{temp:g}_{ramp_ns:g}ns{tag}")
-    for old in folder.iterdir():         # this run reads only its own output
-        if old.is_file():
-            old.unlink()
     lines, t_stop, sched, sample, period, pre = deck_lines(vectors, n, corner, temp, ramp_ns, netlists, swap)
     nets = dual_nets(n)
     out = folder / "wave.txt"
     save = ([f"v({pre}{net}_{w})" for net in nets for w in WIRES] + [f"v({o})" for o in static_outputs(n)]
-            + [f"v({c.lower()})" for c in clocks(n)] + [f"i(v{c.lower()})" for c in clocks(n)] + ["i(vvdd)"])
+            + [f"v({c.lower()})" for c in sources(n)] + [f"i(v{c.lower()})" for c in sources(n)] + ["i(vvdd)"])
     lines += [f".tran {ramp_ns / (steps_per_ramp or S.STEPS_PER_RAMP) * 1e-9:.4e} {t_stop * 1e-9:.6e}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {out} {' '.join(save)}",
               "quit", ".endc", ".end"]
     deck = folder / "adder.cir"
-    deck.write_text("\n".join(lines) + "\n")
-    secs = sim.run_ngspice(deck)
+    text = "\n".join(lines) + "\n"
+    secs = _finished(folder, text, netlists.values()) if reuse else None
+    if secs is None and reuse == "only":
+        return None                          # not run yet (sweep --finished-only)
+    if secs is None:
+        for old in folder.iterdir():         # this run reads only its own output
+            if old.is_file():
+                old.unlink()
+        deck.write_text(text)
+        secs = sim.run_ngspice(deck)
+        (folder / "seconds.txt").write_text(f"{secs:.3f}\n")
     w = sim.read_wave(out)
     t = w["time"] * 1e9
     vdd, valid, rest = T.VDD, S.VALID_BAND * T.VDD, S.REST_BAND * T.VDD
@@ -398,7 +427,7 @@ def simulate(vectors, n=S.N_BITS, corner="tt", temp=27, ramp_ns=S.RAMP_NS, swap=
             rows.append((j, "static", o, e[o] * vdd, v, abs(v - e[o] * vdd) <= valid))
     # energy per add: clocks (v * i into each source, delivered = -v*i) and the DC supply
     pc = np.zeros_like(t)
-    for c in clocks(n):
+    for c in sources(n):
         pc = pc - w[f"v({c.lower()})"] * w[f"i(v{c.lower()})"]
     pd = -vdd * w["i(vvdd)"]
     trap = np.trapezoid if hasattr(np, "trapezoid") else np.trapz
@@ -468,25 +497,81 @@ def simulate_parallel(vectors, jobs, **kw):
     return AdderRun(r0.n, r0.corner, r0.temp, r0.ramp_ns, vecs, rows, energy, max(r.seconds for r in runs))
 
 
-def sweep(n, corner, temp, jobs, mode="layout"):
-    """Every input combination at one corner/temperature; the summary goes to build/adder/.
-    mode "layout": the Magic-extracted adder layout; "cells": the extracted cells wired ideally."""
+def _merge(runs):
+    r0 = runs[0]
+    rows, energy, vecs = [], [], []
+    for r in runs:
+        off = len(vecs)
+        rows += [(j + off, *rest) for j, *rest in r.rows]
+        energy += r.energy_j
+        vecs += r.vectors
+    return AdderRun(r0.n, r0.corner, r0.temp, r0.ramp_ns, vecs, rows, energy, sum(r.seconds for r in runs))
+
+
+def sweep(n, corner, temps, jobs, mode="layout", finished_only=False, parts=None):
+    """Every input combination at each temperature of `temps` (one corner): one extraction for all,
+    benches of CHUNK_ADDS adds (one ngspice process each, starting from rest), every (temperature,
+    bench) in one pool of `jobs` processes; a progress line a bench; a bench whose run of the same deck
+    finished before (an interrupted sweep started again) is read, not run again; the summaries go to
+    build/adder/sweep<n>_<corner>_<T>.json. mode "layout": the Magic-extracted adder layout;
+    "cells": the extracted cells wired ideally. finished_only: read the benches that have finished
+    (another sweep still running or stopped), run none; a temperature with benches missing is written
+    as partial (its adds, "partial_of" 2^(2n+1)). Returns {temperature: AdderRun}."""
     import json
+    from concurrent.futures import ThreadPoolExecutor
     vecs = all_vectors(n)
-    log(f"adder sweep: {len(vecs)} adds, {n} bits, {corner} {temp} C, {jobs} jobs, {mode}")
-    r = simulate_parallel(vecs, jobs, n=n, corner=corner, temp=temp, tag=f"_sweep_{mode}",
-                          netlist="cells" if mode == "cells" else None)
-    log(r.summary())
-    e = [c + d for c, d in r.energy_j]
-    data = {"bits": n, "corner": corner, "temp": float(temp), "ramp_ns": r.ramp_ns, "adds": len(vecs), "mode": mode,
-            "right": len(vecs) - len(r.wrong_adds()), "failed_checks": len(r.failures),
-            "failures": [list(map(str, f)) for f in r.failures[:50]],
-            "excursion_v": excursion(r.rows), "energy_fj": sum(e) / len(e) * 1e15,
-            "energy_clocks_fj": sum(c for c, _ in r.energy_j) / len(e) * 1e15,
-            "energy_dc_fj": sum(d for _, d in r.energy_j) / len(e) * 1e15, "seconds": r.seconds}
-    p = build_dir("adder") / f"sweep{n}_{corner}_{float(temp):g}{'' if mode == 'layout' else '_' + mode}.json"
-    p.write_text(json.dumps(data, indent=1))
-    return r
+    temps = [sim.check_corner_temp(corner, t) for t in temps]
+    if mode == "cells":
+        netlist = "cells"
+    elif finished_only:                  # the netlist the running sweep reads; never extracted again here
+        netlist = build_dir("pex", f"gr_adder{n}") / f"gr_adder{n}_sim.spice"
+    else:
+        netlist = extract(n)             # once, before the parallel runs
+    size = S.CHUNK_ADDS
+    chunks = [vecs[i:i + size] for i in range(0, len(vecs), size)]
+    todo = [(t, k) for t in temps for k in (parts if parts is not None else range(len(chunks)))]
+    log(f"adder sweep: {len(vecs)} adds x {len(temps)} temperatures ({', '.join(f'{t:g}' for t in temps)} C), "
+        f"{n} bits, {corner}, {mode}: {len(todo)} benches of {size} adds, {jobs} jobs")
+    t_start = time.time()
+    done = []
+
+    def one(job):
+        t, k = job
+        r = simulate(chunks[k], n, corner, t, netlist=netlist, tag=f"_sweep_{mode}_part{k}",
+                     reuse="only" if finished_only else True)
+        if r is None:
+            return job, None
+        done.append(job)
+        log(f"adder sweep: bench {len(done)}/{len(todo)} ({t:g} C, adds {k * size}..{k * size + len(chunks[k]) - 1}): "
+            f"{r.summary()}")
+        return job, r
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        res = dict(pool.map(one, todo))
+    wall = time.time() - t_start
+    out = {}
+    for t in temps:
+        got = [k for k in range(len(chunks)) if res.get((t, k)) is not None]
+        if not got:
+            continue
+        r = _merge([res[(t, k)] for k in got])
+        log(r.summary().replace(f"{r.seconds:.0f} s", f"{r.seconds:.0f} s of ngspice"))
+        e = [c + d for c, d in r.energy_j]
+        data = {"bits": n, "corner": corner, "temp": float(t), "ramp_ns": r.ramp_ns, "adds": len(r.vectors), "mode": mode,
+                "right": len(r.vectors) - len(r.wrong_adds()), "failed_checks": len(r.failures),
+                "failures": [list(map(str, f)) for f in r.failures[:50]],
+                "wrong_adds": [list(r.vectors[j]) for j in r.wrong_adds()[:50]],
+                "excursion_v": excursion(r.rows), "energy_fj": sum(e) / len(e) * 1e15,
+                "energy_clocks_fj": sum(c for c, _ in r.energy_j) / len(e) * 1e15,
+                "energy_dc_fj": sum(d for _, d in r.energy_j) / len(e) * 1e15,
+                "seconds": r.seconds, "cpu_s": r.seconds, "wall_s": wall, "jobs": jobs, "chunk_adds": size,
+                "sweep_temps": len(temps)}
+        if len(got) < len(chunks):
+            data.update({"partial_of": len(vecs), "benches": [k for k in got]})
+        p = build_dir("adder") / f"sweep{n}_{corner}_{float(t):g}{'' if mode == 'layout' else '_' + mode}.json"
+        p.write_text(json.dumps(data, indent=1))
+        out[t] = r
+    return out
 
 
 # ----------------------------------------------------------------------------- energy
@@ -555,7 +640,8 @@ def estimate(run_wave, n, ramp_ns, r_tg):
 
 def energy_sweep(widths=(S.N_BITS, S.N_BITS_WIDE), ramps=S.ENERGY_RAMPS_NS, jobs=2, corner="tt", temp=27):
     """Energy per add of the extracted adder layout at each ramp and width, the estimate, and the
-    static reference adder (reference.py, extracted) at the same add rate. build/adder/energy.json."""
+    static reference adder (reference.py, extracted) at the same add rate. build/adder/energy.json,
+    written as each point finishes; points of other widths/ramps already there are kept."""
     import json
     from concurrent.futures import ThreadPoolExecutor
     from . import reference
@@ -583,12 +669,101 @@ def energy_sweep(widths=(S.N_BITS, S.N_BITS_WIDE), ramps=S.ENERGY_RAMPS_NS, jobs
             f"DC {row['e_dc_fj']:.1f}), estimate {row['estimate_fj']:.1f}, static {row['static_fj']:.1f} fJ")
         return row
 
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        rows = list(pool.map(one, todo))
-    data = {"corner": corner, "temp": temp, "r_tg_ohm": r_tg, "rows": rows}
     p = build_dir("adder") / "energy.json"
-    p.write_text(json.dumps(data, indent=1))
-    return data
+    old = json.loads(p.read_text()) if p.exists() else {}
+    kept = [r for r in old.get("rows", []) if (r["bits"], r["ramp_ns"]) not in set(todo)]
+    lock = __import__("threading").Lock()
+    rows = []
+
+    def save(row):                    # every point as it finishes; points of other runs are kept
+        with lock:
+            rows.append(row)
+            data = {"corner": corner, "temp": temp, "r_tg_ohm": r_tg, "rows": kept + rows}
+            p.write_text(json.dumps(data, indent=1))
+        return row
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        list(pool.map(lambda job: save(one(job)), todo))
+    return {"corner": corner, "temp": temp, "r_tg_ohm": r_tg, "rows": kept + rows}
+
+
+def energy_split(n=S.N_BITS, ramp_ns=S.RAMP_NS, corner="tt", temp=27):
+    """Where the energy of an add goes, on the extracted cells wired ideally (the layout has one VDD
+    net): each cell class on a DC supply of its own, each clock pair and the output window apart.
+    Same adds as the energy sweep (the first left out). Returns {"dc": {cell: fJ}, "clocks": {pair: fJ}}."""
+    import numpy as np
+    temp = sim.check_corner_temp(corner, temp)
+    vecs = energy_vectors(n)
+    lines, t_stop, sched, sample, period, pre = deck_lines(vecs, n, corner, temp, ramp_ns, cell_netlists(n))
+    classes = sorted({x.cell for x in topology(n)})
+    out = []
+    for l in lines:
+        if l.startswith("X"):                   # a cell instance: its VDD pin on its class's supply
+            toks = l.split()
+            l = " ".join(f"VDD_{toks[-1]}" if t == "VDD" else t for t in toks)
+        out.append(l)
+    out += [f"VVDD_{c} VDD_{c} 0 {T.VDD}" for c in classes]
+    folder = build_dir("sim", f"adder{n}_split_{corner}_{temp:g}_{ramp_ns:g}ns")
+    for old in folder.iterdir():
+        if old.is_file():
+            old.unlink()
+    wave = folder / "wave.txt"
+    save = ([f"i(vvdd_{c})" for c in classes] + [f"v({c.lower()})" for c in sources(n)]
+            + [f"i(v{c.lower()})" for c in sources(n)])
+    out += [f".tran {ramp_ns / S.STEPS_PER_RAMP * 1e-9:.4e} {t_stop * 1e-9:.6e}", ".control", "set wr_singlescale",
+            "set wr_vecnames", "run", f"wrdata {wave} {' '.join(save)}", "quit", ".endc", ".end"]
+    deck = folder / "split.cir"
+    deck.write_text("\n".join(out) + "\n")
+    sim.run_ngspice(deck)
+    w = sim.read_wave(wave)
+    t = w["time"]
+    m = t >= period * 1e-9
+    trap = np.trapezoid if hasattr(np, "trapezoid") else np.trapz
+    adds = len(vecs) - 1
+    dc = {c: float(trap(-T.VDD * w[f"i(vvdd_{c})"][m], t[m])) / adds * 1e15 for c in classes}
+    clk = {}
+    pairs = [(f"CK{k}/CK{k}B", (f"ck{k}", f"ck{k}b")) for k in sched] + [("window PHI2/PHI2B", ("phi2", "phi2b"))]
+    for name, rails in pairs:
+        clk[name] = sum(float(trap(-(w[f"v({r})"] * w[f"i(v{r})"])[m], t[m])) for r in rails) / adds * 1e15
+    log(f"adder energy split {n} bits T {ramp_ns:g} ns: DC " + ", ".join(f"{c} {e:.1f}" for c, e in dc.items())
+        + " fJ; clocks " + ", ".join(f"{c} {e:.1f}" for c, e in clk.items()) + " fJ")
+    return {"bits": n, "ramp_ns": ramp_ns, "corner": corner, "temp": temp, "dc": dc, "clocks": clk}
+
+
+def wire_caps(n):
+    """Extracted capacitance (every capacitor on the net: to ground, rails and neighbours) of each
+    dual-rail signal's four wires in the adder layout, mean by kind (a, b, p, c, s), in fF; and the
+    total per bit. Read from the Magic extraction (build/pex/gr_adder<n>), extracted if missing."""
+    import re as _re
+    from collections import Counter, defaultdict
+    p = build_dir("pex", f"gr_adder{n}") / f"gr_adder{n}_sim.spice"
+    if not p.exists():
+        p = extract(n)
+    mul = {"f": 1e-15, "a": 1e-18, "p": 1e-12}
+    caps = Counter()
+    for line in p.read_text().splitlines():
+        if line.startswith("C"):
+            f = line.split()
+            v = f[3]
+            val = float(v[:-1]) * mul[v[-1]] if v[-1] in mul else float(v)
+            caps[f[1]] += val
+            caps[f[2]] += val
+    kinds = defaultdict(list)
+    for net in dual_nets(n):
+        kinds[_re.sub(r"\d+$", "", net)].append(sum(caps.get(f"{net}_{w}", 0.0) for w in WIRES) * 1e15)
+    total = sum(sum(v) for v in kinds.values())
+    return {"bits": n, "mean_fF": {k: sum(v) / len(v) for k, v in sorted(kinds.items())},
+            "total_fF": total, "per_bit_fF": total / n}
+
+
+def energy_splits(ramps=S.ENERGY_RAMPS_NS, jobs=2):
+    import json
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        rows = list(pool.map(lambda T_: energy_split(S.N_BITS, T_), ramps))
+    (build_dir("adder") / "split.json").write_text(json.dumps(rows, indent=1))
+    (build_dir("adder") / "wires.json").write_text(json.dumps([wire_caps(S.N_BITS), wire_caps(S.N_BITS_WIDE)], indent=1))
+    return rows
 
 
 # ----------------------------------------------------------------------------- command line
@@ -610,7 +785,16 @@ def main(argv=None):
     p.add_argument("--jobs", type=int, default=2)
     p.add_argument("--mode", choices=["layout", "cells"], default="layout",
                    help="the extracted adder layout (default) or the extracted cells wired ideally")
+    p.add_argument("--parts", nargs="+", type=int, default=None,
+                   help="only these benches (0-based, of CHUNK_ADDS adds each), e.g. a second process working "
+                        "from the end of a running sweep")
+    p.add_argument("--finished-only", action="store_true",
+                   help="summarise the benches that have finished (a sweep still running or stopped); run none")
     p = sub.add_parser("energy", help="energy per add vs ramp time, 4 and 8 bits, estimate, static adder")
+    p.add_argument("--ramps", nargs="+", type=float, default=list(S.ENERGY_RAMPS_NS))
+    p.add_argument("--widths", nargs="+", type=int, default=[S.N_BITS, S.N_BITS_WIDE])
+    p.add_argument("--jobs", type=int, default=2)
+    p = sub.add_parser("split", help="where the energy goes: DC per cell class, each clock pair (extracted cells, ideal wiring)")
     p.add_argument("--ramps", nargs="+", type=float, default=list(S.ENERGY_RAMPS_NS))
     p.add_argument("--jobs", type=int, default=2)
     p = sub.add_parser("layout", help="build the adder's layout, kit DRC, both LVS, picture (build/adder/layout.json)")
@@ -632,17 +816,17 @@ def main(argv=None):
             log(f"adder layout: {info}")
             print(adder_layout.picture(a.bits))
             return 0 if all(v.ok for v in res.values()) else 1
+        if a.cmd == "split":
+            energy_splits(a.ramps, a.jobs)
+            return 0
         if a.cmd == "energy":
-            d = energy_sweep(ramps=a.ramps, jobs=a.jobs)
+            d = energy_sweep(widths=a.widths, ramps=a.ramps, jobs=a.jobs)
             return 0 if all(r["ok"] and r["static_ok"] for r in d["rows"]) else 1
         if a.cmd == "sweep":
-            ok = True
             for t in a.temps:
                 sim.check_corner_temp(a.corner, t)
-            for t in a.temps:
-                r = sweep(a.bits, a.corner, t, a.jobs, a.mode)
-                ok &= r.ok
-            return 0 if ok else 1
+            runs = sweep(a.bits, a.corner, a.temps, a.jobs, a.mode, a.finished_only, a.parts)
+            return 0 if all(r.ok for r in runs.values()) else 1
         if a.bits < 2:
             raise VectorError(f"--bits {a.bits}: the adder needs at least 2 bits")
         vecs = read_vectors(a.vectors, a.bits)

@@ -53,6 +53,7 @@ HOLD_FRACTION = 0.25      # a rail waits T * HOLD_FRACTION after its ramp before
 VALID_HOLD_RAMPS = 1.0    # the top level is held this many T with every output valid (the sample window)
 INPUT_SETUP_RAMPS = 1.0   # static inputs change this many T before pair 0 rises (all rails at rest)
 INPUT_EDGE_NS = 0.1       # edge time of the static inputs (CMOS levels, not ramped)
+WINDOW_PAIR = 0           # the output cells' window (PHI2/PHI2B) moves like this pair: the outermost
 ENERGY_RAMPS_NS = (0.5, 2.0, 10.0, 50.0)   # retraction times of the energy sweep (make adder)
 ENERGY_RAMPS_CI_NS = (2.0,)                # the one point CI measures
 
@@ -86,7 +87,7 @@ CELL_SIZING = {
     "pass gate (every switch, parallel or series)": f"NMOS {T.NMOS_FINGER_W} / PMOS {T.PMOS_FINGER_W}, L {T.L}, one finger",
     "clamps (idle-output keepers)": f"NMOS / PMOS {T.CLAMP_W}, L {T.L}",
     "static inverter of the input cell": f"NMOS / PMOS {T.CLAMP_W}, L {T.L} (drives only the cell's own pass-gate gates)",
-    "output latch (cross-coupled) and its set/reset pull-downs": f"{T.CLAMP_W} (latch), set NMOS {T.CLAMP_W}",
+    "output cell: writers (one a wire), latch inverters, supply cuts": f"NMOS / PMOS {T.CLAMP_W}, L {T.L}",
 }
 SERIES_NOTE = ("Series switches are drawn one finger wide (not doubled as in gr_crlnand2): the retractile "
                "gates are evaluated once an add at a slow ramp, where the series resistance costs energy "
@@ -101,6 +102,8 @@ MIN_CI_VECTORS = 32
 
 # --- simulation
 STEPS_PER_RAMP = 5       # ngspice's largest time step is T / STEPS_PER_RAMP (gear, reltol 1e-4)
+SPICE_OPTIONS = "method=gear reltol=1e-4 klu"   # KLU: the same answer as ngspice's default sparse solver
+                          # (3 adds, tt 27 C: 455.03 fJ/add both) in 29.7 s instead of 38.6 s
 ENERGY_ADDS = 6           # adds a point of the energy sweep (the first, from the operating point, left out)
 ENERGY_SEED = 12345       # the energy sweep's pseudo-random adds (same for every width and the static adder)
 R_TG_VDS = 0.01           # the (RC/T)CV^2 estimate's R: one pass gate's on-resistance, VDS 10 mV at VDD / 2
