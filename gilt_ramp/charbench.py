@@ -184,9 +184,14 @@ def _pwl(points):
 
 
 # A cell whose devices are gated by the two other phases (the pipeline end, gr_crlsink) sees them
-# move as in a pipeline, a quarter period from its rails: PRV falls and NXT rises between the SET
-# and RESET edges, NXT falls and PRV rises after RESET (every other cell: both held at rest).
-PASSING_MOVE, PASSING_BACK = 6.5, 11.5
+# move as in a pipeline, a quarter period from its rails (every other cell: both held at rest).
+# Its SET input A is the output of the box on PRV, so A follows PRV: PRV rises (NXT falls) with
+# the SET inputs becoming valid (PASSING_BACK = SET_VALID, at the start of every cycle: in a
+# pipeline PRV rises a quarter period before TOP, after TOP has fallen), PRV falls (NXT rises)
+# between the SET and RESET edges (PASSING_MOVE), as the box on PRV resets. PRV never rises
+# between the sink's RESET and its next SET inputs: that would reopen the copy on idle inputs
+# while no box drives A, a state no pipeline has.
+PASSING_MOVE, PASSING_BACK = 6.5, SET_VALID
 
 
 def stimuli(name, cycles, t_ramp, vdd=T.VDD, reset_inputs=True, passing=False):
@@ -232,6 +237,9 @@ def stimuli(name, cycles, t_ramp, vdd=T.VDD, reset_inputs=True, passing=False):
             if reset_inputs:
                 ramp("R" + pin, t_rvalid, lv * V)
                 ramp("R" + pin, t_ridle, idle["R" + pin] * V)
+        if passing:              # at t = 0 already there (the copy takes the idle inputs)
+            ramp(others[0], t0 + PASSING_BACK * T_, 0.0)
+            ramp(others[1], t0 + PASSING_BACK * T_, V)
         ramp(top, t0 + PHASE_UP * T_, V)
         ramp(bot, t0 + PHASE_UP * T_, 0.0)
         ramp(top, t0 + PHASE_DOWN * T_, 0.0)
@@ -239,8 +247,6 @@ def stimuli(name, cycles, t_ramp, vdd=T.VDD, reset_inputs=True, passing=False):
         if passing:
             ramp(others[1], t0 + PASSING_MOVE * T_, 0.0)
             ramp(others[0], t0 + PASSING_MOVE * T_, V)
-            ramp(others[0], t0 + PASSING_BACK * T_, 0.0)
-            ramp(others[1], t0 + PASSING_BACK * T_, V)
     t_end = len(cycles) * CYCLE * T_
     for p in pts.values():
         p.append((t_end, p[-1][1]))
