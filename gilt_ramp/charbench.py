@@ -131,12 +131,18 @@ class Run:
         """Every output at its SET level within 5 % at sample S."""
         return self.level_error(k, "S") <= SWING
 
+    @property
+    def passing(self):
+        """The two other phases move in this run (the deck saves them only then)."""
+        return f"v({rails(self.name)[2][0].lower()})" in self.w
+
     def level_error(self, k, sample):
         """Worst distance (fraction of VDD) of an output from where it must be at sample "S" (its SET
-        level) or "R" (rest; an output idle through the cycle only counts toward its gates' threshold:
-        coupling that pushes it beyond rest turns its gates further off, see sim.judge)."""
+        level), "R" (rest; an output idle through the cycle only counts toward its gates' threshold:
+        coupling that pushes it beyond rest turns its gates further off, see sim.judge) or "Q" (rest,
+        as "R", a quarter period after the RESET edge starts: where a pipeline raises PRV again)."""
         lv = out_levels(self.name, self.cycles[k].vector)
-        when = SAMPLE_S if sample == "S" else CYCLE - 0.02
+        when = {"S": SAMPLE_S, "R": CYCLE - 0.02, "Q": PHASE_DOWN + QUARTER}[sample]
         worst = 0.0
         for o in OUTPUTS:
             v = self.at(k, when, o) / self.vdd
@@ -151,7 +157,9 @@ class Run:
         return worst
 
     def reset_ok(self, k):
-        return self.level_error(k, "R") <= SWING
+        """Every output back at rest within 5 % at sample "R"; for a cell gated by the other phases
+        (the pipeline end) also at sample "Q": in a pipeline its copy reopens there (see PASSING_BACK)."""
+        return self.level_error(k, "R") <= SWING and (not self.passing or self.level_error(k, "Q") <= SWING)
 
     def signal_pins(self):
         return sorted(k[3:-1].upper() for k in self.w if k.startswith("i(v") and k[3:-1].upper() not in
@@ -191,7 +199,12 @@ def _pwl(points):
 # between the SET and RESET edges (PASSING_MOVE), as the box on PRV resets. PRV never rises
 # between the sink's RESET and its next SET inputs: that would reopen the copy on idle inputs
 # while no box drives A, a state no pipeline has.
+# The bench's cycle (13 T) is longer than the pipeline's period (4 quarters of 2.5 T, PRV falling
+# 2.5 T after TOP rises): the spare time sits between the pipeline's PRV rise a quarter after the
+# RESET edge starts (PHASE_DOWN + QUARTER) and the SET inputs; a pipeline end must have its outputs
+# back at rest by then (Run.reset_ok, sample "Q").
 PASSING_MOVE, PASSING_BACK = 6.5, SET_VALID
+QUARTER = PASSING_MOVE - PHASE_UP
 
 
 def stimuli(name, cycles, t_ramp, vdd=T.VDD, reset_inputs=True, passing=False):
