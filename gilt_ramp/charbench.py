@@ -12,6 +12,11 @@ Every cycle lasts 13 ramp times (T = the phase ramp, 0 -> 100 %); times in units
     11.5 .. 12.5  RESET inputs go idle
     13            sample "R", end of the cycle
 
+A pipeline end (gr_crlsink, no RESET inputs) also sees its two other phases move: PRV rises and
+NXT falls at 2.5 .. 3.5 with its SET inputs (the box on PRV drives them), PRV falls and NXT rises
+at 6.5 .. 7.5; its outputs must also be at rest at 11.5 (sample "Q", a quarter after the RESET
+edge starts: where a pipeline raises PRV again). See PASSING_MOVE.
+
 The inputs' own ramp equals the phase ramp (in a pipeline every wire is driven by a box on a
 phase with the same ramp). Each output carries a load capacitor to VSS on top of its extracted
 wiring. Energy per cycle: the two phase sources and the DC supply (clamps), integrated over the
