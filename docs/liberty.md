@@ -122,7 +122,8 @@ to the safe side. The energy criterion is the one an adiabatic cell needs: an in
 while the rail is already moving is still logically right, but its output then charges abruptly
 (up to C V^2 / 2 lost), which is what charge recovery is there to avoid. Measured (compact cells):
 setup 0.50 to 0.63 T and hold 0.62 to 0.99 T at every corner and ramp (reports/liberty.md; the
-pipeline end's SET hold down to 0.50 T; the NAND2's hold at slow, 1 ns, 0.99 T, lies just inside
+pipeline end, whose input charges its copy through keeper-size captures: setup 0.53 to 0.82 T, the
+most at slow, 1 ns, hold 0.55 to 0.62 T; the NAND2's hold at slow, 1 ns, 0.99 T, lies just inside
 the grid's safe end of 1 T); a SET input must be
 fully valid about when the phase starts to move, and stay until the phase has nearly arrived.
 
