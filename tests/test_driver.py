@@ -91,7 +91,8 @@ def test_damaged_sequencer_is_caught():
 
 # ------------------------------------------------------------------------------ the driven chain (ngspice)
 # CI cost: four runs of the Magic-extracted chain on the extracted driver at the design ramp (100 ns,
-# the first 8 bits of the alternating stream, 12 periods each), one of the chain on ideal sources,
+# the 5-bit transitions stream: every bit transition once, as the Monte Carlo runs; 9 periods each,
+# against 12 for the first 8 bits of the alternating stream), one of the chain on ideal sources,
 # and the settling bench (driver on lumped line loads, 24 periods); runtimes in the report.
 def _stream(name):
     from pathlib import Path
@@ -105,8 +106,7 @@ def driven():
     from concurrent.futures import ThreadPoolExecutor
     from gilt_ramp import chain, driver
     cn, sw = chain.extract(8), driver.switch_netlist()
-    alt = _stream("alternating")
-    short = alt[:8]
+    short = _stream("transitions")
     jobs = {
         "tt27": lambda: driver.run(short, corner="tt", temp=27, chain_net=cn, sw_net=sw, tag="_ci_tt27"),
         "ss125": lambda: driver.run(short, corner="ss", temp=125, chain_net=cn, sw_net=sw, tag="_ci_ss125"),
