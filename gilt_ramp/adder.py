@@ -487,6 +487,12 @@ def simulate_parallel(vectors, jobs, **kw):
             log(f"adder: bench {ic[0] + 1}/{len(chunks)}: {r.summary()}")
             return r
         runs = list(pool.map(one, enumerate(chunks)))
+    return _merge(runs, seconds=max)        # side by side: the slowest bench's time
+
+
+def _merge(runs, seconds=sum):
+    """One AdderRun of benches run one after another (rows renumbered in order); `seconds` folds
+    the benches' ngspice times (sum: one after another; max: side by side)."""
     r0 = runs[0]
     rows, energy, vecs = [], [], []
     for r in runs:
@@ -494,18 +500,7 @@ def simulate_parallel(vectors, jobs, **kw):
         rows += [(j + off, *rest) for j, *rest in r.rows]
         energy += r.energy_j
         vecs += r.vectors
-    return AdderRun(r0.n, r0.corner, r0.temp, r0.ramp_ns, vecs, rows, energy, max(r.seconds for r in runs))
-
-
-def _merge(runs):
-    r0 = runs[0]
-    rows, energy, vecs = [], [], []
-    for r in runs:
-        off = len(vecs)
-        rows += [(j + off, *rest) for j, *rest in r.rows]
-        energy += r.energy_j
-        vecs += r.vectors
-    return AdderRun(r0.n, r0.corner, r0.temp, r0.ramp_ns, vecs, rows, energy, sum(r.seconds for r in runs))
+    return AdderRun(r0.n, r0.corner, r0.temp, r0.ramp_ns, vecs, rows, energy, seconds(r.seconds for r in runs))
 
 
 def sweep(n, corner, temps, jobs, mode="layout", finished_only=False, parts=None):

@@ -191,24 +191,17 @@ def steps_for_retractile(name, vectors):
             d[top], d[bot] = (1, 0) if up else (0, 1)
         return d
     out_cell = cells.family(name) == "rout"
+    # (input valid, rail up) a step; sample S at step 2, R after the rail falls (the output cell:
+    # its window rises before its inputs arrive and falls after they leave, R at the end)
+    flags = ([(False, False), (False, True), (True, True), (False, True), (False, False)] if out_cell else
+             [(False, False), (True, False), (True, True), (True, False), (False, False)])
+    k_reset = 4 if out_cell else 3
     for vec in vectors:
-        if out_cell:
-            seq = [state(vec, False, False), state(vec, False, True), state(vec, True, True),
-                   state(vec, False, True), state(vec, False, False)]
-            for k, st in enumerate(seq):
-                steps.append(st)
-                if k == 2:
-                    samples.append(("S", vec, len(steps) - 1))
-                if k == 4:
-                    samples.append(("R", vec, len(steps) - 1))
-            continue
-        seq = [state(vec, False, False), state(vec, True, False), state(vec, True, True),
-               state(vec, True, False), state(vec, False, False)]
-        for k, st in enumerate(seq):
-            steps.append(st)
+        for k, (valid, up) in enumerate(flags):
+            steps.append(state(vec, valid, up))
             if k == 2:
                 samples.append(("S", vec, len(steps) - 1))
-            if k == 3:
+            if k == k_reset:
                 samples.append(("R", vec, len(steps) - 1))
     return steps, samples
 
