@@ -27,7 +27,7 @@ broke the hold rule at -40 C).
 
 Variants p1..p4 tie TOP/BOT to template.PHASE_PAIRS[k]; the captures use all four phases.
 """
-from gilt_ramp.compact import PAD_H, PAD_HW, Clamps, Clear, CompactCell, LayoutError, TGate, u
+from gilt_ramp.compact import Clamps, Clear, CompactCell, M3_HW, MIN_METAL_LEN, TGate, u
 from gilt_ramp import template as T
 
 from .crl_buf import clamps
@@ -64,20 +64,18 @@ class SinkCell(CompactCell):
         self.cursor["m1"] += u(0.20)
 
     def _phases(self, top_rail, bot_rail):
-        # a 0.48 x 0.30 um Metal4 pad along the track (Mn.d area; a pad across the track would come
-        # within M4.b of a pad on the neighbouring track): at most 0.48 um along the row (T7), and
-        # the closest two pads of one track (0.83 um apart) keep 0.35 um (M4.b = 0.21 um)
         pads = {}
         for x, y in self.phase_gate_columns(top_rail):
-            self.box("Metal4", x - PAD_H // 2, y - PAD_HW, x + PAD_H // 2, y + PAD_HW)
+            self.box("Metal4", x - MIN_METAL_LEN // 2, y - M3_HW, x + MIN_METAL_LEN // 2, y + M3_HW)
             self.via("Via4", x, y)
             pads.setdefault(y, []).append(x)
+        # pads of one track closer than M4.b (a capture's gate beside an output gate's source on
+        # the same phase) are joined into one (M4.b = M3.b = 0.21 um)
         for y, xs in pads.items():
             xs = sorted(set(xs))
             for a, b in zip(xs, xs[1:]):
-                if b - a - PAD_H < u(T.RULES["M3.b"]):
-                    raise LayoutError(f"{self.name}: Metal4 pads at x {a / 1000:g} and {b / 1000:g} um on one "
-                                      f"track closer than M4.b")
+                if 0 < b - a - MIN_METAL_LEN < u(T.RULES["M3.b"]):
+                    self.box("Metal4", a, y - M3_HW, b, y + M3_HW)
 
 
 def build(variant):
