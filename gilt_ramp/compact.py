@@ -651,14 +651,6 @@ class CompactCell:
         for xs_, xn in self.bot_jogs:
             for y in (yn, yp):
                 self.box("Metal4", min(xs_ - PAD_HW, xn - M3_HW), y - M3_HW, max(xs_ + PAD_HW, xn + M3_HW), y + M3_HW)
-        for x, y in self.phase_gate_columns(top_rail):
-            # a 0.20 x 0.72 um Metal4 pad across the track (vertical: it blocks one Metal4 routing track)
-            self.box("Metal4", x - M3_HW, y - MIN_METAL_LEN // 2, x + M3_HW, y + MIN_METAL_LEN // 2)
-            self.via("Via4", x, y)
-
-    def phase_gate_columns(self, top_rail):
-        """A Metal3 column and a Via3 from each phase-gated gate (self.phase_gates) to its phase
-        track; yields (x, y of the track) for the caller's Metal4 pad and Via4."""
         i = T.PHASES.index(top_rail)
         for x, vy, off in self.phase_gates:
             y = u(T.PHASE_TRACK_Y[T.PHASES[(i + off) % 4]])
@@ -667,7 +659,9 @@ class CompactCell:
                 lo, hi = (lo, lo + MIN_METAL_LEN) if y > vy else (hi - MIN_METAL_LEN, hi)
             self.box("Metal3", x - M3_HW, lo, x + M3_HW, hi)
             self.via("Via3", x, y)
-            yield x, y
+            # a 0.20 x 0.72 um Metal4 pad across the track (vertical: it blocks one Metal4 routing track)
+            self.box("Metal4", x - M3_HW, y - MIN_METAL_LEN // 2, x + M3_HW, y + MIN_METAL_LEN // 2)
+            self.via("Via4", x, y)
 
     def _ties(self):
         """Substrate tie under VSS and n-well tie under VDD, full width, one Cont a site."""

@@ -27,7 +27,7 @@ broke the hold rule at -40 C).
 
 Variants p1..p4 tie TOP/BOT to template.PHASE_PAIRS[k]; the captures use all four phases.
 """
-from gilt_ramp.compact import Clamps, Clear, CompactCell, M3_HW, MIN_METAL_LEN, TGate, u
+from gilt_ramp.compact import Clamps, Clear, CompactCell, LAND, M3_HW, MIN_METAL_LEN, TGate, u
 from gilt_ramp import template as T
 
 from .crl_buf import clamps
@@ -64,8 +64,15 @@ class SinkCell(CompactCell):
         self.cursor["m1"] += u(0.20)
 
     def _phases(self, top_rail, bot_rail):
+        i = T.PHASES.index(top_rail)
         pads = {}
-        for x, y in self.phase_gate_columns(top_rail):
+        for x, vy, off in self.phase_gates:
+            y = u(T.PHASE_TRACK_Y[T.PHASES[(i + off) % 4]])
+            lo, hi = min(vy, y) - LAND, max(vy, y) + LAND
+            if hi - lo < MIN_METAL_LEN:
+                lo, hi = (lo, lo + MIN_METAL_LEN) if y > vy else (hi - MIN_METAL_LEN, hi)
+            self.box("Metal3", x - M3_HW, lo, x + M3_HW, hi)
+            self.via("Via3", x, y)
             self.box("Metal4", x - MIN_METAL_LEN // 2, y - M3_HW, x + MIN_METAL_LEN // 2, y + M3_HW)
             self.via("Via4", x, y)
             pads.setdefault(y, []).append(x)
