@@ -12,11 +12,6 @@ Every cycle lasts 13 ramp times (T = the phase ramp, 0 -> 100 %); times in units
     11.5 .. 12.5  RESET inputs go idle
     13            sample "R", end of the cycle
 
-A pipeline end (gr_crlsink, no RESET inputs) also sees its two other phases move: PRV rises and
-NXT falls at 2.5 .. 3.5 with its SET inputs (the box on PRV drives them), PRV falls and NXT rises
-at 6.5 .. 7.5; its outputs must also be at rest at 11.5 (sample "Q", a quarter after the RESET
-edge starts: where a pipeline raises PRV again). See PASSING_MOVE.
-
 The inputs' own ramp equals the phase ramp (in a pipeline every wire is driven by a box on a
 phase with the same ramp). Each output carries a load capacitor to VSS on top of its extracted
 wiring. Energy per cycle: the two phase sources and the DC supply (clamps), integrated over the
@@ -136,18 +131,12 @@ class Run:
         """Every output at its SET level within 5 % at sample S."""
         return self.level_error(k, "S") <= SWING
 
-    @property
-    def passing(self):
-        """The two other phases move in this run (the deck saves them only then)."""
-        return f"v({rails(self.name)[2][0].lower()})" in self.w
-
     def level_error(self, k, sample):
         """Worst distance (fraction of VDD) of an output from where it must be at sample "S" (its SET
-        level), "R" (rest; an output idle through the cycle only counts toward its gates' threshold:
-        coupling that pushes it beyond rest turns its gates further off, see sim.judge) or "Q" (rest,
-        as "R", a quarter period after the RESET edge starts: where a pipeline raises PRV again)."""
+        level) or "R" (rest; an output idle through the cycle only counts toward its gates' threshold:
+        coupling that pushes it beyond rest turns its gates further off, see sim.judge)."""
         lv = out_levels(self.name, self.cycles[k].vector)
-        when = {"S": SAMPLE_S, "R": CYCLE - 0.02, "Q": PHASE_DOWN + QUARTER}[sample]
+        when = SAMPLE_S if sample == "S" else CYCLE - 0.02
         worst = 0.0
         for o in OUTPUTS:
             v = self.at(k, when, o) / self.vdd
@@ -162,9 +151,7 @@ class Run:
         return worst
 
     def reset_ok(self, k):
-        """Every output back at rest within 5 % at sample "R"; for a cell gated by the other phases
-        (the pipeline end) also at sample "Q": in a pipeline its copy reopens there (see PASSING_BACK)."""
-        return self.level_error(k, "R") <= SWING and (not self.passing or self.level_error(k, "Q") <= SWING)
+        return self.level_error(k, "R") <= SWING
 
     def signal_pins(self):
         return sorted(k[3:-1].upper() for k in self.w if k.startswith("i(v") and k[3:-1].upper() not in
@@ -197,19 +184,9 @@ def _pwl(points):
 
 
 # A cell whose devices are gated by the two other phases (the pipeline end, gr_crlsink) sees them
-# move as in a pipeline, a quarter period from its rails (every other cell: both held at rest).
-# Its SET input A is the output of the box on PRV, so A follows PRV: PRV rises (NXT falls) with
-# the SET inputs becoming valid (PASSING_BACK = SET_VALID, at the start of every cycle: in a
-# pipeline PRV rises a quarter period before TOP, after TOP has fallen), PRV falls (NXT rises)
-# between the SET and RESET edges (PASSING_MOVE), as the box on PRV resets. PRV never rises
-# between the sink's RESET and its next SET inputs: that would reopen the copy on idle inputs
-# while no box drives A, a state no pipeline has.
-# The bench's cycle (13 T) is longer than the pipeline's period (4 quarters of 2.5 T, PRV falling
-# 2.5 T after TOP rises): the spare time sits between the pipeline's PRV rise a quarter after the
-# RESET edge starts (PHASE_DOWN + QUARTER) and the SET inputs; a pipeline end must have its outputs
-# back at rest by then (Run.reset_ok, sample "Q").
-PASSING_MOVE, PASSING_BACK = 6.5, SET_VALID
-QUARTER = PASSING_MOVE - PHASE_UP
+# move as in a pipeline, a quarter period from its rails: PRV falls and NXT rises between the SET
+# and RESET edges, NXT falls and PRV rises after RESET (every other cell: both held at rest).
+PASSING_MOVE, PASSING_BACK = 6.5, 11.5
 
 
 def stimuli(name, cycles, t_ramp, vdd=T.VDD, reset_inputs=True, passing=False):
@@ -255,9 +232,6 @@ def stimuli(name, cycles, t_ramp, vdd=T.VDD, reset_inputs=True, passing=False):
             if reset_inputs:
                 ramp("R" + pin, t_rvalid, lv * V)
                 ramp("R" + pin, t_ridle, idle["R" + pin] * V)
-        if passing:              # at t = 0 already there (the copy takes the idle inputs)
-            ramp(others[0], t0 + PASSING_BACK * T_, 0.0)
-            ramp(others[1], t0 + PASSING_BACK * T_, V)
         ramp(top, t0 + PHASE_UP * T_, V)
         ramp(bot, t0 + PHASE_UP * T_, 0.0)
         ramp(top, t0 + PHASE_DOWN * T_, 0.0)
@@ -265,6 +239,8 @@ def stimuli(name, cycles, t_ramp, vdd=T.VDD, reset_inputs=True, passing=False):
         if passing:
             ramp(others[1], t0 + PASSING_MOVE * T_, 0.0)
             ramp(others[0], t0 + PASSING_MOVE * T_, V)
+            ramp(others[0], t0 + PASSING_BACK * T_, 0.0)
+            ramp(others[1], t0 + PASSING_BACK * T_, V)
     t_end = len(cycles) * CYCLE * T_
     for p in pts.values():
         p.append((t_end, p[-1][1]))

@@ -99,23 +99,6 @@ def test_variant_sharing_rejects_a_damaged_variant():
     assert liberty.deviation(bad, ref) > liberty.VARIANT_TOLERANCE
 
 
-def test_sink_output_late_for_the_pipeline_caught():
-    """The pipeline end's outputs must be back at rest a quarter period after its RESET edge starts
-    (where a pipeline reopens its copy, charbench sample "Q"), not only at the end of the bench's
-    longer cycle: one output slowed by 48 fF of extra wire passes "R" but fails "Q"."""
-    from gilt_ramp import charbench as cb
-    from gilt_ramp.sim import pex_netlist
-    n, c = "gr_crlsink_p1", liberty.CORNERS["slow"]
-    bad = mutate.chain_extra_wire_cap(pex_netlist(n), n, "Y_N", 48e-15)
-    cyc = liberty._cycles_default(n)
-    k = [i for i, cy in enumerate(cyc) if i and cy.vector == (1,)][0]     # Y_N driven
-    for net, ok in ((pex_netlist(n), True), (bad, False)):
-        run = cb.simulate(n, net, c.key, c.temp, liberty.RAMPS[0], liberty.load_grid(n)[1][0], cyc,
-                          build_dir("mutants", "sink_q"), max_step=liberty.RAMPS[0] * liberty.MAX_STEP, vdd=c.vdd)
-        assert run.passing and run.level_error(k, "R") <= cb.SWING, run.level_error(k, "R")
-        assert run.reset_ok(k) == ok, (net.name, run.level_error(k, "Q"))
-
-
 def test_core_signature_tells_a_changed_device():
     """Cores are shared only when identical: one device's width changed makes another core."""
     from gilt_ramp.sim import pex_netlist

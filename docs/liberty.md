@@ -55,7 +55,7 @@ arcs of those registers.
 | `capacitance` of a signal input | charge its source delivers while it becomes valid, / VDD (gates and wiring) |
 | `capacitance` of TOP/BOT | charge a SET draws from the rail at the middle load, / VDD; of the phases passing through: their extracted track capacitance |
 | `cell_leakage_power` | DC power at rest (rails at rest, inputs idle), from VDD and the phases |
-| the pipeline end `gr_crlsink_pK` | no RESET inputs: it keeps a copy of its input on small internal nodes (captured while TOP is low and PRV high, held through its RESET) and drives each output through a keeper-size transmission gate from its rail gated by that copy, so its outputs return to rest with TOP like any box and its `ff` groups are a box's (clear `!TOP`, preset `BOT`). Its bench moves NXT and PRV as in a pipeline: PRV rises (NXT falls) with its SET inputs, which the box on PRV drives, and falls a quarter period after TOP rises; since the bench's cycle is longer than a pipeline's period, its outputs must also be back at rest a quarter after its RESET edge starts, where a pipeline raises PRV again (sample "Q" of `charbench.Run.reset_ok`). Its load grid is 2, 5, 10 fF (`LOAD_GRIDS["short"]`): it drives one box's RESET inputs (~3 fF) |
+| the pipeline end `gr_crlsink_pK` | no RESET inputs: it keeps a copy of its input on small internal nodes (captured while TOP is low and PRV high, held through its RESET) and drives each output through a keeper-size transmission gate from its rail gated by that copy, so its outputs return to rest with TOP like any box and its `ff` groups are a box's (clear `!TOP`, preset `BOT`). Its bench moves NXT and PRV as in a pipeline (a quarter period from its rails). Its load grid is 2, 5, 10 fF (`LOAD_GRIDS["short"]`): it drives one box's RESET inputs (~3 fF) |
 | `gr_tap`, `gr_fill1`, `gr_fill2` | area, leakage 0 (no device: the DC test of `make sim` shows < 1 pA between any two pins), phase pins with their extracted capacitance |
 
 Every cell has its own `cell_footprint`, `dont_use` and `dont_touch`: synthesis never maps to a
@@ -122,8 +122,7 @@ to the safe side. The energy criterion is the one an adiabatic cell needs: an in
 while the rail is already moving is still logically right, but its output then charges abruptly
 (up to C V^2 / 2 lost), which is what charge recovery is there to avoid. Measured (compact cells):
 setup 0.50 to 0.63 T and hold 0.62 to 0.99 T at every corner and ramp (reports/liberty.md; the
-pipeline end, whose input charges its copy through keeper-size captures: setup 0.53 to 0.82 T, the
-most at slow, 1 ns, hold 0.55 to 0.62 T; the NAND2's hold at slow, 1 ns, 0.99 T, lies just inside
+pipeline end's SET hold down to 0.50 T; the NAND2's hold at slow, 1 ns, 0.99 T, lies just inside
 the grid's safe end of 1 T); a SET input must be
 fully valid about when the phase starts to move, and stay until the phase has nearly arrived.
 
