@@ -292,7 +292,7 @@ class Netlist:
             m = b.pin_map()
             L.append(f"  // stage {b.stage} {b.role}: {b.out} = {b.kind}("
                      + ", ".join(("~" if c.inverted else "") + c.sig for c in b.set_in) + "), reset by "
-                     + (", ".join(("~" if c.inverted else "") + c.sig for c in b.reset_in) or "its own rails (latching end)"))
+                     + (", ".join(("~" if c.inverted else "") + c.sig for c in b.reset_in) or "its clears"))
             L.append(f"  {b.cell} {b.inst} (")
             pins = [f".{p}({m[p]})" for p in _pin_order(b.kind) if p in m]
             for k in range(0, len(pins), 4):

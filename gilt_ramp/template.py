@@ -124,7 +124,7 @@ PHASE_PAIRS = {           # CRL cell variant -> (top rail, bottom rail)
     4: ("PHI2B", "PHI2"),
 }
 
-# --- a pipeline-end cell (sink box) ties its own pair as rails and gates its captures with the other
+# --- a pipeline-end cell (sink box) ties its own pair as rails and gates its clears with the other
 #     two phases, so it reaches all four tracks (template checker T6)
 PIPELINE_END_CELLS = ("gr_crlsink",)
 

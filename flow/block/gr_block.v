@@ -156,12 +156,12 @@ module gr_block (
     .RB_N(yb4_n), .RB_P(yb4_p), .RBB_N(yb4_bn), .RBB_P(yb4_bp),
     .Y_N(n4_n), .Y_P(n4_p), .YB_N(n4_bn), .YB_P(n4_bp),
     .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
-  // stage 6 end: ya4_z = sink(ya4), reset by its own rails (latching end)
+  // stage 6 end: ya4_z = sink(ya4), reset by its clears
   gr_crlsink_p2 u_ia4_sink (
     .A_N(ya4_n), .A_P(ya4_p), .AB_N(ya4_bn), .AB_P(ya4_bp),
     .Y_N(ya4_z_n), .Y_P(ya4_z_p), .YB_N(ya4_z_bn), .YB_P(ya4_z_bp),
     .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
-  // stage 6 end: yb4_z = sink(yb4), reset by its own rails (latching end)
+  // stage 6 end: yb4_z = sink(yb4), reset by its clears
   gr_crlsink_p2 u_ib4_sink (
     .A_N(yb4_n), .A_P(yb4_p), .AB_N(yb4_bn), .AB_P(yb4_bp),
     .Y_N(yb4_z_n), .Y_P(yb4_z_p), .YB_N(yb4_z_bn), .YB_P(yb4_z_bp),

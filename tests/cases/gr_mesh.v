@@ -795,52 +795,52 @@ module gr_mesh (
     .RA_N(q3_f_r_z_n), .RA_P(q3_f_r_z_p), .RAB_N(q3_f_r_z_bn), .RAB_P(q3_f_r_z_bp),
     .Y_N(q3_f_r_n), .Y_P(q3_f_r_p), .YB_N(q3_f_r_bn), .YB_P(q3_f_r_bp),
     .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
-  // stage 11 end: a9_r_z = sink(a9_r), reset by its own rails (latching end)
+  // stage 11 end: a9_r_z = sink(a9_r), reset by its clears
   gr_crlsink_p3 u_a9_r_sink (
     .A_N(a9_r_n), .A_P(a9_r_p), .AB_N(a9_r_bn), .AB_P(a9_r_bp),
     .Y_N(a9_r_z_n), .Y_P(a9_r_z_p), .YB_N(a9_r_z_bn), .YB_P(a9_r_z_bp),
     .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
-  // stage 11 end: b9_r_z = sink(b9_r), reset by its own rails (latching end)
+  // stage 11 end: b9_r_z = sink(b9_r), reset by its clears
   gr_crlsink_p3 u_b9_r_sink (
     .A_N(b9_r_n), .A_P(b9_r_p), .AB_N(b9_r_bn), .AB_P(b9_r_bp),
     .Y_N(b9_r_z_n), .Y_P(b9_r_z_p), .YB_N(b9_r_z_bn), .YB_P(b9_r_z_bp),
     .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
-  // stage 11 end: c9_r_z = sink(c9_r), reset by its own rails (latching end)
+  // stage 11 end: c9_r_z = sink(c9_r), reset by its clears
   gr_crlsink_p3 u_c9_r_sink (
     .A_N(c9_r_n), .A_P(c9_r_p), .AB_N(c9_r_bn), .AB_P(c9_r_bp),
     .Y_N(c9_r_z_n), .Y_P(c9_r_z_p), .YB_N(c9_r_z_bn), .YB_P(c9_r_z_bp),
     .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
-  // stage 11 end: d9_r_z = sink(d9_r), reset by its own rails (latching end)
+  // stage 11 end: d9_r_z = sink(d9_r), reset by its clears
   gr_crlsink_p3 u_d9_r_sink (
     .A_N(d9_r_n), .A_P(d9_r_p), .AB_N(d9_r_bn), .AB_P(d9_r_bp),
     .Y_N(d9_r_z_n), .Y_P(d9_r_z_p), .YB_N(d9_r_z_bn), .YB_P(d9_r_z_bp),
     .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
-  // stage 4 end: p1_f_r_z = sink(p1_f_r), reset by its own rails (latching end)
+  // stage 4 end: p1_f_r_z = sink(p1_f_r), reset by its clears
   gr_crlsink_p4 u_p1_f_r_sink (
     .A_N(p1_f_r_n), .A_P(p1_f_r_p), .AB_N(p1_f_r_bn), .AB_P(p1_f_r_bp),
     .Y_N(p1_f_r_z_n), .Y_P(p1_f_r_z_p), .YB_N(p1_f_r_z_bn), .YB_P(p1_f_r_z_bp),
     .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
-  // stage 4 end: q1_f_r_z = sink(q1_f_r), reset by its own rails (latching end)
+  // stage 4 end: q1_f_r_z = sink(q1_f_r), reset by its clears
   gr_crlsink_p4 u_q1_f_r_sink (
     .A_N(q1_f_r_n), .A_P(q1_f_r_p), .AB_N(q1_f_r_bn), .AB_P(q1_f_r_bp),
     .Y_N(q1_f_r_z_n), .Y_P(q1_f_r_z_p), .YB_N(q1_f_r_z_bn), .YB_P(q1_f_r_z_bp),
     .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
-  // stage 5 end: r_f_r_z = sink(r_f_r), reset by its own rails (latching end)
+  // stage 5 end: r_f_r_z = sink(r_f_r), reset by its clears
   gr_crlsink_p1 u_r_f_r_sink (
     .A_N(r_f_r_n), .A_P(r_f_r_p), .AB_N(r_f_r_bn), .AB_P(r_f_r_bp),
     .Y_N(r_f_r_z_n), .Y_P(r_f_r_z_p), .YB_N(r_f_r_z_bn), .YB_P(r_f_r_z_bp),
     .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
-  // stage 5 end: p2_f_r_z = sink(p2_f_r), reset by its own rails (latching end)
+  // stage 5 end: p2_f_r_z = sink(p2_f_r), reset by its clears
   gr_crlsink_p1 u_p2_f_r_sink (
     .A_N(p2_f_r_n), .A_P(p2_f_r_p), .AB_N(p2_f_r_bn), .AB_P(p2_f_r_bp),
     .Y_N(p2_f_r_z_n), .Y_P(p2_f_r_z_p), .YB_N(p2_f_r_z_bn), .YB_P(p2_f_r_z_bp),
     .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
-  // stage 6 end: s_f_r_z = sink(s_f_r), reset by its own rails (latching end)
+  // stage 6 end: s_f_r_z = sink(s_f_r), reset by its clears
   gr_crlsink_p2 u_s_f_r_sink (
     .A_N(s_f_r_n), .A_P(s_f_r_p), .AB_N(s_f_r_bn), .AB_P(s_f_r_bp),
     .Y_N(s_f_r_z_n), .Y_P(s_f_r_z_p), .YB_N(s_f_r_z_bn), .YB_P(s_f_r_z_bp),
     .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
-  // stage 6 end: q3_f_r_z = sink(q3_f_r), reset by its own rails (latching end)
+  // stage 6 end: q3_f_r_z = sink(q3_f_r), reset by its clears
   gr_crlsink_p2 u_q3_f_r_sink (
     .A_N(q3_f_r_n), .A_P(q3_f_r_p), .AB_N(q3_f_r_bn), .AB_P(q3_f_r_bp),
     .Y_N(q3_f_r_z_n), .Y_P(q3_f_r_z_p), .YB_N(q3_f_r_z_bn), .YB_P(q3_f_r_z_bp),
