@@ -60,7 +60,7 @@ def variant_s(n):
 def pipeline(n: int, end: str = None):
     """The chain as a signal-level description (gilt_ramp/netlist.py): x_j = buf(x_{j-1}) on
     F_j; the helper adds each inverse I_j (output y_j) and the end of the pipeline: end="sink":
-    I_N resets from a sink box S (gr_crlsink, a latched copy of its input, no RESET inputs) whose SET
+    I_N resets from a sink box S (gr_crlsink, SET network and clears, no RESET inputs) whose SET
     input is y_N and whose output is z; end="self": I_N resets itself from y_N (fig. 4)."""
     from . import netlist
     end = end or END
@@ -494,8 +494,8 @@ def report(runs, layout, info, path=None):
     path = path or REPO / "reports" / "chain.md"
     lines = ["# gilt-ramp CRL shift register (gr_chain)", "",
              f"Younis-Knight pipeline, {info['stages']} stages (F_j and F_j^-1 a stage), ended by the sink box "
-             f"gr_crlsink (I_N resets from the sink's output; the sink keeps a copy of its input on small internal "
-             f"nodes and returns its outputs with its own rails), {info['boxes']} boxes, {info['devices']} devices, one row of abutted compact cells with "
+             f"gr_crlsink (I_N resets from the sink's output; the sink clears itself between its RESET and next "
+             f"SET), {info['boxes']} boxes, {info['devices']} devices, one row of abutted compact cells with "
              f"Metal4 channels above (p wires) and below (n wires), reached through the cells' Metal3 pin pads.", "",
              f"- area: {info['width_um']:.2f} x {info['height_um']:.2f} um = {info['area_um2']} um2 "
              f"({info['tracks']['n']} + {info['tracks']['p']} channel tracks); {info['area_um2'] / info['ffe']:.1f} um2 "

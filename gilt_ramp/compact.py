@@ -80,28 +80,11 @@ class Clear:
     for side "n", PMOS to VDD for "p"), gated by two phases. `phases` are offsets in
     template.PHASES order from the cell's top rail (0 = top rail itself, 2 = its bottom rail), so
     the clear conducts only while both are on: between the cell's RESET and its next SET.
-    `drain` is the end ("left"/"right") where the wire's stub rises (towards the cell's blocks).
-    `source`: a signal net at the other end instead of the rail (a capture: the wire takes the
-    source's level while both phases are on), reached by a stub like the wire; `dev`: the device
-    (default the clear devices, "nclear"/"pclear"; e.g. "nclamp"/"pclamp" for minimum width)."""
+    `drain` is the end ("left"/"right") where the wire's stub rises (towards the cell's blocks)."""
     side: str
     wire: str
     phases: tuple
     drain: str = "right"
-    source: str = None
-    dev: str = None
-
-
-@dataclass
-class TGate:
-    """A transmission gate from a phase rail to `wire`: NMOS at the n outer level gated by
-    `gate_n`, PMOS at the p outer level gated by `gate_p`, both keeper size, one column:
-    phase | gate | wire. `phase` is an offset in template.PHASES order from the cell's top rail
-    (0 = TOP, 2 = BOT); each source reaches its track by Via1/Via2 and a Metal3 column."""
-    wire: str
-    phase: int
-    gate_n: str
-    gate_p: str
 
 
 @dataclass
@@ -121,9 +104,6 @@ class Pin:
 
 
 class CompactCell:
-    pad_short_bars = False        # grow a bar shorter than MIN_METAL_LEN to it (cells whose pins are bars of one column)
-    bar_tracks = None             # Metal2 bar tracks (um) if not template.BAR_TRACKS_Y (the pipeline end)
-
     def __init__(self, name: str, width_sites: int = None):
         self.name = name
         self.ly = db.Layout()
@@ -192,8 +172,6 @@ class CompactCell:
             self._clamps(el)
         elif isinstance(el, Clear):
             self._clear(el)
-        elif isinstance(el, TGate):
-            self._tgate(el)
         else:
             raise LayoutError(f"{self.name}: unknown element {el!r}")
 
@@ -337,12 +315,11 @@ class CompactCell:
         track by Via1/Via2 pads and a Metal3 column (the bars cross it on Metal2), then Via3/Via4."""
         cur = self.cursor
         n = c.side == "n"
-        dev = c.dev or ("nclear" if n else "pclear")
+        dev = "nclear" if n else "pclear"
         d = load(dev)
         half = d.strips[1].center().x - d.active.center().x      # gate to contact strip: the devices share one
         act_hw = d.active.width() // 2
-        stub_left = c.drain == "left" or c.source is not None
-        x0 = max(cur["act"] + act_hw, cur["m1"] + (DSTUB[1] if stub_left else half + STRAP_HW))
+        x0 = max(cur["act"] + act_hw, cur["m1"] + (DSTUB[1] if c.drain == "left" else half + STRAP_HW))
         x0 = -(-x0 // 5) * 5
         xs = (x0, x0 + 2 * half)          # the two device centres
         act_edge = u(0.60 if n else 0.70)  # gates 0.30 um from the tie's pSD (pSD.j) / inside the band's (pSD.i)
@@ -351,16 +328,7 @@ class CompactCell:
         strips = [sa[0], sa[1], sb[1]]    # left, middle (series node), right
         wire_s, rail_s = (strips[2], strips[0]) if c.drain == "right" else (strips[0], strips[2])
         rail = 0 if n else self.H
-        xr = None
-        if c.source is None:
-            self.box("Metal1", rail_s.left, rail_s.bottom if n else rail_s.top, rail_s.right, rail)
-        else:                             # the source's stub, mirrored from the wire's
-            sr = -1 if c.drain == "right" else +1
-            xr = xs[0] if c.drain == "right" else xs[1]
-            r1, r2 = sorted((xr + sr * DSTUB[0], xr + sr * DSTUB[1]))
-            self.box("Metal1", min(r1, rail_s.left), rail_s.bottom, max(r2, rail_s.right), rail_s.top)
-            self.terms.append(Term(c.source, (r1 + r2) // 2, f"{c.side}stub", (r1, r2),
-                                   rail_s.bottom if n else rail_s.top))
+        self.box("Metal1", rail_s.left, rail_s.bottom if n else rail_s.top, rail_s.right, rail)
         m = strips[1]                     # the series node: Metal1 grown away from the gate pads (M1.d)
         self.box("Metal1", m.left, u(0.40) if n else m.bottom - u(0.03), m.right, m.top + u(0.03) if n else self.H - u(0.40))
         sgn = +1 if c.drain == "right" else -1
@@ -381,53 +349,14 @@ class CompactCell:
             self.obstacles.append(p)
             self.phase_gates.append((x, vy, off))
         cur["act"] = xs[1] + act_hw + ACTS
-        right_m1 = max(xs[1] + half + STRAP_HW, x2 if c.drain == "right" else 0,
-                       xs[1] + DSTUB[1] if (c.source is not None and c.drain == "left") else 0)
-        cur["m1"] = right_m1 + M1S
+        cur["m1"] = max(xs[1] + half + STRAP_HW, x2 if c.drain == "right" else 0) + M1S
         cur["m2"] = xs[1] + PAD_HW + M2S
-        self._grow(act=xs[1] + act_hw, m1=right_m1, m2=xs[1] + PAD_HW)
-
-    def _tgate(self, g: TGate):
-        """phase | gate | wire, NMOS at the n outer level (gate contact above), PMOS at the p outer
-        level (gate contact below), one column; the sources reach their phase track through a
-        Metal1 tail towards the row edge, Via1/Via2 with a Metal2 pad, and (in _phases) a Metal3
-        column, like a clear's gates."""
-        cur = self.cursor
-        half = u(0.285)
-        vy_edge = u(0.60)                 # Via1/Via2 of a source: 0.60 um from the row edge
-        xc = max(cur["act"] + u(0.435), cur["m1"] + half + STRAP_HW, cur["m2"] + half + PAD_HW)
-        xc = -(-xc // 5) * 5
-        nO, pO = (tuple(u(v) for v in r) for r in (T.N_OUTER, T.P_OUTER))
-        for side, dev, gate in (("n", "nclamp", g.gate_n), ("p", "pclamp", g.gate_p)):
-            n = side == "n"
-            s, pad, _ = self.place(dev, xc, **({"y_bottom": nO[0]} if n else {"y_top": pO[1]}))
-            src, drn = s[0], s[1]
-            kind = f"{side}stub"
-            self.terms.append(Term(gate, xc, kind, (pad.left, pad.right), pad.top if n else pad.bottom))
-            x1, x2 = xc + DSTUB[0], xc + DSTUB[1]
-            self.box("Metal1", min(x1, drn.left), drn.bottom, max(x2, drn.right), drn.top)
-            self.terms.append(Term(g.wire, (x1 + x2) // 2, kind, (x1, x2), drn.bottom if n else drn.top))
-            sx = src.center().x
-            vy = vy_edge if n else self.H - vy_edge
-            if n:
-                self.box("Metal1", sx - STRAP_HW, vy - LAND, sx + STRAP_HW, src.top)
-                p = self.box("Metal2", sx - PAD_HW, vy + LAND - PAD_H, sx + PAD_HW, vy + LAND)
-            else:
-                self.box("Metal1", sx - STRAP_HW, src.bottom, sx + STRAP_HW, vy + LAND)
-                p = self.box("Metal2", sx - PAD_HW, vy - LAND, sx + PAD_HW, vy - LAND + PAD_H)
-            self.via("Via1", sx, vy)
-            self.via("Via2", sx, vy)
-            self.obstacles.append(p)
-            self.phase_gates.append((sx, vy, g.phase))
-        right = xc + DSTUB[1]
-        cur["act"] = xc + u(0.435) + ACTS
-        cur["m1"] = right + M1S
-        cur["m2"] = xc - half + PAD_HW + M2S
-        self._grow(act=xc + u(0.435), m1=right, m2=xc - half + PAD_HW)
+        self._grow(act=xs[1] + act_hw, m1=max(xs[1] + half + STRAP_HW, x2 if c.drain == "right" else 0),
+                   m2=xs[1] + PAD_HW)
 
     # ---------------------------------------------------------------- bars
     def _route_bars(self, pin_nets):
-        tracks = [u(y) for y in (self.bar_tracks or T.BAR_TRACKS_Y)]
+        tracks = [u(y) for y in T.BAR_TRACKS_Y]
         inset = u(0.07)
         strap_lo = u(T.N_INNER[0]) + inset + LAND
         strap_hi = u(T.P_INNER[1]) - inset - LAND
@@ -435,12 +364,7 @@ class CompactCell:
         for t in self.terms:
             by_net.setdefault(t.net, []).append(t)
         def extent(ts):
-            lo, hi = min(t.x for t in ts) - LAND, max(t.x for t in ts) + LAND
-            if self.pad_short_bars and hi - lo < MIN_METAL_LEN:   # a bar of one column (the sink's pins): Mn.d
-                c = (lo + hi) // 2
-                lo = max(c - MIN_METAL_LEN // 2, M2S // 2)
-                hi = lo + MIN_METAL_LEN
-            return lo, hi
+            return min(t.x for t in ts) - LAND, max(t.x for t in ts) + LAND
         def ok_track(ts, y):
             for t in ts:
                 if t.kind == "inner" and not (strap_lo <= y <= strap_hi):
@@ -490,20 +414,11 @@ class CompactCell:
             lo, hi = extent(ts)
             bar = self.box("Metal2", lo, y - BAR_HW, hi, y + BAR_HW)
             self.routes.append((net, sorted(t.x for t in ts), y))
-            vias = []
             for t in ts:
                 if t.kind == "outer":
                     self.via("Via2", t.x, y)
                     continue
-                near = [v for v in vias if 0 < abs(t.x - v) < 2 * HV + u(T.RULES["V1.b"])]
-                if near and t.kind in ("nstub", "pstub"):
-                    # a stub of the same net closer than the Via1 pitch (the pipeline end's
-                    # neighbouring elements): joined on Metal1 at the bar to the other stub's via
-                    v = near[0]
-                    self.box("Metal1", min(v - HV, t.span[0]), y - LAND, max(v + HV, t.span[1]), y + LAND)
-                else:
-                    self.via("Via1", t.x, y)
-                    vias.append(t.x)
+                self.via("Via1", t.x, y)
                 if t.kind in ("nstub", "pstub"):
                     x1, x2 = t.span
                     y1, y2 = (t.y0, y + LAND) if t.kind == "nstub" else (y - LAND, t.y0)

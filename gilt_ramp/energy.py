@@ -65,14 +65,6 @@ FALLBACK_OPTIONS = ""         # if trap aborts (timestep too small; seen at T = 
 
 # the first generation (issue 13 text, gr_chain8 of 77.4 um2 boxes), for the side-by-side table
 GEN1 = {"wire_c": 21e-15, "end": 51e-15, "stage_bit": 0.84e-15, "vs_static": 17.0, "circulating": 490e-15}
-# the compact cells ended by the first sink (SET network gated by A, phase-gated 0.30 um clears on its
-# outputs; commit 0916726), measured by this module at T = 30/100/200 ns (best 100 ns), gr_chain4/8/12:
-# end cost 16.40 fJ (fit intercept 16.40; the sink's own devices 15.20 fJ, all but 0.05 fJ in its clears)
-# the copy nodes of the latching sink, Magic C in the extracted gr_chain4 (every capacitor on the node)
-COPY_C_NOTE = ("their Magic C is 2.31, 2.67 (n copies) and 2.99, 3.97 fF (p copies) in the extracted gr_chain8, "
-               "mostly Metal2 bars and Metal1 stubs beside the output wires, plus the gates and diffusion on them")
-CLEAR_SINK = {"wire_c": 15.13e-15, "end": 16.40e-15, "stage_bit": 0.4553e-15, "vs_static": 35.35,
-              "circulating": 317.1e-15}
 # this module's figures in gilt_ramp/figures.py (ids), values as the report states them (4 significant digits)
 FIGURE_IDS = {"wire_c": "13.chain_wire_c", "end": "13.end_cost", "stage_bit": "13.e_stage_bit",
               "vs_static": "13.ffe_vs_static", "circulating": "13.circulating"}
@@ -562,9 +554,8 @@ def report(res, path=None, runtime=None):
          "class (volts = fJ); the same at the top for the phase sources + DC supply (source total), the ideal "
          "sources driving x0 (input), and each phase's positive and negative power separately.",
          f"- Integration: `{ENERGY_OPTIONS}` in the energy bench; gear's numerical damping takes energy "
-         "out of the wire capacitors and shows in the balance, and the first sink's clears needed the tight reltol "
-         "(gr_chain4, 200 ns: balance -0.38 fJ at reltol 1e-4, -0.04 at 2e-6; the device total moved 1.6 %; "
-         "gilt_ramp/energy.py); kept for the latching sink.",
+         "out of the wire capacitors and shows in the balance, and the sink's clears need the tight reltol (gr_chain4, "
+         "200 ns: balance -0.38 fJ at reltol 1e-4, -0.04 at 2e-6; the device total moves 1.6 %; gilt_ramp/energy.py).",
          f"- Windows: accumulators read at whole period boundaries after the pipeline filled, two windows of "
          f"{WINDOW} periods; each number is their mean (both are kept).",
          f"- Balance check: device total = source total + input within {BALANCE_TOL_J * 1e15:g} fJ per period "
@@ -580,14 +571,11 @@ def report(res, path=None, runtime=None):
          "gilt_ramp/reference.py) on the alternating stream at the CRL chain's bit rate (one bit a period), energy "
          "per flop per bit; 1 flop = 1 flip-flop equivalent.", "",
          "## Figures (issue 13): second generation (this run) beside the first", "",
-         "Columns: the first generation (issue 13's figures), the compact cells ended by the first sink "
-         "(outputs cleared by phase-gated devices; `CLEAR_SINK` in gilt_ramp/energy.py, same method), and this run.", "",
-         "| figure | first generation | compact cells, clearing sink | measured | goal | met |", "|---|---|---|---|---|---|"]
+         "| figure | first generation | measured | goal | met |", "|---|---|---|---|---|"]
     vals = figure_values(res)
     for k, (label, val, scale, unit) in res["figures"].items():
         f = FIG.BY_ID[FIGURE_IDS[k]]
-        L.append(f"| {label} | {GEN1[k] * scale:.3g} {unit} | {CLEAR_SINK[k] * scale:.4g} {unit} | "
-                 f"{vals[FIGURE_IDS[k]]:g} {unit} | {f.goal_text()} | "
+        L.append(f"| {label} | {GEN1[k] * scale:.3g} {unit} | {vals[FIGURE_IDS[k]]:g} {unit} | {f.goal_text()} | "
                  f"{'yes' if f.meets(vals[FIGURE_IDS[k]]) else 'NO'} |")
     L += ["", "Rows for gilt_ramp/figures.py (the unmet list):", "", FIG.table(vals)]
     L += ["", "## Chain energy per period against ramp time", "",
@@ -611,21 +599,6 @@ def report(res, path=None, runtime=None):
     for bx, d in sorted(long["boxes"].items(), key=lambda kv: order.index(kv[0])):
         L.append(f"| {bx}{'' if stage_of(bx) in mid_stages(nmax) else ' (outside mid)'} | " +
                  " | ".join(fj(mean(d[k]), 3) if k in d else "-" for k in CLASSES) + f" | {fj(mean(long['box_total'][bx]), 3)} |")
-    half = c["mid_stage"] / 2
-    ends = {bx: mean(long["box_total"][bx]) - (0 if bx == "S" else half) for bx in order if stage_of(bx) not in mid_stages(nmax)}
-    L += ["", "## The chain end", "",
-          "The sink box S (cells/crl_sink) ends every pipeline: the last inverse box I_N resets from its outputs. "
-          "The first sink gated its outputs with its input A, which has left before the sink's rails fall, so its "
-          "outputs stayed up and phase-gated clears dumped them (the z wires, ~10 fF each: 1/2 C V^2 a wire, "
-          f"{CLEAR_SINK['end'] * 1e15:.2f} fJ a period in all). The latching sink keeps a copy G of A on internal "
-          "nodes (captured through a transmission gate of two phase-gated keeper-size series pairs while TOP is "
-          "low and PRV high) and gates its outputs with G, so they follow its rails back down like any box; per "
-          f"period one n copy and one p copy are overwritten ({COPY_C_NOTE}: that is what the end still "
-          "dissipates; the sink's clamp_n/clamp_p columns above hold every device off the phases: its captures "
-          "and clamps).", "",
-          f"At T = {b * 1e9:g} ns, gr_chain{nmax}, fJ a period beyond a mid-chain box ({fj(half, 3)} fJ; the sink "
-          "counted whole): " + ", ".join(f"{bx} {fj(v, 3)}" for bx, v in ends.items()) +
-          f"; sum {fj(sum(ends.values()))} fJ (end cost {fj(c['end'])} fJ)."]
     L += ["", f"Sources of gr_chain{nmax} at T = {b * 1e9:g} ns per period: phases + DC {fj(mean(long['src']))} fJ, input "
           f"{fj(mean(long['in']))} fJ, devices {fj(mean(long['dev']))} fJ; phases send out {fj(mean(long['out']))} fJ and "
           f"take back {fj(-mean(long['back']))} fJ.", "",

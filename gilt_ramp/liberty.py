@@ -80,7 +80,8 @@ RAMPS = (1e-9, 3e-9, 10e-9)          # phase ramp time, 0 -> 100 %
 LOADS = (2e-15, 10e-15, 30e-15)      # load on each output, on top of its extracted wiring
 CONSTRAINT_LOAD = 1                  # setup/hold are measured at LOADS[1]
 # The pipeline end (gr_crlsink) drives only one box's RESET inputs (a short wire and four gates, ~3 fF)
-# through keeper-size transmission gates, so its tables span the loads it is made to drive.
+# and returns its outputs to rest through keeper-size clears within a quarter period: at 30 fF and
+# 1 ns ramps it stays 7 % short of rest (typ), so its tables span the loads it can drive.
 LOAD_GRIDS = {"": LOADS, "short": (2e-15, 5e-15, 10e-15)}
 FAMILY_LOADS = {"crl_sink": "short"}
 
@@ -603,19 +604,18 @@ def output_function(name, out):
 def sequential_groups(name, passing=False):
     """One ff group an output: the box as a register whose clock is its rail. An n output is captured
     at TOP's rising edge (SET) and cleared, back to rest 0, while TOP is low (RESET brought it down);
-    a p output is captured at BOT's falling edge and preset to rest 1 while BOT is high. The pipeline
-    end (passing=True: devices gated by the other phases) is the same register: its outputs follow its
-    rails back to rest through gates held by its captured copy (cells/crl_sink), so `passing` changes
-    its bench (the other phases move) and not its model."""
-    top, bot, _ = cb.rails(name)
+    a p output is captured at BOT's falling edge and preset to rest 1 while BOT is high. A cell whose
+    outputs are returned to rest by clears gated by the other phases (passing=True: the pipeline end)
+    says so: n outputs cleared while BOT and NXT are high, p outputs preset while TOP and PRV are low."""
+    top, bot, (nxt, prv) = cb.rails(name)
     L = []
     for o in OUTPUTS:
         if o.endswith("_N"):
             clk = f'clocked_on : "{top}";'
-            rest = f'clear : "!{top}";'
+            rest = f'clear : "{bot} & {nxt}";' if passing else f'clear : "!{top}";'
         else:
             clk = f'clocked_on : "!{bot}";'
-            rest = f'preset : "{bot}";'
+            rest = f'preset : "!{top} & !{prv}";' if passing else f'preset : "{bot}";'
         L += [f"    ff (IQ_{o}, IQN_{o}) {{", f"      {clk}", f'      next_state : "{output_function(name, o)}";',
               f"      {rest}", "    }"]
     return L

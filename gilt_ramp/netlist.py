@@ -116,8 +116,7 @@ class SelfResetEnd:
 
 
 class SinkEnd:
-    """The sink box (gr_crlsink, issue 13): no RESET inputs, it keeps a copy of its input on small
-    internal nodes and returns its outputs with its own rails (cells/crl_sink), one
+    """The sink box (gr_crlsink, issue 13): a SET network with clears and no RESET inputs, one
     stage after the last inverse box, reading its output; the inverse box resets from the sink's
     output (the same value as its own output: complemented for an inverter)."""
     name = "sink box gr_crlsink (issue 13)"

@@ -209,11 +209,9 @@ def steps_for_retractile(name, vectors):
 def steps_for(name, vectors):
     """Digital level of every driven pin at the end of each step, and the sample points.
 
-    A pipeline end (gr_crlsink) has no RESET inputs; its other two phases move as in a pipeline:
-    its SET input arrives with the phase before TOP (PRV) rising and the phase after it (NXT)
-    falling (the sink takes its copy), TOP rises, the input leaves with PRV falling and NXT rising
-    (the box before it resets), and the rails fall with the copy still held: "R" samples the
-    outputs back at rest.
+    A pipeline end (gr_crlsink) has no RESET inputs: its SET input leaves while its rails are up
+    (the box before it resets), its rails fall with the outputs still asserted, and a clear step
+    (the phase after TOP high, the phase before TOP low) returns them to rest; "R" samples it.
     Retractile cells: steps_for_retractile."""
     if retractile(name):
         return steps_for_retractile(name, vectors)
@@ -234,14 +232,14 @@ def steps_for(name, vectors):
         return d
     if sink:
         for vec in vectors:
-            seq = [state(vec, False, False, False, clear=True), state(vec, True, False, False),
-                   state(vec, True, False, True), state(vec, False, False, True, clear=True),
-                   state(vec, False, False, False, clear=True)]
+            seq = [state(vec, False, False, False), state(vec, True, False, False), state(vec, True, False, True),
+                   state(vec, False, False, True), state(vec, False, False, False),
+                   state(vec, False, False, False, clear=True), state(vec, False, False, False)]
             for k, st in enumerate(seq):
                 steps.append(st)
                 if k == 2:
                     samples.append(("S", vec, len(steps) - 1))
-                if k == 4:
+                if k == 5:
                     samples.append(("R", vec, len(steps) - 1))
         return steps, samples
     for vec in vectors:
@@ -296,18 +294,6 @@ def bench(name, netlist: Path, corner, temp, tm: Timing, vectors, folder: Path):
                   "PHI1": "VSS", "PHI2": "VSS", "PHI1B": "VDD", "PHI2B": "VDD"}
             lpins = subckt_pins(lnet, "gr_rbuf_p1")
             lines.append(f"Xload {' '.join(ld.get(p, 'load_' + p) for p in lpins)} gr_rbuf_p1")
-    elif cells.family(name) == "crl_sink":
-        # load: what a pipeline end drives, the RESET inputs of the last inverse box (a buffer of the
-        # phase pair before the sink's), its rails and SET inputs at rest
-        lcell = f"gr_crlbuf_p{(int(name[-1]) + 2) % 4 + 1}"
-        lnet = pex_netlist(lcell)
-        lines.insert(3, f".include {lnet}")
-        ltop, lbot = T.PHASE_PAIRS[int(lcell[-1])]
-        ld = {"A_N": "VSS", "A_P": "VDD", "AB_N": "VSS", "AB_P": "VDD", "RA_N": "Y_N", "RA_P": "Y_P",
-              "RAB_N": "YB_N", "RAB_P": "YB_P", "VDD": "VDD", "VSS": "VSS", ltop: "VSS", lbot: "VDD"}
-        ld.update({p: ("VSS" if p in ("PHI1", "PHI2") else "VDD") for p in T.PHASES if p not in ld})
-        lpins = subckt_pins(lnet, lcell)
-        lines.append(f"Xload {' '.join(ld.get(p, 'load_' + p) for p in lpins)} {lcell}")
     else:
         # load: a second cell whose SET inputs are the DUT's outputs, its rails and RESET inputs at rest
         ld = {}

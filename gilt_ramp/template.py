@@ -97,7 +97,6 @@ OUTER_VIA_Y = (1.115, 4.265)   # Via1..Via3 stacks on the outer strips' contacts
 TOP_STACK_Y = 1.90        # Via1..Via3 of a block's TOP stack on its end strap (Metal4 then runs to the track)
 GATE_VIA_Y = (0.545, ROW_HEIGHT - 0.545)   # Via1 on the n / p gate contacts (Metal2 gate pins)
 BAR_TRACKS_Y = [1.76, 2.18, 2.60, 3.02, 3.44]   # Metal2 bars (lowest: outer nets only, below the straps)
-END_BAR_TRACKS_Y = BAR_TRACKS_Y + [3.86, 4.28]  # the pipeline end (no pass-gate block): two more bars over the p strips
 NWELL_BOTTOM = 2.52                             # n active + NW.c .. p active - NW.d
 NWELL_TOP = ROW_HEIGHT + 0.39                   # encloses the edge n-tie (NW.e)
 PSD_BOTTOM = P_INNER[0] - 0.30                  # pSD band over the PMOS strips

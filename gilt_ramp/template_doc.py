@@ -13,7 +13,6 @@ def render() -> str:
     rows = "\n".join(f"| {ph} | {T.PHASE_TRACK_LAYER} | {y[ph]:.3f} | {T.PHASE_TRACK_WIDTH:.2f} |" for ph in T.PHASES)
     pairs = "\n".join(f"| p{k} | {a} | {b} |" for k, (a, b) in T.PHASE_PAIRS.items())
     bars = ", ".join(f"{v:.2f}" for v in T.BAR_TRACKS_Y)
-    end_bars = ", ".join(f"{v:.2f}" for v in T.END_BAR_TRACKS_Y)
     return f"""# gilt-ramp row template
 
 Generated from `gilt_ramp/template.py` by `gilt-ramp template-doc`; `make test` fails if this
@@ -39,7 +38,6 @@ file and the module disagree. Lengths in um; origin at the cell's lower-left cor
 | TOP via stack (Via1..Via3, a block's end) | y = {T.TOP_STACK_Y:.2f} |
 | gate pins (Via1 on the gate contacts, Metal2 pads) | y = {T.GATE_VIA_Y[0]:.3f} (n), {T.GATE_VIA_Y[1]:.3f} (p) |
 | Metal2 bar tracks (outputs, inner nodes) | y = {bars} |
-| Metal2 bar tracks of the pipeline end (`gr_crlsink`: no pass-gate block, inputs on bars too) | y = {end_bars} |
 | devices | sg13_lv_nmos / sg13_lv_pmos, L = {T.L} ; pass NMOS {T.NMOS_FINGER_W}, pass PMOS {T.PMOS_FINGER_W} (x2 cells: two columns), clamps {T.CLAMP_W} |
 | DC supply | VDD = {T.VDD} V, for wells, ties and clamps only |
 

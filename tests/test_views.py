@@ -58,9 +58,6 @@ def test_antenna_data_on_every_signal_pin():
                 kind = "gate" if pin.startswith("EN_") else "diff"                      # diffusion, EN_* gates
                 assert a.get(kind, 0) > 0, f"{name}.{pin}: no ANTENNA{kind.upper()}AREA"
                 continue
-            if name.startswith("gr_crlsink") and pin.startswith("A"):   # the pipeline end's inputs reach its
-                assert a.get("diff", 0) > 0, f"{name}.{pin}: no ANTENNADIFFAREA"   # captures' diffusion only
-                continue
             if pin.startswith("Y"):
                 assert a.get("diff", 0) > 0, f"{name}.{pin}: output without ANTENNADIFFAREA"
             elif pin.startswith(("A", "B", "RA", "RB")):

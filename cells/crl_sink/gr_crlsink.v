@@ -1,14 +1,18 @@
-// gr_crlsink_p1..p4: CRL pipeline end (latching sink box). Hand-written model; ports as the layout's pins.
-// The sink keeps a copy g of its input, taken while TOP is low and PRV high (the quarter before its
-// SET, the input valid) and held otherwise; its outputs are CRL outputs (gr_crl_out) whose network
-// is that copy: at TOP's rising edge an output captures g, at TOP's falling edge it returns to rest
-// (g still held: the input has left, the copy has not). An idle input gives an idle copy.
+// gr_crlsink_p1..p4: CRL pipeline end (sink box). Hand-written model; ports as the layout's pins.
+// An output follows its rail while the SET input conducts (as every CRL box); when the input has
+// gone it keeps its level (the wire floats) until the clears return it to rest: n wires to 0 while
+// NXT and BOT are 1, p wires to 1 while TOP and PRV are 0.
 `include "gr_crl_common.v"
-module gr_crlsink_core (input A_N, A_P, AB_N, AB_P, TOP, BOT, NXT, PRV, output Y_N, Y_P, YB_N, YB_P);
-  reg g = 1'b0, gb = 1'b0;
-  always @* if (TOP === 1'b0 && PRV === 1'b1) begin g = A_N & ~A_P; gb = AB_N & ~AB_P; end
-  gr_crl_out y (.on(g), .top(TOP), .bot(BOT), .out_n(Y_N), .out_p(Y_P));
-  gr_crl_out yb (.on(gb), .top(TOP), .bot(BOT), .out_n(YB_N), .out_p(YB_P));
+module gr_crlsink_core (input A_N, A_P, AB_N, AB_P, TOP, BOT, NXT, PRV, output reg Y_N, Y_P, YB_N, YB_P);
+  wire a = A_N & ~A_P, ab = AB_N & ~AB_P;
+  wire clr_n = NXT & BOT, clr_p = ~TOP & ~PRV;
+  initial begin Y_N = 0; YB_N = 0; Y_P = 1; YB_P = 1; end
+  always @* begin
+    if (a) begin Y_N = TOP; Y_P = BOT; end
+    else begin if (clr_n) Y_N = 0; if (clr_p) Y_P = 1; end
+    if (ab) begin YB_N = TOP; YB_P = BOT; end
+    else begin if (clr_n) YB_N = 0; if (clr_p) YB_P = 1; end
+  end
 endmodule
 module gr_crlsink_p1 (input A_N, A_P, AB_N, AB_P, PHI1, PHI2, PHI1B, PHI2B,
                        output Y_N, Y_P, YB_N, YB_P, inout VDD, VSS);

@@ -88,7 +88,7 @@ and nothing is simulated. Bit streams: `tests/cases/README.md`.
 | `gr_crlinv_p1..p4` | CRL dual-rail inverter (Y = /A), 20 devices, 4.80 x 5.88 um |
 | `gr_crlbuf2_p1..p4`, `gr_crlinv2_p1..p4` | drive x2: every pass gate twice as wide (two columns), 36 devices |
 | `gr_crlnand2_p1..p4` | CRL AND/NAND2 (paper fig. 1): S1-S8, R1-R8 + 4 clamps, 36 devices, 7.20 x 5.88 um |
-| `gr_crlsink_p1..p4` | pipeline end (latching sink box): a copy of its input on small internal nodes (each captured through two phase-gated series pairs, NMOS and PMOS), a keeper-size transmission gate a output from its rail gated by the copy, clamps; 28 devices, 21.12 x 5.88 um; ends every chain |
+| `gr_crlsink_p1..p4` | pipeline end (sink box): SET network, clamps, phase-gated clears; ends every chain |
 | `gr_rbuf_p1` | (first-generation row, gilt_ramp/gen1; used by the adder) retractile dual-rail buffer: SET network only (4 pass gates) + 4 clamps, 12 devices |
 | `gr_rxor2_p1` | retractile XOR2/XNOR2: 12 pass gates (shared inner nodes) + 4 clamps, 28 devices |
 | `gr_rmaj3_p1` | retractile majority (carry), MAJ(A,B,C) and MAJ(/A,/B,/C): 20 pass gates + 4 clamps, 44 devices |

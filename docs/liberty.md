@@ -55,7 +55,7 @@ arcs of those registers.
 | `capacitance` of a signal input | charge its source delivers while it becomes valid, / VDD (gates and wiring) |
 | `capacitance` of TOP/BOT | charge a SET draws from the rail at the middle load, / VDD; of the phases passing through: their extracted track capacitance |
 | `cell_leakage_power` | DC power at rest (rails at rest, inputs idle), from VDD and the phases |
-| the pipeline end `gr_crlsink_pK` | no RESET inputs: it keeps a copy of its input on small internal nodes (captured while TOP is low and PRV high, held through its RESET) and drives each output through a keeper-size transmission gate from its rail gated by that copy, so its outputs return to rest with TOP like any box and its `ff` groups are a box's (clear `!TOP`, preset `BOT`). Its bench moves NXT and PRV as in a pipeline (a quarter period from its rails). Its load grid is 2, 5, 10 fF (`LOAD_GRIDS["short"]`): it drives one box's RESET inputs (~3 fF) |
+| the pipeline end `gr_crlsink_pK` | no RESET inputs: its outputs are returned to rest by keeper-size clears gated by the two other phases (n wires while BOT and NXT are high, p wires while TOP and PRV are low), so its `ff` groups clear on `BOT & NXT` / preset on `!TOP & !PRV`, and its RESET arcs (TOP falling -> n output, BOT rising -> p output) time that clear. Its bench moves NXT and PRV as in a pipeline (a quarter period from its rails). Its load grid is 2, 5, 10 fF (`LOAD_GRIDS["short"]`): it drives one box's RESET inputs (~3 fF), and at 30 fF and 1 ns ramps its clears leave the output 7 % short of rest (typ) |
 | `gr_tap`, `gr_fill1`, `gr_fill2` | area, leakage 0 (no device: the DC test of `make sim` shows < 1 pA between any two pins), phase pins with their extracted capacitance |
 
 Every cell has its own `cell_footprint`, `dont_use` and `dont_touch`: synthesis never maps to a

@@ -23,7 +23,6 @@ file and the module disagree. Lengths in um; origin at the cell's lower-left cor
 | TOP via stack (Via1..Via3, a block's end) | y = 1.90 |
 | gate pins (Via1 on the gate contacts, Metal2 pads) | y = 0.545 (n), 5.335 (p) |
 | Metal2 bar tracks (outputs, inner nodes) | y = 1.76, 2.18, 2.60, 3.02, 3.44 |
-| Metal2 bar tracks of the pipeline end (`gr_crlsink`: no pass-gate block, inputs on bars too) | y = 1.76, 2.18, 2.60, 3.02, 3.44, 3.86, 4.28 |
 | devices | sg13_lv_nmos / sg13_lv_pmos, L = 0.13 ; pass NMOS 0.5, pass PMOS 1.0 (x2 cells: two columns), clamps 0.15 |
 | DC supply | VDD = 1.2 V, for wells, ties and clamps only |
 

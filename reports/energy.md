@@ -1,11 +1,11 @@
 # gilt-ramp energy
 
-Chains gr_chain{4,8,12} and cells, Magic-extracted, tt 27 C, alternating stream; written by `make energy` (gilt_ramp/energy.py) in 21 min.
+Chains gr_chain{4,8,12} and cells, Magic-extracted, tt 27 C, alternating stream; written by `make energy` (gilt_ramp/energy.py) in 24 min.
 
 ## Method
 
 - Power is integrated inside ngspice: a 0 V sensor on every terminal of every device in the extracted cell subcircuits, a B-source integrating each device's v·i into a 1 fF accumulator per box and device class (volts = fJ); the same at the top for the phase sources + DC supply (source total), the ideal sources driving x0 (input), and each phase's positive and negative power separately.
-- Integration: `.option method=trap reltol=2e-6` in the energy bench; gear's numerical damping takes energy out of the wire capacitors and shows in the balance, and the first sink's clears needed the tight reltol (gr_chain4, 200 ns: balance -0.38 fJ at reltol 1e-4, -0.04 at 2e-6; the device total moved 1.6 %; gilt_ramp/energy.py); kept for the latching sink.
+- Integration: `.option method=trap reltol=2e-6` in the energy bench; gear's numerical damping takes energy out of the wire capacitors and shows in the balance, and the sink's clears need the tight reltol (gr_chain4, 200 ns: balance -0.38 fJ at reltol 1e-4, -0.04 at 2e-6; the device total moves 1.6 %; gilt_ramp/energy.py).
 - Windows: accumulators read at whole period boundaries after the pipeline filled, two windows of 4 periods; each number is their mean (both are kept).
 - Balance check: device total = source total + input within 0.2 fJ per period (every run, every window).
 - Mid-chain stage: mean of stages 3..N-2 (F_j + I_j) of gr_chain12, per bit (one bit a period). Fit: E(N) = ends + N x per_stage of the device total over the chain lengths.
@@ -15,15 +15,13 @@ Chains gr_chain{4,8,12} and cells, Magic-extracted, tt 27 C, alternating stream;
 
 ## Figures (issue 13): second generation (this run) beside the first
 
-Columns: the first generation (issue 13's figures), the compact cells ended by the first sink (outputs cleared by phase-gated devices; `CLEAR_SINK` in gilt_ramp/energy.py, same method), and this run.
-
-| figure | first generation | compact cells, clearing sink | measured | goal | met |
-|---|---|---|---|---|---|
-| chain wire C (extracted, total incl. coupling; largest wire of the middle stage) | 21 fF | 15.13 fF | 15.13 fF | <= 8 fF | NO |
-| end cost per chain per period (longest chain's devices - N x mid-chain stage) | 51 fJ | 16.4 fJ | 7.971 fJ | <= 5 fJ | NO |
-| energy per stage per bit, best ramp (T = 100 ns), mid-chain | 0.84 fJ | 0.4553 fJ | 0.4557 fJ | <= 0.3 fJ | NO |
-| phase-source circulating energy per flip-flop equivalent per bit | 490 fJ | 317.1 fJ | 315.7 fJ | <= 200 fJ | NO |
-| static chain / CRL per flip-flop equivalent at 2 MHz | 17 x lower | 35.35 x lower | 35.32 x lower | >= 50 x lower | NO |
+| figure | first generation | measured | goal | met |
+|---|---|---|---|---|
+| chain wire C (extracted, total incl. coupling; largest wire of the middle stage) | 21 fF | 15.13 fF | <= 8 fF | NO |
+| end cost per chain per period (longest chain's devices - N x mid-chain stage) | 51 fJ | 16.25 fJ | <= 5 fJ | NO |
+| energy per stage per bit, best ramp (T = 100 ns), mid-chain | 0.84 fJ | 0.4553 fJ | <= 0.3 fJ | NO |
+| phase-source circulating energy per flip-flop equivalent per bit | 490 fJ | 317.1 fJ | <= 200 fJ | NO |
+| static chain / CRL per flip-flop equivalent at 2 MHz | 17 x lower | 35.35 x lower | >= 50 x lower | NO |
 
 Rows for gilt_ramp/figures.py (the unmet list):
 
@@ -32,19 +30,22 @@ Rows for gilt_ramp/figures.py (the unmet list):
 | figure | what | measured | goal | met |
 |---|---|---|---|---|
 | 13.chain_wire_c | chain wire C (extracted, total incl. coupling) | 15.13 fF | <= 8 fF | no |
-| 13.end_cost | end cost per chain per period | 7.971 fJ | <= 5 fJ | no |
-| 13.e_stage_bit | energy per stage per bit, best ramp, tt 27 C | 0.4557 fJ | <= 0.3 fJ | no |
-| 13.ffe_vs_static | energy per flip-flop equivalent vs static chain, same bit rate | 35.32 x lower | >= 50 x lower | no |
-| 13.circulating | phase-source circulating energy per flip-flop equivalent per bit | 315.7 fJ | <= 200 fJ | no |
+| 13.end_cost | end cost per chain per period | 16.25 fJ | <= 5 fJ | no |
+| 13.e_stage_bit | energy per stage per bit, best ramp, tt 27 C | 0.4553 fJ | <= 0.3 fJ | no |
+| 13.ffe_vs_static | energy per flip-flop equivalent vs static chain, same bit rate | 35.35 x lower | >= 50 x lower | no |
+| 13.circulating | phase-source circulating energy per flip-flop equivalent per bit | 317.1 fJ | <= 200 fJ | no |
 
 
 ## Chain energy per period against ramp time
 
 | T ns | period ns | E gr_chain4 fJ | E gr_chain8 fJ | E gr_chain12 fJ | fit per stage fJ | fit ends fJ | fit residuals fJ | mid-chain stage/bit fJ (two windows) | end cost fJ | estimate fJ | mid / estimate | circulating per stage fJ | balance max fJ | integration | hold |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 30 | 150 | 11.59 | 14.14 | 16.68 | 0.637 | 9.04 | 0.00 / -0.00 / 0.00 | 0.637 (0.637 / 0.637) | 9.04 | 0.297 | 2.14 | 78.94 | 0.026 | trap | ok |
-| 100 | 500 | 9.79 | 11.62 | 13.44 | 0.456 | 7.97 | -0.00 / 0.00 / -0.00 | 0.456 (0.456 / 0.456) | 7.97 | 0.089 | 5.11 | 78.91 | 0.038 | trap | ok |
-| 200 | 1000 | 9.75 | 11.85 | 13.94 | 0.524 | 7.65 | -0.00 / 0.00 / -0.00 | 0.524 (0.524 / 0.524) | 7.65 | 0.045 | 11.76 | 79.00 | 0.041 | trap | ok |
+| 1 | 5 | 58.28 | 97.79 | 137.24 | 9.870 | 18.80 | -0.01 / 0.02 / -0.01 | 9.870 (9.870 / 9.870) | 18.80 | 8.914 | 1.11 | 83.38 | 0.139 | trap | 24 violations |
+| 10 | 50 | 20.98 | 26.31 | 31.65 | 1.334 | 15.64 | -0.00 / 0.00 / -0.00 | 1.334 (1.334 / 1.334) | 15.64 | 0.891 | 1.50 | 79.52 | 0.023 | trap | ok |
+| 30 | 150 | 18.16 | 20.70 | 23.25 | 0.636 | 15.61 | -0.00 / 0.00 / -0.00 | 0.636 (0.636 / 0.636) | 15.61 | 0.297 | 2.14 | 79.29 | 0.036 | trap | ok |
+| 100 | 500 | 18.08 | 19.90 | 21.72 | 0.455 | 16.25 | 0.00 / -0.00 / 0.00 | 0.455 (0.455 / 0.455) | 16.25 | 0.089 | 5.11 | 79.27 | 0.051 | trap | ok |
+| 200 | 1000 | 19.47 | 21.56 | 23.65 | 0.523 | 17.37 | 0.00 / -0.00 / 0.00 | 0.523 (0.523 / 0.523) | 17.37 | 0.045 | 11.74 | 79.41 | 0.053 | trap | ok |
+| 1000 | 5000 | 34.56 | 40.61 | 46.67 | 1.514 | 28.50 | 0.00 / -0.00 / 0.00 | 1.515 (1.515 / 1.515) | 28.49 | 0.009 | 169.95 | 80.13 | 0.064 | trap | ok |
 
 Per box at the best ramp (T = 100 ns), gr_chain12, fJ per period (ends: the boxes outside the mid-chain stages), in chain order:
 
@@ -53,36 +54,30 @@ Per box at the best ramp (T = 100 ns), gr_chain12, fJ per period (ends: the boxe
 | F1 (outside mid) | 0.038 | 0.059 | 0.024 | 0.061 | 0.003 | 0.006 | 0.191 |
 | I1 (outside mid) | 0.013 | 0.033 | 0.016 | 0.049 | 0.044 | 0.076 | 0.230 |
 | F2 (outside mid) | 0.054 | 0.076 | 0.022 | 0.056 | 0.004 | 0.010 | 0.221 |
-| I2 (outside mid) | 0.020 | 0.038 | 0.023 | 0.059 | 0.023 | 0.051 | 0.213 |
-| F3 | 0.048 | 0.066 | 0.023 | 0.059 | 0.005 | 0.012 | 0.213 |
+| I2 (outside mid) | 0.020 | 0.038 | 0.023 | 0.059 | 0.023 | 0.052 | 0.213 |
+| F3 | 0.048 | 0.065 | 0.023 | 0.059 | 0.005 | 0.012 | 0.213 |
 | I3 | 0.030 | 0.045 | 0.021 | 0.054 | 0.039 | 0.068 | 0.257 |
-| F4 | 0.055 | 0.075 | 0.021 | 0.055 | 0.003 | 0.008 | 0.218 |
-| I4 | 0.020 | 0.039 | 0.023 | 0.060 | 0.023 | 0.051 | 0.216 |
+| F4 | 0.054 | 0.075 | 0.021 | 0.055 | 0.003 | 0.008 | 0.218 |
+| I4 | 0.020 | 0.038 | 0.023 | 0.060 | 0.023 | 0.051 | 0.216 |
 | F5 | 0.050 | 0.068 | 0.023 | 0.061 | 0.005 | 0.012 | 0.219 |
 | I5 | 0.030 | 0.045 | 0.021 | 0.055 | 0.042 | 0.073 | 0.266 |
-| F6 | 0.053 | 0.076 | 0.022 | 0.056 | 0.004 | 0.010 | 0.220 |
-| I6 | 0.020 | 0.037 | 0.023 | 0.059 | 0.023 | 0.051 | 0.212 |
+| F6 | 0.053 | 0.076 | 0.021 | 0.056 | 0.004 | 0.010 | 0.220 |
+| I6 | 0.020 | 0.037 | 0.023 | 0.059 | 0.023 | 0.051 | 0.213 |
 | F7 | 0.048 | 0.066 | 0.023 | 0.059 | 0.005 | 0.012 | 0.213 |
 | I7 | 0.030 | 0.045 | 0.021 | 0.054 | 0.039 | 0.068 | 0.257 |
-| F8 | 0.055 | 0.075 | 0.021 | 0.055 | 0.003 | 0.008 | 0.218 |
-| I8 | 0.020 | 0.039 | 0.023 | 0.060 | 0.023 | 0.051 | 0.217 |
+| F8 | 0.054 | 0.075 | 0.022 | 0.055 | 0.003 | 0.008 | 0.217 |
+| I8 | 0.020 | 0.038 | 0.023 | 0.060 | 0.023 | 0.051 | 0.216 |
 | F9 | 0.050 | 0.068 | 0.023 | 0.061 | 0.005 | 0.012 | 0.219 |
 | I9 | 0.030 | 0.045 | 0.021 | 0.055 | 0.042 | 0.073 | 0.266 |
-| F10 | 0.053 | 0.076 | 0.022 | 0.056 | 0.004 | 0.010 | 0.220 |
-| I10 | 0.020 | 0.037 | 0.023 | 0.059 | 0.023 | 0.051 | 0.212 |
-| F11 (outside mid) | 0.048 | 0.066 | 0.023 | 0.059 | 0.005 | 0.012 | 0.213 |
-| I11 (outside mid) | 0.030 | 0.045 | 0.046 | 0.087 | 0.039 | 0.068 | 0.315 |
-| F12 (outside mid) | 0.188 | 0.192 | 0.059 | 0.101 | 0.015 | 0.011 | 0.566 |
-| I12 (outside mid) | 0.059 | 0.066 | 0.050 | 0.050 | 0.237 | 0.321 | 0.783 |
-| S (outside mid) | 0.140 | 0.651 | - | - | 2.949 | 3.321 | 7.061 |
+| F10 | 0.053 | 0.076 | 0.021 | 0.056 | 0.004 | 0.010 | 0.220 |
+| I10 | 0.020 | 0.037 | 0.023 | 0.059 | 0.023 | 0.051 | 0.213 |
+| F11 (outside mid) | 0.048 | 0.065 | 0.023 | 0.059 | 0.005 | 0.012 | 0.213 |
+| I11 (outside mid) | 0.030 | 0.045 | 0.269 | 0.170 | 0.039 | 0.068 | 0.621 |
+| F12 (outside mid) | 0.139 | 0.148 | 0.273 | 0.174 | 0.040 | 0.049 | 0.823 |
+| I12 (outside mid) | 0.026 | 0.044 | 0.030 | 0.051 | 0.242 | 0.161 | 0.554 |
+| S (outside mid) | 0.019 | 0.034 | - | - | 6.956 | 8.002 | 15.010 |
 
-## The chain end
-
-The sink box S (cells/crl_sink) ends every pipeline: the last inverse box I_N resets from its outputs. The first sink gated its outputs with its input A, which has left before the sink's rails fall, so its outputs stayed up and phase-gated clears dumped them (the z wires, ~10 fF each: 1/2 C V^2 a wire, 16.40 fJ a period in all). The latching sink keeps a copy G of A on internal nodes (captured through a transmission gate of two phase-gated keeper-size series pairs while TOP is low and PRV high) and gates its outputs with G, so they follow its rails back down like any box; per period one n copy and one p copy are overwritten (their Magic C is 2.31, 2.67 (n copies) and 2.99, 3.97 fF (p copies) in the extracted gr_chain8, mostly Metal2 bars and Metal1 stubs beside the output wires, plus the gates and diffusion on them: that is what the end still dissipates; the sink's clamp_n/clamp_p columns above hold every device off the phases: its captures and clamps).
-
-At T = 100 ns, gr_chain12, fJ a period beyond a mid-chain box (0.228 fJ; the sink counted whole): F1 -0.037, I1 0.002, F2 -0.007, I2 -0.015, F11 -0.015, I11 0.087, F12 0.338, I12 0.555, S 7.061; sum 7.97 fJ (end cost 7.97 fJ).
-
-Sources of gr_chain12 at T = 100 ns per period: phases + DC 14.70 fJ, input -1.23 fJ, devices 13.44 fJ; phases send out 1026.34 fJ and take back 1036.25 fJ.
+Sources of gr_chain12 at T = 100 ns per period: phases + DC 22.99 fJ, input -1.23 fJ, devices 21.72 fJ; phases send out 993.95 fJ and take back 1009.23 fJ.
 
 ## Wire capacitance (extracted)
 
@@ -101,14 +96,19 @@ Middle stage of gr_chain12: every Magic capacitor on the net (routing at the cha
 
 Pass gate R averaged over the rail 4.45 kOhm (mid-rail 11.03 kOhm); the estimate uses these wires' C (mean of true and complement, n and p, for F and I).
 
-| cell | T 30 ns | T 100 ns | T 200 ns |
-|---|---|---|---|
-| gr_crlbuf_p1 fJ/cycle | 0.702 | 0.650 | 0.681 |
-| gr_crlnand2_p1 fJ/cycle | 0.807 | 0.754 | 0.820 |
+| cell | T 1 ns | T 10 ns | T 30 ns | T 100 ns | T 200 ns | T 1000 ns |
+|---|---|---|---|---|---|---|
+| gr_crlbuf_p1 fJ/cycle | 2.270 | 0.847 | 0.702 | 0.650 | 0.681 | 1.264 |
+| gr_crlnand2_p1 fJ/cycle | 4.887 | 1.090 | 0.807 | 0.754 | 0.820 | 1.670 |
 
 ## Static register chain at the CRL bit rate
 
 | T ns | bit rate MHz | static fJ/flop/bit | CRL fJ per flip-flop equivalent per bit | static / CRL | ngspice s |
 |---|---|---|---|---|---|
-| 100 | 2 | 64.37 | 1.823 | 35.3 | 97 |
+| 1 | 200 | 63.90 | 39.481 | 1.6 | 41 |
+| 10 | 20 | 64.03 | 5.336 | 12.0 | 52 |
+| 30 | 6.67 | 64.13 | 2.545 | 25.2 | 55 |
+| 100 | 2 | 64.37 | 1.821 | 35.3 | 52 |
+| 200 | 1 | 64.78 | 2.093 | 30.9 | 78 |
+| 1000 | 0.2 | 67.12 | 6.060 | 11.1 | 176 |
 

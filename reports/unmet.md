@@ -6,12 +6,12 @@ Generated from gilt_ramp/figures.py by `make unmet` (checked in CI). Every goal 
 
 | figure | issue | what | goal | measured | report | note |
 |---|---|---|---|---|---|---|
-| 13.chain_area_ffe | 13 | chain area per flip-flop equivalent (cells + routing) | <= 250 um2 | 575.2 um2 | reports/chain.md | gr_chain8 (compact cells, latching sink end, 21.12 um wide) 1150.4 um2 / 2 flip-flop equivalents; 514.6 with the clearing sink (10.56 um); first generation 1111.25; the Metal4 channels hold most of it |
+| 13.chain_area_ffe | 13 | chain area per flip-flop equivalent (cells + routing) | <= 250 um2 | 514.6 um2 | reports/chain.md | gr_chain8 (compact cells, sink end) 1029.2 um2 / 2 flip-flop equivalents; first generation 1111.25; cells alone 226 um2: the Metal4 channels hold the rest |
 | 13.chain_wire_c | 13 | chain wire C (extracted, total incl. coupling) | <= 8 fF | 15.13 fF | reports/energy.md | largest wire of gr_chain12's middle stage incl. gates and diffusion (reports/energy.md lists all 8); issue 13 quoted ~21 fF |
-| 13.end_cost | 13 | end cost per chain per period | <= 5 fJ | 7.971 fJ | reports/energy.md | T = 100 ns, gr_chain12 device total - N x mid-chain stage (fit intercept 7.969 fJ); latching sink (gr_crlsink: outputs return with its rails; its own devices 7.06 fJ, overwriting its copy nodes of 2.3-4.0 fF Magic C each; I_N +0.56, F_N +0.34); the clearing sink measured 16.40 fJ (0.30 um clears); with 0.5 fF of wiring a copy node a schematic sink (data-clear variant) in the extracted gr_chain4 gave 4.07 fJ: the copies' wiring is the lever |
-| 13.e_stage_bit | 13 | energy per stage per bit, best ramp, tt 27 C | <= 0.3 fJ | 0.4557 fJ | reports/energy.md | best ramp T = 100 ns of 30/100/200 ns, mean of the mid-chain stages, power integrated per device inside ngspice; fit slope 0.4558 fJ |
-| 13.ffe_vs_static | 13 | energy per flip-flop equivalent vs static chain, same bit rate | >= 50 x lower | 35.32 x lower | reports/energy.md | T = 100 ns (2 MHz), static sg13g2 chain at the same bit rate / 4 x mid-chain stage |
-| 13.circulating | 13 | phase-source circulating energy per flip-flop equivalent per bit | <= 200 fJ | 315.7 fJ | reports/energy.md | T = 100 ns: energy the phase sources send out per period (positive part), slope over chain lengths x 4 stages |
+| 13.end_cost | 13 | end cost per chain per period | <= 5 fJ | 16.25 fJ | reports/energy.md | T = 100 ns, gr_chain12 device total - N x mid-chain stage; sink end (gr_crlsink) from chain.topology; fit intercept 16.25 fJ; measured with 0.15 um clears, now 0.30 um (ss 125 C) and not re-measured |
+| 13.e_stage_bit | 13 | energy per stage per bit, best ramp, tt 27 C | <= 0.3 fJ | 0.4553 fJ | reports/energy.md | best ramp T = 100 ns, mean of the mid-chain stages, power integrated per device inside ngspice; fit slope 0.455 fJ |
+| 13.ffe_vs_static | 13 | energy per flip-flop equivalent vs static chain, same bit rate | >= 50 x lower | 35.35 x lower | reports/energy.md | T = 100 ns (2 MHz), static sg13g2 chain at the same bit rate / 4 x mid-chain stage |
+| 13.circulating | 13 | phase-source circulating energy per flip-flop equivalent per bit | <= 200 fJ | 317.1 fJ | reports/energy.md | T = 100 ns: energy the phase sources send out per period (positive part), slope over chain lengths x 4 stages |
 | 14.ci_wall | 14 | CI wall time, clean clone, 2 cores, with everything of the open issues | <= 60 min | 78 min | reports/ci.md | lower bound: 78 min on 2 cores covered 9 of 18 test files (27 % of the tests) |
 | 14.ci_wall_aim | 14 | CI wall time, clean clone, 2 cores (aim) | <= 30 min | 78 min | reports/ci.md | lower bound, as 14.ci_wall |
 | 15.mesh_drt | 15 | gr_mesh detailed-routing violations left by the user command (ORFS DRT) | <= 0 | 608 | reports/mesh.md | utilisation 0.2, density 0.28, compact cells with vertical rail columns: global routing overflow 0 (was 36-97), DRT 1694 -> 608 over 10 iterations (52 min on 4 loaded cores), stopped; so gr_mesh is not in CI |
