@@ -1,6 +1,28 @@
 # CI wall time on 2 cores
 
-## 2026-12-16, third landing (compact cells and everything of issues 14-17 merged)
+## 2026-12-16, fourth landing (vertical-rail cells, the whole driver and the driver on the die, the adder's new output cell)
+
+Three clean-clone runs of `env CI=true bash .ci/run` (= `make test`, venv from PyPI included) on this machine:
+
+| run | tree | cores | result | wall | CPU (user + sys) |
+|---|---|---|---|---|---|
+| A | start of the session (commit "Static reference chain: energy window ...") | 2 (`taskset -c 6,7`), other cores loaded by four helpers (load 15-23) | 491 passed, 0 failed | **84.5 min** | 8308 s |
+| B | final tree (commit "Back to the clearing pipeline end ...") | 6 (`taskset -c 0-5`), run C beside it | 498 passed, 0 failed | 49.3 min | 6233 s |
+| C | final tree, same commit | 2 (`taskset -c 6,7`), run B beside it for its first 49 min | stopped by the session's end after **73 min**: 120 of 498 tests passed (test_adder, test_block, test_chain, test_cli, test_damaged, test_die and part of test_driver), none failed | >= 73 min | |
+
+**Over the 60-minute budget.** The final tree needs 6233 CPU-seconds (run B), so even a perfectly parallel run would take
+52 min on 2 cores, and run C was 73 min in with three quarters of the tests still to run (projected ~100 min from run A's
+and run B's per-stage times).
+
+Where the time goes on 2 cores (run C, wall):
+- the driven-chain benches of test_driver (4 runs of the extracted chain on the extracted driver, 100 ns ramps): ~14 min a run on one core, ~30 min for the fixture. They now run the 5-bit transitions stream (9 periods a run instead of 12), and it is still the largest item;
+- test_die's setup (~25 min): the die build, including the sequencer's ORFS run. The sequencer's detailed routing is almost serial (5 min 20 s wall for 412 s CPU on 4 threads in run B), and the whole driver layout (new this landing) needs it;
+- test_adder and test_block: 19 min together. gr_block's ORFS got cheaper with the vertical-rail cells (detailed routing 5 iterations and 70 s CPU, against 19 iterations and 411 s CPU before);
+- then (from runs A and B) Liberty regeneration (~7-8 min), the library checks (~5), Monte Carlo (~4), the static reference (~4), energy (~4), the extracted cells (~3).
+
+Next levers, in order of size: a cheaper driven-chain bench (the chain on the driver at a shorter simulated window, or the damaged copies on a 4-stage chain), the sequencer's ORFS (its detailed routing is serial: fewer filler cells before routing, or a smaller core), and the two 32-add adder benches.
+
+## Earlier: 2026-12-16, third landing (compact cells and everything of issues 14-17 merged)
 
 Measured: a clean clone of main (commit "die: chain wire C from the compact chain's energy report", all
 helpers' work but the driver merged), `taskset -c 0,1 env CI=true bash .ci/run`, on this machine with the
@@ -54,5 +76,5 @@ Figures (issue 14; the Liberty characterisation cost, once 783 s x 2 cores / (15
 
 | figure | what | measured | goal | met |
 |---|---|---|---|---|
-| 14.ci_wall | CI wall time, clean clone, 2 cores, with everything of the open issues | 78 min | <= 60 min | no |
-| 14.ci_wall_aim | CI wall time, clean clone, 2 cores (aim) | 78 min | <= 30 min | no |
+| 14.ci_wall | CI wall time, clean clone, 2 cores, with everything of the open issues | 73 min | <= 60 min | no |
+| 14.ci_wall_aim | CI wall time, clean clone, 2 cores (aim) | 73 min | <= 30 min | no |
