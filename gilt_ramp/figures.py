@@ -78,9 +78,9 @@ FIGURES = [
       "T = 100 ns: energy the phase sources send out per period (positive part), slope over chain lengths x 4 stages"),
     # issue 14: sign-off hardening
     F("14.ci_wall", 14, "CI wall time, clean clone, 2 cores, with everything of the open issues", "<=", 60, "min",
-      "reports/ci.md", 73, "lower bound: the final tree's 2-core run had passed 120 of 498 tests after 73 min; "
+      "reports/ci.md", 92, "lower bound: the final tree's 2-core run had passed 165 of 498 tests after 92 min; "
       "6233 CPU-s in all (6-core run: 49.3 min), so >= 52 min even perfectly parallel"),
-    F("14.ci_wall_aim", 14, "CI wall time, clean clone, 2 cores (aim)", "<=", 30, "min", "reports/ci.md", 73,
+    F("14.ci_wall_aim", 14, "CI wall time, clean clone, 2 cores (aim)", "<=", 30, "min", "reports/ci.md", 92,
       "lower bound, as 14.ci_wall"),
     F("14.lib_cost", 14, "Liberty characterisation cost per cell and corner", "<=", 10, "core-s",
       "reports/liberty.md", 7.5, "609.2 CPU s / (27 cells x 3 corners), 2 jobs; worst corner fast 8.3; "

@@ -8,11 +8,11 @@ Three clean-clone runs of `env CI=true bash .ci/run` (= `make test`, venv from P
 |---|---|---|---|---|---|
 | A | start of the session (commit "Static reference chain: energy window ...") | 2 (`taskset -c 6,7`), other cores loaded by four helpers (load 15-23) | 491 passed, 0 failed | **84.5 min** | 8308 s |
 | B | final tree (commit "Back to the clearing pipeline end ...") | 6 (`taskset -c 0-5`), run C beside it | 498 passed, 0 failed | 49.3 min | 6233 s |
-| C | final tree, same commit | 2 (`taskset -c 6,7`), run B beside it for its first 49 min | stopped by the session's end after **73 min**: 120 of 498 tests passed (test_adder, test_block, test_chain, test_cli, test_damaged, test_die and part of test_driver), none failed | >= 73 min | |
+| C | final tree, same commit | 2 (`taskset -c 6,7`), run B (then a Monte Carlo run on cores 0-5) beside it | still running at the session's end after **92 min**: 165 of 498 tests passed (test_adder .. test_fresh, in test_liberty's regeneration), none failed | >= 92 min | |
 
 **Over the 60-minute budget.** The final tree needs 6233 CPU-seconds (run B), so even a perfectly parallel run would take
-52 min on 2 cores, and run C was 73 min in with three quarters of the tests still to run (projected ~100 min from run A's
-and run B's per-stage times).
+52 min on 2 cores, and run C was 92 min in with two thirds of the tests (about a third of the time) still to run
+(projected ~110 min from run A's and run B's per-stage times).
 
 Where the time goes on 2 cores (run C, wall):
 - the driven-chain benches of test_driver (4 runs of the extracted chain on the extracted driver, 100 ns ramps): ~14 min a run on one core, ~30 min for the fixture. They now run the 5-bit transitions stream (9 periods a run instead of 12), and it is still the largest item;
@@ -76,5 +76,5 @@ Figures (issue 14; the Liberty characterisation cost, once 783 s x 2 cores / (15
 
 | figure | what | measured | goal | met |
 |---|---|---|---|---|
-| 14.ci_wall | CI wall time, clean clone, 2 cores, with everything of the open issues | 73 min | <= 60 min | no |
-| 14.ci_wall_aim | CI wall time, clean clone, 2 cores (aim) | 73 min | <= 30 min | no |
+| 14.ci_wall | CI wall time, clean clone, 2 cores, with everything of the open issues | 92 min | <= 60 min | no |
+| 14.ci_wall_aim | CI wall time, clean clone, 2 cores (aim) | 92 min | <= 30 min | no |
