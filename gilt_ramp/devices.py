@@ -5,8 +5,14 @@ and writes one GDS per device under build/devices/. `load(name)` returns the dev
 and its terminals (gate pads, source/drain strips) read back from that GDS. `DeviceSet` does the
 same for another table (gilt_ramp/gen1/devices.py, the first-generation row's devices).
 """
+import fcntl
+import os
+import shutil
 import subprocess
+import tempfile
+import threading
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import klayout.db as db
 
@@ -49,35 +55,51 @@ class DeviceSet:
     def __init__(self, table, subdir, length):
         self.table, self.subdir, self.length = table, subdir, length
         self._cache = {}
+        self._lock = threading.Lock()
 
     def gds_path(self, name):
         kind, w, nf, contact = self.table[name]
         return build_dir(self.subdir) / f"gr_dev_{name}_w{w}_nf{nf}_{contact or 'none'}.gds"
 
     def generate(self, force=False):
-        """Run Magic once for every device whose GDS is missing."""
-        todo = [n for n in self.table if force or not self.gds_path(n).exists()]
-        if not todo:
+        """Run Magic once for every device whose GDS is missing. Threads and processes that ask at
+        the same time wait for one another (a lock file beside the devices); Magic writes into a
+        folder of its own and each GDS is moved into place whole, so a reader never sees a half-
+        written file."""
+        if not force and all(self.gds_path(n).exists() for n in self.table):
             return
-        lines = []
-        for n in todo:
-            kind, w, nf, contact = self.table[n]
-            lines += [
-                f"set c [magic::gencell_makecell sg13g2::{kind} w {w} l {self.length} nf {nf} "
-                f"topc {int(contact == 'top')} botc {int(contact == 'bottom')} viasrc 0 viadrn 0 viagate 0 guard 0 doports 0]",
-                f"cellname rename $c gr_dev_{n}",
-                f"load gr_dev_{n}",
-                f"gds write {self.gds_path(n)}",
-            ]
-        lines.append("quit -noprompt")
-        script = build_dir(self.subdir) / "gen_devices.tcl"
-        script.write_text("\n".join(lines) + "\n")
-        log(f"magic: generating {len(todo)} devices")
-        r = subprocess.run([tool("magic"), "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)],
-                           capture_output=True, text=True, cwd=script.parent, timeout=300)
-        missing = [n for n in todo if not self.gds_path(n).exists()]
-        if missing:
-            raise RuntimeError(f"magic did not write devices {missing}:\n{r.stdout[-2000:]}\n{r.stderr[-2000:]}")
+        with self._lock, open(build_dir(self.subdir) / ".generate.lock", "w") as lockfile:
+            fcntl.flock(lockfile, fcntl.LOCK_EX)
+            todo = [n for n in self.table if force or not self.gds_path(n).exists()]
+            if todo:
+                self._run_magic(todo)
+
+    def _run_magic(self, todo):
+        work = Path(tempfile.mkdtemp(prefix="gen-", dir=build_dir(self.subdir)))
+        try:
+            lines = []
+            for n in todo:
+                kind, w, nf, contact = self.table[n]
+                lines += [
+                    f"set c [magic::gencell_makecell sg13g2::{kind} w {w} l {self.length} nf {nf} "
+                    f"topc {int(contact == 'top')} botc {int(contact == 'bottom')} viasrc 0 viadrn 0 viagate 0 guard 0 doports 0]",
+                    f"cellname rename $c gr_dev_{n}",
+                    f"load gr_dev_{n}",
+                    f"gds write {work / self.gds_path(n).name}",
+                ]
+            lines.append("quit -noprompt")
+            script = work / "gen_devices.tcl"
+            script.write_text("\n".join(lines) + "\n")
+            log(f"magic: generating {len(todo)} devices")
+            r = subprocess.run([tool("magic"), "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)],
+                               capture_output=True, text=True, cwd=work, timeout=300)
+            missing = [n for n in todo if not (work / self.gds_path(n).name).exists()]
+            if missing:
+                raise RuntimeError(f"magic did not write devices {missing}:\n{r.stdout[-2000:]}\n{r.stderr[-2000:]}")
+            for n in todo:
+                os.replace(work / self.gds_path(n).name, self.gds_path(n))
+        finally:
+            shutil.rmtree(work, ignore_errors=True)
 
     def load(self, name) -> Device:
         if name in self._cache:
