@@ -37,6 +37,7 @@ import klayout.db as db
 
 from . import block, chain, checks, dieroute, drvlayout, reference
 from . import template as T
+from .cells import die_antgate
 from .env import SetupError, build_dir, log, pdk_root, tool
 
 # ----------------------------------------------------------------------------- the pad ring
@@ -79,6 +80,16 @@ INTERNAL_NETS = set(DRIVEN.values())
 
 # core-side pin of each kind, in the pad's own coordinates (outer edge y = 0, core side y = 180)
 PIN_X = {"in": (39.83, 40.12), "out": (39.5, 40.5), "analog": (28.0, 49.0)}
+# antenna gate load (cells/die_antgate, gr_antgate: an NMOS gate of die_antgate.GATE_UM2 on the net, source,
+# drain and guard ring on VSS) on every phase net that reaches a pad: the pad's TopMetal2 against the sink
+# boxes' clear gates alone exceeds the kit's Ant.e ratio (reports/die.md, DRC section). Placed in the
+# core beside the pad's stub, in the pad's own coordinates (centre of the analog pin, 8 um into the
+# core), turned so that its Metal2 terminal G faces the stub's Metal2; Metal1/Metal2 only, so the die's
+# Metal3/Metal4 router passes over it.
+ANTGATE_NETS = sorted(set(PHASES) | {"E_" + p for p in PHASES})
+ANTGATE_AT = (38.5, PAD_H + 8.0)
+COX_LV_F_PER_UM2 = 3.9 * 8.854e-12 / 2.2404e-9 * 1e-12   # F/um2: the kit's sg13_lv_nmos TOXO 2.24 nm (15.4 fF/um2)
+C_ANTGATE_F = die_antgate.GATE_UM2 * COX_LV_F_PER_UM2     # upper bound of its gate capacitance (62 fF)
 TERM_LOCAL = (40.0, 184.0)        # stub terminal: 4 um into the core, on the routing grid
 TAP_VDD_X, TAP_VSS_X = 8.0, 72.0  # supply-ring taps (Metal3 vdd band 160-178, Metal4 vss band 162.2-178)
 
@@ -124,7 +135,7 @@ PIECES = [
     ("block escape: 3 x 2 Via3", 6 * J_VIA_MA, "block"),
     ("top-level wire, Metal3/Metal4 2.8 um", 2.8 * J_MAX_MA_PER_UM, "all"),
     ("top-level bend: 4 x 4 Via3", 16 * J_VIA_MA, "all"),
-    ("pad stub: Metal2/Metal3 21 um wide, Via2 array", 21 * J_MAX_MA_PER_UM, "all"),
+    ("pad stub: Metal2/Metal3 21 um wide, Via2 array", 21 * J_MAX_MA_PER_UM, "stub"),   # + the antenna gate load
 ]
 RAMPS_NS = (10.0, 1.0, 0.2)        # default ramp, energy sweep's fastest, and a 5x margin below it for sizing
 
@@ -509,6 +520,17 @@ def place_macro(dr, inst_cell, ox, oy, nets, label):
     return terms, bb, unconnected
 
 
+def place_antgate(dr, cell, info, t):
+    """gr_antgate beside a pad's stub (t: the pad's DTrans): turned 180 degrees at ANTGATE_AT so that its
+    Metal2 terminal G faces the pad, and a Metal2 lead from G onto the stub's Metal2."""
+    xc, yc = ANTGATE_AT
+    dr.cell.insert(db.DCellInstArray(cell.cell_index(), t * db.DTrans(db.DTrans.R180, db.DVector(xc, yc))))
+    gx, _ = info["G"]
+    hw = info["lead_w"] / 2
+    y0, _ = info["land"]                          # the Via1 landing spans yc - y1 .. yc - y0 once turned
+    dr.box("Metal2", *tbox(t, xc - gx - hw, PAD_H + 2.5, xc - gx + hw, yc - y0))
+
+
 def place_driver(dr, inst_cell, ox, oy, info, nets):
     """gr_driver (gilt_ramp.drvlayout) with its origin at (ox, oy). CLK / RST_N: Metal3 pins on its
     left edge (the sequencer's), escaped like a macro's; VDD_DRV / VSS: Metal4 port pads, each over a
@@ -576,6 +598,7 @@ def build(with_picture=True):
         read_into(ly, reference.final_gds(d))
     read_into(ly, bgds)
     read_into(ly, seal)
+    _, antgate, antgate_info = die_antgate.build(ly)
     die = ly.create_cell("gr_die")
     core = ly.create_cell("gr_core")
     die.insert(db.CellInstArray(core.cell_index(), db.Trans()))
@@ -628,6 +651,8 @@ def build(with_picture=True):
         dr.text("Metal3.text", name, p.x, p.y)
         pad_terms[name] = (dieroute.M3, round(p.x, 3), round(p.y, 3))
         stubs.append((name, kind, side, i))
+        if name in ANTGATE_NETS:
+            place_antgate(dr, antgate, antgate_info, t)
     for name, (layer, x, y) in pad_terms.items():
         terms.setdefault(name, []).append((layer, x, y))
 
@@ -658,6 +683,10 @@ def build(with_picture=True):
                               "VSS": "VSS"}}
     instances = {"chain": ("gr_chain8", main), "echain": ("gr_chain8", energy),
                  "driver": (drvlayout.NAME, {**DRIVER_NETS, **{p: DRIVEN[p] for p in PHASES}})}
+    pad_names = {n for n, *_ in pad_slots()}
+    for net in ANTGATE_NETS:                # one antenna gate load on each phase pad's net (placed above)
+        if net in pad_names:
+            instances[f"antgate_{net}"] = (die_antgate.NAME, {"G": net, "VSS": "VSS"})
     unconnected = {}
     for d in reference.DESIGNS:
         ox, oy = EDGE + PLACE[d][0], EDGE + PLACE[d][1]
@@ -792,6 +821,9 @@ def core_cdl(instances) -> Path:
         parts.append(top.read_text())
         subs[d] = _subckt_pins(top.read_text(), d)
     subs["gr_chain8"] = _subckt_pins(chain_cdl.read_text(), "gr_chain8")
+    ag = Path(die_antgate.__file__).with_suffix(".cdl").read_text()     # hand-written
+    parts.append(ag)
+    subs[die_antgate.NAME] = _subckt_pins(ag, die_antgate.NAME)
     bc = block_cdl()
     parts.append(bc.read_text())
     subs["gr_block"] = _subckt_pins(bc.read_text(), "gr_block")
@@ -855,13 +887,15 @@ def currents(wires, block_phase_cells=None):
         c_blk = 0.0 if net.startswith("E_") else block_phase_cells.get(net, 0) * C_PER_CRL_CELL_F
         c_ch = c_chain if net in chains_on else 0.0
         c_load = c_ch + c_blk
-        res = {"c_chain_f": c_ch, "c_block_f": c_blk, "c_wire_f": c_wire, "wire_um": wires.get(net, 0.0)}
+        c_ant = C_ANTGATE_F if net in ANTGATE_NETS else 0.0     # at the stub: not through the die's wire
+        res = {"c_chain_f": c_ch, "c_block_f": c_blk, "c_wire_f": c_wire, "wire_um": wires.get(net, 0.0),
+               "c_antgate_f": c_ant}
         for tr in RAMPS_NS:
             i = (c_load + c_wire) * T.VDD / (tr * 1e-9)
             res[f"i_peak_ma_{tr:g}ns"] = i * 1e3
             res[f"w_min_um_{tr:g}ns"] = i * 1e3 / J_MAX_MA_PER_UM
         tr = min(RAMPS_NS) * 1e-9
-        load = {"chain": c_ch, "block": c_blk, "all": c_load + c_wire}
+        load = {"chain": c_ch, "block": c_blk, "all": c_load + c_wire, "stub": c_load + c_wire + c_ant}
         res["pieces"] = [(what, cap, load[kind] * T.VDD / tr * 1e3) for what, cap, kind in PIECES
                          if load[kind] > 0]
         res["pieces_ok"] = all(cap >= i for _, cap, i in res["pieces"])

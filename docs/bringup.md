@@ -152,7 +152,9 @@ Per phase, per ramp, the chain charges (or recovers) about 4 n wires + 4 p wires
 ~115 fF, plus its top-level wire (reports/die.md lists each phase's wire and block load): the
 peak current at T = 10 ns is ~14 uA per phase for a chain (the table in reports/die.md gives each
 phase net), the pads themselves add their ESD capacitance (the kit gives 0.22 pF for the digital
-input pad; none for the analog one), i.e. ~26 uA more during a 10 ns ramp.
+input pad; none for the analog one), i.e. ~26 uA more during a 10 ns ramp. Each phase pad also
+carries an antenna gate load in the core beside it (gr_antgate: a 4 x 1 um NMOS gate to VSS, at
+most 62 fF, ~7 uA more during a 10 ns ramp; reactive, like the rest).
 
 Energy: integrate V x I of each E_PHI source over whole periods with the chain streaming data; the
 reactive part (charge put in on the rise and taken back on the fall) cancels, what remains is the
