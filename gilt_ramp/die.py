@@ -936,10 +936,96 @@ def antenna(gds: Path = None):
     r = checks.antenna(gds, root() / "antenna", topcell="gr_die")
     res = {"ok": r.ok, "detail": r.detail, "counts": r.counts, "seconds": round(r.seconds, 1),
            "when": time.strftime("%Y-%m-%d %H:%M")}
+    # the phase pads' nets alone (the CI check, tests/test_die.py): their areas and ratio for the report
+    t0 = time.monotonic()
+    pn = antenna_phase_nets(gds)
+    res["phase_nets"] = {"ok": pn.ok, "detail": pn.detail, "nets": pn.stats, "seconds": round(time.monotonic() - t0, 1)}
+    progress(f"[antenna] phase pads' nets alone: {pn.detail} in {time.monotonic() - t0:.0f} s")
     _save({"antenna": res})
     record_runtime("die antenna", r.seconds, "kit run_drc.py --antenna_only")
     progress(f"[antenna] {'CLEAN' if r.ok else 'VIOLATIONS: ' + r.detail} in {r.seconds:.0f} s")
     return res
+
+
+# every layer the kit's antenna deck reads for Ant.a .. Ant.f, in its order of connection
+ANT_METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+ANT_VIAS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"), "Via3": ("Metal3", "Metal4"),
+            "Via4": ("Metal4", "Metal5"), "TopVia1": ("Metal5", "TopMetal1"), "TopVia2": ("TopMetal1", "TopMetal2")}
+
+
+def phase_net_clip(gds: Path, out: Path, nets=None):
+    """The phase pads' nets of a die, alone: every shape the kit's antenna deck connects into those
+    nets (GatPoly, the gates' Activ, source/drain Activ, Cont, Metal1..TopMetal2 and their vias, the
+    deck's own connectivity: rule_decks/antenna.drc), cut out of the whole die into one flat cell
+    gr_die_phasenets. The deck's per-net ratios and diode flag on these nets are the same as in the
+    whole die (each net is computed from its own shapes only), at a fraction of the run time: the CI
+    check of the phase pads' antenna ratios. nets: pad names (default ANTGATE_NETS), each found by
+    its bond pad. Returns (path, {net: shape count}, {net: areas and the ratio's upper bound})."""
+    nets = nets or ANTGATE_NETS
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell("gr_die")
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
+    lay = lambda n: ly.layer(*L[n])
+    activ, poly = l2n.make_layer(lay("Activ"), "Activ"), l2n.make_layer(lay("GatPoly"), "GatPoly")
+    sd = activ - poly                                    # the deck's "diode": source/drain and tap diffusion
+    gate = activ & poly
+    l2n.register(sd, "sd")
+    l2n.register(gate, "gate")
+    regs = {n: l2n.make_layer(lay(n), n) for n in ["Cont"] + ANT_METALS + list(ANT_VIAS)}
+    for r in (poly, gate, sd, regs["Cont"]):
+        l2n.connect(r)
+    l2n.connect(poly, gate)                              # a gate is on its poly's net
+    l2n.connect(poly, regs["Cont"])
+    l2n.connect(sd, regs["Cont"])
+    l2n.connect(regs["Cont"], regs["Metal1"])
+    checks.connect_vias(l2n, regs, ANT_VIAS)
+    l2n.extract_netlist()
+    outl = db.Layout()
+    outl.dbu = ly.dbu
+    cell = outl.create_cell("gr_die_phasenets")
+    counts, stats = {}, {}
+    pads = {name: t for name, kind, side, i, t in pad_slots()}
+    for name in nets:
+        p = pads[name] * db.DPoint(40.0, -BOND_GAP - BOND / 2)           # the middle of its bond pad
+        net = l2n.probe_net(regs["TopMetal2"], p)
+        if net is None:
+            raise DieError(f"phase_net_clip: no TopMetal2 under the bond pad of {name}")
+        n, st = 0, {"metal_um2": 0.0}
+        for layer, key, r in [("GatPoly", "poly", poly), ("Activ", "sd", sd), ("Activ", "gate", gate),
+                              ("Cont", "cont", regs["Cont"])] + [(m, m, regs[m]) for m in ANT_METALS + list(ANT_VIAS)]:
+            shapes = l2n.shapes_of_net(net, r, True)
+            n += shapes.count()
+            cell.shapes(outl.layer(*L[layer])).insert(shapes)
+            a = shapes.merged().area() * ly.dbu ** 2
+            if key in ("gate", "sd") or key in ANT_METALS:
+                st[key + "_um2"] = round(a, 4)
+            if key == "gate":
+                st["gates"] = shapes.merged().count()
+            if key in ANT_METALS:
+                st["metal_um2"] += a
+        st["metal_um2"] = round(st["metal_um2"], 1)
+        # the deck's Ant.b/e ratio at TopMetal2 sums each layer's area over the net as it stands when that
+        # layer is made; those nets are parts of the finished one, so this is an upper bound of it
+        st["ratio_ub"] = round(st["metal_um2"] / st["gate_um2"], 1) if st.get("gate_um2") else None
+        counts[name] = n
+        stats[name] = st
+    opts = db.SaveLayoutOptions()
+    opts.write_context_info = False
+    outl.write(str(out), opts)
+    return out, counts, stats
+
+
+def antenna_phase_nets(gds: Path = None, run_dir: Path = None):
+    """The kit's antenna deck on the phase pads' nets of a die (phase_net_clip): the CI check that
+    every gate on a phase pad's net is within the deck's ratios. Returns checks.Result."""
+    gds = gds or root() / "gr_die.gds"
+    run_dir = Path(run_dir or root() / "antenna_phasenets")
+    run_dir.mkdir(parents=True, exist_ok=True)
+    clip, _, stats = phase_net_clip(gds, run_dir.parent / f"{run_dir.name}.gds")
+    r = checks.antenna(clip, run_dir, "gr_die_phasenets")
+    r.stats = stats
+    return r
 
 
 def connectivity(gds: Path):

@@ -1,5 +1,6 @@
 """The shuttle test die (issue 8): build, kit cells as delivered, core LVS, pad connections, and a
-damaged copy for each way the pad check can fail (a cut via, a short). The kit's DRC of the whole
+damaged copy for each way the pad check can fail (a cut via, a short); the kit's antenna deck on the
+phase pads' nets, with the antenna gate loads removed as its damaged copy. The kit's DRC of the whole
 die (~8-11 min on 2 cores) does not fit CI's budget beside the Liberty regeneration: `make die-drc`.
 The build includes the stepwise driver: on a clean clone its sequencer goes through ORFS here (814 s
 on 3 cores of a loaded machine, cached by its inputs; tests/test_driver.py then reuses it)."""
@@ -9,6 +10,7 @@ import klayout.db as db
 import pytest
 
 from gilt_ramp import checks, die
+from gilt_ramp.cells import die_antgate
 from gilt_ramp.env import build_dir, pdk_root
 
 
@@ -144,3 +146,41 @@ def test_driver_on_the_die(built, layout):
     assert built["instances"]["driver"] == "gr_driver"
     assert not set(die.DRIVEN.values()) & set(pads)
     assert die.DRIVER_NETS["VDD_DRV"] in pads and die.DRIVER_NETS["CLK"] in pads and die.DRIVER_NETS["RST_N"] in pads
+
+
+def test_antgate_cell_drc_lvs():
+    """The antenna gate load gr_antgate alone: kit DRC (--no_density) clean, kit LVS against its
+    hand-written schematic (cells/die_antgate/die_antgate.cdl)."""
+    gds = die_antgate.write(build_dir("tests", "die_antgate") / "gr_antgate.gds")
+    r = checks.drc(gds, build_dir("tests", "die_antgate", "drc"), die_antgate.NAME)
+    assert r.ok, r.detail
+    r = checks.lvs_klayout(gds, Path(die_antgate.__file__).with_suffix(".cdl"), die_antgate.NAME,
+                           build_dir("tests", "die_antgate", "lvs"))
+    assert r.ok, r.detail
+
+
+def test_phase_pads_antenna(built, layout):
+    """The kit's antenna deck on the phase pads' nets (die.phase_net_clip: every shape the deck connects
+    into them, cut out of the whole die, ~15 s instead of the whole die's ~6 min): clean. Each of these
+    nets carries the bond pad's TopMetal2; without the antenna gate load the sink boxes' clears on it
+    fail Ant.e_TopMetal2 (next test). Every phase pad has its load in gr_core."""
+    names = [i.cell.name for i in layout.cell("gr_core").each_inst()]
+    assert names.count(die_antgate.NAME) == len(die.ANTGATE_NETS) == 8
+    r = die.antenna_phase_nets(Path(built["gds"]), build_dir("tests", "die_antenna_phasenets"))
+    assert r.ok, r.detail
+    assert set(r.stats) == set(die.ANTGATE_NETS)
+    for net, st in r.stats.items():
+        assert st["gate_um2"] >= die_antgate.GATE_UM2 and st["TopMetal2_um2"] >= die.BOND ** 2, (net, st)
+
+
+def test_damaged_antgate_removed_caught(built):
+    """The die with its antenna gate loads removed (the die before 2026-12-16): the same check reports
+    Ant.e_TopMetal2 on the sink boxes' clear gates, as the whole die's deck did (24 markers)."""
+    def edit(ly, core):
+        gone = [i for i in core.each_inst() if i.cell.name == die_antgate.NAME]
+        assert gone
+        for i in gone:
+            i.delete()
+    r = die.antenna_phase_nets(_damaged(built, "no_antgate", edit), build_dir("tests", "die_antenna_damaged"))
+    assert not r.ok
+    assert set(r.counts) == {"Ant.e_TopMetal2"} and r.counts["Ant.e_TopMetal2"] > 0, r.detail
