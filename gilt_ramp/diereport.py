@@ -69,6 +69,9 @@ def write(res):
           f"| PHI1..PHI2B, a0 = X0_*, b0 = B0_*, N4_N |",
           f"| static ring oscillator | ring_osc (gilt_ramp.reference, ORFS) | {D.PLACE['ring_osc']} | RO_EN, RO_OUT, VDD_REF, VSS |",
           f"| static register chain | reg_chain (gilt_ramp.reference, ORFS) | {D.PLACE['reg_chain']} | RC_CLK, RC_RSTN, RC_D, RC_Q, VDD_REF, VSS |",
+          f"| antenna gate loads, one a phase pad | gr_antgate (cells/die_antgate: sg13_lv_nmos W 4 L 1 um, "
+          f"{D.die_antgate.GATE_UM2:g} um2 of gate; see DRC below) | beside each phase pad's stub, "
+          f"{D.ANTGATE_AT[1] - D.PAD_H:g} um into the core | the phase pad's net, VSS (guard ring) |",
           ""]
     if blk.get("unconnected"):
         L += [f"Block ports left unconnected on the die (no pads for them; CRL outputs simply float): "
@@ -91,7 +94,8 @@ def write(res):
           f"{D.WIRE_C_CHAIN_F['n'] * 1e15:g} fF and one p wire {D.WIRE_C_CHAIN_F['p'] * 1e15:g} fF each, "
           "reports/energy.md), for PHI1..PHI2B also the block (each of its CRL cells on that phase x "
           f"{D.C_PER_CRL_CELL_F * 1e15:.1f} fF, the chain's mean wire), plus the top-level wire at <= {D.WIRE_C_PER_UM_F * 1e15:g} fF/um. "
-          "The pad's own capacitance is charged at the pad, not through the die's wire.", "",
+          "The pad's own capacitance is charged at the pad, not through the die's wire; so is each phase pad's antenna "
+          f"gate load (<= {D.C_ANTGATE_F * 1e15:.0f} fF, through the pad stub only).", "",
           f"Rule: the kit's tech LEF (libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef) DCCURRENTDENSITY AVERAGE: "
           f"Metal2..Metal5 {D.J_MAX_MA_PER_UM:g} mA/um, Metal1 1 mA/um, TopMetal1 15 mA/um, Via1..Via4 "
           f"{D.J_VIA_MA:g} mA, TopVia1 1.4 mA (taken per cut). A phase current is a peak, not an average, so "
@@ -131,13 +135,35 @@ def write(res):
     if ant:
         L += [f"Kit antenna deck (run_drc.py --antenna_only, rules Ant.a .. Ant.i) on the whole die: "
               f"**{'clean, 0 markers' if ant['ok'] else ant['detail']}**.", ""]
-        if not ant["ok"] and set(ant.get("counts", {})) == {"Ant.e_TopMetal2"}:
-            L += ["*Where (2026-12-16 landing of the driver): every marker is a gate of a sink box's clear devices "
-                  "(0.30 um, gated by a phase) at the end of the energy chain and in gr_block: their phase nets reach "
-                  "the phase pads' TopMetal2 (bond pad and bridge) with no diode the deck counts. The shift register's "
-                  "own sink, whose phases now come from the driver on chip, has none. Not a change of this landing's "
-                  "structures (the sink box and its phase-gated clears came after the last clean whole-die antenna run, "
-                  "11:52, reports/antenna.md); open: a diode on each phase net, or the pad's own diodes recognised.*", ""]
+        pn = ant.get("phase_nets")
+        if pn and pn.get("nets"):
+            L += [f"The phase pads' nets alone (die.phase_net_clip: every shape the deck connects into each net, cut "
+                  f"out of the die; the CI check in tests/test_die.py): **{pn['detail']}**. Per net, areas in um2 "
+                  f"(the ratio is the whole net's metal over its gate area: an upper bound of the deck's cumulative "
+                  f"Ant.b/e ratio, whose lower layers count only the part of the net made by then; the deck's limit "
+                  f"with a diode, Ant.e, is 20000):", "",
+                  "| net | gates | gate area | source/drain diffusion | metal Metal1..TopMetal2 | of it TopMetal2 | ratio |",
+                  "|---|---|---|---|---|---|---|"]
+            for net, st in sorted(pn["nets"].items()):
+                L.append(f"| {net} | {st.get('gates')} | {st.get('gate_um2', 0):.3f} | {st.get('sd_um2', 0):.0f} | "
+                         f"{st['metal_um2']:.0f} | {st.get('TopMetal2_um2', 0):.0f} | {round(st['ratio_ub']) if st['ratio_ub'] else '-'} |")
+            L.append("")
+        L += ["*The phase pads and the deck (found and fixed 2026-12-16): the deck (rule_decks/antenna.drc) "
+              "counts a net as diode-protected as soon as it holds more than 0.16 um2 of source/drain or tap diffusion "
+              "(any: on a phase net the pass gates' sources and drains and the pad cell's diodes), and then applies "
+              "Ant.e, a fixed ratio of 20000 between the net's cumulative metal area and its gate area, whatever the "
+              "diode's size; without diffusion it applies Ant.b, 200. The only gates on a phase pad's net were the "
+              "sink boxes' phase-gated clears (0.30 x 0.13 um: 2 on each E_PHI net at the energy chain's end, 4 on "
+              "each PHI net in gr_block's two sinks, 0.078 / 0.156 um2), against 8500 to 10300 um2 of metal, 5390 "
+              "um2 of it the bond pad and bridge on TopMetal2: whole-net ratios of 62000 to 117000, 24 markers Ant.e_TopMetal2 "
+              "(one for each clear gate). A protection diode (dantenna) on the net would change nothing: the net has "
+              "diffusion already and Ant.e does not depend on the diode's area. What the deck accepts is less metal "
+              "(the bond pad and its bridge alone call for 0.27 um2 of gate) or more gate area: each phase pad's net now carries an "
+              "antenna gate load gr_antgate (cells/die_antgate: the kit's sg13_lv_nmos from Magic's generator, W 4 um, "
+              f"L 1 um, {D.die_antgate.GATE_UM2:g} um2 of thin gate oxide like the clears', source, drain and guard ring "
+              f"on VSS; <= {D.C_ANTGATE_F * 1e15:.0f} fF more on the pad) beside the pad's stub in the core, in the "
+              "core LVS against its hand-written schematic. The shift register's sink (phases from the driver on "
+              "chip) never reached a pad.*", ""]
     L += ["## LVS and pad connections", ""]
     if lvs:
         L += ["| what | how | result |", "|---|---|---|"]
@@ -192,8 +218,10 @@ def write(res):
     L += ["## Runtime and CI", "", "Runtimes of each step: build/die/runtimes.md (they change from run to run).", ""]
     L += ["_CI (tests/test_die.py, ~1 min on 2 cores after the die is built) runs the die build, the kit IO "
           "cells compared with the kit's GDS, the core LVS, the pad connectivity check with a damaged copy for "
-          "each of its failure modes (a cut via, a short between two pad stubs), the phase-current check and the "
-          "bring-up pad map against the code. The whole-die kit DRC is not in CI: it takes 8 to 11 min on 2 "
+          "each of its failure modes (a cut via, a short between two pad stubs), the phase-current check, the "
+          "bring-up pad map against the code, the antenna gate load alone (kit DRC and LVS) and the kit's antenna "
+          "deck on the phase pads' nets (die.phase_net_clip, ~15 s; the same markers as the whole die's run on the "
+          "die before the loads) with the loads removed as its damaged copy. The whole-die kit DRC is not in CI: it takes 8 to 11 min on 2 "
           "cores, and beside the Liberty regeneration (~16 min) it would bring CI too close to its 60 min; it "
           "runs as `make die-drc` (result above)._", ""]
     path.write_text("\n".join(L) + "\n")
