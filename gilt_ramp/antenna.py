@@ -4,7 +4,9 @@ rule_decks/antenna.drc) on every layout the project checks for DRC, and reports/
   cells   : every library cell between two tap cells (run.drc_in_context) and the abutment array
   chain   : gr_chain8 (chain.check_layout runs it too)
   block   : the routed gr_block (block.antenna(), with what ORFS's own antenna repair saw)
-  die     : read from build/die/results.json (`make die-drc` runs it: the die is not in CI)
+  antgate : the die's antenna gate load gr_antgate (cells/die_antgate) alone
+  die     : read from build/die/results.json (`make die-drc` runs it on the whole die, and on the phase
+            pads' nets alone, die.phase_net_clip, which CI runs too: tests/test_die.py)
 Each run gets a fresh run folder (checks.antenna). Exit 0 only when every run is clean.
 """
 import json
@@ -34,6 +36,9 @@ def main(argv=None) -> int:
         gds, name, _ = chain.build(8)
         r = checks.antenna(gds, build_dir("chain") / "antenna8", name)
         rows.append((name, 1, r.ok, r.detail, r.seconds))
+        from .cells import die_antgate
+        r = checks.antenna(die_antgate.write(), build_dir("antenna") / "antgate", die_antgate.NAME)
+        rows.append((f"{die_antgate.NAME} (the die's antenna gate load)", 1, r.ok, r.detail, r.seconds))
         b = None
         try:
             block.build()
@@ -78,6 +83,11 @@ def main(argv=None) -> int:
     if die:
         lines.append(f"| gr_die (whole die, `make die-drc`, {die['when']}, the die built from the layouts of that time) | 1 | "
                      f"{'clean' if die['ok'] else 'FAIL: ' + die['detail']} | {die['seconds']:.0f} |")
+        pn = die.get("phase_nets")
+        if pn:
+            lines.append(f"| gr_die, the phase pads' nets alone (die.phase_net_clip, same run; in CI: tests/test_die.py) | "
+                         f"{len(pn.get('nets', {}))} nets | {'clean' if pn['ok'] else 'FAIL: ' + pn['detail']} | "
+                         f"{pn['seconds']:.0f} |")
     else:
         lines.append("| gr_die | - | not run here: `make die-drc` | - |")
     lines += ["", "ORFS antenna repair is on for gr_block (flow/block/config.mk: repair after global and detailed "
@@ -89,7 +99,12 @@ def main(argv=None) -> int:
               "calls for a library diode cell (the kit's CDL and GDS already cover sg13g2_antennanp for LVS/DRC).", "",
               "Damaged copies (CI): a 4 x 100 um plate on the metal of a gate input (gilt_ramp/mutate.py "
               "antenna_plate) fails Ant.b on gr_crlbuf_p1, gr_crlinv_p3, gr_crlnand2_p2 "
-              "(tests/test_damaged.py) and on an input port of gr_block (tests/test_block.py)."]
+              "(tests/test_damaged.py) and on an input port of gr_block (tests/test_block.py); the die without "
+              "its antenna gate loads fails Ant.e_TopMetal2 on the phase pads' nets (tests/test_die.py).", "",
+              "The die's phase pads: a phase net that reaches a pad carries the bond pad's TopMetal2; the deck "
+              "counts such a net as diode-protected (it holds source/drain diffusion) and then allows a fixed "
+              "metal/gate ratio, Ant.e 20000, whatever the diode. Each phase pad's net therefore has an antenna "
+              "gate load gr_antgate (cells/die_antgate, 4 um2 of gate) beside its stub; figures in reports/die.md."]
     REPORT.write_text("\n".join(lines) + "\n")
     print(REPORT)
     return 0 if all(r[2] for r in rows) and (die is None or die["ok"]) else 1

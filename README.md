@@ -40,8 +40,8 @@ Other targets (all run independent jobs in parallel, `JOBS=n`, and print each st
 | `make driver` | the stepwise power-clock driver (issue 16, numbers in `docs/driver.md` from `gilt_ramp/driver_spec.py`): the Magic-extracted chain on the extracted switch cells and cmim tanks, energy tables (ideal sources, this driver, a one-step driver, the static register chain at the same bit rate; the driver's loss split) at -40/27/125 C, energy vs N and ramp time, settling from empty tanks, every stream; the sequencer through ORFS (its enable pins placed for the switch row: flow/driver/pins.tcl from the spec), kit DRC/LVS and ngspice; the whole driver's layout `python -m gilt_ramp.drvlayout build|check` (build/gds/gr_driver.gds; kit DRC and LVS); `reports/driver.md`, `build/pictures/driver.png` (`--quick` for fewer points); `make driver-150` at 150 C |
 | `make driver-layout` | the whole driver's layout `gr_driver` (gilt_ramp/drvlayout.py: the sequencer macro through ORFS, 36 switches, level buses, tank ladder, phase-track stub; numbers in driver_spec): kit DRC (--no_density) and kit LVS against `cells/drv_driver/drv_driver.cdl` (hand-written); build/gds/gr_driver.gds |
 | `make die` | the shuttle test die (1268 x 1268 um): 32 sg13g2_io pads (phases on `sg13g2_IOPadAnalog` `pad`), bond pads, the kit's seal ring, `gr_core` (the stepwise driver `gr_driver` and the shift register on its phases, the energy chain on phase pads, `gr_block`, ring oscillator, register chain, routed by `gilt_ramp.dieroute`; an antenna gate load `gr_antgate` beside each phase pad's stub); kit LVS of every block and of the core, pad connectivity check; `reports/die.md`, `docs/bringup.md`, `build/pictures/die.png` |
-| `make die-drc` | the kit's `run_drc.py --no_density` and its antenna deck (`--antenna_only`) on the whole die, 8 to 11 min + ~6 min on 2 cores (`DIE_MP=n`); not in CI (time budget) |
-| `make antenna` | the kit's antenna deck on every cell between taps, the abutment array, gr_chain8 and gr_block (with OpenROAD's own antenna check), `reports/antenna.md` (~1 min) |
+| `make die-drc` | the kit's `run_drc.py --no_density` and its antenna deck (`--antenna_only`) on the whole die, 6 to 11 min + ~1 min on 2 cores (`DIE_MP=n`); not in CI (time budget). Also the antenna deck on the phase pads' nets alone (`die.phase_net_clip`: every shape of those nets cut out of the die, ~10 s), which CI runs (tests/test_die.py, with the antenna gate loads removed as its damaged copy) |
+| `make antenna` | the kit's antenna deck on every cell between taps, the abutment array, gr_chain8, gr_block (with OpenROAD's own antenna check) and the die's antenna gate load gr_antgate, `reports/antenna.md` (~1 min) |
 | `make montecarlo` | 200 Monte Carlo samples of the extracted chain (kit statistical + mismatch models) at tt/27 C and ss/125 C: stream pass rate, worst hold margin, `reports/montecarlo.md`, histogram in build/pictures/montecarlo.png |
 | `make unmet` | rewrite `reports/unmet.md` from `gilt_ramp/figures.py`, the one list of figures not yet reached (checked in CI, printed at the end of `make test`) |
 | `make release` | refuses (one line, non-zero exit) while `gilt_ramp/figures.py` lists an unmet figure |
