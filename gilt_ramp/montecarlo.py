@@ -326,14 +326,15 @@ def report(results, stages, png, path=None, asked=None, note="") -> Path:
              f"transient aborts (timestep too small) is re-run once, the same draw, at a {RETRY_STEP}x finer time "
              "step; a second abort counts as a failure.", "",
              "| corner | T C | samples | stream pass rate | worst idle margin mV | worst idle wire "
-             "| worst driven margin mV | wall s | ngspice wall s a sample |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "| worst driven margin mV | worst driven wire | wall s | ngspice wall s a sample |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for r in results:
         wi, wd = r.worst("idle_margin"), r.worst("driven_margin")
         lines.append(f"| {r.corner} | {r.temp:g} | {len(r.samples)} | {r.passed}/{len(r.samples)} "
                      f"({100 * r.pass_rate:.1f} %) | {wi.idle_margin * 1e3:.1f} "
                      f"(idle excursion {_pct(band - wi.idle_margin):.2f} % of VDD) | sample {wi.index} "
-                     f"(seed {wi.seed}): {wi.idle_where} | {wd.driven_margin * 1e3:.1f} | {r.seconds:.0f} | "
+                     f"(seed {wi.seed}): {wi.idle_where} | {wd.driven_margin * 1e3:.1f} | sample {wd.index} (seed {wd.seed}): "
+                     f"{wd.driven_where} | {r.seconds:.0f} | "
                      + (f"{r.cpu_seconds / max(1, len(r.samples)):.1f} |" if r.cpu_seconds else "n/a |"))
     short = [r for r in results if asked and len(r.samples) < asked]
     if short:
