@@ -5,19 +5,17 @@ and writes one GDS per device under build/devices/. `load(name)` returns the dev
 and its terminals (gate pads, source/drain strips) read back from that GDS. `DeviceSet` does the
 same for another table (gilt_ramp/gen1/devices.py, the first-generation row's devices).
 """
-import fcntl
 import os
 import shutil
 import subprocess
 import tempfile
-import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
 from . import template as T
-from .env import build_dir, magicrc, tool, log
+from .env import build_dir, build_lock, magicrc, tool, log
 
 # name: (kit device, finger width um, fingers, gate contact: "top", "bottom" or None)
 DEVICES = {
@@ -55,7 +53,6 @@ class DeviceSet:
     def __init__(self, table, subdir, length):
         self.table, self.subdir, self.length = table, subdir, length
         self._cache = {}
-        self._lock = threading.Lock()
 
     def gds_path(self, name):
         kind, w, nf, contact = self.table[name]
@@ -63,13 +60,12 @@ class DeviceSet:
 
     def generate(self, force=False):
         """Run Magic once for every device whose GDS is missing. Threads and processes that ask at
-        the same time wait for one another (a lock file beside the devices); Magic writes into a
+        the same time wait for one another (env.build_lock); Magic writes into a
         folder of its own and each GDS is moved into place whole, so a reader never sees a half-
         written file."""
         if not force and all(self.gds_path(n).exists() for n in self.table):
             return
-        with self._lock, open(build_dir(self.subdir) / ".generate.lock", "w") as lockfile:
-            fcntl.flock(lockfile, fcntl.LOCK_EX)
+        with build_lock(self.subdir):
             todo = [n for n in self.table if force or not self.gds_path(n).exists()]
             if todo:
                 self._run_magic(todo)

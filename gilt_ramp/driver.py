@@ -30,8 +30,10 @@ EDGE = 0.1e-9                 # rise/fall of an enable (a sequencer output)
 # 100x tighter than ngspice's default, for every driver run and its ideal-source twin: without it
 # ngspice stalls ("timestep too small ... tk1") on a tank node, from preset tanks too; it costs about
 # 2x the run time. The one-step driver adds rshunt=1e12 (1 TOhm a node to ground, a few pA): without
-# it ngspice stalls on a line switched at once to a rail.
-OPTIONS = "chgtol=1e-16"
+# it ngspice stalls on a line switched at once to a rail. KLU (ngspice's KLU sparse solver, as the
+# adder's benches use): the same energies to 0.1 % (tt 27 C, transitions stream: supply 182.60 vs 182.61
+# fJ, gate drive 378.1 vs 377.9 fJ a cycle), 1.1x faster.
+OPTIONS = "chgtol=1e-16 klu"
 ONE_STEP_OPTIONS = "chgtol=1e-16 rshunt=1e12"
 START_OPTIONS = OPTIONS
 WINDOW = 2                    # periods in the energy window

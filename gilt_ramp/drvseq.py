@@ -27,7 +27,7 @@ from pathlib import Path
 from . import checks, orfs
 from . import driver_spec as S
 from . import template as T
-from .env import REPO, build_dir, log, pdk_root
+from .env import REPO, build_dir, build_lock, log, pdk_root
 
 FLOW = REPO / "flow" / "driver"
 VERILOG = FLOW / "gr_drvseq.v"
@@ -223,15 +223,17 @@ def _hash():
 
 
 def build(cores=2, force=False):
-    stamp = work_home() / "inputs.sha256"
-    if not force and final_gds().exists() and stamp.exists() and stamp.read_text() == _hash():
-        log(f"drvseq: ORFS result up to date ({final_gds()})")
-        return None
-    log(f"drvseq: ORFS run of {DESIGN} (NUM_CORES={cores})")
-    dt = orfs.run(FLOW / "config.mk", work_home(), cores, final=final_gds(), what=f"ORFS run of {DESIGN}")
-    stamp.write_text(_hash())
-    log(f"drvseq: ORFS done in {dt:.0f} s")
-    return dt
+    """ORFS run of the sequencer, cached by its inputs (one run at a time: env.build_lock)."""
+    with build_lock("drvseq"):
+        stamp = work_home() / "inputs.sha256"
+        if not force and final_gds().exists() and stamp.exists() and stamp.read_text() == _hash():
+            log(f"drvseq: ORFS result up to date ({final_gds()})")
+            return None
+        log(f"drvseq: ORFS run of {DESIGN} (NUM_CORES={cores})")
+        dt = orfs.run(FLOW / "config.mk", work_home(), cores, final=final_gds(), what=f"ORFS run of {DESIGN}")
+        stamp.write_text(_hash())
+        log(f"drvseq: ORFS done in {dt:.0f} s")
+        return dt
 
 
 def area():

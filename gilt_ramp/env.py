@@ -1,7 +1,9 @@
 """Where the kit and the tools lie, and where generated files go. One clear error if absent."""
+import fcntl
 import os
 import shutil
 import sys
+import threading
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parent.parent
@@ -76,3 +78,40 @@ def run_dir_in(parent, prefix: str) -> Path:
 
 def log(msg: str):
     print(f"[gilt-ramp] {msg}", file=sys.stderr, flush=True)
+
+
+
+class _BuildLock:
+    """A thread lock (re-entrant for its owner) with a lock file under BUILD/locks for other processes."""
+
+    def __init__(self, name):
+        self.name, self.rlock, self.depth, self.file = name, threading.RLock(), 0, None
+
+    def __enter__(self):
+        self.rlock.acquire()
+        if self.depth == 0:
+            self.file = open(build_dir("locks") / f"{self.name}.lock", "w")
+            fcntl.flock(self.file, fcntl.LOCK_EX)
+        self.depth += 1
+        return self
+
+    def __exit__(self, *exc):
+        self.depth -= 1
+        if self.depth == 0:
+            self.file.close()          # releases the flock
+            self.file = None
+        self.rlock.release()
+        return False
+
+
+_BUILD_LOCKS = {}
+_BUILD_LOCKS_GUARD = threading.Lock()
+
+
+def build_lock(name: str) -> _BuildLock:
+    """Held while a cached build (an ORFS run and its stamp) is checked and, if stale, made: threads
+    of this process that ask for the same build (a test's fixture while the session's background start
+    of it runs, tests/conftest.py) wait for it and then find it cached; other processes wait on the
+    lock file."""
+    with _BUILD_LOCKS_GUARD:
+        return _BUILD_LOCKS.setdefault(name, _BuildLock(name))

@@ -1,5 +1,7 @@
 """Build the library's GDS: one file a cell, the whole library, and the DRC test structures
 (each cell between two tap cells; the abutment array)."""
+import os
+import threading
 from pathlib import Path
 
 import klayout.db as db
@@ -23,8 +25,14 @@ def _save(ly, path):
 
 
 def build_cell(name: str) -> Path:
-    """Generate one cell and write build/gds/<name>.gds."""
-    return cells.build(name).write(cell_gds(name))
+    """Generate one cell and write build/gds/<name>.gds. The file is written beside it under a name of
+    this process and thread and moved into place whole: a reader (another thread, or a build running
+    beside this one) never sees it half-written."""
+    path = cell_gds(name)
+    tmp = path.with_name(f".{name}.{os.getpid()}.{threading.get_ident()}.gds")
+    cells.build(name).write(tmp)
+    os.replace(tmp, path)
+    return path
 
 
 def build_all(names=None) -> Path:

@@ -37,7 +37,7 @@ from pathlib import Path
 
 from . import bits as bitstreams
 from . import checks, orfs
-from .env import REPO, SetupError, build_dir, fresh_run_dir, pdk_root, tool
+from .env import REPO, SetupError, build_dir, build_lock, fresh_run_dir, pdk_root, tool
 
 FLOW = REPO / "flow" / "reference"
 ADDER_FLOW = REPO / "flow" / "adder_ref"       # static ripple adders for the retractile comparison (issue 17)
@@ -185,6 +185,12 @@ def design_area(design) -> dict:
 
 
 def build(designs=DESIGNS, force=False) -> dict:
+    """ORFS runs of the designs, cached by their inputs (one build at a time: env.build_lock)."""
+    with build_lock("reference"):
+        return _build(designs, force)
+
+
+def _build(designs, force):
     todo = [d for d in designs if force or not is_built(d)]
     for d in designs:
         if d not in todo:

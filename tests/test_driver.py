@@ -112,7 +112,7 @@ def driven():
         "ss125": lambda: driver.run(short, corner="ss", temp=125, chain_net=cn, sw_net=sw, tag="_ci_ss125"),
         "no_tank": lambda: driver.run(short, chain_net=cn, sw_net=sw, tag="_ci_no_tank",
                                       damage=driver.Damage(no_tank=2)),
-        "swap": lambda: driver.run(short, chain_net=cn, sw_net=sw, tag="_ci_swap",
+        "swap": lambda: driver.run(short[:3], chain_net=cn, sw_net=sw, tag="_ci_swap",
                                    damage=driver.Damage(swap=(("PHI1", 0), ("PHI1", S.N_STEPS)))),
         "ideal": lambda: driver.ideal_energy(S.T_RAMP, "tt", 27, 8, cn, short),
         "settle": lambda: driver.settle(S.SETTLE_CYCLES + 4, sw_net=sw, tag="_ci"),
@@ -158,7 +158,9 @@ def test_missing_tank_shows_in_the_energy(driven):
 
 
 def test_swapped_switch_controls_fail_the_stream(driven):
-    """PHI1's VSS and VDD_DRV enables exchanged (crossed control wires): the stream must fail."""
+    """PHI1's VSS and VDD_DRV enables exchanged (crossed control wires): the stream must fail. Run on
+    the stream's first 3 bits (a 0 -> 1 transition among them): the intact driver passes the whole
+    stream (test_driven_chain_passes_the_stream), the damaged one fails from its first periods."""
     assert not driven["swap"].ok
 
 
