@@ -439,8 +439,8 @@ def sweep(jobs=2, temps=TEMPS, streams=STREAMS, with_static=True, with_seq=True,
     if with_seq:
         from . import drvseq
         drvseq.build(cores=jobs)
-        res["seq"] = drvseq.energy("tt", 27)["e_period"]
-        log(f"driver: sequencer {res['seq'] * 1e15:.1f} fJ a period (extracted, tt 27 C)")
+        res["seq"] = drvseq.power("typ")["e_period"]
+        log(f"driver: sequencer {res['seq'] * 1e15:.1f} fJ a period (routed, OpenSTA report_power, typ)")
     if with_static:
         from . import reference
         reference.build(("reg_chain",))

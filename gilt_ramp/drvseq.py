@@ -1,6 +1,8 @@
 """The stepwise driver's sequencer: a slot counter and the level decode of the four lines, from
 sg13g2_stdcell cells (Yosys synthesis and ORFS place and route, flow/driver), checked with the
-kit's DRC and LVS, Magic-extracted and simulated in ngspice for its energy per period.
+kit's DRC and LVS; its energy per period from OpenSTA's report_power on the routed netlist with the
+activity of a gate-level run (power(); the Magic-extracted netlist in ngspice, energy(), does not get
+through the reset in hours).
 
 flow/driver/gr_drvseq.v is generated from gilt_ramp/driver_spec.py (`python -m gilt_ramp.drvseq
 verilog`; the tests check it is current). Its behaviour, stated once in driver_spec:
@@ -15,7 +17,7 @@ Outputs, index l * (N + 1) + j, lines in template.PHASES order.
 
   python -m gilt_ramp.drvseq verilog [--check]   write / compare flow/driver/gr_drvseq.v and
                                                  flow/driver/pins.tcl (pin placement, driver_spec)
-  python -m gilt_ramp.drvseq all                 ORFS, kit DRC, kit LVS, extraction, energy (build/drvseq)
+  python -m gilt_ramp.drvseq all                 ORFS, kit DRC, kit LVS, energy per period (build/drvseq)
 """
 import argparse
 import json
@@ -314,6 +316,83 @@ def energy(corner="tt", temp=27, t_ramp=S.T_RAMP, periods=1, netlist=None):
     return {"e_period": e, "seconds": time.time() - t0, "corner": corner, "temp": temp, "outputs": len(outs)}
 
 
+KIT_LIB = {"typ": "sg13g2_stdcell_typ_1p20V_25C.lib", "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
+           "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib"}
+
+
+def activity_vcd(t_ramp=S.T_RAMP, periods=1, tag="") -> tuple:
+    """The routed sequencer (ORFS's 6_final.v with the kit's sg13g2_stdcell Verilog models) in Icarus:
+    reset, the START_CYCLES start-up periods, then `periods` periods of the normal sequence, dumped
+    (VCD) from the first slot of the normal sequence to the end. Returns (vcd path, dumped seconds)."""
+    import subprocess
+    from .env import tool
+    folder = build_dir("drvseq", "power" + tag)
+    nout = 4 * (S.N_STEPS + 1)
+    ts = S.slot_time(t_ramp) * 1e9
+    lo = (1 - S.CLK_HIGH_FRACTION) * ts
+    n_start = S.START_CYCLES * S.SLOTS_PER_PERIOD
+    n_run = periods * S.SLOTS_PER_PERIOD
+    vcd = folder / "activity.vcd"
+    tb = folder / "tb.v"
+    tb.write_text(f"""`timescale 1ps/1ps
+module tb; reg clk = 1, rst_n = 0; wire [{nout - 1}:0] en_n, en_p; wire start, start_b;
+{DESIGN} dut (.clk(clk), .rst_n(rst_n), .en_n(en_n), .en_p(en_p), .start(start), .start_b(start_b));
+integer s;
+initial begin
+  #{round(ts * 500)} rst_n = 1;
+  #{round(ts * 500)};
+  for (s = 0; s < {n_start + n_run}; s = s + 1) begin
+    if (s == {n_start}) begin $dumpfile("{vcd}"); $dumpvars(0, dut); end
+    clk = 0; #{round(lo * 1000)} clk = 1; #{round((ts - lo) * 1000)};
+  end
+  $finish;
+end
+endmodule
+""")
+    vvp = folder / "tb.vvp"
+    kit_v = pdk_root() / "libs.ref" / "sg13g2_stdcell" / "verilog"
+    r = subprocess.run([tool("iverilog"), "-g2012", "-DFUNCTIONAL", "-o", str(vvp), str(tb), str(results() / "6_final.v"),
+                        str(kit_v / "sg13g2_stdcell.v"), str(kit_v / "sg13g2_udp.v")], capture_output=True, text=True,
+                       cwd=folder)
+    if r.returncode:
+        raise RuntimeError(f"iverilog on the routed sequencer: {r.stderr[-2000:]}")
+    vcd.unlink(missing_ok=True)
+    r = subprocess.run([tool("vvp"), "-n", str(vvp)], capture_output=True, text=True, cwd=folder)
+    if r.returncode or not vcd.exists():
+        raise RuntimeError(f"vvp on the routed sequencer: {(r.stdout + r.stderr)[-2000:]}")
+    return vcd, n_run * ts * 1e-9
+
+
+def power(corner="typ", t_ramp=S.T_RAMP, periods=1, tag="") -> dict:
+    """Energy of the routed sequencer per period of the normal sequence, from OpenSTA's report_power:
+    the kit's sg13g2_stdcell Liberty at that corner (internal, switching and leakage power), the
+    routed parasitics (ORFS's 6_final.spef), every enable loaded by one switch gate (GATE_LOAD_F), and
+    the activity of activity_vcd(). (An ngspice run of the Magic-extracted sequencer, drvseq.energy,
+    does not get through the reset: a few ns an hour on one core.)"""
+    import subprocess
+    from .env import tool
+    vcd, dur = activity_vcd(t_ramp, periods, tag)
+    folder = vcd.parent
+    lib = pdk_root() / "libs.ref" / "sg13g2_stdcell" / "lib" / KIT_LIB[corner]
+    script = folder / "power.tcl"
+    script.write_text("\n".join([
+        f"read_liberty {lib}", f"read_verilog {results() / '6_final.v'}", f"link_design {DESIGN}",
+        f"read_sdc {results() / '6_final.sdc'}", f"read_spef {results() / '6_final.spef'}",
+        f"set_load {GATE_LOAD_F * 1e12:.6g} [get_ports {{en_n* en_p* start start_b}}]",
+        f"read_vcd -scope tb/dut {vcd}",
+        "report_power -digits 6", "exit"]) + "\n")
+    r = subprocess.run([tool("sta"), "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
+                       cwd=folder, timeout=600)
+    (folder / "power.log").write_text(r.stdout + r.stderr)
+    m = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", r.stdout, re.M)
+    if r.returncode or not m:
+        raise RuntimeError(f"OpenSTA report_power on the sequencer failed; see {folder}/power.log")
+    internal, switching, leakage, total = (float(x) for x in m.groups())
+    P = S.period(t_ramp)
+    return {"e_period": total * P, "internal_w": internal, "switching_w": switching, "leakage_w": leakage,
+            "total_w": total, "period_s": P, "dumped_s": dur, "corner": corner, "log": str(folder / "power.log")}
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m gilt_ramp.drvseq")
     ap.add_argument("what", choices=("verilog", "build", "all"))
@@ -330,8 +409,8 @@ def main(argv=None):
     res["drc"] = {"ok": d.ok, "detail": d.detail}
     res["lvs"] = {"ok": l.ok, "detail": l.detail}
     print(f"{DESIGN}: DRC {'clean' if d.ok else d.detail}; LVS {'pass' if l.ok else l.detail}")
-    res["energy"] = energy()
-    print(f"{DESIGN}: {res['energy']['e_period'] * 1e15:.1f} fJ a period (tt 27 C)")
+    res["power"] = power("typ")
+    print(f"{DESIGN}: {res['power']['e_period'] * 1e15:.1f} fJ a period (typ, OpenSTA report_power on the routed netlist)")
     (build_dir("drvseq") / "results.json").write_text(json.dumps(res, indent=1, default=str))
     return 0 if d.ok and l.ok else 1
 

@@ -95,11 +95,13 @@ FIGURES = [
       "so gr_mesh is not in CI"),
     # issue 16: stepwise driver
     F("16.driver_loss", 16, "driver loss incl. gate drive and sequencer, per cycle", "<=", 0.2, "x C_load VDD^2",
-      "reports/driver.md", 0.44, "gr_chain8 of today's main (C_load 0.883 pF), N 8, 100 ns ramp, tt 27 C (0.441 at "
-      "-40 C, 0.431 at 125 C); sequencer not yet counted (a lower bound); switch gate drive 378 fJ of 559 fJ"),
+      "reports/driver.md", 283.7, "gr_chain8 (C_load 0.883 pF, C V^2 1271 fJ), N 8, 100 ns ramp, tt 27 C: switches "
+      "(steps, gate drive, leakage) 559 fJ (0.44) + the routed sequencer 360.0 pJ a period (OpenSTA report_power, "
+      "typ, activity of one normal period; 70 % its clock tree at 80 MHz): the sequencer is 99.8 % of the loss"),
     F("16.ffe_vs_static_driver", 16, "energy per flip-flop equivalent with the driver counted vs static chain",
-      ">=", 10, "x lower", "reports/driver.md", 0.19, "286 fJ (CRL + driver, no sequencer) vs 55.3 fJ static at 2 MHz "
-      "(kit schematic, energy-audit note): 5.2 x higher"),
+      ">=", 10, "x lower", "reports/driver.md", 0.000307, "286 fJ (CRL + switches) + 180.0 pJ (the sequencer, over "
+      "the chain's 2 flip-flop equivalents) a bit vs 55.3 fJ static at 2 MHz: 3260 x higher; the sequencer's cost "
+      "does not grow with the load, so it is paid back only by driving far more than one chain"),
     F("16.tank_settle", 16, "tanks settle from power-up", "<=", 20, "cycles", "reports/driver.md", 10,
       "lumped line loads 0.24 pF, start-up mode 8 periods, within 1/4 step"),
     F("16.mim_area", 16, "MIM area of the ladder", "<=", 25, "% of die core", "reports/driver.md", 5.6),

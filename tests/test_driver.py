@@ -89,6 +89,19 @@ def test_damaged_sequencer_is_caught():
     assert any("PHI1" in e for e in errs), errs
 
 
+def test_sequencer_energy_per_period_from_its_routed_netlist():
+    """OpenSTA's report_power on the routed sequencer (kit Liberty, routed SPEF) with the activity of one
+    period of the normal sequence from Icarus on the routed netlist: every part of the power is there
+    and adds up to the energy a period that reports/driver.md counts in the driver's loss."""
+    from gilt_ramp import drvseq, orfs
+    drvseq.build(cores=orfs.ncores())
+    r = drvseq.power("typ")
+    assert abs(r["dumped_s"] - r["period_s"]) < 1e-12, r
+    assert r["internal_w"] > 0 and r["switching_w"] > 0 and r["leakage_w"] > 0, r
+    assert abs(r["internal_w"] + r["switching_w"] + r["leakage_w"] - r["total_w"]) <= 1e-3 * r["total_w"], r
+    assert r["e_period"] > S.LINES * 2 * S.N_STEPS * S.E_SWITCH / 10, r      # it drives 2 N switch events a line
+
+
 # ------------------------------------------------------------------------------ the driven chain (ngspice)
 # CI cost: four runs of the Magic-extracted chain on the extracted driver at the design ramp (100 ns,
 # the 5-bit transitions stream: every bit transition once, as the Monte Carlo runs; 9 periods each,

@@ -95,19 +95,41 @@ by whichever of tests/test_die.py and tests/test_driver.py runs first (cached by
 ## Not yet run
 The energy tables at -40/27/125 C with the one-step driver and leakage ran (above). Still not run
 through: the rest of `make driver` (energy vs N and ramp, settling of the extracted chain from empty
-tanks, every stream at -40/27/125 C, the static chain at the same bit rate), and the sequencer's energy
-on its extracted layout (`drvseq.energy`, tt 27 C, on the routed sequencer of this landing: 62,740
-elements after Magic extraction; ngspice ran into the bench's own 3600 s limit on one core of a
-loaded machine and was stopped before the 2.01 us of simulated time were done), so figure 16.driver_loss still
-lacks the sequencer (a lower bound). A cheaper bench (fewer start-up periods, or the sequencer's
-netlist without parasitics for its energy) is the next step. This report is written by hand from the runs named; `make driver` would
-rewrite it whole.
+tanks, every stream at -40/27/125 C, the static chain at the same bit rate): about 6 to 7 CPU-hours of
+ngspice (a 100 ns-ramp run of the extracted chain on the extracted driver is ~6 min a 10 periods on one
+core, prbs64 is 70 periods a temperature). The sequencer's energy on its Magic-extracted layout in
+ngspice does not get through its reset (next section); `make driver` now takes it from OpenSTA on the
+routed netlist. This report is written by hand from the runs named; `make driver` would rewrite it whole.
+
+## The sequencer's energy (2026-12-16, fifth landing)
+`drvseq.power()` (`python -m gilt_ramp.drvseq all`, and `make driver` for its tables): OpenSTA's
+`report_power` on the routed gr_drvseq (ORFS's 6_final.v and 6_final.spef, the kit's sg13g2_stdcell Liberty
+at typ 1.20 V 25 C, every enable loaded by one switch gate, 2.3 fF) with the activity of Icarus on the same
+routed netlist (the kit's Verilog models): reset, the 8 start-up periods, then one period of the normal
+sequence dumped (VCD). It takes under a second; tests/test_driver.py runs it. (The Magic-extracted
+sequencer in ngspice, `drvseq.energy`, had simulated 6.5 ns of its reset after 45 min on one core: stopped.)
+
+| part | power at 80 MHz (W) | share |
+|---|---|---|
+| clock network (CTS: 86 sg13g2_buf_4, the clock reaches 72 enable gates and 37 flops) | 5.01e-4 | 69.6 % |
+| flip-flops | 1.80e-4 | 25.0 % |
+| combinational | 3.87e-5 | 5.4 % |
+| total | 7.20e-4 | = **360.0 pJ a period** (500 ns) |
+
+Against the load it serves (C_load V^2 = 1271 fJ a period) the sequencer is 283 times larger: with it the
+driver's loss is 283.7 x C_load VDD^2 (figure 16.driver_loss; 0.44 without it), and the chain with the
+driver counted costs 180.3 pJ a flip-flop equivalent a bit against 55.3 fJ for the static register chain
+(figure 16.ffe_vs_static_driver: 3260 x higher). The sequencer's cost does not grow with the load it
+drives: a static sequencer at N steps a ramp pays back only on a load of hundreds of pF (Nakata et al.'s
+regenerator drew 230 uW against 24 uW of logic, seed 004), or with a sequencer whose clock reaches only
+the 2 N switches that change in a slot (a shift-register ring clocked at the step rate instead of a
+counter, decode and 72 clock-gated enables).
 
 ## Figures
 
 | figure | what | measured | goal | met |
 |---|---|---|---|---|
-| 16.driver_loss | driver loss incl. gate drive and sequencer, per cycle | 0.44 x C_load VDD^2 | <= 0.2 x C_load VDD^2 | no |
-| 16.ffe_vs_static_driver | energy per flip-flop equivalent with the driver counted vs static chain | 0.19 x lower | >= 10 x lower | no |
+| 16.driver_loss | driver loss incl. gate drive and sequencer, per cycle | 283.7 x C_load VDD^2 | <= 0.2 x C_load VDD^2 | no |
+| 16.ffe_vs_static_driver | energy per flip-flop equivalent with the driver counted vs static chain | 0.000307 x lower | >= 10 x lower | no |
 | 16.tank_settle | tanks settle from power-up | 10 cycles | <= 20 cycles | yes |
 | 16.mim_area | MIM area of the ladder | 5.6 % of die core | <= 25 % of die core | yes |
