@@ -441,24 +441,38 @@ def sweep(jobs=2, temps=TEMPS, streams=STREAMS, with_static=True, with_seq=True,
         drvseq.build(cores=jobs)
         res["seq"] = drvseq.power("typ")["e_period"]
         log(f"driver: sequencer {res['seq'] * 1e15:.1f} fJ a period (routed, OpenSTA report_power, typ)")
+    todo = [("table", t) for t in temps]
     if with_static:
         from . import reference
         reference.build(("reg_chain",))
         reference.pex(("reg_chain",))
-        r = reference.sim_chain(REPO / "tests" / "cases" / "alternating.bits", "tt", 27, 1 / S.period())
-        res["static"] = r["e_bit_stage_j"]
-        log(f"driver: static register chain {res['static'] * 1e15:.2f} fJ a flop a bit at {1e-6 / S.period():g} MHz")
-    todo = [("table", t) for t in temps]
+        todo += [("static", None)]
     if extras:        # vs N, vs ramp, settling: at tt 27 C only
         todo += [("n", n) for n in (SWEEP_N_QUICK if quick else SWEEP_N) if n not in (1, S.N_STEPS)]
         todo += [("ramp", t) for t in (SWEEP_RAMP_QUICK if quick else SWEEP_RAMP) if t != S.T_RAMP]
         todo += [("settle", None)]
     todo += [("stream", (s, t)) for s in streams for t in temps]
+    # longest first (prbs64's 70 periods, then the tables of 4 runs), so that the pool ends together
+    cost = {"stream": lambda a: 70 if a[0] == "prbs64" else 21, "table": lambda a: 40, "ramp": lambda a: 40 * a / S.T_RAMP,
+            "n": lambda a: 13 * a / S.N_STEPS, "settle": lambda a: 25, "static": lambda a: 60}
+    todo.sort(key=lambda j: -cost[j[0]](j[1]))
 
     def one(job):
+        try:
+            return _one(job)
+        except Exception as e:          # one run that fails (ngspice aborted, over its time) is reported, not fatal
+            log(f"driver: {job} failed: {type(e).__name__}: {e}")
+            return job, {"error": f"{type(e).__name__}: {e}", "ok": False}
+
+    def _one(job):
         kind, arg = job
+        if kind == "static":
+            from . import reference
+            r = reference.sim_chain(REPO / "tests" / "cases" / "alternating.bits", "tt", 27, 1 / S.period())
+            log(f"driver: static register chain {r['e_bit_stage_j'] * 1e15:.2f} fJ a flop a bit at {1e-6 / S.period():g} MHz")
+            return job, r["e_bit_stage_j"]
         if kind == "table":
-            return job, table(S.N_STEPS, S.T_RAMP, "tt", arg, seq_energy=res["seq"], static=res["static"], jobs=1)
+            return job, table(S.N_STEPS, S.T_RAMP, "tt", arg, seq_energy=res["seq"], jobs=1)
         if kind == "n":
             r = run(STREAM, arg, S.T_RAMP, chain_net=cn, sw_net=sw)
             return job, dict(r.energy, ok=r.ok)
@@ -476,6 +490,11 @@ def sweep(jobs=2, temps=TEMPS, streams=STREAMS, with_static=True, with_seq=True,
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         for job, val in pool.map(one, todo):
             res[job] = val
+    static = res.pop(("static", None), None)
+    res["static"] = static if isinstance(static, float) else None
+    for t in temps:               # the static chain at the same bit rate, beside every table
+        if isinstance(res.get(("table", t)), dict) and "error" not in res[("table", t)]:
+            res[("table", t)]["static"] = res["static"]
     return res
 
 
@@ -593,11 +612,20 @@ def main(argv=None):
     ap.add_argument("--no-static", action="store_true", help="leave out the static register chain (slow at 2 MHz)")
     ap.add_argument("--no-seq", action="store_true", help="leave out the sequencer (ORFS run)")
     ap.add_argument("--quick", action="store_true", help="fewer points vs N and ramp (N 4, 8, 16; 50, 100, 200 ns)")
+    ap.add_argument("--report-from", metavar="PKL", help="write the report from a finished sweep's saved results")
     a = ap.parse_args(argv)
     for t in a.temps:
         sim.check_corner_temp("tt", t)
     full = 27.0 in a.temps
-    res = sweep(a.jobs, a.temps, a.streams, not a.no_static, not a.no_seq, extras=full, quick=a.quick)
+    saved = build_dir("driver") / "sweep.pkl"
+    if a.report_from:
+        import pickle
+        res = pickle.loads(Path(a.report_from).read_bytes())
+    else:
+        res = sweep(a.jobs, a.temps, a.streams, not a.no_static, not a.no_seq, extras=full, quick=a.quick)
+        import pickle
+        saved.write_bytes(pickle.dumps(res))
+        log(f"driver: results saved to {saved} (--report-from {saved} writes the report again)")
     bad = [k for k, v in res.items() if isinstance(k, tuple) and k[0] == "stream" and not v["ok"]]
     if full:          # reports/driver.md is written from a run that includes 27 C
         for p in report(res):
@@ -609,10 +637,6 @@ def main(argv=None):
             print(f"stream {k[1][0]} {k[1][1]:g} C: {'pass' if v['ok'] else 'FAIL'} ({v['hold']} hold violations)")
     return 0 if not bad else 1
 
-
-if __name__ == "__main__":
-    import sys
-    sys.exit(main())
 
 
 def settle(periods=S.SETTLE_CYCLES + 4, corner="tt", temp=27, steps=S.N_STEPS, t_ramp=S.T_RAMP, c_line=None,
@@ -647,3 +671,8 @@ def settle(periods=S.SETTLE_CYCLES + 4, corner="tt", temp=27, steps=S.N_STEPS, t
     tanks = {k: [float(w[f"v(tk{k})"][min(int(np.searchsorted(t, m * P)), len(t) - 1)]) for m in range(1, periods + 1)]
              for k in range(1, steps)}
     return tanks
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main())
