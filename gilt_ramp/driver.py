@@ -234,9 +234,18 @@ def run(bits, steps=S.N_STEPS, t_ramp=S.T_RAMP, corner="tt", temp=27, stages=8, 
         saved["gates"] = gates
         return lines, save
     dtag = f"_drv{steps}{tag}"
-    r = chain.simulate(bits, corner, temp, stages, t_ramp, netlist=chain_net, tag=dtag, phases=phases, lead=lead,
-                       plot=plot, options=START_OPTIONS if start and steps > 1 else
-                       ONE_STEP_OPTIONS if steps == 1 else OPTIONS)
+    opts = START_OPTIONS if start and steps > 1 else ONE_STEP_OPTIONS if steps == 1 else OPTIONS
+    try:
+        r = chain.simulate(bits, corner, temp, stages, t_ramp, netlist=chain_net, tag=dtag, phases=phases, lead=lead,
+                           plot=plot, options=opts)
+    except sim.SimError as e:
+        if "aborted" not in str(e) or "klu" not in opts.split():
+            raise
+        # ngspice gave up on a tank node ("timestep too small"): the same run once more on its default
+        # sparse solver, which takes other steps (seen once: the 400 ns ramp at tt 27 C)
+        log(f"driver: {dtag} {corner} {temp:g} C aborted with KLU; again on the default solver")
+        r = chain.simulate(bits, corner, temp, stages, t_ramp, netlist=chain_net, tag=dtag, phases=phases, lead=lead,
+                           plot=plot, options=" ".join(o for o in opts.split() if o != "klu"))
     out = DriverRun(steps, t_ramp, corner, temp, r, damage=damage)
     out.energy = _energy(r, saved["gates"])
     w, t, P = r.wave, r.wave["time"], r.period
@@ -429,13 +438,19 @@ TEMPS = (-40.0, 27.0, 125.0)
 STREAMS = ("zeros", "ones", "alternating", "walking_one", "prbs64")
 
 
-def sweep(jobs=2, temps=TEMPS, streams=STREAMS, with_static=True, with_seq=True, extras=True, quick=False):
+def sweep(jobs=2, temps=TEMPS, streams=STREAMS, with_static=True, with_seq=True, extras=True, quick=False,
+          previous=None):
     """Everything `make driver` reports: the energy table at tt and each temperature, energy vs N
-    and vs ramp time (tt 27 C), the settling run from empty tanks, every stream at each temperature."""
+    and vs ramp time (tt 27 C), the settling run from empty tanks, every stream at each temperature.
+    previous: a finished sweep's results: only its runs that did not finish are made again."""
     from concurrent.futures import ThreadPoolExecutor
     from . import bits as B
     cn, sw = chain.extract(8), switch_netlist()
     res = {"seq": None, "static": None}
+    if previous is not None:
+        res = dict(previous)
+        with_seq = with_seq and res.get("seq") is None
+        with_static = with_static and res.get("static") is None
     if with_seq:
         from . import drvseq
         drvseq.build(cores=jobs)
@@ -452,6 +467,10 @@ def sweep(jobs=2, temps=TEMPS, streams=STREAMS, with_static=True, with_seq=True,
         todo += [("ramp", t) for t in (SWEEP_RAMP_QUICK if quick else SWEEP_RAMP) if t != S.T_RAMP]
         todo += [("settle", None)]
     todo += [("stream", (s, t)) for s in streams for t in temps]
+    if previous is not None:
+        todo = [j for j in todo if j == ("static", None) or
+                (isinstance(previous.get(j), dict) and "error" in previous[j]) or j not in previous]
+        log(f"driver: {len(todo)} runs to make again: {todo}")
     # longest first (prbs64's 70 periods, then the tables of 4 runs), so that the pool ends together
     cost = {"stream": lambda a: 70 if a[0] == "prbs64" else 21, "table": lambda a: 40, "ramp": lambda a: 40 * a / S.T_RAMP,
             "n": lambda a: 13 * a / S.N_STEPS, "settle": lambda a: 25, "static": lambda a: 60}
@@ -490,8 +509,9 @@ def sweep(jobs=2, temps=TEMPS, streams=STREAMS, with_static=True, with_seq=True,
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         for job, val in pool.map(one, todo):
             res[job] = val
-    static = res.pop(("static", None), None)
-    res["static"] = static if isinstance(static, float) else None
+    if ("static", None) in res:
+        static = res.pop(("static", None))
+        res["static"] = static if isinstance(static, float) else None
     for t in temps:               # the static chain at the same bit rate, beside every table
         if isinstance(res.get(("table", t)), dict) and "error" not in res[("table", t)]:
             res[("table", t)]["static"] = res["static"]
@@ -653,17 +673,18 @@ def main(argv=None):
     ap.add_argument("--no-seq", action="store_true", help="leave out the sequencer (ORFS run)")
     ap.add_argument("--quick", action="store_true", help="fewer points vs N and ramp (N 4, 8, 16; 50, 100, 200 ns)")
     ap.add_argument("--report-from", metavar="PKL", help="write the report from a finished sweep's saved results")
+    ap.add_argument("--retry-failed", metavar="PKL", help="make again only the runs of a saved sweep that did not finish")
     a = ap.parse_args(argv)
     for t in a.temps:
         sim.check_corner_temp("tt", t)
     full = 27.0 in a.temps
     saved = build_dir("driver") / "sweep.pkl"
+    import pickle
     if a.report_from:
-        import pickle
         res = pickle.loads(Path(a.report_from).read_bytes())
     else:
-        res = sweep(a.jobs, a.temps, a.streams, not a.no_static, not a.no_seq, extras=full, quick=a.quick)
-        import pickle
+        prev = pickle.loads(Path(a.retry_failed).read_bytes()) if a.retry_failed else None
+        res = sweep(a.jobs, a.temps, a.streams, not a.no_static, not a.no_seq, extras=full, quick=a.quick, previous=prev)
         saved.write_bytes(pickle.dumps(res))
         log(f"driver: results saved to {saved} (--report-from {saved} writes the report again)")
     bad = [k for k, v in res.items() if isinstance(k, tuple) and k[0] == "stream" and not v["ok"]]

@@ -42,7 +42,7 @@ Other targets (all run independent jobs in parallel, `JOBS=n`, and print each st
 | `make block BLOCK=FILE.v [SDC=F] [UTIL=U] [NAME=N]` | a user's CRL block (four-wire Verilog) through the same flow: `gilt-ramp block --verilog FILE [--sdc F] [--utilisation U] [--name N]`. The netlist is checked first (unknown or non-CRL cell, a signal missing one of its four wires, a phase variant out of pipeline order, a RESET not one stage later: one line, exit 2, before ORFS); die and core derived on the site grid (`block.floorplan`), SDC written with the phase clocks and their transition (`block.write_sdc`), ORFS with taps, fill and phase straps, kit DRC, LVS against a netlist written from the Verilog and the cells' schematics, the structure check and a report, all under `build/blocks/<name>/` |
 | `make block-sim [BLOCK=..]` | the routed block's Magic-extracted netlist in ngspice (tt 27 C, 10 ns ramps, random streams) against its Verilog with the cells' models in Icarus (`gilt_ramp/gatesim.py`); `python -m gilt_ramp.block sta [--verilog F]`: OpenSTA at every Liberty corner |
 | `make mesh` | the second test block `tests/cases/gr_mesh.v` (four lanes of nine stages, NAND2 taps and a four-level NAND tree, 115 boxes) through the user command and the gate-level comparison, `reports/mesh.md`; its detailed routing does not converge yet (figure 15.mesh_drt on the unmet list), so it is not in CI |
-| `make driver` | the stepwise power-clock driver (issue 16, numbers in `docs/driver.md` from `gilt_ramp/driver_spec.py`): the Magic-extracted chain on the extracted switch cells and cmim tanks, energy tables (ideal sources, this driver, a one-step driver, the static register chain at the same bit rate; the driver's loss split) at -40/27/125 C, energy vs N and ramp time, settling from empty tanks, every stream; the sequencer through ORFS (its enable pins placed for the switch row: flow/driver/pins.tcl from the spec), kit DRC/LVS, and its energy a period from OpenSTA's `report_power` on the routed netlist with the activity of a gate-level run (`drvseq.power`); the whole driver's layout `python -m gilt_ramp.drvlayout build|check` (build/gds/gr_driver.gds; kit DRC and LVS); `reports/driver.md` (the tables and figures generated; the sections between its hand-written markers kept), `build/pictures/driver.png` (`--quick` for fewer points; about 8 CPU-hours of ngspice in all, one pool of `JOBS` runs, longest first; results saved in build/driver/sweep.pkl, `python -m gilt_ramp.driver --report-from build/driver/sweep.pkl` writes the report again); `make driver-150` at 150 C |
+| `make driver` | the stepwise power-clock driver (issue 16, numbers in `docs/driver.md` from `gilt_ramp/driver_spec.py`): the Magic-extracted chain on the extracted switch cells and cmim tanks, energy tables (ideal sources, this driver, a one-step driver, the static register chain at the same bit rate; the driver's loss split) at -40/27/125 C, energy vs N and ramp time, settling from empty tanks, every stream; the sequencer through ORFS (its enable pins placed for the switch row: flow/driver/pins.tcl from the spec), kit DRC/LVS, and its energy a period from OpenSTA's `report_power` on the routed netlist with the activity of a gate-level run (`drvseq.power`); the whole driver's layout `python -m gilt_ramp.drvlayout build|check` (build/gds/gr_driver.gds; kit DRC and LVS); `reports/driver.md` (the tables and figures generated; the sections between its hand-written markers kept), `build/pictures/driver.png` (`--quick` for fewer points; about 8 CPU-hours of ngspice in all, one pool of `JOBS` runs, longest first; results saved in build/driver/sweep.pkl, `python -m gilt_ramp.driver --report-from build/driver/sweep.pkl` writes the report again, `--retry-failed build/driver/sweep.pkl` makes only the runs that did not finish); `make driver-150` at 150 C |
 | `make driver-layout` | the whole driver's layout `gr_driver` (gilt_ramp/drvlayout.py: the sequencer macro through ORFS, 36 switches, level buses, tank ladder, phase-track stub; numbers in driver_spec): kit DRC (--no_density) and kit LVS against `cells/drv_driver/drv_driver.cdl` (hand-written); build/gds/gr_driver.gds |
 | `make die` | the shuttle test die (1268 x 1268 um): 32 sg13g2_io pads (phases on `sg13g2_IOPadAnalog` `pad`), bond pads, the kit's seal ring, `gr_core` (the stepwise driver `gr_driver` and the shift register on its phases, the energy chain on phase pads, `gr_block`, ring oscillator, register chain, routed by `gilt_ramp.dieroute`; an antenna gate load `gr_antgate` beside each phase pad's stub); kit LVS of every block and of the core, pad connectivity check; `reports/die.md`, `docs/bringup.md`, `build/pictures/die.png` |
 | `make die-drc` | the kit's `run_drc.py --no_density` and its antenna deck (`--antenna_only`) on the whole die, 6 to 11 min + ~1 min on 2 cores (`DIE_MP=n`); not in CI (time budget). Also the antenna deck on the phase pads' nets alone (`die.phase_net_clip`: every shape of those nets cut out of the die, ~10 s), which CI runs (tests/test_die.py, with the antenna gate loads removed as its damaged copy) |
