@@ -801,20 +801,21 @@ class Block:
             self._save(f"sim_{corner}_{temp:g}.json", out)
         return out
 
-    def sta(self, corner: str) -> dict:
+    def sta(self, corner: str, sdc: Path = None) -> dict:
         """OpenSTA on the block's Verilog with the SDC at one Liberty corner: worst setup and hold
         slack over every phase-to-phase path and the max-transition check. The end boxes' self-reset
-        loops (own output to own RESET pins) are no phase-to-phase path: set false (as sta.py)."""
+        loops (own output to own RESET pins) are no phase-to-phase path: set false (as sta.py).
+        sdc: another SDC (a damaged copy): run in a folder of its own under build/mutants, nothing saved."""
         import re
         import subprocess
         from . import liberty
         from .env import tool
         c = liberty.check_corner(corner)
-        d = self.fresh("sta", corner)
+        d = self.fresh("sta", corner) if sdc is None else fresh_run_dir(build_dir("mutants", "sta", self.top, corner))
         ends = [b.inst for b in self.netlist.boxes if any(r.sig == b.out for r in b.reset_in)]
         L = [f"read_liberty {c.path}"] + [f"read_liberty {p}" for k, p in self.extra_libs.items() if k == corner]
         L += [f"read_verilog {self.verilog}", f"link_design {self.top}",
-             f"read_sdc {self.sdc()}"]
+             f"read_sdc {sdc or self.sdc()}"]
         L += [f"set_false_path -from [get_cells {e}] -to [get_pins {e}/R*]" for e in ends]
         L += ['puts "== setup"', "report_checks -path_delay max -format end -group_path_count 1",
               'puts "== hold"', "report_checks -path_delay min -format end -group_path_count 1",
@@ -839,7 +840,8 @@ class Block:
                      and not out["max_slew_violations"])
         progress(f"[sta {corner}] setup slack {out['setup_slack_ns']:.3f} ns, hold slack "
                  f"{out['hold_slack_ns']:.3f} ns, {out['max_slew_violations']} max-transition violations")
-        self._save(f"sta_{corner}.json", out)
+        if sdc is None:
+            self._save(f"sta_{corner}.json", out)
         return out
 
     def picture(self, width_px: int = 2000) -> Path:

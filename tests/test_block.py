@@ -137,3 +137,23 @@ def test_damaged_extracted_block_differs_from_gate_level(gate_level):
     ins = {k: v[:8] for k, v in gate_level["inputs"].items()}
     r = blk.simulate(ins, "tt", 27, netlist=net, tag="_damaged")
     assert r["spice"] != r["verilog"], r
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
+def test_sta_with_phase_transitions_meets_timing_without_max_transition(corner):
+    """OpenSTA on gr_block's netlist with the SDC the flow writes (the four phases as clocks with their
+    transition, the documented 10 ns ramp) at each Liberty corner: setup and hold met on every
+    phase-to-phase path, no max-transition violation, no warning."""
+    r = B.gr_block().sta(corner)
+    assert r["ok"] and not r["warnings"], r
+
+
+def test_damaged_sdc_with_slow_phases_fails_sta():
+    """The same netlist with an SDC written for 100 ns ramps (phase transitions far beyond the
+    Liberty's tables): OpenSTA reports max-transition violations and the check fails."""
+    from gilt_ramp.env import build_dir
+    blk = B.gr_block()
+    bad = build_dir("mutants", "sta") / "gr_block_100ns.sdc"
+    bad.write_text(B.write_sdc(blk.netlist, t_ramp=100e-9))
+    r = blk.sta("typ", sdc=bad)
+    assert not r["ok"] and r["max_slew_violations"] > 0, r
