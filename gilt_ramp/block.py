@@ -260,6 +260,68 @@ ASPECT = 2.0                   # core width / height: rows long enough for the s
 # The platform's VDD/VSS core ring (TopMetal1/2) needs this much around the core (ihp-sg13g2
 # pdn.tcl's ring); the margin is rounded up to whole sites and rows.
 CORE_RING_MARGIN = 17.5
+# Cells go in one row of CELL_ROW_STEP (from the bottom; flow/block/post_floorplan.tcl removes the
+# rows between, which stay empty routing channels). The cells' gate pins are Metal3 pads by both
+# row edges; in abutted rows two rows' pad bands face each other 0.24 um apart, and there the
+# detailed router did not converge on gr_mesh (1694 -> 608 violations in 10 iterations; of the
+# violations in the pad bands, 90 % where a cell faces another across the edge, which 52 % of the
+# cells' edge length does; reports/mesh.md). With a channel above and below every cell row (and the
+# vertical tracks on the site grid, below) it routes clean. The core (utilisation) and the placement density
+# keep their meaning over the whole core; global placement gets the density over the cell rows.
+CELL_ROW_STEP = 2
+# Vertical routing tracks (Metal2..Metal5, flow/block/make_tracks.tcl) on the site grid: pitch = the
+# site width, offset from track_offset(). Via3's narrowest Metal3 enclosure (the platform's Via3_YX,
+# 0.21 x 0.29 um) must lie inside a 0.30 um gate pad for an on-track access from Metal4.
+TRACK_X_PITCH = T.SITE_WIDTH
+VIA3_M3_WIDTH = 0.21
+
+
+def track_offset(text: str = None) -> float:
+    """Offset (um, 5 nm grid, within one TRACK_X_PITCH) of the vertical routing tracks that puts
+    the most CRL gate pads (the Metal3 pin pads 0.48 um tall) under a track with room for a Via3
+    inside the pad; of the offsets that reach the most, the middle one of the longest run."""
+    macros = {k: v for k, v in _lef_pin_boxes(text or LEF.read_text()).items() if k.startswith("gr_crl")}
+    p = int(round(TRACK_X_PITCH * 1000))
+    centres = []
+    for pins in macros.values():
+        for boxes in pins.values():
+            for layer, (x1, y1, x2, y2) in boxes:
+                if layer == "Metal3" and round((y2 - y1) * 1000) == 480:
+                    centres.append((round((x1 + x2) * 500), round(((x2 - x1) - VIA3_M3_WIDTH) * 500)))
+    score = [sum(1 for c, slack in centres if min((c - o) % p, (o - c) % p) <= slack) for o in range(0, p, 5)]
+    best = max(score)
+    runs, start = [], None
+    for i, v in enumerate(score + [-1]):
+        if v == best and start is None:
+            start = i
+        elif v != best and start is not None:
+            runs.append((i - start, start, i - 1))
+            start = None
+    n, a, b = max(runs)
+    return round((a + b) // 2 * 5 / 1000, 3)
+
+
+def _lef_pin_boxes(text: str) -> dict:
+    """{macro: {pin: [(layer, (x1, y1, x2, y2))]}} of the signal pins' port rectangles (um)."""
+    out, name, pin, layer, use = {}, None, None, None, None
+    for raw in text.splitlines():
+        t = raw.split()
+        if not t:
+            continue
+        if t[0] == "MACRO":
+            name, pin = t[1], None
+            out[name] = {}
+        elif name and t[0] == "PIN":
+            pin, use = t[1], "SIGNAL"
+        elif pin and t[0] == "USE":
+            use = t[1]
+        elif pin and t[0] == "LAYER":
+            layer = t[1]
+        elif pin and t[0] == "RECT" and use == "SIGNAL":
+            out[name].setdefault(pin, []).append((layer, tuple(float(v) for v in t[1:5])))
+        elif t[0] == "END" and len(t) > 1 and pin and t[1] == pin:
+            pin = None
+    return out
 
 
 def kit_cell_names() -> set:
@@ -273,7 +335,8 @@ def floorplan(nl, utilisation=DEFAULT_UTILISATION, aspect=ASPECT) -> dict:
     """Die and core (x1 y1 x2 y2, um) on the site grid: core area = (cells + taps) / utilisation
     with width/height about `aspect`, whole rows of T.ROW_HEIGHT and whole sites of T.SITE_WIDTH,
     at least two rows, wide enough for the widest cell between taps and the phase strap groups;
-    the die adds CORE_RING_MARGIN rounded up to sites and rows."""
+    the die adds CORE_RING_MARGIN rounded up to sites and rows. Cells go in one row of
+    CELL_ROW_STEP, the bottom and the top row included (the row count is rounded up to fit)."""
     import math
     macros = _lef_macros(LEF.read_text())
     missing = [c for c in nl.cells() if c not in macros]
@@ -285,6 +348,7 @@ def floorplan(nl, utilisation=DEFAULT_UTILISATION, aspect=ASPECT) -> dict:
     cell_area = sum(widths) * H
     area = cell_area * (1 + tap_w / (2 * TAP_DISTANCE)) / utilisation
     rows = max(2, round(math.sqrt(area / aspect) / H))
+    rows += -(rows - 1) % CELL_ROW_STEP               # a cell row at the bottom and at the top
     group_w = 4 * STRAP_RULES["TM1.a"] + 3 * STRAP_RULES["TM1.b"]
     min_w = max(max(widths) + 2 * tap_w, STRAP_GROUPS * (group_w + STRAP_RULES["TM1.b"]))
     w = max(math.ceil(area / (rows * H) / sw - 1e-9), math.ceil(min_w / sw - 1e-9)) * sw
@@ -293,8 +357,8 @@ def floorplan(nl, utilisation=DEFAULT_UTILISATION, aspect=ASPECT) -> dict:
     core = (mx, my, mx + w, my + rows * H)
     die = (0.0, 0.0, core[2] + mx, core[3] + my)
     r = lambda t: tuple(round(v, 3) for v in t)
-    return {"die": r(die), "core": r(core), "rows": rows, "sites": round(w / sw), "cell_um2": round(cell_area, 2),
-            "utilisation": utilisation}
+    return {"die": r(die), "core": r(core), "rows": rows, "cell_rows": (rows - 1) // CELL_ROW_STEP + 1,
+            "sites": round(w / sw), "cell_um2": round(cell_area, 2), "utilisation": utilisation}
 
 
 def write_sdc(nl, t_ramp=None) -> str:
@@ -371,6 +435,11 @@ class Block:
         self.require_all_cells = require_all_cells
         self.description = description
         self.floorplan = floorplan(self.netlist, self.utilisation, aspect)
+        fp = self.floorplan
+        self.gp_density = round(self.density * fp["rows"] / fp["cell_rows"], 3)
+        if self.gp_density > 0.95:
+            raise BlockError(f"placement density {self.density:g} over the core is {self.gp_density:g} over the "
+                             f"cell rows ({fp['cell_rows']} of {fp['rows']}): at most 0.95")
         self.no_liberty = missing_from_liberty(self.netlist.cells())
         self.extra_libs = write_extra_stub(self.no_liberty) if liberty_dir() == LIB_DIR else {}
 
@@ -439,6 +508,9 @@ class Block:
                 "GR_PHASE_TRACKS": " ".join(f"{p} {T.PHASE_TRACK_Y[p]}" for p in T.PHASES),
                 "GR_ROW_HEIGHT": T.ROW_HEIGHT,
                 "GR_TAP_DISTANCE": TAP_DISTANCE,
+                "GR_CELL_ROW_STEP": CELL_ROW_STEP,
+                "GR_TRACK_X_PITCH": TRACK_X_PITCH,
+                "GR_TRACK_X_OFFSET": track_offset(),
                 "GR_STRAP_GROUPS": STRAP_GROUPS,
                 "GR_STRAP_WIDTH": STRAP_RULES["TM1.a"],
                 "GR_STRAP_SPACING": STRAP_RULES["TM1.b"],
@@ -450,7 +522,7 @@ class Block:
                 "GR_EXTRA_FAST_LIB": self.extra_libs.get("fast", ""),
                 "GR_DESIGN": self.top,
                 "GR_CELLS": " ".join(CELLS),
-                "GR_PLACE_DENSITY": self.density,
+                "GR_PLACE_DENSITY": self.gp_density,
                 "GR_VERILOG": self.verilog,
                 "GR_SDC": self.sdc(),
                 "GR_DIE_AREA": " ".join(f"{v:.2f}" for v in self.floorplan["die"]),
@@ -613,6 +685,22 @@ class Block:
                 h, mi, sec, us, sy = m.groups()
                 out[step] = {"wall_s": int(h or 0) * 3600 + int(mi) * 60 + float(sec), "cpu_s": float(us) + float(sy)}
         return out
+
+    def drt_violations(self) -> list:
+        """[[violations after each iteration] of each detailed_route call] of ORFS's 5_2_route step
+        (the first call, then one more after each antenna repair that re-routed), from its log."""
+        import re
+        f = self.work_home() / "logs" / orfs.PLATFORM / self.top / "base" / "5_2_route.log"
+        if not f.exists():
+            return []
+        runs = []
+        for line in f.read_text(errors="replace").splitlines():
+            if "DRT-0195" in line and " 0th optimization iteration" in line:
+                runs.append([])
+            m = re.search(r"DRT-0199\]\s+Number of violations = (\d+)", line)
+            if m and runs:
+                runs[-1].append(int(m.group(1)))
+        return runs
 
     def structure(self) -> dict:
         """What the block must be beyond DRC and LVS, measured on the routed result:
@@ -883,14 +971,27 @@ class Block:
              f"{_lib_note(built.get('lib_dir', str(LIB_DIR)))}"
              + (f"; no characterised Liberty yet for {', '.join(f'`{c}`' for c in self.no_liberty)}: a pins-only "
                 "stub of those is read beside it (no timing through them)" if self.no_liberty else "") + ".", "",
-             "Rows are of the library's own site `GiltRampSite` (0.48 x 5.04 um) as the placement site itself: "
-             "`ADDITIONAL_SITES` next to the platform's `CoreSite` is refused by initialize_floorplan (IFP-0054: "
-             "5.04 um is not a multiple of 3.78 um), and the block holds no kit cell.", "",
+             f"Rows are of the library's own site `GiltRampSite` ({T.SITE_WIDTH:g} x {T.ROW_HEIGHT:g} um) as the "
+             "placement site itself: `ADDITIONAL_SITES` next to the platform's `CoreSite` is refused by "
+             f"initialize_floorplan (IFP-0054: {T.ROW_HEIGHT:g} um is not a multiple of 3.78 um), and the block holds "
+             "no kit cell.", "",
+             "## Routing", "",
+             f"- Cells in one row of {CELL_ROW_STEP} (the bottom and the top row included, alternately R0 and MX), "
+             "the rows between empty routing channels (flow/block/post_floorplan.tcl): the cells' gate pins are "
+             "Metal3 pads by both row edges, and where two rows' pad bands face each other 0.24 um apart the "
+             "detailed router did not converge (reports/mesh.md). Utilisation and placement density are over the "
+             f"whole core; global placement gets the density over the cell rows ({self.gp_density:g}).",
+             f"- Vertical tracks of Metal2..Metal5 on the site grid (flow/block/make_tracks.tcl): pitch "
+             f"{TRACK_X_PITCH:g} um at offset {track_offset():g} um (block.track_offset(): the most gate pads with "
+             "a Via3 inside the pad on a track); horizontal tracks the platform's.",
+             "- Detailed routing (ORFS 5_2_route), violations after each iteration: "
+             + ("; ".join(" -> ".join(str(v) for v in run) for run in self.drt_violations()) or "not run")
+             + " (a second list: the call after an antenna repair).", "",
              "## Area and cells", "",
              "| | |", "|---|---|",
              f"| die | {area['die_w_um']:.2f} x {area['die_h_um']:.2f} um = {area['die_um2']:.0f} um2 |",
              f"| core | {area['core_w_um']:.2f} x {area['core_h_um']:.2f} um = {area['core_um2']:.0f} um2 "
-             f"({st['rows']} rows, alternately flipped) |",
+             f"({st['rows']} cell rows, alternately flipped, of {self.floorplan['rows']}; the others channels) |",
              f"| cells (fill excluded) | {area['cells']}, {area['cell_um2']:.1f} um2 |",
              f"| utilisation (cells / core) | {100 * area['utilisation']:.1f} % |",
              f"| fill | {area['fill_um2']:.1f} um2 |", "",
@@ -966,6 +1067,10 @@ class Block:
                   "LEF out of step with build/gds: `block.build()` now refuses to route unless "
                   "views/lef/gilt_ramp.lef equals the abstract regenerated from the GDS it merges "
                   "(`check_views()`), and the kit DRC of every block built here is clean."]
+        drt = self.drt_violations()
+        if self.top == "gr_mesh" and drt:
+            from . import figures
+            L += ["", "## Figures", "", figures.table({"15.mesh_drt": drt[-1][-1]}).rstrip()]
         # runtimes change from run to run: they go to build/, never into a committed report
         R = ["# Runtime of each step (this machine)", "",
              f"Wall-clock seconds; ORFS with NUM_CORES={built.get('cores', cores())}.", "",

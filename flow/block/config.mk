@@ -47,6 +47,9 @@ export TAP_CELL_NAME          = gr_tap
 export GR_PHASE_TRACKS ?=
 export GR_ROW_HEIGHT ?=
 export GR_TAP_DISTANCE ?=
+export GR_CELL_ROW_STEP ?= 1
+export GR_TRACK_X_PITCH ?=
+export GR_TRACK_X_OFFSET ?=
 export GR_STRAP_GROUPS ?=
 export GR_STRAP_WIDTH ?=
 export GR_STRAP_SPACING ?=
@@ -77,6 +80,7 @@ export MAX_REPAIR_ANTENNAS_ITER_DRT = 5
 export SKIP_REPORT_METRICS = 1
 export USE_FILL = 0
 
+export MAKE_TRACKS          = $(BLOCK_DIR)/make_tracks.tcl
 export POST_FLOORPLAN_TCL   = $(BLOCK_DIR)/post_floorplan.tcl
 export TAPCELL_TCL          = $(BLOCK_DIR)/tapcell.tcl
 export PDN_TCL              = $(BLOCK_DIR)/pdn.tcl
