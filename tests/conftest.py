@@ -29,6 +29,7 @@ CLASSES = [  # (check class, predicate on the test's node id)
     ("OpenSTA, phases as clocks", lambda n: "test_liberty" in n and "test_sta" in n),
     ("reference structures", lambda n: "test_reference" in n),
     ("OpenROAD block (structure, kit DRC, LVS)", lambda n: "test_block" in n and "damaged" not in n),
+    ("gr_mesh (DRT, kit DRC, antenna, LVS, streams)", lambda n: "test_mesh" in n),
     ("test die (pads, core LVS, pad connections)", lambda n: "test_die" in n and "damaged" not in n),
     ("command line", lambda n: "test_cli" in n),
     ("fresh run folders", lambda n: "test_fresh" in n),

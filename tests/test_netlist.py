@@ -188,6 +188,23 @@ def test_block_floorplan_on_the_site_grid():
         for v in (y1, y2, fp["die"][3]):
             assert abs(v / T.ROW_HEIGHT - round(v / T.ROW_HEIGHT)) < 1e-6
         assert fp["rows"] >= 2 and (x2 - x1) * (y2 - y1) * fp["utilisation"] >= fp["cell_um2"]
+        # cells in one row of CELL_ROW_STEP, the bottom and the top row among them
+        assert (fp["rows"] - 1) % block.CELL_ROW_STEP == 0
+        assert fp["cell_rows"] == (fp["rows"] - 1) // block.CELL_ROW_STEP + 1
+
+
+def test_vertical_tracks_on_the_site_grid_over_the_gate_pads():
+    """The block's vertical tracks repeat the site, and their offset puts a Via3 (its Metal3 inside
+    the pad) on a track over more gate pads than any other offset on the 5 nm grid."""
+    assert abs(block.TRACK_X_PITCH - T.SITE_WIDTH) < 1e-9
+    off = block.track_offset()
+    assert 0 <= off < block.TRACK_X_PITCH and abs(off * 200 - round(off * 200)) < 1e-6
+    pads = [(x1 + x2) / 2 for m, pins in block._lef_pin_boxes(block.LEF.read_text()).items() if m.startswith("gr_crl")
+            for boxes in pins.values() for layer, (x1, y1, x2, y2) in boxes
+            if layer == "Metal3" and abs(y2 - y1 - 0.48) < 1e-6 and abs(x2 - x1 - 0.30) < 1e-6]
+    slack = (0.30 - block.VIA3_M3_WIDTH) / 2 + 1e-6
+    served = lambda o: sum(1 for c in pads if min((c - o) % 0.48, (o - c) % 0.48) <= slack)
+    assert len(pads) > 100 and served(off) == max(served(k * 0.005) for k in range(96)), (off, served(off))
 
 
 def test_sdc_has_phase_clocks_and_their_transition():

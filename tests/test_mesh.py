@@ -1,0 +1,90 @@
+"""gr_mesh, the second test block (issue 15 item 6): tests/cases/gr_mesh.v (115 CRL boxes over 11
+stages, written from tests/cases/gr_mesh.py) through the user command, as `make mesh` runs it
+(`gilt-ramp block --verilog tests/cases/gr_mesh.v --utilisation 0.2 --density 0.28`): detailed
+routing ends at zero violations, the kit's DRC finds nothing, the kit's antenna deck and OpenROAD's
+antenna check find nothing, the kit's LVS matches the netlist written from the Verilog, the
+structure check passes, and the routed block's Magic-extracted netlist in ngspice gives the
+streams of its Verilog with the cells' models on 8 random bits at tt/27 C.
+
+One ORFS run per session at most (reused from build/blocks/gr_mesh when its inputs are unchanged).
+Wall time from nothing built, 2 cores: see reports/mesh.md's runtimes note (build/blocks/gr_mesh/runtimes.md)."""
+import json
+import subprocess
+import sys
+
+import pytest
+
+from gilt_ramp import block as B
+from gilt_ramp import template as T
+from gilt_ramp.env import REPO
+
+VERILOG = REPO / "tests" / "cases" / "gr_mesh.v"
+USER_ARGS = ["block", "--verilog", str(VERILOG), "--utilisation", "0.2", "--density", "0.28"]
+
+
+@pytest.fixture(scope="module")
+def mesh():
+    return B.Block(VERILOG, utilisation=0.2, density=0.28)
+
+
+@pytest.fixture(scope="module")
+def user_command(mesh):
+    """The user command: ORFS, structure, kit DRC, antenna, LVS and the report, exit 0 only when
+    every check passed."""
+    r = subprocess.run([sys.executable, "-m", "gilt_ramp.cli", *USER_ARGS], capture_output=True, text=True, cwd=REPO)
+    return r
+
+
+def result(mesh, name):
+    return json.loads((mesh.root() / name).read_text())
+
+
+def test_user_command_passes(user_command):
+    assert user_command.returncode == 0, (user_command.stdout + user_command.stderr)[-3000:]
+    assert "all checks passed" in user_command.stdout + user_command.stderr
+
+
+def test_detailed_routing_converged(mesh, user_command):
+    runs = mesh.drt_violations()
+    assert runs and all(run for run in runs), runs
+    assert runs[-1][-1] == 0, runs
+
+
+def test_cells_in_every_other_row_alternately_flipped(mesh, user_command):
+    st = result(mesh, "structure.json")
+    fp = mesh.floorplan
+    assert st["rows"] == fp["cell_rows"] == (fp["rows"] - 1) // B.CELL_ROW_STEP + 1, (st, fp)
+    assert all(o == ("R0" if i % 2 == 0 else "MX") for i, o in enumerate(st["row_orients"])), st["row_orients"]
+
+
+def test_structure(mesh, user_command):
+    st = result(mesh, "structure.json")
+    assert st["ok"], st
+    assert st["taps"] > 0 and st["tap_distance_um"] <= T.MAX_TAP_DISTANCE, st
+    assert st["tracks_shared"] == [] and st["rows_without_4_tracks"] == [], st
+    assert st["phase_tracks"] == len(T.PHASES) * st["rows"], st
+
+
+def test_drc_clean(mesh, user_command):
+    r = result(mesh, "drc.json")
+    assert r["ok"] and not r["counts"], r["detail"]
+
+
+def test_antenna_clean(mesh, user_command):
+    r = result(mesh, "antenna.json")
+    assert r["ok"] and not r["counts"], r["detail"]
+    assert r["orfs"]["final_net_violations"] == 0, r["orfs"]
+
+
+def test_lvs_match(mesh, user_command):
+    r = result(mesh, "lvs.json")
+    assert r["ok"], r["detail"]
+
+
+def test_gate_level_streams_equal_the_extracted_mesh(mesh, user_command):
+    """The Verilog with the cells' models (Icarus) and ngspice on the Magic-extracted routed mesh
+    (tt, 27 C, 10 ns ramps) give the same output streams, which are the netlist's logic."""
+    assert user_command.returncode == 0
+    r = mesh.simulate(B.random_streams(mesh.netlist, 8), "tt", 27)
+    assert r["spice"] == r["verilog"], r
+    assert r["verilog"] == r["expected"], r
