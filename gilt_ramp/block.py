@@ -978,15 +978,18 @@ class Block:
              "## Routing", "",
              f"- Cells in one row of {CELL_ROW_STEP} (the bottom and the top row included, alternately R0 and MX), "
              "the rows between empty routing channels (flow/block/post_floorplan.tcl): the cells' gate pins are "
-             "Metal3 pads by both row edges, and where two rows' pad bands face each other 0.24 um apart the "
-             "detailed router did not converge (reports/mesh.md). Utilisation and placement density are over the "
+             "Metal3 pads by both row edges, and where two rows' pad bands faced each other 0.24 um apart the "
+             "detailed router did not converge (gr_mesh in abutted rows: 1694 -> 608 violations over 10 iterations, "
+             "stopped; of the violations in the pad bands 90 % where a cell faced another across the edge). "
+             "Utilisation and placement density are over the "
              f"whole core; global placement gets the density over the cell rows ({self.gp_density:g}).",
              f"- Vertical tracks of Metal2..Metal5 on the site grid (flow/block/make_tracks.tcl): pitch "
              f"{TRACK_X_PITCH:g} um at offset {track_offset():g} um (block.track_offset(): the most gate pads with "
              "a Via3 inside the pad on a track); horizontal tracks the platform's.",
              "- Detailed routing (ORFS 5_2_route), violations after each iteration: "
              + ("; ".join(" -> ".join(str(v) for v in run) for run in self.drt_violations()) or "not run")
-             + " (a second list: the call after an antenna repair).", "",
+             + (" (after the first list: the calls after an antenna repair)." if len(self.drt_violations()) > 1
+                else "."), "",
              "## Area and cells", "",
              "| | |", "|---|---|",
              f"| die | {area['die_w_um']:.2f} x {area['die_h_um']:.2f} um = {area['die_um2']:.0f} um2 |",
@@ -1031,6 +1034,12 @@ class Block:
                      f"{'PASS (netlists match)' if lvs_r['ok'] else lvs_r['detail']} |")
         else:
             L.append("| kit LVS | not run |")
+        ant = self._load("antenna.json", None)
+        if ant:
+            o = ant.get("orfs", {})
+            L.append(f"| kit antenna deck (run_drc.py --antenna_only); OpenROAD check_antennas on the final database | "
+                     f"{'clean: 0 violations' if ant['ok'] else ant['detail']}; "
+                     f"{o.get('final_net_violations')} net violations, {o.get('diodes')} diodes |")
         L.append(f"| structure (cells used, taps, phase tracks) | {'pass' if st['ok'] else 'FAIL'} |")
         for f in sorted(self.root().glob("sta_*.json")):
             r = json.loads(f.read_text())
@@ -1070,7 +1079,7 @@ class Block:
         drt = self.drt_violations()
         if self.top == "gr_mesh" and drt:
             from . import figures
-            L += ["", "## Figures", "", figures.table({"15.mesh_drt": drt[-1][-1]}).rstrip()]
+            L += ["", figures.table({"15.mesh_drt": drt[-1][-1]}).rstrip()]
         # runtimes change from run to run: they go to build/, never into a committed report
         R = ["# Runtime of each step (this machine)", "",
              f"Wall-clock seconds; ORFS with NUM_CORES={built.get('cores', cores())}.", "",

@@ -90,9 +90,9 @@ FIGURES = [
       "abort); worst idle margin 36.6 mV of 60 mV; on the chain of 27b9203 (before the sink and 0.74 um pitch)"),
     # issue 15: views and the block flow
     F("15.mesh_drt", 15, "gr_mesh detailed-routing violations left by the user command (ORFS DRT)", "<=", 0, "",
-      "reports/mesh.md", 608, "utilisation 0.2, density 0.28, compact cells with vertical rail columns: global "
-      "routing overflow 0 (was 36-97), DRT 1694 -> 608 over 10 iterations (52 min on 4 loaded cores), stopped; "
-      "so gr_mesh is not in CI"),
+      "reports/mesh.md", 0, "utilisation 0.2, density 0.28: 0 with cells in every other row (routing channels "
+      "between) and the vertical tracks on the site grid (block.CELL_ROW_STEP, block.track_offset()); was "
+      "1694 -> 608 over 10 iterations in abutted rows, stopped; in CI as tests/test_mesh.py"),
     # issue 16: stepwise driver
     F("16.driver_loss", 16, "driver loss incl. gate drive and sequencer, per cycle", "<=", 0.2, "x C_load VDD^2",
       "reports/driver.md", 0.44, "gr_chain8 of today's main (C_load 0.883 pF), N 8, 100 ns ramp, tt 27 C (0.441 at "

@@ -2,7 +2,7 @@
 
 Generated from gilt_ramp/figures.py by `make unmet` (checked in CI). Every goal an open issue states and the library has not reached; `make release` refuses while this holds a row.
 
-13 unmet.
+12 unmet.
 
 | figure | issue | what | goal | measured | report | note |
 |---|---|---|---|---|---|---|
@@ -14,7 +14,6 @@ Generated from gilt_ramp/figures.py by `make unmet` (checked in CI). Every goal 
 | 13.circulating | 13 | phase-source circulating energy per flip-flop equivalent per bit | <= 200 fJ | 317.1 fJ | reports/energy.md | T = 100 ns: energy the phase sources send out per period (positive part), slope over chain lengths x 4 stages |
 | 14.ci_wall | 14 | CI wall time, clean clone, 2 cores, with everything of the open issues | <= 60 min | 92 min | reports/ci.md | lower bound: the final tree's 2-core run had passed 165 of 498 tests after 92 min; 6233 CPU-s in all (6-core run: 49.3 min), so >= 52 min even perfectly parallel |
 | 14.ci_wall_aim | 14 | CI wall time, clean clone, 2 cores (aim) | <= 30 min | 92 min | reports/ci.md | lower bound, as 14.ci_wall |
-| 15.mesh_drt | 15 | gr_mesh detailed-routing violations left by the user command (ORFS DRT) | <= 0 | 608 | reports/mesh.md | utilisation 0.2, density 0.28, compact cells with vertical rail columns: global routing overflow 0 (was 36-97), DRT 1694 -> 608 over 10 iterations (52 min on 4 loaded cores), stopped; so gr_mesh is not in CI |
 | 16.driver_loss | 16 | driver loss incl. gate drive and sequencer, per cycle | <= 0.2 x C_load VDD^2 | 0.44 x C_load VDD^2 | reports/driver.md | gr_chain8 of today's main (C_load 0.883 pF), N 8, 100 ns ramp, tt 27 C (0.441 at -40 C, 0.431 at 125 C); sequencer not yet counted (a lower bound); switch gate drive 378 fJ of 559 fJ |
 | 16.ffe_vs_static_driver | 16 | energy per flip-flop equivalent with the driver counted vs static chain | >= 10 x lower | 0.19 x lower | reports/driver.md | 286 fJ (CRL + driver, no sequencer) vs 55.3 fJ static at 2 MHz (kit schematic, energy-audit note): 5.2 x higher |
 | 17.adder_energy | 17 | energy per add vs static sg13g2 ripple adder, tt 27 C, ideal clocks | >= 10 x lower | 1.3 x lower | reports/adder.md | best total (clocks + DC) at T = 50 ns: 164 vs 213 fJ (0.45 x before gr_rout_p1 removed the output latches' crowbar current); what is left is the DC supply's part, 171 fJ and independent of T: the input cells' inverters, the output cells' Q/QB (and their coupling), the clamps restoring wires pushed by the channels' coupling; the clock pairs' part is 39 fJ at 10 ns, -7 fJ at 50 ns |
