@@ -7,7 +7,9 @@ structure check passes, and the routed block's Magic-extracted netlist in ngspic
 streams of its Verilog with the cells' models on 8 random bits at tt/27 C.
 
 One ORFS run per session at most (reused from build/blocks/gr_mesh when its inputs are unchanged).
-Wall time from nothing built, 2 cores: see reports/mesh.md's runtimes note (build/blocks/gr_mesh/runtimes.md)."""
+Measured from nothing built on 2 cores (taskset -c 2,3): 11.5 min, of which the user command 353 s
+(ORFS 284 s: global route 95 s, detailed route 159 s; kit DRC 54 s) and the streams 339 s (Magic
+extraction 57 s, ngspice 8 bits ~280 s)."""
 import json
 import subprocess
 import sys
