@@ -266,7 +266,8 @@ CORE_RING_MARGIN = 17.5
 # detailed router did not converge on gr_mesh (1694 -> 608 violations in 10 iterations; of the
 # violations in the pad bands, 90 % where a cell faces another across the edge, which 52 % of the
 # cells' edge length does; reports/mesh.md). With a channel above and below every cell row (and the
-# vertical tracks on the site grid, below) it routes clean. The core (utilisation) and the placement density
+# vertical tracks on the site grid, below) it routes clean; the tracks alone in abutted rows leave it
+# as it was (2415 -> 917 after 6 iterations), the channels alone stop at 2 violations. The core (utilisation) and the placement density
 # keep their meaning over the whole core; global placement gets the density over the cell rows.
 CELL_ROW_STEP = 2
 # Vertical routing tracks (Metal2..Metal5, flow/block/make_tracks.tcl) on the site grid: pitch = the
