@@ -126,7 +126,7 @@ What is checked, exactly:
 
 gilt_ramp/dieroute.py: Metal3 horizontal / Metal4 vertical on a 2 um grid, wide nets (phases, supplies, 2.8 um) first, then the data nets (0.5 um); each block pin is first escaped by die.py to a grid point of its own (Metal3 trunks run out to staggered columns; the chain's Metal5 phase tracks and Metal1 rails, the block's TopMetal1 phase straps and the TopMetal1 supply rings of the ORFS blocks come up/down through via stacks). Core VDD and VSS reach the pad ring through one tap each (Metal3 into the ring's vdd band, Metal4 into its vss band).
 
-Wire: 14.77 mm over 30 nets.
+Wire: 14.49 mm over 30 nets.
 
 Picture of the die: build/pictures/die.png (KLayout, made by `make die`).
 
