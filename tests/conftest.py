@@ -1,57 +1,32 @@
 import os
-import threading
 
 import pytest
 
+import background
 from gilt_ramp import run
-from gilt_ramp.env import log
 
 
-# ---------------------------------------------------------------- serial builds started in the background
-# ORFS runs whose detailed routing keeps one core busy for minutes, needed by test files late in the
-# run: on a machine with few cores they would leave the other cores idle. When the session starts, each
-# one that a collected test file needs starts in a thread of its own, beside the files before it.
-# Each build is cached by its inputs and holds env.build_lock: the test's own call waits for it and then
-# finds it cached. A background build that fails is only logged: the test's own call makes it again and
-# fails there, with the error.
+# ---------------------------------------------------------------- long serial jobs in the background
+# (tests/background.py): the driver's sequencer and the reference designs through ORFS, each cached by
+# its inputs; tests/test_mesh.py registers gr_mesh's user command and streams.
+@background.job("sequencer ORFS", {"test_die.py", "test_driver.py"})
 def _drvseq():
     from gilt_ramp import drvseq, orfs
     drvseq.build(cores=orfs.ncores())
 
 
+@background.job("reference designs ORFS", {"test_die.py", "test_reference.py"})
 def _reference():
     from gilt_ramp import reference
     reference.build()
 
 
-BACKGROUND = {  # build -> (the test files that need it, the call)
-    "sequencer ORFS": ({"test_die.py", "test_driver.py"}, _drvseq),
-    "reference designs ORFS": ({"test_die.py", "test_reference.py"}, _reference),
-}
-_THREADS = []
-
-
-def _background(name, fn):
-    try:
-        fn()
-        log(f"background build done: {name}")
-    except Exception as e:          # the test that needs it makes it again and reports the error
-        log(f"background build failed: {name}: {type(e).__name__}: {e}")
-
-
 def pytest_collection_finish(session):
-    files = {item.path.name for item in session.items}
-    for name, (needed_by, fn) in BACKGROUND.items():
-        if files & needed_by:
-            log(f"background build started: {name} (for {', '.join(sorted(files & needed_by))})")
-            t = threading.Thread(target=_background, args=(name, fn), name=name, daemon=True)
-            t.start()
-            _THREADS.append(t)
+    background.start({item.path.name for item in session.items})
 
 
 def pytest_sessionfinish(session):
-    for t in _THREADS:              # never leave an ORFS run behind
-        t.join()
+    background.join_all()
 
 
 @pytest.fixture(scope="session")

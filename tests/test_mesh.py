@@ -16,25 +16,48 @@ import sys
 
 import pytest
 
+import background
 from gilt_ramp import block as B
+from gilt_ramp import liberty
 from gilt_ramp import template as T
 from gilt_ramp.env import REPO
 
 VERILOG = REPO / "tests" / "cases" / "gr_mesh.v"
 USER_ARGS = ["block", "--verilog", str(VERILOG), "--utilisation", "0.2", "--density", "0.28"]
+JOB = "gr_mesh: the user command, then 8 random bits extracted vs gate-level"
+
+
+def make_mesh():
+    return B.Block(VERILOG, utilisation=0.2, density=0.28)
+
+
+@background.job(JOB, {"test_mesh.py"})
+def run_mesh():
+    """The user command (ORFS, structure, kit DRC, antenna, LVS and the report; exit 0 only when every
+    check passed), then, if it passed, the streams of the routed mesh: (CompletedProcess, streams or None).
+    Started in the background when the session starts (tests/background.py): nearly all of it keeps
+    one core busy (detailed routing, one ngspice run of the extracted mesh)."""
+    r = subprocess.run([sys.executable, "-m", "gilt_ramp.cli", *USER_ARGS], capture_output=True, text=True, cwd=REPO)
+    streams = None
+    if r.returncode == 0:
+        m = make_mesh()
+        streams = m.simulate(B.random_streams(m.netlist, 8), "tt", 27)
+    return r, streams
 
 
 @pytest.fixture(scope="module")
 def mesh():
-    return B.Block(VERILOG, utilisation=0.2, density=0.28)
+    return make_mesh()
 
 
 @pytest.fixture(scope="module")
-def user_command(mesh):
-    """The user command: ORFS, structure, kit DRC, antenna, LVS and the report, exit 0 only when
-    every check passed."""
-    r = subprocess.run([sys.executable, "-m", "gilt_ramp.cli", *USER_ARGS], capture_output=True, text=True, cwd=REPO)
-    return r
+def ran():
+    return background.result(JOB) or run_mesh()
+
+
+@pytest.fixture(scope="module")
+def user_command(ran):
+    return ran[0]
 
 
 def result(mesh, name):
@@ -83,10 +106,19 @@ def test_lvs_match(mesh, user_command):
     assert r["ok"], r["detail"]
 
 
-def test_gate_level_streams_equal_the_extracted_mesh(mesh, user_command):
+def test_gate_level_streams_equal_the_extracted_mesh(ran):
     """The Verilog with the cells' models (Icarus) and ngspice on the Magic-extracted routed mesh
     (tt, 27 C, 10 ns ramps) give the same output streams, which are the netlist's logic."""
-    assert user_command.returncode == 0
-    r = mesh.simulate(B.random_streams(mesh.netlist, 8), "tt", 27)
+    cp, r = ran
+    assert cp.returncode == 0
     assert r["spice"] == r["verilog"], r
     assert r["verilog"] == r["expected"], r
+
+
+@pytest.mark.parametrize("corner", list(liberty.CORNERS))
+def test_sta_with_phase_transitions_meets_timing_without_max_transition(mesh, user_command, corner):
+    """OpenSTA on gr_mesh's netlist with the SDC the user command writes (the four phases as clocks
+    with their transition, 10 ns ramps) at each Liberty corner: setup and hold met, no max-transition
+    violation, no warning (the damaged SDC that must fail: tests/test_block.py)."""
+    r = mesh.sta(corner)
+    assert r["ok"] and not r["warnings"], r

@@ -13,12 +13,14 @@ Magic's device generators, placed and wired with `klayout.db`.
                   # register's streams at -40/27/125 C, coarse energy, reference structures, the routed
                   # block (kit DRC, LVS), the die's core, the retractile cells and the 4-bit retractile
                   # adder (kit DRC, both LVS, 32 adds on the extracted layout at tt/27 and ss/125 C),
+                  # the second test block gr_mesh through the user command, the stepwise driver,
                   # and the damaged copies each check must catch
 
-`make test` starts the ORFS runs that later test files need and that keep one core busy for minutes
-(the driver's sequencer, the reference designs) in the background when the session starts, so that
-they overlap the work before them on a machine with few cores (tests/conftest.py; each build is
-cached by its inputs and locked, and the test that needs it waits for it). CI time: `reports/ci.md`.
+`make test` starts the long serial jobs that later test files need (the driver's sequencer and the
+reference designs through ORFS, gr_mesh's user command and its extracted streams) in the background
+when the session starts, so that they overlap the work before them on a machine with few cores
+(tests/background.py; builds are cached by their inputs and locked; the test that needs a job waits
+for it, and makes it itself if it failed, reporting the error). CI time: `reports/ci.md`.
 
 Both install what they need themselves (a Python venv from `pyproject.toml`; `klayout`, `numpy`, `matplotlib` and
 `pytest` from PyPI). The EDA tools (magic, netgen, klayout, ngspice) and the kit
