@@ -475,6 +475,7 @@ def sweep(jobs=2, temps=TEMPS, streams=STREAMS, with_static=True, with_seq=True,
     cost = {"stream": lambda a: 70 if a[0] == "prbs64" else 21, "table": lambda a: 40, "ramp": lambda a: 40 * a / S.T_RAMP,
             "n": lambda a: 13 * a / S.N_STEPS, "settle": lambda a: 25, "static": lambda a: 60}
     todo.sort(key=lambda j: -cost[j[0]](j[1]))
+    inner = max(1, jobs // max(1, len(todo)))       # a table's 4 runs side by side when cores are spare
 
     def one(job):
         try:
@@ -491,12 +492,12 @@ def sweep(jobs=2, temps=TEMPS, streams=STREAMS, with_static=True, with_seq=True,
             log(f"driver: static register chain {r['e_bit_stage_j'] * 1e15:.2f} fJ a flop a bit at {1e-6 / S.period():g} MHz")
             return job, r["e_bit_stage_j"]
         if kind == "table":
-            return job, table(S.N_STEPS, S.T_RAMP, "tt", arg, seq_energy=res["seq"], jobs=1)
+            return job, table(S.N_STEPS, S.T_RAMP, "tt", arg, seq_energy=res["seq"], jobs=inner)
         if kind == "n":
             r = run(STREAM, arg, S.T_RAMP, chain_net=cn, sw_net=sw)
             return job, dict(r.energy, ok=r.ok)
         if kind == "ramp":
-            d = table(S.N_STEPS, arg, "tt", 27, jobs=1)
+            d = table(S.N_STEPS, arg, "tt", 27, jobs=inner)
             return job, d
         if kind == "settle":
             r = run([1, 0, 1, 1, 0, 0, 1, 0], tanks_preset=False, lead=S.START_CYCLES + 4, chain_net=cn, sw_net=sw,
@@ -518,6 +519,11 @@ def sweep(jobs=2, temps=TEMPS, streams=STREAMS, with_static=True, with_seq=True,
     return res
 
 
+def _done(res, key):
+    """The sweep holds a finished result for this run (not one that failed)."""
+    return isinstance(res.get(key), dict) and "error" not in res[key]
+
+
 def plot(res, path):
     import matplotlib
     matplotlib.use("Agg")
@@ -536,7 +542,7 @@ def plot(res, path):
     base = res[("table", 27.0)]
     pts = {S.N_STEPS: base["step"]["total"], 1: base["one"]["total"]}
     for n in SWEEP_N:
-        if ("n", n) in res:
+        if _done(res, ("n", n)):
             e = res[("n", n)]
             pts[n] = e["net"] + e["gate"] + e["chain_dc"]
     ns = sorted(pts)
@@ -548,7 +554,7 @@ def plot(res, path):
     ax[1].legend(fontsize=7)
     rt = {S.T_RAMP: base}
     for t in SWEEP_RAMP:
-        if ("ramp", t) in res:
+        if _done(res, ("ramp", t)):
             rt[t] = res[("ramp", t)]
     ts = sorted(rt)
     ax[2].plot([t * 1e9 for t in ts], [rt[t]["step"]["total"] * 1e15 for t in ts], "o-", label=f"stepwise N = {S.N_STEPS}")
@@ -581,7 +587,8 @@ def figure_values(res) -> dict:
     out = {"16.driver_loss": round(step["loss"] / base["cv2"], 4) if step["seq"] is not None else None,
            "16.ffe_vs_static_driver": (float(f"{base['static'] / per_ff:.3g}")
                                        if base.get("static") and step["seq"] is not None else None),
-           "16.tank_settle": st.get("cycles"),
+           # not settled within the run: the run's length + 1 is a lower bound (the report says so)
+           "16.tank_settle": st["cycles"] if st.get("cycles") is not None else len(next(iter(st["tanks"].values()))) + 1,
            "16.mim_area": round(100 * S.mim_area() / S.DIE_CORE_UM2, 1)}
     assert set(out) <= set(F.BY_ID)
     return out
@@ -617,9 +624,15 @@ def report(res, path=None):
     if res.get("static") is not None:
         lines += [f"Static register chain (extracted reg_chain, sg13g2_dfrbpq_1, tt 27 C) at the same bit rate "
                   f"({1e-6 / S.period():g} MHz): {res['static'] * 1e15:.2f} fJ a flop a bit.", ""]
-    lines += [f"Tanks from empty ({S.START_CYCLES} periods of start-up mode, the lines pumping their tanks): every tank within "
-              f"{S.SETTLE_TOL:g} x VDD/N of k VDD/N from period {st['cycles']} on (figure: {S.SETTLE_CYCLES}); "
-              f"stream after settling {'pass' if st['ok'] else 'FAIL'}.", "",
+    per = len(next(iter(st["tanks"].values())))
+    settled = (f"every tank within {S.SETTLE_TOL:g} x VDD/N of k VDD/N from period {st['cycles']} on"
+               if st["cycles"] is not None else
+               f"**not settled** within the {per} periods simulated (no period after which every tank stays within "
+               f"{S.SETTLE_TOL:g} x VDD/N of k VDD/N; figure 16.tank_settle takes {per + 1} as its lower bound)")
+    lines += [f"Tanks from empty on the extracted chain ({S.START_CYCLES} periods of start-up mode, the lines pumping "
+              f"their tanks, then the normal sequence and 8 bits): {settled} (figure: {S.SETTLE_CYCLES}); the stream "
+              f"{'passes' if st['ok'] else 'FAILS'}. (CI checks the start-up on four lumped line loads instead, "
+              "tests/test_driver.py test_tanks_settle_from_empty.)", "",
               "| tank | " + " | ".join(f"P{m + 1}" for m in range(len(next(iter(st['tanks'].values()))))) + " |",
               "|---|" + "---|" * len(next(iter(st["tanks"].values())))]
     for k, v in st["tanks"].items():
@@ -628,7 +641,7 @@ def report(res, path=None):
               "| N | supply fJ | gate fJ | chain DC fJ | total fJ | stream |", "|---|---|---|---|---|---|"]
     rows = {S.N_STEPS: dict(base["step"], ok=base["step"]["ok"]), 1: dict(base["one"])}
     for n in SWEEP_N:
-        if ("n", n) in res:
+        if _done(res, ("n", n)):
             e = res[("n", n)]
             rows[n] = dict(e, total=e["net"] + e["gate"] + e["chain_dc"])
     for n in sorted(rows):
@@ -640,7 +653,7 @@ def report(res, path=None):
               "|---|---|---|---|---|---|"]
     rt = {S.T_RAMP: base}
     for t in SWEEP_RAMP:
-        if ("ramp", t) in res:
+        if _done(res, ("ramp", t)):
             rt[t] = res[("ramp", t)]
     for t in sorted(rt):
         d = rt[t]

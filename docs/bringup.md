@@ -183,9 +183,11 @@ What to apply:
   up (PHI1 rises in slots 0..7, PHI2 in 10..17, PHI1 falls in 20..27, PHI2 in 30..37; PHI1B and PHI2B
   mirror them, the table in docs/driver.md);
 - the first 8 periods after the release are the start-up mode: each line pumps its own tanks from
-  VDD_DRV and VSS (not the normal sequence; the shift register's data is meaningless then). The
-  tanks settle to within a quarter step of k x 0.15 V within 10 periods (simulated,
-  reports/driver.md): start streaming data from period 20 on (10 us at 80 MHz);
+  VDD_DRV and VSS (not the normal sequence; the shift register's data is meaningless then). On
+  lumped line loads the tanks settle to within a quarter step of k x 0.15 V within 10 periods; on
+  the extracted chain they had not after 23 periods (T3 near 0.31 V of 0.45 V, T7 0.95 V of 1.05 V,
+  still rising; the stream fails while they climb: reports/driver.md). Stream a known pattern and
+  wait until X8_N returns it before taking energy figures (expect tens of periods, tens of us);
 - data on X0_* as in "Data in", with P = 500 ns and T = 100 ns and kP the start of PHI1's ramp in
   period k: for bit k hold the active wires from kP - 75 ns to kP + 175 ns.
 
@@ -196,8 +198,9 @@ What to expect:
   draw: the charge the lines take from level 8 less what the tanks give back, plus the switch
   gates and the sequencer. Simulated (tt, 27 C, the extracted chain on the extracted switches,
   alternating bits; reports/driver.md): 174 fJ a period into the lines and 378 fJ a period into
-  the switch gates, i.e. 0.92 uA at 2 MHz (1.1 uW), plus the sequencer's own draw (80 MHz clock;
-  not yet simulated on its extracted layout, reports/driver.md, which also gives -40 and 125 C).
+  the switch gates, i.e. 0.92 uA at 2 MHz (1.1 uW), plus the sequencer's own draw, which dominates:
+  360 pJ a period at 80 MHz (OpenSTA on the routed sequencer, typ; 70 % its clock tree), about
+  0.72 mW or 0.60 mA from VDD_DRV (reports/driver.md, which also gives -40 and 125 C for the rest).
   Measure once with data streaming and once with X0_* at rest (the lines' part hardly changes: it is the phases' charge, not the data's), and
   once with DRV_CLK stopped high after reset (the leakage);
 - compare with the energy chain beside it: the same chain on ideal sources (E_PHI pads) at the same
