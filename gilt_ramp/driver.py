@@ -537,7 +537,9 @@ def plot(res, path):
     ax[0].axvline(S.START_CYCLES, color="k", lw=0.8, ls="--", label="start-up mode ends")
     ax[0].set_xlabel("period (end of)")
     ax[0].set_ylabel("tank voltage (V)")
-    ax[0].set_title(f"tanks from empty (settled after {st['cycles']} periods, P = {P * 1e9:g} ns)", fontsize=9)
+    when = (f"settled after {st['cycles']} periods" if st["cycles"] is not None
+            else f"not settled in {len(next(iter(st['tanks'].values())))} periods")
+    ax[0].set_title(f"tanks from empty, extracted chain ({when}, P = {P * 1e9:g} ns)", fontsize=9)
     ax[0].legend(fontsize=6, ncol=2)
     base = res[("table", 27.0)]
     pts = {S.N_STEPS: base["step"]["total"], 1: base["one"]["total"]}
@@ -624,6 +626,8 @@ def report(res, path=None):
     if res.get("static") is not None:
         lines += [f"Static register chain (extracted reg_chain, sg13g2_dfrbpq_1, tt 27 C) at the same bit rate "
                   f"({1e-6 / S.period():g} MHz): {res['static'] * 1e15:.2f} fJ a flop a bit.", ""]
+    for t in sorted(k[1] for k in res if isinstance(k, tuple) and k[0] == "table" and _done(res, k)):
+        lines += ["```", format_table(res[("table", t)]), "```", ""]
     per = len(next(iter(st["tanks"].values())))
     settled = (f"every tank within {S.SETTLE_TOL:g} x VDD/N of k VDD/N from period {st['cycles']} on"
                if st["cycles"] is not None else

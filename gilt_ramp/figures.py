@@ -95,15 +95,16 @@ FIGURES = [
       "1694 -> 608 over 10 iterations in abutted rows, stopped; in CI as tests/test_mesh.py"),
     # issue 16: stepwise driver
     F("16.driver_loss", 16, "driver loss incl. gate drive and sequencer, per cycle", "<=", 0.2, "x C_load VDD^2",
-      "reports/driver.md", 283.7, "gr_chain8 (C_load 0.883 pF, C V^2 1271 fJ), N 8, 100 ns ramp, tt 27 C: switches "
-      "(steps, gate drive, leakage) 559 fJ (0.44) + the routed sequencer 360.0 pJ a period (OpenSTA report_power, "
-      "typ, activity of one normal period; 70 % its clock tree at 80 MHz): the sequencer is 99.8 % of the loss"),
+      "reports/driver.md", 281.155, "`make driver`, gr_chain8 (C_load 0.890 pF, C V^2 1282 fJ), N 8, 100 ns ramp, tt "
+      "27 C: switches (steps 182, gate drive 377, leakage 1 fJ) 0.44 + the routed sequencer 360.0 pJ a period "
+      "(OpenSTA report_power, typ; 70 % its clock tree at 80 MHz): the sequencer is 99.8 % of the loss"),
     F("16.ffe_vs_static_driver", 16, "energy per flip-flop equivalent with the driver counted vs static chain",
-      ">=", 10, "x lower", "reports/driver.md", 0.000307, "286 fJ (CRL + switches) + 180.0 pJ (the sequencer, over "
-      "the chain's 2 flip-flop equivalents) a bit vs 55.3 fJ static at 2 MHz: 3260 x higher; the sequencer's cost "
-      "does not grow with the load, so it is paid back only by driving far more than one chain"),
-    F("16.tank_settle", 16, "tanks settle from power-up", "<=", 20, "cycles", "reports/driver.md", 10,
-      "lumped line loads 0.24 pF, start-up mode 8 periods, within 1/4 step"),
+      ">=", 10, "x lower", "reports/driver.md", 0.000357, "`make driver`: 180.3 pJ a flip-flop equivalent a bit "
+      "(CRL + switches 287 fJ, the sequencer 180.0 pJ) vs 64.4 fJ for the extracted static register chain at "
+      "2 MHz: 2800 x higher; the sequencer's cost does not grow with the load"),
+    F("16.tank_settle", 16, "tanks settle from power-up", "<=", 20, "cycles", "reports/driver.md", 24,
+      "lower bound: on the extracted chain (`make driver`) not within 1/4 step after the 23 periods simulated "
+      "(T3 near 0.31 of 0.45 V); on lumped line loads (CI) 10 periods"),
     F("16.mim_area", 16, "MIM area of the ladder", "<=", 25, "% of die core", "reports/driver.md", 5.6),
     # issue 17: arithmetic cells and adder
     F("17.adder_combos", 17, "adder input combinations correct after extraction at -40/27/125 C", ">=", 512,
