@@ -78,10 +78,11 @@ FIGURES = [
       "T = 100 ns: energy the phase sources send out per period (positive part), slope over chain lengths x 4 stages"),
     # issue 14: sign-off hardening
     F("14.ci_wall", 14, "CI wall time, clean clone, 2 cores, with everything of the open issues", "<=", 60, "min",
-      "reports/ci.md", 92, "lower bound: the final tree's 2-core run had passed 165 of 498 tests after 92 min; "
-      "6233 CPU-s in all (6-core run: 49.3 min), so >= 52 min even perfectly parallel"),
-    F("14.ci_wall_aim", 14, "CI wall time, clean clone, 2 cores (aim)", "<=", 30, "min", "reports/ci.md", 92,
-      "lower bound, as 14.ci_wall"),
+      "reports/ci.md", 47.6, "run F: 518 passed in 47.6 min, 5206 CPU-s (taskset -c 2,3, venv included), gr_mesh "
+      "in; long serial jobs in the background; issue 17's open items (the adder on the die, the retractile "
+      "cells' views) are not built yet"),
+    F("14.ci_wall_aim", 14, "CI wall time, clean clone, 2 cores (aim)", "<=", 30, "min", "reports/ci.md", 47.6,
+      "as 14.ci_wall; 5206 CPU-s, so >= 43 min even perfectly parallel on 2 cores: it needs less work"),
     F("14.lib_cost", 14, "Liberty characterisation cost per cell and corner", "<=", 10, "core-s",
       "reports/liberty.md", 7.5, "609.2 CPU s / (27 cells x 3 corners), 2 jobs; worst corner fast 8.3; "
       "was 34.1 (commit 15630ae)"),

@@ -1,5 +1,34 @@
 # CI wall time on 2 cores
 
+## 2026-12-17, fifth landing (gr_mesh in CI, background jobs, the die's antenna loads)
+
+Clean clones of main, `env CI=true bash .ci/run` (= `make test`, the venv from PyPI included), pinned with
+`taskset` on this 8-core machine; other work (ngspice sweeps, a helper's ORFS runs) ran on the other cores:
+
+| run | tree | cores | result | wall | CPU (user + sys) |
+|---|---|---|---|---|---|
+| D | start of the session + the device-generation lock (CI's last failure) | 4 (`taskset -c 4-7`) | 498 passed, 0 failed | 32.8 min | 4203 s |
+| E | same commit | 2 (`taskset -c 6,7`) | 498 passed, 0 failed | **48.5 min** | 4725 s |
+| F | final test tree (commit "Long serial jobs in the background ..."): + gr_mesh (11 tests), gr_block and gr_mesh STA, the die's phase-net antenna check, the sequencer's energy | 2 (`taskset -c 2,3`) | **518 passed, 0 failed** | **47.6 min** | 5206 s |
+
+**Within the 60-minute budget on 2 cores** with everything of the open issues that is built (gr_mesh added about
+12 CPU-minutes); the 30-minute aim is not reached (figure 14.ci_wall_aim). The commits after run F change
+make driver's report path, docs and reports only; the last clean-clone run before the stop is in the note.
+
+What made the room for gr_mesh (run E -> run F):
+- long serial jobs start in the background when the session starts (tests/background.py): the sequencer's
+  ORFS run (detailed routing on one core, ~8 min), the reference designs' ORFS runs and gr_mesh's user
+  command and extracted streams (ORFS, kit DRC, LVS, one ngspice run of ~5 min). test_die's setup went from
+  416 s to 15 s, gr_mesh's 11 tests found their results waiting; the files before them got slower
+  (test_adder's benches 127 -> 307 s) as the two cores were shared, instead of one core idling;
+- the driver benches on ngspice's KLU (1.1x) and the swapped-enables damaged copy on 3 bits.
+What was measured and found not to help: a lower placement density for the sequencer (0.30 for 0.50):
+its detailed routing is no faster (637 violations after the first iteration against 745).
+
+Slowest setups of run F (2 cores): the driven-chain fixture 488 s (four extracted chain-on-driver runs,
+the ideal twin, the settling bench), the adder's extracted benches 307 s, the chain's streams 228 s, the
+Liberty regeneration 206 s, gr_block's ORFS 183 s, the adder's layout checks 166 s.
+
 ## 2026-12-16, fourth landing (vertical-rail cells, the whole driver and the driver on the die, the adder's new output cell)
 
 Three clean-clone runs of `env CI=true bash .ci/run` (= `make test`, venv from PyPI included) on this machine:
@@ -76,5 +105,5 @@ Figures (issue 14; the Liberty characterisation cost, once 783 s x 2 cores / (15
 
 | figure | what | measured | goal | met |
 |---|---|---|---|---|
-| 14.ci_wall | CI wall time, clean clone, 2 cores, with everything of the open issues | 92 min | <= 60 min | no |
-| 14.ci_wall_aim | CI wall time, clean clone, 2 cores (aim) | 92 min | <= 30 min | no |
+| 14.ci_wall | CI wall time, clean clone, 2 cores, with everything of the open issues | 47.6 min | <= 60 min | yes |
+| 14.ci_wall_aim | CI wall time, clean clone, 2 cores (aim) | 47.6 min | <= 30 min | no |

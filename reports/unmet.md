@@ -2,7 +2,7 @@
 
 Generated from gilt_ramp/figures.py by `make unmet` (checked in CI). Every goal an open issue states and the library has not reached; `make release` refuses while this holds a row.
 
-13 unmet.
+12 unmet.
 
 | figure | issue | what | goal | measured | report | note |
 |---|---|---|---|---|---|---|
@@ -12,8 +12,7 @@ Generated from gilt_ramp/figures.py by `make unmet` (checked in CI). Every goal 
 | 13.e_stage_bit | 13 | energy per stage per bit, best ramp, tt 27 C | <= 0.3 fJ | 0.4553 fJ | reports/energy.md | best ramp T = 100 ns, mean of the mid-chain stages, power integrated per device inside ngspice; fit slope 0.455 fJ |
 | 13.ffe_vs_static | 13 | energy per flip-flop equivalent vs static chain, same bit rate | >= 50 x lower | 35.35 x lower | reports/energy.md | T = 100 ns (2 MHz), static sg13g2 chain at the same bit rate / 4 x mid-chain stage |
 | 13.circulating | 13 | phase-source circulating energy per flip-flop equivalent per bit | <= 200 fJ | 317.1 fJ | reports/energy.md | T = 100 ns: energy the phase sources send out per period (positive part), slope over chain lengths x 4 stages |
-| 14.ci_wall | 14 | CI wall time, clean clone, 2 cores, with everything of the open issues | <= 60 min | 92 min | reports/ci.md | lower bound: the final tree's 2-core run had passed 165 of 498 tests after 92 min; 6233 CPU-s in all (6-core run: 49.3 min), so >= 52 min even perfectly parallel |
-| 14.ci_wall_aim | 14 | CI wall time, clean clone, 2 cores (aim) | <= 30 min | 92 min | reports/ci.md | lower bound, as 14.ci_wall |
+| 14.ci_wall_aim | 14 | CI wall time, clean clone, 2 cores (aim) | <= 30 min | 47.6 min | reports/ci.md | as 14.ci_wall; 5206 CPU-s, so >= 43 min even perfectly parallel on 2 cores: it needs less work |
 | 16.driver_loss | 16 | driver loss incl. gate drive and sequencer, per cycle | <= 0.2 x C_load VDD^2 | 281.155 x C_load VDD^2 | reports/driver.md | `make driver`, gr_chain8 (C_load 0.890 pF, C V^2 1282 fJ), N 8, 100 ns ramp, tt 27 C: switches (steps 182, gate drive 377, leakage 1 fJ) 0.44 + the routed sequencer 360.0 pJ a period (OpenSTA report_power, typ; 70 % its clock tree at 80 MHz): the sequencer is 99.8 % of the loss |
 | 16.ffe_vs_static_driver | 16 | energy per flip-flop equivalent with the driver counted vs static chain | >= 10 x lower | 0.000357 x lower | reports/driver.md | `make driver`: 180.3 pJ a flip-flop equivalent a bit (CRL + switches 287 fJ, the sequencer 180.0 pJ) vs 64.4 fJ for the extracted static register chain at 2 MHz: 2800 x higher; the sequencer's cost does not grow with the load |
 | 16.tank_settle | 16 | tanks settle from power-up | <= 20 cycles | 24 cycles | reports/driver.md | lower bound: on the extracted chain (`make driver`) not within 1/4 step after the 23 periods simulated (T3 near 0.31 of 0.45 V); on lumped line loads (CI) 10 periods |
