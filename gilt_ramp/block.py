@@ -281,14 +281,9 @@ def track_offset(text: str = None) -> float:
     """Offset (um, 5 nm grid, within one TRACK_X_PITCH) of the vertical routing tracks that puts
     the most CRL gate pads (the Metal3 pin pads 0.48 um tall) under a track with room for a Via3
     inside the pad; of the offsets that reach the most, the middle one of the longest run."""
-    macros = {k: v for k, v in _lef_pin_boxes(text or LEF.read_text()).items() if k.startswith("gr_crl")}
     p = int(round(TRACK_X_PITCH * 1000))
-    centres = []
-    for pins in macros.values():
-        for boxes in pins.values():
-            for layer, (x1, y1, x2, y2) in boxes:
-                if layer == "Metal3" and round((y2 - y1) * 1000) == 480:
-                    centres.append((round((x1 + x2) * 500), round(((x2 - x1) - VIA3_M3_WIDTH) * 500)))
+    centres = [(round((b.left + b.right) / 2), round((b.width() - VIA3_M3_WIDTH * 1000) / 2))   # nm
+               for b in gate_pads(text)]
     score = [sum(1 for c, slack in centres if min((c - o) % p, (o - c) % p) <= slack) for o in range(0, p, 5)]
     best = max(score)
     runs, start = [], None
@@ -302,27 +297,11 @@ def track_offset(text: str = None) -> float:
     return round((a + b) // 2 * 5 / 1000, 3)
 
 
-def _lef_pin_boxes(text: str) -> dict:
-    """{macro: {pin: [(layer, (x1, y1, x2, y2))]}} of the signal pins' port rectangles (um)."""
-    out, name, pin, layer, use = {}, None, None, None, None
-    for raw in text.splitlines():
-        t = raw.split()
-        if not t:
-            continue
-        if t[0] == "MACRO":
-            name, pin = t[1], None
-            out[name] = {}
-        elif name and t[0] == "PIN":
-            pin, use = t[1], "SIGNAL"
-        elif pin and t[0] == "USE":
-            use = t[1]
-        elif pin and t[0] == "LAYER":
-            layer = t[1]
-        elif pin and t[0] == "RECT" and use == "SIGNAL":
-            out[name].setdefault(pin, []).append((layer, tuple(float(v) for v in t[1:5])))
-        elif t[0] == "END" and len(t) > 1 and pin and t[1] == pin:
-            pin = None
-    return out
+def gate_pads(text: str = None) -> list:
+    """The CRL cells' gate pin pads (Metal3, 0.48 um tall) in the LEF, as db.Box in nm."""
+    from . import lef
+    return [b for m, pins in lef.parse_pins(text or LEF.read_text()).items() if m.startswith("gr_crl")
+            for layers in pins.values() for b in layers.get("Metal3", []) if b.height() == 480]
 
 
 def kit_cell_names() -> set:

@@ -199,9 +199,7 @@ def test_vertical_tracks_on_the_site_grid_over_the_gate_pads():
     assert abs(block.TRACK_X_PITCH - T.SITE_WIDTH) < 1e-9
     off = block.track_offset()
     assert 0 <= off < block.TRACK_X_PITCH and abs(off * 200 - round(off * 200)) < 1e-6
-    pads = [(x1 + x2) / 2 for m, pins in block._lef_pin_boxes(block.LEF.read_text()).items() if m.startswith("gr_crl")
-            for boxes in pins.values() for layer, (x1, y1, x2, y2) in boxes
-            if layer == "Metal3" and abs(y2 - y1 - 0.48) < 1e-6 and abs(x2 - x1 - 0.30) < 1e-6]
+    pads = [(b.left + b.right) / 2000 for b in block.gate_pads() if b.width() == 300]
     slack = (0.30 - block.VIA3_M3_WIDTH) / 2 + 1e-6
     served = lambda o: sum(1 for c in pads if min((c - o) % 0.48, (o - c) % 0.48) <= slack)
     assert len(pads) > 100 and served(off) == max(served(k * 0.005) for k in range(96)), (off, served(off))
