@@ -112,10 +112,10 @@ The phase pads' nets alone (die.phase_net_clip: every shape the deck connects in
 | E_PHI1B | 3 | 4.078 | 371 | 8938 | 5390 | 2192 |
 | E_PHI2 | 3 | 4.078 | 372 | 8761 | 5390 | 2148 |
 | E_PHI2B | 3 | 4.078 | 372 | 9157 | 5390 | 2246 |
-| PHI1 | 5 | 4.156 | 376 | 10336 | 5390 | 2487 |
-| PHI1B | 5 | 4.156 | 376 | 9937 | 5390 | 2391 |
-| PHI2 | 5 | 4.156 | 378 | 10142 | 5390 | 2440 |
-| PHI2B | 5 | 4.156 | 378 | 9749 | 5390 | 2346 |
+| PHI1 | 5 | 4.156 | 376 | 10212 | 5390 | 2457 |
+| PHI1B | 5 | 4.156 | 376 | 9813 | 5390 | 2361 |
+| PHI2 | 5 | 4.156 | 378 | 10019 | 5390 | 2411 |
+| PHI2B | 5 | 4.156 | 378 | 9626 | 5390 | 2316 |
 
 *The phase pads and the deck (found and fixed 2026-12-16): the deck (rule_decks/antenna.drc) counts a net as diode-protected as soon as it holds more than 0.16 um2 of source/drain or tap diffusion (any: on a phase net the pass gates' sources and drains and the pad cell's diodes), and then applies Ant.e, a fixed ratio of 20000 between the net's cumulative metal area and its gate area, whatever the diode's size; without diffusion it applies Ant.b, 200. The only gates on a phase pad's net were the sink boxes' phase-gated clears (0.30 x 0.13 um: 2 on each E_PHI net at the energy chain's end, 4 on each PHI net in gr_block's two sinks, 0.078 / 0.156 um2), against 8500 to 10300 um2 of metal, 5390 um2 of it the bond pad and bridge on TopMetal2: whole-net ratios of 62000 to 117000, 24 markers Ant.e_TopMetal2 (one for each clear gate). A protection diode (dantenna) on the net would change nothing: the net has diffusion already and Ant.e does not depend on the diode's area. What the deck accepts is less metal (the bond pad and its bridge alone call for 0.27 um2 of gate) or more gate area: each phase pad's net now carries an antenna gate load gr_antgate (cells/die_antgate: the kit's sg13_lv_nmos from Magic's generator, W 4 um, L 1 um, 4 um2 of thin gate oxide like the clears', source, drain and guard ring on VSS; <= 62 fF more on the pad) beside the pad's stub in the core, in the core LVS against its hand-written schematic. The shift register's sink (phases from the driver on chip) never reached a pad.*
 
