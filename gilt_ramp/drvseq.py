@@ -1,8 +1,8 @@
 """The stepwise driver's sequencer: a slot counter and the level decode of the four lines, from
 sg13g2_stdcell cells (Yosys synthesis and ORFS place and route, flow/driver), checked with the
 kit's DRC and LVS; its energy per period from OpenSTA's report_power on the routed netlist with the
-activity of a gate-level run (power(); the Magic-extracted netlist in ngspice, energy(), does not get
-through the reset in hours).
+activity of a gate-level run (power(); the Magic-extracted netlist in ngspice does not get through
+the reset in hours).
 
 flow/driver/gr_drvseq.v is generated from gilt_ramp/driver_spec.py (`python -m gilt_ramp.drvseq
 verilog`; the tests check it is current). Its behaviour, stated once in driver_spec:
@@ -23,7 +23,6 @@ import argparse
 import json
 import re
 import sys
-import time
 from pathlib import Path
 
 from . import checks, orfs
@@ -252,70 +251,7 @@ def lvs():
     return checks.lvs_klayout(final_gds(), cdl, DESIGN, build_dir("drvseq", "lvs", "run"))
 
 
-# ------------------------------------------------------------------------------ extraction, energy
-def pex() -> Path:
-    from .reference import set_pre_layout0
-    out = build_dir("drvseq", "pex")
-    raw = checks.magic_extract(final_gds(), DESIGN, out, "pex")
-    text, _ = set_pre_layout0(raw.read_text())
-    p = out / f"{DESIGN}_sim.spice"
-    p.write_text(text)
-    return p
-
-
-START_SPEEDUP = 4          # the energy bench runs the start-up periods at 4x the step clock (logic only)
-
-
-def energy(corner="tt", temp=27, t_ramp=S.T_RAMP, periods=1, netlist=None):
-    """ngspice on the extracted sequencer: reset, the START_CYCLES start-up periods (clocked
-    START_SPEEDUP x faster to save time: nothing but logic moves), then `periods` + 1 periods of the
-    step clock at N steps a ramp; every output loaded by one switch gate (GATE_LOAD_F). The energy
-    from its VDD over the last whole period (normal sequence)."""
-    import numpy as np
-    from . import sim
-    temp = sim.check_corner_temp(corner, temp)
-    net = netlist or pex()
-    pins = sim.subckt_pins(net, DESIGN)
-    ts = S.slot_time(t_ramp)
-    P = S.period(t_ramp)
-    edge = 50e-12
-    # clk: high at reset; slot k starts with a falling edge, rises (1 - CLK_HIGH_FRACTION) of a slot later
-    t, pts = ts, [(0.0, T.VDD)]
-    n_start = S.START_CYCLES * S.SLOTS_PER_PERIOD
-    for k in range(n_start + (periods + 1) * S.SLOTS_PER_PERIOD):
-        L = ts / START_SPEEDUP if k < n_start else ts
-        lo = (1 - S.CLK_HIGH_FRACTION) * L
-        pts += [(t, T.VDD), (t + edge, 0.0), (t + lo, 0.0), (t + lo + edge, T.VDD)]
-        t += L
-    t_stop = t
-    folder = build_dir("drvseq", "sim", f"{corner}_{temp:g}_{t_ramp * 1e9:g}ns")
-    lines = [f"* {DESIGN} energy, {corner} {temp} C",
-             f".lib {pdk_root() / 'libs.tech/ngspice/models/cornerMOSlv.lib'} {sim.CORNERS[corner]}",
-             f".include {net}", f".temp {temp}", ".option method=gear reltol=1e-4 rshunt=1e12",
-             f"VVDD VDD 0 {T.VDD}", "VVSS VSS 0 0",
-             "VCLK clk 0 PWL(" + " ".join(f"{a:.6e} {b:.3g}" for a, b in pts) + ")",
-             f"VRST rst_n 0 PWL(0 0 {ts / 2:.6e} 0 {ts / 2 + edge:.6e} {T.VDD})"]
-    conn = {"VDD": "VDD", "VSS": "VSS", "clk": "clk", "rst_n": "rst_n"}
-    lines.append(f"X1 {' '.join(conn.get(p, p) for p in pins)} {DESIGN}")
-    outs = [p for p in pins if p.startswith(("en_n", "en_p", "start"))]
-    for k, p in enumerate(outs):
-        lines.append(f"CL{k} {p} 0 {GATE_LOAD_F}")
-    out = folder / "wave.txt"
-    lines += [f".tran 20p {t_stop:.6e} 0 100p", ".control", "set wr_singlescale", "set wr_vecnames", "run",
-              f"wrdata {out} i(vvdd)", "quit", ".endc", ".end"]
-    deck = folder / "seq.cir"
-    deck.write_text("\n".join(lines) + "\n")
-    t0 = time.time()
-    sim.run_ngspice(deck)
-    w = sim.read_wave(out)
-    tt = w["time"]
-    a, b = t_stop - P, t_stop
-    sel = (tt >= a) & (tt <= b)
-    integ = np.trapezoid if hasattr(np, "trapezoid") else np.trapz
-    e = float(integ(-T.VDD * w["i(vvdd)"][sel], tt[sel]))
-    return {"e_period": e, "seconds": time.time() - t0, "corner": corner, "temp": temp, "outputs": len(outs)}
-
-
+# ------------------------------------------------------------------------------ energy
 KIT_LIB = {"typ": "sg13g2_stdcell_typ_1p20V_25C.lib", "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
            "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib"}
 
@@ -367,8 +303,8 @@ def power(corner="typ", t_ramp=S.T_RAMP, periods=1, tag="") -> dict:
     """Energy of the routed sequencer per period of the normal sequence, from OpenSTA's report_power:
     the kit's sg13g2_stdcell Liberty at that corner (internal, switching and leakage power), the
     routed parasitics (ORFS's 6_final.spef), every enable loaded by one switch gate (GATE_LOAD_F), and
-    the activity of activity_vcd(). (An ngspice run of the Magic-extracted sequencer, drvseq.energy,
-    does not get through the reset: a few ns an hour on one core.)"""
+    the activity of activity_vcd(). (ngspice on the Magic-extracted sequencer, 62,740 elements, was
+    tried and dropped: 6.5 ns of its reset simulated in 45 min on one core.)"""
     import subprocess
     from .env import tool
     vcd, dur = activity_vcd(t_ramp, periods, tag)
