@@ -104,9 +104,9 @@ def test_sequencer_energy_per_period_from_its_routed_netlist():
 
 # ------------------------------------------------------------------------------ the driven chain (ngspice)
 # CI cost: four runs of the Magic-extracted chain on the extracted driver at the design ramp (100 ns,
-# the 5-bit transitions stream: every bit transition once, as the Monte Carlo runs; 9 periods each,
-# against 12 for the first 8 bits of the alternating stream), one of the chain on ideal sources,
-# and the settling bench (driver on lumped line loads, 24 periods); runtimes in the report.
+# ngspice's KLU; the 5-bit transitions stream: every bit transition once, as the Monte Carlo runs, 9
+# periods; the swapped-enables copy on its first 3 bits, 7 periods), one of the chain on ideal sources,
+# and the settling bench (driver on lumped line loads, 24 periods): 488 s on 2 cores (reports/ci.md).
 def _stream(name):
     from pathlib import Path
     from gilt_ramp import bits
