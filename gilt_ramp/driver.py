@@ -514,7 +514,7 @@ def sweep(jobs=2, temps=TEMPS, streams=STREAMS, with_static=True, with_seq=True,
         static = res.pop(("static", None))
         res["static"] = static if isinstance(static, float) else None
     for t in temps:               # the static chain at the same bit rate, beside every table
-        if isinstance(res.get(("table", t)), dict) and "error" not in res[("table", t)]:
+        if _done(res, ("table", t)):
             res[("table", t)]["static"] = res["static"]
     return res
 
@@ -522,6 +522,11 @@ def sweep(jobs=2, temps=TEMPS, streams=STREAMS, with_static=True, with_seq=True,
 def _done(res, key):
     """The sweep holds a finished result for this run (not one that failed)."""
     return isinstance(res.get(key), dict) and "error" not in res[key]
+
+
+def _periods(settle):
+    """Periods a settling run recorded (the tanks' voltages at the end of each)."""
+    return len(next(iter(settle["tanks"].values())))
 
 
 def plot(res, path):
@@ -538,7 +543,7 @@ def plot(res, path):
     ax[0].set_xlabel("period (end of)")
     ax[0].set_ylabel("tank voltage (V)")
     when = (f"settled after {st['cycles']} periods" if st["cycles"] is not None
-            else f"not settled in {len(next(iter(st['tanks'].values())))} periods")
+            else f"not settled in {_periods(st)} periods")
     ax[0].set_title(f"tanks from empty, extracted chain ({when}, P = {P * 1e9:g} ns)", fontsize=9)
     ax[0].legend(fontsize=6, ncol=2)
     base = res[("table", 27.0)]
@@ -590,7 +595,7 @@ def figure_values(res) -> dict:
            "16.ffe_vs_static_driver": (float(f"{base['static'] / per_ff:.3g}")
                                        if base.get("static") and step["seq"] is not None else None),
            # not settled within the run: the run's length + 1 is a lower bound (the report says so)
-           "16.tank_settle": st["cycles"] if st.get("cycles") is not None else len(next(iter(st["tanks"].values()))) + 1,
+           "16.tank_settle": st["cycles"] if st.get("cycles") is not None else _periods(st) + 1,
            "16.mim_area": round(100 * S.mim_area() / S.DIE_CORE_UM2, 1)}
     assert set(out) <= set(F.BY_ID)
     return out
@@ -628,7 +633,7 @@ def report(res, path=None):
                   f"({1e-6 / S.period():g} MHz): {res['static'] * 1e15:.2f} fJ a flop a bit.", ""]
     for t in sorted(k[1] for k in res if isinstance(k, tuple) and k[0] == "table" and _done(res, k)):
         lines += ["```", format_table(res[("table", t)]), "```", ""]
-    per = len(next(iter(st["tanks"].values())))
+    per = _periods(st)
     settled = (f"every tank within {S.SETTLE_TOL:g} x VDD/N of k VDD/N from period {st['cycles']} on"
                if st["cycles"] is not None else
                f"**not settled** within the {per} periods simulated (no period after which every tank stays within "
@@ -637,8 +642,7 @@ def report(res, path=None):
               f"their tanks, then the normal sequence and 8 bits): {settled} (figure: {S.SETTLE_CYCLES}); the stream "
               f"{'passes' if st['ok'] else 'FAILS'}. (CI checks the start-up on four lumped line loads instead, "
               "tests/test_driver.py test_tanks_settle_from_empty.)", "",
-              "| tank | " + " | ".join(f"P{m + 1}" for m in range(len(next(iter(st['tanks'].values()))))) + " |",
-              "|---|" + "---|" * len(next(iter(st["tanks"].values())))]
+              "| tank | " + " | ".join(f"P{m + 1}" for m in range(per)) + " |", "|---|" + "---|" * per]
     for k, v in st["tanks"].items():
         lines.append(f"| T{k} ({S.tank_level(k):.2f} V) | " + " | ".join(f"{x:.3f}" for x in v) + " |")
     lines += ["", f"Energy vs N (ramp {S.T_RAMP * 1e9:g} ns, tt 27 C; sequencer not included):", "",
