@@ -1,27 +1,43 @@
-"""The shuttle test die (issue 8): the CRL shift register, an energy test chain with phase pads of
-its own, the routed CRL block (gr_block), and the static ring oscillator and register chain, inside a
-ring of the kit's sg13g2_io pads, bond pads and the kit's seal ring.
+"""The die flow (issues 8 and 17): a ring of the kit's sg13g2_io pads, bond pads and the kit's seal ring
+around a core holding the die's parts, routed by gilt_ramp.dieroute, checked (kit DRC and antenna
+deck on the whole die, kit LVS of the core against a netlist written from the instance list, pad
+connectivity) and reported. Every die is a description in gilt_ramp/dies.py (pad map, parts,
+routing classes); the flow is the same for each:
 
-  python -m gilt_ramp.die build     assemble build/die/gr_die.gds (+ core CDL, picture)
-  python -m gilt_ramp.die drc       kit run_drc.py --no_density on the whole die (zero markers needed)
-  python -m gilt_ramp.die lvs       kit LVS of every block and of the core; pad connectivity check
-  python -m gilt_ramp.die report    reports/die.md from build/die/results.json
-  python -m gilt_ramp.die all       every step above, in order
+  gr_die    the shuttle test die: CRL chains, the stepwise driver, gr_block, the static reference
+            designs (reports/die.md)
+  gr_die2   the retractile-cascade adder with its pads (reports/die2.md)
 
-Exit status 0 only when every check that ran passed. Everything generated goes under build/die/.
+  python -m gilt_ramp.die [--die NAME] build     assemble build/<folder>/<die>.gds (+ core CDL, picture)
+  python -m gilt_ramp.die [--die NAME] drc       kit run_drc.py --no_density and the antenna deck on the whole die
+  python -m gilt_ramp.die [--die NAME] lvs       kit LVS of every part and of the core; pad connectivity check
+  python -m gilt_ramp.die [--die NAME] report    reports/<die>.md from build/<folder>/results.json
+  python -m gilt_ramp.die [--die NAME] all       every step above, in order
+  python -m gilt_ramp.die --die gr_die2 bringup  the adder die's section of docs/bringup.md (--check: compare)
 
-How the die is made (numbers in um; the reasons are the kit's rules, see reports/die.md):
-  * Kit IO cells (libs.ref/sg13g2_io/gds) are instantiated as they are: 8 pads a side, abutted,
+(default die: gr_die). Exit status 0 only when every check that ran passed. Everything generated goes
+under build/<folder>/.
+
+How a die is made (numbers in um; the reasons are the kit's rules, see reports/die.md):
+  * Kit IO cells (libs.ref/sg13g2_io/gds) are instantiated as they are: the pads of each side abutted,
     sg13g2_Corner in the corners; the pad ring's vdd/vss/iovdd/iovss rings join by abutment.
   * A 70 x 70 bond pad (gr_bondpad: TopMetal2 and its Passiv opening) sits BOND_GAP outside
     each pad cell, joined by a TopMetal2 bridge onto the pad's pin: the gap keeps the pad opening
     11.2 um from the pad cells' Activ (Pad.d1R); the pad ring's offset keeps it 25 um from the
-    seal ring (Pad.dR). Die side = 2 x (offset + 180) + 8 x 80.
+    seal ring (Pad.dR). Die side = 2 x (offset + 180) + pads on the side x 80.
   * The seal ring is the kit's sealring.py (KLayout PCell SG13_dev/sealring) over the whole die.
-  * Inside, gr_core holds the blocks, each pin's escape wiring (drawn here) and the top-level
-    wiring, routed on Metal3 (horizontal) / Metal4 (vertical) by gilt_ramp.dieroute; phases and
-    supplies as wide wires (WIDE_W), data as narrow ones. Core pins are labelled on the stubs that
-    touch the pad cells' core-side pins.
+  * Inside, the core cell holds the parts, each pin's escape wiring (drawn here) and the top-level
+    wiring, routed on Metal3 (horizontal) / Metal4 (vertical) by gilt_ramp.dieroute; phases, clocks
+    and supplies as wide wires (the die's wide_w, gr_die's dieroute.WIDTH_WIDE), data as narrow ones. Core pins are labelled on
+    the stubs that touch the pad cells' core-side pins; every clock (phase) pad's net carries an
+    antenna gate load gr_antgate beside its stub.
+  * A part is made, placed and escaped by its source: chain8 (gr_chain8: Metal3 trunks and Metal5
+    tracks at its left edge), driver (gr_driver, its stub abutting a chain), and macros (ORFS blocks,
+    the adder): Metal3 pins on the left/right edge, Metal2/Metal4 on the top/bottom edge, TopMetal1
+    straps at the top/bottom edge, Metal5 pins anywhere (a TopMetal1 strap over the macro from a
+    TopVia1 landing on the Metal5 shape under the pin to the edge nearer the net's pad), supplies
+    from TopMetal1 ring strips or Metal1 rails at the left/right edge. Pin positions, sizes and
+    layers are read from the part's GDS (its .pin shapes and labels), never written here.
 """
 import argparse
 import json
@@ -36,13 +52,14 @@ from pathlib import Path
 import klayout.db as db
 
 from . import block, chain, checks, dieroute, drvlayout, reference
+from . import dies
 from . import template as T
 from .cells import die_antgate
+from .dies import DieSpec
 from .env import SetupError, build_dir, log, pdk_root, tool
 
 # ----------------------------------------------------------------------------- the pad ring
 PAD_W, PAD_H, CORNER = 80.0, 180.0, 180.0
-PADS_PER_SIDE = 8
 BOND = 70.0                       # bond pad gr_bondpad: TopMetal2 70 x 70 um, Passiv opening inside
 BOND_PASSIV_INSET = 2.1           # TopMetal2 enclosure of the opening (the kit's bondpad PCell default passEncl)
 SEAL_INNER = 36.4                 # the kit's seal ring: inner edge of its metal from the die edge
@@ -51,32 +68,37 @@ PAD_D1R, PAD_DR = 11.2, 25.0      # kit rules (recommended, checked by run_drc.p
 BOND_GAP = round(math.ceil((PAD_D1R - PAD_ACTIV - BOND_PASSIV_INSET) / 0.5) * 0.5 + 0.5, 3)  # 3.5
 RING_OFFSET = float(math.ceil(SEAL_INNER + PAD_DR - BOND_PASSIV_INSET + BOND + BOND_GAP))     # 133
 EDGE = RING_OFFSET + PAD_H        # inner edge of the pad ring = edge of the core area
-CORE = PADS_PER_SIDE * PAD_W
-DIE = 2 * EDGE + CORE
 
 IO = {"in": "sg13g2_IOPadIn", "out": "sg13g2_IOPadOut4mA", "analog": "sg13g2_IOPadAnalog",
       "vdd": "sg13g2_IOPadVdd", "vss": "sg13g2_IOPadVss", "iovdd": "sg13g2_IOPadIOVdd", "iovss": "sg13g2_IOPadIOVss"}
 
-# pad map: each side in order along the side, counter-clockwise (south left->right, east
-# bottom->top, north right->left, west top->bottom). (name, kind)
-SIDES = {
-    "S": [("IOVSS", "iovss"), ("X0_N", "in"), ("X0_BN", "in"), ("X0_P", "in"), ("X0_BP", "in"),
-          ("X8_N", "out"), ("VDD_DRV", "analog"), ("IOVDD", "iovdd")],
-    "E": [("VSS", "vss"), ("EX8_N", "out"), ("RC_Q", "out"), ("RC_D", "in"), ("RC_CLK", "in"),
-          ("RC_RSTN", "in"), ("VDD_REF", "analog"), ("VDD", "vdd")],
-    "N": [("RO_OUT", "out"), ("RO_EN", "in"), ("DRV_CLK", "in"), ("N4_N", "out"),
-          ("B0_BP", "in"), ("B0_P", "in"), ("B0_BN", "in"), ("B0_N", "in")],
-    "W": [("E_PHI2B", "analog"), ("E_PHI1B", "analog"), ("E_PHI2", "analog"), ("E_PHI1", "analog"),
-          ("PHI2B", "analog"), ("PHI1B", "analog"), ("PHI2", "analog"), ("PHI1", "analog")],
-}
-PHASES = list(T.PHASES)
-WIDE_NETS = set(PHASES) | {"E_" + p for p in PHASES} | {"VDD", "VSS", "VDD_REF", "VDD_DRV"}
+
+def size(d: DieSpec = None):
+    """(die width, die height, core width, core height) in um: the south side's pads set the width,
+    the east side's the height."""
+    d = d or dies.GR_DIE
+    nx, ny = len(d.sides["S"]), len(d.sides["E"])
+    if len(d.sides["N"]) != nx or len(d.sides["W"]) != ny:
+        raise DieError(f"{d.name}: the north side needs as many pads as the south ({nx}), the west as the east ({ny})")
+    return 2 * EDGE + nx * PAD_W, 2 * EDGE + ny * PAD_W, nx * PAD_W, ny * PAD_W
+
+
+# gr_die, the shuttle test die (gilt_ramp/dies.py): its description under the names used since issue 8
+SIDES = dies.GR_DIE.sides
+PADS_PER_SIDE = len(SIDES["S"])
+CORE = PADS_PER_SIDE * PAD_W
+DIE = 2 * EDGE + CORE
+PHASES = dies.PHASES
+WIDE_NETS = dies.GR_DIE.wide
 # the stepwise driver (gilt_ramp/drvlayout.py, gr_driver) drives the shift register's phases on chip:
 # its ports -> die nets (its reset shares the register chain's reset pad), and the nets between the
 # driver's phase-track stub and the chain abutting it, which reach no pad
-DRIVER_NETS = {"CLK": "DRV_CLK", "RST_N": "RC_RSTN", "VDD_DRV": "VDD_DRV", "VSS": "VSS"}
-DRIVEN = {p: "DRV_" + p for p in PHASES}
-INTERNAL_NETS = set(DRIVEN.values())
+DRIVER_NETS = dies.DRIVER_NETS
+DRIVEN = dies.DRIVEN
+INTERNAL_NETS = dies.GR_DIE.internal
+CHAIN_NETS = dies.CHAIN_NETS
+BLOCK_NETS = dies.BLOCK_NETS
+PLACE = dies.PLACE
 
 # core-side pin of each kind, in the pad's own coordinates (outer edge y = 0, core side y = 180)
 PIN_X = {"in": (39.83, 40.12), "out": (39.5, 40.5), "analog": (28.0, 49.0)}
@@ -86,7 +108,7 @@ PIN_X = {"in": (39.83, 40.12), "out": (39.5, 40.5), "analog": (28.0, 49.0)}
 # core beside the pad's stub, in the pad's own coordinates (centre of the analog pin, 8 um into the
 # core), turned so that its Metal2 terminal G faces the stub's Metal2; Metal1/Metal2 only, so the die's
 # Metal3/Metal4 router passes over it.
-ANTGATE_NETS = sorted(set(PHASES) | {"E_" + p for p in PHASES})
+ANTGATE_NETS = dies.GR_DIE.antgate
 ANTGATE_AT = (38.5, PAD_H + 8.0)
 COX_LV_F_PER_UM2 = 3.9 * 8.854e-12 / 2.2404e-9 * 1e-12   # F/um2: the kit's sg13_lv_nmos TOXO 2.24 nm (15.4 fF/um2)
 C_ANTGATE_F = die_antgate.GATE_UM2 * COX_LV_F_PER_UM2     # upper bound of its gate capacitance (62 fF)
@@ -95,13 +117,6 @@ TAP_VDD_X, TAP_VSS_X = 8.0, 72.0  # supply-ring taps (Metal3 vdd band 160-178, M
 
 # ----------------------------------------------------------------------------- floorplan
 G0 = EDGE + 4.0                   # first routing grid line (x and y)
-PLACE = {                          # lower-left corners, um from the core's lower-left corner
-    "chain": (240.0, 90.0),        # the shift register, on the driver: gr_driver's stub ends here
-    "echain": (60.0, 240.0),
-    "block_slot": (40.0, 280.0, 400.0, 600.0),   # x1, y1, x2, y2 reserved for gr_block
-    "ring_osc": (430.0, 480.0),
-    "reg_chain": (530.0, 480.0),
-}
 KEEPOUT = 1.2                     # routing keep-out around each block's bounding box
 
 # ----------------------------------------------------------------------------- layers
@@ -146,30 +161,30 @@ class DieError(RuntimeError):
     pass
 
 
-def root() -> Path:
-    return build_dir("die")
+def root(d: DieSpec = None) -> Path:
+    return build_dir((d or dies.GR_DIE).folder)
 
 
 def progress(msg):
     log(f"die: {msg}")
 
 
-def _load():
-    p = root() / RESULTS
+def _load(d: DieSpec = None):
+    p = root(d) / RESULTS
     return json.loads(p.read_text()) if p.exists() else {}
 
 
-def _save(res):
-    old = _load()
+def _save(res, d: DieSpec = None):
+    old = _load(d)
     old.update(res)
-    (root() / RESULTS).write_text(json.dumps(old, indent=1, sort_keys=True))
+    (root(d) / RESULTS).write_text(json.dumps(old, indent=1, sort_keys=True))
 
 
-def record_runtime(step, seconds, detail=""):
-    rt = _load().get("runtimes", {})
+def record_runtime(step, seconds, detail="", d: DieSpec = None):
+    rt = _load(d).get("runtimes", {})
     rt[f"{step} [{ncores()} cores]"] = {"step": step, "seconds": round(seconds, 1), "cores": ncores(),
                                          "detail": detail, "when": time.strftime("%Y-%m-%d %H:%M")}
-    _save({"runtimes": rt})
+    _save({"runtimes": rt}, d)
 
 
 def u(x):
@@ -196,14 +211,15 @@ def bondpad(ly):
     return c
 
 
-def sealring(path: Path) -> Path:
-    """The kit's sealring.py over the whole die (PCell SG13_dev/sealring)."""
+def sealring(path: Path, width=None, height=None) -> Path:
+    """The kit's sealring.py over the whole die (PCell SG13_dev/sealring), width x height um (default gr_die's)."""
+    width, height = width or DIE, height or DIE
     kl = pdk_root() / "libs.tech/klayout"
     script = kl / "tech/scripts/sealring.py"
     env = dict(os.environ, KLAYOUT_PATH=str(kl))
-    r = subprocess.run([tool("klayout"), "-n", "sg13g2", "-zz", "-r", str(script), "-rd", f"width={DIE}",
-                        "-rd", f"height={DIE}", "-rd", f"output={path}"], capture_output=True, text=True, env=env,
-                       cwd=root(), timeout=300)
+    r = subprocess.run([tool("klayout"), "-n", "sg13g2", "-zz", "-r", str(script), "-rd", f"width={width}",
+                        "-rd", f"height={height}", "-rd", f"output={path}"], capture_output=True, text=True, env=env,
+                       cwd=path.parent, timeout=300)
     if not path.exists():
         raise DieError(f"sealring.py wrote nothing (exit {r.returncode}): {r.stderr[-500:]}")
     return path
@@ -216,18 +232,6 @@ def block_gds() -> Path:
         progress("[build] gr_block: not built (or out of date), running gilt_ramp.block.build()")
         block.build()
     return block.final_gds()[0]
-
-
-# the shift register: inputs shared, output x8 on a pad, phases from the driver (DRIVEN, no pad)
-CHAIN_NETS = {"x0_n": "X0_N", "x0_bn": "X0_BN", "x0_p": "X0_P", "x0_bp": "X0_BP", "x8_n": "X8_N",
-              "VDD": "VDD", "VSS": "VSS", **DRIVEN}
-
-# gr_block's ports (flow/block/gr_block.v) on the die: lane a shares the shift register's input pads
-# (same phase discipline: F1 on p1, the input a virtual stage 0), lane b has pads of its own, and the
-# last NAND2 stage n4 = NAND(a3, b3), which needs both lanes, is observed on two pads.
-BLOCK_NETS = {"a0_n": "X0_N", "a0_bn": "X0_BN", "a0_p": "X0_P", "a0_bp": "X0_BP",
-              "b0_n": "B0_N", "b0_bn": "B0_BN", "b0_p": "B0_P", "b0_bp": "B0_BP",
-              "n4_n": "N4_N", **{p: p for p in T.PHASES}, "VDD": "VDD", "VSS": "VSS"}
 
 
 # ----------------------------------------------------------------------------- geometry helpers
@@ -286,28 +290,32 @@ class Drawer:
                 self.vias(v, cx, cy, w, h)
 
 
-def pad_slots():
-    """[(name, kind, side, index, DTrans)] for every pad; DTrans maps pad-local um to die um."""
+def pad_slots(d: DieSpec = None):
+    """[(name, kind, side, index, DTrans)] for every pad of die d (default gr_die); DTrans maps pad-local
+    um to die um."""
+    d = d or dies.GR_DIE
+    die_w, die_h, core_w, core_h = size(d)
     out = []
-    for side, pads in SIDES.items():
+    for side, pads in d.sides.items():
         for i, (name, kind) in enumerate(pads):
             if side == "S":
                 t = db.DTrans(db.DTrans.R0, db.DVector(EDGE + i * PAD_W, RING_OFFSET))
             elif side == "E":
-                t = db.DTrans(db.DTrans.R90, db.DVector(DIE - RING_OFFSET, EDGE + i * PAD_W))
+                t = db.DTrans(db.DTrans.R90, db.DVector(die_w - RING_OFFSET, EDGE + i * PAD_W))
             elif side == "N":
-                t = db.DTrans(db.DTrans.R180, db.DVector(EDGE + CORE - i * PAD_W, DIE - RING_OFFSET))
+                t = db.DTrans(db.DTrans.R180, db.DVector(EDGE + core_w - i * PAD_W, die_h - RING_OFFSET))
             else:
-                t = db.DTrans(db.DTrans.R270, db.DVector(RING_OFFSET, EDGE + CORE - i * PAD_W))
+                t = db.DTrans(db.DTrans.R270, db.DVector(RING_OFFSET, EDGE + core_h - i * PAD_W))
             out.append((name, kind, side, i, t))
     return out
 
 
-def corner_trans():
+def corner_trans(d: DieSpec = None):
+    die_w, die_h, _, _ = size(d)
     return [db.DTrans(db.DTrans.R0, db.DVector(RING_OFFSET, RING_OFFSET)),
-            db.DTrans(db.DTrans.R90, db.DVector(DIE - RING_OFFSET, RING_OFFSET)),
-            db.DTrans(db.DTrans.R180, db.DVector(DIE - RING_OFFSET, DIE - RING_OFFSET)),
-            db.DTrans(db.DTrans.R270, db.DVector(RING_OFFSET, DIE - RING_OFFSET))]
+            db.DTrans(db.DTrans.R90, db.DVector(die_w - RING_OFFSET, RING_OFFSET)),
+            db.DTrans(db.DTrans.R180, db.DVector(die_w - RING_OFFSET, die_h - RING_OFFSET)),
+            db.DTrans(db.DTrans.R270, db.DVector(RING_OFFSET, die_h - RING_OFFSET))]
 
 
 def tbox(t, x1, y1, x2, y2):
@@ -416,26 +424,138 @@ def chain_width(cell):
     return round(b.right - 1.145, 3)
 
 
-def place_macro(dr, inst_cell, ox, oy, nets, label):
-    """An ORFS-made block at (ox, oy): Metal3 signal pins on its left/right edges, Metal2/Metal4 pins
-    on its top/bottom edges, supplies from its TopMetal1 ring strips (extended below the block).
+# Metal5 pins of a macro (e.g. the adder's clock tracks): a TopVia1 landing on the Metal5 shape under the
+# pin and a TopMetal1 strap from it over the macro to the edge nearer the net's pad (kit rules: TopVia1
+# TV1.a 0.42, TV1.b 0.42, Metal5 enclosure TV1.c 0.10, TopMetal1 enclosure TV1.d 0.42, TopMetal1 width
+# TM1.a 1.64 and space TM1.b 1.64; Metal5 space Mn.e 0.24 beside a wide line)
+STRAP_CUTS = 6                    # TopVia1 on each landing, in a row along the Metal5 shape
+STRAP_W = 5.5                     # TopMetal1 strap: encloses the row of cuts by TV1.d
+STRAP_PITCH = 8.0                 # least distance between two straps' centres (TM1.b, and the Metal4 escapes below)
+STRAP_STEP = 0.48                 # landing positions tried along the Metal5 shape, from its middle outwards
+TM1_SPACE, M5_SPACE, M1_SPACE = 1.64, 0.24, 0.18
+
+
+def _region(ly, cell, layer, ox, oy):
+    """Every shape of `layer` in `cell` (and below), merged, in die dbu at origin (ox, oy) um."""
+    r = db.Region(cell.begin_shapes_rec(ly.layer(*L[layer])))
+    r.merge()
+    return r.moved(u(ox), u(oy))
+
+
+def strap_metal5(dr, m5, tm1, bb, name, net, pin, s, label, xs=()):
+    """A TopVia1 landing on the Metal5 shape under `pin` (DBox) and a TopMetal1 strap from it to the
+    macro's edge on side s (+1 top, -1 bottom). m5: the macro's Metal5 (Region, dbu); tm1: TopMetal1 the
+    strap must keep TM1.b from (the macro's and the straps drawn so far); xs: the straps' x so far (kept
+    STRAP_PITCH apart). Returns the strap's x."""
+    track = m5.interacting(db.Region(db.Box(u(pin.left), u(pin.bottom), u(pin.right), u(pin.top))))
+    if track.is_empty():
+        raise DieError(f"{label}: no Metal5 under pin {name}")
+    others = m5 - track
+    span = STRAP_CUTS * 0.42 + (STRAP_CUTS - 1) * 0.42
+    hx, yc = span / 2 + 0.1, pin.center().y
+    for x in _along(track, xs, STRAP_W):
+        on = db.Region(db.Box(u(x - hx), u(pin.bottom), u(x + hx), u(pin.top)))
+        if not (on - track).is_empty():
+            continue                                   # the landing leaves the Metal5 shape
+        land = db.Box(u(x - hx), u(yc - 0.31), u(x + hx), u(yc + 0.31))
+        if not (db.Region(land.enlarged(u(M5_SPACE), u(M5_SPACE))) & others).is_empty():
+            continue
+        strap = _strap_box(x, yc, STRAP_W, s, bb)
+        if not (db.Region(strap.enlarged(u(TM1_SPACE) - 1, u(TM1_SPACE) - 1)) & tm1).is_empty():
+            continue
+        dr.cell.shapes(dr.ly.layer(*L["Metal5"])).insert(land)
+        dr.vias("TopVia1", x, yc, STRAP_W, 1.3)
+        dr.cell.shapes(dr.ly.layer(*L["TopMetal1"])).insert(strap)
+        return x
+    raise DieError(f"{label}: no place for a TopVia1 landing and a TopMetal1 strap on the Metal5 under pin {name}")
+
+
+RAIL_STRAP_W = 1.64               # a supply rail's strap (TM1.a); its stack: 2 cuts a level (one TopVia1)
+RAIL_PAD = (1.1, 0.62)            # Metal2..Metal5 pads of the stack on the rail, along x and y
+
+
+def strap_rail(dr, regs, tm1, bb, name, net, pin, s, label, xs=()):
+    """A Metal1 supply rail pin (a rail running along the macro): a Via1..TopVia1 stack on the rail where
+    Metal2..Metal5 of the macro leave room, and a TopMetal1 strap from it to the macro's edge on side s.
+    regs: the macro's merged {layer: Region} of Metal1..Metal5. Returns the strap's x."""
+    rail = regs["Metal1"].interacting(db.Region(db.Box(u(pin.left), u(pin.bottom), u(pin.right), u(pin.top))))
+    if rail.is_empty():
+        raise DieError(f"{label}: no Metal1 under pin {name}")
+    px, py = RAIL_PAD
+    yc = pin.center().y
+    for x in _along(rail, xs, RAIL_STRAP_W):
+        on = db.Region(db.Box(u(x - px / 2), u(pin.bottom), u(x + px / 2), u(pin.top)))
+        if not (on - rail).is_empty():
+            continue                                   # the Via1 leave the rail
+        pad = db.Box(u(x - px / 2), u(yc - py / 2), u(x + px / 2), u(yc + py / 2))
+        if any(not (db.Region(pad.enlarged(u(M5_SPACE), u(M5_SPACE))) & regs[m]).is_empty()
+               for m in ("Metal2", "Metal3", "Metal4", "Metal5")):
+            continue
+        strap = _strap_box(x, yc, RAIL_STRAP_W, s, bb)
+        if not (db.Region(strap.enlarged(u(TM1_SPACE) - 1, u(TM1_SPACE) - 1)) & tm1).is_empty():
+            continue
+        for m in ("Metal2", "Metal3", "Metal4", "Metal5"):
+            dr.cell.shapes(dr.ly.layer(*L[m])).insert(pad)
+        for v in ("Via1", "Via2", "Via3", "Via4"):
+            dr.vias(v, x, yc, px, min(py, pin.height()) if v == "Via1" else py)
+        dr.vias("TopVia1", x, yc, RAIL_STRAP_W, 1.3)
+        dr.cell.shapes(dr.ly.layer(*L["TopMetal1"])).insert(strap)
+        return x
+    raise DieError(f"{label}: no place for a via stack and a TopMetal1 strap on the Metal1 under pin {name}")
+
+
+def _strap_box(x, yc, w, s, bb):
+    """A TopMetal1 strap w wide from its landing at yc (enclosing a TopVia1 there by TV1.d) to just past
+    the macro's edge on side s."""
+    edge = bb.top if s > 0 else bb.bottom
+    return db.Box(u(x - w / 2), u(min(yc - s * 0.63, edge + s * 0.1)), u(x + w / 2), u(max(yc - s * 0.63, edge + s * 0.1)))
+
+
+def _along(shape, xs, w):
+    """Strap positions to try along a shape (Region): from its middle outwards in STRAP_STEP, each at least
+    STRAP_PITCH (and its own width plus TM1.b) from the straps at xs."""
+    tb = shape.bbox()
+    x0 = round((tb.left + tb.right) / 2000 / 0.005) * 0.005
+    n = int((tb.right - tb.left) / 1000 / STRAP_STEP) + 1
+    for k in range(2 * n + 1):
+        x = x0 + (k + 1) // 2 * STRAP_STEP * (1 if k % 2 else -1)
+        if all(abs(x - x1) >= max(STRAP_PITCH, (w + w1) / 2 + TM1_SPACE) for x1, w1 in xs):
+            yield x
+
+
+def place_macro(dr, inst_cell, ox, oy, nets, label, toward=None, jog_w=BLOCK_JOG_W):
+    """A macro (an ORFS-made block, the adder) at (ox, oy): Metal3 signal pins on its left/right edges,
+    Metal2/Metal4 pins on its top/bottom edges, TopMetal1 pins at its top/bottom edge, Metal5 pins
+    anywhere (strap_metal5: to the edge nearer the net's pad, `toward` {net: DPoint}), supplies from its
+    TopMetal1 ring strips (extended below the block) or else from its Metal1 rails (strap_rail).
+    jog_w: width of the Metal4/Metal3 jogs below a TopMetal1 pin (and of the Metal5 under its TopVia1).
     nets: {port: die net or None}. Returns (terminals, bbox, unconnected ports)."""
     ly = dr.ly
     dr.cell.insert(db.CellInstArray(inst_cell.cell_index(), db.Trans(u(ox), u(oy))))
     bb = inst_cell.dbbox().moved(ox, oy)
     pins = {}                       # name -> (layer, DBox in die coords)
-    for lname in ("Metal2", "Metal3", "Metal4", "TopMetal1"):
+
+    def scan(lname, want=None):
         texts = [(s.text.string, db.DPoint(s.text.trans.disp.x / 1000 + ox, s.text.trans.disp.y / 1000 + oy))
                  for s in inst_cell.shapes(ly.layer(*L[lname + ".text"])).each() if s.is_text()] \
             if lname + ".text" in L else []
         boxes = [s.dbbox().moved(ox, oy) for s in inst_cell.shapes(ly.layer(*L[lname + ".pin"])).each()] \
             if lname + ".pin" in L else []
         for name, pt in texts:
+            if want is not None and name not in want:
+                continue
             for b in boxes:
                 if b.contains(pt):
                     pins.setdefault(name, []).append((lname, b))
+    for lname in ("Metal2", "Metal3", "Metal4", "TopMetal1"):
+        scan(lname)
+    # ports found on no layer above: Metal5 (tracks) and Metal1 (rails)
+    rest = {p for p, n in nets.items() if n is not None and p not in pins}
+    for lname in ("Metal5", "Metal1"):
+        if rest:
+            scan(lname, rest)
     terms, unconnected = [], []
-    sides = {"left": [], "right": [], "bottom": [], "top": [], "tm1": []}
+    sides = {"left": [], "right": [], "bottom": [], "top": [], "tm1": [], "m5": []}
     for name, shapes in pins.items():
         net = nets.get(name)
         if net is None:
@@ -455,8 +575,13 @@ def place_macro(dr, inst_cell, ox, oy, nets, label):
             sides["top"].append((net, b.center().x, b.width(), lname))
         elif lname == "TopMetal1" and (abs(b.top - bb.top) < 0.01 or abs(b.bottom - bb.bottom) < 0.01):
             sides["tm1"].append((net, b.center().x, b.width(), 1 if abs(b.top - bb.top) < 0.01 else -1))
+        elif lname == "Metal5":
+            sides["m5"].append((name, net, b))
         else:
             raise DieError(f"{label}: pin {name} on {lname} at {b} is not on an edge this die can reach")
+    missing = sorted(p for p, n in nets.items() if n is not None and p not in pins and p not in ("VDD", "VSS"))
+    if missing:
+        raise DieError(f"{label}: no pin (label inside a .pin shape) for port(s) {', '.join(missing)}")
     for side in ("left", "right"):
         if sides[side]:
             s = -1 if side == "left" else 1
@@ -477,37 +602,68 @@ def place_macro(dr, inst_cell, ox, oy, nets, label):
             dr.box("Metal3", min(x, col) - 0.145, row - 0.1, max(x, col) + 0.145, row + 0.1, net)
             terms.append((net, dieroute.M3, col, row))
             row += s * dieroute.PITCH
+    # Metal5 pins: straps to the top or bottom edge, then out like a TopMetal1 pin; Metal1 supply rails
+    # (no TopMetal1 strip) the same way, from a via stack on the rail
+    rails = []
+    for name in ("VDD", "VSS"):
+        if nets.get(name) is None or any(l == "TopMetal1" for l, _ in pins.get(name, [])):
+            continue
+        if _tm1_strips(ly, inst_cell, ox, oy, name):
+            continue
+        r = [b for lname, b in pins.get(name, []) if lname == "Metal1"]
+        if not r:
+            raise DieError(f"{label}: no vertical TopMetal1 strip and no Metal1 pin labelled {name}")
+        rails.append((name, nets[name], r[0]))
+    if sides["m5"] or rails:
+        regs = {m: _region(ly, inst_cell, m, ox, oy) for m in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")}
+        tm1 = _region(ly, inst_cell, "TopMetal1", ox, oy)
+        xs = []
+
+        def side_of(net, b):
+            p = (toward or {}).get(net)
+            return (1 if p.y > bb.center().y else -1) if p is not None else (1 if b.center().y > bb.center().y else -1)
+        for name, net, b in sorted(sides["m5"], key=lambda p: p[0]):
+            s = side_of(net, b)
+            x = strap_metal5(dr, regs["Metal5"], tm1, bb, name, net, b, s, label, xs)
+            xs.append((x, STRAP_W))
+            tm1.insert(_strap_box(x, b.center().y, STRAP_W, s, bb))
+            sides["tm1"].append((net, x, STRAP_W, s))
+        for name, net, b in rails:
+            s = side_of(net, b)
+            x = strap_rail(dr, regs, tm1, bb, name, net, b, s, label, xs)
+            xs.append((x, RAIL_STRAP_W))
+            tm1.insert(_strap_box(x, b.center().y, RAIL_STRAP_W, s, bb))
+            sides["tm1"].append((net, x, RAIL_STRAP_W, s))
     # TopMetal1 pins on the top/bottom edge (the block's phase straps): TopMetal1 out to a TopVia1 /
     # Via4 stack, Metal4 out to a row of its own (rows 2 pitches apart: wide nets), Via3 and a short
     # Metal3 jog onto the nearest grid column
     rows = {1: snap_out(bb.top + 6.0, 1), -1: snap_out(bb.bottom - 6.0, -1)}
-    jw, jl = BLOCK_JOG_W, BLOCK_JOG_W + 0.4
+    jw, jl = jog_w, jog_w + 0.4
     for net, x, w, s in sorted(sides["tm1"], key=lambda p: p[1]):
         edge = bb.top if s > 0 else bb.bottom
         ys = edge + s * 2.0
+        m5w = max(jw, _via_span("TopVia1", w) + 0.2)
         dr.box("TopMetal1", x - w / 2, edge - s * 0.1, x + w / 2, ys + s * 1.1)
-        dr.vias("TopVia1", x, ys, w, 2.2)                   # two TopVia1 along the strap
-        dr.box("Metal5", x - jw / 2, ys - 1.1, x + jw / 2, ys + 1.1)
-        dr.vias("Via4", x, ys, jw, 2.2)                     # 2 x 4 Via4
+        dr.vias("TopVia1", x, ys, w, 2.2)                   # two TopVia1 along the strap (a row of two a strap's width)
+        dr.box("Metal5", x - m5w / 2, ys - 1.1, x + m5w / 2, ys + 1.1)
+        dr.vias("Via4", x, ys, jw, 2.2)                     # 2 x 4 Via4 (at BLOCK_JOG_W)
         row = rows[s]
         rows[s] += s * 2 * dieroute.PITCH
         dr.box("Metal4", x - jw / 2, min(ys, row) - 1.1, x + jw / 2, max(ys, row) + jw / 2, net)
         dr.box("Metal4", x - jl / 2, row - jw / 2, x + jl / 2, row + jw / 2, net)
         col = G0 + round((x - G0) / dieroute.PITCH) * dieroute.PITCH
-        dr.vias("Via3", x, row, jl, jw)                     # 3 x 2 Via3
+        dr.vias("Via3", x, row, jl, jw)                     # 3 x 2 Via3 (at BLOCK_JOG_W)
         dr.box("Metal3", min(x, col) - jl / 2, row - jw / 2, max(x, col) + jl / 2, row + jw / 2, net)
         terms.append((net, dieroute.M3, col, row))
-    # supplies: the TopMetal1 strip holding each supply's label, nearest the left edge
+    # supplies: the TopMetal1 strip holding each supply's label, nearest the left edge (without one:
+    # a Metal1 rail, strapped above)
     for name in ("VDD", "VSS"):
         net = nets.get(name)
-        if net is None:
+        if net is None or any(r[0] == name for r in rails):
             continue
         strips = [b for lname, b in pins.get(name, []) if lname == "TopMetal1" and b.height() > b.width()]
         if not strips:
-            allb = [s.dbbox().moved(ox, oy) for s in inst_cell.shapes(ly.layer(*L["TopMetal1.pin"])).each()]
-            texts = [db.DPoint(s.text.trans.disp.x / 1000 + ox, s.text.trans.disp.y / 1000 + oy)
-                     for s in inst_cell.shapes(ly.layer(*L["TopMetal1.text"])).each() if s.text.string == name]
-            strips = [b for b in allb if any(b.contains(p) for p in texts) and b.height() > b.width()]
+            strips = _tm1_strips(ly, inst_cell, ox, oy, name)
         if not strips:
             raise DieError(f"{label}: no vertical TopMetal1 strip labelled {name}")
         b = min(strips, key=lambda b: b.left)
@@ -518,6 +674,21 @@ def place_macro(dr, inst_cell, ox, oy, nets, label):
         dr.box("TopMetal1", min(b.left, col - 1.4), row - 1.5, max(b.right, col + 1.4), row + 1.5)
         terms.append((net, dieroute.M4, col, row))
     return terms, bb, unconnected
+
+
+def _tm1_strips(ly, inst_cell, ox, oy, name):
+    """Vertical TopMetal1 pin shapes holding a label `name` (an ORFS block's supply ring strips)."""
+    allb = [s.dbbox().moved(ox, oy) for s in inst_cell.shapes(ly.layer(*L["TopMetal1.pin"])).each()]
+    texts = [db.DPoint(s.text.trans.disp.x / 1000 + ox, s.text.trans.disp.y / 1000 + oy)
+             for s in inst_cell.shapes(ly.layer(*L["TopMetal1.text"])).each() if s.text.string == name]
+    return [b for b in allb if any(b.contains(p) for p in texts) and b.height() > b.width()]
+
+
+def _via_span(via, w):
+    """Extent of the row of `via` cuts Drawer.vias puts across a width w."""
+    s, sp, enc = VIA_SIZE[via], VIA_SPACE[via], VIA_ENC[via]
+    nx = max(1, int((w - 2 * enc + sp) // (s + sp)))
+    return (nx - 1) * (s + sp) + s
 
 
 def place_antgate(dr, cell, info, t):
@@ -562,7 +733,7 @@ def place_driver(dr, inst_cell, ox, oy, info, nets):
         gx = G0 + round((x - G0) / dieroute.PITCH) * dieroute.PITCH
         gy = G0 + round((y - G0) / dieroute.PITCH) * dieroute.PITCH
         net = nets[port]
-        w = dieroute.WIDTH_WIDE / 2
+        w = dr.grid.wide_w / 2
         dr.box("Metal4", min(x, gx) - w, min(y, gy) - w, max(x, gx) + w, max(y, gy) + w, net)
         terms.append((net, dieroute.M4, gx, gy))
     return terms, [box]
@@ -575,38 +746,68 @@ def read_into(ly, path):
     ly.read(str(path), opt)
 
 
-def build(with_picture=True):
+def part_sources(d: DieSpec):
+    """Each part's layout, made by its own flow (cached there): {part key: (gds, cell name, info)}."""
+    out, made = {}, {}
+    for p in d.parts:
+        if p.source not in made:
+            if p.source == "chain8":
+                progress("[build] gr_chain8 (gilt_ramp.chain)")
+                made[p.source] = chain.build(8)
+            elif p.source == "driver":
+                progress("[build] gr_driver (gilt_ramp.drvlayout; its sequencer through ORFS, cached)")
+                g, info = drvlayout.build(cores=ncores())
+                made[p.source] = (g, drvlayout.NAME, info)
+            elif p.source in reference.DESIGNS:
+                progress(f"[build] {p.source} (gilt_ramp.reference, ORFS, cached)")
+                reference.build()
+                made[p.source] = (reference.final_gds(p.source), p.source, {})
+            elif p.source == "block":
+                bgds = block_gds()
+                progress(f"[build] gr_block: {bgds}")
+                made[p.source] = (bgds, "gr_block", {})
+            elif p.source == "adder":
+                from . import adder_layout
+                progress("[build] the adder (gilt_ramp.adder_layout)")
+                made[p.source] = adder_layout.build(ADDER_BITS)
+            else:
+                raise DieError(f"{d.name}: part {p.key} has an unknown source {p.source!r}")
+        out[p.key] = made[p.source]
+    return out
+
+
+ADDER_BITS = dies.ADDER_N
+
+
+def build(with_picture=True, d: DieSpec = None):
+    d = d or dies.GR_DIE
+    die_w, die_h, core_w, core_h = size(d)
     t0 = time.monotonic()
-    progress(f"[build] die {DIE:g} x {DIE:g} um, {4 * PADS_PER_SIDE} pads, core {CORE:g} x {CORE:g} um")
-    out = root()
-    # inputs
-    progress("[build] gr_chain8 (gilt_ramp.chain), reference designs (ORFS, cached)")
-    chain_gds, chain_name, chain_info = chain.build(8)
-    progress("[build] gr_driver (gilt_ramp.drvlayout; its sequencer through ORFS, cached)")
-    drv_gds, driver_info = drvlayout.build(cores=ncores())
-    reference.build()
-    bgds = block_gds()
-    progress(f"[build] gr_block: {bgds}")
-    seal = sealring(out / "sealring.gds")
+    npads = sum(len(v) for v in d.sides.values())
+    progress(f"[build] {d.name}: die {die_w:g} x {die_h:g} um, {npads} pads, core {core_w:g} x {core_h:g} um")
+    out = root(d)
+    src = part_sources(d)
+    seal = sealring(out / "sealring.gds", die_w, die_h)
 
     ly = db.Layout()
     ly.dbu = 0.001
     read_into(ly, io_gds())
-    read_into(ly, chain_gds)
-    read_into(ly, drv_gds)
-    for d in reference.DESIGNS:
-        read_into(ly, reference.final_gds(d))
-    read_into(ly, bgds)
+    seen = set()
+    for p in d.parts:
+        g = str(src[p.key][0])
+        if g not in seen:
+            seen.add(g)
+            read_into(ly, g)
     read_into(ly, seal)
     _, antgate, antgate_info = die_antgate.build(ly)
-    die = ly.create_cell("gr_die")
-    core = ly.create_cell("gr_core")
+    die = ly.create_cell(d.name)
+    core = ly.create_cell(d.core)
     die.insert(db.CellInstArray(core.cell_index(), db.Trans()))
     die.insert(db.CellInstArray(ly.cell("sealring").cell_index(), db.Trans()))
 
     # ---- pad ring
     bond = bondpad(ly)
-    for name, kind, side, i, t in pad_slots():
+    for name, kind, side, i, t in pad_slots(d):
         cell = ly.cell(IO[kind])
         die.insert(db.DCellInstArray(cell.cell_index(), t))
         bt = t * db.DTrans(db.DVector(5.0, -BOND_GAP - BOND))
@@ -615,12 +816,12 @@ def build(with_picture=True):
         die.shapes(ly.layer(*L["TopMetal2"])).insert(db.DBox(x1, y1, x2, y2))
         x, y = (t * db.DPoint(40.0, -BOND_GAP - BOND / 2)).x, (t * db.DPoint(40.0, -BOND_GAP - BOND / 2)).y
         die.shapes(ly.layer(*L["TopMetal2.text"])).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
-    for t in corner_trans():
+    for t in corner_trans(d):
         die.insert(db.DCellInstArray(ly.cell("sg13g2_Corner").cell_index(), t))
 
     # ---- core: routing grid, blocks, escapes
-    n = int(round((CORE - 8.0) / dieroute.PITCH)) + 1
-    grid = dieroute.Grid(G0, G0, n, n)
+    grid = dieroute.Grid(G0, G0, int(round((core_w - 8.0) / dieroute.PITCH)) + 1,
+                         int(round((core_h - 8.0) / dieroute.PITCH)) + 1, d.wide_w)
     dr = Drawer(ly, core, grid)
     terms = {}                      # net -> [(layer, x, y)]
     pad_terms, stubs = {}, []
@@ -630,7 +831,7 @@ def build(with_picture=True):
             terms.setdefault(net, []).append((layer, x, y))
 
     # pad stubs (drawn first so that everything else keeps clear of them)
-    for name, kind, side, i, t in pad_slots():
+    for name, kind, side, i, t in pad_slots(d):
         if kind not in PIN_X:
             continue
         xa, xb = PIN_X[kind]
@@ -651,99 +852,106 @@ def build(with_picture=True):
         dr.text("Metal3.text", name, p.x, p.y)
         pad_terms[name] = (dieroute.M3, round(p.x, 3), round(p.y, 3))
         stubs.append((name, kind, side, i))
-        if name in ANTGATE_NETS:
+        if name in d.antgate:
             place_antgate(dr, antgate, antgate_info, t)
     for name, (layer, x, y) in pad_terms.items():
         terms.setdefault(name, []).append((layer, x, y))
+    toward = {n: db.DPoint(x, y) for n, (_, x, y) in pad_terms.items()}
 
-    ox, oy = EDGE + PLACE["chain"][0], EDGE + PLACE["chain"][1]
-    chain_cell = ly.cell(chain_name)
-    main = dict(CHAIN_NETS)
-    t_, bb = place_chain(dr, chain_cell, ox, oy, {k: v for k, v in main.items() if v not in INTERNAL_NETS})
-    add(t_)
-    keep = [bb]
-    # the driver: its phase-track stub ends where the chain's tracks begin (the chain's origin)
-    dcell = ly.cell(drvlayout.NAME)
-    dox, doy = ox - driver_info["stub_end"][0], oy - driver_info["stub_end"][1]
-    t_, dkeep = place_driver(dr, dcell, dox, doy, driver_info, DRIVER_NETS)
-    add(t_)
-    keep += dkeep
-    hw = T.PHASE_TRACK_WIDTH / 2
-    for ph in PHASES:                   # the stub meets the chain's track: an overlap across the seam
-        y = oy + T.PHASE_TRACK_Y[ph]
-        dr.box("Metal5", ox - 0.3, y - hw, ox + 0.3, y + hw)
-    ox, oy = EDGE + PLACE["echain"][0], EDGE + PLACE["echain"][1]
-    energy = {"x0_n": "X0_N", "x0_bn": "X0_BN", "x0_p": "X0_P", "x0_bp": "X0_BP", "x8_n": "EX8_N",
-              "VDD": "VDD", "VSS": "VSS", **{p: "E_" + p for p in PHASES}}
-    t_, bb = place_chain(dr, chain_cell, ox, oy, energy)
-    add(t_)
-    keep.append(bb)
-    ref_nets = {"ring_osc": {"en": "RO_EN", "out": "RO_OUT", "VDD": "VDD_REF", "VSS": "VSS"},
-                "reg_chain": {"clk": "RC_CLK", "rst_n": "RC_RSTN", "d": "RC_D", "q": "RC_Q", "VDD": "VDD_REF",
-                              "VSS": "VSS"}}
-    instances = {"chain": ("gr_chain8", main), "echain": ("gr_chain8", energy),
-                 "driver": (drvlayout.NAME, {**DRIVER_NETS, **{p: DRIVEN[p] for p in PHASES}})}
-    pad_names = {n for n, *_ in pad_slots()}
-    for net in ANTGATE_NETS:                # one antenna gate load on each phase pad's net (placed above)
+    # ---- the parts, in the description's order
+    keep, instances, unconnected, placements, parts_info = [], {}, {}, [], {}
+    origin = {}
+    for p in d.parts:
+        gds, cname, pinfo = src[p.key]
+        cell = ly.cell(cname)
+        if cell is None:
+            raise DieError(f"{gds} holds no cell {cname}")
+        own = {k: v for k, v in p.nets.items() if v not in d.internal}
+        if p.source == "chain8":
+            ox, oy = EDGE + p.at[0], EDGE + p.at[1]
+            t_, bb = place_chain(dr, cell, ox, oy, own)
+            add(t_)
+            keep.append(bb)
+            parts_info.setdefault("chain", {"width_um": pinfo["width_um"], "height_um": pinfo["height_um"]})
+        elif p.source == "driver":
+            # its phase-track stub ends where the chain's tracks begin (the chain's origin)
+            cx, cy = origin[p.attach]
+            ox, oy = cx - pinfo["stub_end"][0], cy - pinfo["stub_end"][1]
+            t_, dkeep = place_driver(dr, cell, ox, oy, pinfo, own)
+            add(t_)
+            keep += dkeep
+            hw = T.PHASE_TRACK_WIDTH / 2
+            for ph in PHASES:                   # the stub meets the chain's track: an overlap across the seam
+                y = cy + T.PHASE_TRACK_Y[ph]
+                dr.box("Metal5", cx - 0.3, y - hw, cx + 0.3, y + hw)
+            parts_info["driver"] = {"origin_um": [round(ox - EDGE, 3), round(oy - EDGE, 3)],
+                                    "size_um": pinfo["size_um"], "nets": DRIVER_NETS, "driven": DRIVEN}
+            parts_info["driver_gds"] = str(gds)
+        else:                                   # a macro: at a corner, or centred in its slot (default: the core)
+            info = {"state": "placed"}
+            if p.at is not None:
+                ox, oy = EDGE + p.at[0], EDGE + p.at[1]
+            else:
+                sx1, sy1, sx2, sy2 = p.slot if p.slot is not None else (0.0, 0.0, core_w, core_h)
+                slot = db.DBox(EDGE + sx1, EDGE + sy1, EDGE + sx2, EDGE + sy2)
+                info["slot_um"] = [slot.width(), slot.height()]
+                bo = cell.dbbox()
+                bw, bh = bo.width(), bo.height()
+                if bw > slot.width() - 40 or bh > slot.height() - 40:
+                    raise DieError(f"{cname} is {bw:.1f} x {bh:.1f} um; the slot takes {slot.width() - 40:g} x "
+                                   f"{slot.height() - 40:g} (part {p.key} of {d.name} in gilt_ramp/dies.py)")
+                ox = G0 + round((slot.center().x - bw / 2 - bo.left - G0) / dieroute.PITCH) * dieroute.PITCH
+                oy = G0 + round((slot.center().y - bh / 2 - bo.bottom - G0) / dieroute.PITCH) * dieroute.PITCH
+                info.update({"size_um": [round(bw, 2), round(bh, 2)], "origin_um": [ox, oy]})
+            t_, bb, unc = place_macro(dr, cell, ox, oy, own, cname, toward=toward,
+                                      jog_w=p.jog_w if p.jog_w is not None else BLOCK_JOG_W)
+            add(t_)
+            keep.append(bb)
+            if p.source == "block":
+                it = cell.begin_instances_rec()
+                per_phase = {ph: 0 for ph in PHASES}
+                while not it.at_end():                       # a CRL cell gr_crl*_pK loads the two phases of pair K
+                    m = re.match(r"gr_crl\w+_p(\d)$", it.inst_cell().name)
+                    if m:
+                        for ph in T.PHASE_PAIRS[int(m.group(1))]:
+                            per_phase[ph] += 1
+                    it.next()
+                info["phase_cells"] = per_phase
+                info.update({"nets": dict(p.nets), "unconnected": sorted(set(unc))})
+                parts_info["block"] = info
+            else:
+                if unc:
+                    unconnected[p.key] = unc
+                if p.source == "adder":
+                    info.update({"nets": dict(p.nets), "gds": str(gds), "bits": ADDER_BITS,
+                                 "layout": {k: v for k, v in pinfo.items() if k != "tracks"}})
+                    parts_info["adder"] = info
+        origin[p.key] = (ox, oy)
+        instances[p.key] = (cname, dict(p.nets))
+        placements.append({"key": p.key, "cell": cname, "origin_um": [round(ox, 4), round(oy, 4)],
+                           "nets": own, "what": p.what or p.key})
+    pad_names = {n for n, *_ in pad_slots(d)}
+    for net in d.antgate:                   # one antenna gate load on each clock pad's net (placed above)
         if net in pad_names:
             instances[f"antgate_{net}"] = (die_antgate.NAME, {"G": net, "VSS": "VSS"})
-    unconnected = {}
-    for d in reference.DESIGNS:
-        ox, oy = EDGE + PLACE[d][0], EDGE + PLACE[d][1]
-        t_, bb, unc = place_macro(dr, ly.cell(d), ox, oy, ref_nets[d], d)
-        add(t_)
-        keep.append(bb)
-        instances[d] = (d, ref_nets[d])
-        if unc:
-            unconnected[d] = unc
-    # block slot
-    sx1, sy1, sx2, sy2 = PLACE["block_slot"]
-    slot = db.DBox(EDGE + sx1, EDGE + sy1, EDGE + sx2, EDGE + sy2)
-    block_info = {"state": "placed", "slot_um": [slot.width(), slot.height()]}
-    bcell = ly.cell("gr_block")
-    if bcell is None:
-        raise DieError(f"{bgds} holds no cell gr_block")
-    bw, bh = bcell.dbbox().width(), bcell.dbbox().height()
-    if bw > slot.width() - 40 or bh > slot.height() - 40:
-        raise DieError(f"gr_block is {bw:.1f} x {bh:.1f} um; the slot takes {slot.width() - 40:g} x "
-                       f"{slot.height() - 40:g} (PLACE['block_slot'] in gilt_ramp/die.py)")
-    bnets = dict(BLOCK_NETS)
-    bo = bcell.dbbox()
-    ox = G0 + round((slot.center().x - bw / 2 - bo.left - G0) / dieroute.PITCH) * dieroute.PITCH
-    oy = G0 + round((slot.center().y - bh / 2 - bo.bottom - G0) / dieroute.PITCH) * dieroute.PITCH
-    t_, bb, unc = place_macro(dr, bcell, ox, oy, bnets, "gr_block")
-    add(t_)
-    keep.append(bb)
-    instances["block"] = ("gr_block", bnets)
-    it = bcell.begin_instances_rec()
-    per_phase = {p: 0 for p in PHASES}
-    while not it.at_end():                       # a CRL cell gr_crl*_pK loads the two phases of pair K
-        m = re.match(r"gr_crl\w+_p(\d)$", it.inst_cell().name)
-        if m:
-            for p in T.PHASE_PAIRS[int(m.group(1))]:
-                per_phase[p] += 1
-        it.next()
-    block_info["phase_cells"] = per_phase
-    block_info.update({"size_um": [round(bw, 2), round(bh, 2)], "origin_um": [ox, oy],
-                       "nets": bnets, "unconnected": sorted(set(unc))})
     for bb in keep:
         grid.block((bb.left, bb.bottom, bb.right, bb.top), KEEPOUT)
 
     # ---- route: wide nets first, then the others; supplies reach the pad ring through one tap
     taps = {"VDD": [], "VSS": []}
-    for name, kind, side, i, t in pad_slots():
+    for name, kind, side, i, t in pad_slots(d):
         for net, x, layer in (("VDD", TAP_VDD_X, dieroute.M3), ("VSS", TAP_VSS_X, dieroute.M4)):
             p = t * db.DPoint(x, TERM_LOCAL[1])
             taps[net].append((layer, round(p.x, 3), round(p.y, 3), t, x))
     routed, wires = {}, {}
-    order = sorted(terms, key=lambda k: (k not in WIDE_NETS, k))
+    order = sorted(terms, key=lambda k: (k not in d.wide, k))
     t1 = time.monotonic()
     for net in order:
         pts = terms[net]
         if len(pts) < 2 and net not in taps:
             progress(f"[build] {net}: one terminal only, not routed")
             continue
-        wide = net in WIDE_NETS
+        wide = net in d.wide
         try:
             paths, used = dieroute.route_net(grid, net, pts, wide,
                                              any_of=[(l, x, y) for l, x, y, *_ in taps[net]] if net in taps else None)
@@ -751,12 +959,12 @@ def build(with_picture=True):
             raise DieError(f"routing failed: {e}")
         routed[net] = paths
         wl = 0.0
-        for p in paths:
-            shapes, vias = dieroute.path_shapes(grid, p, wide)
+        for path in paths:
+            shapes, vias = dieroute.path_shapes(grid, path, wide)
             for layer, x1, y1, x2, y2 in shapes:
                 dr.box("Metal3" if layer == dieroute.M3 else "Metal4", x1, y1, x2, y2)
-                wl += max(x2 - x1, y2 - y1) - (dieroute.WIDTH_WIDE if wide else dieroute.WIDTH_NARROW)
-            w = dieroute.WIDTH_WIDE if wide else dieroute.WIDTH_NARROW
+                wl += max(x2 - x1, y2 - y1) - (grid.wide_w if wide else dieroute.WIDTH_NARROW)
+            w = grid.wide_w if wide else dieroute.WIDTH_NARROW
             for x, y in vias:
                 dr.vias("Via3", x, y, w, w)
         wires[net] = round(wl, 1)
@@ -771,32 +979,35 @@ def build(with_picture=True):
     progress(f"[build] routed {len(routed)} nets in {time.monotonic() - t1:.1f} s, "
              f"{sum(wires.values()) / 1000:.2f} mm of wire")
 
-    path = out / "gr_die.gds"
+    path = out / f"{d.name}.gds"
     opts = db.SaveLayoutOptions()
     opts.write_context_info = False
     opts.gds2_write_timestamps = False   # byte-reproducible GDS
-    opts.select_cell(die.cell_index())     # gr_die and what it holds: no stray top cell of a source GDS
+    opts.select_cell(die.cell_index())     # the die and what it holds: no stray top cell of a source GDS
     ly.write(str(path), opts)
-    core_path = out / "gr_core.gds"
+    core_path = out / f"{d.core}.gds"
     copts = db.SaveLayoutOptions()
     copts.write_context_info = False
     copts.gds2_write_timestamps = False
     copts.select_cell(core.cell_index())
     ly.write(str(core_path), copts)
-    cdl = core_cdl(instances)
-    info = {"die_um": DIE, "core_um": CORE, "ring_offset_um": RING_OFFSET, "bond_gap_um": BOND_GAP,
-            "pads": [{"name": n, "cell": IO[k], "side": s, "index": i} for n, k, s, i, _ in pad_slots()],
-            "block": block_info, "wire_um": wires, "unconnected": unconnected,
-            "chain": {"width_um": chain_info["width_um"], "height_um": chain_info["height_um"]},
-            "currents": currents(wires, block_info.get("phase_cells")), "gds": str(path), "core_gds": str(core_path), "core_cdl": str(cdl),
+    cdl = core_cdl(instances, d)
+    if "adder" in parts_info:
+        cur = adder_currents(wires, d)
+    else:
+        cur = currents(wires, parts_info.get("block", {}).get("phase_cells"))
+    info = {"die": d.name, "die_um": die_w, "die_wh_um": [die_w, die_h], "core_um": core_w, "core_wh_um": [core_w, core_h],
+            "ring_offset_um": RING_OFFSET, "bond_gap_um": BOND_GAP,
+            "pads": [{"name": n, "cell": IO[k], "side": s, "index": i} for n, k, s, i, _ in pad_slots(d)],
+            "wire_um": wires, "unconnected": unconnected,
+            "currents": cur, "gds": str(path), "core_gds": str(core_path), "core_cdl": str(cdl),
             "instances": {k: v[0] for k, v in instances.items()}, "pad_terms": pad_terms,
-            "driver": {"origin_um": [round(dox - EDGE, 3), round(doy - EDGE, 3)], "size_um": driver_info["size_um"],
-                       "nets": DRIVER_NETS, "driven": DRIVEN}, "driver_gds": str(drv_gds),
-            "build_s": round(time.monotonic() - t0, 1), "cores": ncores()}
-    _save({"build": info})
-    record_runtime("die build", info["build_s"], "gr_chain8 + cached ORFS blocks, pad ring, routing, GDS")
+            "placements": placements, "build_s": round(time.monotonic() - t0, 1), "cores": ncores()}
+    info.update(parts_info)
+    _save({"build": info}, d)
+    record_runtime("die build", info["build_s"], "parts (cached by their flows), pad ring, routing, GDS", d)
     if with_picture:
-        info["picture"] = str(picture(path))
+        info["picture"] = str(picture(path, d))
     progress(f"[build] done in {time.monotonic() - t0:.1f} s: {path}")
     return info
 
@@ -807,40 +1018,52 @@ def _subckt_pins(text, name):
     return ports_in(text, name)
 
 
-def core_cdl(instances) -> Path:
-    """gr_core's netlist from the instance list (never from the layout): the chain's topology
-    netlist, the reference designs' write_cdl netlists, the kit's stdcell CDL."""
-    run = build_dir("die", "lvs")
-    parts = [f"* gr_core: gilt_ramp/die.py", reference.kit_cdl().read_text()]
-    chain_cdl = chain.schematic(8, run / "gr_chain8.cdl")
-    parts.append(chain_cdl.read_text())
+KIT_CELL_SOURCES = {"ring_osc", "reg_chain", "block", "driver"}   # parts holding sg13g2_stdcell cells
+
+
+def core_cdl(instances, d: DieSpec = None) -> Path:
+    """The core's netlist from the instance list (never from the layout): each part's own netlist (the
+    chain's topology netlist, the reference designs', gr_block's and the sequencer's write_cdl netlists
+    with the kit's stdcell CDL, the driver's and the adder's netlists written from their descriptions
+    and the cells' hand-written schematics), the antenna gate load's hand-written schematic, and one
+    instance a part."""
+    d = d or dies.GR_DIE
+    run = build_dir(d.folder, "lvs")
+    sources = {p.source for p in d.parts}
+    parts = [f"* {d.core}: gilt_ramp/die.py ({d.name}, gilt_ramp/dies.py)"]
+    if sources & KIT_CELL_SOURCES:
+        parts.append(reference.kit_cdl().read_text())
     subs = {}
-    for d in reference.DESIGNS:
-        cdl = reference.write_cdl(d)
-        top = cdl.parent / f"{d}_top.cdl"
-        parts.append(top.read_text())
-        subs[d] = _subckt_pins(top.read_text(), d)
-    subs["gr_chain8"] = _subckt_pins(chain_cdl.read_text(), "gr_chain8")
-    ag = Path(die_antgate.__file__).with_suffix(".cdl").read_text()     # hand-written
-    parts.append(ag)
-    subs[die_antgate.NAME] = _subckt_pins(ag, die_antgate.NAME)
-    bc = block_cdl()
-    parts.append(bc.read_text())
-    subs["gr_block"] = _subckt_pins(bc.read_text(), "gr_block")
-    dc = drvlayout.lvs_netlist().read_text()
-    parts.append(dc)
-    subs[drvlayout.NAME] = _subckt_pins(dc, drvlayout.NAME)
+
+    def add(text, name):
+        parts.append(text)
+        subs[name] = _subckt_pins(text, name)
+    if "chain8" in sources:
+        add(chain.schematic(8, run / "gr_chain8.cdl").read_text(), "gr_chain8")
+    for ref in reference.DESIGNS:
+        if ref in sources:
+            cdl = reference.write_cdl(ref)
+            add((cdl.parent / f"{ref}_top.cdl").read_text(), ref)
+    add(Path(die_antgate.__file__).with_suffix(".cdl").read_text(), die_antgate.NAME)     # hand-written
+    if "block" in sources:
+        add(block_cdl().read_text(), "gr_block")
+    if "driver" in sources:
+        add(drvlayout.lvs_netlist().read_text(), drvlayout.NAME)
+    if "adder" in sources:
+        from . import adder
+        name = f"gr_adder{ADDER_BITS}"
+        add(adder.schematic(ADDER_BITS, run / f"{name}.cdl").read_text(), name)
     out_lines = merge_subckts("\n".join(parts)).splitlines()
     nets = sorted({n for _, m in instances.values() for n in m.values() if n})
-    ports = sorted(set(nets) - INTERNAL_NETS)
-    out_lines.append(f".SUBCKT gr_core {' '.join(ports)}")
+    ports = sorted(set(nets) - d.internal)
+    out_lines.append(f".SUBCKT {d.core} {' '.join(ports)}")
     for inst, (cell, m) in instances.items():
-        if cell not in subs or subs[cell] is None:
-            continue
+        if subs.get(cell) is None:
+            raise DieError(f"{d.core}: no netlist for part {inst} ({cell})")
         conn = [m.get(p) or f"{inst}_{p}" for p in subs[cell]]
         out_lines.append(f"X{inst} {' '.join(conn)} {cell}")
     out_lines.append(".ENDS")
-    path = run / "gr_core.cdl"
+    path = run / f"{d.core}.cdl"
     path.write_text("\n".join(out_lines) + "\n")
     return path
 
@@ -903,46 +1126,145 @@ def currents(wires, block_phase_cells=None):
     return out
 
 
+# the adder die's clocks: peak current from the clock load the adder itself shows, measured
+def _adder_ramps():
+    from . import adder_spec as AS
+    fastest = min(AS.ENERGY_RAMPS_NS)
+    return (AS.RAMP_NS, fastest, round(fastest / 5, 4))
+
+
+def adder_clock_loads(d: DieSpec = None):
+    """What each clock source of the adder charges, measured: ngspice on the Magic-extracted adder
+    (adder.simulate, 3 adds of the energy sweep's, at the adder's ramp, tt 27 C; a finished run of the
+    same deck is reused). For each source: the largest charge it moves during one of its ramps (rise
+    or fall, any add), and its largest current. C_eff = max(charge / VDD, peak x ramp / VDD): with a
+    ramp of T the source's current stays below C_eff x VDD / T (a capacitive load through resistance
+    follows the ramp's slope at most). Returns {source: {...}}."""
+    import numpy as np
+    from . import adder
+    from . import adder_spec as AS
+    n, tr = ADDER_BITS, AS.RAMP_NS
+    vec = adder.energy_vectors(n)[:3]
+    run = adder.simulate(vec, n=n, ramp_ns=tr, keep_wave=True, tag="_dieload", reuse=True)
+    if not run.ok:
+        raise DieError(f"the adder's clock-load bench failed its own checks: {run.summary()}")
+    w = run.wave
+    t = w["time"] * 1e9
+    sched, sample, period = AS.schedule(n, tr)
+    trap = np.trapezoid if hasattr(np, "trapezoid") else np.trapz
+    out = {}
+    for src in adder.sources(n):
+        k = AS.WINDOW_PAIR if src in ("PHI2", "PHI2B") else int(src[2:].rstrip("B"))
+        i = w[f"i(v{src.lower()})"]
+        q = 0.0
+        for j in range(len(vec)):
+            for t0 in sched[k]:
+                m = (t >= j * period + t0) & (t <= j * period + t0 + tr)
+                q = max(q, abs(float(trap(i[m], t[m] * 1e-9))))
+        ipk = float(np.abs(i).max())
+        out[src] = {"q_c": q, "i_peak_a": ipk, "ramp_ns": tr,
+                    "c_eff_f": max(q / T.VDD, ipk * tr * 1e-9 / T.VDD)}
+    return out
+
+
+def adder_currents(wires, d: DieSpec = None):
+    """The adder die's clock nets: peak current at each ramp of _adder_ramps() from the adder's measured
+    load (adder_clock_loads) plus the top-level wire, the width it needs, and the current through each
+    narrow piece of the die's path (ADDER_PIECES) at the fastest of those ramps. The adder's own Metal5
+    tracks beyond the landing are the adder's (its layout), given apart: the ramp at which their full
+    current reaches the rule."""
+    d = d or dies.GR_DIE2
+    loads = adder_clock_loads(d)
+    ramps = _adder_ramps()
+    out = {}
+    for net in sorted(n for n in wires if n in d.antgate):
+        ld = loads[net]
+        c_wire = wires.get(net, 0.0) * WIRE_C_PER_UM_F
+        c_ant = C_ANTGATE_F
+        res = {"c_adder_f": ld["c_eff_f"], "q_adder_c": ld["q_c"], "i_peak_measured_ma": ld["i_peak_a"] * 1e3,
+               "measured_at_ns": ld["ramp_ns"], "c_wire_f": c_wire, "wire_um": wires.get(net, 0.0),
+               "c_antgate_f": c_ant}
+        for tr in ramps:
+            i = (ld["c_eff_f"] + c_wire) * T.VDD / (tr * 1e-9)
+            res[f"i_peak_ma_{tr:g}ns"] = i * 1e3
+            res[f"w_min_um_{tr:g}ns"] = i * 1e3 / J_MAX_MA_PER_UM
+        tr = min(ramps) * 1e-9
+        load = {"macro": ld["c_eff_f"], "all": ld["c_eff_f"] + c_wire, "stub": ld["c_eff_f"] + c_wire + c_ant}
+        res["pieces"] = [(what, cap, load[kind] * T.VDD / tr * 1e3) for what, cap, kind in ADDER_PIECES]
+        res["pieces_ok"] = all(cap >= i for _, cap, i in res["pieces"])
+        # the adder's own track (0.44 um Metal5 in the first-generation row) beyond the landing
+        res["own_track_ramp_ns"] = ld["c_eff_f"] * T.VDD / (ADDER_TRACK_W * J_MAX_MA_PER_UM * 1e-3) * 1e9
+        out[net] = res
+    return out
+
+
+def _vcount(via, w, h):
+    """Cuts Drawer.vias puts in a w x h box."""
+    s, sp, enc = VIA_SIZE[via], VIA_SPACE[via], VIA_ENC[via]
+    return max(1, int((w - 2 * enc + sp) // (s + sp))) * max(1, int((h - 2 * enc + sp) // (s + sp)))
+
+
+J_TM1_MA_PER_UM, J_TV1_MA = 15.0, 1.4      # kit tech LEF: TopMetal1, TopVia1 (per cut)
+ADDER_JOG_W = dies.GR_DIE2.parts[0].jog_w
+ADDER_TRACK_W = 0.44              # the first-generation row's Metal5 clock tracks (gilt_ramp/gen1/template.py)
+# the narrowest pieces of an adder clock's path, pad to the adder's Metal5 (what, capacity mA, load)
+ADDER_PIECES = [
+    (f"landing: {STRAP_CUTS} x TopVia1 onto the adder's Metal5", STRAP_CUTS * J_TV1_MA, "macro"),
+    (f"strap: TopMetal1, {STRAP_W:g} um", STRAP_W * J_TM1_MA_PER_UM, "macro"),
+    (f"strap end: {_vcount('TopVia1', STRAP_W, 2.2)} x TopVia1", _vcount("TopVia1", STRAP_W, 2.2) * J_TV1_MA, "macro"),
+    (f"escape: {_vcount('Via4', ADDER_JOG_W, 2.2)} x Via4", _vcount("Via4", ADDER_JOG_W, 2.2) * J_VIA_MA, "macro"),
+    (f"escape: Metal4 and Metal3 jogs, {ADDER_JOG_W:g} um", ADDER_JOG_W * J_MAX_MA_PER_UM, "macro"),
+    (f"escape: {_vcount('Via3', ADDER_JOG_W + 0.4, ADDER_JOG_W)} x Via3",
+     _vcount("Via3", ADDER_JOG_W + 0.4, ADDER_JOG_W) * J_VIA_MA, "macro"),
+    (f"top-level wire, Metal3/Metal4 {dies.GR_DIE2.wide_w:g} um", dies.GR_DIE2.wide_w * J_MAX_MA_PER_UM, "all"),
+    (f"top-level bend: {_vcount('Via3', dies.GR_DIE2.wide_w, dies.GR_DIE2.wide_w)} x Via3",
+     _vcount("Via3", dies.GR_DIE2.wide_w, dies.GR_DIE2.wide_w) * J_VIA_MA, "all"),
+    ("pad stub: Metal2/Metal3 21 um wide, Via2 array", 21 * J_MAX_MA_PER_UM, "stub"),
+]
+
+
 # ----------------------------------------------------------------------------- picture
-def picture(gds: Path) -> Path:
+def picture(gds: Path, d: DieSpec = None) -> Path:
     from . import library
-    return library.layout_png(gds, "die", 2000)
+    return library.layout_png(gds, (d or dies.GR_DIE).picture, 2000)
 
 
 # ----------------------------------------------------------------------------- checks
-def drc(mp=None):
-    gds = root() / "gr_die.gds"
+def drc(mp=None, d: DieSpec = None):
+    d = d or dies.GR_DIE
+    gds = root(d) / f"{d.name}.gds"
     if not gds.exists():
-        build(with_picture=False)
+        build(with_picture=False, d=d)
     mp = mp or min(3, ncores())
     progress(f"[drc] kit run_drc.py --no_density --mp={mp} on {gds.name} (recommended rules on)")
     t0 = time.monotonic()
-    r = checks.drc(gds, root() / "drc", topcell="gr_die", mp=mp)
+    r = checks.drc(gds, root(d) / "drc", topcell=d.name, mp=mp)
     dt = time.monotonic() - t0
     res = {"ok": r.ok, "detail": r.detail, "counts": r.counts, "seconds": round(dt, 1), "mp": mp, "cores": ncores(),
            "when": time.strftime("%Y-%m-%d %H:%M")}
-    _save({"drc": res})
-    record_runtime("die DRC", dt, f"kit run_drc.py --no_density --mp={mp}")
+    _save({"drc": res}, d)
+    record_runtime("die DRC", dt, f"kit run_drc.py --no_density --mp={mp}", d)
     progress(f"[drc] {'CLEAN' if r.ok else 'VIOLATIONS: ' + r.detail} in {dt:.0f} s")
-    res["antenna"] = antenna(gds)
+    res["antenna"] = antenna(gds, d)
     res["ok"] = r.ok and res["antenna"]["ok"]
     return res
 
 
-def antenna(gds: Path = None):
+def antenna(gds: Path = None, d: DieSpec = None):
     """The kit's antenna deck (run_drc.py --antenna_only) on the whole die (part of `make die-drc`)."""
-    gds = gds or root() / "gr_die.gds"
+    d = d or dies.GR_DIE
+    gds = gds or root(d) / f"{d.name}.gds"
     progress(f"[antenna] kit run_drc.py --antenna_only on {gds.name}")
-    r = checks.antenna(gds, root() / "antenna", topcell="gr_die")
+    r = checks.antenna(gds, root(d) / "antenna", topcell=d.name)
     res = {"ok": r.ok, "detail": r.detail, "counts": r.counts, "seconds": round(r.seconds, 1),
            "when": time.strftime("%Y-%m-%d %H:%M")}
     # the phase pads' nets alone (the CI check, tests/test_die.py): their areas and ratio for the report
     t0 = time.monotonic()
-    pn = antenna_phase_nets(gds)
+    pn = antenna_phase_nets(gds, d=d)
     res["phase_nets"] = {"ok": pn.ok, "detail": pn.detail, "nets": pn.stats, "seconds": round(time.monotonic() - t0, 1)}
     progress(f"[antenna] phase pads' nets alone: {pn.detail} in {time.monotonic() - t0:.0f} s")
-    _save({"antenna": res})
-    record_runtime("die antenna", r.seconds, "kit run_drc.py --antenna_only")
+    _save({"antenna": res}, d)
+    record_runtime("die antenna", r.seconds, "kit run_drc.py --antenna_only", d)
     progress(f"[antenna] {'CLEAN' if r.ok else 'VIOLATIONS: ' + r.detail} in {r.seconds:.0f} s")
     return res
 
@@ -953,18 +1275,20 @@ ANT_VIAS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"), "Via3": 
             "Via4": ("Metal4", "Metal5"), "TopVia1": ("Metal5", "TopMetal1"), "TopVia2": ("TopMetal1", "TopMetal2")}
 
 
-def phase_net_clip(gds: Path, out: Path, nets=None):
+def phase_net_clip(gds: Path, out: Path, nets=None, d: DieSpec = None):
     """The phase pads' nets of a die, alone: every shape the kit's antenna deck connects into those
     nets (GatPoly, the gates' Activ, source/drain Activ, Cont, Metal1..TopMetal2 and their vias, the
     deck's own connectivity: rule_decks/antenna.drc), cut out of the whole die into one flat cell
     gr_die_phasenets. The deck's per-net ratios and diode flag on these nets are the same as in the
     whole die (each net is computed from its own shapes only), at a fraction of the run time: the CI
-    check of the phase pads' antenna ratios. nets: pad names (default ANTGATE_NETS), each found by
+    check of the phase pads' antenna ratios. nets: pad names (default: the die's clock pads, those with an
+    antenna gate load; gr_die's ANTGATE_NETS), each found by
     its bond pad. Returns (path, {net: shape count}, {net: areas and the ratio's upper bound})."""
-    nets = nets or ANTGATE_NETS
+    d = d or dies.GR_DIE
+    nets = nets or d.antgate
     ly = db.Layout()
     ly.read(str(gds))
-    top = ly.cell("gr_die")
+    top = ly.cell(d.name)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
     lay = lambda n: ly.layer(*L[n])
     activ, poly = l2n.make_layer(lay("Activ"), "Activ"), l2n.make_layer(lay("GatPoly"), "GatPoly")
@@ -983,9 +1307,9 @@ def phase_net_clip(gds: Path, out: Path, nets=None):
     l2n.extract_netlist()
     outl = db.Layout()
     outl.dbu = ly.dbu
-    cell = outl.create_cell("gr_die_phasenets")
+    cell = outl.create_cell(f"{d.name}_phasenets")
     counts, stats = {}, {}
-    pads = {name: t for name, kind, side, i, t in pad_slots()}
+    pads = {name: t for name, kind, side, i, t in pad_slots(d)}
     for name in nets:
         p = pads[name] * db.DPoint(40.0, -BOND_GAP - BOND / 2)           # the middle of its bond pad
         net = l2n.probe_net(regs["TopMetal2"], p)
@@ -1016,27 +1340,29 @@ def phase_net_clip(gds: Path, out: Path, nets=None):
     return out, counts, stats
 
 
-def antenna_phase_nets(gds: Path = None, run_dir: Path = None):
+def antenna_phase_nets(gds: Path = None, run_dir: Path = None, d: DieSpec = None):
     """The kit's antenna deck on the phase pads' nets of a die (phase_net_clip): the CI check that
     every gate on a phase pad's net is within the deck's ratios. Returns checks.Result."""
-    gds = gds or root() / "gr_die.gds"
-    run_dir = Path(run_dir or root() / "antenna_phasenets")
+    d = d or dies.GR_DIE
+    gds = gds or root(d) / f"{d.name}.gds"
+    run_dir = Path(run_dir or root(d) / "antenna_phasenets")
     run_dir.mkdir(parents=True, exist_ok=True)
-    clip, _, stats = phase_net_clip(gds, run_dir.parent / f"{run_dir.name}.gds")
-    r = checks.antenna(clip, run_dir, "gr_die_phasenets")
+    clip, _, stats = phase_net_clip(gds, run_dir.parent / f"{run_dir.name}.gds", d=d)
+    r = checks.antenna(clip, run_dir, f"{d.name}_phasenets")
     r.stats = stats
     return r
 
 
-def connectivity(gds: Path):
+def connectivity(gds: Path, d: DieSpec = None):
     """Pad connections, checked on the die's metal (Metal1..TopMetal2 and their vias; no
     diffusion, no poly, so nothing inside the pad cells' devices joins two nets): the net under each
     pad's core-side pin must reach the block ports it should, hold no other die net's terminal,
     and (analog pads) be the very net of the bond pad. Supplies: every block's VDD/VSS point on the
-    pad ring's vdd/vss net. Returns (ok, [lines])."""
+    pad ring's vdd/vss net. d: the die (default gr_die). Returns (ok, [lines])."""
+    d = d or dies.GR_DIE
     ly = db.Layout()
     ly.read(str(gds))
-    top = ly.cell("gr_die")
+    top = ly.cell(d.name)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
     metals = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
     vias = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"), "Via3": ("Metal3", "Metal4"),
@@ -1049,11 +1375,10 @@ def connectivity(gds: Path):
         n = l2n.probe_net(regs[layer], db.DPoint(x, y))
         return n.circuit().name + ":" + str(n.cluster_id) if n else None
 
-    info = _load().get("build", {})
     lines, ok = [], True
     # expected: every die net -> its probe points (pad core pin, pad bond pad, block terminals)
     expect = {}
-    for name, kind, side, i, t in pad_slots():
+    for name, kind, side, i, t in pad_slots(d):
         if kind in PIN_X:
             xa, xb = PIN_X[kind]
             p = t * db.DPoint((xa + xb) / 2, PAD_H - 0.1)          # inside the pad cell's own pin
@@ -1066,12 +1391,12 @@ def connectivity(gds: Path):
             expect.setdefault(kind.upper(), []).extend([bond, outer])
         else:                                                   # digital pads: bond pad to the pad's own pin
             expect.setdefault(f"{name} (pad side)", []).extend([bond, outer])
-    term = _terminals_from_layout(ly)
+    term = _terminals_from_layout(ly, d)
     for net, pts in term.items():
         for what, layer, p in pts:
             expect.setdefault(net, []).append((what, layer, p))
     # supply rings: probes in the ring bands of the first south pad
-    t0 = pad_slots()[0][4]
+    t0 = pad_slots(d)[0][4]
     ring = {"VDD": ("Metal3", t0 * db.DPoint(40, 169)), "VSS": ("Metal4", t0 * db.DPoint(40, 170)),
             "IOVDD": ("Metal3", t0 * db.DPoint(40, 106)), "IOVSS": ("Metal3", t0 * db.DPoint(40, 130))}
     for net, (layer, p) in ring.items():
@@ -1098,38 +1423,21 @@ def connectivity(gds: Path):
     return ok, lines
 
 
-def _terminals_from_layout(ly):
-    """Block ports in die coordinates from the instances' own labels: {die net: [(what, layer, DPoint)]}."""
-    build_info = _load().get("build", {})
+def _terminals_from_layout(ly, d: DieSpec = None):
+    """Part ports in die coordinates from the placed parts' own labels (each core instance matched to
+    the build's record of its part by cell and origin): {die net: [(what, layer, DPoint)]}."""
+    d = d or dies.GR_DIE
+    placed = _load(d).get("build", {}).get("placements", [])
     out = {}
-    core = ly.cell("gr_core")
-    nets_of = {"chain": {k: v for k, v in CHAIN_NETS.items() if v not in INTERNAL_NETS and k not in ("VDD", "VSS")},
-               drvlayout.NAME: dict(DRIVER_NETS),
-               "echain": {"x0_n": "X0_N", "x0_bn": "X0_BN", "x0_p": "X0_P", "x0_bp": "X0_BP", "x8_n": "EX8_N",
-                          **{p: "E_" + p for p in PHASES}},
-               "ring_osc": {"en": "RO_EN", "out": "RO_OUT", "VDD": "VDD_REF", "VSS": "VSS"},
-               "reg_chain": {"clk": "RC_CLK", "rst_n": "RC_RSTN", "d": "RC_D", "q": "RC_Q", "VDD": "VDD_REF",
-                             "VSS": "VSS"}}
-    blk = build_info.get("block", {})
-    if blk.get("nets"):
-        nets_of["block"] = blk["nets"]
-    chain_pos = {"chain": PLACE["chain"], "echain": PLACE["echain"]}
+    core = ly.cell(d.core)
     for inst in core.each_inst():
         name = inst.cell.name
         disp = inst.dcplx_trans.disp
-        if name == "gr_chain8":
-            key = min(chain_pos, key=lambda k: abs(EDGE + chain_pos[k][1] - disp.y))
-            m = dict(nets_of[key])
-            m["VDD"], m["VSS"] = "VDD", "VSS"
-            what = "gr_chain8 (" + ("shift register" if key == "chain" else "energy chain") + ")"
-        elif name in nets_of:
-            m, what = nets_of[name], name
-            if name == drvlayout.NAME:
-                what = "gr_driver (stepwise driver)"
-        elif name == "gr_block":
-            m, what = nets_of.get("block", {}), name
-        else:
+        rec = next((r for r in placed if r["cell"] == name and abs(r["origin_um"][0] - disp.x) < 0.01
+                    and abs(r["origin_um"][1] - disp.y) < 0.01), None)
+        if rec is None:
             continue
+        m, what = rec["nets"], f"{name} ({rec['what']})"
         for lname in ("Metal1", "Metal3", "Metal5", "TopMetal1", "Metal2", "Metal4"):
             tl = L.get(lname + ".text")
             if not tl:
@@ -1141,31 +1449,47 @@ def _terminals_from_layout(ly):
     return out
 
 
-def lvs():
-    """Kit KLayout LVS (deep) of gr_chain8, both reference designs, gr_block (when there) and
-    gr_core against their netlists, and the pad connectivity check on the whole die."""
-    info = _load().get("build")
-    gds = root() / "gr_die.gds"
+def lvs(d: DieSpec = None):
+    """Kit KLayout LVS (deep) of each part against its own netlist (gr_chain8, the reference designs,
+    gr_driver, gr_block, the adder: whichever the die holds) and of the core against the netlist
+    written from the instance list, and the pad connectivity check on the whole die."""
+    d = d or dies.GR_DIE
+    info = _load(d).get("build")
+    gds = root(d) / f"{d.name}.gds"
     if not info or not gds.exists():
-        info = build(with_picture=False)
+        info = build(with_picture=False, d=d)
+    sources = [p.source for p in d.parts]
     res = {}
     t0 = time.monotonic()
-    cgds, cname, _ = chain.build(8)
-    r = checks.lvs_klayout(cgds, chain.schematic(8), cname, build_dir("die", "lvs", "chain"))
-    res["gr_chain8"] = {"ok": r.ok, "detail": r.detail}
-    progress(f"[lvs] gr_chain8: {r.detail}")
-    for d, r in reference.lvs().items():
-        res[d] = {"ok": r["ok"], "detail": r["detail"]}
-    r = drvlayout.check_driver(Path(info.get("driver_gds") or drvlayout.build()[0]), what=("lvs",))["lvs"]
-    res[drvlayout.NAME] = {"ok": r.ok, "detail": r.detail}
-    progress(f"[lvs] {drvlayout.NAME}: {r.detail}")
-    r = block.lvs()                       # the block's own LVS (kit deck, its write_cdl netlist)
-    res["gr_block"] = {"ok": bool(r.get("ok")), "detail": r.get("detail", "")}
-    progress(f"[lvs] gr_block: {res['gr_block']['detail']}")
-    r = checks.lvs_klayout(Path(info["core_gds"]), Path(info["core_cdl"]), "gr_core", build_dir("die", "lvs", "core"))
-    res["gr_core"] = {"ok": r.ok, "detail": r.detail}
-    progress(f"[lvs] gr_core: {r.detail}")
-    ok_c, lines = connectivity(gds)
+    if "chain8" in sources:
+        cgds, cname, _ = chain.build(8)
+        r = checks.lvs_klayout(cgds, chain.schematic(8), cname, build_dir(d.folder, "lvs", "chain"))
+        res["gr_chain8"] = {"ok": r.ok, "detail": r.detail}
+        progress(f"[lvs] gr_chain8: {r.detail}")
+    refs = tuple(x for x in reference.DESIGNS if x in sources)
+    if refs:
+        for x, r in reference.lvs(refs).items():
+            res[x] = {"ok": r["ok"], "detail": r["detail"]}
+    if "driver" in sources:
+        r = drvlayout.check_driver(Path(info.get("driver_gds") or drvlayout.build()[0]), what=("lvs",))["lvs"]
+        res[drvlayout.NAME] = {"ok": r.ok, "detail": r.detail}
+        progress(f"[lvs] {drvlayout.NAME}: {r.detail}")
+    if "block" in sources:
+        r = block.lvs()                       # the block's own LVS (kit deck, its write_cdl netlist)
+        res["gr_block"] = {"ok": bool(r.get("ok")), "detail": r.get("detail", "")}
+        progress(f"[lvs] gr_block: {res['gr_block']['detail']}")
+    if "adder" in sources:                    # the adder alone, against the netlist written from its description
+        from . import adder
+        agds = Path(info["adder"]["gds"])
+        name = f"gr_adder{ADDER_BITS}"
+        run = build_dir(d.folder, "lvs", "adder")
+        r = checks.lvs_klayout(agds, adder.schematic(ADDER_BITS, run / f"{name}.cdl"), name, run / "kl")
+        res[name] = {"ok": r.ok, "detail": r.detail}
+        progress(f"[lvs] {name}: {r.detail}")
+    r = checks.lvs_klayout(Path(info["core_gds"]), Path(info["core_cdl"]), d.core, build_dir(d.folder, "lvs", "core"))
+    res[d.core] = {"ok": r.ok, "detail": r.detail}
+    progress(f"[lvs] {d.core}: {r.detail}")
+    ok_c, lines = connectivity(gds, d)
     res["pads"] = {"ok": ok_c, "detail": f"{sum(l.startswith('ok') for l in lines)} nets checked, "
                                          f"{sum(l.startswith('FAIL') for l in lines)} failures", "lines": lines}
     for l in lines:
@@ -1173,40 +1497,53 @@ def lvs():
             progress(f"[pads] {l}")
     progress(f"[pads] {res['pads']['detail']}")
     dt = time.monotonic() - t0
-    _save({"lvs": {"results": res, "seconds": round(dt, 1), "cores": ncores()}})
-    record_runtime("die LVS", dt, "chain, reference designs, block, core (kit deck) + pad connectivity")
+    _save({"lvs": {"results": res, "seconds": round(dt, 1), "cores": ncores()}}, d)
+    record_runtime("die LVS", dt, "each part, the core (kit deck) + pad connectivity", d)
     return res
 
 
 # ----------------------------------------------------------------------------- report
-def report() -> Path:
+def report(d: DieSpec = None) -> Path:
     from .diereport import write
-    return write(_load())
+    d = d or dies.GR_DIE
+    return write(_load(d), d)
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m gilt_ramp.die", description=__doc__.split("\n\n")[0])
-    ap.add_argument("cmd", choices=("build", "drc", "lvs", "report", "all"))
+    ap.add_argument("cmd", choices=("build", "drc", "lvs", "report", "all", "bringup"))
+    ap.add_argument("--die", default=dies.GR_DIE.name, help=f"which die: {', '.join(dies.DIES)} (default gr_die)")
     ap.add_argument("--mp", type=int, default=None, help="run_drc.py --mp (default: min(3, cores))")
     ap.add_argument("--no-picture", action="store_true")
+    ap.add_argument("--check", action="store_true", help="bringup: compare docs/bringup.md instead of writing it")
     args = ap.parse_args(argv)
     ok = True
     try:
+        d = dies.by_name(args.die)
+    except KeyError as e:
+        print(f"die: {e.args[0]}", file=sys.stderr)
+        return 2
+    try:
         if args.cmd in ("build", "all"):
-            build(with_picture=not args.no_picture)
+            build(with_picture=not args.no_picture, d=d)
         if args.cmd in ("drc", "all"):
-            ok &= drc(args.mp)["ok"]
+            ok &= drc(args.mp, d)["ok"]
         if args.cmd in ("lvs", "all"):
-            res = lvs()
+            res = lvs(d)
             ok &= all(r["ok"] for r in res.values())
         if args.cmd in ("report", "all"):
-            progress(f"[report] wrote {report()}")
+            progress(f"[report] wrote {report(d)}")
+        if args.cmd == "bringup":
+            from .diereport import bringup
+            ok = bringup(d, check=args.check)
+            progress(f"[bringup] docs/bringup.md {'matches the code' if ok else 'differs from the code'}"
+                     if args.check else "[bringup] wrote docs/bringup.md")
     except (SetupError, DieError, reference.ReferenceError) as e:
         print(f"die: {e}", file=sys.stderr)
         return 2
     if args.cmd in ("build", "report"):
         progress(f"{args.cmd} done")
-    else:
+    elif args.cmd != "bringup":
         progress("all checks passed" if ok else "SOME CHECKS FAILED")
     return 0 if ok else 1
 

@@ -6,12 +6,15 @@ die.py) is rasterised onto the grid first, so the router only has to keep its ow
 
   owner[layer, ix, iy]   0 free, -1 blocked, k > 0 the net whose metal is there (or near)
   reserve[layer, ix, iy] 0 free, -1 blocked, k > 0 clearance kept around a wide net's wire
+  wres[layer, ix, iy]    the same for this grid's wide wires when they are wider than WIDTH_WIDE (only
+                         wide wires read it; at WIDTH_WIDE it equals reserve)
 
 A narrow wire (WIDTH_NARROW) may use a node whose owner and reserve are free or its own. A wide
 wire (WIDTH_WIDE: phases, supplies) also needs the eight neighbours free of other nets' metal and
 reserves them, so two wide wires stay two pitches apart and a narrow one one pitch from a wide one.
 Spacings that follow (pitch 2.0 um): narrow-narrow 1.5 um, wide-narrow >= 2.35 um, wide-wide 1.2 um,
-all above the kit's Metal3/Metal4 spacing (0.21 um; 0.24 um above 0.39 um width).
+all above the kit's Metal3/Metal4 spacing (0.21 um; 0.24 um above 0.39 um width). A grid may take
+wider wide wires (Grid(wide_w=..), at most MAX_WIDE: two of them two pitches apart keep 0.24 um).
 
 Nets are routed one after another (wide first); a multi-terminal net grows a tree, each new
 terminal joined to it by A* (Manhattan heuristic; Dijkstra when a terminal set is large).
@@ -24,6 +27,7 @@ import numpy as np
 PITCH = 2.0
 WIDTH_NARROW = 0.5
 WIDTH_WIDE = 2.8
+MAX_WIDE = 2 * PITCH - 0.24
 SPACE = 0.30                      # kept to foreign shapes, above the kit's 0.24 um
 VIA_COST = 6.0
 M3, M4 = 0, 1
@@ -34,10 +38,14 @@ class RouteError(RuntimeError):
 
 
 class Grid:
-    def __init__(self, x0, y0, nx, ny):
+    def __init__(self, x0, y0, nx, ny, wide_w=WIDTH_WIDE):
+        if not WIDTH_NARROW < wide_w <= MAX_WIDE:
+            raise RouteError(f"wide wires of {wide_w} um: the grid takes {WIDTH_NARROW} .. {MAX_WIDE:.2f} um")
         self.x0, self.y0, self.nx, self.ny = x0, y0, nx, ny
+        self.wide_w = wide_w
         self.owner = np.zeros((2, nx, ny), dtype=np.int32)
         self.reserve = np.zeros((2, nx, ny), dtype=np.int32)
+        self.wres = np.zeros((2, nx, ny), dtype=np.int32)
         self.nets = {}            # name -> id
         self.names = {}           # id -> name
         self.wide = {}            # id -> bool
@@ -73,7 +81,7 @@ class Grid:
         """Mark every node within `grow` of box (x1, y1, x2, y2) um on layer (M3/M4) for net
         (name, or -1 for blocked). Two different nets on one node is an error (owner only)."""
         x1, y1, x2, y2 = box
-        arr = self.owner if what == "owner" else self.reserve
+        arr = {"owner": self.owner, "reserve": self.reserve, "wres": self.wres}[what]
         k = -1 if net == -1 else self.net_id(net)
         ax, bx = self._range(x1 - grow, x2 + grow, self.x0, self.nx)
         ay, by = self._range(y1 - grow, y2 + grow, self.y0, self.ny)
@@ -95,11 +103,13 @@ class Grid:
         reserve within SPACE + wide half width."""
         self.mark_box(layer, box, net, "owner", SPACE + WIDTH_NARROW / 2)
         self.mark_box(layer, box, net, "reserve", SPACE + WIDTH_WIDE / 2)
+        self.mark_box(layer, box, net, "wres", SPACE + max(WIDTH_WIDE, self.wide_w) / 2)
 
     def block(self, box, grow):
         for layer in (M3, M4):
             self.mark_box(layer, box, -1, "owner", grow)
             self.mark_box(layer, box, -1, "reserve", grow + (WIDTH_WIDE - WIDTH_NARROW) / 2)
+            self.mark_box(layer, box, -1, "wres", grow + (max(WIDTH_WIDE, self.wide_w) - WIDTH_NARROW) / 2)
 
     # ------------------------------------------------------------------ search
     def _ok(self, k, wide, layer, ix, iy):
@@ -107,6 +117,8 @@ class Grid:
         if o not in (0, k) or r not in (0, k):
             return False
         if wide:
+            if self.wres[layer, ix, iy] not in (0, k):
+                return False
             ow = self.owner[layer, max(0, ix - 1):ix + 2, max(0, iy - 1):iy + 2]
             if ((ow != 0) & (ow != k)).any():
                 return False
@@ -160,6 +172,8 @@ class Grid:
             if wide:
                 r = self.reserve[layer, max(0, ix - 1):ix + 2, max(0, iy - 1):iy + 2]
                 r[r == 0] = k
+                w = self.wres[layer, max(0, ix - 1):ix + 2, max(0, iy - 1):iy + 2]
+                w[w == 0] = k
 
 
 def route_net(grid: Grid, name, terminals, wide=False, any_of=None):
@@ -202,7 +216,7 @@ def route_net(grid: Grid, name, terminals, wide=False, any_of=None):
 
 def path_shapes(grid: Grid, path, wide):
     """Rectangles (layer, x1, y1, x2, y2) in um of one routed path, and via sites (x, y)."""
-    w = WIDTH_WIDE if wide else WIDTH_NARROW
+    w = grid.wide_w if wide else WIDTH_NARROW
     shapes, vias = [], []
     i = 0
     while i < len(path):
