@@ -6,10 +6,10 @@ VPY    := $(VENV)/bin/python
 GR     := $(VENV)/bin/gilt-ramp
 JOBS   ?= $(shell nproc)
 
-.PHONY: all venv cells drc lvs check report docs unmet release xor-report test pex sim sim-150 chain chain-150 energy reference reference-sweep driver driver-layout driver-150 views sta block block-sim mesh die die-drc montecarlo antenna adder adder-150 clean
+.PHONY: all venv cells drc lvs check report docs unmet release xor-report test pex sim sim-150 chain chain-150 energy reference reference-sweep driver driver-layout driver-150 views sta block block-sim mesh die die-drc die2 die2-drc montecarlo antenna adder adder-150 clean
 
-all: cells views block die die-drc
-	@echo "== make: cells in build/gds, LEF in views/lef, Liberty in views/lib, block and die in build/block, build/die, pictures in build/pictures"
+all: cells views block die die-drc die2 die2-drc
+	@echo "== make: cells in build/gds, LEF in views/lef, Liberty in views/lib, block and dies in build/block, build/die, build/die2, pictures in build/pictures"
 
 $(VENV)/.installed: pyproject.toml
 	@echo "== setting up $(VENV)"
@@ -138,6 +138,18 @@ die-drc: venv
 	@echo "== die-drc: kit run_drc.py --no_density and its antenna deck on the whole die (DIE_MP processes, default min(3, cores))"
 	$(VPY) -m gilt_ramp.die drc $(if $(DIE_MP),--mp $(DIE_MP),)
 	$(VPY) -m gilt_ramp.die report
+
+die2: venv
+	@echo "== die2: the adder die gr_die2 (gilt_ramp/dies.py, the same flow): the retractile adder with its pads, clocks on analog pads; adder and core LVS, pad connectivity; reports/die2.md, its section of docs/bringup.md"
+	$(VPY) -m gilt_ramp.die --die gr_die2 build
+	$(VPY) -m gilt_ramp.die --die gr_die2 lvs
+	$(VPY) -m gilt_ramp.die --die gr_die2 report
+	$(VPY) -m gilt_ramp.die --die gr_die2 bringup
+
+die2-drc: venv
+	@echo "== die2-drc: kit run_drc.py --no_density and its antenna deck on the whole adder die (DIE_MP processes, default min(3, cores))"
+	$(VPY) -m gilt_ramp.die --die gr_die2 drc $(if $(DIE_MP),--mp $(DIE_MP),)
+	$(VPY) -m gilt_ramp.die --die gr_die2 report
 
 antenna: venv
 	@echo "== antenna: the kit's antenna deck on every cell between taps, the abutment array, gr_chain8 and gr_block (reports/antenna.md; the die: make die-drc)"

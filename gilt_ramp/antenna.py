@@ -6,7 +6,8 @@ rule_decks/antenna.drc) on every layout the project checks for DRC, and reports/
   block   : the routed gr_block (block.antenna(), with what ORFS's own antenna repair saw)
   antgate : the die's antenna gate load gr_antgate (cells/die_antgate) alone
   die     : read from build/die/results.json (`make die-drc` runs it on the whole die, and on the phase
-            pads' nets alone, die.phase_net_clip, which CI runs too: tests/test_die.py)
+            pads' nets alone, die.phase_net_clip, which CI runs too: tests/test_die.py); the adder die
+            gr_die2 likewise from build/die2/results.json (`make die2-drc`, tests/test_die2.py)
 Each run gets a fresh run folder (checks.antenna). Exit 0 only when every run is clean.
 """
 import json
@@ -71,6 +72,8 @@ def main(argv=None) -> int:
         return 2
     die = json.loads((build_dir("die") / "results.json").read_text()).get("antenna") \
         if (build_dir("die") / "results.json").exists() else None
+    die2 = json.loads((build_dir("die2") / "results.json").read_text()).get("antenna") \
+        if (build_dir("die2") / "results.json").exists() else None
     for row in rows:
         log(f"antenna {row[0]}: {'clean' if row[2] else 'FAIL'} ({row[3]}, {row[4]:.0f} s)")
     lines = ["# Antenna (kit deck)", "",
@@ -90,6 +93,14 @@ def main(argv=None) -> int:
                          f"{pn['seconds']:.0f} |")
     else:
         lines.append("| gr_die | - | not run here: `make die-drc` | - |")
+    if die2:
+        lines.append(f"| gr_die2 (the adder die, whole, `make die2-drc`, {die2['when']}) | 1 | "
+                     f"{'clean' if die2['ok'] else 'FAIL: ' + die2['detail']} | {die2['seconds']:.0f} |")
+        pn = die2.get("phase_nets")
+        if pn:
+            lines.append(f"| gr_die2, the clock pads' nets alone (die.phase_net_clip, same run; in CI: tests/test_die2.py) | "
+                         f"{len(pn.get('nets', {}))} nets | {'clean' if pn['ok'] else 'FAIL: ' + pn['detail']} | "
+                         f"{pn['seconds']:.0f} |")
     lines += ["", "ORFS antenna repair is on for gr_block (flow/block/config.mk: repair after global and detailed "
               "routing); the router reads ANTENNAGATEAREA/ANTENNADIFFAREA from views/lef/gilt_ramp.lef "
               "(gilt_ramp/lef.py). The reference designs (flow/reference) keep ORFS's default, "
@@ -107,7 +118,7 @@ def main(argv=None) -> int:
               "gate load gr_antgate (cells/die_antgate, 4 um2 of gate) beside its stub; figures in reports/die.md."]
     REPORT.write_text("\n".join(lines) + "\n")
     print(REPORT)
-    return 0 if all(r[2] for r in rows) and (die is None or die["ok"]) else 1
+    return 0 if all(r[2] for r in rows) and (die is None or die["ok"]) and (die2 is None or die2["ok"]) else 1
 
 
 if __name__ == "__main__":

@@ -523,17 +523,19 @@ def _along(shape, xs, w):
             yield x
 
 
-def place_macro(dr, inst_cell, ox, oy, nets, label, toward=None, jog_w=BLOCK_JOG_W):
+def place_macro(dr, inst_cell, ox, oy, nets, label, toward=None, jog_w=BLOCK_JOG_W, record=None):
     """A macro (an ORFS-made block, the adder) at (ox, oy): Metal3 signal pins on its left/right edges,
     Metal2/Metal4 pins on its top/bottom edges, TopMetal1 pins at its top/bottom edge, Metal5 pins
     anywhere (strap_metal5: to the edge nearer the net's pad, `toward` {net: DPoint}), supplies from its
     TopMetal1 ring strips (extended below the block) or else from its Metal1 rails (strap_rail).
     jog_w: width of the Metal4/Metal3 jogs below a TopMetal1 pin (and of the Metal5 under its TopVia1).
-    nets: {port: die net or None}. Returns (terminals, bbox, unconnected ports)."""
+    nets: {port: die net or None}. record: a dict that gets each strap's landing {"straps": {port: [x, y]}}.
+    Returns (terminals, bbox, unconnected ports)."""
     ly = dr.ly
     dr.cell.insert(db.CellInstArray(inst_cell.cell_index(), db.Trans(u(ox), u(oy))))
     bb = inst_cell.dbbox().moved(ox, oy)
     pins = {}                       # name -> (layer, DBox in die coords)
+    straps = (record if record is not None else {}).setdefault("straps", {})
 
     def scan(lname, want=None):
         texts = [(s.text.string, db.DPoint(s.text.trans.disp.x / 1000 + ox, s.text.trans.disp.y / 1000 + oy))
@@ -625,12 +627,14 @@ def place_macro(dr, inst_cell, ox, oy, nets, label, toward=None, jog_w=BLOCK_JOG
         for name, net, b in sorted(sides["m5"], key=lambda p: p[0]):
             s = side_of(net, b)
             x = strap_metal5(dr, regs["Metal5"], tm1, bb, name, net, b, s, label, xs)
+            straps[name] = [round(x, 3), round(b.center().y, 3)]
             xs.append((x, STRAP_W))
             tm1.insert(_strap_box(x, b.center().y, STRAP_W, s, bb))
             sides["tm1"].append((net, x, STRAP_W, s))
         for name, net, b in rails:
             s = side_of(net, b)
             x = strap_rail(dr, regs, tm1, bb, name, net, b, s, label, xs)
+            straps[name] = [round(x, 3), round(b.center().y, 3)]
             xs.append((x, RAIL_STRAP_W))
             tm1.insert(_strap_box(x, b.center().y, RAIL_STRAP_W, s, bb))
             sides["tm1"].append((net, x, RAIL_STRAP_W, s))
@@ -903,8 +907,9 @@ def build(with_picture=True, d: DieSpec = None):
                 ox = G0 + round((slot.center().x - bw / 2 - bo.left - G0) / dieroute.PITCH) * dieroute.PITCH
                 oy = G0 + round((slot.center().y - bh / 2 - bo.bottom - G0) / dieroute.PITCH) * dieroute.PITCH
                 info.update({"size_um": [round(bw, 2), round(bh, 2)], "origin_um": [ox, oy]})
+            rec = {}
             t_, bb, unc = place_macro(dr, cell, ox, oy, own, cname, toward=toward,
-                                      jog_w=p.jog_w if p.jog_w is not None else BLOCK_JOG_W)
+                                      jog_w=p.jog_w if p.jog_w is not None else BLOCK_JOG_W, record=rec)
             add(t_)
             keep.append(bb)
             if p.source == "block":
@@ -923,7 +928,7 @@ def build(with_picture=True, d: DieSpec = None):
                 if unc:
                     unconnected[p.key] = unc
                 if p.source == "adder":
-                    info.update({"nets": dict(p.nets), "gds": str(gds), "bits": ADDER_BITS,
+                    info.update({"nets": dict(p.nets), "gds": str(gds), "bits": ADDER_BITS, "straps": rec["straps"],
                                  "layout": {k: v for k, v in pinfo.items() if k != "tracks"}})
                     parts_info["adder"] = info
         origin[p.key] = (ox, oy)

@@ -140,7 +140,7 @@ GR_DIE2 = DieSpec(
     name="gr_die2", core="gr_core2", folder="die2", picture="die2", report="die2.md",
     sides=_die2_sides(),
     # wide wires and the clock escapes 3.6 um wide (gr_die: 2.8 and 1.2): the adder's first clock pairs
-    # carry about four times gr_block's phase current at the ramp they are sized for (reports/die2.md)
+    # take more than 2.8 um carry at the ramp the die's clock wiring is sized for (reports/die2.md)
     parts=[Part("adder", "adder", ADDER_NETS, what=f"retractile-cascade {ADDER_N}-bit adder", jog_w=3.6)],
     wide_w=3.6,
     wide=set(ADDER_CLOCKS) | {"VDD", "VSS", "VDD_ADD"},

@@ -7,11 +7,11 @@ Magic's device generators, placed and wired with `klayout.db`.
 
 ## Set-up and use (a fresh machine)
 
-    make          # sets up build/venv; builds every cell, LEF and Liberty, the routed block and the test die (with its kit DRC)
+    make          # sets up build/venv; builds every cell, LEF and Liberty, the routed block and both test dies (with their kit DRC)
     make test     # every check (CI): kit DRC, both LVS, XOR, template, LEF and Liberty (regenerated equal,
                   # arcs re-simulated), OpenSTA on the chain, extracted cells vs Verilog, the shift
                   # register's streams at -40/27/125 C, coarse energy, reference structures, the routed
-                  # block (kit DRC, LVS), the die's core, the retractile cells and the 4-bit retractile
+                  # block (kit DRC, LVS), the dies' cores, the retractile cells and the 4-bit retractile
                   # adder (kit DRC, both LVS, 32 adds on the extracted layout at tt/27 and ss/125 C),
                   # the second test block gr_mesh through the user command, the stepwise driver,
                   # and the damaged copies each check must catch
@@ -48,6 +48,8 @@ Other targets (all run independent jobs in parallel, `JOBS=n`, and print each st
 | `make driver-layout` | the whole driver's layout `gr_driver` (gilt_ramp/drvlayout.py: the sequencer macro through ORFS, 36 switches, level buses, tank ladder, phase-track stub; numbers in driver_spec): kit DRC (--no_density) and kit LVS against `cells/drv_driver/drv_driver.cdl` (hand-written); build/gds/gr_driver.gds |
 | `make die` | the shuttle test die (1268 x 1268 um): 32 sg13g2_io pads (phases on `sg13g2_IOPadAnalog` `pad`), bond pads, the kit's seal ring, `gr_core` (the stepwise driver `gr_driver` and the shift register on its phases, the energy chain on phase pads, `gr_block`, ring oscillator, register chain, routed by `gilt_ramp.dieroute`; an antenna gate load `gr_antgate` beside each phase pad's stub); kit LVS of every block and of the core, pad connectivity check; `reports/die.md`, `docs/bringup.md`, `build/pictures/die.png` |
 | `make die-drc` | the kit's `run_drc.py --no_density` and its antenna deck (`--antenna_only`) on the whole die, 6 to 11 min + ~1 min on 2 cores (`DIE_MP=n`); not in CI (time budget). Also the antenna deck on the phase pads' nets alone (`die.phase_net_clip`: every shape of those nets cut out of the die, ~10 s), which CI runs (tests/test_die.py, with the antenna gate loads removed as its damaged copy) |
+| `make die2` | the adder die `gr_die2` (issue 17, item 7; 1268 x 1268 um, 32 sg13g2_io pads at gr_die's places): the retractile adder `gr_adder4` read from `adder_layout.build()`'s GDS (size and pins never written in the die's code) in the core, its 9 static inputs on `sg13g2_IOPadIn`, 5 outputs on `sg13g2_IOPadOut4mA`, its 5 clock pairs and the output window on `sg13g2_IOPadAnalog` `pad` (from pads: no driver for nested pairs), its own supply VDD_ADD; the same die flow as `make die` (`gilt_ramp/dies.py` holds both descriptions): clock straps over TopMetal1, wires sized for the clocks' measured peak current, an antenna gate load on each clock pad; kit LVS of the adder and of the core, pad connectivity; `reports/die2.md`, the adder die's section of `docs/bringup.md`, `build/pictures/die2.png` |
+| `make die2-drc` | the kit's `run_drc.py --no_density` and its antenna deck on the whole adder die (`DIE_MP=n`); not in CI (time). CI (tests/test_die2.py) runs its core LVS, pad connectivity and damaged copies, the clock-current check and the antenna deck on its clock pads' nets |
 | `make antenna` | the kit's antenna deck on every cell between taps, the abutment array, gr_chain8, gr_block (with OpenROAD's own antenna check) and the die's antenna gate load gr_antgate, `reports/antenna.md` (~1 min) |
 | `make montecarlo` | 200 Monte Carlo samples of the extracted chain (kit statistical + mismatch models) at tt/27 C and ss/125 C: stream pass rate, worst hold margin, `reports/montecarlo.md`, histogram in build/pictures/montecarlo.png |
 | `make unmet` | rewrite `reports/unmet.md` from `gilt_ramp/figures.py`, the one list of figures not yet reached (checked in CI, printed at the end of `make test`) |
@@ -163,8 +165,9 @@ rails are tied to (see `docs/template.md`). Every CRL cell carries its own ties 
                                  pipeline's end: netlist.DEFAULT_END), and the checks on a four-wire netlist
     gilt_ramp/gatesim.py         gate-level simulation (Icarus, the cells' models, phases as clocks) and the same
                                  streams through an extracted netlist in ngspice
-    gilt_ramp/die.py             the test die: pad ring, seal ring, floorplan, pin escapes, checks
-    gilt_ramp/dieroute.py        the die's Metal3/Metal4 grid router; gilt_ramp/diereport.py: reports/die.md
+    gilt_ramp/die.py             the die flow for any die description: pad ring, seal ring, parts, pin escapes, checks
+    gilt_ramp/dies.py            the die descriptions (pad map, parts, routing classes): gr_die, gr_die2 (the adder)
+    gilt_ramp/dieroute.py        the die's Metal3/Metal4 grid router; gilt_ramp/diereport.py: reports/die*.md
     cells/die_antgate/           gr_antgate, the antenna gate load on each phase pad's net (sg13_lv_nmos from Magic,
                                  W 4 L 1 um, source/drain/guard ring on VSS) and its hand-written schematic
     gilt_ramp/driver_spec.py     every number of the stepwise power-clock driver (docs/driver.md, gilt_ramp/driver_doc.py)
