@@ -432,6 +432,7 @@ STRAP_CUTS = 6                    # TopVia1 on each landing, in a row along the 
 STRAP_W = 5.5                     # TopMetal1 strap: encloses the row of cuts by TV1.d
 STRAP_PITCH = 8.0                 # least distance between two straps' centres (TM1.b, and the Metal4 escapes below)
 STRAP_STEP = 0.48                 # landing positions tried along the Metal5 shape, from its middle outwards
+STRAP_PIN_GAP = 6.0               # least distance from a strap to a Metal2/Metal4 pin escaping at the same edge
 TM1_SPACE, M5_SPACE, M1_SPACE = 1.64, 0.24, 0.18
 
 
@@ -442,18 +443,19 @@ def _region(ly, cell, layer, ox, oy):
     return r.moved(u(ox), u(oy))
 
 
-def strap_metal5(dr, m5, tm1, bb, name, net, pin, s, label, xs=()):
+def strap_metal5(dr, m5, tm1, bb, name, net, pin, s, label, xs=(), avoid=()):
     """A TopVia1 landing on the Metal5 shape under `pin` (DBox) and a TopMetal1 strap from it to the
     macro's edge on side s (+1 top, -1 bottom). m5: the macro's Metal5 (Region, dbu); tm1: TopMetal1 the
     strap must keep TM1.b from (the macro's and the straps drawn so far); xs: the straps' x so far (kept
-    STRAP_PITCH apart). Returns the strap's x."""
+    STRAP_PITCH apart); avoid: x of the pins escaping at the same edge (kept STRAP_PIN_GAP away). Returns
+    the strap's x."""
     track = m5.interacting(db.Region(db.Box(u(pin.left), u(pin.bottom), u(pin.right), u(pin.top))))
     if track.is_empty():
         raise DieError(f"{label}: no Metal5 under pin {name}")
     others = m5 - track
     span = STRAP_CUTS * 0.42 + (STRAP_CUTS - 1) * 0.42
     hx, yc = span / 2 + 0.1, pin.center().y
-    for x in _along(track, xs, STRAP_W):
+    for x in _along(track, xs, STRAP_W, avoid):
         on = db.Region(db.Box(u(x - hx), u(pin.bottom), u(x + hx), u(pin.top)))
         if not (on - track).is_empty():
             continue                                   # the landing leaves the Metal5 shape
@@ -474,7 +476,7 @@ RAIL_STRAP_W = 1.64               # a supply rail's strap (TM1.a); its stack: 2 
 RAIL_PAD = (1.1, 0.62)            # Metal2..Metal5 pads of the stack on the rail, along x and y
 
 
-def strap_rail(dr, regs, tm1, bb, name, net, pin, s, label, xs=()):
+def strap_rail(dr, regs, tm1, bb, name, net, pin, s, label, xs=(), avoid=()):
     """A Metal1 supply rail pin (a rail running along the macro): a Via1..TopVia1 stack on the rail where
     Metal2..Metal5 of the macro leave room, and a TopMetal1 strap from it to the macro's edge on side s.
     regs: the macro's merged {layer: Region} of Metal1..Metal5. Returns the strap's x."""
@@ -483,7 +485,7 @@ def strap_rail(dr, regs, tm1, bb, name, net, pin, s, label, xs=()):
         raise DieError(f"{label}: no Metal1 under pin {name}")
     px, py = RAIL_PAD
     yc = pin.center().y
-    for x in _along(rail, xs, RAIL_STRAP_W):
+    for x in _along(rail, xs, RAIL_STRAP_W, avoid):
         on = db.Region(db.Box(u(x - px / 2), u(pin.bottom), u(x + px / 2), u(pin.top)))
         if not (on - rail).is_empty():
             continue                                   # the Via1 leave the rail
@@ -511,15 +513,16 @@ def _strap_box(x, yc, w, s, bb):
     return db.Box(u(x - w / 2), u(min(yc - s * 0.63, edge + s * 0.1)), u(x + w / 2), u(max(yc - s * 0.63, edge + s * 0.1)))
 
 
-def _along(shape, xs, w):
+def _along(shape, xs, w, avoid=()):
     """Strap positions to try along a shape (Region): from its middle outwards in STRAP_STEP, each at least
-    STRAP_PITCH (and its own width plus TM1.b) from the straps at xs."""
+    STRAP_PITCH (and its own width plus TM1.b) from the straps at xs and STRAP_PIN_GAP from the x in avoid."""
     tb = shape.bbox()
     x0 = round((tb.left + tb.right) / 2000 / 0.005) * 0.005
     n = int((tb.right - tb.left) / 1000 / STRAP_STEP) + 1
     for k in range(2 * n + 1):
         x = x0 + (k + 1) // 2 * STRAP_STEP * (1 if k % 2 else -1)
-        if all(abs(x - x1) >= max(STRAP_PITCH, (w + w1) / 2 + TM1_SPACE) for x1, w1 in xs):
+        if all(abs(x - x1) >= max(STRAP_PITCH, (w + w1) / 2 + TM1_SPACE) for x1, w1 in xs) \
+                and all(abs(x - xp) >= STRAP_PIN_GAP for xp in avoid):
             yield x
 
 
@@ -624,16 +627,17 @@ def place_macro(dr, inst_cell, ox, oy, nets, label, toward=None, jog_w=BLOCK_JOG
         def side_of(net, b):
             p = (toward or {}).get(net)
             return (1 if p.y > bb.center().y else -1) if p is not None else (1 if b.center().y > bb.center().y else -1)
+        avoid = {-1: [p[1] for p in sides["bottom"]], 1: [p[1] for p in sides["top"]]}
         for name, net, b in sorted(sides["m5"], key=lambda p: p[0]):
             s = side_of(net, b)
-            x = strap_metal5(dr, regs["Metal5"], tm1, bb, name, net, b, s, label, xs)
+            x = strap_metal5(dr, regs["Metal5"], tm1, bb, name, net, b, s, label, xs, avoid[s])
             straps[name] = [round(x, 3), round(b.center().y, 3)]
             xs.append((x, STRAP_W))
             tm1.insert(_strap_box(x, b.center().y, STRAP_W, s, bb))
             sides["tm1"].append((net, x, STRAP_W, s))
         for name, net, b in rails:
             s = side_of(net, b)
-            x = strap_rail(dr, regs, tm1, bb, name, net, b, s, label, xs)
+            x = strap_rail(dr, regs, tm1, bb, name, net, b, s, label, xs, avoid[s])
             straps[name] = [round(x, 3), round(b.center().y, 3)]
             xs.append((x, RAIL_STRAP_W))
             tm1.insert(_strap_box(x, b.center().y, RAIL_STRAP_W, s, bb))
