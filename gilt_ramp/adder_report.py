@@ -269,14 +269,9 @@ def render():
         if gone:
             L.append("- Energy points not measured by the deadline: " + ", ".join(gone) + " (`make adder` runs them).")
     L += [
-          "- The adder on the die (item 7): the die's 32 pads are all in use (reports/die.md) and its core "
-          "holds the other blocks; the adder needs 9 static inputs, 5 outputs, 10 clock pads (5 pairs; the "
-          "stepwise driver of issue 16 has not landed on main), PHI2/PHI2B (the output cells' window: a sixth "
-          "pair or tied to CK0/CK0B at the pads) and its supplies, and a "
-          f"{lay['bbox_width_um']:.0f} x {lay['height_um']:.0f} um slot (gilt_ramp/die.py floorplan). Left: a pad "
-          "map with the adder's pins (or a die of its own), the adder placed as a macro like gr_block, "
-          "docs/bringup.md extended with its clock waveforms (docs/adder.md) and expected outputs." if lay else
-          "- The adder on the die (item 7): not done.",
+          "- The adder on the die (item 7): on a die of its own, gr_die2 (reports/die2.md, `make die2`; its pad map, "
+          "clock waveforms and expected outputs in docs/bringup.md), its clock pairs and window on pads. Left: the "
+          "clocks from the stepwise driver (issue 16 has not landed for nested pairs).",
           "- Pipelined CRL XOR2/XNOR2 and MAJ3 (SET + RESET): descriptions in cells/crl_xor2, cells/crl_maj3; "
           "the first-generation column engine does not route them for every phase variant and the compact "
           "engine (issue 13) does not draw gate signals repeated on columns that are not neighbours; no "

@@ -85,7 +85,7 @@ What is adiabatic and what is not:
 ## What is not done (issue 17)
 
 - Energy points not measured by the deadline: 8 bits T = 0.5 ns, 8 bits T = 50 ns (`make adder` runs them).
-- The adder on the die (item 7): the die's 32 pads are all in use (reports/die.md) and its core holds the other blocks; the adder needs 9 static inputs, 5 outputs, 10 clock pads (5 pairs; the stepwise driver of issue 16 has not landed on main), PHI2/PHI2B (the output cells' window: a sixth pair or tied to CK0/CK0B at the pads) and its supplies, and a 456 x 64 um slot (gilt_ramp/die.py floorplan). Left: a pad map with the adder's pins (or a die of its own), the adder placed as a macro like gr_block, docs/bringup.md extended with its clock waveforms (docs/adder.md) and expected outputs.
+- The adder on the die (item 7): on a die of its own, gr_die2 (reports/die2.md, `make die2`; its pad map, clock waveforms and expected outputs in docs/bringup.md), its clock pairs and window on pads. Left: the clocks from the stepwise driver (issue 16 has not landed for nested pairs).
 - Pipelined CRL XOR2/XNOR2 and MAJ3 (SET + RESET): descriptions in cells/crl_xor2, cells/crl_maj3; the first-generation column engine does not route them for every phase variant and the compact engine (issue 13) does not draw gate signals repeated on columns that are not neighbours; no schematic, model or views yet.
 - The retractile cells are on the first-generation row (gilt_ramp/gen1, H 5.04 um): no Liberty or LEF view, not in the library's abutment array; redraw them with the compact engine once it draws XOR2/MAJ3.
 - Order-1 energy per bit: in this layout every level is one group of abutted cells on its own clock tracks, so the row, and the wires from level 0 to the carry cells, grow with N: energy per bit grows with N (see the 8/4-bit ratio). A bit-sliced placement (each bit's gates side by side, each clock pair reaching its groups over TopMetal1 straps, as gr_block's phases) would keep the wires per bit constant.
