@@ -28,16 +28,16 @@ How a die is made (numbers in um; the reasons are the kit's rules, see reports/d
   * The seal ring is the kit's sealring.py (KLayout PCell SG13_dev/sealring) over the whole die.
   * Inside, the core cell holds the parts, each pin's escape wiring (drawn here) and the top-level
     wiring, routed on Metal3 (horizontal) / Metal4 (vertical) by gilt_ramp.dieroute; phases, clocks
-    and supplies as wide wires (the die's wide_w, gr_die's dieroute.WIDTH_WIDE), data as narrow ones. Core pins are labelled on
-    the stubs that touch the pad cells' core-side pins; every clock (phase) pad's net carries an
-    antenna gate load gr_antgate beside its stub.
+    and supplies as wide wires (the die's wide_w: gr_die's is dieroute.WIDTH_WIDE), data as narrow
+    ones. Core pins are labelled on the stubs that touch the pad cells' core-side pins; every clock
+    (phase) pad's net carries an antenna gate load gr_antgate beside its stub.
   * A part is made, placed and escaped by its source: chain8 (gr_chain8: Metal3 trunks and Metal5
     tracks at its left edge), driver (gr_driver, its stub abutting a chain), and macros (ORFS blocks,
     the adder): Metal3 pins on the left/right edge, Metal2/Metal4 on the top/bottom edge, TopMetal1
     straps at the top/bottom edge, Metal5 pins anywhere (a TopMetal1 strap over the macro from a
     TopVia1 landing on the Metal5 shape under the pin to the edge nearer the net's pad), supplies
-    from TopMetal1 ring strips or Metal1 rails at the left/right edge. Pin positions, sizes and
-    layers are read from the part's GDS (its .pin shapes and labels), never written here.
+    from TopMetal1 ring strips or Metal1 rails (a via stack on the rail and a strap). Pin positions,
+    sizes and layers are read from the part's GDS (its .pin shapes and labels), never written here.
 """
 import argparse
 import json
@@ -212,16 +212,26 @@ def bondpad(ly):
 
 
 def sealring(path: Path, width=None, height=None) -> Path:
-    """The kit's sealring.py over the whole die (PCell SG13_dev/sealring), width x height um (default gr_die's)."""
+    """The kit's sealring.py over the whole die (PCell SG13_dev/sealring), width x height um (default gr_die's).
+    The script hands its width to the PCell's w, which the PCell draws along Y, and its height to l (along
+    X): for a die that is not square the ring comes out turned, so it is asked for with the two swapped and
+    its extent checked."""
     width, height = width or DIE, height or DIE
     kl = pdk_root() / "libs.tech/klayout"
     script = kl / "tech/scripts/sealring.py"
     env = dict(os.environ, KLAYOUT_PATH=str(kl))
-    r = subprocess.run([tool("klayout"), "-n", "sg13g2", "-zz", "-r", str(script), "-rd", f"width={width}",
-                        "-rd", f"height={height}", "-rd", f"output={path}"], capture_output=True, text=True, env=env,
+    if path.exists():
+        path.unlink()
+    r = subprocess.run([tool("klayout"), "-n", "sg13g2", "-zz", "-r", str(script), "-rd", f"width={height}",
+                        "-rd", f"height={width}", "-rd", f"output={path}"], capture_output=True, text=True, env=env,
                        cwd=path.parent, timeout=300)
     if not path.exists():
         raise DieError(f"sealring.py wrote nothing (exit {r.returncode}): {r.stderr[-500:]}")
+    ly = db.Layout()
+    ly.read(str(path))
+    bb = ly.top_cell().dbbox()
+    if abs(bb.width() - width) > 1e-3 or abs(bb.height() - height) > 1e-3:
+        raise DieError(f"sealring.py drew {bb.width():g} x {bb.height():g} um for a {width:g} x {height:g} um die")
     return path
 
 
@@ -433,6 +443,7 @@ STRAP_W = 5.5                     # TopMetal1 strap: encloses the row of cuts by
 STRAP_PITCH = 8.0                 # least distance between two straps' centres (TM1.b, and the Metal4 escapes below)
 STRAP_STEP = 0.48                 # landing positions tried along the Metal5 shape, from its middle outwards
 STRAP_PIN_GAP = 6.0               # least distance from a strap to a Metal2/Metal4 pin escaping at the same edge
+STRAP_M4_GAP = 0.3                # a TopMetal1 pin's Metal4 escape and a Metal4 pin's at the same edge: least gap
 TM1_SPACE, M5_SPACE, M1_SPACE = 1.64, 0.24, 0.18
 
 
@@ -504,6 +515,25 @@ def strap_rail(dr, regs, tm1, bb, name, net, pin, s, label, xs=(), avoid=()):
         dr.cell.shapes(dr.ly.layer(*L["TopMetal1"])).insert(strap)
         return x
     raise DieError(f"{label}: no place for a via stack and a TopMetal1 strap on the Metal1 under pin {name}")
+
+
+def escape_rail(dr, m1, name, net, pin, side, col, bb, label):
+    """A Metal1 supply rail pin near the macro's left/right edge with no room for a strap: the rail's
+    Metal1 run out beyond the edge to column `col` (past the Metal3 escapes on that side), a Metal1..Metal4
+    stack there, a Metal4 jog to a grid row. Returns the terminal."""
+    s = -1 if side == "left" else 1
+    x_edge = bb.left if s < 0 else bb.right
+    own = m1.interacting(db.Region(db.Box(u(pin.left), u(pin.bottom), u(pin.right), u(pin.top))))
+    lane = db.Box(u(min(pin.center().x, x_edge)), u(pin.bottom), u(max(pin.center().x, x_edge)), u(pin.top))
+    if not (db.Region(lane.enlarged(u(M1_SPACE), u(M1_SPACE))) & (m1 - own)).is_empty():
+        raise DieError(f"{label}: no room for a strap on the rail of {name}, and its Metal1 cannot run out to the "
+                       f"{side} edge (other Metal1 in the way)")
+    y = pin.center().y
+    dr.box("Metal1", pin.center().x, pin.bottom, col + s * 0.35, pin.top)
+    dr.stack("Metal1", "Metal4", col, y, 0.7, 0.7, net)
+    row = nearest_row(y + (4.0 if y > bb.center().y else -4.0), [])
+    dr.box("Metal4", col - 0.35, min(y, row) - 0.35, col + 0.35, max(y, row) + 0.35, net)
+    return (net, dieroute.M4, col, row)
 
 
 def _strap_box(x, yc, w, s, bb):
@@ -587,12 +617,13 @@ def place_macro(dr, inst_cell, ox, oy, nets, label, toward=None, jog_w=BLOCK_JOG
     missing = sorted(p for p, n in nets.items() if n is not None and p not in pins and p not in ("VDD", "VSS"))
     if missing:
         raise DieError(f"{label}: no pin (label inside a .pin shape) for port(s) {', '.join(missing)}")
+    cols = {}                       # next free escape column left / right of the macro
     for side in ("left", "right"):
         if sides[side]:
             s = -1 if side == "left" else 1
             x_edge = bb.left + 0.1 if side == "left" else bb.right - 0.1
-            t, _ = escape_m3_lines(dr, sides[side], side, x_edge, snap_out((bb.left if s < 0 else bb.right)
-                                                                            + s * 2.5, s), False)
+            t, cols[side] = escape_m3_lines(dr, sides[side], side, x_edge, snap_out((bb.left if s < 0 else bb.right)
+                                                                                    + s * 2.5, s), False)
             terms += t
     for side in ("bottom", "top"):
         s = -1 if side == "bottom" else 1
@@ -637,7 +668,20 @@ def place_macro(dr, inst_cell, ox, oy, nets, label, toward=None, jog_w=BLOCK_JOG
             sides["tm1"].append((net, x, STRAP_W, s))
         for name, net, b in rails:
             s = side_of(net, b)
-            x = strap_rail(dr, regs, tm1, bb, name, net, b, s, label, xs, avoid[s])
+            x = None
+            for s in (s, -s):               # a strap to the nearer edge, else to the other
+                try:
+                    x = strap_rail(dr, regs, tm1, bb, name, net, b, s, label, xs, avoid[s])
+                    break
+                except DieError:
+                    continue
+            if x is None:                   # no room over the macro: the rail run out of its end
+                side = "left" if b.center().x - bb.left <= bb.right - b.center().x else "right"
+                sgn = -1 if side == "left" else 1
+                col = cols.get(side, snap_out((bb.left if sgn < 0 else bb.right) + sgn * 2.5, sgn)) + sgn * dieroute.PITCH
+                terms.append(escape_rail(dr, regs["Metal1"], name, net, b, side, col, bb, label))
+                cols[side] = col + sgn * 2 * dieroute.PITCH
+                continue
             straps[name] = [round(x, 3), round(b.center().y, 3)]
             xs.append((x, RAIL_STRAP_W))
             tm1.insert(_strap_box(x, b.center().y, RAIL_STRAP_W, s, bb))
@@ -646,10 +690,22 @@ def place_macro(dr, inst_cell, ox, oy, nets, label, toward=None, jog_w=BLOCK_JOG
     # Via4 stack, Metal4 out to a row of its own (rows 2 pitches apart: wide nets), Via3 and a short
     # Metal3 jog onto the nearest grid column
     rows = {1: snap_out(bb.top + 6.0, 1), -1: snap_out(bb.bottom - 6.0, -1)}
+    # the Metal2/Metal4 pins' escapes above end at rows in a band along the edge; when a TopMetal1 pin's
+    # Metal4 escape would meet a Metal4 pin's (a macro with both pins at one x), every TopMetal1 pin of that
+    # edge runs on over the band and takes its via stack beyond it
+    beyond = {}
+    for side, s in (("bottom", -1), ("top", 1)):
+        sig = [p[1] for p in sides[side]]
+        m4 = [(p[1], p[2]) for p in sides[side] if p[3] == "Metal4"]
+        if any(abs(x - xp) < (jog_w + 0.4) / 2 + wp / 2 + STRAP_M4_GAP for _, x, _, ss in sides["tm1"] if ss == s
+               for xp, wp in m4):
+            last = snap_out((bb.bottom if s < 0 else bb.top) + s * 2.5, s) + s * dieroute.PITCH * (len(sig) - 1)
+            beyond[s] = last + s * 3.0
+            rows[s] = snap_out(beyond[s] + s * 4.0, s)
     jw, jl = jog_w, jog_w + 0.4
     for net, x, w, s in sorted(sides["tm1"], key=lambda p: p[1]):
         edge = bb.top if s > 0 else bb.bottom
-        ys = edge + s * 2.0
+        ys = beyond.get(s, edge + s * 2.0)
         m5w = max(jw, _via_span("TopVia1", w) + 0.2)
         dr.box("TopMetal1", x - w / 2, edge - s * 0.1, x + w / 2, ys + s * 1.1)
         dr.vias("TopVia1", x, ys, w, 2.2)                   # two TopVia1 along the strap (a row of two a strap's width)

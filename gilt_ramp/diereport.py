@@ -2,6 +2,8 @@
 build/drc/lvs), and the adder die's section of docs/bringup.md. The sections every die has (pads, DRC
 and antenna, LVS and pad connections, routing, runtimes) are written by the same code; what is said
 of one die alone (why its size, its contents, its phase or clock currents, its notes) by its own part."""
+import re
+
 from . import die as D
 from . import dies
 from .env import REPO
@@ -202,11 +204,13 @@ def _what2(d):
     n = dies.ADDER_N
     w = {"VDD_ADD": "1.2 V supply of the adder alone (its cells' VDD and n-wells): its DC current measured apart",
          "VDD": "core 1.2 V (pad ring vdd: the pads' core side)", "VSS": "core ground (the adder's VSS)",
-         "VSS2": "core ground, second pad", "IOVDD": "3.3 V pad ring supply", "IOVSS": "pad ring ground",
+         "IOVDD": "3.3 V pad ring supply", "IOVSS": "pad ring ground",
          "CIN": "carry in, static (into the adder's input cell IC)",
          "PHI2": f"the output cells' window, top rail (rises and falls like CK{AS.WINDOW_PAIR})",
          "PHI2B": f"the output cells' window, bottom rail (falls and rises like CK{AS.WINDOW_PAIR}B)",
          "COUT": "carry out, static (output cell OC, latched)"}
+    for k in range(2, 10):
+        w[f"VSS{k}"] = "core ground, another pad (a place the ring had left)"
     for i in range(n):
         w[f"A{i}"] = f"operand A bit {i}, static (input cell IA{i})"
         w[f"B{i}"] = f"operand B bit {i}, static (input cell IB{i})"
@@ -215,6 +219,65 @@ def _what2(d):
         w[f"CK{k}"] = f"clock pair {k}, top rail (rises VSS -> VDD): level {k}'s cells"
         w[f"CK{k}B"] = f"clock pair {k}, bottom rail (falls VDD -> VSS): level {k}'s cells"
     return w
+
+
+def _why_size(b, d):
+    """The size paragraph of the adder die, from the pad counts of its description."""
+    from . import adder_spec as AS
+    a, n = b["adder"], dies.ADDER_N
+    clocks = dies.ADDER_CLOCKS
+    window = "PHI2" in clocks
+    count = sum(len(v) for v in d.sides.values()) - sum(1 for v in d.sides.values() for x, _ in v if re.fullmatch(r"VSS\d+", x))
+    nx, ny = dies.ring_size(count)
+    fills = 2 * (nx + ny) - count
+    cw, ch = b["core_wh_um"]
+    sx, sy = (nx, nx - 1) if nx == ny else (ny, ny)
+    small = 2 * (sx + sy)
+    area = lambda p, q: (2 * D.EDGE + p * D.PAD_W) * (2 * D.EDGE + q * D.PAD_W) / 1e6
+    t = (f"- *Why this size: the adder is pad-limited ({a['size_um'][0]:g} x {a['size_um'][1]:g} um, "
+         f"{a['size_um'][0] * a['size_um'][1] / 1e6:.3f} mm2, in a {cw * ch / 1e6:.3f} mm2 core). It needs "
+         f"{len(clocks)} clock pads ({AS.levels(n) + 1} nested pairs CK0/CK0B .. CK{AS.levels(n)}/CK{AS.levels(n)}B"
+         + (" and the output cells' window PHI2/PHI2B" if window else "") + ", from pads: issue 16's stepwise driver "
+         f"has no sequence for nested pairs), {len(adder_inputs())} static inputs, {len(adder_outputs())} static "
+         "outputs, its own supply VDD_ADD (the adder's DC current is about half its energy per add, reports/adder.md, "
+         "and would drown in the pads' core-side current on VDD) and the pad ring's VDD, VSS, IOVDD, IOVSS: "
+         f"{count} pads. The smallest ring holding {count} (sides differing by one pad at most) has {nx} x {ny} "
+         f"places" + (f"; the {fills} left over {'is a' if fills == 1 else 'are'} further core ground pad"
+                     f"{'' if fills == 1 else 's'} (VSS2..)" if fills else "") + ". The next smaller ring, "
+         f"{sx} x {sy}, has {small} places ({area(sx, sy):.3f} mm2 against {area(nx, ny):.3f})"
+         + (": enough only with the window pair tied to CK0/CK0B on the die; it is driven alike, but on pads of its "
+            "own it is measured apart and can be moved against CK0 to find the output cells' margin"
+            if window and count - 2 <= small else "")
+         + "." + (" The square ring of 8 also puts every bond pad where gr_die has one: one probe card for both dies."
+                  if (nx, ny) == (8, 8) else "") + "*")
+    return t
+
+
+def _why_own_die(b, d):
+    g = sum(len(v) for v in dies.GR_DIE.sides.values())
+    count = sum(len(v) for v in d.sides.values()) - sum(1 for v in d.sides.values() for x, _ in v if re.fullmatch(r"VSS\d+", x))
+    add = count - len(dies.RING_SUPPLIES)
+    nx, ny = dies.ring_size(g + add)
+    big = (2 * D.EDGE + nx * D.PAD_W) * (2 * D.EDGE + ny * D.PAD_W) / 1e6
+    w1, h1 = D.size(dies.GR_DIE)[:2]
+    w2, h2 = b["die_wh_um"]
+    two = (w1 * h1 + w2 * h2) / 1e6
+    return (f"- *Why a die of its own rather than a larger gr_die: gr_die uses all {g} of its pads; the adder adds {add} "
+            f"(it shares VDD, VSS, IOVDD, IOVSS), {g + add} in all, a {nx} x {ny} ring: a "
+            f"{2 * D.EDGE + nx * D.PAD_W:g} x {2 * D.EDGE + ny * D.PAD_W:g} um die ({big:.3f} mm2) against "
+            f"{w1 * h1 / 1e6:.3f} + {w2 * h2 / 1e6:.3f} = {two:.3f} mm2 for the two dies, whose cores are mostly empty "
+            "either way. Two dies also leave gr_die, its checks and reports/die.md as they were, and a fault on one "
+            "does not cost the other.*")
+
+
+def adder_inputs():
+    from . import adder
+    return adder.static_inputs(dies.ADDER_N)
+
+
+def adder_outputs():
+    from . import adder
+    return adder.static_outputs(dies.ADDER_N)
 
 
 def _write_adder_die(res, d):
@@ -240,30 +303,14 @@ def _write_adder_die(res, d):
           f"- **die {w:g} x {h:g} um** ({w * h / 1e6:.3f} mm2) with the seal ring; core {cw:g} x {ch:g} um inside the "
           f"pad ring; {npads} pads, {side} a side; the pad ring, bond pads and seal ring by the same rules and code as "
           f"gr_die's (pad ring {b['ring_offset_um']:g} um from the die edge, reports/die.md).",
-          f"- *Why this size: the adder is pad-limited ({a['size_um'][0]:g} x {a['size_um'][1]:g} um, "
-          f"{a['size_um'][0] * a['size_um'][1] / 1e6:.3f} mm2, in a {cw * ch / 1e6:.3f} mm2 core). It needs "
-          f"{len(D.dies.ADDER_CLOCKS)} clock pads ({AS.levels(n) + 1} nested pairs CK0/CK0B .. CK{AS.levels(n)}/CK{AS.levels(n)}B "
-          "and the output cells' window PHI2/PHI2B, from pads: the stepwise driver of issue 16 has not landed with "
-          f"a sequencer for nested pairs), {2 * n + 1} static inputs, {n + 1} static outputs, its own supply VDD_ADD "
-          "(the adder's DC current is about half its energy per add, reports/adder.md, and would drown in the pads' "
-          "core-side current on VDD) and the pad ring's VDD, VSS, IOVDD, IOVSS: 31 pads. The least square ring "
-          "holding 31 has 8 a side (7 a side holds 28); the 32nd place is a second core ground (VSS2). A "
-          "rectangular ring of 8 x 7 (30 places, 1268 x 1188 um, 6 % less area) would hold the adder only with "
-          "the window pair tied to CK0/CK0B on the die: it is driven alike, but on pads of its own it is measured "
-          "apart (the window's energy, reports/adder.md) and can be moved against CK0 to find the output cells' "
-          "margin. The square ring also puts every bond pad where gr_die has one: one probe card for both dies.*",
-          "- *Why a die of its own rather than a larger gr_die: gr_die uses all 32 of its pads; the adder adds 27 "
-          "(26 signals and VDD_ADD; it shares VDD, VSS, IOVDD, IOVSS), 59 in all, 15 a side: a 1828 x 1828 um die "
-          "(3.342 mm2) against 2 x 1.608 = 3.216 mm2 for the two dies, whose cores are mostly empty either way. Two "
-          "dies also leave gr_die, its checks and reports/die.md as they were, and a fault on one does not cost "
-          "the other.*", "",
+          _why_size(b, d), _why_own_die(b, d), "",
           "## Contents", "",
           "| structure | cell | where (um, die coordinates, lower-left of the cell's origin) | pads |",
           "|---|---|---|---|",
           f"| retractile-cascade {n}-bit ripple-carry adder (issue 17) | gr_adder{n} (gilt_ramp.adder_layout.build(), "
           f"{a['layout']['cells']} cells, {a['layout']['devices']} devices) | centred in the core: origin "
           f"({a['origin_um'][0]:g}, {a['origin_um'][1]:g}), {a['size_um'][0]:g} x {a['size_um'][1]:g} um | "
-          "A0..B3, CIN in; S0..S3, COUT out; CK0..CK4B, PHI2, PHI2B; VDD_ADD, VSS |",
+          f"{', '.join(adder_inputs())} in; {', '.join(adder_outputs())} out; {', '.join(dies.ADDER_CLOCKS)}; VDD_ADD, VSS |",
           f"| antenna gate loads, one a clock pad | gr_antgate (cells/die_antgate: sg13_lv_nmos W 4 L 1 um, "
           f"{D.die_antgate.GATE_UM2:g} um2 of gate) | beside each clock pad's stub, "
           f"{D.ANTGATE_AT[1] - D.PAD_H:g} um into the core | the clock pad's net, VSS (guard ring) |", "",
@@ -480,17 +527,21 @@ def bringup_section(d, res=None):
     w, h = D.size(d)[:2]
     what = _what2(d)
     slots = D.pad_slots(d)
+    nx, ny = len(d.sides["S"]), len(d.sides["E"])
+    window = "PHI2" in dies.ADDER_CLOCKS
     L = [BEGIN.format(name=d.name, folder=d.folder), "",
          f"# The adder die {d.name} (issue 17)", "",
          f"A second die for phase 2: the retractile-cascade {n}-bit adder (docs/adder.md, reports/adder.md) with its "
-         f"pads. {w:g} x {h:g} um with the seal ring, {len(slots)} pads (8 a side at gr_die's places: the same probe "
-         f"card), the same kit sg13g2_io cells and bond pads; sizes, checks and the clock currents are in "
+         f"pads. {w:g} x {h:g} um with the seal ring, {len(slots)} pads ({nx} on the south and north sides, {ny} on "
+         "the east and west" + (", at gr_die's places: the same probe card" if (nx, ny) == (8, 8) else "")
+         + "), the same kit sg13g2_io cells and bond pads; sizes, checks and the clock currents are in "
          f"reports/{d.report}. Its clock pairs come from pads (issue 16's stepwise driver has not landed for them: "
          f"gr_die's drives four phases, with no sequence for nested pairs): a tester drives {len(d.antgate)} ramped "
          "sources.", "",
          "## Pad map of the adder die", "",
-         "Sides and indices as for gr_die above; bond pad centres at the same places (south pad k at x = 354 + 80 k, "
-         "y = 95 um, and so on).", "",
+         "Sides and indices as for gr_die above; bond pad centres: south pad k at x = 354 + 80 k, y = 95 um; east pad k "
+         f"at x = {w - 95:g}, y = 354 + 80 k; north pad k at x = {w - 354:g} - 80 k, y = {h - 95:g}; west pad k at "
+         f"x = 95, y = {h - 354:g} - 80 k.", "",
          "| pad | side | # | cell | level | use |", "|---|---|---|---|---|---|"]
     for name, kind, side, i, t in slots:
         lvl = LEVEL.get(kind, "1.2 V" if name == "VDD_ADD" else "0..1.2 V ramp")
@@ -515,10 +566,12 @@ def bringup_section(d, res=None):
     else:
         L.append("| VDD_ADD | 1.2 V (within 0.1 V of VDD) | the adder alone | the DC part of an add (reports/adder.md) |")
     L += ["", "Power-up: IOVSS/VSS at 0, then IOVDD, then VDD and VDD_ADD; every clock at rest (CK0..CK"
-          f"{top} and PHI2 at 0 V, CK0B..CK{top}B and PHI2B at 1.2 V) before the inputs move. The output latches "
+          f"{top}{' and PHI2' if window else ''} at 0 V, CK0B..CK{top}B{' and PHI2B' if window else ''} at 1.2 V) "
+          "before the inputs move. The output latches "
           "come up in no known state: the first add writes them.", "",
           f"## Clock waveforms (adder die), ramp T = {T:g} ns", "",
-          f"{top + 1} nested pairs and the output window, each rail a trapezoid 0 <-> 1.2 V with ramps of T; a pair's "
+          f"{top + 1} nested pairs" + (" and the output window" if window else f" (pair {AS.WINDOW_PAIR} is also the "
+          "output cells' window)") + ", each rail a trapezoid 0 <-> 1.2 V with ramps of T; a pair's "
           "bottom rail is the complement of its top rail (CKkB = 1.2 V - CKk, ramping at the same times). An add "
           f"lasts P = {period:g} ns ({1e3 / period:.1f} M adds/s); times from the start of the add (t = 0 when the inputs "
           "change). Pairs rise in order, one step "
@@ -528,19 +581,22 @@ def bringup_section(d, res=None):
     for k, (r, f) in sched.items():
         L.append(f"| {k} | CK{k} / CK{k}B | {r:.2f} | {f:.2f} |")
     r0, f0 = sched[AS.WINDOW_PAIR]
-    L.append(f"| window | PHI2 / PHI2B | {r0:.2f} | {f0:.2f} |")
-    L += ["", f"Any other T scales every time (P = {period / T:g} T). The window pair may be widened (rise earlier, "
-          "fall later than pair 0) to find the output cells' margin; it must not be narrower.", "",
+    if window:
+        L.append(f"| window | PHI2 / PHI2B | {r0:.2f} | {f0:.2f} |")
+    L += ["", f"Any other T scales every time (P = {period / T:g} T)."
+          + (" The window pair may be widened (rise earlier, fall later than pair 0) to find the output cells' "
+             "margin; it must not be narrower." if window else ""), "",
           "## Inputs and expected outputs (adder die)", "",
           f"- A0..A{n - 1}, B0..B{n - 1}, CIN: static levels, changed at t = 0 of an add (1 T before CK0 rises, every "
           f"rail at rest) and held until the add ends (t = P). The pads' sharp edges cost energy in the input cells' "
           "inverters (VDD_ADD), not in the clocks.",
-          f"- S0..S{n - 1}, COUT: the sum and carry of the add, latched by the output cells while the window is up "
-          f"and held after it falls: read them from t = {f0 + T:g} ns (the window down) plus the pad's delay until "
-          f"the next add's window rises (t = P + {r0:g} ns). S = A + B + CIN, COUT the carry out of bit {n - 1}.",
+          f"- S0..S{n - 1}, COUT: the sum and carry of the add, latched by the output cells while the window "
+          f"({'PHI2/PHI2B' if window else f'pair {AS.WINDOW_PAIR}'}) is up and held after it falls: read them from "
+          f"t = {f0 + T:g} ns (the window down) plus the pad's delay until the next add's window rises "
+          f"(t = P + {r0:g} ns). S = A + B + CIN, COUT the carry out of bit {n - 1}.",
           f"- Every add of the {2 ** (2 * n + 1)} combinations is checked on the extracted adder at -40/27/125 C "
-          "(reports/adder.md). On silicon: a sum wrong whatever the window points at the cascade (slow the ramps); "
-          "one that changes with the window, at the output cells.", "",
+          "(reports/adder.md)." + (" On silicon: a sum wrong whatever the window points at the cascade (slow the "
+          "ramps); one that changes with the window, at the output cells." if window else ""), "",
           "## Clock currents (adder die)", ""]
     cur = b.get("currents")
     if cur:

@@ -102,38 +102,53 @@ GR_DIE = DieSpec(
 
 
 # ----------------------------------------------------------------------------- gr_die2 (issue 17 item 7)
-# The retractile adder with its pads. Its clock pairs CK0/CK0B .. CK<N>/CK<N>B and the output cells'
-# window PHI2/PHI2B come from pads (the stepwise driver of issue 16 has one switch set per phase and no
-# sequencer for nested pairs yet), each on sg13g2_IOPadAnalog's `pad` like gr_die's phases; the static
-# inputs A, B, CIN through sg13g2_IOPadIn into the adder's static-to-dual-rail input cells, the sums
-# and the carry out of its output cells through sg13g2_IOPadOut4mA. The adder's own supply VDD_ADD is
-# an analog pad of its own (its DC current, about half its energy per add, measured alone); VDD (the
-# pad ring's core supply) feeds the pads' core side. 31 pads; the die of 8 pads a side has 32 places
-# and the 32nd is a second core ground (VSS2, beside the clock pads of the north side).
+# The retractile adder with its pads, every pad from the adder's own ports (gilt_ramp/adder.py): its
+# clock sources (the nested pairs CK0/CK0B .. CK<N>/CK<N>B, and the output cells' window PHI2/PHI2B where
+# the adder has one) come from pads (issue 16's stepwise driver has no sequence for nested pairs), each on
+# sg13g2_IOPadAnalog's `pad` like gr_die's phases; the static inputs through sg13g2_IOPadIn into the
+# adder's static-to-dual-rail input cells, the sums and the carry out of its output cells through
+# sg13g2_IOPadOut4mA. The adder's own supply VDD_ADD is an analog pad of its own (its DC current, about
+# half its energy per add, measured alone); VDD (the pad ring's core supply) feeds the pads' core side.
+# The ring is the smallest that holds them all (sides differing by one pad at most); places left over
+# are more core ground pads (VSS2, ...).
 ADDER_N = AS.N_BITS
-ADDER_CLOCKS = A.clocks(ADDER_N) + ["PHI2", "PHI2B"]
+ADDER_CLOCKS = list(A.sources(ADDER_N))
 ADDER_NETS = {p: p for p in A.ports(ADDER_N)}
 ADDER_NETS["VDD"] = "VDD_ADD"
+RING_SUPPLIES = [("VDD", "vdd"), ("VSS", "vss"), ("IOVDD", "iovdd"), ("IOVSS", "iovss")]
+
+
+def ring_size(count):
+    """(pads on the south and north sides, pads on the east and west sides) of the smallest ring of at
+    least `count` places whose sides differ by one pad at most."""
+    half = -(-count // 2)
+    nx = -(-half // 2)
+    return nx, half - nx
 
 
 def _die2_sides():
-    """The adder sits across the middle of the core: static inputs (its left end) and its own supply
-    VDD_ADD (its rails' pins are at its left end too) on the west side, the rising clock rails (straps
-    to its bottom edge) on the south, the falling ones (to its top edge) on the north, the outputs (its
-    right end) on the east. B3, the ninth input, is the east side's last signal pad."""
+    """The adder sits across the middle of the core. Around the ring, counter-clockwise from the south
+    side's left end: the pad ring's ground, the carry in, the rising rails (their straps go to the
+    adder's bottom edge), the outputs (the adder's right end in its first layout), the core supplies and
+    any ground pads left over, the falling rails (to its top edge), IOVDD, and the static inputs with
+    VDD_ADD among them (its left end); cut into the sides of the smallest ring."""
     top = AS.levels(ADDER_N)
-    outs = A.static_outputs(ADDER_N)
-    up = [f"CK{k}" for k in range(top + 1)]                 # rising rails: south side
-    down = [f"CK{k}B" for k in range(top + 1)]              # falling rails: north side
-    west = [(x, "in") for i in range(ADDER_N) for x in (f"A{i}", f"B{i}")][:-1]
-    west.insert(3, ("VDD_ADD", "analog"))
-    last = f"B{ADDER_N - 1}"
-    return {
-        "S": [("IOVSS", "iovss"), ("CIN", "in"), ("PHI2", "analog")] + [(c, "analog") for c in up],
-        "E": [(o, "out") for o in outs] + [(last, "in"), ("VDD", "vdd"), ("VSS", "vss")],
-        "N": [("VSS2", "vss")] + [(c, "analog") for c in reversed(down)] + [("PHI2B", "analog"), ("IOVDD", "iovdd")],
-        "W": west,
-    }
+    srcs = set(ADDER_CLOCKS)
+    up = [c for c in ["PHI2"] + [f"CK{k}" for k in range(top + 1)] if c in srcs]
+    down = [c for c in [f"CK{k}B" for k in range(top, -1, -1)] + ["PHI2B"] if c in srcs]
+    rest = sorted(srcs - set(up) - set(down))                       # a source of another name: with the rising ones
+    ins = sorted((x for x in A.static_inputs(ADDER_N) if x != "CIN"),
+                 key=lambda x: (int("0" + "".join(c for c in x if c.isdigit())), x))
+    ins.insert(len(ins) // 2 - 1, "VDD_ADD")
+    seq = ([("IOVSS", "iovss"), ("CIN", "in")] + [(c, "analog") for c in up + rest]
+           + [(o, "out") for o in A.static_outputs(ADDER_N)] + [("VDD", "vdd"), ("VSS", "vss")])
+    tail = [(c, "analog") for c in down] + [("IOVDD", "iovdd")] + [(x, "analog" if x == "VDD_ADD" else "in") for x in ins]
+    nx, ny = ring_size(len(seq) + len(tail))
+    seq += [(f"VSS{k + 2}", "vss") for k in range(2 * (nx + ny) - len(seq) - len(tail))] + tail
+    out, i = {}, 0
+    for side, k in (("S", nx), ("E", ny), ("N", nx), ("W", ny)):
+        out[side], i = seq[i:i + k], i + k
+    return out
 
 
 GR_DIE2 = DieSpec(

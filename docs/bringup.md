@@ -214,11 +214,11 @@ What to expect:
 
 # The adder die gr_die2 (issue 17)
 
-A second die for phase 2: the retractile-cascade 4-bit adder (docs/adder.md, reports/adder.md) with its pads. 1268 x 1268 um with the seal ring, 32 pads (8 a side at gr_die's places: the same probe card), the same kit sg13g2_io cells and bond pads; sizes, checks and the clock currents are in reports/die2.md. Its clock pairs come from pads (issue 16's stepwise driver has not landed for them: gr_die's drives four phases, with no sequence for nested pairs): a tester drives 12 ramped sources.
+A second die for phase 2: the retractile-cascade 4-bit adder (docs/adder.md, reports/adder.md) with its pads. 1268 x 1268 um with the seal ring, 32 pads (8 on the south and north sides, 8 on the east and west, at gr_die's places: the same probe card), the same kit sg13g2_io cells and bond pads; sizes, checks and the clock currents are in reports/die2.md. Its clock pairs come from pads (issue 16's stepwise driver has not landed for them: gr_die's drives four phases, with no sequence for nested pairs): a tester drives 12 ramped sources.
 
 ## Pad map of the adder die
 
-Sides and indices as for gr_die above; bond pad centres at the same places (south pad k at x = 354 + 80 k, y = 95 um, and so on).
+Sides and indices as for gr_die above; bond pad centres: south pad k at x = 354 + 80 k, y = 95 um; east pad k at x = 1173, y = 354 + 80 k; north pad k at x = 914 - 80 k, y = 1173; west pad k at x = 95, y = 914 - 80 k.
 
 | pad | side | # | cell | level | use |
 |---|---|---|---|---|---|
@@ -235,25 +235,25 @@ Sides and indices as for gr_die above; bond pad centres at the same places (sout
 | S2 | E | 2 | sg13g2_IOPadOut4mA | 3.3 V logic out | sum bit 2, static (output cell O2, latched) |
 | S3 | E | 3 | sg13g2_IOPadOut4mA | 3.3 V logic out | sum bit 3, static (output cell O3, latched) |
 | COUT | E | 4 | sg13g2_IOPadOut4mA | 3.3 V logic out | carry out, static (output cell OC, latched) |
-| B3 | E | 5 | sg13g2_IOPadIn | 3.3 V logic in | operand B bit 3, static (input cell IB3) |
-| VDD | E | 6 | sg13g2_IOPadVdd | 1.2 V | core 1.2 V (pad ring vdd: the pads' core side) |
-| VSS | E | 7 | sg13g2_IOPadVss | 0 V | core ground (the adder's VSS) |
-| VSS2 | N | 0 | sg13g2_IOPadVss | 0 V | core ground, second pad |
-| CK4B | N | 1 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | clock pair 4, bottom rail (falls VDD -> VSS): level 4's cells |
-| CK3B | N | 2 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | clock pair 3, bottom rail (falls VDD -> VSS): level 3's cells |
-| CK2B | N | 3 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | clock pair 2, bottom rail (falls VDD -> VSS): level 2's cells |
-| CK1B | N | 4 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | clock pair 1, bottom rail (falls VDD -> VSS): level 1's cells |
-| CK0B | N | 5 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | clock pair 0, bottom rail (falls VDD -> VSS): level 0's cells |
-| PHI2B | N | 6 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | the output cells' window, bottom rail (falls and rises like CK0B) |
-| IOVDD | N | 7 | sg13g2_IOPadIOVdd | 3.3 V | 3.3 V pad ring supply |
-| A0 | W | 0 | sg13g2_IOPadIn | 3.3 V logic in | operand A bit 0, static (input cell IA0) |
-| B0 | W | 1 | sg13g2_IOPadIn | 3.3 V logic in | operand B bit 0, static (input cell IB0) |
-| A1 | W | 2 | sg13g2_IOPadIn | 3.3 V logic in | operand A bit 1, static (input cell IA1) |
-| VDD_ADD | W | 3 | sg13g2_IOPadAnalog (pad) | 1.2 V | 1.2 V supply of the adder alone (its cells' VDD and n-wells): its DC current measured apart |
-| B1 | W | 4 | sg13g2_IOPadIn | 3.3 V logic in | operand B bit 1, static (input cell IB1) |
-| A2 | W | 5 | sg13g2_IOPadIn | 3.3 V logic in | operand A bit 2, static (input cell IA2) |
-| B2 | W | 6 | sg13g2_IOPadIn | 3.3 V logic in | operand B bit 2, static (input cell IB2) |
-| A3 | W | 7 | sg13g2_IOPadIn | 3.3 V logic in | operand A bit 3, static (input cell IA3) |
+| VDD | E | 5 | sg13g2_IOPadVdd | 1.2 V | core 1.2 V (pad ring vdd: the pads' core side) |
+| VSS | E | 6 | sg13g2_IOPadVss | 0 V | core ground (the adder's VSS) |
+| VSS2 | E | 7 | sg13g2_IOPadVss | 0 V | core ground, another pad (a place the ring had left) |
+| CK4B | N | 0 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | clock pair 4, bottom rail (falls VDD -> VSS): level 4's cells |
+| CK3B | N | 1 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | clock pair 3, bottom rail (falls VDD -> VSS): level 3's cells |
+| CK2B | N | 2 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | clock pair 2, bottom rail (falls VDD -> VSS): level 2's cells |
+| CK1B | N | 3 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | clock pair 1, bottom rail (falls VDD -> VSS): level 1's cells |
+| CK0B | N | 4 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | clock pair 0, bottom rail (falls VDD -> VSS): level 0's cells |
+| PHI2B | N | 5 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | the output cells' window, bottom rail (falls and rises like CK0B) |
+| IOVDD | N | 6 | sg13g2_IOPadIOVdd | 3.3 V | 3.3 V pad ring supply |
+| A0 | N | 7 | sg13g2_IOPadIn | 3.3 V logic in | operand A bit 0, static (input cell IA0) |
+| B0 | W | 0 | sg13g2_IOPadIn | 3.3 V logic in | operand B bit 0, static (input cell IB0) |
+| A1 | W | 1 | sg13g2_IOPadIn | 3.3 V logic in | operand A bit 1, static (input cell IA1) |
+| VDD_ADD | W | 2 | sg13g2_IOPadAnalog (pad) | 1.2 V | 1.2 V supply of the adder alone (its cells' VDD and n-wells): its DC current measured apart |
+| B1 | W | 3 | sg13g2_IOPadIn | 3.3 V logic in | operand B bit 1, static (input cell IB1) |
+| A2 | W | 4 | sg13g2_IOPadIn | 3.3 V logic in | operand A bit 2, static (input cell IA2) |
+| B2 | W | 5 | sg13g2_IOPadIn | 3.3 V logic in | operand B bit 2, static (input cell IB2) |
+| A3 | W | 6 | sg13g2_IOPadIn | 3.3 V logic in | operand A bit 3, static (input cell IA3) |
+| B3 | W | 7 | sg13g2_IOPadIn | 3.3 V logic in | operand B bit 3, static (input cell IB3) |
 
 The clock pads and VDD_ADD use the analog pad's low-impedance `pad` terminal: the bond pad is one metal net with the on-die wire (clamped by the pad's diodes to IOVSS/IOVDD: keep them between 0 and IOVDD). Inputs take 3.3 V logic and give 1.2 V inside (to the adder's static-to-dual-rail input cells); outputs give 3.3 V logic from the adder's output cells.
 
@@ -285,7 +285,7 @@ Any other T scales every time (P = 14.5 T). The window pair may be widened (rise
 ## Inputs and expected outputs (adder die)
 
 - A0..A3, B0..B3, CIN: static levels, changed at t = 0 of an add (1 T before CK0 rises, every rail at rest) and held until the add ends (t = P). The pads' sharp edges cost energy in the input cells' inverters (VDD_ADD), not in the clocks.
-- S0..S3, COUT: the sum and carry of the add, latched by the output cells while the window is up and held after it falls: read them from t = 28 ns (the window down) plus the pad's delay until the next add's window rises (t = P + 2 ns). S = A + B + CIN, COUT the carry out of bit 3.
+- S0..S3, COUT: the sum and carry of the add, latched by the output cells while the window (PHI2/PHI2B) is up and held after it falls: read them from t = 28 ns (the window down) plus the pad's delay until the next add's window rises (t = P + 2 ns). S = A + B + CIN, COUT the carry out of bit 3.
 - Every add of the 512 combinations is checked on the extracted adder at -40/27/125 C (reports/adder.md). On silicon: a sum wrong whatever the window points at the cascade (slow the ramps); one that changes with the window, at the output cells.
 
 ## Clock currents (adder die)
@@ -295,17 +295,17 @@ Peak current a clock source gives (and takes back) on its ramps, from the adder'
 | clock | T = 2 ns uA | T = 0.5 ns uA |
 |---|---|---|
 | CK0 | 302 | 1207 |
-| CK0B | 311 | 1245 |
+| CK0B | 321 | 1284 |
 | CK1 | 260 | 1039 |
-| CK1B | 239 | 954 |
+| CK1B | 248 | 993 |
 | CK2 | 162 | 647 |
-| CK2B | 161 | 646 |
+| CK2B | 171 | 682 |
 | CK3 | 118 | 472 |
-| CK3B | 111 | 445 |
+| CK3B | 121 | 483 |
 | CK4 | 131 | 525 |
-| CK4B | 114 | 455 |
+| CK4B | 123 | 493 |
 | PHI2 | 127 | 507 |
-| PHI2B | 105 | 420 |
+| PHI2B | 95 | 382 |
 
 Energy: integrate V x I of every clock source over whole adds; the charge each rail puts in on its rise it takes back on its fall, what remains is the loss: 259.4 fJ an add for all clocks at T = 2 ns, and 207.7 fJ from VDD_ADD (467 fJ in all; reports/adder.md, where the other ramps are). Measure once with the inputs held (the same add repeated) and once with random adds, and sweep T as reports/adder.md does; the pads' diodes and the board add their own loss.
 
