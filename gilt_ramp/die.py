@@ -73,6 +73,21 @@ IO = {"in": "sg13g2_IOPadIn", "out": "sg13g2_IOPadOut4mA", "analog": "sg13g2_IOP
       "vdd": "sg13g2_IOPadVdd", "vss": "sg13g2_IOPadVss", "iovdd": "sg13g2_IOPadIOVdd", "iovss": "sg13g2_IOPadIOVss"}
 
 
+# pairs of the kit's pad cells that may not abut in ring order (the first's right edge on the second's
+# left, in each pad's own frame, as every side places them): measured, the kit's run_drc.py --no_density on
+# every ordered pair of the seven kinds abutted: Cnt.b between their contacts at the seam (and TV2.b for
+# the pairs of supply pads). Every other pair is clean.
+BAD_ABUTMENTS = {("iovdd", "in"), ("iovdd", "iovdd"), ("iovdd", "iovss"), ("iovdd", "vdd"), ("iovdd", "vss"),
+                 ("vdd", "iovdd"), ("vdd", "vdd")}
+
+
+def check_abutments(d: DieSpec = None):
+    """Pads of one side that may not abut (BAD_ABUTMENTS): [(side, index, pad, next pad)]."""
+    d = d or dies.GR_DIE
+    return [(side, i, a, b) for side, pads in d.sides.items() for i, ((a, ka), (b, kb)) in enumerate(zip(pads, pads[1:]))
+            if (ka, kb) in BAD_ABUTMENTS]
+
+
 def size(d: DieSpec = None):
     """(die width, die height, core width, core height) in um: the south side's pads set the width,
     the east side's the height."""
@@ -562,7 +577,8 @@ def place_macro(dr, inst_cell, ox, oy, nets, label, toward=None, jog_w=BLOCK_JOG
     anywhere (strap_metal5: to the edge nearer the net's pad, `toward` {net: DPoint}), supplies from its
     TopMetal1 ring strips (extended below the block) or else from its Metal1 rails (strap_rail).
     jog_w: width of the Metal4/Metal3 jogs below a TopMetal1 pin (and of the Metal5 under its TopVia1).
-    nets: {port: die net or None}. record: a dict that gets each strap's landing {"straps": {port: [x, y]}}.
+    nets: {port: die net or None}. record: a dict that gets each strap's landing {"straps": {port: [x, y]}}
+    and each TopMetal1 pin's (or strap's) via stack below the edge {"stacks": {net: [[x, y, width]]}}.
     Returns (terminals, bbox, unconnected ports)."""
     ly = dr.ly
     dr.cell.insert(db.CellInstArray(inst_cell.cell_index(), db.Trans(u(ox), u(oy))))
@@ -703,9 +719,11 @@ def place_macro(dr, inst_cell, ox, oy, nets, label, toward=None, jog_w=BLOCK_JOG
             beyond[s] = last + s * 3.0
             rows[s] = snap_out(beyond[s] + s * 4.0, s)
     jw, jl = jog_w, jog_w + 0.4
+    stacks = (record if record is not None else {}).setdefault("stacks", {})
     for net, x, w, s in sorted(sides["tm1"], key=lambda p: p[1]):
         edge = bb.top if s > 0 else bb.bottom
         ys = beyond.get(s, edge + s * 2.0)
+        stacks.setdefault(net, []).append([round(x, 3), round(ys, 3), w])
         m5w = max(jw, _via_span("TopVia1", w) + 0.2)
         dr.box("TopMetal1", x - w / 2, edge - s * 0.1, x + w / 2, ys + s * 1.1)
         dr.vias("TopVia1", x, ys, w, 2.2)                   # two TopVia1 along the strap (a row of two a strap's width)
@@ -846,6 +864,10 @@ ADDER_BITS = dies.ADDER_N
 def build(with_picture=True, d: DieSpec = None):
     d = d or dies.GR_DIE
     die_w, die_h, core_w, core_h = size(d)
+    bad = check_abutments(d)
+    if bad:
+        raise DieError(f"{d.name}: pads that may not abut (die.BAD_ABUTMENTS): "
+                       + ", ".join(f"{s}{i} {a} | {b}" for s, i, a, b in bad))
     t0 = time.monotonic()
     npads = sum(len(v) for v in d.sides.values())
     progress(f"[build] {d.name}: die {die_w:g} x {die_h:g} um, {npads} pads, core {core_w:g} x {core_h:g} um")
@@ -989,6 +1011,7 @@ def build(with_picture=True, d: DieSpec = None):
                     unconnected[p.key] = unc
                 if p.source == "adder":
                     info.update({"nets": dict(p.nets), "gds": str(gds), "bits": ADDER_BITS, "straps": rec["straps"],
+                                 "stacks": rec["stacks"],
                                  "layout": {k: v for k, v in pinfo.items() if k != "tracks"}})
                     parts_info["adder"] = info
         origin[p.key] = (ox, oy)

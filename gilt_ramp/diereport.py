@@ -322,7 +322,15 @@ def _write_adder_die(res, d):
           "edge (towards the clock's pad), its Metal1 supply rails a Via1..TopVia1 stack and a "
           f"{D.RAIL_STRAP_W:g} um strap, then TopVia1, Via4 and Via3 arrays down to the Metal3/Metal4 grid "
           "(die.place_macro).", ""]
-    L += _pads(b, _what2(d), "clock pads (both rails of each pair and the window) and VDD_ADD")
+    L += _pads(b, _what2(d), "clock pads (both rails of each pair"
+               + (" and the window" if "PHI2" in dies.ADDER_CLOCKS else "") + ") and VDD_ADD")
+    L += ["*The order around the ring keeps the kit's pads from the neighbours they may not have "
+          "(die.BAD_ABUTMENTS, measured: the kit's run_drc.py --no_density on every ordered pair of the seven "
+          "pad kinds abutted; sg13g2_IOPadIOVdd followed by an input, a supply pad or another IOVdd, and "
+          "sg13g2_IOPadVdd followed by Vdd or IOVdd, break Cnt.b at the seam, every other pair is clean). The "
+          "build refuses a pad map with such a pair. The kit's sealring.py draws its width along Y and its "
+          "height along X (its PCell's w and l); die.sealring asks for them swapped and checks the ring's "
+          "extent, which matters for a die that is not square.*", ""]
     ramps = D._adder_ramps()
     rs = ramps[-1]
     cur = b["currents"]
@@ -420,7 +428,7 @@ def _write_adder_die(res, d):
     L += ["## Runtime and CI", "", f"Runtimes of each step: build/{d.folder}/runtimes.md (they change from run to run).", ""]
     L += [f"_CI (tests/test_die2.py) builds the die, compares its kit IO cells with the kit's GDS, runs the core LVS, "
           "the pad connectivity check with its damaged copies (a cut via on an output's stub, a short between two "
-          "input stubs, a cut clock strap), the clock-current check, the bring-up section against the code and the "
+          "input stubs, a clock's cut via stack), the clock-current check, the bring-up section against the code and the "
           "kit's antenna deck on the clock pads' nets with the antenna gate loads removed as its damaged copy. "
           "The whole-die kit DRC and antenna deck run as `make die2-drc` (result above), not in CI: time._", ""]
     path.write_text("\n".join(L) + "\n")

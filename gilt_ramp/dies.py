@@ -130,7 +130,7 @@ def _die2_sides():
     """The adder sits across the middle of the core. Around the ring, counter-clockwise from the south
     side's left end: the pad ring's ground, the carry in, the rising rails (their straps go to the
     adder's bottom edge), the outputs (the adder's right end in its first layout), the core supplies and
-    any ground pads left over, the falling rails (to its top edge), IOVDD, and the static inputs with
+    any ground pads left over, IOVDD, the falling rails (to its top edge), and the static inputs with
     VDD_ADD among them (its left end); cut into the sides of the smallest ring."""
     top = AS.levels(ADDER_N)
     srcs = set(ADDER_CLOCKS)
@@ -142,7 +142,10 @@ def _die2_sides():
     ins.insert(len(ins) // 2 - 1, "VDD_ADD")
     seq = ([("IOVSS", "iovss"), ("CIN", "in")] + [(c, "analog") for c in up + rest]
            + [(o, "out") for o in A.static_outputs(ADDER_N)] + [("VDD", "vdd"), ("VSS", "vss")])
-    tail = [(c, "analog") for c in down] + [("IOVDD", "iovdd")] + [(x, "analog" if x == "VDD_ADD" else "in") for x in ins]
+    # IOVDD before the falling rails: the kit's sg13g2_IOPadIOVdd abutted (in ring order) by anything but
+    # an analog or an output pad breaks Cnt.b (die.BAD_ABUTMENTS)
+    tail = ([("IOVDD", "iovdd")] + [(c, "analog") for c in down]
+            + [(x, "analog" if x == "VDD_ADD" else "in") for x in ins])
     nx, ny = ring_size(len(seq) + len(tail))
     seq += [(f"VSS{k + 2}", "vss") for k in range(2 * (nx + ny) - len(seq) - len(tail))] + tail
     out, i = {}, 0

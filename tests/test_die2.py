@@ -1,7 +1,7 @@
 """The adder die gr_die2 (issue 17, item 7; gilt_ramp/dies.py, built by the die flow of gilt_ramp/die.py):
 the adder read from its own GDS, the kit IO cells as delivered, the core LVS against the netlist written
 from the instance list, the pad connections with a damaged copy for each way they can fail (a cut via, a
-short, a cut clock strap), the clock wires against their peak current, the bring-up section against the
+short, a clock's cut via stack), the clock wires against their peak current, the bring-up section against the
 code, and the kit's antenna deck on the clock pads' nets with the antenna gate loads removed as its
 damaged copy. The whole-die kit DRC and antenna deck: `make die2-drc` (not in CI: time)."""
 import re
@@ -30,12 +30,17 @@ def layout(built):
 
 
 def test_size_and_pads(built, layout):
+    """The smallest ring that holds every pad the adder needs (dies.ring_size), places left over as ground."""
     top = layout.cell(D2.name)
     w, h, cw, ch = die.size(D2)
-    assert built["die_wh_um"] == [w, h] and (w, h) == (die.DIE, die.DIE)      # 8 a side, as gr_die
+    assert built["die_wh_um"] == [w, h]
     assert abs(top.dbbox().width() - w) < 1e-3 and abs(top.dbbox().height() - h) < 1e-3
     names = [p["name"] for p in built["pads"]]
-    assert len(names) == len(set(names)) == 32
+    need = len(dies.ADDER_CLOCKS) + len(adder.static_inputs(dies.ADDER_N)) + len(adder.static_outputs(dies.ADDER_N)) \
+        + 1 + len(dies.RING_SUPPLIES)
+    nx, ny = dies.ring_size(need)
+    assert len(names) == len(set(names)) == 2 * (nx + ny) and len(D2.sides["S"]) == nx and len(D2.sides["E"]) == ny
+    assert 2 * (nx + ny) - need < 4 and 2 * (nx + ny - 1) < need       # no smaller ring would hold them
     cells = {p["name"]: p["cell"] for p in built["pads"]}
     n = dies.ADDER_N
     for c in dies.ADDER_CLOCKS + ["VDD_ADD"]:
@@ -47,9 +52,18 @@ def test_size_and_pads(built, layout):
     counts = {}
     for inst in top.each_inst():
         counts[inst.cell.name] = counts.get(inst.cell.name, 0) + 1
-    assert counts["sg13g2_Corner"] == 4 and counts["gr_bondpad"] == 32 and counts["sealring"] == 1
+    assert counts["sg13g2_Corner"] == 4 and counts["gr_bondpad"] == len(names) and counts["sealring"] == 1
     core = [i.cell.name for i in layout.cell(D2.core).each_inst()]
     assert core.count(die_antgate.NAME) == len(D2.antgate) == len(dies.ADDER_CLOCKS)
+
+
+def test_pads_abut_cleanly():
+    """No two pads of a side abut in a pair the kit's DRC rejects at the seam (die.BAD_ABUTMENTS, measured),
+    on either die; a map with one is refused before anything is built."""
+    assert die.check_abutments(D2) == [] and die.check_abutments(dies.GR_DIE) == []
+    bad = dies.DieSpec(**{**D2.__dict__, "sides": {**D2.sides, "N": [("IOVDD", "iovdd"), ("X", "in")] + D2.sides["N"][2:]}})
+    with pytest.raises(die.DieError, match="may not abut"):
+        die.build(with_picture=False, d=bad)
 
 
 def test_adder_read_from_its_gds(built, layout):
@@ -107,8 +121,9 @@ def _damaged(built, tag, edit):
 
 
 def test_damaged_cut_via_caught(built):
-    """The Via2 of the COUT pad stub removed: the output pad no longer reaches the adder."""
-    _, x, y = built["pad_terms"]["COUT"]
+    """The Via2 of an output pad's stub removed: the output pad no longer reaches the adder."""
+    out = adder.static_outputs(dies.ADDER_N)[-1]
+    _, x, y = built["pad_terms"][out]
 
     def edit(ly, core):
         v2 = ly.layer(*die.L["Via2"])
@@ -117,36 +132,46 @@ def test_damaged_cut_via_caught(built):
         for s in gone:
             core.shapes(v2).erase(s)
     ok, lines = die.connectivity(_damaged(built, "cutvia", edit), D2)
-    assert not ok and any(l.startswith("FAIL COUT") for l in lines)
+    assert not ok and any(l.startswith(f"FAIL {out}:") for l in lines)
+
+
+def _adjacent_inputs():
+    for side, pads in D2.sides.items():
+        for (a, ka), (b, kb) in zip(pads, pads[1:]):
+            if ka == kb == "in":
+                return a, b
+    raise AssertionError("no two input pads side by side")
 
 
 def test_damaged_short_caught(built):
-    """A Metal2 bridge between the A0 and B0 pad stubs: reported as a short."""
-    _, xa, ya = built["pad_terms"]["A0"]
-    _, xb, yb = built["pad_terms"]["B0"]
+    """A Metal2 bridge between two neighbouring input pads' stubs: reported as a short."""
+    a, b = _adjacent_inputs()
+    _, xa, ya = built["pad_terms"][a]
+    _, xb, yb = built["pad_terms"][b]
 
     def edit(ly, core):
         core.shapes(ly.layer(*die.L["Metal2"])).insert(
-            db.Box(die.u(xa - 0.3), die.u(min(ya, yb)), die.u(xa + 0.3), die.u(max(ya, yb))))
+            db.Box(die.u(min(xa, xb) - 0.3), die.u(min(ya, yb) - 0.3), die.u(max(xa, xb) + 0.3), die.u(max(ya, yb) + 0.3)))
     ok, lines = die.connectivity(_damaged(built, "short", edit), D2)
     assert not ok
-    assert any("short" in l and "A0" in l and "B0" in l for l in lines), "\n".join(lines)
+    assert any("short" in l and a in l and b in l for l in lines), "\n".join(lines)
 
 
-def test_damaged_clock_strap_caught(built):
-    """The TopVia1 of CK2's landing on the adder's Metal5 removed: the clock pad no longer reaches
-    level 2's track."""
-    x, y = built["adder"]["straps"]["CK2"]
+def test_damaged_clock_stack_caught(built):
+    """The TopVia1 of a clock's via stack below the adder's edge removed (where its TopMetal1 strap or pin
+    comes down to Metal5): the clock pad no longer reaches the adder."""
+    clk = dies.ADDER_CLOCKS[len(dies.ADDER_CLOCKS) // 2]
+    (x, y, w), = built["adder"]["stacks"][clk]
 
     def edit(ly, core):
         tv1 = ly.layer(*die.L["TopVia1"])
-        land = db.Box(die.u(x - die.STRAP_W / 2), die.u(y - 0.3), die.u(x + die.STRAP_W / 2), die.u(y + 0.3))
-        gone = [s for s in core.shapes(tv1).each() if land.contains(s.bbox().center())]
-        assert len(gone) == die.STRAP_CUTS
+        box = db.Box(die.u(x - w / 2), die.u(y - 1.1), die.u(x + w / 2), die.u(y + 1.1))
+        gone = [s for s in core.shapes(tv1).each() if box.contains(s.bbox().center())]
+        assert gone
         for s in gone:
             core.shapes(tv1).erase(s)
-    ok, lines = die.connectivity(_damaged(built, "cutstrap", edit), D2)
-    assert not ok and any(l.startswith("FAIL CK2:") for l in lines), "\n".join(l for l in lines if "FAIL" in l)
+    ok, lines = die.connectivity(_damaged(built, "cutstack", edit), D2)
+    assert not ok and any(l.startswith(f"FAIL {clk}:") for l in lines), "\n".join(l for l in lines if "FAIL" in l)
 
 
 def test_clock_wires_carry_the_peak_current(built):
@@ -175,7 +200,8 @@ def test_bringup_section_matches_die():
     sched, _, _ = AS.schedule(dies.ADDER_N, AS.RAMP_NS)
     for k, (r, f) in sched.items():
         assert f"| {k} | CK{k} / CK{k}B | {r:.2f} | {f:.2f} |" in sec
-    assert f"{die.DIE:g} x {die.DIE:g} um" in sec
+    w, h = die.size(D2)[:2]
+    assert f"{w:g} x {h:g} um" in sec
 
 
 def test_clock_pads_antenna(built, layout):

@@ -238,13 +238,13 @@ Sides and indices as for gr_die above; bond pad centres: south pad k at x = 354 
 | VDD | E | 5 | sg13g2_IOPadVdd | 1.2 V | core 1.2 V (pad ring vdd: the pads' core side) |
 | VSS | E | 6 | sg13g2_IOPadVss | 0 V | core ground (the adder's VSS) |
 | VSS2 | E | 7 | sg13g2_IOPadVss | 0 V | core ground, another pad (a place the ring had left) |
-| CK4B | N | 0 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | clock pair 4, bottom rail (falls VDD -> VSS): level 4's cells |
-| CK3B | N | 1 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | clock pair 3, bottom rail (falls VDD -> VSS): level 3's cells |
-| CK2B | N | 2 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | clock pair 2, bottom rail (falls VDD -> VSS): level 2's cells |
-| CK1B | N | 3 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | clock pair 1, bottom rail (falls VDD -> VSS): level 1's cells |
-| CK0B | N | 4 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | clock pair 0, bottom rail (falls VDD -> VSS): level 0's cells |
-| PHI2B | N | 5 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | the output cells' window, bottom rail (falls and rises like CK0B) |
-| IOVDD | N | 6 | sg13g2_IOPadIOVdd | 3.3 V | 3.3 V pad ring supply |
+| IOVDD | N | 0 | sg13g2_IOPadIOVdd | 3.3 V | 3.3 V pad ring supply |
+| CK4B | N | 1 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | clock pair 4, bottom rail (falls VDD -> VSS): level 4's cells |
+| CK3B | N | 2 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | clock pair 3, bottom rail (falls VDD -> VSS): level 3's cells |
+| CK2B | N | 3 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | clock pair 2, bottom rail (falls VDD -> VSS): level 2's cells |
+| CK1B | N | 4 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | clock pair 1, bottom rail (falls VDD -> VSS): level 1's cells |
+| CK0B | N | 5 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | clock pair 0, bottom rail (falls VDD -> VSS): level 0's cells |
+| PHI2B | N | 6 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | the output cells' window, bottom rail (falls and rises like CK0B) |
 | A0 | N | 7 | sg13g2_IOPadIn | 3.3 V logic in | operand A bit 0, static (input cell IA0) |
 | B0 | W | 0 | sg13g2_IOPadIn | 3.3 V logic in | operand B bit 0, static (input cell IB0) |
 | A1 | W | 1 | sg13g2_IOPadIn | 3.3 V logic in | operand A bit 1, static (input cell IA1) |
@@ -295,17 +295,17 @@ Peak current a clock source gives (and takes back) on its ramps, from the adder'
 | clock | T = 2 ns uA | T = 0.5 ns uA |
 |---|---|---|
 | CK0 | 302 | 1207 |
-| CK0B | 321 | 1284 |
+| CK0B | 311 | 1245 |
 | CK1 | 260 | 1039 |
-| CK1B | 248 | 993 |
+| CK1B | 239 | 954 |
 | CK2 | 162 | 647 |
-| CK2B | 171 | 682 |
+| CK2B | 161 | 646 |
 | CK3 | 118 | 472 |
-| CK3B | 121 | 483 |
+| CK3B | 111 | 445 |
 | CK4 | 131 | 525 |
-| CK4B | 123 | 493 |
+| CK4B | 114 | 455 |
 | PHI2 | 127 | 507 |
-| PHI2B | 95 | 382 |
+| PHI2B | 105 | 420 |
 
 Energy: integrate V x I of every clock source over whole adds; the charge each rail puts in on its rise it takes back on its fall, what remains is the loss: 259.4 fJ an add for all clocks at T = 2 ns, and 207.7 fJ from VDD_ADD (467 fJ in all; reports/adder.md, where the other ramps are). Measure once with the inputs held (the same add repeated) and once with random adds, and sweep T as reports/adder.md does; the pads' diodes and the board add their own loss.
 

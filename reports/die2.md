@@ -39,13 +39,13 @@ Sides are listed counter-clockwise: south left to right, east bottom to top, nor
 | E | 5 | VDD | sg13g2_IOPadVdd | core 1.2 V (pad ring vdd: the pads' core side) |
 | E | 6 | VSS | sg13g2_IOPadVss | core ground (the adder's VSS) |
 | E | 7 | VSS2 | sg13g2_IOPadVss | core ground, another pad (a place the ring had left) |
-| N | 0 | CK4B | sg13g2_IOPadAnalog | clock pair 4, bottom rail (falls VDD -> VSS): level 4's cells |
-| N | 1 | CK3B | sg13g2_IOPadAnalog | clock pair 3, bottom rail (falls VDD -> VSS): level 3's cells |
-| N | 2 | CK2B | sg13g2_IOPadAnalog | clock pair 2, bottom rail (falls VDD -> VSS): level 2's cells |
-| N | 3 | CK1B | sg13g2_IOPadAnalog | clock pair 1, bottom rail (falls VDD -> VSS): level 1's cells |
-| N | 4 | CK0B | sg13g2_IOPadAnalog | clock pair 0, bottom rail (falls VDD -> VSS): level 0's cells |
-| N | 5 | PHI2B | sg13g2_IOPadAnalog | the output cells' window, bottom rail (falls and rises like CK0B) |
-| N | 6 | IOVDD | sg13g2_IOPadIOVdd | 3.3 V pad ring supply |
+| N | 0 | IOVDD | sg13g2_IOPadIOVdd | 3.3 V pad ring supply |
+| N | 1 | CK4B | sg13g2_IOPadAnalog | clock pair 4, bottom rail (falls VDD -> VSS): level 4's cells |
+| N | 2 | CK3B | sg13g2_IOPadAnalog | clock pair 3, bottom rail (falls VDD -> VSS): level 3's cells |
+| N | 3 | CK2B | sg13g2_IOPadAnalog | clock pair 2, bottom rail (falls VDD -> VSS): level 2's cells |
+| N | 4 | CK1B | sg13g2_IOPadAnalog | clock pair 1, bottom rail (falls VDD -> VSS): level 1's cells |
+| N | 5 | CK0B | sg13g2_IOPadAnalog | clock pair 0, bottom rail (falls VDD -> VSS): level 0's cells |
+| N | 6 | PHI2B | sg13g2_IOPadAnalog | the output cells' window, bottom rail (falls and rises like CK0B) |
 | N | 7 | A0 | sg13g2_IOPadIn | operand A bit 0, static (input cell IA0) |
 | W | 0 | B0 | sg13g2_IOPadIn | operand B bit 0, static (input cell IB0) |
 | W | 1 | A1 | sg13g2_IOPadIn | operand A bit 1, static (input cell IA1) |
@@ -58,6 +58,8 @@ Sides are listed counter-clockwise: south left to right, east bottom to top, nor
 
 The kit's IO cells are instantiated as they are (read from libs.ref/sg13g2_io/gds/sg13g2_io.gds, never copied or renamed); their vdd/vss/iovdd/iovss rings join by abutment. Each pad has a bond pad (gr_bondpad, drawn by die.py: TopMetal2 70 x 70 um, Passiv opening 2.1 um inside, no via under the opening, Pad.kR) joined by a TopMetal2 bridge onto the pad cell's pin. The clock pads (both rails of each pair and the window) and VDD_ADD use sg13g2_IOPadAnalog's `pad` terminal (the low-impedance one, straight to the bond pad); `padres` (through the ~587 ohm secondary-protection resistor) is left open.
 
+*The order around the ring keeps the kit's pads from the neighbours they may not have (die.BAD_ABUTMENTS, measured: the kit's run_drc.py --no_density on every ordered pair of the seven pad kinds abutted; sg13g2_IOPadIOVdd followed by an input, a supply pad or another IOVdd, and sg13g2_IOPadVdd followed by Vdd or IOVdd, break Cnt.b at the seam, every other pair is clean). The build refuses a pad map with such a pair. The kit's sealring.py draws its width along Y and its height along X (its PCell's w and l); die.sealring asks for them swapped and checks the ring's extent, which matters for a die that is not square.*
+
 ## Clock wiring: current and width
 
 Peak current of a clock rail = C_eff x 1.2 V / ramp time. C_eff is measured: ngspice on the Magic-extracted adder (3 adds of the energy sweep's, ramp 2 ns, tt 27 C; die.adder_clock_loads), the larger of the charge the rail's source moves on one of its ramps over 1.2 V and its largest current times the ramp over 1.2 V; plus the top-level wire at <= 0.2 fF/um. A capacitive load behind resistance takes at most C V / T from a ramp of T, so the currents at the faster ramps are upper bounds. The pad's own capacitance and the antenna gate load (<= 62 fF) are charged at the pad, through the stub only.
@@ -67,19 +69,19 @@ Ramps: 2 ns (the adder's, docs/adder.md), 0.5 ns (the fastest of its energy swee
 | clock net | top-level wire um | C_eff adder fF | measured peak at 2 ns uA | C wire fF | I peak 2 ns uA | I peak 0.5 ns uA | I peak 0.1 ns uA | width needed at 0.1 ns um |
 |---|---|---|---|---|---|---|---|---|
 | CK0 | 402 | 423 | 254 | 80.4 | 302 | 1207 | 6037 | 3.02 |
-| CK0B | 392 | 456 | 274 | 78.4 | 321 | 1284 | 6418 | 3.21 |
+| CK0B | 312 | 456 | 274 | 62.4 | 311 | 1245 | 6226 | 3.11 |
 | CK1 | 364 | 360 | 216 | 72.8 | 260 | 1039 | 5194 | 2.60 |
-| CK1B | 354 | 343 | 206 | 70.8 | 248 | 993 | 4964 | 2.48 |
+| CK1B | 274 | 343 | 206 | 54.8 | 239 | 954 | 4772 | 2.39 |
 | CK2 | 352 | 199 | 120 | 70.4 | 162 | 647 | 3236 | 1.62 |
-| CK2B | 342 | 216 | 130 | 68.4 | 171 | 682 | 3411 | 1.71 |
+| CK2B | 266 | 216 | 130 | 53.2 | 161 | 646 | 3229 | 1.61 |
 | CK3 | 372 | 122 | 73 | 74.4 | 118 | 472 | 2360 | 1.18 |
-| CK3B | 358 | 130 | 78 | 71.6 | 121 | 483 | 2417 | 1.21 |
+| CK3B | 278 | 130 | 78 | 55.6 | 111 | 445 | 2225 | 1.11 |
 | CK4 | 402 | 138 | 83 | 80.4 | 131 | 525 | 2624 | 1.31 |
-| CK4B | 388 | 128 | 77 | 77.6 | 123 | 493 | 2465 | 1.23 |
+| CK4B | 308 | 128 | 77 | 61.6 | 114 | 455 | 2273 | 1.14 |
 | PHI2 | 390 | 133 | 80 | 78.0 | 127 | 507 | 2536 | 1.27 |
-| PHI2B | 398 | 79 | 48 | 79.6 | 95 | 382 | 1909 | 0.95 |
+| PHI2B | 478 | 79 | 48 | 95.6 | 105 | 420 | 2101 | 1.05 |
 
-Drawn: every top-level clock and supply wire is 3.6 um wide on Metal3/Metal4 (gr_die's 2.8 um carry 5.6 mA; CK0B takes 6.42 mA at 0.1 ns), the escapes below the straps 3.6 um. Current through each narrow piece at 0.1 ns, worst clock net:
+Drawn: every top-level clock and supply wire is 3.6 um wide on Metal3/Metal4 (gr_die's 2.8 um carry 5.6 mA; CK0B takes 6.23 mA at 0.1 ns), the escapes below the straps 3.6 um. Current through each narrow piece at 0.1 ns, worst clock net:
 
 | piece | capacity mA | carries mA at 0.1 ns | ok |
 |---|---|---|---|
@@ -89,9 +91,9 @@ Drawn: every top-level clock and supply wire is 3.6 um wide on Metal3/Metal4 (gr
 | escape: 28 x Via4 | 11.20 | 5.48 | yes |
 | escape: Metal4 and Metal3 jogs, 3.6 um | 7.20 | 5.48 | yes |
 | escape: 56 x Via3 | 22.40 | 5.48 | yes |
-| top-level wire, Metal3/Metal4 3.6 um | 7.20 | 6.42 | yes |
-| top-level bend: 49 x Via3 | 19.60 | 6.42 | yes |
-| pad stub: Metal2/Metal3 21 um wide, Via2 array | 42.00 | 7.16 | yes |
+| top-level wire, Metal3/Metal4 3.6 um | 7.20 | 6.23 | yes |
+| top-level bend: 49 x Via3 | 19.60 | 6.23 | yes |
+| pad stub: Metal2/Metal3 21 um wide, Via2 array | 42.00 | 6.97 | yes |
 
 *Inside the adder (its own layout, not the die's): its Metal5 clock tracks are 0.44 um wide, 0.88 mA by the same rule. A rail's whole current would reach that at a ramp of 0.62 ns (CK0B, the largest load); from the landing (near the middle of the track) it divides between the track's two halves. At the adder's own ramp (2 ns) every track carries its rail's whole current within the rule; at 0.5 ns CK0, CK0B would not without that division, and at 0.1 ns none would: a figure for the adder's own clock distribution (being redone), not for the die's wiring.*
 
@@ -136,7 +138,7 @@ What is checked, exactly: as for gr_die (reports/die.md): every transistor outsi
 
 The same router as gr_die's (gilt_ramp/dieroute.py: Metal3 horizontal / Metal4 vertical on a 2 um grid), wide nets (3.6 um: the clocks, VDD_ADD, VSS) first, then the data nets (0.5 um).
 
-Wire: 8.53 mm over 28 nets.
+Wire: 8.22 mm over 28 nets.
 
 Picture of the die: build/pictures/die2.png (KLayout, made by `make die2`).
 
@@ -144,5 +146,5 @@ Picture of the die: build/pictures/die2.png (KLayout, made by `make die2`).
 
 Runtimes of each step: build/die2/runtimes.md (they change from run to run).
 
-_CI (tests/test_die2.py) builds the die, compares its kit IO cells with the kit's GDS, runs the core LVS, the pad connectivity check with its damaged copies (a cut via on an output's stub, a short between two input stubs, a cut clock strap), the clock-current check, the bring-up section against the code and the kit's antenna deck on the clock pads' nets with the antenna gate loads removed as its damaged copy. The whole-die kit DRC and antenna deck run as `make die2-drc` (result above), not in CI: time._
+_CI (tests/test_die2.py) builds the die, compares its kit IO cells with the kit's GDS, runs the core LVS, the pad connectivity check with its damaged copies (a cut via on an output's stub, a short between two input stubs, a clock's cut via stack), the clock-current check, the bring-up section against the code and the kit's antenna deck on the clock pads' nets with the antenna gate loads removed as its damaged copy. The whole-die kit DRC and antenna deck run as `make die2-drc` (result above), not in CI: time._
 
