@@ -571,12 +571,13 @@ def _along(shape, xs, w, avoid=()):
             yield x
 
 
-def place_macro(dr, inst_cell, ox, oy, nets, label, toward=None, jog_w=BLOCK_JOG_W, record=None):
+def place_macro(dr, inst_cell, ox, oy, nets, label, toward=None, jog_w=BLOCK_JOG_W, record=None, escape_w=None):
     """A macro (an ORFS-made block, the adder) at (ox, oy): Metal3 signal pins on its left/right edges,
     Metal2/Metal4 pins on its top/bottom edges, TopMetal1 pins at its top/bottom edge, Metal5 pins
     anywhere (strap_metal5: to the edge nearer the net's pad, `toward` {net: DPoint}), supplies from its
     TopMetal1 ring strips (extended below the block) or else from its Metal1 rails (strap_rail).
-    jog_w: width of the Metal4/Metal3 jogs below a TopMetal1 pin (and of the Metal5 under its TopVia1).
+    jog_w: width of the Metal4/Metal3 jogs below a TopMetal1 pin (and of the Metal5 under its TopVia1);
+    escape_w: the TopMetal1 below a narrower TopMetal1 pin widens to this (more TopVia1) where room allows.
     nets: {port: die net or None}. record: a dict that gets each strap's landing {"straps": {port: [x, y]}}
     and each TopMetal1 pin's (or strap's) via stack below the edge {"stacks": {net: [[x, y, width]]}}.
     Returns (terminals, bbox, unconnected ports)."""
@@ -666,6 +667,7 @@ def place_macro(dr, inst_cell, ox, oy, nets, label, toward=None, jog_w=BLOCK_JOG
         if not r:
             raise DieError(f"{label}: no vertical TopMetal1 strip and no Metal1 pin labelled {name}")
         rails.append((name, nets[name], r[0]))
+    drawn = set()                   # straps drawn here (not the macro's pins): (net, x)
     if sides["m5"] or rails:
         regs = {m: _region(ly, inst_cell, m, ox, oy) for m in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")}
         tm1 = _region(ly, inst_cell, "TopMetal1", ox, oy)
@@ -679,6 +681,7 @@ def place_macro(dr, inst_cell, ox, oy, nets, label, toward=None, jog_w=BLOCK_JOG
             s = side_of(net, b)
             x = strap_metal5(dr, regs["Metal5"], tm1, bb, name, net, b, s, label, xs, avoid[s])
             straps[name] = [round(x, 3), round(b.center().y, 3)]
+            drawn.add((net, x))
             xs.append((x, STRAP_W))
             tm1.insert(_strap_box(x, b.center().y, STRAP_W, s, bb))
             sides["tm1"].append((net, x, STRAP_W, s))
@@ -702,6 +705,7 @@ def place_macro(dr, inst_cell, ox, oy, nets, label, toward=None, jog_w=BLOCK_JOG
             xs.append((x, RAIL_STRAP_W))
             tm1.insert(_strap_box(x, b.center().y, RAIL_STRAP_W, s, bb))
             sides["tm1"].append((net, x, RAIL_STRAP_W, s))
+            drawn.add((net, x))
     # TopMetal1 pins on the top/bottom edge (the block's phase straps): TopMetal1 out to a TopVia1 /
     # Via4 stack, Metal4 out to a row of its own (rows 2 pitches apart: wide nets), Via3 and a short
     # Metal3 jog onto the nearest grid column
@@ -720,13 +724,24 @@ def place_macro(dr, inst_cell, ox, oy, nets, label, toward=None, jog_w=BLOCK_JOG
             rows[s] = snap_out(beyond[s] + s * 4.0, s)
     jw, jl = jog_w, jog_w + 0.4
     stacks = (record if record is not None else {}).setdefault("stacks", {})
-    for net, x, w, s in sorted(sides["tm1"], key=lambda p: p[1]):
+    tm1s = sorted(sides["tm1"], key=lambda p: p[1])
+    for net, x, w, s in tm1s:
         edge = bb.top if s > 0 else bb.bottom
-        ys = beyond.get(s, edge + s * 2.0)
-        stacks.setdefault(net, []).append([round(x, 3), round(ys, 3), w])
-        m5w = max(jw, _via_span("TopVia1", w) + 0.2)
-        dr.box("TopMetal1", x - w / 2, edge - s * 0.1, x + w / 2, ys + s * 1.1)
-        dr.vias("TopVia1", x, ys, w, 2.2)                   # two TopVia1 along the strap (a row of two a strap's width)
+        # a macro's pin narrower than escape_w widens once clear of the macro (TM1.b from anything inside),
+        # when its neighbours at the same edge leave room (a supply rail's strap drawn here stays as it is)
+        ww = w
+        if escape_w and escape_w > w and (net, x) not in drawn and all(abs(x - x1) >= (escape_w + w1) / 2 + TM1_SPACE
+                                             for n1, x1, w1, s1 in tm1s if s1 == s and (n1, x1) != (net, x)):
+            ww = escape_w
+        ys = beyond.get(s, edge + s * (2.0 if ww == w else 3.4))
+        stacks.setdefault(net, []).append([round(x, 3), round(ys, 3), ww, round(w, 3)])
+        m5w = max(jw, _via_span("TopVia1", ww) + 0.2)
+        if ww > w:
+            dr.box("TopMetal1", x - w / 2, edge - s * 0.1, x + w / 2, edge + s * 1.8)
+            dr.box("TopMetal1", x - ww / 2, edge + s * 1.7, x + ww / 2, ys + s * 1.1)
+        else:
+            dr.box("TopMetal1", x - w / 2, edge - s * 0.1, x + w / 2, ys + s * 1.1)
+        dr.vias("TopVia1", x, ys, ww, 2.2)                  # two TopVia1 along the strap (a row of two a strap's width)
         dr.box("Metal5", x - m5w / 2, ys - 1.1, x + m5w / 2, ys + 1.1)
         dr.vias("Via4", x, ys, jw, 2.2)                     # 2 x 4 Via4 (at BLOCK_JOG_W)
         row = rows[s]
@@ -991,7 +1006,8 @@ def build(with_picture=True, d: DieSpec = None):
                 info.update({"size_um": [round(bw, 2), round(bh, 2)], "origin_um": [ox, oy]})
             rec = {}
             t_, bb, unc = place_macro(dr, cell, ox, oy, own, cname, toward=toward,
-                                      jog_w=p.jog_w if p.jog_w is not None else BLOCK_JOG_W, record=rec)
+                                      jog_w=p.jog_w if p.jog_w is not None else BLOCK_JOG_W, record=rec,
+                                      escape_w=p.escape_w)
             add(t_)
             keep.append(bb)
             if p.source == "block":
@@ -1081,7 +1097,7 @@ def build(with_picture=True, d: DieSpec = None):
     ly.write(str(core_path), copts)
     cdl = core_cdl(instances, d)
     if "adder" in parts_info:
-        cur = adder_currents(wires, d)
+        cur = adder_currents(wires, d, parts_info["adder"])
     else:
         cur = currents(wires, parts_info.get("block", {}).get("phase_cells"))
     info = {"die": d.name, "die_um": die_w, "die_wh_um": [die_w, die_h], "core_um": core_w, "core_wh_um": [core_w, core_h],
@@ -1255,12 +1271,12 @@ def adder_clock_loads(d: DieSpec = None):
     return out
 
 
-def adder_currents(wires, d: DieSpec = None):
+def adder_currents(wires, d: DieSpec = None, info=None):
     """The adder die's clock nets: peak current at each ramp of _adder_ramps() from the adder's measured
     load (adder_clock_loads) plus the top-level wire, the width it needs, and the current through each
-    narrow piece of the die's path (ADDER_PIECES) at the fastest of those ramps. The adder's own Metal5
-    tracks beyond the landing are the adder's (its layout), given apart: the ramp at which their full
-    current reaches the rule."""
+    narrow piece of the die's path as drawn (adder_pieces, from the build's record of each clock's strap
+    and via stack) at the fastest of those ramps. The adder's own Metal5 tracks beyond a landing are the
+    adder's (its layout), given apart: the ramp at which their full current reaches the rule."""
     d = d or dies.GR_DIE2
     loads = adder_clock_loads(d)
     ramps = _adder_ramps()
@@ -1278,10 +1294,12 @@ def adder_currents(wires, d: DieSpec = None):
             res[f"w_min_um_{tr:g}ns"] = i * 1e3 / J_MAX_MA_PER_UM
         tr = min(ramps) * 1e-9
         load = {"macro": ld["c_eff_f"], "all": ld["c_eff_f"] + c_wire, "stub": ld["c_eff_f"] + c_wire + c_ant}
-        res["pieces"] = [(what, cap, load[kind] * T.VDD / tr * 1e3) for what, cap, kind in ADDER_PIECES]
+        res["pieces"] = [(what, cap, load[kind] * T.VDD / tr * 1e3) for what, cap, kind in adder_pieces(net, info, d)]
         res["pieces_ok"] = all(cap >= i for _, cap, i in res["pieces"])
-        # the adder's own track (0.44 um Metal5 in the first-generation row) beyond the landing
-        res["own_track_ramp_ns"] = ld["c_eff_f"] * T.VDD / (ADDER_TRACK_W * J_MAX_MA_PER_UM * 1e-3) * 1e9
+        strapped = any(p in (info or {}).get("straps", {}) for p, n in (info or {}).get("nets", {}).items() if n == net)
+        # the adder's own Metal5 track (0.44 um in the first-generation row) beyond a strap's landing
+        res["own_track_ramp_ns"] = (ld["c_eff_f"] * T.VDD / (ADDER_TRACK_W * J_MAX_MA_PER_UM * 1e-3) * 1e9
+                                    if strapped else None)
         out[net] = res
     return out
 
@@ -1293,22 +1311,35 @@ def _vcount(via, w, h):
 
 
 J_TM1_MA_PER_UM, J_TV1_MA = 15.0, 1.4      # kit tech LEF: TopMetal1, TopVia1 (per cut)
-ADDER_JOG_W = dies.GR_DIE2.parts[0].jog_w
 ADDER_TRACK_W = 0.44              # the first-generation row's Metal5 clock tracks (gilt_ramp/gen1/template.py)
-# the narrowest pieces of an adder clock's path, pad to the adder's Metal5 (what, capacity mA, load)
-ADDER_PIECES = [
-    (f"landing: {STRAP_CUTS} x TopVia1 onto the adder's Metal5", STRAP_CUTS * J_TV1_MA, "macro"),
-    (f"strap: TopMetal1, {STRAP_W:g} um", STRAP_W * J_TM1_MA_PER_UM, "macro"),
-    (f"strap end: {_vcount('TopVia1', STRAP_W, 2.2)} x TopVia1", _vcount("TopVia1", STRAP_W, 2.2) * J_TV1_MA, "macro"),
-    (f"escape: {_vcount('Via4', ADDER_JOG_W, 2.2)} x Via4", _vcount("Via4", ADDER_JOG_W, 2.2) * J_VIA_MA, "macro"),
-    (f"escape: Metal4 and Metal3 jogs, {ADDER_JOG_W:g} um", ADDER_JOG_W * J_MAX_MA_PER_UM, "macro"),
-    (f"escape: {_vcount('Via3', ADDER_JOG_W + 0.4, ADDER_JOG_W)} x Via3",
-     _vcount("Via3", ADDER_JOG_W + 0.4, ADDER_JOG_W) * J_VIA_MA, "macro"),
-    (f"top-level wire, Metal3/Metal4 {dies.GR_DIE2.wide_w:g} um", dies.GR_DIE2.wide_w * J_MAX_MA_PER_UM, "all"),
-    (f"top-level bend: {_vcount('Via3', dies.GR_DIE2.wide_w, dies.GR_DIE2.wide_w)} x Via3",
-     _vcount("Via3", dies.GR_DIE2.wide_w, dies.GR_DIE2.wide_w) * J_VIA_MA, "all"),
-    ("pad stub: Metal2/Metal3 21 um wide, Via2 array", 21 * J_MAX_MA_PER_UM, "stub"),
-]
+
+
+def adder_pieces(net, info, d):
+    """The narrowest pieces of an adder clock's path from its pad to the adder, as the build drew them:
+    (what, capacity mA, load: macro | all | stub)."""
+    part = next(p for p in d.parts if p.source == "adder")
+    jw = part.jog_w if part.jog_w is not None else BLOCK_JOG_W
+    jl = jw + 0.4
+    info = info or {}
+    ports = [p for p, n in info.get("nets", {}).items() if n == net]
+    strapped = any(p in info.get("straps", {}) for p in ports)
+    (x, ys, ww, w), = info["stacks"][net]
+    P = []
+    if strapped:
+        P += [(f"landing: {STRAP_CUTS} x TopVia1 onto the adder's Metal5", STRAP_CUTS * J_TV1_MA, "macro"),
+              (f"strap: TopMetal1, {STRAP_W:g} um", STRAP_W * J_TM1_MA_PER_UM, "macro")]
+    else:
+        P.append((f"the adder's TopMetal1 pin, run out at its width, {w:g} um", w * J_TM1_MA_PER_UM, "macro"))
+    n1, n4, n3 = _vcount("TopVia1", ww, 2.2), _vcount("Via4", jw, 2.2), _vcount("Via3", jl, jw)
+    P += [(f"stack below the edge: {n1} x TopVia1", n1 * J_TV1_MA, "macro"),
+          (f"stack below the edge: {n4} x Via4", n4 * J_VIA_MA, "macro"),
+          (f"escape: Metal4 and Metal3 jogs, {jw:g} um", jw * J_MAX_MA_PER_UM, "macro"),
+          (f"escape: {n3} x Via3", n3 * J_VIA_MA, "macro"),
+          (f"top-level wire, Metal3/Metal4 {d.wide_w:g} um", d.wide_w * J_MAX_MA_PER_UM, "all"),
+          (f"top-level bend: {_vcount('Via3', d.wide_w, d.wide_w)} x Via3",
+           _vcount("Via3", d.wide_w, d.wide_w) * J_VIA_MA, "all"),
+          ("pad stub: Metal2/Metal3 21 um wide, Via2 array", 21 * J_MAX_MA_PER_UM, "stub")]
+    return P
 
 
 # ----------------------------------------------------------------------------- picture

@@ -355,33 +355,37 @@ def _write_adder_die(res, d):
                  f"{c['c_wire_f'] * 1e15:.1f} | " + " | ".join(f"{c[f'i_peak_ma_{r:g}ns'] * 1e3:.0f}" for r in ramps)
                  + f" | {c[f'w_min_um_{rs:g}ns']:.2f} |")
     worst_net = max(cur, key=lambda k: cur[k][f"i_peak_ma_{rs:g}ns"])
+    part = next(p for p in d.parts if p.source == "adder")
     L += ["", f"Drawn: every top-level clock and supply wire is {d.wide_w:g} um wide on Metal3/Metal4 (gr_die's 2.8 um "
           f"carry 5.6 mA; {worst_net} takes {cur[worst_net][f'i_peak_ma_{rs:g}ns']:.2f} mA at {rs:g} ns), the escapes "
-          f"below the straps {D.ADDER_JOG_W:g} um. Current through each narrow piece at {rs:g} ns, worst clock net:", "",
+          f"below the adder's edge {part.jog_w:g} um. Current through each narrow piece at {rs:g} ns (as the build drew "
+          "it, per clock), worst clock net:", "",
           f"| piece | capacity mA | carries mA at {rs:g} ns | ok |", "|---|---|---|---|"]
     worst = {}
-    for net, c in cur.items():
+    for net, c in sorted(cur.items()):
         for what, cap, i in c.get("pieces", []):
             if what not in worst or i > worst[what][1]:
                 worst[what] = (cap, i)
-    for what, cap, kind in D.ADDER_PIECES:
-        if what in worst:
-            cap, i = worst[what]
-            L.append(f"| {what} | {cap:.2f} | {i:.2f} | {'yes' if cap >= i else 'NO'} |")
-    own = max(cur.values(), key=lambda c: c["own_track_ramp_ns"])
-    own_net = max(cur, key=lambda k: cur[k]["own_track_ramp_ns"])
-    over = sorted(k for k, c in cur.items() if c["own_track_ramp_ns"] > ramps[1])
-    L += ["", f"*Inside the adder (its own layout, not the die's): its Metal5 clock tracks are {D.ADDER_TRACK_W:g} um "
-          f"wide, {D.ADDER_TRACK_W * D.J_MAX_MA_PER_UM:.2f} mA by the same rule. A rail's whole current would reach that "
-          f"at a ramp of {own['own_track_ramp_ns']:.2f} ns ({own_net}, the largest load); from the landing (near the "
-          "middle of the track) it divides between the track's two halves. At the adder's own ramp "
-          f"({AS.RAMP_NS:g} ns) "
-          + ("every track carries its rail's whole current within the rule" if own["own_track_ramp_ns"] <= AS.RAMP_NS
-             else "not every track carries its rail's whole current within the rule")
-          + f"; at {ramps[1]:g} ns "
-          + (f"{', '.join(over)} would not without that division" if over else "every track does")
-          + f", and at {rs:g} ns none would: a figure for the adder's own clock distribution (being redone), not "
-          "for the die's wiring.*", ""]
+    for what, (cap, i) in worst.items():
+        L.append(f"| {what} | {cap:.2f} | {i:.2f} | {'yes' if cap >= i else 'NO'} |")
+    tracked = {k: c for k, c in cur.items() if c.get("own_track_ramp_ns")}
+    if tracked:
+        own_net = max(tracked, key=lambda k: tracked[k]["own_track_ramp_ns"])
+        own = tracked[own_net]
+        over = sorted(k for k, c in tracked.items() if c["own_track_ramp_ns"] > ramps[1])
+        L += ["", f"*Inside the adder (its own layout, not the die's): its Metal5 clock tracks are {D.ADDER_TRACK_W:g} um "
+              f"wide, {D.ADDER_TRACK_W * D.J_MAX_MA_PER_UM:.2f} mA by the same rule. A rail's whole current would reach "
+              f"that at a ramp of {own['own_track_ramp_ns']:.2f} ns ({own_net}, the largest load); from the landing (near "
+              "the middle of the track) it divides between the track's two halves. At the adder's own ramp "
+              f"({AS.RAMP_NS:g} ns) "
+              + ("every track carries its rail's whole current within the rule" if own["own_track_ramp_ns"] <= AS.RAMP_NS
+                 else "not every track carries its rail's whole current within the rule")
+              + f"; at {ramps[1]:g} ns "
+              + (f"{', '.join(over)} would not without that division" if over else "every track does")
+              + f", and at {rs:g} ns none would: a figure for the adder's own clock distribution (being redone), not "
+              "for the die's wiring.*", ""]
+    else:
+        L.append("")
     L += ["## DRC", ""]
     if drc:
         L += [f"Kit run_drc.py --no_density (recommended rules included, nothing waived) on the whole die "

@@ -32,6 +32,7 @@ class Part:
     what: str = ""           # a few words for the report
     jog_w: float = None      # macros: width of the escape below a TopMetal1 pin or Metal5 strap (default
                              # die.BLOCK_JOG_W, sized for gr_block's phases)
+    escape_w: float = None   # macros: the TopMetal1 below a narrower TopMetal1 pin widens to this (more TopVia1)
 
 
 @dataclass
@@ -159,7 +160,7 @@ GR_DIE2 = DieSpec(
     sides=_die2_sides(),
     # wide wires and the clock escapes 3.6 um wide (gr_die: 2.8 and 1.2): the adder's first clock pairs
     # take more than 2.8 um carry at the ramp the die's clock wiring is sized for (reports/die2.md)
-    parts=[Part("adder", "adder", ADDER_NETS, what=f"retractile-cascade {ADDER_N}-bit adder", jog_w=3.6)],
+    parts=[Part("adder", "adder", ADDER_NETS, what=f"retractile-cascade {ADDER_N}-bit adder", jog_w=3.6, escape_w=5.5)],
     wide_w=3.6,
     wide=set(ADDER_CLOCKS) | {"VDD", "VSS", "VDD_ADD"},
     antgate=sorted(ADDER_CLOCKS),

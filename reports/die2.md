@@ -81,14 +81,14 @@ Ramps: 2 ns (the adder's, docs/adder.md), 0.5 ns (the fastest of its energy swee
 | PHI2 | 390 | 133 | 80 | 78.0 | 127 | 507 | 2536 | 1.27 |
 | PHI2B | 478 | 79 | 48 | 95.6 | 105 | 420 | 2101 | 1.05 |
 
-Drawn: every top-level clock and supply wire is 3.6 um wide on Metal3/Metal4 (gr_die's 2.8 um carry 5.6 mA; CK0B takes 6.23 mA at 0.1 ns), the escapes below the straps 3.6 um. Current through each narrow piece at 0.1 ns, worst clock net:
+Drawn: every top-level clock and supply wire is 3.6 um wide on Metal3/Metal4 (gr_die's 2.8 um carry 5.6 mA; CK0B takes 6.23 mA at 0.1 ns), the escapes below the adder's edge 3.6 um. Current through each narrow piece at 0.1 ns (as the build drew it, per clock), worst clock net:
 
 | piece | capacity mA | carries mA at 0.1 ns | ok |
 |---|---|---|---|
 | landing: 6 x TopVia1 onto the adder's Metal5 | 8.40 | 5.48 | yes |
 | strap: TopMetal1, 5.5 um | 82.50 | 5.48 | yes |
-| strap end: 12 x TopVia1 | 16.80 | 5.48 | yes |
-| escape: 28 x Via4 | 11.20 | 5.48 | yes |
+| stack below the edge: 12 x TopVia1 | 16.80 | 5.48 | yes |
+| stack below the edge: 28 x Via4 | 11.20 | 5.48 | yes |
 | escape: Metal4 and Metal3 jogs, 3.6 um | 7.20 | 5.48 | yes |
 | escape: 56 x Via3 | 22.40 | 5.48 | yes |
 | top-level wire, Metal3/Metal4 3.6 um | 7.20 | 6.23 | yes |
