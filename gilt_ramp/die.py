@@ -730,8 +730,9 @@ def place_macro(dr, inst_cell, ox, oy, nets, label, toward=None, jog_w=BLOCK_JOG
         # a macro's pin narrower than escape_w widens once clear of the macro (TM1.b from anything inside),
         # when its neighbours at the same edge leave room (a supply rail's strap drawn here stays as it is)
         ww = w
-        if escape_w and escape_w > w and (net, x) not in drawn and all(abs(x - x1) >= (escape_w + w1) / 2 + TM1_SPACE
-                                             for n1, x1, w1, s1 in tm1s if s1 == s and (n1, x1) != (net, x)):
+        if escape_w and escape_w > w and (net, x) not in drawn and all(
+                abs(x - x1) >= (escape_w + max(w1, escape_w)) / 2 + TM1_SPACE
+                for n1, x1, w1, s1 in tm1s if s1 == s and (n1, x1) != (net, x)):
             ww = escape_w
         ys = beyond.get(s, edge + s * (2.0 if ww == w else 3.4))
         stacks.setdefault(net, []).append([round(x, 3), round(ys, 3), ww, round(w, 3)])

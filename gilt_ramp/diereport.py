@@ -280,6 +280,27 @@ def adder_outputs():
     return adder.static_outputs(dies.ADDER_N)
 
 
+def _escapes_text(a):
+    """How the build reached the adder's pins, from its record of straps and stacks."""
+    straps, stacks = a.get("straps", {}), a.get("stacks", {})
+    clk_strapped = sorted(p for p in straps if p in dies.ADDER_CLOCKS)
+    rails = sorted(p for p in straps if p in ("VDD", "VSS"))
+    t = []
+    if clk_strapped:
+        t.append(f"Each clock's Metal5 (a pin inside the adder) gets a TopVia1 landing ({D.STRAP_CUTS} cuts) and a "
+                 f"{D.STRAP_W:g} um TopMetal1 strap over the adder to its top or bottom edge, towards the clock's pad.")
+    widened = sorted(n for n, v in stacks.items() if n in dies.ADDER_CLOCKS and v[0][2] > v[0][3] + 1e-6)
+    if len(clk_strapped) < len(dies.ADDER_CLOCKS):
+        t.append("The clocks that are TopMetal1 pins at the adder's edge run on out of it"
+                 + (f", widened to {max(stacks[n][0][2] for n in widened):g} um once clear of it" if widened else "")
+                 + ".")
+    if rails:
+        t.append(f"Its Metal1 supply rails get a Via1..TopVia1 stack on the rail and a {D.RAIL_STRAP_W:g} um strap.")
+    t.append("Below the edge each strap or pin comes down through TopVia1, Via4 and Via3 arrays to the Metal3/Metal4 "
+             "grid; the static pins run out on Metal3 (left/right edges) or Metal4 (top/bottom edges).")
+    return " ".join(t)
+
+
 def _write_adder_die(res, d):
     from . import adder_spec as AS
     path = REPO / "reports" / d.report
@@ -301,7 +322,8 @@ def _write_adder_die(res, d):
     analog = [p["name"] for p in b["pads"] if p["cell"] == D.IO["analog"]]
     L += ["## Size", "",
           f"- **die {w:g} x {h:g} um** ({w * h / 1e6:.3f} mm2) with the seal ring; core {cw:g} x {ch:g} um inside the "
-          f"pad ring; {npads} pads, {side} a side; the pad ring, bond pads and seal ring by the same rules and code as "
+          f"pad ring; {npads} pads" + (f", {side} a side" if len(d.sides["E"]) == side else f", {side} on the south and north "
+          f"sides, {len(d.sides['E'])} on the east and west") + f"; the pad ring, bond pads and seal ring by the same rules and code as "
           f"gr_die's (pad ring {b['ring_offset_um']:g} um from the die edge, reports/die.md).",
           _why_size(b, d), _why_own_die(b, d), "",
           "## Contents", "",
@@ -316,12 +338,8 @@ def _write_adder_die(res, d):
           f"{D.ANTGATE_AT[1] - D.PAD_H:g} um into the core | the clock pad's net, VSS (guard ring) |", "",
           "The adder is read from its own GDS (gilt_ramp.adder_layout.build(), the same call its flow and tests "
           "use): its size, its pins (a label inside a .pin shape), their layers and positions; nothing of it is "
-          "written in the die's code. Its static inputs (Metal3 at its left edge) and outputs (Metal3 at its right "
-          "edge) run out to the router's grid; each clock's Metal5 (a pin inside the row) gets a TopVia1 landing "
-          f"({D.STRAP_CUTS} cuts) and a {D.STRAP_W:g} um TopMetal1 strap over the adder to its top or bottom "
-          "edge (towards the clock's pad), its Metal1 supply rails a Via1..TopVia1 stack and a "
-          f"{D.RAIL_STRAP_W:g} um strap, then TopVia1, Via4 and Via3 arrays down to the Metal3/Metal4 grid "
-          "(die.place_macro).", ""]
+          "written in the die's code (die.place_macro escapes each pin by its layer and edge). "
+          + _escapes_text(a), ""]
     L += _pads(b, _what2(d), "clock pads (both rails of each pair"
                + (" and the window" if "PHI2" in dies.ADDER_CLOCKS else "") + ") and VDD_ADD")
     L += ["*The order around the ring keeps the kit's pads from the neighbours they may not have "
