@@ -161,7 +161,7 @@ def test_damaged_clock_stack_caught(built):
     """The TopVia1 of a clock's via stack below the adder's edge removed (where its TopMetal1 strap or pin
     comes down to Metal5): the clock pad no longer reaches the adder."""
     clk = dies.ADDER_CLOCKS[len(dies.ADDER_CLOCKS) // 2]
-    (x, y, w), = built["adder"]["stacks"][clk]
+    (x, y, w, _), = built["adder"]["stacks"][clk]
 
     def edit(ly, core):
         tv1 = ly.layer(*die.L["TopVia1"])
