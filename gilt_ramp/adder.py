@@ -9,9 +9,10 @@ never read back from a layout. Numbers (levels, clock timing, bands) come from a
   outputs        gr_rout_p1 on s_i and c_N             -> S_i, COUT (latched, held after retraction)
 Level k's cells hang on clock pair k: their PHI1 pin on CK<k> (rises), PHI1B on CK<k>B (falls).
 The output cells' window pair (their PHI1/PHI1B, which cut their latches' supply while the writers
-move) is the row's PHI2/PHI2B tracks: ports PHI2/PHI2B, driven like CK0/CK0B (the outermost pair,
+move) is the adder's ports PHI2/PHI2B, driven like CK0/CK0B (the outermost pair,
 adder_spec.WINDOW_PAIR), so every level that writes an output rises and falls inside the window.
-The logic cells do not use their PHI2/PHI2B tracks (one net each along the row).
+No cell uses its PHI2/PHI2B tracks: they are held at rest (PHI2 at VSS, PHI2B at VDD; QUIET), a
+quiet track between each cell's two clock tracks.
 
 Vector files (tests/cases/*.vec): one add a line, `A B CIN` as decimal integers
 (0 <= A, B < 2^N, CIN 0 or 1), separated by spaces or tabs; `#` starts a comment; blank lines are
@@ -97,6 +98,9 @@ def dual_nets(n):
     return [x.out for x in topology(n) if x.level is not None]
 
 
+QUIET = {"PHI2": "VSS", "PHI2B": "VDD"}      # every cell's unused track pair, held at rest
+
+
 def pin_map(x: Gate, swap=None):
     """{cell pin: adder net} for one gate. swap: ('level', k1, k2) exchanges clock pairs k1 and k2
     (damaged copy), ('rails', net) exchanges a signal's true and complement wires where it is an
@@ -115,14 +119,14 @@ def pin_map(x: Gate, swap=None):
     if x.cell == OUT_CELL:
         m["Q"] = x.out
         m.update(x.extra)
-        m.update({"PHI1": "PHI2", "PHI2": "PHI2", "PHI1B": "PHI2B", "PHI2B": "PHI2B"})
+        m.update({"PHI1": "PHI2", "PHI1B": "PHI2B"} | QUIET)
     else:
         for pin, suf in CELL_PINS.items():
             m[pin.replace("X", "Y", 1)] = f"{x.out}_{suf}"
         k = x.level
         if swap and swap[0] == "level" and k in swap[1:]:
             k = swap[2] if k == swap[1] else swap[1]
-        m.update({"PHI1": f"CK{k}", "PHI1B": f"CK{k}B", "PHI2": "PHI2", "PHI2B": "PHI2B"})
+        m.update({"PHI1": f"CK{k}", "PHI1B": f"CK{k}B"} | QUIET)
     m.update({"VDD": "VDD", "VSS": "VSS"})
     return m
 

@@ -1,158 +1,350 @@
-"""Layout of the retractile-cascade adder, generated like the chain (gilt_ramp/chain.py): one row
-of library cells, routed in a Metal3/Metal4 channel below the row (every riser that leaves the
-row downwards: n wires, the static inputs) and one above it (p wires, ...), tracks by the
-left-edge algorithm.
+"""Layout of the retractile-cascade adder (issue 17): bit-sliced, generated like the chain
+(gilt_ramp/chain.py) with klayout.db.
 
-Placement (from the description in gilt_ramp/adder.py, never the reverse): the gates grouped by
-level, level 0 first, the static output cells last. Each level's group of abutted cells shares its
-four Metal5 tracks: PHI1 of group k is the clock CK<k>, PHI1B is CK<k>B. Between groups a gap of
-GAP_SITES sites carries the rails (Metal1), the NWell band and Metal5 bridges of the two unused
-tracks (PHI2, PHI2B: one net each along the row, held at rest); the clock tracks end there. The
-static output group's PHI1/PHI1B tracks are joined to PHI2/PHI2B at the row's right end.
-Ports: static inputs leave at the left end, the latched outputs at the right end (Metal3),
-clocks are labelled on their Metal5 track, PHI2/PHI2B/VDD/VSS at the left end.
+Placement (from the description in gilt_ramp/adder.py, never the reverse; `segments`): one row of
+library cells, bit slice after bit slice. Slice i holds its input cells IA_i, IB_i (level 0), P_i
+(level 1), C_{i+1} and S_i (level i + 1) and its output cell O_i; slice 0 also holds IC (level 0)
+and puts S_0 (level 2) after its level-1 cells; the last slice ends with OC. The cells of one level
+that follow each other in a slice abut and form a *segment* on one clock pair. Every wire of a
+slice runs inside the slice or to the next one (the carry), so the wiring per bit does not grow
+with N.
+
+Clocks. A segment's cells share their PHI1/PHI1B Metal5 tracks (every cell is a p1 variant: TOP
+on PHI1, BOT on PHI1B); between segments those two tracks are cut (a spacer of at least
+adder_spec.CUT_SITES sites: rails, NWell and pSD bands, ties, no PHI1/PHI1B). Each segment's PHI1
+track is fed from the bus of its top-rail clock (CK<k>, or PHI2 for the output cells' window pair)
+and its PHI1B track from the bus of its bottom-rail clock (CK<k>B, PHI2B). The buses are Metal5,
+horizontal, beyond the signal channels: top-rail clocks above the row, bottom-rail clocks below.
+A feed is a TopMetal1 strap across the channel (the kit's TM1.a width, TM1.b space between
+straps) with a TopVia1 on the track (Metal5 landing TV1.a + 2 TV1.c) and one on the bus. A
+segment too short for its two feeds has its tracks run on over the spacer after it.
+The cells' PHI2/PHI2B tracks carry no clock: they run on along the row, bridged over the spacers,
+and are held at rest (PHI2 at VSS, PHI2B at VDD, as the description says: a Via1..Via4 stack at
+each end of the row): a quiet Metal5 track between each cell's two clock tracks.
+
+Signals: channels as in the chain: every pin is reached where the cell says (compact cells:
+`access`, a Metal3 column from the pin's Via2 to the row edge; first-generation cells: `risers`,
+Metal4 to the row edge), n wires in a channel below the row, p wires in one above it, trunks on
+tracks by the left-edge algorithm (one trunk every CHANNEL_PITCH_TRACKS tracks), drops on the
+pin's access layer, trunks on the other of Metal3/Metal4, Via3 where they meet.
+
+Ports: the static inputs (A_i, B_i, CIN) and outputs (S_i, COUT) run straight from their cell to
+the block's edge (top edge for pins reached upwards, bottom edge for pins reached downwards) on
+the access layer, a pin at the edge above (or below) their own slice; the clocks CK<k>, CK<k>B and
+the window PHI2, PHI2B are Metal5 pins at the left end of their buses; VDD and VSS are the Metal1
+rails at the left end of the row.
 """
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
 from . import adder as A
+from . import adder_spec as S
 from . import cells, library
-from .gen1 import template as T          # the retractile cells' row (first generation)
-from .chain import FIRST_TRACK, HV, LAND, TRACK, TRUNK_W
+from . import template as CT             # layer numbers (a superset of the first generation's)
 from .env import build_dir
-from .gen1.layout import u
-
-GAP_SITES = 3
-MIN_TRUNK = u(0.72)          # Metal3 trunk at least this long (M3.d: 0.144 um2 at 0.20 um)
 
 
-def groups(n):
-    top = A.topology(n)
-    levels = sorted({g.level for g in top if g.level is not None})
-    out = [[g for g in top if g.level == k] for k in levels]
-    out.append([g for g in top if g.level is None])
+def u(x_um: float) -> int:
+    """um -> dbu, on the 5 nm grid."""
+    return int(round(x_um * 200)) * 5
+
+
+HV = u(0.095)                # half a Via1..Via4 (0.19)
+LAND = u(0.145)              # half-length of a via landing with its end caps (V*.c1)
+TRUNK_W = u(0.20)
+TRACK = u(0.42)
+FIRST_TRACK = u(0.135)       # first channel track centre, measured outwards from the row edge
+MIN_TRUNK = u(0.72)          # Metal3/Metal4 at least this long at 0.20 um (Mn.d: 0.144 um2)
+PAD_HW, PAD_H = u(0.15), u(0.48)          # Metal2..Metal4 via pads (Mn.d)
+M1_HW = u(0.145)                          # Metal1 strap of a tie stack (Via1 + end caps)
+
+LAYERS = dict(CT.LAYERS)
+LAYERS.update({"TopVia1": (125, 0), "TopMetal1": (126, 0), "TopMetal1.pin": (126, 2), "TopMetal1.text": (126, 25)})
+
+
+def template_of(cell):
+    """The row template module a cell is drawn on."""
+    if cell in cells.GEN1:
+        from .gen1 import template as T1
+        return T1
+    return CT
+
+
+# ----------------------------------------------------------------------------- placement
+@dataclass
+class Segment:
+    level: object                 # int (clock pair k) or "W" (the output cells' window pair)
+    gates: list
+    x0: int = 0                   # first cell's left edge
+    xc: int = 0                   # last cell's right edge
+    xe: int = 0                   # end of its PHI1/PHI1B tracks (>= xc: run on over the spacer)
+    feeds: dict = field(default_factory=dict)      # "top"/"bot" -> x of the TopVia1
+
+    @property
+    def clocks(self):
+        """(top-rail clock, bottom-rail clock) of this segment: its PHI1 and PHI1B tracks' nets."""
+        return ("PHI2", "PHI2B") if self.level == "W" else (f"CK{self.level}", f"CK{self.level}B")
+
+
+def segments(n):
+    """The adder's cells in row order, grouped into segments (see the module's docstring)."""
+    g = {x.name: x for x in A.topology(n)}
+    out = []
+    for i in range(n):
+        if i == 0:
+            out += [Segment(S.INPUT_LEVEL, [g["IA0"], g["IB0"], g["IC"]]),
+                    Segment(S.propagate_level(0), [g["P0"], g["C1"]]),
+                    Segment(S.sum_level(0), [g["S0"]])]
+        else:
+            out += [Segment(S.INPUT_LEVEL, [g[f"IA{i}"], g[f"IB{i}"]]),
+                    Segment(S.propagate_level(i), [g[f"P{i}"]]),
+                    Segment(S.carry_level(i + 1), [g[f"C{i + 1}"], g[f"S{i}"]])]
+        out.append(Segment("W", [g[f"O{i}"]] + ([g["OC"]] if i == n - 1 else [])))
+    for s in out:
+        for x in s.gates:
+            want = "W" if x.level is None else x.level
+            if want != s.level:
+                raise ValueError(f"segment of level {s.level} holds {x.name} of level {want}")
+    placed = [x.name for s in out for x in s.gates]
+    if sorted(placed) != sorted(g):
+        raise ValueError("segments() does not place every gate exactly once")
     return out
 
 
-def build(n=A.S.N_BITS, swap=None, pitch=None):
+# ----------------------------------------------------------------------------- pins
+def access_points(built, T):
+    """[(pin, x, y, side)] where a drop starts: compact cells at the pin's Via2 (`access`, the
+    Metal3 column runs on to the row edge), first-generation cells at the Metal4 riser's end by
+    the row edge; side "n" (down) or "p" (up)."""
+    if hasattr(built, "access"):
+        return [(pin, x, y, "n" if pin.endswith("_N") else "p") for pin, x, y in built.access]
+    H = u(T.ROW_HEIGHT)
+    out = []
+    for pin, rb in built.risers:
+        side = "p" if rb.top >= H - u(0.2) else "n"
+        out.append((pin, rb.center().x, rb.bottom if side == "n" else rb.top, side))
+    return out
+
+
+def layers_of(built):
+    """(drop layer, trunk layer): drops continue the cell's access column."""
+    return ("Metal3", "Metal4") if hasattr(built, "access") else ("Metal4", "Metal3")
+
+
+# ----------------------------------------------------------------------------- build
+def build(n=S.N_BITS, swap=None, pitch=None):
     """Place and route; returns (gds path, top cell name, info). swap: a damaged copy of the
     description (see adder.pin_map), for the damaged-layout tests."""
     name = f"gr_adder{n}"
-    pitch = pitch or A.S.CHANNEL_PITCH_TRACKS
-    grp = groups(n)
-    used = sorted({g.cell for gr in grp for g in gr})
+    pitch = pitch or S.CHANNEL_PITCH_TRACKS
+    segs = segments(n)
+    used = sorted({x.cell for s in segs for x in s.gates})
+    temps = {template_of(c).__name__ for c in used}
+    if len(temps) != 1:
+        raise ValueError(f"the adder's cells are drawn on different row templates: {sorted(temps)}")
+    T = template_of(used[0])
     ly = db.Layout()
     ly.dbu = 0.001
     for c in used:
         ly.read(str(library.build_cell(c)))
     top = ly.create_cell(name)
     built = {c: cells.build(c) for c in used}
-    L = lambda nm: ly.layer(*T.LAYERS[nm])
+    drop_l, trunk_l = layers_of(built[used[0]])
+    L = lambda nm: ly.layer(*LAYERS[nm])
+    box = lambda nm, x1, y1, x2, y2: top.shapes(L(nm)).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def label(nm, net, b):
+        top.shapes(L(nm + ".pin")).insert(b)
+        top.shapes(L(nm + ".text")).insert(db.Text(net, db.Trans(b.center().x, b.center().y)))
+
     H = u(T.ROW_HEIGHT)
+    site = u(T.SITE_WIDTH)
     hw = u(T.PHASE_TRACK_WIDTH) // 2
-    rw = u(T.RAIL_WIDTH) // 2
-    gap = GAP_SITES * u(T.SITE_WIDTH)
     yph = {ph: u(y) for ph, y in T.PHASE_TRACK_Y.items()}
-    drops = {"n": {}, "p": {}}
-    x = 0
-    labels = []                      # (layer, net, box)
-    group_x = []
-    for gi, gr in enumerate(grp):
-        if gi:
-            # gap: rails, NWell band, bridges of the unused tracks PHI2/PHI2B
-            top.shapes(L("Metal1")).insert(db.Box(x, -rw, x + gap, rw))
-            top.shapes(L("Metal1")).insert(db.Box(x, H - rw, x + gap, H + rw))
-            top.shapes(L("NWell")).insert(db.Box(x, u(T.NWELL_BOTTOM), x + gap, u(T.NWELL_TOP)))
-            for ph in ("PHI2", "PHI2B"):
-                top.shapes(L(T.PHASE_TRACK_LAYER)).insert(db.Box(x, yph[ph] - hw, x + gap, yph[ph] + hw))
-            x += gap
-        x0 = x
-        for g in gr:
+    tv1, tv1_m5, tv1_tm1 = u(S.KIT["TV1.a"]), u(S.KIT["TV1.c"]), u(S.KIT["TV1.d"])
+    tm1_w, tm1_s = u(S.KIT["TM1.a"]), u(S.KIT["TM1.b"])
+    land5 = tv1 // 2 + tv1_m5                   # half the Metal5 landing of a TopVia1
+    feed_pitch = tm1_w + tm1_s                  # TopMetal1 feeds side by side, centre to centre
+    cut = S.CUT_SITES * site
+    endcap = S.ENDCAP_SITES * site
+
+    # --- place: segments left to right, each segment's two feeds at the first free positions
+    x = endcap
+    last_feed = -10 ** 9
+    drops = {"n": {}, "p": {}}        # side -> net -> [(x, y where the drop starts)]
+    for k, s in enumerate(segs):
+        s.x0 = x
+        for g in s.gates:
             cell = ly.cell(g.cell)
             top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, 0)))
             m = A.pin_map(g, swap)
-            for pin, rb in built[g.cell].risers:
+            for pin, px, py, side in access_points(built[g.cell], T):
                 net = m.get(pin)
-                if net is None:
-                    continue
-                side = "p" if rb.top >= H - u(0.2) else "n"      # risers run to the edge they leave by
-                drops[side].setdefault(net, []).append((x + rb.center().x, rb.bottom if side == "n" else rb.top))
+                if net is not None:
+                    drops[side].setdefault(net, []).append((x + px, py))
             x += built[g.cell].W
-        group_x.append((x0, x, gr[0].level))
-    width = x
-    # the static group's PHI1/PHI1B joined to PHI2/PHI2B beyond the row's right end
-    ext = u(0.8)
-    for ph in T.PHASES:
-        top.shapes(L(T.PHASE_TRACK_LAYER)).insert(db.Box(width, yph[ph] - hw, width + ext, yph[ph] + hw))
-    for a, b in (("PHI1", "PHI2"), ("PHI1B", "PHI2B")):
-        top.shapes(L(T.PHASE_TRACK_LAYER)).insert(db.Box(width + ext - 2 * hw, yph[a] - hw, width + ext, yph[b] + hw))
-    # clock labels: group k's PHI1 / PHI1B tracks
-    for x0, x1, k in group_x:
-        if k is None:
-            continue
-        for ph, net in (("PHI1", f"CK{k}"), ("PHI1B", f"CK{k}B")):
-            labels.append((T.PHASE_TRACK_LAYER, net, db.Box(x0 + u(0.1), yph[ph] - hw, x0 + u(0.7), yph[ph] + hw)))
-    for ph in ("PHI2", "PHI2B"):
-        labels.append((T.PHASE_TRACK_LAYER, ph, db.Box(u(0.1), yph[ph] - hw, u(0.7), yph[ph] + hw)))
-    for net, y in (("VSS", 0), ("VDD", H)):
-        labels.append(("Metal1", net, db.Box(0, y - rw, u(0.6), y + rw)))
-    # channels
-    info = {"width_um": width / 1000, "tracks": {}, "cells": sum(len(g) for g in grp)}
-    ins, outs = set(A.static_inputs(n)), set(A.static_outputs(n))
+        s.xc = x
+        f1 = max(s.x0 + land5, last_feed + feed_pitch)
+        f2 = f1 + feed_pitch
+        s.xe = max(s.xc, f2 + land5)
+        s.xe = s.xc + -(-(s.xe - s.xc) // site) * site           # the tracks run on over whole sites
+        s.feeds = {"top": f1, "bot": f2}
+        last_feed = f2
+        x = s.xe + cut
+    width = x - cut + endcap          # the last segment's spacer is the right end cap
+    xr = width
+
+    # --- row furniture between and around the cells: rails, bands, ties, tracks over the spacers
+    rw = u(T.RAIL_WIDTH) // 2
+    spans = [(0, segs[0].x0)] + [(a.xc, b.x0) for a, b in zip(segs, segs[1:])] + [(segs[-1].xc, xr)]
+    for a, b in spans:
+        box("Metal1", a, -rw, b, rw)
+        box("Metal1", a, H - rw, b, H + rw)
+        box("NWell", a, u(T.NWELL_BOTTOM), b, u(T.NWELL_TOP))
+        box("pSD", a, u(T.PSD_BOTTOM), b, u(T.PSD_TOP))
+        _ties(box, a, b, H, T)
+        for ph in ("PHI2", "PHI2B"):
+            box(T.PHASE_TRACK_LAYER, a, yph[ph] - hw, b, yph[ph] + hw)
+    for xe, d in ((0, -1), (xr, 1)):  # beyond the row's ends: NWell around the n-well tie (NW.e), pSD around
+        box("NWell", xe, u(T.NWELL_BOTTOM), xe + d * u(0.24), u(T.NWELL_TOP))    # the substrate tie (pSD.c1)
+        box("pSD", xe, -u(0.30), xe + d * u(0.07), u(0.30))
+        box("pSD", xe, u(T.PSD_BOTTOM), xe + d * u(0.10), u(T.PSD_TOP))
+    for s in segs:                    # a segment's clock tracks run on over its spacer
+        if s.xe > s.xc:
+            for ph in ("PHI1", "PHI1B"):
+                box(T.PHASE_TRACK_LAYER, s.xc, yph[ph] - hw, s.xe, yph[ph] + hw)
+    # quiet tracks held at rest: PHI2 -> VSS, PHI2B -> VDD, a via stack in each end cap
+    for xs in (endcap // 2, xr - endcap // 2):
+        for ph, rail_y in (("PHI2", 0), ("PHI2B", H)):
+            y = yph[ph]
+            box("Metal1", xs - M1_HW, rail_y, xs + M1_HW, y + (LAND if rail_y == 0 else -LAND))
+            for v in ("Via1", "Via2", "Via3", "Via4"):
+                box(v, xs - HV, y - HV, xs + HV, y + HV)
+            for m in ("Metal2", "Metal3", "Metal4"):
+                box(m, xs - PAD_HW, y - PAD_H // 2, xs + PAD_HW, y + PAD_H // 2)
+
+    # --- signal channels
+    info = {"width_um": width / 1000, "tracks": {}, "cells": sum(len(s.gates) for s in segs),
+            "segments": len(segs), "template": "gen1" if ".gen1." in T.__name__ else "compact", "pitch_tracks": pitch}
+    static = set(A.static_inputs(n)) | set(A.static_outputs(n))
+    ports_v = {"n": {}, "p": {}}      # static nets: side -> net -> (x, y) of the drop's start
+    ch_edge = {"n": 0, "p": H}
     for side, nets in drops.items():
         sign = -1 if side == "n" else 1
         edge = 0 if side == "n" else H
-        ends = {net: (-u(1.0) if net in ins else width + ext + u(1.0)) for net in nets if net in ins | outs}
-        spans = {}
+        spans_ = {}
         for net, pts in nets.items():
-            if len(pts) < 2 and net not in ends and net.rsplit("_", 1)[-1] not in A.WIRES:
-                continue                 # the latches' QB connects nowhere; an unused dual-rail wire
-                                         # (s_i_p: the output cells read n wires) still gets its labelled stub
-            xs = [p[0] for p in pts] + ([ends[net]] if net in ends else [])
+            if net in static:
+                if len(pts) != 1:
+                    raise ValueError(f"static net {net} reached {len(pts)} times")
+                ports_v[side][net] = pts[0]
+                continue
+            xs = [p[0] for p in pts]
             lo, hi = min(xs) - LAND, max(xs) + LAND
-            if hi - lo < MIN_TRUNK:            # a one-drop stub: Metal3 minimum area (M3.d)
+            if hi - lo < MIN_TRUNK:
                 lo, hi = (lo + hi) // 2 - MIN_TRUNK // 2, (lo + hi) // 2 + MIN_TRUNK // 2
-            spans[net] = (lo, hi)
+            spans_[net] = (lo, hi)
         tracks, assign = [], {}
-        for net in sorted(spans, key=lambda k: spans[k][0]):
-            lo, hi = spans[net]
-            for k, occ in enumerate(tracks):
+        for net in sorted(spans_, key=lambda k_: (spans_[k_][0], k_)):
+            lo, hi = spans_[net]
+            for k_, occ in enumerate(tracks):
                 if all(hi + u(0.21) <= a or lo >= b + u(0.21) for a, b in occ):
                     occ.append((lo, hi))
-                    assign[net] = k
+                    assign[net] = k_
                     break
             else:
                 tracks.append([(lo, hi)])
                 assign[net] = len(tracks) - 1
         info["tracks"][side] = len(tracks)
-        for net, k in assign.items():
-            ty = edge + sign * (FIRST_TRACK + k * TRACK * pitch)
-            lo, hi = spans[net]
+        far = [ty + sign * LAND for ty in (edge + sign * (FIRST_TRACK + k_ * TRACK * pitch) for k_ in set(assign.values()))]
+        for net, k_ in sorted(assign.items()):
+            ty = edge + sign * (FIRST_TRACK + k_ * TRACK * pitch)
+            lo, hi = spans_[net]
             trunk = db.Box(lo, ty - TRUNK_W // 2, hi, ty + TRUNK_W // 2)
-            top.shapes(L("Metal3")).insert(trunk)
-            top.shapes(L("Metal3.text")).insert(db.Text(net, db.Trans(lo + LAND, ty)))
+            top.shapes(L(trunk_l)).insert(trunk)
+            top.shapes(L(trunk_l + ".text")).insert(db.Text(net, db.Trans(lo + LAND, ty)))
             for px, py in nets[net]:
-                y1, y2 = sorted((py, ty + sign * LAND))
-                top.shapes(L("Metal4")).insert(db.Box(px - TRUNK_W // 2, y1, px + TRUNK_W // 2, y2))
-                top.shapes(L("Via3")).insert(db.Box(px - HV, ty - HV, px + HV, ty + HV))
-            if net in ends:
-                top.shapes(L("Metal3.pin")).insert(trunk)
-    for lay, net, b in labels:
-        top.shapes(L(lay + ".pin")).insert(b)
-        top.shapes(L(lay + ".text")).insert(db.Text(net, db.Trans(b.center().x, b.center().y)))
-    path = build_dir("adder") / f"{name}{'_' + swap[0] if swap else ''}{f'_pitch{pitch}' if pitch != A.S.CHANNEL_PITCH_TRACKS else ''}.gds"
+                start = py - sign * LAND if drop_l == "Metal3" else py      # compact: over the pin's Via2
+                box(drop_l, px - TRUNK_W // 2, start, px + TRUNK_W // 2, ty + sign * LAND)
+                box("Via3", px - HV, ty - HV, px + HV, ty + HV)
+        # the channel's outer edge: its farthest trunk, at least 0.5 um beyond the row's edge
+        ch_edge[side] = min(far + [edge - u(0.5)]) if sign < 0 else max(far + [edge + u(0.5)])
+
+    # --- clock buses beyond the channels (top-rail clocks above, bottom-rail clocks below)
+    bus_w, bus_pitch = u(S.BUS_WIDTH), u(S.BUS_WIDTH + S.BUS_SPACE)
+    levels = [k for k in range(S.levels(n) + 1)] + ["W"]
+    bus_y = {}
+    for side, idx in (("p", 0), ("n", 1)):
+        sign = 1 if side == "p" else -1
+        y0 = ch_edge[side] + sign * (u(S.BUS_CLEAR) + bus_w // 2)
+        for j, lev in enumerate(levels):
+            net = (("PHI2", "PHI2B") if lev == "W" else (f"CK{lev}", f"CK{lev}B"))[idx]
+            bus_y[net] = y0 + sign * j * bus_pitch
+    xl = 0                                   # buses start at the block's left edge (their ports)
+    bus_end = {}
+    for s in segs:
+        for which, ph, net in (("top", "PHI1", s.clocks[0]), ("bot", "PHI1B", s.clocks[1])):
+            fx, ty, by = s.feeds[which], yph[ph], bus_y[net]
+            box(T.PHASE_TRACK_LAYER, fx - land5, ty - land5, fx + land5, ty + land5)      # TopVia1 landing
+            box("TopVia1", fx - tv1 // 2, ty - tv1 // 2, fx + tv1 // 2, ty + tv1 // 2)
+            box("TopVia1", fx - tv1 // 2, by - tv1 // 2, fx + tv1 // 2, by + tv1 // 2)
+            e = tv1 // 2 + tv1_tm1
+            box("TopMetal1", fx - tm1_w // 2, min(ty, by) - e, fx + tm1_w // 2, max(ty, by) + e)
+            bus_end[net] = max(bus_end.get(net, 0), fx + land5)
+    for net, y in bus_y.items():
+        b = db.Box(xl, y - bus_w // 2, bus_end[net], y + bus_w // 2)
+        top.shapes(L("Metal5")).insert(b)
+        label("Metal5", net, db.Box(xl, y - bus_w // 2, xl + u(1.0), y + bus_w // 2))
+    y_top = max(bus_y.values()) + bus_w // 2 + u(S.BUS_CLEAR)
+    y_bot = min(bus_y.values()) - bus_w // 2 - u(S.BUS_CLEAR)
+
+    # --- static ports: straight from the cell to the block's edge on the access layer
+    for side, nets in ports_v.items():
+        for net, (px, py) in nets.items():
+            start = (py - (1 if side == "p" else -1) * LAND) if drop_l == "Metal3" else py
+            end = y_top if side == "p" else y_bot
+            box(drop_l, px - TRUNK_W // 2, start, px + TRUNK_W // 2, end)
+            pin = db.Box(px - TRUNK_W // 2, end - MIN_TRUNK, px + TRUNK_W // 2, end) if side == "p" else \
+                db.Box(px - TRUNK_W // 2, end, px + TRUNK_W // 2, end + MIN_TRUNK)
+            label(drop_l, net, pin)
+    for net, y in (("VSS", 0), ("VDD", H)):
+        label("Metal1", net, db.Box(0, y - rw, u(0.6), y + rw))
+    box("prBoundary", 0, y_bot, xr, y_top)
+
+    path = build_dir("adder") / f"{name}{'_' + swap[0] if swap else ''}{f'_pitch{pitch}' if pitch != S.CHANNEL_PITCH_TRACKS else ''}.gds"
+    tmp = path.with_name(f".{path.name}.tmp")
     opts = db.SaveLayoutOptions()
     opts.write_context_info = False
-    ly.write(str(path), opts)
+    opts.gds2_write_timestamps = False
+    ly.write(str(tmp), opts)
+    tmp.replace(path)
     bb = top.bbox()
     info.update({"height_um": bb.height() / 1000, "bbox_width_um": bb.width() / 1000,
                  "area_um2": round(bb.width() * bb.height() / 1e6, 1),
-                 "devices": sum(built[g.cell].n_devices for gr in grp for g in gr)})
+                 "row_um": (xr / 1000, H / 1000),
+                 "devices": sum(built[x.cell].n_devices for s in segs for x in s.gates),
+                 "slice_um": round((segs[8].x0 - segs[4].x0) / 1000, 2) if len(segs) > 8 else None,
+                 "feeds": 2 * len(segs), "buses": len(bus_y)})
     return path, name, info
 
 
-def check_layout(n=A.S.N_BITS, mp=2):
+def _ties(box, a, b, H, T):
+    """Substrate tie under VSS and n-well tie under VDD over [a, b], one Cont a site (as the cells')."""
+    h = u(0.15)
+    box("Activ", a, -h, b, h)
+    box("pSD", a, -u(0.30), b, u(0.30))
+    box("Activ", a, H - h, b, H + h)
+    c = u(T.RULES["Cnt.a"]) // 2
+    site = u(T.SITE_WIDTH)
+    for k in range((b - a) // site):
+        x = a + k * site + site // 2
+        box("Cont", x - c, -c, x + c, c)
+        box("Cont", x - c, H - c, x + c, H + c)
+
+
+def check_layout(n=S.N_BITS, mp=2):
     """Kit DRC and both LVS of the adder against the netlist written from its description."""
     import tempfile
     from . import checks
@@ -165,6 +357,6 @@ def check_layout(n=A.S.N_BITS, mp=2):
     return gds, res, info
 
 
-def picture(n=A.S.N_BITS):
+def picture(n=S.N_BITS):
     gds, name, info = build(n)
     return library.layout_png(gds, name, 3000)

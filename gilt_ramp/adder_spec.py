@@ -108,7 +108,16 @@ ENERGY_ADDS = 6           # adds a point of the energy sweep (the first, from th
 ENERGY_SEED = 12345       # the energy sweep's pseudo-random adds (same for every width and the static adder)
 R_TG_VDS = 0.01           # the (RC/T)CV^2 estimate's R: one pass gate's on-resistance, VDS 10 mV at VDD / 2
 
-# --- layout
-CHANNEL_PITCH_TRACKS = 3  # adder channels: one Metal3 trunk every 3 tracks (1.26 um): at 1 (0.42 um) coupling between long
-                          # trunks pushed idle wires 0.64 V beyond rest and cost 2.07 pJ an add (tt, T 2 ns, 4 adds); 2: 0.65 pJ; 3: 0.50 pJ
+# --- layout (gilt_ramp/adder_layout.py: bit slices, clock tracks cut between segments, clock buses)
+CHANNEL_PITCH_TRACKS = 3  # adder channels: one trunk every 3 tracks (1.26 um). In the first, level-grouped layout
+                          # (long trunks) a pitch of 1 (0.42 um) let coupling push idle wires 0.64 V beyond rest
+                          # and cost 2.07 pJ an add (tt, T 2 ns, 4 adds); 2: 0.65 pJ; 3: 0.50 pJ
+CUT_SITES = 1             # spacer between two segments: their PHI1/PHI1B tracks cut (0.48 um >= M5.b 0.21)
+ENDCAP_SITES = 2          # spacer at each end of the row: the quiet tracks' via stacks to VSS / VDD
+BUS_WIDTH = 0.62          # Metal5 clock buses: a TopVia1 (TV1.a 0.42) with TV1.c 0.10 each side
+BUS_SPACE = 0.30          # between buses (Mn.e: 0.24 beside metal wider than 0.39 um)
+BUS_CLEAR = 0.50          # from the channel's farthest trunk to the first bus, and from the last bus to the edge
+KIT = {                   # the kit's rules for the clock feeds (sg13g2 DRC deck, um)
+    "TV1.a": 0.42, "TV1.b": 0.42, "TV1.c": 0.10, "TV1.d": 0.42, "TM1.a": 1.64, "TM1.b": 1.64,
+}
 CHUNK_ADDS = 32           # adds a bench in the sweeps (one ngspice run each; runs side by side)
