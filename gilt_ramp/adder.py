@@ -19,6 +19,7 @@ Vector files (tests/cases/*.vec): one add a line, `A B CIN` as decimal integers
 ignored. Anything else, or a file without a vector, is one error naming file and line (exit 2).
 """
 import argparse
+import re
 import itertools
 import os
 import sys
@@ -253,10 +254,11 @@ class AdderRun:
     ramp_ns: float
     vectors: list
     rows: list                  # (vector index, check, net, want, volts, ok)
-    energy_j: list              # per add: (from the clocks, from the DC supply)
+    energy_j: list              # per add: (from the clock pairs and the window, from the DC supply, counted inputs)
     seconds: float
     wave: object = None
     png: Path = None
+    boundary: str = "a"
 
     @property
     def failures(self):
@@ -269,12 +271,19 @@ class AdderRun:
     def ok(self):
         return not self.failures
 
+    def parts_fj(self, skip=0):
+        """Mean energy per add in fJ over the adds after the first `skip`: (total, clocks, DC, inputs)."""
+        e = self.energy_j[skip:]
+        m = [sum(x[k] for x in e) / len(e) * 1e15 for k in range(3)]
+        return (sum(m), *m)
+
     def summary(self):
-        e = [c + d for c, d in self.energy_j]
-        return (f"gr_adder{self.n} {self.corner} {self.temp:g} C ramp {self.ramp_ns:g} ns: "
+        tot, c, d, i = self.parts_fj()
+        return (f"gr_adder{self.n} {self.corner} {self.temp:g} C ramp {self.ramp_ns:g} ns"
+                f"{' (cascade alone)' if self.boundary == 'b' else ''}: "
                 f"{len(self.vectors) - len(self.wrong_adds())}/{len(self.vectors)} adds right, "
-                f"{len(self.failures)} failed checks; energy per add {sum(e) / len(e) * 1e15:.2f} fJ "
-                f"(clocks {sum(c for c, _ in self.energy_j) / len(e) * 1e15:.2f}, DC {sum(d for _, d in self.energy_j) / len(e) * 1e15:.2f}); "
+                f"{len(self.failures)} failed checks; energy per add {tot:.2f} fJ "
+                f"(clocks {c:.2f}, DC {d:.2f}, inputs {i:.2f}); "
                 f"largest excursion beyond rest {excursion(self.rows) * 1000:.0f} mV; "
                 f"{self.seconds:.0f} s")
 
@@ -283,20 +292,66 @@ def _pwl(points):
     return "PWL(" + " ".join(f"{t * 1e-9:.6e} {v:.4g}" for t, v in points) + ")"
 
 
-def deck_lines(vectors, n, corner, temp, ramp_ns, netlists, swap=None, save=None):
+def level0_nets(n):
+    """The cascade's inputs at boundary (b): the level-0 signals (the input cells' outputs)."""
+    return [x.out for x in topology(n) if x.level == S.INPUT_LEVEL]
+
+
+def cascade_outputs(n):
+    """The dual-rail signals the output cells read (the sums and the carry out)."""
+    return [x.ins["A"] for x in topology(n) if x.cell == OUT_CELL]
+
+
+@dataclass
+class Bench:
+    lines: list
+    t_stop: float
+    sched: dict
+    sample: float
+    period: float
+    node: object                # dual-rail wire or static output name -> ngspice vector name
+    inputs: list                # power terms (ngspice expressions) of the input sources whose energy is counted
+
+
+def _wire_pwl(bits, sched, period, vdd, ramp_ns, wire):
+    """A level-0 wire as a preceding CRL stage would drive it: on clock pair 0's ramps when the
+    wire is driven in that add (n / bn: true / false rises with CK0; p / bp falls with CK0B), at
+    rest otherwise."""
+    rise, fall = sched[S.INPUT_LEVEL]
+    rest, act = (0.0, vdd) if wire in ("n", "bn") else (vdd, 0.0)
+    pts = [(0.0, rest)]
+    for j, b in enumerate(bits):
+        if (b == 1) != (wire in ("n", "p")):
+            continue
+        t0 = j * period
+        pts += [(t0 + rise, rest), (t0 + rise + ramp_ns, act), (t0 + fall, act), (t0 + fall + ramp_ns, rest)]
+    return pts
+
+
+def deck_lines(vectors, n, corner, temp, ramp_ns, netlists, swap=None, boundary="a"):
+    """The bench (without analysis). boundary "a": the whole adder (input and output cells), its
+    static inputs from ideal sources whose charge is counted as a static driver would draw it from
+    VDD (VDD x the charge it drives into the pin), each static output loaded with OUTPUT_LOAD_FF. boundary "b": the cascade alone (the
+    extracted layout without its input and output cells, cascade_netlist): the level-0 wires driven
+    as a preceding CRL stage would drive them (their sources' energy counted), each wire of the
+    sums and the carry out loaded with OUTPUT_LOAD_FF."""
     sched, sample, period = S.schedule(n, ramp_ns)
     vdd = T.VDD
-    lines = [f"* gilt-ramp adder bench: {n} bits, {corner}, {temp} C, ramp {ramp_ns} ns",
+    lines = [f"* gilt-ramp adder bench: {n} bits, {corner}, {temp} C, ramp {ramp_ns} ns, boundary {boundary}",
              f".lib {sim.pdk_root() / 'libs.tech/ngspice/models/cornerMOSlv.lib'} {sim.CORNERS[corner]}"]
     lines += [f".include {p}" for p in netlists.values()]
-    lines += [f".temp {temp}", f".option {S.SPICE_OPTIONS}", f"VVDD VDD 0 {vdd}", "VVSS VSS 0 0",
-              ]
+    lines += [f".temp {temp}", f".option {S.SPICE_OPTIONS}", f"VVDD VDD 0 {vdd}", "VVSS VSS 0 0"]
     edge = S.INPUT_EDGE_NS
+    cl = f"{S.OUTPUT_LOAD_FF}f"
+    inputs = []
+    vals = [{f"A{i}": (a >> i) & 1 for i in range(n)} | {f"B{i}": (b >> i) & 1 for i in range(n)} | {"CIN": c}
+            for a, b, c in vectors]
     for pin in static_inputs(n):
-        pts, prev = [(0.0, None)], None
-        pts = []
-        for j, (a, b, c) in enumerate(vectors):
-            val = {f"A{i}": (a >> i) & 1 for i in range(n)} | {f"B{i}": (b >> i) & 1 for i in range(n)} | {"CIN": c}
+        if boundary == "b":              # no input cells: the static input wires held at 0
+            lines.append(f"V{pin} {pin} 0 0")
+            continue
+        pts, prev = [], None
+        for j, val in enumerate(vals):
             v = val[pin] * vdd
             t0 = j * period
             if prev is None:
@@ -306,6 +361,7 @@ def deck_lines(vectors, n, corner, temp, ramp_ns, netlists, swap=None, save=None
             prev = v
         pts.append((len(vectors) * period, prev))
         lines.append(f"V{pin} {pin} 0 {_pwl(pts)}")
+        inputs.append(f"{vdd}*max(-i(v{pin}),0)")      # a static driver's charge from VDD: while it drives current in
     for k, (rise, fall) in sched.items():
         up, dn = [(0.0, 0.0)], [(0.0, vdd)]
         for j in range(len(vectors)):
@@ -317,6 +373,7 @@ def deck_lines(vectors, n, corner, temp, ramp_ns, netlists, swap=None, save=None
         if k == S.WINDOW_PAIR:          # the output cells' window: PHI2/PHI2B move like this pair
             lines.append(f"VPHI2 PHI2 0 {_pwl(up)}")
             lines.append(f"VPHI2B PHI2B 0 {_pwl(dn)}")
+    exposed = set()
     pre = ""
     if "adder" in netlists:              # the Magic-extracted adder layout, one instance
         name = f"gr_adder{n}"
@@ -325,6 +382,7 @@ def deck_lines(vectors, n, corner, temp, ramp_ns, netlists, swap=None, save=None
         if missing:
             raise sim.SimError(f"extracted {name} lacks ports {missing}")
         conn = {p: p for p in pins}
+        exposed = {p for p in pins if p not in ports(n)}      # the cascade netlist's wires made ports
         if swap and swap[0] == "level":          # damaged bench: clock pairs k1 and k2 exchanged at the ports
             k1, k2 = swap[1:]
             for a, b in ((f"CK{k1}", f"CK{k2}"), (f"CK{k1}B", f"CK{k2}B")):
@@ -332,18 +390,38 @@ def deck_lines(vectors, n, corner, temp, ramp_ns, netlists, swap=None, save=None
         lines.append(f"Xadd {' '.join(conn[p] for p in pins)} {name}")
         pre = "xadd."
     else:                                # the Magic-extracted cells, wired ideally
+        if boundary != "a":
+            raise sim.SimError("boundary b needs the extracted layout (cascade_netlist)")
         for x in topology(n):
             m = pin_map(x, swap)
             pins = sim.subckt_pins(netlists[x.cell], x.cell)
             lines.append(f"X{x.name} {' '.join(m.get(p, f'{x.name}_nc_{p}') for p in pins)} {x.cell}")
+
+    def node(w):
+        return w if (w in exposed or w in static_outputs(n)) else f"{pre}{w}"
+    if boundary == "b":
+        expected_ = [expected(a, b, c, n) for a, b, c in vectors]
+        for net in level0_nets(n):
+            for w in WIRES:
+                pts = _wire_pwl([e[net] for e in expected_], sched, period, vdd, ramp_ns, w)
+                lines.append(f"VW{net}_{w} {net}_{w} 0 {_pwl(pts)}")
+                inputs.append(f"-v({net}_{w})*i(vw{net}_{w})")
+        for o in static_outputs(n):
+            lines.append(f"V{o} {o} 0 0")
+        for net in cascade_outputs(n):
+            lines += [f"CL{net}_{w} {node(f'{net}_{w}')} 0 {cl}" for w in WIRES]
+    else:
+        lines += [f"CL{o} {o} 0 {cl}" for o in static_outputs(n)]
     # start-up: every dual-rail wire at rest, every latch at 0
     ic = []
+    driven = {f"{net}_{w}" for net in level0_nets(n) for w in WIRES} if boundary == "b" else set()
     for net in dual_nets(n):
-        ic += [f"v({pre}{net}_n)=0", f"v({pre}{net}_bn)=0", f"v({pre}{net}_p)={vdd}", f"v({pre}{net}_bp)={vdd}"]
-    ic += [f"v({o})=0" for o in static_outputs(n)]
+        ic += [f"v({node(f'{net}_{w}')})={0 if w in ('n', 'bn') else vdd}" for w in WIRES if f"{net}_{w}" not in driven]
+    if boundary == "a":
+        ic += [f"v({o})=0" for o in static_outputs(n)]
     lines.append(".ic " + " ".join(ic))
     t_stop = len(vectors) * period
-    return lines, t_stop, sched, sample, period, pre
+    return Bench(lines, t_stop, sched, sample, period, node, inputs)
 
 
 def extract(n=S.N_BITS, swap=None):
@@ -353,6 +431,77 @@ def extract(n=S.N_BITS, swap=None):
         swap = None
     gds, name, _ = adder_layout.build(n, swap)
     return sim.pex_netlist(name, gds, build_dir("pex", name + (f"_{swap[0]}" if swap else "")))
+
+
+def _logical_lines(text):
+    """SPICE lines with their '+' continuations joined."""
+    out = []
+    for line in text.splitlines():
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line)
+    return out
+
+
+def _rewrite_top(netlist, name, out_path, keep_instance=lambda toks: toks, keep_cap=lambda toks: True, new_ports=()):
+    """A copy of an extracted netlist with its top subckt `name` rewritten: each X line through
+    keep_instance (returns the tokens, changed, or None to drop the instance), each C line kept when
+    keep_cap(tokens), new_ports appended to the subckt's ports. Written whole (atomic)."""
+    import os
+    import threading
+    lines, out, inside = _logical_lines(Path(netlist).read_text()), [], False
+    for line in lines:
+        toks = line.split()
+        if toks[:2] and toks[0].lower() == ".subckt" and toks[1] == name:
+            inside = True
+            line = " ".join(toks + [p for p in new_ports if p not in toks[2:]])
+        elif inside and toks and toks[0].lower() == ".ends":
+            inside = False
+        elif inside and toks and toks[0].startswith("X"):
+            toks = keep_instance(toks)
+            if toks is None:
+                continue
+            line = " ".join(toks)
+        elif inside and toks and toks[0].startswith("C") and not keep_cap(toks):
+            continue
+        out.append(line)
+    text = "\n".join(out) + "\n"
+    if out_path.exists() and out_path.read_text() == text:
+        return out_path
+    tmp = out_path.with_name(f".{out_path.name}.{os.getpid()}.{threading.get_ident()}")
+    tmp.write_text(text)
+    os.replace(tmp, out_path)
+    return out_path
+
+
+def cascade_netlist(n=S.N_BITS, netlist=None):
+    """The extracted adder layout without its input and output cells (energy boundary b): their
+    instances and the capacitors to their inner nodes left out of the top subckt, the level-0 wires
+    and the wires the output cells read made ports (the bench drives the former as a preceding CRL
+    stage would and loads the latter with OUTPUT_LOAD_FF). The wiring stays as drawn."""
+    name = f"gr_adder{n}"
+    src = Path(netlist or extract(n))
+    cut = {"gr_rin_p1", OUT_CELL}
+    gone = set()
+
+    def inst(toks):
+        if toks[-1] in cut:
+            gone.add(toks[0][1:] + "/")
+            return None
+        return toks
+    text = _logical_lines(src.read_text())
+    for line in text:                    # the instances first: their inner nodes' prefixes
+        t = line.split()
+        if t and t[0].startswith("X") and t[-1] in cut:
+            gone.add(t[0][1:] + "/")
+    wires = [f"{net}_{w}" for net in level0_nets(n) + cascade_outputs(n) for w in WIRES]
+    body = src.read_text()
+    missing = [w for w in wires if not re.search(rf"(^|\s){re.escape(w)}(\s|$)", body, flags=re.M)]
+    if missing:
+        raise sim.SimError(f"{src}: no net {', '.join(missing[:4])} (the trunks' labels)")
+    return _rewrite_top(src, name, src.with_name(f"{name}_cascade.spice"), inst,
+                        lambda toks: not any(t.startswith(g) for t in toks[1:3] for g in gone), wires)
 
 
 def cell_netlists(n):
@@ -373,23 +522,44 @@ def _finished(folder, text, netlists):
     return float(sec.read_text()) if sec.exists() else log_.stat().st_mtime - deck.stat().st_mtime
 
 
+def _accumulators(sources_, inputs, vdd):
+    """Energy integrated inside ngspice (its own integration of each step, not the saved points):
+    a B-source drives the power of a group of sources into a 1 fF capacitor, so the capacitor's
+    voltage is the energy delivered so far in fJ (a 1 Tohm resistor gives it a DC path: 1 ms,
+    far beyond a bench). Groups: the clock pairs and the window, the DC supply, the counted inputs."""
+    lines = []
+    clk = " + ".join(f"-v({c})*i(v{c})" for c in sources_)
+    for acc, terms in (("eclk", clk), ("ein", " + ".join(inputs) or "0")):
+        lines += [f"B{acc} 0 {acc} I = {terms}", f"C{acc} {acc} 0 1f", f"R{acc} {acc} 0 1e12"]
+    lines += [f"Bedc 0 edc I = {vdd} * -i(vvdd)", "Cedc edc 0 1f", "Redc edc 0 1e12"]
+    return lines, ["v(eclk)", "v(edc)", "v(ein)"]
+
+
 def simulate(vectors, n=S.N_BITS, corner="tt", temp=27, ramp_ns=S.RAMP_NS, swap=None, tag="", plot=False,
-             keep_wave=False, netlist=None, steps_per_ramp=None, reuse=False):
+             keep_wave=False, netlist=None, steps_per_ramp=None, reuse=False, boundary="a"):
     """ngspice on the adder over `vectors`. netlist: the Magic-extracted adder layout (default:
-    extracted now from the generated layout); netlist="cells": the extracted cells wired ideally
-    from the description (swap then damages the description)."""
+    extracted now from the generated layout; boundary "b": the cascade_netlist of it);
+    netlist="cells": the extracted cells wired ideally from the description (swap then damages the
+    description). Energy per add: (clock pairs and window, DC supply, counted inputs), see deck_lines."""
     import numpy as np
     temp = sim.check_corner_temp(corner, temp)
     if netlist == "cells":
         netlists = cell_netlists(n)
+    elif boundary == "b":
+        netlists = {"adder": netlist or cascade_netlist(n)}
     else:
         netlists = {"adder": netlist or extract(n, swap)}
     folder = build_dir("sim", f"adder{n}_{corner}_{temp:g}_{ramp_ns:g}ns{tag}")
-    lines, t_stop, sched, sample, period, pre = deck_lines(vectors, n, corner, temp, ramp_ns, netlists, swap)
+    bench = deck_lines(vectors, n, corner, temp, ramp_ns, netlists, swap, boundary)
+    lines, t_stop, sched, sample, period, node = (bench.lines, bench.t_stop, bench.sched, bench.sample,
+                                                  bench.period, bench.node)
     nets = dual_nets(n)
     out = folder / "wave.txt"
-    save = ([f"v({pre}{net}_{w})" for net in nets for w in WIRES] + [f"v({o})" for o in static_outputs(n)]
-            + [f"v({c.lower()})" for c in sources(n)] + [f"i(v{c.lower()})" for c in sources(n)] + ["i(vvdd)"])
+    acc_lines, acc_save = _accumulators([c.lower() for c in sources(n)], bench.inputs, T.VDD)
+    lines += acc_lines
+    outs = static_outputs(n) if boundary == "a" else []
+    save = ([f"v({node(f'{net}_{w}')})" for net in nets for w in WIRES] + [f"v({o})" for o in outs]
+            + [f"v({c.lower()})" for c in sources(n)] + [f"i(v{c.lower()})" for c in sources(n)] + acc_save)
     lines += [f".tran {ramp_ns / (steps_per_ramp or S.STEPS_PER_RAMP) * 1e-9:.4e} {t_stop * 1e-9:.6e}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {out} {' '.join(save)}",
               "quit", ".endc", ".end"]
@@ -407,7 +577,7 @@ def simulate(vectors, n=S.N_BITS, corner="tt", temp=27, ramp_ns=S.RAMP_NS, swap=
         (folder / "seconds.txt").write_text(f"{secs:.3f}\n")
     w = sim.read_wave(out)
     t = w["time"] * 1e9
-    vdd, valid, rest = T.VDD, S.VALID_BAND * T.VDD, S.REST_BAND * T.VDD
+    vdd, valid = T.VDD, S.VALID_BAND * T.VDD
     rows = []
     at = lambda sig, tt: float(w[sig][min(int(np.searchsorted(t, tt)), len(t) - 1)])
     for j, (a, b, c) in enumerate(vectors):
@@ -415,37 +585,33 @@ def simulate(vectors, n=S.N_BITS, corner="tt", temp=27, ramp_ns=S.RAMP_NS, swap=
         ts = j * period + sample - 0.01 * ramp_ns          # end of the valid window
         tr = (j + 1) * period - 0.01 * ramp_ns              # after pair 0 has fallen
         for net in nets:
-            base = net.rstrip("0123456789")
             val = e[net]
             for wn in WIRES:
                 driven = (val == 1) == (wn in ("n", "p"))
                 rest_v = 0.0 if wn in ("n", "bn") else vdd
                 want = (vdd - rest_v) if driven else rest_v
-                v = at(f"v({pre}{net}_{wn})", ts)
+                v = at(f"v({node(f'{net}_{wn}')})", ts)
                 rows.append((j, "valid" if driven else "idle", f"{net}_{wn}", want, v,
                              abs(v - want) <= valid if driven else at_rest(wn, v)))
-                v = at(f"v({pre}{net}_{wn})", tr)
+                v = at(f"v({node(f'{net}_{wn}')})", tr)
                 rows.append((j, "rest", f"{net}_{wn}", rest_v, v, at_rest(wn, v)))
-        for o in static_outputs(n):
+        for o in outs:
             v = at(f"v({o.lower()})", tr)
             rows.append((j, "static", o, e[o] * vdd, v, abs(v - e[o] * vdd) <= valid))
-    # energy per add: clocks (v * i into each source, delivered = -v*i) and the DC supply
-    pc = np.zeros_like(t)
-    for c in sources(n):
-        pc = pc - w[f"v({c.lower()})"] * w[f"i(v{c.lower()})"]
-    pd = -vdd * w["i(vvdd)"]
-    trap = np.trapezoid if hasattr(np, "trapezoid") else np.trapz
+    # energy per add from the accumulators (fJ -> J): at the start and the end of each add
     energy = []
     for j in range(len(vectors)):
-        m = (t >= j * period) & (t <= (j + 1) * period)
-        energy.append((float(trap(pc[m], t[m] * 1e-9)), float(trap(pd[m], t[m] * 1e-9))))
-    run = AdderRun(n, corner, temp, ramp_ns, list(vectors), rows, energy, secs, w if keep_wave else None)
+        t0, t1 = j * period, (j + 1) * period
+        d = [(np.interp(t1, t, w[k]) - np.interp(t0, t, w[k])) * 1e-15 for k in acc_save]
+        energy.append(tuple(float(x) for x in d))
+    run = AdderRun(n, corner, temp, ramp_ns, list(vectors), rows, energy, secs, w if keep_wave else None,
+                   boundary=boundary)
     if plot:
-        run.png = plot_run(run, w, period, sample, build_dir("pictures") / f"adder{n}_{corner}_{temp:g}.png", pre)
+        run.png = plot_run(run, w, period, sample, build_dir("pictures") / f"adder{n}_{corner}_{temp:g}.png", node)
     return run
 
 
-def plot_run(run, w, period, sample, path, pre="", adds=4):
+def plot_run(run, w, period, sample, path, node=lambda x: x, adds=4):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -458,8 +624,8 @@ def plot_run(run, w, period, sample, path, pre="", adds=4):
     ax[0].set_ylabel("clock pairs (top rails) V")
     ax[0].legend(ncol=6, fontsize=7)
     for net in [f"c{i}" for i in range(1, n + 1)]:
-        ax[1].plot(t[m], w[f"v({pre}{net}_n)"][m], label=f"{net}_n")
-        ax[1].plot(t[m], w[f"v({pre}{net}_bn)"][m], "--", label=f"{net}_bn")
+        ax[1].plot(t[m], w[f"v({node(net + '_n')})"][m], label=f"{net}_n")
+        ax[1].plot(t[m], w[f"v({node(net + '_bn')})"][m], "--", label=f"{net}_bn")
     ax[1].set_ylabel("carry wires V")
     ax[1].legend(ncol=4, fontsize=7)
     for o in static_outputs(n):
@@ -555,14 +721,13 @@ def sweep(n, corner, temps, jobs, mode="layout", finished_only=False, parts=None
             continue
         r = _merge([res[(t, k)] for k in got])
         log(r.summary().replace(f"{r.seconds:.0f} s", f"{r.seconds:.0f} s of ngspice"))
-        e = [c + d for c, d in r.energy_j]
+        tot, ec, ed, ei = r.parts_fj()
         data = {"bits": n, "corner": corner, "temp": float(t), "ramp_ns": r.ramp_ns, "adds": len(r.vectors), "mode": mode,
                 "right": len(r.vectors) - len(r.wrong_adds()), "failed_checks": len(r.failures),
                 "failures": [list(map(str, f)) for f in r.failures[:50]],
                 "wrong_adds": [list(r.vectors[j]) for j in r.wrong_adds()[:50]],
-                "excursion_v": excursion(r.rows), "energy_fj": sum(e) / len(e) * 1e15,
-                "energy_clocks_fj": sum(c for c, _ in r.energy_j) / len(e) * 1e15,
-                "energy_dc_fj": sum(d for _, d in r.energy_j) / len(e) * 1e15,
+                "excursion_v": excursion(r.rows), "energy_fj": tot, "energy_clocks_fj": ec, "energy_dc_fj": ed,
+                "energy_inputs_fj": ei,
                 "seconds": r.seconds, "cpu_s": r.seconds, "wall_s": wall, "jobs": jobs, "chunk_adds": size,
                 "sweep_temps": len(temps)}
         if len(got) < len(chunks):
@@ -637,53 +802,62 @@ def estimate(run_wave, n, ramp_ns, r_tg):
     return e
 
 
+def energy_point(n, ramp_ns, nets, casc, r_tg, corner="tt", temp=27):
+    """One point of the energy sweep: the whole adder (boundary a) and the cascade alone (b) on the
+    extracted layout, the (RC/T)CV^2 estimate, the static adder at the same add rate and boundary
+    (its input sources' energy counted, each output loaded with OUTPUT_LOAD_FF). fJ per add, the
+    first add (from the operating point) left out."""
+    from . import reference
+    vecs = energy_vectors(n)
+    _, _, period = S.schedule(n, ramp_ns)
+    ra = simulate(vecs, n, corner, temp, ramp_ns, netlist=nets, tag="_energy_a", keep_wave=True)
+    rb = simulate(vecs, n, corner, temp, ramp_ns, netlist=casc, tag="_energy_b", boundary="b")
+    est = estimate(ra.wave, n, ramp_ns, r_tg)
+    ref = reference.sim_adder(f"adder{n}", vecs, corner, temp, period * 1e-9, load_f=S.OUTPUT_LOAD_FF * 1e-15)
+    a, b = ra.parts_fj(skip=1), rb.parts_fj(skip=1)
+    sv = (ref["e_add_j"] or float("nan")) * 1e15
+    si = (ref["e_inputs_j"] or float("nan")) * 1e15
+    row = {"bits": n, "ramp_ns": ramp_ns, "period_ns": period, "adds": len(vecs) - 1,
+           "ok": ra.ok, "ok_b": rb.ok, "static_ok": ref["ok"],
+           "e_add_fj": a[0], "e_clocks_fj": a[1], "e_dc_fj": a[2], "e_inputs_fj": a[3],
+           "b_add_fj": b[0], "b_clocks_fj": b[1], "b_dc_fj": b[2], "b_inputs_fj": b[3],
+           "estimate_fj": est * 1e15, "static_vdd_fj": sv, "static_inputs_fj": si, "static_fj": sv + si,
+           "excursion_mv": excursion(ra.rows) * 1000, "seconds": ra.seconds + rb.seconds}
+    log(f"adder energy {n} bits T {ramp_ns:g} ns: (a) whole adder {a[0]:.1f} fJ/add (clocks {a[1]:.1f}, DC {a[2]:.1f}, "
+        f"inputs {a[3]:.1f}); (b) cascade {b[0]:.1f} (clocks {b[1]:.1f}, DC {b[2]:.1f}, inputs {b[3]:.1f}); "
+        f"estimate {est * 1e15:.1f}; static {sv + si:.1f} (VDD {sv:.1f}, inputs {si:.1f})"
+        + ("" if ra.ok and rb.ok and ref["ok"] else " WRONG ADDS"))
+    return row
+
+
 def energy_sweep(widths=(S.N_BITS, S.N_BITS_WIDE), ramps=S.ENERGY_RAMPS_NS, jobs=2, corner="tt", temp=27):
-    """Energy per add of the extracted adder layout at each ramp and width, the estimate, and the
-    static reference adder (reference.py, extracted) at the same add rate. build/adder/energy.json,
-    written as each point finishes; points of other widths/ramps already there are kept."""
+    """Energy per add at each ramp and width (energy_point), build/adder/energy.json, written as
+    each point finishes; points of other widths/ramps already there are kept."""
     import json
     from concurrent.futures import ThreadPoolExecutor
-    from . import reference
     r_tg = r_pass_gate(corner, temp)
     nets = {n: extract(n) for n in widths}
-    todo = [(n, T_) for n in widths for T_ in ramps]
+    casc = {n: cascade_netlist(n, nets[n]) for n in widths}
+    todo = sorted(((n, T_) for n in widths for T_ in ramps), key=lambda j: -j[0])     # the long ones first
     log(f"adder energy: {len(todo)} points ({', '.join(map(str, widths))} bits x {len(ramps)} ramps), {jobs} jobs; "
         f"pass gate {r_tg:.0f} ohm")
-
-    def one(job):
-        n, T_ = job
-        vecs = energy_vectors(n)
-        r = simulate(vecs, n, corner, temp, T_, netlist=nets[n], tag="_energy", keep_wave=True)
-        _, _, period = S.schedule(n, T_)
-        e = [c + d for c, d in r.energy_j[1:]]
-        est = estimate(r.wave, n, T_, r_tg)
-        ref = reference.sim_adder(f"adder{n}", vecs, corner, temp, period * 1e-9)
-        row = {"bits": n, "ramp_ns": T_, "period_ns": period, "ok": r.ok, "adds": len(e),
-               "e_add_fj": sum(e) / len(e) * 1e15,
-               "e_clocks_fj": sum(c for c, _ in r.energy_j[1:]) / len(e) * 1e15,
-               "e_dc_fj": sum(d for _, d in r.energy_j[1:]) / len(e) * 1e15,
-               "estimate_fj": est * 1e15, "static_fj": (ref["e_add_j"] or float("nan")) * 1e15,
-               "static_ok": ref["ok"], "seconds": r.seconds}
-        log(f"adder energy {n} bits T {T_:g} ns: {row['e_add_fj']:.1f} fJ/add (clocks {row['e_clocks_fj']:.1f}, "
-            f"DC {row['e_dc_fj']:.1f}), estimate {row['estimate_fj']:.1f}, static {row['static_fj']:.1f} fJ")
-        return row
-
     p = build_dir("adder") / "energy.json"
     old = json.loads(p.read_text()) if p.exists() else {}
-    kept = [r for r in old.get("rows", []) if (r["bits"], r["ramp_ns"]) not in set(todo)]
+    kept = [r for r in old.get("rows", []) if (r["bits"], r["ramp_ns"]) not in set(todo) and "b_add_fj" in r]
     lock = __import__("threading").Lock()
     rows = []
 
     def save(row):                    # every point as it finishes; points of other runs are kept
         with lock:
             rows.append(row)
-            data = {"corner": corner, "temp": temp, "r_tg_ohm": r_tg, "rows": kept + rows}
+            data = {"corner": corner, "temp": temp, "r_tg_ohm": r_tg, "load_ff": S.OUTPUT_LOAD_FF, "rows": kept + rows}
             p.write_text(json.dumps(data, indent=1))
         return row
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        list(pool.map(lambda job: save(one(job)), todo))
-    return {"corner": corner, "temp": temp, "r_tg_ohm": r_tg, "rows": kept + rows}
+        list(pool.map(lambda job: save(energy_point(job[0], job[1], nets[job[0]], casc[job[0]], r_tg, corner, temp)),
+                      todo))
+    return {"corner": corner, "temp": temp, "r_tg_ohm": r_tg, "load_ff": S.OUTPUT_LOAD_FF, "rows": kept + rows}
 
 
 def energy_split(n=S.N_BITS, ramp_ns=S.RAMP_NS, corner="tt", temp=27):

@@ -106,6 +106,8 @@ SPICE_OPTIONS = "method=gear reltol=1e-4 klu"   # KLU: the same answer as ngspic
                           # (3 adds, tt 27 C: 455.03 fJ/add both) in 29.7 s instead of 38.6 s
 ENERGY_ADDS = 6           # adds a point of the energy sweep (the first, from the operating point, left out)
 ENERGY_SEED = 12345       # the energy sweep's pseudo-random adds (same for every width and the static adder)
+OUTPUT_LOAD_FF = 2.87     # on every output wire of both adders in the energy benches: the input of one
+                          # sg13g2_inv_1 (pin A, kit Liberty typ 1.20 V 25 C: 0.00286745 pF)
 R_TG_VDS = 0.01           # the (RC/T)CV^2 estimate's R: one pass gate's on-resistance, VDS 10 mV at VDD / 2
 
 # --- layout (gilt_ramp/adder_layout.py: bit slices, clock tracks cut between segments, clock buses)

@@ -460,10 +460,12 @@ def sim_chain(case: Path, corner, temp, rate=DEFAULT_RATE, tmax=None, tag="") ->
     return res
 
 
-def adder_deck(design, vectors, corner, temp, period_s):
+def adder_deck(design, vectors, corner, temp, period_s, load_f=0.0):
     """The static adder over a sequence of adds (a, b, cin), one every period_s; inputs are ideal
     sources with EDGE edges at the start of each add; the outputs are sampled at the end of each
-    add; energy from VDD over every add but the first."""
+    add, each loaded with load_f; energy from VDD over every add but the first (eadds), and the
+    inputs' charge as a static driver would draw it from VDD (einputs: VDD x the charge each input
+    source drives into its pin)."""
     n = int(design[len("adder"):])
     net = sim_netlist(design)
     ports = subckt_ports(net, design)
@@ -487,6 +489,8 @@ def adder_deck(design, vectors, corner, temp, period_s):
     outs = [f"s[{i}]" for i in range(n)] + ["cout"]
     for k, o in enumerate(outs):
         conns[o] = f"out{k}"
+        if load_f:
+            lines.append(f"Cload{k} out{k} 0 {load_f:.6e}")
     for p in ports:
         conns.setdefault(p, p)         # Magic's internal port names (none expected)
     lines.append(_instance(design, net, conns))
@@ -496,16 +500,20 @@ def adder_deck(design, vectors, corner, temp, period_s):
         for k in range(len(outs)):
             lines.append(f".meas tran o{j}_{k} FIND v(out{k}) AT={(j + 1) * period_s - EDGE:.6e}")
     lines.append(f".meas tran eadds INTEG par('-v(vdd)*i(VVDD)') FROM={period_s:.6e} TO={tstop:.6e}")
+    pin_power = " + ".join(f"max(-i(Vin{k}),0)" for k in range(len(srcs)))     # a static driver's charge from VDD
+    lines.append(f".meas tran einputs INTEG par('{VDD}*({pin_power})') FROM={period_s:.6e} TO={tstop:.6e}")
     lines.append(".end")
     return "\n".join(lines) + "\n", outs
 
 
-def sim_adder(design, vectors, corner="tt", temp=27, period_s=100e-9) -> dict:
+def sim_adder(design, vectors, corner="tt", temp=27, period_s=100e-9, load_f=0.0) -> dict:
     """The static reference adder over `vectors`: correctness of every add and energy per add
-    (VDD only, the first add left out: it starts from the operating point)."""
+    (the first add left out: it starts from the operating point): from VDD (e_add_j) and from the
+    input sources (e_inputs_j); each output loaded with load_f."""
     n = int(design[len("adder"):])
-    run = build_dir("reference", "sim", design, f"{corner}_{temp}_{period_s * 1e9:g}ns")
-    deck, outs = adder_deck(design, vectors, corner, temp, period_s)
+    run = build_dir("reference", "sim", design, f"{corner}_{temp}_{period_s * 1e9:g}ns"
+                    + (f"_load{load_f * 1e15:g}f" if load_f else ""))
+    deck, outs = adder_deck(design, vectors, corner, temp, period_s, load_f)
     v = run_ngspice(deck, run, design)
     wrong = []
     for j, (a, b, c) in enumerate(vectors):
@@ -516,10 +524,11 @@ def sim_adder(design, vectors, corner="tt", temp=27, period_s=100e-9) -> dict:
             if q is None or not (q > 0.8 * VDD if bit else q < 0.2 * VDD):
                 wrong.append(j)
                 break
-    e = v.get("eadds")
+    e, ei = v.get("eadds"), v.get("einputs")
     return {"design": design, "bits": n, "corner": corner, "temp": temp, "period_s": period_s,
-            "adds": len(vectors), "wrong": wrong, "ok": not wrong and v["_rc"] == 0,
-            "e_add_j": None if e is None else e / (len(vectors) - 1), "seconds": round(v["_seconds"], 1)}
+            "adds": len(vectors), "wrong": wrong, "ok": not wrong and v["_rc"] == 0, "load_f": load_f,
+            "e_add_j": None if e is None else e / (len(vectors) - 1),
+            "e_inputs_j": None if ei is None else ei / (len(vectors) - 1), "seconds": round(v["_seconds"], 1)}
 
 
 def cases():
