@@ -777,11 +777,50 @@ def r_pass_gate(corner="tt", temp=27):
 DEPTH = {"gr_rin_p1": 1, "gr_rbuf_p1": 1, "gr_rxor2_p1": 2, "gr_rmaj3_p1": 2}
 
 
-def estimate(run_wave, n, ramp_ns, r_tg):
-    """(RC/T)CV^2 estimate per add: each level k's rails charge C_k (measured as the charge a rail
-    delivers during its rise, one add) over m_k driven wires (one n and one p wire a gate) through
-    R = r_tg x the gate's series depth; a wire costs (RC/T)CV^2 on the way up and again on the way
-    down: E = sum_k 2 (R C_k / m_k / T) (C_k / m_k) V^2 m_k."""
+def _cap_value(v):
+    mul = {"f": 1e-15, "a": 1e-18, "p": 1e-12}
+    return float(v[:-1]) * mul[v[-1]] if v[-1] in mul else float(v)
+
+
+def rail_caps(n, netlist):
+    """Extracted capacitance (F) of each clock net of the adder layout: its buses, feeds and tracks
+    (the caps on the net in the top subckt) and, inside every cell on it, the cell's rail wiring
+    (the caps on the cell's PHI1 or PHI1B in the cell's subckt). Charged by the ideal source
+    directly, through no pass gate."""
+    lines = _logical_lines(Path(netlist).read_text())
+    sub, inside, caps_in = None, None, {}
+    top_caps = {}
+    for line in lines:
+        t = line.split()
+        if not t:
+            continue
+        if t[0].lower() == ".subckt":
+            inside = t[1]
+            caps_in[inside] = {}
+            continue
+        if t[0].lower() == ".ends":
+            inside = None
+            continue
+        if t[0].startswith("C") and inside:
+            for node in t[1:3]:
+                caps_in[inside][node] = caps_in[inside].get(node, 0.0) + _cap_value(t[3])
+    top = caps_in.get(f"gr_adder{n}", {})
+    out = {}
+    for c in clocks(n) + ["PHI2", "PHI2B"]:
+        out[c] = top.get(c, 0.0)
+    for x in topology(n):
+        m = pin_map(x)
+        for pin in ("PHI1", "PHI1B"):
+            out[m[pin]] = out.get(m[pin], 0.0) + caps_in.get(x.cell, {}).get(pin, 0.0)
+    return out
+
+
+def estimate(run_wave, n, ramp_ns, r_tg, rails):
+    """(RC/T)CV^2 estimate per add: each level k's rails charge its driven wires (the charge a rail
+    delivers during its rise, one add, less its own extracted capacitance `rails` x VDD, which the
+    ideal source charges through no pass gate) over m_k driven wires (one n and one p wire a gate)
+    through R = r_tg x the gate's series depth; a wire costs (RC/T)CV^2 on the way up and again on
+    the way down: E = sum_k 2 (R C_k / m_k / T) (C_k / m_k) V^2 m_k."""
     import numpy as np
     w = run_wave
     t = w["time"]
@@ -792,11 +831,11 @@ def estimate(run_wave, n, ramp_ns, r_tg):
     for k, (rise, fall) in sched.items():
         gates = [g for g in top if g.level == k]
         depth = max(DEPTH[g.cell] for g in gates)
-        for rail in (f"ck{k}", f"ck{k}b"):
+        for rail in (f"CK{k}", f"CK{k}B"):
             t0, t1 = (period + rise) * 1e-9, (period + rise + ramp_ns) * 1e-9   # second add
             m = (t >= t0) & (t <= t1)
-            q = abs(float(trap(w[f"i(v{rail})"][m], t[m])))
-            c = q / T.VDD
+            q = abs(float(trap(w[f"i(v{rail.lower()})"][m], t[m])))
+            c = max(0.0, q / T.VDD - rails.get(rail, 0.0))
             wires = len(gates)                    # one driven wire a gate on each rail
             e += 2 * (r_tg * depth * (c / wires) / (ramp_ns * 1e-9)) * (c / wires) * T.VDD ** 2 * wires
     return e
@@ -812,7 +851,7 @@ def energy_point(n, ramp_ns, nets, casc, r_tg, corner="tt", temp=27):
     _, _, period = S.schedule(n, ramp_ns)
     ra = simulate(vecs, n, corner, temp, ramp_ns, netlist=nets, tag="_energy_a", keep_wave=True)
     rb = simulate(vecs, n, corner, temp, ramp_ns, netlist=casc, tag="_energy_b", boundary="b")
-    est = estimate(ra.wave, n, ramp_ns, r_tg)
+    est = estimate(ra.wave, n, ramp_ns, r_tg, rail_caps(n, nets))
     ref = reference.sim_adder(f"adder{n}", vecs, corner, temp, period * 1e-9, load_f=S.OUTPUT_LOAD_FF * 1e-15)
     a, b = ra.parts_fj(skip=1), rb.parts_fj(skip=1)
     sv = (ref["e_add_j"] or float("nan")) * 1e15
@@ -860,47 +899,74 @@ def energy_sweep(widths=(S.N_BITS, S.N_BITS_WIDE), ramps=S.ENERGY_RAMPS_NS, jobs
     return {"corner": corner, "temp": temp, "r_tg_ohm": r_tg, "load_ff": S.OUTPUT_LOAD_FF, "rows": kept + rows}
 
 
+def split_netlist(n=S.N_BITS, netlist=None):
+    """The extracted adder layout with each cell class's VDD pin on a supply of its own (ports
+    VDD_<cell>): the instances' VDD pins renamed; the wiring, the spacers' rails and ties stay on VDD."""
+    name = f"gr_adder{n}"
+    src = Path(netlist or extract(n))
+    text = src.read_text()
+    classes = sorted({x.cell for x in topology(n)})
+    vdd_at = {}
+    for c in classes:
+        pins = sim.ports_in(text, c)
+        if pins is None or "VDD" not in pins:
+            raise sim.SimError(f"{src}: no subckt {c} with a VDD pin")
+        vdd_at[c] = pins.index("VDD")
+
+    def inst(toks):
+        c = toks[-1]
+        if c in vdd_at:
+            toks = list(toks)
+            toks[1 + vdd_at[c]] = f"VDD_{c}"
+        return toks
+    return _rewrite_top(src, name, src.with_name(f"{name}_split.spice"), inst, new_ports=[f"VDD_{c}" for c in classes])
+
+
 def energy_split(n=S.N_BITS, ramp_ns=S.RAMP_NS, corner="tt", temp=27):
-    """Where the energy of an add goes, on the extracted cells wired ideally (the layout has one VDD
-    net): each cell class on a DC supply of its own, each clock pair and the output window apart.
-    Same adds as the energy sweep (the first left out). Returns {"dc": {cell: fJ}, "clocks": {pair: fJ}}."""
+    """Where the energy of an add goes, on the extracted layout (boundary a): each cell class's VDD
+    on a supply of its own (split_netlist), each clock pair, the window and the counted inputs
+    apart, integrated inside ngspice. Same adds as the energy sweep (the first left out).
+    Returns {"dc": {cell or "wiring": fJ}, "clocks": {pair: fJ}, "inputs": fJ}."""
     import numpy as np
     temp = sim.check_corner_temp(corner, temp)
     vecs = energy_vectors(n)
-    lines, t_stop, sched, sample, period, pre = deck_lines(vecs, n, corner, temp, ramp_ns, cell_netlists(n))
+    net = split_netlist(n)
+    bench = deck_lines(vecs, n, corner, temp, ramp_ns, {"adder": net})
     classes = sorted({x.cell for x in topology(n)})
-    out = []
-    for l in lines:
-        if l.startswith("X"):                   # a cell instance: its VDD pin on its class's supply
-            toks = l.split()
-            l = " ".join(f"VDD_{toks[-1]}" if t == "VDD" else t for t in toks)
-        out.append(l)
-    out += [f"VVDD_{c} VDD_{c} 0 {T.VDD}" for c in classes]
+    vdd = T.VDD
+    lines = list(bench.lines) + [f"VVDD_{c} VDD_{c} 0 {vdd}" for c in classes]
+    accs = {f"dc {c}": f"{vdd}*-i(vvdd_{c})" for c in classes}
+    accs["dc wiring"] = f"{vdd}*-i(vvdd)"
+    for k in bench.sched:
+        accs[f"CK{k}/CK{k}B"] = f"-v(ck{k})*i(vck{k}) - v(ck{k}b)*i(vck{k}b)"
+    accs["window PHI2/PHI2B"] = "-v(phi2)*i(vphi2) - v(phi2b)*i(vphi2b)"
+    accs["inputs"] = " + ".join(bench.inputs) or "0"
+    names = {key: f"e{j}" for j, key in enumerate(accs)}
+    for key, expr in accs.items():
+        a = names[key]
+        lines += [f"B{a} 0 {a} I = {expr}", f"C{a} {a} 0 1f", f"R{a} {a} 0 1e12"]
     folder = build_dir("sim", f"adder{n}_split_{corner}_{temp:g}_{ramp_ns:g}ns")
     for old in folder.iterdir():
         if old.is_file():
             old.unlink()
     wave = folder / "wave.txt"
-    save = ([f"i(vvdd_{c})" for c in classes] + [f"v({c.lower()})" for c in sources(n)]
-            + [f"i(v{c.lower()})" for c in sources(n)])
-    out += [f".tran {ramp_ns / S.STEPS_PER_RAMP * 1e-9:.4e} {t_stop * 1e-9:.6e}", ".control", "set wr_singlescale",
-            "set wr_vecnames", "run", f"wrdata {wave} {' '.join(save)}", "quit", ".endc", ".end"]
+    save = [f"v({a})" for a in names.values()]
+    lines += [f".tran {ramp_ns / S.STEPS_PER_RAMP * 1e-9:.4e} {bench.t_stop * 1e-9:.6e}", ".control", "set wr_singlescale",
+              "set wr_vecnames", "run", f"wrdata {wave} {' '.join(save)}", "quit", ".endc", ".end"]
     deck = folder / "split.cir"
-    deck.write_text("\n".join(out) + "\n")
+    deck.write_text("\n".join(lines) + "\n")
     sim.run_ngspice(deck)
     w = sim.read_wave(wave)
-    t = w["time"]
-    m = t >= period * 1e-9
-    trap = np.trapezoid if hasattr(np, "trapezoid") else np.trapz
+    t = w["time"] * 1e9
     adds = len(vecs) - 1
-    dc = {c: float(trap(-T.VDD * w[f"i(vvdd_{c})"][m], t[m])) / adds * 1e15 for c in classes}
-    clk = {}
-    pairs = [(f"CK{k}/CK{k}B", (f"ck{k}", f"ck{k}b")) for k in sched] + [("window PHI2/PHI2B", ("phi2", "phi2b"))]
-    for name, rails in pairs:
-        clk[name] = sum(float(trap(-(w[f"v({r})"] * w[f"i(v{r})"])[m], t[m])) for r in rails) / adds * 1e15
+    val = {key: float(np.interp(bench.t_stop, t, w[f"v({a})"]) - np.interp(bench.period, t, w[f"v({a})"])) / adds
+           for key, a in names.items()}
+    dc = {key[3:]: v for key, v in val.items() if key.startswith("dc ")}
+    clk = {key: v for key, v in val.items() if "/" in key}
     log(f"adder energy split {n} bits T {ramp_ns:g} ns: DC " + ", ".join(f"{c} {e:.1f}" for c, e in dc.items())
-        + " fJ; clocks " + ", ".join(f"{c} {e:.1f}" for c, e in clk.items()) + " fJ")
-    return {"bits": n, "ramp_ns": ramp_ns, "corner": corner, "temp": temp, "dc": dc, "clocks": clk}
+        + " fJ; clocks " + ", ".join(f"{c} {e:.1f}" for c, e in clk.items()) + f" fJ; inputs {val['inputs']:.1f} fJ")
+    return {"bits": n, "ramp_ns": ramp_ns, "corner": corner, "temp": temp, "dc": dc, "clocks": clk,
+            "inputs": val["inputs"], "total": sum(val.values())}
 
 
 def wire_caps(n):

@@ -272,33 +272,42 @@ def build(n=S.N_BITS, swap=None, pitch=None):
         # the channel's outer edge: its farthest trunk, at least 0.5 um beyond the row's edge
         ch_edge[side] = min(far + [edge - u(0.5)]) if sign < 0 else max(far + [edge + u(0.5)])
 
-    # --- clock buses beyond the channels (top-rail clocks above, bottom-rail clocks below)
+    # --- clock buses beyond the channels (top-rail clocks above, bottom-rail clocks below), for the
+    # clocks with more than one segment; every clock's port is its first feed run on to the edge
     bus_w, bus_pitch = u(S.BUS_WIDTH), u(S.BUS_WIDTH + S.BUS_SPACE)
-    levels = [k for k in range(S.levels(n) + 1)] + ["W"]
-    bus_y = {}
-    for side, idx in (("p", 0), ("n", 1)):
-        sign = 1 if side == "p" else -1
-        y0 = ch_edge[side] + sign * (u(S.BUS_CLEAR) + bus_w // 2)
-        for j, lev in enumerate(levels):
-            net = (("PHI2", "PHI2B") if lev == "W" else (f"CK{lev}", f"CK{lev}B"))[idx]
-            bus_y[net] = y0 + sign * j * bus_pitch
-    xl = 0                                   # buses start at the block's left edge (their ports)
-    bus_end = {}
+    feeds = {}                           # clock -> [(x, y of its track)]
     for s in segs:
         for which, ph, net in (("top", "PHI1", s.clocks[0]), ("bot", "PHI1B", s.clocks[1])):
-            fx, ty, by = s.feeds[which], yph[ph], bus_y[net]
+            feeds.setdefault(net, []).append((s.feeds[which], yph[ph]))
+    top_rail = {s.clocks[0] for s in segs}
+    bus_y = {}
+    for side in ("p", "n"):
+        sign = 1 if side == "p" else -1
+        y0 = ch_edge[side] + sign * (u(S.BUS_CLEAR) + bus_w // 2)
+        nets = [c for c in A.sources(n) if (c in top_rail) == (side == "p") and len(feeds.get(c, ())) > 1]
+        for j, net in enumerate(nets):
+            bus_y[net] = y0 + sign * j * bus_pitch
+    y_top = max([y for c, y in bus_y.items() if c in top_rail] + [ch_edge["p"]]) + bus_w // 2 + u(S.BUS_CLEAR)
+    y_bot = min([y for c, y in bus_y.items() if c not in top_rail] + [ch_edge["n"]]) - bus_w // 2 - u(S.BUS_CLEAR)
+    e = tv1 // 2 + tv1_tm1
+    pin_h = u(S.KIT["TM1.a"])
+    for net, fs in feeds.items():
+        edge = y_top if net in top_rail else y_bot
+        for j, (fx, ty) in enumerate(fs):
             box(T.PHASE_TRACK_LAYER, fx - land5, ty - land5, fx + land5, ty + land5)      # TopVia1 landing
             box("TopVia1", fx - tv1 // 2, ty - tv1 // 2, fx + tv1 // 2, ty + tv1 // 2)
-            box("TopVia1", fx - tv1 // 2, by - tv1 // 2, fx + tv1 // 2, by + tv1 // 2)
-            e = tv1 // 2 + tv1_tm1
-            box("TopMetal1", fx - tm1_w // 2, min(ty, by) - e, fx + tm1_w // 2, max(ty, by) + e)
-            bus_end[net] = max(bus_end.get(net, 0), fx + land5)
-    for net, y in bus_y.items():
-        b = db.Box(xl, y - bus_w // 2, bus_end[net], y + bus_w // 2)
-        top.shapes(L("Metal5")).insert(b)
-        label("Metal5", net, db.Box(xl, y - bus_w // 2, xl + u(1.0), y + bus_w // 2))
-    y_top = max(bus_y.values()) + bus_w // 2 + u(S.BUS_CLEAR)
-    y_bot = min(bus_y.values()) - bus_w // 2 - u(S.BUS_CLEAR)
+            if net in bus_y:
+                by = bus_y[net]
+                box("TopVia1", fx - tv1 // 2, by - tv1 // 2, fx + tv1 // 2, by + tv1 // 2)
+            end = edge if j == 0 else bus_y[net] + (e if net in top_rail else -e)
+            box("TopMetal1", fx - tm1_w // 2, ty + (-e if net in top_rail else e), fx + tm1_w // 2, end)
+            if j == 0:                   # the port: the first feed's end at the block's edge
+                label("TopMetal1", net, db.Box(fx - tm1_w // 2, edge - pin_h if edge == y_top else edge,
+                                               fx + tm1_w // 2, edge if edge == y_top else edge + pin_h))
+        if net in bus_y:
+            xs = [fx for fx, _ in fs]
+            by = bus_y[net]
+            box("Metal5", min(xs) - land5, by - bus_w // 2, max(xs) + land5, by + bus_w // 2)
 
     # --- static ports: straight from the cell to the block's edge on the access layer
     for side, nets in ports_v.items():
@@ -326,7 +335,9 @@ def build(n=S.N_BITS, swap=None, pitch=None):
                  "row_um": (xr / 1000, H / 1000),
                  "devices": sum(built[x.cell].n_devices for s in segs for x in s.gates),
                  "slice_um": round((segs[8].x0 - segs[4].x0) / 1000, 2) if len(segs) > 8 else None,
-                 "feeds": 2 * len(segs), "buses": len(bus_y)})
+                 "feeds": 2 * len(segs), "buses": len(bus_y), "ports": {"top": sorted(
+                     [c for c in feeds if c in top_rail] + sorted(ports_v["p"])), "bottom": sorted(
+                     [c for c in feeds if c not in top_rail] + sorted(ports_v["n"])), "left": ["VDD", "VSS"]}})
     return path, name, info
 
 
