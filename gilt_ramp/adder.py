@@ -9,10 +9,9 @@ never read back from a layout. Numbers (levels, clock timing, bands) come from a
   outputs        gr_rout_p1 on s_i and c_N             -> S_i, COUT (latched, held after retraction)
 Level k's cells hang on clock pair k: their PHI1 pin on CK<k> (rises), PHI1B on CK<k>B (falls).
 The output cells' window pair (their PHI1/PHI1B, which cut their latches' supply while the writers
-move) is the adder's ports PHI2/PHI2B, driven like CK0/CK0B (the outermost pair,
-adder_spec.WINDOW_PAIR), so every level that writes an output rises and falls inside the window.
-No cell uses its PHI2/PHI2B tracks: they are held at rest (PHI2 at VSS, PHI2B at VDD; QUIET), a
-quiet track between each cell's two clock tracks.
+move) is clock pair adder_spec.WINDOW_PAIR itself (CK0/CK0B, the outermost), so every level that
+writes an output rises and falls inside the window. No cell uses its PHI2/PHI2B tracks: they are
+held at rest (PHI2 at VSS, PHI2B at VDD; QUIET), a quiet track between each cell's two clock tracks.
 
 Vector files (tests/cases/*.vec): one add a line, `A B CIN` as decimal integers
 (0 <= A, B < 2^N, CIN 0 or 1), separated by spaces or tabs; `#` starts a comment; blank lines are
@@ -90,8 +89,8 @@ def clocks(n):
 
 
 def sources(n):
-    """Every clock-like source of the bench: the N+1 pairs and the output cells' window pair."""
-    return clocks(n) + ["PHI2", "PHI2B"]
+    """Every clock source of the bench: the N+1 pairs (the output cells' window is pair WINDOW_PAIR)."""
+    return clocks(n)
 
 
 def dual_nets(n):
@@ -120,7 +119,10 @@ def pin_map(x: Gate, swap=None):
     if x.cell == OUT_CELL:
         m["Q"] = x.out
         m.update(x.extra)
-        m.update({"PHI1": "PHI2", "PHI1B": "PHI2B"} | QUIET)
+        k = S.WINDOW_PAIR
+        if swap and swap[0] == "level" and k in swap[1:]:
+            k = swap[2] if k == swap[1] else swap[1]
+        m.update({"PHI1": f"CK{k}", "PHI1B": f"CK{k}B"} | QUIET)
     else:
         for pin, suf in CELL_PINS.items():
             m[pin.replace("X", "Y", 1)] = f"{x.out}_{suf}"
@@ -133,7 +135,7 @@ def pin_map(x: Gate, swap=None):
 
 
 def ports(n):
-    return static_inputs(n) + static_outputs(n) + clocks(n) + ["PHI2", "PHI2B", "VDD", "VSS"]
+    return static_inputs(n) + static_outputs(n) + clocks(n) + ["VDD", "VSS"]
 
 
 # ----------------------------------------------------------------------------- netlists
@@ -254,7 +256,7 @@ class AdderRun:
     ramp_ns: float
     vectors: list
     rows: list                  # (vector index, check, net, want, volts, ok)
-    energy_j: list              # per add: (from the clock pairs and the window, from the DC supply, counted inputs)
+    energy_j: list              # per add: (from the clock pairs, from the DC supply, counted inputs)
     seconds: float
     wave: object = None
     png: Path = None
@@ -370,9 +372,6 @@ def deck_lines(vectors, n, corner, temp, ramp_ns, netlists, swap=None, boundary=
             dn += [(t0 + rise, vdd), (t0 + rise + ramp_ns, 0.0), (t0 + fall, 0.0), (t0 + fall + ramp_ns, vdd)]
         lines.append(f"VCK{k} CK{k} 0 {_pwl(up)}")
         lines.append(f"VCK{k}B CK{k}B 0 {_pwl(dn)}")
-        if k == S.WINDOW_PAIR:          # the output cells' window: PHI2/PHI2B move like this pair
-            lines.append(f"VPHI2 PHI2 0 {_pwl(up)}")
-            lines.append(f"VPHI2B PHI2B 0 {_pwl(dn)}")
     exposed = set()
     pre = ""
     if "adder" in netlists:              # the Magic-extracted adder layout, one instance
@@ -526,7 +525,7 @@ def _accumulators(sources_, inputs, vdd):
     """Energy integrated inside ngspice (its own integration of each step, not the saved points):
     a B-source drives the power of a group of sources into a 1 fF capacitor, so the capacitor's
     voltage is the energy delivered so far in fJ (a 1 Tohm resistor gives it a DC path: 1 ms,
-    far beyond a bench). Groups: the clock pairs and the window, the DC supply, the counted inputs."""
+    far beyond a bench). Groups: the clock pairs, the DC supply, the counted inputs."""
     lines = []
     clk = " + ".join(f"-v({c})*i(v{c})" for c in sources_)
     for acc, terms in (("eclk", clk), ("ein", " + ".join(inputs) or "0")):
@@ -540,7 +539,7 @@ def simulate(vectors, n=S.N_BITS, corner="tt", temp=27, ramp_ns=S.RAMP_NS, swap=
     """ngspice on the adder over `vectors`. netlist: the Magic-extracted adder layout (default:
     extracted now from the generated layout; boundary "b": the cascade_netlist of it);
     netlist="cells": the extracted cells wired ideally from the description (swap then damages the
-    description). Energy per add: (clock pairs and window, DC supply, counted inputs), see deck_lines."""
+    description). Energy per add: (clock pairs, DC supply, counted inputs), see deck_lines."""
     import numpy as np
     temp = sim.check_corner_temp(corner, temp)
     if netlist == "cells":
@@ -806,7 +805,7 @@ def rail_caps(n, netlist):
                 caps_in[inside][node] = caps_in[inside].get(node, 0.0) + _cap_value(t[3])
     top = caps_in.get(f"gr_adder{n}", {})
     out = {}
-    for c in clocks(n) + ["PHI2", "PHI2B"]:
+    for c in clocks(n):
         out[c] = top.get(c, 0.0)
     for x in topology(n):
         m = pin_map(x)
@@ -924,7 +923,7 @@ def split_netlist(n=S.N_BITS, netlist=None):
 
 def energy_split(n=S.N_BITS, ramp_ns=S.RAMP_NS, corner="tt", temp=27):
     """Where the energy of an add goes, on the extracted layout (boundary a): each cell class's VDD
-    on a supply of its own (split_netlist), each clock pair, the window and the counted inputs
+    on a supply of its own (split_netlist), each clock pair and the counted inputs
     apart, integrated inside ngspice. Same adds as the energy sweep (the first left out).
     Returns {"dc": {cell or "wiring": fJ}, "clocks": {pair: fJ}, "inputs": fJ}."""
     import numpy as np
@@ -939,7 +938,6 @@ def energy_split(n=S.N_BITS, ramp_ns=S.RAMP_NS, corner="tt", temp=27):
     accs["dc wiring"] = f"{vdd}*-i(vvdd)"
     for k in bench.sched:
         accs[f"CK{k}/CK{k}B"] = f"-v(ck{k})*i(vck{k}) - v(ck{k}b)*i(vck{k}b)"
-    accs["window PHI2/PHI2B"] = "-v(phi2)*i(vphi2) - v(phi2b)*i(vphi2b)"
     accs["inputs"] = " + ".join(bench.inputs) or "0"
     names = {key: f"e{j}" for j, key in enumerate(accs)}
     for key, expr in accs.items():
@@ -1049,7 +1047,8 @@ def main(argv=None):
             import json
             from . import adder_layout
             gds, res, info = adder_layout.check_layout(a.bits)
-            info.update({k: ("clean" if k == "drc" else "match") if v.ok else f"FAIL: {v.detail}" for k, v in res.items()})
+            info.update({k: ("clean" if k in ("drc", "antenna") else "match") if v.ok else f"FAIL: {v.detail}"
+                         for k, v in res.items()})
             info["bits"] = a.bits
             (build_dir("adder") / "layout.json").write_text(json.dumps(info, indent=1))
             log(f"adder layout: {info}")

@@ -1,23 +1,25 @@
 """Layout of the retractile-cascade adder (issue 17): bit-sliced, generated like the chain
 (gilt_ramp/chain.py) with klayout.db.
 
-Placement (from the description in gilt_ramp/adder.py, never the reverse; `segments`): one row of
+Placement (from the description in gilt_ramp/adder.py, never the reverse; `row_order`): one row of
 library cells, bit slice after bit slice. Slice i holds its input cells IA_i, IB_i (level 0), P_i
 (level 1), C_{i+1} and S_i (level i + 1) and its output cell O_i; slice 0 also holds IC (level 0)
-and puts S_0 (level 2) after its level-1 cells; the last slice ends with OC. The cells of one level
-that follow each other in a slice abut and form a *segment* on one clock pair. Every wire of a
-slice runs inside the slice or to the next one (the carry), so the wiring per bit does not grow
-with N.
+and C_1 (level 1) and puts S_0 (level 2) alone; the last slice ends with OC. Neighbouring cells on
+the same clock pair abut and form a *segment* (the output cells' window is pair 0, so O_i and the
+next slice's input cells are one segment). Every wire of a slice runs inside the slice or to the
+next one (the carry), so the wiring per bit does not grow with N.
 
 Clocks. A segment's cells share their PHI1/PHI1B Metal5 tracks (every cell is a p1 variant: TOP
 on PHI1, BOT on PHI1B); between segments those two tracks are cut (a spacer of at least
 adder_spec.CUT_SITES sites: rails, NWell and pSD bands, ties, no PHI1/PHI1B). Each segment's PHI1
-track is fed from the bus of its top-rail clock (CK<k>, or PHI2 for the output cells' window pair)
-and its PHI1B track from the bus of its bottom-rail clock (CK<k>B, PHI2B). The buses are Metal5,
-horizontal, beyond the signal channels: top-rail clocks above the row, bottom-rail clocks below.
-A feed is a TopMetal1 strap across the channel (the kit's TM1.a width, TM1.b space between
-straps) with a TopVia1 on the track (Metal5 landing TV1.a + 2 TV1.c) and one on the bus. A
-segment too short for its two feeds has its tracks run on over the spacer after it.
+track is fed with its top-rail clock CK<k> and its PHI1B track with its bottom-rail clock CK<k>B:
+a feed is a TopMetal1 strap across the channel (the kit's TM1.a width, TM1.b space between
+straps) with a TopVia1 on the track (Metal5 landing TV1.a + 2 TV1.c). A clock with several
+segments (pairs 0, 1 and 2) has a Metal5 bus beyond the signal channels (top-rail clocks above
+the row, bottom-rail clocks below), spanning its feeds, a TopVia1 on it under each feed; a
+clock's first feed runs on to the block's edge, its port. So the clock wiring per bit does not
+grow with N either. A segment too short for its two feeds has its tracks run on over the spacer
+after it.
 The cells' PHI2/PHI2B tracks carry no clock: they run on along the row, bridged over the spacers,
 and are held at rest (PHI2 at VSS, PHI2B at VDD, as the description says: a Via1..Via4 stack at
 each end of the row): a quiet Metal5 track between each cell's two clock tracks.
@@ -30,9 +32,9 @@ pin's access layer, trunks on the other of Metal3/Metal4, Via3 where they meet.
 
 Ports: the static inputs (A_i, B_i, CIN) and outputs (S_i, COUT) run straight from their cell to
 the block's edge (top edge for pins reached upwards, bottom edge for pins reached downwards) on
-the access layer, a pin at the edge above (or below) their own slice; the clocks CK<k>, CK<k>B and
-the window PHI2, PHI2B are Metal5 pins at the left end of their buses; VDD and VSS are the Metal1
-rails at the left end of the row.
+the access layer, a pin at the edge above (or below) their own slice; the clocks are TopMetal1
+pins at the edge (CK<k> at the top, CK<k>B at the bottom) above (below) their first segment; VDD
+and VSS are the Metal1 rails at the left end of the row (info["ports"] lists them by edge).
 """
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -75,7 +77,7 @@ def template_of(cell):
 # ----------------------------------------------------------------------------- placement
 @dataclass
 class Segment:
-    level: object                 # int (clock pair k) or "W" (the output cells' window pair)
+    level: int                    # clock pair k (the output cells: their window pair, adder_spec.WINDOW_PAIR)
     gates: list
     x0: int = 0                   # first cell's left edge
     xc: int = 0                   # last cell's right edge
@@ -85,31 +87,39 @@ class Segment:
     @property
     def clocks(self):
         """(top-rail clock, bottom-rail clock) of this segment: its PHI1 and PHI1B tracks' nets."""
-        return ("PHI2", "PHI2B") if self.level == "W" else (f"CK{self.level}", f"CK{self.level}B")
+        return (f"CK{self.level}", f"CK{self.level}B")
+
+
+def pair_of(gate):
+    """The clock pair a gate's rails hang on: its level, or the output cells' window pair."""
+    return S.WINDOW_PAIR if gate.level is None else gate.level
+
+
+def row_order(n):
+    """The adder's gates in row order, bit slice after bit slice: IA_i IB_i (IC), P_i (C_1), C_{i+1}
+    S_i (S_0 alone: level 2), O_i; OC last."""
+    g = {x.name: x for x in A.topology(n)}
+    names = []
+    for i in range(n):
+        if i == 0:
+            names += ["IA0", "IB0", "IC", "P0", "C1", "S0", "O0"]
+        else:
+            names += [f"IA{i}", f"IB{i}", f"P{i}", f"C{i + 1}", f"S{i}", f"O{i}"]
+    names.append("OC")
+    if sorted(names) != sorted(g):
+        raise ValueError("row_order() does not place every gate exactly once")
+    return [g[k] for k in names]
 
 
 def segments(n):
-    """The adder's cells in row order, grouped into segments (see the module's docstring)."""
-    g = {x.name: x for x in A.topology(n)}
+    """The gates in row order, neighbours on the same clock pair grouped into one segment (an
+    output cell and the next slice's input cells share pair 0)."""
     out = []
-    for i in range(n):
-        if i == 0:
-            out += [Segment(S.INPUT_LEVEL, [g["IA0"], g["IB0"], g["IC"]]),
-                    Segment(S.propagate_level(0), [g["P0"], g["C1"]]),
-                    Segment(S.sum_level(0), [g["S0"]])]
+    for x in row_order(n):
+        if out and out[-1].level == pair_of(x):
+            out[-1].gates.append(x)
         else:
-            out += [Segment(S.INPUT_LEVEL, [g[f"IA{i}"], g[f"IB{i}"]]),
-                    Segment(S.propagate_level(i), [g[f"P{i}"]]),
-                    Segment(S.carry_level(i + 1), [g[f"C{i + 1}"], g[f"S{i}"]])]
-        out.append(Segment("W", [g[f"O{i}"]] + ([g["OC"]] if i == n - 1 else [])))
-    for s in out:
-        for x in s.gates:
-            want = "W" if x.level is None else x.level
-            if want != s.level:
-                raise ValueError(f"segment of level {s.level} holds {x.name} of level {want}")
-    placed = [x.name for s in out for x in s.gates]
-    if sorted(placed) != sorted(g):
-        raise ValueError("segments() does not place every gate exactly once")
+            out.append(Segment(pair_of(x), [x]))
     return out
 
 
@@ -174,9 +184,11 @@ def build(n=S.N_BITS, swap=None, pitch=None):
     x = endcap
     last_feed = -10 ** 9
     drops = {"n": {}, "p": {}}        # side -> net -> [(x, y where the drop starts)]
+    gate_x = {}
     for k, s in enumerate(segs):
         s.x0 = x
         for g in s.gates:
+            gate_x[g.name] = x
             cell = ly.cell(g.cell)
             top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, 0)))
             m = A.pin_map(g, swap)
@@ -334,7 +346,7 @@ def build(n=S.N_BITS, swap=None, pitch=None):
                  "area_um2": round(bb.width() * bb.height() / 1e6, 1),
                  "row_um": (xr / 1000, H / 1000),
                  "devices": sum(built[x.cell].n_devices for s in segs for x in s.gates),
-                 "slice_um": round((segs[8].x0 - segs[4].x0) / 1000, 2) if len(segs) > 8 else None,
+                 "slice_um": round((gate_x["IA2"] - gate_x["IA1"]) / 1000, 2) if n > 2 else None,
                  "feeds": 2 * len(segs), "buses": len(bus_y), "ports": {"top": sorted(
                      [c for c in feeds if c in top_rail] + sorted(ports_v["p"])), "bottom": sorted(
                      [c for c in feeds if c not in top_rail] + sorted(ports_v["n"])), "left": ["VDD", "VSS"]}})
@@ -356,13 +368,15 @@ def _ties(box, a, b, H, T):
 
 
 def check_layout(n=S.N_BITS, mp=2):
-    """Kit DRC and both LVS of the adder against the netlist written from its description."""
+    """Kit DRC, the kit's antenna deck and both LVS of the adder against the netlist written from
+    its description."""
     import tempfile
     from . import checks
     gds, name, info = build(n)
     run = Path(tempfile.mkdtemp(prefix=f"check{n}_", dir=build_dir("adder")))     # a fresh folder a run
     cdl = A.schematic(n, run / f"{name}.cdl")
     res = {"drc": checks.drc(gds, run / "drc", name, mp=mp),
+           "antenna": checks.antenna(gds, run / "antenna", name),
            "lvs_klayout": checks.lvs_klayout(gds, cdl, name, run / "lvs_kl"),
            "lvs_netgen": checks.lvs_netgen(gds, cdl, name, run / "lvs_ng")}
     return gds, res, info

@@ -53,7 +53,10 @@ HOLD_FRACTION = 0.25      # a rail waits T * HOLD_FRACTION after its ramp before
 VALID_HOLD_RAMPS = 1.0    # the top level is held this many T with every output valid (the sample window)
 INPUT_SETUP_RAMPS = 1.0   # static inputs change this many T before pair 0 rises (all rails at rest)
 INPUT_EDGE_NS = 0.1       # edge time of the static inputs (CMOS levels, not ramped)
-WINDOW_PAIR = 0           # the output cells' window (PHI2/PHI2B) moves like this pair: the outermost
+WINDOW_PAIR = 0           # the output cells' window IS this pair (their PHI1/PHI1B on CK0/CK0B): the outermost.
+                          # A window net of its own reached only the output cells' supply-cut gates, so any clock
+                          # feed on it broke the kit's antenna ratio (Ant.b 200, no diode); pair 0 carries the input
+                          # cells' pass-gate diffusion
 ENERGY_RAMPS_NS = (0.5, 2.0, 10.0, 50.0)   # retraction times of the energy sweep (make adder)
 ENERGY_RAMPS_CI_NS = (2.0,)                # the one point CI measures
 
