@@ -148,8 +148,9 @@ montecarlo: venv
 	$(VPY) -m gilt_ramp.montecarlo --samples 200 --plan tt:27 ss:125 --report --jobs $(JOBS)
 
 adder: venv
-	@echo "== adder: gr_adder4 layout (kit DRC, both LVS), all 512 adds on the extracted layout at -40/27/125 C (tt), energy vs ramp time (4 and 8 bits, estimate, static sg13g2 adders), reports/adder.md"
-	$(VPY) -m gilt_ramp.adder layout
+	@echo "== adder: gr_adder4 and gr_adder8 layouts (kit DRC, antenna, both LVS), all 512 adds on the extracted layout at -40/27/125 C (tt), energy vs ramp time (4 and 8 bits, boundaries a and b, estimate, static sg13g2 adders), reports/adder.md"
+	$(VPY) -m gilt_ramp.adder layout --bits 4
+	$(VPY) -m gilt_ramp.adder layout --bits 8
 	$(VPY) -m gilt_ramp.reference build --design adder4 --design adder8
 	$(VPY) -m gilt_ramp.reference drc --design adder4 --design adder8
 	$(VPY) -m gilt_ramp.reference lvs --design adder4 --design adder8

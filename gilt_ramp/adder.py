@@ -970,12 +970,10 @@ def energy_split(n=S.N_BITS, ramp_ns=S.RAMP_NS, corner="tt", temp=27):
 def wire_caps(n):
     """Extracted capacitance (every capacitor on the net: to ground, rails and neighbours) of each
     dual-rail signal's four wires in the adder layout, mean by kind (a, b, p, c, s), in fF; and the
-    total per bit. Read from the Magic extraction (build/pex/gr_adder<n>), extracted if missing."""
+    total per bit. Read from the Magic extraction of the layout (extract)."""
     import re as _re
     from collections import Counter, defaultdict
-    p = build_dir("pex", f"gr_adder{n}") / f"gr_adder{n}_sim.spice"
-    if not p.exists():
-        p = extract(n)
+    p = extract(n)                       # from the layout as generated now (unchanged: the file is kept)
     mul = {"f": 1e-15, "a": 1e-18, "p": 1e-12}
     caps = Counter()
     for line in p.read_text().splitlines():
@@ -999,7 +997,12 @@ def energy_splits(ramps=S.ENERGY_RAMPS_NS, jobs=2):
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         rows = list(pool.map(lambda T_: energy_split(S.N_BITS, T_), ramps))
     (build_dir("adder") / "split.json").write_text(json.dumps(rows, indent=1))
-    (build_dir("adder") / "wires.json").write_text(json.dumps([wire_caps(S.N_BITS), wire_caps(S.N_BITS_WIDE)], indent=1))
+    wires = []
+    for n in (S.N_BITS, S.N_BITS_WIDE):
+        w = wire_caps(n)
+        w["clock_per_bit_fF"] = sum(rail_caps(n, extract(n)).values()) / n * 1e15
+        wires.append(w)
+    (build_dir("adder") / "wires.json").write_text(json.dumps(wires, indent=1))
     return rows
 
 
@@ -1034,7 +1037,7 @@ def main(argv=None):
     p = sub.add_parser("split", help="where the energy goes: DC per cell class, each clock pair (extracted cells, ideal wiring)")
     p.add_argument("--ramps", nargs="+", type=float, default=list(S.ENERGY_RAMPS_NS))
     p.add_argument("--jobs", type=int, default=2)
-    p = sub.add_parser("layout", help="build the adder's layout, kit DRC, both LVS, picture (build/adder/layout.json)")
+    p = sub.add_parser("layout", help="build the adder's layout, kit DRC, antenna, both LVS, picture (build/adder/layout<bits>.json)")
     p.add_argument("--bits", type=int, default=S.N_BITS)
     p = sub.add_parser("schematic", help="write the adder's LVS netlist from its description")
     p.add_argument("--bits", type=int, default=S.N_BITS)
@@ -1050,7 +1053,7 @@ def main(argv=None):
             info.update({k: ("clean" if k in ("drc", "antenna") else "match") if v.ok else f"FAIL: {v.detail}"
                          for k, v in res.items()})
             info["bits"] = a.bits
-            (build_dir("adder") / "layout.json").write_text(json.dumps(info, indent=1))
+            (build_dir("adder") / f"layout{a.bits}.json").write_text(json.dumps(info, indent=1))
             log(f"adder layout: {info}")
             print(adder_layout.picture(a.bits))
             return 0 if all(v.ok for v in res.values()) else 1

@@ -21,6 +21,9 @@ def render() -> str:
     lv = "\n".join(f"| {k if k is not None else 'static'} | {', '.join(v)} |"
                    for k, v in sorted(by_level.items(), key=lambda kv: (kv[0] is None, kv[0] or 0)))
     sizing = "\n".join(f"| {k} | {v} |" for k, v in S.CELL_SIZING.items())
+    from .adder_layout import row_order, segments
+    order = " ".join(g.name for g in row_order(n))
+    nseg = len(segments(n))
     return f"""# The retractile-cascade adder
 
 Generated from `gilt_ramp/adder_spec.py` and the description in `gilt_ramp/adder.py` by
@@ -34,9 +37,10 @@ level k (C_0 = CIN at level 0); S_i = P_i xor C_i one level above the later of P
 bottom rail CK<k>B falls. The sums and the carry-out are latched by the output cells
 (gr_rout_p1), which hold the result after the cascade has retracted. An output cell is written
 straight from the four wires of its signal while its window pair cuts its latch's supply (no
-contention, no crowbar current); the window is the row's PHI2/PHI2B tracks (ports PHI2/PHI2B),
-driven like pair {S.WINDOW_PAIR}, the outermost: it rises before and falls after every level that
-writes an output. Outside the window the latch holds its output on its own supply.
+contention, no crowbar current); the window is clock pair {S.WINDOW_PAIR} itself (CK{S.WINDOW_PAIR} / CK{S.WINDOW_PAIR}B), the outermost: it
+rises before and falls after every level that writes an output. Outside the window the latch
+holds its output on its own supply. No cell uses its PHI2/PHI2B tracks: they are held at rest
+(PHI2 at VSS, PHI2B at VDD).
 
 | level | gates |
 |---|---|
@@ -52,7 +56,6 @@ pair 0 rises, with {S.INPUT_EDGE_NS:g} ns edges, while every rail is at rest. Pe
 | pair | rails | rise starts | fall starts |
 |---|---|---|---|
 {rows}
-| window | PHI2 / PHI2B | as pair {S.WINDOW_PAIR} | as pair {S.WINDOW_PAIR} |
 
 ## Checks
 - While valid (end of the top pair's hold): every driven wire within {S.VALID_BAND * 100:g} % of
@@ -71,9 +74,30 @@ pair 0 rises, with {S.INPUT_EDGE_NS:g} ns edges, while every rail is at rest. Pe
 
 {S.SERIES_NOTE}
 
+## Layout (gilt_ramp/adder_layout.py)
+One row, bit slice after bit slice (row order: {order}); neighbouring cells on the same clock
+pair form a segment ({nseg} segments at {n} bits) whose PHI1/PHI1B tracks are cut from the next
+segment's by a spacer of {S.CUT_SITES} site(s). Each segment's PHI1 track is fed with CK<k> and its
+PHI1B track with CK<k>B by a TopMetal1 strap ({S.KIT["TM1.a"]:g} um wide, {S.KIT["TM1.b"]:g} um apart) with a
+TopVia1 ({S.KIT["TV1.a"]:g} um) on the track; a clock with several segments has a Metal5 bus
+({S.BUS_WIDTH:g} um, {S.BUS_SPACE:g} um apart) beyond the signal channels spanning its feeds (top-rail clocks
+above the row, bottom-rail clocks below); a clock's port is its first feed at the block's edge
+(TopMetal1). Signal channels below (n wires) and above (p wires) the row, one trunk every
+{S.CHANNEL_PITCH_TRACKS} tracks; static inputs and outputs leave straight to the block's edge from their cell.
+
 ## Energy
 Energy sweep at T = {", ".join(f"{x:g}" for x in S.ENERGY_RAMPS_NS)} ns (CI: {", ".join(f"{x:g}" for x in S.ENERGY_RAMPS_CI_NS)} ns);
-{S.N_BITS}-bit and {S.N_BITS_WIDE}-bit copies; the static reference is `{S.STATIC_REFERENCE}`.
+{S.N_BITS}-bit and {S.N_BITS_WIDE}-bit copies; the static reference is `{S.STATIC_REFERENCE}`, at the
+same add rate and the same boundary. Ideal clock sources (their energy is what they deliver less
+what they take back). Two boundaries:
+- (a) the whole adder, input and output cells included: its static inputs' charge counted as a
+  static driver draws it from VDD (VDD x the charge each input source drives into its pin), each
+  static output loaded with {S.OUTPUT_LOAD_FF:g} fF (the input of one sg13g2_inv_1); the static adder
+  the same (inputs counted alike, each output {S.OUTPUT_LOAD_FF:g} fF). Figure 17.adder_energy.
+- (b) the cascade alone (levels 1..{n}): the extracted layout without its input and output cells,
+  the level-0 wires driven as a preceding CRL stage drives them (ramped with pair 0; their sources'
+  energy counted), each wire of the sums and the carry out loaded with {S.OUTPUT_LOAD_FF:g} fF; beside
+  the static adder at boundary (a) (a static stage's inputs and outputs are the same at both).
 """
 
 

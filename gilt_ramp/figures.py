@@ -111,12 +111,16 @@ FIGURES = [
     F("17.adder_combos", 17, "adder input combinations correct after extraction at -40/27/125 C", ">=", 512,
       "of 512", "reports/adder.md", 512, "512/512 at each of -40, 27, 125 C on the Magic-extracted gr_adder4 "
       "(tt, T = 2 ns), `make adder`"),
-    F("17.adder_energy", 17, "energy per add vs static sg13g2 ripple adder, tt 27 C, ideal clocks", ">=", 10,
+    F("17.adder_energy", 17, "energy per add vs static sg13g2 ripple adder, tt 27 C, ideal clocks (whole adder: input "
+      "and output cells; both adders' input charge counted as a static driver draws it, outputs loaded alike)", ">=", 10,
       "x lower", "reports/adder.md", 1.3, "best total (clocks + DC) at T = 50 ns: 164 vs 213 fJ (0.45 x before "
       "gr_rout_p1 removed the output latches' crowbar current); what is left is the DC supply's part, 171 fJ "
       "and independent of T: the input cells' inverters, the output cells' Q/QB (and their coupling), the "
       "clamps restoring wires pushed by the channels' coupling; the clock pairs' part is 39 fJ at 10 ns, "
       "-7 fJ at 50 ns"),
+    F("17.adder_energy_cascade", 17, "energy per add vs static sg13g2 ripple adder, tt 27 C, ideal clocks, the cascade "
+      "alone (levels 1..N, level-0 wires as a CRL stage drives them, outputs loaded as the static adder's)", "stated",
+      None, "x lower", "reports/adder.md", None, "boundary (b) of reports/adder.md, beside 17.adder_energy"),
     F("17.adder_per_bit", 17, "energy per bit per add, 8 bits vs 4 bits", "<=", 1.3, "x", "reports/adder.md", 1.74,
       "largest ratio over the ramps measured at 8 bits (1.74 at 2 ns, 1.62 at 10 ns): the level-grouped placement "
       "makes every wire longer with N (dual-rail wire C per bit 308 fF at 4 bits, 608 fF at 8), so the clocks' "

@@ -101,7 +101,7 @@ def layout():
     return adder_layout.check_layout(S.N_BITS, mp=min(2, JOBS))
 
 
-@pytest.mark.parametrize("check", ["drc", "lvs_klayout", "lvs_netgen"])
+@pytest.mark.parametrize("check", ["drc", "antenna", "lvs_klayout", "lvs_netgen"])
 def test_adder_layout_clean(layout, check):
     r = layout[1][check]
     assert r.ok, r.detail
@@ -147,3 +147,29 @@ def test_damaged_adder_fails(damaged_runs, damage):
     r = damaged_runs[(damage, "tt", 27)]
     print(r.summary())
     assert not r.ok
+
+
+def test_layout_segments_one_clock_pair_each():
+    """Bit-sliced placement: every gate placed once; a segment's cells on one clock pair (the output
+    cells on the window pair), neighbouring segments on different pairs (their tracks are cut)."""
+    for n in (S.N_BITS, S.N_BITS_WIDE):
+        segs = adder_layout.segments(n)
+        assert sorted(g.name for s in segs for g in s.gates) == sorted(g.name for g in adder.topology(n))
+        assert all(adder_layout.pair_of(g) == s.level for s in segs for g in s.gates)
+        assert all(a.level != b.level for a, b in zip(segs, segs[1:]))
+
+
+def test_layout_ports_on_the_edges():
+    gds, name, info = adder_layout.build(S.N_BITS)
+    placed = set(info["ports"]["top"]) | set(info["ports"]["bottom"]) | set(info["ports"]["left"])
+    assert placed == set(adder.ports(S.N_BITS))
+
+
+def test_wiring_per_bit_does_not_grow_with_n():
+    """The extracted capacitance of the dual-rail wires and of the clock nets, per bit, at 8 bits
+    against 4 (the level-grouped layout had 608 against 308 fF of wire a bit)."""
+    w = {n: adder.wire_caps(n)["per_bit_fF"] for n in (S.N_BITS, S.N_BITS_WIDE)}
+    c = {n: sum(adder.rail_caps(n, adder.extract(n)).values()) / n for n in (S.N_BITS, S.N_BITS_WIDE)}
+    print(f"wire C per bit {w}, clock C per bit {c}")
+    assert w[S.N_BITS_WIDE] <= 1.05 * w[S.N_BITS]
+    assert c[S.N_BITS_WIDE] <= 1.05 * c[S.N_BITS]
