@@ -53,7 +53,7 @@ Other targets (all run independent jobs in parallel, `JOBS=n`, and print each st
 | `make unmet` | rewrite `reports/unmet.md` from `gilt_ramp/figures.py`, the one list of figures not yet reached (checked in CI, printed at the end of `make test`) |
 | `make release` | refuses (one line, non-zero exit) while `gilt_ramp/figures.py` lists an unmet figure |
 | `make xor-report` | every cell and near copies of kit cells scored against sg13g2_stdcell, `reports/xor.md` |
-| `make adder` | the retractile-cascade 4-bit adder (issue 17): layout (kit DRC, both LVS against the netlist written from its description), all 512 (A, B, CIN) on the Magic-extracted layout at 27/125/-40 C (tt; benches of 32 adds side by side, resumable: a sweep started again reads the benches that finished; `python -m gilt_ramp.adder sweep --finished-only` summarises a running one), energy per add vs ramp time at 4 and 8 bits beside the (RC/T)CV^2 estimate and the static sg13g2 ripple adders (yosys + ORFS, `flow/adder_ref`), where the energy goes (DC per cell class, each clock pair: `python -m gilt_ramp.adder split`), `reports/adder.md`, `build/pictures/adder_energy.png`; `make adder-150` at 150 C. Spec and timing: `docs/adder.md` (from `gilt_ramp/adder_spec.py`) |
+| `make adder` | the retractile-cascade adder (issue 17): the bit-sliced layouts gr_adder4 and gr_adder8 (kit DRC, antenna deck, both LVS against the netlist written from its description), all 512 (A, B, CIN) on the Magic-extracted gr_adder4 at 27/125/-40 C (tt; benches of 32 adds side by side, resumable: a sweep started again reads the benches that finished; `python -m gilt_ramp.adder sweep --finished-only` summarises a running one), energy per add vs ramp time at 4 and 8 bits at two boundaries ((a) the whole adder with its interface cells, (b) the cascade alone) beside the (RC/T)CV^2 estimate and the static sg13g2 ripple adders (yosys + ORFS, `flow/adder_ref`) at the same boundary, where the energy goes on the extracted layout (DC per cell class, each clock pair: `python -m gilt_ramp.adder split`), `reports/adder.md`, `build/pictures/adder_energy.png`; `make adder-150` at 150 C. Spec, timing, layout and the energy boundaries: `docs/adder.md` (from `gilt_ramp/adder_spec.py`) |
 | `make clean` | remove everything under build/ but the venv |
 
 
@@ -100,7 +100,7 @@ and nothing is simulated. Bit streams: `tests/cases/README.md`.
 | `gr_rxor2_p1` | retractile XOR2/XNOR2: 12 pass gates (shared inner nodes) + 4 clamps, 28 devices |
 | `gr_rmaj3_p1` | retractile majority (carry), MAJ(A,B,C) and MAJ(/A,/B,/C): 20 pass gates + 4 clamps, 44 devices |
 | `gr_rin_p1` | static-to-dual-rail input cell: static inverter + 4 pass gates + 4 clamps, 14 devices |
-| `gr_rout_p1` | dual-rail-to-static output cell: a latch written from the signal's four wires (4 writers to the DC rails) while its window pair (PHI1/PHI1B; in the adder the PHI2/PHI2B tracks, driven like CK0) cuts the latch's own supply: no contention, no crowbar current; 10 devices, output Q (QB internal) |
+| `gr_rout_p1` | dual-rail-to-static output cell: a latch written from the signal's four wires (4 writers to the DC rails) while its window pair (PHI1/PHI1B; in the adder clock pair 0, CK0/CK0B) cuts the latch's own supply: no contention, no crowbar current; 10 devices, output Q (QB internal) |
 | `gr_tap` | substrate and n-well ties |
 | `gr_drvsw1` | the stepwise driver's switch: a transmission gate (NMOS 2 x 0.5 um, PMOS 2 x 1.0 um) between A and B, on the template row, no phase tied |
 | `gr_fill1`, `gr_fill2` | fill |
@@ -142,7 +142,8 @@ rails are tied to (see `docs/template.md`). Every CRL cell carries its own ties 
     gilt_ramp/netdesc.py         cell descriptions (switches, keepers) apart from their drawing (retractile cells)
     gilt_ramp/adder_spec.py      every number of the retractile adder (levels, clock pairs, bands); docs/adder.md
     gilt_ramp/adder.py           the adder's description, LVS netlist, vector files, ngspice benches, energy
-    gilt_ramp/adder_layout.py    the adder's layout (one row, level groups on their own clock tracks, channels)
+    gilt_ramp/adder_layout.py    the adder's layout (one row of bit slices; each segment of one clock pair on its own
+                                 cut tracks, fed over TopMetal1; channels; ports on the edges)
     cells/<family>/              one folder a cell family: <family>.py (generator), <family>.cdl
                                  (hand-written schematic, never derived from layout), gr_*.v (Verilog
                                  model); cells/common/ shared Verilog; gilt_ramp/cells/ the registry
