@@ -114,9 +114,11 @@ OUTPUT_LOAD_FF = 2.87     # on every output wire of both adders in the energy be
 R_TG_VDS = 0.01           # the (RC/T)CV^2 estimate's R: one pass gate's on-resistance, VDS 10 mV at VDD / 2
 
 # --- layout (gilt_ramp/adder_layout.py: bit slices, clock tracks cut between segments, clock buses)
-CHANNEL_PITCH_TRACKS = 3  # adder channels: one trunk every 3 tracks (1.26 um). In the first, level-grouped layout
-                          # (long trunks) a pitch of 1 (0.42 um) let coupling push idle wires 0.64 V beyond rest
-                          # and cost 2.07 pJ an add (tt, T 2 ns, 4 adds); 2: 0.65 pJ; 3: 0.50 pJ
+CHANNEL_PITCH_TRACKS = 3  # adder channels: one trunk every 3 tracks (1.26 um). Bit-sliced gr_adder4, tt 27 C,
+                          # T 10 ns, the energy sweep's adds, cascade alone (b) / whole adder (a), fJ an add:
+                          # pitch 1: 130.8 / 323.9 (18.4 um tall); 2: 60.0 / 220.3; 3: 52.4 / 210.2 (30.2 um);
+                          # 4: 50.3 / 208.3; 5: 49.8 / 208.9 (41.9 um): coupling between trunks pushes idle
+                          # wires and the clamps restore them from VDD; past 3 the area grows faster than the gain
 CUT_SITES = 1             # spacer between two segments: their PHI1/PHI1B tracks cut (0.48 um >= M5.b 0.21)
 ENDCAP_SITES = 2          # spacer at each end of the row: the quiet tracks' via stacks to VSS / VDD
 BUS_WIDTH = 0.62          # Metal5 clock buses: a TopVia1 (TV1.a 0.42) with TV1.c 0.10 each side
