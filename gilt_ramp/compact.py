@@ -11,6 +11,13 @@ A cell is a left-to-right list of elements:
 * `Clamps`: the four cross-coupled keepers as two two-device strips sharing their source:
   `drain1 | gate1 | VSS | gate2 | drain2` (NMOS, at the n outer level) and the same with VDD
   (PMOS, at the p outer level); drains and gates reach the Metal2 bars by Metal1 stubs.
+* `Clear`: a pipeline end's clear (two keeper devices in series, gated by two phases).
+* Static devices (the retractile interface cells), keeper size, at the outer levels:
+  `Writer` (an NMOS and/or a PMOS whose gate is a pin in the gate row, as a Block's; source to
+  the rail beside the gate pad, drain up/down to a bar), `Inverter` (one poly column from the n
+  gate row to the p gate row, drains joined across the middle; Metal2 runs in the gate rows join
+  its input and output to Block gate pins) and `Latch` (cross-coupled pairs as Clamps on virtual
+  rails, each cut from its rail by a device gated by a phase, as Clear's gates).
 
 Wiring (all from template numbers):
   inner strips  Metal1 strap a position from the n inner strip to the p inner strip; the TOP
@@ -57,6 +64,12 @@ M1S, M2S = u(T.RULES["M1.b"]), u(T.RULES["M2.b"])
 ACTS = u(T.RULES["Act.b"])
 DSTUB = (u(0.31), u(0.52))            # clamp drain stub x span, from the device centre outwards
 MIN_METAL_LEN = u(0.72)               # Mn.d at 0.20 um width
+KEEP_ACT_HW = u(0.435)                # a keeper-size device's active (dogbone), half width
+RAIL_STUB = (u(0.36), u(0.66))        # static device: source's Metal1 to its rail, x span from the gate
+                                      # (0.20 from the gate-row pad's Metal1, M1.b 0.18)
+ROW_VIA_DX = u(0.51)                  # inverter: output's gate-row via beside the input's (Metal2 pads M2.b apart)
+M1E = u(0.22)                         # kit M1.e: Metal1 space beside a line wider than 0.3 um (the rails)
+LATCH_CUT_DX = u(1.115)               # latch: cut device's gate from the pair's nearer gate (drain stub, M1.b)
 
 
 @dataclass
@@ -85,6 +98,47 @@ class Clear:
     wire: str
     phases: tuple
     drain: str = "right"
+
+
+@dataclass
+class Writer:
+    """Static keeper-size devices (template.CLAMP_W) whose gates are pins in the gate rows, like a
+    Block's: the NMOS at the n outer level (gate contact in the n gate row), the PMOS at the p outer
+    level (gate contact in the p gate row), both on one x. A device's source is on its `rail` side
+    ("left" or "right") and reaches VSS / VDD on Metal1 beside the gate pad; its drain, on the other
+    side, rises (NMOS) or falls (PMOS) to its Metal2 bar. n, p: (gate net, drain net), or None."""
+    n: tuple = None
+    p: tuple = None
+    rail: str = "left"
+
+
+@dataclass
+class Inverter:
+    """A static CMOS inverter, keeper size, on one poly column: NMOS at the n outer level (source
+    left to VSS), PMOS at the p outer level (source right to VDD), their poly joined across the
+    middle band, so the input has a gate contact in both gate rows; the output is a Metal1 strap from
+    the NMOS drain (right) to the PMOS drain (left), with a via beside the input's in both rows.
+    ties: {Block gate net (as the engine names it, e.g. "IN_N"): inp or out}: that gate pin joined by
+    a Metal2 run in its gate row (n row for a net on an n column, p row for a p column). In the n
+    row the input runs left and the output right; in the p row the output left and the input right.
+    The input is a pin (its p-row run, access up) when pin_nets holds it."""
+    inp: str
+    out: str
+    ties: dict = field(default_factory=dict)
+
+
+@dataclass
+class Latch:
+    """Two cross-coupled keeper pairs, drawn as Clamps (`drain1 | gate1 | v | gate2 | drain2`, gate
+    contacts towards the middle, drains and gates on stubs to bars), whose shared sources are virtual
+    rails: each joined on Metal1 (below the n pair, above the p pair) to one keeper-size device that
+    cuts it from its rail. The cut devices sit where Clear's devices do (in the gate-row bands) and
+    their gates reach phase tracks as Clear's: `cut` = (n cut, p cut) phase offsets from the cell's
+    top rail (template.PHASES order). The n cut is right of the n pair, the p cut left of the p pair,
+    so that their Metal3 phase columns are apart."""
+    n: tuple = (("QB", "Q"), ("Q", "QB"))
+    p: tuple = (("QB", "Q"), ("Q", "QB"))
+    cut: tuple = (2, 0)
 
 
 @dataclass
@@ -124,6 +178,7 @@ class CompactCell:
                        "m2": u(T.RULES["M2.b"]) // 2}
         self.extent = {"act": 0, "m1": 0, "m2": 0}
         self.routes = []          # (net, [x], track y) of every bar
+        self.deferred = []        # drawing that needs every element placed (Inverter ties), run by finish
 
     # ---------------------------------------------------------------- primitives
     def layer(self, lname):
@@ -172,6 +227,12 @@ class CompactCell:
             self._clamps(el)
         elif isinstance(el, Clear):
             self._clear(el)
+        elif isinstance(el, Writer):
+            self._writer(el)
+        elif isinstance(el, Inverter):
+            self._inverter(el)
+        elif isinstance(el, Latch):
+            self._latch(el)
         else:
             raise LayoutError(f"{self.name}: unknown element {el!r}")
 
@@ -354,6 +415,193 @@ class CompactCell:
         self._grow(act=xs[1] + act_hw, m1=max(xs[1] + half + STRAP_HW, x2 if c.drain == "right" else 0),
                    m2=xs[1] + PAD_HW)
 
+    # ---------------------------------------------------------------- static devices
+    def _static_dev(self, side, gx, rail_side):
+        """A keeper-size device with its gate contact in its gate row (nrow at the n outer level, prow at
+        the p outer level), its source strip on `rail_side` joined to its rail by Metal1 outside the gate
+        pad (RAIL_STUB). Returns (drain strip, gate pad)."""
+        n = side == "n"
+        kw = {"y_bottom": u(T.N_OUTER[0])} if n else {"y_top": u(T.P_OUTER[1])}
+        strips, pad, _ = self.place("nrow" if n else "prow", gx, **kw)
+        src, drn = (strips[0], strips[1]) if rail_side == "left" else (strips[1], strips[0])
+        sgn = -1 if rail_side == "left" else 1
+        x1, x2 = sorted((gx + sgn * RAIL_STUB[0], gx + sgn * RAIL_STUB[1]))
+        self.box("Metal1", x1, 0 if n else src.bottom, x2, src.top if n else self.H)
+        return drn, pad
+
+    def _row_via(self, side, x, m1_pad=None):
+        """Via1 in a gate row at x with a Metal2 pad (0.30 x 0.48, as a gate pin's); m1_pad: a gate
+        contact's Metal1 pad, enlarged as _gate_pin does. Returns the Metal2 box."""
+        vy = u(T.GATE_VIA_Y[0 if side == "n" else 1])
+        if m1_pad is not None:
+            if side == "n":
+                self.box("Metal1", x - GPAD_HW, m1_pad.top - GPAD_H, x + GPAD_HW, m1_pad.top)
+            else:
+                self.box("Metal1", x - GPAD_HW, m1_pad.bottom, x + GPAD_HW, m1_pad.bottom + GPAD_H)
+        self.via("Via1", x, vy)
+        if side == "n":
+            return self.box("Metal2", x - PAD_HW, vy + LAND - PAD_H, x + PAD_HW, vy + LAND)
+        return self.box("Metal2", x - PAD_HW, vy - LAND, x + PAD_HW, vy - LAND + PAD_H)
+
+    def _writer(self, w: Writer):
+        c = self.cursor
+        left = w.rail == "left"
+        strip_hw = u(0.415)                      # a keeper device's contact strip, outer edge from its gate
+        gx = max(c["act"] + KEEP_ACT_HW, c["m1"] + (RAIL_STUB[1] if left else strip_hw), c["m2"] + PAD_HW)
+        gx = -(-gx // 5) * 5
+        for side, pair in (("n", w.n), ("p", w.p)):
+            if pair is None:
+                continue
+            gate, drain = pair
+            drn, pad = self._static_dev(side, gx, w.rail)
+            self._gate_pin(side, gate, gx, pad)
+            self.terms.append(Term(drain, drn.center().x, f"{side}stub", (drn.left, drn.right),
+                                   drn.bottom if side == "n" else drn.top))
+        right = gx + (strip_hw if left else RAIL_STUB[1])
+        c["act"] = gx + KEEP_ACT_HW + ACTS
+        c["m1"] = right + M1S
+        c["m2"] = gx + PAD_HW + M2S
+        self._grow(act=gx + KEEP_ACT_HW, m1=right, m2=gx + PAD_HW)
+
+    def _inverter(self, v: Inverter):
+        c = self.cursor
+        gx = max(c["act"] + KEEP_ACT_HW, c["m1"] + RAIL_STUB[1], c["m2"] + ROW_VIA_DX + PAD_HW)
+        gx = -(-gx // 5) * 5
+        ndrn, npad = self._static_dev("n", gx, "left")
+        pdrn, ppad = self._static_dev("p", gx, "right")
+        # one poly column: the NMOS's poly joined to the PMOS's across the middle band
+        polys = [b for b in self.cell.shapes(self.layer("GatPoly")).each() if b.bbox().center().x == gx]
+        lo = max(b.bbox().top for b in polys if b.bbox().bottom < u(T.NWELL_BOTTOM))
+        hi = min(b.bbox().bottom for b in polys if b.bbox().top > u(T.NWELL_BOTTOM))
+        pw = u(T.L) // 2
+        self.box("GatPoly", gx - pw, lo, gx + pw, hi)
+        # output: NMOS drain (right) up to the middle, across the poly column, up to the PMOS drain (left)
+        yj = u((T.N_INNER[1] + T.P_INNER[0]) / 2)
+        self.box("Metal1", ndrn.left, ndrn.bottom, ndrn.right, yj + STRAP_HW)
+        self.box("Metal1", pdrn.left, yj - STRAP_HW, ndrn.right, yj + STRAP_HW)
+        self.box("Metal1", pdrn.left, yj - STRAP_HW, pdrn.right, pdrn.top)
+        # row vias: the input on its gate contacts, the output ROW_VIA_DX beside it (right in the n row,
+        # left in the p row), on Metal1 reaching down / up from its drain strip
+        vias = {("n", v.inp): (gx, self._row_via("n", gx, npad)), ("p", v.inp): (gx, self._row_via("p", gx, ppad))}
+        xo = gx + ROW_VIA_DX
+        vy = u(T.GATE_VIA_Y[0])
+        self.box("Metal1", xo - PAD_HW, vy - LAND, xo + PAD_HW, ndrn.top)
+        vias[("n", v.out)] = (xo, self._row_via("n", xo))
+        xo = gx - ROW_VIA_DX
+        vy = u(T.GATE_VIA_Y[1])
+        self.box("Metal1", xo - PAD_HW, pdrn.bottom, xo + PAD_HW, vy + LAND)
+        vias[("p", v.out)] = (xo, self._row_via("p", xo))
+        self.deferred.append(lambda pin_nets: self._inverter_ties(v, vias, npad, pin_nets))
+        ext = max(RAIL_STUB[1], ROW_VIA_DX + PAD_HW)
+        c["act"] = gx + KEEP_ACT_HW + ACTS
+        c["m1"] = gx + ext + M1S
+        c["m2"] = gx + ROW_VIA_DX + PAD_HW + M2S
+        self._grow(act=gx + KEEP_ACT_HW, m1=gx + ext, m2=gx + ROW_VIA_DX + PAD_HW)
+
+    def _inverter_ties(self, v: Inverter, vias, npad, pin_nets):
+        """Metal2 runs in the gate rows from the inverter's vias to the Block gate pins of v.ties; each
+        run must keep M2.b from every other Metal2 shape already drawn."""
+        runs = {}
+        for padnet, net in v.ties.items():
+            sides = [s for s in ("n", "p") if (s, padnet) in self.gate_pads]
+            if len(sides) != 1 or net not in (v.inp, v.out):
+                raise LayoutError(f"{self.name}: inverter tie {padnet} -> {net}: no such gate pin or net")
+            side = sides[0]
+            vx, vbox = vias[(side, net)]
+            vy = u(T.GATE_VIA_Y[0 if side == "n" else 1])
+            left = (side == "n") == (net == v.inp)          # n row: input left; p row: output left
+            for gx2, _, m2 in self.gate_pads[(side, padnet)]:
+                if (gx2 < vx) != left:
+                    raise LayoutError(f"{self.name}: inverter tie {padnet} -> {net} runs the wrong way in its "
+                                      f"gate row (the {side} row's {'input' if net == v.inp else 'output'} "
+                                      f"runs {'left' if left else 'right'})")
+                run = db.Box(min(vx, gx2), vy - BAR_HW, max(vx, gx2), vy + BAR_HW)
+                others = db.Region(self.cell.shapes(self.layer("Metal2"))) - db.Region(m2) - db.Region(vbox)
+                if not (others & db.Region(run.enlarged(M2S - 1, M2S - 1))).is_empty():
+                    raise LayoutError(f"{self.name}: inverter tie {padnet} -> {net}: its gate-row run is blocked")
+                self.box("Metal2", run.left, run.bottom, run.right, run.top)
+                runs.setdefault((side, net), []).append(run)
+        if v.inp in pin_nets:       # the pin: its p-row run (the access via lands on it), else its via pad
+            x, vbox = vias[("p", v.inp)]
+            box = None
+            for r in runs.get(("p", v.inp), []):
+                box = r if box is None else box + r
+            self.pins.append(Pin(v.inp, box or vbox, "Metal2"))
+            self.label("Metal1", v.inp, db.Box(x - GPAD_HW, npad.top - GPAD_H, x + GPAD_HW, npad.top))
+
+    def _latch(self, l: Latch):
+        cur = self.cursor
+        half = u(0.285)
+        a = max(cur["act"] + KEEP_ACT_HW, cur["m1"] + DSTUB[1], cur["m2"] + PAD_HW)
+        a = -(-a // 5) * 5
+        nO, pO = u(T.N_OUTER[0]), u(T.P_OUTER[1])
+        xn = (a, a + 2 * half)                   # n pair, then its cut device
+        xcn = xn[1] + LATCH_CUT_DX
+        xcp = a                                  # p cut device, then the p pair
+        xp = (a + LATCH_CUT_DX, a + LATCH_CUT_DX + 2 * half)
+        srcs = {}
+        n_terms = len(self.terms)
+        for side, pairs, xs in (("n", l.n, xn), ("p", l.p, xp)):
+            dev = "nclamp" if side == "n" else "pclamp"
+            kw = {"y_bottom": nO} if side == "n" else {"y_top": pO}
+            s1, pad1, _ = self.place(dev, xs[0], **kw)
+            s2, pad2, _ = self.place(dev, xs[1], **kw)
+            srcs[side] = (s1[1], s2[1] if side == "n" else s1[0])
+            kind = f"{side}stub"
+            for (gate, drain), xc, pad, drn, sgn in ((pairs[0], xs[0], pad1, s1[0], -1), (pairs[1], xs[1], pad2, s2[1], +1)):
+                self.terms.append(Term(gate, xc, kind, (pad.left, pad.right), pad.top if side == "n" else pad.bottom))
+                x1, x2 = sorted((xc + sgn * DSTUB[0], xc + sgn * DSTUB[1]))
+                self.box("Metal1", min(x1, drn.left), drn.bottom, max(x2, drn.right), drn.top)
+                self.terms.append(Term(drain, (x1 + x2) // 2, kind, (x1, x2), drn.bottom if side == "n" else drn.top))
+        # cut devices where Clear's sit (gates 0.30 um from the tie's pSD / inside the band's), gates towards
+        # the middle; drain (virtual rail) towards the pair, source to the rail
+        for side, x, off in (("n", xcn, l.cut[0]), ("p", xcp, l.cut[1])):
+            n = side == "n"
+            act_edge = u(0.60 if n else 0.70)
+            kw = {"y_bottom": act_edge} if n else {"y_top": self.H - act_edge}
+            st, pad, _ = self.place("nclamp" if n else "pclamp", x, **kw)
+            virt, rail_s = (st[0], st[1]) if n else (st[1], st[0])
+            self.box("Metal1", rail_s.left, 0 if n else rail_s.bottom, rail_s.right, rail_s.top if n else self.H)
+            # the virtual rail: Metal1 from the pair's shared source around its drain strip to the cut's drain
+            src, drn = srcs[side]
+            if n:           # M1.e: 0.22 from the rail (wider than 0.3 um, parallel run over 1 um)
+                y2 = drn.bottom - M1S
+                y1 = u(T.RAIL_WIDTH) // 2 + M1E
+                self.box("Metal1", src.left, y1, src.right, src.top)
+                self.box("Metal1", src.left, y1, virt.right, y2)
+                self.box("Metal1", virt.left, y1, virt.right, virt.top)
+            else:
+                y1 = drn.top + M1S
+                y2 = self.H - u(T.RAIL_WIDTH) // 2 - M1E
+                self.box("Metal1", src.left, src.bottom, src.right, y2)
+                self.box("Metal1", virt.left, y1, src.right, y2)
+                self.box("Metal1", virt.left, virt.bottom, virt.right, y2)
+            # gate to its phase track, as Clear's
+            vy = pad.bottom + LAND if n else pad.top - LAND
+            self.box("Metal1", x - STRAP_HW, vy - LAND, x + STRAP_HW, vy - LAND + u(0.35)) if n else \
+                self.box("Metal1", x - STRAP_HW, vy + LAND - u(0.35), x + STRAP_HW, vy + LAND)
+            self.via("Via1", x, vy)
+            self.via("Via2", x, vy)
+            p = self.box("Metal2", x - PAD_HW, vy + LAND - PAD_H, x + PAD_HW, vy + LAND) if n else \
+                self.box("Metal2", x - PAD_HW, vy - LAND, x + PAD_HW, vy - LAND + PAD_H)
+            self.obstacles.append(p)
+            self.phase_gates.append((x, vy, off))
+        # an n stub and a p stub of one net close together (the n pair's gate and the p pair's drain):
+        # one via for both (their stubs overlap on the bar), not two vias closer than V1.b
+        mine = self.terms[n_terms:]
+        for t in mine:
+            if t.kind != "pstub":
+                continue
+            for o in mine:
+                if o.kind == "nstub" and o.net == t.net and abs(o.x - t.x) < 2 * HV + u(T.RULES["V1.b"]) \
+                        and o.span[0] < t.span[1] and t.span[0] < o.span[1]:
+                    t.x = o.x
+        right = max(xcn + u(0.415), xp[1] + DSTUB[1])
+        cur["act"] = max(xcn, xp[1]) + KEEP_ACT_HW + ACTS
+        cur["m1"] = right + M1S
+        cur["m2"] = xcn + PAD_HW + M2S
+        self._grow(act=max(xcn, xp[1]) + KEEP_ACT_HW, m1=right, m2=xcn + PAD_HW)
+
     # ---------------------------------------------------------------- bars
     def _route_bars(self, pin_nets):
         tracks = [u(y) for y in T.BAR_TRACKS_Y]
@@ -462,6 +710,8 @@ class CompactCell:
         site = u(T.SITE_WIDTH)
         e = self.extent
         need = max(e["act"] + ACTS // 2, e["m1"] + M1S // 2, e["m2"] + M2S // 2) if self.n_devices else 0
+        for fn in self.deferred:
+            fn(set(pin_nets))
         self._route_bars(set(pin_nets))
         for b in self.cell.shapes(self.layer("Metal2")).each():
             need = max(need, b.bbox().right + M2S // 2) if self.n_devices else need

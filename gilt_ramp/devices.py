@@ -27,6 +27,8 @@ DEVICES = {
     "pclamp": ("sg13_lv_pmos", T.CLAMP_W, 1, "bottom"),        # clamp PMOS, gate contact below
     "nclear": ("sg13_lv_nmos", T.CLEAR_W, 1, "top"),           # pipeline end's clear NMOS
     "pclear": ("sg13_lv_pmos", T.CLEAR_W, 1, "bottom"),        # pipeline end's clear PMOS
+    "nrow": ("sg13_lv_nmos", T.CLAMP_W, 1, "bottom"),          # static NMOS, gate contact in the n gate row
+    "prow": ("sg13_lv_pmos", T.CLAMP_W, 1, "top"),             # static PMOS, gate contact in the p gate row
 }
 
 

@@ -10,7 +10,7 @@ from pathlib import Path
 CELLS_DIR = Path(__file__).resolve().parent.parent.parent / "cells"
 __path__ = list(__path__) + sorted(str(d) for d in CELLS_DIR.iterdir() if (d / f"{d.name}.py").exists())
 
-from . import crl_buf, crl_inv, crl_nand2, crl_sink, drv_switch, fill, rbuf, rin, rmaj3, rout, rxor2, tap  # noqa: E402  (after the path is set)
+from . import crl_buf, crl_inv, crl_nand2, crl_sink, drv_switch, fill, gen1, rbuf, rin, rout, tap  # noqa: E402  (after the path is set)
 
 CELLS = {}
 for _k in (1, 2, 3, 4):
@@ -28,19 +28,21 @@ CELLS["gr_fill2"] = (fill.build, 2, "fill")
 # the stepwise driver's switch (gilt_ramp/driver_spec.SWITCH_CELLS); a larger load takes several in parallel
 CELLS["gr_drvsw1"] = (drv_switch.build, 1, "drv_switch")
 
-# Retractile-cascade cells (issue 17), on the FIRST-generation row (gilt_ramp/gen1: H 5.04, the
-# column engine) until the compact engine can draw networks whose gate signals repeat on columns
-# that are not neighbours (XOR2, MAJ3). Not in CELLS: the library's checks (template, abutment,
-# LEF, Liberty) are the compact row's; tests/test_adder.py checks these cells (kit DRC, both LVS,
-# extracted vs Verilog at tt/27 and ss/125) and the adder built from them. One rail pair (p1); in
-# the adder each level's group of cells gets its own clock pair on these tracks.
-GEN1 = {
-    "gr_rbuf_p1": (rbuf.build, 1, "rbuf"),
-    "gr_rxor2_p1": (rxor2.build, 1, "rxor2"),
-    "gr_rmaj3_p1": (rmaj3.build, 1, "rmaj3"),
-    "gr_rin_p1": (rin.build, 1, "rin"),
-    "gr_rout_p1": (rout.build, 1, "rout"),
-}
+# Retractile-cascade cells (issue 17), compact row: SET networks only (no RESET copies; the output
+# retracts through the same switches while the inputs are held), and the static interface cells
+# (gr_rin: static input -> four wires; gr_rout: four wires -> latched static output). One variant,
+# p1 (top rail PHI1, bottom rail PHI1B): a cascade gives every level a clock pair of its own, more
+# pairs than a row's four tracks hold (N + 1 levels and the output cells' window), so a layout cuts
+# the tracks between level groups (gilt_ramp/adder_layout.py) and the track a cell's rails sit on is
+# local to its group; a second variant (p2) would only let two groups share one uncut stretch of
+# tracks. The generators take the variant, should a layout want it.
+CELLS["gr_rbuf_p1"] = (rbuf.build, 1, "rbuf")
+CELLS["gr_rin_p1"] = (rin.build, 1, "rin")
+CELLS["gr_rout_p1"] = (rout.build, 1, "rout")
+# The FIRST-generation retractile cells (gilt_ramp/gen1 row, H 5.04) under their own names, kept for
+# the adder until it is laid out on the library's cells (cells/gen1): not in CELLS (no template, LEF,
+# Liberty or Verilog view); checked in the adder (kit DRC, both LVS, the extracted adder's adds).
+GEN1 = {n: (gen1.build, n, "gen1") for n in gen1.CELLS}
 STATIC = set()              # devices on the DC supply only, tied to no phase pair (gr_rout_p1 has its window pair)
 RETRACTILE = {"rbuf", "rxor2", "rmaj3", "rin", "rout"}
 
