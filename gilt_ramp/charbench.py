@@ -12,6 +12,14 @@ Every cycle lasts 13 ramp times (T = the phase ramp, 0 -> 100 %); times in units
     11.5 .. 12.5  RESET inputs go idle
     13            sample "R", end of the cycle
 
+A retractile cell (SET network only, cells.RETRACTILE; not the output cell, see ROUT below) keeps
+its inputs valid through the phase's fall: they go idle at 11.5 .. 12.5 like a CRL cell's RESET
+inputs (hold sweep: their 50 % point at the falling edge's mid point + delta), and its outputs
+retract with the phase (the RESET half of the cycle is the retraction). The input cell gr_rin's
+static input IN changes to a cycle's value at 2.5 .. 3.5 and holds it into the next cycle (a
+static input changes only while the rails rest); in a hold sweep's cycle it falls to 0 at the hold
+point. Its energy per change: static_input_energy (a run of its own, rails at rest).
+
 The inputs' own ramp equals the phase ramp (in a pipeline every wire is driven by a box on a
 phase with the same ramp). Each output carries a load capacitor to VSS on top of its extracted
 wiring. Energy per cycle: the two phase sources and the DC supply (clamps), integrated over the
@@ -27,7 +35,7 @@ import numpy as np
 from . import cells
 from . import template as T
 from .env import fresh_run_dir, pdk_root
-from .sim import CORNERS, OUTPUTS, read_wave, run_ngspice, signal_names, subckt_pins, wires
+from .sim import CORNERS, OUTPUTS, input_wires, read_wave, run_ngspice, signal_names, subckt_pins, wires
 
 CYCLE = 13.0          # cycle length in ramp times
 SET_VALID, PHASE_UP, SAMPLE_S, SET_IDLE = 2.5, 4.0, 6.5, 7.0
@@ -45,9 +53,21 @@ def logic(name, vec):
         return 1 - vec[0]
     if fam == "crl_nand2":
         return 1 - (vec[0] & vec[1])
-    if fam == "crl_sink":
+    if fam in ("crl_sink", "rbuf", "rin"):
         return vec[0]
+    if fam == "rxor2":
+        return vec[0] ^ vec[1]
+    if fam == "rmaj3":
+        return int(vec[0] + vec[1] + vec[2] >= 2)
     raise ValueError(f"{name} has no logic")
+
+
+STATIC_INPUTS = ("IN",)      # the input cell's static input
+
+
+def retractile(name):
+    """A retractile gate or the input cell: inputs held through the phase's fall, outputs retract."""
+    return cells.family(name) in cells.RETRACTILE and cells.family(name) != "rout"
 
 
 def out_levels(name, vec):
@@ -120,6 +140,11 @@ class Run:
                 p = p - self.v(ph) * self.w[f"i(v{ph.lower()})"]
         m = self.window(k, a, b)
         return float(np.trapezoid(p[m], self.t[m]))
+
+    def supply_energy(self, k, a=0.0, b=CYCLE):
+        """Energy delivered over [a, b] of cycle k by the DC supply alone."""
+        m = self.window(k, a, b)
+        return float(np.trapezoid(-self.vdd * self.w["i(vvdd)"][m], self.t[m]))
 
     def charge(self, k, a, b, source):
         """Charge delivered by a source (C) over [a, b] of cycle k."""
@@ -207,9 +232,10 @@ def stimuli(name, cycles, t_ramp, vdd=T.VDD, reset_inputs=True, passing=False):
             p.append((t_start, frm))
         p.append((t_start + T_, to))
 
+    held = retractile(name)
     idle = {}
     for s in sigs:
-        idle.update(wires(s, 0, idle=True))
+        idle.update(input_wires(name, s, 0, idle=True))
         if reset_inputs:
             idle.update({("R" + k): v for k, v in wires(s, 0, idle=True).items()})
     for pin, lv in idle.items():
@@ -221,14 +247,18 @@ def stimuli(name, cycles, t_ramp, vdd=T.VDD, reset_inputs=True, passing=False):
         t0 = k * CYCLE * T_
         valid = {}
         for s, v in zip(sigs, c.vector):
-            valid.update(wires(s, v))
+            valid.update(input_wires(name, s, v))
         t_valid = t0 + (SET_VALID if c.setup is None else EDGE_UP + c.setup - 0.5) * T_
-        t_idle = t0 + (SET_IDLE if c.hold is None else EDGE_UP + c.hold - 0.5) * T_
+        if held:            # a retractile cell's inputs are held until its phase has fallen
+            t_idle = t0 + (RESET_IDLE if c.hold is None else EDGE_DOWN + c.hold - 0.5) * T_
+        else:
+            t_idle = t0 + (SET_IDLE if c.hold is None else EDGE_UP + c.hold - 0.5) * T_
         t_rvalid = t0 + (RESET_VALID if c.reset_setup is None else EDGE_DOWN + c.reset_setup - 0.5) * T_
         t_ridle = t0 + (RESET_IDLE if c.reset_hold is None else EDGE_DOWN + c.reset_hold - 0.5) * T_
         for pin, lv in valid.items():
             ramp(pin, t_valid, lv * V)
-            ramp(pin, t_idle, idle[pin] * V)
+            if pin not in STATIC_INPUTS or c.hold is not None:     # a static input holds its value
+                ramp(pin, t_idle, idle[pin] * V)
             if reset_inputs:
                 ramp("R" + pin, t_rvalid, lv * V)
                 ramp("R" + pin, t_ridle, idle["R" + pin] * V)
@@ -299,3 +329,131 @@ def simulate(name, netlist: Path, corner, temp, t_ramp, load, cycles, folder: Pa
     secs = run_ngspice(d, cpu=True)          # CPU seconds of the ngspice process (the cost measure)
     w = read_wave(out)
     return Run(name, corner, temp, t_ramp, load, cycles, w["time"], w, secs, vdd)
+
+
+def static_input_energy(name, netlist: Path, corner, temp, t_ramp, load, folder: Path, vdd=T.VDD):
+    """Energy drawn from the DC supply when the input cell's static input IN rises and when it falls
+    (ramps of t_ramp, rails at rest, every output loaded by `load`), the IN source not counted:
+    (rise J, fall J, ngspice CPU s)."""
+    folder = Path(folder).resolve()
+    pins = subckt_pins(netlist, name)
+    top, bot, others = rails(name)
+    T_, V = t_ramp, vdd
+    rest = {top: 0.0, bot: V, others[0]: 0.0, others[1]: V}
+    lines = [f"* gilt-ramp static input energy: {name}, {corner}, {temp:g} C, ramp {t_ramp * 1e9:g} ns",
+             f".lib {pdk_root() / 'libs.tech/ngspice/models/cornerMOSlv.lib'} {CORNERS[corner]}",
+             f".include {netlist}", f".temp {temp:g}", ".option method=gear reltol=1e-4 chgtol=1e-16",
+             f"VVDD VDD 0 {vdd:g}", "VVSS VSS 0 0"]
+    lines += [f"V{p} {p} 0 {v:g}" for p, v in rest.items()]
+    lines.append(f"VIN IN 0 {_pwl([(0, 0), (2 * T_, 0), (3 * T_, V), (8 * T_, V), (9 * T_, 0), (14 * T_, 0)])}")
+    lines.append(f"Xdut {' '.join(pins)} {name}")
+    lines += [f"CL{o} {o} VSS {load:.4e}" for o in OUTPUTS if o in pins]
+    out = folder / "wave.txt"
+    lines += [f".tran {T_ / 20:.4e} {14 * T_:.6e} 0 {T_ / 20:.4e}", ".control", "set wr_singlescale",
+              "set wr_vecnames", "run", f"wrdata {out} i(vvdd)", "quit", ".endc", ".end"]
+    fresh_run_dir(folder)
+    d = folder / "in.cir"
+    d.write_text("\n".join(lines) + "\n")
+    secs = run_ngspice(d, cpu=True)
+    w = read_wave(out)
+    t, p = w["time"], -vdd * w["i(vvdd)"]
+    e = [float(np.trapezoid(p[(t >= a * T_) & (t <= b * T_)], t[(t >= a * T_) & (t <= b * T_)])) for a, b in ((2, 8), (8, 14))]
+    return e[0], e[1], secs
+
+
+# ------------------------------------------------------------------------------ the output cell
+# gr_rout: a latch written from the four wires of a signal while its window pair (its rails TOP/BOT)
+# cuts the latch's supply. One cycle, in units of T (13 T as above):
+#      1.5 ..  2.5  window up: TOP rises, BOT falls
+#      4   ..  5    the wires become valid (setup sweep: their 50 % point at the window's falling
+#                   edge's mid point + delta; they then stay valid until 11.5)
+#      6.5          sample "S": Q written?
+#      7   ..  8    the wires go idle (retract)
+#      9   .. 10    window down (mid point 9.5: the edge the wires' setup is against)
+#     13            sample "R": Q held by the powered latch?
+OUT_WIN_UP, OUT_VALID, OUT_IDLE, OUT_WIN_DOWN = 1.5, 4.0, 7.0, 9.0
+OUT_EDGE_DOWN = OUT_WIN_DOWN + 0.5
+OUT_LATE_IDLE = 11.5
+
+
+def out_stimuli(name, cycles, t_ramp, vdd=T.VDD):
+    """PWL points of the output cell's driven pins; Cycle.setup moves the wires' valid 50 % point to the
+    window's falling edge + setup (and holds them valid until OUT_LATE_IDLE)."""
+    top, bot, others = rails(name)
+    T_, V = t_ramp, vdd
+    pts = {p: [(0.0, v * V)] for p, v in wires("A", 0, idle=True).items()}
+    pts[top], pts[bot] = [(0.0, 0.0)], [(0.0, V)]
+
+    def ramp(pin, t_start, to):
+        p = pts[pin]
+        if abs(p[-1][1] - to) < 1e-12:
+            return
+        if p[-1][0] < t_start - 1e-15:
+            p.append((t_start, p[-1][1]))
+        p.append((t_start + T_, to))
+    for k, c in enumerate(cycles):
+        t0 = k * CYCLE * T_
+        ramp(top, t0 + OUT_WIN_UP * T_, V)
+        ramp(bot, t0 + OUT_WIN_UP * T_, 0.0)
+        if c.setup is None:
+            t_valid, t_idle = OUT_VALID, OUT_IDLE
+        else:
+            t_valid, t_idle = OUT_EDGE_DOWN + c.setup - 0.5, OUT_LATE_IDLE
+        for pin, lv in wires("A", c.vector[0]).items():
+            ramp(pin, t0 + t_valid * T_, lv * V)
+            ramp(pin, t0 + t_idle * T_, (0 if pin.endswith("_N") else 1) * V)
+        ramp(top, t0 + OUT_WIN_DOWN * T_, 0.0)
+        ramp(bot, t0 + OUT_WIN_DOWN * T_, V)
+    t_end = len(cycles) * CYCLE * T_
+    for p in pts.values():
+        p.append((t_end, p[-1][1]))
+    for o, lv in zip(others, (0.0, V)):
+        pts[o] = [(0.0, lv), (t_end, lv)]
+    return pts
+
+
+def out_simulate(name, netlist: Path, corner, temp, t_ramp, load, cycles, folder: Path, max_step=None, vdd=T.VDD):
+    """One ngspice transient of the output cell through `cycles` (Q starts at 0); returns a Run whose
+    waves hold v(q), the wires, the window's rails and every source's current."""
+    folder = Path(folder).resolve()
+    pins = subckt_pins(netlist, name)
+    top, bot, _ = rails(name)
+    pts = out_stimuli(name, cycles, t_ramp, vdd)
+    t_end = len(cycles) * CYCLE * t_ramp
+    step = max_step or t_ramp / 20
+    lines = [f"* gilt-ramp characterisation: {name} (output cell), {corner}, {temp:g} C, ramp {t_ramp * 1e9:g} ns, "
+             f"load {load * 1e15:g} fF, {vdd:.2f} V, {len(cycles)} cycles",
+             f".lib {pdk_root() / 'libs.tech/ngspice/models/cornerMOSlv.lib'} {CORNERS[corner]}",
+             f".include {netlist}", f".temp {temp:g}", ".option method=gear reltol=1e-4 chgtol=1e-16",
+             f"VVDD VDD 0 {vdd:g}", "VVSS VSS 0 0"]
+    lines += [f"V{p} {p} 0 {_pwl(pts[p])}" for p in sorted(pts)]
+    lines.append(f"Xdut {' '.join(pins)} {name}")
+    lines += [f"CLQ Q VSS {load:.4e}", ".ic v(q)=0"]
+    sig = sorted(p for p in pts if p not in T.PHASES)
+    save = (["v(q)", f"v({top.lower()})", f"v({bot.lower()})", f"i(v{top.lower()})", f"i(v{bot.lower()})", "i(vvdd)"]
+            + [f"v({p.lower()})" for p in sig] + [f"i(v{p.lower()})" for p in sig])
+    out = folder / "wave.txt"
+    lines += [f".tran {step:.4e} {t_end:.6e} 0 {step:.4e}", ".control", "set wr_singlescale", "set wr_vecnames",
+              "run", f"wrdata {out} {' '.join(save)}", "quit", ".endc", ".end"]
+    fresh_run_dir(folder)
+    d = folder / "char.cir"
+    d.write_text("\n".join(lines) + "\n")
+    secs = run_ngspice(d, cpu=True)
+    w = read_wave(out)
+    return Run(name, corner, temp, t_ramp, load, cycles, w["time"], w, secs, vdd)
+
+
+def out_q_level(run: Run, k, sample):
+    """Q's level the cycle writes (its vector) and its distance (fraction of VDD) from it at sample
+    "S" (end of the write) or "R" (end of the cycle, the latch powered again)."""
+    want = run.cycles[k].vector[0]
+    when = SAMPLE_S if sample == "S" else CYCLE - 0.02
+    return abs(run.at(k, when, "Q") / run.vdd - want)
+
+
+def out_write_delay(run: Run, k):
+    """The wires' 50 % point to Q's 50 % crossing (s), None when Q does not cross (no change)."""
+    c = run.cycles[k]
+    valid = OUT_VALID + 0.5 if c.setup is None else OUT_EDGE_DOWN + c.setup
+    q = run.crossing(k, valid - 0.5, CYCLE, "Q", run.vdd / 2)
+    return None if q is None else q - (k * CYCLE + valid) * run.t_ramp

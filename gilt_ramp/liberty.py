@@ -44,7 +44,7 @@ from . import cells
 from . import charbench as cb
 from . import template as T
 from .env import BUILD, REPO, SetupError, build_dir, fresh_run_dir, log, tool
-from .sim import OUTPUTS, SimError, pex_netlist, run_ngspice, signal_names, subckt_pins
+from .sim import OUTPUTS, SimError, input_wires, pex_netlist, run_ngspice, signal_names, subckt_pins
 
 LIB_DIR = REPO / "views" / "lib"
 
@@ -77,13 +77,31 @@ CORNERS = {
 
 # --- the characterisation grid (stated once; docs/liberty.md is written from these)
 RAMPS = (1e-9, 3e-9, 10e-9)          # phase ramp time, 0 -> 100 %
+# The output cell's write delay (wires' 50 % -> Q's 50 %) is not linear in the ramp: its writers turn
+# on at a threshold, early in a slow ramp, and its latch has no supply to resist (fast corner, 6 fF:
+# 374, 472, 516, 529, 521, 499 ps at T = 1 .. 6 ns, 307 ps at 10 ns), so its tables take one more ramp.
+RAMP_GRIDS = {"": RAMPS, "out": (1e-9, 3e-9, 6e-9, 10e-9)}
+FAMILY_RAMPS = {"rout": "out"}
+
+
+def ramps_of(name):
+    """The ramp grid of a cell's tables."""
+    return RAMP_GRIDS[FAMILY_RAMPS.get(cells.family(name), "")]
 LOADS = (2e-15, 10e-15, 30e-15)      # load on each output, on top of its extracted wiring
 CONSTRAINT_LOAD = 1                  # setup/hold are measured at LOADS[1]
 # The pipeline end (gr_crlsink) drives only one box's RESET inputs (a short wire and four gates, ~3 fF)
 # and returns its outputs to rest through keeper-size clears within a quarter period: at 30 fF and
 # 1 ns ramps it stays 7 % short of rest (typ), so its tables span the loads it can drive.
 LOAD_GRIDS = {"": LOADS, "short": (2e-15, 5e-15, 10e-15)}
-FAMILY_LOADS = {"crl_sink": "short"}
+# The output cell's Q (a keeper-size writer) drives a static input (a kit cell or a pad's buffer, a
+# few fF): at 30 fF and 1 ns ramps its writer does not bring Q within 5 % inside the window (slow):
+# the same grid.
+FAMILY_LOADS = {"crl_sink": "short", "rout": "short"}
+
+
+# Cells drawing a DC current that depends on a static input or a held state: leakage in each state
+# (Liberty leakage_power groups with `when`), cell_leakage_power their mean.
+LEAKAGE_STATES = {"rin": "IN", "rout": "Q"}
 
 
 def load_grid(name):
@@ -146,8 +164,17 @@ SWEEPS = (("late", (("set_setup", "setup", "set"), ("reset_setup", "reset_setup"
           ("reset_hold", (("reset_hold", "reset_hold", "reset"),)))
 
 
+# A retractile cell's inputs are held through the retraction: setup before the SET edge, hold after
+# the falling (retract) edge, which the hold can break (the output stranded off rest).
+RETRACTILE_SWEEPS = (("late", (("set_setup", "setup", "set"),)),
+                     ("set_hold", (("set_hold", "hold", "reset"),)))
+
+
 def sweeps(name):
-    """SWEEPS of a cell: without RESET inputs (the pipeline end) only the SET inputs' members."""
+    """SWEEPS of a cell: without RESET inputs (the pipeline end) only the SET inputs' members; a
+    retractile cell's RETRACTILE_SWEEPS."""
+    if cb.retractile(name):
+        return RETRACTILE_SWEEPS
     if has_reset_inputs(name):
         return SWEEPS
     out = []
@@ -278,7 +305,7 @@ def _job_folder(name, corner, i, j):
 
 def _one_point(name, netlist, corner: Corner, i, j, sweep=None):
     """One grid point; the constraint sweeps run at the middle load (sweep=None) unless told not to."""
-    t_ramp, load = RAMPS[i], load_grid(name)[1][j]
+    t_ramp, load = ramps_of(name)[i], load_grid(name)[1][j]
     sweep = (j == CONSTRAINT_LOAD) if sweep is None else sweep
     cyc = _cycles_sweep(name) if sweep else _cycles_default(name)
     folder = _job_folder(name, corner, i, j)          # emptied by the bench (fresh_run_dir)
@@ -288,20 +315,108 @@ def _one_point(name, netlist, corner: Corner, i, j, sweep=None):
     if sweep:
         out["constraints"] = _measure_constraints(run)
     out["seconds"] = run.seconds
+    if cells.family(name) == "rin":         # energy per change of the static input (DC supply)
+        rise, fall, secs = cb.static_input_energy(name, netlist, corner.key, corner.temp, t_ramp, load,
+                                                  folder / "in", vdd=corner.vdd)
+        out["in_energy"] = {"rise": rise, "fall": fall}
+        out["seconds"] += secs
     return out
 
 
-def leakage(name, netlist, corner: Corner):
-    """Power (W) drawn at rest: rails at rest, every input idle; DC operating point."""
+# ------------------------------------------------------------------------------ the output cell
+# gr_rout (docs/liberty.md): a latch written from its four wires (Q's arcs from them: the write delay),
+# its window pair the latch's enable, the wires' setup against the window's falling edge (the latch
+# powered again before Q is written costs contention energy; Q is written whether or not the window
+# is open). Vectors: Q written 1 over 0, 1 over 1, 0 over 1, 0 over 0; the setup sweep writes 1 and 0.
+OUT_SEQUENCE = ((0,), (1,), (1,), (0,), (0,))          # a warm-up write of 0, then rise, same, fall, same
+OUT_SETUP_GRID = tuple(-1.0 + 0.125 * k for k in range(11))   # wires' valid 50 % - window's falling 50 %
+
+
+def output_cell(name):
+    return cells.family(name) == "rout"
+
+
+def _out_cycles(sweep):
+    cyc = [cb.Cycle(v) for v in OUT_SEQUENCE]
+    if sweep:
+        for d in OUT_SETUP_GRID:
+            cyc += [cb.Cycle((1,), setup=d), cb.Cycle((0,), setup=d)]
+    return cyc
+
+
+def _out_measure(run: cb.Run, sweep):
+    """Write delays and Q's transitions (rise: cycle 1, fall: cycle 3), energies (a cycle that leaves
+    Q as it was; the extra of a rise and of a fall), the wires' and the window's charges, the setup."""
+    m = {"write_delay": {}, "write_slew": {}}
+    for kind, k in (("rise", 1), ("fall", 3)):
+        if cb.out_q_level(run, k, "S") > cb.SWING or cb.out_q_level(run, k, "R") > cb.SWING:
+            raise SimError(f"{run.name} {run.corner} ramp {run.t_ramp * 1e9:g} ns load {run.load * 1e15:g} fF: "
+                           f"cycle {k} does not write Q = {run.cycles[k].vector[0]}")
+        m["write_delay"][kind] = cb.out_write_delay(run, k)
+        m["write_slew"][kind] = run.slew(k, "Q", cb.OUT_VALID, cb.CYCLE, SLEW_LO, SLEW_HI)
+    same = (2, 4)
+    e_same = float(np.mean([run.energy(k) for k in same]))
+    m["energy_window"] = {"rise": float(np.mean([run.energy(k, 0, cb.SAMPLE_S) for k in same])),
+                          "fall": float(np.mean([run.energy(k, cb.SAMPLE_S, cb.CYCLE) for k in same]))}
+    m["energy_write"] = {"rise": run.energy(1) - e_same, "fall": run.energy(3) - e_same}
+    top, bot, _ = cb.rails(run.name)
+    win = (cb.OUT_WIN_UP, cb.OUT_WIN_UP + 1.5)
+    m["phase_charge"] = {r: float(np.mean([abs(run.charge(k, *win, r)) for k in (1, 2, 3, 4)])) for r in (top, bot)}
+    m["pin_charge"] = {p: float(max(abs(run.charge(k, cb.OUT_VALID, cb.OUT_VALID + 1, p)) for k in (1, 3)))
+                       for p in run.signal_pins()}
+    if not sweep:
+        return m
+    k0 = len(OUT_SEQUENCE)
+    ref = [(run.energy(k0 + j), cb.out_write_delay(run, k0 + j)) for j in range(2)]
+    e_mean = float(np.mean([e for e, _ in ref]))
+    margins = []
+    for i in range(len(OUT_SETUP_GRID)):
+        worst = -np.inf
+        for j in range(2):
+            k = k0 + 2 * i + j
+            d = cb.out_write_delay(run, k)
+            worst = max(worst, (run.energy(k) - ref[j][0]) / (MARGIN * e_mean), cb.out_q_level(run, k, "R") / cb.SWING,
+                        np.inf if d is None else d / ref[j][1] / (1 + MARGIN))
+        margins.append(worst - 1)
+    g = OUT_SETUP_GRID
+    if margins[0] > 0:
+        raise SimError(f"{run.name} {run.corner} ramp {run.t_ramp * 1e9:g} ns: setup fails at the safe end of its grid")
+    for i in range(1, len(g)):
+        if margins[i] > 0:
+            m["constraints"] = {"set_setup": -(g[i - 1] + (g[i] - g[i - 1]) * (0 - margins[i - 1]) / (margins[i] - margins[i - 1])),
+                                "margins": {"set_setup": margins}}
+            return m
+    raise SimError(f"{run.name} {run.corner} ramp {run.t_ramp * 1e9:g} ns: setup never fails on its grid: widen it")
+
+
+def _out_point(name, netlist, corner: Corner, i, j):
+    t_ramp, load = ramps_of(name)[i], load_grid(name)[1][j]
+    sweep = j == CONSTRAINT_LOAD
+    run = cb.out_simulate(name, netlist, corner.key, corner.temp, t_ramp, load, _out_cycles(sweep),
+                          _job_folder(name, corner, i, j), max_step=t_ramp * MAX_STEP, vdd=corner.vdd)
+    out = _out_measure(run, sweep)
+    out["seconds"] = run.seconds
+    return out
+
+
+def leakage(name, netlist, corner: Corner, state=None):
+    """Power (W) drawn at rest: rails at rest, every input idle; DC operating point. state: a static
+    pin's level (the input cell's IN: {"IN": 1}) or, for a node that holds a state (the output
+    cell's Q), the level it starts from ({"Q": 1}, a .nodeset)."""
     top, bot, others = cb.rails(name)
     pins = subckt_pins(netlist, name)
-    folder = fresh_run_dir(BUILD / "lib" / corner.name / name / "leak")
+    state = state or {}
+    tag = "".join(f"_{k}{v}" for k, v in sorted(state.items()))
+    folder = fresh_run_dir(BUILD / "lib" / corner.name / name / f"leak{tag}")
     lv = {}
     for s in signal_names(name):
-        for pre in ("", "R"):
-            lv.update({pre + k: v * corner.vdd for k, v in cb.wires(s, 0, idle=True).items()})
+        for pre in (("", "R") if has_reset_inputs(name) else ("",)):
+            lv.update({pre + k: v * corner.vdd for k, v in input_wires(name, s, 0, idle=True).items()})
     V = corner.vdd
     lv.update({top: 0.0, bot: V, others[0]: 0.0, others[1]: V, "VDD": V, "VSS": 0.0})
+    nodeset = {}
+    for k, v in state.items():
+        (lv if k in lv else nodeset)[k] = v * V
     from .env import pdk_root
     from .sim import CORNERS as SIMC
     lines = [f"* gilt-ramp leakage at rest: {name} {corner.key} {corner.temp:g} C",
@@ -311,6 +426,8 @@ def leakage(name, netlist, corner: Corner):
         if p in lv:                      # outputs float, as they do at rest
             lines.append(f"V{p} {p} 0 {lv[p]:.4g}")
     lines.append(f"Xdut {' '.join(pins)} {name}")
+    if nodeset:
+        lines.append(".nodeset " + " ".join(f"v({k.lower()})={v:.4g}" for k, v in nodeset.items()))
     out = folder.resolve() / "op.txt"
     supplies = [p for p in pins if lv.get(p, 0) > 0]
     lines += [".op", ".control", "run", f"wrdata {out} " + " ".join(f"i(v{p.lower()})" for p in supplies),
@@ -440,12 +557,17 @@ def characterise_corner(corner: Corner, jobs=None, names=None, nets=None):
     t0 = time.time()
     nets = nets or {n: pex_netlist(n) for n in names}      # extraction once a cell, before the runs
     crl = [n for n in names if cells.family(n) not in ("tap", "fill")]
-    groups = core_groups(crl, nets)
+    outs = [n for n in crl if output_cell(n)]
+    groups = core_groups([n for n in crl if n not in outs], nets)
     log(f"liberty {corner.tag}: {len(names)} cells, {len(groups)} distinct cores "
         f"({', '.join('/'.join(g) for g in groups)}), {len(RAMPS)} ramps x {len(LOADS)} loads, {jobs} jobs")
     own, full, secs = {}, {}, {n: 0.0 for n in names}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        leak = {n: pool.submit(leakage, n, nets[n], corner) for n in crl}
+        leak = {}
+        for n in crl:
+            st = LEAKAGE_STATES.get(cells.family(n))
+            leak[n] = {None: pool.submit(leakage, n, nets[n], corner)} if st is None else \
+                {v: pool.submit(leakage, n, nets[n], corner, {st: v}) for v in (0, 1)}
 
         def mid_runs(ns):
             fs = {pool.submit(_one_point, n, nets[n], corner, i, CONSTRAINT_LOAD, False): (n, i)
@@ -477,16 +599,28 @@ def characterise_corner(corner: Corner, jobs=None, names=None, nets=None):
         for n in late:                               # off the finished tables: tables of its own
             ref_of[n] = n
         full_runs(late)
+        fs = {pool.submit(_out_point, n, nets[n], corner, i, j): (n, i, j)
+              for n in outs for i in range(len(ramps_of(n))) for j in range(len(LOADS))}
+        for f, (n, i, j) in fs.items():
+            r = f.result()
+            full.setdefault(n, {})[f"{i},{j}"] = r
+            secs[n] += r["seconds"]
+            ref_of[n] = n
         data = {}
         for n in names:
             if n not in crl:
                 data[n] = {"name": n, "static": True, "leakage_w": 0.0,
                            "pin_caps": _extracted_pin_caps(nets[n], n), "seconds": 0.0}
                 continue
-            lw, lsecs = leak[n].result()
+            lk = {v: f.result() for v, f in leak[n].items()}
+            lw = float(np.mean([w for w, _ in lk.values()]))
+            lsecs = sum(t for _, t in lk.values())
             r = ref_of[n]
             d = {"name": n, "static": False, "leakage_w": lw, "pin_caps": _extracted_pin_caps(nets[n], n),
                  "reference": r, "seconds": secs[n] + lsecs, "passing": cb.passing_gates(nets[n], n)}
+            if None not in lk:          # a static input or a held state: leakage in each state
+                st = LEAKAGE_STATES[cells.family(n)]
+                d["leakage_when"] = {st: lk[1][0], f"!{st}": lk[0][0]}
             if r == n:
                 d["points"] = full[n]
             else:
@@ -527,22 +661,22 @@ def _table(kind, template, rows, fmt, indent="        "):
     return [f"{indent}{kind} ({template}) {{", _vals_2d(rows, fmt), f"{indent}}}"]
 
 
-def _grid_rows(points, key, out):
+def _grid_rows(points, key, out, ramps=RAMPS):
     rows = []
-    for i in range(len(RAMPS)):
+    for i in range(len(ramps)):
         row = []
         for j in range(len(LOADS)):
             v = points[f"{i},{j}"][key]
             v = v[out] if isinstance(v, dict) else v
             if v is None:
-                raise SimError(f"no {key} for {out} at ramp {RAMPS[i]}, load {LOADS[j]}")
+                raise SimError(f"no {key} for {out} at ramp {ramps[i]}, load {LOADS[j]}")
             row.append(v)
         rows.append(row)
     return rows
 
 
-def _constraint_rows(points, key):
-    c = [points[f"{i},{CONSTRAINT_LOAD}"]["constraints"][key] * RAMPS[i] for i in range(len(RAMPS))]
+def _constraint_rows(points, key, ramps=RAMPS):
+    c = [points[f"{i},{CONSTRAINT_LOAD}"]["constraints"][key] * ramps[i] for i in range(len(ramps))]
     return c
 
 
@@ -581,6 +715,8 @@ def output_function(name, out):
     value s has S_N = s, SB_N = /s (n wires) and S_P = /s, SB_P = s (p wires); the n outputs are
     written in n wires and the p outputs in p wires, each literal a wire (no inversion), as the
     cell's pass-gate networks are."""
+    if cells.family(name) == "rin":          # a static input: IN itself, or its complement
+        return {"Y_N": "IN", "YB_P": "IN", "YB_N": "!IN", "Y_P": "!IN"}[out]
     sigs = signal_names(name)
     vecs = cb.vectors(name)
     onset = {v for v in vecs if cb.out_levels(name, v)[out] == 1}
@@ -625,6 +761,8 @@ def cell_group(name, d, vdd):
     L = [f"  cell ({name}) {{", f"    area : {_area(name):.4f};", f'    cell_footprint : "{name}";',
          "    dont_touch : true;", "    dont_use : true;",
          f"    cell_leakage_power : {d['leakage_w'] * 1e9:.6f};"]
+    for when, w in sorted(d.get("leakage_when", {}).items()):
+        L += ["    leakage_power () {", f"      value : {w * 1e9:.6f};", f'      when : "{when}";', "    }"]
     if not d["static"] and d.get("reference", name) != name:
         L.insert(1, f"    /* core identical to {d['reference']}'s: its timing tables, checked within "
                     f"{d['variant_deviation'] * 100:.1f} % of this cell's own runs; energy, capacitance, "
@@ -637,6 +775,8 @@ def cell_group(name, d, vdd):
                   f"      capacitance : {_pf(d['pin_caps'][p])};", "    }"]
         L.append("  }")
         return L
+    if output_cell(name):
+        return L + _output_cell_body(name, d, vdd)
     pts = d["points"]
     top, bot, others = cb.rails(name)
     mid = pts[f"{len(RAMPS) // 2},{CONSTRAINT_LOAD}"]
@@ -650,6 +790,9 @@ def cell_group(name, d, vdd):
             L += [f"    pin ({p}) {{", "      direction : input;", "      clock : true;",
                   f"      capacitance : {_pf(cap)};", "    }"]
             continue
+        if p == "IN":                       # the input cell's static input
+            L += _static_input_pin(name, p, pts, mid["pin_charge"].get(p, 0.0) / vdd)
+            continue
         if _pin_dir(p) == "input":
             cap = mid["pin_charge"].get(p, 0.0) / vdd
             n_wire = p.endswith("_N")
@@ -659,6 +802,9 @@ def cell_group(name, d, vdd):
             # (n: rises, p: falls) before its edge (setup) and goes idle after it (hold).
             set_edge = "rising" if n_wire else "falling"
             edge = set_edge if not reset else {"rising": "falling", "falling": "rising"}[set_edge]
+            # a retractile cell's input is held through the retraction: its hold is against the
+            # falling (retract) edge of its rail
+            hold_edge = {"rising": "falling", "falling": "rising"}[edge] if cb.retractile(name) else edge
             valid, leave = ("rise", "fall") if n_wire else ("fall", "rise")
             kind = "reset" if reset else "set"
             L += [f"    pin ({p}) {{", "      direction : input;", f"      capacitance : {_pf(cap)};",
@@ -666,7 +812,7 @@ def cell_group(name, d, vdd):
                   f"        {valid}_constraint (gr_constraint_{len(RAMPS)}) {{",
                   f'          values ("{", ".join(_ns(v) for v in _constraint_rows(pts, kind + "_setup"))}");',
                   "        }", "      }",
-                  "      timing () {", f'        related_pin : "{clk}";', f"        timing_type : hold_{edge};",
+                  "      timing () {", f'        related_pin : "{clk}";', f"        timing_type : hold_{hold_edge};",
                   f"        {leave}_constraint (gr_constraint_{len(RAMPS)}) {{",
                   f'          values ("{", ".join(_ns(v) for v in _constraint_rows(pts, kind + "_hold"))}");',
                   "        }", "      }", "    }"]
@@ -699,20 +845,102 @@ def cell_group(name, d, vdd):
     return L
 
 
+OUT_SET = "(A_N & !A_P & !AB_N & AB_P)"          # the output cell's wires: signal A true ...
+OUT_RESET = "(AB_N & !AB_P & !A_N & A_P)"        # ... and false (any other state writes nothing)
+
+
+def _output_cell_body(name, d, vdd):
+    """The output cell: a latch whose enable is its window (TOP: Q is written while the window is up,
+    the latch's supply cut) and whose data is the signal on its wires, holding while they rest; Q's
+    arcs from the wires (the write: A_N rising or A_P falling raises Q, AB_N rising or AB_P falling
+    lowers it), the wires' setup against the window's falling edge, energy: the window's cycle on its
+    TOP pin, the extra of a write that changes Q on Q."""
+    pts = d["points"]
+    top, bot, others = cb.rails(name)
+    R = ramps_of(name)
+    mid = pts[f"{len(R) // 2},{CONSTRAINT_LOAD}"]
+    suffix, loads = load_grid(name)
+    tpl = f"gr_delay_{len(R)}x{len(loads)}" + (f"_{suffix}" if suffix else "")
+    ptpl = f"gr_energy_{len(R)}x{len(loads)}" + (f"_{suffix}" if suffix else "")
+    L = ["    latch (IQ, IQN) {", f'      enable : "{top}";',
+         f'      data_in : "{OUT_SET} | (IQ & !{OUT_RESET})";', "    }"]
+    setup = ", ".join(_ns(v) for v in _constraint_rows(pts, "set_setup", R))
+    for p in _cell_pins(name):
+        if p in T.PHASES:
+            q = mid["phase_charge"].get(p)
+            cap = q / vdd if q is not None else d["pin_caps"][p]
+            L += [f"    pin ({p}) {{", "      direction : input;", "      clock : true;", f"      capacitance : {_pf(cap)};"]
+            if p == top:            # the window's own cycle (Q unchanged), its rise and fall halves
+                L.append("      internal_power () {")
+                for kind in ("rise", "fall"):
+                    vals = ", ".join(_pj(pts[f"{i},{CONSTRAINT_LOAD}"]["energy_window"][kind]) for i in range(len(R)))
+                    L += [f"        {kind}_power (gr_in_energy_{len(R)}) {{", f'          values ("{vals}");', "        }"]
+                L.append("      }")
+            L.append("    }")
+            continue
+        if p != "Q":
+            valid = "rise" if p.endswith("_N") else "fall"
+            L += [f"    pin ({p}) {{", "      direction : input;",
+                  f"      capacitance : {_pf(mid['pin_charge'].get(p, 0.0) / vdd)};",
+                  "      timing () {", f'        related_pin : "{top}";', "        timing_type : setup_falling;",
+                  f"        {valid}_constraint (gr_constraint_{len(R)}) {{", f'          values ("{setup}");',
+                  "        }", "      }", "    }"]
+            continue
+        L += ["    pin (Q) {", "      direction : output;", '      function : "IQ";',
+              f"      max_capacitance : {_pf(loads[-1])};"]
+        for wire, sense, kind in (("A_N", "positive_unate", "rise"), ("A_P", "negative_unate", "rise"),
+                                  ("AB_N", "negative_unate", "fall"), ("AB_P", "positive_unate", "fall")):
+            L += ["      timing () {", f'        related_pin : "{wire}";', f"        timing_sense : {sense};",
+                  f"        timing_type : combinational_{kind};"]
+            L += _table(f"cell_{kind}", tpl, _grid_rows(pts, "write_delay", kind, R), _ns)
+            L += _table(f"{kind}_transition", tpl, _grid_rows(pts, "write_slew", kind, R), _ns)
+            L.append("      }")
+        for wire, kind in (("A_N", "rise"), ("AB_N", "fall")):
+            L += ["      internal_power () {", f'        related_pin : "{wire}";']
+            L += _table(f"{kind}_power", ptpl, _grid_rows(pts, "energy_write", kind, R), _pj)
+            L.append("      }")
+        L.append("    }")
+    L.append("  }")
+    return L
+
+
+def _static_input_pin(name, p, pts, cap):
+    """The input cell's static input: setup before its rails' SET edge and hold until their falling
+    edge, against both rails (it drives the n gates of the true switches and, through the inverter,
+    their p gates), both directions of IN alike; the energy its change draws from the DC supply
+    (the inverter, and the switches' gates it charges) as the pin's internal power."""
+    top, bot, _ = cb.rails(name)
+    setup = ", ".join(_ns(v) for v in _constraint_rows(pts, "set_setup"))
+    hold = ", ".join(_ns(v) for v in _constraint_rows(pts, "set_hold"))
+    L = [f"    pin ({p}) {{", "      direction : input;", f"      capacitance : {_pf(cap)};",
+         "      internal_power () {"]
+    for kind in ("rise", "fall"):
+        vals = ", ".join(_pj(pts[f"{i},{CONSTRAINT_LOAD}"]["in_energy"][kind]) for i in range(len(RAMPS)))
+        L += [f"        {kind}_power (gr_in_energy_{len(RAMPS)}) {{", f'          values ("{vals}");', "        }"]
+    L.append("      }")
+    for clk, (up, down) in ((top, ("rising", "falling")), (bot, ("falling", "rising"))):
+        for ttype, vals in ((f"setup_{up}", setup), (f"hold_{down}", hold)):
+            L += ["      timing () {", f'        related_pin : "{clk}";', f"        timing_type : {ttype};"]
+            for c in ("rise", "fall"):
+                L += [f"        {c}_constraint (gr_constraint_{len(RAMPS)}) {{", f'          values ("{vals}");',
+                      "        }"]
+            L.append("      }")
+    L.append("    }")
+    return L
+
+
 def max_transition(data):
     """The largest slew the tables describe: the largest phase slew of the index, or the largest
     output transition tabled (an output following a ramp of the grid's longest T), rounded up to ps."""
-    worst = slew_of_ramp(RAMPS[-1])
+    worst = max(slew_of_ramp(g[-1]) for g in RAMP_GRIDS.values())
     for d in data.values():
         for p in d.get("points", {}).values():
-            for k in ("set_slew", "reset_slew"):
-                worst = max([worst] + [v for v in p[k].values() if v is not None])
+            for k in ("set_slew", "reset_slew", "write_slew"):
+                worst = max([worst] + [v for v in p.get(k, {}).values() if v is not None])
     return float(np.ceil(worst * 1e12 - 1e-6) * 1e-12)
 
 
 def library_text(corner: Corner, data) -> str:
-    idx1 = ", ".join(_ns(slew_of_ramp(r)) for r in RAMPS)
-    n1 = len(RAMPS)
     L = [f"/* gilt-ramp charge-recovery cells, {corner.name} ({corner.key} devices) {corner.vdd:.2f} V "
          f"{corner.temp:g} C; phases swing 0 to {corner.vdd:.2f} V.",
          "   Generated by `make views` (gilt_ramp/liberty.py) from ngspice on the Magic-extracted cells;",
@@ -733,8 +961,12 @@ def library_text(corner: Corner, data) -> str:
          "  default_cell_leakage_power : 0;", "  default_input_pin_cap : 0;", "  default_output_pin_cap : 0;",
          "  default_inout_pin_cap : 0;", "  default_fanout_load : 1;",
          f"  default_max_transition : {_ns(max_transition(data))};"]
-    used = sorted({load_grid(n)[0] for n, d in data.items() if not d["static"]}) or [""]
-    for suffix in used:
+    grids = sorted({(FAMILY_RAMPS.get(cells.family(n), ""), load_grid(n)[0]) for n, d in data.items()
+                    if not d["static"]}) or [("", "")]
+    assert len({len(RAMP_GRIDS[k]) for k in RAMP_GRIDS}) == len(RAMP_GRIDS), "ramp grids named by their length"
+    for rkey, suffix in grids:
+        ramps = RAMP_GRIDS[rkey]
+        idx1, n1 = ", ".join(_ns(slew_of_ramp(r)) for r in ramps), len(ramps)
         loads = LOAD_GRIDS[suffix]
         idx2 = ", ".join(_pf(c) for c in loads)
         tail = f"{n1}x{len(loads)}" + (f"_{suffix}" if suffix else "")
@@ -744,8 +976,14 @@ def library_text(corner: Corner, data) -> str:
               f"  power_lut_template (gr_energy_{tail}) {{", "    variable_1 : input_transition_time;",
               "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{idx1}");', f'    index_2 ("{idx2}");',
               "  }"]
-    L += [f"  lu_table_template (gr_constraint_{n1}) {{", "    variable_1 : related_pin_transition;",
-          f'    index_1 ("{idx1}");', "  }"]
+    for rkey in sorted({k for k, _ in grids}):
+        ramps = RAMP_GRIDS[rkey]
+        idx1, n1 = ", ".join(_ns(slew_of_ramp(r)) for r in ramps), len(ramps)
+        L += [f"  lu_table_template (gr_constraint_{n1}) {{", "    variable_1 : related_pin_transition;",
+              f'    index_1 ("{idx1}");', "  }"]
+        if any(cells.family(n) in ("rin", "rout") and FAMILY_RAMPS.get(cells.family(n), "") == rkey for n in data):
+            L += [f"  power_lut_template (gr_in_energy_{n1}) {{", "    variable_1 : input_transition_time;",
+                  f'    index_1 ("{idx1}");', "  }"]
     for name in sorted(data):
         L += cell_group(name, data[name], corner.vdd)
     L.append("}")
@@ -790,7 +1028,14 @@ def report(corners=tuple(CORNERS), path: Path = None):
          "in ns and in ramps. Energy: dissipated per SET/RESET cycle (phases + clamp VDD), mean over the "
          "input vectors. Leakage: at rest. Tables: `own` for a cell characterised on every grid point, else "
          "the reference whose timing tables a phase variant shares, and the variant's largest deviation "
-         f"from them (limit {VARIANT_TOLERANCE * 100:g} %). The ngspice CPU seconds of each run (they change from "
+         f"from them (limit {VARIANT_TOLERANCE * 100:g} %). Retractile cells (gr_r*: SET network only, inputs "
+         "held through the retraction): hold against the falling (retract) edge; energy per rise and retraction; "
+         "the input cell gr_rin_p1: setup/hold of its static input IN. The output cell gr_rout_p1 (a latch written "
+         f"in its window, ramps {', '.join(f'{r * 1e9:g}' for r in RAMP_GRIDS['out'])} ns, loads "
+         f"{', '.join(f'{c * 1e15:g}' for c in LOAD_GRIDS['short'])} fF): delay = the write of a 1 (A_N 50 % -> Q 50 %) "
+         f"at {RAMP_GRIDS['out'][len(RAMP_GRIDS['out']) // 2] * 1e9:g} ns and {LOAD_GRIDS['short'][j] * 1e15:g} fF, "
+         "setup = its wires' against the window's falling edge, no hold, energy = a window cycle that writes a 1 "
+         "over a 0. The ngspice CPU seconds of each run (they change from "
          "run to run) go to build/lib/cost.md, not here.", ""]
     cost = ["# ngspice CPU seconds of the last `liberty write` (gilt_ramp/liberty.py)", ""]
     for key in corners:
@@ -809,18 +1054,27 @@ def report(corners=tuple(CORNERS), path: Path = None):
             if d["static"]:
                 L.append(f"| {name} | {_area(name):.2f} | | | | | | 0 (no device) |")
                 continue
+            secs = d["seconds"]
+            total += secs
+            cost.append(f"- {c.tag} {name}: {secs:.1f} s")
+            if output_cell(name):
+                R = ramps_of(name)
+                k = len(R) // 2
+                p = d["points"][f"{k},{j}"]
+                st = p["constraints"]["set_setup"]
+                e = p["energy_window"]["rise"] + p["energy_window"]["fall"] + p["energy_write"]["rise"]
+                L.append(f"| {name} | {_area(name):.2f} | own | {p['write_delay']['rise'] * 1e12:.0f} | "
+                         f"{st * R[k] * 1e9:.2f} ({st:.2f}) | - | {e * 1e15:.2f} | {d['leakage_w'] * 1e12:.1f} |")
+                continue
             own = d.get("own_points", d["points"]).get(f"{i},{j}")
             p = d["points"][f"{i},{j}"]
             cons = p["constraints"]
-            secs = d["seconds"]
-            total += secs
             delay = max(own["set_delay"]["Y_N"], own["set_delay"]["YB_N"])
             tables = "own" if d["reference"] == name else f"{d['reference']} ({d['variant_deviation'] * 100:.1f} %)"
             L.append(f"| {name} | {_area(name):.2f} | {tables} | {delay * 1e12:.0f} | "
                      f"{cons['set_setup'] * RAMPS[i] * 1e9:.2f} ({cons['set_setup']:.2f}) | "
                      f"{cons['set_hold'] * RAMPS[i] * 1e9:.2f} ({cons['set_hold']:.2f}) | "
                      f"{(own['energy_set'] + own['energy_reset']) * 1e15:.2f} | {d['leakage_w'] * 1e12:.1f} |")
-            cost.append(f"- {c.tag} {name}: {secs:.1f} s")
         L.append("")
         cost.append(f"- {c.tag}: {total:.0f} s, {total / len(data):.1f} s per cell ({len(data)} cells)")
     path.write_text("\n".join(L) + ("\n" + kept if kept else ""))
@@ -918,6 +1172,8 @@ def recheck(name, corner: Corner, lib_path: Path = None):
         raise SetupError(f"no Liberty file {lib_path} (run `make views`)")
     tables = read_tables(lib_path.read_text())
     top, _, _ = cb.rails(name)
+    if output_cell(name):
+        return _recheck_output_cell(name, corner, tables)
     key = (name, "Y_N", top, "rising_edge", "cell_rise")
     if key not in tables:
         raise SimError(f"{lib_path.name}: no {key[-1]} table for {name}.Y_N from {top}")
@@ -932,6 +1188,24 @@ def recheck(name, corner: Corner, lib_path: Path = None):
     err = abs(got - want) / want
     ok = err <= RECHECK_TOLERANCE
     return ok, got, want, (f"{name} {corner.tag}: Y_N SET delay at ramp {RECHECK_RAMP * 1e9:g} ns, load "
+                           f"{RECHECK_LOAD * 1e15:g} fF: simulated {got * 1e12:.1f} ps, table {want * 1e12:.1f} ps "
+                           f"({err * 100:.1f} %, limit {RECHECK_TOLERANCE * 100:g} %): {'ok' if ok else 'FAIL'}")
+
+
+def _recheck_output_cell(name, corner: Corner, tables):
+    """The output cell's write of a 1 (A_N rising -> Q rising) off the table points."""
+    key = (name, "Q", "A_N", "combinational_rise", "cell_rise")
+    if key not in tables:
+        raise SimError(f"no {key[-1]} table for {name}.Q from A_N")
+    idx1, idx2, vals = tables[key]
+    want = interpolate(idx1, idx2, vals, slew_of_ramp(RECHECK_RAMP) * 1e9, RECHECK_LOAD * 1e12) * 1e-9
+    run = cb.out_simulate(name, pex_netlist(name), corner.key, corner.temp, RECHECK_RAMP, RECHECK_LOAD,
+                          _out_cycles(False), build_dir("lib", "recheck", corner.name, name),
+                          max_step=RECHECK_RAMP * MAX_STEP, vdd=corner.vdd)
+    got = cb.out_write_delay(run, 1)
+    err = abs(got - want) / want
+    ok = err <= RECHECK_TOLERANCE
+    return ok, got, want, (f"{name} {corner.tag}: Q write (A_N -> Q rising) at ramp {RECHECK_RAMP * 1e9:g} ns, load "
                            f"{RECHECK_LOAD * 1e15:g} fF: simulated {got * 1e12:.1f} ps, table {want * 1e12:.1f} ps "
                            f"({err * 100:.1f} %, limit {RECHECK_TOLERANCE * 100:g} %): {'ok' if ok else 'FAIL'}")
 

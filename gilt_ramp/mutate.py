@@ -509,3 +509,23 @@ def chain_extra_wire_cap(netlist: Path, top: str, net: str = "x4_n", farad: floa
     out = netlist.with_name(netlist.stem + "__extra_cap.spice")
     out.write_text(text[:m.start()] + body + text[m.end():])
     return out
+
+
+def rout_writers_swapped(name: str = "gr_rout_p1") -> Path:
+    """Caught by both LVS and by the extracted cell against its Verilog model: the output cell drawn
+    with its two NMOS writers' gates on each other's wire (QB's writer gated by AB_N, Q's by A_N), so a
+    true signal pulls Q down against its PMOS writer. Drawn by the cell's own engine from its
+    description with that one change (cells/rout/rout.py elements)."""
+    import dataclasses
+
+    from .cells import rout
+    from .compact import Writer, build
+    els = rout.elements()
+    w = [i for i, e in enumerate(els) if isinstance(e, Writer)]
+    (ga, da), (gb, db_) = els[w[0]].n, els[w[1]].n
+    els[w[0]] = dataclasses.replace(els[w[0]], n=(gb, da))
+    els[w[1]] = dataclasses.replace(els[w[1]], n=(ga, db_))
+    cell = build(name, els, 1, rout.INPUTS + rout.OUTPUTS)
+    out = build_dir("mutants") / f"{name}__writers_swapped.gds"
+    cell.write(out)
+    return out

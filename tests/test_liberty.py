@@ -73,18 +73,31 @@ def test_corners_are_the_kits():
         assert f"nom_voltage : {c.vdd:.2f};" in ours and f"nom_temperature : {c.temp:g};" in ours
 
 
+def _eval(expr, env):
+    return int(eval(expr.replace("&", " and ").replace("|", " or ").replace("!", " not "), {}, env))
+
+
 def test_output_function_is_the_cells_logic():
-    """The ff groups' next_state, evaluated on every input vector's wires, gives each output's SET level."""
+    """The ff groups' next_state, evaluated on every input vector's wires (the input cell: its static
+    input), gives each output's SET level; the output cell's latch, on every state of its four wires
+    and of Q, writes Q = 1 for a true signal, 0 for a false one, and holds it while the wires rest."""
     from gilt_ramp import charbench as cb
-    from gilt_ramp.sim import signal_names, wires
+    from gilt_ramp.sim import input_wires, signal_names, wires
     for name in liberty.crl_cells():
+        if liberty.output_cell(name):
+            for a in (0, 1, None):
+                for iq in (0, 1):
+                    env = dict(wires("A", 0, idle=True) if a is None else wires("A", a), IQ=iq)
+                    expr = f"{liberty.OUT_SET} | (IQ & !{liberty.OUT_RESET})"
+                    assert _eval(expr, env) == (iq if a is None else a), (name, a, iq)
+            continue
         for vec in cb.vectors(name):
             env = {}
             for s, v in zip(signal_names(name), vec):
-                env.update(wires(s, v))
+                env.update(input_wires(name, s, v))
             for o, level in cb.out_levels(name, vec).items():
-                expr = liberty.output_function(name, o).replace("&", " and ").replace("|", " or ")
-                assert int(eval(expr, {}, env)) == level, (name, vec, o, expr)
+                expr = liberty.output_function(name, o)
+                assert _eval(expr, env) == level, (name, vec, o, expr)
 
 
 def test_variant_sharing_rejects_a_damaged_variant():

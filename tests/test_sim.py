@@ -37,6 +37,21 @@ def test_damaged_layout_fails_after_extraction(cell, mutation):
     assert not r.ok, r.table()
 
 
+def test_damaged_output_cell_fails_lvs_and_after_extraction():
+    """The retractile family's damaged copy: the output cell with its two NMOS writers' gates on each
+    other's wire (mutate.rout_writers_swapped) fails both LVS against the hand-written schematic and the
+    extracted cell against its Verilog model."""
+    from gilt_ramp import run
+    cell = "gr_rout_p1"
+    bad = mutate.rout_writers_swapped(cell)
+    lvs = run.lvs_cell(cell, bad, build_dir("mutants", "lvs", f"{cell}_writers"))
+    assert not lvs["klayout"].ok and not lvs["netgen"].ok, (lvs["klayout"].detail, lvs["netgen"].detail)
+    net = sim.pex_netlist(cell, bad, build_dir("mutants", "pex", f"{cell}_writers"))
+    r = sim.simulate_cell(cell, "tt", 27, netlist=net, tag="_writers")
+    print(r.table())
+    assert not r.ok, r.table()
+
+
 def gr(*args):
     return subprocess.run([sys.executable, "-m", "gilt_ramp.cli", *args], capture_output=True, text=True)
 

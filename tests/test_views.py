@@ -58,9 +58,9 @@ def test_antenna_data_on_every_signal_pin():
                 kind = "gate" if pin.startswith("EN_") else "diff"                      # diffusion, EN_* gates
                 assert a.get(kind, 0) > 0, f"{name}.{pin}: no ANTENNA{kind.upper()}AREA"
                 continue
-            if pin.startswith("Y"):
+            if pin.startswith("Y") or pin == "Q":
                 assert a.get("diff", 0) > 0, f"{name}.{pin}: output without ANTENNADIFFAREA"
-            elif pin.startswith(("A", "B", "RA", "RB")):
+            elif pin.startswith(("A", "B", "C", "RA", "RB")) or pin == "IN":
                 assert a.get("gate", 0) > 0, f"{name}.{pin}: input without ANTENNAGATEAREA"
 
 

@@ -17,12 +17,12 @@ writes an output. Outside the window the latch holds its output on its own suppl
 
 | level | gates |
 |---|---|
-| 0 | IA0 (gr_rin_p1), IB0 (gr_rin_p1), IA1 (gr_rin_p1), IB1 (gr_rin_p1), IA2 (gr_rin_p1), IB2 (gr_rin_p1), IA3 (gr_rin_p1), IB3 (gr_rin_p1), IC (gr_rin_p1) |
-| 1 | P0 (gr_rxor2_p1), C1 (gr_rmaj3_p1), P1 (gr_rxor2_p1), P2 (gr_rxor2_p1), P3 (gr_rxor2_p1) |
-| 2 | S0 (gr_rxor2_p1), C2 (gr_rmaj3_p1), S1 (gr_rxor2_p1) |
-| 3 | C3 (gr_rmaj3_p1), S2 (gr_rxor2_p1) |
-| 4 | C4 (gr_rmaj3_p1), S3 (gr_rxor2_p1) |
-| static | O0 (gr_rout_p1), O1 (gr_rout_p1), O2 (gr_rout_p1), O3 (gr_rout_p1), OC (gr_rout_p1) |
+| 0 | IA0 (gr_rin_g1_p1), IB0 (gr_rin_g1_p1), IA1 (gr_rin_g1_p1), IB1 (gr_rin_g1_p1), IA2 (gr_rin_g1_p1), IB2 (gr_rin_g1_p1), IA3 (gr_rin_g1_p1), IB3 (gr_rin_g1_p1), IC (gr_rin_g1_p1) |
+| 1 | P0 (gr_rxor2_g1_p1), C1 (gr_rmaj3_g1_p1), P1 (gr_rxor2_g1_p1), P2 (gr_rxor2_g1_p1), P3 (gr_rxor2_g1_p1) |
+| 2 | S0 (gr_rxor2_g1_p1), C2 (gr_rmaj3_g1_p1), S1 (gr_rxor2_g1_p1) |
+| 3 | C3 (gr_rmaj3_g1_p1), S2 (gr_rxor2_g1_p1) |
+| 4 | C4 (gr_rmaj3_g1_p1), S3 (gr_rxor2_g1_p1) |
+| static | O0 (gr_rout_g1_p1), O1 (gr_rout_g1_p1), O2 (gr_rout_g1_p1), O3 (gr_rout_g1_p1), OC (gr_rout_g1_p1) |
 
 ## Clock pairs (one add, ramp T = 2 ns; times in ns from the input change)
 Pairs rise in order, one step (2.50 ns = T x 1.25) apart; the top
