@@ -131,9 +131,10 @@ class Inverter:
 class Latch:
     """Two cross-coupled keeper pairs, drawn as Clamps (`drain1 | gate1 | v | gate2 | drain2`, gate
     contacts towards the middle, drains and gates on stubs to bars), whose shared sources are virtual
-    rails: each joined on Metal1 (below the n pair, above the p pair) to one keeper-size device that
-    cuts it from its rail. The cut devices sit where Clear's devices do (in the gate-row bands) and
-    their gates reach phase tracks as Clear's: `cut` = (n cut, p cut) phase offsets from the cell's
+    rails: each joined on Metal1 (below the n pair, above the p pair) to one device that cuts it from
+    its rail. The cut devices are Clear's (template.CLEAR_W: a keeper-size gate alone on a phase track
+    exceeds the kit's antenna ratio Ant.b in a cell between taps), sit where Clear's do (in the
+    gate-row bands) and their gates reach phase tracks as Clear's: `cut` = (n cut, p cut) phase offsets from the cell's
     top rail (template.PHASES order). The n cut is right of the n pair, the p cut left of the p pair,
     so that their Metal3 phase columns are apart."""
     n: tuple = (("QB", "Q"), ("Q", "QB"))
@@ -559,7 +560,7 @@ class CompactCell:
             n = side == "n"
             act_edge = u(0.60 if n else 0.70)
             kw = {"y_bottom": act_edge} if n else {"y_top": self.H - act_edge}
-            st, pad, _ = self.place("nclamp" if n else "pclamp", x, **kw)
+            st, pad, _ = self.place("nclear" if n else "pclear", x, **kw)
             virt, rail_s = (st[0], st[1]) if n else (st[1], st[0])
             self.box("Metal1", rail_s.left, 0 if n else rail_s.bottom, rail_s.right, rail_s.top if n else self.H)
             # the virtual rail: Metal1 from the pair's shared source around its drain strip to the cut's drain

@@ -8,9 +8,11 @@ MWQP Q A_P VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 MWBN QB A_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 MWQN Q AB_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 MWBP QB AB_P VDD VDD sg13_lv_pmos w=0.15u l=0.13u
-* supply cut: VV from VDD unless PHI1 is up, VG to VSS unless PHI1B is down
-MCP VV PHI1 VDD VDD sg13_lv_pmos w=0.15u l=0.13u
-MCN VG PHI1B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* supply cut: VV from VDD unless PHI1 is up, VG to VSS unless PHI1B is down. 0.30 um wide (the
+* pipeline end's clears): a 0.15 um gate alone on its phase track exceeds the kit's antenna ratio
+* (Ant.b, 200) in the cell between two taps.
+MCP VV PHI1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+MCN VG PHI1B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * cross-coupled inverters on VV / VG: Q = /QB, QB = /Q
 MI1P Q QB VV VDD sg13_lv_pmos w=0.15u l=0.13u
 MI1N Q QB VG VSS sg13_lv_nmos w=0.15u l=0.13u

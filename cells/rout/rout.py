@@ -5,7 +5,9 @@ retractile signal while its own supply is cut (no contention, no crowbar current
         A_P  -> PMOS VDD -> Q      A_N  -> NMOS QB -> VSS      (signal true: Q = 1, QB = 0)
         AB_P -> PMOS VDD -> QB     AB_N -> NMOS Q  -> VSS      (signal false: Q = 0, QB = 1)
     latch: two cross-coupled inverters between a virtual VDD (VV) and a virtual VSS (VG);
-        PMOS VDD -> VV gated by TOP, NMOS VG -> VSS gated by BOT (the cell's window pair).
+        PMOS VDD -> VV gated by TOP, NMOS VG -> VSS gated by BOT (the cell's window pair; 0.30 um wide,
+        the pipeline end's clear devices: a keeper-size gate alone on its phase track exceeds the kit's
+        antenna ratio in the cell between taps).
 While the window pair is up (TOP = VDD, BOT = VSS) the latch has no supply: the level that carries
 the signal writes Q and QB to full swing through the writers, with nothing fighting them; the
 wires retract, Q and QB hold by their charge. When the window falls, the latch's supply returns

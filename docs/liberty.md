@@ -58,6 +58,64 @@ arcs of those registers.
 | the pipeline end `gr_crlsink_pK` | no RESET inputs: its outputs are returned to rest by keeper-size clears gated by the two other phases (n wires while BOT and NXT are high, p wires while TOP and PRV are low), so its `ff` groups clear on `BOT & NXT` / preset on `!TOP & !PRV`, and its RESET arcs (TOP falling -> n output, BOT rising -> p output) time that clear. Its bench moves NXT and PRV as in a pipeline (a quarter period from its rails). Its load grid is 2, 5, 10 fF (`LOAD_GRIDS["short"]`): it drives one box's RESET inputs (~3 fF), and at 30 fF and 1 ns ramps its clears leave the output 7 % short of rest (typ) |
 | `gr_tap`, `gr_fill1`, `gr_fill2` | area, leakage 0 (no device: the DC test of `make sim` shows < 1 pA between any two pins), phase pins with their extracted capacitance |
 
+### The retractile cells (issue 17)
+
+A retractile gate (`gr_rbuf_p1`; `gr_rxor2_p1`, `gr_rmaj3_p1`) has SET networks only: no RESET
+inputs. In a retractile cascade its inputs are held while its rails rise and while they fall, so its
+output follows its top/bottom rails up with the inputs' value and retracts (back to rest) through
+the same switches when the rails fall. The same `ff` groups say it (captured at the rising edge of
+the top rail, cleared while it is low), with these arcs and checks:
+
+| Liberty | on the chip |
+|---|---|
+| clock pins `PHI1` (top rail), `PHI1B` (bottom rail) | the cell's clock pair (one variant, p1: a cascade gives each level a pair of its own, on tracks cut between level groups; `gilt_ramp/cells/__init__.py`) |
+| `rising_edge` arc TOP -> `Y_N`, `YB_N` (`cell_rise`); `falling_edge` arc (`cell_fall`) | the n output rising with the top rail; its retraction when the rail falls |
+| `falling_edge` arc BOT -> `Y_P`, `YB_P`; `rising_edge` | the p outputs, the same on the bottom rail |
+| `setup_rising` on an n input against TOP; `hold_falling` on it against TOP | the input valid before the rail rises, and held until the rail has **fallen**: an input that leaves while the rail is still falling strands the output off rest (measured: at 3 ns ramps the hold sweep's output is left 14 % off rest with the input's idle 50 % point 0.5 T after the rail's falling 50 % point, 52 % off at 0.375 T) |
+| `setup_falling` / `hold_rising` on a p input against BOT | the same for the p wires |
+| `internal_power` of `Y_N`, `YB_N` related to TOP: `rise_power`, `fall_power` | energy of the rise half cycle and of the retraction (phases + clamps' VDD), mean over the input vectors |
+
+The bench (`charbench.py`) is the CRL cycle with the SET inputs held until 11.5 T (after the
+phase's fall at 9 .. 10 T) and no RESET inputs; the hold sweep moves the inputs' idle 50 % point
+from 1 T to 0.375 T after the falling edge's 50 % point and fails, as every sweep, on an output
+more than 5 % off its level, a delay 10 % longer or 10 % more energy.
+
+The **input cell** `gr_rin_p1` (one static input `IN` -> the four wires on the level-0 rails) has the
+gates' outputs and arcs (`next_state` is `IN` or `!IN`). `IN` is a static CMOS input: it changes
+only while the rails rest and holds into the next cycle, so it has setup (`setup_rising` against
+PHI1, `setup_falling` against PHI1B) and hold (`hold_falling` against PHI1, `hold_rising` against
+PHI1B) like a held input, its `internal_power` (`rise_power`, `fall_power`, 1-D against the input
+transition, template `gr_in_energy_3`) is the energy its change draws from the DC supply (the
+static inverter and the switches' gates it drives; a run of its own with the rails at rest,
+`charbench.static_input_energy`), and its leakage is given for `IN` and `!IN` (`leakage_power`
+groups; `cell_leakage_power` their mean).
+
+The **output cell** `gr_rout_p1` is a latch written from the four wires of a signal while its
+window pair (its rails, PHI1/PHI1B) cuts the latch's supply:
+
+    latch (IQ, IQN) { enable : "PHI1";
+                      data_in : "(A_N & !A_P & !AB_N & AB_P) | (IQ & !(AB_N & !AB_P & !A_N & A_P))"; }
+
+(written 1 by a true signal, 0 by a false one, held while the wires rest). Measured (not assumed):
+the writers set Q whether or not the window is open (outside it they overpower the powered latch,
+at a contention cost), and Q never moves at the window's edges. So Q's arcs are from its wires, the
+write: `combinational_rise` from `A_N` (positive unate) and `A_P` (negative unate),
+`combinational_fall` from `AB_N` (negative) and `AB_P` (positive), wire 50 % -> Q 50 %, tabled against
+the wires' slew (they ramp with the level's rail) and Q's load; the window is the latch's enable
+and the clock of the wires' check, `setup_falling` against PHI1: the wires must be valid before
+the window closes (the sweep moves their valid 50 % point from 1 T before the window's falling 50 %
+point towards it; past the boundary the latch's returning supply fights the write: +10 % energy
+first, then a slower write). No hold: the wires retract inside the window in a cascade, and a
+write held past the window's fall is still right. Energy: the window's own cycle (Q unchanged) as
+the `rise_power`/`fall_power` of PHI1, and the extra of a write that changes Q as Q's
+`internal_power` related to `A_N` (rise) and `AB_N` (fall); leakage for `Q` and `!Q`. Its write
+delay is not linear in the ramp (the writers turn on at a threshold, early in a slow ramp, and the
+unpowered latch does not resist: fast corner, 6 fF, 374 .. 529 ps for T = 1 .. 4 ns and 307 ps at
+10 ns), so its tables have four ramps, 1, 3, 6, 10 ns (`liberty.RAMP_GRIDS["out"]`), and the loads
+of the pipeline end (2, 5, 10 fF: a keeper-size writer drives a static input; at 30 fF and 1 ns the
+slow corner's write is not within 5 % inside the window). Its re-simulated arc
+(`test_arc_resimulated_within_10_percent`) is the write of a 1 at 5 ns and 6 fF.
+
 Every cell has its own `cell_footprint`, `dont_use` and `dont_touch`: synthesis never maps to a
 CRL cell and a resizer never swaps one; CRL datapaths are instantiated by hand.
 
