@@ -848,8 +848,8 @@ def energy_point(n, ramp_ns, nets, casc, r_tg, corner="tt", temp=27):
     from . import reference
     vecs = energy_vectors(n)
     _, _, period = S.schedule(n, ramp_ns)
-    ra = simulate(vecs, n, corner, temp, ramp_ns, netlist=nets, tag="_energy_a", keep_wave=True)
-    rb = simulate(vecs, n, corner, temp, ramp_ns, netlist=casc, tag="_energy_b", boundary="b")
+    ra = simulate(vecs, n, corner, temp, ramp_ns, netlist=nets, tag="_energy_a", keep_wave=True, reuse=True)
+    rb = simulate(vecs, n, corner, temp, ramp_ns, netlist=casc, tag="_energy_b", boundary="b", reuse=True)
     est = estimate(ra.wave, n, ramp_ns, r_tg, rail_caps(n, nets))
     ref = reference.sim_adder(f"adder{n}", vecs, corner, temp, period * 1e-9, load_f=S.OUTPUT_LOAD_FF * 1e-15)
     a, b = ra.parts_fj(skip=1), rb.parts_fj(skip=1)

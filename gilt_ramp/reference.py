@@ -506,6 +506,20 @@ def adder_deck(design, vectors, corner, temp, period_s, load_f=0.0):
     return "\n".join(lines) + "\n", outs
 
 
+def _finished_adder(run_dir: Path, name: str, deck: str):
+    """The .meas values of a finished run of this very deck in run_dir (the static adder does not
+    change between the retractile adder's reruns), or None."""
+    cir, out = run_dir / f"{name}.cir", run_dir / f"{name}.out"
+    if not (cir.exists() and out.exists()) or cir.read_text() != deck:
+        return None
+    text = out.read_text(errors="replace")
+    vals = {k.lower(): float(v) for k, v in _MEAS.findall(text)}
+    if "eadds" not in vals or "einputs" not in vals:
+        return None
+    vals.update({"_seconds": 0.0, "_rc": 0})
+    return vals
+
+
 def sim_adder(design, vectors, corner="tt", temp=27, period_s=100e-9, load_f=0.0) -> dict:
     """The static reference adder over `vectors`: correctness of every add and energy per add
     (the first add left out: it starts from the operating point): from VDD (e_add_j) and from the
@@ -514,7 +528,7 @@ def sim_adder(design, vectors, corner="tt", temp=27, period_s=100e-9, load_f=0.0
     run = build_dir("reference", "sim", design, f"{corner}_{temp}_{period_s * 1e9:g}ns"
                     + (f"_load{load_f * 1e15:g}f" if load_f else ""))
     deck, outs = adder_deck(design, vectors, corner, temp, period_s, load_f)
-    v = run_ngspice(deck, run, design)
+    v = _finished_adder(run, design, deck) or run_ngspice(deck, run, design)
     wrong = []
     for j, (a, b, c) in enumerate(vectors):
         tot = a + b + c
