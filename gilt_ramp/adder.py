@@ -860,7 +860,9 @@ def energy_point(n, ramp_ns, nets, casc, r_tg, corner="tt", temp=27):
            "e_add_fj": a[0], "e_clocks_fj": a[1], "e_dc_fj": a[2], "e_inputs_fj": a[3],
            "b_add_fj": b[0], "b_clocks_fj": b[1], "b_dc_fj": b[2], "b_inputs_fj": b[3],
            "estimate_fj": est * 1e15, "static_vdd_fj": sv, "static_inputs_fj": si, "static_fj": sv + si,
-           "excursion_mv": excursion(ra.rows) * 1000, "seconds": ra.seconds + rb.seconds}
+           "excursion_mv": excursion(ra.rows) * 1000, "seconds": ra.seconds + rb.seconds,
+           "failures": [f"({k}) add {f[0]} {f[1]} {f[2]}: {f[4] * 1000:.1f} mV (want {f[3] * 1000:.0f})"
+                        for k, r_ in (("a", ra), ("b", rb)) for f in r_.failures[:3]]}
     log(f"adder energy {n} bits T {ramp_ns:g} ns: (a) whole adder {a[0]:.1f} fJ/add (clocks {a[1]:.1f}, DC {a[2]:.1f}, "
         f"inputs {a[3]:.1f}); (b) cascade {b[0]:.1f} (clocks {b[1]:.1f}, DC {b[2]:.1f}, inputs {b[3]:.1f}); "
         f"estimate {est * 1e15:.1f}; static {sv + si:.1f} (VDD {sv:.1f}, inputs {si:.1f})"

@@ -179,7 +179,8 @@ def render():
               "static fJ (VDD + inputs) | static / (a) | static / (b) | (a) per bit | (b) per bit | adds right |",
               "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
         for r in rows:
-            ok = "yes" if r["ok"] and r["ok_b"] and r["static_ok"] else "NO"
+            ok = "yes" if r["ok"] and r["ok_b"] and r["static_ok"] else \
+                "NO: " + "; ".join(r.get("failures", [])[:3]) + ("" if r["static_ok"] else " static adder wrong")
             L.append(f"| {r['bits']} | {r['ramp_ns']:g} | {r['period_ns']:.1f} | {r['e_add_fj']:.1f} | {r['e_clocks_fj']:.1f} | "
                      f"{r['e_dc_fj']:.1f} | {r['e_inputs_fj']:.1f} | {r['b_add_fj']:.1f} | {r['b_clocks_fj']:.1f} | "
                      f"{r['b_dc_fj']:.1f} | {r['b_inputs_fj']:.1f} | {r['estimate_fj']:.1f} | {r['static_fj']:.1f} "
