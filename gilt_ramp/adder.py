@@ -840,6 +840,15 @@ def estimate(run_wave, n, ramp_ns, r_tg, rails):
     return e
 
 
+def output_load_fj(n, vecs=None):
+    """The CV^2 the output loads draw from VDD an add (both adders pay it alike): OUTPUT_LOAD_FF x
+    VDD^2 for each output's 0 -> 1 change over the energy adds (the first left out)."""
+    vecs = vecs or energy_vectors(n)
+    e = [expected(*v, n) for v in vecs]
+    rises = sum(1 for j in range(1, len(vecs)) for o in static_outputs(n) if e[j][o] == 1 and e[j - 1][o] == 0)
+    return rises / (len(vecs) - 1) * S.OUTPUT_LOAD_FF * T.VDD ** 2
+
+
 def energy_point(n, ramp_ns, nets, casc, r_tg, corner="tt", temp=27):
     """One point of the energy sweep: the whole adder (boundary a) and the cascade alone (b) on the
     extracted layout, the (RC/T)CV^2 estimate, the static adder at the same add rate and boundary
@@ -861,6 +870,7 @@ def energy_point(n, ramp_ns, nets, casc, r_tg, corner="tt", temp=27):
            "b_add_fj": b[0], "b_clocks_fj": b[1], "b_dc_fj": b[2], "b_inputs_fj": b[3],
            "estimate_fj": est * 1e15, "static_vdd_fj": sv, "static_inputs_fj": si, "static_fj": sv + si,
            "excursion_mv": excursion(ra.rows) * 1000, "seconds": ra.seconds + rb.seconds,
+           "load_fj": output_load_fj(n, vecs),
            "failures": [f"({k}) add {f[0]} {f[1]} {f[2]}: {f[4] * 1000:.1f} mV (want {f[3] * 1000:.0f})"
                         for k, r_ in (("a", ra), ("b", rb)) for f in r_.failures[:3]]}
     log(f"adder energy {n} bits T {ramp_ns:g} ns: (a) whole adder {a[0]:.1f} fJ/add (clocks {a[1]:.1f}, DC {a[2]:.1f}, "

@@ -196,6 +196,15 @@ def render():
             best = max(r4, key=lambda r: r["static_fj"] / r["e_add_fj"])
             bestb = max(r4, key=lambda r: r["static_fj"] / r["b_add_fj"])
             fig_energy = (best, bestb)
+            if "load_fj" in best:
+                floor = best["load_fj"] + best["static_inputs_fj"]
+                L += ["", f"The ceiling of boundary (a): the output loads draw {best['load_fj']:.1f} fJ an add from VDD in "
+                      f"both adders ({S.N_BITS} bits, the energy adds' output changes) and the static adder's inputs "
+                      f"{best['static_inputs_fj']:.1f} fJ; a retractile adder whose interface cost no more than that "
+                      f"(its input cells' pins no more charge than the static adder's, nothing else but the loads) "
+                      f"would be {best['static_fj'] / floor:.1f}x below the static adder's {best['static_fj']:.1f} fJ at "
+                      f"T = {best['ramp_ns']:g} ns, cascade or no cascade. The 10x of 17.adder_energy is a figure of "
+                      "boundary (b), or of an adder that is not cut from static logic at both ends."]
         L.append("")
     sp = _load("split.json")
     if sp:
