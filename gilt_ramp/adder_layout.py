@@ -347,6 +347,8 @@ def build(n=S.N_BITS, swap=None, pitch=None):
                  "row_um": (xr / 1000, H / 1000),
                  "devices": sum(built[x.cell].n_devices for s in segs for x in s.gates),
                  "slice_um": round((gate_x["IA2"] - gate_x["IA1"]) / 1000, 2) if n > 2 else None,
+                 "segments_x": [(sg.level, sg.x0 / 1000, sg.xe / 1000) for sg in segs],
+                 "track_y": dict(T.PHASE_TRACK_Y), "track_w": T.PHASE_TRACK_WIDTH,
                  "feeds": 2 * len(segs), "buses": len(bus_y), "ports": {"top": sorted(
                      [c for c in feeds if c in top_rail] + sorted(ports_v["p"])), "bottom": sorted(
                      [c for c in feeds if c not in top_rail] + sorted(ports_v["n"])), "left": ["VDD", "VSS"]}})
@@ -365,6 +367,20 @@ def _ties(box, a, b, H, T):
         x = a + k * site + site // 2
         box("Cont", x - c, -c, x + c, c)
         box("Cont", x - c, H - c, x + c, H + c)
+
+
+def damaged_cut(n=S.N_BITS):
+    """A damaged copy for the tests: the cut between the first two segments (pair 0, pair 1) bridged
+    on their PHI1 tracks by a Metal5 box, so CK0 and CK1 become one net; LVS must fail on it."""
+    gds, name, info = build(n)
+    (l0, _, xe0), (l1, x01, _) = info["segments_x"][:2]
+    ly = db.Layout()
+    ly.read(str(gds))
+    y, hw = info["track_y"]["PHI1"], info["track_w"] / 2
+    ly.cell(name).shapes(ly.layer(*LAYERS["Metal5"])).insert(db.DBox(xe0 - 0.2, y - hw, x01 + 0.2, y + hw))
+    out = gds.with_name(f"{name}_cut_bridged.gds")
+    ly.write(str(out))
+    return out, name, (l0, l1)
 
 
 def check_layout(n=S.N_BITS, mp=2):

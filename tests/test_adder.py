@@ -11,8 +11,9 @@ from pathlib import Path
 
 import pytest
 
-from gilt_ramp import adder, adder_doc, adder_layout
+from gilt_ramp import adder, adder_doc, adder_layout, checks
 from gilt_ramp import adder_spec as S
+from gilt_ramp.env import build_dir
 
 CASES = Path(__file__).parent / "cases"
 CI_VECTORS = CASES / "adder_ci.vec"
@@ -143,3 +144,13 @@ def test_wiring_per_bit_does_not_grow_with_n():
     print(f"wire C per bit {w}, clock C per bit {c}")
     assert w[S.N_BITS_WIDE] <= 1.05 * w[S.N_BITS]
     assert c[S.N_BITS_WIDE] <= 1.05 * c[S.N_BITS]
+
+
+def test_damaged_layout_cut_bridged_fails_lvs():
+    """The Metal5 cut between two segments on different clock pairs bridged (CK0 and CK1 shorted on
+    their PHI1 tracks): the kit's LVS against the description must fail."""
+    gds, name, pairs = adder_layout.damaged_cut(S.N_BITS)
+    assert pairs[0] != pairs[1]
+    run = build_dir("adder", "damaged_cut")
+    r = checks.lvs_klayout(gds, adder.schematic(S.N_BITS, run / f"{name}.cdl"), name, run / "lvs_kl")
+    assert not r.ok and "do not match" in r.detail, r.detail
