@@ -24,6 +24,25 @@ Wiring (all from template numbers):
                 Via1 reach of the inner straps, the TOP stacks, and the clamp stubs' order.
   pins          gate pins are Metal2 pads in the gate rows (one a gate signal), output pins the
                 Metal2 bars; each is also labelled on Metal1 (the kit's LVS reads Metal1 text).
+  gate joins    a gate signal may sit on several columns (XOR2, MAJ3: an input gates switches
+                between different nodes); its columns are joined inside the cell, in the gate rows
+                only, and it keeps one pin (one Metal3 access):
+                * neighbouring columns share one Metal1 and one Metal2 pad (drive x2);
+                * columns with no other column between them (across a diffusion break, the clamps)
+                  share one Metal2 pad run in the gate row;
+                * otherwise on a Metal3 join track in the gate row (JOIN_Y: two tracks a row, the
+                  same numbers mirrored for the p row). The EDGE track (0.105 um from the row edge)
+                  is its own access: a router reaches it along any vertical Metal3 track from the
+                  row's channel. The INNER track (next to the outer strip) reaches the row edge by one
+                  Metal3 column at one of its columns that no edge-track join covers. Every column
+                  under a join's span must itself be joined on a track (an unjoined pin's access
+                  column would cross the join); two joins on one track may not overlap. The joined
+                  columns' Metal2 pads reach the track and carry a Via2 on it. `_gate_joins` assigns
+                  the tracks (the first assignment that satisfies these rules, in name order) and
+                  raises LayoutError when none does. Cost: nothing for a cell without such joins
+                  (no template number changed, existing cells drawn as before); a joining cell
+                  keeps its gate pins on the Metal3 tracks instead of 0.30 x 0.48 um pads.
+                A net seen at one position only (a series node between two columns) needs no bar.
 All coordinates are integers in database units (1 nm).
 """
 from dataclasses import dataclass, field
@@ -57,6 +76,10 @@ M1S, M2S = u(T.RULES["M1.b"]), u(T.RULES["M2.b"])
 ACTS = u(T.RULES["Act.b"])
 DSTUB = (u(0.31), u(0.52))            # clamp drain stub x span, from the device centre outwards
 MIN_METAL_LEN = u(0.72)               # Mn.d at 0.20 um width
+# Metal3 gate-join tracks of the n gate row (template.GATE_JOIN_Y; the p row: ROW_HEIGHT - y)
+JOIN_Y = {"edge": u(T.GATE_JOIN_Y[0]), "inner": u(T.GATE_JOIN_Y[1])}
+JOIN_HW = u(0.10)
+JOIN_END = HV + u(T.RULES["M3.c1"])   # a join line reaches past its last Via2 by the via's end cap
 
 
 @dataclass
@@ -64,7 +87,8 @@ class Block:
     gates: list           # gate signal a column ("A" -> A_N on the n column, A_P on the p column)
     inner: list           # TOP-network net a position (len(gates) + 1)
     outer: list           # BOT-network net a position
-    stack: str = "left"   # the end whose TOP position carries the TOP via stack (None: a block on no rail)
+    stack: str = "left"   # the end whose TOP position carries the TOP via stack ("left", "right", or a
+                          # TOP position's index inside the block; None: a block on no rail)
 
 
 @dataclass
@@ -94,6 +118,7 @@ class Term:
     kind: str             # "inner" (Via1 on a strap), "outer" (Via2 on a Metal3 strap), "nstub"/"pstub"
     span: tuple = None    # stubs: (x1, x2) of the Metal1 stub
     y0: int = None        # stubs: where the stub starts (pad / strip edge)
+    gate: bool = False    # stubs: a clamp's gate (its stub falls from the gate pad to the bar)
 
 
 @dataclass
@@ -124,6 +149,8 @@ class CompactCell:
                        "m2": u(T.RULES["M2.b"]) // 2}
         self.extent = {"act": 0, "m1": 0, "m2": 0}
         self.routes = []          # (net, [x], track y) of every bar
+        self.joins = []           # (side, net, track, [x]) of the gate joins on a Metal3 track
+        self.join_access = []     # (net, x, y) of those joins' accesses
 
     # ---------------------------------------------------------------- primitives
     def layer(self, lname):
@@ -230,19 +257,21 @@ class CompactCell:
         # BOT track); the stack position's column is taken by the TOP stack, so its two outer stacks
         # jog on Metal4 to a column on the next position inwards (an output or inner node's Metal3
         # strap, crossed without a via). No Metal4 runs along the row: vertical tracks cross the cell.
-        s = 0 if b.stack == "left" else k
-        n = 1 if b.stack == "left" else k - 1
+        s = 0 if b.stack == "left" else k if b.stack == "right" else b.stack
+        if not isinstance(s, int) or not 0 <= s <= k:
+            raise LayoutError(f"{self.name}: a block's stack is 'left', 'right' or a position index, not {b.stack!r}")
+        n = 1 if s == 0 else k - 1 if s == k else s + 1 if b.outer[s + 1] != "BOT" else s - 1
         if b.outer[n] == "BOT":
-            raise LayoutError(f"{self.name}: the position next to a block's stack end must not be a rail")
+            raise LayoutError(f"{self.name}: the position next to a block's stack must not be a rail")
         for i, (x, no) in enumerate(zip(xs, b.outer)):
             if no == "BOT" and i != s:
                 self.bot_cols.append((x, True))
         self.bot_cols.append((xs[n], False))
         self.bot_jogs.append((xs[s], xs[n]))
         self.box("Metal1", tops[0] - STRAP_HW, bar[0], tops[-1] + STRAP_HW, bar[1])
-        end = xs[0] if b.stack == "left" else xs[-1]
-        if b.inner[0 if b.stack == "left" else -1] != "TOP":
-            raise LayoutError(f"{self.name}: the TOP stack end of a block must be a TOP position")
+        end = xs[s]
+        if b.inner[s] != "TOP":
+            raise LayoutError(f"{self.name}: the TOP stack of a block must be on a TOP position")
         ys = u(T.TOP_STACK_Y)
         self.via("Via1", end, ys)
         self.via("Via2", end, ys)
@@ -272,14 +301,109 @@ class CompactCell:
             m2 = db.Box(gx - PAD_HW, vy - LAND, gx + PAD_HW, vy - LAND + PAD_H)
         self.via("Via1", gx, vy)
         prev = self.gate_pads.setdefault((side, net), [])
-        if prev:
-            if gx - prev[-1][0] != PITCH:
-                raise LayoutError(f"{self.name}: gate {net} on columns that are not neighbours")
+        if prev and gx - prev[-1][0] == PITCH:
             px, pm1, pm2 = prev[-1]
             self.box("Metal1", pm1.left, m1.bottom, m1.right, m1.top)       # one pad for both columns
             m2 = db.Box(pm2.left, m2.bottom, m2.right, m2.top)
         self.box("Metal2", m2.left, m2.bottom, m2.right, m2.top)
         prev.append((gx, m1, m2))
+
+    def _gate_joins(self, pin_nets):
+        """Join every gate signal's columns in its gate row (module text, "gate joins"). Returns the
+        (side, net) joined on a Metal3 track; their pins are drawn here."""
+        H = self.H
+        on_track = set()
+        m2 = db.Region(self.cell.shapes(self.layer("Metal2")))
+        m3 = db.Region(self.cell.shapes(self.layer("Metal3")))
+        for side in ("n", "p"):
+            sigs = {net: pads for (sd, net), pads in self.gate_pads.items() if sd == side}
+            runs = {}
+            for net, pads in sigs.items():
+                rs = [[pads[0]]]
+                for q in pads[1:]:
+                    if q[0] - rs[-1][-1][0] == PITCH:
+                        rs[-1].append(q)
+                    else:
+                        rs.append([q])
+                runs[net] = rs
+            span = {net: (pads[0][0], pads[-1][0]) for net, pads in sigs.items()}
+            cols = sorted((gx, net) for net, pads in sigs.items() for gx, _, _ in pads)
+            inside = {net: {o for gx, o in cols if o != net and span[net][0] < gx < span[net][1]} for net in sigs}
+            jnets = set()
+            for net in sorted(sigs):
+                if len(runs[net]) == 1:
+                    continue
+                if inside[net]:
+                    jnets |= {net} | inside[net]
+                    continue
+                for a, b in zip(runs[net], runs[net][1:]):      # nothing between: one Metal2 pad run
+                    pa, pb = a[-1][2], b[0][2]
+                    gap = db.Box(pa.right, pa.bottom, pb.left, pa.top)
+                    others = m2 - db.Region(pa) - db.Region(pb)
+                    if not (others & db.Region(gap.enlarged(M2S - 1, M2S - 1))).is_empty():
+                        raise LayoutError(f"{self.name}: the Metal2 join of gate {net} crosses another Metal2 shape")
+                    self.box("Metal2", gap.left, gap.bottom, gap.right, gap.top)
+            single = sorted(o for o in jnets if len(runs[o]) == 1)
+            if single:
+                raise LayoutError(f"{self.name}: gate {single[0]} sits under the join of another gate "
+                                  "(its pin would have no access): give it a second column or reorder")
+            order = sorted(jnets)
+            choice = self._join_tracks(order, span, sigs)
+            if choice is None:
+                raise LayoutError(f"{self.name}: no assignment of the two join tracks for gates {', '.join(order)}")
+            for net in order:
+                track, acc = choice[net]
+                y = JOIN_Y[track] if side == "n" else H - JOIN_Y[track]
+                xs = [gx for gx, _, _ in sigs[net]]
+                line = db.Box(xs[0] - JOIN_END, y - JOIN_HW, xs[-1] + JOIN_END, y + JOIN_HW)
+                if not (m3 & db.Region(line.enlarged(M2S - 1, M2S - 1))).is_empty():
+                    raise LayoutError(f"{self.name}: the join of gate {net} crosses another Metal3 shape")
+                for gx, _, pad in sigs[net]:
+                    ext = db.Box(gx - PAD_HW, min(pad.bottom, y - HV - 5), gx + PAD_HW, max(pad.top, y + HV + 5))
+                    others = m2 - db.Region(pad)
+                    if not (others & db.Region(ext.enlarged(M2S - 1, M2S - 1))).is_empty():
+                        raise LayoutError(f"{self.name}: the pad of gate {net} cannot reach its join track")
+                    self.box("Metal2", ext.left, ext.bottom, ext.right, ext.top)
+                    self.via("Via2", gx, y)
+                self.box("Metal3", line.left, line.bottom, line.right, line.top)
+                pin = line
+                if track == "inner":        # a Metal3 column from the line to the row edge
+                    e = u(0.12)
+                    pin = self.box("Metal3", acc - M3_HW, e if side == "n" else y - JOIN_HW,
+                                   acc + M3_HW, y + JOIN_HW if side == "n" else H - e)
+                if net in pin_nets:
+                    self.label("Metal3", net, pin)
+                    self.label("Metal1", net, sigs[net][0][1])
+                self.join_access.append((net, acc, y))
+                self.joins.append((side, net, track, xs))
+                on_track.add((side, net))
+        return on_track
+
+    @staticmethod
+    def _join_tracks(order, span, sigs):
+        """{net: (track, access x)}: joins on one track never overlap; an inner-track join reaches the
+        row edge at one of its columns clear (M3.b) of every edge-track line. First fit in name order."""
+        import itertools
+        reach = JOIN_END + M3_HW + u(T.RULES["M3.b"])
+        for tracks in itertools.product(("edge", "inner"), repeat=len(order)):
+            t = dict(zip(order, tracks))
+            if any(t[a] == t[b] and not (span[a][1] < span[b][0] or span[b][1] < span[a][0])
+                   for a, b in itertools.combinations(order, 2)):
+                continue
+            out = {}
+            for net in order:
+                xs = [gx for gx, _, _ in sigs[net]]
+                if t[net] == "edge":
+                    out[net] = ("edge", (xs[0] + xs[-1]) // 2)
+                    continue
+                ok = [x for x in xs if all(x + reach <= span[e][0] or x - reach >= span[e][1]
+                                           for e in order if t[e] == "edge")]
+                if not ok:
+                    break
+                out[net] = ("inner", ok[len(ok) // 2])
+            else:
+                return out
+        return None
 
     def _clamps(self, c: Clamps):
         """drain1 | gate1 | VDD/VSS | gate2 | drain2, NMOS at the n outer level, PMOS at the p outer level."""
@@ -299,7 +423,7 @@ class CompactCell:
             kind = f"{side}stub"
             for (gate, drain), xc, pad, drn, sgn in ((pairs[0], xc1, pad1, s1[0], -1), (pairs[1], xc2, pad2, s2[1], +1)):
                 y0 = pad.top if side == "n" else pad.bottom
-                self.terms.append(Term(gate, xc, kind, (pad.left, pad.right), y0))
+                self.terms.append(Term(gate, xc, kind, (pad.left, pad.right), y0, gate=True))
                 x1, x2 = sorted((xc + sgn * DSTUB[0], xc + sgn * DSTUB[1]))
                 self.box("Metal1", min(x1, drn.left), drn.bottom, max(x2, drn.right), drn.top)   # strip to stub
                 self.terms.append(Term(drain, (x1 + x2) // 2, kind, (x1, x2), drn.bottom if side == "n" else drn.top))
@@ -363,11 +487,16 @@ class CompactCell:
         by_net = {}
         for t in self.terms:
             by_net.setdefault(t.net, []).append(t)
+        # a net at one position only (its strap or Metal3 strap joins its n and p contacts) needs no bar
+        by_net = {n: ts for n, ts in by_net.items() if len(ts) > 1 or n in pin_nets}
         def extent(ts):
             return min(t.x for t in ts) - LAND, max(t.x for t in ts) + LAND
+        outer_bar = u(T.OUTER_BAR_Y) if T.OUTER_BAR_Y is not None else None
         def ok_track(ts, y):
             for t in ts:
                 if t.kind == "inner" and not (strap_lo <= y <= strap_hi):
+                    return False
+                if y == outer_bar and t.kind not in ("outer", "pstub"):
                     return False
             return True
         # clamp nets: n-side ones low, p-side ones high; then by left edge
@@ -406,6 +535,10 @@ class CompactCell:
             return None
 
         assign = search(0, {})
+        if assign is None and T.OUTER_BAR_Y is not None:
+            # the sixth bar over the p outer strip, for nets reached by outer straps and p stubs only
+            tracks.append(u(T.OUTER_BAR_Y))
+            assign = search(0, {})
         if assign is None:
             raise LayoutError(f"{self.name}: no assignment of bar tracks for nets {', '.join(order)}")
         for net, i in assign.items():
@@ -416,12 +549,25 @@ class CompactCell:
             self.routes.append((net, sorted(t.x for t in ts), y))
             for t in ts:
                 if t.kind == "outer":
+                    if y == outer_bar:           # the strap rises from the p outer via stack to the bar
+                        yp = u(T.OUTER_VIA_Y[1])
+                        self.box("Metal3", t.x - M3_HW, yp, t.x + M3_HW, y + LAND)
                     self.via("Via2", t.x, y)
+                    continue
+                if t.kind == "pstub" and t.gate and y == outer_bar:
+                    # a p clamp's gate pad lies below the sixth bar: Via1 in the pad grown down (its top
+                    # M1.b below the drains), a Metal2 riser up to the bar
+                    x1, x2 = t.span
+                    vy = t.y0 + u(0.16) + u(0.03) - LAND
+                    self.box("Metal1", x1, vy - LAND - u(0.06), x2, vy + LAND)     # 0.26 x 0.35: M1.d
+                    self.via("Via1", t.x, vy)
+                    self.box("Metal2", t.x - BAR_HW, vy - LAND, t.x + BAR_HW, y)
                     continue
                 self.via("Via1", t.x, y)
                 if t.kind in ("nstub", "pstub"):
                     x1, x2 = t.span
-                    y1, y2 = (t.y0, y + LAND) if t.kind == "nstub" else (y - LAND, t.y0)
+                    y1, y2 = (t.y0, y + LAND) if t.kind == "nstub" else (y - LAND, max(t.y0, y + LAND))
+                    # (a p drain stub reaches the sixth bar, above the p clamps' gate pads)
                     self.box("Metal1", x1, y1, x2, y2)
             if net in pin_nets:
                 self.pins.append(Pin(net, bar, "Metal2"))     # reached through its access pad
@@ -482,8 +628,9 @@ class CompactCell:
         for ph, y in T.PHASE_TRACK_Y.items():
             hw = u(T.PHASE_TRACK_WIDTH) // 2
             self.label(T.PHASE_TRACK_LAYER, ph, self.box(T.PHASE_TRACK_LAYER, 0, u(y) - hw, W, u(y) + hw))
+        joined = self._gate_joins(set(pin_nets))
         for (side, net), pads in self.gate_pads.items():
-            if net in pin_nets:
+            if net in pin_nets and (side, net) not in joined:
                 gx, m1, m2 = pads[0]
                 self.pins.append(Pin(net, db.Box(pads[0][2].left, m2.bottom, pads[-1][2].right, m2.top), "Metal2"))
                 self.label("Metal1", net, m1)
@@ -502,7 +649,7 @@ class CompactCell:
         m3 = db.Region(self.cell.shapes(self.layer("Metal3")))
         m2 = db.Region(self.cell.shapes(self.layer("Metal2")))
         used = db.Region()
-        self.access = []
+        self.access = list(self.join_access)
         edge, step = u(0.105), u(0.005) * 10
         for p in sorted((p for p in self.pins if p.layer == "Metal2" and p.net in pin_nets),
                         key=lambda p: (p.box.width(), p.box.left)):

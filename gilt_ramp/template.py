@@ -97,6 +97,12 @@ OUTER_VIA_Y = (1.115, 4.265)   # Via1..Via3 stacks on the outer strips' contacts
 TOP_STACK_Y = 1.90        # Via1..Via3 of a block's TOP stack on its end strap (Metal4 then runs to the track)
 GATE_VIA_Y = (0.545, ROW_HEIGHT - 0.545)   # Via1 on the n / p gate contacts (Metal2 gate pins)
 BAR_TRACKS_Y = [1.76, 2.18, 2.60, 3.02, 3.44]   # Metal2 bars (lowest: outer nets only, below the straps)
+OUTER_BAR_Y = 4.72        # a sixth Metal2 bar over the p outer strip, for outer nets (their Metal3 straps
+                          # rise to it) and the p clamps' stubs only: M2.b above the p outer via pads,
+                          # 0.37 below the p gate pads; used only by a cell whose bars the five tracks cannot hold
+GATE_JOIN_Y = (0.205, 0.615)   # Metal3 gate-join tracks of the n gate row (edge, inner; p row: H - y),
+                          # 0.20 wide: edge M3.b/2 from the row edge, inner M3.b above it and 0.255 below
+                          # the n outer strip's Metal2/Metal3 pads (gilt_ramp/compact.py, "gate joins")
 NWELL_BOTTOM = 2.52                             # n active + NW.c .. p active - NW.d
 NWELL_TOP = ROW_HEIGHT + 0.39                   # encloses the edge n-tie (NW.e)
 PSD_BOTTOM = P_INNER[0] - 0.30                  # pSD band over the PMOS strips

@@ -38,6 +38,8 @@ file and the module disagree. Lengths in um; origin at the cell's lower-left cor
 | TOP via stack (Via1..Via3, a block's end) | y = {T.TOP_STACK_Y:.2f} |
 | gate pins (Via1 on the gate contacts, Metal2 pads) | y = {T.GATE_VIA_Y[0]:.3f} (n), {T.GATE_VIA_Y[1]:.3f} (p) |
 | Metal2 bar tracks (outputs, inner nodes) | y = {bars} |
+| sixth Metal2 bar (outer nets and p clamp stubs only; a cell whose bars the five cannot hold) | y = {T.OUTER_BAR_Y:.2f} |
+| gate-join tracks (Metal3, 0.20 wide; a gate signal on columns that are not neighbours) | y = {T.GATE_JOIN_Y[0]:.3f}, {T.GATE_JOIN_Y[1]:.3f} (n row), {T.ROW_HEIGHT - T.GATE_JOIN_Y[1]:.3f}, {T.ROW_HEIGHT - T.GATE_JOIN_Y[0]:.3f} (p row) |
 | devices | sg13_lv_nmos / sg13_lv_pmos, L = {T.L} ; pass NMOS {T.NMOS_FINGER_W}, pass PMOS {T.PMOS_FINGER_W} (x2 cells: two columns), clamps {T.CLAMP_W} |
 | DC supply | VDD = {T.VDD} V, for wells, ties and clamps only |
 

@@ -23,6 +23,8 @@ file and the module disagree. Lengths in um; origin at the cell's lower-left cor
 | TOP via stack (Via1..Via3, a block's end) | y = 1.90 |
 | gate pins (Via1 on the gate contacts, Metal2 pads) | y = 0.545 (n), 5.335 (p) |
 | Metal2 bar tracks (outputs, inner nodes) | y = 1.76, 2.18, 2.60, 3.02, 3.44 |
+| sixth Metal2 bar (outer nets and p clamp stubs only; a cell whose bars the five cannot hold) | y = 4.72 |
+| gate-join tracks (Metal3, 0.20 wide; a gate signal on columns that are not neighbours) | y = 0.205, 0.615 (n row), 5.265, 5.675 (p row) |
 | devices | sg13_lv_nmos / sg13_lv_pmos, L = 0.13 ; pass NMOS 0.5, pass PMOS 1.0 (x2 cells: two columns), clamps 0.15 |
 | DC supply | VDD = 1.2 V, for wells, ties and clamps only |
 
