@@ -47,6 +47,8 @@ def logic(name, vec):
         return 1 - (vec[0] & vec[1])
     if fam == "crl_sink":
         return vec[0]
+    if fam == "crl_maj3":
+        return int(sum(vec) >= 2)
     raise ValueError(f"{name} has no logic")
 
 

@@ -128,7 +128,7 @@ class Timing:
         return self.t_ramp + self.t_hold
 
 
-SIGNALS = {"crl_buf": ["A"], "crl_inv": ["A"], "crl_nand2": ["A", "B"], "crl_sink": ["A"],
+SIGNALS = {"crl_buf": ["A"], "crl_inv": ["A"], "crl_nand2": ["A", "B"], "crl_sink": ["A"], "crl_maj3": ["A", "B", "C"],
            "rbuf": ["A"], "rxor2": ["A", "B"], "rmaj3": ["A", "B", "C"], "rin": ["IN"], "rout": ["A"]}
 LOGIC = set(SIGNALS)
 

@@ -10,13 +10,14 @@ from pathlib import Path
 CELLS_DIR = Path(__file__).resolve().parent.parent.parent / "cells"
 __path__ = list(__path__) + sorted(str(d) for d in CELLS_DIR.iterdir() if (d / f"{d.name}.py").exists())
 
-from . import crl_buf, crl_inv, crl_nand2, crl_sink, drv_switch, fill, rbuf, rin, rmaj3, rout, rxor2, tap  # noqa: E402  (after the path is set)
+from . import crl_buf, crl_inv, crl_maj3, crl_nand2, crl_sink, drv_switch, fill, rbuf, rin, rmaj3, rout, rxor2, tap  # noqa: E402  (after the path is set)
 
 CELLS = {}
 for _k in (1, 2, 3, 4):
     CELLS[f"gr_crlbuf_p{_k}"] = (crl_buf.build, _k, "crl_buf")
     CELLS[f"gr_crlinv_p{_k}"] = (crl_inv.build, _k, "crl_inv")
     CELLS[f"gr_crlnand2_p{_k}"] = (crl_nand2.build, _k, "crl_nand2")
+    CELLS[f"gr_crlmaj3_p{_k}"] = (crl_maj3.build, _k, "crl_maj3")
 for _k in (1, 2, 3, 4):     # drive x2: pass gates twice as wide
     CELLS[f"gr_crlbuf2_p{_k}"] = (lambda k: crl_buf.build(k, drive=2), _k, "crl_buf")
     CELLS[f"gr_crlinv2_p{_k}"] = (lambda k: crl_inv.build(k, drive=2), _k, "crl_inv")
