@@ -59,6 +59,8 @@ def logic(name, vec):
         return vec[0] ^ vec[1]
     if fam == "rmaj3":
         return int(vec[0] + vec[1] + vec[2] >= 2)
+    if fam == "crl_maj3":
+        return int(sum(vec) >= 2)
     raise ValueError(f"{name} has no logic")
 
 

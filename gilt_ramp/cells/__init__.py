@@ -10,13 +10,14 @@ from pathlib import Path
 CELLS_DIR = Path(__file__).resolve().parent.parent.parent / "cells"
 __path__ = list(__path__) + sorted(str(d) for d in CELLS_DIR.iterdir() if (d / f"{d.name}.py").exists())
 
-from . import crl_buf, crl_inv, crl_nand2, crl_sink, drv_switch, fill, gen1, rbuf, rin, rout, tap  # noqa: E402  (after the path is set)
+from . import crl_buf, crl_inv, crl_maj3, crl_nand2, crl_sink, drv_switch, fill, gen1, rbuf, rin, rmaj3, rout, rxor2, tap  # noqa: E402  (after the path is set)
 
 CELLS = {}
 for _k in (1, 2, 3, 4):
     CELLS[f"gr_crlbuf_p{_k}"] = (crl_buf.build, _k, "crl_buf")
     CELLS[f"gr_crlinv_p{_k}"] = (crl_inv.build, _k, "crl_inv")
     CELLS[f"gr_crlnand2_p{_k}"] = (crl_nand2.build, _k, "crl_nand2")
+    CELLS[f"gr_crlmaj3_p{_k}"] = (crl_maj3.build, _k, "crl_maj3")
 for _k in (1, 2, 3, 4):     # drive x2: pass gates twice as wide
     CELLS[f"gr_crlbuf2_p{_k}"] = (lambda k: crl_buf.build(k, drive=2), _k, "crl_buf")
     CELLS[f"gr_crlinv2_p{_k}"] = (lambda k: crl_inv.build(k, drive=2), _k, "crl_inv")
@@ -39,6 +40,13 @@ CELLS["gr_drvsw1"] = (drv_switch.build, 1, "drv_switch")
 CELLS["gr_rbuf_p1"] = (rbuf.build, 1, "rbuf")
 CELLS["gr_rin_p1"] = (rin.build, 1, "rin")
 CELLS["gr_rout_p1"] = (rout.build, 1, "rout")
+# gr_rxor2_p1 and gr_rmaj3_p1 on the compact engine (its gate joins): the adder's logic cells; not in
+# CELLS yet (no LEF or Liberty view written for them): checked in tests/test_adder.py (kit DRC, both
+# LVS, extracted vs Verilog at tt/27 and ss/125) and in the adder's layout and its extracted adds.
+PENDING = {
+    "gr_rxor2_p1": (rxor2.build, 1, "rxor2"),
+    "gr_rmaj3_p1": (rmaj3.build, 1, "rmaj3"),
+}
 # The FIRST-generation retractile cells (gilt_ramp/gen1 row, H 5.04) under their own names, kept for
 # the adder until it is laid out on the library's cells (cells/gen1): not in CELLS (no template, LEF,
 # Liberty or Verilog view); checked in the adder (kit DRC, both LVS, the extracted adder's adds).
@@ -54,9 +62,11 @@ class UnknownCell(KeyError):
 def _entry(name):
     if name in CELLS:
         return CELLS[name]
+    if name in PENDING:
+        return PENDING[name]
     if name in GEN1:
         return GEN1[name]
-    raise UnknownCell(f"unknown cell '{name}'; known cells: {', '.join(sorted(CELLS) + sorted(GEN1))}")
+    raise UnknownCell(f"unknown cell '{name}'; known cells: {', '.join(sorted(CELLS) + sorted(PENDING) + sorted(GEN1))}")
 
 
 def build(name):
