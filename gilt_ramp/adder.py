@@ -28,11 +28,11 @@ from pathlib import Path
 
 from . import adder_spec as S
 from . import cells, sim
-from .gen1 import template as T          # the retractile cells' row (first generation)
+from . import template as T
 from .env import REPO, SetupError, build_dir, log
 
 WIRES = ("n", "p", "bn", "bp")
-OUT_CELL = "gr_rout_g1_p1"
+OUT_CELL = "gr_rout_p1"
 CELL_PINS = {"X_N": "n", "X_P": "p", "XB_N": "bn", "XB_P": "bp"}
 
 
@@ -55,14 +55,14 @@ def topology(n=S.N_BITS):
         raise ValueError("the adder needs at least 2 bits")
     g = []
     for i in range(n):
-        g.append(Gate(f"IA{i}", "gr_rin_g1_p1", S.INPUT_LEVEL, {"IN": f"A{i}"}, f"a{i}"))
-        g.append(Gate(f"IB{i}", "gr_rin_g1_p1", S.INPUT_LEVEL, {"IN": f"B{i}"}, f"b{i}"))
-    g.append(Gate("IC", "gr_rin_g1_p1", S.INPUT_LEVEL, {"IN": "CIN"}, "c0"))
+        g.append(Gate(f"IA{i}", "gr_rin_p1", S.INPUT_LEVEL, {"IN": f"A{i}"}, f"a{i}"))
+        g.append(Gate(f"IB{i}", "gr_rin_p1", S.INPUT_LEVEL, {"IN": f"B{i}"}, f"b{i}"))
+    g.append(Gate("IC", "gr_rin_p1", S.INPUT_LEVEL, {"IN": "CIN"}, "c0"))
     for i in range(n):
-        g.append(Gate(f"P{i}", "gr_rxor2_g1_p1", S.propagate_level(i), {"A": f"a{i}", "B": f"b{i}"}, f"p{i}"))
-        g.append(Gate(f"C{i + 1}", "gr_rmaj3_g1_p1", S.carry_level(i + 1), {"A": f"a{i}", "B": f"b{i}", "C": f"c{i}"},
+        g.append(Gate(f"P{i}", "gr_rxor2_p1", S.propagate_level(i), {"A": f"a{i}", "B": f"b{i}"}, f"p{i}"))
+        g.append(Gate(f"C{i + 1}", "gr_rmaj3_p1", S.carry_level(i + 1), {"A": f"a{i}", "B": f"b{i}", "C": f"c{i}"},
                       f"c{i + 1}"))
-        g.append(Gate(f"S{i}", "gr_rxor2_g1_p1", S.sum_level(i), {"A": f"p{i}", "B": f"c{i}"}, f"s{i}"))
+        g.append(Gate(f"S{i}", "gr_rxor2_p1", S.sum_level(i), {"A": f"p{i}", "B": f"c{i}"}, f"s{i}"))
     for i in range(n):
         g.append(Gate(f"O{i}", OUT_CELL, None, {"A": f"s{i}"}, f"S{i}"))
     g.append(Gate("OC", OUT_CELL, None, {"A": f"c{n}"}, "COUT"))
@@ -773,7 +773,7 @@ def r_pass_gate(corner="tt", temp=27):
     return dv / abs(float(m.group(1)))
 
 
-DEPTH = {"gr_rin_g1_p1": 1, "gr_rbuf_p1": 1, "gr_rxor2_g1_p1": 2, "gr_rmaj3_g1_p1": 2}
+DEPTH = {"gr_rin_p1": 1, "gr_rbuf_p1": 1, "gr_rxor2_p1": 2, "gr_rmaj3_p1": 2}
 
 
 def _cap_value(v):

@@ -3,7 +3,7 @@
 import sys
 
 from . import adder_spec as S
-from .gen1 import template as T          # the retractile cells' row (first generation)
+from . import template as T
 from .env import REPO
 
 PATH = REPO / "docs" / "adder.md"

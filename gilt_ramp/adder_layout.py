@@ -278,7 +278,7 @@ def build(n=S.N_BITS, swap=None, pitch=None):
             top.shapes(L(trunk_l)).insert(trunk)
             top.shapes(L(trunk_l + ".text")).insert(db.Text(net, db.Trans(lo + LAND, ty)))
             for px, py in nets[net]:
-                start = py - sign * LAND if drop_l == "Metal3" else py      # compact: over the pin's Via2
+                start = py                # the pin's Via2 (compact: on its access pad or gate join) / the riser's end
                 box(drop_l, px - TRUNK_W // 2, start, px + TRUNK_W // 2, ty + sign * LAND)
                 box("Via3", px - HV, ty - HV, px + HV, ty + HV)
         # the channel's outer edge: its farthest trunk, at least 0.5 um beyond the row's edge
@@ -324,7 +324,7 @@ def build(n=S.N_BITS, swap=None, pitch=None):
     # --- static ports: straight from the cell to the block's edge on the access layer
     for side, nets in ports_v.items():
         for net, (px, py) in nets.items():
-            start = (py - (1 if side == "p" else -1) * LAND) if drop_l == "Metal3" else py
+            start = py
             end = y_top if side == "p" else y_bot
             box(drop_l, px - TRUNK_W // 2, start, px + TRUNK_W // 2, end)
             pin = db.Box(px - TRUNK_W // 2, end - MIN_TRUNK, px + TRUNK_W // 2, end) if side == "p" else \

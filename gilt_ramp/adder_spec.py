@@ -14,7 +14,7 @@ input of a gate is steady whenever the gate's rails move (no current flows throu
 a voltage across it, apart from the threshold losses). The gates need SET networks only: the
 output retracts through the same switches when its rail falls.
 """
-from .gen1 import template as T          # the retractile cells' row (first generation)
+from . import template as T
 
 # --- widths (bits) the adder is built and simulated at
 N_BITS = 4                # the adder of the issue
@@ -90,7 +90,8 @@ CELL_SIZING = {
     "pass gate (every switch, parallel or series)": f"NMOS {T.NMOS_FINGER_W} / PMOS {T.PMOS_FINGER_W}, L {T.L}, one finger",
     "clamps (idle-output keepers)": f"NMOS / PMOS {T.CLAMP_W}, L {T.L}",
     "static inverter of the input cell": f"NMOS / PMOS {T.CLAMP_W}, L {T.L} (drives only the cell's own pass-gate gates)",
-    "output cell: writers (one a wire), latch inverters, supply cuts": f"NMOS / PMOS {T.CLAMP_W}, L {T.L}",
+    "output cell: writers (one a wire), latch inverters": f"NMOS / PMOS {T.CLAMP_W}, L {T.L}",
+    "output cell: supply cuts (the window pair's gates)": f"NMOS / PMOS {T.CLEAR_W}, L {T.L}",
 }
 SERIES_NOTE = ("Series switches are drawn one finger wide (not doubled as in gr_crlnand2): the retractile "
                "gates are evaluated once an add at a slow ramp, where the series resistance costs energy "

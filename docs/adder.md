@@ -18,12 +18,12 @@ holds its output on its own supply. No cell uses its PHI2/PHI2B tracks: they are
 
 | level | gates |
 |---|---|
-| 0 | IA0 (gr_rin_g1_p1), IB0 (gr_rin_g1_p1), IA1 (gr_rin_g1_p1), IB1 (gr_rin_g1_p1), IA2 (gr_rin_g1_p1), IB2 (gr_rin_g1_p1), IA3 (gr_rin_g1_p1), IB3 (gr_rin_g1_p1), IC (gr_rin_g1_p1) |
-| 1 | P0 (gr_rxor2_g1_p1), C1 (gr_rmaj3_g1_p1), P1 (gr_rxor2_g1_p1), P2 (gr_rxor2_g1_p1), P3 (gr_rxor2_g1_p1) |
-| 2 | S0 (gr_rxor2_g1_p1), C2 (gr_rmaj3_g1_p1), S1 (gr_rxor2_g1_p1) |
-| 3 | C3 (gr_rmaj3_g1_p1), S2 (gr_rxor2_g1_p1) |
-| 4 | C4 (gr_rmaj3_g1_p1), S3 (gr_rxor2_g1_p1) |
-| static | O0 (gr_rout_g1_p1), O1 (gr_rout_g1_p1), O2 (gr_rout_g1_p1), O3 (gr_rout_g1_p1), OC (gr_rout_g1_p1) |
+| 0 | IA0 (gr_rin_p1), IB0 (gr_rin_p1), IA1 (gr_rin_p1), IB1 (gr_rin_p1), IA2 (gr_rin_p1), IB2 (gr_rin_p1), IA3 (gr_rin_p1), IB3 (gr_rin_p1), IC (gr_rin_p1) |
+| 1 | P0 (gr_rxor2_p1), C1 (gr_rmaj3_p1), P1 (gr_rxor2_p1), P2 (gr_rxor2_p1), P3 (gr_rxor2_p1) |
+| 2 | S0 (gr_rxor2_p1), C2 (gr_rmaj3_p1), S1 (gr_rxor2_p1) |
+| 3 | C3 (gr_rmaj3_p1), S2 (gr_rxor2_p1) |
+| 4 | C4 (gr_rmaj3_p1), S3 (gr_rxor2_p1) |
+| static | O0 (gr_rout_p1), O1 (gr_rout_p1), O2 (gr_rout_p1), O3 (gr_rout_p1), OC (gr_rout_p1) |
 
 ## Clock pairs (one add, ramp T = 2 ns; times in ns from the input change)
 Pairs rise in order, one step (2.50 ns = T x 1.25) apart; the top
@@ -56,7 +56,8 @@ pair 0 rises, with 0.1 ns edges, while every rail is at rest. Period 29.00 ns
 | pass gate (every switch, parallel or series) | NMOS 0.5 / PMOS 1.0, L 0.13, one finger |
 | clamps (idle-output keepers) | NMOS / PMOS 0.15, L 0.13 |
 | static inverter of the input cell | NMOS / PMOS 0.15, L 0.13 (drives only the cell's own pass-gate gates) |
-| output cell: writers (one a wire), latch inverters, supply cuts | NMOS / PMOS 0.15, L 0.13 |
+| output cell: writers (one a wire), latch inverters | NMOS / PMOS 0.15, L 0.13 |
+| output cell: supply cuts (the window pair's gates) | NMOS / PMOS 0.3, L 0.13 |
 
 Series switches are drawn one finger wide (not doubled as in gr_crlnand2): the retractile gates are evaluated once an add at a slow ramp, where the series resistance costs energy (RC/T)CV^2 but no function; doubling them doubles their gate load on the level below.
 
