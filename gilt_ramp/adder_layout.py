@@ -24,11 +24,10 @@ The cells' PHI2/PHI2B tracks carry no clock: they run on along the row, bridged 
 and are held at rest (PHI2 at VSS, PHI2B at VDD, as the description says: a Via1..Via4 stack at
 each end of the row): a quiet Metal5 track between each cell's two clock tracks.
 
-Signals: channels as in the chain: every pin is reached where the cell says (compact cells:
-`access`, a Metal3 column from the pin's Via2 to the row edge; first-generation cells: `risers`,
-Metal4 to the row edge), n wires in a channel below the row, p wires in one above it, trunks on
-tracks by the left-edge algorithm (one trunk every CHANNEL_PITCH_TRACKS tracks), drops on the
-pin's access layer, trunks on the other of Metal3/Metal4, Via3 where they meet.
+Signals: channels as in the chain: every pin is reached where the cell says (`access`: a Metal3
+column from the pin's Via2 to the row edge), n wires in a channel below the row, p wires in one
+above it, trunks on Metal4 tracks by the left-edge algorithm (one trunk every CHANNEL_PITCH_TRACKS
+tracks), Metal3 drops, Via3 where they meet.
 
 Ports: the static inputs (A_i, B_i, CIN) and outputs (S_i, COUT) run straight from their cell to
 the block's edge (top edge for pins reached upwards, bottom edge for pins reached downwards) on
@@ -44,7 +43,7 @@ import klayout.db as db
 from . import adder as A
 from . import adder_spec as S
 from . import cells, library
-from . import template as CT             # layer numbers (a superset of the first generation's)
+from . import template as T
 from .env import build_dir
 
 
@@ -62,16 +61,8 @@ MIN_TRUNK = u(0.72)          # Metal3/Metal4 at least this long at 0.20 um (Mn.d
 PAD_HW, PAD_H = u(0.15), u(0.48)          # Metal2..Metal4 via pads (Mn.d)
 M1_HW = u(0.145)                          # Metal1 strap of a tie stack (Via1 + end caps)
 
-LAYERS = dict(CT.LAYERS)
+LAYERS = dict(T.LAYERS)
 LAYERS.update({"TopVia1": (125, 0), "TopMetal1": (126, 0), "TopMetal1.pin": (126, 2), "TopMetal1.text": (126, 25)})
-
-
-def template_of(cell):
-    """The row template module a cell is drawn on."""
-    if cell in cells.GEN1:
-        from .gen1 import template as T1
-        return T1
-    return CT
 
 
 # ----------------------------------------------------------------------------- placement
@@ -124,23 +115,11 @@ def segments(n):
 
 
 # ----------------------------------------------------------------------------- pins
-def access_points(built, T):
-    """[(pin, x, y, side)] where a drop starts: compact cells at the pin's Via2 (`access`, the
-    Metal3 column runs on to the row edge), first-generation cells at the Metal4 riser's end by
-    the row edge; side "n" (down) or "p" (up)."""
-    if hasattr(built, "access"):
-        return [(pin, x, y, "n" if pin.endswith("_N") else "p") for pin, x, y in built.access]
-    H = u(T.ROW_HEIGHT)
-    out = []
-    for pin, rb in built.risers:
-        side = "p" if rb.top >= H - u(0.2) else "n"
-        out.append((pin, rb.center().x, rb.bottom if side == "n" else rb.top, side))
-    return out
-
-
-def layers_of(built):
-    """(drop layer, trunk layer): drops continue the cell's access column."""
-    return ("Metal3", "Metal4") if hasattr(built, "access") else ("Metal4", "Metal3")
+def access_points(built):
+    """[(pin, x, y, side)]: each signal pin's Via2 on its access (the cell's `access`: a Metal3 pad on
+    a column free to the row edge, or a gate join's access on its Metal3 join track); side "n"
+    (down, *_N) or "p" (up)."""
+    return [(pin, x, y, "n" if pin.endswith("_N") else "p") for pin, x, y in built.access]
 
 
 # ----------------------------------------------------------------------------- build
@@ -151,17 +130,13 @@ def build(n=S.N_BITS, swap=None, pitch=None):
     pitch = pitch or S.CHANNEL_PITCH_TRACKS
     segs = segments(n)
     used = sorted({x.cell for s in segs for x in s.gates})
-    temps = {template_of(c).__name__ for c in used}
-    if len(temps) != 1:
-        raise ValueError(f"the adder's cells are drawn on different row templates: {sorted(temps)}")
-    T = template_of(used[0])
     ly = db.Layout()
     ly.dbu = 0.001
     for c in used:
         ly.read(str(library.build_cell(c)))
     top = ly.create_cell(name)
     built = {c: cells.build(c) for c in used}
-    drop_l, trunk_l = layers_of(built[used[0]])
+    drop_l, trunk_l = "Metal3", "Metal4"      # drops continue the cells' Metal3 access columns
     L = lambda nm: ly.layer(*LAYERS[nm])
     box = lambda nm, x1, y1, x2, y2: top.shapes(L(nm)).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
@@ -192,7 +167,7 @@ def build(n=S.N_BITS, swap=None, pitch=None):
             cell = ly.cell(g.cell)
             top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, 0)))
             m = A.pin_map(g, swap)
-            for pin, px, py, side in access_points(built[g.cell], T):
+            for pin, px, py, side in access_points(built[g.cell]):
                 net = m.get(pin)
                 if net is not None:
                     drops[side].setdefault(net, []).append((x + px, py))
@@ -239,7 +214,7 @@ def build(n=S.N_BITS, swap=None, pitch=None):
 
     # --- signal channels
     info = {"width_um": width / 1000, "tracks": {}, "cells": sum(len(s.gates) for s in segs),
-            "segments": len(segs), "template": "gen1" if ".gen1." in T.__name__ else "compact", "pitch_tracks": pitch}
+            "segments": len(segs), "pitch_tracks": pitch}
     static = set(A.static_inputs(n)) | set(A.static_outputs(n))
     ports_v = {"n": {}, "p": {}}      # static nets: side -> net -> (x, y) of the drop's start
     ch_edge = {"n": 0, "p": H}
@@ -278,7 +253,7 @@ def build(n=S.N_BITS, swap=None, pitch=None):
             top.shapes(L(trunk_l)).insert(trunk)
             top.shapes(L(trunk_l + ".text")).insert(db.Text(net, db.Trans(lo + LAND, ty)))
             for px, py in nets[net]:
-                start = py                # the pin's Via2 (compact: on its access pad or gate join) / the riser's end
+                start = py                # the pin's Via2 (on its access pad or gate join)
                 box(drop_l, px - TRUNK_W // 2, start, px + TRUNK_W // 2, ty + sign * LAND)
                 box("Via3", px - HV, ty - HV, px + HV, ty + HV)
         # the channel's outer edge: its farthest trunk, at least 0.5 um beyond the row's edge

@@ -3,7 +3,7 @@
 Each device the library uses is listed once in DEVICES; `generate()` runs Magic in batch once
 and writes one GDS per device under build/devices/. `load(name)` returns the device's shapes
 and its terminals (gate pads, source/drain strips) read back from that GDS. `DeviceSet` does the
-same for another table (gilt_ramp/gen1/devices.py, the first-generation row's devices).
+same for another table of devices.
 """
 import os
 import shutil

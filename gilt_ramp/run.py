@@ -181,8 +181,8 @@ def report(summary=None) -> Path:
         now = summary["cells"].get(f"{base}_p1")
         if now:
             lines.append(f"| {base}_pK | {now['area_um2']:.2f} | {a0:.2f} | {now['area_um2'] / a0:.2f} |")
-    # the retractile cells of issue 17 on the first-generation row (H 5.04 um), as the adder still uses
-    # them (cells/gen1: gr_*_g1_p1, the same devices): width x 5.04 um of their generated GDS
+    # the retractile cells of issue 17 on the first-generation row (H 5.04 um), as the adder used them
+    # before the compact cells (the same devices): width x 5.04 um of their generated GDS
     first_r = {"gr_rbuf_p1": (11.04, 55.64), "gr_rxor2_p1": (18.24, 91.93), "gr_rmaj3_p1": (26.88, 135.48),
                "gr_rin_p1": (13.92, 70.16), "gr_rout_p1": (13.44, 67.74)}
     for name, (_, a0) in first_r.items():

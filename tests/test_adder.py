@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from gilt_ramp import adder, adder_doc, adder_layout, checks
+from gilt_ramp import adder, adder_doc, adder_layout, cells, checks, library, run, sim
 from gilt_ramp import adder_spec as S
 from gilt_ramp.env import build_dir
 
@@ -24,8 +24,43 @@ DAMAGE_VECTORS = [(3, 5, 0), (7, 1, 1), (15, 15, 1)]
 # The retractile cells' own checks (kit DRC between taps and in the abutment array, both LVS, XOR,
 # template, device counts, extracted vs Verilog at tt/27 and ss/125, LEF and Liberty) are the
 # library's (tests/test_library.py, test_sim.py, test_views.py, test_liberty.py): the cells are in
-# cells.CELLS. The adder is still built from the first-generation copies (cells.GEN1, cells/gen1),
-# checked here in the adder's layout (kit DRC, both LVS) and its extracted adds.
+# cells.CELLS; gr_rxor2_p1 and gr_rmaj3_p1 (cells.PENDING: no LEF/Liberty view yet) are checked here.
+
+
+PENDING = sorted(cells.PENDING)
+DEVICES = {"gr_rxor2_p1": 28, "gr_rmaj3_p1": 44}
+
+
+@pytest.fixture(scope="module")
+def pending_checks():
+    """The adder's logic cells not yet in the library (cells.PENDING: no LEF/Liberty view): kit DRC of
+    each cell alone (every one carries its ties), both LVS against the hand-written schematics."""
+    def one(n):
+        g = library.build_cell(n)
+        lvs = run.lvs_cell(n)
+        return n, {"drc": checks.drc(g, build_dir("drc", "pending", n), n, mp=1),
+                   "lvs_klayout": lvs["klayout"], "lvs_netgen": lvs["netgen"]}
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        return dict(pool.map(one, PENDING))
+
+
+@pytest.mark.parametrize("check", ["drc", "lvs_klayout", "lvs_netgen"])
+@pytest.mark.parametrize("cell", PENDING)
+def test_pending_cell_clean(pending_checks, cell, check):
+    r = pending_checks[cell][check]
+    assert r.ok, f"{cell} {check}: {r.detail}"
+
+
+def test_pending_cells_device_counts():
+    assert {n: cells.build(n).n_devices for n in PENDING} == DEVICES
+
+
+@pytest.mark.parametrize("corner,temp", [("tt", 27.0), ("ss", 125.0)])
+@pytest.mark.parametrize("cell", PENDING)
+def test_pending_cell_matches_verilog(cell, corner, temp):
+    r = sim.simulate_cell(cell, corner, temp)
+    print(r.table())
+    assert r.ok, r.table()
 
 
 def test_docs_adder_md_is_generated_from_spec():

@@ -1,6 +1,5 @@
-"""NOT REGISTERED (issue 17, left for the compact cell engine of issue 13): on today's RowCell the
-middle channel's seven tracks (with Metal3 overflow) do not route this description for every
-phase variant; no schematic or model is written yet.
+"""NOT REGISTERED (issue 17): a description only, to be drawn on the compact engine as
+cells/crl_maj3 is; no schematic or model is written yet.
 
 Pipelined CRL dual-rail XOR2/XNOR2 (SET and RESET networks, as gr_crlnand2): Y = A xor B, YB = A xnor B.
 
@@ -10,7 +9,7 @@ Pipelined CRL dual-rail XOR2/XNOR2 (SET and RESET networks, as gr_crlnand2): Y =
 Each RESET pass gate is in parallel with its SET twin and shares the inner nodes (24 switches,
 48 devices) + 4 clamps. Variants p1..p4 tie TOP/BOT to template.PHASE_PAIRS[k].
 """
-from ..netdesc import CLAMPS, Switch, draw
+from ..netdesc import CLAMPS, Switch
 
 INPUTS = [f"{r}{s}{w}" for r in ("", "R") for s in ("A", "AB", "B", "BB") for w in ("_N", "_P")]
 OUTPUTS = ["Y_N", "Y_P", "YB_N", "YB_P"]
@@ -34,4 +33,6 @@ DESC = desc()
 
 
 def build(variant):
-    return draw(f"gr_crlxor2_p{variant}", DESC, variant, INPUTS + OUTPUTS)
+    from gilt_ramp.compact import LayoutError
+    raise LayoutError(f"gr_crlxor2_p{variant}: not drawn yet (a description only; the first-generation column "
+                      "engine that drew descriptions is gone, the compact engine's drawing is to come)")

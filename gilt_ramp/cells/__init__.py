@@ -10,7 +10,7 @@ from pathlib import Path
 CELLS_DIR = Path(__file__).resolve().parent.parent.parent / "cells"
 __path__ = list(__path__) + sorted(str(d) for d in CELLS_DIR.iterdir() if (d / f"{d.name}.py").exists())
 
-from . import crl_buf, crl_inv, crl_maj3, crl_nand2, crl_sink, drv_switch, fill, gen1, rbuf, rin, rmaj3, rout, rxor2, tap  # noqa: E402  (after the path is set)
+from . import crl_buf, crl_inv, crl_maj3, crl_nand2, crl_sink, drv_switch, fill, rbuf, rin, rmaj3, rout, rxor2, tap  # noqa: E402  (after the path is set)
 
 CELLS = {}
 for _k in (1, 2, 3, 4):
@@ -47,10 +47,6 @@ PENDING = {
     "gr_rxor2_p1": (rxor2.build, 1, "rxor2"),
     "gr_rmaj3_p1": (rmaj3.build, 1, "rmaj3"),
 }
-# The FIRST-generation retractile cells (gilt_ramp/gen1 row, H 5.04) under their own names, kept for
-# the adder until it is laid out on the library's cells (cells/gen1): not in CELLS (no template, LEF,
-# Liberty or Verilog view); checked in the adder (kit DRC, both LVS, the extracted adder's adds).
-GEN1 = {n: (gen1.build, n, "gen1") for n in gen1.CELLS}
 STATIC = set()              # devices on the DC supply only, tied to no phase pair (gr_rout_p1 has its window pair)
 RETRACTILE = {"rbuf", "rxor2", "rmaj3", "rin", "rout"}
 
@@ -64,9 +60,7 @@ def _entry(name):
         return CELLS[name]
     if name in PENDING:
         return PENDING[name]
-    if name in GEN1:
-        return GEN1[name]
-    raise UnknownCell(f"unknown cell '{name}'; known cells: {', '.join(sorted(CELLS) + sorted(PENDING) + sorted(GEN1))}")
+    raise UnknownCell(f"unknown cell '{name}'; known cells: {', '.join(sorted(CELLS) + sorted(PENDING))}")
 
 
 def build(name):

@@ -97,11 +97,10 @@ and nothing is simulated. Bit streams: `tests/cases/README.md`.
 | `gr_crlnand2_p1..p4` | CRL AND/NAND2 (paper fig. 1): S1-S8, R1-R8 + 4 clamps, 36 devices, 7.20 x 5.88 um |
 | `gr_crlsink_p1..p4` | pipeline end (sink box): SET network, clamps, phase-gated clears; ends every chain |
 | `gr_rbuf_p1` | retractile dual-rail buffer (issue 17; SET network only, the output retracts with its rails while the input is held): 4 pass gates + 4 clamps, 12 devices, 3.84 x 5.88 um |
-| `gr_rxor2_p1` | (first-generation row until redrawn on the compact engine; the adder's copy `gr_rxor2_g1_p1`) retractile XOR2/XNOR2: 12 pass gates (shared inner nodes) + 4 clamps, 28 devices |
-| `gr_rmaj3_p1` | (as gr_rxor2_p1; `gr_rmaj3_g1_p1`) retractile majority (carry), MAJ(A,B,C) and MAJ(/A,/B,/C): 20 pass gates + 4 clamps, 44 devices |
+| `gr_rxor2_p1` | retractile XOR2/XNOR2 (compact engine, gate joins): 12 pass gates (shared inner nodes) + 4 clamps, 28 devices, 5.76 x 5.88 um; not yet in the library's views (`cells.PENDING`: no LEF/Liberty), checked in tests/test_adder.py |
+| `gr_rmaj3_p1` | retractile majority (carry), MAJ(A,B,C) and MAJ(/A,/B,/C): 20 pass gates + 4 clamps, 44 devices, 8.64 x 5.88 um; as gr_rxor2_p1 (`cells.PENDING`) |
 | `gr_rin_p1` | static-to-dual-rail input cell: static inverter (one poly column, `compact.Inverter`) + 4 pass gates + 4 clamps, 14 devices, 5.76 x 5.88 um; pin IN |
 | `gr_rout_p1` | dual-rail-to-static output cell: a latch written from the signal's four wires (4 writers to the DC rails, `compact.Writer`) while its window pair (PHI1/PHI1B; in the adder clock pair 0, CK0/CK0B) cuts the latch's own supply (`compact.Latch`): no contention, no crowbar current; 10 devices, 5.76 x 5.88 um, output Q (QB internal) |
-| `gr_*_g1_p1` | the first-generation retractile cells (gilt_ramp/gen1 row, `cells/gen1`), kept under these names for the adder until it is laid out on the library's: not in the library (no LEF, Liberty, Verilog); checked in the adder |
 | `gr_tap` | substrate and n-well ties |
 | `gr_drvsw1` | the stepwise driver's switch: a transmission gate (NMOS 2 x 0.5 um, PMOS 2 x 1.0 um) between A and B, on the template row, no phase tied |
 | `gr_fill1`, `gr_fill2` | fill |
@@ -138,10 +137,8 @@ rails are tied to (see `docs/template.md`). Every CRL cell carries its own ties 
 
     gilt_ramp/template.py        every number of the row and the kit layer names (one place)
     gilt_ramp/devices.py         Magic device generation (sg13_lv_nmos / sg13_lv_pmos)
-    gilt_ramp/gen1/              the first-generation row template and column engine (Metal3 overflow
-                                 routing, Jumper columns), kept for the adder's first-generation cells
-                                 (cells/gen1, gr_*_g1_p1) until the adder is laid out on the library's
-    gilt_ramp/netdesc.py         cell descriptions (switches, keepers) apart from their drawing (retractile cells)
+    gilt_ramp/netdesc.py         cell descriptions by their devices (switches, keepers): the pipelined XOR2's
+                                 (cells/crl_xor2, not drawn yet)
     gilt_ramp/adder_spec.py      every number of the retractile adder (levels, clock pairs, bands); docs/adder.md
     gilt_ramp/adder.py           the adder's description, LVS netlist, vector files, ngspice benches, energy
     gilt_ramp/adder_layout.py    the adder's layout (one row of bit slices; each segment of one clock pair on its own
