@@ -89,8 +89,10 @@ def render():
     refs = {n: _ref(f"area_adder{n}.json") for n in (S.N_BITS, S.N_BITS_WIDE)}
     wires = {w["bits"]: w for w in (_load("wires.json") or [])}
     L += ["## Layout", "",
-          "Bit-sliced (gilt_ramp/adder_layout.py, generated with klayout.db like the chain: a fixed row order "
-          "and local channels need no placer, and the clock feeds are drawn where the segments are): each bit's "
+          "Bit-sliced (gilt_ramp/adder_layout.py), generated with klayout.db like the chain rather than by "
+          "ORFS: the row order is fixed by the bit slices and the channels are local, so there is nothing to "
+          "place, and the block flow's phase straps feed one net a track along a whole row, where here every "
+          "segment's tracks are cut and carry a clock of their own. Each bit's "
           "cells side by side, neighbouring cells on one clock pair a segment with its own PHI1/PHI1B tracks, "
           "cut from the next; every segment fed with its pair over TopMetal1 straps, Metal5 buses only for the "
           "pairs with several segments; the cells' PHI2/PHI2B tracks held at rest. Kit DRC (--no_density), the "
@@ -258,7 +260,19 @@ def render():
            "17.adder_per_bit": fig_per_bit,
            "17.adder_area": round(lay4["area_um2"] / r4["cell_um2"]) if lay4 and r4 else None}
     L += ["", figures.table(fig)]
-    L += ["## What is not done (issue 17)", ""]
+    L += ["## What is not done (issue 17)", "",
+          "- 17.adder_energy (boundary a, >= 10x): the interface cells cost more than the cascade (see Where the "
+          "energy goes and the ceiling above). The levers are in those cells: the input cell's pass gates are the "
+          "template's (NMOS 0.5 / PMOS 1.0 um), so IN and the inverter's INB each carry the gate charge of two of "
+          "them; the output cell's latch flips Q and QB (and its supply nodes) from VDD with Q and QB coupled. "
+          "Smaller level-0 pass gates (the level-0 wires are short and slow ramps forgive their resistance) and "
+          "a latch with less Q-QB coupling would cut the DC part; neither changes the bound set by the output loads "
+          "and the inputs' charge.",
+          "- gr_rxor2_p1 and gr_rmaj3_p1 are not in the library's views yet (cells.PENDING: no LEF or Liberty); "
+          "tests/test_adder.py checks them meanwhile (kit DRC, both LVS, extracted vs Verilog at tt/27 and ss/125).",
+          "- Energy with the stepwise driver (issue 16): not measured; the clock nets' own capacitance per bit is "
+          "in the wire table (the driver charges it at CV^2 / steps).",
+          "- The adder on a die: gr_die2 (another branch) places this layout (adder_layout.build) with its pads."]
     missing = [f"{t:g} C" for t, r in sw if t != 150.0 and (not r or r.get("partial_of"))]
     if missing:
         L.append("- Every input combination at " + ", ".join(missing) + ": `make adder` runs it (resumable).")
