@@ -225,9 +225,12 @@ def render():
         L.append("| total | " + " | ".join(f"{r['total']:.1f}" for r in sp) + " |")
         L += ["", "What is adiabatic and what is not:",
               "- Adiabatic: the clock pairs' part (the logic levels' wires charged through pass gates by the ramped "
-              "rails) falls as 1/T, as (RC/T)CV^2 says. At the slow ramps it can be negative: charge the DC supply "
-              "sends through the clamps and the forward-biased junctions of wires pushed beyond rest returns "
-              "through the rails to the ideal sources; only the sum of the parts is an energy an add.",
+              "rails) falls as 1/T, as (RC/T)CV^2 says. At the slow ramps it is negative: an idle p wire pushed "
+              "down by its falling twin's coupling is restored by its clamp from VDD, and pushed up again (above "
+              "VDD) when the twin retracts it bleeds that charge into its bottom rail, then at rest at VDD, "
+              "through the switch it sits on; the ideal source takes it back. Only the sum of the parts is an "
+              "energy an add (the same bench with five times finer steps: 15.3 against 14.5 fJ at boundary b, "
+              "4 bits, T = 50 ns; clocks -18.4 against -18.5).",
               "- Not adiabatic, independent of T: the interface. The input cells' static inverters (IN -> INB drives "
               "the gates of half the cell's pass gates), the inputs' own charge (IN drives the other half), and the "
               "output cells' latches and loads (Q and its load, QB, the latch's supply nodes) all draw CV^2 from "
