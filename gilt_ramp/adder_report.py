@@ -39,7 +39,11 @@ def plot(energy, path):
                 continue
             T = [r["ramp_ns"] for r in rows]
             ax.loglog(T, [r[f"{key}_add_fj"] for r in rows], mk + "-", label=f"retractile {n} bits, total")
-            ax.loglog(T, [max(r[f"{key}_clocks_fj"], 0.1) for r in rows], mk + ":", label=f"retractile {n} bits, clock pairs")
+            pos = [(r["ramp_ns"], r[f"{key}_clocks_fj"]) for r in rows if r[f"{key}_clocks_fj"] > 0]
+            if pos:                          # at slow ramps the clock pairs' part is negative (see the report)
+                ax.loglog(*zip(*pos), mk + ":", label=f"retractile {n} bits, clock pairs (where > 0)")
+            ax.loglog(T, [r[f"{key}_dc_fj"] + r[f"{key}_inputs_fj"] for r in rows], mk + (":" if key == "e" else "-."),
+                      alpha=0.6, label=f"retractile {n} bits, DC supply + inputs")
             if key == "e":
                 ax.loglog(T, [r["estimate_fj"] for r in rows], mk + "--", label=f"(RC/T)CV^2 estimate {n} bits")
             ax.loglog(T, [r["static_fj"] for r in rows], mk + "-.", label=f"static sg13g2 {n} bits, same add rate")
@@ -130,13 +134,15 @@ def render():
     if tm.exists() and tl.exists():          # /usr/bin/time -v of a pytest run of tests/test_adder.py
         t_ = tm.read_text()
         get = lambda k: re.search(rf"{k}: ([0-9.:]+)", t_).group(1)
-        res = next((l for l in tl.read_text().splitlines() if re.search(r"\d+ passed", l)), "").strip("= ")
+        res = next((l for l in tl.read_text().splitlines() if re.match(r"^=*\s*\d+ passed", l)), "").strip("= ")
         cmd = next((l for l in tl.read_text().splitlines() if l.startswith("$ ")), "$ pytest tests/test_adder.py")[2:]
         L += ["## CI cost (tests/test_adder.py)", "",
               f"`{cmd}`: {res}; CPU {float(get('User time .seconds.')) + float(get('System time .seconds.')):.0f} s "
               f"(ngspice, Magic, KLayout, netgen included), wall {get('Elapsed .wall clock. time .h:mm:ss or m:ss.')} "
-              "on the shared 8-core machine. The adder's kit DRC, antenna deck and both LVS, the wiring per bit "
-              "(4 and 8 bits extracted), the CI vectors at tt 27 C and ss 125 C and the two damaged copies.", ""]
+              "on the shared 8-core machine (load about 8). gr_rxor2_p1 and gr_rmaj3_p1's own checks (kit DRC, "
+              "both LVS, extracted vs Verilog at tt/27 and ss/125), the adder's kit DRC, antenna deck and both LVS, "
+              "the wiring per bit (4 and 8 bits extracted), the CI vectors at tt 27 C and ss 125 C and the damaged "
+              "copies (a carry's rails swapped, two nested clocks exchanged, a cut between segments bridged).", ""]
     sw = [(t, _load(f"sweep{S.N_BITS}_tt_{t:g}.json")) for t in (-40.0, 27.0, 125.0, 150.0)]
     L += ["## Every input combination (A, B, CIN)", "",
           "Magic-extracted gr_adder4, tt, T = 2 ns, every wire checked at the end of the valid window and after "

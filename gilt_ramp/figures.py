@@ -109,25 +109,23 @@ FIGURES = [
     F("16.mim_area", 16, "MIM area of the ladder", "<=", 25, "% of die core", "reports/driver.md", 5.6),
     # issue 17: arithmetic cells and adder
     F("17.adder_combos", 17, "adder input combinations correct after extraction at -40/27/125 C", ">=", 512,
-      "of 512", "reports/adder.md", 512, "512/512 at each of -40, 27, 125 C on the Magic-extracted gr_adder4 "
-      "(tt, T = 2 ns), `make adder`"),
+      "of 512", "reports/adder.md", 512, "512/512 at each of -40, 27, 125 C (and 150 C) on the Magic-extracted "
+      "bit-sliced gr_adder4 on the compact cells (tt, T = 2 ns), `make adder`"),
     F("17.adder_energy", 17, "energy per add vs static sg13g2 ripple adder, tt 27 C, ideal clocks (whole adder: input "
       "and output cells; both adders' input charge counted as a static driver draws it, outputs loaded alike)", ">=", 10,
-      "x lower", "reports/adder.md", 1.3, "best total (clocks + DC) at T = 50 ns: 164 vs 213 fJ (0.45 x before "
-      "gr_rout_p1 removed the output latches' crowbar current); what is left is the DC supply's part, 171 fJ "
-      "and independent of T: the input cells' inverters, the output cells' Q/QB (and their coupling), the "
-      "clamps restoring wires pushed by the channels' coupling; the clock pairs' part is 39 fJ at 10 ns, "
-      "-7 fJ at 50 ns"),
+      "x lower", "reports/adder.md", 1.96, "best at T = 50 ns: 121.9 vs 238.4 fJ; the interface is most of it (output "
+      "cells' DC 56.5, input cells' DC 24.5, the inputs' charge 29.7 fJ); the cascade alone is 16.5x (17.adder_energy_"
+      "cascade). Bound at this boundary: the output loads (6.6 fJ) and an input charge no larger than the static "
+      "adder's own (18.6 fJ) already cap the ratio at 9.5x"),
     F("17.adder_energy_cascade", 17, "energy per add vs static sg13g2 ripple adder, tt 27 C, ideal clocks, the cascade "
       "alone (levels 1..N, level-0 wires as a CRL stage drives them, outputs loaded as the static adder's)", "stated",
-      None, "x lower", "reports/adder.md", None, "boundary (b) of reports/adder.md, beside 17.adder_energy"),
-    F("17.adder_per_bit", 17, "energy per bit per add, 8 bits vs 4 bits", "<=", 1.3, "x", "reports/adder.md", 1.74,
-      "largest ratio over the ramps measured at 8 bits (1.74 at 2 ns, 1.62 at 10 ns): the level-grouped placement "
-      "makes every wire longer with N (dual-rail wire C per bit 308 fF at 4 bits, 608 fF at 8), so the clocks' "
-      "(RC/T)CV^2 part and the clamps' restoring of coupled wires grow faster than N; not a fixed or leakage cost. "
-      "Fix: a bit-sliced placement with the clock pairs on TopMetal1 straps"),
-    F("17.adder_area", 17, "adder area vs the static adder", "stated", None, "x", "reports/adder.md", 75,
-      "28997 um2 (row and channels, first-generation row) vs 386 um2 of static cells"),
+      None, "x lower", "reports/adder.md", 16.47, "boundary (b) of reports/adder.md, beside 17.adder_energy: 14.5 vs "
+      "238.4 fJ at T = 50 ns, 4 bits (17.7x at 8 bits)"),
+    F("17.adder_per_bit", 17, "energy per bit per add, 8 bits vs 4 bits", "<=", 1.3, "x", "reports/adder.md", 0.96,
+      "largest ratio over the ramps at boundary (a) (0.87 .. 0.96; the cascade alone 1.00 .. 1.09): the bit-sliced "
+      "layout keeps the wiring per bit constant (dual-rail wires 86.9 / 85.9 fF a bit, clock nets 100.4 / 98.7 fF)"),
+    F("17.adder_area", 17, "adder area vs the static adder", "stated", None, "x", "reports/adder.md", 14,
+      "5253 um2 (bit-sliced, compact cells, bounding box) vs 386 um2 of static cells (1856 um2 ORFS core)"),
 ]
 BY_ID = {f.id: f for f in FIGURES}
 assert len(BY_ID) == len(FIGURES), "figure ids must be unique"

@@ -20,6 +20,10 @@ Extracted capacitance of the dual-rail wires (every capacitor on the net), mean 
 
 Ports (adder_layout.build's info["ports"]): static inputs and outputs straight from their cell to the block's edge above or below their own slice; each clock pair's top rail a TopMetal1 pin on the top edge, its bottom rail on the bottom edge, above/below its first segment; VDD and VSS the Metal1 rails at the left end. Clocks in the benches: ideal sources (the stepwise driver of issue 16 is not in this run).
 
+## CI cost (tests/test_adder.py)
+
+`GILT_RAMP_JOBS=2 /usr/bin/time -v pytest -q tests/test_adder.py`: 31 passed, 0 failed; CPU 339 s (ngspice, Magic, KLayout, netgen included), wall 3:14.47 on the shared 8-core machine (load about 8). gr_rxor2_p1 and gr_rmaj3_p1's own checks (kit DRC, both LVS, extracted vs Verilog at tt/27 and ss/125), the adder's kit DRC, antenna deck and both LVS, the wiring per bit (4 and 8 bits extracted), the CI vectors at tt 27 C and ss 125 C and the damaged copies (a carry's rails swapped, two nested clocks exchanged, a cut between segments bridged).
+
 ## Every input combination (A, B, CIN)
 
 Magic-extracted gr_adder4, tt, T = 2 ns, every wire checked at the end of the valid window and after the retraction (docs/adder.md, Checks).
@@ -29,7 +33,7 @@ Magic-extracted gr_adder4, tt, T = 2 ns, every wire checked at the end of the va
 | -40 | 512/512 | 0 | 416 | 172.2 (105.9 + 46.6 + 19.7) | 1580 |
 | 27 | 512/512 | 0 | 386 | 165.9 (98.0 + 48.2 + 19.7) | 2147 |
 | 125 | 512/512 | 0 | 302 | 169.6 (89.1 + 60.8 + 19.7) | 1244 |
-| 150 | not run | | | | |
+| 150 | 512/512 | 0 | 280 | 177.0 (88.9 + 68.4 + 19.7) | 1342 |
 
 Benches of 32 adds (one ngspice process each, KLU solver, starting from rest), every (temperature, bench) in one pool; a sweep started again reads the benches that finished. Mean 99 s of ngspice a bench at -40 C. Pushes beyond rest (n wires below 0 V, p wires above VDD: the gates they drive turned further off) come from the retraction: when a level's inputs fall back to rest after its own outputs have retracted, the switches' gate charge and overlap couple into the floating outputs.
 
@@ -80,7 +84,7 @@ What is adiabatic and what is not:
 
 | figure | must reach | measured |
 |---|---|---|
-| input combinations correct after extraction (make target) | 512 of 512 at -40/27/125 C | 512/512 at -40 C; 512/512 at 27 C; 512/512 at 125 C |
+| input combinations correct after extraction (make target) | 512 of 512 at -40/27/125 C | 512/512 at -40 C; 512/512 at 27 C; 512/512 at 125 C; 512/512 at 150 C |
 | energy per add vs static sg13g2 ripple adder, same rate, tt 27 C | >= 10x lower (ideal clocks) | (a) whole adder: best 1.96x at T = 50 ns (121.9 vs 238.4 fJ; of the retractile adder's, the interface cells' DC and the inputs' charge are most: see Where the energy goes); (b) cascade alone: best 16.47x at T = 50 ns (14.5 vs 238.4 fJ); with the stepwise driver: not measured |
 | energy per bit per add, 8 bits vs 4 bits | within 1.3x | (a) 0.96 at 0.5 ns, 0.93 at 2 ns, 0.88 at 10 ns, 0.87 at 50 ns; (b) 1.01 at 0.5 ns, 1.00 at 2 ns, 1.01 at 10 ns, 1.09 at 50 ns |
 | adder area vs the static adder | stated | retractile 5253 um2 (bounding box) vs static 386 um2 of cells (1856 um2 ORFS core): 14x the cells, 2.8x the core |
