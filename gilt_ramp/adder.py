@@ -146,9 +146,9 @@ def schematic(n=S.N_BITS, path=None, swap=None):
     path = path or build_dir("adder") / f"{name}.cdl"
     top = topology(n)
     lines = [f"* {name}: {n}-bit retractile-cascade ripple-carry adder (gilt_ramp/adder.py topology)"]
-    for c in sorted({x.cell for x in top}):       # the hand-written schematics, inlined (the kit's
-        lines.append(f"* from {cells.schematic(c).relative_to(REPO)}")   # CDL reader splits paths at '-')
-        lines += [l for l in cells.schematic(c).read_text().splitlines() if not l.startswith(".INCLUDE")]
+    for sch in sorted({cells.schematic(x.cell) for x in top}):   # the hand-written schematics, inlined
+        lines.append(f"* from {sch.relative_to(REPO)}")   # once a file (the kit's CDL reader splits paths at '-')
+        lines += [l for l in sch.read_text().splitlines() if not l.startswith(".INCLUDE")]
     lines.append(f".SUBCKT {name} {' '.join(ports(n))}")
     for x in top:
         m = pin_map(x, swap)
