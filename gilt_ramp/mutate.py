@@ -529,3 +529,15 @@ def rout_writers_swapped(name: str = "gr_rout_p1") -> Path:
     out = build_dir("mutants") / f"{name}__writers_swapped.gds"
     cell.write(out)
     return out
+
+
+def drawn_on_other_pair(name: str = "gr_rbuf_p1", variant: int = 2) -> Path:
+    """Caught by the template checker (T6: a cell ..._pk ties its variant's pair): the cell drawn by its
+    own generator on another phase pair (its rails on PHI2/PHI2B) under its own name."""
+    from . import cells
+    fn, _, _ = cells.CELLS[name]
+    cell = fn(variant)
+    cell.cell.name = name
+    out = build_dir("mutants") / f"{name}__pair{variant}.gds"
+    cell.write(out)
+    return out

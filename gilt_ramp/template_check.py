@@ -9,8 +9,11 @@ Rules checked (each violation is one line of text):
   T4 edges      Metal1..Metal5 stay within x in [0, W]; all metal within the row
                 (y in [-RAIL/2, H + RAIL/2]), so a neighbouring row never shares a phase
   T5 wells      NWell covers [0, W] x [NWELL_BOTTOM, H]
-  T6 vias       Via4 only on phase tracks; a CRL cell ties exactly two phases (one pair of
-                template.PHASE_PAIRS), a pipeline end (template.PIPELINE_END_CELLS) all four;
+  T6 vias       Via4 only on phase tracks; a CRL cell ties exactly two phases, the pair of its
+                variant (template.PHASE_PAIRS[k] for a cell ..._pk), a pipeline end
+                (template.PIPELINE_END_CELLS) all four; the retractile cells (one variant, p1) are
+                CRL cells here: their rails on PHI1/PHI1B, and the output cell's supply cuts gated
+                by that same pair (its window);
                 a driver switch (cells/drv_switch) ties none: the four tracks pass through and
                 its terminals are pins
   T7 Metal4     every merged Metal4 shape spans at most M4_MAX_ALONG along the row (rails reach
@@ -28,6 +31,14 @@ def _family(topcell):
     from . import cells
     try:
         return cells.family(topcell)
+    except cells.UnknownCell:
+        return None
+
+
+def _variant(topcell):
+    from . import cells
+    try:
+        return cells.variant(topcell)
     except cells.UnknownCell:
         return None
 
@@ -109,10 +120,14 @@ def check(gds: Path, topcell: str):
             errs.append(f"T6 driver switch tied to phases {tied}; its phase tracks must pass through")
     elif has_devices:
         pairs = [sorted(p) for p in T.PHASE_PAIRS.values()]
+        variant = _variant(topcell)
+        if variant in T.PHASE_PAIRS:
+            pairs = [sorted(T.PHASE_PAIRS[variant])]
         if topcell.startswith(T.PIPELINE_END_CELLS):
             pairs = [sorted(T.PHASES)]
         if tied not in pairs:
-            errs.append(f"T6 CRL cell tied to phases {tied}, not one of the template's pairs")
+            errs.append(f"T6 CRL cell tied to phases {tied}, not "
+                        + (f"its variant's pair {pairs[0]}" if len(pairs) == 1 else "one of the template's pairs"))
     elif tied:
         errs.append(f"T6 device-free cell tied to phases {tied}")
     for poly in _reg(ly, c, "Metal4").each():

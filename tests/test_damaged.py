@@ -61,6 +61,15 @@ def test_metal4_bus_along_the_row_caught_by_template_checker():
     assert any(e.startswith("T7") for e in errs), errs
 
 
+def test_retractile_cell_on_another_pair_caught_by_template_checker():
+    """The retractile buffer drawn with its rails on PHI2/PHI2B but named gr_rbuf_p1 (T6: a cell _pk
+    ties its variant's pair)."""
+    g = library.build_cell("gr_rbuf_p1")
+    assert template_check.check(g, "gr_rbuf_p1") == []
+    errs = template_check.check(mutate.drawn_on_other_pair("gr_rbuf_p1", 2), "gr_rbuf_p1")
+    assert any(e.startswith("T6") for e in errs), errs
+
+
 def test_shorted_tap_pins_caught_by_devicefree_check():
     g = library.build_cell("gr_tap")
     assert run.lvs_cell("gr_tap", g, build_dir("tests", "tap_ok"))["klayout"].ok
