@@ -10,7 +10,7 @@ from pathlib import Path
 CELLS_DIR = Path(__file__).resolve().parent.parent.parent / "cells"
 __path__ = list(__path__) + sorted(str(d) for d in CELLS_DIR.iterdir() if (d / f"{d.name}.py").exists())
 
-from . import crl_buf, crl_inv, crl_nand2, crl_sink, drv_switch, fill, gen1, rbuf, rin, rout, tap  # noqa: E402  (after the path is set)
+from . import crl_buf, crl_inv, crl_nand2, crl_sink, drv_switch, fill, gen1, rbuf, rin, rmaj3, rout, rxor2, tap  # noqa: E402  (after the path is set)
 
 CELLS = {}
 for _k in (1, 2, 3, 4):
@@ -37,6 +37,8 @@ CELLS["gr_drvsw1"] = (drv_switch.build, 1, "drv_switch")
 # local to its group; a second variant (p2) would only let two groups share one uncut stretch of
 # tracks. The generators take the variant, should a layout want it.
 CELLS["gr_rbuf_p1"] = (rbuf.build, 1, "rbuf")
+CELLS["gr_rxor2_p1"] = (rxor2.build, 1, "rxor2")
+CELLS["gr_rmaj3_p1"] = (rmaj3.build, 1, "rmaj3")
 CELLS["gr_rin_p1"] = (rin.build, 1, "rin")
 CELLS["gr_rout_p1"] = (rout.build, 1, "rout")
 # The FIRST-generation retractile cells (gilt_ramp/gen1 row, H 5.04) under their own names, kept for
