@@ -34,7 +34,9 @@ Wiring (all from template numbers):
                   same numbers mirrored for the p row). The EDGE track (0.105 um from the row edge)
                   is its own access: a router reaches it along any vertical Metal3 track from the
                   row's channel. The INNER track (next to the outer strip) reaches the row edge by one
-                  Metal3 column at one of its columns that no edge-track join covers. Every column
+                  Metal3 column at one of its columns that no edge-track join covers (an edge-track
+                  join: a Metal3 tab up to the routing grid's first Metal3 track, y = 0.42 um, at one
+                  of its columns that no inner-track join covers). Every column
                   under a join's span must itself be joined on a track (an unjoined pin's access
                   column would cross the join); two joins on one track may not overlap. The joined
                   columns' Metal2 pads reach the track and carry a Via2 on it. `_gate_joins` assigns
@@ -80,6 +82,8 @@ MIN_METAL_LEN = u(0.72)               # Mn.d at 0.20 um width
 JOIN_Y = {"edge": u(T.GATE_JOIN_Y[0]), "inner": u(T.GATE_JOIN_Y[1])}
 JOIN_HW = u(0.10)
 JOIN_END = HV + u(T.RULES["M3.c1"])   # a join line reaches past its last Via2 by the via's end cap
+JOIN_TAB = u(0.44)                    # an edge-track join's tab reaches over y = 0.42, the first horizontal
+                                      # Metal3 track of the ORFS platform (pitch 0.42, offset 0) in the row
 
 
 @dataclass
@@ -371,6 +375,9 @@ class CompactCell:
                     e = u(0.12)
                     pin = self.box("Metal3", acc - M3_HW, e if side == "n" else y - JOIN_HW,
                                    acc + M3_HW, y + JOIN_HW if side == "n" else H - e)
+                else:                       # a tab across the routing grid's first Metal3 track inside the row
+                    g = JOIN_TAB if side == "n" else H - JOIN_TAB
+                    self.box("Metal3", acc - M3_HW, min(g, y - JOIN_HW), acc + M3_HW, max(g, y + JOIN_HW))
                 if net in pin_nets:
                     self.label("Metal3", net, pin)
                     self.label("Metal1", net, sigs[net][0][1])
@@ -381,8 +388,9 @@ class CompactCell:
 
     @staticmethod
     def _join_tracks(order, span, sigs):
-        """{net: (track, access x)}: joins on one track never overlap; an inner-track join reaches the
-        row edge at one of its columns clear (M3.b) of every edge-track line. First fit in name order."""
+        """{net: (track, access x)}: joins on one track never overlap; each join has one column clear
+        (M3.b) of every line of the other track, for its access (inner track: a column to the row edge;
+        edge track: a tab onto the routing grid). First fit in name order."""
         import itertools
         reach = JOIN_END + M3_HW + u(T.RULES["M3.b"])
         for tracks in itertools.product(("edge", "inner"), repeat=len(order)):
@@ -393,14 +401,14 @@ class CompactCell:
             out = {}
             for net in order:
                 xs = [gx for gx, _, _ in sigs[net]]
-                if t[net] == "edge":
-                    out[net] = ("edge", (xs[0] + xs[-1]) // 2)
-                    continue
+                # an inner-track join reaches the row edge, an edge-track join the routing grid's
+                # first Metal3 track (JOIN_TAB), by one Metal3 column clear of the other track's lines
+                other = "inner" if t[net] == "edge" else "edge"
                 ok = [x for x in xs if all(x + reach <= span[e][0] or x - reach >= span[e][1]
-                                           for e in order if t[e] == "edge")]
+                                           for e in order if t[e] == other)]
                 if not ok:
                     break
-                out[net] = ("inner", ok[len(ok) // 2])
+                out[net] = (t[net], ok[len(ok) // 2])
             else:
                 return out
         return None

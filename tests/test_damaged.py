@@ -91,3 +91,16 @@ def test_antenna_plate_on_gate_input_caught_by_kit_antenna_deck(cell):
     assert checks.antenna(g, build_dir("tests", f"ant_intact_{cell}"), cell).ok
     bad = checks.antenna(mutate.antenna_plate(g, cell), build_dir("tests", f"ant_plate_{cell}"), cell)
     assert not bad.ok and any(k.startswith("Ant.b") for k in bad.counts), bad.detail
+
+
+@pytest.mark.parametrize("cell,a,b", [("gr_rxor2_p1", "B_N", "BB_N"), ("gr_crlmaj3_p1", "C_N", "CB_N")])
+def test_swapped_joined_gate_labels_caught_by_both_lvs(cell, a, b):
+    """Cells whose gate signals sit on several columns (joined on the gate-join tracks): the labels
+    of an input's true and complement n wires exchanged; the intact cell passes in the same folder."""
+    g = library.build_cell(cell)
+    folder = build_dir("tests", f"lvs_swap_{cell}")
+    ok = run.lvs_cell(cell, g, folder)
+    assert ok["klayout"].ok and ok["netgen"].ok, (ok["klayout"].detail, ok["netgen"].detail)
+    res = run.lvs_cell(cell, mutate.swap_pin_labels(g, cell, a, b), folder)
+    assert not res["klayout"].ok, res["klayout"].detail
+    assert not res["netgen"].ok, res["netgen"].detail

@@ -26,7 +26,7 @@ def test_abutment_array_antenna_clean(library_results):
 def test_crl_cells_have_the_papers_device_counts(library_results):
     for n, c in library_results["cells"].items():
         fam = cells.family(n)
-        want = {"crl_buf": 20, "crl_inv": 20, "crl_nand2": 36, "crl_sink": 20,
+        want = {"crl_buf": 20, "crl_inv": 20, "crl_nand2": 36, "crl_sink": 20, "crl_maj3": 84,
                 "drv_switch": 4}.get(fam, 0)     # driver switch: one column, 2 NMOS + 2 PMOS in parallel
         if n.startswith(("gr_crlbuf2_", "gr_crlinv2_")):
             want = 36      # every pass gate drawn as two columns

@@ -11,10 +11,10 @@ and the carry, so the carry chain is one MAJ3 a level.
 
 Drawing (gilt_ramp/compact.py): the Y networks left of the clamps, the YB networks right of them:
 
-    M1 |A| TOP |B| M2 |C| Y |B| M1 |C| Y  .  clamps  .  TOP |/A| M5 |/B| YB |/C| M5  .  YB |/C| M6 |/B| TOP
+    M1 |A| TOP |B| M2 |C| Y |B| M1 |C| Y  .  clamps  .  YB |/C| M5 |/B| YB |/C| M6 |/B| TOP |/A| M5
 
 B, C (and /B, /C) each gate two switches on columns that are not neighbours: they are joined on
-the gate rows' Metal3 join tracks (compact.py, "gate joins").
+the gate rows' Metal3 join tracks (compact.py, "gate joins"), B and C overlapping (one a track).
 """
 from gilt_ramp.compact import Block, build as build_cell
 
@@ -28,8 +28,8 @@ def elements():
     return [Block(["A", "B", "C", "B", "C"], ["M1", "TOP", "M2", "Y_N", "M1", "Y_N"],
                   ["M3", "BOT", "M4", "Y_P", "M3", "Y_P"], 1),
             clamps("Y"),
-            Block(["AB", "BB", "CB"], ["TOP", "M5", "YB_N", "M5"], ["BOT", "M7", "YB_P", "M7"], "left"),
-            Block(["CB", "BB"], ["YB_N", "M6", "TOP"], ["YB_P", "M8", "BOT"], "right")]
+            Block(["CB", "BB", "CB", "BB", "AB"], ["YB_N", "M5", "YB_N", "M6", "TOP", "M5"],
+                  ["YB_P", "M7", "YB_P", "M8", "BOT", "M7"], 4)]
 
 
 def build(variant=1):
