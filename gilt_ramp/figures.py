@@ -122,6 +122,14 @@ FIGURES = [
       "makes every wire longer with N (dual-rail wire C per bit 308 fF at 4 bits, 608 fF at 8), so the clocks' "
       "(RC/T)CV^2 part and the clamps' restoring of coupled wires grow faster than N; not a fixed or leakage cost. "
       "Fix: a bit-sliced placement with the clock pairs on TopMetal1 straps"),
+    F("17.crl_xor2_cells", 17, "pipelined CRL XOR2/XNOR2 cells gr_crlxor2_p1..p4 in the library", ">=", 4,
+      "cells", "reports/cells.md", 0,
+      "not drawable on this template: every column order of its two networks (SET + RESET twins sharing "
+      "the inner nodes, 12 columns) that obeys the compact engine's gate-join rules keeps 4 series/output "
+      "nets open at some point (exhaustive search, /B and B on two join tracks), i.e. 8 Metal2 bars with their "
+      "p twins, and the row holds 6 (5 middle bars + the outer bar). Needs 2 more bar tracks usable by inner "
+      "nets: H 5.88 -> 6.72 um (+14 % every cell). The variant with unshared inner nodes (16 columns) has no order "
+      "with <= 3 open nets and contiguous gate columns; with join tracks the search did not finish"),
     F("17.adder_area", 17, "adder area vs the static adder", "stated", None, "x", "reports/adder.md", 75,
       "28997 um2 (row and channels, first-generation row) vs 386 um2 of static cells"),
 ]

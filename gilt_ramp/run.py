@@ -190,7 +190,8 @@ def report(summary=None) -> Path:
     if "gr_crlbuf_p1" in cs and "gr_crlnand2_p1" in cs:
         from . import figures
         lines.append(figures.table({"13.buf_area": round(cs["gr_crlbuf_p1"]["area_um2"], 2),
-                                    "13.nand2_area": round(cs["gr_crlnand2_p1"]["area_um2"], 2)}))
+                                    "13.nand2_area": round(cs["gr_crlnand2_p1"]["area_um2"], 2),
+                                    "17.crl_xor2_cells": sum(n.startswith("gr_crlxor2_") for n in cs)}))
     path = REPO / "reports" / "cells.md"
     path.write_text("\n".join(lines))
     return path

@@ -1,6 +1,8 @@
-"""NOT REGISTERED (issue 17, left for the compact cell engine of issue 13): on today's RowCell the
-middle channel's seven tracks (with Metal3 overflow) do not route this description for every
-phase variant; no schematic or model is written yet.
+"""NOT REGISTERED (issue 17): kept as the first-generation description. On the compact engine
+(gilt_ramp/compact.py) no column order of this cell's two networks (SET and RESET twins sharing
+the inner nodes, 12 columns) obeys the gate-join rules with at most 3 series/output nets open at
+once: it needs 8 Metal2 bars with their p twins, the compact row holds 6 (gilt_ramp/figures.py,
+17.crl_xor2_cells). No schematic or model is written.
 
 Pipelined CRL dual-rail XOR2/XNOR2 (SET and RESET networks, as gr_crlnand2): Y = A xor B, YB = A xnor B.
 

@@ -95,10 +95,11 @@ and nothing is simulated. Bit streams: `tests/cases/README.md`.
 | `gr_crlinv_p1..p4` | CRL dual-rail inverter (Y = /A), 20 devices, 4.80 x 5.88 um |
 | `gr_crlbuf2_p1..p4`, `gr_crlinv2_p1..p4` | drive x2: every pass gate twice as wide (two columns), 36 devices |
 | `gr_crlnand2_p1..p4` | CRL AND/NAND2 (paper fig. 1): S1-S8, R1-R8 + 4 clamps, 36 devices, 7.20 x 5.88 um |
+| `gr_crlmaj3_p1..p4` | CRL majority (carry) MAJ3, Y = MAJ(A, B, C), YB = MAJ(/A, /B, /C): 20 SET + 20 RESET pass gates (shared inner nodes) + 4 clamps, 84 devices, 12.96 x 5.88 um |
 | `gr_crlsink_p1..p4` | pipeline end (sink box): SET network, clamps, phase-gated clears; ends every chain |
 | `gr_rbuf_p1` | (first-generation row, gilt_ramp/gen1; used by the adder) retractile dual-rail buffer: SET network only (4 pass gates) + 4 clamps, 12 devices |
-| `gr_rxor2_p1` | retractile XOR2/XNOR2: 12 pass gates (shared inner nodes) + 4 clamps, 28 devices |
-| `gr_rmaj3_p1` | retractile majority (carry), MAJ(A,B,C) and MAJ(/A,/B,/C): 20 pass gates + 4 clamps, 44 devices |
+| `gr_rxor2_p1` | retractile XOR2/XNOR2 (compact row): 12 pass gates (shared inner nodes) + 4 clamps, 28 devices, 5.76 x 5.88 um |
+| `gr_rmaj3_p1` | retractile majority (carry), MAJ(A,B,C) and MAJ(/A,/B,/C) (compact row): 20 pass gates + 4 clamps, 44 devices, 8.16 x 5.88 um |
 | `gr_rin_p1` | static-to-dual-rail input cell: static inverter + 4 pass gates + 4 clamps, 14 devices |
 | `gr_rout_p1` | dual-rail-to-static output cell: a latch written from the signal's four wires (4 writers to the DC rails) while its window pair (PHI1/PHI1B; in the adder the PHI2/PHI2B tracks, driven like CK0) cuts the latch's own supply: no contention, no crowbar current; 10 devices, output Q (QB internal) |
 | `gr_tap` | substrate and n-well ties |
@@ -122,7 +123,11 @@ End's `close()` may add cells of its own).
 
 Second generation (compact, `gilt_ramp/compact.py`): each gate column serves two devices (the
 TOP network's in the inner strips, the BOT network's in the outer strips, one poly column a half),
-pass gates sharing a rail share diffusion; the layout is stated in `docs/template.md`.
+pass gates sharing a rail share diffusion; the layout is stated in `docs/template.md`. A gate
+signal may sit on columns that are not neighbours (XOR2, MAJ3): its columns are joined in the gate
+rows, on two Metal3 join tracks a row where other columns lie between them, with one pin
+(`gilt_ramp/compact.py`, "gate joins"). The pipelined XOR2 is not in the library: no column order
+of its networks fits the row's Metal2 bars (`gilt_ramp/figures.py`, 17.crl_xor2_cells).
 
 Conventions stated once: extracted devices are simulated with `pre_layout=0` (Magic's netlist
 carries the parasitics); the phases run on Metal5 (template); signal pins are Metal2 (gate pads
