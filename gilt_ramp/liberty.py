@@ -189,8 +189,16 @@ def has_reset_inputs(name):
     return any(p.startswith("R") for p in _cell_pins(name))
 
 
-def _sweep_grid(seq):
-    return SETUP_GRID if seq == "late" else tuple(reversed(HOLD_GRID))
+# A retractile cell's hold (idle 50 % - falling edge 50 %): its output must have retracted when the
+# input leaves; the series networks (MAJ3) retract last: at slow, 1 ns ramps, 1.0 T leaves an output
+# 5.2 % off rest (0.875 T: 17 %), so the grid reaches 1.25 T.
+RETRACT_HOLD_GRID = tuple(0.375 + 0.125 * k for k in range(8))    # 0.375 .. 1.25
+
+
+def _sweep_grid(seq, name=None):
+    if seq == "late":
+        return SETUP_GRID
+    return tuple(reversed(RETRACT_HOLD_GRID if name and cb.retractile(name) else HOLD_GRID))
 
 
 def _cycles_sweep(name):
@@ -200,7 +208,7 @@ def _cycles_sweep(name):
     cyc = _cycles_default(name)
     for seq, members in sweeps(name):
         cyc.append(cb.Cycle(v[-1]))     # each grid point's vectors then follow the same vectors
-        for d in _sweep_grid(seq):
+        for d in _sweep_grid(seq, name):
             cyc += [cb.Cycle(x, **{f: d for _, f, _ in members}) for x in v]
     return cyc
 
@@ -272,7 +280,7 @@ def _measure_constraints(run: cb.Run):
     k = 1 + nv
     for seq, members in sweeps(name):
         k += 1                                  # the restoring default cycle
-        g = _sweep_grid(seq)
+        g = _sweep_grid(seq, name)
         for key, _, half in members:
             ref = [measures(k + j, half) for j in range(nv)]
             e_mean = float(np.mean([r["e"] for r in ref]))
