@@ -160,16 +160,23 @@ class Run:
 
     def level_error(self, k, sample):
         """Worst distance (fraction of VDD) of an output from where it must be at sample "S" (its SET
-        level) or "R" (rest; an output idle through the cycle only counts toward its gates' threshold:
-        coupling that pushes it beyond rest turns its gates further off, see sim.judge)."""
+        level) or "R" (rest; an output idle through the cycle, and every output of a retractile cell,
+        only counts toward its gates' threshold: coupling that pushes it beyond rest turns its gates
+        further off, see sim.judge and adder.at_rest)."""
         lv = out_levels(self.name, self.cycles[k].vector)
         when = SAMPLE_S if sample == "S" else CYCLE - 0.02
         worst = 0.0
+        one_sided = retractile(self.name)
         for o in OUTPUTS:
             v = self.at(k, when, o) / self.vdd
             rest = 0 if o.endswith("_N") else 1
             if sample == "S":
                 e = abs(v - lv[o])
+            elif one_sided:
+                # a retractile cell's outputs float at rest after the retraction, while its inputs go
+                # idle: only the side of the gates' threshold counts (the adder's rule, adder.at_rest;
+                # gr_rmaj3_p1 at 1 ns, 2 fF: a retracted p output pushed 61 mV above VDD as its inputs leave)
+                e = v if rest == 0 else 1 - v
             elif lv[o] != rest:
                 e = abs(v - rest)
             else:

@@ -77,8 +77,10 @@ the top rail, cleared while it is low), with these arcs and checks:
 
 The bench (`charbench.py`) is the CRL cycle with the SET inputs held until 11.5 T (after the
 phase's fall at 9 .. 10 T) and no RESET inputs; the hold sweep moves the inputs' idle 50 % point
-from 1 T to 0.375 T after the falling edge's 50 % point and fails, as every sweep, on an output
-more than 5 % off its level, a delay 10 % longer or 10 % more energy.
+from 1.25 T to 0.375 T after the falling edge's 50 % point (`liberty.RETRACT_HOLD_GRID`: the series
+networks of the MAJ3 retract last, at slow and 1 ns ramps an input leaving 1.0 T after the edge
+leaves an output 5.2 % off rest) and fails, as every sweep, on an output more than 5 % off its
+level, a delay 10 % longer or 10 % more energy.
 
 The **input cell** `gr_rin_p1` (one static input `IN` -> the four wires on the level-0 rails) has the
 gates' outputs and arcs (`next_state` is `IN` or `!IN`). `IN` is a static CMOS input: it changes
