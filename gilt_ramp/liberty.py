@@ -191,14 +191,18 @@ def has_reset_inputs(name):
 
 # A retractile cell's hold (idle 50 % - falling edge 50 %): its output must have retracted when the
 # input leaves; the series networks (MAJ3) retract last: at slow, 1 ns ramps, 1.0 T leaves an output
-# 5.2 % off rest (0.875 T: 17 %), so the grid reaches 1.25 T.
-RETRACT_HOLD_GRID = tuple(0.375 + 0.125 * k for k in range(8))    # 0.375 .. 1.25
+# 5.2 % off rest (0.875 T: 17 %), so the grid reaches 1.25 T. The pipelined MAJ3 (gr_crlmaj3, its
+# series RESET chains) needs the same at slow, 1 ns; every other cell keeps HOLD_GRID (its tables as
+# they were).
+LONG_HOLD_GRID = tuple(0.375 + 0.125 * k for k in range(8))    # 0.375 .. 1.25
+LONG_HOLD_FAMILIES = ("crl_maj3",)
 
 
 def _sweep_grid(seq, name=None):
     if seq == "late":
         return SETUP_GRID
-    return tuple(reversed(RETRACT_HOLD_GRID if name and cb.retractile(name) else HOLD_GRID))
+    long_ = name and (cb.retractile(name) or cells.family(name) in LONG_HOLD_FAMILIES)
+    return tuple(reversed(LONG_HOLD_GRID if long_ else HOLD_GRID))
 
 
 def _cycles_sweep(name):

@@ -77,7 +77,7 @@ the top rail, cleared while it is low), with these arcs and checks:
 
 The bench (`charbench.py`) is the CRL cycle with the SET inputs held until 11.5 T (after the
 phase's fall at 9 .. 10 T) and no RESET inputs; the hold sweep moves the inputs' idle 50 % point
-from 1.25 T to 0.375 T after the falling edge's 50 % point (`liberty.RETRACT_HOLD_GRID`: the series
+from 1.25 T to 0.375 T after the falling edge's 50 % point (`liberty.LONG_HOLD_GRID`: the series
 networks of the MAJ3 retract last, at slow and 1 ns ramps an input leaving 1.0 T after the edge
 leaves an output 5.2 % off rest) and fails, as every sweep, on an output more than 5 % off its
 level, a delay 10 % longer or 10 % more energy.
@@ -166,8 +166,9 @@ an aborted analysis.)
 
 Setup and hold come from sweeps at the middle load. For SET setup, the SET inputs' 50 % point is
 moved from 0.875 ramp before the edge toward it in steps of T/8 (to 0.375); for hold, the SET
-inputs' idle 50 % point from 1 ramp after the edge back toward it (to 0.375); the same for the RESET
-inputs around the RESET edge. Every boundary measured (typ, slow, fast; 1, 3, 10 ns) lies inside these
+inputs' idle 50 % point from 1 ramp after the edge back toward it (to 0.375; from 1.25 ramps for
+the MAJ3 cells, `liberty.LONG_HOLD_GRID`, whose series networks reset last: at slow, 1 ns, 1 ramp
+is not enough); the same for the RESET inputs around the RESET edge. Every boundary measured (typ, slow, fast; 1, 3, 10 ns) lies inside these
 grids; one outside stops the characterisation with an error rather than clip. A step fails when,
 for any input vector, the half cycle it affects
 
