@@ -480,6 +480,8 @@ class CompactCell:
         cur = self.cursor
         half = u(0.285)
         xc1 = max(cur["act"] + u(0.435), cur["m1"] + DSTUB[1])
+        if not self.n_devices:      # the cell's first element: its left drain's bar landing M2.b/2 from the edge
+            xc1 = max(xc1, cur["m2"] + LAND + (DSTUB[0] + DSTUB[1]) // 2)
         xc1 = -(-xc1 // 5) * 5
         xc2 = xc1 + 2 * half
         nO, pO = (tuple(u(v) for v in r) for r in (T.N_OUTER, T.P_OUTER))
