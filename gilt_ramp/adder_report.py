@@ -139,8 +139,7 @@ def render():
         L += ["## CI cost (tests/test_adder.py)", "",
               f"`{cmd}`: {res}; CPU {float(get('User time .seconds.')) + float(get('System time .seconds.')):.0f} s "
               f"(ngspice, Magic, KLayout, netgen included), wall {get('Elapsed .wall clock. time .h:mm:ss or m:ss.')} "
-              "on the shared 8-core machine (load about 8). gr_rxor2_p1 and gr_rmaj3_p1's own checks (kit DRC, "
-              "both LVS, extracted vs Verilog at tt/27 and ss/125), the adder's kit DRC, antenna deck and both LVS, "
+              "on the shared 8-core machine (load about 8). The adder's kit DRC, antenna deck and both LVS, "
               "the wiring per bit (4 and 8 bits extracted), the CI vectors at tt 27 C and ss 125 C and the damaged "
               "copies (a carry's rails swapped, two nested clocks exchanged, a cut between segments bridged).", ""]
     sw = [(t, _load(f"sweep{S.N_BITS}_tt_{t:g}.json")) for t in (-40.0, 27.0, 125.0, 150.0)]
@@ -277,8 +276,6 @@ def render():
           "Smaller level-0 pass gates (the level-0 wires are short and slow ramps forgive their resistance) and "
           "a latch with less Q-QB coupling would cut the DC part; neither changes the bound set by the output loads "
           "and the inputs' charge.",
-          "- gr_rxor2_p1 and gr_rmaj3_p1 are not in the library's views yet (cells.PENDING: no LEF or Liberty); "
-          "tests/test_adder.py checks them meanwhile (kit DRC, both LVS, extracted vs Verilog at tt/27 and ss/125).",
           "- Energy with the stepwise driver (issue 16): not measured; the clock nets' own capacitance per bit is "
           "in the wire table (the driver charges it at CV^2 / steps).",
           "- The adder on a die: gr_die2 (another branch) places this layout (adder_layout.build) with its pads."]

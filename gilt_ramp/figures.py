@@ -124,6 +124,14 @@ FIGURES = [
     F("17.adder_per_bit", 17, "energy per bit per add, 8 bits vs 4 bits", "<=", 1.3, "x", "reports/adder.md", 0.96,
       "largest ratio over the ramps at boundary (a) (0.87 .. 0.96; the cascade alone 1.00 .. 1.09): the bit-sliced "
       "layout keeps the wiring per bit constant (dual-rail wires 86.9 / 85.9 fF a bit, clock nets 100.4 / 98.7 fF)"),
+    F("17.crl_xor2_cells", 17, "pipelined CRL XOR2/XNOR2 cells gr_crlxor2_p1..p4 in the library", ">=", 4,
+      "cells", "reports/cells.md", 0,
+      "not drawable on this template: every column order of its two networks (SET + RESET twins sharing "
+      "the inner nodes, 12 columns) that obeys the compact engine's gate-join rules keeps 4 series/output "
+      "nets open at some point (exhaustive search, /B and B on two join tracks), i.e. 8 Metal2 bars with their "
+      "p twins, and the row holds 6 (5 middle bars + the outer bar). Needs 2 more bar tracks usable by inner "
+      "nets: H 5.88 -> 6.72 um (+14 % every cell). The variant with unshared inner nodes (16 columns) has no order "
+      "with <= 3 open nets and contiguous gate columns; with join tracks the search did not finish"),
     F("17.adder_area", 17, "adder area vs the static adder", "stated", None, "x", "reports/adder.md", 14,
       "5253 um2 (bit-sliced, compact cells, bounding box) vs 386 um2 of static cells (1856 um2 ORFS core)"),
 ]

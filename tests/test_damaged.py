@@ -61,6 +61,15 @@ def test_metal4_bus_along_the_row_caught_by_template_checker():
     assert any(e.startswith("T7") for e in errs), errs
 
 
+def test_retractile_cell_on_another_pair_caught_by_template_checker():
+    """The retractile buffer drawn with its rails on PHI2/PHI2B but named gr_rbuf_p1 (T6: a cell _pk
+    ties its variant's pair)."""
+    g = library.build_cell("gr_rbuf_p1")
+    assert template_check.check(g, "gr_rbuf_p1") == []
+    errs = template_check.check(mutate.drawn_on_other_pair("gr_rbuf_p1", 2), "gr_rbuf_p1")
+    assert any(e.startswith("T6") for e in errs), errs
+
+
 def test_shorted_tap_pins_caught_by_devicefree_check():
     g = library.build_cell("gr_tap")
     assert run.lvs_cell("gr_tap", g, build_dir("tests", "tap_ok"))["klayout"].ok
@@ -91,3 +100,16 @@ def test_antenna_plate_on_gate_input_caught_by_kit_antenna_deck(cell):
     assert checks.antenna(g, build_dir("tests", f"ant_intact_{cell}"), cell).ok
     bad = checks.antenna(mutate.antenna_plate(g, cell), build_dir("tests", f"ant_plate_{cell}"), cell)
     assert not bad.ok and any(k.startswith("Ant.b") for k in bad.counts), bad.detail
+
+
+@pytest.mark.parametrize("cell,a,b", [("gr_rxor2_p1", "B_N", "BB_N"), ("gr_crlmaj3_p1", "C_N", "CB_N")])
+def test_swapped_joined_gate_labels_caught_by_both_lvs(cell, a, b):
+    """Cells whose gate signals sit on several columns (joined on the gate-join tracks): the labels
+    of an input's true and complement n wires exchanged; the intact cell passes in the same folder."""
+    g = library.build_cell(cell)
+    folder = build_dir("tests", f"lvs_swap_{cell}")
+    ok = run.lvs_cell(cell, g, folder)
+    assert ok["klayout"].ok and ok["netgen"].ok, (ok["klayout"].detail, ok["netgen"].detail)
+    res = run.lvs_cell(cell, mutate.swap_pin_labels(g, cell, a, b), folder)
+    assert not res["klayout"].ok, res["klayout"].detail
+    assert not res["netgen"].ok, res["netgen"].detail

@@ -1,5 +1,8 @@
-"""NOT REGISTERED (issue 17): a description only, to be drawn on the compact engine as
-cells/crl_maj3 is; no schematic or model is written yet.
+"""NOT REGISTERED (issue 17): a description only (the first-generation engine that drew it is gone). On the compact engine
+(gilt_ramp/compact.py) no column order of this cell's two networks (SET and RESET twins sharing
+the inner nodes, 12 columns) obeys the gate-join rules with at most 3 series/output nets open at
+once: it needs 8 Metal2 bars with their p twins, the compact row holds 6 (gilt_ramp/figures.py,
+17.crl_xor2_cells). No schematic or model is written.
 
 Pipelined CRL dual-rail XOR2/XNOR2 (SET and RESET networks, as gr_crlnand2): Y = A xor B, YB = A xnor B.
 

@@ -38,15 +38,10 @@ CELLS["gr_drvsw1"] = (drv_switch.build, 1, "drv_switch")
 # local to its group; a second variant (p2) would only let two groups share one uncut stretch of
 # tracks. The generators take the variant, should a layout want it.
 CELLS["gr_rbuf_p1"] = (rbuf.build, 1, "rbuf")
+CELLS["gr_rxor2_p1"] = (rxor2.build, 1, "rxor2")
+CELLS["gr_rmaj3_p1"] = (rmaj3.build, 1, "rmaj3")
 CELLS["gr_rin_p1"] = (rin.build, 1, "rin")
 CELLS["gr_rout_p1"] = (rout.build, 1, "rout")
-# gr_rxor2_p1 and gr_rmaj3_p1 on the compact engine (its gate joins): the adder's logic cells; not in
-# CELLS yet (no LEF or Liberty view written for them): checked in tests/test_adder.py (kit DRC, both
-# LVS, extracted vs Verilog at tt/27 and ss/125) and in the adder's layout and its extracted adds.
-PENDING = {
-    "gr_rxor2_p1": (rxor2.build, 1, "rxor2"),
-    "gr_rmaj3_p1": (rmaj3.build, 1, "rmaj3"),
-}
 STATIC = set()              # devices on the DC supply only, tied to no phase pair (gr_rout_p1 has its window pair)
 RETRACTILE = {"rbuf", "rxor2", "rmaj3", "rin", "rout"}
 
@@ -58,9 +53,7 @@ class UnknownCell(KeyError):
 def _entry(name):
     if name in CELLS:
         return CELLS[name]
-    if name in PENDING:
-        return PENDING[name]
-    raise UnknownCell(f"unknown cell '{name}'; known cells: {', '.join(sorted(CELLS) + sorted(PENDING))}")
+    raise UnknownCell(f"unknown cell '{name}'; known cells: {', '.join(sorted(CELLS))}")
 
 
 def build(name):
