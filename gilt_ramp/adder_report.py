@@ -234,8 +234,8 @@ def render():
               "down by its falling twin's coupling is restored by its clamp from VDD, and pushed up again (above "
               "VDD) when the twin retracts it bleeds that charge into its bottom rail, then at rest at VDD, "
               "through the switch it sits on; the ideal source takes it back. Only the sum of the parts is an "
-              "energy an add (the same bench with five times finer steps: 15.3 against 14.5 fJ at boundary b, "
-              "4 bits, T = 50 ns; clocks -18.4 against -18.5).",
+              "energy an add (the same bench with five times finer steps: 15.2 against 14.3 fJ at boundary b, "
+              "4 bits, T = 50 ns; clocks -17.6 against -17.9).",
               "- Not adiabatic, independent of T: the interface. The input cells' static inverters (IN -> INB drives "
               "the gates of half the cell's pass gates), the inputs' own charge (IN drives the other half), and the "
               "output cells' latches and loads (Q and its load, QB, the latch's supply nodes) all draw CV^2 from "

@@ -110,20 +110,20 @@ FIGURES = [
     # issue 17: arithmetic cells and adder
     F("17.adder_combos", 17, "adder input combinations correct after extraction at -40/27/125 C", ">=", 512,
       "of 512", "reports/adder.md", 512, "512/512 at each of -40, 27, 125 C (and 150 C) on the Magic-extracted "
-      "bit-sliced gr_adder4 on the compact cells (tt, T = 2 ns), `make adder`"),
+      "bit-sliced gr_adder4 on the compact cells (tt, T = 2 ns), `make adder` and `make adder-150`"),
     F("17.adder_energy", 17, "energy per add vs static sg13g2 ripple adder, tt 27 C, ideal clocks (whole adder: input "
       "and output cells; both adders' input charge counted as a static driver draws it, outputs loaded alike)", ">=", 10,
       "x lower", "reports/adder.md", 1.96, "best at T = 50 ns: 121.9 vs 238.4 fJ; the interface is most of it (output "
-      "cells' DC 56.5, input cells' DC 24.5, the inputs' charge 29.7 fJ); the cascade alone is 16.5x (17.adder_energy_"
+      "cells' DC 56.5, input cells' DC 24.7, the inputs' charge 29.7 fJ); the cascade alone is 16.7x (17.adder_energy_"
       "cascade). Bound at this boundary: the output loads (6.6 fJ) and an input charge no larger than the static "
       "adder's own (18.6 fJ) already cap the ratio at 9.5x"),
     F("17.adder_energy_cascade", 17, "energy per add vs static sg13g2 ripple adder, tt 27 C, ideal clocks, the cascade "
       "alone (levels 1..N, level-0 wires as a CRL stage drives them, outputs loaded as the static adder's)", "stated",
-      None, "x lower", "reports/adder.md", 16.47, "boundary (b) of reports/adder.md, beside 17.adder_energy: 14.5 vs "
-      "238.4 fJ at T = 50 ns, 4 bits (17.7x at 8 bits)"),
-    F("17.adder_per_bit", 17, "energy per bit per add, 8 bits vs 4 bits", "<=", 1.3, "x", "reports/adder.md", 0.96,
-      "largest ratio over the ramps at boundary (a) (0.87 .. 0.96; the cascade alone 1.00 .. 1.09): the bit-sliced "
-      "layout keeps the wiring per bit constant (dual-rail wires 86.9 / 85.9 fF a bit, clock nets 100.4 / 98.7 fF)"),
+      None, "x lower", "reports/adder.md", 16.66, "boundary (b) of reports/adder.md, beside 17.adder_energy: 14.3 vs "
+      "238.4 fJ at T = 50 ns, 4 bits (17.8x at 8 bits)"),
+    F("17.adder_per_bit", 17, "energy per bit per add, 8 bits vs 4 bits", "<=", 1.3, "x", "reports/adder.md", 0.97,
+      "largest ratio over the ramps at boundary (a) (0.87 .. 0.97; the cascade alone 1.03 .. 1.09): the bit-sliced "
+      "layout keeps the wiring per bit constant (dual-rail wires 89.9 / 88.9 fF a bit, clock nets 97.2 / 95.5 fF)"),
     F("17.crl_xor2_cells", 17, "pipelined CRL XOR2/XNOR2 cells gr_crlxor2_p1..p4 in the library", ">=", 4,
       "cells", "reports/cells.md", 0,
       "not drawable on this template: every column order of its two networks (SET + RESET twins sharing "
@@ -132,8 +132,8 @@ FIGURES = [
       "p twins, and the row holds 6 (5 middle bars + the outer bar). Needs 2 more bar tracks usable by inner "
       "nets: H 5.88 -> 6.72 um (+14 % every cell). The variant with unshared inner nodes (16 columns) has no order "
       "with <= 3 open nets and contiguous gate columns; with join tracks the search did not finish"),
-    F("17.adder_area", 17, "adder area vs the static adder", "stated", None, "x", "reports/adder.md", 14,
-      "5253 um2 (bit-sliced, compact cells, bounding box) vs 386 um2 of static cells (1856 um2 ORFS core)"),
+    F("17.adder_area", 17, "adder area vs the static adder", "stated", None, "x", "reports/adder.md", 13,
+      "5193 um2 (bit-sliced, compact cells, bounding box) vs 386 um2 of static cells (1856 um2 ORFS core)"),
 ]
 BY_ID = {f.id: f for f in FIGURES}
 assert len(BY_ID) == len(FIGURES), "figure ids must be unique"

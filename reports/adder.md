@@ -8,21 +8,21 @@ Bit-sliced (gilt_ramp/adder_layout.py), generated with klayout.db like the chain
 
 | bits | cells | devices | segments | row um | bounding box um | area um2 | channel tracks n / p | level-grouped layout before, um2 | static adder: cells / ORFS core um2 | DRC | antenna | LVS KLayout | LVS netgen |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 4 | 26 | 576 | 13 | 169.0 | 169.4 x 31.00 | 5253 | 8 / 8 | 28997 | 386 / 1856 | clean | clean | match | match |
-| 8 | 50 | 1128 | 25 | 324.5 | 325.0 x 31.00 | 10074 | 8 / 8 | 109221 | 869 / 1856 | clean | clean | match | match |
+| 4 | 26 | 576 | 13 | 167.0 | 167.5 x 31.00 | 5193 | 8 / 8 | 28997 | 386 / 1856 | clean | clean | match | match |
+| 8 | 50 | 1128 | 25 | 320.6 | 321.1 x 31.00 | 9955 | 8 / 8 | 109221 | 869 / 1856 | clean | clean | match | match |
 
 Extracted capacitance of the dual-rail wires (every capacitor on the net), mean of a signal's four wires by kind, and per bit; the clock nets' own capacitance (buses, feeds, tracks, the cells' rail wiring) per bit:
 
 | bits | a fF | b fF | c fF | p fF | s fF | dual-rail wires per bit fF | level-grouped layout before | clock nets per bit fF |
 |---|---|---|---|---|---|---|---|---|
-| 4 | 12.9 | 15.2 | 19.9 | 24.0 | 10.0 | 86.9 | 308 | 100.4 |
-| 8 | 12.6 | 15.2 | 21.3 | 24.0 | 10.0 | 85.9 | 608 | 98.7 |
+| 4 | 14.1 | 15.4 | 20.6 | 24.6 | 9.9 | 89.9 | 308 | 97.2 |
+| 8 | 13.8 | 15.4 | 22.3 | 24.6 | 9.9 | 88.9 | 608 | 95.5 |
 
 Ports (adder_layout.build's info["ports"]): static inputs and outputs straight from their cell to the block's edge above or below their own slice; each clock pair's top rail a TopMetal1 pin on the top edge, its bottom rail on the bottom edge, above/below its first segment; VDD and VSS the Metal1 rails at the left end. Clocks in the benches: ideal sources (the stepwise driver of issue 16 is not in this run).
 
 ## CI cost (tests/test_adder.py)
 
-`GILT_RAMP_JOBS=2 /usr/bin/time -v pytest -q tests/test_adder.py`: 31 passed, 0 failed; CPU 339 s (ngspice, Magic, KLayout, netgen included), wall 3:14.47 on the shared 8-core machine (load about 8). gr_rxor2_p1 and gr_rmaj3_p1's own checks (kit DRC, both LVS, extracted vs Verilog at tt/27 and ss/125), the adder's kit DRC, antenna deck and both LVS, the wiring per bit (4 and 8 bits extracted), the CI vectors at tt 27 C and ss 125 C and the damaged copies (a carry's rails swapped, two nested clocks exchanged, a cut between segments bridged).
+`GILT_RAMP_JOBS=2 /usr/bin/time -v pytest -q tests/test_adder.py`: 20 passed, 0 failed; CPU 316 s (ngspice, Magic, KLayout, netgen included), wall 3:05.67 on the shared 8-core machine (load about 8). The adder's kit DRC, antenna deck and both LVS, the wiring per bit (4 and 8 bits extracted), the CI vectors at tt 27 C and ss 125 C and the damaged copies (a carry's rails swapped, two nested clocks exchanged, a cut between segments bridged).
 
 ## Every input combination (A, B, CIN)
 
@@ -30,12 +30,12 @@ Magic-extracted gr_adder4, tt, T = 2 ns, every wire checked at the end of the va
 
 | T C | adds right | failed checks | largest push beyond rest mV | energy/add fJ (clocks + DC + inputs) | ngspice s (sum over its processes) |
 |---|---|---|---|---|---|
-| -40 | 512/512 | 0 | 416 | 172.2 (105.9 + 46.6 + 19.7) | 1580 |
-| 27 | 512/512 | 0 | 386 | 165.9 (98.0 + 48.2 + 19.7) | 2147 |
-| 125 | 512/512 | 0 | 302 | 169.6 (89.1 + 60.8 + 19.7) | 1244 |
-| 150 | 512/512 | 0 | 280 | 177.0 (88.9 + 68.4 + 19.7) | 1342 |
+| -40 | 512/512 | 0 | 439 | 173.1 (107.7 + 45.7 + 19.8) | 1827 |
+| 27 | 512/512 | 0 | 405 | 167.0 (100.1 + 47.2 + 19.8) | 1577 |
+| 125 | 512/512 | 0 | 317 | 170.1 (90.7 + 59.7 + 19.7) | 1554 |
+| 150 | 512/512 | 0 | 289 | 177.5 (90.6 + 67.2 + 19.7) | 1193 |
 
-Benches of 32 adds (one ngspice process each, KLU solver, starting from rest), every (temperature, bench) in one pool; a sweep started again reads the benches that finished. Mean 99 s of ngspice a bench at -40 C. Pushes beyond rest (n wires below 0 V, p wires above VDD: the gates they drive turned further off) come from the retraction: when a level's inputs fall back to rest after its own outputs have retracted, the switches' gate charge and overlap couple into the floating outputs.
+Benches of 32 adds (one ngspice process each, KLU solver, starting from rest), every (temperature, bench) in one pool; a sweep started again reads the benches that finished. Mean 114 s of ngspice a bench at -40 C. Pushes beyond rest (n wires below 0 V, p wires above VDD: the gates they drive turned further off) come from the retraction: when a level's inputs fall back to rest after its own outputs have retracted, the switches' gate charge and overlap couple into the floating outputs.
 
 ## Energy per add
 
@@ -43,16 +43,16 @@ Extracted layout, tt 27 C, ideal clock sources, 5 pseudo-random adds a point (th
 
 | bits | T ns | add period ns | (a) fJ | clocks | DC | inputs | (b) fJ | clocks | DC | inputs | estimate fJ | static fJ (VDD + inputs) | static / (a) | static / (b) | (a) per bit | (b) per bit | adds right |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 4 | 0.5 | 7.2 | 459.4 | 293.0 | 134.9 | 31.5 | 278.5 | 231.9 | 45.1 | 1.6 | 1278.5 | 232.4 (213.9 + 18.5) | 0.51 | 0.83 | 114.8 | 69.6 | yes |
-| 4 | 2 | 29.0 | 237.3 | 83.4 | 123.4 | 30.4 | 107.7 | 67.9 | 38.3 | 1.5 | 464.7 | 233.1 (214.6 + 18.5) | 0.98 | 2.16 | 59.3 | 26.9 | yes |
-| 4 | 10 | 145.0 | 143.3 | -2.1 | 115.4 | 30.0 | 31.4 | -3.2 | 33.2 | 1.4 | 96.9 | 234.5 (216.0 + 18.5) | 1.64 | 7.48 | 35.8 | 7.8 | yes |
-| 4 | 50 | 725.0 | 121.9 | -19.4 | 111.6 | 29.8 | 14.5 | -18.5 | 31.2 | 1.7 | 19.5 | 238.4 (219.9 + 18.6) | 1.96 | 16.47 | 30.5 | 3.6 | yes |
-| 8 | 0.5 | 12.2 | 883.2 | 590.1 | 228.0 | 65.1 | 564.1 | 474.3 | 87.2 | 2.6 | 2574.4 | 538.6 (495.3 + 43.2) | 0.61 | 0.95 | 110.4 | 70.5 | yes |
-| 8 | 2 | 49.0 | 439.1 | 169.8 | 206.3 | 63.0 | 216.3 | 139.4 | 74.1 | 2.8 | 927.4 | 540.3 (497.4 + 42.9) | 1.23 | 2.50 | 54.9 | 27.0 | yes |
-| 8 | 10 | 245.0 | 250.9 | -1.7 | 190.5 | 62.2 | 63.5 | -3.4 | 64.3 | 2.6 | 192.8 | 544.3 (501.4 + 42.9) | 2.17 | 8.58 | 31.4 | 7.9 | yes |
-| 8 | 50 | 1225.0 | 212.9 | -34.3 | 185.4 | 61.7 | 31.5 | -34.5 | 62.4 | 3.6 | 38.6 | 557.0 (514.3 + 42.7) | 2.62 | 17.68 | 26.6 | 3.9 | yes |
+| 4 | 0.5 | 7.2 | 457.5 | 292.5 | 133.4 | 31.6 | 276.4 | 231.6 | 43.0 | 1.8 | 1269.2 | 232.4 (213.9 + 18.5) | 0.51 | 0.84 | 114.4 | 69.1 | yes |
+| 4 | 2 | 29.0 | 235.8 | 83.2 | 122.2 | 30.5 | 106.6 | 68.2 | 36.7 | 1.7 | 460.0 | 233.1 (214.6 + 18.5) | 0.99 | 2.19 | 59.0 | 26.7 | yes |
+| 4 | 10 | 145.0 | 142.9 | -1.5 | 114.5 | 30.0 | 30.8 | -2.6 | 31.9 | 1.5 | 95.7 | 234.5 (216.0 + 18.5) | 1.64 | 7.62 | 35.7 | 7.7 | yes |
+| 4 | 50 | 725.0 | 121.9 | -18.7 | 110.9 | 29.8 | 14.3 | -17.9 | 30.4 | 1.8 | 19.3 | 238.4 (219.9 + 18.6) | 1.96 | 16.66 | 30.5 | 3.6 | yes |
+| 8 | 0.5 | 12.2 | 888.4 | 598.1 | 225.0 | 65.3 | 568.3 | 482.7 | 82.8 | 2.9 | 2544.5 | 538.6 (495.3 + 43.2) | 0.61 | 0.95 | 111.1 | 71.0 | yes |
+| 8 | 2 | 49.0 | 441.0 | 174.3 | 203.7 | 63.1 | 218.6 | 145.1 | 70.6 | 3.0 | 919.7 | 540.3 (497.4 + 42.9) | 1.23 | 2.47 | 55.1 | 27.3 | yes |
+| 8 | 10 | 245.0 | 251.2 | 0.3 | 188.6 | 62.3 | 64.1 | -0.6 | 62.0 | 2.8 | 191.2 | 544.3 (501.4 + 42.9) | 2.17 | 8.49 | 31.4 | 8.0 | yes |
+| 8 | 50 | 1225.0 | 212.9 | -32.5 | 183.7 | 61.8 | 31.3 | -32.1 | 59.6 | 3.7 | 38.4 | 557.0 (514.3 + 42.7) | 2.62 | 17.80 | 26.6 | 3.9 | yes |
 
-Energy per bit per add, 8 bits / 4 bits: (a) 0.96 at T = 0.5 ns, 0.93 at T = 2 ns, 0.88 at T = 10 ns, 0.87 at T = 50 ns; (b) 1.01 at T = 0.5 ns, 1.00 at T = 2 ns, 1.01 at T = 10 ns, 1.09 at T = 50 ns.
+Energy per bit per add, 8 bits / 4 bits: (a) 0.97 at T = 0.5 ns, 0.94 at T = 2 ns, 0.88 at T = 10 ns, 0.87 at T = 50 ns; (b) 1.03 at T = 0.5 ns, 1.03 at T = 2 ns, 1.04 at T = 10 ns, 1.09 at T = 50 ns.
 
 The ceiling of boundary (a): the output loads draw 6.6 fJ an add from VDD in both adders (4 bits, the energy adds' output changes) and the static adder's inputs 18.6 fJ; a retractile adder whose interface cost no more than that (its input cells' pins no more charge than the static adder's, nothing else but the loads) would be 9.5x below the static adder's 238.4 fJ at T = 50 ns, cascade or no cascade. The 10x of 17.adder_energy is a figure of boundary (b), or of an adder that is not cut from static logic at both ends.
 
@@ -62,21 +62,21 @@ Extracted gr_adder4 at boundary (a), tt 27 C, the energy sweep's adds: each cell
 
 | source | T = 0.5 ns | T = 2 ns | T = 10 ns | T = 50 ns |
 |---|---|---|---|---|
-| DC supply, gr_rin_p1 | 33.5 | 29.1 | 26.1 | 24.5 |
-| DC supply, gr_rmaj3_p1 | 11.8 | 10.7 | 10.1 | 9.9 |
-| DC supply, gr_rout_p1 | 56.4 | 56.3 | 56.5 | 56.5 |
-| DC supply, gr_rxor2_p1 | 33.1 | 27.3 | 23.3 | 21.4 |
+| DC supply, gr_rin_p1 | 33.9 | 29.5 | 26.4 | 24.7 |
+| DC supply, gr_rmaj3_p1 | 9.7 | 9.0 | 8.7 | 8.8 |
+| DC supply, gr_rout_p1 | 56.4 | 56.4 | 56.4 | 56.5 |
+| DC supply, gr_rxor2_p1 | 33.2 | 27.5 | 23.6 | 21.6 |
 | DC supply, wiring | 0.0 | 0.0 | 0.0 | -0.0 |
-| clocks CK0/CK0B | 75.2 | 18.7 | 0.7 | -1.6 |
-| clocks CK1/CK1B | 93.5 | 25.9 | -2.9 | -9.2 |
-| clocks CK2/CK2B | 57.1 | 18.0 | 0.3 | -3.2 |
-| clocks CK3/CK3B | 43.7 | 14.1 | 0.8 | -2.2 |
-| clocks CK4/CK4B | 19.3 | 3.4 | -2.1 | -3.3 |
-| inputs (static driver's charge) | 31.4 | 30.3 | 29.9 | 29.7 |
-| total | 454.9 | 233.8 | 142.8 | 122.5 |
+| clocks CK0/CK0B | 75.4 | 18.7 | 0.7 | -1.7 |
+| clocks CK1/CK1B | 94.2 | 26.1 | -2.7 | -9.1 |
+| clocks CK2/CK2B | 56.7 | 17.7 | 0.5 | -3.1 |
+| clocks CK3/CK3B | 43.4 | 14.0 | 1.0 | -1.9 |
+| clocks CK4/CK4B | 19.4 | 3.6 | -1.8 | -3.1 |
+| inputs (static driver's charge) | 31.5 | 30.4 | 29.9 | 29.7 |
+| total | 453.8 | 232.8 | 142.7 | 122.5 |
 
 What is adiabatic and what is not:
-- Adiabatic: the clock pairs' part (the logic levels' wires charged through pass gates by the ramped rails) falls as 1/T, as (RC/T)CV^2 says. At the slow ramps it is negative: an idle p wire pushed down by its falling twin's coupling is restored by its clamp from VDD, and pushed up again (above VDD) when the twin retracts it bleeds that charge into its bottom rail, then at rest at VDD, through the switch it sits on; the ideal source takes it back. Only the sum of the parts is an energy an add (the same bench with five times finer steps: 15.3 against 14.5 fJ at boundary b, 4 bits, T = 50 ns; clocks -18.4 against -18.5).
+- Adiabatic: the clock pairs' part (the logic levels' wires charged through pass gates by the ramped rails) falls as 1/T, as (RC/T)CV^2 says. At the slow ramps it is negative: an idle p wire pushed down by its falling twin's coupling is restored by its clamp from VDD, and pushed up again (above VDD) when the twin retracts it bleeds that charge into its bottom rail, then at rest at VDD, through the switch it sits on; the ideal source takes it back. Only the sum of the parts is an energy an add (the same bench with five times finer steps: 15.2 against 14.3 fJ at boundary b, 4 bits, T = 50 ns; clocks -17.6 against -17.9).
 - Not adiabatic, independent of T: the interface. The input cells' static inverters (IN -> INB drives the gates of half the cell's pass gates), the inputs' own charge (IN drives the other half), and the output cells' latches and loads (Q and its load, QB, the latch's supply nodes) all draw CV^2 from VDD a change; the clamps of the logic cells restore idle wires pushed by coupling.
 - At boundary (b) the interface is gone; what is left of the DC part is the clamps and junctions.
 
@@ -85,9 +85,9 @@ What is adiabatic and what is not:
 | figure | must reach | measured |
 |---|---|---|
 | input combinations correct after extraction (make target) | 512 of 512 at -40/27/125 C | 512/512 at -40 C; 512/512 at 27 C; 512/512 at 125 C; 512/512 at 150 C |
-| energy per add vs static sg13g2 ripple adder, same rate, tt 27 C | >= 10x lower (ideal clocks) | (a) whole adder: best 1.96x at T = 50 ns (121.9 vs 238.4 fJ; of the retractile adder's, the interface cells' DC and the inputs' charge are most: see Where the energy goes); (b) cascade alone: best 16.47x at T = 50 ns (14.5 vs 238.4 fJ); with the stepwise driver: not measured |
-| energy per bit per add, 8 bits vs 4 bits | within 1.3x | (a) 0.96 at 0.5 ns, 0.93 at 2 ns, 0.88 at 10 ns, 0.87 at 50 ns; (b) 1.01 at 0.5 ns, 1.00 at 2 ns, 1.01 at 10 ns, 1.09 at 50 ns |
-| adder area vs the static adder | stated | retractile 5253 um2 (bounding box) vs static 386 um2 of cells (1856 um2 ORFS core): 14x the cells, 2.8x the core |
+| energy per add vs static sg13g2 ripple adder, same rate, tt 27 C | >= 10x lower (ideal clocks) | (a) whole adder: best 1.96x at T = 50 ns (121.9 vs 238.4 fJ; of the retractile adder's, the interface cells' DC and the inputs' charge are most: see Where the energy goes); (b) cascade alone: best 16.66x at T = 50 ns (14.3 vs 238.4 fJ); with the stepwise driver: not measured |
+| energy per bit per add, 8 bits vs 4 bits | within 1.3x | (a) 0.97 at 0.5 ns, 0.94 at 2 ns, 0.88 at 10 ns, 0.87 at 50 ns; (b) 1.03 at 0.5 ns, 1.03 at 2 ns, 1.04 at 10 ns, 1.09 at 50 ns |
+| adder area vs the static adder | stated | retractile 5193 um2 (bounding box) vs static 386 um2 of cells (1856 um2 ORFS core): 13x the cells, 2.8x the core |
 
 ## Figures
 
@@ -95,14 +95,13 @@ What is adiabatic and what is not:
 |---|---|---|---|---|
 | 17.adder_combos | adder input combinations correct after extraction at -40/27/125 C | 512 of 512 | >= 512 of 512 | yes |
 | 17.adder_energy | energy per add vs static sg13g2 ripple adder, tt 27 C, ideal clocks (whole adder: input and output cells; both adders' input charge counted as a static driver draws it, outputs loaded alike) | 1.96 x lower | >= 10 x lower | no |
-| 17.adder_energy_cascade | energy per add vs static sg13g2 ripple adder, tt 27 C, ideal clocks, the cascade alone (levels 1..N, level-0 wires as a CRL stage drives them, outputs loaded as the static adder's) | 16.47 x lower | stated | yes |
-| 17.adder_per_bit | energy per bit per add, 8 bits vs 4 bits | 0.96 x | <= 1.3 x | yes |
-| 17.adder_area | adder area vs the static adder | 14 x | stated | yes |
+| 17.adder_energy_cascade | energy per add vs static sg13g2 ripple adder, tt 27 C, ideal clocks, the cascade alone (levels 1..N, level-0 wires as a CRL stage drives them, outputs loaded as the static adder's) | 16.66 x lower | stated | yes |
+| 17.adder_per_bit | energy per bit per add, 8 bits vs 4 bits | 0.97 x | <= 1.3 x | yes |
+| 17.adder_area | adder area vs the static adder | 13 x | stated | yes |
 
 ## What is not done (issue 17)
 
 - 17.adder_energy (boundary a, >= 10x): the interface cells cost more than the cascade (see Where the energy goes and the ceiling above). The levers are in those cells: the input cell's pass gates are the template's (NMOS 0.5 / PMOS 1.0 um), so IN and the inverter's INB each carry the gate charge of two of them; the output cell's latch flips Q and QB (and its supply nodes) from VDD with Q and QB coupled. Smaller level-0 pass gates (the level-0 wires are short and slow ramps forgive their resistance) and a latch with less Q-QB coupling would cut the DC part; neither changes the bound set by the output loads and the inputs' charge.
-- gr_rxor2_p1 and gr_rmaj3_p1 are not in the library's views yet (cells.PENDING: no LEF or Liberty); tests/test_adder.py checks them meanwhile (kit DRC, both LVS, extracted vs Verilog at tt/27 and ss/125).
 - Energy with the stepwise driver (issue 16): not measured; the clock nets' own capacitance per bit is in the wire table (the driver charges it at CV^2 / steps).
 - The adder on a die: gr_die2 (another branch) places this layout (adder_layout.build) with its pads.
 

@@ -16,5 +16,5 @@ Generated from gilt_ramp/figures.py by `make unmet` (checked in CI). Every goal 
 | 16.driver_loss | 16 | driver loss incl. gate drive and sequencer, per cycle | <= 0.2 x C_load VDD^2 | 281.155 x C_load VDD^2 | reports/driver.md | `make driver`, gr_chain8 (C_load 0.890 pF, C V^2 1282 fJ), N 8, 100 ns ramp, tt 27 C: switches (steps 182, gate drive 377, leakage 1 fJ) 0.44 + the routed sequencer 360.0 pJ a period (OpenSTA report_power, typ; 70 % its clock tree at 80 MHz): the sequencer is 99.8 % of the loss |
 | 16.ffe_vs_static_driver | 16 | energy per flip-flop equivalent with the driver counted vs static chain | >= 10 x lower | 0.000357 x lower | reports/driver.md | `make driver`: 180.3 pJ a flip-flop equivalent a bit (CRL + switches 287 fJ, the sequencer 180.0 pJ) vs 64.4 fJ for the extracted static register chain at 2 MHz: 2800 x higher; the sequencer's cost does not grow with the load |
 | 16.tank_settle | 16 | tanks settle from power-up | <= 20 cycles | 24 cycles | reports/driver.md | lower bound: on the extracted chain (`make driver`) not within 1/4 step after the 23 periods simulated (T3 near 0.31 of 0.45 V); on lumped line loads (CI) 10 periods |
-| 17.adder_energy | 17 | energy per add vs static sg13g2 ripple adder, tt 27 C, ideal clocks (whole adder: input and output cells; both adders' input charge counted as a static driver draws it, outputs loaded alike) | >= 10 x lower | 1.96 x lower | reports/adder.md | best at T = 50 ns: 121.9 vs 238.4 fJ; the interface is most of it (output cells' DC 56.5, input cells' DC 24.5, the inputs' charge 29.7 fJ); the cascade alone is 16.5x (17.adder_energy_cascade). Bound at this boundary: the output loads (6.6 fJ) and an input charge no larger than the static adder's own (18.6 fJ) already cap the ratio at 9.5x |
+| 17.adder_energy | 17 | energy per add vs static sg13g2 ripple adder, tt 27 C, ideal clocks (whole adder: input and output cells; both adders' input charge counted as a static driver draws it, outputs loaded alike) | >= 10 x lower | 1.96 x lower | reports/adder.md | best at T = 50 ns: 121.9 vs 238.4 fJ; the interface is most of it (output cells' DC 56.5, input cells' DC 24.7, the inputs' charge 29.7 fJ); the cascade alone is 16.7x (17.adder_energy_cascade). Bound at this boundary: the output loads (6.6 fJ) and an input charge no larger than the static adder's own (18.6 fJ) already cap the ratio at 9.5x |
 | 17.crl_xor2_cells | 17 | pipelined CRL XOR2/XNOR2 cells gr_crlxor2_p1..p4 in the library | >= 4 cells | 0 cells | reports/cells.md | not drawable on this template: every column order of its two networks (SET + RESET twins sharing the inner nodes, 12 columns) that obeys the compact engine's gate-join rules keeps 4 series/output nets open at some point (exhaustive search, /B and B on two join tracks), i.e. 8 Metal2 bars with their p twins, and the row holds 6 (5 middle bars + the outer bar). Needs 2 more bar tracks usable by inner nets: H 5.88 -> 6.72 um (+14 % every cell). The variant with unshared inner nodes (16 columns) has no order with <= 3 open nets and contiguous gate columns; with join tracks the search did not finish |
