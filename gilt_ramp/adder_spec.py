@@ -14,7 +14,7 @@ input of a gate is steady whenever the gate's rails move (no current flows throu
 a voltage across it, apart from the threshold losses). The gates need SET networks only: the
 output retracts through the same switches when its rail falls.
 """
-from .gen1 import template as T          # the retractile cells' row (first generation)
+from . import template as T
 
 # --- widths (bits) the adder is built and simulated at
 N_BITS = 4                # the adder of the issue
@@ -53,7 +53,10 @@ HOLD_FRACTION = 0.25      # a rail waits T * HOLD_FRACTION after its ramp before
 VALID_HOLD_RAMPS = 1.0    # the top level is held this many T with every output valid (the sample window)
 INPUT_SETUP_RAMPS = 1.0   # static inputs change this many T before pair 0 rises (all rails at rest)
 INPUT_EDGE_NS = 0.1       # edge time of the static inputs (CMOS levels, not ramped)
-WINDOW_PAIR = 0           # the output cells' window (PHI2/PHI2B) moves like this pair: the outermost
+WINDOW_PAIR = 0           # the output cells' window IS this pair (their PHI1/PHI1B on CK0/CK0B): the outermost.
+                          # A window net of its own reached only the output cells' supply-cut gates, so any clock
+                          # feed on it broke the kit's antenna ratio (Ant.b 200, no diode); pair 0 carries the input
+                          # cells' pass-gate diffusion
 ENERGY_RAMPS_NS = (0.5, 2.0, 10.0, 50.0)   # retraction times of the energy sweep (make adder)
 ENERGY_RAMPS_CI_NS = (2.0,)                # the one point CI measures
 
@@ -87,7 +90,8 @@ CELL_SIZING = {
     "pass gate (every switch, parallel or series)": f"NMOS {T.NMOS_FINGER_W} / PMOS {T.PMOS_FINGER_W}, L {T.L}, one finger",
     "clamps (idle-output keepers)": f"NMOS / PMOS {T.CLAMP_W}, L {T.L}",
     "static inverter of the input cell": f"NMOS / PMOS {T.CLAMP_W}, L {T.L} (drives only the cell's own pass-gate gates)",
-    "output cell: writers (one a wire), latch inverters, supply cuts": f"NMOS / PMOS {T.CLAMP_W}, L {T.L}",
+    "output cell: writers (one a wire), latch inverters": f"NMOS / PMOS {T.CLAMP_W}, L {T.L}",
+    "output cell: supply cuts (the window pair's gates)": f"NMOS / PMOS {T.CLEAR_W}, L {T.L}",
 }
 SERIES_NOTE = ("Series switches are drawn one finger wide (not doubled as in gr_crlnand2): the retractile "
                "gates are evaluated once an add at a slow ramp, where the series resistance costs energy "
@@ -106,9 +110,22 @@ SPICE_OPTIONS = "method=gear reltol=1e-4 klu"   # KLU: the same answer as ngspic
                           # (3 adds, tt 27 C: 455.03 fJ/add both) in 29.7 s instead of 38.6 s
 ENERGY_ADDS = 6           # adds a point of the energy sweep (the first, from the operating point, left out)
 ENERGY_SEED = 12345       # the energy sweep's pseudo-random adds (same for every width and the static adder)
+OUTPUT_LOAD_FF = 2.87     # on every output wire of both adders in the energy benches: the input of one
+                          # sg13g2_inv_1 (pin A, kit Liberty typ 1.20 V 25 C: 0.00286745 pF)
 R_TG_VDS = 0.01           # the (RC/T)CV^2 estimate's R: one pass gate's on-resistance, VDS 10 mV at VDD / 2
 
-# --- layout
-CHANNEL_PITCH_TRACKS = 3  # adder channels: one Metal3 trunk every 3 tracks (1.26 um): at 1 (0.42 um) coupling between long
-                          # trunks pushed idle wires 0.64 V beyond rest and cost 2.07 pJ an add (tt, T 2 ns, 4 adds); 2: 0.65 pJ; 3: 0.50 pJ
+# --- layout (gilt_ramp/adder_layout.py: bit slices, clock tracks cut between segments, clock buses)
+CHANNEL_PITCH_TRACKS = 3  # adder channels: one trunk every 3 tracks (1.26 um). Bit-sliced gr_adder4, tt 27 C,
+                          # T 10 ns, the energy sweep's adds, cascade alone (b) / whole adder (a), fJ an add:
+                          # pitch 1: 130.8 / 323.9 (18.4 um tall); 2: 60.0 / 220.3; 3: 52.4 / 210.2 (30.2 um);
+                          # 4: 50.3 / 208.3; 5: 49.8 / 208.9 (41.9 um): coupling between trunks pushes idle
+                          # wires and the clamps restore them from VDD; past 3 the area grows faster than the gain
+CUT_SITES = 1             # spacer between two segments: their PHI1/PHI1B tracks cut (0.48 um >= M5.b 0.21)
+ENDCAP_SITES = 2          # spacer at each end of the row: the quiet tracks' via stacks to VSS / VDD
+BUS_WIDTH = 0.62          # Metal5 clock buses: a TopVia1 (TV1.a 0.42) with TV1.c 0.10 each side
+BUS_SPACE = 0.30          # between buses (Mn.e: 0.24 beside metal wider than 0.39 um)
+BUS_CLEAR = 0.50          # from the channel's farthest trunk to the first bus, and from the last bus to the edge
+KIT = {                   # the kit's rules for the clock feeds (sg13g2 DRC deck, um)
+    "TV1.a": 0.42, "TV1.b": 0.42, "TV1.c": 0.10, "TV1.d": 0.42, "TM1.a": 1.64, "TM1.b": 1.64,
+}
 CHUNK_ADDS = 32           # adds a bench in the sweeps (one ngspice run each; runs side by side)

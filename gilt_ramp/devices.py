@@ -3,7 +3,7 @@
 Each device the library uses is listed once in DEVICES; `generate()` runs Magic in batch once
 and writes one GDS per device under build/devices/. `load(name)` returns the device's shapes
 and its terminals (gate pads, source/drain strips) read back from that GDS. `DeviceSet` does the
-same for another table (gilt_ramp/gen1/devices.py, the first-generation row's devices).
+same for another table of devices.
 """
 import os
 import shutil
@@ -27,6 +27,8 @@ DEVICES = {
     "pclamp": ("sg13_lv_pmos", T.CLAMP_W, 1, "bottom"),        # clamp PMOS, gate contact below
     "nclear": ("sg13_lv_nmos", T.CLEAR_W, 1, "top"),           # pipeline end's clear NMOS
     "pclear": ("sg13_lv_pmos", T.CLEAR_W, 1, "bottom"),        # pipeline end's clear PMOS
+    "nrow": ("sg13_lv_nmos", T.CLAMP_W, 1, "bottom"),          # static NMOS, gate contact in the n gate row
+    "prow": ("sg13_lv_pmos", T.CLAMP_W, 1, "top"),             # static PMOS, gate contact in the p gate row
 }
 
 

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from gilt_ramp import adder, adder_doc, adder_layout, cells, checks, library, run, sim
+from gilt_ramp import adder, adder_doc, adder_layout, checks
 from gilt_ramp import adder_spec as S
 from gilt_ramp.env import build_dir
 
@@ -21,40 +21,10 @@ JOBS = int(os.environ.get("GILT_RAMP_JOBS", os.cpu_count() or 2))
 DAMAGE_VECTORS = [(3, 5, 0), (7, 1, 1), (15, 15, 1)]
 
 
-GEN1 = sorted(cells.GEN1)
-DEVICES = {"gr_rbuf_p1": 12, "gr_rxor2_p1": 28, "gr_rmaj3_p1": 44, "gr_rin_p1": 14, "gr_rout_p1": 10}
-
-
-@pytest.fixture(scope="module")
-def cell_checks():
-    """The retractile cells (first-generation row, not in the library's CELLS): kit DRC of each cell
-    alone (every one carries its ties), both LVS against the hand-written schematics."""
-    def one(n):
-        g = library.build_cell(n)
-        lvs = run.lvs_cell(n)
-        return n, {"drc": checks.drc(g, build_dir("drc", "gen1", n), n, mp=1),
-                   "lvs_klayout": lvs["klayout"], "lvs_netgen": lvs["netgen"]}
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        return dict(pool.map(one, GEN1))
-
-
-@pytest.mark.parametrize("check", ["drc", "lvs_klayout", "lvs_netgen"])
-@pytest.mark.parametrize("cell", GEN1)
-def test_retractile_cell_clean(cell_checks, cell, check):
-    r = cell_checks[cell][check]
-    assert r.ok, f"{cell} {check}: {r.detail}"
-
-
-def test_retractile_cells_device_counts():
-    assert {n: cells.build(n).n_devices for n in GEN1} == DEVICES
-
-
-@pytest.mark.parametrize("corner,temp", [("tt", 27.0), ("ss", 125.0)])
-@pytest.mark.parametrize("cell", GEN1)
-def test_retractile_cell_matches_verilog(cell, corner, temp):
-    r = sim.simulate_cell(cell, corner, temp)
-    print(r.table())
-    assert r.ok, r.table()
+# The retractile cells' own checks (kit DRC between taps and in the abutment array, both LVS, XOR,
+# template, device counts, extracted vs Verilog at tt/27 and ss/125, LEF and Liberty) are the
+# library's (tests/test_library.py, test_sim.py, test_views.py, test_liberty.py): the cells are in
+# cells.CELLS.
 
 
 def test_docs_adder_md_is_generated_from_spec():
@@ -101,7 +71,7 @@ def layout():
     return adder_layout.check_layout(S.N_BITS, mp=min(2, JOBS))
 
 
-@pytest.mark.parametrize("check", ["drc", "lvs_klayout", "lvs_netgen"])
+@pytest.mark.parametrize("check", ["drc", "antenna", "lvs_klayout", "lvs_netgen"])
 def test_adder_layout_clean(layout, check):
     r = layout[1][check]
     assert r.ok, r.detail
@@ -147,3 +117,39 @@ def test_damaged_adder_fails(damaged_runs, damage):
     r = damaged_runs[(damage, "tt", 27)]
     print(r.summary())
     assert not r.ok
+
+
+def test_layout_segments_one_clock_pair_each():
+    """Bit-sliced placement: every gate placed once; a segment's cells on one clock pair (the output
+    cells on the window pair), neighbouring segments on different pairs (their tracks are cut)."""
+    for n in (S.N_BITS, S.N_BITS_WIDE):
+        segs = adder_layout.segments(n)
+        assert sorted(g.name for s in segs for g in s.gates) == sorted(g.name for g in adder.topology(n))
+        assert all(adder_layout.pair_of(g) == s.level for s in segs for g in s.gates)
+        assert all(a.level != b.level for a, b in zip(segs, segs[1:]))
+
+
+def test_layout_ports_on_the_edges():
+    gds, name, info = adder_layout.build(S.N_BITS)
+    placed = set(info["ports"]["top"]) | set(info["ports"]["bottom"]) | set(info["ports"]["left"])
+    assert placed == set(adder.ports(S.N_BITS))
+
+
+def test_wiring_per_bit_does_not_grow_with_n():
+    """The extracted capacitance of the dual-rail wires and of the clock nets, per bit, at 8 bits
+    against 4 (the level-grouped layout had 608 against 308 fF of wire a bit)."""
+    w = {n: adder.wire_caps(n)["per_bit_fF"] for n in (S.N_BITS, S.N_BITS_WIDE)}
+    c = {n: sum(adder.rail_caps(n, adder.extract(n)).values()) / n for n in (S.N_BITS, S.N_BITS_WIDE)}
+    print(f"wire C per bit {w}, clock C per bit {c}")
+    assert w[S.N_BITS_WIDE] <= 1.05 * w[S.N_BITS]
+    assert c[S.N_BITS_WIDE] <= 1.05 * c[S.N_BITS]
+
+
+def test_damaged_layout_cut_bridged_fails_lvs():
+    """The Metal5 cut between two segments on different clock pairs bridged (CK0 and CK1 shorted on
+    their PHI1 tracks): the kit's LVS against the description must fail."""
+    gds, name, pairs = adder_layout.damaged_cut(S.N_BITS)
+    assert pairs[0] != pairs[1]
+    run = build_dir("adder", "damaged_cut")
+    r = checks.lvs_klayout(gds, adder.schematic(S.N_BITS, run / f"{name}.cdl"), name, run / "lvs_kl")
+    assert not r.ok and "do not match" in r.detail, r.detail

@@ -10,13 +10,14 @@ from pathlib import Path
 CELLS_DIR = Path(__file__).resolve().parent.parent.parent / "cells"
 __path__ = list(__path__) + sorted(str(d) for d in CELLS_DIR.iterdir() if (d / f"{d.name}.py").exists())
 
-from . import crl_buf, crl_inv, crl_nand2, crl_sink, drv_switch, fill, rbuf, rin, rmaj3, rout, rxor2, tap  # noqa: E402  (after the path is set)
+from . import crl_buf, crl_inv, crl_maj3, crl_nand2, crl_sink, drv_switch, fill, rbuf, rin, rmaj3, rout, rxor2, tap  # noqa: E402  (after the path is set)
 
 CELLS = {}
 for _k in (1, 2, 3, 4):
     CELLS[f"gr_crlbuf_p{_k}"] = (crl_buf.build, _k, "crl_buf")
     CELLS[f"gr_crlinv_p{_k}"] = (crl_inv.build, _k, "crl_inv")
     CELLS[f"gr_crlnand2_p{_k}"] = (crl_nand2.build, _k, "crl_nand2")
+    CELLS[f"gr_crlmaj3_p{_k}"] = (crl_maj3.build, _k, "crl_maj3")
 for _k in (1, 2, 3, 4):     # drive x2: pass gates twice as wide
     CELLS[f"gr_crlbuf2_p{_k}"] = (lambda k: crl_buf.build(k, drive=2), _k, "crl_buf")
     CELLS[f"gr_crlinv2_p{_k}"] = (lambda k: crl_inv.build(k, drive=2), _k, "crl_inv")
@@ -28,19 +29,19 @@ CELLS["gr_fill2"] = (fill.build, 2, "fill")
 # the stepwise driver's switch (gilt_ramp/driver_spec.SWITCH_CELLS); a larger load takes several in parallel
 CELLS["gr_drvsw1"] = (drv_switch.build, 1, "drv_switch")
 
-# Retractile-cascade cells (issue 17), on the FIRST-generation row (gilt_ramp/gen1: H 5.04, the
-# column engine) until the compact engine can draw networks whose gate signals repeat on columns
-# that are not neighbours (XOR2, MAJ3). Not in CELLS: the library's checks (template, abutment,
-# LEF, Liberty) are the compact row's; tests/test_adder.py checks these cells (kit DRC, both LVS,
-# extracted vs Verilog at tt/27 and ss/125) and the adder built from them. One rail pair (p1); in
-# the adder each level's group of cells gets its own clock pair on these tracks.
-GEN1 = {
-    "gr_rbuf_p1": (rbuf.build, 1, "rbuf"),
-    "gr_rxor2_p1": (rxor2.build, 1, "rxor2"),
-    "gr_rmaj3_p1": (rmaj3.build, 1, "rmaj3"),
-    "gr_rin_p1": (rin.build, 1, "rin"),
-    "gr_rout_p1": (rout.build, 1, "rout"),
-}
+# Retractile-cascade cells (issue 17), compact row: SET networks only (no RESET copies; the output
+# retracts through the same switches while the inputs are held), and the static interface cells
+# (gr_rin: static input -> four wires; gr_rout: four wires -> latched static output). One variant,
+# p1 (top rail PHI1, bottom rail PHI1B): a cascade gives every level a clock pair of its own, more
+# pairs than a row's four tracks hold (N + 1 levels and the output cells' window), so a layout cuts
+# the tracks between level groups (gilt_ramp/adder_layout.py) and the track a cell's rails sit on is
+# local to its group; a second variant (p2) would only let two groups share one uncut stretch of
+# tracks. The generators take the variant, should a layout want it.
+CELLS["gr_rbuf_p1"] = (rbuf.build, 1, "rbuf")
+CELLS["gr_rxor2_p1"] = (rxor2.build, 1, "rxor2")
+CELLS["gr_rmaj3_p1"] = (rmaj3.build, 1, "rmaj3")
+CELLS["gr_rin_p1"] = (rin.build, 1, "rin")
+CELLS["gr_rout_p1"] = (rout.build, 1, "rout")
 STATIC = set()              # devices on the DC supply only, tied to no phase pair (gr_rout_p1 has its window pair)
 RETRACTILE = {"rbuf", "rxor2", "rmaj3", "rin", "rout"}
 
@@ -52,9 +53,7 @@ class UnknownCell(KeyError):
 def _entry(name):
     if name in CELLS:
         return CELLS[name]
-    if name in GEN1:
-        return GEN1[name]
-    raise UnknownCell(f"unknown cell '{name}'; known cells: {', '.join(sorted(CELLS) + sorted(GEN1))}")
+    raise UnknownCell(f"unknown cell '{name}'; known cells: {', '.join(sorted(CELLS))}")
 
 
 def build(name):
