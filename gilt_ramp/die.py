@@ -33,7 +33,7 @@ How a die is made (numbers in um; the reasons are the kit's rules, see reports/d
     (phase) pad's net carries an antenna gate load gr_antgate beside its stub.
   * A part is made, placed and escaped by its source: chain8 (gr_chain8: Metal3 trunks and Metal5
     tracks at its left edge), driver (gr_driver, its stub abutting a chain), and macros (ORFS blocks,
-    the adder): Metal3 pins on the left/right edge, Metal2/Metal4 on the top/bottom edge, TopMetal1
+    the adder): Metal3 pins on the left/right edge, Metal2..Metal4 on the top/bottom edge, TopMetal1
     straps at the top/bottom edge, Metal5 pins anywhere (a TopMetal1 strap over the macro from a
     TopVia1 landing on the Metal5 shape under the pin to the edge nearer the net's pad), supplies
     from TopMetal1 ring strips or Metal1 rails (a via stack on the rail and a strap). Pin positions,
@@ -86,6 +86,121 @@ def check_abutments(d: DieSpec = None):
     d = d or dies.GR_DIE
     return [(side, i, a, b) for side, pads in d.sides.items() for i, ((a, ka), (b, kb)) in enumerate(zip(pads, pads[1:]))
             if (ka, kb) in BAD_ABUTMENTS]
+
+
+def read_pins(ly, cell):
+    """{label: [(layer, DBox)]} of a cell's own pins: a label inside a .pin shape of its layer (cell
+    coordinates, Metal1..TopMetal1)."""
+    pins = {}
+    for lname in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"):
+        tl, pl = ly.find_layer(*L[lname + ".text"]), ly.find_layer(*L[lname + ".pin"])
+        if tl is None or pl is None:
+            continue
+        boxes = [s.dbbox() for s in cell.shapes(pl).each()]
+        for s in cell.shapes(tl).each():
+            if s.is_text():
+                p = db.DPoint(s.text.trans.disp.x * ly.dbu, s.text.trans.disp.y * ly.dbu)
+                for b in boxes:
+                    if b.contains(p):
+                        pins.setdefault(s.text.string, []).append((lname, b))
+    return pins
+
+
+def _around(bb, p):
+    """(edge, distance along the bounding box bb counter-clockwise from its lower-left corner) of the edge
+    nearest to the point p: bottom, right, top, left."""
+    d = {"bottom": p.y - bb.bottom, "right": bb.right - p.x, "top": bb.top - p.y, "left": p.x - bb.left}
+    e = min(d, key=d.get)
+    w, h = bb.width(), bb.height()
+    return e, {"bottom": p.x - bb.left, "right": w + p.y - bb.bottom, "top": w + h + bb.right - p.x,
+               "left": 2 * w + h + bb.top - p.y}[e]
+
+
+def _reach(bb, edge, p, q):
+    """Manhattan length from a pin at p on `edge` of the box bb to q, around the box when q lies behind
+    that edge."""
+    horiz = edge in ("top", "bottom")
+    out = {"top": q.y >= bb.top, "bottom": q.y <= bb.bottom, "right": q.x >= bb.right, "left": q.x <= bb.left}[edge]
+    if out:
+        return abs(p.x - q.x) + abs(p.y - q.y)
+    if horiz:       # out past the box's left or right end
+        return abs(p.y - q.y) + min(abs(p.x - e) + abs(e - q.x) for e in (bb.left, bb.right))
+    return abs(p.x - q.x) + min(abs(p.y - e) + abs(e - q.y) for e in (bb.bottom, bb.top))
+
+
+def ring_from_ports(d: DieSpec, key, kinds, supplies, spare):
+    """The pad map of a die whose core holds one part (`key`, a macro centred in the core): one pad for
+    each of the part's ports whose die net is in `kinds` ({die net: IO kind}), the ring `supplies`
+    [(name, kind)], the smallest ring holding them (dies.ring_size), places left over `spare` pads
+    (name + 2, 3, ..). The ports are read from the part's GDS (its pins: a label inside a .pin shape)
+    and go around the ring in the order they go around the part, each pad as near to its pin as that
+    order allows (the least sum of Manhattan lengths, around the part for a pin whose pad lies behind
+    its edge); the supplies take the places left in an order no two pads of a side may not abut in
+    (BAD_ABUTMENTS). Returns {side: [(name, kind)]}."""
+    import itertools
+    part = next(p for p in d.parts if p.key == key)
+    gds, cname, _ = part_sources(dies.DieSpec(**{**d.__dict__, "parts": [part], "sides": {}}))[key]
+    ly = db.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(cname)
+    pins = read_pins(ly, cell)
+    want = {port: net for port, net in part.nets.items() if net in kinds}
+    missing = sorted(p for p in want if p not in pins)
+    if missing:
+        raise DieError(f"{d.name}: {cname} has no pin (label inside a .pin shape) for port(s) {', '.join(missing)}")
+    n_pads = len(want) + len(supplies)
+    nx, ny = dies.ring_size(n_pads)
+    places = 2 * (nx + ny)
+    cw, ch = nx * PAD_W, ny * PAD_W
+    bb = cell.dbbox()
+    bb = bb.moved((cw - bb.width()) / 2 - bb.left, (ch - bb.height()) / 2 - bb.bottom)     # centred in the core
+    tx, ty = TERM_LOCAL[0], TERM_LOCAL[1] - PAD_H
+
+    def slot_xy(k):                      # a place's stub terminal in core coordinates
+        if k < nx:
+            return db.DPoint(tx + k * PAD_W, ty)
+        if k < nx + ny:
+            return db.DPoint(cw - ty, tx + (k - nx) * PAD_W)
+        if k < 2 * nx + ny:
+            return db.DPoint(cw - tx - (k - nx - ny) * PAD_W, ch - ty)
+        return db.DPoint(ty, ch - tx - (k - 2 * nx - ny) * PAD_W)
+    ports = []
+    for port, net in want.items():
+        b = pins[port][0][1].moved(bb.left - cell.dbbox().left, bb.bottom - cell.dbbox().bottom)
+        edge, along = _around(bb, b.center())
+        ports.append((along, net, edge, b.center()))
+    ports.sort()
+    m = len(ports)
+    cost = [[_reach(bb, e, p, slot_xy(k)) for k in range(places)] for _, _, e, p in ports]
+    plans = []
+    for r in range(m):                   # the port that takes the lowest place; the rest in order after it
+        seq = list(range(r, m)) + list(range(r))
+        f = [[0.0] * (places + 1)] + [[math.inf] * (places + 1) for _ in seq]
+        for i in range(1, m + 1):
+            for k in range(1, places + 1):
+                f[i][k] = min(f[i][k - 1], f[i - 1][k - 1] + cost[seq[i - 1]][k - 1])
+        at, k = {}, places
+        for i in range(m, 0, -1):
+            while f[i][k] == f[i][k - 1]:
+                k -= 1
+            at[k - 1] = seq[i - 1]
+            k -= 1
+        plans.append((round(f[m][places], 3), r, at))
+    names = list(supplies) + [(f"{spare[0]}{j + 2}", spare[1]) for j in range(places - n_pads)]
+    bounds = [0, nx, nx + ny, 2 * nx + ny, places]
+
+    def abuts(ring):
+        return any((ring[k][1], ring[k + 1][1]) in BAD_ABUTMENTS for s in range(4) for k in range(bounds[s], bounds[s + 1] - 1))
+    for _, _, at in sorted(plans, key=lambda p: (p[0], p[1])):
+        free = [k for k in range(places) if k not in at]
+        for perm in itertools.permutations(names):
+            ring = {k: (ports[i][1], kinds[ports[i][1]]) for k, i in at.items()}
+            ring.update(zip(free, perm))
+            ring = [ring[k] for k in range(places)]
+            if not abuts(ring):
+                return {"S": ring[:bounds[1]], "E": ring[bounds[1]:bounds[2]], "N": ring[bounds[2]:bounds[3]],
+                        "W": ring[bounds[3]:]}
+    raise DieError(f"{d.name}: no order of the ring supplies in the places the ports leave keeps BAD_ABUTMENTS")
 
 
 def size(d: DieSpec = None):
@@ -573,7 +688,7 @@ def _along(shape, xs, w, avoid=()):
 
 def place_macro(dr, inst_cell, ox, oy, nets, label, toward=None, jog_w=BLOCK_JOG_W, record=None, escape_w=None):
     """A macro (an ORFS-made block, the adder) at (ox, oy): Metal3 signal pins on its left/right edges,
-    Metal2/Metal4 pins on its top/bottom edges, TopMetal1 pins at its top/bottom edge, Metal5 pins
+    Metal2/Metal3/Metal4 pins on its top/bottom edges, TopMetal1 pins at its top/bottom edge, Metal5 pins
     anywhere (strap_metal5: to the edge nearer the net's pad, `toward` {net: DPoint}), supplies from its
     TopMetal1 ring strips (extended below the block) or else from its Metal1 rails (strap_rail).
     jog_w: width of the Metal4/Metal3 jogs below a TopMetal1 pin (and of the Metal5 under its TopVia1);
@@ -621,9 +736,9 @@ def place_macro(dr, inst_cell, ox, oy, nets, label, toward=None, jog_w=BLOCK_JOG
             sides["left"].append((net, b.center().y, b.height()))
         elif lname == "Metal3" and abs(b.right - bb.right) < 0.01:
             sides["right"].append((net, b.center().y, b.height()))
-        elif lname in ("Metal2", "Metal4") and abs(b.bottom - bb.bottom) < 0.01:
+        elif lname in ("Metal2", "Metal3", "Metal4") and abs(b.bottom - bb.bottom) < 0.01:
             sides["bottom"].append((net, b.center().x, b.width(), lname))
-        elif lname in ("Metal2", "Metal4") and abs(b.top - bb.top) < 0.01:
+        elif lname in ("Metal2", "Metal3", "Metal4") and abs(b.top - bb.top) < 0.01:
             sides["top"].append((net, b.center().x, b.width(), lname))
         elif lname == "TopMetal1" and (abs(b.top - bb.top) < 0.01 or abs(b.bottom - bb.bottom) < 0.01):
             sides["tm1"].append((net, b.center().x, b.width(), 1 if abs(b.top - bb.top) < 0.01 else -1))
@@ -634,6 +749,9 @@ def place_macro(dr, inst_cell, ox, oy, nets, label, toward=None, jog_w=BLOCK_JOG
     missing = sorted(p for p, n in nets.items() if n is not None and p not in pins and p not in ("VDD", "VSS"))
     if missing:
         raise DieError(f"{label}: no pin (label inside a .pin shape) for port(s) {', '.join(missing)}")
+    if record is not None:          # each signal pin's layer and the edge it escapes at
+        record["escapes"] = {p[0]: [p[3] if side in ("top", "bottom") else "Metal3", side]
+                             for side in ("left", "right", "top", "bottom") for p in sides[side]}
     cols = {}                       # next free escape column left / right of the macro
     for side in ("left", "right"):
         if sides[side]:
@@ -648,11 +766,15 @@ def place_macro(dr, inst_cell, ox, oy, nets, label, toward=None, jog_w=BLOCK_JOG
         for net, x, w, lname in sorted(sides[side], key=lambda p: p[1]):
             y_edge = bb.bottom + 0.1 if s < 0 else bb.top - 0.1
             hw = max(0.1, w / 2)
-            via = "Via2" if lname == "Metal2" else "Via3"
-            dr.box(lname, x - hw, y_edge, x + hw, row + s * 0.145, net)
-            dr.vias(via, x, row, 0.19, 0.19)
             col = G0 + round((x - G0) / dieroute.PITCH) * dieroute.PITCH
-            dr.box("Metal3", min(x, col) - 0.145, row - 0.1, max(x, col) + 0.145, row + 0.1, net)
+            if lname == "Metal3":        # a Metal3 pin runs on to its row on Metal3 itself, and turns onto the
+                wn = dieroute.WIDTH_NARROW / 2          # grid node as wide as the router's wire (no notch
+                dr.box(lname, x - hw, y_edge, x + hw, row + s * wn, net)     # between the two)
+                dr.box("Metal3", min(x - hw, col - wn), row - wn, max(x + hw, col + wn), row + wn, net)
+            else:
+                dr.box(lname, x - hw, y_edge, x + hw, row + s * 0.145, net)
+                dr.vias("Via2" if lname == "Metal2" else "Via3", x, row, 0.19, 0.19)
+                dr.box("Metal3", min(x, col) - 0.145, row - 0.1, max(x, col) + 0.145, row + 0.1, net)
             terms.append((net, dieroute.M3, col, row))
             row += s * dieroute.PITCH
     # Metal5 pins: straps to the top or bottom edge, then out like a TopMetal1 pin; Metal1 supply rails
@@ -700,6 +822,8 @@ def place_macro(dr, inst_cell, ox, oy, nets, label, toward=None, jog_w=BLOCK_JOG
                 col = cols.get(side, snap_out((bb.left if sgn < 0 else bb.right) + sgn * 2.5, sgn)) + sgn * dieroute.PITCH
                 terms.append(escape_rail(dr, regs["Metal1"], name, net, b, side, col, bb, label))
                 cols[side] = col + sgn * 2 * dieroute.PITCH
+                if record is not None:
+                    record.setdefault("runout", {})[name] = side
                 continue
             straps[name] = [round(x, 3), round(b.center().y, 3)]
             xs.append((x, RAIL_STRAP_W))
@@ -710,15 +834,18 @@ def place_macro(dr, inst_cell, ox, oy, nets, label, toward=None, jog_w=BLOCK_JOG
     # Via4 stack, Metal4 out to a row of its own (rows 2 pitches apart: wide nets), Via3 and a short
     # Metal3 jog onto the nearest grid column
     rows = {1: snap_out(bb.top + 6.0, 1), -1: snap_out(bb.bottom - 6.0, -1)}
-    # the Metal2/Metal4 pins' escapes above end at rows in a band along the edge; when a TopMetal1 pin's
-    # Metal4 escape would meet a Metal4 pin's (a macro with both pins at one x), every TopMetal1 pin of that
-    # edge runs on over the band and takes its via stack beyond it
+    # the Metal2/Metal3/Metal4 pins' escapes above end at rows in a band along the edge; when a TopMetal1
+    # pin's Metal4 escape would meet a Metal4 pin's (a macro with both pins at one x), or its Metal3 jog onto
+    # the grid a Metal3 pin's escape (which runs on Metal3 through the band), every TopMetal1 pin of that edge
+    # runs on over the band and takes its via stack beyond it
     beyond = {}
     for side, s in (("bottom", -1), ("top", 1)):
         sig = [p[1] for p in sides[side]]
         m4 = [(p[1], p[2]) for p in sides[side] if p[3] == "Metal4"]
-        if any(abs(x - xp) < (jog_w + 0.4) / 2 + wp / 2 + STRAP_M4_GAP for _, x, _, ss in sides["tm1"] if ss == s
-               for xp, wp in m4):
+        m3 = [(p[1], p[2]) for p in sides[side] if p[3] == "Metal3"]
+        tm1_x = [x for _, x, _, ss in sides["tm1"] if ss == s]
+        if any(abs(x - xp) < (jog_w + 0.4) / 2 + wp / 2 + STRAP_M4_GAP for x in tm1_x for xp, wp in m4) or \
+                any(abs(x - xp) < (jog_w + 0.4) / 2 + dieroute.PITCH / 2 + wp / 2 + STRAP_M4_GAP for x in tm1_x for xp, wp in m3):
             last = snap_out((bb.bottom if s < 0 else bb.top) + s * 2.5, s) + s * dieroute.PITCH * (len(sig) - 1)
             beyond[s] = last + s * 3.0
             rows[s] = snap_out(beyond[s] + s * 4.0, s)
@@ -1028,6 +1155,7 @@ def build(with_picture=True, d: DieSpec = None):
                     unconnected[p.key] = unc
                 if p.source == "adder":
                     info.update({"nets": dict(p.nets), "gds": str(gds), "bits": ADDER_BITS, "straps": rec["straps"],
+                                 "escapes": rec.get("escapes", {}), "runout": rec.get("runout", {}),
                                  "stacks": rec["stacks"],
                                  "layout": {k: v for k, v in pinfo.items() if k != "tracks"}})
                     parts_info["adder"] = info
@@ -1297,10 +1425,10 @@ def adder_currents(wires, d: DieSpec = None, info=None):
         load = {"macro": ld["c_eff_f"], "all": ld["c_eff_f"] + c_wire, "stub": ld["c_eff_f"] + c_wire + c_ant}
         res["pieces"] = [(what, cap, load[kind] * T.VDD / tr * 1e3) for what, cap, kind in adder_pieces(net, info, d)]
         res["pieces_ok"] = all(cap >= i for _, cap, i in res["pieces"])
-        strapped = any(p in (info or {}).get("straps", {}) for p, n in (info or {}).get("nets", {}).items() if n == net)
-        # the adder's own Metal5 track (0.44 um in the first-generation row) beyond a strap's landing
-        res["own_track_ramp_ns"] = (ld["c_eff_f"] * T.VDD / (ADDER_TRACK_W * J_MAX_MA_PER_UM * 1e-3) * 1e9
-                                    if strapped else None)
+        # inside the adder (its own layout): the ramp at which the rail's whole current reaches the rule on
+        # one of its Metal5 clock tracks (the width its build reports), one TopVia1, its Metal5 bus
+        own = adder_own_pieces((info or {}).get("layout", {}))
+        res["own_ramp_ns"] = {what: ld["c_eff_f"] * T.VDD / (cap * 1e-3) * 1e9 for what, cap in own.items()}
         out[net] = res
     return out
 
@@ -1312,7 +1440,20 @@ def _vcount(via, w, h):
 
 
 J_TM1_MA_PER_UM, J_TV1_MA = 15.0, 1.4      # kit tech LEF: TopMetal1, TopVia1 (per cut)
-ADDER_TRACK_W = 0.44              # the first-generation row's Metal5 clock tracks (gilt_ramp/gen1/template.py)
+
+
+def adder_own_pieces(layout):
+    """The adder's own clock pieces (its layout, not the die's) and their capacity in mA by the same rule:
+    a segment's Metal5 clock track (the width adder_layout.build() reports), the one TopVia1 of a feed, and
+    the Metal5 bus of a pair with several segments (adder_spec.BUS_WIDTH) where the adder has buses."""
+    from . import adder_spec as AS
+    out = {}
+    if layout.get("track_w"):
+        out[f"a Metal5 track ({layout['track_w']:g} um)"] = layout["track_w"] * J_MAX_MA_PER_UM
+    out["one TopVia1"] = J_TV1_MA
+    if layout.get("buses"):
+        out[f"a Metal5 bus ({AS.BUS_WIDTH:g} um)"] = AS.BUS_WIDTH * J_MAX_MA_PER_UM
+    return out
 
 
 def adder_pieces(net, info, d):

@@ -238,7 +238,9 @@ def _why_size(b, d):
          f"{a['size_um'][0] * a['size_um'][1] / 1e6:.3f} mm2, in a {cw * ch / 1e6:.3f} mm2 core). It needs "
          f"{len(clocks)} clock pads ({AS.levels(n) + 1} nested pairs CK0/CK0B .. CK{AS.levels(n)}/CK{AS.levels(n)}B"
          + (" and the output cells' window PHI2/PHI2B" if window else "") + ", from pads: issue 16's stepwise driver "
-         f"has no sequence for nested pairs), {len(adder_inputs())} static inputs, {len(adder_outputs())} static "
+         "has no sequence for nested pairs" + ("" if window else f"; the output cells' window is pair {AS.WINDOW_PAIR} "
+                                               "itself, with no pads of its own")
+         + f"), {len(adder_inputs())} static inputs, {len(adder_outputs())} static "
          "outputs, its own supply VDD_ADD (the adder's DC current is about half its energy per add, reports/adder.md, "
          "and would drown in the pads' core-side current on VDD) and the pad ring's VDD, VSS, IOVDD, IOVSS: "
          f"{count} pads. The smallest ring holding {count} (sides differing by one pad at most) has {nx} x {ny} "
@@ -295,9 +297,20 @@ def _escapes_text(a):
                  + (f", widened to {max(stacks[n][0][2] for n in widened):g} um once clear of it" if widened else "")
                  + ".")
     if rails:
-        t.append(f"Its Metal1 supply rails get a Via1..TopVia1 stack on the rail and a {D.RAIL_STRAP_W:g} um strap.")
+        t.append(f"Its Metal1 supply rail{'s' if len(rails) > 1 else ''} {' and '.join(rails)} "
+                 f"get{'' if len(rails) > 1 else 's'} a Via1..TopVia1 stack on the rail and a {D.RAIL_STRAP_W:g} um strap "
+                 "over the adder where its Metal2..Metal5 leave room.")
+    for name, side in sorted(a.get("runout", {}).items()):
+        t.append(f"Its Metal1 rail {name}, with no such room, runs on out of the adder's {side} end to a Via1..Via3 "
+                 "stack and a Metal4 jog onto the grid.")
+    esc = a.get("escapes", {})
+    by = {}
+    for net, (layer, edge) in sorted(esc.items()):
+        by.setdefault((layer, edge), []).append(net)
     t.append("Below the edge each strap or pin comes down through TopVia1, Via4 and Via3 arrays to the Metal3/Metal4 "
-             "grid; the static pins run out on Metal3 (left/right edges) or Metal4 (top/bottom edges).")
+             "grid" + ("; the static pins run out on their own layer to a row of the grid each (" + "; ".join(
+                 f"{', '.join(v)}: {layer} at the {edge} edge" for (layer, edge), v in sorted(by.items())) + ")"
+                       if by else "") + ".")
     return " ".join(t)
 
 
@@ -342,7 +355,11 @@ def _write_adder_die(res, d):
           + _escapes_text(a), ""]
     L += _pads(b, _what2(d), "clock pads (both rails of each pair"
                + (" and the window" if "PHI2" in dies.ADDER_CLOCKS else "") + ") and VDD_ADD")
-    L += ["*The order around the ring keeps the kit's pads from the neighbours they may not have "
+    L += ["*The pad map is derived from the adder as built (die.ring_from_ports): the pads of its ports go around "
+          "the ring in the order its pins (read from its GDS) go around the adder, each where the least sum of the "
+          "pins' Manhattan lengths to their pads' stubs puts it (around the adder for a pin whose pad lies behind its "
+          "edge); the ring supplies take the places left. "
+          "The order around the ring keeps the kit's pads from the neighbours they may not have "
           "(die.BAD_ABUTMENTS, measured: the kit's run_drc.py --no_density on every ordered pair of the seven "
           "pad kinds abutted; sg13g2_IOPadIOVdd followed by an input, a supply pad or another IOVdd, and "
           "sg13g2_IOPadVdd followed by Vdd or IOVdd, break Cnt.b at the seam, every other pair is clean). The "
@@ -374,8 +391,8 @@ def _write_adder_die(res, d):
                  + f" | {c[f'w_min_um_{rs:g}ns']:.2f} |")
     worst_net = max(cur, key=lambda k: cur[k][f"i_peak_ma_{rs:g}ns"])
     part = next(p for p in d.parts if p.source == "adder")
-    L += ["", f"Drawn: every top-level clock and supply wire is {d.wide_w:g} um wide on Metal3/Metal4 (gr_die's 2.8 um "
-          f"carry 5.6 mA; {worst_net} takes {cur[worst_net][f'i_peak_ma_{rs:g}ns']:.2f} mA at {rs:g} ns), the escapes "
+    L += ["", f"Drawn: every top-level clock and supply wire is {d.wide_w:g} um wide on Metal3/Metal4 ({d.wide_w:g} um "
+          f"carry {d.wide_w * D.J_MAX_MA_PER_UM:.1f} mA; {worst_net} takes {cur[worst_net][f'i_peak_ma_{rs:g}ns']:.2f} mA at {rs:g} ns), the escapes "
           f"below the adder's edge {part.jog_w:g} um. Current through each narrow piece at {rs:g} ns (as the build drew "
           "it, per clock), worst clock net:", "",
           f"| piece | capacity mA | carries mA at {rs:g} ns | ok |", "|---|---|---|---|"]
@@ -386,22 +403,26 @@ def _write_adder_die(res, d):
                 worst[what] = (cap, i)
     for what, (cap, i) in worst.items():
         L.append(f"| {what} | {cap:.2f} | {i:.2f} | {'yes' if cap >= i else 'NO'} |")
-    tracked = {k: c for k, c in cur.items() if c.get("own_track_ramp_ns")}
-    if tracked:
-        own_net = max(tracked, key=lambda k: tracked[k]["own_track_ramp_ns"])
-        own = tracked[own_net]
-        over = sorted(k for k, c in tracked.items() if c["own_track_ramp_ns"] > ramps[1])
-        L += ["", f"*Inside the adder (its own layout, not the die's): its Metal5 clock tracks are {D.ADDER_TRACK_W:g} um "
-              f"wide, {D.ADDER_TRACK_W * D.J_MAX_MA_PER_UM:.2f} mA by the same rule. A rail's whole current would reach "
-              f"that at a ramp of {own['own_track_ramp_ns']:.2f} ns ({own_net}, the largest load); from the landing (near "
-              "the middle of the track) it divides between the track's two halves. At the adder's own ramp "
-              f"({AS.RAMP_NS:g} ns) "
-              + ("every track carries its rail's whole current within the rule" if own["own_track_ramp_ns"] <= AS.RAMP_NS
-                 else "not every track carries its rail's whole current within the rule")
-              + f"; at {ramps[1]:g} ns "
-              + (f"{', '.join(over)} would not without that division" if over else "every track does")
-              + f", and at {rs:g} ns none would: a figure for the adder's own clock distribution (being redone), not "
-              "for the die's wiring.*", ""]
+    own = {k: c["own_ramp_ns"] for k, c in cur.items() if c.get("own_ramp_ns")}
+    if own:
+        caps = D.adder_own_pieces(a.get("layout", {}))
+        slow = {what: max(own, key=lambda k: own[k][what]) for what in caps}
+        over = {what: sorted(k for k in own if own[k][what] > ramps[1]) for what in caps}
+        over_rs = {what: sorted(k for k in own if own[k][what] > rs) for what in caps}
+        L += ["", "*Inside the adder (its own layout, not the die's; docs/adder.md, Layout): each clock enters at its "
+              "port, a TopMetal1 pin above (below) its first segment's feed; each segment's feed is one TopVia1 onto "
+              "the segment's Metal5 clock track, and a pair with several segments joins its feeds on a Metal5 bus. "
+              "By the same rule: " + ", ".join(f"{what} {cap:.2f} mA" for what, cap in caps.items())
+              + ". The whole current of a rail (an upper bound of what any one of them carries: a pair with several "
+              "segments shares it among their feeds) reaches that at a ramp of " + ", ".join(
+                  f"{own[slow[what]][what]:.2f} ns ({what}, {slow[what]})" for what in caps) + ". "
+              + ("At every ramp the adder is run at (the fastest " f"{ramps[1]:g} ns) each piece carries its rail's "
+                 "whole current within the rule" if not any(over.values()) else
+                 f"At {ramps[1]:g} ns (the fastest the adder is run at) the whole current would exceed "
+                 + "; ".join(f"{what}: {', '.join(v)}" for what, v in over.items() if v))
+              + f"; at {rs:g} ns (the die's sizing margin) it would exceed "
+              + (", ".join(f"{what} on {len(v)} of {len(own)} rails" for what, v in over_rs.items() if v) or "none")
+              + ": a figure for the adder's own clock distribution, not for the die's wiring.*", ""]
     else:
         L.append("")
     L += ["## DRC", ""]
@@ -536,12 +557,13 @@ LEVEL = {"in": "3.3 V logic in", "out": "3.3 V logic out", "vdd": "1.2 V", "vss"
 
 
 def _adder_energy_rows():
-    """{T ns: (period ns, energy/add, clocks, DC)} of the 4-bit adder from reports/adder.md's energy table."""
+    """{T ns: (period ns, energy/add, clocks, DC, inputs)} of the 4-bit adder from reports/adder.md's energy table
+    (boundary a)."""
     import re
     out = {}
     text = (REPO / "reports" / "adder.md").read_text() if (REPO / "reports" / "adder.md").exists() else ""
-    for m in re.finditer(r"^\| 4 \| ([\d.]+) \| ([\d.]+) \| ([-\d.]+) \| ([-\d.]+) \| ([-\d.]+) \|", text, re.M):
-        out[float(m.group(1))] = tuple(float(m.group(k)) for k in (2, 3, 4, 5))
+    for m in re.finditer(r"^\| 4 \| ([\d.]+) \| ([\d.]+) \| ([-\d.]+) \| ([-\d.]+) \| ([-\d.]+) \| ([-\d.]+) \|", text, re.M):
+        out[float(m.group(1))] = tuple(float(m.group(k)) for k in (2, 3, 4, 5, 6))
     return out
 
 
@@ -588,7 +610,7 @@ def bringup_section(d, res=None):
           "| VDD / VSS, VSS2 | 1.2 V | the pads' core side; VSS also the adder's ground | the pads' |"]
     e = _adder_energy_rows()
     if T in e:
-        per, tot, clk, dc = e[T]
+        per, tot, clk, dc, inp = e[T]
         L.append(f"| VDD_ADD | 1.2 V (within 0.1 V of VDD: the inputs come from the pads at VDD) | the adder alone: its "
                  f"input cells' inverters, output latches, clamps, n-wells | the DC part of an add, {dc:g} fJ at T = "
                  f"{T:g} ns (reports/adder.md, extracted, tt 27 C): {dc * 1e-15 / (per * 1e-9) / 1.2 * 1e6:.1f} uA "
@@ -638,10 +660,11 @@ def bringup_section(d, res=None):
             L.append(f"| {net} | {cur[net]['i_peak_ma_2ns'] * 1e3:.0f} | {cur[net]['i_peak_ma_0.5ns'] * 1e3:.0f} |")
         L.append("")
     if T in e:
-        per, tot, clk, dc = e[T]
+        per, tot, clk, dc, inp = e[T]
         L += [f"Energy: integrate V x I of every clock source over whole adds; the charge each rail puts in on its "
               f"rise it takes back on its fall, what remains is the loss: {clk:g} fJ an add for all clocks at T = "
-              f"{T:g} ns, and {dc:g} fJ from VDD_ADD ({tot:g} fJ in all; reports/adder.md, where the other ramps are). "
+              f"{T:g} ns, {dc:g} fJ from VDD_ADD and {inp:g} fJ the static inputs' charge (drawn from VDD through the "
+              f"input pads' core side): {tot:g} fJ in all (reports/adder.md, boundary a, where the other ramps are). "
               "Measure once with the inputs held (the same add repeated) and once with random adds, and sweep T as "
               "reports/adder.md does; the pads' diodes and the board add their own loss.", ""]
     L.append(END.format(name=d.name))

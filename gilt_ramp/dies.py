@@ -13,6 +13,7 @@ IO keys (in, out, analog, vdd, vss, iovdd, iovss). Every side of a die has the s
 south and north sides hold the same number of pads, so do east and west (the die is as wide as its
 south side and as high as its east side).
 """
+from collections.abc import Mapping
 from dataclasses import dataclass, field
 
 from . import adder as A
@@ -104,14 +105,15 @@ GR_DIE = DieSpec(
 
 # ----------------------------------------------------------------------------- gr_die2 (issue 17 item 7)
 # The retractile adder with its pads, every pad from the adder's own ports (gilt_ramp/adder.py): its
-# clock sources (the nested pairs CK0/CK0B .. CK<N>/CK<N>B, and the output cells' window PHI2/PHI2B where
-# the adder has one) come from pads (issue 16's stepwise driver has no sequence for nested pairs), each on
-# sg13g2_IOPadAnalog's `pad` like gr_die's phases; the static inputs through sg13g2_IOPadIn into the
-# adder's static-to-dual-rail input cells, the sums and the carry out of its output cells through
-# sg13g2_IOPadOut4mA. The adder's own supply VDD_ADD is an analog pad of its own (its DC current, about
-# half its energy per add, measured alone); VDD (the pad ring's core supply) feeds the pads' core side.
-# The ring is the smallest that holds them all (sides differing by one pad at most); places left over
-# are more core ground pads (VSS2, ...).
+# clock pairs CK0/CK0B .. CK<N>/CK<N>B (the output cells' window is pair 0 itself) come from pads (issue
+# 16's stepwise driver has no sequence for nested pairs), each on sg13g2_IOPadAnalog's `pad` like gr_die's
+# phases; the static inputs through sg13g2_IOPadIn into the adder's static-to-dual-rail input cells, the
+# sums and the carry out of its output cells through sg13g2_IOPadOut4mA. The adder's own supply VDD_ADD
+# is an analog pad of its own (its DC current, about half its energy per add, measured alone); VDD (the
+# pad ring's core supply) feeds the pads' core side; the adder's VSS is the ring's. The ring is the
+# smallest that holds them all (sides differing by one pad at most); the pads of the adder's ports go
+# around it in the order the ports go around the adder, where the adder's GDS has them (die.ring_from_ports:
+# nothing of the adder's layout is written here); places left over are more core ground pads (VSS2, ...).
 ADDER_N = AS.N_BITS
 ADDER_CLOCKS = list(A.sources(ADDER_N))
 ADDER_NETS = {p: p for p in A.ports(ADDER_N)}
@@ -127,41 +129,56 @@ def ring_size(count):
     return nx, half - nx
 
 
+class LazySides(Mapping):
+    """A pad map made when it is first read (one derived from a part's layout: the part is built then,
+    not when this module is imported)."""
+
+    def __init__(self, make):
+        self._make, self._sides = make, None
+
+    def _get(self):
+        if self._sides is None:
+            self._sides = self._make()
+        return self._sides
+
+    def __getitem__(self, side):
+        return self._get()[side]
+
+    def __iter__(self):
+        return iter(self._get())
+
+    def __len__(self):
+        return len(self._get())
+
+    def __repr__(self):
+        return repr(self._get()) if self._sides is not None else "LazySides(not made yet)"
+
+
+def adder_pad_kinds():
+    """{die net: IO kind} of the pads the adder's ports need (the adder's VSS is the ring's vss)."""
+    kinds = {c: "analog" for c in A.sources(ADDER_N)}
+    kinds.update({x: "in" for x in A.static_inputs(ADDER_N)})
+    kinds.update({x: "out" for x in A.static_outputs(ADDER_N)})
+    kinds[ADDER_NETS["VDD"]] = "analog"
+    return kinds
+
+
 def _die2_sides():
-    """The adder sits across the middle of the core. Around the ring, counter-clockwise from the south
-    side's left end: the pad ring's ground, the carry in, the rising rails (their straps go to the
-    adder's bottom edge), the outputs (the adder's right end in its first layout), the core supplies and
-    any ground pads left over, IOVDD, the falling rails (to its top edge), and the static inputs with
-    VDD_ADD among them (its left end); cut into the sides of the smallest ring."""
-    top = AS.levels(ADDER_N)
-    srcs = set(ADDER_CLOCKS)
-    up = [c for c in ["PHI2"] + [f"CK{k}" for k in range(top + 1)] if c in srcs]
-    down = [c for c in [f"CK{k}B" for k in range(top, -1, -1)] + ["PHI2B"] if c in srcs]
-    rest = sorted(srcs - set(up) - set(down))                       # a source of another name: with the rising ones
-    ins = sorted((x for x in A.static_inputs(ADDER_N) if x != "CIN"),
-                 key=lambda x: (int("0" + "".join(c for c in x if c.isdigit())), x))
-    ins.insert(len(ins) // 2 - 1, "VDD_ADD")
-    seq = ([("IOVSS", "iovss"), ("CIN", "in")] + [(c, "analog") for c in up + rest]
-           + [(o, "out") for o in A.static_outputs(ADDER_N)] + [("VDD", "vdd"), ("VSS", "vss")])
-    # IOVDD before the falling rails: the kit's sg13g2_IOPadIOVdd abutted (in ring order) by anything but
-    # an analog or an output pad breaks Cnt.b (die.BAD_ABUTMENTS)
-    tail = ([("IOVDD", "iovdd")] + [(c, "analog") for c in down]
-            + [(x, "analog" if x == "VDD_ADD" else "in") for x in ins])
-    nx, ny = ring_size(len(seq) + len(tail))
-    seq += [(f"VSS{k + 2}", "vss") for k in range(2 * (nx + ny) - len(seq) - len(tail))] + tail
-    out, i = {}, 0
-    for side, k in (("S", nx), ("E", ny), ("N", nx), ("W", ny)):
-        out[side], i = seq[i:i + k], i + k
-    return out
+    """The adder (adder_layout.build(), as it is) centred in the core; its ports' pads around the ring in
+    the order its pins go around it (die.ring_from_ports), the ring supplies in the places left."""
+    from . import die
+    return die.ring_from_ports(GR_DIE2, "adder", adder_pad_kinds(), RING_SUPPLIES, ("VSS", "vss"))
 
 
 GR_DIE2 = DieSpec(
     name="gr_die2", core="gr_core2", folder="die2", picture="die2", report="die2.md",
-    sides=_die2_sides(),
-    # wide wires and the clock escapes 3.6 um wide (gr_die: 2.8 and 1.2): the adder's first clock pairs
-    # take more than 2.8 um carry at the ramp the die's clock wiring is sized for (reports/die2.md)
-    parts=[Part("adder", "adder", ADDER_NETS, what=f"retractile-cascade {ADDER_N}-bit adder", jog_w=3.6, escape_w=5.5)],
-    wide_w=3.6,
+    sides=LazySides(_die2_sides),
+    # wide wires and the clock escapes 2.8 um wide (gr_die: 2.8 and 1.2), the TopMetal1 below the adder's
+    # clock pins widened to 5.5 um (12 TopVia1): the largest clock load (CK0B, measured) takes 4.8 mA at the
+    # ramp the die's clock wiring is sized for, 2.8 um carry 5.6 (reports/die2.md; tests/test_die2.py checks
+    # every piece of every clock's path against the current measured on the adder as it is)
+    parts=[Part("adder", "adder", ADDER_NETS, what=f"retractile-cascade {ADDER_N}-bit adder", jog_w=2.8, escape_w=5.5)],
+    wide_w=2.8,
     wide=set(ADDER_CLOCKS) | {"VDD", "VSS", "VDD_ADD"},
     antgate=sorted(ADDER_CLOCKS),
 )

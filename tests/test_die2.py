@@ -57,6 +57,27 @@ def test_size_and_pads(built, layout):
     assert core.count(die_antgate.NAME) == len(D2.antgate) == len(dies.ADDER_CLOCKS)
 
 
+def test_pad_map_follows_the_ports():
+    """The pad map is derived from the adder as built: its ports' pads go around the ring in the order the
+    ports' pins (read from its GDS) go around the adder, and each pin is on the edge info["ports"] gives."""
+    gds, name, info = adder_layout.build(dies.ADDER_N)
+    own = db.Layout()
+    own.read(str(gds))
+    cell = own.cell(name)
+    bb = cell.dbbox()
+    pins = die.read_pins(own, cell)
+    for edge, ports in info["ports"].items():
+        for p in ports:
+            assert die._around(bb, pins[p][0][1].center())[0] == edge, (p, edge)
+    ring = [n for side in "SENW" for n, _ in D2.sides[side]]
+    nets = {p: n for p, n in D2.parts[0].nets.items() if n in ring}
+    assert set(nets.values()) == set(dies.adder_pad_kinds())
+    order = [nets[p] for _, p in sorted((die._around(bb, pins[p][0][1].center())[1], p) for p in nets)]
+    got = [n for n in ring if n in set(order)]
+    k = got.index(order[0])
+    assert got[k:] + got[:k] == order
+
+
 def test_pads_abut_cleanly():
     """No two pads of a side abut in a pair the kit's DRC rejects at the seam (die.BAD_ABUTMENTS, measured),
     on either die; a map with one is refused before anything is built."""
@@ -215,7 +236,7 @@ def test_clock_pads_antenna(built, layout):
 
 def test_damaged_antgate_removed_caught(built):
     """Without the antenna gate loads the same check fails: Ant.e_TopMetal2 on the gates the window pair
-    PHI2/PHI2B reaches (the output cells' supply cuts; the CK rails reach no gate of the adder)."""
+    (pair 0, CK0/CK0B) reaches, the output cells' supply cuts (the other CK rails reach no gate of the adder)."""
     def edit(ly, core):
         gone = [i for i in core.each_inst() if i.cell.name == die_antgate.NAME]
         assert gone

@@ -48,7 +48,7 @@ Other targets (all run independent jobs in parallel, `JOBS=n`, and print each st
 | `make driver-layout` | the whole driver's layout `gr_driver` (gilt_ramp/drvlayout.py: the sequencer macro through ORFS, 36 switches, level buses, tank ladder, phase-track stub; numbers in driver_spec): kit DRC (--no_density) and kit LVS against `cells/drv_driver/drv_driver.cdl` (hand-written); build/gds/gr_driver.gds |
 | `make die` | the shuttle test die (1268 x 1268 um): 32 sg13g2_io pads (phases on `sg13g2_IOPadAnalog` `pad`), bond pads, the kit's seal ring, `gr_core` (the stepwise driver `gr_driver` and the shift register on its phases, the energy chain on phase pads, `gr_block`, ring oscillator, register chain, routed by `gilt_ramp.dieroute`; an antenna gate load `gr_antgate` beside each phase pad's stub); kit LVS of every block and of the core, pad connectivity check; `reports/die.md`, `docs/bringup.md`, `build/pictures/die.png` |
 | `make die-drc` | the kit's `run_drc.py --no_density` and its antenna deck (`--antenna_only`) on the whole die, 6 to 11 min + ~1 min on 2 cores (`DIE_MP=n`); not in CI (time budget). Also the antenna deck on the phase pads' nets alone (`die.phase_net_clip`: every shape of those nets cut out of the die, ~10 s), which CI runs (tests/test_die.py, with the antenna gate loads removed as its damaged copy) |
-| `make die2` | the adder die `gr_die2` (issue 17, item 7): the retractile adder `gr_adder4` read from `adder_layout.build()`'s GDS (size and pins never written in the die's code) in the core, its pads from its ports (9 static inputs on `sg13g2_IOPadIn`, 5 outputs on `sg13g2_IOPadOut4mA`, its clock pairs (and window) on `sg13g2_IOPadAnalog` `pad`: from pads, no driver for nested pairs; its own supply VDD_ADD) in the smallest ring that holds them (today 8 a side, 1268 x 1268 um, bond pads at gr_die's places); the same die flow as `make die` (`gilt_ramp/dies.py` holds both descriptions): clock straps over TopMetal1, wires sized for the clocks' measured peak current, an antenna gate load on each clock pad; kit LVS of the adder and of the core, pad connectivity; `reports/die2.md`, the adder die's section of `docs/bringup.md`, `build/pictures/die2.png` |
+| `make die2` | the adder die `gr_die2` (issue 17, item 7): the retractile adder `gr_adder4` read from `adder_layout.build()`'s GDS (size and pins never written in the die's code) in the core, its pads from its ports, around the ring in the order its pins go around it (`die.ring_from_ports`: 9 static inputs on `sg13g2_IOPadIn`, 5 outputs on `sg13g2_IOPadOut4mA`, its clock pairs on `sg13g2_IOPadAnalog` `pad` (the output cells' window is pair 0): from pads, no driver for nested pairs; its own supply VDD_ADD) in the smallest ring that holds them (today 8 x 7 places, 1268 x 1188 um); the same die flow as `make die` (`gilt_ramp/dies.py` holds both descriptions): the adder's TopMetal1 clock pins run out on TopMetal1, wires sized for the clocks' measured peak current, an antenna gate load on each clock pad; kit LVS of the adder and of the core, pad connectivity; `reports/die2.md`, the adder die's section of `docs/bringup.md`, `build/pictures/die2.png` |
 | `make die2-drc` | the kit's `run_drc.py --no_density` and its antenna deck on the whole adder die (`DIE_MP=n`); not in CI (time). CI (tests/test_die2.py) runs its core LVS, pad connectivity and damaged copies, the clock-current check and the antenna deck on its clock pads' nets |
 | `make antenna` | the kit's antenna deck on every cell between taps, the abutment array, gr_chain8, gr_block (with OpenROAD's own antenna check) and the die's antenna gate load gr_antgate, `reports/antenna.md` (~1 min) |
 | `make montecarlo` | 200 Monte Carlo samples of the extracted chain (kit statistical + mismatch models) at tt/27 C and ss/125 C: stream pass rate, worst hold margin, `reports/montecarlo.md`, histogram in build/pictures/montecarlo.png |

@@ -214,46 +214,44 @@ What to expect:
 
 # The adder die gr_die2 (issue 17)
 
-A second die for phase 2: the retractile-cascade 4-bit adder (docs/adder.md, reports/adder.md) with its pads. 1268 x 1268 um with the seal ring, 32 pads (8 on the south and north sides, 8 on the east and west, at gr_die's places: the same probe card), the same kit sg13g2_io cells and bond pads; sizes, checks and the clock currents are in reports/die2.md. Its clock pairs come from pads (issue 16's stepwise driver has not landed for them: gr_die's drives four phases, with no sequence for nested pairs): a tester drives 12 ramped sources.
+A second die for phase 2: the retractile-cascade 4-bit adder (docs/adder.md, reports/adder.md) with its pads. 1268 x 1188 um with the seal ring, 30 pads (8 on the south and north sides, 7 on the east and west), the same kit sg13g2_io cells and bond pads; sizes, checks and the clock currents are in reports/die2.md. Its clock pairs come from pads (issue 16's stepwise driver has not landed for them: gr_die's drives four phases, with no sequence for nested pairs): a tester drives 10 ramped sources.
 
 ## Pad map of the adder die
 
-Sides and indices as for gr_die above; bond pad centres: south pad k at x = 354 + 80 k, y = 95 um; east pad k at x = 1173, y = 354 + 80 k; north pad k at x = 914 - 80 k, y = 1173; west pad k at x = 95, y = 914 - 80 k.
+Sides and indices as for gr_die above; bond pad centres: south pad k at x = 354 + 80 k, y = 95 um; east pad k at x = 1173, y = 354 + 80 k; north pad k at x = 914 - 80 k, y = 1093; west pad k at x = 95, y = 834 - 80 k.
 
 | pad | side | # | cell | level | use |
 |---|---|---|---|---|---|
-| IOVSS | S | 0 | sg13g2_IOPadIOVss | 0 V | pad ring ground |
-| CIN | S | 1 | sg13g2_IOPadIn | 3.3 V logic in | carry in, static (into the adder's input cell IC) |
-| PHI2 | S | 2 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | the output cells' window, top rail (rises and falls like CK0) |
-| CK0 | S | 3 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | clock pair 0, top rail (rises VSS -> VDD): level 0's cells |
-| CK1 | S | 4 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | clock pair 1, top rail (rises VSS -> VDD): level 1's cells |
-| CK2 | S | 5 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | clock pair 2, top rail (rises VSS -> VDD): level 2's cells |
-| CK3 | S | 6 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | clock pair 3, top rail (rises VSS -> VDD): level 3's cells |
-| CK4 | S | 7 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | clock pair 4, top rail (rises VSS -> VDD): level 4's cells |
-| S0 | E | 0 | sg13g2_IOPadOut4mA | 3.3 V logic out | sum bit 0, static (output cell O0, latched) |
-| S1 | E | 1 | sg13g2_IOPadOut4mA | 3.3 V logic out | sum bit 1, static (output cell O1, latched) |
-| S2 | E | 2 | sg13g2_IOPadOut4mA | 3.3 V logic out | sum bit 2, static (output cell O2, latched) |
-| S3 | E | 3 | sg13g2_IOPadOut4mA | 3.3 V logic out | sum bit 3, static (output cell O3, latched) |
-| COUT | E | 4 | sg13g2_IOPadOut4mA | 3.3 V logic out | carry out, static (output cell OC, latched) |
-| VDD | E | 5 | sg13g2_IOPadVdd | 1.2 V | core 1.2 V (pad ring vdd: the pads' core side) |
-| VSS | E | 6 | sg13g2_IOPadVss | 0 V | core ground (the adder's VSS) |
-| VSS2 | E | 7 | sg13g2_IOPadVss | 0 V | core ground, another pad (a place the ring had left) |
-| IOVDD | N | 0 | sg13g2_IOPadIOVdd | 3.3 V | 3.3 V pad ring supply |
-| CK4B | N | 1 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | clock pair 4, bottom rail (falls VDD -> VSS): level 4's cells |
-| CK3B | N | 2 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | clock pair 3, bottom rail (falls VDD -> VSS): level 3's cells |
-| CK2B | N | 3 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | clock pair 2, bottom rail (falls VDD -> VSS): level 2's cells |
-| CK1B | N | 4 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | clock pair 1, bottom rail (falls VDD -> VSS): level 1's cells |
-| CK0B | N | 5 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | clock pair 0, bottom rail (falls VDD -> VSS): level 0's cells |
-| PHI2B | N | 6 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | the output cells' window, bottom rail (falls and rises like CK0B) |
-| A0 | N | 7 | sg13g2_IOPadIn | 3.3 V logic in | operand A bit 0, static (input cell IA0) |
-| B0 | W | 0 | sg13g2_IOPadIn | 3.3 V logic in | operand B bit 0, static (input cell IB0) |
-| A1 | W | 1 | sg13g2_IOPadIn | 3.3 V logic in | operand A bit 1, static (input cell IA1) |
-| VDD_ADD | W | 2 | sg13g2_IOPadAnalog (pad) | 1.2 V | 1.2 V supply of the adder alone (its cells' VDD and n-wells): its DC current measured apart |
-| B1 | W | 3 | sg13g2_IOPadIn | 3.3 V logic in | operand B bit 1, static (input cell IB1) |
-| A2 | W | 4 | sg13g2_IOPadIn | 3.3 V logic in | operand A bit 2, static (input cell IA2) |
-| B2 | W | 5 | sg13g2_IOPadIn | 3.3 V logic in | operand B bit 2, static (input cell IB2) |
-| A3 | W | 6 | sg13g2_IOPadIn | 3.3 V logic in | operand A bit 3, static (input cell IA3) |
-| B3 | W | 7 | sg13g2_IOPadIn | 3.3 V logic in | operand B bit 3, static (input cell IB3) |
+| VDD | S | 0 | sg13g2_IOPadVdd | 1.2 V | core 1.2 V (pad ring vdd: the pads' core side) |
+| CK0B | S | 1 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | clock pair 0, bottom rail (falls VDD -> VSS): level 0's cells |
+| CK1B | S | 2 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | clock pair 1, bottom rail (falls VDD -> VSS): level 1's cells |
+| CK2B | S | 3 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | clock pair 2, bottom rail (falls VDD -> VSS): level 2's cells |
+| CK3B | S | 4 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | clock pair 3, bottom rail (falls VDD -> VSS): level 3's cells |
+| CK4B | S | 5 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | clock pair 4, bottom rail (falls VDD -> VSS): level 4's cells |
+| COUT | S | 6 | sg13g2_IOPadOut4mA | 3.3 V logic out | carry out, static (output cell OC, latched) |
+| VSS | S | 7 | sg13g2_IOPadVss | 0 V | core ground (the adder's VSS) |
+| IOVDD | E | 0 | sg13g2_IOPadIOVdd | 3.3 V | 3.3 V pad ring supply |
+| S3 | E | 1 | sg13g2_IOPadOut4mA | 3.3 V logic out | sum bit 3, static (output cell O3, latched) |
+| CK4 | E | 2 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | clock pair 4, top rail (rises VSS -> VDD): level 4's cells |
+| B3 | E | 3 | sg13g2_IOPadIn | 3.3 V logic in | operand B bit 3, static (input cell IB3) |
+| A3 | E | 4 | sg13g2_IOPadIn | 3.3 V logic in | operand A bit 3, static (input cell IA3) |
+| S2 | E | 5 | sg13g2_IOPadOut4mA | 3.3 V logic out | sum bit 2, static (output cell O2, latched) |
+| CK3 | E | 6 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | clock pair 3, top rail (rises VSS -> VDD): level 3's cells |
+| IOVSS | N | 0 | sg13g2_IOPadIOVss | 0 V | pad ring ground |
+| B2 | N | 1 | sg13g2_IOPadIn | 3.3 V logic in | operand B bit 2, static (input cell IB2) |
+| A2 | N | 2 | sg13g2_IOPadIn | 3.3 V logic in | operand A bit 2, static (input cell IA2) |
+| S1 | N | 3 | sg13g2_IOPadOut4mA | 3.3 V logic out | sum bit 1, static (output cell O1, latched) |
+| B1 | N | 4 | sg13g2_IOPadIn | 3.3 V logic in | operand B bit 1, static (input cell IB1) |
+| A1 | N | 5 | sg13g2_IOPadIn | 3.3 V logic in | operand A bit 1, static (input cell IA1) |
+| S0 | N | 6 | sg13g2_IOPadOut4mA | 3.3 V logic out | sum bit 0, static (output cell O0, latched) |
+| CK2 | N | 7 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | clock pair 2, top rail (rises VSS -> VDD): level 2's cells |
+| CK1 | W | 0 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | clock pair 1, top rail (rises VSS -> VDD): level 1's cells |
+| CIN | W | 1 | sg13g2_IOPadIn | 3.3 V logic in | carry in, static (into the adder's input cell IC) |
+| B0 | W | 2 | sg13g2_IOPadIn | 3.3 V logic in | operand B bit 0, static (input cell IB0) |
+| A0 | W | 3 | sg13g2_IOPadIn | 3.3 V logic in | operand A bit 0, static (input cell IA0) |
+| CK0 | W | 4 | sg13g2_IOPadAnalog (pad) | 0..1.2 V ramp | clock pair 0, top rail (rises VSS -> VDD): level 0's cells |
+| VDD_ADD | W | 5 | sg13g2_IOPadAnalog (pad) | 1.2 V | 1.2 V supply of the adder alone (its cells' VDD and n-wells): its DC current measured apart |
+| VSS2 | W | 6 | sg13g2_IOPadVss | 0 V | core ground, another pad (a place the ring had left) |
 
 The clock pads and VDD_ADD use the analog pad's low-impedance `pad` terminal: the bond pad is one metal net with the on-die wire (clamped by the pad's diodes to IOVSS/IOVDD: keep them between 0 and IOVDD). Inputs take 3.3 V logic and give 1.2 V inside (to the adder's static-to-dual-rail input cells); outputs give 3.3 V logic from the adder's output cells.
 
@@ -263,13 +261,13 @@ The clock pads and VDD_ADD use the analog pad's low-impedance `pad` terminal: th
 |---|---|---|---|
 | IOVDD / IOVSS | 3.3 V | the pad ring (input buffers, output drivers, clamps) | set by the pads' loads; the outputs toggle at most once an add |
 | VDD / VSS, VSS2 | 1.2 V | the pads' core side; VSS also the adder's ground | the pads' |
-| VDD_ADD | 1.2 V (within 0.1 V of VDD: the inputs come from the pads at VDD) | the adder alone: its input cells' inverters, output latches, clamps, n-wells | the DC part of an add, 207.7 fJ at T = 2 ns (reports/adder.md, extracted, tt 27 C): 6.0 uA averaged at one add every 29 ns; leakage only with the clocks at rest |
+| VDD_ADD | 1.2 V (within 0.1 V of VDD: the inputs come from the pads at VDD) | the adder alone: its input cells' inverters, output latches, clamps, n-wells | the DC part of an add, 122.2 fJ at T = 2 ns (reports/adder.md, extracted, tt 27 C): 3.5 uA averaged at one add every 29 ns; leakage only with the clocks at rest |
 
-Power-up: IOVSS/VSS at 0, then IOVDD, then VDD and VDD_ADD; every clock at rest (CK0..CK4 and PHI2 at 0 V, CK0B..CK4B and PHI2B at 1.2 V) before the inputs move. The output latches come up in no known state: the first add writes them.
+Power-up: IOVSS/VSS at 0, then IOVDD, then VDD and VDD_ADD; every clock at rest (CK0..CK4 at 0 V, CK0B..CK4B at 1.2 V) before the inputs move. The output latches come up in no known state: the first add writes them.
 
 ## Clock waveforms (adder die), ramp T = 2 ns
 
-5 nested pairs and the output window, each rail a trapezoid 0 <-> 1.2 V with ramps of T; a pair's bottom rail is the complement of its top rail (CKkB = 1.2 V - CKk, ramping at the same times). An add lasts P = 29 ns (34.5 M adds/s); times from the start of the add (t = 0 when the inputs change). Pairs rise in order, one step (2.5 ns = 1.25 T) apart, the top pair is held 1 T, then they fall in reverse order (docs/adder.md):
+5 nested pairs (pair 0 is also the output cells' window), each rail a trapezoid 0 <-> 1.2 V with ramps of T; a pair's bottom rail is the complement of its top rail (CKkB = 1.2 V - CKk, ramping at the same times). An add lasts P = 29 ns (34.5 M adds/s); times from the start of the add (t = 0 when the inputs change). Pairs rise in order, one step (2.5 ns = 1.25 T) apart, the top pair is held 1 T, then they fall in reverse order (docs/adder.md):
 
 | pair | rails | rise starts ns | fall starts ns |
 |---|---|---|---|
@@ -278,15 +276,14 @@ Power-up: IOVSS/VSS at 0, then IOVDD, then VDD and VDD_ADD; every clock at rest 
 | 2 | CK2 / CK2B | 7.00 | 21.00 |
 | 3 | CK3 / CK3B | 9.50 | 18.50 |
 | 4 | CK4 / CK4B | 12.00 | 16.00 |
-| window | PHI2 / PHI2B | 2.00 | 26.00 |
 
-Any other T scales every time (P = 14.5 T). The window pair may be widened (rise earlier, fall later than pair 0) to find the output cells' margin; it must not be narrower.
+Any other T scales every time (P = 14.5 T).
 
 ## Inputs and expected outputs (adder die)
 
 - A0..A3, B0..B3, CIN: static levels, changed at t = 0 of an add (1 T before CK0 rises, every rail at rest) and held until the add ends (t = P). The pads' sharp edges cost energy in the input cells' inverters (VDD_ADD), not in the clocks.
-- S0..S3, COUT: the sum and carry of the add, latched by the output cells while the window (PHI2/PHI2B) is up and held after it falls: read them from t = 28 ns (the window down) plus the pad's delay until the next add's window rises (t = P + 2 ns). S = A + B + CIN, COUT the carry out of bit 3.
-- Every add of the 512 combinations is checked on the extracted adder at -40/27/125 C (reports/adder.md). On silicon: a sum wrong whatever the window points at the cascade (slow the ramps); one that changes with the window, at the output cells.
+- S0..S3, COUT: the sum and carry of the add, latched by the output cells while the window (pair 0) is up and held after it falls: read them from t = 28 ns (the window down) plus the pad's delay until the next add's window rises (t = P + 2 ns). S = A + B + CIN, COUT the carry out of bit 3.
+- Every add of the 512 combinations is checked on the extracted adder at -40/27/125 C (reports/adder.md).
 
 ## Clock currents (adder die)
 
@@ -294,19 +291,17 @@ Peak current a clock source gives (and takes back) on its ramps, from the adder'
 
 | clock | T = 2 ns uA | T = 0.5 ns uA |
 |---|---|---|
-| CK0 | 302 | 1207 |
-| CK0B | 311 | 1245 |
-| CK1 | 260 | 1039 |
-| CK1B | 239 | 954 |
-| CK2 | 162 | 647 |
-| CK2B | 161 | 646 |
-| CK3 | 118 | 472 |
-| CK3B | 111 | 445 |
-| CK4 | 131 | 525 |
-| CK4B | 114 | 455 |
-| PHI2 | 127 | 507 |
-| PHI2B | 105 | 420 |
+| CK0 | 206 | 823 |
+| CK0B | 239 | 957 |
+| CK1 | 191 | 765 |
+| CK1B | 186 | 744 |
+| CK2 | 125 | 498 |
+| CK2B | 109 | 437 |
+| CK3 | 101 | 404 |
+| CK3B | 80 | 321 |
+| CK4 | 90 | 362 |
+| CK4B | 81 | 322 |
 
-Energy: integrate V x I of every clock source over whole adds; the charge each rail puts in on its rise it takes back on its fall, what remains is the loss: 259.4 fJ an add for all clocks at T = 2 ns, and 207.7 fJ from VDD_ADD (467 fJ in all; reports/adder.md, where the other ramps are). Measure once with the inputs held (the same add repeated) and once with random adds, and sweep T as reports/adder.md does; the pads' diodes and the board add their own loss.
+Energy: integrate V x I of every clock source over whole adds; the charge each rail puts in on its rise it takes back on its fall, what remains is the loss: 83.2 fJ an add for all clocks at T = 2 ns, 122.2 fJ from VDD_ADD and 30.5 fJ the static inputs' charge (drawn from VDD through the input pads' core side): 235.8 fJ in all (reports/adder.md, boundary a, where the other ramps are). Measure once with the inputs held (the same add repeated) and once with random adds, and sweep T as reports/adder.md does; the pads' diodes and the board add their own loss.
 
 <!-- gr_die2: end of the generated section -->
