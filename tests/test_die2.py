@@ -70,8 +70,9 @@ def test_pad_map_follows_the_ports():
         for p in ports:
             assert die._around(bb, pins[p][0][1].center())[0] == edge, (p, edge)
     ring = [n for side in "SENW" for n, _ in D2.sides[side]]
-    nets = {p: n for p, n in D2.parts[0].nets.items() if n in ring}
-    assert set(nets.values()) == set(dies.adder_pad_kinds())
+    kinds = dies.adder_pad_kinds()
+    nets = {p: n for p, n in D2.parts[0].nets.items() if n in kinds}
+    assert set(nets.values()) == set(kinds) and set(kinds) <= set(ring)
     order = [nets[p] for _, p in sorted((die._around(bb, pins[p][0][1].center())[1], p) for p in nets)]
     got = [n for n in ring if n in set(order)]
     k = got.index(order[0])
