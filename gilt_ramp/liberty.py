@@ -94,6 +94,11 @@ def load_grid(name):
 # (compact cells: setup 0.50-0.63 T, hold 0.50-0.99 T); one outside makes the characterisation stop, never clip.
 SETUP_GRID = tuple(-0.875 + 0.125 * k for k in range(5))  # valid 50 % - edge 50 %: -0.875 .. -0.375
 HOLD_GRID = tuple(0.375 + 0.125 * k for k in range(6))    # idle 50 % - edge 50 %: 0.375 .. 1.0
+# The majority cell's SET hold at slow, 1 ns lies beyond 1.0 T (two pass gates in series on every
+# path, 84 devices): its hold grids reach 1.5 T (same step, same criteria; its boundaries at typ:
+# 0.74 .. 0.98 T). Other cells keep the grid above (their tables unchanged).
+HOLD_GRIDS = {"": HOLD_GRID, "long": tuple(0.5 + 0.125 * k for k in range(9))}   # 0.5 .. 1.5
+FAMILY_HOLD = {"crl_maj3": "long"}
 # (the pipeline end's hold reaches 0.5 T at 10 ns ramps: its outputs float once set, no RESET
 # network pulls them; the grid's unsafe end is 0.375 T so that its boundary lies inside)
 MARGIN = 0.10                        # a late/early input may cost 10 % energy or delay, no more
@@ -162,8 +167,10 @@ def has_reset_inputs(name):
     return any(p.startswith("R") for p in _cell_pins(name))
 
 
-def _sweep_grid(seq):
-    return SETUP_GRID if seq == "late" else tuple(reversed(HOLD_GRID))
+def _sweep_grid(seq, name):
+    if seq == "late":
+        return SETUP_GRID
+    return tuple(reversed(HOLD_GRIDS[FAMILY_HOLD.get(cells.family(name), "")]))
 
 
 def _cycles_sweep(name):
@@ -173,7 +180,7 @@ def _cycles_sweep(name):
     cyc = _cycles_default(name)
     for seq, members in sweeps(name):
         cyc.append(cb.Cycle(v[-1]))     # each grid point's vectors then follow the same vectors
-        for d in _sweep_grid(seq):
+        for d in _sweep_grid(seq, name):
             cyc += [cb.Cycle(x, **{f: d for _, f, _ in members}) for x in v]
     return cyc
 
@@ -245,7 +252,7 @@ def _measure_constraints(run: cb.Run):
     k = 1 + nv
     for seq, members in sweeps(name):
         k += 1                                  # the restoring default cycle
-        g = _sweep_grid(seq)
+        g = _sweep_grid(seq, name)
         for key, _, half in members:
             ref = [measures(k + j, half) for j in range(nv)]
             e_mean = float(np.mean([r["e"] for r in ref]))

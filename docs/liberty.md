@@ -107,7 +107,9 @@ an aborted analysis.)
 Setup and hold come from sweeps at the middle load. For SET setup, the SET inputs' 50 % point is
 moved from 0.875 ramp before the edge toward it in steps of T/8 (to 0.375); for hold, the SET
 inputs' idle 50 % point from 1 ramp after the edge back toward it (to 0.375); the same for the RESET
-inputs around the RESET edge. Every boundary measured (typ, slow, fast; 1, 3, 10 ns) lies inside these
+inputs around the RESET edge. The majority cell (gr_crlmaj3) has hold grids from 0.5 to 1.5 ramps
+after the edge (same step and criteria; `liberty.HOLD_GRIDS`): its SET hold at slow, 1 ns lies
+beyond 1 ramp. Every boundary measured (typ, slow, fast; 1, 3, 10 ns) lies inside these
 grids; one outside stops the characterisation with an error rather than clip. A step fails when,
 for any input vector, the half cycle it affects
 

@@ -2,7 +2,7 @@
 
 Generated from gilt_ramp/figures.py by `make unmet` (checked in CI). Every goal an open issue states and the library has not reached; `make release` refuses while this holds a row.
 
-13 unmet.
+14 unmet.
 
 | figure | issue | what | goal | measured | report | note |
 |---|---|---|---|---|---|---|
@@ -13,6 +13,7 @@ Generated from gilt_ramp/figures.py by `make unmet` (checked in CI). Every goal 
 | 13.ffe_vs_static | 13 | energy per flip-flop equivalent vs static chain, same bit rate | >= 50 x lower | 35.35 x lower | reports/energy.md | T = 100 ns (2 MHz), static sg13g2 chain at the same bit rate / 4 x mid-chain stage |
 | 13.circulating | 13 | phase-source circulating energy per flip-flop equivalent per bit | <= 200 fJ | 317.1 fJ | reports/energy.md | T = 100 ns: energy the phase sources send out per period (positive part), slope over chain lengths x 4 stages |
 | 14.ci_wall_aim | 14 | CI wall time, clean clone, 2 cores (aim) | <= 30 min | 47.6 min | reports/ci.md | as 14.ci_wall; 5206 CPU-s, so >= 43 min even perfectly parallel on 2 cores: it needs less work |
+| 14.lib_cost | 14 | Liberty characterisation cost per cell and corner | <= 10 core-s | 16.6 core-s | reports/liberty.md | 1540.8 CPU s / (31 cells x 3 corners), 2 jobs: the majority cell gr_crlmaj3 (8 vectors, 84 devices) is 1004 CPU s of it; 7.5 before it (609.2 CPU s, 27 cells) |
 | 16.driver_loss | 16 | driver loss incl. gate drive and sequencer, per cycle | <= 0.2 x C_load VDD^2 | 281.155 x C_load VDD^2 | reports/driver.md | `make driver`, gr_chain8 (C_load 0.890 pF, C V^2 1282 fJ), N 8, 100 ns ramp, tt 27 C: switches (steps 182, gate drive 377, leakage 1 fJ) 0.44 + the routed sequencer 360.0 pJ a period (OpenSTA report_power, typ; 70 % its clock tree at 80 MHz): the sequencer is 99.8 % of the loss |
 | 16.ffe_vs_static_driver | 16 | energy per flip-flop equivalent with the driver counted vs static chain | >= 10 x lower | 0.000357 x lower | reports/driver.md | `make driver`: 180.3 pJ a flip-flop equivalent a bit (CRL + switches 287 fJ, the sequencer 180.0 pJ) vs 64.4 fJ for the extracted static register chain at 2 MHz: 2800 x higher; the sequencer's cost does not grow with the load |
 | 16.tank_settle | 16 | tanks settle from power-up | <= 20 cycles | 24 cycles | reports/driver.md | lower bound: on the extracted chain (`make driver`) not within 1/4 step after the 23 periods simulated (T3 near 0.31 of 0.45 V); on lumped line loads (CI) 10 periods |
