@@ -124,12 +124,13 @@ FIGURES = [
       "Fix: a bit-sliced placement with the clock pairs on TopMetal1 straps"),
     F("17.crl_xor2_cells", 17, "pipelined CRL XOR2/XNOR2 cells gr_crlxor2_p1..p4 in the library", ">=", 4,
       "cells", "reports/cells.md", 0,
-      "not drawable on this template: every column order of its two networks (SET + RESET twins sharing "
-      "the inner nodes, 12 columns) that obeys the compact engine's gate-join rules keeps 4 series/output "
-      "nets open at some point (exhaustive search, /B and B on two join tracks), i.e. 8 Metal2 bars with their "
-      "p twins, and the row holds 6 (5 middle bars + the outer bar). Needs 2 more bar tracks usable by inner "
-      "nets: H 5.88 -> 6.72 um (+14 % every cell). The variant with unshared inner nodes (16 columns) has no order "
-      "with <= 3 open nets and contiguous gate columns; with join tracks the search did not finish"),
+      "no charge-recovering XOR2 fits the compact row (gilt_ramp/colsearch.py, exhaustive: the paper's "
+      "form with SET/RESET twins on shared nodes has no drawing with 6 or 7 bars and the engine's 2 join "
+      "tracks a gate row -- one with 8 bars, H 5.88 -> 6.72 um; six 14/16-column charge-recovering "
+      "variants none). The form with a RESET network of its own fits (9.12 um, 52 devices, kit DRC, "
+      "antenna, both LVS clean) but strands its inner nodes' charge: 14.4 fJ a cycle at 100 ns ramps vs "
+      "0.76 (gr_crlnand2), and it fails the extracted check at ss/125 (idle YB_P 1.132 V); kept out of "
+      "the library (cells.STUDY), reports/crl_xor2.md"),
     F("17.adder_area", 17, "adder area vs the static adder", "stated", None, "x", "reports/adder.md", 75,
       "28997 um2 (row and channels, first-generation row) vs 386 um2 of static cells"),
 ]

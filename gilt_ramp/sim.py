@@ -129,6 +129,7 @@ class Timing:
 
 
 SIGNALS = {"crl_buf": ["A"], "crl_inv": ["A"], "crl_nand2": ["A", "B"], "crl_sink": ["A"], "crl_maj3": ["A", "B", "C"],
+           "crl_xor2": ["A", "B"],
            "rbuf": ["A"], "rxor2": ["A", "B"], "rmaj3": ["A", "B", "C"], "rin": ["IN"], "rout": ["A"]}
 LOGIC = set(SIGNALS)
 

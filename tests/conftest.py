@@ -58,6 +58,7 @@ CLASSES = [  # (check class, predicate on the test's node id)
     ("command line", lambda n: "test_cli" in n),
     ("fresh run folders", lambda n: "test_fresh" in n),
     ("unmet-figures list (generated, agrees with reports)", lambda n: "test_figures" in n and "damaged" not in n),
+    ("XOR2 column-order search (issue 17, reports/crl_xor2.md)", lambda n: "test_colsearch" in n),
     ("retractile cells and adder (issue 17)", lambda n: "test_adder" in n and "damaged" not in n),
     ("stepwise driver (issue 16: layout DRC/LVS, sequencer, driven chain)", lambda n: "test_driver.py" in n and "damaged" not in n),
 ]

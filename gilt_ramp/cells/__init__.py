@@ -10,7 +10,7 @@ from pathlib import Path
 CELLS_DIR = Path(__file__).resolve().parent.parent.parent / "cells"
 __path__ = list(__path__) + sorted(str(d) for d in CELLS_DIR.iterdir() if (d / f"{d.name}.py").exists())
 
-from . import crl_buf, crl_inv, crl_maj3, crl_nand2, crl_sink, drv_switch, fill, rbuf, rin, rmaj3, rout, rxor2, tap  # noqa: E402  (after the path is set)
+from . import crl_buf, crl_inv, crl_maj3, crl_nand2, crl_sink, crl_xor2, drv_switch, fill, rbuf, rin, rmaj3, rout, rxor2, tap  # noqa: E402  (after the path is set)
 
 CELLS = {}
 for _k in (1, 2, 3, 4):
@@ -42,6 +42,12 @@ GEN1 = {
     "gr_rin_p1": (rin.build, 1, "rin"),
     "gr_rout_p1": (rout.build, 1, "rout"),
 }
+# Drawn and checked but not in the library (not in CELLS: no views, not counted by figure
+# 17.crl_xor2_cells): the pipelined XOR2 with a RESET network of its own, the only XOR2 form the
+# compact row holds; it recovers less charge than the library's cells and fails the extracted check
+# at ss/125 C (cells/crl_xor2/crl_xor2.py, reports/crl_xor2.md: `python -m gilt_ramp.xor2_study`).
+# Known here so that gilt-ramp drc / lvs / xor / template / sim take its name.
+STUDY = {f"gr_crlxor2_p{_k}": (crl_xor2.build, _k, "crl_xor2") for _k in (1, 2, 3, 4)}
 STATIC = set()              # devices on the DC supply only, tied to no phase pair (gr_rout_p1 has its window pair)
 RETRACTILE = {"rbuf", "rxor2", "rmaj3", "rin", "rout"}
 
@@ -55,7 +61,9 @@ def _entry(name):
         return CELLS[name]
     if name in GEN1:
         return GEN1[name]
-    raise UnknownCell(f"unknown cell '{name}'; known cells: {', '.join(sorted(CELLS) + sorted(GEN1))}")
+    if name in STUDY:
+        return STUDY[name]
+    raise UnknownCell(f"unknown cell '{name}'; known cells: {', '.join(sorted(CELLS) + sorted(GEN1) + sorted(STUDY))}")
 
 
 def build(name):

@@ -126,8 +126,12 @@ TOP network's in the inner strips, the BOT network's in the outer strips, one po
 pass gates sharing a rail share diffusion; the layout is stated in `docs/template.md`. A gate
 signal may sit on columns that are not neighbours (XOR2, MAJ3): its columns are joined in the gate
 rows, on two Metal3 join tracks a row where other columns lie between them, with one pin
-(`gilt_ramp/compact.py`, "gate joins"). The pipelined XOR2 is not in the library: no column order
-of its networks fits the row's Metal2 bars (`gilt_ramp/figures.py`, 17.crl_xor2_cells).
+(`gilt_ramp/compact.py`, "gate joins"). The pipelined XOR2 is not in the library: no drawing of a
+charge-recovering XOR2 fits the row (its bars with the two join tracks; exhaustive search,
+`gilt_ramp/colsearch.py`), and the form that fits (a RESET network with inner nodes of its own,
+`gr_crlxor2_p1..p4`, drawn and checked in `cells/crl_xor2`, outside the library) strands charge
+on its inner nodes: `python -m gilt_ramp.xor2_study` writes `reports/crl_xor2.md`
+(`gilt_ramp/figures.py`, 17.crl_xor2_cells).
 
 Conventions stated once: extracted devices are simulated with `pre_layout=0` (Magic's netlist
 carries the parasitics); the phases run on Metal5 (template); signal pins are Metal2 (gate pads

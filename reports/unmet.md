@@ -19,4 +19,4 @@ Generated from gilt_ramp/figures.py by `make unmet` (checked in CI). Every goal 
 | 16.tank_settle | 16 | tanks settle from power-up | <= 20 cycles | 24 cycles | reports/driver.md | lower bound: on the extracted chain (`make driver`) not within 1/4 step after the 23 periods simulated (T3 near 0.31 of 0.45 V); on lumped line loads (CI) 10 periods |
 | 17.adder_energy | 17 | energy per add vs static sg13g2 ripple adder, tt 27 C, ideal clocks | >= 10 x lower | 1.3 x lower | reports/adder.md | best total (clocks + DC) at T = 50 ns: 164 vs 213 fJ (0.45 x before gr_rout_p1 removed the output latches' crowbar current); what is left is the DC supply's part, 171 fJ and independent of T: the input cells' inverters, the output cells' Q/QB (and their coupling), the clamps restoring wires pushed by the channels' coupling; the clock pairs' part is 39 fJ at 10 ns, -7 fJ at 50 ns |
 | 17.adder_per_bit | 17 | energy per bit per add, 8 bits vs 4 bits | <= 1.3 x | 1.74 x | reports/adder.md | largest ratio over the ramps measured at 8 bits (1.74 at 2 ns, 1.62 at 10 ns): the level-grouped placement makes every wire longer with N (dual-rail wire C per bit 308 fF at 4 bits, 608 fF at 8), so the clocks' (RC/T)CV^2 part and the clamps' restoring of coupled wires grow faster than N; not a fixed or leakage cost. Fix: a bit-sliced placement with the clock pairs on TopMetal1 straps |
-| 17.crl_xor2_cells | 17 | pipelined CRL XOR2/XNOR2 cells gr_crlxor2_p1..p4 in the library | >= 4 cells | 0 cells | reports/cells.md | not drawable on this template: every column order of its two networks (SET + RESET twins sharing the inner nodes, 12 columns) that obeys the compact engine's gate-join rules keeps 4 series/output nets open at some point (exhaustive search, /B and B on two join tracks), i.e. 8 Metal2 bars with their p twins, and the row holds 6 (5 middle bars + the outer bar). Needs 2 more bar tracks usable by inner nets: H 5.88 -> 6.72 um (+14 % every cell). The variant with unshared inner nodes (16 columns) has no order with <= 3 open nets and contiguous gate columns; with join tracks the search did not finish |
+| 17.crl_xor2_cells | 17 | pipelined CRL XOR2/XNOR2 cells gr_crlxor2_p1..p4 in the library | >= 4 cells | 0 cells | reports/cells.md | no charge-recovering XOR2 fits the compact row (gilt_ramp/colsearch.py, exhaustive: the paper's form with SET/RESET twins on shared nodes has no drawing with 6 or 7 bars and the engine's 2 join tracks a gate row -- one with 8 bars, H 5.88 -> 6.72 um; six 14/16-column charge-recovering variants none). The form with a RESET network of its own fits (9.12 um, 52 devices, kit DRC, antenna, both LVS clean) but strands its inner nodes' charge: 14.4 fJ a cycle at 100 ns ramps vs 0.76 (gr_crlnand2), and it fails the extracted check at ss/125 (idle YB_P 1.132 V); kept out of the library (cells.STUDY), reports/crl_xor2.md |
