@@ -416,10 +416,6 @@ def _both(fn):
     return inner, outer, twin
 
 
-def _bridge(g, a, b, pre=""):
-    return [(pre + g, a, b)]
-
-
 # name -> (description, network function of (rail, [4 inner nodes], y, yb)); every one computes
 # Y = A xor B, YB = A xnor B from its SET inputs and from its RESET inputs
 NETWORKS = {
