@@ -84,8 +84,8 @@ FIGURES = [
     F("14.ci_wall_aim", 14, "CI wall time, clean clone, 2 cores (aim)", "<=", 30, "min", "reports/ci.md", 47.6,
       "as 14.ci_wall; 5206 CPU-s, so >= 43 min even perfectly parallel on 2 cores: it needs less work"),
     F("14.lib_cost", 14, "Liberty characterisation cost per cell and corner", "<=", 10, "core-s",
-      "reports/liberty.md", 7.5, "609.2 CPU s / (27 cells x 3 corners), 2 jobs; worst corner fast 8.3; "
-      "was 34.1 (commit 15630ae)"),
+      "reports/liberty.md", 16.6, "1540.8 CPU s / (31 cells x 3 corners), 2 jobs: the majority cell "
+      "gr_crlmaj3 (8 vectors, 84 devices) is 1004 CPU s of it; 7.5 before it (609.2 CPU s, 27 cells)"),
     F("14.mc_pass", 14, "Monte Carlo stream pass rate, chain, 200 samples, ss/125", ">=", 100, "%",
       "reports/montecarlo.md", 100, "200/200 at ss/125 and at tt/27 (one tt sample re-run after an integrator "
       "abort); worst idle margin 36.6 mV of 60 mV; on the chain of 27b9203 (before the sink and 0.74 um pitch)"),
@@ -126,12 +126,13 @@ FIGURES = [
       "layout keeps the wiring per bit constant (dual-rail wires 89.9 / 88.9 fF a bit, clock nets 97.2 / 95.5 fF)"),
     F("17.crl_xor2_cells", 17, "pipelined CRL XOR2/XNOR2 cells gr_crlxor2_p1..p4 in the library", ">=", 4,
       "cells", "reports/cells.md", 0,
-      "not drawable on this template: every column order of its two networks (SET + RESET twins sharing "
-      "the inner nodes, 12 columns) that obeys the compact engine's gate-join rules keeps 4 series/output "
-      "nets open at some point (exhaustive search, /B and B on two join tracks), i.e. 8 Metal2 bars with their "
-      "p twins, and the row holds 6 (5 middle bars + the outer bar). Needs 2 more bar tracks usable by inner "
-      "nets: H 5.88 -> 6.72 um (+14 % every cell). The variant with unshared inner nodes (16 columns) has no order "
-      "with <= 3 open nets and contiguous gate columns; with join tracks the search did not finish"),
+      "no charge-recovering XOR2 fits the compact row (gilt_ramp/colsearch.py, exhaustive: the paper's "
+      "form with SET/RESET twins on shared nodes has no drawing with 6 or 7 bars and the engine's 2 join "
+      "tracks a gate row -- one with 8 bars, H 5.88 -> 6.72 um; six 14/16-column charge-recovering "
+      "variants none). The form with a RESET network of its own fits (9.12 um, 52 devices, kit DRC, "
+      "antenna, both LVS clean) but strands its inner nodes' charge: 14.4 fJ a cycle at 100 ns ramps vs "
+      "0.76 (gr_crlnand2), and it fails the extracted check at ss/125 (idle YB_P 1.132 V); kept out of "
+      "the library (cells.STUDY), reports/crl_xor2.md"),
     F("17.adder_area", 17, "adder area vs the static adder", "stated", None, "x", "reports/adder.md", 13,
       "5193 um2 (bit-sliced, compact cells, bounding box) vs 386 um2 of static cells (1856 um2 ORFS core)"),
 ]

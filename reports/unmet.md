@@ -2,7 +2,7 @@
 
 Generated from gilt_ramp/figures.py by `make unmet` (checked in CI). Every goal an open issue states and the library has not reached; `make release` refuses while this holds a row.
 
-12 unmet.
+13 unmet.
 
 | figure | issue | what | goal | measured | report | note |
 |---|---|---|---|---|---|---|
@@ -13,8 +13,9 @@ Generated from gilt_ramp/figures.py by `make unmet` (checked in CI). Every goal 
 | 13.ffe_vs_static | 13 | energy per flip-flop equivalent vs static chain, same bit rate | >= 50 x lower | 35.35 x lower | reports/energy.md | T = 100 ns (2 MHz), static sg13g2 chain at the same bit rate / 4 x mid-chain stage |
 | 13.circulating | 13 | phase-source circulating energy per flip-flop equivalent per bit | <= 200 fJ | 317.1 fJ | reports/energy.md | T = 100 ns: energy the phase sources send out per period (positive part), slope over chain lengths x 4 stages |
 | 14.ci_wall_aim | 14 | CI wall time, clean clone, 2 cores (aim) | <= 30 min | 47.6 min | reports/ci.md | as 14.ci_wall; 5206 CPU-s, so >= 43 min even perfectly parallel on 2 cores: it needs less work |
+| 14.lib_cost | 14 | Liberty characterisation cost per cell and corner | <= 10 core-s | 16.6 core-s | reports/liberty.md | 1540.8 CPU s / (31 cells x 3 corners), 2 jobs: the majority cell gr_crlmaj3 (8 vectors, 84 devices) is 1004 CPU s of it; 7.5 before it (609.2 CPU s, 27 cells) |
 | 16.driver_loss | 16 | driver loss incl. gate drive and sequencer, per cycle | <= 0.2 x C_load VDD^2 | 281.155 x C_load VDD^2 | reports/driver.md | `make driver`, gr_chain8 (C_load 0.890 pF, C V^2 1282 fJ), N 8, 100 ns ramp, tt 27 C: switches (steps 182, gate drive 377, leakage 1 fJ) 0.44 + the routed sequencer 360.0 pJ a period (OpenSTA report_power, typ; 70 % its clock tree at 80 MHz): the sequencer is 99.8 % of the loss |
 | 16.ffe_vs_static_driver | 16 | energy per flip-flop equivalent with the driver counted vs static chain | >= 10 x lower | 0.000357 x lower | reports/driver.md | `make driver`: 180.3 pJ a flip-flop equivalent a bit (CRL + switches 287 fJ, the sequencer 180.0 pJ) vs 64.4 fJ for the extracted static register chain at 2 MHz: 2800 x higher; the sequencer's cost does not grow with the load |
 | 16.tank_settle | 16 | tanks settle from power-up | <= 20 cycles | 24 cycles | reports/driver.md | lower bound: on the extracted chain (`make driver`) not within 1/4 step after the 23 periods simulated (T3 near 0.31 of 0.45 V); on lumped line loads (CI) 10 periods |
 | 17.adder_energy | 17 | energy per add vs static sg13g2 ripple adder, tt 27 C, ideal clocks (whole adder: input and output cells; both adders' input charge counted as a static driver draws it, outputs loaded alike) | >= 10 x lower | 1.96 x lower | reports/adder.md | best at T = 50 ns: 121.9 vs 238.4 fJ; the interface is most of it (output cells' DC 56.5, input cells' DC 24.7, the inputs' charge 29.7 fJ); the cascade alone is 16.7x (17.adder_energy_cascade). Bound at this boundary: the output loads (6.6 fJ) and an input charge no larger than the static adder's own (18.6 fJ) already cap the ratio at 9.5x |
-| 17.crl_xor2_cells | 17 | pipelined CRL XOR2/XNOR2 cells gr_crlxor2_p1..p4 in the library | >= 4 cells | 0 cells | reports/cells.md | not drawable on this template: every column order of its two networks (SET + RESET twins sharing the inner nodes, 12 columns) that obeys the compact engine's gate-join rules keeps 4 series/output nets open at some point (exhaustive search, /B and B on two join tracks), i.e. 8 Metal2 bars with their p twins, and the row holds 6 (5 middle bars + the outer bar). Needs 2 more bar tracks usable by inner nets: H 5.88 -> 6.72 um (+14 % every cell). The variant with unshared inner nodes (16 columns) has no order with <= 3 open nets and contiguous gate columns; with join tracks the search did not finish |
+| 17.crl_xor2_cells | 17 | pipelined CRL XOR2/XNOR2 cells gr_crlxor2_p1..p4 in the library | >= 4 cells | 0 cells | reports/cells.md | no charge-recovering XOR2 fits the compact row (gilt_ramp/colsearch.py, exhaustive: the paper's form with SET/RESET twins on shared nodes has no drawing with 6 or 7 bars and the engine's 2 join tracks a gate row -- one with 8 bars, H 5.88 -> 6.72 um; six 14/16-column charge-recovering variants none). The form with a RESET network of its own fits (9.12 um, 52 devices, kit DRC, antenna, both LVS clean) but strands its inner nodes' charge: 14.4 fJ a cycle at 100 ns ramps vs 0.76 (gr_crlnand2), and it fails the extracted check at ss/125 (idle YB_P 1.132 V); kept out of the library (cells.STUDY), reports/crl_xor2.md |
