@@ -148,8 +148,8 @@ rails are tied to (see `docs/template.md`). Every CRL cell carries its own ties 
 
     gilt_ramp/template.py        every number of the row and the kit layer names (one place)
     gilt_ramp/devices.py         Magic device generation (sg13_lv_nmos / sg13_lv_pmos)
-    gilt_ramp/netdesc.py         cell descriptions by their devices (switches, keepers): the pipelined XOR2's
-                                 (cells/crl_xor2, not drawn yet)
+    gilt_ramp/colsearch.py       exhaustive column-order search of a cell's networks on the compact row (why the
+                                 pipelined XOR2 does not fit: reports/crl_xor2.md, gilt_ramp/xor2_study.py)
     gilt_ramp/adder_spec.py      every number of the retractile adder (levels, clock pairs, bands); docs/adder.md
     gilt_ramp/adder.py           the adder's description, LVS netlist, vector files, ngspice benches, energy
     gilt_ramp/adder_layout.py    the adder's layout (one row of bit slices; each segment of one clock pair on its own
