@@ -44,7 +44,12 @@ SLOTS_PER_QUARTER = SLOTS_PER_RAMP + HOLD_SLOTS    # 10: one pair ramps, then ho
 SLOTS_PER_PERIOD = 4 * SLOTS_PER_QUARTER           # 40: the sequencer's counter modulus
 CLK_HIGH_FRACTION = 0.75     # step clock duty: switches may be on only while CLK is high ...
 # ... so every switch that changes is off for the low part of the slot: the non-overlap time.
-# A switch that stays on across a slot boundary (the same level in both slots) is not interrupted.
+# The sequencer (gilt_ramp/drvseq.py) clocks, at each slot's start, only the counter of the pair
+# whose quarter it is (active_pair), and holds all of that pair's switches off while CLK is low (its
+# gated clock is the mask); the other pair's switches stay as they are, uninterrupted. So a switch
+# of the active pair kept across a boundary (the two hold slots at VDD_DRV / VSS) is off for the
+# non-overlap time too: 2 N + 4 on/off events a line and period instead of 2 N (the gate drive
+# that costs is in reports/driver.md; a second latched mask a pair to spare it would cost more).
 
 
 def slot_time(t_ramp=T_RAMP, n=N_STEPS):
@@ -75,16 +80,28 @@ R_SWITCH_MID = 5.47e3        # ohm, on-resistance of gr_drvsw1 at mid-rail, extr
 E_SWITCH = 6.6e-15           # J, gate energy per on/off of gr_drvsw1 from CMOS: (1.69 + 2.87 fF) x VDD^2 (energy.gate_capacitance)
 # A line's time constant at mid-rail R C = 1.9 ns against a switch on-time of 0.75 x 12.5 ns.
 
-# --- start-up: the tanks are pumped by the lines themselves (no extra switch)
-START_CYCLES = 8             # periods of start-up mode after reset, then the normal sequence
-# Why: with the normal sequence alone the ladder fills only by the small per-step differences, a
-# diffusion along the ladder (an ideal-switch model: still 300 mV off after 29 periods with 7 pF
-# tanks); a string of switches as a divider was tried and is no good: a transmission gate's
-# resistance peaks at mid-rail, so equal switches leave T4 170 mV off, and weighted ones are
-# right at one corner only (35 mV at tt 27 C, 100 mV at ff -40 C). In start-up mode each line
-# pumps its own tanks (start_sequence): VDD_DRV or VSS, then the tank, k times from VDD_DRV and
-# N - k times from VSS a round, whose fixed point is exactly k VDD / N whatever the switches'
-# resistance (each visit moves C_line (V_source - V_tank) into the tank).
+# --- start-up: a resistor string pre-charges the ladder (cells/drv_divider; no pumping by the lines)
+START_CYCLES = 4             # periods after reset with the string on (the sequencer's `start`), then it is cut off
+# Why a string. The lines cannot fill the ladder fast: a CRL rail sees the output wires only through
+# pass gates that are on, so with the data idle (as at power-up) each line of gr_chain8 charges
+# 0.09-0.11 pF alone and 0.05-0.09 pF when all four move together (measured, reports/driver.md),
+# not the 0.22-0.24 pF of the running chain; pumping the 4.9 pF tanks through the lines left them at
+# 40-72 % after 8 periods. A string of DIV_SEGMENTS equal resistors from VDD_DRV to VSS has its taps
+# at k VDD / N whatever the tap switches' resistance (at DC no current flows into a tank); only the
+# two end switches carry the string's current and shift the taps by about (4 - k) r / (32 R) VDD
+# (r ~ 0.7-1.2 kOhm at the rails: < 15 mV at R = 10 kOhm). Equal transmission gates as the divider
+# were tried before and are no good: a TG's resistance peaks at mid-rail (T4 170 mV off).
+# Settling: the string and the tanks are an RC ladder whose slowest time constant is
+# R C / (2 - 2 cos(pi / N)) = 6.6 R C = 0.32 us at 10 kOhm and 4.9 pF; START_CYCLES periods (2 us) are
+# six of them. The string draws VDD / (N R) = 15 uA while it is on (36 pJ once), nothing after.
+DIV_SEGMENTS = N_STEPS       # one resistor a step: tap k (between resistor k and k + 1) is tank k's level
+DIV_DEVICE = "rppd"          # the kit's P+ unsalicided poly resistor (Magic's generator sg13g2::rppd)
+DIV_W = 0.5                  # um, drawn width of each resistor
+DIV_L = 19.4                 # um, drawn length: 9.99 kOhm a segment (kit model, typ, 27 C)
+DIV_R = 9.99e3               # ohm, one segment as the kit's model gives it (typ 27 C); driver_spec states it once
+DIV_SWITCH = SWITCH_CELL     # the string's N + 1 switches (its taps to the tanks, its ends to VSS / VDD_DRV), on `start`
+
+
 # --- tanks: the kit's MIM capacitor cmim (Metal5 bottom plate, TopMetal1 top plate)
 CMIM_F_PER_UM2 = 1.5e-15     # kit cornerCAP.lib cap_carea (typical)
 CMIM_F_PER_UM = 40e-18       # perimeter term (capacitors_mod.lib CJSW)
@@ -130,7 +147,7 @@ EN_P_FIRST = 6.72            # um, first en_p pin above the row's VSS edge (0.84
 CLK_PIN_Y = 74.4             # um, clk and rst_n on the macro's left edge
 RST_PIN_Y = 69.6
 STUB = 16.0                  # um, the phase tracks beyond the last switch; a chain abuts the stub's end
-BUS_FIRST = 42.0             # um, first level bus above the row's VSS edge (above the en_p column)
+BUS_FIRST = 43.0             # um, first level bus above the row's VSS edge (above the en_p column and start_b)
 BUS_PITCH = 2.0              # um, Metal5 level buses
 BUS_W = 1.0
 BUS_ORDER = ["VDD_DRV"] + [f"TK{k}" for k in range(N_STEPS - 1, 0, -1)] + ["VSS"]   # bottom to top
@@ -139,7 +156,10 @@ TANK_DROP_W = 2.0            # um, TopMetal1 from a bus to its tank's top plate 
 
 
 def seq_pin_y(kind, s):
-    """y of enable pin en_<kind>[s] in the macro's (and the driver cell's) coordinates."""
+    """y of enable pin en_<kind>[s] in the macro's (and the driver cell's) coordinates. s = 4 (N + 1)
+    (one past the last enable) is the pin of `start` (kind n, below the en_n column) or `start_b`
+    (kind p, above the en_p column), which switch the resistor string (DIV_SWITCH, on their EN_N /
+    EN_P)."""
     if kind == "n":
         return round(ROW_Y - EN_N_FIRST - s * SEQ_PIN_PITCH, 3)
     return round(ROW_Y + EN_P_FIRST + s * SEQ_PIN_PITCH, 3)
@@ -188,37 +208,16 @@ def sequence(n=N_STEPS):
     return seq
 
 
-def start_tanks(n=N_STEPS):
-    """Tanks each line pumps in start-up mode: T_k by line (k - 1) mod 4."""
-    return {ph: [k for k in range(1, n) if (k - 1) % LINES == i] for i, ph in enumerate(T.PHASES)}
+def active_pair(slot, n=N_STEPS):
+    """The pair (0: PHI1 / PHI1B, 1: PHI2 / PHI2B) whose quarter holds this slot of a period: the
+    sequencer clocks only its counter at the slot's start, so only its switches are held off while
+    CLK is low (the other pair's switches do not change and are not interrupted)."""
+    q = n + int(n * HOLD_FRACTION)
+    return (slot % (4 * q)) // q % 2
 
 
-def pump_round(k, n=N_STEPS):
-    """One round for tank k: n visits, k of them from VDD_DRV (level n) and n - k from VSS (level 0),
-    spread evenly; a visit is two slots, source then tank."""
-    out, acc = [], 0
-    for _ in range(n):
-        acc += k
-        src = n if acc >= n else 0
-        if acc >= n:
-            acc -= n
-        out += [src, k]
-    return out
-
-
-def start_sequence(n=N_STEPS):
-    """Level of every line in every slot of a start-up period: {phase: [level per slot]}. Each line
-    runs whole rounds of its tanks in turn, as many as fit in a period; the rest of the period at VSS."""
-    slots = 5 * n
-    seq = {}
-    for ph, tanks in start_tanks(n).items():
-        rounds = [pump_round(k, n) for k in tanks]
-        lv = []
-        while rounds and len(lv) + sum(len(r) for r in rounds) <= slots:
-            for r in rounds:
-                lv += r
-        seq[ph] = lv + [0] * (slots - len(lv))
-    return seq
+def pair_of(line):
+    return T.PHASES.index(line) % 2
 
 
 def check_consistency():
@@ -240,12 +239,13 @@ def check_consistency():
             errs.append("complement not opposite")
             break
     lines = LINES * (N_STEPS + 1)
-    ys = [seq_pin_y("n", s) for s in range(lines)] + [seq_pin_y("p", s) for s in range(lines)] + [CLK_PIN_Y, RST_PIN_Y]
+    ys = [seq_pin_y("n", s) for s in range(lines + 1)] + [seq_pin_y("p", s) for s in range(lines + 1)] + \
+        [CLK_PIN_Y, RST_PIN_Y]
     if any(abs(y / SEQ_TRACK - round(y / SEQ_TRACK)) > 1e-6 for y in ys):
         errs.append("a sequencer pin off the Metal3 track grid")
     if min(ys) < SEQ_CORE_MARGIN or max(ys) > SEQ_SIDE - SEQ_CORE_MARGIN:
         errs.append("sequencer pins beyond the macro's core span")
-    if seq_pin_y("p", lines - 1) + 1.0 > ROW_Y + BUS_FIRST:
+    if seq_pin_y("p", lines) + 1.0 > ROW_Y + BUS_FIRST:
         errs.append("level buses overlap the en_p column")
     if sorted(BUS_ORDER) != sorted(level_net(j) for j in range(N_STEPS + 1)):
         errs.append("BUS_ORDER is not the levels")
@@ -255,8 +255,9 @@ def check_consistency():
 
 
 def gate_energy_estimate(n=N_STEPS, e_sw=E_SWITCH):
-    """Gate drive per line and cycle: 2N on/off events."""
-    return 2 * n * e_sw
+    """Gate drive per line and cycle: one on/off event each slot of the line's pair's two quarters
+    (2 N level changes and the 2 x 2 hold slots, see CLK_HIGH_FRACTION)."""
+    return 2 * (n + int(n * HOLD_FRACTION)) * e_sw
 
 
 def step_loss_estimate(n=N_STEPS, c=C_LINE):

@@ -39,57 +39,108 @@ NICK = "driver_gr_drvseq"
 GATE_LOAD_F = 2.3e-15      # each enable drives one switch gate: NMOS 0.85 fF or PMOS 1.43 fF (driver_spec.E_SWITCH)
 
 
+def johnson_state(k, m):
+    """Bits (LSB first) of state k of an m-flop Johnson ring counted from all zeros: k ones shift in
+    from the bottom, then m zeros; one bit changes a step."""
+    return [1 if (i < k if k <= m else i >= k - m) else 0 for i in range(m)]
+
+
+def johnson_decode(k, m, var):
+    """A two-literal product that is 1 in ring state k only (each step changes one of its inputs at
+    most: no glitch)."""
+    if k == 0:
+        return f"~{var}[0] & ~{var}[{m - 1}]"
+    if k < m:
+        return f"{var}[{k - 1}] & ~{var}[{k}]"
+    if k == m:
+        return f"{var}[{m - 1}] & {var}[0]"
+    return f"~{var}[{k - m - 1}] & {var}[{k - m}]"
+
+
+def ring_levels(n=S.N_STEPS):
+    """Level of a pair's true line in each ring state k (slot k of the pair's quarter), going up and
+    going down: up min(k + 1, n), down n - min(k + 1, n); the ring rests in its last state between
+    the pair's quarters, on the level the line holds."""
+    q = S.SLOTS_PER_QUARTER if n == S.N_STEPS else n + int(n * S.HOLD_FRACTION)
+    up = [min(k + 1, n) for k in range(q)]
+    return up, [n - x for x in up]
+
+
 def verilog(n=S.N_STEPS) -> str:
-    seq = S.sequence(n)
-    slots = len(next(iter(seq.values())))
-    cw = max(1, (slots - 1).bit_length())
+    """The sequencer (see the module doc): per pair a Johnson ring of Q / 2 flops (Q slots a quarter)
+    on a gated clock, a quarter counter of two flops, the level decode, the mask, and a start chain
+    of START_CYCLES + 1 flops clocked once a period."""
+    q = n + int(n * S.HOLD_FRACTION)
+    if q % 2:
+        raise ValueError(f"N = {n}: {q} slots a quarter, a Johnson ring needs an even number")
+    m = q // 2
     lines_ = list(T.PHASES)
     nout = len(lines_) * (n + 1)
-    stop = S.START_CYCLES + 1          # the first falling edge after reset already counts period 0
-    start_w = max(1, stop.bit_length())
-    v = [f"// {DESIGN}: sequencer of the stepwise power-clock driver, N = {n}, {slots} slots a period.",
+    up, down = ring_levels(n)
+    last = q - 1
+    sc = S.START_CYCLES + 1
+    v = [f"// {DESIGN}: sequencer of the stepwise power-clock driver, N = {n}, {4 * q} slots a period.",
          "// Generated from gilt_ramp/driver_spec.py by gilt_ramp/drvseq.py: do not edit.",
          f"// Output index l * {n + 1} + j: line l in ({', '.join(lines_)}), level j (0: VSS, {n}: VDD_DRV).",
+         "// Pair a = PHI1 / PHI1B, pair b = PHI2 / PHI2B: a complement's level j is its phase's level",
+         f"// {n} - j in every slot, so one decoded enable serves both (en_n[PHI1B, {n} - j] = en_n[PHI1, j]).",
+         "// The slot boundary is clk's falling edge. At each boundary exactly one pair's ring counter is",
+         "// clocked (its quarter's pair): its gated clock (a kit clock gate on ~clk) is high while clk is",
+         "// low, and masks every enable of that pair (NOR), so a switch that turns on waits for clk to rise",
+         "// while the one it follows is off from the falling edge; the other pair is not clocked and its",
+         "// enables do not move.",
          f"module {DESIGN} (",
          "    input  wire clk,", "    input  wire rst_n,",
          f"    output wire [{nout - 1}:0] en_n,", f"    output wire [{nout - 1}:0] en_p,",
          "    output wire start,", "    output wire start_b", ");",
-         f"    reg [{cw - 1}:0] cnt;", f"    reg [{nout - 1}:0] sel;", f"    reg [{nout - 1}:0] prev;",
-         f"    reg [{start_w - 1}:0] periods;",
-         f"    reg [{nout - 1}:0] sel_run, sel_start;",
-         "    always @(*) begin", "        case (cnt)"]
-    sseq = S.start_sequence(n)
-
-    def onehot(table, s):
-        bits = ["0"] * nout
-        for l, ph in enumerate(lines_):
-            bits[l * (n + 1) + table[ph][s]] = "1"
-        return "".join(reversed(bits))
-    for s in range(slots):
-        v.append(f"            {cw}'d{s}: begin sel_run = {nout}'b{onehot(seq, s)}; "
-                 f"sel_start = {nout}'b{onehot(sseq, s)}; end")
-    v += [f"            default: begin sel_run = {nout}'b0; sel_start = {nout}'b0; end", "        endcase",
-          "        sel = start ? sel_start : sel_run;", "    end",
-          "    always @(negedge clk or negedge rst_n) begin",
-          "        if (!rst_n) begin",
-          f"            cnt <= {cw}'d{slots - 1};", f"            prev <= {nout}'b0;", f"            periods <= {start_w}'d0;",
-          "        end else begin",
-          "            prev <= sel;",
-          f"            cnt <= (cnt == {cw}'d{slots - 1}) ? {cw}'d0 : cnt + {cw}'d1;",
-          f"            if (cnt == {cw}'d{slots - 1} && periods != {start_w}'d{stop}) periods <= periods + {start_w}'d1;",
-          "        end", "    end",
-          f"    assign start = (periods != {start_w}'d{stop});",
-          "    assign start_b = ~start;",
-          f"    assign en_n = sel & (prev | {{{nout}{{clk}}}});",
-          "    assign en_p = ~en_n;",
+         "    wire clkn;",
+         "    sg13g2_inv_1 u_clkn (.A(clk), .Y(clkn));",
+         f"    reg [{m - 1}:0] ra, rb;          // Johnson rings: slot of the pair's quarter, 0 .. {last}",
+         "    reg qa, qb;                 // quarter (Johnson, qa qb = 00 01 11 10): qa moves with pair a, qb with b",
+         "    wire gclk_a, gclk_b;",
+         f"    wire a_end = {johnson_decode(last, m, 'ra')};   // ring in its last state",
+         f"    wire b_end = {johnson_decode(last, m, 'rb')};",
+         "    wire turn_b = qa ^ qb;      // the pair whose quarter this slot is (1: b)",
+         "    wire clock_a = turn_b ? b_end : ~a_end;   // pair a's quarter holds the next slot",
+         "    sg13g2_lgcp_1 u_icg_a (.CLK(clkn), .GATE(clock_a), .GCLK(gclk_a));",
+         "    sg13g2_lgcp_1 u_icg_b (.CLK(clkn), .GATE(~clock_a), .GCLK(gclk_b));",
+         "    always @(posedge gclk_a or negedge rst_n)",
+         f"        if (!rst_n) begin ra <= {m}'b1{'0' * (m - 1)}; qa <= 1'b1; end",
+         f"        else begin ra <= {{ra[{m - 2}:0], ~ra[{m - 1}]}}; if (a_end) qa <= qb; end",
+         "    always @(posedge gclk_b or negedge rst_n)",
+         f"        if (!rst_n) begin rb <= {m}'b1{'0' * (m - 1)}; qb <= 1'b0; end",
+         f"        else begin rb <= {{rb[{m - 2}:0], ~rb[{m - 1}]}}; if (b_end) qb <= ~qa; end",
+         "    wire up_a = ~qa, up_b = qb; // the pair's true line went / goes up in its last / current quarter",
+         f"    wire [{q - 1}:0] ka, kb;      // ring state, one-hot"]
+    for k in range(q):
+        v.append(f"    assign ka[{k}] = {johnson_decode(k, m, 'ra')}; assign kb[{k}] = {johnson_decode(k, m, 'rb')};")
+    v.append(f"    wire [{n}:0] lv_a, lv_b;      // level of the pair's true line, one-hot")
+    for j in range(n + 1):
+        for x in ("a", "b"):
+            terms = [f"(up_{x} & k{x}[{k}])" for k in range(q) if up[k] == j] + \
+                    [f"(~up_{x} & k{x}[{k}])" for k in range(q) if down[k] == j]
+            rhs = " | ".join(terms) if terms else "1'b0"
+            v.append(f"    assign lv_{x}[{j}] = {rhs};")
+    v += [f"    wire [{n}:0] nlv_a = ~lv_a;", f"    wire [{n}:0] nlv_b = ~lv_b;", f"    wire [{n}:0] mk_a, mk_b;"]
+    for x, (l_true, l_comp) in (("a", (0, 2)), ("b", (1, 3))):
+        for j in range(n + 1):
+            v.append(f"    sg13g2_nor2_1 u_mk_{x}{j} (.A(nlv_{x}[{j}]), .B(gclk_{x}), .Y(mk_{x}[{j}]));")
+            for s in (l_true * (n + 1) + j, l_comp * (n + 1) + n - j):
+                v.append(f"    assign en_n[{s}] = mk_{x}[{j}]; sg13g2_inv_1 u_enp{s} (.A(mk_{x}[{j}]), .Y(en_p[{s}]));")
+    v += [f"    // start: high from reset until the {sc}th rise of up_a (pair a's quarter 0 begins: slot 0 of",
+          f"    // each period), i.e. for the first {S.START_CYCLES} periods; it drives the resistor string's switches only.",
+          f"    reg [{sc - 1}:0] st;",
+          "    always @(posedge up_a or negedge rst_n)",
+          f"        if (!rst_n) st <= {sc}'b0; else st <= {{st[{sc - 2}:0], 1'b1}};",
+          f"    assign start = ~st[{sc - 1}];", f"    assign start_b = st[{sc - 1}];",
           "endmodule", ""]
     return "\n".join(v)
 
 
 def pins_tcl(n=S.N_STEPS) -> str:
     """ORFS IO_CONSTRAINTS: every enable pin on the macro's right edge at driver_spec.seq_pin_y (the
-    switch row's staircase wiring needs them there), clk and rst_n on the left edge; start and
-    start_b (outputs for the record, not wired in the driver) anywhere on the left edge."""
+    switch row's staircase wiring needs them there), start below the en_n column and start_b above
+    the en_p column (they switch the resistor string at the row's end), clk and rst_n on the left edge."""
     nout = len(T.PHASES) * (n + 1)
     x = S.SEQ_SIDE
     lines = ["# Pin placement of the driver's sequencer (ORFS IO_CONSTRAINTS).",
@@ -100,7 +151,9 @@ def pins_tcl(n=S.N_STEPS) -> str:
                          f"-location {{{x:g} {S.seq_pin_y(kind, s):g}}} -force_to_die_boundary")
     lines.append(f"place_pin -pin_name clk -layer Metal3 -location {{0 {S.CLK_PIN_Y:g}}} -force_to_die_boundary")
     lines.append(f"place_pin -pin_name rst_n -layer Metal3 -location {{0 {S.RST_PIN_Y:g}}} -force_to_die_boundary")
-    lines.append("set_io_pin_constraint -pin_names {start start_b} -region left:*")
+    for pin, kind in (("start", "n"), ("start_b", "p")):
+        lines.append(f"place_pin -pin_name {pin} -layer Metal3 -location {{{x:g} {S.seq_pin_y(kind, nout):g}}} "
+                     "-force_to_die_boundary")
     return "\n".join(lines) + "\n"
 
 
@@ -165,9 +218,11 @@ end
 endmodule
 """)
     vvp = folder / "tb.vvp"
-    r = subprocess.run([tool("iverilog"), "-g2012", "-o", str(vvp), str(tb)], capture_output=True, text=True)
+    kit_v = pdk_root() / "libs.ref" / "sg13g2_stdcell" / "verilog"
+    r = subprocess.run([tool("iverilog"), "-g2012", "-DFUNCTIONAL", "-o", str(vvp), str(tb), str(kit_v / "sg13g2_stdcell.v"),
+                        str(kit_v / "sg13g2_udp.v")], capture_output=True, text=True, cwd=folder)
     if r.returncode:
-        raise RuntimeError(f"iverilog: {r.stderr}")
+        raise RuntimeError(f"iverilog: {' '.join(l for l in r.stderr.splitlines() if 'sorry: ifnone' not in l)[-2000:]}")
     r = subprocess.run([tool("vvp"), "-n", str(vvp)], capture_output=True, text=True)
     rows = [l.split() for l in r.stdout.splitlines() if l[:2] in ("L ", "H ")]
     out = []
@@ -181,22 +236,26 @@ endmodule
 
 
 def trace_errors(tr):
-    """What the trace breaks: with clk high exactly the spec's level on for each line; with clk
-    low at most that one (non-overlap); en_p = ~en_n; start high for the first START_CYCLES periods."""
-    seq, sseq = S.sequence(), S.start_sequence()
+    """What the trace breaks: with clk high exactly the spec's level on for each line (the normal
+    sequence from the first slot after reset); with clk low none of the active pair's switches
+    (driver_spec.active_pair: the non-overlap) and, for the other pair, the same one switch as in
+    the slot before (not interrupted); en_p = ~en_n; start high for the first START_CYCLES periods."""
+    seq = S.sequence()
     errs = []
     for s, (start, hi, lo, comp) in enumerate(tr):
-        table = sseq if s < S.START_CYCLES * S.SLOTS_PER_PERIOD else seq
         if not comp:
             errs.append(f"slot {s}: en_p not the inverse of en_n")
         if start != (s < S.START_CYCLES * S.SLOTS_PER_PERIOD):
             errs.append(f"slot {s}: start {start}")
         for ph in seq:
-            want = table[ph][s % S.SLOTS_PER_PERIOD]
+            want = seq[ph][s % S.SLOTS_PER_PERIOD]
             if hi[ph] != [want]:
                 errs.append(f"slot {s} {ph}: on {hi[ph]} with clk high, spec level {want}")
-            if len(lo[ph]) > 1 or not set(lo[ph]) <= {want}:
-                errs.append(f"slot {s} {ph}: on {lo[ph]} with clk low")
+            if S.pair_of(ph) == S.active_pair(s):
+                if lo[ph]:
+                    errs.append(f"slot {s} {ph}: on {lo[ph]} with clk low in its pair's quarter (non-overlap)")
+            elif s and (lo[ph] != [want] or seq[ph][(s - 1) % S.SLOTS_PER_PERIOD] != want):
+                errs.append(f"slot {s} {ph}: on {lo[ph]} with clk low outside its pair's quarter, level {want} kept")
     return errs
 
 

@@ -20,6 +20,9 @@ export PDN_TCL = $(DRV_DIR)pdn.tcl
 # the design meets its 12.5 ns clock with room to spare: no repair_design / repair_timing after
 # global routing (it spent ~150 s walking the 283 nets that carry clk, changing nothing)
 export SKIP_INCREMENTAL_REPAIR = 1
+# each enable port is driven by the sequencer's own output gate (its mask NOR, or the inverter after
+# it): no extra port buffers toggling with every enable
+export DONT_BUFFER_PORTS = 1
 # fill without decaps (the extracted netlist then holds only the design's transistors), placed
 # before detailed routing as the reference designs do
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -74,4 +74,5 @@ place_pin -pin_name {en_p[34]} -layer Metal3 -location {150 111.36} -force_to_di
 place_pin -pin_name {en_p[35]} -layer Metal3 -location {150 112.32} -force_to_die_boundary
 place_pin -pin_name clk -layer Metal3 -location {0 74.4} -force_to_die_boundary
 place_pin -pin_name rst_n -layer Metal3 -location {0 69.6} -force_to_die_boundary
-set_io_pin_constraint -pin_names {start start_b} -region left:*
+place_pin -pin_name start -layer Metal3 -location {150 36.48} -force_to_die_boundary
+place_pin -pin_name start_b -layer Metal3 -location {150 113.28} -force_to_die_boundary
