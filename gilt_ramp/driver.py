@@ -3,10 +3,12 @@ the Magic-extracted chain (gilt_ramp/chain.py) as the load. Numbers: gilt_ramp/d
 
 The bench: each line (PHI1, PHI2, PHI1B, PHI2B) has n + 1 extracted switches (driver_spec.SWITCH_CELL)
 to VSS, the tanks T1 .. T{n-1} (cap_cmim, driver_spec.TANK_SIDE square, the kit's model) and VDD_DRV;
-from empty tanks the first driver_spec.START_CYCLES periods run the start-up sequence (the lines pump
-their tanks, driver_spec.start_sequence). The switch enables are the sequencer's outputs as ideal
-sources with EDGE rise/fall (the sequencer's own energy is counted apart): the rule of
-driver_spec (a changing switch off for the non-overlap time, a kept one uninterrupted).
+the start-up string (n equal rppd resistors from VSS to VDD_DRV, its taps switched onto the tanks,
+driver_spec "start-up") is on for the first driver_spec.START_CYCLES periods of a run from empty
+tanks, while the lines run the normal sequence. The switch enables are the sequencer's outputs as
+ideal sources with EDGE rise/fall (the sequencer's own energy is counted apart): the rule of
+driver_spec (in each slot the switches of the pair whose quarter it is are off for the non-overlap
+time, the other pair's are not touched).
 
 Energy per cycle, one steady-state window of whole periods:
   supply   from VDD_DRV (the only source that pays for the lines);
@@ -69,47 +71,48 @@ def check_args(steps, t_ramp):
 
 
 # ------------------------------------------------------------------------------ schedule
-def schedule(n, t_ramp, t_stop, start_periods=0):
-    """{line: [(t_start, t_end, level)]} up to t_stop: the first start_periods periods in start-up mode
-    (driver_spec.start_sequence, one level a slot), then each quarter period one pair ramps in n
-    steps of t_ramp / n and holds for HOLD_FRACTION x t_ramp (PHI1 up at the start of a period)."""
+def schedule(n, t_ramp, t_stop):
+    """{line: [(t_start, t_end, level, active)]} up to t_stop: from t = 0 each quarter period one pair
+    ramps in n steps of t_ramp / n and holds for HOLD_FRACTION x t_ramp (PHI1 up at the start of a
+    period), one segment a slot. active: the slot lies in the quarter of the line's pair, whose
+    counter the sequencer clocks at the slot's start and whose switches it holds off while CLK is
+    low (driver_spec.active_pair). n = 1 (the one-step driver): the step and the hold, one segment each."""
     q = t_ramp * (1 + S.HOLD_FRACTION)
     ts = t_ramp / n
+    hold = int(n * S.HOLD_FRACTION) if n >= 4 else 0
     out = {ph: [] for ph in T.PHASES}
-    t_start = start_periods * 4 * q
-    if start_periods:
-        sseq = S.start_sequence(n)
-        for m in range(start_periods):
-            for ph, lv in sseq.items():
-                out[ph] += [(m * 4 * q + i * ts, m * 4 * q + (i + 1) * ts, x) for i, x in enumerate(lv)]
     k = 0
-    while t_start + k * q < t_stop:
+    while k * q < t_stop:
         quarter = k % 4
-        t0 = t_start + k * q
+        t0 = k * q
         for ph, q_up in (("PHI1", 0), ("PHI2", 1)):
             rel = (quarter - q_up) % 4
-            if rel == 0:                    # ramps up
-                segs = [(t0 + i * ts, t0 + (i + 1) * ts, i + 1) for i in range(n)] + [(t0 + t_ramp, t0 + q, n)]
-            elif rel == 2:                  # ramps down
-                segs = [(t0 + i * ts, t0 + (i + 1) * ts, n - 1 - i) for i in range(n)] + [(t0 + t_ramp, t0 + q, 0)]
+            if rel in (0, 2):               # ramps up (0) or down (2), then holds
+                lv = [i + 1 for i in range(n)] if rel == 0 else [n - 1 - i for i in range(n)]
+                segs = [(t0 + i * ts, t0 + (i + 1) * ts, lv[i], True) for i in range(n)]
+                if hold:
+                    segs += [(t0 + t_ramp + i * ts, t0 + t_ramp + (i + 1) * ts, lv[-1], True) for i in range(hold)]
+                else:
+                    segs += [(t0 + t_ramp, t0 + q, lv[-1], False)]
             else:
-                segs = [(t0, t0 + q, n if rel == 1 else 0)]
+                segs = [(t0, t0 + q, n if rel == 1 else 0, False)]
             out[ph] += segs
-            out[ph + "B"] += [(a, b, n - lv) for a, b, lv in segs]
+            out[ph + "B"] += [(a, b, n - lv, act) for a, b, lv, act in segs]
         k += 1
     return out
 
 
-def enables(n, t_ramp, t_stop, t_no=None, start_periods=0):
-    """{(line, level): [(t_on, t_off)]}: a switch turns on t_no after its level begins unless the
-    level before was the same (then it stays on), and off when its level ends."""
+def enables(n, t_ramp, t_stop, t_no=None):
+    """{(line, level): [(t_on, t_off)]}: a switch turns on t_no after its slot begins and off when
+    the slot ends, unless the slot is not its pair's (the level is then the one before, and the
+    switch stays on through the boundary)."""
     t_no = S.non_overlap() if t_no is None else t_no
-    sch = schedule(n, t_ramp, t_stop, start_periods)
+    sch = schedule(n, t_ramp, t_stop)
     en = {(ph, j): [] for ph in T.PHASES for j in range(n + 1)}
     for ph, segs in sch.items():
         cur = None
-        for a, b, lv in segs:
-            if cur and cur[2] == lv and abs(cur[1] - a) < 1e-15:
+        for a, b, lv, act in segs:
+            if cur and cur[2] == lv and not act and abs(cur[1] - a) < 1e-15:
                 cur = (cur[0], b, lv)
                 continue
             if cur:
@@ -141,16 +144,43 @@ class Damage:
     pairs exchanged (crossed control wires)."""
     no_tank: int = None
     swap: tuple = None            # ((line, level), (line, level))
+    no_resistor: int = None       # a resistor of the start-up string left out (its taps float apart)
 
 
 def node(level, n):
     return "0" if level == 0 else ("VDRV" if level == n else f"TK{level}")
 
 
+RES_CORNERS = {"tt": "res_typ", "ss": "res_wcs", "ff": "res_bcs", "sf": "res_typ", "fs": "res_typ"}
+
+
+def divider_lines(netlist: Path, n, t_stop, start_periods, t_ramp, corner="tt", damage: Damage = None):
+    """The start-up string (cells/drv_divider): n equal resistors (the kit's rppd model at the drawn
+    driver_spec.DIV_W x DIV_L, the corner's sheet resistance) from node D0 to Dn, and n + 1 switches
+    (the extracted DIV_SWITCH) joining D0 to VSS, Dk to tank k and Dn to VDD_DRV while the
+    sequencer's `start` is high (EN_N = START, EN_P = START_B): the first start_periods periods."""
+    pins = sim.subckt_pins(netlist, S.DIV_SWITCH)
+    vdd = T.VDD
+    t_off = start_periods * S.period(t_ramp)
+    on = [(0.0, t_off)] if start_periods else []
+    lines = [f".lib {pdk_root() / 'libs.tech/ngspice/models/cornerRES.lib'} {RES_CORNERS[corner]}",
+             f"VSTART START 0 {pwl(on, t_stop, vdd, 0.0)}", f"VSTARTB STARTB 0 {pwl(on, t_stop, 0.0, vdd)}"]
+    for k in range(n):
+        if damage and damage.no_resistor == k + 1:
+            continue
+        lines.append(f"XRD{k + 1} D{k} D{k + 1} VSS {S.DIV_DEVICE} w={S.DIV_W:g}e-6 l={S.DIV_L:g}e-6")
+    for k in range(n + 1):
+        conn = {"A": f"D{k}", "B": node(k, n), "EN_N": "START", "EN_P": "STARTB", "VDD": "VDD", "VSS": "VSS"}
+        lines.append(f"XSD{k} {' '.join(conn.get(p, 'VSS') for p in pins)} {S.DIV_SWITCH}")
+    return lines
+
+
 def driver_lines(netlist: Path, n, t_ramp, t_stop, start_periods=0, tanks_preset=False, damage: Damage = None,
-                 park=None):
-    """Deck lines of the driver: supply, tanks, switches, enable sources. start_periods: periods of
-    start-up mode first; park: {line: level} to hold every line on one level (the leakage run)."""
+                 park=None, corner="tt"):
+    """Deck lines of the driver: supply, tanks, start-up string, switches, enable sources.
+    start_periods: periods from t = 0 with the start-up string on (the sequencer's `start`; the
+    lines run the normal sequence throughout); park: {line: level} to hold every line on one level
+    (the leakage run)."""
     cell = S.SWITCH_CELL
     pins = sim.subckt_pins(netlist, cell)
     vdd = T.VDD
@@ -172,7 +202,9 @@ def driver_lines(netlist: Path, n, t_ramp, t_stop, start_periods=0, tanks_preset
     if damage and damage.no_tank:
         # the node stays (switch diffusions), a small cap to ground keeps it defined
         lines.append(f"CTK{damage.no_tank} TK{damage.no_tank} 0 1f")
-    en = enables(n, t_ramp, t_stop, start_periods=start_periods)
+    if n > 1:
+        lines += divider_lines(netlist, n, t_stop, start_periods, t_ramp, corner, damage)
+    en = enables(n, t_ramp, t_stop)
     if park is not None:
         en = {key: ([(0.0, t_stop + 1)] if park.get(key[0]) == key[1] else []) for key in en}
     if damage and damage.swap:
@@ -230,7 +262,7 @@ def run(bits, steps=S.N_STEPS, t_ramp=S.T_RAMP, corner="tt", temp=27, stages=8, 
 
     def phases(P, tr, t_stop):
         lines, save, gates = driver_lines(sw_net, steps, tr, t_stop, start_periods=S.START_CYCLES if start and steps > 1
-                                          else 0, tanks_preset=tanks_preset, damage=damage)
+                                          else 0, tanks_preset=tanks_preset, damage=damage, corner=corner)
         saved["gates"] = gates
         return lines, save
     dtag = f"_drv{steps}{tag}"
@@ -306,7 +338,7 @@ def leakage(steps, t_ramp, corner="tt", temp=27, sw_net=None):
     folder = build_dir("sim", f"driver_leak_{steps}_{corner}_{temp:g}")
     park = {"PHI1": 0, "PHI2": 0, "PHI1B": steps, "PHI2B": steps}
     t_stop = 2e-6
-    lines, save, gates = driver_lines(sw_net, steps, t_ramp, t_stop, tanks_preset=True, park=park)
+    lines, save, gates = driver_lines(sw_net, steps, t_ramp, t_stop, tanks_preset=True, park=park, corner=corner)
     deck = [f"* driver leakage {steps} {corner} {temp}",
             f".lib {pdk_root() / 'libs.tech/ngspice/models/cornerMOSlv.lib'} {sim.CORNERS[corner]}",
             f".temp {temp}", "VVDD VDD 0 " + str(T.VDD), "VVSS VSS 0 0"] + lines

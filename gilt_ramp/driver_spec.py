@@ -100,6 +100,11 @@ DIV_W = 0.5                  # um, drawn width of each resistor
 DIV_L = 19.4                 # um, drawn length: 9.99 kOhm a segment (kit model, typ, 27 C)
 DIV_R = 9.99e3               # ohm, one segment as the kit's model gives it (typ 27 C); driver_spec states it once
 DIV_SWITCH = SWITCH_CELL     # the string's N + 1 switches (its taps to the tanks, its ends to VSS / VDD_DRV), on `start`
+DIV_RISER_TOP = 5.8          # um above the string's guard ring: node D0's Metal2 riser ends there, ...
+DIV_RISER_PITCH = 0.6        # ... node Dk's DIV_RISER_PITCH x k lower (a staircase: the driver's jogs cross no riser)
+DIV_JOG = 0.5                # um, node D0's riser left of its switch's A column (each Dk jogs right on Metal2)
+DIV_TOP_GAP = 2.0            # um, D0's riser top below the switch row's VSS edge
+DIV_VIA_OFF = 0.3            # um, each node's Via2 / Via3 stack left of its switch's A column (Metal4 jogs back)
 
 
 # --- tanks: the kit's MIM capacitor cmim (Metal5 bottom plate, TopMetal1 top plate)
@@ -146,7 +151,9 @@ EN_N_FIRST = 0.96            # um, first en_n pin below the row's VSS edge
 EN_P_FIRST = 6.72            # um, first en_p pin above the row's VSS edge (0.84 above the VDD edge)
 CLK_PIN_Y = 74.4             # um, clk and rst_n on the macro's left edge
 RST_PIN_Y = 69.6
-STUB = 16.0                  # um, the phase tracks beyond the last switch; a chain abuts the stub's end
+STUB = 3.04                  # um, the phase tracks beyond the last switch (the string's); a chain abuts the stub's end
+# (16 um before the string's N + 1 switches took 12.96 um of it: the stub's end, where the die's
+# shift register abuts, stays where it was)
 BUS_FIRST = 43.0             # um, first level bus above the row's VSS edge (above the en_p column and start_b)
 BUS_PITCH = 2.0              # um, Metal5 level buses
 BUS_W = 1.0

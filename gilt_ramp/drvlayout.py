@@ -39,10 +39,11 @@ import klayout.db as db
 from . import checks
 from . import driver_spec as S
 from . import template as T
-from .cells import drv_tanks
+from .cells import drv_divider, drv_tanks
 from .env import REPO, build_dir, log
 
 TANKS_CDL = Path(drv_tanks.__file__).with_suffix(".cdl")
+DIVIDER_CDL = Path(drv_divider.__file__).with_suffix(".cdl")
 NAME = "gr_driver"
 SCHEMATIC = REPO / "cells" / "drv_driver" / "drv_driver.cdl"
 
@@ -179,6 +180,30 @@ def macro_pins(ly, cell):
 
 
 # ------------------------------------------------------------------------------ the driver
+def enable_route(g, s, kind):
+    """The Metal3 wire from the sequencer's pin en_<kind>[s] to switch s's EN_N (kind n) / EN_P (p):
+    (pin y, x of the vertical leg, y of the switch's pin), from the switch geometry g."""
+    term = "EN_N" if kind == "n" else "EN_P"
+    ex1, ey1, ex2, ey2 = g[term]
+    x = S.SEQ_SIDE + S.ROW_GAP + s * g["width"]
+    return S.seq_pin_y(kind, s), x + (ex1 + ex2) / 2, S.ROW_Y + (ey1 + ey2) / 2
+
+
+def enable_wire_um():
+    """{port: um of Metal3} of every enable wire outside the sequencer (en_n[s], en_p[s]): what each
+    sequencer output drives besides its switch's gate (drvseq.power counts it)."""
+    from . import library
+    ly = db.Layout()
+    ly.read(str(library.build_cell(S.SWITCH_CELL)))
+    g = switch_geometry(ly, ly.cell(S.SWITCH_CELL))
+    out = {}
+    for s in range(len(T.PHASES) * (S.N_STEPS + 1)):
+        for kind in ("n", "p"):
+            py, ec, yend = enable_route(g, s, kind)
+            out[f"en_{kind}[{s}]"] = round((ec - S.SEQ_SIDE) + abs(yend - py), 3)
+    return out
+
+
 def sequencer_gds(cores=2):
     from . import drvseq
     drvseq.build(cores)
@@ -199,13 +224,16 @@ def build(path: Path = None, seq_gds: Path = None, cores=2):
     seq_gds = Path(seq_gds or sequencer_gds(cores))
     sw_gds = library.build_cell(S.SWITCH_CELL)
     tk_gds = drv_tanks.write()
+    dv_gds = drv_divider.write()
     ly = db.Layout()
     ly.dbu = 0.001
     read_into(ly, seq_gds)
     read_into(ly, sw_gds)
     read_into(ly, tk_gds)
+    read_into(ly, dv_gds)
     seq, sw, tanks = ly.cell(drvseq.DESIGN), ly.cell(S.SWITCH_CELL), ly.cell(drv_tanks.NAME)
-    for c, what in ((seq, seq_gds), (sw, sw_gds), (tanks, tk_gds)):
+    div = ly.cell(drv_divider.NAME)
+    for c, what in ((seq, seq_gds), (sw, sw_gds), (tanks, tk_gds), (div, dv_gds)):
         if c is None:
             raise LayoutError(f"{what} does not hold the expected cell")
     top = ly.create_cell(NAME)
@@ -222,8 +250,8 @@ def build(path: Path = None, seq_gds: Path = None, cores=2):
     top.insert(db.CellInstArray(seq.cell_index(), db.Trans()))
     pins, rings = macro_pins(ly, seq)
     for kind in ("n", "p"):
-        for s in range(nsw):
-            name = f"en_{kind}[{s}]"
+        for s in range(nsw + 1):
+            name = f"en_{kind}[{s}]" if s < nsw else ("start" if kind == "n" else "start_b")
             if name not in pins or pins[name][0] != "Metal3" or abs(pins[name][1].right - S.SEQ_SIDE) > 1e-6 \
                     or abs(pins[name][1].center().y - S.seq_pin_y(kind, s)) > 1e-6:
                 raise LayoutError(f"{drvseq.DESIGN}: pin {name} is {pins.get(name)}, flow/driver/pins.tcl puts it "
@@ -233,8 +261,10 @@ def build(path: Path = None, seq_gds: Path = None, cores=2):
     g = switch_geometry(ly, sw)
     W = g["width"]
     X0 = S.SEQ_SIDE + S.ROW_GAP
-    X_END = X0 + nsw * W
-    for s in range(nsw):
+    ndv = S.DIV_SEGMENTS + 1                 # the start-up string's switches, after the line switches
+    X_LINES = X0 + nsw * W
+    X_END = X_LINES + ndv * W
+    for s in range(nsw + ndv):
         top.insert(db.CellInstArray(sw.cell_index(), db.Trans(u(X0 + s * W), u(Y))))
     # the cell's own Metal4 / Via3 / Via4, to keep clear of (another engine may draw some there)
     own4 = g["own"]["Metal4"]
@@ -266,17 +296,63 @@ def build(path: Path = None, seq_gds: Path = None, cores=2):
         B("Via3", x + bc - 0.095, Y + vy - 0.095, x + bc + 0.095, Y + vy + 0.095)
         B("Via4", x + bc - 0.095, yb - 0.095, x + bc + 0.095, yb + 0.095)
         # enables: one Metal3 wire with one bend from the macro's pin to the switch's pin
-        for kind, term in (("n", "EN_N"), ("p", "EN_P")):
-            ex1, ey1, ex2, ey2 = g[term]
-            ec = x + (ex1 + ex2) / 2
-            py = S.seq_pin_y(kind, s)
+        for kind in ("n", "p"):
+            py, ec, yend = enable_route(g, s, kind)
             B("Metal3", S.SEQ_SIDE, py - WIRE / 2, ec + WIRE / 2, py + WIRE / 2)
-            yend = Y + (ey1 + ey2) / 2
             B("Metal3", ec - WIRE / 2, min(py, yend) - WIRE / 2, ec + WIRE / 2, max(py, yend) + (WIRE / 2 if py > yend else 0))
+    # ---- the start-up string (gr_drvdiv) below its switches: node Dk's Metal2 riser jogs right on
+    # Metal2 to switch k's A column (Via2, Metal3 pad, Via3), Metal4 rises to A's strap (Via3);
+    # switch k's B rises to level k's bus like a line switch's; EN_N / EN_P on start / start_b
+    dv_tops = drv_divider.riser_tops(ly, div)
+    ac = (ax1 + ax2) / 2
+    xa = [X_LINES + k * W + ac for k in range(ndv)]
+    dx = xa[0] - S.DIV_JOG - dv_tops["D0"][0]        # the string's x: D0's riser DIV_JOG left of switch 0's A
+    dy = Y - S.DIV_TOP_GAP - dv_tops["D0"][1]         # D0's riser top DIV_TOP_GAP below the row
+    top.insert(db.CellInstArray(div.cell_index(), db.Trans(u(dx), u(dy))))
+    en_x = {term: [X_LINES + k * W + (g[term][0] + g[term][2]) / 2 for k in range(ndv)] for term in ("EN_N", "EN_P")}
+    m3_dv = db.Region()
+    for k in range(ndv):
+        xr, yr = dv_tops[f"D{k}"][0] + dx, dv_tops[f"D{k}"][1] + dy
+        if xa[k] < xr + 0.3:
+            raise LayoutError(f"{drv_divider.NAME}: node D{k}'s riser at x {xr:.3f} is not left of switch A at {xa[k]:.3f}")
+        # the via stack S.DIV_VIA_OFF left of the A column (start's leg to EN_N runs up beside A)
+        xp = xa[k] - S.DIV_VIA_OFF
+        B("Metal2", xr - WIRE / 2, yr - WIRE / 2, xp + 0.15, yr + WIRE / 2)
+        for v in ("Via2", "Via3"):
+            B(v, xp - 0.095, yr - 0.095, xp + 0.095, yr + 0.095)
+        pad = (xp - 0.145, yr - PAD_M4 / 2, xp + 0.145, yr + PAD_M4 / 2)
+        B("Metal3", *pad)
+        m3_dv.insert(db.Box(*[u(v) for v in pad]))
+        ya = Y + ay1 + 0.145
+        for m4 in ((xp - WIRE / 2, yr - PAD_M4 / 2, xp + WIRE / 2, ya + 0.145),
+                   (xp - WIRE / 2, ya - 0.145, xa[k] + WIRE / 2, ya + 0.145)):
+            B("Metal4", *m4)
+            mine4.insert(db.Box(*[u(v) for v in m4]))
+        B("Via3", xa[k] - 0.095, ya - 0.095, xa[k] + 0.095, ya + 0.095)
+        x = X_LINES + k * W
+        vy = by2 - 0.145
+        yb = bus_y[S.level_net(k)]
+        rise = (x + bc - WIRE / 2, Y + vy - 0.145, x + bc + WIRE / 2, yb + 0.145)
+        B("Metal4", *rise)
+        mine4.insert(db.Box(*[u(v) for v in rise]))
+        B("Via3", x + bc - 0.095, Y + vy - 0.095, x + bc + 0.095, Y + vy + 0.095)
+        B("Via4", x + bc - 0.095, yb - 0.095, x + bc + 0.095, yb + 0.095)
+    # start (below the en_n column) to every EN_N of the string's switches, start_b (above the en_p
+    # column) to every EN_P: a Metal3 run along the column's end, one leg up / down to each pin
+    for pin, term in (("start", "EN_N"), ("start_b", "EN_P")):
+        kind = "n" if term == "EN_N" else "p"
+        py = S.seq_pin_y(kind, nsw)
+        ye = Y + (g[term][1] + g[term][3]) / 2
+        B("Metal3", S.SEQ_SIDE, py - WIRE / 2, en_x[term][-1] + WIRE / 2, py + WIRE / 2)
+        for xe in en_x[term]:
+            leg = (xe - WIRE / 2, min(py, ye) - WIRE / 2, xe + WIRE / 2, max(py, ye) + WIRE / 2)
+            B("Metal3", *leg)
+            if term == "EN_N" and not db.Region(db.Box(*[u(v) for v in leg])).separation_check(m3_dv, u(0.21)).is_empty():
+                raise LayoutError(f"start's leg at x {xe:.3f} comes within 0.21 um of a string node's Metal3 pad")
     # the cell's own Metal4 against ours (within a cell and its neighbours): kit M4 spacing 0.21
     if not own4.is_empty():
         placed = db.Region()
-        for s in range(nsw):
+        for s in range(nsw + ndv):
             placed += own4.moved(u(X0 + s * W), u(Y))
         near = placed.separation_check(mine4, u(0.21))
         if not near.is_empty() or not (placed & mine4).is_empty():
@@ -349,7 +425,7 @@ def build(path: Path = None, seq_gds: Path = None, cores=2):
         ports[net] = (x_port, yb)
     # ---- buses (Metal5), each from left of the rail rises to its last tap
     for net, yb in bus_y.items():
-        xr = [X0 + s * W + (bx1 + bx2) / 2 for s in range(nsw) if S.level_net(s % (n + 1)) == net]
+        xr = [X0 + s * W + (bx1 + bx2) / 2 for s in range(nsw + ndv) if S.level_net(s % (n + 1)) == net]
         if net in drops:
             xr.append(drops[net])
         if net in ports:
@@ -382,7 +458,9 @@ def build(path: Path = None, seq_gds: Path = None, cores=2):
     mb = m34.bbox()
     info = {"name": NAME, "gds": str(path), "size_um": [round(bb.width(), 3), round(bb.height(), 3)],
             "origin_um": [round(bb.left, 3), round(bb.bottom, 3)],
-            "row": {"x0": X0, "x_end": round(X_END, 3), "y": Y, "switches": nsw, "switch_width": W},
+            "row": {"x0": X0, "x_end": round(X_END, 3), "y": Y, "switches": nsw, "divider_switches": ndv,
+                    "x_lines_end": round(X_LINES, 3), "switch_width": W},
+            "divider_origin": [round(dx, 3), round(dy, 3)],
             "stub_end": [round(x_stub, 3), Y], "tracks": {ph: Y + y for ph, y in g["tracks"].items()},
             "m34_box": [mb.left * ly.dbu, mb.bottom * ly.dbu, mb.right * ly.dbu, mb.top * ly.dbu],
             "ports": {k: list(v) for k, v in ports.items()},
@@ -424,7 +502,7 @@ def lvs_netlist(schematic: Path = None) -> Path:
     from .cells import drv_switch
     seq = sequencer_cdl().read_text()
     parts = [seq, pin_wrapper(seq), Path(drv_switch.__file__).with_suffix(".cdl").read_text(),
-             TANKS_CDL.read_text(), Path(schematic or SCHEMATIC).read_text()]
+             TANKS_CDL.read_text(), DIVIDER_CDL.read_text(), Path(schematic or SCHEMATIC).read_text()]
     out = build_dir("drvlayout", "netlist") / f"{NAME}.cdl"
     out.write_text("\n".join(parts) + "\n")
     return out

@@ -36,49 +36,58 @@ PINS = FLOW / "pins.tcl"
 CONFIG = FLOW / "config.mk"
 DESIGN = "gr_drvseq"
 NICK = "driver_gr_drvseq"
-GATE_LOAD_F = 2.3e-15      # each enable drives one switch gate: NMOS 0.85 fF or PMOS 1.43 fF (driver_spec.E_SWITCH)
+C_M3_F_PER_UM = 0.183e-15  # Metal3 wire capacitance (the ORFS platform's set_layer_rc, ihp-sg13g2 setRC.tcl)
+# Each enable drives its switch's gate (counted in the driver's gate drive, gilt_ramp/driver.py: not
+# here) and its Metal3 wire from the sequencer's edge to the switch (drvlayout.enable_wire_um:
+# 7 to 94 um, 1.3 to 17 fF), which power() adds as the port's load.
 
 
-def johnson_state(k, m):
-    """Bits (LSB first) of state k of an m-flop Johnson ring counted from all zeros: k ones shift in
-    from the bottom, then m zeros; one bit changes a step."""
-    return [1 if (i < k if k <= m else i >= k - m) else 0 for i in range(m)]
+def gray_ring(q):
+    """A cyclic Gray code of q (even) states in m = ceil(log2 q) bits: the first q / 2 states are the
+    reflected Gray code of 0 .. q/2 - 1 in m - 1 bits, the second half the same backwards with the
+    top bit set. One bit changes a step, the wrap included; the top bit falls only at the wrap
+    (state q - 1 to 0). Returns [code of state k]."""
+    if q % 2 or q < 2:
+        raise ValueError(f"{q} slots a quarter: a cyclic Gray ring needs an even number")
+    m = max(1, (q - 1).bit_length())
+    g = lambda i: i ^ (i >> 1)          # noqa: E731
+    half = q // 2
+    return [g(k) if k < half else (1 << (m - 1)) | g(q - 1 - k) for k in range(q)], m
 
 
-def johnson_decode(k, m, var):
-    """A two-literal product that is 1 in ring state k only (each step changes one of its inputs at
-    most: no glitch)."""
-    if k == 0:
-        return f"~{var}[0] & ~{var}[{m - 1}]"
-    if k < m:
-        return f"{var}[{k - 1}] & ~{var}[{k}]"
-    if k == m:
-        return f"{var}[{m - 1}] & {var}[0]"
-    return f"~{var}[{k - m - 1}] & {var}[{k - m}]"
+def state_decode(codes, k, m, var):
+    """A product of as few of the ring's bits as tell state k from every other state the ring uses
+    (the unused codes are don't-cares). A step changes one bit: the product has at most one input
+    changing at a time."""
+    lits = list(range(m))
+    for i in sorted(range(m), reverse=True):
+        trial = [x for x in lits if x != i]
+        if all(any(((c >> x) & 1) != ((codes[k] >> x) & 1) for x in trial) for j, c in enumerate(codes) if j != k):
+            lits = trial
+    return " & ".join(f"{'' if (codes[k] >> x) & 1 else '~'}{var}[{x}]" for x in sorted(lits, reverse=True))
 
 
 def ring_levels(n=S.N_STEPS):
     """Level of a pair's true line in each ring state k (slot k of the pair's quarter), going up and
     going down: up min(k + 1, n), down n - min(k + 1, n); the ring rests in its last state between
     the pair's quarters, on the level the line holds."""
-    q = S.SLOTS_PER_QUARTER if n == S.N_STEPS else n + int(n * S.HOLD_FRACTION)
+    q = n + int(n * S.HOLD_FRACTION)
     up = [min(k + 1, n) for k in range(q)]
     return up, [n - x for x in up]
 
 
 def verilog(n=S.N_STEPS) -> str:
-    """The sequencer (see the module doc): per pair a Johnson ring of Q / 2 flops (Q slots a quarter)
-    on a gated clock, a quarter counter of two flops, the level decode, the mask, and a start chain
-    of START_CYCLES + 1 flops clocked once a period."""
+    """The sequencer (see the module doc): per pair a Gray ring counter of ceil(log2 Q) flops (Q slots a
+    quarter) on a gated clock, one quarter flop clocked by its ring's wrap, the level decode, the
+    mask, and a start chain of START_CYCLES + 1 flops clocked once a period."""
     q = n + int(n * S.HOLD_FRACTION)
-    if q % 2:
-        raise ValueError(f"N = {n}: {q} slots a quarter, a Johnson ring needs an even number")
-    m = q // 2
+    codes, m = gray_ring(q)
     lines_ = list(T.PHASES)
     nout = len(lines_) * (n + 1)
     up, down = ring_levels(n)
     last = q - 1
     sc = S.START_CYCLES + 1
+    bits = lambda c: f"{m}'b{c:0{m}b}"     # noqa: E731
     v = [f"// {DESIGN}: sequencer of the stepwise power-clock driver, N = {n}, {4 * q} slots a period.",
          "// Generated from gilt_ramp/driver_spec.py by gilt_ramp/drvseq.py: do not edit.",
          f"// Output index l * {n + 1} + j: line l in ({', '.join(lines_)}), level j (0: VSS, {n}: VDD_DRV).",
@@ -95,25 +104,29 @@ def verilog(n=S.N_STEPS) -> str:
          "    output wire start,", "    output wire start_b", ");",
          "    wire clkn;",
          "    sg13g2_inv_1 u_clkn (.A(clk), .Y(clkn));",
-         f"    reg [{m - 1}:0] ra, rb;          // Johnson rings: slot of the pair's quarter, 0 .. {last}",
-         "    reg qa, qb;                 // quarter (Johnson, qa qb = 00 01 11 10): qa moves with pair a, qb with b",
+         f"    reg [{m - 1}:0] ra, rb;          // Gray rings: slot of the pair's quarter, states 0 .. {last}",
+         "    reg qa, qb;                 // quarter (qa qb = 00 01 11 10), each moved by its ring's wrap",
          "    wire gclk_a, gclk_b;",
-         f"    wire a_end = {johnson_decode(last, m, 'ra')};   // ring in its last state",
-         f"    wire b_end = {johnson_decode(last, m, 'rb')};",
+         f"    wire a_end = {state_decode(codes, last, m, 'ra')};   // ring in its last state",
+         f"    wire b_end = {state_decode(codes, last, m, 'rb')};",
          "    wire turn_b = qa ^ qb;      // the pair whose quarter this slot is (1: b)",
          "    wire clock_a = turn_b ? b_end : ~a_end;   // pair a's quarter holds the next slot",
          "    sg13g2_lgcp_1 u_icg_a (.CLK(clkn), .GATE(clock_a), .GCLK(gclk_a));",
-         "    sg13g2_lgcp_1 u_icg_b (.CLK(clkn), .GATE(~clock_a), .GCLK(gclk_b));",
-         "    always @(posedge gclk_a or negedge rst_n)",
-         f"        if (!rst_n) begin ra <= {m}'b1{'0' * (m - 1)}; qa <= 1'b1; end",
-         f"        else begin ra <= {{ra[{m - 2}:0], ~ra[{m - 1}]}}; if (a_end) qa <= qb; end",
-         "    always @(posedge gclk_b or negedge rst_n)",
-         f"        if (!rst_n) begin rb <= {m}'b1{'0' * (m - 1)}; qb <= 1'b0; end",
-         f"        else begin rb <= {{rb[{m - 2}:0], ~rb[{m - 1}]}}; if (b_end) qb <= ~qa; end",
-         "    wire up_a = ~qa, up_b = qb; // the pair's true line went / goes up in its last / current quarter",
-         f"    wire [{q - 1}:0] ka, kb;      // ring state, one-hot"]
+         "    sg13g2_lgcp_1 u_icg_b (.CLK(clkn), .GATE(~clock_a), .GCLK(gclk_b));"]
+    for x in ("a", "b"):
+        v += [f"    always @(posedge gclk_{x} or negedge rst_n)",
+              f"        if (!rst_n) r{x} <= {bits(codes[last])};",
+              f"        else case (r{x})"]
+        for k in range(q):
+            v.append(f"            {bits(codes[k])}: r{x} <= {bits(codes[(k + 1) % q])};")
+        v += [f"            default: r{x} <= {bits(codes[0])};", "        endcase"]
+    v += ["    // the quarter flops move when their ring wraps (its top bit falls: the pair's quarter begins)",
+          f"    always @(negedge ra[{m - 1}] or negedge rst_n) if (!rst_n) qa <= 1'b1; else qa <= qb;",
+          f"    always @(negedge rb[{m - 1}] or negedge rst_n) if (!rst_n) qb <= 1'b0; else qb <= ~qa;",
+          "    wire up_a = ~qa, up_b = qb; // the pair's true line went / goes up in its last / current quarter",
+          f"    wire [{q - 1}:0] ka, kb;      // ring state, one-hot"]
     for k in range(q):
-        v.append(f"    assign ka[{k}] = {johnson_decode(k, m, 'ra')}; assign kb[{k}] = {johnson_decode(k, m, 'rb')};")
+        v.append(f"    assign ka[{k}] = {state_decode(codes, k, m, 'ra')}; assign kb[{k}] = {state_decode(codes, k, m, 'rb')};")
     v.append(f"    wire [{n}:0] lv_a, lv_b;      // level of the pair's true line, one-hot")
     for j in range(n + 1):
         for x in ("a", "b"):
@@ -125,8 +138,13 @@ def verilog(n=S.N_STEPS) -> str:
     for x, (l_true, l_comp) in (("a", (0, 2)), ("b", (1, 3))):
         for j in range(n + 1):
             v.append(f"    sg13g2_nor2_1 u_mk_{x}{j} (.A(nlv_{x}[{j}]), .B(gclk_{x}), .Y(mk_{x}[{j}]));")
-            for s in (l_true * (n + 1) + j, l_comp * (n + 1) + n - j):
-                v.append(f"    assign en_n[{s}] = mk_{x}[{j}]; sg13g2_inv_1 u_enp{s} (.A(mk_{x}[{j}]), .Y(en_p[{s}]));")
+            s1, s2 = l_true * (n + 1) + j, l_comp * (n + 1) + n - j
+            # each port its own driver (two ports on one net do not survive place and route / LVS):
+            # the NOR drives en_n of the true line, inverters the rest
+            v.append(f"    assign en_n[{s1}] = mk_{x}[{j}];")
+            v.append(f"    sg13g2_inv_1 u_enp{s1} (.A(mk_{x}[{j}]), .Y(en_p[{s1}]));")
+            v.append(f"    sg13g2_inv_1 u_enp{s2} (.A(mk_{x}[{j}]), .Y(en_p[{s2}]));")
+            v.append(f"    sg13g2_inv_1 u_enn{s2} (.A(en_p[{s2}]), .Y(en_n[{s2}]));")
     v += [f"    // start: high from reset until the {sc}th rise of up_a (pair a's quarter 0 begins: slot 0 of",
           f"    // each period), i.e. for the first {S.START_CYCLES} periods; it drives the resistor string's switches only.",
           f"    reg [{sc - 1}:0] st;",
@@ -361,19 +379,22 @@ endmodule
 def power(corner="typ", t_ramp=S.T_RAMP, periods=1, tag="") -> dict:
     """Energy of the routed sequencer per period of the normal sequence, from OpenSTA's report_power:
     the kit's sg13g2_stdcell Liberty at that corner (internal, switching and leakage power), the
-    routed parasitics (ORFS's 6_final.spef), every enable loaded by one switch gate (GATE_LOAD_F), and
+    routed parasitics (ORFS's 6_final.spef), every enable loaded by its wire to the switch row
+    (C_M3_F_PER_UM, drvlayout.enable_wire_um; the switch's gate is the driver's gate drive), and
     the activity of activity_vcd(). (ngspice on the Magic-extracted sequencer, 62,740 elements, was
     tried and dropped: 6.5 ns of its reset simulated in 45 min on one core.)"""
     import subprocess
     from .env import tool
+    from .drvlayout import enable_wire_um
     vcd, dur = activity_vcd(t_ramp, periods, tag)
     folder = vcd.parent
+    wires = enable_wire_um()
     lib = pdk_root() / "libs.ref" / "sg13g2_stdcell" / "lib" / KIT_LIB[corner]
     script = folder / "power.tcl"
     script.write_text("\n".join([
         f"read_liberty {lib}", f"read_verilog {results() / '6_final.v'}", f"link_design {DESIGN}",
         f"read_sdc {results() / '6_final.sdc'}", f"read_spef {results() / '6_final.spef'}",
-        f"set_load {GATE_LOAD_F * 1e12:.6g} [get_ports {{en_n* en_p* start start_b}}]",
+        *[f"set_load {C_M3_F_PER_UM * um * 1e12:.6g} [get_ports {{{port}}}]" for port, um in wires.items()],
         f"read_vcd -scope tb/dut {vcd}",
         "report_power -digits 6", "exit"]) + "\n")
     r = subprocess.run([tool("sta"), "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
@@ -386,6 +407,113 @@ def power(corner="typ", t_ramp=S.T_RAMP, periods=1, tag="") -> dict:
     P = S.period(t_ramp)
     return {"e_period": total * P, "internal_w": internal, "switching_w": switching, "leakage_w": leakage,
             "total_w": total, "period_s": P, "dumped_s": dur, "corner": corner, "log": str(folder / "power.log")}
+
+
+# ------------------------------------------------------------------------------ transistor level
+def _spef_caps(spef: Path) -> dict:
+    """{net: total capacitance F} of every *D_NET of a SPEF (names through its *NAME_MAP)."""
+    text = spef.read_text()
+    names = dict(re.findall(r"^\*(\d+)\s+(\S+)\s*$", text.split("*D_NET")[0], re.M))
+    unit = 1e-12 if re.search(r"^\*C_UNIT 1 PF", text, re.M) else 1e-15
+    out = {}
+    for idx, cap in re.findall(r"^\*D_NET\s+\*?(\S+)\s+(\S+)", text, re.M):
+        out[names.get(idx, idx).replace("\\", "")] = float(cap) * unit
+    return out
+
+
+def _netlist_instances(verilog_text: str):
+    """[(cell, instance, {pin: net})] of a flat gate-level netlist (ORFS's 6_final.v)."""
+    out = []
+    for m in re.finditer(r"^\s*(sg13g2_\w+)\s+(\\\S+|\S+)\s*\((.*?)\);", verilog_text, re.M | re.S):
+        pins = {pn: net.strip().replace("\\", "").strip() for pn, net in re.findall(r"\.(\w+)\s*\(([^()]*)\)", m.group(3))}
+        out.append((m.group(1), m.group(2).replace("\\", ""), pins))
+    return out
+
+
+def _spice_name(net: str) -> str:
+    return re.sub(r"[^A-Za-z0-9_]", "_", net)
+
+
+def spice_energy(t_ramp=S.T_RAMP, corner="tt", temp=25.0, tag="") -> dict:
+    """The routed sequencer at transistor level in ngspice: each cell of ORFS's 6_final.v as the kit's
+    own SPICE netlist (libs.ref/sg13g2_stdcell/spice), each net's routed capacitance from
+    6_final.spef as a lumped capacitor, each enable port loaded by its wire to the switch row
+    (drvlayout.enable_wire_um; the switch gates are the driver's gate drive). Reset, one period of
+    the sequence, then one period measured: the energy from VDD and from the step clock's source.
+    Also checks every line's enables at transistor level with the routed delays: never two of a
+    line's en_n above 0.3 V (a switch's NMOS threshold) at the same time."""
+    import numpy as np
+    from .env import tool  # noqa: F401  (ngspice through sim.run_ngspice)
+    from . import sim
+    from .drvlayout import enable_wire_um
+    res = results()
+    cells = _netlist_instances((res / "6_final.v").read_text())
+    caps = _spef_caps(res / "6_final.spef")
+    kit = pdk_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    order = {m.group(1): m.group(2).split() for m in
+             re.finditer(r"^\.subckt\s+(\S+)\s+(.*)$", kit.read_text(), re.M | re.I)}
+    folder = build_dir("drvseq", "spice" + tag)
+    ts = S.slot_time(t_ramp)
+    lo = (1 - S.CLK_HIGH_FRACTION) * ts
+    P = S.period(t_ramp)
+    n_slots = 2 * S.SLOTS_PER_PERIOD
+    t0 = ts                               # reset released at ts / 2, first falling edge at ts
+    vdd = T.VDD
+    clk = [(0.0, vdd), (ts / 2, vdd)]
+    for s in range(n_slots + 1):
+        a = t0 + s * ts
+        clk += [(a, vdd), (a + 50e-12, 0.0), (a + lo, 0.0), (a + lo + 50e-12, vdd)]
+    lines = [f"* {DESIGN} at transistor level: kit cell netlists, routed net capacitances",
+             f".lib {pdk_root() / 'libs.tech/ngspice/models/cornerMOSlv.lib'} {sim.CORNERS[corner]}",
+             f".include {kit}", f".temp {temp:g}", ".option method=gear reltol=1e-4",
+             f"VVDD VDD 0 {vdd}", "VVSS VSS 0 0",
+             "VCLK clk 0 PWL(" + " ".join(f"{a:.6e} {v:g}" for a, v in clk) + ")",
+             f"VRST rst_n 0 PWL(0 0 {ts / 4:.4e} 0 {ts / 4 + 50e-12:.4e} {vdd})"]
+    used = set()
+    for cell, inst, pins in cells:
+        if cell not in order:
+            raise RuntimeError(f"{cell} is not in the kit's SPICE netlist")
+        conn = []
+        for p in order[cell]:
+            if p in ("VDD", "VSS"):
+                conn.append(p)
+            else:
+                net = pins.get(p)
+                if net is None:
+                    raise RuntimeError(f"{inst}: pin {p} of {cell} unconnected")
+                conn.append(_spice_name(net))
+                used.add(net)
+        lines.append(f"X{_spice_name(inst)} {' '.join(conn)} {cell}")
+    wires = enable_wire_um()
+    for net in sorted(used):
+        c = caps.get(net, 0.0) + C_M3_F_PER_UM * wires.get(net, 0.0)
+        if c > 0 and net not in ("clk", "rst_n"):
+            lines.append(f"C_{_spice_name(net)} {_spice_name(net)} 0 {c:.4e}")
+    nout = 4 * (S.N_STEPS + 1)
+    ens = [f"en_n[{s}]" for s in range(nout)]
+    out = folder / "wave.txt"
+    t_stop = t0 + n_slots * ts
+    lines += [f".tran 20p {t_stop:.5e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              f"wrdata {out} i(vvdd) i(vclk) v(clk) " + " ".join(f"v({_spice_name(e)})" for e in ens),
+              "quit", ".endc", ".end"]
+    deck = folder / "seq.cir"
+    deck.write_text("\n".join(lines) + "\n")
+    secs = sim.run_ngspice(deck)
+    w = sim.read_wave(out)
+    t = w["time"]
+    a, b = t0 + S.SLOTS_PER_PERIOD * ts, t0 + n_slots * ts
+    sel = (t >= a) & (t <= b)
+    integ = lambda y: float(np.trapezoid(y[sel], t[sel]) if hasattr(np, "trapezoid") else np.trapz(y[sel], t[sel]))  # noqa: E731
+    e_vdd = integ(-vdd * w["i(vvdd)"])
+    e_clk = integ(np.maximum(-w["v(clk)"] * w["i(vclk)"], 0.0))
+    overlaps = []
+    for l, ph in enumerate(T.PHASES):
+        on = np.array([w[f"v({_spice_name(f'en_n[{l * (S.N_STEPS + 1) + j}]')})"] > 0.3 for j in range(S.N_STEPS + 1)])
+        both = (on.sum(axis=0) > 1) & (t > t0)
+        if both.any():
+            overlaps.append((ph, float(t[both][0])))
+    return {"e_period": e_vdd + e_clk, "e_vdd": e_vdd, "e_clk": e_clk, "overlaps": overlaps, "seconds": secs,
+            "cells": len(cells), "deck": str(deck)}
 
 
 def main(argv=None):

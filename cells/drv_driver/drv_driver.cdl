@@ -8,7 +8,9 @@
 * phase-track pins are the row's Metal5 tracks, which are the lines themselves.
 * gr_drvseq_pins is the sequencer with its ports in this order:
 *   clk rst_n en_n[0] .. en_n[35] en_p[0] .. en_p[35] start start_b VDD VSS
-* (gilt_ramp/drvlayout.pin_wrapper maps it onto the ORFS netlist by name); start, start_b float.
+* (gilt_ramp/drvlayout.pin_wrapper maps it onto the ORFS netlist by name).
+* The start-up string gr_drvdiv (8 rppd in series, nodes D0 .. D8) has its own 9 switches, on while
+* the sequencer's START is high (START_B low): D0 to VSS, Dk to tank TKk, D8 to VDD_DRV.
 .SUBCKT gr_driver CLK RST_N VDD_DRV VSS PHI1 PHI2 PHI1B PHI2B
 XSEQ CLK RST_N
 + EN_N0 EN_N1 EN_N2 EN_N3 EN_N4 EN_N5 EN_N6 EN_N7 EN_N8
@@ -21,6 +23,7 @@ XSEQ CLK RST_N
 + EN_P27 EN_P28 EN_P29 EN_P30 EN_P31 EN_P32 EN_P33 EN_P34 EN_P35
 + START START_B VDD_DRV VSS gr_drvseq_pins
 XTANKS TK1 TK2 TK3 TK4 TK5 TK6 TK7 VSS gr_drvtanks
+XDIV D0 D1 D2 D3 D4 D5 D6 D7 D8 VSS gr_drvdiv
 * line PHI1
 XS0 PHI1 VSS EN_N0 EN_P0 PHI1 PHI2 PHI1B PHI2B VDD_DRV VSS gr_drvsw1
 XS1 PHI1 TK1 EN_N1 EN_P1 PHI1 PHI2 PHI1B PHI2B VDD_DRV VSS gr_drvsw1
@@ -61,4 +64,14 @@ XS32 PHI2B TK5 EN_N32 EN_P32 PHI1 PHI2 PHI1B PHI2B VDD_DRV VSS gr_drvsw1
 XS33 PHI2B TK6 EN_N33 EN_P33 PHI1 PHI2 PHI1B PHI2B VDD_DRV VSS gr_drvsw1
 XS34 PHI2B TK7 EN_N34 EN_P34 PHI1 PHI2 PHI1B PHI2B VDD_DRV VSS gr_drvsw1
 XS35 PHI2B VDD_DRV EN_N35 EN_P35 PHI1 PHI2 PHI1B PHI2B VDD_DRV VSS gr_drvsw1
+* the start-up string's switches
+XD0 D0 VSS START START_B PHI1 PHI2 PHI1B PHI2B VDD_DRV VSS gr_drvsw1
+XD1 D1 TK1 START START_B PHI1 PHI2 PHI1B PHI2B VDD_DRV VSS gr_drvsw1
+XD2 D2 TK2 START START_B PHI1 PHI2 PHI1B PHI2B VDD_DRV VSS gr_drvsw1
+XD3 D3 TK3 START START_B PHI1 PHI2 PHI1B PHI2B VDD_DRV VSS gr_drvsw1
+XD4 D4 TK4 START START_B PHI1 PHI2 PHI1B PHI2B VDD_DRV VSS gr_drvsw1
+XD5 D5 TK5 START START_B PHI1 PHI2 PHI1B PHI2B VDD_DRV VSS gr_drvsw1
+XD6 D6 TK6 START START_B PHI1 PHI2 PHI1B PHI2B VDD_DRV VSS gr_drvsw1
+XD7 D7 TK7 START START_B PHI1 PHI2 PHI1B PHI2B VDD_DRV VSS gr_drvsw1
+XD8 D8 VDD_DRV START START_B PHI1 PHI2 PHI1B PHI2B VDD_DRV VSS gr_drvsw1
 .ENDS

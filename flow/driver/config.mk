@@ -23,6 +23,11 @@ export SKIP_INCREMENTAL_REPAIR = 1
 # each enable port is driven by the sequencer's own output gate (its mask NOR, or the inverter after
 # it): no extra port buffers toggling with every enable
 export DONT_BUFFER_PORTS = 1
+# CTS buffers the ring counters' gated clocks only: the mask gates are set aside during CTS (see
+# cts_pre.tcl: TritonCTS crashes on a clock net that mixes registers and other cells)
+export PRE_CTS_TCL  = $(DRV_DIR)cts_pre.tcl
+export POST_CTS_TCL = $(DRV_DIR)cts_post.tcl
+export SKIP_CTS_REPAIR_TIMING = 1
 # fill without decaps (the extracted netlist then holds only the design's transistors), placed
 # before detailed routing as the reference designs do
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
