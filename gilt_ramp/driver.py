@@ -478,17 +478,22 @@ def sweep(jobs=2, temps=TEMPS, streams=STREAMS, with_static=True, with_seq=True,
     from concurrent.futures import ThreadPoolExecutor
     from . import bits as B
     cn, sw = chain.extract(8), switch_netlist()
-    res = {"seq": None, "static": None}
+    res = {"seq": None, "seq_spice": None, "static": None}
+    seq_spice = with_seq
     if previous is not None:
         res = dict(previous)
+        seq_spice = with_seq and not _done(res, "seq_spice")
         with_seq = with_seq and res.get("seq") is None
         with_static = with_static and res.get("static") is None
-    if with_seq:
+    if with_seq or seq_spice:
         from . import drvseq
         drvseq.build(cores=jobs)
+    if with_seq:
         res["seq"] = drvseq.power("typ")["e_period"]
         log(f"driver: sequencer {res['seq'] * 1e15:.1f} fJ a period (routed, OpenSTA report_power, typ)")
     todo = [("table", t) for t in temps]
+    if seq_spice:
+        todo += [("seqspice", None)]
     if with_static:
         from . import reference
         reference.build(("reg_chain",))
@@ -500,12 +505,12 @@ def sweep(jobs=2, temps=TEMPS, streams=STREAMS, with_static=True, with_seq=True,
         todo += [("settle", None)]
     todo += [("stream", (s, t)) for s in streams for t in temps]
     if previous is not None:
-        todo = [j for j in todo if j == ("static", None) or
+        todo = [j for j in todo if j in (("static", None), ("seqspice", None)) or
                 (isinstance(previous.get(j), dict) and "error" in previous[j]) or j not in previous]
         log(f"driver: {len(todo)} runs to make again: {todo}")
     # longest first (prbs64's 70 periods, then the tables of 4 runs), so that the pool ends together
     cost = {"stream": lambda a: 70 if a[0] == "prbs64" else 21, "table": lambda a: 40, "ramp": lambda a: 40 * a / S.T_RAMP,
-            "n": lambda a: 13 * a / S.N_STEPS, "settle": lambda a: 25, "static": lambda a: 60}
+            "n": lambda a: 13 * a / S.N_STEPS, "settle": lambda a: 25, "static": lambda a: 60, "seqspice": lambda a: 60}
     todo.sort(key=lambda j: -cost[j[0]](j[1]))
     inner = max(1, jobs // max(1, len(todo)))       # a table's 4 runs side by side when cores are spare
 
@@ -523,6 +528,12 @@ def sweep(jobs=2, temps=TEMPS, streams=STREAMS, with_static=True, with_seq=True,
             r = reference.sim_chain(REPO / "tests" / "cases" / "alternating.bits", "tt", 27, 1 / S.period())
             log(f"driver: static register chain {r['e_bit_stage_j'] * 1e15:.2f} fJ a flop a bit at {1e-6 / S.period():g} MHz")
             return job, r["e_bit_stage_j"]
+        if kind == "seqspice":
+            from . import drvseq
+            r = drvseq.spice_energy()
+            log(f"driver: sequencer {r['e_period'] * 1e15:.1f} fJ a period (routed, transistor level, ngspice); "
+                f"overlaps {r['overlaps'] or 'none'}")
+            return job, r
         if kind == "table":
             return job, table(S.N_STEPS, S.T_RAMP, "tt", arg, seq_energy=res["seq"], jobs=inner)
         if kind == "n":
@@ -545,9 +556,33 @@ def sweep(jobs=2, temps=TEMPS, streams=STREAMS, with_static=True, with_seq=True,
     if ("static", None) in res:
         static = res.pop(("static", None))
         res["static"] = static if isinstance(static, float) else None
+    if ("seqspice", None) in res:
+        res["seq_spice"] = res.pop(("seqspice", None))
     for t in temps:               # the static chain at the same bit rate, beside every table
         if _done(res, ("table", t)):
             res[("table", t)]["static"] = res["static"]
+    return res
+
+
+def sequencer_energy(res):
+    """(energy a period, how) of the sequencer a sweep counts: the routed netlist at transistor level
+    (drvseq.spice_energy) when that run finished, else OpenSTA's report_power (drvseq.power), which
+    counts a flop's clock energy about three times over with the kit's Liberty (reports/driver.md)."""
+    if _done(res, "seq_spice"):
+        return res["seq_spice"]["e_period"], "transistor level (ngspice)"
+    if res.get("seq") is not None:
+        return res["seq"], "OpenSTA report_power"
+    return None, None
+
+
+def apply_sequencer(res):
+    """Put the sequencer's energy (sequencer_energy) into every energy table of a sweep (loss and total)."""
+    e, _ = sequencer_energy(res)
+    for k, d in res.items():
+        if isinstance(k, tuple) and k[0] == "table" and _done(res, k):
+            st = d["step"]
+            st["seq"] = e
+            st["loss"] = st["total"] - d["ideal"] + (e or 0.0)
     return res
 
 
@@ -571,7 +606,7 @@ def plot(res, path):
     for k, v in st["tanks"].items():
         ax[0].plot(range(1, len(v) + 1), v, "o-", ms=3, label=f"T{k}")
         ax[0].axhline(S.tank_level(k), color="grey", lw=0.5, ls=":")
-    ax[0].axvline(S.START_CYCLES, color="k", lw=0.8, ls="--", label="start-up mode ends")
+    ax[0].axvline(S.START_CYCLES, color="k", lw=0.8, ls="--", label="start-up string off")
     ax[0].set_xlabel("period (end of)")
     ax[0].set_ylabel("tank voltage (V)")
     when = (f"settled after {st['cycles']} periods" if st["cycles"] is not None
@@ -641,6 +676,7 @@ def report(res, path=None):
     path = path or REPORT
     old = path.read_text() if path.exists() else ""
     hand = old[old.index(HAND_BEGIN):old.index(HAND_END) + len(HAND_END)] if HAND_BEGIN in old and HAND_END in old else ""
+    apply_sequencer(res)
     png = plot(res, build_dir("pictures") / "driver.png")
     base = res[("table", 27.0)]
     st = res[("settle", None)]
@@ -658,8 +694,14 @@ def report(res, path=None):
     failed = sorted((str(k), v["error"]) for k, v in res.items() if isinstance(v, dict) and "error" in v)
     if failed:
         lines += ["**Runs that did not finish:** " + "; ".join(f"{k}: {e}" for k, e in failed), ""]
-    if res.get("seq") is not None:
-        lines += [f"Sequencer (routed gr_drvseq, OpenSTA report_power, typ): {res['seq'] * 1e15:.1f} fJ a period.", ""]
+    e_seq, how = sequencer_energy(res)
+    if e_seq is not None:
+        sp = res.get("seq_spice") if _done(res, "seq_spice") else None
+        lines += [f"Sequencer (routed gr_drvseq, typ / tt 25 C), energy a period counted in the tables: {e_seq * 1e15:.1f} fJ "
+                  f"({how})" + (f"; OpenSTA report_power on the same netlist: {res['seq'] * 1e15:.1f} fJ" if sp and
+                                res.get("seq") is not None else "") +
+                  (f". Transistor-level run: {sp['cells']} cells, {sp['seconds']:.0f} s, enables of a line overlapping "
+                   f"(two en_n above 0.3 V at once): {'none' if not sp['overlaps'] else sp['overlaps']}" if sp else "") + ".", ""]
     if res.get("static") is not None:
         lines += [f"Static register chain (extracted reg_chain, sg13g2_dfrbpq_1, tt 27 C) at the same bit rate "
                   f"({1e-6 / S.period():g} MHz): {res['static'] * 1e15:.2f} fJ a flop a bit.", ""]
@@ -670,10 +712,10 @@ def report(res, path=None):
                if st["cycles"] is not None else
                f"**not settled** within the {per} periods simulated (no period after which every tank stays within "
                f"{S.SETTLE_TOL:g} x VDD/N of k VDD/N; figure 16.tank_settle takes {per + 1} as its lower bound)")
-    lines += [f"Tanks from empty on the extracted chain ({S.START_CYCLES} periods of start-up mode, the lines pumping "
-              f"their tanks, then the normal sequence and 8 bits): {settled} (figure: {S.SETTLE_CYCLES}); the stream "
-              f"{'passes' if st['ok'] else 'FAILS'}. (CI checks the start-up on four lumped line loads instead, "
-              "tests/test_driver.py test_tanks_settle_from_empty.)", "",
+    lines += [f"Tanks from empty on the extracted chain (the start-up string on for the first {S.START_CYCLES} periods "
+              f"while the lines run the normal sequence, then 8 bits): {settled} (figure: {S.SETTLE_CYCLES}); the stream "
+              f"{'passes' if st['ok'] else 'FAILS'}. (CI runs the same start-up on the extracted chain at tt 27 C and "
+              "ss 125 C before the transitions stream: tests/test_driver.py test_tanks_settle_from_empty.)", "",
               "| tank | " + " | ".join(f"P{m + 1}" for m in range(per)) + " |", "|---|" + "---|" * per]
     for k, v in st["tanks"].items():
         lines.append(f"| T{k} ({S.tank_level(k):.2f} V) | " + " | ".join(f"{x:.3f}" for x in v) + " |")
@@ -745,6 +787,7 @@ def main(argv=None):
         for p in report(res):
             print(p)
     else:
+        apply_sequencer(res)
         for t in a.temps:
             print(format_table(res[("table", t)]))
         for k, v in sorted((k, v) for k, v in res.items() if isinstance(k, tuple) and k[0] == "stream"):
@@ -756,7 +799,8 @@ def main(argv=None):
 def settle(periods=S.SETTLE_CYCLES + 4, corner="tt", temp=27, steps=S.N_STEPS, t_ramp=S.T_RAMP, c_line=None,
            sw_net=None, tag="", damage: Damage = None):
     """From power-up with empty tanks: the driver on four lumped line loads (c_line each, the chain's
-    measured C_load, driver_spec.C_LINE by default), START_CYCLES periods of start-up mode first.
+    measured C_load, driver_spec.C_LINE by default), the start-up string on for START_CYCLES periods
+    (a quick look without the chain; CI and `make driver` run the start-up on the extracted chain).
     Returns {tank: [volts at the end of each period]}."""
     np = _np()
     temp = sim.check_corner_temp(corner, temp)
@@ -766,7 +810,7 @@ def settle(periods=S.SETTLE_CYCLES + 4, corner="tt", temp=27, steps=S.N_STEPS, t
     t_stop = periods * P
     folder = build_dir("sim", f"driver_settle_{steps}_{corner}_{temp:g}{tag}")
     lines, save, gates = driver_lines(sw_net, steps, t_ramp, t_stop, start_periods=S.START_CYCLES, tanks_preset=False,
-                                      damage=damage)
+                                      damage=damage, corner=corner)
     deck = [f"* driver settling from empty tanks, N = {steps}, {corner} {temp} C",
             f".lib {pdk_root() / 'libs.tech/ngspice/models/cornerMOSlv.lib'} {sim.CORNERS[corner]}",
             f".temp {temp}", f".option method=gear reltol=1e-4 {START_OPTIONS}", f"VVDD VDD 0 {T.VDD}", "VVSS VSS 0 0"]

@@ -540,6 +540,22 @@ def tanks_gds():
     return drv_tanks.write()
 
 
+def check_divider(gds: Path = None, tag=""):
+    """The start-up string alone: kit DRC (--no_density), kit LVS against its hand-written schematic,
+    and the resistors the kit's LVS extracted [(w um, l um)] (from that run's netlist of the layout)."""
+    import re
+    gds = Path(gds or drv_divider.write())
+    name = drv_divider.NAME
+    run = build_dir("drvdiv", f"lvs{tag}")
+    res = {"drc": checks.drc(gds, build_dir("drvdiv", f"drc{tag}"), name, mp=1),
+           "lvs_klayout": checks.lvs_klayout(gds, DIVIDER_CDL, name, run)}
+    ext = sorted(run.glob("*_extracted.cir"))
+    text = ext[0].read_text() if ext else ""
+    res["resistors"] = [(float(w), float(l)) for w, l in
+                        re.findall(r"^R\S*\s+\S+\s+\S+\s+\S+\s+rppd\s+w=([\d.]+)u\s+l=([\d.]+)u", text, re.M)]
+    return res
+
+
 def check_tanks(gds: Path = None, tag=""):
     """Kit DRC (--no_density), kit LVS against the hand-written schematic, and the MIM area drawn
     (layer MIM 36/0). Magic + netgen is not used here: Magic writes each cmim with a property c=0

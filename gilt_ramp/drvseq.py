@@ -1,23 +1,28 @@
-"""The stepwise driver's sequencer: a slot counter and the level decode of the four lines, from
-sg13g2_stdcell cells (Yosys synthesis and ORFS place and route, flow/driver), checked with the
+"""The stepwise driver's sequencer: two gated ring counters and the level decode of the four lines,
+from sg13g2_stdcell cells (Yosys synthesis and ORFS place and route, flow/driver), checked with the
 kit's DRC and LVS; its energy per period from OpenSTA's report_power on the routed netlist with the
-activity of a gate-level run (power(); the Magic-extracted netlist in ngspice does not get through
-the reset in hours).
+activity of a gate-level run (power()), and at transistor level in ngspice: the routed netlist with
+the kit's cell netlists and the routed net capacitances (spice_energy(), which also checks at
+transistor level that no two switches of a line are ever on together).
 
 flow/driver/gr_drvseq.v is generated from gilt_ramp/driver_spec.py (`python -m gilt_ramp.drvseq
-verilog`; the tests check it is current). Its behaviour, stated once in driver_spec:
-  * `cnt` counts slots 0 .. SLOTS_PER_PERIOD - 1 on the falling edge of the step clock `clk`;
-  * `sel[l][j]` = (level of line l in slot cnt == j), the table driver_spec.sequence(), or in
-    start-up mode (`start`, the first START_CYCLES periods after reset) driver_spec.start_sequence();
-  * `prev[l][j]` = sel[l][j] of the slot before (registered on the same falling edge);
-  * en_n[l][j] = sel & (clk | prev), en_p = ~en_n: a switch that changes waits for clk to rise
-    (the non-overlap time, clk low), one kept across a slot boundary is not interrupted;
-  * `start` (and start_b, outputs for the record) is high for the first START_CYCLES periods.
+verilog`; the tests check it is current). Its behaviour, stated once in driver_spec / docs/driver.md:
+  * the slot boundary is the falling edge of the step clock `clk`; each pair of lines (a: PHI1 /
+    PHI1B, b: PHI2 / PHI2B) has a ring counter of SLOTS_PER_QUARTER states (a cyclic Gray code) on
+    its own gated clock (sg13g2_lgcp_1 on ~clk), clocked only at the boundaries of slots in its
+    pair's quarter (driver_spec.active_pair); one quarter flop a pair moves when its ring wraps;
+  * the level of a pair's true line is decoded from its ring and direction (driver_spec.sequence());
+    the complement's level j is the true line's level N - j, so en[complement, N - j] = en[true, j];
+  * en_n = NOR(not level, gated clock), en_p = ~en_n: while clk is low the active pair's switches
+    are all off (the non-overlap time), the other pair's are untouched;
+  * `start` (start_b its inverse) is high for the first START_CYCLES periods after reset and switches
+    the start-up string (cells/drv_divider).
 Outputs, index l * (N + 1) + j, lines in template.PHASES order.
 
   python -m gilt_ramp.drvseq verilog [--check]   write / compare flow/driver/gr_drvseq.v and
                                                  flow/driver/pins.tcl (pin placement, driver_spec)
   python -m gilt_ramp.drvseq all                 ORFS, kit DRC, kit LVS, energy per period (build/drvseq)
+  python -m gilt_ramp.drvseq spice               the same at transistor level (ngspice, ~20 min)
 """
 import argparse
 import json
@@ -434,6 +439,28 @@ def _spice_name(net: str) -> str:
     return re.sub(r"[^A-Za-z0-9_]", "_", net)
 
 
+SPICE_GROUPS = {"flops": "the ring and quarter counters and the start chain (sg13g2_dfrbpq_1)",
+                "clock gates": "sg13g2_lgcp_1 (internal, and the gated clock nets they drive)",
+                "clock inverter": "the step clock inverted (u_clkn and ORFS's clones), with the nets it drives",
+                "masks": "the mask NORs (u_mk_*), with the en_n wires of the true lines",
+                "outputs": "the output inverters (u_enp*, u_enn*), with the other enable wires",
+                "logic": "next-state and level decode, clock-gate enables"}
+
+
+def spice_group(cell, inst):
+    if cell.startswith("sg13g2_dfrbpq"):
+        return "flops"
+    if cell == "sg13g2_lgcp_1":
+        return "clock gates"
+    if inst.startswith("u_clkn"):
+        return "clock inverter"
+    if inst.startswith("u_mk_"):
+        return "masks"
+    if inst.startswith(("u_enp", "u_enn")):
+        return "outputs"
+    return "logic"
+
+
 def spice_energy(t_ramp=S.T_RAMP, corner="tt", temp=25.0, tag="") -> dict:
     """The routed sequencer at transistor level in ngspice: each cell of ORFS's 6_final.v as the kit's
     own SPICE netlist (libs.ref/sg13g2_stdcell/spice), each net's routed capacitance from
@@ -470,12 +497,16 @@ def spice_energy(t_ramp=S.T_RAMP, corner="tt", temp=25.0, tag="") -> dict:
              "VCLK clk 0 PWL(" + " ".join(f"{a:.6e} {v:g}" for a, v in clk) + ")",
              f"VRST rst_n 0 PWL(0 0 {ts / 4:.4e} 0 {ts / 4 + 50e-12:.4e} {vdd})"]
     used = set()
+    groups = {g: "VDD_" + g.replace(" ", "_") for g in SPICE_GROUPS}
+    lines += [f"V{v} {v} 0 {vdd}" for v in groups.values()]
     for cell, inst, pins in cells:
         if cell not in order:
             raise RuntimeError(f"{cell} is not in the kit's SPICE netlist")
         conn = []
         for p in order[cell]:
-            if p in ("VDD", "VSS"):
+            if p == "VDD":
+                conn.append(groups[spice_group(cell, inst)])
+            elif p == "VSS":
                 conn.append(p)
             else:
                 net = pins.get(p)
@@ -494,7 +525,8 @@ def spice_energy(t_ramp=S.T_RAMP, corner="tt", temp=25.0, tag="") -> dict:
     out = folder / "wave.txt"
     t_stop = t0 + n_slots * ts
     lines += [f".tran 20p {t_stop:.5e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
-              f"wrdata {out} i(vvdd) i(vclk) v(clk) " + " ".join(f"v({_spice_name(e)})" for e in ens),
+              f"wrdata {out} i(vvdd) i(vclk) v(clk) " + " ".join(f"i(v{v.lower()})" for v in groups.values()) + " " +
+              " ".join(f"v({_spice_name(e)})" for e in ens),
               "quit", ".endc", ".end"]
     deck = folder / "seq.cir"
     deck.write_text("\n".join(lines) + "\n")
@@ -504,7 +536,8 @@ def spice_energy(t_ramp=S.T_RAMP, corner="tt", temp=25.0, tag="") -> dict:
     a, b = t0 + S.SLOTS_PER_PERIOD * ts, t0 + n_slots * ts
     sel = (t >= a) & (t <= b)
     integ = lambda y: float(np.trapezoid(y[sel], t[sel]) if hasattr(np, "trapezoid") else np.trapz(y[sel], t[sel]))  # noqa: E731
-    e_vdd = integ(-vdd * w["i(vvdd)"])
+    split = {g: integ(-vdd * w[f"i(v{v.lower()})"]) for g, v in groups.items()}
+    e_vdd = integ(-vdd * w["i(vvdd)"]) + sum(split.values())
     e_clk = integ(np.maximum(-w["v(clk)"] * w["i(vclk)"], 0.0))
     overlaps = []
     for l, ph in enumerate(T.PHASES):
@@ -512,13 +545,13 @@ def spice_energy(t_ramp=S.T_RAMP, corner="tt", temp=25.0, tag="") -> dict:
         both = (on.sum(axis=0) > 1) & (t > t0)
         if both.any():
             overlaps.append((ph, float(t[both][0])))
-    return {"e_period": e_vdd + e_clk, "e_vdd": e_vdd, "e_clk": e_clk, "overlaps": overlaps, "seconds": secs,
+    return {"e_period": e_vdd + e_clk, "e_vdd": e_vdd, "e_clk": e_clk, "split": split, "overlaps": overlaps, "seconds": secs,
             "cells": len(cells), "deck": str(deck)}
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m gilt_ramp.drvseq")
-    ap.add_argument("what", choices=("verilog", "build", "all"))
+    ap.add_argument("what", choices=("verilog", "build", "all", "spice"))
     ap.add_argument("--check", action="store_true")
     ap.add_argument("--cores", type=int, default=2)
     a = ap.parse_args(argv)
@@ -527,6 +560,11 @@ def main(argv=None):
     build(a.cores)
     if a.what == "build":
         return 0
+    if a.what == "spice":
+        r = spice_energy()
+        print(f"{DESIGN}: {r['e_period'] * 1e15:.1f} fJ a period at transistor level (VDD {r['e_vdd'] * 1e15:.1f}, "
+              f"step clock {r['e_clk'] * 1e15:.1f}); enables of a line overlapping: {r['overlaps'] or 'none'}")
+        return 0 if not r["overlaps"] else 1
     res = {"area": area()}
     d, l = drc(), lvs()
     res["drc"] = {"ok": d.ok, "detail": d.detail}

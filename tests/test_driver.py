@@ -74,19 +74,20 @@ def test_sequencer_rtl_follows_the_sequence_with_non_overlap():
 
 
 def test_damaged_sequencer_is_caught():
-    """The same check on a copy whose decode has two enables of PHI1 crossed (levels 3 and 4)."""
+    """The same check on a copy whose decode has two levels of pair a crossed (levels 3 and 4: PHI1's
+    switches 3 and 4, PHI1B's 5 and 4)."""
+    import re
     from gilt_ramp import drvseq
     from gilt_ramp.env import build_dir
     text = drvseq.VERILOG.read_text()
-    n1 = 4 * (S.N_STEPS + 1) - 1
-    old = "    assign en_n = sel & "
-    assert old in text
-    text = text.replace(old, f"    wire [{n1}:0] selx = {{sel[{n1}:5], sel[3], sel[4], sel[2:0]}};\n"
-                             "    assign en_n = selx & ")
+    rhs = {j: re.search(rf"^    assign lv_a\[{j}\] = (.*);$", text, re.M) for j in (3, 4)}
+    assert all(rhs.values())
+    text = text.replace(rhs[3].group(0), f"    assign lv_a[3] = {rhs[4].group(1)};__X__")
+    text = text.replace(rhs[4].group(0), f"    assign lv_a[4] = {rhs[3].group(1)};").replace(";__X__", ";")
     bad = build_dir("mutants", "drvseq") / "gr_drvseq_crossed.v"
     bad.write_text(text)
     errs = drvseq.trace_errors(drvseq.rtl_trace(S.START_CYCLES + 1, bad, tag="_crossed"))
-    assert any("PHI1" in e for e in errs), errs
+    assert any(" PHI1: " in e for e in errs), errs
 
 
 def test_sequencer_energy_per_period_from_its_routed_netlist():
@@ -103,10 +104,12 @@ def test_sequencer_energy_per_period_from_its_routed_netlist():
 
 
 # ------------------------------------------------------------------------------ the driven chain (ngspice)
-# CI cost: four runs of the Magic-extracted chain on the extracted driver at the design ramp (100 ns,
-# ngspice's KLU; the 5-bit transitions stream: every bit transition once, as the Monte Carlo runs, 9
-# periods; the swapped-enables copy on its first 3 bits, 7 periods), one of the chain on ideal sources,
-# and the settling bench (driver on lumped line loads, 24 periods): 488 s on 2 cores (reports/ci.md).
+# CI cost: the Magic-extracted chain on the extracted driver at the design ramp (100 ns, ngspice's
+# KLU; the 5-bit transitions stream: every bit transition once, as the Monte Carlo runs): at tt 27 C
+# and ss 125 C from empty tanks (START_CYCLES periods of start-up, the string on, then the stream:
+# 12.75 periods each; the settling is read from these runs), the missing-tank copy from preset tanks
+# (9 periods), the swapped-enables copy on the stream's first 3 bits (7 periods), and the chain on
+# ideal sources: see reports/driver.md "CI cost".
 def _stream(name):
     from pathlib import Path
     from gilt_ramp import bits
@@ -120,15 +123,15 @@ def driven():
     from gilt_ramp import chain, driver
     cn, sw = chain.extract(8), driver.switch_netlist()
     short = _stream("transitions")
+    empty = dict(tanks_preset=False, lead=S.START_CYCLES)
     jobs = {
-        "tt27": lambda: driver.run(short, corner="tt", temp=27, chain_net=cn, sw_net=sw, tag="_ci_tt27"),
-        "ss125": lambda: driver.run(short, corner="ss", temp=125, chain_net=cn, sw_net=sw, tag="_ci_ss125"),
+        "tt27": lambda: driver.run(short, corner="tt", temp=27, chain_net=cn, sw_net=sw, tag="_ci_tt27", **empty),
+        "ss125": lambda: driver.run(short, corner="ss", temp=125, chain_net=cn, sw_net=sw, tag="_ci_ss125", **empty),
         "no_tank": lambda: driver.run(short, chain_net=cn, sw_net=sw, tag="_ci_no_tank",
                                       damage=driver.Damage(no_tank=2)),
         "swap": lambda: driver.run(short[:3], chain_net=cn, sw_net=sw, tag="_ci_swap",
                                    damage=driver.Damage(swap=(("PHI1", 0), ("PHI1", S.N_STEPS)))),
         "ideal": lambda: driver.ideal_energy(S.T_RAMP, "tt", 27, 8, cn, short),
-        "settle": lambda: driver.settle(S.SETTLE_CYCLES + 4, sw_net=sw, tag="_ci"),
     }
     with ThreadPoolExecutor(max_workers=int(os.environ.get("GILT_RAMP_JOBS", 2))) as pool:
         futs = {k: pool.submit(f) for k, f in jobs.items()}
@@ -137,6 +140,7 @@ def driven():
 
 @pytest.mark.parametrize("key", ["tt27", "ss125"])
 def test_driven_chain_passes_the_stream(driven, key):
+    """From power-up with empty tanks: the start-up, then every bit transition through the chain."""
     r = driven[key]
     assert r.ok, r.chain.table()
 
@@ -148,10 +152,13 @@ def test_tanks_at_least_ten_times_the_measured_load(driven):
     assert S.tank_c() >= S.TANK_RATIO * S.LINES_ON_LADDER * max(c.values())
 
 
-def test_tanks_settle_from_empty(driven):
-    """From power-up with empty tanks (start-up mode, then the normal sequence), on lumped line loads."""
+@pytest.mark.parametrize("key", ["tt27", "ss125"])
+def test_tanks_settle_from_empty(driven, key):
+    """From power-up with empty tanks on the extracted chain (the start-up string on for
+    START_CYCLES periods, the lines running the normal sequence): every tank within SETTLE_TOL x
+    VDD / N of k VDD / N from a period <= SETTLE_CYCLES on, to the end of the run."""
     from gilt_ramp import driver
-    tk = driven["settle"]
+    tk = driven[key].tanks
     m = driver.settle_cycles(tk, S.N_STEPS)
     assert m is not None and m <= S.SETTLE_CYCLES, {k: [round(x, 3) for x in v] for k, v in tk.items()}
 
@@ -209,6 +216,46 @@ def test_damaged_tank_ladder_fails_lvs():
     bad = build_dir("mutants", "drvtanks") / "gr_drvtanks_tk3_on_tk4.gds"
     ly.write(str(bad))
     r = drvlayout.check_tanks(bad, tag="_damaged")
+    assert not r["lvs_klayout"].ok
+
+
+# ------------------------------------------------------------------------------ start-up string layout
+@pytest.fixture(scope="module")
+def divider():
+    from gilt_ramp import drvlayout
+    return drvlayout.check_divider()
+
+
+@pytest.mark.parametrize("check", ["drc", "lvs_klayout"])
+def test_divider_clean(divider, check):
+    assert divider[check].ok, divider[check].detail
+
+
+def test_divider_resistors_as_stated(divider):
+    """The kit's LVS extracts DIV_SEGMENTS rppd of the drawn DIV_W x DIV_L (its netlist of the layout)."""
+    assert divider["resistors"] == [(S.DIV_W, S.DIV_L)] * S.DIV_SEGMENTS, divider["resistors"]
+
+
+def test_damaged_divider_fails_lvs():
+    """The Metal1 link between resistors 4 and 5 cut (node D4 split): kit LVS fails."""
+    import klayout.db as db
+    from gilt_ramp import drvlayout
+    from gilt_ramp.cells import drv_divider
+    from gilt_ramp.env import build_dir
+    ly, top, info = drv_divider.build()
+    m1 = ly.layer(*drv_divider.M1)
+    x, y, _ = info["nodes"][4]
+    cut = db.Region(db.Box(drvlayout.u(x - 0.08), drvlayout.u(y - 1), drvlayout.u(x + 0.08), drvlayout.u(y + 1)))
+    region = db.Region(top.shapes(m1)) - cut
+    top.shapes(m1).clear()
+    top.shapes(m1).insert(region)
+    via = ly.layer(*drv_divider.V1)
+    gone = [s for s in top.shapes(via).each() if cut.bbox().contains(s.bbox().center())]
+    for s in gone:
+        top.shapes(via).erase(s)
+    bad = build_dir("mutants", "drvdiv") / "gr_drvdiv_d4_cut.gds"
+    ly.write(str(bad))
+    r = drvlayout.check_divider(bad, tag="_damaged")
     assert not r["lvs_klayout"].ok
 
 

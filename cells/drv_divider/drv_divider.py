@@ -86,7 +86,7 @@ def nodes(ends):
 
 
 def build():
-    """Returns (layout, top cell, {node: (x, riser top y)})."""
+    """Returns (layout, top cell, {"tops": {node: (x, riser top y)}, "nodes": [(x, y, side) of D0 .. DN]})."""
     ly = db.Layout()
     ly.dbu = 0.001
     ly.read(str(_device_gds()))
@@ -140,7 +140,7 @@ def build():
         li = ly.find_layer(*lay)
         if li is not None:
             dev.shapes(li).clear()
-    return ly, top, tops
+    return ly, top, {"tops": tops, "nodes": pts}
 
 
 def riser_tops(ly, cell):
@@ -151,7 +151,7 @@ def riser_tops(ly, cell):
 
 
 def write(path=None):
-    ly, top, tops = build()
+    ly, top, _ = build()
     path = path or build_dir("gds") / f"{NAME}.gds"
     opts = db.SaveLayoutOptions()
     opts.write_context_info = False
