@@ -182,12 +182,12 @@ What to apply:
   edge of DRV_CLK after the release: that edge begins slot 0 of period 0, where PHI1 starts its ramp
   up (PHI1 rises in slots 0..7, PHI2 in 10..17, PHI1 falls in 20..27, PHI2 in 30..37; PHI1B and PHI2B
   mirror them, the table in docs/driver.md);
-- the first 8 periods after the release are the start-up mode: each line pumps its own tanks from
-  VDD_DRV and VSS (not the normal sequence; the shift register's data is meaningless then). On
-  lumped line loads the tanks settle to within a quarter step of k x 0.15 V within 10 periods; on
-  the extracted chain they had not after 23 periods (T3 near 0.31 V of 0.45 V, T7 0.95 V of 1.05 V,
-  still rising; the stream fails while they climb: reports/driver.md). Stream a known pattern and
-  wait until X8_N returns it before taking energy figures (expect tens of periods, tens of us);
+- the first 4 periods after the release are the start-up: the sequencer's `start` joins a string
+  of 8 equal poly resistors (gr_drvdiv, 10 kOhm each) from VDD_DRV to VSS to the tanks, node k to
+  tank k, while the lines already run the normal sequence (the shift register's data is meaningless
+  then); the string draws about 15 uA from VDD_DRV while it is on and nothing after. On the
+  extracted chain every tank is within a quarter step of k x 0.15 V from the 3rd period on, at tt
+  27 C and ss 125 C (reports/driver.md); stream from the 5th period on;
 - data on X0_* as in "Data in", with P = 500 ns and T = 100 ns and kP the start of PHI1's ramp in
   period k: for bit k hold the active wires from kP - 75 ns to kP + 175 ns.
 
