@@ -96,7 +96,8 @@ TAP_VDD_X, TAP_VSS_X = 8.0, 72.0  # supply-ring taps (Metal3 vdd band 160-178, M
 # ----------------------------------------------------------------------------- floorplan
 G0 = EDGE + 4.0                   # first routing grid line (x and y)
 PLACE = {                          # lower-left corners, um from the core's lower-left corner
-    "chain": (240.0, 90.0),        # the shift register, on the driver: gr_driver's stub ends here
+    "chain": (254.0, 90.0),        # the shift register, on the driver: gr_driver's stub ends here (14 um
+                                   # further right since the driver's row holds the start-up string's switches)
     "echain": (60.0, 240.0),
     "block_slot": (40.0, 280.0, 400.0, 600.0),   # x1, y1, x2, y2 reserved for gr_block
     "ring_osc": (430.0, 480.0),

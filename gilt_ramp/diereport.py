@@ -60,7 +60,7 @@ def write(res):
           "## Contents", "",
           f"| structure | cell | where (um from the core's lower-left) | pads |", "|---|---|---|---|",
           f"| CRL shift register, 8 stages, on the stepwise driver | gr_chain8 (gilt_ramp.chain) | {D.PLACE['chain']} | phases from gr_driver (abutting its stub), X0_*, X8_N, VDD, VSS |",
-          f"| stepwise power-clock driver, N = 8 (issue 16) | gr_driver (gilt_ramp.drvlayout): sequencer (ORFS), 36 x gr_drvsw1, 7 cmim tanks | "
+          f"| stepwise power-clock driver, N = 8 (issue 16) | gr_driver (gilt_ramp.drvlayout): sequencer (ORFS), 36 + 9 x gr_drvsw1, 7 cmim tanks, start-up string gr_drvdiv | "
           f"{tuple(b['driver']['origin_um']) if b.get('driver') else '-'}, {b['driver']['size_um'] if b.get('driver') else '-'} um | "
           f"VDD_DRV, DRV_CLK, RC_RSTN (shared), VSS |",
           f"| energy test chain, 8 stages | gr_chain8 | {D.PLACE['echain']} | E_PHI1..E_PHI2B (its own), X0_* (shared), EX8_N |",

@@ -151,9 +151,8 @@ EN_N_FIRST = 0.96            # um, first en_n pin below the row's VSS edge
 EN_P_FIRST = 6.72            # um, first en_p pin above the row's VSS edge (0.84 above the VDD edge)
 CLK_PIN_Y = 74.4             # um, clk and rst_n on the macro's left edge
 RST_PIN_Y = 69.6
-STUB = 3.04                  # um, the phase tracks beyond the last switch (the string's); a chain abuts the stub's end
-# (16 um before the string's N + 1 switches took 12.96 um of it: the stub's end, where the die's
-# shift register abuts, stays where it was)
+STUB = 16.0                  # um, the phase tracks beyond the last switch (the string's); a chain abuts the stub's end
+# (the die routes the abutting chain's data inputs out to the left, through the stub's length)
 BUS_FIRST = 43.0             # um, first level bus above the row's VSS edge (above the en_p column and start_b)
 BUS_PITCH = 2.0              # um, Metal5 level buses
 BUS_W = 1.0

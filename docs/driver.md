@@ -90,7 +90,7 @@ hold slots at VDD_DRV / VSS) is off for the non-overlap time too.
 | switch row | 36 x gr_drvsw1 abutted from x 154.8, VSS edge at y 72; switch s = l x 9 + j: line l (PHI1, PHI2, PHI1B, PHI2B), level j; then the string's 9 switches (level 0 .. 8) |
 | start-up string | gr_drvdiv below its switches: node Dk's Metal2 riser (a staircase, D0 highest, 2 um below the row) jogs right to a Via2 / Via3 stack 0.3 um left of switch k's A, Metal4 up to A; start (pin at y 36.48, below the en_n column) and start_b (y 113.28, above the en_p column) run on Metal3 to the string's switches' EN_N / EN_P |
 | enables | en_n[s] at y 71.04 - 0.96 s, en_p[s] at y 78.72 + 0.96 s; each one Metal3 wire with one bend to its switch's EN_N (from below) / EN_P (from above): a staircase, no two cross |
-| lines | the row's own Metal5 phase tracks (each line switch's A joins its line's track by Via3 / Metal4 / Via4), run on 3.04 um beyond the last switch: a chain abuts there |
+| lines | the row's own Metal5 phase tracks (each line switch's A joins its line's track by Via3 / Metal4 / Via4), run on 16 um beyond the last switch: a chain abuts there |
 | levels | each switch's B rises on Metal4 to its level's Metal5 bus (1 um, pitch 2 um, the first 43 um above the row's VSS edge; bottom to top VDD_DRV, TK7, TK6, TK5, TK4, TK3, TK2, TK1, VSS) |
 | tanks | gr_drvtanks 2 um right of the sequencer, its Metal5 VSS bar on the VSS bus; bus TKk reaches tank k's top plate by a 2 um TopMetal1 drop |
 | supplies | VDD_DRV: its bus, the row's VDD rail (the switches' n-well) and the sequencer's VDD straps (TopMetal2, no core ring); VSS: its bus, the row's VSS rail, the sequencer's VSS straps, the tanks' bottom plates; a Metal4 port pad each |

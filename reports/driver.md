@@ -94,84 +94,133 @@ Every stream of tests/cases through the driven chain (N = 8, ramp 100 ns, tt):
 <!-- written by hand; make driver keeps this part -->
 ## Notes written by hand
 
-### Why the switches cost what they do
+### Start-up from empty tanks: why the lines pumped so little, and the resistor string (2026-12-17)
+The earlier start-up let each line pump its own tanks (source, then tank, k times from VDD_DRV and
+N - k from VSS a round): exact at its fixed point, and it filled the ladder in 10 periods on four
+lumped 0.24 pF line loads, but on the extracted gr_chain8 the tanks stood at 40-72 % after 8 periods.
+Measured (ngspice, extracted chain, ideal 2 ns steps 0 -> VDD, data idle as it is at power-up): the
+charge a line takes is 112 / 134 / 130 / 120 fC (PHI1 / PHI2 / PHI1B / PHI2B) when it moves alone,
+i.e. 0.09-0.11 pF, and 70 / 95 / 53 / 57 fC (0.04-0.08 pF) when all four move together as they did in
+the start-up; in operation (alternating data, ideal ramps) each line draws 0.22-0.24 pF a cycle. A CRL
+rail sees the output wires only through pass gates that are on, and with idle inputs they are off: the
+rails' own capacitance is left, less what the lines share with each other. So the pump ran at a third to
+a fifth of its design rate.
 
-Without the sequencer, the loss is missed by the switch gate drive. 36 transmission gates, 2 N on/off events a line a
-cycle, 6.6 fJ each (the compact engine's column: NMOS 2 x 0.5, PMOS 2 x 1.0 um, the smallest switch this
-engine draws) is 420 fJ a cycle against a load of 0.92 pF. The ratio falls with a larger load on the same
-switches (the switches are far from their limit at 100 ns: R C = 1.3 ns against a 9.4 ns on-time), with
-N = 4 (estimate 140 vs 150 fJ a line) or with single-device switches (NMOS for the lower levels, PMOS for
-the upper: about half the gate charge).
+Now (driver_spec "start-up", cells/drv_divider, docs/driver.md): a string of 8 equal kit rppd poly
+resistors (0.5 x 19.4 um, 9.99 kOhm each, Magic's generator sg13g2::rppd with nx 8 in one guard ring;
+Magic's GDS output of this kit draws the resistor body on PolyRes without the EXTBlock the kit's LVS
+needs to see a poly resistor, which gr_drvdiv adds by Magic's own rule, grow 0.18 um) from VSS to
+VDD_DRV, node k switched onto tank k by a gr_drvsw1 and the ends onto VSS / VDD_DRV, while the
+sequencer's `start` is high (the first 4 periods after reset); the lines run the normal sequence from
+the first slot. At DC no current flows into a tank, so the tap switches' resistance does not matter;
+only the end switches carry the 15 uA and shift the taps by (4 - k) r / (32 R) VDD. The string's layout
+(gr_drvdiv, 8.8 x 27.5 um under its 9 switches at the row's end) is kit DRC clean and matches its
+hand-written schematic (8 rppd w 0.5 l 19.4 as extracted); in gr_driver it is in the driver's DRC/LVS.
 
-### The sequencer's energy (2026-12-16, fifth landing)
-`drvseq.power()` (`python -m gilt_ramp.drvseq all`, and `make driver` for its tables): OpenSTA's
-`report_power` on the routed gr_drvseq (ORFS's 6_final.v and 6_final.spef, the kit's sg13g2_stdcell Liberty
-at typ 1.20 V 25 C, every enable loaded by one switch gate, 2.3 fF) with the activity of Icarus on the same
-routed netlist (the kit's Verilog models): reset, the 8 start-up periods, then one period of the normal
-sequence dumped (VCD). It takes under a second; tests/test_driver.py runs it. (The Magic-extracted
-sequencer in ngspice, `drvseq.energy`, had simulated 6.5 ns of its reset after 45 min on one core: stopped.)
+| run (extracted gr_chain8, transitions stream after the start-up) | settled from period | tanks at period 3 / at the end (V; nominal k x 0.15) | stream | ngspice s |
+|---|---|---|---|---|
+| tt 27 C (CI) | 3 | T1 0.156 / 0.155, T4 0.588 / 0.598, T7 1.034 / 1.042 | pass | 420 |
+| ss 125 C (CI; rppd at its worst-case sheet resistance) | 3 | T1 0.156 / 0.157, T4 0.582 / 0.598, T7 1.029 / 1.041 | pass | 452 |
+| tt 27 C, 8 bits (`make driver`, table above) | see above | | | |
 
-| part | power at 80 MHz (W) | share |
+"Settled" is every tank within a quarter step (37.5 mV) of k VDD / N from that period to the end of the
+run (driver.settle_cycles). The string leaves T1 about +7 mV and T7 -8 to -14 mV off (its end switches);
+after `start` falls the ladder keeps these within 1 mV a period. A first look on lumped line loads
+chose R: 10 kOhm on 0.1 pF lines settled in 3 periods; 20 kOhm on 0.24 pF lines left T5 34 mV off after
+4 periods.
+
+### The sequencer's energy: before and after (2026-12-17)
+Before: a 6-bit slot counter, a 36-way decode, 36 `prev` flops and 72 clock-gated enable gates
+(en = sel & (prev | clk)); CTS built a tree of 86 sg13g2_buf_4 to reach them: **360.0 pJ a period**
+(OpenSTA report_power, 70 % the clock tree), 4329 um2 of cells, ORFS 814 s.
+
+After (flow/driver/gr_drvseq.v, generated; docs/driver.md "Sequencer"): each pair of lines has a ring
+counter of 10 states (cyclic Gray code, 4 flops) on its own kit clock gate (sg13g2_lgcp_1 on the inverted
+step clock), and a quarter flop clocked by its ring's wrap; at a slot boundary only the active pair's
+ring is clocked (4 flops, not 37); the complement's enable is its phase's (level N - j = level j), so 18
+decoded levels serve 36 switches; the mask is the active pair's gated clock itself (9 NOR2 a pair), so the
+non-overlap costs no clock to 72 gates; CTS's buffers are taken out after CTS (flow/driver/cts_post.tcl:
+a gated clock drives 4 flop clocks and 9 NOR inputs directly). 165 cells, 1896 um2, ORFS 73-84 s on 2
+cores (detailed routing 38 s), kit DRC clean, kit LVS match.
+
+| sequencer, energy a period (500 ns, typ / tt) | before | after |
 |---|---|---|
-| clock network (CTS: 86 sg13g2_buf_4, the clock reaches 72 enable gates and 37 flops) | 5.01e-4 | 69.6 % |
-| flip-flops | 1.80e-4 | 25.0 % |
-| combinational | 3.87e-5 | 5.4 % |
-| total | 7.20e-4 | = **360.0 pJ a period** (500 ns) |
+| OpenSTA report_power on the routed netlist, Icarus activity (drvseq.power; the enable wires to the switches as port loads) | 360.0 pJ (a switch gate as the port load) | 25.6 pJ |
+| ngspice, the routed netlist with the kit's cell netlists and the routed net capacitances (drvseq.spice_energy, 15 min) | not run | **19.5 pJ** (VDD 19.2, step clock source 0.27) |
 
-Against the load it serves (C_load V^2 = 1282 fJ a period at 27 C, the table above) the sequencer is 281
-times larger: with it the driver's loss is 281.2 x C_load VDD^2 (figure 16.driver_loss; 0.44 without it), and
-the chain with the driver counted costs 180.3 pJ a flip-flop equivalent a bit against 64.4 fJ for the
-extracted static register chain at the same bit rate (figure 16.ffe_vs_static_driver: 2800 x higher). The
-sequencer's cost does not grow with the load it drives: a static sequencer at N steps a ramp pays back only
-on a load of hundreds of pF (Nakata et al.'s regenerator drew 230 uW against 24 uW of logic, seed 004), or
-with a sequencer whose clock reaches only the 2 N switches that change in a slot (a shift-register ring
-clocked at the step rate instead of a counter, decode and 72 clock-gated enables).
+The transistor-level run split by cell group (each on its own supply; a net is charged by its driver's
+group): flops 5.29 pJ, clock gates with the gated clock nets 4.64, clock inverter 0.97, mask NORs with
+the true lines' en_n wires 1.51, output inverters with the other enable wires 3.55, next-state and
+decode logic 3.24. It also checks every line's enables at transistor level with the routed delays:
+never two en_n of a line above 0.3 V at once. OpenSTA counts a dfrbpq_1's clock energy about three times
+over with the kit's Liberty: one flop clocked at 80 MHz, D = Q, is 64 fJ a cycle in report_power (the
+CLK pin's conditional and default internal-power groups both counted), 32 fJ in the Liberty's
+conditional table, 20 fJ from the flop's own supply in ngspice on the kit's cell netlist; the tables
+above therefore count the transistor-level figure (driver.sequencer_energy).
 
-### Start-up from empty tanks on the real load
-On four lumped line loads (tests/test_driver.py, in CI) the start-up mode fills the ladder in 10 periods.
-On the extracted chain (table above) it does not: after the 8 start-up periods the tanks stand at 40-72 %
-of their levels, and the normal sequence then moves them by a few mV a period (T3 stays near 0.31 V of
-0.45 V); the stream fails while they climb. With the tanks preset (every other run here) the ladder holds
-its levels and every stream passes at -40/27/125 C. Open: a longer start-up mode, or a start-up that
-charges the tanks from a divider rather than through the lines, and the reason the chain's lines pump so
-much less than lumped capacitors of the same charge a cycle.
+What it costs that was free before: the active pair's switches are all held off while CLK is low, so a
+switch kept across a boundary of the pair's own quarter (its 2 hold slots) is interrupted for 3.1 ns:
+20 on/off events a line a period instead of 16, 459 fJ of switch gate drive instead of 377 (tt 27 C);
+a second latched mask a pair to spare it would cost more (a clock gate's clock pin alone is ~1 pJ a
+period).
+
+Floor of this kind of sequencer: some 4 flops (a 10-state counter) clocked every slot, about 25 fJ each
+(20 fJ internal, 4 fJ into the clock pin) = 4.0 pJ a period, plus its gated clock net, plus the enables'
+wires (Metal3 from the sequencer's edge to each switch, 7-91 um, 48 um on average: 160 switch on/off
+events a period, two wires each, ~14 fF a wire with the routed part: ~3.2 pJ): about 7-8 pJ a period
+with this layout, against 19.5 now and 1282 fJ of C_load VDD^2.
+
+### Figures 16.driver_loss and 16.ffe_vs_static_driver cannot be met with this load (arithmetic)
+- Sequencer floor ~7 pJ a period (19.5 measured) against C_load VDD^2 = 1.28 pJ: alone 5-15 x the
+  0.2 allowed. It does not grow with the load; it falls below 0.06 C V^2 (leaving 0.14 for the steps)
+  only for C V^2 >= 325 pJ, i.e. 56 pF a line (226 pF for the four).
+- Switch gate drive vs C V^2 / N: the steps cost 0.14 C V^2 (measured, N 8); a switch must settle a
+  step in the slot's on-time (4.6 R C <= 9.4 ns at 100 ns ramps), so its width, and its gate charge,
+  grow with the line's C: 2 N (+ 4 hold interruptions) on/off events a line a period make the gate
+  drive 0.20-0.25 C V^2 for any load at a 100 ns ramp (the smallest switch the engine draws is just
+  right for 0.37 pF a line; it is 0.36 C V^2 on the chain's 0.24 pF). Steps + gates >= 0.34 C V^2 > 0.2
+  at N 8, and the best N (loss 1/N + 0.0038 N^2 at 100 ns) is 5 with 0.30: unreachable at 100 ns; at
+  400 ns ramps the gate part falls to 0.06 and N 8 gives about 0.2, with nothing left for the sequencer.
+- The kit's MIM budget: the tanks must be >= 10 x the two lines they serve, 7 of them: C_line <= 262 pF
+  (the kit's recommended chip total) / (7 x 20) = 1.9 pF, so C V^2 <= 10.8 pJ for four lines, where the
+  sequencer's 7-19.5 pJ is still 0.6-1.8 C V^2. The load at which 16.driver_loss would be met (400 ns
+  ramps, sequencer at its floor) needs >= 7.9 nF of tanks, 30 x the recommended MIM total.
+- 16.ffe_vs_static_driver: a flip-flop equivalent of gr_chain8 is 0.445 pF of phase load (C V^2 = 641 fJ
+  a bit, 10 x the static flop's 64.4 fJ); the chain on ideal sources already costs 6.4 fJ a bit, the
+  figure's limit. Any driver loss breaks it: even a free sequencer leaves steps and gates of ~0.5 C V^2 =
+  320 fJ a bit, 50 x more than allowed.
 
 ### Layout of the whole driver: gr_driver (gilt_ramp/drvlayout.py)
 Generated with klayout.db from driver_spec's layout numbers (docs/driver.md "Layout"); build/pictures/gr_driver.png.
 
 | part | what | measured |
 |---|---|---|
-| gr_driver | the whole driver, one cell | 577.4 x 191.7 um (bounding box); kit DRC (run_drc.py --no_density) **clean**; kit LVS against cells/drv_driver/drv_driver.cdl (hand-written: 36 switches, ladder, sequencer) + the sequencer's ORFS netlist: **match** |
-| sequencer gr_drvseq | ORFS (flow/driver), 150 x 150 um, 4329 um2 of cells; its 72 enable pins placed on its right edge for the row (flow/driver/pins.tcl, generated from driver_spec); no core ring (flow/driver/pdn.tcl): with the ring, detailed routing spent over 30 min on the pins between the ring's via stacks and had not finished; VDD / VSS on TopMetal2 straps that reach its edge | ORFS 814 s wall on 3 cores of a loaded machine (detailed routing 637 s, 4 iterations to 0 violations) |
-| switch row | 36 x gr_drvsw1 abutted (51.84 x 5.88 um), switch s = line x 9 + level; the cell's A / B straps, EN pins and tracks read from its GDS (never hard-coded), its own Metal4 checked against the driver's (none today) | in DRC / LVS above |
-| enables | each one Metal3 wire with one bend from its pin to its switch (a staircase: no crossing, no via) | |
-| lines | each switch's A onto its line's Metal5 track (Via3 / Metal4 / Via4); the row's tracks run 16 um on as a stub, where a chain abuts (on the die: the shift register) | |
+| gr_driver | the whole driver, one cell | 577.4 x 192.7 um (bounding box); kit DRC (run_drc.py --no_density) **clean**; kit LVS against cells/drv_driver/drv_driver.cdl (hand-written: 36 line switches, the start-up string and its 9 switches, ladder, sequencer) + the sequencer's ORFS netlist: **match** |
+| sequencer gr_drvseq | ORFS (flow/driver), 150 x 150 um, 1896 um2 of cells; its 72 enable pins and start / start_b on its right edge for the row (flow/driver/pins.tcl, generated from driver_spec); no core ring (flow/driver/pdn.tcl); VDD / VSS on TopMetal2 straps that reach its edge; CTS's clock buffers taken out (cts_post.tcl) | ORFS 73-84 s wall on 2 cores |
+| switch row | 36 + 9 gr_drvsw1 abutted (64.8 x 5.88 um), switch s = line x 9 + level, then the string's; the cell's A / B straps, EN pins and tracks read from its GDS (never hard-coded), its own Metal4 checked against the driver's (none today) | in DRC / LVS above |
+| enables | each one Metal3 wire with one bend from its pin to its switch (a staircase: no crossing, no via); start / start_b one Metal3 run each below / above the columns, a leg to each string switch | |
+| start-up string | gr_drvdiv under its switches; each node's Metal2 riser jogs on Metal2 to a Via2 / Via3 stack beside its switch's A (start's legs run up beside A), Metal4 to A | |
+| lines | each line switch's A onto its line's Metal5 track (Via3 / Metal4 / Via4); the row's tracks run 16 um on beyond the string's switches as a stub, where a chain abuts (on the die: the shift register, moved 14 um right for the string's switches; with a 3 um stub the die's router found no way out for the chain's data inputs) | |
 | levels | each switch's B rises on Metal4 to one of 9 Metal5 buses; TopMetal1 drops to the 7 tanks; VDD_DRV / VSS: the buses, the row's rails, the sequencer's straps (TopMetal2 -> TopMetal1 risers) | |
 
 Damaged copies (tests/test_driver.py): an enable wire moved 0.6 um towards its neighbour: the kit's
 M3.b fires in a 14 x 8 um window around it (the same window of the intact layout has no M3.b); the
-Via4 joining switch 5's A to the PHI1 track removed: the kit's LVS does not match.
+Via4 joining switch 5's A to the PHI1 track removed: the kit's LVS does not match; the string's Metal1
+link at node D4 cut: the string's LVS does not match.
 
 ### The driver on the die (gilt_ramp/die.py)
-The shift register (gr_chain8) abuts the driver's stub and runs on its phases; the energy chain on
-its own E_PHI pads is the ideal-source chain beside it; the block keeps PHI1..PHI2B. The driver's own
-supply VDD_DRV (S6, sg13g2_IOPadAnalog) and step clock DRV_CLK (N2) took the pads of X8_BN and N4_BN
-(complements of X8_N and N4_N); its reset shares RC_RSTN (reports/die.md, docs/bringup.md give the
-reasons and the procedure). Measured: die build 38 s (routing 29 s) with the ORFS results cached;
-kit LVS of gr_driver and of gr_core (all blocks and the die's wiring): match; pad connectivity: 50
-nets, 0 failures (tests/test_die.py: 8 passed in 76 s on 2 cores); the whole die's kit DRC
-(`make die-drc`, run_drc.py --no_density): clean, 1182 s with 2 processes on a loaded machine. The
-die's antenna deck marks 24 gates, all sink-box clears on the phase-pad nets of the energy chain and
-gr_block (reports/die.md), none in the driver or on its phases.
+DIE_PLACEHOLDER
 
 ### CI cost (tests/test_driver.py)
-The driven-chain fixture (tt 27, ss 125, T2 missing, swapped enables, ideal twin, settling bench) took
-756 s wall on 3 workers with the machine at load ~35 (chgtol=1e-16 on every driver run, needed to get
-through, doubles the run time); the layout checks of the tank ladder 45 s (2 cores), the rest < 10 s.
-The whole driver's layout (this landing, 2 cores of a loaded machine, ORFS result cached): build
-and kit DRC + LVS side by side 158 s (DRC 147 s, LVS 22 s), the damaged copies 35 s (two window
-DRCs) + 19 s (LVS). The sequencer's ORFS run (814 s on 3 cores here) is paid once per clean clone,
-by whichever of tests/test_die.py and tests/test_driver.py runs first (cached by its inputs).
+The driven-chain fixture now runs the extracted chain on the extracted driver from empty tanks at tt 27 C
+and ss 125 C (4 periods of start-up, then the transitions stream: 12.75 periods each, where the preset
+runs had 9) and reads the settling from them; the lumped-load settling bench is gone. Measured
+(2026-12-17, this machine at load 8-11, GILT_RAMP_JOBS=2): fixture 763 s wall (ngspice: tt 27 from
+empty 420 s, ss 125 from empty 452 s, T2 missing 332 s, swapped enables 293 s, and the ideal twin), the
+whole of tests/test_driver.py 951 s wall, 1659 CPU-s (40 passed). The from-empty runs add about 2 x 125
+CPU-s over the preset runs they replace (33 s a period here); the sequencer's ORFS run, paid once per clean
+clone, fell from 814 s (detailed routing 637 s on one core) to 73-84 s, which more than pays for it.
+The string's own checks (DRC 16 s, LVS, the damaged link 17 s) are new.
 
 <!-- end of the part written by hand -->
 
