@@ -2,8 +2,8 @@
 damaged copy for each way the pad check can fail (a cut via, a short); the kit's antenna deck on the
 phase pads' nets, with the antenna gate loads removed as its damaged copy. The kit's DRC of the whole
 die (~8-11 min on 2 cores) does not fit CI's budget beside the Liberty regeneration: `make die-drc`.
-The build includes the stepwise driver: on a clean clone its sequencer goes through ORFS here (814 s
-on 3 cores of a loaded machine, cached by its inputs; tests/test_driver.py then reuses it)."""
+The build includes the stepwise driver: on a clean clone its sequencer goes through ORFS here (73-84 s
+on 2 cores, cached by its inputs; tests/test_driver.py then reuses it)."""
 from pathlib import Path
 
 import klayout.db as db

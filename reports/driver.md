@@ -209,7 +209,18 @@ Via4 joining switch 5's A to the PHI1 track removed: the kit's LVS does not matc
 link at node D4 cut: the string's LVS does not match.
 
 ### The driver on the die (gilt_ramp/die.py)
-DIE_PLACEHOLDER
+The shift register (gr_chain8) abuts the driver's stub and runs on its phases; the energy chain on
+its own E_PHI pads is the ideal-source chain beside it; the block keeps PHI1..PHI2B. The driver's own
+supply VDD_DRV (S6, sg13g2_IOPadAnalog) and step clock DRV_CLK (N2) took the pads of X8_BN and N4_BN
+(complements of X8_N and N4_N); its reset shares RC_RSTN (reports/die.md, docs/bringup.md give the
+reasons and the procedure). The start-up string's 9 switches lengthen the driver's row by 12.96 um;
+the stub keeps its 16 um (with a 3 um stub the die's router found no way out for the shift register's
+data inputs, which leave the chain to the left) and the shift register moved 14 um right, to (254, 90)
+in the core (the driver to (18.4, 18.0)). Measured 2026-12-17 (2 cores, `taskset`, the ORFS results
+cached but gr_block's, 83 s): `make die` 63 s: 30 nets routed, kit LVS of gr_chain8, gr_driver,
+gr_block, the reference designs and gr_core: match; pad connectivity 50 nets, 0 failures. `make
+die-drc DIE_MP=2` 498 s: the whole die's kit DRC (run_drc.py --no_density) **clean** (410 s), its
+antenna deck clean (77 s), the phase pads' nets alone clean (11 s).
 
 ### CI cost (tests/test_driver.py)
 The driven-chain fixture now runs the extracted chain on the extracted driver from empty tanks at tt 27 C
