@@ -44,7 +44,7 @@ NICK = "driver_gr_drvseq"
 C_M3_F_PER_UM = 0.183e-15  # Metal3 wire capacitance (the ORFS platform's set_layer_rc, ihp-sg13g2 setRC.tcl)
 # Each enable drives its switch's gate (counted in the driver's gate drive, gilt_ramp/driver.py: not
 # here) and its Metal3 wire from the sequencer's edge to the switch (drvlayout.enable_wire_um:
-# 7 to 94 um, 1.3 to 17 fF), which power() adds as the port's load.
+# 7 to 91 um, 1.2 to 17 fF), which power() adds as the port's load.
 
 
 def gray_ring(q):
@@ -470,7 +470,6 @@ def spice_energy(t_ramp=S.T_RAMP, corner="tt", temp=25.0, tag="") -> dict:
     Also checks every line's enables at transistor level with the routed delays: never two of a
     line's en_n above 0.3 V (a switch's NMOS threshold) at the same time."""
     import numpy as np
-    from .env import tool  # noqa: F401  (ngspice through sim.run_ngspice)
     from . import sim
     from .drvlayout import enable_wire_um
     res = results()

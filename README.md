@@ -44,8 +44,8 @@ Other targets (all run independent jobs in parallel, `JOBS=n`, and print each st
 | `make block BLOCK=FILE.v [SDC=F] [UTIL=U] [NAME=N]` | a user's CRL block (four-wire Verilog) through the same flow: `gilt-ramp block --verilog FILE [--sdc F] [--utilisation U] [--name N]`. The netlist is checked first (unknown or non-CRL cell, a signal missing one of its four wires, a phase variant out of pipeline order, a RESET not one stage later: one line, exit 2, before ORFS); die and core derived on the site grid (`block.floorplan`), SDC written with the phase clocks and their transition (`block.write_sdc`), ORFS with taps, fill and phase straps, kit DRC, LVS against a netlist written from the Verilog and the cells' schematics, the structure check and a report, all under `build/blocks/<name>/` |
 | `make block-sim [BLOCK=..]` | the routed block's Magic-extracted netlist in ngspice (tt 27 C, 10 ns ramps, random streams) against its Verilog with the cells' models in Icarus (`gilt_ramp/gatesim.py`); `python -m gilt_ramp.block sta [--verilog F]`: OpenSTA at every Liberty corner |
 | `make mesh` | the second test block `tests/cases/gr_mesh.v` (four lanes of nine stages, NAND2 taps and a four-level NAND tree, 115 boxes) through the user command and the gate-level comparison, `reports/mesh.md`; routed to 0 detailed-routing violations (figure 15.mesh_drt), kit DRC, antenna, LVS, structure and 8 random bits at tt/27 C in CI (`tests/test_mesh.py`) |
-| `make driver` | the stepwise power-clock driver (issue 16, numbers in `docs/driver.md` from `gilt_ramp/driver_spec.py`): the Magic-extracted chain on the extracted switch cells and cmim tanks, energy tables (ideal sources, this driver, a one-step driver, the static register chain at the same bit rate; the driver's loss split) at -40/27/125 C, energy vs N and ramp time, settling from empty tanks, every stream; the sequencer through ORFS (its enable pins placed for the switch row: flow/driver/pins.tcl from the spec), kit DRC/LVS, and its energy a period from OpenSTA's `report_power` on the routed netlist with the activity of a gate-level run (`drvseq.power`); the whole driver's layout `python -m gilt_ramp.drvlayout build|check` (build/gds/gr_driver.gds; kit DRC and LVS); `reports/driver.md` (the tables and figures generated; the sections between its hand-written markers kept), `build/pictures/driver.png` (`--quick` for fewer points; about 8 CPU-hours of ngspice in all, one pool of `JOBS` runs, longest first; results saved in build/driver/sweep.pkl, `python -m gilt_ramp.driver --report-from build/driver/sweep.pkl` writes the report again, `--retry-failed build/driver/sweep.pkl` makes only the runs that did not finish); `make driver-150` at 150 C |
-| `make driver-layout` | the whole driver's layout `gr_driver` (gilt_ramp/drvlayout.py: the sequencer macro through ORFS, 36 switches, level buses, tank ladder, phase-track stub; numbers in driver_spec): kit DRC (--no_density) and kit LVS against `cells/drv_driver/drv_driver.cdl` (hand-written); build/gds/gr_driver.gds |
+| `make driver` | the stepwise power-clock driver (issue 16, numbers in `docs/driver.md` from `gilt_ramp/driver_spec.py`): the Magic-extracted chain on the extracted switch cells and cmim tanks, energy tables (ideal sources, this driver, a one-step driver, the static register chain at the same bit rate; the driver's loss split) at -40/27/125 C, energy vs N and ramp time, settling from empty tanks (the start-up string, cells/drv_divider), every stream; the sequencer through ORFS (its enable pins placed for the switch row: flow/driver/pins.tcl from the spec), kit DRC/LVS, and its energy a period at transistor level (`drvseq.spice_energy`: the routed netlist with the kit's cell netlists and routed net capacitances in ngspice, which also checks that no two switches of a line overlap) beside OpenSTA's `report_power` with the activity of a gate-level run (`drvseq.power`); the whole driver's layout `python -m gilt_ramp.drvlayout build|check` (build/gds/gr_driver.gds; kit DRC and LVS); `reports/driver.md` (the tables and figures generated; the sections between its hand-written markers kept), `build/pictures/driver.png` (`--quick` for fewer points; about 8 CPU-hours of ngspice in all, one pool of `JOBS` runs, longest first; results saved in build/driver/sweep.pkl, `python -m gilt_ramp.driver --report-from build/driver/sweep.pkl` writes the report again, `--retry-failed build/driver/sweep.pkl` makes only the runs that did not finish); `make driver-150` at 150 C |
+| `make driver-layout` | the whole driver's layout `gr_driver` (gilt_ramp/drvlayout.py: the sequencer macro through ORFS, 36 line switches, the start-up string gr_drvdiv and its 9 switches, level buses, tank ladder, phase-track stub; numbers in driver_spec): kit DRC (--no_density) and kit LVS against `cells/drv_driver/drv_driver.cdl` (hand-written); build/gds/gr_driver.gds |
 | `make die` | the shuttle test die (1268 x 1268 um): 32 sg13g2_io pads (phases on `sg13g2_IOPadAnalog` `pad`), bond pads, the kit's seal ring, `gr_core` (the stepwise driver `gr_driver` and the shift register on its phases, the energy chain on phase pads, `gr_block`, ring oscillator, register chain, routed by `gilt_ramp.dieroute`; an antenna gate load `gr_antgate` beside each phase pad's stub); kit LVS of every block and of the core, pad connectivity check; `reports/die.md`, `docs/bringup.md`, `build/pictures/die.png` |
 | `make die-drc` | the kit's `run_drc.py --no_density` and its antenna deck (`--antenna_only`) on the whole die, 6 to 11 min + ~1 min on 2 cores (`DIE_MP=n`); not in CI (time budget). Also the antenna deck on the phase pads' nets alone (`die.phase_net_clip`: every shape of those nets cut out of the die, ~10 s), which CI runs (tests/test_die.py, with the antenna gate loads removed as its damaged copy) |
 | `make antenna` | the kit's antenna deck on every cell between taps, the abutment array, gr_chain8, gr_block (with OpenROAD's own antenna check) and the die's antenna gate load gr_antgate, `reports/antenna.md` (~1 min) |
@@ -171,10 +171,12 @@ rails are tied to (see `docs/template.md`). Every CRL cell carries its own ties 
     gilt_ramp/driver.py          the driver in ngspice (extracted switches, cmim tanks, extracted chain), energy, settling, make driver
     gilt_ramp/switchsim.py       the switch cell after extraction vs its Verilog model
     gilt_ramp/drvseq.py          the driver's sequencer: Verilog generated from the spec (flow/driver), ORFS, DRC, LVS,
-                                 energy a period (OpenSTA report_power on the routed netlist, Icarus activity)
-    gilt_ramp/drvlayout.py       the whole driver's layout gr_driver (sequencer macro, 36 switches, level buses, tank
-                                 ladder, phase-track stub; kit DRC, kit LVS against cells/drv_driver/drv_driver.cdl,
-                                 hand-written) and the tank ladder's checks (cells/drv_tanks: 7 cmim, kit DRC/LVS)
+                                 energy a period (OpenSTA report_power on the routed netlist, Icarus activity; and at
+                                 transistor level in ngspice, spice_energy)
+    gilt_ramp/drvlayout.py       the whole driver's layout gr_driver (sequencer macro, 36 + 9 switches, level buses,
+                                 tank ladder, start-up string, phase-track stub; kit DRC, kit LVS against
+                                 cells/drv_driver/drv_driver.cdl, hand-written) and the checks of the tank ladder
+                                 (cells/drv_tanks: 7 cmim) and of the start-up string (cells/drv_divider: 8 rppd)
     docs/bringup.md              pad map, phase waveforms, expected outputs and currents for a tester
     gilt_ramp/lef.py             LEF from each cell's GDS, and the LEF-vs-layout check
     gilt_ramp/charbench.py       the characterisation bench (SET/RESET cycles, setup/hold sweeps)
