@@ -481,7 +481,7 @@ def sweep(jobs=2, temps=TEMPS, streams=STREAMS, with_static=True, with_seq=True,
     res = {"seq": None, "seq_spice": None, "static": None}
     seq_spice = with_seq
     if previous is not None:
-        res = dict(previous)
+        res = migrate(dict(previous))
         seq_spice = with_seq and not _done(res, "seq_spice")
         with_seq = with_seq and res.get("seq") is None
         with_static = with_static and res.get("static") is None
@@ -502,7 +502,7 @@ def sweep(jobs=2, temps=TEMPS, streams=STREAMS, with_static=True, with_seq=True,
     if extras:        # vs N, vs ramp, settling: at tt 27 C only
         todo += [("n", n) for n in (SWEEP_N_QUICK if quick else SWEEP_N) if n not in (1, S.N_STEPS)]
         todo += [("ramp", t) for t in (SWEEP_RAMP_QUICK if quick else SWEEP_RAMP) if t != S.T_RAMP]
-        todo += [("settle", None)]
+    todo += [("settle", t) for t in temps]   # from empty tanks, at each temperature
     todo += [("stream", (s, t)) for s in streams for t in temps]
     if previous is not None:
         todo = [j for j in todo if j in (("static", None), ("seqspice", None)) or
@@ -543,8 +543,10 @@ def sweep(jobs=2, temps=TEMPS, streams=STREAMS, with_static=True, with_seq=True,
             d = table(S.N_STEPS, arg, "tt", 27, jobs=inner)
             return job, d
         if kind == "settle":
-            r = run([1, 0, 1, 1, 0, 0, 1, 0], tanks_preset=False, lead=S.START_CYCLES + 4, chain_net=cn, sw_net=sw,
-                    tag="_settle")
+            r = run([1, 0, 1, 1, 0, 0, 1, 0], temp=arg, tanks_preset=False, lead=S.START_CYCLES + 4, chain_net=cn,
+                    sw_net=sw, tag="_settle")
+            log(f"driver: from empty tanks tt {arg:g} C: settled from period {settle_cycles(r.tanks, S.N_STEPS)}, "
+                f"stream {'pass' if r.ok else 'FAIL'}")
             return job, {"tanks": r.tanks, "ok": r.ok, "cycles": settle_cycles(r.tanks, S.N_STEPS), "period": r.chain.period}
         s, t = arg
         r = run(B.read(REPO / "tests" / "cases" / f"{s}.bits"), temp=t, chain_net=cn, sw_net=sw, tag=f"_{s}")
@@ -562,6 +564,19 @@ def sweep(jobs=2, temps=TEMPS, streams=STREAMS, with_static=True, with_seq=True,
         if _done(res, ("table", t)):
             res[("table", t)]["static"] = res["static"]
     return res
+
+
+def migrate(res):
+    """A saved sweep from before the settling ran at every temperature: its one run was at tt 27 C."""
+    if ("settle", None) in res:
+        res[("settle", 27.0)] = res.pop(("settle", None))
+    return res
+
+
+def settle_runs(res):
+    """{temperature: settling run} of a sweep that finished."""
+    keys = sorted(k[1] for k in res if isinstance(k, tuple) and k[0] == "settle" and _done(res, k))
+    return {tk: res[("settle", tk)] for tk in keys}
 
 
 def sequencer_energy(res):
@@ -601,7 +616,7 @@ def plot(res, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(1, 3, figsize=(15, 4.2))
-    st = res[("settle", None)]
+    st = res[("settle", 27.0)]
     P = st["period"]
     for k, v in st["tanks"].items():
         ax[0].plot(range(1, len(v) + 1), v, "o-", ms=3, label=f"T{k}")
@@ -654,7 +669,9 @@ HAND_END = "<!-- end of the part written by hand -->"
 def figure_values(res) -> dict:
     """Issue 16's figures from a finished sweep (the 27 C table with the sequencer counted)."""
     from . import figures as F
-    base, st = res[("table", 27.0)], res[("settle", None)]
+    base = res[("table", 27.0)]
+    runs = settle_runs(res)
+    worst = [r["cycles"] if r.get("cycles") is not None else _periods(r) + 1 for r in runs.values()]
     step = base["step"]
     ff = ff_per_cycle(base["stages"])
     per_ff = (step["total"] + (step["seq"] or 0.0)) / ff
@@ -662,7 +679,8 @@ def figure_values(res) -> dict:
            "16.ffe_vs_static_driver": (float(f"{base['static'] / per_ff:.3g}")
                                        if base.get("static") and step["seq"] is not None else None),
            # not settled within the run: the run's length + 1 is a lower bound (the report says so)
-           "16.tank_settle": st["cycles"] if st.get("cycles") is not None else _periods(st) + 1,
+           # the worst temperature; not settled within a run: its length + 1 is a lower bound
+           "16.tank_settle": max(worst) if worst else None,
            "16.mim_area": round(100 * S.mim_area() / S.DIE_CORE_UM2, 1)}
     assert set(out) <= set(F.BY_ID)
     return out
@@ -679,7 +697,7 @@ def report(res, path=None):
     apply_sequencer(res)
     png = plot(res, build_dir("pictures") / "driver.png")
     base = res[("table", 27.0)]
-    st = res[("settle", None)]
+    st = res[("settle", 27.0)]
     lines = ["# gilt-ramp stepwise power-clock driver (issue 16)", "",
              "Numbers: docs/driver.md (generated from gilt_ramp/driver_spec.py). Benches: gilt_ramp/driver.py: "
              f"the Magic-extracted gr_chain8 on the Magic-extracted switch cell {S.SWITCH_CELL} (4 x {S.N_STEPS + 1} "
@@ -713,9 +731,15 @@ def report(res, path=None):
                f"**not settled** within the {per} periods simulated (no period after which every tank stays within "
                f"{S.SETTLE_TOL:g} x VDD/N of k VDD/N; figure 16.tank_settle takes {per + 1} as its lower bound)")
     lines += [f"Tanks from empty on the extracted chain (the start-up string on for the first {S.START_CYCLES} periods "
-              f"while the lines run the normal sequence, then 8 bits): {settled} (figure: {S.SETTLE_CYCLES}); the stream "
-              f"{'passes' if st['ok'] else 'FAILS'}. (CI runs the same start-up on the extracted chain at tt 27 C and "
-              "ss 125 C before the transitions stream: tests/test_driver.py test_tanks_settle_from_empty.)", "",
+              f"while the lines run the normal sequence, then 8 bits), tt 27 C: {settled} (figure: {S.SETTLE_CYCLES}); "
+              f"the stream {'passes' if st['ok'] else 'FAILS'}. (CI runs the same start-up on the extracted chain at "
+              "tt 27 C and ss 125 C before the transitions stream: tests/test_driver.py test_tanks_settle_from_empty.)",
+              "", "| from empty, tt | settled from period | stream | worst tank off its level at the end |", "|---|---|---|---|"]
+    for temp, r in settle_runs(res).items():
+        off = max(abs(v[-1] - S.tank_level(k)) for k, v in r["tanks"].items())
+        lines.append(f"| {temp:g} C | {r['cycles'] if r['cycles'] is not None else 'not settled'} | "
+                     f"{'pass' if r['ok'] else 'FAIL'} | {off * 1e3:.1f} mV |")
+    lines += ["", "Tanks at the end of each period, tt 27 C:", "",
               "| tank | " + " | ".join(f"P{m + 1}" for m in range(per)) + " |", "|---|" + "---|" * per]
     for k, v in st["tanks"].items():
         lines.append(f"| T{k} ({S.tank_level(k):.2f} V) | " + " | ".join(f"{x:.3f}" for x in v) + " |")
@@ -776,7 +800,7 @@ def main(argv=None):
     saved = build_dir("driver") / "sweep.pkl"
     import pickle
     if a.report_from:
-        res = pickle.loads(Path(a.report_from).read_bytes())
+        res = migrate(pickle.loads(Path(a.report_from).read_bytes()))
     else:
         prev = pickle.loads(Path(a.retry_failed).read_bytes()) if a.retry_failed else None
         res = sweep(a.jobs, a.temps, a.streams, not a.no_static, not a.no_seq, extras=full, quick=a.quick, previous=prev)
