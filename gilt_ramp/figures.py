@@ -96,16 +96,22 @@ FIGURES = [
       "1694 -> 608 over 10 iterations in abutted rows, stopped; in CI as tests/test_mesh.py"),
     # issue 16: stepwise driver
     F("16.driver_loss", 16, "driver loss incl. gate drive and sequencer, per cycle", "<=", 0.2, "x C_load VDD^2",
-      "reports/driver.md", 281.155, "`make driver`, gr_chain8 (C_load 0.890 pF, C V^2 1282 fJ), N 8, 100 ns ramp, tt "
-      "27 C: switches (steps 182, gate drive 377, leakage 1 fJ) 0.44 + the routed sequencer 360.0 pJ a period "
-      "(OpenSTA report_power, typ; 70 % its clock tree at 80 MHz): the sequencer is 99.8 % of the loss"),
+      "reports/driver.md", 15.6863, "`make driver`, gr_chain8 (C_load 0.890 pF, C V^2 1282 fJ), N 8, 100 ns ramp, tt "
+      "27 C: switches (steps 182, gate drive 459, leakage 1 fJ) 0.50 + the routed sequencer 19.5 pJ a period "
+      "(transistor level; was 360 pJ by OpenSTA, now 25.6 by OpenSTA). Not reachable at this load: the sequencer's "
+      "floor (~4 flops clocked a slot + the enable wires) is ~7 pJ = 5.5 C V^2; the switch gates alone are >= 0.2 C V^2 "
+      "at 100 ns ramps whatever the load (a switch's width grows with its line's C); within the kit's MIM budget "
+      "(tanks >= 10 x 2 lines) C V^2 <= 10.8 pJ. Met only for >= 56 pF a line at 400 ns ramps, 7.9 nF of tanks "
+      "(30 x the kit's recommended MIM total): reports/driver.md"),
     F("16.ffe_vs_static_driver", 16, "energy per flip-flop equivalent with the driver counted vs static chain",
-      ">=", 10, "x lower", "reports/driver.md", 0.000357, "`make driver`: 180.3 pJ a flip-flop equivalent a bit "
-      "(CRL + switches 287 fJ, the sequencer 180.0 pJ) vs 64.4 fJ for the extracted static register chain at "
-      "2 MHz: 2800 x higher; the sequencer's cost does not grow with the load"),
-    F("16.tank_settle", 16, "tanks settle from power-up", "<=", 20, "cycles", "reports/driver.md", 24,
-      "lower bound: on the extracted chain (`make driver`) not within 1/4 step after the 23 periods simulated "
-      "(T3 near 0.31 of 0.45 V); on lumped line loads (CI) 10 periods"),
+      ">=", 10, "x lower", "reports/driver.md", 0.0064, "`make driver`: 10.06 pJ a flip-flop equivalent a bit "
+      "(CRL + switches 327 fJ, the sequencer 9.74 pJ) vs 64.4 fJ for the extracted static register chain at 2 MHz: "
+      "156 x higher (was 2800 x). Not reachable: a flip-flop equivalent of gr_chain8 carries 0.445 pF of phase load "
+      "(C V^2 641 fJ, 10 x the static flop); on ideal sources the chain already costs 6.4 fJ, the figure's limit, and "
+      "the switches alone add ~320 fJ"),
+    F("16.tank_settle", 16, "tanks settle from power-up", "<=", 20, "cycles", "reports/driver.md", 3,
+      "the start-up string (8 rppd, on for 4 periods): within 1/4 step from period 3 on the extracted chain at tt "
+      "-40/27/125 C (`make driver`) and at tt 27 / ss 125 C (CI, tests/test_driver.py)"),
     F("16.mim_area", 16, "MIM area of the ladder", "<=", 25, "% of die core", "reports/driver.md", 5.6),
     # issue 17: arithmetic cells and adder
     F("17.adder_combos", 17, "adder input combinations correct after extraction at -40/27/125 C", ">=", 512,

@@ -197,10 +197,12 @@ What to expect:
 - the current from VDD_DRV, averaged over whole periods with data streaming, is the driver's whole
   draw: the charge the lines take from level 8 less what the tanks give back, plus the switch
   gates and the sequencer. Simulated (tt, 27 C, the extracted chain on the extracted switches,
-  alternating bits; reports/driver.md): 174 fJ a period into the lines and 378 fJ a period into
-  the switch gates, i.e. 0.92 uA at 2 MHz (1.1 uW), plus the sequencer's own draw, which dominates:
-  360 pJ a period at 80 MHz (OpenSTA on the routed sequencer, typ; 70 % its clock tree), about
-  0.72 mW or 0.60 mA from VDD_DRV (reports/driver.md, which also gives -40 and 125 C for the rest).
+  alternating bits; reports/driver.md): 176 fJ a period into the lines and 459 fJ a period into
+  the switch gates, i.e. 1.1 uA at 2 MHz (1.3 uW), plus the sequencer's own draw, which dominates:
+  19.5 pJ a period at 80 MHz (the routed sequencer at transistor level, tt 25 C; its clocking,
+  two gated ring counters, is more than half of it), about 39 uW or 32 uA from VDD_DRV
+  (reports/driver.md, which also gives -40 and 125 C for the rest). During the first 4 periods the
+  start-up string adds about 15 uA;
   Measure once with data streaming and once with X0_* at rest (the lines' part hardly changes: it is the phases' charge, not the data's), and
   once with DRV_CLK stopped high after reset (the leakage);
 - compare with the energy chain beside it: the same chain on ideal sources (E_PHI pads) at the same
