@@ -161,21 +161,21 @@ group): flops 5.29 pJ, clock gates with the gated clock nets 4.64, clock inverte
 the true lines' en_n wires 1.51, output inverters with the other enable wires 3.55, next-state and
 decode logic 3.24. It also checks every line's enables at transistor level with the routed delays:
 never two en_n of a line above 0.3 V at once. OpenSTA counts a dfrbpq_1's clock energy about three times
-over with the kit's Liberty: one flop clocked at 80 MHz, D = Q, is 64 fJ a cycle in report_power (the
-CLK pin's conditional and default internal-power groups both counted), 32 fJ in the Liberty's
+over with the kit's Liberty: one flop clocked at 80 MHz, D = Q, is 64 fJ a cycle in report_power (it
+appears to add the CLK pin's conditional and its default internal-power group), 32 fJ in the Liberty's
 conditional table, 20 fJ from the flop's own supply in ngspice on the kit's cell netlist; the tables
 above therefore count the transistor-level figure (driver.sequencer_energy).
 
 What it costs that was free before: the active pair's switches are all held off while CLK is low, so a
 switch kept across a boundary of the pair's own quarter (its 2 hold slots) is interrupted for 3.1 ns:
 20 on/off events a line a period instead of 16, 459 fJ of switch gate drive instead of 377 (tt 27 C);
-a second latched mask a pair to spare it would cost more (a clock gate's clock pin alone is ~1 pJ a
-period).
+a second latched mask a pair to spare it would cost more (a clock gate clocked every slot is about
+1 pJ a period by itself, OpenSTA).
 
 Floor of this kind of sequencer: some 4 flops (a 10-state counter) clocked every slot, about 25 fJ each
 (20 fJ internal, 4 fJ into the clock pin) = 4.0 pJ a period, plus its gated clock net, plus the enables'
-wires (Metal3 from the sequencer's edge to each switch, 7-91 um, 48 um on average: 160 switch on/off
-events a period, two wires each, ~14 fF a wire with the routed part: ~3.2 pJ): about 7-8 pJ a period
+wires (Metal3 from the sequencer's edge to each switch, 7-91 um, 48 um on average: 80 switch on/off
+events a period, 20 a line, two wires each, ~14 fF a wire with the routed part: ~3.2 pJ): about 7-8 pJ a period
 with this layout, against 19.5 now and 1282 fJ of C_load VDD^2.
 
 ### Figures 16.driver_loss and 16.ffe_vs_static_driver cannot be met with this load (arithmetic)
