@@ -70,7 +70,8 @@ REF_NETS = {"ring_osc": {"en": "RO_EN", "out": "RO_OUT", "VDD": "VDD_REF", "VSS"
             "reg_chain": {"clk": "RC_CLK", "rst_n": "RC_RSTN", "d": "RC_D", "q": "RC_Q", "VDD": "VDD_REF",
                           "VSS": "VSS"}}
 PLACE = {                          # lower-left corners, um from the core's lower-left corner
-    "chain": (240.0, 90.0),        # the shift register, on the driver: gr_driver's stub ends here
+    "chain": (254.0, 90.0),        # the shift register, on the driver: gr_driver's stub ends here (14 um
+                                   # further right since the driver's row holds the start-up string's switches)
     "echain": (60.0, 240.0),
     "block_slot": (40.0, 280.0, 400.0, 600.0),   # x1, y1, x2, y2 reserved for gr_block
     "ring_osc": (430.0, 480.0),

@@ -3,10 +3,12 @@ the Magic-extracted chain (gilt_ramp/chain.py) as the load. Numbers: gilt_ramp/d
 
 The bench: each line (PHI1, PHI2, PHI1B, PHI2B) has n + 1 extracted switches (driver_spec.SWITCH_CELL)
 to VSS, the tanks T1 .. T{n-1} (cap_cmim, driver_spec.TANK_SIDE square, the kit's model) and VDD_DRV;
-from empty tanks the first driver_spec.START_CYCLES periods run the start-up sequence (the lines pump
-their tanks, driver_spec.start_sequence). The switch enables are the sequencer's outputs as ideal
-sources with EDGE rise/fall (the sequencer's own energy is counted apart): the rule of
-driver_spec (a changing switch off for the non-overlap time, a kept one uninterrupted).
+the start-up string (n equal rppd resistors from VSS to VDD_DRV, its taps switched onto the tanks,
+driver_spec "start-up") is on for the first driver_spec.START_CYCLES periods of a run from empty
+tanks, while the lines run the normal sequence. The switch enables are the sequencer's outputs as
+ideal sources with EDGE rise/fall (the sequencer's own energy is counted apart): the rule of
+driver_spec (in each slot the switches of the pair whose quarter it is are off for the non-overlap
+time, the other pair's are not touched).
 
 Energy per cycle, one steady-state window of whole periods:
   supply   from VDD_DRV (the only source that pays for the lines);
@@ -69,47 +71,48 @@ def check_args(steps, t_ramp):
 
 
 # ------------------------------------------------------------------------------ schedule
-def schedule(n, t_ramp, t_stop, start_periods=0):
-    """{line: [(t_start, t_end, level)]} up to t_stop: the first start_periods periods in start-up mode
-    (driver_spec.start_sequence, one level a slot), then each quarter period one pair ramps in n
-    steps of t_ramp / n and holds for HOLD_FRACTION x t_ramp (PHI1 up at the start of a period)."""
+def schedule(n, t_ramp, t_stop):
+    """{line: [(t_start, t_end, level, active)]} up to t_stop: from t = 0 each quarter period one pair
+    ramps in n steps of t_ramp / n and holds for HOLD_FRACTION x t_ramp (PHI1 up at the start of a
+    period), one segment a slot. active: the slot lies in the quarter of the line's pair, whose
+    counter the sequencer clocks at the slot's start and whose switches it holds off while CLK is
+    low (driver_spec.active_pair). n = 1 (the one-step driver): the step and the hold, one segment each."""
     q = t_ramp * (1 + S.HOLD_FRACTION)
     ts = t_ramp / n
+    hold = int(n * S.HOLD_FRACTION) if n >= 4 else 0
     out = {ph: [] for ph in T.PHASES}
-    t_start = start_periods * 4 * q
-    if start_periods:
-        sseq = S.start_sequence(n)
-        for m in range(start_periods):
-            for ph, lv in sseq.items():
-                out[ph] += [(m * 4 * q + i * ts, m * 4 * q + (i + 1) * ts, x) for i, x in enumerate(lv)]
     k = 0
-    while t_start + k * q < t_stop:
+    while k * q < t_stop:
         quarter = k % 4
-        t0 = t_start + k * q
+        t0 = k * q
         for ph, q_up in (("PHI1", 0), ("PHI2", 1)):
             rel = (quarter - q_up) % 4
-            if rel == 0:                    # ramps up
-                segs = [(t0 + i * ts, t0 + (i + 1) * ts, i + 1) for i in range(n)] + [(t0 + t_ramp, t0 + q, n)]
-            elif rel == 2:                  # ramps down
-                segs = [(t0 + i * ts, t0 + (i + 1) * ts, n - 1 - i) for i in range(n)] + [(t0 + t_ramp, t0 + q, 0)]
+            if rel in (0, 2):               # ramps up (0) or down (2), then holds
+                lv = [i + 1 for i in range(n)] if rel == 0 else [n - 1 - i for i in range(n)]
+                segs = [(t0 + i * ts, t0 + (i + 1) * ts, lv[i], True) for i in range(n)]
+                if hold:
+                    segs += [(t0 + t_ramp + i * ts, t0 + t_ramp + (i + 1) * ts, lv[-1], True) for i in range(hold)]
+                else:
+                    segs += [(t0 + t_ramp, t0 + q, lv[-1], False)]
             else:
-                segs = [(t0, t0 + q, n if rel == 1 else 0)]
+                segs = [(t0, t0 + q, n if rel == 1 else 0, False)]
             out[ph] += segs
-            out[ph + "B"] += [(a, b, n - lv) for a, b, lv in segs]
+            out[ph + "B"] += [(a, b, n - lv, act) for a, b, lv, act in segs]
         k += 1
     return out
 
 
-def enables(n, t_ramp, t_stop, t_no=None, start_periods=0):
-    """{(line, level): [(t_on, t_off)]}: a switch turns on t_no after its level begins unless the
-    level before was the same (then it stays on), and off when its level ends."""
+def enables(n, t_ramp, t_stop, t_no=None):
+    """{(line, level): [(t_on, t_off)]}: a switch turns on t_no after its slot begins and off when
+    the slot ends, unless the slot is not its pair's (the level is then the one before, and the
+    switch stays on through the boundary)."""
     t_no = S.non_overlap() if t_no is None else t_no
-    sch = schedule(n, t_ramp, t_stop, start_periods)
+    sch = schedule(n, t_ramp, t_stop)
     en = {(ph, j): [] for ph in T.PHASES for j in range(n + 1)}
     for ph, segs in sch.items():
         cur = None
-        for a, b, lv in segs:
-            if cur and cur[2] == lv and abs(cur[1] - a) < 1e-15:
+        for a, b, lv, act in segs:
+            if cur and cur[2] == lv and not act and abs(cur[1] - a) < 1e-15:
                 cur = (cur[0], b, lv)
                 continue
             if cur:
@@ -141,16 +144,43 @@ class Damage:
     pairs exchanged (crossed control wires)."""
     no_tank: int = None
     swap: tuple = None            # ((line, level), (line, level))
+    no_resistor: int = None       # a resistor of the start-up string left out (its taps float apart)
 
 
 def node(level, n):
     return "0" if level == 0 else ("VDRV" if level == n else f"TK{level}")
 
 
+RES_CORNERS = {"tt": "res_typ", "ss": "res_wcs", "ff": "res_bcs", "sf": "res_typ", "fs": "res_typ"}
+
+
+def divider_lines(netlist: Path, n, t_stop, start_periods, t_ramp, corner="tt", damage: Damage = None):
+    """The start-up string (cells/drv_divider): n equal resistors (the kit's rppd model at the drawn
+    driver_spec.DIV_W x DIV_L, the corner's sheet resistance) from node D0 to Dn, and n + 1 switches
+    (the extracted DIV_SWITCH) joining D0 to VSS, Dk to tank k and Dn to VDD_DRV while the
+    sequencer's `start` is high (EN_N = START, EN_P = START_B): the first start_periods periods."""
+    pins = sim.subckt_pins(netlist, S.DIV_SWITCH)
+    vdd = T.VDD
+    t_off = start_periods * S.period(t_ramp)
+    on = [(0.0, t_off)] if start_periods else []
+    lines = [f".lib {pdk_root() / 'libs.tech/ngspice/models/cornerRES.lib'} {RES_CORNERS[corner]}",
+             f"VSTART START 0 {pwl(on, t_stop, vdd, 0.0)}", f"VSTARTB STARTB 0 {pwl(on, t_stop, 0.0, vdd)}"]
+    for k in range(n):
+        if damage and damage.no_resistor == k + 1:
+            continue
+        lines.append(f"XRD{k + 1} D{k} D{k + 1} VSS {S.DIV_DEVICE} w={S.DIV_W:g}e-6 l={S.DIV_L:g}e-6")
+    for k in range(n + 1):
+        conn = {"A": f"D{k}", "B": node(k, n), "EN_N": "START", "EN_P": "STARTB", "VDD": "VDD", "VSS": "VSS"}
+        lines.append(f"XSD{k} {' '.join(conn.get(p, 'VSS') for p in pins)} {S.DIV_SWITCH}")
+    return lines
+
+
 def driver_lines(netlist: Path, n, t_ramp, t_stop, start_periods=0, tanks_preset=False, damage: Damage = None,
-                 park=None):
-    """Deck lines of the driver: supply, tanks, switches, enable sources. start_periods: periods of
-    start-up mode first; park: {line: level} to hold every line on one level (the leakage run)."""
+                 park=None, corner="tt"):
+    """Deck lines of the driver: supply, tanks, start-up string, switches, enable sources.
+    start_periods: periods from t = 0 with the start-up string on (the sequencer's `start`; the
+    lines run the normal sequence throughout); park: {line: level} to hold every line on one level
+    (the leakage run)."""
     cell = S.SWITCH_CELL
     pins = sim.subckt_pins(netlist, cell)
     vdd = T.VDD
@@ -172,7 +202,9 @@ def driver_lines(netlist: Path, n, t_ramp, t_stop, start_periods=0, tanks_preset
     if damage and damage.no_tank:
         # the node stays (switch diffusions), a small cap to ground keeps it defined
         lines.append(f"CTK{damage.no_tank} TK{damage.no_tank} 0 1f")
-    en = enables(n, t_ramp, t_stop, start_periods=start_periods)
+    if n > 1:
+        lines += divider_lines(netlist, n, t_stop, start_periods, t_ramp, corner, damage)
+    en = enables(n, t_ramp, t_stop)
     if park is not None:
         en = {key: ([(0.0, t_stop + 1)] if park.get(key[0]) == key[1] else []) for key in en}
     if damage and damage.swap:
@@ -230,7 +262,7 @@ def run(bits, steps=S.N_STEPS, t_ramp=S.T_RAMP, corner="tt", temp=27, stages=8, 
 
     def phases(P, tr, t_stop):
         lines, save, gates = driver_lines(sw_net, steps, tr, t_stop, start_periods=S.START_CYCLES if start and steps > 1
-                                          else 0, tanks_preset=tanks_preset, damage=damage)
+                                          else 0, tanks_preset=tanks_preset, damage=damage, corner=corner)
         saved["gates"] = gates
         return lines, save
     dtag = f"_drv{steps}{tag}"
@@ -306,7 +338,7 @@ def leakage(steps, t_ramp, corner="tt", temp=27, sw_net=None):
     folder = build_dir("sim", f"driver_leak_{steps}_{corner}_{temp:g}")
     park = {"PHI1": 0, "PHI2": 0, "PHI1B": steps, "PHI2B": steps}
     t_stop = 2e-6
-    lines, save, gates = driver_lines(sw_net, steps, t_ramp, t_stop, tanks_preset=True, park=park)
+    lines, save, gates = driver_lines(sw_net, steps, t_ramp, t_stop, tanks_preset=True, park=park, corner=corner)
     deck = [f"* driver leakage {steps} {corner} {temp}",
             f".lib {pdk_root() / 'libs.tech/ngspice/models/cornerMOSlv.lib'} {sim.CORNERS[corner]}",
             f".temp {temp}", "VVDD VDD 0 " + str(T.VDD), "VVSS VSS 0 0"] + lines
@@ -446,17 +478,22 @@ def sweep(jobs=2, temps=TEMPS, streams=STREAMS, with_static=True, with_seq=True,
     from concurrent.futures import ThreadPoolExecutor
     from . import bits as B
     cn, sw = chain.extract(8), switch_netlist()
-    res = {"seq": None, "static": None}
+    res = {"seq": None, "seq_spice": None, "static": None}
+    seq_spice = with_seq
     if previous is not None:
-        res = dict(previous)
+        res = migrate(dict(previous))
+        seq_spice = with_seq and not _done(res, "seq_spice")
         with_seq = with_seq and res.get("seq") is None
         with_static = with_static and res.get("static") is None
-    if with_seq:
+    if with_seq or seq_spice:
         from . import drvseq
         drvseq.build(cores=jobs)
+    if with_seq:
         res["seq"] = drvseq.power("typ")["e_period"]
         log(f"driver: sequencer {res['seq'] * 1e15:.1f} fJ a period (routed, OpenSTA report_power, typ)")
     todo = [("table", t) for t in temps]
+    if seq_spice:
+        todo += [("seqspice", None)]
     if with_static:
         from . import reference
         reference.build(("reg_chain",))
@@ -465,15 +502,15 @@ def sweep(jobs=2, temps=TEMPS, streams=STREAMS, with_static=True, with_seq=True,
     if extras:        # vs N, vs ramp, settling: at tt 27 C only
         todo += [("n", n) for n in (SWEEP_N_QUICK if quick else SWEEP_N) if n not in (1, S.N_STEPS)]
         todo += [("ramp", t) for t in (SWEEP_RAMP_QUICK if quick else SWEEP_RAMP) if t != S.T_RAMP]
-        todo += [("settle", None)]
+    todo += [("settle", t) for t in temps]   # from empty tanks, at each temperature
     todo += [("stream", (s, t)) for s in streams for t in temps]
     if previous is not None:
-        todo = [j for j in todo if j == ("static", None) or
-                (isinstance(previous.get(j), dict) and "error" in previous[j]) or j not in previous]
+        todo = [j for j in todo if j in (("static", None), ("seqspice", None)) or
+                (isinstance(res.get(j), dict) and "error" in res[j]) or j not in res]
         log(f"driver: {len(todo)} runs to make again: {todo}")
     # longest first (prbs64's 70 periods, then the tables of 4 runs), so that the pool ends together
     cost = {"stream": lambda a: 70 if a[0] == "prbs64" else 21, "table": lambda a: 40, "ramp": lambda a: 40 * a / S.T_RAMP,
-            "n": lambda a: 13 * a / S.N_STEPS, "settle": lambda a: 25, "static": lambda a: 60}
+            "n": lambda a: 13 * a / S.N_STEPS, "settle": lambda a: 25, "static": lambda a: 60, "seqspice": lambda a: 60}
     todo.sort(key=lambda j: -cost[j[0]](j[1]))
     inner = max(1, jobs // max(1, len(todo)))       # a table's 4 runs side by side when cores are spare
 
@@ -491,6 +528,12 @@ def sweep(jobs=2, temps=TEMPS, streams=STREAMS, with_static=True, with_seq=True,
             r = reference.sim_chain(REPO / "tests" / "cases" / "alternating.bits", "tt", 27, 1 / S.period())
             log(f"driver: static register chain {r['e_bit_stage_j'] * 1e15:.2f} fJ a flop a bit at {1e-6 / S.period():g} MHz")
             return job, r["e_bit_stage_j"]
+        if kind == "seqspice":
+            from . import drvseq
+            r = drvseq.spice_energy()
+            log(f"driver: sequencer {r['e_period'] * 1e15:.1f} fJ a period (routed, transistor level, ngspice); "
+                f"overlaps {r['overlaps'] or 'none'}")
+            return job, r
         if kind == "table":
             return job, table(S.N_STEPS, S.T_RAMP, "tt", arg, seq_energy=res["seq"], jobs=inner)
         if kind == "n":
@@ -500,8 +543,10 @@ def sweep(jobs=2, temps=TEMPS, streams=STREAMS, with_static=True, with_seq=True,
             d = table(S.N_STEPS, arg, "tt", 27, jobs=inner)
             return job, d
         if kind == "settle":
-            r = run([1, 0, 1, 1, 0, 0, 1, 0], tanks_preset=False, lead=S.START_CYCLES + 4, chain_net=cn, sw_net=sw,
-                    tag="_settle")
+            r = run([1, 0, 1, 1, 0, 0, 1, 0], temp=arg, tanks_preset=False, lead=S.START_CYCLES + 4, chain_net=cn,
+                    sw_net=sw, tag="_settle")
+            log(f"driver: from empty tanks tt {arg:g} C: settled from period {settle_cycles(r.tanks, S.N_STEPS)}, "
+                f"stream {'pass' if r.ok else 'FAIL'}")
             return job, {"tanks": r.tanks, "ok": r.ok, "cycles": settle_cycles(r.tanks, S.N_STEPS), "period": r.chain.period}
         s, t = arg
         r = run(B.read(REPO / "tests" / "cases" / f"{s}.bits"), temp=t, chain_net=cn, sw_net=sw, tag=f"_{s}")
@@ -513,9 +558,46 @@ def sweep(jobs=2, temps=TEMPS, streams=STREAMS, with_static=True, with_seq=True,
     if ("static", None) in res:
         static = res.pop(("static", None))
         res["static"] = static if isinstance(static, float) else None
+    if ("seqspice", None) in res:
+        res["seq_spice"] = res.pop(("seqspice", None))
     for t in temps:               # the static chain at the same bit rate, beside every table
         if _done(res, ("table", t)):
             res[("table", t)]["static"] = res["static"]
+    return res
+
+
+def migrate(res):
+    """A saved sweep from before the settling ran at every temperature: its one run was at tt 27 C."""
+    if ("settle", None) in res:
+        res[("settle", 27.0)] = res.pop(("settle", None))
+    return res
+
+
+def settle_runs(res):
+    """{temperature: settling run} of a sweep that finished."""
+    keys = sorted(k[1] for k in res if isinstance(k, tuple) and k[0] == "settle" and _done(res, k))
+    return {tk: res[("settle", tk)] for tk in keys}
+
+
+def sequencer_energy(res):
+    """(energy a period, how) of the sequencer a sweep counts: the routed netlist at transistor level
+    (drvseq.spice_energy) when that run finished, else OpenSTA's report_power (drvseq.power), which
+    counts a flop's clock energy about three times over with the kit's Liberty (reports/driver.md)."""
+    if _done(res, "seq_spice"):
+        return res["seq_spice"]["e_period"], "transistor level (ngspice)"
+    if res.get("seq") is not None:
+        return res["seq"], "OpenSTA report_power"
+    return None, None
+
+
+def apply_sequencer(res):
+    """Put the sequencer's energy (sequencer_energy) into every energy table of a sweep (loss and total)."""
+    e, _ = sequencer_energy(res)
+    for k, d in res.items():
+        if isinstance(k, tuple) and k[0] == "table" and _done(res, k):
+            st = d["step"]
+            st["seq"] = e
+            st["loss"] = st["total"] - d["ideal"] + (e or 0.0)
     return res
 
 
@@ -534,12 +616,12 @@ def plot(res, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(1, 3, figsize=(15, 4.2))
-    st = res[("settle", None)]
+    st = res[("settle", 27.0)]
     P = st["period"]
     for k, v in st["tanks"].items():
         ax[0].plot(range(1, len(v) + 1), v, "o-", ms=3, label=f"T{k}")
         ax[0].axhline(S.tank_level(k), color="grey", lw=0.5, ls=":")
-    ax[0].axvline(S.START_CYCLES, color="k", lw=0.8, ls="--", label="start-up mode ends")
+    ax[0].axvline(S.START_CYCLES, color="k", lw=0.8, ls="--", label="start-up string off")
     ax[0].set_xlabel("period (end of)")
     ax[0].set_ylabel("tank voltage (V)")
     when = (f"settled after {st['cycles']} periods" if st["cycles"] is not None
@@ -587,7 +669,9 @@ HAND_END = "<!-- end of the part written by hand -->"
 def figure_values(res) -> dict:
     """Issue 16's figures from a finished sweep (the 27 C table with the sequencer counted)."""
     from . import figures as F
-    base, st = res[("table", 27.0)], res[("settle", None)]
+    base = res[("table", 27.0)]
+    runs = settle_runs(res)
+    worst = [r["cycles"] if r.get("cycles") is not None else _periods(r) + 1 for r in runs.values()]
     step = base["step"]
     ff = ff_per_cycle(base["stages"])
     per_ff = (step["total"] + (step["seq"] or 0.0)) / ff
@@ -595,7 +679,8 @@ def figure_values(res) -> dict:
            "16.ffe_vs_static_driver": (float(f"{base['static'] / per_ff:.3g}")
                                        if base.get("static") and step["seq"] is not None else None),
            # not settled within the run: the run's length + 1 is a lower bound (the report says so)
-           "16.tank_settle": st["cycles"] if st.get("cycles") is not None else _periods(st) + 1,
+           # the worst temperature; not settled within a run: its length + 1 is a lower bound
+           "16.tank_settle": max(worst) if worst else None,
            "16.mim_area": round(100 * S.mim_area() / S.DIE_CORE_UM2, 1)}
     assert set(out) <= set(F.BY_ID)
     return out
@@ -609,16 +694,17 @@ def report(res, path=None):
     path = path or REPORT
     old = path.read_text() if path.exists() else ""
     hand = old[old.index(HAND_BEGIN):old.index(HAND_END) + len(HAND_END)] if HAND_BEGIN in old and HAND_END in old else ""
+    apply_sequencer(res)
     png = plot(res, build_dir("pictures") / "driver.png")
     base = res[("table", 27.0)]
-    st = res[("settle", None)]
+    st = res[("settle", 27.0)]
     lines = ["# gilt-ramp stepwise power-clock driver (issue 16)", "",
              "Numbers: docs/driver.md (generated from gilt_ramp/driver_spec.py). Benches: gilt_ramp/driver.py: "
              f"the Magic-extracted gr_chain8 on the Magic-extracted switch cell {S.SWITCH_CELL} (4 x {S.N_STEPS + 1} "
              f"line switches), tanks the kit's cmim model "
              f"({S.N_TANKS} x {S.tank_c() * 1e12:.2f} pF), enables as ideal sources following the sequencer's rule "
-             f"(rise/fall {EDGE * 1e12:g} ps); the sequencer's own energy from OpenSTA on its routed netlist "
-             "(gilt_ramp/drvseq.py power(), typ) is added where stated. Energies per cycle over a steady-state window of "
+             f"(rise/fall {EDGE * 1e12:g} ps); the sequencer's own energy (its routed netlist at transistor level, "
+             "gilt_ramp/drvseq.py spice_energy(), tt 25 C; OpenSTA's report_power beside it) is added where stated. Energies per cycle over a steady-state window of "
              f"{WINDOW} periods (alternating data). ngspice options: see driver.py (KLU and chgtol; rshunt for the "
              "one-step driver). Generated by `make driver` (the tables, streams and figures); the sections between "
              "the markers below are written by hand and kept.",
@@ -626,8 +712,14 @@ def report(res, path=None):
     failed = sorted((str(k), v["error"]) for k, v in res.items() if isinstance(v, dict) and "error" in v)
     if failed:
         lines += ["**Runs that did not finish:** " + "; ".join(f"{k}: {e}" for k, e in failed), ""]
-    if res.get("seq") is not None:
-        lines += [f"Sequencer (routed gr_drvseq, OpenSTA report_power, typ): {res['seq'] * 1e15:.1f} fJ a period.", ""]
+    e_seq, how = sequencer_energy(res)
+    if e_seq is not None:
+        sp = res.get("seq_spice") if _done(res, "seq_spice") else None
+        lines += [f"Sequencer (routed gr_drvseq, typ / tt 25 C), energy a period counted in the tables: {e_seq * 1e15:.1f} fJ "
+                  f"({how})" + (f"; OpenSTA report_power on the same netlist: {res['seq'] * 1e15:.1f} fJ" if sp and
+                                res.get("seq") is not None else "") +
+                  (f". Transistor-level run: {sp['cells']} cells, {sp['seconds']:.0f} s, enables of a line overlapping "
+                   f"(two en_n above 0.3 V at once): {'none' if not sp['overlaps'] else sp['overlaps']}" if sp else "") + ".", ""]
     if res.get("static") is not None:
         lines += [f"Static register chain (extracted reg_chain, sg13g2_dfrbpq_1, tt 27 C) at the same bit rate "
                   f"({1e-6 / S.period():g} MHz): {res['static'] * 1e15:.2f} fJ a flop a bit.", ""]
@@ -638,10 +730,16 @@ def report(res, path=None):
                if st["cycles"] is not None else
                f"**not settled** within the {per} periods simulated (no period after which every tank stays within "
                f"{S.SETTLE_TOL:g} x VDD/N of k VDD/N; figure 16.tank_settle takes {per + 1} as its lower bound)")
-    lines += [f"Tanks from empty on the extracted chain ({S.START_CYCLES} periods of start-up mode, the lines pumping "
-              f"their tanks, then the normal sequence and 8 bits): {settled} (figure: {S.SETTLE_CYCLES}); the stream "
-              f"{'passes' if st['ok'] else 'FAILS'}. (CI checks the start-up on four lumped line loads instead, "
-              "tests/test_driver.py test_tanks_settle_from_empty.)", "",
+    lines += [f"Tanks from empty on the extracted chain (the start-up string on for the first {S.START_CYCLES} periods "
+              f"while the lines run the normal sequence, then 8 bits), tt 27 C: {settled} (figure: {S.SETTLE_CYCLES}); "
+              f"the stream {'passes' if st['ok'] else 'FAILS'}. (CI runs the same start-up on the extracted chain at "
+              "tt 27 C and ss 125 C before the transitions stream: tests/test_driver.py test_tanks_settle_from_empty.)",
+              "", "| from empty, tt | settled from period | stream | worst tank off its level at the end |", "|---|---|---|---|"]
+    for temp, r in settle_runs(res).items():
+        off = max(abs(v[-1] - S.tank_level(k)) for k, v in r["tanks"].items())
+        lines.append(f"| {temp:g} C | {r['cycles'] if r['cycles'] is not None else 'not settled'} | "
+                     f"{'pass' if r['ok'] else 'FAIL'} | {off * 1e3:.1f} mV |")
+    lines += ["", "Tanks at the end of each period, tt 27 C:", "",
               "| tank | " + " | ".join(f"P{m + 1}" for m in range(per)) + " |", "|---|" + "---|" * per]
     for k, v in st["tanks"].items():
         lines.append(f"| T{k} ({S.tank_level(k):.2f} V) | " + " | ".join(f"{x:.3f}" for x in v) + " |")
@@ -702,7 +800,7 @@ def main(argv=None):
     saved = build_dir("driver") / "sweep.pkl"
     import pickle
     if a.report_from:
-        res = pickle.loads(Path(a.report_from).read_bytes())
+        res = migrate(pickle.loads(Path(a.report_from).read_bytes()))
     else:
         prev = pickle.loads(Path(a.retry_failed).read_bytes()) if a.retry_failed else None
         res = sweep(a.jobs, a.temps, a.streams, not a.no_static, not a.no_seq, extras=full, quick=a.quick, previous=prev)
@@ -713,6 +811,7 @@ def main(argv=None):
         for p in report(res):
             print(p)
     else:
+        apply_sequencer(res)
         for t in a.temps:
             print(format_table(res[("table", t)]))
         for k, v in sorted((k, v) for k, v in res.items() if isinstance(k, tuple) and k[0] == "stream"):
@@ -724,7 +823,8 @@ def main(argv=None):
 def settle(periods=S.SETTLE_CYCLES + 4, corner="tt", temp=27, steps=S.N_STEPS, t_ramp=S.T_RAMP, c_line=None,
            sw_net=None, tag="", damage: Damage = None):
     """From power-up with empty tanks: the driver on four lumped line loads (c_line each, the chain's
-    measured C_load, driver_spec.C_LINE by default), START_CYCLES periods of start-up mode first.
+    measured C_load, driver_spec.C_LINE by default), the start-up string on for START_CYCLES periods
+    (a quick look without the chain; CI and `make driver` run the start-up on the extracted chain).
     Returns {tank: [volts at the end of each period]}."""
     np = _np()
     temp = sim.check_corner_temp(corner, temp)
@@ -734,7 +834,7 @@ def settle(periods=S.SETTLE_CYCLES + 4, corner="tt", temp=27, steps=S.N_STEPS, t
     t_stop = periods * P
     folder = build_dir("sim", f"driver_settle_{steps}_{corner}_{temp:g}{tag}")
     lines, save, gates = driver_lines(sw_net, steps, t_ramp, t_stop, start_periods=S.START_CYCLES, tanks_preset=False,
-                                      damage=damage)
+                                      damage=damage, corner=corner)
     deck = [f"* driver settling from empty tanks, N = {steps}, {corner} {temp} C",
             f".lib {pdk_root() / 'libs.tech/ngspice/models/cornerMOSlv.lib'} {sim.CORNERS[corner]}",
             f".temp {temp}", f".option method=gear reltol=1e-4 {START_OPTIONS}", f"VVDD VDD 0 {T.VDD}", "VVSS VSS 0 0"]
