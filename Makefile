@@ -58,7 +58,8 @@ xor-report: venv
 
 test: venv
 	@echo "== test: pytest (cells: DRC, LVS, XOR, template; LEF; extracted cells; chain streams; energy; reference; damaged copies)"
-	GILT_RAMP_JOBS=$(JOBS) $(VPY) -m pytest -v -rA --durations=25 tests
+	@echo "== test: the test files in lanes side by side (tests/lanes.py), each lane a pytest process with its own build/lanes/<lane>"
+	GILT_RAMP_JOBS=$(JOBS) $(VPY) tests/lanes.py
 
 pex: venv
 	@echo "== pex: Magic C extraction of every cell into build/pex (pre_layout=0 on extracted devices)"

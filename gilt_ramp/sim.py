@@ -535,14 +535,17 @@ def dc_test(name, corner="tt", temp=27, netlist: Path = None):
 
 
 # ------------------------------------------------------------------------------ sweeps
-def sweep(names, corners, temps, jobs=None, tm: Timing = None):
-    """Every (cell, corner, temperature), side by side; returns a list of CellSim / DC results."""
+def sweep(names, corners, temps, jobs=None, tm: Timing = None, points=None):
+    """Every (cell, corner, temperature), side by side; returns a list of CellSim / DC results.
+    points: (corner, temperature) pairs instead of every corner at every temperature."""
     from concurrent.futures import ThreadPoolExecutor
     jobs = jobs or os.cpu_count() or 2
     for n in names:                      # extraction once a cell, before the parallel runs
         pex_netlist(n)
-    todo = [(n, c, t) for n in names for c in corners for t in temps]
-    log(f"sim: {len(todo)} runs ({len(names)} cells x {len(corners)} corners x {len(temps)} temperatures), {jobs} jobs")
+    points = list(points) if points else [(c, t) for c in corners for t in temps]
+    todo = [(n, c, t) for n in names for c, t in points]
+    log(f"sim: {len(todo)} runs ({len(names)} cells x {len(points)} corner/temperature points: "
+        f"{', '.join(f'{c}/{t:g}' for c, t in points)}), {jobs} jobs")
     def one(job):
         n, c, t = job
         if cells.family(n) in ("tap", "fill"):

@@ -45,3 +45,22 @@ def test_ngspice_reads_its_own_run():
     (d / "old.out").write_text("va = 1.0\n")
     v = reference.run_ngspice(DECK.format(meas=""), d, "x")
     assert "va" not in v and not (d / "old.out").exists()
+
+
+def test_every_test_file_runs_in_one_lane():
+    """`make test` runs the files in lanes (tests/lanes.py): each file in exactly one lane."""
+    import lanes
+    assert lanes.check_lanes() == []
+
+
+def test_lane_problems_are_caught():
+    import lanes
+    bad = {k: list(v) for k, v in lanes.LANES.items()}
+    first, second = list(bad)[:2]
+    moved = bad[first].pop()
+    assert any("in no lane" in p and moved in p for p in lanes.check_lanes(bad))
+    bad[first].append(moved)
+    bad[second].append(moved)
+    assert any("more than one lane" in p for p in lanes.check_lanes(bad))
+    bad[second].append("test_nope.py")
+    assert any("not in tests/" in p for p in lanes.check_lanes(bad))

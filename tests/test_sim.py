@@ -14,7 +14,7 @@ POINTS = [("tt", 27.0), ("ss", 125.0)]
 
 @pytest.fixture(scope="module")
 def sims():
-    res = sim.sweep(NAMES, ["tt", "ss"], [27.0, 125.0])
+    res = sim.sweep(NAMES, None, None, points=POINTS)
     return {(n, c, t): (ok, detail) for n, c, t, ok, detail, r in res}
 
 

@@ -139,6 +139,8 @@ Python side, the extraction and the DC leakage runs.
 | after, compact cells + pipeline end (merge of main 024c794), typ/slow/fast | 27 | 3 | 687.3 | 8.5 (typ 7.1, slow 8.0, fast 10.3) | 10 min (loaded machine) |
 | after, Metal3-pin cells (merge of main 9d4535c), typ/slow/fast | 27 | 3 | 734.5 | 9.1 (typ 8.3, slow 8.4, fast 10.5) | 14 min (loaded machine) |
 | after, the committed views: phase tracks at 0.74 um (merge of main afbf072), typ/slow/fast | 27 | 3 | 609.2 | 7.5 (typ 7.3, slow 7.0, fast 8.3) | 8.1 min |
+| issue 17's cells added: the pipelined MAJ3 (gr_crlmaj3_p1..4, 8 vectors, 84 devices) and the retractile family, typ/slow/fast | 31 | 3 | 1540.8 | 16.6 | |
+| same cells, inside a clean-clone `make test` (6 jobs on a 6-core share of a loaded 8-core machine: ngspice CPU only, from build/lib/*.json) | 31 | 3 | 4070 | 43.8 | 12.8 min |
 
 Where it went: ngspice starts in 0.2 s, so running many grid points in one process would save
 under 3 %; a transient costs ~1 ms a time point, and the setup/hold sweeps (40 cycles a buffer,
@@ -147,6 +149,14 @@ characterising one core once: the phase variants and the inverter (the buffer wi
 wires exchanged) share a reference's timing tables and run only three default-cycle transients
 each (middle load, each ramp), which also check them within 10 % (docs/liberty.md). Every cell is
 extracted once for the three corners.
+
+The pipelined MAJ3 is most of the rise: its reference (one of the four phase variants) runs 180 cycles
+a constraint transient (8 vectors x 5 setup points and 2 x 8 hold points: its series RESET chains need
+the long hold grid, docs/liberty.md), at ~5 ms a time point for 84 devices, against ~1 ms for a buffer:
+604-653 CPU s a corner of the 1297-1477 in the clean-clone run, the retractile MAJ3 another 171-193.
+CPU seconds also grow with the machine's load (the same MAJ3 corner: 277 s on a quiet machine, 604 s
+with every core busy). What would save: a bisection of each constraint grid instead of the walk from
+the safe end (about a third of the sweep cycles), not done yet.
 
 At the fast corner the four pipeline ends (gr_crlsink_p1..4) do not share tables: the RESET delays
 of their p outputs at 10 ns ramps are 12 to 16 ps and differ by more than 10 % between variants, so
@@ -157,4 +167,4 @@ at 10.5 core-s per cell; with the committed cells it is 8.3.
 
 | figure | what | measured | goal | met |
 |---|---|---|---|---|
-| 14.lib_cost | Liberty characterisation cost per cell and corner | 7.5 core-s | <= 10 core-s | yes |
+| 14.lib_cost | Liberty characterisation cost per cell and corner | 16.6 core-s | <= 10 core-s | no |
