@@ -22,6 +22,8 @@ def _reference():
 
 
 def pytest_collection_finish(session):
+    if session.config.option.collectonly:       # nothing runs: no job either
+        return
     background.start({item.path.name for item in session.items})
 
 

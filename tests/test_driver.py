@@ -1,4 +1,5 @@
 """The stepwise power-clock driver (issue 16): its numbers, docs, switch cells and benches."""
+import background
 import pytest
 
 from gilt_ramp import die, driver_doc
@@ -116,8 +117,13 @@ def _stream(name):
     return bits.read(Path(__file__).parent / "cases" / f"{name}.bits")
 
 
-@pytest.fixture(scope="module")
-def driven():
+DRIVEN_JOB = "driven chain benches"
+
+
+@background.job(DRIVEN_JOB, {"test_driver.py"})
+def run_driven():
+    """The five driven-chain runs, side by side. Started in the background when the session starts
+    (tests/background.py), beside the sequencer's ORFS run: they are the longest part of this file."""
     import os
     from concurrent.futures import ThreadPoolExecutor
     from gilt_ramp import chain, driver
@@ -136,6 +142,13 @@ def driven():
     with ThreadPoolExecutor(max_workers=int(os.environ.get("GILT_RAMP_JOBS", 2))) as pool:
         futs = {k: pool.submit(f) for k, f in jobs.items()}
         return {k: f.result() for k, f in futs.items()}
+
+
+@pytest.fixture(scope="module")
+def driven():
+    """The background job's runs, or (when it failed: its error is logged) the runs made here, so
+    that a failure is reported by the tests that need them."""
+    return background.result(DRIVEN_JOB) or run_driven()
 
 
 @pytest.mark.parametrize("key", ["tt27", "ss125"])
