@@ -78,11 +78,12 @@ FIGURES = [
       "T = 100 ns: energy the phase sources send out per period (positive part), slope over chain lengths x 4 stages"),
     # issue 14: sign-off hardening
     F("14.ci_wall", 14, "CI wall time, clean clone, 2 cores, with everything of the open issues", "<=", 60, "min",
-      "reports/ci.md", 47.6, "run F: 518 passed in 47.6 min, 5206 CPU-s (taskset -c 2,3, venv included), gr_mesh "
-      "in; long serial jobs in the background; issue 17's open items (the adder on the die, the retractile "
-      "cells' views) are not built yet"),
-    F("14.ci_wall_aim", 14, "CI wall time, clean clone, 2 cores (aim)", "<=", 30, "min", "reports/ci.md", 47.6,
-      "as 14.ci_wall; 5206 CPU-s, so >= 43 min even perfectly parallel on 2 cores: it needs less work"),
+      "reports/ci.md", 150, "lower bound: the suite needs ~18000 CPU-s (run 2 of reports/ci.md: 609 passed in 51.8 "
+      "min on 8 cores, test files in 4 lanes), >= 150 min on 2 cores even perfectly parallel; a 2-core run had "
+      "54 of 609 tests done at 60 min. Largest parts: Liberty regeneration (the pipelined MAJ3), the driven chain, "
+      "ORFS on gr_mesh"),
+    F("14.ci_wall_aim", 14, "CI wall time, clean clone, 2 cores (aim)", "<=", 30, "min", "reports/ci.md", 150,
+      "as 14.ci_wall: it needs less work"),
     F("14.lib_cost", 14, "Liberty characterisation cost per cell and corner", "<=", 10, "core-s",
       "reports/liberty.md", 16.6, "1540.8 CPU s / (31 cells x 3 corners), 2 jobs: the majority cell "
       "gr_crlmaj3 (8 vectors, 84 devices) is 1004 CPU s of it; 7.5 before it (609.2 CPU s, 27 cells)"),

@@ -16,11 +16,15 @@ Magic's device generators, placed and wired with `klayout.db`.
                   # the second test block gr_mesh through the user command, the stepwise driver,
                   # and the damaged copies each check must catch
 
-`make test` starts the long serial jobs that later test files need (the driver's sequencer and the
-reference designs through ORFS, gr_mesh's user command and its extracted streams) in the background
-when the session starts, so that they overlap the work before them on a machine with few cores
-(tests/background.py; builds are cached by their inputs and locked; the test that needs a job waits
-for it, and makes it itself if it failed, reporting the error). CI time: `reports/ci.md`.
+`make test` runs the test files in four lanes side by side (tests/lanes.py): each lane is a pytest
+process with a build folder of its own (build/lanes/<lane>, its whole output in pytest.log there); every
+test's verdict is printed as it comes, prefixed by its lane, and at the end each lane's failures and
+slowest tests, one merged table of the checks and the unmet figures. Inside a lane, the long serial jobs
+that later test files need (the driver's sequencer and the reference designs through ORFS, the driven
+chain's benches, gr_mesh's user command and its extracted streams) start in the background when the
+session starts (tests/background.py; builds are cached by their inputs and locked; the test that needs a
+job waits for it, and makes it itself if it failed, reporting the error). One file alone:
+`build/venv/bin/python -m pytest tests/test_x.py`. CI time: `reports/ci.md`.
 
 Both install what they need themselves (a Python venv from `pyproject.toml`; `klayout`, `numpy`, `matplotlib` and
 `pytest` from PyPI). The EDA tools (magic, netgen, klayout, ngspice) and the kit

@@ -1,5 +1,51 @@
 # CI wall time on 2 cores
 
+## 2026-12-17, sixth landing attempt (issue 17's cells and adder, gr_die2, the driver's start-up string; test lanes)
+
+The last stop's CI run (the tree of the merges of issues 16 and 17: 607 tests) took **57 min** and failed one
+check (reports/liberty.md's 14.lib_cost row was stale). Clean clones of main, `env CI=true bash .ci/run`:
+
+| run | tree | cores | result | wall | CPU (user + sys) |
+|---|---|---|---|---|---|
+| 1 | b52e88a (the last stop's tree): one pytest process | 6 (`taskset -c 2-7`; light work on 0-1) | 606 passed, 1 failed (the stale row) | 90.8 min | 17305 s |
+| 2 | test files in 4 lanes side by side (tests/lanes.py), test_sim's two points only | 8 (nothing else running) | **609 passed, 0 failed** | **51.8 min** | 17989 s |
+| 3 | final tree: lanes rebalanced, the driven-chain benches started with the session | 6 (`taskset -c 0-5`, run 4 beside it) | **609 passed, 0 failed**, `git status` clean | 60.2 min (lanes 53.7 / 57.0 / 58.3 / 59.6) | 19967 s |
+| 4 | same commit | 2 (`taskset -c 6,7`, run 3 beside it) | stopped at 60 min: 54 of 609 passed, 0 failed | > 60 min | |
+
+**Over the 60-minute budget on 2 cores** (figure 14.ci_wall, back on the list): the suite needs about 18000
+CPU-seconds (run 2), so 2 cores need at least ~150 min even if perfectly parallel; run 4 had done 9 % of the
+tests after 60 min. On 8 cores the lanes keep it under the hour (run 2: 51.8 min; the serial run 1 of the
+same work took 90.8 min on 6 cores; the CI machine ran the serial suite in 57 min).
+
+What changed:
+- `make test` runs the test files in four lanes (tests/lanes.py), each a pytest process with a build folder
+  of its own (build/lanes/<lane>), so that the long serial chains (ORFS flows, single extracted transients,
+  kit DRC decks) of different files overlap; every file is in exactly one lane (checked: test_fresh.py);
+  the lanes' outcomes are merged into one checks table. Lanes: the driver and gr_die (they share the
+  sequencer's ORFS run); the views (Liberty regeneration, library checks, extracted cells); the adder,
+  gr_block, gr_mesh and gr_die2 (the adder's layout); the chain, energy, Monte Carlo, damaged copies and
+  the reference designs;
+- test_sim simulated every cell at tt and ss at 27 and 125 C (four points) and checked two of them: it now
+  simulates the two points it checks (sim.sweep points=), half of its 78 runs;
+- the five driven-chain benches start in the background with the session, beside the sequencer's ORFS run.
+
+Where the CPU goes (runs 1 and 2):
+- Liberty regeneration, 4070 s of ngspice for three corners: the pipelined MAJ3's reference alone 604-653 s a
+  corner (180 cycles a constraint transient at ~5 ms a time point), the retractile MAJ3 171-193 s
+  (reports/liberty.md);
+- the driven chain, ~2650 s: four extracted chain-on-driver runs of 25000-38000 time points at ~20 ms a point
+  (every switch step is an RC transient to resolve: 17 x the ideal-source twin's points);
+- ORFS, ~2100 s: gr_mesh 1293 s (pin access alone 8 CPU-min in global routing and again in detailed routing),
+  the sequencer 353 s, gr_block 258 s, the reference designs 140 s;
+- kit DRC decks: ~20 s a run even on a layout of 300 polygons, some 40 runs, plus the chain (115 s), the
+  adder (186 s) and the driver (111 s);
+- the rest: the chain's streams, the energy sweep, the Monte Carlo samples, the reference chain's streams,
+  the adder's benches, the library's LVS.
+
+Next levers, largest first: a bisection of each Liberty constraint grid instead of the walk from its safe end
+(about a third of the sweep cycles); pin shapes that give ORFS's pin access fewer candidates on gr_mesh; fewer
+kit DRC runs on small layouts (several damaged copies side by side in one layout, read by region).
+
 ## 2026-12-17, fifth landing (gr_mesh in CI, background jobs, the die's antenna loads)
 
 Clean clones of main, `env CI=true bash .ci/run` (= `make test`, the venv from PyPI included), pinned with
@@ -105,5 +151,5 @@ Figures (issue 14; the Liberty characterisation cost, once 783 s x 2 cores / (15
 
 | figure | what | measured | goal | met |
 |---|---|---|---|---|
-| 14.ci_wall | CI wall time, clean clone, 2 cores, with everything of the open issues | 47.6 min | <= 60 min | yes |
-| 14.ci_wall_aim | CI wall time, clean clone, 2 cores (aim) | 47.6 min | <= 30 min | no |
+| 14.ci_wall | CI wall time, clean clone, 2 cores, with everything of the open issues | 150 min | <= 60 min | no |
+| 14.ci_wall_aim | CI wall time, clean clone, 2 cores (aim) | 150 min | <= 30 min | no |
