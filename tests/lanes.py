@@ -12,7 +12,7 @@ reference tests) share a lane.
 Progress: every test's verdict as it comes, prefixed by its lane; each lane's whole pytest output
 in build/lanes/<lane>/pytest.log. At the end: each lane's failures and slowest tests, the merged
 "gilt-ramp checks" table (tests/checks_summary.py) and the unmet figures. The exit code is the
-worst lane's.
+worst lane's (a lane killed by a signal counts as failed).
 """
 import json
 import os
@@ -127,13 +127,14 @@ def run(build, jobs, extra=()):
             merged.update(json.loads(f.read_text()))
         else:
             print(f"lane {lane}: no outcomes written (pytest stopped early: see {logs[lane]})")
+            codes[lane] = codes[lane] or 2
     import checks_summary
     from gilt_ramp import figures
     print(f"\n{'=' * 30} gilt-ramp checks (all lanes) {'=' * 30}")
     print("\n".join(checks_summary.table(merged)))
     print(f"{'=' * 30} unmet figures (gilt_ramp/figures.py) {'=' * 30}")
     print("\n".join(figures.summary_lines()))
-    worst = max(codes.values())
+    worst = max((c if c > 0 else 2) for c in codes.values() if c != 0) if any(codes.values()) else 0   # killed: < 0
     print(f"== test: {'all lanes passed' if worst == 0 else 'FAILED in ' + ', '.join(k for k, c in codes.items() if c)}"
           f" in {(time.time() - t0) / 60:.1f} min")
     return worst
