@@ -78,7 +78,7 @@ FIGURES = [
       "T = 100 ns: energy the phase sources send out per period (positive part), slope over chain lengths x 4 stages"),
     # issue 14: sign-off hardening
     F("14.ci_wall", 14, "CI wall time, clean clone, 2 cores, with everything of the open issues", "<=", 60, "min",
-      "reports/ci.md", 150, "lower bound: the suite needs ~18000 CPU-s (run 2 of reports/ci.md: 609 passed in 51.8 "
+      "reports/ci.md", 150, "lower bound: the suite needs ~18000 CPU-s (run 5 of reports/ci.md: 609 passed in 44.2 "
       "min on 8 cores, test files in 4 lanes), >= 150 min on 2 cores even perfectly parallel; a 2-core run had "
       "54 of 609 tests done at 60 min. Largest parts: Liberty regeneration (the pipelined MAJ3), the driven chain, "
       "ORFS on gr_mesh"),

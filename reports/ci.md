@@ -11,11 +11,12 @@ check (reports/liberty.md's 14.lib_cost row was stale). Clean clones of main, `e
 | 2 | test files in 4 lanes side by side (tests/lanes.py), test_sim's two points only | 8 (nothing else running) | **609 passed, 0 failed** | **51.8 min** | 17989 s |
 | 3 | final tree: lanes rebalanced, the driven-chain benches started with the session | 6 (`taskset -c 0-5`, run 4 beside it) | **609 passed, 0 failed**, `git status` clean | 60.2 min (lanes 53.7 / 57.0 / 58.3 / 59.6) | 19967 s |
 | 4 | same commit | 2 (`taskset -c 6,7`, run 3 beside it) | stopped at 60 min: 54 of 609 passed, 0 failed | > 60 min | |
+| 5 | final tree (04b1e9e: + a lane killed or without outcomes fails `make test`) | 8 (nothing else running) | **609 passed, 0 failed**, `git status` clean | **44.2 min** (lanes 36.3 / 40.7 / 42.0 / 43.6) | 18030 s |
 
 **Over the 60-minute budget on 2 cores** (figure 14.ci_wall, back on the list): the suite needs about 18000
 CPU-seconds (run 2), so 2 cores need at least ~150 min even if perfectly parallel; run 4 had done 9 % of the
-tests after 60 min. On 8 cores the lanes keep it under the hour (run 2: 51.8 min; the serial run 1 of the
-same work took 90.8 min on 6 cores; the CI machine ran the serial suite in 57 min).
+tests after 60 min. On 8 cores the lanes keep it under the hour (run 5, the final tree: 44.2 min; the serial
+run 1 of the same work took 90.8 min on 6 cores; the CI machine ran the serial suite in 57 min).
 
 What changed:
 - `make test` runs the test files in four lanes (tests/lanes.py), each a pytest process with a build folder
