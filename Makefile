@@ -57,8 +57,7 @@ xor-report: venv
 	$(VPY) -m gilt_ramp.xor report
 
 test: venv
-	@echo "== test: pytest (cells: DRC, LVS, XOR, template; LEF; extracted cells; chain streams; energy; reference; damaged copies)"
-	@echo "== test: the test files in lanes side by side (tests/lanes.py), each lane a pytest process with its own build/lanes/<lane>"
+	@echo "== test: every check (cells, views, chain, blocks, dies, driver, adder, damaged copies), the test files in lanes side by side (tests/lanes.py), each a pytest process with its own build/lanes/<lane>"
 	GILT_RAMP_JOBS=$(JOBS) $(VPY) tests/lanes.py
 
 pex: venv
