@@ -194,12 +194,16 @@ def _dispatch(args):
             names = [args.cell] if args.cell else sorted(cells.CELLS)
             for n in names:
                 cells.family(n)
+            points = {(c, float(t)) for c in corners for t in temps}
+            if args.report and (args.cell or not args.all or points != set(sim.REPORT_POINTS) or tm != sim.Timing()):
+                raise SimError(f"--report writes reports/sim.md from the whole sweep only: "
+                               f"`{sim.REPORT_COMMAND[1]}` (default --ramp), as `{sim.REPORT_COMMAND[0]}` runs it")
             res = sim.sweep(names, corners, [float(t) for t in temps], args.jobs, tm)
             for n, c, t, ok, detail, r in res:
                 if not ok:
                     print(detail if r is None else r.table())
             if args.report:
-                print(sim.report(res))
+                print(sim.report(res, tm=tm))
             bad = sum(not x[3] for x in res)
             print(f"sim: {len(res) - bad} passed, {bad} failed")
             return 0 if not bad else 1

@@ -13,9 +13,13 @@ POINTS = [("tt", 27.0), ("ss", 125.0)]
 
 
 @pytest.fixture(scope="module")
-def sims():
-    res = sim.sweep(NAMES, None, None, points=POINTS)
-    return {(n, c, t): (ok, detail) for n, c, t, ok, detail, r in res}
+def results():
+    return sim.sweep(NAMES, None, None, points=POINTS)
+
+
+@pytest.fixture(scope="module")
+def sims(results):
+    return {(n, c, t): (ok, detail) for n, c, t, ok, detail, r in results}
 
 
 @pytest.mark.parametrize("corner,temp", POINTS)
@@ -23,6 +27,34 @@ def sims():
 def test_extracted_cell_matches_verilog(sims, cell, corner, temp):
     ok, detail = sims[(cell, corner, temp)]
     assert ok, detail
+
+
+def test_report_rows_are_this_runs(results):
+    """reports/sim.md (`make sim`, issue 23): one row for every library cell at every point make sim runs,
+    and its rows at the two points simulated here equal the rows this run writes (the bench is
+    deterministic: one ngspice thread)."""
+    assert set(POINTS) <= set(sim.REPORT_POINTS)
+    probs = sim.report_problems(sim.REPORT.read_text(), results)
+    assert probs == [], "run `make sim`: " + "; ".join(probs[:10])
+
+
+def test_damaged_sim_report_is_caught(results):
+    """Damaged copies of reports/sim.md: a cell's rows missing, one number changed at a point CI
+    simulates, a row of a point make sim does not run, the header of an earlier bench."""
+    text = sim.REPORT.read_text()
+    cell = "gr_crlmaj3_p3"
+    missing = "".join(l for l in text.splitlines(keepends=True) if not l.startswith(f"| {cell} |"))
+    assert any(f"{cell} tt 27 C: no row" in p for p in sim.report_problems(missing, results))
+    row = sim.report_row(next(r for r in results if r[0] == "gr_crlnand2_p1" and r[1] == "tt" and r[2] == 27))
+    assert row in text
+    cells_ = row.split(" | ")
+    cells_[5] = f"{float(cells_[5]) * 1.01:.2f}"          # energy 1 % off
+    changed = text.replace(row, " | ".join(cells_))
+    assert any("gr_crlnand2_p1 tt 27 C: the report says" in p for p in sim.report_problems(changed, results))
+    extra = text + row.replace("| tt | 27 |", "| tt | 150 |") + "\n"
+    assert any("gr_crlnand2_p1 tt 150 C: a row of a point" in p for p in sim.report_problems(extra, results))
+    old_head = text.replace("every library cell at", "15 cells at", 1)
+    assert any("above the table" in p for p in sim.report_problems(old_head, results))
 
 
 @pytest.mark.parametrize("cell,mutation", [
@@ -60,7 +92,8 @@ def gr(*args):
     (["sim", "gr_nope", "--corner", "tt"], "unknown cell"),
     (["sim", "gr_crlbuf_p1", "--corner", "xx"], "unknown corner"),
     (["sim", "gr_crlbuf_p1", "--temp", "200"], "outside the supported"),
-    (["sim", "gr_crlbuf_p1", "--temp", "hot"], "not a number")])
+    (["sim", "gr_crlbuf_p1", "--temp", "hot"], "not a number"),
+    (["sim", "--all", "--corners", "tt", "--temps", "27", "--report"], "whole sweep only")])
 def test_sim_bad_input_is_one_clear_error(args, msg):
     r = gr(*args)
     assert r.returncode == 2 and msg in r.stderr and "Traceback" not in r.stderr
