@@ -17,6 +17,10 @@ def main(argv=None):
     ap.add_argument("--report", action="store_true")
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
     a = ap.parse_args(argv)
+    if a.report and (sorted(a.temps) != sorted(chain.REPORT_TEMPS) or a.corner != "tt" or a.stages != 8):
+        print(f"chainrun: --report writes reports/chain.md from the whole run only: `{chain.REPORT_COMMAND[1]}` "
+              f"(tt, 8 stages), as `{chain.REPORT_COMMAND[0]}` runs it", file=sys.stderr)
+        return 2
     gds, layout, info = chain.check_layout(a.stages)
     for k, r in layout.items():
         log(f"chain layout {k}: {'pass' if r.ok else 'FAIL'} ({r.detail})")

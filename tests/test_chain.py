@@ -65,6 +65,42 @@ def test_damaged_chain_fails_on_the_same_stream(runs, damage):
     assert not r.ok, r.table()
 
 
+def _intact(runs):
+    return [(name, r) for (tag, name, temp), r in runs.items() if tag == "intact"]
+
+
+def test_report_is_this_layout_and_these_runs(layout, runs):
+    """reports/chain.md (`make chain`, issue 23): its layout lines are this layout's, it has a row for
+    every stream at -40/27/125 C, and the rows of the runs made here (result, hold violations) are
+    these runs'."""
+    probs = chain.report_problems(chain.REPORT.read_text(), layout[1], layout[2], _intact(runs))
+    assert probs == [], "run `make chain`: " + "; ".join(probs)
+
+
+def test_damaged_chain_report_is_caught(layout, runs):
+    """Damaged copies: an earlier area, a run's row missing, a run's result changed."""
+    text = chain.REPORT.read_text()
+    area = f"{layout[2]['width_um']:.2f} x {layout[2]['height_um']:.2f} um"
+    assert area in text
+    bad = text.replace(area, f"{layout[2]['width_um'] + 0.48:.2f} x {layout[2]['height_um']:.2f} um")
+    assert any("this layout" in p for p in chain.report_problems(bad, layout[1], layout[2], _intact(runs)))
+    bad = "".join(l for l in text.splitlines(keepends=True) if not l.startswith("| prbs64 | 64 | tt | 125 |"))
+    assert any("no row prbs64 125 C" in p for p in chain.report_problems(bad, layout[1], layout[2], _intact(runs)))
+    row = next(l for l in text.splitlines() if l.startswith("| ones | 16 | tt | 27 |"))
+    bad = text.replace(row, row.replace("| pass | 0 |", "| pass | 3 |"))
+    assert bad != text
+    assert any("the report says '| ones" in p for p in chain.report_problems(bad, layout[1], layout[2], _intact(runs)))
+
+
+def test_partial_run_does_not_write_the_report():
+    """`chainrun --report` at other temperatures than make chain's: one line, exit 2, report untouched."""
+    before = chain.REPORT.read_bytes()
+    r = subprocess.run([sys.executable, "-m", "gilt_ramp.chainrun", "--temps", "27", "--report"],
+                       capture_output=True, text=True)
+    assert r.returncode == 2 and "whole run only" in r.stderr and len(r.stderr.strip().splitlines()) == 1, r.stderr
+    assert chain.REPORT.read_bytes() == before
+
+
 @pytest.mark.parametrize("case,msg", [("bad_char.bits.invalid", "is not a bit"),
                                       ("empty.bits.invalid", "no bits"), ("missing.bits", "no such")])
 def test_malformed_stream_is_one_clear_error_and_no_simulation(case, msg):
