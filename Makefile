@@ -54,7 +54,7 @@ release: venv
 
 xor-report: venv
 	@echo "== xor-report: every cell and the near copies of kit cells scored against sg13g2_stdcell (reports/xor.md)"
-	$(VPY) -m gilt_ramp.xor report
+	$(VPY) -m gilt_ramp.xor report --jobs $(JOBS)
 
 test: venv
 	@echo "== test: every check (cells, views, chain, blocks, dies, driver, adder, damaged copies), the test files in lanes side by side (tests/lanes.py), each a pytest process with its own build/lanes/<lane>"
