@@ -21,6 +21,38 @@ from .env import REPO, SetupError, build_dir, log
 REPORT = REPO / "reports" / "antenna.md"
 
 
+def table_row(name, count, ok, detail, seconds=None) -> str:
+    """One row of the report's table; without seconds (they change from run to run) the row's first
+    three columns."""
+    head = f"| {name} | {count} | {'clean' if ok else 'FAIL: ' + detail} |"
+    return head if seconds is None else head + f" {seconds:.0f} |"
+
+
+def cells_rows(summary) -> list:
+    """The rows of the cells between taps and of the abutment array (without seconds) that a check run
+    (run.check_library's summary: CI's own, tests/test_library.py) gives."""
+    per = summary["cells"]
+    bad = {n: c["antenna"]["detail"] for n, c in sorted(per.items()) if not c["antenna"]["ok"]}
+    ab = summary["abutment_antenna"]
+    return [table_row("cells between taps", len(per), not bad, "; ".join(f"{n}: {d}" for n, d in bad.items())),
+            table_row("abutment array", 1, ab["ok"], ab["detail"])]
+
+
+def report_problems(text, summary) -> list:
+    """reports/antenna.md against a check run: its rows of the cells between taps and of the abutment
+    array are the ones that run gives (count of cells, result)."""
+    probs = []
+    lines = text.splitlines()
+    for want in cells_rows(summary):
+        name = want.split(" | ")[0]
+        got = [l for l in lines if l.startswith(name + " | ")]
+        if len(got) != 1:
+            probs.append(f"reports/antenna.md: {len(got)} rows '{name[2:]}' (one wanted)")
+        elif not got[0].startswith(want + " "):
+            probs.append(f"reports/antenna.md: the report says {got[0]!r}, this run {want!r}")
+    return probs
+
+
 def main(argv=None) -> int:
     rows = []
     try:
@@ -82,7 +114,7 @@ def main(argv=None) -> int:
              "via, Ant.g diode size, Ant.h/i diode wells) on every layout the project checks for DRC. The die is "
              "run by `make die-drc` (not in CI: time budget).", "",
              "| layout | layouts | result | seconds |", "|---|---|---|---|"]
-    lines += [f"| {n} | {k} | {'clean' if ok else 'FAIL: ' + d} | {s:.0f} |" for n, k, ok, d, s in rows]
+    lines += [table_row(*r) for r in rows]
     if die:
         lines.append(f"| gr_die (whole die, `make die-drc`, {die['when']}, the die built from the layouts of that time) | 1 | "
                      f"{'clean' if die['ok'] else 'FAIL: ' + die['detail']} | {die['seconds']:.0f} |")
@@ -92,7 +124,8 @@ def main(argv=None) -> int:
                          f"{len(pn.get('nets', {}))} nets | {'clean' if pn['ok'] else 'FAIL: ' + pn['detail']} | "
                          f"{pn['seconds']:.0f} |")
     else:
-        lines.append("| gr_die | - | not run here: `make die-drc` | - |")
+        lines.append("| gr_die | - | not in this run: `make die` and `make die-drc` write build/die/results.json "
+                     "(the last whole-die run: reports/die.md, DRC) | - |")
     if die2:
         lines.append(f"| gr_die2 (the adder die, whole, `make die2-drc`, {die2['when']}) | 1 | "
                      f"{'clean' if die2['ok'] else 'FAIL: ' + die2['detail']} | {die2['seconds']:.0f} |")
@@ -101,6 +134,9 @@ def main(argv=None) -> int:
             lines.append(f"| gr_die2, the clock pads' nets alone (die.phase_net_clip, same run; in CI: tests/test_die2.py) | "
                          f"{len(pn.get('nets', {}))} nets | {'clean' if pn['ok'] else 'FAIL: ' + pn['detail']} | "
                          f"{pn['seconds']:.0f} |")
+    else:
+        lines.append("| gr_die2 | - | not in this run: `make die2` and `make die2-drc` write build/die2/results.json "
+                     "(the last whole-die run: reports/die2.md, DRC) | - |")
     lines += ["", "ORFS antenna repair is on for gr_block (flow/block/config.mk: repair after global and detailed "
               "routing); the router reads ANTENNAGATEAREA/ANTENNADIFFAREA from views/lef/gilt_ramp.lef "
               "(gilt_ramp/lef.py). The reference designs (flow/reference) keep ORFS's default, "
