@@ -2,6 +2,9 @@
 class of check it belongs to, and the damaged copies (mutations) counted as caught or missed. Used by
 tests/conftest.py (one pytest process) and by tests/lanes.py (the lanes' outcomes merged)."""
 
+# the checks of the committed reports (issue 23): tests/test_reports.py and the report tests beside the results
+REPORT = lambda n: "test_reports.py" in n or ("report" in n.split("::")[-1].split("[")[0] and "test_figures" not in n)
+
 CLASSES = [  # (check class, predicate on the test's node id)
     ("kit DRC (cells between taps, abutment array)", lambda n: "test_library" in n and ("-drc]" in n or "abutment_array_drc" in n)),
     ("kit antenna deck (cells between taps, abutment array)", lambda n: "test_library" in n and ("-antenna]" in n or "abutment_array_antenna" in n)),
@@ -9,8 +12,8 @@ CLASSES = [  # (check class, predicate on the test's node id)
     ("LVS Magic + netgen", lambda n: "test_library" in n and "lvs_netgen" in n),
     ("XOR against sg13g2_stdcell (near copies)", lambda n: "test_library" in n and "-xor]" in n),
     ("template checker", lambda n: ("test_library" in n and "-template]" in n) or "test_template" in n),
-    ("extracted cells vs Verilog", lambda n: "test_sim" in n and "damaged" not in n),
-    ("chain layout and bit streams", lambda n: "test_chain" in n and "damaged" not in n),
+    ("extracted cells vs Verilog", lambda n: "test_sim" in n and "damaged" not in n and not REPORT(n)),
+    ("chain layout and bit streams", lambda n: "test_chain" in n and "damaged" not in n and not REPORT(n)),
     ("Monte Carlo, extracted chain (tt/27, ss/125)", lambda n: "test_montecarlo" in n),
     ("energy sweep (coarse)", lambda n: "test_energy" in n),
     ("views (LEF: pins, metal and cut layers, antenna, classes)", lambda n: "test_views" in n),
@@ -26,6 +29,7 @@ CLASSES = [  # (check class, predicate on the test's node id)
     ("XOR2 column-order search (issue 17, reports/crl_xor2.md)", lambda n: "test_colsearch" in n),
     ("retractile cells and adder (issue 17)", lambda n: "test_adder" in n and "damaged" not in n),
     ("stepwise driver (issue 16: layout DRC/LVS, sequencer, driven chain)", lambda n: "test_driver.py" in n and "damaged" not in n),
+    ("committed reports vs the code (issue 23)", lambda n: REPORT(n) and "damaged" not in n),
 ]
 MUTATION = lambda n: any(k in n for k in ("test_damaged", "damaged", "moved_lef_pin", "halved_liberty", "removed_lef_cut",
                                          "wrong_antenna", "missing_output_function", "rejects_a_damaged",
