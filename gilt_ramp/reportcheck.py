@@ -20,6 +20,8 @@ one that writes it, and how CI checks it:
     a library cell or a study cell (cells.STUDY);
   * a report that lists the cells (CELL_TABLES) lists exactly the cells of the library (or of its
     generator's set, e.g. the Liberty cells), each once a table;
+  * a report with a row a bit stream (STREAM_TABLES) has a row for every stream of tests/cases at
+    each corner and temperature it shows;
   * README.md's list of reports puts each report under its kind.
 The comparisons of kinds equal and rows live in the test named in each row (Report.test), beside the
 results they compare with: tests/test_sim.py (sim.report_problems), tests/test_library.py (cells.md,
@@ -95,6 +97,19 @@ CELL_TABLES = [
     ("reports/sim.md", "| cell | corner |", _library),
     ("reports/liberty.md", "| cell | area um2 | tables |", _liberty),
 ]
+
+
+# Reports with a row a bit stream of tests/cases (and corner, temperature): (report, the start of the
+# table's header). At every corner and temperature the table has, it has a row for every stream (the
+# streams are the command's inputs: a report without a stream that is there is an earlier run's).
+STREAM_TABLES = [
+    ("reports/reference.md", "| case | bits | corner | T (C) |"),
+    ("reports/chain.md", "| stream | bits | corner | T C |"),
+]
+
+
+def streams() -> set:
+    return {p.name[:-len(".bits")] for p in (REPO / "tests" / "cases").glob("*.bits")}
 
 
 def texts() -> dict:
@@ -247,6 +262,23 @@ def problems(reports: dict = None, readme: str = None) -> list:
                 probs.append(f"{where}: rows of cells not in the library: {', '.join(extra)}")
             if dup:
                 probs.append(f"{where}: cells listed twice: {', '.join(dup)}")
+    for path, header in STREAM_TABLES:
+        text = reports.get(path)
+        if text is None:
+            continue
+        found = tables(text, header)
+        if not found:
+            probs.append(f"{path}: no table '{header} ...' of the bit streams")
+        points = {}
+        for t in found:
+            for row in t:
+                points.setdefault((row[2], row[3]), []).append(row[0])
+        for (corner, temp), names in sorted(points.items()):
+            missing, extra = sorted(streams() - set(names)), sorted(set(names) - streams())
+            if missing:
+                probs.append(f"{path}: {corner} {temp} C: no row of the streams {', '.join(missing)} (tests/cases)")
+            if extra:
+                probs.append(f"{path}: {corner} {temp} C: rows of streams not in tests/cases: {', '.join(extra)}")
     lists = readme_lists(readme)
     for kind in KINDS:
         want = {r.path for r in REPORTS if r.kind == kind}

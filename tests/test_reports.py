@@ -39,6 +39,18 @@ def test_damaged_report_with_a_cell_not_in_the_library_is_caught():
     assert any("rows of cells not in the library: gr_crlnand3_p1" in p for p in probs), probs
 
 
+def test_damaged_report_of_fewer_streams_is_caught():
+    """A stream table without a stream of tests/cases at one temperature (a run before it was added)."""
+    text = R.texts()["reports/reference.md"]
+    row = next(l for l in text.splitlines() if l.startswith("| walking_one | 32 | tt | 27 |"))
+    probs = _with("reports/reference.md", text.replace(row + "\n", ""))
+    assert any("reports/reference.md: tt 27 C: no row of the streams walking_one" in p for p in probs), probs
+    text = R.texts()["reports/chain.md"]
+    row = next(l for l in text.splitlines() if l.startswith("| zeros | 16 | tt | 125 |"))
+    probs = _with("reports/chain.md", text.replace(row, row + "\n" + row.replace("zeros", "zeroes")))
+    assert any("reports/chain.md: tt 125 C: rows of streams not in tests/cases: zeroes" in p for p in probs), probs
+
+
 def test_damaged_report_whose_input_never_existed_is_caught():
     """The case of issue 23: a block report written from a Verilog file that is not in the repository."""
     text = R.texts()["reports/mesh.md"].replace("tests/cases/gr_mesh.v", "tests/cases/gr_parity8.v")

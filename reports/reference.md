@@ -39,12 +39,12 @@ LVS netlist: `write_cdl -include_fillers` from 6_final.odb with the kit's sg13g2
 
 | corner | T (C) | f ring (GHz) | f out (MHz) | E per oscillation (fJ) | P avg (uW) | P static, en=0 (nW) | sim (s) |
 |---|---|---|---|---|---|---|---|
-| ss | -40 | 1.137 | 71.1 | 252.9 | 287.5 | 0.59 | 140 |
-| ss | 27 | 1.105 | 69.1 | 252.0 | 278.4 | 0.82 | 152 |
-| ss | 125 | 1.071 | 66.9 | 252.1 | 270.0 | 18.78 | 132 |
-| tt | -40 | 1.399 | 87.5 | 254.7 | 356.4 | 1.23 | 101 |
-| tt | 27 | 1.374 | 85.9 | 254.0 | 349.0 | 3.49 | 105 |
-| tt | 125 | 1.333 | 83.3 | 255.3 | 340.4 | 114.34 | 100 |
+| ss | -40 | 1.137 | 71.1 | 252.9 | 287.5 | 0.59 | 287 |
+| ss | 27 | 1.105 | 69.1 | 252.0 | 278.4 | 0.82 | 287 |
+| ss | 125 | 1.071 | 66.9 | 252.1 | 270.0 | 18.78 | 211 |
+| tt | -40 | 1.399 | 87.5 | 254.7 | 356.4 | 1.23 | 70 |
+| tt | 27 | 1.374 | 85.9 | 254.0 | 349.0 | 3.49 | 77 |
+| tt | 125 | 1.333 | 83.3 | 255.3 | 340.4 | 114.34 | 209 |
 
 The energy per oscillation is the whole block's (13-stage ring, tap buffer, the divider's four flip-flops, the output buffer); it hardly moves with corner or temperature (switched C x V^2), while the frequency does.
 
@@ -52,36 +52,42 @@ The energy per oscillation is the whole block's (13-stage ring, tap buffer, the 
 
 | case | bits | corner | T (C) | bit rate (MHz) | stream | toggle rate | E per bit per stage (fJ) | sim (s) |
 |---|---|---|---|---|---|---|---|---|
-| alternating | 16 | ss | -40 | 100 | correct | 1.00 | 63.24 | 35 |
-| ones | 16 | ss | -40 | 100 | correct | 0.00 | 31.32 | 33 |
-| prbs64 | 64 | ss | -40 | 100 | correct | 0.44 | 46.06 | 126 |
-| walking_one | 32 | ss | -40 | 100 | correct | 0.10 | 33.73 | 46 |
-| zeros | 16 | ss | -40 | 100 | correct | 0.00 | 30.59 | 25 |
-| alternating | 16 | ss | 27 | 100 | correct | 1.00 | 63.38 | 33 |
-| ones | 16 | ss | 27 | 100 | correct | 0.00 | 31.18 | 27 |
-| prbs64 | 64 | ss | 27 | 100 | correct | 0.44 | 46.17 | 125 |
-| walking_one | 32 | ss | 27 | 100 | correct | 0.10 | 33.74 | 73 |
-| zeros | 16 | ss | 27 | 100 | correct | 0.00 | 30.58 | 34 |
-| alternating | 16 | ss | 125 | 100 | correct | 1.00 | 63.91 | 52 |
-| ones | 16 | ss | 125 | 100 | correct | 0.00 | 31.27 | 52 |
-| prbs64 | 64 | ss | 125 | 100 | correct | 0.44 | 46.48 | 94 |
-| walking_one | 32 | ss | 125 | 100 | correct | 0.10 | 33.87 | 47 |
-| zeros | 16 | ss | 125 | 100 | correct | 0.00 | 30.63 | 26 |
-| alternating | 16 | tt | -40 | 100 | correct | 1.00 | 63.81 | 43 |
-| ones | 16 | tt | -40 | 100 | correct | 0.00 | 31.50 | 38 |
-| prbs64 | 64 | tt | -40 | 100 | correct | 0.44 | 46.52 | 136 |
-| walking_one | 32 | tt | -40 | 100 | correct | 0.10 | 34.08 | 56 |
+| alternating | 16 | ss | -40 | 100 | correct | 1.00 | 63.24 | 83 |
+| ones | 16 | ss | -40 | 100 | correct | 0.00 | 31.32 | 86 |
+| prbs64 | 64 | ss | -40 | 100 | correct | 0.44 | 46.06 | 268 |
+| transitions | 5 | ss | -40 | 100 | correct | 0.50 | 39.10 | 64 |
+| walking_one | 32 | ss | -40 | 100 | correct | 0.10 | 33.73 | 120 |
+| zeros | 16 | ss | -40 | 100 | correct | 0.00 | 30.59 | 45 |
+| alternating | 16 | ss | 27 | 100 | correct | 1.00 | 63.38 | 72 |
+| ones | 16 | ss | 27 | 100 | correct | 0.00 | 31.18 | 52 |
+| prbs64 | 64 | ss | 27 | 100 | correct | 0.44 | 46.17 | 291 |
+| transitions | 5 | ss | 27 | 100 | correct | 0.50 | 39.20 | 57 |
+| walking_one | 32 | ss | 27 | 100 | correct | 0.10 | 33.74 | 147 |
+| zeros | 16 | ss | 27 | 100 | correct | 0.00 | 30.58 | 70 |
+| alternating | 16 | ss | 125 | 100 | correct | 1.00 | 63.91 | 74 |
+| ones | 16 | ss | 125 | 100 | correct | 0.00 | 31.27 | 60 |
+| prbs64 | 64 | ss | 125 | 100 | correct | 0.44 | 46.48 | 152 |
+| transitions | 5 | ss | 125 | 100 | correct | 0.50 | 39.37 | 31 |
+| walking_one | 32 | ss | 125 | 100 | correct | 0.10 | 33.87 | 73 |
+| zeros | 16 | ss | 125 | 100 | correct | 0.00 | 30.63 | 37 |
+| alternating | 16 | tt | -40 | 100 | correct | 1.00 | 63.81 | 38 |
+| ones | 16 | tt | -40 | 100 | correct | 0.00 | 31.50 | 35 |
+| prbs64 | 64 | tt | -40 | 100 | correct | 0.44 | 46.52 | 116 |
+| transitions | 5 | tt | -40 | 100 | correct | 0.50 | 39.51 | 18 |
+| walking_one | 32 | tt | -40 | 100 | correct | 0.10 | 34.08 | 61 |
 | zeros | 16 | tt | -40 | 100 | correct | 0.00 | 30.90 | 33 |
-| alternating | 16 | tt | 27 | 100 | correct | 1.00 | 63.95 | 44 |
-| ones | 16 | tt | 27 | 100 | correct | 0.00 | 31.51 | 36 |
-| prbs64 | 64 | tt | 27 | 100 | correct | 0.44 | 46.60 | 128 |
-| walking_one | 32 | tt | 27 | 100 | correct | 0.10 | 34.07 | 77 |
-| zeros | 16 | tt | 27 | 100 | correct | 0.00 | 30.84 | 33 |
-| alternating | 16 | tt | 125 | 100 | correct | 1.00 | 65.50 | 56 |
-| ones | 16 | tt | 125 | 100 | correct | 0.00 | 32.35 | 49 |
-| prbs64 | 64 | tt | 125 | 100 | correct | 0.44 | 47.81 | 96 |
-| walking_one | 32 | tt | 125 | 100 | correct | 0.10 | 34.98 | 52 |
-| zeros | 16 | tt | 125 | 100 | correct | 0.00 | 31.68 | 26 |
+| alternating | 16 | tt | 27 | 100 | correct | 1.00 | 63.95 | 32 |
+| ones | 16 | tt | 27 | 100 | correct | 0.00 | 31.51 | 30 |
+| prbs64 | 64 | tt | 27 | 100 | correct | 0.44 | 46.60 | 216 |
+| transitions | 5 | tt | 27 | 100 | correct | 0.50 | 39.62 | 31 |
+| walking_one | 32 | tt | 27 | 100 | correct | 0.10 | 34.07 | 90 |
+| zeros | 16 | tt | 27 | 100 | correct | 0.00 | 30.84 | 52 |
+| alternating | 16 | tt | 125 | 100 | correct | 1.00 | 65.50 | 122 |
+| ones | 16 | tt | 125 | 100 | correct | 0.00 | 32.35 | 96 |
+| prbs64 | 64 | tt | 125 | 100 | correct | 0.44 | 47.81 | 228 |
+| transitions | 5 | tt | 125 | 100 | correct | 0.50 | 40.70 | 57 |
+| walking_one | 32 | tt | 125 | 100 | correct | 0.10 | 34.98 | 109 |
+| zeros | 16 | tt | 125 | 100 | correct | 0.00 | 31.68 | 68 |
 
 The figure to compare with CRL stages is the `prbs64` row (random data, toggle rate 0.44). Even a constant stream costs ~31 fJ per stage per cycle: the clock (buffer and each flip-flop's clock nodes) toggles every cycle whatever the data.
 
@@ -91,21 +97,13 @@ Wall-clock seconds, with the number of cores the run was allowed (`taskset -c 0,
 
 | step | cores | seconds | detail |
 |---|---|---|---|
-| build reg_chain | 2 | 50.4 | ORFS, NUM_CORES=1, 2 parallel |
-| build ring_osc | 2 | 43.5 | ORFS, NUM_CORES=1, 2 parallel |
-| drc reg_chain | 2 | 19.3 | kit run_drc.py --no_density |
-| drc ring_osc | 2 | 21.1 | kit run_drc.py --no_density |
-| lvs reg_chain | 2 | 4.5 | write_cdl -include_fillers + kit run_lvs.py deep |
-| lvs ring_osc | 2 | 4.6 | write_cdl -include_fillers + kit run_lvs.py deep |
-| pex reg_chain | 2 | 4.4 | Magic C extraction, pre_layout=0 |
-| pex ring_osc | 2 | 4.9 | Magic C extraction, pre_layout=0 |
-| sim tt/27 | 2 | 175.5 | 6 ngspice runs, 2 in parallel |
-| build reg_chain | 8 | 43.6 | ORFS, NUM_CORES=4, 2 parallel |
-| build ring_osc | 8 | 40.7 | ORFS, NUM_CORES=4, 2 parallel |
-| drc reg_chain | 8 | 22.6 | kit run_drc.py --no_density |
-| drc ring_osc | 8 | 23.8 | kit run_drc.py --no_density |
-| lvs reg_chain | 8 | 5.1 | write_cdl -include_fillers + kit run_lvs.py deep |
-| lvs ring_osc | 8 | 5.3 | write_cdl -include_fillers + kit run_lvs.py deep |
-| pex reg_chain | 8 | 4.9 | Magic C extraction, pre_layout=0 |
-| pex ring_osc | 8 | 5.7 | Magic C extraction, pre_layout=0 |
-| sim sweep | 8 | 347.9 | 36 ngspice runs, 8 in parallel |
+| build reg_chain | 3 | 59.6 | ORFS, NUM_CORES=1, 2 parallel |
+| build ring_osc | 3 | 54.7 | ORFS, NUM_CORES=1, 2 parallel |
+| drc reg_chain | 3 | 27.2 | kit run_drc.py --no_density |
+| drc ring_osc | 3 | 30.1 | kit run_drc.py --no_density |
+| lvs reg_chain | 3 | 6.4 | write_cdl -include_fillers + kit run_lvs.py deep |
+| lvs ring_osc | 3 | 7.1 | write_cdl -include_fillers + kit run_lvs.py deep |
+| pex reg_chain | 3 | 4.7 | Magic C extraction, pre_layout=0 |
+| pex ring_osc | 3 | 5.8 | Magic C extraction, pre_layout=0 |
+| sim sweep | 3 | 1473.5 | 42 ngspice runs, 3 in parallel |
+| pex reg_chain | 8 | 8.8 | Magic C extraction, pre_layout=0 |
