@@ -309,8 +309,45 @@ def _pct(v):
     return 100 * v / T.VDD
 
 
+REPORT = REPO / "reports" / "montecarlo.md"
+
+
+def report_problems(text, results) -> list:
+    """reports/montecarlo.md (`make montecarlo`, 200 samples a point) against the first samples that CI
+    draws itself (tests/test_montecarlo.py: the same seeds, so they are samples of the report's run):
+    each point CI runs has its row; no CI sample has a smaller hold margin than the report's worst
+    (the worst is the least over all the report's samples); a CI sample that is the report's worst
+    sample gives its margin, seed and wire exactly."""
+    probs = []
+    for r in results:
+        row = next((l for l in text.splitlines() if l.startswith(f"| {r.corner} | {r.temp:g} | ")), None)
+        if row is None:
+            probs.append(f"reports/montecarlo.md: no row {r.corner} {r.temp:g} C")
+            continue
+        cols = [c.strip() for c in row.strip().strip("|").split("|")]
+        n = int(cols[2])
+        for attr, mcol, wcol in (("idle_margin", 4, 5), ("driven_margin", 6, 7)):
+            worst = float(cols[mcol].split()[0])
+            m = re.match(r"sample (\d+) \(seed (\d+)\): (.*)$", cols[wcol])
+            for smp in r.samples:
+                got = getattr(smp, attr) * 1e3
+                where = smp.idle_where if attr == "idle_margin" else smp.driven_where
+                if smp.index >= n:
+                    probs.append(f"reports/montecarlo.md: {r.corner} {r.temp:g} C has {n} samples, this run sample "
+                                 f"{smp.index}")
+                elif m and int(m.group(1)) == smp.index:
+                    if (int(m.group(2)), f"{got:.1f}", m.group(3)) != (smp.seed, f"{worst:.1f}", where):
+                        probs.append(f"reports/montecarlo.md: {r.corner} {r.temp:g} C: its worst {attr} is sample "
+                                     f"{smp.index} (seed {m.group(2)}) at {worst:.1f} mV, {m.group(3)}; this run: "
+                                     f"seed {smp.seed}, {got:.1f} mV, {where}")
+                elif round(got, 1) < worst:
+                    probs.append(f"reports/montecarlo.md: {r.corner} {r.temp:g} C: its worst {attr} is {worst:.1f} mV, "
+                                 f"this run's sample {smp.index} (seed {smp.seed}) has {got:.1f} mV")
+    return probs
+
+
 def report(results, stages, png, path=None, asked=None, note="") -> Path:
-    path = path or REPO / "reports" / "montecarlo.md"
+    path = path or REPORT
     band = sim.SWING * T.VDD
     stream = "".join(map(str, bitsmod.read(STREAM)))
     lines = ["# gilt-ramp Monte Carlo of the extracted chain", "",

@@ -39,6 +39,25 @@ def test_samples_differ(results, corner, temp):
     assert len(margins) > 1, "every sample gave the same margin: the models did not vary"
 
 
+def test_report_agrees_with_these_samples(results):
+    """reports/montecarlo.md (`make montecarlo`, 200 samples, issue 23): CI's samples are its first ones
+    (same seeds); none has a smaller margin than the report's worst."""
+    probs = montecarlo.report_problems(montecarlo.REPORT.read_text(), list(results.values()))
+    assert probs == [], "run `make montecarlo`: " + "; ".join(probs)
+
+
+def test_damaged_montecarlo_report_is_caught(results):
+    """A report whose worst idle margin is larger than a margin these samples show (an earlier chain)."""
+    text = montecarlo.REPORT.read_text()
+    r = results[("tt", 27)]
+    row = next(l for l in text.splitlines() if l.startswith("| tt | 27 | "))
+    cols = row.split(" | ")
+    low = min(s.idle_margin for s in r.samples) * 1e3
+    cols[4] = f"{low + 5:.1f}" + cols[4][len(cols[4].split()[0]):]
+    probs = montecarlo.report_problems(text.replace(row, " | ".join(cols)), list(results.values()))
+    assert any("its worst idle_margin is" in p for p in probs), probs
+
+
 def test_damaged_scaled_mismatch_fails_the_check(netlist):
     text = mutate.scale_mismatch(montecarlo.section("tt"))
     r = montecarlo.run("tt", 27, montecarlo.CHUNK, JOBS, N, netlist, tag="_mutant", model_text=text)
