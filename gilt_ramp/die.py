@@ -261,7 +261,9 @@ VIA_SPACE = {"Via1": 0.29, "Via2": 0.29, "Via3": 0.29, "Via4": 0.29, "TopVia1": 
 VIA_ENC = {"Via1": 0.06, "Via2": 0.06, "Via3": 0.06, "Via4": 0.06, "TopVia1": 0.42}
 
 # ----------------------------------------------------------------------------- phase currents
-WIRE_C_CHAIN_F = {"n": 12.73e-15, "p": 15.13e-15}   # reports/energy.md: the largest extracted n / p chain wire
+# the largest extracted n / p chain wire, from reports/energy.md of 2026-12-16; `make energy` on the cells of
+# 2026-12-17 measures 12.71 / 15.12 fF (0.2 % less): the die's figures (reports/die.md) keep these values
+WIRE_C_CHAIN_F = {"n": 12.73e-15, "p": 15.13e-15}
 WIRE_C_PER_UM_F = 0.2e-15          # upper bound for a top-level wire over substrate (area + fringe)
 J_MAX_MA_PER_UM = 2.0              # kit tech LEF (libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef):
                                    # Metal2..Metal5 DCCURRENTDENSITY AVERAGE 2 mA/um (Metal1: 1)

@@ -540,8 +540,46 @@ def fj(x, nd=2):
     return "-" if x is None else f"{x * 1e15:.{nd}f}"
 
 
+REPORT = REPO / "reports" / "energy.md"
+
+
 def report(res, path=None, runtime=None):
-    path = path or REPO / "reports" / "energy.md"
+    path = path or REPORT
+    path.write_text(report_text(res, runtime))
+    return path
+
+
+def report_problems(text, res) -> list:
+    """reports/energy.md (`make energy`, every ramp of RAMPS_FULL) against a sweep CI made itself (RAMPS_CI,
+    tests/test_energy.py): the rows of its ramps in the chain table and the static chain's table (but the
+    ngspice seconds), every row of the wire table and the pass-gate line are the ones this sweep writes."""
+    mine = report_text(res).splitlines()
+    lines = text.splitlines()
+    want = []
+    for t in res["chain"]:
+        want += [l for l in mine if l.startswith(f"| {t * 1e9:g} | {res['chain'][t]['period'] * 1e9:g} | ")]
+    for w in res["wires"]:
+        want += [l for l in mine if l.startswith(f"| {w} | ")]
+    want += [l for l in mine if l.startswith("Pass gate R averaged")]
+    statics = {f"| {t * 1e9:g} | {s['rate_hz'] / 1e6:.3g} | " for t, s in res["static"].items()}
+    probs = []
+    for l in want:
+        if l not in lines:
+            head = " | ".join(l.split(" | ")[:2])
+            got = [x for x in lines if x.startswith(head + " | ") or (l.startswith("Pass") and x.startswith("Pass"))]
+            probs.append(f"reports/energy.md: the report says {got[0] if got else 'nothing'!r}, this run {l!r}")
+    for l in mine:
+        pre = next((p for p in statics if l.startswith(p)), None)
+        if pre:
+            cut = l.rsplit("|", 2)[0]
+            if not any(x.rsplit("|", 2)[0] == cut for x in lines if x.startswith(pre)):
+                got = [x for x in lines if x.startswith(pre)]
+                probs.append(f"reports/energy.md: the report says {got[0] if got else 'nothing'!r}, this run {l!r} "
+                             "(seconds aside)")
+    return probs
+
+
+def report_text(res, runtime=None) -> str:
     nmax = max(res["lengths"])
     b = res["best_ramp"]
     L = ["# gilt-ramp energy", "",
@@ -631,8 +669,7 @@ def report(res, path=None, runtime=None):
         L.append(f"| {t * 1e9:g} | {s['rate_hz'] / 1e6:.3g} | {fj(s['e_flop_bit'])} | {fj(crl, 3)} | "
                  f"{s['e_flop_bit'] / crl:.1f} | {s['seconds']:.0f} |")
     L.append("")
-    path.write_text("\n".join(L) + "\n")
-    return path
+    return "\n".join(L) + "\n"
 
 
 def main(argv=None):

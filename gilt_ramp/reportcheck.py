@@ -26,6 +26,7 @@ one that writes it, and how CI checks it:
 The comparisons of kinds equal and rows live in the test named in each row (Report.test), beside the
 results they compare with: tests/test_sim.py (sim.report_problems), tests/test_library.py (cells.md,
 antenna.report_problems, xor.report_problems), tests/test_chain.py (chain.report_problems),
+tests/test_energy.py (energy.report_problems), tests/test_montecarlo.py (montecarlo.report_problems),
 tests/test_reports.py (sta.md), and the older ones of unmet.md and the generated docs.
 """
 import re
@@ -57,10 +58,10 @@ REPORTS = [
     Report("reports/die.md", "record", "python -m gilt_ramp.die report"),
     Report("reports/die2.md", "record", "python -m gilt_ramp.die --die gr_die2 report"),
     Report("reports/driver.md", "record", "make driver"),
-    Report("reports/energy.md", "record", "make energy"),
+    Report("reports/energy.md", "rows", "make energy", "tests/test_energy.py"),
     Report("reports/liberty.md", "record", "make views"),
     Report("reports/mesh.md", "record", "gilt-ramp block --verilog tests/cases/gr_mesh.v"),
-    Report("reports/montecarlo.md", "record", "make montecarlo"),
+    Report("reports/montecarlo.md", "rows", "make montecarlo", "tests/test_montecarlo.py"),
     Report("reports/reference.md", "record", "python -m gilt_ramp.reference report"),
     Report("reports/sim.md", "rows", "make sim", "tests/test_sim.py"),
     Report("reports/sta.md", "equal", "make sta", "tests/test_reports.py"),

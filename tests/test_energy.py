@@ -55,6 +55,27 @@ def test_estimate_and_plot(res, tmp_path):
     assert set(rows) == set(energy.FIGURE_IDS.values()) and all(v is not None for v in rows.values()), rows
 
 
+def test_report_rows_at_the_ci_ramp_are_this_runs(res):
+    """reports/energy.md (`make energy`, issue 23): its rows at the ramp CI runs (the chain table, the
+    static chain but its ngspice seconds), its wire table and pass-gate line are this run's."""
+    probs = energy.report_problems(energy.REPORT.read_text(), res)
+    assert probs == [], "run `make energy`: " + "; ".join(probs)
+
+
+def test_damaged_energy_report_is_caught(res):
+    """Damaged copies: an energy of the CI ramp's row changed, a wire's total changed."""
+    text = energy.REPORT.read_text()
+    row = next(l for l in text.splitlines() if l.startswith(f"| {T_CI * 1e9:g} | ") and l.count("|") > 10)
+    cols = row.split(" | ")
+    cols[2] = f"{float(cols[2]) * 1.01:.2f}"
+    assert any("this run" in p for p in energy.report_problems(text.replace(row, " | ".join(cols)), res))
+    w = next(iter(res["wires"]))
+    row = next(l for l in text.splitlines() if l.startswith(f"| {w} | "))
+    cols = row.split(" | ")
+    cols[6] = f"{float(cols[6]) + 1:.2f}"
+    assert any("this run" in p for p in energy.report_problems(text.replace(row, " | ".join(cols)), res))
+
+
 def test_damaged_unsensed_devices_break_the_balance():
     n = min(energy.LENGTHS_CI)
     r = energy.chain_energy(T_CI, n, damage=mutate.energy_unsensed_class, tag="_energy_unsensed")

@@ -214,8 +214,8 @@ command names is not in the repository, when it names a cell that is not in the 
 report that lists the cells (cells, sim, xor, liberty) does not list exactly the library's cells:
 
 - Regenerated in CI and compared byte for byte: `reports/cells.md` (from CI's own run of every check), `reports/sta.md`, `reports/unmet.md`, `docs/template.md`, `docs/driver.md`, `docs/adder.md`.
-- Compared in CI with the results CI computes itself: `reports/sim.md` (its rows at tt/27 C and ss/125 C are CI's simulation of every cell; its rows at the other four points are `make sim`'s, not rerun), `reports/xor.md` (a row for every cell, each scored on the layout CI builds (the digest of its Activ, GatPoly, Metal1, Cont) with the code's scoring parameters and kit; the tap and fill rows scored again and equal; the other cells' scores (~25 CPU-s a cell), the near copies and the runtime line are `make xor-report`'s), `reports/antenna.md` (its rows of the cells between taps and of the abutment array; the chain, antenna gate load, gr_block and dies rows and every seconds column are `make antenna`'s), `reports/chain.md` (its layout lines, and result and hold violations of the streams CI runs: five at 27 C, prbs64 at -40 and 125 C; the other rows and the ngspice seconds are `make chain`'s).
-- Measured records that CI does not rerun (each takes from several minutes to ~8 CPU-hours, beyond CI's time budget; rerun its command to refresh it; CI checks only what is said above of every report): `reports/driver.md`, `reports/energy.md`, `reports/adder.md`, `reports/montecarlo.md`, `reports/reference.md`, `reports/liberty.md` (CI regenerates the .lib files it describes byte for byte, and checks its Figures rows, not its tables), `reports/block.md`, `reports/mesh.md`, `reports/die.md`, `reports/die2.md`, `reports/crl_xor2.md`.
+- Compared in CI with the results CI computes itself: `reports/sim.md` (its rows at tt/27 C and ss/125 C are CI's simulation of every cell; its rows at the other four points are `make sim`'s, not rerun), `reports/xor.md` (a row for every cell, each scored on the layout CI builds (the digest of its Activ, GatPoly, Metal1, Cont) with the code's scoring parameters and kit; the tap and fill rows scored again and equal; the other cells' scores (~25 CPU-s a cell), the near copies and the runtime line are `make xor-report`'s), `reports/antenna.md` (its rows of the cells between taps and of the abutment array; the chain, antenna gate load, gr_block and dies rows and every seconds column are `make antenna`'s), `reports/chain.md` (its layout lines, and result and hold violations of the streams CI runs: five at 27 C, prbs64 at -40 and 125 C; the other rows and the ngspice seconds are `make chain`'s), `reports/energy.md` (its rows at the ramp CI runs, 30 ns: the chain table and the static chain but its ngspice seconds, the wire table and the pass-gate line; the other ramps, the per-box table and the Figures are `make energy`'s), `reports/montecarlo.md` (CI's 10 samples a point are the report's first 10, same seeds: none may hold a smaller margin than the report's worst, and the report's worst sample, when among them, is theirs exactly; the other 190 samples a point are `make montecarlo`'s).
+- Measured records that CI does not rerun (each takes from several minutes to ~8 CPU-hours, beyond CI's time budget; rerun its command to refresh it; CI checks only what is said above of every report): `reports/driver.md`, `reports/adder.md`, `reports/reference.md`, `reports/liberty.md` (CI regenerates the .lib files it describes byte for byte, and checks its Figures rows, not its tables), `reports/block.md`, `reports/mesh.md`, `reports/die.md`, `reports/die2.md`, `reports/crl_xor2.md`.
 - Written by hand: `reports/ci.md` (CI's wall time, measured), `docs/liberty.md`, `docs/bringup.md` (its gr_die2 section is written by `make die2`).
 
 Nothing generated is committed: GDS, extraction and check runs live under `build/`.

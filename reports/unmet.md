@@ -7,11 +7,11 @@ Generated from gilt_ramp/figures.py by `make unmet` (checked in CI). Every goal 
 | figure | issue | what | goal | measured | report | note |
 |---|---|---|---|---|---|---|
 | 13.chain_area_ffe | 13 | chain area per flip-flop equivalent (cells + routing) | <= 250 um2 | 514.6 um2 | reports/chain.md | gr_chain8 (compact cells, sink end) 1029.2 um2 / 2 flip-flop equivalents; first generation 1111.25; cells alone 226 um2: the Metal4 channels hold the rest |
-| 13.chain_wire_c | 13 | chain wire C (extracted, total incl. coupling) | <= 8 fF | 15.13 fF | reports/energy.md | largest wire of gr_chain12's middle stage incl. gates and diffusion (reports/energy.md lists all 8); issue 13 quoted ~21 fF |
-| 13.end_cost | 13 | end cost per chain per period | <= 5 fJ | 16.25 fJ | reports/energy.md | T = 100 ns, gr_chain12 device total - N x mid-chain stage; sink end (gr_crlsink) from chain.topology; fit intercept 16.25 fJ; measured with 0.15 um clears, now 0.30 um (ss 125 C) and not re-measured |
-| 13.e_stage_bit | 13 | energy per stage per bit, best ramp, tt 27 C | <= 0.3 fJ | 0.4553 fJ | reports/energy.md | best ramp T = 100 ns, mean of the mid-chain stages, power integrated per device inside ngspice; fit slope 0.455 fJ |
-| 13.ffe_vs_static | 13 | energy per flip-flop equivalent vs static chain, same bit rate | >= 50 x lower | 35.35 x lower | reports/energy.md | T = 100 ns (2 MHz), static sg13g2 chain at the same bit rate / 4 x mid-chain stage |
-| 13.circulating | 13 | phase-source circulating energy per flip-flop equivalent per bit | <= 200 fJ | 317.1 fJ | reports/energy.md | T = 100 ns: energy the phase sources send out per period (positive part), slope over chain lengths x 4 stages |
+| 13.chain_wire_c | 13 | chain wire C (extracted, total incl. coupling) | <= 8 fF | 15.12 fF | reports/energy.md | largest wire of gr_chain12's middle stage incl. gates and diffusion (reports/energy.md lists all 8); issue 13 quoted ~21 fF |
+| 13.end_cost | 13 | end cost per chain per period | <= 5 fJ | 16.3 fJ | reports/energy.md | T = 100 ns, gr_chain12 device total - N x mid-chain stage; sink end (gr_crlsink) from chain.topology; fit intercept 16.30 fJ |
+| 13.e_stage_bit | 13 | energy per stage per bit, best ramp, tt 27 C | <= 0.3 fJ | 0.4557 fJ | reports/energy.md | best ramp T = 100 ns, mean of the mid-chain stages, power integrated per device inside ngspice; fit slope 0.456 fJ |
+| 13.ffe_vs_static | 13 | energy per flip-flop equivalent vs static chain, same bit rate | >= 50 x lower | 35.32 x lower | reports/energy.md | T = 100 ns (2 MHz), static sg13g2 chain at the same bit rate / 4 x mid-chain stage |
+| 13.circulating | 13 | phase-source circulating energy per flip-flop equivalent per bit | <= 200 fJ | 320.2 fJ | reports/energy.md | T = 100 ns: energy the phase sources send out per period (positive part), slope over chain lengths x 4 stages |
 | 14.ci_wall | 14 | CI wall time, clean clone, 2 cores, with everything of the open issues | <= 60 min | 150 min | reports/ci.md | lower bound: the suite needs ~18000 CPU-s (run 5 of reports/ci.md: 609 passed in 44.2 min on 8 cores, test files in 4 lanes), >= 150 min on 2 cores even perfectly parallel; a 2-core run had 54 of 609 tests done at 60 min. Largest parts: Liberty regeneration (the pipelined MAJ3), the driven chain, ORFS on gr_mesh |
 | 14.ci_wall_aim | 14 | CI wall time, clean clone, 2 cores (aim) | <= 30 min | 150 min | reports/ci.md | as 14.ci_wall: it needs less work |
 | 14.lib_cost | 14 | Liberty characterisation cost per cell and corner | <= 10 core-s | 16.6 core-s | reports/liberty.md | 1540.8 CPU s / (31 cells x 3 corners), 2 jobs: the majority cell gr_crlmaj3 (8 vectors, 84 devices) is 1004 CPU s of it; 7.5 before it (609.2 CPU s, 27 cells) |
