@@ -3,11 +3,14 @@
 * drc(gds)            : the kit's run_drc.py --no_density; result = rule -> count
 * lvs_klayout(gds,cdl): the kit's run_lvs.py (deep); pass only on "PASS (netlists match)"
 * lvs_netgen(gds,cdl) : Magic ngspice(lvs) extraction + netgen with the kit's setup;
-                        pass only on "match uniquely" without "Property errors"
+                        pass only on "match uniquely" without property or port errors; a layout
+                        Magic writes no netlist of is a failure ("netgen not run")
 * antenna(gds)        : the kit's antenna deck (run_drc.py --antenna_only); result = rule -> count
 * devicefree(gds)     : tap/fill cells: the kit's deck extracts no device, and every label is
                         on a net of its own (no two pins shorted)
-* xor_kit(gds)        : no near copy of a sg13g2_stdcell cell (gilt_ramp/xor.py)
+* xor_kit(gds)        : no near copy of a sg13g2_stdcell cell (gilt_ramp/xor.py); a layout that
+                        cannot be read, or holds nothing to compare, fails ("not checked")
+A check that cannot run fails: a missing or malformed input is never a pass (tests/test_garbled.py).
 """
 import os
 import re
@@ -20,7 +23,7 @@ import klayout.db as db
 import klayout.rdb as rdb
 
 from . import template as T
-from .env import fresh_run_dir, kit_python, run_dir_in, log, magicrc, pdk_root, tool
+from .env import SetupError, fresh_run_dir, kit_python, run_dir_in, log, magicrc, pdk_root, tool
 
 
 @dataclass
@@ -161,6 +164,10 @@ def lvs_klayout(gds: Path, cdl: Path, topcell: str, run_dir: Path) -> Result:
     return Result(False, f"run_lvs.py did not finish (exit {r.returncode}); see {run_dir}")
 
 
+class ExtractionError(RuntimeError):
+    """Magic wrote no netlist (an unreadable GDS, no such top cell, a Magic crash)."""
+
+
 def magic_extract(gds: Path, topcell: str, out_dir: Path, style="lvs") -> Path:
     """Magic extraction of one cell. style 'lvs': ngspice(lvs) netlist for netgen;
     style 'pex': C and coupling C (no threshold) for simulation. Magic runs in a run folder of its
@@ -183,7 +190,7 @@ def magic_extract(gds: Path, topcell: str, out_dir: Path, style="lvs") -> Path:
     r = _run([tool("magic"), "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)], cwd=run)
     (run / f"{topcell}_{style}.log").write_text(r.stdout + r.stderr)
     if not spice.exists():
-        raise RuntimeError(f"magic extraction of {topcell} wrote no netlist; see {run}")
+        raise ExtractionError(f"magic extraction of {topcell} wrote no netlist; see {run}")
     out = out_dir / spice.name
     os.replace(spice, out)
     shutil.rmtree(run)
@@ -195,7 +202,10 @@ def lvs_netgen(gds: Path, cdl: Path, topcell: str, run_dir: Path, device_free=Fa
     elements as "Not checked"); pass needs equal pin lists and no device in Magic's netlist."""
     cdl = Path(cdl).resolve()
     run_dir = fresh_run_dir(run_dir)            # Magic's and netgen's files of this run only
-    spice = magic_extract(gds, topcell, run_dir, "lvs")
+    try:
+        spice = magic_extract(gds, topcell, run_dir, "lvs")
+    except ExtractionError as e:                # nothing to compare: the check fails
+        return Result(False, f"netgen not run: {e}")
     setup = pdk_root() / "libs.tech/netgen/ihp-sg13g2_setup.tcl"
     out = run_dir / "netgen.out"
     r = _run([tool("netgen"), "-batch", "lvs", f"{spice} {topcell}", f"{cdl} {topcell}", str(setup), str(out)],
@@ -209,7 +219,7 @@ def lvs_netgen(gds: Path, cdl: Path, topcell: str, run_dir: Path, device_free=Fa
         if "Cell pin lists are equivalent" in text:
             return Result(True, "no devices, pin lists equivalent")
         return Result(False, f"netgen: pin lists differ (see {out})")
-    if "Property errors" in text:
+    if re.search(r"property errors", text, re.I):    # "Property errors were found", "match uniquely with property errors"
         return Result(False, f"netgen: property errors (see {out})")
     final = text.split("Final result")[-1] if "Final result" in text else ""
     if "port errors" in text or "failed pin matching" in final:
@@ -219,6 +229,24 @@ def lvs_netgen(gds: Path, cdl: Path, topcell: str, run_dir: Path, device_free=Fa
     if "match uniquely" in text and "do not match" not in final:
         return Result(True, "match uniquely")
     return Result(False, f"netgen: circuits do not match (see {out})")
+
+
+def netgen_tolerance(model: str, param: str) -> float:
+    """The relative tolerance on `param` (w, l) that the kit's netgen setup (ihp-sg13g2_setup.tcl)
+    gives devices of `model` (e.g. sg13_lv_nmos): read from the setup file itself, so a test that
+    damages a device just past it follows the setup. SetupError when the setup states none."""
+    setup = pdk_root() / "libs.tech/netgen/ihp-sg13g2_setup.tcl"
+    text = setup.read_text()
+    for block in re.split(r"^set devices \{\}", text, flags=re.M)[1:]:
+        if not re.search(rf"^lappend devices {re.escape(model)}\s*$", block, flags=re.M):
+            continue
+        found = {}
+        for m in re.finditer(r"tolerance((?:\s*\{\w+\s+[0-9.eE+-]+\})+)", block):
+            for k, v in re.findall(r"\{(\w+)\s+([0-9.eE+-]+)\}", m.group(1)):
+                found.setdefault(k, set()).add(float(v))
+        if len(found.get(param, ())) == 1:
+            return found[param].pop()
+    raise SetupError(f"{setup}: no single '{param}' tolerance for {model}")
 
 
 def devicefree(gds: Path, topcell: str, run_dir: Path) -> Result:

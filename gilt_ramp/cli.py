@@ -5,7 +5,7 @@
   gilt-ramp picture CELL|all      PNG of the layout in build/pictures
   gilt-ramp schematic CELL        print the path of the hand-written schematic
   gilt-ramp drc CELL [--gds F]    the kit's DRC (--no_density) on CELL between two tap cells
-  gilt-ramp lvs CELL [--gds F]    LVS: kit KLayout deck and Magic + netgen
+  gilt-ramp lvs CELL [--gds F] [--schematic F]   LVS: kit KLayout deck and Magic + netgen
   gilt-ramp xor CELL [--gds F]    compare with every sg13g2_stdcell cell
   gilt-ramp template CELL [--gds F]  check CELL against the row template
   gilt-ramp check [--jobs N]      every check on every cell, in parallel (results in build/check)
@@ -46,14 +46,45 @@ def _cells_arg(name):
     return names
 
 
+class InputError(ValueError):
+    """A file given on the command line is missing or malformed (one line, exit 2)."""
+
+
 def _gds(args):
+    """The generated GDS, or the --gds file: it must exist, read as GDS and hold the cell (else one
+    line, exit 2, before any tool runs)."""
     from . import library
     if args.gds:
         p = Path(args.gds)
-        if not p.exists():
-            raise SystemExit(f"gilt-ramp: no such file: {p}")
+        if not p.is_file():
+            raise InputError(f"no such file: {p}")
+        import klayout.db as db
+        ly = db.Layout()
+        try:
+            ly.read(str(p))
+        except RuntimeError as e:
+            raise InputError(f"{p} is not a readable GDS: {str(e).splitlines()[0]}")
+        if ly.cell(args.cell) is None:
+            raise InputError(f"{p} holds no cell {args.cell}")
         return p
     return library.build_cell(args.cell)
+
+
+def _schematic(args):
+    """The --schematic file (a CDL holding .SUBCKT CELL), or None (the cell's hand-written one)."""
+    if not getattr(args, "schematic", None):
+        return None
+    p = Path(args.schematic)
+    if not p.is_file():
+        raise InputError(f"no such file: {p}")
+    from .mutate import cdl_subckts
+    try:
+        subs = cdl_subckts(p)
+    except (OSError, UnicodeDecodeError) as e:
+        raise InputError(f"{p} is not a readable schematic: {e}")
+    if args.cell.lower() not in {s.lower() for s in subs}:
+        raise InputError(f"{p} holds no .SUBCKT {args.cell}")
+    return p
 
 
 def main(argv=None):
@@ -82,6 +113,9 @@ def main(argv=None):
         p = sub.add_parser(name)
         p.add_argument("cell")
         p.add_argument("--gds", help="check this GDS instead of the generated one (e.g. a damaged copy)")
+        if name == "lvs":
+            p.add_argument("--schematic", help="compare with this CDL instead of the cell's hand-written "
+                                               "schematic (e.g. a damaged copy)")
     p = sub.add_parser("check")
     p.add_argument("--jobs", type=int, default=None)
     p.add_argument("--cells", nargs="*")
@@ -119,7 +153,7 @@ def main(argv=None):
     args = ap.parse_args(argv)
     try:
         return _dispatch(args)
-    except (cells.UnknownCell, SetupError, SimError, BitStreamError) as e:
+    except (cells.UnknownCell, SetupError, SimError, BitStreamError, InputError) as e:
         print(f"gilt-ramp: {e.args[0] if e.args else e}", file=sys.stderr)
         return 2
 
@@ -152,8 +186,8 @@ def _dispatch(args):
         print(f"{args.cell}: DRC {'clean' if r.ok else 'FAILED: ' + r.detail}")
         return 0 if r.ok else 1
     if args.cmd == "lvs":
-        gds = _gds(args)
-        res = run.lvs_cell(args.cell, gds, build_dir("lvs", "cli", args.cell))
+        gds, cdl = _gds(args), _schematic(args)
+        res = run.lvs_cell(args.cell, gds, build_dir("lvs", "cli", args.cell), cdl)
         for tool, r in res.items():
             print(f"{args.cell}: LVS {tool}: {'pass' if r.ok else 'FAIL'} ({r.detail})")
         return 0 if all(r.ok for r in res.values()) else 1

@@ -541,3 +541,200 @@ def drawn_on_other_pair(name: str = "gr_rbuf_p1", variant: int = 2) -> Path:
     out = build_dir("mutants") / f"{name}__pair{variant}.gds"
     cell.write(out)
     return out
+
+
+# ------------------------------------------------------------------ hand-written schematic (CDL) mutations
+# Issue 25: LVS alone must reject a schematic one device of which is just past the setup's W/L
+# tolerance, and one whose subcircuit has two ports exchanged in its .SUBCKT line (every instance that
+# connects to it by position then puts each of the two nets on the other port). The committed
+# schematic is read, never changed: the damaged copy goes to build/mutants/cdl (or `out`).
+class SchematicError(ValueError):
+    """The schematic, subcircuit, device, parameter or port named is not there (or not once)."""
+
+
+def _logical(text):
+    """The CDL's logical lines: [(first physical line, last physical line, joined text)]; '+' lines
+    continue the line before."""
+    lines = text.split("\n")
+    out = []
+    for i, l in enumerate(lines):
+        if l.startswith("+") and out:
+            a, _, t = out[-1]
+            out[-1] = (a, i, t + " " + l[1:].strip())
+        else:
+            out.append((i, i, l))
+    return lines, out
+
+
+def cdl_subckts(cdl: Path):
+    """{subckt name: {"ports": [...], "line": logical index of its .SUBCKT line, "body": [logical
+    indices up to .ENDS]}} of a CDL file (names as written; compare them case-insensitively)."""
+    _, logical = _logical(Path(cdl).read_text())
+    subs, cur = {}, None
+    for k, (_, _, t) in enumerate(logical):
+        toks = t.split()
+        if toks and toks[0].lower() == ".subckt" and len(toks) >= 2:
+            cur = toks[1]
+            subs[cur] = {"ports": toks[2:], "line": k, "body": []}
+        elif toks and toks[0].lower() == ".ends":
+            cur = None
+        elif cur is not None and toks and not toks[0].startswith("*"):
+            subs[cur]["body"].append(k)
+    return subs
+
+
+def _find(names, want, what, where):
+    hit = [n for n in names if n == want] or [n for n in names if n.lower() == want.lower()]
+    if len(hit) != 1:
+        raise SchematicError(f"{where}: {what} {want} found {len(hit)} times")
+    return hit[0]
+
+
+def positional_subckts(cdl: Path):
+    """{subckt defined in this file: [(parent subckt, instance name)]} for every subcircuit that another
+    subcircuit of the same file instantiates (an X line: nets by position, the subcircuit's name last)."""
+    text = Path(cdl).read_text()
+    _, logical = _logical(text)
+    subs = cdl_subckts(cdl)
+    lower = {s.lower(): s for s in subs}
+    out = {}
+    for parent, d in subs.items():
+        for k in d["body"]:
+            toks = logical[k][2].split()
+            if toks[0][:1].upper() == "X" and toks[-1].lower() in lower:
+                out.setdefault(lower[toks[-1].lower()], []).append((parent, toks[0]))
+    return out
+
+
+_PARAM = r"(?i)(?<![\w.])({p})\s*=\s*([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]*)"
+
+
+def _device_line(cdl: Path, device: str, subckt: str = None):
+    text = Path(cdl).read_text()
+    lines, logical = _logical(text)
+    subs = cdl_subckts(cdl)
+    if subckt is not None:
+        subckt = _find(list(subs), subckt, ".SUBCKT", cdl)
+        idx = subs[subckt]["body"]
+    else:
+        idx = [k for d in subs.values() for k in d["body"]]
+    names = [logical[k][2].split()[0] for k in idx]
+    name = _find(names, device, "device", f"{cdl}" + (f" .SUBCKT {subckt}" if subckt else ""))
+    return text, lines, logical, idx[names.index(name)]
+
+
+def lone_devices(cdl: Path, subckt: str, param: str = "w"):
+    """The MOS devices (M lines) of `subckt` that carry `param` and share their terminals (drain and
+    source either way round, gate, bulk) and model with no other device of the subcircuit: a change of
+    that one device's size cannot hide in a parallel merge (netgen and KLayout add the W of devices in
+    parallel)."""
+    _, logical = _logical(Path(cdl).read_text())
+    subs = cdl_subckts(cdl)
+    subckt = _find(list(subs), subckt, ".SUBCKT", cdl)
+    devs = []
+    for k in subs[subckt]["body"]:
+        toks = logical[k][2].split()
+        if toks[0][:1].upper() == "M" and len(toks) >= 6:
+            d, g, s, b, model = toks[1:6]
+            devs.append((toks[0], (frozenset((d, s)), g, b, model.lower()), logical[k][2]))
+    keys = [key for _, key, _ in devs]
+    return [n for n, key, t in devs if keys.count(key) == 1 and re.search(_PARAM.format(p=re.escape(param)), t)]
+
+
+def nmos_gate_ports(cdl: Path, subckt: str):
+    """Ports of `subckt`, in .SUBCKT order, that drive the gate of an NMOS device inside it."""
+    _, logical = _logical(Path(cdl).read_text())
+    subs = cdl_subckts(cdl)
+    subckt = _find(list(subs), subckt, ".SUBCKT", cdl)
+    gates = set()
+    for k in subs[subckt]["body"]:
+        toks = logical[k][2].split()
+        if toks[0][:1].upper() == "M" and len(toks) >= 6 and "nmos" in toks[5].lower():
+            gates.add(toks[2])
+    return [p for p in subs[subckt]["ports"] if p in gates]
+
+
+def _write_cdl(lines, cdl: Path, tag: str, out: Path = None) -> Path:
+    out = Path(out) if out else build_dir("mutants", "cdl") / f"{Path(cdl).stem}__{tag}.cdl"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_name(f".{out.name}.tmp")
+    tmp.write_text("\n".join(lines))
+    tmp.replace(out)                  # whole or not at all
+    return out
+
+
+def schematic_device_scaled(cdl: Path, device: str, scale: float, param: str = "w", subckt: str = None,
+                            out: Path = None) -> Path:
+    """A copy of a hand-written schematic with one device's `param` (w or l) multiplied by `scale`
+    (e.g. 1.012: 1.2 % wider, just past netgen's 1 % w/l tolerance in the kit's setup; KLayout's deck
+    compares W and L exactly). The device is named (searched inside `subckt` if given) and must be
+    there once, with `param`=value[unit] on its line. Caught by both LVS tools."""
+    text, lines, logical, k = _device_line(cdl, device, subckt)
+    a, b, t = logical[k]
+    m = list(re.finditer(_PARAM.format(p=re.escape(param)), t))
+    if len(m) != 1:
+        raise SchematicError(f"{cdl}: {param}= found {len(m)} times on device {device}")
+    m = m[0]
+    new = t[:m.start(2)] + f"{float(m.group(2)) * scale:.6g}" + t[m.end(2):]
+    lines = lines[:a] + [new] + lines[b + 1:]
+    return _write_cdl(lines, cdl, f"{device}_{param}x{scale:g}", out)
+
+
+def schematic_ports_swapped(cdl: Path, subckt: str, a: str, b: str, out: Path = None) -> Path:
+    """A copy of a hand-written schematic with ports `a` and `b` exchanged in `subckt`'s .SUBCKT line
+    only (its body and every instance line unchanged): each instance that connects to it by position
+    now puts a's net on b's devices and the other way round. Caught by both LVS tools."""
+    text = Path(cdl).read_text()
+    lines, logical = _logical(text)
+    subs = cdl_subckts(cdl)
+    name = _find(list(subs), subckt, ".SUBCKT", cdl)
+    ports = subs[name]["ports"]
+    if a == b:
+        raise SchematicError(f"{cdl}: ports to exchange must differ ({a})")
+    pa = _find(ports, a, "port", f"{cdl} .SUBCKT {name}")
+    pb = _find(ports, b, "port", f"{cdl} .SUBCKT {name}")
+    i, j = ports.index(pa), ports.index(pb)
+    ports = list(ports)
+    ports[i], ports[j] = ports[j], ports[i]
+    first, last, t = logical[subs[name]["line"]]
+    head = t.split()[:2]
+    lines = lines[:first] + [" ".join(head + ports)] + lines[last + 1:]
+    return _write_cdl(lines, cdl, f"{name}_{pa}_{pb}_swapped", out)
+
+
+def device_model(cdl: Path, device: str, subckt: str = None) -> str:
+    """The model name on a device's line (e.g. sg13_lv_nmos): an M line's sixth field."""
+    _, _, logical, k = _device_line(cdl, device, subckt)
+    toks = logical[k][2].split()
+    if toks[0][:1].upper() != "M" or len(toks) < 6:
+        raise SchematicError(f"{cdl}: {device} is not a MOS device line")
+    return toks[5]
+
+
+# ------------------------------------------------------------------ cut-short and garbled inputs (issue 26)
+def truncated_copy(path: Path, nbytes: int, out: Path = None) -> Path:
+    """The first nbytes of a file (a GDS, LEF or Liberty cut short), in build/mutants/cut (or out)."""
+    path = Path(path)
+    out = Path(out) if out else build_dir("mutants", "cut") / f"{path.stem}__first{nbytes}{path.suffix}"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_bytes(path.read_bytes()[:nbytes])
+    return out
+
+
+def liberty_garble_value(lib_text: str, cell: str = "gr_crlbuf_p1", pin: str = "Y_N", kind: str = "cell_rise",
+                         value: str = "abc") -> str:
+    """A Liberty text whose first `kind` table of `cell`.`pin` has its first entry replaced by `value`
+    (not a number). Caught by every reader of the tables: the arc recheck, OpenSTA."""
+    c = lib_text.find(f"cell ({cell})")
+    if c < 0:
+        raise ValueError(f"no cell {cell}")
+    p = lib_text.find(f"pin ({pin})", c)
+    nxt = lib_text.find("\n  cell (", c + 1)
+    if p < 0 or (nxt >= 0 and p > nxt):
+        raise ValueError(f"no pin {pin} in cell {cell}")
+    t = lib_text.find(f"{kind} (", p)
+    if t < 0 or (nxt >= 0 and t > nxt):
+        raise ValueError(f"no {kind} table on {cell}.{pin}")
+    v = lib_text.index('"', lib_text.index("values (", t)) + 1      # the first row, on its line or the next
+    end = min(lib_text.index(",", v), lib_text.index('"', v))
+    return lib_text[:v] + value + lib_text[end:]

@@ -31,15 +31,17 @@ def device_free(name: str) -> bool:
     return cells.family(name) in ("tap", "fill")
 
 
-def lvs_cell(name: str, gds: Path = None, out: Path = None) -> dict:
-    """Both LVS tools on one cell; returns {'klayout': Result, 'netgen': Result}."""
+def lvs_cell(name: str, gds: Path = None, out: Path = None, cdl: Path = None) -> dict:
+    """Both LVS tools on one cell; returns {'klayout': Result, 'netgen': Result}. cdl: another
+    schematic than the cell's hand-written one (e.g. a damaged copy, gilt_ramp/mutate.py)."""
     gds = gds or library.cell_gds(name)
     out = out or build_dir("lvs", name)
+    cdl = Path(cdl) if cdl else schematic(name)
     if device_free(name):
         return {"klayout": checks.devicefree(gds, name, out / "klayout"),
-                "netgen": checks.lvs_netgen(gds, schematic(name), name, out / "netgen", device_free=True)}
-    return {"klayout": checks.lvs_klayout(gds, schematic(name), name, out / "klayout"),
-            "netgen": checks.lvs_netgen(gds, schematic(name), name, out / "netgen")}
+                "netgen": checks.lvs_netgen(gds, cdl, name, out / "netgen", device_free=True)}
+    return {"klayout": checks.lvs_klayout(gds, cdl, name, out / "klayout"),
+            "netgen": checks.lvs_netgen(gds, cdl, name, out / "netgen")}
 
 
 def drc_in_context(names, tag="tapctx", mp=1, deck="drc"):

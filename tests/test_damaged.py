@@ -1,9 +1,14 @@
 """Damaged copies of freshly generated cells are caught by the check meant for them, and the
-intact originals pass the same check."""
+intact originals pass the same check. Damaged copies of the hand-written schematics (issue 25: one
+device just past the W/L tolerance of the kit's netgen setup, two ports exchanged in a subcircuit's
+.SUBCKT line) are caught by LVS alone, both tools, against the intact layout."""
+import subprocess
+import sys
+
 import pytest
 
-from gilt_ramp import checks, library, mutate, run, template_check, xor
-from gilt_ramp.env import build_dir
+from gilt_ramp import cells, checks, library, mutate, run, template_check, xor
+from gilt_ramp.env import REPO, build_dir, fresh_run_dir
 
 CELL = "gr_crlnand2_p1"
 
@@ -113,3 +118,95 @@ def test_swapped_joined_gate_labels_caught_by_both_lvs(cell, a, b):
     res = run.lvs_cell(cell, mutate.swap_pin_labels(g, cell, a, b), folder)
     assert not res["klayout"].ok, res["klayout"].detail
     assert not res["netgen"].ok, res["netgen"].detail
+
+
+# ------------------------------------------------------------------ damaged hand-written schematics (issue 25)
+def positional_cells():
+    """(family, cell, subcircuit) for every cell family (the library's and the study's) whose
+    hand-written schematic instantiates a subcircuit of its own by position: the family's first cell
+    whose .SUBCKT does so."""
+    out, seen = [], set()
+    for n in list(cells.CELLS) + list(cells.STUDY):
+        fam = cells.family(n)
+        if fam in seen:
+            continue
+        pos = mutate.positional_subckts(cells.schematic(n))
+        sub = next((s for s, users in pos.items() if any(p.lower() == n.lower() for p, _ in users)), None)
+        if sub:
+            out.append((fam, n, sub))
+            seen.add(fam)
+    return out
+
+
+POSITIONAL = positional_cells()
+
+
+def test_every_schematic_with_a_positional_subcircuit_is_damaged():
+    """Every cells/*/*.cdl that instantiates one of its own subcircuits by position belongs to a family
+    the test below damages (a new family, or a schematic outside the cells the library knows, shows
+    here)."""
+    have = {f for f, _, _ in POSITIONAL}
+    want = {p.parent.name for p in sorted((REPO / "cells").glob("*/*.cdl")) if mutate.positional_subckts(p)}
+    assert want and want <= have, sorted(want - have)
+
+
+@pytest.mark.parametrize("family,cell,subckt", POSITIONAL, ids=[f for f, _, _ in POSITIONAL])
+def test_damaged_schematic_caught_by_lvs_alone(family, cell, subckt):
+    """The intact layout against (a) the hand-written schematic (must pass), (b) a copy with one device
+    of the subcircuit (one with no parallel partner, so no merge hides it) 1.2 x the tolerance of the
+    kit's netgen setup wider (even families) or longer (odd ones): 1 % -> 1.2 %, (c) a copy with that
+    subcircuit's first two NMOS-gate ports exchanged in its .SUBCKT line; all in the same run folder.
+    Each damaged copy must be a mismatch of both tools, netgen's for (b) a property error; and a copy
+    0.8 x the tolerance off passes netgen, so (b) is just past the tolerance the setup states."""
+    cdl = cells.schematic(cell)
+    param = "wl"[[f for f, _, _ in POSITIONAL].index(family) % 2]
+    device = mutate.lone_devices(cdl, subckt, param)[0]
+    tol = checks.netgen_tolerance(mutate.device_model(cdl, device, subckt), param)
+    a, b = mutate.nmos_gate_ports(cdl, subckt)[:2]
+    g = library.build_cell(cell)
+    folder = build_dir("tests", f"lvs_schematic_{cell}")
+    res = run.lvs_cell(cell, g, folder)
+    assert res["klayout"].ok and res["netgen"].ok, (res["klayout"].detail, res["netgen"].detail)
+    sized = mutate.schematic_device_scaled(cdl, device, 1 + 1.2 * tol, param, subckt)
+    res = run.lvs_cell(cell, g, folder, sized)
+    assert not res["klayout"].ok, f"{device} {param} x{1 + 1.2 * tol:g}: KLayout {res['klayout'].detail}"
+    assert not res["netgen"].ok and "property errors" in res["netgen"].detail, \
+        f"{device} {param} x{1 + 1.2 * tol:g}: netgen {res['netgen'].detail}"
+    within = mutate.schematic_device_scaled(cdl, device, 1 + 0.8 * tol, param, subckt)
+    r = checks.lvs_netgen(g, within, cell, folder / "netgen")
+    assert r.ok, f"{device} {param} x{1 + 0.8 * tol:g} (inside the tolerance): netgen {r.detail}"
+    swapped = mutate.schematic_ports_swapped(cdl, subckt, a, b)
+    res = run.lvs_cell(cell, g, folder, swapped)
+    assert not res["klayout"].ok, f"{subckt} {a}<->{b}: KLayout {res['klayout'].detail}"
+    assert not res["netgen"].ok, f"{subckt} {a}<->{b}: netgen {res['netgen'].detail}"
+
+
+SHARED_CASE = REPO.parent / "shared" / "cases" / "c-lvs-damage" / "make_damaged.py"
+
+
+def test_shared_case_c_lvs_damage():
+    """The shared case as it stands (../shared/cases/c-lvs-damage, beside the clone as CI puts it):
+    its two damaged copies of crl_nand2.cdl (MS3N 1.2 % wider; A_N and B_N exchanged in
+    gr_crlnand2_core's .SUBCKT line), each through `gilt-ramp lvs gr_crlnand2_p1 --schematic F` on the
+    freshly built layout: both tools a mismatch, exit 1; the intact schematic passes (exit 0) in the
+    same run folder."""
+    if not SHARED_CASE.is_file():
+        pytest.fail(f"{SHARED_CASE} not found: CI puts the shared cases beside the clone (../shared); "
+                    "this case must run")
+    out = fresh_run_dir(build_dir("tests", "c-lvs-damage"))
+    r = subprocess.run([sys.executable, str(SHARED_CASE), "cells/crl_nand2/crl_nand2.cdl", str(out),
+                        "--device", "MS3N", "--w-scale", "1.012", "--subckt", "gr_crlnand2_core",
+                        "--swap", "A_N", "B_N"], cwd=REPO, capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+
+    def lvs(*extra):
+        p = subprocess.run([sys.executable, "-m", "gilt_ramp.cli", "lvs", CELL, *extra], cwd=REPO,
+                           capture_output=True, text=True)
+        print(p.stdout)
+        return p.returncode, [l for l in p.stdout.splitlines() if l.startswith(f"{CELL}: LVS ")]
+
+    code, lines = lvs()
+    assert code == 0 and len(lines) == 2 and all(": pass" in l for l in lines), lines
+    for name in ("w_past_tolerance.cdl", "ports_swapped.cdl"):
+        code, lines = lvs("--schematic", str(out / name))
+        assert code == 1 and len(lines) == 2 and all(": FAIL" in l for l in lines), (name, lines)
