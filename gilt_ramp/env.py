@@ -115,3 +115,29 @@ def build_lock(name: str) -> _BuildLock:
     lock file."""
     with _BUILD_LOCKS_GUARD:
         return _BUILD_LOCKS.setdefault(name, _BuildLock(name))
+
+
+def compare_view(committed, regenerated, remedy: str) -> list:
+    """A committed view (LEF, Liberty) against its regenerated content (text, bytes, or the path of
+    the regenerated file): [] when byte for byte equal, else one line saying how it differs (missing,
+    cut short, first differing line). A committed file that is missing or cannot be read is a
+    difference, never a pass."""
+    committed = Path(committed)
+    if isinstance(regenerated, Path):
+        if not regenerated.is_file():
+            return [f"regenerated file {regenerated} missing: the regeneration did not finish"]
+        regenerated = regenerated.read_bytes()
+    want = regenerated.encode() if isinstance(regenerated, str) else bytes(regenerated)
+    if not committed.is_file():
+        return [f"{committed} missing: {remedy}"]
+    try:
+        have = committed.read_bytes()
+    except OSError as e:
+        return [f"{committed} unreadable ({e}): {remedy}"]
+    if have == want:
+        return []
+    a, b = have.decode(errors="replace").splitlines(), want.decode(errors="replace").splitlines()
+    k = next((i for i, (x, y) in enumerate(zip(a, b)) if x != y), min(len(a), len(b)))
+    how = ("cut short" if len(have) < len(want) and want.startswith(have) else
+           "longer" if have.startswith(want) else f"differs from line {k + 1}")
+    return [f"{committed} {how} ({len(a)} lines, regenerated {len(b)}): {remedy}"]

@@ -190,6 +190,14 @@ def library_lef(names=None) -> str:
     return "\n".join(head + [macro(n) + "\n" for n in names]) + "END LIBRARY\n"
 
 
+def compare_committed(path: Path = None, regenerated: str = None) -> list:
+    """The committed LEF (default views/lef/gilt_ramp.lef) against library_lef() of the current
+    cells (or the text given): [] when equal, else one line (missing, cut short, where it differs)."""
+    from .env import compare_view
+    return compare_view(path or LEF_PATH, library_lef() if regenerated is None else regenerated,
+                        "views/lef is stale: run `make views`")
+
+
 def write(path: Path = None) -> Path:
     path = path or LEF_PATH
     path.parent.mkdir(parents=True, exist_ok=True)

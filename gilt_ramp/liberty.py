@@ -1022,6 +1022,13 @@ def write(corners=tuple(CORNERS), jobs=None, names=None, out_dir: Path = None):
     return out
 
 
+def compare_committed(committed: Path, regenerated: Path) -> list:
+    """A committed Liberty file against the one regenerated from the current cells: [] when byte for
+    byte equal, else one line (missing, cut short, where it differs)."""
+    from .env import compare_view
+    return compare_view(committed, Path(regenerated), f"{Path(committed).name} is stale: run `make views`")
+
+
 COST_HEADING = "## Characterisation cost"
 
 
@@ -1119,9 +1126,18 @@ def readers(lib_path: Path):
 
 
 # ------------------------------------------------------------------------------ reading tables back
-def read_tables(text: str):
+def _numbers(s: str, origin: str, line: int):
+    try:
+        return [float(x) for x in s.split(",")]
+    except ValueError:
+        raise SimError(f"{origin} line {line}: a table entry in \"{s.strip()}\" is not a number")
+
+
+def read_tables(text: str, origin: str = "Liberty file"):
     """{(cell, pin, related_pin, timing_type, table kind): (index_1, index_2, values)} of a Liberty
-    file written by this module (no general Liberty parser)."""
+    file written by this module (no general Liberty parser). A value that is not a number, a table
+    not closed, rows of unequal length or not matching the template's indices: SimError (a table
+    that cannot be read is no table to compare with)."""
     out = {}
     cell = pin = rel = ttype = None
     lines = text.splitlines()
@@ -1135,7 +1151,7 @@ def read_tables(text: str):
             cur_tpl = tpl.setdefault(m.group(2), {})
         m = re.match(r'index_(\d) \("([^"]*)"\);', s)
         if m and cur_tpl is not None and cell is None:
-            cur_tpl[int(m.group(1))] = [float(x) for x in m.group(2).split(",")]
+            cur_tpl[int(m.group(1))] = _numbers(m.group(2), origin, i + 1)
         m = re.match(r"cell \((\S+)\)", s)
         if m:
             cell, cur_tpl = m.group(1), None
@@ -1154,12 +1170,21 @@ def read_tables(text: str):
             kind, t = m.group(1), m.group(2)
             rows = []
             j = i + 1
-            while not lines[j].strip().startswith("}"):
-                rows += re.findall(r'"([^"]*)"', lines[j])
+            while j < len(lines) and not lines[j].strip().startswith("}"):
+                rows += [(r, j + 1) for r in re.findall(r'"([^"]*)"', lines[j])]
                 j += 1
-            vals = [[float(x) for x in r.split(",")] for r in rows]
+            if j == len(lines):
+                raise SimError(f"{origin} line {i + 1}: {kind} table of {cell}.{pin} not closed")
+            if t not in tpl:
+                raise SimError(f"{origin} line {i + 1}: {kind} of {cell}.{pin} uses an undefined template {t}")
+            vals = [_numbers(r, origin, k) for r, k in rows]
+            idx1, idx2 = tpl[t].get(1), tpl[t].get(2)
+            shape = (len(idx1 or [1]), len(idx2)) if idx2 else (1, len(idx1 or [1]))   # 1-D: one row
+            if not vals or len(vals) != shape[0] or any(len(v) != shape[1] for v in vals):
+                raise SimError(f"{origin} line {i + 1}: {kind} table of {cell}.{pin} is "
+                               f"{len(vals)} x {sorted({len(v) for v in vals})}, its template {t} {shape[0]} x {shape[1]}")
             key_t = ttype if kind not in ("rise_power", "fall_power") else "power"
-            out[(cell, pin, rel, key_t, kind)] = (tpl[t].get(1), tpl[t].get(2), vals)
+            out[(cell, pin, rel, key_t, kind)] = (idx1, idx2, vals)
             i = j
         i += 1
     return out
@@ -1182,7 +1207,7 @@ def recheck(name, corner: Corner, lib_path: Path = None):
     lib_path = Path(lib_path or corner.path)
     if not lib_path.exists():
         raise SetupError(f"no Liberty file {lib_path} (run `make views`)")
-    tables = read_tables(lib_path.read_text())
+    tables = read_tables(lib_path.read_text(), lib_path.name)
     top, _, _ = cb.rails(name)
     if output_cell(name):
         return _recheck_output_cell(name, corner, tables)

@@ -68,11 +68,15 @@ def pex_netlist(name: str, gds: Path = None, out: Path = None) -> Path:
     gds = gds or library.build_cell(name)      # always from the current generator
     out = out or build_dir("pex", name)
     out.mkdir(parents=True, exist_ok=True)
-    raw = checks.magic_extract(gds, name, out, "pex")
+    p = out / f"{name}_sim.spice"
+    try:
+        raw = checks.magic_extract(gds, name, out, "pex")
+    except checks.ExtractionError as e:
+        p.unlink(missing_ok=True)   # an earlier run's netlist is not this layout's: no one reads it
+        raise SimError(str(e))
     text = raw.read_text()
     text = re.sub(r"^(X\S+ .* sg13_lv_[np]mos .*)$", r"\1 pre_layout=0", text, flags=re.M)
     text = canonical_caps(text)
-    p = out / f"{name}_sim.spice"
     if p.exists() and p.read_text() == text:
         return p                # unchanged: keep the file (and its time: a resumed sweep checks it)
     tmp = out / f".{name}_sim.spice.{os.getpid()}.{threading.get_ident()}"
@@ -111,6 +115,8 @@ def ports_in(text: str, name: str):
 
 
 def subckt_pins(netlist: Path, name: str):
+    if not Path(netlist).is_file():
+        raise SimError(f"no netlist {netlist} (the extraction wrote none)")
     pins = ports_in(Path(netlist).read_text(), name)
     if pins is None:
         raise SimError(f"no subckt {name} in {netlist}")
@@ -535,29 +541,40 @@ def dc_test(name, corner="tt", temp=27, netlist: Path = None):
 
 
 # ------------------------------------------------------------------------------ sweeps
-def sweep(names, corners, temps, jobs=None, tm: Timing = None, points=None):
+def sweep(names, corners, temps, jobs=None, tm: Timing = None, points=None, gds=None):
     """Every (cell, corner, temperature), side by side; returns a list of CellSim / DC results.
-    points: (corner, temperature) pairs instead of every corner at every temperature."""
+    points: (corner, temperature) pairs instead of every corner at every temperature. gds: {cell:
+    layout} to extract instead of the generated one (a damaged copy; its netlist goes to
+    build/pex/<cell>__given). A cell whose extraction fails (Magic wrote no netlist) fails at every
+    point with that error; nothing of it is simulated."""
     from concurrent.futures import ThreadPoolExecutor
     jobs = jobs or os.cpu_count() or 2
+    gds = gds or {}
+    nets, failed = {}, {}
     for n in names:                      # extraction once a cell, before the parallel runs
-        pex_netlist(n)
+        try:
+            nets[n] = pex_netlist(n, gds[n], build_dir("pex", f"{n}__given")) if n in gds else pex_netlist(n)
+        except SimError as e:
+            failed[n] = f"{n}: extraction failed, not simulated: {e}"
+            log(failed[n])
     points = list(points) if points else [(c, t) for c in corners for t in temps]
     todo = [(n, c, t) for n in names for c, t in points]
     log(f"sim: {len(todo)} runs ({len(names)} cells x {len(points)} corner/temperature points: "
         f"{', '.join(f'{c}/{t:g}' for c, t in points)}), {jobs} jobs")
     def one(job):
         n, c, t = job
+        if n in failed:
+            return (n, c, t, False, failed[n], None)
         if cells.family(n) in ("tap", "fill"):
-            ok, detail = dc_test(n, c, t, netlist=build_dir("pex", n) / f"{n}_sim.spice")
+            ok, detail = dc_test(n, c, t, netlist=nets[n])
             log(f"sim {n} {c} {t} C: DC test {'pass' if ok else 'FAIL'} ({detail})")
             return (n, c, t, ok, detail, None)
         if cells.family(n) == "drv_switch":        # the driver's switches: gilt_ramp/switchsim.py
             from . import switchsim
-            r = switchsim.simulate(n, c, t, netlist=build_dir("pex", n) / f"{n}_sim.spice")
+            r = switchsim.simulate(n, c, t, netlist=nets[n])
             log(f"sim {n} {c} {t} C: switch {'pass' if r.ok else 'FAIL'}, R mid {r.r_mid / 1e3:.2f} kOhm")
             return (n, c, t, r.ok, r.table(), None)
-        r = simulate_cell(n, c, t, tm=tm, netlist=build_dir("pex", n) / f"{n}_sim.spice")
+        r = simulate_cell(n, c, t, tm=tm, netlist=nets[n])
         log(f"sim {n} {c} {t} C: {'pass' if r.ok else 'FAIL'}, {r.delay_s * 1e12:.0f} ps, "
             f"{r.energy_j * 1e15:.2f} fJ/cycle ({r.seconds:.1f} s)")
         return (n, c, t, r.ok, r.table(), r)
@@ -579,7 +596,8 @@ def report(results, path: Path = None):
              "|---|---|---|---|---|---|---|"]
     for n, c, t, ok, detail, r in sorted(results, key=lambda x: (x[0], x[1], x[2])):
         if r is None:
-            lines.append(f"| {n} | {c} | {t:g} | {'pass' if ok else 'FAIL'} | DC test: {detail} | | |")
+            what = detail if "extraction failed" in detail else f"DC test: {detail}"
+            lines.append(f"| {n} | {c} | {t:g} | {'pass' if ok else 'FAIL'} | {what} | | |")
         else:
             lines.append(f"| {n} | {c} | {t:g} | {'pass' if ok else 'FAIL'} | {r.delay_s * 1e12:.0f} | "
                          f"{r.energy_j * 1e15:.2f} | {r.idle_excursion() * 1000:.0f} |")

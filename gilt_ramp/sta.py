@@ -113,7 +113,7 @@ def run(stages=8, t_ramp=chain.DEFAULT_RAMP, spacing=None, corner="typ", lib: Pa
     if t_ramp <= 0 or spacing <= 0:
         raise SimError("ramp and phase spacing must be > 0")
     c = liberty.check_corner(corner)
-    lib = Path(lib or c.path)
+    lib = Path(lib or c.path).resolve()
     if not lib.exists():
         raise SetupError(f"no Liberty file {lib} (run `make views`)")
     folder = fresh_run_dir(BUILD / "sta" / f"chain{stages}_{corner}_{t_ramp * 1e9:g}_{spacing * 1e9:g}{tag}")
@@ -129,6 +129,12 @@ def run(stages=8, t_ramp=chain.DEFAULT_RAMP, spacing=None, corner="typ", lib: Pa
                        cwd=folder, timeout=600)
     out = r.stdout + r.stderr
     (folder / "sta.log").write_text(out)
+    # a Liberty file OpenSTA could not read whole (a value that is not a number, a row of the wrong
+    # length, a syntax error) times the chain on tables it made up or dropped: no result
+    unread = [l.strip() for l in out.splitlines() if re.match(r"^(Warning|Error)", l) and lib.name in l]
+    if unread:
+        raise SimError(f"OpenSTA did not read {lib.name} cleanly ({len(unread)} warnings/errors; first: "
+                       f"{unread[0]}); see {folder}/sta.log")
     if r.returncode != 0:
         raise SimError(f"sta failed (exit {r.returncode}); see {folder}/sta.log")
     warnings = [l for l in out.splitlines() if re.match(r"^(Warning|Error)", l)]

@@ -61,8 +61,12 @@ def _texts(ly, cell, name):
 
 
 def check(gds: Path, topcell: str):
+    """The violations (one line each); a layout that cannot be read is one (T0), never a pass."""
     ly = db.Layout()
-    ly.read(str(gds))
+    try:
+        ly.read(str(gds))
+    except RuntimeError as e:
+        return [f"T0 cannot read {gds}: {str(e).splitlines()[0]}"]
     c = ly.cell(topcell)
     if c is None:
         return [f"T0 no cell {topcell} in {gds}"]

@@ -283,7 +283,15 @@ def against_kit(gds: Path, topcell: str, stop_at: float = None) -> dict:
 
 
 def check(gds: Path, topcell: str):
-    """(ok, detail): fails when the cell matches a kit cell over more than THRESHOLD of the union."""
+    """(ok, detail): fails when the cell matches a kit cell over more than THRESHOLD of the union,
+    and when there is nothing to compare (an unreadable GDS, no such cell, no shape on LAYERS): a
+    check that cannot run fails."""
+    try:
+        mine = cell_shapes(gds, topcell)
+    except (RuntimeError, ValueError, OSError) as e:
+        return False, f"not checked: cannot read {topcell} from {gds}: {str(e).splitlines()[0]}"
+    if mine.total == 0:
+        return False, f"not checked: {topcell} in {gds} has no shape on {', '.join(LAYERS)}"
     r = against_kit(gds, topcell, stop_at=THRESHOLD)
     if r["overlap"] > THRESHOLD:
         return False, (f"near copy of {r['kit_cell']}: {100 * r['overlap']:.1f} % of the union matches "

@@ -1,5 +1,6 @@
 """The "gilt-ramp checks" table printed at the end of `make test`: every test's outcome counted by the
-class of check it belongs to, and the damaged copies (mutations) counted as caught or missed. Used by
+class of check it belongs to, and the damaged copies (mutations, and the removed or garbled inputs of
+tests/test_garbled.py) counted as caught or missed. Used by
 tests/conftest.py (one pytest process) and by tests/lanes.py (the lanes' outcomes merged)."""
 
 CLASSES = [  # (check class, predicate on the test's node id)
@@ -27,7 +28,7 @@ CLASSES = [  # (check class, predicate on the test's node id)
     ("retractile cells and adder (issue 17)", lambda n: "test_adder" in n and "damaged" not in n),
     ("stepwise driver (issue 16: layout DRC/LVS, sequencer, driven chain)", lambda n: "test_driver.py" in n and "damaged" not in n),
 ]
-MUTATION = lambda n: any(k in n for k in ("test_damaged", "damaged", "moved_lef_pin", "halved_liberty", "removed_lef_cut",
+MUTATION = lambda n: any(k in n for k in ("test_damaged", "test_garbled", "damaged", "moved_lef_pin", "halved_liberty", "removed_lef_cut",
                                          "wrong_antenna", "missing_output_function", "rejects_a_damaged",
                                          "tells_a_changed", "off_the_routing_grid"))
 

@@ -34,7 +34,7 @@ sys.path.insert(0, str(REPO))
 # adder's tests the adder's layout; the reference designs' ORFS run is made by the driver lane (the
 # die) and by the chain lane (test_reference).
 LANES = {
-    "driver": ["test_driver.py", "test_die.py", "test_cli.py"],
+    "driver": ["test_driver.py", "test_die.py", "test_cli.py", "test_garbled.py"],
     "views": ["test_liberty.py", "test_library.py", "test_sim.py", "test_views.py", "test_template.py",
               "test_netlist.py", "test_fresh.py", "test_figures.py", "test_colsearch.py"],
     "blocks": ["test_adder.py", "test_block.py", "test_mesh.py", "test_die2.py"],

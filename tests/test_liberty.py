@@ -24,9 +24,7 @@ def regenerated():
 @pytest.mark.parametrize("corner", list(liberty.CORNERS))
 def test_committed_liberty_equals_regenerated(regenerated, corner):
     c = liberty.CORNERS[corner]
-    assert c.path.exists(), f"{c.path} missing: run `make views`"
-    assert c.path.read_bytes() == regenerated[c.path.name].read_bytes(), \
-        f"{c.path} differs from the regenerated file: run `make views`"
+    assert liberty.compare_committed(c.path, regenerated[c.path.name]) == []
 
 
 @pytest.mark.parametrize("cell", liberty.crl_cells())

@@ -8,7 +8,7 @@ from gilt_ramp import lef, library, mutate
 
 def test_committed_lef_equals_regenerated():
     library.build_all()
-    assert lef.LEF_PATH.read_text() == lef.library_lef(), "views/lef is stale: run `make views`"
+    assert lef.compare_committed() == []
 
 
 def test_lef_agrees_with_layout():

@@ -14,7 +14,10 @@ Magic's device generators, placed and wired with `klayout.db`.
                   # block (kit DRC, LVS), the dies' cores, the retractile cells and the 4-bit retractile
                   # adder (kit DRC, both LVS, 32 adds on the extracted layout at tt/27 and ss/125 C),
                   # the second test block gr_mesh through the user command, the stepwise driver,
-                  # and the damaged copies each check must catch
+                  # and the damaged copies each check must catch (layouts; and the hand-written
+                  # schematics, for LVS alone: a device just past the netgen setup's W/L tolerance,
+                  # two ports of a subcircuit exchanged), and every gate fed a removed or garbled
+                  # input, which must fail (tests/test_garbled.py)
 
 `make test` runs the test files in four lanes side by side (tests/lanes.py): each lane is a pytest
 process with a build folder of its own (build/lanes/<lane>, its whole output in pytest.log there); every
@@ -25,6 +28,29 @@ chain's benches, gr_mesh's user command and its extracted streams) start in the 
 session starts (tests/background.py; builds are cached by their inputs and locked; the test that needs a
 job waits for it, and makes it itself if it failed, reporting the error). One file alone:
 `build/venv/bin/python -m pytest tests/test_x.py`. CI time: `reports/ci.md`.
+
+Damaged schematics (tests/test_damaged.py): for every cell family whose hand-written schematic
+instantiates a subcircuit of its own by position (today crl_buf, crl_inv, crl_nand2, crl_maj3,
+crl_sink and the study's crl_xor2; found from cells/*/*.cdl, so a new one is covered), the family's
+first cell is run through both LVS tools on its freshly built layout against the intact schematic
+(must pass) and, in the same run folder, against two copies that must each be a mismatch of both
+tools: one device with no parallel partner made 1.2 x the tolerance of the kit's netgen setup wider
+or longer (read from `ihp-sg13g2_setup.tcl`: 1 % -> 1.2 %; netgen must call it a property error, and
+the same device 0.8 x the tolerance off must pass netgen), and the subcircuit's first two NMOS-gate
+ports exchanged in its `.SUBCKT` line. The shared case `../shared/cases/c-lvs-damage` runs as it
+stands through `gilt-ramp lvs gr_crlnand2_p1 --schematic F` (a missing `../shared` fails the test).
+The driver's schematic (cells/drv_driver) instantiates subcircuits of other files only (the
+sequencer, switches, tanks, start-up string) and is not damaged here.
+
+Removed or garbled inputs (tests/test_garbled.py): each gate must report a failure, never a pass or a
+skip: both LVS tools (the first 300 bytes of a built GDS, also for the device-free check; an empty
+and a one-pin stub schematic, tests/cases/*.cdl.invalid), the XOR and template checks and the antenna
+deck (the cut GDS), the LEF and Liberty regeneration comparisons (`lef.compare_committed`,
+`liberty.compare_committed`: the committed file missing or cut short), the arc recheck and OpenSTA (a
+Liberty table entry that is not a number; a cut-short Liberty), the extracted-cell comparison (an
+extraction that wrote no netlist: the earlier netlist in its folder is removed, the cell fails in the
+sweep unsimulated), and `PDK_ROOT` naming a folder `nokit` (one line "IHP SG13G2 kit not found at
+...", exit 2).
 
 Both install what they need themselves (a Python venv from `pyproject.toml`; `klayout`, `numpy`, `matplotlib` and
 `pytest` from PyPI). The EDA tools (magic, netgen, klayout, ngspice) and the kit
@@ -70,7 +96,7 @@ Other targets (all run independent jobs in parallel, `JOBS=n`, and print each st
     gilt-ramp build CELL             # write build/gds/CELL.gds; the path is the last line
     gilt-ramp schematic CELL         # path of the hand-written schematic
     gilt-ramp drc CELL               # kit DRC (--no_density) of CELL between two tap cells
-    gilt-ramp lvs CELL               # kit KLayout LVS and Magic+netgen; exit 1 on a mismatch
+    gilt-ramp lvs CELL [--schematic F]   # kit KLayout LVS and Magic+netgen; exit 1 on a mismatch
     gilt-ramp xor CELL | template CELL
     gilt-ramp check [--jobs N] [--only drc|lvs]
 
@@ -89,7 +115,13 @@ Other targets (all run independent jobs in parallel, `JOBS=n`, and print each st
     python -m gilt_ramp.liberty recheck [--corners ..] [--cells ..] [--lib-dir D]      # one arc a cell re-simulated
     python -m gilt_ramp.sta [--stages N --ramp NS --spacing NS --corner typ|slow|fast] [--report]  # OpenSTA on the chain
 
-`drc`, `lvs`, `xor` and `template` take `--gds FILE` to check another file (e.g. a damaged copy).
+`drc`, `lvs`, `xor` and `template` take `--gds FILE` to check another file (e.g. a damaged copy);
+`lvs` takes `--schematic FILE` (a CDL holding `.SUBCKT CELL`) to compare with another schematic than
+the hand-written one (e.g. a damaged copy: `gilt_ramp/mutate.py` `schematic_device_scaled`,
+`schematic_ports_swapped`). A `--gds` or `--schematic` file that is missing, cannot be read or does
+not hold the cell is one clear error (exit 2) before any tool runs; a check fed such a file from
+Python fails (the XOR "not checked", the template check T0, netgen "not run", the kit's decks "wrote
+no report"/"did not finish"), never passes.
 An unknown cell, corner or temperature, or a malformed bit-stream file, is one clear error (exit 2)
 and nothing is simulated. Bit streams: `tests/cases/README.md`.
 
@@ -166,7 +198,7 @@ rails are tied to (see `docs/template.md`). Every CRL cell carries its own ties 
     gilt_ramp/xor.py             XOR against sg13g2_stdcell that sees near copies (8 orientations, aligned)
     gilt_ramp/figures.py         the one list of unmet figures; reports/unmet.md generated from it
     gilt_ramp/template_check.py  every cell against the template
-    gilt_ramp/mutate.py          damaged copies (layout, LEF, extracted netlists) for the tests
+    gilt_ramp/mutate.py          damaged copies (layout, schematic, LEF, Liberty, extracted netlists) for the tests
     gilt_ramp/sim.py             ngspice benches on Magic-extracted cells, Verilog (Icarus) comparison
     gilt_ramp/chain.py           the CRL shift register: topology, layout, schematic, simulation
     gilt_ramp/energy.py          energy per cycle vs ramp time and the (RC/T)CV^2 estimate

@@ -32,3 +32,13 @@ line (exit 2), and no simulation starts.
 | adder_range.vec.invalid | - | malformed on purpose (A = 16 for 4 bits) |
 | adder_fields.vec.invalid | - | malformed on purpose (two fields) |
 | adder_empty.vec.invalid | - | malformed on purpose (no vector) |
+
+# Schematics malformed on purpose (written by the project)
+
+Fed to both LVS tools in place of gr_crlnand2_p1's hand-written schematic (`tests/test_garbled.py`);
+each must be a failure of both tools, never a pass.
+
+| file | what |
+|---|---|
+| empty.cdl.invalid | an empty schematic (0 bytes) |
+| stub_one_pin.cdl.invalid | `.SUBCKT gr_crlnand2_p1 A_N` with no device: a one-pin stub of the cell |
