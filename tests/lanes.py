@@ -28,9 +28,9 @@ sys.path.insert(0, str(TESTS))
 sys.path.insert(0, str(REPO))
 
 # Lanes, of about equal length (wall minutes of each file in one pytest process on 6 cores,
-# reports/ci.md: driver 18, die 3.5 | liberty 15, library 5, sim 3, netlist 2 | adder 10, block 9,
+# reports/ci.md: driver 18, die 3.5, garbled 0.5 | liberty 15, library 5, sim 3, netlist 2 | adder 10, block 9,
 # mesh (its ORFS run in the background from the start), die2 2 | chain 5, energy 5, reference 5.3,
-# montecarlo 4, damaged 3.5). The die and the driver share the sequencer's ORFS run, gr_die2 and the
+# montecarlo 4, damaged 3.5 + 2 for the damaged schematics of issue 25). The die and the driver share the sequencer's ORFS run, gr_die2 and the
 # adder's tests the adder's layout; the reference designs' ORFS run is made by the driver lane (the
 # die) and by the chain lane (test_reference).
 LANES = {
