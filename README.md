@@ -242,8 +242,10 @@ Reports. Each committed report names in its first lines the command that writes 
 `gilt_ramp/reportcheck.py` lists every one (reports/*.md, docs/*.md) with what CI checks of it. For
 every report CI (tests/test_reports.py) fails when it is not listed there, when the command it names
 (a Makefile target, a `python -m gilt_ramp.*` module, a `gilt-ramp` subcommand) or an input file that
-command names is not in the repository, when it names a cell that is not in the library, or when a
-report that lists the cells (cells, sim, xor, liberty) does not list exactly the library's cells:
+command names is not in the repository, when it names a cell that is not in the library, when a
+report that lists the cells (cells, sim, xor, liberty) does not list exactly the library's cells, or
+when a report with a row a bit stream (chain, reference) lacks a stream of tests/cases at a corner and
+temperature it shows:
 
 - Regenerated in CI and compared byte for byte: `reports/cells.md` (from CI's own run of every check), `reports/sta.md`, `reports/unmet.md`, `docs/template.md`, `docs/driver.md`, `docs/adder.md`.
 - Compared in CI with the results CI computes itself: `reports/sim.md` (its rows at tt/27 C and ss/125 C are CI's simulation of every cell; its rows at the other four points are `make sim`'s, not rerun), `reports/xor.md` (a row for every cell, each scored on the layout CI builds (the digest of its Activ, GatPoly, Metal1, Cont) with the code's scoring parameters and kit; the tap and fill rows scored again and equal; the other cells' scores (~25 CPU-s a cell), the near copies and the runtime line are `make xor-report`'s), `reports/antenna.md` (its rows of the cells between taps and of the abutment array; the chain, antenna gate load, gr_block and dies rows and every seconds column are `make antenna`'s), `reports/chain.md` (its layout lines, and result and hold violations of the streams CI runs: five at 27 C, prbs64 at -40 and 125 C; the other rows and the ngspice seconds are `make chain`'s), `reports/energy.md` (its rows at the ramp CI runs, 30 ns: the chain table and the static chain but its ngspice seconds, the wire table and the pass-gate line; the other ramps, the per-box table and the Figures are `make energy`'s), `reports/montecarlo.md` (CI's 10 samples a point are the report's first 10, same seeds: none may hold a smaller margin than the report's worst, and the report's worst sample, when among them, is theirs exactly; the other 190 samples a point are `make montecarlo`'s).
