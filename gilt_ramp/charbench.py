@@ -133,25 +133,36 @@ class Run:
         i = s[0]
         return float(tt[i] - vv[i] * (tt[i + 1] - tt[i]) / (vv[i + 1] - vv[i]))
 
+    def integral(self, key, y, k, a, b):
+        """The integral of y over [a, b] of cycle k (units of T), from its cumulative trapezoid
+        interpolated at both ends: a window that only selected the samples inside it lost the
+        first time step of a ramp starting on its edge whenever that sample's time read a hair
+        above the edge (up to 10 % of an input's charge at a max step of T/10)."""
+        cum = self.__dict__.setdefault("_cumulative", {})
+        if key not in cum:
+            cum[key] = np.concatenate([[0.0], np.cumsum((y[1:] + y[:-1]) / 2 * np.diff(self.t))])
+        t0 = k * CYCLE * self.t_ramp
+        ta, tb = t0 + a * self.t_ramp, t0 + b * self.t_ramp
+        return float(np.interp(tb, self.t, cum[key]) - np.interp(ta, self.t, cum[key]))
+
     def energy(self, k, a=0.0, b=CYCLE):
         """Energy delivered over [a, b] of cycle k by the DC supply and every phase that moves (the
         rails; NXT and PRV too for a cell whose devices they gate)."""
-        p = -self.vdd * self.w["i(vvdd)"]
-        for ph in T.PHASES:
-            if f"i(v{ph.lower()})" in self.w:
-                p = p - self.v(ph) * self.w[f"i(v{ph.lower()})"]
-        m = self.window(k, a, b)
-        return float(np.trapezoid(p[m], self.t[m]))
+        if "_power" not in self.__dict__:
+            p = -self.vdd * self.w["i(vvdd)"]
+            for ph in T.PHASES:
+                if f"i(v{ph.lower()})" in self.w:
+                    p = p - self.v(ph) * self.w[f"i(v{ph.lower()})"]
+            self._power = p
+        return self.integral("energy", self._power, k, a, b)
 
     def supply_energy(self, k, a=0.0, b=CYCLE):
         """Energy delivered over [a, b] of cycle k by the DC supply alone."""
-        m = self.window(k, a, b)
-        return float(np.trapezoid(-self.vdd * self.w["i(vvdd)"][m], self.t[m]))
+        return self.integral("supply", -self.vdd * self.w["i(vvdd)"], k, a, b)
 
     def charge(self, k, a, b, source):
         """Charge delivered by a source (C) over [a, b] of cycle k."""
-        m = self.window(k, a, b)
-        return float(-np.trapezoid(self.w[f"i(v{source.lower()})"][m], self.t[m]))
+        return self.integral(f"q_{source}", -self.w[f"i(v{source.lower()})"], k, a, b)
 
     # ---- what the Liberty tables are made of
     def set_ok(self, k):
@@ -366,7 +377,8 @@ def static_input_energy(name, netlist: Path, corner, temp, t_ramp, load, folder:
     secs = run_ngspice(d, cpu=True)
     w = read_wave(out)
     t, p = w["time"], -vdd * w["i(vvdd)"]
-    e = [float(np.trapezoid(p[(t >= a * T_) & (t <= b * T_)], t[(t >= a * T_) & (t <= b * T_)])) for a, b in ((2, 8), (8, 14))]
+    cum = np.concatenate([[0.0], np.cumsum((p[1:] + p[:-1]) / 2 * np.diff(t))])   # ends interpolated (Run.integral)
+    e = [float(np.interp(b * T_, t, cum) - np.interp(a * T_, t, cum)) for a, b in ((2, 8), (8, 14))]
     return e[0], e[1], secs
 
 

@@ -1,8 +1,8 @@
 """Liberty views of the library, from the project's own ngspice characterisation.
 
     python -m gilt_ramp.liberty write [--corners typ slow fast] [--jobs N]   views/lib/*.lib
-    python -m gilt_ramp.liberty recheck [--corners ..] [--lib-dir D]    one arc a cell re-simulated
-                                                                         off the table points, within 10 %
+    python -m gilt_ramp.liberty recheck [--corners ..] [--cells ..] [--lib-dir D]   every entry of every
+        cell against an independent simulation (gilt_ramp/libcheck.py: its own bench and measurements)
 
 The model (docs/liberty.md says it at length):
   * corners: the kit's own (typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C), phases at the corner's
@@ -117,7 +117,6 @@ HOLD_GRID = tuple(0.375 + 0.125 * k for k in range(6))    # idle 50 % - edge 50 
 MARGIN = 0.10                        # a late/early input may cost 10 % energy or delay, no more
 SLEW_LO, SLEW_HI = 0.2, 0.8          # slew thresholds (as the kit's sg13g2_stdcell)
 MAX_STEP = 1 / 10                    # ngspice max step, in ramps (step study: docs/liberty.md)
-RECHECK_TOLERANCE = 0.10
 VARIANT_TOLERANCE = 0.10             # a phase variant's own delays/transitions vs the shared table
 
 
@@ -150,8 +149,29 @@ def check_corner(key):
 
 # ------------------------------------------------------------------------------ measurement
 def _cycles_default(name):
+    """A warm-up cycle of the last vector, then every vector: the vectors as one period of a repeating
+    sequence (floating nodes carry charge from cycle to cycle: a warm-up of the first vector left the
+    mean energy off the periodic one, by 9 % in the NAND2's SET half at slow); the input cell (a static
+    input, which holds its value into the next cycle): every vector twice, the input's change and a
+    cycle without it."""
     v = cb.vectors(name)
-    return [cb.Cycle(v[0])] + [cb.Cycle(x) for x in v]       # a warm-up cycle, then every vector
+    if _static_input(name):
+        return [cb.Cycle(v[-1])] + [cb.Cycle(x) for x in v for _ in (0, 1)]
+    return [cb.Cycle(v[-1])] + [cb.Cycle(x) for x in v]
+
+
+def _static_input(name):
+    return any(s in cb.STATIC_INPUTS for s in signal_names(name))
+
+
+def _default_ks(run):
+    """The default cycles of a run (after the warm-up), and those whose energy is the outputs': a
+    static input's change is its own internal power (docs/liberty.md), so for the input cell only the
+    cycles in which it did not change."""
+    ks = list(range(1, len(_cycles_default(run.name))))
+    if not _static_input(run.name):
+        return ks, ks
+    return ks, [k for k in ks if run.cycles[k].vector == run.cycles[k - 1].vector]
 
 
 # The constraint sweeps, each a sequence of cycles walking from the safe end of its grid (early
@@ -218,6 +238,9 @@ def _cycles_sweep(name):
 
 
 def _worst(vals):
+    """The worst (greatest) of the values, None ignored (None when there is none): every table value
+    taken over input vectors (delays, transitions, pin charges, a sweep's criterion) is the worst
+    vector's. tests/test_liberty.py checks it on unequal values in both orders."""
     vals = [x for x in vals if x is not None]
     return max(vals) if vals else None
 
@@ -225,8 +248,7 @@ def _worst(vals):
 def _measure_defaults(run: cb.Run):
     """Delays, slews, energies and pin charges from the default cycles of a run."""
     name = run.name
-    nv = len(cb.vectors(name))
-    ks = range(1, 1 + nv)
+    ks, e_ks = _default_ks(run)
     m = {"set_delay": {}, "set_slew": {}, "reset_delay": {}, "reset_slew": {}}
     for o in OUTPUTS:
         dk = [k for k in ks if o in run.driven(k)]
@@ -238,11 +260,15 @@ def _measure_defaults(run: cb.Run):
         if not (run.set_ok(k) and run.reset_ok(k)):
             raise SimError(f"{name} {run.corner} ramp {run.t_ramp * 1e9:g} ns load {run.load * 1e15:g} fF: "
                            f"cycle {k} (inputs {run.cycles[k].vector}) does not reach its SET/RESET levels")
-    m["energy_set"] = float(np.mean([run.energy(k, 0, cb.SAMPLE_S) for k in ks]))
-    m["energy_reset"] = float(np.mean([run.energy(k, cb.SAMPLE_S, cb.CYCLE) for k in ks]))
-    top, bot, _ = cb.rails(name)
+    m["energy_set"] = float(np.mean([run.energy(k, 0, cb.SAMPLE_S) for k in e_ks]))
+    m["energy_reset"] = float(np.mean([run.energy(k, cb.SAMPLE_S, cb.CYCLE) for k in e_ks]))
+    top, bot, others = cb.rails(name)
     m["phase_charge"] = {top: float(np.mean([abs(run.charge(k, cb.PHASE_UP, cb.SAMPLE_S, top)) for k in ks])),
                          bot: float(np.mean([abs(run.charge(k, cb.PHASE_UP, cb.SAMPLE_S, bot)) for k in ks]))}
+    for ph in others:       # the two other phases where they gate the cell's devices (the pipeline end's
+        if f"i(v{ph.lower()})" in run.w:      # clears): the charge each draws when they move, as in a pipeline
+            m["phase_charge"][ph] = float(np.mean([abs(run.charge(k, cb.PASSING_MOVE, cb.PASSING_MOVE + 1.5, ph))
+                                                   for k in ks]))
     pins = {}
     for k in ks:
         for p in run.signal_pins():
@@ -250,7 +276,7 @@ def _measure_defaults(run: cb.Run):
             q = abs(run.charge(k, a, a + 1, p))
             if q > 0:
                 pins.setdefault(p, []).append(q)
-    m["pin_charge"] = {p: float(max(q)) for p, q in pins.items()}
+    m["pin_charge"] = {p: float(_worst(q)) for p, q in pins.items()}
     return m
 
 
@@ -278,10 +304,10 @@ def _measure_constraints(run: cb.Run):
         for o, d in r["d"].items():
             dd = m["d"][o]
             worst.append(np.inf if dd is None or d is None else dd / d / (1 + MARGIN))
-        return max(worst) - 1
+        return _worst(worst) - 1
 
     out, margins = {}, {}
-    k = 1 + nv
+    k = len(_cycles_default(name))
     for seq, members in sweeps(name):
         k += 1                                  # the restoring default cycle
         g = _sweep_grid(seq, name)
@@ -290,7 +316,7 @@ def _measure_constraints(run: cb.Run):
             e_mean = float(np.mean([r["e"] for r in ref]))
             if e_mean <= 0:
                 raise SimError(f"{name} {run.corner} ramp {run.t_ramp * 1e9:g} ns: no energy dissipated per cycle")
-            margins[key] = [max(margin(measures(k + i * nv + j, half), ref[j], e_mean) for j in range(nv))
+            margins[key] = [_worst(margin(measures(k + i * nv + j, half), ref[j], e_mean) for j in range(nv))
                             for i in range(len(g))]
         k += len(g) * nv
         for key, _, half in members:
@@ -374,7 +400,7 @@ def _out_measure(run: cb.Run, sweep):
     top, bot, _ = cb.rails(run.name)
     win = (cb.OUT_WIN_UP, cb.OUT_WIN_UP + 1.5)
     m["phase_charge"] = {r: float(np.mean([abs(run.charge(k, *win, r)) for k in (1, 2, 3, 4)])) for r in (top, bot)}
-    m["pin_charge"] = {p: float(max(abs(run.charge(k, cb.OUT_VALID, cb.OUT_VALID + 1, p)) for k in (1, 3)))
+    m["pin_charge"] = {p: float(_worst(abs(run.charge(k, cb.OUT_VALID, cb.OUT_VALID + 1, p)) for k in (1, 3)))
                        for p in run.signal_pins()}
     if not sweep:
         return m
@@ -383,13 +409,13 @@ def _out_measure(run: cb.Run, sweep):
     e_mean = float(np.mean([e for e, _ in ref]))
     margins = []
     for i in range(len(OUT_SETUP_GRID)):
-        worst = -np.inf
+        crit = []
         for j in range(2):
             k = k0 + 2 * i + j
             d = cb.out_write_delay(run, k)
-            worst = max(worst, (run.energy(k) - ref[j][0]) / (MARGIN * e_mean), cb.out_q_level(run, k, "R") / cb.SWING,
-                        np.inf if d is None else d / ref[j][1] / (1 + MARGIN))
-        margins.append(worst - 1)
+            crit += [(run.energy(k) - ref[j][0]) / (MARGIN * e_mean), cb.out_q_level(run, k, "R") / cb.SWING,
+                     np.inf if d is None else d / ref[j][1] / (1 + MARGIN)]
+        margins.append(_worst(crit) - 1)
     g = OUT_SETUP_GRID
     if margins[0] > 0:
         raise SimError(f"{run.name} {run.corner} ramp {run.t_ramp * 1e9:g} ns: setup fails at the safe end of its grid")
@@ -533,7 +559,7 @@ def deviation(mine, theirs):
                 x, y = a[kind][o], b[kind][o]
                 if x is None or y is None:
                     return float("inf")
-                worst = max(worst, abs(x - y) / abs(y))
+                worst = _worst([worst, abs(x - y) / abs(y)])
     return worst
 
 
@@ -944,11 +970,11 @@ def _static_input_pin(name, p, pts, cap):
 def max_transition(data):
     """The largest slew the tables describe: the largest phase slew of the index, or the largest
     output transition tabled (an output following a ramp of the grid's longest T), rounded up to ps."""
-    worst = max(slew_of_ramp(g[-1]) for g in RAMP_GRIDS.values())
+    worst = _worst(slew_of_ramp(g[-1]) for g in RAMP_GRIDS.values())
     for d in data.values():
         for p in d.get("points", {}).values():
             for k in ("set_slew", "reset_slew", "write_slew"):
-                worst = max([worst] + [v for v in p.get(k, {}).values() if v is not None])
+                worst = _worst([worst] + list(p.get(k, {}).values()))
     return float(np.ceil(worst * 1e12 - 1e-6) * 1e-12)
 
 
@@ -1118,110 +1144,6 @@ def readers(lib_path: Path):
     return out
 
 
-# ------------------------------------------------------------------------------ reading tables back
-def read_tables(text: str):
-    """{(cell, pin, related_pin, timing_type, table kind): (index_1, index_2, values)} of a Liberty
-    file written by this module (no general Liberty parser)."""
-    out = {}
-    cell = pin = rel = ttype = None
-    lines = text.splitlines()
-    tpl = {}
-    i = 0
-    cur_tpl = None
-    while i < len(lines):
-        s = lines[i].strip()
-        m = re.match(r"(lu_table_template|power_lut_template) \((\S+)\)", s)
-        if m:
-            cur_tpl = tpl.setdefault(m.group(2), {})
-        m = re.match(r'index_(\d) \("([^"]*)"\);', s)
-        if m and cur_tpl is not None and cell is None:
-            cur_tpl[int(m.group(1))] = [float(x) for x in m.group(2).split(",")]
-        m = re.match(r"cell \((\S+)\)", s)
-        if m:
-            cell, cur_tpl = m.group(1), None
-        m = re.match(r"pin \((\S+)\)", s)
-        if m:
-            pin = m.group(1)
-        m = re.match(r'related_pin : "(\S+)";', s)
-        if m:
-            rel = m.group(1)
-        m = re.match(r"timing_type : (\S+);", s)
-        if m:
-            ttype = m.group(1)
-        m = re.match(r"(cell_rise|cell_fall|rise_transition|fall_transition|rise_power|fall_power|"
-                     r"rise_constraint|fall_constraint) \((\S+)\) \{", s)
-        if m and cell:
-            kind, t = m.group(1), m.group(2)
-            rows = []
-            j = i + 1
-            while not lines[j].strip().startswith("}"):
-                rows += re.findall(r'"([^"]*)"', lines[j])
-                j += 1
-            vals = [[float(x) for x in r.split(",")] for r in rows]
-            key_t = ttype if kind not in ("rise_power", "fall_power") else "power"
-            out[(cell, pin, rel, key_t, kind)] = (tpl[t].get(1), tpl[t].get(2), vals)
-            i = j
-        i += 1
-    return out
-
-
-def interpolate(idx1, idx2, vals, x1, x2):
-    """Bilinear interpolation of a 2-D table (as STA does inside the table)."""
-    v = np.array(vals)
-    col = [np.interp(x1, idx1, v[:, j]) for j in range(v.shape[1])]
-    return float(np.interp(x2, idx2, col))
-
-
-RECHECK_RAMP = 5e-9          # between the table's ramps 3 and 10 ns
-RECHECK_LOAD = 6e-15         # between its loads 2 and 10 fF
-
-
-def recheck(name, corner: Corner, lib_path: Path = None):
-    """Re-simulate the SET arc of Y_N (TOP rising -> Y_N rising) at a ramp and load between the table
-    points and compare with the Liberty table, interpolated. Returns (ok, measured s, table s, text)."""
-    lib_path = Path(lib_path or corner.path)
-    if not lib_path.exists():
-        raise SetupError(f"no Liberty file {lib_path} (run `make views`)")
-    tables = read_tables(lib_path.read_text())
-    top, _, _ = cb.rails(name)
-    if output_cell(name):
-        return _recheck_output_cell(name, corner, tables)
-    key = (name, "Y_N", top, "rising_edge", "cell_rise")
-    if key not in tables:
-        raise SimError(f"{lib_path.name}: no {key[-1]} table for {name}.Y_N from {top}")
-    idx1, idx2, vals = tables[key]
-    want = interpolate(idx1, idx2, vals, slew_of_ramp(RECHECK_RAMP) * 1e9, RECHECK_LOAD * 1e12) * 1e-9
-    netlist = pex_netlist(name)
-    run = cb.simulate(name, netlist, corner.key, corner.temp, RECHECK_RAMP, RECHECK_LOAD, _cycles_default(name),
-                      build_dir("lib", "recheck", corner.name, name), max_step=RECHECK_RAMP * MAX_STEP,
-                      vdd=corner.vdd)
-    nv = len(cb.vectors(name))
-    got = _worst(run.set_delay(k, "Y_N") for k in range(1, 1 + nv) if "Y_N" in run.driven(k))
-    err = abs(got - want) / want
-    ok = err <= RECHECK_TOLERANCE
-    return ok, got, want, (f"{name} {corner.tag}: Y_N SET delay at ramp {RECHECK_RAMP * 1e9:g} ns, load "
-                           f"{RECHECK_LOAD * 1e15:g} fF: simulated {got * 1e12:.1f} ps, table {want * 1e12:.1f} ps "
-                           f"({err * 100:.1f} %, limit {RECHECK_TOLERANCE * 100:g} %): {'ok' if ok else 'FAIL'}")
-
-
-def _recheck_output_cell(name, corner: Corner, tables):
-    """The output cell's write of a 1 (A_N rising -> Q rising) off the table points."""
-    key = (name, "Q", "A_N", "combinational_rise", "cell_rise")
-    if key not in tables:
-        raise SimError(f"no {key[-1]} table for {name}.Q from A_N")
-    idx1, idx2, vals = tables[key]
-    want = interpolate(idx1, idx2, vals, slew_of_ramp(RECHECK_RAMP) * 1e9, RECHECK_LOAD * 1e12) * 1e-9
-    run = cb.out_simulate(name, pex_netlist(name), corner.key, corner.temp, RECHECK_RAMP, RECHECK_LOAD,
-                          _out_cycles(False), build_dir("lib", "recheck", corner.name, name),
-                          max_step=RECHECK_RAMP * MAX_STEP, vdd=corner.vdd)
-    got = cb.out_write_delay(run, 1)
-    err = abs(got - want) / want
-    ok = err <= RECHECK_TOLERANCE
-    return ok, got, want, (f"{name} {corner.tag}: Q write (A_N -> Q rising) at ramp {RECHECK_RAMP * 1e9:g} ns, load "
-                           f"{RECHECK_LOAD * 1e15:g} fF: simulated {got * 1e12:.1f} ps, table {want * 1e12:.1f} ps "
-                           f"({err * 100:.1f} %, limit {RECHECK_TOLERANCE * 100:g} %): {'ok' if ok else 'FAIL'}")
-
-
 # ------------------------------------------------------------------------------ command line
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m gilt_ramp.liberty")
@@ -1231,11 +1153,14 @@ def main(argv=None):
     w.add_argument("--jobs", type=int, default=None)
     w.add_argument("--out-dir", default=None, help="write there instead of views/lib")
     w.add_argument("--cells", nargs="+", default=None, help="only these cells (with --out-dir)")
-    r = sub.add_parser("recheck", help="re-simulate one arc a cell off the table points")
-    r.add_argument("--corners", nargs="+", default=["typ"])
-    r.add_argument("--cells", nargs="+", default=None)
-    r.add_argument("--lib-dir", default=None)
+    r = sub.add_parser("recheck", help="every entry of the Liberty files against an independent simulation "
+                                        "(gilt_ramp/libcheck.py)")
+    r.add_argument("--corners", nargs="+", default=None,
+                   help="default: every corner whose file is in --lib-dir (without it: typ slow fast)")
+    r.add_argument("--cells", nargs="+", default=None, help="default: every cell of the library")
+    r.add_argument("--lib-dir", default=None, help="a folder holding the files (default views/lib)")
     r.add_argument("--jobs", type=int, default=None)
+    r.add_argument("--verbose", action="store_true", help="every entry, not only the mismatches")
     a = ap.parse_args(argv)
     try:
         if a.cmd == "write":
@@ -1250,17 +1175,12 @@ def main(argv=None):
             if not a.out_dir:
                 print(report(a.corners))
             return 0
-        names = a.cells or crl_cells()
-        for n in names:
-            cells.family(n)
-        todo = [(n, check_corner(c)) for c in a.corners for n in names]
-        with ThreadPoolExecutor(max_workers=a.jobs or os.cpu_count() or 2) as pool:
-            res = list(pool.map(lambda x: recheck(x[0], x[1], Path(a.lib_dir) / x[1].path.name if a.lib_dir
-                                                   else None), todo))
-        for ok, _, _, text in res:
-            print(text)
-        return 0 if all(r[0] for r in res) else 1
+        from . import libcheck
+        return libcheck.cli(a.corners, a.cells, a.lib_dir, a.jobs, a.verbose)
     except (SimError, SetupError, cells.UnknownCell) as e:
+        print(f"gilt-ramp liberty: {e}", file=sys.stderr)
+        return 2
+    except ValueError as e:          # a Liberty file the check cannot read (libcheck.LibertyError)
         print(f"gilt-ramp liberty: {e}", file=sys.stderr)
         return 2
 

@@ -342,27 +342,140 @@ def swap_pin_labels(gds: Path, topcell: str, a: str = "A_N", b: str = "AB_N") ->
     return _save(ly, f"{topcell}__swap_{a}_{b}")
 
 
-def halve_liberty_delay(lib_text: str, cell: str = "gr_crlbuf_p1", pin: str = "Y_N") -> str:
-    """Caught by the arc re-simulation (liberty.recheck): every value of the cell_rise table of one
-    output's SET arc (TOP rising -> pin) halved."""
-    out, in_cell, in_pin, in_table, done = [], False, False, False, False
-    for line in lib_text.splitlines():
-        s = line.strip()
-        if s.startswith("cell ("):
-            in_cell = s == f"cell ({cell}) {{"
-        elif in_cell and s.startswith("pin ("):
-            in_pin = s == f"pin ({pin}) {{"
-        elif in_pin and s.startswith("cell_rise (") and not done:
-            in_table = True
-        elif in_table and s.startswith("}"):
-            in_table, done = False, True
-        elif in_table and '"' in line:
-            head, body, tail = line.split('"')
-            line = head + '"' + ", ".join(f"{float(v) / 2:.4f}" for v in body.split(",")) + '"' + tail
-        out.append(line)
+# ------------------------------------------------------------------------------ Liberty (issue 22)
+# Damaged copies of a Liberty file written by gilt_ramp/liberty.py, each wrong in one entry of one cell:
+# every one is caught by the independent check (gilt_ramp/libcheck.py, `python -m gilt_ramp.liberty
+# recheck`), which compares each entry with a simulation of its own; tests/test_libcheck.py runs them.
+def _lib_span(lines, cell, pin=None):
+    """(first, end) line indices of a cell group, or of one of its pin groups."""
+    a = next((i for i, l in enumerate(lines) if re.match(rf"\s*cell \({re.escape(cell)}\) \{{", l)), None)
+    if a is None:
+        raise ValueError(f"no cell {cell} in the Liberty file")
+    b = next((i for i in range(a + 1, len(lines)) if re.match(r"\s*cell \(", lines[i])), len(lines))
+    if pin is None:
+        return a, b
+    p = next((i for i in range(a, b) if re.match(rf"\s*pin \({re.escape(pin)}\) \{{", lines[i])), None)
+    if p is None:
+        raise ValueError(f"no pin {pin} in {cell}")
+    q = next((i for i in range(p + 1, b) if re.match(r"\s*pin \(", lines[i])), b)
+    return p, q
+
+
+def _scaled(line, factor):
+    def one(m):
+        x = m.group(0)
+        dec = len(x.split(".")[1]) if "." in x else 0
+        return f"{float(x) * factor:.{dec}f}"
+    return re.sub(r"-?\d+\.\d+", one, line)
+
+
+def liberty_scale_table(lib_text: str, cell: str, pin: str, table: str, factor: float = 0.5,
+                        timing_type: str = None, related: str = None) -> str:
+    """Every value of one table of a pin (cell_rise, cell_fall, rise_transition, fall_transition,
+    rise_power, fall_power, rise_constraint, fall_constraint; a regular expression) multiplied by
+    factor; only in the timing groups whose timing_type matches (setup_rising, hold_\\w+, ...) and of
+    that related pin when given."""
+    lines = lib_text.split("\n")
+    a, b = _lib_span(lines, cell, pin)
+    ttype = rel = None
+    done = 0
+    i = a
+    while i < b:
+        s = lines[i].strip()
+        if re.match(r"(timing|internal_power) \(\) \{", s):
+            ttype = rel = None
+        m = re.match(r"timing_type : (\S+);", s)
+        ttype = m.group(1) if m else ttype
+        m = re.match(r'related_pin : "(\S+)";', s)
+        rel = m.group(1) if m else rel
+        if re.match(rf"{table} \(", s) and (timing_type is None or re.fullmatch(timing_type, ttype or "")) and \
+                (related is None or rel == related):
+            j = i + 1
+            while not lines[j].strip().startswith("}"):
+                if '"' in lines[j]:
+                    lines[j] = _scaled(lines[j], factor)
+                j += 1
+            done += 1
+            i = j
+        i += 1
     if not done:
-        raise ValueError(f"no cell_rise table for {cell}.{pin}")
-    return "\n".join(out) + "\n"
+        raise ValueError(f"no {table} table in {cell}.{pin}" + (f" ({timing_type})" if timing_type else ""))
+    return "\n".join(lines)
+
+
+def halve_liberty_delay(lib_text: str, cell: str = "gr_crlbuf_p1", pin: str = "Y_N") -> str:
+    """Every value of the cell_rise table of one output halved (its SET arc for an n output)."""
+    return liberty_scale_table(lib_text, cell, pin, "cell_rise", 0.5)
+
+
+def _swap_in_pin(lib_text, cell, pin, a, b, pattern=None):
+    lines = lib_text.split("\n")
+    p, q = _lib_span(lines, cell, pin)
+    n = 0
+    for i in range(p, q):
+        if re.search(pattern or rf"\b({a}|{b})\b", lines[i]):
+            new = re.sub(rf"\b{a}\b", "\0", lines[i])
+            new = re.sub(rf"\b{b}\b", a, new).replace("\0", b)
+            if new != lines[i]:
+                lines[i] = new
+                n += 1
+    if not n:
+        raise ValueError(f"no {a} or {b} in {cell}.{pin}")
+    return "\n".join(lines)
+
+
+def liberty_swap_edges(lib_text: str, cell: str, pin: str) -> str:
+    """An output's arcs on the other edge of their clock: timing_type rising_edge <-> falling_edge."""
+    return _swap_in_pin(lib_text, cell, pin, "rising_edge", "falling_edge", r"timing_type : (rising|falling)_edge;")
+
+
+def liberty_swap_setup_hold(lib_text: str, cell: str, pin: str) -> str:
+    """An input's setup and hold timing types exchanged (setup_X <-> hold_X), the tables where they are."""
+    lines = lib_text.split("\n")
+    p, q = _lib_span(lines, cell, pin)
+    n = 0
+    for i in range(p, q):
+        m = re.search(r"timing_type : (setup|hold)_(\w+);", lines[i])
+        if m:
+            other = "hold" if m.group(1) == "setup" else "setup"
+            lines[i] = lines[i].replace(f"{m.group(1)}_{m.group(2)}", f"{other}_{m.group(2)}")
+            n += 1
+    if not n:
+        raise ValueError(f"no setup/hold timing in {cell}.{pin}")
+    return "\n".join(lines)
+
+
+def liberty_swap_tables(lib_text: str, cell: str, pin: str, a: str = "rise_power", b: str = "fall_power") -> str:
+    """Two table groups of a pin exchanged by name (rise_power <-> fall_power: the SET half's energy
+    booked as the RESET half's; cell_rise <-> cell_fall)."""
+    return _swap_in_pin(lib_text, cell, pin, a, b, rf"^\s*({a}|{b}) \(")
+
+
+def liberty_swap_sense(lib_text: str, cell: str, pin: str) -> str:
+    """A combinational arc's sense inverted: positive_unate <-> negative_unate."""
+    return _swap_in_pin(lib_text, cell, pin, "positive_unate", "negative_unate", r"timing_sense : ")
+
+
+def liberty_scale_attr(lib_text: str, cell: str, pin: str = None, attr: str = "capacitance",
+                       factor: float = 2.0, when: str = None) -> str:
+    """One simple attribute multiplied by factor: a pin's capacitance, or (pin None) the cell's
+    cell_leakage_power, or (when given) the value of its leakage_power group of that state."""
+    lines = lib_text.split("\n")
+    a, b = _lib_span(lines, cell, pin)
+    for i in range(a, b):
+        s = lines[i].strip()
+        if pin is None and when is None and re.match(r"pin \(", s):
+            break
+        if when is not None:
+            if s == f'when : "{when}";':
+                k = next(k for k in range(i - 1, a, -1) if lines[k].strip().startswith("value :"))
+                lines[k] = _scaled(lines[k], factor)
+                return "\n".join(lines)
+            continue
+        if re.match(rf"{attr} : ", s):
+            lines[i] = _scaled(lines[i], factor)
+            return "\n".join(lines)
+    raise ValueError(f"no {attr if when is None else 'leakage_power when ' + when} in {cell}" + (f".{pin}" if pin else ""))
 
 
 def cut_inner_node_layout(gds: Path, topcell: str, net: str = "YB_N", gap_um: float = 0.20) -> Path:

@@ -14,7 +14,8 @@ CLASSES = [  # (check class, predicate on the test's node id)
     ("Monte Carlo, extracted chain (tt/27, ss/125)", lambda n: "test_montecarlo" in n),
     ("energy sweep (coarse)", lambda n: "test_energy" in n),
     ("views (LEF: pins, metal and cut layers, antenna, classes)", lambda n: "test_views" in n),
-    ("views (Liberty: byte-equal, arcs re-simulated)", lambda n: "test_liberty" in n and "sta" not in n),
+    ("views (Liberty: byte-equal, readers, worst over vectors)", lambda n: "test_liberty" in n and "sta" not in n),
+    ("Liberty vs an independent simulation (every entry type)", lambda n: "test_libcheck" in n),
     ("OpenSTA, phases as clocks", lambda n: "test_liberty" in n and "test_sta" in n),
     ("reference structures", lambda n: "test_reference" in n),
     ("OpenROAD block (structure, kit DRC, LVS)", lambda n: "test_block" in n and "damaged" not in n),
@@ -27,7 +28,8 @@ CLASSES = [  # (check class, predicate on the test's node id)
     ("retractile cells and adder (issue 17)", lambda n: "test_adder" in n and "damaged" not in n),
     ("stepwise driver (issue 16: layout DRC/LVS, sequencer, driven chain)", lambda n: "test_driver.py" in n and "damaged" not in n),
 ]
-MUTATION = lambda n: any(k in n for k in ("test_damaged", "damaged", "moved_lef_pin", "halved_liberty", "removed_lef_cut",
+MUTATION = lambda n: any(k in n for k in ("test_damaged", "damaged", "moved_lef_pin", "least_vector_for_worst",
+                                         "shared_case_c_lib_arcs", "removed_lef_cut",
                                          "wrong_antenna", "missing_output_function", "rejects_a_damaged",
                                          "tells_a_changed", "off_the_routing_grid"))
 

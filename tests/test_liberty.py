@@ -1,14 +1,16 @@
-"""Liberty views (issues 6, 14, 15): regenerated equal committed byte for byte (the regeneration itself
-checks every cell sharing another's timing tables within 10 % of its own runs), one arc a cell
-re-simulated off the table points within 10 % of the (shared) table, a halved delay caught; yosys
-(read_liberty without -lib) and OpenSTA read every corner without a warning, a missing output
-function caught; the kit's corner names; OpenSTA times the CRL shift register with the four phases
-as clocks."""
+"""Liberty views (issues 6, 14, 15, 22): regenerated equal committed byte for byte (the regeneration itself
+checks every cell sharing another's timing tables within 10 % of its own runs; equality shows only that
+the writer is deterministic: what the tables say is compared with an independent simulation in
+tests/test_libcheck.py); yosys (read_liberty without -lib) and OpenSTA read every corner without a
+warning, a missing output function caught; the kit's corner names; the writer's worst over input
+vectors (liberty._worst and the measurements built on it: delays, transitions, pin charges, the
+constraint sweeps' criterion, the largest transition and a variant's deviation) on unequal values in
+both orders; OpenSTA times the CRL shift register with the four phases as clocks."""
 import os
 
 import pytest
 
-from gilt_ramp import chain, liberty, mutate, sta
+from gilt_ramp import chain, charbench as cb, liberty, mutate, sta
 from gilt_ramp.env import build_dir
 
 JOBS = int(os.environ.get("GILT_RAMP_JOBS", os.cpu_count() or 2))
@@ -27,23 +29,6 @@ def test_committed_liberty_equals_regenerated(regenerated, corner):
     assert c.path.exists(), f"{c.path} missing: run `make views`"
     assert c.path.read_bytes() == regenerated[c.path.name].read_bytes(), \
         f"{c.path} differs from the regenerated file: run `make views`"
-
-
-@pytest.mark.parametrize("cell", liberty.crl_cells())
-def test_arc_resimulated_within_10_percent(cell):
-    ok, got, want, text = liberty.recheck(cell, TT)
-    print(text)
-    assert ok, text
-
-
-def test_halved_liberty_delay_caught_by_arc_recheck():
-    cell = "gr_crlnand2_p3"
-    bad = build_dir("mutants", "lib") / TT.path.name
-    bad.write_text(mutate.halve_liberty_delay(TT.path.read_text(), cell, "Y_N"))
-    assert liberty.recheck(cell, TT)[0]
-    ok, got, want, text = liberty.recheck(cell, TT, bad)
-    print(text)
-    assert not ok and want < 0.6 * got, text
 
 
 @pytest.mark.parametrize("corner", list(liberty.CORNERS))
@@ -149,3 +134,110 @@ def test_sta_phases_too_close_violate():
     print(sta.table(pairs))
     assert not warnings
     assert any(p.kind == "setup" and p.slack_ns < 0 for p in pairs), sta.table(pairs)
+
+
+# ---------------------------------------------------------------- the worst over input vectors (issue 22)
+def test_worst_on_unequal_values_both_orders():
+    """liberty._worst is the greatest, None ignored, whichever order the values come in."""
+    for vals in ([1.0, 2.0, 3.0], [3.0, 2.0, 1.0], [2.0, 3.0, 1.0], [None, 1.0, 3.0], [3.0, None, 1.0]):
+        assert liberty._worst(vals) == 3.0, vals
+        assert liberty._worst(iter(vals)) == 3.0, vals
+    assert liberty._worst([-2.0, -1.0]) == -1.0 and liberty._worst([-1.0, -2.0]) == -1.0
+    assert liberty._worst([None]) is None and liberty._worst([]) is None
+
+
+class _FakeRun:
+    """A stand-in for charbench.Run: every measurement of cycle k from tables given per cycle."""
+
+    def __init__(self, name, cycles, delay=None, slew=None, charge=None, half=None, full=1.0):
+        self.name, self.cycles, self.corner, self.t_ramp, self.load = name, cycles, "typ", 1e-9, 1e-14
+        self.delay, self.slew_, self.q, self.half, self.full = delay or {}, slew or {}, charge or {}, half or {}, full
+        self.w = {}
+
+    def driven(self, k):
+        return cb.Run.driven(self, k)
+
+    def set_delay(self, k, o):
+        return self.delay.get(k, 1e-10)
+
+    reset_delay = set_delay
+
+    def slew(self, k, o, *a):
+        return self.slew_.get(k, 1e-10)
+
+    def set_ok(self, k):
+        return True
+
+    reset_ok = set_ok
+
+    def level_error(self, k, sample):
+        return 0.0
+
+    def energy(self, k, a=0.0, b=cb.CYCLE):
+        return self.full if (a, b) == (0.0, cb.CYCLE) else self.full / 2 + self.half.get(k, 0.0)
+
+    def charge(self, k, a, b, src):
+        return self.q.get((k, src), 1e-15)
+
+    def signal_pins(self):
+        return ["A_N", "B_N"]
+
+
+@pytest.mark.parametrize("order", [(1.0, 2.0, 3.0), (3.0, 2.0, 1.0)])
+def test_defaults_take_the_worst_vector_in_either_order(order):
+    """_measure_defaults: Y_N of the NAND2 rises in three vectors; its delay, transition and the pins'
+    charges are the greatest of theirs, whichever vector holds it."""
+    name = "gr_crlnand2_p1"
+    cyc = liberty._cycles_default(name)
+    ks = [k for k in range(1, len(cyc)) if "Y_N" in cb.Run.driven(_FakeRun(name, cyc), k)]
+    assert len(ks) == 3
+    d = {k: v * 1e-10 for k, v in zip(ks, order)}
+    q = {(k, "A_N"): v * 1e-15 for k, v in zip(ks, order)}
+    m = liberty._measure_defaults(_FakeRun(name, cyc, delay=d, slew=d, charge=q))
+    assert m["set_delay"]["Y_N"] == pytest.approx(3e-10) and m["reset_slew"]["Y_N"] == pytest.approx(3e-10)
+    assert m["pin_charge"]["A_N"] == pytest.approx(3e-15)
+
+
+@pytest.mark.parametrize("first_fails", [0, 1])
+def test_constraint_sweep_takes_the_worst_vector_in_either_order(first_fails):
+    """_measure_constraints: at each grid point the worst input vector decides. One vector's half cycle
+    draws 0.15 (above the 0.1 of the mean dissipation the criterion allows) from the second SET setup
+    point on, the other's only from the fourth; whichever of the two vectors it is, the boundary lies
+    between the first and second points (the least vector's would put it two points later)."""
+    name = "gr_crlbuf_p1"
+    cyc = liberty._cycles_sweep(name)
+    nv = len(cb.vectors(name))
+    half = {}
+    k = len(liberty._cycles_default(name))
+    for seq, _ in liberty.sweeps(name):      # each sweep: its restoring cycle, then grid point by point
+        k += 1
+        g = liberty._sweep_grid(seq, name)
+        for i in range(len(g)):
+            for j in range(nv):
+                half[k + i * nv + j] = 0.15 if i >= (1 if j == first_fails else 3) else 0.0
+        k += len(g) * nv
+    m = liberty._measure_constraints(_FakeRun(name, cyc, half=half))
+    for key in ("set_setup", "reset_setup", "set_hold", "reset_hold"):
+        g = liberty._sweep_grid("late" if key.endswith("setup") else "hold", name)
+        mg = m["margins"][key]
+        assert mg[0] < 0 < mg[1] and mg[2] > 0, (key, mg)
+        d = g[0] + (g[1] - g[0]) * (0 - mg[0]) / (mg[1] - mg[0])
+        assert m[key] == pytest.approx(-d if key.endswith("setup") else d), key
+
+
+@pytest.mark.parametrize("order", [(1.0, 1.3), (1.3, 1.0)])
+def test_variant_deviation_is_the_largest_in_either_order(order):
+    """deviation: the largest relative difference over outputs and kinds, whichever holds it."""
+    ref = {f"{i},{liberty.CONSTRAINT_LOAD}": {k: {o: 1e-10 for o in liberty.OUTPUTS} for k in liberty.SHARED_KINDS}
+           for i in range(len(liberty.RAMPS))}
+    mine = {key: {k: dict(v) for k, v in p.items()} for key, p in ref.items()}
+    mine[f"0,{liberty.CONSTRAINT_LOAD}"]["set_delay"]["Y_N"] = order[0] * 1e-10
+    mine[f"0,{liberty.CONSTRAINT_LOAD}"]["set_delay"]["YB_N"] = order[1] * 1e-10
+    assert liberty.deviation(mine, ref) == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("order", [(5e-9, 9e-9), (9e-9, 5e-9)])
+def test_max_transition_is_the_largest_in_either_order(order):
+    """default_max_transition: the largest tabled transition (or phase slew), whichever point holds it."""
+    data = {"c": {"points": {"0,0": {"set_slew": {"Y_N": order[0]}}, "0,1": {"reset_slew": {"Y_P": order[1]}}}}}
+    assert liberty.max_transition(data) == pytest.approx(9e-9)

@@ -8,8 +8,9 @@ Magic's device generators, placed and wired with `klayout.db`.
 ## Set-up and use (a fresh machine)
 
     make          # sets up build/venv; builds every cell, LEF and Liberty, the routed block and both test dies (with their kit DRC)
-    make test     # every check (CI): kit DRC, both LVS, XOR, template, LEF and Liberty (regenerated equal,
-                  # arcs re-simulated), OpenSTA on the chain, extracted cells vs Verilog, the shift
+    make test     # every check (CI): kit DRC, both LVS, XOR, template, LEF and Liberty (regenerated equal;
+                  # every entry type of every cell at every corner against an independent simulation,
+                  # damaged copies rejected, the shared case c-lib-arcs), OpenSTA on the chain, extracted cells vs Verilog, the shift
                   # register's streams at -40/27/125 C, coarse energy, reference structures, the routed
                   # block (kit DRC, LVS), the dies' cores, the retractile cells and the 4-bit retractile
                   # adder (kit DRC, both LVS, 32 adds on the extracted layout at tt/27 and ss/125 C),
@@ -86,7 +87,7 @@ Other targets (all run independent jobs in parallel, `JOBS=n`, and print each st
     gilt-ramp driver-doc [--check]   # docs/driver.md from gilt_ramp/driver_spec.py
 
     python -m gilt_ramp.liberty write [--corners typ slow fast] [--jobs N] [--out-dir D [--cells ..]]   # characterise, write Liberty
-    python -m gilt_ramp.liberty recheck [--corners ..] [--cells ..] [--lib-dir D]      # one arc a cell re-simulated
+    python -m gilt_ramp.liberty recheck [--corners ..] [--cells ..] [--lib-dir D] [--verbose]   # every entry against an independent simulation
     python -m gilt_ramp.sta [--stages N --ramp NS --spacing NS --corner typ|slow|fast] [--report]  # OpenSTA on the chain
 
 `drc`, `lvs`, `xor` and `template` take `--gds FILE` to check another file (e.g. a damaged copy).
@@ -166,7 +167,7 @@ rails are tied to (see `docs/template.md`). Every CRL cell carries its own ties 
     gilt_ramp/xor.py             XOR against sg13g2_stdcell that sees near copies (8 orientations, aligned)
     gilt_ramp/figures.py         the one list of unmet figures; reports/unmet.md generated from it
     gilt_ramp/template_check.py  every cell against the template
-    gilt_ramp/mutate.py          damaged copies (layout, LEF, extracted netlists) for the tests
+    gilt_ramp/mutate.py          damaged copies (layout, LEF, Liberty, extracted netlists) for the tests
     gilt_ramp/sim.py             ngspice benches on Magic-extracted cells, Verilog (Icarus) comparison
     gilt_ramp/chain.py           the CRL shift register: topology, layout, schematic, simulation
     gilt_ramp/energy.py          energy per cycle vs ramp time and the (RC/T)CV^2 estimate
@@ -196,7 +197,9 @@ rails are tied to (see `docs/template.md`). Every CRL cell carries its own ties 
     docs/bringup.md              pad map, phase waveforms, expected outputs and currents for a tester
     gilt_ramp/lef.py             LEF from each cell's GDS, and the LEF-vs-layout check
     gilt_ramp/charbench.py       the characterisation bench (SET/RESET cycles, setup/hold sweeps)
-    gilt_ramp/liberty.py         Liberty from the bench's measurements; the arc re-simulation check
+    gilt_ramp/liberty.py         Liberty from the bench's measurements
+    gilt_ramp/libcheck.py        the Liberty files against an independent simulation (its own Liberty reader,
+                                 ngspice stimulus and measurements; `python -m gilt_ramp.liberty recheck`)
     gilt_ramp/sta.py             OpenSTA on the chain (netlist from chain.py's topology), phases as clocks
     views/lef/gilt_ramp.lef      committed; `make clean && make` reproduces it byte for byte
     views/lib/*.lib              committed, likewise; the kit's corners typ_1p20V_25C, slow_1p08V_125C,

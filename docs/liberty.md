@@ -51,9 +51,9 @@ arcs of those registers.
 | `setup_rising` / `hold_rising` on a SET n input (`A_N`, `AB_N`, `B_N`, `BB_N`) against TOP | the input must be valid (its 50 % point) `setup` before the SET edge, and may go idle only `hold` after it |
 | `setup_falling` / `hold_falling` on a SET p input against BOT | the same for the p wires, whose valid transition is a fall |
 | `setup_falling` / `hold_falling` on a RESET n input (`RA_N`, ...) against TOP; `setup_rising` / `hold_rising` on a RESET p input against BOT | the same against the RESET edge |
-| `internal_power` of `Y_N`, `YB_N` related to TOP: `rise_power`, `fall_power` | energy of a SET half cycle (`rise_power`) and of a RESET half cycle (`fall_power`), drawn from both phases and the clamps' VDD, averaged over the input vectors. Exactly one of `Y_N`, `YB_N` rises in every cycle, so a tool summing internal energy by transitions counts each cycle once. The RESET half is often negative: the phase takes back charge that the SET half delivered; only the sum is dissipated |
+| `internal_power` of `Y_N`, `YB_N` related to TOP: `rise_power`, `fall_power` | energy of a SET half cycle (`rise_power`: from rest, through the SET inputs becoming valid and the SET edge, until the SET inputs begin to leave) and of a RESET half cycle (`fall_power`: the rest of the cycle), drawn from both phases and the clamps' VDD (the pipeline end: and the two other phases, which gate its clears; a phase held at rest only exchanges coupling charge, nothing over a cycle, and is not counted), averaged over the input vectors run as one period of a repeating sequence (a warm-up cycle of the last vector first). Exactly one of `Y_N`, `YB_N` rises in every cycle, so a tool summing internal energy by transitions counts each cycle once. The RESET half is often negative: the phase takes back charge that the SET half delivered; only the sum is dissipated |
 | `capacitance` of a signal input | charge its source delivers while it becomes valid, / VDD (gates and wiring) |
-| `capacitance` of TOP/BOT | charge a SET draws from the rail at the middle load, / VDD; of the phases passing through: their extracted track capacitance |
+| `capacitance` of TOP/BOT | charge a SET draws from the rail at the middle load, / VDD; the pipeline end's two other phases (which gate its clears): the charge each draws when they move, a quarter period after the rails, / VDD; of the phases passing through: their extracted track capacitance |
 | `cell_leakage_power` | DC power at rest (rails at rest, inputs idle), from VDD and the phases |
 | the pipeline end `gr_crlsink_pK` | no RESET inputs: its outputs are returned to rest by keeper-size clears gated by the two other phases (n wires while BOT and NXT are high, p wires while TOP and PRV are low), so its `ff` groups clear on `BOT & NXT` / preset on `!TOP & !PRV`, and its RESET arcs (TOP falling -> n output, BOT rising -> p output) time that clear. Its bench moves NXT and PRV as in a pipeline (a quarter period from its rails). Its load grid is 2, 5, 10 fF (`LOAD_GRIDS["short"]`): it drives one box's RESET inputs (~3 fF), and at 30 fF and 1 ns ramps its clears leave the output 7 % short of rest (typ) |
 | `gr_tap`, `gr_fill1`, `gr_fill2` | area, leakage 0 (no device: the DC test of `make sim` shows < 1 pA between any two pins), phase pins with their extracted capacitance |
@@ -89,8 +89,10 @@ PHI1, `setup_falling` against PHI1B) and hold (`hold_falling` against PHI1, `hol
 PHI1B) like a held input, its `internal_power` (`rise_power`, `fall_power`, 1-D against the input
 transition, template `gr_in_energy_3`) is the energy its change draws from the DC supply (the
 static inverter and the switches' gates it drives; a run of its own with the rails at rest,
-`charbench.static_input_energy`), and its leakage is given for `IN` and `!IN` (`leakage_power`
-groups; `cell_leakage_power` their mean).
+`charbench.static_input_energy`), so its outputs' `internal_power` is that of a cycle in which `IN`
+does not change (the bench runs every vector twice: the change, then a cycle without it; a change
+costs up to a few fJ at the fast corner, more than the cycle itself), and its leakage is given for
+`IN` and `!IN` (`leakage_power` groups; `cell_leakage_power` their mean).
 
 The **output cell** `gr_rout_p1` is a latch written from the four wires of a signal while its
 window pair (its rails, PHI1/PHI1B) cuts the latch's supply:
@@ -115,8 +117,7 @@ delay is not linear in the ramp (the writers turn on at a threshold, early in a 
 unpowered latch does not resist: fast corner, 6 fF, 374 .. 529 ps for T = 1 .. 4 ns and 307 ps at
 10 ns), so its tables have four ramps, 1, 3, 6, 10 ns (`liberty.RAMP_GRIDS["out"]`), and the loads
 of the pipeline end (2, 5, 10 fF: a keeper-size writer drives a static input; at 30 fF and 1 ns the
-slow corner's write is not within 5 % inside the window). Its re-simulated arc
-(`test_arc_resimulated_within_10_percent`) is the write of a 1 at 5 ns and 6 fF.
+slow corner's write is not within 5 % inside the window).
 
 Every cell has its own `cell_footprint`, `dont_use` and `dont_touch`: synthesis never maps to a
 CRL cell and a resizer never swaps one; CRL datapaths are instantiated by hand.
@@ -150,19 +151,21 @@ exchange changes no table. So (`liberty.characterise_corner`):
 
 Each shared cell says so in a comment in its Liberty group, with its deviation; reports/liberty.md
 lists the reference and deviation of every cell. In CI the regeneration repeats this check at every
-corner, and `test_arc_resimulated_within_10_percent` re-simulates the SET arc of every CRL cell at a
-ramp and load between the table points (5 ns, 6 fF) and compares it with its (shared) table, within
-10 %.
+corner; that the files are regenerated equal shows only that the writer is deterministic. What the
+tables say is checked against a simulation of its own: "The independent check" below.
 
-One transient per (reference cell, corner, ramp, load) drives the cell through every input vector with the
-cycle of `charbench.py`: SET inputs valid, phase up, SET inputs idle, RESET inputs valid, phase
+One transient per (reference cell, corner, ramp, load) drives the cell through a warm-up cycle of the
+last vector and then every vector with the cycle of `charbench.py`: SET inputs valid, phase up, SET inputs idle, RESET inputs valid, phase
 down, RESET inputs idle, each 1.5 to 2.5 ramps apart (13 ramps a cycle; the inputs ramp like the
 phases, since in a pipeline they are driven by the previous box's phase). Grid: ramps
 T = 1, 3, 10 ns; loads 2, 10, 30 fF. ngspice `method=gear reltol=1e-4 chgtol=1e-16`, max step T/10.
 Step study (buffer and NAND2, 1 and 10 ns): delays within 0.5 % and setup/hold within 0.1 T of the
 same runs at T/50; energy within 5 %. (With the default `chgtol` ngspice stopped on "timestep too
 small" at T/50 on a RESET input turning on against a floating output; every run is now checked for
-an aborted analysis.)
+an aborted analysis.) Energies and charges are integrated over their windows with the ends
+interpolated (`charbench.Run.integral`): a window that took only the samples inside it lost the first
+time step of a ramp starting on its edge whenever that sample read a hair late: 30 input pin
+capacitances of the files committed before issue 22 (12 at typ, 3 at slow, 15 at fast) were 8-11 % low.
 
 Setup and hold come from sweeps at the middle load. For SET setup, the SET inputs' 50 % point is
 moved from 0.875 ramp before the edge toward it in steps of T/8 (to 0.375); for hold, the SET
@@ -194,6 +197,51 @@ back); only the mean over the vectors is a dissipation, hence the normalisation 
 grid point's vectors follow the same vectors as the reference's. And a failing cycle may leave a
 wire off its level for the next one, so each sweep walks from its safe end and is read only up to
 its first failure.
+
+## The independent check
+
+`python -m gilt_ramp.liberty recheck [--corners ..] [--cells ..] [--lib-dir D] [--verbose]`
+(`gilt_ramp/libcheck.py`; CI: `tests/test_libcheck.py`, every cell at every corner) reads what a
+Liberty file says and compares it with an ngspice run of each cell that shares no measurement code
+with the writer: its own Liberty reader (groups, units and thresholds from the file's header), its
+own stimulus (a shorter cycle: 8.25 T for a CRL cell instead of 13 T) and its own measurements
+(crossings, slews, energy and charge integrals). What it shares with the writer is the cell's
+Magic-extracted netlist, the kit's models (`pre_layout=0`), ngspice's options and the meaning of
+each table stated in this file. Exit 0 when every entry agrees, 1 on a mismatch (one line each,
+`FAIL`), 2 on bad input; every entry is listed in `build/lib/check/<corner>.txt`.
+
+Each cell is compared at one point of its tables: the middle ramp and the middle load of its delay
+tables, read from the file's own index (3 ns and 10 fF; the pipeline end 5 fF; the output cell 6 ns
+and 5 fF), where a variant's energy is its own measurement:
+
+| entry | what the check simulates | limit |
+|---|---|---|
+| `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` | the arc as declared: the related pin's edge (`timing_type`) or transition (`timing_sense`) found in the waves, then the output's transition in the table's direction that follows it; the worst over every input vector that makes it (the least is reported beside it). An arc on the wrong edge or in the wrong sense finds no transition and fails | 8 % |
+| `rise_power`, `fall_power` | the SET and RESET half cycles' energy (definition above), mean over the vectors; the input cell's `IN`: the DC supply's energy of its change, rails at rest; the output cell: its window's own cycle, and the extra of a write | 8 % of the sum of the two halves' magnitudes (one half can be near zero) |
+| `capacitance` | inputs: the charge their source delivers while they become valid (greatest over the vectors); rails: the mean charge of a SET; the pipeline end's other two phases: the charge of their move; a passing phase, and the pins of tap and fill: its charge moving alone; / VDD | 8 % |
+| `cell_leakage_power`, `leakage_power` | DC power at rest from every source, in each `when` state (the output cell's held `Q` set by `.nodeset` and checked to hold) | 5 % |
+| setup, hold | as the tables are defined above: each input's valid (setup) or leaving (hold) transition placed from the edge the file names at the two grid points (multiples of T/8) around the table's value, every input of the kind at once; the library's criterion (5 % of VDD off a level, a delay 10 % longer, 10 % of the mean dissipation a cycle more than the same half cycle with every input at the grid's safe end, for any vector; implemented anew) must pass at the point on the safe side and fail at the point on the unsafe side, and its margins interpolated linearly to 0 between them must give the table's value (a table within 0.003 T of a grid point lies where the criterion is 0 and its sign is noise: there the points one step either side, not interpolated). A table that constrains a transition the input does not make (setup on an n wire's fall), names an edge the cell's cycle does not have, or differs between the inputs of one kind (one boundary is measured for them all) fails without a run | the bracket; the boundary within 0.03 T |
+
+The phase variants (and the inverter) share a core (`liberty.core_groups`): every cell runs its own
+default cycles (every delay, transition, energy, capacitance and leakage of every cell is compared),
+and the setup/hold brackets run once for each distinct set of constraint values in a core group (a
+cell whose tables differ from its group's gets its own). Measured with the committed files (typ,
+slow, fast): delays and transitions agree within 1 %, energies within 1.5 % of their scale,
+capacitances within 3 %, leakage within 0.1 %; setup and hold within 0.01 T of the boundary the check
+interpolates (the criterion's margin on the grid point on the safe side -0.01 to -0.10, on the unsafe
+side +0.04 to +5). Cost: about
+100 ngspice CPU s a corner for the whole library (2 jobs).
+
+What it catches, and what it cannot: a table off by a factor of 2, an arc on the other edge or with
+the other sense, setup and hold exchanged, rise and fall power exchanged, a constraint more than
+0.03 T off the boundary either way. The least input
+vector tabled for the worst is caught where the vectors differ by more than the limit at the check's
+point: the SET and RESET delays of outputs set by several vectors (NAND2, MAJ3, the retractile XOR2
+and MAJ3: 15-50 %); where one vector drives an output (buffer, inverter, sink) or the vectors agree
+(transitions, which follow the ramp), there is nothing to tell, and the writer's worst is covered by
+the unit tests of `liberty._worst` and of the measurements built on it (`tests/test_liberty.py`).
+One point a table is compared: a table right there and wrong elsewhere (its other ramps and loads)
+passes; so does a variant sharing its reference's timing tables at points other than the check's.
 
 ## What STA then says, and what it cannot
 
