@@ -11,7 +11,7 @@ _worst, ...). What the check shares with them is the netlist, the kit's models, 
 and the meaning of each table as docs/liberty.md states it.
 
 One grid point of each cell's tables (the middle ramp and the middle load of its delay tables; the
-file's own index) is compared:
+file's own index) is compared, and two more (the tables' corners) for each core group's first cell:
 
   * each timing arc as the file declares it (related pin, timing_type, timing_sense, table kind): the
     related pin's edge (or transition) is found in the simulated waves, then the output's transition
@@ -19,10 +19,11 @@ file's own index) is compared:
     thresholds) are the worst over every input vector that makes that transition. An arc on the
     wrong edge, or in the wrong direction, finds no transition and fails;
   * setup and hold, as docs/liberty.md defines them: each input's valid (or leaving) transition is
-    placed at the table's value from the edge the file names; the library's criterion (an output more
-    than 5 % of VDD off its level, a delay 10 % longer, or more than 10 % of the cell's mean dissipation
-    a cycle on top of the same half cycle with every input at the grid's safe end, for any input
-    vector) must pass there, and must fail one grid step (T/8) toward the unsafe side;
+    placed, from the edge the file names, at the grid points (T/8 apart) on either side of the table's
+    value; the library's criterion (an output more than 5 % of VDD off its level, a delay 10 % longer,
+    or more than 10 % of the cell's mean dissipation a cycle on top of the same half cycle with every
+    input at the grid's safe end, for any input vector) must not fail on the safe one nor pass on the
+    unsafe one, and the boundary its margins give (interpolated linearly to 0) must be the table's;
   * internal power: the energy of the SET and RESET half cycles (phases and DC supply), mean over
     the input vectors; the input cell's static input: the DC supply's energy of its change; the
     output cell: its window's own cycle and the extra of a write;
@@ -33,8 +34,8 @@ file's own index) is compared:
 The phase variants p1..p4 (and the inverter, the buffer with its input's wires exchanged) share a
 core (liberty.core_groups): every cell runs its own short default cycles (delays, transitions,
 energy, capacitance, leakage: every table value of every cell at the chosen point), and the setup and
-hold brackets run once for each distinct set of constraint values within a core group. Tolerances
-(TOLERANCE) are stated once; they are not widened to pass.
+hold benches run once for each distinct set of constraint values within a core group. Tolerances
+(TOLERANCE, CONSTRAINT_TOLERANCE) are stated once; they are not widened to pass.
 """
 import hashlib
 import itertools
@@ -966,7 +967,9 @@ def make_bench(name, lc: LibCell, pins, vdd, placements=None):
                 continue
             block, stage, tests = blk
             ab = "AB".index(stage)
-            pls = [by_test[t] for t in tests if t in by_test]
+            pls = [by_test[t] for t in tests if t in by_test and not by_test[t].problems]
+            if not pls:                # the tables already fail without a run
+                continue
             hold = any(pl.mode == "hold" for pl in pls)
             if hold and static and not _idx_cyc(cyc, "ref_hold"):   # the static input's own reference,
                 cyc += [_cycle(name, bk, v, "ref_hold", inputs, lambda p: stimes(p, True))   # leaving at

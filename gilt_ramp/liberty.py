@@ -563,6 +563,12 @@ def deviation(mine, theirs):
     return worst
 
 
+def closest(group, own):
+    """The group's reference: the member whose delays and transitions lie closest to all the others'
+    (the least of each member's largest deviation; ties by name)."""
+    return min(group, key=lambda r: (_worst(deviation(own[m], own[r]) for m in group), r))
+
+
 def _variant_points(ref, own):
     """The full grid of a cell sharing ref's timing tables (delays, transitions, setup/hold); energy of
     each half cycle the reference's table shifted, ramp by ramp, by the cell's own offset at the middle
@@ -629,7 +635,7 @@ def characterise_corner(corner: Corner, jobs=None, names=None, nets=None):
             if len(g) == 1:
                 ref_of[g[0]] = g[0]
                 continue
-            ref = min(g, key=lambda r: (max(deviation(own[m], own[r]) for m in g), r))
+            ref = closest(g, own)
             for m in g:
                 ref_of[m] = ref if deviation(own[m], own[ref]) <= VARIANT_TOLERANCE else m
         full_runs(sorted({r for r in ref_of.values()}))

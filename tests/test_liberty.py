@@ -241,3 +241,27 @@ def test_max_transition_is_the_largest_in_either_order(order):
     """default_max_transition: the largest tabled transition (or phase slew), whichever point holds it."""
     data = {"c": {"points": {"0,0": {"set_slew": {"Y_N": order[0]}}, "0,1": {"reset_slew": {"Y_P": order[1]}}}}}
     assert liberty.max_transition(data) == pytest.approx(9e-9)
+
+
+@pytest.mark.parametrize("order", [("a", "b", "c"), ("c", "b", "a"), ("b", "c", "a")])
+def test_reference_is_the_closest_member_in_any_order(order):
+    """closest: the member whose largest deviation from the others is least (b, between a and c), in
+    whichever order the group lists them."""
+    def pts(x):
+        return {f"{i},{liberty.CONSTRAINT_LOAD}": {k: {o: x * 1e-10 for o in liberty.OUTPUTS}
+                                                   for k in liberty.SHARED_KINDS} for i in range(len(liberty.RAMPS))}
+    own = {"a": pts(1.0), "b": pts(1.05), "c": pts(1.1)}
+    assert liberty.closest(list(order), own) == "b"
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_level_error_is_the_worst_output_in_either_order(order):
+    """charbench.Run.level_error (the sweeps' level criterion): the output furthest from its level
+    decides, whichever output it is."""
+    import numpy as np
+    t = np.linspace(0, cb.CYCLE * 2e-9, 2001)
+    off = (0.10, 0.02) if order else (0.02, 0.10)
+    w = {"v(y_n)": np.full_like(t, (1 - off[0]) * 1.2), "v(yb_n)": np.full_like(t, 0.0),
+         "v(y_p)": np.full_like(t, off[1] * 1.2), "v(yb_p)": np.full_like(t, 1.2)}
+    run = cb.Run("gr_crlbuf_p1", "typ", 25.0, 1e-9, 1e-14, [cb.Cycle((1,)), cb.Cycle((1,))], t, w)
+    assert run.level_error(1, "S") == pytest.approx(0.10)

@@ -220,28 +220,34 @@ and 5 fF), where a variant's energy is its own measurement:
 | `rise_power`, `fall_power` | the SET and RESET half cycles' energy (definition above), mean over the vectors; the input cell's `IN`: the DC supply's energy of its change, rails at rest; the output cell: its window's own cycle, and the extra of a write | 8 % of the sum of the two halves' magnitudes (one half can be near zero) |
 | `capacitance` | inputs: the charge their source delivers while they become valid (greatest over the vectors); rails: the mean charge of a SET; the pipeline end's other two phases: the charge of their move; a passing phase, and the pins of tap and fill: its charge moving alone; / VDD | 8 % |
 | `cell_leakage_power`, `leakage_power` | DC power at rest from every source, in each `when` state (the output cell's held `Q` set by `.nodeset` and checked to hold) | 5 % |
-| setup, hold | as the tables are defined above: each input's valid (setup) or leaving (hold) transition placed from the edge the file names at the two grid points (multiples of T/8) around the table's value, every input of the kind at once; the library's criterion (5 % of VDD off a level, a delay 10 % longer, 10 % of the mean dissipation a cycle more than the same half cycle with every input at the grid's safe end, for any vector; implemented anew) must pass at the point on the safe side and fail at the point on the unsafe side, and its margins interpolated linearly to 0 between them must give the table's value (a table within 0.003 T of a grid point lies where the criterion is 0 and its sign is noise: there the points one step either side, not interpolated). A table that constrains a transition the input does not make (setup on an n wire's fall), names an edge the cell's cycle does not have, or differs between the inputs of one kind (one boundary is measured for them all) fails without a run | the bracket; the boundary within 0.03 T |
+| setup, hold | as the tables are defined above: each input's valid (setup) or leaving (hold) transition placed from the edge the file names at the two grid points (multiples of T/8) on either side of the table's value, every input of the kind at once; the library's criterion (5 % of VDD off a level, a delay 10 % longer, 10 % of the mean dissipation a cycle more than the same half cycle with every input at the grid's safe end, for any vector; implemented anew) must not fail on the safe point nor pass on the unsafe one, and the boundary it gives (its margins interpolated linearly to 0 between the two; a margin within 0.03 of 0, against -0.09 when nothing moves, puts it on that grid point: two benches differ by ~0.01 there) must lie within 0.03 T of the table. A table that constrains a transition the input does not make (setup on an n wire's fall), names an edge the cell's cycle does not have, or differs between the inputs of one kind (one boundary is measured for them all) fails without a run | 0.03 T |
 
 The phase variants (and the inverter) share a core (`liberty.core_groups`): every cell runs its own
 default cycles (every delay, transition, energy, capacitance and leakage of every cell is compared),
-and the setup/hold brackets run once for each distinct set of constraint values in a core group (a
-cell whose tables differ from its group's gets its own). Measured with the committed files (typ,
-slow, fast): delays and transitions agree within 1 %, energies within 1.5 % of their scale,
-capacitances within 3 %, leakage within 0.1 %; setup and hold within 0.01 T of the boundary the check
-interpolates (the criterion's margin on the grid point on the safe side -0.01 to -0.10, on the unsafe
-side +0.04 to +5). Cost: about
-100 ngspice CPU s a corner for the whole library (2 jobs).
+and the setup/hold benches run once for each distinct set of constraint values in a core group (a
+cell whose tables differ from its group's gets its own); each group's first cell is also compared at
+two corners of its delay and energy tables (the shortest ramp with the largest load, the longest ramp
+with the smallest). Measured with the committed files (5016 entries, typ, slow, fast): delays agree
+within 0.2 % (median), 2.7 % (95 %), at most 7 % (a few ps on the fast corner's 20-40 ps p-output
+delays at 10 ns and 2 fF); transitions within 2.2 %; energies within 3.3 % of their scale;
+capacitances within 0.9 % (the fill cells' phases 6.8 %: the substrate under a fill is a floating node
+of its extracted netlist, which the file counts as ground); leakage within 0.05 %; setup and hold
+within 0.008 T of the boundary the check finds (73 interpolated, 14 on a grid point). Cost of the
+whole library at the three corners: 347 CPU s (322 of ngspice; 2 jobs, 206 s wall, on a machine at a
+load of 15-23 on 8 cores); `tests/test_libcheck.py` (that, 23 damaged copies, the shared case's six
+runs of the command): 515-570 CPU s, 5.5 min wall on 2 jobs.
 
 What it catches, and what it cannot: a table off by a factor of 2, an arc on the other edge or with
 the other sense, setup and hold exchanged, rise and fall power exchanged, a constraint more than
-0.03 T off the boundary either way. The least input
-vector tabled for the worst is caught where the vectors differ by more than the limit at the check's
-point: the SET and RESET delays of outputs set by several vectors (NAND2, MAJ3, the retractile XOR2
-and MAJ3: 15-50 %); where one vector drives an output (buffer, inverter, sink) or the vectors agree
-(transitions, which follow the ramp), there is nothing to tell, and the writer's worst is covered by
-the unit tests of `liberty._worst` and of the measurements built on it (`tests/test_liberty.py`).
-One point a table is compared: a table right there and wrong elsewhere (its other ramps and loads)
-passes; so does a variant sharing its reference's timing tables at points other than the check's.
+0.03 T off the boundary either way. The least input vector tabled for the worst is caught where the
+vectors differ by more than the limit at the checked points: the delays of outputs set by several
+vectors in the NAND2 (32-49 %), the pipelined and retractile MAJ3 (33-62 %); not the retractile XOR2's
+(its vectors differ by at most 9 %), nor where one vector drives an output (buffer, inverter, sink) or
+the vectors agree (transitions, which follow the ramp): there is nothing to tell there, and the
+writer's worst is covered by the unit tests of `liberty._worst` and of the measurements built on it
+(`tests/test_liberty.py`). Each table is compared at one point (its group's first cell's delays and
+energies at three): a table right there and wrong elsewhere passes, and so does a table between its
+grid points (the check compares on them; nothing re-simulates STA's interpolation between them).
 
 ## What STA then says, and what it cannot
 
