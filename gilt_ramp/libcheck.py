@@ -206,10 +206,6 @@ class Table:
         col = np.array([_lin(self.index[1], v[i, :], x[1]) for i in range(v.shape[0])])
         return float(_lin(self.index[0], col, x[0]))
 
-    def on_grid(self, **point):
-        return all(any(abs(p - q) <= 1e-9 * max(1.0, abs(q)) for q in idx)
-                   for p, idx in zip([point[v] for v in self.var], self.index))
-
 
 def _lin(xs, ys, x):
     xs, ys = list(xs), list(ys)
