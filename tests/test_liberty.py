@@ -244,7 +244,7 @@ def test_max_transition_is_the_largest_in_either_order(order):
 
 
 @pytest.mark.parametrize("order", [("a", "b", "c"), ("c", "b", "a"), ("b", "c", "a")])
-def test_reference_is_the_closest_member_in_any_order(order):
+def test_closest_member_is_the_reference_in_any_order(order):
     """closest: the member whose largest deviation from the others is least (b, between a and c), in
     whichever order the group lists them."""
     def pts(x):
