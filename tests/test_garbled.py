@@ -119,16 +119,13 @@ def garbled_lib():
 
 
 def test_arc_recheck_fails_on_a_value_that_is_not_a_number(garbled_lib):
-    try:
-        ok = liberty.recheck("gr_crlbuf_p1", TT, garbled_lib)[0]
-    except SimError as e:               # the gate's own error: a table it cannot read
-        print(e)
-        ok = False
-    assert not ok
+    """The independent check (gilt_ramp/libcheck.py) cannot read the table: its reader's own error, and
+    `liberty recheck` is one line, exit 2, no traceback."""
     r = subprocess.run([sys.executable, "-m", "gilt_ramp.liberty", "recheck", "--cells", "gr_crlbuf_p1",
                         "--lib-dir", str(garbled_lib.parent)], capture_output=True, text=True, cwd=REPO)
     print(r.stdout, r.stderr)
-    assert r.returncode != 0 and "Traceback" not in r.stderr, (r.returncode, r.stderr[-2000:])
+    assert r.returncode == 2 and "Traceback" not in r.stderr, (r.returncode, r.stderr[-2000:])
+    assert len(r.stderr.strip().splitlines()) == 1, r.stderr
 
 
 def test_opensta_fails_on_a_garbled_or_cut_short_liberty(garbled_lib):
