@@ -261,6 +261,21 @@ class Library:
             raise LibertyError(f"{grp.kind} ({name}): {rows.size} values for a {'x'.join(map(str, shape))} table")
         return Table(grp.kind, var, idx, rows.reshape(shape))
 
+    def validate(self, names):
+        """Every table of the named cells read once, before anything is extracted or simulated: a value
+        that is not a number, a table of the wrong size or an unknown template is one LibertyError."""
+        def walk(grp, where):
+            for g in grp.groups:
+                if g.cx("values"):
+                    try:
+                        self.table(g)
+                    except ValueError as e:         # float() of a non-number, or the LibertyError above
+                        raise LibertyError(f"{where}: {g.kind}: {e}")
+                walk(g, where)
+        for n in names:
+            if n in self.cells:
+                walk(self.cells[n], f"cell {n}")
+
 
 # ------------------------------------------------------------------------------ the cells' logic (docs/liberty.md)
 def _maj(*v):
@@ -1405,6 +1420,7 @@ def check_corner(corner, lib_paths, names, jobs=2, work: Path = None, memo: dict
             raise SetupError(f"no Liberty file {p}")
         try:
             libs[p] = Library(p.read_text(), p)
+            libs[p].validate(names)
         except LibertyError as e:
             raise LibertyError(f"{p}: {e}")
     for n in names:
