@@ -1,4 +1,7 @@
+import json
 import os
+import resource
+import time
 
 import pytest
 
@@ -29,6 +32,27 @@ def pytest_collection_finish(session):
 
 def pytest_sessionfinish(session):
     background.join_all()
+    from gilt_ramp.env import build_dir
+    (build_dir() / "test_cpu.json").write_text(json.dumps(_CPU, indent=0, sort_keys=True))
+
+
+# ---------------------------------------------------------------- CPU seconds a test (reports/ci.md)
+# This process's and its finished children's CPU time (user + sys) from a test's setup to its
+# teardown, with the wall time: what the background jobs' tools spent while it ran counts to it.
+# tests/lanes.py adds them up by file.
+_CPU = {}
+
+
+def _cpu_now():
+    s, c = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_protocol(item, nextitem):
+    t, c = time.time(), _cpu_now()
+    yield
+    _CPU[item.nodeid] = [round(time.time() - t, 1), round(_cpu_now() - c, 1)]
 
 
 @pytest.fixture(scope="session")

@@ -73,6 +73,26 @@ def _section(text, start):
     return out
 
 
+def cpu_table(build):
+    """Each test file's wall and CPU seconds (tests/conftest.py's test_cpu.json of every lane), largest
+    CPU first, and the sum: on a machine of n cores the suite needs at least sum / n seconds."""
+    rows, total = [], 0.0
+    for lane in LANES:
+        f = Path(build) / "lanes" / lane / "test_cpu.json"
+        if not f.exists():
+            rows.append((0.0, 0.0, f"{lane}: no test_cpu.json"))
+            continue
+        per = {}
+        for nodeid, (wall, cpu) in json.loads(f.read_text()).items():
+            w, c = per.get(nodeid.split("::")[0], (0.0, 0.0))
+            per[nodeid.split("::")[0]] = (w + wall, c + cpu)
+        for name, (w, c) in per.items():
+            rows.append((c, w, f"{lane}: {name}"))
+            total += c
+    lines = [f"{c:9.0f} CPU-s {w:8.0f} s wall  {what}" for c, w, what in sorted(rows, reverse=True)]
+    return lines + [f"{total:9.0f} CPU-s in all: at least {total / 2 / 60:.0f} min on 2 cores"]
+
+
 def run(build, jobs, extra=()):
     problems = check_lanes()
     if problems:
@@ -86,7 +106,7 @@ def run(build, jobs, extra=()):
     for lane, files in LANES.items():
         folder = Path(build) / "lanes" / lane
         folder.mkdir(parents=True, exist_ok=True)
-        for stale in ("test_outcomes.json", "pytest.log"):
+        for stale in ("test_outcomes.json", "pytest.log", "test_cpu.json"):
             (folder / stale).unlink(missing_ok=True)
         env = {**os.environ, "GILT_RAMP_BUILD": str(folder.resolve()), "GILT_RAMP_JOBS": str(jobs)}
         cmd = [sys.executable, "-m", "pytest", "-v", "-rA", "--durations=25", "-p", "no:cacheprovider",
@@ -128,6 +148,8 @@ def run(build, jobs, extra=()):
         else:
             print(f"lane {lane}: no outcomes written (pytest stopped early: see {logs[lane]})")
             codes[lane] = codes[lane] or 2
+    print(f"\n{'=' * 30} CPU seconds by test file (user + sys, tools included) {'=' * 30}")
+    print("\n".join(cpu_table(build)))
     import checks_summary
     from gilt_ramp import figures
     print(f"\n{'=' * 30} gilt-ramp checks (all lanes) {'=' * 30}")
