@@ -9,6 +9,13 @@ from pathlib import Path
 REPO = Path(__file__).resolve().parent.parent
 BUILD = Path(os.environ.get("GILT_RAMP_BUILD", REPO / "build"))
 
+# OpenROAD (and every other OpenMP program the flows start) waits for work with its threads spinning
+# by default: on a machine whose cores are all busy (make test's lanes, parallel ngspice runs) the
+# spinning threads burn the CPU the other jobs need. Measured on this machine with every core busy:
+# gr_mesh's global placement, 4 threads, 82 CPU-s and 199 s wall spinning, 0.27 CPU-s and 3.9 s wall
+# with passive waiting (same result, 391 iterations). Children inherit it; a value set by the user wins.
+os.environ.setdefault("OMP_WAIT_POLICY", "PASSIVE")
+
 
 class SetupError(RuntimeError):
     """The machine lacks something the project needs (kit, tool)."""
