@@ -28,18 +28,20 @@ sys.path.insert(0, str(TESTS))
 sys.path.insert(0, str(REPO))
 
 # Lanes, of about equal length (wall minutes of each file in one pytest process on 6 cores,
-# reports/ci.md: driver 18, die 3.5, garbled 0.5 | liberty 15, library 5, sim 3, netlist 2 | adder 10, block 9,
-# mesh (its ORFS run in the background from the start), die2 2 | chain 5, energy 5, reference 5.3,
-# montecarlo 4, damaged 3.5 + 2 for the damaged schematics of issue 25, libcheck ~6 on 2 jobs: issue 22). The die and the driver share the sequencer's ORFS run, gr_die2 and the
-# adder's tests the adder's layout; the reference designs' ORFS run is made by the driver lane (the
-# die) and by the chain lane (test_reference).
+# reports/ci.md: driver 18, die 3.5, reference 5.3, garbled 0.5 | liberty 15, library 5, sim 3, netlist 2 |
+# adder 10, block 9, mesh (its ORFS run in the background from the start), die2 2 | chain 5, energy 5,
+# montecarlo 4, damaged 3.5 + 2 for the damaged schematics of issue 25, libcheck ~6 on 2 jobs: issue 22).
+# Files sharing a long build share a lane, so that it is made once: the die, the driver and the reference
+# tests (the sequencer's and the reference designs' ORFS runs, started in the background with the
+# session), gr_die2 and the adder's tests (the adder's layout). In the driver lane the files that do not
+# wait for the driven-chain benches (tests/test_driver.py, in the background from the start) come first.
 LANES = {
-    "driver": ["test_driver.py", "test_die.py", "test_cli.py", "test_garbled.py", "test_reports.py"],
+    "driver": ["test_die.py", "test_reference.py", "test_cli.py", "test_garbled.py", "test_reports.py",
+               "test_driver.py"],
     "views": ["test_liberty.py", "test_library.py", "test_sim.py", "test_views.py", "test_template.py",
               "test_netlist.py", "test_fresh.py", "test_figures.py", "test_colsearch.py"],
     "blocks": ["test_adder.py", "test_block.py", "test_mesh.py", "test_die2.py"],
-    "chain": ["test_chain.py", "test_energy.py", "test_montecarlo.py", "test_damaged.py", "test_reference.py",
-              "test_libcheck.py"],
+    "chain": ["test_chain.py", "test_energy.py", "test_montecarlo.py", "test_damaged.py", "test_libcheck.py"],
 }
 VERDICTS = (" PASSED", " FAILED", " ERROR", " SKIPPED", " XFAIL", " XPASS")
 
