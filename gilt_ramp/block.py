@@ -31,16 +31,13 @@ LEF = REPO / "views" / "lef" / "gilt_ramp.lef"
 LIB_DIR = REPO / "views" / "lib"
 LIB_FILES = {k: c.path.name for k, c in liberty.CORNERS.items()}
 CORNERS = {k: (c.vdd, c.temp) for k, c in liberty.CORNERS.items()}
-CRL_CELLS = [f"gr_crl{f}_p{k}" for f in ("buf", "inv", "nand2") for k in (1, 2, 3, 4)]
-REQUIRED = CRL_CELLS + ["gr_tap", "gr_fill1", "gr_fill2"]    # gr_block uses each at least once
-
-
 def _library():
     from . import cells
     return sorted(cells.CELLS)
 
 
 CELLS = _library()          # every library cell: merged GDS, LVS masters, never picked by synthesis
+FLOW_CELLS = ("gr_tap", "gr_fill1", "gr_fill2")   # placed by the flow in every block (tapcell, fill)
 FILL = ("gr_fill1", "gr_fill2")
 MAX_CORES = 4            # the machine is shared: ORFS gets at most this many
 
@@ -145,7 +142,7 @@ def stub_liberty(corner: str, only=None, tag="") -> str:
         for pin, direction, use in sorted(pins):
             if use in ("POWER", "GROUND"):
                 continue
-            d = "output" if direction == "OUTPUT" else "input"
+            d = {"OUTPUT": "output", "INOUT": "inout"}.get(direction, "input")
             L.append(f"    pin ({pin}) {{ direction : {d} ; related_power_pin : VDD ; related_ground_pin : VSS ;"
                      + (" clock : true ;" if use == "CLOCK" else "")
                      + (" capacitance : 0.001 ;" if d == "input" else "") + " }")
@@ -682,9 +679,18 @@ class Block:
                 runs[-1].append(int(m.group(1)))
         return runs
 
+    def required_cells(self) -> list:
+        """The cells the routed block must hold: every cell of its netlist and the flow's taps and
+        fill; with require_all_cells, every cell of the library (gilt_ramp.cells.CELLS)."""
+        need = set(self.netlist.cells()) | set(FLOW_CELLS)
+        if self.require_all_cells:
+            need |= set(_library())
+        return sorted(need)
+
     def structure(self) -> dict:
         """What the block must be beyond DRC and LVS, measured on the routed result:
-        * every library cell used at least once (require_all_cells: gr_block);
+        * every cell of its netlist, and taps and both fill cells, placed at least once
+          (required_cells(); the library's every cell across the signed-off blocks: library_coverage());
         * every CRL device within T.MAX_TAP_DISTANCE of a tap (instance box to tap box, Euclidean);
         * every row's phase tracks its own: each Metal5 shape that a strap's TopVia1 lands on lies
           inside one row, and each row holds four such tracks (one a phase).
@@ -694,7 +700,7 @@ class Block:
         masters = {}
         for _, m, _, _ in insts:
             masters[m] = masters.get(m, 0) + 1
-        unused = [c for c in REQUIRED if c not in masters] if self.require_all_cells else []
+        unused = [c for c in self.required_cells() if c not in masters]
         # tap distance: worst point of each CRL instance to the nearest tap box
         taps = [b for _, m, _, b in insts if m == "gr_tap"]
 
@@ -745,7 +751,7 @@ class Block:
                "phase_tracks": tracks.count(), "phase_vias": tv1.inside(core).count(), "tracks_shared": shared,
                "rows_without_4_tracks": bad_rows}
         out["ok"] = not unused and out["tap_ok"] and not shared and not bad_rows and tracks.count() > 0
-        progress(f"[structure] cells used {len(masters)}/{len(CELLS)}"
+        progress(f"[structure] cells used {len(masters)} of the library's {len(CELLS)}"
                  + (f" (UNUSED: {', '.join(unused)})" if unused else "")
                  + f"; worst CRL-to-tap distance {worst[0]:.2f} um (max {T.MAX_TAP_DISTANCE:g})"
                  + f"; {tracks.count()} phase tracks in {len(rows)} rows under {tv1.inside(core).count()} TopVia1"
@@ -1119,9 +1125,56 @@ def report(): return gr_block().report()
 
 
 def random_streams(nl, nbits: int, seed: int = 1) -> dict:
+    """Random streams for every input (gatesim.all_inputs), except a switch's enables, held to
+    close it: an open switch leaves its output undriven, which the gate level calls X and the
+    extracted netlist keeps charged (not a comparison)."""
     import random
+    from . import gatesim
     r = random.Random(seed)
-    return {s: "".join(r.choice("01") for _ in range(nbits)) for s in nl.inputs}
+    out = {s: "".join(r.choice("01") for _ in range(nbits)) for s in gatesim.all_inputs(nl)}
+    for b in nl.boxes:
+        if b.kind == "switch":
+            out[b.static["EN_N"]], out[b.static["EN_P"]] = "1" * nbits, "0" * nbits
+    return out
+
+
+# ------------------------------------------------------------------------------ the signed-off blocks
+# The OpenROAD-routed blocks of library cells that CI signs off (kit DRC, antenna, LVS, structure):
+# gr_block (tests/test_block.py) and gr_mesh (tests/test_mesh.py, the user command with these arguments).
+MESH_VERILOG = REPO / "tests" / "cases" / "gr_mesh.v"
+MESH_ARGS = {"utilisation": 0.2, "density": 0.28}
+
+
+def gr_mesh() -> "Block":
+    return Block(MESH_VERILOG, **MESH_ARGS)
+
+
+def signed_off_blocks() -> list:
+    return [gr_block(), gr_mesh()]
+
+
+def gds_masters(gds: Path) -> set:
+    """Names of every cell instantiated (at any depth) in a GDS's top cells, read with klayout.db."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    return {ly.cell(ci).name for top in ly.top_cells() for ci in top.called_cells()}
+
+
+def library_coverage(gds_files: dict, library=None) -> dict:
+    """Every library cell (gilt_ramp.cells.CELLS unless `library` is given) in at least one of the
+    routed blocks' final GDS ({block: path}): {"where": {cell: [blocks]}, "missing": [cells]}."""
+    lib = sorted(library if library is not None else _library())
+    if not lib:
+        raise BlockError("the library lists no cell")
+    used = {}
+    for name, gds in gds_files.items():
+        if not Path(gds).is_file():
+            raise BlockError(f"{name}: no routed GDS {gds}")
+        for m in gds_masters(gds):
+            used.setdefault(m, []).append(name)
+    where = {c: sorted(used.get(c, [])) for c in lib}
+    return {"where": where, "missing": [c for c in lib if not where[c]]}
 
 
 def run_all(blk: Block, force=False, probe=False) -> bool:

@@ -33,6 +33,39 @@ def decode(n, p, bn, bp):
     return "X"
 
 
+STATIC_EDGE = 0.1e-9     # edge of a held or static input in ngspice (CMOS levels, not ramped)
+
+
+def all_inputs(nl: Netlist) -> list:
+    """Every input signal a stream is needed for: the pipeline's (stage 0), the held ones (four
+    wires at a static level), the static ones (one wire)."""
+    return list(nl.inputs) + list(nl.held) + list(nl.static_inputs)
+
+
+def reader_stage(nl: Netlist, sig: str) -> int:
+    """The earliest stage that reads a held or static input: its rails (gr_rin, a retractile gate),
+    or, for a switch's enable, the stage after the one the switch passes on. The input changes an
+    eighth of a period before that stage's rails start to rise, while they are at rest."""
+    st = []
+    for b in nl.readers(sig):
+        if b.kind == "switch":
+            st.append(nl.stages.get(b.static["A"], nl.stages.get(b.static["B"], 0)) + 1)
+        else:
+            st.append(b.stage)
+    return min(st) if st else 1
+
+
+def t_change(nl, sig, k, P):
+    return P + k * P + (reader_stage(nl, sig) - 1) * P / 4 - P / 8
+
+
+def t_static_sample(nl, sig, k, P):
+    """A static output (a gr_rout, maybe through a switch) holds bit k of the stage-s signal it
+    latches from the writers' edge until the next bit's writers rise: sampled three quarters of a
+    period after the writers started to rise."""
+    return P + k * P + (nl.stages[sig] - 1) * P / 4 + 3 * P / 4
+
+
 def t_stop(nl: Netlist, nbits, t_ramp):
     P = period(t_ramp)
     return P + nbits * P + max(nl.stages.values()) * P / 4 + P
@@ -52,8 +85,8 @@ def model_files():
 def verilog_streams(verilog: Path, nl: Netlist, inputs: dict, t_ramp: float, folder: Path = None) -> dict:
     """{output signal: '0'/'1'/'X' a bit} from Icarus on `verilog` (top nl.name) with the models."""
     nbits = {len(v) for v in inputs.values()}
-    if len(nbits) != 1 or set(inputs) != set(nl.inputs):
-        raise GateSimError(f"give one stream of equal length for each input {nl.inputs}")
+    if len(nbits) != 1 or set(inputs) != set(all_inputs(nl)):
+        raise GateSimError(f"give one stream of equal length for each input {all_inputs(nl)}")
     nbits = nbits.pop()
     folder = folder or build_dir("gatesim", nl.name)
     P, tr = period(t_ramp), t_ramp
@@ -68,25 +101,37 @@ def verilog_streams(verilog: Path, nl: Netlist, inputs: dict, t_ramp: float, fol
             ev.append((ps(t), 0, f"{ph} = 1'b1; {ph}B = 1'b0;"))
             ev.append((ps(t + half), 0, f"{ph} = 1'b0; {ph}B = 1'b1;"))
             cyc += 1
-    for s, bits in inputs.items():
+    for s, bits in ((s, inputs[s]) for s in nl.inputs):
         for k, b in enumerate(int(c) for c in bits):
             t0 = P + k * P - P / 4 + tr / 2
             on = (f"{s}_n = 1'b1; {s}_p = 1'b0;") if b else (f"{s}_bn = 1'b1; {s}_bp = 1'b0;")
             off = (f"{s}_n = 1'b0; {s}_p = 1'b1;") if b else (f"{s}_bn = 1'b0; {s}_bp = 1'b1;")
             ev.append((ps(t0), 0, on))
             ev.append((ps(t0 + half), 0, off))
+    for s in nl.held:                            # a static level on four wires
+        for k, b in enumerate(int(c) for c in inputs[s]):
+            ev.append((ps(t_change(nl, s, k, P)), 0,
+                       f"{s}_n = 1'b{b}; {s}_p = 1'b{1 - b}; {s}_bn = 1'b{1 - b}; {s}_bp = 1'b{b};"))
+    for s in nl.static_inputs:
+        for k, b in enumerate(int(c) for c in inputs[s]):
+            ev.append((ps(t_change(nl, s, k, P)), 0, f"{s} = 1'b{b};"))
     for s in nl.outputs:
         st = nl.stages[s]
         for k in range(nbits):
             ts = P + k * P + (st - 1) * P / 4 + tr / 2 + P / 4
             ev.append((ps(ts), 1, f'$display("{s} {k} %b%b%b%b", {s}_n, {s}_p, {s}_bn, {s}_bp);'))
+    for s in nl.static_outputs:
+        for k in range(nbits):
+            ev.append((ps(t_static_sample(nl, s, k, P)), 1, f'$display("{s} {k} %b", {s});'))
     ev.sort(key=lambda e: (e[0], e[1]))
-    regs = list(T.PHASES) + [f"{s}_{w}" for s in nl.inputs for w in WIRES]
-    outs = [f"{s}_{w}" for s in nl.outputs for w in WIRES]
+    regs = (list(T.PHASES) + [f"{s}_{w}" for s in nl.inputs + nl.held for w in WIRES] + list(nl.static_inputs))
+    outs = [f"{s}_{w}" for s in nl.outputs for w in WIRES] + list(nl.static_outputs)
     L = ["`timescale 1ns/1ps", "module tb;", f"  reg {', '.join(regs)};", f"  wire {', '.join(outs)};",
          f"  {nl.name} dut ({', '.join(f'.{p}({p})' for p in regs + outs)});", "  initial begin",
          "    PHI1 = 1'b0; PHI2 = 1'b0; PHI1B = 1'b1; PHI2B = 1'b1;",
-         "    " + " ".join(f"{s}_n = 1'b0; {s}_p = 1'b1; {s}_bn = 1'b0; {s}_bp = 1'b1;" for s in nl.inputs)]
+         "    " + " ".join(f"{s}_n = 1'b0; {s}_p = 1'b1; {s}_bn = 1'b0; {s}_bp = 1'b1;" for s in nl.inputs),
+         "    " + " ".join(f"{s}_n = 1'b0; {s}_p = 1'b1; {s}_bn = 1'b1; {s}_bp = 1'b0;" for s in nl.held),
+         "    " + " ".join(f"{s} = 1'b0;" for s in nl.static_inputs)]
     now = 0
     for t, _, stmt in ev:
         if t > now:
@@ -109,6 +154,12 @@ def verilog_streams(verilog: Path, nl: Netlist, inputs: dict, t_ramp: float, fol
         if len(t) == 3 and t[0] in got:
             v = t[2]
             got[t[0]][int(t[1])] = decode(*(int(c) if c in "01" else None for c in v)) if len(v) == 4 else "X"
+    for s in nl.static_outputs:
+        got[s] = ["?"] * nbits
+    for line in r.stdout.splitlines():
+        t = line.split()
+        if len(t) == 3 and t[0] in nl.static_outputs:
+            got[t[0]][int(t[1])] = t[2] if t[2] in ("0", "1") else "X"
     return {s: "".join(v) for s, v in got.items()}
 
 
@@ -118,13 +169,40 @@ def expected(nl: Netlist, inputs: dict) -> dict:
     nbits = len(next(iter(inputs.values())))
     out = {}
     for k in range(nbits):
-        val = {s: int(inputs[s][k]) for s in nl.inputs}
-        for b in sorted(nl.boxes, key=lambda b: b.stage):
-            args = [val[c.sig] ^ c.inverted for c in b.set_in]
-            val[b.out] = fn[b.kind](*args)
-        for s in nl.outputs:
+        val = {s: int(inputs[s][k]) for s in all_inputs(nl)}
+        todo = list(nl.boxes)
+        while todo:
+            rest = []
+            for b in todo:
+                st = b.static or {}
+                need = [c.sig for c in b.set_in] + [n for p, n in st.items() if p in ("IN", "A", "EN_N", "EN_P")]
+                if any(n not in val for n in need):
+                    rest.append(b)
+                    continue
+                if b.kind == "switch":      # an open switch leaves its output undriven: X
+                    on = val[st["EN_N"]] == 1 and val[st["EN_P"]] == 0
+                    val[st["B"]] = val[st["A"]] if on else "X"
+                elif b.kind == "rin":
+                    val[b.out] = val[st["IN"]]
+                else:
+                    args = [val[c.sig] ^ c.inverted if val[c.sig] != "X" else "X" for c in b.set_in]
+                    val[b.out] = "X" if "X" in args else fn[b.kind](*args)
+            if len(rest) == len(todo):
+                raise GateSimError(f"{nl.name}: boxes {[b.inst for b in rest][:3]} read signals nothing drives")
+            todo = rest
+        for s in nl.outputs + nl.static_outputs:
             out.setdefault(s, []).append(str(val[s]))
     return {s: "".join(v) for s, v in out.items()}
+
+
+def level_pwl(bits, tr, P, vdd, times, invert=False):
+    """A held or static input wire: bit k's level from times[k] on (edge STATIC_EDGE)."""
+    lv = lambda b: vdd if (b ^ invert) else 0.0
+    pts = [(0.0, lv(0))]
+    for k, b in enumerate(bits):
+        if lv(b) != pts[-1][1]:
+            pts += [(times[k], pts[-1][1]), (times[k] + STATIC_EDGE, lv(b))]
+    return "PWL(" + " ".join(f"{t:.5e} {v:.4g}" for t, v in pts) + ")"
 
 
 def pwl_input(bits, tr, P, vdd, active_high):
@@ -165,11 +243,20 @@ def spice_streams(netlist: Path, nl: Netlist, inputs: dict, corner="tt", temp=27
         nb = [1 - x for x in b]
         for w, hi, src in (("n", True, b), ("p", False, b), ("bn", True, nb), ("bp", False, nb)):
             L.append(f"V{s}_{w} {s}_{w} 0 {pwl_input(src, tr, P, vdd, hi)}")
-    known = set(T.PHASES) | {"VDD", "VSS"} | {f"{s}_{w}" for s in nl.inputs + nl.outputs for w in WIRES}
+    for s in nl.held + nl.static_inputs:
+        b = [int(c) for c in inputs[s]]
+        times = [t_change(nl, s, k, P) for k in range(nbits)]
+        wires = (("n", False), ("p", True), ("bn", True), ("bp", False)) if s in nl.held else ((None, False),)
+        for w, inv in wires:
+            n = f"{s}_{w}" if w else s
+            L.append(f"V{n} {n} 0 {level_pwl(b, tr, P, vdd, times, inv)}")
+    known = (set(T.PHASES) | {"VDD", "VSS"} | {f"{s}_{w}" for s in nl.inputs + nl.held + nl.outputs for w in WIRES}
+             | set(nl.static_inputs) | set(nl.static_outputs))
     unknown = [p for p in pins if p not in known]
     if unknown:
         raise GateSimError(f"{netlist}: subckt {nl.name} has ports that are no block port: {unknown[:5]}")
-    missing = [p for p in known if p not in pins and not p.startswith(tuple(f"{s}_" for s in nl.inputs))]
+    in_ports = set(nl.ports()[0])
+    missing = [p for p in known if p not in pins and p not in in_ports]
     if missing:
         raise GateSimError(f"{netlist}: subckt {nl.name} lacks ports {sorted(missing)[:5]}")
     L.append(f"Xblk {' '.join(pins)} {nl.name}")
@@ -177,7 +264,7 @@ def spice_streams(netlist: Path, nl: Netlist, inputs: dict, corner="tt", temp=27
         L += load
     stop = t_stop(nl, nbits, t_ramp)
     out = folder / "wave.txt"
-    save = [f"v({s}_{w})" for s in nl.outputs for w in WIRES]
+    save = [f"v({s}_{w})" for s in nl.outputs for w in WIRES] + [f"v({s})" for s in nl.static_outputs]
     L += [f".tran {tr / 25:.4e} {stop:.5e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
           f"wrdata {out} {' '.join(save)}", "quit", ".endc", ".end"]
     deck = folder / "block.cir"
@@ -196,5 +283,12 @@ def spice_streams(netlist: Path, nl: Netlist, inputs: dict, corner="tt", temp=27
             n, p, bn, bp = (float(w[f"v({s}_{x})"][i]) for x in WIRES)
             lv = lambda v: 1 if v >= vdd - band else 0 if v <= band else None
             bits.append(decode(lv(n), lv(p), lv(bn), lv(bp)))
+        res[s] = "".join(bits)
+    for s in nl.static_outputs:
+        bits = []
+        for k in range(nbits):
+            i = min(int(np.searchsorted(t, t_static_sample(nl, s, k, P))), len(t) - 1)
+            v = float(w[f"v({s})"][i])
+            bits.append("1" if v >= vdd - band else "0" if v <= band else "X")
         res[s] = "".join(bits)
     return res, secs

@@ -129,6 +129,28 @@ def _a(v):
     return f"{v:.4f}"
 
 
+def model_directions(name: str) -> dict:
+    """{pin: INPUT | OUTPUT | INOUT} as the cell's hand-written Verilog model declares its module
+    ports (cells/<family>/gr_*.v): gr_rout's Q is an output, a switch's A and B are inout. Empty
+    when the cell has no model (tap, fill: supply pins only)."""
+    import re
+    try:
+        text = cells.model(name).read_text()
+    except FileNotFoundError:
+        return {}
+    text = re.sub(r"//[^\n]*", "", re.sub(r"/\*.*?\*/", " ", text, flags=re.S))
+    m = re.search(rf"\bmodule\s+{re.escape(name)}\s*\((.*?)\)\s*;", text, re.S)
+    if not m:
+        return {}
+    out, cur = {}, None
+    for tok in re.split(r"[\s,]+", m.group(1)):
+        if tok in ("input", "output", "inout"):
+            cur = tok.upper()
+        elif tok and tok not in ("wire", "reg") and cur:
+            out[tok] = cur
+    return out
+
+
 def macro(name: str) -> str:
     gds = library.cell_gds(name)
     if not gds.exists():
@@ -148,7 +170,7 @@ def macro(name: str) -> str:
             use, direction = "CLOCK", "INPUT"
         else:
             use = "SIGNAL"
-            direction = "OUTPUT" if net.startswith("Y") else "INPUT"
+            direction = model_directions(name).get(net) or ("OUTPUT" if net.startswith("Y") else "INPUT")
         ports[net] = port_layers(net, d)
         lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         if use in ("POWER", "GROUND"):

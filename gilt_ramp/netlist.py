@@ -34,12 +34,30 @@ WIRES = ("n", "p", "bn", "bp")
 # kind is listed in NO_RESET (a chain-end cell without RESET pins registers itself in both).
 KINDS = {"buf": ("gr_crlbuf", ("A",)), "inv": ("gr_crlinv", ("A",)), "nand2": ("gr_crlnand2", ("A", "B")),
          "buf2": ("gr_crlbuf2", ("A",)), "inv2": ("gr_crlinv2", ("A",)),       # drive x2, same functions
-         "sink": ("gr_crlsink", ("A",))}                                     # the end of a pipeline
-NO_RESET = {"sink"}
+         "maj3": ("gr_crlmaj3", ("A", "B", "C")),                             # majority (carry)
+         "sink": ("gr_crlsink", ("A",)),                                     # the end of a pipeline
+         # retractile gates (issue 17): SET networks only, the output retracts through them when
+         # their rails fall, so their inputs must be held for the whole cycle of their rails
+         "rbuf": ("gr_rbuf", ("A",)), "rxor2": ("gr_rxor2", ("A", "B")), "rmaj3": ("gr_rmaj3", ("A", "B", "C")),
+         # interface cells: a static input onto a pair's rails (four wires, valid while the pair is
+         # up), and a latch written by a four-wire signal while its window pair is up (static output)
+         "rin": ("gr_rin", ()), "rout": ("gr_rout", ("A",)),
+         # the driver's transmission gate (no phase variant; its phase tracks pass through)
+         "switch": ("gr_drvsw1", ())}
+NO_RESET = {"sink", "rbuf", "rxor2", "rmaj3", "rin", "rout", "switch"}
+RETRACTILE = ("rbuf", "rxor2", "rmaj3")
+NO_OUTPUT = ("rout", "switch")             # no four-wire output group Y
+PHASELESS = ("switch",)                    # the cell name is the base itself (no _pK)
+STATIC_PINS = {"rin": {"IN": "input"}, "rout": {"Q": "output"},
+               "switch": {"A": "inout", "B": "inout", "EN_N": "input", "EN_P": "input"}}
+_maj = lambda a, b, c: (a & b) | (a & c) | (b & c)
 FUNCTIONS = {"buf": lambda a: a, "inv": lambda a: 1 - a, "nand2": lambda a, b: 1 - (a & b),
-             "buf2": lambda a: a, "inv2": lambda a: 1 - a, "sink": lambda a: a}
+             "buf2": lambda a: a, "inv2": lambda a: 1 - a, "maj3": _maj, "sink": lambda a: a,
+             "rbuf": lambda a: a, "rxor2": lambda a, b: a ^ b, "rmaj3": _maj,
+             "rin": lambda a: a, "rout": lambda a: a}
 INVERTIBLE = ("buf", "inv", "buf2", "inv2")
 INVERTING = ("inv", "inv2")
+DRIVES = {("buf", 1): "buf", ("buf", 2): "buf2", ("inv", 1): "inv", ("inv", 2): "inv2"}
 FLOW_CELLS = ("gr_tap", "gr_fill1", "gr_fill2")      # placed by the block flow, never in a netlist
 
 
@@ -52,16 +70,44 @@ def variant(stage: int) -> int:
 
 
 def cell_name(kind: str, stage: int) -> str:
-    return f"{KINDS[kind][0]}_p{variant(stage)}"
+    """The cell of a box: its kind on the pair of its stage. A static-output cell (rout) latches a
+    signal of stage t while its window pair, the pair of stage t-1, is up (timing_rule())."""
+    if kind in PHASELESS:
+        return KINDS[kind][0]
+    return f"{KINDS[kind][0]}_p{variant(stage - 1 if kind == 'rout' else stage)}"
 
 
 def kind_of(cell: str):
-    """(kind, variant) of a CRL cell name, or None."""
+    """(kind, variant) of a cell of the netlist's kinds (variant None for a phase-less cell), or None."""
+    for k in PHASELESS:
+        if cell == KINDS[k][0]:
+            return k, None
     m = re.fullmatch(r"(\w+)_p([1-4])", cell)
-    if not m or m.group(1) not in {c for c, _ in KINDS.values()}:
+    if not m or m.group(1) not in {c for k, (c, _) in KINDS.items() if k not in PHASELESS}:
         return None
     kind = next(k for k, (c, _) in KINDS.items() if c == m.group(1))
     return kind, int(m.group(2))
+
+
+def timing_rule():
+    """Why the retractile and interface cells sit where they do in a block of the four phases
+    (gilt_ramp/gatesim.py: ramp T, hold T/4, period P = 5 T; the pair of stage t is up over
+    [(t-1) P/4, (t-1) P/4 + P/2], ramps included). Every pair is up for the same time, a quarter
+    period after the one before: no pair rises after another and falls before it, so no pair
+    nests inside another as a retractile cascade's levels must (adder_spec.py). Hence:
+    * a retractile gate's inputs must be held over the whole cycle of its rails: held block inputs
+      (a static level on four wires, changed only while its pair is at rest), never a pipeline
+      signal (it falls while the gate's rails are up) nor another retractile gate's output (it
+      moves with the same rails: it would strand charge as they fall);
+    * gr_rin's input is a static block input held likewise; its output, like a retractile gate's,
+      is valid while its pair is up and retracts with it, i.e. it is a signal of the stage of that
+      pair (p1: stage 1), which a pipelined box one stage later may read (its RESET from its
+      inverse box as for any signal);
+    * gr_rout's window pair cuts its latch's supply while it is up; its writers must rise after the
+      window has risen and be up before it falls: the signal of the stage after the window's
+      (window p1: the writer rises at P/4, up at P/4 + T < P/2). It falls after the window closed,
+      when the latch holds the value it writes."""
+    return timing_rule.__doc__
 
 
 @dataclass
@@ -88,6 +134,7 @@ class Box:
     reset_in: list = None   # [Conn]
     role: str = "forward"   # forward | inverse | end (cells added by an End)
     cell_override: str = None
+    static: dict = None     # {static pin: net} (rin IN, rout Q, switch A/B/EN_N/EN_P)
 
     @property
     def cell(self):
@@ -100,7 +147,9 @@ class Box:
             m.update(group_map(p, c))
         for p, c in zip(pins if self.kind not in NO_RESET else (), self.reset_in or []):
             m.update(group_map("R" + p, c))
-        m.update(group_map("Y", Conn(self.out)))
+        if self.kind not in NO_OUTPUT:
+            m.update(group_map("Y", Conn(self.out)))
+        m.update(self.static or {})
         return m
 
 
@@ -137,7 +186,8 @@ DEFAULT_END = SinkEnd()           # the one place to switch the end of every pip
 @dataclass
 class Sig:
     name: str
-    stage: int
+    stage: int              # None: a held input or a static net
+    kind: str = "pipeline"  # pipeline (four wires, staged) | held (four wires, held) | static (one wire)
 
 
 @dataclass
@@ -147,6 +197,7 @@ class Gate:
     out: str
     inst: str
     stage: int
+    static: dict = None
 
 
 class Pipeline:
@@ -159,6 +210,7 @@ class Pipeline:
         self.shadow_name = shadow_name or (lambda out: f"{out}_r")
         self.inverse_name = inverse_name or (lambda inst: f"{inst}_r")
         self.sigs, self.inputs, self.outputs, self.gates = {}, [], [], []
+        self.held, self.static_inputs, self.static_outputs = [], [], []
 
     def _sig(self, s):
         name = s.name if isinstance(s, Sig) else s
@@ -166,12 +218,12 @@ class Pipeline:
             raise NetlistError(f"{self.name}: unknown signal '{name}'")
         return self.sigs[name]
 
-    def _new(self, name, stage):
+    def _new(self, name, stage, kind="pipeline"):
         if not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", name) or name in T.PHASES or name in ("VDD", "VSS"):
             raise NetlistError(f"{self.name}: bad signal name '{name}'")
         if name in self.sigs:
             raise NetlistError(f"{self.name}: signal '{name}' defined twice")
-        s = self.sigs[name] = Sig(name, stage)
+        s = self.sigs[name] = Sig(name, stage, kind)
         return s
 
     def input(self, name) -> Sig:
@@ -179,8 +231,31 @@ class Pipeline:
         self.inputs.append(name)
         return s
 
+    def held_input(self, name) -> Sig:
+        """A four-wire input held as a static level over whole cycles (for retractile gates)."""
+        s = self._new(name, None, "held")
+        self.held.append(name)
+        return s
+
+    def static_input(self, name) -> Sig:
+        """A one-wire static input (gr_rin's IN, a switch's enables)."""
+        s = self._new(name, None, "static")
+        self.static_inputs.append(name)
+        return s
+
+    def _kind_sig(self, s, kind, what):
+        s = self._sig(s)
+        if s.kind != kind:
+            raise NetlistError(f"{self.name}: {what} reads {s.name}, a {s.kind} signal; it needs a {kind} one "
+                               f"(gilt_ramp.netlist.timing_rule)")
+        return s
+
     def gate(self, kind, ins, out, inst=None, stage=None) -> Sig:
         ins = [self._sig(i) for i in ins]
+        bad = [i for i in ins if i.kind != "pipeline"]
+        if bad:
+            raise NetlistError(f"{self.name}: {kind} {out} reads {bad[0].name}, a {bad[0].kind} signal: a pipelined "
+                               "box reads signals of the stage before it (gilt_ramp.netlist.timing_rule)")
         st = {i.stage for i in ins}
         if len(st) != 1:
             raise NetlistError(f"{self.name}: {kind} {out}: inputs at different stages "
@@ -192,23 +267,92 @@ class Pipeline:
         self.gates.append(Gate(kind, [i.name for i in ins], out, inst or f"u_{out}", t))
         return s
 
-    def buf(self, a, out, inst=None, stage=None):
-        return self.gate("buf", [a], out, inst, stage)
+    def _drive(self, kind, drive):
+        if (kind, drive) not in DRIVES:
+            raise NetlistError(f"{self.name}: no {kind} of drive x{drive} (drives: "
+                               + ", ".join(f"x{d}" for k, d in DRIVES if k == kind) + ")")
+        return DRIVES[kind, drive]
 
-    def inv(self, a, out, inst=None, stage=None):
-        return self.gate("inv", [a], out, inst, stage)
+    def buf(self, a, out, inst=None, stage=None, drive=1):
+        return self.gate(self._drive("buf", drive), [a], out, inst, stage)
+
+    def inv(self, a, out, inst=None, stage=None, drive=1):
+        return self.gate(self._drive("inv", drive), [a], out, inst, stage)
 
     def nand2(self, a, b, out, inst=None, stage=None):
         return self.gate("nand2", [a, b], out, inst, stage)
 
+    def maj3(self, a, b, c, out, inst=None, stage=None):
+        return self.gate("maj3", [a, b, c], out, inst, stage)
+
+    def _level(self, kind, ins, out, inst, stage, static=None):
+        s = self._new(out, stage)
+        self.gates.append(Gate(kind, [i.name for i in ins], out, inst or f"u_{out}", stage, static))
+        return s
+
+    def retractile(self, kind, ins, out, inst=None, stage=1):
+        """A retractile gate (rbuf, rxor2, rmaj3) on the pair of `stage` (the library has p1):
+        inputs held block inputs; its output a signal of that stage."""
+        if kind not in RETRACTILE:
+            raise NetlistError(f"{self.name}: {kind} is no retractile gate ({', '.join(RETRACTILE)})")
+        ins = [self._kind_sig(i, "held", f"retractile {kind} {out}") for i in ins]
+        return self._level(kind, ins, out, inst, stage)
+
+    def rbuf(self, a, out, inst=None, stage=1):
+        return self.retractile("rbuf", [a], out, inst, stage)
+
+    def rxor2(self, a, b, out, inst=None, stage=1):
+        return self.retractile("rxor2", [a, b], out, inst, stage)
+
+    def rmaj3(self, a, b, c, out, inst=None, stage=1):
+        return self.retractile("rmaj3", [a, b, c], out, inst, stage)
+
+    def rin(self, a, out, inst=None, stage=1):
+        """gr_rin: the static input `a` onto the pair of `stage`, a four-wire signal of that stage."""
+        a = self._kind_sig(a, "static", f"rin {out}")
+        if a.name not in self.static_inputs:
+            raise NetlistError(f"{self.name}: rin {out} reads {a.name}, which is no static block input")
+        return self._level("rin", [], out, inst, stage, {"IN": a.name})
+
+    def rout(self, a, q, inst=None):
+        """gr_rout: the four-wire signal `a` (stage t) latched onto the static net `q`, its window
+        the pair of stage t-1."""
+        a = self._sig(a)
+        if a.kind != "pipeline":
+            raise NetlistError(f"{self.name}: rout {q} reads {a.name}, a {a.kind} signal; it latches a staged one")
+        s = self._new(q, None, "static")
+        self.gates.append(Gate("rout", [a.name], q, inst or f"u_{q}", a.stage, {"Q": q}))
+        return s
+
+    def switch(self, a, b, en_n, en_p, inst=None):
+        """gr_drvsw1 between the static nets `a` (existing) and `b` (new), on while en_n is high
+        and en_p low (static inputs)."""
+        a = self._kind_sig(a, "static", f"switch {b}")
+        ens = [self._kind_sig(e, "static", f"switch {b}") for e in (en_n, en_p)]
+        for e in ens:
+            if e.name not in self.static_inputs:
+                raise NetlistError(f"{self.name}: switch {b}: enable {e.name} is no static block input")
+        s = self._new(b, None, "static")
+        self.gates.append(Gate("switch", [], b, inst or f"u_{b}", None,
+                               {"A": a.name, "B": b, "EN_N": ens[0].name, "EN_P": ens[1].name}))
+        return s
+
     def output(self, s):
-        self.outputs.append(self._sig(s).name)
+        s = self._sig(s)
+        if s.kind == "static":
+            self.static_outputs.append(s.name)
+        elif s.kind == "held":
+            raise NetlistError(f"{self.name}: {s.name} is a held input, not an output")
+        else:
+            self.outputs.append(s.name)
 
     # ------------------------------------------------------------------ expansion
     def expand(self):
         gates = list(self.gates)
-        consumed = {}
+        consumed = {}                               # signal -> the boxes that need its shadow (RESET)
         for g in gates:
+            if g.kind in NO_RESET:
+                continue
             for i in g.ins:
                 consumed.setdefault(i, []).append(g)
         provider = {}
@@ -231,9 +375,11 @@ class Pipeline:
         extra = []
         for g in gates:
             f = Box(g.inst, g.kind, g.stage, [Conn(i) for i in g.ins], g.out,
-                    [Conn(shadow[i]) for i in g.ins])
+                    [] if g.kind in NO_RESET else [Conn(shadow[i]) for i in g.ins], static=g.static)
+            if g.kind == "switch":
+                f.out = None
             boxes.append(f)
-            if provider.get(g.ins[0]) is g:
+            if g.ins and provider.get(g.ins[0]) is g:
                 u = g.ins[0]
                 i_box = Box(self.inverse_name(g.inst), g.kind, g.stage + 1, [Conn(g.out)], shadow[u],
                             role="inverse")
@@ -245,7 +391,9 @@ class Pipeline:
         boxes += extra
         for b in boxes:
             b.cell_override = b.cell_override if b.role == "end" else None
-        return Netlist(self.name, [f"{s}" for s in self.inputs], list(self.outputs), boxes)
+        return Netlist(self.name, [f"{s}" for s in self.inputs], list(self.outputs), boxes,
+                       held=list(self.held), static_inputs=list(self.static_inputs),
+                       static_outputs=list(self.static_outputs))
 
 
 # ----------------------------------------------------------------------------- four-wire netlist
@@ -253,18 +401,32 @@ class Pipeline:
 class Netlist:
     name: str
     inputs: list            # signal names (stage 0)
-    outputs: list           # signal names
+    outputs: list           # signal names (four wires)
     boxes: list             # [Box] (stage, kind set)
-    stages: dict = field(default_factory=dict)
+    stages: dict = field(default_factory=dict)   # signal -> stage; a static net -> the stage it was written from
+    held: list = field(default_factory=list)             # held four-wire inputs (retractile gates)
+    static_inputs: list = field(default_factory=list)    # one-wire inputs
+    static_outputs: list = field(default_factory=list)   # one-wire outputs
 
     def __post_init__(self):
         if not self.stages:
             self.stages = {s: 0 for s in self.inputs}
             for b in self.boxes:
-                self.stages[b.out] = b.stage
+                if b.out is not None and b.stage is not None:
+                    self.stages[b.out] = b.stage
+            for b in self.boxes:
+                if b.kind == "switch" and b.static["A"] in self.stages:
+                    self.stages[b.static["B"]] = self.stages[b.static["A"]]
 
     def ports(self):
-        return [f"{s}_{w}" for s in self.inputs for w in WIRES], [f"{s}_{w}" for s in self.outputs for w in WIRES]
+        ins = [f"{s}_{w}" for s in self.inputs + self.held for w in WIRES] + list(self.static_inputs)
+        return ins, [f"{s}_{w}" for s in self.outputs for w in WIRES] + list(self.static_outputs)
+
+    def readers(self, sig) -> list:
+        """The boxes that read `sig` (a SET input, or a static input pin)."""
+        return [b for b in self.boxes if any(c.sig == sig for c in b.set_in)
+                or any(n == sig and STATIC_PINS[b.kind][p] != "output" for p, n in (b.static or {}).items()
+                       if not (b.kind == "switch" and p == "B"))]
 
     def cells(self):
         return sorted({b.cell for b in self.boxes})
@@ -277,21 +439,27 @@ class Netlist:
         L = [f"// {self.name}: CRL netlist, four wires a signal (<s>_n, <s>_p, <s>_bn, <s>_bp)",
              f"// {header}" if header else "// written by gilt_ramp/netlist.py (signal-level description expanded)",
              "`default_nettype none", f"module {self.name} (", "  input  wire " + ", ".join(T.PHASES) + ","]
-        for s in self.inputs:
-            L.append("  input  wire " + ", ".join(f"{s}_{w}" for w in WIRES) + ",")
-        for k, s in enumerate(self.outputs):
-            L.append("  output wire " + ", ".join(f"{s}_{w}" for w in WIRES) + ("," if k < len(self.outputs) - 1 else ""))
+        decl = [("input ", ", ".join(f"{s}_{w}" for w in WIRES)) for s in self.inputs]
+        decl += [("input ", ", ".join(f"{s}_{w}" for w in WIRES) + "  // held") for s in self.held]
+        decl += [("input ", f"{s}  // static") for s in self.static_inputs]
+        decl += [("output", ", ".join(f"{s}_{w}" for w in WIRES)) for s in self.outputs]
+        decl += [("output", f"{s}  // static") for s in self.static_outputs]
+        for k, (d, names) in enumerate(decl):
+            names, _, note = names.partition("  //")
+            L.append(f"  {d} wire {names}" + ("," if k < len(decl) - 1 else "") + (f"  //{note}" if note else ""))
         L.append(");")
+        static = {n for b in self.boxes for n in (b.static or {}).values()}
         groups = {}
         for w in nets:
-            groups.setdefault(w.rsplit("_", 1)[0], []).append(w)
+            groups.setdefault(w if w in static else w.rsplit("_", 1)[0], []).append(w)
         for base in sorted(groups, key=lambda w: [int(t) if t.isdigit() else t for t in re.split(r"(\d+)", w)]):
+            if base in static:
+                L.append(f"  wire {base};  // static")
+                continue
             L.append(f"  wire {', '.join(sorted(groups[base], key=lambda w: WIRES.index(w.rsplit('_', 1)[1])))};")
         for b in self.boxes:
             m = b.pin_map()
-            L.append(f"  // stage {b.stage} {b.role}: {b.out} = {b.kind}("
-                     + ", ".join(("~" if c.inverted else "") + c.sig for c in b.set_in) + "), reset by "
-                     + (", ".join(("~" if c.inverted else "") + c.sig for c in b.reset_in) or "its clears"))
+            L.append("  // " + _describe(b))
             L.append(f"  {b.cell} {b.inst} (")
             pins = [f".{p}({m[p]})" for p in _pin_order(b.kind) if p in m]
             for k in range(0, len(pins), 4):
@@ -328,11 +496,27 @@ class Netlist:
         return dict(sorted(out.items()))
 
 
+def _describe(b) -> str:
+    args = ", ".join(("~" if c.inverted else "") + c.sig for c in b.set_in)
+    st = b.static or {}
+    if b.kind == "switch":
+        return f"switch: {st['A']} <-> {st['B']} while {st['EN_N']} = 1 and {st['EN_P']} = 0 (static)"
+    if b.kind == "rout":
+        return f"static output {b.out} latches {args} (stage {b.stage}) while its window pair is up"
+    if b.kind == "rin":
+        return f"stage {b.stage} {b.role}: {b.out} = static input {st['IN']} on the rails of its pair"
+    if b.kind in RETRACTILE:
+        return (f"stage {b.stage} retractile: {b.out} = {b.kind}({args}), held inputs, retracts with its rails")
+    return (f"stage {b.stage} {b.role}: {b.out} = {b.kind}({args}), reset by "
+            + (", ".join(("~" if c.inverted else "") + c.sig for c in b.reset_in) or "its clears"))
+
+
 def _pin_order(kind):
     pins = KINDS[kind][1]
     g = lambda p: [f"{p}_N", f"{p}_P", f"{p}B_N", f"{p}B_P"]
     resets = () if kind in NO_RESET else pins
-    return sum((g(p) for p in pins), []) + sum((g("R" + p) for p in resets), []) + g("Y")
+    return (sum((g(p) for p in pins), []) + sum((g("R" + p) for p in resets), [])
+            + ([] if kind in NO_OUTPUT else g("Y")) + list(STATIC_PINS.get(kind, {})))
 
 
 def cdl_pins(path: Path) -> dict:
@@ -396,22 +580,39 @@ def read_verilog(path, top: str = None, known_cells=None) -> Netlist:
     if not insts:
         raise NetlistError(f"{where}: no cell instances")
     # cells
+    lib = library_cells()
     for cell, inst, pins in insts:
         if kind_of(cell):
+            if lib is not None and cell not in lib:
+                raise NetlistError(f"{where}: {inst}: unknown cell {cell} (the library has no such variant)")
             continue
         if cell in FLOW_CELLS:
             raise NetlistError(f"{where}: {inst} is a {cell}; taps and fill are placed by the flow, not instantiated")
         if cell.startswith("sg13g2_") or (known_cells and cell in known_cells):
-            raise NetlistError(f"{where}: {inst} is {cell}, not a CRL cell (gr_crlbuf/gr_crlinv/gr_crlnand2_p1..p4)")
+            raise NetlistError(f"{where}: {inst} is {cell}, not a CRL cell (a cell of the gilt-ramp library)")
         raise NetlistError(f"{where}: {inst}: unknown cell {cell}")
-    # four-wire ports
-    sig_of = {}
+    # static nets: those on the cells' static pins (rin IN, rout Q, a switch's A/B/EN_N/EN_P)
+    static_drv, static_use = {}, {}
+    for cell, inst, pins in insts:
+        kind, _ = kind_of(cell)
+        for pin, d in STATIC_PINS.get(kind, {}).items():
+            net = pins.get(pin, "")
+            if not net:
+                raise NetlistError(f"{where}: {inst} ({cell}) pin {pin} is not connected")
+            (static_drv if d == "output" else static_use).setdefault(net, []).append((inst, pin))
+    static = set(static_drv) | set(static_use)
+    # ports: static ones (one wire), the rest four-wire signals
+    sig_of, static_in, static_out = {}, [], []
     for n, d in dirs.items():
         if n in T.PHASES or n in ("VDD", "VSS"):
             continue
+        if n in static:
+            (static_in if d == "input" else static_out).append(n)
+            continue
         mm = re.fullmatch(r"(\w+)_(n|p|bn|bp)", n)
         if not mm:
-            raise NetlistError(f"{where}: port {n} is not a wire of a four-wire signal (<s>_n, _p, _bn, _bp)")
+            raise NetlistError(f"{where}: port {n} is not a wire of a four-wire signal (<s>_n, _p, _bn, _bp)"
+                               " nor on a static pin (rin IN, rout Q, switch A/B/EN_N/EN_P)")
         sig_of.setdefault(mm.group(1), {})[mm.group(2)] = d
     ins, outs = [], []
     for s, ws in sig_of.items():
@@ -438,6 +639,8 @@ def read_verilog(path, top: str = None, known_cells=None) -> Netlist:
             for x, net in zip((f"{p}_N", f"{p}_P", f"{p}B_N", f"{p}B_P"), got):
                 if not net:
                     raise NetlistError(f"{where}: {inst} ({cell}) pin {x} is not connected (a four-wire signal missing a wire)")
+                if net in static:
+                    raise NetlistError(f"{where}: {inst} ({cell}) pin {x} is on {net}, a static net (on a static pin elsewhere)")
             parts = [re.fullmatch(r"(\w+)_(n|p|bn|bp)", g) for g in got]
             if not all(parts) or len({q.group(1) for q in parts}) != 1:
                 raise NetlistError(f"{where}: {inst} pins {p}_N/{p}_P/{p}B_N/{p}B_P are not the four wires of one "
@@ -450,17 +653,44 @@ def read_verilog(path, top: str = None, known_cells=None) -> Netlist:
             raise NetlistError(f"{where}: {inst} pins {p}_N/{p}_P/{p}B_N/{p}B_P take {', '.join(got)}: "
                                "n on _N, p on _P, true and complement paired")
         ps = KINDS[kind][1]
-        y = group("Y")
-        if y.inverted:
-            raise NetlistError(f"{where}: {inst}: output Y must drive <s>_n/_p, YB <s>_bn/_bp")
-        b = Box(inst, kind, 0, [group(p) for p in ps], y.sig,
-                [group("R" + p) for p in (() if kind in NO_RESET else ps)])
+        st = {pin: pins[pin] for pin in STATIC_PINS.get(kind, {})}
+        if kind in NO_OUTPUT:
+            out = st.get("Q")                       # rout: its static output; a switch: none
+        else:
+            y = group("Y")
+            if y.inverted:
+                raise NetlistError(f"{where}: {inst}: output Y must drive <s>_n/_p, YB <s>_bn/_bp")
+            out = y.sig
+        b = Box(inst, kind, 0, [group(p) for p in ps], out,
+                [group("R" + p) for p in (() if kind in NO_RESET else ps)], static=st or None)
         b.cell_override = cell
         b.variant = var
         boxes.append(b)
+    # static nets: one driver each (a rout's Q, or a static input port; a switch joins two nets)
+    for net, ds in static_drv.items():
+        if len(ds) > 1 or net in static_in:
+            who = [i for i, _ in ds] + (["input port"] if net in static_in else [])
+            raise NetlistError(f"{where}: static net {net} driven by {' and '.join(who)}")
+    sw = [b for b in boxes if b.kind == "switch"]
+    for net, us in static_use.items():
+        for inst, pin in us:
+            if pin in ("A", "B"):
+                continue                           # a switch terminal: driven through the switch
+            if net not in static_in:
+                raise NetlistError(f"{where}: {inst} pin {pin} is on {net}, which is no static input port "
+                                   "(a static input is held by the block's environment: gilt_ramp.netlist.timing_rule)")
+    for b in sw:
+        a, bb = b.static["A"], b.static["B"]
+        if not any(n in static_drv or n in static_in for n in (a, bb)):
+            raise NetlistError(f"{where}: switch {b.inst}: neither {a} nor {bb} is driven (a rout's Q or a static input)")
+    for net in static_out:
+        if net not in static_drv and not any(net in (b.static["A"], b.static["B"]) for b in sw):
+            raise NetlistError(f"{where}: static output {net} is driven by no rout and no switch")
     # one driver a signal, inputs not driven
     drv = {}
     for b in boxes:
+        if b.out is None or b.kind == "rout":
+            continue
         if b.out in drv:
             raise NetlistError(f"{where}: signal {b.out} driven by {drv[b.out].inst} and {b.inst}")
         if b.out in ins:
@@ -469,9 +699,31 @@ def read_verilog(path, top: str = None, known_cells=None) -> Netlist:
     for s in outs:
         if s not in drv:
             raise NetlistError(f"{where}: output {s} is driven by no box")
-    # stages from the SET inputs
+    # held inputs: four-wire inputs read by retractile gates (and by nothing else)
+    held = sorted({c.sig for b in boxes if b.kind in RETRACTILE for c in b.set_in} & set(ins))
+    for b in boxes:
+        if b.kind in RETRACTILE:
+            for c in b.set_in:
+                if c.sig not in ins:
+                    src = drv.get(c.sig)
+                    raise NetlistError(
+                        f"{where}: retractile {b.inst} ({b.cell}) reads {c.sig}"
+                        + (f", the output of {src.inst} ({src.cell})" if src else "")
+                        + ": a retractile gate's inputs must be held over its rails' whole cycle, held block "
+                          "inputs only (no two of the four phase pairs nest: gilt_ramp.netlist.timing_rule)")
+        elif b.kind not in ("rin", "switch"):
+            for c in b.set_in + b.reset_in:
+                if c.sig in held:
+                    raise NetlistError(f"{where}: {b.inst} ({b.cell}) reads {c.sig}, a held input of a retractile "
+                                       "gate: a pipelined box reads the stage before it (gilt_ramp.netlist.timing_rule)")
+    ins = [s for s in ins if s not in held]
+    # stages from the SET inputs; a retractile gate's and gr_rin's output: the stage of its pair
     stage = {s: 0 for s in ins}
-    todo = list(boxes)
+    for b in boxes:
+        if b.kind in RETRACTILE or b.kind == "rin":
+            b.stage = b.variant
+            stage[b.out] = b.stage
+    todo = [b for b in boxes if b.kind in KINDS and b.kind not in RETRACTILE + ("rin", "switch")]
     while todo:
         rest = []
         for b in todo:
@@ -482,8 +734,11 @@ def read_verilog(path, top: str = None, known_cells=None) -> Netlist:
             if len(set(ss)) != 1:
                 raise NetlistError(f"{where}: {b.inst} ({b.cell}) SET inputs at different pipeline stages: "
                                    + ", ".join(f"{c.sig} ({s})" for c, s in zip(b.set_in, ss)))
-            b.stage = ss[0] + 1
-            stage[b.out] = b.stage
+            if b.kind == "rout":
+                b.stage = ss[0]                      # the stage it latches; its window the pair before
+            else:
+                b.stage = ss[0] + 1
+                stage[b.out] = b.stage
         if len(rest) == len(todo):
             b = rest[0]
             s = next(c.sig for c in b.set_in if c.sig not in stage)
@@ -491,6 +746,16 @@ def read_verilog(path, top: str = None, known_cells=None) -> Netlist:
                                else "in a loop (no pipeline stage)"))
         todo = rest
     for b in boxes:
+        if b.kind == "switch":
+            b.stage = None
+            continue
+        if b.kind == "rout":
+            if b.variant != variant(b.stage - 1):
+                raise NetlistError(f"{where}: {b.inst} is {b.cell} (window pair p{b.variant}) latching "
+                                   f"{b.set_in[0].sig} of stage {b.stage} (pair p{variant(b.stage)}): its writers "
+                                   f"must move inside the window, a signal of the stage after the window's "
+                                   f"(gilt_ramp.netlist.timing_rule)")
+            continue
         if b.variant != variant(b.stage):
             top, bot = T.PHASE_PAIRS[variant(b.stage)]
             raise NetlistError(f"{where}: {b.inst} is {b.cell} at pipeline stage {b.stage} (SET from "
@@ -515,8 +780,23 @@ def read_verilog(path, top: str = None, known_cells=None) -> Netlist:
                                    f"{stage[c.sig]}; RESET inputs come from stage {b.stage + 1}")
     for b in boxes:
         b.role = "box"
-    nl = Netlist(name, ins, outs, boxes, dict(stage))
+    for b in boxes:
+        if b.kind == "rout":
+            stage[b.out] = b.stage
+    for b in boxes:
+        if b.kind == "switch" and b.static["A"] in stage:
+            stage[b.static["B"]] = stage[b.static["A"]]
+    nl = Netlist(name, ins, outs, boxes, dict(stage), held=held, static_inputs=static_in, static_outputs=static_out)
     return nl
+
+
+def library_cells():
+    """The library's cell names (gilt_ramp.cells.CELLS), or None when it cannot be imported."""
+    try:
+        from . import cells
+    except ImportError:
+        return None
+    return set(cells.CELLS)
 
 
 # ----------------------------------------------------------------------------- descriptions

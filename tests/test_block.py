@@ -30,9 +30,13 @@ def test_final_gds_api(built):
     assert gds.exists() and top == "gr_block"
 
 
-def test_every_library_cell_used(struct):
+def test_every_cell_of_its_netlist_and_the_flow_placed(struct):
+    """Every cell gr_block.v instantiates, and the flow's taps and both fill cells, are placed in the
+    routed block (the library's every cell across the signed-off blocks: tests/test_every_cell.py)."""
+    need = B.gr_block().required_cells()
+    assert set(B.gr_block().netlist.cells()) | set(B.FLOW_CELLS) <= set(need)
     assert struct["unused_cells"] == [], struct["masters"]
-    assert set(B.REQUIRED) <= set(struct["masters"]), struct["masters"]
+    assert set(need) <= set(struct["masters"]), struct["masters"]
 
 
 def test_rows_of_the_library_site_alternately_flipped(struct):
@@ -114,18 +118,24 @@ def test_lvs_netlist_written_from_the_verilog(built):
 
 @pytest.fixture(scope="module")
 def gate_level(built):
+    from gilt_ramp import gatesim
     nl = B.gr_block().netlist
-    ins = {"a0": "0110100110010110011", "b0": "1011001110001011010"}
-    assert set(ins) == set(nl.inputs)
+    ins = {"a0": "0110100110010110011", "b0": "1011001110001011010", "c0": "1100101011100010110",
+           "h0": "0101110010011010001", "h1": "1001011100101100110", "h2": "0011100101110100011",
+           "sin": "1101000111010010110", "en": "1" * 19, "enb": "0" * 19}
+    assert set(ins) == set(gatesim.all_inputs(nl))
     return B.gr_block().simulate(ins, "tt", 27)
 
 
 def test_gate_level_streams_equal_the_extracted_block(gate_level):
     """gr_block's Verilog with the cells' models (Icarus) and ngspice on the Magic-extracted routed
-    block (tt, 27 C, 10 ns ramps) give the same output streams, which are the block's logic."""
+    block (tt, 27 C, 10 ns ramps) give the same output streams, which are the block's logic: the
+    pipeline's outputs, the retractile gates' (held inputs), and the static output (gr_rin -> stage 2
+    -> gr_rout -> the switch, closed)."""
     r = gate_level
     assert r["spice"] == r["verilog"], r
     assert r["verilog"] == r["expected"], r
+    assert {"m4", "rb", "rx", "rm", "q"} <= set(r["expected"])
 
 
 def test_damaged_extracted_block_differs_from_gate_level(gate_level):

@@ -23,12 +23,13 @@ from gilt_ramp import template as T
 from gilt_ramp.env import REPO
 
 VERILOG = REPO / "tests" / "cases" / "gr_mesh.v"
-USER_ARGS = ["block", "--verilog", str(VERILOG), "--utilisation", "0.2", "--density", "0.28"]
+USER_ARGS = ["block", "--verilog", str(VERILOG)] + [a for k, v in B.MESH_ARGS.items() for a in (f"--{k}", f"{v:g}")]
 JOB = "gr_mesh: the user command, then 8 random bits extracted vs gate-level"
 
 
 def make_mesh():
-    return B.Block(VERILOG, utilisation=0.2, density=0.28)
+    assert B.MESH_VERILOG == VERILOG
+    return B.gr_mesh()
 
 
 @background.job(JOB, {"test_mesh.py"})

@@ -19,9 +19,7 @@ PRBS = "1000000100000110000101000111100100010110011101010011111010000111"
 
 
 def streams(nl, nbits=24, seed=5):
-    import random
-    r = random.Random(seed)
-    return {s: "".join(r.choice("01") for _ in range(nbits)) for s in nl.inputs}
+    return block.random_streams(nl, nbits, seed)
 
 
 # ----------------------------------------------------------------------------- the helper
@@ -150,9 +148,11 @@ def test_models_catch_a_missing_reset(tmp_path):
 # ----------------------------------------------------------------------------- the user command
 def _damage(tmp_path, old, new, count=1):
     text = GR_BLOCK_V.read_text()
-    assert old in text
+    for o, n in zip(*((old, new) if isinstance(old, tuple) else ((old,), (new,)))):
+        assert o in text
+        text = text.replace(o, n, count)
     p = tmp_path / "gr_block.v"
-    p.write_text(text.replace(old, new, count))
+    p.write_text(text)
     return p
 
 
@@ -164,6 +164,16 @@ BAD = [
     ("missing wire (port)", "a0_n, a0_p, a0_bn, a0_bp,", "a0_n, a0_p, a0_bn,", "missing wire a0_bp"),
     ("phase order", "gr_crlbuf_p2 u_fa2 (", "gr_crlbuf_p3 u_fa2 (", "needs variant _p2"),
     ("wires of two signals", ".AB_N(a0_bn)", ".AB_N(b0_bn)", "not the four wires of one signal"),
+    # retractile and interface cells (gilt_ramp.netlist.timing_rule)
+    ("retractile gate on a pipeline signal", "gr_rbuf_p1 u_rbuf (\n    .A_N(h0_n), .A_P(h0_p), .AB_N(h0_bn), .AB_P(h0_bp),",
+     "gr_rbuf_p1 u_rbuf (\n    .A_N(a1_n), .A_P(a1_p), .AB_N(a1_bn), .AB_P(a1_bp),", "inputs must be held"),
+    ("pipelined box on a held input", ".A_N(a0_n), .A_P(a0_p), .AB_N(a0_bn), .AB_P(a0_bp),",
+     ".A_N(h2_n), .A_P(h2_p), .AB_N(h2_bn), .AB_P(h2_bp),", "a held input of a retractile gate"),
+    ("static output latched outside its window", ".A_N(e2_n), .A_P(e2_p), .AB_N(e2_bn), .AB_P(e2_bp),\n    .Q(q_i)",
+     ".A_N(a3_n), .A_P(a3_p), .AB_N(a3_bn), .AB_P(a3_bp),\n    .Q(q_i)", "writers must move inside the window"),
+    ("static input cell on no static input", ("  input  wire sin,  // static\n", ".IN(sin)"), ("", ".IN(q_i)"),
+     "no static input port"),
+    ("variant the library lacks", "gr_rbuf_p1 u_rbuf (", "gr_rbuf_p2 u_rbuf (", "no such variant"),
 ]
 
 
