@@ -1,8 +1,11 @@
 """gr_block: an OpenROAD block of the CRL library (issue 6, items 5 and 6).
 
-flow/block/gr_block.v (hand-written CRL datapath: a buffer lane, an inverter lane, four NAND2
-stages, every cell variant at least once) placed and routed by ORFS on the ihp-sg13g2 platform,
-on rows of the library's own site, with the phases brought to the rows as the template states.
+flow/block/gr_block.v (written from flow/block/gr_block.py: buffer, inverter and x2 lanes, NAND2
+and MAJ3 stages, a static input through gr_rin and out through gr_rout and the switch gr_drvsw1,
+retractile gates on held inputs; every library cell but the sinks p1 and p3, which gr_mesh holds)
+placed and routed by ORFS on the ihp-sg13g2 platform, on rows of the library's own site, with the
+phases brought to the rows as the template states. Every library cell is in at least one of the
+blocks CI signs off (signed_off_blocks(), library_coverage()).
 
   python -m gilt_ramp.block build [--force]   ORFS run (cached in build/block/orfs)
   python -m gilt_ramp.block drc               kit DRC (run_drc.py --no_density) of 6_final.gds, and antenna
@@ -376,6 +379,16 @@ def write_sdc(nl, t_ramp=None) -> str:
     if nl.outputs:
         L.append(f"set_load {liberty.LOADS[liberty.CONSTRAINT_LOAD] * 1e12:g} [all_outputs]")
     return "\n".join(L) + "\n"
+
+
+def _box_mix(nl) -> str:
+    from .netlist import RETRACTILE
+    n = {"retractile gates": sum(b.kind in RETRACTILE for b in nl.boxes),
+         "interface cells (gr_rin, gr_rout)": sum(b.kind in ("rin", "rout") for b in nl.boxes),
+         "switches (gr_drvsw1)": sum(b.kind == "switch" for b in nl.boxes)}
+    piped = len(nl.boxes) - sum(n.values())
+    return (f" ({piped} pipelined CRL boxes" + "".join(f", {v} {k}" for k, v in n.items() if v) + ")"
+            if piped != len(nl.boxes) else "")
 
 
 def _lib_note(lib_dir: str) -> str:
@@ -946,10 +959,18 @@ class Block:
              f"`{rel(self.verilog)}`"
              + (f", written from the signal-level description `{rel(self.description)}` (gilt_ramp/netlist.py)"
                 if self.description else "")
-             + f": {len(nl.boxes)} CRL boxes over {max(nl.stages.values())} pipeline stages, inputs "
-             + ", ".join(f"`{s}`" for s in nl.inputs) + ", outputs " + ", ".join(f"`{s}`" for s in nl.outputs)
-             + ". Each box at stage t sits on phase pair p((t-1)%4+1), its RESET inputs from stage t+1 (inverse "
-               "boxes) or, at the end of a lane, from its own output (Younis-Knight fig. 4); checked by "
+             + f": {len(nl.boxes)} boxes over {max(nl.stages.values())} pipeline stages"
+             + _box_mix(nl) + ", inputs " + ", ".join(f"`{s}`" for s in nl.inputs)
+             + "".join(f", {w} " + ", ".join(f"`{s}`" for s in ss) for w, ss in
+                       (("held inputs", nl.held), ("static inputs", nl.static_inputs)) if ss)
+             + ", outputs " + ", ".join(f"`{s}`" for s in nl.outputs)
+             + (", static outputs " + ", ".join(f"`{s}`" for s in nl.static_outputs) if nl.static_outputs else "")
+             + ". Each pipelined box at stage t sits on phase pair p((t-1)%4+1), its RESET inputs from stage t+1 "
+               "(inverse boxes) or, at the end of a lane, from a sink (gr_crlsink) or its own output (Younis-Knight "
+               "fig. 4); a retractile gate and gr_rin sit on the pair of their stage, their inputs held (a "
+               "held or static block input), and gr_rout's window is the pair before the stage it latches "
+               "(gilt_ramp.netlist.timing_rule: no two of the four phase pairs nest, so a retractile cascade of "
+               "several levels cannot be clocked by them); checked by "
                "gilt_ramp.netlist.read_verilog before ORFS starts. Taps (`gr_tap`) by `tapcell`, fill "
                "(`gr_fill1`, `gr_fill2`) before detailed routing. Die and core derived on the site grid at "
                f"utilisation {self.utilisation:g} (block.floorplan()); SDC "
@@ -988,7 +1009,12 @@ class Block:
              f"| fill | {area['fill_um2']:.1f} um2 |", "",
              "| cell | count |", "|---|---|"]
         L += [f"| `{m}` | {n} |" for m, n in st["masters"].items()]
-        L += ["", "The die is the core plus the platform's 17.5 um margin for the VDD/VSS core ring.", "",
+        absent = [c for c in CELLS if c not in st["masters"]]
+        L += ["", f"Library cells in the routed block: {len(CELLS) - len(absent)} of {len(CELLS)} "
+              "(gilt_ramp.cells.CELLS)" + (": not " + ", ".join(f"`{c}`" for c in absent) if absent else "")
+              + ". Every library cell is in at least one routed block that CI signs off (gr_block, gr_mesh: "
+              "block.library_coverage(), tests/test_every_cell.py, and the shared case c-every-cell).", "",
+              "The die is the core plus the platform's 17.5 um margin for the VDD/VSS core ring.", "",
               "## Phases, taps", "",
               f"- Four phase nets, each the Metal5 tracks of every row (inside the cells, abutting along the row, "
               f"fill closing the gaps) and {STRAP_GROUPS} vertical TopMetal1 straps ({STRAP_RULES['TM1.a']} um wide, "
@@ -1240,7 +1266,7 @@ def main(argv=None) -> int:
             return 0 if all(not r["disagree"] for r in res) else 1
         blk = design_from(args)
         fp = blk.floorplan
-        progress(f"[check] {blk.top}: {len(blk.netlist.boxes)} CRL boxes, {max(blk.netlist.stages.values())} "
+        progress(f"[check] {blk.top}: {len(blk.netlist.boxes)} boxes, {max(blk.netlist.stages.values())} "
                  f"stages; core {fp['core'][2] - fp['core'][0]:.2f} x {fp['core'][3] - fp['core'][1]:.2f} um "
                  f"({fp['rows']} rows x {fp['sites']} sites), die {fp['die'][2]:.2f} x {fp['die'][3]:.2f} um; "
                  f"SDC {blk.sdc()}")

@@ -37,7 +37,7 @@ LANES = {
     "driver": ["test_driver.py", "test_die.py", "test_cli.py"],
     "views": ["test_liberty.py", "test_library.py", "test_sim.py", "test_views.py", "test_template.py",
               "test_netlist.py", "test_fresh.py", "test_figures.py", "test_colsearch.py"],
-    "blocks": ["test_adder.py", "test_block.py", "test_mesh.py", "test_die2.py"],
+    "blocks": ["test_adder.py", "test_block.py", "test_mesh.py", "test_die2.py", "test_every_cell.py"],
     "chain": ["test_chain.py", "test_energy.py", "test_montecarlo.py", "test_damaged.py", "test_reference.py"],
 }
 VERDICTS = (" PASSED", " FAILED", " ERROR", " SKIPPED", " XFAIL", " XPASS")

@@ -18,8 +18,6 @@ module gr_block (
   output wire n2_n, n2_p, n2_bn, n2_bp,
   output wire n3_n, n3_p, n3_bn, n3_bp,
   output wire n4_n, n4_p, n4_bn, n4_bp,
-  output wire m1_n, m1_p, m1_bn, m1_bp,
-  output wire m2_n, m2_p, m2_bn, m2_bp,
   output wire m3_n, m3_p, m3_bn, m3_bp,
   output wire m4_n, m4_p, m4_bn, m4_bp,
   output wire rb_n, rb_p, rb_bn, rb_bp,
@@ -33,13 +31,15 @@ module gr_block (
   wire b1_n, b1_p, b1_bn, b1_bp;
   wire b2_n, b2_p, b2_bn, b2_bp;
   wire b3_n, b3_p, b3_bn, b3_bp;
-  wire c1_n, c1_p, c1_bn, c1_bp;
-  wire c2_n, c2_p, c2_bn, c2_bp;
-  wire c3_n, c3_p, c3_bn, c3_bp;
-  wire c4_n, c4_p, c4_bn, c4_bp;
   wire e2_n, e2_p, e2_bn, e2_bp;
+  wire m1_n, m1_p, m1_bn, m1_bp;
+  wire m2_n, m2_p, m2_bn, m2_bp;
   wire q_i;  // static
   wire r1_n, r1_p, r1_bn, r1_bp;
+  wire x1_n, x1_p, x1_bn, x1_bp;
+  wire x2_n, x2_p, x2_bn, x2_bp;
+  wire x3_n, x3_p, x3_bn, x3_bp;
+  wire x4_n, x4_p, x4_bn, x4_bp;
   wire ya1_n, ya1_p, ya1_bn, ya1_bp;
   wire ya2_n, ya2_p, ya2_bn, ya2_bp;
   wire ya3_n, ya3_p, ya3_bn, ya3_bp;
@@ -50,13 +50,21 @@ module gr_block (
   wire yb3_n, yb3_p, yb3_bn, yb3_bp;
   wire yb4_n, yb4_p, yb4_bn, yb4_bp;
   wire yb4_z_n, yb4_z_p, yb4_z_bn, yb4_z_bp;
-  wire yc1_n, yc1_p, yc1_bn, yc1_bp;
-  wire yc2_n, yc2_p, yc2_bn, yc2_bp;
-  wire yc3_n, yc3_p, yc3_bn, yc3_bp;
-  wire yc4_n, yc4_p, yc4_bn, yc4_bp;
-  wire yc4_z_n, yc4_z_p, yc4_z_bn, yc4_z_bp;
   wire ye2_n, ye2_p, ye2_bn, ye2_bp;
   wire ye2_z_n, ye2_z_p, ye2_z_bn, ye2_z_bp;
+  wire yx1_n, yx1_p, yx1_bn, yx1_bp;
+  wire yx1_z_n, yx1_z_p, yx1_z_bn, yx1_z_bp;
+  wire yx2_n, yx2_p, yx2_bn, yx2_bp;
+  wire yx2_z_n, yx2_z_p, yx2_z_bn, yx2_z_bp;
+  wire yx3_n, yx3_p, yx3_bn, yx3_bp;
+  wire yx3_z_n, yx3_z_p, yx3_z_bn, yx3_z_bp;
+  wire yx4_n, yx4_p, yx4_bn, yx4_bp;
+  wire yx4_z_n, yx4_z_p, yx4_z_bn, yx4_z_bp;
+  // stage 1 forward: r1 = static input sin on the rails of its pair
+  gr_rin_p1 u_rin (
+    .Y_N(r1_n), .Y_P(r1_p), .YB_N(r1_bn), .YB_P(r1_bp),
+    .IN(sin),
+    .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
   // stage 1 forward: a1 = buf(a0), reset by ya1
   gr_crlbuf_p1 u_fa1 (
     .A_N(a0_n), .A_P(a0_p), .AB_N(a0_bn), .AB_P(a0_bp),
@@ -81,18 +89,6 @@ module gr_block (
     .RA_N(yb2_n), .RA_P(yb2_p), .RAB_N(yb2_bn), .RAB_P(yb2_bp),
     .Y_N(yb1_n), .Y_P(yb1_p), .YB_N(yb1_bn), .YB_P(yb1_bp),
     .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
-  // stage 1 forward: c1 = buf2(c0), reset by yc1
-  gr_crlbuf2_p1 u_fc1 (
-    .A_N(c0_n), .A_P(c0_p), .AB_N(c0_bn), .AB_P(c0_bp),
-    .RA_N(yc1_n), .RA_P(yc1_p), .RAB_N(yc1_bn), .RAB_P(yc1_bp),
-    .Y_N(c1_n), .Y_P(c1_p), .YB_N(c1_bn), .YB_P(c1_bp),
-    .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
-  // stage 2 inverse: yc1 = buf2(c1), reset by yc2
-  gr_crlbuf2_p2 u_ic1 (
-    .A_N(c1_n), .A_P(c1_p), .AB_N(c1_bn), .AB_P(c1_bp),
-    .RA_N(yc2_n), .RA_P(yc2_p), .RAB_N(yc2_bn), .RAB_P(yc2_bp),
-    .Y_N(yc1_n), .Y_P(yc1_p), .YB_N(yc1_bn), .YB_P(yc1_bp),
-    .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
   // stage 1 forward: n1 = nand2(a0, b0), reset by ya1, yb1
   gr_crlnand2_p1 u_nand1 (
     .A_N(a0_n), .A_P(a0_p), .AB_N(a0_bn), .AB_P(a0_bp),
@@ -101,14 +97,26 @@ module gr_block (
     .RB_N(yb1_n), .RB_P(yb1_p), .RBB_N(yb1_bn), .RBB_P(yb1_bp),
     .Y_N(n1_n), .Y_P(n1_p), .YB_N(n1_bn), .YB_P(n1_bp),
     .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
-  // stage 1 forward: m1 = maj3(a0, b0, c0), reset by ya1, yb1, yc1
+  // stage 1 forward: x1 = inv2(c0), reset by yx1
+  gr_crlinv2_p1 u_fx1 (
+    .A_N(c0_n), .A_P(c0_p), .AB_N(c0_bn), .AB_P(c0_bp),
+    .RA_N(yx1_n), .RA_P(yx1_p), .RAB_N(yx1_bn), .RAB_P(yx1_bp),
+    .Y_N(x1_n), .Y_P(x1_p), .YB_N(x1_bn), .YB_P(x1_bp),
+    .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
+  // stage 2 inverse: yx1 = inv2(x1), reset by ~yx1_z
+  gr_crlinv2_p2 u_ix1 (
+    .A_N(x1_n), .A_P(x1_p), .AB_N(x1_bn), .AB_P(x1_bp),
+    .RA_N(yx1_z_bn), .RA_P(yx1_z_bp), .RAB_N(yx1_z_n), .RAB_P(yx1_z_p),
+    .Y_N(yx1_n), .Y_P(yx1_p), .YB_N(yx1_bn), .YB_P(yx1_bp),
+    .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
+  // stage 1 forward: m1 = maj3(a0, b0, c0), reset by ya1, yb1, yx1
   gr_crlmaj3_p1 u_maj1 (
     .A_N(a0_n), .A_P(a0_p), .AB_N(a0_bn), .AB_P(a0_bp),
     .B_N(b0_n), .B_P(b0_p), .BB_N(b0_bn), .BB_P(b0_bp),
     .C_N(c0_n), .C_P(c0_p), .CB_N(c0_bn), .CB_P(c0_bp),
     .RA_N(ya1_n), .RA_P(ya1_p), .RAB_N(ya1_bn), .RAB_P(ya1_bp),
     .RB_N(yb1_n), .RB_P(yb1_p), .RBB_N(yb1_bn), .RBB_P(yb1_bp),
-    .RC_N(yc1_n), .RC_P(yc1_p), .RCB_N(yc1_bn), .RCB_P(yc1_bp),
+    .RC_N(yx1_n), .RC_P(yx1_p), .RCB_N(yx1_bn), .RCB_P(yx1_bp),
     .Y_N(m1_n), .Y_P(m1_p), .YB_N(m1_bn), .YB_P(m1_bp),
     .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
   // stage 2 forward: a2 = buf(a1), reset by ya2
@@ -135,18 +143,6 @@ module gr_block (
     .RA_N(yb3_n), .RA_P(yb3_p), .RAB_N(yb3_bn), .RAB_P(yb3_bp),
     .Y_N(yb2_n), .Y_P(yb2_p), .YB_N(yb2_bn), .YB_P(yb2_bp),
     .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
-  // stage 2 forward: c2 = inv2(c1), reset by yc2
-  gr_crlinv2_p2 u_fc2 (
-    .A_N(c1_n), .A_P(c1_p), .AB_N(c1_bn), .AB_P(c1_bp),
-    .RA_N(yc2_n), .RA_P(yc2_p), .RAB_N(yc2_bn), .RAB_P(yc2_bp),
-    .Y_N(c2_n), .Y_P(c2_p), .YB_N(c2_bn), .YB_P(c2_bp),
-    .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
-  // stage 3 inverse: yc2 = inv2(c2), reset by yc3
-  gr_crlinv2_p3 u_ic2 (
-    .A_N(c2_n), .A_P(c2_p), .AB_N(c2_bn), .AB_P(c2_bp),
-    .RA_N(yc3_n), .RA_P(yc3_p), .RAB_N(yc3_bn), .RAB_P(yc3_bp),
-    .Y_N(yc2_n), .Y_P(yc2_p), .YB_N(yc2_bn), .YB_P(yc2_bp),
-    .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
   // stage 2 forward: n2 = nand2(a1, b1), reset by ya2, yb2
   gr_crlnand2_p2 u_nand2 (
     .A_N(a1_n), .A_P(a1_p), .AB_N(a1_bn), .AB_P(a1_bp),
@@ -155,14 +151,26 @@ module gr_block (
     .RB_N(yb2_n), .RB_P(yb2_p), .RBB_N(yb2_bn), .RBB_P(yb2_bp),
     .Y_N(n2_n), .Y_P(n2_p), .YB_N(n2_bn), .YB_P(n2_bp),
     .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
-  // stage 2 forward: m2 = maj3(a1, b1, c1), reset by ya2, yb2, yc2
+  // stage 2 forward: x2 = buf2(m1), reset by yx2
+  gr_crlbuf2_p2 u_fx2 (
+    .A_N(m1_n), .A_P(m1_p), .AB_N(m1_bn), .AB_P(m1_bp),
+    .RA_N(yx2_n), .RA_P(yx2_p), .RAB_N(yx2_bn), .RAB_P(yx2_bp),
+    .Y_N(x2_n), .Y_P(x2_p), .YB_N(x2_bn), .YB_P(x2_bp),
+    .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
+  // stage 3 inverse: yx2 = buf2(x2), reset by yx2_z
+  gr_crlbuf2_p3 u_ix2 (
+    .A_N(x2_n), .A_P(x2_p), .AB_N(x2_bn), .AB_P(x2_bp),
+    .RA_N(yx2_z_n), .RA_P(yx2_z_p), .RAB_N(yx2_z_bn), .RAB_P(yx2_z_bp),
+    .Y_N(yx2_n), .Y_P(yx2_p), .YB_N(yx2_bn), .YB_P(yx2_bp),
+    .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
+  // stage 2 forward: m2 = maj3(a1, r1, m1), reset by ya2, ye2, yx2
   gr_crlmaj3_p2 u_maj2 (
     .A_N(a1_n), .A_P(a1_p), .AB_N(a1_bn), .AB_P(a1_bp),
-    .B_N(b1_n), .B_P(b1_p), .BB_N(b1_bn), .BB_P(b1_bp),
-    .C_N(c1_n), .C_P(c1_p), .CB_N(c1_bn), .CB_P(c1_bp),
+    .B_N(r1_n), .B_P(r1_p), .BB_N(r1_bn), .BB_P(r1_bp),
+    .C_N(m1_n), .C_P(m1_p), .CB_N(m1_bn), .CB_P(m1_bp),
     .RA_N(ya2_n), .RA_P(ya2_p), .RAB_N(ya2_bn), .RAB_P(ya2_bp),
-    .RB_N(yb2_n), .RB_P(yb2_p), .RBB_N(yb2_bn), .RBB_P(yb2_bp),
-    .RC_N(yc2_n), .RC_P(yc2_p), .RCB_N(yc2_bn), .RCB_P(yc2_bp),
+    .RB_N(ye2_n), .RB_P(ye2_p), .RBB_N(ye2_bn), .RBB_P(ye2_bp),
+    .RC_N(yx2_n), .RC_P(yx2_p), .RCB_N(yx2_bn), .RCB_P(yx2_bp),
     .Y_N(m2_n), .Y_P(m2_p), .YB_N(m2_bn), .YB_P(m2_bp),
     .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
   // stage 3 forward: a3 = buf(a2), reset by ya3
@@ -189,18 +197,6 @@ module gr_block (
     .RA_N(yb4_n), .RA_P(yb4_p), .RAB_N(yb4_bn), .RAB_P(yb4_bp),
     .Y_N(yb3_n), .Y_P(yb3_p), .YB_N(yb3_bn), .YB_P(yb3_bp),
     .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
-  // stage 3 forward: c3 = buf2(c2), reset by yc3
-  gr_crlbuf2_p3 u_fc3 (
-    .A_N(c2_n), .A_P(c2_p), .AB_N(c2_bn), .AB_P(c2_bp),
-    .RA_N(yc3_n), .RA_P(yc3_p), .RAB_N(yc3_bn), .RAB_P(yc3_bp),
-    .Y_N(c3_n), .Y_P(c3_p), .YB_N(c3_bn), .YB_P(c3_bp),
-    .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
-  // stage 4 inverse: yc3 = buf2(c3), reset by yc4
-  gr_crlbuf2_p4 u_ic3 (
-    .A_N(c3_n), .A_P(c3_p), .AB_N(c3_bn), .AB_P(c3_bp),
-    .RA_N(yc4_n), .RA_P(yc4_p), .RAB_N(yc4_bn), .RAB_P(yc4_bp),
-    .Y_N(yc3_n), .Y_P(yc3_p), .YB_N(yc3_bn), .YB_P(yc3_bp),
-    .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
   // stage 3 forward: n3 = nand2(a2, b2), reset by ya3, yb3
   gr_crlnand2_p3 u_nand3 (
     .A_N(a2_n), .A_P(a2_p), .AB_N(a2_bn), .AB_P(a2_bp),
@@ -209,14 +205,26 @@ module gr_block (
     .RB_N(yb3_n), .RB_P(yb3_p), .RBB_N(yb3_bn), .RBB_P(yb3_bp),
     .Y_N(n3_n), .Y_P(n3_p), .YB_N(n3_bn), .YB_P(n3_bp),
     .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
-  // stage 3 forward: m3 = maj3(a2, b2, c2), reset by ya3, yb3, yc3
+  // stage 3 forward: x3 = inv2(m2), reset by yx3
+  gr_crlinv2_p3 u_fx3 (
+    .A_N(m2_n), .A_P(m2_p), .AB_N(m2_bn), .AB_P(m2_bp),
+    .RA_N(yx3_n), .RA_P(yx3_p), .RAB_N(yx3_bn), .RAB_P(yx3_bp),
+    .Y_N(x3_n), .Y_P(x3_p), .YB_N(x3_bn), .YB_P(x3_bp),
+    .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
+  // stage 4 inverse: yx3 = inv2(x3), reset by ~yx3_z
+  gr_crlinv2_p4 u_ix3 (
+    .A_N(x3_n), .A_P(x3_p), .AB_N(x3_bn), .AB_P(x3_bp),
+    .RA_N(yx3_z_bn), .RA_P(yx3_z_bp), .RAB_N(yx3_z_n), .RAB_P(yx3_z_p),
+    .Y_N(yx3_n), .Y_P(yx3_p), .YB_N(yx3_bn), .YB_P(yx3_bp),
+    .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
+  // stage 3 forward: m3 = maj3(a2, b2, m2), reset by ya3, yb3, yx3
   gr_crlmaj3_p3 u_maj3 (
     .A_N(a2_n), .A_P(a2_p), .AB_N(a2_bn), .AB_P(a2_bp),
     .B_N(b2_n), .B_P(b2_p), .BB_N(b2_bn), .BB_P(b2_bp),
-    .C_N(c2_n), .C_P(c2_p), .CB_N(c2_bn), .CB_P(c2_bp),
+    .C_N(m2_n), .C_P(m2_p), .CB_N(m2_bn), .CB_P(m2_bp),
     .RA_N(ya3_n), .RA_P(ya3_p), .RAB_N(ya3_bn), .RAB_P(ya3_bp),
     .RB_N(yb3_n), .RB_P(yb3_p), .RBB_N(yb3_bn), .RBB_P(yb3_bp),
-    .RC_N(yc3_n), .RC_P(yc3_p), .RCB_N(yc3_bn), .RCB_P(yc3_bp),
+    .RC_N(yx3_n), .RC_P(yx3_p), .RCB_N(yx3_bn), .RCB_P(yx3_bp),
     .Y_N(m3_n), .Y_P(m3_p), .YB_N(m3_bn), .YB_P(m3_bp),
     .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
   // stage 4 forward: a4 = buf(a3), reset by ya4
@@ -243,18 +251,6 @@ module gr_block (
     .RA_N(yb4_z_bn), .RA_P(yb4_z_bp), .RAB_N(yb4_z_n), .RAB_P(yb4_z_p),
     .Y_N(yb4_n), .Y_P(yb4_p), .YB_N(yb4_bn), .YB_P(yb4_bp),
     .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
-  // stage 4 forward: c4 = inv2(c3), reset by yc4
-  gr_crlinv2_p4 u_fc4 (
-    .A_N(c3_n), .A_P(c3_p), .AB_N(c3_bn), .AB_P(c3_bp),
-    .RA_N(yc4_n), .RA_P(yc4_p), .RAB_N(yc4_bn), .RAB_P(yc4_bp),
-    .Y_N(c4_n), .Y_P(c4_p), .YB_N(c4_bn), .YB_P(c4_bp),
-    .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
-  // stage 5 inverse: yc4 = inv2(c4), reset by ~yc4_z
-  gr_crlinv2_p1 u_ic4 (
-    .A_N(c4_n), .A_P(c4_p), .AB_N(c4_bn), .AB_P(c4_bp),
-    .RA_N(yc4_z_bn), .RA_P(yc4_z_bp), .RAB_N(yc4_z_n), .RAB_P(yc4_z_p),
-    .Y_N(yc4_n), .Y_P(yc4_p), .YB_N(yc4_bn), .YB_P(yc4_bp),
-    .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
   // stage 4 forward: n4 = nand2(a3, b3), reset by ya4, yb4
   gr_crlnand2_p4 u_nand4 (
     .A_N(a3_n), .A_P(a3_p), .AB_N(a3_bn), .AB_P(a3_bp),
@@ -263,20 +259,27 @@ module gr_block (
     .RB_N(yb4_n), .RB_P(yb4_p), .RBB_N(yb4_bn), .RBB_P(yb4_bp),
     .Y_N(n4_n), .Y_P(n4_p), .YB_N(n4_bn), .YB_P(n4_bp),
     .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
-  // stage 4 forward: m4 = maj3(a3, b3, c3), reset by ya4, yb4, yc4
+  // stage 4 forward: x4 = buf2(m3), reset by yx4
+  gr_crlbuf2_p4 u_fx4 (
+    .A_N(m3_n), .A_P(m3_p), .AB_N(m3_bn), .AB_P(m3_bp),
+    .RA_N(yx4_n), .RA_P(yx4_p), .RAB_N(yx4_bn), .RAB_P(yx4_bp),
+    .Y_N(x4_n), .Y_P(x4_p), .YB_N(x4_bn), .YB_P(x4_bp),
+    .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
+  // stage 5 inverse: yx4 = buf2(x4), reset by yx4_z
+  gr_crlbuf2_p1 u_ix4 (
+    .A_N(x4_n), .A_P(x4_p), .AB_N(x4_bn), .AB_P(x4_bp),
+    .RA_N(yx4_z_n), .RA_P(yx4_z_p), .RAB_N(yx4_z_bn), .RAB_P(yx4_z_bp),
+    .Y_N(yx4_n), .Y_P(yx4_p), .YB_N(yx4_bn), .YB_P(yx4_bp),
+    .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
+  // stage 4 forward: m4 = maj3(a3, b3, m3), reset by ya4, yb4, yx4
   gr_crlmaj3_p4 u_maj4 (
     .A_N(a3_n), .A_P(a3_p), .AB_N(a3_bn), .AB_P(a3_bp),
     .B_N(b3_n), .B_P(b3_p), .BB_N(b3_bn), .BB_P(b3_bp),
-    .C_N(c3_n), .C_P(c3_p), .CB_N(c3_bn), .CB_P(c3_bp),
+    .C_N(m3_n), .C_P(m3_p), .CB_N(m3_bn), .CB_P(m3_bp),
     .RA_N(ya4_n), .RA_P(ya4_p), .RAB_N(ya4_bn), .RAB_P(ya4_bp),
     .RB_N(yb4_n), .RB_P(yb4_p), .RBB_N(yb4_bn), .RBB_P(yb4_bp),
-    .RC_N(yc4_n), .RC_P(yc4_p), .RCB_N(yc4_bn), .RCB_P(yc4_bp),
+    .RC_N(yx4_n), .RC_P(yx4_p), .RCB_N(yx4_bn), .RCB_P(yx4_bp),
     .Y_N(m4_n), .Y_P(m4_p), .YB_N(m4_bn), .YB_P(m4_bp),
-    .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
-  // stage 1 forward: r1 = static input sin on the rails of its pair
-  gr_rin_p1 u_rin (
-    .Y_N(r1_n), .Y_P(r1_p), .YB_N(r1_bn), .YB_P(r1_bp),
-    .IN(sin),
     .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
   // stage 2 forward: e2 = buf(r1), reset by ye2
   gr_crlbuf_p2 u_fe2 (
@@ -317,6 +320,21 @@ module gr_block (
     .C_N(h2_n), .C_P(h2_p), .CB_N(h2_bn), .CB_P(h2_bp),
     .Y_N(rm_n), .Y_P(rm_p), .YB_N(rm_bn), .YB_P(rm_bp),
     .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
+  // stage 3 end: yx1_z = sink(yx1), reset by its clears
+  gr_crlsink_p3 u_ix1_sink (
+    .A_N(yx1_n), .A_P(yx1_p), .AB_N(yx1_bn), .AB_P(yx1_bp),
+    .Y_N(yx1_z_n), .Y_P(yx1_z_p), .YB_N(yx1_z_bn), .YB_P(yx1_z_bp),
+    .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
+  // stage 4 end: yx2_z = sink(yx2), reset by its clears
+  gr_crlsink_p4 u_ix2_sink (
+    .A_N(yx2_n), .A_P(yx2_p), .AB_N(yx2_bn), .AB_P(yx2_bp),
+    .Y_N(yx2_z_n), .Y_P(yx2_z_p), .YB_N(yx2_z_bn), .YB_P(yx2_z_bp),
+    .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
+  // stage 5 end: yx3_z = sink(yx3), reset by its clears
+  gr_crlsink_p1 u_ix3_sink (
+    .A_N(yx3_n), .A_P(yx3_p), .AB_N(yx3_bn), .AB_P(yx3_bp),
+    .Y_N(yx3_z_n), .Y_P(yx3_z_p), .YB_N(yx3_z_bn), .YB_P(yx3_z_bp),
+    .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
   // stage 6 end: ya4_z = sink(ya4), reset by its clears
   gr_crlsink_p2 u_ia4_sink (
     .A_N(ya4_n), .A_P(ya4_p), .AB_N(ya4_bn), .AB_P(ya4_bp),
@@ -327,10 +345,10 @@ module gr_block (
     .A_N(yb4_n), .A_P(yb4_p), .AB_N(yb4_bn), .AB_P(yb4_bp),
     .Y_N(yb4_z_n), .Y_P(yb4_z_p), .YB_N(yb4_z_bn), .YB_P(yb4_z_bp),
     .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
-  // stage 6 end: yc4_z = sink(yc4), reset by its clears
-  gr_crlsink_p2 u_ic4_sink (
-    .A_N(yc4_n), .A_P(yc4_p), .AB_N(yc4_bn), .AB_P(yc4_bp),
-    .Y_N(yc4_z_n), .Y_P(yc4_z_p), .YB_N(yc4_z_bn), .YB_P(yc4_z_bp),
+  // stage 6 end: yx4_z = sink(yx4), reset by its clears
+  gr_crlsink_p2 u_ix4_sink (
+    .A_N(yx4_n), .A_P(yx4_p), .AB_N(yx4_bn), .AB_P(yx4_bp),
+    .Y_N(yx4_z_n), .Y_P(yx4_z_p), .YB_N(yx4_z_bn), .YB_P(yx4_z_bp),
     .PHI1(PHI1), .PHI2(PHI2), .PHI1B(PHI1B), .PHI2B(PHI2B));
   // stage 4 end: ye2_z = sink(ye2), reset by its clears
   gr_crlsink_p4 u_ie2_sink (
