@@ -2,7 +2,7 @@
 
 flow/block/gr_block.v (written from flow/block/gr_block.py: buffer, inverter and x2 lanes, NAND2
 and MAJ3 stages, a static input through gr_rin and out through gr_rout and the switch gr_drvsw1,
-retractile gates on held inputs; every library cell but the sinks p1 and p3, which gr_mesh holds)
+retractile gates on held inputs; every library cell at least once: require_all_cells)
 placed and routed by ORFS on the ihp-sg13g2 platform, on rows of the library's own site, with the
 phases brought to the rows as the template states. Every library cell is in at least one of the
 blocks CI signs off (signed_off_blocks(), library_coverage()).
@@ -174,6 +174,38 @@ STRAP_GROUPS = 2
 # and keeps every CRL device within ~d of a tap in its own or the neighbouring row.
 # tap_distances() measures it on the routed block.
 TAP_DISTANCE = 0.9 * T.MAX_TAP_DISTANCE
+
+
+# Antenna-fragile inputs: the platform's cumulative antenna ratio for a gate without diffusion
+# (sg13g2_tech.lef ANTENNACUMAREARATIO 200, Metal2..Metal5) times a pin's gate area is the most
+# metal one layer may join to it before the driver's diffusion is reached. A pin that allows less
+# than a minimum-width wire (0.20 um) across FRAGILE_SPAN cell-row pitches (a route to a driver
+# in the next cell row) is antenna-fragile: gr_rout's writers (0.15 um gates, 0.0195 um2: 3.9 um2,
+# 19.5 um) are; every pipelined box's pass gates (0.195 um2 a pin) are not. The flow puts such a
+# cell beside its driver after detailed placement (flow/block/post_detail_place.tcl).
+ANTENNA_CUM_RATIO = 200.0
+FRAGILE_SPAN = 2
+
+
+def antenna_fragile_pins(text: str = None) -> list:
+    """['master/pin'] of signal input pins whose gate area is antenna-fragile (above)."""
+    import re
+    limit = 0.20 * FRAGILE_SPAN * CELL_ROW_STEP * T.ROW_HEIGHT / ANTENNA_CUM_RATIO
+    out, name, pin, direction = [], None, None, None
+    for raw in (text or LEF.read_text()).splitlines():
+        t = raw.split()
+        if not t:
+            continue
+        if t[0] == "MACRO":
+            name = t[1]
+        elif t[0] == "PIN":
+            pin, direction = t[1], None
+        elif t[0] == "DIRECTION":
+            direction = t[1]
+        elif t[0] == "ANTENNAGATEAREA" and pin and direction == "INPUT" and pin not in T.PHASES:
+            if 0 < float(t[1]) < limit:
+                out.append(f"{name}/{pin}")
+    return sorted(set(out))
 
 
 def cell_gds() -> list:
@@ -502,6 +534,8 @@ class Block:
                 "GR_TRACK_X_PITCH": TRACK_X_PITCH,
                 "GR_TRACK_X_OFFSET": track_offset(),
                 "GR_STRAP_GROUPS": STRAP_GROUPS,
+                "GR_NEAR_DRIVER": " ".join(sorted({p.split("/")[0] for p in antenna_fragile_pins()})),
+                "GR_NEAR_DRIVER_PINS": " ".join(antenna_fragile_pins()),
                 "GR_STRAP_WIDTH": STRAP_RULES["TM1.a"],
                 "GR_STRAP_SPACING": STRAP_RULES["TM1.b"],
                 "GR_TOPVIA1_SIZE": STRAP_RULES["TV1.a"],
@@ -992,6 +1026,19 @@ class Block:
              "stopped; of the violations in the pad bands 90 % where a cell faced another across the edge). "
              "Utilisation and placement density are over the "
              f"whole core; global placement gets the density over the cell rows ({self.gp_density:g}).",
+             "- Every instance stays as the Verilog has it: flow/block/pre_floorplan.tcl marks them dont_touch "
+             "before ORFS's eliminate_dead_logic, which removes an instance whose outputs reach no output port "
+             "through timing arcs (gr_rout's Q reaches the static output only through the switch gr_drvsw1, a "
+             "transmission gate without arcs).",
+             "- Antenna-fragile inputs (block.antenna_fragile_pins(): the platform's cumulative ratio "
+             f"{ANTENNA_CUM_RATIO:g} times the gate area allows less metal on one layer than a 0.2 um wire across "
+             f"{FRAGILE_SPAN} cell-row pitches): "
+             + (", ".join(f"`{x}`" for x in antenna_fragile_pins()) or "none")
+             + "; such a cell is moved into the free sites nearest the cell driving it after detailed placement "
+               "(flow/block/post_detail_place.tcl), so the gate's wire reaches the driver's diffusion on its own "
+               "layer. Without it gr_rout_p1's A_P in gr_block took 4.7 um2 of Metal3 before reaching diffusion "
+               "(cumulative ratio 239 > 200) and ORFS's antenna repair stopped (it cannot insert a diode on a "
+               "dont_touch net, and a diode would not be in the LVS netlist written from the Verilog).",
              f"- Vertical tracks of Metal2..Metal5 on the site grid (flow/block/make_tracks.tcl): pitch "
              f"{TRACK_X_PITCH:g} um at offset {track_offset():g} um (block.track_offset(): the most gate pads with "
              "a Via3 inside the pad on a track); horizontal tracks the platform's.",

@@ -7,9 +7,9 @@ list kept beside the blocks; the instances from the routed final GDS with klayou
 
 The shared case ../shared/cases/c-every-cell/check_every_cell.py runs as it stands (cwd the repo
 root, as CI has it); without ../shared the test fails. Damaged copies must fail: a library with one
-more cell, gr_block's final GDS with one cell's instances removed, and gr_block alone (gr_mesh holds
-the sinks p1 and p3). Cheap once the blocks are built (same lane: the ORFS runs of test_block.py and
-test_mesh.py are reused; run alone, this file builds them)."""
+more cell, gr_block's final GDS with one cell's instances removed, and gr_mesh alone. Cheap once the
+blocks are built (same lane: the ORFS runs of test_block.py and test_mesh.py are reused; run alone,
+this file builds them)."""
 import os
 import subprocess
 import sys
@@ -55,9 +55,9 @@ def test_every_library_cell_in_a_signed_off_block(routed):
     cov = B.library_coverage(routed)
     assert cov["missing"] == [], cov["missing"]
     assert set(cov["where"]) == set(cells.CELLS)
-    # gr_block holds every cell but two sink variants, which gr_mesh holds
-    only_mesh = sorted(c for c, w in cov["where"].items() if w == ["gr_mesh"])
-    assert only_mesh == ["gr_crlsink_p1", "gr_crlsink_p3"], only_mesh
+    # gr_block alone holds every library cell (its structure check requires them: require_all_cells)
+    assert all("gr_block" in w for w in cov["where"].values()), cov["where"]
+    assert B.gr_block().require_all_cells and set(cells.CELLS) <= set(B.gr_block().required_cells())
 
 
 def test_damaged_library_with_one_more_cell_fails(routed):
@@ -84,6 +84,9 @@ def test_damaged_block_without_a_cell_fails(routed):
     assert r.returncode == 1 and "FAIL" in r.stdout and "gr_rin_p1" in r.stdout, r.stdout + r.stderr
 
 
-def test_gr_block_alone_lacks_the_two_sinks(routed):
-    r = run_case(routed["gr_block"])
-    assert r.returncode == 1 and "in no routed block: gr_crlsink_p1 gr_crlsink_p3" in r.stdout, r.stdout + r.stderr
+def test_gr_mesh_alone_fails(routed):
+    """gr_mesh holds the pipelined buffer, inverter, NAND2 and sink cells only: the shared case on
+    it alone fails and names the cells it lacks."""
+    r = run_case(routed["gr_mesh"])
+    assert r.returncode == 1 and "FAIL" in r.stdout and "gr_crlmaj3_p1" in r.stdout and "gr_rin_p1" in r.stdout, \
+        r.stdout + r.stderr

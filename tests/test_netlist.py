@@ -227,3 +227,13 @@ def test_sdc_has_phase_clocks_and_their_transition():
     assert nl.stages["t"] == 4
     assert re.search(r"set_output_delay 0 -clock phi1 \[get_ports \{[^}]*t_n t_bn", sdc)
     assert re.search(r"set_output_delay 0 -clock phi1b -clock_fall \[get_ports \{[^}]*t_p t_bp", sdc)
+
+
+def test_antenna_fragile_pins_from_the_lef():
+    """The flow puts a cell beside its driver when an input's gate area lets less metal on one
+    layer than a minimum wire across two cell rows (block.antenna_fragile_pins, from the LEF):
+    gr_rout's writers are, no pipelined box's pass gates are."""
+    frag = block.antenna_fragile_pins()
+    assert frag == [f"gr_rout_p1/{p}" for p in ("AB_N", "AB_P", "A_N", "A_P")], frag
+    lef = "MACRO x\n PIN A\n DIRECTION INPUT ;\n ANTENNAGATEAREA 0.001 ;\n PIN B\n DIRECTION INPUT ;\n ANTENNAGATEAREA 0.5 ;\n"
+    assert block.antenna_fragile_pins(lef) == ["x/A"]

@@ -35,8 +35,11 @@ export ADDITIONAL_FAST_LIBS  = $(GR_LIB_DIR)/gilt_ramp_fast_1p32V_m40C.lib $(GR_
 # The block holds no kit cell, so GiltRampSite is the placement site itself (`override`: the
 # platform's config.mk, read after this file, sets PLACE_SITE = CoreSite).
 override export PLACE_SITE   = GiltRampSite
-GR_CELLS := gr_crlbuf_p1 gr_crlbuf_p2 gr_crlbuf_p3 gr_crlbuf_p4 gr_crlinv_p1 gr_crlinv_p2 gr_crlinv_p3 \
-            gr_crlinv_p4 gr_crlnand2_p1 gr_crlnand2_p2 gr_crlnand2_p3 gr_crlnand2_p4 gr_tap gr_fill1 gr_fill2
+# GR_CELLS: every library cell (gilt_ramp.cells.CELLS), passed by block.py; never a list kept here
+GR_CELLS ?=
+ifeq ($(strip $(GR_CELLS)),)
+$(error GR_CELLS is empty: run the block flow through gilt_ramp/block.py, which passes the library's cells)
+endif
 # synthesis, the resizer and CTS never pick a library cell by themselves: every CRL cell is
 # instantiated by hand, taps by tapcell.tcl, fill by pre_detail_route.tcl
 export DONT_USE_CELLS        += $(GR_CELLS)
@@ -56,6 +59,8 @@ export GR_STRAP_SPACING ?=
 export GR_TOPVIA1_SIZE ?=
 export GR_TOPVIA1_ENC_BELOW ?=
 export GR_TOPVIA1_ENC_ABOVE ?=
+export GR_NEAR_DRIVER ?=
+export GR_NEAR_DRIVER_PINS ?=
 
 # --- floorplan: die and core derived on the site grid by gilt_ramp/block.py (floorplan()): the core
 # holds the cells and taps at the utilisation asked for, the die adds the platform's core-ring margin
@@ -81,9 +86,11 @@ export SKIP_REPORT_METRICS = 1
 export USE_FILL = 0
 
 export MAKE_TRACKS          = $(BLOCK_DIR)/make_tracks.tcl
+export PRE_FLOORPLAN_TCL    = $(BLOCK_DIR)/pre_floorplan.tcl
 export POST_FLOORPLAN_TCL   = $(BLOCK_DIR)/post_floorplan.tcl
 export TAPCELL_TCL          = $(BLOCK_DIR)/tapcell.tcl
 export PDN_TCL              = $(BLOCK_DIR)/pdn.tcl
+export POST_DETAIL_PLACE_TCL = $(BLOCK_DIR)/post_detail_place.tcl
 export PRE_CTS_TCL          = $(BLOCK_DIR)/pre_cts.tcl
 export POST_CTS_TCL         = $(BLOCK_DIR)/post_cts.tcl
 export PRE_DETAIL_ROUTE_TCL = $(BLOCK_DIR)/pre_detail_route.tcl

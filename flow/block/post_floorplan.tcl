@@ -48,7 +48,9 @@ if { $step > 1 } {
 
 # 2. Supply and phase pins. VDD/VSS are the cells' Metal1 rails (well and substrate ties only);
 #    the phases PHI1 PHI2 PHI1B PHI2B are the Metal5 tracks inside every cell. global_connect
-#    must run before set_dont_touch (it skips dont_touch instances).
+#    must run before set_dont_touch (it skips dont_touch instances): pre_floorplan.tcl's marks
+#    (which keep eliminate_dead_logic off the hand-written instances) are released for it.
+unset_dont_touch [get_cells *]
 add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
 add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
 foreach ph {PHI1 PHI2 PHI1B PHI2B} {

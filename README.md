@@ -44,8 +44,8 @@ Other targets (all run independent jobs in parallel, `JOBS=n`, and print each st
 | `make chain` | the 8-stage CRL shift register: DRC, LVS, every stream at -40/27/125 C, `reports/chain.md`; `make chain-150` |
 | `make energy` | energy of the chain (4, 8, 12 stages; power integrated per device inside ngspice, mid-chain stage, fit over lengths, end cost, circulating phase energy), buffer and NAND2 vs ramp time (1 ns .. 1 us), the (RC/T)CV^2 estimate with each wire's extracted C, and the static register chain at the same bit rates; issue-13 figures in `reports/energy.md`, plot in build/pictures/energy.png |
 | `make reference` | static ring oscillator and register chain from sg13g2_stdcell (ORFS from `$FLOW_HOME`, kit DRC/LVS, Magic C, ngspice), `reports/reference.md`; `make reference-sweep` for tt/ss x -40/27/125 C |
-| `make block` | `gr_block` (flow/block): a CRL datapath using every cell, placed and routed by ORFS on `GiltRampSite` rows (cells in every other row, the rows between routing channels for the gate pads by the row edges; vertical tracks on the site grid), phases on TopMetal1 straps with one TopVia1 onto each row's Metal5 track; kit DRC and LVS, `reports/block.md`, `build/pictures/gr_block.png` |
-| `make block BLOCK=FILE.v [SDC=F] [UTIL=U] [NAME=N]` | a user's CRL block (four-wire Verilog) through the same flow: `gilt-ramp block --verilog FILE [--sdc F] [--utilisation U] [--name N]`. The netlist is checked first (unknown or non-CRL cell, a signal missing one of its four wires, a phase variant out of pipeline order, a RESET not one stage later: one line, exit 2, before ORFS); die and core derived on the site grid (`block.floorplan`), SDC written with the phase clocks and their transition (`block.write_sdc`), ORFS with taps, fill and phase straps, kit DRC, LVS against a netlist written from the Verilog and the cells' schematics, the structure check and a report, all under `build/blocks/<name>/` |
+| `make block` | `gr_block` (flow/block, written from `flow/block/gr_block.py`): a CRL datapath that holds every library cell at least once (the structure check takes the list from the library, `gilt_ramp.cells.CELLS`), placed and routed by ORFS: buffer and inverter lanes, NAND2 stages, a MAJ3 carry chain whose carry drives a drive-x2 box (buffer and inverter in turn), a sink at the end of every lane (all four variants); a static input onto PHI1/PHI1B through `gr_rin_p1` into the pipeline and out through `gr_rout_p1` (window PHI1/PHI1B, latching a stage-2 signal) and the switch `gr_drvsw1` to a static output; the retractile gates `gr_rbuf_p1`, `gr_rxor2_p1`, `gr_rmaj3_p1` on PHI1/PHI1B with held four-wire inputs (no two of the four phase pairs nest, so a retractile cascade of several levels cannot run on them: one level, `gilt_ramp.netlist.timing_rule`); on `GiltRampSite` rows (cells in every other row, the rows between routing channels for the gate pads by the row edges; vertical tracks on the site grid), phases on TopMetal1 straps with one TopVia1 onto each row's Metal5 track; kit DRC and LVS, `reports/block.md`, `build/pictures/gr_block.png`. Every library cell is in at least one routed block CI signs off (gr_block, gr_mesh): `tests/test_every_cell.py` runs the shared case `c-every-cell` on their final GDS and `block.library_coverage()` |
+| `make block BLOCK=FILE.v [SDC=F] [UTIL=U] [NAME=N]` | a user's CRL block (four-wire Verilog) through the same flow: `gilt-ramp block --verilog FILE [--sdc F] [--utilisation U] [--name N]`. The netlist is checked first (unknown or non-CRL cell, a signal missing one of its four wires, a phase variant out of pipeline order, a RESET not one stage later, a retractile gate on anything but held inputs, a gr_rout latching outside its window, a static pin off a static net: one line, exit 2, before ORFS); die and core derived on the site grid (`block.floorplan`), SDC written with the phase clocks and their transition (`block.write_sdc`), ORFS with taps, fill and phase straps, kit DRC, LVS against a netlist written from the Verilog and the cells' schematics, the structure check and a report, all under `build/blocks/<name>/` |
 | `make block-sim [BLOCK=..]` | the routed block's Magic-extracted netlist in ngspice (tt 27 C, 10 ns ramps, random streams) against its Verilog with the cells' models in Icarus (`gilt_ramp/gatesim.py`); `python -m gilt_ramp.block sta [--verilog F]`: OpenSTA at every Liberty corner |
 | `make mesh` | the second test block `tests/cases/gr_mesh.v` (four lanes of nine stages, NAND2 taps and a four-level NAND tree, 115 boxes) through the user command and the gate-level comparison, `reports/mesh.md`; routed to 0 detailed-routing violations (figure 15.mesh_drt), kit DRC, antenna, LVS, structure and 8 random bits at tt/27 C in CI (`tests/test_mesh.py`) |
 | `make driver` | the stepwise power-clock driver (issue 16, numbers in `docs/driver.md` from `gilt_ramp/driver_spec.py`): the Magic-extracted chain on the extracted switch cells and cmim tanks, energy tables (ideal sources, this driver, a one-step driver, the static register chain at the same bit rate; the driver's loss split) at -40/27/125 C, energy vs N and ramp time, settling from empty tanks (the start-up string, cells/drv_divider), every stream; the sequencer through ORFS (its enable pins placed for the switch row: flow/driver/pins.tcl from the spec), kit DRC/LVS, and its energy a period at transistor level (`drvseq.spice_energy`: the routed netlist with the kit's cell netlists and routed net capacitances in ngspice, which also checks that no two switches of a line overlap) beside OpenSTA's `report_power` with the activity of a gate-level run (`drvseq.power`); the whole driver's layout `python -m gilt_ramp.drvlayout build|check` (build/gds/gr_driver.gds; kit DRC and LVS); `reports/driver.md` (the tables and figures generated; the sections between its hand-written markers kept), `build/pictures/driver.png` (`--quick` for fewer points; about 8 CPU-hours of ngspice in all, one pool of `JOBS` runs, longest first; results saved in build/driver/sweep.pkl, `python -m gilt_ramp.driver --report-from build/driver/sweep.pkl` writes the report again, `--retry-failed build/driver/sweep.pkl` makes only the runs that did not finish); `make driver-150` at 150 C |
@@ -118,12 +118,19 @@ legal CRL netlist simulates in Icarus with the phases as digital clocks: at the 
 whose network does not conduct at RESET is stranded (X until a SET drives it again). Outputs change
 with non-blocking assignments, so a handover (a SET input going idle on its RESET input's edge) has
 no race. The per-cell check (extracted cell vs model) and the gate-level checks (the chain and gr_block
-against ngspice on their extracted layouts, and gr_mesh) use the same models.
+against ngspice on their extracted layouts, and gr_mesh) use the same models. gr_block's check covers
+its pipeline outputs, the retractile gates' outputs (held inputs changed while PHI1 rests) and the
+static output q (gr_rin, a stage-2 box, gr_rout, the switch closed); an open switch is not compared
+(its output floats: X at gate level, the charge it kept in ngspice).
 
 A pipeline's signal-level description (`gilt_ramp/netlist.py`): one name a dual-rail signal, gates
-(`buf`, `inv`, `nand2`) whose stage is one more than their inputs'; `expand()` adds, for every signal
-that is read, the inverse box that gives it back one stage later (its RESET "shadow"), a buffer where
-only NAND2s read it, and the end of each lane (`netlist.DEFAULT_END`: the sink box `gr_crlsink`,
+(`buf`, `inv` with `drive=1` or `2`, `nand2`, `maj3`) whose stage is one more than their inputs';
+held inputs for retractile gates (`rbuf`, `rxor2`, `rmaj3`: one level on the pair of their stage),
+static inputs and outputs (`rin`: a static input onto a pair, a signal of that stage; `rout`: a
+signal latched while the pair before its stage is up; `switch`: `gr_drvsw1` between static nets),
+each where `netlist.timing_rule()` says and checked by `read_verilog`; `expand()` adds, for every signal
+that a pipelined box reads, the inverse box that gives it back one stage later (its RESET "shadow"), a buffer where
+only NAND2s or MAJ3s read it, and the end of each lane (`netlist.DEFAULT_END`: the sink box `gr_crlsink`,
 `netlist.SinkEnd`; `netlist.SelfResetEnd` is the self-resetting inverse box of the paper's fig. 4; an
 End's `close()` may add cells of its own).
 

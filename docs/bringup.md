@@ -18,7 +18,7 @@ kit's sg13g2_io cells. Inside:
 | stepwise driver | gr_driver (issue 16, docs/driver.md): a sequencer (counter + decode, sg13g2 cells) switching each of four phase lines in 8 steps through 36 transmission gates onto a ladder of 7 MIM tanks (4.9 pF each) | VDD_DRV (its own supply), DRV_CLK in, RC_RSTN (reset, shared with the register chain) |
 | shift register | gr_chain8: 8-stage CRL pipeline (16 dual-rail buffer boxes, 320 transistors), its four phases from the stepwise driver on chip | X0_N, X0_BN, X0_P, X0_BP in; X8_N out |
 | energy chain | a second gr_chain8 whose four phases have pads of their own: the chain on ideal sources beside the driven one, and its phase current alone | E_PHI1, E_PHI2, E_PHI1B, E_PHI2B; X0_* in (shared); EX8_N out |
-| CRL block | gr_block (issue 6): lane a = 4 buffer stages, lane b = 4 inverter stages, NAND2 stages n1..n4 | PHI1..PHI2B; lane a input a0 = X0_* (shared); lane b input b0 = B0_N, B0_BN, B0_P, B0_BP; out N4_N |
+| CRL block | gr_block (issue 6; issue 21: every library cell): lane a = 4 buffer stages, lane b = 4 inverter stages, NAND2 stages n1..n4; also a MAJ3 carry chain with drive-x2 boxes, a static input through gr_rin / gr_rout and the switch, and the retractile gates on held inputs, whose inputs (c0, h0..h2, sin, en, enb) have no pad in gr_die and are left unconnected (only n4 is observed) | PHI1..PHI2B; lane a input a0 = X0_* (shared); lane b input b0 = B0_N, B0_BN, B0_P, B0_BP; out N4_N |
 | ring oscillator | 13 stages of sg13g2 cells, divided by 16 | RO_EN in, RO_OUT out, VDD_REF |
 | register chain | 8 x sg13g2_dfrbpq_1 | RC_CLK, RC_RSTN, RC_D in, RC_Q out, VDD_REF |
 
