@@ -417,7 +417,7 @@ def _box_mix(nl) -> str:
     from .netlist import RETRACTILE
     n = {"retractile gates": sum(b.kind in RETRACTILE for b in nl.boxes),
          "interface cells (gr_rin, gr_rout)": sum(b.kind in ("rin", "rout") for b in nl.boxes),
-         "switches (gr_drvsw1)": sum(b.kind == "switch" for b in nl.boxes)}
+         "switch(es) (gr_drvsw1)": sum(b.kind == "switch" for b in nl.boxes)}
     piped = len(nl.boxes) - sum(n.values())
     return (f" ({piped} pipelined CRL boxes" + "".join(f", {v} {k}" for k, v in n.items() if v) + ")"
             if piped != len(nl.boxes) else "")
@@ -1036,7 +1036,7 @@ class Block:
              + (", ".join(f"`{x}`" for x in antenna_fragile_pins()) or "none")
              + "; such a cell is moved into the free sites nearest the cell driving it after detailed placement "
                "(flow/block/post_detail_place.tcl), so the gate's wire reaches the driver's diffusion on its own "
-               "layer. Without it gr_rout_p1's A_P in gr_block took 4.7 um2 of Metal3 before reaching diffusion "
+               "layer. Without it, gr_rout_p1's A_P in gr_block took 4.7 um2 of Metal3 before reaching diffusion "
                "(cumulative ratio 239 > 200) and ORFS's antenna repair stopped (it cannot insert a diode on a "
                "dont_touch net, and a diode would not be in the LVS netlist written from the Verilog).",
              f"- Vertical tracks of Metal2..Metal5 on the site grid (flow/block/make_tracks.tcl): pitch "
@@ -1112,7 +1112,10 @@ class Block:
             n = len(next(iter(r["inputs"].values())))
             L.append(f"| gate-level (Icarus, cells' models) vs ngspice on the extracted block, {r['corner']} "
                      f"{r['temp']:g} C, {r['t_ramp'] * 1e9:g} ns ramps, {n} bits on {len(r['inputs'])} inputs | "
-                     + ("equal streams on every output, equal to the logic" if r["ok"] else
+                     + ("equal streams on every output, equal to the logic"
+                        + ("; held and static inputs change while their readers' rails rest, each switch held "
+                           "closed (an open switch's output floats: X at gate level, the charge it kept in "
+                           "ngspice; not compared)" if nl.held or nl.static_inputs else "") if r["ok"] else
                         "DIFFER: " + "; ".join(f"{o}: spice {r['spice'][o]} verilog {r['verilog'][o]} logic "
                                                f"{r['expected'][o]}" for o in r["spice"]
                                                if len({r['spice'][o], r['verilog'][o], r['expected'][o]}) > 1)) + " |")
