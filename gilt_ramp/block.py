@@ -1039,6 +1039,10 @@ class Block:
                "layer. Without it, gr_rout_p1's A_P in gr_block took 4.7 um2 of Metal3 before reaching diffusion "
                "(cumulative ratio 239 > 200) and ORFS's antenna repair stopped (it cannot insert a diode on a "
                "dont_touch net, and a diode would not be in the LVS netlist written from the Verilog).",
+             "- Pin access once: global routing computes it (ORFS global_route.tcl, pin_access) and the detailed "
+             "router takes those access points (-no_pin_access, flow/block/pre_detail_route.tcl; the fill placed "
+             "between adds no signal pin): the same analysis twice had cost gr_block ~200 CPU-s (most of it the "
+             "MAJ3 cells' pins), with the same routing.",
              f"- Vertical tracks of Metal2..Metal5 on the site grid (flow/block/make_tracks.tcl): pitch "
              f"{TRACK_X_PITCH:g} um at offset {track_offset():g} um (block.track_offset(): the most gate pads with "
              "a Via3 inside the pad on a track); horizontal tracks the platform's.",

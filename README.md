@@ -44,7 +44,7 @@ Other targets (all run independent jobs in parallel, `JOBS=n`, and print each st
 | `make chain` | the 8-stage CRL shift register: DRC, LVS, every stream at -40/27/125 C, `reports/chain.md`; `make chain-150` |
 | `make energy` | energy of the chain (4, 8, 12 stages; power integrated per device inside ngspice, mid-chain stage, fit over lengths, end cost, circulating phase energy), buffer and NAND2 vs ramp time (1 ns .. 1 us), the (RC/T)CV^2 estimate with each wire's extracted C, and the static register chain at the same bit rates; issue-13 figures in `reports/energy.md`, plot in build/pictures/energy.png |
 | `make reference` | static ring oscillator and register chain from sg13g2_stdcell (ORFS from `$FLOW_HOME`, kit DRC/LVS, Magic C, ngspice), `reports/reference.md`; `make reference-sweep` for tt/ss x -40/27/125 C |
-| `make block` | `gr_block` (flow/block, written from `flow/block/gr_block.py`): a CRL datapath that holds every library cell at least once (the structure check takes the list from the library, `gilt_ramp.cells.CELLS`), placed and routed by ORFS: buffer and inverter lanes, NAND2 stages, a MAJ3 carry chain whose carry drives a drive-x2 box (buffer and inverter in turn), a sink at the end of every lane (all four variants); a static input onto PHI1/PHI1B through `gr_rin_p1` into the pipeline and out through `gr_rout_p1` (window PHI1/PHI1B, latching a stage-2 signal) and the switch `gr_drvsw1` to a static output; the retractile gates `gr_rbuf_p1`, `gr_rxor2_p1`, `gr_rmaj3_p1` on PHI1/PHI1B with held four-wire inputs (no two of the four phase pairs nest, so a retractile cascade of several levels cannot run on them: one level, `gilt_ramp.netlist.timing_rule`); on `GiltRampSite` rows (cells in every other row, the rows between routing channels for the gate pads by the row edges; vertical tracks on the site grid), phases on TopMetal1 straps with one TopVia1 onto each row's Metal5 track; kit DRC and LVS, `reports/block.md`, `build/pictures/gr_block.png`. Every library cell is in at least one routed block CI signs off (gr_block, gr_mesh): `tests/test_every_cell.py` runs the shared case `c-every-cell` on their final GDS and `block.library_coverage()` |
+| `make block` | `gr_block` (flow/block, written from `flow/block/gr_block.py`): a CRL datapath that holds every library cell at least once (the structure check takes the list from the library, `gilt_ramp.cells.CELLS`), placed and routed by ORFS: buffer and inverter lanes, NAND2 stages, a MAJ3 carry chain whose carry drives a drive-x2 box (buffer and inverter in turn), a sink at the end of every lane (all four variants); a static input onto PHI1/PHI1B through `gr_rin_p1` into the pipeline and out through `gr_rout_p1` (window PHI1/PHI1B, latching a stage-2 signal) and the switch `gr_drvsw1` to a static output; the retractile gates `gr_rbuf_p1`, `gr_rxor2_p1`, `gr_rmaj3_p1` on PHI1/PHI1B with held four-wire inputs (no two of the four phase pairs nest, so a retractile cascade of several levels cannot run on them: one level, `gilt_ramp.netlist.timing_rule`); on `GiltRampSite` rows (cells in every other row, the rows between routing channels for the gate pads by the row edges; vertical tracks on the site grid), phases on TopMetal1 straps with one TopVia1 onto each row's Metal5 track; every instance kept as written (dont_touch before ORFS's dead-logic removal), antenna-fragile cells (`gr_rout_p1`'s writer inputs) moved beside their drivers after detailed placement, pin access computed once (the detailed router takes global routing's); kit DRC and LVS, `reports/block.md`, `build/pictures/gr_block.png`. Every library cell is in at least one routed block CI signs off (gr_block, gr_mesh): `tests/test_every_cell.py` runs the shared case `c-every-cell` on their final GDS and `block.library_coverage()` |
 | `make block BLOCK=FILE.v [SDC=F] [UTIL=U] [NAME=N]` | a user's CRL block (four-wire Verilog) through the same flow: `gilt-ramp block --verilog FILE [--sdc F] [--utilisation U] [--name N]`. The netlist is checked first (unknown or non-CRL cell, a signal missing one of its four wires, a phase variant out of pipeline order, a RESET not one stage later, a retractile gate on anything but held inputs, a gr_rout latching outside its window, a static pin off a static net: one line, exit 2, before ORFS); die and core derived on the site grid (`block.floorplan`), SDC written with the phase clocks and their transition (`block.write_sdc`), ORFS with taps, fill and phase straps, kit DRC, LVS against a netlist written from the Verilog and the cells' schematics, the structure check and a report, all under `build/blocks/<name>/` |
 | `make block-sim [BLOCK=..]` | the routed block's Magic-extracted netlist in ngspice (tt 27 C, 10 ns ramps, random streams) against its Verilog with the cells' models in Icarus (`gilt_ramp/gatesim.py`); `python -m gilt_ramp.block sta [--verilog F]`: OpenSTA at every Liberty corner |
 | `make mesh` | the second test block `tests/cases/gr_mesh.v` (four lanes of nine stages, NAND2 taps and a four-level NAND tree, 115 boxes) through the user command and the gate-level comparison, `reports/mesh.md`; routed to 0 detailed-routing violations (figure 15.mesh_drt), kit DRC, antenna, LVS, structure and 8 random bits at tt/27 C in CI (`tests/test_mesh.py`) |

@@ -15,6 +15,7 @@ Rows are of the library's own site `GiltRampSite` (0.48 x 5.88 um) as the placem
 - Cells in one row of 2 (the bottom and the top row included, alternately R0 and MX), the rows between empty routing channels (flow/block/post_floorplan.tcl): the cells' gate pins are Metal3 pads by both row edges, and where two rows' pad bands faced each other 0.24 um apart the detailed router did not converge (gr_mesh in abutted rows: 1694 -> 608 violations over 10 iterations, stopped; of the violations in the pad bands 90 % where a cell faced another across the edge). Utilisation and placement density are over the whole core; global placement gets the density over the cell rows (0.743).
 - Every instance stays as the Verilog has it: flow/block/pre_floorplan.tcl marks them dont_touch before ORFS's eliminate_dead_logic, which removes an instance whose outputs reach no output port through timing arcs (gr_rout's Q reaches the static output only through the switch gr_drvsw1, a transmission gate without arcs).
 - Antenna-fragile inputs (block.antenna_fragile_pins(): the platform's cumulative ratio 200 times the gate area allows less metal on one layer than a 0.2 um wire across 2 cell-row pitches): `gr_rout_p1/AB_N`, `gr_rout_p1/AB_P`, `gr_rout_p1/A_N`, `gr_rout_p1/A_P`; such a cell is moved into the free sites nearest the cell driving it after detailed placement (flow/block/post_detail_place.tcl), so the gate's wire reaches the driver's diffusion on its own layer. Without it, gr_rout_p1's A_P in gr_block took 4.7 um2 of Metal3 before reaching diffusion (cumulative ratio 239 > 200) and ORFS's antenna repair stopped (it cannot insert a diode on a dont_touch net, and a diode would not be in the LVS netlist written from the Verilog).
+- Pin access once: global routing computes it (ORFS global_route.tcl, pin_access) and the detailed router takes those access points (-no_pin_access, flow/block/pre_detail_route.tcl; the fill placed between adds no signal pin): the same analysis twice had cost gr_block ~200 CPU-s (most of it the MAJ3 cells' pins), with the same routing.
 - Vertical tracks of Metal2..Metal5 on the site grid (flow/block/make_tracks.tcl): pitch 0.48 um at offset 0.05 um (block.track_offset(): the most gate pads with a Via3 inside the pad on a track); horizontal tracks the platform's.
 - Detailed routing (ORFS 5_2_route), violations after each iteration: 209 -> 105 -> 100 -> 1 -> 1 -> 0.
 
