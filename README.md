@@ -107,9 +107,9 @@ and nothing is simulated. Bit streams: `tests/cases/README.md`.
 | `gr_rxor2_p1` | retractile XOR2/XNOR2 (compact row, a1's gate joins): 12 pass gates (shared inner nodes) + 4 clamps, 28 devices, 5.76 x 5.88 um |
 | `gr_rmaj3_p1` | retractile majority (carry), MAJ(A,B,C) and MAJ(/A,/B,/C) (compact row): 20 pass gates + 4 clamps, 44 devices, 8.16 x 5.88 um |
 | `gr_rin_p1` | static-to-dual-rail input cell: static inverter (one poly column, `compact.Inverter`) + 4 pass gates + 4 clamps, 14 devices, 5.76 x 5.88 um; pin IN |
-| `gr_rout_p1` | dual-rail-to-static output cell: a latch written from the signal's four wires (4 writers to the DC rails, `compact.Writer`) while its window pair (PHI1/PHI1B; in the adder clock pair 0, CK0/CK0B) cuts the latch's own supply (`compact.Latch`): no contention, no crowbar current; 10 devices, 5.76 x 5.88 um, output Q (QB internal) |
+| `gr_rout_p1` | dual-rail-to-static output cell: a latch written from the signal's four wires (4 writers to the DC rails, `compact.Writer`) while its window pair (PHI1/PHI1B; in the adder clock pair 0, CK0/CK0B) cuts the latch's own supply (`compact.Latch`): no contention, no crowbar current; 10 devices, 5.76 x 5.88 um, output Q (QB internal); its writer inputs (0.15 um gates) are antenna-fragile in a routed block (`block.antenna_fragile_pins()`): the block flow moves it beside its driver |
 | `gr_tap` | substrate and n-well ties |
-| `gr_drvsw1` | the stepwise driver's switch: a transmission gate (NMOS 2 x 0.5 um, PMOS 2 x 1.0 um) between A and B, on the template row, no phase tied |
+| `gr_drvsw1` | the stepwise driver's switch: a transmission gate (NMOS 2 x 0.5 um, PMOS 2 x 1.0 um) between A and B (inout), on the template row, no phase tied; no characterised Liberty (the block flow reads a pins-only stub, no timing through it) |
 | `gr_fill1`, `gr_fill2` | fill |
 
 Verilog models (`cells/common/gr_crl_common.v`): each box output is a latch on its top rail, so any
