@@ -1,8 +1,11 @@
 """gr_block: an OpenROAD block of the CRL library (issue 6, items 5 and 6).
 
-flow/block/gr_block.v (hand-written CRL datapath: a buffer lane, an inverter lane, four NAND2
-stages, every cell variant at least once) placed and routed by ORFS on the ihp-sg13g2 platform,
-on rows of the library's own site, with the phases brought to the rows as the template states.
+flow/block/gr_block.v (written from flow/block/gr_block.py: buffer, inverter and x2 lanes, NAND2
+and MAJ3 stages, a static input through gr_rin and out through gr_rout and the switch gr_drvsw1,
+retractile gates on held inputs; every library cell at least once: require_all_cells)
+placed and routed by ORFS on the ihp-sg13g2 platform, on rows of the library's own site, with the
+phases brought to the rows as the template states. Every library cell is in at least one of the
+blocks CI signs off (signed_off_blocks(), library_coverage()).
 
   python -m gilt_ramp.block build [--force]   ORFS run (cached in build/block/orfs)
   python -m gilt_ramp.block drc               kit DRC (run_drc.py --no_density) of 6_final.gds, and antenna
@@ -31,16 +34,13 @@ LEF = REPO / "views" / "lef" / "gilt_ramp.lef"
 LIB_DIR = REPO / "views" / "lib"
 LIB_FILES = {k: c.path.name for k, c in liberty.CORNERS.items()}
 CORNERS = {k: (c.vdd, c.temp) for k, c in liberty.CORNERS.items()}
-CRL_CELLS = [f"gr_crl{f}_p{k}" for f in ("buf", "inv", "nand2") for k in (1, 2, 3, 4)]
-REQUIRED = CRL_CELLS + ["gr_tap", "gr_fill1", "gr_fill2"]    # gr_block uses each at least once
-
-
 def _library():
     from . import cells
     return sorted(cells.CELLS)
 
 
 CELLS = _library()          # every library cell: merged GDS, LVS masters, never picked by synthesis
+FLOW_CELLS = ("gr_tap", "gr_fill1", "gr_fill2")   # placed by the flow in every block (tapcell, fill)
 FILL = ("gr_fill1", "gr_fill2")
 MAX_CORES = 4            # the machine is shared: ORFS gets at most this many
 
@@ -145,7 +145,7 @@ def stub_liberty(corner: str, only=None, tag="") -> str:
         for pin, direction, use in sorted(pins):
             if use in ("POWER", "GROUND"):
                 continue
-            d = "output" if direction == "OUTPUT" else "input"
+            d = {"OUTPUT": "output", "INOUT": "inout"}.get(direction, "input")
             L.append(f"    pin ({pin}) {{ direction : {d} ; related_power_pin : VDD ; related_ground_pin : VSS ;"
                      + (" clock : true ;" if use == "CLOCK" else "")
                      + (" capacitance : 0.001 ;" if d == "input" else "") + " }")
@@ -174,6 +174,38 @@ STRAP_GROUPS = 2
 # and keeps every CRL device within ~d of a tap in its own or the neighbouring row.
 # tap_distances() measures it on the routed block.
 TAP_DISTANCE = 0.9 * T.MAX_TAP_DISTANCE
+
+
+# Antenna-fragile inputs: the platform's cumulative antenna ratio for a gate without diffusion
+# (sg13g2_tech.lef ANTENNACUMAREARATIO 200, Metal2..Metal5) times a pin's gate area is the most
+# metal one layer may join to it before the driver's diffusion is reached. A pin that allows less
+# than a minimum-width wire (0.20 um) across FRAGILE_SPAN cell-row pitches (a route to a driver
+# in the next cell row) is antenna-fragile: gr_rout's writers (0.15 um gates, 0.0195 um2: 3.9 um2,
+# 19.5 um) are; every pipelined box's pass gates (0.195 um2 a pin) are not. The flow puts such a
+# cell beside its driver after detailed placement (flow/block/post_detail_place.tcl).
+ANTENNA_CUM_RATIO = 200.0
+FRAGILE_SPAN = 2
+
+
+def antenna_fragile_pins(text: str = None) -> list:
+    """['master/pin'] of signal input pins whose gate area is antenna-fragile (above)."""
+    import re
+    limit = 0.20 * FRAGILE_SPAN * CELL_ROW_STEP * T.ROW_HEIGHT / ANTENNA_CUM_RATIO
+    out, name, pin, direction = [], None, None, None
+    for raw in (text or LEF.read_text()).splitlines():
+        t = raw.split()
+        if not t:
+            continue
+        if t[0] == "MACRO":
+            name = t[1]
+        elif t[0] == "PIN":
+            pin, direction = t[1], None
+        elif t[0] == "DIRECTION":
+            direction = t[1]
+        elif t[0] == "ANTENNAGATEAREA" and pin and direction == "INPUT" and pin not in T.PHASES:
+            if 0 < float(t[1]) < limit:
+                out.append(f"{name}/{pin}")
+    return sorted(set(out))
 
 
 def cell_gds() -> list:
@@ -381,6 +413,16 @@ def write_sdc(nl, t_ramp=None) -> str:
     return "\n".join(L) + "\n"
 
 
+def _box_mix(nl) -> str:
+    from .netlist import RETRACTILE
+    n = {"retractile gates": sum(b.kind in RETRACTILE for b in nl.boxes),
+         "interface cells (gr_rin, gr_rout)": sum(b.kind in ("rin", "rout") for b in nl.boxes),
+         "switch(es) (gr_drvsw1)": sum(b.kind == "switch" for b in nl.boxes)}
+    piped = len(nl.boxes) - sum(n.values())
+    return (f" ({piped} pipelined CRL boxes" + "".join(f", {v} {k}" for k, v in n.items() if v) + ")"
+            if piped != len(nl.boxes) else "")
+
+
 def _lib_note(lib_dir: str) -> str:
     return ("views/lib (the library's characterised Liberty)" if Path(lib_dir) == LIB_DIR else
             "a pins-only stub generated from the LEF (build/block/lib_stub: views/lib was not written yet)")
@@ -492,6 +534,8 @@ class Block:
                 "GR_TRACK_X_PITCH": TRACK_X_PITCH,
                 "GR_TRACK_X_OFFSET": track_offset(),
                 "GR_STRAP_GROUPS": STRAP_GROUPS,
+                "GR_NEAR_DRIVER": " ".join(sorted({p.split("/")[0] for p in antenna_fragile_pins()})),
+                "GR_NEAR_DRIVER_PINS": " ".join(antenna_fragile_pins()),
                 "GR_STRAP_WIDTH": STRAP_RULES["TM1.a"],
                 "GR_STRAP_SPACING": STRAP_RULES["TM1.b"],
                 "GR_TOPVIA1_SIZE": STRAP_RULES["TV1.a"],
@@ -682,9 +726,18 @@ class Block:
                 runs[-1].append(int(m.group(1)))
         return runs
 
+    def required_cells(self) -> list:
+        """The cells the routed block must hold: every cell of its netlist and the flow's taps and
+        fill; with require_all_cells, every cell of the library (gilt_ramp.cells.CELLS)."""
+        need = set(self.netlist.cells()) | set(FLOW_CELLS)
+        if self.require_all_cells:
+            need |= set(_library())
+        return sorted(need)
+
     def structure(self) -> dict:
         """What the block must be beyond DRC and LVS, measured on the routed result:
-        * every library cell used at least once (require_all_cells: gr_block);
+        * every cell of its netlist, and taps and both fill cells, placed at least once
+          (required_cells(); the library's every cell across the signed-off blocks: library_coverage());
         * every CRL device within T.MAX_TAP_DISTANCE of a tap (instance box to tap box, Euclidean);
         * every row's phase tracks its own: each Metal5 shape that a strap's TopVia1 lands on lies
           inside one row, and each row holds four such tracks (one a phase).
@@ -694,7 +747,7 @@ class Block:
         masters = {}
         for _, m, _, _ in insts:
             masters[m] = masters.get(m, 0) + 1
-        unused = [c for c in REQUIRED if c not in masters] if self.require_all_cells else []
+        unused = [c for c in self.required_cells() if c not in masters]
         # tap distance: worst point of each CRL instance to the nearest tap box
         taps = [b for _, m, _, b in insts if m == "gr_tap"]
 
@@ -745,7 +798,7 @@ class Block:
                "phase_tracks": tracks.count(), "phase_vias": tv1.inside(core).count(), "tracks_shared": shared,
                "rows_without_4_tracks": bad_rows}
         out["ok"] = not unused and out["tap_ok"] and not shared and not bad_rows and tracks.count() > 0
-        progress(f"[structure] cells used {len(masters)}/{len(CELLS)}"
+        progress(f"[structure] cells used {len(masters)} of the library's {len(CELLS)}"
                  + (f" (UNUSED: {', '.join(unused)})" if unused else "")
                  + f"; worst CRL-to-tap distance {worst[0]:.2f} um (max {T.MAX_TAP_DISTANCE:g})"
                  + f"; {tracks.count()} phase tracks in {len(rows)} rows under {tv1.inside(core).count()} TopVia1"
@@ -940,10 +993,18 @@ class Block:
              f"`{rel(self.verilog)}`"
              + (f", written from the signal-level description `{rel(self.description)}` (gilt_ramp/netlist.py)"
                 if self.description else "")
-             + f": {len(nl.boxes)} CRL boxes over {max(nl.stages.values())} pipeline stages, inputs "
-             + ", ".join(f"`{s}`" for s in nl.inputs) + ", outputs " + ", ".join(f"`{s}`" for s in nl.outputs)
-             + ". Each box at stage t sits on phase pair p((t-1)%4+1), its RESET inputs from stage t+1 (inverse "
-               "boxes) or, at the end of a lane, from its own output (Younis-Knight fig. 4); checked by "
+             + f": {len(nl.boxes)} boxes over {max(nl.stages.values())} pipeline stages"
+             + _box_mix(nl) + ", inputs " + ", ".join(f"`{s}`" for s in nl.inputs)
+             + "".join(f", {w} " + ", ".join(f"`{s}`" for s in ss) for w, ss in
+                       (("held inputs", nl.held), ("static inputs", nl.static_inputs)) if ss)
+             + ", outputs " + ", ".join(f"`{s}`" for s in nl.outputs)
+             + (", static outputs " + ", ".join(f"`{s}`" for s in nl.static_outputs) if nl.static_outputs else "")
+             + ". Each pipelined box at stage t sits on phase pair p((t-1)%4+1), its RESET inputs from stage t+1 "
+               "(inverse boxes) or, at the end of a lane, from a sink (gr_crlsink) or its own output (Younis-Knight "
+               "fig. 4); a retractile gate and gr_rin sit on the pair of their stage, their inputs held (a "
+               "held or static block input), and gr_rout's window is the pair before the stage it latches "
+               "(gilt_ramp.netlist.timing_rule: no two of the four phase pairs nest, so a retractile cascade of "
+               "several levels cannot be clocked by them); checked by "
                "gilt_ramp.netlist.read_verilog before ORFS starts. Taps (`gr_tap`) by `tapcell`, fill "
                "(`gr_fill1`, `gr_fill2`) before detailed routing. Die and core derived on the site grid at "
                f"utilisation {self.utilisation:g} (block.floorplan()); SDC "
@@ -965,6 +1026,23 @@ class Block:
              "stopped; of the violations in the pad bands 90 % where a cell faced another across the edge). "
              "Utilisation and placement density are over the "
              f"whole core; global placement gets the density over the cell rows ({self.gp_density:g}).",
+             "- Every instance stays as the Verilog has it: flow/block/pre_floorplan.tcl marks them dont_touch "
+             "before ORFS's eliminate_dead_logic, which removes an instance whose outputs reach no output port "
+             "through timing arcs (gr_rout's Q reaches the static output only through the switch gr_drvsw1, a "
+             "transmission gate without arcs).",
+             "- Antenna-fragile inputs (block.antenna_fragile_pins(): the platform's cumulative ratio "
+             f"{ANTENNA_CUM_RATIO:g} times the gate area allows less metal on one layer than a 0.2 um wire across "
+             f"{FRAGILE_SPAN} cell-row pitches): "
+             + (", ".join(f"`{x}`" for x in antenna_fragile_pins()) or "none")
+             + "; such a cell is moved into the free sites nearest the cell driving it after detailed placement "
+               "(flow/block/post_detail_place.tcl), so the gate's wire reaches the driver's diffusion on its own "
+               "layer. Without it, gr_rout_p1's A_P in gr_block took 4.7 um2 of Metal3 before reaching diffusion "
+               "(cumulative ratio 239 > 200) and ORFS's antenna repair stopped (it cannot insert a diode on a "
+               "dont_touch net, and a diode would not be in the LVS netlist written from the Verilog).",
+             "- Pin access once: global routing computes it (ORFS global_route.tcl, pin_access) and the detailed "
+             "router takes those access points (-no_pin_access, flow/block/pre_detail_route.tcl; the fill placed "
+             "between adds no signal pin): the same analysis twice had cost gr_block ~200 CPU-s (most of it the "
+             "MAJ3 cells' pins), with the same routing.",
              f"- Vertical tracks of Metal2..Metal5 on the site grid (flow/block/make_tracks.tcl): pitch "
              f"{TRACK_X_PITCH:g} um at offset {track_offset():g} um (block.track_offset(): the most gate pads with "
              "a Via3 inside the pad on a track); horizontal tracks the platform's.",
@@ -982,7 +1060,12 @@ class Block:
              f"| fill | {area['fill_um2']:.1f} um2 |", "",
              "| cell | count |", "|---|---|"]
         L += [f"| `{m}` | {n} |" for m, n in st["masters"].items()]
-        L += ["", "The die is the core plus the platform's 17.5 um margin for the VDD/VSS core ring.", "",
+        absent = [c for c in CELLS if c not in st["masters"]]
+        L += ["", f"Library cells in the routed block: {len(CELLS) - len(absent)} of {len(CELLS)} "
+              "(gilt_ramp.cells.CELLS)" + (": not " + ", ".join(f"`{c}`" for c in absent) if absent else "")
+              + ". Every library cell is in at least one routed block that CI signs off (gr_block, gr_mesh: "
+              "block.library_coverage(), tests/test_every_cell.py, and the shared case c-every-cell).", "",
+              "The die is the core plus the platform's 17.5 um margin for the VDD/VSS core ring.", "",
               "## Phases, taps", "",
               f"- Four phase nets, each the Metal5 tracks of every row (inside the cells, abutting along the row, "
               f"fill closing the gaps) and {STRAP_GROUPS} vertical TopMetal1 straps ({STRAP_RULES['TM1.a']} um wide, "
@@ -1033,7 +1116,10 @@ class Block:
             n = len(next(iter(r["inputs"].values())))
             L.append(f"| gate-level (Icarus, cells' models) vs ngspice on the extracted block, {r['corner']} "
                      f"{r['temp']:g} C, {r['t_ramp'] * 1e9:g} ns ramps, {n} bits on {len(r['inputs'])} inputs | "
-                     + ("equal streams on every output, equal to the logic" if r["ok"] else
+                     + ("equal streams on every output, equal to the logic"
+                        + ("; held and static inputs change while their readers' rails rest, each switch held "
+                           "closed (an open switch's output floats: X at gate level, the charge it kept in "
+                           "ngspice; not compared)" if nl.held or nl.static_inputs else "") if r["ok"] else
                         "DIFFER: " + "; ".join(f"{o}: spice {r['spice'][o]} verilog {r['verilog'][o]} logic "
                                                f"{r['expected'][o]}" for o in r["spice"]
                                                if len({r['spice'][o], r['verilog'][o], r['expected'][o]}) > 1)) + " |")
@@ -1119,9 +1205,56 @@ def report(): return gr_block().report()
 
 
 def random_streams(nl, nbits: int, seed: int = 1) -> dict:
+    """Random streams for every input (gatesim.all_inputs), except a switch's enables, held to
+    close it: an open switch leaves its output undriven, which the gate level calls X and the
+    extracted netlist keeps charged (not a comparison)."""
     import random
+    from . import gatesim
     r = random.Random(seed)
-    return {s: "".join(r.choice("01") for _ in range(nbits)) for s in nl.inputs}
+    out = {s: "".join(r.choice("01") for _ in range(nbits)) for s in gatesim.all_inputs(nl)}
+    for b in nl.boxes:
+        if b.kind == "switch":
+            out[b.static["EN_N"]], out[b.static["EN_P"]] = "1" * nbits, "0" * nbits
+    return out
+
+
+# ------------------------------------------------------------------------------ the signed-off blocks
+# The OpenROAD-routed blocks of library cells that CI signs off (kit DRC, antenna, LVS, structure):
+# gr_block (tests/test_block.py) and gr_mesh (tests/test_mesh.py, the user command with these arguments).
+MESH_VERILOG = REPO / "tests" / "cases" / "gr_mesh.v"
+MESH_ARGS = {"utilisation": 0.2, "density": 0.28}
+
+
+def gr_mesh() -> "Block":
+    return Block(MESH_VERILOG, **MESH_ARGS)
+
+
+def signed_off_blocks() -> list:
+    return [gr_block(), gr_mesh()]
+
+
+def gds_masters(gds: Path) -> set:
+    """Names of every cell instantiated (at any depth) in a GDS's top cells, read with klayout.db."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    return {ly.cell(ci).name for top in ly.top_cells() for ci in top.called_cells()}
+
+
+def library_coverage(gds_files: dict, library=None) -> dict:
+    """Every library cell (gilt_ramp.cells.CELLS unless `library` is given) in at least one of the
+    routed blocks' final GDS ({block: path}): {"where": {cell: [blocks]}, "missing": [cells]}."""
+    lib = sorted(library if library is not None else _library())
+    if not lib:
+        raise BlockError("the library lists no cell")
+    used = {}
+    for name, gds in gds_files.items():
+        if not Path(gds).is_file():
+            raise BlockError(f"{name}: no routed GDS {gds}")
+        for m in gds_masters(gds):
+            used.setdefault(m, []).append(name)
+    where = {c: sorted(used.get(c, [])) for c in lib}
+    return {"where": where, "missing": [c for c in lib if not where[c]]}
 
 
 def run_all(blk: Block, force=False, probe=False) -> bool:
@@ -1187,7 +1320,7 @@ def main(argv=None) -> int:
             return 0 if all(not r["disagree"] for r in res) else 1
         blk = design_from(args)
         fp = blk.floorplan
-        progress(f"[check] {blk.top}: {len(blk.netlist.boxes)} CRL boxes, {max(blk.netlist.stages.values())} "
+        progress(f"[check] {blk.top}: {len(blk.netlist.boxes)} boxes, {max(blk.netlist.stages.values())} "
                  f"stages; core {fp['core'][2] - fp['core'][0]:.2f} x {fp['core'][3] - fp['core'][1]:.2f} um "
                  f"({fp['rows']} rows x {fp['sites']} sites), die {fp['die'][2]:.2f} x {fp['die'][3]:.2f} um; "
                  f"SDC {blk.sdc()}")
