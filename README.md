@@ -23,12 +23,27 @@ Magic's device generators, placed and wired with `klayout.db`.
 `make test` runs the test files in four lanes side by side (tests/lanes.py): each lane is a pytest
 process with a build folder of its own (build/lanes/<lane>, its whole output in pytest.log there); every
 test's verdict is printed as it comes, prefixed by its lane, and at the end each lane's failures and
-slowest tests, one merged table of the checks and the unmet figures. Inside a lane, the long serial jobs
+slowest tests, the CPU seconds of each test file (user + sys, the tools it ran included:
+tests/conftest.py), one merged table of the checks and the unmet figures. Inside a lane, the long serial jobs
 that later test files need (the driver's sequencer and the reference designs through ORFS, the driven
 chain's benches, gr_mesh's user command and its extracted streams) start in the background when the
 session starts (tests/background.py; builds are cached by their inputs and locked; the test that needs a
 job waits for it, and makes it itself if it failed, reporting the error). One file alone:
 `build/venv/bin/python -m pytest tests/test_x.py`. CI time: `reports/ci.md`.
+
+**CI time is over its budget on 2 cores (issue 24, figure 14.ci_wall on the unmet list).** `make test`
+needs about 13000 CPU-seconds (user + sys, clean clone, measured: reports/ci.md), so a 2-core machine
+cannot finish it in under about 110 minutes however well the lanes share the cores. The budget is 60
+minutes, and CI's own limit is 120. On 8 cores it takes about 40 minutes. Where the CPU goes:
+- the Liberty regeneration, compared byte for byte: about 3000 CPU-s, mostly the two majority cells'
+  setup/hold sweeps;
+- the driven chain on the stepwise driver: about 1900;
+- ORFS runs: gr_block, gr_mesh, the sequencer and the reference designs;
+- the rest, mostly extracted-netlist simulations.
+Making this cheaper without dropping a check is open work. OpenMP threads now wait passively
+(`env.py`), which stops OpenROAD's spinning threads eating the other jobs' CPU on a busy machine. The
+detailed router reuses global routing's pin access, and the reference designs' ORFS run is made in
+one lane, not two.
 
 Damaged schematics (tests/test_damaged.py): for every cell family whose hand-written schematic
 instantiates a subcircuit of its own by position (today crl_buf, crl_inv, crl_nand2, crl_maj3,
@@ -77,7 +92,7 @@ Other targets (all run independent jobs in parallel, `JOBS=n`, and print each st
 | `make mesh` | the second test block `tests/cases/gr_mesh.v` (four lanes of nine stages, NAND2 taps and a four-level NAND tree, 115 boxes) through the user command and the gate-level comparison, `reports/mesh.md`; routed to 0 detailed-routing violations (figure 15.mesh_drt), kit DRC, antenna, LVS, structure and 8 random bits at tt/27 C in CI (`tests/test_mesh.py`) |
 | `make driver` | the stepwise power-clock driver (issue 16, numbers in `docs/driver.md` from `gilt_ramp/driver_spec.py`): the Magic-extracted chain on the extracted switch cells and cmim tanks, energy tables (ideal sources, this driver, a one-step driver, the static register chain at the same bit rate; the driver's loss split) at -40/27/125 C, energy vs N and ramp time, settling from empty tanks (the start-up string, cells/drv_divider), every stream; the sequencer through ORFS (its enable pins placed for the switch row: flow/driver/pins.tcl from the spec), kit DRC/LVS, and its energy a period at transistor level (`drvseq.spice_energy`: the routed netlist with the kit's cell netlists and routed net capacitances in ngspice, which also checks that no two switches of a line overlap) beside OpenSTA's `report_power` with the activity of a gate-level run (`drvseq.power`); the whole driver's layout `python -m gilt_ramp.drvlayout build|check` (build/gds/gr_driver.gds; kit DRC and LVS); `reports/driver.md` (the tables and figures generated; the sections between its hand-written markers kept), `build/pictures/driver.png` (`--quick` for fewer points; about 8 CPU-hours of ngspice in all, one pool of `JOBS` runs, longest first; results saved in build/driver/sweep.pkl, `python -m gilt_ramp.driver --report-from build/driver/sweep.pkl` writes the report again, `--retry-failed build/driver/sweep.pkl` makes only the runs that did not finish); `make driver-150` at 150 C |
 | `make driver-layout` | the whole driver's layout `gr_driver` (gilt_ramp/drvlayout.py: the sequencer macro through ORFS, 36 line switches, the start-up string gr_drvdiv and its 9 switches, level buses, tank ladder, phase-track stub; numbers in driver_spec): kit DRC (--no_density) and kit LVS against `cells/drv_driver/drv_driver.cdl` (hand-written); build/gds/gr_driver.gds |
-| `make die` | the shuttle test die (1268 x 1268 um): 32 sg13g2_io pads (phases on `sg13g2_IOPadAnalog` `pad`), bond pads, the kit's seal ring, `gr_core` (the stepwise driver `gr_driver` and the shift register on its phases, the energy chain on phase pads, `gr_block`, ring oscillator, register chain, routed by `gilt_ramp.dieroute`; an antenna gate load `gr_antgate` beside each phase pad's stub); kit LVS of every block and of the core, pad connectivity check; `reports/die.md`, `docs/bringup.md`, `build/pictures/die.png` |
+| `make die` | the shuttle test die (1268 x 1268 um): 32 sg13g2_io pads (phases on `sg13g2_IOPadAnalog` `pad`), bond pads, the kit's seal ring, `gr_core` (the stepwise driver `gr_driver` and the shift register on its phases, the energy chain on phase pads, `gr_block`, ring oscillator, register chain, routed by `gilt_ramp.dieroute`; an antenna gate load `gr_antgate` beside each phase pad's stub); kit LVS of every block and of the core, pad connectivity check; `reports/die.md`, `docs/bringup.md`, `build/pictures/die.png` **Not mended:** gr_block's inputs added for issue 21 (c0, h0..h2, sin, en, enb) have no pad in gr_die and are left unconnected, so on silicon their gates would float (docs/bringup.md); only a0, b0 and n4 reach pads |
 | `make die-drc` | the kit's `run_drc.py --no_density` and its antenna deck (`--antenna_only`) on the whole die, 6 to 11 min + ~1 min on 2 cores (`DIE_MP=n`); not in CI (time budget). Also the antenna deck on the phase pads' nets alone (`die.phase_net_clip`: every shape of those nets cut out of the die, ~10 s), which CI runs (tests/test_die.py, with the antenna gate loads removed as its damaged copy) |
 | `make die2` | the adder die `gr_die2` (issue 17, item 7): the retractile adder `gr_adder4` read from `adder_layout.build()`'s GDS (size and pins never written in the die's code) in the core, its pads from its ports, around the ring in the order its pins go around it (`die.ring_from_ports`: 9 static inputs on `sg13g2_IOPadIn`, 5 outputs on `sg13g2_IOPadOut4mA`, its clock pairs on `sg13g2_IOPadAnalog` `pad` (the output cells' window is pair 0): from pads, no driver for nested pairs; its own supply VDD_ADD) in the smallest ring that holds them (today 8 x 7 places, 1268 x 1188 um); the same die flow as `make die` (`gilt_ramp/dies.py` holds both descriptions): the adder's TopMetal1 clock pins run out on TopMetal1, wires sized for the clocks' measured peak current, an antenna gate load on each clock pad; kit LVS of the adder and of the core, pad connectivity; `reports/die2.md`, the adder die's section of `docs/bringup.md`, `build/pictures/die2.png` |
 | `make die2-drc` | the kit's `run_drc.py --no_density` and its antenna deck on the whole adder die (`DIE_MP=n`); not in CI (time). CI (tests/test_die2.py) runs its core LVS, pad connectivity and damaged copies, the clock-current check and the antenna deck on its clock pads' nets |
