@@ -78,11 +78,11 @@ FIGURES = [
       "T = 100 ns: energy the phase sources send out per period (positive part), slope over chain lengths x 4 stages"),
     # issue 14: sign-off hardening
     F("14.ci_wall", 14, "CI wall time, clean clone, 2 cores, with everything of the open issues", "<=", 60, "min",
-      "reports/ci.md", 150, "lower bound: the suite needs ~18000 CPU-s (run 5 of reports/ci.md: 609 passed in 44.2 "
-      "min on 8 cores, test files in 4 lanes), >= 150 min on 2 cores even perfectly parallel; a 2-core run had "
-      "54 of 609 tests done at 60 min. Largest parts: Liberty regeneration (the pipelined MAJ3), the driven chain, "
-      "ORFS on gr_mesh"),
-    F("14.ci_wall_aim", 14, "CI wall time, clean clone, 2 cores (aim)", "<=", 30, "min", "reports/ci.md", 150,
+      "reports/ci.md", 117, "lower bound: the suite needs ~14000 CPU-s (reports/ci.md 2026-12-17 seventh landing, "
+      "run v2: 677 passed in 48.5 min on 6 cores), >= 117 min on 2 cores even perfectly parallel; a 2-core run "
+      "(taskset -c 0,1, beside run v2) had 79 of 677 tests done at 58 min. Largest parts: the Liberty "
+      "regeneration (the majority cells' setup/hold sweeps), the driven chain, ORFS, gr_block's simulations"),
+    F("14.ci_wall_aim", 14, "CI wall time, clean clone, 2 cores (aim)", "<=", 30, "min", "reports/ci.md", 117,
       "as 14.ci_wall: it needs less work"),
     F("14.lib_cost", 14, "Liberty characterisation cost per cell and corner", "<=", 10, "core-s",
       "reports/liberty.md", 16.6, "1540.8 CPU s / (31 cells x 3 corners), 2 jobs: the majority cell "
