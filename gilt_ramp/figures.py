@@ -78,11 +78,11 @@ FIGURES = [
       "T = 100 ns: energy the phase sources send out per period (positive part), slope over chain lengths x 4 stages"),
     # issue 14: sign-off hardening
     F("14.ci_wall", 14, "CI wall time, clean clone, 2 cores, with everything of the open issues", "<=", 60, "min",
-      "reports/ci.md", 117, "lower bound: the suite needs ~14000 CPU-s (reports/ci.md 2026-12-17 seventh landing, "
-      "run v2: 677 passed in 48.5 min on 6 cores), >= 117 min on 2 cores even perfectly parallel; a 2-core run "
+      "reports/ci.md", 122, "lower bound: the suite needs ~14600 CPU-s (reports/ci.md 2026-12-17 seventh landing, "
+      "run v3: 677 passed in 36.3 min on 8 cores), >= 122 min on 2 cores even perfectly parallel; a 2-core run "
       "(taskset -c 0,1, beside run v2) had 79 of 677 tests done at 58 min. Largest parts: the Liberty "
       "regeneration (the majority cells' setup/hold sweeps), the driven chain, ORFS, gr_block's simulations"),
-    F("14.ci_wall_aim", 14, "CI wall time, clean clone, 2 cores (aim)", "<=", 30, "min", "reports/ci.md", 117,
+    F("14.ci_wall_aim", 14, "CI wall time, clean clone, 2 cores (aim)", "<=", 30, "min", "reports/ci.md", 122,
       "as 14.ci_wall: it needs less work"),
     F("14.lib_cost", 14, "Liberty characterisation cost per cell and corner", "<=", 10, "core-s",
       "reports/liberty.md", 16.6, "1540.8 CPU s / (31 cells x 3 corners), 2 jobs: the majority cell "

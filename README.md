@@ -32,9 +32,10 @@ job waits for it, and makes it itself if it failed, reporting the error). One fi
 `build/venv/bin/python -m pytest tests/test_x.py`. CI time: `reports/ci.md`.
 
 **CI time is over its budget on 2 cores (issue 24, figure 14.ci_wall on the unmet list).** `make test`
-needs about 13000 CPU-seconds (user + sys, clean clone, measured: reports/ci.md), so a 2-core machine
-cannot finish it in under about 110 minutes however well the lanes share the cores. The budget is 60
-minutes, and CI's own limit is 120. On 8 cores it takes about 40 minutes. Where the CPU goes:
+needs about 14600 CPU-seconds (user + sys, clean clone, measured: reports/ci.md), so a 2-core machine
+cannot finish it in under about 122 minutes however well the lanes share the cores. The budget is 60
+minutes, and CI's own limit is 120, so on a 2-core machine CI would not land. On 8 cores it takes about 36
+minutes. Where the CPU goes:
 - the Liberty regeneration, compared byte for byte: about 3000 CPU-s, mostly the two majority cells'
   setup/hold sweeps;
 - the driven chain on the stepwise driver: about 1900;

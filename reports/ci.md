@@ -10,12 +10,12 @@ on this 8-core machine; helpers' runs (ORFS, ngspice) went on beside runs prof1 
 | prof1 | start of the session + issues 25/26 + CPU accounting (test_cpu.json) | 8 (`nproc` 8; load 20-50 from helpers) | 631 passed, 0 failed | 61.7 min | 11994 s |
 | v1 | + issues 22, 23, OpenMP threads waiting passively, test_reference beside the die | 8 (load ~20) | **666 passed, 0 failed**, `git status` clean | 40.0 min | 13220 s |
 | v2 | cb105b1: + issue 21 (gr_block with every cell) | 6 (`taskset -c 2-7`; run c2 and make die/die-drc beside it) | **677 passed, 0 failed**, `git status` clean | **48.5 min** | 14033 s |
+| v3 | b99ac4b (the final tree) | 8 (nothing else running) | **677 passed, 0 failed**, `git status` clean | **36.3 min** | 14616 s |
 | c2 | 61dc20c (v1's tree) | 2 (`CI=true taskset -c 0,1 /usr/bin/time -v bash .ci/run`, run v2 beside it) | 79 of 666 tests done at 58 min, none failed | > 120 min (see below) | |
 
 **Still over the 60-minute budget on 2 cores** (figure 14.ci_wall, on the unmet list, and in the README): the
-suite needs about 14000 CPU-seconds, so 2 cores need at least 117 min even if both were busy all the time,
-which is also past CI's own 120-minute limit once the lanes' serial tails are counted. On 8 cores it ends in
-40-50 min.
+suite needs about 14600 CPU-seconds (run v3, a quiet machine), so 2 cores need at least 122 min even if both
+were busy all the time: past CI's own 120-minute limit too. On 8 cores it ends in 36-50 min.
 
 `make test` now prints the CPU seconds of each test file (tests/conftest.py: the pytest process and every tool
 it ran, from a test's setup to its teardown; a background job's tools count to the test running when they
@@ -200,5 +200,5 @@ Figures (issue 14; the Liberty characterisation cost, once 783 s x 2 cores / (15
 
 | figure | what | measured | goal | met |
 |---|---|---|---|---|
-| 14.ci_wall | CI wall time, clean clone, 2 cores, with everything of the open issues | 117 min | <= 60 min | no |
-| 14.ci_wall_aim | CI wall time, clean clone, 2 cores (aim) | 117 min | <= 30 min | no |
+| 14.ci_wall | CI wall time, clean clone, 2 cores, with everything of the open issues | 122 min | <= 60 min | no |
+| 14.ci_wall_aim | CI wall time, clean clone, 2 cores (aim) | 122 min | <= 30 min | no |

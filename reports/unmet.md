@@ -12,8 +12,8 @@ Generated from gilt_ramp/figures.py by `make unmet` (checked in CI). Every goal 
 | 13.e_stage_bit | 13 | energy per stage per bit, best ramp, tt 27 C | <= 0.3 fJ | 0.4557 fJ | reports/energy.md | best ramp T = 100 ns, mean of the mid-chain stages, power integrated per device inside ngspice; fit slope 0.456 fJ |
 | 13.ffe_vs_static | 13 | energy per flip-flop equivalent vs static chain, same bit rate | >= 50 x lower | 35.32 x lower | reports/energy.md | T = 100 ns (2 MHz), static sg13g2 chain at the same bit rate / 4 x mid-chain stage |
 | 13.circulating | 13 | phase-source circulating energy per flip-flop equivalent per bit | <= 200 fJ | 320.2 fJ | reports/energy.md | T = 100 ns: energy the phase sources send out per period (positive part), slope over chain lengths x 4 stages |
-| 14.ci_wall | 14 | CI wall time, clean clone, 2 cores, with everything of the open issues | <= 60 min | 117 min | reports/ci.md | lower bound: the suite needs ~14000 CPU-s (reports/ci.md 2026-12-17 seventh landing, run v2: 677 passed in 48.5 min on 6 cores), >= 117 min on 2 cores even perfectly parallel; a 2-core run (taskset -c 0,1, beside run v2) had 79 of 677 tests done at 58 min. Largest parts: the Liberty regeneration (the majority cells' setup/hold sweeps), the driven chain, ORFS, gr_block's simulations |
-| 14.ci_wall_aim | 14 | CI wall time, clean clone, 2 cores (aim) | <= 30 min | 117 min | reports/ci.md | as 14.ci_wall: it needs less work |
+| 14.ci_wall | 14 | CI wall time, clean clone, 2 cores, with everything of the open issues | <= 60 min | 122 min | reports/ci.md | lower bound: the suite needs ~14600 CPU-s (reports/ci.md 2026-12-17 seventh landing, run v3: 677 passed in 36.3 min on 8 cores), >= 122 min on 2 cores even perfectly parallel; a 2-core run (taskset -c 0,1, beside run v2) had 79 of 677 tests done at 58 min. Largest parts: the Liberty regeneration (the majority cells' setup/hold sweeps), the driven chain, ORFS, gr_block's simulations |
+| 14.ci_wall_aim | 14 | CI wall time, clean clone, 2 cores (aim) | <= 30 min | 122 min | reports/ci.md | as 14.ci_wall: it needs less work |
 | 14.lib_cost | 14 | Liberty characterisation cost per cell and corner | <= 10 core-s | 16.6 core-s | reports/liberty.md | 1540.8 CPU s / (31 cells x 3 corners), 2 jobs: the majority cell gr_crlmaj3 (8 vectors, 84 devices) is 1004 CPU s of it; 7.5 before it (609.2 CPU s, 27 cells) |
 | 16.driver_loss | 16 | driver loss incl. gate drive and sequencer, per cycle | <= 0.2 x C_load VDD^2 | 15.6863 x C_load VDD^2 | reports/driver.md | `make driver`, gr_chain8 (C_load 0.890 pF, C V^2 1282 fJ), N 8, 100 ns ramp, tt 27 C: switches (steps 182, gate drive 459, leakage 1 fJ) 0.50 + the routed sequencer 19.5 pJ a period (transistor level; was 360 pJ by OpenSTA, now 25.6 by OpenSTA). Not reachable at this load: the sequencer's floor (~4 flops clocked a slot + the enable wires) is ~7 pJ = 5.5 C V^2; the switch gates alone are >= 0.2 C V^2 at 100 ns ramps whatever the load (a switch's width grows with its line's C); within the kit's MIM budget (tanks >= 10 x 2 lines) C V^2 <= 10.8 pJ. Met only for >= 56 pF a line at 400 ns ramps, 7.9 nF of tanks (30 x the kit's recommended MIM total): reports/driver.md |
 | 16.ffe_vs_static_driver | 16 | energy per flip-flop equivalent with the driver counted vs static chain | >= 10 x lower | 0.0064 x lower | reports/driver.md | `make driver`: 10.06 pJ a flip-flop equivalent a bit (CRL + switches 327 fJ, the sequencer 9.74 pJ) vs 64.4 fJ for the extracted static register chain at 2 MHz: 156 x higher (was 2800 x). Not reachable: a flip-flop equivalent of gr_chain8 carries 0.445 pF of phase load (C V^2 641 fJ, 10 x the static flop); on ideal sources the chain already costs 6.4 fJ, the figure's limit, and the switches alone add ~320 fJ |
