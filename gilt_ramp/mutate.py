@@ -403,11 +403,6 @@ def liberty_scale_table(lib_text: str, cell: str, pin: str, table: str, factor: 
     return "\n".join(lines)
 
 
-def halve_liberty_delay(lib_text: str, cell: str = "gr_crlbuf_p1", pin: str = "Y_N") -> str:
-    """Every value of the cell_rise table of one output halved (its SET arc for an n output)."""
-    return liberty_scale_table(lib_text, cell, pin, "cell_rise", 0.5)
-
-
 def _swap_in_pin(lib_text, cell, pin, a, b, pattern=None):
     lines = lib_text.split("\n")
     p, q = _lib_span(lines, cell, pin)

@@ -119,8 +119,8 @@ def garbled_lib():
 
 
 def test_arc_recheck_fails_on_a_value_that_is_not_a_number(garbled_lib):
-    """The independent check (gilt_ramp/libcheck.py) cannot read the table: its reader's own error, and
-    `liberty recheck` is one line, exit 2, no traceback."""
+    """The independent check (gilt_ramp/libcheck.py) reads every table of the named cells before it
+    extracts or simulates anything: `liberty recheck` on the garbled file is one line, exit 2, no traceback."""
     r = subprocess.run([sys.executable, "-m", "gilt_ramp.liberty", "recheck", "--cells", "gr_crlbuf_p1",
                         "--lib-dir", str(garbled_lib.parent)], capture_output=True, text=True, cwd=REPO)
     print(r.stdout, r.stderr)
